@@ -1,0 +1,48 @@
+# metxpll: one Makefile drives it all. Run from the project's root.
+#   make loop    the main job: the whole transistor loop at the typical corner, printing its figures
+#   make test    the tests: unit tests of the measurement code, then the whole sign-off, then the
+#                list of open items
+# Both install what they need first (make setup).
+
+CONFIG   := signoff/metxpll.toml
+PYTHON   ?= python3
+STAMP    := build/.setup
+
+.PHONY: setup loop ring pfdcp unit signoff pending test table plots clean
+
+setup: $(STAMP)
+$(STAMP): scripts/setup.sh
+	bash scripts/setup.sh
+	mkdir -p build && touch $@
+
+# One bench at one corner, while designing (not a sign-off).
+loop: setup
+	signoff sim $(CONFIG) loop --corner tt
+ring: setup
+	signoff sim $(CONFIG) ring --corner tt
+pfdcp: setup
+	signoff sim $(CONFIG) pfdcp --corner tt
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+# The whole sign-off; its last line is the verdict (only SIGNOFF PASS is signed off).
+signoff: setup
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^[[:space:]]*#' signoff/pending | sed '/^[[:space:]]*$$/d'
+
+test: unit signoff pending
+
+# The README's table of results, from the last sign-off run's spec/table.md.
+table:
+	$(PYTHON) scripts/readme_table.py
+
+# Plots for the docs, from the last runs' outputs.
+plots: setup
+	$(PYTHON) scripts/plots.py
+
+clean:
+	rm -rf build

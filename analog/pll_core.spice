@@ -1,0 +1,42 @@
+* pll_core: the whole metxpll loop, every analog block as its transistor cell.
+*
+* Parent cell (not a leaf of the sign-off configuration). Like every cell file it .includes nothing:
+* the decks that use it .include analog/pll_div.spice and this file, and the sign-off tool supplies
+* the leaf cells.
+*
+*  REF --> pll_pfd --UP,UPB,DN,DNB--> pll_cp --VCTRL--+--> pll_vco --VCO--+--> pll_outbuf --> OUTP, OUTN
+*   FB --^                                        pll_lpf                |
+*   ^                                       (PRE ties VCTRL to VPRE)     |
+*   '--------------------- pll_div (4 x pll_div23, N = 16 + P) <---------'
+*  pll_bias: VPRE (control-voltage preset) to pll_lpf, VBN (tail bias) to pll_outbuf.
+*
+* Ports: REF          50 MHz reference, full-swing CMOS, from the chip's reference buffer
+*        EN           enable of every block (low: all off, no static current)
+*        PRE          preset: high ties VCTRL to VPRE (the logic holds it during band search)
+*        B4..B0       oscillator band code (up: slower)
+*        P3..P0       divider setting, N = 16 + 8*P3 + 4*P2 + 2*P1 + P0
+*        FB           divided clock, to the logic (its lock and loss-of-lock detectors)
+*        OUTP OUTN    differential half-rate clock into the serializer (40 fF each)
+*        VDD VSS      1.8 V +- 5 %
+*
+* Estimated wire loads (the blocks are not yet placed): the control line VCTRL runs from the pump
+* and filter to the oscillator (about 100 um of metal: 10 fF); the oscillator output VCO runs to the
+* divider and the buffer (about 50 um: 5 fF); the pump's four gate lines are short (the pump sits
+* next to the phase detector: 1 fF each, and the phase detector's own estimate covers its side).
+*
+.subckt pll_core REF EN PRE B4 B3 B2 B1 B0 P3 P2 P1 P0 FB OUTP OUTN VDD VSS
+Xpfd REF FB EN UP UPB DN DNB VDD VSS pll_pfd
+Xcp UP UPB DN DNB VCTRL VDD VSS pll_cp
+Xlpf VCTRL PRE VPRE VSS pll_lpf
+Xvco VCTRL B4 B3 B2 B1 B0 EN VCO VDD VSS pll_vco
+Xdiv VCO P3 P2 P1 P0 FB VDD VSS pll_div
+Xbias EN VPRE VBN VDD VSS pll_bias
+Xbuf VCO EN VBN OUTP OUTN VDD VSS pll_outbuf
+* estimated wire loads
+Cw_vctrl VCTRL VSS 10f
+Cw_vco VCO VSS 5f
+Cw_up UP VSS 1f
+Cw_upb UPB VSS 1f
+Cw_dn DN VSS 1f
+Cw_dnb DNB VSS 1f
+.ends pll_core

@@ -1,0 +1,118 @@
+"""pfdcp bench: static phase error of the phase detector and the charge-transfer pump.
+
+pll_pfd drives pll_cp, whose output runs into pll_lpf through a 0 V source that measures the
+current (an ammeter of the bench, not of the circuit). pll_lpf is preset to the row's control
+voltage {vc}: at the operating point PRE is high and VPRE is a source at vc; PRE falls at 1 ns and
+the filter then floats at vc, as in the loop. REF and FB come from sources through 1 kohm with
+150 ps edges, at 50 MHz. The first reference cycle puts the detector in its normal state; each
+later cycle k has its own feedback offset d_k = t_FB - t_REF, and the charge that the pump puts
+into the filter in that cycle is the integral of the measured current over the cycle (the cycles
+are independent, since Cp recharges fully in the 20 ns between them).
+
+The static phase error is the offset at which that net charge is zero: a bounded search
+(pllmeas.bracket_zero: three rounds of nine offsets, one transient a round, first over
+-1..+1 ns) finds it. Mismatch comes from the row's samples only (the header's seed); this script
+sets no seed. Prints, in ps and uA:
+  spe_ps            magnitude of the zero-charge offset (the row's figure)
+  spe_signed_ps     the same with its sign (positive: the loop settles with FB lagging REF)
+  gain_up_ua        pump gain on the lagging side: (Q(+100 ps) - Q(0)) / 100 ps, in uA
+  gain_dn_ua        on the leading side: (Q(0) - Q(-100 ps)) / 100 ps (positive for a working pump)
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import pllmeas  # noqa: E402
+import spicerun  # noqa: E402
+
+PERIOD = 20e-9      # reference period, s
+EDGE = 150e-12      # source edge time, s
+T0 = 10e-9          # first reference edge, s
+ROUNDS = 3
+POINTS = 9
+BOUND = 1e-9        # the search looks for the zero within +-BOUND
+PROBE = 100e-12     # offset at which the gains are read
+
+
+def pwl(edges, vdd):
+    """A PWL clock with a rising edge at each time in edges and a falling one half a period later."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        for t, v in ((edge, 0.0), (edge + EDGE, vdd), (edge + PERIOD / 2, vdd), (edge + PERIOD / 2 + EDGE, 0.0)):
+            points.append((t, v))
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def deck(env, vc, offsets):
+    vdd = env["vdd"]
+    # The source edge starts at the listed time; its mid-swing is half an edge later for both clocks.
+    ref = [T0 + k * PERIOD for k in range(len(offsets) + 1)]
+    fb = [ref[0]] + [ref[k + 1] + d for k, d in enumerate(offsets)]
+    stop = ref[-1] + PERIOD
+    measures = "\n".join(
+        f"meas tran q{k} integ i(vam) from={ref[k + 1] - 4e-9:.6e} to={ref[k + 1] + 12e-9:.6e}\n"
+        f'echo "QCYC {k} $&q{k}"' for k in range(len(offsets)))
+    return f"""pfdcp: phase detector and charge-transfer pump into the loop filter at vc = {vc}
+{spicerun.includes(env)}
+.option reltol=1e-5 abstol=1e-15 chgtol=1e-18
+VDD vdd 0 {vdd}
+VEN en 0 {vdd}
+VVP vpre 0 {vc}
+VPRE pre 0 pwl(0 {vdd} 1n {vdd} 1.15n 0)
+VREF refs 0 pwl({pwl(ref, vdd)})
+RREF refs ref 1k
+VFB fbs 0 pwl({pwl(fb, vdd)})
+RFB fbs fb 1k
+Xpfd ref fb en up upb dn dnb vdd 0 pll_pfd
+Xcp up upb dn dnb vcp vdd 0 pll_cp
+Vam vcp vctrl 0
+Xlpf vctrl pre vpre 0 pll_lpf
+* estimated wire loads of the four gate lines, as in pll_core
+Cw_up up 0 1f
+Cw_upb upb 0 1f
+Cw_dn dn 0 1f
+Cw_dnb dnb 0 1f
+.control
+set num_threads=1
+tran 2p {stop:.6e} 0 10p
+{measures}
+quit
+.endc
+.end
+"""
+
+
+def main():
+    env = spicerun.environment()
+    vc = os.environ.get("SIGNOFF_VC")
+    if vc is None:
+        raise spicerun.BenchError("SIGNOFF_VC unset: the row gives the control voltage")
+    vc = float(vc)
+    rounds = []
+
+    def evaluate(offsets):
+        text = spicerun.run(env, f"pfdcp_r{len(rounds)}", deck(env, vc, offsets))
+        rows = spicerun.values(text, "QCYC")
+        if [int(row[0]) for row in rows] != list(range(len(offsets))):
+            raise spicerun.BenchError(f"expected {len(offsets)} charges, got {len(rows)}")
+        charges = [row[1] for row in rows]
+        rounds.append(list(zip(offsets, charges)))
+        return charges
+
+    zero = pllmeas.bracket_zero(evaluate, -BOUND, BOUND, points=POINTS, rounds=ROUNDS)
+    # Gains: slopes of the charge on each side of zero offset, from one more transient.
+    q_up, q_0, q_dn = evaluate([PROBE, 0.0, -PROBE])
+    print(f"spe_ps = {abs(zero) * 1e12:.3f}")
+    print(f"spe_signed_ps = {zero * 1e12:.3f}")
+    print(f"gain_up_ua = {(q_up - q_0) / PROBE * 1e6:.3f}")
+    print(f"gain_dn_ua = {(q_0 - q_dn) / PROBE * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.BenchError, ValueError) as error:
+        print(f"pfdcp: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,81 @@
+"""Running ngspice from the bench scripts: the sign-off environment, one deck, one checked run.
+
+The sign-off tool runs each command bench from the project's root with SIGNOFF_HEADER (models,
+temperature, supply), SIGNOFF_NETLIST (the listed leaf cells) and SIGNOFF_DIR (this run's folder)
+set. Every deck written here includes both files, so the figures are this corner's and these
+cells'. Any failure raises BenchError; the scripts turn it into a message and exit status 1.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# Lines of ngspice's output that void a run.
+FATAL = re.compile(r"(?im)^.*(\berror\b|timestep too small|simulation\(s\) aborted|"
+                   r"singular matrix|no such vector|could not find|unknown subckt|"
+                   r"measure .* failed|\bfailed\b).*$")
+
+
+class BenchError(RuntimeError):
+    """A simulation or measurement that can't give a figure."""
+
+
+def environment():
+    """The sign-off variables this bench needs, checked: a missing one is an error, not a default."""
+    names = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "dir": "SIGNOFF_DIR",
+             "vdd": "SIGNOFF_VDD", "temp": "SIGNOFF_TEMP", "corner": "SIGNOFF_CORNER"}
+    missing = [var for var in names.values() if not os.environ.get(var)]
+    if missing:
+        raise BenchError("not run by the sign-off tool: " + ", ".join(missing) + " unset")
+    env = {key: os.environ[var] for key, var in names.items()}
+    for key in ("header", "netlist"):
+        if not pathlib.Path(env[key]).is_file():
+            raise BenchError(f"{names[key]} names no file: {env[key]}")
+    env["vdd"] = float(env["vdd"])
+    env["temp"] = float(env["temp"])
+    env["dir"] = pathlib.Path(env["dir"])
+    env["dir"].mkdir(parents=True, exist_ok=True)
+    return env
+
+
+def includes(env, parents=()):
+    """The .include lines every deck starts with: models, the leaf cells, then the parent cells."""
+    lines = [f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
+    lines += [f'.include "{ROOT / "analog" / (parent + ".spice")}"' for parent in parents]
+    return "\n".join(lines)
+
+
+def run(env, name, deck):
+    """Write deck as NAME.sp in the run folder, run ngspice on one thread, return its output.
+
+    The deck's .control block must end with `quit`. A non-zero exit, or any line of the output that
+    reports an error, a failed measure or an aborted analysis, raises BenchError.
+    """
+    folder = env["dir"]
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited {done.returncode} on {path.name}; see {log}")
+    bad = FATAL.search(text)
+    if bad:
+        raise BenchError(f"ngspice on {path.name}: {bad.group(0).strip()}; see {log}")
+    return text
+
+
+def values(text, prefix):
+    """Lines 'PREFIX a b c ...' that a deck echoed, as lists of floats; a garbled line raises."""
+    rows = []
+    for line in text.splitlines():
+        if line.startswith(prefix + " "):
+            try:
+                rows.append([float(word) for word in line.split()[1:]])
+            except ValueError:
+                raise BenchError(f"unparsed line from ngspice: {line!r}") from None
+    return rows

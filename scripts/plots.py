@@ -1,0 +1,74 @@
+"""Makes the docs' plots from the outputs of the last bench runs (make plots).
+
+docs/plots/tuning_tt.png   oscillator tuning curves, every band, from the ring bench's tuning.csv
+docs/plots/lock_tt.png     phase error after the reference step, from the loop bench's phase_error.csv
+
+Each plot names the run it comes from: the bench, the corner, the command that ran it, and that its
+figures are the schematic's (no block is drawn yet). The run folders are those of `signoff run`
+(build/signoff/metxpll/spec/BENCH/CORNER) or, failing that, of `signoff sim`
+(build/signoff/metxpll.sim.BENCH/spec/BENCH/CORNER). A missing input is an error.
+"""
+
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OUT = ROOT / "docs" / "plots"
+
+
+def run_folder(bench, corner):
+    for folder, command in ((ROOT / "build/signoff/metxpll/spec" / bench / corner,
+                             "signoff run signoff/metxpll.toml"),
+                            (ROOT / f"build/signoff/metxpll.sim.{bench}/spec" / bench / corner,
+                             f"signoff sim signoff/metxpll.toml {bench} --corner {corner}")):
+        if folder.is_dir():
+            return folder, command
+    sys.exit(f"plots: no run of bench {bench} at corner {corner} under build/signoff")
+
+
+def source_line(bench, corner, command):
+    return f"{bench} bench, corner {corner}, schematic (no block drawn); run: {command}"
+
+
+def tuning(corner="tt"):
+    folder, command = run_folder("ring", corner)
+    data = np.genfromtxt(folder / "tuning.csv", delimiter=",", names=True)
+    fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=100)
+    for code in sorted(set(data["code"].astype(int))):
+        rows = data[data["code"].astype(int) == code]
+        ax.plot(rows["vctrl"], rows["f_hz"] / 1e9, color=plt.cm.viridis(code / 31), lw=1)
+    for n in range(16, 23):
+        ax.axhline(n * 0.05, color="0.6", lw=0.5, ls=":")
+    ax.set_xlabel("VCTRL (V)")
+    ax.set_ylabel("frequency (GHz)")
+    ax.set_title("pll_vco tuning curves, bands 0 (top) to 31 (bottom)\n(dotted: N x 50 MHz, N = 16..22)",
+                 fontsize=9)
+    fig.text(0.01, 0.01, source_line("ring", corner, command), fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(OUT / f"tuning_{corner}.png")
+
+
+def lock(corner="tt"):
+    folder, command = run_folder("loop", corner)
+    data = np.genfromtxt(folder / "phase_error.csv", delimiter=",", names=True)
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    ax.plot(data["t_s"] * 1e6, data["phase_error_s"] * 1e12, ".-", ms=2, lw=0.8)
+    ax.axhline(0, color="0.6", lw=0.5)
+    ax.set_xlabel("time after the 0.5 ns reference step (us)")
+    ax.set_ylabel("FB - REF (ps)")
+    ax.set_title("metxpll lock transient: reference-to-feedback phase error, N = 20", fontsize=9)
+    fig.text(0.01, 0.01, source_line("loop", corner, command), fontsize=6)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.savefig(OUT / f"lock_{corner}.png")
+
+
+if __name__ == "__main__":
+    OUT.mkdir(parents=True, exist_ok=True)
+    tuning()
+    lock()
