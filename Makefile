@@ -8,7 +8,7 @@ CONFIG   := signoff/metxpll.toml
 PYTHON   ?= python3
 STAMP    := build/.setup
 
-.PHONY: setup loop ring pfdcp unit signoff pending test table plots clean
+.PHONY: setup loop ring pfdcp standins unit signoff pending test table plots clean
 
 setup: $(STAMP)
 $(STAMP): scripts/setup.sh
@@ -21,7 +21,11 @@ loop: setup
 ring: setup
 	signoff sim $(CONFIG) ring --corner tt
 pfdcp: setup
-	signoff sim $(CONFIG) pfdcp --corner tt
+	signoff sim $(CONFIG) pfdcp --corner tt --at vc=0.9
+
+# The loop bench on the behavioural stand-ins of benches/standins.spice (a design aid, not a sign-off).
+standins: setup
+	bash scripts/standin_loop.sh
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

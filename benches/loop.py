@@ -7,8 +7,8 @@ tied to their preset values, and PRE is released once. The run, at one corner:
 1. Band preset. The band that the logic's binary search would choose: a five-step successive
    approximation over B4..B0, each step a short transient of pll_core with PRE high (VCTRL held at
    the preset voltage VPRE) and the reference silent, keeping a bit while the oscillator is still
-   faster than N x 50 MHz. The chosen code is the slowest band that is still at or above the
-   target at VPRE.
+   faster than N x 50 MHz; then of that band and the next slower one, the one whose frequency at
+   VPRE lies nearer the target is the preset band.
 2. Preset run. pll_core with that code, PRE high and REF silent, until the divider gives settled
    feedback edges; it tells when the feedback edges fall.
 3. Main run. Identical up to the release, so the feedback edges fall where the preset run saw
@@ -52,7 +52,7 @@ HOLD = 50                # cycles over which lock, spur, duty and power are judg
 BAND = 20e-12            # lock band (max - min of the phase error)
 SEARCH_NS = 40           # length of one band-search transient
 PRESET_NS = 160          # length of the preset run
-MAXSTEP = "20p"          # at most 50 time steps a 1 GHz cycle
+MAXSTEP = "10p"          # 100 time steps a 1 GHz cycle (with 20 ps, trap stalled at a reference edge: design note)
 
 
 def p_bits(n):
@@ -84,6 +84,8 @@ CLN outn 0 40f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* 15 digits: with 8, two time points a few fs apart print as one
+set numdgt=15
 tran 5p {stop:.6e} 0 {MAXSTEP}
 wrdata {save} {' '.join(SAVED)}
 quit
@@ -119,16 +121,27 @@ def vco_frequency(env, name, code, stop_ns):
 
 
 def band_search(env):
-    """Five-step successive approximation, as the logic's search: keep a bit while still fast."""
+    """Five-step successive approximation, as the logic's search: keep a bit while still fast.
+
+    It ends on the slowest band still at or above the target at VPRE; the band one code slower
+    (below the target) is then run too, and the one nearer the target is the preset band.
+    """
     target = N * F_REF
     code = 0
+    seen = {}
     for bit in (4, 3, 2, 1, 0):
         trial = code | (1 << bit)
-        f, _ = vco_frequency(env, f"search_b{trial}", trial, SEARCH_NS)
-        print(f"search: band {trial} runs at {f / 1e6:.1f} MHz at VPRE", file=sys.stderr)
-        if f >= target:
+        seen[trial], _ = vco_frequency(env, f"search_b{trial}", trial, SEARCH_NS)
+        print(f"search: band {trial} runs at {seen[trial] / 1e6:.1f} MHz at VPRE", file=sys.stderr)
+        if seen[trial] >= target:
             code = trial
-    return code
+    for candidate in (code, code + 1):
+        if candidate not in seen and candidate <= 31:
+            seen[candidate], _ = vco_frequency(env, f"search_b{candidate}", candidate, SEARCH_NS)
+            print(f"search: band {candidate} runs at {seen[candidate] / 1e6:.1f} MHz at VPRE",
+                  file=sys.stderr)
+    candidates = [c for c in (code, code + 1) if c in seen]
+    return min(candidates, key=lambda c: abs(seen[c] - target))
 
 
 def main():

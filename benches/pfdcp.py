@@ -9,29 +9,37 @@ later cycle k has its own feedback offset d_k = t_FB - t_REF, and the charge tha
 into the filter in that cycle is the integral of the measured current over the cycle (the cycles
 are independent, since Cp recharges fully in the 20 ns between them).
 
-The static phase error is the offset at which that net charge is zero: a bounded search
-(pllmeas.bracket_zero: three rounds of nine offsets, one transient a round, first over
--1..+1 ns) finds it. Mismatch comes from the row's samples only (the header's seed); this script
-sets no seed. Prints, in ps and uA:
+The static phase error is the offset at which that net charge is zero, where it rises through
+zero as the offset grows (the loop's stable point: a positive offset, FB lagging, must give a
+net up charge). A bounded search finds it in three transients run one after another: a coarse
+grid of nine offsets over -1..+1 ns (250 ps apart), then seven offsets over the bracketing pair
+(42 ps apart), then seven over the new pair (7 ps apart), and a linear interpolation in the last
+pair. The ends of each new grid are the pair already simulated, so the later rounds simulate
+five cycles each. The pump's charge is not monotonic inside the detector's small dead zone (a
+plate of Cp floats there; see the header of pll_pfd): if a round finds more than one rising
+crossing, the search follows the one farthest from zero, the worst lock point, and
+spe_crossings says how many it saw. The two gain offsets (+-100 ps) ride in the first transient.
+Mismatch comes from the row's samples only (the header's seed); this script sets no seed.
+Prints, in ps and uA:
   spe_ps            magnitude of the zero-charge offset (the row's figure)
   spe_signed_ps     the same with its sign (positive: the loop settles with FB lagging REF)
   gain_up_ua        pump gain on the lagging side: (Q(+100 ps) - Q(0)) / 100 ps, in uA
   gain_dn_ua        on the leading side: (Q(0) - Q(-100 ps)) / 100 ps (positive for a working pump)
+  spe_crossings     most rising zero crossings seen in one round (1 for a clean characteristic)
 """
 
+import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import pllmeas  # noqa: E402
 import spicerun  # noqa: E402
 
 PERIOD = 20e-9      # reference period, s
 EDGE = 150e-12      # source edge time, s
 T0 = 10e-9          # first reference edge, s
-ROUNDS = 3
-POINTS = 9
+POINTS = (9, 7, 7)  # offsets a round: the first over +-BOUND, the later ones inside the last pair
 BOUND = 1e-9        # the search looks for the zero within +-BOUND
 PROBE = 100e-12     # offset at which the gains are read
 
@@ -76,12 +84,43 @@ Cw_dn dn 0 1f
 Cw_dnb dnb 0 1f
 .control
 set num_threads=1
-tran 2p {stop:.6e} 0 10p
+tran 2p {stop:.6e} 0 40p
 {measures}
 quit
 .endc
 .end
 """
+
+
+def grid(lo, hi, points):
+    """points offsets from lo to hi, both included, rounded to 0.01 ps so that ends repeat exactly."""
+    return [round(lo + (hi - lo) * k / (points - 1), 14) for k in range(points)]
+
+
+def search(evaluate):
+    """(offset of zero net charge, most rising crossings seen in a round), see the docstring.
+
+    Raises ValueError when the first round has no rising crossing (the zero is outside +-BOUND,
+    or the pump's charge falls with the offset) or a charge is not finite.
+    """
+    lo, hi = -BOUND, BOUND
+    most = 0
+    for rnd, points in enumerate(POINTS):
+        xs = grid(lo, hi, points)
+        extra = [PROBE, -PROBE] if rnd == 0 else []
+        ys = evaluate(xs + extra)[:points]
+        if not all(math.isfinite(y) for y in ys):
+            raise ValueError(f"non-finite charge in round {rnd + 1}")
+        if 0.0 in ys:
+            return xs[ys.index(0.0)], max(most, 1)
+        rising = [k for k in range(points - 1) if ys[k] < 0.0 <= ys[k + 1]]
+        if not rising:
+            raise ValueError(f"no rising zero crossing in round {rnd + 1} over [{lo:.4g}, {hi:.4g}] s "
+                             f"(charges {', '.join(f'{y:.3g}' for y in ys)} C)")
+        most = max(most, len(rising))
+        k = max(rising, key=lambda j: abs(xs[j] + xs[j + 1]))
+        lo, hi, ylo, yhi = xs[k], xs[k + 1], ys[k], ys[k + 1]
+    return lo - ylo * (hi - lo) / (yhi - ylo), most
 
 
 def main():
@@ -90,24 +129,27 @@ def main():
     if vc is None:
         raise spicerun.BenchError("SIGNOFF_VC unset: the row gives the control voltage")
     vc = float(vc)
-    rounds = []
+    known = {}          # offset -> charge, of this run only (the cycles are independent)
+    runs = []
 
     def evaluate(offsets):
-        text = spicerun.run(env, f"pfdcp_r{len(rounds)}", deck(env, vc, offsets))
-        rows = spicerun.values(text, "QCYC")
-        if [int(row[0]) for row in rows] != list(range(len(offsets))):
-            raise spicerun.BenchError(f"expected {len(offsets)} charges, got {len(rows)}")
-        charges = [row[1] for row in rows]
-        rounds.append(list(zip(offsets, charges)))
-        return charges
+        new = [d for d in offsets if d not in known]
+        if new:
+            text = spicerun.run(env, f"pfdcp_r{len(runs)}", deck(env, vc, new))
+            rows = spicerun.values(text, "QCYC")
+            if [int(row[0]) for row in rows] != list(range(len(new))):
+                raise spicerun.BenchError(f"expected {len(new)} charges, got {len(rows)}")
+            known.update((d, row[1]) for d, row in zip(new, rows))
+            runs.append(new)
+        return [known[d] for d in offsets]
 
-    zero = pllmeas.bracket_zero(evaluate, -BOUND, BOUND, points=POINTS, rounds=ROUNDS)
-    # Gains: slopes of the charge on each side of zero offset, from one more transient.
-    q_up, q_0, q_dn = evaluate([PROBE, 0.0, -PROBE])
+    zero, crossings = search(evaluate)
+    q_up, q_0, q_dn = (known[d] for d in (PROBE, 0.0, -PROBE))
     print(f"spe_ps = {abs(zero) * 1e12:.3f}")
     print(f"spe_signed_ps = {zero * 1e12:.3f}")
     print(f"gain_up_ua = {(q_up - q_0) / PROBE * 1e6:.3f}")
     print(f"gain_dn_ua = {(q_0 - q_dn) / PROBE * 1e6:.3f}")
+    print(f"spe_crossings = {crossings}")
 
 
 if __name__ == "__main__":

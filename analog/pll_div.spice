@@ -1,0 +1,46 @@
+* pll_div: the metxpll feedback divider, N = 16 + 8*P3 + 4*P2 + 2*P1 + P0 (16..31; used 16..22).
+*
+* Parent cell (not a leaf of the sign-off configuration): the decks that use it .include
+* analog/pll_div.spice after the leaf cells, which bring pll_div23.
+*
+* Topology: four pll_div23 cells in a modular chain (Vaucher's programmable prescaler):
+*
+*   CKIN -> [X1 P0] -ck1-> [X2 P1] -ck2-> [X3 P2] -ck3-> [X4 P3] -ck4 (unused but loaded)
+*             ^ mod1 <-mod2-- | <--mod3-- | <--mod4--- |  <-- VDD (last MODIN high)
+*             '-- mod1 -> inv -> inv -> FB
+*   Each cell divides by 2, or by 3 once per output cycle when its P is 1, so the chain divides by
+*   2^4 + sum(P_i 2^i). The divider's output is the first cell's MODOUT (mod1), one pulse per
+*   output cycle whose rising edge is retimed by CKIN; it goes out through two inverters.
+*
+* Ports: CKIN          the oscillator's full-swing output
+*        P3 P2 P1 P0   divider setting from the logic (P3 the most significant)
+*        FB            divided clock, to the phase detector and the logic
+*        VDD VSS       supply
+*
+* Sizes: the FB buffer is fbn 0.84/0.42 um then FB 1.26/0.42 um: it drives the phase detector's
+*   input and the wire to it and the logic (about 10 fF); the wide pfet gives the FB rising edge
+*   (the edge the phase detector uses) 128 ps 10-90 % at tt, 1.1 GHz (design note: the divider's slow
+*   feedback edge). Wire loads: 2 fF on each inter-cell clock and mod line (about 20 um), 2 fF on FB.
+*
+* Measured: see pll_div23 (the chain was checked through this cell).
+*
+.subckt pll_div CKIN P3 P2 P1 P0 FB VDD VSS
+X1 CKIN mod2 P0 ck1 mod1 VDD VSS pll_div23
+X2 ck1 mod3 P1 ck2 mod2 VDD VSS pll_div23
+X3 ck2 mod4 P2 ck3 mod3 VDD VSS pll_div23
+X4 ck3 VDD P3 ck4 mod4 VDD VSS pll_div23
+XPb1 fbn mod1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNb1 fbn mod1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPb2 FB fbn VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNb2 FB fbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Cw_ck1 ck1 VSS 2f
+Cw_ck2 ck2 VSS 2f
+Cw_ck3 ck3 VSS 2f
+Cw_ck4 ck4 VSS 1f
+Cw_mod1 mod1 VSS 1f
+Cw_mod2 mod2 VSS 2f
+Cw_mod3 mod3 VSS 2f
+Cw_mod4 mod4 VSS 2f
+Cw_fbn fbn VSS 0.5f
+Cw_FB FB VSS 2f
+.ends pll_div

@@ -1,0 +1,20 @@
+#!/bin/bash
+# The loop bench on behavioural stand-ins (benches/standins.spice) for pll_vco and pll_pfd, every
+# other block its transistor cell, at the typical corner. A design aid, not a sign-off: it is how
+# the filter, the preset and the run length were first chosen. Output in build/standins/.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+out=build/standins
+mkdir -p "$out"
+: "${PDK_ROOT:?PDK_ROOT unset}"
+cat > "$out/header.spice" <<EOD
+* typical corner, for the stand-in loop
+.lib "$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice" tt
+.option method=trap rshunt=1e9
+.temp 25
+EOD
+cat analog/pll_cp.spice analog/pll_lpf.spice analog/pll_div23.spice analog/pll_bias.spice \
+    analog/pll_outbuf.spice benches/standins.spice > "$out/cells.spice"
+SIGNOFF_HEADER="$PWD/$out/header.spice" SIGNOFF_NETLIST="$PWD/$out/cells.spice" \
+SIGNOFF_DIR="$PWD/$out" SIGNOFF_VDD=1.8 SIGNOFF_TEMP=25 SIGNOFF_CORNER=tt \
+    python3 benches/loop.py | tee "$out/figures.txt"
