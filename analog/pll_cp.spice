@@ -59,8 +59,27 @@
 * source; charge from the integral of the source current):
 *   linear pump current (slope of charge against pulse width, 200 to 400 ps):
 *     VCTRL = 0.3 V: up 46 uA, down 21 uA;  0.9 V: up 40 uA, down 47 uA;  1.5 V: up 19 uA, down 51 uA.
-*   The gain and the static phase error with the real phase detector come from the pfdcp bench
-*   (see the datasheet for the run).
+*   Section 3.1 of the paper gives the up charge as going with (VDD - Vc) and the down charge with
+*   Vc; here, for a short pulse, the charge is the switch current times the pulse width, and that
+*   current falls with the switch's overdrive: S3 (pfet, source at A = VDD, drain at VCTRL) and S4
+*   (nfet, source at B = 0) conduct with a drain-source voltage of VDD - Vc and Vc, so the up gain
+*   falls and the down gain rises with Vc, as in the paper, but less than linearly (saturation).
+*
+* With the real phase detector (pfdcp bench: pll_pfd + this pump into pll_lpf preset at vc, tt,
+* nominal devices; run of benches/pfdcp.py with the tt header):
+*     vc      pump gain up / down (slope of charge per cycle near zero)   static phase error
+*     0.3 V   37.3 / 20.5 uA                                              -33.7 ps (FB leads)
+*     0.9 V   32.2 / 40.4 uA                                              +29.9 ps (FB lags)
+*     1.5 V   28.4 / 41.8 uA                                              +34.9 ps
+*   (the gains are lower than with ideal pulses: the detector's pulses have finite edges and a
+*   break-before-make margin.) What holds the static phase error: in lock both switches S3 and S4
+*   close for the detector's reset pulse, and Cp's two plates then trade equal charge, whatever the
+*   switch resistances; what is left is the plates' parasitic charge and the channel charge of the
+*   four equal minimum switches, and the detector's break-before-make margin (10 to 15 ps), in
+*   which one plate floats and the pump gives no charge: a dead zone whose edge sets much of the
+*   error (the zero sits at the zone's edge plus the leftover charge divided by the gain; see the
+*   phase detector's header and the design note on its dead zone). The sign-off figures (30 mismatch samples, both
+*   temperature ends) are in the README's table.
 *
 .subckt pll_cp UP UPB DN DNB VCTRL VDD VSS
 XS1 A UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

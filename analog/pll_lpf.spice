@@ -38,8 +38,10 @@
 * numerically from |I Kvco Z(jw) / (N jw)| = 1, with I the pump gain in A, Kvco in Hz/V):
 *   Values at tt (scratch op and ac runs of these devices): R = 26.7 kohm, C1 = 11.79 pF,
 *   C2 = 1.00 pF: zero at 0.51 MHz, pole at 6.5 MHz.
-*   Pump gain I (pfdcp bench, tt, mean of the up and down slopes near zero): 25.5 uA at 0.3 V,
-*   32.3 uA at 0.9 V, 31.2 uA at 1.5 V; about 16 uA at ss and 0.3 V.
+*   Pump gain I (pfdcp bench, tt, mean of the up and down slopes near zero): 28.9 uA at 0.3 V,
+*   36.3 uA at 0.9 V, 35.1 uA at 1.5 V; about 16 uA at ss and 0.3 V (with the earlier detector
+*   sizing; the arithmetic below used 25.5 and 32.3 uA, the earlier tt figures, which bound the
+*   present ones from below).
 *   Kvco (ring bench, tt): 220..590 MHz/V from the slowest band to the fastest.
 *   Crossover and phase margin at tt, N = 16 / 20 / 22:
 *     I = 32.3 uA, Kvco = 400 MHz/V: 2.92 / 2.42 / 2.23 MHz, 55.9 / 57.7 / 58.2 deg;

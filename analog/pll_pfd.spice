@@ -41,7 +41,7 @@
 * plate B at VSS (down: S4 on, S1 holding A at VDD). The lagging side's wide edge turns its supply
 * switch off before the leading side's narrow edge, so each side's break-before-make margin is
 * also a dead zone of the phase detector: inside it a plate of Cp floats and the net charge is
-* small and not monotonic in the offset. The margins are set to about one fast gate (18 to 26 ps
+* small and not monotonic in the offset. The margins are set below one fast gate (10 to 15 ps
 * at the 50 % points) with 20 to 65 ps edges (DNB's late rise, which only turns S2 back on,
 * takes 75 to 115 ps). See the design note on the pump's dead zone.
 *
@@ -59,11 +59,14 @@
 *     the reset gate (about 6 fF with wires); PQ is the reset edge that ends the pulse.
 *   Phase inverter (XPI/XNI) 1.68/0.84: qi must rise no later than w so the pair's margin is one
 *     NAND delay.
-*   Pair: w-NAND 0.84 (n and p); n-NAND nfets 1.5, pfets 0.84: the n-NAND's fall after w rises
-*     sets the start margin (wide edge to narrow edge). 1.5 um gives 18 to 26 ps at the 50 % points
-*     over tt/ss/ff, just enough that no pump switch pair has both |Vgs| above 0.45 V at once;
-*     2.0 um gave 10 to 15 ps and 8 to 12 ps less static phase error, but S1 and S3 (S2 and S4)
-*     were both past 0.45 V for 2 to 9 ps (tt to ss).
+*   Pair: w-NAND 0.84 (n and p); n-NAND nfets 2.0, pfets 0.84: the n-NAND's fall after w rises
+*     sets the start margin (wide edge to narrow edge), which is also the width of the pump's dead
+*     zone on each side. 2.0 um gives 10 to 15 ps at the 50 % points over tt/ss/ff; S1 and S3 (S2
+*     and S4) then both have their gate drive past 0.45 V for 2 to 9 ps (tt to ss), a weak overlap,
+*     the same on both sides, through two switches in series. 1.5 um gave 18 to 26 ps and no overlap past 0.45 V, but the wider dead zone let the
+*     loop creep towards lock with almost no restoring force: the loop bench at ff ended 35.5 ps
+*     wide over its last 50 cycles (not locked) with 1.5 um and 8.0 ps (locked) with 2.0 um, and
+*     the static phase error at tt fell from 42.5 / 38.1 / 42.9 to 33.7 / 29.9 / 34.9 ps.
 *   Up buffers: first stage w path 0.42/0.64 (slow, delays UP to shrink the up margin), n path
 *     0.64/1.28; output inverters 0.64/1.28 (edges 21 to 44 ps 10-90 % at the pins over tt/ss/ff).
 *   Down outputs: DNB inverter 0.42/0.42 with L = 0.2 (slow, delays DNB to shrink the down
@@ -81,7 +84,8 @@
 *   Wire loads: 1 fF on qb, Y, w, n of each side, 2 fF on rst (it runs to both flops), 0.5 fF on
 *     the others (internal stack nodes included).
 *
-* Measured, schematic. Timing: scratch deck of pll_pfd driving pll_cp, VCTRL held at 0.9 V by a
+* Measured, schematic. Timing (with the earlier 1.5 um pair nfets; the 2.0 um pair moves the
+* narrow edges UPBv and DN^ about 8 ps earlier, giving the 10 to 15 ps margins above): scratch deck of pll_pfd driving pll_cp, VCTRL held at 0.9 V by a
 * source, REF and FB equal 50 MHz pulses through 1 kohm with 150 ps edges, 1 fF wire on each gate
 * line; 50 % points in ps after the start of the REF source edge, one cycle after EN rose:
 *                 UP^   UPBv  DNBv  DN^  | UPB^  DNv   UPv   DNB^  (ps)
@@ -101,8 +105,12 @@
 *   16.9 uW ss, 19.8 uW ff. EN low (tt, operating point, REF and FB held low or high): UP = DN = 0,
 *   UPB = DNB = VDD, supply current 2.6 nA.
 *
-* pfdcp bench (benches/pfdcp.py, schematic; spe_ps / spe_signed_ps / gain_up_ua / gain_dn_ua; one
-* rising zero crossing in every run):
+* pfdcp bench (benches/pfdcp.py run with the scratch tt header, schematic; spe_ps /
+* spe_signed_ps / gain_up_ua / gain_dn_ua; one rising zero crossing in every run):
+*   this cell (2.0 um pair), tt 25 C:
+*              vc 0.3: 33.7 / -33.7 / 37.3 / 20.5   0.9: 29.9 / +29.9 / 32.2 / 40.4
+*              vc 1.5: 34.9 / +34.9 / 28.4 / 41.8
+*   the earlier 1.5 um pair (the rest of this table; the sign-off table has this cell's figures):
 *   tt 25 C    vc 0.3: 42.5 / -42.5 / 33.1 / 18.0   0.9: 38.1 / +38.1 / 28.5 / 36.1
 *              vc 1.5: 42.9 / +42.9 / 25.1 / 37.4
 *   tt -40 C   vc 0.3: 35.6 / -35.6   0.9: 45.1 / +45.1   1.5: 47.8 / +47.8
@@ -118,8 +126,8 @@
 *   the specification's limit is 150 ps. The other 22 samples and 0.9/1.5 V were not run there.
 *   The zero-charge offset sits at an edge of the detector's dead zone (the net charge there is
 *   the pump's small residue, of either sign): a direct sweep of the offset in 5 ps steps (ss,
-*   0.3 V) put the zero at -56.5 ps, as the bench did. Static phase errors below about 30 ps need
-*   a smaller break-before-make margin than the one chosen here (see the pair sizes above).
+*   0.3 V) put the zero at -56.5 ps, as the bench did (1.5 um pair). Static phase errors well
+*   below 30 ps need a still smaller margin, which means a real overlap of the switch pairs.
 *
 
 .subckt pll_pfd REF FB EN UP UPB DN DNB VDD VSS
@@ -139,8 +147,8 @@ XNWUa wU qbU mwU VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XNWUb mwU nU VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPBUa nU qiU VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPBUb nU wU VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNBUa nU qiU mnU VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XNBUb mnU wU VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNBUa nU qiU mnU VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNBUb mnU wU VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- up drivers: UP = INV(INV(wU)), UPB = INV(INV(nU))
 XPOW1U wbU wU VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XNOW1U wbU wU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -169,8 +177,8 @@ XNWDa wD qtD mwD VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XNWDb mwD nD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPBDa nD qiD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPBDb nD wD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNBDa nD qiD mnD VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XNBDb mnD wD VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNBDa nD qiD mnD VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNBDb mnD wD VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- down drivers: DNB = INV(wD), DN = INV(nD)
 XPOWD DNB wD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNOWD DNB wD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

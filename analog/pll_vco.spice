@@ -6,8 +6,9 @@
 *   Bias (switched off by EN):
 *     VDD -- MPSW (gate ENB) -- psw -- MPD (diode, gate = drain = PB) -- PB
 *     PB -- XRF (fixed part) -- nrf -- MNSW (gate EN) -- VSS
-*     psw -- XRVP -- nvp -- MVP (pfet, gate VCTRL) -- PB       (adds current as VCTRL falls, so
-*                                                              the diode current rises with VCTRL)
+*     psw -- XRVP -- nvp -- MVP (pfet, gate VCTRL) -- PB       (feeds part of XRF's current as
+*                                                              VCTRL falls, so the diode's own
+*                                                              current rises with VCTRL)
 *     PB drives MPM (pfet mirror) -- NB (MND diode) -- nsw -- MNSW2 (gate EN) -- VSS
 *     EN low: MPBD pulls PB to VSS and MNBU pulls NB to VDD (starvers fully on, no bias current),
 *     MAUP pulls A to VDD and MEN1 opens stage 1's pull-down: the ring stands still at full
@@ -58,19 +59,20 @@
 *     for the bank or for the 0.45..0.8 speed of an extracted ring. With 0.15 um inverters and
 *     0.3 um starvers the same ring ran at 1.73 to 2.27 GHz. Speed does not allow L = 0.3 here.
 *     The pfet is twice the nfet (the kit's pfet gives about a quarter of the nfet's current a um).
-*     The widths (3x the smallest useful stage) put the node capacitance (about 25 fF) near the
-*     bank's total, so the kit's smallest MIM (the bank's unit) is a few % step, not 10 %.
+*     The widths (3x a first 1/2 draft) make the ring's own node capacitance large enough that a
+*     bank unit of 3.9 fF (near the kit's smallest MIM) is a step of 2 to 9 % in frequency
+*     between adjacent codes (largest where B2 takes over from B1 + B0).
 *   Starvers MSP 12/0.3 and MSN 5/0.3: L = 0.3 um (twice the minimum) for flicker, since these set
 *     the stage current. They are about twice as strong as the inverter device they feed, so the
-*     ring is lightly starved: at 0.3 V they are biased at |VGS| = 1.39 V (pfet, PB = 0.41..0.44 V)
-*     and 0.93 V (nfet, NB), well above threshold, and the fixed part (PB, NB) carries most of the
+*     ring is lightly starved: they are biased at |VGS| = 1.36..1.39 V (pfet, PB = 0.41..0.44 V at
+*     tt) and 0.93..0.94 V (nfet, NB), well above threshold, and the fixed part (PB, NB) carries most of the
 *     stage current at every VCTRL.
 *   MSV 0.9/0.3 (gate VCTRL, in parallel with MSN): the control part. Off below about 0.5 V, it
-*     adds pull-down current up to 1.5 V; its width sets Kvco (about 220 to 590 MHz/V at tt over the
-*     bands, see below). With this part alone the frequency would be flat from 0.3 to 0.6 V.
+*     adds pull-down current up to 1.5 V; its width sets Kvco (see below). With this part alone
+*     the frequency would be flat from 0.3 to 0.6 V.
 *   MVP 2/0.5 with XRVP (res_high_po 0.35 x 20 um): the low-range control part. MVP's current
-*     (8.6 uA at 0.3 V, 2.4 uA at 0.6 V, 0.1 uA at 0.9 V, tt) is taken from the PB diode's
-*     supply side, so the diode current (30.6, 34.8, 36.4 uA) and with it both starvers' current
+*     (8.6 uA at 0.3 V, 2.4 uA at 0.6 V, 0.1 uA at 0.9 V, tt) feeds part of XRF's current from
+*     the supply directly, so the diode current (30.6, 34.8, 36.4 uA) and with it both starvers' current
 *     rise with VCTRL where MSV is still off: every band is monotonic from 0.3 V.
 *   MPD 2/0.3 (PB diode) with XRF (res_high_po 0.35 x 10 um, about 11 kohm): the fixed reference,
 *     36.5 uA at tt; MSP is 6x MPD. MPM 1/0.3 and MND 1/0.3 mirror it to NB (about 18 uA), MSN is
@@ -86,15 +88,72 @@
 *     the fastest band at 2.0 GHz at tt (1.5 V). Switches 0.3 um of nfet per unit (0.42 minimum):
 *     on-resistance times capacitance about 10 ps; small switches keep the off-state load (the
 *     switch junction plus 0.5 fF of wire in series with the MIM) low.
-*   Output stage: o1 0.84/0.84 loads B with about 2 fF; OUT (1/2) drives the divider's first
-*     CKIN, the buffer's NAND and 5 fF of wire (about 25 fF) with edges of about 50 ps.
+*   Output stage: o1 0.84/0.84 (small, so B carries little extra load; its nfet as wide as its
+*     pfet puts its threshold below the ring's); OUT 1/2 drives the divider's first CKIN, the
+*     buffer's NAND and 5 fF of wire.
 *
 * Estimated wire loads: 2 fF on the ring nodes, PB and NB (they run across the three stages),
 *   1 fF on ENB, o1 and OUT's local part, 0.5 fF on short local nets and on each bank plate.
 *
 * Measured (schematic, junction areas and estimated wire loads included; ring bench, with its
 * real loads: pll_div at N = 20, pll_outbuf with pll_bias, 5 fF wire, 40 fF on OUTP and OUTN)
-*   (to follow)
+*   corner          coverage  overlap  f(code 0, 1.5 V)  f(code 31, 0.3 V)  Kvco at 0.9 V     start  VCO power   bench
+*                   margin    min      (fastest)         (slowest)          over the bands    after  near 1 GHz  run time
+*                                                                                             EN
+*   tt 1.8V 25C      16.6 %    79.8 %    2052 MHz           502 MHz          221.. 593 MHz/V  0.47 ns 0.50 mW    3 min 36 s
+*   ss 1.71V 85C     12.7 %    74.2 %    1630 MHz           390 MHz          143.. 399 MHz/V  0.61 ns 0.42 mW    3 min 22 s
+*   ff 1.89V -40C    16.2 %    83.4 %    2683 MHz           670 MHz          341.. 874 MHz/V  0.36 ns 0.69 mW    4 min 57 s
+*   (coverage margin: pllmeas.coverage_margin_pct, targets 800..1100 MHz in 50 MHz steps; overlap:
+*   pllmeas.overlap_min_pct over adjacent codes; start: latest first OUT edge after EN rises;
+*   every band monotonic in VCTRL at every corner: nonmonotonic_bands = 0 (tt), 0 (ss), 0 (ff))
+*   EN low (operating point, code 0, 0.3 V): OUT below 1 uV and oscillator supply current 0.16 uA (tt), 0.16 uA (ss), 0.17 uA (ff).
+*   VCO power: the cell's own supply at the bench point nearest 1 GHz (tt: code 8, 0.3 V, 1004 MHz;
+*   ss: code 5, 0.6 V, 999 MHz; ff: code 20, 0.9 V, 998 MHz), OUT driving the loads; bias included.
+*   Tuning at tt, MHz at VCTRL = 0.3 / 0.9 / 1.5 V and Kvco (slope 0.6..1.2 V), MHz/V:
+*     code  0:  1439 /  1643 /  2052, Kvco 593;   code  1:  1368 /  1564 /  1959, Kvco 570
+*     code  2:  1319 /  1511 /  1890, Kvco 553;   code  3:  1251 /  1436 /  1803, Kvco 532
+*     code  4:  1200 /  1377 /  1720, Kvco 505;   code  5:  1137 /  1307 /  1638, Kvco 484
+*     code  6:  1093 /  1259 /  1580, Kvco 473;   code  7:  1038 /  1196 /  1507, Kvco 453
+*     code  8:  1004 /  1156 /  1456, Kvco 433;   code  9:   972 /  1118 /  1407, Kvco 418
+*     code 10:   950 /  1094 /  1376, Kvco 408;   code 11:   916 /  1056 /  1329, Kvco 395
+*     code 12:   838 /   968 /  1224, Kvco 370;   code 13:   812 /   938 /  1187, Kvco 358
+*     code 14:   790 /   914 /  1155, Kvco 350;   code 15:   766 /   885 /  1120, Kvco 339
+*     code 16:   732 /   846 /  1069, Kvco 322;   code 17:   711 /   822 /  1039, Kvco 313
+*     code 18:   693 /   802 /  1014, Kvco 306;   code 19:   674 /   780 /   986, Kvco 298
+*     code 20:   661 /   764 /   963, Kvco 289;   code 21:   642 /   742 /   936, Kvco 281
+*     code 22:   626 /   725 /   915, Kvco 276;   code 23:   609 /   705 /   890, Kvco 268
+*     code 24:   589 /   681 /   861, Kvco 260;   code 25:   576 /   666 /   843, Kvco 254
+*     code 26:   565 /   654 /   827, Kvco 249;   code 27:   553 /   640 /   809, Kvco 244
+*     code 28:   534 /   618 /   780, Kvco 235;   code 29:   523 /   605 /   764, Kvco 230
+*     code 30:   513 /   594 /   750, Kvco 226;   code 31:   502 /   581 /   734, Kvco 221
+*   ss: code 0 1224..1630 MHz, code 15 610..840 MHz, code 16 586..806 MHz, code 31 390..538 MHz (0.3..1.5 V)
+*   ff: code 0 1749..2683 MHz, code 15 996..1549 MHz, code 16 945..1469 MHz, code 31 670..1037 MHz (0.3..1.5 V)
+*   Start-up from the EN-high DC operating point (the loop bench's start), scratch deck with the
+*   ring bench's loads, EN a DC source, 20 ps maximum step, .option gshunt=1e-10; time of the first
+*   rising crossing of VDD/2 at OUT, ns, at VCTRL 0.3 / 1.5 V:
+*     tt: code 31  8.7 / 7.5,  code 16  6.9 / 5.2,  code 0  3.4 / 2.6
+*     ss: code 31 12.3 / 11.6, code 16  9.0 / 7.6,  code 0  4.3 / 3.2
+*     ff: code 31  6.9 / 5.7,  code 16  5.5 / 4.1,  code 0  2.8 / 2.3
+*   The ring grows from the operating point's numerical residue (about 1e-13 V on A at tt, code
+*   31), by about 10x a ns, so this is about 4 to 5 periods of the band, not "a few ns" at the slow
+*   bands; an earlier draft's bench, which started every point from that operating point, once saw
+*   a point (code 19, 0.6 V, tt) not start within 40 ns. Started by EN (the ring bench) it runs
+*   within 0.6 ns at every code and corner.
+*   Frequencies of runs started by EN and from the operating point agree within 0.3 % (tt, code 31,
+*   0.3 V: 502.8 and 502.4 MHz; scratch run and ring bench).
+*
+* Range left for an extracted ring (arithmetic on the ring bench's schematic figures above: an
+* extracted ring runs at a fraction k = 0.45..0.8 of the schematic's speed, and a uniform k scales
+* every band alike, so the overlap between bands is kept and only the ends move):
+*   The top target, 1100 MHz (N = 22), needs the fastest band at 1.5 V to reach it: 2052 MHz * k at
+*   tt, 1630 MHz * k at ss, 2683 MHz * k at ff. It is covered down to k = 0.54 at tt, 0.67 at ss and
+*   0.41 at ff. The bottom target, 800 MHz, stays covered at every k, since the slowest band at
+*   0.3 V (502, 390, 670 MHz) only moves down.
+*   So an extracted ring at 0.8 of the schematic leaves room at every corner (tt top 1642 MHz,
+*   ss 1304 MHz); at 0.55 only tt (1129 MHz) and ff hold N = 22, and at 0.45 none but ff
+*   (1207 MHz) does: tt would reach 923 MHz (N <= 18) and ss 734 MHz (no N). A drawn ring that
+*   comes out near 0.45 needs a faster ring (fewer or smaller bank units, or a smaller stage) before
+*   the bank's range is enough; the drawn block's extracted ring bench will tell.
 *
 .subckt pll_vco VCTRL B4 B3 B2 B1 B0 EN OUT VDD VSS
 * enable inverter

@@ -47,7 +47,8 @@ PERIOD = 1 / F_REF
 EDGE = 150e-12
 N = 20                   # divider N = 16 + P: P = 4
 STEP = 0.5e-9            # reference phase step at the release: the reference leads by this much
-CYCLES = 120             # reference cycles of the main run after the release
+CYCLES = 200             # reference cycles of the main run after the release: settling took up to
+                         # 2.4 us (tt, ss) and lock is judged over the last 50 cycles (1 us)
 HOLD = 50                # cycles over which lock, spur, duty and power are judged
 BAND = 20e-12            # lock band (max - min of the phase error)
 SEARCH_NS = 40           # length of one band-search transient

@@ -1,10 +1,10 @@
 """ring bench: the oscillator's tuning curves, every band at 0.3 to 1.5 V control, with its real loads.
 
-pll_vco runs with EN high (after a start edge, below), the band code B4..B0 and the control voltage VCTRL from sources (the bench
-holds the control voltage, as the loop filter does). OUT drives its real next stages: pll_div (four
+pll_vco runs with EN high (after a start edge, below), the band code B4..B0 and the control voltage
+VCTRL from sources (the bench holds the control voltage, as the loop filter does). OUT drives its real next stages: pll_div (four
 pll_div23 cells, set to P = 4, N = 20), pll_outbuf with its tail bias from pll_bias, and a 5 fF wire;
-OUTP and OUTN each drive the serializer's 40 fF. The oscillator has its own supply source, so its
-current is measured apart from the loads'.
+OUTP and OUTN each drive the serializer's 40 fF. The oscillator, the divider, the buffer and the bias
+each have their own supply source, so each block's current is measured apart.
 
 One ngspice process runs a .control loop over all 32 codes and VCTRL in {0.3, 0.6, 0.9, 1.2, 1.5} V:
 for each point it alters the sources and runs a transient. EN comes from a source that is low for
@@ -16,21 +16,21 @@ nanosecond with EN low sets every node before the ring starts. The EN-low state 
 by an operating point at the start (code 0, VCTRL 0.3 V): OUT and the oscillator's supply current.
 The codes go from the slowest (31) to the fastest (0) and VCTRL upwards, so every point is at least
 as fast as the one before it (each code starts from the previous code's 0.3 V frequency, its slowest):
-the maximum time step, 1/(50 f) of the previous point's frequency f, gives at most 50 steps a cycle, and the run length, 1.2 ns plus 14 periods of that f, holds the
-start and the measured cycles. The frequency is 5 / (t10 - t5), from the 5th to the 10th rising
+the maximum time step, 1/(50 f) of the previous point's frequency f, gives at most 50 steps a cycle,
+and the run length, 1.2 ns plus 14 periods of that f, holds the start and the measured cycles. The frequency is 5 / (t10 - t5), from the 5th to the 10th rising
 crossing of VDD/2 at OUT after EN rises: the oscillator's bias (PB, NB) settles within about four
 cycles of EN rising (to 0.1 % of the final frequency at code 31, 0.3 V and code 0, 1.5 V at tt).
 The slowest point (code 31, 0.3 V) is run once more before the loop as a probe, from a guess of
 300 MHz (slower than any band at any corner), so that its measured run also gets 50 steps a cycle
-(from the guess alone it got 22 at ff and read 2 % low). ngspice echoes "FREQ code vc f_hz t_start_s i_vdd_a" for each point; a missing,
-repeated or garbled point, or a failed measure (a band that does not oscillate), raises BenchError.
+(from the guess alone it got 22 at ff and read 2 % low). ngspice echoes
+"FREQ code vc f_hz t_start_s i_vco_a i_div_a i_buf_a i_bias_a" for each point; a missing, repeated or garbled point, or a
+failed measure (a band that does not oscillate), raises BenchError. For the one operating point,
+.option itl1=1000 gminsteps=0 lets ngspice go from its direct solution straight to source
+stepping, which converged at every corner.
 
 Start-up from the EN-high operating point (the loop bench's start) is not checked here: the ring
 grows from that point's numerical residue, so its start-up time is a property of the run as much as
 of the circuit; the cell's header gives what was measured.
-
-For that one operating point, .option itl1=1000 gminsteps=0 lets ngspice go from its direct
-solution straight to source stepping, which converges at every corner.
 
 Prints (ring bench, transistors; frequencies of OUT):
   coverage_margin_pct   pllmeas.coverage_margin_pct over the 32 bands (f(0.3 V), f(1.5 V)) and the
@@ -44,6 +44,11 @@ Prints (ring bench, transistors; frequencies of OUT):
   off_out_v             OUT with EN low (operating point)
   vco_power_mw_1ghz     the oscillator cell's own supply power at the point nearest 1 GHz
                         (mean over the 5 measured cycles)
+  div_power_mw_1ghz, bias_power_mw_1ghz
+                        the same for the divider (N = 20) and the bias block: each load has its own
+                        supply source. The output buffer's is not printed: its duty-correction loop
+                        takes about 0.25 us to settle, far longer than these runs, so its current
+                        here is not its steady one (the loop bench's total includes it in lock)
 and writes tuning.csv (code, vc, f_hz) into $SIGNOFF_DIR.
 """
 
@@ -81,6 +86,9 @@ def deck(env):
 .option itl1=1000 gminsteps=0
 VDD vdd 0 {vdd}
 VDDV vddv 0 {vdd}
+VDDD vddd 0 {vdd}
+VDDB vddb 0 {vdd}
+VDDI vddi 0 {vdd}
 VEN en 0 pwl(0 0 {EN_RISE} 0 {EN_END} {vdd})
 VVC vc 0 0.3
 VB4 b4 0 0
@@ -90,9 +98,9 @@ VB1 b1 0 0
 VB0 b0 0 0
 {pset}
 Xvco vc b4 b3 b2 b1 b0 en out vddv 0 pll_vco
-Xdiv out p3 p2 p1 p0 fb vdd 0 pll_div
-Xbias en vpre vbn vdd 0 pll_bias
-Xbuf out en vbn outp outn vdd 0 pll_outbuf
+Xdiv out p3 p2 p1 p0 fb vddd 0 pll_div
+Xbias en vpre vbn vddi 0 pll_bias
+Xbuf out en vbn outp outn vddb 0 pll_outbuf
 Cw_out out 0 {C_WIRE}
 Cser_p outp 0 {C_SER}
 Cser_n outn 0 {C_SER}
@@ -106,7 +114,7 @@ op
 let voff = v(out)
 let ioff = i(vddv)
 echo "OFF $&voff $&ioff"
-save v(out) i(vddv)
+save v(out) i(vddv) i(vddd) i(vddb) i(vddi)
 alter vb4 dc = $&vdd
 alter vb3 dc = $&vdd
 alter vb2 dc = $&vdd
@@ -141,8 +149,11 @@ foreach code {codes}
     meas tran ta when v(out)=$&vth rise={RISE_A} td={EN_RISE:g}
     meas tran tb when v(out)=$&vth rise={RISE_B} td={EN_RISE:g}
     meas tran iav avg i(vddv) from=ta to=tb
+    meas tran idv avg i(vddd) from=ta to=tb
+    meas tran ibf avg i(vddb) from=ta to=tb
+    meas tran ibs avg i(vddi) from=ta to=tb
     let f = {RISE_B - RISE_A}/(tb - ta)
-    echo "FREQ $code $vcv $&f $&tst $&iav"
+    echo "FREQ $code $vcv $&f $&tst $&iav $&idv $&ibf $&ibs"
     let fprev = f
     let fcode = (fcode + f - abs(fcode - f))/2
   end
@@ -160,15 +171,15 @@ def main():
     rows = spicerun.values(text, "FREQ")
     table = {}
     for row in rows:
-        if len(row) != 5:
+        if len(row) != 8:
             raise spicerun.BenchError(f"FREQ line with {len(row)} fields: {row}")
-        code, vc, f, t_start, i_vdd = row
+        code, vc, f, t_start, i_vdd, i_div, i_buf, i_bias = row
         key = (int(round(code)), round(vc, 3))
         if key in table:
             raise spicerun.BenchError(f"point code {key[0]} vc {key[1]} reported twice")
         if not (all(math.isfinite(x) for x in row) and f > 0):
             raise spicerun.BenchError(f"bad figures for code {key[0]} vc {key[1]}: {row}")
-        table[key] = (f, t_start - EN_RISE, i_vdd)
+        table[key] = (f, t_start - EN_RISE, i_vdd, i_div, i_buf, i_bias)
     missing = [(c, v) for c in CODES for v in VCS if (c, round(v, 3)) not in table]
     if missing:
         raise spicerun.BenchError(f"{len(missing)} points missing, first: code {missing[0][0]} "
@@ -187,6 +198,7 @@ def main():
     kv = {c: float(pllmeas.kvco(VCS, curves[c])[mid]) for c in CODES}
     near = min(table, key=lambda k: abs(table[k][0] - 1e9))
     power = -table[near][2] * env["vdd"]
+    p_div, p_bias = (-table[near][k] * env["vdd"] for k in (3, 5))
     startup = max(row[1] for row in table.values())
     off = spicerun.values(text, "OFF")
     if len(off) != 1 or len(off[0]) != 2:
@@ -210,6 +222,8 @@ def main():
     print(f"off_current_ua = {off_current * 1e6:.4f}")
     print(f"off_out_v = {off_out:.4f}")
     print(f"vco_power_mw_1ghz = {power * 1e3:.4f}")
+    print(f"div_power_mw_1ghz = {p_div * 1e3:.4f}")
+    print(f"bias_power_mw_1ghz = {p_bias * 1e3:.4f}")
     print(f"vco_power_point = code {near[0]} vc {near[1]:g} f {table[near][0] / 1e6:.1f} MHz",
           file=sys.stderr)
 

@@ -42,7 +42,7 @@ def tuning(corner="tt"):
     fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=100)
     for code in sorted(set(data["code"].astype(int))):
         rows = data[data["code"].astype(int) == code]
-        ax.plot(rows["vctrl"], rows["f_hz"] / 1e9, color=plt.cm.viridis(code / 31), lw=1)
+        ax.plot(rows["vc"], rows["f_hz"] / 1e9, color=plt.cm.viridis(code / 31), lw=1)
     for n in range(16, 23):
         ax.axhline(n * 0.05, color="0.6", lw=0.5, ls=":")
     ax.set_xlabel("VCTRL (V)")

@@ -36,6 +36,11 @@ On a fresh machine of this project's kind (ngspice, the SKY130 kit under `$PDK_R
     make loop     # the main job: the whole transistor loop at the typical corner, printing its figures
     make test     # the tests: unit tests, the whole sign-off run, then the list of open items
 
+`make loop` takes about 16 minutes on one core; `make test` about 25 minutes on 8 (its benches run in
+parallel). `make ring` and `make pfdcp` run one bench at the typical corner, `make standins` the loop
+on the behavioural stand-ins, `make plots` and `make table` remake the plots and the table below from
+the last runs.
+
 Both first run `scripts/setup.sh`, which installs the Python packages they use (numpy, pytest,
 matplotlib). `.ci/run` runs `make test`.
 
@@ -51,7 +56,7 @@ prints; `SIGNOFF FAIL` or `ERROR` fails CI.
 
 The benches (`benches/`) are plain ngspice decks written by small Python scripts that read the
 tool's model header and cell netlist; `benches/pllmeas.py` turns waveforms into figures and is
-tested by `tests/test_pllmeas.py`.
+tested by `tests/test_pllmeas.py`; the pfdcp bench's zero-charge search by `tests/test_pfdcp_search.py`.
 
 | bench | what it runs | figures |
 |---|---|---|
@@ -59,12 +64,49 @@ tested by `tests/test_pllmeas.py`.
 | pfdcp | pll_pfd + pll_cp into pll_lpf preset at vc | spe_ps (zero-charge offset, bounded search), pump gains |
 | loop | pll_core, every block transistors, preset band and VPRE, 0.5 ns reference step | locked, settle_us, spur_dbc, duty_pct, power_mw |
 
+## First-cut design figures
+
+The answers below come from the cells' headers, where each is worked out with the runs that made it
+(every figure is the schematic's, with junction areas and estimated wire loads; nothing is drawn).
+
+- **Pump gain and static phase error** (pll_cp header; pfdcp bench, tt, nominal devices): the
+  gain up / down is 37.3 / 20.5 uA at 0.3 V, 32.2 / 40.4 uA at 0.9 V and 28.4 / 41.8 uA at 1.5 V,
+  and the offset of zero net charge is -33.7, +29.9 and +34.9 ps. The up gain falls and the down
+  gain rises with the control voltage, as section 3.1 of the paper says, since the switch that
+  delivers the charge sees VDD - Vc (up) or Vc (down). Cp's plates trading equal charge in the
+  detector's reset overlap holds the error; what sets it is the detector's break-before-make
+  margin, which is also a small dead zone. The sign-off figures (30 mismatch samples, both
+  temperature ends) are in the table above.
+- **The stabilising zero and the phase margin** (pll_lpf header): the paper's zero 1/(R_S1 Cp) sits
+  at 40 to 100 MHz, above the reference. Eq. 26 gives 2.7 deg with b = Cp/CL = 0.1 as defined and
+  56.4 deg with b = CL/Cp = 10, which is what the paper's figure shows; for this filter
+  (b = 0.008) it gives 0.2 deg. The zero here is the filter's own resistor: R = 26.7 kohm with
+  C1 = 11.8 pF (0.51 MHz), C2 = 1.0 pF (pole at 6.5 MHz). The first cut's phase margin is 49 to
+  59 deg over the bands, N and pump gains, at a crossover of 0.75 to 4 MHz (continuous-time
+  arithmetic from the measured gains).
+- **Band range for an extracted ring** (pll_vco header; ring bench): the fastest band at 1.5 V is
+  2052 MHz at tt, 1630 at ss and 2683 at ff, so N = 22 stays covered for an extracted ring down to
+  0.54 of the schematic's speed at tt, 0.67 at ss and 0.41 at ff. At 0.8 every corner holds; at
+  0.45 only ff does.
+- **Power by block at tt, against 9 mW (6 mW stretch)**: the whole loop in lock draws 1.45 mW
+  (loop bench, `signoff sim signoff/metxpll.toml loop --corner tt`, every block transistors).
+  Apart, near 1 GHz (ring bench, `signoff sim signoff/metxpll.toml ring --corner tt`, each block on
+  its own supply source): oscillator 0.50 mW, divider 0.16 mW, bias 0.09 mW; phase detector
+  18 uW (its own scratch deck at 50 MHz, tt); the pump draws only Cp's recharge (a few uW). The
+  output buffer into 2 x 40 fF is the rest, about 0.7 mW: found by difference from the loop's total,
+  not measured on its own supply in lock.
+
 ## Where things are
 
-`analog/` cells, `benches/` bench scripts and the measurement module, `signoff/` the configuration,
-the locked limits and the open items, `tests/` unit tests (`cases/` inputs the project wrote,
-`fixtures/` files from elsewhere, `faults/` planted bugs), `docs/` the datasheet, plots and
-`notes/` of design failures (each with cause and fix), `scripts/` setup, plots and this page's table.
+`analog/` cells, `benches/` bench scripts, the measurement module and the behavioural stand-ins
+(`benches/standins.spice`, used only by `make standins` to close the loop before the transistor
+oscillator and detector existed), `signoff/` the configuration, the locked limits and the open items,
+`tests/` unit tests (`cases/` inputs the project wrote, `fixtures/` files from elsewhere, `faults/`
+planted bugs), `docs/` plots and `notes/` of design failures (each with cause and fix), `scripts/`
+setup, plots and this page's table.
 
 Not built yet, and listed in `signoff/pending`: the logic pll_ctrl, the real-number model and the
 jitter budget, the drawn pll_pfdcp, the OpenROAD flow, the four planted faults and the datasheet.
+
+Plots (schematic, from the runs they name in their captions; `make plots` remakes them from the
+last runs): `docs/plots/tuning_tt.png` (ring bench, tt) and `docs/plots/lock_tt.png` (loop bench, tt).

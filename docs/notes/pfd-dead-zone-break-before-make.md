@@ -45,9 +45,18 @@ Small and equal margins with sharp edges at the pump gates:
 The margin trades the dead zone against the break-before-make itself. With 2.0 um feedback
 nfets the margins were 10 to 15 ps at the 50 % points (tt/ss/ff) and the bench gave the figures
 just above, but S1 and S3 (S2 and S4) both had their gate drive past 0.45 V for 2 to 9 ps. The
-cell keeps 1.5 um: margins 18 to 26 ps, no overlap past 0.45 V at any corner, and static phase
+cell first kept 1.5 um: margins 18 to 26 ps, no overlap past 0.45 V at any corner, and static phase
 error 42.5 / 38.1 / 42.9 ps at tt (0.3 / 0.9 / 1.5 V), at most 56.5 ps over ss, ff, -40 and 85 C,
 and at most 55.9 ps over five mismatch seeds, one rising zero crossing in every run. What stays
 of the error is the dead zone's edge plus the pump's own residue (a few tenths of a fC a cycle,
 from the plates' parasitic capacitance while both transfer switches are on) over the gain. The
 bench was changed to follow the worst rising zero crossing if a round ever finds several.
+
+## Then: the dead zone slowed the loop
+With the 1.5 um pair the whole loop (loop bench, schematic, 120 reference cycles) locked at tt but
+not at ff: the phase error crept up to zero from below with almost no restoring force, then
+jumped to its lock point at +55 ps, and the last 50 cycles were 35.5 ps wide (limit 20 ps). With
+the 2.0 um pair (margins 10 to 15 ps, a weak overlap of 2 to 9 ps past 0.45 V, the same on both
+sides) the same ff run locked, 8.0 ps wide, and tt stayed locked (9.8 ps). The cell now has the
+2.0 um pair: tt static phase error 33.7 / 29.9 / 34.9 ps (0.3 / 0.9 / 1.5 V, pfdcp bench, scratch tt
+header).
