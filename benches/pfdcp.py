@@ -26,6 +26,13 @@ Prints, in ps and uA:
   gain_up_ua        pump gain on the lagging side: (Q(+100 ps) - Q(0)) / 100 ps, in uA
   gain_dn_ua        on the leading side: (Q(0) - Q(-100 ps)) / 100 ps (positive for a working pump)
   spe_crossings     most rising zero crossings seen in one round (1 for a clean characteristic)
+  step_retries      transients rerun with a smaller step limit (below)
+
+Each transient runs with a 40 ps step limit (the figures agreed with 10 ps to 0.001 ps). Trap's
+step control can stall at a source corner ("timestep too small": seen once in 108 sign-off runs,
+tt, vc = 1.5 V, mismatch sample 7, where 30, 20 and 10 ps all went through); a transient that
+stalls is run again with 20 ps, then 10 ps, and any other failure, or a stall at 10 ps, is an
+error (design note on the loop bench's time step).
 """
 
 import math
@@ -42,6 +49,7 @@ T0 = 10e-9          # first reference edge, s
 POINTS = (9, 7, 7)  # offsets a round: the first over +-BOUND, the later ones inside the last pair
 BOUND = 1e-9        # the search looks for the zero within +-BOUND
 PROBE = 100e-12     # offset at which the gains are read
+MAX_STEPS = ("40p", "20p", "10p")  # the transient's step limit, and the smaller ones it retries with
 
 
 def pwl(edges, vdd):
@@ -53,7 +61,7 @@ def pwl(edges, vdd):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def deck(env, vc, offsets):
+def deck(env, vc, offsets, max_step=MAX_STEPS[0]):
     vdd = env["vdd"]
     # The source edge starts at the listed time; its mid-swing is half an edge later for both clocks.
     ref = [T0 + k * PERIOD for k in range(len(offsets) + 1)]
@@ -84,7 +92,7 @@ Cw_dn dn 0 1f
 Cw_dnb dnb 0 1f
 .control
 set num_threads=1
-tran 2p {stop:.6e} 0 40p
+tran 2p {stop:.6e} 0 {max_step}
 {measures}
 quit
 .endc
@@ -123,6 +131,26 @@ def search(evaluate):
     return lo - ylo * (hi - lo) / (yhi - ylo), most
 
 
+RETRIES = []
+
+
+def run_with_retries(env, name, vc, offsets):
+    """One transient; if trap stalls ("timestep too small"), the same deck with the next smaller step.
+
+    Any other failure, or a stall at the smallest step, raises. Each retry is counted in RETRIES
+    and printed as step_retries.
+    """
+    for k, step in enumerate(MAX_STEPS):
+        try:
+            return spicerun.run(env, name if k == 0 else f"{name}_step{step}", deck(env, vc, offsets, step))
+        except spicerun.BenchError as error:
+            if "timestep too small" not in str(error).lower() or k == len(MAX_STEPS) - 1:
+                raise
+            RETRIES.append((name, step))
+            print(f"pfdcp: {name} stalled with a {step} step limit; rerun with {MAX_STEPS[k + 1]}",
+                  file=sys.stderr)
+
+
 def main():
     env = spicerun.environment()
     vc = os.environ.get("SIGNOFF_VC")
@@ -135,7 +163,7 @@ def main():
     def evaluate(offsets):
         new = [d for d in offsets if d not in known]
         if new:
-            text = spicerun.run(env, f"pfdcp_r{len(runs)}", deck(env, vc, new))
+            text = run_with_retries(env, f"pfdcp_r{len(runs)}", vc, new)
             rows = spicerun.values(text, "QCYC")
             if [int(row[0]) for row in rows] != list(range(len(new))):
                 raise spicerun.BenchError(f"expected {len(new)} charges, got {len(rows)}")
@@ -150,6 +178,7 @@ def main():
     print(f"gain_up_ua = {(q_up - q_0) / PROBE * 1e6:.3f}")
     print(f"gain_dn_ua = {(q_0 - q_dn) / PROBE * 1e6:.3f}")
     print(f"spe_crossings = {crossings}")
+    print(f"step_retries = {len(RETRIES)}")
 
 
 if __name__ == "__main__":

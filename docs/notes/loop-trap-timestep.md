@@ -18,3 +18,11 @@ not at fault: the same deck with a 10 ps step limit went through (scratch rerun 
 The loop bench's step limit is 10 ps (MAXSTEP in benches/loop.py): 100 steps a 1 GHz cycle,
 inside the kit notes' 50 steps a cycle for frequency. The whole tt run then took 10 minutes
 (`signoff sim signoff/metxpll.toml loop --corner tt`) and locked.
+
+## The same in the pfdcp bench
+The first whole sign-off run lost one of 108 pfdcp runs (tt, vc = 1.5 V, mismatch sample 7) to
+the same stall, with the bench's 40 ps step limit; that deck went through with 20 ps and with
+10 ps, with equal charges (-44.26 fC in its first cycle). A lower limit for every pfdcp run would
+double the bench's time, so the bench reruns a transient that stalls with 20 ps, then 10 ps, and
+prints step_retries; any other failure, or a stall at 10 ps, is still an error. Rerun through the
+bench with the sign-off tool's start-up file: one retry, spe_ps = 30.8.
