@@ -131,22 +131,17 @@ def search(evaluate):
     return lo - ylo * (hi - lo) / (yhi - ylo), most
 
 
-RETRIES = []
-
-
 def run_with_retries(env, name, vc, offsets):
-    """One transient; if trap stalls ("timestep too small"), the same deck with the next smaller step.
-
-    Any other failure, or a stall at the smallest step, raises. Each retry is counted in RETRIES
-    and printed as step_retries.
+    """(ngspice output, retries): one transient; if trap stalls ("timestep too small"), the same
+    deck with the next smaller step. Any other failure, or a stall at the smallest step, raises.
     """
     for k, step in enumerate(MAX_STEPS):
         try:
-            return spicerun.run(env, name if k == 0 else f"{name}_step{step}", deck(env, vc, offsets, step))
+            return spicerun.run(env, name if k == 0 else f"{name}_step{step}",
+                                deck(env, vc, offsets, step)), k
         except spicerun.BenchError as error:
             if "timestep too small" not in str(error).lower() or k == len(MAX_STEPS) - 1:
                 raise
-            RETRIES.append((name, step))
             print(f"pfdcp: {name} stalled with a {step} step limit; rerun with {MAX_STEPS[k + 1]}",
                   file=sys.stderr)
 
@@ -159,11 +154,13 @@ def main():
     vc = float(vc)
     known = {}          # offset -> charge, of this run only (the cycles are independent)
     runs = []
+    retries = []        # retries of each transient run
 
     def evaluate(offsets):
         new = [d for d in offsets if d not in known]
         if new:
-            text = run_with_retries(env, f"pfdcp_r{len(runs)}", vc, new)
+            text, retried = run_with_retries(env, f"pfdcp_r{len(runs)}", vc, new)
+            retries.append(retried)
             rows = spicerun.values(text, "QCYC")
             if [int(row[0]) for row in rows] != list(range(len(new))):
                 raise spicerun.BenchError(f"expected {len(new)} charges, got {len(rows)}")
@@ -178,7 +175,7 @@ def main():
     print(f"gain_up_ua = {(q_up - q_0) / PROBE * 1e6:.3f}")
     print(f"gain_dn_ua = {(q_0 - q_dn) / PROBE * 1e6:.3f}")
     print(f"spe_crossings = {crossings}")
-    print(f"step_retries = {len(RETRIES)}")
+    print(f"step_retries = {sum(retries)}")
 
 
 if __name__ == "__main__":

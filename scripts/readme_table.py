@@ -18,11 +18,10 @@ END = "<!-- /results -->"
 
 
 def verdict(report):
-    data = json.loads(report.read_text())
-    for key in ("verdict", "result", "status"):
-        if isinstance(data.get(key), str):
-            return data[key]
-    raise ValueError(f"{report} holds no verdict")
+    value = json.loads(report.read_text()).get("verdict")
+    if not isinstance(value, str):
+        raise ValueError(f"{report} holds no verdict")
+    return value
 
 
 def main():
