@@ -7,10 +7,13 @@ cd "$(dirname "$0")/.."
 out=build/standins
 mkdir -p "$out"
 : "${PDK_ROOT:?PDK_ROOT unset}"
+# The simulator options are the sign-off configuration's own ([spice] options).
+options=$(sed -n 's/^options = "\(.*\)"$/\1/p' signoff/metxpll.toml)
+[ -n "$options" ] || { echo "standin_loop: no [spice] options in signoff/metxpll.toml" >&2; exit 1; }
 cat > "$out/header.spice" <<EOD
 * typical corner, for the stand-in loop
 .lib "$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice" tt
-.option method=trap rshunt=1e9
+.option $options
 .temp 25
 EOD
 cat analog/pll_cp.spice analog/pll_lpf.spice analog/pll_div23.spice analog/pll_bias.spice \
