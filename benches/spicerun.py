@@ -10,6 +10,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -67,6 +68,24 @@ def run(env, name, deck):
     if bad:
         raise BenchError(f"ngspice on {path.name}: {bad.group(0).strip()}; see {log}")
     return text
+
+
+def run_stepped(env, name, make_deck, steps):
+    """(ngspice output, retries): run make_deck(steps[0]); where trap's step control stalls
+    ("timestep too small", seen at a source corner with a 20 or 40 ps step limit), run
+    make_deck(next step) under NAME_stepSTEP, and so on. Any other failure, or a stall at the last
+    step, raises BenchError. Every bench that runs a long transient calls this.
+    """
+    if not steps:
+        raise BenchError("run_stepped: no step limits given")
+    for k, step in enumerate(steps):
+        try:
+            return run(env, name if k == 0 else f"{name}_step{step}", make_deck(step)), k
+        except BenchError as error:
+            if "timestep too small" not in str(error).lower() or k == len(steps) - 1:
+                raise
+            print(f"{name}: stalled with a {step} step limit; rerun with {steps[k + 1]}",
+                  file=sys.stderr)
 
 
 def values(text, prefix):
