@@ -6,5 +6,5 @@ need() { command -v "$1" >/dev/null 2>&1 || { echo "setup: $1 is not on this mac
 need ngspice
 need signoff
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "setup: PDK_ROOT does not hold sky130A" >&2; exit 1; }
-python3 -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
-python3 -c "import numpy, pytest, matplotlib"
+python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+python3 -c "import numpy, scipy, pytest, matplotlib"

@@ -66,7 +66,7 @@ parallel). `make ring` and `make pfdcp` run one bench at the typical corner, `ma
 on the behavioural stand-ins, `make plots` and `make table` remake the plots and the table below from
 the last runs.
 
-Both first run `scripts/setup.sh`, which installs the Python packages they use (numpy, pytest,
+Both first run `scripts/setup.sh`, which installs the Python packages they use (numpy, scipy, pytest,
 matplotlib). `.ci/run` runs `make test`.
 
 ## Sign-off
