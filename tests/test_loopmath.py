@@ -29,8 +29,8 @@ def test_filter_z_limits():
 
 def test_crossover_known_answer_without_delay_or_pole():
     # With C2 -> tiny and fref -> huge the loop is Icp Kvco R (1 + 1/(s R C1)) / (N s): far above
-    # the zero |G| = Icp Kvco R / (N 2 pi f), so fc = Icp Kvco R / (2 pi N) and the margin is
-    # the phase margin is the zero's lead, atan(fc / fz).
+    # the zero |G| = Icp Kvco R / (N 2 pi f), so fc is near Icp Kvco R / (2 pi N), and the phase
+    # margin is the zero's lead, atan(fc / fz).
     icp, kvco, n = 30e-6, 400e6, 20
     fc, pm = loopmath.crossover_pm(icp, kvco, n, R, C1, 1e-18, 1e15)
     expect = icp * kvco * R / (2 * math.pi * n)
