@@ -1,0 +1,124 @@
+// pll_ctrl: the logic of metxpll, clocked at the 50 MHz reference.
+//
+// What it does
+//   Sets the oscillator band, the divider and the analog enables of pll_core, and reports lock.
+//   It is the top of four blocks, one a file:
+//     pll_ctrl_regs     the register block (8 addresses; the map is in its header)
+//     pll_ctrl_fbcount  feedback edge counter: Gray code in the fb_clk domain, two-flop
+//                       synchroniser into clk_ref, edges per reference cycle
+//     pll_ctrl_seq      start-up sequencer and binary band search with the VCTRL preset
+//                       (states, timing, calibration failure and the safe state in its header)
+//     pll_ctrl_lockdet  lock and loss-of-lock detector (thresholds from the registers)
+//   Modes (register 1, and the status output mode): 0 off (en low, pre low, locked low), 1 search
+//   (bias wait with preset, band search, track; a loss of lock restarts the search), 2 track
+//   (bias wait if it was off, then track with the present band), 3 hold band (the same with the
+//   band override register, no search).
+//   Safe state after a failed calibration: cal_fail high, en high, pre high (VCTRL parked at the
+//   preset), band at the code the search ended on, locked low; it holds until the mode register
+//   is written or a restart is commanded.
+//
+// Ports (blocks-and-ports of the specification, logic section)
+//   clk_ref        50 MHz reference, the clock of all but the feedback counter's first stage
+//   rst_n          asynchronous active-low reset; every register and output has its value in reset
+//   fb_clk         divided clock from pll_core (asynchronous until lock)
+//   cfg_addr[2:0], cfg_wdata[7:0], cfg_we, cfg_rdata[7:0]   register port (clk_ref domain)
+//   band[4:0]      oscillator band to pll_core (B4..B0), code 0 fastest
+//   p[3:0]         divider setting to pll_core (P3..P0), N = 16 + p, at most 6
+//   en             enable of the analog blocks
+//   pre            preset: ties VCTRL to VPRE
+//   locked         lock detector output
+//   lock_lost      sticky: lock was lost (cleared by a write of register 7, bit 0)
+//   cal_fail       calibration failed (cleared by a restart)
+//   mode[1:0]      the mode register
+//
+// Sizes: see each block's header; the top adds no state. All outputs come from flip-flops.
+module pll_ctrl (
+    input  logic       clk_ref,
+    input  logic       rst_n,
+    input  logic       fb_clk,
+    input  logic [2:0] cfg_addr,
+    input  logic [7:0] cfg_wdata,
+    input  logic       cfg_we,
+    output logic [7:0] cfg_rdata,
+    output logic [4:0] band,
+    output logic [3:0] p,
+    output logic       en,
+    output logic       pre,
+    output logic       locked,
+    output logic       lock_lost,
+    output logic       cal_fail,
+    output logic [1:0] mode
+);
+  localparam int GW = 6;
+
+  logic [GW-1:0] delta;
+  logic [4:0]    band_ovr;
+  logic [3:0]    lock_tol, unlock_tol, lock_cnt;
+  logic [7:0]    bias_wait;
+  logic          restart, clear_lost, det_en, unlock_pulse;
+  logic [2:0]    state;
+
+  pll_ctrl_regs u_regs (
+      .clk_ref     (clk_ref),
+      .rst_n       (rst_n),
+      .cfg_addr    (cfg_addr),
+      .cfg_wdata   (cfg_wdata),
+      .cfg_we      (cfg_we),
+      .cfg_rdata   (cfg_rdata),
+      .st_band     (band),
+      .st_locked   (locked),
+      .st_lock_lost(lock_lost),
+      .st_cal_fail (cal_fail),
+      .st_en       (en),
+      .st_pre      (pre),
+      .st_state    (state),
+      .p           (p),
+      .mode        (mode),
+      .band_ovr    (band_ovr),
+      .lock_tol    (lock_tol),
+      .unlock_tol  (unlock_tol),
+      .lock_cnt    (lock_cnt),
+      .bias_wait   (bias_wait),
+      .restart     (restart),
+      .clear_lost  (clear_lost)
+  );
+
+  pll_ctrl_fbcount #(.GW(GW)) u_fbcount (
+      .fb_clk (fb_clk),
+      .clk_ref(clk_ref),
+      .rst_n  (rst_n),
+      .delta  (delta)
+  );
+
+  pll_ctrl_seq #(.GW(GW)) u_seq (
+      .clk_ref     (clk_ref),
+      .rst_n       (rst_n),
+      .mode        (mode),
+      .restart     (restart),
+      .band_ovr    (band_ovr),
+      .bias_wait   (bias_wait),
+      .delta       (delta),
+      .locked      (locked),
+      .unlock_pulse(unlock_pulse),
+      .band        (band),
+      .en          (en),
+      .pre         (pre),
+      .cal_fail    (cal_fail),
+      .det_en      (det_en),
+      .state       (state)
+  );
+
+  pll_ctrl_lockdet #(.GW(GW), .LW(32)) u_lockdet (
+      .clk_ref     (clk_ref),
+      .rst_n       (rst_n),
+      .enable      (det_en),
+      .delta       (delta),
+      .lock_tol    (lock_tol),
+      .unlock_tol  (unlock_tol),
+      .lock_cnt    (lock_cnt),
+      .clear_lost  (clear_lost),
+      .locked      (locked),
+      .lock_lost   (lock_lost),
+      .unlock_pulse(unlock_pulse)
+  );
+endmodule

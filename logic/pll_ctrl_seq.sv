@@ -1,0 +1,270 @@
+// pll_ctrl_seq: start-up sequencer and binary band search of metxpll.
+//
+// What it does (states, 3-bit code as read back in register 7)
+//   0 OFF     en low, pre low, detector off. Mode off, and after reset (the mode register resets
+//             to off).
+//   1 BIAS    en high, pre high: the bias block starts and VPRE charges the loop filter to the
+//             preset through the preset switch. Lasts bias_wait x 16 reference cycles (register 5;
+//             reset value 13: 208 cycles = 4.16 us; the register keeps at least 7 = 112 cycles,
+//             2.24 us, above the 2 us floor). A register, not a localparam: the preset settles
+//             with the series resistance from VPRE to VCTRL times the filter's 12.8 pF, which the
+//             bias block sets and which will change; with the present figures (80 kohm) the
+//             preset is within 3 % of VPRE after 4 us. Then: search mode goes to the search, track
+//             and hold band modes go to TRACK.
+//   2 SETTLE  search step, part 1: the trial code is on band (pre stays high, VCTRL at the
+//             preset); SETTLE = 4 cycles pass, covering the three cycles the feedback count
+//             takes to cross the synchroniser and the ring's settling to the new code (ns).
+//   3 COUNT   search step, part 2: feedback edges are summed over W = 64 reference cycles.
+//   4 DECIDE  the trial bit is kept while the feedback is still at least as fast as the reference
+//             (count >= W), since a higher code is slower. Five steps, bit 4 down to bit 0, give
+//             the highest code whose oscillator, at the preset, still reaches N x f_ref: the loop
+//             then pulls VCTRL a little below the preset to lock. If no bit was kept, code 0 has
+//             not been measured yet and a sixth step measures it. Calibration fails (state FAIL)
+//             when code 0 is still slower than the target (count < W), or when the chosen code is
+//             faster than the target by more than PULL_MAX = 8 counts (12.5 %: a band at tt pulls
+//             down from the preset by 13.6 % at most, code 31 from 581 to 502 MHz at 0.3 V).
+//             Otherwise pre falls and the loop tracks.
+//   5 TRACK   en high, pre low, the lock detector runs. In search mode the loop must lock within
+//             LOCK_TIMEOUT = 512 cycles (10.24 us) or calibration fails; a loss of lock restarts
+//             at BIAS (preset again, then a new search): recovery. In track and hold band modes a
+//             loss of lock is only flagged (lock_lost) and the loop keeps its band. Hold band
+//             takes the band override register (live); track keeps the band it has.
+//   6 FAIL    the safe state: cal_fail high, en high, pre high (VCTRL parked at the preset, away
+//             from the rails), band at the code the search ended on (0 when code 0 was too slow,
+//             the chosen code when it was too fast), detector off, locked low. It stays until the
+//             mode register is written or a restart is commanded (register 7).
+//   A write of the mode register (restart pulse) restarts: off -> OFF; search -> BIAS; track or
+//   hold band -> TRACK if the loop is already enabled, else BIAS. Writing N in search mode
+//   restarts the search. cal_fail clears on a restart.
+//
+// Lock time with the reset values (reference cycles of 20 ns): bias wait 208 (4.16 us), search
+// 5 x (SETTLE + W + 1) = 345 (6.90 us), then the analog settling and 3 lock windows of 32 cycles
+// (1.92 us): 11.1 us to the release of the preset, and about 7 us of the 20 us bound left for the
+// loop to settle and the detector to see it.
+//
+// Ports
+//   clk_ref, rst_n       reference clock, asynchronous active-low reset
+//   mode[1:0]            0 off, 1 search, 2 track, 3 hold band (register 1)
+//   restart              one-cycle pulse from the register block
+//   band_ovr[4:0]        band override of hold band mode (register 2)
+//   bias_wait[7:0]       bias wait in units of 16 reference cycles (register 5)
+//   delta[5:0]           feedback edges in the previous reference cycle
+//   locked, unlock_pulse from the lock detector
+//   band[4:0], en, pre   to pll_core (registered)
+//   cal_fail             calibration failed (registered, sticky until a restart)
+//   det_en               runs the lock detector
+//   state[2:0]           the state code above
+//
+// Sizes
+//   W = 64: the count over the window resolves 1/64 = 1.6 % of frequency, under the smallest step
+//   between adjacent codes of the tuning curves (about 2 %). The window count has 12 bits:
+//   64 x 63 = 4032 < 4096 (delta carries at most 63 a cycle). The timer cnt has 12 bits: the bias
+//   wait reaches 255 x 16 = 4080 cycles, and the lock timeout 512.
+module pll_ctrl_seq #(
+    parameter int GW = 6
+) (
+    input  logic          clk_ref,
+    input  logic          rst_n,
+    input  logic [1:0]    mode,
+    input  logic          restart,
+    input  logic [4:0]    band_ovr,
+    input  logic [7:0]    bias_wait,
+    input  logic [GW-1:0] delta,
+    input  logic          locked,
+    input  logic          unlock_pulse,
+    output logic [4:0]    band,
+    output logic          en,
+    output logic          pre,
+    output logic          cal_fail,
+    output logic          det_en,
+    output logic [2:0]    state
+);
+  localparam logic [1:0] M_OFF = 2'd0, M_SEARCH = 2'd1, M_TRACK = 2'd2, M_HOLD = 2'd3;
+  localparam logic [2:0] S_OFF = 3'd0, S_BIAS = 3'd1, S_SETTLE = 3'd2, S_COUNT = 3'd3,
+                         S_DECIDE = 3'd4, S_TRACK = 3'd5, S_FAIL = 3'd6;
+  localparam int W            = 64;   // counting window of one search step, reference cycles
+  localparam int SETTLE       = 4;    // cycles after a band change before counting
+  localparam int PULL_MAX     = 8;    // counts (of W) a band may run fast at the preset
+  localparam int LOCK_TIMEOUT = 512;  // cycles in TRACK without lock before cal_fail (search)
+
+  logic [11:0] cnt;       // timer
+  logic [11:0] acc;       // feedback edges in the window
+  logic [11:0] acc_keep;  // count at the last kept trial code
+  logic [4:0]  trial;     // code under test
+  logic [4:0]  result;    // bits kept so far
+  logic [2:0]  bitidx;    // bit under test
+  logic        verify;    // measuring code 0 after no bit was kept
+  logic        armed;     // lock timeout running
+
+  logic        keep;
+  logic [4:0]  bitmask, new_result;
+  logic [11:0] acc_final;
+  assign keep       = (acc >= 12'(W));
+  assign bitmask    = 5'd1 << bitidx;
+  assign new_result = keep ? trial : result;
+  assign acc_final  = keep ? acc : acc_keep;
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      state    <= S_OFF;
+      cnt      <= '0;
+      acc      <= '0;
+      acc_keep <= '0;
+      trial    <= 5'd16;
+      result   <= '0;
+      bitidx   <= 3'd4;
+      verify   <= 1'b0;
+      armed    <= 1'b0;
+      band     <= 5'd16;
+      en       <= 1'b0;
+      pre      <= 1'b0;
+      cal_fail <= 1'b0;
+      det_en   <= 1'b0;
+    end else if (restart || (mode == M_OFF && state != S_OFF)) begin
+      cal_fail <= 1'b0;
+      cnt      <= '0;
+      det_en   <= 1'b0;
+      armed    <= 1'b0;
+      if (mode == M_OFF) begin
+        state <= S_OFF;
+        en    <= 1'b0;
+        pre   <= 1'b0;
+      end else if (mode == M_SEARCH || state == S_OFF) begin
+        state <= S_BIAS;
+        en    <= 1'b1;
+        pre   <= 1'b1;
+        if (mode == M_HOLD) band <= band_ovr;
+      end else begin
+        state  <= S_TRACK;
+        en     <= 1'b1;
+        pre    <= 1'b0;
+        det_en <= 1'b1;
+        if (mode == M_HOLD) band <= band_ovr;
+      end
+    end else begin
+      case (state)
+        S_OFF: begin
+          en     <= 1'b0;
+          pre    <= 1'b0;
+          det_en <= 1'b0;
+        end
+        S_BIAS: begin
+          en  <= 1'b1;
+          pre <= 1'b1;
+          if (mode == M_HOLD) band <= band_ovr;
+          if (cnt >= {bias_wait, 4'b0000} - 12'd1) begin
+            cnt <= '0;
+            if (mode == M_SEARCH) begin
+              state    <= S_SETTLE;
+              trial    <= 5'd16;
+              band     <= 5'd16;
+              result   <= '0;
+              bitidx   <= 3'd4;
+              verify   <= 1'b0;
+              acc_keep <= '0;
+            end else begin
+              state  <= S_TRACK;
+              pre    <= 1'b0;
+              det_en <= 1'b1;
+            end
+          end else begin
+            cnt <= cnt + 1'b1;
+          end
+        end
+        S_SETTLE: begin
+          band <= trial;
+          acc  <= '0;
+          if (cnt >= 12'(SETTLE - 1)) begin
+            cnt   <= '0;
+            state <= S_COUNT;
+          end else begin
+            cnt <= cnt + 1'b1;
+          end
+        end
+        S_COUNT: begin
+          acc <= acc + 12'(delta);
+          if (cnt >= 12'(W - 1)) begin
+            cnt   <= '0;
+            state <= S_DECIDE;
+          end else begin
+            cnt <= cnt + 1'b1;
+          end
+        end
+        S_DECIDE: begin
+          if (verify) begin
+            if (acc < 12'(W) || acc > 12'(W + PULL_MAX)) begin
+              state    <= S_FAIL;
+              cal_fail <= 1'b1;
+            end else begin
+              state  <= S_TRACK;
+              pre    <= 1'b0;
+              det_en <= 1'b1;
+              armed  <= 1'b1;
+            end
+          end else begin
+            result <= new_result;
+            if (keep) acc_keep <= acc;
+            if (bitidx != 3'd0) begin
+              bitidx <= bitidx - 1'b1;
+              trial  <= new_result | (bitmask >> 1);
+              state  <= S_SETTLE;
+            end else if (new_result == 5'd0) begin
+              verify <= 1'b1;
+              trial  <= 5'd0;
+              state  <= S_SETTLE;
+            end else begin
+              band <= new_result;
+              if (acc_final > 12'(W + PULL_MAX)) begin
+                state    <= S_FAIL;
+                cal_fail <= 1'b1;
+              end else begin
+                state  <= S_TRACK;
+                pre    <= 1'b0;
+                det_en <= 1'b1;
+                armed  <= 1'b1;
+              end
+            end
+          end
+        end
+        S_TRACK: begin
+          en     <= 1'b1;
+          pre    <= 1'b0;
+          det_en <= 1'b1;
+          if (mode == M_HOLD) band <= band_ovr;
+          if (locked) begin
+            armed <= 1'b0;
+            cnt   <= '0;
+          end else if (armed && mode == M_SEARCH) begin
+            if (cnt >= 12'(LOCK_TIMEOUT - 1)) begin
+              state    <= S_FAIL;
+              cal_fail <= 1'b1;
+              det_en   <= 1'b0;
+              pre      <= 1'b1;
+              cnt      <= '0;
+            end else begin
+              cnt <= cnt + 1'b1;
+            end
+          end
+          if (unlock_pulse && mode == M_SEARCH) begin
+            state  <= S_BIAS;
+            pre    <= 1'b1;
+            det_en <= 1'b0;
+            armed  <= 1'b0;
+            cnt    <= '0;
+          end
+        end
+        S_FAIL: begin
+          en       <= 1'b1;
+          pre      <= 1'b1;
+          det_en   <= 1'b0;
+          cal_fail <= 1'b1;
+        end
+        default: begin
+          state <= S_OFF;
+          en    <= 1'b0;
+          pre   <= 1'b0;
+        end
+      endcase
+    end
+  end
+endmodule
