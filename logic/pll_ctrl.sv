@@ -57,6 +57,11 @@ module pll_ctrl (
   logic [7:0]    bias_wait;
   logic          restart, clear_lost, det_en, unlock_pulse;
   logic [2:0]    state;
+  logic          det_restart;
+
+  // A restart into off or search (or from off) leaves the loop: locked falls at once. A switch of
+  // a running loop to track or hold band keeps the detector's state (the loop runs on).
+  assign det_restart = restart && (mode == 2'd0 || mode == 2'd1 || !en);
 
   pll_ctrl_regs u_regs (
       .clk_ref     (clk_ref),
@@ -117,6 +122,7 @@ module pll_ctrl (
       .unlock_tol  (unlock_tol),
       .lock_cnt    (lock_cnt),
       .clear_lost  (clear_lost),
+      .restart     (det_restart),
       .locked      (locked),
       .lock_lost   (lock_lost),
       .unlock_pulse(unlock_pulse)

@@ -10,8 +10,8 @@
 //     in between                 the run of good windows starts again; locked keeps its value
 //                                (hysteresis between the two thresholds).
 //   lock_lost stays set until clear_lost (a register write) clears it; a bad window before the
-//   first lock (acquisition) sets nothing. While enable is low, locked is low and the windows
-//   start again from the beginning.
+//   first lock (acquisition) sets nothing. While enable is low, and at a restart, locked is low and
+//   the windows start again from the beginning.
 //
 // Ports
 //   clk_ref, rst_n        reference clock, asynchronous active-low reset
@@ -21,6 +21,8 @@
 //   unlock_tol[3:0]       |count - LW| beyond which a window is bad (register)
 //   lock_cnt[3:0]         good windows in a row that set locked (register; 0 acts as 1)
 //   clear_lost            one-cycle pulse: clears lock_lost
+//   restart               one-cycle pulse of a sequencer restart: locked falls with it, at the
+//                         edge where the sequencer leaves its state (so locked never outlasts en)
 //   locked, lock_lost     status outputs
 //   unlock_pulse          one cycle at the loss of lock (the sequencer restarts the search on it)
 //
@@ -43,6 +45,7 @@ module pll_ctrl_lockdet #(
     input  logic [3:0]    unlock_tol,
     input  logic [3:0]    lock_cnt,
     input  logic          clear_lost,
+    input  logic          restart,
     output logic          locked,
     output logic          lock_lost,
     output logic          unlock_pulse
@@ -74,7 +77,7 @@ module pll_ctrl_lockdet #(
     end else begin
       unlock_pulse <= 1'b0;
       if (clear_lost) lock_lost <= 1'b0;
-      if (!enable) begin
+      if (!enable || restart) begin
         wcnt   <= '0;
         count  <= '0;
         good   <= '0;

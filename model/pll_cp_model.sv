@@ -1,0 +1,41 @@
+`timescale 1ns / 1fs
+// pll_cp_model: real-number model of pll_cp, the charge-transfer pump.
+//
+// Equation: at the end of each detector pulse pair (offset d = t_FB - t_REF) the pump moves the
+// net charge
+//   q = Q(d, VCTRL)   (C, positive raises VCTRL)
+// into the filter, Q from the parameter file's cp_q tables (pll_params::cp_charge: linear in d
+// within each table, clamped at its ends where the pump saturates at Cp (VDD - VC) up and Cp VC
+// down; linear in VCTRL between tables, clamped). VCTRL is taken at the end of the pulse pair,
+// from the filter's exact course. The packet itself lands on the filter's C2 at that instant (the
+// filter model); the ns over which the real pump shares Cp with the filter are not resolved.
+// Ports: pd_d, pd_seq (from the detector), the VCTRL course (vc_*), q (C), q_seq (packet count).
+module pll_cp_model (
+    input  real pd_d,
+    input  int  pd_seq,
+    input  real vc_ta,
+    input  real vc_c0,
+    input  real vc_c1,
+    input  real vc_l1,
+    input  real vc_c2,
+    input  real vc_l2,
+    input  real vc_c3,
+    input  real vc_l3,
+    output real q,
+    output int  q_seq
+);
+  import pll_params::*;
+  import pll_traj::*;
+  real vc;
+
+  initial begin
+    q     = 0.0;
+    q_seq = 0;
+  end
+
+  always @(pd_seq) begin
+    vc    = traj_v($realtime * 1e-9, vc_ta, vc_c0, vc_c1, vc_l1, vc_c2, vc_l2, vc_c3, vc_l3);
+    q     = cp_charge(pd_d, vc);
+    q_seq = q_seq + 1;
+  end
+endmodule

@@ -1,0 +1,314 @@
+// pll_params: reader of the model parameter file of metxpll, and the two table look-ups that every
+// model shares (oscillator tuning and pump charge).
+//
+// The file (the contract's model parameter file: plain text, one record a line, fields separated
+// by spaces, '#' starts a comment line, SI units, records in any order):
+//   fref vdd lpf_r lpf_c1 lpf_c2 vpre r_pre tau_vpre vco_start div_delay   one number each,
+//                                                                         exactly once
+//   vco_f BAND K v1 f1 ... vK fK     tuning points of band BAND (0..31), VCTRL ascending
+//   cp_q VC K d1 q1 ... dK qK        pump charge per reference cycle at control voltage VC,
+//                                    offset d = t_FB - t_REF ascending
+// load(FILE) stops the run with $fatal (non-zero exit) on a file that can't be opened, an unknown
+// key, a key missing or given twice, a garbled number (the whole field must be a number), a
+// wrong count of fields, a band out of 0..31, points not ascending, or no vco_f / cp_q record.
+//
+// Look-ups (the contract's interpolation rules):
+//   vco_freq(v, b)  = f_i + (f_{i+1} - f_i) (v - v_i) / (v_{i+1} - v_i),  v_i <= v <= v_{i+1};
+//                     f_1 below v_1 and f_K above v_K (clamped). A band not listed: $fatal.
+//   cp_charge(d, vc) = q(d) of each table interpolated linearly in d (clamped at the ends: the
+//                     charge-transfer pump saturates), then linearly in VC between the two tables
+//                     around vc (clamped to the first and last table), and bounded so that a packet
+//                     can't push VCTRL past a rail (see cp_charge).
+// Sizes: at most 32 tuning points a band (MAXF) and 16 pump tables (MAXQ) of 64 points (MAXD):
+// the characterisation benches write 3..13 points a band and a few tables of about 20 points.
+package pll_params;
+  localparam int MAXF = 32;
+  localparam int MAXQ = 16;
+  localparam int MAXD = 64;
+
+  real fref, vdd, lpf_r, lpf_c1, lpf_c2, vpre, r_pre, tau_vpre, vco_start, div_delay;
+  bit  loaded = 1'b0;
+  real cs_up, cs_dn;             // pump capacitance from the tables' saturated ends (see cp_charge)
+  string file_name;
+
+  int  vf_k   [0:31];            // points of each band, 0 = band not listed
+  real vf_v   [0:31][0:MAXF-1];
+  real vf_f   [0:31][0:MAXF-1];
+  int  nq;                       // pump tables
+  real q_vc   [0:MAXQ-1];
+  int  q_k    [0:MAXQ-1];
+  real q_d    [0:MAXQ-1][0:MAXD-1];
+  real q_q    [0:MAXQ-1][0:MAXD-1];
+
+  function automatic bit is_space(input byte c);
+    return (c == 8'd32 || c == 8'd9 || c == 8'd10 || c == 8'd13);  // space, tab, LF, CR
+  endfunction
+
+  function automatic bit is_digit(input byte c);
+    return (c >= 8'd48 && c <= 8'd57);  // '0' .. '9'
+  endfunction
+
+  // A number is [+-] digits [. digits] [(e|E) [+-] digits], at least one mantissa digit.
+  function automatic bit is_number(input string s);
+    int i, n, nd;
+    n = s.len();
+    i = 0;
+    nd = 0;
+    if (n == 0) return 0;
+    if (s[i] == 8'd43 || s[i] == 8'd45) i++;
+    while (i < n && is_digit(s[i])) begin i++; nd++; end
+    if (i < n && s[i] == 8'd46) begin
+      i++;
+      while (i < n && is_digit(s[i])) begin i++; nd++; end
+    end
+    if (nd == 0) return 0;
+    if (i < n && (s[i] == 8'd101 || s[i] == 8'd69)) begin
+      i++;
+      if (i < n && (s[i] == 8'd43 || s[i] == 8'd45)) i++;
+      nd = 0;
+      while (i < n && is_digit(s[i])) begin i++; nd++; end
+      if (nd == 0) return 0;
+    end
+    return (i == n);
+  endfunction
+
+  function automatic bit is_int(input string s);
+    int i, n;
+    n = s.len();
+    if (n == 0) return 0;
+    for (i = 0; i < n; i++) if (!is_digit(s[i])) return 0;
+    return 1;
+  endfunction
+
+  // (string methods are called on a scalar copy: Icarus misreads them on array elements)
+  function automatic int str_int(input string s);
+    return s.atoi();
+  endfunction
+
+  function automatic byte first_char(input string s);
+    return s[0];
+  endfunction
+
+  function automatic void die(input int line_no, input string msg);
+    $display("MODEL_ERROR params %s line %0d: %s", file_name, line_no, msg);
+    $fatal(1, "parameter file %s line %0d: %s", file_name, line_no, msg);
+  endfunction
+
+  function automatic real num(input string s, input int line_no);
+    if (!is_number(s)) die(line_no, {"garbled number '", s, "'"});
+    return s.atoreal();
+  endfunction
+
+  task automatic load(input string fname);
+    int    fd, r, line_no, nt, i, j, b, k, n_seen[0:9];
+    string line, tok[0:255], key, names[0:9];
+    real   vals[0:9];
+    byte   c;
+    file_name = fname;
+    names = '{"fref", "vdd", "lpf_r", "lpf_c1", "lpf_c2", "vpre", "r_pre", "tau_vpre",
+              "vco_start", "div_delay"};
+    for (i = 0; i < 10; i++) n_seen[i] = 0;
+    for (i = 0; i < 32; i++) vf_k[i] = 0;
+    nq = 0;
+    fd = $fopen(fname, "r");
+    if (fd == 0) die(0, "cannot open the file (missing or unreadable)");
+    line_no = 0;
+    while (!$feof(fd)) begin
+      line = "";
+      r = $fgets(line, fd);
+      if (r == 0) break;
+      line_no++;
+      // split into tokens
+      nt = 0;
+      key = "";
+      i = 0;
+      while (i < line.len()) begin
+        while (i < line.len() && is_space(line[i])) i++;
+        if (i >= line.len()) break;
+        j = i;
+        while (j < line.len() && !is_space(line[j])) j++;
+        if (nt > 255) die(line_no, "too many fields");
+        tok[nt] = line.substr(i, j - 1);
+        nt++;
+        i = j;
+      end
+      if (nt == 0) continue;
+      if (first_char(tok[0]) == 8'd35) continue;
+      key = tok[0];
+      if (key == "vco_f") begin
+        if (nt < 3 || !is_int(tok[1]) || !is_int(tok[2])) die(line_no, "vco_f needs BAND K and K pairs");
+        b = str_int(tok[1]);
+        k = str_int(tok[2]);
+        if (b > 31) die(line_no, "vco_f band out of 0..31");
+        if (k < 1 || k > MAXF) die(line_no, "vco_f point count out of range");
+        if (nt != 3 + 2 * k) die(line_no, "vco_f field count does not match K");
+        if (vf_k[b] != 0) die(line_no, "vco_f band given twice");
+        for (i = 0; i < k; i++) begin
+          vf_v[b][i] = num(tok[3 + 2 * i], line_no);
+          vf_f[b][i] = num(tok[4 + 2 * i], line_no);
+          if (vf_f[b][i] <= 0.0) die(line_no, "vco_f frequency not positive");
+          if (i > 0 && vf_v[b][i] <= vf_v[b][i-1]) die(line_no, "vco_f VCTRL not ascending");
+        end
+        vf_k[b] = k;
+      end else if (key == "cp_q") begin
+        if (nt < 3 || !is_int(tok[2])) die(line_no, "cp_q needs VC K and K pairs");
+        if (nq >= MAXQ) die(line_no, "too many cp_q tables");
+        k = str_int(tok[2]);
+        if (k < 1 || k > MAXD) die(line_no, "cp_q point count out of range");
+        if (nt != 3 + 2 * k) die(line_no, "cp_q field count does not match K");
+        q_vc[nq] = num(tok[1], line_no);
+        for (i = 0; i < nq; i++) if (q_vc[i] == q_vc[nq]) die(line_no, "cp_q VC given twice");
+        for (i = 0; i < k; i++) begin
+          q_d[nq][i] = num(tok[3 + 2 * i], line_no);
+          q_q[nq][i] = num(tok[4 + 2 * i], line_no);
+          if (i > 0 && q_d[nq][i] <= q_d[nq][i-1]) die(line_no, "cp_q offsets not ascending");
+        end
+        q_k[nq] = k;
+        nq++;
+      end else begin
+        j = -1;
+        for (i = 0; i < 10; i++) if (key == names[i]) j = i;
+        if (j < 0) die(line_no, {"unknown key '", key, "'"});
+        if (nt != 2) die(line_no, {"key '", key, "' needs exactly one number"});
+        if (n_seen[j] != 0) die(line_no, {"key '", key, "' given twice"});
+        vals[j] = num(tok[1], line_no);
+        n_seen[j] = 1;
+      end
+    end
+    $fclose(fd);
+    for (i = 0; i < 10; i++) if (n_seen[i] == 0) die(line_no, {"missing key '", names[i], "'"});
+    k = 0;
+    for (i = 0; i < 32; i++) if (vf_k[i] != 0) k++;
+    if (k == 0) die(line_no, "no vco_f record");
+    if (nq == 0) die(line_no, "no cp_q record");
+    fref      = vals[0];
+    vdd       = vals[1];
+    lpf_r     = vals[2];
+    lpf_c1    = vals[3];
+    lpf_c2    = vals[4];
+    vpre      = vals[5];
+    r_pre     = vals[6];
+    tau_vpre  = vals[7];
+    vco_start = vals[8];
+    div_delay = vals[9];
+    if (fref <= 0 || vdd <= 0 || lpf_r <= 0 || lpf_c1 <= 0 || lpf_c2 <= 0 || r_pre <= 0)
+      die(line_no, "fref, vdd, lpf_r, lpf_c1, lpf_c2 and r_pre must be positive");
+    if (tau_vpre < 0 || vco_start < 0 || div_delay < 0)
+      die(line_no, "tau_vpre, vco_start and div_delay must not be negative");
+    // pump tables in ascending VC (insertion sort)
+    for (i = 1; i < nq; i++) begin
+      for (j = i; j > 0 && q_vc[j-1] > q_vc[j]; j--) begin
+        real tv; int tk;
+        tv = q_vc[j]; q_vc[j] = q_vc[j-1]; q_vc[j-1] = tv;
+        tk = q_k[j];  q_k[j]  = q_k[j-1];  q_k[j-1]  = tk;
+        for (b = 0; b < MAXD; b++) begin
+          tv = q_d[j][b]; q_d[j][b] = q_d[j-1][b]; q_d[j-1][b] = tv;
+          tv = q_q[j][b]; q_q[j][b] = q_q[j-1][b]; q_q[j-1][b] = tv;
+        end
+      end
+    end
+    // the pump's capacitance seen from its saturated ends: up q_end / (VDD - VC), down -q_start / VC
+    cs_up = 0.0;
+    cs_dn = 0.0;
+    for (i = 0; i < nq; i++) begin
+      if (vdd > q_vc[i] && q_q[i][q_k[i]-1] / (vdd - q_vc[i]) > cs_up)
+        cs_up = q_q[i][q_k[i]-1] / (vdd - q_vc[i]);
+      if (q_vc[i] > 0.0 && -q_q[i][0] / q_vc[i] > cs_dn) cs_dn = -q_q[i][0] / q_vc[i];
+    end
+    loaded = 1'b1;
+  endtask
+
+  // Load from the plusarg +params=FILE ($fatal without it).
+  task automatic load_plusarg();
+    string fname;
+    if (!$value$plusargs("params=%s", fname)) begin
+      $display("MODEL_ERROR no +params=FILE given");
+      $fatal(1, "no +params=FILE given");
+    end
+    load(fname);
+  endtask
+
+  function automatic bit band_listed(input int b);
+    if (b < 0 || b > 31) return 0;
+    return (vf_k[b] != 0);
+  endfunction
+
+  // Tuning: frequency of band b at control voltage v, Hz (linear between points, clamped).
+  function automatic real vco_freq(input real v, input int b);
+    int i, k;
+    if (!band_listed(b)) begin
+      $display("MODEL_ERROR band %0d selected but not in the parameter file", b);
+      $fatal(1, "band %0d not in the parameter file", b);
+    end
+    k = vf_k[b];
+    if (k == 1 || v <= vf_v[b][0]) return vf_f[b][0];
+    if (v >= vf_v[b][k-1]) return vf_f[b][k-1];
+    for (i = 0; i < k - 1; i++)
+      if (v <= vf_v[b][i+1])
+        return vf_f[b][i] + (vf_f[b][i+1] - vf_f[b][i]) * (v - vf_v[b][i]) / (vf_v[b][i+1] - vf_v[b][i]);
+    return vf_f[b][k-1];
+  endfunction
+
+  // Segment of v in band b: 0 below the first point, i between points i-1 and i, k above the last.
+  function automatic int vco_seg(input real v, input int b);
+    int i, k;
+    k = vf_k[b];
+    for (i = 0; i < k; i++) if (v < vf_v[b][i]) return i;
+    return k;
+  endfunction
+
+  // f = a + s v on segment seg of band b (s = 0 on the clamped ends): slope s and intercept a
+  function automatic real vco_slope(input int seg, input int b);
+    int k;
+    k = vf_k[b];
+    if (seg <= 0 || seg >= k || k == 1) return 0.0;
+    return (vf_f[b][seg] - vf_f[b][seg-1]) / (vf_v[b][seg] - vf_v[b][seg-1]);
+  endfunction
+
+  function automatic real vco_icpt(input int seg, input int b);
+    int k;
+    k = vf_k[b];
+    if (seg <= 0 || k == 1) return vf_f[b][0];
+    if (seg >= k) return vf_f[b][k-1];
+    return vf_f[b][seg-1] - vco_slope(seg, b) * vf_v[b][seg-1];
+  endfunction
+
+  function automatic real table_q(input int t, input real d);
+    int i, k;
+    k = q_k[t];
+    if (k == 1 || d <= q_d[t][0]) return q_q[t][0];
+    if (d >= q_d[t][k-1]) return q_q[t][k-1];
+    for (i = 0; i < k - 1; i++)
+      if (d <= q_d[t][i+1])
+        return q_q[t][i] + (q_q[t][i+1] - q_q[t][i]) * (d - q_d[t][i]) / (q_d[t][i+1] - q_d[t][i]);
+    return q_q[t][k-1];
+  endfunction
+
+  // Pump: net charge into the filter in one cycle at offset d (s) and control voltage vc (V), C.
+  // Beyond the tables' VC range the clamped table would let a saturated packet push VCTRL past a
+  // rail; the charge-transfer pump can't (it shares Cp with the filter, so it gives at most
+  // Cp (VDD - VC) up and Cp VC down): the result is bounded by cs_up (VDD - vc) and -cs_dn vc, with
+  // cs_up and cs_dn the largest such capacitance the tables' saturated ends show.
+  function automatic real cp_table(input real d, input real vc);
+    int i;
+    real w;
+    if (nq == 1 || vc <= q_vc[0]) return table_q(0, d);
+    if (vc >= q_vc[nq-1]) return table_q(nq - 1, d);
+    for (i = 0; i < nq - 1; i++)
+      if (vc <= q_vc[i+1]) begin
+        w = (vc - q_vc[i]) / (q_vc[i+1] - q_vc[i]);
+        return (1.0 - w) * table_q(i, d) + w * table_q(i + 1, d);
+      end
+    return table_q(nq - 1, d);
+  endfunction
+
+  function automatic real cp_charge(input real d, input real vc);
+    real qq, lim;
+    qq  = cp_table(d, vc);
+    lim = cs_up * (vdd - vc);
+    if (qq > 0.0 && qq > lim) qq = (lim > 0.0) ? lim : 0.0;
+    lim = -cs_dn * vc;
+    if (qq < 0.0 && qq < lim) qq = (lim < 0.0) ? lim : 0.0;
+    return qq;
+  endfunction
+endpackage

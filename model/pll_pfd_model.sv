@@ -1,0 +1,60 @@
+`timescale 1ns / 1fs
+// pll_pfd_model: real-number model of pll_pfd, the dual-reset phase-frequency detector.
+//
+// Equations: a rising REF edge sets UP, a rising FB edge sets DN; when both are set the detector
+// resets, and the pulse pair ends with the offset
+//   d = t_FB - t_REF   (s; d > 0: FB lags, the up pulse is the longer one)
+// measured between the two edges that set it. A second REF edge while UP is already set (or FB
+// while DN is set) does nothing, as in the flip-flops: one pulse pair, hence one charge packet,
+// per detector cycle, however long (the pump table saturates at long offsets). EN low holds both
+// flops reset (no pulse). At the end of each pulse pair pd_d = d and pd_seq increments; the pump
+// model turns it into charge.
+// Ports: ref_clk, fb, en (logic); pd_d (s), pd_seq (count of pulse pairs).
+module pll_pfd_model (
+    input  logic ref_clk,
+    input  logic fb,
+    input  logic en,
+    output real  pd_d,
+    output int   pd_seq
+);
+  bit  up_set = 1'b0, dn_set = 1'b0;
+  real t_up, t_dn;
+
+  initial begin
+    pd_d   = 0.0;
+    pd_seq = 0;
+  end
+
+  always @(posedge ref_clk) begin
+    if (en === 1'b1) begin
+      if (dn_set) begin
+        pd_d   = t_dn - $realtime * 1e-9;
+        dn_set = 1'b0;
+        pd_seq = pd_seq + 1;
+      end else if (!up_set) begin
+        up_set = 1'b1;
+        t_up   = $realtime * 1e-9;
+      end
+    end
+  end
+
+  always @(posedge fb) begin
+    if (en === 1'b1) begin
+      if (up_set) begin
+        pd_d   = $realtime * 1e-9 - t_up;
+        up_set = 1'b0;
+        pd_seq = pd_seq + 1;
+      end else if (!dn_set) begin
+        dn_set = 1'b1;
+        t_dn   = $realtime * 1e-9;
+      end
+    end
+  end
+
+  always @(en) begin
+    if (en !== 1'b1) begin
+      up_set = 1'b0;
+      dn_set = 1'b0;
+    end
+  end
+endmodule

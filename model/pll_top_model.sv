@@ -1,0 +1,164 @@
+`timescale 1ns / 1fs
+// pll_top_model: metxpll as the real logic (pll_ctrl, logic/) around the real-number models of the
+// analog blocks: pll_pfd_model -> pll_cp_model -> pll_lpf_model -> pll_vco_model -> pll_div_model
+// -> FB, with pll_bias_model (VPRE) and pll_outbuf_model; pll_ctrl sets band, p, en and pre.
+// It loads the parameter file (+params=FILE) at time 0.
+//
+// Assertions (each prints "MODEL_ERROR <text>" and stops the run with $fatal; with +soft_assert
+// it counts them in n_errors and goes on, for a bench that reports failures itself):
+//   rails     VCTRL within 0..VDD at every event of the filter (between events it is a weighted
+//             sum of its state and VPRE, so it stays inside when these do)
+//   codes     band, p, en and pre never x or z, and p <= 6 (N <= 22), checked at every falling
+//             edge of REF (half a cycle after the logic's outputs change) once rst_n is high
+//   edges     while locked, exactly one FB edge per reference cycle (counted between falling REF
+//             edges, so that an FB edge at the REF edge is not split across two counts): no lost
+//             and no double edge. A change of the hook fscale (a deliberate disturbance) suspends
+//             this check until locked next rises: the lock is then really lost, and the detector
+//             needs a window to see it.
+//   lock      locked high LOCK_BOUND (20 us, +lock_bound=S) after the release of rst_n, unless
+//             +lockcheck=0 (a run where lock is not expected)
+// Hooks: fscale (real input) scales the oscillator's tuning (1 normally).
+module pll_top_model (
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic [2:0] cfg_addr,
+    input  logic [7:0] cfg_wdata,
+    input  logic       cfg_we,
+    output logic [7:0] cfg_rdata,
+    input  real        fscale,
+    output logic [4:0] band,
+    output logic [3:0] p,
+    output logic       en,
+    output logic       pre,
+    output logic       locked,
+    output logic       lock_lost,
+    output logic       cal_fail,
+    output logic [1:0] mode,
+    output logic       fb,
+    output logic       vco_out,
+    output logic       outp,
+    output logic       outn
+);
+  import pll_params::*;
+  import pll_traj::*;
+
+  real vp_inf, vp_d, vp_t0, vp_tau, pd_d, q, vnz, f_now;
+  int  vp_seq, pd_seq, q_seq, vc_seq, n_edges, n_fb;
+  real vc_ta, vc_c0, vc_c1, vc_l1, vc_c2, vc_l2, vc_c3, vc_l3;
+  bit  go = 1'b0;
+  int  n_errors = 0;
+  bit  soft_mode = 1'b0;
+  int  lockcheck = 1;
+  real lock_bound = 20e-6;
+  real t_release = -1.0;
+
+  initial begin
+    if (!loaded) load_plusarg();
+    soft_mode = $test$plusargs("soft_assert");
+    if (!$value$plusargs("lockcheck=%d", lockcheck)) lockcheck = 1;
+    if (!$value$plusargs("lock_bound=%g", lock_bound)) lock_bound = 20e-6;
+    go = 1'b1;
+  end
+
+  task automatic fail(input string msg);
+    n_errors = n_errors + 1;
+    $display("MODEL_ERROR t=%0.6e s: %s", $realtime * 1e-9, msg);
+    if (!soft_mode) $fatal(1, "assertion failed: %s", msg);
+  endtask
+
+  pll_ctrl u_ctrl (
+      .clk_ref  (ref_clk),
+      .rst_n    (rst_n),
+      .fb_clk   (fb),
+      .cfg_addr (cfg_addr),
+      .cfg_wdata(cfg_wdata),
+      .cfg_we   (cfg_we),
+      .cfg_rdata(cfg_rdata),
+      .band     (band),
+      .p        (p),
+      .en       (en),
+      .pre      (pre),
+      .locked   (locked),
+      .lock_lost(lock_lost),
+      .cal_fail (cal_fail),
+      .mode     (mode)
+  );
+
+  pll_pfd_model u_pfd (.ref_clk(ref_clk), .fb(fb), .en(en), .pd_d(pd_d), .pd_seq(pd_seq));
+
+  pll_cp_model u_cp (
+      .pd_d(pd_d), .pd_seq(pd_seq), .vc_ta(vc_ta), .vc_c0(vc_c0), .vc_c1(vc_c1), .vc_l1(vc_l1),
+      .vc_c2(vc_c2), .vc_l2(vc_l2), .vc_c3(vc_c3), .vc_l3(vc_l3), .q(q), .q_seq(q_seq)
+  );
+
+  pll_bias_model u_bias (
+      .en(en), .vp_inf(vp_inf), .vp_d(vp_d), .vp_t0(vp_t0), .vp_tau(vp_tau), .vp_seq(vp_seq)
+  );
+
+  pll_lpf_model u_lpf (
+      .pre(pre), .vp_inf(vp_inf), .vp_d(vp_d), .vp_t0(vp_t0), .vp_tau(vp_tau), .vp_seq(vp_seq),
+      .q(q), .q_seq(q_seq), .v2_init(0.0), .v1_init(0.0), .vc_ta(vc_ta), .vc_c0(vc_c0),
+      .vc_c1(vc_c1), .vc_l1(vc_l1), .vc_c2(vc_c2), .vc_l2(vc_l2), .vc_c3(vc_c3), .vc_l3(vc_l3),
+      .vc_seq(vc_seq), .vnz(vnz)
+  );
+
+  pll_vco_model u_vco (
+      .vc_ta(vc_ta), .vc_c0(vc_c0), .vc_c1(vc_c1), .vc_l1(vc_l1), .vc_c2(vc_c2), .vc_l2(vc_l2),
+      .vc_c3(vc_c3), .vc_l3(vc_l3), .vc_seq(vc_seq), .band(band), .en(en), .fscale(fscale),
+      .preset_run(1'b0), .ph0(0.0), .go(go), .out(vco_out), .f_now(f_now), .n_edges(n_edges)
+  );
+
+  pll_div_model u_div (.ckin(vco_out), .p(p), .cnt0(0), .go(go), .fb(fb), .n_fb(n_fb));
+
+  pll_outbuf_model u_buf (.in(vco_out), .en(en), .outp(outp), .outn(outn));
+
+  // VCTRL now (for benches)
+  function automatic real vctrl_now();
+    return traj_v($realtime * 1e-9, vc_ta, vc_c0, vc_c1, vc_l1, vc_c2, vc_l2, vc_c3, vc_l3);
+  endfunction
+
+  // ---- rails
+  real va;
+  always @(vc_seq) begin
+    va = vc_c0 + vc_c1 + vc_c2 + vc_c3;  // VCTRL at the event
+    if (go && (va < -1e-9 || va > vdd + 1e-9)) fail($sformatf("VCTRL %0.4f V outside the rails", va));
+  end
+
+  // ---- codes
+  always @(negedge ref_clk) begin
+    if (rst_n === 1'b1) begin
+      if ((^{band, p, en, pre}) === 1'bx)
+        fail($sformatf("unknown code: band %b p %b en %b pre %b", band, p, en, pre));
+      else if (p > 4'd6) fail($sformatf("p = %0d: N = %0d above 22", p, 16 + p));
+    end
+  end
+
+  // ---- edges
+  int  fb_in_cycle = 0;
+  bit  locked_whole = 1'b0, disturbed = 1'b0;
+  always @(posedge fb) fb_in_cycle = fb_in_cycle + 1;
+  always @(fscale) if (go) disturbed = 1'b1;
+  always @(posedge locked) disturbed = 1'b0;
+  always @(negedge ref_clk) begin
+    if (locked_whole && locked === 1'b1 && !disturbed && fb_in_cycle != 1)
+      fail($sformatf("%0d FB edges in one reference cycle while locked", fb_in_cycle));
+    locked_whole = (locked === 1'b1);
+    fb_in_cycle  = 0;
+  end
+
+  // ---- lock within the bound
+  always @(posedge rst_n) begin
+    t_release = $realtime * 1e-9;
+    if (lockcheck != 0) begin
+      fork
+        begin : lock_watch
+          real t0;
+          t0 = t_release;
+          #(lock_bound * 1e9);
+          if (t_release == t0 && rst_n === 1'b1 && locked !== 1'b1)
+            fail($sformatf("no lock %0.1f us after the release of rst_n", lock_bound * 1e6));
+        end
+      join_none
+    end
+  end
+endmodule

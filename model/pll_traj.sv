@@ -1,0 +1,69 @@
+// pll_traj: the control voltage between events, as the models pass it to each other.
+//
+// Between two events (a pump packet, a change of PRE, EN or VPRE's own course) the filter is a
+// linear R-C network driven by a constant and at most one decaying exponential (VPRE), so its
+// control voltage is exactly
+//     v(t) = c0 + c1 exp(l1 (t - ta)) + c2 exp(l2 (t - ta)) + c3 exp(l3 (t - ta)),   t >= ta,
+// with the anchor time ta and rates l1..l3 <= 0 (the filter's header derives the coefficients).
+// pll_lpf_model publishes these eight numbers; the pump evaluates v at a packet, and the
+// oscillator integrates its frequency over v(t) exactly:
+//     phase(t0, t1) = scale * integral_t0^t1 f(v(t), band) dt,
+// where f is piecewise linear in v (pll_params::vco_freq), f = a + s v on each piece, so on a
+// stretch where v stays on one piece the integral is a (t1 - t0) + s integral v dt, and
+//     integral_t0^t1 exp(l (t - ta)) dt = exp(l (t0 - ta)) expm1(l (t1 - t0)) / l   (t1 - t0 if l = 0).
+// A stretch on which v crosses a tuning point is halved until each half lies on one piece (at most
+// 40 halvings: the last piece is shorter than 1e-21 s of a 1 ns interval).
+// All times in seconds.
+package pll_traj;
+  import pll_params::*;
+
+  function automatic real expm1(input real x);
+    if (x < 1e-5 && x > -1e-5) return x + 0.5 * x * x + x * x * x / 6.0;
+    return $exp(x) - 1.0;
+  endfunction
+
+  function automatic real traj_v(input real t, input real ta, input real c0, input real c1,
+                                 input real l1, input real c2, input real l2, input real c3,
+                                 input real l3);
+    real dt;
+    dt = t - ta;
+    return c0 + c1 * $exp(l1 * dt) + c2 * $exp(l2 * dt) + c3 * $exp(l3 * dt);
+  endfunction
+
+  function automatic real exp_int(input real t0, input real t1, input real ta, input real l);
+    if (l == 0.0) return t1 - t0;
+    return $exp(l * (t0 - ta)) * expm1(l * (t1 - t0)) / l;
+  endfunction
+
+  // integral of v over [t0, t1]
+  function automatic real traj_int(input real t0, input real t1, input real ta, input real c0,
+                                   input real c1, input real l1, input real c2, input real l2,
+                                   input real c3, input real l3);
+    return c0 * (t1 - t0) + c1 * exp_int(t0, t1, ta, l1) + c2 * exp_int(t0, t1, ta, l2)
+           + c3 * exp_int(t0, t1, ta, l3);
+  endfunction
+
+  // phase in cycles over [t0, t1] of band b, tuning scaled by scale
+  function automatic real vco_phase(input real t0, input real t1, input int b, input real scale,
+                                    input real ta, input real c0, input real c1, input real l1,
+                                    input real c2, input real l2, input real c3, input real l3,
+                                    input int depth);
+    real va, vb, vm, tm, a, s;
+    int  sa, sb, sm;
+    if (t1 <= t0) return 0.0;
+    va = traj_v(t0, ta, c0, c1, l1, c2, l2, c3, l3);
+    vb = traj_v(t1, ta, c0, c1, l1, c2, l2, c3, l3);
+    tm = 0.5 * (t0 + t1);
+    vm = traj_v(tm, ta, c0, c1, l1, c2, l2, c3, l3);
+    sa = vco_seg(va, b);
+    sb = vco_seg(vb, b);
+    sm = vco_seg(vm, b);
+    if ((sa == sb && sa == sm) || depth >= 40) begin
+      a = vco_icpt(sm, b);
+      s = vco_slope(sm, b);
+      return scale * (a * (t1 - t0) + s * traj_int(t0, t1, ta, c0, c1, l1, c2, l2, c3, l3));
+    end
+    return vco_phase(t0, tm, b, scale, ta, c0, c1, l1, c2, l2, c3, l3, depth + 1)
+         + vco_phase(tm, t1, b, scale, ta, c0, c1, l1, c2, l2, c3, l3, depth + 1);
+  endfunction
+endpackage

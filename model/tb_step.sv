@@ -1,0 +1,138 @@
+`timescale 1ns / 1fs
+// tb_step: the reference phase-step run of the analog block models (no logic).
+//
+// The loop of pll_pfd_model, pll_cp_model, pll_lpf_model (PRE low), pll_vco_model and
+// pll_div_model, with EN high, band and N fixed, starts at time 0 with VCTRL = v2 and NZ = v1, the
+// oscillator already running with its phase set so that the first FB edge falls at tfb0, and the
+// periodic reference's first edge at tref0 (so the phase step is tfb0 - tref0).
+// Plusargs: +params=FILE, +out=FILE, +band=B, +n=N (16..22), +v2=V, +v1=V (default v2),
+//   +tref0=T and +tfb0=T (s), or +step=S with tref0 = 1 ns and tfb0 = tref0 + S, +cycles=C
+//   (reference edges, default 200), +fscale=S (tuning scale, default 1).
+// Writes to +out one line per reference edge, "k t_ref t_fb err" (s; err = t_fb - t_ref, the FB
+// edge nearest to the reference edge within half a period; "nan" for t_fb and err without one),
+// and prints MODEL_DONE.
+// Initial phase: with phi1 the phase the oscillator gains from 0 to t1 = tfb0 - div_delay on the
+// initial VCTRL course, its phase at 0 is ph0 = N - phi1 and the divider's count at 0 is floor(ph0):
+// the divider's N-th edge is then the one at phase N, at t1.
+module tb_step;
+  import pll_params::*;
+  import pll_traj::*;
+  logic       ref_clk = 1'b0, en = 1'b0, pre = 1'b0, fb, vco_out;
+  logic [4:0] band_l;
+  logic [3:0] p_l;
+  real        vp_inf, vp_d, vp_t0, vp_tau, pd_d, q, vnz, f_now;
+  int         vp_seq, pd_seq, q_seq, vc_seq, n_edges, n_fb;
+  real        vc_ta, vc_c0, vc_c1, vc_l1, vc_c2, vc_l2, vc_c3, vc_l3;
+  real        v2 = 0.9, v1, tref0, tfb0, step, fscale = 1.0, ph0 = 0.0, phi1, period, half;
+  int         b = 16, n = 20, cycles = 200, cnt0 = 0, fd, k, j, nf;
+  bit         go = 1'b0;
+  string      out_name;
+  real        t_refs[0:99999];
+  real        t_fbs [0:199999];
+
+  pll_pfd_model u_pfd (.ref_clk(ref_clk), .fb(fb), .en(en), .pd_d(pd_d), .pd_seq(pd_seq));
+  pll_cp_model u_cp (
+      .pd_d(pd_d), .pd_seq(pd_seq), .vc_ta(vc_ta), .vc_c0(vc_c0), .vc_c1(vc_c1), .vc_l1(vc_l1),
+      .vc_c2(vc_c2), .vc_l2(vc_l2), .vc_c3(vc_c3), .vc_l3(vc_l3), .q(q), .q_seq(q_seq)
+  );
+  pll_bias_model u_bias (
+      .en(en), .vp_inf(vp_inf), .vp_d(vp_d), .vp_t0(vp_t0), .vp_tau(vp_tau), .vp_seq(vp_seq)
+  );
+  pll_lpf_model u_lpf (
+      .pre(pre), .vp_inf(vp_inf), .vp_d(vp_d), .vp_t0(vp_t0), .vp_tau(vp_tau), .vp_seq(vp_seq),
+      .q(q), .q_seq(q_seq), .v2_init(v2), .v1_init(v1), .vc_ta(vc_ta), .vc_c0(vc_c0),
+      .vc_c1(vc_c1), .vc_l1(vc_l1), .vc_c2(vc_c2), .vc_l2(vc_l2), .vc_c3(vc_c3), .vc_l3(vc_l3),
+      .vc_seq(vc_seq), .vnz(vnz)
+  );
+  pll_vco_model u_vco (
+      .vc_ta(vc_ta), .vc_c0(vc_c0), .vc_c1(vc_c1), .vc_l1(vc_l1), .vc_c2(vc_c2), .vc_l2(vc_l2),
+      .vc_c3(vc_c3), .vc_l3(vc_l3), .vc_seq(vc_seq), .band(band_l), .en(en), .fscale(fscale),
+      .preset_run(1'b1), .ph0(ph0), .go(go), .out(vco_out), .f_now(f_now), .n_edges(n_edges)
+  );
+  pll_div_model u_div (.ckin(vco_out), .p(p_l), .cnt0(cnt0), .go(go), .fb(fb), .n_fb(n_fb));
+
+  always @(posedge ref_clk) if (k < 100000) begin t_refs[k] = $realtime * 1e-9; k++; end
+  always @(posedge fb) if (nf < 200000) begin t_fbs[nf] = $realtime * 1e-9; nf++; end
+
+  task automatic need(input string name);
+    $display("MODEL_ERROR missing plusarg +%s", name);
+    $fatal(1, "missing plusarg +%s", name);
+  endtask
+
+  initial begin
+    k  = 0;
+    nf = 0;
+    // (the initial state is read before the parameter file: the filter takes v2 and v1 once
+    // the parameters are loaded)
+    if (!$value$plusargs("out=%s", out_name)) need("out=FILE");
+    if (!$value$plusargs("band=%d", b)) need("band=B");
+    if (!$value$plusargs("n=%d", n)) need("n=N");
+    if (!$value$plusargs("v2=%g", v2)) need("v2=V");
+    if (!$value$plusargs("v1=%g", v1)) v1 = v2;
+    if (!$value$plusargs("cycles=%d", cycles)) cycles = 200;
+    if (!$value$plusargs("fscale=%g", fscale)) fscale = 1.0;
+    load_plusarg();
+    if ($value$plusargs("tref0=%g", tref0)) begin
+      if (!$value$plusargs("tfb0=%g", tfb0)) need("tfb0=T");
+    end else if ($value$plusargs("step=%g", step)) begin
+      tref0 = 1e-9;
+      tfb0  = tref0 + step;
+    end else need("tref0=T +tfb0=T (or +step=S)");
+    if (n < 16 || n > 22 || b < 0 || b > 31 || cycles < 1 || cycles > 99000) begin
+      $display("MODEL_ERROR +n, +band or +cycles out of range");
+      $fatal(1, "bad plusargs");
+    end
+    if (!band_listed(b)) begin
+      $display("MODEL_ERROR band %0d not in the parameter file", b);
+      $fatal(1, "band not listed");
+    end
+    if (tfb0 - div_delay <= 0.0 || tref0 < 0.0) begin
+      $display("MODEL_ERROR tfb0 must exceed div_delay and tref0 must not be negative");
+      $fatal(1, "bad start times");
+    end
+    band_l = b[4:0];
+    p_l    = 4'(n - 16);
+    en     = 1'b1;
+    period = 1.0 / fref;
+    half   = 0.5 / fref;
+    // the filter has published its course from v2 and v1
+    wait (vc_seq > 0 && $abs(vc_c0 + vc_c1 + vc_c2 + vc_c3 - v2) < 1e-12 && $abs(vnz - v1) < 1e-12);
+    phi1 = vco_phase(0.0, tfb0 - div_delay, b, fscale, vc_ta, vc_c0, vc_c1, vc_l1, vc_c2, vc_l2,
+                     vc_c3, vc_l3, 0);
+    ph0  = n - phi1;
+    cnt0 = $rtoi($floor(ph0));
+    wait (u_vco.ph0 == ph0 && u_div.cnt0 == cnt0);  // the ports carry them
+    go   = 1'b1;
+    fork
+      begin
+        #(tref0 * 1e9);
+        repeat (cycles) begin
+          ref_clk = 1'b1;
+          #(half * 1e9);
+          ref_clk = 1'b0;
+          #(half * 1e9);
+        end
+      end
+    join
+    fd = $fopen(out_name, "w");
+    if (fd == 0) begin
+      $display("MODEL_ERROR cannot write %s", out_name);
+      $fatal(1, "cannot write +out");
+    end
+    j = 0;
+    for (int i = 0; i < k; i++) begin
+      real d0, d1;
+      while (j + 1 < nf && t_fbs[j+1] <= t_refs[i]) j++;
+      d0 = (nf > 0) ? t_fbs[j] - t_refs[i] : 1.0;
+      d1 = (j + 1 < nf) ? t_fbs[j+1] - t_refs[i] : 1.0;
+      if ($abs(d1) < $abs(d0)) d0 = d1;
+      if ($abs(d0) <= half)
+        $fdisplay(fd, "%0d %0.15e %0.15e %0.6e", i, t_refs[i], t_refs[i] + d0, d0);
+      else
+        $fdisplay(fd, "%0d %0.15e nan nan", i, t_refs[i]);
+    end
+    $fclose(fd);
+    $display("MODEL_DONE");
+    $finish;
+  end
+endmodule
