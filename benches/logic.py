@@ -1,0 +1,163 @@
+"""logic bench: the self-checking bench of pll_ctrl around the block models, and the reset test.
+
+Runs in Icarus (iverilog -g2012, vvp), one vvp run a case, one after another:
+
+  logic_tb (benches/logic_tb.sv), the real pll_ctrl inside pll_top_model with the block models and
+  the committed typical-corner parameter file tests/cases/model_params_tt.txt (typed from the cells'
+  schematic figures, not measured here), the model's assertions counted (+soft_assert):
+    cold_n16, cold_n19, cold_n22   cold start: lock within 20 us, usable band, no flags
+    calfail_fast, calfail_slow     tuning scaled by 2 and by 0.45: cal_fail, the safe state held
+    loss                           a disturbance after lock: lock_lost, search again, relock
+    track                          track mode keeps the loop; a loss is only flagged
+    hold                           hold band: the override band, no search, lock
+    off                            off after reset and after a lock: en and pre low, no FB edge
+    regs                           every register written and read back; the status read only
+  logic_reset_tb (benches/logic_reset_tb.sv), pll_ctrl alone: outputs with every input unknown in
+  reset, and with each input unknown in turn.
+
+Prints (register level, Icarus; no transistor corner bears on it):
+  failures = K                 failed checks over all cases (a case whose run ends without its
+                               summary lines fails the bench instead)
+  cases = M                    cases run
+  reset_unknown_outputs = K    output bits x or z at the reset test's checks
+Exits non-zero when a compile or a run fails or an output line is missing or garbled.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_tt.txt")
+FILES_F = os.path.join(ROOT, "model", "files.f")
+LOGIC = ["pll_ctrl_regs.sv", "pll_ctrl_fbcount.sv", "pll_ctrl_seq.sv", "pll_ctrl_lockdet.sv",
+         "pll_ctrl.sv"]
+
+CASES = [
+    ("cold_n16", ["+case=cold", "+n=16"]),
+    ("cold_n19", ["+case=cold", "+n=19"]),
+    ("cold_n22", ["+case=cold", "+n=22"]),
+    ("calfail_fast", ["+case=calfail_fast", "+lockcheck=0"]),
+    ("calfail_slow", ["+case=calfail_slow", "+lockcheck=0"]),
+    ("loss", ["+case=loss"]),
+    ("track", ["+case=track"]),
+    ("hold", ["+case=hold"]),
+    ("off", ["+case=off"]),
+    ("regs", ["+case=regs", "+lockcheck=0"]),
+]
+
+_INT_LINE = r"^{}\s+(\S+)\s*$"
+
+
+def _int_field(text, name):
+    """The integer after `name` on its own line; exactly one such line, else ValueError."""
+    found = re.findall(_INT_LINE.format(re.escape(name)), text, flags=re.M)
+    if len(found) != 1:
+        raise ValueError(f"expected one '{name} K' line, found {len(found)}")
+    if not re.fullmatch(r"\d+", found[0]):
+        raise ValueError(f"garbled '{name}' value: {found[0]!r}")
+    return int(found[0])
+
+
+def parse_case(text):
+    """(checks, failures) of one logic_tb run's output.
+
+    Needs exactly one 'case_checks K', one 'case_failures K' and a 'CASE_DONE' line; the CHECK
+    lines must agree with them (K checks in all, as many 'CHECK FAIL' as failures). Raises
+    ValueError on anything missing, garbled or inconsistent, and when there is no check at all.
+    """
+    if not re.search(r"^CASE_DONE\s*$", text, flags=re.M):
+        raise ValueError("no CASE_DONE line: the run did not finish")
+    checks = _int_field(text, "case_checks")
+    failures = _int_field(text, "case_failures")
+    lines = re.findall(r"^CHECK (PASS|FAIL) ", text, flags=re.M)
+    if checks == 0:
+        raise ValueError("the case ran no check")
+    if len(lines) != checks:
+        raise ValueError(f"case_checks {checks} but {len(lines)} CHECK lines")
+    if lines.count("FAIL") != failures:
+        raise ValueError(f"case_failures {failures} but {lines.count('FAIL')} CHECK FAIL lines")
+    return checks, failures
+
+
+def parse_reset(text):
+    """Output bits unknown at the reset test's checks; needs 'reset_unknown_outputs K' and
+    'RESET_DONE', else ValueError."""
+    if not re.search(r"^RESET_DONE\s*$", text, flags=re.M):
+        raise ValueError("no RESET_DONE line: the reset test did not finish")
+    return _int_field(text, "reset_unknown_outputs")
+
+
+def _run(cmd, cwd):
+    r = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return r.returncode, r.stdout
+
+
+def main():
+    work = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
+    os.makedirs(work, exist_ok=True)
+    for path in (PARAMS, FILES_F):
+        if not os.path.isfile(path):
+            print(f"logic bench: missing {path}", file=sys.stderr)
+            return 1
+    sim = os.path.join(work, "logic_tb.vvp")
+    rsim = os.path.join(work, "logic_reset_tb.vvp")
+    rc, out = _run(["iverilog", "-g2012", "-s", "logic_tb", "-o", sim, "-f", FILES_F,
+                    os.path.join(ROOT, "benches", "logic_tb.sv")], ROOT)
+    if rc != 0:
+        print(out)
+        print("logic bench: compiling logic_tb failed", file=sys.stderr)
+        return 1
+    rc, out = _run(["iverilog", "-g2012", "-s", "logic_reset_tb", "-o", rsim]
+                   + [os.path.join(ROOT, "logic", f) for f in LOGIC]
+                   + [os.path.join(ROOT, "benches", "logic_reset_tb.sv")], ROOT)
+    if rc != 0:
+        print(out)
+        print("logic bench: compiling logic_reset_tb failed", file=sys.stderr)
+        return 1
+
+    failures = 0
+    cases = 0
+    for name, args in CASES:
+        rc, out = _run(["vvp", "-n", sim, "+params=" + PARAMS, "+soft_assert"] + args, work)
+        with open(os.path.join(work, name + ".log"), "w") as f:
+            f.write(out)
+        for line in out.splitlines():
+            if line.startswith(("CHECK FAIL", "INFO", "MODEL_ERROR")):
+                print(f"{name}: {line}")
+        if rc != 0:
+            print(f"logic bench: case {name} ended with exit code {rc}", file=sys.stderr)
+            return 1
+        try:
+            checks, failed = parse_case(out)
+        except ValueError as e:
+            print(f"logic bench: case {name}: {e}", file=sys.stderr)
+            return 1
+        print(f"case {name}: {checks} checks, {failed} failed")
+        failures += failed
+        cases += 1
+
+    rc, out = _run(["vvp", "-n", rsim], work)
+    with open(os.path.join(work, "reset.log"), "w") as f:
+        f.write(out)
+    for line in out.splitlines():
+        if line.startswith("reset_case"):
+            print(line)
+    if rc != 0:
+        print(f"logic bench: reset test ended with exit code {rc}", file=sys.stderr)
+        return 1
+    try:
+        unknown = parse_reset(out)
+    except ValueError as e:
+        print(f"logic bench: reset test: {e}", file=sys.stderr)
+        return 1
+
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"reset_unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
