@@ -78,9 +78,14 @@ module pll_vco_model (
   endfunction
 
   task automatic copy_inputs();
-    real d;
     a_ta = vc_ta;  a_c0 = vc_c0;  a_c1 = vc_c1;  a_l1 = vc_l1;  a_c2 = vc_c2;  a_l2 = vc_l2;
     a_c3 = vc_c3;  a_l3 = vc_l3;  a_scale = fscale;  a_band = band_int(band);
+    localise();
+  endtask
+
+  // the course's coefficients taken to the anchor ta, and the tuning line of VCTRL's piece there
+  task automatic localise();
+    real d;
     d    = ta - a_ta;
     b1   = (a_c1 != 0.0) ? a_c1 * $exp(a_l1 * d) : 0.0;
     b2   = (a_c2 != 0.0) ? a_c2 * $exp(a_l2 * d) : 0.0;
@@ -180,6 +185,7 @@ module pll_vco_model (
         if (!woken && running) begin
           pha = target;
           ta  = t_next;
+          localise();
           emit(t_next);
         end
       end
