@@ -44,62 +44,90 @@ module pll_vco_model (
   // v(ta + x) = a_c0 + b1 exp(a_l1 x) + b2 exp(a_l2 x) + b3 exp(a_l3 x)
   real ta, pha, a_ta, a_c0, a_c1, a_l1, a_c2, a_l2, a_c3, a_l3, a_scale, b1, b2, b3;
   real v_ta, f_a, f_s;  // VCTRL at ta and the tuning line f = f_a + f_s v of its piece
-  int  a_band, seg_ta;
+  real seg_lo, seg_hi;  // that piece: seg_lo <= v < seg_hi
+  int  a_band, seg_ta, seg_band = -1;
   bit  running = 1'b0, woken = 1'b0, waiting = 1'b0;
   real t_next, target, f_last;
 
-  function automatic real now_s();
+  function real now_s();
     return $realtime * 1e-9;
   endfunction
 
-  function automatic int band_int(input logic [4:0] b);
+  function int band_int(input logic [4:0] b);
     if ((^b) === 1'bx) return 16;  // the top's assertion reports an unknown band
     return int'(b);
   endfunction
 
-  function automatic real em(input real l, input real x);
-    if (l == 0.0) return x;
-    return expm1(l * x) / l;
-  endfunction
-
-  // phase at ta + x; sets f_last, the frequency there
-  function automatic real phase_at(input real x);
-    real v, iv;
+  // phase at ta + x; sets f_last, the frequency there. (Static functions and the integral written
+  // out, expm1 by its series below 1e-5: in Icarus a call is the costly part of a step. The
+  // functions and tasks here are not re-entered: nothing in them waits.)
+  function real phase_at(input real x);
+    real v, iv, e, y;
     v  = a_c0;
     iv = a_c0 * x;
-    if (b1 != 0.0) begin v = v + b1 * $exp(a_l1 * x); iv = iv + b1 * em(a_l1, x); end
-    if (b2 != 0.0) begin v = v + b2 * $exp(a_l2 * x); iv = iv + b2 * em(a_l2, x); end
-    if (b3 != 0.0) begin v = v + b3 * $exp(a_l3 * x); iv = iv + b3 * em(a_l3, x); end
+    if (b1 != 0.0) begin
+      y = a_l1 * x;
+      e = $exp(y);
+      v = v + b1 * e;
+      if (a_l1 == 0.0) iv = iv + b1 * x;
+      else if (y < 1e-5 && y > -1e-5) iv = iv + b1 * x * (1.0 + 0.5 * y + y * y / 6.0);
+      else iv = iv + b1 * (e - 1.0) / a_l1;
+    end
+    if (b2 != 0.0) begin
+      y = a_l2 * x;
+      e = $exp(y);
+      v = v + b2 * e;
+      if (a_l2 == 0.0) iv = iv + b2 * x;
+      else if (y < 1e-5 && y > -1e-5) iv = iv + b2 * x * (1.0 + 0.5 * y + y * y / 6.0);
+      else iv = iv + b2 * (e - 1.0) / a_l2;
+    end
+    if (b3 != 0.0) begin
+      y = a_l3 * x;
+      e = $exp(y);
+      v = v + b3 * e;
+      if (a_l3 == 0.0) iv = iv + b3 * x;
+      else if (y < 1e-5 && y > -1e-5) iv = iv + b3 * x * (1.0 + 0.5 * y + y * y / 6.0);
+      else iv = iv + b3 * (e - 1.0) / a_l3;
+    end
+    if (v >= seg_lo && v < seg_hi) begin
+      f_last = a_scale * (f_a + f_s * v);
+      return pha + a_scale * (f_a * x + f_s * iv);
+    end
     f_last = a_scale * vco_freq(v, a_band);
-    if (vco_seg(v, a_band) == seg_ta) return pha + a_scale * (f_a * x + f_s * iv);
-    // VCTRL crossed a tuning point: the piecewise integral
     return pha + vco_phase(ta, ta + x, a_band, a_scale, a_ta, a_c0, a_c1, a_l1, a_c2, a_l2,
                            a_c3, a_l3, 0);
   endfunction
 
-  task automatic copy_inputs();
+  task copy_inputs();
     a_ta = vc_ta;  a_c0 = vc_c0;  a_c1 = vc_c1;  a_l1 = vc_l1;  a_c2 = vc_c2;  a_l2 = vc_l2;
     a_c3 = vc_c3;  a_l3 = vc_l3;  a_scale = fscale;  a_band = band_int(band);
     localise();
   endtask
 
   // the course's coefficients taken to the anchor ta, and the tuning line of VCTRL's piece there
-  task automatic localise();
+  task localise();
     real d;
     d    = ta - a_ta;
     b1   = (a_c1 != 0.0) ? a_c1 * $exp(a_l1 * d) : 0.0;
     b2   = (a_c2 != 0.0) ? a_c2 * $exp(a_l2 * d) : 0.0;
     b3   = (a_c3 != 0.0) ? a_c3 * $exp(a_l3 * d) : 0.0;
     v_ta = a_c0 + b1 + b2 + b3;
-    seg_ta = vco_seg(v_ta, a_band);
-    f_a  = vco_icpt(seg_ta, a_band);
-    f_s  = vco_slope(seg_ta, a_band);
+    // (the tuning line is looked up again only when VCTRL has left its piece or the band changed:
+    // the look-up is the slow part of a step in Icarus)
+    if (a_band != seg_band || !(v_ta >= seg_lo && v_ta < seg_hi)) begin
+      seg_ta   = vco_seg(v_ta, a_band);
+      seg_band = a_band;
+      f_a      = vco_icpt(seg_ta, a_band);
+      f_s      = vco_slope(seg_ta, a_band);
+      seg_lo   = (seg_ta == 0) ? -1.0e9 : vf_v[a_band][seg_ta-1];
+      seg_hi   = (seg_ta >= vf_k[a_band]) ? 1.0e9 : vf_v[a_band][seg_ta];
+    end
   endtask
 
   // carry the phase to t on the old course, then take the inputs as they are now (a crossing of an
   // integer on the way, which only the rounding of an event time to the 1 fs step can cause, gives
   // its edge now)
-  task automatic carry_to(input real t);
+  task carry_to(input real t);
     real old;
     if (t < ta) t = ta;
     old = pha;
@@ -110,11 +138,11 @@ module pll_vco_model (
   endtask
 
   // time of the next integer phase: Newton's method on the exact phase
-  function automatic real next_edge();
+  function real next_edge();
     real x, dx, ph;
     int  it;
     target = $floor(pha) + 1.0;
-    x      = (target - pha) / (a_scale * vco_freq(v_ta, a_band));
+    x      = (target - pha) / (a_scale * (f_a + f_s * v_ta));
     for (it = 0; it < 40; it++) begin
       ph = phase_at(x);
       dx = (target - ph) / f_last;
@@ -125,9 +153,10 @@ module pll_vco_model (
     return ta + x;
   endfunction
 
-  task automatic emit(input real t);
-    f_now   = a_scale * vco_freq(a_c0 + b1 * $exp(a_l1 * (t - ta)) + b2 * $exp(a_l2 * (t - ta))
-                                 + b3 * $exp(a_l3 * (t - ta)), a_band);
+  task emit(input real t);
+    real ph;
+    ph      = phase_at(t - ta);  // sets f_last
+    f_now   = f_last;
     n_edges = n_edges + 1;
     out     = 1'b1;
     out <= #(0.5e9 / f_now) 1'b0;
