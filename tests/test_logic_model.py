@@ -1,0 +1,164 @@
+"""Tests of the real-number model (model/): the parameter reader and the phase-step run.
+
+The phase-step run (model/tb_step.sv) is checked against an independent re-simulation written
+here: the filter's differential equations and the oscillator's phase integrated numerically
+(scipy solve_ivp, DOP853, rtol 1e-12), the detector and pump as events, from the same parameter
+file. The model claims its phase error right to about 1 ps; the two agree to about 1 fs.
+"""
+
+import os
+import subprocess
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_tt.txt")
+
+
+def _compile(tmp_path, top, extra):
+    sim = str(tmp_path / (top + ".vvp"))
+    r = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", sim, "-f", "model/files.f"] + extra,
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    return sim
+
+
+def _read_params(path):
+    p, vco, cpq = {}, {}, []
+    for line in open(path):
+        t = line.split()
+        if not t or t[0].startswith("#"):
+            continue
+        if t[0] == "vco_f":
+            a = list(map(float, t[3:]))
+            vco[int(t[1])] = (np.array(a[0::2]), np.array(a[1::2]))
+        elif t[0] == "cp_q":
+            a = list(map(float, t[3:]))
+            cpq.append((float(t[1]), np.array(a[0::2]), np.array(a[1::2])))
+        else:
+            p[t[0]] = float(t[1])
+    cpq.sort(key=lambda c: c[0])
+    return p, vco, cpq
+
+
+def _reference_fb_edges(band, n, v2, v1, tref0, tfb0, cycles):
+    p, vco, cpq = _read_params(PARAMS)
+    vdd, r, c1, c2 = p["vdd"], p["lpf_r"], p["lpf_c1"], p["lpf_c2"]
+    cs_up = max(q[-1] / (vdd - vc) for vc, d, q in cpq)
+    cs_dn = max(-q[0] / vc for vc, d, q in cpq)
+
+    def charge(d, vc):
+        q = np.interp(vc, [c[0] for c in cpq], [np.interp(d, c[1], c[2]) for c in cpq])
+        return min(q, cs_up * (vdd - vc)) if q > 0 else max(q, -cs_dn * vc)
+
+    def rhs(t, y):
+        i = (y[0] - y[1]) / r
+        return [-i / c2, i / c1, np.interp(y[0], *vco[band])]
+
+    def advance(t0, t1, s):
+        if t1 <= t0:
+            return s
+        return solve_ivp(rhs, [t0, t1], s, rtol=1e-12, atol=1e-16, method="DOP853").y[:, -1]
+
+    def crossing(t0, s, target):
+        def ev(tt, yy):
+            return yy[2] - target
+        ev.terminal = True
+        sol = solve_ivp(rhs, [t0, t0 + 1e-6], s, rtol=1e-12, atol=1e-16, method="DOP853", events=ev)
+        return sol.t_events[0][0]
+
+    period = 1 / p["fref"]
+    s = advance(0.0, tfb0 - p["div_delay"], np.array([v2, v1, 0.0]))
+    state, t = np.array([v2, v1, n - s[2]]), 0.0
+    target, fb_due, ref_k = n, None, 0
+    up = dn = False
+    t_up = t_dn = 0.0
+    edges = []
+    t_end = tref0 + (cycles - 0.5) * period
+    while True:
+        cand = [(tref0 + ref_k * period, "ref"), (crossing(t, state, target), "cross")]
+        if fb_due is not None:
+            cand.append((fb_due, "fb"))
+        tn, kind = min(cand)
+        if tn > t_end:
+            return np.array(edges)
+        state, t = advance(t, tn, state), tn
+        if kind == "cross":
+            fb_due, state[2], target = t + p["div_delay"], target, target + n
+        elif kind == "fb":
+            fb_due = None
+            edges.append(t)
+            if up:
+                state[0] += charge(t - t_up, state[0]) / c2
+                up = False
+            elif not dn:
+                dn, t_dn = True, t
+        else:
+            ref_k += 1
+            if dn:
+                state[0] += charge(t_dn - t, state[0]) / c2
+                dn = False
+            elif not up:
+                up, t_up = True, t
+
+
+def test_step_run_matches_numerical_integration(tmp_path):
+    sim = _compile(tmp_path, "tb_step", ["model/tb_step.sv"])
+    out = tmp_path / "step.txt"
+    # VCTRL starts off NZ (so it moves between events) and crosses the 0.9 V tuning point
+    r = subprocess.run(["vvp", "-n", sim, "+params=" + PARAMS, "+out=" + str(out), "+band=12",
+                        "+n=19", "+v2=0.92", "+v1=0.85", "+step=0.5e-9", "+cycles=30"],
+                       cwd=tmp_path, capture_output=True, text=True)
+    assert r.returncode == 0 and "MODEL_DONE" in r.stdout, r.stdout
+    rows = [line.split() for line in out.read_text().splitlines()]
+    assert len(rows) == 30
+    t_fb = np.array([float(x[2]) for x in rows])
+    err = np.array([float(x[3]) for x in rows])
+    assert err[0] == pytest.approx(0.5e-9, abs=1e-15)          # the step as asked, FB lagging
+    ref = _reference_fb_edges(12, 19, 0.92, 0.85, 1e-9, 1.5e-9, 30)
+    assert len(ref) == 30
+    assert np.max(np.abs(t_fb - ref)) < 1e-13                  # 0.1 ps (agrees to about 1 fs)
+    assert np.max(np.abs(err[1:] - err[:-1])) > 1e-10          # the step response is not flat
+
+
+def _run_reader(tmp_path, text):
+    src = tmp_path / "reader_tb.sv"
+    src.write_text("module reader_tb; import pll_params::*;\n"
+                   "initial begin load_plusarg(); $display(\"READ_OK %g\", vpre); end endmodule\n")
+    sim = str(tmp_path / "reader.vvp")
+    r = subprocess.run(["iverilog", "-g2012", "-s", "reader_tb", "-o", sim,
+                        os.path.join(ROOT, "model", "pll_params.sv"), str(src)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    pf = tmp_path / "p.txt"
+    if text is not None:
+        pf.write_text(text)
+    return subprocess.run(["vvp", "-n", sim, "+params=" + str(pf)], capture_output=True, text=True)
+
+
+GOOD = open(PARAMS).read()
+
+
+def test_reader_reads_the_file(tmp_path):
+    r = _run_reader(tmp_path, GOOD)
+    assert r.returncode == 0 and "READ_OK 0.889" in r.stdout
+
+
+@pytest.mark.parametrize("bad", [
+    None,                                                   # missing file
+    GOOD.replace("vpre 0.889\n", ""),                       # missing key
+    GOOD.replace("vpre 0.889", "vpre 0.889x"),              # garbled number
+    GOOD.replace("vpre 0.889", "vpre 0..889"),              # garbled number
+    GOOD.replace("vpre 0.889", "vpre 0.889 1"),             # extra field
+    GOOD + "vprex 1\n",                                     # unknown key
+    GOOD + "vpre 0.9\n",                                    # key twice
+    GOOD.replace("vco_f 31 3 0.3", "vco_f 31 4 0.3"),       # point count wrong
+    GOOD.replace("vco_f 31 3 0.3 5.02e+08 0.9", "vco_f 31 3 0.9 5.02e+08 0.3"),  # not ascending
+])
+def test_reader_rejects(tmp_path, bad):
+    r = _run_reader(tmp_path, bad)
+    assert r.returncode != 0
+    assert "MODEL_ERROR" in r.stdout
+    assert "READ_OK" not in r.stdout
