@@ -13,9 +13,9 @@
 //   (bias wait with preset, band search, track; a loss of lock restarts the search), 2 track
 //   (bias wait if it was off, then track with the present band), 3 hold band (the same with the
 //   band override register, no search).
-//   Safe state after a failed calibration: cal_fail high, en high, pre high (VCTRL parked at the
-//   preset), band at the code the search ended on, locked low; it holds until the mode register
-//   is written or a restart is commanded.
+//   Safe state after a failed calibration: cal_fail high, en high, pre high (VCTRL tied to the
+//   preset, away from the rails), band at the code the search ended on, locked low; it holds until
+//   the mode register is written or a restart is commanded.
 //
 // Ports (blocks-and-ports of the specification, logic section)
 //   clk_ref        50 MHz reference, the clock of all but the feedback counter's first stage

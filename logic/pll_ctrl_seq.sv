@@ -9,8 +9,18 @@
 //             2.24 us, above the 2 us floor). A register, not a localparam: the preset settles
 //             with the series resistance from VPRE to VCTRL times the filter's 12.8 pF, which the
 //             bias block sets and which will change; with the present figures (80 kohm) the
-//             preset is within 3 % of VPRE after 4 us. Then: search mode goes to the search, track
-//             and hold band modes go to TRACK.
+//             preset alone would be within 3 % of VPRE after 4 us (slowest pole about 1.3 us).
+//             Then: search mode goes to the search, track and hold band modes go to TRACK.
+//             The phase detector and pump run whenever en is high (pll_core gives them the same
+//             EN), so during the bias wait and the search they pull VCTRL toward lock through the
+//             same series resistance: in the model with the typical parameters (80 kohm) by up to
+//             about 0.3 V. A trial code the pull can bring to N x f_ref then counts exactly W and
+//             is kept, so the search ends on the slowest code the pump can still pull to the
+//             target, not always on the code a stiff preset would give (cold starts at tt:
+//             N = 16 / 19 / 22 give codes 21 / 13 / 11 and lock at 1.08 / 0.93 / 1.00 V, where a
+//             preset held at VPRE gives 18 / 12 / 9; a scratch run with r_pre = 10 kohm gave
+//             18 / 13 / 10). Every such code
+//             locks inside 0.3..1.5 V.
 //   2 SETTLE  search step, part 1: the trial code is on band (pre stays high, VCTRL at the
 //             preset); SETTLE = 4 cycles pass, covering the three cycles the feedback count
 //             takes to cross the synchroniser and the ring's settling to the new code (ns).
@@ -29,10 +39,12 @@
 //             at BIAS (preset again, then a new search): recovery. In track and hold band modes a
 //             loss of lock is only flagged (lock_lost) and the loop keeps its band. Hold band
 //             takes the band override register (live); track keeps the band it has.
-//   6 FAIL    the safe state: cal_fail high, en high, pre high (VCTRL parked at the preset, away
-//             from the rails), band at the code the search ended on (0 when code 0 was too slow,
-//             the chosen code when it was too fast), detector off, locked low. It stays until the
-//             mode register is written or a restart is commanded (register 7).
+//   6 FAIL    the safe state: cal_fail high, en high, pre high (VCTRL tied to the preset, away
+//             from the rails; the pump, still running, pulls it by up to its pull range: 0.63 V
+//             with every band too fast, 1.08 V with code 0 too slow, in the logic bench at tt),
+//             band at the code the search ended on (0 when code 0 was too slow, the chosen code
+//             when it was too fast), detector off, locked low. It stays until the mode register is
+//             written or a restart is commanded (register 7).
 //   A write of the mode register (restart pulse) restarts: off -> OFF; search -> BIAS; track or
 //   hold band -> TRACK if the loop is already enabled, else BIAS. Writing N in search mode
 //   restarts the search. cal_fail clears on a restart.
@@ -40,7 +52,10 @@
 // Lock time with the reset values (reference cycles of 20 ns): bias wait 208 (4.16 us), search
 // 5 x (SETTLE + W + 1) = 345 (6.90 us), then the analog settling and 3 lock windows of 32 cycles
 // (1.92 us): 11.1 us to the release of the preset, and about 7 us of the 20 us bound left for the
-// loop to settle and the detector to see it.
+// loop to settle and the detector to see it. The model's cold start (model/tb_coldstart.sv, typed
+// tt parameters, N = 16, 19 and 22) gives 13.07 us at each N: 4.25 us from the release of rst_n
+// to the search (the register writes and the bias wait), 6.90 us of search, 1.92 us to the lock
+// point (the loop settled within the detector's three windows).
 //
 // Ports
 //   clk_ref, rst_n       reference clock, asynchronous active-low reset
