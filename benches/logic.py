@@ -7,6 +7,7 @@ Runs in Icarus (iverilog -g2012, vvp), one vvp run a case, one after another:
   schematic figures, not measured here), the model's assertions counted (+soft_assert):
     cold_n16, cold_n19, cold_n22   cold start: lock within 20 us, usable band, no flags
     calfail_fast, calfail_slow     tuning scaled by 2 and by 0.45: cal_fail, the safe state held
+    timeout                        the tuning drops after the search: no lock, cal_fail on time-out
     loss                           a disturbance after lock: lock_lost, search again, relock
     track                          track mode keeps the loop; a loss is only flagged
     hold                           hold band: the override band, no search, lock
@@ -40,6 +41,7 @@ CASES = [
     ("cold_n22", ["+case=cold", "+n=22"]),
     ("calfail_fast", ["+case=calfail_fast", "+lockcheck=0"]),
     ("calfail_slow", ["+case=calfail_slow", "+lockcheck=0"]),
+    ("timeout", ["+case=timeout", "+lockcheck=0"]),
     ("loss", ["+case=loss"]),
     ("track", ["+case=track"]),
     ("hold", ["+case=hold"]),

@@ -15,6 +15,8 @@
 //                  by the end of the search, then the safe state held to the end of the run
 //                  (en 1, pre 1, locked 0, band 31, state FAIL, VCTRL inside 0.3..1.5 V).
 //   calfail_slow   tuning scaled by 0.45: code 0 too slow for N = 22; the same with band 0.
+//   timeout        N = 16; right after the search the tuning drops to 0.7 of itself, so the loop
+//                  never locks: cal_fail after the lock timeout, and the safe state.
 //   loss           N = 19, locked, then at 20 us the tuning drops to 0.75 of itself (a disturbance
 //                  through the model hook fscale) and the band no longer reaches the target:
 //                  lock_lost set and locked low, the search restarts (search mode), and the loop
@@ -185,6 +187,25 @@ module logic_tb;
                     u_top.u_ctrl.state));
     check(band === band_exp, "calfail_band", $sformatf("band %0d, expected %0d", band, band_exp));
     check(v >= 0.3 && v <= 1.5, "calfail_vctrl_parked", $sformatf("VCTRL %0.3f V", v));
+  endtask
+
+  task automatic case_timeout();
+    bit   never;
+    n = 16;
+    start(n, 2'd1);
+    wait (u_top.u_ctrl.state === 3'd5);  // the search is over, pre falls
+    #100;
+    fscale = 0.7;                         // no band reaches the target any more
+    never  = 1'b1;
+    repeat (560) begin  // 11.2 us: more than the 512-cycle lock timeout
+      @(negedge ref_clk);
+      if (locked === 1'b1) never = 1'b0;
+    end
+    check(never && cal_fail === 1'b1, "timeout_cal_fail",
+          $sformatf("locked never %b, cal_fail %b after the lock timeout", never, cal_fail));
+    check(en === 1'b1 && pre === 1'b1 && locked === 1'b0 && u_top.u_ctrl.state === 3'd6,
+          "timeout_safe_state", $sformatf("en %b pre %b locked %b state %0d", en, pre, locked,
+                                          u_top.u_ctrl.state));
   endtask
 
   task automatic case_loss();
@@ -388,6 +409,7 @@ module logic_tb;
     else if (case_name == "calfail_fast") case_calfail(2.0, 16, 5'd31);
     else if (case_name == "calfail_slow") case_calfail(0.45, 22, 5'd0);
     else if (case_name == "loss") case_loss();
+    else if (case_name == "timeout") case_timeout();
     else if (case_name == "track") case_track();
     else if (case_name == "hold") case_hold();
     else if (case_name == "off") case_off();
