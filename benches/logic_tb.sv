@@ -193,7 +193,11 @@ module logic_tb;
     bit   never;
     n = 16;
     start(n, 2'd1);
-    wait (u_top.u_ctrl.state === 3'd5);  // the search is over, pre falls
+    // the search is over when pre falls into TRACK (at most 1000 cycles: a count, so that a search
+    // that never ends fails the case instead of hanging it)
+    for (int i = 0; i < 1000 && u_top.u_ctrl.state !== 3'd5; i++) @(negedge ref_clk);
+    check(u_top.u_ctrl.state === 3'd5, "timeout_search_done",
+          $sformatf("state %0d after the search", u_top.u_ctrl.state));
     #100;
     fscale = 0.7;                         // no band reaches the target any more
     never  = 1'b1;
