@@ -60,7 +60,7 @@ module logic_tb;
   pll_lockmon u_mon (.ref_clk(ref_clk), .fb(fb), .locked(locked), .pre(pre),
                      .seq_state(u_top.u_ctrl.state));
 
-  // ---------------------------------------------------------------- helpers
+  // ---------------------------------------------------------------- tasks and functions
   function automatic real now_s();
     return $realtime * 1e-9;
   endfunction
