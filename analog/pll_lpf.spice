@@ -5,7 +5,7 @@
 *
 *   VCTRL --+-----------+----------------+---- (pump pll_cp, oscillator pll_vco)
 *           |           |                |
-*          === C2      R (res_high_po)   MSP nfet (gate PRE) --- VPRE (pll_bias)
+*          === C2      R (res_high_po)   SP nfet (gate PRE) --- VPRE (pll_bias)
 *           |           |
 *          VSS         NZ
 *                       |
@@ -14,8 +14,9 @@
 *                      VSS
 *
 * Ports: VCTRL  control voltage: the pump's output and the oscillator's input
-*        PRE    preset, full-swing logic: high ties VCTRL to VPRE (band search, start-up)
-*        VPRE   preset voltage from pll_bias (about VDD/2)
+*        PRE    preset, full-swing logic: high ties VCTRL to VPRE (band search, start-up); gate
+*               load SP 6/0.15 (0.9 um^2)
+*        VPRE   preset voltage from pll_bias (about VDD/2, 2.6 kohm at tt)
 *        VSS    ground (every capacitor's bottom plate)
 *
 * Where the stabilising zero comes from. The charge-transfer pump paper ("A charge transfer-based
@@ -63,15 +64,41 @@
 *   R   res_high_po 1 um x 81 um: 26.7 kohm at tt (31 k at ss, 22 k at ff); 1 um wide for matching
 *       and a small voltage coefficient; res_high_po rather than res_xhigh_po, whose operating point
 *       was found false under mismatch (design note: the buffer's xhigh_po operating point).
-*   MSP nfet 0.42/0.15, minimum: it only has to hold the 12.8 pF at VPRE during a band search,
-*       which lasts microseconds (with a few kohm of on-resistance the time constant is tens of
-*       ns), and a minimum switch leaks and injects least when it opens.
+*   SP  nfet_01v8_lvt 6/0.15: the preset switch. Its source sits near VDD/2, so a standard nfet
+*       has little gate drive left (VDD - VPRE = 0.86 V at ss against a threshold of 0.8 V with body
+*       effect): an earlier minimum standard nfet (0.42/0.15) was 15 kohm on at tt and 65 kohm at
+*       ss and -40 C, and with pll_bias's 75 kohm divider of that time it made the preset several
+*       microseconds long (design note: the control-voltage preset settled slowly). The
+*       low-threshold device at 6/0.15 is 0.49 kohm on at tt, 0.93 k at ss, 0.26 k at ff, 0.86 k at
+*       ss and -40 C (op runs, with VPRE from pll_bias), small next to VPRE's 2..3.5 kohm. Its
+*       charge when it opens (about 4 fC with overlap) lands on C2 first and then spreads over
+*       C1 + C2: a few mV for some 25 ns, then 0.3..0.4 mV (below). PRE low leaves its gate at VSS and
+*       both ends at 0.3 V or more, so its leakage stays in the pA.
 *   Cw_nz estimated wire load of NZ (the run from R to C1), 2 fF.
+*
+* Preset settling (schematic; scratch transient of pll_bias + pll_lpf + pll_vco running at code 16
+* with its VCTRL gate load, OUT into 10 fF, the sign-off tool's header of a `signoff sim
+* signoff/metxpll.toml ring --corner tt` run with temperature, supply and corner libraries edited;
+* 20 ps maximum step; all nodes at the EN-low operating point (VCTRL = NZ = 0 V), EN rising at 1 ns
+* with PRE high from the start; PRE falls at 5 us through 1 kohm with a 150 ps edge). Time from EN
+* rising until VCTRL stays within 5 mV (and 1 mV) of its final value, VCTRL's step when PRE falls
+* (200 ns later against just before; peak within the first 20 ns in brackets), pll_bias current:
+*   corner          VCTRL final   5 mV      1 mV      step at PRE falling    pll_bias current
+*   tt 1.8V 25C     0.892 V       1.01 us   1.60 us   -0.32 mV (-3.9 mV)     42.2 uA
+*   ss 1.71V 85C    0.845 V       1.42 us   2.21 us   -0.28 mV (-3.1 mV)     34.0 uA
+*   ff 1.89V -40C   0.938 V       0.70 us   1.14 us   -0.41 mV (-4.9 mV)     52.9 uA
+*   ss 1.71V -40C   0.834 V       1.31 us   2.07 us   -0.24 mV (-2.8 mV)     31.8 uA
+*   The last part of the settling is R C1 itself (0.31 us at tt, about 0.45 us at ss): NZ follows
+*   VCTRL through R, and VCTRL's error is that current times VPRE's and SP's resistance.
+*   PRE raised with VCTRL = NZ = 1.5 V and EN high (tt): within 5 mV of VPRE 0.99 us later (MS in
+*   pll_bias sinks 13 uA, the follower takes over near the end).
+*   The earlier preset (75 kohm divider, minimum standard switch), same deck, tt: VCTRL still 339 mV
+*   and 168 mV below VPRE 1 and 2 us after EN rose (time constant about 1.4 us).
 *
 .subckt pll_lpf VCTRL PRE VPRE VSS
 XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=1
 XR VCTRL NZ VSS sky130_fd_pr__res_high_po w=1 l=81
 XC1 NZ VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=8
-XSP VCTRL PRE VPRE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP VCTRL PRE VPRE VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Cw_nz NZ VSS 2f
 .ends pll_lpf
