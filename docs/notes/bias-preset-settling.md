@@ -49,7 +49,10 @@ switch at ss, gave 1.32 us at ss; at 3/4 of it, 6.8 kohm, 1.56 us at ss -40 C).
 
 When PRE falls, the switch's charge lands on C2 first and then spreads over C1 + C2: VCTRL moves
 by -3.9 / -3.1 / -4.9 / -2.8 mV within the first 20 ns and, 200 ns later, by -0.32 / -0.28 / -0.41 /
--0.24 mV at tt / ss / ff / ss -40 C (the divider and minimum switch: -0.01 mV at tt).
+-0.24 mV at tt / ss / ff / ss -40 C. That later figure agrees within 0.01 mV with the charge
+left after C2 and C1 share it (VCTRL and NZ were settled), so it is the switch's own charge. (The
+divider and minimum switch gave -0.01 mV of such charge at tt, but its VCTRL was not settled
+when PRE fell: NZ lagged VCTRL and the step read -4.7 mV.)
 
 PRE raised with VCTRL = NZ = 1.5 V and EN high (tt): VCTRL within 5 mV of VPRE 0.99 us later (the
 mirror sinks 13 uA until the follower takes over).
