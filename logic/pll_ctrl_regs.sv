@@ -12,11 +12,13 @@
 //     1     MODE      [1:0] mode                0 (off)      0 off, 1 search, 2 track, 3 hold band;
 //                                                            a write restarts the sequencer
 //     2     BAND      [4:0] band override       16           the band of hold band mode
-//     3     LOCKTOL   [3:0] lock_tol            1            counts of a good lock window
-//                     [7:4] unlock_tol          4            counts beyond which lock is lost
-//     4     LOCKCNT   [3:0] lock_cnt            3            good windows in a row for locked;
-//                                                            0 is stored as 1
-//     5     BIASWAIT  [7:0] bias wait / 16      13 (208      reference cycles of the bias wait, in
+//     3     LOCKTOL   [3:0] lock_tol            1            feedback cycles gained or lost that
+//                                                            a run to lock may hold
+//                     [7:4] unlock_tol          4            cycles slipped since lock beyond
+//                                                            which lock is lost
+//     4     LOCKCNT   [3:0] lock_cnt            3            length of the run to lock, in
+//                                                            windows of 32 cycles; 0 is stored as 1
+//     5     BIASWAIT  [7:0] bias wait / 16      8 (128       reference cycles of the bias wait, in
 //                           cycles              cycles)      units of 16; below 7 (112 cycles,
 //                                                            2.24 us) is stored as 7
 //     6     STATUS    [4:0] band, [5] locked,   0x10         read only; writes are ignored
@@ -76,7 +78,7 @@ module pll_ctrl_regs (
       lock_tol   <= 4'd1;
       unlock_tol <= 4'd4;
       lock_cnt   <= 4'd3;
-      bias_wait  <= 8'd13;
+      bias_wait  <= 8'd8;
       restart    <= 1'b0;
       clear_lost <= 1'b0;
     end else begin

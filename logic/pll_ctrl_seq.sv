@@ -5,22 +5,19 @@
 //             to off).
 //   1 BIAS    en high, pre high: the bias block starts and VPRE charges the loop filter to the
 //             preset through the preset switch. Lasts bias_wait x 16 reference cycles (register 5;
-//             reset value 13: 208 cycles = 4.16 us; the register keeps at least 7 = 112 cycles,
-//             2.24 us, above the 2 us floor). A register, not a localparam: the preset settles
-//             with the series resistance from VPRE to VCTRL times the filter's 12.8 pF, which the
-//             bias block sets and which will change; with the present figures (80 kohm) the
-//             preset alone would be within 3 % of VPRE after 4 us (slowest pole about 1.3 us).
+//             reset value 8: 128 cycles = 2.56 us; the register keeps at least 7 = 112 cycles,
+//             2.24 us). A register, not a localparam: the preset's settling is set by the bias
+//             block and the filter and may change with them. With the present bias block (VPRE
+//             from a source follower, 2..3.5 kohm, and a low-threshold preset switch) VCTRL is
+//             within 1 mV of its final value 1.1 to 2.2 us after EN rises over tt, ss, ff and ss at
+//             -40 C (pll_bias header), so 2.56 us covers the slowest corner with margin.
 //             Then: search mode goes to the search, track and hold band modes go to TRACK.
 //             The phase detector and pump run whenever en is high (pll_core gives them the same
 //             EN), so during the bias wait and the search they pull VCTRL toward lock through the
-//             same series resistance: in the model with the typical parameters (80 kohm) by up to
-//             about 0.3 V. A trial code the pull can bring to N x f_ref then counts exactly W and
-//             is kept, so the search ends on the slowest code the pump can still pull to the
-//             target, not always on the code a stiff preset would give (cold starts at tt:
-//             N = 16 / 19 / 22 give codes 21 / 13 / 11 and lock at 1.08 / 0.93 / 1.00 V, where a
-//             preset held at VPRE gives 18 / 12 / 9; a scratch run with r_pre = 10 kohm gave
-//             18 / 13 / 10). Every such code
-//             locks inside 0.3..1.5 V.
+//             preset's series resistance: with the earlier 80 kohm preset by up to 0.3 V (design
+//             note: the band search and the pump's pull), with the present few kohm by a few mV. A
+//             trial code the pull can bring to N x f_ref counts exactly W and is kept, so the
+//             search ends on the slowest code the oscillator, at the preset, still reaches.
 //   2 SETTLE  search step, part 1: the trial code is on band (pre stays high, VCTRL at the
 //             preset); SETTLE = 4 cycles pass, covering the three cycles the feedback count
 //             takes to cross the synchroniser and the ring's settling to the new code (ns).
@@ -49,13 +46,11 @@
 //   hold band -> TRACK if the loop is already enabled, else BIAS. Writing N in search mode
 //   restarts the search. cal_fail clears on a restart.
 //
-// Lock time with the reset values (reference cycles of 20 ns): bias wait 208 (4.16 us), search
+// Lock time with the reset values (reference cycles of 20 ns): bias wait 128 (2.56 us), search
 // 5 x (SETTLE + W + 1) = 345 (6.90 us), then the analog settling and 3 lock windows of 32 cycles
-// (1.92 us): 11.1 us to the release of the preset, and about 7 us of the 20 us bound left for the
-// loop to settle and the detector to see it. The model's cold start (model/tb_coldstart.sv, typed
-// tt parameters, N = 16, 19 and 22) gives 13.07 us at each N: 4.25 us from the release of rst_n
-// to the search (the register writes and the bias wait), 6.90 us of search, 1.92 us to the lock
-// point (the loop settled within the detector's three windows).
+// (1.92 us): 9.5 us to the release of the preset plus the settling, against the 20 us bound.
+// The model bench's cold start (benches/model.py around model/tb_coldstart.sv, with the blocks
+// measured at the corner) gives the figures of the lock-time row; its split is in the README.
 //
 // Ports
 //   clk_ref, rst_n       reference clock, asynchronous active-low reset

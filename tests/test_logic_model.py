@@ -143,15 +143,15 @@ GOOD = open(PARAMS).read()
 
 def test_reader_reads_the_file(tmp_path):
     r = _run_reader(tmp_path, GOOD)
-    assert r.returncode == 0 and "READ_OK 0.889" in r.stdout
+    assert r.returncode == 0 and "READ_OK 0.892" in r.stdout
 
 
 @pytest.mark.parametrize("bad", [
     None,                                                   # missing file
-    GOOD.replace("vpre 0.889\n", ""),                       # missing key
-    GOOD.replace("vpre 0.889", "vpre 0.889x"),              # garbled number
-    GOOD.replace("vpre 0.889", "vpre 0..889"),              # garbled number
-    GOOD.replace("vpre 0.889", "vpre 0.889 1"),             # extra field
+    GOOD.replace("vpre 0.892\n", ""),                       # missing key
+    GOOD.replace("vpre 0.892", "vpre 0.892x"),              # garbled number
+    GOOD.replace("vpre 0.892", "vpre 0..892"),              # garbled number
+    GOOD.replace("vpre 0.892", "vpre 0.892 1"),             # extra field
     GOOD + "vprex 1\n",                                     # unknown key
     GOOD + "vpre 0.9\n",                                    # key twice
     GOOD.replace("vco_f 31 3 0.3", "vco_f 31 4 0.3"),       # point count wrong
