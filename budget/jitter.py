@@ -1,0 +1,1109 @@
+"""Jitter budget of metxpll: integrated rms jitter from 10 kHz to 25 MHz, an ESTIMATE.
+
+This is not a noise simulation. ngspice has no periodic noise analysis, and its devices are silent
+in a transient, so no run here shows random jitter. The figure is put together from deterministic
+runs and a linear model:
+
+1. The ring's impulse sensitivity function (ISF). One transient of pll_vco with its real loads
+   (pll_div at the case's N, pll_outbuf with pll_bias, 5 fF of wire, 40 fF on OUTP and OUTN, as in
+   the ring bench), the band code and VCTRL of the case held by sources, 200 time steps a cycle.
+   A short probe run first measures the period T. Then 36 current pulses of 2 fC each (4 ps wide)
+   go into the ring nodes A, B and C (12 each, 2 + 1/12 periods apart, so each node is kicked at
+   12 phases spread over the cycle, the three sets offset by T/36). Every crossing of VDD/2 by A,
+   B and C, except those less than 1.2 periods after a kick (not yet settled), is fitted by least
+   squares to: crossing = offset of its kind + m T + the sum of the time shifts of the kicks before
+   it. Each kick's shift dt gives dphi = -2 pi dt / T and g(x) = dphi / dq (rad/C), x the kick's
+   phase after A's rising crossing. Gamma = g q_max with q_max = C_node VDD, C_node from the
+   node's voltage step across the kick (reported only: the noise uses g itself, q_max cancels).
+   g(x) between the 12 phases of a node: a periodic cubic spline.
+2. The ring's noise sources. The ring is frozen at 36 phases of one cycle before the first kick:
+   A, B and C held by voltage sources at their transient values (the inputs and the output of every
+   stage), the stage-internal and bias nodes left to their DC solution. .noise of the current in
+   each holding source (read through a 1 V/A controlled source) gives, per device, the density of
+   its noise current into that node (thermal and flicker, A^2/Hz, one-sided) at that phase.
+3. The oscillator's phase noise (Hajimiri and Lee, "A general theory of phase noise in electrical
+   oscillators", 1998), each device's noise taken as a stationary source modulated over the cycle
+   (cyclostationary) and g = Gamma / q_max:
+     L(df) = [ (mean_x g(x) i(x, df))^2 + mean_x g(x)^2 i(x, f0)^2 - (mean_x g(x) i(x, f0))^2 ]
+             / (8 pi^2 df^2),
+   i(x, f) the device's noise current density (A/rtHz) at phase x and frequency f, f0 the ring's
+   frequency. The first term is the noise near dc (white and flicker) turned into phase through
+   the ISF's dc part (Gamma_dc); the other two are the white noise near the harmonics (Gamma_rms^2
+   minus Gamma_dc^2, density at f0). With i constant over the cycle this is Hajimiri's
+   Gamma_rms^2 i_n^2/df / (8 pi^2 df^2 q_max^2) for white noise and Gamma_dc^2 for flicker.
+   A device whose noise reaches two or more nodes (the bias network: PB and NB feed every stage)
+   is taken as one common modulation of the stages' currents: its dc terms are added coherently,
+   sum over nodes of mean |g| i (an upper bound: it assumes that slowing the pull-up and the
+   pull-down move the edges the same way); every other device's nodes add in power.
+   The ring's phase noise is computed at its own frequency f_ring and scaled to the output
+   frequency N fref by (N fref / f_ring)^2 (the same timing noise), with a warning past 5 %.
+4. Pump and filter. The pump's switches: the paper's section 3.5 ("A charge transfer-based high
+   performance, ultra-low power CMOS charge pump for PLLs", eqs. 27-31) gives each conducting
+   switch's 4kTR, shaped by s Cp / (1 + s R Cp) into the filter; integrated over frequency that is
+   a charge of variance kT Cp per transfer, whatever R. Taken here as two transfers (S3 up, S4 down)
+   of a full kT Cp each reference cycle, independent from cycle to cycle (Cp is recharged through
+   S1 and S2 every cycle): an upper bound, since in lock S3 and S4 conduct together and Cp's charge
+   then mostly circulates through VCTRL without a net charge. Cp is measured (.ac of the cell's
+   own MIM line). The charge, over the case's pump slope icp_a, is a timing noise at the detector.
+   The filter resistor's 4kTR (res_high_po: no flicker, no dc current in lock) reaches VCTRL
+   through C1 / (C1 + C2 + s R C1 C2) and the oscillator through Kvco / f, shaped by 1 - H.
+5. Divider and detector. Each stage that sets the feedback edge (pll_div23's MB flip-flop output,
+   its MODOUT inverter, the two FB inverters) and each stage on the detector's four pump-gate edges
+   (UPB and DN, on and off; the shared reset gate's noise moves both pulse ends alike and is left
+   out) is frozen at the instant its output crosses VDD/2 (every signal node of the cell held at
+   its transient value, stack nodes free). .noise gives its output noise current density S_i(f),
+   the .op the current I that drives the edge there, the transient the slope dv/dt, and
+   tau = VDD / (2 |dv/dt|) the time the noise has to act on the edge. Per edge, white:
+   sigma_t^2 = S_i(f_high) tau / (2 I^2); flicker (density above the white floor), a timing noise
+   of density (S_i(f) - S_i(f_high)) tau^2 / I^2. The noise at the crossing instant is taken for
+   the whole window: pessimistic. The four detector edges add in power (each moves the pump's
+   charge by about icp_a per second of shift). The detector runs with REF and FB equal, through
+   1 kohm with 150 ps edges, into pll_cp and pll_lpf preset to the case's VCTRL.
+6. The reference: ASSUMED, not measured: a 50 MHz crystal oscillator of -140 dBc/Hz at 10 kHz and a
+   -150 dBc/Hz floor (L = 10 log10(1e-15 + 1e-14 (10 kHz / f))), typical of datasheet figures of a
+   CMOS crystal oscillator at this frequency; a better part only lowers this source.
+7. Loop shaping (benches/loopmath.py, the case's icp_a, kvco, N, R, C1, C2, fref): reference,
+   pump, detector and divider (timing noises at the detector's input) go to the output through
+   N H, i.e. (2 pi f_out)^2 S_t |H|^2; the oscillator through 1 - H; the filter resistor as above.
+   The one-sided phase spectra (2 L) are integrated from 10 kHz to 25 MHz; jitter =
+   sqrt(integral) / (2 pi f_out), f_out = N fref; sources add in power.
+
+Not included: supply and substrate noise, the output buffer, the loop's cycle-to-cycle
+non-linearity, spurs, mismatch. Sharing between N: cases with the same band and VCTRL within
+0.1 V share one ring analysis (ISF and noise); with more than two such groups the ring is analysed
+at the two extreme cases (lowest and highest N fref) and each N takes the worse of the two. The
+divider and detector stages are analysed once (the first ring run's divider waveforms, the
+detector at the median case VCTRL).
+
+Entry points: estimate(env, cases) for the model bench, and a command line (python3
+budget/jitter.py --n 16,19,22 --band 10 --vlock 0.9 --kvco 400e6 --icp 32e-6 --r 26.7e3
+--c1 11.79e-12 --c2 1e-12 --fref 50e6) that runs it under the sign-off tool and prints
+"jitter_ps = X". Every ngspice run: one thread, method trap (the header), fixed seeds (none is
+random), limits by count. A failed run raises spicerun.BenchError.
+"""
+
+import argparse
+import csv
+import math
+import os
+import pathlib
+import re
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loopmath  # noqa: E402
+import pllmeas  # noqa: E402
+import spicerun  # noqa: E402
+
+K_B = 1.380649e-23
+F_LO, F_HI = 1e4, 25e6          # integration band, Hz
+STEPS = 200                      # time steps a cycle (jitter runs)
+KICK_Q = 1e-15                   # charge of one kick, C
+KICK_W = 4e-12                   # its width (1 ps edges, 3 ps top): Q = I * 4 ps
+KICKS_PER_NODE = 12
+RING_NODES = ("A", "B", "C")
+PRE_CYCLES = 10                  # cycles after EN before the first kick
+SETTLE = 1.2                     # periods after a kick whose crossings are not used
+FREEZE_PHASES = 36               # phases of the cycle where the ring is frozen for .noise
+NOISE_SWEEP = "dec 5 1e3 1e10"   # .noise frequencies
+EN_RISE, EN_END = 1e-9, 1.15e-9
+C_CK1 = "12f"                    # X2's clock input (8 gates, 7.4 um x 0.15 um) in the ring run
+C_FB = "8f"                      # FB's load: detector input, wire, logic (besides pll_div's 2 fF)
+REF_FLOOR, REF_10K = 1e-15, 1e-14   # assumed reference phase noise (linear, 1/Hz)
+CASE_KEYS = ("n", "band", "vlock", "kvco_hz_per_v", "icp_a", "lpf_r", "lpf_c1", "lpf_c2",
+             "fref", "vdd")
+
+
+# ---------------------------------------------------------------------------------------------
+# input checks
+# ---------------------------------------------------------------------------------------------
+
+def _num(value, name, positive=True):
+    if isinstance(value, bool):
+        raise ValueError(f"{name}: a boolean is not a number")
+    try:
+        v = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: not a number ({value!r})") from None
+    if not math.isfinite(v) or (positive and v <= 0):
+        raise ValueError(f"{name}: must be finite{' and > 0' if positive else ''}, got {value!r}")
+    return v
+
+
+def check_case(case):
+    """A case dict with every key of CASE_KEYS, numbers in range; returns a clean copy."""
+    if not isinstance(case, dict):
+        raise ValueError(f"case: expected a dict, got {type(case).__name__}")
+    missing = [k for k in CASE_KEYS if k not in case]
+    if missing:
+        raise ValueError(f"case: missing {', '.join(missing)}")
+    out = {k: _num(case[k], k, positive=(k != "band")) for k in CASE_KEYS}
+    for k in ("n", "band"):
+        if out[k] != int(out[k]):
+            raise ValueError(f"{k}: not an integer ({case[k]!r})")
+        out[k] = int(out[k])
+    if not 16 <= out["n"] <= 31:
+        raise ValueError(f"n = {out['n']}: the divider gives 16..31")
+    if not 0 <= out["band"] <= 31:
+        raise ValueError(f"band = {out['band']}: the bank has codes 0..31")
+    if out["vlock"] >= out["vdd"]:
+        raise ValueError(f"vlock = {out['vlock']} V is not below vdd = {out['vdd']} V")
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# spectra and integration (pure functions, tested)
+# ---------------------------------------------------------------------------------------------
+
+def grid(f_lo=F_LO, f_hi=F_HI, points=600):
+    return np.geomspace(f_lo, f_hi, points)
+
+
+def integrated_jitter_s(f, s_phi, f0, f_lo=F_LO, f_hi=F_HI):
+    """rms jitter (s) of a one-sided phase spectrum s_phi (rad^2/Hz) at carrier f0, over
+    [f_lo, f_hi]: sqrt(int s_phi df) / (2 pi f0). s_phi is interpolated log-log on a fine grid."""
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(s_phi, dtype=float)
+    if f.ndim != 1 or f.size < 2 or f.size != s.size:
+        raise ValueError("integrated_jitter_s: f and s_phi must be equal 1-D arrays of >= 2")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))) or np.any(f <= 0) or np.any(s < 0):
+        raise ValueError("integrated_jitter_s: f must be > 0 and s_phi >= 0, all finite")
+    if np.any(np.diff(f) <= 0):
+        raise ValueError("integrated_jitter_s: f must increase")
+    _num(f0, "f0")
+    if f_lo < f[0] * (1 - 1e-9) or f_hi > f[-1] * (1 + 1e-9) or f_hi <= f_lo:
+        raise ValueError(f"integrated_jitter_s: [{f_lo:g}, {f_hi:g}] not inside the spectrum's "
+                         f"[{f[0]:g}, {f[-1]:g}]")
+    fine = np.geomspace(f_lo, f_hi, 4000)
+    tiny = 1e-300
+    sf = np.exp(np.interp(np.log(fine), np.log(f), np.log(s + tiny)))
+    area = float(np.sum(0.5 * (sf[1:] + sf[:-1]) * np.diff(fine)))
+    return math.sqrt(area) / (2 * math.pi * f0)
+
+
+def reference_l(f):
+    """Assumed single-sideband phase noise of the 50 MHz crystal reference, 1/Hz (linear)."""
+    f = np.asarray(f, dtype=float)
+    return REF_FLOOR + REF_10K * (1e4 / f)
+
+
+def white_timing_psd(sigma_t, fref):
+    """One-sided density (s^2/Hz) of a timing error of rms sigma_t, independent each reference
+    cycle (sampled at fref): flat up to fref/2, 2 sigma^2 / fref."""
+    return 2.0 * _num(sigma_t, "sigma_t", positive=False) ** 2 / _num(fref, "fref")
+
+
+def shaped(f, case):
+    """(H, 1 - H) of the case's loop at f (loopmath.closed_loop)."""
+    return loopmath.closed_loop(f, case["icp_a"], case["kvco_hz_per_v"], case["n"],
+                                case["lpf_r"], case["lpf_c1"], case["lpf_c2"], case["fref"])
+
+
+def filter_resistor_sphi(f, case, temp_k):
+    """Output phase spectrum (rad^2/Hz, one-sided) of the filter resistor's 4kTR."""
+    r, c1, c2 = case["lpf_r"], case["lpf_c1"], case["lpf_c2"]
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    t_r = c1 / (c1 + c2 + s * r * c1 * c2)
+    _, one_minus_h = shaped(f, case)
+    return 4 * K_B * temp_k * r * np.abs(t_r * case["kvco_hz_per_v"] / np.asarray(f)) ** 2 * \
+        np.abs(one_minus_h) ** 2
+
+
+def pump_sigma_q(cp, temp_k, transfers=2):
+    """rms charge (C) per reference cycle of `transfers` full kT Cp transfers."""
+    return math.sqrt(transfers * K_B * _num(temp_k, "temp_k") * _num(cp, "cp"))
+
+
+def detector_input_sphi(f, case, s_t):
+    """Output phase spectrum of a timing noise s_t (s^2/Hz) at the detector's input:
+    (2 pi f_out)^2 s_t |H|^2, f_out = N fref (N H applied to the reference phase)."""
+    h, _ = shaped(f, case)
+    f_out = case["n"] * case["fref"]
+    return (2 * math.pi * f_out) ** 2 * np.asarray(s_t, dtype=float) * np.abs(h) ** 2
+
+
+def vco_sphi(f, case, l_vco):
+    """Output phase spectrum of the free-running oscillator's L (1/Hz) at the output frequency."""
+    _, one_minus_h = shaped(f, case)
+    return 2 * np.asarray(l_vco, dtype=float) * np.abs(one_minus_h) ** 2
+
+
+# ---------------------------------------------------------------------------------------------
+# ISF from kicks (tested with synthetic kicks)
+# ---------------------------------------------------------------------------------------------
+
+def fit_kicks(edges, kick_times, period_guess, settle=SETTLE):
+    """Least-squares fit of crossing times with a time shift at each kick.
+
+    edges: {kind: sorted array of crossing times} (kinds: e.g. each node's rise and fall).
+    kick_times: increasing kick centre times. Each crossing of kind c at cycle m is modelled as
+    o_c + m T + sum of the shifts of the kicks before it; crossings within settle * T after a
+    kick are left out. Returns (T, shifts (s), offsets {kind: o_c}). Raises ValueError when a
+    kind has too few crossings, a kick has no settled crossing after it, or the fit is singular.
+    """
+    kicks = np.asarray(kick_times, dtype=float)
+    if kicks.ndim != 1 or kicks.size < 1 or np.any(np.diff(kicks) <= 0):
+        raise ValueError("fit_kicks: kick_times must be increasing, at least one")
+    t_g = _num(period_guess, "period_guess")
+    kinds = sorted(edges)
+    if not kinds:
+        raise ValueError("fit_kicks: no crossings")
+    rows, rhs = [], []
+    nk = kicks.size
+    ncol = len(kinds) + 1 + nk
+    used_after = np.zeros(nk, dtype=bool)
+    for ci, kind in enumerate(kinds):
+        e = np.asarray(edges[kind], dtype=float)
+        keep = np.ones(e.size, dtype=bool)
+        for kt in kicks:          # crossings in a kick's settling window are not used
+            keep &= ~((e > kt - 0.02 * t_g) & (e < kt + settle * t_g))
+        e = e[keep]
+        if e.size < 4:
+            raise ValueError(f"fit_kicks: {e.size} crossings of {kind}, at least 4 needed")
+        if np.any(np.diff(e) <= 0.7 * t_g):
+            raise ValueError(f"fit_kicks: settled crossings of {kind} closer than 0.7 periods")
+        # cycle numbers from the intervals (each about a whole number of periods)
+        m = np.concatenate([[0], np.cumsum(np.rint(np.diff(e) / t_g))]).astype(int)
+        for t, mi in zip(e, m):
+            before = kicks < t
+            row = np.zeros(ncol)
+            row[ci] = 1.0
+            row[len(kinds)] = mi
+            row[len(kinds) + 1:][before] = 1.0
+            if np.any(before):
+                used_after[np.nonzero(before)[0][-1]] = True
+            rows.append(row)
+            rhs.append(t)
+    if not np.all(used_after):
+        bad = np.nonzero(~used_after)[0]
+        raise ValueError(f"fit_kicks: kick(s) {bad.tolist()} have no settled crossing after them")
+    a = np.array(rows)
+    b = np.array(rhs)
+    # centre the times for conditioning
+    t_ref = b.min()
+    sol, _, rank, _ = np.linalg.lstsq(a, b - t_ref, rcond=None)
+    if rank < ncol:
+        raise ValueError(f"fit_kicks: singular fit (rank {rank} of {ncol})")
+    offsets = {k: float(sol[i] + t_ref) for i, k in enumerate(kinds)}
+    return float(sol[len(kinds)]), sol[len(kinds) + 1:].copy(), offsets
+
+
+def kick_phases(kick_times, shifts, period, rise_offset):
+    """Phase (0..1 of a cycle) of each kick after the reference kind's crossing, in the kicked
+    timeline (earlier kicks' shifts included)."""
+    kicks = np.asarray(kick_times, dtype=float)
+    cum = np.concatenate([[0.0], np.cumsum(shifts)[:-1]])
+    return np.mod((kicks - rise_offset - cum) / period, 1.0)
+
+
+def periodic_spline(x, y, xq):
+    """Periodic cubic spline (period 1) through (x, y), evaluated at xq."""
+    from scipy.interpolate import CubicSpline
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    if x.size < 4 or np.any(np.diff(x) <= 1e-6):
+        raise ValueError("periodic_spline: need at least 4 distinct phases")
+    xx = np.concatenate([x, [x[0] + 1.0]])
+    yy = np.concatenate([y, [y[0]]])
+    spline = CubicSpline(xx, yy, bc_type="periodic")
+    xq = np.asarray(xq, dtype=float)
+    return spline(x[0] + np.mod(xq - x[0], 1.0))
+
+
+def isf_stats(g, q_max):
+    """(Gamma_rms, Gamma_dc) of g (rad/C) sampled uniformly over the cycle, Gamma = g q_max."""
+    gam = np.asarray(g, dtype=float) * _num(q_max, "q_max")
+    return float(np.sqrt(np.mean(gam ** 2))), float(np.mean(gam))
+
+
+def hajimiri_l(df, g_node, i_low, i_f0):
+    """L(df) (1/Hz) of one noise source seen at one node (the header's formula, item 3).
+
+    g_node: g(x) at the P freeze phases (rad/C); i_low: (P, len(df)) noise current density
+    (A/rtHz) at the offsets df; i_f0: (P,) density at the ring's frequency. One-sided densities.
+    """
+    df = np.asarray(df, dtype=float)
+    g = np.asarray(g_node, dtype=float)
+    dc = np.mean(g[:, None] * np.asarray(i_low), axis=0)
+    i0 = np.asarray(i_f0, dtype=float)
+    harm = np.mean(g ** 2 * i0 ** 2) - np.mean(g * i0) ** 2
+    return (dc ** 2 + max(harm, 0.0)) / (8 * math.pi ** 2 * df ** 2)
+
+
+# ---------------------------------------------------------------------------------------------
+# netlists: cells with internal nodes brought out as ports
+# ---------------------------------------------------------------------------------------------
+
+def subckt_text(text, cell):
+    """(port line, body) of .subckt CELL in a netlist text; raises BenchError if absent."""
+    m = re.search(rf"^\.subckt\s+{cell}\s+(.*?)\n(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not m:
+        raise spicerun.BenchError(f"no .subckt {cell} in the netlist")
+    return m.group(1).strip(), m.group(2)
+
+
+def tapped(text, cell, new, nodes, replace=None):
+    """The subckt CELL renamed NEW, with the internal nodes `nodes` added to its ports.
+    replace: {instance line prefix regex: new line}. Raises BenchError if a node is not there."""
+    ports, body = subckt_text(text, cell)
+    words = set()
+    for line in body.splitlines():
+        if line.strip() and not line.lstrip().startswith("*"):
+            words.update(w.lower() for w in line.split()[1:])
+    for node in nodes:
+        if node.lower() not in words:
+            raise spicerun.BenchError(f"{cell}: no node {node} to bring out")
+    if replace:
+        for pattern, line in replace.items():
+            body, count = re.subn(pattern, line, body, flags=re.M | re.I)
+            if count != 1:
+                raise spicerun.BenchError(f"{cell}: {pattern!r} matched {count} lines, not 1")
+    return f".subckt {new} {ports} {' '.join(nodes)}\n{body}.ends {new}\n"
+
+
+DIV23_TAPS = ("x1", "y1", "qb", "x2", "y2", "mb")
+DIV_TAPS = ("fbn", "mod1", "ck1", "mod2")
+PFD_TAPS = ("yU", "qbU", "qiU", "wU", "nU", "wbU", "nbU", "yD", "qbD", "qiD", "qtD", "wD", "nD",
+            "rst")
+
+
+def write_taps(env):
+    """Write the tapped cells into the run folder; return the .include line."""
+    cells = pathlib.Path(env["netlist"]).read_text()
+    div = (ROOT / "analog" / "pll_div.spice").read_text()
+    parts = [tapped(cells, "pll_vco", "pll_vco_taps", RING_NODES),
+             tapped(cells, "pll_div23", "pll_div23_taps", DIV23_TAPS),
+             tapped(cells, "pll_pfd", "pll_pfd_taps", PFD_TAPS)]
+    # pll_div (a parent cell, from analog/): X1 gets the tapped 2/3 cell, its nodes out as x1_*
+    ports, body = subckt_text(div, "pll_div")
+    x1_nodes = " ".join(f"x1_{n}" for n in DIV23_TAPS)
+    body, count = re.subn(r"^(X1(?:\s+\S+){7})\s+pll_div23\s*$",
+                          rf"\1 {x1_nodes} pll_div23_taps", body, flags=re.M)
+    if count != 1:
+        raise spicerun.BenchError("pll_div: no single X1 pll_div23 line to tap")
+    for node in DIV_TAPS:
+        if not re.search(rf"\b{node}\b", body):
+            raise spicerun.BenchError(f"pll_div: no node {node} to bring out")
+    parts.append(f".subckt pll_div_taps {ports} {' '.join(DIV_TAPS)} {x1_nodes}\n"
+                 f"{body}.ends pll_div_taps\n")
+    # the divider's front for the frozen decks: X1 and the FB inverters only (X2..X4, whose
+    # dynamic nodes float at dc, are cut off by holding ck1 and mod2)
+    front, count = re.subn(r"^X[234]\s.*$\n", "", body, flags=re.M)
+    if count != 3:
+        raise spicerun.BenchError(f"pll_div: {count} of the cells X2..X4 found, 3 expected")
+    parts.append(f".subckt pll_div_front {ports} {' '.join(DIV_TAPS)} {x1_nodes}\n"
+                 f"{front}.ends pll_div_front\n")
+    path = env["dir"] / "budget_taps.spice"
+    path.write_text("* cells of the sign-off netlist with internal nodes brought out (budget)\n"
+                    + "\n".join(parts))
+    return f'.include "{path}"'
+
+
+# ---------------------------------------------------------------------------------------------
+# ngspice decks
+# ---------------------------------------------------------------------------------------------
+
+def _bits(value, width, vdd):
+    return [vdd * ((value >> k) & 1) for k in reversed(range(width))]
+
+
+def _write_opts():
+    return "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+
+
+def ring_deck(env, case, taps):
+    """The kicked ring transient (header, items 1 and 2): probe run, then the kicked run."""
+    vdd = case["vdd"]
+    f_guess = case["n"] * case["fref"]
+    b = _bits(case["band"], 5, vdd)
+    p = _bits(case["n"] - 16, 4, vdd)
+    ik = KICK_Q / KICK_W
+    probe_stop = EN_END + (PRE_CYCLES + 3) * 1.6 / f_guess
+    nk = KICKS_PER_NODE
+    nodes = " ".join(f"v(r{n.lower()})" for n in RING_NODES)
+    div = "v(out) v(fb) " + " ".join(f"v(d_{n})" for n in DIV_TAPS) + " " + \
+        " ".join(f"v(d_x1_{n})" for n in DIV23_TAPS)
+    return f"""budget: ring ISF by charge kicks, with the ring's real loads
+{spicerun.includes(env, parents=["pll_div"])}
+{taps}
+VDDV vddv 0 {vdd}
+VDDD vddd 0 {vdd}
+VDDB vddb 0 {vdd}
+VDDI vddi 0 {vdd}
+VEN en 0 pwl(0 0 {EN_RISE} 0 {EN_END} {vdd})
+VVC vc 0 {case['vlock']}
+VB4 b4 0 {b[0]}
+VB3 b3 0 {b[1]}
+VB2 b2 0 {b[2]}
+VB1 b1 0 {b[3]}
+VB0 b0 0 {b[4]}
+VP3 p3 0 {p[0]}
+VP2 p2 0 {p[1]}
+VP1 p1 0 {p[2]}
+VP0 p0 0 {p[3]}
+Xvco vc b4 b3 b2 b1 b0 en out vddv 0 ra rb rc pll_vco_taps
+Xdiv out p3 p2 p1 p0 fb vddd 0 {' '.join('d_' + n for n in DIV_TAPS)} {' '.join('d_x1_' + n for n in DIV23_TAPS)} pll_div_front
+VMOD2 d_mod2 0 {vdd}
+Cck1 d_ck1 0 {C_CK1}
+Cfb fb 0 {C_FB}
+Xbias en vpre vbn vddi 0 pll_bias
+Xbuf out en vbn outp outn vddb 0 pll_outbuf
+Cw_out out 0 5f
+Cser_p outp 0 40f
+Cser_n outn 0 40f
+IKA 0 ra pulse(0 0 1 1p 1p 3p 1 1)
+IKB 0 rb pulse(0 0 1 1p 1p 3p 1 1)
+IKC 0 rc pulse(0 0 1 1p 1p 3p 1 1)
+.control
+set num_threads=1
+{_write_opts()}save {nodes}
+let tmax = {1 / (50 * f_guess):.6e}
+tran $&tmax {probe_stop:.6e} 0 $&tmax uic
+meas tran ta when v(ra)={vdd / 2} rise={PRE_CYCLES - 4} td={EN_END}
+meas tran tb when v(ra)={vdd / 2} rise={PRE_CYCLES} td={EN_END}
+let per = (tb - ta)/4
+let perk = 2*per + per/{nk}
+let tda = tb + per/{2 * nk} - 2.5e-12
+let tdb = tda + {nk}*perk + per/{3 * nk}
+let tdc = tdb + {nk}*perk + per/{3 * nk}
+let tstop = tdc + {nk}*perk + 1.5*per
+let tmax = per/{STEPS}
+echo "KICKS $&per $&perk $&tda $&tdb $&tdc"
+alter @ika[pulse] = [ 0 {ik:.6e} $&tda 1p 1p 3p $&perk {nk} ]
+alter @ikb[pulse] = [ 0 {ik:.6e} $&tdb 1p 1p 3p $&perk {nk} ]
+alter @ikc[pulse] = [ 0 {ik:.6e} $&tdc 1p 1p 3p $&perk {nk} ]
+save {nodes} {div}
+tran $&tmax $&tstop 0 $&tmax uic
+wrdata ring.txt {nodes} {div}
+quit
+.endc
+.end
+"""
+
+
+def read_noise(path):
+    """{name: array} of a wrdata file whose first column is frequency."""
+    try:
+        with open(path) as fh:
+            names = fh.readline().split()
+            data = np.loadtxt(fh, ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise spicerun.BenchError(f"{path}: unreadable noise data ({exc})") from None
+    if not names or names[0].lower() != "frequency" or data.shape[1] != len(names) \
+            or data.shape[0] < 3 or not np.all(np.isfinite(data)):
+        raise spicerun.BenchError(f"{path}: garbled noise data")
+    return {n.lower(): data[:, i] for i, n in enumerate(names)}
+
+
+def device_totals(names, prefix):
+    """The per-device total noise vectors among ngspice's noise vector names (children such as
+    .1overf, .id, _thermal left out), only those under instance `prefix` (e.g. 'xvco')."""
+    cand = [n for n in names if (n.startswith("onoise.") or n.startswith("onoise_"))
+            and n not in ("onoise_spectrum", "onoise_total") and f".{prefix}." in n]
+    cset = set(cand)
+    out = []
+    for n in cand:
+        parent = any(n != m and (n.startswith(m + ".") or n.startswith(m + "_")) for m in cset)
+        if not parent:
+            out.append(n)
+    return out
+
+
+def instance_of(name, prefix):
+    """The cell-level instance of a device noise vector: 'xmsp1' in 'onoise.m.xvco.xmsp1.m...'."""
+    tail = name.split(f".{prefix}.", 1)[1]
+    return tail.split(".")[0]
+
+
+def freeze_deck(title, env, taps, body, input_src, holds, runs, names=None, tag="nz"):
+    """A deck that, for each run (hold values {source: volts}, output source), alters the holding
+    sources, runs op (echoing the output source's current) and .noise of that current, and writes
+    the noise vectors `names` (or all of them) to TAG_K.txt."""
+    lines = [title, spicerun.includes(env, parents=["pll_div"]), taps, body]
+    for src, node in holds.items():
+        ac = " ac 1" if src == input_src else ""
+        lines.append(f"V{src} {node} 0 0{ac}")
+        lines.append(f"H{src} s_{src} 0 V{src} 1")
+    lines.append(".control\nset num_threads=1\n" + _write_opts())
+    vec = "onoise_spectrum " + " ".join(names) if names else "all"
+    for k, (values, out_src) in enumerate(runs):
+        for src, v in values.items():
+            lines.append(f"alter v{src} dc = {v:.9g}")
+        lines.append("op")
+        lines.append(f"let ih = i(v{out_src})")
+        lines.append(f'echo "IHOLD {k} $&ih"')
+        lines.append(f"noise v(s_{out_src}) v{input_src} {NOISE_SWEEP} 1")
+        lines.append(f"setplot noise{2 * k + 1}")
+        lines.append(f"wrdata {tag}_{k}.txt {vec}")
+    lines.append("quit\n.endc\n.end\n")
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------------------------
+# the ring: ISF and noise
+# ---------------------------------------------------------------------------------------------
+
+def _interp_slope(t, v, tc):
+    """dv/dt of the sampled waveform at time tc (the sample interval around it)."""
+    i = int(np.searchsorted(t, tc))
+    i = min(max(i, 1), t.size - 1)
+    return (v[i] - v[i - 1]) / (t[i] - t[i - 1])
+
+
+def analyse_ring(env, case, taps, tag):
+    """Run the kicked ring and its frozen .noise; return the ring's figures (see estimate)."""
+    vdd = case["vdd"]
+    text = spicerun.run(env, f"{tag}_ring", ring_deck(env, case, taps))
+    rows = spicerun.values(text, "KICKS")
+    if len(rows) != 1 or len(rows[0]) != 5:
+        raise spicerun.BenchError(f"{tag}: expected one KICKS line of 5 values, got {rows}")
+    per0, perk, tda, tdb, tdc = rows[0]
+    names = [f"v(r{n.lower()})" for n in RING_NODES]
+    divn = ["v(out)", "v(fb)"] + [f"v(d_{n})" for n in DIV_TAPS] + \
+        [f"v(d_x1_{n})" for n in DIV23_TAPS]
+    src = env["dir"] / "ring.txt"
+    try:
+        wave = pllmeas.read_wrdata(src, names + divn)
+    except ValueError as exc:
+        raise spicerun.BenchError(f"{tag}: {exc}") from None
+    (env["dir"] / f"{tag}_ring.txt").write_bytes(src.read_bytes())
+    src.unlink()
+    t = wave["time"]
+    kicks = []
+    owner = []
+    for k, td in enumerate((tda, tdb, tdc)):
+        for j in range(KICKS_PER_NODE):
+            kicks.append(td + j * perk + 2.5e-12)
+            owner.append(k)
+    kicks = np.array(kicks)
+    owner = np.array(owner)
+    t_settled = EN_END + 5 * per0
+    edges = {}
+    for name, node in zip(names, RING_NODES):
+        for edge in ("rise", "fall"):
+            e = pllmeas.crossings(t, wave[name], vdd / 2, edge)
+            edges[f"{node}_{edge}"] = e[e > t_settled]
+    try:
+        period, shifts, offsets = fit_kicks(edges, kicks, per0)
+    except ValueError as exc:
+        raise spicerun.BenchError(f"{tag}: {exc}") from None
+    f_ring = 1.0 / period
+    phases = kick_phases(kicks, shifts, period, offsets["A_rise"])
+    g = -2 * math.pi * shifts / period / KICK_Q
+    # node capacitance from the voltage step across each kick, against the cycle before
+    c_node = []
+    for k, name in enumerate(names):
+        v = wave[name]
+        est = []
+        for tk in kicks[owner == k]:
+            ts, te = tk - 2.5e-12, tk + 2.5e-12
+            dv = (np.interp(te, t, v) - np.interp(ts, t, v)) - \
+                (np.interp(te - period, t, v) - np.interp(ts - period, t, v))
+            if dv > 0:
+                est.append(KICK_Q / dv)
+        if len(est) < 3:
+            raise spicerun.BenchError(f"{tag}: node {RING_NODES[k]}: no usable voltage step")
+        c_node.append(float(np.median(est)))
+    # the frozen phases: one unkicked cycle from A's rising crossing before the first kick
+    a_rise = edges["A_rise"]
+    base = a_rise[a_rise + period < kicks[0] - 0.05 * period]
+    if base.size == 0:
+        raise spicerun.BenchError(f"{tag}: no unkicked cycle before the first kick")
+    t0 = base[-1]
+    xs = np.arange(FREEZE_PHASES) / FREEZE_PHASES
+    held = {n: np.interp(t0 + xs * period, t, wave[nm]) for n, nm in zip(RING_NODES, names)}
+    g_grid = {}
+    isf = {}
+    for k, node in enumerate(RING_NODES):
+        sel = owner == k
+        g_grid[node] = periodic_spline(phases[sel], g[sel], xs)
+        q_max = c_node[k] * vdd
+        rms, dc = isf_stats(g_grid[node], q_max)
+        isf[node] = {"phases": phases[sel], "g": g[sel], "c_node": c_node[k], "q_max": q_max,
+                     "gamma_rms": rms, "gamma_dc": dc}
+    noise = ring_noise(env, case, taps, tag, held)
+    return {"f_ring": f_ring, "period": period, "isf": isf, "g_grid": g_grid, "noise": noise,
+            "wave": wave, "t0": t0, "case": case}
+
+
+def ring_noise(env, case, taps, tag, held):
+    """Frozen-ring .noise: {node: {device: (P, F) amplitude array}}, frequencies."""
+    vdd = case["vdd"]
+    b = _bits(case["band"], 5, vdd)
+    body = f"""VDDV vddv 0 {vdd}
+VEN en 0 {vdd}
+VB4 b4 0 {b[0]}
+VB3 b3 0 {b[1]}
+VB2 b2 0 {b[2]}
+VB1 b1 0 {b[3]}
+VB0 b0 0 {b[4]}
+Xvco vc b4 b3 b2 b1 b0 en out vddv 0 ra rb rc pll_vco_taps
+Cw_out out 0 20f"""
+    holds = {"vc": "vc", "ha": "ra", "hb": "rb", "hc": "rc"}
+    out_src = {"A": "ha", "B": "hb", "C": "hc"}
+    # first: one run to learn the names of the per-device noise vectors
+    first = {"vc": case["vlock"], "ha": held["A"][0], "hb": held["B"][0], "hc": held["C"][0]}
+    deck = freeze_deck("budget: ring noise names", env, taps, body, "vc", holds,
+                       [(first, "ha")], names=None, tag=f"{tag}_ringnames")
+    spicerun.run(env, f"{tag}_ringnames", deck)
+    allv = read_noise(env["dir"] / f"{tag}_ringnames_0.txt")
+    devs = device_totals(list(allv), "xvco")
+    if not devs:
+        raise spicerun.BenchError(f"{tag}: no per-device noise vectors from .noise")
+    runs = []
+    for p in range(FREEZE_PHASES):
+        vals = {"vc": case["vlock"], "ha": held["A"][p], "hb": held["B"][p], "hc": held["C"][p]}
+        for node in RING_NODES:
+            runs.append((vals, out_src[node]))
+    deck = freeze_deck("budget: frozen ring noise", env, taps, body, "vc", holds, runs,
+                       names=devs, tag=f"{tag}_ringnz")
+    spicerun.run(env, f"{tag}_ringnz", deck)
+    freq = None
+    amp = {node: {d: [] for d in devs} for node in RING_NODES}
+    k = 0
+    for p in range(FREEZE_PHASES):
+        for node in RING_NODES:
+            data = read_noise(env["dir"] / f"{tag}_ringnz_{k}.txt")
+            if freq is None:
+                freq = data["frequency"]
+            for d in devs:
+                if d not in data:
+                    raise spicerun.BenchError(f"{tag}: noise vector {d} missing in run {k}")
+                amp[node][d].append(data[d])
+            k += 1
+    return {"freq": freq, "amp": {n: {d: np.array(v) for d, v in a.items()}
+                                  for n, a in amp.items()}, "devices": devs}
+
+
+def ring_phase_noise(ring, df):
+    """{group: L(df)} of the free-running ring at its own frequency (header, item 3)."""
+    noise = ring["noise"]
+    freq = noise["freq"]
+    f0 = ring["f_ring"]
+    logf = np.log(freq)
+
+    def at(a, fq):     # (P, F) amplitudes at frequencies fq, log-log interpolation
+        la = np.log(np.maximum(a, 1e-40))
+        return np.exp(np.array([np.interp(np.log(fq), logf, row) for row in la]))
+
+    out = {}
+    for dev in noise["devices"]:
+        inst = instance_of(dev, "xvco")
+        group = "vco " + re.sub(r"\d+$", "", inst)
+        power = {n: float(np.mean(noise["amp"][n][dev][:, 0] ** 2)) for n in RING_NODES}
+        top = max(power.values())
+        if top <= 0:
+            continue
+        shared = sum(1 for v in power.values() if v >= 0.01 * top) >= 2
+        total = np.zeros_like(df)
+        dc_coh = np.zeros_like(df)
+        for node in RING_NODES:
+            g = ring["g_grid"][node]
+            a_low = at(noise["amp"][node][dev], df)
+            a_f0 = at(noise["amp"][node][dev], np.array([f0]))[:, 0]
+            harm = max(np.mean(g ** 2 * a_f0 ** 2) - np.mean(g * a_f0) ** 2, 0.0)
+            if shared:
+                dc_coh += np.mean(np.abs(g)[:, None] * a_low, axis=0)
+                total += harm / (8 * math.pi ** 2 * df ** 2)
+            else:
+                total += hajimiri_l(df, g, a_low, a_f0)
+        if shared:
+            total += dc_coh ** 2 / (8 * math.pi ** 2 * df ** 2)
+        out[group] = out.get(group, 0.0) + total
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# divider and detector: the edge-setting stages (header, item 5)
+# ---------------------------------------------------------------------------------------------
+
+DIV_CHAIN = (("d_x1_mb", "fall"), ("d_mod1", "rise"), ("d_fbn", "fall"), ("fb", "rise"))
+PFD_CHAINS = {
+    "up on": (("qbU", "fall"), ("wU", "rise"), ("nU", "fall"), ("nbU", "rise"), ("UPB", "fall")),
+    "down on": (("qbD", "fall"), ("qtD", "fall"), ("wD", "rise"), ("nD", "fall"), ("DN", "rise")),
+    "up off": (("yU", "fall"), ("qbU", "rise"), ("qiU", "fall"), ("nU", "rise"), ("nbU", "fall"),
+               ("UPB", "rise")),
+    "down off": (("yD", "fall"), ("qbD", "rise"), ("qiD", "fall"), ("nD", "rise"),
+                 ("DN", "fall")),
+}
+F_WHITE = 1e9      # the stages' white floor is read here
+
+
+def stage_jitter(freq, amp, i_edge, slope, vdd, df):
+    """(white sigma_t^2 per edge, flicker timing density s^2/Hz at df) of one frozen stage."""
+    i_edge = _num(abs(i_edge), "stage current")
+    slope = _num(abs(slope), "stage slope")
+    tau = vdd / (2 * slope)
+    s_i = np.asarray(amp, dtype=float) ** 2
+    s_w = float(np.exp(np.interp(math.log(F_WHITE), np.log(freq), np.log(s_i))))
+    s_df = np.exp(np.interp(np.log(df), np.log(freq), np.log(s_i)))
+    return s_w * tau / (2 * i_edge ** 2), np.maximum(s_df - s_w, 0.0) * tau ** 2 / i_edge ** 2
+
+
+def _stage_runs(wave, t, stages, hold_map, vdd):
+    """For stages [(node, crossing time)]: freeze runs and slopes."""
+    runs, slopes = [], []
+    for node, tc in stages:
+        vals = {src: float(np.interp(tc, t, wave[f"v({n})"])) for src, n in hold_map.items()}
+        runs.append((vals, next(s for s, n in hold_map.items() if n == node)))
+        slopes.append(_interp_slope(t, wave[f"v({node})"], tc))
+    return runs, slopes
+
+
+def _chain_times(t, wave, chain, t_from, vdd, what):
+    out, last = [], t_from
+    for node, edge in chain:
+        c = pllmeas.crossings(t, wave[f"v({node})"], vdd / 2, edge)
+        c = c[c > last]
+        if c.size == 0:
+            raise spicerun.BenchError(f"{what}: no {edge} of {node} after {last:.4e} s")
+        out.append((node, float(c[0])))
+        last = float(c[0])
+    return out
+
+
+def _run_stages(env, taps, tag, body, input_src, hold_map, stages, wave, t, vdd, df):
+    runs, slopes = _stage_runs(wave, t, stages, hold_map, vdd)
+    deck = freeze_deck(f"budget: frozen stages ({tag})", env, taps, body, input_src,
+                       hold_map, runs, names=[], tag=tag)
+    text = spicerun.run(env, tag, deck)
+    ih = {int(r[0]): r[1] for r in spicerun.values(text, "IHOLD")}
+    if sorted(ih) != list(range(len(runs))):
+        raise spicerun.BenchError(f"{tag}: hold currents missing: {sorted(ih)}")
+    white, flick, table = 0.0, np.zeros_like(df), []
+    for k, ((node, tc), slope) in enumerate(zip(stages, slopes)):
+        data = read_noise(env["dir"] / f"{tag}_{k}.txt")
+        w, fl = stage_jitter(data["frequency"], data["onoise_spectrum"], ih[k], slope, vdd, df)
+        white += w
+        flick += fl
+        table.append((node, tc, ih[k], slope, math.sqrt(w)))
+    return white, flick, table
+
+
+def divider_noise(env, taps, ring, df):
+    """The feedback edge's timing noise from the divider's stages, from the ring run's waveforms."""
+    case = ring["case"]
+    vdd = case["vdd"]
+    wave, t = ring["wave"], ring["wave"]["time"]
+    p = _bits(case["n"] - 16, 4, vdd)
+    fb = pllmeas.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+    fb = fb[fb > EN_END + 10 * ring["period"]]
+    if fb.size == 0:
+        raise spicerun.BenchError("divider: no FB rising edge in the ring run")
+    # walk back from that FB edge: each stage's last crossing before the next one's
+    stages, nxt = [], float(fb[0])
+    for node, edge in reversed(DIV_CHAIN):
+        c = pllmeas.crossings(t, wave[f"v({node})"], vdd / 2, edge)
+        c = c[c <= nxt]
+        if c.size == 0 or nxt - c[-1] > ring["period"]:
+            raise spicerun.BenchError(f"divider: no {edge} of {node} just before {nxt:.4e} s")
+        stages.append((node, float(c[-1])))
+        nxt = float(c[-1])
+    stages.reverse()
+    hold_map = {"hckin": "out", "hfb": "fb"}
+    hold_map.update({f"h{n}": f"d_{n}" for n in DIV_TAPS})
+    hold_map.update({f"hx1{n}": f"d_x1_{n}" for n in DIV23_TAPS})
+    body = f"""VDDD vddd 0 {vdd}
+VP3 p3 0 {p[0]}
+VP2 p2 0 {p[1]}
+VP1 p1 0 {p[2]}
+VP0 p0 0 {p[3]}
+Xdiv out p3 p2 p1 p0 fb vddd 0 {' '.join('d_' + n for n in DIV_TAPS)} {' '.join('d_x1_' + n for n in DIV23_TAPS)} pll_div_front"""
+    return _run_stages(env, taps, "budget_div", body, "hckin", hold_map, stages, wave, t, vdd, df)
+
+
+def cp_mim_line(text):
+    """Model and parameters of pll_cp's one MIM capacitor (Cp)."""
+    _, body = subckt_text(text, "pll_cp")
+    caps = [ln.split() for ln in body.splitlines() if "cap_mim" in ln and not ln.startswith("*")]
+    if len(caps) != 1:
+        raise spicerun.BenchError(f"pll_cp: {len(caps)} MIM capacitors, 1 expected (Cp)")
+    return " ".join(caps[0][3:])
+
+
+def detector_noise(env, taps, case, df):
+    """(white sigma^2, flicker density, table, Cp) of the detector's four pump-gate edges."""
+    vdd = case["vdd"]
+    tref = 1.0 / case["fref"]
+    cells = pathlib.Path(env["netlist"]).read_text()
+    mim = cp_mim_line(cells)
+    port_nodes = ["UP", "UPB", "DN", "DNB"]
+    nodes = ["ref", "fb"] + [n for n in port_nodes] + list(PFD_TAPS)
+    vec = " ".join(f"v(p_{n})" for n in nodes)
+    tp = f"pulse(0 {vdd} 10n 150p 150p {tref / 2 - 150e-12:.6e} {tref:.6e})"
+    deck = f"""budget: detector and pump, REF and FB equal, for the detector's edges
+{spicerun.includes(env, parents=["pll_div"])}
+{taps}
+VDDP vddp 0 {vdd}
+VDDC vddc 0 {vdd}
+VREFS refs 0 {tp}
+RREF refs p_ref 1k
+VFBS fbs 0 {tp}
+RFB fbs p_fb 1k
+VEN en 0 {vdd}
+Xpfd p_ref p_fb en p_UP p_UPB p_DN p_DNB vddp 0 {' '.join('p_' + n for n in PFD_TAPS)} pll_pfd_taps
+Xcp p_UP p_UPB p_DN p_DNB vctrl vddc 0 pll_cp
+Xlpf vctrl pre vpre 0 pll_lpf
+VPRE vpre 0 {case['vlock']}
+VPREC pre 0 {vdd}
+Vcm cm 0 dc 0 ac 1
+XCPM cm 0 {mim}
+.control
+set num_threads=1
+{_write_opts()}save {vec}
+tran 1p {10e-9 + 1.5 * tref:.6e} 0 5p
+wrdata budget_pfd.txt {vec}
+ac lin 1 1e6 1e6
+let cpm = abs(i(vcm))/(2*pi*1e6)
+echo "CPM $&cpm"
+quit
+.endc
+.end
+"""
+    text = spicerun.run(env, "budget_pfd", deck)
+    cp = spicerun.values(text, "CPM")
+    if len(cp) != 1 or len(cp[0]) != 1 or not cp[0][0] > 0:
+        raise spicerun.BenchError(f"detector: Cp not measured ({cp})")
+    try:
+        wave = pllmeas.read_wrdata(env["dir"] / "budget_pfd.txt", [f"v(p_{n})" for n in nodes])
+    except ValueError as exc:
+        raise spicerun.BenchError(f"detector: {exc}") from None
+    wave = {("v(" + k[4:] if k.startswith("v(p_") else k): v for k, v in wave.items()}
+    t = wave["time"]
+    t_edge = 10e-9 + tref
+    stages = []
+    for name, chain in PFD_CHAINS.items():
+        stages += _chain_times(t, wave, chain, t_edge, vdd, f"detector, {name}")
+    hold_map = {f"h{n.lower()}": n for n in nodes}
+    body = f"""VDDP vddp 0 {vdd}
+VEN en 0 {vdd}
+Xpfd ref fb en UP UPB DN DNB vddp 0 {' '.join(PFD_TAPS)} pll_pfd_taps"""
+    white, flick, table = _run_stages(env, taps, "budget_pfdnz", body, "href", hold_map, stages,
+                                      wave, t, vdd, df)
+    return white, flick, table, float(cp[0][0])
+
+
+# ---------------------------------------------------------------------------------------------
+# the budget
+# ---------------------------------------------------------------------------------------------
+
+def ring_groups(cases):
+    """[(representative case, [cases])]: cases of one band with VCTRL within 0.1 V share a ring
+    analysis (the group's median N); more than two groups: the two extreme cases (lowest and
+    highest N fref) and every case in both (each takes the worse)."""
+    groups = []
+    for c in sorted(cases, key=lambda c: c["n"]):
+        for g in groups:
+            if g[0]["band"] == c["band"] and abs(g[0]["vlock"] - c["vlock"]) <= 0.1:
+                g.append(c)
+                break
+        else:
+            groups.append([c])
+    if len(groups) <= 2:
+        return [(g[len(g) // 2], g) for g in groups]
+    by_f = sorted(cases, key=lambda c: c["n"] * c["fref"])
+    return [(by_f[0], list(cases)), (by_f[-1], list(cases))]
+
+
+def case_spectra(case, df, l_vco, f_ring, temp_k, cp, div, pfd):
+    """{source: output phase spectrum (rad^2/Hz, one-sided)} of one case."""
+    f_out = case["n"] * case["fref"]
+    scale = (f_out / f_ring) ** 2
+    out = {name: vco_sphi(df, case, l * scale) for name, l in l_vco.items()}
+    s_ref = 2 * reference_l(df) / (2 * math.pi * case["fref"]) ** 2
+    out["reference (assumed XO)"] = detector_input_sphi(df, case, s_ref)
+    sigma_q = pump_sigma_q(cp, temp_k)
+    out["pump kT/C"] = detector_input_sphi(
+        df, case, np.full_like(df, white_timing_psd(sigma_q / case["icp_a"], case["fref"])))
+    out["filter R 4kTR"] = filter_resistor_sphi(df, case, temp_k)
+    out["divider"] = detector_input_sphi(df, case, 2 * div[0] / case["fref"] + div[1])
+    out["detector"] = detector_input_sphi(df, case, 2 * pfd[0] / case["fref"] + pfd[1])
+    return out
+
+
+def jitter_ps(df, spectra, f_out):
+    per = {k: integrated_jitter_s(df, s, f_out) * 1e12 for k, s in spectra.items()}
+    return math.sqrt(sum(v ** 2 for v in per.values())), per
+
+
+def estimate(env, cases):
+    """The jitter estimate (header). env: spicerun.environment(); cases: one dict per N."""
+    t_start = time.process_time()
+    if not isinstance(cases, (list, tuple)) or not cases:
+        raise ValueError("cases: expected a non-empty list of case dicts")
+    cases = [check_case(c) for c in cases]
+    ns = [c["n"] for c in cases]
+    if len(set(ns)) != len(ns):
+        raise ValueError(f"cases: N repeated ({ns})")
+    for key in ("header", "netlist", "dir", "vdd", "temp", "corner"):
+        if key not in env:
+            raise ValueError(f"env: missing {key}")
+    for c in cases:
+        if abs(c["vdd"] - float(env["vdd"])) > 1e-6:
+            raise ValueError(f"case N={c['n']}: vdd {c['vdd']} is not the corner's {env['vdd']}")
+    env = dict(env)
+    env["dir"] = pathlib.Path(env["dir"])
+    temp_k = float(env["temp"]) + 273.15
+    taps = write_taps(env)
+    df = grid()
+    rings = []
+    for rep, members in ring_groups(cases):
+        ring = analyse_ring(env, rep, taps, f"budget_b{rep['band']}_n{rep['n']}")
+        ring["l"] = ring_phase_noise(ring, df)
+        ring["members"] = [m["n"] for m in members]
+        rings.append(ring)
+    div = divider_noise(env, taps, rings[0], df)
+    vmed = sorted(cases, key=lambda c: c["vlock"])[len(cases) // 2]
+    pfd_w, pfd_f, pfd_table, cp = detector_noise(env, taps, vmed, df)
+    per_n, detail = {}, {}
+    for c in cases:
+        f_out = c["n"] * c["fref"]
+        best = None
+        for ring in rings:
+            if c["n"] not in ring["members"]:
+                continue
+            if abs(ring["f_ring"] / f_out - 1) > 0.05:
+                print(f"budget: N={c['n']}: the ring at band {ring['case']['band']}, "
+                      f"{ring['case']['vlock']} V runs at {ring['f_ring'] / 1e6:.1f} MHz, not "
+                      f"{f_out / 1e6:.1f} MHz; its phase noise is scaled to the output frequency",
+                      file=sys.stderr)
+            spectra = case_spectra(c, df, ring["l"], ring["f_ring"], temp_k, cp,
+                                   div[:2], (pfd_w, pfd_f))
+            total, parts = jitter_ps(df, spectra, f_out)
+            if best is None or total > best[0]:
+                best = (total, parts, spectra, ring)
+        per_n[c["n"]] = best[0]
+        detail[c["n"]] = best
+    worst = max(per_n, key=lambda n: (per_n[n], n))
+    total, parts, spectra, ring = detail[worst]
+    csv_path, png_path = write_outputs(env, worst, total, df, spectra, parts)
+    result = {"jitter_ps": total, "worst_n": worst, "per_n": per_n, "sources_ps": parts,
+              "csv": str(csv_path), "png": str(png_path)}
+    result["info"] = {"rings": [{"band": r["case"]["band"], "vlock": r["case"]["vlock"],
+                                 "n": r["case"]["n"], "f_ring": r["f_ring"],
+                                 "members": r["members"],
+                                 "isf": {k: {kk: vv for kk, vv in v.items()
+                                             if kk in ("gamma_rms", "gamma_dc", "c_node", "q_max")}
+                                         for k, v in r["isf"].items()}} for r in rings],
+                      "cp_f": cp, "div_sigma_ps": math.sqrt(div[0]) * 1e12,
+                      "pfd_sigma_ps": math.sqrt(pfd_w) * 1e12, "div_table": div[2],
+                      "pfd_table": pfd_table, "cpu_s": time.process_time() - t_start}
+    return result
+
+
+def write_outputs(env, worst, total, df, spectra, parts):
+    """CSV of L (dBc/Hz) by source at the worst N, and a small PNG of it, in the run folder."""
+    order = sorted(parts, key=lambda k: -parts[k])
+    csv_path = env["dir"] / "phase_noise.csv"
+    tot = sum(spectra.values())
+    with open(csv_path, "w", newline="") as fh:
+        fh.write(f"# metxpll jitter budget (an estimate, not a noise simulation), corner "
+                 f"{env['corner']}, worst N = {worst}, {total:.3f} ps rms 10 kHz - 25 MHz\n")
+        fh.write("# columns: offset frequency (Hz), then L(f) in dBc/Hz at the output, total "
+                 "and by source; last line: each source's rms jitter in ps\n")
+        w = csv.writer(fh)
+        w.writerow(["f_hz", "total"] + order)
+        for i, f in enumerate(df):
+            w.writerow([f"{f:.6e}", f"{10 * math.log10(tot[i] / 2):.3f}"] +
+                       [f"{10 * math.log10(max(spectra[k][i], 1e-300) / 2):.3f}" for k in order])
+        w.writerow(["jitter_ps", f"{total:.4f}"] + [f"{parts[k]:.4f}" for k in order])
+    png_path = env["dir"] / "phase_noise.png"
+    plot_phase_noise(csv_path, png_path, f"corner {env['corner']}")
+    return csv_path, png_path
+
+
+def read_budget_csv(path):
+    """(f, {column: dBc/Hz array}, {column: ps}, title line) of a budget CSV."""
+    with open(path) as fh:
+        lines = fh.read().splitlines()
+    title = lines[0].lstrip("# ") if lines and lines[0].startswith("#") else ""
+    rows = list(csv.reader([ln for ln in lines if not ln.startswith("#")]))
+    if len(rows) < 3 or rows[0][0] != "f_hz" or rows[-1][0] != "jitter_ps":
+        raise ValueError(f"{path}: not a budget CSV")
+    head = rows[0]
+    data = np.array([[float(x) for x in r] for r in rows[1:-1]])
+    ps = {k: float(v) for k, v in zip(head[1:], rows[-1][1:])}
+    return data[:, 0], {k: data[:, i + 1] for i, k in enumerate(head[1:])}, ps, title
+
+
+def plot_phase_noise(csv_path, png_path, caption):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    f, cols, ps, title = read_budget_csv(csv_path)
+    fig, ax = plt.subplots(figsize=(7, 4.2), dpi=100)
+    for k, v in cols.items():
+        style = dict(color="k", lw=2) if k == "total" else dict(lw=1)
+        ax.semilogx(f, v, label=f"{k} ({ps[k]:.2f} ps)", **style)
+    lo = max(min(np.min(v) for v in cols.values()), np.max(cols["total"]) - 70)
+    ax.set_ylim(lo, np.max(cols["total"]) + 5)
+    ax.set_xlim(f[0], f[-1])
+    ax.set_xlabel("offset frequency (Hz)")
+    ax.set_ylabel("L(f) at the output (dBc/Hz)")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=6, ncol=2, loc="lower left")
+    ax.set_title(title, fontsize=7)
+    fig.text(0.01, 0.005, caption, fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(png_path)
+    plt.close(fig)
+
+
+# ---------------------------------------------------------------------------------------------
+# command line
+# ---------------------------------------------------------------------------------------------
+
+def parse_args(argv):
+    ap = argparse.ArgumentParser(description="metxpll jitter estimate at one corner (run under "
+                                 "the sign-off tool: it needs $SIGNOFF_HEADER and friends)")
+    ap.add_argument("--n", required=True, help="comma-separated divider ratios")
+    for name in ("band", "vlock", "kvco", "icp", "r", "c1", "c2", "fref"):
+        ap.add_argument(f"--{name}", required=True)
+    return ap.parse_args(argv)
+
+
+def main(argv=None):
+    args = parse_args(argv)
+    env = spicerun.environment()
+    try:
+        ns = [int(x) for x in args.n.split(",")]
+    except ValueError:
+        raise ValueError(f"--n: not a list of integers ({args.n!r})") from None
+    cases = [dict(n=n, band=int(args.band), vlock=float(args.vlock),
+                  kvco_hz_per_v=float(args.kvco), icp_a=float(args.icp), lpf_r=float(args.r),
+                  lpf_c1=float(args.c1), lpf_c2=float(args.c2), fref=float(args.fref),
+                  vdd=env["vdd"]) for n in ns]
+    res = estimate(env, cases)
+    info = res["info"]
+    for r in info["rings"]:
+        print(f"# ring analysed at band {r['band']}, {r['vlock']} V (N = {r['n']}, used for N "
+              f"{r['members']}): f_ring = {r['f_ring'] / 1e6:.2f} MHz", file=sys.stderr)
+        for node, v in r["isf"].items():
+            print(f"#   node {node}: C_node {v['c_node'] * 1e15:.1f} fF, Gamma_rms "
+                  f"{v['gamma_rms']:.3f}, Gamma_dc {v['gamma_dc']:+.4f}", file=sys.stderr)
+    print(f"# Cp {info['cp_f'] * 1e15:.1f} fF; divider {info['div_sigma_ps']:.3f} ps and detector "
+          f"{info['pfd_sigma_ps']:.3f} ps white rms per edge", file=sys.stderr)
+    for n in sorted(res["per_n"]):
+        print(f"jitter_n{n}_ps = {res['per_n'][n]:.3f}")
+    top = sorted(res["sources_ps"].items(), key=lambda kv: -kv[1])[:5]
+    for name, ps in top:
+        print(f"# top source at N = {res['worst_n']}: {name}: {ps:.3f} ps", file=sys.stderr)
+    print(f"worst_n = {res['worst_n']}")
+    print(f"jitter_ps = {res['jitter_ps']:.3f}")
+    print(f"# CPU {info['cpu_s']:.1f} s in Python (ngspice runs not counted here); csv "
+          f"{res['csv']}, png {res['png']}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.BenchError, ValueError) as error:
+        print(f"budget: {error}", file=sys.stderr)
+        sys.exit(1)
