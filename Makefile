@@ -8,7 +8,7 @@ CONFIG   := signoff/metxpll.toml
 PYTHON   ?= python3
 STAMP    := build/.setup
 
-.PHONY: setup loop ring pfdcp standins unit signoff pending test table plots clean
+.PHONY: setup loop ring pfdcp standins unit signoff pending test table plots phase-noise-plot clean
 
 setup: $(STAMP)
 $(STAMP): scripts/setup.sh
@@ -47,6 +47,10 @@ table:
 # Plots for the docs, from the last runs' outputs.
 plots: setup
 	$(PYTHON) scripts/plots.py
+
+# docs/plots/phase_noise_tt.png from the last tt run's jitter budget CSV (model bench, or RUN=...).
+phase-noise-plot: setup
+	$(PYTHON) budget/plot_phase_noise.py --corner tt
 
 clean:
 	rm -rf build

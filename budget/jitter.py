@@ -4,23 +4,29 @@ This is not a noise simulation. ngspice has no periodic noise analysis, and its 
 in a transient, so no run here shows random jitter. The figure is put together from deterministic
 runs and a linear model:
 
-1. The ring's impulse sensitivity function (ISF). One transient of pll_vco with its real loads
-   (pll_div at the case's N, pll_outbuf with pll_bias, 5 fF of wire, 40 fF on OUTP and OUTN, as in
-   the ring bench), the band code and VCTRL of the case held by sources, 200 time steps a cycle.
-   A short probe run first measures the period T. Then 36 current pulses of 2 fC each (4 ps wide)
-   go into the ring nodes A, B and C (12 each, 2 + 1/12 periods apart, so each node is kicked at
-   12 phases spread over the cycle, the three sets offset by T/36). Every crossing of VDD/2 by A,
-   B and C, except those less than 1.2 periods after a kick (not yet settled), is fitted by least
-   squares to: crossing = offset of its kind + m T + the sum of the time shifts of the kicks before
-   it. Each kick's shift dt gives dphi = -2 pi dt / T and g(x) = dphi / dq (rad/C), x the kick's
-   phase after A's rising crossing. Gamma = g q_max with q_max = C_node VDD, C_node from the
-   node's voltage step across the kick (reported only: the noise uses g itself, q_max cancels).
-   g(x) between the 12 phases of a node: a periodic cubic spline.
-2. The ring's noise sources. The ring is frozen at 36 phases of one cycle before the first kick:
-   A, B and C held by voltage sources at their transient values (the inputs and the output of every
-   stage), the stage-internal and bias nodes left to their DC solution. .noise of the current in
+1. The ring's impulse sensitivity function (ISF). One transient of pll_vco with its real loads at
+   the case's band code and VCTRL (held by sources), 200 time steps a cycle: OUT drives pll_div's
+   first 2/3 cell X1 and the FB inverters (the real cells; X2..X4, which OUT does not drive, stand
+   as 12 fF on X1's CKOUT and a static high on its MODIN, so X1 divides by 2 or 3 and its MODOUT
+   path makes an FB edge every few cycles), FB 8 fF more (detector input, wire, logic),
+   pll_outbuf with pll_bias, 5 fF of wire, 40 fF on OUTP and OUTN, as in the ring bench. With the
+   whole divider the run took 2.4 times as long; the ISF's rms agreed within 5 % (tt, band 10,
+   0.9 V, scratch runs of this module's deck, 1 fC and 2 fC kicks). A short probe run first
+   measures the period T. Then 36 current pulses of 1 fC each (4 ps wide) go into the ring nodes
+   A, B and C (12 each, 2 + 1/12 periods apart, so each node is kicked at 12 phases spread over
+   the cycle, the three sets offset by T/36). Every crossing of VDD/2 by A, B and C, except those
+   less than 1.2 periods after a kick (not yet settled), is fitted by least squares to: crossing =
+   offset of its kind + m T + the sum of the time shifts of the kicks before it (residual 0.014 ps
+   rms at tt). Each kick's shift dt gives dphi = -2 pi dt / T and g(x) = dphi / dq (rad/C), x the
+   kick's phase after A's rising crossing; between a node's 12 phases, a periodic cubic spline.
+   Gamma = g q_max with q_max = C_node VDD, C_node from .ac of the frozen ring (below) at f_ring
+   with the other nodes held, averaged over the cycle (reported only: the noise uses g itself).
+2. The ring's noise sources. The ring is frozen at 24 phases of one unkicked cycle: A, B and C held
+   by voltage sources at their transient values (the inputs and the output of every stage), the
+   stage-internal and bias nodes left to their dc solution (quasi-static). .noise of the current in
    each holding source (read through a 1 V/A controlled source) gives, per device, the density of
-   its noise current into that node (thermal and flicker, A^2/Hz, one-sided) at that phase.
+   its noise current into that node (thermal and flicker, A^2/Hz, one-sided) at that phase, from
+   10 kHz to 3 GHz.
 3. The oscillator's phase noise (Hajimiri and Lee, "A general theory of phase noise in electrical
    oscillators", 1998), each device's noise taken as a stationary source modulated over the cycle
    (cyclostationary) and g = Gamma / q_max:
@@ -31,10 +37,14 @@ runs and a linear model:
    the ISF's dc part (Gamma_dc); the other two are the white noise near the harmonics (Gamma_rms^2
    minus Gamma_dc^2, density at f0). With i constant over the cycle this is Hajimiri's
    Gamma_rms^2 i_n^2/df / (8 pi^2 df^2 q_max^2) for white noise and Gamma_dc^2 for flicker.
-   A device whose noise reaches two or more nodes (the bias network: PB and NB feed every stage)
-   is taken as one common modulation of the stages' currents: its dc terms are added coherently,
-   sum over nodes of mean |g| i (an upper bound: it assumes that slowing the pull-up and the
-   pull-down move the edges the same way); every other device's nodes add in power.
+   A device of one node (the stage's own transistors, its bank switches) drives that node's
+   current with one polarity all cycle. A device whose noise reaches two or more nodes (the bias
+   network: PB and NB feed every stage) moves all three stages at once: its dc terms add
+   coherently over the nodes, with the sign, at each phase, of the .ac transfer (10 kHz) from a
+   current into PB or NB (whichever has the pattern of the device's noise over nodes and phases)
+   to that node's holding source; its harmonic terms add in power. Cross-check (scratch runs, tt,
+   band 10, 0.9 V): NB's sensitivity from two dc offsets of its current, 3.33 GHz/V, times NB's
+   .noise voltage, as frequency modulation, gave 32.7 ps at N = 22 for XMND against 34.5 ps here.
    The ring's phase noise is computed at its own frequency f_ring and scaled to the output
    frequency N fref by (N fref / f_ring)^2 (the same timing noise), with a warning past 5 %.
 4. Pump and filter. The pump's switches: the paper's section 3.5 ("A charge transfer-based high
@@ -85,7 +95,6 @@ random), limits by count. A failed run raises spicerun.BenchError.
 import argparse
 import csv
 import math
-import os
 import pathlib
 import re
 import sys
@@ -107,10 +116,11 @@ KICK_Q = 1e-15                   # charge of one kick, C
 KICK_W = 4e-12                   # its width (1 ps edges, 3 ps top): Q = I * 4 ps
 KICKS_PER_NODE = 12
 RING_NODES = ("A", "B", "C")
+BIAS_NODES = ("PB", "NB")        # brought out (not held) for the polarity of the bias noise
 PRE_CYCLES = 10                  # cycles after EN before the first kick
 SETTLE = 1.2                     # periods after a kick whose crossings are not used
-FREEZE_PHASES = 36               # phases of the cycle where the ring is frozen for .noise
-NOISE_SWEEP = "dec 5 1e3 1e10"   # .noise frequencies
+FREEZE_PHASES = 24               # phases of the cycle where the ring is frozen for .noise
+NOISE_SWEEP = "dec 3 1e4 3e9"    # .noise frequencies
 EN_RISE, EN_END = 1e-9, 1.15e-9
 C_CK1 = "12f"                    # X2's clock input (8 gates, 7.4 um x 0.15 um) in the ring run
 C_FB = "8f"                      # FB's load: detector input, wire, logic (besides pll_div's 2 fF)
@@ -349,9 +359,9 @@ def subckt_text(text, cell):
     return m.group(1).strip(), m.group(2)
 
 
-def tapped(text, cell, new, nodes, replace=None):
+def tapped(text, cell, new, nodes):
     """The subckt CELL renamed NEW, with the internal nodes `nodes` added to its ports.
-    replace: {instance line prefix regex: new line}. Raises BenchError if a node is not there."""
+    Raises BenchError if the cell or a node is not there."""
     ports, body = subckt_text(text, cell)
     words = set()
     for line in body.splitlines():
@@ -360,11 +370,6 @@ def tapped(text, cell, new, nodes, replace=None):
     for node in nodes:
         if node.lower() not in words:
             raise spicerun.BenchError(f"{cell}: no node {node} to bring out")
-    if replace:
-        for pattern, line in replace.items():
-            body, count = re.subn(pattern, line, body, flags=re.M | re.I)
-            if count != 1:
-                raise spicerun.BenchError(f"{cell}: {pattern!r} matched {count} lines, not 1")
     return f".subckt {new} {ports} {' '.join(nodes)}\n{body}.ends {new}\n"
 
 
@@ -378,7 +383,7 @@ def write_taps(env):
     """Write the tapped cells into the run folder; return the .include line."""
     cells = pathlib.Path(env["netlist"]).read_text()
     div = (ROOT / "analog" / "pll_div.spice").read_text()
-    parts = [tapped(cells, "pll_vco", "pll_vco_taps", RING_NODES),
+    parts = [tapped(cells, "pll_vco", "pll_vco_taps", RING_NODES + BIAS_NODES),
              tapped(cells, "pll_div23", "pll_div23_taps", DIV23_TAPS),
              tapped(cells, "pll_pfd", "pll_pfd_taps", PFD_TAPS)]
     # pll_div (a parent cell, from analog/): X1 gets the tapped 2/3 cell, its nodes out as x1_*
@@ -448,7 +453,7 @@ VP3 p3 0 {p[0]}
 VP2 p2 0 {p[1]}
 VP1 p1 0 {p[2]}
 VP0 p0 0 {p[3]}
-Xvco vc b4 b3 b2 b1 b0 en out vddv 0 ra rb rc pll_vco_taps
+Xvco vc b4 b3 b2 b1 b0 en out vddv 0 ra rb rc rpb rnb pll_vco_taps
 Xdiv out p3 p2 p1 p0 fb vddd 0 {' '.join('d_' + n for n in DIV_TAPS)} {' '.join('d_x1_' + n for n in DIV23_TAPS)} pll_div_front
 VMOD2 d_mod2 0 {vdd}
 Cck1 d_ck1 0 {C_CK1}
@@ -522,7 +527,8 @@ def instance_of(name, prefix):
     return tail.split(".")[0]
 
 
-def freeze_deck(title, env, taps, body, input_src, holds, runs, names=None, tag="nz"):
+def freeze_deck(title, env, taps, body, input_src, holds, runs, names=None, tag="nz",
+                after=None):
     """A deck that, for each run (hold values {source: volts}, output source), alters the holding
     sources, runs op (echoing the output source's current) and .noise of that current, and writes
     the noise vectors `names` (or all of them) to TAG_K.txt."""
@@ -542,6 +548,7 @@ def freeze_deck(title, env, taps, body, input_src, holds, runs, names=None, tag=
         lines.append(f"noise v(s_{out_src}) v{input_src} {NOISE_SWEEP} 1")
         lines.append(f"setplot noise{2 * k + 1}")
         lines.append(f"wrdata {tag}_{k}.txt {vec}")
+        lines += (after or {}).get(k, [])
     lines.append("quit\n.endc\n.end\n")
     return "\n".join(lines)
 
@@ -597,20 +604,6 @@ def analyse_ring(env, case, taps, tag):
     f_ring = 1.0 / period
     phases = kick_phases(kicks, shifts, period, offsets["A_rise"])
     g = -2 * math.pi * shifts / period / KICK_Q
-    # node capacitance from the voltage step across each kick, against the cycle before
-    c_node = []
-    for k, name in enumerate(names):
-        v = wave[name]
-        est = []
-        for tk in kicks[owner == k]:
-            ts, te = tk - 2.5e-12, tk + 2.5e-12
-            dv = (np.interp(te, t, v) - np.interp(ts, t, v)) - \
-                (np.interp(te - period, t, v) - np.interp(ts - period, t, v))
-            if dv > 0:
-                est.append(KICK_Q / dv)
-        if len(est) < 3:
-            raise spicerun.BenchError(f"{tag}: node {RING_NODES[k]}: no usable voltage step")
-        c_node.append(float(np.median(est)))
     # the frozen phases: one unkicked cycle from A's rising crossing before the first kick
     a_rise = edges["A_rise"]
     base = a_rise[a_rise + period < kicks[0] - 0.05 * period]
@@ -619,22 +612,25 @@ def analyse_ring(env, case, taps, tag):
     t0 = base[-1]
     xs = np.arange(FREEZE_PHASES) / FREEZE_PHASES
     held = {n: np.interp(t0 + xs * period, t, wave[nm]) for n, nm in zip(RING_NODES, names)}
+    noise = ring_noise(env, case, taps, tag, held, f_ring)
     g_grid = {}
     isf = {}
     for k, node in enumerate(RING_NODES):
         sel = owner == k
         g_grid[node] = periodic_spline(phases[sel], g[sel], xs)
-        q_max = c_node[k] * vdd
+        c_node = float(np.mean(noise["c_node"][node]))
+        q_max = c_node * vdd
         rms, dc = isf_stats(g_grid[node], q_max)
-        isf[node] = {"phases": phases[sel], "g": g[sel], "c_node": c_node[k], "q_max": q_max,
+        isf[node] = {"phases": phases[sel], "g": g[sel], "c_node": c_node, "q_max": q_max,
                      "gamma_rms": rms, "gamma_dc": dc}
-    noise = ring_noise(env, case, taps, tag, held)
     return {"f_ring": f_ring, "period": period, "isf": isf, "g_grid": g_grid, "noise": noise,
             "wave": wave, "t0": t0, "case": case}
 
 
-def ring_noise(env, case, taps, tag, held):
-    """Frozen-ring .noise: {node: {device: (P, F) amplitude array}}, frequencies."""
+def ring_noise(env, case, taps, tag, held, f_ring):
+    """Frozen-ring .noise: {node: {device: (P, F) amplitude array}}, frequencies, the transfer
+    (.ac, 10 kHz) from a current into PB or NB to each held node, and each node's capacitance
+    (.ac at f_ring, the other nodes held) at every frozen phase."""
     vdd = case["vdd"]
     b = _bits(case["band"], 5, vdd)
     body = f"""VDDV vddv 0 {vdd}
@@ -644,7 +640,9 @@ VB3 b3 0 {b[1]}
 VB2 b2 0 {b[2]}
 VB1 b1 0 {b[3]}
 VB0 b0 0 {b[4]}
-Xvco vc b4 b3 b2 b1 b0 en out vddv 0 ra rb rc pll_vco_taps
+Xvco vc b4 b3 b2 b1 b0 en out vddv 0 ra rb rc rpb rnb pll_vco_taps
+IPB 0 rpb dc 0 ac 0
+INB 0 rnb dc 0 ac 0
 Cw_out out 0 20f"""
     holds = {"vc": "vc", "ha": "ra", "hb": "rb", "hc": "rc"}
     out_src = {"A": "ha", "B": "hb", "C": "hc"}
@@ -665,6 +663,42 @@ Cw_out out 0 20f"""
     deck = freeze_deck("budget: frozen ring noise", env, taps, body, "vc", holds, runs,
                        names=devs, tag=f"{tag}_ringnz")
     spicerun.run(env, f"{tag}_ringnz", deck)
+    # .ac at the same phases (a deck of its own: ngspice's plot numbering is not predictable
+    # when .ac and .noise interleave): polarity of the bias nodes' effect, node capacitance
+    lines = [f"budget: frozen ring, .ac", spicerun.includes(env, parents=["pll_div"]), taps,
+             body, "Vvc vc 0 0 ac 0"]
+    lines += [f"Vh{n.lower()} r{n.lower()} 0 0 ac 0" for n in RING_NODES]
+    lines.append(".control\nset num_threads=1")
+    for p in range(FREEZE_PHASES):
+        lines.append(f"alter vvc dc = {case['vlock']:.9g}")
+        lines += [f"alter vh{n.lower()} dc = {held[n][p]:.9g}" for n in RING_NODES]
+        for bias in BIAS_NODES:
+            lines += [f"alter @i{bias.lower()}[acmag] = 1", "ac lin 1 1e4 1e4"]
+            lines += [f"let r{n.lower()} = real(i(vh{n.lower()}))" for n in RING_NODES]
+            lines += [f'echo "AC{bias} {p} ' + " ".join(f"$&r{n.lower()}" for n in RING_NODES)
+                      + '"', f"alter @i{bias.lower()}[acmag] = 0"]
+        for n in RING_NODES:
+            h = f"vh{n.lower()}"
+            lines += [f"alter @{h}[acmag] = 1", f"ac lin 1 {f_ring:.6e} {f_ring:.6e}",
+                      f"let cn = abs(imag(i({h})))/(2*pi*{f_ring:.6e})",
+                      f'echo "CNODE{n} {p} $&cn"', f"alter @{h}[acmag] = 0"]
+    lines.append("quit\n.endc\n.end\n")
+    text = spicerun.run(env, f"{tag}_ringac", "\n".join(lines))
+    polarity = {}
+    for bias in BIAS_NODES:
+        rows = spicerun.values(text, f"AC{bias}")
+        if sorted(int(r[0]) for r in rows) != list(range(FREEZE_PHASES)) or \
+                any(len(r) != 1 + len(RING_NODES) for r in rows):
+            raise spicerun.BenchError(f"{tag}: .ac from {bias} missing or garbled")
+        table = np.array([r[1:] for r in sorted(rows, key=lambda r: r[0])])
+        polarity[bias] = {n: table[:, k] for k, n in enumerate(RING_NODES)}
+    c_node = {}
+    for n in RING_NODES:
+        rows = spicerun.values(text, f"CNODE{n}")
+        if sorted(int(r[0]) for r in rows) != list(range(FREEZE_PHASES)) or \
+                any(len(r) != 2 or not r[1] > 0 for r in rows):
+            raise spicerun.BenchError(f"{tag}: capacitance of node {n} missing or garbled")
+        c_node[n] = np.array([r[1] for r in sorted(rows, key=lambda r: r[0])])
     freq = None
     amp = {node: {d: [] for d in devs} for node in RING_NODES}
     k = 0
@@ -679,7 +713,8 @@ Cw_out out 0 20f"""
                 amp[node][d].append(data[d])
             k += 1
     return {"freq": freq, "amp": {n: {d: np.array(v) for d, v in a.items()}
-                                  for n, a in amp.items()}, "devices": devs}
+                                  for n, a in amp.items()}, "devices": devs,
+            "transfer": polarity, "c_node": c_node}
 
 
 def ring_phase_noise(ring, df):
@@ -702,6 +737,19 @@ def ring_phase_noise(ring, df):
         if top <= 0:
             continue
         shared = sum(1 for v in power.values() if v >= 0.01 * top) >= 2
+        sign = {n: np.ones(FREEZE_PHASES) for n in RING_NODES}
+        if shared:
+            # the bias node it acts through: the one whose transfer to the ring nodes has the
+            # pattern of its noise over the nodes and phases (cosine of the two patterns)
+            a_pat = np.concatenate([noise["amp"][n][dev][:, 0] for n in RING_NODES])
+            best = None
+            for bias, tr in noise["transfer"].items():
+                t_pat = np.abs(np.concatenate([tr[n] for n in RING_NODES]))
+                cos = float(a_pat @ t_pat / (np.linalg.norm(a_pat) * np.linalg.norm(t_pat)
+                                             + 1e-300))
+                if best is None or cos > best[0]:
+                    best = (cos, bias)
+            sign = {n: np.sign(noise["transfer"][best[1]][n]) for n in RING_NODES}
         total = np.zeros_like(df)
         dc_coh = np.zeros_like(df)
         for node in RING_NODES:
@@ -710,7 +758,7 @@ def ring_phase_noise(ring, df):
             a_f0 = at(noise["amp"][node][dev], np.array([f0]))[:, 0]
             harm = max(np.mean(g ** 2 * a_f0 ** 2) - np.mean(g * a_f0) ** 2, 0.0)
             if shared:
-                dc_coh += np.mean(np.abs(g)[:, None] * a_low, axis=0)
+                dc_coh += np.mean((g * sign[node])[:, None] * a_low, axis=0)
                 total += harm / (8 * math.pi ** 2 * df ** 2)
             else:
                 total += hajimiri_l(df, g, a_low, a_f0)
@@ -857,8 +905,8 @@ Vcm cm 0 dc 0 ac 1
 XCPM cm 0 {mim}
 .control
 set num_threads=1
-{_write_opts()}save {vec}
-tran 1p {10e-9 + 1.5 * tref:.6e} 0 5p
+{_write_opts()}save {vec} i(vcm)
+tran 1p {10e-9 + 1.5 * tref:.6e} 0 10p
 wrdata budget_pfd.txt {vec}
 ac lin 1 1e6 1e6
 let cpm = abs(i(vcm))/(2*pi*1e6)
@@ -1033,25 +1081,34 @@ def read_budget_csv(path):
     return data[:, 0], {k: data[:, i + 1] for i, k in enumerate(head[1:])}, ps, title
 
 
-def plot_phase_noise(csv_path, png_path, caption):
+def plot_phase_noise(csv_path, png_path, caption, shown=7):
+    """A small PNG of L(f) at the output: the total, the `shown` largest sources, the rest as one."""
+    import textwrap
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     f, cols, ps, title = read_budget_csv(csv_path)
-    fig, ax = plt.subplots(figsize=(7, 4.2), dpi=100)
-    for k, v in cols.items():
-        style = dict(color="k", lw=2) if k == "total" else dict(lw=1)
-        ax.semilogx(f, v, label=f"{k} ({ps[k]:.2f} ps)", **style)
-    lo = max(min(np.min(v) for v in cols.values()), np.max(cols["total"]) - 70)
-    ax.set_ylim(lo, np.max(cols["total"]) + 5)
+    sources = sorted((k for k in cols if k != "total"), key=lambda k: -ps[k])
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=90)
+    ax.semilogx(f, cols["total"], color="k", lw=2, label=f"total ({ps['total']:.2f} ps)")
+    for k in sources[:shown]:
+        ax.semilogx(f, cols[k], lw=1, label=f"{k} ({ps[k]:.2f} ps)")
+    rest = sources[shown:]
+    if rest:
+        lin = sum(10 ** (cols[k] / 10) for k in rest)
+        rms = math.sqrt(sum(ps[k] ** 2 for k in rest))
+        ax.semilogx(f, 10 * np.log10(lin), lw=1, ls="--", color="0.5",
+                    label=f"{len(rest)} others ({rms:.2f} ps)")
+    top = float(np.max(cols["total"]))
+    ax.set_ylim(top - 60, top + 5)
     ax.set_xlim(f[0], f[-1])
     ax.set_xlabel("offset frequency (Hz)")
     ax.set_ylabel("L(f) at the output (dBc/Hz)")
     ax.grid(True, which="both", alpha=0.3)
-    ax.legend(fontsize=6, ncol=2, loc="lower left")
-    ax.set_title(title, fontsize=7)
-    fig.text(0.01, 0.005, caption, fontsize=6)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    ax.legend(fontsize=6.5, loc="lower left")
+    ax.set_title("\n".join(textwrap.wrap(title, 95)), fontsize=7)
+    fig.text(0.01, 0.01, "\n".join(textwrap.wrap(caption, 130)), fontsize=5.5, va="bottom")
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
     fig.savefig(png_path)
     plt.close(fig)
 

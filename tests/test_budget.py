@@ -1,0 +1,266 @@
+"""Tests of budget/jitter.py: known answers (a flat spectrum integrated in closed form, an ISF of
+known rms from synthetic kicks, the loop's shaping at the band's edges, Hajimiri's formula, the
+stage and pump formulas) tight enough to catch a factor of 2 or a swapped sign; bad inputs raise."""
+
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "budget"))
+
+import jitter  # noqa: E402
+
+K_B = 1.380649e-23
+CASE = dict(n=20, band=10, vlock=0.9, kvco_hz_per_v=400e6, icp_a=32e-6, lpf_r=26.7e3,
+            lpf_c1=11.79e-12, lpf_c2=1.0e-12, fref=50e6, vdd=1.8)
+
+
+# ---------------------------------------------------------------- integration
+
+def test_flat_spectrum_closed_form():
+    f = np.geomspace(1e3, 1e8, 50)
+    l_dbc = -100.0
+    s_phi = np.full_like(f, 2 * 10 ** (l_dbc / 10))
+    f0 = 1e9
+    expected = math.sqrt(2 * 10 ** (l_dbc / 10) * (25e6 - 1e4)) / (2 * math.pi * f0)
+    got = jitter.integrated_jitter_s(f, s_phi, f0)
+    assert got == pytest.approx(expected, rel=1e-3)            # 2.52 ps
+    # four times the spectrum is twice the jitter; twice the carrier, half the jitter
+    assert jitter.integrated_jitter_s(f, 4 * s_phi, f0) == pytest.approx(2 * got, rel=1e-6)
+    assert jitter.integrated_jitter_s(f, s_phi, 2 * f0) == pytest.approx(got / 2, rel=1e-6)
+
+
+def test_one_over_f_squared_closed_form():
+    f = np.geomspace(1e3, 1e8, 80)
+    s_phi = 1e-2 / f ** 2                                      # int = 1e-2 (1/f_lo - 1/f_hi)
+    expected = math.sqrt(1e-2 * (1 / 1e4 - 1 / 25e6)) / (2 * math.pi * 1e9)
+    assert jitter.integrated_jitter_s(f, s_phi, 1e9) == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("f, s", [
+    (np.geomspace(1e3, 1e8, 10), -np.ones(10)),                # negative density
+    (np.geomspace(1e3, 1e8, 10), np.ones(9)),                  # unequal lengths
+    (np.geomspace(1e5, 1e8, 10), np.ones(10)),                 # band not covered
+    (np.geomspace(1e3, 1e8, 10)[::-1], np.ones(10)),           # decreasing frequency
+    (np.geomspace(1e3, 1e8, 10), np.full(10, np.nan)),         # not finite
+])
+def test_integration_rejects_bad_spectra(f, s):
+    with pytest.raises(ValueError):
+        jitter.integrated_jitter_s(f, s, 1e9)
+
+
+# ---------------------------------------------------------------- ISF from kicks
+
+def synthetic_ring(g_of_x, q=1e-15, period=1e-9, kicks_per_node=12, glitch=True):
+    """Crossing times of a ring whose phase jumps by g(x) q at each kick of phase x."""
+    t0 = 5e-9
+    perk = 2 * period + period / kicks_per_node
+    kicks = t0 + 0.3e-12 + np.arange(kicks_per_node) * perk
+    offsets = {"A_rise": 0.0, "A_fall": 0.52e-9, "B_rise": 0.35e-9, "B_fall": 0.84e-9}
+    edges = {k: [] for k in offsets}
+    shifts = []
+    cum = 0.0
+    phase_x = []
+    for kt in kicks:
+        x = np.mod(kt - cum, period) / period
+        phase_x.append(x)
+        shifts.append(-g_of_x(x) * q * period / (2 * math.pi))
+        cum += shifts[-1]
+    shifts = np.array(shifts)
+    for m in range(int((kicks[-1] + 3 * period) / period)):
+        for kind, o in offsets.items():
+            t = o + m * period
+            t += shifts[kicks < t].sum() if np.any(kicks < t) else 0.0
+            edges[kind].append(t)
+    if glitch:   # a kick right on a crossing makes extra crossings: inside the settling window
+        edges["A_fall"].append(kicks[3] + 0.05e-9)
+    edges = {k: np.sort(v) for k, v in edges.items()}
+    return edges, kicks, shifts, np.array(phase_x), period, None
+
+
+def test_isf_recovered_from_synthetic_kicks():
+    g0, gdc = 3.0e13, -0.6e13                                   # rad/C
+
+    def g(x):
+        return g0 * np.sin(2 * math.pi * x) + gdc
+
+    edges, kicks, shifts, xs, period, _ = synthetic_ring(g)
+    t_fit, sh, off = jitter.fit_kicks(edges, kicks, period * 1.003)
+    assert t_fit == pytest.approx(period, rel=1e-9)
+    assert np.allclose(sh, shifts, atol=1e-16)
+    ph = jitter.kick_phases(kicks, sh, t_fit, off["A_rise"])
+    assert np.allclose(ph, xs, atol=1e-6)
+    gk = -2 * math.pi * sh / t_fit / 1e-15
+    assert np.allclose(gk, g(xs), rtol=1e-6)                    # the sign: +g advances the edge
+    grid = np.arange(48) / 48
+    spl = jitter.periodic_spline(ph, gk, grid)
+    q_max = 50e-15
+    rms, dc = jitter.isf_stats(spl, q_max)
+    assert rms == pytest.approx(math.sqrt(g0 ** 2 / 2 + gdc ** 2) * q_max, rel=0.01)
+    assert dc == pytest.approx(gdc * q_max, rel=0.02)
+
+
+def test_fit_kicks_needs_settled_crossings():
+    edges, kicks, _, _, period, _ = synthetic_ring(lambda x: 1e13 + 0 * x, glitch=False)
+    crowded = np.concatenate([kicks, [kicks[-1] + 0.5 * period]])   # no settled crossing after
+    with pytest.raises(ValueError):
+        jitter.fit_kicks(edges, crowded, period)
+    with pytest.raises(ValueError):
+        jitter.fit_kicks({}, kicks, period)
+    with pytest.raises(ValueError):
+        jitter.fit_kicks(edges, kicks[::-1], period)
+
+
+def test_isf_stats_sign_and_factor():
+    g = np.full(24, 2e13)
+    assert jitter.isf_stats(g, 1e-14) == pytest.approx((0.2, 0.2))
+    assert jitter.isf_stats(-g, 1e-14)[1] == pytest.approx(-0.2)
+    with pytest.raises(ValueError):
+        jitter.isf_stats(g, 0.0)
+
+
+# ---------------------------------------------------------------- Hajimiri's formula
+
+def test_hajimiri_white_and_flicker():
+    p = 36
+    x = np.arange(p) / p
+    df = np.array([1e5, 1e6])
+    g0 = 4e13
+    g = g0 * np.sin(2 * math.pi * x)                            # Gamma_dc = 0
+    i_n = 1e-11                                                 # A/rtHz, constant
+    l = jitter.hajimiri_l(df, g, np.full((p, 2), i_n), np.full(p, i_n))
+    expected = (g0 ** 2 / 2) * i_n ** 2 / (8 * math.pi ** 2 * df ** 2)
+    assert np.allclose(l, expected, rtol=1e-9)
+    # a constant g: only the dc term, with the low-frequency (flicker) density
+    l_dc = jitter.hajimiri_l(df, np.full(p, g0), np.full((p, 2), 10 * i_n), np.full(p, i_n))
+    assert np.allclose(l_dc, g0 ** 2 * (10 * i_n) ** 2 / (8 * math.pi ** 2 * df ** 2), rtol=1e-9)
+    # noise only where g > 0 and where g < 0 give the same L (power), not cancelling
+    half = np.where(g > 0, i_n, 0.0)
+    assert jitter.hajimiri_l(df, g, np.tile(half[:, None], 2), half)[0] > 0
+
+
+# ---------------------------------------------------------------- loop shaping
+
+def test_loop_shaping_at_the_band_edges():
+    h_lo, omh_lo = jitter.shaped(np.array([1e4]), CASE)
+    h_hi, omh_hi = jitter.shaped(np.array([25e6]), CASE)
+    assert abs(h_lo[0]) == pytest.approx(1.0, abs=0.01)         # reference noise passes in band
+    assert abs(omh_lo[0]) < 1e-3                                # oscillator noise suppressed
+    assert abs(h_hi[0]) < 0.15                                  # reference noise filtered
+    assert abs(omh_hi[0]) == pytest.approx(1.0, abs=0.1)        # oscillator noise passes
+    # a timing noise at the detector reaches the output as (2 pi N fref)^2 s_t in band
+    s = jitter.detector_input_sphi(np.array([1e4]), CASE, 1e-30)
+    assert s[0] == pytest.approx((2 * math.pi * 20 * 50e6) ** 2 * 1e-30, rel=0.02)
+    # the oscillator's L becomes 2 L out of band
+    assert jitter.vco_sphi(np.array([25e6]), CASE, 1e-12)[0] == \
+        pytest.approx(2e-12 * abs(omh_hi[0]) ** 2, rel=1e-9)
+
+
+def test_filter_resistor_out_of_band():
+    f = np.array([25e6])
+    t_k = 300.0
+    r, c1, c2 = CASE["lpf_r"], CASE["lpf_c1"], CASE["lpf_c2"]
+    s = 2j * math.pi * f
+    direct = 4 * K_B * t_k * r * abs(c1 / (c1 + c2 + s * r * c1 * c2)) ** 2 * \
+        (CASE["kvco_hz_per_v"] / f) ** 2 * abs(jitter.shaped(f, CASE)[1]) ** 2
+    assert jitter.filter_resistor_sphi(f, CASE, t_k)[0] == pytest.approx(direct[0], rel=1e-9)
+    assert jitter.filter_resistor_sphi(f, CASE, 2 * t_k)[0] == pytest.approx(2 * direct[0])
+
+
+# ---------------------------------------------------------------- pump, stages, reference
+
+def test_pump_charge_noise():
+    assert jitter.pump_sigma_q(100e-15, 300.0) == pytest.approx(
+        math.sqrt(2 * K_B * 300 * 100e-15), rel=1e-12)          # 28.8 aC
+    assert jitter.white_timing_psd(1e-12, 50e6) == pytest.approx(2e-24 / 50e6)
+    with pytest.raises(ValueError):
+        jitter.pump_sigma_q(-1e-15, 300.0)
+
+
+def test_stage_jitter_known_answer():
+    freq = np.geomspace(1e4, 3e9, 20)
+    white = 1e-22                                               # A^2/Hz
+    amp = np.sqrt(white + 1e-16 / freq)                         # flicker 1e-16/f
+    df = np.array([1e4, 1e6])
+    w, fl = jitter.stage_jitter(freq, amp, 100e-6, -1e10, 1.8, df)
+    tau = 1.8 / (2 * 1e10)
+    assert w == pytest.approx(white * tau / (2 * 1e-8), rel=0.01)   # (0.67 ps)^2
+    assert fl == pytest.approx(1e-16 / df * tau ** 2 / 1e-8, rel=0.02)
+    with pytest.raises(ValueError):
+        jitter.stage_jitter(freq, amp, 0.0, 1e10, 1.8, df)
+
+
+def test_reference_assumption():
+    assert 10 * math.log10(jitter.reference_l(1e4)) == pytest.approx(-139.6, abs=0.1)
+    assert 10 * math.log10(jitter.reference_l(25e6)) == pytest.approx(-150.0, abs=0.1)
+
+
+# ---------------------------------------------------------------- inputs
+
+def test_check_case_rejects_missing_and_garbled():
+    assert jitter.check_case(CASE)["n"] == 20
+    for key in jitter.CASE_KEYS:
+        bad = dict(CASE)
+        del bad[key]
+        with pytest.raises(ValueError):
+            jitter.check_case(bad)
+    for key, value in (("icp_a", "abc"), ("n", 20.5), ("n", 15), ("band", 32), ("lpf_r", -1),
+                       ("kvco_hz_per_v", float("nan")), ("vlock", 2.0), ("fref", True)):
+        with pytest.raises(ValueError):
+            jitter.check_case(dict(CASE, **{key: value}))
+    with pytest.raises(ValueError):
+        jitter.check_case([CASE])
+
+
+def test_estimate_rejects_before_running(tmp_path):
+    env = {"header": "h", "netlist": "n", "dir": tmp_path, "vdd": 1.8, "temp": 25.0,
+           "corner": "tt"}
+    with pytest.raises(ValueError):
+        jitter.estimate(env, [])
+    with pytest.raises(ValueError):
+        jitter.estimate(env, [CASE, CASE])                      # N twice
+    with pytest.raises(ValueError):
+        jitter.estimate(env, [dict(CASE, vdd=1.71)])            # not the corner's supply
+    with pytest.raises(ValueError):
+        jitter.estimate({k: v for k, v in env.items() if k != "header"}, [CASE])
+
+
+def test_ring_groups():
+    a = [dict(CASE, n=16, band=3, vlock=0.8), dict(CASE, n=17, band=3, vlock=0.85),
+         dict(CASE, n=22, band=1, vlock=1.2)]
+    groups = jitter.ring_groups([jitter.check_case(c) for c in a])
+    assert [len(m) for _, m in groups] == [2, 1]
+    b = a + [dict(CASE, n=19, band=2, vlock=0.7)]
+    groups = jitter.ring_groups([jitter.check_case(c) for c in b])
+    assert [rep["n"] for rep, _ in groups] == [16, 22] and all(len(m) == 4 for _, m in groups)
+
+
+def test_tapped_subckt():
+    text = ".subckt cell a b\nM1 a x b b nfet\nM2 x a b b nfet\n.ends cell\n"
+    out = jitter.tapped(text, "cell", "cell_taps", ["x"])
+    assert out.startswith(".subckt cell_taps a b x\n") and out.rstrip().endswith(".ends cell_taps")
+    with pytest.raises(jitter.spicerun.BenchError):
+        jitter.tapped(text, "cell", "cell_taps", ["y"])
+    with pytest.raises(jitter.spicerun.BenchError):
+        jitter.tapped(text, "other", "other_taps", ["x"])
+
+
+def test_budget_csv_round_trip_and_garbled(tmp_path):
+    f = jitter.grid(points=20)
+    spectra = {"vco x": np.full_like(f, 1e-12), "ref": np.full_like(f, 1e-14)}
+    parts = {k: jitter.integrated_jitter_s(f, v, 1e9) * 1e12 for k, v in spectra.items()}
+    env = {"dir": tmp_path, "corner": "tt"}
+    csv_path, png_path = jitter.write_outputs(env, 20, 1.0, f, spectra, parts)
+    ff, cols, ps, _ = jitter.read_budget_csv(csv_path)
+    assert np.allclose(ff, f, rtol=1e-6)
+    assert cols["vco x"][0] == pytest.approx(10 * math.log10(0.5e-12), abs=1e-3)
+    assert ps["vco x"] == pytest.approx(parts["vco x"], rel=1e-3)
+    assert pathlib.Path(png_path).stat().st_size > 1000
+    bad = tmp_path / "bad.csv"
+    bad.write_text("f_hz,total\n1,x\n")
+    with pytest.raises(ValueError):
+        jitter.read_budget_csv(bad)
