@@ -48,7 +48,7 @@ table:
 plots: setup
 	$(PYTHON) scripts/plots.py
 
-# docs/plots/phase_noise_tt.png from the last tt run's jitter budget CSV (model bench, or RUN=...).
+# docs/plots/phase_noise_tt.png from the last tt run's jitter budget CSV (see budget/plot_phase_noise.py).
 phase-noise-plot: setup
 	$(PYTHON) budget/plot_phase_noise.py --corner tt
 

@@ -9,9 +9,9 @@ runs and a linear model:
    first 2/3 cell X1 and the FB inverters (the real cells; X2..X4, which OUT does not drive, stand
    as 12 fF on X1's CKOUT and a static high on its MODIN, so X1 divides by 2 or 3 and its MODOUT
    path makes an FB edge every few cycles), FB 8 fF more (detector input, wire, logic),
-   pll_outbuf with pll_bias, 5 fF of wire, 40 fF on OUTP and OUTN, as in the ring bench. With the
-   whole divider the run took 2.4 times as long; the ISF's rms agreed within 5 % (tt, band 10,
-   0.9 V, scratch runs of this module's deck, 1 fC and 2 fC kicks). A short probe run first
+   pll_outbuf with pll_bias, 5 fF of wire, 40 fF on OUTP and OUTN, as in the ring bench. The whole
+   divider made the run twice as long (64 s against 31 s); the ISF's rms agreed within 5 % (tt,
+   band 10, 0.9 V, scratch runs of this module's deck, with 2 fC and 1 fC kicks). A short probe run first
    measures the period T. Then 36 current pulses of 1 fC each (4 ps wide) go into the ring nodes
    A, B and C (12 each, 2 + 1/12 periods apart, so each node is kicked at 12 phases spread over
    the cycle, the three sets offset by T/36). Every crossing of VDD/2 by A, B and C, except those
@@ -84,6 +84,18 @@ non-linearity, spurs, mismatch. Sharing between N: cases with the same band and 
 at the two extreme cases (lowest and highest N fref) and each N takes the worse of the two. The
 divider and detector stages are analysed once (the first ring run's divider waveforms, the
 detector at the median case VCTRL).
+
+Figures (schematic, tt; `signoff sim signoff/metxpll.toml budget --corner tt` through a
+temporary bench running the command line below: N = 16/19/22, band 10, 0.9 V, 400 MHz/V, 32 uA,
+R 26.7 kohm, C1 11.79 pF, C2 1.0 pF, fref 50 MHz). The ring ran at 1095.4 MHz (band 10 at 0.9 V;
+the N = 16 and 19 figures are scaled from it). Jitter 30.9 / 33.9 / 36.9 ps at N = 16 / 19 / 22.
+At N = 22: the ring's XMND 34.5 ps, XMSN 8.9, XMPM 6.1, XMPD 3.6, XMSV 3.2; filter resistor 1.07,
+pump 0.43, reference 0.36, detector 0.20, divider 0.08 ps. With white noise alone (each device's
+density at 1 GHz at every offset) the ring would give 8.6 ps: the flicker of the NB diode XMND
+(1/0.3 um, mirrored five times into every stage's MSN, NB not filtered) sets the figure.
+Gamma_rms 2.17 / 2.41 / 1.34, Gamma_dc -0.69 / -0.42 / -0.27 at A / B / C (q_max = C_node VDD,
+C_node 41.6 / 48.8 / 26.7 fF). CPU: 62 s for the three N (one ring analysis, ngspice included);
+105 s for three N in three bands (two ring analyses, the extreme cases; scratch run).
 
 Entry points: estimate(env, cases) for the model bench, and a command line (python3
 budget/jitter.py --n 16,19,22 --band 10 --vlock 0.9 --kvco 400e6 --icp 32e-6 --r 26.7e3
