@@ -94,7 +94,8 @@ pump 0.43, reference 0.36, detector 0.20, divider 0.08 ps. With white noise alon
 density at 1 GHz at every offset) the ring would give 8.6 ps: the flicker of the NB diode XMND
 (1/0.3 um, mirrored five times into every stage's MSN, NB not filtered) sets the figure.
 Gamma_rms 2.17 / 2.41 / 1.34, Gamma_dc -0.69 / -0.42 / -0.27 at A / B / C (q_max = C_node VDD,
-C_node 41.6 / 48.8 / 26.7 fF). CPU: 62 s for the three N (one ring analysis, ngspice included);
+C_node 41.6 / 48.8 / 26.7 fF). The same case at ss and ff (signoff sim ... --corner ss / ff):
+33.3 and 38.4 ps at N = 22. CPU: 62 s for the three N (one ring analysis, ngspice included);
 105 s for three N in three bands (two ring analyses, the extreme cases; scratch run).
 
 Entry points: estimate(env, cases) for the model bench, and a command line (python3
@@ -435,7 +436,7 @@ def _write_opts():
     return "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
 
 
-def ring_deck(env, case, taps):
+def ring_deck(env, case, taps, wave_file):
     """The kicked ring transient (header, items 1 and 2): probe run, then the kicked run."""
     vdd = case["vdd"]
     f_guess = case["n"] * case["fref"]
@@ -498,7 +499,7 @@ alter @ikb[pulse] = [ 0 {ik:.6e} $&tdb 1p 1p 3p $&perk {nk} ]
 alter @ikc[pulse] = [ 0 {ik:.6e} $&tdc 1p 1p 3p $&perk {nk} ]
 save {nodes} {div}
 tran $&tmax $&tstop 0 $&tmax uic
-wrdata ring.txt {nodes} {div}
+wrdata {wave_file} {nodes} {div}
 quit
 .endc
 .end
@@ -579,7 +580,9 @@ def _interp_slope(t, v, tc):
 def analyse_ring(env, case, taps, tag):
     """Run the kicked ring and its frozen .noise; return the ring's figures (see estimate)."""
     vdd = case["vdd"]
-    text = spicerun.run(env, f"{tag}_ring", ring_deck(env, case, taps))
+    src = env["dir"] / f"{tag}_ring.txt"
+    src.unlink(missing_ok=True)
+    text = spicerun.run(env, f"{tag}_ring", ring_deck(env, case, taps, src.name))
     rows = spicerun.values(text, "KICKS")
     if len(rows) != 1 or len(rows[0]) != 5:
         raise spicerun.BenchError(f"{tag}: expected one KICKS line of 5 values, got {rows}")
@@ -587,13 +590,10 @@ def analyse_ring(env, case, taps, tag):
     names = [f"v(r{n.lower()})" for n in RING_NODES]
     divn = ["v(out)", "v(fb)"] + [f"v(d_{n})" for n in DIV_TAPS] + \
         [f"v(d_x1_{n})" for n in DIV23_TAPS]
-    src = env["dir"] / "ring.txt"
     try:
         wave = pllmeas.read_wrdata(src, names + divn)
     except ValueError as exc:
         raise spicerun.BenchError(f"{tag}: {exc}") from None
-    (env["dir"] / f"{tag}_ring.txt").write_bytes(src.read_bytes())
-    src.unlink()
     t = wave["time"]
     kicks = []
     owner = []
