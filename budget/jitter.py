@@ -85,10 +85,13 @@ at the two extreme cases (lowest and highest N fref) and each N takes the worse 
 divider and detector stages are analysed once (the first ring run's divider waveforms, the
 detector at the median case VCTRL).
 
-Figures (schematic, tt; `signoff sim signoff/metxpll.toml budget --corner tt` through a
-temporary bench running the command line below: N = 16/19/22, band 10, 0.9 V, 400 MHz/V, 32 uA,
-R 26.7 kohm, C1 11.79 pF, C2 1.0 pF, fref 50 MHz). The ring ran at 1095.4 MHz (band 10 at 0.9 V;
-the N = 16 and 19 figures are scaled from it). Jitter 30.9 / 33.9 / 36.9 ps at N = 16 / 19 / 22.
+Figures of the oscillator as it was first drawn, with its NB mirror (since replaced; the
+oscillator's header and the design note on the bias flicker give the present figures, and the
+model bench prints the sign-off's). Schematic, tt; `signoff sim signoff/metxpll.toml budget
+--corner tt` through a temporary bench running the command line below: N = 16/19/22, band 10,
+0.9 V, 400 MHz/V, 32 uA, R 26.7 kohm, C1 11.79 pF, C2 1.0 pF, fref 50 MHz). The ring ran at
+1095.4 MHz (band 10 at 0.9 V; the N = 16 and 19 figures are scaled from it). Jitter 30.9 / 33.9 /
+36.9 ps at N = 16 / 19 / 22.
 At N = 22: the ring's XMND 34.5 ps, XMSN 8.9, XMPM 6.1, XMPD 3.6, XMSV 3.2; filter resistor 1.07,
 pump 0.43, reference 0.36, detector 0.20, divider 0.08 ps. With white noise alone (each device's
 density at 1 GHz at every offset) the ring would give 8.6 ps: the flicker of the NB diode XMND
