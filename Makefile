@@ -8,7 +8,7 @@ CONFIG   := signoff/metxpll.toml
 PYTHON   ?= python3
 STAMP    := build/.setup
 
-.PHONY: setup loop ring pfdcp standins unit signoff pending test table plots clean
+.PHONY: setup loop ring pfdcp pumpsweep standins unit signoff pending test table plots clean
 
 setup: $(STAMP)
 $(STAMP): scripts/setup.sh
@@ -22,6 +22,12 @@ ring: setup
 	signoff sim $(CONFIG) ring --corner tt
 pfdcp: setup
 	signoff sim $(CONFIG) pfdcp --corner tt --at vc=0.9
+
+# The pump's charge against offset, -50..+50 ps at 0.3, 0.9, 1.5 V, at tt, ss and ff (a design
+# sweep, not a sign-off), and its plots docs/plots/pump_charge_{tt,ss,ff}.png.
+pumpsweep: setup
+	signoff sim $(CONFIG) pumpsweep --corner tt,ss,ff -j 2
+	$(PYTHON) scripts/plot_pumpsweep.py tt ss ff
 
 # The loop bench on the behavioural stand-ins of benches/standins.spice (a design aid, not a sign-off).
 standins: setup

@@ -7,32 +7,33 @@ the filter then floats at vc, as in the loop. REF and FB come from sources throu
 150 ps edges, at 50 MHz. The first reference cycle puts the detector in its normal state; each
 later cycle k has its own feedback offset d_k = t_FB - t_REF, and the charge that the pump puts
 into the filter in that cycle is the integral of the measured current over the cycle (the cycles
-are independent, since Cp recharges fully in the 20 ns between them).
+are independent: Cp recharges fully in the 20 ns between them, and the filter's 12 pF moves by
+well under a millivolt a cycle).
 
-The static phase error is the offset at which that net charge is zero, where it rises through
-zero as the offset grows (the loop's stable point: a positive offset, FB lagging, must give a
-net up charge). A bounded search finds it in three transients run one after another: a coarse
-grid of nine offsets over -1..+1 ns (250 ps apart), then seven offsets over the bracketing pair
-(42 ps apart), then seven over the new pair (7 ps apart), and a linear interpolation in the last
-pair. The ends of each new grid are the pair already simulated, so the later rounds simulate
-five cycles each. The pump's charge is not monotonic inside the detector's small dead zone (a
-plate of Cp floats there; see the header of pll_pfd): if a round finds more than one rising
-crossing, the search follows the one farthest from zero, the worst lock point, and
-spe_crossings says how many it saw. The two gain offsets (+-100 ps) ride in the first transient.
+The static phase error is the offset at which that net charge Q(d) rises through zero (the loop's
+stable point: a positive offset, FB lagging, must give a net up charge). Q(d) is monotonic (the
+detector has no dead zone; see the header of pll_pfd), so the search is pllmeas.bracket_zero with
+two rounds of nine offsets: -200..+200 ps in 50 ps steps (which holds the offsets that the gains
+and the wide slope need), then nine over the bracketing pair (6.25 ps apart, seven of them new),
+and a linear interpolation in the last pair: two transients run one after another, 18 cycles in
+all. A zero outside +-200 ps, more than one sign change in a round, or a zero through which the
+charge falls is an error (exit status 1), never a figure.
 Mismatch comes from the row's samples only (the header's seed); this script sets no seed.
 Prints, in ps and uA:
   spe_ps            magnitude of the zero-charge offset (the row's figure)
   spe_signed_ps     the same with its sign (positive: the loop settles with FB lagging REF)
-  gain_up_ua        pump gain on the lagging side: (Q(+100 ps) - Q(0)) / 100 ps, in uA
-  gain_dn_ua        on the leading side: (Q(0) - Q(-100 ps)) / 100 ps (positive for a working pump)
-  spe_crossings     most rising zero crossings seen in one round (1 for a clean characteristic)
+  gain_up_ua        (Q(+100 ps) - Q(0)) / 100 ps
+  gain_dn_ua        (Q(0) - Q(-100 ps)) / 100 ps (positive for a working pump)
+  slope_lock_ua     slope of Q over the last bracketing pair (6.25 ps wide), at the zero
+  slope_50_ua       (Q(+50 ps) - Q(-50 ps)) / 100 ps
   step_retries      transients rerun with a smaller step limit (below)
 
-Each transient runs with a 40 ps step limit (the figures agreed with 10 ps to 0.001 ps). Trap's
-step control can stall at a source corner ("timestep too small": seen once in 108 sign-off runs,
-tt, vc = 1.5 V, mismatch sample 7, where 30, 20 and 10 ps all went through); a transient that
-stalls is run again with 20 ps, then 10 ps, and any other failure, or a stall at 10 ps, is an
-error (design note on the loop bench's time step).
+Accuracy and cost. Each transient runs with reltol = 1e-4 and a step limit of 1 ns: trap's local
+error control takes the steps short through the edges and long through the quiet 19 ns of each
+cycle, where nothing moves. Against a tight run (reltol = 1e-5, abstol = 1e-15, chgtol = 1e-18,
+10 ps limit) the figures agree within 0.1 ps (design note on the detector's dead zone). A
+transient where trap's step control stalls ("timestep too small") is run again with a 100 ps and
+then a 20 ps limit (spicerun.run_stepped); any other failure, or a stall at 20 ps, is an error.
 """
 
 import math
@@ -41,15 +42,19 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import pllmeas  # noqa: E402
 import spicerun  # noqa: E402
 
 PERIOD = 20e-9      # reference period, s
 EDGE = 150e-12      # source edge time, s
 T0 = 10e-9          # first reference edge, s
-POINTS = (9, 7, 7)  # offsets a round: the first over +-BOUND, the later ones inside the last pair
-BOUND = 1e-9        # the search looks for the zero within +-BOUND
+BOUND = 200e-12     # the search looks for the zero within +-BOUND
+POINTS = 9          # offsets a round of the search
+ROUNDS = 2
 PROBE = 100e-12     # offset at which the gains are read
-MAX_STEPS = ("40p", "20p", "10p")  # the transient's step limit, and the smaller ones it retries with
+WIDE = 50e-12       # half width of the wide slope
+OPTIONS = ".option reltol=1e-4 abstol=1e-14 chgtol=1e-17"
+MAX_STEPS = ("1n", "100p", "20p")  # the transient's step limit, and the smaller ones it retries with
 
 
 def pwl(edges, vdd):
@@ -58,10 +63,11 @@ def pwl(edges, vdd):
     for edge in edges:
         for t, v in ((edge, 0.0), (edge + EDGE, vdd), (edge + PERIOD / 2, vdd), (edge + PERIOD / 2 + EDGE, 0.0)):
             points.append((t, v))
-    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    return " ".join(f"{t:.9e} {v:.4g}" for t, v in points)
 
 
-def deck(env, vc, offsets, max_step=MAX_STEPS[0]):
+def deck(env, vc, offsets, max_step=MAX_STEPS[0], options=OPTIONS):
+    """The deck: one settling cycle, then one cycle for each offset, each echoing 'QCYC k q'."""
     vdd = env["vdd"]
     # The source edge starts at the listed time; its mid-swing is half an edge later for both clocks.
     ref = [T0 + k * PERIOD for k in range(len(offsets) + 1)]
@@ -72,7 +78,7 @@ def deck(env, vc, offsets, max_step=MAX_STEPS[0]):
         f'echo "QCYC {k} $&q{k}"' for k in range(len(offsets)))
     return f"""pfdcp: phase detector and charge-transfer pump into the loop filter at vc = {vc}
 {spicerun.includes(env)}
-.option reltol=1e-5 abstol=1e-15 chgtol=1e-18
+{options}
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VVP vpre 0 {vc}
@@ -100,50 +106,64 @@ quit
 """
 
 
-def grid(lo, hi, points):
-    """points offsets from lo to hi, both included, rounded to 0.01 ps so that ends repeat exactly."""
-    return [round(lo + (hi - lo) * k / (points - 1), 14) for k in range(points)]
+def charges(text, count):
+    """The count charges (C) that a deck echoed as 'QCYC k q', in order; anything else raises."""
+    rows = spicerun.values(text, "QCYC")
+    if [len(row) for row in rows] != [2] * len(rows) or [row[0] for row in rows] != list(range(count)):
+        raise spicerun.BenchError(f"expected {count} charges QCYC 0..{count - 1}, got {len(rows)} lines")
+    q = [row[1] for row in rows]
+    if not all(math.isfinite(x) for x in q):
+        raise spicerun.BenchError("a cycle's charge is not finite")
+    return q
 
 
-def search(evaluate):
-    """(offset of zero net charge, most rising crossings seen in a round), see the docstring.
+def figures(evaluate, bound=BOUND, points=POINTS, rounds=ROUNDS):
+    """The bench's figures (dict, SI units) from evaluate(offsets) -> charges, one call a round.
 
-    Raises ValueError when the first round has no rising crossing (the zero is outside +-BOUND,
-    or the pump's charge falls with the offset) or a charge is not finite.
+    evaluate is called only with offsets not asked for before. Raises ValueError when the zero
+    is outside +-bound, a round sees more than one sign change, the charge falls through the
+    zero, a charge is not finite, or evaluate returns the wrong count.
     """
-    lo, hi = -BOUND, BOUND
-    most = 0
-    for rnd, points in enumerate(POINTS):
-        xs = grid(lo, hi, points)
-        extra = [PROBE, -PROBE] if rnd == 0 else []
-        ys = evaluate(xs + extra)[:points]
-        if not all(math.isfinite(y) for y in ys):
-            raise ValueError(f"non-finite charge in round {rnd + 1}")
-        if 0.0 in ys:
-            return xs[ys.index(0.0)], max(most, 1)
-        rising = [k for k in range(points - 1) if ys[k] < 0.0 <= ys[k + 1]]
-        if not rising:
-            raise ValueError(f"no rising zero crossing in round {rnd + 1} over [{lo:.4g}, {hi:.4g}] s "
-                             f"(charges {', '.join(f'{y:.3g}' for y in ys)} C)")
-        most = max(most, len(rising))
-        k = max(rising, key=lambda j: abs(xs[j] + xs[j + 1]))
-        lo, hi, ylo, yhi = xs[k], xs[k + 1], ys[k], ys[k + 1]
-    return lo - ylo * (hi - lo) / (yhi - ylo), most
+    known = {}
 
+    def cached(xs):
+        new = [x for x in xs if x not in known]
+        if new:
+            ys = list(evaluate(new))
+            if len(ys) != len(new):
+                raise ValueError(f"evaluate returned {len(ys)} charges for {len(new)} offsets")
+            if not all(isinstance(y, (int, float)) and math.isfinite(y) for y in ys):
+                raise ValueError("a charge is not a finite number")
+            known.update(zip(new, ys))
+        return [known[x] for x in xs]
 
-def run_with_retries(env, name, vc, offsets):
-    """(ngspice output, retries): one transient; if trap stalls ("timestep too small"), the same
-    deck with the next smaller step. Any other failure, or a stall at the smallest step, raises.
-    """
-    for k, step in enumerate(MAX_STEPS):
-        try:
-            return spicerun.run(env, name if k == 0 else f"{name}_step{step}",
-                                deck(env, vc, offsets, step)), k
-        except spicerun.BenchError as error:
-            if "timestep too small" not in str(error).lower() or k == len(MAX_STEPS) - 1:
-                raise
-            print(f"pfdcp: {name} stalled with a {step} step limit; rerun with {MAX_STEPS[k + 1]}",
-                  file=sys.stderr)
+    zero = pllmeas.bracket_zero(cached, -bound, bound, points=points, rounds=rounds)
+    xs = sorted(known)
+    below = [x for x in xs if x < zero]
+    above = [x for x in xs if x > zero]
+    if not below or not above:
+        raise ValueError(f"the zero {zero:.4g} s lies at an end of the searched range")
+    lo, hi = below[-1], above[0]
+    slope_lock = (known[hi] - known[lo]) / (hi - lo)
+    if not slope_lock > 0:
+        raise ValueError(f"the charge falls through its zero at {zero * 1e12:.2f} ps "
+                         f"(Q({lo * 1e12:.2f} ps) = {known[lo]:.4g} C, Q({hi * 1e12:.2f} ps) = {known[hi]:.4g} C)")
+
+    def at(d):
+        """The charge at offset d, which the first round's grid holds (to 1 fs)."""
+        near = min(xs, key=lambda x: abs(x - d))
+        if abs(near - d) > 1e-15:
+            raise ValueError(f"the search grid lacks the offset {d:.4g} s")
+        return known[near]
+
+    return {
+        "zero": zero,
+        "gain_up": (at(PROBE) - at(0.0)) / PROBE,
+        "gain_dn": (at(0.0) - at(-PROBE)) / PROBE,
+        "slope_lock": slope_lock,
+        "slope_50": (at(WIDE) - at(-WIDE)) / (2 * WIDE),
+        "charges": dict(known),
+    }
 
 
 def main():
@@ -152,29 +172,21 @@ def main():
     if vc is None:
         raise spicerun.BenchError("SIGNOFF_VC unset: the row gives the control voltage")
     vc = float(vc)
-    known = {}          # offset -> charge, of this run only (the cycles are independent)
-    runs = []
-    retries = []        # retries of each transient run
+    retries = []
 
     def evaluate(offsets):
-        new = [d for d in offsets if d not in known]
-        if new:
-            text, retried = run_with_retries(env, f"pfdcp_r{len(runs)}", vc, new)
-            retries.append(retried)
-            rows = spicerun.values(text, "QCYC")
-            if [int(row[0]) for row in rows] != list(range(len(new))):
-                raise spicerun.BenchError(f"expected {len(new)} charges, got {len(rows)}")
-            known.update((d, row[1]) for d, row in zip(new, rows))
-            runs.append(new)
-        return [known[d] for d in offsets]
+        text, retried = spicerun.run_stepped(env, f"pfdcp_r{len(retries)}",
+                                             lambda step: deck(env, vc, offsets, step), MAX_STEPS)
+        retries.append(retried)
+        return charges(text, len(offsets))
 
-    zero, crossings = search(evaluate)
-    q_up, q_0, q_dn = (known[d] for d in (PROBE, 0.0, -PROBE))
-    print(f"spe_ps = {abs(zero) * 1e12:.3f}")
-    print(f"spe_signed_ps = {zero * 1e12:.3f}")
-    print(f"gain_up_ua = {(q_up - q_0) / PROBE * 1e6:.3f}")
-    print(f"gain_dn_ua = {(q_0 - q_dn) / PROBE * 1e6:.3f}")
-    print(f"spe_crossings = {crossings}")
+    f = figures(evaluate)
+    print(f"spe_ps = {abs(f['zero']) * 1e12:.3f}")
+    print(f"spe_signed_ps = {f['zero'] * 1e12:.3f}")
+    print(f"gain_up_ua = {f['gain_up'] * 1e6:.3f}")
+    print(f"gain_dn_ua = {f['gain_dn'] * 1e6:.3f}")
+    print(f"slope_lock_ua = {f['slope_lock'] * 1e6:.3f}")
+    print(f"slope_50_ua = {f['slope_50'] * 1e6:.3f}")
     print(f"step_retries = {sum(retries)}")
 
 

@@ -1,0 +1,99 @@
+"""pumpsweep bench: the pump's charge a cycle against the detector's input offset, Q(d).
+
+A design sweep, not a row of the specification: `signoff sim signoff/metxpll.toml pumpsweep
+--corner tt` (or `make pumpsweep`) runs it through the sign-off tool, which supplies the corner's
+models ($SIGNOFF_HEADER) and the cells pll_pfd, pll_cp and pll_lpf ($SIGNOFF_NETLIST). The deck is
+the pfdcp bench's (pll_pfd driving pll_cp into pll_lpf preset at vc, REF and FB through 1 kohm
+with 150 ps edges at 50 MHz, one settling cycle and then one cycle for each offset, the charge of
+a cycle the integral of the current into the filter): one transient at each control voltage
+0.3, 0.9 and 1.5 V with the offsets -50..+50 ps in 2 ps steps (51 cycles, in the order 0, +2,
+-2, +4, -4, ... so that the filter stays at vc).
+
+Prints for each control voltage (names start with vc03_, vc09_, vc15_):
+  _zero_ps          offset at which Q rises through zero (linear in the bracketing 2 ps pair)
+  _slope_lock_ua    slope of Q over that pair
+  _slope_50_ua      (Q(+50 ps) - Q(-50 ps)) / 100 ps
+  _lock_to_50       slope_lock / slope_50 (1 for a straight characteristic)
+  _monotonic        1 when every 2 ps step raises Q, else 0
+  _min_step_ua      the least slope between neighbouring offsets
+and monotonic (1 when all three are). Writes pumpsweep.csv (corner, vc_v, offset_ps, charge_fc)
+in the run folder; scripts/plot_pumpsweep.py draws it. Exits 1 when a simulation fails or a
+control voltage has no rising zero within +-50 ps (after printing the rest).
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import pfdcp  # noqa: E402
+import spicerun  # noqa: E402
+
+VCS = (0.3, 0.9, 1.5)
+SPAN_PS = 50
+STEP_PS = 2
+
+
+def offsets():
+    """Offsets in s, in the simulated order 0, +2, -2, +4, -4, ... ps."""
+    order = [0]
+    for k in range(STEP_PS, SPAN_PS + 1, STEP_PS):
+        order += [k, -k]
+    return [k * 1e-12 for k in order]
+
+
+def analyse(ds, qs):
+    """Figures of one sweep: ds ascending offsets (s), qs charges (C). Raises ValueError without
+    a rising zero."""
+    if len(ds) != len(qs) or len(ds) < 3 or any(b <= a for a, b in zip(ds, ds[1:])):
+        raise ValueError("analyse: need at least 3 charges at rising offsets")
+    steps = [(qs[k + 1] - qs[k]) / (ds[k + 1] - ds[k]) for k in range(len(ds) - 1)]
+    rising = [k for k in range(len(ds) - 1) if qs[k] < 0.0 <= qs[k + 1]]
+    if not rising:
+        raise ValueError("no rising zero of Q within the sweep")
+    k = max(rising, key=lambda j: abs(ds[j] + ds[j + 1]))
+    zero = ds[k] - qs[k] * (ds[k + 1] - ds[k]) / (qs[k + 1] - qs[k])
+    slope_50 = (qs[-1] - qs[0]) / (ds[-1] - ds[0])
+    return {"zero_ps": zero * 1e12, "slope_lock_ua": steps[k] * 1e6, "slope_50_ua": slope_50 * 1e6,
+            "lock_to_50": steps[k] / slope_50, "monotonic": int(all(s > 0 for s in steps)),
+            "min_step_ua": min(steps) * 1e6, "rising_zeros": len(rising)}
+
+
+def main():
+    env = spicerun.environment()
+    order = offsets()
+    rows = []
+    failed = []
+    monotonic = 1
+    for vc in VCS:
+        text, _ = spicerun.run_stepped(env, f"pumpsweep_{vc:g}",
+                                       lambda step: pfdcp.deck(env, vc, order, step), pfdcp.MAX_STEPS)
+        pairs = sorted(zip(order, pfdcp.charges(text, len(order))))
+        ds, qs = [p[0] for p in pairs], [p[1] for p in pairs]
+        rows += [(env["corner"], vc, d * 1e12, q * 1e15) for d, q in pairs]
+        tag = f"vc{round(vc * 10):02d}"
+        try:
+            f = analyse(ds, qs)
+        except ValueError as error:
+            print(f"pumpsweep: vc = {vc}: {error}", file=sys.stderr)
+            failed.append(vc)
+            monotonic = 0
+            continue
+        monotonic &= f["monotonic"]
+        for key in ("zero_ps", "slope_lock_ua", "slope_50_ua", "lock_to_50", "monotonic", "min_step_ua"):
+            value = f[key]
+            print(f"{tag}_{key} = {value}" if isinstance(value, int) else f"{tag}_{key} = {value:.3f}")
+    with open(env["dir"] / "pumpsweep.csv", "w") as fh:
+        fh.write("corner,vc_v,offset_ps,charge_fc\n")
+        fh.writelines(f"{c},{vc:g},{d:.3f},{q:.6f}\n" for c, vc, d, q in rows)
+    print(f"monotonic = {monotonic}")
+    if failed:
+        raise spicerun.BenchError(f"no rising zero at vc = {', '.join(f'{v:g}' for v in failed)} V")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.BenchError, ValueError) as error:
+        print(f"pumpsweep: {error}", file=sys.stderr)
+        sys.exit(1)

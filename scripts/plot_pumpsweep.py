@@ -1,0 +1,66 @@
+"""Plots the pump's charge a cycle against offset from the pumpsweep bench (make pumpsweep).
+
+docs/plots/pump_charge_CORNER.png for each corner named on the command line (default tt), from
+the run folder of `signoff sim signoff/metxpll.toml pumpsweep --corner ...`
+(build/signoff/metxpll.sim.pumpsweep/spec/pumpsweep/CORNER/pumpsweep.csv). The plot names that
+run and says its figures are the schematic's. A missing or garbled input is an error.
+"""
+
+import csv
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OUT = ROOT / "docs" / "plots"
+
+
+def read(corner):
+    path = ROOT / "build/signoff/metxpll.sim.pumpsweep/spec/pumpsweep" / corner / "pumpsweep.csv"
+    if not path.is_file():
+        sys.exit(f"plot_pumpsweep: no pumpsweep run at corner {corner} ({path})")
+    curves = {}
+    with open(path) as fh:
+        for row in csv.DictReader(fh):
+            try:
+                vc, d, q = float(row["vc_v"]), float(row["offset_ps"]), float(row["charge_fc"])
+            except (KeyError, TypeError, ValueError):
+                sys.exit(f"plot_pumpsweep: garbled row in {path}: {row}")
+            if row["corner"] != corner:
+                sys.exit(f"plot_pumpsweep: {path} holds corner {row['corner']}, not {corner}")
+            curves.setdefault(vc, []).append((d, q))
+    if not curves or any(len(v) < 3 for v in curves.values()):
+        sys.exit(f"plot_pumpsweep: {path} holds no whole sweep")
+    return {vc: sorted(points) for vc, points in curves.items()}
+
+
+def plot(corner):
+    curves = read(corner)
+    fig, ax = plt.subplots(figsize=(5.2, 3.6), dpi=100)
+    for vc, points in sorted(curves.items()):
+        ax.plot([p[0] for p in points], [p[1] for p in points], marker=".", ms=3, lw=1,
+                label=f"VCTRL = {vc:g} V")
+    ax.axhline(0, color="0.5", lw=0.6)
+    ax.axvline(0, color="0.5", lw=0.6)
+    ax.set_xlabel("offset d = t_FB - t_REF (ps)")
+    ax.set_ylabel("net charge a cycle (fC)")
+    ax.set_title(f"pll_pfd + pll_cp, charge against offset, {corner}", fontsize=9)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7, loc="upper left")
+    fig.text(0.01, 0.005, f"pumpsweep bench, corner {corner}, schematic; run: signoff sim "
+             f"signoff/metxpll.toml pumpsweep --corner {corner}", fontsize=5.5)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    OUT.mkdir(parents=True, exist_ok=True)
+    out = OUT / f"pump_charge_{corner}.png"
+    fig.savefig(out)
+    plt.close(fig)
+    print(f"plot_pumpsweep: wrote {out.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    for corner in sys.argv[1:] or ["tt"]:
+        plot(corner)

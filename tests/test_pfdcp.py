@@ -1,0 +1,126 @@
+"""Tests of the pfdcp bench's figures (benches/pfdcp.py: figures, charges).
+
+The zero search itself is pllmeas.bracket_zero (tests/test_pllmeas.py). Here each case gives the
+bench a charge-per-cycle function with a known zero and known slopes, in place of the transistor
+runs, and checks every printed figure, the offsets asked for, and the cases that must fail.
+"""
+
+import math
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import pfdcp  # noqa: E402
+import spicerun  # noqa: E402
+
+
+def charges(q):
+    """An evaluate() for figures: charge q(offset) for each offset, recording every call."""
+    calls = []
+
+    def evaluate(offsets):
+        calls.append(list(offsets))
+        return [q(d) for d in offsets]
+    return evaluate, calls
+
+
+def kinked(zero, up, dn):
+    """A pump whose charge rises through zero at `zero`, with slope up above it and dn below."""
+    return lambda d: (up if d > zero else dn) * (d - zero)
+
+
+@pytest.mark.parametrize("zero", [37e-12, -42.5e-12, 3.1e-12, -180e-12])
+def test_linear_zero_and_slopes(zero):
+    evaluate, calls = charges(kinked(zero, 40e-6, 40e-6))
+    f = pfdcp.figures(evaluate)
+    assert f["zero"] == pytest.approx(zero, abs=0.01e-12)
+    for key in ("slope_lock", "slope_50", "gain_up", "gain_dn"):
+        assert f[key] == pytest.approx(40e-6, rel=1e-6)
+    # two transients: nine offsets, then the seven new ones inside the bracketing pair
+    assert [len(c) for c in calls] == [9, 7]
+    assert not set(calls[0]) & set(calls[1])
+    assert min(calls[0]) == -200e-12 and max(calls[0]) == 200e-12
+
+
+def offset_kink(zero, up, dn):
+    """Slope up above d = 0 and dn below it, shifted down or up so that Q rises through zero at `zero`."""
+    c = -(up if zero > 0 else dn) * zero
+    return lambda d: (up if d > 0 else dn) * d + c
+
+
+def test_unequal_slopes_each_where_it_belongs():
+    # Up slope twice the down slope: a factor of 2, or the two sides swapped, shows in every figure.
+    f = pfdcp.figures(charges(offset_kink(20e-12, 60e-6, 30e-6))[0])
+    assert f["zero"] == pytest.approx(20e-12, abs=0.01e-12)
+    assert f["slope_lock"] == pytest.approx(60e-6, rel=1e-6)
+    assert f["gain_up"] == pytest.approx(60e-6, rel=1e-6)
+    assert f["gain_dn"] == pytest.approx(30e-6, rel=1e-6)
+    assert f["slope_50"] == pytest.approx(45e-6, rel=1e-6)
+    g = pfdcp.figures(charges(offset_kink(-20e-12, 60e-6, 30e-6))[0])
+    assert g["zero"] == pytest.approx(-20e-12, abs=0.01e-12)
+    assert g["slope_lock"] == pytest.approx(30e-6, rel=1e-6)
+    assert g["gain_up"] == pytest.approx(60e-6, rel=1e-6)
+    assert g["gain_dn"] == pytest.approx(30e-6, rel=1e-6)
+
+
+def test_scale_does_not_move_the_zero():
+    a = pfdcp.figures(charges(kinked(25e-12, 20e-6, 20e-6))[0])
+    b = pfdcp.figures(charges(kinked(25e-12, 40e-6, 40e-6))[0])
+    assert a["zero"] == pytest.approx(b["zero"], abs=0.01e-12)
+    assert b["slope_50"] == pytest.approx(2 * a["slope_50"], rel=1e-6)
+
+
+def test_falling_characteristic_fails():
+    # Up and down swapped: the charge falls through its zero, which the loop would flee.
+    with pytest.raises(ValueError, match="falls"):
+        pfdcp.figures(charges(lambda d: -30e-6 * (d - 10e-12))[0])
+
+
+def test_zero_outside_the_range_fails():
+    with pytest.raises(ValueError):
+        pfdcp.figures(charges(kinked(250e-12, 30e-6, 30e-6))[0])
+    with pytest.raises(ValueError):
+        pfdcp.figures(charges(kinked(-230e-12, 30e-6, 30e-6))[0])
+
+
+def test_two_crossings_fail():
+    # Rising through zero at -120 ps and +120 ps, falling in between: not monotonic.
+    with pytest.raises(ValueError):
+        pfdcp.figures(charges(lambda d: 30e-6 * (d + 120e-12) if d < 0 else 30e-6 * (d - 120e-12))[0])
+
+
+def test_garbled_charges_fail():
+    with pytest.raises(ValueError):
+        pfdcp.figures(charges(lambda d: math.nan)[0])
+    with pytest.raises(ValueError):
+        pfdcp.figures(lambda offsets: [1e-15] * (len(offsets) - 1))           # a charge missing
+    with pytest.raises(ValueError):
+        pfdcp.figures(lambda offsets: ["1e-15"] * len(offsets))              # not numbers
+
+
+def test_charges_parse_and_check():
+    text = "noise\nQCYC 0 -1.5E-15\nq1 = 2\nQCYC 1 2.25E-15\nQCYC 2 0\n"
+    assert pfdcp.charges(text, 3) == [-1.5e-15, 2.25e-15, 0.0]
+    with pytest.raises(spicerun.BenchError):
+        pfdcp.charges(text, 4)                                               # one missing
+    with pytest.raises(spicerun.BenchError):
+        pfdcp.charges("QCYC 0 1e-15\nQCYC 2 1e-15\n", 2)                     # out of order
+    with pytest.raises(spicerun.BenchError):
+        pfdcp.charges("QCYC 0 1e-15\nQCYC 1 garbage\n", 2)                   # garbled
+    with pytest.raises(spicerun.BenchError):
+        pfdcp.charges("QCYC 0 1e-15\nQCYC 1 nan\n", 2)                       # not finite
+
+
+def test_deck_offsets_are_exact():
+    # The PWL times keep sub-femtosecond digits, so a 6.25 ps grid step is not rounded.
+    env = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
+    deck = pfdcp.deck(env, 0.9, [-43.75e-12, 6.25e-12])
+    fb = deck.split("VFB fbs 0 pwl(")[1].split(")")[0].split()
+    times = [float(x) for x in fb[0::2]]
+    rises = times[1::4]
+    assert rises[1] - (pfdcp.T0 + pfdcp.PERIOD) == pytest.approx(-43.75e-12, abs=1e-18)
+    assert rises[2] - (pfdcp.T0 + 2 * pfdcp.PERIOD) == pytest.approx(6.25e-12, abs=1e-18)
+    assert deck.count("QCYC") == 2 and "tran 2p" in deck and " 0 1n" in deck
