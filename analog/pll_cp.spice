@@ -32,8 +32,9 @@
 *                   the switches' resistances. Only what is not Cp (the plates' junction and wire
 *                   capacitance, the switches' channel charge) nets to a residue, and that residue,
 *                   divided by the pump gain, is the static phase error.
-*   Break-before-make comes from the phase detector: UP rises before UPB falls (S1 off before S3 on)
-*   and DNB falls before DN rises (S2 off before S4 on), and the reverse at the pulse's end.
+*   The order of the edges comes from the phase detector (pll_pfd): each transfer switch turns on
+*   before the hold switch of its side lets go (S3 on before S1 off, S4 on before S2 off: make
+*   before break, no plate floats at a pulse's start), and turns off before it comes back.
 *
 * Ports: UP UPB DN DNB   phase detector outputs, full swing; each drives one switch gate only
 *        VCTRL           pump output, into pll_lpf (the control voltage of the oscillator)
@@ -66,20 +67,21 @@
 *   falls and the down gain rises with Vc, as in the paper, but less than linearly (saturation).
 *
 * With the real phase detector (pfdcp bench: pll_pfd + this pump into pll_lpf preset at vc, tt,
-* nominal devices; run of benches/pfdcp.py with the tt header):
-*     vc      pump gain up / down (slope of charge per cycle near zero)   static phase error
-*     0.3 V   37.3 / 20.5 uA                                              -33.7 ps (FB leads)
-*     0.9 V   32.2 / 40.4 uA                                              +29.9 ps (FB lags)
-*     1.5 V   28.4 / 41.8 uA                                              +34.9 ps
-*   (the gains are lower than with ideal pulses: the detector's pulses have finite edges and a
-*   break-before-make margin.) What holds the static phase error: in lock both switches S3 and S4
-*   close for the detector's reset pulse, and Cp's two plates then trade equal charge, whatever the
-*   switch resistances; what is left is the plates' parasitic charge and the channel charge of the
-*   four equal minimum switches, and the detector's break-before-make margin (10 to 15 ps), in
-*   which one plate floats and the pump gives no charge: a dead zone whose edge sets much of the
-*   error (the zero sits at the zone's edge plus the leftover charge divided by the gain; see the
-*   phase detector's header and the design note on its dead zone). The sign-off figures (30 mismatch samples, both
-*   temperature ends) are in the README's table.
+* nominal devices, schematic; `signoff sim signoff/metxpll.toml pfdcp --corner tt --at vc=V` with
+* -40 and 85 C, and the pumpsweep bench for tt 25 C):
+*     vc      gain up / down ((Q(+100 ps) - Q(0)) / 100 ps and (Q(0) - Q(-100 ps)) / 100 ps)   zero
+*     0.3 V   47.6 / 27.8 uA (-40 C), 50.3 / 30.8 uA (85 C)                              -16.4 ps (tt)
+*     0.9 V   47.4 / 52.0 uA (-40 C), 46.8 / 51.3 uA (85 C)                               +4.2 ps
+*     1.5 V   33.1 / 55.7 uA (-40 C), 28.6 / 53.1 uA (85 C)                              +30.4 ps
+*   The up gain falls and the down gain rises with vc, as section 3.1 of the paper has it, so the
+*   charge a cycle rises through zero with a kink between the two (the detector spreads it; see its
+*   header and the design note on its dead zone). What sets the zero: while S3 and S4 are both on
+*   (the detector's reset overlap) Cp's plates float between them, and since the nfet S4 conducts
+*   more than the pfet S3 they rise together (A to 2.0 to 2.2 V above VDD, B to 0.3 to 0.5 V, tt,
+*   0.9 to 1.5 V), charging the plates' junction, wire and channel capacitance from VCTRL: 0.4 to
+*   1.4 fC a cycle, more at high vc; and the overlaps' through-charges, which cancel between the
+*   two sides only where the up and down gains are equal. Static phase error over the sign-off's
+*   30 mismatch samples: at most 49.1 ps (1.5 V), 40.2 ps (0.3 V), 21.9 ps (0.9 V).
 *
 .subckt pll_cp UP UPB DN DNB VCTRL VDD VSS
 XS1 A UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,135 +1,141 @@
-* pll_pfd: dual-reset phase-frequency detector of metxpll, with break-before-make gate drive for
-* the charge-transfer pump (pll_cp).
+* pll_pfd: dual-reset phase-frequency detector of metxpll, driving the charge-transfer pump (pll_cp)
+* with a controlled make-before-break: each transfer switch turns on before the hold switch of
+* its side lets go, and every switch turns off before the hold switch of its side comes back.
 *
-* Topology (one side shown; the down side is the same with FB, plus one pass gate, see below):
+* Pump switches (pll_cp): S1 pfet VDD-A (gate UP), S3 pfet A-VCTRL (gate UPB), S2 nfet B-VSS
+* (gate DNB), S4 nfet B-VCTRL (gate DN); Cp between A and B. S1 and S2 hold the plates at the
+* rails between pulses; S3 and S4 transfer.
 *
-*        VDD                      VDD
-*         |                        |
-*   REF -|PA  (pfet)          Y --|PQ (pfet)
-*         |                        |
-*   rst -|PB  (pfet)               +---- qb ---+--> INV -- qi
-*         |                        |          |
-*         +---- Y               REF-|NC        +--> reset gate (OAI21, shared)
-*         |                        |          |
-*   rst -|NR  (nfet)             Y-|NY         |     non-overlap pair:
-*         |                        |          |       w = NAND(qb, n)   (wide, early on, late off)
-*        VSS                      VSS         +-->    n = NAND(qi, w)   (narrow, late on, early off)
+* Topology (REF side; the FB side below):
 *
-*   Flip-flop (D = 1, rising edge, 6 transistors): Y is the "armed" node. While REF is low and rst
-*   low, PA and PB charge Y high. On the rising REF edge NC and NY pull qb low (the flop is set,
-*   the output is active). rst high pulls Y low, so PQ drives qb high (reset); with REF still high
-*   Y stays low until REF falls, so the flop fires again only on the next rising edge. Y and qb are
-*   dynamic for up to a 10 ns half period (Y low, REF high; qb high, REF low); no run showed a lost
-*   state, the ss, 85 C ones included.
+*            VDD       VDD                 REF-|P 0.42/0.15      (pull-up: qbU static while REF low)
+*             |         |                       |
+*   REF -|PA  |   yU --|PQ               VSS-|P 0.42/0.5
+*   rst -|PB  |         +----- qbU ------------+----> reset OAI21 (shared with the FB side)
+*         +-- yU        |                      |
+*   rst -|NR  |   REF --|NC                    +--> INV (aU) --> INV --> UPB  (S3)
+*        VSS      yU ---|NY                                        |
+*                       VSS                                        +--> INV, slow rise --> UP (S1)
+*
+*   FB side: the same flip-flop (qbD) and pull-up (FB), then
+*     qbD --> pass gate (gates tied on) --> tD --> INV --> DN (S4)
+*     qbD --> INV (aD);  DNB = NOR(aD, DN) (S2)
+*
+*   Flip-flop (D = 1, rising edge, 6 transistors): Y is the "armed" node. While the clock is low
+*   and rst low, PA and PB charge Y high. On the rising clock edge NC and NY pull qb low (the flop
+*   is set, the output is active). rst high pulls Y low, so PQ drives qb high (reset); with the
+*   clock still high Y stays low until the clock falls, so the flop fires again only on the next
+*   rising edge. A weak pull-up (a pfet gated by the clock in series with an always-on 0.42/0.5
+*   pfet) holds qb high while the clock is low: qb is static at DC and between edges (without it
+*   qb floated at DC on the 10 Gohm shunts alone, and the operating point of pll_core in the loop
+*   bench's first band-search step failed gmin and source stepping; ngspice's transient operating
+*   point then converged, which that bench counts as a failure), and a flop still set when its
+*   own clock falls (a wait of more than half a period for the other edge, frequency acquisition
+*   only) is cleared then: the longest pulse is the clock's high time, 10 ns, by when the pump
+*   has long saturated (tau = 1.5 to 4 ns, pll_cp).
 *
 *   Reset: rst = NOT((qbU OR qbD) AND EN), one OAI21 gate: high when both flops are set (the
 *   reset delay of the dual-reset scheme is this gate plus NR and PQ and the loads on qb), or when
 *   EN is low. EN low holds both flops reset: UP = DN = 0, UPB = DNB = 1, and no static current
-*   (every gate is complementary CMOS; Y is held low by NR, qb high by PQ).
+*   (every gate is complementary CMOS; the pull-ups only help PQ hold qb high).
 *
-*   Output drive, for the pump (S1 gate UP, S3 gate UPB, S2 gate DNB, S4 gate DN):
-*     up:   UP  = INV(INV(w))  rises first, falls last   (S1 off before S3 on, S3 off before S1 on)
-*           UPB = INV(INV(n))  falls after UP rises, rises before UP falls
-*     down: DNB = INV(w)       falls first, rises last   (S2 off before S4 on, S4 off before S2 on)
-*           DN  = INV(n)       rises after DNB falls, falls before DNB rises
-*   The cross-coupled NAND pair orders the wide and the narrow edge of each side by construction.
-*   The up outputs need one inversion more than the down outputs; that stage is matched on the
-*   down side by a pass gate (TAD, gates tied on) between the down flop's qb and its pair, on an
-*   internal node, so that all four pump gates are driven by inverters with sharp edges.
+*   Edge order at the pump, one side (up: T = S3 via UPB, H = S1 via UP; down: T = S4 via DN,
+*   H = S2 via DNB):   start  T on, then H off (make before break);   end  T off, then H on.
+*   - Up: UP = INV(UPB): S1 can only let go after S3 is on, and only comes back after S3 is off.
+*     Its pfet is weak (0.42/0.3), so UP rises slowly (115 ps 10-90 % at tt): S1 lets go
+*     gradually, 87 ps (50 % points) after S3 turns on.
+*   - Down: DNB = NOR(aD, DN): S2 lets go with the FB edge itself (aD), 5 ps after S4 turns on,
+*     and comes back only once DN is low (S4 off).
+*   - The T switches: UPB is two inverters after qbU, DN a pass gate and an inverter after qbD
+*     (the pass gate stands for the up side's extra inverter; DN rises 24 ps after UPB falls at tt,
+*     19 ps at ff, 37 ps at ss, a skew that only shifts Q(d) along d).
 *
-* Why the margins are small: the pump moves charge up only while S3 is on and S2 still holds
-* plate B at VSS (down: S4 on, S1 holding A at VDD). The lagging side's wide edge turns its supply
-* switch off before the leading side's narrow edge, so each side's break-before-make margin is
-* also a dead zone of the phase detector: inside it a plate of Cp floats and the net charge is
-* small and not monotonic in the offset. The margins are set below one fast gate (10 to 15 ps
-* at the 50 % points) with 20 to 65 ps edges (DNB's late rise, which only turns S2 back on,
-* takes 75 to 115 ps). See the design note on the pump's dead zone.
+* Why these edges (design note on the detector's dead zone): the pump moves charge up only while
+* S3 is on and A is held, by S1 (through-current from VDD) or through Cp by S2, and down only while
+* S4 is on and B is held. The charge a cycle Q(d), d = t_FB - t_REF, therefore rises with the up
+* pump gain on one side of a kink and with the down gain on the other; the two gains differ two to
+* one at the ends of the control range (up goes with VDD - VCTRL, down with VCTRL: "A charge
+* transfer-based high performance, ultra-low power CMOS charge pump for PLLs", section 3.1). A hold
+* switch that lets go before its transfer switch is on (break before make, the earlier cells) makes
+* a dead zone around the kink. Here the hold switches overlap their transfer switches, and S1 lets
+* go slowly, which spreads the kink over some 50 ps so that Q(d) is monotonic and nearly straight
+* through its zero. The overlaps' through-charges cancel between the two sides only where the up and
+* down gains are equal (near 0.9 V); where they are not, and with the charge the floating plates draw
+* from VCTRL while S3 and S4 are both on (0.4 to 1.4 fC, the nfet S4 being the stronger switch),
+* they set the zero, -16 to +30 ps at tt.
 *
 * Ports: REF, FB  reference and feedback clocks, full swing (bench: 1 kohm source, 150 ps edges);
-*                 gate load PA 0.42/0.15 + NC 0.84/0.15 each (W*L 0.19 um^2)
-*        EN       enable, active high (gates of PR3 0.84/0.15 and NR3 1.26/0.15, W*L 0.32 um^2)
+*                 gate load PA 0.42/0.15 + NC 0.84/0.15 + pull-up 0.42/0.15 each
+*        EN       enable, active high (gates of PR3 0.84/0.15 and NR3 1.26/0.15)
 *        UP UPB DN DNB  pump gate drives, each built for one minimum switch gate (0.42/0.15)
 *                 plus 1 fF wire
 *        VDD VSS  1.8 V +- 5 %
 *
-* Sizes (all L = 0.15 um except XPOWD/XNOWD, L = 0.2 um) and why:
-*   PA, PB 0.42 (pfet), NR 0.84: arm and reset Y; Y drives only PQ and NY. NR 0.84 shortens the
-*     reset path (rst to Y low).
-*   PQ 1.26 (pfet), NC, NY 0.84: set and reset qb, which drives the pair, the phase inverter and
-*     the reset gate (about 6 fF with wires); PQ is the reset edge that ends the pulse.
-*   Phase inverter (XPI/XNI) 1.68/0.84: qi must rise no later than w so the pair's margin is one
-*     NAND delay.
-*   Pair: w-NAND 0.84 (n and p); n-NAND nfets 2.0, pfets 0.84: the n-NAND's fall after w rises
-*     sets the start margin (wide edge to narrow edge), which is also the width of the pump's dead
-*     zone on each side. 2.0 um gives 10 to 15 ps at the 50 % points over tt/ss/ff; S1 and S3 (S2
-*     and S4) then both have their gate drive past 0.45 V for 2 to 9 ps (tt to ss), a weak overlap,
-*     the same on both sides, through two switches in series. 1.5 um gave 18 to 26 ps and no overlap past 0.45 V, but the wider dead zone let the
-*     loop creep towards lock with almost no restoring force: the loop bench at ff ended 35.5 ps
-*     wide over its last 50 cycles (not locked) with 1.5 um and 8.0 ps (locked) with 2.0 um, and
-*     the static phase error at tt fell from 42.5 / 38.1 / 42.9 to 33.7 / 29.9 / 34.9 ps.
-*   Up buffers: first stage w path 0.42/0.64 (slow, delays UP to shrink the up margin), n path
-*     0.64/1.28; output inverters 0.64/1.28 (edges 21 to 44 ps 10-90 % at the pins over tt/ss/ff).
-*   Down outputs: DNB inverter 0.42/0.42 with L = 0.2 (slow, delays DNB to shrink the down
-*     margin); DN inverter n 0.42, p 2.0: the strong pfet gives a fast DN rise (S4 on together with
-*     S3 on), the weak nfet delays DN's fall so that S4 turns off with S3 (5 to 8 ps apart over
-*     tt/ss/ff). With a 1.0 um nfet DN fell 16 to 28 ps ahead of UPB rising, which left plate B
-*     floating above VSS while S3 was still on: the net charge rose by a few tenths of a fC a
-*     cycle and the static phase error at tt was -57/-36/-31 ps at 0.3/0.9/1.5 V (against
-*     -34/+30/+35 ps with the 0.42 um nfet, both with the 2.0 um pair nfets).
-*   Pass gate TAD 0.64/0.64: its delay stands for the up side's extra inverter (start skew between
-*     UPB falling and DN rising -3 to +6 ps over tt/ss/ff).
-*   Reset OAI21: series pfets (qb inputs) 1.68, EN pfet 0.84, nfets 0.84 (qb) and 1.26 (EN): one
-*     gate for the AND-with-delay and the enable; it drives both flops' PB and NR gates (about
-*     3 fF). The pulse it gives is long enough at ss (see below), so no delay chain is added.
-*   Wire loads: 1 fF on qb, Y, w, n of each side, 2 fF on rst (it runs to both flops), 0.5 fF on
-*     the others (internal stack nodes included).
+* Sizes (W/L in um) and why:
+*   Flip-flops: PA, PB 0.42/0.15 (pfet), NR 0.84/0.15: arm and reset Y. PQ 1.26/0.15 (pfet), NC,
+*     NY 0.84/0.15: set and reset qb, which drives its output stage and the reset gate; PQ is the
+*     reset edge that ends the pulse. Unchanged from the earlier cells.
+*   Pull-ups: 0.42/0.15 (clock) in series with 0.42/0.5 (gate at VSS): weak, and off once the
+*     clock rises, so the set edge is hardly slowed: the zeros moved by under 2.5 ps against the same
+*     cell without them (tt). A keeper gated by aU in their place slowed the set edge and moved the
+*     zeros by 8 ps.
+*   aU inverter: p 0.64/0.15, n 0.42/0.33. The long nfet delays aU's fall, so UPB's rise (S3 off)
+*     comes with DN's fall (S4 off): 4 ps apart at tt. S3 turning off first lets S4 pull B up
+*     towards VCTRL while A floats (the plates' parasitics then draw charge from VCTRL, most at
+*     1.5 V); S4 turning off first does the same to A, with the opposite sign, most at 0.3 V. With
+*     0.42/0.25 the 1.5 V zero moved from +34 to +39 ps and the slope there fell to 0.69 of the wide
+*     slope; with 0.42/0.36 the ss 0.3 V zero left the +-50 ps window (tt and ss, 5 ps grid, with
+*     the NOR's nfets at 0.84).
+*   UPB driver (S3): p 1.5/0.15, n 0.42/0.15 (UPB falls in 46 ps, rises in 44 ps, 10-90 %, tt).
+*   UP driver (S1): p 0.42/0.3, n 0.42/0.15: the slow rise above. With a 0.42/0.22 pfet the kink
+*     was sharper and the slope at the 1.5 V zero fell to 0.66 (tt) and 0.62 (ss) of the wide
+*     slope; with 0.42/0.38 the zeros moved out to -40 (ss, 0.3 V) and +48 ps (ss, 1.5 V).
+*   Pass gate: n 0.42/0.15, p 1.5/0.15: the wide pfet passes qbD's rise as fast as the up side's
+*     inverter, so S4 turns off with S3 (above).
+*   DN driver (S4): p 1.8/0.15, n 2.0/0.15: it also drives one NOR input (DN rises in 73 ps).
+*   aD inverter: p 0.84/0.15, n 0.42/0.15. NOR (DNB, S2): series pfets 1.68/0.15, parallel nfets
+*     0.6/0.15: the nfets set how soon S2 lets go after S4 is on (5 ps at tt). With DNB = INV(DN)
+*     (an earlier draft, nfet 2.0/0.15) S2 let go 16 ps after S4, and the through-charge
+*     VCTRL-S4-S2-VSS, largest at 1.5 V, moved the 1.5 V zero past +50 ps (tt).
+*   Reset OAI21: series pfets (qb inputs) 1.68, EN pfet 0.84, nfets 0.84 (qb) and 1.26 (EN), all
+*     L = 0.15: one gate for the AND-with-delay and the enable; it drives both flops' PB and NR gates.
+*   Wire loads: 1 fF on qb and Y of each side, 2 fF on rst (it runs to both flops), 0.5 fF on the
+*     others (internal stack nodes included).
 *
-* Measured, schematic. Timing (with the earlier 1.5 um pair nfets; the 2.0 um pair moves the
-* narrow edges UPBv and DN^ about 8 ps earlier, giving the 10 to 15 ps margins above): scratch deck of pll_pfd driving pll_cp, VCTRL held at 0.9 V by a
-* source, REF and FB equal 50 MHz pulses through 1 kohm with 150 ps edges, 1 fF wire on each gate
-* line; 50 % points in ps after the start of the REF source edge, one cycle after EN rose:
-*                 UP^   UPBv  DNBv  DN^  | UPB^  DNv   UPv   DNB^  (ps)
-*   tt 1.8 V 25 C  301   322   298   320 |  539   531   615   616
-*   ss 1.71 V 85 C 375   397   374   400 |  676   671   781   776
-*   ff 1.89 V -40 C 251  269   244   263 |  443   436   497   504
-*   Break-before-make holds at every corner: UP rises 21/22/18 ps (tt/ss/ff) before UPB falls,
-*   DNB falls 22/26/19 ps before DN rises, and at the end UPB rises 76/105/54 ps before UP falls,
-*   DN falls 85/105/68 ps before DNB rises. Over the pulse no switch pair S1/S3 or S2/S4 has both
-*   gate drives (|Vgs| with its plate at the rail) above 0.45 V at the same time (tt/ss/ff;
-*   waveforms interpolated on a 10 fs grid).
-*   The narrow pulse at equal edges: UPB within 5 % of VSS for 170/230/140 ps and DN within 5 %
-*   of VDD for 150/190/120 ps (tt/ss/ff); aim was at least 150 ps at ss.
-*   Edges at the pins, 10-90 %: 21 to 44 ps (UP, UPB), DN 25 to 65 ps, DNB fall 34 to 59 ps,
-*   DNB rise 73 to 114 ps (ff to ss).
-*   Supply power of the detector alone, driving the pump, equal edges at 50 MHz: 18.4 uW tt,
-*   16.9 uW ss, 19.8 uW ff. EN low (tt, operating point, REF and FB held low or high): UP = DN = 0,
-*   UPB = DNB = VDD, supply current 2.6 nA.
+* Measured, schematic. Timing (scratch deck: pfdcp bench deck with the detector on its own supply,
+* vc = 0.9 V, d = 0; 50 % points in ps after the start of the REF source edge, whose mid-swing is
+* at +75 ps; edges 10-90 %):
+*                 UPBv  DN^  DNBv  UP^  | DNv  UPB^  UP v  DNB^ | UP^ edge  power
+*   tt 1.8 V 25 C  246  270   275  333  | 445   449   474   486 |  115 ps   12.0 uW
+*   ss 1.71 V 85 C 304  341   343  414  | 551   566   603   607 |  141 ps   11.0 uW
+*   ff 1.89 V -40 C 203 222   226  275  | 369   367   384   401 |   96 ps   12.9 uW
+*   (power: the detector's own supply, equal edges at 50 MHz). Narrowest pulse (d = 0): UPB below
+*   10 % for 160 / 201 / 131 ps and DN above 90 % for 116 / 137 / 96 ps (tt / ss / ff): both
+*   transfer switches are fully on in every pulse. EN low (operating
+*   point, REF and FB low or high, tt/ss/ff): UP, DN below 1 uV, UPB, DNB at VDD, supply current of
+*   detector and pump 24 to 25 nA (the simulator's 10 Gohm shunts and leakage).
 *
-* pfdcp bench (benches/pfdcp.py run with the scratch tt header, schematic; spe_ps /
-* spe_signed_ps / gain_up_ua / gain_dn_ua; one rising zero crossing in every run):
-*   this cell (2.0 um pair), tt 25 C:
-*              vc 0.3: 33.7 / -33.7 / 37.3 / 20.5   0.9: 29.9 / +29.9 / 32.2 / 40.4
-*              vc 1.5: 34.9 / +34.9 / 28.4 / 41.8
-*   the earlier 1.5 um pair (the rest of this table; the sign-off table has this cell's figures):
-*   tt 25 C    vc 0.3: 42.5 / -42.5 / 33.1 / 18.0   0.9: 38.1 / +38.1 / 28.5 / 36.1
-*              vc 1.5: 42.9 / +42.9 / 25.1 / 37.4
-*   tt -40 C   vc 0.3: 35.6 / -35.6   0.9: 45.1 / +45.1   1.5: 47.8 / +47.8
-*   tt 85 C    vc 0.3: 47.4 / -47.4   0.9: 31.3 / +31.3   1.5: 39.3 / +39.3
-*   ss         vc 0.3: 56.5 / -56.5 / 20.6 / 11.1   0.9: 44.1 / +44.1   1.5: 47.9 / +47.9
-*   ff         vc 0.3: 30.3 / -30.3   0.9: 34.8 / +34.8   1.5: 39.1 / +39.1
-*   tt with mismatch, scratch headers, seeds 7, 11, 23, 42, 99 (spe_signed_ps):
-*              vc 0.3: -53.4, -54.7, +35.1, -37.7, +40.9
-*              vc 0.9: -35.1, -35.5, +46.9, +35.4, +52.2
-*              vc 1.5: +35.3, -31.2, +50.3, +40.6, +55.9
-*   tt with mismatch, the sign-off tool's own samples 1 to 8 at vc 0.3 (signoff sim, stopped after
-*   those 8): -8.4, -41.5, -45.7, -41.3, -34.9, -25.1, -64.3, -23.5. Worst of all runs 64.3 ps;
-*   the specification's limit is 150 ps. The other 22 samples and 0.9/1.5 V were not run there.
-*   The zero-charge offset sits at an edge of the detector's dead zone (the net charge there is
-*   the pump's small residue, of either sign): a direct sweep of the offset in 5 ps steps (ss,
-*   0.3 V) put the zero at -56.5 ps, as the bench did (1.5 um pair). Static phase errors well
-*   below 30 ps need a still smaller margin, which means a real overlap of the switch pairs.
+* Charge against offset (pumpsweep bench: `signoff sim signoff/metxpll.toml pumpsweep --corner
+* tt,ss,ff`, or make pumpsweep; schematic; -50..+50 ps in 2 ps steps; slope at the zero by a
+* least-squares fit over +-5 ps, wide slope (Q(+50) - Q(-50)) / 100 ps; plots in docs/plots):
+*             vc    zero     slope at zero   wide slope   ratio   monotonic (least 2 ps step)
+*   tt       0.3   -16.4 ps     35.7 uA        41.2 uA     0.87    yes (28.2 uA)
+*            0.9    +4.2        57.7           51.0        1.13    yes (41.7)
+*            1.5   +30.4        38.6           46.4        0.83    yes (27.2)
+*   ss       0.3   -44.8        21.2           27.6        0.77    yes (20.8)
+*            0.9   -12.0        34.0           32.5        1.05    yes (28.2)
+*            1.5   +31.0        22.6           28.4        0.79    yes (16.6)
+*   ff       0.3    -7.5        57.9           56.1        1.03    yes (34.2)
+*            0.9    +8.4        85.8           72.0        1.19    yes (56.1)
+*            1.5   +27.0        61.9           68.0        0.91    yes (37.9)
 *
-
+* Static phase error (pfdcp bench, `signoff sim signoff/metxpll.toml pfdcp --corner tt --at vc=V`,
+* schematic, the tool's 30 mismatch samples and nominal devices at -40 and 85 C; spe_ps):
+*   vc 0.3: samples 0.9 to 40.2 ps (signed -40.2 to +0.9, sigma 9.0); -40 C 3.3, 85 C 38.0
+*   vc 0.9: samples 0.2 to 21.9 ps (signed -12.7 to +21.9, sigma 8.2); -40 C 22.1, 85 C 9.5
+*   vc 1.5: samples 13.3 to 49.1 ps (signed +13.3 to +49.1, sigma 9.1); -40 C 49.7, 85 C 20.3
+*   worst 49.7 ps against the specification's 150 ps; every run found one rising zero.
+*
 .subckt pll_pfd REF FB EN UP UPB DN DNB VDD VSS
 * ---- up flip-flop (clock REF)
 XPAU yaU REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -138,26 +144,16 @@ XNRU yU rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XPQU qbU yU VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNCU qbU REF mqU VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNYU mqU yU VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* ---- up phase inverter and non-overlap pair: wU = NAND(qbU, nU), nU = NAND(qiU, wU)
-XPIU qiU qbU VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XNIU qiU qbU VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPWUa wU qbU VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPWUb wU nU VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNWUa wU qbU mwU VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNWUb mwU nU VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPBUa nU qiU VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPBUb nU wU VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNBUa nU qiU mnU VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNBUb mnU wU VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- up drivers: UP = INV(INV(wU)), UPB = INV(INV(nU))
-XPOW1U wbU wU VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XNOW1U wbU wU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPOB1U nbU nU VDD VDD sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-XNOB1U nbU nU VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XPOWU UP wbU VDD VDD sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-XNOWU UP wbU VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XPOBU UPB nbU VDD VDD sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-XNOBU UPB nbU VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* ---- up pull-up: holds qbU high while REF is low (qbU static at DC; a pending state ends as REF falls)
+XPKU kU REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPKU2 qbU VSS kU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- up outputs: aU = INV(qbU); UPB = INV(aU) (transfer switch S3); UP = INV(UPB), slow (hold switch S1)
+XPIU aU qbU VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XNIU aU qbU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPTU UPB aU VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNTU UPB aU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPHU UP UPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNHU UP UPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- down flip-flop (clock FB), the same as the up one
 XPAD yaD FB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPBD yD rst yaD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -165,25 +161,21 @@ XNRD yD rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XPQD qbD yD VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNCD qbD FB mqD VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNYD mqD yD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* ---- down phase inverter, pass gate (gates tied on) and non-overlap pair:
-*      wD = NAND(qtD, nD), nD = NAND(qiD, wD), qtD = qbD through the pass gate
-XPID qiD qbD VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XNID qiD qbD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNTAD qtD VDD qbD VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XPTAD qtD VSS qbD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XPWDa wD qtD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPWDb wD nD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNWDa wD qtD mwD VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNWDb mwD nD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPBDa nD qiD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPBDb nD wD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNBDa nD qiD mnD VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNBDb mnD wD VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- down drivers: DNB = INV(wD), DN = INV(nD)
-XPOWD DNB wD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNOWD DNB wD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPOBD DN nD VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNOBD DN nD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- down pull-up (FB), the same as the up one
+XPKD kD FB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPKD2 qbD VSS kD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- down outputs: tD = qbD through a pass gate (gates tied on); DN = INV(tD) (transfer switch S4);
+*      aD = INV(qbD); DNB = NOR(aD, DN) (hold switch S2)
+XNGD tD VDD qbD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPGD tD VSS qbD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPTD DN tD VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XNTD DN tD VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPID aD qbD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNID aD qbD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPHDa mhD aD VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XPHDb DNB DN mhD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNHDa DNB aD VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNHDb DNB DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * ---- reset: rst = NOT((qbU OR qbD) AND EN), one OAI21
 XPR1 mr1 qbU VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XPR2 rst qbD mr1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -194,26 +186,19 @@ XNR3 mr2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd
 * ---- estimated wire loads
 Cw_yaU yaU VSS 0.5f
 Cw_yU yU VSS 1f
-Cw_rst rst VSS 2f
 Cw_qbU qbU VSS 1f
 Cw_mqU mqU VSS 0.5f
-Cw_qiU qiU VSS 0.5f
-Cw_wU wU VSS 1f
-Cw_nU nU VSS 1f
-Cw_mwU mwU VSS 0.5f
-Cw_mnU mnU VSS 0.5f
-Cw_wbU wbU VSS 0.5f
-Cw_nbU nbU VSS 0.5f
+Cw_aU aU VSS 0.5f
 Cw_yaD yaD VSS 0.5f
 Cw_yD yD VSS 1f
 Cw_qbD qbD VSS 1f
 Cw_mqD mqD VSS 0.5f
-Cw_qiD qiD VSS 0.5f
-Cw_qtD qtD VSS 0.5f
-Cw_wD wD VSS 1f
-Cw_nD nD VSS 1f
-Cw_mwD mwD VSS 0.5f
-Cw_mnD mnD VSS 0.5f
+Cw_tD tD VSS 0.5f
+Cw_aD aD VSS 0.5f
+Cw_mhD mhD VSS 0.5f
+Cw_kU kU VSS 0.5f
+Cw_kD kD VSS 0.5f
+Cw_rst rst VSS 2f
 Cw_mr1 mr1 VSS 0.5f
 Cw_mr2 mr2 VSS 0.5f
 .ends pll_pfd

@@ -2,9 +2,12 @@
 
 pll_pfd drives pll_cp, whose output runs into pll_lpf through a 0 V source that measures the
 current (an ammeter of the bench, not of the circuit). pll_lpf is preset to the row's control
-voltage {vc}: at the operating point PRE is high and VPRE is a source at vc; PRE falls at 1 ns and
-the filter then floats at vc, as in the loop. REF and FB come from sources through 1 kohm with
-150 ps edges, at 50 MHz. The first reference cycle puts the detector in its normal state; each
+voltage {vc}: at the operating point EN is low (the detector reset, the pump idle), PRE is high,
+VPRE is a source at vc and VCTRL is set to vc (.ic: the preset switch, an nfet, cannot pass much
+above 1.2 V, and left alone VCTRL sat at 1.17 to 1.19 V in a "1.5 V" run); EN rises at 0.3 ns,
+PRE falls at 1 ns and the filter then floats at vc, as in the loop. The run checks VCTRL 1 ns
+before the first edge: more than 5 mV from vc is an error. REF and FB come from sources through
+1 kohm with 150 ps edges, at 50 MHz. The first reference cycle puts the detector in its normal state; each
 later cycle k has its own feedback offset d_k = t_FB - t_REF, and the charge that the pump puts
 into the filter in that cycle is the integral of the measured current over the cycle (the cycles
 are independent: Cp recharges fully in the 20 ns between them, and the filter's 12 pF moves by
@@ -73,14 +76,16 @@ def deck(env, vc, offsets, max_step=MAX_STEPS[0], options=OPTIONS):
     ref = [T0 + k * PERIOD for k in range(len(offsets) + 1)]
     fb = [ref[0]] + [ref[k + 1] + d for k, d in enumerate(offsets)]
     stop = ref[-1] + PERIOD
-    measures = "\n".join(
+    measures = (f"meas tran vstart find v(vctrl) at={T0 - 1e-9:.6e}\n"
+                'echo "VSTART $&vstart"\n')
+    measures += "\n".join(
         f"meas tran q{k} integ i(vam) from={ref[k + 1] - 4e-9:.6e} to={ref[k + 1] + 12e-9:.6e}\n"
         f'echo "QCYC {k} $&q{k}"' for k in range(len(offsets)))
     return f"""pfdcp: phase detector and charge-transfer pump into the loop filter at vc = {vc}
 {spicerun.includes(env)}
 {options}
 VDD vdd 0 {vdd}
-VEN en 0 {vdd}
+VEN en 0 pwl(0 0 0.3n 0 0.45n {vdd})
 VVP vpre 0 {vc}
 VPRE pre 0 pwl(0 {vdd} 1n {vdd} 1.15n 0)
 VREF refs 0 pwl({pwl(ref, vdd)})
@@ -91,6 +96,7 @@ Xpfd ref fb en up upb dn dnb vdd 0 pll_pfd
 Xcp up upb dn dnb vcp vdd 0 pll_cp
 Vam vcp vctrl 0
 Xlpf vctrl pre vpre 0 pll_lpf
+.ic v(vctrl)={vc}
 * estimated wire loads of the four gate lines, as in pll_core
 Cw_up up 0 1f
 Cw_upb upb 0 1f
@@ -115,6 +121,16 @@ def charges(text, count):
     if not all(math.isfinite(x) for x in q):
         raise spicerun.BenchError("a cycle's charge is not finite")
     return q
+
+
+def check_start(text, vc, tolerance=5e-3):
+    """VCTRL before the first edge (the deck's 'VSTART v'), which must lie within tolerance of vc."""
+    rows = spicerun.values(text, "VSTART")
+    if len(rows) != 1 or len(rows[0]) != 1 or not math.isfinite(rows[0][0]):
+        raise spicerun.BenchError(f"expected one VSTART value, got {rows}")
+    if abs(rows[0][0] - vc) > tolerance:
+        raise spicerun.BenchError(f"VCTRL starts at {rows[0][0]:.4f} V, not at vc = {vc} V")
+    return rows[0][0]
 
 
 def figures(evaluate, bound=BOUND, points=POINTS, rounds=ROUNDS):
@@ -178,6 +194,7 @@ def main():
         text, retried = spicerun.run_stepped(env, f"pfdcp_r{len(retries)}",
                                              lambda step: deck(env, vc, offsets, step), MAX_STEPS)
         retries.append(retried)
+        check_start(text, vc)
         return charges(text, len(offsets))
 
     f = figures(evaluate)

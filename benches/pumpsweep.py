@@ -11,7 +11,8 @@ a cycle the integral of the current into the filter): one transient at each cont
 
 Prints for each control voltage (names start with vc03_, vc09_, vc15_):
   _zero_ps          offset at which Q rises through zero (linear in the bracketing 2 ps pair)
-  _slope_lock_ua    slope of Q over that pair
+  _slope_lock_ua    slope of Q at the zero: least-squares over the offsets within +-5 ps of it
+                    (5 or 6 points; a single 2 ps pair carries +-2 uA of the simulator's noise)
   _slope_50_ua      (Q(+50 ps) - Q(-50 ps)) / 100 ps
   _lock_to_50       slope_lock / slope_50 (1 for a straight characteristic)
   _monotonic        1 when every 2 ps step raises Q, else 0
@@ -32,6 +33,7 @@ import spicerun  # noqa: E402
 VCS = (0.3, 0.9, 1.5)
 SPAN_PS = 50
 STEP_PS = 2
+FIT = 5e-12         # half width of the fit for the slope at the zero, s
 
 
 def offsets():
@@ -53,9 +55,15 @@ def analyse(ds, qs):
         raise ValueError("no rising zero of Q within the sweep")
     k = max(rising, key=lambda j: abs(ds[j] + ds[j + 1]))
     zero = ds[k] - qs[k] * (ds[k + 1] - ds[k]) / (qs[k + 1] - qs[k])
+    near = [(d, q) for d, q in zip(ds, qs) if abs(d - zero) <= FIT + 1e-18]
+    if len(near) < 3:
+        raise ValueError(f"fewer than 3 offsets within {FIT * 1e12:g} ps of the zero at {zero * 1e12:.2f} ps")
+    md = sum(d for d, _ in near) / len(near)
+    mq = sum(q for _, q in near) / len(near)
+    slope = sum((d - md) * (q - mq) for d, q in near) / sum((d - md) ** 2 for d, _ in near)
     slope_50 = (qs[-1] - qs[0]) / (ds[-1] - ds[0])
-    return {"zero_ps": zero * 1e12, "slope_lock_ua": steps[k] * 1e6, "slope_50_ua": slope_50 * 1e6,
-            "lock_to_50": steps[k] / slope_50, "monotonic": int(all(s > 0 for s in steps)),
+    return {"zero_ps": zero * 1e12, "slope_lock_ua": slope * 1e6, "slope_50_ua": slope_50 * 1e6,
+            "lock_to_50": slope / slope_50, "monotonic": int(all(s > 0 for s in steps)),
             "min_step_ua": min(steps) * 1e6, "rising_zeros": len(rising)}
 
 
@@ -68,6 +76,7 @@ def main():
     for vc in VCS:
         text, _ = spicerun.run_stepped(env, f"pumpsweep_{vc:g}",
                                        lambda step: pfdcp.deck(env, vc, order, step), pfdcp.MAX_STEPS)
+        pfdcp.check_start(text, vc)
         pairs = sorted(zip(order, pfdcp.charges(text, len(order))))
         ds, qs = [p[0] for p in pairs], [p[1] for p in pairs]
         rows += [(env["corner"], vc, d * 1e12, q * 1e15) for d, q in pairs]

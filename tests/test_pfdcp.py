@@ -114,6 +114,16 @@ def test_charges_parse_and_check():
         pfdcp.charges("QCYC 0 1e-15\nQCYC 1 nan\n", 2)                       # not finite
 
 
+def test_start_check():
+    assert pfdcp.check_start("x\nVSTART 1.4990\n", 1.5) == pytest.approx(1.499)
+    with pytest.raises(spicerun.BenchError):
+        pfdcp.check_start("VSTART 1.1715\n", 1.5)                             # the preset fell short
+    with pytest.raises(spicerun.BenchError):
+        pfdcp.check_start("nothing\n", 0.9)                                  # missing
+    with pytest.raises(spicerun.BenchError):
+        pfdcp.check_start("VSTART 0.9\nVSTART 0.9\n", 0.9)                   # twice
+
+
 def test_deck_offsets_are_exact():
     # The PWL times keep sub-femtosecond digits, so a 6.25 ps grid step is not rounded.
     env = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
@@ -124,3 +134,4 @@ def test_deck_offsets_are_exact():
     assert rises[1] - (pfdcp.T0 + pfdcp.PERIOD) == pytest.approx(-43.75e-12, abs=1e-18)
     assert rises[2] - (pfdcp.T0 + 2 * pfdcp.PERIOD) == pytest.approx(6.25e-12, abs=1e-18)
     assert deck.count("QCYC") == 2 and "tran 2p" in deck and " 0 1n" in deck
+    assert ".ic v(vctrl)=0.9" in deck and "VEN en 0 pwl(0 0 " in deck and "VSTART" in deck

@@ -41,6 +41,12 @@ def test_dead_zone_is_not_monotonic():
     assert f["monotonic"] == 0 and f["min_step_ua"] < 0
 
 
+def test_zero_near_the_end_needs_points():
+    # zero at -49 ps: only -50..-44 lie within 5 ps, which is enough; the slope is still the local one
+    f = pumpsweep.analyse(DS, [(60e-6 if d > 0 else 30e-6) * (d + 49e-12) for d in DS])
+    assert f["zero_ps"] == pytest.approx(-49.0, abs=1e-6) and f["slope_lock_ua"] == pytest.approx(30.0)
+
+
 def test_failures():
     with pytest.raises(ValueError):
         pumpsweep.analyse(DS, [-30e-6 * d for d in DS])            # falling only: no rising zero
