@@ -7,8 +7,9 @@ VPRE is a source at vc and VCTRL is set to vc (.ic: the preset switch, an nfet, 
 above 1.2 V, and left alone VCTRL sat at 1.17 to 1.19 V in a "1.5 V" run); EN rises at 0.3 ns,
 PRE falls at 1 ns and the filter then floats at vc, as in the loop. The run checks VCTRL 1 ns
 before the first edge: more than 5 mV from vc is an error. REF and FB come from sources through
-1 kohm with 150 ps edges, at 50 MHz. The first reference cycle puts the detector in its normal state; each
-later cycle k has its own feedback offset d_k = t_FB - t_REF, and the charge that the pump puts
+1 kohm with 150 ps edges, at 50 MHz. The first reference cycle puts the detector in its normal
+state; each later cycle k has its own feedback offset d_k = t_FB - t_REF, and the charge that the
+pump puts
 into the filter in that cycle is the integral of the measured current over the cycle (the cycles
 are independent: Cp recharges fully in the 20 ns between them, and the filter's 12 pF moves by
 well under a millivolt a cycle).
