@@ -1,0 +1,1029 @@
+"""Block measurements shared by the model and loop benches, the model's parameter file and its runs.
+
+Each bench run measures what it needs at its own corner through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST; nothing is cached between runs. Every block runs as transistors with its real
+next stage as load; bench sources drive through 1 kohm with 150 ps edges, or are the held control
+voltage of a tuning run (as in the ring bench). Any failure raises spicerun.BenchError (a run) or
+ValueError (a measurement); no function returns a default in place of a figure.
+
+(a) Tuning, f(band, VCTRL). pll_vco drives its real loads as in the ring bench: pll_div at the
+    run's N, pll_outbuf with its tail bias from pll_bias, 5 fF of wire on OUT and 40 fF on each of
+    OUTP and OUTN. One ngspice process runs many transients from a .control block; each transient
+    starts from zero node voltages (uic) with EN low, raises EN at 0.5 ns (150 ps edge) and then
+    runs a staircase of levels: each level holds a band code, a VCTRL and a divider setting, and
+    changes to the next with 150 ps edges. The frequency of a level is PERIODS / (t_b - t_a) from
+    the first to the (PERIODS+1)-th rising crossing of VDD/2 at OUT after the level's settling
+    time (SETTLE_EN periods after EN rises, SETTLE periods after a change), all inside the level's
+    window (checked on the waveform; a level whose window holds too few crossings raises). The
+    time step limit is 1/(STEPS f) of the fastest level's guessed frequency. Guesses are either
+    numbers or measured frequencies of earlier levels of the same deck (so a sweep from slow to
+    fast guesses safely, as in the ring bench). Staircase against separate transients (scratch
+    runs, tt, code 15, 0.3..1.5 V in 0.1 V steps): within 0.1 % with SETTLE = 2, PERIODS = 4.
+(b) The band search: as the logic's binary search, five steps from B4 down, keeping a bit while
+    the oscillator at VPRE still runs at or above N x 50 MHz (search_band on measured values, or
+    search_deck, which runs the same steps in one ngspice process with the conditionals in its
+    .control block).
+(c) Pump charge per cycle against offset Q(d) at given control voltages: pll_pfd drives pll_cp
+    into pll_lpf preset at VC (PRE high at the operating point, falling at 1 ns), through a 0 V
+    ammeter; REF and FB through 1 kohm with 150 ps edges at 50 MHz; each cycle has its own offset
+    d = t_FB - t_REF and its charge is the integral of the ammeter current over the cycle, as in
+    the pfdcp bench. Offsets in OFFSETS (fine near zero, then out to +-3 ns, where the pump
+    saturates), in an order that alternates sign so that the filter stays near VC.
+    pump_gain gives the slope at the rising zero of Q (the pump gain Icp, A).
+(d) The filter's R, C1, C2: an ac run of pll_lpf (PRE low) with the real loads on VCTRL (the 10 fF
+    wire of pll_core, the idle pump's output switches, the oscillator's gates with EN high), fitted
+    to Y = j w C2 + j w C1 / (1 + j w R C1) from 1 kHz to 100 MHz.
+(e) The preset: a transient of pll_bias (EN rising at 10 ns) with pll_lpf and its loads on VPRE
+    and pll_outbuf on VBN: VPRE's own rise with PRE low gives vpre and tau_vpre; PRE then rises
+    and VCTRL's charging is fitted with an ideal vpre behind r_pre into the measured R, C1, C2.
+(f) The divider's delay from the oscillator's rising edge to FB's rising edge, and vco_start
+    (EN's mid-swing to the ring's first rising crossing of VDD/2 at OUT), from tuning waveforms.
+
+write_params / read_params: the model parameter file (plain text, one record a line).
+run_model: the real-number model's runs in Icarus (iverilog -g2012 then vvp), failing on a
+non-zero exit, a MODEL_ERROR line or no MODEL_DONE.
+"""
+
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import pllmeas  # noqa: E402
+import spicerun  # noqa: E402
+
+BenchError = spicerun.BenchError
+
+F_REF = 50e6
+PERIOD = 1 / F_REF
+EDGE = 150e-12              # bench source edges
+N_ALL = tuple(range(16, 23))
+V_LO, V_HI = 0.3, 1.5       # the control range in which a band covers N
+C_OUT_WIRE = "5f"           # OUT to the divider and the buffer (pll_core's estimate)
+C_SER = "40f"               # the serializer on each of OUTP and OUTN
+C_VCTRL_WIRE = "10f"        # VCTRL from the pump and filter to the oscillator (pll_core's estimate)
+
+# tuning staircase
+STEPS = 50                  # time steps a period of the fastest level, at most
+EN_RISE = 0.5e-9            # EN rises at 0.5 ns with a 150 ps edge
+SETTLE_EN = 4               # periods from EN rising to the first measured crossing (bias settling)
+SETTLE = 2                  # periods after a level change
+PERIODS = 3                 # measured periods a level
+MARGIN = 0.7                # spare periods at the end of each level's window
+
+# pump table: offsets d = t_FB - t_REF, s
+PUMP_OPTIONS = ".option reltol=1e-4 abstol=1e-14 chgtol=1e-17"   # charges as with reltol=1e-5
+                                                                  # within 0.002 fC (scratch, tt)
+OFFSETS = tuple(sorted({k * 10e-12 for k in range(-5, 6)} |
+                       {s * d * 1e-12 for s in (-1, 1) for d in (100, 200, 500, 1000, 2000, 3000)}))
+PUMP_FIT = 60e-12           # the pump gain is the least-squares slope within +-60 ps of the zero
+
+ROOT = spicerun.ROOT
+
+
+# ---------------------------------------------------------------------------------------- helpers
+
+def p_bits(n):
+    """(P3, P2, P1, P0) of pll_div for N = 16 + P."""
+    if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or not 16 <= n <= 31:
+        raise ValueError(f"N = {n!r} is outside 16..31")
+    p = int(n) - 16
+    return tuple((p >> bit) & 1 for bit in (3, 2, 1, 0))
+
+
+def band_bits(code):
+    """(B4, B3, B2, B1, B0) of band code 0..31."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 31:
+        raise ValueError(f"band code {code!r} is outside 0..31")
+    return tuple((int(code) >> bit) & 1 for bit in (4, 3, 2, 1, 0))
+
+
+def _finite(x, name):
+    try:
+        v = float(x)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: not a number ({x!r})") from None
+    if not math.isfinite(v):
+        raise ValueError(f"{name}: not finite ({v})")
+    return v
+
+
+def read_columns(path, first):
+    """An ngspice wrdata file (wr_singlescale, wr_vecnames) whose scale is `first`: (names, array).
+    A missing file, a different scale, a ragged or garbled row or non-finite values raise."""
+    try:
+        with open(path) as fh:
+            header = fh.readline().split()
+            data = np.loadtxt(fh, ndmin=2)
+    except OSError as exc:
+        raise ValueError(f"{path}: cannot read ({exc})") from None
+    except ValueError as exc:
+        raise ValueError(f"{path}: garbled data ({exc})") from None
+    if not header or header[0].lower() != first:
+        raise ValueError(f"{path}: header does not start with {first!r}")
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise ValueError(f"{path}: {data.shape} numbers for {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite values")
+    return [h.lower() for h in header], data
+
+
+# ---------------------------------------------------------------------------------------- (a) tuning
+
+def level_frequency(t, v, vth, t_settled, t_end, periods=PERIODS):
+    """PERIODS / (t_b - t_a): t_a the first rising crossing of vth after t_settled, t_b the
+    (periods+1)-th; both must lie before t_end, else ValueError."""
+    r = pllmeas.crossings(t, v, vth, "rise")
+    r = r[r >= t_settled]
+    if r.size < periods + 1 or r[periods] > t_end:
+        raise ValueError(f"level from {t_settled:.4e} to {t_end:.4e} s: fewer than {periods + 1} "
+                         "rising crossings in its window")
+    return float(periods / (r[periods] - r[0]))
+
+
+def divider_delays(t, v_out, v_fb, vth, t_from=0.0):
+    """Delays from the oscillator's rising edge to each FB rising edge after t_from: FB's rise
+    minus the last rising crossing of OUT before it (the edge that clocks the divider's output).
+    A delay must be shorter than the oscillator period around it (else ValueError)."""
+    r = pllmeas.crossings(t, v_out, vth, "rise")
+    f = pllmeas.crossings(t, v_fb, vth, "rise")
+    f = f[f > t_from]
+    out = []
+    for tf in f:
+        k = np.searchsorted(r, tf) - 1
+        if k < 1 or k + 1 >= r.size:
+            continue                      # no whole oscillator period around this FB edge
+        period = (r[k + 1] - r[k - 1]) / 2
+        delay = tf - r[k]
+        if not 0 < delay < period:
+            raise ValueError(f"FB edge at {tf:.4e} s: delay {delay:.3e} s is not inside a period")
+        out.append(float(delay))
+    return out
+
+
+def _level_lines(levels, first, vdd):
+    """.control lines that set up one staircase transient of `levels` (global indices from
+    `first`): guesses, codes, windows and the PWL sources."""
+    lines = []
+    idx = list(range(first, first + len(levels)))
+    for i, lev in zip(idx, levels):
+        lines += [f"let gl{i} = {lev['lo']}", f"let gh{i} = {lev['hi']}", f"let cd{i} = {lev['code']}"]
+    lines.append(f"let ghm = gh{idx[0]}")
+    for i in idx[1:]:
+        lines.append(f"let ghm = (ghm + gh{i} + abs(ghm - gh{i}))/2")
+    lines.append(f"let tmax = 1/({STEPS}*ghm)")
+    prev = None
+    for k, i in enumerate(idx):
+        if k == 0:
+            lines.append(f"let ts{i} = {EN_RISE + EDGE:.6e}")
+            lines.append(f"let tq{i} = ts{i} + {SETTLE_EN}/gl{i}")
+        else:
+            lines.append(f"let ts{i} = te{prev} + {EDGE:.6e}")
+            lines.append(f"let tq{i} = ts{i} + {SETTLE}/gl{i}")
+        lines.append(f"let te{i} = tq{i} + {PERIODS + MARGIN}/gl{i}")
+        for bit in range(5):
+            lines.append(f"let cb{bit}_{i} = vsup*(floor(cd{i}/{2 ** bit}) - 2*floor(cd{i}/{2 ** (bit + 1)}))")
+        prev = i
+    lines.append(f"let tstop = te{idx[-1]}")
+
+    def pwl(values):
+        pts = [f"0 {values[0]}"]
+        for k in range(1, len(idx)):
+            pts.append(f"$&te{idx[k - 1]} {values[k - 1]}")
+            pts.append(f"$&ts{idx[k]} {values[k]}")
+        return "[ " + " ".join(pts) + " ]"
+
+    vcs = ["%.6g" % lev["vc"] for lev in levels]
+    lines.append(f"alter @vvc[pwl] = {pwl(vcs)}")
+    for bit in range(5):
+        lines.append(f"alter @vb{bit}[pwl] = {pwl([f'$&cb{bit}_{i}' for i in idx])}")
+    pb = [p_bits(lev["n"]) for lev in levels]
+    for j, bit in enumerate((3, 2, 1, 0)):
+        lines.append(f"alter @vp{bit}[pwl] = {pwl([f'{vdd * b[j]:.4g}' for b in pb])}")
+    return lines
+
+
+def _measure_lines(first, count, wrfile):
+    lines = ["tran $&tmax $&tstop 0 $&tmax uic"]
+    for i in range(first, first + count):
+        lines += [f"meas tran ta{i} when v(out)=$&vthr rise=1 td=$&tq{i}",
+                  f"meas tran tb{i} when v(out)=$&vthr rise={PERIODS + 1} td=$&tq{i}",
+                  f"let fm{i} = {PERIODS}/(tb{i} - ta{i})",
+                  f'echo "WIN {i} $&cd{i} $&tq{i} $&te{i} $&fm{i}"']
+    lines.append(f"wrdata {wrfile} v(out) v(fb) v(en)")
+    return lines
+
+
+def tuning_deck(env, title, runs, body=None, stem="tune"):
+    """The tuning deck. runs: list of runs, each a list of levels {code, vc, n, lo, hi}: code an
+    int or a .control expression, lo / hi the guessed frequency's lower bound (sets the window) and
+    upper bound (sets the step limit), numbers or expressions of earlier fm{i}. body, if given, is
+    a function (runs -> .control lines) that replaces the plain sequence (the search uses it)."""
+    vdd = env["vdd"]
+    nlev = sum(len(r) for r in runs)
+    names = ["ghm", "tmax", "tstop", "scode"] + [
+        f"{p}{i}" for i in range(nlev) for p in ("gl", "gh", "cd", "ts", "tq", "te", "fm")] + [
+        f"cb{b}_{i}" for i in range(nlev) for b in range(5)]
+    declare = [f"let {n} = 0" for n in names]
+    if body is None:
+        lines, first = [], 0
+        for r, levels in enumerate(runs):
+            lines += _level_lines(levels, first, vdd)
+            lines += _measure_lines(first, len(levels), f"{stem}_r{r}.txt")
+            first += len(levels)
+    else:
+        lines = body(runs)
+    zero = "pwl(0 0)"
+    return f"""{title}
+{spicerun.includes(env, parents=["pll_div"])}
+VDD vdd 0 {vdd}
+VEN en 0 pwl(0 0 {EN_RISE:.6e} 0 {EN_RISE + EDGE:.6e} {vdd})
+VVC vc 0 {zero}
+VB4 b4 0 {zero}
+VB3 b3 0 {zero}
+VB2 b2 0 {zero}
+VB1 b1 0 {zero}
+VB0 b0 0 {zero}
+VP3 p3 0 {zero}
+VP2 p2 0 {zero}
+VP1 p1 0 {zero}
+VP0 p0 0 {zero}
+Xvco vc b4 b3 b2 b1 b0 en out vdd 0 pll_vco
+Xdiv out p3 p2 p1 p0 fb vdd 0 pll_div
+Xbias en vpre vbn vdd 0 pll_bias
+Xbuf out en vbn outp outn vdd 0 pll_outbuf
+Cw_out out 0 {C_OUT_WIRE}
+Cser_p outp 0 {C_SER}
+Cser_n outn 0 {C_SER}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+let vsup = {vdd}
+let vthr = {vdd / 2}
+{chr(10).join(declare)}
+{chr(10).join(lines)}
+quit
+.endc
+.end
+"""
+
+
+def _collect(env, text, runs, files):
+    """Levels measured by a tuning deck: the WIN lines and each run's waveform.
+    Returns (levels, waves): levels a list of dicts (code, vc, n, f), waves a list of
+    (t, out, fb) arrays per run."""
+    vdd = env["vdd"]
+    wins = spicerun.values(text, "WIN")
+    nlev = sum(len(r) for r in runs)
+    if [int(w[0]) for w in wins] != list(range(nlev)):
+        raise BenchError(f"tuning: expected {nlev} WIN lines in order, got {len(wins)}")
+    out, waves, i = [], [], 0
+    for r, levels in enumerate(runs):
+        w = pllmeas.read_wrdata(env["dir"] / files[r], ["v(out)", "v(fb)", "v(en)"])
+        waves.append((w["time"], w["v(out)"], w["v(fb)"]))
+        for lev in levels:
+            _, code, t_q, t_e, _ = wins[i]
+            f = level_frequency(w["time"], w["v(out)"], vdd / 2, t_q, t_e)
+            out.append({"code": int(round(code)), "vc": float(lev["vc"]), "n": lev["n"], "f": f})
+            i += 1
+    return out, waves
+
+
+def run_tuning(env, name, runs):
+    """Run a plain tuning deck: (levels, waves) as _collect gives them."""
+    text = spicerun.run(env, name, tuning_deck(env, f"{name}: pll_vco tuning with its real loads", runs,
+                                               stem=name))
+    return _collect(env, text, runs, [f"{name}_r{r}.txt" for r in range(len(runs))])
+
+
+def all_bands_runs(vcs, n, f_guess=300e6):
+    """Runs for every band at each of vcs (one run a band, levels in the order of vcs, which must
+    rise): band 31 twice (the first with f_guess, slower than any band, as a probe whose figures
+    are dropped), then 30 down to 0, each band's guesses from the band before it (one code slower):
+    window from 0.95 of it, step limit from 1.12 of it (adjacent codes differ by 2 to 9 %)."""
+    if list(vcs) != sorted(vcs):
+        raise ValueError("all_bands_runs: vcs must rise")
+    runs, k = [], len(vcs)
+    runs.append([{"code": 31, "vc": v, "n": n, "lo": f"{f_guess:.6e}", "hi": f"{f_guess * 3:.6e}"}
+                 for v in vcs])
+    prev = 0
+    for code in range(31, -1, -1):
+        runs.append([{"code": code, "vc": v, "n": n, "lo": f"0.95*fm{prev + j}",
+                      "hi": f"1.12*fm{prev + j}"} for j, v in enumerate(vcs)])
+        prev += k
+    return runs
+
+
+def staircase_runs(points, max_levels=40, spread=1.15, lo=0.85, hi=1.1):
+    """Runs for a list of points {code, vc, n, guess} whose frequencies are guessed: sorted by
+    the guess and cut into runs of at most max_levels levels whose guesses lie within a factor
+    `spread`, each level's window sized from lo x guess and the step limit from hi x guess."""
+    pts = sorted(points, key=lambda p: p["guess"])
+    runs, cur = [], []
+    for p in pts:
+        if cur and (len(cur) >= max_levels or p["guess"] > spread * cur[0]["guess"]):
+            runs.append(cur)
+            cur = []
+        cur.append(p)
+    if cur:
+        runs.append(cur)
+    return [[{"code": int(p["code"]), "vc": p["vc"], "n": p["n"], "lo": f"{lo * p['guess']:.6e}",
+              "hi": f"{hi * p['guess']:.6e}"} for p in run] for run in runs]
+
+
+def vco_start(env, waves):
+    """Latest time from EN's mid-swing to the first rising crossing of VDD/2 at OUT, over runs."""
+    vdd, latest = env["vdd"], None
+    for t, out, _ in waves:
+        r = pllmeas.crossings(t, out, vdd / 2, "rise")
+        r = r[r > EN_RISE]
+        if r.size == 0:
+            raise ValueError("a tuning run's oscillator never started")
+        d = float(r[0] - (EN_RISE + EDGE / 2))
+        latest = d if latest is None else max(latest, d)
+    if latest is None:
+        raise ValueError("vco_start: no runs")
+    return latest
+
+
+def div_delay(env, waves):
+    """Median divider delay over every FB rising edge of the runs (after the first two periods
+    of the oscillator)."""
+    vdd, d = env["vdd"], []
+    for t, out, fb in waves:
+        d += divider_delays(t, out, fb, vdd / 2, t_from=EN_RISE + 2e-9)
+    if not d:
+        raise ValueError("div_delay: no FB edge in the tuning runs")
+    return float(np.median(d))
+
+
+def curves(levels):
+    """{code: (vc array, f array)} from measured levels, sorted by vc; a repeated (code, vc) is
+    averaged only if both agree within 0.2 %, else ValueError."""
+    by = {}
+    for lev in levels:
+        by.setdefault(lev["code"], {}).setdefault(round(lev["vc"], 6), []).append(lev["f"])
+    out = {}
+    for code, pts in by.items():
+        vs = sorted(pts)
+        fs = []
+        for v in vs:
+            f = pts[v]
+            if max(f) > 1.002 * min(f):
+                raise ValueError(f"band {code} at {v} V measured twice: {f}")
+            fs.append(float(np.mean(f)))
+        out[code] = (np.array(vs), np.array(fs))
+    return out
+
+
+def lock_point(vc, f, target):
+    """(vlock, kvco) of a band's tuning points (vc rising) for a target frequency: the lock
+    voltage where a local least-squares quadratic through the (up to) four points nearest the
+    crossing equals the target, and its slope there (Hz/V). ValueError if the target lies
+    outside the points, or the band does not rise there."""
+    v = np.asarray(vc, dtype=float)
+    fr = np.asarray(f, dtype=float)
+    if v.size < 2 or v.size != fr.size or not np.all(np.isfinite(v)) or not np.all(np.isfinite(fr)):
+        raise ValueError("lock_point: need at least two finite (vc, f) points")
+    if np.any(np.diff(v) <= 0):
+        raise ValueError("lock_point: vc must rise")
+    target = _finite(target, "target")
+    if not fr[0] <= target <= fr[-1]:
+        raise ValueError(f"lock_point: {target:.6g} Hz outside {fr[0]:.6g}..{fr[-1]:.6g} Hz")
+    k = int(np.searchsorted(fr, target))
+    k = min(max(k, 1), v.size - 1)                  # crossing between k-1 and k
+    if fr[k] <= fr[k - 1]:
+        raise ValueError(f"lock_point: the band does not rise between {v[k - 1]} and {v[k]} V")
+    lo, hi = max(0, k - 2), min(v.size, k + 2)
+    vv, ff = v[lo:hi], fr[lo:hi]
+    v_lin = v[k - 1] + (target - fr[k - 1]) * (v[k] - v[k - 1]) / (fr[k] - fr[k - 1])
+    if vv.size < 3:
+        return float(v_lin), float((fr[k] - fr[k - 1]) / (v[k] - v[k - 1]))
+    c2, c1, c0 = np.polyfit(vv - v_lin, ff, 2)
+    # root of c2 x^2 + c1 x + (c0 - target) nearest x = 0
+    if abs(c2) < 1e-30:
+        x = (target - c0) / c1
+    else:
+        disc = c1 * c1 - 4 * c2 * (c0 - target)
+        if disc < 0:
+            raise ValueError("lock_point: the local fit does not reach the target")
+        roots = [(-c1 + s * math.sqrt(disc)) / (2 * c2) for s in (1, -1)]
+        x = min(roots, key=abs)
+    if abs(x) > (v[k] - v[k - 1]):
+        raise ValueError("lock_point: the local fit strays from the bracketing points")
+    slope = 2 * c2 * x + c1
+    if slope <= 0:
+        raise ValueError("lock_point: the band's slope at the lock point is not positive")
+    return float(v_lin + x), float(slope)
+
+
+def lock_points(tuning, targets, lo=V_LO, hi=V_HI):
+    """[(code, n, vlock, kvco)] for every band and every N whose target the band holds between
+    lo and hi V (its measured points at lo and hi bracket the target)."""
+    out = []
+    for code in sorted(tuning):
+        v, f = tuning[code]
+        if not (np.isclose(v[0], lo) and np.isclose(v[-1], hi)):
+            raise ValueError(f"band {code}: tuning points do not span {lo}..{hi} V")
+        for n, target in targets:
+            if f[0] <= target <= f[-1]:
+                vl, kv = lock_point(v, f, target)
+                out.append((code, n, vl, kv))
+    return out
+
+
+def interp_f(vc, f, v):
+    """The band's frequency at v by linear interpolation (v inside the points, else ValueError)."""
+    vc = np.asarray(vc, dtype=float)
+    if not vc[0] - 1e-9 <= v <= vc[-1] + 1e-9:
+        raise ValueError(f"interp_f: {v} V outside {vc[0]}..{vc[-1]} V")
+    return float(np.interp(v, vc, f))
+
+
+# ---------------------------------------------------------------------------------------- (b) search
+
+def search_band(freq_at_vpre, target):
+    """The logic's binary search: code = 0; for bit 4..0 try code | bit and keep it while the
+    oscillator still runs at or above target. freq_at_vpre(code) -> Hz. Returns (code, trials)
+    with trials the list of (trial code, f, kept)."""
+    target = _finite(target, "target")
+    code, trials = 0, []
+    for bit in (4, 3, 2, 1, 0):
+        trial = code | (1 << bit)
+        f = _finite(freq_at_vpre(trial), f"f(band {trial})")
+        kept = f >= target
+        trials.append((trial, f, kept))
+        if kept:
+            code = trial
+    return code, trials
+
+
+def search_deck_run(env, name, vpre, n, grid=None):
+    """The search at VPRE in one ngspice process: five transients, each one level (trial band at
+    vpre), with the keep-or-drop decision in the .control block; then, if grid is given (rising
+    VCTRL values), one transient a value on the band found, each guessed from the one before.
+    Returns (code, trials, levels, waves): levels the grid's measured levels."""
+    target = n * F_REF
+    trials_runs = [[{"code": "scode + %d" % (1 << bit), "vc": vpre, "n": n,
+                     "lo": f"{0.55 * target:.6e}", "hi": f"{1.8 * target:.6e}"}] for bit in (4, 3, 2, 1, 0)]
+    grid = list(grid or [])
+    if grid != sorted(grid):
+        raise ValueError("search_deck_run: grid must rise")
+    grid_runs = []
+    for k, v in enumerate(grid):
+        if k == 0:
+            lo, hi = f"{0.5 * target:.6e}", f"{1.3 * target:.6e}"
+        else:
+            lo, hi = f"0.97*fm{5 + k - 1}", f"1.15*fm{5 + k - 1}"
+        grid_runs.append([{"code": "scode", "vc": v, "n": n, "lo": lo, "hi": hi}])
+    runs = trials_runs + grid_runs
+
+    def body(runs):
+        lines, first = ["let scode = 0"], 0
+        for r, levels in enumerate(runs):
+            lines += _level_lines(levels, first, env["vdd"])
+            lines += _measure_lines(first, 1, f"{name}_r{r}.txt")
+            if r < 5:
+                bit = 4 - r
+                lines += [f"if fm{first} >= {target:.6e}", f"let scode = scode + {1 << bit}", "end"]
+            first += 1
+        lines.append('echo "BAND $&scode"')
+        return lines
+
+    text = spicerun.run(env, name, tuning_deck(env, f"{name}: band search at VPRE", runs, body))
+    band = spicerun.values(text, "BAND")
+    if len(band) != 1:
+        raise BenchError("search: no BAND line")
+    levels, waves = _collect(env, text, runs, [f"{name}_r{r}.txt" for r in range(len(runs))])
+    trial_f = {lev["code"]: lev["f"] for lev in levels[:5]}
+    code, trials = search_band(lambda c: trial_f[c], target)
+    if code != int(round(band[0][0])):
+        raise BenchError(f"search: the deck chose band {band[0][0]:g}, its waveforms say {code}")
+    return code, trials, levels[5:], waves
+
+
+# ---------------------------------------------------------------------------------------- (c) pump
+
+def pump_order(offsets=OFFSETS):
+    """The offsets in the order the cycles run: 0, then +d and -d alternately by rising |d|."""
+    mags = sorted({abs(round(d, 15)) for d in offsets})
+    order = []
+    for m in mags:
+        for d in ((m,) if m == 0 else (m, -m)):
+            if not any(abs(d - o) < 1e-16 for o in offsets):
+                raise ValueError(f"pump_order: offsets are not symmetric (no {d:g} s)")
+            order.append(d)
+    if len(order) != len(offsets):
+        raise ValueError("pump_order: offsets are not symmetric")
+    return order
+
+
+def _pwl_clock(edges, vdd):
+    pts = [(0.0, 0.0)]
+    for e in edges:
+        pts += [(e, 0.0), (e + EDGE, vdd), (e + PERIOD / 2, vdd), (e + PERIOD / 2 + EDGE, 0.0)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
+
+
+T0_PUMP = 10e-9
+
+
+def pump_deck(env, vcs, order, max_step="40p"):
+    vdd = env["vdd"]
+    ref = [T0_PUMP + k * PERIOD for k in range(len(order) + 1)]
+    fb = [ref[0]] + [ref[k + 1] + d for k, d in enumerate(order)]
+    stop = ref[-1] + PERIOD
+    lines = []
+    for j, vc in enumerate(vcs):
+        lines += [f"alter vvp dc = {vc:.6g}", f"tran 2p {stop:.6e} 0 {max_step}"]
+        for k in range(len(order)):
+            lines += [f"meas tran q{k} integ i(vam) from={ref[k + 1] - 4e-9:.6e} to={ref[k + 1] + 12e-9:.6e}",
+                      f'echo "QCYC {j} {k} $&q{k}"']
+    return f"""pump: pll_pfd and pll_cp into pll_lpf preset at VC, charge per cycle against offset
+{spicerun.includes(env)}
+{PUMP_OPTIONS}
+VDD vdd 0 {vdd}
+VEN en 0 {vdd}
+VVP vpre 0 {vcs[0]:.6g}
+VPRE pre 0 pwl(0 {vdd} 1n {vdd} 1.15n 0)
+VREF refs 0 pwl({_pwl_clock(ref, vdd)})
+RREF refs ref 1k
+VFB fbs 0 pwl({_pwl_clock(fb, vdd)})
+RFB fbs fb 1k
+Xpfd ref fb en up upb dn dnb vdd 0 pll_pfd
+Xcp up upb dn dnb vcp vdd 0 pll_cp
+Vam vcp vctrl 0
+Xlpf vctrl pre vpre 0 pll_lpf
+Cw_vctrl vctrl 0 {C_VCTRL_WIRE}
+Cw_up up 0 1f
+Cw_upb upb 0 1f
+Cw_dn dn 0 1f
+Cw_dnb dnb 0 1f
+.control
+set num_threads=1
+{chr(10).join(lines)}
+quit
+.endc
+.end
+"""
+
+
+def pump_tables(env, name, vcs, offsets=OFFSETS, steps=("40p", "20p", "10p")):
+    """{vc: (d array, q array)} sorted by d: the net charge into the filter (C) in a cycle with
+    feedback offset d (s), at each control voltage: the ammeter's integral (its current flows
+    from the pump's node into VCTRL, so a positive charge raises VCTRL).
+    Returns (tables, retries)."""
+    order = pump_order(offsets)
+    vcs = [float(v) for v in vcs]
+    text, retries = spicerun.run_stepped(env, name, lambda s: pump_deck(env, vcs, order, s), list(steps))
+    rows = spicerun.values(text, "QCYC")
+    if len(rows) != len(vcs) * len(order):
+        raise BenchError(f"pump: expected {len(vcs) * len(order)} charges, got {len(rows)}")
+    tables = {}
+    for j, vc in enumerate(vcs):
+        got = [r for r in rows if int(r[0]) == j]
+        if [int(r[1]) for r in got] != list(range(len(order))):
+            raise BenchError(f"pump: charges at vc = {vc} out of order")
+        pairs = sorted((d, r[2]) for d, r in zip(order, got))
+        tables[vc] = (np.array([p[0] for p in pairs]), np.array([p[1] for p in pairs]))
+    return tables, retries
+
+
+def pump_gain(d, q, window=PUMP_FIT):
+    """(zero, gain): the offset where Q rises through zero (s) and the least-squares slope of Q
+    against d over the points within +-window of it (A). With several rising crossings, the one
+    farthest from zero (the pfdcp bench's worst lock point). ValueError without a rising crossing,
+    with fewer than 3 points in the window, or a slope that is not positive."""
+    d = np.asarray(d, dtype=float)
+    q = np.asarray(q, dtype=float)
+    if d.size < 3 or d.size != q.size or not np.all(np.isfinite(d)) or not np.all(np.isfinite(q)):
+        raise ValueError("pump_gain: need at least three finite (d, q) points")
+    if np.any(np.diff(d) <= 0):
+        raise ValueError("pump_gain: offsets must rise")
+    zeros = []
+    for k in range(d.size - 1):
+        if q[k] < 0.0 <= q[k + 1]:
+            zeros.append(d[k] - q[k] * (d[k + 1] - d[k]) / (q[k + 1] - q[k]))
+    if not zeros:
+        raise ValueError("pump_gain: the charge never rises through zero")
+    z = max(zeros, key=abs)
+    sel = np.abs(d - z) <= window
+    if np.count_nonzero(sel) < 3:
+        raise ValueError(f"pump_gain: fewer than 3 points within {window:.3g} s of the zero")
+    slope = float(np.polyfit(d[sel], q[sel], 1)[0])
+    if slope <= 0:
+        raise ValueError("pump_gain: the slope at the zero is not positive")
+    return float(z), slope
+
+
+def gain_at(gains, vc):
+    """Linear interpolation of {vc: gain} at vc, clamped at the ends."""
+    vs = sorted(gains)
+    if not vs:
+        raise ValueError("gain_at: no gains")
+    return float(np.interp(vc, vs, [gains[v] for v in vs]))
+
+
+# ---------------------------------------------------------------------------------------- (d), (e)
+
+AC_FMIN, AC_FMAX = 1e3, 1e8
+T_EN_BIAS = 10e-9
+PRESET_SKIP = 50e-9         # the preset fit starts this long after PRE rises
+
+
+def filter_deck(env, vc, t_pre, t_stop):
+    """One deck for (d) and (e): an op + ac of the filter with its loads on VCTRL, then a
+    transient of the bias block with the filter and its loads."""
+    vdd = env["vdd"]
+    return f"""lpf: the loop filter's impedance and the preset from pll_bias
+{spicerun.includes(env)}
+VDD vdd 0 {vdd}
+* ---- (d) pll_lpf, PRE low, VCTRL biased at vc through 1 Gohm, ac current into VCTRL
+VPRA prea 0 0
+VVPA vprea 0 {vc:.6g}
+VBIAS vcb 0 {vc:.6g}
+RBIAS vcb vca 1e9
+IAC 0 vca dc 0 ac 1
+Xlpfa vca prea vprea 0 pll_lpf
+Cwa vca 0 {C_VCTRL_WIRE}
+VUPA upa 0 0
+VUBA upba 0 {vdd}
+VDNA dna 0 0
+VDBA dnba 0 {vdd}
+Xcpa upa upba dna dnba vca vdd 0 pll_cp
+* the oscillator's gates, EN high for the ac (a PWL falls at 1 ps, so the transient has it off)
+VENA ena 0 pwl(0 {vdd} 1p {vdd} 2p 0)
+Xvcoa vca 0 0 0 0 0 ena outa vdd 0 pll_vco
+Cwoa outa 0 {C_OUT_WIRE}
+* ---- (e) pll_bias with EN rising, pll_lpf with its loads on VPRE, pll_outbuf on VBN
+VENB enb 0 pwl(0 0 {T_EN_BIAS:.6e} 0 {T_EN_BIAS + EDGE:.6e} {vdd})
+VPRB preb 0 pwl(0 0 {t_pre:.6e} 0 {t_pre + EDGE:.6e} {vdd})
+Xbias enb vpreb vbnb vdd 0 pll_bias
+Xlpfb vcb2 preb vpreb 0 pll_lpf
+Cwb vcb2 0 {C_VCTRL_WIRE}
+VUPB upb2 0 0
+VUBB upbb2 0 {vdd}
+VDNB dnb2 0 0
+VDBB dnbb2 0 {vdd}
+Xcpb upb2 upbb2 dnb2 dnbb2 vcb2 vdd 0 pll_cp
+VINB inbs 0 0
+RINB inbs inb 1k
+Xbufb inb enb vbnb outpb outnb vdd 0 pll_outbuf
+Cspb outpb 0 {C_SER}
+Csnb outnb 0 {C_SER}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+op
+ac dec 10 {AC_FMIN:g} {AC_FMAX:g}
+let zr = real(v(vca))
+let zi = imag(v(vca))
+wrdata lpf_ac.txt zr zi
+tran 1n {t_stop:.6e} 0 4n
+wrdata lpf_tran.txt v(vpreb) v(vcb2) v(xlpfb.nz)
+quit
+.endc
+.end
+"""
+
+
+def fit_filter(f, z):
+    """(R, C1, C2, worst relative error) of Z(f) = 1 / (j w C2 + j w C1 / (1 + j w R C1)),
+    least squares on log Z. ValueError on fewer than 8 points, non-finite values, a fit that does
+    not converge, or a worst error above 5 %."""
+    from scipy.optimize import least_squares
+    f = np.asarray(f, dtype=float)
+    z = np.asarray(z, dtype=complex)
+    if f.size < 8 or f.size != z.size or not np.all(np.isfinite(f)) or not np.all(np.isfinite(z)):
+        raise ValueError("fit_filter: need at least 8 finite points")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise ValueError("fit_filter: frequencies must be positive and rise")
+    w = 2 * math.pi * f
+    y = 1 / z
+    c_tot = y[0].imag / w[0]
+    c2 = y[-1].imag / w[-1]
+    if not (c_tot > 0 and c2 > 0 and c_tot > c2):
+        raise ValueError("fit_filter: the impedance is not that of a filter with C1 and C2")
+    c1 = c_tot - c2
+    mid = f.size // 2
+    r0 = abs((1 / (y[mid] - 1j * w[mid] * c2)).real)
+    r0 = r0 if r0 > 0 else 1e4
+
+    def model(p):
+        r, a, b = np.exp(p)
+        return 1 / (1j * w * b + 1j * w * a / (1 + 1j * w * r * a))
+
+    def resid(p):
+        e = np.log(model(p) / z)
+        return np.concatenate([e.real, e.imag])
+
+    sol = least_squares(resid, np.log([r0, c1, c2]), xtol=1e-12, ftol=1e-12)
+    if not sol.success:
+        raise ValueError(f"fit_filter: {sol.message}")
+    r, a, b = np.exp(sol.x)
+    worst = float(np.max(np.abs(model(sol.x) / z - 1)))
+    if worst > 0.05:
+        raise ValueError(f"fit_filter: worst error {worst:.3g} of the fitted R, C1, C2")
+    return float(r), float(a), float(b), worst
+
+
+def rc_response(t, v0, v1_0, vs, r_pre, r, c1, c2):
+    """VCTRL(t) of the filter (C2 at VCTRL, R to NZ, C1 at NZ) charged from an ideal vs through
+    r_pre, from VCTRL = v0 and NZ = v1_0 at t = 0."""
+    a = np.array([[-(1 / r_pre + 1 / r) / c2, 1 / (r * c2)], [1 / (r * c1), -1 / (r * c1)]])
+    lam, vec = np.linalg.eig(a)
+    x0 = np.array([v0 - vs, v1_0 - vs])
+    coef = np.linalg.solve(vec, x0)
+    t = np.asarray(t, dtype=float)
+    x = (vec[0, :][None, :] * coef[None, :] * np.exp(np.outer(t, lam))).sum(axis=1)
+    return vs + x.real
+
+
+def fit_preset(t, vctrl, nz, vs, r, c1, c2):
+    """r_pre (ohm) that best fits VCTRL(t) (t from PRE's rise) with rc_response from the
+    measured start; ValueError if the fit leaves more than 5 % of the swing or hits its bounds."""
+    from scipy.optimize import minimize_scalar
+    t = np.asarray(t, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if t.size < 10 or t.size != vctrl.size or not np.all(np.isfinite(vctrl)):
+        raise ValueError("fit_preset: need at least 10 finite points")
+    swing = abs(vs - vctrl[0])
+    if swing < 0.05:
+        raise ValueError("fit_preset: VCTRL starts too near vpre to fit")
+
+    def cost(lg):
+        return float(np.mean((rc_response(t, vctrl[0], nz, vs, math.exp(lg), r, c1, c2) - vctrl) ** 2))
+
+    lo, hi = math.log(1e2), math.log(1e8)
+    sol = minimize_scalar(cost, bounds=(lo, hi), method="bounded", options={"xatol": 1e-6})
+    if not sol.success or min(sol.x - lo, hi - sol.x) < 0.01:
+        raise ValueError("fit_preset: no r_pre inside 100 ohm .. 100 Mohm fits")
+    if math.sqrt(sol.fun) > 0.05 * swing:
+        raise ValueError(f"fit_preset: rms misfit {math.sqrt(sol.fun):.3g} V of a {swing:.3g} V swing")
+    return float(math.exp(sol.x))
+
+
+def rise_tau(t, v, t_start):
+    """(final, tau): the final value (last point) and the time from t_start to 1 - 1/e of the
+    rise from v(t_start) to it. ValueError if v does not rise, or was not settled at the end
+    (the last tenth of the record moves by more than 0.2 % of the rise)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 4 or t.size != v.size:
+        raise ValueError("rise_tau: too few points")
+    v0 = float(np.interp(t_start, t, v))
+    final = float(v[-1])
+    if not final - v0 > 0:
+        raise ValueError("rise_tau: the voltage does not rise")
+    tail = t >= t[-1] - (t[-1] - t_start) / 10
+    if np.ptp(v[tail]) > 2e-3 * (final - v0):
+        raise ValueError("rise_tau: not settled at the end of the record")
+    level = v0 + (1 - math.exp(-1)) * (final - v0)
+    x = pllmeas.crossings(t, v, level, "rise")
+    x = x[x >= t_start]
+    if x.size == 0:
+        raise ValueError("rise_tau: never reaches 1 - 1/e of its rise")
+    return final, float(x[0] - t_start)
+
+
+def filter_and_preset(env, name, vc=0.9, t_pre=1.5e-6, t_after=7e-6):
+    """Measure (d) and (e). Returns dict lpf_r, lpf_c1, lpf_c2, fit_err, vpre, tau_vpre, r_pre."""
+    spicerun.run(env, name, filter_deck(env, vc, t_pre, t_pre + t_after))
+    names, ac = read_columns(env["dir"] / "lpf_ac.txt", "frequency")
+    if names != ["frequency", "zr", "zi"]:
+        raise BenchError(f"lpf: unexpected columns {names}")
+    r, c1, c2, err = fit_filter(ac[:, 0], ac[:, 1] + 1j * ac[:, 2])
+    w = pllmeas.read_wrdata(env["dir"] / "lpf_tran.txt", ["v(vpreb)", "v(vcb2)", "v(xlpfb.nz)"])
+    t = w["time"]
+    before = t <= t_pre
+    vpre, tau = rise_tau(t[before], w["v(vpreb)"][before], T_EN_BIAS + EDGE / 2)
+    # PRE's rise first shares pll_bias's own capacitor with C2 (a few ns); the fit starts after
+    # that, from the measured VCTRL and NZ
+    after = t >= t_pre + PRESET_SKIP
+    t1 = t[after] - t[after][0]
+    vend = float(w["v(vpreb)"][-1])
+    if abs(vend - vpre) > 0.01 * vpre:
+        raise ValueError(f"preset: VPRE ends at {vend:.4f} V, not near its unloaded {vpre:.4f} V")
+    r_pre = fit_preset(t1, w["v(vcb2)"][after], float(w["v(xlpfb.nz)"][after][0]), vpre, r, c1, c2)
+    return {"lpf_r": r, "lpf_c1": c1, "lpf_c2": c2, "fit_err": err, "vpre": vpre,
+            "tau_vpre": tau, "r_pre": r_pre}
+
+
+# ---------------------------------------------------------------------------------------- parameter file
+
+SCALAR_KEYS = ("fref", "vdd", "lpf_r", "lpf_c1", "lpf_c2", "vpre", "r_pre", "tau_vpre",
+               "vco_start", "div_delay")
+
+
+def write_params(path, comments, scalars, vco, cp):
+    """Write the model parameter file. scalars: every key of SCALAR_KEYS; vco: {band: (vc, f)}
+    with vc rising; cp: {vc: (d, q)} with d rising. Raises ValueError on a missing or extra key,
+    a non-finite number, a band outside 0..31 or points that do not rise."""
+    missing = [k for k in SCALAR_KEYS if k not in scalars]
+    extra = [k for k in scalars if k not in SCALAR_KEYS]
+    if missing or extra:
+        raise ValueError(f"write_params: missing {missing}, unknown {extra}")
+    if not vco or not cp:
+        raise ValueError("write_params: no vco_f or no cp_q records")
+    lines = [f"# {c}" for c in comments]
+    for k in SCALAR_KEYS:
+        lines.append(f"{k} {_finite(scalars[k], k):.9g}")
+    for band in sorted(vco):
+        band_bits(band)
+        v, f = (np.asarray(x, dtype=float) for x in vco[band])
+        if v.size < 1 or v.size != f.size or np.any(np.diff(v) <= 0) or not np.all(np.isfinite(f)):
+            raise ValueError(f"write_params: band {band}: bad tuning points")
+        lines.append(f"vco_f {band} {v.size} " + " ".join(f"{a:.6g} {b:.9g}" for a, b in zip(v, f)))
+    for vc in sorted(cp):
+        d, q = (np.asarray(x, dtype=float) for x in cp[vc])
+        if d.size < 2 or d.size != q.size or np.any(np.diff(d) <= 0) or not np.all(np.isfinite(q)):
+            raise ValueError(f"write_params: cp_q at {vc}: bad points")
+        lines.append(f"cp_q {_finite(vc, 'vc'):.6g} {d.size} " +
+                     " ".join(f"{a:.6g} {b:.6g}" for a, b in zip(d, q)))
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(text):
+    """Parse a parameter file's text (Interface 1): (scalars, vco, cp) as write_params takes them.
+    ValueError on an unknown key, a missing or repeated scalar, a record of the wrong length or a
+    garbled number."""
+    scalars, vco, cp = {}, {}, {}
+    for no, line in enumerate(text.splitlines(), 1):
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        w = s.split()
+        key = w[0]
+        try:
+            if key in SCALAR_KEYS:
+                if len(w) != 2:
+                    raise ValueError("one value expected")
+                if key in scalars:
+                    raise ValueError("repeated")
+                scalars[key] = _finite(w[1], key)
+            elif key in ("vco_f", "cp_q"):
+                head = int(w[1]) if key == "vco_f" else _finite(w[1], "vc")
+                k = int(w[2])
+                nums = [_finite(x, key) for x in w[3:]]
+                if k < 1 or len(nums) != 2 * k:
+                    raise ValueError(f"{k} pairs announced, {len(nums) / 2:g} given")
+                xs, ys = np.array(nums[0::2]), np.array(nums[1::2])
+                if np.any(np.diff(xs) <= 0):
+                    raise ValueError("abscissae do not rise")
+                table = vco if key == "vco_f" else cp
+                if head in table:
+                    raise ValueError("repeated")
+                table[head] = (xs, ys)
+            else:
+                raise ValueError("unknown key")
+        except ValueError as exc:
+            raise ValueError(f"line {no} ({key}): {exc}") from None
+    missing = [k for k in SCALAR_KEYS if k not in scalars]
+    if missing or not vco or not cp:
+        raise ValueError(f"parameter file: missing {missing or ''}{' vco_f' if not vco else ''}"
+                         f"{' cp_q' if not cp else ''}")
+    return scalars, vco, cp
+
+
+# ---------------------------------------------------------------------------------------- model runs
+
+MODEL = ROOT / "model"
+
+
+def model_sources():
+    """The model's source files in compile order (model/files.f), checked to exist."""
+    listing = MODEL / "files.f"
+    if not listing.is_file():
+        raise BenchError(f"the real-number model is missing: no {listing}")
+    files = []
+    for line in listing.read_text().splitlines():
+        s = line.split("//")[0].strip()
+        if not s or s.startswith("#"):
+            continue
+        p = pathlib.Path(s) if os.path.isabs(s) else ROOT / s
+        if not p.is_file():
+            raise BenchError(f"model/files.f names a missing file: {s}")
+        files.append(p)
+    if not files:
+        raise BenchError("model/files.f lists no file")
+    return files
+
+
+def build_model(env, tb):
+    """Compile the model with its bench tb (model/tb_step.sv or model/tb_coldstart.sv): the
+    executable's path."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on this machine")
+    bench = MODEL / f"{tb}.sv"
+    if not bench.is_file():
+        raise BenchError(f"the model's bench is missing: {bench}")
+    files = [f for f in model_sources() if f.resolve() != bench.resolve()]
+    sim = env["dir"] / f"{tb}.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(sim)] + [str(f) for f in files] + [str(bench)],
+                          cwd=ROOT, capture_output=True, text=True)
+    (env["dir"] / f"{tb}.build.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed on {tb}: {(done.stdout + done.stderr).strip()[-400:]}")
+    return sim
+
+
+def run_model(env, sim, name, params, plusargs):
+    """Run a compiled model: vvp -n SIM +params=FILE +out=FILE +k=v...; returns the +out file's
+    text. Fails on a non-zero exit, a MODEL_ERROR line, no MODEL_DONE or no out file."""
+    out = env["dir"] / f"{name}.out"
+    if out.exists():
+        out.unlink()
+    args = ["vvp", "-n", str(sim), f"+params={params}", f"+out={out}"]
+    args += [f"+{k}={v}" for k, v in plusargs.items()]
+    done = subprocess.run(args, cwd=env["dir"], capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (env["dir"] / f"{name}.log").write_text(" ".join(args) + "\n" + text)
+    check_model_output(text, done.returncode, name)
+    if not out.is_file():
+        raise BenchError(f"model run {name} wrote no {out.name}")
+    return out.read_text()
+
+
+def check_model_output(text, returncode, name="model"):
+    """Raise BenchError unless a model run exited 0, printed MODEL_DONE and no MODEL_ERROR."""
+    err = re.search(r"(?m)^.*MODEL_ERROR.*$", text)
+    if err:
+        raise BenchError(f"model run {name}: {err.group(0).strip()}")
+    if returncode != 0:
+        raise BenchError(f"model run {name} exited {returncode}: {text.strip()[-300:]}")
+    if not re.search(r"(?m)^\s*MODEL_DONE\b", text):
+        raise BenchError(f"model run {name} ended without MODEL_DONE")
+
+
+def parse_step(text):
+    """The phase-step run's lines 'k t_ref t_fb err' as arrays (k, t_ref, t_fb, err); k must count
+    up from 0 and err equal t_fb - t_ref (to 1 fs). ValueError on a garbled or empty output."""
+    rows = []
+    for line in text.splitlines():
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        w = s.split()
+        if len(w) != 4:
+            raise ValueError(f"phase-step output: {s!r}")
+        try:
+            rows.append([float(x) for x in w])
+        except ValueError:
+            raise ValueError(f"phase-step output: {s!r}") from None
+    if not rows:
+        raise ValueError("phase-step output: no lines")
+    a = np.array(rows)
+    if not np.all(np.isfinite(a)):
+        raise ValueError("phase-step output: non-finite values")
+    if not np.array_equal(a[:, 0], np.arange(len(rows))):
+        raise ValueError("phase-step output: k does not count up from 0")
+    if np.max(np.abs(a[:, 2] - a[:, 1] - a[:, 3])) > 1e-15:
+        raise ValueError("phase-step output: err is not t_fb - t_ref")
+    return a[:, 0].astype(int), a[:, 1], a[:, 2], a[:, 3]
+
+
+COLD_KEYS = ("lock_time_s", "band", "bias_wait_s", "search_s", "settle_s", "locked", "vctrl_v")
+
+
+def parse_coldstart(text):
+    """The cold-start run's 'key value' lines: a dict of floats with every key of COLD_KEYS.
+    ValueError on a missing, repeated, unknown or garbled line."""
+    out = {}
+    for line in text.splitlines():
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        w = s.split()
+        if len(w) != 2 or w[0] not in COLD_KEYS or w[0] in out:
+            raise ValueError(f"cold-start output: {s!r}")
+        out[w[0]] = _finite(w[1], w[0])
+    missing = [k for k in COLD_KEYS if k not in out]
+    if missing:
+        raise ValueError(f"cold-start output: missing {missing}")
+    return out
+
+
+def model_error_pct(err_model, err_tr, step):
+    """Largest |model - transistors| over the common edges, % of |step|; ValueError on empty or
+    unequal records shorter than 10 edges or a zero step."""
+    a = np.asarray(err_model, dtype=float)
+    b = np.asarray(err_tr, dtype=float)
+    n = min(a.size, b.size)
+    if n < 10:
+        raise ValueError(f"model_error_pct: {n} common edges, at least 10 needed")
+    step = _finite(step, "step")
+    if step == 0:
+        raise ValueError("model_error_pct: zero step")
+    return float(np.max(np.abs(a[:n] - b[:n])) / abs(step) * 100)

@@ -1,0 +1,260 @@
+"""model bench: the loop's dynamics from block measurements at the corner, the model's cold start
+and the jitter budget.
+
+Every block is measured here as transistors at this run's corner (benches/blocks.py; nothing is
+cached between runs), in six ngspice processes run one after another:
+  lpf      the filter's R, C1, C2 (ac run of pll_lpf with the VCTRL wire, the idle pump's switches
+           and the oscillator's gates) and the preset (pll_bias into pll_lpf: vpre, tau_vpre, r_pre)
+  tune_all every band at 0.3 and 1.5 V control (pll_vco with pll_div at N = 20, pll_outbuf, pll_bias,
+           the OUT wire and the serializer load), slowest band first
+  tune_coarse every band that holds some N x 50 MHz (N = 16..22) between 0.3 and 1.5 V, at 0.6,
+           0.9 and 1.2 V, each level with the divider at the N whose target lies nearest
+  tune_fine the same bands on the 0.1 V grid within 0.15 V of each lock point estimated from the
+           coarse curves (a 0.2 V grid gave Kvco up to 27 % off the 0.1 V one: scratch, tt)
+  pump     pll_pfd and pll_cp into pll_lpf: charge per cycle against offset at 0.3, 0.6, 0.9, 1.2
+           and 1.5 V control
+Lock points: every band and every N whose target the band holds between 0.3 and 1.5 V; the lock
+voltage and the oscillator gain Kvco from a local quadratic through the four grid points nearest
+the target (blocks.lock_point). The pump gain Icp at the lock voltage: the slope of the charge at
+its rising zero (blocks.pump_gain) at each table's control voltage, interpolated linearly.
+Then loopmath.crossover_pm (the linear loop with the sampling delay) gives the crossover and the
+phase margin of each lock point.
+
+The model (contract of the model parameter file and its runs): the parameter file model_params.txt
+holds every block figure above (every band's tuning points, the five pump tables); the cold-start
+run (model/tb_coldstart.sv, the real-number model around the real logic) at each N from 16 to 22
+gives the lock time. The jitter budget, budget.jitter.estimate(env, cases), gets one case per N:
+the band the logic's search picks at VPRE (blocks.search_band on the measured tuning points) with
+its lock point.
+
+Prints (model; every value of bw_mhz and pm_deg is a lock point and is judged):
+  bw_mhz, pm_deg        crossover (MHz) and phase margin (deg) of each lock point, one pair a point
+  lock_points           count of lock points;  bw_min_mhz, bw_max_mhz, pm_min_deg for the log
+  lock_time_us          cold start to lock, worst N (model around the real logic), with
+  lock_worst_n, bias_wait_us, search_us, settle_us  its split at that N
+  jitter_ps             the budget's worst N (an estimate, see the budget), jitter_worst_n
+  vpre_v, r_pre_kohm, tau_vpre_ns, lpf_r_kohm, lpf_c1_pf, lpf_c2_pf, div_delay_ps, vco_start_ns
+                        the measured block figures
+  cpu_s                 this bench's own CPU time (its ngspice and Icarus children included)
+and writes lockpoints.csv (band, n, vlock, kvco, icp, bw, pm) and model_params.txt in $SIGNOFF_DIR.
+A missing model or budget, a failed run or a measurement that can't be made exits non-zero.
+"""
+
+import os
+import resource
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+import blocks  # noqa: E402
+import loopmath  # noqa: E402
+import spicerun  # noqa: E402
+
+N_TUNE = 20                       # the divider's setting for the all-band run (as the ring bench)
+PUMP_VCS = (0.3, 0.6, 0.9, 1.2, 1.5)
+COARSE = (0.6, 0.9, 1.2)
+FINE = tuple(round(0.4 + 0.1 * k, 3) for k in range(11))
+FINE_SPAN = 0.15                  # fine points within this of each estimated lock point
+COLD_CYCLES = 1500                # reference cycles of a cold-start run (30 us)
+
+
+def cpu_seconds():
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
+def relevant(tune, targets):
+    """Bands that hold some target between their 0.3 and 1.5 V points."""
+    return [c for c, (v, f) in sorted(tune.items()) if any(f[0] <= t <= f[-1] for _, t in targets)]
+
+
+def nearest_n(targets, f):
+    return min(targets, key=lambda nt: abs(nt[1] - f))[0]
+
+
+def coarse_points(tune, targets):
+    """Pass A: 0.6, 0.9 and 1.2 V on every band that holds a target, guessed on the chord between
+    its 0.3 and 1.5 V points (the tuning curves sag below it: windows from 0.85 of the guess)."""
+    pts = []
+    for code in relevant(tune, targets):
+        v, f = tune[code]
+        for vc in COARSE:
+            guess = float(np.interp(vc, v, f))
+            pts.append({"code": code, "vc": vc, "n": nearest_n(targets, guess), "guess": guess})
+    if not pts:
+        raise ValueError("no band holds any N x 50 MHz between 0.3 and 1.5 V")
+    return pts
+
+
+def fine_points(tune, targets):
+    """Pass B: the 0.1 V grid points within FINE_SPAN of each lock point estimated from the coarse
+    curves, not measured yet; guesses interpolated on the coarse curve (within a few %)."""
+    pts = []
+    for code in relevant(tune, targets):
+        v, f = tune[code]
+        have = set(np.round(v, 3))
+        need = set()
+        for _, _, vl, _ in blocks.lock_points({code: (v, f)}, targets):
+            need |= {g for g in FINE if abs(g - vl) <= FINE_SPAN and g not in have}
+        for vc in sorted(need):
+            guess = float(np.interp(vc, v, f))
+            pts.append({"code": code, "vc": vc, "n": nearest_n(targets, guess), "guess": guess})
+    return pts
+
+
+def measure(env):
+    """Every block figure the model needs: a dict."""
+    pre = blocks.filter_and_preset(env, "lpf")
+    runs = blocks.all_bands_runs([blocks.V_LO, blocks.V_HI], N_TUNE)
+    lv1, waves1 = blocks.run_tuning(env, "tune_all", runs)
+    lv1, waves1 = lv1[len(runs[0]):], waves1[1:]          # the probe run is dropped
+    tune = blocks.curves(lv1)
+    targets = [(n, n * blocks.F_REF) for n in blocks.N_ALL]
+    lv2, waves2 = blocks.run_tuning(env, "tune_coarse", blocks.staircase_runs(coarse_points(tune, targets)))
+    tune = blocks.curves(lv1 + lv2)
+    fine = fine_points(tune, targets)
+    lv3, waves3 = ([], []) if not fine else blocks.run_tuning(
+        env, "tune_fine", blocks.staircase_runs(fine, lo=0.93, hi=1.06))
+    tune = blocks.curves(lv1 + lv2 + lv3)
+    tables, retries = blocks.pump_tables(env, "pump", PUMP_VCS)
+    gains, zeros = {}, {}
+    for vc, (d, q) in tables.items():
+        zeros[vc], gains[vc] = blocks.pump_gain(d, q)
+    return {"pre": pre, "tune": tune, "targets": targets, "tables": tables, "gains": gains,
+            "zeros": zeros, "pump_retries": retries, "levels": len(lv1) + len(lv2) + len(lv3),
+            "vco_start": blocks.vco_start(env, waves1),
+            "div_delay": blocks.div_delay(env, waves2 + waves3)}
+
+
+def write_params(env, m, path):
+    pre = m["pre"]
+    scalars = {"fref": blocks.F_REF, "vdd": env["vdd"], "lpf_r": pre["lpf_r"], "lpf_c1": pre["lpf_c1"],
+               "lpf_c2": pre["lpf_c2"], "vpre": pre["vpre"], "r_pre": pre["r_pre"],
+               "tau_vpre": pre["tau_vpre"], "vco_start": m["vco_start"], "div_delay": m["div_delay"]}
+    comments = [f"model parameters from the model bench (benches/model.py), corner {env['corner']}, "
+                f"{env['vdd']:g} V, {env['temp']:g} C, schematic",
+                "every figure measured on the transistor blocks in this run"]
+    blocks.write_params(path, comments, scalars, m["tune"], m["tables"])
+    blocks.read_params(path.read_text())                 # the file reads back (Interface 1)
+
+
+def cold_start(env, params):
+    """{n: parsed cold-start output} for N = 16..22."""
+    sim = blocks.build_model(env, "tb_coldstart")
+    out = {}
+    for n in blocks.N_ALL:
+        text = blocks.run_model(env, sim, f"cold_n{n}", params, {"n": n, "cycles": COLD_CYCLES})
+        out[n] = blocks.parse_coldstart(text)
+        if out[n]["locked"] != 1:
+            raise spicerun.BenchError(f"the model did not lock from a cold start at N = {n}")
+    return out
+
+
+def jitter_cases(env, m):
+    """One case a N: the band the logic's search picks at VPRE and its lock point."""
+    pre, tune = m["pre"], m["tune"]
+    cases = []
+    for n, target in m["targets"]:
+        code, _ = blocks.search_band(lambda c: blocks.interp_f(*tune[c], pre["vpre"]), target)
+        v, f = tune[code]
+        if not f[0] <= target <= f[-1]:
+            raise ValueError(f"N = {n}: the search's band {code} does not hold {target / 1e6:g} MHz")
+        vl, kv = blocks.lock_point(v, f, target)
+        cases.append({"n": n, "band": code, "vlock": vl, "kvco_hz_per_v": kv,
+                      "icp_a": blocks.gain_at(m["gains"], vl), "lpf_r": pre["lpf_r"],
+                      "lpf_c1": pre["lpf_c1"], "lpf_c2": pre["lpf_c2"], "fref": blocks.F_REF,
+                      "vdd": env["vdd"]})
+    return cases
+
+
+def main():
+    env = spicerun.environment()
+    t0 = cpu_seconds()
+    wall = time.time()
+    m = measure(env)
+    pre = m["pre"]
+    lps = blocks.lock_points(m["tune"], m["targets"])
+    if not lps:
+        raise ValueError("no lock point")
+    rows = []
+    for code, n, vl, kv in lps:
+        icp = blocks.gain_at(m["gains"], vl)
+        fc, pm = loopmath.crossover_pm(icp, kv, n, pre["lpf_r"], pre["lpf_c1"], pre["lpf_c2"], blocks.F_REF)
+        rows.append((code, n, vl, kv, icp, fc, pm))
+    with open(env["dir"] / "lockpoints.csv", "w") as fh:
+        fh.write("band,n,vlock_v,kvco_hz_per_v,icp_a,bw_hz,pm_deg\n")
+        for r in rows:
+            fh.write(f"{r[0]},{r[1]},{r[2]:.4f},{r[3]:.5e},{r[4]:.5e},{r[5]:.5e},{r[6]:.3f}\n")
+    for r in rows:
+        print(f"bw_mhz = {r[5] / 1e6:.4f}")
+        print(f"pm_deg = {r[6]:.3f}")
+    lo = min(rows, key=lambda r: r[5])
+    hi = max(rows, key=lambda r: r[5])
+    pmw = min(rows, key=lambda r: r[6])
+    print(f"lock_points = {len(rows)}")
+    print(f"bw_min_mhz = {lo[5] / 1e6:.4f}")
+    print(f"bw_max_mhz = {hi[5] / 1e6:.4f}")
+    print(f"pm_min_deg = {pmw[6]:.3f}")
+    for tag, r in (("lowest bandwidth", lo), ("highest bandwidth", hi), ("least phase margin", pmw)):
+        print(f"model: {tag}: band {r[0]} N {r[1]} vlock {r[2]:.3f} V Kvco {r[3] / 1e6:.1f} MHz/V "
+              f"Icp {r[4] * 1e6:.2f} uA bw {r[5] / 1e6:.3f} MHz pm {r[6]:.2f} deg", file=sys.stderr)
+    print(f"vpre_v = {pre['vpre']:.4f}")
+    print(f"r_pre_kohm = {pre['r_pre'] / 1e3:.2f}")
+    print(f"tau_vpre_ns = {pre['tau_vpre'] * 1e9:.2f}")
+    print(f"lpf_r_kohm = {pre['lpf_r'] / 1e3:.3f}")
+    print(f"lpf_c1_pf = {pre['lpf_c1'] * 1e12:.4f}")
+    print(f"lpf_c2_pf = {pre['lpf_c2'] * 1e12:.4f}")
+    print(f"div_delay_ps = {m['div_delay'] * 1e12:.1f}")
+    print(f"vco_start_ns = {m['vco_start'] * 1e9:.3f}")
+    for vc in sorted(m["gains"]):
+        print(f"model: pump at {vc:g} V: zero {m['zeros'][vc] * 1e12:.1f} ps, gain "
+              f"{m['gains'][vc] * 1e6:.2f} uA", file=sys.stderr)
+    print(f"model: blocks measured in {cpu_seconds() - t0:.0f} s CPU", file=sys.stderr)
+
+    failures = []
+    params = env["dir"] / "model_params.txt"
+    write_params(env, m, params)
+    try:
+        cold = cold_start(env, params)
+        worst = max(cold, key=lambda n: cold[n]["lock_time_s"])
+        w = cold[worst]
+        print(f"lock_time_us = {w['lock_time_s'] * 1e6:.3f}")
+        print(f"lock_worst_n = {worst}")
+        print(f"bias_wait_us = {w['bias_wait_s'] * 1e6:.3f}")
+        print(f"search_us = {w['search_s'] * 1e6:.3f}")
+        print(f"settle_us = {w['settle_s'] * 1e6:.3f}")
+        for n in sorted(cold):
+            print(f"model: cold start N {n}: {cold[n]['lock_time_s'] * 1e6:.3f} us, band "
+                  f"{cold[n]['band']:g}", file=sys.stderr)
+    except (spicerun.BenchError, ValueError) as error:
+        failures.append(f"cold start: {error}")
+    try:
+        from budget import jitter
+        result = jitter.estimate(env, jitter_cases(env, m))
+        js = float(result["jitter_ps"])
+        if not np.isfinite(js) or js <= 0:
+            raise ValueError(f"the budget returned {result['jitter_ps']!r}")
+        print(f"jitter_ps = {js:.3f}")
+        print(f"jitter_worst_n = {int(result['worst_n'])}")
+        for n, ps in sorted(result["per_n"].items()):
+            print(f"model: jitter N {n}: {float(ps):.3f} ps", file=sys.stderr)
+    except ImportError as error:
+        failures.append(f"jitter budget missing: {error}")
+    except (spicerun.BenchError, ValueError, KeyError, TypeError) as error:
+        failures.append(f"jitter budget: {error}")
+    print(f"cpu_s = {cpu_seconds() - t0:.1f}")
+    print(f"model: wall {time.time() - wall:.0f} s", file=sys.stderr)
+    if failures:
+        raise spicerun.BenchError("; ".join(failures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.BenchError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,336 @@
+"""Tests of benches/blocks.py: the parsing, fitting and search code of the block measurements.
+
+Known answers tight enough to catch a factor of 2 or a swapped sign, worst picks in both orders,
+and garbled or missing input that must raise.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+
+import blocks  # noqa: E402
+import spicerun  # noqa: E402
+
+
+# ------------------------------------------------------------------ codes
+
+def test_bits():
+    assert blocks.p_bits(16) == (0, 0, 0, 0)
+    assert blocks.p_bits(22) == (0, 1, 1, 0)
+    assert blocks.p_bits(31) == (1, 1, 1, 1)
+    assert blocks.band_bits(0) == (0, 0, 0, 0, 0)
+    assert blocks.band_bits(19) == (1, 0, 0, 1, 1)
+    for bad in (15, 32, 20.0, True, "20"):
+        with pytest.raises(ValueError):
+            blocks.p_bits(bad)
+    for bad in (-1, 32, 3.0):
+        with pytest.raises(ValueError):
+            blocks.band_bits(bad)
+
+
+# ------------------------------------------------------------------ waveforms
+
+def sine(f, t_end, per_cycle=60, phase=0.3):
+    t = np.arange(0, t_end, 1 / (f * per_cycle))
+    return t, 0.9 + 0.9 * np.sin(2 * math.pi * f * t + phase)
+
+
+def test_level_frequency_known_and_window():
+    t, v = sine(1e9, 20e-9)
+    assert blocks.level_frequency(t, v, 0.9, 2e-9, 10e-9) == pytest.approx(1e9, rel=1e-4)
+    t2, v2 = sine(0.5e9, 20e-9)
+    assert blocks.level_frequency(t2, v2, 0.9, 2e-9, 18e-9) == pytest.approx(0.5e9, rel=1e-4)
+    with pytest.raises(ValueError):           # 3 periods of 2 ns do not fit in 4 ns
+        blocks.level_frequency(t2, v2, 0.9, 2e-9, 6e-9)
+
+
+def square_edges(period, cycles, start=0.37e-9):
+    t = np.linspace(0, cycles * period, cycles * 200 + 1)
+    x = ((t - start) / period) % 1.0
+    return t, np.where(x < 0.5, 1.8, 0.0)
+
+
+def test_divider_delays_known_answer():
+    period, n, delay = 1e-9, 20, 170e-12
+    t, out = square_edges(period, 100)
+    rises = 0.37e-9 + period * np.arange(100)
+    fb = np.zeros_like(t)
+    for k in range(2, 100, n):                 # FB high for 10 periods from each N-th edge + delay
+        fb[(t >= rises[k] + delay) & (t < rises[k] + delay + 10 * period)] = 1.8
+    d = blocks.divider_delays(t, out, fb, 0.9)
+    assert len(d) == 5
+    assert np.allclose(d, delay, atol=1e-12)   # 170 ps, not 340 or 830
+
+
+def test_divider_delay_outside_period_raises():
+    t, out = square_edges(1e-9, 40)
+    fb = np.zeros_like(t)
+    fb[t > 10.37e-9 - 1e-15] = 1.8             # FB on the oscillator edge itself: delay 0
+    with pytest.raises(ValueError):
+        blocks.divider_delays(t, out, fb, 0.9)
+
+
+# ------------------------------------------------------------------ tuning curves and lock points
+
+def quad_band(v, f0=800e6, a=200e6, b=100e6):
+    return f0 + a * (v - 0.3) + b * (v - 0.3) ** 2
+
+
+def test_lock_point_known_answer():
+    v = np.round(np.arange(0.3, 1.5001, 0.1), 3)
+    f = quad_band(v)
+    target = 1000e6
+    # f0 + a x + b x^2 = target, x = v - 0.3
+    x = (-200e6 + math.sqrt(200e6 ** 2 + 4 * 100e6 * (target - 800e6))) / (2 * 100e6)
+    vl, kv = blocks.lock_point(v, f, target)
+    assert vl == pytest.approx(0.3 + x, abs=1e-9)
+    assert kv == pytest.approx(200e6 + 2 * 100e6 * x, rel=1e-6)
+    vl2, kv2 = blocks.lock_point(v, 2 * f, 2 * target)     # twice the frequency: twice the gain
+    assert vl2 == pytest.approx(vl, abs=1e-9) and kv2 == pytest.approx(2 * kv, rel=1e-6)
+
+
+def test_lock_point_refuses_outside_falling_and_garbled():
+    v = np.array([0.3, 0.6, 0.9, 1.2, 1.5])
+    f = quad_band(v)
+    with pytest.raises(ValueError):
+        blocks.lock_point(v, f, 700e6)
+    with pytest.raises(ValueError):
+        blocks.lock_point(v, f, 2e9)
+    with pytest.raises(ValueError):            # a falling band: the target is "outside" its order
+        blocks.lock_point(v, f[::-1], 1000e6)
+    with pytest.raises(ValueError):
+        blocks.lock_point(v[::-1], f, 1000e6)
+    with pytest.raises(ValueError):
+        blocks.lock_point(v, np.array([8e8, np.nan, 9e8, 1e9, 1.1e9]), 1e9)
+
+
+def test_lock_points_select_covered_targets():
+    v = np.array([0.3, 0.9, 1.5])
+    tune = {3: (v, np.array([900e6, 1000e6, 1120e6])), 4: (v, np.array([760e6, 820e6, 905e6]))}
+    targets = [(n, n * 50e6) for n in range(16, 23)]
+    got = {(c, n) for c, n, _, _ in blocks.lock_points(tune, targets)}
+    assert got == {(3, 18), (3, 19), (3, 20), (3, 21), (3, 22), (4, 16), (4, 17), (4, 18)}
+    with pytest.raises(ValueError):            # points that don't span 0.3..1.5 V
+        blocks.lock_points({1: (np.array([0.3, 0.9]), np.array([8e8, 9e8]))}, targets)
+
+
+def test_curves_merge_and_conflict():
+    lv = [{"code": 2, "vc": 0.9, "f": 1.0e9}, {"code": 2, "vc": 0.3, "f": 0.8e9},
+          {"code": 2, "vc": 0.9, "f": 1.001e9}]
+    c = blocks.curves(lv)
+    assert list(c[2][0]) == [0.3, 0.9]
+    assert c[2][1][1] == pytest.approx(1.0005e9)
+    with pytest.raises(ValueError):
+        blocks.curves(lv + [{"code": 2, "vc": 0.9, "f": 1.01e9}])
+
+
+def test_staircase_runs_group_by_frequency():
+    pts = [{"code": c, "vc": 0.5, "n": 20, "guess": g}
+           for c, g in ((1, 1.0e9), (2, 0.8e9), (3, 1.05e9), (4, 0.82e9), (5, 1.5e9))]
+    runs = blocks.staircase_runs(pts, spread=1.15)
+    codes = [[lev["code"] for lev in r] for r in runs]
+    assert codes == [[2, 4], [1, 3], [5]]
+    assert float(runs[0][0]["lo"]) == pytest.approx(0.85 * 0.8e9)
+
+
+# ------------------------------------------------------------------ search
+
+def test_search_band_slowest_at_or_above_target():
+    f = lambda c: 2.0e9 - 40e6 * c             # a faster band has a lower code
+    code, trials = blocks.search_band(f, 1.0e9)
+    assert code == 25                          # 2e9 - 25 * 40e6 = 1.0e9 >= 1.0e9 is kept
+    assert [t[0] for t in trials] == [16, 24, 28, 26, 25]
+    assert [t[2] for t in trials] == [True, True, False, False, True]
+    code2, _ = blocks.search_band(f, 1.02e9)
+    assert code2 == 24
+    assert blocks.search_band(lambda c: 1e8, 1e9)[0] == 0      # nothing fast enough: band 0
+    assert blocks.search_band(lambda c: 5e9, 1e9)[0] == 31
+    with pytest.raises(ValueError):
+        blocks.search_band(lambda c: float("nan"), 1e9)
+
+
+# ------------------------------------------------------------------ pump
+
+def test_pump_order_alternates():
+    assert blocks.pump_order([-2e-11, -1e-11, 0.0, 1e-11, 2e-11]) == [0.0, 1e-11, -1e-11, 2e-11, -2e-11]
+    assert len(blocks.pump_order()) == len(blocks.OFFSETS) == 23
+    with pytest.raises(ValueError):
+        blocks.pump_order([0.0, 1e-11])
+
+
+def test_pump_gain_known_answer_and_sign():
+    d = np.array(blocks.OFFSETS)
+    icp, d0 = 30e-6, 20e-12
+    q = icp * (d - d0)
+    z, g = blocks.pump_gain(d, q)
+    assert z == pytest.approx(d0, abs=1e-15)
+    assert g == pytest.approx(icp, rel=1e-9)
+    assert blocks.pump_gain(d, 2 * q)[1] == pytest.approx(2 * icp, rel=1e-9)
+    with pytest.raises(ValueError):            # a charge falling with the offset: no loop
+        blocks.pump_gain(d, -q)
+    sat = 90e-15 * np.tanh(icp * (d - d0) / 90e-15)
+    assert blocks.pump_gain(d, sat)[1] == pytest.approx(icp, rel=0.02)
+
+
+def test_pump_gain_picks_farthest_rising_zero_in_both_orders():
+    d = np.array([-40, -30, -20, -10, 0, 10, 20, 30, 40]) * 1e-12
+    q = np.array([-3, -2, 1, 0.5, -0.5, 1, 2, 3, 4]) * 1e-15      # rising at -23.3 and +3.3 ps
+    z, _ = blocks.pump_gain(d, q, window=40e-12)
+    assert z == pytest.approx(-30e-12 + 2 / 3 * 10e-12, abs=1e-15)
+    q2 = np.array([-4, -3, -2, -1, 0.5, -0.5, 1, 2, 3]) * 1e-15    # rising at -3.3 and +13.3 ps
+    z2, _ = blocks.pump_gain(d, q2, window=40e-12)
+    assert z2 == pytest.approx(10e-12 + 0.5 / 1.5 * 10e-12, abs=1e-15)
+
+
+def test_gain_at_interpolates_and_clamps():
+    g = {0.3: 30e-6, 0.9: 40e-6, 1.5: 34e-6}
+    assert blocks.gain_at(g, 0.6) == pytest.approx(35e-6)
+    assert blocks.gain_at(g, 0.1) == pytest.approx(30e-6)
+    assert blocks.gain_at(g, 1.8) == pytest.approx(34e-6)
+    with pytest.raises(ValueError):
+        blocks.gain_at({}, 0.5)
+
+
+# ------------------------------------------------------------------ filter and preset
+
+def filt_z(f, r, c1, c2):
+    w = 2 * math.pi * np.asarray(f)
+    return 1 / (1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r * c1))
+
+
+def test_fit_filter_known_answer():
+    f = np.logspace(3, 8, 51)
+    r, c1, c2, err = blocks.fit_filter(f, filt_z(f, 26.7e3, 11.8e-12, 1.02e-12))
+    assert r == pytest.approx(26.7e3, rel=1e-4)
+    assert c1 == pytest.approx(11.8e-12, rel=1e-4)
+    assert c2 == pytest.approx(1.02e-12, rel=1e-4)
+    assert err < 1e-4
+    r2, c12, _, _ = blocks.fit_filter(f, filt_z(f, 26.7e3, 23.6e-12, 1.02e-12))
+    assert c12 == pytest.approx(23.6e-12, rel=1e-4)
+
+
+def test_fit_filter_garbled_raises():
+    f = np.logspace(3, 8, 51)
+    z = filt_z(f, 26.7e3, 11.8e-12, 1.02e-12)
+    z[5] = np.nan
+    with pytest.raises(ValueError):
+        blocks.fit_filter(f, z)
+    with pytest.raises(ValueError):
+        blocks.fit_filter(f[:5], z[:5])
+    with pytest.raises(ValueError):            # an inductor is not this filter
+        blocks.fit_filter(f, 1j * 2 * math.pi * f * 1e-9)
+
+
+def test_preset_fit_known_answer():
+    r, c1, c2 = 26.7e3, 11.8e-12, 1.0e-12
+    t = np.linspace(0, 6e-6, 400)
+    v = blocks.rc_response(t, 0.4, 0.05, 0.889, 85e3, r, c1, c2)
+    assert v[0] == pytest.approx(0.4)
+    assert v[-1] == pytest.approx(0.889, abs=0.01)
+    assert blocks.fit_preset(t, v, 0.05, 0.889, r, c1, c2) == pytest.approx(85e3, rel=1e-3)
+    v2 = blocks.rc_response(t, 0.4, 0.05, 0.889, 170e3, r, c1, c2)
+    assert blocks.fit_preset(t, v2, 0.05, 0.889, r, c1, c2) == pytest.approx(170e3, rel=1e-3)
+    with pytest.raises(ValueError):
+        blocks.fit_preset(t, np.full_like(t, 0.889), 0.889, 0.889, r, c1, c2)
+
+
+def test_rise_tau_known_answer():
+    t = np.linspace(0, 2e-6, 4001)
+    ten = 10e-9
+    v = np.where(t < ten, 0.0, 0.889 * (1 - np.exp(-(t - ten) / 73e-9)))
+    final, tau = blocks.rise_tau(t, v, ten)
+    assert final == pytest.approx(0.889, rel=1e-6)
+    assert tau == pytest.approx(73e-9, rel=1e-3)
+    with pytest.raises(ValueError):            # falling
+        blocks.rise_tau(t, 0.889 - v, ten)
+    with pytest.raises(ValueError):            # not settled: tau 1 us in a 2 us record
+        blocks.rise_tau(t, np.where(t < ten, 0.0, 0.889 * (1 - np.exp(-(t - ten) / 1e-6))), ten)
+
+
+# ------------------------------------------------------------------ parameter file
+
+def params_ok(tmp_path):
+    scal = {"fref": 5e7, "vdd": 1.8, "lpf_r": 26700, "lpf_c1": 1.179e-11, "lpf_c2": 1e-12,
+            "vpre": 0.889, "r_pre": 8e4, "tau_vpre": 7e-8, "vco_start": 3e-10, "div_delay": 1.7e-10}
+    vco = {5: ([0.3, 0.9, 1.5], [1.1e9, 1.3e9, 1.6e9]), 31: ([0.3, 1.5], [5e8, 7e8])}
+    cp = {0.9: ([-1e-9, 0.0, 1e-9], [-4e-14, 1e-15, 3e-14])}
+    path = tmp_path / "p.txt"
+    blocks.write_params(path, ["test"], scal, vco, cp)
+    return path, scal
+
+
+def test_params_round_trip(tmp_path):
+    path, scal = params_ok(tmp_path)
+    text = path.read_text()
+    assert text.startswith("# test\n")
+    s, vco, cp = blocks.read_params(text)
+    assert s == pytest.approx(scal)
+    assert list(vco) == [5, 31] and vco[5][1][2] == pytest.approx(1.6e9)
+    assert cp[0.9][1][0] == pytest.approx(-4e-14)
+
+
+def test_params_bad_input(tmp_path):
+    path, scal = params_ok(tmp_path)
+    text = path.read_text()
+    for bad in (text + "bogus 1\n",                          # unknown key
+                text.replace("vpre 0.889\n", ""),             # missing key
+                text + "vpre 0.9\n",                          # repeated key
+                text.replace("r_pre 80000", "r_pre 8e4x"),    # garbled number
+                text.replace("vco_f 31 2", "vco_f 31 3"),     # wrong count
+                text.replace("cp_q 0.9 3 -1e-09", "cp_q 0.9 3 2e-09")):   # not rising
+        with pytest.raises(ValueError):
+            blocks.read_params(bad)
+    with pytest.raises(ValueError):
+        blocks.write_params(tmp_path / "q.txt", [], {k: v for k, v in scal.items() if k != "vdd"},
+                            {1: ([0.3], [1e9])}, {0.9: ([0, 1e-9], [0, 1e-15])})
+    with pytest.raises(ValueError):
+        blocks.write_params(tmp_path / "q.txt", [], scal, {40: ([0.3], [1e9])},
+                            {0.9: ([0, 1e-9], [0, 1e-15])})
+
+
+# ------------------------------------------------------------------ model outputs
+
+def test_parse_step():
+    text = "# header\n0 1e-9 3e-9 2e-9\n1 2.1e-8 2.25e-8 1.5e-9\n"
+    k, tr, tf, e = blocks.parse_step(text)
+    assert list(k) == [0, 1] and e[1] == pytest.approx(1.5e-9)
+    for bad in ("", "0 1e-9 3e-9\n", "0 1e-9 3e-9 2e-9\n2 2e-8 2e-8 0\n",
+                "0 1e-9 3e-9 -2e-9\n", "0 1e-9 x 2e-9\n"):
+        with pytest.raises(ValueError):
+            blocks.parse_step(bad)
+
+
+def test_parse_coldstart():
+    good = ("lock_time_s 1.2e-5\nband 14\nbias_wait_s 1e-6\nsearch_s 6e-6\nsettle_s 5e-6\n"
+            "locked 1\nvctrl_v 0.85\n")
+    d = blocks.parse_coldstart(good)
+    assert d["lock_time_s"] == pytest.approx(1.2e-5) and d["band"] == 14
+    for bad in (good.replace("band 14\n", ""), good + "band 3\n", good.replace("0.85", "abc"),
+                good + "extra 1\n"):
+        with pytest.raises(ValueError):
+            blocks.parse_coldstart(bad)
+
+
+def test_check_model_output():
+    blocks.check_model_output("x\nMODEL_DONE\n", 0)
+    for text, rc in (("x\n", 0), ("MODEL_DONE\n", 1), ("MODEL_ERROR vco band 40\nMODEL_DONE\n", 0)):
+        with pytest.raises(spicerun.BenchError):
+            blocks.check_model_output(text, rc)
+
+
+def test_model_error_pct_both_orders():
+    tr = np.linspace(2e-9, 0, 50)
+    mo = tr.copy()
+    mo[10] += 0.2e-9
+    assert blocks.model_error_pct(mo, tr, 2e-9) == pytest.approx(10.0)
+    assert blocks.model_error_pct(tr, mo, 2e-9) == pytest.approx(10.0)
+    assert blocks.model_error_pct(mo, tr, -2e-9) == pytest.approx(10.0)
+    with pytest.raises(ValueError):
+        blocks.model_error_pct(mo[:5], tr[:5], 2e-9)
+    with pytest.raises(ValueError):
+        blocks.model_error_pct(mo, tr, 0.0)
