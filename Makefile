@@ -2,13 +2,18 @@
 #   make loop    the main job: the whole transistor loop at the typical corner, printing its figures
 #   make test    the tests: unit tests of the measurement code, then the whole sign-off, then the
 #                list of open items
+#   make model   the model bench at the typical corner: every lock point's bandwidth and phase
+#                margin, the cold-start lock time and the jitter budget
+#   make loop-sweep  the loop bench at every N from 16 to 22 at tt, ss, ff, ss at -40 C and ff at
+#                85 C, and the ring bench at those two extra points; writes docs/loop-sweep.md
+#                (a long run: JOBS=8 by default)
 # Both install what they need first (make setup).
 
 CONFIG   := signoff/metxpll.toml
 PYTHON   ?= python3
 STAMP    := build/.setup
 
-.PHONY: setup loop ring pfdcp standins unit signoff pending test table plots clean
+.PHONY: setup loop ring pfdcp model loop-sweep standins unit signoff pending test table plots clean
 
 setup: $(STAMP)
 $(STAMP): scripts/setup.sh
@@ -22,6 +27,31 @@ ring: setup
 	signoff sim $(CONFIG) ring --corner tt
 pfdcp: setup
 	signoff sim $(CONFIG) pfdcp --corner tt --at vc=0.9
+model: setup
+	signoff sim $(CONFIG) model --corner tt
+
+# The loop bench at every N, at the three corners and at the other end of the temperature range
+# for ss and ff, and the ring bench there; every run lands in build/sweep/, and the report lists
+# each result, failures too. One point: make loop-sweep SWEEP_POINTS="ss:-40" SWEEP_N=16
+JOBS         ?= 8
+SWEEP_N      ?= 16,17,18,19,20,21,22
+SWEEP_POINTS ?= tt: ss: ff: ss:-40 ff:85
+SWEEP_OUT    := build/sweep
+loop-sweep: setup
+	mkdir -p $(SWEEP_OUT)
+	for point in $(SWEEP_POINTS); do \
+	  corner=$${point%%:*}; temp=$${point#*:}; \
+	  at=""; tag=$$corner; [ -n "$$temp" ] && at="--at temp=$$temp" && tag=$${corner}_t$$temp; \
+	  echo "signoff sim $(CONFIG) loop --corner $$corner $$at --at n=$(SWEEP_N) -j $(JOBS)" > $(SWEEP_OUT)/loop_$$tag.cmd; \
+	  signoff sim $(CONFIG) loop --corner $$corner $$at --at n=$(SWEEP_N) -j $(JOBS) \
+	    --out $(SWEEP_OUT)/loop_$$tag > $(SWEEP_OUT)/loop_$$tag.log 2>&1; \
+	  if [ -n "$$temp" ]; then \
+	    echo "signoff sim $(CONFIG) ring --corner $$corner $$at -j $(JOBS)" > $(SWEEP_OUT)/ring_$$tag.cmd; \
+	    signoff sim $(CONFIG) ring --corner $$corner $$at -j $(JOBS) \
+	      --out $(SWEEP_OUT)/ring_$$tag > $(SWEEP_OUT)/ring_$$tag.log 2>&1; \
+	  fi; \
+	done; true
+	$(PYTHON) scripts/loop_sweep.py $(SWEEP_OUT) docs/loop-sweep.md
 
 # The loop bench on the behavioural stand-ins of benches/standins.spice (a design aid, not a sign-off).
 standins: setup

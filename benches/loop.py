@@ -1,78 +1,108 @@
-"""loop bench: the whole metxpll loop on transistors reaches and holds lock after a phase step.
+"""loop bench: the whole metxpll loop on transistors after a reference phase step, against the model.
 
-Every analog block is its transistor cell (pll_core, from the leaf cells that the sign-off tool
-supplies); no logic acts during the run: EN is high, the divider setting P and the band code are
-tied to their preset values, and PRE is released once. The run, at one corner:
+The run, at one corner and one N: the corner's hardest N (tt 19, ss 22, ff 16), or SIGNOFF_N when
+set (`--at n=...`, the loop sweep). Every block is measured first (benches/blocks.py, as the model
+bench does; nothing is cached between runs):
+  lpf     the filter's R, C1, C2 and the preset: pll_bias's VPRE, tau_vpre and r_pre
+  search  the logic's binary band search at the measured VPRE (five transients of pll_vco with its
+          real loads: pll_div at N, pll_outbuf with pll_bias, 5 fF of wire, 40 fF on OUTP and OUTN;
+          a bit is kept while the oscillator still runs at or above N x 50 MHz), then that band at
+          0.3 to 1.5 V in 0.1 V steps; the lock voltage and Kvco are interpolated there
+  pump    pll_pfd and pll_cp into pll_lpf preset at the lock voltage: charge per cycle against
+          offset (the pump gain is the slope at its rising zero)
+Then the whole transistor loop, pll_core (every block its transistor cell; no logic acts: EN high,
+PRE low, the band and P tied), started at the lock voltage: .ic puts VCTRL and the filter's inner
+node NZ at it.
+  probe   REF silent: tells where the feedback edges fall (t_f0, t_f1: the first two after 40 ns)
+          and gives the divider's delay (oscillator edge to FB edge) in the loop
+  main    identical until t_f0 + 2 ns, where one reference edge clears the detector's pending down
+          state (the first FB edge of the run set it); the periodic 50 MHz reference then starts
+          STEP = 2 ns before t_f1 (the reference leads: a phase step of 2 ns) and runs CYCLES
+          cycles. REF comes from a source with 150 ps edges through 1 kohm; OUTP and OUTN each
+          drive 40 fF. Step limit 20 ps, rerun with 10 ps where trap's step control stalls
+          (spicerun.run_stepped).
+Then the model's phase-step run (the model parameter file from the figures above, band and N of
+this run, VCTRL and NZ read from the main run 1 ns before the periodic reference's first edge,
+the model's first FB edge where the probe puts the transistors' one, the same reference edges).
 
-1. Band preset. The band that the logic's binary search would choose: a five-step successive
-   approximation over B4..B0, each step a short transient of pll_core with PRE high (VCTRL held at
-   the preset voltage VPRE) and the reference silent, keeping a bit while the oscillator is still
-   faster than N x 50 MHz; then of that band and the next slower one, the one whose frequency at
-   VPRE lies nearer the target is the preset band.
-2. Preset run. pll_core with that code, PRE high and REF silent, until the divider gives settled
-   feedback edges; it tells when the feedback edges fall.
-3. Main run. Identical up to the release, so the feedback edges fall where the preset run saw
-   them. One extra reference edge 2 ns after a feedback edge t_f0 clears the detector's pending
-   down state; PRE falls 8 ns later; the periodic 50 MHz reference then starts 0.5 ns (STEP) before
-   the next feedback edge t_f1: the loop starts from the preset band and control voltage with
-   the reference leading by the phase step, and runs a fixed count of reference cycles.
-   REF comes from a source with 150 ps edges through 1 kohm; OUTP and OUTN each drive 40 fF.
-
-Prints (loop run, transistors):
+Prints (loop run, transistors; the model's figure says so):
   locked          1 when over the last 50 reference cycles the reference-to-feedback phase error
                   stays within a 20 ps band (max - min), else 0
   lock_spread_ps  that max - min
   phase_error_ps  mean phase error over those cycles (positive: feedback lags)
-  settle_us       time from the start of the periodic reference to the last cycle whose error
-                  lies outside final +- 10 ps
+  settle_us       time from the periodic reference's first edge to the last cycle whose error lies
+                  outside final +- 10 ps
   spur_dbc        reference spur of the differential output, from its edge times (last 50 cycles)
   duty_pct        duty cycle of OUTP - OUTN (last 50 cycles)
   power_mw        mean supply power over the last 50 cycles, everything included
-  band            the preset band code;  f_out_mhz  output frequency in lock;  vctrl_v  control
-                  voltage at the end
+  band, n         the searched band and this run's N;  f_out_mhz  output frequency in lock;
+  vctrl_v         control voltage at the end;  vlock_v, kvco_mhz_per_v, icp_ua  the block figures
+  model_error_pct largest |phase error of the model - of the transistors| over the response, % of
+                  the step (model against transistors)
+  cpu_s           this bench's CPU time, its ngspice and Icarus children included
+and writes phase_error.csv (k, t from the reference's first edge, both errors) in $SIGNOFF_DIR.
 """
 
 import os
+import resource
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import blocks  # noqa: E402
 import pllmeas  # noqa: E402
 import spicerun  # noqa: E402
 
-F_REF = 50e6
-PERIOD = 1 / F_REF
-EDGE = 150e-12
-N = 20                   # divider N = 16 + P: P = 4
-STEP = 0.5e-9            # reference phase step at the release: the reference leads by this much
-CYCLES = 200             # reference cycles of the main run after the release: settling took up to
-                         # 2.4 us (tt, ss) and lock is judged over the last 50 cycles (1 us)
+F_REF = blocks.F_REF
+PERIOD = blocks.PERIOD
+EDGE = blocks.EDGE
+HARDEST = {"tt": 19, "ss": 22, "ff": 16}
+STEP = 2e-9              # the reference leads the next feedback edge by this at its start
+CYCLES = 100             # reference cycles of the main run
 HOLD = 50                # cycles over which lock, spur, duty and power are judged
 BAND = 20e-12            # lock band (max - min of the phase error)
-SEARCH_NS = 40           # length of one band-search transient
-PRESET_NS = 160          # length of the preset run
-MAXSTEP = "10p"          # 100 time steps a 1 GHz cycle (with 20 ps, trap stalled at a reference edge: design note)
+PROBE_NS = 85            # length of the probe run
+SETTLED_NS = 40          # feedback edges before this may come from the divider's start
+MAX_STEPS = ("20p", "10p")
+GRID = tuple(round(0.3 + 0.1 * k, 3) for k in range(13))
+T_LEAD = 1e-9            # the model starts this long before the periodic reference's first edge
+SAVED = ["v(ref)", "v(fb)", "v(outp)", "v(outn)", "i(vdd)", "v(xcore.vctrl)", "v(xcore.xlpf.nz)",
+         "v(xcore.vco)"]
 
 
-def p_bits(n):
-    p = n - 16
-    if not 0 <= p <= 15:
-        raise spicerun.BenchError(f"N = {n} is outside 16..31")
-    return [(p >> bit) & 1 for bit in (3, 2, 1, 0)]
+def cpu_seconds():
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
 
 
-def core_deck(env, title, code, ref_pwl, pre_pwl, stop, save):
+def choose_n(env):
+    """SIGNOFF_N if set, else the corner's hardest N (by corner name, then by process)."""
+    given = os.environ.get("SIGNOFF_N")
+    if given:
+        try:
+            n = int(float(given))
+        except ValueError:
+            raise spicerun.BenchError(f"SIGNOFF_N = {given!r} is not a number") from None
+        if float(given) != n or n not in blocks.N_ALL:
+            raise spicerun.BenchError(f"SIGNOFF_N = {given!r} is not an N of 16..22")
+        return n
+    for key in (env["corner"], os.environ.get("SIGNOFF_PROCESS", "")):
+        if key in HARDEST:
+            return HARDEST[key]
+    raise spicerun.BenchError(f"no hardest N for corner {env['corner']!r}; set SIGNOFF_N")
+
+
+def core_deck(env, title, code, n, vlock, ref_pwl, stop, save, max_step):
     vdd = env["vdd"]
-    bits = [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
-    band = "\n".join(f"VB{4 - i} b{4 - i} 0 {vdd * b}" for i, b in enumerate(bits))
-    pset = "\n".join(f"VP{3 - i} p{3 - i} 0 {vdd * b}" for i, b in enumerate(p_bits(N)))
+    band = "\n".join(f"VB{4 - i} b{4 - i} 0 {vdd * b}" for i, b in enumerate(blocks.band_bits(code)))
+    pset = "\n".join(f"VP{3 - i} p{3 - i} 0 {vdd * b}" for i, b in enumerate(blocks.p_bits(n)))
     return f"""{title}
 {spicerun.includes(env, parents=("pll_div", "pll_core"))}
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
-VPRE pre 0 pwl({pre_pwl})
+VPRE pre 0 0
 VREF refs 0 pwl({ref_pwl})
 RREF refs ref 1k
 {band}
@@ -81,13 +111,14 @@ Xcore ref en pre b4 b3 b2 b1 b0 p3 p2 p1 p0 fb outp outn vdd 0 pll_core
 * the serializer's load
 CLP outp 0 40f
 CLN outn 0 40f
+.ic v(xcore.vctrl)={vlock:.6f} v(xcore.xlpf.nz)={vlock:.6f}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * 15 digits: with 8, two time points a few fs apart print as one
 set numdgt=15
-tran 5p {stop:.6e} 0 {MAXSTEP}
+tran 5p {stop:.6e} 0 {max_step}
 wrdata {save} {' '.join(SAVED)}
 quit
 .endc
@@ -95,79 +126,97 @@ quit
 """
 
 
-SAVED = ["v(ref)", "v(fb)", "v(outp)", "v(outn)", "i(vdd)", "v(xcore.vctrl)", "v(xcore.vco)"]
-
-
 def clock_pwl(edges, vdd):
+    """A PWL clock whose rising edges reach mid-swing at the given times."""
     points = [(0.0, 0.0)]
-    for edge in edges:
-        points += [(edge, 0.0), (edge + EDGE, vdd), (edge + PERIOD / 2, vdd), (edge + PERIOD / 2 + EDGE, 0.0)]
+    for mid in edges:
+        e = mid - EDGE / 2
+        points += [(e, 0.0), (e + EDGE, vdd), (e + PERIOD / 2, vdd), (e + PERIOD / 2 + EDGE, 0.0)]
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def simulate(env, name, code, ref_edges, pre_fall, stop):
+def simulate(env, name, code, n, vlock, ref_mids, stop):
     vdd = env["vdd"]
-    ref = clock_pwl(ref_edges, vdd) if ref_edges else "0 0"
-    pre = f"0 {vdd} {pre_fall:.6e} {vdd} {pre_fall + EDGE:.6e} 0" if pre_fall else f"0 {vdd}"
+    ref = clock_pwl(ref_mids, vdd) if ref_mids else "0 0"
     save = env["dir"] / f"{name}.txt"
-    spicerun.run(env, name, core_deck(env, f"loop: {name}", code, ref, pre, stop, save))
-    return pllmeas.read_wrdata(save, SAVED)
+    _, retries = spicerun.run_stepped(
+        env, name, lambda s: core_deck(env, f"loop: {name}", code, n, vlock, ref, stop, save, s),
+        list(MAX_STEPS))
+    return pllmeas.read_wrdata(save, SAVED), retries
 
 
-def vco_frequency(env, name, code, stop_ns):
-    wave = simulate(env, name, code, [], None, stop_ns * 1e-9)
-    t, v = wave["time"], wave["v(xcore.vco)"]
-    keep = t > stop_ns * 1e-9 / 2          # the second half: the ring has started and settled
-    return pllmeas.frequency(t[keep], v[keep], env["vdd"] / 2, skip=1), wave
+def blocks_at(env, n):
+    """The block figures of this run: dict."""
+    pre = blocks.filter_and_preset(env, "lpf")
+    code, trials, levels, waves = blocks.search_deck_run(env, "search", pre["vpre"], n, GRID)
+    for trial, f, kept in trials:
+        print(f"loop: search: band {trial} at VPRE {pre['vpre']:.3f} V runs at {f / 1e6:.1f} MHz"
+              f"{' (kept)' if kept else ''}", file=sys.stderr)
+    tune = blocks.curves(levels)
+    v, f = tune[code]
+    target = n * F_REF
+    if not f[0] <= target <= f[-1]:
+        raise spicerun.BenchError(f"the searched band {code} runs at {f[0] / 1e6:.1f}.."
+                                  f"{f[-1] / 1e6:.1f} MHz over 0.3..1.5 V: it does not hold "
+                                  f"{target / 1e6:g} MHz")
+    vlock, kvco = blocks.lock_point(v, f, target)
+    tables, pump_retries = blocks.pump_tables(env, "pump", [round(vlock, 4)])
+    (vc, (d, q)), = tables.items()
+    zero, icp = blocks.pump_gain(d, q)
+    return {"pre": pre, "code": code, "v": v, "f": f, "vlock": vlock, "kvco": kvco,
+            "tables": tables, "icp": icp, "zero": zero, "vco_start": blocks.vco_start(env, waves)}
 
 
-def band_search(env):
-    """Five-step successive approximation, as the logic's search: keep a bit while still fast.
-
-    It ends on the slowest band still at or above the target at VPRE; the band one code slower
-    (below the target) is then run too, and the one nearer the target is the preset band.
-    """
-    target = N * F_REF
-    code = 0
-    seen = {}
-    for bit in (4, 3, 2, 1, 0):
-        trial = code | (1 << bit)
-        seen[trial], _ = vco_frequency(env, f"search_b{trial}", trial, SEARCH_NS)
-        print(f"search: band {trial} runs at {seen[trial] / 1e6:.1f} MHz at VPRE", file=sys.stderr)
-        if seen[trial] >= target:
-            code = trial
-    for candidate in (code, code + 1):
-        if candidate not in seen and candidate <= 31:
-            seen[candidate], _ = vco_frequency(env, f"search_b{candidate}", candidate, SEARCH_NS)
-            print(f"search: band {candidate} runs at {seen[candidate] / 1e6:.1f} MHz at VPRE",
-                  file=sys.stderr)
-    candidates = [c for c in (code, code + 1) if c in seen]
-    return min(candidates, key=lambda c: abs(seen[c] - target))
+def model_response(env, b, n, div_delay, v2, v1, tfb0, tref0):
+    """The model's phase-step run: its errors per reference edge."""
+    params = env["dir"] / "model_params.txt"
+    pre = b["pre"]
+    scalars = {"fref": F_REF, "vdd": env["vdd"], "lpf_r": pre["lpf_r"], "lpf_c1": pre["lpf_c1"],
+               "lpf_c2": pre["lpf_c2"], "vpre": pre["vpre"], "r_pre": pre["r_pre"],
+               "tau_vpre": pre["tau_vpre"], "vco_start": b["vco_start"], "div_delay": div_delay}
+    blocks.write_params(params, [f"model parameters from the loop bench (benches/loop.py), corner "
+                                 f"{env['corner']}, {env['vdd']:g} V, {env['temp']:g} C, N {n}, "
+                                 "schematic"], scalars, {b["code"]: (b["v"], b["f"])}, b["tables"])
+    blocks.read_params(params.read_text())
+    sim = blocks.build_model(env, "tb_step")
+    text = blocks.run_model(env, sim, "step", params, {
+        "band": b["code"], "n": n, "v2": f"{v2:.6f}", "v1": f"{v1:.6f}", "tfb0": f"{tfb0:.6e}",
+        "tref0": f"{tref0:.6e}", "step": f"{tfb0 - tref0:.6e}", "cycles": CYCLES})
+    return blocks.parse_step(text)
 
 
 def main():
     env = spicerun.environment()
+    t_cpu = cpu_seconds()
     vdd = env["vdd"]
-    code = band_search(env)
-    f_pre, wave = vco_frequency(env, "preset", code, PRESET_NS)
-    fb = pllmeas.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
-    fb = fb[fb > PRESET_NS * 1e-9 / 3]
+    n = choose_n(env)
+    b = blocks_at(env, n)
+    code, vlock = b["code"], b["vlock"]
+    print(f"loop: blocks measured in {cpu_seconds() - t_cpu:.0f} s CPU", file=sys.stderr)
+
+    probe, r_probe = simulate(env, "probe", code, n, vlock, [], PROBE_NS * 1e-9)
+    tp = probe["time"]
+    fb = pllmeas.crossings(tp, probe["v(fb)"], vdd / 2, "rise")
+    fb = fb[fb > SETTLED_NS * 1e-9]
     if len(fb) < 2:
-        raise spicerun.BenchError("the preset run gave fewer than two settled feedback edges")
-    t_f0, t_f1 = fb[-2], fb[-1]
-    # The source's ramp starts EDGE/2 before its mid-swing: place the mid-swing points.
-    start = t_f1 - STEP - EDGE / 2
-    ref_edges = [t_f0 + 2e-9 - EDGE / 2] + [start + k * PERIOD for k in range(CYCLES + 1)]
+        raise spicerun.BenchError("the probe run gave fewer than two settled feedback edges")
+    t_f0, t_f1 = fb[0], fb[1]
+    div_delay = float(np.median(blocks.divider_delays(tp, probe["v(xcore.vco)"], probe["v(fb)"],
+                                                      vdd / 2, t_from=SETTLED_NS * 1e-9)))
+    start = t_f1 - STEP                        # mid-swing of the periodic reference's first edge
+    mids = [t_f0 + 2e-9] + [start + k * PERIOD for k in range(CYCLES + 1)]
     stop = start + CYCLES * PERIOD + 2e-9
-    wave = simulate(env, "main", code, ref_edges, t_f0 + 10e-9, stop)
+    wave, r_main = simulate(env, "main", code, n, vlock, mids, stop)
     t = wave["time"]
     refx = pllmeas.crossings(t, wave["v(ref)"], vdd / 2, "rise")
     fbx = pllmeas.crossings(t, wave["v(fb)"], vdd / 2, "rise")
-    refx = refx[refx > start]              # the periodic reference only
+    refx = refx[refx > start - PERIOD / 4]     # the periodic reference only
     fbx = fbx[fbx > start - PERIOD / 2]
     times, errors = pllmeas.phase_errors(refx, fbx, PERIOD)
+    if abs(times[0] - refx[0]) > 1e-12:
+        raise spicerun.BenchError("the periodic reference's first edge found no feedback edge")
     spread = pllmeas.lock_spread(errors, HOLD)
-    settle = pllmeas.settle_time(times, errors, BAND, start + EDGE / 2, HOLD)
+    settle = pllmeas.settle_time(times, errors, BAND, refx[0], HOLD)
     t_hold = times[-HOLD]
     hold = t >= t_hold
     diff = wave["v(outp)"] - wave["v(outn)"]
@@ -175,11 +224,10 @@ def main():
     spur = pllmeas.spur_dbc(out_edges, F_REF)
     duty = pllmeas.duty_pct(t[hold], diff[hold], 0.0)
     t_end = t[-1]
-    energy = pllmeas.integrate(t, -wave["i(vdd)"] * vdd, t_hold, t_end)
-    power = energy / (t_end - t_hold)
+    power = pllmeas.integrate(t, -wave["i(vdd)"] * vdd, t_hold, t_end) / (t_end - t_hold)
     f_out = (len(out_edges) - 1) / (out_edges[-1] - out_edges[0])
     print(f"band = {code}")
-    print(f"f_preset_mhz = {f_pre / 1e6:.2f}")
+    print(f"n = {n}")
     print(f"locked = {1 if spread <= BAND else 0}")
     print(f"lock_spread_ps = {spread * 1e12:.2f}")
     print(f"phase_error_ps = {float(np.mean(errors[-HOLD:])) * 1e12:.2f}")
@@ -189,8 +237,35 @@ def main():
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"f_out_mhz = {f_out / 1e6:.2f}")
     print(f"vctrl_v = {float(wave['v(xcore.vctrl)'][-1]):.4f}")
-    np.savetxt(env["dir"] / "phase_error.csv", np.column_stack([times - start, errors]),
-               delimiter=",", header="t_s,phase_error_s", comments="")
+    print(f"vlock_v = {vlock:.4f}")
+    print(f"kvco_mhz_per_v = {b['kvco'] / 1e6:.2f}")
+    print(f"icp_ua = {b['icp'] * 1e6:.3f}")
+    print(f"div_delay_ps = {div_delay * 1e12:.1f}")
+    print(f"step_retries = {r_probe + r_main}")
+
+    t0 = refx[0] - T_LEAD
+    v2 = float(np.interp(t0, t, wave["v(xcore.vctrl)"]))
+    v1 = float(np.interp(t0, t, wave["v(xcore.xlpf.nz)"]))
+    tfb0, tref0 = t_f1 - t0, refx[0] - t0
+    failure = None
+    e_model = None
+    try:
+        k, _, _, e_model = model_response(env, b, n, div_delay, v2, v1, tfb0, tref0)
+        err_pct = blocks.model_error_pct(e_model, errors, tfb0 - tref0)
+        print(f"model_error_pct = {err_pct:.2f}")
+    except (spicerun.BenchError, ValueError) as error:
+        failure = f"model: {error}"
+    rows = len(errors) if e_model is None else min(len(errors), len(e_model))
+    with open(env["dir"] / "phase_error.csv", "w") as fh:
+        fh.write("k,t_s,phase_error_transistors_s,phase_error_model_s\n")
+        for j in range(len(errors)):
+            em = f"{e_model[j]:.6e}" if e_model is not None and j < len(e_model) else ""
+            fh.write(f"{j},{times[j] - refx[0]:.6e},{errors[j]:.6e},{em}\n")
+    print(f"cpu_s = {cpu_seconds() - t_cpu:.1f}")
+    if rows < len(errors):
+        print(f"loop: the model gave {rows} of {len(errors)} edges", file=sys.stderr)
+    if failure:
+        raise spicerun.BenchError(failure)
 
 
 if __name__ == "__main__":
