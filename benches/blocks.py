@@ -74,9 +74,9 @@ C_VCTRL_WIRE = "10f"        # VCTRL from the pump and filter to the oscillator (
 STEPS = 50                  # time steps a period of the fastest level, at most
 EN_RISE = 0.5e-9            # EN rises at 0.5 ns with a 150 ps edge
 SETTLE_EN = 4               # periods from EN rising to the first measured crossing (bias settling)
-SETTLE = 2                  # periods after a level change
+SETTLE = 1.5                # periods after a level change
 PERIODS = 3                 # measured periods a level
-MARGIN = 0.7                # spare periods at the end of each level's window
+MARGIN = 0.3                # spare periods at the end of each level's window (after PERIODS + 1)
 
 # pump table: offsets d = t_FB - t_REF, s
 PUMP_OPTIONS = ".option reltol=1e-4 abstol=1e-14 chgtol=1e-17"   # charges as with reltol=1e-5
@@ -187,7 +187,7 @@ def _level_lines(levels, first, vdd):
         else:
             lines.append(f"let ts{i} = te{prev} + {EDGE:.6e}")
             lines.append(f"let tq{i} = ts{i} + {SETTLE}/gl{i}")
-        lines.append(f"let te{i} = tq{i} + {PERIODS + MARGIN}/gl{i}")
+        lines.append(f"let te{i} = tq{i} + {PERIODS + 1 + MARGIN}/gl{i}")
         for bit in range(5):
             lines.append(f"let cb{bit}_{i} = vsup*(floor(cd{i}/{2 ** bit}) - 2*floor(cd{i}/{2 ** (bit + 1)}))")
         prev = i

@@ -126,13 +126,24 @@ quit
 """
 
 
+EDGE_SEGMENTS = 4        # each 150 ps edge of the reference is a raised cosine in this many pieces
+
+
+def _edge(t0, v0, v1):
+    return [(t0 + EDGE * j / EDGE_SEGMENTS,
+             v0 + (v1 - v0) * (1 - np.cos(np.pi * j / EDGE_SEGMENTS)) / 2) for j in range(EDGE_SEGMENTS + 1)]
+
+
 def clock_pwl(edges, vdd):
-    """A PWL clock whose rising edges reach mid-swing at the given times."""
+    """A PWL clock whose rising edges reach mid-swing at the given times; each edge (rising and
+    falling) takes 150 ps from rail to rail, shaped as a raised cosine: with a straight ramp,
+    trap's step control stalled at a ramp's corner with a 20 ps step limit (tt, N = 19, the fourth
+    periodic reference edge, in three variants of the deck; the raised cosine went through)."""
     points = [(0.0, 0.0)]
     for mid in edges:
         e = mid - EDGE / 2
-        points += [(e, 0.0), (e + EDGE, vdd), (e + PERIOD / 2, vdd), (e + PERIOD / 2 + EDGE, 0.0)]
-    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+        points += _edge(e, 0.0, vdd) + _edge(e + PERIOD / 2, vdd, 0.0)
+    return " ".join(f"{t:.9e} {v:.5g}" for t, v in points)
 
 
 def simulate(env, name, code, n, vlock, ref_mids, stop):

@@ -9,7 +9,7 @@ cached between runs), in six ngspice processes run one after another:
            the OUT wire and the serializer load), slowest band first
   tune_coarse every band that holds some N x 50 MHz (N = 16..22) between 0.3 and 1.5 V, at 0.6,
            0.9 and 1.2 V, each level with the divider at the N whose target lies nearest
-  tune_fine the same bands on the 0.1 V grid within 0.15 V of each lock point estimated from the
+  tune_fine the same bands on the 0.1 V grid within 0.1 V of each lock point estimated from the
            coarse curves (a 0.2 V grid gave Kvco up to 27 % off the 0.1 V one: scratch, tt)
   pump     pll_pfd and pll_cp into pll_lpf: charge per cycle against offset at 0.3, 0.6, 0.9, 1.2
            and 1.5 V control
@@ -58,7 +58,7 @@ N_TUNE = 20                       # the divider's setting for the all-band run (
 PUMP_VCS = (0.3, 0.6, 0.9, 1.2, 1.5)
 COARSE = (0.6, 0.9, 1.2)
 FINE = tuple(round(0.4 + 0.1 * k, 3) for k in range(11))
-FINE_SPAN = 0.15                  # fine points within this of each estimated lock point
+FINE_SPAN = 0.1                   # fine points within this of each estimated lock point
 COLD_CYCLES = 1500                # reference cycles of a cold-start run (30 us)
 
 

@@ -40,10 +40,14 @@ def test_hardest_n_and_override(monkeypatch):
 def test_clock_pwl_mid_swing_at_the_edge():
     text = loop.clock_pwl([10e-9], 1.8).split()
     pts = list(zip(map(float, text[0::2]), map(float, text[1::2])))
-    (t0, v0), (t1, v1) = pts[1], pts[2]
-    assert (v0, v1) == (0.0, 1.8)
-    assert (t0 + t1) / 2 == pytest.approx(10e-9, abs=1e-15)     # mid-swing at the given time
-    assert t1 - t0 == pytest.approx(150e-12, abs=1e-15)
+    rise = pts[1:1 + loop.EDGE_SEGMENTS + 1]
+    assert rise[0][1] == 0.0 and rise[-1][1] == 1.8
+    assert rise[-1][0] - rise[0][0] == pytest.approx(150e-12, abs=1e-15)
+    mid = [t for t, v in rise if abs(v - 0.9) < 1e-9]
+    assert mid and mid[0] == pytest.approx(10e-9, abs=1e-15)    # mid-swing at the given time
+    fall = pts[1 + loop.EDGE_SEGMENTS + 1:]
+    assert fall[0] == (pytest.approx(10e-9 - 75e-12 + 10e-9, abs=1e-15), 1.8) and fall[-1][1] == 0.0
+    assert all(b[0] > a[0] for a, b in zip(pts[1:], pts[2:]))
 
 
 def test_nearest_n():
