@@ -83,6 +83,8 @@ PUMP_OPTIONS = ".option reltol=1e-4 abstol=1e-14 chgtol=1e-17"   # charges as wi
                                                                   # within 0.002 fC (scratch, tt)
 OFFSETS = tuple(sorted({k * 10e-12 for k in range(-5, 6)} |
                        {s * d * 1e-12 for s in (-1, 1) for d in (100, 200, 500, 1000, 2000, 3000)}))
+PUMP_STEPS = ("100p", "40p", "20p")   # step limits, the later ones where trap stalls; 100 ps gave
+                                       # the charges of 40 ps within 0.01 fC (scratch, tt, 0.9 V)
 PUMP_FIT = 60e-12           # the pump gain is the least-squares slope within +-60 ps of the zero
 
 ROOT = spicerun.ROOT
@@ -305,21 +307,29 @@ def run_tuning(env, name, runs):
     return _collect(env, text, runs, [f"{name}_r{r}.txt" for r in range(len(runs))])
 
 
-def all_bands_runs(vcs, n, f_guess=300e6):
-    """Runs for every band at each of vcs (one run a band, levels in the order of vcs, which must
-    rise): band 31 twice (the first with f_guess, slower than any band, as a probe whose figures
-    are dropped), then 30 down to 0, each band's guesses from the band before it (one code slower):
-    window from 0.95 of it, step limit from 1.12 of it (adjacent codes differ by 2 to 9 %)."""
+def all_bands_runs(vcs, n, group=4, f_guess=300e6, spread=1.25):
+    """Runs for every band at each of vcs, one control voltage after another and, at each, the
+    bands from the slowest (31) to the fastest (0) in runs of `group` codes. First a probe: band 31
+    at vcs[0] from f_guess (slower than any band), whose figure is dropped. Each later run's
+    levels are all guessed from the level measured just before the run (a slower band, or at the
+    first run of a new control voltage band 31 at the previous one, slower still): the window from
+    that frequency, the step limit from `spread` times it (four adjacent codes span up to 20 %
+    at tt: the ring bench's tuning table). vcs must rise."""
     if list(vcs) != sorted(vcs):
         raise ValueError("all_bands_runs: vcs must rise")
-    runs, k = [], len(vcs)
-    runs.append([{"code": 31, "vc": v, "n": n, "lo": f"{f_guess:.6e}", "hi": f"{f_guess * 3:.6e}"}
-                 for v in vcs])
-    prev = 0
-    for code in range(31, -1, -1):
-        runs.append([{"code": code, "vc": v, "n": n, "lo": f"0.95*fm{prev + j}",
-                      "hi": f"1.12*fm{prev + j}"} for j, v in enumerate(vcs)])
-        prev += k
+    runs = [[{"code": 31, "vc": vcs[0], "n": n, "lo": f"{f_guess:.6e}", "hi": f"{f_guess * 3:.6e}"}]]
+    nxt, fastest, b31_prev = 1, 0, 0
+    for vi, vc in enumerate(vcs):
+        for gi, top in enumerate(range(31, -1, -group)):
+            codes = list(range(top, max(top - group, -1), -1))
+            ref, hi = (b31_prev, 2 * spread) if (gi == 0 and vi > 0) else (fastest, spread)
+            runs.append([{"code": c, "vc": vc, "n": n, "lo": f"fm{ref}", "hi": f"{hi:g}*fm{ref}"}
+                         for c in codes])
+            if gi == 0:
+                b31_this = nxt
+            nxt += len(codes)
+            fastest = nxt - 1
+        b31_prev = b31_this
     return runs
 
 
@@ -537,7 +547,7 @@ def _pwl_clock(edges, vdd):
 T0_PUMP = 10e-9
 
 
-def pump_deck(env, vcs, order, max_step="40p"):
+def pump_deck(env, vcs, order, max_step="100p"):
     vdd = env["vdd"]
     ref = [T0_PUMP + k * PERIOD for k in range(len(order) + 1)]
     fb = [ref[0]] + [ref[k + 1] + d for k, d in enumerate(order)]
@@ -577,7 +587,7 @@ quit
 """
 
 
-def pump_tables(env, name, vcs, offsets=OFFSETS, steps=("40p", "20p", "10p")):
+def pump_tables(env, name, vcs, offsets=OFFSETS, steps=PUMP_STEPS):
     """{vc: (d array, q array)} sorted by d: the net charge into the filter (C) in a cycle with
     feedback offset d (s), at each control voltage: the ammeter's integral (its current flows
     from the pump's node into VCTRL, so a positive charge raises VCTRL).

@@ -18,9 +18,9 @@ node NZ at it.
   main    identical until t_f0 + 2 ns, where one reference edge clears the detector's pending down
           state (the first FB edge of the run set it); the periodic 50 MHz reference then starts
           STEP = 2 ns before t_f1 (the reference leads: a phase step of 2 ns) and runs CYCLES
-          cycles. REF comes from a source with 150 ps edges through 1 kohm; OUTP and OUTN each
-          drive 40 fF. Step limit 20 ps, rerun with 10 ps where trap's step control stalls
-          (spicerun.run_stepped).
+          cycles. REF comes through 1 kohm from a source with 150 ps edges (raised cosines, given
+          as a formula of time: see ref_expression); OUTP and OUTN each drive 40 fF. Step limit
+          20 ps, rerun with 10 ps where trap's step control stalls (spicerun.run_stepped).
 Then the model's phase-step run (the model parameter file from the figures above, band and N of
 this run, VCTRL and NZ read from the main run 1 ns before the periodic reference's first edge,
 the model's first FB edge where the probe puts the transistors' one, the same reference edges).
@@ -94,7 +94,7 @@ def choose_n(env):
     raise spicerun.BenchError(f"no hardest N for corner {env['corner']!r}; set SIGNOFF_N")
 
 
-def core_deck(env, title, code, n, vlock, ref_pwl, stop, save, max_step):
+def core_deck(env, title, code, n, vlock, ref_expr, stop, save, max_step):
     vdd = env["vdd"]
     band = "\n".join(f"VB{4 - i} b{4 - i} 0 {vdd * b}" for i, b in enumerate(blocks.band_bits(code)))
     pset = "\n".join(f"VP{3 - i} p{3 - i} 0 {vdd * b}" for i, b in enumerate(blocks.p_bits(n)))
@@ -103,7 +103,7 @@ def core_deck(env, title, code, n, vlock, ref_pwl, stop, save, max_step):
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VPRE pre 0 0
-VREF refs 0 pwl({ref_pwl})
+BREF refs 0 V={ref_expr}
 RREF refs ref 1k
 {band}
 {pset}
@@ -126,29 +126,28 @@ quit
 """
 
 
-EDGE_SEGMENTS = 4        # each 150 ps edge of the reference is a raised cosine in this many pieces
+def _smooth(x):
+    """0 to 1 over x in -EDGE/2..EDGE/2 as a raised cosine (flat ends: no corner anywhere)."""
+    return f"(0.5*(1+sin({np.pi:.15f}*max(-0.5,min(0.5,({x})/{EDGE:.6e})))))"
 
 
-def _edge(t0, v0, v1):
-    return [(t0 + EDGE * j / EDGE_SEGMENTS,
-             v0 + (v1 - v0) * (1 - np.cos(np.pi * j / EDGE_SEGMENTS)) / 2) for j in range(EDGE_SEGMENTS + 1)]
+def ref_expression(vdd, t_clear, start):
+    """The reference source's voltage as an expression of time: one pulse of half a period whose
+    rising edge reaches mid-swing at t_clear, then a periodic clock whose rising edges reach
+    mid-swing at start + k PERIOD; every edge 150 ps from rail to rail, a raised cosine. As a
+    formula it has no breakpoints: with a PWL source (straight or raised-cosine segments), trap's
+    step control stalled at a segment's corner with a 20 ps step limit (design note: the loop
+    bench's reference source)."""
+    p = f"((time-{start:.12e}+{PERIOD / 4:.6e})-{PERIOD:.6e}*floor((time-{start:.12e}+{PERIOD / 4:.6e})/{PERIOD:.6e})-{PERIOD / 4:.6e})"
+    clear = f"{_smooth(f'time-{t_clear:.12e}')}*{_smooth(f'{t_clear + PERIOD / 2:.12e}-time')}"
+    clock = f"{_smooth(f'time-{start - PERIOD / 4:.12e}')}*{_smooth(p)}*{_smooth(f'{PERIOD / 2:.6e}-{p}')}"
+    return f"{vdd:.6g}*({clear}+{clock})"
 
 
-def clock_pwl(edges, vdd):
-    """A PWL clock whose rising edges reach mid-swing at the given times; each edge (rising and
-    falling) takes 150 ps from rail to rail, shaped as a raised cosine: with a straight ramp,
-    trap's step control stalled at a ramp's corner with a 20 ps step limit (tt, N = 19, the fourth
-    periodic reference edge, in three variants of the deck; the raised cosine went through)."""
-    points = [(0.0, 0.0)]
-    for mid in edges:
-        e = mid - EDGE / 2
-        points += _edge(e, 0.0, vdd) + _edge(e + PERIOD / 2, vdd, 0.0)
-    return " ".join(f"{t:.9e} {v:.5g}" for t, v in points)
-
-
-def simulate(env, name, code, n, vlock, ref_mids, stop):
-    vdd = env["vdd"]
-    ref = clock_pwl(ref_mids, vdd) if ref_mids else "0 0"
+def simulate(env, name, code, n, vlock, t_clear, start, stop):
+    """A run of pll_core; t_clear and start as ref_expression takes them (the probe passes times
+    past its end: the reference stays at 0 V)."""
+    ref = ref_expression(env["vdd"], t_clear, start)
     save = env["dir"] / f"{name}.txt"
     _, retries = spicerun.run_stepped(
         env, name, lambda s: core_deck(env, f"loop: {name}", code, n, vlock, ref, stop, save, s),
@@ -205,7 +204,7 @@ def main():
     code, vlock = b["code"], b["vlock"]
     print(f"loop: blocks measured in {cpu_seconds() - t_cpu:.0f} s CPU", file=sys.stderr)
 
-    probe, r_probe = simulate(env, "probe", code, n, vlock, [], PROBE_NS * 1e-9)
+    probe, r_probe = simulate(env, "probe", code, n, vlock, 1.0, 1.0, PROBE_NS * 1e-9)
     tp = probe["time"]
     fb = pllmeas.crossings(tp, probe["v(fb)"], vdd / 2, "rise")
     fb = fb[fb > SETTLED_NS * 1e-9]
@@ -215,9 +214,8 @@ def main():
     div_delay = float(np.median(blocks.divider_delays(tp, probe["v(xcore.vco)"], probe["v(fb)"],
                                                       vdd / 2, t_from=SETTLED_NS * 1e-9)))
     start = t_f1 - STEP                        # mid-swing of the periodic reference's first edge
-    mids = [t_f0 + 2e-9] + [start + k * PERIOD for k in range(CYCLES + 1)]
     stop = start + CYCLES * PERIOD + 2e-9
-    wave, r_main = simulate(env, "main", code, n, vlock, mids, stop)
+    wave, r_main = simulate(env, "main", code, n, vlock, t_f0 + 2e-9, start, stop)
     t = wave["time"]
     refx = pllmeas.crossings(t, wave["v(ref)"], vdd / 2, "rise")
     fbx = pllmeas.crossings(t, wave["v(fb)"], vdd / 2, "rise")

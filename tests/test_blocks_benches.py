@@ -5,6 +5,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -37,17 +38,27 @@ def test_hardest_n_and_override(monkeypatch):
         loop.choose_n(env_of("sf"))
 
 
-def test_clock_pwl_mid_swing_at_the_edge():
-    text = loop.clock_pwl([10e-9], 1.8).split()
-    pts = list(zip(map(float, text[0::2]), map(float, text[1::2])))
-    rise = pts[1:1 + loop.EDGE_SEGMENTS + 1]
-    assert rise[0][1] == 0.0 and rise[-1][1] == 1.8
-    assert rise[-1][0] - rise[0][0] == pytest.approx(150e-12, abs=1e-15)
-    mid = [t for t, v in rise if abs(v - 0.9) < 1e-9]
-    assert mid and mid[0] == pytest.approx(10e-9, abs=1e-15)    # mid-swing at the given time
-    fall = pts[1 + loop.EDGE_SEGMENTS + 1:]
-    assert fall[0] == (pytest.approx(10e-9 - 75e-12 + 10e-9, abs=1e-15), 1.8) and fall[-1][1] == 0.0
-    assert all(b[0] > a[0] for a, b in zip(pts[1:], pts[2:]))
+def ref_wave(t, t_clear, start):
+    expr = loop.ref_expression(1.8, t_clear, start)
+    fns = {"sin": np.sin, "floor": np.floor, "max": np.maximum, "min": np.minimum, "time": t}
+    return eval(expr, {"__builtins__": {}}, fns)
+
+
+def test_reference_source_edges():
+    t = np.arange(0, 140e-9, 1e-12)
+    v = ref_wave(t, 7e-9, 33e-9)
+    assert v[t < 7e-9 - 76e-12].max() == 0.0                    # silent before the clearing edge
+    rises = loop.pllmeas.crossings(t, v, 0.9, "rise")
+    falls = loop.pllmeas.crossings(t, v, 0.9, "fall")
+    assert rises == pytest.approx([7e-9, 33e-9, 53e-9, 73e-9, 93e-9, 113e-9, 133e-9], abs=1e-13)
+    assert falls == pytest.approx([17e-9, 43e-9, 63e-9, 83e-9, 103e-9, 123e-9], abs=1e-13)
+    edge = t[(t > 33e-9 - 0.2e-9) & (t < 33e-9 + 0.2e-9)]
+    ve = v[(t > 33e-9 - 0.2e-9) & (t < 33e-9 + 0.2e-9)]
+    moving = edge[(ve > 1e-9) & (ve < 1.8 - 1e-9)]
+    assert moving[-1] - moving[0] == pytest.approx(150e-12, abs=2e-12)   # 150 ps rail to rail
+    assert np.max(np.abs(np.diff(v))) < 1.8 * np.pi / 2 / 150 * 1.01    # no jump anywhere
+    quiet = ref_wave(t, 1.0, 1.0)
+    assert np.all(quiet == 0.0)
 
 
 def test_nearest_n():
