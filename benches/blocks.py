@@ -808,7 +808,9 @@ def rise_tau(t, v, t_start):
 
 
 def filter_and_preset(env, name, vc=0.9, t_pre=1.5e-6, t_after=7e-6):
-    """Measure (d) and (e). Returns dict lpf_r, lpf_c1, lpf_c2, fit_err, vpre, tau_vpre, r_pre."""
+    """Measure (d) and (e). Returns dict lpf_r, lpf_c1, lpf_c2, fit_err, vpre, tau_vpre, r_pre.
+    The ac run's VCTRL sits at vc; VPRE must have settled before PRE rises at t_pre (rise_tau
+    checks), and VCTRL must cover 1 - 1/e of its way to VPRE in the t_after that follow."""
     spicerun.run(env, name, filter_deck(env, vc, t_pre, t_pre + t_after))
     names, ac = read_columns(env["dir"] / "lpf_ac.txt", "frequency")
     if names != ["frequency", "zr", "zi"]:
@@ -822,9 +824,10 @@ def filter_and_preset(env, name, vc=0.9, t_pre=1.5e-6, t_after=7e-6):
     # that, from the measured VCTRL and NZ
     after = t >= t_pre + PRESET_SKIP
     t1 = t[after] - t[after][0]
-    vend = float(w["v(vpreb)"][-1])
-    if abs(vend - vpre) > 0.01 * vpre:
-        raise ValueError(f"preset: VPRE ends at {vend:.4f} V, not near its unloaded {vpre:.4f} V")
+    v_c = w["v(vcb2)"][after]
+    if abs(v_c[-1] - v_c[0]) < (1 - math.exp(-1)) * abs(vpre - v_c[0]):
+        raise ValueError(f"preset: VCTRL covers less than 1 - 1/e of its way to VPRE in "
+                         f"{t_after * 1e6:g} us: too slow to fit")
     r_pre = fit_preset(t1, w["v(vcb2)"][after], float(w["v(xlpfb.nz)"][after][0]), vpre, r, c1, c2)
     return {"lpf_r": r, "lpf_c1": c1, "lpf_c2": c2, "fit_err": err, "vpre": vpre,
             "tau_vpre": tau, "r_pre": r_pre}
