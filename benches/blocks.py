@@ -483,8 +483,17 @@ def search_deck_run(env, name, vpre, n, grid=None):
     VCTRL values), one transient a value on the band found, each guessed from the one before.
     Returns (code, trials, levels, waves): levels the grid's measured levels."""
     target = n * F_REF
-    trials_runs = [[{"code": "scode + %d" % (1 << bit), "vc": vpre, "n": n,
-                     "lo": f"{0.55 * target:.6e}", "hi": f"{1.8 * target:.6e}"}] for bit in (4, 3, 2, 1, 0)]
+    # The first trial (band 16) is guessed within 0.55..1.8 of the target. A later trial is
+    # slower than the one before if that was kept, faster if not (a higher code is slower): its
+    # window from 0.6 or 0.98 of the one before, its step limit from 1.02 or 1.7 of it (eight codes
+    # apart, the bands differ by 0.80 and 1.37 at VPRE: ring bench's tuning table, tt).
+    trials_runs = [[{"code": "scode + 16", "vc": vpre, "n": n,
+                     "lo": f"{0.55 * target:.6e}", "hi": f"{1.8 * target:.6e}"}]]
+    for r, bit in enumerate((3, 2, 1, 0), 1):
+        kept = f"(fm{r - 1} >= {target:.6e})"
+        trials_runs.append([{"code": f"scode + {1 << bit}", "vc": vpre, "n": n,
+                             "lo": f"fm{r - 1}*(0.6*{kept} + 0.98*(1 - {kept}))",
+                             "hi": f"fm{r - 1}*(1.02*{kept} + 1.7*(1 - {kept}))"}])
     grid = list(grid or [])
     if grid != sorted(grid):
         raise ValueError("search_deck_run: grid must rise")
@@ -760,9 +769,15 @@ def rc_response(t, v0, v1_0, vs, r_pre, r, c1, c2):
     return vs + x.real
 
 
+PRESET_MISFIT = 0.15        # the preset fit may leave this much of the swing (rms)
+
+
 def fit_preset(t, vctrl, nz, vs, r, c1, c2):
-    """r_pre (ohm) that best fits VCTRL(t) (t from PRE's rise) with rc_response from the
-    measured start; ValueError if the fit leaves more than 5 % of the swing or hits its bounds."""
+    """(r_pre, misfit): r_pre (ohm) that best fits VCTRL(t) (t from PRE's rise) with rc_response
+    from the measured start, and the rms misfit as a fraction of the swing. The preset switch is a
+    transistor whose resistance grows as VCTRL nears VPRE, so one resistor fits only so well
+    (misfit 0.065 at ss, -40 C; run of the loop bench): ValueError past PRESET_MISFIT or at the
+    fit's bounds."""
     from scipy.optimize import minimize_scalar
     t = np.asarray(t, dtype=float)
     vctrl = np.asarray(vctrl, dtype=float)
@@ -779,9 +794,10 @@ def fit_preset(t, vctrl, nz, vs, r, c1, c2):
     sol = minimize_scalar(cost, bounds=(lo, hi), method="bounded", options={"xatol": 1e-6})
     if not sol.success or min(sol.x - lo, hi - sol.x) < 0.01:
         raise ValueError("fit_preset: no r_pre inside 100 ohm .. 100 Mohm fits")
-    if math.sqrt(sol.fun) > 0.05 * swing:
+    misfit = math.sqrt(sol.fun) / swing
+    if misfit > PRESET_MISFIT:
         raise ValueError(f"fit_preset: rms misfit {math.sqrt(sol.fun):.3g} V of a {swing:.3g} V swing")
-    return float(math.exp(sol.x))
+    return float(math.exp(sol.x)), float(misfit)
 
 
 def rise_tau(t, v, t_start):
@@ -808,7 +824,8 @@ def rise_tau(t, v, t_start):
 
 
 def filter_and_preset(env, name, vc=0.9, t_pre=1.5e-6, t_after=7e-6):
-    """Measure (d) and (e). Returns dict lpf_r, lpf_c1, lpf_c2, fit_err, vpre, tau_vpre, r_pre.
+    """Measure (d) and (e). Returns dict lpf_r, lpf_c1, lpf_c2, fit_err, vpre, tau_vpre, r_pre,
+    preset_misfit.
     The ac run's VCTRL sits at vc; VPRE must have settled before PRE rises at t_pre (rise_tau
     checks), and VCTRL must cover 1 - 1/e of its way to VPRE in the t_after that follow."""
     spicerun.run(env, name, filter_deck(env, vc, t_pre, t_pre + t_after))
@@ -828,9 +845,9 @@ def filter_and_preset(env, name, vc=0.9, t_pre=1.5e-6, t_after=7e-6):
     if abs(v_c[-1] - v_c[0]) < (1 - math.exp(-1)) * abs(vpre - v_c[0]):
         raise ValueError(f"preset: VCTRL covers less than 1 - 1/e of its way to VPRE in "
                          f"{t_after * 1e6:g} us: too slow to fit")
-    r_pre = fit_preset(t1, w["v(vcb2)"][after], float(w["v(xlpfb.nz)"][after][0]), vpre, r, c1, c2)
+    r_pre, misfit = fit_preset(t1, v_c, float(w["v(xlpfb.nz)"][after][0]), vpre, r, c1, c2)
     return {"lpf_r": r, "lpf_c1": c1, "lpf_c2": c2, "fit_err": err, "vpre": vpre,
-            "tau_vpre": tau, "r_pre": r_pre}
+            "tau_vpre": tau, "r_pre": r_pre, "preset_misfit": misfit}
 
 
 # ---------------------------------------------------------------------------------------- parameter file

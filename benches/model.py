@@ -34,7 +34,8 @@ Prints (model; every value of bw_mhz and pm_deg is a lock point and is judged):
   lock_worst_n, bias_wait_us, search_us, settle_us  its split at that N
   jitter_ps             the budget's worst N (an estimate, see the budget), jitter_worst_n
   vpre_v, r_pre_kohm, tau_vpre_ns, lpf_r_kohm, lpf_c1_pf, lpf_c2_pf, div_delay_ps, vco_start_ns
-                        the measured block figures
+                        the measured block figures; preset_misfit_pct  the rms misfit of the
+                        one-resistor preset fit, % of VCTRL's swing
   cpu_s                 this bench's own CPU time (its ngspice and Icarus children included)
 and writes lockpoints.csv (band, n, vlock, kvco, icp, bw, pm) and model_params.txt in $SIGNOFF_DIR.
 A missing model or budget, a failed run or a measurement that can't be made exits non-zero.
@@ -205,6 +206,7 @@ def main():
     print(f"vpre_v = {pre['vpre']:.4f}")
     print(f"r_pre_kohm = {pre['r_pre'] / 1e3:.2f}")
     print(f"tau_vpre_ns = {pre['tau_vpre'] * 1e9:.2f}")
+    print(f"preset_misfit_pct = {pre['preset_misfit'] * 100:.2f}")
     print(f"lpf_r_kohm = {pre['lpf_r'] / 1e3:.3f}")
     print(f"lpf_c1_pf = {pre['lpf_c1'] * 1e12:.4f}")
     print(f"lpf_c2_pf = {pre['lpf_c2'] * 1e12:.4f}")

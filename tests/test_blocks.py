@@ -232,9 +232,12 @@ def test_preset_fit_known_answer():
     v = blocks.rc_response(t, 0.4, 0.05, 0.889, 85e3, r, c1, c2)
     assert v[0] == pytest.approx(0.4)
     assert v[-1] == pytest.approx(0.889, abs=0.01)
-    assert blocks.fit_preset(t, v, 0.05, 0.889, r, c1, c2) == pytest.approx(85e3, rel=1e-3)
+    r_pre, misfit = blocks.fit_preset(t, v, 0.05, 0.889, r, c1, c2)
+    assert r_pre == pytest.approx(85e3, rel=1e-3) and misfit < 1e-3
     v2 = blocks.rc_response(t, 0.4, 0.05, 0.889, 170e3, r, c1, c2)
-    assert blocks.fit_preset(t, v2, 0.05, 0.889, r, c1, c2) == pytest.approx(170e3, rel=1e-3)
+    assert blocks.fit_preset(t, v2, 0.05, 0.889, r, c1, c2)[0] == pytest.approx(170e3, rel=1e-3)
+    with pytest.raises(ValueError):            # moving away from VPRE is no RC charge
+        blocks.fit_preset(t, 0.4 - 0.2 * t / t[-1], 0.05, 0.889, r, c1, c2)
     with pytest.raises(ValueError):
         blocks.fit_preset(t, np.full_like(t, 0.889), 0.889, 0.889, r, c1, c2)
 
