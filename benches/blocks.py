@@ -18,7 +18,10 @@ ValueError (a measurement); no function returns a default in place of a figure.
     time step limit is 1/(STEPS f) of the fastest level's guessed frequency. Guesses are either
     numbers or measured frequencies of earlier levels of the same deck (so a sweep from slow to
     fast guesses safely, as in the ring bench). Staircase against separate transients (scratch
-    runs, tt, code 15, 0.3..1.5 V in 0.1 V steps): within 0.1 % with SETTLE = 2, PERIODS = 4.
+    runs, tt, code 15, 0.3..1.5 V in 0.1 V steps): within 0.1 % with SETTLE = 2, PERIODS = 4;
+    with three periods a level the divider's pattern leaves about 0.1 % of scatter, which the
+    lock point's local quadratic (four points) smooths. A level's window holds PERIODS + 1
+    crossings after its settling time plus MARGIN periods of its lower guess.
 (b) The band search: as the logic's binary search, five steps from B4 down, keeping a bit while
     the oscillator at VPRE still runs at or above N x 50 MHz (search_band on measured values, or
     search_deck, which runs the same steps in one ngspice process with the conditionals in its
