@@ -195,6 +195,21 @@ def model_response(env, b, n, div_delay, v2, v1, tfb0, tref0):
     return blocks.parse_step(text)
 
 
+def oscillator_shift(t_main, v_main, t_probe, v_probe, vth, before, edges=3):
+    """Mean of (main - probe) over the last `edges` rising crossings of the oscillator before
+    `before`, matched by count from the start (the runs are one circuit up to the clearing edge);
+    ValueError if the runs' edges differ in count there or by more than a tenth of a period."""
+    a = pllmeas.crossings(t_main, v_main, vth, "rise")
+    b = pllmeas.crossings(t_probe, v_probe, vth, "rise")
+    a, b = a[a < before], b[b < before]
+    if a.size != b.size or a.size < edges + 1:
+        raise ValueError("the main and probe runs' oscillator edges do not pair up")
+    d = a[-edges:] - b[-edges:]
+    if np.max(np.abs(d)) > 0.1 * (a[-1] - a[-2]):
+        raise ValueError("the main run's oscillator strays from the probe's before the reference")
+    return float(np.mean(d))
+
+
 def main():
     env = spicerun.environment()
     t_cpu = cpu_seconds()
@@ -255,7 +270,13 @@ def main():
     t0 = refx[0] - T_LEAD
     v2 = float(np.interp(t0, t, wave["v(xcore.vctrl)"]))
     v1 = float(np.interp(t0, t, wave["v(xcore.xlpf.nz)"]))
-    tfb0, tref0 = t_f1 - t0, refx[0] - t0
+    # The clearing edge moves the main run's oscillator a little against the probe's (its reset
+    # leaves a small packet: +2 mV on VCTRL and 9 ps of phase at tt); the model's first FB edge is
+    # the probe's one shifted by the mean lead of the main run's last three oscillator edges
+    # before the periodic reference starts.
+    shift = oscillator_shift(t, wave["v(xcore.vco)"], tp, probe["v(xcore.vco)"], vdd / 2,
+                             refx[0] - EDGE)
+    tfb0, tref0 = t_f1 + shift - t0, refx[0] - t0
     failure = None
     e_model = None
     try:
