@@ -39,6 +39,11 @@ Prints (loop run, transistors; the model's figure says so):
   vctrl_v         control voltage at the end;  vlock_v, kvco_mhz_per_v, icp_ua  the block figures
   model_error_pct largest |phase error of the model - of the transistors| over the response, % of
                   the step (model against transistors)
+  vco_scale       the oscillator's frequency in the probe run just before the reference starts
+                  over its tuning points' at the same VCTRL (the tuning runs start from zero with
+                  EN rising, the loop from its operating point: see main);
+  model_error_scaled_pct  model_error_pct of a second model run with the tuning scaled by it
+                  (a diagnostic: the judged figure is model_error_pct)
   cpu_s           this bench's CPU time, its ngspice and Icarus children included
 and writes phase_error.csv (k, t from the reference's first edge, both errors) in $SIGNOFF_DIR.
 """
@@ -177,7 +182,7 @@ def blocks_at(env, n):
             "tables": tables, "icp": icp, "zero": zero, "vco_start": blocks.vco_start(env, waves)}
 
 
-def model_response(env, b, n, div_delay, v2, v1, tfb0, tref0):
+def model_response(env, b, n, div_delay, v2, v1, tfb0, tref0, fscale=1.0, tag="step"):
     """The model's phase-step run: its errors per reference edge."""
     params = env["dir"] / "model_params.txt"
     pre = b["pre"]
@@ -189,9 +194,10 @@ def model_response(env, b, n, div_delay, v2, v1, tfb0, tref0):
                                  "schematic"], scalars, {b["code"]: (b["v"], b["f"])}, b["tables"])
     blocks.read_params(params.read_text())
     sim = blocks.build_model(env, "tb_step")
-    text = blocks.run_model(env, sim, "step", params, {
+    text = blocks.run_model(env, sim, tag, params, {
         "band": b["code"], "n": n, "v2": f"{v2:.6f}", "v1": f"{v1:.6f}", "tfb0": f"{tfb0:.6e}",
-        "tref0": f"{tref0:.6e}", "step": f"{tfb0 - tref0:.6e}", "cycles": CYCLES})
+        "tref0": f"{tref0:.6e}", "step": f"{tfb0 - tref0:.6e}", "cycles": CYCLES,
+        "fscale": f"{fscale:.9f}"})
     return blocks.parse_step(text)
 
 
@@ -277,12 +283,29 @@ def main():
     shift = oscillator_shift(t, wave["v(xcore.vco)"], tp, probe["v(xcore.vco)"], vdd / 2,
                              refx[0] - EDGE)
     tfb0, tref0 = t_f1 + shift - t0, refx[0] - t0
+    # The oscillator's frequency in the loop before the reference starts, against its tuning
+    # points at the same VCTRL: the tuning runs start from zero node voltages with EN rising, the
+    # loop from its operating point, and the band bank's off capacitors keep their start for long
+    # (tt, band 12, 0.827 V: 940.8 MHz started by EN, 935.0 rising to 936.4 MHz over 150 ns from
+    # the EN-high operating point; scratch runs of the tuning deck). Printed, and a second model
+    # run with the tuning scaled by it shows how much of the difference it makes.
+    vp = pllmeas.crossings(tp, probe["v(xcore.vco)"], vdd / 2, "rise")
+    win = vp[(vp > t0 - 10e-9) & (vp < t0)]
+    if win.size < 4:
+        raise spicerun.BenchError("the probe run has too few oscillator edges before the reference")
+    f_probe = (win.size - 1) / (win[-1] - win[0])
+    sel = (tp >= win[0]) & (tp <= win[-1])
+    vco_scale = f_probe / blocks.interp_f(b["v"], b["f"], float(np.mean(probe["v(xcore.vctrl)"][sel])))
+    print(f"vco_scale = {vco_scale:.5f}")
     failure = None
     e_model = None
     try:
         k, _, _, e_model = model_response(env, b, n, div_delay, v2, v1, tfb0, tref0)
         err_pct = blocks.model_error_pct(e_model, errors, tfb0 - tref0)
         print(f"model_error_pct = {err_pct:.2f}")
+        _, _, _, e_scaled = model_response(env, b, n, div_delay, v2, v1, tfb0, tref0, vco_scale,
+                                           "step_scaled")
+        print(f"model_error_scaled_pct = {blocks.model_error_pct(e_scaled, errors, tfb0 - tref0):.2f}")
     except (spicerun.BenchError, ValueError) as error:
         failure = f"model: {error}"
     rows = len(errors) if e_model is None else min(len(errors), len(e_model))
