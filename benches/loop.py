@@ -105,6 +105,9 @@ def core_deck(env, title, code, n, vlock, ref_expr, stop, save, max_step):
     pset = "\n".join(f"VP{3 - i} p{3 - i} 0 {vdd * b}" for i, b in enumerate(blocks.p_bits(n)))
     return f"""{title}
 {spicerun.includes(env, parents=("pll_div", "pll_core"))}
+* the operating point: from the direct solution straight to source stepping, as in the ring bench
+* (at ff, 85 C the dynamic gmin stepping printed a failure before source stepping converged)
+.option itl1=1000 gminsteps=0
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VPRE pre 0 0
