@@ -105,9 +105,6 @@ def core_deck(env, title, code, n, vlock, ref_expr, stop, save, max_step):
     pset = "\n".join(f"VP{3 - i} p{3 - i} 0 {vdd * b}" for i, b in enumerate(blocks.p_bits(n)))
     return f"""{title}
 {spicerun.includes(env, parents=("pll_div", "pll_core"))}
-* the operating point: from the direct solution straight to source stepping, as in the ring bench
-* (at ff, 85 C the dynamic gmin stepping printed a failure before source stepping converged)
-.option itl1=1000 gminsteps=0
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VPRE pre 0 0
@@ -152,14 +149,40 @@ def ref_expression(vdd, t_clear, start):
     return f"{vdd:.6g}*({clear}+{clock})"
 
 
+BENIGN = "Warning: Dynamic gmin stepping failed"
+
+
+def run_core(env, name, make_deck, steps):
+    """spicerun.run_stepped, except that ngspice's warning that its dynamic gmin stepping failed
+    on the way to the operating point (source stepping then converged: ff at 85 C) does not void
+    the run; any other line that spicerun counts as fatal still does. Returns the retries."""
+    for k, step in enumerate(steps):
+        tag = name if k == 0 else f"{name}_step{step}"
+        try:
+            spicerun.run(env, tag, make_deck(step))
+            return k
+        except spicerun.BenchError as error:
+            log = env["dir"] / f"{tag}.log"
+            if BENIGN in str(error) and log.is_file():
+                rest = "\n".join(l for l in log.read_text().splitlines() if BENIGN not in l)
+                if not spicerun.FATAL.search(rest):
+                    print(f"loop: {tag}: {BENIGN.lower()}; source stepping found the operating point",
+                          file=sys.stderr)
+                    return k
+                error = spicerun.BenchError(f"ngspice on {tag}.sp: "
+                                            f"{spicerun.FATAL.search(rest).group(0).strip()}")
+            if "timestep too small" not in str(error).lower() or k == len(steps) - 1:
+                raise error
+            print(f"{name}: stalled with a {step} step limit; rerun with {steps[k + 1]}", file=sys.stderr)
+
+
 def simulate(env, name, code, n, vlock, t_clear, start, stop):
     """A run of pll_core; t_clear and start as ref_expression takes them (the probe passes times
     past its end: the reference stays at 0 V)."""
     ref = ref_expression(env["vdd"], t_clear, start)
     save = env["dir"] / f"{name}.txt"
-    _, retries = spicerun.run_stepped(
-        env, name, lambda s: core_deck(env, f"loop: {name}", code, n, vlock, ref, stop, save, s),
-        list(MAX_STEPS))
+    retries = run_core(env, name, lambda s: core_deck(env, f"loop: {name}", code, n, vlock, ref,
+                                                      stop, save, s), list(MAX_STEPS))
     return pllmeas.read_wrdata(save, SAVED), retries
 
 

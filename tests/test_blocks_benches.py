@@ -102,3 +102,29 @@ def test_oscillator_shift_sign_and_pairing():
     assert loop.oscillator_shift(t, probe, t, lead, 0.0, 50e-9) == pytest.approx(9e-12, abs=0.2e-12)
     with pytest.raises(ValueError):                         # half a period apart: no pairing
         loop.oscillator_shift(t, np.sin(2 * np.pi * 1e9 * (t + 0.4e-9) + 1.0), t, probe, 0.0, 50e-9)
+
+
+def test_run_core_tolerates_only_the_gmin_warning(tmp_path, monkeypatch):
+    env = {"dir": tmp_path}
+    script = []
+
+    def fake_run(env, name, deck):
+        log_text, message = script.pop(0)
+        (tmp_path / f"{name}.log").write_text(log_text)
+        if message:
+            raise spicerun.BenchError(message)
+        return log_text
+
+    monkeypatch.setattr(loop.spicerun, "run", fake_run)
+    benign = "Warning: Dynamic gmin stepping failed"
+    script[:] = [(f"x\n{benign}\nInitial Transient Solution\n", f"ngspice on p.sp: {benign}")]
+    assert loop.run_core(env, "p", lambda s: s, ["20p", "10p"]) == 0
+    script[:] = [(f"{benign}\nsingular matrix\n", f"ngspice on p.sp: {benign}")]
+    with pytest.raises(spicerun.BenchError, match="singular"):
+        loop.run_core(env, "p", lambda s: s, ["20p", "10p"])
+    script[:] = [("Timestep too small\n", "ngspice on p.sp: Timestep too small"), ("ok\n", None)]
+    assert loop.run_core(env, "p", lambda s: s, ["20p", "10p"]) == 1
+    script[:] = [("Timestep too small\n", "ngspice: Timestep too small"),
+                 ("Timestep too small\n", "ngspice: Timestep too small")]
+    with pytest.raises(spicerun.BenchError):
+        loop.run_core(env, "p", lambda s: s, ["20p", "10p"])
