@@ -1,0 +1,130 @@
+"""Tests of the loop and model benches' own choices and of the loop sweep's report: the corner's
+hardest N and its override, the clock source's edges, the sweep's figures and failures."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import loop  # noqa: E402
+import model  # noqa: E402
+import spicerun  # noqa: E402
+
+
+def env_of(corner):
+    return {"corner": corner, "vdd": 1.8, "temp": 25.0}
+
+
+def test_hardest_n_and_override(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_N", raising=False)
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    assert [loop.choose_n(env_of(c)) for c in ("tt", "ss", "ff")] == [19, 22, 16]
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    assert loop.choose_n(env_of("slow_cold")) == 22
+    monkeypatch.setenv("SIGNOFF_N", "17")
+    assert loop.choose_n(env_of("tt")) == 17
+    for bad in ("15", "23", "17.5", "x"):
+        monkeypatch.setenv("SIGNOFF_N", bad)
+        with pytest.raises(spicerun.BenchError):
+            loop.choose_n(env_of("tt"))
+    monkeypatch.delenv("SIGNOFF_N")
+    monkeypatch.delenv("SIGNOFF_PROCESS")
+    with pytest.raises(spicerun.BenchError):
+        loop.choose_n(env_of("sf"))
+
+
+def ref_wave(t, t_clear, start):
+    expr = loop.ref_expression(1.8, t_clear, start)
+    fns = {"sin": np.sin, "floor": np.floor, "max": np.maximum, "min": np.minimum, "time": t}
+    return eval(expr, {"__builtins__": {}}, fns)
+
+
+def test_reference_source_edges():
+    t = np.arange(0, 140e-9, 1e-12)
+    v = ref_wave(t, 7e-9, 33e-9)
+    assert v[t < 7e-9 - 76e-12].max() == 0.0                    # silent before the clearing edge
+    rises = loop.pllmeas.crossings(t, v, 0.9, "rise")
+    falls = loop.pllmeas.crossings(t, v, 0.9, "fall")
+    assert rises == pytest.approx([7e-9, 33e-9, 53e-9, 73e-9, 93e-9, 113e-9, 133e-9], abs=1e-13)
+    assert falls == pytest.approx([17e-9, 43e-9, 63e-9, 83e-9, 103e-9, 123e-9], abs=1e-13)
+    edge = t[(t > 33e-9 - 0.2e-9) & (t < 33e-9 + 0.2e-9)]
+    ve = v[(t > 33e-9 - 0.2e-9) & (t < 33e-9 + 0.2e-9)]
+    moving = edge[(ve > 1e-9) & (ve < 1.8 - 1e-9)]
+    assert moving[-1] - moving[0] == pytest.approx(150e-12, abs=2e-12)   # 150 ps rail to rail
+    assert np.max(np.abs(np.diff(v))) < 1.8 * np.pi / 2 / 150 * 1.01    # no jump anywhere
+    quiet = ref_wave(t, 1.0, 1.0)
+    assert np.all(quiet == 0.0)
+
+
+def test_nearest_n():
+    targets = [(n, n * 50e6) for n in range(16, 23)]
+    assert model.nearest_n(targets, 1.01e9) == 20
+    assert model.nearest_n(targets, 700e6) == 16
+    assert model.nearest_n(targets, 2e9) == 22
+
+
+def test_loop_sweep_report(tmp_path):
+    sweep = tmp_path / "sweep"
+    ok = sweep / "loop_tt" / "spec" / "loop" / "tt_n_19"
+    bad = sweep / "loop_tt" / "spec" / "loop" / "tt_n_20"
+    ok.mkdir(parents=True)
+    bad.mkdir(parents=True)
+    (ok / "command.log").write_text("band = 12\nlocked = 1\nlock_spread_ps = 3.1\n")
+    (bad / "command.log").write_text("band = 11\nloop: the probe run gave fewer than two edges\n")
+    (sweep / "loop_tt.cmd").write_text("signoff sim signoff/metxpll.toml loop --corner tt\n")
+    (sweep / "ring_ss_t-40").mkdir()
+    (sweep / "ring_ss_t-40.log").write_text("ERROR: something\n")
+    out = tmp_path / "sweep.md"
+    script = os.path.join(HERE, "..", "scripts", "loop_sweep.py")
+    done = subprocess.run([sys.executable, script, str(sweep), str(out)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    text = out.read_text()
+    assert "| tt_n_19 | ran | " in text and "| 12 | 1 | 3.1 |" in text
+    assert "| tt_n_20 | FAILED |" in text and "fewer than two edges" in text
+    assert "No run was made" in text and "ERROR: something" in text
+    assert "3 runs, 2 failed." in text
+    empty = tmp_path / "none"
+    empty.mkdir()
+    assert subprocess.run([sys.executable, script, str(empty), str(out)], capture_output=True).returncode != 0
+
+
+def test_oscillator_shift_sign_and_pairing():
+    t = np.arange(0, 60e-9, 5e-12)
+    probe = np.sin(2 * np.pi * 1e9 * t + 1.0)
+    lead = np.sin(2 * np.pi * 1e9 * (t + 9e-12) + 1.0)    # the main run 9 ps ahead
+    s = loop.oscillator_shift(t, lead, t, probe, 0.0, 50e-9)
+    assert s == pytest.approx(-9e-12, abs=0.2e-12)
+    assert loop.oscillator_shift(t, probe, t, lead, 0.0, 50e-9) == pytest.approx(9e-12, abs=0.2e-12)
+    with pytest.raises(ValueError):                         # half a period apart: no pairing
+        loop.oscillator_shift(t, np.sin(2 * np.pi * 1e9 * (t + 0.4e-9) + 1.0), t, probe, 0.0, 50e-9)
+
+
+def test_run_core_tolerates_only_the_gmin_warning(tmp_path, monkeypatch):
+    env = {"dir": tmp_path}
+    script = []
+
+    def fake_run(env, name, deck):
+        log_text, message = script.pop(0)
+        (tmp_path / f"{name}.log").write_text(log_text)
+        if message:
+            raise spicerun.BenchError(message)
+        return log_text
+
+    monkeypatch.setattr(loop.spicerun, "run", fake_run)
+    benign = "Warning: Dynamic gmin stepping failed"
+    script[:] = [(f"x\n{benign}\nInitial Transient Solution\n", f"ngspice on p.sp: {benign}")]
+    assert loop.run_core(env, "p", lambda s: s, ["20p", "10p"]) == 0
+    script[:] = [(f"{benign}\nsingular matrix\n", f"ngspice on p.sp: {benign}")]
+    with pytest.raises(spicerun.BenchError, match="singular"):
+        loop.run_core(env, "p", lambda s: s, ["20p", "10p"])
+    script[:] = [("Timestep too small\n", "ngspice on p.sp: Timestep too small"), ("ok\n", None)]
+    assert loop.run_core(env, "p", lambda s: s, ["20p", "10p"]) == 1
+    script[:] = [("Timestep too small\n", "ngspice: Timestep too small"),
+                 ("Timestep too small\n", "ngspice: Timestep too small")]
+    with pytest.raises(spicerun.BenchError):
+        loop.run_core(env, "p", lambda s: s, ["20p", "10p"])
