@@ -391,8 +391,7 @@ def tapped(text, cell, new, nodes):
 
 DIV23_TAPS = ("x1", "y1", "qb", "x2", "y2", "mb")
 DIV_TAPS = ("fbn", "mod1", "ck1", "mod2")
-PFD_TAPS = ("yU", "qbU", "qiU", "wU", "nU", "wbU", "nbU", "yD", "qbD", "qiD", "qtD", "wD", "nD",
-            "rst")
+PFD_TAPS = ("yU", "qbU", "aU", "yD", "qbD", "tD", "aD", "rst")
 
 
 def write_taps(env):
@@ -789,12 +788,12 @@ def ring_phase_noise(ring, df):
 
 DIV_CHAIN = (("d_x1_mb", "fall"), ("d_mod1", "rise"), ("d_fbn", "fall"), ("fb", "rise"))
 PFD_CHAINS = {
-    "up on": (("qbU", "fall"), ("wU", "rise"), ("nU", "fall"), ("nbU", "rise"), ("UPB", "fall")),
-    "down on": (("qbD", "fall"), ("qtD", "fall"), ("wD", "rise"), ("nD", "fall"), ("DN", "rise")),
-    "up off": (("yU", "fall"), ("qbU", "rise"), ("qiU", "fall"), ("nU", "rise"), ("nbU", "fall"),
-               ("UPB", "rise")),
-    "down off": (("yD", "fall"), ("qbD", "rise"), ("qiD", "fall"), ("nD", "rise"),
-                 ("DN", "fall")),
+    # the stages that set each pump edge (pll_pfd: UPB = INV(aU), aU = INV(qbU) on the up side;
+    # DN = INV(tD), tD = qbD through a pass gate on the down side)
+    "up on": (("qbU", "fall"), ("aU", "rise"), ("UPB", "fall")),
+    "down on": (("qbD", "fall"), ("tD", "fall"), ("DN", "rise")),
+    "up off": (("yU", "fall"), ("qbU", "rise"), ("aU", "fall"), ("UPB", "rise")),
+    "down off": (("yD", "fall"), ("qbD", "rise"), ("tD", "rise"), ("DN", "fall")),
 }
 F_WHITE = 1e9      # the stages' white floor is read here
 
