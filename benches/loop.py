@@ -23,7 +23,7 @@ node NZ at it.
           20 ps, rerun with 10 ps where trap's step control stalls (spicerun.run_stepped).
 Then the model's phase-step run (the model parameter file from the figures above, band and N of
 this run, VCTRL and NZ read from the main run 1 ns before the periodic reference's first edge,
-the model's first FB edge where the probe puts the transistors' one, the same reference edges).
+the main run's feedback edge that pairs with that reference edge, the same reference edges).
 
 Prints (loop run, transistors; the model's figure says so):
   locked          1 when over the last 50 reference cycles the reference-to-feedback phase error
@@ -227,21 +227,6 @@ def model_response(env, b, n, div_delay, v2, v1, tfb0, tref0, fscale=1.0, tag="s
     return blocks.parse_step(text)
 
 
-def oscillator_shift(t_main, v_main, t_probe, v_probe, vth, before, edges=3):
-    """Mean of (main - probe) over the last `edges` rising crossings of the oscillator before
-    `before`, matched by count from the start (the runs are one circuit up to the clearing edge);
-    ValueError if the runs' edges differ in count there or by more than a tenth of a period."""
-    a = pllmeas.crossings(t_main, v_main, vth, "rise")
-    b = pllmeas.crossings(t_probe, v_probe, vth, "rise")
-    a, b = a[a < before], b[b < before]
-    if a.size != b.size or a.size < edges + 1:
-        raise ValueError("the main and probe runs' oscillator edges do not pair up")
-    d = a[-edges:] - b[-edges:]
-    if np.max(np.abs(d)) > 0.1 * (a[-1] - a[-2]):
-        raise ValueError("the main run's oscillator strays from the probe's before the reference")
-    return float(np.mean(d))
-
-
 def main():
     env = spicerun.environment()
     t_cpu = cpu_seconds()
@@ -302,13 +287,11 @@ def main():
     t0 = refx[0] - T_LEAD
     v2 = float(np.interp(t0, t, wave["v(xcore.vctrl)"]))
     v1 = float(np.interp(t0, t, wave["v(xcore.xlpf.nz)"]))
-    # The clearing edge moves the main run's oscillator a little against the probe's (its reset
-    # leaves a small packet: +2 mV on VCTRL and 9 ps of phase at tt); the model's first FB edge is
-    # the probe's one shifted by the mean lead of the main run's last three oscillator edges
-    # before the periodic reference starts.
-    shift = oscillator_shift(t, wave["v(xcore.vco)"], tp, probe["v(xcore.vco)"], vdd / 2,
-                             refx[0] - EDGE)
-    tfb0, tref0 = t_f1 + shift - t0, refx[0] - t0
+    # The model starts from the main run itself: VCTRL and NZ at t0, the periodic reference's first
+    # edge, and the feedback edge that pairs with it (errors[0] after it). That feedback edge has
+    # felt the first up pulse for the 2 ns before it (a VCTRL change of a few mV, under 1 ps of
+    # phase), which the model then applies once more: a negligible double count.
+    tfb0, tref0 = refx[0] + errors[0] - t0, refx[0] - t0
     # The oscillator's frequency in the loop before the reference starts, against its tuning
     # points at the same VCTRL: the tuning runs start from zero node voltages with EN rising, the
     # loop from its operating point, and the band bank's off capacitors keep their start for long

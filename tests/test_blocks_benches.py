@@ -93,17 +93,6 @@ def test_loop_sweep_report(tmp_path):
     assert subprocess.run([sys.executable, script, str(empty), str(out)], capture_output=True).returncode != 0
 
 
-def test_oscillator_shift_sign_and_pairing():
-    t = np.arange(0, 60e-9, 5e-12)
-    probe = np.sin(2 * np.pi * 1e9 * t + 1.0)
-    lead = np.sin(2 * np.pi * 1e9 * (t + 9e-12) + 1.0)    # the main run 9 ps ahead
-    s = loop.oscillator_shift(t, lead, t, probe, 0.0, 50e-9)
-    assert s == pytest.approx(-9e-12, abs=0.2e-12)
-    assert loop.oscillator_shift(t, probe, t, lead, 0.0, 50e-9) == pytest.approx(9e-12, abs=0.2e-12)
-    with pytest.raises(ValueError):                         # half a period apart: no pairing
-        loop.oscillator_shift(t, np.sin(2 * np.pi * 1e9 * (t + 0.4e-9) + 1.0), t, probe, 0.0, 50e-9)
-
-
 def test_run_core_tolerates_only_the_gmin_warning(tmp_path, monkeypatch):
     env = {"dir": tmp_path}
     script = []
