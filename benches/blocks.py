@@ -27,7 +27,10 @@ ValueError (a measurement); no function returns a default in place of a figure.
     search_deck, which runs the same steps in one ngspice process with the conditionals in its
     .control block).
 (c) Pump charge per cycle against offset Q(d) at given control voltages: pll_pfd drives pll_cp
-    into pll_lpf preset at VC (PRE high at the operating point, falling at 1 ns), through a 0 V
+    into pll_lpf set at VC (EN low at the operating point, where .ic puts VCTRL at VC; PRE held low,
+    as in the pfdcp bench: the preset switch can't pass much above 1.2 V and its injection as it
+    opens moves VCTRL by up to 5 mV; EN rising at 0.3 ns; VCTRL 1 ns before the first edge more
+    than 5 mV from VC is an error), through a 0 V
     ammeter; REF and FB through 1 kohm with 150 ps edges at 50 MHz; each cycle has its own offset
     d = t_FB - t_REF and its charge is the integral of the ammeter current over the cycle, as in
     the pfdcp bench. Offsets in OFFSETS (fine near zero, then out to +-3 ns, where the pump
@@ -557,6 +560,7 @@ def _pwl_clock(edges, vdd):
 
 
 T0_PUMP = 10e-9
+PUMP_START_TOL = 5e-3     # VCTRL 1 ns before the first edge must lie this near VC
 
 
 def pump_deck(env, vcs, order, max_step="100p"):
@@ -566,17 +570,20 @@ def pump_deck(env, vcs, order, max_step="100p"):
     stop = ref[-1] + PERIOD
     lines = []
     for j, vc in enumerate(vcs):
-        lines += [f"alter vvp dc = {vc:.6g}", f"tran 2p {stop:.6e} 0 {max_step}"]
+        lines += [f"alterparam vcp = {vc:.6g}", "reset", f"tran 2p {stop:.6e} 0 {max_step}",
+                  f"meas tran vstart find v(vctrl) at={T0_PUMP - 1e-9:.6e}",
+                  f'echo "VSTART {j} $&vstart"']
         for k in range(len(order)):
             lines += [f"meas tran q{k} integ i(vam) from={ref[k + 1] - 4e-9:.6e} to={ref[k + 1] + 12e-9:.6e}",
                       f'echo "QCYC {j} {k} $&q{k}"']
     return f"""pump: pll_pfd and pll_cp into pll_lpf preset at VC, charge per cycle against offset
 {spicerun.includes(env)}
 {PUMP_OPTIONS}
+.param vcp = {vcs[0]:.6g}
 VDD vdd 0 {vdd}
-VEN en 0 {vdd}
-VVP vpre 0 {vcs[0]:.6g}
-VPRE pre 0 pwl(0 {vdd} 1n {vdd} 1.15n 0)
+VEN en 0 pwl(0 0 0.3n 0 0.45n {vdd})
+VVP vpre 0 {{vcp}}
+VPRE pre 0 0
 VREF refs 0 pwl({_pwl_clock(ref, vdd)})
 RREF refs ref 1k
 VFB fbs 0 pwl({_pwl_clock(fb, vdd)})
@@ -585,6 +592,7 @@ Xpfd ref fb en up upb dn dnb vdd 0 pll_pfd
 Xcp up upb dn dnb vcp vdd 0 pll_cp
 Vam vcp vctrl 0
 Xlpf vctrl pre vpre 0 pll_lpf
+.ic v(vctrl)={{vcp}}
 Cw_vctrl vctrl 0 {C_VCTRL_WIRE}
 Cw_up up 0 1f
 Cw_upb upb 0 1f
@@ -607,6 +615,12 @@ def pump_tables(env, name, vcs, offsets=OFFSETS, steps=PUMP_STEPS):
     order = pump_order(offsets)
     vcs = [float(v) for v in vcs]
     text, retries = spicerun.run_stepped(env, name, lambda s: pump_deck(env, vcs, order, s), list(steps))
+    starts = spicerun.values(text, "VSTART")
+    if [len(r) for r in starts] != [2] * len(vcs) or [int(r[0]) for r in starts] != list(range(len(vcs))):
+        raise BenchError(f"pump: expected {len(vcs)} starting control voltages, got {len(starts)}")
+    for (j, v), vc in zip(starts, vcs):
+        if not abs(v - vc) <= PUMP_START_TOL:
+            raise BenchError(f"pump: VCTRL starts at {v:.4g} V, not at {vc:.4g} V")
     rows = spicerun.values(text, "QCYC")
     if len(rows) != len(vcs) * len(order):
         raise BenchError(f"pump: expected {len(vcs) * len(order)} charges, got {len(rows)}")

@@ -2,10 +2,11 @@
 
 pll_pfd drives pll_cp, whose output runs into pll_lpf through a 0 V source that measures the
 current (an ammeter of the bench, not of the circuit). pll_lpf is preset to the row's control
-voltage {vc}: at the operating point EN is low (the detector reset, the pump idle), PRE is high,
-VPRE is a source at vc and VCTRL is set to vc (.ic: the preset switch, an nfet, cannot pass much
-above 1.2 V, and left alone VCTRL sat at 1.17 to 1.19 V in a "1.5 V" run); EN rises at 0.3 ns,
-PRE falls at 1 ns and the filter then floats at vc, as in the loop. The run checks VCTRL 1 ns
+voltage {vc}: at the operating point EN is low (the detector reset, the pump idle) and .ic sets
+VCTRL to vc; PRE is held low, so the preset switch stays off (it is an nfet and can't pass much
+above 1.2 V: left to it, VCTRL sat at 1.17 to 1.19 V in a "1.5 V" run; and its charge injection
+as it opens moves VCTRL by up to 5 mV for some 20 ns). EN rises at 0.3 ns and the filter floats at
+vc, as in the loop after the preset. The run checks VCTRL 1 ns
 before the first edge: more than 5 mV from vc is an error. REF and FB come from sources through
 1 kohm with 150 ps edges, at 50 MHz. The first reference cycle puts the detector in its normal
 state; each later cycle k has its own feedback offset d_k = t_FB - t_REF, and the charge that the
@@ -88,7 +89,7 @@ def deck(env, vc, offsets, max_step=MAX_STEPS[0], options=OPTIONS):
 VDD vdd 0 {vdd}
 VEN en 0 pwl(0 0 0.3n 0 0.45n {vdd})
 VVP vpre 0 {vc}
-VPRE pre 0 pwl(0 {vdd} 1n {vdd} 1.15n 0)
+VPRE pre 0 0
 VREF refs 0 pwl({pwl(ref, vdd)})
 RREF refs ref 1k
 VFB fbs 0 pwl({pwl(fb, vdd)})
