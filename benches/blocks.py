@@ -673,7 +673,7 @@ def gain_at(gains, vc):
 
 AC_FMIN, AC_FMAX = 1e3, 1e8
 T_EN_BIAS = 10e-9
-PRESET_SKIP = 50e-9         # the preset fit starts this long after PRE rises
+PRESET_SKIP = 0.5e-9        # the preset fit starts this long after PRE rises (its edge)
 
 
 def filter_deck(env, vc, t_pre, t_stop):
@@ -854,8 +854,9 @@ def filter_and_preset(env, name, vc=0.9, t_pre=1.5e-6, t_after=7e-6):
     t = w["time"]
     before = t <= t_pre
     vpre, tau = rise_tau(t[before], w["v(vpreb)"][before], T_EN_BIAS + EDGE / 2)
-    # PRE's rise first shares pll_bias's own capacitor with C2 (a few ns); the fit starts after
-    # that, from the measured VCTRL and NZ
+    # The fit starts as PRE's edge ends, from the measured VCTRL and NZ: with the follower's few
+    # kohm, C2 charges within a few ns, and a later start (50 ns, with the earlier resistive
+    # preset) left VCTRL too near VPRE to fit (ff)
     after = t >= t_pre + PRESET_SKIP
     t1 = t[after] - t[after][0]
     v_c = w["v(vcb2)"][after]
