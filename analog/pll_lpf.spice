@@ -30,40 +30,42 @@
 *   which is the 50..56 deg the paper's figure shows for a ratio of 10. So the paper's figure goes
 *   with b = CL/Cp, and eq. 25 then puts the crossover at sqrt(11)/tau1, some 260 MHz: far above
 *   f_ref/10, where the continuous-time model doesn't hold. With this filter (b = Cp/CL =
-*   102 fF / 12.8 pF = 0.008) eq. 26 gives 0.2 deg. The pump here acts as a sampled charge source
+*   102 fF / 18.2 pF = 0.006) eq. 26 gives 0.2 deg. The pump here acts as a sampled charge source
 *   (its charge per cycle is linear in the phase error near lock: the pump gain), and the zero is
 *   made by the filter's own resistor: wz = 1/(R C1).
 *
-* Loop arithmetic (continuous-time model of a charge-pump PLL, the paper's eqs. 17-20 with
-* Z(s) = (1 + s R C1) / (s (C1+C2) (1 + s R C1 C2/(C1+C2))); crossover and phase margin found
-* numerically from |I Kvco Z(jw) / (N jw)| = 1, with I the pump gain in A, Kvco in Hz/V):
-*   Values at tt (scratch op and ac runs of these devices): R = 26.7 kohm, C1 = 11.79 pF,
-*   C2 = 1.00 pF: zero at 0.51 MHz, pole at 6.5 MHz.
-*   Pump gain I (pfdcp bench, tt, mean of the up and down slopes near zero): 28.9 uA at 0.3 V,
-*   36.3 uA at 0.9 V, 35.1 uA at 1.5 V; about 16 uA at ss and 0.3 V (with the earlier detector
-*   sizing; the arithmetic below used 25.5 and 32.3 uA, the earlier tt figures, which bound the
-*   present ones from below).
-*   Kvco (ring bench, tt): 220..590 MHz/V from the slowest band to the fastest.
-*   Crossover and phase margin at tt, N = 16 / 20 / 22:
-*     I = 32.3 uA, Kvco = 400 MHz/V: 2.92 / 2.42 / 2.23 MHz, 55.9 / 57.7 / 58.2 deg;
-*     I = 32.3 uA, Kvco = 590 MHz/V: 4.00 / 3.35 / 3.10 MHz, 51.1 / 54.0 / 55.1 deg;
-*     I = 25.5 uA, Kvco = 220 MHz/V: 1.42 / 1.18 / 1.09 MHz, 58.0 / 56.4 / 55.5 deg;
-*     I = 16 uA (ss, 0.3 V), Kvco = 220 MHz/V: 0.96 / 0.81 / 0.75 MHz, 53.8 / 50.8 / 49.4 deg.
-*   So the first cut has 49..59 deg of phase margin over the bands and N, and a 0.75..4 MHz
-*   crossover whose low end (slow corner, low control voltage, slow band) lies under the 1 MHz the
-*   specification asks; the model bench will judge each band and N (see signoff/pending).
-*   The crossover is under f_ref/12 everywhere, where the continuous-time model holds.
+* Loop arithmetic. The model bench (benches/model.py, benches/loopmath.py) measures the blocks at
+* the corner and gives the crossover and phase margin of every lock point (each band and each N
+* from 16 to 22 the band holds at 0.3..1.5 V) from the linear loop with the reference's sampling
+* delay, G(s) = Icp Kvco Z(s) exp(-s T/2) / (N s), Z(s) = (1 + s R C1) / (s (C1+C2) (1 + s R C1 C2 /
+* (C1+C2))). With the detector of make-before-break drive (pump gain 41..52 uA at tt, 21..34 at ss,
+* 58..74 at ff) and the oscillator of full-drive starvers (Kvco at lock 170..710 MHz/V at tt), the
+* first cut of this filter (R 26.7 kohm, C1 11.8 pF, C2 1.0 pF: zero 0.51 MHz, pole 6.5 MHz) gave
+* (`signoff sim signoff/metxpll.toml model --corner tt|ss|ff`, schematic):
+*     tt  crossover 1.94..5.09 MHz, phase margin 26.9..51.2 deg (101 lock points)
+*     ss  crossover 1.22..4.09 MHz, phase margin 29.4..53.7 deg (76)
+*     ff  crossover 2.59..5.35 MHz, phase margin 31.1..48.8 deg (77)
+*   The least margins were at the highest crossovers (band 11 or 23 at N = 22 near 0.9 V, where
+*   Kvco is largest), 1.3 to 1.6 times under the C2 pole, with the sampling delay's 13 to 19 deg.
+*   The same lock points evaluated with R x 0.7, C1 x 1.5 and C2 x 0.5 (the values below; the zero
+*   stays at 0.49 MHz, the pole moves to 12 MHz): ss 0.95..3.80 MHz and 54.0 deg at least, ff
+*   2.03..4.59 MHz and 53.6 deg (loopmath on those runs' lockpoints.csv). The crossover's spread,
+*   4.8x over the corners (and 2.6x within tt, where Kvco / f at lock varies 3x with VCTRL), is
+*   more than the 1..4 MHz the specification allows: no choice of R, C1 and C2 holds it all, and
+*   this one centres it and gives the phase margin room (design note: the loop bandwidth's spread).
 *
 * Sizes:
-*   C1  cap_mim_m3_1 27 um x 27 um, m = 8: 11.8 pF, the integrating capacitor; with R it puts the
-*       zero at 0.51 MHz, a factor 2..8 under the crossover.
-*   C2  cap_mim_m3_1 22.2 um x 22.2 um: 1.00 pF, the ripple capacitor, C1/C2 = 11.8: the pole at
-*       6.5 MHz is 2..8 above the crossover and 8x under the reference, so each cycle's pump
-*       packet (the residue of the up/down overlap, a few fC) moves VCTRL by a few mV at most.
-*       Cp/C2 = 0.1: a full saturated pump cycle (up to 92 fC) moves VCTRL by at most 90 mV.
-*   R   res_high_po 1 um x 81 um: 26.7 kohm at tt (31 k at ss, 22 k at ff); 1 um wide for matching
-*       and a small voltage coefficient; res_high_po rather than res_xhigh_po, whose operating point
-*       was found false under mismatch (design note: the buffer's xhigh_po operating point).
+*   C1  cap_mim_m3_1 27 um x 27 um, m = 12: 17.7 pF at tt, the integrating capacitor; with R it
+*       puts the zero at 0.49 MHz, 2 to 8 times under the crossover. (First cut m = 8, 11.8 pF.)
+*   C2  cap_mim_m3_1 15.7 um x 15.7 um: 0.50 pF, the ripple capacitor (first cut 22.2 um, 1.0 pF),
+*       C1/C2 = 35: the pole at about 12 MHz lies 2.6 times or more above the highest crossover
+*       and 4 times under the reference. Each cycle's pump packet in lock (a few fC) moves VCTRL by
+*       some mV; Cp/C2 = 0.2: a full saturated pump cycle (up to 92 fC) moves VCTRL by at most
+*       0.18 V before R and C1 take it up (a few tens of ns), during acquisition only.
+*   R   res_high_po 1 um x 56.7 um: about 18.7 kohm at tt (first cut 81 um, 26.7 kohm); 1 um wide
+*       for matching and a small voltage coefficient; res_high_po rather than res_xhigh_po, whose
+*       operating point was found false under mismatch (design note: the buffer's xhigh_po
+*       operating point). R sets the crossover (the loop gain goes with R above the zero).
 *   SP  nfet_01v8_lvt 6/0.15: the preset switch. Its source sits near VDD/2, so a standard nfet
 *       has little gate drive left (VDD - VPRE = 0.86 V at ss against a threshold of 0.8 V with body
 *       effect): an earlier minimum standard nfet (0.42/0.15) was 15 kohm on at tt and 65 kohm at
@@ -76,7 +78,9 @@
 *       both ends at 0.3 V or more, so its leakage stays in the pA.
 *   Cw_nz estimated wire load of NZ (the run from R to C1), 2 fF.
 *
-* Preset settling (schematic; scratch transient of pll_bias + pll_lpf + pll_vco running at code 16
+* Preset settling, measured with the first cut's R and C1 (R C1 was 0.31 us at tt and is now 0.33 us;
+* C1 + C2 is 1.4 times larger, so the follower moves that much more charge; the model bench fits
+* the preset at each corner and its cold start includes it) (schematic; scratch transient of pll_bias + pll_lpf + pll_vco running at code 16
 * with its VCTRL gate load, OUT into 10 fF, the sign-off tool's header of a `signoff sim
 * signoff/metxpll.toml ring --corner tt` run with temperature, supply and corner libraries edited;
 * 20 ps maximum step; all nodes at the EN-low operating point (VCTRL = NZ = 0 V), EN rising at 1 ns
@@ -96,9 +100,9 @@
 *   and 168 mV below VPRE 1 and 2 us after EN rose (time constant about 1.4 us).
 *
 .subckt pll_lpf VCTRL PRE VPRE VSS
-XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=1
-XR VCTRL NZ VSS sky130_fd_pr__res_high_po w=1 l=81
-XC1 NZ VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=8
+XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 m=1
+XR VCTRL NZ VSS sky130_fd_pr__res_high_po w=1 l=56.7
+XC1 NZ VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=12
 XSP VCTRL PRE VPRE VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Cw_nz NZ VSS 2f
 .ends pll_lpf

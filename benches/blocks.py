@@ -987,32 +987,38 @@ def build_model(env, tb):
     return sim
 
 
-def run_model(env, sim, name, params, plusargs):
+def run_model(env, sim, name, params, plusargs, soft=False):
     """Run a compiled model: vvp -n SIM +params=FILE +out=FILE +k=v...; returns the +out file's
-    text. Fails on a non-zero exit, a MODEL_ERROR line, no MODEL_DONE or no out file."""
+    text. Fails on a non-zero exit, a MODEL_ERROR line, no MODEL_DONE or no out file. With soft,
+    the model's assertions only print (+soft_assert) and the run returns (text, the MODEL_ERROR
+    lines): for a run whose failure to lock is a figure, not a broken run."""
     out = env["dir"] / f"{name}.out"
     if out.exists():
         out.unlink()
     args = ["vvp", "-n", str(sim), f"+params={params}", f"+out={out}"]
     args += [f"+{k}={v}" for k, v in plusargs.items()]
+    if soft:
+        args.append("+soft_assert")
     done = subprocess.run(args, cwd=env["dir"], capture_output=True, text=True)
     text = done.stdout + done.stderr
     (env["dir"] / f"{name}.log").write_text(" ".join(args) + "\n" + text)
-    check_model_output(text, done.returncode, name)
+    asserts = check_model_output(text, done.returncode, name, soft)
     if not out.is_file():
         raise BenchError(f"model run {name} wrote no {out.name}")
-    return out.read_text()
+    return (out.read_text(), asserts) if soft else out.read_text()
 
 
-def check_model_output(text, returncode, name="model"):
-    """Raise BenchError unless a model run exited 0, printed MODEL_DONE and no MODEL_ERROR."""
-    err = re.search(r"(?m)^.*MODEL_ERROR.*$", text)
-    if err:
-        raise BenchError(f"model run {name}: {err.group(0).strip()}")
+def check_model_output(text, returncode, name="model", soft=False):
+    """Raise BenchError unless a model run exited 0, printed MODEL_DONE and (unless soft) no
+    MODEL_ERROR; returns the MODEL_ERROR lines (soft runs)."""
+    errs = re.findall(r"(?m)^.*MODEL_ERROR.*$", text)
+    if errs and not soft:
+        raise BenchError(f"model run {name}: {errs[0].strip()}")
     if returncode != 0:
         raise BenchError(f"model run {name} exited {returncode}: {text.strip()[-300:]}")
     if not re.search(r"(?m)^\s*MODEL_DONE\b", text):
         raise BenchError(f"model run {name} ended without MODEL_DONE")
+    return [e.strip() for e in errs]
 
 
 def parse_step(text):
@@ -1056,6 +1062,9 @@ def parse_coldstart(text):
         w = s.split()
         if len(w) != 2 or w[0] not in COLD_KEYS or w[0] in out:
             raise ValueError(f"cold-start output: {s!r}")
+        if w[1] == "inf" and w[0] in ("lock_time_s", "settle_s"):
+            out[w[0]] = math.inf             # no lock point in the run (tb_coldstart)
+            continue
         out[w[0]] = _finite(w[1], w[0])
     missing = [k for k in COLD_KEYS if k not in out]
     if missing:

@@ -31,7 +31,9 @@ Prints (model; every value of bw_mhz and pm_deg is a lock point and is judged):
   bw_mhz, pm_deg        crossover (MHz) and phase margin (deg) of each lock point, one pair a point
   lock_points           count of lock points;  bw_min_mhz, bw_max_mhz, pm_min_deg for the log
   lock_time_us          cold start to lock, worst N (model around the real logic), with
-  lock_worst_n, bias_wait_us, search_us, settle_us  its split at that N
+  lock_worst_n, bias_wait_us, search_us, settle_us  its split at that N (an N that does not
+                        lock in its 30 us run counts as 30 us, a lower bound, and has no settle_us)
+  cold_start_assertions the model's assertion failures over the cold starts (listed on stderr)
   jitter_ps             the budget's worst N (an estimate, see the budget), jitter_worst_n
   vpre_v, r_pre_kohm, tau_vpre_ns, lpf_r_kohm, lpf_c1_pf, lpf_c2_pf, div_delay_ps, vco_start_ns
                         the measured block figures; preset_misfit_pct  the rms misfit of the
@@ -41,6 +43,7 @@ and writes lockpoints.csv (band, n, vlock, kvco, icp, bw, pm) and model_params.t
 A missing model or budget, a failed run or a measurement that can't be made exits non-zero.
 """
 
+import math
 import os
 import resource
 import sys
@@ -144,15 +147,24 @@ def write_params(env, m, path):
 
 
 def cold_start(env, params):
-    """{n: parsed cold-start output} for N = 16..22."""
+    """({n: parsed cold-start output}, assertion lines) for N = 16..22. The model's assertions
+    only print here (soft runs): a cold start that does not lock, or that trips an assertion on
+    the way, is a result of the design. An N with no lock point in the run, or not locked at its
+    end, gets the run's length as its lock time: a lower bound, which fails the row, and is said."""
     sim = blocks.build_model(env, "tb_coldstart")
-    out = {}
+    out, asserts = {}, []
     for n in blocks.N_ALL:
-        text = blocks.run_model(env, sim, f"cold_n{n}", params, {"n": n, "cycles": COLD_CYCLES})
+        text, errs = blocks.run_model(env, sim, f"cold_n{n}", params,
+                                      {"n": n, "cycles": COLD_CYCLES}, soft=True)
         out[n] = blocks.parse_coldstart(text)
-        if out[n]["locked"] != 1:
-            raise spicerun.BenchError(f"the model did not lock from a cold start at N = {n}")
-    return out
+        asserts += [f"N = {n}: {e}" for e in errs]
+        if out[n]["locked"] != 1 or not math.isfinite(out[n]["lock_time_s"]):
+            print(f"model: no lock from a cold start at N = {n} within the run: its lock time is "
+                  f"given as the run's length, {COLD_CYCLES / blocks.F_REF * 1e6:g} us, a lower bound",
+                  file=sys.stderr)
+            out[n]["lock_time_s"] = COLD_CYCLES / blocks.F_REF
+            out[n]["settle_s"] = math.nan
+    return out, asserts
 
 
 def jitter_cases(env, m):
@@ -221,14 +233,18 @@ def main():
     params = env["dir"] / "model_params.txt"
     write_params(env, m, params)
     try:
-        cold = cold_start(env, params)
+        cold, asserts = cold_start(env, params)
+        print(f"cold_start_assertions = {len(asserts)}")
+        for line in asserts[:20]:
+            print(f"model: cold start assertion: {line}", file=sys.stderr)
         worst = max(cold, key=lambda n: cold[n]["lock_time_s"])
         w = cold[worst]
         print(f"lock_time_us = {w['lock_time_s'] * 1e6:.3f}")
         print(f"lock_worst_n = {worst}")
         print(f"bias_wait_us = {w['bias_wait_s'] * 1e6:.3f}")
         print(f"search_us = {w['search_s'] * 1e6:.3f}")
-        print(f"settle_us = {w['settle_s'] * 1e6:.3f}")
+        if math.isfinite(w["settle_s"]):
+            print(f"settle_us = {w['settle_s'] * 1e6:.3f}")
         for n in sorted(cold):
             print(f"model: cold start N {n}: {cold[n]['lock_time_s'] * 1e6:.3f} us, band "
                   f"{cold[n]['band']:g}", file=sys.stderr)

@@ -28,8 +28,11 @@
 //             then pulls VCTRL a little below the preset to lock. If no bit was kept, code 0 has
 //             not been measured yet and a sixth step measures it. Calibration fails (state FAIL)
 //             when code 0 is still slower than the target (count < W), or when the chosen code is
-//             faster than the target by more than PULL_MAX = 8 counts (12.5 %: a band at tt pulls
-//             down from the preset by 13.6 % at most, code 31 from 581 to 502 MHz at 0.3 V).
+//             faster than the target by more than PULL_MAX = 14 counts (21.9 %: the slowest band
+//             pulls down from the preset to 0.3 V by 18 % in frequency at tt, code 31 from about
+//             604 to 494 MHz, and by more at ss and ff, whose bands span more: oscillator header;
+//             8 counts, sized for the oscillator's earlier, narrower bands, failed a cold start
+//             at N = 16 at ff whose code 31 could still reach 800 MHz at 0.44 V).
 //             Otherwise pre falls and the loop tracks.
 //   5 TRACK   en high, pre low, the lock detector runs. In search mode the loop must lock within
 //             LOCK_TIMEOUT = 512 cycles (10.24 us) or calibration fails; a loss of lock restarts
@@ -94,7 +97,7 @@ module pll_ctrl_seq #(
                          S_DECIDE = 3'd4, S_TRACK = 3'd5, S_FAIL = 3'd6;
   localparam int W            = 64;   // counting window of one search step, reference cycles
   localparam int SETTLE       = 4;    // cycles after a band change before counting
-  localparam int PULL_MAX     = 8;    // counts (of W) a band may run fast at the preset
+  localparam int PULL_MAX     = 14;   // counts (of W) a band may run fast at the preset
   localparam int LOCK_TIMEOUT = 512;  // cycles in TRACK without lock before cal_fail (search)
 
   logic [11:0] cnt;       // timer

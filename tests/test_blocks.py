@@ -314,13 +314,23 @@ def test_parse_coldstart():
     d = blocks.parse_coldstart(good)
     assert d["lock_time_s"] == pytest.approx(1.2e-5) and d["band"] == 14
     for bad in (good.replace("band 14\n", ""), good + "band 3\n", good.replace("0.85", "abc"),
-                good + "extra 1\n"):
+                good + "extra 1\n", good.replace("band 14", "band inf")):
         with pytest.raises(ValueError):
             blocks.parse_coldstart(bad)
+    # no lock point in the run: tb_coldstart writes inf for the lock and settle times only
+    d = blocks.parse_coldstart(good.replace("lock_time_s 1.2e-5", "lock_time_s inf")
+                               .replace("settle_s 5e-6", "settle_s inf"))
+    assert d["lock_time_s"] == float("inf") and d["settle_s"] == float("inf")
 
 
 def test_check_model_output():
     blocks.check_model_output("x\nMODEL_DONE\n", 0)
+    # soft runs return the assertion lines, and still need MODEL_DONE and exit 0
+    assert blocks.check_model_output("MODEL_ERROR a\nMODEL_ERROR b\nMODEL_DONE\n", 0, soft=True) == \
+        ["MODEL_ERROR a", "MODEL_ERROR b"]
+    for text, rc in (("MODEL_ERROR a\n", 0), ("MODEL_DONE\n", 1)):
+        with pytest.raises(spicerun.BenchError):
+            blocks.check_model_output(text, rc, soft=True)
     for text, rc in (("x\n", 0), ("MODEL_DONE\n", 1), ("MODEL_ERROR vco band 40\nMODEL_DONE\n", 0)):
         with pytest.raises(spicerun.BenchError):
             blocks.check_model_output(text, rc)
