@@ -260,6 +260,10 @@ def main():
         print(f"jitter_worst_n = {int(result['worst_n'])}")
         for n, ps in sorted(result["per_n"].items()):
             print(f"model: jitter N {n}: {float(ps):.3f} ps", file=sys.stderr)
+        top = sorted(result["sources_ps"].items(), key=lambda kv: -float(kv[1]))[:5]
+        for name, ps in top:
+            print(f"model: jitter source at N {int(result['worst_n'])}: {name} {float(ps):.3f} ps",
+                  file=sys.stderr)
     except ImportError as error:
         failures.append(f"jitter budget missing: {error}")
     except (spicerun.BenchError, ValueError, KeyError, TypeError) as error:
