@@ -23,7 +23,7 @@
 //                  locks again on a new usable band within 20 us of the disturbance; a write of
 //                  register 7 bit 0 clears lock_lost.
 //   track          N = 19, locked in search mode, then mode track: no restart, still locked;
-//                  the same disturbance then sets lock_lost, and in track mode no search follows
+//                  a deeper disturbance (tuning x 0.6) then sets lock_lost, and in track mode no search follows
 //                  (band, pre and state unchanged).
 //   hold           band override 13, N = 19, mode hold band: band 13 from the start (never a search
 //                  state), locked within 20 us.
@@ -264,8 +264,8 @@ module logic_tb;
     end
     check(stayed && mode === 2'd2, "track_no_restart",
           $sformatf("mode %0d, locked, en, pre low and band %0d kept over 4 us: %b", mode, b0, stayed));
-    fscale    = 0.75;
-    lost_seen = 1'b0;
+    fscale    = 0.6;                      // past the band's pull range: band 13 at 1.5 V
+    lost_seen = 1'b0;                     // runs at 1268 MHz x 0.6 = 761 MHz < 950 MHz
     searched  = 1'b0;
     repeat (600) begin
       @(negedge ref_clk);

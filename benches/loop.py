@@ -10,9 +10,14 @@ bench does; nothing is cached between runs):
           0.3 to 1.5 V in 0.1 V steps; the lock voltage and Kvco are interpolated there
   pump    pll_pfd and pll_cp into pll_lpf preset at the lock voltage: charge per cycle against
           offset (the pump gain is the slope at its rising zero)
-Then the whole transistor loop, pll_core (every block its transistor cell; no logic acts: EN high,
-PRE low, the band and P tied), started at the lock voltage: .ic puts VCTRL and the filter's inner
-node NZ at it.
+Then the whole transistor loop, pll_core (every block its transistor cell; no logic acts: PRE low,
+the band and P tied), started at the lock voltage: the run starts from zero node voltages (uic)
+but for VCTRL and the filter's inner node NZ, which .ic puts at the lock voltage, and EN rises at
+0.5 ns with a 150 ps edge: the same start as the tuning runs that give the lock voltage. (Started
+from its EN-high operating point instead, the oscillator ran 0.7 % (tt) and 1.7 % (ss) slower
+than its tuning points at the same VCTRL: the band bank's off capacitors keep the bottom-plate
+voltage they start with, and the loop began a frequency step away from lock; design note on the
+band bank's floating plates.)
   probe   REF silent: tells where the feedback edges fall (t_f0, t_f1: the first two after 40 ns)
           and gives the divider's delay (oscillator edge to FB edge) in the loop
   main    identical until t_f0 + 2 ns, where one reference edge clears the detector's pending down
@@ -106,7 +111,7 @@ def core_deck(env, title, code, n, vlock, ref_expr, stop, save, max_step):
     return f"""{title}
 {spicerun.includes(env, parents=("pll_div", "pll_core"))}
 VDD vdd 0 {vdd}
-VEN en 0 {vdd}
+VEN en 0 pwl(0 0 {blocks.EN_RISE:.6e} 0 {blocks.EN_RISE + blocks.EDGE:.6e} {vdd})
 VPRE pre 0 0
 BREF refs 0 V={ref_expr}
 RREF refs ref 1k
@@ -123,7 +128,7 @@ set wr_singlescale
 set wr_vecnames
 * 15 digits: with 8, two time points a few fs apart print as one
 set numdgt=15
-tran 5p {stop:.6e} 0 {max_step}
+tran 5p {stop:.6e} 0 {max_step} uic
 wrdata {save} {' '.join(SAVED)}
 quit
 .endc

@@ -1,7 +1,8 @@
 """Makes the docs' plots from the outputs of the last bench runs (make plots).
 
-docs/plots/tuning_tt.png   oscillator tuning curves, every band, from the ring bench's tuning.csv
-docs/plots/lock_tt.png     phase error after the reference step, from the loop bench's phase_error.csv
+docs/plots/tuning_{tt,ss,ff}.png  oscillator tuning curves, every band, from the ring bench's tuning.csv
+docs/plots/lock_tt.png     phase error after the reference phase step, transistors and model, from
+                           the loop bench's phase_error.csv
 
 Each plot names the run it comes from: the bench, the corner, the command that ran it, and that its
 figures are the schematic's (no block is drawn yet). The run folders are those of `signoff run`
@@ -54,15 +55,36 @@ def tuning(corner="tt"):
     fig.savefig(OUT / f"tuning_{corner}.png")
 
 
+def figures(folder, names):
+    """The 'name = number' figures of a bench run's command.log; a missing one is an error."""
+    found = {}
+    for line in (folder / "command.log").read_text().splitlines():
+        key, sep, value = line.partition(" = ")
+        if sep and key.strip() in names:
+            found[key.strip()] = float(value)
+    missing = [n for n in names if n not in found]
+    if missing:
+        sys.exit(f"plots: {folder}/command.log has no {', '.join(missing)}")
+    return found
+
+
 def lock(corner="tt"):
     folder, command = run_folder("loop", corner)
     data = np.genfromtxt(folder / "phase_error.csv", delimiter=",", names=True)
+    fig_ = figures(folder, ["n", "band", "model_error_pct", "lock_spread_ps"])
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    ax.plot(data["t_s"] * 1e6, data["phase_error_s"] * 1e12, ".-", ms=2, lw=0.8)
+    t = data["t_s"] * 1e6
+    ax.plot(t, data["phase_error_transistors_s"] * 1e12, ".-", ms=2, lw=0.8, label="transistors")
+    model = data["phase_error_model_s"]
+    ok = np.isfinite(model)
+    ax.plot(t[ok], model[ok] * 1e12, "-", lw=0.8, label="model (same start)")
     ax.axhline(0, color="0.6", lw=0.5)
-    ax.set_xlabel("time after the 0.5 ns reference step (us)")
+    ax.set_xlabel("time after the reference phase step (us)")
     ax.set_ylabel("FB - REF (ps)")
-    ax.set_title("metxpll lock transient: reference-to-feedback phase error, N = 20", fontsize=9)
+    ax.legend(fontsize=7)
+    ax.set_title(f"metxpll phase-step response, N = {fig_['n']:.0f}, band {fig_['band']:.0f}: "
+                 f"model within {fig_['model_error_pct']:.1f} % of the step, "
+                 f"last 50 cycles {fig_['lock_spread_ps']:.1f} ps wide", fontsize=8)
     fig.text(0.01, 0.01, source_line("loop", corner, command), fontsize=6)
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     fig.savefig(OUT / f"lock_{corner}.png")
@@ -70,5 +92,6 @@ def lock(corner="tt"):
 
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
-    tuning()
+    for corner in ("tt", "ss", "ff"):
+        tuning(corner)
     lock()

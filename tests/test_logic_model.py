@@ -143,19 +143,19 @@ GOOD = open(PARAMS).read()
 
 def test_reader_reads_the_file(tmp_path):
     r = _run_reader(tmp_path, GOOD)
-    assert r.returncode == 0 and "READ_OK 0.892" in r.stdout
+    assert r.returncode == 0 and "READ_OK 0.8917" in r.stdout
 
 
 @pytest.mark.parametrize("bad", [
     None,                                                   # missing file
-    GOOD.replace("vpre 0.892\n", ""),                       # missing key
-    GOOD.replace("vpre 0.892", "vpre 0.892x"),              # garbled number
-    GOOD.replace("vpre 0.892", "vpre 0..892"),              # garbled number
-    GOOD.replace("vpre 0.892", "vpre 0.892 1"),             # extra field
+    GOOD.replace("vpre 0.891704925\n", ""),                       # missing key
+    GOOD.replace("vpre 0.891704925", "vpre 0.891704925x"),              # garbled number
+    GOOD.replace("vpre 0.891704925", "vpre 0..891704925"),              # garbled number
+    GOOD.replace("vpre 0.891704925", "vpre 0.891704925 1"),             # extra field
     GOOD + "vprex 1\n",                                     # unknown key
     GOOD + "vpre 0.9\n",                                    # key twice
-    GOOD.replace("vco_f 31 3 0.3", "vco_f 31 4 0.3"),       # point count wrong
-    GOOD.replace("vco_f 31 3 0.3 5.02e+08 0.9", "vco_f 31 3 0.9 5.02e+08 0.3"),  # not ascending
+    GOOD.replace("vco_f 31 2 0.3", "vco_f 31 3 0.3"),       # point count wrong
+    GOOD.replace("vco_f 31 2 0.3 494008668 1.5", "vco_f 31 2 1.5 494008668 0.3"),  # not ascending
 ])
 def test_reader_rejects(tmp_path, bad):
     r = _run_reader(tmp_path, bad)
