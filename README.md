@@ -15,7 +15,7 @@ Processing, 2016).
    │    └──────┘        └─────────┘ pll_lpf│5b band│  │
    │ FB                                    └───────┘  │
    └──────────── pll_div (4 x pll_div23, N = 16 + P) ◄┘
-        pll_bias feeds the buffer's tail and the preset;  pll_ctrl (logic, not built yet) sets B, P, EN, PRE
+        pll_bias feeds the buffer's tail and the preset;  pll_ctrl (logic/) sets B, P, EN, PRE
 ```
 
 Every block is a hand-written SPICE subcircuit of kit devices in `analog/`, one cell a file, each
@@ -55,87 +55,113 @@ From `signoff run signoff/metxpll.toml`, finished 2026-12-19 03:12 UTC, verdict 
 
 ## Two commands
 
-On a fresh machine of this project's kind (ngspice, the SKY130 kit under `$PDK_ROOT` and the
-`signoff` tool on it), from the project's root:
+On a fresh machine of this project's kind (ngspice, Icarus Verilog, the SKY130 kit under
+`$PDK_ROOT` and the `signoff` tool on it), from the project's root:
 
     make loop     # the main job: the whole transistor loop at the typical corner, printing its figures
     make test     # the tests: unit tests, the whole sign-off run, then the list of open items
 
-`make loop` took 17 minutes on one core; `make test` took 38 minutes on 8 cores (its benches run in
-parallel). `make ring` and `make pfdcp` run one bench at the typical corner, `make standins` the loop
-on the behavioural stand-ins, `make plots` and `make table` remake the plots and the table below from
-the last runs.
-
 Both first run `scripts/setup.sh`, which installs the Python packages they use (numpy, scipy, pytest,
-matplotlib). `.ci/run` runs `make test`.
+matplotlib). `.ci/run` runs `make test` and prints, at its end, the CPU time that it and everything
+it started used. `make loop` (the loop bench at tt: block measurements, then the transistor loop
+from the lock voltage after a 2 ns phase step, then the model on the same start) took 12.5 to 14
+CPU-minutes at tt here with three other simulations beside it (cpu_s of its runs), not the few
+minutes it should: 80 % of it is the 2 us main transient at a 20 ps step limit. What `make test`
+took in CPU-minutes is printed by `.ci/run` (see the closing figures of its last run below).
+
+Other targets: `make model` (the model bench at tt), `make ring`, `make pfdcp`, `make pumpsweep`
+(the pump's charge against offset, -50..+50 ps in 2 ps steps at 0.3/0.9/1.5 V, tt/ss/ff, and its
+plots), `make loop-sweep` (the loop bench at every N from 16 to 22 at tt, ss, ff, ss at -40 C and
+ff at 85 C, and the ring bench at those two points; writes docs/loop-sweep.md; a long run),
+`make plots`, `make phase-noise-plot`, `make table` (this page's table from the last sign-off
+run), `make standins` (the loop on behavioural stand-ins, a design aid of the first loop).
 
 ## Sign-off
 
 The project needs the `signoff` tool (installed on the machine; `signoff help`). It is the
 project's sign-off: `signoff run signoff/metxpll.toml` runs the benches at the typical, slow and
-fast corners (and a fixed-seed mismatch run where matching matters) and holds each figure to the
-specification's limits, which are locked in `signoff/metxpll.limits.toml`. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-stands in `signoff/pending`, the list of rows not yet met and parts not yet built, which `make test`
-prints; `SIGNOFF FAIL` or `ERROR` fails CI.
+fast corners (and a fixed-seed mismatch run where matching matters), holds each figure to the
+specification's limits, which are locked in `signoff/metxpll.limits.toml`, and plants the faults of
+`tests/faults/` in copies of the project. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list
+of rows not yet met and parts not yet built, which `make test` prints; `SIGNOFF FAIL` or `ERROR`
+fails CI. `signoff/pll_pfdcp.limits.toml` is the locked part of the drawn block's configuration,
+which comes with the block.
 
 The benches (`benches/`) are plain ngspice decks written by small Python scripts that read the
-tool's model header and cell netlist; `benches/pllmeas.py` turns waveforms into figures and is
-tested by `tests/test_pllmeas.py`; the pfdcp bench's zero-charge search by `tests/test_pfdcp_search.py`.
+tool's model header and cell netlist; `benches/pllmeas.py` (waveforms to figures),
+`benches/blocks.py` (block measurements and the model's parameter file and runs) and
+`benches/loopmath.py` (the linear loop) are tested by `tests/`.
 
 | bench | what it runs | figures |
 |---|---|---|
 | ring | pll_vco loaded by pll_div and pll_outbuf, every band at 0.3..1.5 V | coverage_margin_pct, overlap_min_pct, Kvco per band, tuning.csv |
-| pfdcp | pll_pfd + pll_cp into pll_lpf preset at vc | spe_ps (zero-charge offset, bounded search), pump gains |
-| loop | pll_core, every block transistors, preset band and VPRE, 0.5 ns reference step | locked, settle_us, spur_dbc, duty_pct, power_mw |
+| pfdcp | pll_pfd + pll_cp into pll_lpf set at vc (30 mismatch samples; both temperature ends) | spe_ps (zero of the charge a cycle against offset, pllmeas.bracket_zero), pump slopes |
+| pumpsweep | the same, Q(offset) -50..+50 ps in 2 ps steps (a design sweep, no row) | zero, slope at the zero and at +-50 ps, monotonic |
+| model | every leaf measured at the corner (tuning at every lock point, pump tables, filter, preset, divider); the linear loop at every lock point; the real-number model's cold start around the real logic at N = 16..22; the jitter budget | bw_mhz, pm_deg (one pair a lock point), lock_time_us and its split, jitter_ps |
+| loop | the block measurements, then pll_core (every block transistors) from the lock voltage with a 2 ns reference phase step, 100 cycles, then the model on the same start | locked, settle_us, spur_dbc, duty_pct, power_mw, model_error_pct |
+| logic | pll_ctrl's self-checking bench around the model (11 cases) and the reset test, in Icarus | failures, cases, reset_unknown_outputs |
 
-## First-cut design figures
+## The logic, the model and the budget
 
-The answers below come from the cells' headers, where each is worked out with the runs that made it
-(every figure is the schematic's, with junction areas and estimated wire loads; nothing is drawn).
+- `logic/` (synthesisable SystemVerilog, one module a file, clocked at the reference): pll_ctrl with
+  its register block (8 addresses: N, mode, band override, lock thresholds, lock count, bias wait,
+  status, control; map in pll_ctrl_regs), the feedback counter (Gray code in the feedback's domain,
+  two-flop synchroniser), the sequencer and binary band search (bias wait 2.56 us, five steps of
+  64 reference cycles; cal_fail and its safe state: en high, pre high, band held; pll_ctrl_seq), and
+  the lock detector, which follows the phase in whole cycles (pll_ctrl_lockdet). Modes: off,
+  search (then track; a loss of lock searches again), track, hold band. Yosys (`read_slang`,
+  `synth -top pll_ctrl`) maps it with no latch.
+- `model/` (real-number SystemVerilog, Icarus): one model a block, each with its equations in its
+  header (the pump as charge per cycle against offset and VCTRL from measured tables, the filter's
+  exact R-C1-C2 solution between pump events and with the preset, the oscillator as a phase
+  accumulator on the measured tuning points, the divider counting edges), pll_top_model around the
+  real pll_ctrl with assertions (rails, legal codes, no lost or double edge, lock within 20 us),
+  and the phase-step and cold-start runs the benches use. Its parameters come from the blocks
+  measured at the corner, written by the bench into its run folder (`model_params.txt`);
+  `tests/cases/model_params_tt.txt`, the logic bench's input, is such a file from the model bench
+  at tt, copied unchanged.
+- `budget/jitter.py`: integrated rms jitter from 10 kHz to 25 MHz, an estimate (not a noise
+  simulation): the ring's impulse sensitivity from 36 charge kicks in one transient, .noise at 24
+  frozen points of its cycle, the pump's kT/C, the filter's resistor, the divider and detector
+  stages, an assumed 50 MHz crystal reference, each shaped by the linear loop.
 
-- **Pump gain and static phase error** (pll_cp header; pfdcp bench, tt, nominal devices): the
-  gain up / down is 37.3 / 20.5 uA at 0.3 V, 32.2 / 40.4 uA at 0.9 V and 28.4 / 41.8 uA at 1.5 V,
-  and the offset of zero net charge is -33.7, +29.9 and +34.9 ps. The up gain falls and the down
-  gain rises with the control voltage, as section 3.1 of the paper says, since the switch that
-  delivers the charge sees VDD - Vc (up) or Vc (down). Cp's plates trading equal charge in the
-  detector's reset overlap holds the error; what sets it is the detector's break-before-make
-  margin, which is also a small dead zone. The sign-off figures (30 mismatch samples, both
-  temperature ends) are in the table above.
-- **The stabilising zero and the phase margin** (pll_lpf header): the paper's zero 1/(R_S1 Cp) sits
-  at 40 to 100 MHz, above the reference. Eq. 26 gives 2.7 deg with b = Cp/CL = 0.1 as defined and
-  56.4 deg with b = CL/Cp = 10, which is what the paper's figure shows; for this filter
-  (b = 0.008) it gives 0.2 deg. The zero here is the filter's own resistor: R = 26.7 kohm with
-  C1 = 11.8 pF (0.51 MHz), C2 = 1.0 pF (pole at 6.5 MHz). The first cut's phase margin is 49 to
-  59 deg over the bands, N and pump gains, at a crossover of 0.75 to 4 MHz (continuous-time
-  arithmetic from the measured gains).
-- **Band range for an extracted ring** (pll_vco header; ring bench): the fastest band at 1.5 V is
-  2052 MHz at tt, 1630 at ss and 2683 at ff, so N = 22 stays covered for an extracted ring down to
-  0.54 of the schematic's speed at tt, 0.67 at ss and 0.41 at ff. At 0.8 every corner holds; at
-  0.45 only ff does.
-- **Power by block at tt, against 9 mW (6 mW stretch)**: the whole loop in lock draws 1.446 mW
-  (loop bench of the sign-off run above, every block transistors). Apart, near 1 GHz (ring bench of
-  the same run, tt, each block on its own supply source): oscillator 0.50 mW, divider 0.16 mW,
-  bias 0.085 mW; phase detector 18 uW (a scratch deck at 50 MHz, tt); the pump draws only Cp's
-  recharge (a few uW). The output buffer into 2 x 40 fF is the rest, about 0.7 mW: found by
-  difference from the loop's total, not measured on its own supply in lock. At ss and ff the loop
-  draws 1.18 and 1.84 mW.
-- **Settling** (loop bench of the sign-off run, for the datasheet): after the 0.5 ns reference step
-  from the preset band and control voltage, the phase error is within 10 ps of its final value
-  after 2.38 us at tt, 2.20 us at ss and 1.84 us at ff, and then stays within 2.2, 4.5 and 0.1 ps
-  (max - min over the last 50 reference cycles); the loop bench runs 200 reference cycles.
+## Design figures
+
+Every figure here is the schematic's (junction areas and estimated wire loads; nothing is drawn)
+and names its run; the sign-off run's figures at every corner are in the table above.
+
+- **Pump: charge against offset** (pll_pfd header; `make pumpsweep`, tt/ss/ff): the detector now
+  drives the pump make-before-break, so Q(offset) is monotonic with one rising zero at every corner
+  and at 0.3, 0.9 and 1.5 V; the slope at the zero is 0.77 to 1.19 of the slope over +-50 ps (tt:
+  35.7 / 57.7 / 38.6 uA at the zero against 41.2 / 51.0 / 46.4 uA wide). Static phase error over
+  the tool's 30 samples at tt: at most 40.2 / 21.9 / 49.1 ps, 49.7 ps at -40 C (limit 150).
+  Plots: `docs/plots/pump_charge_{tt,ss,ff}.png`.
+- **Oscillator** (pll_vco header; ring bench): nfet starvers at full gate drive (no NB mirror):
+  the jitter budget fell from 36.9 to about 6 ps at N = 22, tt. Fastest band at 1.5 V 2163 / 1651
+  / 2943 MHz (tt / ss / ff); coverage margin 18.7 / 19.7 / 7.8 %.
+- **Loop dynamics** (model bench, `signoff sim signoff/metxpll.toml model --corner C`): pump gain
+  at lock 41..52 uA at tt, Kvco at lock 170..710 MHz/V at tt; crossover 1.45..4.68 MHz (tt),
+  0.95..3.81 (ss), 2.03..4.61 (ff); phase margin at least 51.2 / 53.7 / 53.5 deg. The bandwidth row
+  is not met: its spread and the three attempts are in `docs/notes/loop-bandwidth-spread.md`.
+- **Lock time** (model bench, the model's cold start around the real logic): 11.47 us at tt (bias
+  wait 2.65 us from the release of reset, search 6.90 us, settling and the lock detector's 96
+  cycles 1.92 us), 11.63 us at ss, 14.03 us at ff (worst N = 16: settling 4.48 us).
+- **Jitter** (model bench, budget, an estimate): 6.3 ps at tt, 6.3 at ss, 5.2 at ff (worst N); the
+  largest sources at ff, N = 17: the ring's nfets XMIN 2.8 ps, the PB diode XMPD 2.3, XRF 1.8,
+  XMSP 1.7, XMSN 1.7. Plot: `docs/plots/phase_noise_tt.png`.
+- **Phase-step response against the model** (loop bench): the model lies within 5.85 % (tt) and
+  11.25 % (ss) of the 2 ns step; lock spread 1.9 / 1.1 ps, settling 0.64 / 0.18 us, power 1.41 /
+  1.16 mW (tt / ss). Plot: `docs/plots/lock_tt.png`.
 
 ## Where things are
 
-`analog/` cells, `benches/` bench scripts, the measurement module and the behavioural stand-ins
-(`benches/standins.spice`, used only by `make standins` to close the loop before the transistor
-oscillator and detector existed), `signoff/` the configuration, the locked limits and the open items,
-`tests/` unit tests (`cases/` inputs the project wrote, `fixtures/` files from elsewhere, `faults/`
-planted bugs), `docs/` plots and `notes/` of design failures (each with cause and fix), `scripts/`
-setup, plots and this page's table.
+`analog/` cells, `logic/` the control logic, `model/` the real-number model, `budget/` the jitter
+estimate, `benches/` bench scripts, the measurement modules and the behavioural stand-ins
+(`benches/standins.spice`, used only by `make standins`), `signoff/` the configurations, the locked
+limits and the open items, `tests/` unit tests (`cases/` inputs the project wrote, `fixtures/`
+files from elsewhere, `faults/` planted bugs), `docs/` plots and `notes/` of design failures (each
+with cause and fix), `scripts/` setup, plots, the sweep report and this page's table.
 
-Not built yet, and listed in `signoff/pending`: the logic pll_ctrl, the real-number model and the
-jitter budget, the drawn pll_pfdcp, the OpenROAD flow, the four planted faults and the datasheet.
-
-Plots (schematic, from the runs they name in their captions; `make plots` remakes them from the
-last runs): `docs/plots/tuning_tt.png` (ring bench, tt) and `docs/plots/lock_tt.png` (loop bench, tt).
+Not built yet, and listed in `signoff/pending`: the drawn pll_pfdcp, the OpenROAD flow, the second
+circuit fault and the layout fault, and the datasheet.
