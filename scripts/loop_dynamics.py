@@ -1,0 +1,87 @@
+"""Writes docs/loop-dynamics.md from the model bench's runs: Kvco and pump gain at the lock point of
+each N at each corner, the crossover and phase margin that follow, the lock time's split and the
+jitter budget's largest sources.
+
+Usage: python3 scripts/loop_dynamics.py RUN_SPEC_DIR COMMAND [OUT]
+  RUN_SPEC_DIR  the spec folder of a sign-off run (build/signoff/metxpll/spec), holding
+                model/tt, model/ss and model/ff with the bench's command.log and lockpoints.csv
+  COMMAND       the command that made the run, quoted into the page
+  OUT           default docs/loop-dynamics.md
+For each N the page gives the band the model's cold start chose (the real logic's search) and that
+band's lock point, then the extremes over every lock point. A missing corner, file or line is an
+error: the page is never written from part of a run.
+"""
+
+import csv
+import pathlib
+import re
+import sys
+
+CORNERS = ("tt", "ss", "ff")
+
+
+def corner_figures(folder):
+    log = (folder / "command.log").read_text()
+    rows = list(csv.DictReader((folder / "lockpoints.csv").open()))
+    if not rows:
+        raise SystemExit(f"{folder}/lockpoints.csv has no lock points")
+    bands = {int(n): int(b) for n, b in re.findall(r"model: cold start N (\d+): [\d.]+ us, band (\d+)", log)}
+    if sorted(bands) != list(range(16, 23)):
+        raise SystemExit(f"{folder}/command.log: cold-start bands for N = {sorted(bands)}, not 16..22")
+
+    def fig(name):
+        m = re.search(rf"(?m)^{name} = (\S+)$", log)
+        if not m:
+            raise SystemExit(f"{folder}/command.log has no {name}")
+        return float(m.group(1))
+
+    sources = re.findall(r"model: jitter source at N (\d+): (.+) ([\d.]+) ps", log)
+    if len(sources) < 5:
+        raise SystemExit(f"{folder}/command.log lists {len(sources)} jitter sources, not 5")
+    return rows, bands, fig, sources
+
+
+def main():
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit(__doc__)
+    spec = pathlib.Path(sys.argv[1])
+    command = sys.argv[2]
+    out = pathlib.Path(sys.argv[3]) if len(sys.argv) == 4 else pathlib.Path("docs/loop-dynamics.md")
+    lines = ["# Loop dynamics at the lock points, by corner and N", "",
+             f"Written by scripts/loop_dynamics.py from the model bench's runs of `{command}`",
+             "(blocks measured on the schematic at each corner; the crossover and phase margin of the",
+             "linear loop with the reference's sampling delay, benches/loopmath.py; jitter an estimate).",
+             "For each N: the band the real logic's search chose in the model's cold start, and that",
+             "band's lock point. Every lock point of every band is in the run's lockpoints.csv.", ""]
+    for corner in CORNERS:
+        rows, bands, fig, sources = corner_figures(spec / "model" / corner)
+        lines += [f"## {corner}", "",
+                  "| N | band | VCTRL at lock (V) | Kvco (MHz/V) | pump gain (uA) | crossover (MHz) | phase margin (deg) |",
+                  "|---|---|---|---|---|---|---|"]
+        for n in range(16, 23):
+            hit = [r for r in rows if int(r["n"]) == n and int(r["band"]) == bands[n]]
+            if len(hit) != 1:
+                raise SystemExit(f"{corner}: N = {n}, band {bands[n]}: {len(hit)} lock points")
+            r = hit[0]
+            lines.append(f"| {n} | {bands[n]} | {float(r['vlock_v']):.3f} | "
+                         f"{float(r['kvco_hz_per_v']) / 1e6:.0f} | {float(r['icp_a']) * 1e6:.1f} | "
+                         f"{float(r['bw_hz']) / 1e6:.2f} | {float(r['pm_deg']):.1f} |")
+        bw = [float(r["bw_hz"]) / 1e6 for r in rows]
+        pm = [float(r["pm_deg"]) for r in rows]
+        kv = [float(r["kvco_hz_per_v"]) / 1e6 for r in rows]
+        ic = [float(r["icp_a"]) * 1e6 for r in rows]
+        worst_n = int(fig("jitter_worst_n"))
+        lines += ["",
+                  f"Over all {len(rows)} lock points: crossover {min(bw):.2f}..{max(bw):.2f} MHz, phase "
+                  f"margin {min(pm):.1f}..{max(pm):.1f} deg, Kvco {min(kv):.0f}..{max(kv):.0f} MHz/V, "
+                  f"pump gain {min(ic):.1f}..{max(ic):.1f} uA.",
+                  f"Lock time (cold start, worst N = {fig('lock_worst_n'):.0f}): {fig('lock_time_us'):.2f} us = "
+                  f"bias wait {fig('bias_wait_us'):.2f} + search {fig('search_us'):.2f} + settling "
+                  f"{fig('settle_us'):.2f} us.",
+                  f"Jitter (estimate, worst N = {worst_n}): {fig('jitter_ps'):.2f} ps rms; largest sources: "
+                  + ", ".join(f"{name} {float(ps):.2f} ps" for _, name, ps in sources[:5]) + ".", ""]
+    out.write_text("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()
