@@ -82,7 +82,7 @@ def lock(corner="tt"):
     ax.set_xlabel("time after the reference phase step (us)")
     ax.set_ylabel("FB - REF (ps)")
     ax.legend(fontsize=7)
-    ax.set_title(f"metxpll phase-step response, N = {fig_['n']:.0f}, band {fig_['band']:.0f}: "
+    ax.set_title(f"metxpll phase-step response, N = {fig_['n']:.0f}, band {fig_['band']:.0f}:\n"
                  f"model within {fig_['model_error_pct']:.1f} % of the step, "
                  f"last 50 cycles {fig_['lock_spread_ps']:.1f} ps wide", fontsize=8)
     fig.text(0.01, 0.01, source_line("loop", corner, command), fontsize=6)
