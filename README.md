@@ -75,7 +75,10 @@ bench at every corner; cutting these is the next step (the table's run is that o
 Other targets: `make model` (the model bench at tt), `make ring`, `make pfdcp`, `make pumpsweep`
 (the pump's charge against offset, -50..+50 ps in 2 ps steps at 0.3/0.9/1.5 V, tt/ss/ff, and its
 plots), `make loop-sweep` (the loop bench at every N from 16 to 22 at tt, ss, ff, ss at -40 C and
-ff at 85 C, and the ring bench at those two points; writes docs/loop-sweep.md; a long run),
+ff at 85 C, and the ring bench at those two points; writes docs/loop-sweep.md; a long run, about 8
+CPU-hours: so far only its ss at -40 C point was run, where no N locked within the bench's 100
+cycles: the loop is slow there, Kvco at lock 80 to 225 MHz/V; design note: the loop at the slow
+process and -40 C),
 `make plots`, `make phase-noise-plot`, `make table` (this page's table from the last sign-off
 run), `make standins` (the loop on behavioural stand-ins, a design aid of the first loop).
 
