@@ -54,7 +54,6 @@ and writes phase_error.csv (k, t from the reference's first edge, both errors) i
 """
 
 import os
-import resource
 import sys
 
 import numpy as np
@@ -80,11 +79,6 @@ GRID = tuple(round(0.3 + 0.1 * k, 3) for k in range(13))
 T_LEAD = 1e-9            # the model starts this long before the periodic reference's first edge
 SAVED = ["v(ref)", "v(fb)", "v(outp)", "v(outn)", "i(vdd)", "v(xcore.vctrl)", "v(xcore.xlpf.nz)",
          "v(xcore.vco)"]
-
-
-def cpu_seconds():
-    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
 
 
 def choose_n(env):
@@ -234,12 +228,12 @@ def model_response(env, b, n, div_delay, v2, v1, tfb0, tref0, fscale=1.0, tag="s
 
 def main():
     env = spicerun.environment()
-    t_cpu = cpu_seconds()
+    t_cpu = spicerun.cpu_seconds()
     vdd = env["vdd"]
     n = choose_n(env)
     b = blocks_at(env, n)
     code, vlock = b["code"], b["vlock"]
-    print(f"loop: blocks measured in {cpu_seconds() - t_cpu:.0f} s CPU", file=sys.stderr)
+    print(f"loop: blocks measured in {spicerun.cpu_seconds() - t_cpu:.0f} s CPU", file=sys.stderr)
 
     probe, r_probe = simulate(env, "probe", code, n, vlock, 1.0, 1.0, PROBE_NS * 1e-9)
     tp = probe["time"]
@@ -328,7 +322,7 @@ def main():
         for j in range(len(errors)):
             em = f"{e_model[j]:.6e}" if e_model is not None and j < len(e_model) else ""
             fh.write(f"{j},{times[j] - refx[0]:.6e},{errors[j]:.6e},{em}\n")
-    print(f"cpu_s = {cpu_seconds() - t_cpu:.1f}")
+    print(f"cpu_s = {spicerun.cpu_seconds() - t_cpu:.1f}")
     if rows < len(errors):
         print(f"loop: the model gave {rows} of {len(errors)} edges", file=sys.stderr)
     if failure:

@@ -45,7 +45,6 @@ A missing model or budget, a failed run or a measurement that can't be made exit
 
 import math
 import os
-import resource
 import sys
 import time
 
@@ -64,11 +63,6 @@ COARSE = (0.6, 0.9, 1.2)
 FINE = tuple(round(0.4 + 0.1 * k, 3) for k in range(11))
 FINE_SPAN = 0.1                   # fine points within this of each estimated lock point
 COLD_CYCLES = 1500                # reference cycles of a cold-start run (30 us)
-
-
-def cpu_seconds():
-    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
 
 
 def relevant(tune, targets):
@@ -186,7 +180,7 @@ def jitter_cases(env, m):
 
 def main():
     env = spicerun.environment()
-    t0 = cpu_seconds()
+    t0 = spicerun.cpu_seconds()
     wall = time.time()
     m = measure(env)
     pre = m["pre"]
@@ -227,7 +221,7 @@ def main():
     for vc in sorted(m["gains"]):
         print(f"model: pump at {vc:g} V: zero {m['zeros'][vc] * 1e12:.1f} ps, gain "
               f"{m['gains'][vc] * 1e6:.2f} uA", file=sys.stderr)
-    print(f"model: blocks measured in {cpu_seconds() - t0:.0f} s CPU", file=sys.stderr)
+    print(f"model: blocks measured in {spicerun.cpu_seconds() - t0:.0f} s CPU", file=sys.stderr)
 
     failures = []
     params = env["dir"] / "model_params.txt"
@@ -268,7 +262,7 @@ def main():
         failures.append(f"jitter budget missing: {error}")
     except (spicerun.BenchError, ValueError, KeyError, TypeError) as error:
         failures.append(f"jitter budget: {error}")
-    print(f"cpu_s = {cpu_seconds() - t0:.1f}")
+    print(f"cpu_s = {spicerun.cpu_seconds() - t0:.1f}")
     print(f"model: wall {time.time() - wall:.0f} s", file=sys.stderr)
     if failures:
         raise spicerun.BenchError("; ".join(failures))

@@ -9,6 +9,7 @@ cells'. Any failure raises BenchError; the scripts turn it into a message and ex
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -86,6 +87,12 @@ def run_stepped(env, name, make_deck, steps):
                 raise
             print(f"{name}: stalled with a {step} step limit; rerun with {steps[k + 1]}",
                   file=sys.stderr)
+
+
+def cpu_seconds():
+    """CPU seconds used so far by this process and its finished children (ngspice, vvp)."""
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 def values(text, prefix):
