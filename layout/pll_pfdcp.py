@@ -1,0 +1,463 @@
+"""pll_pfdcp layout: the phase detector and the charge-transfer pump of metxpll, drawn with klayout.db.
+
+One script for this block alone (analog/pll_pfdcp.spice is its schematic; the floorplan and its
+reasons are in that file's header). Every device is drawn here on the kit's layers at the
+schematic's sizes, and every wire is placed by the tables below: nothing is routed automatically.
+
+  python3 layout/pll_pfdcp.py [GDS] [PNG]
+writes the GDS (default build/gds/pll_pfdcp.gds, never committed) and, when a PNG path is given,
+a picture of the layout (docs/plots/pll_pfdcp_layout.png).
+
+Floorplan (x to the right, y up; um):
+
+  top channel    met1 tracks of the P row's nets, hand-assigned (TOP_TRACKS)
+  P row          pfet strips in one nwell, their gates contacted above them
+  VDD rail       n-tap strip under met1, inside the nwell
+  VSS rail       p-tap strip under met1
+  N row          nfet strips, their gates contacted below them
+  bottom channel met1 tracks of the N row's nets (BOTTOM_TRACKS)
+  a p-tap guard ring around it all, on VSS
+
+A strip is one diffusion crossed by gates, its terminals on lanes 0.46 um apart: terminal lanes
+(source/drain contacts, a li1 stub from each to its track or to the rail) and gate lanes (the gate's
+poly, its contact just outside the diffusion, a li1 stub to its track). Nets that both rows use
+are joined by met2 jumpers at the x that JUMPERS gives. The MIM capacitor Cp sits right of the
+pump switches: its bottom plate (met3) is B, its top plate (capm, reached from met4) is A.
+"""
+import os
+import sys
+
+import klayout.db as db
+
+# ---------------------------------------------------------------- the kit's layers (GDS layer, datatype)
+NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
+POLY, LICON, NPC = (66, 20), (66, 44), (95, 20)
+NSDM, PSDM = (93, 44), (94, 20)
+LI, MCON = (67, 20), (67, 44)
+M1, VIA1, M2, VIA2, M3, VIA3, M4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+CAPM = (89, 44)
+M1_LABEL, M1_PIN, M2_LABEL, M2_PIN = (68, 5), (68, 16), (69, 5), (69, 16)
+BOUNDARY = (235, 4)
+
+# ---------------------------------------------------------------- rule-derived dimensions (um)
+LANE = 0.46          # lane pitch: a licon (0.17) and a gate of L <= 0.5 at 0.055 from it, li1 0.29 apart
+CT = 0.17            # licon and mcon size
+CT_PITCH = 0.34      # licons in a column (0.17 spacing)
+DIFF_CT = 0.06       # diffusion beyond a licon
+STRIP_GAP = 0.60     # end lane to end lane of neighbouring strips: diffusions 0.31 apart (0.27)
+ENDCAP = 0.13        # poly beyond the diffusion on the side away from the contact
+PAD_GAP = 0.20       # diffusion edge to the gate's contact pad (poly licon 0.28 from the diffusion)
+PAD_H = 0.33         # poly pad: licon + 0.08 above and below
+PAD_W = 0.27         # poly pad: licon + 0.05 each side
+TRACK = 0.26         # met1 track width (via1 0.15 + 0.055 each side; mcon 0.17 + 0.045)
+TRACK_PITCH = 0.46
+TRACK_END = 0.20     # track beyond its last mcon or via
+JUMP_W = 0.26        # met2 jumper width
+JUMP_END = 0.16      # jumper beyond its via
+FIRST_TRACK = 0.90   # diffusion edge to the first track's centre
+IMPLANT = 0.125      # implant beyond diffusion or tap
+NWELL_ENC = 0.18
+TAP_H = 0.41         # tap strip height: a licon with 0.12 each side
+RAIL_H = 0.41        # met1 rail over each tap strip
+ROW_TAP_GAP = 0.30   # diffusion to tap strip
+WELL_GAP = 0.34      # p-tap to the nwell's edge
+RING_W = 0.41        # guard ring width (tap, li1, met1)
+RING_GAP = 0.50      # everything else to the guard ring
+
+# ---------------------------------------------------------------- the devices (the schematic's, by strip)
+# (name, W, terminals, gates): terminals are net names on the terminal lanes, "" for an internal node
+# with no contact; gates are (net, L). Left to right; both rows end at the same x (the pump).
+P_ROW = [
+    ("PBU_PAU_PKU_PKU2", 0.42, ["yU", "", "VDD", "", "qbU"], [("rst", 0.15), ("REF", 0.15), ("REF", 0.15), ("VSS", 0.5)]),
+    ("PQU", 1.26, ["qbU", "VDD"], [("yU", 0.15)]),
+    ("PBD_PAD_PKD_PKD2", 0.42, ["yD", "", "VDD", "", "qbD"], [("rst", 0.15), ("FB", 0.15), ("FB", 0.15), ("VSS", 0.5)]),
+    ("PQD", 1.26, ["qbD", "VDD"], [("yD", 0.15)]),
+    ("PR2_PR1_PHDa_PHDb", 1.68, ["rst", "", "VDD", "", "DNB"], [("qbD", 0.15), ("qbU", 0.15), ("aD", 0.15), ("DN", 0.15)]),
+    ("PR3_PID", 0.84, ["rst", "VDD", "aD"], [("EN", 0.15), ("qbD", 0.15)]),
+    ("PGD", 1.5, ["tD", "qbD"], [("VSS", 0.15)]),
+    ("PTD", 1.8, ["VDD", "DN"], [("tD", 0.15)]),
+    ("PIU", 0.64, ["VDD", "aU"], [("qbU", 0.15)]),
+    ("PTU", 1.5, ["VDD", "UPB"], [("aU", 0.15)]),
+    ("PHU_S1_S3", 0.42, ["UP", "VDD", "A", "VCTRL"], [("UPB", 0.3), ("UP", 0.15), ("UPB", 0.15)]),
+]
+N_ROW = [
+    ("NCU_NYU_NRU", 0.84, ["qbU", "", "VSS", "yU"], [("REF", 0.15), ("yU", 0.15), ("rst", 0.15)]),
+    ("NCD_NYD_NRD", 0.84, ["qbD", "", "VSS", "yD"], [("FB", 0.15), ("yD", 0.15), ("rst", 0.15)]),
+    ("NR1_NR2", 0.84, ["mr2", "rst", "mr2"], [("qbU", 0.15), ("qbD", 0.15)]),
+    ("NR3", 1.26, ["mr2", "VSS"], [("EN", 0.15)]),
+    ("NID", 0.42, ["aD", "VSS"], [("qbD", 0.15)]),
+    ("NGD", 0.42, ["tD", "qbD"], [("VDD", 0.15)]),
+    ("NTD", 2.0, ["VSS", "DN"], [("tD", 0.15)]),
+    ("NHDa_NHDb", 0.6, ["VSS", "DNB", "VSS"], [("aD", 0.15), ("DN", 0.15)]),
+    ("NIU_NTU", 0.42, ["aU", "VSS", "UPB"], [("qbU", 0.33), ("aU", 0.15)]),
+    ("NHU", 0.42, ["VSS", "UP"], [("UPB", 0.15)]),
+    ("S2_S4", 0.42, ["VSS", "B", "VCTRL"], [("DNB", 0.15), ("DN", 0.15)]),
+]
+
+# ---------------------------------------------------------------- wiring by hand
+# Track of each net in each channel (0 = nearest its row). Nets on one track must not overlap in x
+# (checked below).
+TOP_TRACKS = {"yU": 0, "yD": 0, "EN": 0, "aU": 0, "UP": 0, "VCTRL": 0,
+              "rst": 1, "UPB": 1,
+              "REF": 2, "qbD": 2,
+              "qbU": 3, "A": 3,
+              "FB": 4, "aD": 4,
+              "DN": 5, "DNB": 6, "tD": 7}
+BOTTOM_TRACKS = {"REF": 0, "yU": 0, "FB": 0, "yD": 0, "mr2": 0, "aD": 0, "aU": 0, "UP": 0, "VCTRL": 0,
+                 "qbU": 1, "UPB": 1, "B": 1,
+                 "rst": 2, "EN": 2, "tD": 2, "DNB": 2,
+                 "qbD": 3, "DN": 3}
+# Jumpers (met2, top track to bottom track, or to a rail): at the x of a pin, (row, strip, lane).
+JUMPERS = {
+    "REF": ("N", "NCU_NYU_NRU", 1), "yU": ("N", "NCU_NYU_NRU", 3), "rst": ("N", "NCU_NYU_NRU", 5),
+    "qbU": ("N", "NCU_NYU_NRU", 0), "FB": ("N", "NCD_NYD_NRD", 1), "yD": ("N", "NCD_NYD_NRD", 3),
+    "qbD": ("N", "NCD_NYD_NRD", 0), "EN": ("N", "NR3", 1), "aD": ("N", "NID", 0),
+    "tD": ("N", "NGD", 0), "DN": ("N", "NTD", 2), "DNB": ("N", "NHDa_NHDb", 2),
+    "aU": ("N", "NIU_NTU", 0), "UPB": ("N", "NIU_NTU", 4), "UP": ("N", "NHU", 2),
+    "VCTRL": ("N", "S2_S4", 4),
+}
+PORTS = ["REF", "FB", "EN", "VCTRL", "VDD", "VSS"]
+
+# ---------------------------------------------------------------- the MIM capacitor Cp
+CP_W = CP_L = 7.0    # cap_mim_m3_1 w = l = 7 (the schematic's)
+CAPM_M3 = 0.14       # met3 (bottom plate) beyond capm
+V3 = 0.2             # via3 size
+V3_PITCH = 0.8       # via3 grid on the top plate (capm beyond each via3 by 0.14 at least)
+CP_GAP = 1.4         # rows' last diffusion to the bottom plate
+BOT_PLATE_GAP = 1.3  # bottom plate to any other met3 (1.2)
+
+DBU = 0.001
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell("pll_pfdcp")
+        self.layers = {}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        if layer not in self.layers:
+            self.layers[layer] = self.layout.layer(*layer)
+        box = db.Box(round(min(x0, x1) / DBU), round(min(y0, y1) / DBU),
+                     round(max(x0, x1) / DBU), round(max(y0, y1) / DBU))
+        self.top.shapes(self.layers[layer]).insert(box)
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def text(self, layer, name, x, y):
+        if layer not in self.layers:
+            self.layers[layer] = self.layout.layer(*layer)
+        self.top.shapes(self.layers[layer]).insert(db.Text(name, db.Trans(round(x / DBU), round(y / DBU))))
+
+
+def place_row(row, x_end):
+    """Strips placed right to left so that the row ends at x_end (its last lane's centre).
+    Returns [(name, W, lanes)], lanes = [(x, kind, net, L)], kind "t" or "g"."""
+    placed = []
+    x = x_end
+    for name, w, terms, gates in reversed(row):
+        n = len(terms) + len(gates)
+        xs = [x - (n - 1 - k) * LANE for k in range(n)]
+        lanes = []
+        for k, xk in enumerate(xs):
+            if k % 2 == 0:
+                lanes.append((xk, "t", terms[k // 2], None))
+            else:
+                net, length = gates[k // 2]
+                lanes.append((xk, "g", net, length))
+        placed.append((name, w, lanes))
+        x = xs[0] - STRIP_GAP
+    return list(reversed(placed))
+
+
+def build():
+    d = Drawing()
+    # -------- vertical plan
+    wp = max(s[1] for s in P_ROW)
+    wn = max(s[1] for s in N_ROW)
+    n_bot = max(BOTTOM_TRACKS.values()) + 1
+    n_top = max(TOP_TRACKS.values()) + 1
+    y_bot_track0 = 0.0
+    yn = n_bot * 0 + FIRST_TRACK + (n_bot - 1) * TRACK_PITCH          # N row's bottom edge
+    bottom_track_y = {k: yn - FIRST_TRACK - k * TRACK_PITCH for k in range(n_bot)}
+    ptap_y0 = yn + wn + ROW_TAP_GAP
+    ptap_y1 = ptap_y0 + TAP_H
+    nwell_y0 = ptap_y1 + WELL_GAP
+    ntap_y0 = nwell_y0 + NWELL_ENC
+    ntap_y1 = ntap_y0 + TAP_H
+    yp_top = ntap_y1 + ROW_TAP_GAP + wp                              # P row's top edge
+    top_track_y = {k: yp_top + FIRST_TRACK + k * TRACK_PITCH for k in range(n_top)}
+    nwell_y1 = yp_top + NWELL_ENC
+
+    # -------- strips
+    p_strips = place_row(P_ROW, 0.0)
+    n_strips = place_row(N_ROW, 0.0)
+    x_min = min(p_strips[0][2][0][0], n_strips[0][2][0][0]) - 0.145
+    x_rows_end = 0.145
+    pins = {"top": {}, "bottom": {}}     # net -> [x] of stubs ending on that channel's track
+    lane_x = {}
+    ties = []
+
+    def strip(row, name, w, lanes):
+        top = row == "P"
+        y0, y1 = (yp_top - w, yp_top) if top else (yn, yn + w)
+        xa, xb = lanes[0][0] - CT / 2 - DIFF_CT - 0.0, lanes[-1][0] + CT / 2 + DIFF_CT
+        xa -= 0.085 - DIFF_CT + DIFF_CT   # diffusion 0.145 beyond the end lanes' centres
+        xa = lanes[0][0] - 0.145
+        xb = lanes[-1][0] + 0.145
+        d.rect(DIFF, xa, y0, xb, y1)
+        n_ct = int((w - 2 * DIFF_CT - CT) // CT_PITCH) + 1
+        span = (n_ct - 1) * CT_PITCH
+        yc = (y0 + y1) / 2
+        ct_ys = [yc - span / 2 + k * CT_PITCH for k in range(n_ct)]
+        for idx, (x, kind, net, length) in enumerate(lanes):
+            lane_x[(row, name, idx)] = x
+            if kind == "t":
+                if not net:
+                    continue
+                for yy in ct_ys:
+                    d.square(LICON, x, yy, CT)
+                lo, hi = ct_ys[0] - CT / 2 - 0.08, ct_ys[-1] + CT / 2 + 0.08
+                rail = (top and net == "VDD") or (not top and net == "VSS")
+                if rail:
+                    if top:
+                        d.rect(LI, x - CT / 2, ntap_y0 + 0.05, x + CT / 2, hi)
+                    else:
+                        d.rect(LI, x - CT / 2, lo, x + CT / 2, ptap_y1 - 0.05)
+                else:
+                    channel = "top" if top else "bottom"
+                    pins[channel].setdefault(net, []).append((x, lo, hi))
+            else:
+                # gate: poly across the diffusion, endcap on the rail side, pad on the channel side
+                if top:
+                    py0, py1 = y0 - ENDCAP, y1 + PAD_GAP + PAD_H
+                    pad_y0 = y1 + PAD_GAP
+                else:
+                    py0, py1 = y0 - PAD_GAP - PAD_H, y1 + ENDCAP
+                    pad_y0 = y0 - PAD_GAP - PAD_H
+                d.rect(POLY, x - length / 2, py0, x + length / 2, py1)
+                pw = max(PAD_W, length)
+                d.rect(POLY, x - pw / 2, pad_y0, x + pw / 2, pad_y0 + PAD_H)
+                pc = pad_y0 + PAD_H / 2
+                d.square(LICON, x, pc, CT)
+                channel = "top" if top else "bottom"
+                if net in ("VDD", "VSS"):
+                    # a gate tied to a rail: its own short track piece and a jumper to the rail
+                    ties.append((channel, net, x, pc - PAD_H / 2, pc + PAD_H / 2))
+                else:
+                    pins[channel].setdefault(net, []).append((x, pc - PAD_H / 2, pc + PAD_H / 2))
+        return xa, xb, y0, y1
+
+    extents = {"P": [], "N": []}
+    for name, w, lanes in p_strips:
+        extents["P"].append(strip("P", name, w, lanes))
+    for name, w, lanes in n_strips:
+        extents["N"].append(strip("N", name, w, lanes))
+
+    # implants, well, npc over each row
+    p_x0 = min(e[0] for e in extents["P"]); p_x1 = max(e[1] for e in extents["P"])
+    n_x0 = min(e[0] for e in extents["N"]); n_x1 = max(e[1] for e in extents["N"])
+    d.rect(PSDM, p_x0 - IMPLANT, min(e[2] for e in extents["P"]) - IMPLANT, p_x1 + IMPLANT, yp_top + IMPLANT)
+    d.rect(NSDM, n_x0 - IMPLANT, yn - IMPLANT, n_x1 + IMPLANT, max(e[3] for e in extents["N"]) + IMPLANT)
+    row_x0 = min(p_x0, n_x0)
+    row_x1 = max(p_x1, n_x1)
+    d.rect(NWELL, row_x0 - NWELL_ENC, nwell_y0, row_x1 + NWELL_ENC, nwell_y1)
+    d.rect(NPC, p_x0 - 0.1, yp_top + PAD_GAP + 0.08 - 0.1, p_x1 + 0.1, yp_top + PAD_GAP + 0.25 + 0.1)
+    d.rect(NPC, n_x0 - 0.1, yn - PAD_GAP - 0.25 - 0.1, n_x1 + 0.1, yn - PAD_GAP - 0.08 + 0.1)
+
+    # tap strips and rails
+    def tap_strip(ya, yb, implant, net):
+        xa, xb = row_x0, row_x1
+        d.rect(TAP, xa, ya, xb, yb)
+        d.rect(implant, xa - IMPLANT, ya - IMPLANT, xb + IMPLANT, yb + IMPLANT)
+        d.rect(LI, xa, ya + 0.05, xb, yb - 0.05)
+        d.rect(M1, xa, ya, xb, yb)
+        x = xa + 0.2
+        while x + 0.2 <= xb:
+            d.square(LICON, x, (ya + yb) / 2, CT)
+            d.square(MCON, x, (ya + yb) / 2, CT)
+            x += LANE
+        return (ya + yb) / 2
+
+    vss_rail_y = tap_strip(ptap_y0, ptap_y1, PSDM, "VSS")
+    vdd_rail_y = tap_strip(ntap_y0, ntap_y1, NSDM, "VDD")
+
+    # -------- jumpers: x of each (and of each gate tied to a rail, at the gate's own lane)
+    jump_x = {}
+    for net, (row, name, idx) in JUMPERS.items():
+        jump_x[net] = lane_x[(row, name, idx)]
+    xs = sorted([(n, x) for n, x in jump_x.items()] + [(f"{t[1]} tie", t[2]) for t in ties],
+                key=lambda kv: kv[1])
+    for (na, xa_), (nb, xb_) in zip(xs, xs[1:]):
+        if xb_ - xa_ < JUMP_W + 0.14:
+            raise SystemExit(f"jumpers {na} and {nb} only {xb_ - xa_:.3f} um apart")
+
+    # -------- tracks
+    def tracks(channel, table, ys, sign):
+        spans = {}
+        for net, plist in pins[channel].items():
+            if net not in table:
+                raise SystemExit(f"{channel} channel: net {net} has no track")
+            xs_ = [p[0] for p in plist]
+            if net in jump_x:
+                xs_.append(jump_x[net])
+            spans[net] = (min(xs_) - TRACK_END, max(xs_) + TRACK_END)
+        for net in table:
+            if net not in spans:
+                raise SystemExit(f"{channel} channel: track for {net}, which has no pin there")
+        if os.environ.get("PFDCP_SPANS"):
+            for net, (a, b) in sorted(spans.items(), key=lambda kv: kv[1]):
+                print(f"{channel:6s} {net:6s} {a:7.2f} {b:7.2f}")
+        by_track = {}
+        for net, (a, b) in spans.items():
+            by_track.setdefault(table[net], []).append((a, b, net))
+        for k, lst in by_track.items():
+            lst.sort()
+            for (a1, b1, n1), (a2, b2, n2) in zip(lst, lst[1:]):
+                if a2 - b1 < 0.14:
+                    raise SystemExit(f"{channel} track {k}: {n1} and {n2} overlap")
+        for net, (a, b) in spans.items():
+            y = ys[table[net]]
+            d.rect(M1, a, y - TRACK / 2, b, y + TRACK / 2)
+            for x, lo, hi in pins[channel][net]:
+                if sign > 0:
+                    d.rect(LI, x - CT / 2, lo, x + CT / 2, y + CT / 2)
+                else:
+                    d.rect(LI, x - CT / 2, y - CT / 2, x + CT / 2, hi)
+                d.square(MCON, x, y, CT)
+        return spans
+
+    top_spans = tracks("top", TOP_TRACKS, top_track_y, +1)
+    bot_spans = tracks("bottom", BOTTOM_TRACKS, bottom_track_y, -1)
+
+    for net, x in jump_x.items():
+        ya, yb = bottom_track_y[BOTTOM_TRACKS[net]], top_track_y[TOP_TRACKS[net]]
+        d.rect(M2, x - JUMP_W / 2, ya - JUMP_END, x + JUMP_W / 2, yb + JUMP_END)
+        d.square(VIA1, x, ya, 0.15)
+        d.square(VIA1, x, yb, 0.15)
+    for channel, net, x, lo, hi in ties:
+        yp = (lo + hi) / 2
+        yr = vss_rail_y if net == "VSS" else vdd_rail_y
+        d.square(MCON, x, yp, CT)
+        d.rect(LI, x - CT / 2, lo, x + CT / 2, hi)
+        d.rect(M1, x - TRACK / 2, yp - 0.2, x + TRACK / 2, yp + 0.2)
+        d.square(VIA1, x, yp, 0.15)
+        d.square(VIA1, x, yr, 0.15)
+        d.rect(M2, x - JUMP_W / 2, min(yp, yr) - JUMP_END, x + JUMP_W / 2, max(yp, yr) + JUMP_END)
+
+    # -------- the MIM capacitor: bottom plate B (met3), top plate A (capm, via3, met4)
+    plate_x0 = row_x1 + CP_GAP
+    cap_x0 = plate_x0 + CAPM_M3
+    # as high as the A island above it allows (the plate's 1.2 um from other met3)
+    cap_y0 = top_track_y[TOP_TRACKS["A"]] - 0.3 - BOT_PLATE_GAP - CAPM_M3 - CP_L
+    d.rect(CAPM, cap_x0, cap_y0, cap_x0 + CP_W, cap_y0 + CP_L)
+    d.rect(M3, plate_x0, cap_y0 - CAPM_M3, cap_x0 + CP_W + CAPM_M3, cap_y0 + CP_L + CAPM_M3)
+    n_v3 = int((CP_W - 2 * 0.14 - V3) // V3_PITCH) + 1
+    off = (CP_W - (n_v3 - 1) * V3_PITCH) / 2
+    for i in range(n_v3):
+        for j in range(n_v3):
+            d.square(VIA3, cap_x0 + off + i * V3_PITCH, cap_y0 + off + j * V3_PITCH, V3)
+    d.rect(M4, cap_x0, cap_y0, cap_x0 + CP_W, cap_y0 + CP_L)
+    # B: its bottom track runs right past the rows, then via1 and a met2 riser to via2 under a tab of
+    # the plate left of capm (no via2 under capm)
+    yb_track = bottom_track_y[BOTTOM_TRACKS["B"]]
+    xb_land = plate_x0 - 0.3
+    yb_plate = cap_y0 + 0.3
+    a, b = bot_spans["B"]
+    d.rect(M1, b - 0.01, yb_track - TRACK / 2, xb_land + TRACK_END, yb_track + TRACK / 2)
+    d.rect(M2, xb_land - JUMP_W / 2, yb_track - JUMP_END, xb_land + JUMP_W / 2, yb_plate)
+    d.rect(M2, xb_land - 0.2, yb_plate - 0.2, xb_land + 0.2, yb_plate + 0.2)
+    d.rect(M3, xb_land - 0.3, yb_plate - 0.3, plate_x0 + 0.1, yb_plate + 0.3)
+    d.square(VIA1, xb_land, yb_track, 0.15)
+    d.square(VIA2, xb_land, yb_plate, 0.2)
+    # A: its top track runs right, then via1, met2, via2, a met3 island, via3, and met4 down to capm
+    ya_track = top_track_y[TOP_TRACKS["A"]]
+    gap = ya_track - 0.3 - (cap_y0 + CP_L + CAPM_M3)
+    if gap < BOT_PLATE_GAP:
+        raise SystemExit(f"the A island is {gap:.2f} um from the bottom plate")
+    xa_land = cap_x0 + 1.0
+    a, b = top_spans["A"]
+    d.rect(M1, b - 0.01, ya_track - TRACK / 2, xa_land + TRACK_END, ya_track + TRACK / 2)
+    d.rect(M2, xa_land - 0.2, ya_track - 0.2, xa_land + 0.2, ya_track + 0.2)
+    d.square(VIA1, xa_land, ya_track, 0.15)
+    d.square(VIA2, xa_land, ya_track, 0.2)
+    d.rect(M3, xa_land - 0.3, ya_track - 0.3, xa_land + 0.3, ya_track + 0.3)
+    d.square(VIA3, xa_land, ya_track, V3)
+    d.rect(M4, xa_land - 0.3, cap_y0 + CP_L - 0.5, xa_land + 0.3, ya_track + 0.3)
+
+    # -------- ports: labels on metal in the top cell
+    def label(net, layer_label, layer_pin, x, y):
+        d.rect(layer_pin, x - 0.07, y - 0.07, x + 0.07, y + 0.07)
+        d.text(layer_label, net, x, y)
+
+    for net in ("REF", "FB", "EN"):
+        a, b = top_spans[net]
+        label(net, M1_LABEL, M1_PIN, a + 0.15, top_track_y[TOP_TRACKS[net]])
+    a, b = top_spans["VCTRL"]
+    label("VCTRL", M1_LABEL, M1_PIN, (a + b) / 2, top_track_y[TOP_TRACKS["VCTRL"]])
+    label("VDD", M1_LABEL, M1_PIN, row_x0 + 0.3, vdd_rail_y)
+    label("VSS", M1_LABEL, M1_PIN, row_x0 + 0.3, vss_rail_y)
+
+    # -------- guard ring: p-tap (tap, psdm, licon, li1, mcon, met1) around everything, on VSS, joined
+    # to the VSS rail at its left end
+    inner = d.top.bbox()
+    gx0, gy0 = inner.left * DBU - RING_GAP - RING_W, inner.bottom * DBU - RING_GAP - RING_W
+    gx1, gy1 = inner.right * DBU + RING_GAP + RING_W, inner.top * DBU + RING_GAP + RING_W
+    sides = [(gx0, gy0, gx1, gy0 + RING_W), (gx0, gy1 - RING_W, gx1, gy1),
+             (gx0, gy0, gx0 + RING_W, gy1), (gx1 - RING_W, gy0, gx1, gy1)]
+    for xa, ya, xb, yb in sides:
+        d.rect(TAP, xa, ya, xb, yb)
+        d.rect(LI, xa + 0.05, ya + 0.05, xb - 0.05, yb - 0.05)
+        d.rect(M1, xa, ya, xb, yb)
+        horizontal = (xb - xa) > (yb - ya)
+        start = 0.3 if horizontal else RING_W + 0.3      # the corners belong to the horizontal sides
+        n = int(((xb - xa if horizontal else yb - ya) - 2 * start) // LANE) + 1
+        for k in range(n):
+            cx = xa + start + k * LANE if horizontal else (xa + xb) / 2
+            cy = (ya + yb) / 2 if horizontal else ya + start + k * LANE
+            d.square(LICON, cx, cy, CT)
+            d.square(MCON, cx, cy, CT)
+    d.rect(PSDM, gx0 - IMPLANT, gy0 - IMPLANT, gx1 + IMPLANT, gy0 + RING_W + IMPLANT)
+    d.rect(PSDM, gx0 - IMPLANT, gy1 - RING_W - IMPLANT, gx1 + IMPLANT, gy1 + IMPLANT)
+    d.rect(PSDM, gx0 - IMPLANT, gy0 - IMPLANT, gx0 + RING_W + IMPLANT, gy1 + IMPLANT)
+    d.rect(PSDM, gx1 - RING_W - IMPLANT, gy0 - IMPLANT, gx1 + IMPLANT, gy1 + IMPLANT)
+    d.rect(M1, gx0 + RING_W - 0.01, ptap_y0, row_x0 + 0.01, ptap_y1)
+
+    bbox = d.top.bbox()
+    d.rect(BOUNDARY, bbox.left * DBU, bbox.bottom * DBU, bbox.right * DBU, bbox.top * DBU)
+    return d
+
+
+def write_png(d, path):
+    view = db.LayoutView() if hasattr(db, "LayoutView") else None
+    if view is None:
+        import klayout.lay as lay
+        view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.show_layout(d.layout, False)
+    view.max_hier()
+    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    if os.path.exists(lyp):
+        view.load_layer_props(lyp)
+    view.zoom_fit()
+    view.save_image(path, 1200, 700)
+
+
+def main(argv):
+    gds = argv[1] if len(argv) > 1 else "build/gds/pll_pfdcp.gds"
+    d = build()
+    os.makedirs(os.path.dirname(gds) or ".", exist_ok=True)
+    d.layout.write(gds)
+    bbox = d.top.bbox()
+    w, h = bbox.width() * DBU, bbox.height() * DBU
+    print(f"pll_pfdcp: {w:.2f} um x {h:.2f} um = {w * h:.1f} um^2 -> {gds}")
+    if len(argv) > 2:
+        write_png(d, argv[2])
+        print(f"picture -> {argv[2]}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
