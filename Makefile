@@ -4,6 +4,8 @@
 #                list of open items
 #   make model   the model bench at the typical corner: every lock point's bandwidth and phase
 #                margin, the cold-start lock time and the jitter budget
+#   make layout  the drawn block pll_pfdcp: build/gds/pll_pfdcp.gds from layout/pll_pfdcp.py (every
+#                bench of metxpll.toml simulates its extraction, so the targets below make it first)
 #   make loop-sweep  the loop bench at every N from 16 to 22 at tt, ss, ff, ss at -40 C and ff at
 #                85 C, and the ring bench at those two extra points; writes docs/loop-sweep.md
 #                (a long run: JOBS=8 by default)
@@ -13,21 +15,29 @@ CONFIG   := signoff/metxpll.toml
 PYTHON   ?= python3
 STAMP    := build/.setup
 
-.PHONY: setup loop ring pfdcp pumpsweep model loop-sweep standins unit signoff pending test table plots phase-noise-plot clean
+.PHONY: setup layout layout-plot loop ring pfdcp pumpsweep model loop-sweep standins unit signoff pending test table plots phase-noise-plot clean
 
 setup: $(STAMP)
 $(STAMP): scripts/setup.sh
 	bash scripts/setup.sh
 	mkdir -p build && touch $@
 
+# The drawn block's GDS (never committed), and its picture for the docs (committed).
+GDS := build/gds/pll_pfdcp.gds
+layout: setup $(GDS)
+$(GDS): layout/pll_pfdcp.py
+	$(PYTHON) layout/pll_pfdcp.py $@
+layout-plot: setup
+	$(PYTHON) layout/pll_pfdcp.py $(GDS) docs/plots/pll_pfdcp_layout.png
+
 # One bench at one corner, while designing (not a sign-off).
-loop: setup
+loop: layout
 	signoff sim $(CONFIG) loop --corner tt
-ring: setup
+ring: layout
 	signoff sim $(CONFIG) ring --corner tt
-pfdcp: setup
+pfdcp: layout
 	signoff sim $(CONFIG) pfdcp --corner tt --at vc=0.9
-model: setup
+model: layout
 	signoff sim $(CONFIG) model --corner tt
 
 # The loop bench at every N, at the three corners and at the other end of the temperature range
@@ -37,7 +47,7 @@ JOBS         ?= 8
 SWEEP_N      ?= 16,17,18,19,20,21,22
 SWEEP_POINTS ?= tt: ss: ff: ss:-40 ff:85
 SWEEP_OUT    := build/sweep
-loop-sweep: setup
+loop-sweep: layout
 	mkdir -p $(SWEEP_OUT)
 	for point in $(SWEEP_POINTS); do \
 	  corner=$${point%%:*}; temp=$${point#*:}; \
@@ -55,7 +65,7 @@ loop-sweep: setup
 
 # The pump's charge against offset, -50..+50 ps at 0.3, 0.9, 1.5 V, at tt, ss and ff (a design
 # sweep, not a sign-off), and its plots docs/plots/pump_charge_{tt,ss,ff}.png.
-pumpsweep: setup
+pumpsweep: layout
 	signoff sim $(CONFIG) pumpsweep --corner tt,ss,ff -j 2
 	$(PYTHON) scripts/plot_pumpsweep.py tt ss ff
 
@@ -66,9 +76,11 @@ standins: setup
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-# The whole sign-off; its last line is the verdict (only SIGNOFF PASS is signed off).
-signoff: setup
-	signoff run $(CONFIG)
+# The whole sign-off: the drawn block's configuration, then the IP's; the last line of each is its
+# verdict (only SIGNOFF PASS is signed off). Both run even when the first fails; make fails if
+# either does.
+signoff: layout
+	status=0; signoff run signoff/pll_pfdcp.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -10,7 +10,46 @@
 *        VCTRL    the pump's output, into pll_lpf and the oscillator
 *        VDD VSS  1.8 V +- 5 %
 *
-* FLOORPLAN
+* Floorplan (layout/pll_pfdcp.py; 38.98 um x 14.21 um = 554 um^2 with its guard ring; Cp and its
+* spacing take 9.3 um of the width):
+*
+*   +-- p-tap guard ring (VSS) -----------------------------------------------------------+
+*   |  top channel: 5 met1 tracks                                                        |
+*   |  P row:  up flop | down flop | reset | down drivers | up drivers | S1 S3 |   +-----+ |
+*   |  VDD rail (n-tap) / VSS rail (p-tap)                                     |   | Cp  | |
+*   |  N row:  up flop | down flop | reset | up drivers | down drivers | S2 S4 |   |     | |
+*   |  bottom channel: 6 met1 tracks                                                +-----+ |
+*   +-------------------------------------------------------------------------------------+
+*
+*   Two rows of strips, the pfets in one nwell above, the nfets below, the n-tap (VDD) and p-tap
+*   (VSS) strips between them, so that every diffusion lies within 2.3 um of its tap. Each strip is
+*   one diffusion crossed by its gates, series devices sharing their inner node with no contact;
+*   gates are contacted on the side away from the taps, and every net runs on a met1 track of its
+*   row's channel, with a met2 jumper across the rows where both rows use it (the tables of the
+*   script place each track and jumper by hand).
+*   - The pump next to the detector: S1 and S3 are one p strip (VDD | UP | A | UPB | VCTRL), S2 and
+*     S4 one n strip (VSS | DNB | B | DN | VCTRL), at the right end of the rows: each plate node is
+*     one shared diffusion with one contact, and no wire joins the two switches of a side.
+*   - The four gate lines short and about equal: the strips next to the pump are the last drivers,
+*     the up side's (UP, UPB) beside S1 and S3 in the P row and the down side's (DN, DNB) beside S2
+*     and S4 in the N row, each line one jumper across the rows (extracted wiring: UP 3.3, UPB 4.5,
+*     DN 5.4, DNB 3.9 fF; with the earlier order, the down drivers far left, 1.8 to 6.8 fF).
+*   - VCTRL off the gate lines: it leaves both pump strips at their last lane on a met2 jumper of its
+*     own, the rightmost wire of the rows; the gate-line tracks end before it, and only the A and B
+*     tracks cross it, on met1 (VCTRL wiring 1.5 fF).
+*   - Cp (cap_mim_m3_1, 7 x 7 um) beside the rows, not over them: the plates stay off the switching
+*     wires, whose coupling would land on a plate while it floats in the reset overlap. Its bottom
+*     plate (met3) is B and faces the substrate; its top plate (capm, a via3 grid up to met4) is A.
+*     B is the plate held at VSS by S2 between pulses, so the bottom plate's larger parasitic (2.1
+*     fF to the substrate, extracted, against 1.7 fF from A) is shorted out while idle and what it
+*     picks up from the substrate is referred to VSS; A, which idles at VDD, sits away from it. B
+*     reaches the plate on a tab left of capm (no via2 under capm), A from met4 through one via3.
+*   - Taps and guard ring: the two tap strips between the rows (latch-up and body ties), and a p-tap
+*     ring (tap, li1, met1) 0.5 um outside everything, around the rows and Cp, joined to the VSS
+*     rail at the left: it takes the logic's substrate current before it reaches the rest of the
+*     chip, and the chip's before it reaches the plates.
+*   - Ports: REF, FB, EN labelled on their met1 tracks at the left, VCTRL on the met1 pad at the top
+*     of its jumper, VDD and VSS on the rails' met1; all inside the ring, reached from met2 up.
 *
 * ================================ the phase detector (pll_pfd before it was drawn)
 * with a controlled make-before-break: each transfer switch turns on before the hold switch of
