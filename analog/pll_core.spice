@@ -4,10 +4,12 @@
 * the decks that use it .include analog/pll_div.spice and this file, and the sign-off tool supplies
 * the leaf cells.
 *
-*  REF --> pll_pfd --UP,UPB,DN,DNB--> pll_cp --VCTRL--+--> pll_vco --VCO--+--> pll_outbuf --> OUTP, OUTN
-*   FB --^                                        pll_lpf                |
-*   ^                                       (PRE ties VCTRL to VPRE)     |
-*   '--------------------- pll_div (4 x pll_div23, N = 16 + P) <---------'
+*  REF --> pll_pfdcp --VCTRL--+--> pll_vco --VCO--+--> pll_outbuf --> OUTP, OUTN
+*   FB --^                  pll_lpf               |
+*   ^                 (PRE ties VCTRL to VPRE)    |
+*   '------ pll_div (4 x pll_div23, N = 16 + P) <-'
+*  pll_pfdcp: the phase detector and the charge-transfer pump in one leaf (its gate lines UP, UPB,
+*  DN, DNB are internal nets).
 *  pll_bias: VPRE (control-voltage preset) to pll_lpf, VBN (tail bias) to pll_outbuf.
 *
 * Ports: REF          50 MHz reference, full-swing CMOS, from the chip's reference buffer
@@ -21,12 +23,11 @@
 *
 * Estimated wire loads (the blocks are not yet placed): the control line VCTRL runs from the pump
 * and filter to the oscillator (about 100 um of metal: 10 fF); the oscillator output VCO runs to the
-* divider and the buffer (about 50 um: 5 fF); the pump's four gate lines are short (the pump sits
-* next to the phase detector: 1 fF each, and the phase detector's own estimate covers its side).
+* divider and the buffer (about 50 um: 5 fF). The pump's four gate lines lie inside pll_pfdcp,
+* whose layout brings their capacitance.
 *
 .subckt pll_core REF EN PRE B4 B3 B2 B1 B0 P3 P2 P1 P0 FB OUTP OUTN VDD VSS
-Xpfd REF FB EN UP UPB DN DNB VDD VSS pll_pfd
-Xcp UP UPB DN DNB VCTRL VDD VSS pll_cp
+Xpfdcp REF FB EN VCTRL VDD VSS pll_pfdcp
 Xlpf VCTRL PRE VPRE VSS pll_lpf
 Xvco VCTRL B4 B3 B2 B1 B0 EN VCO VDD VSS pll_vco
 Xdiv VCO P3 P2 P1 P0 FB VDD VSS pll_div
@@ -35,8 +36,4 @@ Xbuf VCO EN VBN OUTP OUTN VDD VSS pll_outbuf
 * estimated wire loads
 Cw_vctrl VCTRL VSS 10f
 Cw_vco VCO VSS 5f
-Cw_up UP VSS 1f
-Cw_upb UPB VSS 1f
-Cw_dn DN VSS 1f
-Cw_dnb DNB VSS 1f
 .ends pll_core
