@@ -26,18 +26,17 @@ ValueError (a measurement); no function returns a default in place of a figure.
     the oscillator at VPRE still runs at or above N x 50 MHz (search_band on measured values, or
     search_deck, which runs the same steps in one ngspice process with the conditionals in its
     .control block).
-(c) Pump charge per cycle against offset Q(d) at given control voltages: pll_pfd drives pll_cp
-    into pll_lpf set at VC (EN low at the operating point, where .ic puts VCTRL at VC; PRE held low,
-    as in the pfdcp bench: the preset switch can't pass much above 1.2 V and its injection as it
-    opens moves VCTRL by up to 5 mV; EN rising at 0.3 ns; VCTRL 1 ns before the first edge more
-    than 5 mV from VC is an error), through a 0 V
-    ammeter; REF and FB through 1 kohm with 150 ps edges at 50 MHz; each cycle has its own offset
-    d = t_FB - t_REF and its charge is the integral of the ammeter current over the cycle, as in
-    the pfdcp bench. Offsets in OFFSETS (fine near zero, then out to +-3 ns, where the pump
-    saturates), in an order that alternates sign so that the filter stays near VC.
+(c) Pump charge per cycle against offset Q(d) at given control voltages: pumpdeck's deck (also
+    the pfdcp bench's), pll_pfdcp into pll_lpf set at VC (EN low at the operating point, where .ic
+    puts VCTRL at VC; PRE held low; EN rising at 0.3 ns; VCTRL 1 ns before the first edge more than
+    5 mV from VC is an error) through a 0 V ammeter, with pll_core's 10 fF wire on VCTRL; REF and
+    FB through 1 kohm with 150 ps edges at 50 MHz; each cycle has its own offset d = t_FB - t_REF
+    and its charge is the integral of the ammeter current over the cycle. Offsets in OFFSETS (fine
+    near zero, then out to +-3 ns, where the pump saturates), in an order that alternates sign so
+    that the filter stays near VC; every control voltage in one ngspice process.
     pump_gain gives the slope at the rising zero of Q (the pump gain Icp, A).
 (d) The filter's R, C1, C2: an ac run of pll_lpf (PRE low) with the real loads on VCTRL (the 10 fF
-    wire of pll_core, the idle pump's output switches, the oscillator's gates with EN high), fitted
+    wire of pll_core, the idle pll_pfdcp's output switches, the oscillator's gates with EN high), fitted
     to Y = j w C2 + j w C1 / (1 + j w R C1) from 1 kHz to 100 MHz.
 (e) The preset: a transient of pll_bias (EN rising at 10 ns) with pll_lpf and its loads on VPRE
     and pll_outbuf on VBN: VPRE's own rise with PRE low gives vpre and tau_vpre; PRE then rises
@@ -63,6 +62,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import pllmeas  # noqa: E402
+import pumpdeck  # noqa: E402
 import spicerun  # noqa: E402
 
 BenchError = spicerun.BenchError
@@ -84,9 +84,7 @@ SETTLE = 1.5                # periods after a level change
 PERIODS = 3                 # measured periods a level
 MARGIN = 0.3                # spare periods at the end of each level's window (after PERIODS + 1)
 
-# pump table: offsets d = t_FB - t_REF, s
-PUMP_OPTIONS = ".option reltol=1e-4 abstol=1e-14 chgtol=1e-17"   # charges as with reltol=1e-5
-                                                                  # within 0.002 fC (scratch, tt)
+# pump table (the deck's options: pumpdeck.OPTIONS): offsets d = t_FB - t_REF, s
 OFFSETS = tuple(sorted({k * 10e-12 for k in range(-5, 6)} |
                        {s * d * 1e-12 for s in (-1, 1) for d in (100, 200, 500, 1000, 2000, 3000)}))
 PUMP_STEPS = ("100p", "40p", "20p")   # step limits, the later ones where trap stalls; 100 ps gave
@@ -552,84 +550,17 @@ def pump_order(offsets=OFFSETS):
     return order
 
 
-def _pwl_clock(edges, vdd):
-    pts = [(0.0, 0.0)]
-    for e in edges:
-        pts += [(e, 0.0), (e + EDGE, vdd), (e + PERIOD / 2, vdd), (e + PERIOD / 2 + EDGE, 0.0)]
-    return " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
-
-
-T0_PUMP = 10e-9
-PUMP_START_TOL = 5e-3     # VCTRL 1 ns before the first edge must lie this near VC
-
-
-def pump_deck(env, vcs, order, max_step="100p"):
-    vdd = env["vdd"]
-    ref = [T0_PUMP + k * PERIOD for k in range(len(order) + 1)]
-    fb = [ref[0]] + [ref[k + 1] + d for k, d in enumerate(order)]
-    stop = ref[-1] + PERIOD
-    lines = []
-    for j, vc in enumerate(vcs):
-        lines += [f"alterparam vcp = {vc:.6g}", "reset", f"tran 2p {stop:.6e} 0 {max_step}",
-                  f"meas tran vstart find v(vctrl) at={T0_PUMP - 1e-9:.6e}",
-                  f'echo "VSTART {j} $&vstart"']
-        for k in range(len(order)):
-            lines += [f"meas tran q{k} integ i(vam) from={ref[k + 1] - 4e-9:.6e} to={ref[k + 1] + 12e-9:.6e}",
-                      f'echo "QCYC {j} {k} $&q{k}"']
-    return f"""pump: pll_pfd and pll_cp into pll_lpf preset at VC, charge per cycle against offset
-{spicerun.includes(env)}
-{PUMP_OPTIONS}
-.param vcp = {vcs[0]:.6g}
-VDD vdd 0 {vdd}
-VEN en 0 pwl(0 0 0.3n 0 0.45n {vdd})
-VVP vpre 0 {{vcp}}
-VPRE pre 0 0
-VREF refs 0 pwl({_pwl_clock(ref, vdd)})
-RREF refs ref 1k
-VFB fbs 0 pwl({_pwl_clock(fb, vdd)})
-RFB fbs fb 1k
-Xpfd ref fb en up upb dn dnb vdd 0 pll_pfd
-Xcp up upb dn dnb vcp vdd 0 pll_cp
-Vam vcp vctrl 0
-Xlpf vctrl pre vpre 0 pll_lpf
-.ic v(vctrl)={{vcp}}
-Cw_vctrl vctrl 0 {C_VCTRL_WIRE}
-Cw_up up 0 1f
-Cw_upb upb 0 1f
-Cw_dn dn 0 1f
-Cw_dnb dnb 0 1f
-.control
-set num_threads=1
-{chr(10).join(lines)}
-quit
-.endc
-.end
-"""
-
-
 def pump_tables(env, name, vcs, offsets=OFFSETS, steps=PUMP_STEPS):
     """{vc: (d array, q array)} sorted by d: the net charge into the filter (C) in a cycle with
-    feedback offset d (s), at each control voltage: the ammeter's integral (its current flows
-    from the pump's node into VCTRL, so a positive charge raises VCTRL).
+    feedback offset d (s), at each control voltage (pumpdeck: a positive charge raises VCTRL).
     Returns (tables, retries)."""
     order = pump_order(offsets)
     vcs = [float(v) for v in vcs]
-    text, retries = spicerun.run_stepped(env, name, lambda s: pump_deck(env, vcs, order, s), list(steps))
-    starts = spicerun.values(text, "VSTART")
-    if [len(r) for r in starts] != [2] * len(vcs) or [int(r[0]) for r in starts] != list(range(len(vcs))):
-        raise BenchError(f"pump: expected {len(vcs)} starting control voltages, got {len(starts)}")
-    for (j, v), vc in zip(starts, vcs):
-        if not abs(v - vc) <= PUMP_START_TOL:
-            raise BenchError(f"pump: VCTRL starts at {v:.4g} V, not at {vc:.4g} V")
-    rows = spicerun.values(text, "QCYC")
-    if len(rows) != len(vcs) * len(order):
-        raise BenchError(f"pump: expected {len(vcs) * len(order)} charges, got {len(rows)}")
+    text, retries = spicerun.run_stepped(
+        env, name, lambda s: pumpdeck.deck(env, vcs, order, s, wire=C_VCTRL_WIRE), list(steps))
     tables = {}
-    for j, vc in enumerate(vcs):
-        got = [r for r in rows if int(r[0]) == j]
-        if [int(r[1]) for r in got] != list(range(len(order))):
-            raise BenchError(f"pump: charges at vc = {vc} out of order")
-        pairs = sorted((d, r[2]) for d, r in zip(order, got))
+    for vc, q in zip(vcs, pumpdeck.read_charges(text, vcs, len(order))):
+        pairs = sorted(zip(order, q))
         tables[vc] = (np.array([p[0] for p in pairs]), np.array([p[1] for p in pairs]))
     return tables, retries
 
@@ -678,11 +609,20 @@ PRESET_SKIP = 0.5e-9        # the preset fit starts this long after PRE rises (i
 
 def filter_deck(env, vc, t_pre, t_stop):
     """One deck for (d) and (e): an op + ac of the filter with its loads on VCTRL, then a
-    transient of the bias block with the filter and its loads."""
+    transient of the bias block with the filter and its loads.
+
+    The pump's load on VCTRL is a whole pll_pfdcp, idle: EN high, REF and FB held low. Each flip-flop
+    then rests reset (qb held high by its pull-up while its clock is low) and the reset gate's
+    output low, so UP = DN = 0 and UPB = DNB = VDD, driven by the detector's output stages: S1 and
+    S2 on (plates A at VDD, B at VSS), S3 and S4 off. VCTRL sees the two off transfer switches'
+    drains (junctions, gate overlap to gates driven to a rail) and the wiring on their side, the
+    state between pulses in the loop (EN is high there). EN low gives the same switch states."""
     vdd = env["vdd"]
     return f"""lpf: the loop filter's impedance and the preset from pll_bias
 {spicerun.includes(env)}
 VDD vdd 0 {vdd}
+* the idle pump's enable (filter_deck's docstring)
+VENP enp 0 {vdd}
 * ---- (d) pll_lpf, PRE low, VCTRL biased at vc through 1 Gohm, ac current into VCTRL
 VPRA prea 0 0
 VVPA vprea 0 {vc:.6g}
@@ -691,11 +631,7 @@ RBIAS vcb vca 1e9
 IAC 0 vca dc 0 ac 1
 Xlpfa vca prea vprea 0 pll_lpf
 Cwa vca 0 {C_VCTRL_WIRE}
-VUPA upa 0 0
-VUBA upba 0 {vdd}
-VDNA dna 0 0
-VDBA dnba 0 {vdd}
-Xcpa upa upba dna dnba vca vdd 0 pll_cp
+Xpfdcpa 0 0 enp vca vdd 0 pll_pfdcp
 * the oscillator's gates, EN high for the ac (a PWL falls at 1 ps, so the transient has it off)
 VENA ena 0 pwl(0 {vdd} 1p {vdd} 2p 0)
 Xvcoa vca 0 0 0 0 0 ena outa vdd 0 pll_vco
@@ -706,11 +642,7 @@ VPRB preb 0 pwl(0 0 {t_pre:.6e} 0 {t_pre + EDGE:.6e} {vdd})
 Xbias enb vpreb vbnb vdd 0 pll_bias
 Xlpfb vcb2 preb vpreb 0 pll_lpf
 Cwb vcb2 0 {C_VCTRL_WIRE}
-VUPB upb2 0 0
-VUBB upbb2 0 {vdd}
-VDNB dnb2 0 0
-VDBB dnbb2 0 {vdd}
-Xcpb upb2 upbb2 dnb2 dnbb2 vcb2 vdd 0 pll_cp
+Xpfdcpb 0 0 enp vcb2 vdd 0 pll_pfdcp
 VINB inbs 0 0
 RINB inbs inb 1k
 Xbufb inb enb vbnb outpb outnb vdd 0 pll_outbuf

@@ -8,7 +8,7 @@ bench does; nothing is cached between runs):
           real loads: pll_div at N, pll_outbuf with pll_bias, 5 fF of wire, 40 fF on OUTP and OUTN;
           a bit is kept while the oscillator still runs at or above N x 50 MHz), then that band at
           0.3 to 1.5 V in 0.1 V steps; the lock voltage and Kvco are interpolated there
-  pump    pll_pfd and pll_cp into pll_lpf preset at the lock voltage: charge per cycle against
+  pump    pll_pfdcp into pll_lpf preset at the lock voltage: charge per cycle against
           offset (the pump gain is the slope at its rising zero)
 Then the whole transistor loop, pll_core (every block its transistor cell; no logic acts: PRE low,
 the band and P tied), started at the lock voltage: the run starts from zero node voltages (uic)

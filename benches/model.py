@@ -11,7 +11,7 @@ cached between runs), in six ngspice processes run one after another:
            0.9 and 1.2 V, each level with the divider at the N whose target lies nearest
   tune_fine the same bands on the 0.1 V grid within 0.1 V of each lock point estimated from the
            coarse curves (a 0.2 V grid gave Kvco up to 27 % off the 0.1 V one: scratch, tt)
-  pump     pll_pfd and pll_cp into pll_lpf: charge per cycle against offset at 0.3, 0.6, 0.9, 1.2
+  pump     pll_pfdcp into pll_lpf: charge per cycle against offset at 0.3, 0.6, 0.9, 1.2
            and 1.5 V control
 Lock points: every band and every N whose target the band holds between 0.3 and 1.5 V; the lock
 voltage and the oscillator gain Kvco from a local quadratic through the four grid points nearest

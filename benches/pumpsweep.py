@@ -2,12 +2,13 @@
 
 A design sweep, not a row of the specification: `signoff sim signoff/metxpll.toml pumpsweep
 --corner tt` (or `make pumpsweep`) runs it through the sign-off tool, which supplies the corner's
-models ($SIGNOFF_HEADER) and the cells pll_pfd, pll_cp and pll_lpf ($SIGNOFF_NETLIST). The deck is
-the pfdcp bench's (pll_pfd driving pll_cp into pll_lpf preset at vc, REF and FB through 1 kohm
+models ($SIGNOFF_HEADER) and the cells pll_pfdcp and pll_lpf ($SIGNOFF_NETLIST). The deck is
+pumpdeck's, as in the pfdcp bench (pll_pfdcp into pll_lpf preset at vc, REF and FB through 1 kohm
 with 150 ps edges at 50 MHz, one settling cycle and then one cycle for each offset, the charge of
 a cycle the integral of the current into the filter): one transient at each control voltage
 0.3, 0.9 and 1.5 V with the offsets -50..+50 ps in 2 ps steps (51 cycles, in the order 0, +2,
--2, +4, -4, ... so that the filter stays at vc).
+-2, +4, -4, ... so that the filter stays at vc), each in its own ngspice run, with the pfdcp
+bench's step limits.
 
 Prints for each control voltage (names start with vc03_, vc09_, vc15_):
   _zero_ps          offset at which Q rises through zero (linear in the bracketing 2 ps pair)
@@ -28,6 +29,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import pfdcp  # noqa: E402
+import pumpdeck  # noqa: E402
 import spicerun  # noqa: E402
 
 VCS = (0.3, 0.9, 1.5)
@@ -75,9 +77,8 @@ def main():
     monotonic = 1
     for vc in VCS:
         text, _ = spicerun.run_stepped(env, f"pumpsweep_{vc:g}",
-                                       lambda step: pfdcp.deck(env, vc, order, step), pfdcp.MAX_STEPS)
-        pfdcp.check_start(text, vc)
-        pairs = sorted(zip(order, pfdcp.charges(text, len(order))))
+                                       lambda step: pumpdeck.deck(env, [vc], order, step), pfdcp.MAX_STEPS)
+        pairs = sorted(zip(order, pumpdeck.read_charges(text, [vc], len(order))[0]))
         ds, qs = [p[0] for p in pairs], [p[1] for p in pairs]
         rows += [(env["corner"], vc, d * 1e12, q * 1e15) for d, q in pairs]
         tag = f"vc{round(vc * 10):02d}"

@@ -187,6 +187,47 @@ def test_pump_gain_picks_farthest_rising_zero_in_both_orders():
     assert z2 == pytest.approx(10e-12 + 0.5 / 1.5 * 10e-12, abs=1e-15)
 
 
+def test_pump_tables_through_the_shared_deck(tmp_path, monkeypatch):
+    # pump_tables runs pumpdeck's deck (pll_pfdcp, pll_core's 10 fF on VCTRL, every control
+    # voltage in one process) and sorts each transient's charges by offset
+    env = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8, "dir": tmp_path}
+    offsets = (-1e-11, 0.0, 1e-11)
+    decks = []
+
+    def fake(env_, name, make_deck, steps):
+        decks.append(make_deck(steps[0]))
+        assert name == "pump" and steps == list(blocks.PUMP_STEPS)
+        # order 0, +10 ps, -10 ps: charges 0, +1, -1 fC at 0.3 V and twice that at 1.5 V
+        return ("VSTART 0 0.3001\nQCYC 0 0 0\nQCYC 0 1 1e-15\nQCYC 0 2 -1e-15\n"
+                "VSTART 1 1.4999\nQCYC 1 0 0\nQCYC 1 1 2e-15\nQCYC 1 2 -2e-15\n"), 0
+
+    monkeypatch.setattr(blocks.spicerun, "run_stepped", fake)
+    tables, retries = blocks.pump_tables(env, "pump", [0.3, 1.5], offsets=offsets)
+    assert retries == 0 and sorted(tables) == [0.3, 1.5]
+    for vc, scale in ((0.3, 1), (1.5, 2)):
+        d, q = tables[vc]
+        assert d.tolist() == [-1e-11, 0.0, 1e-11]
+        assert q.tolist() == [-scale * 1e-15, 0.0, scale * 1e-15]
+    deck = decks[0]
+    assert "Xdut ref fb en vpump vdd 0 pll_pfdcp" in deck and "Cw_vctrl vctrl 0 10f" in deck
+    assert "alterparam vcset = 1.5" in deck and "pll_cp" not in deck and "Cw_up" not in deck
+    stop = blocks.pumpdeck.T0 + 4 * blocks.pumpdeck.PERIOD           # a settling cycle and three
+    assert deck.count(f"tran 2p {stop:.9e} 0 100p") == 2
+
+
+def test_filter_deck_loads_vctrl_with_an_idle_pfdcp():
+    env = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
+    deck = blocks.filter_deck(env, 0.9, 1.5e-6, 8.5e-6)
+    lines = deck.splitlines()
+    # one idle pll_pfdcp on each filter: REF and FB at ground, EN held high, its VCTRL the filter's
+    assert [ln for ln in lines if ln.endswith("pll_pfdcp")] == ["Xpfdcpa 0 0 enp vca vdd 0 pll_pfdcp",
+                                                                 "Xpfdcpb 0 0 enp vcb2 vdd 0 pll_pfdcp"]
+    assert "VENP enp 0 1.8" in lines
+    assert "pll_cp" not in deck and "pll_pfd " not in deck
+    assert "Xlpfa vca prea vprea 0 pll_lpf" in lines and "Xlpfb vcb2 preb vpreb 0 pll_lpf" in lines
+    assert "Cwa vca 0 10f" in lines and "Cwb vcb2 0 10f" in lines
+
+
 def test_gain_at_interpolates_and_clamps():
     g = {0.3: 30e-6, 0.9: 40e-6, 1.5: 34e-6}
     assert blocks.gain_at(g, 0.6) == pytest.approx(35e-6)

@@ -1,8 +1,9 @@
-"""Tests of the pfdcp bench's figures (benches/pfdcp.py: figures, charges).
+"""Tests of the pfdcp bench's figures (benches/pfdcp.py: figures).
 
 The zero search itself is pllmeas.bracket_zero (tests/test_pllmeas.py). Here each case gives the
 bench a charge-per-cycle function with a known zero and known slopes, in place of the transistor
-runs, and checks every printed figure, the offsets asked for, and the cases that must fail.
+runs, and checks every printed figure, the offsets asked for, and the cases that must fail. The
+bench's deck and the parsing of its output are pumpdeck's (tests/test_pumpdeck.py).
 """
 
 import math
@@ -14,7 +15,6 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
 import pfdcp  # noqa: E402
-import spicerun  # noqa: E402
 
 
 def charges(q):
@@ -99,39 +99,3 @@ def test_garbled_charges_fail():
         pfdcp.figures(lambda offsets: [1e-15] * (len(offsets) - 1))           # a charge missing
     with pytest.raises(ValueError):
         pfdcp.figures(lambda offsets: ["1e-15"] * len(offsets))              # not numbers
-
-
-def test_charges_parse_and_check():
-    text = "noise\nQCYC 0 -1.5E-15\nq1 = 2\nQCYC 1 2.25E-15\nQCYC 2 0\n"
-    assert pfdcp.charges(text, 3) == [-1.5e-15, 2.25e-15, 0.0]
-    with pytest.raises(spicerun.BenchError):
-        pfdcp.charges(text, 4)                                               # one missing
-    with pytest.raises(spicerun.BenchError):
-        pfdcp.charges("QCYC 0 1e-15\nQCYC 2 1e-15\n", 2)                     # out of order
-    with pytest.raises(spicerun.BenchError):
-        pfdcp.charges("QCYC 0 1e-15\nQCYC 1 garbage\n", 2)                   # garbled
-    with pytest.raises(spicerun.BenchError):
-        pfdcp.charges("QCYC 0 1e-15\nQCYC 1 nan\n", 2)                       # not finite
-
-
-def test_start_check():
-    assert pfdcp.check_start("x\nVSTART 1.4990\n", 1.5) == pytest.approx(1.499)
-    with pytest.raises(spicerun.BenchError):
-        pfdcp.check_start("VSTART 1.1715\n", 1.5)                             # the preset fell short
-    with pytest.raises(spicerun.BenchError):
-        pfdcp.check_start("nothing\n", 0.9)                                  # missing
-    with pytest.raises(spicerun.BenchError):
-        pfdcp.check_start("VSTART 0.9\nVSTART 0.9\n", 0.9)                   # twice
-
-
-def test_deck_offsets_are_exact():
-    # The PWL times keep sub-femtosecond digits, so a 6.25 ps grid step is not rounded.
-    env = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
-    deck = pfdcp.deck(env, 0.9, [-43.75e-12, 6.25e-12])
-    fb = deck.split("VFB fbs 0 pwl(")[1].split(")")[0].split()
-    times = [float(x) for x in fb[0::2]]
-    rises = times[1::4]
-    assert rises[1] - (pfdcp.T0 + pfdcp.PERIOD) == pytest.approx(-43.75e-12, abs=1e-18)
-    assert rises[2] - (pfdcp.T0 + 2 * pfdcp.PERIOD) == pytest.approx(6.25e-12, abs=1e-18)
-    assert deck.count("QCYC") == 2 and "tran 2p" in deck and " 0 1n" in deck
-    assert ".ic v(vctrl)=0.9" in deck and "VEN en 0 pwl(0 0 " in deck and "VSTART" in deck
