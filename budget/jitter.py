@@ -54,7 +54,7 @@ runs and a linear model:
    of a full kT Cp each reference cycle, independent from cycle to cycle (Cp is recharged through
    S1 and S2 every cycle): an upper bound, since in lock S3 and S4 conduct together and Cp's charge
    then mostly circulates through VCTRL without a net charge. Cp is measured (.ac of the cell's
-   own MIM line). The charge, over the case's pump slope icp_a, is a timing noise at the detector.
+   own MIM line, found by its model name). The charge, over the case's pump slope icp_a, is a timing noise at the detector.
    The filter resistor's 4kTR (res_high_po: no flicker, no dc current in lock) reaches VCTRL
    through C1 / (C1 + C2 + s R C1 C2) and the oscillator through Kvco / f, shaped by 1 - H.
 5. Divider and detector. Each stage that sets the feedback edge (pll_div23's MB flip-flop output,
@@ -68,7 +68,9 @@ runs and a linear model:
    of density (S_i(f) - S_i(f_high)) tau^2 / I^2. The noise at the crossing instant is taken for
    the whole window: pessimistic. The four detector edges add in power (each moves the pump's
    charge by about icp_a per second of shift). The detector runs with REF and FB equal, through
-   1 kohm with 150 ps edges, into pll_cp and pll_lpf preset to the case's VCTRL.
+   1 kohm with 150 ps edges, in pll_pfdcp into pll_lpf preset to the case's VCTRL; its nets are
+   brought out by name, so the same code taps the schematic and the layout's extraction (flat,
+   renumbered devices, parasitic capacitors). In the frozen decks the pump's plates are held too.
 6. The reference: ASSUMED, not measured: a 50 MHz crystal oscillator of -140 dBc/Hz at 10 kHz and a
    -150 dBc/Hz floor (L = 10 log10(1e-15 + 1e-14 (10 kHz / f))), typical of datasheet figures of a
    CMOS crystal oscillator at this frequency; a better part only lowers this source.
@@ -368,11 +370,36 @@ def hajimiri_l(df, g_node, i_low, i_f0):
 # ---------------------------------------------------------------------------------------------
 
 def subckt_text(text, cell):
-    """(port line, body) of .subckt CELL in a netlist text; raises BenchError if absent."""
-    m = re.search(rf"^\.subckt\s+{cell}\s+(.*?)\n(.*?)^\.ends", text, re.S | re.M | re.I)
+    """(ports, body) of .subckt CELL in a netlist text: the ports with the port line's continuation
+    lines (+) joined, the body as written. Raises BenchError if the cell is absent."""
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)\n(.*?)^\.ends", text, re.S | re.M | re.I)
     if not m:
         raise spicerun.BenchError(f"no .subckt {cell} in the netlist")
-    return m.group(1).strip(), m.group(2)
+    ports, body = m.group(1).strip(), m.group(2)
+    while True:
+        first, _, rest = body.partition("\n")
+        if not first.lstrip().startswith("+"):
+            break
+        ports += " " + first.lstrip()[1:].strip()
+        body = rest
+    return ports, body
+
+
+def element_lines(body):
+    """The element lines of a subckt body, each with its continuation lines (+) joined; comment
+    and blank lines left out."""
+    out = []
+    for line in body.splitlines():
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if not out:
+                raise spicerun.BenchError("a continuation line (+) with no element before it")
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
 
 
 def tapped(text, cell, new, nodes):
@@ -380,9 +407,8 @@ def tapped(text, cell, new, nodes):
     Raises BenchError if the cell or a node is not there."""
     ports, body = subckt_text(text, cell)
     words = set()
-    for line in body.splitlines():
-        if line.strip() and not line.lstrip().startswith("*"):
-            words.update(w.lower() for w in line.split()[1:])
+    for line in element_lines(body):
+        words.update(w.lower() for w in line.split()[1:])
     for node in nodes:
         if node.lower() not in words:
             raise spicerun.BenchError(f"{cell}: no node {node} to bring out")
@@ -391,7 +417,13 @@ def tapped(text, cell, new, nodes):
 
 DIV23_TAPS = ("x1", "y1", "qb", "x2", "y2", "mb")
 DIV_TAPS = ("fbn", "mod1", "ck1", "mod2")
+# pll_pfdcp's nets brought out, by their schematic names (which its extraction keeps): the pump's
+# gate lines, the detector's signal nodes (its stack nodes stay inside) and Cp's plates
+PUMP_GATES = ("UP", "UPB", "DN", "DNB")
 PFD_TAPS = ("yU", "qbU", "aU", "yD", "qbD", "tD", "aD", "rst")
+PLATES = ("A", "B")
+PFDCP_TAPS = PUMP_GATES + PFD_TAPS + PLATES
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 
 def write_taps(env):
@@ -400,7 +432,7 @@ def write_taps(env):
     div = (ROOT / "analog" / "pll_div.spice").read_text()
     parts = [tapped(cells, "pll_vco", "pll_vco_taps", RING_NODES + BIAS_NODES),
              tapped(cells, "pll_div23", "pll_div23_taps", DIV23_TAPS),
-             tapped(cells, "pll_pfd", "pll_pfd_taps", PFD_TAPS)]
+             tapped(cells, "pll_pfdcp", "pll_pfdcp_taps", PFDCP_TAPS)]
     # pll_div (a parent cell, from analog/): X1 gets the tapped 2/3 cell, its nodes out as x1_*
     ports, body = subckt_text(div, "pll_div")
     x1_nodes = " ".join(f"x1_{n}" for n in DIV23_TAPS)
@@ -788,7 +820,7 @@ def ring_phase_noise(ring, df):
 
 DIV_CHAIN = (("d_x1_mb", "fall"), ("d_mod1", "rise"), ("d_fbn", "fall"), ("fb", "rise"))
 PFD_CHAINS = {
-    # the stages that set each pump edge (pll_pfd: UPB = INV(aU), aU = INV(qbU) on the up side;
+    # the stages that set each pump edge (pll_pfdcp: UPB = INV(aU), aU = INV(qbU) on the up side;
     # DN = INV(tD), tD = qbD through a pass gate on the down side)
     "up on": (("qbU", "fall"), ("aU", "rise"), ("UPB", "fall")),
     "down on": (("qbD", "fall"), ("tD", "fall"), ("DN", "rise")),
@@ -881,37 +913,53 @@ Xdiv out p3 p2 p1 p0 fb vddd 0 {' '.join('d_' + n for n in DIV_TAPS)} {' '.join(
     return _run_stages(env, taps, "budget_div", body, "hckin", hold_map, stages, wave, t, vdd, df)
 
 
-def cp_mim_line(text):
-    """Model and parameters of pll_cp's one MIM capacitor (Cp)."""
-    _, body = subckt_text(text, "pll_cp")
-    caps = [ln.split() for ln in body.splitlines() if "cap_mim" in ln and not ln.startswith("*")]
+def cp_mim_line(text, cell="pll_pfdcp"):
+    """Model and parameters of the cell's one MIM capacitor (Cp), found by its model name
+    (MIM_MODEL): an instance of two nodes. The schematic's instance name, the extraction's
+    renumbered one and its parasitic capacitors (C elements) do not matter. BenchError unless
+    exactly one such instance, with parameters only (name=value) after the model."""
+    _, body = subckt_text(text, cell)
+    caps = []
+    for line in element_lines(body):
+        words = line.split()
+        low = [w.lower() for w in words]
+        if MIM_MODEL not in low:
+            continue
+        at = low.index(MIM_MODEL)
+        if at != 3 or low[0][0] != "x" or not all("=" in w for w in words[4:]):
+            raise spicerun.BenchError(f"{cell}: a {MIM_MODEL} line that is not 'X top bottom "
+                                      f"{MIM_MODEL} parameters': {line!r}")
+        caps.append(words[3:])
     if len(caps) != 1:
-        raise spicerun.BenchError(f"pll_cp: {len(caps)} MIM capacitors, 1 expected (Cp)")
-    return " ".join(caps[0][3:])
+        raise spicerun.BenchError(f"{cell}: {len(caps)} instances of {MIM_MODEL}, 1 expected (Cp)")
+    return " ".join(caps[0])
 
 
 def detector_noise(env, taps, case, df):
-    """(white sigma^2, flicker density, table, Cp) of the detector's four pump-gate edges."""
+    """(white sigma^2, flicker density, table, Cp) of the detector's four pump-gate edges.
+
+    The transient runs pll_pfdcp (tapped) into pll_lpf preset to the case's VCTRL. The frozen decks
+    hold every net brought out (the detector's signal nodes, the pump's gate lines and Cp's plates
+    A and B) at its transient value and VCTRL at the case's: the pump's switches and Cp then sit
+    between held nets, so their noise reaches no stage's output (it is the pump's kT/C term), and
+    the stages see the detector alone, as when it was a cell of its own."""
     vdd = case["vdd"]
     tref = 1.0 / case["fref"]
     cells = pathlib.Path(env["netlist"]).read_text()
     mim = cp_mim_line(cells)
-    port_nodes = ["UP", "UPB", "DN", "DNB"]
-    nodes = ["ref", "fb"] + [n for n in port_nodes] + list(PFD_TAPS)
+    nodes = ["ref", "fb"] + list(PFDCP_TAPS)
     vec = " ".join(f"v(p_{n})" for n in nodes)
     tp = f"pulse(0 {vdd} 10n 150p 150p {tref / 2 - 150e-12:.6e} {tref:.6e})"
     deck = f"""budget: detector and pump, REF and FB equal, for the detector's edges
 {spicerun.includes(env, parents=["pll_div"])}
 {taps}
 VDDP vddp 0 {vdd}
-VDDC vddc 0 {vdd}
 VREFS refs 0 {tp}
 RREF refs p_ref 1k
 VFBS fbs 0 {tp}
 RFB fbs p_fb 1k
 VEN en 0 {vdd}
-Xpfd p_ref p_fb en p_UP p_UPB p_DN p_DNB vddp 0 {' '.join('p_' + n for n in PFD_TAPS)} pll_pfd_taps
-Xcp p_UP p_UPB p_DN p_DNB vctrl vddc 0 pll_cp
+Xpfdcp p_ref p_fb en vctrl vddp 0 {' '.join('p_' + n for n in PFDCP_TAPS)} pll_pfdcp_taps
 Xlpf vctrl pre vpre 0 pll_lpf
 VPRE vpre 0 {case['vlock']}
 VPREC pre 0 {vdd}
@@ -946,7 +994,8 @@ quit
     hold_map = {f"h{n.lower()}": n for n in nodes}
     body = f"""VDDP vddp 0 {vdd}
 VEN en 0 {vdd}
-Xpfd ref fb en UP UPB DN DNB vddp 0 {' '.join(PFD_TAPS)} pll_pfd_taps"""
+VVCTRL vctrl 0 {case['vlock']}
+Xpfdcp ref fb en vctrl vddp 0 {' '.join(PFDCP_TAPS)} pll_pfdcp_taps"""
     white, flick, table = _run_stages(env, taps, "budget_pfdnz", body, "href", hold_map, stages,
                                       wave, t, vdd, df)
     return white, flick, table, float(cp[0][0])

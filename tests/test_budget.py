@@ -264,3 +264,65 @@ def test_budget_csv_round_trip_and_garbled(tmp_path):
     bad.write_text("f_hz,total\n1,x\n")
     with pytest.raises(ValueError):
         jitter.read_budget_csv(bad)
+
+
+def test_tapped_joins_continued_ports():
+    text = ".subckt cell a\n+ b\nM1 a x b b nfet\n+ w=1\n.ends cell\n"
+    assert jitter.subckt_text(text, "cell") == ("a b", "M1 a x b b nfet\n+ w=1\n")
+    out = jitter.tapped(text, "cell", "cell_taps", ["x"])
+    assert out == ".subckt cell_taps a b x\nM1 a x b b nfet\n+ w=1\n.ends cell_taps\n"
+    assert jitter.element_lines("* c\nM1 a x\n+ b b nfet\n\nC1 a 0 1f\n") == ["M1 a x b b nfet", "C1 a 0 1f"]
+    with pytest.raises(jitter.spicerun.BenchError):
+        jitter.element_lines("+ w=1\n")
+
+
+PFDCP = (pathlib.Path(jitter.ROOT) / "analog" / "pll_pfdcp.spice").read_text()
+
+
+def extracted(text):
+    """pll_pfdcp as a flat extraction would give it: the schematic's ports and nets, devices
+    renumbered (the MIM among them, its parameters reordered and continued on a second line),
+    parasitic capacitors on the plates, the gate lines and between the plates."""
+    _, body = jitter.subckt_text(text, "pll_pfdcp")
+    lines = []
+    for k, line in enumerate(jitter.element_lines(body)):
+        w = line.split()
+        if w[3] == "sky130_fd_pr__cap_mim_m3_1":
+            lines += [f"X{k} {w[1]} {w[2]} sky130_fd_pr__cap_mim_m3_1", "+ l=7 w=7"]
+        else:
+            lines.append(f"X{k} " + " ".join(w[1:]))
+    lines += ["C0 A VSS 1.2f", "C1 B VSS 0.9f", "C2 A B 0.4f", "C3 UPB VSS 0.7f", "C4 qbU rst 0.1f"]
+    return ("* flat extraction\n.subckt pll_pfdcp REF FB EN VCTRL VDD VSS\n" + "\n".join(lines)
+            + "\n.ends\n")
+
+
+def test_pfdcp_mim_found_by_model_name():
+    assert jitter.cp_mim_line(PFDCP) == "sky130_fd_pr__cap_mim_m3_1 w=7 l=7"
+    ext = extracted(PFDCP)
+    assert "XCP" not in ext and "C2 A B 0.4f" in ext
+    assert jitter.cp_mim_line(ext) == "sky130_fd_pr__cap_mim_m3_1 l=7 w=7"
+    cell = ".subckt pll_pfdcp REF FB EN VCTRL VDD VSS\n{}\n.ends pll_pfdcp\n"
+    for body in ("C1 A B 100f",                                                # no MIM at all
+                 "X1 A B sky130_fd_pr__cap_mim_m3_1 w=7 l=7\nX2 A B sky130_fd_pr__cap_mim_m3_1 w=1 l=1",
+                 "X1 A B C sky130_fd_pr__cap_mim_m3_1 w=7 l=7",                   # three nodes
+                 "X1 A B sky130_fd_pr__cap_mim_m3_1 7 7"):                        # not parameters
+        with pytest.raises(jitter.spicerun.BenchError):
+            jitter.cp_mim_line(cell.format(body))
+    with pytest.raises(jitter.spicerun.BenchError):
+        jitter.cp_mim_line(PFDCP.replace("pll_pfdcp", "other"))
+
+
+def test_pfdcp_tapped_on_schematic_and_extraction():
+    ports = "REF FB EN VCTRL VDD VSS " + " ".join(jitter.PFDCP_TAPS)
+    assert jitter.PFDCP_TAPS[:4] == ("UP", "UPB", "DN", "DNB") and jitter.PFDCP_TAPS[-2:] == ("A", "B")
+    for text in (PFDCP, extracted(PFDCP)):
+        out = jitter.tapped(text, "pll_pfdcp", "pll_pfdcp_taps", jitter.PFDCP_TAPS)
+        assert out.startswith(f".subckt pll_pfdcp_taps {ports}\n")
+        assert out.rstrip().endswith(".ends pll_pfdcp_taps")
+        assert sum(1 for ln in out.splitlines() if ln.startswith("X")) == 43     # 38 + 4 switches + Cp
+    # every node of the detector's edge chains is brought out
+    chained = {node for chain in jitter.PFD_CHAINS.values() for node, _ in chain}
+    assert chained <= set(jitter.PFDCP_TAPS)
+    with pytest.raises(jitter.spicerun.BenchError):
+        jitter.tapped(PFDCP.replace(" tD ", " tD2 "), "pll_pfdcp", "pll_pfdcp_taps",
+                      jitter.PFDCP_TAPS)
