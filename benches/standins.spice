@@ -1,4 +1,5 @@
-* Behavioural stand-ins for pll_vco and pll_pfd: a bench-only file, never in a signed-off bench.
+* Behavioural stand-ins for pll_vco and the phase detector of pll_pfdcp: a bench-only file, never in
+* a signed-off bench.
 *
 * They were used to close the loop before the transistor oscillator and phase detector existed
 * (choosing Cp, the filter, the band preset and the loop bench's run length), with every other
@@ -11,9 +12,13 @@
 *   OUT at VSS) through 200 ohm (the oscillator's output stage).
 *   F0 = 1.6 GHz and KV = 0.9 GHz/V stand for the transistor ring's fastest band; 0.04 per code step
 *   for the band bank. EN low stops it with OUT low.
-* pll_pfd stand-in: two XSPICE D flip-flops with D = 1, reset by their AND through a 250 ps delay;
-*   UP and DN are driven from 0/VDD bridges with 60 ps edges; UPB and DNB are their complements,
-*   delayed 50 ps on the edge that turns a pump switch on, so the pump sees break-before-make.
+* pll_pfdcp stand-in: the phase detector is behavioural, the pump is the cell's own transistors.
+*   Detector: two XSPICE D flip-flops with D = 1, reset by their AND through a 250 ps delay; UP
+*   and DN are driven from 0/VDD bridges with 60 ps edges; UPB and DNB are their complements,
+*   delayed 50 ps on the edge that turns a pump switch on, so the pump sees break-before-make (the
+*   earlier detector's order, not the make-before-break of the transistor one).
+*   Pump: the lines XS1..XS4 and XCP of analog/pll_pfdcp.spice, copied unchanged;
+*   scripts/standin_loop.sh stops if they differ from the cell's.
 *
 .subckt pll_vco VCTRL B4 B3 B2 B1 B0 EN OUT VDD VSS
 .param F0=1.6e9 KV=0.9e9
@@ -27,7 +32,7 @@ Bout o VSS v = v(VDD,VSS) * (v(EN,VSS) > v(VDD,VSS)/2) * (0.5 - 0.5*tanh(8*cos(6
 Rout o OUT 200
 .ends pll_vco
 
-.subckt pll_pfd REF FB EN UP UPB DN DNB VDD VSS
+.subckt pll_pfdcp REF FB EN VCTRL VDD VSS
 .model sopfd_adc adc_bridge(in_low=0.8 in_high=1.0 rise_delay=1p fall_delay=1p)
 .model sopfd_dff d_dff(clk_delay=20p set_delay=20p reset_delay=20p ic=0 rise_delay=10p fall_delay=10p)
 .model sopfd_and d_and(rise_delay=250p fall_delay=20p)
@@ -53,4 +58,10 @@ Aupbl dupn dupnd sopfd_early
 Adnl ddn ddnd sopfd_late
 Adnbl ddnn ddnnd sopfd_late
 Ada [dupd dupnd ddnd ddnnd] [UP UPB DN DNB] sopfd_dac
-.ends pll_pfd
+* ---- pump: copied from analog/pll_pfdcp.spice
+XS1 A UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS3 A UPB VCTRL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2 B DNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS4 B DN VCTRL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCP A B sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+.ends pll_pfdcp
