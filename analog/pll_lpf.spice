@@ -3,7 +3,7 @@
 * Topology: a series R-C1 branch with a ripple capacitor C2 across it (second-order passive filter,
 * third-order loop), all to VSS; one nfet ties VCTRL to VPRE while PRE is high.
 *
-*   VCTRL --+-----------+----------------+---- (pump pll_cp, oscillator pll_vco)
+*   VCTRL --+-----------+----------------+---- (pump pll_pfdcp, oscillator pll_vco)
 *           |           |                |
 *          === C2      R (res_high_po)   SP nfet (gate PRE) --- VPRE (pll_bias)
 *           |           |

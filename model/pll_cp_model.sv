@@ -1,5 +1,5 @@
 `timescale 1ns / 1fs
-// pll_cp_model: real-number model of pll_cp, the charge-transfer pump.
+// pll_cp_model: real-number model of the charge-transfer pump of pll_pfdcp.
 //
 // Equation: at the end of each detector pulse pair (offset d = t_FB - t_REF) the pump moves the
 // net charge

@@ -1,5 +1,5 @@
 `timescale 1ns / 1fs
-// pll_pfd_model: real-number model of pll_pfd, the dual-reset phase-frequency detector.
+// pll_pfd_model: real-number model of the dual-reset phase-frequency detector of pll_pfdcp.
 //
 // Equations: a rising REF edge sets UP, a rising FB edge sets DN; when both are set the detector
 // resets, and the pulse pair ends with the offset

@@ -48,7 +48,7 @@ def plot(corner):
     ax.axvline(0, color="0.5", lw=0.6)
     ax.set_xlabel("offset d = t_FB - t_REF (ps)")
     ax.set_ylabel("net charge a cycle (fC)")
-    ax.set_title(f"pll_pfd + pll_cp, charge against offset, {corner}", fontsize=9)
+    ax.set_title(f"pll_pfdcp, charge against offset, {corner}", fontsize=9)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7, loc="upper left")
     fig.text(0.01, 0.005, f"pumpsweep bench, corner {corner}, schematic; run: signoff sim "

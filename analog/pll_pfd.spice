@@ -1,204 +1,0 @@
-* pll_pfd: dual-reset phase-frequency detector of metxpll, driving the charge-transfer pump (pll_cp)
-* with a controlled make-before-break: each transfer switch turns on before the hold switch of
-* its side lets go, and every switch turns off before the hold switch of its side comes back.
-*
-* Pump switches (pll_cp): S1 pfet VDD-A (gate UP), S3 pfet A-VCTRL (gate UPB), S2 nfet B-VSS
-* (gate DNB), S4 nfet B-VCTRL (gate DN); Cp between A and B. S1 and S2 hold the plates at the
-* rails between pulses; S3 and S4 transfer.
-*
-* Topology (REF side; the FB side below):
-*
-*            VDD       VDD                 REF-|P 0.42/0.15      (pull-up: qbU static while REF low)
-*             |         |                       |
-*   REF -|PA  |   yU --|PQ               VSS-|P 0.42/0.5
-*   rst -|PB  |         +----- qbU ------------+----> reset OAI21 (shared with the FB side)
-*         +-- yU        |                      |
-*   rst -|NR  |   REF --|NC                    +--> INV (aU) --> INV --> UPB  (S3)
-*        VSS      yU ---|NY                                        |
-*                       VSS                                        +--> INV, slow rise --> UP (S1)
-*
-*   FB side: the same flip-flop (qbD) and pull-up (FB), then
-*     qbD --> pass gate (gates tied on) --> tD --> INV --> DN (S4)
-*     qbD --> INV (aD);  DNB = NOR(aD, DN) (S2)
-*
-*   Flip-flop (D = 1, rising edge, 6 transistors): Y is the "armed" node. While the clock is low
-*   and rst low, PA and PB charge Y high. On the rising clock edge NC and NY pull qb low (the flop
-*   is set, the output is active). rst high pulls Y low, so PQ drives qb high (reset); with the
-*   clock still high Y stays low until the clock falls, so the flop fires again only on the next
-*   rising edge. A weak pull-up (a pfet gated by the clock in series with an always-on 0.42/0.5
-*   pfet) holds qb high while the clock is low: qb is static at DC and between edges (without it
-*   qb floated at DC on the 10 Gohm shunts alone, and the operating point of pll_core in the loop
-*   bench's first band-search step failed gmin and source stepping; ngspice's transient operating
-*   point then converged, which that bench counts as a failure), and a flop still set when its
-*   own clock falls (a wait of more than half a period for the other edge, frequency acquisition
-*   only) is cleared then: the longest pulse is the clock's high time, 10 ns, by when the pump
-*   has long saturated (tau = 1.5 to 4 ns, pll_cp).
-*
-*   Reset: rst = NOT((qbU OR qbD) AND EN), one OAI21 gate: high when both flops are set (the
-*   reset delay of the dual-reset scheme is this gate plus NR and PQ and the loads on qb), or when
-*   EN is low. EN low holds both flops reset: UP = DN = 0, UPB = DNB = 1, and no static current
-*   (every gate is complementary CMOS; the pull-ups only help PQ hold qb high).
-*
-*   Edge order at the pump, one side (up: T = S3 via UPB, H = S1 via UP; down: T = S4 via DN,
-*   H = S2 via DNB):   start  T on, then H off (make before break);   end  T off, then H on.
-*   - Up: UP = INV(UPB): S1 can only let go after S3 is on, and only comes back after S3 is off.
-*     Its pfet is weak (0.42/0.3), so UP rises slowly (115 ps 10-90 % at tt): S1 lets go
-*     gradually, 87 ps (50 % points) after S3 turns on.
-*   - Down: DNB = NOR(aD, DN): S2 lets go with the FB edge itself (aD), 5 ps after S4 turns on,
-*     and comes back only once DN is low (S4 off).
-*   - The T switches: UPB is two inverters after qbU, DN a pass gate and an inverter after qbD
-*     (the pass gate stands for the up side's extra inverter; DN rises 24 ps after UPB falls at tt,
-*     19 ps at ff, 37 ps at ss, a skew that only shifts Q(d) along d).
-*
-* Why these edges (design note on the detector's dead zone): the pump moves charge up only while
-* S3 is on and A is held, by S1 (through-current from VDD) or through Cp by S2, and down only while
-* S4 is on and B is held. The charge a cycle Q(d), d = t_FB - t_REF, therefore rises with the up
-* pump gain on one side of a kink and with the down gain on the other; the two gains differ two to
-* one at the ends of the control range (up goes with VDD - VCTRL, down with VCTRL: "A charge
-* transfer-based high performance, ultra-low power CMOS charge pump for PLLs", section 3.1). A hold
-* switch that lets go before its transfer switch is on (break before make, the earlier cells) makes
-* a dead zone around the kink. Here the hold switches overlap their transfer switches, and S1 lets
-* go slowly, which spreads the kink over some 50 ps so that Q(d) is monotonic and nearly straight
-* through its zero. The overlaps' through-charges cancel between the two sides only where the up and
-* down gains are equal (near 0.9 V); where they are not, and with the charge the floating plates draw
-* from VCTRL while S3 and S4 are both on (0.4 to 1.4 fC, the nfet S4 being the stronger switch),
-* they set the zero, -16 to +30 ps at tt.
-*
-* Ports: REF, FB  reference and feedback clocks, full swing (bench: 1 kohm source, 150 ps edges);
-*                 gate load PA 0.42/0.15 + NC 0.84/0.15 + pull-up 0.42/0.15 each
-*        EN       enable, active high (gates of PR3 0.84/0.15 and NR3 1.26/0.15)
-*        UP UPB DN DNB  pump gate drives, each built for one minimum switch gate (0.42/0.15)
-*                 plus 1 fF wire
-*        VDD VSS  1.8 V +- 5 %
-*
-* Sizes (W/L in um) and why:
-*   Flip-flops: PA, PB 0.42/0.15 (pfet), NR 0.84/0.15: arm and reset Y. PQ 1.26/0.15 (pfet), NC,
-*     NY 0.84/0.15: set and reset qb, which drives its output stage and the reset gate; PQ is the
-*     reset edge that ends the pulse. Unchanged from the earlier cells.
-*   Pull-ups: 0.42/0.15 (clock) in series with 0.42/0.5 (gate at VSS): weak, and off once the
-*     clock rises, so the set edge is hardly slowed: the zeros moved by under 2.5 ps against the same
-*     cell without them (tt). A keeper gated by aU in their place slowed the set edge and moved the
-*     zeros by 8 ps.
-*   aU inverter: p 0.64/0.15, n 0.42/0.33. The long nfet delays aU's fall, so UPB's rise (S3 off)
-*     comes with DN's fall (S4 off): 4 ps apart at tt. S3 turning off first lets S4 pull B up
-*     towards VCTRL while A floats (the plates' parasitics then draw charge from VCTRL, most at
-*     1.5 V); S4 turning off first does the same to A, with the opposite sign, most at 0.3 V. With
-*     0.42/0.25 the 1.5 V zero moved from +34 to +39 ps and the slope there fell to 0.69 of the wide
-*     slope; with 0.42/0.36 the ss 0.3 V zero left the +-50 ps window (tt and ss, 5 ps grid, with
-*     the NOR's nfets at 0.84).
-*   UPB driver (S3): p 1.5/0.15, n 0.42/0.15 (UPB falls in 46 ps, rises in 44 ps, 10-90 %, tt).
-*   UP driver (S1): p 0.42/0.3, n 0.42/0.15: the slow rise above. With a 0.42/0.22 pfet the kink
-*     was sharper and the slope at the 1.5 V zero fell to 0.66 (tt) and 0.62 (ss) of the wide
-*     slope; with 0.42/0.38 the zeros moved out to -40 (ss, 0.3 V) and +48 ps (ss, 1.5 V).
-*   Pass gate: n 0.42/0.15, p 1.5/0.15: the wide pfet passes qbD's rise as fast as the up side's
-*     inverter, so S4 turns off with S3 (above).
-*   DN driver (S4): p 1.8/0.15, n 2.0/0.15: it also drives one NOR input (DN rises in 73 ps).
-*   aD inverter: p 0.84/0.15, n 0.42/0.15. NOR (DNB, S2): series pfets 1.68/0.15, parallel nfets
-*     0.6/0.15: the nfets set how soon S2 lets go after S4 is on (5 ps at tt). With DNB = INV(DN)
-*     (an earlier draft, nfet 2.0/0.15) S2 let go 16 ps after S4, and the through-charge
-*     VCTRL-S4-S2-VSS, largest at 1.5 V, moved the 1.5 V zero past +50 ps (tt).
-*   Reset OAI21: series pfets (qb inputs) 1.68, EN pfet 0.84, nfets 0.84 (qb) and 1.26 (EN), all
-*     L = 0.15: one gate for the AND-with-delay and the enable; it drives both flops' PB and NR gates.
-*   Wire loads: 1 fF on qb and Y of each side, 2 fF on rst (it runs to both flops), 0.5 fF on the
-*     others (internal stack nodes included).
-*
-* Measured, schematic. Timing (scratch deck: pfdcp bench deck with the detector on its own supply,
-* vc = 0.9 V, d = 0; 50 % points in ps after the start of the REF source edge, whose mid-swing is
-* at +75 ps; edges 10-90 %):
-*                 UPBv  DN^  DNBv  UP^  | DNv  UPB^  UP v  DNB^ | UP^ edge  power
-*   tt 1.8 V 25 C  246  270   275  333  | 445   449   474   486 |  115 ps   12.0 uW
-*   ss 1.71 V 85 C 304  341   343  414  | 551   566   603   607 |  141 ps   11.0 uW
-*   ff 1.89 V -40 C 203 222   226  275  | 369   367   384   401 |   96 ps   12.9 uW
-*   (power: the detector's own supply, equal edges at 50 MHz). Narrowest pulse (d = 0): UPB below
-*   10 % for 160 / 201 / 131 ps and DN above 90 % for 116 / 137 / 96 ps (tt / ss / ff): both
-*   transfer switches are fully on in every pulse. EN low (operating
-*   point, REF and FB low or high, tt/ss/ff): UP, DN below 1 uV, UPB, DNB at VDD, supply current of
-*   detector and pump 24 to 25 nA (the simulator's 10 Gohm shunts and leakage).
-*
-* Charge against offset (pumpsweep bench: `signoff sim signoff/metxpll.toml pumpsweep --corner
-* tt,ss,ff`, or make pumpsweep; schematic; -50..+50 ps in 2 ps steps; slope at the zero by a
-* least-squares fit over +-5 ps, wide slope (Q(+50) - Q(-50)) / 100 ps; plots in docs/plots):
-*             vc    zero     slope at zero   wide slope   ratio   monotonic (least 2 ps step)
-*   tt       0.3   -16.4 ps     35.7 uA        41.2 uA     0.87    yes (28.2 uA)
-*            0.9    +4.2        57.7           51.0        1.13    yes (41.7)
-*            1.5   +30.4        38.6           46.4        0.83    yes (27.2)
-*   ss       0.3   -44.8        21.2           27.6        0.77    yes (20.8)
-*            0.9   -12.0        34.0           32.5        1.05    yes (28.2)
-*            1.5   +31.0        22.6           28.4        0.79    yes (16.6)
-*   ff       0.3    -7.5        57.9           56.1        1.03    yes (34.2)
-*            0.9    +8.4        85.8           72.0        1.19    yes (56.1)
-*            1.5   +27.0        61.9           68.0        0.91    yes (37.9)
-*
-* Static phase error (pfdcp bench, `signoff sim signoff/metxpll.toml pfdcp --corner tt --at vc=V`,
-* schematic, the tool's 30 mismatch samples and nominal devices at -40 and 85 C; spe_ps):
-*   vc 0.3: samples 0.9 to 40.2 ps (signed -40.2 to +0.9, sigma 9.0); -40 C 3.3, 85 C 38.0
-*   vc 0.9: samples 0.2 to 21.9 ps (signed -12.7 to +21.9, sigma 8.2); -40 C 22.1, 85 C 9.5
-*   vc 1.5: samples 13.3 to 49.1 ps (signed +13.3 to +49.1, sigma 9.1); -40 C 49.7, 85 C 20.3
-*   worst 49.7 ps against the specification's 150 ps; every run found one rising zero.
-*
-.subckt pll_pfd REF FB EN UP UPB DN DNB VDD VSS
-* ---- up flip-flop (clock REF)
-XPAU yaU REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPBU yU rst yaU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNRU yU rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPQU qbU yU VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNCU qbU REF mqU VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNYU mqU yU VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* ---- up pull-up: holds qbU high while REF is low (qbU static at DC; a pending state ends as REF falls)
-XPKU kU REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPKU2 qbU VSS kU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- up outputs: aU = INV(qbU); UPB = INV(aU) (transfer switch S3); UP = INV(UPB), slow (hold switch S1)
-XPIU aU qbU VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XNIU aU qbU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPTU UPB aU VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XNTU UPB aU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPHU UP UPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNHU UP UPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- down flip-flop (clock FB), the same as the up one
-XPAD yaD FB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPBD yD rst yaD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNRD yD rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPQD qbD yD VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNCD qbD FB mqD VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNYD mqD yD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* ---- down pull-up (FB), the same as the up one
-XPKD kD FB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPKD2 qbD VSS kD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- down outputs: tD = qbD through a pass gate (gates tied on); DN = INV(tD) (transfer switch S4);
-*      aD = INV(qbD); DNB = NOR(aD, DN) (hold switch S2)
-XNGD tD VDD qbD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPGD tD VSS qbD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XPTD DN tD VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XNTD DN tD VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPID aD qbD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNID aD qbD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPHDa mhD aD VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XPHDb DNB DN mhD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XNHDa DNB aD VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XNHDb DNB DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* ---- reset: rst = NOT((qbU OR qbD) AND EN), one OAI21
-XPR1 mr1 qbU VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XPR2 rst qbD mr1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XPR3 rst EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNR1 rst qbU mr2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNR2 rst qbD mr2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNR3 mr2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* ---- estimated wire loads
-Cw_yaU yaU VSS 0.5f
-Cw_yU yU VSS 1f
-Cw_qbU qbU VSS 1f
-Cw_mqU mqU VSS 0.5f
-Cw_aU aU VSS 0.5f
-Cw_yaD yaD VSS 0.5f
-Cw_yD yD VSS 1f
-Cw_qbD qbD VSS 1f
-Cw_mqD mqD VSS 0.5f
-Cw_tD tD VSS 0.5f
-Cw_aD aD VSS 0.5f
-Cw_mhD mhD VSS 0.5f
-Cw_kU kU VSS 0.5f
-Cw_kD kD VSS 0.5f
-Cw_rst rst VSS 2f
-Cw_mr1 mr1 VSS 0.5f
-Cw_mr2 mr2 VSS 0.5f
-.ends pll_pfd
