@@ -17,6 +17,9 @@ before to 12 ns after the cycle's reference edge (the cycles are independent: Cp
 in the 20 ns between them, and the filter's 12 pF moves by well under a millivolt a cycle). The
 ammeter's current flows from the pump's output into VCTRL, so a positive charge raises VCTRL.
 
+pll_lpf comes from the configuration's netlist, or as its schematic (analog/pll_lpf.spice) where
+the configuration lists only the drawn block (signoff/pll_pfdcp.toml).
+
 One transient for each control voltage, in one ngspice process: the first at the deck's .param,
 each later one after alterparam and reset. The detector's inner nets keep the schematic's names
 (v(xdut.qbU), v(xdut.UPB)), under the layout's extraction too. The PWL times keep femtosecond
@@ -80,7 +83,7 @@ def deck(env, vcs, order, max_step, wire=None):
                       f'echo "QCYC {j} {k} $&q{k}"']
     load = f"Cw_vctrl vctrl 0 {wire}\n" if wire else ""
     return f"""pump: pll_pfdcp into pll_lpf preset at vc = {', '.join(f'{v:g}' for v in vcs)} V, charge a cycle against offset
-{spicerun.includes(env)}
+{spicerun.includes(env, schematics=("pll_lpf",))}
 {OPTIONS}
 .param vcset = {vcs[0]:.6g}
 VDD vdd 0 {vdd}

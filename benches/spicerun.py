@@ -43,9 +43,20 @@ def environment():
     return env
 
 
-def includes(env, parents=()):
-    """The .include lines every deck starts with: models, the leaf cells, then the parent cells."""
+def defines(path, cell):
+    """True when the SPICE file at path holds a .subckt named cell (case-insensitive)."""
+    pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}\s", re.IGNORECASE | re.MULTILINE)
+    return bool(pattern.search(pathlib.Path(path).read_text()))
+
+
+def includes(env, parents=(), schematics=()):
+    """The .include lines every deck starts with: models, the leaf cells, then the parent cells.
+    schematics: leaf cells that a configuration may leave out of its netlist (pll_pfdcp's own
+    configuration lists only the drawn block); each one the netlist lacks is included as its
+    schematic, analog/CELL.spice."""
     lines = [f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
+    lines += [f'.include "{ROOT / "analog" / (cell + ".spice")}"' for cell in schematics
+              if not defines(env["netlist"], cell)]
     lines += [f'.include "{ROOT / "analog" / (parent + ".spice")}"' for parent in parents]
     return "\n".join(lines)
 

@@ -40,7 +40,8 @@ M1_LABEL, M1_PIN, M2_LABEL, M2_PIN = (68, 5), (68, 16), (69, 5), (69, 16)
 BOUNDARY = (235, 4)
 
 # ---------------------------------------------------------------- rule-derived dimensions (um)
-LANE = 0.46          # lane pitch: a licon (0.17) and a gate of L <= 0.5 at 0.055 from it, li1 0.29 apart
+LANE = 0.40          # lane pitch: a licon (0.17) and a gate of L <= 0.5 at 0.065 from it; li1 0.23 apart, and
+                     # jumpers on neighbouring lanes 0.14 apart
 CT = 0.17            # licon and mcon size
 CT_PITCH = 0.34      # licons in a column (0.17 spacing)
 DIFF_CT = 0.06       # diffusion beyond a licon
@@ -88,7 +89,7 @@ N_ROW = [
     ("NR3", 1.26, ["mr2", "VSS"], [("EN", 0.15)]),
     ("NGD", 0.42, ["tD", "qbD"], [("VDD", 0.15)]),
     ("NID", 0.42, ["VSS", "aD"], [("qbD", 0.15)]),
-    ("NIU_NTU", 0.42, ["aU", "VSS", "UPB"], [("qbU", 0.33), ("aU", 0.15)]),
+    ("NIU_NTU", 0.42, ["aU", "VSS", "UPB"], [("qbU", 0.42), ("aU", 0.15)]),
     ("NHU", 0.42, ["VSS", "UP"], [("UPB", 0.15)]),
     ("NTD", 2.0, ["VSS", "DN"], [("tD", 0.15)]),
     ("NHDa_NHDb", 0.6, ["VSS", "DNB", "VSS"], [("aD", 0.15), ("DN", 0.15)]),
@@ -102,8 +103,8 @@ TOP_TRACKS = {"yU": 0, "FB": 0, "EN": 0, "aD": 0, "aU": 0, "UP": 0, "VCTRL": 0,
               "rst": 1, "tD": 1, "DNB": 1,
               "REF": 2, "yD": 2, "DN": 2, "UPB": 2,
               "qbU": 3,
-              "qbD": 4, "A": 4}
-BOTTOM_TRACKS = {"qbU": 0, "UPB": 0, "B": 0,
+              "qbD": 4}
+BOTTOM_TRACKS = {"qbU": 0, "UPB": 0,
                  "REF": 1, "yU": 1, "FB": 1, "yD": 1, "EN": 1, "tD": 1, "DNB": 1, "VCTRL": 1,
                  "rst": 2, "aD": 2,
                  "qbD": 3, "aU": 3,
@@ -125,8 +126,12 @@ CP_W = CP_L = 7.0    # cap_mim_m3_1 w = l = 7 (the schematic's)
 CAPM_M3 = 0.14       # met3 (bottom plate) beyond capm
 V3 = 0.2             # via3 size
 V3_PITCH = 0.8       # via3 grid on the top plate (capm beyond each via3 by 0.14 at least)
-CP_GAP = 1.4         # rows' last diffusion to the bottom plate
 BOT_PLATE_GAP = 1.3  # bottom plate to any other met3 (1.2)
+ISLAND = 0.5         # met3 island of a via stack (via2 and via3 with their enclosures, 0.24 um^2)
+# The plates' nets and their plates: A on the bottom plate (met3, facing the substrate), B on the
+# top plate (capm, from met4). Each reaches its plate by a via stack at its own lane, just outside
+# its diffusion: no track.
+PLATES = {"A": "bottom", "B": "top"}
 
 DBU = 0.001
 
@@ -201,6 +206,7 @@ def build():
     pins = {"top": {}, "bottom": {}}     # net -> [x] of stubs ending on that channel's track
     lane_x = {}
     ties = []
+    stacks = {}
 
     def strip(row, name, w, lanes):
         top = row == "P"
@@ -223,7 +229,9 @@ def build():
                     d.square(LICON, x, yy, CT)
                 lo, hi = ct_ys[0] - CT / 2 - 0.08, ct_ys[-1] + CT / 2 + 0.08
                 rail = (top and net == "VDD") or (not top and net == "VSS")
-                if rail:
+                if net in PLATES:
+                    stacks[net] = (x, lo, hi, top)
+                elif rail:
                     if top:
                         d.rect(LI, x - CT / 2, ntap_y0 + 0.05, x + CT / 2, hi)
                     else:
@@ -296,7 +304,7 @@ def build():
     xs = sorted([(n, x) for n, x in jump_x.items()] + [(f"{t[1]} tie", t[2]) for t in ties],
                 key=lambda kv: kv[1])
     for (na, xa_), (nb, xb_) in zip(xs, xs[1:]):
-        if xb_ - xa_ < JUMP_W + 0.14:
+        if xb_ - xa_ < JUMP_W + 0.14 - 1e-6:
             raise SystemExit(f"jumpers {na} and {nb} only {xb_ - xa_:.3f} um apart")
 
     # -------- tracks
@@ -352,45 +360,45 @@ def build():
         d.square(VIA1, x, yr, 0.15)
         d.rect(M2, x - JUMP_W / 2, min(yp, yr) - JUMP_END, x + JUMP_W / 2, max(yp, yr) + JUMP_END)
 
-    # -------- the MIM capacitor: bottom plate B (met3), top plate A (capm, via3, met4)
-    plate_x0 = row_x1 + CP_GAP
+    # -------- the MIM capacitor Cp, right of the pump: A on the bottom plate (met3), B on the top
+    # plate (capm, reached through a via3 grid from met4). Each plate net leaves its shared diffusion
+    # by a via stack in the pad region beside its row (li1, mcon, met1, via1, met2, via2, met3):
+    # A's met3 runs straight into the bottom plate; B's stack goes on up (via3) to a met4 strap
+    # onto the top plate, its met3 island 1.3 um from the bottom plate.
+    def stack(net):
+        x, lo, hi, top = stacks[net]
+        y = yp_top + PAD_GAP + PAD_H / 2 if top else yn - PAD_GAP - PAD_H / 2
+        if top:
+            d.rect(LI, x - CT / 2, lo, x + CT / 2, y + CT / 2 + 0.08)
+        else:
+            d.rect(LI, x - CT / 2, y - CT / 2 - 0.08, x + CT / 2, hi)
+        d.square(MCON, x, y, CT)
+        d.rect(M1, x - TRACK / 2, y - 0.2, x + TRACK / 2, y + 0.2)
+        d.square(VIA1, x, y, 0.15)
+        d.square(M2, x, y, 0.4)
+        d.square(VIA2, x, y, 0.2)
+        d.square(M3, x, y, ISLAND)
+        return x, y
+
+    xa, ya = stack("A")
+    xb, yb = stack("B")
+    plate_x0 = max(xa, xb) + ISLAND / 2 + BOT_PLATE_GAP
     cap_x0 = plate_x0 + CAPM_M3
-    # as high as the A island above it allows (the plate's 1.2 um from other met3)
-    cap_y0 = top_track_y[TOP_TRACKS["A"]] - 0.3 - BOT_PLATE_GAP - CAPM_M3 - CP_L
+    cap_y0 = (yn + yp_top) / 2 - CP_L / 2
+    plate = (plate_x0, cap_y0 - CAPM_M3, cap_x0 + CP_W + CAPM_M3, cap_y0 + CP_L + CAPM_M3)
+    if not plate[1] + 0.3 < yb < ya < plate[3] - 0.3:
+        raise SystemExit("the plates' stacks lie outside the plate's height")
     d.rect(CAPM, cap_x0, cap_y0, cap_x0 + CP_W, cap_y0 + CP_L)
-    d.rect(M3, plate_x0, cap_y0 - CAPM_M3, cap_x0 + CP_W + CAPM_M3, cap_y0 + CP_L + CAPM_M3)
+    d.rect(M3, *plate)
+    d.rect(M3, xa, ya - 0.2, plate_x0 + 0.01, ya + 0.2)        # A: into the bottom plate
     n_v3 = int((CP_W - 2 * 0.14 - V3) // V3_PITCH) + 1
     off = (CP_W - (n_v3 - 1) * V3_PITCH) / 2
     for i in range(n_v3):
         for j in range(n_v3):
             d.square(VIA3, cap_x0 + off + i * V3_PITCH, cap_y0 + off + j * V3_PITCH, V3)
     d.rect(M4, cap_x0, cap_y0, cap_x0 + CP_W, cap_y0 + CP_L)
-    # B: its bottom track runs right past the rows, then via1 and a met2 riser to via2 under a tab of
-    # the plate left of capm (no via2 under capm)
-    yb_track = bottom_track_y[BOTTOM_TRACKS["B"]]
-    xb_land = plate_x0 - 0.3
-    yb_plate = cap_y0 + 0.3
-    a, b = bot_spans["B"]
-    d.rect(M1, b - 0.01, yb_track - TRACK / 2, xb_land + TRACK_END, yb_track + TRACK / 2)
-    d.rect(M2, xb_land - JUMP_W / 2, yb_track - JUMP_END, xb_land + JUMP_W / 2, yb_plate)
-    d.rect(M2, xb_land - 0.2, yb_plate - 0.2, xb_land + 0.2, yb_plate + 0.2)
-    d.rect(M3, xb_land - 0.3, yb_plate - 0.3, plate_x0 + 0.1, yb_plate + 0.3)
-    d.square(VIA1, xb_land, yb_track, 0.15)
-    d.square(VIA2, xb_land, yb_plate, 0.2)
-    # A: its top track runs right, then via1, met2, via2, a met3 island, via3, and met4 down to capm
-    ya_track = top_track_y[TOP_TRACKS["A"]]
-    gap = ya_track - 0.3 - (cap_y0 + CP_L + CAPM_M3)
-    if gap < BOT_PLATE_GAP:
-        raise SystemExit(f"the A island is {gap:.2f} um from the bottom plate")
-    xa_land = cap_x0 + 1.0
-    a, b = top_spans["A"]
-    d.rect(M1, b - 0.01, ya_track - TRACK / 2, xa_land + TRACK_END, ya_track + TRACK / 2)
-    d.rect(M2, xa_land - 0.2, ya_track - 0.2, xa_land + 0.2, ya_track + 0.2)
-    d.square(VIA1, xa_land, ya_track, 0.15)
-    d.square(VIA2, xa_land, ya_track, 0.2)
-    d.rect(M3, xa_land - 0.3, ya_track - 0.3, xa_land + 0.3, ya_track + 0.3)
-    d.square(VIA3, xa_land, ya_track, V3)
-    d.rect(M4, xa_land - 0.3, cap_y0 + CP_L - 0.5, xa_land + 0.3, ya_track + 0.3)
+    d.square(VIA3, xb, yb, V3)                                    # B: up to met4, onto capm
+    d.rect(M4, xb - 0.25, yb - 0.25, cap_x0 + 0.5, yb + 0.25)
 
     # -------- ports: labels on metal in the top cell
     def label(net, layer_label, layer_pin, x, y):
