@@ -10,40 +10,46 @@
 *        VCTRL    the pump's output, into pll_lpf and the oscillator
 *        VDD VSS  1.8 V +- 5 %
 *
-* Floorplan (layout/pll_pfdcp.py; 38.98 um x 14.21 um = 554 um^2 with its guard ring; Cp and its
-* spacing take 9.3 um of the width):
+* Floorplan (layout/pll_pfdcp.py; 35.43 um x 14.07 um = 498 um^2 with its guard ring; the rows
+* take 25.3 um of the width, Cp with its gap to them 7.9 um):
 *
-*   +-- p-tap guard ring (VSS) -----------------------------------------------------------+
-*   |  top channel: 5 met1 tracks                                                        |
-*   |  P row:  up flop | down flop | reset | down drivers | up drivers | S1 S3 |   +-----+ |
-*   |  VDD rail (n-tap) / VSS rail (p-tap)                                     |   | Cp  | |
-*   |  N row:  up flop | down flop | reset | up drivers | down drivers | S2 S4 |   |     | |
-*   |  bottom channel: 6 met1 tracks                                                +-----+ |
-*   +-------------------------------------------------------------------------------------+
+*   +-- p-tap guard ring (VSS) ------------------------------------------------------+
+*   |  top channel: 5 met1 tracks                                           +-----+  |
+*   |  P row:  up flop | down flop | reset | down drivers | up drivers | S1 S3 | Cp  |  |
+*   |  VDD rail (n-tap) / VSS rail (p-tap)                                |     |  |
+*   |  N row:  up flop | down flop | reset | up drivers | down drivers | S2 S4 |     |  |
+*   |  bottom channel: 6 met1 tracks                                      +-----+  |
+*   +--------------------------------------------------------------------------------+
 *
 *   Two rows of strips, the pfets in one nwell above, the nfets below, the n-tap (VDD) and p-tap
 *   (VSS) strips between them, so that every diffusion lies within 2.3 um of its tap. Each strip is
-*   one diffusion crossed by its gates, series devices sharing their inner node with no contact;
-*   gates are contacted on the side away from the taps, and every net runs on a met1 track of its
-*   row's channel, with a met2 jumper across the rows where both rows use it (the tables of the
-*   script place each track and jumper by hand).
+*   one diffusion crossed by its gates on lanes 0.40 um apart, series devices sharing their inner
+*   node with no contact; gates are contacted on the side away from the taps, and every net runs on
+*   a met1 track of its row's channel, with a met2 jumper across the rows where both rows use it
+*   (the script's tables place each track and jumper by hand, and it refuses overlapping ones).
 *   - The pump next to the detector: S1 and S3 are one p strip (VDD | UP | A | UPB | VCTRL), S2 and
 *     S4 one n strip (VSS | DNB | B | DN | VCTRL), at the right end of the rows: each plate node is
 *     one shared diffusion with one contact, and no wire joins the two switches of a side.
 *   - The four gate lines short and about equal: the strips next to the pump are the last drivers,
 *     the up side's (UP, UPB) beside S1 and S3 in the P row and the down side's (DN, DNB) beside S2
 *     and S4 in the N row, each line one jumper across the rows (extracted wiring: UP 3.3, UPB 4.5,
-*     DN 5.4, DNB 3.9 fF; with the earlier order, the down drivers far left, 1.8 to 6.8 fF).
+*     DN 5.3, DNB 4.0 fF; with the first order, the down drivers far left, 1.8 to 6.8 fF).
 *   - VCTRL off the gate lines: it leaves both pump strips at their last lane on a met2 jumper of its
-*     own, the rightmost wire of the rows; the gate-line tracks end before it, and only the A and B
-*     tracks cross it, on met1 (VCTRL wiring 1.5 fF).
+*     own, the rightmost wire of the rows; the gate-line tracks end before it, and only A's met3
+*     strip and B's met4 strap cross it, on their way to Cp (VCTRL wiring 1.6 fF).
 *   - Cp (cap_mim_m3_1, 7 x 7 um) beside the rows, not over them: the plates stay off the switching
-*     wires, whose coupling would land on a plate while it floats in the reset overlap. Its bottom
-*     plate (met3) is B and faces the substrate; its top plate (capm, a via3 grid up to met4) is A.
-*     B is the plate held at VSS by S2 between pulses, so the bottom plate's larger parasitic (2.1
-*     fF to the substrate, extracted, against 1.7 fF from A) is shorted out while idle and what it
-*     picks up from the substrate is referred to VSS; A, which idles at VDD, sits away from it. B
-*     reaches the plate on a tab left of capm (no via2 under capm), A from met4 through one via3.
+*     wires, whose coupling would land on a plate while it floats in the reset overlap. Each plate
+*     net leaves its shared diffusion by a via stack at its own lane (no track): A's met3 runs
+*     straight into the bottom plate, B's stack goes on to met4 and onto the top plate (capm)
+*     through a via3 grid, its met3 island 1.3 um from the bottom plate.
+*     Which plate faces the substrate: A. Every femtofarad on a plate moves the zero the same way at
+*     the corner that sets the static phase error (ss, -40 C, 1.5 V), since the plates' common mode
+*     rises in the reset overlap and draws charge from VCTRL, but B's costs about twice A's
+*     (extracted block, removing each plate's wiring to VSS: B's 1.23 fF moved that zero by 19 ps,
+*     A's 2.30 fF by 18 ps). With B on the bottom plate (the first drawing) the zero there was 169
+*     ps, past the specification's 150; with A there, 144 ps, and 129 ps after the aU inverter's
+*     retune below. A's wiring is 2.9 fF (2.3 of it the bottom plate to the substrate), B's 1.6 fF,
+*     both counted without the 4.5 fF of fringe between the plates, which adds to Cp.
 *   - Taps and guard ring: the two tap strips between the rows (latch-up and body ties), and a p-tap
 *     ring (tap, li1, met1) 0.5 um outside everything, around the rows and Cp, joined to the VSS
 *     rail at the left: it takes the logic's substrate current before it reaches the rest of the
@@ -128,13 +134,16 @@
 *     clock rises, so the set edge is hardly slowed: the zeros moved by under 2.5 ps against the same
 *     cell without them (tt). A keeper gated by aU in their place slowed the set edge and moved the
 *     zeros by 8 ps.
-*   aU inverter: p 0.64/0.15, n 0.42/0.33. The long nfet delays aU's fall, so UPB's rise (S3 off)
-*     comes with DN's fall (S4 off): 4 ps apart at tt. S3 turning off first lets S4 pull B up
-*     towards VCTRL while A floats (the plates' parasitics then draw charge from VCTRL, most at
-*     1.5 V); S4 turning off first does the same to A, with the opposite sign, most at 0.3 V. With
-*     0.42/0.25 the 1.5 V zero moved from +34 to +39 ps and the slope there fell to 0.69 of the wide
-*     slope; with 0.42/0.36 the ss 0.3 V zero left the +-50 ps window (tt and ss, 5 ps grid, with
-*     the NOR's nfets at 0.84).
+*   aU inverter: p 0.64/0.15, n 0.42/0.42. The long nfet delays aU's fall, so UPB's rise (S3 off)
+*     comes with DN's fall (S4 off). S3 turning off first lets S4 pull B up towards VCTRL while A
+*     floats (the plates' parasitics then draw charge from VCTRL, most at 1.5 V); S4 turning off
+*     first does the same to A, with the opposite sign, most at 0.3 V: the length trades the high
+*     zero against the low one. On the schematic with estimated wire loads 0.33 balanced them
+*     (0.25 moved the tt 1.5 V zero from +34 to +39 ps; 0.36 put the ss 0.3 V zero past -50 ps). On
+*     the extracted layout, whose plates carry more, 0.33 left the zeros at -112 ps (ss, 85 C,
+*     0.3 V) and +144 ps (ss, -40 C, 1.5 V); 0.25, 0.40 and 0.48 gave -94/+160, -126/+133 and
+*     -139/+122 ps there (`signoff sim` of the pfdcp bench at those two points, extracted block), so
+*     0.42 puts the two ends at -130 and +129 ps.
 *   UPB driver (S3): p 1.5/0.15, n 0.42/0.15 (UPB falls in 46 ps, rises in 44 ps, 10-90 %, tt).
 *   UP driver (S1): p 0.42/0.3, n 0.42/0.15: the slow rise above. With a 0.42/0.22 pfet the kink
 *     was sharper and the slope at the 1.5 V zero fell to 0.66 (tt) and 0.62 (ss) of the wide

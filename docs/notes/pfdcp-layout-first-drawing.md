@@ -9,8 +9,8 @@ and `signoff extract signoff/pll_pfdcp.toml pll_pfdcp` (capacitance only).
 - Cause: the kit allows no via2 under capm or within 0.1 um of it; the bottom plate is reached only
   where it extends beyond capm, and the plate's own margin (0.14 um) is too narrow for a via2
   with its enclosure.
-- Fix: a met3 tab on the plate's left edge, 0.6 x 0.6 um, with the via2 0.34 um from capm. The
-  planted layout fault (tests/faults/layout_via2_under_capm.patch) puts the via back where it was.
+- Fix: a met3 tab on the plate's left edge, 0.6 x 0.6 um, with the via2 0.34 um from capm. (The
+  plates are now reached by via stacks at the pump's lanes, and no via2 lies near capm.)
 
 ## Unequal gate lines in the first order
 - Seen: with the strips in the schematic's order (up flop, down flop, reset with the down side's
@@ -29,4 +29,22 @@ and `signoff extract signoff/pll_pfdcp.toml pll_pfdcp` (capacitance only).
   one bottom-channel track, and the script's own check stopped the build.
 - Cause: the script refuses to write a layout whose hand-placed tracks overlap, so that slip can't
   reach the GDS; a fault that only crashes the build is no catch.
-- Fix: the planted fault is the via2 slip above, which the script draws and the kit's decks refuse.
+- Fix: the planted fault is a slip in one of the script's rule constants (the bottom plate's gap
+  to other met3 taken as 0.5 um, the capm-to-met3 spacing, in place of 1.2 um), which the script
+  draws and the kit's decks refuse (tests/faults/layout_plate_gap.patch).
+
+## The extracted block's static phase error past the limit at ss, -40 C
+- Seen: with B on the bottom plate and B's and A's plates reached over met1 tracks, the extracted
+  block's zero at ss, -40 C, 1.5 V was +169 ps (static_phase_error_corners asks 150; the
+  schematic with its estimated wire loads had given 116 ps there). `signoff sim
+  signoff/metxpll.toml pfdcp --corner tt,ss,ff --at vc=0.3,0.9,1.5 --at temp=-40,85`.
+- Cause: in the reset overlap both transfer switches are on and both plates float between them;
+  at high VCTRL the nfet S4 conducts more than the pfet S3 and the plates' common mode rises,
+  charging every femtofarad on either plate from VCTRL (net down charge: a positive zero). The
+  extraction put 2.1 fF on B (its bottom plate to the substrate) and 1.7 fF on A. Adding 1 fF to
+  B in the extracted netlist moved that zero by +29 ps, 1 fF on A by +18 ps; all wiring halved,
+  by -68 ps; 3 fF more on rst by +8 ps.
+- Fix: A on the bottom plate, B on the top (B's wiring 1.6 fF, A's 2.9 fF), each plate reached by
+  a via stack at its own lane instead of a track; lanes 0.46 to 0.40 um; and the aU inverter's
+  nfet from 0.33 to 0.42 um long, which trades the high zero against the low one: +129 ps at
+  ss -40 C 1.5 V and -130 ps at ss 85 C 0.3 V, the two ends of the extracted block's range.
