@@ -158,7 +158,9 @@
 *   Reset OAI21: series pfets (qb inputs) 1.68, EN pfet 0.84, nfets 0.84 (qb) and 1.26 (EN), all
 *     L = 0.15: one gate for the AND-with-delay and the enable; it drives both flops' PB and NR gates.
 *
-* Measured, schematic. Timing (scratch deck: pfdcp bench deck with the detector on its own supply,
+* Measured on the two cells before the layout (pll_pfd and pll_cp, schematic with estimated wire
+* loads, aU's nfet 0.33 long; not rerun on the extraction). Timing (scratch deck: pfdcp bench deck
+* with the detector on its own supply,
 * vc = 0.9 V, d = 0; 50 % points in ps after the start of the REF source edge, whose mid-swing is
 * at +75 ps; edges 10-90 %):
 *                 UPBv  DN^  DNBv  UP^  | DNv  UPB^  UP v  DNB^ | UP^ edge  power
@@ -171,26 +173,37 @@
 *   point, REF and FB low or high, tt/ss/ff): UP, DN below 1 uV, UPB, DNB at VDD, supply current of
 *   detector and pump 24 to 25 nA (the simulator's 10 Gohm shunts and leakage).
 *
-* Charge against offset (pumpsweep bench: `signoff sim signoff/metxpll.toml pumpsweep --corner
-* tt,ss,ff`, or make pumpsweep; schematic; -50..+50 ps in 2 ps steps; slope at the zero by a
-* least-squares fit over +-5 ps, wide slope (Q(+50) - Q(-50)) / 100 ps; plots in docs/plots):
-*             vc    zero     slope at zero   wide slope   ratio   monotonic (least 2 ps step)
-*   tt       0.3   -16.4 ps     35.7 uA        41.2 uA     0.87    yes (28.2 uA)
-*            0.9    +4.2        57.7           51.0        1.13    yes (41.7)
-*            1.5   +30.4        38.6           46.4        0.83    yes (27.2)
-*   ss       0.3   -44.8        21.2           27.6        0.77    yes (20.8)
-*            0.9   -12.0        34.0           32.5        1.05    yes (28.2)
-*            1.5   +31.0        22.6           28.4        0.79    yes (16.6)
-*   ff       0.3    -7.5        57.9           56.1        1.03    yes (34.2)
-*            0.9    +8.4        85.8           72.0        1.19    yes (56.1)
-*            1.5   +27.0        61.9           68.0        0.91    yes (37.9)
+* Charge against offset, extracted layout (pumpsweep bench: `make pumpsweep`, that is `signoff sim
+* signoff/metxpll.toml pumpsweep --corner tt,ss,ff`; -160..+160 ps in 5 ps steps; slope at the
+* zero by a least-squares fit over +-10 ps, wide slope (Q(+50) - Q(-50)) / 100 ps; plots
+* docs/plots/pump_charge_{tt,ss,ff}.png):
+*             vc    zero     slope at zero   wide slope   ratio   monotonic (least 5 ps step)
+*   tt       0.3   -63.9 ps     29.9 uA        35.8 uA     0.83    yes (24.7 uA)
+*            0.9    +3.6        50.1           49.3        1.01    yes (25.9)
+*            1.5   +66.5        38.4           48.4        0.79    yes (20.2)
+*   ss       0.3  -126.0        23.0           24.0        0.96    yes (17.5)
+*            0.9   -37.6        29.6           32.0        0.93    yes (21.3)
+*            1.5   +66.1        24.3           31.0        0.78    yes (10.2)
+*   ff       0.3   -33.2        37.3           48.7        0.77    yes (25.9)
+*            0.9   +18.8        73.7           69.2        1.07    yes (49.7)
+*            1.5   +63.3        58.0           68.5        0.85    yes (32.6)
+*   The schematic of this cell (no wire loads) has its zeros at -28.7 / -15.8 / -2.9 ps (tt),
+*   -58.1 / -36.8 / -11.9 (ss) and -16.9 / -8.2 / +0.3 (ff) at 0.3 / 0.9 / 1.5 V, slopes at the
+*   zero 32.0 / 54.0 / 47.5 uA at tt (pfdcp bench with --schematic); the extraction's plate
+*   parasitics spread the zeros apart with VCTRL (design note on the first drawings).
 *
-* Static phase error (pfdcp bench, `signoff sim signoff/metxpll.toml pfdcp --corner tt --at vc=V`,
-* schematic, the tool's 30 mismatch samples and nominal devices at -40 and 85 C; spe_ps):
-*   vc 0.3: samples 0.9 to 40.2 ps (signed -40.2 to +0.9, sigma 9.0); -40 C 3.3, 85 C 38.0
-*   vc 0.9: samples 0.2 to 21.9 ps (signed -12.7 to +21.9, sigma 8.2); -40 C 22.1, 85 C 9.5
-*   vc 1.5: samples 13.3 to 49.1 ps (signed +13.3 to +49.1, sigma 9.1); -40 C 49.7, 85 C 20.3
-*   worst 49.7 ps against the specification's 150 ps; every run found one rising zero.
+* Static phase error, extracted layout (`signoff run signoff/pll_pfdcp.toml`: the tool's 30
+* mismatch samples at tt; and `signoff sim signoff/metxpll.toml pfdcp --corner tt,ss,ff --at
+* vc=0.3,0.9,1.5 --at temp=-40,85` for the ends of temperature):
+*   vc 0.3: samples signed -99.7 to -23.0 ps (mean -64.6, sigma 18.4)
+*   vc 0.9: samples signed -28.3 to +43.8 ps (mean +4.1, sigma 16.1)
+*   vc 1.5: samples signed +31.8 to +110.5 ps (mean +69.1, sigma 17.8)
+*   nominal devices at -40 / 85 C: tt -12.3 / -105.5 (0.3 V), +33.9 / -17.6 (0.9 V), +89.2 /
+*   +57.4 (1.5 V); ss +7.2 / -129.7, +51.3 / -37.6, +129.0 / +67.2; ff -33.6 / -105.5, +18.8 /
+*   -16.4, +64.4 / +44.8 ps.
+*   Worst 129.7 ps (ss, 85 C, 0.3 V) against the specification's 150 ps, 13.5 % margin; the
+*   samples' worst 110.5 ps (tt, 1.5 V), 26 % margin. Every run found one rising zero. (The two
+*   cells before the layout, with estimated wire loads: 49.7 ps worst.)
 *
 *
 * ================================ the charge-transfer pump (pll_cp before it was drawn)
@@ -246,8 +259,9 @@
 *           filter's ripple capacitor (pll_lpf) is a bounded step, and at small errors it makes the
 *           linear pump gain measured below. The arithmetic with the filter is in pll_lpf's header.
 *
-* Measured (schematic, tt, 1.8 V, 25 C; scratch deck with ideal pulses on the gates, VCTRL held by a
-* source; charge from the integral of the source current):
+* Measured on the cell pll_cp before the layout (schematic with estimated wire loads, tt, 1.8 V,
+* 25 C; scratch deck with ideal pulses on the gates, VCTRL held by a source; charge from the
+* integral of the source current):
 *   linear pump current (slope of charge against pulse width, 200 to 400 ps):
 *     VCTRL = 0.3 V: up 46 uA, down 21 uA;  0.9 V: up 40 uA, down 47 uA;  1.5 V: up 19 uA, down 51 uA.
 *   Section 3.1 of the paper gives the up charge as going with (VDD - Vc) and the down charge with
@@ -256,9 +270,10 @@
 *   (nfet, source at B = 0) conduct with a drain-source voltage of VDD - Vc and Vc, so the up gain
 *   falls and the down gain rises with Vc, as in the paper, but less than linearly (saturation).
 *
-* With the real phase detector (pfdcp bench: pll_pfd + this pump into pll_lpf preset at vc, tt,
-* nominal devices, schematic; `signoff sim signoff/metxpll.toml pfdcp --corner tt --at vc=V` with
-* -40 and 85 C, and the pumpsweep bench for tt 25 C):
+* With the real phase detector (two cells before the layout, estimated wire loads; pfdcp bench:
+* pll_pfd + this pump into pll_lpf preset at vc, tt, nominal devices; `signoff sim
+* signoff/metxpll.toml pfdcp --corner tt --at vc=V` with -40 and 85 C, and the pumpsweep bench
+* for tt 25 C; the extracted block's figures are above, under the detector):
 *     vc      gain up / down ((Q(+100 ps) - Q(0)) / 100 ps and (Q(0) - Q(-100 ps)) / 100 ps)   zero
 *     0.3 V   47.6 / 27.8 uA (-40 C), 50.3 / 30.8 uA (85 C)                              -16.4 ps (tt)
 *     0.9 V   47.4 / 52.0 uA (-40 C), 46.8 / 51.3 uA (85 C)                               +4.2 ps
@@ -271,7 +286,8 @@
 *   0.9 to 1.5 V), charging the plates' junction, wire and channel capacitance from VCTRL: 0.4 to
 *   1.4 fC a cycle, more at high vc; and the overlaps' through-charges, which cancel between the
 *   two sides only where the up and down gains are equal. Static phase error over the sign-off's
-*   30 mismatch samples: at most 49.1 ps (1.5 V), 40.2 ps (0.3 V), 21.9 ps (0.9 V).
+*   30 mismatch samples: at most 49.1 ps (1.5 V), 40.2 ps (0.3 V), 21.9 ps (0.9 V). On the layout
+*   the plates carry 2.9 fF (A) and 1.6 fF (B) of wiring, and the zeros spread to -130..+129 ps.
 *
 .subckt pll_pfdcp REF FB EN VCTRL VDD VSS
 * ---- up flip-flop (clock REF)

@@ -6,21 +6,22 @@ models ($SIGNOFF_HEADER) and the cells pll_pfdcp and pll_lpf ($SIGNOFF_NETLIST).
 pumpdeck's, as in the pfdcp bench (pll_pfdcp into pll_lpf preset at vc, REF and FB through 1 kohm
 with 150 ps edges at 50 MHz, one settling cycle and then one cycle for each offset, the charge of
 a cycle the integral of the current into the filter): one transient at each control voltage
-0.3, 0.9 and 1.5 V with the offsets -50..+50 ps in 2 ps steps (51 cycles, in the order 0, +2,
--2, +4, -4, ... so that the filter stays at vc), each in its own ngspice run, with the pfdcp
-bench's step limits.
+0.3, 0.9 and 1.5 V with the offsets -160..+160 ps in 5 ps steps (65 cycles, in the order 0, +5,
+-5, +10, -10, ... so that the filter stays at vc), each in its own ngspice run, with the pfdcp
+bench's step limits. The span holds the extracted block's zeros (-130..+130 ps at the corners'
+ends of temperature; it was +-50 ps for the schematic with estimated wire loads).
 
 Prints for each control voltage (names start with vc03_, vc09_, vc15_):
-  _zero_ps          offset at which Q rises through zero (linear in the bracketing 2 ps pair)
-  _slope_lock_ua    slope of Q at the zero: least-squares over the offsets within +-5 ps of it
-                    (5 or 6 points; a single 2 ps pair carries +-2 uA of the simulator's noise)
+  _zero_ps          offset at which Q rises through zero (linear in the bracketing 5 ps pair)
+  _slope_lock_ua    slope of Q at the zero: least-squares over the offsets within +-10 ps of it
+                    (4 or 5 points; a single pair carries the simulator's noise)
   _slope_50_ua      (Q(+50 ps) - Q(-50 ps)) / 100 ps
   _lock_to_50       slope_lock / slope_50 (1 for a straight characteristic)
-  _monotonic        1 when every 2 ps step raises Q, else 0
+  _monotonic        1 when every 5 ps step raises Q, else 0
   _min_step_ua      the least slope between neighbouring offsets
 and monotonic (1 when all three are). Writes pumpsweep.csv (corner, vc_v, offset_ps, charge_fc)
 in the run folder; scripts/plot_pumpsweep.py draws it. Exits 1 when a simulation fails or a
-control voltage has no rising zero within +-50 ps (after printing the rest).
+control voltage has no rising zero within +-160 ps (after printing the rest).
 """
 
 import os
@@ -33,13 +34,14 @@ import pumpdeck  # noqa: E402
 import spicerun  # noqa: E402
 
 VCS = (0.3, 0.9, 1.5)
-SPAN_PS = 50
-STEP_PS = 2
-FIT = 5e-12         # half width of the fit for the slope at the zero, s
+SPAN_PS = 160
+STEP_PS = 5
+FIT = 10e-12        # half width of the fit for the slope at the zero, s
+WIDE = 50e-12       # the wide slope is read between -WIDE and +WIDE, s
 
 
 def offsets():
-    """Offsets in s, in the simulated order 0, +2, -2, +4, -4, ... ps."""
+    """Offsets in s, in the simulated order 0, +5, -5, +10, -10, ... ps."""
     order = [0]
     for k in range(STEP_PS, SPAN_PS + 1, STEP_PS):
         order += [k, -k]
@@ -63,7 +65,10 @@ def analyse(ds, qs):
     md = sum(d for d, _ in near) / len(near)
     mq = sum(q for _, q in near) / len(near)
     slope = sum((d - md) * (q - mq) for d, q in near) / sum((d - md) ** 2 for d, _ in near)
-    slope_50 = (qs[-1] - qs[0]) / (ds[-1] - ds[0])
+    ends = [k for k, d in enumerate(ds) if abs(abs(d) - WIDE) < 1e-15]
+    if len(ends) != 2:
+        raise ValueError(f"the sweep lacks the offsets -{WIDE * 1e12:g} and +{WIDE * 1e12:g} ps")
+    slope_50 = (qs[ends[1]] - qs[ends[0]]) / (ds[ends[1]] - ds[ends[0]])
     return {"zero_ps": zero * 1e12, "slope_lock_ua": slope * 1e6, "slope_50_ua": slope_50 * 1e6,
             "lock_to_50": slope / slope_50, "monotonic": int(all(s > 0 for s in steps)),
             "min_step_ua": min(steps) * 1e6, "rising_zeros": len(rising)}

@@ -3,7 +3,8 @@
 docs/plots/pump_charge_CORNER.png for each corner named on the command line (default tt), from
 the run folder of `signoff sim signoff/metxpll.toml pumpsweep --corner ...`
 (build/signoff/metxpll.sim.pumpsweep/spec/pumpsweep/CORNER/pumpsweep.csv). The plot names that
-run and says its figures are the schematic's. A missing or garbled input is an error.
+run and says whether its pll_pfdcp was the extracted layout or the schematic (read from the run
+folder's cells.spice). A missing or garbled input is an error.
 """
 
 import csv
@@ -19,8 +20,23 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = ROOT / "docs" / "plots"
 
 
+RUNS = ROOT / "build/signoff/metxpll.sim.pumpsweep/spec/pumpsweep"
+
+
+def netlist_kind(corner):
+    """'extracted layout' or 'schematic': what the run simulated as pll_pfdcp."""
+    path = RUNS / corner / "cells.spice"
+    if not path.is_file():
+        sys.exit(f"plot_pumpsweep: no cells.spice in the run at corner {corner} ({path})")
+    text = path.read_text()
+    if ".subckt pll_pfdcp" not in text.lower():
+        sys.exit(f"plot_pumpsweep: {path} holds no pll_pfdcp")
+    head = text.lower().split(".subckt pll_pfdcp", 1)[0].splitlines()[-1:]
+    return "extracted layout" if any("extracted" in line for line in head) else "schematic"
+
+
 def read(corner):
-    path = ROOT / "build/signoff/metxpll.sim.pumpsweep/spec/pumpsweep" / corner / "pumpsweep.csv"
+    path = RUNS / corner / "pumpsweep.csv"
     if not path.is_file():
         sys.exit(f"plot_pumpsweep: no pumpsweep run at corner {corner} ({path})")
     curves = {}
@@ -51,7 +67,7 @@ def plot(corner):
     ax.set_title(f"pll_pfdcp, charge against offset, {corner}", fontsize=9)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7, loc="upper left")
-    fig.text(0.01, 0.005, f"pumpsweep bench, corner {corner}, schematic; run: signoff sim "
+    fig.text(0.01, 0.005, f"pumpsweep bench, corner {corner}, {netlist_kind(corner)}; run: signoff sim "
              f"signoff/metxpll.toml pumpsweep --corner {corner}", fontsize=5.5)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     OUT.mkdir(parents=True, exist_ok=True)

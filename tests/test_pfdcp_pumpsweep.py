@@ -9,13 +9,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches
 
 import pumpsweep  # noqa: E402
 
-DS = [k * 1e-12 for k in range(-50, 51, 2)]
+DS = [k * 1e-12 for k in range(-160, 161, 5)]
 
 
 def test_offsets_cover_the_sweep_alternating():
     order = pumpsweep.offsets()
-    assert order[:3] == [0.0, 2e-12, -2e-12]
-    assert sorted(order) == pytest.approx(DS, abs=1e-18) and len(set(order)) == 51
+    assert order[:3] == [0.0, 5e-12, -5e-12]
+    assert sorted(order) == pytest.approx(DS, abs=1e-18) and len(set(order)) == 65
 
 
 def test_straight_line():
@@ -42,9 +42,15 @@ def test_dead_zone_is_not_monotonic():
 
 
 def test_zero_near_the_end_needs_points():
-    # zero at -49 ps: only -50..-44 lie within 5 ps, which is enough; the slope is still the local one
-    f = pumpsweep.analyse(DS, [(60e-6 if d > 0 else 30e-6) * (d + 49e-12) for d in DS])
-    assert f["zero_ps"] == pytest.approx(-49.0, abs=1e-6) and f["slope_lock_ua"] == pytest.approx(30.0)
+    # zero at -153 ps: only -160..-145 lie within 10 ps, which is enough; the slope is the local one
+    f = pumpsweep.analyse(DS, [(60e-6 if d > -100e-12 else 30e-6) * (d + 153e-12) for d in DS])
+    assert f["zero_ps"] == pytest.approx(-153.0, abs=1e-6) and f["slope_lock_ua"] == pytest.approx(30.0)
+
+
+def test_wide_slope_needs_the_50_ps_offsets():
+    ds = [d for d in DS if abs(abs(d) - 50e-12) > 1e-15]
+    with pytest.raises(ValueError):
+        pumpsweep.analyse(ds, [30e-6 * d for d in ds])
 
 
 def test_failures():
