@@ -9,18 +9,20 @@ power CMOS charge pump for PLLs", Schober and Choma, Analog Integrated Circuits 
 Processing, 2016).
 
 ```
- REF ──►┌──────┐ UP,UPB ┌─────────┐ VCTRL ┌───────┐ OUT ┌──────────┐ OUTP/OUTN
-        │pll_  ├───────►│pll_cp   ├──┬───►│pll_vco├──┬─►│pll_outbuf├──► serializer (40 fF each)
-   ┌───►│pfd   │ DN,DNB │Cp + 4 sw│  │    │ring + │  │  └──────────┘
-   │    └──────┘        └─────────┘ pll_lpf│5b band│  │
-   │ FB                                    └───────┘  │
+ REF ──►┌──────────────────┐ VCTRL ┌───────┐ OUT ┌──────────┐ OUTP/OUTN
+        │pll_pfdcp (drawn) ├──┬───►│pll_vco├──┬─►│pll_outbuf├──► serializer (40 fF each)
+   ┌───►│detector, Cp + 4sw│  │    │ring + │  │  └──────────┘
+   │    └──────────────────┘ pll_lpf│5b band│  │
+   │ FB                             └───────┘  │
    └──────────── pll_div (4 x pll_div23, N = 16 + P) ◄┘
         pll_bias feeds the buffer's tail and the preset;  pll_ctrl (logic/) sets B, P, EN, PRE
 ```
-
 Every block is a hand-written SPICE subcircuit of kit devices in `analog/`, one cell a file, each
 header giving its topology, ports, the reason for each size and what it was measured to do.
-`analog/pll_core.spice` wires the whole loop.
+`analog/pll_core.spice` wires the whole loop. The phase detector and the charge-transfer pump are
+one drawn leaf, pll_pfdcp: `layout/pll_pfdcp.py` draws it with klayout.db (every device on the
+kit's layers, every wire placed by the script's tables), and every bench that uses it simulates
+its Magic extraction (capacitance only). Layout: `docs/plots/pll_pfdcp_layout.png`.
 
 ## Results
 
@@ -102,8 +104,8 @@ tool's model header and cell netlist; `benches/pllmeas.py` (waveforms to figures
 | bench | what it runs | figures |
 |---|---|---|
 | ring | pll_vco loaded by pll_div and pll_outbuf, every band at 0.3..1.5 V | coverage_margin_pct, overlap_min_pct, Kvco per band, tuning.csv |
-| pfdcp | pll_pfd + pll_cp into pll_lpf set at vc (30 mismatch samples; both temperature ends) | spe_ps (zero of the charge a cycle against offset, pllmeas.bracket_zero), pump slopes |
-| pumpsweep | the same, Q(offset) -50..+50 ps in 2 ps steps (a design sweep, no row) | zero, slope at the zero and at +-50 ps, monotonic |
+| pfdcp | pll_pfdcp (extracted) into pll_lpf set at vc (30 mismatch samples; both temperature ends) | spe_ps (zero of the charge a cycle against offset, pllmeas.bracket_zero), pump slopes |
+| pumpsweep | the same, Q(offset) -160..+160 ps in 5 ps steps (a design sweep, no row) | zero, slope at the zero and at +-50 ps, monotonic |
 | model | every leaf measured at the corner (tuning at every lock point, pump tables, filter, preset, divider); the linear loop at every lock point; the real-number model's cold start around the real logic at N = 16..22; the jitter budget | bw_mhz, pm_deg (one pair a lock point), lock_time_us and its split, jitter_ps |
 | loop | the block measurements, then pll_core (every block transistors) from the lock voltage with a 2 ns reference phase step, 100 cycles, then the model on the same start | locked, settle_us, spur_dbc, duty_pct, power_mw, model_error_pct |
 | logic | pll_ctrl's self-checking bench around the model (11 cases) and the reset test, in Icarus | failures, cases, reset_unknown_outputs |

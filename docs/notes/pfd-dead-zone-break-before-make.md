@@ -1,6 +1,8 @@
 # Phase detector: break-before-make margins make a dead zone in the charge-transfer pump
 
-Cells: pll_pfd (analog/pll_pfd.spice) driving pll_cp into pll_lpf. Figures are from the schematic.
+Cells: pll_pfd (analog/pll_pfd.spice) driving pll_cp into pll_lpf, the two cells that are now the one
+drawn leaf pll_pfdcp (analog/pll_pfdcp.spice, whose header carries both). Figures are from the
+schematic of those two cells, with their estimated wire loads.
 The current cell is described in "Now" below; "Before" keeps the history of the earlier cells.
 
 ## Now: a dead zone with the wrong slope, replaced by make-before-break
