@@ -16,6 +16,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import blocks  # noqa: E402
 import spicerun  # noqa: E402
 
+STUB = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "leaf_cells_stub.spice")
+
 
 # ------------------------------------------------------------------ codes
 
@@ -190,7 +192,7 @@ def test_pump_gain_picks_farthest_rising_zero_in_both_orders():
 def test_pump_tables_through_the_shared_deck(tmp_path, monkeypatch):
     # pump_tables runs pumpdeck's deck (pll_pfdcp, pll_core's 10 fF on VCTRL, every control
     # voltage in one process) and sorts each transient's charges by offset
-    env = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8, "dir": tmp_path}
+    env = {"header": "h.spice", "netlist": str(STUB), "vdd": 1.8, "dir": tmp_path}
     offsets = (-1e-11, 0.0, 1e-11)
     decks = []
 
@@ -216,7 +218,7 @@ def test_pump_tables_through_the_shared_deck(tmp_path, monkeypatch):
 
 
 def test_filter_deck_loads_vctrl_with_an_idle_pfdcp():
-    env = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
+    env = {"header": "h.spice", "netlist": str(STUB), "vdd": 1.8}
     deck = blocks.filter_deck(env, 0.9, 1.5e-6, 8.5e-6)
     lines = deck.splitlines()
     # one idle pll_pfdcp on each filter: REF and FB at ground, EN held high, its VCTRL the filter's

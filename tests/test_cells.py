@@ -1,11 +1,16 @@
-"""Tests of the netlists' wiring: the sign-off configuration's cells exist, and pll_core and the
-benches use pll_pfdcp (the phase detector and pump as one leaf) with its ports in order."""
+"""Tests of the netlists' wiring: the sign-off configuration's cells exist, pll_core and the
+benches use pll_pfdcp (the phase detector and pump as one leaf) with its ports in order, and a deck
+includes a leaf's schematic only where the configuration's netlist lacks that leaf."""
 
 import pathlib
 import re
+import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import spicerun  # noqa: E402
 
 
 def subckt_ports(text, cell):
@@ -41,3 +46,19 @@ def test_pll_core_instantiates_pll_pfdcp():
         ["Xpfdcp REF FB EN VCTRL VDD VSS pll_pfdcp"]
     caps = sorted(ln for ln in body if ln.startswith("C"))
     assert caps == ["Cw_vco VCO VSS 5f", "Cw_vctrl VCTRL VSS 10f"]
+
+
+def test_includes_fill_in_only_the_schematics_the_netlist_lacks(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* pll_pfdcp, extracted\n.SUBCKT pll_pfdcp REF FB EN VCTRL VDD VSS\n.ends\n")
+    env = {"header": header, "netlist": netlist}
+    lines = spicerun.includes(env, schematics=("pll_lpf", "pll_pfdcp")).splitlines()
+    assert lines[:2] == [f'.include "{header}"', f'.include "{netlist}"']
+    assert [ln for ln in lines[2:]] == [f'.include "{spicerun.ROOT / "analog" / "pll_lpf.spice"}"']
+    netlist.write_text(netlist.read_text() + ".subckt pll_lpf VCTRL PRE VPRE VSS\n.ends\n")
+    assert len(spicerun.includes(env, schematics=("pll_lpf",)).splitlines()) == 2
+    # a name that only starts like a listed cell is not that cell
+    netlist.write_text(".subckt pll_lpf2 A B\n.ends\n")
+    assert spicerun.defines(netlist, "pll_lpf") is False

@@ -12,7 +12,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches
 import pumpdeck  # noqa: E402
 import spicerun  # noqa: E402
 
-ENV = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
+STUB = pathlib.Path(__file__).resolve().parent / "cases" / "leaf_cells_stub.spice"
+
+ENV = {"header": "h.spice", "netlist": str(STUB), "vdd": 1.8}
 
 
 def pwl_times(deck, source):
