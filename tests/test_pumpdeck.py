@@ -49,7 +49,8 @@ def test_deck_cells_and_sources():
     assert "Vam vpump vctrl 0" in lines and "Xlpf vctrl pre vpre 0 pll_lpf" in lines
     assert not re.search(r"pll_pfd\b|pll_cp\b|Cw_up|Cw_dn|\bupb\b", deck, re.I)
     assert not any(ln.startswith("Cw") for ln in lines)                # no wire unless asked
-    assert '.include "h.spice"' in lines and '.include "n.spice"' in lines
+    assert '.include "h.spice"' in lines and f'.include "{STUB}"' in lines
+    assert not any("pll_lpf.spice" in ln for ln in lines)              # the netlist has pll_lpf
     assert "VPRE pre 0 0" in lines and ".ic v(vctrl)={vcset}" in lines and ".param vcset = 0.9" in lines
     assert "VVP vpre 0 {vcset}" in lines and "VEN en 0 pwl(0 0 0.3n 0 0.45n 1.8)" in lines
     assert "RREF refs ref 1k" in lines and "RFB fbs fb 1k" in lines and "set num_threads=1" in lines
