@@ -9,10 +9,15 @@ the charge of a cycle the integral of the current into the filter (the cycles ar
 The static phase error is the offset at which that net charge Q(d) rises through zero (the loop's
 stable point: a positive offset, FB lagging, must give a net up charge). Q(d) is monotonic (the
 detector has no dead zone; see the header of pll_pfdcp), so the search is pllmeas.bracket_zero
-with two rounds of nine offsets: -200..+200 ps in 50 ps steps (which holds the offsets that the
-gains and the wide slope need), then nine over the bracketing pair (6.25 ps apart, seven of them
-new), and a linear interpolation in the last pair: two transients run one after another, 18
-cycles in all. A zero outside +-200 ps, more than one sign change in a round, or a zero through
+in two rounds: nine offsets, -200..+200 ps in 50 ps steps (which holds the offsets that the gains
+and the wide slope need), then five over the bracketing pair (12.5 ps apart, three of them new),
+and a linear interpolation in the last pair: two transients run one after another, 12 offset
+cycles in all (and a settling cycle each). On a hard 2:1 kink at the zero itself a 12.5 ps pair
+would put the zero up to 2.2 ps off (tests/test_pfdcp.py); the extracted block's Q(d) bends over
+some 50 ps (pumpsweep), and on it the zeros moved by at most 0.36 ps from those of the earlier
+search, nine offsets in the second round 6.25 ps apart (16 offset cycles in all), at tt, ss and
+ff and 0.3, 0.9 and 1.5 V; slope_lock, one pair's slope, moved by up to 17 % (comparison in the
+design note on the first drawings of pll_pfdcp). A run costs about 6.6 CPU-seconds, 9 before. A zero outside +-200 ps, more than one sign change in a round, or a zero through
 which the charge falls is an error (exit status 1), never a figure.
 Mismatch comes from the row's samples only (the header's seed); this script sets no seed.
 Prints, in ps and uA:
@@ -20,7 +25,8 @@ Prints, in ps and uA:
   spe_signed_ps     the same with its sign (positive: the loop settles with FB lagging REF)
   gain_up_ua        (Q(+100 ps) - Q(0)) / 100 ps
   gain_dn_ua        (Q(0) - Q(-100 ps)) / 100 ps (positive for a working pump)
-  slope_lock_ua     slope of Q over the last bracketing pair (6.25 ps wide), at the zero
+  slope_lock_ua     slope of Q over the last bracketing pair (12.5 ps wide), at the zero: one
+                    pair's slope, which carries the simulator's noise (a diagnostic, no row)
   slope_50_ua       (Q(+50 ps) - Q(-50 ps)) / 100 ps
   step_retries      transients rerun with a smaller step limit (below)
 
@@ -44,15 +50,16 @@ import pumpdeck  # noqa: E402
 import spicerun  # noqa: E402
 
 BOUND = 200e-12     # the search looks for the zero within +-BOUND
-POINTS = 9          # offsets a round of the search
-ROUNDS = 2
+POINTS = (9, 5)     # offsets of each round of the search (the second round's ends are known)
 PROBE = 100e-12     # offset at which the gains are read
 WIDE = 50e-12       # half width of the wide slope
 MAX_STEPS = ("1n", "100p", "20p")  # the transient's step limit, and the smaller ones it retries with
 
 
-def figures(evaluate, bound=BOUND, points=POINTS, rounds=ROUNDS):
-    """The bench's figures (dict, SI units) from evaluate(offsets) -> charges, one call a round.
+def figures(evaluate, bound=BOUND, points=POINTS):
+    """The bench's figures (dict, SI units) from evaluate(offsets) -> charges, one call a round;
+    points: the offsets of each round, the first over +-bound, each later one over the pair that
+    brackets the zero in the round before.
 
     evaluate is called only with offsets not asked for before. Raises ValueError when the zero
     is outside +-bound, a round sees more than one sign change, the charge falls through the
@@ -71,7 +78,17 @@ def figures(evaluate, bound=BOUND, points=POINTS, rounds=ROUNDS):
             known.update(zip(new, ys))
         return [known[x] for x in xs]
 
-    zero = pllmeas.bracket_zero(cached, -bound, bound, points=points, rounds=rounds)
+    if not points:
+        raise ValueError("figures: no round")
+    lo, hi = -bound, bound
+    for count in points:
+        zero = pllmeas.bracket_zero(cached, lo, hi, points=count, rounds=1)
+        xs = sorted(known)
+        below = [x for x in xs if lo <= x < zero]
+        above = [x for x in xs if zero < x <= hi]
+        if not below or not above:
+            break                  # an exact zero on a grid point: no pair to refine
+        lo, hi = below[-1], above[0]
     xs = sorted(known)
     below = [x for x in xs if x < zero]
     above = [x for x in xs if x > zero]

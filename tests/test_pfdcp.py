@@ -39,8 +39,8 @@ def test_linear_zero_and_slopes(zero):
     assert f["zero"] == pytest.approx(zero, abs=0.01e-12)
     for key in ("slope_lock", "slope_50", "gain_up", "gain_dn"):
         assert f[key] == pytest.approx(40e-6, rel=1e-6)
-    # two transients: nine offsets, then the seven new ones inside the bracketing pair
-    assert [len(c) for c in calls] == [9, 7]
+    # two transients: nine offsets, then the three new ones inside the bracketing pair
+    assert [len(c) for c in calls] == [9, 3]
     assert not set(calls[0]) & set(calls[1])
     assert min(calls[0]) == -200e-12 and max(calls[0]) == 200e-12
 
@@ -64,6 +64,14 @@ def test_unequal_slopes_each_where_it_belongs():
     assert g["slope_lock"] == pytest.approx(30e-6, rel=1e-6)
     assert g["gain_up"] == pytest.approx(60e-6, rel=1e-6)
     assert g["gain_dn"] == pytest.approx(30e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("zero", [20e-12 + k * 12.5e-12 / 8 for k in range(1, 8)])
+def test_hard_kink_at_the_zero_stays_within_the_pair_error(zero):
+    # slope 60 uA above the zero and 30 below it: linear interpolation in a 12.5 ps pair errs by
+    # at most 0.17 x 12.5 = 2.2 ps, always towards the steep side's far end (negative here)
+    f = pfdcp.figures(charges(kinked(zero, 60e-6, 30e-6))[0])
+    assert -2.2e-12 <= f["zero"] - zero <= 0.0
 
 
 def test_scale_does_not_move_the_zero():

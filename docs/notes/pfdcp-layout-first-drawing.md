@@ -48,3 +48,15 @@ and `signoff extract signoff/pll_pfdcp.toml pll_pfdcp` (capacitance only).
   a via stack at its own lane instead of a track; lanes 0.46 to 0.40 um; and the aU inverter's
   nfet from 0.33 to 0.42 um long, which trades the high zero against the low one: +129 ps at
   ss -40 C 1.5 V and -130 ps at ss 85 C 0.3 V, the two ends of the extracted block's range.
+
+## The pfdcp bench's second round, for CPU
+- Seen: with the drawn block in both configurations the pfdcp bench runs some 200 times in CI
+  (the 30 samples at three control voltages in each, and the corners), at 9 CPU-seconds a run.
+- Change: the second round of the zero search takes five offsets over the bracketing 50 ps pair
+  (three new, 12.5 ps apart) instead of nine (seven new, 6.25 ps apart): 12 offset cycles a run
+  instead of 16, 6.6 CPU-seconds.
+- Check: `signoff sim signoff/pll_pfdcp.toml pfdcp --corner tt,ss,ff --at vc=0.3,0.9,1.5
+  --samples 0` before and after, extracted block: spe_ps moved by at most 0.36 ps (ss 0.9 V,
+  37.62 to 37.98 ps; tt 0.3 V 64.90 to 65.17; the others under 0.1 ps); the gains and slope_50
+  are read from the first round and did not move; slope_lock (one pair's slope, a diagnostic)
+  moved by up to 17 % (ss 0.9 V, 27.3 to 32.1 uA).
