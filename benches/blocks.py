@@ -85,8 +85,12 @@ PERIODS = 3                 # measured periods a level
 MARGIN = 0.3                # spare periods at the end of each level's window (after PERIODS + 1)
 
 # pump table (the deck's options: pumpdeck.OPTIONS): offsets d = t_FB - t_REF, s
+# 10 ps apart within +-50 ps, 25 ps apart out to +-200 ps (the extracted detector's zeros lie out to
+# +-130 ps, and the gain's fit takes the points within PUMP_FIT of the zero), then the large offsets
+# of acquisition
 OFFSETS = tuple(sorted({k * 10e-12 for k in range(-5, 6)} |
-                       {s * d * 1e-12 for s in (-1, 1) for d in (100, 200, 500, 1000, 2000, 3000)}))
+                       {s * d * 1e-12 for s in (-1, 1) for d in (75, 100, 125, 150, 175, 200)} |
+                       {s * d * 1e-12 for s in (-1, 1) for d in (500, 1000, 2000, 3000)}))
 PUMP_STEPS = ("100p", "40p", "20p")   # step limits, the later ones where trap stalls; 100 ps gave
                                        # the charges of 40 ps within 0.01 fC (scratch, tt, 0.9 V)
 PUMP_FIT = 60e-12           # the pump gain is the least-squares slope within +-60 ps of the zero

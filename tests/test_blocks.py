@@ -160,7 +160,7 @@ def test_search_band_slowest_at_or_above_target():
 
 def test_pump_order_alternates():
     assert blocks.pump_order([-2e-11, -1e-11, 0.0, 1e-11, 2e-11]) == [0.0, 1e-11, -1e-11, 2e-11, -2e-11]
-    assert len(blocks.pump_order()) == len(blocks.OFFSETS) == 23
+    assert len(blocks.pump_order()) == len(blocks.OFFSETS) == 31
     with pytest.raises(ValueError):
         blocks.pump_order([0.0, 1e-11])
 
