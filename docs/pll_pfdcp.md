@@ -1,0 +1,79 @@
+# pll_pfdcp: the drawn phase detector and charge-transfer pump
+
+The one drawn leaf of metxpll: the dual-reset phase-frequency detector and the charge-transfer
+pump (four minimum switches, one MIM capacitor) as one cell, `analog/pll_pfdcp.spice` (schematic;
+its header gives the floorplan and the reason for each choice) and `layout/pll_pfdcp.py` (the
+layout, drawn with klayout.db: every device on the kit's layers at the schematic's sizes, every
+track and jumper placed by the script's tables). `make layout` writes build/gds/pll_pfdcp.gds
+(never committed); `make layout-plot` draws `docs/plots/pll_pfdcp_layout.png`.
+
+![layout](plots/pll_pfdcp_layout.png)
+
+## Checks
+
+`signoff run signoff/pll_pfdcp.toml` (kind analog): DRC in the kit's KLayout deck and in Magic's
+full rules, zero errors; LVS (Magic's extraction of the flattened layout against the schematic,
+netgen): 43 devices and 6 ports match, Cp's top plate B and bottom plate A included;
+capacitance-only extraction, which every bench that lists pll_pfdcp simulates, in this
+configuration and in signoff/metxpll.toml. The planted layout fault (tests/faults/
+layout_plate_gap.patch: the bottom plate's gap to other met3 taken as 0.5 um) fails DRC
+(KLayout capm.2b_a, Magic capm.11).
+
+Area: 35.43 um x 14.07 um = 498 um^2 inside and with its p-tap guard ring: the two rows of
+strips take 25.3 um of the width, Cp with its 1.3 um gap to B's via stack 7.9 um. Cp sits beside
+the rows rather than over them (its plates would pick up the switching wires under them); the
+rows' lane pitch, 0.40 um, is the least that a licon and a 0.5 um gate allow with li1 and the
+jumpers at their spacing.
+
+## Wiring capacitance (extracted, `signoff extract signoff/pll_pfdcp.toml`, all nets each touches)
+
+| net | UP | UPB | DN | DNB | A | B | VCTRL |
+|---|---|---|---|---|---|---|---|
+| fF | 3.30 | 4.47 | 5.30 | 4.01 | 2.94 | 1.55 | 1.64 |
+
+A and B are counted without the 4.50 fF of fringe between them, which adds to Cp (102 fF). A's
+2.94 fF holds 2.30 fF to VSS, most of it the bottom plate over the substrate. The detector's own
+nets: qbU 9.5, qbD 8.9, rst 7.4 fF (the schematic before the layout estimated 1, 1 and 2 fF).
+
+## Extracted against schematic (pfdcp bench, nominal devices)
+
+`signoff sim signoff/pll_pfdcp.toml pfdcp --corner tt,ss,ff --at vc=0.3,0.9,1.5 --samples 0`,
+with and without `--schematic` (the schematic of pll_pfdcp has no wire loads). Static phase
+error signed (positive: the loop settles with FB lagging), and the pump's slope at the zero
+(slope_lock, over the search's last 12.5 ps pair):
+
+| corner | vc (V) | zero, schematic (ps) | zero, extracted (ps) | slope, schematic (uA) | slope, extracted (uA) |
+|---|---|---|---|---|---|
+| tt 25 C | 0.3 | -28.7 | -65.2 | 32.0 | 29.4 |
+| tt | 0.9 | -15.8 | +3.6 | 54.0 | 50.6 |
+| tt | 1.5 | -2.9 | +67.7 | 47.5 | 37.6 |
+| ss 85 C | 0.3 | -58.1 | -129.5 | 22.5 | 22.4 |
+| ss | 0.9 | -36.8 | -38.0 | 31.8 | 32.1 |
+| ss | 1.5 | -11.9 | +67.2 | 27.8 | 23.8 |
+| ff -40 C | 0.3 | -16.9 | -33.6 | 57.7 | 36.8 |
+| ff | 0.9 | -8.2 | +18.8 | 82.1 | 73.8 |
+| ff | 1.5 | +0.3 | +64.4 | 66.4 | 54.7 |
+
+(The schematic column's slopes come from the earlier search, whose last pair was 6.25 ps wide;
+the extracted ones from the present search. One pair's slope carries the simulator's noise: the
+two searches on the same extracted netlist gave slopes up to 17 % apart.)
+
+The extraction spreads the zeros apart with VCTRL: in the reset overlap both transfer switches
+are on, the plates float between them and their common mode moves (up where the nfet S4 is the
+stronger switch, at high VCTRL), and every femtofarad on a plate is charged from VCTRL on the
+way. Which plate faces the substrate, and the aU inverter's nfet length that balances the two
+ends, were chosen on this (the schematic's header; design note: the first drawings of pll_pfdcp).
+
+Charge against offset on the extraction, -160..+160 ps in 5 ps steps (`make pumpsweep`, plots
+`docs/plots/pump_charge_{tt,ss,ff}.png`): monotonic, rising through one zero, at tt, ss and ff at
+0.3, 0.9 and 1.5 V; least slope between neighbouring offsets 10.2 uA (ss, 1.5 V).
+
+## Static phase error of the drawn block
+
+- Samples (`signoff run signoff/pll_pfdcp.toml`: 30 fixed-seed mismatch samples at tt): worst
+  110.5 ps (1.5 V, sample 5) against 150 ps, a margin of 26 %; signed -99.7..-23.0 ps at 0.3 V
+  (sigma 18.4), -28.3..+43.8 at 0.9 V (16.1), +31.8..+110.5 at 1.5 V (17.8).
+- Both ends of temperature at each corner (`signoff sim signoff/metxpll.toml pfdcp --corner
+  tt,ss,ff --at vc=0.3,0.9,1.5 --at temp=-40,85`): worst 129.7 ps (ss, 85 C, 0.3 V) and 129.0 ps
+  (ss, -40 C, 1.5 V), a margin of 13.5 %. The slow corner is the hardest: its pump gain is the
+  lowest (21 to 34 uA, against 30 to 52 at tt), so a given residue of charge costs the most time.
