@@ -12,7 +12,10 @@
 // stretch where v stays on one piece the integral is a (t1 - t0) + s integral v dt, and
 //     integral_t0^t1 exp(l (t - ta)) dt = exp(l (t0 - ta)) expm1(l (t1 - t0)) / l   (t1 - t0 if l = 0).
 // A stretch on which v crosses a tuning point is halved until each half lies on one piece (at most
-// 40 halvings: the last piece is shorter than 1e-21 s of a 1 ns interval).
+// 40 halvings: the last piece is shorter than 1e-21 s of a 1 ns interval). Each half is handed the
+// pieces of v at its two ends, which its parent has already found, so a halving evaluates v once,
+// at its middle (with each half evaluating v at both ends and the middle, as first written, the
+// halvings took two thirds of a cold start's run time for the same result).
 // All times in seconds.
 package pll_traj;
   import pll_params::*;
@@ -48,22 +51,31 @@ package pll_traj;
                                     input real ta, input real c0, input real c1, input real l1,
                                     input real c2, input real l2, input real c3, input real l3,
                                     input int depth);
-    real va, vb, vm, tm, a, s;
-    int  sa, sb, sm;
+    real va, vb;
     if (t1 <= t0) return 0.0;
     va = traj_v(t0, ta, c0, c1, l1, c2, l2, c3, l3);
     vb = traj_v(t1, ta, c0, c1, l1, c2, l2, c3, l3);
+    return vco_phase_in(t0, t1, vco_seg(va, b), vco_seg(vb, b), b, scale, ta, c0, c1, l1, c2, l2,
+                        c3, l3, depth);
+  endfunction
+
+  // the same, given the segments sa and sb of VCTRL at t0 and t1
+  function automatic real vco_phase_in(input real t0, input real t1, input int sa, input int sb,
+                                       input int b, input real scale, input real ta,
+                                       input real c0, input real c1, input real l1,
+                                       input real c2, input real l2, input real c3,
+                                       input real l3, input int depth);
+    real tm, a, s;
+    int  sm;
+    if (t1 <= t0) return 0.0;
     tm = 0.5 * (t0 + t1);
-    vm = traj_v(tm, ta, c0, c1, l1, c2, l2, c3, l3);
-    sa = vco_seg(va, b);
-    sb = vco_seg(vb, b);
-    sm = vco_seg(vm, b);
+    sm = vco_seg(traj_v(tm, ta, c0, c1, l1, c2, l2, c3, l3), b);
     if ((sa == sb && sa == sm) || depth >= 40) begin
       a = vco_icpt(sm, b);
       s = vco_slope(sm, b);
       return scale * (a * (t1 - t0) + s * traj_int(t0, t1, ta, c0, c1, l1, c2, l2, c3, l3));
     end
-    return vco_phase(t0, tm, b, scale, ta, c0, c1, l1, c2, l2, c3, l3, depth + 1)
-         + vco_phase(tm, t1, b, scale, ta, c0, c1, l1, c2, l2, c3, l3, depth + 1);
+    return vco_phase_in(t0, tm, sa, sm, b, scale, ta, c0, c1, l1, c2, l2, c3, l3, depth + 1)
+         + vco_phase_in(tm, t1, sm, sb, b, scale, ta, c0, c1, l1, c2, l2, c3, l3, depth + 1);
   endfunction
 endpackage

@@ -162,3 +162,51 @@ def test_reader_rejects(tmp_path, bad):
     assert r.returncode != 0
     assert "MODEL_ERROR" in r.stdout
     assert "READ_OK" not in r.stdout
+
+
+def test_vco_phase_over_tuning_points(tmp_path):
+    """pll_traj::vco_phase, which halves a stretch until each half lies on one tuning piece, equals
+    the integral of f(VCTRL(t)) taken numerically, on courses that cross several tuning points
+    (rising, falling, and one that turns back)."""
+    from scipy.integrate import quad
+    from scipy.optimize import brentq
+    courses = [  # band, t1, c0, c1, l1, c2, l2, c3, l3
+        (12, 10e-9, 1.2, -0.6, -2e8, 0.05, -1e9, 0.0, 0.0),
+        (12, 8e-9, 0.5, 0.7, -1.5e8, 0.0, 0.0, 0.0, 0.0),
+        (20, 12e-9, 1.0, 0.45, -3e8, -0.5, -1e8, 0.02, -2e9),
+    ]
+    src = tmp_path / "phase_tb.sv"
+    calls = "\n".join(
+        f'    $display("PHASE {k} %.17e", vco_phase(0.0, {c[1]!r}, {c[0]}, 1.0, 0.0, {c[2]!r}, '
+        f'{c[3]!r}, {c[4]!r}, {c[5]!r}, {c[6]!r}, {c[7]!r}, {c[8]!r}, 0));'
+        for k, c in enumerate(courses))
+    src.write_text("module phase_tb; import pll_params::*; import pll_traj::*;\n"
+                   f"initial begin load_plusarg();\n{calls}\n  end\nendmodule\n")
+    sim = str(tmp_path / "phase.vvp")
+    r = subprocess.run(["iverilog", "-g2012", "-s", "phase_tb", "-o", sim,
+                        os.path.join(ROOT, "model", "pll_params.sv"),
+                        os.path.join(ROOT, "model", "pll_traj.sv"), str(src)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    r = subprocess.run(["vvp", "-n", sim, "+params=" + PARAMS], capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout
+    got = {int(w[1]): float(w[2]) for w in (line.split() for line in r.stdout.splitlines())
+           if w and w[0] == "PHASE"}
+    _, vco, _ = _read_params(PARAMS)
+    for k, (band, t1, c0, c1, l1, c2, l2, c3, l3) in enumerate(courses):
+        vc, f = vco[band]
+
+        def v(t):
+            return c0 + c1 * np.exp(l1 * t) + c2 * np.exp(l2 * t) + c3 * np.exp(l3 * t)
+
+        # the integral split where VCTRL crosses a tuning point (f has a kink there)
+        ts = np.linspace(0.0, t1, 20001)
+        cuts = []
+        for p in vc:
+            for i in np.nonzero(np.diff(np.sign(v(ts) - p)))[0]:
+                cuts.append(brentq(lambda t: v(t) - p, ts[i], ts[i + 1], xtol=1e-24))
+        assert len(cuts) >= 2, f"course {k} crosses {len(cuts)} tuning points"
+        edges = [0.0] + sorted(cuts) + [t1]
+        want = sum(quad(lambda t: np.interp(v(t), vc, f), a, b, epsabs=0, epsrel=1e-13)[0]
+                   for a, b in zip(edges[:-1], edges[1:]))
+        assert got[k] == pytest.approx(want, rel=1e-12), k
