@@ -17,9 +17,13 @@ by an operating point at the start (code 0, VCTRL 0.3 V): OUT and the oscillator
 The codes go from the slowest (31) to the fastest (0) and VCTRL upwards, so every point is at least
 as fast as the one before it (each code starts from the previous code's 0.3 V frequency, its slowest):
 the maximum time step, 1/(50 f) of the previous point's frequency f, gives at most 50 steps a cycle,
-and the run length, 1.2 ns plus 14 periods of that f, holds the start and the measured cycles. The frequency is 5 / (t10 - t5), from the 5th to the 10th rising
-crossing of VDD/2 at OUT after EN rises: the oscillator's bias (PB, NB) settles within about four
-cycles of EN rising (to 0.1 % of the final frequency at code 31, 0.3 V and code 0, 1.5 V at tt).
+and the run length, 1.2 ns plus 12 periods of that f, holds the start and the measured cycles. The
+frequency is 5 / (t10 - t5), from the 5th to the 10th rising crossing of VDD/2 at OUT after EN
+rises: the oscillator's bias (PB, NB) settles within about four cycles of EN rising (to 0.1 % of
+the final frequency at code 31, 0.3 V and code 0, 1.5 V at tt). The 10th crossing came at most 9.2
+periods of f after 1.2 ns (every point at tt, ss and ff); a run that goes on past its last measured
+crossing gives the same figures (runs of 14 periods printed the same FREQ lines at the three
+corners), and one too short for its 10th crossing fails its measure, which voids the bench.
 The slowest point (code 31, 0.3 V) is run once more before the loop as a probe, from a guess of
 300 MHz (slower than any band at any corner), so that its measured run also gets 50 steps a cycle
 (from the guess alone it got 22 at ff and read 2 % low). ngspice echoes
@@ -66,7 +70,7 @@ VCS = [0.3, 0.6, 0.9, 1.2, 1.5]
 TARGETS = [800e6 + 50e6 * k for k in range(7)]
 F_GUESS = 300e6                        # first point's assumed frequency (below every band)
 STEPS = 50                             # time steps a cycle, at most
-PERIODS = 14                           # run length in periods of the previous point's frequency
+PERIODS = 12                           # run length in periods of the previous point's frequency
 RISE_A, RISE_B = 5, 10                 # the measured cycles: 5th to 10th rising crossing
 EN_RISE = 1e-9                         # EN rises at 1 ns ...
 EN_END = 1.15e-9                       # ... with a 150 ps edge
