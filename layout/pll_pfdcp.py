@@ -18,11 +18,15 @@ Floorplan (x to the right, y up; um):
   bottom channel met1 tracks of the N row's nets (BOTTOM_TRACKS)
   a p-tap guard ring around it all, on VSS
 
-A strip is one diffusion crossed by gates, its terminals on lanes 0.46 um apart: terminal lanes
+A strip is one diffusion crossed by gates, its terminals on lanes 0.40 um apart: terminal lanes
 (source/drain contacts, a li1 stub from each to its track or to the rail) and gate lanes (the gate's
 poly, its contact just outside the diffusion, a li1 stub to its track). Nets that both rows use
-are joined by met2 jumpers at the x that JUMPERS gives. The MIM capacitor Cp sits right of the
-pump switches: its bottom plate (met3) is B, its top plate (capm, reached from met4) is A.
+are joined by met2 jumpers at the x that JUMPERS gives; a gate tied to a rail gets its own jumper
+down (or up) to that rail. The MIM capacitor Cp sits right of the pump switches: its bottom plate
+(met3) is A, its top plate (capm, reached from met4) is B, each plate net reaching it by a via
+stack at its own lane (PLATES). The script stops, writing nothing, where two tracks on one channel
+line overlap, two jumpers come closer than met2 allows, a stack lies outside the plate's height or
+a port is left unlabelled.
 """
 import os
 import sys
@@ -36,7 +40,7 @@ NSDM, PSDM = (93, 44), (94, 20)
 LI, MCON = (67, 20), (67, 44)
 M1, VIA1, M2, VIA2, M3, VIA3, M4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
 CAPM = (89, 44)
-M1_LABEL, M1_PIN, M2_LABEL, M2_PIN = (68, 5), (68, 16), (69, 5), (69, 16)
+M1_LABEL, M1_PIN = (68, 5), (68, 16)
 BOUNDARY = (235, 4)
 
 # ---------------------------------------------------------------- rule-derived dimensions (um)
@@ -186,8 +190,7 @@ def build():
     wn = max(s[1] for s in N_ROW)
     n_bot = max(BOTTOM_TRACKS.values()) + 1
     n_top = max(TOP_TRACKS.values()) + 1
-    y_bot_track0 = 0.0
-    yn = n_bot * 0 + FIRST_TRACK + (n_bot - 1) * TRACK_PITCH          # N row's bottom edge
+    yn = FIRST_TRACK + (n_bot - 1) * TRACK_PITCH                     # N row's bottom edge
     bottom_track_y = {k: yn - FIRST_TRACK - k * TRACK_PITCH for k in range(n_bot)}
     ptap_y0 = yn + wn + ROW_TAP_GAP
     ptap_y1 = ptap_y0 + TAP_H
@@ -201,9 +204,7 @@ def build():
     # -------- strips
     p_strips = place_row(P_ROW, 0.0)
     n_strips = place_row(N_ROW, 0.0)
-    x_min = min(p_strips[0][2][0][0], n_strips[0][2][0][0]) - 0.145
-    x_rows_end = 0.145
-    pins = {"top": {}, "bottom": {}}     # net -> [x] of stubs ending on that channel's track
+    pins = {"top": {}, "bottom": {}}     # net -> [(x, lo, hi)] of stubs ending on that channel's track
     lane_x = {}
     ties = []
     stacks = {}
@@ -211,10 +212,8 @@ def build():
     def strip(row, name, w, lanes):
         top = row == "P"
         y0, y1 = (yp_top - w, yp_top) if top else (yn, yn + w)
-        xa, xb = lanes[0][0] - CT / 2 - DIFF_CT - 0.0, lanes[-1][0] + CT / 2 + DIFF_CT
-        xa -= 0.085 - DIFF_CT + DIFF_CT   # diffusion 0.145 beyond the end lanes' centres
-        xa = lanes[0][0] - 0.145
-        xb = lanes[-1][0] + 0.145
+        xa = lanes[0][0] - CT / 2 - DIFF_CT      # diffusion 0.145 beyond the end lanes' centres
+        xb = lanes[-1][0] + CT / 2 + DIFF_CT
         d.rect(DIFF, xa, y0, xb, y1)
         n_ct = int((w - 2 * DIFF_CT - CT) // CT_PITCH) + 1
         span = (n_ct - 1) * CT_PITCH
@@ -278,7 +277,7 @@ def build():
     d.rect(NPC, n_x0 - 0.1, yn - PAD_GAP - 0.25 - 0.1, n_x1 + 0.1, yn - PAD_GAP - 0.08 + 0.1)
 
     # tap strips and rails
-    def tap_strip(ya, yb, implant, net):
+    def tap_strip(ya, yb, implant):
         xa, xb = row_x0, row_x1
         d.rect(TAP, xa, ya, xb, yb)
         d.rect(implant, xa - IMPLANT, ya - IMPLANT, xb + IMPLANT, yb + IMPLANT)
@@ -291,8 +290,8 @@ def build():
             x += LANE
         return (ya + yb) / 2
 
-    vss_rail_y = tap_strip(ptap_y0, ptap_y1, PSDM, "VSS")
-    vdd_rail_y = tap_strip(ntap_y0, ntap_y1, NSDM, "VDD")
+    vss_rail_y = tap_strip(ptap_y0, ptap_y1, PSDM)
+    vdd_rail_y = tap_strip(ntap_y0, ntap_y1, NSDM)
 
     # -------- jumpers: x of each (and of each gate tied to a rail, at the gate's own lane)
     if os.environ.get("PFDCP_SPANS"):
@@ -401,9 +400,12 @@ def build():
     d.rect(M4, xb - 0.25, yb - 0.25, cap_x0 + 0.5, yb + 0.25)
 
     # -------- ports: labels on metal in the top cell
+    labelled = []
+
     def label(net, layer_label, layer_pin, x, y):
         d.rect(layer_pin, x - 0.07, y - 0.07, x + 0.07, y + 0.07)
         d.text(layer_label, net, x, y)
+        labelled.append(net)
 
     for net in ("REF", "FB", "EN"):
         a, b = top_spans[net]
@@ -412,6 +414,8 @@ def build():
     label("VCTRL", M1_LABEL, M1_PIN, (a + b) / 2, top_track_y[TOP_TRACKS["VCTRL"]])
     label("VDD", M1_LABEL, M1_PIN, row_x0 + 0.3, vdd_rail_y)
     label("VSS", M1_LABEL, M1_PIN, row_x0 + 0.3, vss_rail_y)
+    if sorted(labelled) != sorted(PORTS):
+        raise SystemExit(f"ports labelled {labelled}, the schematic's are {PORTS}")
 
     # -------- guard ring: p-tap (tap, psdm, licon, li1, mcon, met1) around everything, on VSS, joined
     # to the VSS rail at its left end
