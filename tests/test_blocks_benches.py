@@ -117,3 +117,13 @@ def test_run_core_tolerates_only_the_gmin_warning(tmp_path, monkeypatch):
                  ("Timestep too small\n", "ngspice: Timestep too small")]
     with pytest.raises(spicerun.BenchError):
         loop.run_core(env, "p", lambda s: s, ["20p", "10p"])
+
+
+
+def test_loop_core_deck_saves_what_it_writes():
+    deck = loop.core_deck({"header": "h", "netlist": "n", "vdd": 1.8}, "t", 13, 19, 0.86, "0", 1e-6,
+                          "s.txt", loop.MAX_STEPS[0])
+    saved = [line for line in deck.splitlines() if line.startswith("save ")]
+    assert saved == ["save " + " ".join(loop.SAVED)]
+    assert "tran 5p 1.000000e-06 0 20p uic" in deck
+    assert deck.index("save ") < deck.index("tran 5p")
