@@ -275,6 +275,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
+* only what the measures and wrdata read is kept (less to store a time point; the same solution)
+save v(out) v(fb) v(en)
 let vsup = {vdd}
 let vthr = {vdd / 2}
 {chr(10).join(declare)}
