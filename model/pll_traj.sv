@@ -15,7 +15,7 @@
 // 40 halvings: the last piece is shorter than 1e-21 s of a 1 ns interval). Each half is handed the
 // pieces of v at its two ends, which its parent has already found, so a halving evaluates v once,
 // at its middle (with each half evaluating v at both ends and the middle, as first written, the
-// halvings took two thirds of a cold start's run time for the same result).
+// halvings took some 80 % of a cold start's run time for the same result).
 // All times in seconds.
 package pll_traj;
   import pll_params::*;
