@@ -68,11 +68,19 @@ matplotlib). `.ci/run` runs `make test` and prints, at its end, the CPU time tha
 it started used. `make loop` (the loop bench at tt: block measurements, then the transistor loop
 from the lock voltage after a 2 ns phase step, then the model on the same start) took 12.5 to 14
 CPU-minutes at tt here with three other simulations beside it (cpu_s of its runs), not the few
-minutes it should: 80 % of it is the 2 us main transient at a 20 ps step limit. `.ci/run` on a
+minutes it should: 87 % of it is the 2 us main transient at a 20 ps step limit. `.ci/run` on a
 clean clone of 4672446 on this 8-core machine (CI=true, empty HOME) passed in 37.6 minutes and
 printed 162.8 CPU-minutes: over the 150 CPU-minute budget. The loop bench takes about 13.3
 CPU-minutes a corner, the model bench 10.5 to 13, and the planted filter fault reruns the model
-bench at every corner; cutting these is the next step (the table's run is that one).
+bench at every corner (the table's run is that one). Since then the model's halving of a stretch
+where VCTRL crosses a tuning point evaluates VCTRL once a halving, not three times, for the same
+results (cold starts 32 to 40 % shorter, the logic bench 34 %), the ring bench's runs end sooner
+after their last measured crossing (13 % fewer time points, the same figures), the loop bench runs
+the model once, and the tuning and loop decks store only what they read: the model bench at tt
+took 814.9 CPU-seconds against 925.1 side by side, every figure equal. That is about 14
+CPU-minutes off a CI run by estimate, so with the drawn block's configuration (about 12 more) CI
+would still be over its budget. The profile, the cuts, what was tried and what is left (each of
+which moves the figures) are in `docs/notes/signoff-cpu.md`.
 
 Other targets: `make model` (the model bench at tt), `make ring`, `make pfdcp`, `make pumpsweep`
 (the pump's charge against offset, -50..+50 ps in 2 ps steps at 0.3/0.9/1.5 V, tt/ss/ff, and its

@@ -1,0 +1,80 @@
+# Sign-off CPU: where it goes, what was cut, what was tried and left
+
+Benches: model, loop, ring, logic (benches/), schematic; `signoff sim signoff/metxpll.toml BENCH
+--corner C` runs of 2026-12-19 on the 8-core machine, beside other workers' simulations. CPU
+seconds from one run to the next moved by up to 30 % with the machine's load (the same pump deck
+took 69.5 s and 50.3 s in two runs side by side), so each saving below is either a count (time
+points, which ngspice's step limit fixes) or a pair of runs made side by side.
+
+## Symptom
+`.ci/run` on a clean clone of 4672446 printed 162.8 CPU-minutes against a budget of 150, with a
+drawn block's configuration (about 12 CPU-minutes) still to come.
+
+## Where the CPU goes (before the cuts)
+- model bench, tt (880.7 s): tuning transients 610 s (tune_all 175, tune_coarse 200, tune_fine
+  235: 240 levels, 100 k time points, every run limited by its step, 59 steps a cycle on average),
+  pump tables 60 s, cold starts 149 s (7 Icarus runs of 30 us), jitter budget 113 s (two kicked
+  ring runs at 200 steps a cycle, their .noise and .ac, divider and detector), filter 8 s, Python
+  under 1 %. ss 603 s and ff 715 s (76 and 77 lock points against 101), the same shares. The
+  planted filter fault reruns this bench at every corner, so it counts twice.
+- loop bench, tt (996 s): the 2 us main transient 930 s (103 k points at 20 ps, 4.1 Newton
+  iterations a point, three quarters of it in device evaluation), the band search and its 0.1 V
+  grid 75 s (18 transients, 12.3 k points), probe 35 s, filter 9 s, pump 10 s, the two model runs
+  1.7 s (the scaled one 0.5 s). ss and ff: 103.6 k and 103.7 k main points.
+- ring bench, tt (about 630 s): 161 transients from zero, 125 k points; each ran 14 periods of
+  the previous point's frequency, and the 10th rising crossing, its last measure, came after at
+  most 9.2 of them (tt, ss, ff).
+- logic bench (172 s in a pair with the new one): 11 Icarus cases around the model, the cold
+  starts being most of it; its planted fault runs it once more.
+- In an Icarus cold start some 80 % of the run went to pll_traj::vco_phase halving stretches on
+  which VCTRL crosses a tuning point: each half evaluated VCTRL at both its ends and its middle,
+  although its parent had already found the pieces at the ends.
+
+## Cuts (every printed figure the same)
+1. model/pll_traj.sv: each half is handed the pieces at its ends (one VCTRL evaluation a halving).
+   Same arithmetic, so the same results: every cold start (N = 16..22 at tt, ss, ff) and the loop
+   bench's phase-step runs wrote byte-equal outputs. Cold starts in pairs, old against new: tt
+   132 -> 81 s, ss 88 -> 58 s, ff 172 -> 103 s; logic bench 172 -> 113 s.
+2. ring bench: runs of 12 periods, not 14. The FREQ lines and every figure are equal at tt, ss
+   and ff; 125.3 / 122.8 / 129.3 k points -> 109.1 / 106.7 / 113.2 k (-13 %).
+3. loop bench: the second model run (tuning scaled by vco_scale) is gone; it was a diagnostic of
+   the start before the loop started as the tuning runs do, and vco_scale is still printed.
+4. Tuning decks and the loop's probe and main runs `save` only what their measures and wrdata read.
+   The solution is the same (written vectors equal to the last digit); less to store a time point:
+   4.6 % (tune_coarse, tt) and 2.4 % (400 ns of the ff main run) of the analysis time, each taken
+   against the device evaluation time of the same run, which a solver option does not change.
+Model bench at tt, old and new side by side: 925.1 -> 814.9 s, every figure equal (the 101 bw_mhz
+and pm_deg values, lock time, jitter and the block figures).
+
+## Tried and left
+- KLU instead of Sparse for the loop's runs: waveforms equal to 1e-18 s at tt, ss, ff, but no
+  gain once each run's time is taken against its own device evaluation time (factor and solve
+  are about 15 % of the analysis either way); no faster on a tuning deck either.
+- The loop's step limit at 1/50 of the output period (the kit notes' 50 steps a cycle): 21.0 ps
+  at tt put 0.8 ps rms of cycle-to-cycle noise on the phase error (952.38 steps a reference
+  period: the grid slips against REF and FB); 21.05 ps (950 steps) took that away, but against a
+  run at 100 steps a cycle the response then differed by up to 56.8 ps (rms 15.3 ps), where 20 ps
+  differs by 47.3 ps (rms 13.1 ps); at ff 25 ps moved the locked phase error from 7.88 to 2.73 ps,
+  and at ss 18.18 ps moved the settling time from 0.18 to 0.42 us. The gain (5 % over the three
+  corners, ss finer) is not worth that: 20 ps stays.
+- `.option bypass=1`: 12 % less analysis time on the probe deck, but it changes the solution
+  (ngspice leaves it off by default): not taken.
+- Dropping the coarse 0.6 and 1.2 V points that lie more than 0.1 V from any lock point: Kvco
+  moved by up to 67 % (the four-point fit then spans wide gaps).
+- Merging the halving's pieces that lie on one tuning segment into one integral: 20 % more off a
+  cold start, but not the same arithmetic; not taken.
+
+## What is left, and what it would cost
+About 14 CPU-minutes of the 40 wanted come from the cuts above (model bench 12 % a run, counted
+six times with the fault; ring 13 %; logic 34 %, twice; loop 2 %). The rest lies in the tuning
+transients, the loop's main run and the ring's transients, which are step-limited at the kit's
+rate already; getting more out of them changes the figures:
+- tuning windows and step margins (lo 0.85/0.93 and hi 1.1/1.06 of the guess against measured
+  guesses within 0.92..1.013): about 7 % of the tuning points, with the divider pattern's 0.1 %
+  scatter moving each Kvco by 1 to 2 %;
+- SETTLE 1.5 -> 1.0 periods: about 8 % of the tuning points, not yet shown to settle;
+- three measured periods a level -> two: 17 %, with more scatter;
+- the divider's X2..X4 replaced by their load in the tuning decks: 90 of the decks' 199
+  transistors, but not the real load (the pattern they set on X1 moves the frequency by up to
+  0.1 %);
+- fewer than 100 reference cycles in the loop's main run: it must still settle and hold 50.
