@@ -192,19 +192,18 @@
 *   zero 32.0 / 54.0 / 47.5 uA at tt (pfdcp bench with --schematic); the extraction's plate
 *   parasitics spread the zeros apart with VCTRL (design note on the first drawings).
 *
-* Static phase error, extracted layout (`signoff run signoff/pll_pfdcp.toml`: the tool's 30
-* mismatch samples at tt; and `signoff sim signoff/metxpll.toml pfdcp --corner tt,ss,ff --at
-* vc=0.3,0.9,1.5 --at temp=-40,85` for the ends of temperature):
-*   vc 0.3: samples signed -99.7 to -23.0 ps (mean -64.6, sigma 18.4)
-*   vc 0.9: samples signed -28.3 to +43.8 ps (mean +4.1, sigma 16.1)
-*   vc 1.5: samples signed +31.8 to +110.5 ps (mean +69.1, sigma 17.8)
-*   nominal devices at -40 / 85 C: tt -12.3 / -105.5 (0.3 V), +33.9 / -17.6 (0.9 V), +89.2 /
-*   +57.4 (1.5 V); ss +7.2 / -129.7, +51.3 / -37.6, +129.0 / +67.2; ff -33.6 / -105.5, +18.8 /
-*   -16.4, +64.4 / +44.8 ps.
-*   Worst 129.7 ps (ss, 85 C, 0.3 V) against the specification's 150 ps, 13.5 % margin; the
-*   samples' worst 110.5 ps (tt, 1.5 V), 26 % margin. Every run found one rising zero. (The two
+* Static phase error, extracted layout (sign-off runs of .ci/run: `signoff run
+* signoff/pll_pfdcp.toml`, the tool's 30 mismatch samples at tt; static_phase_error_corners of
+* signoff/metxpll.toml for the ends of temperature):
+*   vc 0.3: samples signed -99.7 to -23.4 ps (mean -64.7, sigma 18.4)
+*   vc 0.9: samples signed -28.5 to +43.8 ps (mean +4.1, sigma 16.1)
+*   vc 1.5: samples signed +31.9 to +109.7 ps (mean +69.0, sigma 17.8)
+*   nominal devices at -40 / 85 C: tt -11.9 / -105.6 (0.3 V), +33.9 / -17.9 (0.9 V), +89.7 /
+*   +57.5 (1.5 V); ss +6.9 / -129.5, +51.3 / -38.0, +129.3 / +67.2; ff -33.6 / -105.4, +18.8 /
+*   -16.5, +64.4 / +44.7 ps.
+*   Worst 129.5 ps (ss, 85 C, 0.3 V) against the specification's 150 ps, 13.7 % margin; the
+*   samples' worst 109.7 ps (tt, 1.5 V), 27 % margin. Every run found one rising zero. (The two
 *   cells before the layout, with estimated wire loads: 49.7 ps worst.)
-*
 *
 * ================================ the charge-transfer pump (pll_cp before it was drawn)
 *

@@ -49,7 +49,8 @@ def main():
     out = pathlib.Path(sys.argv[3]) if len(sys.argv) == 4 else pathlib.Path("docs/loop-dynamics.md")
     lines = ["# Loop dynamics at the lock points, by corner and N", "",
              f"Written by scripts/loop_dynamics.py from the model bench's runs of `{command}`",
-             "(blocks measured on the schematic at each corner; the crossover and phase margin of the",
+             "(blocks measured at each corner, pll_pfdcp as its extracted layout and the others as their",
+             "schematics; the crossover and phase margin of the",
              "linear loop with the reference's sampling delay, benches/loopmath.py; jitter an estimate).",
              "For each N: the band the real logic's search chose in the model's cold start, and that",
              "band's lock point. Every lock point of every band is in the run's lockpoints.csv.", ""]

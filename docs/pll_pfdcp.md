@@ -70,10 +70,40 @@ Charge against offset on the extraction, -160..+160 ps in 5 ps steps (`make pump
 
 ## Static phase error of the drawn block
 
-- Samples (`signoff run signoff/pll_pfdcp.toml`: 30 fixed-seed mismatch samples at tt): worst
-  110.5 ps (1.5 V, sample 5) against 150 ps, a margin of 26 %; signed -99.7..-23.0 ps at 0.3 V
-  (sigma 18.4), -28.3..+43.8 at 0.9 V (16.1), +31.8..+110.5 at 1.5 V (17.8).
-- Both ends of temperature at each corner (`signoff sim signoff/metxpll.toml pfdcp --corner
-  tt,ss,ff --at vc=0.3,0.9,1.5 --at temp=-40,85`): worst 129.7 ps (ss, 85 C, 0.3 V) and 129.0 ps
-  (ss, -40 C, 1.5 V), a margin of 13.5 %. The slow corner is the hardest: its pump gain is the
-  lowest (21 to 34 uA, against 30 to 52 at tt), so a given residue of charge costs the most time.
+From the sign-off runs of `.ci/run` on a clean clone of b2b41da:
+- Samples (`signoff run signoff/pll_pfdcp.toml`, and the same row in signoff/metxpll.toml: 30
+  fixed-seed mismatch samples at tt): worst 109.7 ps (1.5 V, sample 5) against 150 ps, a margin of
+  27 %; signed -99.7..-23.4 ps at 0.3 V (mean -64.7, sigma 18.4), -28.5..+43.8 at 0.9 V (+4.1,
+  16.1), +31.9..+109.7 at 1.5 V (+69.0, 17.8).
+- Both ends of temperature at each corner (static_phase_error_corners of signoff/metxpll.toml,
+  nominal devices), signed, at 0.3 / 0.9 / 1.5 V:
+
+| corner | -40 C | 85 C |
+|---|---|---|
+| tt | -11.9 / +33.9 / +89.7 | -105.6 / -17.9 / +57.5 |
+| ss | +6.9 / +51.3 / +129.3 | -129.5 / -38.0 / +67.2 |
+| ff | -33.6 / +18.8 / +64.4 | -105.4 / -16.5 / +44.7 |
+
+  Worst 129.5 ps (ss, 85 C, 0.3 V), with 129.3 ps at the other end (ss, -40 C, 1.5 V): a margin
+  of 13.7 %, the least of any row. The slow corner is the hardest: its pump gain is the lowest
+  (21 to 34 uA, against 30 to 52 at tt), so a given residue of charge costs the most time; cold
+  makes the high-VCTRL zero worse (S4 the stronger switch), hot the low-VCTRL one.
+
+## The loop with the drawn block (loop bench, sign-off run, each corner's hardest N)
+
+| corner, N | locked | lock spread (ps) | settling (us) | spur (dBc) | duty (%) | model error (% of the step) |
+|---|---|---|---|---|---|---|
+| tt, 19 | 1 | 2.16 | 0.54 | -59.9 | 49.70 | 4.81 |
+| ss, 22 | 1 | 1.32 | 0.28 | -58.7 | 49.48 | 8.81 |
+| ff, 16 | 1 | 2.71 | 0.78 | -59.7 | 49.79 | 3.62 |
+
+(Before the layout, with the two schematic cells and their estimated wire loads: spread 1.9 / 1.1
+/ 1.3 ps, settling 0.64 / 0.18 / 0.74 us, spur at worst -60.2 dBc.)
+
+## CPU
+
+The drawn block's configuration (`signoff run signoff/pll_pfdcp.toml`: DRC, LVS, extraction, the
+30 samples at three control voltages and the planted layout fault) took about 14 CPU-minutes with
+the first search of the pfdcp bench (822 CPU-seconds of user time, /usr/bin/time), 2 minutes of
+wall time on 8 cores in CI; the pfdcp bench's runs now cost 6.6 CPU-seconds each, 9 before. The
+whole of `.ci/run` printed 197.4 CPU-minutes, over its 150 (README).
