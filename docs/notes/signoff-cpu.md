@@ -43,8 +43,12 @@ drawn block's configuration (about 12 CPU-minutes) still to come.
    The solution is the same (written vectors equal to the last digit); less to store a time point:
    4.6 % (tune_coarse, tt) and 2.4 % (400 ns of the ff main run) of the analysis time, each taken
    against the device evaluation time of the same run, which a solver option does not change.
+   The whole main run at tt: 967 -> 232 MB of memory, 811 -> 736 s side by side (of which 2.6 %
+   is the storing itself, taken against device evaluation; the rest may be the smaller memory's
+   caches or core-to-core noise).
 Model bench at tt, old and new side by side: 925.1 -> 814.9 s, every figure equal (the 101 bw_mhz
-and pm_deg values, lock time, jitter and the block figures).
+and pm_deg values, lock time, jitter and the block figures). Loop bench at tt, side by side:
+912.4 -> 821.7 s, every figure equal, the main run's waveform file byte-equal.
 
 ## Tried and left
 - KLU instead of Sparse for the loop's runs: waveforms equal to 1e-18 s at tt, ss, ff, but no
@@ -65,8 +69,8 @@ and pm_deg values, lock time, jitter and the block figures).
   cold start, but not the same arithmetic; not taken.
 
 ## What is left, and what it would cost
-About 14 CPU-minutes of the 40 wanted come from the cuts above (model bench 12 % a run, counted
-six times with the fault; ring 13 %; logic 34 %, twice; loop 2 %). The rest lies in the tuning
+About 14 to 17 CPU-minutes of the 40 wanted come from the cuts above (model bench 12 % a run,
+counted six times with the fault; ring 13 %; logic 34 %, twice; loop 2.6 to 10 %). The rest lies in the tuning
 transients, the loop's main run and the ring's transients, which are step-limited at the kit's
 rate already; getting more out of them changes the figures:
 - tuning windows and step margins (lo 0.85/0.93 and hi 1.1/1.06 of the guess against measured
