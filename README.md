@@ -79,17 +79,19 @@ transistor loop from the lock voltage after a 2 ns phase step, then the model on
 took 13.7 CPU-minutes at tt here (cpu_s, beside two other simulations), not the few minutes it
 should: some 87 % of it is the 2 us main transient at a 20 ps step limit.
 
-`.ci/run` on a clean clone of b2b41da on this 8-core machine (CI=true, empty HOME, with another
-worker's simulations on three of the cores for part of it) passed in 49.0 minutes and printed
-**197.4 CPU-minutes: over the 150 CPU-minute budget**. Where it went: the loop bench 52.0
-CPU-minutes (16.4 to 17.8 a corner), the model bench 43.2 (12.5 to 15.6), the planted filter fault,
-which reruns the model bench at every corner, 36.5, and 65.7 for the rest (the ring bench, the
-pfdcp bench's 30 samples and temperature ends in both configurations, the logic bench and its
-fault, DRC, LVS, extraction and the unit tests). The same benches took 13.7 to 15.0 CPU-minutes a
-loop corner and 12.8 for the model at tt in `signoff sim` runs with fewer simulations beside them. The cuts made so far (the
-model's cold starts, the ring's run length, one model run in the loop bench, the decks storing
-only what they read, the pfdcp bench's second search round) kept every figure; the profile, the
-cuts and what is left, each of which moves the figures, are in `docs/notes/signoff-cpu.md`.
+`.ci/run` on a clean clone of 5346ab2 on this 8-core machine (CI=true, empty HOME, nothing else
+running) passed in 42.5 minutes and printed **178.6 CPU-minutes: over the 150 CPU-minute budget**.
+Where it went: the loop bench 44.0 CPU-minutes (14.4 to 15.0 a corner), the model bench 36.8 (11.0
+to 13.2), the planted filter fault, which reruns the model bench at every corner, 35.5, and 62.3
+for the rest (the ring bench, the pfdcp bench's 30 samples and temperature ends in both
+configurations, the logic bench and its fault, DRC, LVS, extraction and the unit tests). An
+earlier run of the same benches on b2b41da, with another worker's simulations on three of the
+cores for part of it, printed 197.4 (loop 52.0, model 43.2): the count rises with the machine's
+load. The cuts made so far (the model's cold starts, the ring's run length, one model run in the
+loop bench, the decks storing only what they read, the pfdcp bench's second search round) kept
+every figure; the profile, the cuts and what is left, each of which moves the figures, are in
+`docs/notes/signoff-cpu.md`. A loop bench run at 14 to 15 CPU-minutes is about half of the sign-off
+tool's 30-minute time-out for a run.
 
 Other targets: `make model` (the model bench at tt), `make ring`, `make pfdcp`, `make pumpsweep`
 (the pump's charge against offset, -160..+160 ps in 5 ps steps at 0.3/0.9/1.5 V, tt/ss/ff, and its

@@ -70,7 +70,7 @@ Charge against offset on the extraction, -160..+160 ps in 5 ps steps (`make pump
 
 ## Static phase error of the drawn block
 
-From the sign-off runs of `.ci/run` on a clean clone of b2b41da:
+From the sign-off runs of `.ci/run` on clean clones of b2b41da and 5346ab2 (the same figures):
 - Samples (`signoff run signoff/pll_pfdcp.toml`, and the same row in signoff/metxpll.toml: 30
   fixed-seed mismatch samples at tt): worst 109.7 ps (1.5 V, sample 5) against 150 ps, a margin of
   27 %; signed -99.7..-23.4 ps at 0.3 V (mean -64.7, sigma 18.4), -28.5..+43.8 at 0.9 V (+4.1,
@@ -106,4 +106,5 @@ The drawn block's configuration (`signoff run signoff/pll_pfdcp.toml`: DRC, LVS,
 30 samples at three control voltages and the planted layout fault) took about 14 CPU-minutes with
 the first search of the pfdcp bench (822 CPU-seconds of user time, /usr/bin/time), 2 minutes of
 wall time on 8 cores in CI; the pfdcp bench's runs now cost 6.6 CPU-seconds each, 9 before. The
-whole of `.ci/run` printed 197.4 CPU-minutes, over its 150 (README).
+whole of `.ci/run` printed 178.6 CPU-minutes on a quiet machine (clean clone of 5346ab2), over its
+150 (README).

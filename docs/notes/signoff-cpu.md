@@ -82,3 +82,13 @@ rate already; getting more out of them changes the figures:
   transistors, but not the real load (the pattern they set on X1 moves the frequency by up to
   0.1 %);
 - fewer than 100 reference cycles in the loop's main run: it must still settle and hold 50.
+
+
+## After the cuts, with the drawn block (sign-off runs of .ci/run on clean clones)
+- b2b41da, with another worker's simulations on three of the eight cores for part of the run:
+  197.4 CPU-minutes in 49.0 minutes (loop bench 52.0, model 43.2, the filter fault's model reruns
+  36.5, the rest 65.7).
+- 5346ab2, nothing else running: 178.6 CPU-minutes in 42.5 minutes (loop 44.0, model 36.8, the
+  fault's reruns 35.5, the rest 62.3: ring, pfdcp in both configurations, logic and its fault,
+  DRC, LVS, extraction, unit tests). Every figure equal between the two runs.
+Still over the 150 budget; what is left is listed above.
