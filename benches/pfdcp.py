@@ -17,7 +17,8 @@ would put the zero up to 2.2 ps off (tests/test_pfdcp.py); the extracted block's
 some 50 ps (pumpsweep), and on it the zeros moved by at most 0.36 ps from those of the earlier
 search, nine offsets in the second round 6.25 ps apart (16 offset cycles in all), at tt, ss and
 ff and 0.3, 0.9 and 1.5 V; slope_lock, one pair's slope, moved by up to 17 % (comparison in the
-design note on the first drawings of pll_pfdcp). A run costs about 6.6 CPU-seconds, 9 before. A zero outside +-200 ps, more than one sign change in a round, or a zero through
+design note on the first drawings of pll_pfdcp). A run costs about 6.6 CPU-seconds, 9 before.
+A zero outside +-200 ps, more than one sign change in a round, or a zero through
 which the charge falls is an error (exit status 1), never a figure.
 Mismatch comes from the row's samples only (the header's seed); this script sets no seed.
 Prints, in ps and uA:
