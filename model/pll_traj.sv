@@ -11,11 +11,16 @@
 // where f is piecewise linear in v (pll_params::vco_freq), f = a + s v on each piece, so on a
 // stretch where v stays on one piece the integral is a (t1 - t0) + s integral v dt, and
 //     integral_t0^t1 exp(l (t - ta)) dt = exp(l (t0 - ta)) expm1(l (t1 - t0)) / l   (t1 - t0 if l = 0).
-// A stretch on which v crosses a tuning point is halved until each half lies on one piece (at most
-// 40 halvings: the last piece is shorter than 1e-21 s of a 1 ns interval). Each half is handed the
-// pieces of v at its two ends, which its parent has already found, so a halving evaluates v once,
-// at its middle (with each half evaluating v at both ends and the middle, as first written, the
-// halvings took some 80 % of a cold start's run time for the same result).
+// A stretch on which v crosses a tuning point is halved until each half lies on one piece, or is
+// shorter than 1 fs (or after 40 halvings), where the piece at its middle is taken for all of it.
+// f is continuous across a tuning point, so that misses at most (change of slope) x |dv/dt| x
+// (1 fs)^2: with slopes under 2e9 Hz/V and VCTRL slewing under 1e9 V/s (the preset's first
+// nanoseconds), below 1e-11 cycles a crossing. (Halving on to 40 levels, some 1e-21 s of a 1 ns stretch, gave the same cold-start
+// outputs, every printed digit, at N = 16 and 22 with tests/cases/model_params_tt.txt, in 41 %
+// more run time.) Each half is handed the pieces of v at its two ends, which its parent has
+// already found, so a halving evaluates v once, at its middle (with each half evaluating v at both
+// ends and the middle, as first written, the halvings took some 80 % of a cold start's run time
+// for the same result).
 // All times in seconds.
 package pll_traj;
   import pll_params::*;
@@ -70,7 +75,7 @@ package pll_traj;
     if (t1 <= t0) return 0.0;
     tm = 0.5 * (t0 + t1);
     sm = vco_seg(traj_v(tm, ta, c0, c1, l1, c2, l2, c3, l3), b);
-    if ((sa == sb && sa == sm) || depth >= 40) begin
+    if ((sa == sb && sa == sm) || depth >= 40 || t1 - t0 < 1e-15) begin
       a = vco_icpt(sm, b);
       s = vco_slope(sm, b);
       return scale * (a * (t1 - t0) + s * traj_int(t0, t1, ta, c0, c1, l1, c2, l2, c3, l3));
