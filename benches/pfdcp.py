@@ -17,7 +17,8 @@ would put the zero up to 2.2 ps off (tests/test_pfdcp.py); the extracted block's
 some 50 ps (pumpsweep), and on it the zeros moved by at most 0.36 ps from those of the earlier
 search, nine offsets in the second round 6.25 ps apart (16 offset cycles in all), at tt, ss and
 ff and 0.3, 0.9 and 1.5 V; slope_lock, one pair's slope, moved by up to 17 % (comparison in the
-design note on the first drawings of pll_pfdcp). A run costs about 6.6 CPU-seconds, 9 before.
+design note on the first drawings of pll_pfdcp). A run costs about 6.6 CPU-seconds at reltol =
+1e-4 (9 before), a quarter less at 3e-4.
 A zero outside +-200 ps, more than one sign change in a round, or a zero through
 which the charge falls is an error (exit status 1), never a figure.
 Mismatch comes from the row's samples only (the header's seed); this script sets no seed.
@@ -31,11 +32,11 @@ Prints, in ps and uA:
   slope_50_ua       (Q(+50 ps) - Q(-50 ps)) / 100 ps
   step_retries      transients rerun with a smaller step limit (below)
 
-Accuracy and cost. Each transient runs with pumpdeck's options (reltol = 1e-4) and a step limit
+Accuracy and cost. Each transient runs with pumpdeck's options (reltol = 3e-4) and a step limit
 of 1 ns: trap's local error control takes the steps short through the edges and long through the
 quiet 19 ns of each cycle, where nothing moves. Against a tight run (reltol = 1e-5, abstol = 1e-15,
-chgtol = 1e-18, 10 ps limit) the figures agreed within 0.1 ps (design note on the detector's dead
-zone). A transient where trap's step control stalls ("timestep too small") is run again with a
+chgtol = 1e-18, 10 ps limit) the figures at reltol = 1e-4 agreed within 0.1 ps (design note on the
+detector's dead zone), and 3e-4 moved them by up to 0.5 ps from 1e-4 (pumpdeck). A transient where trap's step control stalls ("timestep too small") is run again with a
 100 ps and then a 20 ps limit (spicerun.run_stepped); any other failure, or a stall at 20 ps, is
 an error.
 """

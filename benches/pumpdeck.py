@@ -41,8 +41,12 @@ START_TOL = 5e-3    # VCTRL 1 ns before the first edge must lie this near vc, V
 # Against a tight run (reltol = 1e-5, abstol = 1e-15, chgtol = 1e-18, 10 ps limit) the pfdcp
 # figures agreed within 0.1 ps (design note on the detector's dead zone), and the pump tables'
 # charges within 0.002 fC of reltol = 1e-5 (scratch, tt): both on these devices as two cells
-# with estimated wire loads
-OPTIONS = ".option reltol=1e-4 abstol=1e-14 chgtol=1e-17"
+# with estimated wire loads, at reltol = 1e-4. At 3e-4 (trap's steps through the quiet part of
+# each cycle longer) the 18 zeros of the nominal-device row on the extracted block (tt, ss, ff;
+# -40 and 85 C; 0.3, 0.9, 1.5 V) moved by 0.50 ps at most (0.14 ps at tt, 85 C, 1.5 V), for 24 %
+# less CPU (`signoff sim signoff/metxpll.toml pfdcp --samples 0`, side by side); 1e-3 moved that
+# zero by 0.9 ps.
+OPTIONS = ".option reltol=3e-4 abstol=1e-14 chgtol=1e-17"
 
 
 def clock(edges, vdd):
