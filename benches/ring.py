@@ -6,27 +6,33 @@ pll_div23 cells, set to P = 4, N = 20), pll_outbuf with its tail bias from pll_b
 OUTP and OUTN each drive the serializer's 40 fF. The oscillator, the divider, the buffer and the bias
 each have their own supply source, so each block's current is measured apart.
 
-One ngspice process runs a .control loop over all 32 codes and VCTRL in {0.3, 0.6, 0.9, 1.2, 1.5} V:
-for each point it alters the sources and runs a transient. EN comes from a source that is low for
+One ngspice process runs a .control loop over VCTRL in {0.3, 0.9, 1.5} V and all 32 codes: for
+each point it alters the sources and runs a transient. EN comes from a source that is low for
 the first nanosecond (the ring held still, OUT low) and rises at 1 ns with a 150 ps edge, as the
 logic starts the oscillator. The transients start from zero node voltages (uic) rather than from an
 operating point: the divider's dynamic TSPC nodes float at DC, so ngspice's direct operating-point
 solution fails there and its fallbacks print failures and cost about 0.4 s a point; the first
 nanosecond with EN low sets every node before the ring starts. The EN-low state is checked once,
 by an operating point at the start (code 0, VCTRL 0.3 V): OUT and the oscillator's supply current.
-The codes go from the slowest (31) to the fastest (0) and VCTRL upwards, so every point is at least
-as fast as the one before it (each code starts from the previous code's 0.3 V frequency, its slowest):
-the maximum time step, 1/(50 f) of the previous point's frequency f, gives at most 50 steps a cycle,
-and the run length, 1.2 ns plus 12 periods of that f, holds the start and the measured cycles. The
+At each VCTRL, upwards, the codes go from the slowest (31) to the fastest (0), so every point is at
+least as fast as the one before it, by the step of one code (some 5 %): the maximum time step,
+1/(50 f) of the previous point's frequency f, gives at most 50 steps a cycle (about 48), and the
+run length, 1.2 ns plus 12 periods of that f, holds the start and the measured cycles. At each
+VCTRL the slowest point (code 31) is run once more first as a probe, from the frequency of code 31
+at the VCTRL before (from a guess of 300 MHz, slower than any band at any corner, at 0.3 V), and
+its figure is dropped, so that its measured run also gets 50 steps a cycle. (Until 2026-12-19 the
+bench ran VCTRL in 0.3 V steps inside each code, each point from the point before it at 0.3 V
+less, some 42 steps a cycle: 161 transients, where 99 now; the rows read only the 0.3 and 1.5 V
+points, and the model bench measures the bands that hold an N on a finer grid. The 96 points
+both orders measure agreed within 0.055 % (mean 0.013 %) at tt, ss and ff; coverage and overlap
+moved by 0.016 points of % at most; CPU 1875 -> 1027 s for the three corners: `signoff sim
+signoff/metxpll.toml ring`, old and new side by side.) The
 frequency is 5 / (t10 - t5), from the 5th to the 10th rising crossing of VDD/2 at OUT after EN
 rises: the oscillator's bias (PB, NB) settles within about four cycles of EN rising (to 0.1 % of
-the final frequency at code 31, 0.3 V and code 0, 1.5 V at tt). The 10th crossing came at most 9.2
-periods of f after 1.2 ns (every point at tt, ss and ff); a run that goes on past its last measured
-crossing gives the same figures (runs of 14 periods printed the same FREQ lines at the three
-corners), and one too short for its 10th crossing fails its measure, which voids the bench.
-The slowest point (code 31, 0.3 V) is run once more before the loop as a probe, from a guess of
-300 MHz (slower than any band at any corner), so that its measured run also gets 50 steps a cycle
-(from the guess alone it got 22 at ff and read 2 % low). ngspice echoes
+the final frequency at code 31, 0.3 V and code 0, 1.5 V at tt). A run that goes on past its last
+measured crossing gives the same figures (runs of 14 periods printed the same FREQ lines as runs of
+12 at the three corners), and one too short for its 10th crossing fails its measure, which voids
+the bench. ngspice echoes
 "FREQ code vc f_hz t_start_s i_vco_a i_div_a i_buf_a i_bias_a" for each point; a missing, repeated or garbled point, or a
 failed measure (a band that does not oscillate), raises BenchError. For the one operating point,
 .option itl1=1000 gminsteps=0 lets ngspice go from its direct solution straight to source
@@ -41,7 +47,7 @@ Prints (ring bench, transistors; frequencies of OUT):
                         targets 800 to 1100 MHz in 50 MHz steps: worst margin inside a band, % of target
   overlap_min_pct       pllmeas.overlap_min_pct: least overlap of adjacent codes, % of the narrower range
   f_max_ghz, f_min_ghz  fastest (code 0, 1.5 V) and slowest (code 31, 0.3 V) frequency measured
-  kvco_bNN_mhz_per_v    for each code NN: oscillator gain at 0.9 V, the slope from 0.6 to 1.2 V
+  kvco_bNN_mhz_per_v    for each code NN: oscillator gain at 0.9 V, the slope from 0.3 to 1.5 V
   nonmonotonic_bands    count of codes whose frequency does not rise at every VCTRL step
   startup_max_ns        latest first rising crossing of VDD/2 at OUT after EN rises, over all points
   off_current_ua        oscillator supply current with EN low (operating point), uA
@@ -66,7 +72,7 @@ import pllmeas  # noqa: E402
 import spicerun  # noqa: E402
 
 CODES = list(range(31, -1, -1))       # slowest first
-VCS = [0.3, 0.6, 0.9, 1.2, 1.5]
+VCS = [0.3, 0.9, 1.5]
 TARGETS = [800e6 + 50e6 * k for k in range(7)]
 F_GUESS = 300e6                        # first point's assumed frequency (below every band)
 STEPS = 50                             # time steps a cycle, at most
@@ -113,39 +119,39 @@ set num_threads=1
 let vdd = {vdd}
 let vth = vdd/2
 let fprev = {F_GUESS}
-let fcode = {F_GUESS}
 op
 let voff = v(out)
 let ioff = i(vddv)
 echo "OFF $&voff $&ioff"
 save v(out) i(vddv) i(vddd) i(vddb) i(vddi)
-alter vb4 dc = $&vdd
-alter vb3 dc = $&vdd
-alter vb2 dc = $&vdd
-alter vb1 dc = $&vdd
-alter vb0 dc = $&vdd
-alter vvc dc = {VCS[0]:g}
-let tmax = 1/({STEPS}*fprev)
-let tstop = {EN_END + 50e-12:g} + {PERIODS}/fprev
-tran $&tmax $&tstop 0 $&tmax uic
-meas tran ta when v(out)=$&vth rise={RISE_A} td={EN_RISE:g}
-meas tran tb when v(out)=$&vth rise={RISE_B} td={EN_RISE:g}
-let fprev = {RISE_B - RISE_A}/(tb - ta)
-foreach code {codes}
-  let c = $code
-  let v4 = vdd*floor(c/16)
-  let v3 = vdd*(floor(c/8) - 2*floor(c/16))
-  let v2 = vdd*(floor(c/4) - 2*floor(c/8))
-  let v1 = vdd*(floor(c/2) - 2*floor(c/4))
-  let v0 = vdd*(c - 2*floor(c/2))
-  alter vb4 dc = $&v4
-  alter vb3 dc = $&v3
-  alter vb2 dc = $&v2
-  alter vb1 dc = $&v1
-  alter vb0 dc = $&v0
-  let fcode = 1e15
-  foreach vcv {vcs}
-    alter vvc dc = $vcv
+foreach vcv {vcs}
+  alter vvc dc = $vcv
+  alter vb4 dc = $&vdd
+  alter vb3 dc = $&vdd
+  alter vb2 dc = $&vdd
+  alter vb1 dc = $&vdd
+  alter vb0 dc = $&vdd
+  let tmax = 1/({STEPS}*fprev)
+  let tstop = {EN_END + 50e-12:g} + {PERIODS}/fprev
+  tran $&tmax $&tstop 0 $&tmax uic
+  meas tran ta when v(out)=$&vth rise={RISE_A} td={EN_RISE:g}
+  meas tran tb when v(out)=$&vth rise={RISE_B} td={EN_RISE:g}
+  let fprev = {RISE_B - RISE_A}/(tb - ta)
+  * code 31's frequency at this VCTRL, the next VCTRL's guess: a variable, since a vector made by
+  * let belongs to the plot of the transient before it and is not seen after the next one
+  set fvc = "$&fprev"
+  foreach code {codes}
+    let c = $code
+    let v4 = vdd*floor(c/16)
+    let v3 = vdd*(floor(c/8) - 2*floor(c/16))
+    let v2 = vdd*(floor(c/4) - 2*floor(c/8))
+    let v1 = vdd*(floor(c/2) - 2*floor(c/4))
+    let v0 = vdd*(c - 2*floor(c/2))
+    alter vb4 dc = $&v4
+    alter vb3 dc = $&v3
+    alter vb2 dc = $&v2
+    alter vb1 dc = $&v1
+    alter vb0 dc = $&v0
     let tmax = 1/({STEPS}*fprev)
     let tstop = {EN_END + 50e-12:g} + {PERIODS}/fprev
     tran $&tmax $&tstop 0 $&tmax uic
@@ -159,9 +165,8 @@ foreach code {codes}
     let f = {RISE_B - RISE_A}/(tb - ta)
     echo "FREQ $code $vcv $&f $&tst $&iav $&idv $&ibf $&ibs"
     let fprev = f
-    let fcode = (fcode + f - abs(fcode - f))/2
   end
-  let fprev = fcode
+  let fprev = $fvc
 end
 quit
 .endc
