@@ -22,6 +22,7 @@ __all__ = [
     "settle_time",
     "spur_dbc",
     "duty_pct",
+    "output_levels",
     "integrate",
     "bracket_zero",
     "coverage_margin_pct",
@@ -238,6 +239,68 @@ def duty_pct(t, v, level=0.0):
     high = f[j] - r[:-1]
     period = np.diff(r)
     return float(np.mean(high) / np.mean(period) * 100.0)
+
+
+def output_levels(t, vp, vn, lo_frac=0.2, hi_frac=0.8):
+    """Swing, common mode and edge times of a differential output (vp, vn), over whole cycles.
+
+    The differential signal d = vp - vn; each whole cycle runs from a rising crossing of d
+    through 0 to the next. Per cycle, d's maximum and minimum; over the cycles:
+      swing_pp   mean of (max - min): the peak-to-peak differential swing, V
+      high, low  mean maximum and mean minimum of d, V
+      cm         the time average of (vp + vn) / 2 over the whole cycles, V
+      rise, fall mean time for d to go from low + lo_frac (high - low) to low + hi_frac (high -
+                 low) on its rising edges, and back on its falling ones (20 % to 80 % by
+                 default), s; each edge's times by linear interpolation between samples
+      cycles     whole cycles used
+    Returns a dict. Raises ValueError with fewer than two whole cycles, an edge that does not
+    pass both levels inside its cycle, lo_frac not below hi_frac (both inside 0..1), or on bad
+    input (see crossings).
+    """
+    t = _vector(t, "t", 4)
+    vp = _vector(vp, "vp", 4)
+    vn = _vector(vn, "vn", 4)
+    if not (t.size == vp.size == vn.size):
+        raise ValueError(f"t, vp and vn differ in length ({t.size}, {vp.size}, {vn.size})")
+    lo_frac = _scalar(lo_frac, "lo_frac")
+    hi_frac = _scalar(hi_frac, "hi_frac")
+    if not 0.0 < lo_frac < hi_frac < 1.0:
+        raise ValueError(f"output_levels: need 0 < lo_frac < hi_frac < 1, got {lo_frac}, {hi_frac}")
+    d = vp - vn
+    r = crossings(t, d, 0.0, "rise")
+    if r.size < 3:
+        raise ValueError(f"output_levels: {r.size} rising crossings, 3 needed for two whole cycles")
+    highs, lows = [], []
+    for a, b in zip(r[:-1], r[1:]):
+        sel = (t >= a) & (t <= b)
+        if np.count_nonzero(sel) < 2:
+            raise ValueError("output_levels: a cycle holds fewer than two samples")
+        highs.append(float(np.max(d[sel])))
+        lows.append(float(np.min(d[sel])))
+    high, low = float(np.mean(highs)), float(np.mean(lows))
+    if not high > low:
+        raise ValueError("output_levels: no swing")
+    v_lo, v_hi = low + lo_frac * (high - low), low + hi_frac * (high - low)
+    rises, falls = [], []
+    up_lo, up_hi = crossings(t, d, v_lo, "rise"), crossings(t, d, v_hi, "rise")
+    dn_hi, dn_lo = crossings(t, d, v_hi, "fall"), crossings(t, d, v_lo, "fall")
+    down = crossings(t, d, 0.0, "fall")
+    for a, b in zip(r[:-1], r[1:]):
+        # each edge is timed around its own zero crossing: the last crossing of the first level
+        # before it and the first of the second level after it (ringing elsewhere is not counted)
+        z = down[(down > a) & (down < b)]
+        if z.size != 1:
+            raise ValueError("output_levels: a cycle without exactly one falling zero crossing")
+        z = z[0]
+        lo_before, hi_after = up_lo[up_lo <= a], up_hi[(up_hi >= a) & (up_hi < z)]
+        hi_before, lo_after = dn_hi[(dn_hi <= z) & (dn_hi > a)], dn_lo[(dn_lo >= z) & (dn_lo < b)]
+        if lo_before.size == 0 or hi_after.size == 0 or hi_before.size == 0 or lo_after.size == 0:
+            raise ValueError("output_levels: an edge does not pass both levels inside its cycle")
+        rises.append(hi_after[0] - lo_before[-1])
+        falls.append(lo_after[0] - hi_before[-1])
+    cm = integrate(t, 0.5 * (vp + vn), r[0], r[-1]) / (r[-1] - r[0])
+    return {"swing_pp": high - low, "high": high, "low": low, "cm": cm,
+            "rise": float(np.mean(rises)), "fall": float(np.mean(falls)), "cycles": int(r.size - 1)}
 
 
 # ---------------------------------------------------------------------------

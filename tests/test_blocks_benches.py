@@ -120,10 +120,34 @@ def test_run_core_tolerates_only_the_gmin_warning(tmp_path, monkeypatch):
 
 
 
-def test_loop_core_deck_saves_what_it_writes():
-    deck = loop.core_deck({"header": "h", "netlist": "n", "vdd": 1.8}, "t", 13, 19, 0.86, "0", 1e-6,
-                          "s.txt", loop.MAX_STEPS[0])
+def test_loop_core_deck_saves_what_it_writes(tmp_path):
+    deck = loop.core_deck({"header": "h", "netlist": "n", "vdd": 1.8, "dir": tmp_path}, "t", 13, 19,
+                          0.86, "0", 1e-6, "s.txt", loop.MAX_STEPS[0])
     saved = [line for line in deck.splitlines() if line.startswith("save ")]
     assert saved == ["save " + " ".join(loop.SAVED)]
     assert "tran 5p 1.000000e-06 0 20p uic" in deck
     assert deck.index("save ") < deck.index("tran 5p")
+
+
+def test_loop_metered_core(tmp_path):
+    """Each block's VDD pin on its own node behind a 0 V source; the rest of pll_core unchanged."""
+    path = loop.metered_core({"dir": tmp_path})
+    text = path.read_text()
+    src = (loop.spicerun.ROOT / "analog" / "pll_core.spice").read_text()
+    for inst in loop.METERED:
+        assert f"Vm_{inst} VDD VDD_{inst} 0" in text
+        line = next(l for l in text.splitlines() if l.lower().startswith(inst + " "))
+        assert "VDD" not in line.split()[1:-1] and f"VDD_{inst}" in line.split()
+    # the lines that do not touch VDD are the source's
+    keep = [l for l in src.splitlines() if " VDD " not in f" {l} "]
+    assert all(l in text.splitlines() for l in keep)
+    assert text.count("Vm_") == len(loop.METERED)
+
+
+def test_loop_metered_core_refuses_an_unmetered_block(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "METERED", ("xpfdcp", "xvco", "xdiv", "xbias"))
+    with pytest.raises(loop.spicerun.BenchError):
+        loop.metered_core({"dir": tmp_path})
+    monkeypatch.setattr(loop, "METERED", ("xpfdcp", "xvco", "xdiv", "xbias", "xbuf", "xnone"))
+    with pytest.raises(loop.spicerun.BenchError):
+        loop.metered_core({"dir": tmp_path})

@@ -226,6 +226,62 @@ def test_duty_bad():
         pm.duty_pct(t[:-1], v, 0.5)
 
 
+def diff_wave(period=1e-9, rise=60e-12, fall=90e-12, duty=0.5, swing=0.6, cm=1.2, cycles=8,
+              per_cycle=500, start=0.13):
+    """vp, vn of a differential trapezoid: d = vp - vn goes from -swing/2 to +swing/2 in `rise`
+    (0 to 100 %) and back in `fall`, high (at 0) for duty x period; common mode cm."""
+    t = np.arange(cycles * per_cycle + 1) * period / per_cycle
+    x = ((t / period) - start) % 1.0 * period        # s since the rising ramp began
+    tr_mid, tf_mid = rise / 2, rise / 2 + duty * period
+    up = np.clip((x - (tr_mid - rise / 2)) / rise, 0, 1)
+    down = np.clip((x - (tf_mid - fall / 2)) / fall, 0, 1)
+    d = swing * (up - down - 0.5)
+    return t, cm + d / 2, cm - d / 2
+
+
+def test_output_levels_known():
+    t, vp, vn = diff_wave()
+    o = pm.output_levels(t, vp, vn)
+    assert o["swing_pp"] == pytest.approx(0.6, rel=1e-6)
+    assert o["high"] == pytest.approx(0.3, rel=1e-6) and o["low"] == pytest.approx(-0.3, rel=1e-6)
+    assert o["cm"] == pytest.approx(1.2, rel=1e-9)
+    assert o["rise"] == pytest.approx(0.6 * 60e-12, rel=1e-3)     # 20 to 80 % of a linear ramp
+    assert o["fall"] == pytest.approx(0.6 * 90e-12, rel=1e-3)
+    assert o["cycles"] >= 6
+    # swapped outputs: the edges trade places, the swing and common mode stay
+    s = pm.output_levels(t, vn, vp)
+    assert s["rise"] == pytest.approx(0.6 * 90e-12, rel=1e-3)
+    assert s["fall"] == pytest.approx(0.6 * 60e-12, rel=1e-3)
+    assert s["swing_pp"] == pytest.approx(0.6, rel=1e-6) and s["cm"] == pytest.approx(1.2, rel=1e-9)
+    # 10 to 90 %: 0.8 of each ramp
+    w = pm.output_levels(t, vp, vn, 0.1, 0.9)
+    assert w["rise"] == pytest.approx(0.8 * 60e-12, rel=1e-3)
+    # a different swing and common mode are read as such (not a factor of 2 off)
+    t, vp, vn = diff_wave(swing=0.25, cm=0.9)
+    o = pm.output_levels(t, vp, vn)
+    assert o["swing_pp"] == pytest.approx(0.25, rel=1e-6) and o["cm"] == pytest.approx(0.9, rel=1e-9)
+
+
+def test_output_levels_bad():
+    t, vp, vn = diff_wave(cycles=1)
+    with pytest.raises(ValueError):
+        pm.output_levels(t, vp, vn)                       # no two whole cycles
+    t, vp, vn = diff_wave()
+    with pytest.raises(ValueError):
+        pm.output_levels(t, vp[:-1], vn)
+    with pytest.raises(ValueError):
+        pm.output_levels(t, vp, vn, 0.8, 0.2)
+    bad = vp.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        pm.output_levels(t, bad, vn)
+    with pytest.raises(ValueError):
+        pm.output_levels(t, np.full(t.size, 1.2), np.full(t.size, 1.2))
+    with pytest.raises(ValueError):                       # data starting mid-edge: no lower level
+        sel = t >= 0.13e-9 + 20e-12
+        pm.output_levels(t[sel], vp[sel], vn[sel])
+
+
 # ---------------------------------------------------------------------------
 # phase errors, lock spread, settling
 # ---------------------------------------------------------------------------
