@@ -5,7 +5,8 @@ set (`--at n=...`, the loop sweep). Every block is measured first (benches/block
 bench does; nothing is cached between runs):
   lpf     the filter's R, C1, C2 and the preset: pll_bias's VPRE, tau_vpre and r_pre
   search  the logic's binary band search at the measured VPRE (five transients of pll_vco with its
-          real loads: pll_div at N, pll_outbuf with pll_bias, 5 fF of wire, 40 fF on OUTP and OUTN;
+          real loads: pll_div's front at N (blocks (a)), pll_outbuf with pll_bias, 5 fF of wire,
+          40 fF on OUTP and OUTN;
           a bit is kept while the oscillator still runs at or above N x 50 MHz), then that band at
           0.3 to 1.5 V in 0.1 V steps; the lock voltage and Kvco are interpolated there
   pump    pll_pfdcp into pll_lpf preset at the lock voltage: charge per cycle against

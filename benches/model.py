@@ -5,8 +5,8 @@ Every block is measured here as transistors at this run's corner (benches/blocks
 cached between runs), in six ngspice processes run one after another:
   lpf      the filter's R, C1, C2 (ac run of pll_lpf with the VCTRL wire, the idle pump's switches
            and the oscillator's gates) and the preset (pll_bias into pll_lpf: vpre, tau_vpre, r_pre)
-  tune_all every band at 0.3 and 1.5 V control (pll_vco with pll_div at N = 20, pll_outbuf, pll_bias,
-           the OUT wire and the serializer load), slowest band first
+  tune_all every band at 0.3 and 1.5 V control (pll_vco with pll_div's front at N = 20, pll_outbuf,
+           pll_bias, the OUT wire and the serializer load: blocks (a)), slowest band first
   tune_coarse every band that holds some N x 50 MHz (N = 16..22) between 0.3 and 1.5 V, at 0.6,
            0.9 and 1.2 V, each level with the divider at the N whose target lies nearest
   tune_fine the same bands on the 0.1 V grid within 0.1 V of each lock point estimated from the
