@@ -15,7 +15,7 @@ CONFIG   := signoff/metxpll.toml
 PYTHON   ?= python3
 STAMP    := build/.setup
 
-.PHONY: setup layout layout-plot loop ring pfdcp pumpsweep model loop-sweep standins unit signoff pending test table plots phase-noise-plot clean
+.PHONY: setup layout layout-plot loop ring pfdcp pumpsweep model loop-sweep standins unit signoff pending test table datasheet plots phase-noise-plot clean
 
 setup: $(STAMP)
 $(STAMP): scripts/setup.sh
@@ -91,6 +91,12 @@ test: unit signoff pending
 # The README's table of results, from the last sign-off run's spec/table.md.
 table:
 	$(PYTHON) scripts/readme_table.py
+
+# docs/datasheet.md, from the last sign-off runs of both configurations (build/signoff/) and
+# scripts/datasheet_template.md; RUN names the run in its text.
+RUN ?= `make signoff` in this checkout
+datasheet: setup
+	$(PYTHON) scripts/datasheet.py --run "$(RUN)"
 
 # Plots for the docs, from the last runs' outputs.
 plots: setup

@@ -1,11 +1,15 @@
 """Makes the docs' plots from the outputs of the last bench runs (make plots).
 
-docs/plots/tuning_{tt,ss,ff}.png  oscillator tuning curves, every band, from the ring bench's tuning.csv
+docs/plots/tuning_{tt,ss,ff}.png  oscillator tuning curves at each corner, every band's measured
+                           points, with the lock points and the oscillator gain at each, from the
+                           model bench's model_params.txt (every tuning point the bench measured)
+                           and lockpoints.csv
 docs/plots/lock_tt.png     phase error after the reference phase step, transistors and model, from
                            the loop bench's phase_error.csv
 
-Each plot names the run it comes from: the bench, the corner, the command that ran it, and that its
-figures are the schematic's (no block is drawn yet). The run folders are those of `signoff run`
+Each plot names the run it comes from: the bench, the corner, the command that ran it, and what its
+transistors are (schematics, with pll_pfdcp as its extracted layout where the bench uses it; the
+tuning comes from pll_vco's schematic with its loads). The run folders are those of `signoff run`
 (build/signoff/metxpll/spec/BENCH/CORNER) or, failing that, of `signoff sim`
 (build/signoff/metxpll.sim.BENCH/spec/BENCH/CORNER). A missing input is an error.
 """
@@ -33,24 +37,44 @@ def run_folder(bench, corner):
     sys.exit(f"plots: no run of bench {bench} at corner {corner} under build/signoff")
 
 
-def source_line(bench, corner, command):
-    return f"{bench} bench, corner {corner}, schematic (no block drawn); run: {command}"
+DRAWN = "schematics with pll_pfdcp as its extracted layout (capacitance only)"
+
+
+def source_line(bench, corner, command, cells=DRAWN):
+    return f"{bench} bench, corner {corner}, {cells}; run: {command}"
 
 
 def tuning(corner="tt"):
-    folder, command = run_folder("ring", corner)
-    data = np.genfromtxt(folder / "tuning.csv", delimiter=",", names=True)
-    fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=100)
-    for code in sorted(set(data["code"].astype(int))):
-        rows = data[data["code"].astype(int) == code]
-        ax.plot(rows["vc"], rows["f_hz"] / 1e9, color=plt.cm.viridis(code / 31), lw=1)
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks  # the parameter file's reader
+    folder, command = run_folder("model", corner)
+    _, vco, _ = blocks.read_params((folder / "model_params.txt").read_text())
+    lps = np.genfromtxt(folder / "lockpoints.csv", delimiter=",", names=True)
+    if lps.size == 0:
+        sys.exit(f"plots: {folder}/lockpoints.csv has no lock points")
+    fig, (ax, bx) = plt.subplots(1, 2, figsize=(9.6, 4.2), dpi=80, gridspec_kw={"width_ratios": [3, 2]})
+    for code in sorted(vco):
+        v, f = vco[code]
+        ax.plot(v, f / 1e9, ".-", ms=2, color=plt.cm.viridis(code / 31), lw=0.8)
     for n in range(16, 23):
         ax.axhline(n * 0.05, color="0.6", lw=0.5, ls=":")
+    ax.plot(lps["vlock_v"], lps["n"] * 0.05, "o", ms=2.5, mfc="none", color="crimson", lw=0.5,
+            label="lock points")
+    ax.legend(fontsize=7, loc="upper left")
     ax.set_xlabel("VCTRL (V)")
     ax.set_ylabel("frequency (GHz)")
-    ax.set_title("pll_vco tuning curves, bands 0 (top) to 31 (bottom)\n(dotted: N x 50 MHz, N = 16..22)",
-                 fontsize=9)
-    fig.text(0.01, 0.01, source_line("ring", corner, command), fontsize=6)
+    ax.set_title(f"pll_vco tuning, corner {corner}: bands 0 (top) to 31 (bottom)\n"
+                 "(dots: measured points; dotted: N x 50 MHz, N = 16..22)", fontsize=8)
+    sc = bx.scatter(lps["vlock_v"], lps["kvco_hz_per_v"] / 1e6, c=lps["n"], cmap="plasma", s=10,
+                    vmin=16, vmax=22)
+    fig.colorbar(sc, ax=bx, label="N")
+    bx.set_xlabel("lock voltage (V)")
+    bx.set_ylabel("Kvco at the lock point (MHz/V)")
+    kv = lps["kvco_hz_per_v"] / 1e6
+    bx.set_title(f"oscillator gain at each of {lps.size} lock points\n"
+                 f"{kv.min():.0f} to {kv.max():.0f} MHz/V", fontsize=8)
+    fig.text(0.01, 0.01, source_line("model", corner, command, "tuning runs of the pll_vco, pll_div, "
+                                     "pll_outbuf and pll_bias schematics"), fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(OUT / f"tuning_{corner}.png")
 
