@@ -1,0 +1,470 @@
+"""Writes docs/datasheet.md from the last sign-off runs (make datasheet).
+
+    python3 scripts/datasheet.py [--build DIR] [--run TEXT]
+
+Reads, under DIR (default build/ of the project):
+  signoff/metxpll/report.json, spec/values.csv    the IP's sign-off run (every row, every point)
+  signoff/metxpll/spec/BENCH/POINT/command.log     each bench run's printed figures (loop, model,
+                                                   ring, flow: output levels, power by block, lock
+                                                   time split, loop dynamics, the flow's figures)
+  signoff/metxpll/spec/model/CORNER/phase_noise.csv   the jitter budget by source (an estimate)
+  signoff/pll_pfdcp/report.json, spec/values.csv  the drawn block's own run (its area, its row)
+and the locked limits (signoff/metxpll.limits.toml), the configurations' [[fault]] entries and
+signoff/pending. The hand-written parts (what the IP is, pins, conditions, registers, modes) are in
+scripts/datasheet_template.md, whose {{NAME}} fields this script fills. --run names the run in the
+text (e.g. "`.ci/run` on a clean clone of 1234abc"). A missing file, row, corner or figure is an
+error (exit 1): the datasheet is never written with a hole in it.
+"""
+
+import argparse
+import csv
+import json
+import math
+import pathlib
+import re
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss", "ff")
+TEMPLATE = ROOT / "scripts" / "datasheet_template.md"
+OUT = ROOT / "docs" / "datasheet.md"
+
+# Where each bench's figures come from (the review's question: model, schematic or extracted).
+SOURCE = {
+    "ring": "schematic (pll_vco, pll_div, pll_outbuf, pll_bias)",
+    "pfdcp": "extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic",
+    "model": "model (real-number model and linear loop on blocks measured at the corner: "
+             "pll_pfdcp extracted, the rest schematic)",
+    "loop": "transistors: pll_core with pll_pfdcp extracted, the rest schematic",
+    "logic": "register level (Icarus, around the model)",
+    "flow": "the logic's routed layout (OpenROAD flow, OpenSTA)",
+}
+
+
+# ------------------------------------------------------------------------------ pure helpers
+
+def worst(values, lo=None, hi=None):
+    """The value of `values` with the least margin to the bounds (lo and/or hi): the largest for a
+    max-only row, the smallest for a min-only row, the nearer to either bound for a two-sided
+    one. ValueError on no values, a non-finite value or no bound."""
+    vals = [float(v) for v in values]
+    if not vals:
+        raise ValueError("worst: no values")
+    if not all(math.isfinite(v) for v in vals):
+        raise ValueError("worst: a value is not finite")
+    if lo is None and hi is None:
+        raise ValueError("worst: the row has no bound")
+    return min(vals, key=lambda v: margin(v, lo, hi))
+
+
+def margin(value, lo=None, hi=None):
+    """Distance of value inside its bounds, in the row's unit (negative: outside): hi - value for
+    a max, value - lo for a min, the smaller of the two for both."""
+    m = []
+    if hi is not None:
+        m.append(float(hi) - float(value))
+    if lo is not None:
+        m.append(float(value) - float(lo))
+    if not m:
+        raise ValueError("margin: the row has no bound")
+    return min(m)
+
+
+def margin_text(value, lo=None, hi=None, unit=""):
+    """The margin in the row's unit and, where the bound it is taken to is not zero, in % of it."""
+    m = margin(value, lo, hi)
+    bound = None
+    if hi is not None and (lo is None or float(hi) - float(value) <= float(value) - float(lo)):
+        bound = float(hi)
+    elif lo is not None:
+        bound = float(lo)
+    text = f"{m:+.4g}{(' ' + unit) if unit else ''}"
+    if bound:
+        text += f" ({100 * m / abs(bound):+.1f} %)"
+    return text
+
+
+def limit_text(lo, hi, unit):
+    u = f" {unit}" if unit else ""
+    if lo is not None and hi is not None:
+        return f"{lo:g} to {hi:g}{u}"
+    if hi is not None:
+        return f"at most {hi:g}{u}"
+    return f"at least {lo:g}{u}"
+
+
+def read_values(path):
+    """values.csv of a sign-off run: [(row, where, value)]; a garbled line is an error."""
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    out = []
+    with path.open() as fh:
+        rows = list(csv.DictReader(fh))
+    if not rows:
+        raise ValueError(f"{path} holds no values")
+    for r in rows:
+        try:
+            out.append((r["row"], r["where"], float(r["value"])))
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"{path}: unparsed line {r}") from None
+    return out
+
+
+def split_where(where):
+    """'ss temp=-40 vc=1.5 sample 5' -> ('ss', 'temp=-40 vc=1.5', 5); sample None if none."""
+    words = where.split()
+    if not words or words[0] not in CORNERS:
+        raise ValueError(f"unparsed point {where!r}")
+    sample = None
+    if "sample" in words:
+        k = words.index("sample")
+        try:
+            sample = int(words[k + 1])
+        except (IndexError, ValueError):
+            raise ValueError(f"unparsed point {where!r}") from None
+        words = words[:k] + words[k + 2:]
+    return words[0], " ".join(words[1:]), sample
+
+
+def figures(log):
+    """The 'name = number' lines of a bench run's command.log: {name: [values]} (a name printed
+    several times keeps every value, in order)."""
+    if not log.is_file():
+        raise FileNotFoundError(f"{log} is missing")
+    found = {}
+    for line in log.read_text().splitlines():
+        m = re.match(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$", line.strip())
+        if m:
+            try:
+                found.setdefault(m.group(1), []).append(float(m.group(2)))
+            except ValueError:
+                raise ValueError(f"{log}: unparsed figure line {line!r}") from None
+    if not found:
+        raise ValueError(f"{log} holds no figures")
+    return found
+
+
+def one(figs, name, where):
+    if name not in figs:
+        raise KeyError(f"{where}: no figure {name}")
+    if len(figs[name]) != 1:
+        raise ValueError(f"{where}: {name} printed {len(figs[name])} times")
+    return figs[name][0]
+
+
+def device_area(path):
+    """(MIM plate area, resistor body area, MOS gate area) in um^2 of a hand-written SPICE cell:
+    w x l x m of each sky130_fd_pr__cap_mim_*, res_* and nfet/pfet line. Not a layout."""
+    mim = res = mos = 0.0
+    for line in pathlib.Path(path).read_text().splitlines():
+        s = line.strip()
+        if not s or s[0] in "*." or s[0] not in "xX":
+            continue
+        model = next((w for w in s.split() if w.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            continue
+        p = dict(re.findall(r"\b(w|l|m|mult)=([0-9.eE+-]+)", s))
+        try:
+            area = float(p["w"]) * float(p["l"]) * float(p.get("m", p.get("mult", 1)))
+        except KeyError:
+            raise ValueError(f"{path}: a device without w and l: {s}") from None
+        if "cap_mim" in model:
+            mim += area
+        elif "__res_" in model:
+            res += area
+        elif "fet" in model:
+            mos += area
+        else:
+            raise ValueError(f"{path}: a device of unknown kind: {model}")
+    return mim, res, mos
+
+
+class Run:
+    """A sign-off run's folder: values, report and the bench runs' figures."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.report = json.loads(self._need(folder / "report.json").read_text())
+        self.values = read_values(folder / "spec" / "values.csv")
+
+    @staticmethod
+    def _need(path):
+        if not path.exists():
+            raise FileNotFoundError(f"{path} is missing")
+        return path
+
+    def bench(self, bench, point):
+        """Figures of spec/BENCH/POINT/command.log."""
+        return figures(self._need(self.folder / "spec" / bench / point) / "command.log")
+
+    def single(self, bench):
+        """The one run folder of a bench without corners."""
+        runs = sorted(p for p in self._need(self.folder / "spec" / bench).iterdir() if p.is_dir())
+        if len(runs) != 1:
+            raise ValueError(f"{self.folder}/spec/{bench}: {len(runs)} run folders, one expected")
+        return runs[0]
+
+    def row_points(self, row):
+        pts = [(split_where(w), v) for r, w, v in self.values if r == row]
+        if not pts:
+            raise ValueError(f"{self.folder}: no values of row {row}")
+        return pts
+
+
+# ------------------------------------------------------------------------------ sections
+
+def spec_rows(limits):
+    rows = limits.get("spec")
+    if not rows:
+        raise ValueError("the limits hold no [[spec]] rows")
+    return rows
+
+
+def row_table(run, limits, pending):
+    """Every row of the specification: its limit, its worst figure at each corner (and of the
+    mismatch samples), the least margin, the status, and where the figure comes from."""
+    corners_all = [c["name"] for c in limits["corner"]]
+    lines = ["| Row | Limit | tt | ss | ff | Mismatch (30 samples) | Least margin | Status | From |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for s in spec_rows(limits):
+        name, bench = s["name"], s["figure"].split(".")[0]
+        lo, hi, unit = s.get("min"), s.get("max"), s.get("unit", "")
+        pts = run.row_points(name)
+        cells, judged = {}, []
+        for corner in CORNERS:
+            vals = [v for (c, _, smp), v in pts if c == corner and smp is None]
+            if vals:
+                w = worst(vals, lo, hi)
+                judged.append(w)
+                cells[corner] = f"{w:.4g}"
+            elif corner in (s.get("corners") or corners_all):
+                raise ValueError(f"row {name}: no value at {corner}")
+            else:
+                cells[corner] = "(row at tt only)"
+        samples = [(c, v) for (c, _, smp), v in pts if smp is not None]
+        if samples:
+            w = worst([v for _, v in samples], lo, hi)
+            judged.append(w)
+            mism = f"{w:.4g} ({len(samples)} points)"
+        else:
+            mism = "no mismatch run"
+        least = worst(judged, lo, hi)
+        ok = margin(least, lo, hi) >= 0
+        key = f"metxpll:spec:{name}"
+        status = "met" if ok else ("missed (signoff/pending)" if key in pending else "MISSED")
+        if s.get("stretch"):
+            status += " (stretch)"
+        about = s.get("about", name)
+        lines.append(f"| **{name}**: {about} | {limit_text(lo, hi, unit)} | {cells['tt']} | "
+                     f"{cells['ss']} | {cells['ff']} | {mism} | {margin_text(least, lo, hi, unit)} | "
+                     f"{status} | {SOURCE[bench]} |")
+    return "\n".join(lines)
+
+
+def per_corner(run, bench, names, fmt):
+    """A table of a bench's figures at tt, ss, ff: one line a figure."""
+    lines = ["| Figure | tt | ss | ff |", "|---|---|---|---|"]
+    figs = {c: run.bench(bench, c) for c in CORNERS}
+    for name, label in names:
+        lines.append(f"| {label} | " + " | ".join(fmt.format(one(figs[c], name, f"{bench} {c}"))
+                                                 for c in CORNERS) + " |")
+    return "\n".join(lines)
+
+
+def output_table(run):
+    return per_corner(run, "loop", [
+        ("n", "N (the corner's hardest)"), ("band", "band (the search's)"),
+        ("f_out_mhz", "output frequency (MHz)"),
+        ("out_swing_diff_pp_v", "differential swing OUTP - OUTN, peak to peak (V)"),
+        ("out_cm_v", "common mode (OUTP + OUTN) / 2 (V)"),
+        ("out_rise_ps", "rise time, 20-80 % of the differential (ps)"),
+        ("out_fall_ps", "fall time, 80-20 % (ps)"),
+        ("duty_pct", "duty cycle (%)"), ("spur_dbc", "reference spur (dBc)")], "{:.4g}")
+
+
+def power_table(run):
+    return per_corner(run, "loop", [
+        ("power_pfdcp_mw", "pll_pfdcp: detector and pump (mW)"),
+        ("power_vco_mw", "pll_vco: ring and band bank (mW)"),
+        ("power_div_mw", "pll_div: four pll_div23 (mW)"),
+        ("power_bias_mw", "pll_bias: preset and tail bias (mW)"),
+        ("power_buf_mw", "pll_outbuf: into the serializer load (mW)"),
+        ("power_blocks_sum_mw", "sum of the blocks (mW)"),
+        ("power_mw", "the supply's total (mW)")], "{:.4g}")
+
+
+def lock_table(run):
+    return per_corner(run, "model", [
+        ("lock_time_us", "cold start to lock, worst N (us)"), ("lock_worst_n", "worst N"),
+        ("bias_wait_us", "reset release to the search: register writes, bias wait (us)"),
+        ("search_us", "band search, five steps of 64 cycles (us)"),
+        ("settle_us", "preset release to lock: settling and the detector's 96 cycles (us)")],
+        "{:.4g}")
+
+
+def loop_table(run):
+    lines = ["| Figure | tt | ss | ff |", "|---|---|---|---|"]
+    data = {}
+    for c in CORNERS:
+        folder = run.folder / "spec" / "model" / c
+        lp = list(csv.DictReader((folder / "lockpoints.csv").open()))
+        if not lp:
+            raise ValueError(f"{folder}/lockpoints.csv has no lock points")
+        f = run.bench("model", c)
+        data[c] = (lp, f)
+
+    def rng(key, scale, c):
+        xs = [float(r[key]) * scale for r in data[c][0]]
+        return f"{min(xs):.3g} to {max(xs):.3g}"
+    rows = [("lock points (bands x N held at 0.3-1.5 V)", lambda c: f"{len(data[c][0])}"),
+            ("crossover (MHz)", lambda c: rng("bw_hz", 1e-6, c)),
+            ("phase margin (deg)", lambda c: rng("pm_deg", 1, c)),
+            ("Kvco at the lock points (MHz/V)", lambda c: rng("kvco_hz_per_v", 1e-6, c)),
+            ("pump gain Icp at the lock points (uA)", lambda c: rng("icp_a", 1e6, c)),
+            ("filter R (kohm), C1, C2 (pF)", lambda c: "{:.4g}, {:.4g}, {:.4g}".format(
+                one(data[c][1], "lpf_r_kohm", c), one(data[c][1], "lpf_c1_pf", c),
+                one(data[c][1], "lpf_c2_pf", c))),
+            ("preset VPRE (V)", lambda c: f"{one(data[c][1], 'vpre_v', c):.4g}")]
+    for label, f in rows:
+        lines.append(f"| {label} | " + " | ".join(f(c) for c in CORNERS) + " |")
+    return "\n".join(lines)
+
+
+def jitter_table(run, shown=6):
+    lines = []
+    for c in CORNERS:
+        path = run.folder / "spec" / "model" / c / "phase_noise.csv"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing")
+        text = path.read_text().splitlines()
+        title = text[0].lstrip("# ")
+        head = next(csv.reader([l for l in text if l.startswith("f_hz")]))
+        last = next(csv.reader([l for l in text if l.startswith("jitter_ps")]))
+        ps = {k: float(v) for k, v in zip(head[1:], last[1:])}
+        srcs = sorted((k for k in ps if k != "total"), key=lambda k: -ps[k])
+        rest = math.sqrt(sum(ps[k] ** 2 for k in srcs[shown:]))
+        lines.append(f"- {c}: {title}; largest sources (ps rms, each alone): " +
+                     ", ".join(f"{k} {ps[k]:.2f}" for k in srcs[:shown]) +
+                     f"; the other {len(srcs) - shown} together {rest:.2f}.")
+    return "\n".join(lines)
+
+
+def area_table(pfdcp_run, flow_figs):
+    """Area by block: the drawn block's layout, the rest as device areas of their schematics."""
+    lines = ["| Block | Area (um^2) | Of which MIM / resistor / MOS gate (um^2) | From |",
+             "|---|---|---|---|"]
+    drawn = pfdcp_run.report.get("figures", {}).get("pll_pfdcp.area_um2")
+    if not isinstance(drawn, (int, float)):
+        raise ValueError("the drawn block's run holds no pll_pfdcp.area_um2")
+    total = 0.0
+    for cell in ("pll_pfdcp", "pll_lpf", "pll_vco", "pll_div23", "pll_bias", "pll_outbuf"):
+        mim, res, mos = device_area(ROOT / "analog" / f"{cell}.spice")
+        count = 4 if cell == "pll_div23" else 1
+        dev = count * (mim + res + mos)
+        split = f"{count * mim:.0f} / {count * res:.1f} / {count * mos:.1f}"
+        if cell == "pll_pfdcp":
+            lines.append(f"| pll_pfdcp (drawn) | {drawn:.0f} | {split} | the layout, with its guard "
+                         f"ring (`signoff run signoff/pll_pfdcp.toml`) |")
+            total += drawn
+        else:
+            name = "pll_div (4 x pll_div23)" if count == 4 else cell
+            lines.append(f"| {name} | {dev:.0f} (devices only) | {split} | the schematic's device "
+                         "areas, not a layout |")
+            total += dev
+    cell_area = one(flow_figs, "cell_area_um2", "flow")
+    lines.append(f"| pll_ctrl (logic) | {cell_area:.0f} (standard cells) | - | the routed flow's cell "
+                 "area |")
+    lines.append(f"| **total** | **{total + cell_area:.0f}** | | a lower bound for the analog blocks "
+                 "not yet drawn |")
+    return "\n".join(lines)
+
+
+def fault_list():
+    lines = []
+    for cfg in ("signoff/metxpll.toml", "signoff/pll_pfdcp.toml"):
+        data = tomllib.loads((ROOT / cfg).read_text())
+        for f in data.get("fault", []):
+            patch = ROOT / f["patch"]
+            head = patch.read_text().split("\n\n", 1)[0].replace("\n", " ")
+            lines.append(f"- **{f['name']}** (`{cfg}`, fails `{f['fails']}`): {head}")
+    if not lines:
+        raise ValueError("no [[fault]] entries")
+    return "\n".join(lines)
+
+
+def pending_rows():
+    """{key: reason} of signoff/pending."""
+    out = {}
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            out[key] = reason.strip()
+    return out
+
+
+def flow_table(flow_figs):
+    rows = [("setup_slack_ns", "worst setup slack, worse corner (ns)"),
+            ("hold_slack_ns", "worst hold slack, worse corner (ns)"),
+            ("setup_slack_slow_ns", "setup slack, slow corner (ns)"),
+            ("setup_slack_fast_ns", "setup slack, fast corner (ns)"),
+            ("hold_slack_slow_ns", "hold slack, slow corner (ns)"),
+            ("hold_slack_fast_ns", "hold slack, fast corner (ns)"),
+            ("route_violations", "detailed-route DRC violations"),
+            ("antenna_violations", "antenna violations"),
+            ("cells", "standard cells"), ("cell_area_um2", "cell area (um^2)")]
+    lines = ["| Figure | Value |", "|---|---|"]
+    for name, label in rows:
+        lines.append(f"| {label} | {one(flow_figs, name, 'flow'):.4g} |")
+    return "\n".join(lines)
+
+
+def fill(template, fields):
+    used = set(re.findall(r"\{\{([A-Z_]+)\}\}", template))
+    missing = used - set(fields)
+    if missing:
+        raise ValueError(f"the template asks for {sorted(missing)}, which the script does not fill")
+    unused = set(fields) - used
+    if unused:
+        raise ValueError(f"the template lacks {sorted(unused)}")
+    return re.sub(r"\{\{([A-Z_]+)\}\}", lambda m: fields[m.group(1)], template)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--build", default=str(ROOT / "build"))
+    ap.add_argument("--run", default="`make signoff` in this checkout")
+    args = ap.parse_args()
+    build = pathlib.Path(args.build)
+    ip = Run(build / "signoff" / "metxpll")
+    drawn = Run(build / "signoff" / "pll_pfdcp")
+    limits = tomllib.loads((ROOT / "signoff" / "metxpll.limits.toml").read_text())
+    pending = pending_rows()
+    flow_figs = figures(ip.single("flow") / "command.log")
+    fields = {
+        "RUN": args.run,
+        "VERDICT_IP": str(ip.report.get("verdict")),
+        "VERDICT_DRAWN": str(drawn.report.get("verdict")),
+        "ROWS": row_table(ip, limits, pending),
+        "DRAWN_ROW": row_table(drawn, tomllib.loads(
+            (ROOT / "signoff" / "pll_pfdcp.limits.toml").read_text()), pending),
+        "OUTPUT": output_table(ip),
+        "POWER": power_table(ip),
+        "AREA": area_table(drawn, flow_figs),
+        "LOCK": lock_table(ip),
+        "LOOP": loop_table(ip),
+        "JITTER": jitter_table(ip),
+        "FLOW": flow_table(flow_figs),
+        "FAULTS": fault_list(),
+        "PENDING": "\n".join(f"- `{k}`: {v}" for k, v in pending.items()) or "- none",
+    }
+    OUT.write_text(fill(TEMPLATE.read_text(), fields))
+    print(f"datasheet: {OUT.relative_to(ROOT)} from {build}/signoff/metxpll and pll_pfdcp")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, KeyError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        sys.exit(1)
