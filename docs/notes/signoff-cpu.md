@@ -92,3 +92,33 @@ rate already; getting more out of them changes the figures:
   fault's reruns 35.5, the rest 62.3: ring, pfdcp in both configurations, logic and its fault,
   DRC, LVS, extraction, unit tests). Every figure equal between the two runs.
 Still over the 150 budget; what is left is listed above.
+
+
+## Second round (2026-12-19, evening): under the budget
+The first round's cuts kept every figure and left the run at 178.6 CPU-minutes, with the flow and
+a second circuit fault still to come. These changes move figures a little; each was run against
+the code before it (`signoff sim signoff/metxpll.toml BENCH`, side by side on this machine):
+1. Tuning decks (model bench, loop bench's search): the oscillator loads pll_div's front (X1 and
+   the FB inverters, X2..X4 as 12 fF on ck1 and X1's MODIN held high, as the jitter budget's ring
+   runs already did). X2..X4 were 90 of the decks' 195 transistors and, with their floating TSPC
+   nodes, most of the solver's work: the model bench's block measurement at tt went from 634 to
+   233 CPU-s, the whole bench to 308 / 265 / 330 CPU-s at tt / ss / ff. The 238 tuning points
+   both decks measured agreed within 0.078 % rms, 0.51 % at most (three points near 960 MHz at
+   N = 19); Kvco at the lock points within 2.0 % rms (14.6 % at one, where the curve bends);
+   bandwidth 1.29..4.47 -> 1.31..4.50 MHz and least phase margin 52.34 -> 52.15 deg at tt. The
+   loop bench at ff (the whole divider in its own run): locked, spread 2.69 ps (2.71 before), the
+   model within 5.28 % of the step (3.62 before). The ring bench keeps the whole divider.
+2. Ring bench: each control voltage over all codes, slowest first, at 0.3, 0.9 and 1.5 V (99
+   transients, not 161): 1875 -> 1027 CPU-s for the three corners; the 96 common points within
+   0.055 %, coverage and overlap within 0.016 points of %.
+3. Pump deck (pfdcp bench, pump tables): reltol 1e-4 -> 3e-4: the 18 nominal zeros moved by 0.50 ps
+   at most; 24 % less CPU.
+4. The model's phase integral stops halving at 1 fs: every cold-start output the same, 41 % less
+   run time (model bench, logic bench and its fault).
+
+Tried and left:
+- Tuning levels of two measured periods and one settling period (PERIODS 3 -> 2, SETTLE 1.5 ->
+  1.0): 30 % less block measurement, but Kvco at the lock points moved by 3.2 % rms and 19 % at
+  one, bandwidth by up to 13 %: the measurement's own scatter grows; not taken.
+- Looser solver tolerances on the loop's probe deck (vntol 1e-5, abstol 1e-10; or reltol 2e-3):
+  4.14 -> 4.00 Newton iterations a time point, 4 to 6 % less time, a different solution: not taken.
