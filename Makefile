@@ -9,13 +9,17 @@
 #   make loop-sweep  the loop bench at every N from 16 to 22 at tt, ss, ff, ss at -40 C and ff at
 #                85 C, and the ring bench at those two extra points; writes docs/loop-sweep.md
 #                (a long run: JOBS=8 by default)
+#   make flow    the logic pll_ctrl through the OpenROAD flow on sky130hd (flow/run.sh): routed
+#                layout, slack at the slow and fast corners, route DRC and antenna reports, all
+#                under build/flow; make flow-plot draws docs/plots/pll_ctrl_routed.png from it, and
+#                make gatesim runs the logic bench's cases on its routed netlist
 # Both install what they need first (make setup).
 
 CONFIG   := signoff/metxpll.toml
 PYTHON   ?= python3
 STAMP    := build/.setup
 
-.PHONY: setup layout layout-plot loop ring pfdcp pumpsweep model loop-sweep standins unit signoff pending test table plots phase-noise-plot clean
+.PHONY: setup layout layout-plot flow flow-plot gatesim loop ring pfdcp pumpsweep model loop-sweep standins unit signoff pending test table plots phase-noise-plot clean
 
 setup: $(STAMP)
 $(STAMP): scripts/setup.sh
@@ -29,6 +33,21 @@ $(GDS): layout/pll_pfdcp.py
 	$(PYTHON) layout/pll_pfdcp.py $@
 layout-plot: setup
 	$(PYTHON) layout/pll_pfdcp.py $(GDS) docs/plots/pll_pfdcp_layout.png
+
+# The logic's OpenROAD flow (flow/run.sh, from the RTL; every output under build/flow, never
+# committed). flow-plot and gatesim use its last run, and run it first when there is none or the
+# RTL or the flow's files are newer. gatesim: the logic bench's cases and the reset test in Icarus
+# on the routed netlist 6_final.v with the kit's cell models (scripts/gatesim.py, into build/gatesim).
+FLOW_DONE := build/flow/.done
+FLOW_GDS  := build/flow/results/sky130hd/pll_ctrl/base/6_final.gds
+flow:
+	bash flow/run.sh && touch $(FLOW_DONE)
+$(FLOW_DONE): flow/run.sh flow/config.mk flow/pll_ctrl.sdc flow/sta.tcl $(wildcard logic/*.sv)
+	bash flow/run.sh && touch $@
+flow-plot: setup $(FLOW_DONE)
+	$(PYTHON) scripts/plot_routed.py $(FLOW_GDS) docs/plots/pll_ctrl_routed.png
+gatesim: $(FLOW_DONE)
+	$(PYTHON) scripts/gatesim.py
 
 # One bench at one corner, while designing (not a sign-off).
 loop: layout

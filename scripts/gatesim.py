@@ -1,0 +1,173 @@
+"""Gate-level simulation of pll_ctrl: the logic bench's cases on the routed netlist (make gatesim).
+
+    python3 scripts/gatesim.py [NETLIST] [OUT]
+
+NETLIST defaults to the flow's routed netlist build/flow/results/sky130hd/pll_ctrl/base/6_final.v
+(make flow writes it: flow/run.sh): the netlist of the layout itself, with its clock trees, hold
+buffers, tie cells and every resizing, which synthesis's 1_2_yosys.v lacks. OUT defaults to
+build/gatesim.
+
+It runs, in Icarus, every case of benches/logic_tb.sv as the logic bench does (benches/logic.py:
+the same cases, arguments, parameter file and parser), and the reset test benches/logic_reset_tb.sv,
+with the RTL pll_ctrl replaced by that netlist and the kit's cell models,
+$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog (primitives.v, sky130_fd_sc_hd.v), functional
+(FUNCTIONAL: no timing checks) with unit delay (UNIT_DELAY = #1: each flip-flop's output moves
+1 ns after its clock; gates have none), so that a clock tree of buffers races no register.
+
+The netlist is copied to OUT with its module renamed pll_ctrl_gates, under a wrapper named
+pll_ctrl (written there too) with the same ports and no logic: it exposes the sequencer's state,
+which the bench reads at u_ctrl.state, from the three state registers' outputs (found by name in
+the netlist; a missing one stops the run).
+
+Prints each case's checks and failures, then cases, failures and reset_unknown_outputs, and writes
+OUT/summary.txt. Exits non-zero when a compile or run fails, a case's output can't be parsed, or
+any check fails (a failed case is a miss, and is listed).
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import logic  # noqa: E402  (the logic bench: cases and parsers)
+
+NETLIST = os.path.join(ROOT, "build", "flow", "results", "sky130hd", "pll_ctrl", "base",
+                       "6_final.v")
+CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
+                     "sky130_fd_sc_hd", "verilog")
+DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
+
+
+def model_files():
+    """model/files.f without the RTL of the logic (logic/*.sv)."""
+    with open(logic.FILES_F) as f:
+        names = [s.strip() for s in f if s.strip() and not s.strip().startswith("//")]
+    return [os.path.join(ROOT, n) for n in names if not n.startswith("logic/")]
+
+
+def gate_files(netlist, out):
+    """(renamed netlist, wrapper): both written into out."""
+    with open(netlist) as f:
+        text = f.read()
+    text, n = re.subn(r"^module pll_ctrl\b", "module pll_ctrl_gates", text, flags=re.M)
+    if n != 1:
+        raise RuntimeError(f"{netlist}: expected one 'module pll_ctrl', found {n}")
+    header = re.search(r"^module pll_ctrl_gates\s*\((.*?)\);", text, flags=re.M | re.S)
+    ports = [p.strip() for p in header.group(1).split(",")]
+    state = []
+    for i in range(3):
+        m = re.search(r"^\s*sky130_fd_sc_hd__\w+\s+(\\u_seq\.state\[%d\]\S*)\s" % i, text,
+                      flags=re.M)
+        if not m:
+            raise RuntimeError(f"{netlist}: no register u_seq.state[{i}]")
+        state.append(m.group(1))
+    decls = re.findall(r"^\s*(input|output)\s+(\[\d+:\d+\]\s+)?(\w+)\s*;", text, flags=re.M)
+    gl = os.path.join(out, "pll_ctrl_gates.v")
+    with open(gl, "w") as f:
+        f.write(f"// {netlist}, module renamed pll_ctrl_gates (scripts/gatesim.py)\n" + text)
+    wrap = os.path.join(out, "pll_ctrl_gl.sv")
+    with open(wrap, "w") as f:
+        f.write("// pll_ctrl around the routed netlist, for the logic bench at gate level; written by\n"
+                "// scripts/gatesim.py. No logic: the ports pass through, and state (read by the\n"
+                "// bench) is the three state registers' outputs.\n")
+        f.write(f"module pll_ctrl ({', '.join(ports)});\n")
+        for direction, width, name in decls:
+            f.write(f"  {direction} {width or ''}{name};\n")
+        f.write(f"  pll_ctrl_gates u_gl ({', '.join(f'.{p}({p})' for p in ports)});\n")
+        f.write("  wire [2:0] state = {" + ", ".join(f"u_gl.{s} .Q" for s in reversed(state))
+                + "};\n")
+        f.write("endmodule\n")
+    return gl, wrap
+
+
+def run(cmd, cwd):
+    r = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return r.returncode, r.stdout
+
+
+def main(argv):
+    netlist = os.path.abspath(argv[1]) if len(argv) > 1 else NETLIST
+    out = os.path.abspath(argv[2]) if len(argv) > 2 else os.path.join(ROOT, "build", "gatesim")
+    if not os.path.isfile(netlist):
+        print(f"gatesim: no netlist {netlist} (make flow writes it)", file=sys.stderr)
+        return 1
+    cells = [os.path.join(CELLS, "primitives.v"), os.path.join(CELLS, "sky130_fd_sc_hd.v")]
+    for path in cells + [logic.PARAMS]:
+        if not os.path.isfile(path):
+            print(f"gatesim: missing {path}", file=sys.stderr)
+            return 1
+    os.makedirs(out, exist_ok=True)
+    try:
+        gl, wrap = gate_files(netlist, out)
+    except RuntimeError as e:
+        print(f"gatesim: {e}", file=sys.stderr)
+        return 1
+    gates = cells + [gl, wrap]
+    sim = os.path.join(out, "logic_tb_gl.vvp")
+    rsim = os.path.join(out, "logic_reset_tb_gl.vvp")
+    compiles = [
+        ["iverilog", "-g2012", *DEFINES, "-s", "logic_tb", "-o", sim, *model_files(), *gates,
+         os.path.join(ROOT, "benches", "logic_tb.sv")],
+        ["iverilog", "-g2012", *DEFINES, "-s", "logic_reset_tb", "-o", rsim, *gates,
+         os.path.join(ROOT, "benches", "logic_reset_tb.sv")],
+    ]
+    lines = [f"netlist: {netlist}", f"cell models: {CELLS} ({' '.join(DEFINES)})"]
+    for cmd in compiles:
+        lines.append("compile: " + " ".join(os.path.relpath(c, ROOT) if c.startswith(ROOT) else c
+                                             for c in cmd))
+        rc, text = run(cmd, ROOT)
+        if rc != 0:
+            print(text)
+            print("gatesim: compile failed", file=sys.stderr)
+            return 1
+
+    failures = 0
+    cases = 0
+    missed = []
+    for name, args in logic.CASES:
+        rc, text = run(["vvp", "-n", sim, "+params=" + logic.PARAMS, "+soft_assert"] + args, out)
+        with open(os.path.join(out, name + ".log"), "w") as f:
+            f.write(text)
+        for line in text.splitlines():
+            if line.startswith(("CHECK FAIL", "MODEL_ERROR")):
+                print(f"{name}: {line}")
+        if rc != 0:
+            print(f"gatesim: case {name} ended with exit code {rc}", file=sys.stderr)
+            return 1
+        try:
+            checks, failed = logic.parse_case(text)
+        except ValueError as e:
+            print(f"gatesim: case {name}: {e}", file=sys.stderr)
+            return 1
+        lines.append(f"case {name}: {checks} checks, {failed} failed")
+        print(lines[-1])
+        failures += failed
+        cases += 1
+        if failed:
+            missed.append(name)
+
+    rc, text = run(["vvp", "-n", rsim], out)
+    with open(os.path.join(out, "reset.log"), "w") as f:
+        f.write(text)
+    if rc != 0:
+        print(f"gatesim: reset test ended with exit code {rc}", file=sys.stderr)
+        return 1
+    try:
+        unknown = logic.parse_reset(text)
+    except ValueError as e:
+        print(f"gatesim: reset test: {e}", file=sys.stderr)
+        return 1
+    lines += [line for line in text.splitlines() if line.startswith("reset_case")]
+    lines += [f"cases = {cases}", f"failures = {failures}", f"reset_unknown_outputs = {unknown}",
+              "missed: " + (", ".join(missed) if missed else "none")]
+    with open(os.path.join(out, "summary.txt"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+    for line in lines[-4:]:
+        print(line)
+    return 1 if failures or unknown else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

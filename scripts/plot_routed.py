@@ -1,0 +1,55 @@
+"""Picture of the routed pll_ctrl (make flow-plot): docs/plots/pll_ctrl_routed.png.
+
+    python3 scripts/plot_routed.py [GDS] [PNG]
+
+GDS defaults to the flow's build/flow/results/sky130hd/pll_ctrl/base/6_final.gds (make flow,
+flow/run.sh, writes it; never committed), PNG to docs/plots/pll_ctrl_routed.png. It draws every
+level of the layout with klayout's Python module and the flow platform's layer properties
+($FLOW_HOME/platforms/sky130hd/sky130hd.lyp), 800 x 800 pixels, and prints the die's size.
+Stops when the GDS or the layer properties are missing.
+"""
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(ROOT, "build", "flow", "results", "sky130hd", "pll_ctrl", "base", "6_final.gds")
+PNG = os.path.join(ROOT, "docs", "plots", "pll_ctrl_routed.png")
+SIZE = 800
+
+
+def main(argv):
+    gds = argv[1] if len(argv) > 1 else GDS
+    png = argv[2] if len(argv) > 2 else PNG
+    lyp = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms", "sky130hd",
+                       "sky130hd.lyp")
+    for path in (gds, lyp):
+        if not os.path.isfile(path):
+            print(f"plot_routed: missing {path} (make flow writes the GDS)", file=sys.stderr)
+            return 1
+    layout = db.Layout()
+    layout.read(gds)
+    top = layout.top_cell()
+    if top is None or top.name != "pll_ctrl":
+        print(f"plot_routed: {gds} has no single top cell pll_ctrl", file=sys.stderr)
+        return 1
+    box = top.dbbox()
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")     # pin and port labels would hide the wires
+    view.load_layout(gds, False)
+    view.max_hier()
+    view.load_layer_props(lyp)
+    view.zoom_fit()
+    os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
+    view.save_image(png, SIZE, SIZE)
+    print(f"plot_routed: {gds}: pll_ctrl {box.width():.2f} x {box.height():.2f} um -> {png}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
