@@ -42,7 +42,7 @@ FLOW_DONE := build/flow/.done
 FLOW_GDS  := build/flow/results/sky130hd/pll_ctrl/base/6_final.gds
 flow:
 	bash flow/run.sh && touch $(FLOW_DONE)
-$(FLOW_DONE): flow/run.sh flow/config.mk flow/pll_ctrl.sdc flow/sta.tcl $(wildcard logic/*.sv)
+$(FLOW_DONE): flow/run.sh flow/config.mk flow/pll_ctrl.sdc flow/fastroute.tcl flow/sta.tcl $(wildcard logic/*.sv)
 	bash flow/run.sh && touch $@
 flow-plot: setup $(FLOW_DONE)
 	$(PYTHON) scripts/plot_routed.py $(FLOW_GDS) docs/plots/pll_ctrl_routed.png

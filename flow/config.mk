@@ -23,6 +23,8 @@
 #                   tap cells; routes without congestion.
 #   ABC_AREA        area-oriented mapping: 50 MHz leaves ample setup slack, and fewer cells
 #                   mean less routing time.
+#   FASTROUTE_TCL   flow/fastroute.tcl: the platform's routing layers, met1 given less of the
+#                   global router's capacity (the reason is in that file).
 #   NUM_CORES       set by the caller (flow/run.sh: 1 in the bench, which runs on one core).
 
 export PROJECT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
@@ -47,3 +49,4 @@ export SETUP_SLACK_MARGIN = 0.2
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 export ABC_AREA         = 1
+export FASTROUTE_TCL    = $(PROJECT_ROOT)/flow/fastroute.tcl
