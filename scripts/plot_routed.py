@@ -5,7 +5,7 @@
 GDS defaults to the flow's build/flow/results/sky130hd/pll_ctrl/base/6_final.gds (make flow,
 flow/run.sh, writes it; never committed), PNG to docs/plots/pll_ctrl_routed.png. It draws every
 level of the layout with klayout's Python module and the flow platform's layer properties
-($FLOW_HOME/platforms/sky130hd/sky130hd.lyp), 800 x 800 pixels, and prints the die's size.
+($FLOW_HOME/platforms/sky130hd/sky130hd.lyp), 600 x 600 pixels, and prints the die's size.
 Stops when the GDS or the layer properties are missing.
 """
 
@@ -18,7 +18,7 @@ import klayout.lay as lay
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "flow", "results", "sky130hd", "pll_ctrl", "base", "6_final.gds")
 PNG = os.path.join(ROOT, "docs", "plots", "pll_ctrl_routed.png")
-SIZE = 800
+SIZE = 600
 
 
 def main(argv):
