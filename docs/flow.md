@@ -1,0 +1,113 @@
+# The logic's OpenROAD flow: pll_ctrl on sky130hd
+
+pll_ctrl (logic/, the top of the logic) goes through the stock OpenROAD-flow-scripts in
+`$FLOW_HOME` for platform sky130hd by one short script in `flow/`:
+
+| file | what it is |
+|---|---|
+| `flow/config.mk` | the design configuration: the five SystemVerilog files of logic/ (the ones the logic bench compiles) read by Yosys's slang front end, `CORNERS = slow fast` with the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, hold and setup repair margins of 0.1 and 0.2 ns, 40 % core utilisation |
+| `flow/pll_ctrl.sdc` | the constraints (below) |
+| `flow/fastroute.tcl` | the platform's global-routing layers, with met1's capacity cut by 60 % |
+| `flow/sta.tcl` | the final timing of the routed layout, one corner a session |
+| `flow/run.sh` | the driver: the flow's `finish`, then `flow/sta.tcl` at slow and at fast |
+
+Every output lands under `build/flow/` (the flow's WORK_HOME; never committed, never in
+`$FLOW_HOME`). `make flow` runs it; the `flow` bench of `signoff/metxpll.toml`
+(`benches/flow.py`) runs it from the RTL on one core under sign-off and reads its reports.
+
+## Constraints (flow/pll_ctrl.sdc)
+
+- clk_ref: 50 MHz (20 ns). fb_clk, the divided clock, is its own clock at 5 ns (200 MHz): in lock
+  it runs at 50 MHz, but during a band search, or in a hold band or a failed calibration, it runs
+  wherever the band and VCTRL put it. The fastest band at the fast corner reaches 2943 MHz at 1.5 V
+  (pll_vco header, schematic), 184 MHz divided by N = 16; 200 MHz bounds that with room. Its domain
+  is the feedback counter alone, so the short period costs nothing.
+- Uncertainty 0.2 ns setup, 0.05 ns hold.
+- Every data input and output against clk_ref: at most 4 ns (20 % of the period) outside, at
+  least 0 (so inputs get hold repair); driving cell sky130_fd_sc_hd__buf_4 on every input, clocks
+  too; 20 fF on every output. rst_n has the inputs' delays (its release is in step with clk_ref),
+  so the clk_ref registers get recovery and removal checks.
+- The two clocks are asynchronous, and two kinds of path join them, each with its exception and
+  reason in the SDC: the Gray register into the synchroniser's first flops (sync1), bounded by a
+  datapath-only maximum delay of 2.5 ns (half the fastest fb_clk period, so that the Gray bits
+  arrive within one fb_clk period of each other) with no hold check; and rst_n into the fb_clk
+  domain's reset synchroniser (asynchronous assertion, release through two flops), a false path.
+  Any other path between the clocks would be timed as synchronous; none exists.
+- The final timing checks what stands behind its figures: check_setup clean (no unclocked
+  register, unconstrained endpoint, port without a delay or loop), and each of the six synchroniser
+  bits a plain register chain (sync1 fed by one fb_clk register alone, sync2 by its own sync1
+  alone: nothing merged, retimed or mixed in). The bench fails when either is not so.
+
+## Figures
+
+From `signoff sim signoff/metxpll.toml flow` (the flow bench: `flow/run.sh` from the RTL, one
+core), run on commit 97be8b3 on this 8-core machine with other work on it (load 4 to 7).
+`NUM_CORES=1 make flow` on the same commit gave the same databases and the same reports.
+Timing: openroad on 6_final.odb, wires extracted afresh with the kit's OpenRCX rules (maximum RC at
+slow, minimum at fast), clocks propagated, derate early 0.95 and late 1.05 on every delay.
+
+| figure | slow (ss_100C_1v60, RC max) | fast (ff_n40C_1v95, RC min) | row's bound | bench figure |
+|---|---|---|---|---|
+| worst setup slack, ns | 1.353 | 2.159 | at least 0 | setup_slack_ns = 1.3533 |
+| worst hold slack, ns | 0.590 | 0.144 | at least 0 | hold_slack_ns = 0.1435 |
+
+| figure | value | row's bound |
+|---|---|---|
+| detailed-route DRC violations (5_route_drc.rpt, the router's last count 0) | 0 | at most 0 |
+| antenna violations (drt_antennas.log: 0 nets, 0 pins) | 0 | at most 0 |
+| logic cells (no tap or fill cells) | 1141 (157 registers), 275 tap cells | |
+| their area | 9792 um^2 in a 21021 um^2 core (148.6 x 148.6 um die) | |
+| CPU time of the whole flow, one core | 501.9 s (8.4 CPU-minutes) | |
+| wall time | 503.9 s, 28 % of sign-off's 30-minute time-out | |
+
+The worst setup slack is the synchroniser's own bound (the 2.5 ns maximum delay, met with the
+0.84 ns clock-to-output of the Gray register at slow: the wire adds nothing); the worst clk_ref
+path has 11.2 ns. (Synthesis merged the Gray register's top bit into the binary counter's, since
+they hold the same value, so sync1[5] samples bin_fb[5]: still one register, no logic.) The worst hold slack is
+sync1 to sync2 at the fast corner. The four rows met, the `flow` entry and the four `flow_*` rows
+left `signoff/pending`.
+
+Where the CPU goes (the flow's logs of that run): pin access, done twice by the stock flow (in
+global routing, 155 s, and again in detailed routing, 108 s), half of it; the detailed router's
+four passes 126 s; everything else (synthesis, floorplan, placement, clock tree, fill, the final
+report, the GDS and the two timing sessions) about 110 s. The whole sign-off's CPU budget of 150
+CPU-minutes was already exceeded before this bench (README: 178.6 CPU-minutes): the flow adds
+8.4 more.
+
+Tried while choosing the settings (each on one core, this machine):
+- the stock platform's routing layers (every layer's capacity cut by 20 %) and place density 0.6:
+  the detailed router began with 450 violations, mostly met1 shorts, and needed four passes of
+  74 to 81 s and a short fifth (5 min 14 s, its pin access of 3 min besides); the whole flow 12.9
+  minutes;
+- place density 0.4 instead: 369 violations at first, seven passes, 3 min 45 s; the flow 11.0
+  minutes;
+- met1's capacity cut by 60 % (the present flow/fastroute.tcl), density 0.6: 378 violations at
+  first on the same placement, four passes, 2 min 36 s. Kept.
+
+## Gate-level simulation
+
+`make gatesim` (scripts/gatesim.py) runs every case of the logic bench (benches/logic_tb.sv, the
+cases, arguments and parameter file of benches/logic.py, with its parser) and the reset test
+(benches/logic_reset_tb.sv) in Icarus on the routed netlist `6_final.v`, with the kit's cell
+models (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v` and `sky130_fd_sc_hd.v`,
+`-DFUNCTIONAL -DUNIT_DELAY=#1`: no timing checks, each register's output 1 ns after its clock)
+in place of the RTL pll_ctrl. The routed netlist, not synthesis's 1_2_yosys.v: it is what the
+layout holds, clock trees, hold buffers, tie cells and every resizing included. A wrapper with
+no logic, written by the script, renames nothing but exposes the sequencer's state (which the bench
+reads) from the three state registers.
+
+Run on the netlist of the `make flow` run above: **11 cases of 11 passed (79 checks, 0
+failed), reset test 0 unknown output bits** (`build/gatesim/summary.txt`; 1.3 CPU-minutes). No
+case fails at gate level, so there is no miss to explain. As a control, the same script on a copy
+of that netlist with three nand2 cells swapped for nor2 failed 42 checks in 10 of the 11 cases
+(the cases see the gates).
+
+## What was not run
+
+- This configuration is of kind models: the sign-off does not extract, time, DRC or LVS the logic
+  itself. Its rows take the flow's figures: the router's DRC and the antenna checker, not a
+  KLayout or Magic DRC deck, and OpenSTA on the flow's layout with the kit's OpenRCX rules.
+- The flow's `make drc` (KLayout deck on the GDS) and `make lvs` (which fails as installed) were
+  not run.
+- No timing at the typical corner, and none at the other kit corners between these two.
+- Gate-level simulation is functional with unit delay; the timing is OpenSTA's.
