@@ -91,7 +91,8 @@ load. The cuts made so far (the model's cold starts, the ring's run length, one 
 loop bench, the decks storing only what they read, the pfdcp bench's second search round) kept
 every figure; the profile, the cuts and what is left, each of which moves the figures, are in
 `docs/notes/signoff-cpu.md`. A loop bench run at 14 to 15 CPU-minutes is about half of the sign-off
-tool's 30-minute time-out for a run.
+tool's 30-minute time-out for a run. The flow bench, added since and not in those totals, took
+8.4 CPU-minutes on its one core here (`signoff sim signoff/metxpll.toml flow`; `docs/flow.md`).
 
 Other targets: `make model` (the model bench at tt), `make ring`, `make pfdcp`, `make pumpsweep`
 (the pump's charge against offset, -160..+160 ps in 5 ps steps at 0.3/0.9/1.5 V, tt/ss/ff, and its
@@ -100,8 +101,11 @@ ff at 85 C, and the ring bench at those two points; writes docs/loop-sweep.md; a
 CPU-hours: so far only its ss at -40 C point was run, where no N locked within the bench's 100
 cycles: the loop is slow there, Kvco at lock 80 to 225 MHz/V; design note: the loop at the slow
 process and -40 C),
-`make plots`, `make phase-noise-plot`, `make table` (this page's table from the last sign-off
-run), `make standins` (the loop on behavioural stand-ins, a design aid of the first loop).
+`make flow` (the logic through the OpenROAD flow on sky130hd, `flow/run.sh`, everything under
+build/flow; `make gatesim` runs the logic bench's cases on its routed netlist; figures, CPU and
+the gate-level result in `docs/flow.md`), `make plots`, `make phase-noise-plot`, `make table`
+(this page's table from the last sign-off run), `make standins` (the loop on behavioural
+stand-ins, a design aid of the first loop).
 
 ## Sign-off
 
@@ -199,19 +203,20 @@ drawn block's figures in full.
 
 ## Where things are
 
-`analog/` cells, `logic/` the control logic, `model/` the real-number model, `budget/` the jitter
-estimate, `benches/` bench scripts, the measurement modules and the behavioural stand-ins
-(`benches/standins.spice`, used only by `make standins`), `signoff/` the configurations, the locked
-limits and the open items, `tests/` unit tests (`cases/` inputs the project wrote, `fixtures/`
-files from elsewhere, `faults/` planted bugs), `docs/` plots and `notes/` of design failures (each
-with cause and fix), `scripts/` setup, plots, the sweep report and this page's table.
+`analog/` cells, `logic/` the control logic, `flow/` its OpenROAD flow (configuration, SDC,
+global-routing layers, final timing, driver; `docs/flow.md`), `model/` the real-number model,
+`budget/` the jitter estimate, `benches/` bench scripts, the measurement modules and the behavioural
+stand-ins (`benches/standins.spice`, used only by `make standins`), `signoff/` the configurations,
+the locked limits and the open items, `tests/` unit tests (`cases/` inputs the project wrote,
+`fixtures/` files from elsewhere, `faults/` planted bugs), `docs/` plots and `notes/` of design
+failures (each with cause and fix), `scripts/` setup, plots, the sweep report and this page's table.
 
-Not built yet, and listed in `signoff/pending`: the OpenROAD flow, the second circuit fault and
-the datasheet.
+Not built yet, and listed in `signoff/pending`: the second circuit fault and the datasheet.
 
 Plots (from the sign-off run above unless their captions say otherwise, pll_pfdcp extracted and the
 other blocks schematic; `make plots` and `make phase-noise-plot` remake them from the last runs):
 `docs/plots/tuning_{tt,ss,ff}.png` (ring bench), `docs/plots/lock_tt.png` (loop bench: the
 phase-step response of the transistors and of the model), `docs/plots/phase_noise_tt.png` (model
 bench's budget, an estimate), `docs/plots/pump_charge_{tt,ss,ff}.png` (`make pumpsweep`),
-`docs/plots/pll_pfdcp_layout.png` (`make layout-plot`).
+`docs/plots/pll_pfdcp_layout.png` (`make layout-plot`), `docs/plots/pll_ctrl_routed.png` (the
+routed logic, `make flow-plot`, from the `make flow` run of `docs/flow.md`).
