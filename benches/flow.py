@@ -38,8 +38,8 @@ STAGE = os.path.join("sky130hd", "pll_ctrl", "base")
 CORNERS = ("slow", "fast")
 TIMEOUT_S = 25 * 60   # under signoff's 30 minutes, so that a stuck flow fails with its own message
 
-STA_KEYS = ("corner", "setup_slack_ns", "hold_slack_ns", "check_setup_issues", "synchroniser_bits",
-            "synchroniser_bad", "cells", "cell_area_um2", "core_area_um2")
+STA_KEYS = ("corner", "setup_slack_ns", "hold_slack_ns", "check_setup_findings",
+            "synchroniser_bits", "synchroniser_bad", "cells", "cell_area_um2", "core_area_um2")
 STA_END = "# ---- worst paths"
 
 
@@ -106,8 +106,8 @@ def worst_slacks(by_corner):
 def check_sta(report):
     """Raise ReportError when a report's own checks say its slacks can't be trusted."""
     c = report["corner"]
-    if report["check_setup_issues"] != 0:
-        raise ReportError(f"{c}: check_setup found {report['check_setup_issues']:.0f} issue lines")
+    if report["check_setup_findings"] != 0:
+        raise ReportError(f"{c}: check_setup reported {report['check_setup_findings']:.0f} lines")
     if report["synchroniser_bits"] < 1:
         raise ReportError(f"{c}: no synchroniser register found")
     if report["synchroniser_bad"] != 0:

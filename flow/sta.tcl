@@ -48,8 +48,8 @@ set_timing_derate -late 1.05
 # ---- checks behind the figures
 sta::redirect_string_begin
 check_setup -verbose
-set setup_issues [string trim [sta::redirect_string_end]]
-set n_setup_issues [expr {$setup_issues eq "" ? 0 : [llength [split $setup_issues "\n"]]}]
+set setup_findings [string trim [sta::redirect_string_end]]
+set n_setup_findings [expr {$setup_findings eq "" ? 0 : [llength [split $setup_findings "\n"]]}]
 
 proc d_startpoints { cell } {
   set d [get_pins -of_objects $cell -filter "direction==input && name==D"]
@@ -103,14 +103,14 @@ puts $f "# RC: [file tail $rcx]; derate early 0.95, late 1.05; clocks propagated
 puts $f "corner = $corner"
 puts $f [format "setup_slack_ns = %.4f" $setup]
 puts $f [format "hold_slack_ns = %.4f" $hold]
-puts $f "check_setup_issues = $n_setup_issues"
+puts $f "check_setup_findings = $n_setup_findings"
 puts $f "synchroniser_bits = $sync_bits"
 puts $f "synchroniser_bad = $sync_bad"
 puts $f "cells = $cells"
 puts $f "tap_cells = $taps"
 puts $f [format "cell_area_um2 = %.1f" $cell_area]
 puts $f [format "core_area_um2 = %.1f" $core_area]
-if { $setup_issues ne "" } { puts $f "# check_setup:\n$setup_issues" }
+if { $setup_findings ne "" } { puts $f "# check_setup:\n$setup_findings" }
 puts $f "# ---- worst paths (for the record; the figures above are the lines that count)"
 close $f
 

@@ -83,7 +83,7 @@ def test_worst_of_two_both_orders():
         flow.worst_slacks({})
 
 
-@pytest.mark.parametrize("key, value", [("check_setup_issues", 2.0), ("synchroniser_bad", 1.0),
+@pytest.mark.parametrize("key, value", [("check_setup_findings", 2.0), ("synchroniser_bad", 1.0),
                                         ("synchroniser_bits", 0.0)])
 def test_untrusted_timing_raises(key, value):
     report = flow.parse_sta(SLOW, "slow")

@@ -92,9 +92,10 @@ cases, arguments and parameter file of benches/logic.py, with its parser) and th
 models (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v` and `sky130_fd_sc_hd.v`,
 `-DFUNCTIONAL -DUNIT_DELAY=#1`: no timing checks, each register's output 1 ns after its clock)
 in place of the RTL pll_ctrl. The routed netlist, not synthesis's 1_2_yosys.v: it is what the
-layout holds, clock trees, hold buffers, tie cells and every resizing included. A wrapper with
-no logic, written by the script, renames nothing but exposes the sequencer's state (which the bench
-reads) from the three state registers.
+layout holds, clock trees, hold buffers, tie cells and every resizing included. The script
+copies the netlist under build/gatesim with its module renamed, and writes a wrapper named
+pll_ctrl around it with no logic, which also exposes the sequencer's state (the bench reads it)
+from the three state registers.
 
 Run on the netlist of the `make flow` run above: **11 cases of 11 passed (79 checks, 0
 failed), reset test 0 unknown output bits** (`build/gatesim/summary.txt`; 1.3 CPU-minutes). No
