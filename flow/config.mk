@@ -14,15 +14,15 @@
 #                   (-40 to 85 C) on the safe side (lower supply and hotter at the slow end, higher
 #                   supply and colder at the fast end). Synthesis maps with the platform's typical
 #                   LIB_FILES, as the stock flow does.
-#   HOLD_SLACK_MARGIN  0.1 ns: hold repair aims past zero, so that the 5 % derate of the final
-#                   timing (flow/sta.tcl), the corner-by-corner sign-off extraction and the one-
-#                   corner-at-a-time loading keep hold slack above zero.
+#   HOLD_SLACK_MARGIN  0.1 ns: hold repair aims past zero, so that what the final timing
+#                   (flow/sta.tcl) adds, the 5 % derate, its own extraction at each corner's RC
+#                   and one corner loaded at a time, keeps hold slack above zero.
 #   SETUP_SLACK_MARGIN 0.2 ns, for the same reason on the setup side (clk_ref has 20 ns; the
 #                   margin costs nothing here).
 #   CORE_UTILIZATION 40 %, PLACE_DENSITY 0.6: a small block with room for the hold buffers and
 #                   tap cells; routes without congestion.
 #   ABC_AREA        area-oriented mapping: 50 MHz leaves ample setup slack, and fewer cells
-#                   mean less routing time.
+#                   leave less to place and route.
 #   FASTROUTE_TCL   flow/fastroute.tcl: the platform's routing layers, met1 given less of the
 #                   global router's capacity (the reason is in that file).
 #   NUM_CORES       set by the caller (flow/run.sh: 1 in the bench, which runs on one core).

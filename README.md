@@ -92,7 +92,8 @@ loop bench, the decks storing only what they read, the pfdcp bench's second sear
 every figure; the profile, the cuts and what is left, each of which moves the figures, are in
 `docs/notes/signoff-cpu.md`. A loop bench run at 14 to 15 CPU-minutes is about half of the sign-off
 tool's 30-minute time-out for a run. The flow bench, added since and not in those totals, took
-8.4 CPU-minutes on its one core here (`signoff sim signoff/metxpll.toml flow`; `docs/flow.md`).
+7.4 CPU-minutes on its one core here, 8.4 with the machine loaded (`signoff sim
+signoff/metxpll.toml flow`; `docs/flow.md`).
 
 Other targets: `make model` (the model bench at tt), `make ring`, `make pfdcp`, `make pumpsweep`
 (the pump's charge against offset, -160..+160 ps in 5 ps steps at 0.3/0.9/1.5 V, tt/ss/ff, and its

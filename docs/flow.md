@@ -41,8 +41,11 @@ Every output lands under `build/flow/` (the flow's WORK_HOME; never committed, n
 ## Figures
 
 From `signoff sim signoff/metxpll.toml flow` (the flow bench: `flow/run.sh` from the RTL, one
-core), run on commit 97be8b3 on this 8-core machine with other work on it (load 4 to 7).
-`NUM_CORES=1 make flow` on the same commit gave the same databases and the same reports.
+core), run on commit f1756c6 (later commits change comments and documents only) on this 8-core
+machine, nearly idle by its end. The same bench on 97be8b3 (the same flow; only the name of the
+check_setup count in the timing report differed), with other work on the machine (load 4 to 7),
+gave the same figures, and `NUM_CORES=1 make flow` on 97be8b3 the same databases and reports; the
+picture and the gate-level run below come from that `make flow` run.
 Timing: openroad on 6_final.odb, wires extracted afresh with the kit's OpenRCX rules (maximum RC at
 slow, minimum at fast), clocks propagated, derate early 0.95 and late 1.05 on every delay.
 
@@ -57,8 +60,8 @@ slow, minimum at fast), clocks propagated, derate early 0.95 and late 1.05 on ev
 | antenna violations (drt_antennas.log: 0 nets, 0 pins) | 0 | at most 0 |
 | logic cells (no tap or fill cells) | 1141 (157 registers), 275 tap cells | |
 | their area | 9792 um^2 in a 21021 um^2 core (148.6 x 148.6 um die) | |
-| CPU time of the whole flow, one core | 501.9 s (8.4 CPU-minutes) | |
-| wall time | 503.9 s, 28 % of sign-off's 30-minute time-out | |
+| CPU time of the whole flow, one core | 445.0 s (7.4 CPU-minutes); 501.9 s on the loaded machine | |
+| wall time | 444.5 s, 25 % of sign-off's 30-minute time-out; 503.9 s loaded | |
 
 The worst setup slack is the synchroniser's own bound (the 2.5 ns maximum delay, met with the
 0.84 ns clock-to-output of the Gray register at slow: the wire adds nothing); the worst clk_ref
@@ -67,12 +70,12 @@ they hold the same value, so sync1[5] samples bin_fb[5]: still one register, no 
 sync1 to sync2 at the fast corner. The four rows met, the `flow` entry and the four `flow_*` rows
 left `signoff/pending`.
 
-Where the CPU goes (the flow's logs of that run): pin access, done twice by the stock flow (in
-global routing, 155 s, and again in detailed routing, 108 s), half of it; the detailed router's
-four passes 126 s; everything else (synthesis, floorplan, placement, clock tree, fill, the final
-report, the GDS and the two timing sessions) about 110 s. The whole sign-off's CPU budget of 150
-CPU-minutes was already exceeded before this bench (README: 178.6 CPU-minutes): the flow adds
-8.4 more.
+Where the CPU goes (the flow's logs of the f1756c6 run): pin access, done twice by the stock flow
+(in global routing, 102 s, and again in detailed routing, 116 s), half of it; the detailed
+router's four passes 125 s; everything else (synthesis, floorplan, placement, clock tree, fill,
+the final report, the GDS and the two timing sessions) about 100 s. On the loaded machine the
+two pin-access steps took 155 and 108 s. The whole sign-off's CPU budget of 150 CPU-minutes was
+already exceeded before this bench (README: 178.6 CPU-minutes); the flow adds 7.4 to 8.4 more.
 
 Tried while choosing the settings (each on one core, this machine):
 - the stock platform's routing layers (every layer's capacity cut by 20 %) and place density 0.6:
