@@ -1,7 +1,7 @@
 # The logic's OpenROAD flow: pll_ctrl on sky130hd
 
 pll_ctrl (logic/, the top of the logic) goes through the stock OpenROAD-flow-scripts in
-`$FLOW_HOME` for platform sky130hd by one short script in `flow/`:
+`$FLOW_HOME` for platform sky130hd by one short flow in `flow/`, five small files:
 
 | file | what it is |
 |---|---|
@@ -63,11 +63,11 @@ slow, minimum at fast), clocks propagated, derate early 0.95 and late 1.05 on ev
 | CPU time of the whole flow, one core | 445.0 s (7.4 CPU-minutes); 501.9 s on the loaded machine | |
 | wall time | 444.5 s, 25 % of sign-off's 30-minute time-out; 503.9 s loaded | |
 
-The worst setup slack is the synchroniser's own bound (the 2.5 ns maximum delay, met with the
-0.84 ns clock-to-output of the Gray register at slow: the wire adds nothing); the worst clk_ref
-path has 11.2 ns. (Synthesis merged the Gray register's top bit into the binary counter's, since
-they hold the same value, so sync1[5] samples bin_fb[5]: still one register, no logic.) The worst hold slack is
-sync1 to sync2 at the fast corner. The four rows met, the `flow` entry and the four `flow_*` rows
+The worst setup slack is the synchroniser's own bound (the 2.5 ns maximum delay, met with the 0.84
+ns clock-to-output of the Gray register at slow: the wire adds nothing); the worst clk_ref path has
+11.2 ns. (Synthesis merged the Gray register's top bit into the binary counter's, since they hold
+the same value, so sync1[5] samples bin_fb[5]: still one register, no logic.) The worst hold slack
+is sync1 to sync2 at the fast corner. The four rows met, the `flow` entry and the four `flow_*` rows
 left `signoff/pending`.
 
 Where the CPU goes (the flow's logs of the f1756c6 run): pin access, done twice by the stock flow
@@ -102,9 +102,9 @@ from the three state registers.
 
 Run on the netlist of the `make flow` run above: **11 cases of 11 passed (79 checks, 0
 failed), reset test 0 unknown output bits** (`build/gatesim/summary.txt`; 1.3 CPU-minutes). No
-case fails at gate level, so there is no miss to explain. As a control, the same script on a copy
-of that netlist with three nand2 cells swapped for nor2 failed 42 checks in 10 of the 11 cases
-(the cases see the gates).
+case fails at gate level, so there is no miss to explain. As a control, `python3 scripts/gatesim.py` on a
+scratch copy of that netlist (not kept) whose first three nand2_1 cells were replaced by nor2_1
+failed 42 checks in 10 of the 11 cases: the cases see the gates.
 
 ## What was not run
 
