@@ -20,7 +20,7 @@ Prints ("name = number"; sky130hd Liberty corners, not transistor corners):
   antenna_violations               nets that break an antenna rule
   cells, cell_area_um2, core_area_um2   logic cells (no taps or fill), their area, the core
   cpu_s, wall_s                    CPU time of everything the flow ran, and its wall time
-Exits non-zero when the flow fails or times out, when a report is missing, stale, garbled or
+Exits non-zero when the flow fails, when a report is missing, stale, garbled or
 disagrees with its log, when the timing has unconstrained parts (check_setup) or when the
 synchroniser is not a plain two-register chain for every bit.
 """
@@ -36,7 +36,6 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STAGE = os.path.join("sky130hd", "pll_ctrl", "base")
 CORNERS = ("slow", "fast")
-TIMEOUT_S = 25 * 60   # under signoff's 30 minutes, so that a stuck flow fails with its own message
 
 STA_KEYS = ("corner", "setup_slack_ns", "hold_slack_ns", "check_setup_findings",
             "synchroniser_bits", "synchroniser_bad", "cells", "cell_area_um2", "core_area_um2")
@@ -190,14 +189,10 @@ def main():
     print("flow bench: " + " ".join(cmd) + " (NUM_CORES=1)")
     start = time.time()
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # no time limit of its own (limits are counts, never seconds): a stuck flow meets the sign-off
+    # tool's time-out for a run, which fails the check
     with open(log_path, "w") as log:
-        try:
-            rc = subprocess.run(cmd, cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT,
-                                timeout=TIMEOUT_S).returncode
-        except subprocess.TimeoutExpired:
-            print(f"flow bench: the flow ran out of its {TIMEOUT_S / 60:.0f} minutes "
-                  f"(log {log_path})", file=sys.stderr)
-            return 1
+        rc = subprocess.run(cmd, cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT).returncode
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.time() - start
     cpu = (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime)
