@@ -41,6 +41,11 @@ SOURCE = {
     "flow": "the logic's routed layout (OpenROAD flow, OpenSTA)",
 }
 
+NO_CORNERS = {
+    "logic": "no corner: register level",
+    "flow": "at the kit's slow and fast Liberty (the tt column)",
+}
+
 
 # ------------------------------------------------------------------------------ pure helpers
 
@@ -240,8 +245,12 @@ def row_table(run, limits, pending):
                 cells[corner] = f"{w:.4g}"
             elif corner in (s.get("corners") or corners_all):
                 raise ValueError(f"row {name}: no value at {corner}")
+            elif bench in NO_CORNERS:
+                cells[corner] = NO_CORNERS[bench]
             else:
-                cells[corner] = "(row at tt only)"
+                # judged at tt only; the bench ran at this corner too (for another row): its figure
+                figs = run.bench(bench, corner)
+                cells[corner] = f"{one(figs, s['figure'].split('.', 1)[1], f'{bench} {corner}'):.4g} (not judged)"
         samples = [(c, v) for (c, _, smp), v in pts if smp is not None]
         if samples:
             w = worst([v for _, v in samples], lo, hi)
