@@ -113,9 +113,12 @@ table:
 
 # docs/datasheet.md, from the last sign-off runs of both configurations (build/signoff/) and
 # scripts/datasheet_template.md; RUN names the run in its text.
-RUN ?= `make signoff` in this checkout
+# (RUN reaches the scripts through the environment, never through the recipe's text, so that no
+# character of it is read by the shell)
+RUN ?= make signoff in this checkout
+export RUN
 datasheet: setup
-	$(PYTHON) scripts/datasheet.py --run "$(RUN)"
+	$(PYTHON) scripts/datasheet.py --run "$$RUN"
 
 # Plots for the docs, from the last runs' outputs.
 plots: setup

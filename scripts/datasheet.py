@@ -85,7 +85,7 @@ def margin_text(value, lo=None, hi=None, unit=""):
     elif lo is not None:
         bound = float(lo)
     text = f"{m:+.4g}{(' ' + unit) if unit else ''}"
-    if bound:
+    if bound and unit not in ("", "%"):          # a share of a bound in % or of a count: not shown
         text += f" ({100 * m / abs(bound):+.1f} %)"
     return text
 
@@ -243,6 +243,8 @@ def row_table(run, limits, pending):
                 w = worst(vals, lo, hi)
                 judged.append(w)
                 cells[corner] = f"{w:.4g}"
+            elif s.get("samples"):
+                cells[corner] = "-" if corner != "tt" else "(the samples: next column)"
             elif corner in (s.get("corners") or corners_all):
                 raise ValueError(f"row {name}: no value at {corner}")
             elif bench in NO_CORNERS:
@@ -255,7 +257,8 @@ def row_table(run, limits, pending):
         if samples:
             w = worst([v for _, v in samples], lo, hi)
             judged.append(w)
-            mism = f"{w:.4g} ({len(samples)} points)"
+            where = sorted({c for c, _ in samples})
+            mism = f"{w:.4g} ({len(samples)} points: {s['samples']} samples at {', '.join(where)})"
         else:
             mism = "no mismatch run"
         least = worst(judged, lo, hi)
@@ -395,7 +398,12 @@ def fault_list():
         data = tomllib.loads((ROOT / cfg).read_text())
         for f in data.get("fault", []):
             patch = ROOT / f["patch"]
-            head = patch.read_text().split("\n\n", 1)[0].replace("\n", " ")
+            head = []
+            for line in patch.read_text().splitlines():
+                if not line.strip() or line.startswith(("--- ", "diff ", "Index: ")):
+                    break
+                head.append(line.strip())
+            head = " ".join(head)
             lines.append(f"- **{f['name']}** (`{cfg}`, fails `{f['fails']}`): {head}")
     if not lines:
         raise ValueError("no [[fault]] entries")

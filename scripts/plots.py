@@ -14,6 +14,7 @@ tuning comes from pll_vco's schematic with its loads). The run folders are those
 (build/signoff/metxpll.sim.BENCH/spec/BENCH/CORNER). A missing input is an error.
 """
 
+import os
 import pathlib
 import sys
 
@@ -27,9 +28,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = ROOT / "docs" / "plots"
 
 
+# the run's name in the captions: RUN, when set (e.g. "`.ci/run` on a clean clone of 1234abc"),
+# else the command that belongs to the folder found
+RUN = os.environ.get("RUN")
+
+
 def run_folder(bench, corner):
     for folder, command in ((ROOT / "build/signoff/metxpll/spec" / bench / corner,
-                             "signoff run signoff/metxpll.toml"),
+                             f"signoff run signoff/metxpll.toml{f' ({RUN})' if RUN else ''}"),
                             (ROOT / f"build/signoff/metxpll.sim.{bench}/spec" / bench / corner,
                              f"signoff sim signoff/metxpll.toml {bench} --corner {corner}")):
         if folder.is_dir():
@@ -38,6 +44,12 @@ def run_folder(bench, corner):
 
 
 DRAWN = "schematics with pll_pfdcp as its extracted layout (capacitance only)"
+
+
+def wrapped(text, fig):
+    """The caption in lines that fit the figure's width (6 pt text: some 18 characters an inch)."""
+    import textwrap
+    return "\n".join(textwrap.wrap(text, int(fig.get_figwidth() * 18)))
 
 
 def source_line(bench, corner, command, cells=DRAWN):
@@ -73,9 +85,9 @@ def tuning(corner="tt"):
     kv = lps["kvco_hz_per_v"] / 1e6
     bx.set_title(f"oscillator gain at each of {lps.size} lock points\n"
                  f"{kv.min():.0f} to {kv.max():.0f} MHz/V", fontsize=8)
-    fig.text(0.01, 0.01, source_line("model", corner, command, "tuning runs of the pll_vco, pll_div, "
-                                     "pll_outbuf and pll_bias schematics"), fontsize=6)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.text(0.01, 0.01, wrapped(source_line("model", corner, command, "tuning runs of the pll_vco, pll_div, "
+                                     "pll_outbuf and pll_bias schematics"), fig), fontsize=6)
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
     fig.savefig(OUT / f"tuning_{corner}.png")
 
 
@@ -109,8 +121,8 @@ def lock(corner="tt"):
     ax.set_title(f"metxpll phase-step response, N = {fig_['n']:.0f}, band {fig_['band']:.0f}:\n"
                  f"model within {fig_['model_error_pct']:.1f} % of the step, "
                  f"last 50 cycles {fig_['lock_spread_ps']:.1f} ps wide", fontsize=8)
-    fig.text(0.01, 0.01, source_line("loop", corner, command), fontsize=6)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.text(0.01, 0.01, wrapped(source_line("loop", corner, command), fig), fontsize=6)
+    fig.tight_layout(rect=(0, 0.07, 1, 1))
     fig.savefig(OUT / f"lock_{corner}.png")
 
 

@@ -40,6 +40,8 @@ def test_margin_sign_and_text():
     assert ds.margin_text(129.5, hi=150, unit="ps") == "+20.5 ps (+13.7 %)"
     assert ds.margin_text(0.9, 1, 4, "MHz") == "-0.1 MHz (-10.0 %)"
     assert ds.margin_text(0.0, hi=0) == "+0"                 # a bound of zero: no percentage
+    assert ds.margin_text(82.5, lo=10, unit="%") == "+72.5 %"  # a row in %: no share of the bound
+    assert ds.margin_text(11, lo=6) == "+5"                    # a count: none either
     with pytest.raises(ValueError):
         ds.margin(1.0)
     with pytest.raises(ValueError):

@@ -74,8 +74,9 @@ Where the CPU goes (the flow's logs of the f1756c6 run): pin access, done twice 
 (in global routing, 102 s, and again in detailed routing, 116 s), half of it; the detailed
 router's four passes 125 s; everything else (synthesis, floorplan, placement, clock tree, fill,
 the final report, the GDS and the two timing sessions) about 100 s. On the loaded machine the
-two pin-access steps took 155 and 108 s. The whole sign-off's CPU budget of 150 CPU-minutes was
-already exceeded before this bench (README: 178.6 CPU-minutes); the flow adds 7.4 to 8.4 more.
+two pin-access steps took 155 and 108 s. In the sign-off run of `.ci/run` on a clean clone of
+d017f0a the flow bench gave the same figures (setup 1.3533 ns, hold 0.1435 ns, no route or
+antenna violation, 1141 cells) in 544.7 CPU-seconds (9.1 CPU-minutes) of the run's 110.7.
 
 Tried while choosing the settings (each on one core, this machine):
 - the stock platform's routing layers (every layer's capacity cut by 20 %) and place density 0.6:

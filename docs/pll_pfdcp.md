@@ -105,6 +105,9 @@ From the sign-off runs of `.ci/run` on clean clones of b2b41da and 5346ab2 (the 
 The drawn block's configuration (`signoff run signoff/pll_pfdcp.toml`: DRC, LVS, extraction, the
 30 samples at three control voltages and the planted layout fault) took about 14 CPU-minutes with
 the first search of the pfdcp bench (822 CPU-seconds of user time, /usr/bin/time), 2 minutes of
-wall time on 8 cores in CI; the pfdcp bench's runs now cost 6.6 CPU-seconds each, 9 before. The
-whole of `.ci/run` printed 178.6 CPU-minutes on a quiet machine (clean clone of 5346ab2), over its
-150 (README).
+wall time on 8 cores in CI; the pfdcp bench's runs then cost 6.6 CPU-seconds each, 9 before, and
+about a quarter less since the pump deck's reltol went from 1e-4 to 3e-4 (its zeros moved by 0.5
+ps at most; benches/pumpdeck.py). The whole of `.ci/run` printed 178.6 CPU-minutes on a quiet
+machine (clean clone of 5346ab2), and 110.7 after the cuts of docs/notes/signoff-cpu.md (clean
+clone of d017f0a; this configuration passed there too, 109.9 ps worst over the samples, 26.8 %
+margin).

@@ -84,8 +84,13 @@ samples at tt.
 
 Each corner's figure is the worst of that corner's points (every band and N, every control
 voltage and temperature the row names); the margin is that of the worst figure over all corners
-and samples, in the row's unit and in % of the bound. A row judged at tt only says so at ss and
-ff.
+and samples, in the row's unit and, for a physical unit, in % of the bound. A row judged at tt
+only shows its bench's figure at ss and ff, marked "not judged", where the bench runs there.
+The hardest corners: ss for the static phase error (the pump's lowest gain), tt and ff for the
+bandwidth's upper end and ss for its lower end (the loop gain Icp Kvco / N moves with the
+corner), ff at N = 16 for the lock time (4.4 us of settling after the preset's release) and the
+transistor loop's settling, ff for the band coverage (its slowest band starts at 738 MHz at 0.3 V,
+nearest N = 16's 800 MHz).
 
 {{ROWS}}
 
