@@ -193,7 +193,8 @@ schematic (junction areas and estimated wire loads). A few of them:
   (`make pumpsweep`).
 - **Oscillator** (ring bench): fastest band at 1.5 V 2164 / 1651 / 2944 MHz (tt / ss / ff);
   coverage margin 18.7 / 19.7 / 7.8 %, least overlap 82.5 %. Tuning with Kvco at every lock point
-  (model bench): `docs/plots/tuning_{tt,ss,ff}.png`.
+  (model bench, whose tuning decks load the oscillator with the divider's first cell and the rest
+  as its load: benches/blocks.py (a)): `docs/plots/tuning_{tt,ss,ff}.png`.
 - **Loop dynamics** (model bench): crossover 1.31..4.50 MHz (tt), 0.92..3.66 (ss), 1.88..4.40 (ff):
   the bandwidth row is not met (`docs/notes/loop-bandwidth-spread.md`); phase margin at least
   52.2 / 54.7 / 54.4 deg. Per N and corner: `docs/loop-dynamics.md`.

@@ -123,7 +123,10 @@ over the last 50 cycles in lock (pll_lpf draws nothing from VDD; REF's source is
 The model bench at each corner: every band and every N the band holds between 0.3 and 1.5 V is a
 lock point, with the oscillator gain and the pump gain measured there; the crossover and the phase
 margin come from the linear loop with the reference's sampling delay (benches/loopmath.py). The
-tuning curves with the gain at each lock point: `docs/plots/tuning_tt.png`, `tuning_ss.png`,
+oscillator's tuning there is measured with its real loads, but for the divider's last three
+cells, which stand as their load on the first (benches/blocks.py, (a): the tuning points lie
+within 0.078 % rms of the whole divider's at tt); the ring bench's rows and the transistor loop
+run the whole divider. The tuning curves with the gain at each lock point: `docs/plots/tuning_tt.png`, `tuning_ss.png`,
 `tuning_ff.png`; every lock point: `docs/loop-dynamics.md`.
 
 {{LOOP}}
