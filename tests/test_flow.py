@@ -22,7 +22,7 @@ def case(name):
 
 SLOW = case("flow_sta_slow.rpt")
 FAST = case("flow_sta_fast.rpt")
-ROUTE_LOG = case("flow_route.log")
+ROUTE_LOG = case("flow_route_log.txt")
 
 
 def test_sta_known_answer():
@@ -112,14 +112,14 @@ def test_route_violations_bad_raises(drc, log):
 
 def test_antenna_counts():
     # two nets in the report; the log's last counts are 2 nets and 3 pins (not the earlier 5, 9)
-    assert flow.antenna_violations(case("flow_antennas.log"), ROUTE_LOG) == (2, 3)
+    assert flow.antenna_violations(case("flow_antennas_log.txt"), ROUTE_LOG) == (2, 3)
     clean = "[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0001] Found 0 pin violations.\n"
     assert flow.antenna_violations("", clean) == (0, 0)
 
 
 @pytest.mark.parametrize("ant, log", [
     ("", ROUTE_LOG),                                                         # empty, 2 logged
-    (case("flow_antennas.log"), ROUTE_LOG.replace("Found 2 net", "Found 1 net")),
+    (case("flow_antennas_log.txt"), ROUTE_LOG.replace("Found 2 net", "Found 1 net")),
     ("", "[INFO ANT-0002] Found 0 net violations.\n"),                       # no pin count
     ("", "[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0001] Found 4 pin violations.\n"),
 ])
@@ -137,8 +137,8 @@ def _work(tmp_path):
     shutil.copy(os.path.join(CASES, "flow_sta_slow.rpt"), reports / "7_sta_slow.rpt")
     shutil.copy(os.path.join(CASES, "flow_sta_fast.rpt"), reports / "7_sta_fast.rpt")
     shutil.copy(os.path.join(CASES, "flow_drc.rpt"), reports / "5_route_drc.rpt")
-    shutil.copy(os.path.join(CASES, "flow_antennas.log"), reports / "drt_antennas.log")
-    shutil.copy(os.path.join(CASES, "flow_route.log"), logs / "5_2_route.log")
+    shutil.copy(os.path.join(CASES, "flow_antennas_log.txt"), reports / "drt_antennas.log")
+    shutil.copy(os.path.join(CASES, "flow_route_log.txt"), logs / "5_2_route.log")
     return tmp_path
 
 
