@@ -224,10 +224,10 @@ periodic noise analysis: this is an estimate, not a noise simulation. By source 
 Modes (register 1, and the status output mode[1:0]): 0 off (en low, pre low, locked low); 1 search
 (bias wait with the preset, binary band search, track; a loss of lock searches again); 2 track
 (bias wait if it was off, then track with the present band; a loss of lock is only flagged); 3
-hold band (the band override register, no search). A failed calibration (every band too fast or
-code 0 too slow, or no lock within 512 cycles of the search) raises cal_fail and holds the safe
-state: en high, pre high, the band where the search ended, until the mode is written or a restart
-is commanded.
+hold band (the band override register, no search). A failed calibration (code 0 still slower than
+the target, the band the search chose faster than it by more than 21.9 %, or no lock within 512
+cycles of tracking in search mode) raises cal_fail and holds the safe state: en high, pre high,
+the band where the search ended, until the mode is written or a restart is commanded.
 
 | Address | Name | Bits | Reset | Use |
 |---|---|---|---|---|
@@ -256,6 +256,9 @@ fast Liberty corners, one corner loaded at a time, with a 5 % derate:
 | antenna violations | 0 |
 | standard cells | 1141 |
 | cell area (um^2) | 9792 |
+
+The logic bench's 11 cases and its reset test pass on the routed netlist too, in Icarus with the
+kit's cell models (`make gatesim`, recorded in `docs/flow.md`).
 
 ## Faults the sign-off plants
 
