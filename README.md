@@ -99,7 +99,10 @@ and the filter fault's reruns of it 15.2, the flow bench 9.1, and 34.5 for the r
 bench, the pfdcp bench's 30 samples and temperature ends in both configurations, the logic bench
 and its fault, the second circuit fault's 18 pfdcp runs, DRC, LVS, extraction and the unit tests.
 The longest bench run, a loop bench corner, took 11.2 CPU-minutes on its one core: under two
-fifths of the sign-off tool's 30-minute time-out for a run. The cuts that brought it from 178.6 CPU-minutes (on
+fifths of the sign-off tool's 30-minute time-out for a run. Two later runs of the same benches on
+clean clones (ef63877 and f736b55, which change documents, generators and test file names only)
+gave every row's values equal to the last digit and printed 119.4 and 111.7 CPU-minutes, both in
+30.0 minutes: the count moves with the machine. The cuts that brought it from 178.6 CPU-minutes (on
 5346ab2) under the budget, with what each moved, are in `docs/notes/signoff-cpu.md`.
 
 Other targets: `make model` (the model bench at tt), `make ring`, `make pfdcp`, `make pumpsweep`
