@@ -370,9 +370,14 @@ def area_table(pfdcp_run, flow_figs):
     if not isinstance(drawn, (int, float)):
         raise ValueError("the drawn block's run holds no pll_pfdcp.area_um2")
     total = 0.0
-    for cell in ("pll_pfdcp", "pll_lpf", "pll_vco", "pll_div23", "pll_bias", "pll_outbuf"):
+    cells = tomllib.loads((ROOT / "signoff" / "metxpll.toml").read_text())["library"]["cells"]
+    div23 = len(re.findall(r"^X\S*\s.*\spll_div23\s*$", (ROOT / "analog" / "pll_div.spice").read_text(),
+                           flags=re.M))
+    if not div23:
+        raise ValueError("analog/pll_div.spice instantiates no pll_div23")
+    for cell in cells:
         mim, res, mos = device_area(ROOT / "analog" / f"{cell}.spice")
-        count = 4 if cell == "pll_div23" else 1
+        count = div23 if cell == "pll_div23" else 1
         dev = count * (mim + res + mos)
         split = f"{count * mim:.0f} / {count * res:.1f} / {count * mos:.1f}"
         if cell == "pll_pfdcp":
@@ -380,7 +385,7 @@ def area_table(pfdcp_run, flow_figs):
                          f"ring (`signoff run signoff/pll_pfdcp.toml`) |")
             total += drawn
         else:
-            name = "pll_div (4 x pll_div23)" if count == 4 else cell
+            name = f"pll_div ({count} x pll_div23)" if cell == "pll_div23" else cell
             lines.append(f"| {name} | {dev:.0f} (devices only) | {split} | the schematic's device "
                          "areas, not a layout |")
             total += dev
