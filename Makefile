@@ -6,9 +6,9 @@
 #                margin, the cold-start lock time and the jitter budget
 #   make layout  the drawn block pll_pfdcp: build/gds/pll_pfdcp.gds from layout/pll_pfdcp.py (every
 #                bench of metxpll.toml simulates its extraction, so the targets below make it first)
-#   make loop-sweep  the loop bench at every N from 16 to 22 at tt, ss, ff, ss at -40 C and ff at
-#                85 C, and the ring bench at those two extra points; writes docs/loop-sweep.md
-#                (a long run: JOBS=8 by default)
+#   make loop-sweep  the loop bench at every N from 16 to 22 at the five corners of the sign-off
+#                (tt, ss, ff, ss_cold, ff_hot); writes docs/loop-sweep.md (a long run: JOBS=8 by
+#                default)
 #   make flow    the logic pll_ctrl through the OpenROAD flow on sky130hd (flow/run.sh): routed
 #                layout, slack at the slow and fast corners, route DRC and antenna reports, all
 #                under build/flow; make flow-plot draws docs/plots/pll_ctrl_routed.png from it, and
@@ -59,26 +59,20 @@ pfdcp: layout
 model: layout
 	signoff sim $(CONFIG) model --corner tt
 
-# The loop bench at every N, at the three corners and at the other end of the temperature range
-# for ss and ff, and the ring bench there; every run lands in build/sweep/, and the report lists
-# each result, failures too. One point: make loop-sweep SWEEP_POINTS="ss:-40" SWEEP_N=16
-JOBS         ?= 8
-SWEEP_N      ?= 16,17,18,19,20,21,22
-SWEEP_POINTS ?= tt: ss: ff: ss:-40 ff:85
-SWEEP_OUT    := build/sweep
+# The loop bench at every N at each corner of the sign-off (tt ss ff ss_cold ff_hot, the locked
+# limits' list); every run lands in build/sweep/ (emptied first, so that the report holds this
+# sweep's runs only), and the report lists each result, failures too, and each corner not run.
+# One point: make loop-sweep SWEEP_CORNERS=ss_cold SWEEP_N=16
+JOBS          ?= 8
+SWEEP_N       ?= 16,17,18,19,20,21,22
+SWEEP_CORNERS ?= tt ss ff ss_cold ff_hot
+SWEEP_OUT     := build/sweep
 loop-sweep: layout
-	mkdir -p $(SWEEP_OUT)
-	for point in $(SWEEP_POINTS); do \
-	  corner=$${point%%:*}; temp=$${point#*:}; \
-	  at=""; tag=$$corner; [ -n "$$temp" ] && at="--at temp=$$temp" && tag=$${corner}_t$$temp; \
-	  echo "signoff sim $(CONFIG) loop --corner $$corner $$at --at n=$(SWEEP_N) -j $(JOBS)" > $(SWEEP_OUT)/loop_$$tag.cmd; \
-	  signoff sim $(CONFIG) loop --corner $$corner $$at --at n=$(SWEEP_N) -j $(JOBS) \
-	    --out $(SWEEP_OUT)/loop_$$tag > $(SWEEP_OUT)/loop_$$tag.log 2>&1; \
-	  if [ -n "$$temp" ]; then \
-	    echo "signoff sim $(CONFIG) ring --corner $$corner $$at -j $(JOBS)" > $(SWEEP_OUT)/ring_$$tag.cmd; \
-	    signoff sim $(CONFIG) ring --corner $$corner $$at -j $(JOBS) \
-	      --out $(SWEEP_OUT)/ring_$$tag > $(SWEEP_OUT)/ring_$$tag.log 2>&1; \
-	  fi; \
+	rm -rf $(SWEEP_OUT) && mkdir -p $(SWEEP_OUT)
+	for corner in $(SWEEP_CORNERS); do \
+	  echo "signoff sim $(CONFIG) loop --corner $$corner --at n=$(SWEEP_N) -j $(JOBS)" > $(SWEEP_OUT)/loop_$$corner.cmd; \
+	  signoff sim $(CONFIG) loop --corner $$corner --at n=$(SWEEP_N) -j $(JOBS) \
+	    --out $(SWEEP_OUT)/loop_$$corner > $(SWEEP_OUT)/loop_$$corner.log 2>&1; \
 	done; true
 	$(PYTHON) scripts/loop_sweep.py $(SWEEP_OUT) docs/loop-sweep.md
 

@@ -10,7 +10,10 @@ Reads, under DIR (default build/ of the project):
   signoff/metxpll/spec/model/CORNER/phase_noise.csv   the jitter budget by source (an estimate)
   signoff/pll_pfdcp/report.json, spec/values.csv  the drawn block's own run (its area, its row)
 and the locked limits (signoff/metxpll.limits.toml), the configurations' [[fault]] entries and
-signoff/pending. The hand-written parts (what the IP is, pins, conditions, registers, modes) are in
+signoff/pending. The corners are the locked limits' [[corner]] list, in its order (tt, ss, ff,
+ss_cold, ff_hot today): a column each, and every table of figures by corner has them all; a value
+at a corner the list does not name is an error, as is a corner of the list with no value where
+its row or table needs one. The hand-written parts (what the IP is, pins, conditions, registers, modes) are in
 scripts/datasheet_template.md, whose {{NAME}} fields this script fills. --run names the run in the
 text (e.g. "`.ci/run` on a clean clone of 1234abc"). A missing file, row, corner or figure is an
 error (exit 1): the datasheet is never written with a hole in it.
@@ -26,8 +29,8 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "ss", "ff")
 TEMPLATE = ROOT / "scripts" / "datasheet_template.md"
+F_REF = 50e6          # the reference frequency of the specification, Hz
 OUT = ROOT / "docs" / "datasheet.md"
 
 # Where each bench's figures come from (the review's question: model, schematic or extracted).
@@ -116,10 +119,42 @@ def read_values(path):
     return out
 
 
-def split_where(where):
-    """'ss temp=-40 vc=1.5 sample 5' -> ('ss', 'temp=-40 vc=1.5', 5); sample None if none."""
+def corner_list(limits):
+    """The names of the limits' [[corner]] entries, in their order; ValueError on none, a nameless
+    or a repeated one."""
+    names = [c.get("name") for c in limits.get("corner", [])]
+    if not names:
+        raise ValueError("the limits hold no [[corner]] entries")
+    if not all(isinstance(n, str) and n for n in names):
+        raise ValueError("a [[corner]] entry has no name")
+    if len(set(names)) != len(names):
+        raise ValueError(f"a corner is named twice: {names}")
+    return names
+
+
+def corner_text(limits):
+    """One sentence part a corner of the limits: 'ss_cold (ss devices, high resistance and
+    capacitance, 1.71 V, -40 C)'."""
+    parts = []
+    for c in limits.get("corner", []):
+        what = [f"{c['process']} devices"]
+        res, cap = c.get("res"), c.get("cap")
+        if res and res == cap:
+            what.append(f"{res} resistance and capacitance")
+        else:
+            what += [f"{k} {v}" for k, v in (("resistance", res), ("capacitance", cap)) if v]
+        what += [f"{float(c['vdd']):g} V", f"{float(c['temp']):g} C"]
+        parts.append(f"{c['name']} ({', '.join(what)})")
+    if not parts:
+        raise ValueError("the limits hold no [[corner]] entries")
+    return "; ".join(parts)
+
+
+def split_where(where, corners):
+    """'ss_cold temp=-40 vc=1.5 sample 5' -> ('ss_cold', 'temp=-40 vc=1.5', 5); sample None if
+    none. The first word must be one of corners."""
     words = where.split()
-    if not words or words[0] not in CORNERS:
+    if not words or words[0] not in corners:
         raise ValueError(f"unparsed point {where!r}")
     sample = None
     if "sample" in words:
@@ -188,8 +223,9 @@ def device_area(path):
 class Run:
     """A sign-off run's folder: values, report and the bench runs' figures."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, corners):
         self.folder = folder
+        self.corners = tuple(corners)
         self.report = json.loads(self._need(folder / "report.json").read_text())
         self.values = read_values(folder / "spec" / "values.csv")
 
@@ -211,7 +247,7 @@ class Run:
         return runs[0]
 
     def row_points(self, row):
-        pts = [(split_where(w), v) for r, w, v in self.values if r == row]
+        pts = [(split_where(w, self.corners), v) for r, w, v in self.values if r == row]
         if not pts:
             raise ValueError(f"{self.folder}: no values of row {row}")
         return pts
@@ -227,25 +263,27 @@ def spec_rows(limits):
 
 
 def row_table(run, limits, pending):
-    """Every row of the specification: its limit, its worst figure at each corner (and of the
-    mismatch samples), the least margin, the status, and where the figure comes from."""
-    corners_all = [c["name"] for c in limits["corner"]]
-    lines = ["| Row | Limit | tt | ss | ff | Mismatch (30 samples) | Least margin | Status | From |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    """Every row of the specification: its limit, its worst figure at each corner of the limits
+    (and of the mismatch samples), the least margin and the corner (or samples) where it lies, the
+    status, and where the figure comes from."""
+    corners = corner_list(limits)
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | Mismatch (30 samples) | Least margin | "
+             "Hardest | Status | From |",
+             "|---|---|" + "---|" * len(corners) + "---|---|---|---|---|"]
     for s in spec_rows(limits):
         name, bench = s["name"], s["figure"].split(".")[0]
         lo, hi, unit = s.get("min"), s.get("max"), s.get("unit", "")
         pts = run.row_points(name)
         cells, judged = {}, []
-        for corner in CORNERS:
+        for corner in corners:
             vals = [v for (c, _, smp), v in pts if c == corner and smp is None]
             if vals:
                 w = worst(vals, lo, hi)
-                judged.append(w)
+                judged.append((w, corner))
                 cells[corner] = f"{w:.4g}"
             elif s.get("samples"):
                 cells[corner] = "-" if corner != "tt" else "(the samples: next column)"
-            elif corner in (s.get("corners") or corners_all):
+            elif corner in (s.get("corners") or corners):
                 raise ValueError(f"row {name}: no value at {corner}")
             elif bench in NO_CORNERS:
                 cells[corner] = NO_CORNERS[bench]
@@ -256,31 +294,84 @@ def row_table(run, limits, pending):
         samples = [(c, v) for (c, _, smp), v in pts if smp is not None]
         if samples:
             w = worst([v for _, v in samples], lo, hi)
-            judged.append(w)
             where = sorted({c for c, _ in samples})
+            judged.append((w, f"the samples at {', '.join(where)}"))
             mism = f"{w:.4g} ({len(samples)} points: {s['samples']} samples at {', '.join(where)})"
         else:
             mism = "no mismatch run"
-        least = worst(judged, lo, hi)
+        least, hardest = hardest_of(judged, lo, hi)
         ok = margin(least, lo, hi) >= 0
         key = f"metxpll:spec:{name}"
         status = "met" if ok else ("missed (signoff/pending)" if key in pending else "MISSED")
         if s.get("stretch"):
             status += " (stretch)"
         about = s.get("about", name)
-        lines.append(f"| **{name}**: {about} | {limit_text(lo, hi, unit)} | {cells['tt']} | "
-                     f"{cells['ss']} | {cells['ff']} | {mism} | {margin_text(least, lo, hi, unit)} | "
-                     f"{status} | {SOURCE[bench]} |")
+        lines.append(f"| **{name}**: {about} | {limit_text(lo, hi, unit)} | "
+                     + " | ".join(cells[c] for c in corners)
+                     + f" | {mism} | {margin_text(least, lo, hi, unit)} | {hardest} | {status} | "
+                     f"{SOURCE[bench]} |")
     return "\n".join(lines)
 
 
+def hardest_of(judged, lo=None, hi=None):
+    """(value, where) of [(value, where)] with the least margin; where of every point at that
+    margin, joined (a tie names each). ValueError on none."""
+    if not judged:
+        raise ValueError("hardest_of: no values")
+    least = worst([v for v, _ in judged], lo, hi)
+    m = margin(least, lo, hi)
+    names = [w for v, w in judged if margin(v, lo, hi) == m]
+    return least, ", ".join(dict.fromkeys(names))
+
+
 def per_corner(run, bench, names, fmt):
-    """A table of a bench's figures at tt, ss, ff: one line a figure."""
-    lines = ["| Figure | tt | ss | ff |", "|---|---|---|---|"]
-    figs = {c: run.bench(bench, c) for c in CORNERS}
+    """A table of a bench's figures at every corner of the run: one line a figure."""
+    lines = ["| Figure | " + " | ".join(run.corners) + " |", "|---|" + "---|" * len(run.corners)]
+    figs = {c: run.bench(bench, c) for c in run.corners}
     for name, label in names:
         lines.append(f"| {label} | " + " | ".join(fmt.format(one(figs[c], name, f"{bench} {c}"))
-                                                 for c in CORNERS) + " |")
+                                                 for c in run.corners) + " |")
+    return "\n".join(lines)
+
+
+def hardest_line(run, bench, name, label, larger_is_worse=True, unit=""):
+    """'label: CORNER (value unit)' for the corner whose one figure `name` of `bench` is the
+    largest (or smallest); a tie names each corner."""
+    vals = {c: one(run.bench(bench, c), name, f"{bench} {c}") for c in run.corners}
+    w = max(vals.values()) if larger_is_worse else min(vals.values())
+    where = ", ".join(c for c in run.corners if vals[c] == w)
+    return f"{label}: {where} ({w:.4g}{(' ' + unit) if unit else ''})"
+
+
+def hardest_list(run):
+    """The hardest corner of each kind of the model bench's figures, a bullet each: the lock
+    time (with its worst N and its split), the crossover's two ends, the least phase margin, the
+    jitter and the least oscillator gain at a lock point."""
+    lines = []
+    lt = {c: run.bench("model", c) for c in run.corners}
+    t = {c: one(lt[c], "lock_time_us", f"model {c}") for c in run.corners}
+    w = max(t.values())
+    for c in (c for c in run.corners if t[c] == w):
+        f = lt[c]
+        settle = f"{one(f, 'settle_us', f'model {c}'):.3g} us" if "settle_us" in f else "no settling figure"
+        lines.append(f"- cold start to lock: {c}, at N = {one(f, 'lock_worst_n', f'model {c}'):.0f} "
+                     f"({w:.4g} us; {settle} from the preset's release to lock)")
+    lines.append("- " + hardest_line(run, "model", "bw_min_mhz", "loop crossover, lowest", False, "MHz"))
+    lines.append("- " + hardest_line(run, "model", "bw_max_mhz", "loop crossover, highest", True, "MHz"))
+    lines.append("- " + hardest_line(run, "model", "pm_min_deg", "phase margin, least", False, "deg"))
+    lines.append("- " + hardest_line(run, "model", "jitter_ps", "jitter (an estimate), largest", True, "ps"))
+    kv = {}
+    for c in run.corners:
+        path = run.folder / "spec" / "model" / c / "lockpoints.csv"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing")
+        rows = list(csv.DictReader(path.open()))
+        if not rows:
+            raise ValueError(f"{path} has no lock points")
+        kv[c] = min(float(r["kvco_hz_per_v"]) / (float(r["n"]) * F_REF) for r in rows) * 100
+    low = min(kv.values())
+    lines.append(f"- oscillator gain Kvco / f at a lock point, least: "
+                 f"{', '.join(c for c in run.corners if kv[c] == low)} ({low:.3g} %/V)")
     return "\n".join(lines)
 
 
@@ -311,14 +402,15 @@ def lock_table(run):
         ("lock_time_us", "cold start to lock, worst N (us)"), ("lock_worst_n", "worst N"),
         ("bias_wait_us", "reset release to the search: register writes, bias wait (us)"),
         ("search_us", "band search, five steps of 64 cycles (us)"),
-        ("settle_us", "preset release to lock: settling and the detector's 96 cycles (us)")],
+        ("settle_us", "preset release to lock: the loop's settling to a 20 ps band, or the lock "
+                      "detector's run if that ends later (us)")],
         "{:.4g}")
 
 
 def loop_table(run):
-    lines = ["| Figure | tt | ss | ff |", "|---|---|---|---|"]
+    lines = ["| Figure | " + " | ".join(run.corners) + " |", "|---|" + "---|" * len(run.corners)]
     data = {}
-    for c in CORNERS:
+    for c in run.corners:
         folder = run.folder / "spec" / "model" / c
         lp = list(csv.DictReader((folder / "lockpoints.csv").open()))
         if not lp:
@@ -339,13 +431,13 @@ def loop_table(run):
                 one(data[c][1], "lpf_c2_pf", c))),
             ("preset VPRE (V)", lambda c: f"{one(data[c][1], 'vpre_v', c):.4g}")]
     for label, f in rows:
-        lines.append(f"| {label} | " + " | ".join(f(c) for c in CORNERS) + " |")
+        lines.append(f"| {label} | " + " | ".join(f(c) for c in run.corners) + " |")
     return "\n".join(lines)
 
 
 def jitter_table(run, shown=6):
     lines = []
-    for c in CORNERS:
+    for c in run.corners:
         path = run.folder / "spec" / "model" / c / "phase_noise.csv"
         if not path.is_file():
             raise FileNotFoundError(f"{path} is missing")
@@ -458,9 +550,10 @@ def main():
     ap.add_argument("--run", default="`make signoff` in this checkout")
     args = ap.parse_args()
     build = pathlib.Path(args.build)
-    ip = Run(build / "signoff" / "metxpll")
-    drawn = Run(build / "signoff" / "pll_pfdcp")
     limits = tomllib.loads((ROOT / "signoff" / "metxpll.limits.toml").read_text())
+    drawn_limits = tomllib.loads((ROOT / "signoff" / "pll_pfdcp.limits.toml").read_text())
+    ip = Run(build / "signoff" / "metxpll", corner_list(limits))
+    drawn = Run(build / "signoff" / "pll_pfdcp", corner_list(drawn_limits))
     pending = pending_rows()
     flow_figs = figures(ip.single("flow") / "command.log")
     fields = {
@@ -468,8 +561,10 @@ def main():
         "VERDICT_IP": str(ip.report.get("verdict")),
         "VERDICT_DRAWN": str(drawn.report.get("verdict")),
         "ROWS": row_table(ip, limits, pending),
-        "DRAWN_ROW": row_table(drawn, tomllib.loads(
-            (ROOT / "signoff" / "pll_pfdcp.limits.toml").read_text()), pending),
+        "DRAWN_ROW": row_table(drawn, drawn_limits, pending),
+        "CORNERS": corner_text(limits),
+        "HARDEST": hardest_list(ip),
+        "TUNING_PLOTS": ", ".join(f"`docs/plots/tuning_{c}.png`" for c in ip.corners),
         "OUTPUT": output_table(ip),
         "POWER": power_table(ip),
         "AREA": area_table(drawn, flow_figs),

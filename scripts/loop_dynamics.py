@@ -4,7 +4,9 @@ jitter budget's largest sources.
 
 Usage: python3 scripts/loop_dynamics.py RUN_SPEC_DIR COMMAND [OUT]
   RUN_SPEC_DIR  the spec folder of a sign-off run (build/signoff/metxpll/spec), holding
-                model/tt, model/ss and model/ff with the bench's command.log and lockpoints.csv
+                model/CORNER for every corner of the locked limits' [[corner]] list
+                (signoff/metxpll.limits.toml: tt, ss, ff, ss_cold, ff_hot), each with the bench's
+                command.log and lockpoints.csv
   COMMAND       the command that made the run, quoted into the page
   OUT           default docs/loop-dynamics.md
 For each N the page gives the band the model's cold start chose (the real logic's search) and that
@@ -16,8 +18,21 @@ import csv
 import pathlib
 import re
 import sys
+import tomllib
 
-CORNERS = ("tt", "ss", "ff")
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "metxpll.limits.toml"
+
+
+def corners(limits_path=LIMITS):
+    """[(name, 'process, vdd V, temp C')] of the limits' [[corner]] list, in its order; an error
+    when it names none."""
+    data = tomllib.loads(pathlib.Path(limits_path).read_text())
+    out = [(c["name"], f"{c['process']} devices, {float(c['vdd']):g} V, {float(c['temp']):g} C")
+           for c in data.get("corner", [])]
+    if not out:
+        raise SystemExit(f"{limits_path} names no [[corner]]")
+    return out
 
 
 def corner_figures(folder):
@@ -41,12 +56,12 @@ def corner_figures(folder):
     return rows, bands, fig, sources
 
 
-def main():
-    if len(sys.argv) not in (3, 4):
+def main(argv):
+    if len(argv) not in (3, 4):
         raise SystemExit(__doc__)
-    spec = pathlib.Path(sys.argv[1])
-    command = sys.argv[2]
-    out = pathlib.Path(sys.argv[3]) if len(sys.argv) == 4 else pathlib.Path("docs/loop-dynamics.md")
+    spec = pathlib.Path(argv[1])
+    command = argv[2]
+    out = pathlib.Path(argv[3]) if len(argv) == 4 else pathlib.Path("docs/loop-dynamics.md")
     lines = ["# Loop dynamics at the lock points, by corner and N", "",
              f"Written by scripts/loop_dynamics.py from the model bench's runs of `{command}`",
              "(blocks measured at each corner, pll_pfdcp as its extracted layout and the others as their",
@@ -54,9 +69,12 @@ def main():
              "linear loop with the reference's sampling delay, benches/loopmath.py; jitter an estimate).",
              "For each N: the band the real logic's search chose in the model's cold start, and that",
              "band's lock point. Every lock point of every band is in the run's lockpoints.csv.", ""]
-    for corner in CORNERS:
-        rows, bands, fig, sources = corner_figures(spec / "model" / corner)
-        lines += [f"## {corner}", "",
+    for corner, what in corners():
+        folder = spec / "model" / corner
+        if not folder.is_dir():
+            raise SystemExit(f"{folder} is missing: the run has no model bench at corner {corner}")
+        rows, bands, fig, sources = corner_figures(folder)
+        lines += [f"## {corner} ({what})", "",
                   "| N | band | VCTRL at lock (V) | Kvco (MHz/V) | pump gain (uA) | crossover (MHz) | phase margin (deg) |",
                   "|---|---|---|---|---|---|---|"]
         for n in range(16, 23):
@@ -85,4 +103,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)

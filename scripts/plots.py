@@ -1,9 +1,11 @@
 """Makes the docs' plots from the outputs of the last bench runs (make plots).
 
-docs/plots/tuning_{tt,ss,ff}.png  oscillator tuning curves at each corner, every band's measured
-                           points, with the lock points and the oscillator gain at each, from the
-                           model bench's model_params.txt (every tuning point the bench measured)
-                           and lockpoints.csv
+docs/plots/tuning_{corner}.png  at each corner of the locked limits' [[corner]] list (tt, ss, ff,
+                           ss_cold, ff_hot): the oscillator's tuning curves, every band's measured
+                           points, with the lock points (left), and beside them Kvco / f in %/V
+                           against VCTRL, between adjacent measured points of each band and at each
+                           lock point (right); from the model bench's model_params.txt (every tuning
+                           point the bench measured) and lockpoints.csv
 docs/plots/lock_tt.png     phase error after the reference phase step, transistors and model, from
                            the loop bench's phase_error.csv
 
@@ -11,12 +13,17 @@ Each plot names the run it comes from: the bench, the corner, the command that r
 transistors are (schematics, with pll_pfdcp as its extracted layout where the bench uses it; the
 tuning comes from pll_vco's schematic with its loads). The run folders are those of `signoff run`
 (build/signoff/metxpll/spec/BENCH/CORNER) or, failing that, of `signoff sim`
-(build/signoff/metxpll.sim.BENCH/spec/BENCH/CORNER). A missing input is an error.
+(build/signoff/metxpll.sim.BENCH/spec/BENCH/CORNER), or those under --spec DIR (a run's spec
+folder, e.g. that of `signoff sim ... --out DIR`: DIR/spec). A missing input is an error.
+
+    python3 scripts/plots.py [--spec DIR] [--corner C ...] [--no-lock]
 """
 
+import argparse
 import os
 import pathlib
 import sys
+import tomllib
 
 import matplotlib
 
@@ -26,6 +33,17 @@ import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = ROOT / "docs" / "plots"
+LIMITS = ROOT / "signoff" / "metxpll.limits.toml"
+F_REF = 50e6                      # the reference, Hz
+SPEC = None                       # --spec: a run's spec folder, used in place of build/signoff
+
+
+def corners(limits_path=LIMITS):
+    """The names of the limits' [[corner]] list, in its order; an error when it names none."""
+    names = [c["name"] for c in tomllib.loads(pathlib.Path(limits_path).read_text()).get("corner", [])]
+    if not names:
+        sys.exit(f"plots: {limits_path} names no [[corner]]")
+    return names
 
 
 # the run's name in the captions: RUN, when set (e.g. "`.ci/run` on a clean clone of 1234abc"),
@@ -34,6 +52,11 @@ RUN = os.environ.get("RUN")
 
 
 def run_folder(bench, corner):
+    if SPEC is not None:
+        folder = SPEC / bench / corner
+        if not folder.is_dir():
+            sys.exit(f"plots: no run of bench {bench} at corner {corner} under {SPEC}")
+        return folder, RUN or f"signoff sim signoff/metxpll.toml {bench} --corner {corner} (run folder {SPEC.parent})"
     for folder, command in ((ROOT / "build/signoff/metxpll/spec" / bench / corner,
                              f"signoff run signoff/metxpll.toml{f' ({RUN})' if RUN else ''}"),
                             (ROOT / f"build/signoff/metxpll.sim.{bench}/spec" / bench / corner,
@@ -56,39 +79,61 @@ def source_line(bench, corner, command, cells=DRAWN):
     return f"{bench} bench, corner {corner}, {cells}; run: {command}"
 
 
+def kvco_over_f(v, f):
+    """Kvco / f in %/V between adjacent points of one band: (midpoints of v, 100 (f2 - f1) /
+    ((v2 - v1) (f1 + f2) / 2)). ValueError on fewer than two points, v not rising, or a
+    frequency not above zero."""
+    v, f = np.asarray(v, float), np.asarray(f, float)
+    if v.shape != f.shape or v.size < 2:
+        raise ValueError("kvco_over_f: two or more points of equal count needed")
+    if np.any(np.diff(v) <= 0):
+        raise ValueError("kvco_over_f: VCTRL does not rise")
+    if np.any(f <= 0) or not np.all(np.isfinite(f)):
+        raise ValueError("kvco_over_f: a frequency is not above zero")
+    fm = 0.5 * (f[1:] + f[:-1])
+    return 0.5 * (v[1:] + v[:-1]), 100 * np.diff(f) / np.diff(v) / fm
+
+
 def tuning(corner="tt"):
     sys.path.insert(0, str(ROOT / "benches"))
     import blocks  # the parameter file's reader
     folder, command = run_folder("model", corner)
     _, vco, _ = blocks.read_params((folder / "model_params.txt").read_text())
-    lps = np.genfromtxt(folder / "lockpoints.csv", delimiter=",", names=True)
-    if lps.size == 0:
+    lps = np.atleast_1d(np.genfromtxt(folder / "lockpoints.csv", delimiter=",", names=True))
+    if lps.size == 0 or lps.dtype.names is None or "kvco_hz_per_v" not in lps.dtype.names:
         sys.exit(f"plots: {folder}/lockpoints.csv has no lock points")
-    fig, (ax, bx) = plt.subplots(1, 2, figsize=(9.6, 4.2), dpi=80, gridspec_kw={"width_ratios": [3, 2]})
+    fig, (ax, bx) = plt.subplots(1, 2, figsize=(10.4, 4.4), dpi=80, gridspec_kw={"width_ratios": [1, 1]})
     for code in sorted(vco):
         v, f = vco[code]
-        ax.plot(v, f / 1e9, ".-", ms=2, color=plt.cm.viridis(code / 31), lw=0.8)
+        color = plt.cm.viridis(code / 31)
+        ax.plot(v, f / 1e9, ".-", ms=2, color=color, lw=0.8)
+        if len(v) >= 2:
+            vm, kf = kvco_over_f(v, f)
+            bx.plot(vm, kf, ".-", ms=2, color=color, lw=0.6)
     for n in range(16, 23):
-        ax.axhline(n * 0.05, color="0.6", lw=0.5, ls=":")
-    ax.plot(lps["vlock_v"], lps["n"] * 0.05, "o", ms=2.5, mfc="none", color="crimson", lw=0.5,
+        ax.axhline(n * F_REF / 1e9, color="0.6", lw=0.5, ls=":")
+    ax.plot(lps["vlock_v"], lps["n"] * F_REF / 1e9, "o", ms=2.5, mfc="none", color="crimson", lw=0.5,
             label="lock points")
     ax.legend(fontsize=7, loc="upper left")
     ax.set_xlabel("VCTRL (V)")
     ax.set_ylabel("frequency (GHz)")
     ax.set_title(f"pll_vco tuning, corner {corner}: bands 0 (top) to 31 (bottom)\n"
                  "(dots: measured points; dotted: N x 50 MHz, N = 16..22)", fontsize=8)
-    sc = bx.scatter(lps["vlock_v"], lps["kvco_hz_per_v"] / 1e6, c=lps["n"], cmap="plasma", s=10,
-                    vmin=16, vmax=22)
-    fig.colorbar(sc, ax=bx, label="N")
-    bx.set_xlabel("lock voltage (V)")
-    bx.set_ylabel("Kvco at the lock point (MHz/V)")
-    kv = lps["kvco_hz_per_v"] / 1e6
-    bx.set_title(f"oscillator gain at each of {lps.size} lock points\n"
-                 f"{kv.min():.0f} to {kv.max():.0f} MHz/V", fontsize=8)
+    klp = 100 * lps["kvco_hz_per_v"] / (lps["n"] * F_REF)
+    bx.plot(lps["vlock_v"], klp, "o", ms=3, mfc="none", color="crimson", lw=0.5,
+            label="at the lock points (local quadratic)")
+    bx.axhline(0, color="0.6", lw=0.5)
+    bx.legend(fontsize=7, loc="upper right")
+    bx.set_xlabel("VCTRL (V)")
+    bx.set_ylabel("Kvco / f (%/V)")
+    bx.set_title(f"Kvco / f between adjacent measured points of each band (lines, band colours)\n"
+                 f"and at each of {lps.size} lock points: {klp.min():.0f} to {klp.max():.0f} %/V",
+                 fontsize=8)
     fig.text(0.01, 0.01, wrapped(source_line("model", corner, command, "tuning runs of the pll_vco, pll_div, "
                                      "pll_outbuf and pll_bias schematics"), fig), fontsize=6)
     fig.tight_layout(rect=(0, 0.05, 1, 1))
     fig.savefig(OUT / f"tuning_{corner}.png")
+    plt.close(fig)
 
 
 def figures(folder, names):
@@ -124,10 +169,32 @@ def lock(corner="tt"):
     fig.text(0.01, 0.01, wrapped(source_line("loop", corner, command), fig), fontsize=6)
     fig.tight_layout(rect=(0, 0.07, 1, 1))
     fig.savefig(OUT / f"lock_{corner}.png")
+    plt.close(fig)
+
+
+def main(argv=None):
+    global SPEC, OUT
+    ap = argparse.ArgumentParser(description="the docs' plots from the last runs")
+    ap.add_argument("--spec", help="a run's spec folder (holding model/CORNER, loop/tt) to use in "
+                                   "place of build/signoff")
+    ap.add_argument("--corner", nargs="+", help="tuning plots at these corners only (default: "
+                                                "every corner of the locked limits)")
+    ap.add_argument("--out", help="folder for the PNGs (default docs/plots)")
+    ap.add_argument("--no-lock", action="store_true", help="no lock_tt.png (a run without the loop bench)")
+    args = ap.parse_args(argv)
+    if args.spec:
+        SPEC = pathlib.Path(args.spec)
+    if args.out:
+        OUT = pathlib.Path(args.out)
+    OUT.mkdir(parents=True, exist_ok=True)
+    names = corners()
+    for corner in args.corner or names:
+        if corner not in names:
+            sys.exit(f"plots: {corner} is not a corner of {LIMITS}")
+        tuning(corner)
+    if not args.no_lock:
+        lock()
 
 
 if __name__ == "__main__":
-    OUT.mkdir(parents=True, exist_ok=True)
-    for corner in ("tt", "ss", "ff"):
-        tuning(corner)
-    lock()
+    main()

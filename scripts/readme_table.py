@@ -3,14 +3,17 @@
 Reads build/signoff/NAME/spec/table.md and the run's verdict from build/signoff/NAME/report.json
 for the IP (metxpll, `signoff run signoff/metxpll.toml`) and for the drawn block (pll_pfdcp,
 `signoff run signoff/pll_pfdcp.toml`), and replaces the text between the results markers of
-README.md with them, each under a line naming its run. A missing file, section or marker is an
-error: the README is never left with an old table under a new heading.
+README.md with them, each under a line naming its run and its corners (the [[corner]] list of
+the configuration's locked limits, signoff/NAME.limits.toml, in its order). A missing file,
+section, corner list or marker is an error: the README is never left with an old table under a
+new heading.
 """
 
 import datetime
 import json
 import pathlib
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUNS = {
@@ -31,6 +34,16 @@ def verdict(report):
     return value
 
 
+def corners_of(limits):
+    """'tt (tt, 1.8 V, 25 C), ...' for the [[corner]] list of a limits file, in its order."""
+    data = tomllib.loads(pathlib.Path(limits).read_text())
+    parts = [f"{c['name']} ({c['process']}, {float(c['vdd']):g} V, {float(c['temp']):g} C)"
+             for c in data.get("corner", [])]
+    if not parts:
+        raise ValueError(f"{limits} names no [[corner]]")
+    return ", ".join(parts)
+
+
 def section(name, what):
     run = ROOT / "build" / "signoff" / name
     table = run / "spec" / "table.md"
@@ -42,8 +55,9 @@ def section(name, what):
     if not body:
         raise ValueError(f"{table} is empty")
     stamp = datetime.datetime.fromtimestamp(table.stat().st_mtime, datetime.timezone.utc)
+    corners = corners_of(ROOT / "signoff" / f"{name}.limits.toml")
     return [f"From `signoff run signoff/{name}.toml`, finished {stamp:%Y-%m-%d %H:%M} UTC, verdict "
-            f"`{verdict(report)}`: {what}.", "", body, ""]
+            f"`{verdict(report)}`, at the corners {corners}: {what}.", "", body, ""]
 
 
 def main():

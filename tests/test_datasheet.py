@@ -1,5 +1,7 @@
 """Tests of scripts/datasheet.py's figure handling: the worst pick (in both orders), the margin and
-its sign, the run folders' parsers on garbled input, and device areas with a known answer.
+its sign, the run folders' parsers on garbled input, device areas with a known answer, and the
+tables at the five corners of the limits (tests/cases/five_corners: a typed run folder, each kind
+of figure's hardest corner a different one).
 
 Run from the project root:  python3 -m pytest -q tests/test_datasheet.py
 """
@@ -51,12 +53,13 @@ def test_margin_sign_and_text():
 
 
 def test_split_where():
-    assert ds.split_where("ss temp=-40 vc=1.5") == ("ss", "temp=-40 vc=1.5", None)
-    assert ds.split_where("tt vc=1.5 sample 5") == ("tt", "vc=1.5", 5)
-    assert ds.split_where("ff") == ("ff", "", None)
+    three = ("tt", "ss", "ff")
+    assert ds.split_where("ss temp=-40 vc=1.5", three) == ("ss", "temp=-40 vc=1.5", None)
+    assert ds.split_where("tt vc=1.5 sample 5", three) == ("tt", "vc=1.5", 5)
+    assert ds.split_where("ff", three) == ("ff", "", None)
     for bad in ("", "xx vc=1", "tt sample", "tt sample x"):
         with pytest.raises(ValueError):
-            ds.split_where(bad)
+            ds.split_where(bad, three)
 
 
 def test_read_values_and_figures(tmp_path):
@@ -96,3 +99,111 @@ def test_fill_refuses_holes():
         ds.fill("a {{X}} {{Y}}", {"X": "1"})
     with pytest.raises(ValueError):
         ds.fill("a {{X}}", {"X": "1", "Z": "2"})
+
+
+# ------------------------------------------------------------------ five corners (tests/cases/five_corners)
+
+import shutil  # noqa: E402
+import tomllib  # noqa: E402
+
+FIVE = HERE / "cases" / "five_corners"
+NAMES = ["tt", "ss", "ff", "ss_cold", "ff_hot"]
+
+
+def five_limits():
+    return tomllib.loads((FIVE / "limits.toml").read_text())
+
+
+def test_corner_list_is_the_limits_order():
+    assert ds.corner_list(five_limits()) == NAMES
+    locked = tomllib.loads((HERE.parent / "signoff" / "metxpll.limits.toml").read_text())
+    assert ds.corner_list(locked) == NAMES                 # the sign-off's five corners
+    with pytest.raises(ValueError):
+        ds.corner_list({})
+    with pytest.raises(ValueError):
+        ds.corner_list({"corner": [{"name": "tt"}, {"name": "tt"}]})
+    text = ds.corner_text(five_limits())
+    assert "ss_cold (ss devices, high resistance and capacitance, 1.71 V, -40 C)" in text
+    assert "ff_hot (ff devices, low resistance and capacitance, 1.89 V, 85 C)" in text
+    assert text.index("ss_cold") < text.index("ff_hot")
+
+
+def test_split_where_five_corners():
+    assert ds.split_where("ss_cold vc=0.3", NAMES) == ("ss_cold", "vc=0.3", None)
+    assert ds.split_where("ff_hot temp=85 vc=1.5 sample 3", NAMES) == ("ff_hot", "temp=85 vc=1.5", 3)
+    with pytest.raises(ValueError):
+        ds.split_where("ss_cold vc=0.3", ["tt", "ss", "ff"])  # a corner the limits do not name
+    with pytest.raises(ValueError):
+        ds.split_where("nokit vc=0.3", NAMES)
+
+
+def test_row_table_has_every_corner_and_the_hardest():
+    limits = five_limits()
+    run = ds.Run(FIVE / "run", ds.corner_list(limits))
+    lines = ds.row_table(run, limits, {}).splitlines()
+    head = [c.strip() for c in lines[0].strip("|").split("|")]
+    assert head[2:7] == NAMES and "Hardest" in head
+    rows = {l.split("**")[1]: [c.strip() for c in l.strip("|").split("|")] for l in lines[2:]}
+    hard = head.index("Hardest")
+    # lock time: worst at ss_cold (16.75 us)
+    assert rows["lock_time"][2:7] == ["11.47", "11.65", "13.97", "16.75", "12.9"]
+    assert rows["lock_time"][hard] == "ss_cold"
+    assert rows["lock_time"][hard - 1] == "+3.25 us (+16.2 %)"
+    # bandwidth, two-sided: tt's 4.5 MHz is 0.5 out, further than ss_cold's 0.83 (0.17 out)
+    assert rows["loop_bandwidth"][2:7] == ["4.5", "0.92", "4.4", "0.83", "4.2"]
+    assert rows["loop_bandwidth"][hard] == "tt"
+    # power judged at tt only: the other corners' figures shown, not judged
+    assert rows["power"][2] == "1.42" and rows["power"][5] == "1.72 (not judged)"
+    assert rows["power"][hard] == "tt"
+
+
+def test_row_table_refuses_a_missing_corner(tmp_path):
+    run_dir = tmp_path / "run"
+    shutil.copytree(FIVE / "run", run_dir)
+    csv_path = run_dir / "spec" / "values.csv"
+    kept = [l for l in csv_path.read_text().splitlines() if not l.startswith("lock_time,ff_hot")]
+    csv_path.write_text("\n".join(kept) + "\n")
+    limits = five_limits()
+    with pytest.raises(ValueError, match="ff_hot"):
+        ds.row_table(ds.Run(run_dir, NAMES), limits, {})
+    # a value at a corner the limits do not name is refused too
+    csv_path.write_text(csv_path.read_text() + "lock_time,ss_t-40,16.0,us,schematic\n")
+    with pytest.raises(ValueError):
+        ds.row_table(ds.Run(run_dir, NAMES), limits, {})
+
+
+def test_hardest_of_in_both_orders():
+    assert ds.hardest_of([(11.5, "tt"), (16.75, "ss_cold")], hi=20) == (16.75, "ss_cold")
+    assert ds.hardest_of([(16.75, "ss_cold"), (11.5, "tt")], hi=20) == (16.75, "ss_cold")
+    assert ds.hardest_of([(0.83, "ss_cold"), (4.5, "tt")], 1, 4) == (4.5, "tt")
+    assert ds.hardest_of([(4.5, "tt"), (0.83, "ss_cold")], 1, 4) == (4.5, "tt")
+    assert ds.hardest_of([(1.0, "ss"), (1.0, "ff_hot")], hi=9) == (1.0, "ss, ff_hot")
+    with pytest.raises(ValueError):
+        ds.hardest_of([], hi=1)
+
+
+def test_tables_by_corner_and_the_hardest_list():
+    run = ds.Run(FIVE / "run", NAMES)
+    lock = ds.lock_table(run).splitlines()
+    assert lock[0] == "| Figure | tt | ss | ff | ss_cold | ff_hot |"
+    assert lock[2].endswith("| 11.47 | 11.65 | 13.97 | 16.75 | 12.9 |")
+    loop = ds.loop_table(run).splitlines()
+    assert loop[0] == lock[0] and "| 8 | 8 | 8 | 8 | 8 |" in loop[2]
+    hard = ds.hardest_list(run).splitlines()
+    assert hard[0].startswith("- cold start to lock: ss_cold, at N = 21 (16.75 us; 7.2 us")
+    assert "loop crossover, lowest: ss_cold (0.83 MHz)" in hard[1]
+    assert "loop crossover, highest: tt (4.5 MHz)" in hard[2]
+    assert "phase margin, least: tt (52.2 deg)" in hard[3]
+    assert "largest: ss_cold (11.57 ps)" in hard[4]
+    # Kvco / f: 100 MHz/V at 1050 MHz (ff_hot, N = 21) is the least, 9.52 %/V
+    assert hard[5] == "- oscillator gain Kvco / f at a lock point, least: ff_hot (9.52 %/V)"
+
+
+def test_tables_refuse_a_missing_corner_folder(tmp_path):
+    run_dir = tmp_path / "run"
+    shutil.copytree(FIVE / "run", run_dir)
+    shutil.rmtree(run_dir / "spec" / "model" / "ff_hot")
+    run = ds.Run(run_dir, NAMES)
+    for table in (ds.lock_table, ds.loop_table, ds.hardest_list):
+        with pytest.raises((FileNotFoundError, ValueError)):
+            table(run)

@@ -1,0 +1,156 @@
+"""Tests of the docs' generators at the five corners of the sign-off: scripts/loop_dynamics.py,
+scripts/loop_sweep.py, scripts/plots.py (the Kvco / f panel's arithmetic and a tuning plot drawn
+from a typed run folder) and scripts/readme_table.py's corner line. Inputs: tests/cases/five_corners
+(a typed model-bench run folder at tt, ss, ff, ss_cold, ff_hot) and tests/cases/model_params_tt.txt.
+
+Run from the project root:  python3 -m pytest -q tests/test_docs_corners.py
+"""
+
+import pathlib
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import loop_dynamics  # noqa: E402
+import loop_sweep  # noqa: E402
+import plots  # noqa: E402
+import readme_table  # noqa: E402
+
+FIVE = HERE / "cases" / "five_corners"
+LIMITS = FIVE / "limits.toml"
+NAMES = ["tt", "ss", "ff", "ss_cold", "ff_hot"]
+
+
+# ------------------------------------------------------------------ loop_dynamics
+
+def test_loop_dynamics_every_corner(tmp_path):
+    assert [c for c, _ in loop_dynamics.corners()] == NAMES          # the locked limits' list
+    out = tmp_path / "dyn.md"
+    loop_dynamics.main(["x", str(FIVE / "run" / "spec"), "signoff run (test)", str(out)])
+    text = out.read_text()
+    heads = [l for l in text.splitlines() if l.startswith("## ")]
+    assert heads == ["## tt (tt devices, 1.8 V, 25 C)", "## ss (ss devices, 1.71 V, 85 C)",
+                     "## ff (ff devices, 1.89 V, -40 C)", "## ss_cold (ss devices, 1.71 V, -40 C)",
+                     "## ff_hot (ff devices, 1.89 V, 85 C)"]
+    cold = text.split("## ss_cold")[1].split("## ff_hot")[0]
+    # N = 22: the search's band 1, not band 2's other lock point at 1.2 V
+    assert "| 22 | 1 | 0.800 |" in cold and "| 22 | 2 |" not in cold
+    assert "| 21 | 3 | 0.750 | 145 |" in cold                     # Kvco 1.45e8 Hz/V at ss_cold
+    assert "worst N = 21): 16.75 us" in cold
+
+
+def test_loop_dynamics_refuses_a_missing_corner(tmp_path):
+    spec = tmp_path / "spec"
+    shutil.copytree(FIVE / "run" / "spec", spec)
+    shutil.rmtree(spec / "model" / "ff_hot")
+    with pytest.raises(SystemExit, match="ff_hot"):
+        loop_dynamics.main(["x", str(spec), "cmd", str(tmp_path / "o.md")])
+    shutil.copytree(FIVE / "run" / "spec" / "model" / "ff_hot", spec / "model" / "ff_hot")
+    log = spec / "model" / "ss_cold" / "command.log"
+    log.write_text("\n".join(l for l in log.read_text().splitlines() if "cold start N 19" not in l))
+    with pytest.raises(SystemExit, match="16..22"):
+        loop_dynamics.main(["x", str(spec), "cmd", str(tmp_path / "o.md")])
+
+
+# ------------------------------------------------------------------ loop_sweep
+
+def sweep_call(folder, corner, ns, locked="1"):
+    call = folder / f"loop_{corner}"
+    for n in ns:
+        run = call / "spec" / "loop" / f"{corner} n={n}"
+        run.mkdir(parents=True)
+        lines = [f"n = {n}", "band = 4", f"settle_us = {0.5 + 0.1 * n:.2f}"]
+        if locked is not None:
+            lines.append(f"locked = {locked}")
+        (run / "command.log").write_text("\n".join(lines) + "\n")
+    (folder / f"loop_{corner}.cmd").write_text(f"signoff sim signoff/metxpll.toml loop --corner {corner}\n")
+    (folder / f"loop_{corner}.log").write_text("the tool's log\n")
+
+
+def test_loop_sweep_lists_every_corner_in_the_limits_order(tmp_path):
+    sweep = tmp_path / "sweep"
+    sweep.mkdir()
+    for c in reversed(NAMES):                       # made in the other order: listed in the limits'
+        sweep_call(sweep, c, (16, 22), locked="0" if c == "ss_cold" else "1")
+    out = tmp_path / "sweep.md"
+    loop_sweep.main(["x", str(sweep), str(out)], LIMITS)
+    text = out.read_text()
+    heads = [l.split(" (")[0] for l in text.splitlines() if l.startswith("## ")]
+    assert heads == [f"## {c}" for c in NAMES]
+    cold = text.split("## ss_cold")[1].split("## ff_hot")[0]
+    assert cold.count("ran, not locked") == 2
+    assert "10 runs, 0 failed." in text
+
+
+def test_loop_sweep_counts_missing_and_failed_runs(tmp_path):
+    sweep = tmp_path / "sweep"
+    sweep.mkdir()
+    for c in ("tt", "ss", "ff", "ss_cold"):          # ff_hot never run
+        sweep_call(sweep, c, (16,), locked=None if c == "ff" else "1")
+    out = tmp_path / "sweep.md"
+    loop_sweep.main(["x", str(sweep), str(out)], LIMITS)
+    text = out.read_text()
+    assert "Not run: the sweep folder holds no call at this corner." in text.split("## ff_hot")[1]
+    assert "| ff n=16 | FAILED |" in text
+    assert "5 runs, 2 failed." in text
+
+
+def test_loop_sweep_refuses_a_folder_of_no_corner(tmp_path):
+    sweep = tmp_path / "sweep"
+    sweep.mkdir()
+    sweep_call(sweep, "tt", (16,))
+    (sweep / "loop_ss_t-40").mkdir()                # an old sweep's extra temperature point
+    with pytest.raises(SystemExit, match="loop_ss_t-40"):
+        loop_sweep.main(["x", str(sweep), str(tmp_path / "o.md")], LIMITS)
+    with pytest.raises(SystemExit):
+        loop_sweep.main(["x", str(tmp_path / "none"), str(tmp_path / "o.md")], LIMITS)
+
+
+# ------------------------------------------------------------------ plots
+
+def test_kvco_over_f_known_answer():
+    v = np.array([0.3, 0.5, 0.9])
+    f = 1e9 * (1 + 0.2 * v)                         # Kvco 200 MHz/V everywhere
+    vm, kf = plots.kvco_over_f(v, f)
+    assert vm == pytest.approx([0.4, 0.7])
+    assert kf == pytest.approx([100 * 0.2 / 1.08, 100 * 0.2 / 1.14])   # %/V at the midpoints
+    # a falling curve gives a negative gain, not its magnitude
+    assert plots.kvco_over_f(v, f[::-1])[1][0] < 0
+    for bad_v, bad_f in ((v[::-1], f), (v[:1], f[:1]), (v, np.array([1e9, 0.0, 1e9])), (v, f[:2])):
+        with pytest.raises(ValueError):
+            plots.kvco_over_f(bad_v, bad_f)
+
+
+def test_tuning_plot_at_a_five_corner_run(tmp_path, monkeypatch):
+    spec = tmp_path / "spec"
+    folder = spec / "model" / "ff_hot"
+    folder.mkdir(parents=True)
+    shutil.copy(HERE / "cases" / "model_params_tt.txt", folder / "model_params.txt")
+    shutil.copy(FIVE / "run" / "spec" / "model" / "ff_hot" / "lockpoints.csv", folder / "lockpoints.csv")
+    out = tmp_path / "png"
+    plots.main(["--spec", str(spec), "--corner", "ff_hot", "--no-lock", "--out", str(out)])
+    png = out / "tuning_ff_hot.png"
+    assert png.is_file() and png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    with pytest.raises(SystemExit):                 # a corner the limits do not name
+        plots.main(["--spec", str(spec), "--corner", "ss_t-40", "--no-lock", "--out", str(out)])
+    with pytest.raises(SystemExit):                 # no run at that corner
+        plots.main(["--spec", str(spec), "--corner", "ss_cold", "--no-lock", "--out", str(out)])
+    assert plots.corners() == NAMES
+
+
+# ------------------------------------------------------------------ readme_table
+
+def test_readme_corner_line(tmp_path):
+    text = readme_table.corners_of(LIMITS)
+    assert text.startswith("tt (tt, 1.8 V, 25 C), ss (ss, 1.71 V, 85 C)")
+    assert text.endswith("ss_cold (ss, 1.71 V, -40 C), ff_hot (ff, 1.89 V, 85 C)")
+    empty = tmp_path / "none.toml"
+    empty.write_text('kind = "models"\n')
+    with pytest.raises(ValueError):
+        readme_table.corners_of(empty)

@@ -16,7 +16,7 @@ detection.
 
 Every figure below comes from {{RUN}}: `signoff run signoff/metxpll.toml` (verdict
 `{{VERDICT_IP}}`) and `signoff run signoff/pll_pfdcp.toml` (verdict `{{VERDICT_DRAWN}}`), each
-bench at the typical, slow and fast corners. Only `SIGNOFF PASS` is signed off; `OPEN` means that
+bench at every corner of the sign-off (listed under the operating conditions). Only `SIGNOFF PASS` is signed off; `OPEN` means that
 everything that failed stands in `signoff/pending` (listed at the end). What each figure is made
 from is given with it: **schematic** (hand-written SPICE of kit devices, with junction areas and
 estimated wire loads), **extracted layout** (the drawn pll_pfdcp, Magic's capacitance-only
@@ -75,22 +75,19 @@ pll_ctrl (logic, `logic/pll_ctrl.sv`, sky130_fd_sc_hd):
 | N | 16 to 22 (output 800 to 1100 MHz) |
 | output load | the serializer, 40 fF on each of OUTP and OUTN |
 
-Corners of the sign-off: tt (typical devices, 1.8 V, 25 C); ss (slow devices, high resistance and
-capacitance, 1.71 V, 85 C); ff (fast devices, low resistance and capacitance, 1.89 V, -40 C). The
-pfdcp bench also runs each corner at both temperature ends; its mismatch run is 30 fixed-seed
-samples at tt.
+Corners of the sign-off (the locked limits' list): {{CORNERS}}. The pfdcp bench also runs each
+corner at both temperature ends; its mismatch run is 30 fixed-seed samples at tt.
 
 ## Every row of the specification, at each corner
 
 Each corner's figure is the worst of that corner's points (every band and N, every control
 voltage and temperature the row names); the margin is that of the worst figure over all corners
-and samples, in the row's unit and, for a physical unit, in % of the bound. A row judged at tt
-only shows its bench's figure at ss and ff, marked "not judged", where the bench runs there.
-The hardest corners: ss for the static phase error (the pump's lowest gain), tt and ff for the
-bandwidth's upper end and ss for its lower end (the loop gain Icp Kvco / N moves with the
-corner), ff at N = 16 for the lock time (4.4 us of settling after the preset's release) and the
-transistor loop's settling, ff for the band coverage (its slowest band starts at 738 MHz at 0.3 V,
-nearest N = 16's 800 MHz).
+and samples, in the row's unit and, for a physical unit, in % of the bound, and "Hardest" names
+the corner (or the samples) where that worst figure lies. A row judged at tt only shows its
+bench's figure at the other corners, marked "not judged", where the bench runs there.
+The hardest corner of each of the model bench's figures:
+
+{{HARDEST}}
 
 {{ROWS}}
 
@@ -126,8 +123,8 @@ margin come from the linear loop with the reference's sampling delay (benches/lo
 oscillator's tuning there is measured with its real loads, but for the divider's last three
 cells, which stand as their load on the first (benches/blocks.py, (a): the tuning points lie
 within 0.078 % rms of the whole divider's at tt); the ring bench's rows and the transistor loop
-run the whole divider. The tuning curves with the gain at each lock point: `docs/plots/tuning_tt.png`, `tuning_ss.png`,
-`tuning_ff.png`; every lock point: `docs/loop-dynamics.md`.
+run the whole divider. The tuning curves, with Kvco / f between measured points and at each lock
+point: {{TUNING_PLOTS}}; every lock point: `docs/loop-dynamics.md`.
 
 {{LOOP}}
 
