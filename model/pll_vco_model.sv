@@ -58,36 +58,38 @@ module pll_vco_model (
     return int'(b);
   endfunction
 
+  // one exponential term b exp(l x) of VCTRL's course at ta + x: returns its integral from ta to
+  // ta + x, b (exp(l x) - 1) / l (b x (1 + y / 2 + y^2 / 6) by the series of expm1 when |y| =
+  // |l x| < 1e-5, b x when l = 0), and sets term_v = b exp(l x), the term's value there
+  real term_v;
+  function real exp_term(input real b, input real l, input real x);
+    real e, y;
+    y      = l * x;
+    e      = $exp(y);
+    term_v = b * e;
+    if (l == 0.0) return b * x;
+    else if (y < 1e-5 && y > -1e-5) return b * x * (1.0 + 0.5 * y + y * y / 6.0);
+    return b * (e - 1.0) / l;
+  endfunction
+
   // phase at ta + x; sets f_last, the frequency there. (Static functions and the integral written
-  // out, expm1 by its series below 1e-5: in Icarus a call is the costly part of a step. The
-  // functions and tasks here are not re-entered: nothing in them waits.)
+  // out: in Icarus a call is the costly part of a step. The functions and tasks here are not
+  // re-entered: nothing in them waits.)
   function real phase_at(input real x);
-    real v, iv, e, y;
+    real v, iv;
     v  = a_c0;
     iv = a_c0 * x;
     if (b1 != 0.0) begin
-      y = a_l1 * x;
-      e = $exp(y);
-      v = v + b1 * e;
-      if (a_l1 == 0.0) iv = iv + b1 * x;
-      else if (y < 1e-5 && y > -1e-5) iv = iv + b1 * x * (1.0 + 0.5 * y + y * y / 6.0);
-      else iv = iv + b1 * (e - 1.0) / a_l1;
+      iv = iv + exp_term(b1, a_l1, x);
+      v  = v + term_v;
     end
     if (b2 != 0.0) begin
-      y = a_l2 * x;
-      e = $exp(y);
-      v = v + b2 * e;
-      if (a_l2 == 0.0) iv = iv + b2 * x;
-      else if (y < 1e-5 && y > -1e-5) iv = iv + b2 * x * (1.0 + 0.5 * y + y * y / 6.0);
-      else iv = iv + b2 * (e - 1.0) / a_l2;
+      iv = iv + exp_term(b2, a_l2, x);
+      v  = v + term_v;
     end
     if (b3 != 0.0) begin
-      y = a_l3 * x;
-      e = $exp(y);
-      v = v + b3 * e;
-      if (a_l3 == 0.0) iv = iv + b3 * x;
-      else if (y < 1e-5 && y > -1e-5) iv = iv + b3 * x * (1.0 + 0.5 * y + y * y / 6.0);
-      else iv = iv + b3 * (e - 1.0) / a_l3;
+      iv = iv + exp_term(b3, a_l3, x);
+      v  = v + term_v;
     end
     if (v >= seg_lo && v < seg_hi) begin
       f_last = a_scale * (f_a + f_s * v);
