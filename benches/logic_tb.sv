@@ -346,7 +346,7 @@ module logic_tb;
   task automatic case_regs();
     logic [7:0] d, s0, s1;
     logic [7:0] rst_val[0:7];
-    rst_val = '{8'h04, 8'h00, 8'h10, 8'h41, 8'h03, 8'h08, 8'h10, 8'h00};
+    rst_val = '{8'h04, 8'h00, 8'h10, 8'h41, 8'h08, 8'h08, 8'h10, 8'h00};
     for (int a = 0; a < 8; a++) begin
       read_reg(3'(a), d);
       check(d === rst_val[a], "regs_reset_value",

@@ -16,7 +16,7 @@
 //                                                            a run to lock may hold
 //                     [7:4] unlock_tol          4            cycles slipped since lock beyond
 //                                                            which lock is lost
-//     4     LOCKCNT   [3:0] lock_cnt            3            length of the run to lock, in
+//     4     LOCKCNT   [3:0] lock_cnt            8            length of the run to lock, in
 //                                                            windows of 32 cycles; 0 is stored as 1
 //     5     BIASWAIT  [7:0] bias wait / 16      8 (128       reference cycles of the bias wait, in
 //                           cycles              cycles)      units of 16; below 7 (112 cycles,
@@ -77,7 +77,7 @@ module pll_ctrl_regs (
       band_ovr   <= 5'd16;
       lock_tol   <= 4'd1;
       unlock_tol <= 4'd4;
-      lock_cnt   <= 4'd3;
+      lock_cnt   <= 4'd8;
       bias_wait  <= 8'd8;
       restart    <= 1'b0;
       clear_lost <= 1'b0;

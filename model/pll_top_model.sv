@@ -15,6 +15,10 @@
 //             and no double edge. A change of the hook fscale (a deliberate disturbance) suspends
 //             this check until locked next rises: the lock is then really lost, and the detector
 //             needs a window to see it.
+//   held      once locked has risen, it stays high: a fall of locked is a lock declared and then
+//             lost, unless a register write that can restart the loop (N, mode or control:
+//             addresses 0, 1 and 7), a fall of en or a change of the hook fscale came first since
+//             locked last rose (then the fall is the logic's answer to it)
 //   lock      locked high LOCK_BOUND (20 us, +lock_bound=S) after the release of rst_n, unless
 //             +lockcheck=0 (a run where lock is not expected)
 // Hooks: fscale (real input) scales the oscillator's tuning (1 normally).
@@ -145,6 +149,18 @@ module pll_top_model (
     locked_whole = (locked === 1'b1);
     fb_in_cycle  = 0;
   end
+
+  // ---- held
+  bit  lock_excused = 1'b0;
+  always @(posedge locked) lock_excused = 1'b0;
+  always @(fscale) if (go) lock_excused = 1'b1;
+  always @(negedge en) lock_excused = 1'b1;
+  always @(posedge ref_clk)
+    if (cfg_we === 1'b1 && (cfg_addr === 3'd0 || cfg_addr === 3'd1 || cfg_addr === 3'd7))
+      lock_excused = 1'b1;
+  always @(negedge locked)
+    if (rst_n === 1'b1 && !lock_excused)
+      fail("locked fell with no restart, disturbance or fall of en: a lock declared and then lost");
 
   // ---- lock within the bound
   always @(posedge rst_n) begin
