@@ -13,10 +13,10 @@ and the locked limits (signoff/metxpll.limits.toml), the configurations' [[fault
 signoff/pending. The corners are the locked limits' [[corner]] list, in its order (tt, ss, ff,
 ss_cold, ff_hot today): a column each, and every table of figures by corner has them all; a value
 at a corner the list does not name is an error, as is a corner of the list with no value where
-its row or table needs one. The hand-written parts (what the IP is, pins, conditions, registers, modes) are in
-scripts/datasheet_template.md, whose {{NAME}} fields this script fills. --run names the run in the
-text (e.g. "`.ci/run` on a clean clone of 1234abc"). A missing file, row, corner or figure is an
-error (exit 1): the datasheet is never written with a hole in it.
+its row or table needs one. The hand-written parts (what the IP is, pins, conditions, registers,
+modes) are in scripts/datasheet_template.md, whose {{NAME}} fields this script fills. --run names
+the run in the text (e.g. "`.ci/run` on a clean clone of 1234abc"). A missing file, row, corner or
+figure is an error (exit 1): the datasheet is never written with a hole in it.
 """
 
 import argparse

@@ -77,8 +77,8 @@ def test_loop_sweep_report(tmp_path):
     (ok / "command.log").write_text("band = 12\nlocked = 1\nlock_spread_ps = 3.1\n")
     (bad / "command.log").write_text("band = 11\nloop: the probe run gave fewer than two edges\n")
     (sweep / "loop_tt.cmd").write_text("signoff sim signoff/metxpll.toml loop --corner tt\n")
-    (sweep / "ring_ss_t-40").mkdir()
-    (sweep / "ring_ss_t-40.log").write_text("ERROR: something\n")
+    (sweep / "loop_ss").mkdir()                      # a call that left no run
+    (sweep / "loop_ss.log").write_text("ERROR: something\n")
     out = tmp_path / "sweep.md"
     script = os.path.join(HERE, "..", "scripts", "loop_sweep.py")
     done = subprocess.run([sys.executable, script, str(sweep), str(out)], capture_output=True, text=True)
@@ -87,7 +87,8 @@ def test_loop_sweep_report(tmp_path):
     assert "| tt_n_19 | ran | " in text and "| 12 | 1 | 3.1 |" in text
     assert "| tt_n_20 | FAILED |" in text and "fewer than two edges" in text
     assert "No run was made" in text and "ERROR: something" in text
-    assert "3 runs, 2 failed." in text
+    assert text.count("Not run: the sweep folder holds no call") == 3   # ff, ss_cold, ff_hot
+    assert "6 runs, 5 failed." in text
     empty = tmp_path / "none"
     empty.mkdir()
     assert subprocess.run([sys.executable, script, str(empty), str(out)], capture_output=True).returncode != 0

@@ -132,7 +132,10 @@ point: {{TUNING_PLOTS}}; every lock point: `docs/loop-dynamics.md`.
 
 The model's cold start around the real pll_ctrl (model bench), at the worst N of each corner, from
 the release of rst_n with the registers' reset values (a 2.56 us bias wait, a binary band search of
-five 64-cycle steps, then the lock detector's three windows of 32 cycles). Lock transient of the
+five 64-cycle steps, then the lock detector's run of eight windows of 32 cycles, 5.12 us, which
+outlasts the slowest cold start's settling: design note on the lock declared during a slow
+loop's overshoot). The lock point is the later of the rise of locked and the phase error's
+settling into a 20 ps band. Lock transient of the
 transistor loop after a phase step: `docs/plots/lock_tt.png`.
 
 {{LOCK}}
@@ -163,8 +166,8 @@ the band where the search ended, until the mode is written or a restart is comma
 | 0 | N | [3:0] p, N = 16 + p | 4 (N = 20) | divider setting; p above 6 is stored as 6 |
 | 1 | MODE | [1:0] | 0 (off) | 0 off, 1 search, 2 track, 3 hold band; a write restarts the sequencer |
 | 2 | BAND | [4:0] | 16 | the band of hold band mode |
-| 3 | LOCKTOL | [3:0] lock_tol, [7:4] unlock_tol | 1, 4 | cycles gained or lost that a run to lock may hold; cycles slipped beyond which lock is lost |
-| 4 | LOCKCNT | [3:0] | 3 | length of the run to lock, in windows of 32 cycles (0 is stored as 1) |
+| 3 | LOCKTOL | [3:0] lock_tol, [7:4] unlock_tol | 1, 4 | the largest spread (most less least) of the feedback cycles gained or lost over a run to lock; cycles slipped since lock beyond which lock is lost |
+| 4 | LOCKCNT | [3:0] | 8 | length of the run to lock, in windows of 32 cycles (0 is stored as 1; 8 = 5.12 us) |
 | 5 | BIASWAIT | [7:0] | 8 (128 cycles) | reference cycles of the bias wait, in units of 16 (at least 7) |
 | 6 | STATUS | [4:0] band, [5] locked, [6] lock_lost, [7] cal_fail | 0x10 | read only |
 | 7 | CONTROL | read: [2:0] sequencer state, [6] pre, [7] en | 0 | write: bit 0 clears lock_lost, bit 1 restarts in the present mode |
