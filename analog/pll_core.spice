@@ -11,6 +11,7 @@
 *  pll_pfdcp: the phase detector and the charge-transfer pump in one leaf (its gate lines UP, UPB,
 *  DN, DNB are internal nets).
 *  pll_bias: VPRE (control-voltage preset) to pll_lpf, VBN (tail bias) to pll_outbuf.
+*  pll_lpf: the loop filter, its resistor trimmed by TN2..TN0.
 *
 * Ports: REF          50 MHz reference, full-swing CMOS, from the chip's reference buffer
 *        EN           enable of every block (low: all off, no static current)
@@ -19,6 +20,8 @@
 *        P3..P0       divider setting, N = 16 + 8*P3 + 4*P2 + 2*P1 + P0
 *        FB           divided clock, to the logic (its lock and loss-of-lock detectors)
 *        OUTP OUTN    differential half-rate clock into the serializer (40 fF each)
+*        TN2 TN1 TN0  loop-gain trim of pll_lpf's resistor, the complement of the trim code
+*                     0..7 (from pll_ctrl's trim_n: a higher code is a larger R, more loop gain)
 *        VDD VSS      1.8 V +- 5 %
 *
 * Estimated wire loads (the blocks are not yet placed): the control line VCTRL runs from the pump
@@ -26,9 +29,9 @@
 * divider and the buffer (about 50 um: 5 fF). The pump's four gate lines lie inside pll_pfdcp,
 * whose layout brings their capacitance.
 *
-.subckt pll_core REF EN PRE B4 B3 B2 B1 B0 P3 P2 P1 P0 FB OUTP OUTN VDD VSS
+.subckt pll_core REF EN PRE B4 B3 B2 B1 B0 P3 P2 P1 P0 FB OUTP OUTN TN2 TN1 TN0 VDD VSS
 Xpfdcp REF FB EN VCTRL VDD VSS pll_pfdcp
-Xlpf VCTRL PRE VPRE VSS pll_lpf
+Xlpf VCTRL PRE VPRE TN2 TN1 TN0 VSS pll_lpf
 Xvco VCTRL B4 B3 B2 B1 B0 EN VCO VDD VSS pll_vco
 Xdiv VCO P3 P2 P1 P0 FB VDD VSS pll_div
 Xbias EN VPRE VBN VDD VSS pll_bias

@@ -1,71 +1,82 @@
-* pll_lpf: loop filter of metxpll, with the control-voltage preset switch.
+* pll_lpf: loop filter of metxpll, with the control-voltage preset switch and a 3-bit loop-gain
+* trim of its resistor.
 *
-* Topology: a series R-C1 branch with a ripple capacitor C2 across it (second-order passive filter,
-* third-order loop), all to VSS; one nfet ties VCTRL to VPRE while PRE is high.
+* Topology: a series branch C1 - R to VSS with a ripple capacitor C2 across it (second-order
+* passive filter, third-order loop); one nfet ties VCTRL to VPRE while PRE is high. C1 sits on
+* VCTRL and R below it, so that R's nodes rest at 0 V in lock (no dc current flows in the branch)
+* and plain nfets, gates at the trim lines, short R's segments with full gate drive; the
+* impedance at VCTRL is that of R above C1 (the same series branch).
 *
-*   VCTRL --+-----------+----------------+---- (pump pll_pfdcp, oscillator pll_vco)
-*           |           |                |
-*          === C2      R (res_high_po)   SP nfet (gate PRE) --- VPRE (pll_bias)
-*           |           |
-*          VSS         NZ
-*                       |
-*                      === C1
-*                       |
-*                      VSS
+*   VCTRL --+----------+-----------------------------+---- (pump pll_pfdcp, oscillator pll_vco)
+*           |          |                             |
+*          === C2     === C1 (bottom plate on VCTRL)  SP nfet (gate PRE) --- VPRE (pll_bias)
+*           |          |
+*          VSS         NZ -- RB -- N2 -- RS2 -- N1 -- RS1 -- N0 -- RS0 -- VSS
+*                                   '-- S2 --'     '-- S1 --'    '-- S0 --'
+*                                   (gate TN2)     (gate TN1)    (gate TN0)
 *
 * Ports: VCTRL  control voltage: the pump's output and the oscillator's input
 *        PRE    preset, full-swing logic: high ties VCTRL to VPRE (band search, start-up); gate
 *               load SP 6/0.15 (0.9 um^2)
 *        VPRE   preset voltage from pll_bias (about VDD/2, 2.6 kohm at tt)
-*        VSS    ground (every capacitor's bottom plate)
+*        TN2 TN1 TN0  loop-gain trim, the complement of the trim code K = 4 K2 + 2 K1 + K0 (0..7,
+*               pll_ctrl's trim_n): TNk high shorts segment RSk, so segment k is in while code bit
+*               k is 1 and a higher code is a larger R, more loop gain. Full-swing logic; gate load
+*               6/0.15 each (0.9 um^2)
+*        VSS    ground
 *
-* Where the stabilising zero comes from. The charge-transfer pump paper ("A charge transfer-based
-* high performance, ultra-low power CMOS charge pump for PLLs", section 3.4, eqs. 23-26) models the
-* pump's Cp and the filter capacitor CL as a second-order filter whose zero is 1/(R_S1 Cp). Here
-* R_S1 (a minimum pfet, 15..40 kohm) times Cp (102 fF) is 1.5..4 ns: the zero lies at 40..100 MHz,
-* above the 50 MHz reference, and far above a 1..4 MHz loop. It can't stabilise this loop.
-* Eq. 26 evaluated: PM = atan(sqrt(1+b)) - atan(1/sqrt(1+b)).
-*   With b = Cp/CL as the paper defines it and its ratio of 10 (CL = 1 pF, Cp = 100 fF, b = 0.1):
-*   PM = 46.4 - 43.6 = 2.7 deg. With b read the other way (b = CL/Cp = 10): 73.2 - 16.8 = 56.4 deg,
-*   which is the 50..56 deg the paper's figure shows for a ratio of 10. So the paper's figure goes
-*   with b = CL/Cp, and eq. 25 then puts the crossover at sqrt(11)/tau1, some 260 MHz: far above
-*   f_ref/10, where the continuous-time model doesn't hold. With this filter (b = Cp/CL =
-*   102 fF / 18.2 pF = 0.006) eq. 26 gives 0.2 deg. The pump here acts as a sampled charge source
-*   (its charge per cycle is linear in the phase error near lock: the pump gain), and the zero is
-*   made by the filter's own resistor: wz = 1/(R C1).
+* Why a trim. The loop gain goes with Icp x (Kvco / f) x R. The pump's gain at lock is a product
+* of its four minimum switches' strength and spans about 3x over the corners (22..36 uA at ss and
+* ss at -40 C, 29..50 at tt, 31..71 at ff and ff at 85 C, model bench lock points before the trim);
+* the filter resistor's own spread (high at ss, low at ff) takes up only part of it. The logic's
+* band search tells the corner: the rule of pll_ctrl_trim (its header; design note: the loop-gain
+* trim) picks a code from the band found and N.
 *
-* Loop arithmetic. The model bench (benches/model.py, benches/loopmath.py) measures the blocks at
-* the corner and gives the crossover and phase margin of every lock point (each band and each N
-* from 16 to 22 the band holds at 0.3..1.5 V) from the linear loop with the reference's sampling
-* delay, G(s) = Icp Kvco Z(s) exp(-s T/2) / (N s), Z(s) = (1 + s R C1) / (s (C1+C2) (1 + s R C1 C2 /
-* (C1+C2))). With the detector of make-before-break drive (pump gain 41..52 uA at tt, 21..34 at ss,
-* 58..74 at ff) and the oscillator of full-drive starvers (Kvco at lock 170..710 MHz/V at tt), the
-* first cut of this filter (R 26.7 kohm, C1 11.8 pF, C2 1.0 pF: zero 0.51 MHz, pole 6.5 MHz) gave
-* (`signoff sim signoff/metxpll.toml model --corner tt|ss|ff`, schematic):
-*     tt  crossover 1.94..5.09 MHz, phase margin 26.9..51.2 deg (101 lock points)
-*     ss  crossover 1.22..4.09 MHz, phase margin 29.4..53.7 deg (76)
-*     ff  crossover 2.59..5.35 MHz, phase margin 31.1..48.8 deg (77)
-*   The least margins were at the highest crossovers (band 11 or 23 at N = 22 near 0.9 V, where
-*   Kvco is largest), 1.3 to 1.6 times under the C2 pole, with the sampling delay's 13 to 19 deg.
-*   The same lock points evaluated with R x 0.7, C1 x 1.5 and C2 x 0.5 (the values below; the zero
-*   stays at 0.49 MHz, the pole moves to 12 MHz): ss 0.95..3.80 MHz and 54.0 deg at least, ff
-*   2.03..4.59 MHz and 53.6 deg (loopmath on those runs' lockpoints.csv). The crossover's spread,
-*   4.8x over the corners (and 2.6x within tt, where Kvco / f at lock varies 3x with VCTRL), is
-*   more than the 1..4 MHz the specification allows: no choice of R, C1 and C2 holds it all, and
-*   this one centres it and gives the phase margin room (design note: the loop bandwidth's spread).
-*
-* Sizes:
-*   C1  cap_mim_m3_1 27 um x 27 um, m = 12: 17.7 pF at tt, the integrating capacitor; with R it
-*       puts the zero at 0.49 MHz, 2 to 8 times under the crossover. (First cut m = 8, 11.8 pF.)
-*   C2  cap_mim_m3_1 15.7 um x 15.7 um: 0.50 pF, the ripple capacitor (first cut 22.2 um, 1.0 pF),
-*       C1/C2 = 35: the pole at about 12 MHz lies 2.6 times or more above the highest crossover
-*       and 4 times under the reference. Each cycle's pump packet in lock (a few fC) moves VCTRL by
-*       some mV; Cp/C2 = 0.2: a full saturated pump cycle (up to 92 fC) moves VCTRL by at most
-*       0.18 V before R and C1 take it up (a few tens of ns), during acquisition only.
-*   R   res_high_po 1 um x 56.7 um: about 18.7 kohm at tt (first cut 81 um, 26.7 kohm); 1 um wide
-*       for matching and a small voltage coefficient; res_high_po rather than res_xhigh_po, whose
-*       operating point was found false under mismatch (design note: the buffer's xhigh_po
-*       operating point). R sets the crossover (the loop gain goes with R above the zero).
+* Sizes (tt values of the kit's resistor and capacitors; measured figures below):
+*   R   res_high_po, 1 um wide (matching, a small voltage coefficient; res_high_po rather than
+*       res_xhigh_po, whose operating point was found false under mismatch: design note on the
+*       buffer's xhigh_po operating point), in four series pieces with three trim switches:
+*         RB  1 x 26.9 um  (9.1 kohm)   the base: with the three switches on, R = 9.5 kohm
+*         RS0 1 x 9.18 um  (3.36 kohm)  } the segments, in at code bits 0, 1, 2: R at the eight
+*         RS1 1 x 22.6 um  (7.71 kohm)  } codes 9.5, 12.7, 17.1, 20.3, 27.2, 30.4, 34.8, 38.0 kohm,
+*         RS2 1 x 53.7 um  (17.8 kohm)  } R7 / R0 = 4.0 in steps of 1.34x at most
+*       (about 0.38 kohm + 0.325 kohm a micrometre at tt, op runs of single pieces; each segment
+*       also gives up its switch's 0.13 kohm when it goes in). Range: the pump gain times R's
+*       corner (Icp x R, the gain without Kvco / f) spans 2.3x over the lock points of the five
+*       corners, and the oscillator's Kvco / f at lock (0.14..0.71 /V with the present cell; a
+*       flatter one is being drawn, whose level is not known yet) moves the R it needs: 4x from
+*       9.5 kohm covers 2.3x for a Kvco / f from about 0.31 to 0.5 /V at a 2 MHz crossover. Steps:
+*       segments of 0.34, 0.80 and 1.86 R0 give the least largest step (1.343x) of any three
+*       segments with R7 / R0 = 4 whose codes rise in order. The base R0 = 9.5 kohm: the model
+*       bench lock points of the five corners with the rule's codes (scratch evaluation with the
+*       linear loop, before the trim was drawn) gave crossovers as centred for 7.5..10.3 kohm, and
+*       the most phase margin there at 9.5 kohm.
+*   S0..S2  nfet_01v8 6/0.15: 0.13 kohm on at tt (0.09 at ff, 0.17 at ss; op runs at VGS = VDD,
+*       10 mV across), under 1.5 % of R0 each; their ends sit at 0 V in lock, so the gate has all
+*       of VDD, and an off switch sees no voltage across it (its leakage, pA, flows nowhere).
+*       Junctions (ad, as 1.74 um^2) add about 2 fF to each segment node.
+*   C1  cap_mim_m3_1 27 um x 27 um, m = 24: 35.4 pF at tt, the integrating capacitor. The zero
+*       1/(2 pi R C1) must lie at most about fc / 2.2 for 55 deg with the sampling delay at the
+*       lowest R, where the strongest pump (ff) runs: 9.5 kohm x 0.84 (ff) with C1 x 0.88 (ff)
+*       puts it at 0.60 MHz, for crossovers from 1.3 MHz up. (The uncalibrated filter had m = 12,
+*       17.7 pF, with 18.7 kohm: the zero at 0.48 MHz.)
+*   C2  cap_mim_m3_1 8 um x 8 um: about 0.14 pF drawn; with C1's bottom plate (below) and the
+*       loads on VCTRL (pump, oscillator gates, wire: about 40 fF) the ripple capacitance is
+*       about 0.44 pF at tt. It sets the pole (C1 + C2) / (2 pi R C1 C2): 9.6 MHz at R = 38 kohm,
+*       the largest R, so that 2.9 MHz keeps 55 deg there; smaller gives more margin at the high
+*       codes but a larger step of VCTRL a pump packet (a saturated cycle, up to 92 fC: 0.2 V
+*       before R and C1 take it up, during acquisition only; a few fC, some mV, in lock).
+*   Cbp  C1's bottom plate to the substrate, an estimate (the kit's MIM model has none): 24 top
+*       plates on one met3 plane of 6 x 4 plates with 1.2 um gaps, 170 um x 113 um: 19100 um^2 x
+*       12.37 aF/um^2 + 565 um x 41 aF/um (met3 to substrate, area and fringe, the kit's extraction
+*       rules in Magic) = 0.26 pF. C1's bottom plate goes on VCTRL and its top on NZ, so this
+*       lands on VCTRL, in parallel with C2 (one pole), not on NZ, where it would make a second
+*       pole at 1/(2 pi R Cbp), 14 MHz at R = 44 kohm (ss).
+*   Cw_nz  estimated wire load of NZ: met4 from the 24 top plates to the resistor (about 20 fF;
+*       over C1's bottom plate, so mostly to VCTRL, taken to VSS here, the worse case). With the
+*       resistor's own capacitance (the kit's model) and the switches' junctions the inner nodes
+*       hold some 30 fF: a pole at 1/(2 pi R 30 fF) above 120 MHz at every code, 40 times the
+*       highest crossover.
 *   SP  nfet_01v8_lvt 6/0.15: the preset switch. Its source sits near VDD/2, so a standard nfet
 *       has little gate drive left (VDD - VPRE = 0.86 V at ss against a threshold of 0.8 V with body
 *       effect): an earlier minimum standard nfet (0.42/0.15) was 15 kohm on at tt and 65 kohm at
@@ -74,35 +85,32 @@
 *       low-threshold device at 6/0.15 is 0.49 kohm on at tt, 0.93 k at ss, 0.26 k at ff, 0.86 k at
 *       ss and -40 C (op runs, with VPRE from pll_bias), small next to VPRE's 2..3.5 kohm. Its
 *       charge when it opens (about 4 fC with overlap) lands on C2 first and then spreads over
-*       C1 + C2: a few mV for some 25 ns, then 0.3..0.4 mV (below). PRE low leaves its gate at VSS and
-*       both ends at 0.3 V or more, so its leakage stays in the pA.
-*   Cw_nz estimated wire load of NZ (the run from R to C1), 2 fF.
+*       C1 + C2. PRE low leaves its gate at VSS and both ends at 0.3 V or more, so its leakage
+*       stays in the pA.
 *
-* Preset settling, measured with the first cut's R and C1 (R C1 was 0.31 us at tt and is now 0.33 us;
-* C1 + C2 is 1.4 times larger, so the follower moves that much more charge; the model bench fits
-* the preset at each corner and its cold start includes it) (schematic; scratch transient of pll_bias + pll_lpf + pll_vco running at code 16
-* with its VCTRL gate load, OUT into 10 fF, the sign-off tool's header of a `signoff sim
-* signoff/metxpll.toml ring --corner tt` run with temperature, supply and corner libraries edited;
-* 20 ps maximum step; all nodes at the EN-low operating point (VCTRL = NZ = 0 V), EN rising at 1 ns
-* with PRE high from the start; PRE falls at 5 us through 1 kohm with a 150 ps edge). Time from EN
-* rising until VCTRL stays within 5 mV (and 1 mV) of its final value, VCTRL's step when PRE falls
-* (200 ns later against just before; peak within the first 20 ns in brackets), pll_bias current:
-*   corner          VCTRL final   5 mV      1 mV      step at PRE falling    pll_bias current
-*   tt 1.8V 25C     0.892 V       1.01 us   1.60 us   -0.32 mV (-3.9 mV)     42.2 uA
-*   ss 1.71V 85C    0.845 V       1.42 us   2.21 us   -0.28 mV (-3.1 mV)     34.0 uA
-*   ff 1.89V -40C   0.938 V       0.70 us   1.14 us   -0.41 mV (-4.9 mV)     52.9 uA
-*   ss 1.71V -40C   0.834 V       1.31 us   2.07 us   -0.24 mV (-2.8 mV)     31.8 uA
-*   The last part of the settling is R C1 itself (0.31 us at tt, about 0.45 us at ss): NZ follows
-*   VCTRL through R, and VCTRL's error is that current times VPRE's and SP's resistance.
-*   PRE raised with VCTRL = NZ = 1.5 V and EN high (tt): within 5 mV of VPRE 0.99 us later (MS in
-*   pll_bias sinks 13 uA, the follower takes over near the end).
-*   The earlier preset (75 kohm divider, minimum standard switch), same deck, tt: VCTRL still 339 mV
-*   and 168 mV below VPRE 1 and 2 us after EN rose (time constant about 1.4 us).
+* NZ in transients: VCTRL's fast steps reach NZ through C1 (a preset that pulls VCTRL down by
+* 0.6 V takes NZ to -0.6 V, which then decays with R C1); the switches' junctions then conduct a
+* little (a forward-biased 1.7 um^2 junction at 0.6 V passes well under a microampere, against
+* 15 uA in R). In lock NZ carries only the pump's packets, some mV.
 *
-.subckt pll_lpf VCTRL PRE VPRE VSS
-XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 m=1
-XR VCTRL NZ VSS sky130_fd_pr__res_high_po w=1 l=56.7
-XC1 NZ VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=12
+* Measured (model bench, schematic: `signoff sim signoff/metxpll.toml model --corner C`, the ac
+* fit of benches/blocks.py (d), which includes the estimated loads): see the design note on the
+* loop-gain trim for R, C1, C2 at every code and corner.
+*
+.subckt pll_lpf VCTRL PRE VPRE TN2 TN1 TN0 VSS
+XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=1
+XC1 NZ VCTRL sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=24
+Cbp VCTRL VSS 0.26p
+XRB NZ N2 VSS sky130_fd_pr__res_high_po w=1 l=26.9
+XRS2 N2 N1 VSS sky130_fd_pr__res_high_po w=1 l=53.7
+XS2 N2 TN2 N1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRS1 N1 N0 VSS sky130_fd_pr__res_high_po w=1 l=22.6
+XS1 N1 TN1 N0 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRS0 N0 VSS VSS sky130_fd_pr__res_high_po w=1 l=9.18
+XS0 N0 TN0 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XSP VCTRL PRE VPRE VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Cw_nz NZ VSS 2f
+Cw_nz NZ VSS 20f
+Cw_n2 N2 VSS 2f
+Cw_n1 N1 VSS 2f
+Cw_n0 N0 VSS 2f
 .ends pll_lpf
