@@ -7,12 +7,16 @@
 //     pll_ctrl_fbcount  feedback edge counter: Gray code in the fb_clk domain, two-flop
 //                       synchroniser into clk_ref, edges per reference cycle
 //     pll_ctrl_seq      start-up sequencer and binary band search with the VCTRL preset
-//                       (states, timing, calibration failure and the safe state in its header)
+//                       (states, timing, calibration failure and the safe state in its header),
+//                       and the loop-gain trim it loads when the search ends, from
+//     pll_ctrl_trim     the trim rule: band and N to pll_lpf's resistor trim (its derivation in
+//                       its header)
 //     pll_ctrl_lockdet  lock and loss-of-lock detector (thresholds from the registers)
 //   Modes (register 1, and the status output mode): 0 off (en low, pre low, locked low), 1 search
 //   (bias wait with preset, band search, track; a loss of lock restarts the search), 2 track
 //   (bias wait if it was off, then track with the present band), 3 hold band (the same with the
-//   band override register, no search).
+//   band override register, no search). The trim is the rule's on the band the loop runs (in hold
+//   band the held band, followed live), unless the trim override is enabled (register 1 bit 2).
 //   Safe state after a failed calibration: cal_fail high, en high, pre high (VCTRL tied to the
 //   preset, away from the rails), band at the code the search ended on, locked low; it holds until
 //   the mode register is written or a restart is commanded.
@@ -24,6 +28,10 @@
 //   cfg_addr[2:0], cfg_wdata[7:0], cfg_we, cfg_rdata[7:0]   register port (clk_ref domain)
 //   band[4:0]      oscillator band to pll_core (B4..B0), code 0 fastest
 //   p[3:0]         divider setting to pll_core (P3..P0), N = 16 + p, at most 6
+//   trim_n[2:0]    loop-gain trim to pll_core (TN2..TN0), the complement of the trim code 0..7
+//                  (a higher code a larger filter resistor): pll_lpf's switches are nfets whose
+//                  gates short a resistor segment while high, so a segment is in while its code
+//                  bit is 1; the code reads back in register 7 bits 5:3
 //   en             enable of the analog blocks
 //   pre            preset: ties VCTRL to VPRE
 //   locked         lock detector output
@@ -31,7 +39,8 @@
 //   cal_fail       calibration failed (cleared by a restart)
 //   mode[1:0]      the mode register
 //
-// Sizes: see each block's header; the top adds no state. All outputs come from flip-flops.
+// Sizes: see each block's header; the top adds no state. All outputs come from flip-flops
+// (trim_n through one inverter a bit, from the sequencer's trim flops).
 module pll_ctrl (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -42,6 +51,7 @@ module pll_ctrl (
     output logic [7:0] cfg_rdata,
     output logic [4:0] band,
     output logic [3:0] p,
+    output logic [2:0] trim_n,
     output logic       en,
     output logic       pre,
     output logic       locked,
@@ -53,6 +63,8 @@ module pll_ctrl (
 
   logic [GW-1:0] delta;
   logic [4:0]    band_ovr;
+  logic [2:0]    trim_ovr, trim;
+  logic          trim_ovr_en;
   logic [3:0]    lock_tol, unlock_tol, lock_cnt;
   logic [7:0]    bias_wait;
   logic          restart, clear_lost, det_en, unlock_pulse;
@@ -77,9 +89,12 @@ module pll_ctrl (
       .st_en       (en),
       .st_pre      (pre),
       .st_state    (state),
+      .st_trim     (trim),
       .p           (p),
       .mode        (mode),
       .band_ovr    (band_ovr),
+      .trim_ovr    (trim_ovr),
+      .trim_ovr_en (trim_ovr_en),
       .lock_tol    (lock_tol),
       .unlock_tol  (unlock_tol),
       .lock_cnt    (lock_cnt),
@@ -101,11 +116,15 @@ module pll_ctrl (
       .mode        (mode),
       .restart     (restart),
       .band_ovr    (band_ovr),
+      .p           (p),
+      .trim_ovr    (trim_ovr),
+      .trim_ovr_en (trim_ovr_en),
       .bias_wait   (bias_wait),
       .delta       (delta),
       .locked      (locked),
       .unlock_pulse(unlock_pulse),
       .band        (band),
+      .trim        (trim),
       .en          (en),
       .pre         (pre),
       .cal_fail    (cal_fail),
@@ -127,4 +146,6 @@ module pll_ctrl (
       .lock_lost   (lock_lost),
       .unlock_pulse(unlock_pulse)
   );
+
+  assign trim_n = ~trim;
 endmodule

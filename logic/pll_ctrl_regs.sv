@@ -11,7 +11,11 @@
 //                                                            the specification asks)
 //     1     MODE      [1:0] mode                0 (off)      0 off, 1 search, 2 track, 3 hold band;
 //                                                            a write restarts the sequencer
+//                     [2] trim override enable  0            1: the trim is register 2's trim
+//                                                            field (live), 0: the rule's
 //     2     BAND      [4:0] band override       16           the band of hold band mode
+//                     [7:5] trim override       4            the loop-gain trim while register 1
+//                                                            bit 2 is set (0..7, larger R up)
 //     3     LOCKTOL   [3:0] lock_tol            1            feedback cycles gained or lost that
 //                                                            a run to lock may hold
 //                     [7:4] unlock_tol          4            cycles slipped since lock beyond
@@ -23,9 +27,10 @@
 //                                                            2.24 us) is stored as 7
 //     6     STATUS    [4:0] band, [5] locked,   0x10         read only; writes are ignored
 //                     [6] lock_lost, [7] cal_fail
-//     7     CONTROL   read: [2:0] sequencer     0            write: bit 0 = 1 clears lock_lost,
-//                     state, [6] pre, [7] en                 bit 1 = 1 restarts the sequencer in
-//                                                            the present mode; reads the state
+//     7     CONTROL   read: [2:0] sequencer     0x20         write: bit 0 = 1 clears lock_lost,
+//                     state, [5:3] trim in                   bit 1 = 1 restarts the sequencer in
+//                     use, [6] pre, [7] en                   the present mode; reads the state
+//                                                            and the trim pll_lpf gets (reset 4)
 //   Writing N in search mode also restarts (a new target needs a new search).
 //
 // Ports
@@ -34,13 +39,16 @@
 //   cfg_we, cfg_rdata[7:0]              the register port (cfg_rdata registered, 0 in reset)
 //   st_band, st_locked, st_lock_lost,
 //   st_cal_fail, st_en, st_pre,
-//   st_state[2:0]                       status read back
-//   p, mode, band_ovr, lock_tol,
+//   st_state[2:0], st_trim[2:0]         status read back
+//   p, mode, band_ovr, trim_ovr,
+//   trim_ovr_en, lock_tol,
 //   unlock_tol, lock_cnt, bias_wait     register values
 //   restart, clear_lost                 one-cycle command pulses (registered)
 //
 // Sizes: each field as wide as the value it holds (p 4 bits as the divider's P3..P0 port, mode
-// 2, band 5, thresholds and count 4, bias wait 8: up to 4080 cycles, 82 us).
+// 2, band 5, trim 3 as pll_lpf's trim bus, thresholds and count 4, bias wait 8: up to 4080
+// cycles, 82 us). The trim fields sit where the map had room: the override beside the band
+// override, its enable beside the mode, the trim in use beside the state.
 module pll_ctrl_regs (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -55,9 +63,12 @@ module pll_ctrl_regs (
     input  logic       st_en,
     input  logic       st_pre,
     input  logic [2:0] st_state,
+    input  logic [2:0] st_trim,
     output logic [3:0] p,
     output logic [1:0] mode,
     output logic [4:0] band_ovr,
+    output logic [2:0] trim_ovr,
+    output logic       trim_ovr_en,
     output logic [3:0] lock_tol,
     output logic [3:0] unlock_tol,
     output logic [3:0] lock_cnt,
@@ -75,6 +86,8 @@ module pll_ctrl_regs (
       p          <= 4'd4;
       mode       <= 2'd0;
       band_ovr   <= 5'd16;
+      trim_ovr   <= 3'd4;
+      trim_ovr_en <= 1'b0;
       lock_tol   <= 4'd1;
       unlock_tol <= 4'd4;
       lock_cnt   <= 4'd3;
@@ -91,10 +104,14 @@ module pll_ctrl_regs (
             if (mode == 2'd1) restart <= 1'b1;
           end
           A_MODE: begin
-            mode    <= cfg_wdata[1:0];
-            restart <= 1'b1;
+            mode        <= cfg_wdata[1:0];
+            trim_ovr_en <= cfg_wdata[2];
+            restart     <= 1'b1;
           end
-          A_BAND:    band_ovr <= cfg_wdata[4:0];
+          A_BAND: begin
+            band_ovr <= cfg_wdata[4:0];
+            trim_ovr <= cfg_wdata[7:5];
+          end
           A_LOCKTOL: begin
             lock_tol   <= cfg_wdata[3:0];
             unlock_tol <= cfg_wdata[7:4];
@@ -117,13 +134,13 @@ module pll_ctrl_regs (
     end else begin
       case (cfg_addr)
         A_N:        cfg_rdata <= {4'h0, p};
-        A_MODE:     cfg_rdata <= {6'h00, mode};
-        A_BAND:     cfg_rdata <= {3'h0, band_ovr};
+        A_MODE:     cfg_rdata <= {5'h00, trim_ovr_en, mode};
+        A_BAND:     cfg_rdata <= {trim_ovr, band_ovr};
         A_LOCKTOL:  cfg_rdata <= {unlock_tol, lock_tol};
         A_LOCKCNT:  cfg_rdata <= {4'h0, lock_cnt};
         A_BIASWAIT: cfg_rdata <= bias_wait;
         A_STATUS:   cfg_rdata <= {st_cal_fail, st_lock_lost, st_locked, st_band};
-        default:    cfg_rdata <= {st_en, st_pre, 3'h0, st_state};
+        default:    cfg_rdata <= {st_en, st_pre, st_trim, st_state};
       endcase
     end
   end

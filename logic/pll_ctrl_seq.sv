@@ -33,7 +33,9 @@
 //             604 to 494 MHz, and by more at ss and ff, whose bands span more: oscillator header;
 //             8 counts, sized for the oscillator's earlier, narrower bands, failed a cold start
 //             at N = 16 at ff whose code 31 could still reach 800 MHz at 0.44 V).
-//             Otherwise pre falls and the loop tracks.
+//             Otherwise pre falls and the loop tracks. Both ends of the search (the sixth step's
+//             and the fifth's) go through one task, end_search: the safe state, or track with
+//             the trim the rule gives for the band found (below).
 //   5 TRACK   en high, pre low, the lock detector runs. In search mode the loop must lock within
 //             LOCK_TIMEOUT = 512 cycles (10.24 us) or calibration fails; a loss of lock restarts
 //             at BIAS (preset again, then a new search): recovery. In track and hold band modes a
@@ -45,6 +47,13 @@
 //             band at the code the search ended on (0 when code 0 was too slow, the chosen code
 //             when it was too fast), detector off, locked low. It stays until the mode register is
 //             written or a restart is commanded (register 7).
+//   The loop-gain trim (trim[2:0], pll_lpf's resistor: a higher code a larger R). On every entry
+//   to TRACK (the end of a search, a restart into track or hold band, the bias wait's end in
+//   those modes) the trim is loaded from the rule, pll_ctrl_trim, on the band the loop then runs
+//   (the search's result, the held band in hold band, the present band in track) and N; in hold
+//   band it follows the held band while it tracks, as the band does; elsewhere it keeps its value
+//   (reset TRIM_RESET). With the override enabled (register 1 bit 2) the trim is the override
+//   field (register 2 bits 7:5) instead, live, in every mode; the rule's value is kept meanwhile.
 //   A write of the mode register (restart pulse) restarts: off -> OFF; search -> BIAS; track or
 //   hold band -> TRACK if the loop is already enabled, else BIAS. Writing N in search mode
 //   restarts the search. cal_fail clears on a restart.
@@ -60,10 +69,15 @@
 //   mode[1:0]            0 off, 1 search, 2 track, 3 hold band (register 1)
 //   restart              one-cycle pulse from the register block
 //   band_ovr[4:0]        band override of hold band mode (register 2)
+//   p[3:0]               divider setting, N = 16 + p (register 0), for the trim rule
+//   trim_ovr[2:0]        trim override (register 2 bits 7:5), used while trim_ovr_en is high
+//   trim_ovr_en          trim override enable (register 1 bit 2)
 //   bias_wait[7:0]       bias wait in units of 16 reference cycles (register 5)
 //   delta[5:0]           feedback edges in the previous reference cycle
 //   locked, unlock_pulse from the lock detector
 //   band[4:0], en, pre   to pll_core (registered)
+//   trim[2:0]            loop-gain trim code (registered; pll_ctrl sends its complement to
+//                        pll_core)
 //   cal_fail             calibration failed (registered, sticky until a restart)
 //   det_en               runs the lock detector
 //   state[2:0]           the state code above
@@ -72,7 +86,8 @@
 //   W = 64: the count over the window resolves 1/64 = 1.6 % of frequency, under the smallest step
 //   between adjacent codes of the tuning curves (about 2 %). The window count has 12 bits:
 //   64 x 63 = 4032 < 4096 (delta carries at most 63 a cycle). The timer cnt has 12 bits: the bias
-//   wait reaches 255 x 16 = 4080 cycles, and the lock timeout 512.
+//   wait reaches 255 x 16 = 4080 cycles, and the lock timeout 512. The trim has 3 bits (pll_lpf's
+//   eight codes); TRIM_RESET = 4, a middle code, is the trim of the first preset after reset.
 module pll_ctrl_seq #(
     parameter int GW = 6
 ) (
@@ -81,11 +96,15 @@ module pll_ctrl_seq #(
     input  logic [1:0]    mode,
     input  logic          restart,
     input  logic [4:0]    band_ovr,
+    input  logic [3:0]    p,
+    input  logic [2:0]    trim_ovr,
+    input  logic          trim_ovr_en,
     input  logic [7:0]    bias_wait,
     input  logic [GW-1:0] delta,
     input  logic          locked,
     input  logic          unlock_pulse,
     output logic [4:0]    band,
+    output logic [2:0]    trim,
     output logic          en,
     output logic          pre,
     output logic          cal_fail,
@@ -99,6 +118,7 @@ module pll_ctrl_seq #(
   localparam int SETTLE       = 4;    // cycles after a band change before counting
   localparam int PULL_MAX     = 14;   // counts (of W) a band may run fast at the preset
   localparam int LOCK_TIMEOUT = 512;  // cycles in TRACK without lock before cal_fail (search)
+  localparam logic [2:0] TRIM_RESET = 3'd4;  // trim after reset, until the first entry to TRACK
 
   logic [11:0] cnt;       // timer
   logic [11:0] acc;       // feedback edges in the window
@@ -117,6 +137,36 @@ module pll_ctrl_seq #(
   assign new_result = keep ? trial : result;
   assign acc_final  = keep ? acc : acc_keep;
 
+  // The trim rule, on the band the loop is about to run: in DECIDE the code the search ends on
+  // (0 after the sixth step), otherwise the held band (hold band) or the present band.
+  logic [2:0]  trim_auto;  // the rule's value, loaded on entry to TRACK
+  logic [2:0]  rule_trim;
+  logic [4:0]  rule_band;
+  assign rule_band = (state == S_DECIDE && !restart) ? (verify ? 5'd0 : new_result)
+                   : (mode == M_HOLD) ? band_ovr : band;
+
+  pll_ctrl_trim u_rule (.band(rule_band), .p(p), .trim(rule_trim));
+
+  // Into TRACK: preset released, detector on, the trim from the rule (or the override).
+  task automatic to_track();
+    state     <= S_TRACK;
+    pre       <= 1'b0;
+    det_en    <= 1'b1;
+    trim_auto <= rule_trim;
+    trim      <= trim_ovr_en ? trim_ovr : rule_trim;
+  endtask
+
+  // The end of a band search: the safe state when it failed, else track (with the lock timeout).
+  task automatic end_search(input logic failed);
+    if (failed) begin
+      state    <= S_FAIL;
+      cal_fail <= 1'b1;
+    end else begin
+      to_track();
+      armed <= 1'b1;
+    end
+  endtask
+
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       state    <= S_OFF;
@@ -129,11 +179,14 @@ module pll_ctrl_seq #(
       verify   <= 1'b0;
       armed    <= 1'b0;
       band     <= 5'd16;
+      trim_auto <= TRIM_RESET;
+      trim     <= TRIM_RESET;
       en       <= 1'b0;
       pre      <= 1'b0;
       cal_fail <= 1'b0;
       det_en   <= 1'b0;
     end else if (restart || (mode == M_OFF && state != S_OFF)) begin
+      trim     <= trim_ovr_en ? trim_ovr : trim_auto;
       cal_fail <= 1'b0;
       cnt      <= '0;
       det_en   <= 1'b0;
@@ -148,13 +201,12 @@ module pll_ctrl_seq #(
         pre   <= 1'b1;
         if (mode == M_HOLD) band <= band_ovr;
       end else begin
-        state  <= S_TRACK;
-        en     <= 1'b1;
-        pre    <= 1'b0;
-        det_en <= 1'b1;
+        to_track();
+        en <= 1'b1;
         if (mode == M_HOLD) band <= band_ovr;
       end
     end else begin
+      trim <= trim_ovr_en ? trim_ovr : trim_auto;
       case (state)
         S_OFF: begin
           en     <= 1'b0;
@@ -176,9 +228,7 @@ module pll_ctrl_seq #(
               verify   <= 1'b0;
               acc_keep <= '0;
             end else begin
-              state  <= S_TRACK;
-              pre    <= 1'b0;
-              det_en <= 1'b1;
+              to_track();
             end
           end else begin
             cnt <= cnt + 1'b1;
@@ -205,15 +255,7 @@ module pll_ctrl_seq #(
         end
         S_DECIDE: begin
           if (verify) begin
-            if (acc < 12'(W) || acc > 12'(W + PULL_MAX)) begin
-              state    <= S_FAIL;
-              cal_fail <= 1'b1;
-            end else begin
-              state  <= S_TRACK;
-              pre    <= 1'b0;
-              det_en <= 1'b1;
-              armed  <= 1'b1;
-            end
+            end_search(acc < 12'(W) || acc > 12'(W + PULL_MAX));
           end else begin
             result <= new_result;
             if (keep) acc_keep <= acc;
@@ -227,15 +269,7 @@ module pll_ctrl_seq #(
               state  <= S_SETTLE;
             end else begin
               band <= new_result;
-              if (acc_final > 12'(W + PULL_MAX)) begin
-                state    <= S_FAIL;
-                cal_fail <= 1'b1;
-              end else begin
-                state  <= S_TRACK;
-                pre    <= 1'b0;
-                det_en <= 1'b1;
-                armed  <= 1'b1;
-              end
+              end_search(acc_final > 12'(W + PULL_MAX));
             end
           end
         end
@@ -243,7 +277,11 @@ module pll_ctrl_seq #(
           en     <= 1'b1;
           pre    <= 1'b0;
           det_en <= 1'b1;
-          if (mode == M_HOLD) band <= band_ovr;
+          if (mode == M_HOLD) begin
+            band      <= band_ovr;
+            trim_auto <= rule_trim;
+            trim      <= trim_ovr_en ? trim_ovr : rule_trim;
+          end
           if (locked) begin
             armed <= 1'b0;
             cnt   <= '0;
