@@ -10,6 +10,7 @@ model/pll_outbuf_model.sv
 model/pll_lockmon.sv
 logic/pll_ctrl_regs.sv
 logic/pll_ctrl_fbcount.sv
+logic/pll_ctrl_trim.sv
 logic/pll_ctrl_seq.sv
 logic/pll_ctrl_lockdet.sv
 logic/pll_ctrl.sv

@@ -3,14 +3,16 @@
 //
 // The file (the contract's model parameter file: plain text, one record a line, fields separated
 // by spaces, '#' starts a comment line, SI units, records in any order):
-//   fref vdd lpf_r lpf_c1 lpf_c2 vpre r_pre tau_vpre vco_start div_delay   one number each,
-//                                                                         exactly once
+//   fref vdd vpre r_pre tau_vpre vco_start div_delay   one number each, exactly once
+//   lpf_rc T R C1 C2                 the filter at trim code T (0..7): R, C1, C2 as measured
+//                                    (pll_lpf, model bench); each code exactly once
 //   vco_f BAND K v1 f1 ... vK fK     tuning points of band BAND (0..31), VCTRL ascending
 //   cp_q VC K d1 q1 ... dK qK        pump charge per reference cycle at control voltage VC,
 //                                    offset d = t_FB - t_REF ascending
 // load(FILE) stops the run with $fatal (non-zero exit) on a file that can't be opened, an unknown
 // key, a key missing or given twice, a garbled number (the whole field must be a number), a
-// wrong count of fields, a band out of 0..31, points not ascending, or no vco_f / cp_q record.
+// wrong count of fields, a band or trim code out of range, points not ascending, a trim code
+// missing or given twice, or no vco_f / cp_q record.
 //
 // Look-ups (the contract's interpolation rules):
 //   vco_freq(v, b)  = f_i + (f_{i+1} - f_i) (v - v_i) / (v_{i+1} - v_i),  v_i <= v <= v_{i+1};
@@ -26,7 +28,11 @@ package pll_params;
   localparam int MAXQ = 16;
   localparam int MAXD = 64;
 
-  real fref, vdd, lpf_r, lpf_c1, lpf_c2, vpre, r_pre, tau_vpre, vco_start, div_delay;
+  localparam int NTRIM = 8;      // trim codes of pll_lpf
+  real fref, vdd, vpre, r_pre, tau_vpre, vco_start, div_delay;
+  real lpf_r [0:NTRIM-1];        // the filter at each trim code
+  real lpf_c1[0:NTRIM-1];
+  real lpf_c2[0:NTRIM-1];
   bit  loaded = 1'b0;
   real cs_up, cs_dn;             // pump capacitance from the tables' saturated ends (see cp_charge)
   string file_name;
@@ -100,14 +106,14 @@ package pll_params;
   endfunction
 
   task automatic load(input string fname);
-    int    fd, r, line_no, nt, i, j, b, k, n_seen[0:9];
-    string line, tok[0:255], key, names[0:9];
-    real   vals[0:9];
+    int    fd, r, line_no, nt, i, j, b, k, n_seen[0:6], t_seen[0:NTRIM-1];
+    string line, tok[0:255], key, names[0:6];
+    real   vals[0:6];
     byte   c;
     file_name = fname;
-    names = '{"fref", "vdd", "lpf_r", "lpf_c1", "lpf_c2", "vpre", "r_pre", "tau_vpre",
-              "vco_start", "div_delay"};
-    for (i = 0; i < 10; i++) n_seen[i] = 0;
+    names = '{"fref", "vdd", "vpre", "r_pre", "tau_vpre", "vco_start", "div_delay"};
+    for (i = 0; i < 7; i++) n_seen[i] = 0;
+    for (i = 0; i < NTRIM; i++) t_seen[i] = 0;
     for (i = 0; i < 32; i++) vf_k[i] = 0;
     nq = 0;
     fd = $fopen(fname, "r");
@@ -150,6 +156,17 @@ package pll_params;
           if (i > 0 && vf_v[b][i] <= vf_v[b][i-1]) die(line_no, "vco_f VCTRL not ascending");
         end
         vf_k[b] = k;
+      end else if (key == "lpf_rc") begin
+        if (nt != 5 || !is_int(tok[1])) die(line_no, "lpf_rc needs T R C1 C2");
+        b = str_int(tok[1]);
+        if (b >= NTRIM) die(line_no, "lpf_rc trim code out of 0..7");
+        if (t_seen[b] != 0) die(line_no, "lpf_rc trim code given twice");
+        lpf_r[b]  = num(tok[2], line_no);
+        lpf_c1[b] = num(tok[3], line_no);
+        lpf_c2[b] = num(tok[4], line_no);
+        if (lpf_r[b] <= 0.0 || lpf_c1[b] <= 0.0 || lpf_c2[b] <= 0.0)
+          die(line_no, "lpf_rc R, C1 and C2 must be positive");
+        t_seen[b] = 1;
       end else if (key == "cp_q") begin
         if (nt < 3 || !is_int(tok[2])) die(line_no, "cp_q needs VC K and K pairs");
         if (nq >= MAXQ) die(line_no, "too many cp_q tables");
@@ -167,7 +184,7 @@ package pll_params;
         nq++;
       end else begin
         j = -1;
-        for (i = 0; i < 10; i++) if (key == names[i]) j = i;
+        for (i = 0; i < 7; i++) if (key == names[i]) j = i;
         if (j < 0) die(line_no, {"unknown key '", key, "'"});
         if (nt != 2) die(line_no, {"key '", key, "' needs exactly one number"});
         if (n_seen[j] != 0) die(line_no, {"key '", key, "' given twice"});
@@ -176,23 +193,21 @@ package pll_params;
       end
     end
     $fclose(fd);
-    for (i = 0; i < 10; i++) if (n_seen[i] == 0) die(line_no, {"missing key '", names[i], "'"});
+    for (i = 0; i < 7; i++) if (n_seen[i] == 0) die(line_no, {"missing key '", names[i], "'"});
+    for (i = 0; i < NTRIM; i++) if (t_seen[i] == 0) die(line_no, $sformatf("no lpf_rc record for trim code %0d", i));
     k = 0;
     for (i = 0; i < 32; i++) if (vf_k[i] != 0) k++;
     if (k == 0) die(line_no, "no vco_f record");
     if (nq == 0) die(line_no, "no cp_q record");
     fref      = vals[0];
     vdd       = vals[1];
-    lpf_r     = vals[2];
-    lpf_c1    = vals[3];
-    lpf_c2    = vals[4];
-    vpre      = vals[5];
-    r_pre     = vals[6];
-    tau_vpre  = vals[7];
-    vco_start = vals[8];
-    div_delay = vals[9];
-    if (fref <= 0 || vdd <= 0 || lpf_r <= 0 || lpf_c1 <= 0 || lpf_c2 <= 0 || r_pre <= 0)
-      die(line_no, "fref, vdd, lpf_r, lpf_c1, lpf_c2 and r_pre must be positive");
+    vpre      = vals[2];
+    r_pre     = vals[3];
+    tau_vpre  = vals[4];
+    vco_start = vals[5];
+    div_delay = vals[6];
+    if (fref <= 0 || vdd <= 0 || r_pre <= 0)
+      die(line_no, "fref, vdd and r_pre must be positive");
     if (tau_vpre < 0 || vco_start < 0 || div_delay < 0)
       die(line_no, "tau_vpre, vco_start and div_delay must not be negative");
     // pump tables in ascending VC (insertion sort)

@@ -1,14 +1,15 @@
 `timescale 1ns / 1fs
 // pll_top_model: metxpll as the real logic (pll_ctrl, logic/) around the real-number models of the
 // analog blocks: pll_pfd_model -> pll_cp_model -> pll_lpf_model -> pll_vco_model -> pll_div_model
-// -> FB, with pll_bias_model (VPRE) and pll_outbuf_model; pll_ctrl sets band, p, en and pre.
+// -> FB, with pll_bias_model (VPRE) and pll_outbuf_model; pll_ctrl sets band, p, en, pre and the
+// loop-gain trim (trim_n, pll_lpf's TN2..TN0: the filter model takes R, C1, C2 of that code).
 // It loads the parameter file (+params=FILE) at time 0.
 //
 // Assertions (each prints "MODEL_ERROR <text>" and stops the run with $fatal; with +soft_assert
 // it counts them in n_errors and goes on, for a bench that reports failures itself):
 //   rails     VCTRL within 0..VDD at every event of the filter (between events it is a weighted
 //             sum of its state and VPRE, so it stays inside when these do)
-//   codes     band, p, en and pre never x or z, and p <= 6 (N <= 22), checked at every falling
+//   codes     band, p, en, pre and trim_n never x or z, and p <= 6 (N <= 22), checked at every falling
 //             edge of REF (half a cycle after the logic's outputs change) once rst_n is high
 //   edges     while locked, exactly one FB edge per reference cycle (counted between falling REF
 //             edges, so that an FB edge at the REF edge is not split across two counts): no lost
@@ -28,6 +29,7 @@ module pll_top_model (
     input  real        fscale,
     output logic [4:0] band,
     output logic [3:0] p,
+    output logic [2:0] trim_n,
     output logic       en,
     output logic       pre,
     output logic       locked,
@@ -42,7 +44,7 @@ module pll_top_model (
   import pll_params::*;
   import pll_traj::*;
 
-  real vp_inf, vp_d, vp_t0, vp_tau, pd_d, q, vnz, f_now;
+  real vp_inf, vp_d, vp_t0, vp_tau, pd_d, q, vc1, f_now;
   int  vp_seq, pd_seq, q_seq, vc_seq, n_edges, n_fb;
   real vc_ta, vc_c0, vc_c1, vc_l1, vc_c2, vc_l2, vc_c3, vc_l3;
   bit  go = 1'b0;
@@ -76,6 +78,7 @@ module pll_top_model (
       .cfg_rdata(cfg_rdata),
       .band     (band),
       .p        (p),
+      .trim_n   (trim_n),
       .en       (en),
       .pre      (pre),
       .locked   (locked),
@@ -96,10 +99,10 @@ module pll_top_model (
   );
 
   pll_lpf_model u_lpf (
-      .pre(pre), .vp_inf(vp_inf), .vp_d(vp_d), .vp_t0(vp_t0), .vp_tau(vp_tau), .vp_seq(vp_seq),
+      .pre(pre), .tn(trim_n), .vp_inf(vp_inf), .vp_d(vp_d), .vp_t0(vp_t0), .vp_tau(vp_tau), .vp_seq(vp_seq),
       .q(q), .q_seq(q_seq), .v2_init(0.0), .v1_init(0.0), .vc_ta(vc_ta), .vc_c0(vc_c0),
       .vc_c1(vc_c1), .vc_l1(vc_l1), .vc_c2(vc_c2), .vc_l2(vc_l2), .vc_c3(vc_c3), .vc_l3(vc_l3),
-      .vc_seq(vc_seq), .vnz(vnz)
+      .vc_seq(vc_seq), .vc1(vc1)
   );
 
   pll_vco_model u_vco (
@@ -127,8 +130,9 @@ module pll_top_model (
   // ---- codes
   always @(negedge ref_clk) begin
     if (rst_n === 1'b1) begin
-      if ((^{band, p, en, pre}) === 1'bx)
-        fail($sformatf("unknown code: band %b p %b en %b pre %b", band, p, en, pre));
+      if ((^{band, p, en, pre, trim_n}) === 1'bx)
+        fail($sformatf("unknown code: band %b p %b en %b pre %b trim_n %b", band, p, en, pre,
+                       trim_n));
       else if (p > 4'd6) fail($sformatf("p = %0d: N = %0d above 22", p, 16 + p));
     end
   end

@@ -10,6 +10,7 @@
 //                   and the phase error staying within a 20 ps band to the end, which runs at least
 //                   50 reference cycles past it); "inf" when there is no lock point in the run
 //   band B          the band at the end
+//   trim T          the loop-gain trim code at the end (pll_lpf's, 0..7: the complement of trim_n)
 //   bias_wait_s X   release to the start of the (last) band search: the register writes and the bias wait
 //   search_s X      the band search, to the fall of pre
 //   settle_s X      fall of pre to the lock point ("inf" without lock)
@@ -24,6 +25,8 @@ module tb_coldstart;
   logic [7:0] cfg_rdata;
   logic [4:0] band;
   logic [3:0] p;
+  logic [2:0] trim_n, trim_code;
+  assign trim_code = ~trim_n;
   logic       en, pre, locked, lock_lost, cal_fail, fb, vco_out, outp, outn;
   logic [1:0] mode;
   real        fscale = 1.0;
@@ -34,8 +37,8 @@ module tb_coldstart;
 
   pll_top_model u_top (
       .ref_clk(ref_clk), .rst_n(rst_n), .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata),
-      .cfg_we(cfg_we), .cfg_rdata(cfg_rdata), .fscale(fscale), .band(band), .p(p), .en(en),
-      .pre(pre), .locked(locked), .lock_lost(lock_lost), .cal_fail(cal_fail), .mode(mode),
+      .cfg_we(cfg_we), .cfg_rdata(cfg_rdata), .fscale(fscale), .band(band), .p(p), .trim_n(trim_n),
+      .en(en), .pre(pre), .locked(locked), .lock_lost(lock_lost), .cal_fail(cal_fail), .mode(mode),
       .fb(fb), .vco_out(vco_out), .outp(outp), .outn(outn)
   );
 
@@ -99,6 +102,7 @@ module tb_coldstart;
     end
     $fdisplay(fd, "lock_time_s %s", num_or_inf(found, t_lock - t_rel));
     $fdisplay(fd, "band %0d", band);
+    $fdisplay(fd, "trim %0d", trim_code);
     $fdisplay(fd, "bias_wait_s %s", num_or_inf(t_start >= 0.0, t_start - t_rel));
     $fdisplay(fd, "search_s %s", num_or_inf(t_start >= 0.0 && t_pfall >= t_start, t_pfall - t_start));
     $fdisplay(fd, "settle_s %s", num_or_inf(found && t_pfall >= 0.0, t_lock - t_pfall));
@@ -107,6 +111,7 @@ module tb_coldstart;
     $fclose(fd);
     $display("lock_time_s %s", num_or_inf(found, t_lock - t_rel));
     $display("band %0d", band);
+    $display("trim %0d", trim_code);
     $display("bias_wait_s %s", num_or_inf(t_start >= 0.0, t_start - t_rel));
     $display("search_s %s", num_or_inf(t_start >= 0.0 && t_pfall >= t_start, t_pfall - t_start));
     $display("settle_s %s", num_or_inf(found && t_pfall >= 0.0, t_lock - t_pfall));

@@ -2,10 +2,12 @@
 // tb_step: the reference phase-step run of the analog block models (no logic).
 //
 // The loop of pll_pfd_model, pll_cp_model, pll_lpf_model (PRE low), pll_vco_model and
-// pll_div_model, with EN high, band and N fixed, starts at time 0 with VCTRL = v2 and NZ = v1, the
+// pll_div_model, with EN high, band, N and the trim fixed, starts at time 0 with VCTRL = v2 and
+// C1's voltage v1 (VCTRL - NZ: v1 = v2 is NZ at 0 V, at rest), the
 // oscillator already running with its phase set so that the first FB edge falls at tfb0, and the
 // periodic reference's first edge at tref0 (so the phase step is tfb0 - tref0).
-// Plusargs: +params=FILE, +out=FILE, +band=B, +n=N (16..22), +v2=V, +v1=V (default v2),
+// Plusargs: +params=FILE, +out=FILE, +band=B, +n=N (16..22), +trim=T (0..7, pll_lpf's trim code),
+//   +v2=V, +v1=V (default v2),
 //   +tref0=T and +tfb0=T (s), or +step=S with tref0 = 1 ns and tfb0 = tref0 + S, +cycles=C
 //   (reference edges, default 200), +fscale=S (tuning scale, default 1).
 // Writes to +out one line per reference edge, "k t_ref t_fb err" (s; err = t_fb - t_ref, the FB
@@ -20,11 +22,12 @@ module tb_step;
   logic       ref_clk = 1'b0, en = 1'b0, pre = 1'b0, fb, vco_out;
   logic [4:0] band_l;
   logic [3:0] p_l;
-  real        vp_inf, vp_d, vp_t0, vp_tau, pd_d, q, vnz, f_now;
+  logic [2:0] tn_l = 3'b000;
+  real        vp_inf, vp_d, vp_t0, vp_tau, pd_d, q, vc1, f_now;
   int         vp_seq, pd_seq, q_seq, vc_seq, n_edges, n_fb;
   real        vc_ta, vc_c0, vc_c1, vc_l1, vc_c2, vc_l2, vc_c3, vc_l3;
   real        v2 = 0.9, v1, tref0, tfb0, step, fscale = 1.0, ph0 = 0.0, phi1, period, half;
-  int         b = 16, n = 20, cycles = 200, cnt0 = 0, fd, k, j, nf;
+  int         b = 16, n = 20, trim = 0, cycles = 200, cnt0 = 0, fd, k, j, nf;
   bit         go = 1'b0;
   string      out_name;
   real        t_refs[0:99999];
@@ -39,10 +42,11 @@ module tb_step;
       .en(en), .vp_inf(vp_inf), .vp_d(vp_d), .vp_t0(vp_t0), .vp_tau(vp_tau), .vp_seq(vp_seq)
   );
   pll_lpf_model u_lpf (
-      .pre(pre), .vp_inf(vp_inf), .vp_d(vp_d), .vp_t0(vp_t0), .vp_tau(vp_tau), .vp_seq(vp_seq),
+      .pre(pre), .tn(tn_l), .vp_inf(vp_inf), .vp_d(vp_d), .vp_t0(vp_t0), .vp_tau(vp_tau),
+      .vp_seq(vp_seq),
       .q(q), .q_seq(q_seq), .v2_init(v2), .v1_init(v1), .vc_ta(vc_ta), .vc_c0(vc_c0),
       .vc_c1(vc_c1), .vc_l1(vc_l1), .vc_c2(vc_c2), .vc_l2(vc_l2), .vc_c3(vc_c3), .vc_l3(vc_l3),
-      .vc_seq(vc_seq), .vnz(vnz)
+      .vc_seq(vc_seq), .vc1(vc1)
   );
   pll_vco_model u_vco (
       .vc_ta(vc_ta), .vc_c0(vc_c0), .vc_c1(vc_c1), .vc_l1(vc_l1), .vc_c2(vc_c2), .vc_l2(vc_l2),
@@ -67,6 +71,12 @@ module tb_step;
     if (!$value$plusargs("out=%s", out_name)) need("out=FILE");
     if (!$value$plusargs("band=%d", b)) need("band=B");
     if (!$value$plusargs("n=%d", n)) need("n=N");
+    if (!$value$plusargs("trim=%d", trim)) need("trim=T");
+    if (trim < 0 || trim > 7) begin
+      $display("MODEL_ERROR +trim=%0d outside 0..7", trim);
+      $fatal(1, "bad +trim");
+    end
+    tn_l = ~3'(trim);
     if (!$value$plusargs("v2=%g", v2)) need("v2=V");
     if (!$value$plusargs("v1=%g", v1)) v1 = v2;
     if (!$value$plusargs("cycles=%d", cycles)) cycles = 200;
@@ -96,7 +106,7 @@ module tb_step;
     period = 1.0 / fref;
     half   = 0.5 / fref;
     // the filter has published its course from v2 and v1
-    wait (vc_seq > 0 && $abs(vc_c0 + vc_c1 + vc_c2 + vc_c3 - v2) < 1e-12 && $abs(vnz - v1) < 1e-12);
+    wait (vc_seq > 0 && $abs(vc_c0 + vc_c1 + vc_c2 + vc_c3 - v2) < 1e-12 && $abs(vc1 - v1) < 1e-12);
     phi1 = vco_phase(0.0, tfb0 - div_delay, b, fscale, vc_ta, vc_c0, vc_c1, vc_l1, vc_c2, vc_l2,
                      vc_c3, vc_l3, 0);
     ph0  = n - phi1;
