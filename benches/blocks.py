@@ -43,18 +43,24 @@ ValueError (a measurement); no function returns a default in place of a figure.
     near zero, then out to +-3 ns, where the pump saturates), in an order that alternates sign so
     that the filter stays near VC; every control voltage in one ngspice process.
     pump_gain gives the slope at the rising zero of Q (the pump gain Icp, A).
-(d) The filter's R, C1, C2: an ac run of pll_lpf (PRE low) with the real loads on VCTRL (the 10 fF
-    wire of pll_core, the idle pll_pfdcp's output switches, the oscillator's gates with EN high), fitted
-    to Y = j w C2 + j w C1 / (1 + j w R C1) from 1 kHz to 100 MHz.
-(e) The preset: a transient of pll_bias (EN rising at 10 ns) with pll_lpf and its loads on VPRE
-    and pll_outbuf on VBN: VPRE's own rise with PRE low gives vpre and tau_vpre; PRE then rises
-    and VCTRL's charging is fitted with an ideal vpre behind r_pre into the measured R, C1, C2.
+(d) The filter's R, C1, C2 at every trim code: an ac run of pll_lpf (PRE low) with the real
+    loads on VCTRL (the 10 fF wire of pll_core, the idle pll_pfdcp's output switches, the
+    oscillator's gates with EN high), one ac a code (the trim lines TN2..TN0 at the code's
+    complement, from sources, altered between the runs), each fitted to
+    Y = j w C2 + j w C1 / (1 + j w R C1) from 1 kHz to 100 MHz (fit_filter; the inner node's
+    parasitic pole lies above the fit's range, and the worst error of each fit is kept).
+(e) The preset: a transient of pll_bias (EN rising at 10 ns) with pll_lpf (at TRIM_PRESET, the
+    logic's trim after reset) and its loads on VPRE and pll_outbuf on VBN: VPRE's own rise with
+    PRE low gives vpre and tau_vpre; PRE then rises and VCTRL's charging is fitted with an ideal
+    vpre behind r_pre into the measured R, C1, C2 of that code.
 (f) The divider's delay from the oscillator's rising edge to FB's rising edge, and vco_start
     (EN's mid-swing to the ring's first rising crossing of VDD/2 at OUT), from tuning waveforms.
 
-write_params / read_params: the model parameter file (plain text, one record a line).
+write_params / read_params: the model parameter file (plain text, one record a line; the filter
+as one lpf_rc record a trim code).
 run_model: the real-number model's runs in Icarus (iverilog -g2012 then vvp), failing on a
-non-zero exit, a MODEL_ERROR line or no MODEL_DONE.
+non-zero exit, a MODEL_ERROR line or no MODEL_DONE. rule_trims: the logic's trim rule run in Icarus
+on a list of band and N.
 """
 
 import math
@@ -103,6 +109,8 @@ OFFSETS = tuple(sorted({k * 10e-12 for k in range(-5, 6)} |
 PUMP_STEPS = ("100p", "40p", "20p")   # step limits, the later ones where trap stalls; 100 ps gave
                                        # the charges of 40 ps within 0.01 fC (scratch, tt, 0.9 V)
 PUMP_FIT = 60e-12           # the pump gain is the least-squares slope within +-60 ps of the zero
+TRIMS = tuple(range(8))     # pll_lpf's loop-gain trim codes (3 bits, TN2..TN0 their complement)
+TRIM_PRESET = 4             # the trim of the first preset after reset (pll_ctrl_seq's TRIM_RESET)
 
 ROOT = spicerun.ROOT
 
@@ -115,6 +123,14 @@ def p_bits(n):
         raise ValueError(f"N = {n!r} is outside 16..31")
     p = int(n) - 16
     return tuple((p >> bit) & 1 for bit in (3, 2, 1, 0))
+
+
+def trim_lines(code):
+    """(TN2, TN1, TN0) logic levels of trim code 0..7: the complement of its bits (a TN line high
+    shorts its resistor segment, so a segment is in while its code bit is 1)."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 7:
+        raise ValueError(f"trim code {code!r} is outside 0..7")
+    return tuple(1 - ((int(code) >> bit) & 1) for bit in (2, 1, 0))
 
 
 def band_bits(code):
@@ -588,14 +604,15 @@ def pump_order(offsets=OFFSETS):
     return order
 
 
-def pump_tables(env, name, vcs, offsets=OFFSETS, steps=PUMP_STEPS):
+def pump_tables(env, name, vcs, offsets=OFFSETS, steps=PUMP_STEPS, trim=TRIM_PRESET):
     """{vc: (d array, q array)} sorted by d: the net charge into the filter (C) in a cycle with
-    feedback offset d (s), at each control voltage (pumpdeck: a positive charge raises VCTRL).
-    Returns (tables, retries)."""
+    feedback offset d (s), at each control voltage (pumpdeck: a positive charge raises VCTRL),
+    with pll_lpf at trim code trim. Returns (tables, retries)."""
     order = pump_order(offsets)
     vcs = [float(v) for v in vcs]
     text, retries = spicerun.run_stepped(
-        env, name, lambda s: pumpdeck.deck(env, vcs, order, s, wire=C_VCTRL_WIRE), list(steps))
+        env, name, lambda s: pumpdeck.deck(env, vcs, order, s, wire=C_VCTRL_WIRE, trim=trim),
+        list(steps))
     tables = {}
     for vc, q in zip(vcs, pumpdeck.read_charges(text, vcs, len(order))):
         pairs = sorted(zip(order, q))
@@ -654,8 +671,19 @@ def filter_deck(env, vc, t_pre, t_stop):
     output low, so UP = DN = 0 and UPB = DNB = VDD, driven by the detector's output stages: S1 and
     S2 on (plates A at VDD, B at VSS), S3 and S4 off. VCTRL sees the two off transfer switches'
     drains (junctions, gate overlap to gates driven to a rail) and the wiring on their side, the
-    state between pulses in the loop (EN is high there). EN low gives the same switch states."""
+    state between pulses in the loop (EN is high there). EN low gives the same switch states.
+
+    The ac filter's trim lines come from sources VTA2..VTA0, altered between the ac runs (one
+    a code of TRIMS, each written to lpf_ac_tK.txt); the transient's filter has its trim lines
+    at TRIM_PRESET."""
     vdd = env["vdd"]
+    acs = []
+    for code in TRIMS:
+        acs += [f"alter vta{2 - i} dc = {vdd * b:g}" for i, b in enumerate(trim_lines(code))]
+        acs += [f"ac dec 10 {AC_FMIN:g} {AC_FMAX:g}", "let zr = real(v(vca))",
+                "let zi = imag(v(vca))", f"wrdata lpf_ac_t{code}.txt zr zi"]
+    tpre = "\n".join(f"VTB{2 - i} tb{2 - i} 0 {vdd * b:g}"
+                     for i, b in enumerate(trim_lines(TRIM_PRESET)))
     return f"""lpf: the loop filter's impedance and the preset from pll_bias
 {spicerun.includes(env)}
 VDD vdd 0 {vdd}
@@ -667,7 +695,10 @@ VVPA vprea 0 {vc:.6g}
 VBIAS vcb 0 {vc:.6g}
 RBIAS vcb vca 1e9
 IAC 0 vca dc 0 ac 1
-Xlpfa vca prea vprea 0 pll_lpf
+VTA2 ta2 0 0
+VTA1 ta1 0 0
+VTA0 ta0 0 0
+Xlpfa vca prea vprea ta2 ta1 ta0 0 pll_lpf
 Cwa vca 0 {C_VCTRL_WIRE}
 Xpfdcpa 0 0 enp vca vdd 0 pll_pfdcp
 * the oscillator's gates, EN high for the ac (a PWL falls at 1 ps, so the transient has it off)
@@ -678,7 +709,8 @@ Cwoa outa 0 {C_OUT_WIRE}
 VENB enb 0 pwl(0 0 {T_EN_BIAS:.6e} 0 {T_EN_BIAS + EDGE:.6e} {vdd})
 VPRB preb 0 pwl(0 0 {t_pre:.6e} 0 {t_pre + EDGE:.6e} {vdd})
 Xbias enb vpreb vbnb vdd 0 pll_bias
-Xlpfb vcb2 preb vpreb 0 pll_lpf
+{tpre}
+Xlpfb vcb2 preb vpreb tb2 tb1 tb0 0 pll_lpf
 Cwb vcb2 0 {C_VCTRL_WIRE}
 Xpfdcpb 0 0 enp vcb2 vdd 0 pll_pfdcp
 VINB inbs 0 0
@@ -692,10 +724,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 op
-ac dec 10 {AC_FMIN:g} {AC_FMAX:g}
-let zr = real(v(vca))
-let zi = imag(v(vca))
-wrdata lpf_ac.txt zr zi
+{chr(10).join(acs)}
 tran 1n {t_stop:.6e} 0 4n
 wrdata lpf_tran.txt v(vpreb) v(vcb2) v(xlpfb.nz)
 quit
@@ -745,8 +774,9 @@ def fit_filter(f, z):
 
 
 def rc_response(t, v0, v1_0, vs, r_pre, r, c1, c2):
-    """VCTRL(t) of the filter (C2 at VCTRL, R to NZ, C1 at NZ) charged from an ideal vs through
-    r_pre, from VCTRL = v0 and NZ = v1_0 at t = 0."""
+    """VCTRL(t) of the filter (C2 at VCTRL, the series branch of C1 and R to VSS) charged from an
+    ideal vs through r_pre, from VCTRL = v0 and C1's voltage v1_0 at t = 0 (pll_lpf puts C1 on
+    VCTRL and R below it, so C1's voltage is VCTRL - NZ; the equations are those of R on top)."""
     a = np.array([[-(1 / r_pre + 1 / r) / c2, 1 / (r * c2)], [1 / (r * c1), -1 / (r * c1)]])
     lam, vec = np.linalg.eig(a)
     x0 = np.array([v0 - vs, v1_0 - vs])
@@ -759,9 +789,10 @@ def rc_response(t, v0, v1_0, vs, r_pre, r, c1, c2):
 PRESET_MISFIT = 0.15        # the preset fit may leave this much of the swing (rms)
 
 
-def fit_preset(t, vctrl, nz, vs, r, c1, c2):
+def fit_preset(t, vctrl, v_c1, vs, r, c1, c2):
     """(r_pre, misfit): r_pre (ohm) that best fits VCTRL(t) (t from PRE's rise) with rc_response
-    from the measured start, and the rms misfit as a fraction of the swing. The preset switch is a
+    from the measured start (VCTRL and C1's voltage v_c1), and the rms misfit as a fraction of the
+    swing. The preset switch is a
     transistor whose resistance grows as VCTRL nears VPRE, so one resistor fits only so well
     (misfit 0.065 at ss, -40 C; run of the loop bench): ValueError past PRESET_MISFIT or at the
     fit's bounds."""
@@ -775,7 +806,7 @@ def fit_preset(t, vctrl, nz, vs, r, c1, c2):
         raise ValueError("fit_preset: VCTRL starts too near vpre to fit")
 
     def cost(lg):
-        return float(np.mean((rc_response(t, vctrl[0], nz, vs, math.exp(lg), r, c1, c2) - vctrl) ** 2))
+        return float(np.mean((rc_response(t, vctrl[0], v_c1, vs, math.exp(lg), r, c1, c2) - vctrl) ** 2))
 
     lo, hi = math.log(1e2), math.log(1e8)
     sol = minimize_scalar(cost, bounds=(lo, hi), method="bounded", options={"xatol": 1e-6})
@@ -811,52 +842,68 @@ def rise_tau(t, v, t_start):
 
 
 def filter_and_preset(env, name, vc=0.9, t_pre=1.5e-6, t_after=7e-6):
-    """Measure (d) and (e). Returns dict lpf_r, lpf_c1, lpf_c2, fit_err, vpre, tau_vpre, r_pre,
-    preset_misfit.
-    The ac run's VCTRL sits at vc; VPRE must have settled before PRE rises at t_pre (rise_tau
+    """Measure (d) and (e). Returns dict lpf {code: (R, C1, C2)} for every code of TRIMS, fit_err
+    {code: worst relative error of its fit}, vpre, tau_vpre, r_pre, preset_misfit.
+    The ac runs' VCTRL sits at vc; VPRE must have settled before PRE rises at t_pre (rise_tau
     checks), and VCTRL must cover 1 - 1/e of its way to VPRE in the t_after that follow."""
     spicerun.run(env, name, filter_deck(env, vc, t_pre, t_pre + t_after))
-    names, ac = read_columns(env["dir"] / "lpf_ac.txt", "frequency")
-    if names != ["frequency", "zr", "zi"]:
-        raise BenchError(f"lpf: unexpected columns {names}")
-    r, c1, c2, err = fit_filter(ac[:, 0], ac[:, 1] + 1j * ac[:, 2])
+    lpf, errs = {}, {}
+    for code in TRIMS:
+        names, ac = read_columns(env["dir"] / f"lpf_ac_t{code}.txt", "frequency")
+        if names != ["frequency", "zr", "zi"]:
+            raise BenchError(f"lpf: unexpected columns {names} at trim code {code}")
+        r, c1, c2, errs[code] = fit_filter(ac[:, 0], ac[:, 1] + 1j * ac[:, 2])
+        lpf[code] = (r, c1, c2)
+    rs = [lpf[c][0] for c in TRIMS]
+    if any(b <= a for a, b in zip(rs, rs[1:])):
+        raise ValueError(f"lpf: R does not rise with the trim code: "
+                         f"{', '.join(f'{x / 1e3:.2f}' for x in rs)} kohm")
+    r, c1, c2 = lpf[TRIM_PRESET]
     w = pllmeas.read_wrdata(env["dir"] / "lpf_tran.txt", ["v(vpreb)", "v(vcb2)", "v(xlpfb.nz)"])
     t = w["time"]
     before = t <= t_pre
     vpre, tau = rise_tau(t[before], w["v(vpreb)"][before], T_EN_BIAS + EDGE / 2)
-    # The fit starts as PRE's edge ends, from the measured VCTRL and NZ: with the follower's few
-    # kohm, C2 charges within a few ns, and a later start (50 ns, with the earlier resistive
-    # preset) left VCTRL too near VPRE to fit (ff)
+    # The fit starts as PRE's edge ends, from the measured VCTRL and C1's voltage (VCTRL - NZ):
+    # with the follower's few kohm, C2 charges within a few ns, and a later start (50 ns, with the
+    # earlier resistive preset) left VCTRL too near VPRE to fit (ff)
     after = t >= t_pre + PRESET_SKIP
     t1 = t[after] - t[after][0]
     v_c = w["v(vcb2)"][after]
     if abs(v_c[-1] - v_c[0]) < (1 - math.exp(-1)) * abs(vpre - v_c[0]):
         raise ValueError(f"preset: VCTRL covers less than 1 - 1/e of its way to VPRE in "
                          f"{t_after * 1e6:g} us: too slow to fit")
-    r_pre, misfit = fit_preset(t1, v_c, float(w["v(xlpfb.nz)"][after][0]), vpre, r, c1, c2)
-    return {"lpf_r": r, "lpf_c1": c1, "lpf_c2": c2, "fit_err": err, "vpre": vpre,
-            "tau_vpre": tau, "r_pre": r_pre, "preset_misfit": misfit}
+    v_c1 = float(v_c[0] - w["v(xlpfb.nz)"][after][0])
+    r_pre, misfit = fit_preset(t1, v_c, v_c1, vpre, r, c1, c2)
+    return {"lpf": lpf, "fit_err": errs, "vpre": vpre, "tau_vpre": tau, "r_pre": r_pre,
+            "preset_misfit": misfit}
 
 
 # ---------------------------------------------------------------------------------------- parameter file
 
-SCALAR_KEYS = ("fref", "vdd", "lpf_r", "lpf_c1", "lpf_c2", "vpre", "r_pre", "tau_vpre",
-               "vco_start", "div_delay")
+SCALAR_KEYS = ("fref", "vdd", "vpre", "r_pre", "tau_vpre", "vco_start", "div_delay")
 
 
-def write_params(path, comments, scalars, vco, cp):
+def write_params(path, comments, scalars, vco, cp, lpf):
     """Write the model parameter file. scalars: every key of SCALAR_KEYS; vco: {band: (vc, f)}
-    with vc rising; cp: {vc: (d, q)} with d rising. Raises ValueError on a missing or extra key,
-    a non-finite number, a band outside 0..31 or points that do not rise."""
+    with vc rising; cp: {vc: (d, q)} with d rising; lpf: {trim code: (R, C1, C2)} for every code
+    of TRIMS. Raises ValueError on a missing or extra key or code, a non-finite or non-positive
+    filter figure, a band outside 0..31 or points that do not rise."""
     missing = [k for k in SCALAR_KEYS if k not in scalars]
     extra = [k for k in scalars if k not in SCALAR_KEYS]
     if missing or extra:
         raise ValueError(f"write_params: missing {missing}, unknown {extra}")
     if not vco or not cp:
         raise ValueError("write_params: no vco_f or no cp_q records")
+    if sorted(lpf) != list(TRIMS):
+        raise ValueError(f"write_params: lpf_rc for codes {sorted(lpf)}, expected {list(TRIMS)}")
     lines = [f"# {c}" for c in comments]
     for k in SCALAR_KEYS:
         lines.append(f"{k} {_finite(scalars[k], k):.9g}")
+    for code in TRIMS:
+        vals = [_finite(x, f"lpf_rc {code}") for x in lpf[code]]
+        if len(vals) != 3 or min(vals) <= 0:
+            raise ValueError(f"write_params: lpf_rc {code}: R, C1, C2 must be three positive numbers")
+        lines.append(f"lpf_rc {code} " + " ".join(f"{x:.9g}" for x in vals))
     for band in sorted(vco):
         band_bits(band)
         v, f = (np.asarray(x, dtype=float) for x in vco[band])
@@ -873,10 +920,10 @@ def write_params(path, comments, scalars, vco, cp):
 
 
 def read_params(text):
-    """Parse a parameter file's text (Interface 1): (scalars, vco, cp) as write_params takes them.
-    ValueError on an unknown key, a missing or repeated scalar, a record of the wrong length or a
-    garbled number."""
-    scalars, vco, cp = {}, {}, {}
+    """Parse a parameter file's text (Interface 1): (scalars, vco, cp, lpf) as write_params takes
+    them. ValueError on an unknown key, a missing or repeated scalar or trim code, a record of the
+    wrong length or a garbled number."""
+    scalars, vco, cp, lpf = {}, {}, {}, {}
     for no, line in enumerate(text.splitlines(), 1):
         s = line.strip()
         if not s or s.startswith("#"):
@@ -890,6 +937,16 @@ def read_params(text):
                 if key in scalars:
                     raise ValueError("repeated")
                 scalars[key] = _finite(w[1], key)
+            elif key == "lpf_rc":
+                if len(w) != 5 or not re.fullmatch(r"[0-7]", w[1]):
+                    raise ValueError("lpf_rc T R C1 C2 expected, T in 0..7")
+                code = int(w[1])
+                if code in lpf:
+                    raise ValueError("repeated")
+                vals = tuple(_finite(x, key) for x in w[2:])
+                if min(vals) <= 0:
+                    raise ValueError("R, C1 and C2 must be positive")
+                lpf[code] = vals
             elif key in ("vco_f", "cp_q"):
                 head = int(w[1]) if key == "vco_f" else _finite(w[1], "vc")
                 k = int(w[2])
@@ -908,10 +965,12 @@ def read_params(text):
         except ValueError as exc:
             raise ValueError(f"line {no} ({key}): {exc}") from None
     missing = [k for k in SCALAR_KEYS if k not in scalars]
-    if missing or not vco or not cp:
-        raise ValueError(f"parameter file: missing {missing or ''}{' vco_f' if not vco else ''}"
+    codes = [c for c in TRIMS if c not in lpf]
+    if missing or codes or not vco or not cp:
+        raise ValueError(f"parameter file: missing {missing or ''}"
+                         f"{f' lpf_rc {codes}' if codes else ''}{' vco_f' if not vco else ''}"
                          f"{' cp_q' if not cp else ''}")
-    return scalars, vco, cp
+    return scalars, vco, cp, lpf
 
 
 # ---------------------------------------------------------------------------------------- model runs
@@ -955,6 +1014,55 @@ def build_model(env, tb):
     if done.returncode != 0:
         raise BenchError(f"iverilog failed on {tb}: {(done.stdout + done.stderr).strip()[-400:]}")
     return sim
+
+
+RULE = ROOT / "logic" / "pll_ctrl_trim.sv"
+
+
+def rule_trims(env, pairs, name="trim_rule"):
+    """{(band, n): trim}: the loop-gain trim that the logic's own rule (logic/pll_ctrl_trim.sv)
+    gives for each (band, n), run in Icarus by model/tb_trim.sv (never a copy of the rule here).
+    pairs: (band 0..31, n 16..31) pairs. BenchError on a failed compile or run, a missing or
+    garbled output or one that does not answer every pair in order."""
+    pairs = [(int(b), int(n)) for b, n in pairs]
+    if not pairs:
+        raise ValueError("rule_trims: no (band, n) pair")
+    for b, n in pairs:
+        band_bits(b)
+        p_bits(n)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on this machine")
+    bench = MODEL / "tb_trim.sv"
+    for f in (RULE, bench):
+        if not f.is_file():
+            raise BenchError(f"the trim rule's bench needs {f}")
+    d = pathlib.Path(env["dir"])
+    sim, inp, out = d / f"{name}.vvp", d / f"{name}_in.txt", d / f"{name}_out.txt"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "tb_trim", "-o", str(sim), str(RULE),
+                           str(bench)], cwd=ROOT, capture_output=True, text=True)
+    (d / f"{name}.build.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed on the trim rule: {(done.stdout + done.stderr).strip()[-400:]}")
+    inp.write_text("".join(f"{b} {n - 16}\n" for b, n in pairs))
+    if out.exists():
+        out.unlink()
+    done = subprocess.run(["vvp", "-n", str(sim), f"+in={inp}", f"+out={out}"], cwd=d,
+                          capture_output=True, text=True)
+    (d / f"{name}.log").write_text(done.stdout + done.stderr)
+    check_model_output(done.stdout + done.stderr, done.returncode, name)
+    if not out.is_file():
+        raise BenchError(f"the trim rule's run wrote no {out.name}")
+    rows = [ln.split() for ln in out.read_text().splitlines() if ln.strip()]
+    if len(rows) != len(pairs):
+        raise BenchError(f"the trim rule answered {len(rows)} of {len(pairs)} pairs")
+    trims = {}
+    for (b, n), row in zip(pairs, rows):
+        if len(row) != 3 or not all(re.fullmatch(r"\d+", x) for x in row) or \
+                (int(row[0]), int(row[1])) != (b, n - 16) or int(row[2]) > 7:
+            raise BenchError(f"the trim rule's output {' '.join(row)!r} for band {b}, N {n}")
+        trims[(b, n)] = int(row[2])
+    return trims
 
 
 def run_model(env, sim, name, params, plusargs, soft=False):
@@ -1018,7 +1126,8 @@ def parse_step(text):
     return a[:, 0].astype(int), a[:, 1], a[:, 2], a[:, 3]
 
 
-COLD_KEYS = ("lock_time_s", "band", "bias_wait_s", "search_s", "settle_s", "locked", "vctrl_v")
+COLD_KEYS = ("lock_time_s", "band", "trim", "bias_wait_s", "search_s", "settle_s", "locked",
+             "vctrl_v")
 
 
 def parse_coldstart(text):

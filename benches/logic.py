@@ -3,8 +3,9 @@
 Runs in Icarus (iverilog -g2012, vvp), one vvp run a case, one after another:
 
   logic_tb (benches/logic_tb.sv), the real pll_ctrl inside pll_top_model with the block models and
-  the committed typical-corner parameter file tests/cases/model_params_tt.txt (typed from the cells'
-  schematic figures, not measured here), the model's assertions counted (+soft_assert):
+  a committed parameter file (tests/cases/model_params_tt.txt, and for the trim's two corner cases
+  model_params_ss.txt and model_params_ff.txt: each a model bench run's file, copied unchanged,
+  not measured here), the model's assertions counted (+soft_assert):
     cold_n16, cold_n19, cold_n22   cold start: lock within 20 us, usable band, no flags
     calfail_fast, calfail_slow     tuning scaled by 2 and by 0.45: cal_fail, the safe state held
     timeout                        the tuning drops after the search: no lock, cal_fail on time-out
@@ -13,6 +14,11 @@ Runs in Icarus (iverilog -g2012, vvp), one vvp run a case, one after another:
     hold                           hold band: the override band, no search, lock
     off                            off after reset and after a lock: en and pre low, no FB edge
     regs                           every register written and read back; the status read only
+    trim_slow, trim_fast           cold start at N = 19 with the ss and the ff parameter files: the
+                                   trim is the rule's for the band found, read back, held to lock;
+                                   and (a check of the bench) the slow corner's trim is above the
+                                   fast corner's, else one more failure
+    trim_override                  the override register's trim, live; the rule's once it is off
   logic_reset_tb (benches/logic_reset_tb.sv), pll_ctrl alone: outputs with every input unknown in
   reset, and with each input unknown in turn.
 
@@ -31,9 +37,11 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_tt.txt")
+PARAMS_SLOW = os.path.join(ROOT, "tests", "cases", "model_params_ss.txt")
+PARAMS_FAST = os.path.join(ROOT, "tests", "cases", "model_params_ff.txt")
 FILES_F = os.path.join(ROOT, "model", "files.f")
-LOGIC = ["pll_ctrl_regs.sv", "pll_ctrl_fbcount.sv", "pll_ctrl_seq.sv", "pll_ctrl_lockdet.sv",
-         "pll_ctrl.sv"]
+LOGIC = ["pll_ctrl_regs.sv", "pll_ctrl_fbcount.sv", "pll_ctrl_trim.sv", "pll_ctrl_seq.sv",
+         "pll_ctrl_lockdet.sv", "pll_ctrl.sv"]
 
 CASES = [
     ("cold_n16", ["+case=cold", "+n=16"]),
@@ -47,7 +55,12 @@ CASES = [
     ("hold", ["+case=hold"]),
     ("off", ["+case=off"]),
     ("regs", ["+case=regs", "+lockcheck=0"]),
+    ("trim_slow", ["+case=trim", "+n=19"]),
+    ("trim_fast", ["+case=trim", "+n=19"]),
+    ("trim_override", ["+case=trim_override"]),
 ]
+# the cases that run on another parameter file than PARAMS
+CASE_PARAMS = {"trim_slow": PARAMS_SLOW, "trim_fast": PARAMS_FAST}
 
 _INT_LINE = r"^{}\s+(\S+)\s*$"
 
@@ -83,6 +96,14 @@ def parse_case(text):
     return checks, failures
 
 
+def parse_trim(text):
+    """The trim a trim case reports ('INFO trim_result T band B n N', once), else ValueError."""
+    found = re.findall(r"^INFO trim_result (\d+) band (\d+) n (\d+)\s*$", text, flags=re.M)
+    if len(found) != 1:
+        raise ValueError(f"expected one 'INFO trim_result' line, found {len(found)}")
+    return int(found[0][0])
+
+
 def parse_reset(text):
     """Output bits unknown at the reset test's checks; needs 'reset_unknown_outputs K' and
     'RESET_DONE', else ValueError."""
@@ -99,7 +120,7 @@ def _run(cmd, cwd):
 def main():
     work = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
     os.makedirs(work, exist_ok=True)
-    for path in (PARAMS, FILES_F):
+    for path in (PARAMS, PARAMS_SLOW, PARAMS_FAST, FILES_F):
         if not os.path.isfile(path):
             print(f"logic bench: missing {path}", file=sys.stderr)
             return 1
@@ -121,8 +142,10 @@ def main():
 
     failures = 0
     cases = 0
+    trims = {}
     for name, args in CASES:
-        rc, out = _run(["vvp", "-n", sim, "+params=" + PARAMS, "+soft_assert"] + args, work)
+        pfile = CASE_PARAMS.get(name, PARAMS)
+        rc, out = _run(["vvp", "-n", sim, "+params=" + pfile, "+soft_assert"] + args, work)
         with open(os.path.join(work, name + ".log"), "w") as f:
             f.write(out)
         for line in out.splitlines():
@@ -139,6 +162,16 @@ def main():
         print(f"case {name}: {checks} checks, {failed} failed")
         failures += failed
         cases += 1
+        if name in ("trim_slow", "trim_fast"):
+            try:
+                trims[name] = parse_trim(out)
+            except ValueError as e:
+                print(f"logic bench: case {name}: {e}", file=sys.stderr)
+                return 1
+    ok = trims["trim_slow"] > trims["trim_fast"]
+    print(f"CHECK {'PASS' if ok else 'FAIL'} trim_slow_above_fast: trim {trims['trim_slow']} at ss, "
+          f"{trims['trim_fast']} at ff (N = 19)")
+    failures += 0 if ok else 1
 
     rc, out = _run(["vvp", "-n", rsim], work)
     with open(os.path.join(work, "reset.log"), "w") as f:

@@ -26,7 +26,17 @@
 //                  a deeper disturbance (tuning x 0.6) then sets lock_lost, and in track mode no search follows
 //                  (band, pre and state unchanged).
 //   hold           band override 13, N = 19, mode hold band: band 13 from the start (never a search
-//                  state), locked within 20 us.
+//                  state), locked within 20 us, the trim the rule's for band 13 and N = 19.
+//   trim           +n=N, a cold start with the parameter file given (the bench runs it with a slow
+//                  and a fast corner's files): when pre falls the trim is the rule's for the band
+//                  found and N (a second instance of pll_ctrl_trim in the bench on pll_ctrl's own
+//                  band and p outputs), trim_n its complement, register 7 reads it, and it holds
+//                  through the lock (within 20 us); prints "INFO trim_result T band B n N" for the
+//                  bench's comparison of the two corners.
+//   trim_override  N = 19, trim override 6 (register 2 bits 7:5) enabled with search mode
+//                  (register 1 = 5): the trim is 6 when pre falls and the loop locks; a write of
+//                  the override field to 1 changes it at once (live); search mode without the
+//                  override (register 1 = 1) restarts, and the new search ends with the rule's trim.
 //   off            after reset (mode off): en, pre, locked, lock_lost, cal_fail low, no FB edge,
 //                  outputs of the buffer both high; then a cold start, and mode off again: en and
 //                  pre low at once, locked low, lock_lost not set, no FB edge after.
@@ -43,8 +53,10 @@ module logic_tb;
   logic [7:0] cfg_rdata;
   logic [4:0] band;
   logic [3:0] p;
+  logic [2:0] trim_n;
   logic       en, pre, locked, lock_lost, cal_fail, fb, vco_out, outp, outn;
   logic [1:0] mode;
+  logic [2:0] ref_trim;
   real        fscale = 1.0;
   string      case_name;
   int         n_checks = 0, n_fail = 0, n = 19;
@@ -52,13 +64,20 @@ module logic_tb;
 
   pll_top_model u_top (
       .ref_clk(ref_clk), .rst_n(rst_n), .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata),
-      .cfg_we(cfg_we), .cfg_rdata(cfg_rdata), .fscale(fscale), .band(band), .p(p), .en(en),
-      .pre(pre), .locked(locked), .lock_lost(lock_lost), .cal_fail(cal_fail), .mode(mode),
+      .cfg_we(cfg_we), .cfg_rdata(cfg_rdata), .fscale(fscale), .band(band), .p(p), .trim_n(trim_n),
+      .en(en), .pre(pre), .locked(locked), .lock_lost(lock_lost), .cal_fail(cal_fail), .mode(mode),
       .fb(fb), .vco_out(vco_out), .outp(outp), .outn(outn)
   );
 
   pll_lockmon u_mon (.ref_clk(ref_clk), .fb(fb), .locked(locked), .pre(pre),
                      .seq_state(u_top.u_ctrl.state));
+
+  // the trim rule on pll_ctrl's own band and divider outputs: the code the trim must have in TRACK
+  pll_ctrl_trim u_ref_trim (.band(band), .p(p), .trim(ref_trim));
+
+  function automatic logic [2:0] trim_now();
+    return ~trim_n;
+  endfunction
 
   // ---------------------------------------------------------------- tasks and functions
   function automatic real now_s();
@@ -293,6 +312,8 @@ module logic_tb;
         searched = 1'b1;
     end
     lock_result(found, t_lock);
+    check(trim_now() === ref_trim && ref_trim !== 3'bx, "hold_trim_rule",
+          $sformatf("trim %0d, the rule's for band %0d and N %0d: %0d", trim_now(), band, n, ref_trim));
     check(!bad_band, "hold_band_override", $sformatf("band %0d (override 13) whenever en is high", band));
     check(!searched, "hold_no_search", "no search state");
     check(found && t_lock - t_rel <= 20e-6 && mode === 2'd3, "hold_locked",
@@ -335,6 +356,74 @@ module logic_tb;
                     u_top.n_fb - nfb0));
   endtask
 
+  // wait (a count of cycles, not a time) until the sequencer enters TRACK; true if it did
+  task automatic wait_track(output bit ok);
+    ok = 1'b0;
+    for (int i = 0; i < 1000 && !ok; i++) begin
+      @(negedge ref_clk);
+      if (u_top.u_ctrl.state === 3'd5 && pre === 1'b0) ok = 1'b1;
+    end
+  endtask
+
+  task automatic case_trim();
+    bit   tracked, found, held;
+    real  t_lock;
+    logic [2:0] t0;
+    logic [7:0] d;
+    start(n, 2'd1);
+    wait_track(tracked);
+    t0 = trim_now();
+    check(tracked && t0 === ref_trim && !$isunknown(ref_trim), "trim_rule",
+          $sformatf("pre fell with band %0d, N %0d: trim %0d, the rule's %0d", band, n, t0,
+                    ref_trim));
+    held = 1'b1;
+    while (now_s() < t_rel + 30e-6) begin
+      @(negedge ref_clk);
+      if (trim_now() !== t0) held = 1'b0;
+    end
+    lock_result(found, t_lock);
+    check(found && t_lock - t_rel <= 20e-6 && held, "trim_lock",
+          pick(found, $sformatf("lock %0.3f us after release, trim %0d held: %b",
+                                (t_lock - t_rel) * 1e6, t0, held),
+                  $sformatf("no lock point (trim %0d held: %b)", t0, held)));
+    read_reg(3'd7, d);
+    check(d[5:3] === t0 && (trim_n ^ t0) === 3'b111, "trim_readback",
+          $sformatf("register 7 reads trim %0d, trim_n %b, trim %0d", d[5:3], trim_n, t0));
+    check_band("trim", 1.0);
+    $display("INFO trim_result %0d band %0d n %0d", t0, band, n);
+  endtask
+
+  task automatic case_trim_override();
+    bit   tracked, found;
+    real  t_lock;
+    logic [7:0] d;
+    n = 19;
+    write_reg(3'd2, {3'd6, 5'd16});
+    write_reg(3'd0, 8'(n - 16));
+    write_reg(3'd1, 8'h05);                 // search, trim override on
+    wait_track(tracked);
+    check(tracked && trim_now() === 3'd6, "trim_override_used",
+          $sformatf("pre fell with trim %0d (override 6; the rule's %0d)", trim_now(), ref_trim));
+    wait_until(t_rel + 25e-6);
+    lock_result(found, t_lock);
+    check(found && t_lock - t_rel <= 20e-6, "trim_override_lock",
+          pick(found, $sformatf("lock %0.3f us after release with trim 6", (t_lock - t_rel) * 1e6),
+                  string'("no lock point with trim 6")));
+    write_reg(3'd2, {3'd1, 5'd16});
+    @(negedge ref_clk);
+    read_reg(3'd7, d);
+    check(trim_now() === 3'd1 && d[5:3] === 3'd1 && u_top.u_ctrl.state === 3'd5, "trim_override_live",
+          $sformatf("override field 1: trim %0d, register 7 trim %0d, state %0d", trim_now(),
+                    d[5:3], u_top.u_ctrl.state));
+    read_reg(3'd1, d);
+    check(d === 8'h05, "trim_override_mode_reads", $sformatf("register 1 reads 0x%02h", d));
+    write_reg(3'd1, 8'h01);                 // search, the rule again: a restart and a new search
+    wait_track(tracked);
+    check(tracked && trim_now() === ref_trim, "trim_override_off",
+          $sformatf("after the new search: trim %0d, the rule's %0d (band %0d)", trim_now(),
+                    ref_trim, band));
+  endtask
+
   task automatic rw(input logic [2:0] a, input logic [7:0] w, input logic [7:0] expect_d);
     logic [7:0] d;
     write_reg(a, w);
@@ -346,7 +435,7 @@ module logic_tb;
   task automatic case_regs();
     logic [7:0] d, s0, s1;
     logic [7:0] rst_val[0:7];
-    rst_val = '{8'h04, 8'h00, 8'h10, 8'h41, 8'h03, 8'h08, 8'h10, 8'h00};
+    rst_val = '{8'h04, 8'h00, 8'h90, 8'h41, 8'h03, 8'h08, 8'h10, 8'h20};
     for (int a = 0; a < 8; a++) begin
       read_reg(3'(a), d);
       check(d === rst_val[a], "regs_reset_value",
@@ -358,8 +447,9 @@ module logic_tb;
     rw(3'd0, 8'hff, 8'h06);
     rw(3'd0, 8'h00, 8'h00);
     check(p === 4'd0, "regs_p_output", $sformatf("p %0d", p));
-    rw(3'd2, 8'hff, 8'h1f);
+    rw(3'd2, 8'hff, 8'hff);
     rw(3'd2, 8'h0a, 8'h0a);
+    check(trim_now() === 3'd4, "regs_trim_reset", $sformatf("trim %0d after reset", trim_now()));
     rw(3'd3, 8'ha5, 8'ha5);
     rw(3'd3, 8'h41, 8'h41);
     rw(3'd4, 8'h00, 8'h01);
@@ -370,7 +460,7 @@ module logic_tb;
     rw(3'd5, 8'h0d, 8'h0d);
     rw(3'd1, 8'h03, 8'h03);
     check(mode === 2'd3, "regs_mode_output", $sformatf("mode %0d", mode));
-    rw(3'd1, 8'hfe, 8'h02);
+    rw(3'd1, 8'hfe, 8'h06);
     rw(3'd1, 8'h00, 8'h00);
     repeat (3) @(negedge ref_clk);
     read_reg(3'd6, s0);
@@ -380,8 +470,9 @@ module logic_tb;
     check(s1 === s0 && s1 === {cal_fail, lock_lost, locked, band}, "regs_status_read_only",
           $sformatf("status 0x%02h before, 0x%02h after writes of 0xff and 0x00", s0, s1));
     read_reg(3'd7, d);
-    check(d === {en, pre, 3'b000, u_top.u_ctrl.state}, "regs_control_reads_state",
-          $sformatf("read 0x%02h: en %b pre %b state %0d", d, en, pre, u_top.u_ctrl.state));
+    check(d === {en, pre, trim_now(), u_top.u_ctrl.state}, "regs_control_reads_state",
+          $sformatf("read 0x%02h: en %b pre %b trim %0d state %0d", d, en, pre, trim_now(),
+                    u_top.u_ctrl.state));
   endtask
 
   // ---------------------------------------------------------------- main
@@ -418,6 +509,8 @@ module logic_tb;
     else if (case_name == "hold") case_hold();
     else if (case_name == "off") case_off();
     else if (case_name == "regs") case_regs();
+    else if (case_name == "trim") case_trim();
+    else if (case_name == "trim_override") case_trim_override();
     else check(1'b0, "setup", {"unknown case ", case_name});
     check(u_top.n_errors == 0, "model_assertions",
           $sformatf("%0d assertion failures of the model", u_top.n_errors));

@@ -3,17 +3,21 @@
 The run, at one corner and one N: the corner's hardest N (tt 19, ss 22, ff 16), or SIGNOFF_N when
 set (`--at n=...`, the loop sweep). Every block is measured first (benches/blocks.py, as the model
 bench does; nothing is cached between runs):
-  lpf     the filter's R, C1, C2 and the preset: pll_bias's VPRE, tau_vpre and r_pre
+  lpf     the filter's R, C1, C2 at each trim code and the preset: pll_bias's VPRE, tau_vpre and
+          r_pre
   search  the logic's binary band search at the measured VPRE (five transients of pll_vco with its
           real loads: pll_div's front at N (blocks (a)), pll_outbuf with pll_bias, 5 fF of wire,
           40 fF on OUTP and OUTN;
           a bit is kept while the oscillator still runs at or above N x 50 MHz), then that band at
           0.3 to 1.5 V in 0.1 V steps; the lock voltage and Kvco are interpolated there
-  pump    pll_pfdcp into pll_lpf preset at the lock voltage: charge per cycle against
-          offset (the pump gain is the slope at its rising zero)
+  trim    the loop-gain trim the logic's own rule (logic/pll_ctrl_trim.sv, in Icarus:
+          blocks.rule_trims) picks for that band and N
+  pump    pll_pfdcp into pll_lpf at that trim, preset at the lock voltage: charge per cycle
+          against offset (the pump gain is the slope at its rising zero)
 Then the whole transistor loop, pll_core (every block its transistor cell; no logic acts: PRE low,
-the band and P tied), started at the lock voltage: the run starts from zero node voltages (uic)
-but for VCTRL and the filter's inner node NZ, which .ic puts at the lock voltage, and EN rises at
+the band, P and the trim lines tied), started at the lock voltage: the run starts from zero node
+voltages (uic) but for VCTRL, which .ic puts at the lock voltage, with the filter's inner node NZ
+(between C1 and the resistor) at 0 V, so that C1 holds the lock voltage, and EN rises at
 0.5 ns with a 150 ps edge: the same start as the tuning runs that give the lock voltage. (Started
 from its EN-high operating point instead, the oscillator ran 0.7 % (tt) and 1.7 % (ss) slower
 than its tuning points at the same VCTRL: the band bank's off capacitors keep the bottom-plate
@@ -29,7 +33,8 @@ band bank's floating plates.)
           20 ps (1000 steps a reference period), rerun with 10 ps where trap's step control stalls
           (as run_stepped does). Both runs keep only the vectors they write.
 Then the model's phase-step run (the model parameter file from the figures above, band and N of
-this run, VCTRL and NZ read from the main run 1 ns before the periodic reference's first edge,
+this run, VCTRL and C1's voltage (VCTRL - NZ) read from the main run 1 ns before the periodic
+reference's first edge,
 the main run's feedback edge that pairs with that reference edge, the same reference edges).
 
 Prints (loop run, transistors; the model's figure says so):
@@ -51,6 +56,8 @@ Prints (loop run, transistors; the model's figure says so):
                   (time average), and its 20-80 % rise and fall times (pllmeas.output_levels; the
                   edges interpolated between the run's time points, 20 ps apart at most)
   band, n         the searched band and this run's N;  f_out_mhz  output frequency in lock;
+  trim            the trim the rule picks (the loop runs with it);  lpf_r_kohm, lpf_c1_pf,
+                  lpf_c2_pf  the filter measured at that trim
   vctrl_v         control voltage at the end;  vlock_v, kvco_mhz_per_v, icp_ua  the block figures
   model_error_pct largest |phase error of the model - of the transistors| over the response, % of
                   the step (model against transistors)
@@ -141,9 +148,11 @@ def metered_core(env):
     return path
 
 
-def core_deck(env, title, code, n, vlock, ref_expr, stop, save, max_step):
+def core_deck(env, title, code, n, trim, vlock, ref_expr, stop, save, max_step):
     vdd = env["vdd"]
     band = "\n".join(f"VB{4 - i} b{4 - i} 0 {vdd * b}" for i, b in enumerate(blocks.band_bits(code)))
+    tn = "\n".join(f"VTN{2 - i} tn{2 - i} 0 {vdd * b:g}"
+                   for i, b in enumerate(blocks.trim_lines(trim)))
     pset = "\n".join(f"VP{3 - i} p{3 - i} 0 {vdd * b}" for i, b in enumerate(blocks.p_bits(n)))
     return f"""{title}
 {spicerun.includes(env, parents=("pll_div",))}
@@ -155,11 +164,12 @@ BREF refs 0 V={ref_expr}
 RREF refs ref 1k
 {band}
 {pset}
-Xcore ref en pre b4 b3 b2 b1 b0 p3 p2 p1 p0 fb outp outn vdd 0 pll_core
+{tn}
+Xcore ref en pre b4 b3 b2 b1 b0 p3 p2 p1 p0 fb outp outn tn2 tn1 tn0 vdd 0 pll_core
 * the serializer's load
 CLP outp 0 40f
 CLN outn 0 40f
-.ic v(xcore.vctrl)={vlock:.6f} v(xcore.xlpf.nz)={vlock:.6f}
+.ic v(xcore.vctrl)={vlock:.6f} v(xcore.xlpf.nz)=0
 .control
 set num_threads=1
 set wr_singlescale
@@ -221,13 +231,13 @@ def run_core(env, name, make_deck, steps):
             print(f"{name}: stalled with a {step} step limit; rerun with {steps[k + 1]}", file=sys.stderr)
 
 
-def simulate(env, name, code, n, vlock, t_clear, start, stop):
+def simulate(env, name, code, n, trim, vlock, t_clear, start, stop):
     """A run of pll_core; t_clear and start as ref_expression takes them (the probe passes times
     past its end: the reference stays at 0 V)."""
     ref = ref_expression(env["vdd"], t_clear, start)
     save = env["dir"] / f"{name}.txt"
-    retries = run_core(env, name, lambda s: core_deck(env, f"loop: {name}", code, n, vlock, ref,
-                                                      stop, save, s), list(MAX_STEPS))
+    retries = run_core(env, name, lambda s: core_deck(env, f"loop: {name}", code, n, trim, vlock,
+                                                      ref, stop, save, s), list(MAX_STEPS))
     return pllmeas.read_wrdata(save, SAVED), retries
 
 
@@ -246,10 +256,11 @@ def blocks_at(env, n):
                                   f"{f[-1] / 1e6:.1f} MHz over 0.3..1.5 V: it does not hold "
                                   f"{target / 1e6:g} MHz")
     vlock, kvco = blocks.lock_point(v, f, target)
-    tables, pump_retries = blocks.pump_tables(env, "pump", [round(vlock, 4)])
+    trim = blocks.rule_trims(env, [(code, n)])[(code, n)]
+    tables, pump_retries = blocks.pump_tables(env, "pump", [round(vlock, 4)], trim=trim)
     (vc, (d, q)), = tables.items()
     zero, icp = blocks.pump_gain(d, q)
-    return {"pre": pre, "code": code, "v": v, "f": f, "vlock": vlock, "kvco": kvco,
+    return {"pre": pre, "code": code, "trim": trim, "v": v, "f": f, "vlock": vlock, "kvco": kvco,
             "tables": tables, "icp": icp, "zero": zero, "vco_start": blocks.vco_start(env, waves)}
 
 
@@ -257,16 +268,16 @@ def model_response(env, b, n, div_delay, v2, v1, tfb0, tref0):
     """The model's phase-step run: its errors per reference edge."""
     params = env["dir"] / "model_params.txt"
     pre = b["pre"]
-    scalars = {"fref": F_REF, "vdd": env["vdd"], "lpf_r": pre["lpf_r"], "lpf_c1": pre["lpf_c1"],
-               "lpf_c2": pre["lpf_c2"], "vpre": pre["vpre"], "r_pre": pre["r_pre"],
+    scalars = {"fref": F_REF, "vdd": env["vdd"], "vpre": pre["vpre"], "r_pre": pre["r_pre"],
                "tau_vpre": pre["tau_vpre"], "vco_start": b["vco_start"], "div_delay": div_delay}
     blocks.write_params(params, [f"model parameters from the loop bench (benches/loop.py), corner "
                                  f"{env['corner']}, {env['vdd']:g} V, {env['temp']:g} C, N {n}, "
-                                 "schematic"], scalars, {b["code"]: (b["v"], b["f"])}, b["tables"])
+                                 "schematic"], scalars, {b["code"]: (b["v"], b["f"])}, b["tables"],
+                        pre["lpf"])
     blocks.read_params(params.read_text())
     sim = blocks.build_model(env, "tb_step")
     text = blocks.run_model(env, sim, "step", params, {
-        "band": b["code"], "n": n, "v2": f"{v2:.6f}", "v1": f"{v1:.6f}", "tfb0": f"{tfb0:.6e}",
+        "band": b["code"], "n": n, "trim": b["trim"], "v2": f"{v2:.6f}", "v1": f"{v1:.6f}", "tfb0": f"{tfb0:.6e}",
         "tref0": f"{tref0:.6e}", "step": f"{tfb0 - tref0:.6e}", "cycles": CYCLES})
     return blocks.parse_step(text)
 
@@ -277,10 +288,10 @@ def main():
     vdd = env["vdd"]
     n = choose_n(env)
     b = blocks_at(env, n)
-    code, vlock = b["code"], b["vlock"]
+    code, vlock, trim = b["code"], b["vlock"], b["trim"]
     print(f"loop: blocks measured in {spicerun.cpu_seconds() - t_cpu:.0f} s CPU", file=sys.stderr)
 
-    probe, r_probe = simulate(env, "probe", code, n, vlock, 1.0, 1.0, PROBE_NS * 1e-9)
+    probe, r_probe = simulate(env, "probe", code, n, trim, vlock, 1.0, 1.0, PROBE_NS * 1e-9)
     tp = probe["time"]
     fb = pllmeas.crossings(tp, probe["v(fb)"], vdd / 2, "rise")
     fb = fb[fb > SETTLED_NS * 1e-9]
@@ -291,7 +302,7 @@ def main():
                                                       vdd / 2, t_from=SETTLED_NS * 1e-9)))
     start = t_f1 - STEP                        # mid-swing of the periodic reference's first edge
     stop = start + CYCLES * PERIOD + 2e-9
-    wave, r_main = simulate(env, "main", code, n, vlock, t_f0 + 2e-9, start, stop)
+    wave, r_main = simulate(env, "main", code, n, trim, vlock, t_f0 + 2e-9, start, stop)
     t = wave["time"]
     refx = pllmeas.crossings(t, wave["v(ref)"], vdd / 2, "rise")
     fbx = pllmeas.crossings(t, wave["v(fb)"], vdd / 2, "rise")
@@ -317,6 +328,11 @@ def main():
     f_out = (len(out_edges) - 1) / (out_edges[-1] - out_edges[0])
     print(f"band = {code}")
     print(f"n = {n}")
+    print(f"trim = {trim}")
+    r_t, c1_t, c2_t = b["pre"]["lpf"][trim]
+    print(f"lpf_r_kohm = {r_t / 1e3:.3f}")
+    print(f"lpf_c1_pf = {c1_t * 1e12:.4f}")
+    print(f"lpf_c2_pf = {c2_t * 1e12:.4f}")
     print(f"locked = {1 if spread <= BAND else 0}")
     print(f"lock_spread_ps = {spread * 1e12:.2f}")
     print(f"phase_error_ps = {float(np.mean(errors[-HOLD:])) * 1e12:.2f}")
@@ -341,11 +357,11 @@ def main():
 
     t0 = refx[0] - T_LEAD
     v2 = float(np.interp(t0, t, wave["v(xcore.vctrl)"]))
-    v1 = float(np.interp(t0, t, wave["v(xcore.xlpf.nz)"]))
-    # The model starts from the main run itself: VCTRL and NZ at t0, the periodic reference's first
-    # edge, and the feedback edge that pairs with it (errors[0] after it). That feedback edge has
-    # felt the first up pulse for the 2 ns before it (a VCTRL change of a few mV, under 1 ps of
-    # phase), which the model then applies once more: a negligible double count.
+    v1 = v2 - float(np.interp(t0, t, wave["v(xcore.xlpf.nz)"]))     # C1's voltage, VCTRL - NZ
+    # The model starts from the main run itself: VCTRL and C1's voltage at t0, the periodic
+    # reference's first edge, and the feedback edge that pairs with it (errors[0] after it). That
+    # feedback edge has felt the first up pulse for the 2 ns before it (a VCTRL change of a few
+    # mV, under 1 ps of phase), which the model then applies once more: a negligible double count.
     tfb0, tref0 = refx[0] + errors[0] - t0, refx[0] - t0
     # The oscillator's frequency in the loop before the reference starts, against its tuning
     # points at the same VCTRL. The band bank's off capacitors keep their start for long (tt,

@@ -3,43 +3,54 @@ and the jitter budget.
 
 Every block is measured here as transistors at this run's corner (benches/blocks.py; nothing is
 cached between runs), in six ngspice processes run one after another:
-  lpf      the filter's R, C1, C2 (ac run of pll_lpf with the VCTRL wire, the idle pump's switches
-           and the oscillator's gates) and the preset (pll_bias into pll_lpf: vpre, tau_vpre, r_pre)
+  lpf      the filter's R, C1, C2 at each of its eight trim codes (an ac run of pll_lpf a code, with
+           the VCTRL wire, the idle pump's switches and the oscillator's gates) and the preset
+           (pll_bias into pll_lpf at the logic's reset trim: vpre, tau_vpre, r_pre)
   tune_all every band at 0.3 and 1.5 V control (pll_vco with pll_div's front at N = 20, pll_outbuf,
            pll_bias, the OUT wire and the serializer load: blocks (a)), slowest band first
   tune_coarse every band that holds some N x 50 MHz (N = 16..22) between 0.3 and 1.5 V, at 0.6,
            0.9 and 1.2 V, each level with the divider at the N whose target lies nearest
   tune_fine the same bands on the 0.1 V grid within 0.1 V of each lock point estimated from the
            coarse curves (a 0.2 V grid gave Kvco up to 27 % off the 0.1 V one: scratch, tt)
-  pump     pll_pfdcp into pll_lpf: charge per cycle against offset at 0.3, 0.6, 0.9, 1.2
-           and 1.5 V control
+  pump     pll_pfdcp into pll_lpf (at the logic's reset trim, blocks.TRIM_PRESET): charge per
+           cycle against offset at 0.3, 0.6, 0.9, 1.2 and 1.5 V control
 Lock points: every band and every N whose target the band holds between 0.3 and 1.5 V; the lock
 voltage and the oscillator gain Kvco from a local quadratic through the four grid points nearest
 the target (blocks.lock_point). The pump gain Icp at the lock voltage: the slope of the charge at
 its rising zero (blocks.pump_gain) at each table's control voltage, interpolated linearly.
-Then loopmath.crossover_pm (the linear loop with the sampling delay) gives the crossover and the
-phase margin of each lock point.
+The trim of each lock point is the one the logic's own rule (logic/pll_ctrl_trim.sv, run in
+Icarus by model/tb_trim.sv: blocks.rule_trims) picks for its band and N; then
+loopmath.crossover_pm (the linear loop with the sampling delay), with the filter's R, C1, C2
+measured at that code, gives the crossover and the phase margin of each lock point.
 
 The model (contract of the model parameter file and its runs): the parameter file model_params.txt
-holds every block figure above (every band's tuning points, the five pump tables); the cold-start
-run (model/tb_coldstart.sv, the real-number model around the real logic) at each N from 16 to 22
-gives the lock time. The jitter budget, budget.jitter.estimate(env, cases), gets one case per N:
-the band the logic's search picks at VPRE (blocks.search_band on the measured tuning points) with
-its lock point.
+holds every block figure above (every band's tuning points, the five pump tables, the filter at
+each trim code); the cold-start run (model/tb_coldstart.sv, the real-number model around the real
+logic, whose sequencer sets the trim by the same rule) at each N from 16 to 22 gives the lock
+time. The jitter budget, budget.jitter.estimate(env, cases), gets one case per N: the band the
+logic's search picks at VPRE (blocks.search_band on the measured tuning points) with its lock
+point and the filter at the trim the rule picks there.
 
 Prints (model; every value of bw_mhz and pm_deg is a lock point and is judged):
-  bw_mhz, pm_deg        crossover (MHz) and phase margin (deg) of each lock point, one pair a point
-  lock_points           count of lock points;  bw_min_mhz, bw_max_mhz, pm_min_deg for the log
+  bw_mhz, pm_deg        crossover (MHz) and phase margin (deg) of each lock point, one pair a point,
+                        at the trim the rule picks there
+  lock_points           count of lock points;  bw_min_mhz, bw_max_mhz, pm_min_deg for the log;
+  trim_min, trim_max    the least and greatest trim the rule picks over the lock points
   lock_time_us          cold start to lock, worst N (model around the real logic), with
   lock_worst_n, bias_wait_us, search_us, settle_us  its split at that N (an N that does not
                         lock in its 30 us run counts as 30 us, a lower bound, and has no settle_us)
-  cold_start_assertions the model's assertion failures over the cold starts (listed on stderr)
+  cold_start_assertions the model's assertion failures over the cold starts (listed on stderr);
+  lock_worst_trim       the trim the logic set at the worst N (every N's on stderr)
   jitter_ps             the budget's worst N (an estimate, see the budget), jitter_worst_n
-  vpre_v, r_pre_kohm, tau_vpre_ns, lpf_r_kohm, lpf_c1_pf, lpf_c2_pf, div_delay_ps, vco_start_ns
+  vpre_v, r_pre_kohm, tau_vpre_ns, div_delay_ps, vco_start_ns
                         the measured block figures; preset_misfit_pct  the rms misfit of the
                         one-resistor preset fit, % of VCTRL's swing
+  lpf_tK_r_kohm, lpf_tK_c1_pf, lpf_tK_c2_pf, lpf_tK_fit_pct   the filter at trim code K = 0..7
+                        and the worst error of its three-element fit over 1 kHz..100 MHz, %
+  lpf_r_kohm, lpf_c1_pf, lpf_c2_pf   the same at the reset trim (code 4), as before the trim
   cpu_s                 this bench's own CPU time (its ngspice and Icarus children included)
-and writes lockpoints.csv (band, n, vlock, kvco, icp, bw, pm) and model_params.txt in $SIGNOFF_DIR.
+and writes lockpoints.csv (band, n, vlock, kvco, icp, trim, bw, pm) and model_params.txt in
+$SIGNOFF_DIR.
 A missing model or budget, a failed run or a measurement that can't be made exits non-zero.
 """
 
@@ -130,13 +141,12 @@ def measure(env):
 
 def write_params(env, m, path):
     pre = m["pre"]
-    scalars = {"fref": blocks.F_REF, "vdd": env["vdd"], "lpf_r": pre["lpf_r"], "lpf_c1": pre["lpf_c1"],
-               "lpf_c2": pre["lpf_c2"], "vpre": pre["vpre"], "r_pre": pre["r_pre"],
+    scalars = {"fref": blocks.F_REF, "vdd": env["vdd"], "vpre": pre["vpre"], "r_pre": pre["r_pre"],
                "tau_vpre": pre["tau_vpre"], "vco_start": m["vco_start"], "div_delay": m["div_delay"]}
     comments = [f"model parameters from the model bench (benches/model.py), corner {env['corner']}, "
                 f"{env['vdd']:g} V, {env['temp']:g} C, schematic",
                 "every figure measured on the transistor blocks in this run"]
-    blocks.write_params(path, comments, scalars, m["tune"], m["tables"])
+    blocks.write_params(path, comments, scalars, m["tune"], m["tables"], pre["lpf"])
     blocks.read_params(path.read_text())                 # the file reads back (Interface 1)
 
 
@@ -152,6 +162,8 @@ def cold_start(env, params):
                                       {"n": n, "cycles": COLD_CYCLES}, soft=True)
         out[n] = blocks.parse_coldstart(text)
         asserts += [f"N = {n}: {e}" for e in errs]
+        if out[n]["trim"] != int(out[n]["trim"]) or not 0 <= out[n]["trim"] <= 7:
+            raise ValueError(f"cold start N = {n}: trim {out[n]['trim']!r} is not a code 0..7")
         if out[n]["locked"] != 1 or not math.isfinite(out[n]["lock_time_s"]):
             print(f"model: no lock from a cold start at N = {n} within the run: its lock time is "
                   f"given as the run's length, {COLD_CYCLES / blocks.F_REF * 1e6:g} us, a lower bound",
@@ -162,19 +174,26 @@ def cold_start(env, params):
 
 
 def jitter_cases(env, m):
-    """One case a N: the band the logic's search picks at VPRE and its lock point."""
+    """One case a N: the band the logic's search picks at VPRE, its lock point, and the filter at
+    the trim the logic's rule picks for that band and N."""
     pre, tune = m["pre"], m["tune"]
-    cases = []
+    picks = []
     for n, target in m["targets"]:
         code, _ = blocks.search_band(lambda c: blocks.interp_f(*tune[c], pre["vpre"]), target)
+        picks.append((code, n, target))
+    trims = blocks.rule_trims(env, [(c, n) for c, n, _ in picks], "trim_rule_budget")
+    cases = []
+    for code, n, target in picks:
         v, f = tune[code]
         if not f[0] <= target <= f[-1]:
             raise ValueError(f"N = {n}: the search's band {code} does not hold {target / 1e6:g} MHz")
         vl, kv = blocks.lock_point(v, f, target)
+        r, c1, c2 = pre["lpf"][trims[(code, n)]]
         cases.append({"n": n, "band": code, "vlock": vl, "kvco_hz_per_v": kv,
-                      "icp_a": blocks.gain_at(m["gains"], vl), "lpf_r": pre["lpf_r"],
-                      "lpf_c1": pre["lpf_c1"], "lpf_c2": pre["lpf_c2"], "fref": blocks.F_REF,
-                      "vdd": env["vdd"]})
+                      "icp_a": blocks.gain_at(m["gains"], vl), "lpf_r": r, "lpf_c1": c1,
+                      "lpf_c2": c2, "fref": blocks.F_REF, "vdd": env["vdd"]})
+        print(f"model: jitter case N {n}: band {code}, trim {trims[(code, n)]}, R {r / 1e3:.2f} kohm",
+              file=sys.stderr)
     return cases
 
 
@@ -187,35 +206,49 @@ def main():
     lps = blocks.lock_points(m["tune"], m["targets"])
     if not lps:
         raise ValueError("no lock point")
+    trims = blocks.rule_trims(env, [(code, n) for code, n, _, _ in lps])
     rows = []
     for code, n, vl, kv in lps:
         icp = blocks.gain_at(m["gains"], vl)
-        fc, pm = loopmath.crossover_pm(icp, kv, n, pre["lpf_r"], pre["lpf_c1"], pre["lpf_c2"], blocks.F_REF)
-        rows.append((code, n, vl, kv, icp, fc, pm))
+        trim = trims[(code, n)]
+        r, c1, c2 = pre["lpf"][trim]
+        fc, pm = loopmath.crossover_pm(icp, kv, n, r, c1, c2, blocks.F_REF)
+        rows.append((code, n, vl, kv, icp, trim, fc, pm))
     with open(env["dir"] / "lockpoints.csv", "w") as fh:
-        fh.write("band,n,vlock_v,kvco_hz_per_v,icp_a,bw_hz,pm_deg\n")
+        fh.write("band,n,vlock_v,kvco_hz_per_v,icp_a,trim,bw_hz,pm_deg\n")
         for r in rows:
-            fh.write(f"{r[0]},{r[1]},{r[2]:.4f},{r[3]:.5e},{r[4]:.5e},{r[5]:.5e},{r[6]:.3f}\n")
+            fh.write(f"{r[0]},{r[1]},{r[2]:.4f},{r[3]:.5e},{r[4]:.5e},{r[5]},{r[6]:.5e},{r[7]:.3f}\n")
     for r in rows:
-        print(f"bw_mhz = {r[5] / 1e6:.4f}")
-        print(f"pm_deg = {r[6]:.3f}")
-    lo = min(rows, key=lambda r: r[5])
-    hi = max(rows, key=lambda r: r[5])
-    pmw = min(rows, key=lambda r: r[6])
+        print(f"bw_mhz = {r[6] / 1e6:.4f}")
+        print(f"pm_deg = {r[7]:.3f}")
+    lo = min(rows, key=lambda r: r[6])
+    hi = max(rows, key=lambda r: r[6])
+    pmw = min(rows, key=lambda r: r[7])
     print(f"lock_points = {len(rows)}")
-    print(f"bw_min_mhz = {lo[5] / 1e6:.4f}")
-    print(f"bw_max_mhz = {hi[5] / 1e6:.4f}")
-    print(f"pm_min_deg = {pmw[6]:.3f}")
+    print(f"bw_min_mhz = {lo[6] / 1e6:.4f}")
+    print(f"bw_max_mhz = {hi[6] / 1e6:.4f}")
+    print(f"pm_min_deg = {pmw[7]:.3f}")
+    print(f"trim_min = {min(r[5] for r in rows)}")
+    print(f"trim_max = {max(r[5] for r in rows)}")
     for tag, r in (("lowest bandwidth", lo), ("highest bandwidth", hi), ("least phase margin", pmw)):
         print(f"model: {tag}: band {r[0]} N {r[1]} vlock {r[2]:.3f} V Kvco {r[3] / 1e6:.1f} MHz/V "
-              f"Icp {r[4] * 1e6:.2f} uA bw {r[5] / 1e6:.3f} MHz pm {r[6]:.2f} deg", file=sys.stderr)
+              f"Kvco/f {r[3] / (r[1] * blocks.F_REF):.3f} /V Icp {r[4] * 1e6:.2f} uA trim {r[5]} "
+              f"R {pre['lpf'][r[5]][0] / 1e3:.2f} kohm bw {r[6] / 1e6:.3f} MHz pm {r[7]:.2f} deg",
+              file=sys.stderr)
     print(f"vpre_v = {pre['vpre']:.4f}")
     print(f"r_pre_kohm = {pre['r_pre'] / 1e3:.2f}")
     print(f"tau_vpre_ns = {pre['tau_vpre'] * 1e9:.2f}")
     print(f"preset_misfit_pct = {pre['preset_misfit'] * 100:.2f}")
-    print(f"lpf_r_kohm = {pre['lpf_r'] / 1e3:.3f}")
-    print(f"lpf_c1_pf = {pre['lpf_c1'] * 1e12:.4f}")
-    print(f"lpf_c2_pf = {pre['lpf_c2'] * 1e12:.4f}")
+    for code in blocks.TRIMS:
+        r, c1, c2 = pre["lpf"][code]
+        print(f"lpf_t{code}_r_kohm = {r / 1e3:.3f}")
+        print(f"lpf_t{code}_c1_pf = {c1 * 1e12:.4f}")
+        print(f"lpf_t{code}_c2_pf = {c2 * 1e12:.4f}")
+        print(f"lpf_t{code}_fit_pct = {pre['fit_err'][code] * 100:.3f}")
+    r, c1, c2 = pre["lpf"][blocks.TRIM_PRESET]
+    print(f"lpf_r_kohm = {r / 1e3:.3f}")
+    print(f"lpf_c1_pf = {c1 * 1e12:.4f}")
+    print(f"lpf_c2_pf = {c2 * 1e12:.4f}")
     print(f"div_delay_ps = {m['div_delay'] * 1e12:.1f}")
     print(f"vco_start_ns = {m['vco_start'] * 1e9:.3f}")
     for vc in sorted(m["gains"]):
@@ -235,13 +268,14 @@ def main():
         w = cold[worst]
         print(f"lock_time_us = {w['lock_time_s'] * 1e6:.3f}")
         print(f"lock_worst_n = {worst}")
+        print(f"lock_worst_trim = {int(w['trim'])}")
         print(f"bias_wait_us = {w['bias_wait_s'] * 1e6:.3f}")
         print(f"search_us = {w['search_s'] * 1e6:.3f}")
         if math.isfinite(w["settle_s"]):
             print(f"settle_us = {w['settle_s'] * 1e6:.3f}")
         for n in sorted(cold):
             print(f"model: cold start N {n}: {cold[n]['lock_time_s'] * 1e6:.3f} us, band "
-                  f"{cold[n]['band']:g}", file=sys.stderr)
+                  f"{cold[n]['band']:g}, trim {cold[n]['trim']:g}", file=sys.stderr)
     except (spicerun.BenchError, ValueError) as error:
         failures.append(f"cold start: {error}")
     try:

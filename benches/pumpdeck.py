@@ -18,7 +18,11 @@ in the 20 ns between them, and the filter's 12 pF moves by well under a millivol
 ammeter's current flows from the pump's output into VCTRL, so a positive charge raises VCTRL.
 
 pll_lpf comes from the configuration's netlist, or as its schematic (analog/pll_lpf.spice) where
-the configuration lists only the drawn block (signoff/pll_pfdcp.toml).
+the configuration lists only the drawn block (signoff/pll_pfdcp.toml). Its loop-gain trim lines
+TN2..TN0 are held at a trim code's levels (deck's trim, by default TRIM_DEFAULT = 4, the code the
+logic holds after reset and the one at which the pfdcp and pumpsweep benches measure): the trim
+moves the resistor below C1, which the pump's packet, landing on C2 within a nanosecond or two,
+hardly sees.
 
 One transient for each control voltage, in one ngspice process: the first at the deck's .param,
 each later one after alterparam and reset. The detector's inner nets keep the schematic's names
@@ -47,6 +51,7 @@ START_TOL = 5e-3    # VCTRL 1 ns before the first edge must lie this near vc, V
 # less CPU (`signoff sim signoff/metxpll.toml pfdcp --samples 0`, side by side); 1e-3 moved that
 # zero by 0.9 ps.
 OPTIONS = ".option reltol=3e-4 abstol=1e-14 chgtol=1e-17"
+TRIM_DEFAULT = 4    # pll_lpf's trim code in the deck unless one is given (pll_ctrl_seq's TRIM_RESET)
 
 
 def clock(edges, vdd):
@@ -66,10 +71,13 @@ def edges(order):
     return ref, fb, ref[-1] + PERIOD
 
 
-def deck(env, vcs, order, max_step, wire=None):
+def deck(env, vcs, order, max_step, wire=None, trim=TRIM_DEFAULT):
     """The deck: at each control voltage of vcs (index j), one transient with a cycle for each
     offset of order (index k), echoing 'VSTART j v' and 'QCYC j k q'. wire: a capacitance on VCTRL
-    (a SPICE value such as "10f", pll_core's estimate of the control line), or None."""
+    (a SPICE value such as "10f", pll_core's estimate of the control line), or None. trim:
+    pll_lpf's trim code 0..7 (its TN lines are the code's complement)."""
+    if isinstance(trim, bool) or not isinstance(trim, int) or not 0 <= trim <= 7:
+        raise ValueError(f"pumpdeck: trim code {trim!r} is outside 0..7")
     vcs = [float(v) for v in vcs]
     if not vcs or not order:
         raise ValueError("pumpdeck: no control voltage or no offset")
@@ -86,6 +94,7 @@ def deck(env, vcs, order, max_step, wire=None):
             lines += [f"meas tran q{k} integ i(vam) from={ref[k + 1] - 4e-9:.9e} to={ref[k + 1] + 12e-9:.9e}",
                       f'echo "QCYC {j} {k} $&q{k}"']
     load = f"Cw_vctrl vctrl 0 {wire}\n" if wire else ""
+    tn = "\n".join(f"VTN{bit} tn{bit} 0 {vdd * (1 - ((trim >> bit) & 1)):g}" for bit in (2, 1, 0))
     return f"""pump: pll_pfdcp into pll_lpf preset at vc = {', '.join(f'{v:g}' for v in vcs)} V, charge a cycle against offset
 {spicerun.includes(env, schematics=("pll_lpf",))}
 {OPTIONS}
@@ -100,7 +109,8 @@ VFB fbs 0 pwl({clock(fb, vdd)})
 RFB fbs fb 1k
 Xdut ref fb en vpump vdd 0 pll_pfdcp
 Vam vpump vctrl 0
-Xlpf vctrl pre vpre 0 pll_lpf
+{tn}
+Xlpf vctrl pre vpre tn2 tn1 tn0 0 pll_lpf
 .ic v(vctrl)={{vcset}}
 {load}.control
 set num_threads=1

@@ -56,7 +56,10 @@ runs and a linear model:
    then mostly circulates through VCTRL without a net charge. Cp is measured (.ac of the cell's
    own MIM line, found by its model name). The charge, over the case's pump slope icp_a, is a timing noise at the detector.
    The filter resistor's 4kTR (res_high_po: no flicker, no dc current in lock) reaches VCTRL
-   through C1 / (C1 + C2 + s R C1 C2) and the oscillator through Kvco / f, shaped by 1 - H.
+   through C1 / (C1 + C2 + s R C1 C2) and the oscillator through Kvco / f, shaped by 1 - H; R, C1
+   and C2 are the case's, measured at the trim code the logic's rule picks for it (the model
+   bench's cases), and the trim's switches in series with R add their channel noise, which this
+   takes as part of R's 4kTR (the switches' share of R is in the measured R).
 5. Divider and detector. Each stage that sets the feedback edge (pll_div23's MB flip-flop output,
    its MODOUT inverter, the two FB inverters) and each stage on the detector's four pump-gate edges
    (UPB and DN, on and off; the shared reset gate's noise moves both pulse ends alike and is left
@@ -960,7 +963,12 @@ VFBS fbs 0 {tp}
 RFB fbs p_fb 1k
 VEN en 0 {vdd}
 Xpfdcp p_ref p_fb en vctrl vddp 0 {' '.join('p_' + n for n in PFDCP_TAPS)} pll_pfdcp_taps
-Xlpf vctrl pre vpre 0 pll_lpf
+* the filter only loads VCTRL here, held at the case's vlock through the preset switch: its trim
+* lines at code 4 (the logic's reset trim); the case's own trim sets lpf_r, lpf_c1 and lpf_c2
+VTN2 tn2 0 0
+VTN1 tn1 0 {vdd}
+VTN0 tn0 0 {vdd}
+Xlpf vctrl pre vpre tn2 tn1 tn0 0 pll_lpf
 VPRE vpre 0 {case['vlock']}
 VPREC pre 0 {vdd}
 Vcm cm 0 dc 0 ac 1
