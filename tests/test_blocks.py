@@ -226,8 +226,28 @@ def test_filter_deck_loads_vctrl_with_an_idle_pfdcp():
                                                                  "Xpfdcpb 0 0 enp vcb2 vdd 0 pll_pfdcp"]
     assert "VENP enp 0 1.8" in lines
     assert "pll_cp" not in deck and "pll_pfd " not in deck
-    assert "Xlpfa vca prea vprea 0 pll_lpf" in lines and "Xlpfb vcb2 preb vpreb 0 pll_lpf" in lines
+    assert "Xlpfa vca prea vprea ta2 ta1 ta0 0 pll_lpf" in lines
+    assert "Xlpfb vcb2 preb vpreb tb2 tb1 tb0 0 pll_lpf" in lines
     assert "Cwa vca 0 10f" in lines and "Cwb vcb2 0 10f" in lines
+    # one ac a trim code, its trim lines the code's complement: code 6 is TN = 0 0 1
+    acs = [ln for ln in lines if ln.startswith("wrdata lpf_ac_t")]
+    assert acs == [f"wrdata lpf_ac_t{k}.txt zr zi" for k in range(8)]
+    k6 = lines.index("wrdata lpf_ac_t6.txt zr zi")
+    assert lines[k6 - 6:k6 - 2] == ["alter vta2 dc = 0", "alter vta1 dc = 0", "alter vta0 dc = 1.8",
+                                    "ac dec 10 1000 1e+08"]
+    # the preset's filter at the reset trim, code 4: TN = 0 1 1
+    assert ["VTB2 tb2 0 0", "VTB1 tb1 0 1.8", "VTB0 tb0 0 1.8"] == \
+        [ln for ln in lines if ln.startswith("VTB")]
+
+
+def test_trim_lines_are_the_complement_of_the_code():
+    assert blocks.trim_lines(0) == (1, 1, 1)
+    assert blocks.trim_lines(7) == (0, 0, 0)
+    assert blocks.trim_lines(4) == (0, 1, 1)      # TN2 low: bit 2 in
+    assert blocks.trim_lines(1) == (1, 1, 0)      # TN0 low: bit 0 in
+    for bad in (-1, 8, 2.0, True, "3"):
+        with pytest.raises(ValueError):
+            blocks.trim_lines(bad)
 
 
 def test_gain_at_interpolates_and_clamps():
@@ -300,13 +320,16 @@ def test_rise_tau_known_answer():
 
 # ------------------------------------------------------------------ parameter file
 
+LPF = {k: (10e3 + 4e3 * k, 35e-12, 0.45e-12) for k in range(8)}
+
+
 def params_ok(tmp_path):
-    scal = {"fref": 5e7, "vdd": 1.8, "lpf_r": 26700, "lpf_c1": 1.179e-11, "lpf_c2": 1e-12,
-            "vpre": 0.889, "r_pre": 8e4, "tau_vpre": 7e-8, "vco_start": 3e-10, "div_delay": 1.7e-10}
+    scal = {"fref": 5e7, "vdd": 1.8, "vpre": 0.889, "r_pre": 8e4, "tau_vpre": 7e-8,
+            "vco_start": 3e-10, "div_delay": 1.7e-10}
     vco = {5: ([0.3, 0.9, 1.5], [1.1e9, 1.3e9, 1.6e9]), 31: ([0.3, 1.5], [5e8, 7e8])}
     cp = {0.9: ([-1e-9, 0.0, 1e-9], [-4e-14, 1e-15, 3e-14])}
     path = tmp_path / "p.txt"
-    blocks.write_params(path, ["test"], scal, vco, cp)
+    blocks.write_params(path, ["test"], scal, vco, cp, LPF)
     return path, scal
 
 
@@ -314,10 +337,13 @@ def test_params_round_trip(tmp_path):
     path, scal = params_ok(tmp_path)
     text = path.read_text()
     assert text.startswith("# test\n")
-    s, vco, cp = blocks.read_params(text)
+    assert "lpf_rc 3 22000 3.5e-11 4.5e-13" in text.splitlines()
+    s, vco, cp, lpf = blocks.read_params(text)
     assert s == pytest.approx(scal)
     assert list(vco) == [5, 31] and vco[5][1][2] == pytest.approx(1.6e9)
     assert cp[0.9][1][0] == pytest.approx(-4e-14)
+    assert sorted(lpf) == list(range(8))
+    assert lpf[0] == pytest.approx((10e3, 35e-12, 0.45e-12)) and lpf[7][0] == pytest.approx(38e3)
 
 
 def test_params_bad_input(tmp_path):
@@ -328,15 +354,24 @@ def test_params_bad_input(tmp_path):
                 text + "vpre 0.9\n",                          # repeated key
                 text.replace("r_pre 80000", "r_pre 8e4x"),    # garbled number
                 text.replace("vco_f 31 2", "vco_f 31 3"),     # wrong count
-                text.replace("cp_q 0.9 3 -1e-09", "cp_q 0.9 3 2e-09")):   # not rising
+                text.replace("cp_q 0.9 3 -1e-09", "cp_q 0.9 3 2e-09"),   # not rising
+                text.replace("lpf_rc 5 30000 3.5e-11 4.5e-13\n", ""),     # a trim code missing
+                text + "lpf_rc 5 30000 3.5e-11 4.5e-13\n",                # a trim code twice
+                text.replace("lpf_rc 5 30000", "lpf_rc 8 30000"),         # code out of range
+                text.replace("lpf_rc 5 30000", "lpf_rc 5 -30000"),        # not positive
+                text.replace("lpf_rc 5 30000 3.5e-11", "lpf_rc 5 30000"),  # a field missing
+                text + "lpf_r 18000\n"):                      # the untrimmed key, no longer read
         with pytest.raises(ValueError):
             blocks.read_params(bad)
     with pytest.raises(ValueError):
         blocks.write_params(tmp_path / "q.txt", [], {k: v for k, v in scal.items() if k != "vdd"},
-                            {1: ([0.3], [1e9])}, {0.9: ([0, 1e-9], [0, 1e-15])})
+                            {1: ([0.3], [1e9])}, {0.9: ([0, 1e-9], [0, 1e-15])}, LPF)
     with pytest.raises(ValueError):
         blocks.write_params(tmp_path / "q.txt", [], scal, {40: ([0.3], [1e9])},
-                            {0.9: ([0, 1e-9], [0, 1e-15])})
+                            {0.9: ([0, 1e-9], [0, 1e-15])}, LPF)
+    with pytest.raises(ValueError):                           # a code without its filter
+        blocks.write_params(tmp_path / "q.txt", [], scal, {1: ([0.3], [1e9])},
+                            {0.9: ([0, 1e-9], [0, 1e-15])}, {k: LPF[k] for k in range(7)})
 
 
 # ------------------------------------------------------------------ model outputs
@@ -352,12 +387,13 @@ def test_parse_step():
 
 
 def test_parse_coldstart():
-    good = ("lock_time_s 1.2e-5\nband 14\nbias_wait_s 1e-6\nsearch_s 6e-6\nsettle_s 5e-6\n"
+    good = ("lock_time_s 1.2e-5\nband 14\ntrim 5\nbias_wait_s 1e-6\nsearch_s 6e-6\nsettle_s 5e-6\n"
             "locked 1\nvctrl_v 0.85\n")
     d = blocks.parse_coldstart(good)
-    assert d["lock_time_s"] == pytest.approx(1.2e-5) and d["band"] == 14
+    assert d["lock_time_s"] == pytest.approx(1.2e-5) and d["band"] == 14 and d["trim"] == 5
     for bad in (good.replace("band 14\n", ""), good + "band 3\n", good.replace("0.85", "abc"),
-                good + "extra 1\n", good.replace("band 14", "band inf")):
+                good + "extra 1\n", good.replace("band 14", "band inf"),
+                good.replace("trim 5\n", ""), good.replace("trim 5", "trim inf")):
         with pytest.raises(ValueError):
             blocks.parse_coldstart(bad)
     # no lock point in the run: tb_coldstart writes inf for the lock and settle times only

@@ -122,11 +122,19 @@ def test_run_core_tolerates_only_the_gmin_warning(tmp_path, monkeypatch):
 
 def test_loop_core_deck_saves_what_it_writes(tmp_path):
     deck = loop.core_deck({"header": "h", "netlist": "n", "vdd": 1.8, "dir": tmp_path}, "t", 13, 19,
-                          0.86, "0", 1e-6, "s.txt", loop.MAX_STEPS[0])
-    saved = [line for line in deck.splitlines() if line.startswith("save ")]
+                          5, 0.86, "0", 1e-6, "s.txt", loop.MAX_STEPS[0])
+    lines = deck.splitlines()
+    saved = [line for line in lines if line.startswith("save ")]
     assert saved == ["save " + " ".join(loop.SAVED)]
     assert "tran 5p 1.000000e-06 0 20p uic" in deck
     assert deck.index("save ") < deck.index("tran 5p")
+    # pll_core's trim lines at trim code 5 (TN = 0 1 0), its ports in order
+    assert [ln for ln in lines if ln.startswith("VTN")] == ["VTN2 tn2 0 0", "VTN1 tn1 0 1.8",
+                                                            "VTN0 tn0 0 0"]
+    assert ("Xcore ref en pre b4 b3 b2 b1 b0 p3 p2 p1 p0 fb outp outn tn2 tn1 tn0 vdd 0 pll_core"
+            in lines)
+    # the loop starts with C1 holding the lock voltage: VCTRL there, the inner node NZ at 0 V
+    assert ".ic v(xcore.vctrl)=0.860000 v(xcore.xlpf.nz)=0" in lines
 
 
 def test_loop_metered_core(tmp_path):

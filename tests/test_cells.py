@@ -62,3 +62,35 @@ def test_includes_fill_in_only_the_schematics_the_netlist_lacks(tmp_path):
     # a name that only starts like a listed cell is not that cell
     netlist.write_text(".subckt pll_lpf2 A B\n.ends\n")
     assert spicerun.defines(netlist, "pll_lpf") is False
+
+
+def test_trim_bus_just_before_the_supplies():
+    """pll_lpf's trim bus comes just before VSS, pll_core's just before VDD VSS, and pll_core
+    hands its trim lines to pll_lpf in order."""
+    lpf = (ROOT / "analog" / "pll_lpf.spice").read_text()
+    core = (ROOT / "analog" / "pll_core.spice").read_text()
+    assert subckt_ports(lpf, "pll_lpf") == ["VCTRL", "PRE", "VPRE", "TN2", "TN1", "TN0", "VSS"]
+    assert subckt_ports(core, "pll_core")[-5:] == ["TN2", "TN1", "TN0", "VDD", "VSS"]
+    body = [ln for ln in core.splitlines() if ln.strip() and not ln.startswith("*")]
+    assert "Xlpf VCTRL PRE VPRE TN2 TN1 TN0 VSS pll_lpf" in body
+
+
+def test_each_trim_line_shorts_one_resistor_segment():
+    """Each TNk is the gate of one nfet whose drain and source are the two ends of one resistor
+    piece of the series chain, which ends at VSS; the chain's top is C1's top plate NZ, whose
+    bottom plate is on VCTRL."""
+    lpf = (ROOT / "analog" / "pll_lpf.spice").read_text()
+    lines = [ln.split() for ln in lpf.splitlines() if ln and ln[0] in "XC"]
+    res = {(w[1], w[2]) for w in lines if w[-3].endswith("res_high_po") or
+           (len(w) > 4 and w[4].endswith("res_high_po"))}
+    switched = set()
+    for w in lines:
+        if len(w) > 5 and w[5] == "sky130_fd_pr__nfet_01v8" and w[2].startswith("TN"):
+            ends = (w[1], w[3])
+            assert ends in res or ends[::-1] in res, w
+            switched.add(w[2])
+    assert switched == {"TN2", "TN1", "TN0"}
+    c1 = next(w for w in lines if w[0] == "XC1")
+    assert c1[1:3] == ["NZ", "VCTRL"]               # top plate on NZ, bottom plate on VCTRL
+    nodes = [n for pair in res for n in pair]
+    assert "NZ" in nodes and "VSS" in nodes and len(res) == 4

@@ -31,7 +31,9 @@ def _read_params(path):
         t = line.split()
         if not t or t[0].startswith("#"):
             continue
-        if t[0] == "vco_f":
+        if t[0] == "lpf_rc":
+            p[f"lpf_rc{t[1]}"] = tuple(map(float, t[2:]))
+        elif t[0] == "vco_f":
             a = list(map(float, t[3:]))
             vco[int(t[1])] = (np.array(a[0::2]), np.array(a[1::2]))
         elif t[0] == "cp_q":
@@ -43,9 +45,10 @@ def _read_params(path):
     return p, vco, cpq
 
 
-def _reference_fb_edges(band, n, v2, v1, tref0, tfb0, cycles):
+def _reference_fb_edges(band, n, trim, v2, v1, tref0, tfb0, cycles):
     p, vco, cpq = _read_params(PARAMS)
-    vdd, r, c1, c2 = p["vdd"], p["lpf_r"], p["lpf_c1"], p["lpf_c2"]
+    vdd = p["vdd"]
+    r, c1, c2 = p[f"lpf_rc{trim}"]
     cs_up = max(q[-1] / (vdd - vc) for vc, d, q in cpq)
     cs_dn = max(-q[0] / vc for vc, d, q in cpq)
 
@@ -107,9 +110,10 @@ def _reference_fb_edges(band, n, v2, v1, tref0, tfb0, cycles):
 def test_step_run_matches_numerical_integration(tmp_path):
     sim = _compile(tmp_path, "tb_step", ["model/tb_step.sv"])
     out = tmp_path / "step.txt"
-    # VCTRL starts off NZ (so it moves between events) and crosses the 0.9 V tuning point
+    # VCTRL starts off C1's voltage (so it moves between events) and crosses the 0.9 V tuning
+    # point; the filter at trim code 2 (R, C1, C2 of its lpf_rc record)
     r = subprocess.run(["vvp", "-n", sim, "+params=" + PARAMS, "+out=" + str(out), "+band=12",
-                        "+n=19", "+v2=0.92", "+v1=0.85", "+step=0.5e-9", "+cycles=30"],
+                        "+n=19", "+trim=2", "+v2=0.92", "+v1=0.85", "+step=0.5e-9", "+cycles=30"],
                        cwd=tmp_path, capture_output=True, text=True)
     assert r.returncode == 0 and "MODEL_DONE" in r.stdout, r.stdout
     rows = [line.split() for line in out.read_text().splitlines()]
@@ -117,10 +121,22 @@ def test_step_run_matches_numerical_integration(tmp_path):
     t_fb = np.array([float(x[2]) for x in rows])
     err = np.array([float(x[3]) for x in rows])
     assert err[0] == pytest.approx(0.5e-9, abs=1e-15)          # the step as asked, FB lagging
-    ref = _reference_fb_edges(12, 19, 0.92, 0.85, 1e-9, 1.5e-9, 30)
+    ref = _reference_fb_edges(12, 19, 2, 0.92, 0.85, 1e-9, 1.5e-9, 30)
     assert len(ref) == 30
     assert np.max(np.abs(t_fb - ref)) < 1e-13                  # 0.1 ps (agrees to about 1 fs)
     assert np.max(np.abs(err[1:] - err[:-1])) > 1e-10          # the step response is not flat
+    # another code's R moves the response: the model reads the trim's own record
+    far = _reference_fb_edges(12, 19, 7, 0.92, 0.85, 1e-9, 1.5e-9, 30)
+    assert np.max(np.abs(far - ref)) > 1e-12
+
+
+def test_step_run_needs_a_trim(tmp_path):
+    sim = _compile(tmp_path, "tb_step", ["model/tb_step.sv"])
+    for extra in ([], ["+trim=8"]):
+        r = subprocess.run(["vvp", "-n", sim, "+params=" + PARAMS, "+out=" + str(tmp_path / "o"),
+                            "+band=12", "+n=19", "+v2=0.9", "+step=0.5e-9", "+cycles=3"] + extra,
+                           cwd=tmp_path, capture_output=True, text=True)
+        assert r.returncode != 0 and "MODEL_ERROR" in r.stdout
 
 
 def _run_reader(tmp_path, text):
@@ -139,23 +155,38 @@ def _run_reader(tmp_path, text):
 
 
 GOOD = open(PARAMS).read()
+VPRE = next(line for line in GOOD.splitlines() if line.startswith("vpre "))
+LPF3 = next(line for line in GOOD.splitlines() if line.startswith("lpf_rc 3 "))
+V31 = next(line for line in GOOD.splitlines() if line.startswith("vco_f 31 "))
+
+
+def _swapped(line):
+    """A vco_f record with its first two control voltages swapped (not ascending)."""
+    w = line.split()
+    w[3], w[5] = w[5], w[3]
+    return " ".join(w)
 
 
 def test_reader_reads_the_file(tmp_path):
     r = _run_reader(tmp_path, GOOD)
-    assert r.returncode == 0 and "READ_OK 0.8917" in r.stdout
+    assert r.returncode == 0 and f"READ_OK {float(VPRE.split()[1]):.4g}" in r.stdout
 
 
 @pytest.mark.parametrize("bad", [
     None,                                                   # missing file
-    GOOD.replace("vpre 0.891704925\n", ""),                       # missing key
-    GOOD.replace("vpre 0.891704925", "vpre 0.891704925x"),              # garbled number
-    GOOD.replace("vpre 0.891704925", "vpre 0..891704925"),              # garbled number
-    GOOD.replace("vpre 0.891704925", "vpre 0.891704925 1"),             # extra field
+    GOOD.replace(VPRE + "\n", ""),                          # missing key
+    GOOD.replace(VPRE, VPRE + "x"),                         # garbled number
+    GOOD.replace(VPRE, VPRE.replace(".", "..")),            # garbled number
+    GOOD.replace(VPRE, VPRE + " 1"),                        # extra field
     GOOD + "vprex 1\n",                                     # unknown key
     GOOD + "vpre 0.9\n",                                    # key twice
     GOOD.replace("vco_f 31 2 0.3", "vco_f 31 3 0.3"),       # point count wrong
-    GOOD.replace("vco_f 31 2 0.3 494008668 1.5", "vco_f 31 2 1.5 494008668 0.3"),  # not ascending
+    GOOD.replace(V31, _swapped(V31)),                       # not ascending
+    GOOD.replace(LPF3 + "\n", ""),                          # a trim code's filter missing
+    GOOD + LPF3 + "\n",                                     # a trim code twice
+    GOOD.replace(LPF3, LPF3.replace("lpf_rc 3 ", "lpf_rc 9 ")),   # a code out of 0..7
+    GOOD.replace(LPF3, " ".join(LPF3.split()[:4])),         # a field missing
+    GOOD + "lpf_r 18000\n",                                 # the untrimmed key: unknown now
 ])
 def test_reader_rejects(tmp_path, bad):
     r = _run_reader(tmp_path, bad)

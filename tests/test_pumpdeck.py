@@ -46,7 +46,16 @@ def test_deck_cells_and_sources():
     lines = deck.splitlines()
     # one pll_pfdcp, its output through the ammeter into the filter; no cell of the old split
     assert [ln for ln in lines if ln.endswith("pll_pfdcp")] == ["Xdut ref fb en vpump vdd 0 pll_pfdcp"]
-    assert "Vam vpump vctrl 0" in lines and "Xlpf vctrl pre vpre 0 pll_lpf" in lines
+    assert "Vam vpump vctrl 0" in lines and "Xlpf vctrl pre vpre tn2 tn1 tn0 0 pll_lpf" in lines
+    # the filter's trim lines at the default code 4 (TN = 0 1 1), or at a code given
+    assert [ln for ln in lines if ln.startswith("VTN")] == ["VTN2 tn2 0 0", "VTN1 tn1 0 1.8",
+                                                            "VTN0 tn0 0 1.8"]
+    lines6 = pumpdeck.deck(ENV, [0.9], [0.0], "1n", trim=6).splitlines()
+    assert [ln for ln in lines6 if ln.startswith("VTN")] == ["VTN2 tn2 0 0", "VTN1 tn1 0 0",
+                                                             "VTN0 tn0 0 1.8"]
+    for bad in (8, -1, 2.5, True):
+        with pytest.raises(ValueError):
+            pumpdeck.deck(ENV, [0.9], [0.0], "1n", trim=bad)
     assert not re.search(r"pll_pfd\b|pll_cp\b|Cw_up|Cw_dn|\bupb\b", deck, re.I)
     assert not any(ln.startswith("Cw") for ln in lines)                # no wire unless asked
     assert '.include "h.spice"' in lines and f'.include "{STUB}"' in lines
