@@ -43,10 +43,12 @@ module pll_ctrl_trim (
     output logic [2:0] trim
 );
   // ---- constants: printed by scripts/trim_rule.py (begin)
-  // provisional: from a scratch evaluation of the model bench runs made before the trim
-  localparam int K0 = 16;
-  localparam logic [11:0] TH1 = 12'd341, TH2 = 12'd347, TH3 = 12'd376, TH4 = 12'd382,
-                          TH5 = 12'd542, TH6 = 12'd551, TH7 = 12'd800;
+  // derived by scripts/trim_rule.py from the model bench runs at
+  //  ss (build/runs/r1_ss), ss_cold (build/runs/r1_ss_cold), tt (build/runs/r1_tt), ff
+  //  (build/runs/r1_ff), ff_hot (build/runs/r1_ff_hot); target crossover 2 MHz
+  localparam int K0 = 17;
+  localparam logic [11:0] TH1 = 12'd364, TH2 = 12'd364, TH3 = 12'd394, TH4 = 12'd400,
+                          TH5 = 12'd555, TH6 = 12'd574, TH7 = 12'd820;
   // ---- constants (end)
 
   logic [11:0] x;

@@ -32,7 +32,8 @@ FC_TARGET = 2 MHz: the geometric centre of the specification's 1..4 MHz loop ban
 the 1.4..2.9 MHz the design aims at (so that a Kvco / f spread of 1.5x and the trim's steps fit).
 
 Prints the block of the module between its markers (the constants with a comment naming the
-runs), then each run's crossover range, least phase margin and codes used with these constants.
+runs' corners and, with --source, what made them), then each run's crossover range, least phase
+margin and codes used with these constants.
 Exits non-zero on a missing or garbled run folder or file, too few bands for K0, a K0 outside
 0..60, a run without a trim code's filter, or (--check) a module that does not hold the
 constants or whose rule picks another code at some lock point.
@@ -220,13 +221,16 @@ def rule(x, th):
     return sum(1 for t in th if x < t)
 
 
-def sv_block(k0, th, runs):
-    """The lines between the module's markers."""
-    names = ", ".join(f"{r['corner']} ({r['name']})" for r in runs)
+def sv_block(k0, th, runs, source=""):
+    """The lines between the module's markers: the constants, and a comment that names the runs'
+    corners, the command that makes such runs and what made these (source, free text)."""
+    corners = ", ".join(r["corner"] for r in runs)
     words = [f"TH{j + 1} = 12'd{t}" for j, t in enumerate(th)]
+    what = (f"derived by scripts/trim_rule.py from model bench runs (`signoff sim "
+            f"signoff/metxpll.toml model --corner C`) at {corners}"
+            f"{', ' + source if source else ''}; target crossover {FC_TARGET / 1e6:g} MHz")
     lines = [BEGIN,
-             "  // derived by scripts/trim_rule.py from the model bench runs at",
-             *wrap_comment(names + f"; target crossover {FC_TARGET / 1e6:g} MHz"),
+             *wrap_comment(what),
              f"  localparam int K0 = {k0};",
              "  localparam logic [11:0] " + ", ".join(words[:4]) + ",",
              "                          " + ", ".join(words[4:]) + ";",
@@ -235,11 +239,11 @@ def sv_block(k0, th, runs):
 
 
 def wrap_comment(text, width=98):
-    out, cur = [], "  //  "
+    out, cur = [], "  // "
     for w in text.split():
-        if len(cur) + len(w) + 1 > width:
+        if len(cur) + len(w) + 1 > width and cur.strip() != "//":
             out.append(cur.rstrip())
-            cur = "  //  "
+            cur = "  // "
         cur += w + " "
     out.append(cur.rstrip())
     return out
@@ -309,13 +313,15 @@ def check_in_icarus(pts):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("runs", nargs="+", help="model bench run folders")
+    ap.add_argument("--source", default="", help="what made the runs, for the module's comment "
+                    "(e.g. 'schematic, the cells of commit abc1234')")
     mode = ap.add_mutually_exclusive_group()
     mode.add_argument("--write", action="store_true", help="put the constants into the module")
     mode.add_argument("--check", action="store_true", help="fail unless the module holds them")
     args = ap.parse_args(argv)
     runs = [load_run(p) for p in args.runs]
     k0, th, k0s, worst, pts = derive(runs)
-    block = sv_block(k0, th, runs)
+    block = sv_block(k0, th, runs, args.source)
     print(block)
     report(runs, k0, th, k0s, worst, pts)
     text = RULE.read_text()

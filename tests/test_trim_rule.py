@@ -84,8 +84,9 @@ def test_thresholds_place_each_code_change_halfway():
 def test_sv_block_reads_back():
     runs = [{"corner": "ss", "name": "build/x/ss"}, {"corner": "ff", "name": "build/x/ff"}]
     th = [300, 320, 340, 360, 500, 700, 900]
-    block = trim_rule.sv_block(17, th, runs)
+    block = trim_rule.sv_block(17, th, runs, "schematic, commit abc1234")
     assert block.startswith(trim_rule.BEGIN) and block.endswith(trim_rule.END)
+    assert "at ss, ff, schematic, commit abc1234;" in " ".join(block.split())
     assert all(len(line) <= 100 for line in block.splitlines())
     text = "module m;\n" + block + "\nendmodule\n"
     assert trim_rule.file_constants(text) == (17, th)
