@@ -47,36 +47,52 @@
 *       flatter one is being drawn, whose level is not known yet) moves the R it needs: 4x from
 *       9.5 kohm covers 2.3x for a Kvco / f from about 0.31 to 0.5 /V at a 2 MHz crossover. Steps:
 *       segments of 0.34, 0.80 and 1.86 R0 give the least largest step (1.343x) of any three
-*       segments with R7 / R0 = 4 whose codes rise in order. The base R0 = 9.5 kohm: the model
-*       bench lock points of the five corners with the rule's codes (scratch evaluation with the
-*       linear loop, before the trim was drawn) gave crossovers as centred for 7.5..10.3 kohm, and
-*       the most phase margin there at 9.5 kohm.
-*   S0..S2  nfet_01v8 6/0.15: 0.13 kohm on at tt (0.09 at ff, 0.17 at ss; op runs at VGS = VDD,
-*       10 mV across), under 1.5 % of R0 each; their ends sit at 0 V in lock, so the gate has all
-*       of VDD, and an off switch sees no voltage across it (its leakage, pA, flows nowhere).
-*       Junctions (ad, as 1.74 um^2) add about 2 fF to each segment node.
-*   C1  cap_mim_m3_1 27 um x 27 um, m = 24: 35.4 pF at tt, the integrating capacitor. The zero
-*       1/(2 pi R C1) must lie at most about fc / 2.2 for 55 deg with the sampling delay at the
-*       lowest R, where the strongest pump (ff) runs: 9.5 kohm x 0.84 (ff) with C1 x 0.88 (ff)
-*       puts it at 0.60 MHz, for crossovers from 1.3 MHz up. (The uncalibrated filter had m = 12,
-*       17.7 pF, with 18.7 kohm: the zero at 0.48 MHz.)
-*   C2  cap_mim_m3_1 8 um x 8 um: about 0.14 pF drawn; with C1's bottom plate (below) and the
+*       segments with R7 / R0 = 4 whose codes rise in order. R0 = 9.5 kohm: scratch evaluations
+*       (the linear loop on the untrimmed filter's model bench lock points of the five corners,
+*       the rule derived anew for each choice) gave the same largest crossover error, 2.1..2.4x
+*       of 2 MHz, for R0 from 7.5 to 10.3 kohm; 9.5 kohm puts the present oscillator's codes in
+*       the middle of the range (1..7 used), with room both ways for the new one.
+*   S0..S2  nfet_01v8 6/0.15: 0.13 kohm on at tt (0.07..0.17 over the corners; op runs at
+*       VGS = VDD, 10 mV across), under 1.8 % of R0 each; their ends sit at 0 V in lock, so the
+*       gate has all of VDD, and an off switch sees no voltage across it (its leakage, pA, flows
+*       nowhere). Junctions (ad, as 1.74 um^2) add about 2 fF to each segment node.
+*   C1  cap_mim_m3_1 27 um x 27 um, m = 17: about 25 pF at tt, the integrating capacitor. Two
+*       limits: (1) the zero 1/(2 pi R C1) must lie well under the crossover at the low codes,
+*       where the strongest pump (ff) runs: code 1 at ff (10.6 kohm, C1 x 0.88) puts it at
+*       0.68 MHz, under the ff lock points' 1.36 MHz and more; (2) C1 sets how fast the loop
+*       slews from the preset to its lock voltage, which the band search leaves up to 0.3 V away
+*       (the present oscillator's flat low end at ss and -40 C): a saturated pump moves about
+*       3 uA into C1 (model cold starts: 80 mV/us at tt with 35 pF), and during a slow slew the
+*       lock detector, which accepts a run of about 2 % frequency error, can rise before the loop
+*       stops slipping cycles. With m = 24 (35 pF) the model's cold starts at tt (N = 20) and ff
+*       (N = 16) each tripped its assertion of one FB edge a cycle while locked; with m = 14..17
+*       none did at tt, ss, ff or ff at 85 C (m = 18 and 20: one at ff; ss at -40 C: 1 to 3 for
+*       every m tried, the false lock known there before the trim), and m = 17 is the largest of
+*       them (scratch cold starts of the model on the runs' parameter files with C1 scaled, the
+*       rule derived for each m; design note on the loop-gain trim).
+*       With it the rule keeps every lock point's phase margin at 55 deg or more (it counts a
+*       margin under 55 deg as an error), using code 1 and up at ff. (The uncalibrated filter had
+*       m = 12, 17.7 pF, with 18.7 kohm.)
+*   C2  cap_mim_m3_1 10 um x 10 um: about 0.22 pF drawn; with C1's bottom plate (below) and the
 *       loads on VCTRL (pump, oscillator gates, wire: about 40 fF) the ripple capacitance is
-*       about 0.44 pF at tt. It sets the pole (C1 + C2) / (2 pi R C1 C2): 9.6 MHz at R = 38 kohm,
-*       the largest R, so that 2.9 MHz keeps 55 deg there; smaller gives more margin at the high
-*       codes but a larger step of VCTRL a pump packet (a saturated cycle, up to 92 fC: 0.2 V
-*       before R and C1 take it up, during acquisition only; a few fC, some mV, in lock).
-*   Cbp  C1's bottom plate to the substrate, an estimate (the kit's MIM model has none): 24 top
-*       plates on one met3 plane of 6 x 4 plates with 1.2 um gaps, 170 um x 113 um: 19100 um^2 x
-*       12.37 aF/um^2 + 565 um x 41 aF/um (met3 to substrate, area and fringe, the kit's extraction
-*       rules in Magic) = 0.26 pF. C1's bottom plate goes on VCTRL and its top on NZ, so this
-*       lands on VCTRL, in parallel with C2 (one pole), not on NZ, where it would make a second
-*       pole at 1/(2 pi R Cbp), 14 MHz at R = 44 kohm (ss).
-*   Cw_nz  estimated wire load of NZ: met4 from the 24 top plates to the resistor (about 20 fF;
+*       about 0.45 pF at tt. It sets the pole (C1 + C2) / (2 pi R C1 C2), about 9 MHz at the
+*       largest R (38 kohm at tt) and 7.5 MHz there at ss: 2.9 MHz keeps 55 deg; smaller gives more
+*       margin at the high codes but a larger step of VCTRL a pump packet (a saturated cycle, up
+*       to 92 fC: 0.2 V before R and C1 take it up, during acquisition only; a few fC, some mV,
+*       in lock).
+*   Cbp  C1's bottom plate to the substrate, an estimate (the kit's MIM model has none): 17 top
+*       plates on one met3 plane of 6 x 3 places (C2 in the eighteenth) with 1.2 um gaps, 170 um
+*       x 84 um: 14300 um^2 x 12.37 aF/um^2 + 508 um x 41 aF/um (met3 to substrate, area and
+*       fringe, the kit's extraction rules in Magic) = 0.20 pF, less C2's place, 0.19 pF. C1's
+*       bottom plate goes on VCTRL and its top on NZ, so this lands on VCTRL, in parallel with C2
+*       (one pole), not on NZ, where it would make a second pole at 1/(2 pi R Cbp), 19 MHz at
+*       R = 44 kohm (ss).
+*   Cw_nz  estimated wire load of NZ: met4 from the 17 top plates to the resistor (about 20 fF;
 *       over C1's bottom plate, so mostly to VCTRL, taken to VSS here, the worse case). With the
-*       resistor's own capacitance (the kit's model) and the switches' junctions the inner nodes
-*       hold some 30 fF: a pole at 1/(2 pi R 30 fF) above 120 MHz at every code, 40 times the
-*       highest crossover.
+*       resistor's own capacitance (the kit's model) and the switches' junctions the inner node
+*       holds 22 fF at code 0 and 30 fF at code 7 (ac of the cell at tt: NZ's share of a fast
+*       step at VCTRL): a pole at 1/(2 pi R C) of 140 MHz at code 7 and 770 MHz at code 0, more
+*       than 40 times the highest crossover.
 *   SP  nfet_01v8_lvt 6/0.15: the preset switch. Its source sits near VDD/2, so a standard nfet
 *       has little gate drive left (VDD - VPRE = 0.86 V at ss against a threshold of 0.8 V with body
 *       effect): an earlier minimum standard nfet (0.42/0.15) was 15 kohm on at tt and 65 kohm at
@@ -98,9 +114,9 @@
 * loop-gain trim for R, C1, C2 at every code and corner.
 *
 .subckt pll_lpf VCTRL PRE VPRE TN2 TN1 TN0 VSS
-XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=1
-XC1 NZ VCTRL sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=24
-Cbp VCTRL VSS 0.26p
+XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
+XC1 NZ VCTRL sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=17
+Cbp VCTRL VSS 0.19p
 XRB NZ N2 VSS sky130_fd_pr__res_high_po w=1 l=26.9
 XRS2 N2 N1 VSS sky130_fd_pr__res_high_po w=1 l=53.7
 XS2 N2 TN2 N1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

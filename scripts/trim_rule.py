@@ -19,10 +19,13 @@ rounded to an integer, is K0 (each value is printed).
 
 Thresholds: every lock point of the runs, at every trim code k, gives the crossover fc_k and phase
 margin of the linear loop (benches/loopmath.py) with its Icp and Kvco and its run's R, C1, C2 at
-code k. The lock points are sorted by X (equal X form one group, which gets one code); the codes
-must not rise with X. Of those assignments, the first pass (dynamic programming over the groups)
-finds the least possible largest error E = max |ln(fc / FC_TARGET)|; the second the one with the
-least sum of squared errors among those whose largest error is E (ties: the higher code first
+code k. A lock point's error at code k is |ln(fc / FC_TARGET)| + W_PM x (PM_GOAL - pm) where the
+phase margin pm is under PM_GOAL (one degree under it counts as much as a factor e in crossover,
+so that no code is taken that leaves a lock point under the goal where another code does not).
+The lock points are sorted by X (equal X form one group, which gets one code); the codes must not
+rise with X. Of those assignments, the first pass (dynamic programming over the groups) finds the
+least possible largest error E; the second the one with the least sum of squared errors among
+those whose largest error is E (ties: the higher code first
 group by group, for the more phase margin of a larger zero-to-crossover ratio). The code is j or
 more where X < TH(8-j); that threshold lies halfway between the last X whose code is j or more
 and the first X whose code is below j, rounded up; 0 when even the lowest X has a code below j,
@@ -30,6 +33,7 @@ MAX_TH when none does.
 
 FC_TARGET = 2 MHz: the geometric centre of the specification's 1..4 MHz loop bandwidth, and of
 the 1.4..2.9 MHz the design aims at (so that a Kvco / f spread of 1.5x and the trim's steps fit).
+PM_GOAL = 55 deg: the design's goal for the phase margin (the specification's row is 45 deg).
 
 Prints the block of the module between its markers (the constants with a comment naming the
 runs' corners and, with --source, what made them), then each run's crossover range, least phase
@@ -59,6 +63,8 @@ RULE = ROOT / "logic" / "pll_ctrl_trim.sv"
 BEGIN = "  // ---- constants: printed by scripts/trim_rule.py (begin)"
 END = "  // ---- constants (end)"
 FC_TARGET = 2e6
+PM_GOAL = 55.0         # deg: the design's goal (the specification's row is 45)
+W_PM = 1.0             # error per degree of phase margin under PM_GOAL
 K0_VCS = (0.3, 0.6, 0.9, 1.2, 1.5)
 K0_MAX = 60            # X keeps 12 bits up to here (the module's header)
 N_TH = 7               # thresholds of the 3-bit code
@@ -268,6 +274,12 @@ def file_constants(text):
     return int(k0.group(1)), [int(th[str(j)]) for j in range(1, N_TH + 1)]
 
 
+def error(p, k):
+    """A lock point's error at code k: |ln(fc / FC_TARGET)| + W_PM x the phase margin under
+    PM_GOAL (deg)."""
+    return abs(math.log(p["fc"][k] / FC_TARGET)) + W_PM * max(0.0, PM_GOAL - p["pm"][k])
+
+
 def derive(runs):
     """(K0, thresholds, k0 values, worst error, points with their X and code)."""
     k0, k0s = derive_k0(runs)
@@ -276,7 +288,7 @@ def derive(runs):
         p["x"] = p["n"] * (k0 + p["band"])
     xs = sorted({p["x"] for p in pts})
     groups = [[p for p in pts if p["x"] == x] for x in xs]
-    codes, worst = assign_codes(groups, lambda p, k: abs(math.log(p["fc"][k] / FC_TARGET)))
+    codes, worst = assign_codes(groups, lambda p, k: error(p, k))
     th = thresholds(xs, codes)
     for x, c in zip(xs, codes):
         if rule(x, th) != c:
@@ -289,7 +301,8 @@ def derive(runs):
 def report(runs, k0, th, k0s, worst, pts, out=sys.stdout):
     for name, vc, k in k0s:
         print(f"# K0 at {vc:g} V in {name}: {k:.2f}", file=out)
-    print(f"# K0 = {k0}; least largest |ln(fc / {FC_TARGET / 1e6:g} MHz)| = {worst:.4f} "
+    print(f"# K0 = {k0}; least largest error (|ln(fc / {FC_TARGET / 1e6:g} MHz)| + phase margin under "
+          f"{PM_GOAL:g} deg) = {worst:.4f} "
           f"(a factor {math.exp(worst):.3f})", file=out)
     for r in runs:
         mine = [p for p in pts if p["run"] == r["name"]]
