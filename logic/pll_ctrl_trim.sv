@@ -21,11 +21,12 @@
 //        intercept over the slope of 1 / f(b) fitted against b (the runs' tuning points),
 //        rounded to an integer.
 //   TH   the monotone assignment of codes to the lock points' X (sorted; equal X share a code)
-//        that minimises the largest |ln(fc / 2 MHz)| over those lock points, fc the crossover of
-//        the linear loop (benches/loopmath.py) with the lock point's Icp and Kvco and the R, C1
-//        and C2 that its run measured at each code; among the assignments with that least
-//        largest error, the one with the least sum of squared errors (two dynamic-programming
-//        passes). A threshold lies halfway between the last X of one code and the first X of the
+//        that minimises the largest error over those lock points, the error of a code being
+//        |ln(fc / 2 MHz)| plus 1 for each degree of phase margin under 55 deg, fc and the phase
+//        margin those of the linear loop (benches/loopmath.py) with the lock point's Icp and Kvco
+//        and the R, C1 and C2 that its run measured at that code; among the assignments with that
+//        least largest error, the one with the least sum of squared errors (two
+//        dynamic-programming passes). A threshold lies halfway between the last X of one code and the first X of the
 //        next (rounded up); below and above the runs' X the end codes hold. Runs at all five
 //        corners are used: the lock points of tt lie, in X, between and among those of the slow
 //        and the fast corners.
@@ -43,12 +44,12 @@ module pll_ctrl_trim (
     output logic [2:0] trim
 );
   // ---- constants: printed by scripts/trim_rule.py (begin)
-  // derived by scripts/trim_rule.py from the model bench runs at
-  //  ss (build/runs/r1_ss), ss_cold (build/runs/r1_ss_cold), tt (build/runs/r1_tt), ff
-  //  (build/runs/r1_ff), ff_hot (build/runs/r1_ff_hot); target crossover 2 MHz
+  // derived by scripts/trim_rule.py from model bench runs (`signoff sim signoff/metxpll.toml
+  // model --corner C`) at ss, ss_cold, tt, ff, ff_hot, schematic, the cells of commit a80531d;
+  // target crossover 2 MHz
   localparam int K0 = 17;
   localparam logic [11:0] TH1 = 12'd364, TH2 = 12'd364, TH3 = 12'd394, TH4 = 12'd400,
-                          TH5 = 12'd555, TH6 = 12'd574, TH7 = 12'd820;
+                          TH5 = 12'd555, TH6 = 12'd574, TH7 = 12'd4095;
   // ---- constants (end)
 
   logic [11:0] x;
