@@ -109,9 +109,17 @@
 * little (a forward-biased 1.7 um^2 junction at 0.6 V passes well under a microampere, against
 * 15 uA in R). In lock NZ carries only the pump's packets, some mV.
 *
-* Measured (model bench, schematic: `signoff sim signoff/metxpll.toml model --corner C`, the ac
-* fit of benches/blocks.py (d), which includes the estimated loads): see the design note on the
-* loop-gain trim for R, C1, C2 at every code and corner.
+* Measured (model bench, schematic: `signoff sim signoff/metxpll.toml model --corner C` on commit
+* a80531d, the ac fit of benches/blocks.py (d) at each code, which includes the estimated loads;
+* worst fit error 0.8..1.7 %), R in kohm at codes 0..7, C1 and C2 in pF:
+*   tt       9.49 12.74 17.10 20.35 27.21 30.46 34.83 38.07   C1 25.04  C2 0.455..0.466
+*   ss      11.11 14.85 19.93 23.68 31.71 35.46 40.54 44.29   C1 28.11  C2 0.484..0.496
+*   ff       7.88 10.64 14.30 17.07 22.78 25.54 29.20 31.97   C1 22.13  C2 0.428..0.438
+*   ss_cold 10.34 13.92 18.70 22.28 29.77 33.35 38.13 41.71   C1 28.11  C2 0.483..0.495
+*   ff_hot   8.56 11.42 15.32 18.18 24.33 27.19 31.08 33.94   C1 22.13  C2 0.427..0.437
+* With the codes the logic's rule picks (pll_ctrl_trim: 1..3 at tt, 2..7 at ss, 1 at ff): crossover
+* 0.95..3.31 MHz at tt, 1.07..4.00 at ss, 1.36..3.09 at ff, 0.86..3.47 at ss_cold, 1.20..3.56 at
+* ff_hot, phase margin 55.9 deg or more at every lock point (design note: the loop-gain trim).
 *
 .subckt pll_lpf VCTRL PRE VPRE TN2 TN1 TN0 VSS
 XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
