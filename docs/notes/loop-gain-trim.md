@@ -158,6 +158,18 @@ corner), the model's assertions and the jitter budget (an estimate, worst N):
 The assertions at ss, -40 C are the false lock above ("0 FB edges in one reference cycle while
 locked", at 11.64 and 13.02 us).
 
+## The transistor loop and the logic's flow
+`signoff sim signoff/metxpll.toml loop --corner tt` (commit d8f1e3f; pll_core, every block its
+transistor cell but pll_pfdcp extracted, from the lock voltage with C1 charged to it and NZ at
+0 V): N = 19, band 13, the rule's code 2 (R 17.10 kohm, C1 25.03 pF, C2 0.463 pF measured there):
+locked, last-50-cycle spread 4.06 ps, settling 0.64 us, spur -59.8 dBc, duty 49.70 %, power
+1.42 mW, the model within 4.71 % of the 2 ns step (before: 2.14 ps, 0.54 us, -62.0 dBc, 49.69 %,
+1.42 mW, 4.16 %); 542 CPU-s. Not run at the other corners.
+
+`signoff sim signoff/metxpll.toml flow` (the same commit): 1301 cells (1141 before), setup slack
+1.354 ns (slow corner), hold slack 0.143 ns (fast corner), no route or antenna violation, 546
+CPU-s.
+
 ## The planted fault
 tests/faults/lpf_resistor_length.patch draws the base piece RB 2.69 um long instead of 26.9 um.
 On a patched copy, `signoff sim signoff/metxpll.toml model --corner ff`: R 1.28 kohm at code 0
