@@ -159,7 +159,7 @@ The assertions at ss, -40 C are the false lock above ("0 FB edges in one referen
 locked", at 11.64 and 13.02 us).
 
 ## The transistor loop and the logic's flow
-`signoff sim signoff/metxpll.toml loop --corner tt` (commit d8f1e3f; pll_core, every block its
+`signoff sim signoff/metxpll.toml loop --corner tt` (commit 998c7b3; pll_core, every block its
 transistor cell but pll_pfdcp extracted, from the lock voltage with C1 charged to it and NZ at
 0 V): N = 19, band 13, the rule's code 2 (R 17.10 kohm, C1 25.03 pF, C2 0.463 pF measured there):
 locked, last-50-cycle spread 4.06 ps, settling 0.64 us, spur -59.8 dBc, duty 49.70 %, power
