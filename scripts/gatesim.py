@@ -94,7 +94,7 @@ def main(argv):
         print(f"gatesim: no netlist {netlist} (make flow writes it)", file=sys.stderr)
         return 1
     cells = [os.path.join(CELLS, "primitives.v"), os.path.join(CELLS, "sky130_fd_sc_hd.v")]
-    for path in cells + [logic.PARAMS]:
+    for path in cells + [logic.PARAMS] + sorted(set(logic.CASE_PARAMS.values())):
         if not os.path.isfile(path):
             print(f"gatesim: missing {path}", file=sys.stderr)
             return 1
@@ -127,7 +127,8 @@ def main(argv):
     cases = 0
     missed = []
     for name, args in logic.CASES:
-        rc, text = run(["vvp", "-n", sim, "+params=" + logic.PARAMS, "+soft_assert"] + args, out)
+        pfile = logic.CASE_PARAMS.get(name, logic.PARAMS)   # the trim cases' corner parameters
+        rc, text = run(["vvp", "-n", sim, "+params=" + pfile, "+soft_assert"] + args, out)
         with open(os.path.join(out, name + ".log"), "w") as f:
             f.write(text)
         for line in text.splitlines():
