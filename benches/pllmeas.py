@@ -28,6 +28,9 @@ __all__ = [
     "coverage_margin_pct",
     "overlap_min_pct",
     "kvco",
+    "window_frequencies",
+    "kf_pct_per_v",
+    "kf_spread",
 ]
 
 
@@ -622,3 +625,96 @@ def kvco(vc, f):
         raise ValueError(f"vc and f differ in length ({v.size} and {fr.size})")
     _increasing(v, "vc")
     return np.gradient(fr, v)
+
+
+def window_frequencies(rises, bounds, min_cycles=1.0):
+    """Mean frequency in Hz over each window between consecutive boundary times.
+
+    rises are the rising crossing times of a clock (increasing); bounds are
+    the window boundaries b_0 < b_1 < ... < b_M (M windows). The clock's
+    cycle count phi(t) is k at the k-th rising crossing and linear between
+    crossings; window j gives (phi(b_j+1) - phi(b_j)) / (b_j+1 - b_j), the
+    mean frequency over the window whatever the frequency does inside it
+    (a control ramp, a load pattern). Returns an array of M frequencies.
+
+    Raises ValueError with fewer than 2 bounds or 2 crossings, bounds or
+    crossings not strictly increasing or non-finite, a boundary before the
+    first crossing or after the last (the count is not defined there), or a
+    window that holds fewer than min_cycles cycles (too short to measure).
+    """
+    r = _vector(rises, "rises", 2)
+    b = _vector(bounds, "bounds", 2)
+    _increasing(r, "rises")
+    _increasing(b, "bounds")
+    min_cycles = _scalar(min_cycles, "min_cycles", positive=True)
+    if b[0] < r[0] or b[-1] > r[-1]:
+        raise ValueError(f"window_frequencies: bounds {b[0]:.6e}..{b[-1]:.6e} s are not inside "
+                         f"the crossings {r[0]:.6e}..{r[-1]:.6e} s")
+    phi = np.interp(b, r, np.arange(r.size, dtype=float))
+    cycles = np.diff(phi)
+    if np.any(cycles < min_cycles):
+        j = int(np.argmin(cycles))
+        raise ValueError(f"window_frequencies: window {j} holds {cycles[j]:.3g} cycles, "
+                         f"at least {min_cycles:g} needed")
+    return cycles / np.diff(b)
+
+
+def kf_pct_per_v(vc, f, half=2):
+    """Oscillator gain over frequency, (df/dvc) / f, in %/V, from a tuning curve's points.
+
+    At each point with `half` points on either side, 100 x the least-squares slope of ln f over
+    the 2 half + 1 points centred on it (on an even grid, the slope of a local quadratic at its
+    centre too); the first and last `half` points get no value, so a curve measured `half` points
+    beyond each end of a range gives Kvco / f over the whole range. Returns an array of
+    len(vc) - 2 half values, for vc[half:len(vc) - half]. Positive when the frequency rises.
+
+    Raises ValueError on fewer than 2 half + 1 points, unequal lengths, non-finite values, a
+    frequency that is not positive, a vc that is not strictly increasing, or half < 1.
+    """
+    half = _count(half, "half", 1)
+    v = _vector(vc, "vc", 2 * half + 1)
+    fr = _vector(f, "f", 2 * half + 1)
+    if v.size != fr.size:
+        raise ValueError(f"vc and f differ in length ({v.size} and {fr.size})")
+    _increasing(v, "vc")
+    if np.any(fr <= 0.0):
+        raise ValueError("kf_pct_per_v: a frequency is not positive")
+    y = np.log(fr)
+    out = np.empty(v.size - 2 * half)
+    for j in range(half, v.size - half):
+        x = v[j - half:j + half + 1]
+        yy = y[j - half:j + half + 1]
+        dx = x - x.mean()
+        out[j - half] = 100.0 * float(np.sum(dx * (yy - yy.mean())) / np.sum(dx * dx))
+    return out
+
+
+def kf_spread(kf):
+    """Spread of Kvco / f over bands: {code: array of Kvco / f} (any unit, all > 0).
+
+    Returns a dict:
+      band         the largest in-band ratio, max / min over one band's points
+      band_code    the code of that band (the lowest such code on a tie)
+      corner       max over every band and point / min over every band and point
+      min, max     the least and greatest value; min_code, max_code their bands
+    Raises ValueError on an empty dict, an empty or non-finite array, or a
+    value that is not positive (a band that does not rise: the ratio has no
+    meaning there).
+    """
+    if not isinstance(kf, dict) or not kf:
+        raise ValueError("kf_spread: a dict of at least one band is needed")
+    worst, worst_code = None, None
+    lo = hi = None
+    for code in sorted(kf):
+        a = _vector(kf[code], f"band {code!r} Kvco/f", 1)
+        if np.any(a <= 0.0):
+            raise ValueError(f"kf_spread: band {code!r} has a Kvco/f that is not positive")
+        ratio = float(a.max() / a.min())
+        if worst is None or ratio > worst:
+            worst, worst_code = ratio, code
+        if lo is None or a.min() < lo[0]:
+            lo = (float(a.min()), code)
+        if hi is None or a.max() > hi[0]:
+            hi = (float(a.max()), code)
+    return {"band": worst, "band_code": worst_code, "corner": hi[0] / lo[0],
+            "min": lo[0], "min_code": lo[1], "max": hi[0], "max_code": hi[1]}

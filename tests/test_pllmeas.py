@@ -680,3 +680,130 @@ def test_kvco_bad():
         pm.kvco([0.5, 0.5], [1e9, 1.1e9])
     with pytest.raises(ValueError):
         pm.kvco([0.5, 0.6], [1e9, np.nan])
+
+
+# ---------------------------------------------------------------------------
+# window_frequencies, kf_pct_per_v, kf_spread (the ring bench's Kvco / f)
+# ---------------------------------------------------------------------------
+
+def chirp_rises(f0, a, cycles):
+    """Rising crossings of a clock whose frequency is f0 + a t: phase f0 t + a t^2 / 2 = k."""
+    k = np.arange(cycles + 1, dtype=float)
+    if a == 0:
+        return k / f0
+    return (-f0 + np.sqrt(f0 * f0 + 2 * a * k)) / a
+
+
+def test_window_frequencies_constant_and_chirp():
+    r = 0.37e-9 + np.arange(60) / 1e9
+    b = [3.1e-9, 5.2e-9, 9.7e-9, 20.0e-9]
+    np.testing.assert_allclose(pm.window_frequencies(r, b), 1e9, rtol=1e-12)
+    # a ramp: 1 GHz rising by 30 % over 100 ns; each window's mean is f at its centre
+    f0, a = 1e9, 0.3e9 / 100e-9
+    r = chirp_rises(f0, a, 120)
+    b = np.linspace(2e-9, 98e-9, 25)
+    got = pm.window_frequencies(r, b)
+    want = f0 + a * 0.5 * (b[1:] + b[:-1])
+    np.testing.assert_allclose(got, want, rtol=1e-4)   # the count is linear between crossings
+    # half the window, not twice: one cycle in 1 ns is 1 GHz
+    assert pm.window_frequencies([0, 1e-9, 2e-9, 3e-9], [0.5e-9, 2.5e-9])[0] == pytest.approx(1e9)
+
+
+def test_window_frequencies_load_pattern_cancels_over_even_cycles():
+    # periods alternate 0.99 / 1.01 ns (a divide-by-2 load): two-cycle windows read 1 GHz exactly
+    per = np.tile([0.99e-9, 1.01e-9], 30)
+    r = np.concatenate([[0.0], np.cumsum(per)])
+    b = r[4:50:2] + 0.3e-9
+    np.testing.assert_allclose(pm.window_frequencies(r, b), 1e9, rtol=1e-9)
+
+
+def test_window_frequencies_bad():
+    r = np.arange(20) / 1e9
+    with pytest.raises(ValueError):
+        pm.window_frequencies(r, [-0.1e-9, 5e-9])          # before the first crossing
+    with pytest.raises(ValueError):
+        pm.window_frequencies(r, [1e-9, 19.5e-9])          # after the last one
+    with pytest.raises(ValueError):
+        pm.window_frequencies(r, [5e-9, 3e-9])             # bounds not increasing
+    with pytest.raises(ValueError):
+        pm.window_frequencies(r[::-1], [3e-9, 5e-9])       # crossings not increasing
+    with pytest.raises(ValueError):
+        pm.window_frequencies(r, [3e-9])                   # one bound: no window
+    with pytest.raises(ValueError):
+        pm.window_frequencies(r, [3e-9, 3.5e-9], min_cycles=1.0)   # half a cycle
+    with pytest.raises(ValueError):
+        pm.window_frequencies(r, [3e-9, np.nan])
+    with pytest.raises(ValueError):
+        pm.window_frequencies("garbled", [3e-9, 5e-9])
+
+
+def test_kf_pct_per_v_known():
+    vc = np.linspace(0.2, 1.6, 29)
+    # exponential tuning: Kvco / f is 30 %/V everywhere, the sign kept; two points each end dropped
+    k = pm.kf_pct_per_v(vc, 1e9 * np.exp(0.3 * vc))
+    assert k.size == 25
+    np.testing.assert_allclose(k, 30.0, rtol=1e-9)
+    np.testing.assert_allclose(pm.kf_pct_per_v(vc, 1e9 * np.exp(-0.2 * vc)), -20.0, rtol=1e-9)
+    # linear tuning f = f0 (1 + g v): Kvco / f = 100 g / (1 + g v), in %/V, not 1/V, at vc[2:-2]
+    g = 0.5
+    k = pm.kf_pct_per_v(vc, 1e9 * (1 + g * vc))
+    np.testing.assert_allclose(k, 100 * g / (1 + g * vc[2:-2]), rtol=3e-3)
+    # a scale of f (another band) does not move it; half=1 is the centred difference
+    np.testing.assert_allclose(pm.kf_pct_per_v(vc, 3e9 * (1 + g * vc)), k, rtol=1e-12)
+    k1 = pm.kf_pct_per_v(vc, 1e9 * (1 + g * vc), half=1)
+    f = 1e9 * (1 + g * vc)
+    np.testing.assert_allclose(k1, 100 * (np.log(f[2:]) - np.log(f[:-2])) / (vc[2:] - vc[:-2]),
+                               rtol=1e-12)
+    # noise on f averages down: the five-point slope is less noisy than the centred difference
+    rng = np.random.default_rng(1)
+    fn = 1e9 * np.exp(0.3 * vc) * (1 + 3e-4 * rng.standard_normal(vc.size))
+    assert np.std(pm.kf_pct_per_v(vc, fn) - 30) < np.std(pm.kf_pct_per_v(vc, fn, half=1) - 30)
+
+
+def test_kf_pct_per_v_bad():
+    vc = np.linspace(0.3, 1.5, 5)
+    with pytest.raises(ValueError):
+        pm.kf_pct_per_v(vc[::-1], 1e9 + vc)
+    with pytest.raises(ValueError):
+        pm.kf_pct_per_v(vc, np.array([1e9, 1.1e9, 0.0, 1.2e9, 1.3e9]))
+    with pytest.raises(ValueError):
+        pm.kf_pct_per_v(vc, np.ones(4))
+    with pytest.raises(ValueError):
+        pm.kf_pct_per_v(vc[:4], 1e9 + vc[:4])             # fewer than five points
+    with pytest.raises(ValueError):
+        pm.kf_pct_per_v(vc, 1e9 + vc, half=0)
+    with pytest.raises(ValueError):
+        pm.kf_pct_per_v(vc, [1e9, np.nan, 1e9, 1e9, 1e9])
+
+
+def test_kf_spread_worst_band_both_orders():
+    flat = np.array([30.0, 31.0, 30.0])
+    wide = np.array([20.0, 40.0, 30.0])       # ratio 2
+    for kf in ({3: flat, 7: wide}, {3: wide, 7: flat}):
+        s = pm.kf_spread(kf)
+        worst = [c for c, a in kf.items() if a is wide][0]
+        assert s["band"] == pytest.approx(2.0)
+        assert s["band_code"] == worst
+        assert s["corner"] == pytest.approx(40.0 / 20.0)
+        assert (s["min"], s["min_code"]) == (20.0, worst)
+        assert (s["max"], s["max_code"]) == (40.0, worst)
+    # the corner's spread can exceed every band's: two flat bands at different levels
+    s = pm.kf_spread({0: np.array([20.0, 21.0]), 1: np.array([35.0, 36.0])})
+    assert s["band"] == pytest.approx(21.0 / 20.0)
+    assert s["corner"] == pytest.approx(36.0 / 20.0)
+    assert (s["min_code"], s["max_code"]) == (0, 1)
+
+
+def test_kf_spread_bad():
+    with pytest.raises(ValueError):
+        pm.kf_spread({})
+    with pytest.raises(ValueError):
+        pm.kf_spread({0: np.array([30.0, -1.0])})         # a falling step: no ratio
+    with pytest.raises(ValueError):
+        pm.kf_spread({0: np.array([30.0, 0.0])})
+    with pytest.raises(ValueError):
+        pm.kf_spread({0: np.array([])})
+    with pytest.raises(ValueError):
+        pm.kf_spread({0: np.array([30.0, np.nan])})
+    with pytest.raises(ValueError):
+        pm.kf_spread([np.array([30.0])])
