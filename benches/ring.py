@@ -1,97 +1,256 @@
-"""ring bench: the oscillator's tuning curves, every band at 0.3 to 1.5 V control, with its real loads.
+"""ring bench: the oscillator's tuning curves, every band over 0.3 to 1.5 V control, with its real loads.
 
-pll_vco runs with EN high (after a start edge, below), the band code B4..B0 and the control voltage
-VCTRL from sources (the bench holds the control voltage, as the loop filter does). OUT drives its real next stages: pll_div (four
-pll_div23 cells, set to P = 4, N = 20), pll_outbuf with its tail bias from pll_bias, and a 5 fF wire;
-OUTP and OUTN each drive the serializer's 40 fF. The oscillator, the divider, the buffer and the bias
-each have their own supply source, so each block's current is measured apart.
+pll_vco runs with EN rising (below), the band code B4..B0 and the control voltage VCTRL from sources
+(the bench holds or ramps the control voltage; VCTRL is a gate load only). OUT drives its real next
+stages, pll_outbuf with its tail bias from pll_bias, a 5 fF wire and 40 fF of serializer on each of
+OUTP and OUTN, and the divider: the whole pll_div (N = 20) in the row deck, its front in the fine
+deck (both below). Two ngspice processes, one after the other:
 
-One ngspice process runs a .control loop over VCTRL in {0.3, 0.9, 1.5} V and all 32 codes: for
-each point it alters the sources and runs a transient. EN comes from a source that is low for
-the first nanosecond (the ring held still, OUT low) and rises at 1 ns with a 150 ps edge, as the
-logic starts the oscillator. The transients start from zero node voltages (uic) rather than from an
-operating point: the divider's dynamic TSPC nodes float at DC, so ngspice's direct operating-point
-solution fails there and its fallbacks print failures and cost about 0.4 s a point; the first
-nanosecond with EN low sets every node before the ring starts. The EN-low state is checked once,
-by an operating point at the start (code 0, VCTRL 0.3 V): OUT and the oscillator's supply current.
-At each VCTRL, upwards, the codes go from the slowest (31) to the fastest (0), so every point is at
-least as fast as the one before it, by the step of one code (some 5 %): the maximum time step,
-1/(50 f) of the previous point's frequency f, gives at most 50 steps a cycle (about 48), and the
-run length, 1.2 ns plus 12 periods of that f, holds the start and the measured cycles. At each
-VCTRL the slowest point (code 31) is run once more first as a probe, from the frequency of code 31
-at the VCTRL before (from a guess of 300 MHz, slower than any band at any corner, at 0.3 V), and
-its figure is dropped, so that its measured run also gets 50 steps a cycle. (Until 2026-12-19 the
-bench ran VCTRL in 0.3 V steps inside each code, each point from the point before it at 0.3 V
-less, some 42 steps a cycle: 161 transients, where 99 now; the rows read only the 0.3 and 1.5 V
-points, and the model bench measures the bands that hold an N on a finer grid. The 96 points
-both orders measure agreed within 0.055 % (mean 0.013 %) at tt, ss and ff; coverage and overlap
-moved by 0.016 points of % at most; CPU 1875 -> 1027 s for the three corners: `signoff sim
-signoff/metxpll.toml ring`, old and new side by side.) The
-frequency is 5 / (t10 - t5), from the 5th to the 10th rising crossing of VDD/2 at OUT after EN
-rises: the oscillator's bias (PB, NB) settles within about four cycles of EN rising (to 0.1 % of
-the final frequency at code 31, 0.3 V and code 0, 1.5 V at tt). A run that goes on past its last
-measured crossing gives the same figures (runs of 14 periods printed the same FREQ lines as runs of
-12 at the three corners), and one too short for its 10th crossing fails its measure, which voids
-the bench. ngspice echoes
-"FREQ code vc f_hz t_start_s i_vco_a i_div_a i_buf_a i_bias_a" for each point; a missing, repeated or garbled point, or a
-failed measure (a band that does not oscillate), raises BenchError. For the one operating point,
-.option itl1=1000 gminsteps=0 lets ngspice go from its direct solution straight to source
-stepping, which converged at every corner.
+fine deck (Kvco / f at 0.05 V steps; no row reads it). The divider is pll_div's front, the cells OUT
+  drives (its first 2/3 cell X1 and the FB inverters, X2..X4 standing as their load: blocks.
+  front_divider, the model bench's tuning load; within 0.078 % rms of the whole divider's tuning
+  points there), one transient a band, from the slowest (31) to the fastest (0). Each starts from
+  zero node voltages (uic) with EN low for 1 ns, EN rising at 1 ns (150 ps edge) and VCTRL at
+  0.175 V; SETTLE_EN periods after EN, VCTRL ramps in 29 straight segments, segment j from
+  FINE[j] - 0.025 V to FINE[j] + 0.025 V (FINE: 0.2 to 1.6 V in 0.05 V steps, two points beyond
+  each end of the range), each SEG_PERIODS periods long (of a guess at or below the band's
+  frequency there), then holds at 1.625 V for TAIL periods. The frequency at FINE[j] is the mean
+  over its segment, pllmeas.window_frequencies (the clock's cycle count at the segment's two ends,
+  linear between OUT's rising crossings of VDD/2, over the segment's length): no settling time is
+  spent between points, and the front divider's divide-by-2 pattern on OUT cancels over two
+  periods. Guesses: a probe of band 31 at 0.175 V first (from 200 MHz, slower than any band at any
+  corner), then each band's segments from the band before it (a lower code is faster: its guess
+  is low by one code's step, 2 to 9 %), measured in the .control block from the first period of
+  each segment. Step limit 1/(FINE_STEPS f) of TOP times the guess at 1.6 V (the first band: twice
+  the probe's frequency). Kvco / f at each grid point of GRID (0.3 to 1.5 V in 0.05 V steps) is
+  pllmeas.kf_pct_per_v with half = 2: 100 x the least-squares slope of ln f over the five fine
+  points centred on it (+-0.1 V), in %/V. How good it is (scratch runs of this deck for bands 31,
+  16 and 0, the cell of the design note on the tuning shape, tt and ss_cold): against the same
+  deck with 6-period segments and 80 steps a period, Kvco / f agreed within 0.4 to 1.8 % rms (5.4 %
+  at most, band 0 at ss_cold), against the same deck started half a period later within 0.4 to
+  1.7 % rms; the bands' max / min moved by 0.06 at most. The centred difference of the 0.05 V
+  points (half = 1) was about twice as noisy.
+row deck (the rows: coverage and overlap). The whole divider, every band at 0.3 and at 1.5 V, one
+  transient each, as the earlier bench ran every point: zero node voltages (uic), EN rising at
+  1 ns, the control voltage held, the frequency 5 / (t10 - t5) from the 5th to the 10th rising
+  crossing of VDD/2 at OUT after EN rises (the cell settles within the first cycles: its header).
+  Each run's length and step limit (1/(ROW_STEPS f) of 1.03 times the fine deck's frequency there)
+  come from the fine deck's figures. Each load has its own supply source, so each block's current
+  is measured apart. The EN-low state is checked once, by an operating point at the start (code 0,
+  VCTRL 0.3 V): OUT and the oscillator's supply current (.option itl1=1000 gminsteps=0: from the
+  direct solution straight to source stepping, which converges at every corner; the divider's
+  dynamic TSPC nodes float at DC).
 
-Start-up from the EN-high operating point (the loop bench's start) is not checked here: the ring
-grows from that point's numerical residue, so its start-up time is a property of the run as much as
-of the circuit; the cell's header gives what was measured.
+(Until this version the bench ran 99 transients, each from EN rising, at 0.3, 0.9 and 1.5 V with
+up to 50 steps a period. On the earlier cell, at tt, the row deck gave coverage 18.683 % and overlap
+84.085 % against 18.7 and 84.1 %, f(code 0, 1.5 V) 2163.0 against 2163 MHz: the cell's header and
+the design note on the tuning shape give both benches' figures. CPU of one run: 346 to 363 s at
+the five corners on the present cell, on a machine shared with other runs.)
+
+Any ngspice failure, a missing, repeated or garbled line, a failed measure (a band that does not
+oscillate) or a window without its crossings raises BenchError or ValueError: the bench exits 1.
 
 Prints (ring bench, transistors; frequencies of OUT):
-  coverage_margin_pct   pllmeas.coverage_margin_pct over the 32 bands (f(0.3 V), f(1.5 V)) and the
-                        targets 800 to 1100 MHz in 50 MHz steps: worst margin inside a band, % of target
-  overlap_min_pct       pllmeas.overlap_min_pct: least overlap of adjacent codes, % of the narrower range
-  f_max_ghz, f_min_ghz  fastest (code 0, 1.5 V) and slowest (code 31, 0.3 V) frequency measured
-  kvco_bNN_mhz_per_v    for each code NN: oscillator gain at 0.9 V, the slope from 0.3 to 1.5 V
-  nonmonotonic_bands    count of codes whose frequency does not rise at every VCTRL step
-  startup_max_ns        latest first rising crossing of VDD/2 at OUT after EN rises, over all points
+  coverage_margin_pct   pllmeas.coverage_margin_pct over the 32 bands (row f(0.3 V), f(1.5 V)) and
+                        the targets 800 to 1100 MHz in 50 MHz steps: worst margin inside a band, %
+                        of target
+  overlap_min_pct       pllmeas.overlap_min_pct: least overlap of adjacent codes, % of the narrower
+                        range (row points)
+  f_max_ghz, f_min_ghz  fastest (code 0, 1.5 V) and slowest (code 31, 0.3 V) row frequency
+  kvco_bNN_mhz_per_v    for each code NN: the oscillator gain, the slope from 0.3 to 1.5 V (row)
+  nonmonotonic_bands    count of codes whose frequency does not rise at every 0.05 V step (fine)
+                        or from 0.3 to 1.5 V (row)
+  kf_min_pct_per_v, kf_max_pct_per_v
+                        least and greatest Kvco / f over every band and grid point (fine), %/V
+  kf_spread             the largest in-band ratio: max / min of Kvco / f over one band's 25 grid
+                        points (0.3 to 1.5 V), the worst band (fine); kf_spread_band its code
+  kf_corner_spread      max / min of Kvco / f over every band and grid point together (fine)
+  startup_max_ns        latest first rising crossing of VDD/2 at OUT after EN rises, both decks
   off_current_ua        oscillator supply current with EN low (operating point), uA
   off_out_v             OUT with EN low (operating point)
-  vco_power_mw_1ghz     the oscillator cell's own supply power at the point nearest 1 GHz
-                        (mean over the 5 measured cycles)
+  vco_power_mw_1ghz     the oscillator cell's own supply power at the row point nearest 1 GHz
+                        (mean over its 5 measured cycles)
   div_power_mw_1ghz, bias_power_mw_1ghz
-                        the same for the divider (N = 20) and the bias block: each load has its own
-                        supply source. The output buffer's is not printed: its duty-correction loop
-                        takes about 0.25 us to settle, far longer than these runs, so its current
-                        here is not its steady one (the loop bench's total includes it in lock)
-and writes tuning.csv (code, vc, f_hz) into $SIGNOFF_DIR.
+                        the same for the divider (N = 20) and the bias block. The output buffer's
+                        is not printed: its duty-correction loop takes about 0.25 us to settle, far
+                        longer than these runs (the loop bench's total includes it in lock)
+  cpu_s                 this bench's CPU time, its ngspice children included
+and writes tuning.csv (code, vc, f_hz: the row points) and kf.csv (code, vc, f_hz, kf_pct_per_v:
+the fine grid) into $SIGNOFF_DIR; stderr has each band's Kvco / f at the 25 grid points.
 """
 
 import math
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import blocks  # noqa: E402
 import pllmeas  # noqa: E402
 import spicerun  # noqa: E402
 
 CODES = list(range(31, -1, -1))       # slowest first
-VCS = [0.3, 0.9, 1.5]
+V_LO, V_HI = 0.3, 1.5
+GRID_STEP = 0.05
+GRID = [round(V_LO + GRID_STEP * k, 4) for k in range(25)]        # Kvco / f reported here
+EXT = 2                                # fine points beyond each end (Kvco / f's five-point slope)
+FINE = [round(V_LO + GRID_STEP * k, 4) for k in range(-EXT, 25 + EXT)]   # the ramp's points
 TARGETS = [800e6 + 50e6 * k for k in range(7)]
-F_GUESS = 300e6                        # first point's assumed frequency (below every band)
-STEPS = 50                             # time steps a cycle, at most
-PERIODS = 12                           # run length in periods of the previous point's frequency
-RISE_A, RISE_B = 5, 10                 # the measured cycles: 5th to 10th rising crossing
 EN_RISE = 1e-9                         # EN rises at 1 ns ...
 EN_END = 1.15e-9                       # ... with a 150 ps edge
+EDGE = EN_END - EN_RISE
+
+# fine deck
+F_PROBE = 200e6                        # the probe's assumed frequency (below every band)
+PROBE_RISE = (3, 7)                    # the probe's measured crossings after EN rises
+SETTLE_EN = 4                          # periods from EN rising to the ramp's start
+SEG_PERIODS = 2                        # periods a 0.05 V segment
+TAIL = 2                               # periods held at the ramp's end
+FINE_STEPS = 40                        # time steps a period at 1.5 V, at most
+MIN_CYCLES = 1.5                       # a segment holding fewer cycles voids the run
+TOP = 1.1                              # the next band's top over this band's (one code faster)
+
+# row deck
+ROW_STEPS = 40                         # time steps a period, at most
+RISE_A, RISE_B = 5, 10                 # 5th to 10th rising crossing after EN
+MARGIN = 0.3                           # spare periods at the end of a run
+GUESS_LO, GUESS_HI = 0.97, 1.03        # a row run's length and step from the fine deck's figure
 
 P_BITS = (0, 1, 0, 0)                  # pll_div P3..P0 for N = 20 (P = 4)
 C_WIRE = "5f"                          # wire from OUT to the divider and the buffer
 C_SER = "40f"                          # serializer load on each of OUTP and OUTN
 
 
-def deck(env):
+def code_bits(code, vdd):
+    """B4..B0 levels of a band code."""
+    return [vdd * b for b in blocks.band_bits(code)]
+
+
+def seg_levels():
+    """The ramp's corner voltages: segment j runs from FINE[j] - step/2 to FINE[j] + step/2."""
+    return [round(FINE[0] - GRID_STEP / 2 + GRID_STEP * k, 4) for k in range(len(FINE) + 1)]
+
+
+def fine_deck(env):
+    vdd = env["vdd"]
+    ng = len(FINE)
+    levels = seg_levels()
+    names = ["tmax", "tstop", "gtop", "pa", "pb", "fp"] + [f"g{j}" for j in range(ng)] + \
+        [f"t{j}" for j in range(ng + 1)] + [f"ta{j}" for j in range(ng)] + \
+        [f"tb{j}" for j in range(ng)]
+    lines = [f"let {n} = 0" for n in names]
+    # probe: band 31 held at the ramp's first level
+    lines += [f"alter vb{4 - i} dc = {b:.4g}" for i, b in enumerate(code_bits(31, vdd))]
+    lines += [f"alter @vvc[pwl] = [ 0 {levels[0]} 1 {levels[0]} ]",
+              f"let tmax = {1 / (FINE_STEPS * 3 * F_PROBE):.6e}",
+              f"let tstop = {EN_END + (PROBE_RISE[1] + 1.5) / F_PROBE:.6e}",
+              "tran $&tmax $&tstop 0 $&tmax uic",
+              f"meas tran pa when v(out)=$&vthr rise={PROBE_RISE[0]} td={EN_RISE:g}",
+              f"meas tran pb when v(out)=$&vthr rise={PROBE_RISE[1]} td={EN_RISE:g}",
+              f"let fp = {PROBE_RISE[1] - PROBE_RISE[0]}/(pb - pa)",
+              'echo "PROBE $&fp"']
+    lines += [f"let g{j} = fp" for j in range(ng)] + ["let gtop = 2*fp"]
+    for code in CODES:
+        lines += [f"alter vb{4 - i} dc = {b:.4g}" for i, b in enumerate(code_bits(code, vdd))]
+        lines.append(f"let t0 = {EN_END:.6e} + {SETTLE_EN}/g0")
+        lines += [f"let t{j + 1} = t{j} + {SEG_PERIODS}/g{j}" for j in range(ng)]
+        lines += [f"let tstop = t{ng} + {TAIL}/g{ng - 1}",
+                  f"let tmax = 1/({FINE_STEPS}*gtop)"]
+        pwl = " ".join(f"$&t{j} {levels[j]}" for j in range(ng + 1))
+        lines += [f"alter @vvc[pwl] = [ 0 {levels[0]} {pwl} ]",
+                  "tran $&tmax $&tstop 0 $&tmax uic"]
+        for j in range(ng):
+            lines += [f"meas tran ta{j} when v(out)=$&vthr rise=1 td=$&t{j}",
+                      f"meas tran tb{j} when v(out)=$&vthr rise=2 td=$&t{j}",
+                      f"let g{j} = 1/(tb{j} - ta{j})"]
+        lines += [f"let gtop = {TOP}*g{ng - 1}",
+                  f'echo "SEG {code} ' + " ".join(f"$&t{j}" for j in range(ng + 1)) + '"',
+                  f"wrdata fine_c{code}.txt v(out)"]
+    return f"""ring fine: pll_vco Kvco / f at 0.05 V steps, the divider's front as its load
+{spicerun.includes(env)}
+.include "{blocks.front_divider(env)}"
+VDD vdd 0 {vdd}
+VEN en 0 pwl(0 0 {EN_RISE} 0 {EN_END} {vdd})
+VVC vc 0 pwl(0 {levels[0]})
+VB4 b4 0 0
+VB3 b3 0 0
+VB2 b2 0 0
+VB1 b1 0 0
+VB0 b0 0 0
+VP3 p3 0 {vdd * P_BITS[0]}
+VP2 p2 0 {vdd * P_BITS[1]}
+VP1 p1 0 {vdd * P_BITS[2]}
+VP0 p0 0 {vdd * P_BITS[3]}
+Xvco vc b4 b3 b2 b1 b0 en out vdd 0 pll_vco
+Xdiv out p3 p2 p1 p0 fb vdd 0 pll_div_front
+Xbias en vpre vbn vdd 0 pll_bias
+Xbuf out en vbn outp outn vdd 0 pll_outbuf
+Cw_out out 0 {C_WIRE}
+Cser_p outp 0 {C_SER}
+Cser_n outn 0 {C_SER}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save v(out)
+let vthr = {vdd / 2}
+{chr(10).join(lines)}
+quit
+.endc
+.end
+"""
+
+
+def read_fine(env, text):
+    """{code: (f array over FINE, startup s)} from the fine deck's SEG lines and waveforms."""
+    vdd = env["vdd"]
+    segs = spicerun.values(text, "SEG")
+    probe = spicerun.values(text, "PROBE")
+    if len(probe) != 1 or len(probe[0]) != 1 or not probe[0][0] > 0:
+        raise spicerun.BenchError(f"fine deck: expected one PROBE line, got {probe}")
+    if [int(round(s[0])) for s in segs] != CODES or any(len(s) != len(FINE) + 2 for s in segs):
+        raise spicerun.BenchError(f"fine deck: expected {len(CODES)} SEG lines of "
+                                  f"{len(FINE) + 2} values in code order, got {len(segs)}")
+    out = {}
+    for s in segs:
+        code = int(round(s[0]))
+        w = pllmeas.read_wrdata(env["dir"] / f"fine_c{code}.txt", ["v(out)"])
+        rises = pllmeas.crossings(w["time"], w["v(out)"], vdd / 2, "rise")
+        after = rises[rises > EN_RISE]
+        if after.size == 0:
+            raise ValueError(f"fine deck: band {code} never starts")
+        f = pllmeas.window_frequencies(rises, s[1:], MIN_CYCLES)
+        out[code] = (f, float(after[0] - EN_RISE))
+    return out
+
+
+def row_deck(env, fine):
+    """The row deck: the operating point with EN low, then one transient a band and control
+    voltage. fine: {code: f array over FINE}, which sizes the windows and the step limit."""
     vdd = env["vdd"]
     pset = "\n".join(f"VP{3 - i} p{3 - i} 0 {vdd * b}" for i, b in enumerate(P_BITS))
-    codes = " ".join(str(c) for c in CODES)
-    vcs = " ".join(f"{v:g}" for v in VCS)
-    return f"""ring: pll_vco tuning curves with its real loads
+    lines = []
+    for code in CODES:
+        lines += [f"alter vb{4 - i} dc = {b:.4g}" for i, b in enumerate(code_bits(code, vdd))]
+        for vc in (V_LO, V_HI):
+            f_fine = fine[code][FINE.index(vc)]
+            t_end = EN_END + (RISE_B + 1 + MARGIN) / (GUESS_LO * f_fine)
+            tmax = 1 / (ROW_STEPS * GUESS_HI * f_fine)
+            lines += [f"alter vvc dc = {vc:g}",
+                      f"tran {tmax:.6e} {t_end:.6e} 0 {tmax:.6e} uic",
+                      f"meas tran tst when v(out)=$&vth rise=1 td={EN_RISE:g}",
+                      f"meas tran ta when v(out)=$&vth rise={RISE_A} td={EN_RISE:g}",
+                      f"meas tran tb when v(out)=$&vth rise={RISE_B} td={EN_RISE:g}",
+                      "meas tran iav avg i(vddv) from=ta to=tb",
+                      "meas tran idv avg i(vddd) from=ta to=tb",
+                      "meas tran ibf avg i(vddb) from=ta to=tb",
+                      "meas tran ibs avg i(vddi) from=ta to=tb",
+                      f"let f = {RISE_B - RISE_A}/(tb - ta)",
+                      f'echo "ROW {code} {vc:g} $&f $&tst $&iav $&idv $&ibf $&ibs"']
+    return f"""ring rows: pll_vco at 0.3 and 1.5 V with its real loads
 {spicerun.includes(env, parents=["pll_div"])}
 .option itl1=1000 gminsteps=0
 VDD vdd 0 {vdd}
@@ -100,7 +259,7 @@ VDDD vddd 0 {vdd}
 VDDB vddb 0 {vdd}
 VDDI vddi 0 {vdd}
 VEN en 0 pwl(0 0 {EN_RISE} 0 {EN_END} {vdd})
-VVC vc 0 0.3
+VVC vc 0 {V_LO}
 VB4 b4 0 0
 VB3 b3 0 0
 VB2 b2 0 0
@@ -118,70 +277,25 @@ Cser_n outn 0 {C_SER}
 set num_threads=1
 let vdd = {vdd}
 let vth = vdd/2
-let fprev = {F_GUESS}
 op
 let voff = v(out)
 let ioff = i(vddv)
 echo "OFF $&voff $&ioff"
 save v(out) i(vddv) i(vddd) i(vddb) i(vddi)
-foreach vcv {vcs}
-  alter vvc dc = $vcv
-  alter vb4 dc = $&vdd
-  alter vb3 dc = $&vdd
-  alter vb2 dc = $&vdd
-  alter vb1 dc = $&vdd
-  alter vb0 dc = $&vdd
-  let tmax = 1/({STEPS}*fprev)
-  let tstop = {EN_END + 50e-12:g} + {PERIODS}/fprev
-  tran $&tmax $&tstop 0 $&tmax uic
-  meas tran ta when v(out)=$&vth rise={RISE_A} td={EN_RISE:g}
-  meas tran tb when v(out)=$&vth rise={RISE_B} td={EN_RISE:g}
-  let fprev = {RISE_B - RISE_A}/(tb - ta)
-  * code 31's frequency at this VCTRL, the next VCTRL's guess: a variable, since a vector made by
-  * let belongs to the plot of the transient before it and is not seen after the next one
-  set fvc = "$&fprev"
-  foreach code {codes}
-    let c = $code
-    let v4 = vdd*floor(c/16)
-    let v3 = vdd*(floor(c/8) - 2*floor(c/16))
-    let v2 = vdd*(floor(c/4) - 2*floor(c/8))
-    let v1 = vdd*(floor(c/2) - 2*floor(c/4))
-    let v0 = vdd*(c - 2*floor(c/2))
-    alter vb4 dc = $&v4
-    alter vb3 dc = $&v3
-    alter vb2 dc = $&v2
-    alter vb1 dc = $&v1
-    alter vb0 dc = $&v0
-    let tmax = 1/({STEPS}*fprev)
-    let tstop = {EN_END + 50e-12:g} + {PERIODS}/fprev
-    tran $&tmax $&tstop 0 $&tmax uic
-    meas tran tst when v(out)=$&vth rise=1 td={EN_RISE:g}
-    meas tran ta when v(out)=$&vth rise={RISE_A} td={EN_RISE:g}
-    meas tran tb when v(out)=$&vth rise={RISE_B} td={EN_RISE:g}
-    meas tran iav avg i(vddv) from=ta to=tb
-    meas tran idv avg i(vddd) from=ta to=tb
-    meas tran ibf avg i(vddb) from=ta to=tb
-    meas tran ibs avg i(vddi) from=ta to=tb
-    let f = {RISE_B - RISE_A}/(tb - ta)
-    echo "FREQ $code $vcv $&f $&tst $&iav $&idv $&ibf $&ibs"
-    let fprev = f
-  end
-  let fprev = $fvc
-end
+{chr(10).join(lines)}
 quit
 .endc
 .end
 """
 
 
-def main():
-    env = spicerun.environment()
-    text = spicerun.run(env, "ring", deck(env))
-    rows = spicerun.values(text, "FREQ")
+def read_rows(text):
+    """{(code, vc): (f, startup s, i_vco, i_div, i_buf, i_bias)} from the row deck's ROW lines; a
+    missing, repeated or garbled point raises."""
     table = {}
-    for row in rows:
+    for row in spicerun.values(text, "ROW"):
         if len(row) != 8:
-            raise spicerun.BenchError(f"FREQ line with {len(row)} fields: {row}")
+            raise spicerun.BenchError(f"ROW line with {len(row)} fields: {row}")
         code, vc, f, t_start, i_vdd, i_div, i_buf, i_bias = row
         key = (int(round(code)), round(vc, 3))
         if key in table:
@@ -189,26 +303,36 @@ def main():
         if not (all(math.isfinite(x) for x in row) and f > 0):
             raise spicerun.BenchError(f"bad figures for code {key[0]} vc {key[1]}: {row}")
         table[key] = (f, t_start - EN_RISE, i_vdd, i_div, i_buf, i_bias)
-    missing = [(c, v) for c in CODES for v in VCS if (c, round(v, 3)) not in table]
+    missing = [(c, v) for c in CODES for v in (V_LO, V_HI) if (c, round(v, 3)) not in table]
     if missing:
         raise spicerun.BenchError(f"{len(missing)} points missing, first: code {missing[0][0]} "
                                   f"vc {missing[0][1]}")
+    return table
 
-    curves = {c: [table[(c, round(v, 3))][0] for v in VCS] for c in CODES}
-    bands = {c: (curves[c][0], curves[c][-1]) for c in CODES}
-    nonmono = [c for c in CODES if any(b <= a for a, b in zip(curves[c][:-1], curves[c][1:]))]
+
+def main():
+    env = spicerun.environment()
+    t_cpu = spicerun.cpu_seconds()
+    fine_run = read_fine(env, spicerun.run(env, "ring_fine", fine_deck(env)))
+    fine = {c: fine_run[c][0] for c in CODES}
+    text = spicerun.run(env, "ring_rows", row_deck(env, fine))
+    table = read_rows(text)
+
+    bands = {c: (table[(c, V_LO)][0], table[(c, V_HI)][0]) for c in CODES}
     for c in CODES:
         if bands[c][1] <= bands[c][0]:
             raise spicerun.BenchError(f"code {c}: f(1.5 V) = {bands[c][1]:.6g} Hz is not above "
                                       f"f(0.3 V) = {bands[c][0]:.6g} Hz")
     margin, _ = pllmeas.coverage_margin_pct(bands, TARGETS)
     overlap, _ = pllmeas.overlap_min_pct(bands)
-    mid = VCS.index(0.9)
-    kv = {c: float(pllmeas.kvco(VCS, curves[c])[mid]) for c in CODES}
+    kv = {c: float(pllmeas.kvco([V_LO, V_HI], list(bands[c]))[0]) for c in CODES}
+    inside = {c: fine[c][EXT:len(FINE) - EXT] for c in CODES}          # f over GRID
+    nonmono = [c for c in CODES if np.any(np.diff(inside[c]) <= 0)]
+    kf = {c: pllmeas.kf_pct_per_v(FINE, fine[c], half=EXT) for c in CODES}
     near = min(table, key=lambda k: abs(table[k][0] - 1e9))
     power = -table[near][2] * env["vdd"]
     p_div, p_bias = (-table[near][k] * env["vdd"] for k in (3, 5))
-    startup = max(row[1] for row in table.values())
+    startup = max(max(row[1] for row in table.values()), max(s for _, s in fine_run.values()))
     off = spicerun.values(text, "OFF")
     if len(off) != 1 or len(off[0]) != 2:
         raise spicerun.BenchError(f"expected one OFF line of 2 values, got {off}")
@@ -217,24 +341,46 @@ def main():
     with open(env["dir"] / "tuning.csv", "w") as out:
         out.write("code,vc,f_hz\n")
         for c in sorted(CODES):
-            for v, f in zip(VCS, curves[c]):
-                out.write(f"{c},{v:g},{f:.6e}\n")
+            for v in (V_LO, V_HI):
+                out.write(f"{c},{v:g},{table[(c, v)][0]:.6e}\n")
+    with open(env["dir"] / "kf.csv", "w") as out:
+        out.write("code,vc,f_hz,kf_pct_per_v\n")
+        for c in sorted(CODES):
+            for v, f, k in zip(GRID, inside[c], kf[c]):
+                out.write(f"{c},{v:g},{f:.6e},{k:.4f}\n")
+    for c in sorted(CODES):
+        print(f"ring: band {c:2d} Kvco/f %/V at {V_LO:g}..{V_HI:g} V: "
+              + " ".join(f"{k:.1f}" for k in kf[c]), file=sys.stderr)
 
     print(f"coverage_margin_pct = {margin:.3f}")
     print(f"overlap_min_pct = {overlap:.3f}")
-    print(f"f_max_ghz = {max(max(v) for v in curves.values()) / 1e9:.4f}")
-    print(f"f_min_ghz = {min(min(v) for v in curves.values()) / 1e9:.4f}")
+    print(f"f_max_ghz = {max(max(b) for b in bands.values()) / 1e9:.4f}")
+    print(f"f_min_ghz = {min(min(b) for b in bands.values()) / 1e9:.4f}")
     for c in sorted(CODES):
         print(f"kvco_b{c:02d}_mhz_per_v = {kv[c] / 1e6:.2f}")
+    nonmono = sorted(set(nonmono))
     print(f"nonmonotonic_bands = {len(nonmono)}")
+    failure = None
+    try:
+        spread = pllmeas.kf_spread(kf)
+        print(f"kf_min_pct_per_v = {spread['min']:.3f}")
+        print(f"kf_max_pct_per_v = {spread['max']:.3f}")
+        print(f"kf_spread = {spread['band']:.4f}")
+        print(f"kf_spread_band = {spread['band_code']}")
+        print(f"kf_corner_spread = {spread['corner']:.4f}")
+    except ValueError as error:
+        failure = f"Kvco / f: {error} (non-monotonic bands: {nonmono})"
     print(f"startup_max_ns = {startup * 1e9:.3f}")
     print(f"off_current_ua = {off_current * 1e6:.4f}")
     print(f"off_out_v = {off_out:.4f}")
     print(f"vco_power_mw_1ghz = {power * 1e3:.4f}")
     print(f"div_power_mw_1ghz = {p_div * 1e3:.4f}")
     print(f"bias_power_mw_1ghz = {p_bias * 1e3:.4f}")
+    print(f"cpu_s = {spicerun.cpu_seconds() - t_cpu:.1f}")
     print(f"vco_power_point = code {near[0]} vc {near[1]:g} f {table[near][0] / 1e6:.1f} MHz",
           file=sys.stderr)
+    if failure:
+        raise spicerun.BenchError(failure)
 
 
 if __name__ == "__main__":
