@@ -38,13 +38,16 @@ runs and a linear model:
    minus Gamma_dc^2, density at f0). With i constant over the cycle this is Hajimiri's
    Gamma_rms^2 i_n^2/df / (8 pi^2 df^2 q_max^2) for white noise and Gamma_dc^2 for flicker.
    A device of one node (the stage's own transistors, its bank switches) drives that node's
-   current with one polarity all cycle. A device whose noise reaches two or more nodes (the bias
-   network: PB and NB feed every stage) moves all three stages at once: its dc terms add
-   coherently over the nodes, with the sign, at each phase, of the .ac transfer (10 kHz) from a
-   current into PB or NB (whichever has the pattern of the device's noise over nodes and phases)
-   to that node's holding source; its harmonic terms add in power. Cross-check (scratch runs, tt,
-   band 10, 0.9 V): NB's sensitivity from two dc offsets of its current, 3.33 GHz/V, times NB's
-   .noise voltage, as frequency modulation, gave 32.7 ps at N = 22 for XMND against 34.5 ps here.
+   current with one polarity all cycle. A device whose noise reaches two or more nodes (a bias
+   network that feeds every stage, brought out as BIAS_NODES) moves all three stages at once: its
+   dc terms add coherently over the nodes, with the sign, at each phase, of the .ac transfer
+   (10 kHz) from a current into the bias node (the one whose transfer has the pattern of the
+   device's noise over nodes and phases) to that node's holding source; its harmonic terms add in
+   power. Cross-check (scratch runs, tt, band 10, 0.9 V, the oscillator's earlier bias with an NB
+   node): NB's sensitivity from two dc offsets of its current, 3.33 GHz/V, times NB's .noise
+   voltage, as frequency modulation, gave 32.7 ps at N = 22 for XMND against 34.5 ps here. The
+   present pll_vco has no bias node (its control devices sit in each stage, gates at VCTRL), so
+   BIAS_NODES is empty; a device whose noise still reached several nodes would fail the run.
    The ring's phase noise is computed at its own frequency f_ring and scaled to the output
    frequency N fref by (N fref / f_ring)^2 (the same timing noise), with a warning past 5 %.
 4. Pump and filter. The pump's switches: the paper's section 3.5 ("A charge transfer-based high
@@ -134,7 +137,11 @@ KICK_Q = 1e-15                   # charge of one kick, C
 KICK_W = 4e-12                   # its width (1 ps edges, 3 ps top): Q = I * 4 ps
 KICKS_PER_NODE = 12
 RING_NODES = ("A", "B", "C")
-BIAS_NODES = ("PB", "NB")        # brought out (not held) for the polarity of the bias noise
+BIAS_NODES = ()                  # bias nodes brought out (not held) for the polarity of shared
+                                 # noise: pll_vco has none (every control device sits in its stage)
+VCO_TAPS = " ".join(f"r{n.lower()}" for n in RING_NODES + BIAS_NODES)   # their nets in the decks
+# a 0 A current source into each bias node (its .ac excitation gives the polarity)
+BIAS_SOURCES = "\n".join(f"I{n} 0 r{n.lower()} dc 0 ac 0" for n in BIAS_NODES)
 PRE_CYCLES = 10                  # cycles after EN before the first kick
 SETTLE = 1.2                     # periods after a kick whose crossings are not used
 FREEZE_PHASES = 24               # phases of the cycle where the ring is frozen for .noise
@@ -500,7 +507,7 @@ VP3 p3 0 {p[0]}
 VP2 p2 0 {p[1]}
 VP1 p1 0 {p[2]}
 VP0 p0 0 {p[3]}
-Xvco vc b4 b3 b2 b1 b0 en out vddv 0 ra rb rc rpb rnb pll_vco_taps
+Xvco vc b4 b3 b2 b1 b0 en out vddv 0 {VCO_TAPS} pll_vco_taps
 Xdiv out p3 p2 p1 p0 fb vddd 0 {' '.join('d_' + n for n in DIV_TAPS)} {' '.join('d_x1_' + n for n in DIV23_TAPS)} pll_div_front
 VMOD2 d_mod2 0 {vdd}
 Cck1 d_ck1 0 {C_CK1}
@@ -686,9 +693,8 @@ VB3 b3 0 {b[1]}
 VB2 b2 0 {b[2]}
 VB1 b1 0 {b[3]}
 VB0 b0 0 {b[4]}
-Xvco vc b4 b3 b2 b1 b0 en out vddv 0 ra rb rc rpb rnb pll_vco_taps
-IPB 0 rpb dc 0 ac 0
-INB 0 rnb dc 0 ac 0
+Xvco vc b4 b3 b2 b1 b0 en out vddv 0 {VCO_TAPS} pll_vco_taps
+{BIAS_SOURCES}
 Cw_out out 0 20f"""
     holds = {"vc": "vc", "ha": "ra", "hb": "rb", "hc": "rc"}
     out_src = {"A": "ha", "B": "hb", "C": "hc"}
@@ -784,6 +790,9 @@ def ring_phase_noise(ring, df):
             continue
         shared = sum(1 for v in power.values() if v >= 0.01 * top) >= 2
         sign = {n: np.ones(FREEZE_PHASES) for n in RING_NODES}
+        if shared and not noise["transfer"]:
+            raise spicerun.BenchError(f"{dev}: its noise reaches several ring nodes, but the cell "
+                                      "brings out no bias node (BIAS_NODES) to give its polarity")
         if shared:
             # the bias node it acts through: the one whose transfer to the ring nodes has the
             # pattern of its noise over the nodes and phases (cosine of the two patterns)
