@@ -11,14 +11,13 @@ bench does; nothing is cached between runs):
           0.3 to 1.5 V in 0.1 V steps; the lock voltage and Kvco are interpolated there
   pump    pll_pfdcp into pll_lpf preset at the lock voltage: charge per cycle against
           offset (the pump gain is the slope at its rising zero)
-Then the whole transistor loop, pll_core (every block its transistor cell; no logic acts: PRE low,
-the band and P tied), started at the lock voltage: the run starts from zero node voltages (uic)
-but for VCTRL and the filter's inner node NZ, which .ic puts at the lock voltage, and EN rises at
-0.5 ns with a 150 ps edge: the same start as the tuning runs that give the lock voltage. (Started
-from its EN-high operating point instead, the oscillator ran 0.7 % (tt) and 1.7 % (ss) slower
-than its tuning points at the same VCTRL: the band bank's off capacitors keep the bottom-plate
-voltage they start with, and the loop began a frequency step away from lock; design note on the
-band bank's floating plates.)
+Then the whole transistor loop, pll_core (every block its transistor cell; no logic acts: EN high,
+PRE low, the band and P tied), started at the lock voltage from its operating point: .ic puts
+VCTRL and the filter's inner node NZ at the lock voltage for the operating point, and the ring
+starts from it. (Until the band bank's off plates were tied, this start left the off plates at
+other voltages than the tuning runs' and the oscillator ran 0.7 % (tt) and 1.7 % (ss) slower than
+its tuning points, so the run started from zero node voltages with EN rising; design note on the
+band bank's floating plates. vco_scale below checks the start.)
   probe   REF silent: tells where the feedback edges fall (t_f0, t_f1: the first two after 40 ns)
           and gives the divider's delay (oscillator edge to FB edge) in the loop
   main    identical until t_f0 + 2 ns, where one reference edge clears the detector's pending down
@@ -56,7 +55,7 @@ Prints (loop run, transistors; the model's figure says so):
                   the step (model against transistors)
   vco_scale       the oscillator's frequency in the probe run just before the reference starts
                   over its tuning points' at the same VCTRL (a check of the start: the loop starts
-                  as the tuning runs do; see main)
+                  from its operating point, the tuning runs from EN rising)
   cpu_s           this bench's CPU time, its ngspice and Icarus children included
 and writes phase_error.csv (k, t from the reference's first edge, both errors) in $SIGNOFF_DIR.
 """
@@ -149,7 +148,7 @@ def core_deck(env, title, code, n, vlock, ref_expr, stop, save, max_step):
 {spicerun.includes(env, parents=("pll_div",))}
 .include "{metered_core(env)}"
 VDD vdd 0 {vdd}
-VEN en 0 pwl(0 0 {blocks.EN_RISE:.6e} 0 {blocks.EN_RISE + blocks.EDGE:.6e} {vdd})
+VEN en 0 {vdd}
 VPRE pre 0 0
 BREF refs 0 V={ref_expr}
 RREF refs ref 1k
@@ -168,7 +167,7 @@ set wr_vecnames
 set numdgt=15
 * only what wrdata writes is kept (less to store a time point; the same solution)
 save {' '.join(SAVED)}
-tran 5p {stop:.6e} 0 {max_step} uic
+tran 5p {stop:.6e} 0 {max_step}
 wrdata {save} {' '.join(SAVED)}
 quit
 .endc
@@ -348,10 +347,9 @@ def main():
     # phase), which the model then applies once more: a negligible double count.
     tfb0, tref0 = refx[0] + errors[0] - t0, refx[0] - t0
     # The oscillator's frequency in the loop before the reference starts, against its tuning
-    # points at the same VCTRL. The band bank's off capacitors keep their start for long (tt,
-    # band 12, 0.827 V: 940.8 MHz started by EN, 935.0 rising to 936.4 MHz over 150 ns from the
-    # EN-high operating point; scratch runs of the tuning deck), so the loop starts as the tuning
-    # runs do, and this ratio, printed, shows that the two agree.
+    # points at the same VCTRL: the loop starts from its operating point and the tuning runs from
+    # EN rising, and this ratio, printed, shows that the two agree (with the bank's off plates
+    # floating they did not: 0.993 at tt, design note on the band bank's floating plates).
     vp = pllmeas.crossings(tp, probe["v(xcore.vco)"], vdd / 2, "rise")
     win = vp[(vp > t0 - 10e-9) & (vp < t0)]
     if win.size < 4:

@@ -125,7 +125,10 @@ def test_loop_core_deck_saves_what_it_writes(tmp_path):
                           0.86, "0", 1e-6, "s.txt", loop.MAX_STEPS[0])
     saved = [line for line in deck.splitlines() if line.startswith("save ")]
     assert saved == ["save " + " ".join(loop.SAVED)]
-    assert "tran 5p 1.000000e-06 0 20p uic" in deck
+    # the run starts from its EN-high operating point, VCTRL and NZ put at the lock voltage by .ic
+    assert "tran 5p 1.000000e-06 0 20p\n" in deck and "uic" not in deck
+    assert "VEN en 0 1.8\n" in deck
+    assert ".ic v(xcore.vctrl)=0.860000 v(xcore.xlpf.nz)=0.860000" in deck
     assert deck.index("save ") < deck.index("tran 5p")
 
 
