@@ -143,6 +143,11 @@
 *   ss_cold: code 0 1189..1735, code 15 476..707, code 16 452..671, code 31 286..423 MHz (0.3..1.5 V)
 *   ff_hot: code 0 2240..2789, code 15 1138..1447, code 16 1064..1352, code 31 713..905 MHz (0.3..1.5 V)
 *
+* In the loop (`signoff sim signoff/metxpll.toml loop --corner tt`, N = 19, band 12 at 0.860 V,
+*   started from its EN-high operating point): the oscillator at 949.98 MHz over its tuning points
+*   at the same VCTRL, vco_scale, 0.99993; its power in lock 0.546 mW (the earlier cell 0.495 mW),
+*   the loop's 1.471 mW (1.42 mW).
+*
 * Jitter budget (an estimate, budget/jitter.py run by the model bench,
 * `signoff sim signoff/metxpll.toml model --corner tt` and `--corner ss_cold`, schematic; worst N):
 *   tt 4.42 ps (N = 20; the earlier cell 6.59), ss_cold 4.29 ps (N = 21; the earlier cell 11.57).
