@@ -72,7 +72,9 @@
 *     "Oscillator: ring devices at twice the minimum length are too slow"). The pull-up is not
 *     starved: with the control on the pull-down only, a starved or weak pull-up limits the top of
 *     the range and Kvco / f falls there (a fixed pfet starver 16/0.6 in series: 1.7 times and more).
-*     MIN is wide enough that the starvers, not MIN, set the pull-down current at 1.5 V.
+*     MIN is wider than the earlier 3/0.15 so that it limits the pull-down less at the top of the
+*     range (with the low-threshold variant below: MIN 3 against 5 um, window 1.49 against 1.37;
+*     scratch runs at 0.1 V steps).
 *   MNV 0.58/0.5, MSV 0.47/0.5: sized together with XRN and MIN for the 1650 MHz of the fastest band
 *     at ss and ss_cold against the 800 MHz limit on the slowest band at ff and ff_hot (below), at
 *     the least current that holds both: the cell's power goes with that current.
