@@ -127,7 +127,9 @@ def test_loop_core_deck_saves_what_it_writes(tmp_path):
     lines = deck.splitlines()
     saved = [line for line in lines if line.startswith("save ")]
     assert saved == ["save " + " ".join(loop.SAVED)]
-    assert "tran 5p 1.000000e-06 0 20p uic" in deck
+    # the run starts from its EN-high operating point, VCTRL and NZ set by .ic (below)
+    assert "tran 5p 1.000000e-06 0 20p\n" in deck and "uic" not in deck
+    assert "VEN en 0 1.8\n" in deck
     assert deck.index("save ") < deck.index("tran 5p")
     # pll_core's trim lines at trim code 5 (TN = 0 1 0), its ports in order
     assert [ln for ln in lines if ln.startswith("VTN")] == ["VTN2 tn2 0 0", "VTN1 tn1 0 1.8",
