@@ -27,6 +27,16 @@ runs and a linear model:
    each holding source (read through a 1 V/A controlled source) gives, per device, the density of
    its noise current into that node (thermal and flicker, A^2/Hz, one-sided) at that phase, from
    10 kHz to 3 GHz.
+   The kit's native nfet (sky130_fd_pr__nfet_03v3_nvt, the oscillator's MNV) has a flaw in its
+   channel thermal noise: with the kit's tnoimod = 1 the .id noise of that device falls as VGS
+   rises in the linear region and goes negative (ngspice prints nan) from about VGS = 0.9 V at
+   -40 C and 1.5 V at 27 C, VDS under some 0.1 V (a one-device dc run at tt, ss and ff: e.g. ff,
+   -40 C, VGS 0.9 V, VDS 0.1 mV: nan; the same at 27 C: 1.05e-12 A^2/Hz), where a conducting
+   channel at VDS = 0 has 4kT gds. So the frozen-ring decks set that device's model to BSIM4's
+   charge-based channel noise, tnoimod = 0, by altermod on each instance (which alters the model
+   copy that instance uses; showmod checks it): finite in every region, and within about 25 % of
+   the kit's model where that one holds (saturation: e.g. VGS 0.9 V, VDS 0.9 V, ff, -40 C:
+   1.77e-12 against 1.98e-12 A^2/Hz). Every other device keeps the kit's noise model.
 3. The oscillator's phase noise (Hajimiri and Lee, "A general theory of phase noise in electrical
    oscillators", 1998), each device's noise taken as a stationary source modulated over the cycle
    (cyclostationary) and g = Gamma / q_max:
@@ -434,6 +444,65 @@ PFD_TAPS = ("yU", "qbU", "aU", "yD", "qbD", "tD", "aD", "rst")
 PLATES = ("A", "B")
 PFDCP_TAPS = PUMP_GATES + PFD_TAPS + PLATES
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+# the device whose kit thermal-noise model fails in the linear region (header, item 2), and the
+# BSIM4 channel-noise model the frozen-ring decks give it
+NATIVE = "sky130_fd_pr__nfet_03v3_nvt"
+NATIVE_TNOIMOD = 0
+
+
+def native_devices(text, cell="pll_vco_taps", inst="xvco"):
+    """ngspice names (m.INST.XNAME.mNATIVE) of the native nfets in CELL of a netlist's text."""
+    _, body = subckt_text(text, cell)
+    out = []
+    for line in element_lines(body):
+        w = line.split()
+        if w[0][0] in "xX" and any(t.lower() == NATIVE for t in w[1:]):
+            out.append(f"m.{inst}.{w[0].lower()}.m{NATIVE}")
+    return out
+
+
+def parse_showmod(text, count):
+    """The model names (as ngspice prints them, cut to its column width) and tnoimod values that
+    `showmod DEV : tnoimod` printed, in order: [(model, tnoimod)]. BenchError unless there are
+    `count` of each, in pairs."""
+    rows, model = [], None
+    for line in text.splitlines():
+        w = line.split()
+        if len(w) == 2 and w[0] == "model":
+            if model is not None:
+                raise spicerun.BenchError(f"showmod: model {model} without its tnoimod")
+            model = w[1]
+        elif len(w) == 2 and w[0] == "tnoimod":
+            if model is None:
+                raise spicerun.BenchError("showmod: tnoimod without its model")
+            try:
+                rows.append((model, int(float(w[1]))))
+            except ValueError:
+                raise spicerun.BenchError(f"showmod: tnoimod {w[1]!r} of {model}") from None
+            model = None
+    if model is not None or len(rows) != count:
+        raise spicerun.BenchError(f"showmod: {len(rows)} models read, {count} expected")
+    return rows
+
+
+def native_altermods(env, taps, body, tag):
+    """altermod lines that give each native nfet's own model (ngspice's altermod takes the
+    instance and alters the model copy it uses) tnoimod = NATIVE_TNOIMOD; one ngspice run (showmod
+    before and after) checks that the change takes."""
+    devs = native_devices((env["dir"] / "budget_taps.spice").read_text())   # write_taps' file
+    if not devs:
+        return []
+    alter = [f"altermod {d} tnoimod = {NATIVE_TNOIMOD}" for d in devs]
+    lines = ["budget: native nfet models", spicerun.includes(env, parents=["pll_div"]), taps, body,
+             ".control"]
+    lines += [f"showmod {d} : tnoimod" for d in devs] + alter
+    lines += [f"showmod {d} : tnoimod" for d in devs] + ["quit\n.endc\n.end\n"]
+    got = parse_showmod(spicerun.run(env, f"{tag}_natmod", "\n".join(lines)), 2 * len(devs))
+    after = [t for _, t in got[len(devs):]]
+    if any(t != NATIVE_TNOIMOD for t in after):
+        raise spicerun.BenchError(f"{tag}: altermod left the native nfets' tnoimod at {after}")
+    return alter
+
 
 
 def write_taps(env):
@@ -585,16 +654,17 @@ def instance_of(name, prefix):
 
 
 def freeze_deck(title, env, taps, body, input_src, holds, runs, names=None, tag="nz",
-                after=None):
+                after=None, pre=()):
     """A deck that, for each run (hold values {source: volts}, output source), alters the holding
     sources, runs op (echoing the output source's current) and .noise of that current, and writes
-    the noise vectors `names` (or all of them) to TAG_K.txt."""
+    the noise vectors `names` (or all of them) to TAG_K.txt; `pre`: control lines run first."""
     lines = [title, spicerun.includes(env, parents=["pll_div"]), taps, body]
     for src, node in holds.items():
         ac = " ac 1" if src == input_src else ""
         lines.append(f"V{src} {node} 0 0{ac}")
         lines.append(f"H{src} s_{src} 0 V{src} 1")
     lines.append(".control\nset num_threads=1\n" + _write_opts())
+    lines += list(pre)
     vec = "onoise_spectrum " + " ".join(names) if names else "all"
     for k, (values, out_src) in enumerate(runs):
         for src, v in values.items():
@@ -701,10 +771,12 @@ Xvco vc b4 b3 b2 b1 b0 en out vddv 0 {VCO_TAPS} pll_vco_taps
 Cw_out out 0 20f"""
     holds = {"vc": "vc", "ha": "ra", "hb": "rb", "hc": "rc"}
     out_src = {"A": "ha", "B": "hb", "C": "hc"}
+    # the native nfets' channel noise by BSIM4's charge-based model (header, item 2)
+    pre = native_altermods(env, taps, body, tag)
     # first: one run to learn the names of the per-device noise vectors
     first = {"vc": case["vlock"], "ha": held["A"][0], "hb": held["B"][0], "hc": held["C"][0]}
     deck = freeze_deck("budget: ring noise names", env, taps, body, "vc", holds,
-                       [(first, "ha")], names=None, tag=f"{tag}_ringnames")
+                       [(first, "ha")], names=None, tag=f"{tag}_ringnames", pre=pre)
     spicerun.run(env, f"{tag}_ringnames", deck)
     allv = read_noise(env["dir"] / f"{tag}_ringnames_0.txt")
     devs = device_totals(list(allv), "xvco")
@@ -716,7 +788,7 @@ Cw_out out 0 20f"""
         for node in RING_NODES:
             runs.append((vals, out_src[node]))
     deck = freeze_deck("budget: frozen ring noise", env, taps, body, "vc", holds, runs,
-                       names=devs, tag=f"{tag}_ringnz")
+                       names=devs, tag=f"{tag}_ringnz", pre=pre)
     spicerun.run(env, f"{tag}_ringnz", deck)
     # .ac at the same phases (a deck of its own: ngspice's plot numbering is not predictable
     # when .ac and .noise interleave): polarity of the bias nodes' effect, node capacitance

@@ -326,3 +326,53 @@ def test_pfdcp_tapped_on_schematic_and_extraction():
     with pytest.raises(jitter.spicerun.BenchError):
         jitter.tapped(PFDCP.replace(" tD ", " tD2 "), "pll_pfdcp", "pll_pfdcp_taps",
                       jitter.PFDCP_TAPS)
+
+
+# ---- the native nfet's channel-noise model (the budget's header, item 2)
+
+TAPPED = """* tapped cells
+.subckt pll_vco_taps VCTRL OUT VDD VSS ra
+XMIN1 A C sn1 VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.15
+XMNV1 sn1 VCTRL se1 VSS sky130_fd_pr__nfet_03v3_nvt w=0.58 l=0.5
+XMNV2 sn2 VCTRL VSS VSS sky130_fd_pr__nfet_03v3_nvt w=0.58 l=0.5
+XRN2 sn2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2.65
+.ends pll_vco_taps
+.subckt other A B
+XMNV9 A B A A sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
+.ends other
+"""
+
+
+def test_native_devices_only_the_oscillators_natives():
+    assert jitter.native_devices(TAPPED) == [
+        "m.xvco.xmnv1.msky130_fd_pr__nfet_03v3_nvt", "m.xvco.xmnv2.msky130_fd_pr__nfet_03v3_nvt"]
+    with pytest.raises(jitter.spicerun.BenchError):
+        jitter.native_devices(TAPPED.replace("pll_vco_taps", "pll_vco_other"))
+
+
+SHOWMOD = """
+ BSIM4v5 models (Berkeley Short Channel IGFET Model-4)
+      model xvco.xmnv1:ntvnative_
+
+    tnoimod                     1
+      model xvco.xmnv2:ntvnative_
+
+    tnoimod                     0
+"""
+
+
+def test_parse_showmod_pairs_in_order():
+    assert jitter.parse_showmod(SHOWMOD, 2) == [("xvco.xmnv1:ntvnative_", 1),
+                                                ("xvco.xmnv2:ntvnative_", 0)]
+
+
+@pytest.mark.parametrize("text, count", [
+    (SHOWMOD, 3),                                                  # one missing
+    (SHOWMOD.replace("tnoimod                     0", ""), 2),     # a model without its value
+    (SHOWMOD.replace("      model xvco.xmnv1:ntvnative_\n", ""), 2),   # a value without its model
+    (SHOWMOD.replace("tnoimod                     1", "tnoimod  one"), 2),   # garbled
+    ("", 1),
+])
+def test_parse_showmod_rejects_missing_and_garbled(text, count):
+    with pytest.raises(jitter.spicerun.BenchError):
+        jitter.parse_showmod(text, count)
