@@ -45,11 +45,11 @@ module pll_ctrl_trim (
 );
   // ---- constants: printed by scripts/trim_rule.py (begin)
   // derived by scripts/trim_rule.py from model bench runs (`signoff sim signoff/metxpll.toml
-  // model --corner C`) at ss, ss_cold, tt, ff, ff_hot, schematic, the cells of commit a80531d;
+  // model --corner C`) at tt, ss, ff, ss_cold, ff_hot, schematic, the cells of commit 2b748e0;
   // target crossover 2 MHz
-  localparam int K0 = 17;
-  localparam logic [11:0] TH1 = 12'd364, TH2 = 12'd364, TH3 = 12'd394, TH4 = 12'd400,
-                          TH5 = 12'd555, TH6 = 12'd574, TH7 = 12'd4095;
+  localparam int K0 = 11;
+  localparam logic [11:0] TH1 = 12'd0, TH2 = 12'd0, TH3 = 12'd0, TH4 = 12'd614,
+                          TH5 = 12'd630, TH6 = 12'd4095, TH7 = 12'd4095;
   // ---- constants (end)
 
   logic [11:0] x;

@@ -204,7 +204,7 @@ def test_vco_phase_over_tuning_points(tmp_path):
     courses = [  # band, t1, c0, c1, l1, c2, l2, c3, l3
         (12, 10e-9, 1.2, -0.6, -2e8, 0.05, -1e9, 0.0, 0.0),
         (12, 8e-9, 0.5, 0.7, -1.5e8, 0.0, 0.0, 0.0, 0.0),
-        (20, 12e-9, 1.0, 0.45, -3e8, -0.5, -1e8, 0.02, -2e9),
+        (13, 12e-9, 1.0, 0.45, -3e8, -0.5, -1e8, 0.02, -2e9),
     ]
     src = tmp_path / "phase_tb.sv"
     calls = "\n".join(
