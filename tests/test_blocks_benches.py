@@ -23,9 +23,10 @@ def env_of(corner):
 def test_hardest_n_and_override(monkeypatch):
     monkeypatch.delenv("SIGNOFF_N", raising=False)
     monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
-    assert [loop.choose_n(env_of(c)) for c in ("tt", "ss", "ff")] == [19, 22, 16]
+    corners = ("tt", "ss", "ff", "ss_cold", "ff_hot")
+    assert [loop.choose_n(env_of(c)) for c in corners] == [20, 19, 16, 21, 16]
     monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
-    assert loop.choose_n(env_of("slow_cold")) == 22
+    assert loop.choose_n(env_of("slow_other")) == 19
     monkeypatch.setenv("SIGNOFF_N", "17")
     assert loop.choose_n(env_of("tt")) == 17
     for bad in ("15", "23", "17.5", "x"):
