@@ -10,8 +10,13 @@ cached between runs), in six ngspice processes run one after another:
            pll_bias, the OUT wire and the serializer load: blocks (a)), slowest band first
   tune_coarse every band that holds some N x 50 MHz (N = 16..22) between 0.3 and 1.5 V, at 0.6,
            0.9 and 1.2 V, each level with the divider at the N whose target lies nearest
-  tune_fine the same bands on the 0.1 V grid within 0.1 V of each lock point estimated from the
-           coarse curves (a 0.2 V grid gave Kvco up to 27 % off the 0.1 V one: scratch, tt)
+  tune_fine the same bands on the 0.1 V grid within 0.2 V of each lock point estimated from the
+           coarse curves, so that the four points that give a lock point's Kvco lie within
+           +-0.2 V of it (a 0.2 V grid gave Kvco up to 27 % off the 0.1 V one: scratch, tt; with
+           points within 0.1 V the four could reach the coarse 0.3 V points, and Kvco lay up to
+           7.3 % off the ring bench's 0.05 V curve inside 0.35..1.45 V, 3.0 % with 0.2 V:
+           scripts/kvco_grid_check.py on the ring's and this bench's runs at the five corners,
+           design note on the model bench's Kvco grid)
   pump     pll_pfdcp into pll_lpf (at the logic's reset trim, blocks.TRIM_PRESET): charge per
            cycle against offset at 0.3, 0.6, 0.9, 1.2 and 1.5 V control
 Lock points: every band and every N whose target the band holds between 0.3 and 1.5 V; the lock
@@ -72,7 +77,7 @@ N_TUNE = 20                       # the divider's setting for the all-band run (
 PUMP_VCS = (0.3, 0.6, 0.9, 1.2, 1.5)
 COARSE = (0.6, 0.9, 1.2)
 FINE = tuple(round(0.4 + 0.1 * k, 3) for k in range(11))
-FINE_SPAN = 0.1                   # fine points within this of each estimated lock point
+FINE_SPAN = 0.2                   # fine points within this of each estimated lock point
 COLD_CYCLES = 1500                # reference cycles of a cold-start run (30 us)
 
 
