@@ -46,4 +46,4 @@ those voltages: 1.6 to 1.7 times the grid points of the bands that hold a lock p
 as close inside the range (largest 1.6 to 2.8 %, against 1.6 to 3.0 % for the 0.1 V grid within
 0.2 V) and no closer at the ends (up to 16 % at ff_hot): each of its chords spans a frequency step
 of only about 1.2 %, against a frequency scatter of about 0.1 % a point; the 0.1 V grid within
-0.2 V is kept, at a twentieth of the cost.
+0.2 V is kept, with about two thirds of the points.
