@@ -3,13 +3,13 @@
 pll_vco runs with EN rising (below), the band code B4..B0 and the control voltage VCTRL from sources
 (the bench holds or ramps the control voltage; VCTRL is a gate load only). OUT drives its real next
 stages, pll_outbuf with its tail bias from pll_bias, a 5 fF wire and 40 fF of serializer on each of
-OUTP and OUTN, and the divider: the whole pll_div (N = 20) in the row deck, its front in the fine
+OUTP and OUTN, and the divider: its front in the fine deck, the whole pll_div (N = 20) in the power
 deck (both below). Two ngspice processes, one after the other:
 
-fine deck (Kvco / f at 0.05 V steps; no row reads it). The divider is pll_div's front, the cells OUT
-  drives (its first 2/3 cell X1 and the FB inverters, X2..X4 standing as their load: blocks.
-  front_divider, the model bench's tuning load; within 0.078 % rms of the whole divider's tuning
-  points there), one transient a band, from the slowest (31) to the fastest (0). Each starts from
+fine deck (every figure but the power and the EN-low state). The divider is pll_div's front, the
+  cells OUT drives (its first 2/3 cell X1 and the FB inverters, X2..X4 standing as their load:
+  blocks.front_divider, the model bench's tuning load), one transient a band, from the slowest
+  (31) to the fastest (0). Each starts from
   zero node voltages (uic) with EN low for 1 ns, EN rising at 1 ns (150 ps edge) and VCTRL at
   0.175 V; SETTLE_EN periods after EN, VCTRL ramps in 29 straight segments, segment j from
   FINE[j] - 0.025 V to FINE[j] + 0.025 V (FINE: 0.2 to 1.6 V in 0.05 V steps, two points beyond
@@ -30,52 +30,58 @@ fine deck (Kvco / f at 0.05 V steps; no row reads it). The divider is pll_div's 
   at most, band 0 at ss_cold), against the same deck started half a period later within 0.4 to
   1.7 % rms; the bands' max / min moved by 0.06 at most. The centred difference of the 0.05 V
   points (half = 1) was about twice as noisy.
-row deck (the rows: coverage and overlap). The whole divider, every band at 0.3 and at 1.5 V, one
-  transient each, as the earlier bench ran every point: zero node voltages (uic), EN rising at
-  1 ns, the control voltage held, the frequency 5 / (t10 - t5) from the 5th to the 10th rising
-  crossing of VDD/2 at OUT after EN rises (the cell settles within the first cycles: its header).
-  Each run's length and step limit (1/(ROW_STEPS f) of 1.03 times the fine deck's frequency there)
-  come from the fine deck's figures. Each load has its own supply source, so each block's current
-  is measured apart. The EN-low state is checked once, by an operating point at the start (code 0,
-  VCTRL 0.3 V): OUT and the oscillator's supply current (.option itl1=1000 gminsteps=0: from the
-  direct solution straight to source stepping, which converges at every corner; the divider's
-  dynamic TSPC nodes float at DC).
+  The rows (coverage and overlap) read each band's fine points at 0.3 and 1.5 V. Until 2026-12-20
+  a row deck ran those 64 points again with the whole divider, each a transient held at its
+  control voltage (5 / (t10 - t5) from the 5th to the 10th rising crossing after EN): at the five
+  corners the fine points agreed with it within 0.05 to 0.09 % rms, 0.22 % at most (ss_cold,
+  `signoff sim signoff/metxpll.toml ring --corner tt,ss,ff,ss_cold,ff_hot`), and it took 144 CPU-s
+  of the bench's 348 at tt (the deck timed alone); the bench without it: 187 CPU-s at tt, coverage
+  11.360 against 11.335 %, overlap 66.913 against 66.801 %.
+power deck (the block powers and the EN-low state). The whole divider (N = 20); each load has its
+  own supply source, so each block's current is measured apart. An operating point with EN low
+  (code 0, VCTRL 0.3 V): OUT and the oscillator's supply current (.option itl1=1000 gminsteps=0:
+  from the direct solution straight to source stepping, which converges at every corner; the
+  divider's dynamic TSPC nodes float at DC). Then one transient at the row point (a band at 0.3 or
+  1.5 V) whose fine frequency lies nearest 1 GHz: zero node voltages (uic), EN rising at 1 ns,
+  the control voltage held, the frequency 5 / (t10 - t5) from the 5th to the 10th rising crossing
+  of VDD/2 at OUT after EN rises (the cell settles within the first cycles: its header), each
+  block's mean current over those cycles; its length and step limit (1/(ROW_STEPS f) of 1.03
+  times the fine frequency) come from the fine deck.
 
-(Until this version the bench ran 99 transients, each from EN rising, at 0.3, 0.9 and 1.5 V with
-up to 50 steps a period. On the earlier cell, at tt, the row deck gave coverage 18.683 % and overlap
-84.085 % against 18.7 and 84.1 %, f(code 0, 1.5 V) 2163.0 against 2163 MHz: the cell's header and
-the design note on the tuning shape give both benches' figures. CPU of one run: 346 to 363 s at
-the five corners on the present cell, on a machine shared with other runs.)
+(Until an earlier version the bench ran 99 transients, each from EN rising, at 0.3, 0.9 and 1.5 V
+with up to 50 steps a period. On the earlier cell, at tt, the row deck gave coverage 18.683 % and
+overlap 84.085 % against 18.7 and 84.1 %, f(code 0, 1.5 V) 2163.0 against 2163 MHz: the cell's
+header and the design note on the tuning shape give both benches' figures.)
 
 Any ngspice failure, a missing, repeated or garbled line, a failed measure (a band that does not
 oscillate) or a window without its crossings raises BenchError or ValueError: the bench exits 1.
 
 Prints (ring bench, transistors; frequencies of OUT):
-  coverage_margin_pct   pllmeas.coverage_margin_pct over the 32 bands (row f(0.3 V), f(1.5 V)) and
-                        the targets 800 to 1100 MHz in 50 MHz steps: worst margin inside a band, %
-                        of target
+  coverage_margin_pct   pllmeas.coverage_margin_pct over the 32 bands (the row points f(0.3 V),
+                        f(1.5 V)) and the targets 800 to 1100 MHz in 50 MHz steps: worst margin
+                        inside a band, % of target
   overlap_min_pct       pllmeas.overlap_min_pct: least overlap of adjacent codes, % of the narrower
                         range (row points)
   f_max_ghz, f_min_ghz  fastest (code 0, 1.5 V) and slowest (code 31, 0.3 V) row frequency
   kvco_bNN_mhz_per_v    for each code NN: the oscillator gain, the slope from 0.3 to 1.5 V (row)
-  nonmonotonic_bands    count of codes whose frequency does not rise at every 0.05 V step (fine)
-                        or from 0.3 to 1.5 V (row)
+  nonmonotonic_bands    count of codes whose frequency does not rise at every 0.05 V step
   kf_min_pct_per_v, kf_max_pct_per_v
                         least and greatest Kvco / f over every band and grid point (fine), %/V
   kf_spread             the largest in-band ratio: max / min of Kvco / f over one band's 25 grid
                         points (0.3 to 1.5 V), the worst band (fine); kf_spread_band its code
   kf_corner_spread      max / min of Kvco / f over every band and grid point together (fine)
   startup_max_ns        latest first rising crossing of VDD/2 at OUT after EN rises, both decks
+                        (every band in the fine deck)
   off_current_ua        oscillator supply current with EN low (operating point), uA
   off_out_v             OUT with EN low (operating point)
   vco_power_mw_1ghz     the oscillator cell's own supply power at the row point nearest 1 GHz
-                        (mean over its 5 measured cycles)
+                        (power deck, mean over its 5 measured cycles)
   div_power_mw_1ghz, bias_power_mw_1ghz
                         the same for the divider (N = 20) and the bias block. The output buffer's
                         is not printed: its duty-correction loop takes about 0.25 us to settle, far
                         longer than these runs (the loop bench's total includes it in lock)
   cpu_s                 this bench's CPU time, its ngspice children included
-and writes tuning.csv (code, vc, f_hz: the row points) and kf.csv (code, vc, f_hz, kf_pct_per_v:
+and writes tuning.csv (code, vc, f_hz: the row points, from the fine deck) and kf.csv (code, vc, f_hz, kf_pct_per_v:
 the fine grid) into $SIGNOFF_DIR; stderr has each band's Kvco / f at the 25 grid points.
 """
 
@@ -112,7 +118,7 @@ FINE_STEPS = 40                        # time steps a period at 1.5 V, at most
 MIN_CYCLES = 1.5                       # a segment holding fewer cycles voids the run
 TOP = 1.1                              # the next band's top over this band's (one code faster)
 
-# row deck
+# power deck
 ROW_STEPS = 40                         # time steps a period, at most
 RISE_A, RISE_B = 5, 10                 # 5th to 10th rising crossing after EN
 MARGIN = 0.3                           # spare periods at the end of a run
@@ -227,30 +233,29 @@ def read_fine(env, text):
     return out
 
 
-def row_deck(env, fine):
-    """The row deck: the operating point with EN low, then one transient a band and control
-    voltage. fine: {code: f array over FINE}, which sizes the windows and the step limit."""
+def power_deck(env, fine, points):
+    """The power deck: the operating point with EN low, then one transient at each (code, vc) of
+    points. fine: {code: f array over FINE}, which sizes the windows and the step limit."""
     vdd = env["vdd"]
     pset = "\n".join(f"VP{3 - i} p{3 - i} 0 {vdd * b}" for i, b in enumerate(P_BITS))
     lines = []
-    for code in CODES:
+    for code, vc in points:
         lines += [f"alter vb{4 - i} dc = {b:.4g}" for i, b in enumerate(code_bits(code, vdd))]
-        for vc in (V_LO, V_HI):
-            f_fine = fine[code][FINE.index(vc)]
-            t_end = EN_END + (RISE_B + 1 + MARGIN) / (GUESS_LO * f_fine)
-            tmax = 1 / (ROW_STEPS * GUESS_HI * f_fine)
-            lines += [f"alter vvc dc = {vc:g}",
-                      f"tran {tmax:.6e} {t_end:.6e} 0 {tmax:.6e} uic",
-                      f"meas tran tst when v(out)=$&vth rise=1 td={EN_RISE:g}",
-                      f"meas tran ta when v(out)=$&vth rise={RISE_A} td={EN_RISE:g}",
-                      f"meas tran tb when v(out)=$&vth rise={RISE_B} td={EN_RISE:g}",
-                      "meas tran iav avg i(vddv) from=ta to=tb",
-                      "meas tran idv avg i(vddd) from=ta to=tb",
-                      "meas tran ibf avg i(vddb) from=ta to=tb",
-                      "meas tran ibs avg i(vddi) from=ta to=tb",
-                      f"let f = {RISE_B - RISE_A}/(tb - ta)",
-                      f'echo "ROW {code} {vc:g} $&f $&tst $&iav $&idv $&ibf $&ibs"']
-    return f"""ring rows: pll_vco at 0.3 and 1.5 V with its real loads
+        f_fine = fine[code][FINE.index(vc)]
+        t_end = EN_END + (RISE_B + 1 + MARGIN) / (GUESS_LO * f_fine)
+        tmax = 1 / (ROW_STEPS * GUESS_HI * f_fine)
+        lines += [f"alter vvc dc = {vc:g}",
+                  f"tran {tmax:.6e} {t_end:.6e} 0 {tmax:.6e} uic",
+                  f"meas tran tst when v(out)=$&vth rise=1 td={EN_RISE:g}",
+                  f"meas tran ta when v(out)=$&vth rise={RISE_A} td={EN_RISE:g}",
+                  f"meas tran tb when v(out)=$&vth rise={RISE_B} td={EN_RISE:g}",
+                  "meas tran iav avg i(vddv) from=ta to=tb",
+                  "meas tran idv avg i(vddd) from=ta to=tb",
+                  "meas tran ibf avg i(vddb) from=ta to=tb",
+                  "meas tran ibs avg i(vddi) from=ta to=tb",
+                  f"let f = {RISE_B - RISE_A}/(tb - ta)",
+                  f'echo "ROW {code} {vc:g} $&f $&tst $&iav $&idv $&ibf $&ibs"']
+    return f"""ring power: pll_vco with its real loads, each block on its own supply
 {spicerun.includes(env, parents=["pll_div"])}
 .option itl1=1000 gminsteps=0
 VDD vdd 0 {vdd}
@@ -289,9 +294,9 @@ quit
 """
 
 
-def read_rows(text):
-    """{(code, vc): (f, startup s, i_vco, i_div, i_buf, i_bias)} from the row deck's ROW lines; a
-    missing, repeated or garbled point raises."""
+def read_rows(text, points):
+    """{(code, vc): (f, startup s, i_vco, i_div, i_buf, i_bias)} from the power deck's ROW lines,
+    one for each (code, vc) of points; a missing, repeated, unasked or garbled point raises."""
     table = {}
     for row in spicerun.values(text, "ROW"):
         if len(row) != 8:
@@ -303,10 +308,14 @@ def read_rows(text):
         if not (all(math.isfinite(x) for x in row) and f > 0):
             raise spicerun.BenchError(f"bad figures for code {key[0]} vc {key[1]}: {row}")
         table[key] = (f, t_start - EN_RISE, i_vdd, i_div, i_buf, i_bias)
-    missing = [(c, v) for c in CODES for v in (V_LO, V_HI) if (c, round(v, 3)) not in table]
+    asked = {(c, round(v, 3)) for c, v in points}
+    missing = sorted(asked - set(table))
     if missing:
         raise spicerun.BenchError(f"{len(missing)} points missing, first: code {missing[0][0]} "
                                   f"vc {missing[0][1]}")
+    extra = sorted(set(table) - asked)
+    if extra:
+        raise spicerun.BenchError(f"points not asked for: {extra[:3]}")
     return table
 
 
@@ -315,10 +324,12 @@ def main():
     t_cpu = spicerun.cpu_seconds()
     fine_run = read_fine(env, spicerun.run(env, "ring_fine", fine_deck(env)))
     fine = {c: fine_run[c][0] for c in CODES}
-    text = spicerun.run(env, "ring_rows", row_deck(env, fine))
-    table = read_rows(text)
-
-    bands = {c: (table[(c, V_LO)][0], table[(c, V_HI)][0]) for c in CODES}
+    bands = {c: (fine[c][FINE.index(V_LO)], fine[c][FINE.index(V_HI)]) for c in CODES}
+    near = min(((c, v) for c in CODES for v in (V_LO, V_HI)),
+               key=lambda k: abs(bands[k[0]][(V_LO, V_HI).index(k[1])] - 1e9))
+    text = spicerun.run(env, "ring_power", power_deck(env, fine, [near]))
+    table = read_rows(text, [near])
+    near = (near[0], round(near[1], 3))
     for c in CODES:
         if bands[c][1] <= bands[c][0]:
             raise spicerun.BenchError(f"code {c}: f(1.5 V) = {bands[c][1]:.6g} Hz is not above "
@@ -329,7 +340,6 @@ def main():
     inside = {c: fine[c][EXT:len(FINE) - EXT] for c in CODES}          # f over GRID
     nonmono = [c for c in CODES if np.any(np.diff(inside[c]) <= 0)]
     kf = {c: pllmeas.kf_pct_per_v(FINE, fine[c], half=EXT) for c in CODES}
-    near = min(table, key=lambda k: abs(table[k][0] - 1e9))
     power = -table[near][2] * env["vdd"]
     p_div, p_bias = (-table[near][k] * env["vdd"] for k in (3, 5))
     startup = max(max(row[1] for row in table.values()), max(s for _, s in fine_run.values()))
@@ -341,8 +351,8 @@ def main():
     with open(env["dir"] / "tuning.csv", "w") as out:
         out.write("code,vc,f_hz\n")
         for c in sorted(CODES):
-            for v in (V_LO, V_HI):
-                out.write(f"{c},{v:g},{table[(c, v)][0]:.6e}\n")
+            for v, f in zip((V_LO, V_HI), bands[c]):
+                out.write(f"{c},{v:g},{f:.6e}\n")
     with open(env["dir"] / "kf.csv", "w") as out:
         out.write("code,vc,f_hz,kf_pct_per_v\n")
         for c in sorted(CODES):
@@ -377,8 +387,8 @@ def main():
     print(f"div_power_mw_1ghz = {p_div * 1e3:.4f}")
     print(f"bias_power_mw_1ghz = {p_bias * 1e3:.4f}")
     print(f"cpu_s = {spicerun.cpu_seconds() - t_cpu:.1f}")
-    print(f"vco_power_point = code {near[0]} vc {near[1]:g} f {table[near][0] / 1e6:.1f} MHz",
-          file=sys.stderr)
+    print(f"vco_power_point = code {near[0]} vc {near[1]:g} f {table[near][0] / 1e6:.1f} MHz (fine "
+          f"{bands[near[0]][(V_LO, V_HI).index(near[1])] / 1e6:.1f} MHz)", file=sys.stderr)
     if failure:
         raise spicerun.BenchError(failure)
 

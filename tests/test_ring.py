@@ -102,21 +102,32 @@ def rows_text(skip=None, extra=None, garble=None):
     return "\n".join(lines) + "\n"
 
 
+ALL = [(c, v) for c in ring.CODES for v in (ring.V_LO, ring.V_HI)]
+
+
 def test_read_rows_known_and_bad():
-    table = ring.read_rows(rows_text())
+    table = ring.read_rows(rows_text(), ALL)
     assert len(table) == 64
     f, t_start, i_vco, *_ = table[(0, 1.5)]
     assert f == pytest.approx((0.5e9 + 0.93e9) * 1.36)
     assert t_start == pytest.approx(1.5e-9 - ring.EN_RISE)
     assert i_vco == pytest.approx(-3e-4)
     with pytest.raises(spicerun.BenchError):
-        ring.read_rows(rows_text(skip=(12, 0.3)))
+        ring.read_rows(rows_text(skip=(12, 0.3)), ALL)
     with pytest.raises(spicerun.BenchError):
-        ring.read_rows(rows_text(extra="ROW 12 0.3 1e9 1e-9 -3e-4 -8e-5 -5e-5 -4e-5"))
+        ring.read_rows(rows_text(extra="ROW 12 0.3 1e9 1e-9 -3e-4 -8e-5 -5e-5 -4e-5"), ALL)
     with pytest.raises(spicerun.BenchError):
-        ring.read_rows(rows_text(garble=(4, 1.5)))
+        ring.read_rows(rows_text(garble=(4, 1.5)), ALL)
     with pytest.raises(spicerun.BenchError):
-        ring.read_rows(rows_text(extra="ROW 40 0.3 1e9 1e-9"))
+        ring.read_rows(rows_text(extra="ROW 40 0.3 1e9 1e-9"), ALL)
+    # the power deck's one point: only it may be reported
+    one = [(5, ring.V_HI)]
+    text = "OFF 1e-7 -2e-8\nROW 5 1.5 1.2e9 1.5e-9 -3e-4 -8e-5 -5e-5 -4e-5\n"
+    assert list(ring.read_rows(text, one)) == [(5, 1.5)]
+    with pytest.raises(spicerun.BenchError):                  # a point not asked for
+        ring.read_rows(rows_text(), one)
+    with pytest.raises(spicerun.BenchError):                  # the asked point missing
+        ring.read_rows("OFF 1e-7 -2e-8\n", one)
 
 
 def test_decks_shape(tmp_path):
@@ -131,7 +142,7 @@ def test_decks_shape(tmp_path):
     assert levels[-1] == pytest.approx(ring.FINE[-1] + ring.GRID_STEP / 2)
     assert ring.FINE[ring.EXT] == ring.V_LO and ring.FINE[-1 - ring.EXT] == ring.V_HI
     guesses = {c: np.full(len(ring.FINE), 1e9) for c in ring.CODES}
-    rows = ring.row_deck(env, guesses)
-    assert rows.count("\ntran ") == 2 * len(ring.CODES)
+    rows = ring.power_deck(env, guesses, [(7, ring.V_LO)])
+    assert rows.count("\ntran ") == 1 and "\nop\n" in rows
     assert "pll_div\n" in rows and "pll_div_front" not in rows
     assert "pll_div_front" in fine
