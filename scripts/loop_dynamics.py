@@ -10,7 +10,10 @@ Usage: python3 scripts/loop_dynamics.py RUN_SPEC_DIR COMMAND [OUT]
   COMMAND       the command that made the run, quoted into the page
   OUT           default docs/loop-dynamics.md
 For each N the page gives the band the model's cold start chose (the real logic's search) and that
-band's lock point, then the extremes over every lock point. A missing corner, file or line is an
+band's lock point with the loop gain's parts (pump gain Icp, Kvco / f at f = N x 50 MHz, the trim
+code that pll_ctrl's rule chose there and the filter's R at that code, from the bench's
+lpf_tK_r_kohm lines), then the lowest- and highest-crossover lock points over every band with the
+same parts, and the extremes over every lock point. A missing corner, file or line is an
 error: the page is never written from part of a run.
 """
 
@@ -22,6 +25,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "metxpll.limits.toml"
+F_REF = 50e6                                     # the reference, Hz
 
 
 def corners(limits_path=LIMITS):
@@ -50,10 +54,25 @@ def corner_figures(folder):
             raise SystemExit(f"{folder}/command.log has no {name}")
         return float(m.group(1))
 
+    r_kohm = {int(k): float(v) for k, v in re.findall(r"(?m)^lpf_t(\d)_r_kohm = (\S+)$", log)}
+    for r in rows:
+        if "trim" not in r or int(r["trim"]) not in r_kohm:
+            raise SystemExit(f"{folder}: lock point band {r['band']} N {r['n']}: no trim code, or no "
+                             f"lpf_tK_r_kohm line for it in command.log")
     sources = re.findall(r"model: jitter source at N (\d+): (.+) ([\d.]+) ps", log)
     if len(sources) < 5:
         raise SystemExit(f"{folder}/command.log lists {len(sources)} jitter sources, not 5")
-    return rows, bands, fig, sources
+    return rows, bands, fig, sources, r_kohm
+
+
+def parts(r, r_kohm):
+    """A lock point's table cells from VCTRL on: VCTRL, Kvco, Kvco / f (f = N x F_REF), pump gain,
+    trim code, R at that code, crossover, phase margin."""
+    n, trim = int(r["n"]), int(r["trim"])
+    kvco = float(r["kvco_hz_per_v"])
+    return (f"{float(r['vlock_v']):.3f} | {kvco / 1e6:.0f} | {100 * kvco / (n * F_REF):.1f} | "
+            f"{float(r['icp_a']) * 1e6:.1f} | {trim} | {r_kohm[trim]:.2f} | "
+            f"{float(r['bw_hz']) / 1e6:.2f} | {float(r['pm_deg']):.1f}")
 
 
 def main(argv):
@@ -68,28 +87,36 @@ def main(argv):
              "schematics; the crossover and phase margin of the",
              "linear loop with the reference's sampling delay, benches/loopmath.py; jitter an estimate).",
              "For each N: the band the real logic's search chose in the model's cold start, and that",
-             "band's lock point. Every lock point of every band is in the run's lockpoints.csv.", ""]
+             "band's lock point with the loop gain's parts: the pump gain Icp, Kvco / f (f = N x 50 MHz),",
+             "the trim code that pll_ctrl's rule (logic/pll_ctrl_trim.sv, run in Icarus) chose there and",
+             "the filter's R at that code. Every lock point of every band is in the run's lockpoints.csv.", ""]
     for corner, what in corners():
         folder = spec / "model" / corner
         if not folder.is_dir():
             raise SystemExit(f"{folder} is missing: the run has no model bench at corner {corner}")
-        rows, bands, fig, sources = corner_figures(folder)
+        rows, bands, fig, sources, r_kohm = corner_figures(folder)
         lines += [f"## {corner} ({what})", "",
-                  "| N | band | VCTRL at lock (V) | Kvco (MHz/V) | pump gain (uA) | crossover (MHz) | phase margin (deg) |",
-                  "|---|---|---|---|---|---|---|"]
+                  "| N | band | VCTRL at lock (V) | Kvco (MHz/V) | Kvco / f (%/V) | pump gain (uA) | trim | R (kohm) "
+                  "| crossover (MHz) | phase margin (deg) |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
         for n in range(16, 23):
             hit = [r for r in rows if int(r["n"]) == n and int(r["band"]) == bands[n]]
             if len(hit) != 1:
                 raise SystemExit(f"{corner}: N = {n}, band {bands[n]}: {len(hit)} lock points")
-            r = hit[0]
-            lines.append(f"| {n} | {bands[n]} | {float(r['vlock_v']):.3f} | "
-                         f"{float(r['kvco_hz_per_v']) / 1e6:.0f} | {float(r['icp_a']) * 1e6:.1f} | "
-                         f"{float(r['bw_hz']) / 1e6:.2f} | {float(r['pm_deg']):.1f} |")
+            lines.append(f"| {n} | {bands[n]} | " + parts(hit[0], r_kohm) + " |")
         bw = [float(r["bw_hz"]) / 1e6 for r in rows]
         pm = [float(r["pm_deg"]) for r in rows]
         kv = [float(r["kvco_hz_per_v"]) / 1e6 for r in rows]
         ic = [float(r["icp_a"]) * 1e6 for r in rows]
         worst_n = int(fig("jitter_worst_n"))
+        low = min(rows, key=lambda r: float(r["bw_hz"]))
+        high = max(rows, key=lambda r: float(r["bw_hz"]))
+        lines += ["", "The loop gain's parts at the lowest- and highest-crossover lock points of every band:", "",
+                  "| lock point | N | band | VCTRL at lock (V) | Kvco (MHz/V) | Kvco / f (%/V) | pump gain (uA) "
+                  "| trim | R (kohm) | crossover (MHz) | phase margin (deg) |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|",
+                  f"| lowest crossover | {low['n']} | {low['band']} | " + parts(low, r_kohm) + " |",
+                  f"| highest crossover | {high['n']} | {high['band']} | " + parts(high, r_kohm) + " |"]
         lines += ["",
                   f"Over all {len(rows)} lock points: crossover {min(bw):.2f}..{max(bw):.2f} MHz, phase "
                   f"margin {min(pm):.1f}..{max(pm):.1f} deg, Kvco {min(kv):.0f}..{max(kv):.0f} MHz/V, "

@@ -41,7 +41,10 @@ def test_loop_dynamics_every_corner(tmp_path):
     cold = text.split("## ss_cold")[1].split("## ff_hot")[0]
     # N = 22: the search's band 1, not band 2's other lock point at 1.2 V
     assert "| 22 | 1 | 0.800 |" in cold and "| 22 | 2 |" not in cold
-    assert "| 21 | 3 | 0.750 | 145 |" in cold                     # Kvco 1.45e8 Hz/V at ss_cold
+    assert "| 21 | 3 | 0.750 | 145 | 13.8 | 30.0 | 6 | 36.00 |" in cold   # Kvco 1.45e8 Hz/V, f 1.05 GHz
+    # the loop gain's parts at the extremes: lowest N = 21 (trim 6, 36 kohm), highest N = 20 (trim 2)
+    assert "| lowest crossover | 21 | 3 | 0.750 | 145 | 13.8 | 30.0 | 6 | 36.00 | 0.83 | 60.0 |" in cold
+    assert "| highest crossover | 20 | 4 | 0.700 | 500 | 50.0 | 30.0 | 2 | 14.00 | 3.18 | 57.9 |" in cold
     assert "worst N = 21): 16.75 us" in cold
 
 
@@ -55,6 +58,15 @@ def test_loop_dynamics_refuses_a_missing_corner(tmp_path):
     log = spec / "model" / "ss_cold" / "command.log"
     log.write_text("\n".join(l for l in log.read_text().splitlines() if "cold start N 19" not in l))
     with pytest.raises(SystemExit, match="16..22"):
+        loop_dynamics.main(["x", str(spec), "cmd", str(tmp_path / "o.md")])
+
+
+def test_loop_dynamics_refuses_a_trim_code_with_no_resistance(tmp_path):
+    spec = tmp_path / "spec"
+    shutil.copytree(FIVE / "run" / "spec", spec)
+    log = spec / "model" / "ff" / "command.log"
+    log.write_text("\n".join(l for l in log.read_text().splitlines() if not l.startswith("lpf_t6_r_kohm")))
+    with pytest.raises(SystemExit, match="lpf_tK_r_kohm"):
         loop_dynamics.main(["x", str(spec), "cmd", str(tmp_path / "o.md")])
 
 
