@@ -96,8 +96,13 @@
 *
 * Measured (schematic, junction areas and estimated wire loads included; ring bench,
 * `signoff sim signoff/metxpll.toml ring --corner C` for C = tt, ss, ff, ss_cold, ff_hot, with its
-* real loads: pll_div at N = 20 (its front in the fine deck), pll_outbuf with pll_bias, 5 fF wire,
-* 40 fF on OUTP and OUTN)
+* real loads: pll_outbuf with pll_bias, 5 fF wire, 40 fF on OUTP and OUTN, and pll_div's front (its
+* first stage and the FB inverters, the later stages as their load) in the fine deck at 0.05 V
+* steps, whose points give every row below; the whole pll_div at N = 20 in one more run, for the
+* block powers near 1 GHz and the EN-low state. The table's coverage, overlap and end points are
+* the runs with the whole divider of the first five-corner run; the fine deck's points agreed
+* with them within 0.09 % rms at the five corners, and its tt run gives coverage 11.36 %,
+* overlap 66.9 %.)
 *   corner            coverage  overlap  f(code 0,  f(code 31, Kvco/f     Kvco/f spread  VCO power near 1 GHz
 *                     margin    min      1.5 V)     0.3 V)     %/V        in band/corner (bench point)
 *   tt 1.8V 25C       11.3 %    66.8 %   2209 MHz   457 MHz    20.5..30.0  1.36 / 1.46   0.483 mW (code 9, 0.3 V)
