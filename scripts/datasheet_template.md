@@ -9,10 +9,11 @@ Integer-N ring PLL for SKY130, delivered as IP: a 50 MHz reference, N = 16 to 22
 minimum switches and one MIM capacitor Cp shared by up and down, with no current mirror and no
 bias current (after "A charge transfer-based high performance, ultra-low power CMOS charge pump
 for PLLs", Schober and Choma, Analog Integrated Circuits and Signal Processing, 2016). A
-three-stage current-starved ring with a 5-bit switched-capacitor band bank, four TSPC 2/3
-dividers, a bias block and a CML-style output buffer complete the analog part; a small
-SystemVerilog controller, clocked at the reference, runs the start-up, the band search and lock
-detection.
+three-stage ring whose pull-downs a fixed resistor and two control nfets set (no bias circuit), a
+5-bit switched-capacitor band bank, a passive loop filter with a 3-bit loop-gain trim, four TSPC
+2/3 dividers, a bias block and a CML-style output buffer complete the analog part; a small
+SystemVerilog controller, clocked at the reference, runs the start-up, the band search, the
+loop-gain trim and lock detection.
 
 Every figure below comes from {{RUN}}: `signoff run signoff/metxpll.toml` (verdict
 `{{VERDICT_IP}}`) and `signoff run signoff/pll_pfdcp.toml` (verdict `{{VERDICT_DRAWN}}`), each
@@ -33,7 +34,7 @@ and routed flow. The jitter figures are estimates, not noise simulations.
    │    └──────────────────┘ pll_lpf│5b band│  │
    │ FB                             └───────┘  │
    └──────────── pll_div (4 x pll_div23, N = 16 + P) ◄┘
-        pll_bias feeds the buffer's tail and the preset;  pll_ctrl (logic) sets B, P, EN, PRE
+        pll_bias feeds the buffer's tail and the preset;  pll_ctrl (logic) sets B, P, EN, PRE, TN
 ```
 
 `analog/pll_core.spice` wires the analog blocks; pll_ctrl (`logic/`) drives its digital inputs.
@@ -48,6 +49,7 @@ pll_core (analog, `analog/pll_core.spice`):
 | EN | in | enable, active high: low holds the detector reset, both plates of Cp at the rails, the ring stopped, the bias and the buffer off |
 | PRE | in | preset, active high: ties VCTRL to VPRE (about VDD / 2) through the filter's preset switch |
 | B4..B0 | in | oscillator band code, full swing; code 0 is the fastest band |
+| TN2..TN0 | in | loop-gain trim of pll_lpf, full swing: the complement of the trim code 0..7 (pll_ctrl's trim_n); a higher code is a larger filter R, more loop gain |
 | P3..P0 | in | divider setting, N = 16 + 8 P3 + 4 P2 + 2 P1 + P0 (0 to 6 used: N = 16 to 22) |
 | FB | out | the divided clock, full swing, to pll_ctrl's fb_clk |
 | OUTP, OUTN | out | the differential output into the serializer (40 fF to VSS each in every bench) |
@@ -63,6 +65,7 @@ pll_ctrl (logic, `logic/pll_ctrl.sv`, sky130_fd_sc_hd):
 | cfg_addr[2:0], cfg_wdata[7:0], cfg_we | in | register port, clk_ref domain |
 | cfg_rdata[7:0] | out | register read, one clk_ref edge after the address |
 | band[4:0], p[3:0], en, pre | out | to pll_core's B4..B0, P3..P0, EN, PRE |
+| trim_n[2:0] | out | to pll_core's TN2..TN0: the complement of the loop-gain trim code (the rule's, or the override) |
 | locked, lock_lost, cal_fail, mode[1:0] | out | status |
 
 ## Operating conditions
@@ -122,8 +125,9 @@ lock point, with the oscillator gain and the pump gain measured there; the cross
 margin come from the linear loop with the reference's sampling delay (benches/loopmath.py). The
 oscillator's tuning there is measured with its real loads, but for the divider's last three
 cells, which stand as their load on the first (benches/blocks.py, (a): the tuning points lie
-within 0.078 % rms of the whole divider's at tt); the ring bench's rows and the transistor loop
-run the whole divider. The tuning curves, with Kvco / f between measured points and at each lock
+within 0.078 % rms of the whole divider's at tt); the ring bench's rows come from the same front
+(its fine deck at 0.05 V steps, within 0.09 % rms of the whole divider's held runs at the five
+corners), and the transistor loop runs the whole divider. The tuning curves, with Kvco / f between measured points and at each lock
 point: {{TUNING_PLOTS}}; every lock point: `docs/loop-dynamics.md`.
 
 {{LOOP}}
