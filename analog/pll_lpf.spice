@@ -122,19 +122,25 @@
 * ff_hot, phase margin 55.9 deg or more at every lock point (design note: the loop-gain trim).
 *
 .subckt pll_lpf VCTRL PRE VPRE TN2 TN1 TN0 VSS
-XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
-XC1 NZ VCTRL sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=17
-Cbp VCTRL VSS 0.19p
-XRB NZ N2 VSS sky130_fd_pr__res_high_po w=1 l=26.9
-XRS2 N2 N1 VSS sky130_fd_pr__res_high_po w=1 l=53.7
-XS2 N2 TN2 N1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRS1 N1 N0 VSS sky130_fd_pr__res_high_po w=1 l=22.6
-XS1 N1 TN1 N0 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRS0 N0 VSS VSS sky130_fd_pr__res_high_po w=1 l=9.18
-XS0 N0 TN0 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
+Cbp VCTRL VSS 0.16p
+XC1 NZ VCTRL sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 m=10
+XRB NZ VSS VSS sky130_fd_pr__res_high_po w=0.35 l=37.28
+XC10 NZ0 VCTRL sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 m=3
+XR0 NZ0 M0 VSS sky130_fd_pr__res_high_po w=0.35 l=125.3
+XS0 M0 TN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XC11 NZ1 VCTRL sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 m=7
+XR1 NZ1 M1 VSS sky130_fd_pr__res_high_po w=0.35 l=53.14
+XS1 M1 TN1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC12 NZ2 VCTRL sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 m=16
+XR2 NZ2 M2 VSS sky130_fd_pr__res_high_po w=0.35 l=22.71
+XS2 M2 TN2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XSP VCTRL PRE VPRE VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Cw_nz NZ VSS 20f
-Cw_n2 N2 VSS 2f
-Cw_n1 N1 VSS 2f
-Cw_n0 N0 VSS 2f
+Cw_nz NZ VSS 12f
+Cw_nz0 NZ0 VSS 4f
+Cw_nz1 NZ1 VSS 8f
+Cw_nz2 NZ2 VSS 19f
+Cw_m0 M0 VSS 1f
+Cw_m1 M1 VSS 1f
+Cw_m2 M2 VSS 1f
 .ends pll_lpf

@@ -47,10 +47,10 @@ ValueError (a measurement); no function returns a default in place of a figure.
     loads on VCTRL (the 10 fF wire of pll_core, the idle pll_pfdcp's output switches, the
     oscillator's gates with EN high), one ac a code (the trim lines TN2..TN0 at the code's
     complement, from sources, altered between the runs), each fitted to
-    Y = j w C2 + j w C1 / (1 + j w R C1) from 1 kHz to 100 MHz (fit_filter; the inner node's
+    Y = j w C2 + j w C1 / (1 + j w R C1) from 10 kHz to 100 MHz (fit_filter; the inner node's
     parasitic pole lies above the fit's range, and the worst error of each fit is kept).
 (e) The preset: a transient of pll_bias (EN rising at 10 ns) with pll_lpf (at TRIM_PRESET, the
-    logic's trim after reset) and its loads on VPRE and pll_outbuf on VBN: VPRE's own rise with
+    logic's trim whenever the preset is on: every filter unit in) and its loads on VPRE and pll_outbuf on VBN: VPRE's own rise with
     PRE low gives vpre and tau_vpre; PRE then rises and VCTRL's charging is fitted with an ideal
     vpre behind r_pre into the measured R, C1, C2 of that code.
 (f) The divider's delay from the oscillator's rising edge to FB's rising edge, and vco_start
@@ -110,7 +110,7 @@ PUMP_STEPS = ("100p", "40p", "20p")   # step limits, the later ones where trap s
                                        # the charges of 40 ps within 0.01 fC (scratch, tt, 0.9 V)
 PUMP_FIT = 60e-12           # the pump gain is the least-squares slope within +-60 ps of the zero
 TRIMS = tuple(range(8))     # pll_lpf's loop-gain trim codes (3 bits, TN2..TN0 their complement)
-TRIM_PRESET = 4             # the trim of the first preset after reset (pll_ctrl_seq's TRIM_RESET)
+TRIM_PRESET = 0             # the trim of every preset (pll_ctrl_seq's TRIM_RESET: all of pll_lpf's units in)
 
 ROOT = spicerun.ROOT
 
@@ -127,7 +127,7 @@ def p_bits(n):
 
 def trim_lines(code):
     """(TN2, TN1, TN0) logic levels of trim code 0..7: the complement of its bits (a TN line high
-    shorts its resistor segment, so a segment is in while its code bit is 1)."""
+    switches its filter unit in, so a unit is out while its code bit is 1)."""
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 7:
         raise ValueError(f"trim code {code!r} is outside 0..7")
     return tuple(1 - ((int(code) >> bit) & 1) for bit in (2, 1, 0))
@@ -657,7 +657,7 @@ def gain_at(gains, vc):
 
 # ---------------------------------------------------------------------------------------- (d), (e)
 
-AC_FMIN, AC_FMAX = 1e3, 1e8
+AC_FMIN, AC_FMAX = 1e4, 1e8
 T_EN_BIAS = 10e-9
 PRESET_SKIP = 0.5e-9        # the preset fit starts this long after PRE rises (its edge)
 

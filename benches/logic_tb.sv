@@ -31,12 +31,14 @@
 //                  and a fast corner's files): when pre falls the trim is the rule's for the band
 //                  found and N (a second instance of pll_ctrl_trim in the bench on pll_ctrl's own
 //                  band and p outputs), trim_n its complement, register 7 reads it, and it holds
-//                  through the lock (within 20 us); prints "INFO trim_result T band B n N" for the
+//                  through the lock (within 20 us); the trim is 0 (every filter unit in) at every
+//                  cycle pre is high; prints "INFO trim_result T band B n N" for the
 //                  bench's comparison of the two corners.
 //   trim_override  N = 19, trim override 6 (register 2 bits 7:5) enabled with search mode
 //                  (register 1 = 5): the trim is 6 when pre falls and the loop locks; a write of
 //                  the override field to 1 changes it at once (live); search mode without the
-//                  override (register 1 = 1) restarts, and the new search ends with the rule's trim.
+//                  override (register 1 = 1) restarts, the trim is 0 at every cycle of its preset,
+//                  and the new search ends with the rule's trim.
 //   off            after reset (mode off): en, pre, locked, lock_lost, cal_fail low, no FB edge,
 //                  outputs of the buffer both high; then a cold start, and mode off again: en and
 //                  pre low at once, locked low, lock_lost not set, no FB edge after.
@@ -365,17 +367,30 @@ module logic_tb;
     end
   endtask
 
+  // wait_track, and whether the trim was 0 (every filter unit in) at every cycle pre was high
+  task automatic wait_track_preset(output bit ok, output bit all_in);
+    ok     = 1'b0;
+    all_in = 1'b1;
+    for (int i = 0; i < 1000 && !ok; i++) begin
+      @(negedge ref_clk);
+      if (pre === 1'b1 && trim_now() !== 3'd0) all_in = 1'b0;
+      if (u_top.u_ctrl.state === 3'd5 && pre === 1'b0) ok = 1'b1;
+    end
+  endtask
+
   task automatic case_trim();
-    bit   tracked, found, held;
+    bit   tracked, found, held, all_in;
     real  t_lock;
     logic [2:0] t0;
     logic [7:0] d;
     start(n, 2'd1);
-    wait_track(tracked);
+    wait_track_preset(tracked, all_in);
     t0 = trim_now();
     check(tracked && t0 === ref_trim && !$isunknown(ref_trim), "trim_rule",
           $sformatf("pre fell with band %0d, N %0d: trim %0d, the rule's %0d", band, n, t0,
                     ref_trim));
+    check(tracked && all_in, "trim_preset_all_in",
+          $sformatf("trim 0 at every cycle of the preset: %b", all_in));
     held = 1'b1;
     while (now_s() < t_rel + 30e-6) begin
       @(negedge ref_clk);
@@ -394,7 +409,7 @@ module logic_tb;
   endtask
 
   task automatic case_trim_override();
-    bit   tracked, found;
+    bit   tracked, found, all_in;
     real  t_lock;
     logic [7:0] d;
     n = 19;
@@ -418,10 +433,12 @@ module logic_tb;
     read_reg(3'd1, d);
     check(d === 8'h05, "trim_override_mode_reads", $sformatf("register 1 reads 0x%02h", d));
     write_reg(3'd1, 8'h01);                 // search, the rule again: a restart and a new search
-    wait_track(tracked);
+    wait_track_preset(tracked, all_in);
     check(tracked && trim_now() === ref_trim, "trim_override_off",
           $sformatf("after the new search: trim %0d, the rule's %0d (band %0d)", trim_now(),
                     ref_trim, band));
+    check(tracked && all_in, "trim_override_preset_all_in",
+          $sformatf("trim 0 at every cycle of the restart's preset (from trim 1): %b", all_in));
   endtask
 
   task automatic rw(input logic [2:0] a, input logic [7:0] w, input logic [7:0] expect_d);
@@ -435,7 +452,7 @@ module logic_tb;
   task automatic case_regs();
     logic [7:0] d, s0, s1;
     logic [7:0] rst_val[0:7];
-    rst_val = '{8'h04, 8'h00, 8'h90, 8'h41, 8'h08, 8'h08, 8'h10, 8'h20};
+    rst_val = '{8'h04, 8'h00, 8'h10, 8'h41, 8'h08, 8'h08, 8'h10, 8'h00};
     for (int a = 0; a < 8; a++) begin
       read_reg(3'(a), d);
       check(d === rst_val[a], "regs_reset_value",
@@ -449,7 +466,7 @@ module logic_tb;
     check(p === 4'd0, "regs_p_output", $sformatf("p %0d", p));
     rw(3'd2, 8'hff, 8'hff);
     rw(3'd2, 8'h0a, 8'h0a);
-    check(trim_now() === 3'd4, "regs_trim_reset", $sformatf("trim %0d after reset", trim_now()));
+    check(trim_now() === 3'd0, "regs_trim_reset", $sformatf("trim %0d after reset", trim_now()));
     rw(3'd3, 8'ha5, 8'ha5);
     rw(3'd3, 8'h41, 8'h41);
     rw(3'd4, 8'h00, 8'h01);

@@ -14,8 +14,9 @@
 //                     [2] trim override enable  0            1: the trim is register 2's trim
 //                                                            field (live), 0: the rule's
 //     2     BAND      [4:0] band override       16           the band of hold band mode
-//                     [7:5] trim override       4            the loop-gain trim while register 1
-//                                                            bit 2 is set (0..7, larger R up)
+//                     [7:5] trim override       0            the loop-gain trim while register 1
+//                                                            bit 2 is set (0..7, larger R up;
+//                                                            0 = every pll_lpf unit in)
 //     3     LOCKTOL   [3:0] lock_tol            1            feedback cycles gained or lost that
 //                                                            a run to lock may hold
 //                     [7:4] unlock_tol          4            cycles slipped since lock beyond
@@ -27,10 +28,10 @@
 //                                                            2.24 us) is stored as 7
 //     6     STATUS    [4:0] band, [5] locked,   0x10         read only; writes are ignored
 //                     [6] lock_lost, [7] cal_fail
-//     7     CONTROL   read: [2:0] sequencer     0x20         write: bit 0 = 1 clears lock_lost,
+//     7     CONTROL   read: [2:0] sequencer     0x00         write: bit 0 = 1 clears lock_lost,
 //                     state, [5:3] trim in                   bit 1 = 1 restarts the sequencer in
 //                     use, [6] pre, [7] en                   the present mode; reads the state
-//                                                            and the trim pll_lpf gets (reset 4)
+//                                                            and the trim pll_lpf gets (reset 0)
 //   Writing N in search mode also restarts (a new target needs a new search).
 //
 // Ports
@@ -86,7 +87,7 @@ module pll_ctrl_regs (
       p          <= 4'd4;
       mode       <= 2'd0;
       band_ovr   <= 5'd16;
-      trim_ovr   <= 3'd4;
+      trim_ovr   <= 3'd0;
       trim_ovr_en <= 1'b0;
       lock_tol   <= 4'd1;
       unlock_tol <= 4'd4;

@@ -47,13 +47,20 @@
 //             band at the code the search ended on (0 when code 0 was too slow, the chosen code
 //             when it was too fast), detector off, locked low. It stays until the mode register is
 //             written or a restart is commanded (register 7).
-//   The loop-gain trim (trim[2:0], pll_lpf's resistor: a higher code a larger R). On every entry
-//   to TRACK (the end of a search, a restart into track or hold band, the bias wait's end in
-//   those modes) the trim is loaded from the rule, pll_ctrl_trim, on the band the loop then runs
-//   (the search's result, the held band in hold band, the present band in track) and N; in hold
-//   band it follows the held band while it tracks, as the band does; elsewhere it keeps its value
-//   (reset TRIM_RESET). With the override enabled (register 1 bit 2) the trim is the override
-//   field (register 2 bits 7:5) instead, live, in every mode; the rule's value is kept meanwhile.
+//   The loop-gain trim (trim[2:0], pll_lpf's units: a higher code switches units out, a larger R
+//   and a smaller C1 with the same R C1). After reset and on every entry to BIAS (a restart into
+//   search, the start from OFF, a loss of lock in search) the trim is TRIM_RESET = 0, every unit
+//   in, and stays so through the bias wait and the search: every unit's capacitor charges to the
+//   preset under PRE. On every entry to TRACK (the end of a search, a restart into track or hold
+//   band, the bias wait's end in those modes) the trim is loaded from the rule, pll_ctrl_trim, on
+//   the band the loop then runs (the search's result, the held band in hold band, the present
+//   band in track) and N: from the preset's code 0 it only switches units out, which keeps every
+//   unit's charge (pll_lpf header). In hold band it follows the held band while it tracks, as the
+//   band does; elsewhere it keeps its value. A code that switches a unit in while the loop
+//   tracks (a held band changed live, a restart into track or hold band from TRACK, the override)
+//   makes a step at VCTRL (pll_lpf header). With the override enabled (register 1 bit 2) the trim
+//   is the override field (register 2 bits 7:5) instead, live, in every mode; the rule's value is
+//   kept meanwhile.
 //   A write of the mode register (restart pulse) restarts: off -> OFF; search -> BIAS; track or
 //   hold band -> TRACK if the loop is already enabled, else BIAS. Writing N in search mode
 //   restarts the search. cal_fail clears on a restart.
@@ -88,7 +95,7 @@
 //   between adjacent codes of the tuning curves (about 2 %). The window count has 12 bits:
 //   64 x 63 = 4032 < 4096 (delta carries at most 63 a cycle). The timer cnt has 12 bits: the bias
 //   wait reaches 255 x 16 = 4080 cycles, and the lock timeout 512. The trim has 3 bits (pll_lpf's
-//   eight codes); TRIM_RESET = 4, a middle code, is the trim of the first preset after reset.
+//   eight codes); TRIM_RESET = 0, every pll_lpf unit in, is the trim of every preset.
 module pll_ctrl_seq #(
     parameter int GW = 6
 ) (
@@ -119,7 +126,7 @@ module pll_ctrl_seq #(
   localparam int SETTLE       = 4;    // cycles after a band change before counting
   localparam int PULL_MAX     = 14;   // counts (of W) a band may run fast at the preset
   localparam int LOCK_TIMEOUT = 512;  // cycles in TRACK without lock before cal_fail (search)
-  localparam logic [2:0] TRIM_RESET = 3'd4;  // trim after reset, until the first entry to TRACK
+  localparam logic [2:0] TRIM_RESET = 3'd0;  // trim after reset and under every preset: all units in
 
   logic [11:0] cnt;       // timer
   logic [11:0] acc;       // feedback edges in the window
@@ -197,9 +204,11 @@ module pll_ctrl_seq #(
         en    <= 1'b0;
         pre   <= 1'b0;
       end else if (mode == M_SEARCH || state == S_OFF) begin
-        state <= S_BIAS;
-        en    <= 1'b1;
-        pre   <= 1'b1;
+        state     <= S_BIAS;
+        en        <= 1'b1;
+        pre       <= 1'b1;
+        trim_auto <= TRIM_RESET;
+        trim      <= trim_ovr_en ? trim_ovr : TRIM_RESET;
         if (mode == M_HOLD) band <= band_ovr;
       end else begin
         to_track();
@@ -217,6 +226,8 @@ module pll_ctrl_seq #(
         S_BIAS: begin
           en  <= 1'b1;
           pre <= 1'b1;
+          trim_auto <= TRIM_RESET;   // every filter unit in under the preset
+          trim      <= trim_ovr_en ? trim_ovr : TRIM_RESET;
           if (mode == M_HOLD) band <= band_ovr;
           if (cnt >= {bias_wait, 4'b0000} - 12'd1) begin
             cnt <= '0;
@@ -298,8 +309,10 @@ module pll_ctrl_seq #(
             end
           end
           if (unlock_pulse && mode == M_SEARCH) begin
-            state  <= S_BIAS;
-            pre    <= 1'b1;
+            state     <= S_BIAS;
+            pre       <= 1'b1;
+            trim_auto <= TRIM_RESET;
+            trim      <= trim_ovr_en ? trim_ovr : TRIM_RESET;
             det_en <= 1'b0;
             armed  <= 1'b0;
             cnt    <= '0;

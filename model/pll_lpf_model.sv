@@ -10,8 +10,12 @@
 //   C2 dv2/dt = -(v2 - v1)/R - p (v2 - u(t))/r_pre          p = 1 while PRE is high, else 0
 //   C1 dv1/dt =  (v2 - v1)/R
 // R, C1 and C2 are those the parameter file gives for the trim code T = ~tn (tn the cell's
-// TN2..TN0: a bit high shorts its resistor segment): lpf_r[T], lpf_c1[T], lpf_c2[T]. A change of
+// TN2..TN0: a line high switches its filter unit in): lpf_r[T], lpf_c1[T], lpf_c2[T]. A change of
 // tn is an event: the state (both capacitors' voltages) carries over, the rates are solved anew.
+// That is exact for units switched out: pll_lpf's units share one R C1, so every unit in holds
+// the same voltage (the same equation from the same start under the preset) and C1's voltage
+// is that of each of them. A unit switched in with another voltage (pll_lpf header) makes a
+// step at VCTRL that this model does not hold.
 //   u(t) = U + D exp(mu (t - ta)), mu = -1/tau_vpre          (VPRE's course, pll_bias_model)
 // A pump packet q lands on C2 at once: v2 -> v2 + q/C2 (v1 unchanged).
 // Between events the solution is exact:

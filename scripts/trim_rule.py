@@ -21,7 +21,13 @@ Thresholds: every lock point of the runs, at every trim code k, gives the crosso
 margin of the linear loop (benches/loopmath.py) with its Icp and Kvco and its run's R, C1, C2 at
 code k. A lock point's error at code k is |ln(fc / FC_TARGET)| + W_PM x (PM_GOAL - pm) where the
 phase margin pm is under PM_GOAL (one degree under it counts as much as a factor e in crossover,
-so that no code is taken that leaves a lock point under the goal where another code does not).
+so that no code is taken that leaves a lock point under the goal where another code does not),
+plus W_ROW x (how far fc lies outside ROW_FC, in ln, and how many degrees pm lies under ROW_PM):
+the specification's rows (loop bandwidth 1..4 MHz, phase margin 45 deg) with a guard of 5 % and
+1 deg for what moves between the runs that derive the rule and later runs. With a filter zero that
+does not move with the code, the phase-margin term alone pushed the fast corner's strongest lock
+points to a code with a crossover over 4 MHz (4.10 MHz at ff, scratch on the model bench's blocks),
+where the code below holds the row; the row term takes that code first.
 The lock points are sorted by X (equal X form one group, which gets one code); the codes must not
 rise with X. Of those assignments, the first pass (dynamic programming over the groups) finds the
 least possible largest error E; the second the one with the least sum of squared errors among
@@ -34,6 +40,7 @@ MAX_TH when none does.
 FC_TARGET = 2 MHz: the geometric centre of the specification's 1..4 MHz loop bandwidth, and of
 the 1.4..2.9 MHz the design aims at (so that a Kvco / f spread of 1.5x and the trim's steps fit).
 PM_GOAL = 55 deg: the design's goal for the phase margin (the specification's row is 45 deg).
+ROW_FC = 1.05..3.8 MHz, ROW_PM = 46 deg, W_ROW = 100: the rows' guard band above.
 
 Prints the block of the module between its markers (the constants with a comment naming the
 runs' corners and, with --source, what made them), then each run's crossover range, least phase
@@ -65,6 +72,9 @@ END = "  // ---- constants (end)"
 FC_TARGET = 2e6
 PM_GOAL = 55.0         # deg: the design's goal (the specification's row is 45)
 W_PM = 1.0             # error per degree of phase margin under PM_GOAL
+ROW_FC = (1.05e6, 3.8e6)   # Hz: the specification's 1..4 MHz row, 5 % inside
+ROW_PM = 46.0          # deg: the specification's 45 deg row, 1 deg above
+W_ROW = 100.0          # error per unit of ln(fc) outside ROW_FC and per degree under ROW_PM
 K0_VCS = (0.3, 0.6, 0.9, 1.2, 1.5)
 K0_MAX = 60            # X keeps 12 bits up to here (the module's header)
 N_TH = 7               # thresholds of the 3-bit code
@@ -276,8 +286,11 @@ def file_constants(text):
 
 def error(p, k):
     """A lock point's error at code k: |ln(fc / FC_TARGET)| + W_PM x the phase margin under
-    PM_GOAL (deg)."""
-    return abs(math.log(p["fc"][k] / FC_TARGET)) + W_PM * max(0.0, PM_GOAL - p["pm"][k])
+    PM_GOAL (deg) + W_ROW x (ln of how far fc lies outside ROW_FC + degrees under ROW_PM)."""
+    fc, pm = p["fc"][k], p["pm"][k]
+    rows = (max(0.0, math.log(fc / ROW_FC[1])) + max(0.0, math.log(ROW_FC[0] / fc))
+            + max(0.0, ROW_PM - pm))
+    return abs(math.log(fc / FC_TARGET)) + W_PM * max(0.0, PM_GOAL - pm) + W_ROW * rows
 
 
 def derive(runs):
@@ -302,7 +315,7 @@ def report(runs, k0, th, k0s, worst, pts, out=sys.stdout):
     for name, vc, k in k0s:
         print(f"# K0 at {vc:g} V in {name}: {k:.2f}", file=out)
     print(f"# K0 = {k0}; least largest error (|ln(fc / {FC_TARGET / 1e6:g} MHz)| + phase margin under "
-          f"{PM_GOAL:g} deg) = {worst:.4f} "
+          f"{PM_GOAL:g} deg + {W_ROW:g} x the rows' guard band) = {worst:.4f} "
           f"(a factor {math.exp(worst):.3f})", file=out)
     for r in runs:
         mine = [p for p in pts if p["run"] == r["name"]]

@@ -234,9 +234,9 @@ def test_filter_deck_loads_vctrl_with_an_idle_pfdcp():
     assert acs == [f"wrdata lpf_ac_t{k}.txt zr zi" for k in range(8)]
     k6 = lines.index("wrdata lpf_ac_t6.txt zr zi")
     assert lines[k6 - 6:k6 - 2] == ["alter vta2 dc = 0", "alter vta1 dc = 0", "alter vta0 dc = 1.8",
-                                    "ac dec 10 1000 1e+08"]
-    # the preset's filter at the reset trim, code 4: TN = 0 1 1
-    assert ["VTB2 tb2 0 0", "VTB1 tb1 0 1.8", "VTB0 tb0 0 1.8"] == \
+                                    "ac dec 10 10000 1e+08"]
+    # the preset's filter at the reset trim, code 0 (every unit in): TN = 1 1 1
+    assert ["VTB2 tb2 0 1.8", "VTB1 tb1 0 1.8", "VTB0 tb0 0 1.8"] == \
         [ln for ln in lines if ln.startswith("VTB")]
 
 

@@ -75,22 +75,27 @@ def test_trim_bus_just_before_the_supplies():
     assert "Xlpf VCTRL PRE VPRE TN2 TN1 TN0 VSS pll_lpf" in body
 
 
-def test_each_trim_line_shorts_one_resistor_segment():
-    """Each TNk is the gate of one nfet whose drain and source are the two ends of one resistor
-    piece of the series chain, which ends at VSS; the chain's top is C1's top plate NZ, whose
-    bottom plate is on VCTRL."""
+def test_each_trim_line_switches_one_filter_unit():
+    """pll_lpf's series branch is parallel units, each a MIM capacitor with its bottom plate on
+    VCTRL, its top plate on the unit's inner node and a resistor from there down: the base unit's
+    resistor (top plate NZ) ends at VSS; each of the three others ends at the drain of one nfet
+    whose gate is one TN line and whose source is VSS. Unit k's capacitance (plate count) rises
+    with k, and unit 2's exceeds units 0 and 1 together, so that the codes' R rise in order."""
     lpf = (ROOT / "analog" / "pll_lpf.spice").read_text()
     lines = [ln.split() for ln in lpf.splitlines() if ln and ln[0] in "XC"]
-    res = {(w[1], w[2]) for w in lines if w[-3].endswith("res_high_po") or
-           (len(w) > 4 and w[4].endswith("res_high_po"))}
-    switched = set()
-    for w in lines:
-        if len(w) > 5 and w[5] == "sky130_fd_pr__nfet_01v8" and w[2].startswith("TN"):
-            ends = (w[1], w[3])
-            assert ends in res or ends[::-1] in res, w
-            switched.add(w[2])
-    assert switched == {"TN2", "TN1", "TN0"}
-    c1 = next(w for w in lines if w[0] == "XC1")
-    assert c1[1:3] == ["NZ", "VCTRL"]               # top plate on NZ, bottom plate on VCTRL
-    nodes = [n for pair in res for n in pair]
-    assert "NZ" in nodes and "VSS" in nodes and len(res) == 4
+    res = {w[1]: w[2] for w in lines if len(w) > 4 and w[4] == "sky130_fd_pr__res_high_po"}
+    caps = {w[1]: (w[2], w) for w in lines if len(w) > 3 and w[3] == "sky130_fd_pr__cap_mim_m3_1"}
+    switches = {w[2]: w for w in lines if len(w) > 5 and w[5] == "sky130_fd_pr__nfet_01v8"}
+    assert sorted(switches) == ["TN0", "TN1", "TN2"]
+    assert res["NZ"] == "VSS" and caps["NZ"][0] == "VCTRL"          # the base unit, always in
+    plates = {}
+    for tn, w in switches.items():
+        drain, source = w[1], w[3]
+        assert source == "VSS" and w[4] == "VSS", w
+        top = [n for n, bottom in res.items() if bottom == drain]
+        assert len(top) == 1, (tn, drain)
+        assert caps[top[0]][0] == "VCTRL", top                     # bottom plate on VCTRL
+        m = [f for f in caps[top[0]][1] if f.startswith("m=")]
+        plates[int(tn[2])] = int(m[0][2:]) if m else 1
+    assert len(res) == 4
+    assert plates[0] < plates[1] < plates[2] and plates[2] > plates[0] + plates[1]

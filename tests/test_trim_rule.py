@@ -67,6 +67,27 @@ def test_assign_codes_minimax_then_least_squares():
         trim_rule.assign_codes([], lambda p, k: 0.0)
 
 
+def test_error_counts_the_goal_and_the_rows():
+    # code 0: on target, margin met; 1: 1.8x high; 2: 4.2 MHz (over the row's 3.8 MHz guard);
+    # 3: 0.9 MHz (under 1.05); 4: 50 deg (5 under the goal); 5: 45.5 deg (under the row's 46)
+    p = {"fc": [2e6, 3.6e6, 4.2e6, 0.9e6, 2e6, 2e6, 2e6, 2e6],
+         "pm": [60.0, 60.0, 60.0, 60.0, 50.0, 45.5, 60.0, 60.0]}
+    e = [trim_rule.error(p, k) for k in range(8)]
+    assert e[0] == 0.0
+    assert e[1] == pytest.approx(math.log(1.8))                            # inside the rows
+    assert e[2] == pytest.approx(math.log(2.1) + 100 * math.log(4.2 / 3.8))
+    assert e[3] == pytest.approx(math.log(2 / 0.9) + 100 * math.log(1.05 / 0.9))
+    assert e[4] == pytest.approx(5.0)
+    assert e[5] == pytest.approx(9.5 + 100 * 0.5)
+    # a crossover just outside the row costs more than the largest in-row miss of the goal
+    assert e[2] > e[4] and e[3] > e[1]
+    # the rows pick the code inside them, both orders of the codes
+    for fcs in ([4.2e6, 3.5e6], [3.5e6, 4.2e6]):
+        q = {"fc": fcs + [2e6] * 6, "pm": [56.0] * 8}
+        good = fcs.index(3.5e6)
+        assert min(range(2), key=lambda k: trim_rule.error(q, k)) == good
+
+
 def test_thresholds_place_each_code_change_halfway():
     xs = [300, 340, 400, 401, 700, 900]
     codes = [7, 7, 5, 5, 1, 0]
