@@ -1,126 +1,124 @@
 * pll_lpf: loop filter of metxpll, with the control-voltage preset switch and a 3-bit loop-gain
-* trim of its resistor.
+* trim that keeps the filter's zero in place.
 *
-* Topology: a series branch C1 - R to VSS with a ripple capacitor C2 across it (second-order
-* passive filter, third-order loop); one nfet ties VCTRL to VPRE while PRE is high. C1 sits on
-* VCTRL and R below it, so that R's nodes rest at 0 V in lock (no dc current flows in the branch)
-* and plain nfets, gates at the trim lines, short R's segments with full gate drive; the
-* impedance at VCTRL is that of R above C1 (the same series branch).
+* Topology: the series branch is four parallel units, each a capacitor C1k from VCTRL to its inner
+* node and a resistor Rk from there down; the base unit (C1B, RB) always in, the three others each
+* ending at an nfet to VSS whose gate is one trim line (a unit in while its TN line is high). Every
+* unit has the same Rk C1k, so the branch is one R in series with one C1 at every code, R = 1 / (sum
+* of the units' 1 / Rk in), C1 = the sum of their C1k, and R C1 (the zero 1 / (2 pi R C1)) is the
+* same at every code. A ripple capacitor C2 lies across the branch (second-order passive filter,
+* third-order loop); one nfet ties VCTRL to VPRE while PRE is high. Each C1k has its bottom plate on
+* VCTRL and its resistor below it, so the resistors' nodes rest at 0 V in lock (no dc current flows
+* in the branch) and the switches, gates at the trim lines, sit at 0 V with all of VDD on their
+* gates.
 *
-*   VCTRL --+----------+-----------------------------+---- (pump pll_pfdcp, oscillator pll_vco)
-*           |          |                             |
-*          === C2     === C1 (bottom plate on VCTRL)  SP nfet (gate PRE) --- VPRE (pll_bias)
-*           |          |
-*          VSS         NZ -- RB -- N2 -- RS2 -- N1 -- RS1 -- N0 -- RS0 -- VSS
-*                                   '-- S2 --'     '-- S1 --'    '-- S0 --'
-*                                   (gate TN2)     (gate TN1)    (gate TN0)
+*   VCTRL --+---------+-------------+--------------+--------------+----- (pump pll_pfdcp, oscillator
+*           |         |             |              |              |       pll_vco)
+*          === C2    === C1B       === C10        === C11        === C12      SP nfet (gate PRE)
+*           |    (10 plates)   (3 plates)     (7 plates)     (16 plates)      --- VPRE (pll_bias)
+*          VSS        NZ            NZ0            NZ1            NZ2
+*                     RB            R0             R1             R2
+*                     |             M0 -S0- VSS    M1 -S1- VSS    M2 -S2- VSS
+*                    VSS           (gate TN0)     (gate TN1)     (gate TN2)
 *
 * Ports: VCTRL  control voltage: the pump's output and the oscillator's input
 *        PRE    preset, full-swing logic: high ties VCTRL to VPRE (band search, start-up); gate
 *               load SP 6/0.15 (0.9 um^2)
 *        VPRE   preset voltage from pll_bias (about VDD/2, 2.6 kohm at tt)
 *        TN2 TN1 TN0  loop-gain trim, the complement of the trim code K = 4 K2 + 2 K1 + K0 (0..7,
-*               pll_ctrl's trim_n): TNk high shorts segment RSk, so segment k is in while code bit
-*               k is 1 and a higher code is a larger R, more loop gain. Full-swing logic; gate load
-*               6/0.15 each (0.9 um^2)
+*               pll_ctrl's trim_n): TNk high switches unit k in, so unit k is out while code bit k
+*               is 1 and a higher code is a larger R (more loop gain) with a smaller C1. Full-swing
+*               logic; gate loads 0.65, 1.5 and 3.5 um x 0.15 um (S0, S1, S2)
 *        VSS    ground
 *
-* Why a trim. The loop gain goes with Icp x (Kvco / f) x R. The pump's gain at lock is a product
-* of its four minimum switches' strength and spans about 3x over the corners (22..36 uA at ss and
-* ss at -40 C, 29..50 at tt, 31..71 at ff and ff at 85 C, model bench lock points before the trim);
-* the filter resistor's own spread (high at ss, low at ff) takes up only part of it. The logic's
-* band search tells the corner: the rule of pll_ctrl_trim (its header; design note: the loop-gain
-* trim) picks a code from the band found and N.
+* Why a trim, and why a fixed zero. The loop gain goes with Icp x (Kvco / f) x R; the pump's gain
+* at lock spans about 3x over the corners (its four minimum switches), and the logic's band search
+* tells the corner: the rule of pll_ctrl_trim picks a code from the band found and N (design note:
+* the loop-gain trim). The first trim switched R alone under one C1 (25 pF): its zero moved with R,
+* to 0.18..0.23 MHz at the code the slow corners used, and the loop's slow pole-zero tail (a time
+* constant near R C1, 0.6..0.9 us) had not settled in the transistor loop's 50-cycle lock window at
+* four corners (lock spread 10..39 ps against 20 ps). Here C1 moves with R: the zero stays near
+* 0.75 MHz at tt (0.59 at ss, 1.00 at ff) at every code.
 *
-* Sizes (tt values of the kit's resistor and capacitors; measured figures below):
-*   R   res_high_po, 1 um wide (matching, a small voltage coefficient; res_high_po rather than
-*       res_xhigh_po, whose operating point was found false under mismatch: design note on the
-*       buffer's xhigh_po operating point), in four series pieces with three trim switches:
-*         RB  1 x 26.9 um  (9.1 kohm)   the base: with the three switches on, R = 9.5 kohm
-*         RS0 1 x 9.18 um  (3.36 kohm)  } the segments, in at code bits 0, 1, 2: R at the eight
-*         RS1 1 x 22.6 um  (7.71 kohm)  } codes 9.5, 12.7, 17.1, 20.3, 27.2, 30.4, 34.8, 38.0 kohm,
-*         RS2 1 x 53.7 um  (17.8 kohm)  } R7 / R0 = 4.0 in steps of 1.34x at most
-*       (about 0.38 kohm + 0.325 kohm a micrometre at tt, op runs of single pieces; each segment
-*       also gives up its switch's 0.13 kohm when it goes in). Range: the pump gain times R's
-*       corner (Icp x R, the gain without Kvco / f) spans 2.3x over the lock points of the five
-*       corners, and the oscillator's Kvco / f at lock (0.14..0.71 /V with the present cell; a
-*       flatter one is being drawn, whose level is not known yet) moves the R it needs: 4x from
-*       9.5 kohm covers 2.3x for a Kvco / f from about 0.31 to 0.5 /V at a 2 MHz crossover. Steps:
-*       segments of 0.34, 0.80 and 1.86 R0 give the least largest step (1.343x) of any three
-*       segments with R7 / R0 = 4 whose codes rise in order. R0 = 9.5 kohm: scratch evaluations
-*       (the linear loop on the untrimmed filter's model bench lock points of the five corners,
-*       the rule derived anew for each choice) gave the same largest crossover error, 2.1..2.4x
-*       of 2 MHz, for R0 from 7.5 to 10.3 kohm; 9.5 kohm puts the present oscillator's codes in
-*       the middle of the range (1..7 used), with room both ways for the new one.
-*   S0..S2  nfet_01v8 6/0.15: 0.13 kohm on at tt (0.07..0.17 over the corners; op runs at
-*       VGS = VDD, 10 mV across), under 1.8 % of R0 each; their ends sit at 0 V in lock, so the
-*       gate has all of VDD, and an off switch sees no voltage across it (its leakage, pA, flows
-*       nowhere). Junctions (ad, as 1.74 um^2) add about 2 fF to each segment node.
-*   C1  cap_mim_m3_1 27 um x 27 um, m = 17: about 25 pF at tt, the integrating capacitor. Two
-*       limits: (1) the zero 1/(2 pi R C1) must lie well under the crossover at the low codes,
-*       where the strongest pump (ff) runs: code 1 at ff (10.6 kohm, C1 x 0.88) puts it at
-*       0.68 MHz, under the ff lock points' 1.36 MHz and more; (2) C1 sets how fast the loop
-*       slews from the preset to its lock voltage, which the band search leaves up to 0.3 V away
-*       (the present oscillator's flat low end at ss and -40 C): a saturated pump moves about
-*       3 uA into C1 (model cold starts: 80 mV/us at tt with 35 pF), and during a slow slew the
-*       lock detector, which accepts a run of about 2 % frequency error, can rise before the loop
-*       stops slipping cycles. With m = 24 (35 pF) the model's cold starts at tt (N = 20) and ff
-*       (N = 16) each tripped its assertion of one FB edge a cycle while locked; with m = 14..17
-*       none did at tt, ss, ff or ff at 85 C (m = 18 and 20: one at ff; ss at -40 C: 1 to 3 for
-*       every m tried, the false lock known there before the trim), and m = 17 is the largest of
-*       them (scratch cold starts of the model on the runs' parameter files with C1 scaled, the
-*       rule derived for each m; design note on the loop-gain trim).
-*       With it the rule keeps every lock point's phase margin at 55 deg or more (it counts a
-*       margin under 55 deg as an error), using code 1 and up at ff. (The uncalibrated filter had
-*       m = 12, 17.7 pF, with 18.7 kohm.)
-*   C2  cap_mim_m3_1 10 um x 10 um: about 0.22 pF drawn; with C1's bottom plate (below) and the
-*       loads on VCTRL (pump, oscillator gates, wire: about 40 fF) the ripple capacitance is
-*       about 0.45 pF at tt. It sets the pole (C1 + C2) / (2 pi R C1 C2), about 9 MHz at the
-*       largest R (38 kohm at tt) and 7.5 MHz there at ss: 2.9 MHz keeps 55 deg; smaller gives more
-*       margin at the high codes but a larger step of VCTRL a pump packet (a saturated cycle, up
-*       to 92 fC: 0.2 V before R and C1 take it up, during acquisition only; a few fC, some mV,
-*       in lock).
-*   Cbp  C1's bottom plate to the substrate, an estimate (the kit's MIM model has none): 17 top
-*       plates on one met3 plane of 6 x 3 places (C2 in the eighteenth) with 1.2 um gaps, 170 um
-*       x 84 um: 14300 um^2 x 12.37 aF/um^2 + 508 um x 41 aF/um (met3 to substrate, area and
-*       fringe, the kit's extraction rules in Magic) = 0.20 pF, less C2's place, 0.19 pF. C1's
-*       bottom plate goes on VCTRL and its top on NZ, so this lands on VCTRL, in parallel with C2
-*       (one pole), not on NZ, where it would make a second pole at 1/(2 pi R Cbp), 19 MHz at
-*       R = 44 kohm (ss).
-*   Cw_nz  estimated wire load of NZ: met4 from the 17 top plates to the resistor (about 20 fF;
-*       over C1's bottom plate, so mostly to VCTRL, taken to VSS here, the worse case). With the
-*       resistor's own capacitance (the kit's model) and the switches' junctions the inner node
-*       holds 22 fF at code 0 and 30 fF at code 7 (ac of the cell at tt: NZ's share of a fast
-*       step at VCTRL): a pole at 1/(2 pi R C) of 140 MHz at code 7 and 770 MHz at code 0, more
-*       than 40 times the highest crossover.
+* Sizes (tt values of the kit's devices, op and ac runs of single pieces; measured figures below):
+*   R C1 = 0.211 us at tt (0.271 at ss, 0.160 at ff: the kit's corners move both): scratch model
+*       runs of the transistor loop's phase step (tb_step on the loop bench's parameter files, R and
+*       C1 replaced) and of the linear loop on the model bench's lock points, the rule derived anew
+*       for each: 0.20 to 0.22 us settled every corner's step to within 1..11 ps in 50 cycles;
+*       0.22 gave 1 deg more margin at ff, 85 C and 3 ps more spread at ss; 0.20 1 deg less and
+*       a crossover over 4 MHz at ff; 0.21 is between them.
+*   Units' conductances: plate counts 10 (base), 3, 7, 16 of one plate size, each Rk = R C1 / C1k.
+*       R at code K is R7 x 10 / M(K), M = 36, 33, 29, 26, 20, 17, 13, 10: R7 / R0 = 3.6 with the
+*       largest step 1.31x (codes 6 to 7 and 3 to 4), the least largest step of any plate counts up
+*       to 40 with R7 / R0 in 3.6..4.4 (scratch enumeration; units of binary weight cannot be
+*       geometric, and the step 3 to 4 needs unit 2 above units 0 and 1 together). R7 = 38 kohm
+*       at tt: with the rule derived anew on scratch runs, R from about 10.5 to 38 kohm put the
+*       present oscillator's codes at 5 and 6 (R7 = 42 kohm took ff and ff at 85 C to code 4 with
+*       the same figures), leaving codes 0..4 for an oscillator of larger Kvco / f.
+*   C1k  cap_mim_m3_1 16.5 um x 16.5 um plates (0.552 pF each at tt; 16 um: 0.522, 17 um: 0.588),
+*       36 in all: C1 = 19.9 pF at code 0 (every unit in) down to 5.5 pF at code 7 (the base unit).
+*       C1 sets the slew from the preset to the lock voltage: a saturated pump's few uA move the
+*       smaller C1 of the codes in use (7.2 pF at code 6, 9.4 pF at code 5) faster than the earlier
+*       25 pF (design note: the loop-gain trim, its C1 section).
+*   Rk  res_high_po 0.35 um wide (0.994 kohm a micrometre + 0.97 kohm, op runs at tt):
+*         RB  37.28 um   38.0 kohm   (base, no switch)
+*         R0  125.3 um  125.5 kohm + S0 1.25 kohm = 126.8 kohm   (unit 0, 1.66 pF)
+*         R1   53.14 um  53.8 kohm  + S1 0.54 kohm =  54.3 kohm   (unit 1, 3.87 pF)
+*         R2   22.71 um  23.5 kohm  + S2 0.23 kohm =  23.8 kohm   (unit 2, 8.84 pF)
+*       The narrowest piece: an off unit hangs on VCTRL through its C1k, loaded by its resistor's
+*       own capacitance, which a narrow resistor keeps small; no dc current flows in the branch, so
+*       the voltage coefficient does not enter. (The earlier filter used 1 um for matching; here a
+*       unit's mismatch only moves its own zero a little.)
+*   S0..S2  nfet_01v8, l = 0.15, widths 0.65, 1.5, 3.5 um: each 1 % of its unit's R at tt (815 ohm
+*       um at VGS = VDD, 10 mV across), so the switched units' R C1 sits 1 % above the base's pieces
+*       alone, which the base's length takes in; the switch's own corner spread (0.07..0.17 kohm
+*       at 6 um over the corners) moves a unit's R C1 by 0.5 % at most. Ends at 0 V in lock; an off
+*       switch has no voltage across it in lock (leakage, pA, flows nowhere). Junctions ad = as =
+*       0.29 um x W.
+*   An off unit: its capacitor floats on VCTRL and keeps its charge; VCTRL sees it only through the
+*       series of C1k and its inner nodes' capacitance to VSS (wire, resistor, the off switch's drain):
+*       LOAD_FIGURE. Its top plate follows VCTRL's moves from where it went out: if VCTRL later falls
+*       more than about 0.4 V below that, the inner node goes that far below VSS and the off switch
+*       (and its drain junction) starts to conduct, a slow partial return of the unit; CLAMP_FIGURE.
+*       The logic sets every unit in under the preset (TRIM_RESET = 0, pll_ctrl_seq) and the rule's
+*       code on entering TRACK only switches units out, with every unit charged to the preset: the
+*       units in keep one voltage (each obeys the same equation from the same start), and C1's
+*       voltage is continuous across the change.
+*   A unit switched in while the loop tracks (an override, a held band changed live, a restart into
+*       track from TRACK) carries the voltage it held when it went out (the preset) against the
+*       others' (the lock voltage): charge sharing steps VCTRL by C1k (Vpre - Vlock) / (C1 + C2)
+*       once its inner node returns to 0 V (the unit's own R C1k). STEP_FIGURE.
+*   C2  cap_mim_m3_1 5 um x 5 um (0.06 pF) drawn: with C1's bottom plate (below) and the loads on
+*       VCTRL (pump, oscillator gates, wire: about 40 fF) the ripple capacitance is 0.28..0.30 pF
+*       at tt. It sets the pole (C1 + C2) / (2 pi R C1 C2): 15 MHz at code 6 at tt. Smaller than
+*       the earlier 0.46 pF: the zero now lies closer to the crossover (0.75 MHz against 1.4..4), so
+*       the phase margin needs the pole farther out (scratch, the rule derived anew: C2 x 0.7 of
+*       the earlier filter's left 45.9 deg at ff at 85 C, x 0.55 47.0 deg). A pump packet (up to
+*       92 fC, saturated, during acquisition) steps VCTRL by 0.3 V before R and C1 take it up; in
+*       lock a few fC, some mV.
+*   Cbp  C1's bottom plate to the substrate, an estimate (the kit's MIM model has none): 36 top plates
+*       on one met3 plane of 6 x 6 places with 1.2 um gaps, 107.4 um square: 11500 um^2 x 12.37
+*       aF/um^2 + 430 um x 41 aF/um (met3 to substrate, area and fringe, the kit's extraction rules
+*       in Magic) = 0.16 pF. Every unit's bottom plate is VCTRL, so one plane serves them all and its
+*       parasitic lands on VCTRL, in parallel with C2, at every code.
+*   Cw_nz..  estimated wire loads of the units' top plates: met4 from the plates to the resistor,
+*       about 1.2 fF a plate (12, 4, 8, 19 fF; over the VCTRL plane, so mostly to VCTRL, taken to
+*       VSS here, the worse case), 1 fF at each switch's drain. The inner nodes' poles 1 / (2 pi Rk
+*       C) lie above 100 MHz.
 *   SP  nfet_01v8_lvt 6/0.15: the preset switch. Its source sits near VDD/2, so a standard nfet
 *       has little gate drive left (VDD - VPRE = 0.86 V at ss against a threshold of 0.8 V with body
 *       effect): an earlier minimum standard nfet (0.42/0.15) was 15 kohm on at tt and 65 kohm at
-*       ss and -40 C, and with pll_bias's 75 kohm divider of that time it made the preset several
-*       microseconds long (design note: the control-voltage preset settled slowly). The
-*       low-threshold device at 6/0.15 is 0.49 kohm on at tt, 0.93 k at ss, 0.26 k at ff, 0.86 k at
-*       ss and -40 C (op runs, with VPRE from pll_bias), small next to VPRE's 2..3.5 kohm. Its
-*       charge when it opens (about 4 fC with overlap) lands on C2 first and then spreads over
-*       C1 + C2. PRE low leaves its gate at VSS and both ends at 0.3 V or more, so its leakage
-*       stays in the pA.
+*       ss and -40 C (design note: the control-voltage preset settled slowly). The low-threshold
+*       device at 6/0.15 is 0.49 kohm on at tt, 0.93 k at ss, 0.26 k at ff, 0.86 k at ss and -40 C
+*       (op runs, with VPRE from pll_bias), small next to VPRE's 2..3.5 kohm. Its charge when it
+*       opens (about 4 fC with overlap) lands on C2 first and then spreads over C1 + C2. PRE low
+*       leaves its gate at VSS and both ends at 0.3 V or more, so its leakage stays in the pA.
 *
-* NZ in transients: VCTRL's fast steps reach NZ through C1 (a preset that pulls VCTRL down by
-* 0.6 V takes NZ to -0.6 V, which then decays with R C1); the switches' junctions then conduct a
-* little (a forward-biased 1.7 um^2 junction at 0.6 V passes well under a microampere, against
-* 15 uA in R). In lock NZ carries only the pump's packets, some mV.
+* NZ in transients: VCTRL's fast steps reach the inner nodes through the C1k (a preset that pulls
+* VCTRL down by 0.6 V takes them to -0.6 V, which then decays with R C1); the switches' junctions
+* then conduct a little. In lock the inner nodes carry only the pump's packets, some mV.
 *
-* Measured (model bench, schematic: `signoff sim signoff/metxpll.toml model --corner C` on commit
-* a80531d, the ac fit of benches/blocks.py (d) at each code, which includes the estimated loads;
-* worst fit error 0.8..1.7 %), R in kohm at codes 0..7, C1 and C2 in pF:
-*   tt       9.49 12.74 17.10 20.35 27.21 30.46 34.83 38.07   C1 25.04  C2 0.455..0.466
-*   ss      11.11 14.85 19.93 23.68 31.71 35.46 40.54 44.29   C1 28.11  C2 0.484..0.496
-*   ff       7.88 10.64 14.30 17.07 22.78 25.54 29.20 31.97   C1 22.13  C2 0.428..0.438
-*   ss_cold 10.34 13.92 18.70 22.28 29.77 33.35 38.13 41.71   C1 28.11  C2 0.483..0.495
-*   ff_hot   8.56 11.42 15.32 18.18 24.33 27.19 31.08 33.94   C1 22.13  C2 0.427..0.437
-* With the codes the logic's rule picks (pll_ctrl_trim: 1..3 at tt, 2..7 at ss, 1 at ff): crossover
-* 0.95..3.31 MHz at tt, 1.07..4.00 at ss, 1.36..3.09 at ff, 0.86..3.47 at ss_cold, 1.20..3.56 at
-* ff_hot, phase margin 55.9 deg or more at every lock point (design note: the loop-gain trim).
-*
+* MEASURED_BLOCK
 .subckt pll_lpf VCTRL PRE VPRE TN2 TN1 TN0 VSS
 XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
 Cbp VCTRL VSS 0.16p

@@ -1,8 +1,9 @@
 // pll_ctrl_trim: the loop-gain calibration rule of metxpll (combinational).
 //
 // What it does
-//   Chooses the trim code of pll_lpf's resistor (0..7: a higher code is a larger R, more loop
-//   gain) from what the logic knows when the band search ends: the band it found and N.
+//   Chooses the trim code of pll_lpf (0..7: a higher code switches filter units out, a larger R
+//   with a smaller C1 and the same zero, more loop gain) from what the logic knows when the band
+//   search ends: the band it found and N.
 //   The loop gain goes with Icp x (Kvco / f) x R. The pump's gain at lock is set by the strength
 //   of its four minimum switches, which moves about 3x over the corners (model bench); the band
 //   the search finds for N tells how strong the devices are: the ring's frequency is its current
@@ -22,7 +23,9 @@
 //        rounded to an integer.
 //   TH   the monotone assignment of codes to the lock points' X (sorted; equal X share a code)
 //        that minimises the largest error over those lock points, the error of a code being
-//        |ln(fc / 2 MHz)| plus 1 for each degree of phase margin under 55 deg, fc and the phase
+//        |ln(fc / 2 MHz)| plus 1 for each degree of phase margin under 55 deg, plus 100 for each
+//        unit of ln(fc) outside 1.05..3.8 MHz and each degree under 46 deg (the specification's
+//        1..4 MHz and 45 deg rows with a guard), fc and the phase
 //        margin those of the linear loop (benches/loopmath.py) with the lock point's Icp and Kvco
 //        and the R, C1 and C2 that its run measured at that code; among the assignments with that
 //        least largest error, the one with the least sum of squared errors (two
@@ -45,11 +48,11 @@ module pll_ctrl_trim (
 );
   // ---- constants: printed by scripts/trim_rule.py (begin)
   // derived by scripts/trim_rule.py from model bench runs (`signoff sim signoff/metxpll.toml
-  // model --corner C`) at tt, ss, ff, ss_cold, ff_hot, schematic, the cells of commit 2b748e0;
-  // target crossover 2 MHz
+  // model --corner C`) at tt, ss, ff, ss_cold, ff_hot, schematic, pll_lpf of fixed-zero units
+  // (commit 363d5f9), pll_pfdcp extracted; target crossover 2 MHz
   localparam int K0 = 11;
-  localparam logic [11:0] TH1 = 12'd0, TH2 = 12'd0, TH3 = 12'd0, TH4 = 12'd614,
-                          TH5 = 12'd630, TH6 = 12'd4095, TH7 = 12'd4095;
+  localparam logic [11:0] TH1 = 12'd0, TH2 = 12'd609, TH3 = 12'd4095, TH4 = 12'd4095,
+                          TH5 = 12'd4095, TH6 = 12'd4095, TH7 = 12'd4095;
   // ---- constants (end)
 
   logic [11:0] x;

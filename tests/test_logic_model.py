@@ -111,9 +111,9 @@ def test_step_run_matches_numerical_integration(tmp_path):
     sim = _compile(tmp_path, "tb_step", ["model/tb_step.sv"])
     out = tmp_path / "step.txt"
     # VCTRL starts off C1's voltage (so it moves between events) and crosses the 0.9 V tuning
-    # point; the filter at trim code 2 (R, C1, C2 of its lpf_rc record)
+    # point; the filter at trim code 6, the rule's at tt (R, C1, C2 of its lpf_rc record)
     r = subprocess.run(["vvp", "-n", sim, "+params=" + PARAMS, "+out=" + str(out), "+band=12",
-                        "+n=19", "+trim=2", "+v2=0.92", "+v1=0.85", "+step=0.5e-9", "+cycles=30"],
+                        "+n=19", "+trim=6", "+v2=0.92", "+v1=0.85", "+step=0.5e-9", "+cycles=30"],
                        cwd=tmp_path, capture_output=True, text=True)
     assert r.returncode == 0 and "MODEL_DONE" in r.stdout, r.stdout
     rows = [line.split() for line in out.read_text().splitlines()]
@@ -121,7 +121,7 @@ def test_step_run_matches_numerical_integration(tmp_path):
     t_fb = np.array([float(x[2]) for x in rows])
     err = np.array([float(x[3]) for x in rows])
     assert err[0] == pytest.approx(0.5e-9, abs=1e-15)          # the step as asked, FB lagging
-    ref = _reference_fb_edges(12, 19, 2, 0.92, 0.85, 1e-9, 1.5e-9, 30)
+    ref = _reference_fb_edges(12, 19, 6, 0.92, 0.85, 1e-9, 1.5e-9, 30)
     assert len(ref) == 30
     assert np.max(np.abs(t_fb - ref)) < 1e-13                  # 0.1 ps (agrees to about 1 fs)
     assert np.max(np.abs(err[1:] - err[:-1])) > 1e-10          # the step response is not flat
