@@ -44,17 +44,19 @@
 *   R C1 = 0.211 us at tt (0.271 at ss, 0.160 at ff: the kit's corners move both): scratch model
 *       runs of the transistor loop's phase step (tb_step on the loop bench's parameter files, R and
 *       C1 replaced) and of the linear loop on the model bench's lock points, the rule derived anew
-*       for each: 0.20 to 0.22 us settled every corner's step to within 1..11 ps in 50 cycles;
-*       0.22 gave 1 deg more margin at ff, 85 C and 3 ps more spread at ss; 0.20 1 deg less and
-*       a crossover over 4 MHz at ff; 0.21 is between them.
+*       for each: 0.20 to 0.22 us settled the step at every corner's searched lock points to a
+*       spread of 14 ps or less over the last 50 of 100 cycles (20 ps allowed); 0.22 us gave 1 deg
+*       more margin at ff, 85 C and 3 ps more spread at ss, 0.20 us 1 deg less and a crossover over
+*       4 MHz at ff; 0.21 us lies between them.
 *   Units' conductances: plate counts 10 (base), 3, 7, 16 of one plate size, each Rk = R C1 / C1k.
 *       R at code K is R7 x 10 / M(K), M = 36, 33, 29, 26, 20, 17, 13, 10: R7 / R0 = 3.6 with the
 *       largest step 1.31x (codes 6 to 7 and 3 to 4), the least largest step of any plate counts up
 *       to 40 with R7 / R0 in 3.6..4.4 (scratch enumeration; units of binary weight cannot be
 *       geometric, and the step 3 to 4 needs unit 2 above units 0 and 1 together). R7 = 38 kohm
-*       at tt: with the rule derived anew on scratch runs, R from about 10.5 to 38 kohm put the
-*       present oscillator's codes at 5 and 6 (R7 = 42 kohm took ff and ff at 85 C to code 4 with
-*       the same figures), leaving codes 0..4 for an oscillator of larger Kvco / f.
+*       at tt, the earlier trim's top: the present oscillator uses codes 5 and 6 (the rule derived
+*       on the model bench at the five corners), leaving codes 0..4 for an oscillator of larger
+*       Kvco / f; R7 = 40 kohm gave the same margins within 0.6 deg and a crossover over 4 MHz at
+*       ff (scratch).
 *   C1k  cap_mim_m3_1 16.5 um x 16.5 um plates (0.552 pF each at tt; 16 um: 0.522, 17 um: 0.588),
 *       36 in all: C1 = 19.9 pF at code 0 (every unit in) down to 5.5 pF at code 7 (the base unit).
 *       C1 sets the slew from the preset to the lock voltage: a saturated pump's few uA move the
@@ -76,10 +78,16 @@
 *       switch has no voltage across it in lock (leakage, pA, flows nowhere). Junctions ad = as =
 *       0.29 um x W.
 *   An off unit: its capacitor floats on VCTRL and keeps its charge; VCTRL sees it only through the
-*       series of C1k and its inner nodes' capacitance to VSS (wire, resistor, the off switch's drain):
-*       LOAD_FIGURE. Its top plate follows VCTRL's moves from where it went out: if VCTRL later falls
-*       more than about 0.4 V below that, the inner node goes that far below VSS and the off switch
-*       (and its drain junction) starts to conduct, a slow partial return of the unit; CLAMP_FIGURE.
+*       series of C1k and its inner nodes' capacitance to VSS (wire, resistor, the off switch's
+*       drain): the three units out (code 7) load VCTRL with 46 fF in all from 1 to 100 MHz, 0.4 of
+*       their 26 plates' share of the bottom plate's parasitic (0.12 pF) (ac of the cell against its
+*       base unit alone, scratch, tt). Its inner node follows VCTRL's moves from where the unit went
+*       out (the preset): in lock it sits at Vlock - Vpre, down to -0.28 V (the model bench's cold
+*       starts on commit 363d5f9: the lock voltage lies up to 0.285 V under the preset, tt, N = 20).
+*       A scratch transient at tt with unit 2 out and VCTRL moved 0.3 V down held its inner node at
+*       -0.297 V 2.8 us later: the off switch, whose drain then sits under its grounded gate and
+*       source, did not conduct. Deeper (some 0.4 V and more, where its channel and drain junction
+*       begin to conduct) was not measured.
 *       The logic sets every unit in under the preset (TRIM_RESET = 0, pll_ctrl_seq) and the rule's
 *       code on entering TRACK only switches units out, with every unit charged to the preset: the
 *       units in keep one voltage (each obeys the same equation from the same start), and C1's
@@ -87,15 +95,20 @@
 *   A unit switched in while the loop tracks (an override, a held band changed live, a restart into
 *       track from TRACK) carries the voltage it held when it went out (the preset) against the
 *       others' (the lock voltage): charge sharing steps VCTRL by C1k (Vpre - Vlock) / (C1 + C2)
-*       once its inner node returns to 0 V (the unit's own R C1k). STEP_FIGURE.
+*       once its inner node returns to 0 V (the unit's own R C1k). Measured once (scratch transient
+*       at tt: VPRE 0.9 V behind 2.6 kohm under PRE with every unit in, unit 2 out at 2 us, the
+*       preset then moved to 0.6 V, PRE low at 4 us, unit 2 in at 5 us): VCTRL stepped from 0.600
+*       to 0.731 V (+0.130 V; the charge-sharing estimate 8.84 pF x 0.3 V / 20.2 pF = 0.131 V)
+*       within unit 2's R C1, with no overshoot. In the loop that is a step of Kvco x 0.13 V in
+*       frequency, which the loop pulls back as a disturbance (not run in the loop).
 *   C2  cap_mim_m3_1 5 um x 5 um (0.06 pF) drawn: with C1's bottom plate (below) and the loads on
 *       VCTRL (pump, oscillator gates, wire: about 40 fF) the ripple capacitance is 0.28..0.30 pF
-*       at tt. It sets the pole (C1 + C2) / (2 pi R C1 C2): 15 MHz at code 6 at tt. Smaller than
-*       the earlier 0.46 pF: the zero now lies closer to the crossover (0.75 MHz against 1.4..4), so
-*       the phase margin needs the pole farther out (scratch, the rule derived anew: C2 x 0.7 of
-*       the earlier filter's left 45.9 deg at ff at 85 C, x 0.55 47.0 deg). A pump packet (up to
-*       92 fC, saturated, during acquisition) steps VCTRL by 0.3 V before R and C1 take it up; in
-*       lock a few fC, some mV.
+*       at tt. It sets the pole (C1 + C2) / (2 pi R C1 C2): 19 MHz at code 6 at tt, 16 MHz at ss,
+*       30 MHz at code 5 at ff. Smaller than the earlier 0.46 pF: the zero now lies nearer the
+*       crossover (0.6..1.0 MHz against 1.3..3.9), so the margin needs the pole farther out
+*       (scratch, the rule derived anew: a C2 of 0.7 x the earlier filter's left 46.1 deg at ff,
+*       85 C, 0.55 x 47.0 deg). A pump packet (up to 92 fC, saturated, during acquisition) steps
+*       VCTRL by 0.3 V before R and C1 take it up; in lock a few fC, some mV.
 *   Cbp  C1's bottom plate to the substrate, an estimate (the kit's MIM model has none): 36 top plates
 *       on one met3 plane of 6 x 6 places with 1.2 um gaps, 107.4 um square: 11500 um^2 x 12.37
 *       aF/um^2 + 430 um x 41 aF/um (met3 to substrate, area and fringe, the kit's extraction rules
@@ -118,7 +131,31 @@
 * VCTRL down by 0.6 V takes them to -0.6 V, which then decays with R C1); the switches' junctions
 * then conduct a little. In lock the inner nodes carry only the pump's packets, some mV.
 *
-* MEASURED_BLOCK
+* Measured (model bench, schematic: `signoff sim signoff/metxpll.toml model --corner C` on commit
+* 363d5f9, the ac fit of benches/blocks.py (d) at each code, which includes the estimated loads,
+* 10 kHz..100 MHz; worst fit error 0.7..1.4 %), R in kohm at codes 0..7, C1 in pF at codes 0..7:
+*   tt       R  10.61 11.56 13.17 14.68 19.10 22.45 29.40 38.17
+*            C1 19.91 18.26 16.04 14.38 11.06  9.40  7.19  5.53
+*            C2 0.284..0.296 pF, R C1 0.2111..0.2114 us, zero 0.753..0.754 MHz at every code
+*   ss       R  12.09 13.18 15.00 16.71 21.77 25.58 33.49 43.43
+*            C1 22.46 20.59 18.10 16.23 12.48 10.61  8.11  6.24
+*            C2 0.294..0.307 pF, R C1 0.2711..0.2717 us, zero 0.586..0.587 MHz at every code
+*   ff       R   9.10  9.93 11.30 12.60 16.39 19.27 25.24 32.79
+*            C1 17.52 16.06 14.11 12.65  9.73  8.27  6.32  4.87
+*            C2 0.275..0.285 pF, R C1 0.1594..0.1596 us, zero 0.997..0.998 MHz at every code
+*   ss_cold  R  11.36 12.38 14.10 15.71 20.45 24.03 31.48 40.87
+*            C1 22.46 20.59 18.10 16.23 12.48 10.61  8.11  6.24
+*            C2 0.293..0.306 pF, R C1 0.2549..0.2553 us, zero 0.623..0.624 MHz at every code
+*   ff_hot   R   9.69 10.56 12.03 13.40 17.45 20.50 26.84 34.84
+*            C1 17.52 16.06 14.11 12.65  9.73  8.27  6.33  4.87
+*            C2 0.276..0.287 pF, R C1 0.1696..0.1698 us, zero 0.937..0.938 MHz at every code
+* With the codes the logic's rule picks (pll_ctrl_trim, derived on those runs: 6 at tt, ss and ss
+* at -40 C, 5 and 6 at ff and ff at 85 C; `signoff sim signoff/metxpll.toml model --corner C`
+* on commit 4817ea8):
+* crossover 1.74..3.31 MHz at tt, 1.33..2.19 at ss, 2.20..3.91 at ff, 1.65..3.24 at ss_cold,
+* 1.32..2.40 at ff_hot; phase margin at least 55.2, 56.7, 52.1, 56.9 and 46.7 deg (design note: the
+* loop-gain trim, its fixed-zero section).
+*
 .subckt pll_lpf VCTRL PRE VPRE TN2 TN1 TN0 VSS
 XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
 Cbp VCTRL VSS 0.16p

@@ -52,7 +52,7 @@ Prints (model; every value of bw_mhz and pm_deg is a lock point and is judged):
                         one-resistor preset fit, % of VCTRL's swing
   lpf_tK_r_kohm, lpf_tK_c1_pf, lpf_tK_c2_pf, lpf_tK_fit_pct   the filter at trim code K = 0..7
                         and the worst error of its three-element fit over 10 kHz..100 MHz, %
-  lpf_r_kohm, lpf_c1_pf, lpf_c2_pf   the same at the reset trim (code 4), as before the trim
+  lpf_r_kohm, lpf_c1_pf, lpf_c2_pf   the same at the preset trim (code 0, every unit in)
   cpu_s                 this bench's own CPU time (its ngspice and Icarus children included)
 and writes lockpoints.csv (band, n, vlock, kvco, icp, trim, bw, pm) and model_params.txt in
 $SIGNOFF_DIR.
