@@ -91,7 +91,10 @@
 *       The logic sets every unit in under the preset (TRIM_RESET = 0, pll_ctrl_seq) and the rule's
 *       code on entering TRACK only switches units out, with every unit charged to the preset: the
 *       units in keep one voltage (each obeys the same equation from the same start), and C1's
-*       voltage is continuous across the change.
+*       voltage is continuous across the change: a scratch transient at tt (the preset to 0.9 V,
+*       then 3 uA into VCTRL, code 0 to 6 at 2.3 us while VCTRL rises) rose 330.5 mV in the 0.7 us
+*       after the change, the model's two equations with C1's voltage carried over and the fitted
+*       R, C1, C2 of codes 0 and 6 329.8 mV (104 mV had code 0 stayed).
 *   A unit switched in while the loop tracks (an override, a held band changed live, a restart into
 *       track from TRACK) carries the voltage it held when it went out (the preset) against the
 *       others' (the lock voltage): charge sharing steps VCTRL by C1k (Vpre - Vlock) / (C1 + C2)
@@ -154,7 +157,9 @@
 * on commit 4817ea8):
 * crossover 1.74..3.31 MHz at tt, 1.33..2.19 at ss, 2.20..3.91 at ff, 1.65..3.24 at ss_cold,
 * 1.32..2.40 at ff_hot; phase margin at least 55.2, 56.7, 52.1, 56.9 and 46.7 deg (design note: the
-* loop-gain trim, its fixed-zero section).
+* loop-gain trim, its fixed-zero section). The transistor loop (`signoff sim signoff/metxpll.toml
+* loop --corner C`, the same commit, the corner's hardest N): locked at all five corners, lock
+* spread 1.24 (tt), 7.99 (ss), 0.07 (ff), 4.63 (ss_cold), 1.83 ps (ff_hot), settling 0.54..0.98 us.
 *
 .subckt pll_lpf VCTRL PRE VPRE TN2 TN1 TN0 VSS
 XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1

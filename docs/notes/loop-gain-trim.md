@@ -175,3 +175,115 @@ tests/faults/lpf_resistor_length.patch draws the base piece RB 2.69 um long inst
 On a patched copy, `signoff sim signoff/metxpll.toml model --corner ff`: R 1.28 kohm at code 0
 and 4.05 kohm at code 1 (the code ff uses), crossover 0.97..1.68 MHz, phase margin 24.5..36.3 deg:
 every one of the 77 lock points under 45 deg, row phase_margin missed.
+
+## Second attempt: a zero that does not move with the code
+Symptom (the lock test): the transistor loop (`signoff sim signoff/metxpll.toml loop --corner C`:
+a 2 ns reference phase step, locked when the last 50 of 100 reference cycles stay within a 20 ps
+band), with the filter above, its rule on the present oscillator (codes 2..4) and the cells of
+commit c603102, at the five corners: lock spread 34.2 ps at tt, 38.9 at ss, 10.3 at ff (the only
+corner locked), 20.9 at ss, -40 C, 28.5 at ff, 85 C; the model within 0.3..1.7 % of each run. The
+model bench met the rows there (crossover 1.09..3.67 MHz, phase margin 59.7 deg at least).
+
+Cause: the trim moved the zero 1 / (2 pi R C1) with R. At code 4 (27..32 kohm, C1 25..28 pF) it sat
+at 0.18..0.23 MHz, and the loop's slow pole-zero tail (a time constant near R C1, 0.6..0.9 us) had
+not settled within the 50 cycles (1 us) the lock test reads. Scratch model runs of the same starts
+(model/tb_step.sv on the loop bench's own parameter files, R and C1 altered) settled every
+corner's step to within 1..8 ps with a zero held near 0.6..0.8 MHz at every code.
+
+Fix: pll_lpf's series branch became four parallel units, each a MIM capacitor from VCTRL and a
+resistor below it, all with one R C1 (0.211 us at tt, 0.271 at ss, 0.160 at ff); the base unit
+(10 plates) always in, three units (3, 7, 16 plates) each switched to VSS by one nfet whose gate is
+its TN line. A higher code switches units out: a larger R, a smaller C1, the same zero. The codes'
+R at tt run 10.6..38.2 kohm (steps 1.31x at most), C1 19.9..5.5 pF (the cell's header has every
+size, its reason and the figures per code at the five corners). Around it:
+- the trim under every preset is code 0, every unit in (pll_ctrl_seq's TRIM_RESET, loaded after
+  reset and on every entry to BIAS; register 2's override field resets to 0; benches/blocks.py's
+  TRIM_PRESET, which the preset fit and the pump tables use): every unit charges to the preset,
+  and the rule's code on entering TRACK only switches units out, which keeps C1's voltage (the
+  units in keep one voltage). The logic bench checks that the trim is 0 at every cycle the preset
+  is on, from reset and after a restart from trim 1. The model (pll_lpf_model) carries both
+  capacitors' voltages over a code change, which is exact for units switched out: a scratch
+  transistor transient at tt (3 uA into VCTRL, code 0 to 6 while VCTRL rises) rose 330.5 mV in the
+  0.7 us after the change, the model's equations with the fitted R, C1, C2 329.8 mV.
+- an off unit floats on VCTRL with its charge: the three units out load VCTRL with 46 fF in all
+  (0.4 of their share of the bottom plate's parasitic); a unit switched in while the loop tracks
+  (the override, a held band changed live) steps VCTRL by charge sharing: +0.130 V for unit 2
+  switched in 0.3 V off the others (a scratch transient at tt; the model does not hold this step).
+- C2 drawn 5 um x 5 um (0.28..0.31 pF with the bottom plate and the loads, against 0.43..0.50 pF
+  before): the zero now lies nearer the crossover, so the ripple pole must lie farther out.
+- the filter's ac fit starts at 10 kHz (was 1 kHz): at code 7 C1 is 5.5 pF, whose 27 Mohm at
+  1 kHz against the deck's 1 Gohm bias and the leakages on VCTRL left a fit error of 7.1 % at tt
+  and 14 % at ff, 85 C (the fit allows 5 %); from 10 kHz the worst is 1.4 %. The loop's dynamics
+  lie above 0.5 MHz.
+- the rule (scripts/trim_rule.py) also counts the specification's rows: 100 for each unit of
+  ln(fc) outside 1.05..3.8 MHz and each degree under 46 deg. Without it, the phase-margin term
+  took ff's strongest lock points to code 6, 4.10 MHz (scratch, the same blocks); with it ff ends
+  at 3.91 MHz.
+
+Scratch choices (the linear loop and tb_step on the model bench's lock points of the earlier runs,
+the filter's R, C1, C2 replaced, the rule derived anew for each): R C1 of 0.20, 0.21 and 0.22 us at
+tt gave least margins of 45.9, 47.0 and 48.1 deg at ff, 85 C and worst step spreads at the
+searched lock points of 8, 11 and 14 ps (ss); 0.20 us also a crossover of 4.04 MHz at ff. R7 of 38
+and 40 kohm: the same margins within 0.6 deg, 40 kohm over 4 MHz at ff. C2 at 0.7 and 0.55 of the
+earlier filter's: 46.1 and 47.0 deg at ff, 85 C. Range 3.6 (R0 10.6 kohm) against 2.9..3.0 (R0
+12.7..13.2 kohm): the same within 1 deg; the wider one leaves codes 0..4 for an oscillator of
+larger Kvco / f.
+
+The rule on the model bench at the five corners (commit 363d5f9's cells, `--out` runs; `python3
+scripts/trim_rule.py --write`): K0 11, thresholds 0, 609, 4095 x 5: code 6 for X < 609, else 5
+(codes 0..4 and 7 unused with the present oscillator). Least largest error 8.67: the phase margin
+at ff, 85 C's low-crossover lock points, 46.7 deg, 8.3 deg under the goal. No code holds 55 deg
+at every lock point of ff (52.1 deg at least) and ff, 85 C (46.7): there the zero (0.94..1.0 MHz)
+lies within 1.3..2.4x of the crossover, and a higher code, which would raise the ratio, takes
+ff's strongest lock points over 4 MHz (one threshold serves both fast corners).
+
+### Results (model bench, five corners)
+After: commit 4817ea8 (the rule above); before: the earlier filter and its rule on the same
+cells (commit c603102). Crossover and phase margin over every lock point with the rule's code,
+the cold start's lock time (worst N), the model's assertions, the jitter budget (an estimate,
+worst N):
+
+| corner | lock points | before: crossover (MHz) | pm (deg) | codes | lock (us) | jitter (ps) | after: crossover | pm | codes | lock (us), N | assertions | jitter (ps), N |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 48 | 1.57..3.04 | 61.8 | 4 | 15.15 | 3.76 | 1.74..3.31 | 55.2 | 6 | 14.67, 16 | 0 | 3.44, 20 |
+| ss | 35 | 1.19..2.03 | 66.9 | 4 | 16.57 | 5.77 | 1.33..2.19 | 56.7 | 6 | 14.67, 16 | 0 | 5.27, 19 |
+| ff | 79 | 1.90..3.67 | 59.7 | 2..4 | 14.67 | 2.57 | 2.20..3.91 | 52.1 | 5, 6 | 14.67, 16 | 0 | 2.25, 20 |
+| ss, -40 C | 45 | 1.51..3.02 | 60.7 | 4 | 15.41 | 3.63 | 1.65..3.24 | 56.9 | 6 | 14.67, 16 | 0 | 3.32, 21 |
+| ff, 85 C | 57 | 1.09..1.76 | 62.1 | 2..4 | 14.67 | 3.71 | 1.32..2.40 | 46.7 | 5, 6 | 14.67, 16 | 0 | 3.11, 21 |
+
+Every lock point lies within 1..4 MHz and over 45 deg (rows loop_bandwidth and phase_margin met,
+263 values); the goal of 55 deg is missed at ff and ff, 85 C as said, and ff's highest crossover
+(3.91 MHz) lies 2 % under the row's 4 MHz. The phase margin fell by 5..15 deg: the zero moved up
+from 0.18..0.50 MHz (codes 2..4) to 0.59..1.0 MHz, which buys the settling below. The cold start locks at
+14.67 us at every corner (bias wait 2.65, search 6.90, lock detector 5.12 us; no assertion).
+Bench CPU 361..526 s a corner.
+
+### Results (the transistor loop, five corners)
+`signoff sim signoff/metxpll.toml loop --corner C` (pll_core, every block its transistor cell but
+pll_pfdcp extracted; the corner's hardest N, benches/loop.py HARDEST; the trim the rule picks),
+after on commit 4817ea8, before on commit c603102's cells (the earlier filter and rule):
+
+| corner | band, N | before: trim | locked | spread (ps) | settle (us) | spur (dBc) | model error (%) | after: trim | locked | spread (ps) | settle (us) | spur (dBc) | model error (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 11, 20 | 4 | no | 34.23 | 2.00 | -52.1 | 1.66 | 6 | yes | 1.24 | 0.72 | -57.8 | 1.42 | 766 |
+| ss | 6, 19 | 4 | no | 38.94 | 2.00 | -53.2 | 0.79 | 6 | yes | 7.99 | 0.98 | -60.5 | 0.74 | 745 |
+| ff | 29, 16 | 2 | yes | 10.27 | 0.94 | -58.0 | 0.27 | 5 | yes | 0.07 | 0.54 | -59.9 | 0.84 | 797 |
+| ss, -40 C | 3, 21 | 4 | no | 20.90 | 1.10 | -53.8 | 1.12 | 6 | yes | 4.63 | 0.84 | -61.6 | 0.87 | 752 |
+| ff, 85 C | 31, 16 | 2 | no | 28.45 | 1.14 | -57.3 | 1.55 | 5 | yes | 1.83 | 0.64 | -59.6 | 1.88 | 758 |
+
+Every corner locks (rows lock_typical and lock_corners met); spur, duty (49.39..50.15 %), power
+(1.14..1.91 mW) and the model's agreement (0.74..1.88 %) within their rows. ss keeps the largest
+spread (7.99 ps of 20): its zero is the lowest (0.59 MHz) and its crossover at N = 19 among the
+lowest. The smaller C2 did not raise the spur (-57.8..-61.6 dBc against -52.1..-58.0 before).
+
+Not run: the loop with a unit switched in while it tracks (only the filter's step, above); the
+logic's flow (`signoff sim signoff/metxpll.toml flow`) after the sequencer's change (a reset value
+and two trim loads); the logic bench was run (14 cases, no failure).
+
+### The planted fault, again
+tests/faults/lpf_resistor_length.patch now draws the new base piece RB 3.728 um long instead of
+37.28 um. The base unit's R C1 falls to about 0.026 us while the switched units keep 0.21 us, so
+at codes 0..6 the branch has two zeros: on a patched copy, `signoff sim signoff/metxpll.toml model
+--corner ff` stops at the filter fit (worst error 10.6..28.3 % at codes 0..6, 5 % allowed), and
+the phase-margin row gets no figure (fails). Code 7 alone still fits (R 4.05 kohm, C1 4.87 pF,
+a zero at 8.1 MHz). The fault now costs one filter deck a corner, not a whole model bench.
