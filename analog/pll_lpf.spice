@@ -37,7 +37,7 @@
 * the loop-gain trim). The first trim switched R alone under one C1 (25 pF): its zero moved with R,
 * to 0.18..0.23 MHz at the code the slow corners used, and the loop's slow pole-zero tail (a time
 * constant near R C1, 0.6..0.9 us) had not settled in the transistor loop's 50-cycle lock window at
-* four corners (lock spread 10..39 ps against 20 ps). Here C1 moves with R: the zero stays near
+* four corners (lock spread 20.9..38.9 ps against 20 ps). Here C1 moves with R: the zero stays near
 * 0.75 MHz at tt (0.59 at ss, 1.00 at ff) at every code.
 *
 * Sizes (tt values of the kit's devices, op and ac runs of single pieces; measured figures below):
@@ -50,8 +50,9 @@
 *       4 MHz at ff; 0.21 us lies between them.
 *   Units' conductances: plate counts 10 (base), 3, 7, 16 of one plate size, each Rk = R C1 / C1k.
 *       R at code K is R7 x 10 / M(K), M = 36, 33, 29, 26, 20, 17, 13, 10: R7 / R0 = 3.6 with the
-*       largest step 1.31x (codes 6 to 7 and 3 to 4), the least largest step of any plate counts up
-*       to 40 with R7 / R0 in 3.6..4.4 (scratch enumeration; units of binary weight cannot be
+*       largest step 1.31x (codes 5 to 6; 1.30x at 3 to 4 and 6 to 7), the least largest step of any
+*       plate counts up
+*       to 40 in all with R7 / R0 in 3.6..4.4 (scratch enumeration; units of binary weight cannot be
 *       geometric, and the step 3 to 4 needs unit 2 above units 0 and 1 together). R7 = 38 kohm
 *       at tt, the earlier trim's top: the present oscillator uses codes 5 and 6 (the rule derived
 *       on the model bench at the five corners), leaving codes 0..4 for an oscillator of larger
@@ -72,8 +73,8 @@
 *       the voltage coefficient does not enter. (The earlier filter used 1 um for matching; here a
 *       unit's mismatch only moves its own zero a little.)
 *   S0..S2  nfet_01v8, l = 0.15, widths 0.65, 1.5, 3.5 um: each 1 % of its unit's R at tt (815 ohm
-*       um at VGS = VDD, 10 mV across), so the switched units' R C1 sits 1 % above the base's pieces
-*       alone, which the base's length takes in; the switch's own corner spread (0.07..0.17 kohm
+*       um at VGS = VDD, 10 mV across); each switched unit's resistor is drawn that much short of its
+*       R, so every unit's R C1 is the same at tt; the switch's own corner spread (0.07..0.17 kohm
 *       at 6 um over the corners) moves a unit's R C1 by 0.5 % at most. Ends at 0 V in lock; an off
 *       switch has no voltage across it in lock (leakage, pA, flows nowhere). Junctions ad = as =
 *       0.29 um x W.
@@ -119,8 +120,8 @@
 *       parasitic lands on VCTRL, in parallel with C2, at every code.
 *   Cw_nz..  estimated wire loads of the units' top plates: met4 from the plates to the resistor,
 *       about 1.2 fF a plate (12, 4, 8, 19 fF; over the VCTRL plane, so mostly to VCTRL, taken to
-*       VSS here, the worse case), 1 fF at each switch's drain. The inner nodes' poles 1 / (2 pi Rk
-*       C) lie above 100 MHz.
+*       VSS here, the worse case), 1 fF at each switch's drain. The inner nodes' own poles lie far
+*       above the crossover: the three-element fits to 100 MHz miss by 1.4 % at most.
 *   SP  nfet_01v8_lvt 6/0.15: the preset switch. Its source sits near VDD/2, so a standard nfet
 *       has little gate drive left (VDD - VPRE = 0.86 V at ss against a threshold of 0.8 V with body
 *       effect): an earlier minimum standard nfet (0.42/0.15) was 15 kohm on at tt and 65 kohm at
