@@ -19,10 +19,13 @@ ammeter's current flows from the pump's output into VCTRL, so a positive charge 
 
 pll_lpf comes from the configuration's netlist, or as its schematic (analog/pll_lpf.spice) where
 the configuration lists only the drawn block (signoff/pll_pfdcp.toml). Its loop-gain trim lines
-TN2..TN0 are held at a trim code's levels (deck's trim, by default TRIM_DEFAULT = 4, the code the
-logic holds after reset and the one at which the pfdcp and pumpsweep benches measure): the trim
-moves the resistor below C1, which the pump's packet, landing on C2 within a nanosecond or two,
-hardly sees.
+TN2..TN0 are held at a trim code's levels (deck's trim, by default TRIM_DEFAULT = 4, a code
+between the preset's 0 and the 5 or 6 that pll_ctrl's rule loads in lock, and the one at which the
+pfdcp and pumpsweep benches measure): the trim switches C1 with R (pll_lpf's units), which the
+pump's packet, landing on C2 within a nanosecond or two, hardly sees: the pump gain at tt, N = 20,
+band 11 was 44.97 uA from the model bench's tables at code 0 and 45.47 uA from the loop bench's at
+code 6, 1.1 % apart, at lock voltages 0.609 and 0.610 V (runs of
+`signoff sim signoff/metxpll.toml model` and `loop --corner tt` on the fixed-zero filter).
 
 One transient for each control voltage, in one ngspice process: the first at the deck's .param,
 each later one after alterparam and reset. The detector's inner nets keep the schematic's names
@@ -51,7 +54,7 @@ START_TOL = 5e-3    # VCTRL 1 ns before the first edge must lie this near vc, V
 # less CPU (`signoff sim signoff/metxpll.toml pfdcp --samples 0`, side by side); 1e-3 moved that
 # zero by 0.9 ps.
 OPTIONS = ".option reltol=3e-4 abstol=1e-14 chgtol=1e-17"
-TRIM_DEFAULT = 4    # pll_lpf's trim code in the deck unless one is given (pll_ctrl_seq's TRIM_RESET)
+TRIM_DEFAULT = 4    # pll_lpf's trim code in the deck unless one is given (a middle code: see above)
 
 
 def clock(edges, vdd):

@@ -170,7 +170,7 @@ locked, last-50-cycle spread 4.06 ps, settling 0.64 us, spur -59.8 dBc, duty 49.
 1.354 ns (slow corner), hold slack 0.143 ns (fast corner), no route or antenna violation, 546
 CPU-s.
 
-## The planted fault
+## The planted fault (on the first trimmed filter; replaced since, below)
 tests/faults/lpf_resistor_length.patch draws the base piece RB 2.69 um long instead of 26.9 um.
 On a patched copy, `signoff sim signoff/metxpll.toml model --corner ff`: R 1.28 kohm at code 0
 and 4.05 kohm at code 1 (the code ff uses), crossover 0.97..1.68 MHz, phase margin 24.5..36.3 deg:
@@ -281,9 +281,16 @@ logic's flow (`signoff sim signoff/metxpll.toml flow`) after the sequencer's cha
 and two trim loads); the logic bench was run (14 cases, no failure).
 
 ### The planted fault, again
-tests/faults/lpf_resistor_length.patch now draws the new base piece RB 3.728 um long instead of
-37.28 um. The base unit's R C1 falls to about 0.026 us while the switched units keep 0.21 us, so
-at codes 0..6 the branch has two zeros: on a patched copy, `signoff sim signoff/metxpll.toml model
---corner ff` stops at the filter fit (worst error 10.6..28.3 % at codes 0..6, 5 % allowed), and
-the phase-margin row gets no figure (fails). Code 7 alone still fits (R 4.05 kohm, C1 4.87 pF,
-a zero at 8.1 MHz). The fault now costs one filter deck a corner, not a whole model bench.
+A slip in one unit's resistor no longer moves a row: on a patched copy with the new base piece RB
+drawn 3.728 um long instead of 37.28 um, the base unit's R C1 fell to about 0.026 us while the
+switched units kept 0.21 us, so at codes 0..6 the branch had two zeros; `signoff sim
+signoff/metxpll.toml model --corner ff` stopped at the filter fit (worst error 10.6..28.3 % at
+codes 0..6, 5 % allowed) and exited with an error. A bench that stops is no catch (the sign-off
+wants a passing row turned into a failing one, and the specification wants a circuit fault that
+moves a row of the model), so the filter's fault is now another slip:
+tests/faults/lpf_ripple_cap_width.patch draws the ripple capacitor C2 50 um wide instead of 5 um.
+The ripple capacitance rises from 0.29 to 0.76 pF at tt (0.69 at ff), the ripple pole at code 6
+falls from 19.3 to 7.9 MHz (tt), and on a patched copy the model bench's least phase margin is
+44.4 deg at tt and 42.2 deg at ff (`signoff sim signoff/metxpll.toml model --corner ff,tt` on the
+copy; 55.2 and 52.1 deg without the slip): spec:phase_margin fails. It costs a whole model bench
+at each corner in the sign-off's fault run.
