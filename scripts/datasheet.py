@@ -421,14 +421,28 @@ def loop_table(run):
     def rng(key, scale, c):
         xs = [float(r[key]) * scale for r in data[c][0]]
         return f"{min(xs):.3g} to {max(xs):.3g}"
+    def codes(c):
+        """The trim codes of the corner's lock points (lockpoints.csv's trim column), ascending."""
+        try:
+            return sorted({int(r["trim"]) for r in data[c][0]})
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"model bench at {c}: lockpoints.csv has no trim code on every row")
+
+    def at_codes(c, what, fmt):
+        return ", ".join(fmt.format(one(data[c][1], f"lpf_t{k}_{what}", c)) for k in codes(c))
     rows = [("lock points (bands x N held at 0.3-1.5 V)", lambda c: f"{len(data[c][0])}"),
             ("crossover (MHz)", lambda c: rng("bw_hz", 1e-6, c)),
             ("phase margin (deg)", lambda c: rng("pm_deg", 1, c)),
             ("Kvco at the lock points (MHz/V)", lambda c: rng("kvco_hz_per_v", 1e-6, c)),
             ("pump gain Icp at the lock points (uA)", lambda c: rng("icp_a", 1e6, c)),
-            ("filter R (kohm), C1, C2 (pF)", lambda c: "{:.4g}, {:.4g}, {:.4g}".format(
-                one(data[c][1], "lpf_r_kohm", c), one(data[c][1], "lpf_c1_pf", c),
-                one(data[c][1], "lpf_c2_pf", c))),
+            ("trim codes at the lock points (pll_ctrl's rule)",
+             lambda c: ", ".join(str(k) for k in codes(c))),
+            ("filter R (kohm) at those codes", lambda c: at_codes(c, "r_kohm", "{:.4g}")),
+            ("filter C1 (pF) at those codes", lambda c: at_codes(c, "c1_pf", "{:.4g}")),
+            ("filter C2 (pF) at those codes", lambda c: at_codes(c, "c2_pf", "{:.3g}")),
+            ("filter zero 1 / (2 pi R C1) (MHz) at those codes", lambda c: ", ".join(
+                f"{1e-6 / (2 * math.pi * one(data[c][1], f'lpf_t{k}_r_kohm', c) * 1e3 * one(data[c][1], f'lpf_t{k}_c1_pf', c) * 1e-12):.3g}"
+                for k in codes(c))),
             ("preset VPRE (V)", lambda c: f"{one(data[c][1], 'vpre_v', c):.4g}")]
     for label, f in rows:
         lines.append(f"| {label} | " + " | ".join(f(c) for c in run.corners) + " |")

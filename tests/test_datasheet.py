@@ -189,6 +189,13 @@ def test_tables_by_corner_and_the_hardest_list():
     assert lock[2].endswith("| 11.47 | 11.65 | 13.97 | 16.75 | 12.9 |")
     loop = ds.loop_table(run).splitlines()
     assert loop[0] == lock[0] and "| 8 | 8 | 8 | 8 | 8 |" in loop[2]
+    # the trim codes of the lock points (2 at band 4, 6 at band 3, 4 elsewhere) and the filter there;
+    # the zero: 1 / (2 pi 14 kohm 15 pF) = 0.758 MHz, 1 / (2 pi 27 kohm 7.78 pF) = 0.758 MHz
+    rows = {l.split(" | ")[0].lstrip("| "): l for l in loop}
+    assert rows["trim codes at the lock points (pll_ctrl's rule)"].endswith("| 2, 4, 6 |")
+    assert "| 14, 27, 36 |" in rows["filter R (kohm) at those codes"]
+    assert "| 0.3, 0.3, 0.29 |" in rows["filter C2 (pF) at those codes"]
+    assert "| 0.758, 0.758, 0.758 |" in rows["filter zero 1 / (2 pi R C1) (MHz) at those codes"]
     hard = ds.hardest_list(run).splitlines()
     assert hard[0].startswith("- cold start to lock: ss_cold, at N = 21 (16.75 us; 7.2 us")
     assert "loop crossover, lowest: ss_cold (0.83 MHz)" in hard[1]
@@ -197,6 +204,15 @@ def test_tables_by_corner_and_the_hardest_list():
     assert "largest: ss_cold (11.57 ps)" in hard[4]
     # Kvco / f: 100 MHz/V at 1050 MHz (ff_hot, N = 21) is the least, 9.52 %/V
     assert hard[5] == "- oscillator gain Kvco / f at a lock point, least: ff_hot (9.52 %/V)"
+
+
+def test_loop_table_refuses_a_code_with_no_filter_figures(tmp_path):
+    run_dir = tmp_path / "run"
+    shutil.copytree(FIVE / "run", run_dir)
+    log = run_dir / "spec" / "model" / "ss" / "command.log"
+    log.write_text("\n".join(l for l in log.read_text().splitlines() if not l.startswith("lpf_t6_c1_pf")))
+    with pytest.raises(KeyError, match="lpf_t6_c1_pf"):
+        ds.loop_table(ds.Run(run_dir, NAMES))
 
 
 def test_tables_refuse_a_missing_corner_folder(tmp_path):

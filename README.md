@@ -15,7 +15,7 @@ Processing, 2016).
    │    └──────────────────┘ pll_lpf│5b band│  │
    │ FB                             └───────┘  │
    └──────────── pll_div (4 x pll_div23, N = 16 + P) ◄┘
-        pll_bias feeds the buffer's tail and the preset;  pll_ctrl (logic/) sets B, P, EN, PRE
+        pll_bias feeds the buffer's tail and the preset;  pll_ctrl (logic/) sets B, P, EN, PRE, TN
 ```
 Every block is a hand-written SPICE subcircuit of kit devices in `analog/`, one cell a file, each
 header giving its topology, ports, the reason for each size and what it was measured to do.
@@ -122,8 +122,10 @@ stand-ins, a design aid of the first loop).
 ## Sign-off
 
 The project needs the `signoff` tool (installed on the machine; `signoff help`). It is the
-project's sign-off: `signoff run signoff/metxpll.toml` runs the benches at the typical, slow and
-fast corners (and a fixed-seed mismatch run where matching matters), holds each figure to the
+project's sign-off: `signoff run signoff/metxpll.toml` runs the benches at the specification's five
+corners (tt; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C; ss_cold, ss at 1.71 V and -40 C with
+high passives; ff_hot, ff at 1.89 V and 85 C with low passives), and a fixed-seed mismatch run
+where matching matters, holds each figure to the
 specification's limits, which are locked in `signoff/metxpll.limits.toml`, and plants the faults of
 `tests/faults/` in copies of the project. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list
@@ -135,8 +137,8 @@ that extraction, and its planted layout fault. `make test` runs both configurati
 IP's configuration names the block's layout, so that every bench that uses pll_pfdcp simulates
 its extraction. The four planted faults, each a slip a designer could make, all caught in the
 sign-off run above: fault_logic (the band search's comparison turned round: the logic bench
-fails), fault_circuit_a (the filter resistor a tenth of its length: the model's phase margin
-fails), fault_circuit_b (an inverter of pll_pfdcp at the minimum length in schematic and drawing:
+fails), fault_circuit_a (the filter's ripple capacitor drawn 50 um wide for 5 um: the model's
+phase margin fails), fault_circuit_b (an inverter of pll_pfdcp at the minimum length in schematic and drawing:
 the static phase error at ss, -40 C, 1.5 V passes 150 ps) and fault_layout (Cp's bottom plate too
 near other met3: DRC fails); the datasheet quotes each patch's own description.
 
@@ -147,19 +149,21 @@ tool's model header and cell netlist; `benches/pllmeas.py` (waveforms to figures
 
 | bench | what it runs | figures |
 |---|---|---|
-| ring | pll_vco loaded by pll_div and pll_outbuf, every band at 0.3, 0.9 and 1.5 V | coverage_margin_pct, overlap_min_pct, Kvco per band, tuning.csv |
+| ring | pll_vco loaded by pll_div's front and pll_outbuf, every band at 0.05 V steps of VCTRL over 0.3..1.5 V; one run with the whole divider for the block powers and EN low | coverage_margin_pct, overlap_min_pct, Kvco per band, Kvco / f at every step (kf.csv; kf_min_pct_per_v, kf_max_pct_per_v, kf_spread, kf_corner_spread), tuning.csv |
 | pfdcp | pll_pfdcp (extracted) into pll_lpf set at vc (30 mismatch samples; both temperature ends) | spe_ps (zero of the charge a cycle against offset, pllmeas.bracket_zero), pump slopes |
 | pumpsweep | the same, Q(offset) -160..+160 ps in 5 ps steps (a design sweep, no row) | zero, slope at the zero and at +-50 ps, monotonic |
-| model | every leaf measured at the corner (tuning at every lock point, pump tables, filter, preset, divider); the linear loop at every lock point; the real-number model's cold start around the real logic at N = 16..22; the jitter budget | bw_mhz, pm_deg (one pair a lock point), lock_time_us and its split, jitter_ps |
+| model | every leaf measured at the corner (tuning at every lock point, pump tables, the filter at each trim code, preset, divider); the linear loop at every lock point with the trim code that pll_ctrl's own rule picks there (the SystemVerilog run in Icarus); the real-number model's cold start around the real logic at N = 16..22; the jitter budget | bw_mhz, pm_deg (one pair a lock point), lock_time_us and its split, cold_start_assertions, jitter_ps |
 | loop | the block measurements, then pll_core (every block transistors) from the lock voltage with a 2 ns reference phase step, 100 cycles, then the model on the same start | locked, settle_us, spur_dbc, duty_pct, power_mw and power by block, the output's swing, common mode and edges, model_error_pct |
-| logic | pll_ctrl's self-checking bench around the model (11 cases) and the reset test, in Icarus | failures, cases, reset_unknown_outputs |
+| logic | pll_ctrl's self-checking bench around the model (14 cases: cold starts, calibration failures, loss of lock, track, hold band, off, registers, the trim at a slow and a fast corner's parameters and its override) and the reset test, in Icarus | failures, cases, reset_unknown_outputs |
 | flow | pll_ctrl through the stock OpenROAD flow on sky130hd from its RTL (flow/run.sh, one core), then OpenSTA on the routed design at the slow and fast Liberty corners, 5 % derate | setup_slack_ns, hold_slack_ns, route_violations, antenna_violations |
 
 ## The logic, the model and the budget
 
 - `logic/` (synthesisable SystemVerilog, one module a file, clocked at the reference): pll_ctrl with
-  its register block (8 addresses: N, mode, band override, lock thresholds, lock count, bias wait,
-  status, control; map in pll_ctrl_regs), the feedback counter (Gray code in the feedback's domain,
+  its register block (8 addresses: N, mode with the trim override's enable, band and trim
+  overrides, lock thresholds, lock count, bias wait, status, control with the trim in use; map in
+  pll_ctrl_regs), the loop-gain trim rule (pll_ctrl_trim: the band found and N to pll_lpf's trim
+  code, its constants derived from the model bench at the five corners by scripts/trim_rule.py), the feedback counter (Gray code in the feedback's domain,
   two-flop synchroniser), the sequencer and binary band search (bias wait 2.56 us, five steps of
   64 reference cycles; cal_fail and its safe state: en high, pre high, band held; pll_ctrl_seq), and
   the lock detector, which follows the phase in whole cycles (pll_ctrl_lockdet). Modes: off,
@@ -167,9 +171,10 @@ tool's model header and cell netlist; `benches/pllmeas.py` (waveforms to figures
   `synth -top pll_ctrl`) maps it with no latch.
 - `model/` (real-number SystemVerilog, Icarus): one model a block, each with its equations in its
   header (the pump as charge per cycle against offset and VCTRL from measured tables, the filter's
-  exact R-C1-C2 solution between pump events and with the preset, the oscillator as a phase
-  accumulator on the measured tuning points, the divider counting edges), pll_top_model around the
-  real pll_ctrl with assertions (rails, legal codes, no lost or double edge, lock within 20 us),
+  exact R-C1-C2 solution between pump events and with the preset at the trim code in use, the
+  oscillator as a phase accumulator on the measured tuning points, the divider counting edges),
+  pll_top_model around the real pll_ctrl with assertions (rails, legal codes, no lost or double
+  edge, lock within 20 us, lock held once declared),
   and the phase-step and cold-start runs the benches use. Its parameters come from the blocks
   measured at the corner, written by the bench into its run folder (`model_params.txt`);
   `tests/cases/model_params_tt.txt`, the logic bench's input, is such a file from the model bench

@@ -165,16 +165,31 @@ the target, the band the search chose faster than it by more than 21.9 %, or no 
 cycles of tracking in search mode) raises cal_fail and holds the safe state: en high, pre high,
 the band where the search ended, until the mode is written or a restart is commanded.
 
+The loop-gain trim (pll_ctrl_trim; design note on the loop-gain trim): the loop gain goes with
+Icp x (Kvco / f) x R, and the pump's gain Icp, a product of its four minimum switches' strength,
+spans about 2x over the corners. pll_lpf's series branch is four parallel units with one R C1
+(0.21 us at tt), three of them switched by the trim lines, so the trim moves R (10.6 to 38.2 kohm
+at tt over codes 0 to 7) and C1 together and the filter's zero stays put (0.75 MHz at tt, 0.59 at
+ss, 1.00 at ff at every code). Under every preset the trim is code 0, every unit in and charged to
+VPRE; on entering track the sequencer loads the code of its rule, so the units it leaves out keep
+their charge and switching them out makes no step. The rule reads what the band search found:
+X = N x (K0 + band), a proxy for the process (at a slow process the search ends in a faster band,
+a lower band code, for the same N), against thresholds: a lower X loads a higher trim code, a
+larger R. Its constants come from the model bench's lock points at the five corners
+(scripts/trim_rule.py): K0 = 11, code 6 below X = 609 and code 5 from it. Register 1 bit 2 and register 2's trim field override it,
+and CONTROL reads the trim in use. An override that switches a unit in while the loop tracks
+steps VCTRL by charge sharing (pll_lpf's header: +0.13 V for a unit 0.3 V off the others).
+
 | Address | Name | Bits | Reset | Use |
 |---|---|---|---|---|
 | 0 | N | [3:0] p, N = 16 + p | 4 (N = 20) | divider setting; p above 6 is stored as 6 |
-| 1 | MODE | [1:0] | 0 (off) | 0 off, 1 search, 2 track, 3 hold band; a write restarts the sequencer |
-| 2 | BAND | [4:0] | 16 | the band of hold band mode |
+| 1 | MODE | [1:0] mode, [2] trim override enable | 0 (off), 0 | 0 off, 1 search, 2 track, 3 hold band; a write restarts the sequencer. Bit 2 set: the loop-gain trim is register 2's trim field (live); clear: the rule's |
+| 2 | BAND | [4:0] band override, [7:5] trim override | 16, 0 | the band of hold band mode; the loop-gain trim code (0..7, a higher code a larger filter R) while register 1 bit 2 is set |
 | 3 | LOCKTOL | [3:0] lock_tol, [7:4] unlock_tol | 1, 4 | the largest spread (most less least) of the feedback cycles gained or lost over a run to lock; cycles slipped since lock beyond which lock is lost |
 | 4 | LOCKCNT | [3:0] | 8 | length of the run to lock, in windows of 32 cycles (0 is stored as 1; 8 = 5.12 us) |
 | 5 | BIASWAIT | [7:0] | 8 (128 cycles) | reference cycles of the bias wait, in units of 16 (at least 7) |
 | 6 | STATUS | [4:0] band, [5] locked, [6] lock_lost, [7] cal_fail | 0x10 | read only |
-| 7 | CONTROL | read: [2:0] sequencer state, [6] pre, [7] en | 0 | write: bit 0 clears lock_lost, bit 1 restarts in the present mode |
+| 7 | CONTROL | read: [2:0] sequencer state, [5:3] trim in use, [6] pre, [7] en | 0 | write: bit 0 clears lock_lost, bit 1 restarts in the present mode; reads the trim code pll_lpf gets |
 
 The flow (`flow/`, the stock OpenROAD flow for sky130hd; the routed block:
 `docs/plots/pll_ctrl_routed.png`), timed with OpenSTA on the routed design at the kit's slow and
@@ -182,7 +197,7 @@ fast Liberty corners, one corner loaded at a time, with a 5 % derate:
 
 {{FLOW}}
 
-The logic bench's 11 cases and its reset test pass on the routed netlist too, in Icarus with the
+The logic bench's 14 cases and its reset test pass on the routed netlist too, in Icarus with the
 kit's cell models (`make gatesim`, recorded in `docs/flow.md`).
 
 ## Faults the sign-off plants
