@@ -203,9 +203,10 @@ def divider_delays(t, v_out, v_fb, vth, t_from=0.0):
     return out
 
 
-def _level_lines(levels, first, vdd):
+def _level_lines(levels, first, vdd, steps=STEPS):
     """.control lines that set up one staircase transient of `levels` (global indices from
-    `first`): guesses, codes, windows and the PWL sources."""
+    `first`): guesses, codes, windows and the PWL sources; time steps limited to 1/(steps f) of the
+    fastest level's upper guess."""
     lines = []
     idx = list(range(first, first + len(levels)))
     for i, lev in zip(idx, levels):
@@ -213,7 +214,7 @@ def _level_lines(levels, first, vdd):
     lines.append(f"let ghm = gh{idx[0]}")
     for i in idx[1:]:
         lines.append(f"let ghm = (ghm + gh{i} + abs(ghm - gh{i}))/2")
-    lines.append(f"let tmax = 1/({STEPS}*ghm)")
+    lines.append(f"let tmax = 1/({steps}*ghm)")
     prev = None
     for k, i in enumerate(idx):
         if k == 0:
@@ -278,7 +279,7 @@ def front_divider(env):
     return path
 
 
-def tuning_deck(env, title, runs, body=None, stem="tune"):
+def tuning_deck(env, title, runs, body=None, stem="tune", steps=STEPS):
     """The tuning deck. runs: list of runs, each a list of levels {code, vc, n, lo, hi}: code an
     int or a .control expression, lo / hi the guessed frequency's lower bound (sets the window) and
     upper bound (sets the step limit), numbers or expressions of earlier fm{i}. body, if given, is
@@ -292,7 +293,7 @@ def tuning_deck(env, title, runs, body=None, stem="tune"):
     if body is None:
         lines, first = [], 0
         for r, levels in enumerate(runs):
-            lines += _level_lines(levels, first, vdd)
+            lines += _level_lines(levels, first, vdd, steps)
             lines += _measure_lines(first, len(levels), f"{stem}_r{r}.txt")
             first += len(levels)
     else:
@@ -358,10 +359,10 @@ def _collect(env, text, runs, files):
     return out, waves
 
 
-def run_tuning(env, name, runs):
-    """Run a plain tuning deck: (levels, waves) as _collect gives them."""
+def run_tuning(env, name, runs, steps=STEPS):
+    """Run a plain tuning deck (time steps a period: steps): (levels, waves) as _collect gives them."""
     text = spicerun.run(env, name, tuning_deck(env, f"{name}: pll_vco tuning with its real loads", runs,
-                                               stem=name))
+                                               stem=name, steps=steps))
     return _collect(env, text, runs, [f"{name}_r{r}.txt" for r in range(len(runs))])
 
 

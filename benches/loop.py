@@ -1,6 +1,6 @@
 """loop bench: the whole metxpll loop on transistors after a reference phase step, against the model.
 
-The run, at one corner and one N: the corner's hardest N (HARDEST: tt 20, ss 19, ff 16, ss_cold
+The run, at one corner and one N: the corner's hardest N (HARDEST: tt 20, ss 19, ff 22, ss_cold
 21, ff_hot 16), or SIGNOFF_N when set (`--at n=...`, the loop sweep). Every block is measured first (benches/blocks.py, as the model
 bench does; nothing is cached between runs):
   lpf     the filter's R, C1, C2 at each trim code and the preset: pll_bias's VPRE, tau_vpre and
@@ -83,13 +83,15 @@ PERIOD = blocks.PERIOD
 EDGE = blocks.EDGE
 # Each corner's hardest N: the one whose lock point (the band the logic's search finds at VPRE, at
 # the trim its rule picks) has the lowest crossover of that corner, the slowest to settle after
-# the step: the model bench at the five corners (`signoff sim signoff/metxpll.toml model --corner
-# C`, cold starts' bands, lockpoints.csv), crossover there 2.23 (tt, N 20, band 11, 0.610 V),
-# 1.51 (ss, N 19, band 6, 0.594 V), 2.60 (ff, N 16, band 29, 0.934 V), 2.35 (ss_cold, N 21,
-# band 3, 0.656 V) and 1.68 MHz (ff_hot, N 16, band 31, 0.921 V); the other N of each corner
-# lie within 1.04x (ff_hot) to 1.25x (tt) above. Lowest loop gain of all: ff_hot and ss.
+# the step, which is what the lock test reads: the model bench at the five corners (sign-off run
+# of `.ci/run` on a clean clone, fixed-zero filter; cold starts' bands, lockpoints.csv), crossover
+# there 2.40 (tt, N 20, band 11, 0.609 V), 1.60 (ss, N 19, band 6, 0.594 V), 3.41 (ff, N 22, band
+# 17, 0.882 V), 2.52 (ss_cold, N 21, band 3, 0.656 V) and 2.33 MHz (ff_hot, N 16, band 31,
+# 0.921 V); the other N of each corner lie within 1.02x (ff_hot) to 1.33x (ss) above. Lowest loop
+# gain of all: ss, then ff_hot. The highest crossover of each corner (the least phase margin) is
+# run by the loop sweep (make loop-sweep: every N at every corner).
 # The process's entry serves a corner not named here.
-HARDEST = {"tt": 20, "ss": 19, "ff": 16, "ss_cold": 21, "ff_hot": 16}
+HARDEST = {"tt": 20, "ss": 19, "ff": 22, "ss_cold": 21, "ff_hot": 16}
 STEP = 2e-9              # the reference leads the next feedback edge by this at its start
 CYCLES = 100             # reference cycles of the main run
 HOLD = 50                # cycles over which lock, spur, duty and power are judged

@@ -43,7 +43,7 @@ Prints (model; every value of bw_mhz and pm_deg is a lock point and is judged):
   trim_min, trim_max    the least and greatest trim the rule picks over the lock points
   lock_time_us          cold start to lock, worst N (model around the real logic), with
   lock_worst_n, bias_wait_us, search_us, settle_us  its split at that N (an N that does not
-                        lock in its 30 us run counts as 30 us, a lower bound, and has no settle_us)
+                        lock in its 21 us run counts as 21 us, a lower bound, and has no settle_us)
   cold_start_assertions the model's assertion failures over the cold starts (listed on stderr);
   lock_worst_trim       the trim the logic set at the worst N (every N's on stderr)
   jitter_ps             the budget's worst N (an estimate, see the budget), jitter_worst_n
@@ -78,7 +78,10 @@ PUMP_VCS = (0.3, 0.6, 0.9, 1.2, 1.5)
 COARSE = (0.6, 0.9, 1.2)
 FINE = tuple(round(0.4 + 0.1 * k, 3) for k in range(11))
 FINE_SPAN = 0.2                   # fine points within this of each estimated lock point
-COLD_CYCLES = 1500                # reference cycles of a cold-start run (30 us)
+COLD_CYCLES = 1050                # reference cycles of a cold-start run (21 us: past the lock-time
+                                  # limit of 20 us, so that a start with no lock counts as over it)
+TUNE_STEPS = 40                   # time steps a period of a tuning run's fastest level (as the ring
+                                  # bench's fine deck; the loop bench's search keeps blocks.STEPS)
 
 
 def relevant(tune, targets):
@@ -124,15 +127,16 @@ def measure(env):
     """Every block figure the model needs: a dict."""
     pre = blocks.filter_and_preset(env, "lpf")
     runs = blocks.all_bands_runs([blocks.V_LO, blocks.V_HI], N_TUNE)
-    lv1, waves1 = blocks.run_tuning(env, "tune_all", runs)
+    lv1, waves1 = blocks.run_tuning(env, "tune_all", runs, TUNE_STEPS)
     lv1, waves1 = lv1[len(runs[0]):], waves1[1:]          # the probe run is dropped
     tune = blocks.curves(lv1)
     targets = [(n, n * blocks.F_REF) for n in blocks.N_ALL]
-    lv2, waves2 = blocks.run_tuning(env, "tune_coarse", blocks.staircase_runs(coarse_points(tune, targets)))
+    lv2, waves2 = blocks.run_tuning(env, "tune_coarse", blocks.staircase_runs(coarse_points(tune, targets)),
+                                    TUNE_STEPS)
     tune = blocks.curves(lv1 + lv2)
     fine = fine_points(tune, targets)
     lv3, waves3 = ([], []) if not fine else blocks.run_tuning(
-        env, "tune_fine", blocks.staircase_runs(fine, lo=0.93, hi=1.06))
+        env, "tune_fine", blocks.staircase_runs(fine, lo=0.93, hi=1.06), TUNE_STEPS)
     tune = blocks.curves(lv1 + lv2 + lv3)
     tables, retries = blocks.pump_tables(env, "pump", PUMP_VCS)
     gains, zeros = {}, {}

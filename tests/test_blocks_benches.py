@@ -24,7 +24,7 @@ def test_hardest_n_and_override(monkeypatch):
     monkeypatch.delenv("SIGNOFF_N", raising=False)
     monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
     corners = ("tt", "ss", "ff", "ss_cold", "ff_hot")
-    assert [loop.choose_n(env_of(c)) for c in corners] == [20, 19, 16, 21, 16]
+    assert [loop.choose_n(env_of(c)) for c in corners] == [20, 19, 22, 21, 16]
     monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
     assert loop.choose_n(env_of("slow_other")) == 19
     monkeypatch.setenv("SIGNOFF_N", "17")

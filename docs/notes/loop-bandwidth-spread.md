@@ -39,8 +39,26 @@ gain above the zero, so the spread of the crossover is about that of the gain: 2
    4 MHz) and a phase margin of 51.2..62.3 deg. The sign-off run's figures at every corner are in
    the README's table.
 
+4. The oscillator's tuning shape (design note on the oscillator's tuning shape): each stage's
+   pull-down a fixed resistor beside a native and a standard nfet, gates at VCTRL, so that one
+   control path conducts over the whole range; Kvco / f inside a band 1.36..1.48x at the five
+   corners (was up to 20x at ss, -40 C). With the filter of attempt 3 untrimmed, the crossover
+   inside one corner spread 1.8..2.0x (tt, ss_cold), but the pump's 2x over the corners remained.
+5. A loop-gain trim of the filter's resistor, set by pll_ctrl from the band its search found and N
+   (design note on the loop-gain trim): the model bench met the row at the five corners (1.09..3.67
+   MHz), but the trim moved the zero with R and the transistor loop's step had not settled in the
+   lock test's window at four corners.
+6. The trim with a fixed zero (the same note, second attempt): R and C1 switched together, one
+   R C1 at every code. Model bench at the five corners (`signoff sim signoff/metxpll.toml model
+   --corner tt,ss,ff,ss_cold,ff_hot`, the rule derived on the same cells): crossover 1.74..3.31
+   MHz at tt, 1.33..2.19 at ss, 2.20..3.91 at ff, 1.65..3.24 at ss_cold, 1.32..2.40 at ff_hot;
+   phase margin 46.7 deg at least (ff_hot); and the transistor loop locks at the five corners.
+
 ## Where it stands
-The phase margin is met with room. The crossover still spans more than 4x over the corners, and
-no R, C1 and C2 hold all of it: the next step is the oscillator's tuning shape (Kvco / f nearly
-constant over 0.3..1.5 V, or a narrower control range per band with more bands), which is the 3x
-inside one corner. The row stays in signoff/pending with its best figure.
+Met at the five corners since attempt 6: 1.32..3.91 MHz over every lock point (model bench, the
+runs above; the sign-off run's figures are in the README's table and the datasheet). The margin is
+thin at the top (3.91 MHz at ff, 2 % under 4) and the goal of a 2x spread (1.4..2.9 MHz) is not
+met (2.96x): the rule's proxy, the band found for N, sees the process but not the temperature, so
+ff and ff_hot get the same codes while their Kvco / f differs about 1.5x (the oscillator's control
+devices lose conductance with temperature while its resistor holds its current). The row has left
+signoff/pending.

@@ -122,3 +122,29 @@ Tried and left:
   one, bandwidth by up to 13 %: the measurement's own scatter grows; not taken.
 - Looser solver tolerances on the loop's probe deck (vntol 1e-5, abstol 1e-10; or reltol 2e-3):
   4.14 -> 4.00 Newton iterations a time point, 4 to 6 % less time, a different solution: not taken.
+
+
+## Third round (2026-12-20): five corners and the fixed-zero filter
+Symptom: `.ci/run` on a clean clone of the fixed-zero filter's merge (every row met at the five
+corners, SIGNOFF PASS) printed 177.4 CPU-minutes in 42.0 minutes, against 170 and 40. By bench
+(cpu_s of that run): loop 56.5 (640..740 s a corner), model 34.5 (356..506 s) and the filter
+fault's reruns of it about as much again, ring 20.5 (233..260 s), flow 11.7 (705 s, of which
+detailed routing 463 s and global routing 133 s), the pfdcp bench's 240 runs in both
+configurations and the second circuit fault's 30 about 23, the rest (logic and its fault, DRC,
+LVS, extraction, unit tests, set-up) a few. The fault's five model runs went two at a time, so
+they set the sign-off's last 18 minutes.
+
+Cuts, each taken against that run's figures:
+1. Model bench cold starts of 1050 reference cycles (21 us) instead of 1500 (30 us). Every start
+   locked at 14.67 us (the lock detector's eight windows end there at every N and corner), so 6.3
+   us of lock stay under the model's assertions (more than one whole run of the lock detector);
+   a start with no lock counts as 21 us, over the lock-time row's 20.
+2. Model bench tuning runs at 40 time steps a period of their fastest level (TUNE_STEPS, as the
+   ring bench's fine deck) instead of 50; the loop bench's search keeps 50. Model bench at tt, ff
+   and ff_hot (`signoff sim signoff/metxpll.toml model --corner tt,ff,ff_hot`, beside the loop
+   sweep on the same cores) against the sign-off run: Kvco at the lock points within 0.62..0.92 %
+   rms (4.6 % at most, band 17 at N = 19, ff), lock voltages within 4.4 mV, crossover within
+   0.55..0.78 % rms (3.6 % at most); bw 1.743..3.313 -> 1.768..3.310 MHz (tt), 2.205..3.910 ->
+   2.145..3.922 (ff), 1.323..2.395 -> 1.327..2.401 (ff_hot); least phase margin 55.20 -> 55.33,
+   52.12 -> 52.09, 46.73 -> 46.81 deg; jitter and lock time equal to the printed digits. The
+   block measurement's CPU fell by 9..10 % at each corner and the bench's by 7..12 %.
