@@ -99,17 +99,15 @@
 * real loads: pll_outbuf with pll_bias, 5 fF wire, 40 fF on OUTP and OUTN, and pll_div's front (its
 * first stage and the FB inverters, the later stages as their load) in the fine deck at 0.05 V
 * steps, whose points give every row below; the whole pll_div at N = 20 in one more run, for the
-* block powers near 1 GHz and the EN-low state. The table's coverage, overlap and end points are
-* the runs with the whole divider of the first five-corner run; the fine deck's points agreed
-* with them within 0.09 % rms at the five corners, and its tt run gives coverage 11.36 %,
-* overlap 66.9 %.)
+* block powers near 1 GHz and the EN-low state. Figures of the sign-off run of `.ci/run` on a clean
+* clone (every row met at the five corners; the ring bench's code and this cell unchanged since).)
 *   corner            coverage  overlap  f(code 0,  f(code 31, Kvco/f     Kvco/f spread  VCO power near 1 GHz
 *                     margin    min      1.5 V)     0.3 V)     %/V        in band/corner (bench point)
-*   tt 1.8V 25C       11.3 %    66.8 %   2209 MHz   457 MHz    20.5..30.0  1.36 / 1.46   0.483 mW (code 9, 0.3 V)
-*   ss 1.71V 85C      10.7 %    58.5 %   1704 MHz   331 MHz    17.1..26.7  1.40 / 1.55   0.471 mW (code 9, 1.5 V)
-*   ff 1.89V -40C     15.4 %    73.1 %   2958 MHz   648 MHz    22.4..34.7  1.45 / 1.55   0.893 mW (code 27, 1.5 V)
-*   ss_cold 1.71V -40C 16.2 %   77.9 %   1735 MHz   286 MHz    25.2..38.5  1.48 / 1.53   0.467 mW (code 8, 1.5 V)
-*   ff_hot 1.89V 85C  10.9 %    55.1 %   2789 MHz   713 MHz    15.1..23.3  1.40 / 1.55   0.711 mW (code 18, 0.3 V)
+*   tt 1.8V 25C       11.4 %    66.9 %   2206 MHz   457 MHz    20.5..30.0  1.36 / 1.46   0.483 mW (code 9, 0.3 V)
+*   ss 1.71V 85C      10.8 %    58.4 %   1702 MHz   331 MHz    17.1..26.7  1.40 / 1.55   0.471 mW (code 9, 1.5 V)
+*   ff 1.89V -40C     15.4 %    73.3 %   2955 MHz   648 MHz    22.4..34.7  1.45 / 1.55   0.893 mW (code 27, 1.5 V)
+*   ss_cold 1.71V -40C 16.3 %   77.9 %   1733 MHz   286 MHz    25.2..38.5  1.48 / 1.53   0.467 mW (code 8, 1.5 V)
+*   ff_hot 1.89V 85C  10.8 %    55.4 %   2787 MHz   713 MHz    15.1..23.3  1.40 / 1.55   0.711 mW (code 18, 0.3 V)
 *   (coverage margin: pllmeas.coverage_margin_pct, targets 800..1100 MHz in 50 MHz steps; overlap:
 *   pllmeas.overlap_min_pct over adjacent codes; Kvco / f: at 0.05 V steps of every band, the
 *   bench's kf_min_pct_per_v..kf_max_pct_per_v, kf_spread (largest max / min inside one band over
