@@ -40,11 +40,17 @@ CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.re
 DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
 
 
+# The bench's own reference for the trim it expects (benches/logic_tb.sv instantiates the rule as
+# u_ref_trim on pll_ctrl's band and p outputs): kept as RTL beside the netlist, which is flat (one
+# module pll_ctrl), so no name clashes and the netlist's own rule is what the checks compare.
+BENCH_RTL = ("logic/pll_ctrl_trim.sv",)
+
+
 def model_files():
-    """model/files.f without the RTL of the logic (logic/*.sv)."""
+    """model/files.f without the RTL of the logic (logic/*.sv), but the bench's reference rule."""
     with open(logic.FILES_F) as f:
         names = [s.strip() for s in f if s.strip() and not s.strip().startswith("//")]
-    return [os.path.join(ROOT, n) for n in names if not n.startswith("logic/")]
+    return [os.path.join(ROOT, n) for n in names if not n.startswith("logic/") or n in BENCH_RTL]
 
 
 def gate_files(netlist, out):

@@ -88,6 +88,17 @@ Tried while choosing the settings (each on one core, this machine):
 - met1's capacity cut by 60 % (the present flow/fastroute.tcl), density 0.6: 378 violations at
   first on the same placement, four passes, 2 min 36 s. Kept.
 
+## With the loop-gain trim (the present logic)
+
+The logic has grown by the trim rule (pll_ctrl_trim: a 5 x 6-bit product and its comparisons),
+the trim registers and the lock detector's spread check. The flow bench in the sign-off run of
+`.ci/run` on a clean clone of 6203ba5 (the same flow files): setup slack 1.3553 ns (slow), hold
+slack 0.1440 ns (fast; slow 0.5896, fast setup 2.1597), no route or antenna violation; 1488 logic
+cells, 12461 um^2 of cells in a 27176 um^2 core; 704.3 CPU-seconds (11.7 CPU-minutes) on one core,
+wall 705.8 s (39 % of the sign-off's 30-minute time-out). Of it, detailed routing 463 s (its pin
+access 166 s, four passes 58 to 81 s) and global routing 133 s (its pin access 119 s). The four
+flow rows are met.
+
 ## Gate-level simulation
 
 `make gatesim` (scripts/gatesim.py) runs every case of the logic bench (benches/logic_tb.sv, the
@@ -102,7 +113,11 @@ pll_ctrl around it with no logic, which also exposes the sequencer's state (the 
 from the three state registers.
 
 Run on the netlist of the `make flow` run above: **11 cases of 11 passed (79 checks, 0
-failed), reset test 0 unknown output bits** (`build/gatesim/summary.txt`; 1.3 CPU-minutes). No
+failed), reset test 0 unknown output bits** (`build/gatesim/summary.txt`; 1.3 CPU-minutes).
+On the present logic, `python3 scripts/gatesim.py` on the routed netlist of the flow bench in the
+sign-off run of 6203ba5 (above): **14 cases of 14 passed (100 checks, 0 failed), reset test 0
+unknown output bits**. The bench's reference rule (u_ref_trim, which gives the trim each trim
+check expects) stays RTL beside the flat netlist (scripts/gatesim.py, BENCH_RTL). No
 case fails at gate level, so there is no miss to explain. As a control, `python3 scripts/gatesim.py` on a
 scratch copy of that netlist (not kept) whose first three nand2_1 cells were replaced by nor2_1
 failed 42 checks in 10 of the 11 cases: the cases see the gates.

@@ -110,6 +110,27 @@ The goal, 6 ps at every corner, is met at the two corners run (the other three w
 the model bench here). The bias sources are gone (xmpd, xmsp, xmsn); the inverter nfet MIN, at the
 minimum length, leads. The budget's BIAS_NODES is empty for this cell.
 
+### At the five corners, with the fixed-zero filter (the sign-off run)
+The sign-off run of `.ci/run` on a clean clone of 6203ba5 (this cell, the fixed-zero filter and
+its trim rule; every row met at the five corners): the budget's worst N and its five largest
+sources (model bench, an estimate). Before: the earlier cell (the starved ring with its bias
+block), in the sign-off run of `.ci/run` on a clean clone of d017f0a (tt, ss, ff; the page
+docs/loop-dynamics.md as that run wrote it) and the model bench run above (ss_cold); ff_hot was
+not run with the earlier cell's budget.
+
+| corner | before: total at the worst N, five largest sources | after: total at the worst N, five largest sources |
+|---|---|---|
+| tt | 6.59 ps at N = 20: vco xmin 3.78, xmsv 3.22, xmsn 2.82, xmsp 1.79, xmpd 1.66 | 3.44 ps at N = 20: vco xmin 2.43, xmip 1.40, xmnv 1.06, xrn 1.05, xmsv 0.85 |
+| ss | 6.87 ps at N = 19: vco xmsv 3.62, xmin 3.35, xmsn 3.22, xmsp 1.90, xmip 1.61 | 5.27 ps at N = 19: vco xmin 3.90, xmip 2.21, xrn 1.78, xmnv 1.61, filter R 0.88 |
+| ff | 5.57 ps at N = 17: vco xmin 3.07, xmpd 2.48, xrf 1.87, xmsn 1.81, xmsp 1.79 | 2.25 ps at N = 20: vco xmin 1.46, xmip 0.84, xmsv 0.78, xmnv 0.66, filter R 0.63 |
+| ss_cold | 11.57 ps at N = 21: vco xmin 7.29, xmpd 4.90, xmsn 4.60, xmsp 3.28, xmsv 3.06 | 3.32 ps at N = 21: vco xmin 2.32, xmip 1.23, xmnv 1.20, xrn 1.02, filter R 0.81 |
+| ff_hot | not run | 3.11 ps at N = 21: vco xmin 2.07, xmip 1.43, xmsv 0.92, xrn 0.91, xmnv 0.85 |
+
+The goal of 6 ps at every corner is met at the five (5.27 ps at ss, the worst). The bias block's
+sources (xmpd, xmsp, xmsn) are gone with it; the ring's inverter devices (MIN, MIP at the minimum
+length) lead everywhere, then the control devices and the fixed resistor, and at the slow and
+cold corners the filter resistor's 4kTR (its R is larger there: code 6 of the trim).
+
 ## Model bench: the loop at the lock points (filter unchanged)
 
 | corner | lock points | crossover MHz | phase margin deg | Kvco / f at the lock points %/V | lock time us |
