@@ -664,8 +664,10 @@ PRESET_SKIP = 0.5e-9        # the preset fit starts this long after PRE rises (i
 
 
 def filter_deck(env, vc, t_pre, t_stop):
-    """One deck for (d) and (e): an op + ac of the filter with its loads on VCTRL, then a
-    transient of the bias block with the filter and its loads.
+    """Two decks for (d) and (e), (ac, tran): an op + ac of the filter with its loads on VCTRL, and
+    a transient of the bias block with the filter and its loads. They share no node, so each runs
+    alone: the transient then carries none of the ac part's devices at each of its time steps (at
+    ff, -40 C it took 55 of the one deck's 60 s).
 
     The pump's load on VCTRL is a whole pll_pfdcp, idle: EN high, REF and FB held low. Each flip-flop
     then rests reset (qb held high by its pull-up while its clock is low) and the reset gate's
@@ -685,7 +687,17 @@ def filter_deck(env, vc, t_pre, t_stop):
                 "let zi = imag(v(vca))", f"wrdata lpf_ac_t{code}.txt zr zi"]
     tpre = "\n".join(f"VTB{2 - i} tb{2 - i} 0 {vdd * b:g}"
                      for i, b in enumerate(trim_lines(TRIM_PRESET)))
-    return f"""lpf: the loop filter's impedance and the preset from pll_bias
+    control = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+{}
+quit
+.endc
+.end
+"""
+    ac = f"""lpf: the loop filter's impedance at each trim code
 {spicerun.includes(env)}
 VDD vdd 0 {vdd}
 * the idle pump's enable (filter_deck's docstring)
@@ -702,10 +714,16 @@ VTA0 ta0 0 0
 Xlpfa vca prea vprea ta2 ta1 ta0 0 pll_lpf
 Cwa vca 0 {C_VCTRL_WIRE}
 Xpfdcpa 0 0 enp vca vdd 0 pll_pfdcp
-* the oscillator's gates, EN high for the ac (a PWL falls at 1 ps, so the transient has it off)
-VENA ena 0 pwl(0 {vdd} 1p {vdd} 2p 0)
+* the oscillator's gates, EN high
+VENA ena 0 {vdd}
 Xvcoa vca 0 0 0 0 0 ena outa vdd 0 pll_vco
 Cwoa outa 0 {C_OUT_WIRE}
+""" + control.format("op\n" + "\n".join(acs))
+    tran = f"""lpf_preset: the preset from pll_bias through the loop filter
+{spicerun.includes(env)}
+VDD vdd 0 {vdd}
+* the idle pump's enable (filter_deck's docstring)
+VENP enp 0 {vdd}
 * ---- (e) pll_bias with EN rising, pll_lpf with its loads on VPRE, pll_outbuf on VBN
 VENB enb 0 pwl(0 0 {T_EN_BIAS:.6e} 0 {T_EN_BIAS + EDGE:.6e} {vdd})
 VPRB preb 0 pwl(0 0 {t_pre:.6e} 0 {t_pre + EDGE:.6e} {vdd})
@@ -719,19 +737,8 @@ RINB inbs inb 1k
 Xbufb inb enb vbnb outpb outnb vdd 0 pll_outbuf
 Cspb outpb 0 {C_SER}
 Csnb outnb 0 {C_SER}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-op
-{chr(10).join(acs)}
-tran 1n {t_stop:.6e} 0 4n
-wrdata lpf_tran.txt v(vpreb) v(vcb2) v(xlpfb.nz)
-quit
-.endc
-.end
-"""
+""" + control.format(f"tran 1n {t_stop:.6e} 0 4n\nwrdata lpf_tran.txt v(vpreb) v(vcb2) v(xlpfb.nz)")
+    return ac, tran
 
 
 def fit_filter(f, z):
@@ -847,7 +854,9 @@ def filter_and_preset(env, name, vc=0.9, t_pre=1.5e-6, t_after=7e-6):
     {code: worst relative error of its fit}, vpre, tau_vpre, r_pre, preset_misfit.
     The ac runs' VCTRL sits at vc; VPRE must have settled before PRE rises at t_pre (rise_tau
     checks), and VCTRL must cover 1 - 1/e of its way to VPRE in the t_after that follow."""
-    spicerun.run(env, name, filter_deck(env, vc, t_pre, t_pre + t_after))
+    ac, tran = filter_deck(env, vc, t_pre, t_pre + t_after)
+    spicerun.run(env, name, ac)
+    spicerun.run(env, f"{name}_preset", tran)
     lpf, errs = {}, {}
     for code in TRIMS:
         names, ac = read_columns(env["dir"] / f"lpf_ac_t{code}.txt", "frequency")

@@ -219,8 +219,13 @@ def test_pump_tables_through_the_shared_deck(tmp_path, monkeypatch):
 
 def test_filter_deck_loads_vctrl_with_an_idle_pfdcp():
     env = {"header": "h.spice", "netlist": str(STUB), "vdd": 1.8}
-    deck = blocks.filter_deck(env, 0.9, 1.5e-6, 8.5e-6)
+    ac, tran = blocks.filter_deck(env, 0.9, 1.5e-6, 8.5e-6)
+    deck = ac + tran
     lines = deck.splitlines()
+    # two decks that share no instance: the ac part's cells in the first, the preset's in the second
+    assert "Xlpfa" in ac and "Xvcoa" in ac and "Xlpfb" not in ac and "Xbias" not in ac
+    assert "Xlpfb" in tran and "Xbias" in tran and "Xlpfa" not in tran and "Xvcoa" not in tran
+    assert "tran 1n 8.500000e-06 0 4n" in tran and "tran" not in ac.split(".control")[1]
     # one idle pll_pfdcp on each filter: REF and FB at ground, EN held high, its VCTRL the filter's
     assert [ln for ln in lines if ln.endswith("pll_pfdcp")] == ["Xpfdcpa 0 0 enp vca vdd 0 pll_pfdcp",
                                                                  "Xpfdcpb 0 0 enp vcb2 vdd 0 pll_pfdcp"]
