@@ -148,3 +148,11 @@ Cuts, each taken against that run's figures:
    2.145..3.922 (ff), 1.323..2.395 -> 1.327..2.401 (ff_hot); least phase margin 55.20 -> 55.33,
    52.12 -> 52.09, 46.73 -> 46.81 deg; jitter and lock time equal to the printed digits. The
    block measurement's CPU fell by 9..10 % at each corner and the bench's by 7..12 %.
+3. The filter measurement (blocks.filter_and_preset, in the model and loop benches) as two decks,
+   the ac runs and the preset's transient, which share no node: the transient no longer carries
+   the ac part's pump, filter and oscillator at each of its steps. Scratch runs on the sign-off
+   run's netlists: ff 60 -> 25 CPU-s, tt 17 -> 7; R, C1, C2 at the eight codes, VPRE and its time
+   constant equal to the printed digits, the preset's fitted resistance 1230 -> 1207 ohm (ff) and
+   1750 -> 1762 ohm (tt). The ac deck's oscillator enable is now a plain source at VDD (it had a
+   PWL falling at 2 ps for the transient's sake).
+The sign-off run after these cuts is the README's.
