@@ -8,11 +8,13 @@ SWEEP_FOLDER holds one folder a `signoff sim` call of the loop bench at one corn
 tt, ss, ff, ss_cold, ff_hot), in its order; a folder of a corner the list does not name is an error.
 Every run of a call is a folder spec/loop/<where>/ with the bench's output, command.log. A run is
 listed as failed when its output lacks the bench's key figure (locked); its last lines are quoted.
-Every result is listed, failures too; a corner whose call left no run at all, or that has no call,
+SWEEP_RUN, when set, names the checkout the runs came from (quoted into the page). Every result
+is listed, failures too; a corner whose call left no run at all, or that has no call,
 is listed (with the tail of its log, if any) and counted as failed.
 """
 
 import datetime
+import os
 import pathlib
 import re
 import sys
@@ -114,7 +116,8 @@ def main(argv, limits_path=LIMITS):
              f"from 16 to 22, at each corner of the sign-off ({', '.join(c for c, _ in names)}); "
              "written by scripts/loop_sweep.py from the runs of `make loop-sweep` "
              f"({datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC). Every run is "
-             "listed, failures too.", ""] + body
+             "listed, failures too." + (f" Runs of: {os.environ['SWEEP_RUN']}." if os.environ.get("SWEEP_RUN")
+                                        else ""), ""] + body
     lines += [f"{total} runs, {failed} failed.", ""]
     target.write_text("\n".join(lines))
     print(f"loop_sweep: {total} runs, {failed} failed -> {target}")

@@ -23,3 +23,12 @@ margin, runs at the three corners only, so its rows do not see this point.
 The same as the bandwidth row (design note: the loop bandwidth's spread): a tuning curve whose
 Kvco / f holds up at the low end of the control range and at the cold slow corner, or a search
 that leaves the lock voltage nearer the middle of the range.
+
+## Since: the corner ss_cold, on the present oscillator and filter
+The slow process at -40 C is now the sign-off's corner ss_cold (ss, 1.71 V, -40 C, passives
+high). With the oscillator whose pull-down conducts over the whole control range (design note on
+the oscillator's tuning shape: Kvco / f 25..39 %/V at ss_cold, no flat spot) and the fixed-zero
+filter with its trim (design note on the loop-gain trim), `make loop-sweep` (docs/loop-sweep.md)
+locked every N from 16 to 22 at ss_cold: last-50-cycle spreads 1.27 to 4.75 ps, trim code 6,
+bands 8 to 3. The model bench's crossover at ss_cold spans 1.65..3.24 MHz (sign-off run of
+6203ba5).
