@@ -9,14 +9,15 @@ Integer-N ring PLL for SKY130, delivered as IP: a 50 MHz reference, N = 16 to 22
 minimum switches and one MIM capacitor Cp shared by up and down, with no current mirror and no
 bias current (after "A charge transfer-based high performance, ultra-low power CMOS charge pump
 for PLLs", Schober and Choma, Analog Integrated Circuits and Signal Processing, 2016). A
-three-stage current-starved ring with a 5-bit switched-capacitor band bank, four TSPC 2/3
-dividers, a bias block and a CML-style output buffer complete the analog part; a small
-SystemVerilog controller, clocked at the reference, runs the start-up, the band search and lock
-detection.
+three-stage ring whose pull-downs a fixed resistor and two control nfets set (no bias circuit), a
+5-bit switched-capacitor band bank, a passive loop filter with a 3-bit loop-gain trim, four TSPC
+2/3 dividers, a bias block and a CML-style output buffer complete the analog part; a small
+SystemVerilog controller, clocked at the reference, runs the start-up, the band search, the
+loop-gain trim and lock detection.
 
-Every figure below comes from `.ci/run` on a clean clone of d017f0a, 2026-12-19 (27.4 minutes, 110.7 CPU-minutes): `signoff run signoff/metxpll.toml` (verdict
-`OPEN`) and `signoff run signoff/pll_pfdcp.toml` (verdict `PASS`), each
-bench at the typical, slow and fast corners. Only `SIGNOFF PASS` is signed off; `OPEN` means that
+Every figure below comes from `.ci/run` on a clean clone of 624186f: `signoff run signoff/metxpll.toml` (verdict
+`PASS`) and `signoff run signoff/pll_pfdcp.toml` (verdict `PASS`), each
+bench at every corner of the sign-off (listed under the operating conditions). Only `SIGNOFF PASS` is signed off; `OPEN` means that
 everything that failed stands in `signoff/pending` (listed at the end). What each figure is made
 from is given with it: **schematic** (hand-written SPICE of kit devices, with junction areas and
 estimated wire loads), **extracted layout** (the drawn pll_pfdcp, Magic's capacitance-only
@@ -33,7 +34,7 @@ and routed flow. The jitter figures are estimates, not noise simulations.
    │    └──────────────────┘ pll_lpf│5b band│  │
    │ FB                             └───────┘  │
    └──────────── pll_div (4 x pll_div23, N = 16 + P) ◄┘
-        pll_bias feeds the buffer's tail and the preset;  pll_ctrl (logic) sets B, P, EN, PRE
+        pll_bias feeds the buffer's tail and the preset;  pll_ctrl (logic) sets B, P, EN, PRE, TN
 ```
 
 `analog/pll_core.spice` wires the analog blocks; pll_ctrl (`logic/`) drives its digital inputs.
@@ -48,6 +49,7 @@ pll_core (analog, `analog/pll_core.spice`):
 | EN | in | enable, active high: low holds the detector reset, both plates of Cp at the rails, the ring stopped, the bias and the buffer off |
 | PRE | in | preset, active high: ties VCTRL to VPRE (about VDD / 2) through the filter's preset switch |
 | B4..B0 | in | oscillator band code, full swing; code 0 is the fastest band |
+| TN2..TN0 | in | loop-gain trim of pll_lpf, full swing: the complement of the trim code 0..7 (pll_ctrl's trim_n); a higher code is a larger filter R, more loop gain |
 | P3..P0 | in | divider setting, N = 16 + 8 P3 + 4 P2 + 2 P1 + P0 (0 to 6 used: N = 16 to 22) |
 | FB | out | the divided clock, full swing, to pll_ctrl's fb_clk |
 | OUTP, OUTN | out | the differential output into the serializer (40 fF to VSS each in every bench) |
@@ -63,6 +65,7 @@ pll_ctrl (logic, `logic/pll_ctrl.sv`, sky130_fd_sc_hd):
 | cfg_addr[2:0], cfg_wdata[7:0], cfg_we | in | register port, clk_ref domain |
 | cfg_rdata[7:0] | out | register read, one clk_ref edge after the address |
 | band[4:0], p[3:0], en, pre | out | to pll_core's B4..B0, P3..P0, EN, PRE |
+| trim_n[2:0] | out | to pll_core's TN2..TN0: the complement of the loop-gain trim code (the rule's, or the override) |
 | locked, lock_lost, cal_fail, mode[1:0] | out | status |
 
 ## Operating conditions
@@ -75,54 +78,61 @@ pll_ctrl (logic, `logic/pll_ctrl.sv`, sky130_fd_sc_hd):
 | N | 16 to 22 (output 800 to 1100 MHz) |
 | output load | the serializer, 40 fF on each of OUTP and OUTN |
 
-Corners of the sign-off: tt (typical devices, 1.8 V, 25 C); ss (slow devices, high resistance and
-capacitance, 1.71 V, 85 C); ff (fast devices, low resistance and capacitance, 1.89 V, -40 C). The
-pfdcp bench also runs each corner at both temperature ends; its mismatch run is 30 fixed-seed
-samples at tt.
+Corners of the sign-off (the locked limits' list): tt (tt devices, 1.8 V, 25 C); ss (ss devices, high resistance and capacitance, 1.71 V, 85 C); ff (ff devices, low resistance and capacitance, 1.89 V, -40 C); ss_cold (ss devices, high resistance and capacitance, 1.71 V, -40 C); ff_hot (ff devices, low resistance and capacitance, 1.89 V, 85 C). The pfdcp bench also runs each
+corner at both temperature ends; its mismatch run is 30 fixed-seed samples at tt.
 
 ## Every row of the specification, at each corner
 
 Each corner's figure is the worst of that corner's points (every band and N, every control
 voltage and temperature the row names); the margin is that of the worst figure over all corners
-and samples, in the row's unit and, for a physical unit, in % of the bound. A row judged at tt
-only shows its bench's figure at ss and ff, marked "not judged", where the bench runs there.
-The hardest corners: ss for the static phase error (the pump's lowest gain), tt and ff for the
-bandwidth's upper end and ss for its lower end (the loop gain Icp Kvco / N moves with the
-corner), ff at N = 16 for the lock time (4.4 us of settling after the preset's release) and the
-transistor loop's settling, ff for the band coverage (its slowest band starts at 738 MHz at 0.3 V,
-nearest N = 16's 800 MHz).
+and samples, in the row's unit and, for a physical unit, in % of the bound, and "Hardest" names
+the corner (or the samples) where that worst figure lies. A row judged at tt only shows its
+bench's figure at the other corners, marked "not judged", where the bench runs there.
+The hardest corner of each of the model bench's figures:
 
-| Row | Limit | tt | ss | ff | Mismatch (30 samples) | Least margin | Status | From |
-|---|---|---|---|---|---|---|---|---|
-| **band_coverage**: Each N from 16 to 22 has a band whose 0.3-1.5 V tuning range holds N x 50 MHz: worst margin inside that range, % of the target (ring bench, transistors) | at least 0 % | 18.74 | 19.73 | 7.782 | no mismatch run | +7.782 % | met | schematic (pll_vco, pll_div, pll_outbuf, pll_bias) |
-| **band_overlap**: Least overlap of adjacent bands over 0.3-1.5 V control, % of the narrower band's range (ring bench, transistors) | at least 10 % | 84.08 | 84.76 | 82.53 | no mismatch run | +72.53 % | met | schematic (pll_vco, pll_div, pll_outbuf, pll_bias) |
-| **static_phase_error**: Static phase error, magnitude, untrimmed: worst of a 30-sample fixed-seed mismatch run at 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | (the samples: next column) | - | - | 109.9 (90 points: 30 samples at tt) | +40.12 ps (+26.8 %) | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
-| **static_phase_error_corners**: Static phase error, magnitude, untrimmed, nominal devices, at both ends of the temperature range and 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | 105.6 | 129.5 | 105.5 | no mismatch run | +20.54 ps (+13.7 %) | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
-| **loop_bandwidth**: Loop bandwidth, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | 1 to 4 MHz | 4.5 | 0.9233 | 4.404 | no mismatch run | -0.4999 MHz (-12.5 %) | missed (signoff/pending) | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
-| **phase_margin**: Phase margin, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | at least 45 deg | 52.15 | 54.65 | 54.35 | no mismatch run | +7.153 deg (+15.9 %) | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
-| **jitter**: Integrated rms jitter, 10 kHz to 25 MHz, worst N: an estimate from .noise runs and the ring's impulse sensitivity function, not a noise simulation (model budget) | at most 15 ps | 6.594 | 6.873 | 5.568 | no mismatch run | +8.127 ps (+54.2 %) | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
-| **lock_time**: Cold start to lock, band search included, worst N from 16 to 22 (model around the real logic) | at most 20 us | 11.47 | 11.65 | 13.97 | no mismatch run | +6.03 us (+30.1 %) | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
-| **lock_typical**: Reaches and holds lock: 1 when, over the last 50 reference cycles, the reference-to-feedback phase error stays within a 20 ps band (loop run, transistors) | at least 1 | 1 | 1 (not judged) | 1 (not judged) | no mismatch run | +0 | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
-| **lock_corners**: Reaches and holds lock at every corner: 1 when, over the last 50 reference cycles, the reference-to-feedback phase error stays within a 20 ps band (loop run, transistors) | at least 1 | 1 | 1 | 1 | no mismatch run | +0 | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
-| **reference_spur**: Reference spur at 50 MHz offset, in lock (loop run, transistors) | at most -33 dBc | -61.98 | -59.02 | -60.01 | no mismatch run | +26.02 dBc (+78.8 %) | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
-| **duty_cycle**: Output duty cycle at the buffer's differential output, in lock, into the serializer load (loop run, transistors) | 45 to 55 % | 49.69 | 49.48 | 49.79 | no mismatch run | +4.48 % | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
-| **power**: Supply power in lock, output buffer included (loop run, transistors) | at most 9 mW | 1.42 | 1.166 (not judged) | 1.734 (not judged) | no mismatch run | +7.58 mW (+84.2 %) | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
-| **power_stretch**: Stretch: supply power in lock, output buffer included (loop run, transistors) | at most 6 mW | 1.42 | 1.166 (not judged) | 1.734 (not judged) | no mismatch run | +4.58 mW (+76.3 %) | met (stretch) | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
-| **model_agreement**: Largest difference between the model's and the transistors' phase-error responses to the same reference phase step, % of the step (loop run against the model, same corner) | at most 20 % | 4.16 | 7.15 | 5.28 | no mismatch run | +12.85 % | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
-| **logic_bench**: Failed checks of the logic's self-checking bench, which closes its loops around the model | at most 0 | 0 | no corner: register level | no corner: register level | no mismatch run | +0 | met | register level (Icarus, around the model) |
-| **logic_cases**: Cases the logic's bench runs: cold start at several N, a calibration that can't succeed, loss of lock, hold band, off, register access | at least 6 | 11 | no corner: register level | no corner: register level | no mismatch run | +5 | met | register level (Icarus, around the model) |
-| **logic_reset**: Outputs unknown after reset, in Icarus | at most 0 | 0 | no corner: register level | no corner: register level | no mismatch run | +0 | met | register level (Icarus, around the model) |
-| **flow_setup_slack**: Worst setup slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 1.353 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +1.353 ns | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
-| **flow_hold_slack**: Worst hold slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 0.1435 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0.1435 ns | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
-| **flow_route_violations**: Detailed-route DRC violations of the logic's layout | at most 0 | 0 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0 | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
-| **flow_antenna_violations**: Antenna violations of the logic's routed layout | at most 0 | 0 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0 | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
+- cold start to lock: tt, at N = 16 (14.67 us; 5.12 us from the preset's release to lock)
+- cold start to lock: ss, at N = 16 (14.67 us; 5.12 us from the preset's release to lock)
+- cold start to lock: ff, at N = 16 (14.67 us; 5.12 us from the preset's release to lock)
+- cold start to lock: ss_cold, at N = 16 (14.67 us; 5.12 us from the preset's release to lock)
+- cold start to lock: ff_hot, at N = 16 (14.67 us; 5.12 us from the preset's release to lock)
+- loop crossover, lowest: ss (1.302 MHz)
+- loop crossover, highest: ff (3.922 MHz)
+- phase margin, least: ff_hot (46.81 deg)
+- jitter (an estimate), largest: ss (5.26 ps)
+- oscillator gain Kvco / f at a lock point, least: ff_hot (16.6 %/V)
+
+| Row | Limit | tt | ss | ff | ss_cold | ff_hot | Mismatch (30 samples) | Least margin | Hardest | Status | From |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| **band_coverage**: Each N from 16 to 22 has a band whose 0.3-1.5 V tuning range holds N x 50 MHz: worst margin inside that range, % of the target (ring bench, transistors) | at least 0 % | 11.36 | 10.76 | 15.4 | 16.3 | 10.84 | no mismatch run | +10.76 % | ss | met | schematic (pll_vco, pll_div, pll_outbuf, pll_bias) |
+| **band_overlap**: Least overlap of adjacent bands over 0.3-1.5 V control, % of the narrower band's range (ring bench, transistors) | at least 10 % | 66.91 | 58.39 | 73.31 | 77.87 | 55.41 | no mismatch run | +45.41 % | ff_hot | met | schematic (pll_vco, pll_div, pll_outbuf, pll_bias) |
+| **static_phase_error**: Static phase error, magnitude, untrimmed: worst of a 30-sample fixed-seed mismatch run at 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | (the samples: next column) | - | - | - | - | 109.9 (90 points: 30 samples at tt) | +40.13 ps (+26.8 %) | the samples at tt | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
+| **static_phase_error_corners**: Static phase error, magnitude, untrimmed, nominal devices, at both ends of the temperature range and 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | 106.8 | 130.7 | 106.8 | 130.7 | 106.8 | no mismatch run | +19.3 ps (+12.9 %) | ss, ss_cold | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
+| **loop_bandwidth**: Loop bandwidth, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | 1 to 4 MHz | 3.31 | 1.302 | 3.922 | 1.637 | 1.327 | no mismatch run | +0.0777 MHz (+1.9 %) | ff | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
+| **phase_margin**: Phase margin, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | at least 45 deg | 55.33 | 56.51 | 52.09 | 56.84 | 46.81 | no mismatch run | +1.811 deg (+4.0 %) | ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
+| **jitter**: Integrated rms jitter, 10 kHz to 25 MHz, worst N: an estimate from .noise runs and the ring's impulse sensitivity function, not a noise simulation (model budget) | at most 15 ps | 3.445 | 5.26 | 2.24 | 3.321 | 3.12 | no mismatch run | +9.74 ps (+64.9 %) | ss | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
+| **lock_time**: Cold start to lock, band search included, worst N from 16 to 22 (model around the real logic) | at most 20 us | 14.67 | 14.67 | 14.67 | 14.67 | 14.67 | no mismatch run | +5.33 us (+26.6 %) | tt, ss, ff, ss_cold, ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
+| **model_assertions**: Assertions of the model around the real logic that fire in the cold starts at N = 16 to 22: rails, legal codes, no lost or double edge, lock held once declared (model) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
+| **lock_typical**: Reaches and holds lock: 1 when, over the last 50 reference cycles, the reference-to-feedback phase error stays within a 20 ps band (loop run, transistors) | at least 1 | 1 | 1 (not judged) | 1 (not judged) | 1 (not judged) | 1 (not judged) | no mismatch run | +0 | tt | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
+| **lock_corners**: Reaches and holds lock at every corner: 1 when, over the last 50 reference cycles, the reference-to-feedback phase error stays within a 20 ps band (loop run, transistors) | at least 1 | 1 | 1 | 1 | 1 | 1 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
+| **reference_spur**: Reference spur at 50 MHz offset, in lock (loop run, transistors) | at most -33 dBc | -57.76 | -60.5 | -56.11 | -61.56 | -59.59 | no mismatch run | +23.11 dBc (+70.0 %) | ff | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
+| **duty_cycle**: Output duty cycle at the buffer's differential output, in lock, into the serializer load (loop run, transistors) | 45 to 55 % | 49.54 | 49.39 | 49.38 | 50.15 | 49.51 | no mismatch run | +4.38 % | ff | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
+| **power**: Supply power in lock, output buffer included (loop run, transistors) | at most 9 mW | 1.461 | 1.139 (not judged) | 1.958 (not judged) | 1.137 (not judged) | 1.913 (not judged) | no mismatch run | +7.539 mW (+83.8 %) | tt | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
+| **power_stretch**: Stretch: supply power in lock, output buffer included (loop run, transistors) | at most 6 mW | 1.461 | 1.139 (not judged) | 1.958 (not judged) | 1.137 (not judged) | 1.913 (not judged) | no mismatch run | +4.539 mW (+75.6 %) | tt | met (stretch) | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
+| **model_agreement**: Largest difference between the model's and the transistors' phase-error responses to the same reference phase step, % of the step (loop run against the model, same corner) | at most 20 % | 1.42 | 0.74 | 2.15 | 0.87 | 1.88 | no mismatch run | +17.85 % | ff | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
+| **logic_bench**: Failed checks of the logic's self-checking bench, which closes its loops around the model | at most 0 | 0 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +0 | tt | met | register level (Icarus, around the model) |
+| **logic_cases**: Cases the logic's bench runs: cold start at several N, a calibration that can't succeed, loss of lock, hold band, off, register access | at least 6 | 14 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +8 | tt | met | register level (Icarus, around the model) |
+| **logic_reset**: Outputs unknown after reset, in Icarus | at most 0 | 0 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +0 | tt | met | register level (Icarus, around the model) |
+| **flow_setup_slack**: Worst setup slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 1.355 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +1.355 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
+| **flow_hold_slack**: Worst hold slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 0.144 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0.144 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
+| **flow_route_violations**: Detailed-route DRC violations of the logic's layout | at most 0 | 0 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0 | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
+| **flow_antenna_violations**: Antenna violations of the logic's routed layout | at most 0 | 0 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0 | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
 
 The drawn block's own configuration (the same bench on the extracted pll_pfdcp alone, with its
 DRC, LVS and extraction in the same run):
 
-| Row | Limit | tt | ss | ff | Mismatch (30 samples) | Least margin | Status | From |
-|---|---|---|---|---|---|---|---|---|
-| **static_phase_error**: Static phase error of the drawn phase detector and pump, magnitude, untrimmed: worst of a 30-sample fixed-seed mismatch run at 0.3, 0.9 and 1.5 V control, on the extracted layout (PFD and pump bench, transistors) | at most 150 ps | (the samples: next column) | - | - | 109.9 (90 points: 30 samples at tt) | +40.12 ps (+26.8 %) | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
+| Row | Limit | tt | ss | ff | ss_cold | ff_hot | Mismatch (30 samples) | Least margin | Hardest | Status | From |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| **static_phase_error**: Static phase error of the drawn phase detector and pump, magnitude, untrimmed: worst of a 30-sample fixed-seed mismatch run at 0.3, 0.9 and 1.5 V control, on the extracted layout (PFD and pump bench, transistors) | at most 150 ps | (the samples: next column) | - | - | - | - | 109.9 (90 points: 30 samples at tt) | +40.13 ps (+26.8 %) | the samples at tt | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
 
 ## The output into the serializer load
 
@@ -130,45 +140,45 @@ The loop bench in lock (transistors: pll_core with pll_pfdcp extracted, the rest
 its last 50 reference cycles at each corner's hardest N; edges from the run's time points (20 ps
 apart at most), interpolated linearly.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| N (the corner's hardest) | 19 | 22 | 16 |
-| band (the search's) | 13 | 2 | 31 |
-| output frequency (MHz) | 950 | 1100 | 800 |
-| differential swing OUTP - OUTN, peak to peak (V) | 1.122 | 1.002 | 1.218 |
-| common mode (OUTP + OUTN) / 2 (V) | 1.494 | 1.429 | 1.56 |
-| rise time, 20-80 % of the differential (ps) | 93.8 | 102.5 | 78.8 |
-| fall time, 80-20 % (ps) | 104.6 | 108.5 | 92.8 |
-| duty cycle (%) | 49.69 | 49.48 | 49.79 |
-| reference spur (dBc) | -61.98 | -59.02 | -60.01 |
+| Figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| N (the corner's hardest) | 20 | 19 | 22 | 21 | 16 |
+| band (the search's) | 11 | 6 | 17 | 3 | 31 |
+| output frequency (MHz) | 1000 | 950 | 1100 | 1050 | 800 |
+| differential swing OUTP - OUTN, peak to peak (V) | 1.118 | 1.014 | 1.207 | 0.9889 | 1.226 |
+| common mode (OUTP + OUTN) / 2 (V) | 1.494 | 1.429 | 1.561 | 1.436 | 1.558 |
+| rise time, 20-80 % of the differential (ps) | 92.9 | 103.1 | 75.5 | 120.7 | 76 |
+| fall time, 80-20 % (ps) | 103.6 | 111.2 | 90.8 | 110.7 | 95.5 |
+| duty cycle (%) | 49.54 | 49.39 | 49.38 | 50.15 | 49.51 |
+| reference spur (dBc) | -57.76 | -60.5 | -56.11 | -61.56 | -59.59 |
 
 ## Power by block
 
 The same runs: each block's VDD pin measured through its own 0 V ammeter of the bench, averaged
 over the last 50 cycles in lock (pll_lpf draws nothing from VDD; REF's source is the bench's).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| pll_pfdcp: detector and pump (mW) | 0.024 | 0.0218 | 0.0261 |
-| pll_vco: ring and band bank (mW) | 0.4948 | 0.3792 | 0.6129 |
-| pll_div: four pll_div23 (mW) | 0.1314 | 0.1403 | 0.1253 |
-| pll_bias: preset and tail bias (mW) | 0.0759 | 0.0581 | 0.1 |
-| pll_outbuf: into the serializer load (mW) | 0.6944 | 0.5662 | 0.8697 |
-| sum of the blocks (mW) | 1.42 | 1.165 | 1.734 |
-| the supply's total (mW) | 1.42 | 1.166 | 1.734 |
+| Figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| pll_pfdcp: detector and pump (mW) | 0.024 | 0.0218 | 0.0262 | 0.0214 | 0.0278 |
+| pll_vco: ring and band bank (mW) | 0.5182 | 0.3921 | 0.7541 | 0.3696 | 0.7752 |
+| pll_div: four pll_div23 (mW) | 0.1414 | 0.121 | 0.1631 | 0.1262 | 0.1393 |
+| pll_bias: preset and tail bias (mW) | 0.0759 | 0.0581 | 0.1 | 0.0544 | 0.1028 |
+| pll_outbuf: into the serializer load (mW) | 0.7013 | 0.5462 | 0.9147 | 0.565 | 0.8676 |
+| sum of the blocks (mW) | 1.461 | 1.139 | 1.958 | 1.137 | 1.913 |
+| the supply's total (mW) | 1.461 | 1.139 | 1.958 | 1.137 | 1.913 |
 
 ## Area by block
 
 | Block | Area (um^2) | Of which MIM / resistor / MOS gate (um^2) | From |
 |---|---|---|---|
 | pll_pfdcp (drawn) | 498 | 49 / 0.0 / 5.7 | the layout, with its guard ring (`signoff run signoff/pll_pfdcp.toml`) |
-| pll_lpf | 9052 (devices only) | 8994 / 56.7 / 0.9 | the schematic's device areas, not a layout |
-| pll_vco | 86 (devices only) | 54 / 5.6 / 26.0 | the schematic's device areas, not a layout |
+| pll_lpf | 9911 (devices only) | 9826 / 83.5 / 1.7 | the schematic's device areas, not a layout |
+| pll_vco | 116 (devices only) | 104 / 2.8 / 9.5 | the schematic's device areas, not a layout |
 | pll_div (4 x pll_div23) | 16 (devices only) | 0 / 0.0 / 16.0 | the schematic's device areas, not a layout |
 | pll_bias | 384 (devices only) | 256 / 85.7 / 42.3 | the schematic's device areas, not a layout |
 | pll_outbuf | 701 (devices only) | 454 / 218.9 / 28.1 | the schematic's device areas, not a layout |
-| pll_ctrl (logic) | 9792 (standard cells) | - | the routed flow's cell area |
-| **total** | **20530** | | a lower bound for the analog blocks not yet drawn |
+| pll_ctrl (logic) | 12461 (standard cells) | - | the routed flow's cell area |
+| **total** | **24087** | | a lower bound for the analog blocks not yet drawn |
 
 ## Loop dynamics
 
@@ -177,34 +187,42 @@ lock point, with the oscillator gain and the pump gain measured there; the cross
 margin come from the linear loop with the reference's sampling delay (benches/loopmath.py). The
 oscillator's tuning there is measured with its real loads, but for the divider's last three
 cells, which stand as their load on the first (benches/blocks.py, (a): the tuning points lie
-within 0.078 % rms of the whole divider's at tt); the ring bench's rows and the transistor loop
-run the whole divider. The tuning curves with the gain at each lock point: `docs/plots/tuning_tt.png`, `tuning_ss.png`,
-`tuning_ff.png`; every lock point: `docs/loop-dynamics.md`.
+within 0.078 % rms of the whole divider's at tt); the ring bench's rows come from the same front
+(its fine deck at 0.05 V steps, within 0.09 % rms of the whole divider's held runs at the five
+corners), and the transistor loop runs the whole divider. The tuning curves, with Kvco / f between measured points and at each lock
+point: `docs/plots/tuning_tt.png`, `docs/plots/tuning_ss.png`, `docs/plots/tuning_ff.png`, `docs/plots/tuning_ss_cold.png`, `docs/plots/tuning_ff_hot.png`; every lock point: `docs/loop-dynamics.md`.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| lock points (bands x N held at 0.3-1.5 V) | 102 | 76 | 77 |
-| crossover (MHz) | 1.31 to 4.5 | 0.923 to 3.66 | 1.88 to 4.4 |
-| phase margin (deg) | 52.2 to 62.3 | 54.6 to 64 | 54.3 to 60 |
-| Kvco at the lock points (MHz/V) | 174 to 713 | 181 to 780 | 203 to 613 |
-| pump gain Icp at the lock points (uA) | 29.3 to 49.5 | 22.1 to 32.1 | 41.2 to 70.5 |
-| filter R (kohm), C1, C2 (pF) | 18.78, 17.7, 0.5409 | 21.86, 19.87, 0.6068 | 15.75, 15.64, 0.4791 |
-| preset VPRE (V) | 0.8917 | 0.8446 | 0.9378 |
+| Figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| lock points (bands x N held at 0.3-1.5 V) | 48 | 35 | 79 | 45 | 57 |
+| crossover (MHz) | 1.77 to 3.31 | 1.3 to 2.19 | 2.14 to 3.92 | 1.64 to 3.25 | 1.33 to 2.4 |
+| phase margin (deg) | 55.3 to 56.9 | 56.5 to 59.5 | 52.1 to 55.1 | 56.8 to 59 | 46.8 to 55.2 |
+| Kvco at the lock points (MHz/V) | 175 to 325 | 163 to 282 | 193 to 376 | 239 to 414 | 139 to 253 |
+| pump gain Icp at the lock points (uA) | 28.9 to 49.3 | 22.1 to 31.8 | 41.3 to 70.1 | 23 to 36 | 30.1 to 62.1 |
+| trim codes at the lock points (pll_ctrl's rule) | 6 | 6 | 5, 6 | 6 | 5, 6 |
+| filter R (kohm) at those codes | 29.4 | 33.49 | 19.27, 25.24 | 31.48 | 20.5, 26.84 |
+| filter C1 (pF) at those codes | 7.19 | 8.111 | 8.273, 6.324 | 8.11 | 8.273, 6.325 |
+| filter C2 (pF) at those codes | 0.292 | 0.303 | 0.282, 0.282 | 0.302 | 0.284, 0.284 |
+| filter zero 1 / (2 pi R C1) (MHz) at those codes | 0.753 | 0.586 | 0.998, 0.997 | 0.623 | 0.938, 0.937 |
+| preset VPRE (V) | 0.8917 | 0.8446 | 0.9378 | 0.8344 | 0.9475 |
 
 ## Lock time, split into its parts
 
 The model's cold start around the real pll_ctrl (model bench), at the worst N of each corner, from
 the release of rst_n with the registers' reset values (a 2.56 us bias wait, a binary band search of
-five 64-cycle steps, then the lock detector's three windows of 32 cycles). Lock transient of the
+five 64-cycle steps, then the lock detector's run of eight windows of 32 cycles, 5.12 us, which
+outlasts the slowest cold start's settling: design note on the lock declared during a slow
+loop's overshoot). The lock point is the later of the rise of locked and the phase error's
+settling into a 20 ps band. Lock transient of the
 transistor loop after a phase step: `docs/plots/lock_tt.png`.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| cold start to lock, worst N (us) | 11.47 | 11.65 | 13.97 |
-| worst N | 16 | 22 | 16 |
-| reset release to the search: register writes, bias wait (us) | 2.65 | 2.65 | 2.65 |
-| band search, five steps of 64 cycles (us) | 6.9 | 6.9 | 6.9 |
-| preset release to lock: settling and the detector's 96 cycles (us) | 1.92 | 2.1 | 4.42 |
+| Figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| cold start to lock, worst N (us) | 14.67 | 14.67 | 14.67 | 14.67 | 14.67 |
+| worst N | 16 | 16 | 16 | 16 | 16 |
+| reset release to the search: register writes, bias wait (us) | 2.65 | 2.65 | 2.65 | 2.65 | 2.65 |
+| band search, five steps of 64 cycles (us) | 6.9 | 6.9 | 6.9 | 6.9 | 6.9 |
+| preset release to lock: the loop's settling to a 20 ps band, or the lock detector's run if that ends later (us) | 5.12 | 5.12 | 5.12 | 5.12 | 5.12 |
 
 ## Jitter budget by source (an estimate)
 
@@ -215,9 +233,11 @@ detector stages and an assumed crystal reference, each shaped by the linear loop
 periodic noise analysis: this is an estimate, not a noise simulation. By source at tt:
 `docs/plots/phase_noise_tt.png`.
 
-- tt: metxpll jitter budget (an estimate, not a noise simulation), corner tt, worst N = 20, 6.594 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 3.78, vco xmsv 3.22, vco xmsn 2.82, vco xmsp 1.79, vco xmpd 1.66, vco xmip 1.33; the other 21 together 1.77.
-- ss: metxpll jitter budget (an estimate, not a noise simulation), corner ss, worst N = 19, 6.873 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmsv 3.62, vco xmin 3.36, vco xmsn 3.22, vco xmsp 1.90, vco xmip 1.61, vco xmpd 1.32; the other 21 together 2.14.
-- ff: metxpll jitter budget (an estimate, not a noise simulation), corner ff, worst N = 17, 5.568 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 3.07, vco xmpd 2.48, vco xrf 1.87, vco xmsn 1.81, vco xmsp 1.79, vco xmpsw 1.58; the other 21 together 1.72.
+- tt: metxpll jitter budget (an estimate, not a noise simulation), corner tt, worst N = 20, 3.445 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.44, vco xmip 1.40, vco xmnv 1.07, vco xrn 1.05, vco xmsv 0.86, filter R 4kTR 0.71; the other 12 together 0.70.
+- ss: metxpll jitter budget (an estimate, not a noise simulation), corner ss, worst N = 19, 5.260 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 3.89, vco xmip 2.21, vco xrn 1.77, vco xmnv 1.61, filter R 4kTR 0.88, vco xmbs 0.55; the other 12 together 0.93.
+- ff: metxpll jitter budget (an estimate, not a noise simulation), corner ff, worst N = 20, 2.240 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 1.46, vco xmip 0.84, vco xmsv 0.78, vco xmnv 0.66, filter R 4kTR 0.63, vco xrn 0.56; the other 12 together 0.67.
+- ss_cold: metxpll jitter budget (an estimate, not a noise simulation), corner ss_cold, worst N = 21, 3.321 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.32, vco xmip 1.23, vco xmnv 1.20, vco xrn 1.02, filter R 4kTR 0.81, vco xmsv 0.70; the other 12 together 0.72.
+- ff_hot: metxpll jitter budget (an estimate, not a noise simulation), corner ff_hot, worst N = 21, 3.120 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.08, vco xmip 1.44, vco xmsv 0.93, vco xrn 0.92, vco xmnv 0.86, filter R 4kTR 0.66; the other 12 together 0.69.
 
 ## The logic: registers, modes and its flow
 
@@ -229,16 +249,31 @@ the target, the band the search chose faster than it by more than 21.9 %, or no 
 cycles of tracking in search mode) raises cal_fail and holds the safe state: en high, pre high,
 the band where the search ended, until the mode is written or a restart is commanded.
 
+The loop-gain trim (pll_ctrl_trim; design note on the loop-gain trim): the loop gain goes with
+Icp x (Kvco / f) x R, and the pump's gain Icp, a product of its four minimum switches' strength,
+spans about 2x over the corners. pll_lpf's series branch is four parallel units with one R C1
+(0.21 us at tt), three of them switched by the trim lines, so the trim moves R (10.6 to 38.2 kohm
+at tt over codes 0 to 7) and C1 together and the filter's zero stays put (0.75 MHz at tt, 0.59 at
+ss, 1.00 at ff at every code). Under every preset the trim is code 0, every unit in and charged to
+VPRE; on entering track the sequencer loads the code of its rule, so the units it leaves out keep
+their charge and switching them out makes no step. The rule reads what the band search found:
+X = N x (K0 + band), a proxy for the process (at a slow process the search ends in a faster band,
+a lower band code, for the same N), against thresholds: a lower X loads a higher trim code, a
+larger R. Its constants come from the model bench's lock points at the five corners
+(scripts/trim_rule.py): K0 = 11, code 6 below X = 609 and code 5 from it. Register 1 bit 2 and register 2's trim field override it,
+and CONTROL reads the trim in use. An override that switches a unit in while the loop tracks
+steps VCTRL by charge sharing (pll_lpf's header: +0.13 V for a unit 0.3 V off the others).
+
 | Address | Name | Bits | Reset | Use |
 |---|---|---|---|---|
 | 0 | N | [3:0] p, N = 16 + p | 4 (N = 20) | divider setting; p above 6 is stored as 6 |
-| 1 | MODE | [1:0] | 0 (off) | 0 off, 1 search, 2 track, 3 hold band; a write restarts the sequencer |
-| 2 | BAND | [4:0] | 16 | the band of hold band mode |
-| 3 | LOCKTOL | [3:0] lock_tol, [7:4] unlock_tol | 1, 4 | cycles gained or lost that a run to lock may hold; cycles slipped beyond which lock is lost |
-| 4 | LOCKCNT | [3:0] | 3 | length of the run to lock, in windows of 32 cycles (0 is stored as 1) |
+| 1 | MODE | [1:0] mode, [2] trim override enable | 0 (off), 0 | 0 off, 1 search, 2 track, 3 hold band; a write restarts the sequencer. Bit 2 set: the loop-gain trim is register 2's trim field (live); clear: the rule's |
+| 2 | BAND | [4:0] band override, [7:5] trim override | 16, 0 | the band of hold band mode; the loop-gain trim code (0..7, a higher code a larger filter R) while register 1 bit 2 is set |
+| 3 | LOCKTOL | [3:0] lock_tol, [7:4] unlock_tol | 1, 4 | the largest spread (most less least) of the feedback cycles gained or lost over a run to lock; cycles slipped since lock beyond which lock is lost |
+| 4 | LOCKCNT | [3:0] | 8 | length of the run to lock, in windows of 32 cycles (0 is stored as 1; 8 = 5.12 us) |
 | 5 | BIASWAIT | [7:0] | 8 (128 cycles) | reference cycles of the bias wait, in units of 16 (at least 7) |
 | 6 | STATUS | [4:0] band, [5] locked, [6] lock_lost, [7] cal_fail | 0x10 | read only |
-| 7 | CONTROL | read: [2:0] sequencer state, [6] pre, [7] en | 0 | write: bit 0 clears lock_lost, bit 1 restarts in the present mode |
+| 7 | CONTROL | read: [2:0] sequencer state, [5:3] trim in use, [6] pre, [7] en | 0 | write: bit 0 clears lock_lost, bit 1 restarts in the present mode; reads the trim code pll_lpf gets |
 
 The flow (`flow/`, the stock OpenROAD flow for sky130hd; the routed block:
 `docs/plots/pll_ctrl_routed.png`), timed with OpenSTA on the routed design at the kit's slow and
@@ -246,18 +281,18 @@ fast Liberty corners, one corner loaded at a time, with a 5 % derate:
 
 | Figure | Value |
 |---|---|
-| worst setup slack, worse corner (ns) | 1.353 |
-| worst hold slack, worse corner (ns) | 0.1435 |
-| setup slack, slow corner (ns) | 1.353 |
-| setup slack, fast corner (ns) | 2.159 |
-| hold slack, slow corner (ns) | 0.5901 |
-| hold slack, fast corner (ns) | 0.1435 |
+| worst setup slack, worse corner (ns) | 1.355 |
+| worst hold slack, worse corner (ns) | 0.144 |
+| setup slack, slow corner (ns) | 1.355 |
+| setup slack, fast corner (ns) | 2.16 |
+| hold slack, slow corner (ns) | 0.5896 |
+| hold slack, fast corner (ns) | 0.144 |
 | detailed-route DRC violations | 0 |
 | antenna violations | 0 |
-| standard cells | 1141 |
-| cell area (um^2) | 9792 |
+| standard cells | 1488 |
+| cell area (um^2) | 1.246e+04 |
 
-The logic bench's 11 cases and its reset test pass on the routed netlist too, in Icarus with the
+The logic bench's 14 cases and its reset test pass on the routed netlist too, in Icarus with the
 kit's cell models (`make gatesim`, recorded in `docs/flow.md`).
 
 ## Faults the sign-off plants
@@ -266,7 +301,7 @@ Each is a patch under `tests/faults/`, applied by the sign-off to a copy of the 
 turn a passing check into a failing one:
 
 - **fault_logic** (`signoff/metxpll.toml`, fails `spec:logic_bench`): Deliberate test bug (a planted fault, not a fix): the band search keeps the trial bit on the wrong side of its comparison. The sequencer should keep a bit while the feedback is still at least as fast as the reference (count >= W), since a higher band code is slower; this patch keeps it while the feedback is slower (count < W), the slip of a designer who takes a higher code for a faster one. The search then walks away from the target band, and the logic bench's cold starts fail (row spec:logic_bench). Apply to a copy of the project with patch -p1.
-- **fault_circuit_a** (`signoff/metxpll.toml`, fails `spec:phase_margin`): Deliberate test bug (a planted fault, not a fix): the loop filter's resistor is drawn 5.67 um long instead of 56.7 um, the slip of a designer who drops a digit when typing the length. R falls from about 18.7 kohm to a tenth of it, so the filter's zero 1/(2 pi R C1) moves from about 0.5 MHz to several MHz, near or above the loop's crossover, and the phase margin that the model bench computes from the measured filter falls below the specification's 45 deg (row spec:phase_margin). Apply to a copy of the project with patch -p1.
+- **fault_circuit_a** (`signoff/metxpll.toml`, fails `spec:phase_margin`): Deliberate test bug (a planted fault, not a fix): the loop filter's ripple capacitor C2 is drawn 50 um wide instead of 5 um, the slip of a designer who types one digit too many. The ripple capacitance on VCTRL (C2 with C1's bottom plates and the loads) rises from 0.29 to 0.76 pF at tt (0.69 pF at ff), so at trim code 6 the ripple pole (C1 + C2) / (2 pi R C1 C2) falls from 19.3 to 7.9 MHz at tt, close to the 1..4 MHz crossover, and takes phase from the loop there. The filter is still one R, C1, C2 at every code, so the model bench's fit holds and its phase-margin row (spec:phase_margin, at least 45 deg) reads the loss: least phase margin 44.4 deg at tt and 42.2 deg at ff (55.2 and 52.1 without the slip), in model bench runs on a patched copy at tt and ff. Apply to a copy of the project with patch -p1.
 - **fault_circuit_b** (`signoff/metxpll.toml`, fails `spec:static_phase_error_corners`): Deliberate test bug (a planted fault, not a fix): the aU inverter's nfet (XNIU, the first stage of the up side's drivers) is left at the kit's minimum length, 0.15 um, in the schematic and in the drawing, in place of the 0.42 um that retuned the up side's timing against the down side's on the extracted block: the slip of a designer who sizes the inverter as its neighbours and loses that retune. Schematic and drawing still agree (LVS passes). aU falls sooner after qbU rises, the up side's switches move against the down side's, and the static phase error at the slow corner, -40 C and 1.5 V control rises past the specification's 150 ps (row spec:static_phase_error_corners). Apply to a copy of the project with patch -p1.
 - **fault_layout** (`signoff/pll_pfdcp.toml`, fails `drc`): Deliberate test bug (a planted layout fault for the sign-off; never applied to the product). The gap from the bottom plate of Cp to other met3 is set to 0.5 um (the spacing of capm to met3) instead of the 1.2 um that the kit asks of a MIM's bottom plate: the plate is drawn 0.5 um from the met3 island of B's via stack, which the kit's decks refuse (capm.2b).
 
@@ -275,4 +310,4 @@ turn a passing check into a failing one:
 `signoff/pending` at the time of writing (rows measured and not met, with their best figures and
 the records of their three attempts under `docs/notes/`):
 
-- `metxpll:spec:loop_bandwidth`: missed: crossover 1.31..4.50 MHz at tt (12 of 102 lock points above 4 MHz), 0.92..3.66 at ss (5 of 76 under 1 MHz), 1.88..4.40 at ff (13 of 77 above 4 MHz), model bench with the drawn pll_pfdcp extracted (sign-off run of .ci/run on a clean clone of d017f0a); the loop gain, Icp x (Kvco / f) x R, spans 4.4x over bands and corners (Kvco / f 3x with VCTRL inside one corner) where 1..4 MHz allows 4x; three attempts recorded in docs/notes/loop-bandwidth-spread.md (1: oscillator gain spread, docs/notes/vco-gain-spread-attempt-1.md; 2: detector without dead zone and oscillator bias; 3: filter rescaled), best figure the present one
+- none

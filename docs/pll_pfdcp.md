@@ -68,7 +68,7 @@ Charge against offset on the extraction, -160..+160 ps in 5 ps steps (`make pump
 `docs/plots/pump_charge_{tt,ss,ff}.png`): monotonic, rising through one zero, at tt, ss and ff at
 0.3, 0.9 and 1.5 V; least slope between neighbouring offsets 10.2 uA (ss, 1.5 V).
 
-## Static phase error of the drawn block
+## Static phase error of the drawn block (three corners, an earlier run)
 
 From the sign-off runs of `.ci/run` on clean clones of b2b41da and 5346ab2 (the same figures):
 - Samples (`signoff run signoff/pll_pfdcp.toml`, and the same row in signoff/metxpll.toml: 30
@@ -89,7 +89,7 @@ From the sign-off runs of `.ci/run` on clean clones of b2b41da and 5346ab2 (the 
   (21 to 34 uA, against 30 to 52 at tt), so a given residue of charge costs the most time; cold
   makes the high-VCTRL zero worse (S4 the stronger switch), hot the low-VCTRL one.
 
-## The loop with the drawn block (loop bench, sign-off run, each corner's hardest N)
+## The loop with the drawn block (loop bench, sign-off run, each corner's hardest N; an earlier design, three corners)
 
 | corner, N | locked | lock spread (ps) | settling (us) | spur (dBc) | duty (%) | model error (% of the step) |
 |---|---|---|---|---|---|---|
@@ -99,6 +99,37 @@ From the sign-off runs of `.ci/run` on clean clones of b2b41da and 5346ab2 (the 
 
 (Before the layout, with the two schematic cells and their estimated wire loads: spread 1.9 / 1.1
 / 1.3 ps, settling 0.64 / 0.18 / 0.74 us, spur at worst -60.2 dBc.)
+
+## At the five corners (sign-off run of `.ci/run` on a clean clone of 624186f)
+
+- Samples (30 fixed-seed mismatch samples at tt, the same in both configurations): worst 109.9 ps
+  (1.5 V, sample 5), a margin of 26.8 %; signed -100.5..-23.3 ps at 0.3 V (mean -65.3, sigma 18.8),
+  -28.5..+43.6 at 0.9 V (+4.1, 16.4), +31.9..+109.9 at 1.5 V (+69.0, 18.0).
+- Both ends of temperature at each corner (nominal devices), signed, at 0.3 / 0.9 / 1.5 V. The row
+  runs each corner at -40 and at 85 C, so ss and ss_cold (the same devices, supply and passives)
+  give the same runs, as do ff and ff_hot:
+
+| corner | -40 C | 85 C |
+|---|---|---|
+| tt | -12.2 / +33.9 / +89.3 | -106.8 / -18.0 / +57.4 |
+| ss | +6.9 / +51.2 / +129.7 | -130.7 / -37.9 / +67.1 |
+| ff | -34.0 / +18.8 / +64.5 | -106.8 / -16.5 / +44.4 |
+| ss_cold | +6.9 / +51.2 / +129.7 | -130.7 / -37.9 / +67.1 |
+| ff_hot | -34.0 / +18.8 / +64.5 | -106.8 / -16.5 / +44.4 |
+
+  Worst 130.7 ps (ss and ss_cold, 85 C, 0.3 V): a margin of 12.9 %.
+- The loop with the drawn block (loop bench, each corner's hardest N; the fixed-zero filter at the
+  trim the logic's rule picks, the present oscillator):
+
+| corner, N | locked | lock spread (ps) | settling (us) | spur (dBc) | duty (%) | model error (% of the step) |
+|---|---|---|---|---|---|---|
+| tt, 20 | 1 | 1.24 | 0.72 | -57.8 | 49.54 | 1.42 |
+| ss, 19 | 1 | 7.99 | 0.98 | -60.5 | 49.39 | 0.74 |
+| ff, 22 | 1 | 0.08 | 0.56 | -56.1 | 49.38 | 2.15 |
+| ss_cold, 21 | 1 | 4.63 | 0.84 | -61.6 | 50.15 | 0.87 |
+| ff_hot, 16 | 1 | 1.83 | 0.64 | -59.6 | 49.51 | 1.88 |
+
+  Every N at every corner: docs/loop-sweep.md (35 runs, all locked).
 
 ## CPU
 

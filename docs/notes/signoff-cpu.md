@@ -156,3 +156,26 @@ Cuts, each taken against that run's figures:
    1750 -> 1762 ohm (tt). The ac deck's oscillator enable is now a plain source at VDD (it had a
    PWL falling at 2 ps for the transient's sake).
 The sign-off run after these cuts is the README's.
+
+Result: `.ci/run` on a clean clone of 624186f (these cuts, ff's hardest N now 22) printed 176.9
+CPU-minutes in 38.8 minutes, SIGNOFF PASS for both configurations. By bench: model 29.3 (was 34.5)
+and the fault's reruns 25.6 (30.8), ring 20.8 (20.5), flow 11.7 (11.7), the rest 24.6 (23.4);
+but the loop bench 64.9 (56.5): its runs at tt, ss, ss_cold and ff_hot, whose code and figures are
+the same in both runs (ff ran N = 22 instead of 16), took 805 / 760 / 748 / 718 CPU-s against
+676 / 679 / 654 / 640. The loop sweep's 35 runs of the same bench, seven at a time beside other
+work, took 716 to 870 CPU-s. So on this machine (a shared virtual one) a bench's CPU seconds move
+by 10 to 20 % between runs, and the 170 CPU-minute budget is missed by 6.9 (4 %): an open item.
+What is left to cut, each with what it moves (scratch runs):
+- the ring bench's fine deck at 30 time steps a period (from 40): 20 % of the bench (about 4
+  CPU-minutes); coverage and overlap within 0.07 points of %, but the in-band Kvco / f spread read
+  1.42 for 1.36 at tt and 1.51 for 1.48 at ss_cold (the measurement's own scatter): not taken;
+- the jitter budget's kicks at 8 a node (from 12): about 3 CPU-minutes with the fault's reruns;
+  the estimate fell by 2.5 % at ss (5.26 -> 5.13 ps) and rose by 3 % at tt, the impulse
+  sensitivity less resolved: not taken;
+- the pump tables at a 1 ns step limit (from 100 ps): 20 % of the tables (about 1.6
+  CPU-minutes); charges within 0.094 fC, about 2 ps at the zero: not taken;
+- the loop bench's main run (some 60 % of the whole count at the five corners, 100 cycles at a
+  20 ps step) and the pfdcp bench's 240 runs (both configurations carry the same rows): the
+  first would need a shorter settling (a smaller step, or a faster loop), the second a pfdcp run
+  that searches in one simulator session;
+- the flow's pin access, which the stock flow does twice (119 and 166 s of its 701).
