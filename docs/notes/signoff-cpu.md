@@ -179,3 +179,10 @@ What is left to cut, each with what it moves (scratch runs):
   first would need a shorter settling (a smaller step, or a faster loop), the second a pfdcp run
   that searches in one simulator session;
 - the flow's pin access, which the stock flow does twice (119 and 166 s of its 701).
+
+A second run of the same benches: `.ci/run` on a clean clone of 8419040, which changes only
+generated documents, plots and signoff/pending against 624186f, gave every row's figures equal to
+the last digit and SIGNOFF PASS for both configurations, and printed 202.4 CPU-minutes in 44.1
+minutes: loop bench 76.2 (against 64.9), model 32.7 (29.3) and its fault reruns 27.2 (25.6), ring
+23.4 (20.8). The same code took 14 % more CPU and 14 % more time: the machine, not the design,
+moved. The budget is missed in both runs; the item stays open.
