@@ -186,3 +186,6 @@ the last digit and SIGNOFF PASS for both configurations, and printed 202.4 CPU-m
 minutes: loop bench 76.2 (against 64.9), model 32.7 (29.3) and its fault reruns 27.2 (25.6), ring
 23.4 (20.8). The same code took 14 % more CPU and 14 % more time: the machine, not the design,
 moved. The budget is missed in both runs; the item stays open.
+In that run the longest bench run, the loop bench at ff (N = 22), took 1011 CPU-s (16.9
+CPU-minutes), over the 15 that half the sign-off's 30-minute time-out for a run allows (863 s in
+the run of 624186f); the other loop corners 873..912 s.
