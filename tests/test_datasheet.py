@@ -106,7 +106,11 @@ def test_fill_refuses_holes():
 import shutil  # noqa: E402
 import tomllib  # noqa: E402
 
+sys.path.insert(0, str(HERE))
+import five_corners  # noqa: E402  (tests/five_corners.py)
+
 FIVE = HERE / "cases" / "five_corners"
+TYPED_RUN = five_corners.typed_run()    # the case laid out as a run folder (tests/five_corners.py)
 NAMES = ["tt", "ss", "ff", "ss_cold", "ff_hot"]
 
 
@@ -139,7 +143,7 @@ def test_split_where_five_corners():
 
 def test_row_table_has_every_corner_and_the_hardest():
     limits = five_limits()
-    run = ds.Run(FIVE / "run", ds.corner_list(limits))
+    run = ds.Run(TYPED_RUN, ds.corner_list(limits))
     lines = ds.row_table(run, limits, {}).splitlines()
     head = [c.strip() for c in lines[0].strip("|").split("|")]
     assert head[2:7] == NAMES and "Hardest" in head
@@ -159,7 +163,7 @@ def test_row_table_has_every_corner_and_the_hardest():
 
 def test_row_table_refuses_a_missing_corner(tmp_path):
     run_dir = tmp_path / "run"
-    shutil.copytree(FIVE / "run", run_dir)
+    shutil.copytree(TYPED_RUN, run_dir)
     csv_path = run_dir / "spec" / "values.csv"
     kept = [l for l in csv_path.read_text().splitlines() if not l.startswith("lock_time,ff_hot")]
     csv_path.write_text("\n".join(kept) + "\n")
@@ -183,7 +187,7 @@ def test_hardest_of_in_both_orders():
 
 
 def test_tables_by_corner_and_the_hardest_list():
-    run = ds.Run(FIVE / "run", NAMES)
+    run = ds.Run(TYPED_RUN, NAMES)
     lock = ds.lock_table(run).splitlines()
     assert lock[0] == "| Figure | tt | ss | ff | ss_cold | ff_hot |"
     assert lock[2].endswith("| 11.47 | 11.65 | 13.97 | 16.75 | 12.9 |")
@@ -208,7 +212,7 @@ def test_tables_by_corner_and_the_hardest_list():
 
 def test_loop_table_refuses_a_code_with_no_filter_figures(tmp_path):
     run_dir = tmp_path / "run"
-    shutil.copytree(FIVE / "run", run_dir)
+    shutil.copytree(TYPED_RUN, run_dir)
     log = run_dir / "spec" / "model" / "ss" / "command.log"
     log.write_text("\n".join(l for l in log.read_text().splitlines() if not l.startswith("lpf_t6_c1_pf")))
     with pytest.raises(KeyError, match="lpf_t6_c1_pf"):
@@ -217,7 +221,7 @@ def test_loop_table_refuses_a_code_with_no_filter_figures(tmp_path):
 
 def test_tables_refuse_a_missing_corner_folder(tmp_path):
     run_dir = tmp_path / "run"
-    shutil.copytree(FIVE / "run", run_dir)
+    shutil.copytree(TYPED_RUN, run_dir)
     shutil.rmtree(run_dir / "spec" / "model" / "ff_hot")
     run = ds.Run(run_dir, NAMES)
     for table in (ds.lock_table, ds.loop_table, ds.hardest_list):

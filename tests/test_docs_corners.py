@@ -16,13 +16,16 @@ import pytest
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(HERE))
 
 import loop_dynamics  # noqa: E402
 import loop_sweep  # noqa: E402
 import plots  # noqa: E402
 import readme_table  # noqa: E402
+import five_corners  # noqa: E402  (tests/five_corners.py)
 
 FIVE = HERE / "cases" / "five_corners"
+TYPED_RUN = five_corners.typed_run()    # the case laid out as a run folder (tests/five_corners.py)
 LIMITS = FIVE / "limits.toml"
 NAMES = ["tt", "ss", "ff", "ss_cold", "ff_hot"]
 
@@ -32,7 +35,7 @@ NAMES = ["tt", "ss", "ff", "ss_cold", "ff_hot"]
 def test_loop_dynamics_every_corner(tmp_path):
     assert [c for c, _ in loop_dynamics.corners()] == NAMES          # the locked limits' list
     out = tmp_path / "dyn.md"
-    loop_dynamics.main(["x", str(FIVE / "run" / "spec"), "signoff run (test)", str(out)])
+    loop_dynamics.main(["x", str(TYPED_RUN / "spec"), "signoff run (test)", str(out)])
     text = out.read_text()
     heads = [l for l in text.splitlines() if l.startswith("## ")]
     assert heads == ["## tt (tt devices, 1.8 V, 25 C)", "## ss (ss devices, 1.71 V, 85 C)",
@@ -50,11 +53,11 @@ def test_loop_dynamics_every_corner(tmp_path):
 
 def test_loop_dynamics_refuses_a_missing_corner(tmp_path):
     spec = tmp_path / "spec"
-    shutil.copytree(FIVE / "run" / "spec", spec)
+    shutil.copytree(TYPED_RUN / "spec", spec)
     shutil.rmtree(spec / "model" / "ff_hot")
     with pytest.raises(SystemExit, match="ff_hot"):
         loop_dynamics.main(["x", str(spec), "cmd", str(tmp_path / "o.md")])
-    shutil.copytree(FIVE / "run" / "spec" / "model" / "ff_hot", spec / "model" / "ff_hot")
+    shutil.copytree(TYPED_RUN / "spec" / "model" / "ff_hot", spec / "model" / "ff_hot")
     log = spec / "model" / "ss_cold" / "command.log"
     log.write_text("\n".join(l for l in log.read_text().splitlines() if "cold start N 19" not in l))
     with pytest.raises(SystemExit, match="16..22"):
@@ -63,7 +66,7 @@ def test_loop_dynamics_refuses_a_missing_corner(tmp_path):
 
 def test_loop_dynamics_refuses_a_trim_code_with_no_resistance(tmp_path):
     spec = tmp_path / "spec"
-    shutil.copytree(FIVE / "run" / "spec", spec)
+    shutil.copytree(TYPED_RUN / "spec", spec)
     log = spec / "model" / "ff" / "command.log"
     log.write_text("\n".join(l for l in log.read_text().splitlines() if not l.startswith("lpf_t6_r_kohm")))
     with pytest.raises(SystemExit, match="lpf_tK_r_kohm"):
@@ -144,7 +147,7 @@ def test_tuning_plot_at_a_five_corner_run(tmp_path, monkeypatch):
     folder = spec / "model" / "ff_hot"
     folder.mkdir(parents=True)
     shutil.copy(HERE / "cases" / "model_params_tt.txt", folder / "model_params.txt")
-    shutil.copy(FIVE / "run" / "spec" / "model" / "ff_hot" / "lockpoints.csv", folder / "lockpoints.csv")
+    shutil.copy(TYPED_RUN / "spec" / "model" / "ff_hot" / "lockpoints.csv", folder / "lockpoints.csv")
     out = tmp_path / "png"
     plots.main(["--spec", str(spec), "--corner", "ff_hot", "--no-lock", "--out", str(out)])
     png = out / "tuning_ff_hot.png"
