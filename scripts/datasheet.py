@@ -428,6 +428,11 @@ def loop_table(run):
         except (KeyError, TypeError, ValueError):
             raise ValueError(f"model bench at {c}: lockpoints.csv has no trim code on every row")
 
+    def zero_mhz(c, k):
+        """The filter's zero at trim code k, from the bench's lpf_tK_r_kohm and lpf_tK_c1_pf."""
+        f = data[c][1]
+        return 1e-6 / (2 * math.pi * one(f, f"lpf_t{k}_r_kohm", c) * 1e3 * one(f, f"lpf_t{k}_c1_pf", c) * 1e-12)
+
     def at_codes(c, what, fmt):
         return ", ".join(fmt.format(one(data[c][1], f"lpf_t{k}_{what}", c)) for k in codes(c))
     rows = [("lock points (bands x N held at 0.3-1.5 V)", lambda c: f"{len(data[c][0])}"),
@@ -440,9 +445,8 @@ def loop_table(run):
             ("filter R (kohm) at those codes", lambda c: at_codes(c, "r_kohm", "{:.4g}")),
             ("filter C1 (pF) at those codes", lambda c: at_codes(c, "c1_pf", "{:.4g}")),
             ("filter C2 (pF) at those codes", lambda c: at_codes(c, "c2_pf", "{:.3g}")),
-            ("filter zero 1 / (2 pi R C1) (MHz) at those codes", lambda c: ", ".join(
-                f"{1e-6 / (2 * math.pi * one(data[c][1], f'lpf_t{k}_r_kohm', c) * 1e3 * one(data[c][1], f'lpf_t{k}_c1_pf', c) * 1e-12):.3g}"
-                for k in codes(c))),
+            ("filter zero 1 / (2 pi R C1) (MHz) at those codes",
+             lambda c: ", ".join(f"{zero_mhz(c, k):.3g}" for k in codes(c))),
             ("preset VPRE (V)", lambda c: f"{one(data[c][1], 'vpre_v', c):.4g}")]
     for label, f in rows:
         lines.append(f"| {label} | " + " | ".join(f(c) for c in run.corners) + " |")

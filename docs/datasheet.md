@@ -15,7 +15,7 @@ three-stage ring whose pull-downs a fixed resistor and two control nfets set (no
 SystemVerilog controller, clocked at the reference, runs the start-up, the band search, the
 loop-gain trim and lock detection.
 
-Every figure below comes from `.ci/run` on a clean clone of 624186f: `signoff run signoff/metxpll.toml` (verdict
+Every figure below comes from `.ci/run` on a clean clone of 8419040 (every figure equal to that of 624186f): `signoff run signoff/metxpll.toml` (verdict
 `PASS`) and `signoff run signoff/pll_pfdcp.toml` (verdict `PASS`), each
 bench at every corner of the sign-off (listed under the operating conditions). Only `SIGNOFF PASS` is signed off; `OPEN` means that
 everything that failed stands in `signoff/pending` (listed at the end). What each figure is made
@@ -310,4 +310,4 @@ turn a passing check into a failing one:
 `signoff/pending` at the time of writing (rows measured and not met, with their best figures and
 the records of their three attempts under `docs/notes/`):
 
-- none
+- `ci_cpu_budget`: missed: `.ci/run` on a clean clone of 624186f printed 176.9 CPU-minutes in 38.8 minutes against the 170 CPU-minute budget at the five corners (6.9 over, 4 %), and on a clean clone of 8419040 (documents only changed) 202.4 in 44.1 with every figure the same; the loop bench alone moved from 56.5 to 64.9 CPU-minutes between two runs of the same code on this shared machine; three cuts recorded in docs/notes/signoff-cpu.md (model cold starts 21 us, model tuning at 40 steps a period, the filter's decks apart), best figure 176.9
