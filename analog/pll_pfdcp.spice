@@ -4,7 +4,7 @@
 * (layout/pll_pfdcp.py) brings its own, and the benches simulate its extraction.
 *
 * Ports: REF, FB  reference and feedback clocks, full swing (bench: 1 kohm source, 150 ps edges);
-*                 gate load PA 0.42/0.15 + NC 0.84/0.15 + pull-up 0.42/0.15 each
+*                 gate load PA 0.42/0.15 + NC 0.84/0.15 + keeper PK 0.42/0.15 each
 *        EN       enable, active high (gates of PR3 0.84/0.15 and NR3 1.26/0.15); low: UP = DN = 0,
 *                 both plates held at the rails, S3 and S4 off, no static current
 *        VCTRL    the pump's output, into pll_lpf and the oscillator
@@ -67,36 +67,44 @@
 *
 * Topology (REF side; the FB side below):
 *
-*            VDD       VDD                 REF-|P 0.42/0.15      (pull-up: qbU static while REF low)
-*             |         |                       |
-*   REF -|PA  |   yU --|PQ               VSS-|P 0.42/0.5
+*            VDD       VDD                 REF-|P 0.42/0.15       (keeper: PK, PK3, PK2 pull qbU up
+*             |         |                  aU -|P 0.42/0.15        while REF is low and aU low;
+*   REF -|PA  |   yU --|PQ               VSS-|P 0.42/0.5         NK, gate aU, beside NC into NY)
 *   rst -|PB  |         +----- qbU ------------+----> reset OAI21 (shared with the FB side)
 *         +-- yU        |                      |
 *   rst -|NR  |   REF --|NC                    +--> INV (aU) --> INV --> UPB  (S3)
 *        VSS      yU ---|NY                                        |
 *                       VSS                                        +--> INV, slow rise --> UP (S1)
 *
-*   FB side: the same flip-flop (qbD) and pull-up (FB), then
+*   FB side: the same flip-flop (qbD) and keeper (FB, aD), then
 *     qbD --> pass gate (gates tied on) --> tD --> INV --> DN (S4)
 *     qbD --> INV (aD);  DNB = NOR(aD, DN) (S2)
 *
-*   Flip-flop (D = 1, rising edge, 6 transistors): Y is the "armed" node. While the clock is low
-*   and rst low, PA and PB charge Y high. On the rising clock edge NC and NY pull qb low (the flop
-*   is set, the output is active). rst high pulls Y low, so PQ drives qb high (reset); with the
-*   clock still high Y stays low until the clock falls, so the flop fires again only on the next
-*   rising edge. A weak pull-up (a pfet gated by the clock in series with an always-on 0.42/0.5
-*   pfet) holds qb high while the clock is low: qb is static at DC and between edges (without it
-*   qb floated at DC on the 10 Gohm shunts alone, and the operating point of pll_core in the loop
-*   bench's first band-search step failed gmin and source stepping; ngspice's transient operating
-*   point then converged, which that bench counts as a failure), and a flop still set when its
-*   own clock falls (a wait of more than half a period for the other edge, frequency acquisition
-*   only) is cleared then: the longest pulse is the clock's high time, 10 ns, by when the pump
-*   has long saturated (tau = 1.5 to 4 ns, pll_cp).
+*   Flip-flop (D = 1, rising edge, 6 transistors and a keeper of 4): Y is the "armed" node. While
+*   the clock is low and rst low, PA and PB charge Y high. On the rising clock edge NC and NY pull
+*   qb low (the flop is set, the output is active). rst high pulls Y low, so PQ drives qb high
+*   (reset); with the clock still high Y stays low until the clock falls, so the flop fires again
+*   only on the next rising edge. The keeper holds either state of qb until the other edge comes,
+*   however long that is (a phase error up to a whole period, and a frequency error's many
+*   periods), and keeps qb static at DC:
+*   - set (qb low, aU high) after its clock falls: NK (gate aU) in parallel with NC, in series with
+*     NY, whose gate Y is high while the clock is low and rst low, so qb stays low; rst high pulls
+*     Y low and cuts that path before PQ pulls qb up, so the keeper never fights the reset.
+*   - reset (qb high, aU low) while its clock is low: PK (gate the clock), PK3 (gate aU) and PK2
+*     (0.42/0.5, gate VSS) in series pull qb up weakly; PK is off once the clock rises and PK3 off
+*     once the flop is set, so the keeper never fights the set edge.
+*   (With the clock high after a reset, PQ holds qb high while Y stays low, as before.)
+*   The first drawing had only PK and PK2, a pull-up that cleared a pending state when its own
+*   clock fell: the down state, set by FB, a pulse one oscillator period wide (pll_div), lasted
+*   about 1 ns, and with FB leading by more than 2 to 3 ns the reference then set up and held it
+*   until REF fell, 10 ns: the charge a cycle took the wrong sign (+33 fC at a 5 ns FB lead,
+*   extracted, tt) and the loop, released from its preset, ran away from lock (design note on the
+*   detector's memory).
 *
 *   Reset: rst = NOT((qbU OR qbD) AND EN), one OAI21 gate: high when both flops are set (the
 *   reset delay of the dual-reset scheme is this gate plus NR and PQ and the loads on qb), or when
 *   EN is low. EN low holds both flops reset: UP = DN = 0, UPB = DNB = 1, and no static current
-*   (every gate is complementary CMOS; the pull-ups only help PQ hold qb high).
+*   (every gate is complementary CMOS; the keepers' halves are never on together).
 *
 *   Edge order at the pump, one side (up: T = S3 via UPB, H = S1 via UP; down: T = S4 via DN,
 *   H = S2 via DNB):   start  T on, then H off (make before break);   end  T off, then H on.
@@ -130,11 +138,15 @@
 *   Flip-flops: PA, PB 0.42/0.15 (pfet), NR 0.84/0.15: arm and reset Y. PQ 1.26/0.15 (pfet), NC,
 *     NY 0.84/0.15: set and reset qb, which drives its output stage and the reset gate; PQ is the
 *     reset edge that ends the pulse. Unchanged from the earlier cells.
-*   Pull-ups: 0.42/0.15 (clock) in series with 0.42/0.5 (gate at VSS): weak, and off once the
-*     clock rises, so the set edge is hardly slowed: the zeros moved by under 2.5 ps against the same
-*     cell without them (tt). A keeper gated by aU in their place slowed the set edge and moved the
-*     zeros by 8 ps.
-*   aU inverter: p 0.64/0.15, n 0.42/0.42. The long nfet delays aU's fall, so UPB's rise (S3 off)
+*   Keeper: PK 0.42/0.15 (clock), PK3 0.42/0.15 (aU or aD), PK2 0.42/0.5 (gate at VSS), NK
+*     0.42/0.15 (aU or aD) into NC's source node: the pull-up half is weak and off while the clock is
+*     high, the pull-down half conducts only through NY; every gate minimum, so aU and aD see the
+*     least load. With the first drawing's pull-up (PK and PK2) in its place the zeros lay within
+*     2.5 ps of these (scratch, schematic, tt, 0.3 / 0.9 / 1.5 V, FB a 0.95 ns pulse: -35.1 /
+*     -19.0 / -4.4 ps against -37.4 / -20.2 / -2.6 ps), once aU's pfet was widened (below).
+*   aU inverter: p 0.82/0.15, n 0.42/0.42. The pfet was 0.64 before the keeper: its two gates on aU
+*     slowed aU's rise and moved the zeros by +11 / +12 / +19 ps (schematic, tt, 0.3 / 0.9 / 1.5 V);
+*     0.82 brings them back within 2.5 ps (0.9 overshot by -6 / -6 / -3 ps). The long nfet delays aU's fall, so UPB's rise (S3 off)
 *     comes with DN's fall (S4 off). S3 turning off first lets S4 pull B up towards VCTRL while A
 *     floats (the plates' parasitics then draw charge from VCTRL, most at 1.5 V); S4 turning off
 *     first does the same to A, with the opposite sign, most at 0.3 V: the length trades the high
@@ -296,11 +308,15 @@ XNRU yU rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XPQU qbU yU VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNCU qbU REF mqU VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNYU mqU yU VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* ---- up pull-up: holds qbU high while REF is low (qbU static at DC; a pending state ends as REF falls)
+* ---- up keeper: holds qbU high while REF is low and the flop is reset (aU low); holds it low
+*      through NKU and NYU while the flop is set (aU high) after REF falls: the state stays until
+*      the reset, however long the wait
 XPKU kU REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPKU2 qbU VSS kU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPKU3 kU3 aU kU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPKU2 qbU VSS kU3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNKU qbU aU mqU VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- up outputs: aU = INV(qbU); UPB = INV(aU) (transfer switch S3); UP = INV(UPB), slow (hold switch S1)
-XPIU aU qbU VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XPIU aU qbU VDD VDD sky130_fd_pr__pfet_01v8 w=0.82 l=0.15 ad=0.2378 as=0.2378 pd=2.22 ps=2.22
 XNIU aU qbU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPTU UPB aU VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XNTU UPB aU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -313,9 +329,11 @@ XNRD yD rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XPQD qbD yD VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNCD qbD FB mqD VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNYD mqD yD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* ---- down pull-up (FB), the same as the up one
+* ---- down keeper (FB, aD), the same as the up one
 XPKD kD FB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPKD2 qbD VSS kD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPKD3 kD3 aD kD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPKD2 qbD VSS kD3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNKD qbD aD mqD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- down outputs: tD = qbD through a pass gate (gates tied on); DN = INV(tD) (transfer switch S4);
 *      aD = INV(qbD); DNB = NOR(aD, DN) (hold switch S2)
 XNGD tD VDD qbD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
