@@ -34,14 +34,19 @@ ValueError (a measurement); no function returns a default in place of a figure.
     the oscillator at VPRE still runs at or above N x 50 MHz (search_band on measured values, or
     search_deck, which runs the same steps in one ngspice process with the conditionals in its
     .control block).
-(c) Pump charge per cycle against offset Q(d) at given control voltages: pumpdeck's deck (also
+(c) Pump charge per cycle against offset Q(d) at given control voltages: pumpdeck's decks (also
     the pfdcp bench's), pll_pfdcp into pll_lpf set at VC (EN low at the operating point, where .ic
     puts VCTRL at VC; PRE held low; EN rising at 0.3 ns; VCTRL 1 ns before the first edge more than
-    5 mV from VC is an error) through a 0 V ammeter, with pll_core's 10 fF wire on VCTRL; REF and
-    FB through 1 kohm with 150 ps edges at 50 MHz; each cycle has its own offset d = t_FB - t_REF
-    and its charge is the integral of the ammeter current over the cycle. Offsets in OFFSETS (fine
-    near zero, then out to +-3 ns, where the pump saturates), in an order that alternates sign so
-    that the filter stays near VC; every control voltage in one ngspice process.
+    5 mV from VC is an error) through a 0 V ammeter, with pll_core's 10 fF wire on VCTRL; REF (a
+    50 % clock) and FB (a pulse of the FB high time measured at the corner, fb_high_time: pll_div's
+    output is high for one oscillator period) through 1 kohm with 150 ps edges at 50 MHz.
+    pump_tables: each cycle has its own offset d = t_FB - t_REF and its charge is the integral of
+    the ammeter current over the cycle; offsets in OFFSETS (fine near zero, then out to +-3 ns, where
+    the pump saturates), in an order that alternates sign so that the filter stays near VC; every
+    control voltage in one ngspice process. steady_tables: the whole period, WIDE (+-3..+-19 ns in
+    1 ns steps and +-19.5 ns), each offset steady from the start (REF and FB periodic at it), the
+    table the last of STEADY_CYCLES cycles; merge_tables joins the two at +-3 ns (where both are
+    measured, and must agree). sign_span: how far out the charge keeps the sign of the offset.
     pump_gain gives the slope at the rising zero of Q (the pump gain Icp, A).
 (d) The filter's R, C1, C2 at every trim code: an ac run of pll_lpf (PRE low) with the real
     loads on VCTRL (the 10 fF wire of pll_core, the idle pll_pfdcp's output switches, the
@@ -53,13 +58,15 @@ ValueError (a measurement); no function returns a default in place of a figure.
     logic's trim whenever the preset is on: every filter unit in) and its loads on VPRE and pll_outbuf on VBN: VPRE's own rise with
     PRE low gives vpre and tau_vpre; PRE then rises and VCTRL's charging is fitted with an ideal
     vpre behind r_pre into the measured R, C1, C2 of that code.
-(f) The divider's delay from the oscillator's rising edge to FB's rising edge, and vco_start
-    (EN's mid-swing to the ring's first rising crossing of VDD/2 at OUT), from tuning waveforms.
+(f) The divider's delay from the oscillator's rising edge to FB's rising edge, FB's high time
+    (fb_high_time, for the pump tables), and vco_start (EN's mid-swing to the ring's first rising
+    crossing of VDD/2 at OUT), from tuning waveforms.
 
 write_params / read_params: the model parameter file (plain text, one record a line; the filter
 as one lpf_rc record a trim code).
 run_model: the real-number model's runs in Icarus (iverilog -g2012 then vvp), failing on a
-non-zero exit, a MODEL_ERROR line or no MODEL_DONE. rule_trims: the logic's trim rule run in Icarus
+non-zero exit, a MODEL_ERROR line or no MODEL_DONE. write_pump_params and model_beats: the model's
+detector and pump alone at a steady frequency error (model/tb_beat.sv), from a pump-only file. rule_trims: the logic's trim rule run in Icarus
 on a list of band and N.
 """
 
@@ -108,6 +115,20 @@ OFFSETS = tuple(sorted({k * 10e-12 for k in range(-5, 6)} |
                        {s * d * 1e-12 for s in (-1, 1) for d in (500, 1000, 2000, 3000)}))
 PUMP_STEPS = ("100p", "40p", "20p")   # step limits, the later ones where trap stalls; 100 ps gave
                                        # the charges of 40 ps within 0.01 fC (scratch, tt, 0.9 V)
+# the whole period: steady offsets from 3 ns to 19.5 ns of either sign, 1 ns apart (19.5 ns: the
+# charge falls steeply as the offset nears a period), each in a transient of its own, REF and FB
+# periodic at that offset from the start (pumpdeck.steady_deck); the table takes the last of
+# STEADY_CYCLES cycles, the first one warming up Cp and the detector's state
+WIDE = tuple(sorted(s * d * 1e-9 for s in (-1, 1) for d in tuple(range(3, 20)) + (19.5,)))
+WIDE_VCS = (0.3, 0.9, 1.5)  # control voltages of the whole-period tables (the model bench)
+STEADY_CYCLES = 2
+WIDE_STEPS = ("1n", "100p", "20p")     # 1 ns gave the steady charges of 100 ps within 0.15 fC
+                                       # (scratch, tt, 0.9 V, new detector's schematic)
+SEAM_TOL = 10e-15           # the fine table's and the steady table's charges at +-3 ns must agree
+                            # this well: there the first drawing's detector (which loses a pending
+                            # state) turns its charge over, and its steady cycles moved by up to
+                            # 4.7 fC from the first to the second (0.3 V, -3 ns: 49.7, 54.4 fC; the
+                            # fine table 52.3 fC: model bench, tt, extracted layout)
 PUMP_FIT = 60e-12           # the pump gain is the least-squares slope within +-60 ps of the zero
 TRIMS = tuple(range(8))     # pll_lpf's loop-gain trim codes (3 bits, TN2..TN0 their complement)
 TRIM_PRESET = 0             # the trim of every preset (pll_ctrl_seq's TRIM_RESET: all of pll_lpf's units in)
@@ -605,20 +626,132 @@ def pump_order(offsets=OFFSETS):
     return order
 
 
-def pump_tables(env, name, vcs, offsets=OFFSETS, steps=PUMP_STEPS, trim=TRIM_PRESET):
+def pump_tables(env, name, vcs, *, fb_high, offsets=OFFSETS, steps=PUMP_STEPS, trim=TRIM_PRESET,
+                hold=False):
     """{vc: (d array, q array)} sorted by d: the net charge into the filter (C) in a cycle with
     feedback offset d (s), at each control voltage (pumpdeck: a positive charge raises VCTRL),
-    with pll_lpf at trim code trim. Returns (tables, retries)."""
+    with pll_lpf at trim code trim and FB a pulse fb_high wide (s: the FB high time measured at
+    the corner, fb_high_time). The cycles of one transient each have their own offset, within
+    +-3 ns (OFFSETS): Cp recharges within the 17 ns or more between one cycle's pulses and the
+    next (the steady table's charges at +-3 ns agree with these: merge_tables). hold: VCTRL held
+    at vc by a bench source in place of the filter (the pumpsweep bench's comparison). Returns
+    (tables, retries)."""
     order = pump_order(offsets)
     vcs = [float(v) for v in vcs]
     text, retries = spicerun.run_stepped(
-        env, name, lambda s: pumpdeck.deck(env, vcs, order, s, wire=C_VCTRL_WIRE, trim=trim),
+        env, name, lambda s: pumpdeck.deck(env, vcs, order, s, fb_high=fb_high,
+                                           wire=None if hold else C_VCTRL_WIRE, trim=trim, hold=hold),
         list(steps))
     tables = {}
     for vc, q in zip(vcs, pumpdeck.read_charges(text, vcs, len(order))):
         pairs = sorted(zip(order, q))
         tables[vc] = (np.array([p[0] for p in pairs]), np.array([p[1] for p in pairs]))
     return tables, retries
+
+
+def steady_tables(env, name, vcs, *, fb_high, offsets=WIDE, cycles=STEADY_CYCLES, steps=WIDE_STEPS,
+                  trim=TRIM_PRESET, hold=False):
+    """The charge a cycle at steady offsets (pumpdeck.steady_deck, every transient in one ngspice
+    process): ({vc: (d array, q array)} with q the last cycle's charge (C), {vc: [[q of each cycle]
+    for each offset]}, retries), d sorted, with pll_lpf at trim code trim (or, with hold, VCTRL
+    held at vc by a bench source), pll_core's wire on VCTRL and FB a pulse fb_high wide."""
+    vcs = [float(v) for v in vcs]
+    offsets = sorted(float(d) for d in offsets)
+    if len(offsets) < 2 or any(b <= a for a, b in zip(offsets, offsets[1:])):
+        raise ValueError("steady_tables: offsets must be at least two, all different")
+    text, retries = spicerun.run_stepped(
+        env, name, lambda s: pumpdeck.steady_deck(env, vcs, offsets, cycles, s, fb_high=fb_high,
+                                                  wire=None if hold else C_VCTRL_WIRE, trim=trim,
+                                                  hold=hold),
+        list(steps))
+    every = pumpdeck.read_steady(text, vcs, len(offsets), cycles)
+    tables = {vc: (np.array(offsets), np.array([q[-1] for q in rows])) for vc, rows in zip(vcs, every)}
+    return tables, dict(zip(vcs, every)), retries
+
+
+def merge_tables(fine, steady, tol=SEAM_TOL):
+    """({vc: (d, q)}, seam): the tables the model reads. At a control voltage of both, the fine
+    table's points inside the steady table's innermost offsets (+-3 ns) and the steady table's
+    points from there out; at a control voltage of the fine tables only, the fine table. seam:
+    the largest |fine - steady| at the steady table's innermost offsets (C), which both must hold
+    (to 1 fs), and which must stay within tol: the fine table's cycles, each at its own offset,
+    then stand for steady ones (ValueError otherwise, or for a steady control voltage the fine
+    tables lack)."""
+    out, seam = {}, 0.0
+    for vc, (d, q) in fine.items():
+        out[vc] = (np.asarray(d, dtype=float), np.asarray(q, dtype=float))
+    for vc, (ds, qs) in steady.items():
+        if vc not in fine:
+            raise ValueError(f"merge_tables: a steady table at {vc:g} V has no fine table")
+        d, q = out[vc]
+        ds, qs = np.asarray(ds, dtype=float), np.asarray(qs, dtype=float)
+        neg, pos = ds[ds < 0], ds[ds > 0]
+        if not neg.size or not pos.size:
+            raise ValueError(f"merge_tables: the steady table at {vc:g} V lacks offsets of both signs")
+        lo, hi = neg.max(), pos.min()
+        for edge in (lo, hi):
+            kf, ks = np.flatnonzero(np.abs(d - edge) < 1e-15), np.flatnonzero(np.abs(ds - edge) < 1e-15)
+            if kf.size != 1 or ks.size != 1:
+                raise ValueError(f"merge_tables: the fine table at {vc:g} V lacks the offset "
+                                 f"{edge * 1e9:g} ns of the steady one")
+            seam = max(seam, abs(float(q[kf[0]] - qs[ks[0]])))
+        inner = (d > lo + 1e-15) & (d < hi - 1e-15)
+        dm = np.concatenate([ds[ds <= lo + 1e-15], d[inner], ds[ds >= hi - 1e-15]])
+        qm = np.concatenate([qs[ds <= lo + 1e-15], q[inner], qs[ds >= hi - 1e-15]])
+        out[vc] = (dm, qm)
+    if not seam <= tol:
+        raise ValueError(f"merge_tables: the fine and steady charges at the seam differ by "
+                         f"{seam * 1e15:.2f} fC (over {tol * 1e15:g} fC): the fine table's cycles "
+                         "are not independent")
+    return out, seam
+
+
+SIGN_FROM = 0.5e-9          # sign_span looks for a wrong sign beyond this offset
+
+
+def sign_span(tables, start=SIGN_FROM):
+    """The least |d| beyond start at which a table's charge takes the wrong sign (Q <= 0 at
+    d > 0, Q >= 0 at d < 0: a detector that loses a pending state), over every table; where no
+    table does, the largest |d| they hold. ValueError on no table or none reaching past start."""
+    worst, reach = math.inf, 0.0
+    for vc, (d, q) in tables.items():
+        d, q = np.asarray(d, dtype=float), np.asarray(q, dtype=float)
+        out = np.abs(d) > start
+        if not np.any(out):
+            continue
+        reach = max(reach, float(np.max(np.abs(d[out]))))
+        wrong = out & (((d > 0) & (q <= 0)) | ((d < 0) & (q >= 0)))
+        if np.any(wrong):
+            worst = min(worst, float(np.min(np.abs(d[wrong]))))
+    if reach == 0.0:
+        raise ValueError(f"sign_span: no table reaches past {start:g} s")
+    return worst if math.isfinite(worst) else reach
+
+
+def fb_high_times(t, v_fb, vth, t_from=0.0):
+    """FB's high times (s): each rising crossing of vth after t_from to the falling one after it
+    (a rise with no fall after it in the record is left out)."""
+    r = pllmeas.crossings(t, v_fb, vth, "rise")
+    f = pllmeas.crossings(t, v_fb, vth, "fall")
+    out = []
+    for tr in r[r > t_from]:
+        k = np.searchsorted(f, tr, side="right")
+        if k < f.size:
+            out.append(float(f[k] - tr))
+    return out
+
+
+def fb_high_time(env, waves):
+    """Median FB high time over every FB pulse of the tuning runs (after the first two periods of
+    the oscillator): pll_div's FB is a pulse of one oscillator period (its front in these runs, X1
+    and the FB inverters; the whole divider gives the same within 10 ps: scratch, tt, 1.0 GHz).
+    ValueError without a pulse, or a median outside pumpdeck's range for FB's high time."""
+    vdd, h = env["vdd"], []
+    for t, _, fb in waves:
+        h += fb_high_times(t, fb, vdd / 2, t_from=EN_RISE + 2e-9)
+    if not h:
+        raise ValueError("fb_high_time: no FB pulse in the tuning runs")
+    return pumpdeck.check_fb_high(float(np.median(h)))
 
 
 def pump_gain(d, q, window=PUMP_FIT):
@@ -1024,6 +1157,56 @@ def build_model(env, tb):
     if done.returncode != 0:
         raise BenchError(f"iverilog failed on {tb}: {(done.stdout + done.stderr).strip()[-400:]}")
     return sim
+
+
+BEAT_SOURCES = ("pll_params.sv", "pll_pfd_model.sv", "tb_beat.sv")
+
+
+def write_pump_params(path, comments, fref, vdd, tables):
+    """A pump-only parameter file (pll_params::load_pump: fref, vdd and one cp_q record a table,
+    {vc: (d, q)} with d rising) for model/tb_beat.sv. ValueError on bad points."""
+    if not tables:
+        raise ValueError("write_pump_params: no table")
+    lines = [f"# {c}" for c in comments]
+    lines += [f"fref {_finite(fref, 'fref'):.9g}", f"vdd {_finite(vdd, 'vdd'):.9g}"]
+    for vc in sorted(tables):
+        d, q = (np.asarray(x, dtype=float) for x in tables[vc])
+        if d.size < 2 or d.size != q.size or np.any(np.diff(d) <= 0) or not np.all(np.isfinite(q)):
+            raise ValueError(f"write_pump_params: cp_q at {vc}: bad points")
+        lines.append(f"cp_q {_finite(vc, 'vc'):.6g} {d.size} " +
+                     " ".join(f"{a:.6g} {b:.6g}" for a, b in zip(d, q)))
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def model_beats(env, params, vc, errors, beats, name="beat"):
+    """{e: [charge of each beat]} (C): the model's detector and pump (model/tb_beat.sv, in Icarus)
+    at each frequency error e with VCTRL held at vc, from a pump-only parameter file, over `beats`
+    beats of the same edges as pumpdeck.beat_deck. BenchError on a failed compile or run, or an
+    output that does not give every beat in order."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on this machine")
+    files = [MODEL / f for f in BEAT_SOURCES]
+    for f in files:
+        if not f.is_file():
+            raise BenchError(f"the beat bench needs {f}")
+    d = pathlib.Path(env["dir"])
+    sim = d / f"{name}.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "tb_beat", "-o", str(sim)] + [str(f) for f in files],
+                          cwd=ROOT, capture_output=True, text=True)
+    (d / f"{name}.build.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed on tb_beat: {(done.stdout + done.stderr).strip()[-400:]}")
+    out = {}
+    for k, e in enumerate(errors):
+        text = run_model(env, sim, f"{name}_{k}", params,
+                         {"vc": f"{float(vc):.6g}", "error": f"{float(e):.6g}", "beats": int(beats)})
+        rows = [ln.split() for ln in text.splitlines() if ln.strip()]
+        if len(rows) != beats or any(len(r) != 4 or r[0] != "QBEAT" or r[1] != str(b)
+                                     for b, r in enumerate(rows)):
+            raise BenchError(f"tb_beat at e = {e:g}: expected {beats} QBEAT lines in order")
+        out[e] = [_finite(r[2], "QBEAT") for r in rows]
+    return out
 
 
 RULE = ROOT / "logic" / "pll_ctrl_trim.sv"

@@ -17,8 +17,16 @@ cached between runs), in six ngspice processes run one after another:
            7.3 % off the ring bench's 0.05 V curve inside 0.35..1.45 V, 3.0 % with 0.2 V:
            scripts/kvco_grid_check.py on the ring's and this bench's runs at the five corners,
            design note on the model bench's Kvco grid)
-  pump     pll_pfdcp into pll_lpf (at the logic's reset trim, blocks.TRIM_PRESET): charge per
-           cycle against offset at 0.3, 0.6, 0.9, 1.2 and 1.5 V control
+  pump     pll_pfdcp into pll_lpf (at the logic's reset trim, blocks.TRIM_PRESET), FB a pulse of
+           its high time in the tune_coarse and tune_fine runs (pll_div's output is high for one
+           oscillator period): charge per cycle against offset within +-3 ns at 0.3, 0.6, 0.9,
+           1.2 and 1.5 V control, a cycle an offset
+  pump_period the same at 0.3, 0.9 and 1.5 V over the whole period, steady offsets of
+           +-3..+-19 ns in 1 ns steps and +-19.5 ns, each the second of two cycles at that offset
+           (blocks.steady_tables), joined to the +-3 ns tables there (blocks.merge_tables), so that
+           the model's detector gets the charge a cycle that the transistors give at any phase
+           error, whether the detector holds a pending state or loses it (the model bench at tt on
+           the first drawing's extraction: 89 s of CPU for this part, 59 s for the +-3 ns tables)
 Lock points: every band and every N whose target the band holds between 0.3 and 1.5 V; the lock
 voltage and the oscillator gain Kvco from a local quadratic through the four grid points nearest
 the target (blocks.lock_point). The pump gain Icp at the lock voltage: the slope of the charge at
@@ -29,8 +37,8 @@ loopmath.crossover_pm (the linear loop with the sampling delay), with the filter
 measured at that code, gives the crossover and the phase margin of each lock point.
 
 The model (contract of the model parameter file and its runs): the parameter file model_params.txt
-holds every block figure above (every band's tuning points, the five pump tables, the filter at
-each trim code); the cold-start run (model/tb_coldstart.sv, the real-number model around the real
+holds every block figure above (every band's tuning points, the five pump tables, three of them
+over the whole period, the filter at each trim code); the cold-start run (model/tb_coldstart.sv, the real-number model around the real
 logic, whose sequencer sets the trim by the same rule) at each N from 16 to 22 gives the lock
 time. The jitter budget, budget.jitter.estimate(env, cases), gets one case per N: the band the
 logic's search picks at VPRE (blocks.search_band on the measured tuning points) with its lock
@@ -50,6 +58,10 @@ Prints (model; every value of bw_mhz and pm_deg is a lock point and is judged):
   vpre_v, r_pre_kohm, tau_vpre_ns, div_delay_ps, vco_start_ns
                         the measured block figures; preset_misfit_pct  the rms misfit of the
                         one-resistor preset fit, % of VCTRL's swing
+  fb_high_ps            FB's high time in the tuning runs (median), the pump tables' FB pulse
+  pump_seam_fc          the largest |charge of a cycle an offset - steady charge| at +-3 ns
+  pump_sign_span_ns     the least |d| beyond 0.5 ns at which a whole-period table's charge has the
+                        wrong sign (a detector that loses a pending state), 19.5 where none does
   lpf_tK_r_kohm, lpf_tK_c1_pf, lpf_tK_c2_pf, lpf_tK_fit_pct   the filter at trim code K = 0..7
                         and the worst error of its three-element fit over 10 kHz..100 MHz, %
   lpf_r_kohm, lpf_c1_pf, lpf_c2_pf   the same at the preset trim (code 0, every unit in)
@@ -138,13 +150,20 @@ def measure(env):
     lv3, waves3 = ([], []) if not fine else blocks.run_tuning(
         env, "tune_fine", blocks.staircase_runs(fine, lo=0.93, hi=1.06), TUNE_STEPS)
     tune = blocks.curves(lv1 + lv2 + lv3)
-    tables, retries = blocks.pump_tables(env, "pump", PUMP_VCS)
+    fb_high = blocks.fb_high_time(env, waves2 + waves3)
+    t_pump = spicerun.cpu_seconds()
+    fine, retries = blocks.pump_tables(env, "pump", PUMP_VCS, fb_high=fb_high)
+    t_period = spicerun.cpu_seconds()
+    wide, _, wide_retries = blocks.steady_tables(env, "pump_period", blocks.WIDE_VCS, fb_high=fb_high)
+    t_done = spicerun.cpu_seconds()
+    tables, seam = blocks.merge_tables(fine, wide)
     gains, zeros = {}, {}
-    for vc, (d, q) in tables.items():
+    for vc, (d, q) in fine.items():
         zeros[vc], gains[vc] = blocks.pump_gain(d, q)
-    return {"pre": pre, "tune": tune, "targets": targets, "tables": tables, "gains": gains,
-            "zeros": zeros, "pump_retries": retries, "levels": len(lv1) + len(lv2) + len(lv3),
-            "vco_start": blocks.vco_start(env, waves1),
+    return {"pre": pre, "tune": tune, "targets": targets, "tables": tables, "wide": wide,
+            "gains": gains, "zeros": zeros, "pump_retries": retries + wide_retries, "seam": seam,
+            "fb_high": fb_high, "pump_cpu": (t_period - t_pump, t_done - t_period),
+            "levels": len(lv1) + len(lv2) + len(lv3), "vco_start": blocks.vco_start(env, waves1),
             "div_delay": blocks.div_delay(env, waves2 + waves3)}
 
 
@@ -153,8 +172,13 @@ def write_params(env, m, path):
     scalars = {"fref": blocks.F_REF, "vdd": env["vdd"], "vpre": pre["vpre"], "r_pre": pre["r_pre"],
                "tau_vpre": pre["tau_vpre"], "vco_start": m["vco_start"], "div_delay": m["div_delay"]}
     comments = [f"model parameters from the model bench (benches/model.py), corner {env['corner']}, "
-                f"{env['vdd']:g} V, {env['temp']:g} C, schematic",
-                "every figure measured on the transistor blocks in this run"]
+                f"{env['vdd']:g} V, {env['temp']:g} C",
+                "every figure measured on the transistor blocks in this run (pll_pfdcp as the "
+                "configuration gives it: its extraction where it has a layout)",
+                f"pump tables: FB a {m['fb_high'] * 1e9:.4g} ns pulse (its high time in the tuning "
+                f"runs); cp_q at {', '.join(f'{v:g}' for v in PUMP_VCS)} V over +-3 ns (a cycle "
+                f"an offset), those at {', '.join(f'{v:g}' for v in blocks.WIDE_VCS)} V on to "
+                "+-19.5 ns (steady offsets, the last of two cycles)"]
     blocks.write_params(path, comments, scalars, m["tune"], m["tables"], pre["lpf"])
     blocks.read_params(path.read_text())                 # the file reads back (Interface 1)
 
@@ -259,6 +283,15 @@ def main():
     print(f"lpf_c1_pf = {c1 * 1e12:.4f}")
     print(f"lpf_c2_pf = {c2 * 1e12:.4f}")
     print(f"div_delay_ps = {m['div_delay'] * 1e12:.1f}")
+    print(f"fb_high_ps = {m['fb_high'] * 1e12:.1f}")
+    print(f"pump_seam_fc = {m['seam'] * 1e15:.3f}")
+    print(f"pump_sign_span_ns = {blocks.sign_span(m['wide']) * 1e9:.2f}")
+    print(f"model: pump tables {m['pump_cpu'][0]:.0f} s CPU (+-3 ns), {m['pump_cpu'][1]:.0f} s "
+          "(the whole period)", file=sys.stderr)
+    for vc, (d, q) in sorted(m["wide"].items()):
+        print(f"model: pump at {vc:g} V over the period: " + ", ".join(
+            f"{x * 1e9:+g} ns {y * 1e15:+.1f} fC" for x, y in zip(d, q) if abs(abs(x) - 10e-9) < 1e-12
+            or abs(abs(x) - 5e-9) < 1e-12 or abs(abs(x) - 19e-9) < 1e-12), file=sys.stderr)
     print(f"vco_start_ns = {m['vco_start'] * 1e9:.3f}")
     for vc in sorted(m["gains"]):
         print(f"model: pump at {vc:g} V: zero {m['zeros'][vc] * 1e12:.1f} ps, gain "

@@ -2,9 +2,14 @@
 
 The deck is pumpdeck's: pll_pfdcp into pll_lpf preset at the row's control voltage {vc} (EN low at
 the operating point with VCTRL set by .ic, PRE held low, EN rising at 0.3 ns; VCTRL 1 ns before
-the first edge more than 5 mV from vc is an error), REF and FB from sources through 1 kohm with
-150 ps edges at 50 MHz, one settling cycle and then one cycle for each offset d = t_FB - t_REF,
-the charge of a cycle the integral of the current into the filter (the cycles are independent).
+the first edge more than 5 mV from vc is an error), REF (a 50 % clock) and FB from sources
+through 1 kohm with 150 ps edges at 50 MHz, one settling cycle and then one cycle for each offset
+d = t_FB - t_REF, the charge of a cycle the integral of the current into the filter (the cycles
+are independent). FB is a pulse as the loop's divider gives it, one oscillator period wide; this
+bench has no oscillator, so it is one period at 1 GHz, 1.0 ns (pumpdeck.FB_BENCH). Against FB as
+a 50 % square wave (the bench before), the zeros moved by 0.09 ps at most at tt and 0.10 ps at ss
+(12 runs of `signoff sim signoff/metxpll.toml pfdcp --samples 0`, --corner tt and ss, the first
+drawing's extraction: the worst, ss at 85 C and 0.3 V, 130.69 -> 130.59 ps).
 
 The static phase error is the offset at which that net charge Q(d) rises through zero (the loop's
 stable point: a positive offset, FB lagging, must give a net up charge). Q(d) is monotonic (the
@@ -129,7 +134,8 @@ def main():
 
     def evaluate(offsets):
         text, retried = spicerun.run_stepped(env, f"pfdcp_r{len(retries)}",
-                                             lambda step: pumpdeck.deck(env, [vc], offsets, step),
+                                             lambda step: pumpdeck.deck(env, [vc], offsets, step,
+                                                                         fb_high=pumpdeck.FB_BENCH),
                                              MAX_STEPS)
         retries.append(retried)
         return pumpdeck.read_charges(text, [vc], len(offsets))[0]

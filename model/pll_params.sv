@@ -17,16 +17,23 @@
 // Look-ups (the contract's interpolation rules):
 //   vco_freq(v, b)  = f_i + (f_{i+1} - f_i) (v - v_i) / (v_{i+1} - v_i),  v_i <= v <= v_{i+1};
 //                     f_1 below v_1 and f_K above v_K (clamped). A band not listed: $fatal.
-//   cp_charge(d, vc) = q(d) of each table interpolated linearly in d (clamped at the ends: the
-//                     charge-transfer pump saturates), then linearly in VC between the two tables
-//                     around vc (clamped to the first and last table), and bounded so that a packet
-//                     can't push VCTRL past a rail (see cp_charge).
-// Sizes: at most 32 tuning points a band (MAXF) and 16 pump tables (MAXQ) of 64 points (MAXD):
-// the characterisation benches write 3..13 points a band and a few tables of about 20 points.
+//   cp_charge(d, vc) = q(d) of each table interpolated linearly in d, then linearly in VC between
+//                     the two tables around vc (clamped to the first and last table) among the
+//                     tables whose offsets span d, and bounded so that a packet can't push VCTRL
+//                     past a rail (see cp_charge). Tables may span different offsets: the model
+//                     bench writes five tables over +-3 ns (the fine part) and three of them over
+//                     the whole period, -19.5..+19.5 ns (steady offsets: a table over -T..+T holds
+//                     what the detector does with a pending state, kept or lost); a d that no
+//                     table spans is taken at the end of the widest tables on its side (clamped:
+//                     the pair of edges has lasted longer than any measured cycle).
+//   A pump-only file (load_pump: fref, vdd and cp_q records, nothing else) serves model/tb_beat.sv.
+// Sizes: at most 32 tuning points a band (MAXF) and 16 pump tables (MAXQ) of 128 points (MAXD):
+// the characterisation benches write 3..13 points a band and tables of 31 (+-3 ns) or 65 points
+// (the whole period).
 package pll_params;
   localparam int MAXF = 32;
   localparam int MAXQ = 16;
-  localparam int MAXD = 64;
+  localparam int MAXD = 128;
 
   localparam int NTRIM = 8;      // trim codes of pll_lpf
   real fref, vdd, vpre, r_pre, tau_vpre, vco_start, div_delay;
@@ -34,8 +41,10 @@ package pll_params;
   real lpf_c1[0:NTRIM-1];
   real lpf_c2[0:NTRIM-1];
   bit  loaded = 1'b0;
-  real cs_up, cs_dn;             // pump capacitance from the tables' saturated ends (see cp_charge)
+  real cs_up, cs_dn;             // pump capacitance from the tables' largest packets (see cp_charge)
+  real q_lo, q_hi;               // the least first and the greatest last offset of the tables
   string file_name;
+  bit  pump_only = 1'b0;          // load_pump: fref, vdd and cp_q only
 
   int  vf_k   [0:31];            // points of each band, 0 = band not listed
   real vf_v   [0:31][0:MAXF-1];
@@ -106,6 +115,17 @@ package pll_params;
   endfunction
 
   task automatic load(input string fname);
+    pump_only = 1'b0;
+    load_file(fname);
+  endtask
+
+  // A pump-only file: fref, vdd and the cp_q records; any other record is an error.
+  task automatic load_pump(input string fname);
+    pump_only = 1'b1;
+    load_file(fname);
+  endtask
+
+  task automatic load_file(input string fname);
     int    fd, r, line_no, nt, i, j, b, k, n_seen[0:6], t_seen[0:NTRIM-1];
     string line, tok[0:255], key, names[0:6];
     real   vals[0:6];
@@ -141,6 +161,8 @@ package pll_params;
       if (nt == 0) continue;
       if (first_char(tok[0]) == 8'd35) continue;
       key = tok[0];
+      if (pump_only && key != "cp_q" && key != "fref" && key != "vdd")
+        die(line_no, {"key '", key, "' in a pump-only file (fref, vdd and cp_q only)"});
       if (key == "vco_f") begin
         if (nt < 3 || !is_int(tok[1]) || !is_int(tok[2])) die(line_no, "vco_f needs BAND K and K pairs");
         b = str_int(tok[1]);
@@ -193,11 +215,16 @@ package pll_params;
       end
     end
     $fclose(fd);
-    for (i = 0; i < 7; i++) if (n_seen[i] == 0) die(line_no, {"missing key '", names[i], "'"});
-    for (i = 0; i < NTRIM; i++) if (t_seen[i] == 0) die(line_no, $sformatf("no lpf_rc record for trim code %0d", i));
-    k = 0;
-    for (i = 0; i < 32; i++) if (vf_k[i] != 0) k++;
-    if (k == 0) die(line_no, "no vco_f record");
+    for (i = 0; i < 7; i++)
+      if (n_seen[i] == 0 && !(pump_only && i > 1)) die(line_no, {"missing key '", names[i], "'"});
+    if (pump_only) begin
+      for (i = 2; i < 7; i++) vals[i] = 0.0;   // not in a pump-only file, and not used
+    end else begin
+      for (i = 0; i < NTRIM; i++) if (t_seen[i] == 0) die(line_no, $sformatf("no lpf_rc record for trim code %0d", i));
+      k = 0;
+      for (i = 0; i < 32; i++) if (vf_k[i] != 0) k++;
+      if (k == 0) die(line_no, "no vco_f record");
+    end
     if (nq == 0) die(line_no, "no cp_q record");
     fref      = vals[0];
     vdd       = vals[1];
@@ -206,7 +233,7 @@ package pll_params;
     tau_vpre  = vals[4];
     vco_start = vals[5];
     div_delay = vals[6];
-    if (fref <= 0 || vdd <= 0 || r_pre <= 0)
+    if (fref <= 0 || vdd <= 0 || (!pump_only && r_pre <= 0))
       die(line_no, "fref, vdd and r_pre must be positive");
     if (tau_vpre < 0 || vco_start < 0 || div_delay < 0)
       die(line_no, "tau_vpre, vco_start and div_delay must not be negative");
@@ -222,13 +249,19 @@ package pll_params;
         end
       end
     end
-    // the pump's capacitance seen from its saturated ends: up q_end / (VDD - VC), down -q_start / VC
+    // the pump's capacitance seen from its largest packets: up q / (VDD - VC), down -q / VC, over
+    // every point (a table over the whole period peaks inside it, not at its ends)
     cs_up = 0.0;
     cs_dn = 0.0;
+    q_lo = 0.0;
+    q_hi = 0.0;
     for (i = 0; i < nq; i++) begin
-      if (vdd > q_vc[i] && q_q[i][q_k[i]-1] / (vdd - q_vc[i]) > cs_up)
-        cs_up = q_q[i][q_k[i]-1] / (vdd - q_vc[i]);
-      if (q_vc[i] > 0.0 && -q_q[i][0] / q_vc[i] > cs_dn) cs_dn = -q_q[i][0] / q_vc[i];
+      for (k = 0; k < q_k[i]; k++) begin
+        if (vdd > q_vc[i] && q_q[i][k] / (vdd - q_vc[i]) > cs_up) cs_up = q_q[i][k] / (vdd - q_vc[i]);
+        if (q_vc[i] > 0.0 && -q_q[i][k] / q_vc[i] > cs_dn) cs_dn = -q_q[i][k] / q_vc[i];
+      end
+      if (i == 0 || q_d[i][0] < q_lo) q_lo = q_d[i][0];
+      if (i == 0 || q_d[i][q_k[i]-1] > q_hi) q_hi = q_d[i][q_k[i]-1];
     end
     loaded = 1'b1;
   endtask
@@ -300,21 +333,36 @@ package pll_params;
   endfunction
 
   // Pump: net charge into the filter in one cycle at offset d (s) and control voltage vc (V), C.
+  // d is first clamped to q_lo..q_hi (the widest tables' ends); the tables whose offsets span it
+  // are then interpolated linearly in vc (clamped to the first and last of them).
   // Beyond the tables' VC range the clamped table would let a saturated packet push VCTRL past a
   // rail; the charge-transfer pump can't (it shares Cp with the filter, so it gives at most
   // Cp (VDD - VC) up and Cp VC down): the result is bounded by cs_up (VDD - vc) and -cs_dn vc, with
-  // cs_up and cs_dn the largest such capacitance the tables' saturated ends show.
+  // cs_up and cs_dn the largest such capacitance the tables show.
+  function automatic bit spans(input int t, input real d);
+    return (q_d[t][0] <= d && d <= q_d[t][q_k[t]-1]);
+  endfunction
+
   function automatic real cp_table(input real d, input real vc);
-    int i;
+    int  i, lo, hi;
     real w;
-    if (nq == 1 || vc <= q_vc[0]) return table_q(0, d);
-    if (vc >= q_vc[nq-1]) return table_q(nq - 1, d);
-    for (i = 0; i < nq - 1; i++)
-      if (vc <= q_vc[i+1]) begin
-        w = (vc - q_vc[i]) / (q_vc[i+1] - q_vc[i]);
-        return (1.0 - w) * table_q(i, d) + w * table_q(i + 1, d);
+    if (d < q_lo) d = q_lo;
+    if (d > q_hi) d = q_hi;
+    lo = -1;                                   // the last spanning table at or below vc
+    hi = -1;                                   // the first spanning table above vc
+    for (i = 0; i < nq; i++)
+      if (spans(i, d)) begin
+        if (q_vc[i] <= vc) lo = i;
+        else if (hi < 0) hi = i;
       end
-    return table_q(nq - 1, d);
+    if (lo < 0 && hi < 0) begin
+      $display("MODEL_ERROR cp_table: no pump table spans d = %g s", d);
+      $fatal(1, "no pump table spans d");
+    end
+    if (lo < 0) return table_q(hi, d);
+    if (hi < 0) return table_q(lo, d);
+    w = (vc - q_vc[lo]) / (q_vc[hi] - q_vc[lo]);
+    return (1.0 - w) * table_q(lo, d) + w * table_q(hi, d);
   endfunction
 
   function automatic real cp_charge(input real d, input real vc);

@@ -6,9 +6,20 @@
 //   d = t_FB - t_REF   (s; d > 0: FB lags, the up pulse is the longer one)
 // measured between the two edges that set it. A second REF edge while UP is already set (or FB
 // while DN is set) does nothing, as in the flip-flops: one pulse pair, hence one charge packet,
-// per detector cycle, however long (the pump table saturates at long offsets). EN low holds both
-// flops reset (no pulse). At the end of each pulse pair pd_d = d and pd_seq increments; the pump
-// model turns it into charge.
+// per detector cycle, however long. EN low holds both flops reset (no pulse). At the end of each
+// pulse pair pd_d = d and pd_seq increments; the pump model turns it into charge.
+// Memory: this pairing holds a pending state until the other edge comes, over the whole period
+// and beyond (|d| up to T in a phase error, past T in a frequency error's slipped cycle). What the
+// transistor detector does with a pending state, holds it (pll_pfdcp with its keeper) or loses it
+// (the first drawing, whose flop cleared itself when its own clock fell: FB's pulse is one
+// oscillator period wide, so a down state lasted about 1 ns and the reference then set up and
+// held it for 10 ns), is not modelled here but measured: the pump tables (pll_params, cp_q) are
+// the charge a cycle at a steady offset d over the whole period, -19.5..+19.5 ns, with FB driven
+// as the loop's pulse of one oscillator period, so a detector that loses its state shows as a
+// charge of the wrong sign at those d (the first drawing's extraction, model bench at tt: at 0.9 V
+// +17 fC at -5 ns and +85 fC at -10 ns of FB lead, against -75 and -84 fC with the keeper's
+// schematic) and the model's loop answers as the transistors do. FB's own width does
+// not enter here (only rising edges count; pll_div_model's FB is a 50 % wave).
 // Ports: ref_clk, fb, en (logic); pd_d (s), pd_seq (count of pulse pairs).
 module pll_pfd_model (
     input  logic ref_clk,

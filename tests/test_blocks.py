@@ -204,7 +204,9 @@ def test_pump_tables_through_the_shared_deck(tmp_path, monkeypatch):
                 "VSTART 1 1.4999\nQCYC 1 0 0\nQCYC 1 1 2e-15\nQCYC 1 2 -2e-15\n"), 0
 
     monkeypatch.setattr(blocks.spicerun, "run_stepped", fake)
-    tables, retries = blocks.pump_tables(env, "pump", [0.3, 1.5], offsets=offsets)
+    with pytest.raises(TypeError):
+        blocks.pump_tables(env, "pump", [0.3, 1.5], offsets=offsets)        # FB's high time is asked
+    tables, retries = blocks.pump_tables(env, "pump", [0.3, 1.5], offsets=offsets, fb_high=1.1e-9)
     assert retries == 0 and sorted(tables) == [0.3, 1.5]
     for vc, scale in ((0.3, 1), (1.5, 2)):
         d, q = tables[vc]
@@ -215,6 +217,111 @@ def test_pump_tables_through_the_shared_deck(tmp_path, monkeypatch):
     assert "alterparam vcset = 1.5" in deck and "pll_cp" not in deck and "Cw_up" not in deck
     stop = blocks.pumpdeck.T0 + 4 * blocks.pumpdeck.PERIOD           # a settling cycle and three
     assert deck.count(f"tran 2p {stop:.9e} 0 100p") == 2
+    assert "FB a 1.1 ns pulse" in deck                                # FB a pulse of its high time
+    fb = [float(x) for x in deck.split("VFB fbs 0 pwl(")[1].split(")")[0].split()[0::2]]
+    assert [b - a for a, b in zip(fb[1::4], fb[3::4])] == pytest.approx([1.1e-9] * 4, abs=1e-18)
+
+
+def test_steady_tables_take_the_last_cycle(tmp_path, monkeypatch):
+    env = {"header": "h.spice", "netlist": str(STUB), "vdd": 1.8, "dir": tmp_path}
+    decks = []
+
+    def fake(env_, name, make_deck, steps):
+        decks.append(make_deck(steps[0]))
+        assert name == "pump_period" and steps == list(blocks.WIDE_STEPS)
+        # offsets sorted -4, +4 ns; cycles: a fresh first one, then the steady one
+        return ("SSTART 0 0 0.9\nQSTEADY 0 0 0 -9e-14\nQSTEADY 0 0 1 -7e-14\n"
+                "SSTART 0 1 0.9\nQSTEADY 0 1 0 8e-14\nQSTEADY 0 1 1 6e-14\n"), 0
+
+    monkeypatch.setattr(blocks.spicerun, "run_stepped", fake)
+    tables, every, retries = blocks.steady_tables(env, "pump_period", [0.9], offsets=(4e-9, -4e-9),
+                                                  fb_high=1e-9)
+    d, q = tables[0.9]
+    assert d.tolist() == [-4e-9, 4e-9] and q.tolist() == [-7e-14, 6e-14]
+    assert every[0.9] == [[-9e-14, -7e-14], [8e-14, 6e-14]] and retries == 0
+    assert "Cw_vctrl vctrl 0 10f" in decks[0] and "tn0 0 1.8" in decks[0]   # preset trim 0: TN high
+    with pytest.raises(ValueError):
+        blocks.steady_tables(env, "pump_period", [0.9], offsets=(4e-9,), fb_high=1e-9)
+    with pytest.raises(ValueError):
+        blocks.steady_tables(env, "pump_period", [0.9], offsets=(4e-9, 4e-9), fb_high=1e-9)
+
+
+def fine_and_steady():
+    d = np.array([-3, -1, -0.1, 0, 0.1, 1, 3]) * 1e-9
+    fine = {0.3: (d, np.array([-60, -40, -4, 0, 4, 40, 70]) * 1e-15),
+            0.9: (d, np.array([-62, -41, -5, 0, 5, 41, 71]) * 1e-15)}
+    ds = np.array([-19.5, -10, -3, 3, 10, 19.5]) * 1e-9
+    steady = {0.3: (ds, np.array([-15, -80, -61, 69, 85, 14]) * 1e-15)}
+    return fine, steady
+
+
+def test_merge_tables_joins_at_the_seam():
+    fine, steady = fine_and_steady()
+    merged, seam = blocks.merge_tables(fine, steady)
+    d, q = merged[0.3]
+    # the steady points from +-3 ns out, the fine ones inside
+    assert (d * 1e9).tolist() == pytest.approx([-19.5, -10, -3, -1, -0.1, 0, 0.1, 1, 3, 10, 19.5])
+    assert (q * 1e15).tolist() == pytest.approx([-15, -80, -61, -40, -4, 0, 4, 40, 69, 85, 14])
+    assert seam == pytest.approx(1e-15)                       # |-60 - -61| and |70 - 69|
+    assert merged[0.9][0].tolist() == fine[0.9][0].tolist()   # a fine table alone stays as it was
+    # the seam's charges 12 fC apart: the fine cycles are not independent
+    bad = {0.3: (steady[0.3][0], steady[0.3][1] + np.array([0, 0, -11, 0, 0, 0]) * 1e-15)}
+    with pytest.raises(ValueError, match="seam"):
+        blocks.merge_tables(fine, bad)
+    # the steady table's innermost offset missing from the fine one, or one sign only
+    with pytest.raises(ValueError):
+        blocks.merge_tables({0.3: (fine[0.3][0][1:], fine[0.3][1][1:])}, steady)
+    with pytest.raises(ValueError):
+        blocks.merge_tables(fine, {0.3: (steady[0.3][0][3:], steady[0.3][1][3:])})
+    with pytest.raises(ValueError):
+        blocks.merge_tables(fine, {0.6: steady[0.3]})          # no fine table at 0.6 V
+
+
+def test_sign_span_finds_the_nearest_wrong_sign_in_both_orders():
+    d = np.array([-19, -10, -5, -3, -1, 0, 1, 3, 5, 10, 19]) * 1e-9
+    right = np.array([-20, -80, -70, -60, -35, 0, 35, 60, 70, 80, 20]) * 1e-15
+    assert blocks.sign_span({0.9: (d, right)}) == pytest.approx(19e-9)
+    # a detector that loses its down state: positive charge from 5 ns of FB lead on
+    lost = right.copy()
+    lost[:3] = np.array([20, 80, 18]) * 1e-15
+    assert blocks.sign_span({0.9: (d, lost)}) == pytest.approx(5e-9)
+    # on the up side at +10 ns in another table: the nearer one, 5 ns, wins, whichever comes first
+    up = right.copy()
+    up[9] = -1e-15
+    assert blocks.sign_span({0.3: (d, lost), 1.5: (d, up)}) == pytest.approx(5e-9)
+    assert blocks.sign_span({1.5: (d, up), 0.3: (d, lost)}) == pytest.approx(5e-9)
+    assert blocks.sign_span({1.5: (d, up)}) == pytest.approx(10e-9)
+    with pytest.raises(ValueError):
+        blocks.sign_span({0.9: (np.array([-1e-10, 1e-10]), np.array([-1e-15, 1e-15]))})
+
+
+def test_fb_high_times_known_answer():
+    t = np.linspace(0, 100e-9, 100001)
+    fb = np.zeros_like(t)
+    for k in range(5):                          # 1.05 ns pulses every 20 ns from 10.3 ns
+        fb[(t >= 10.3e-9 + 20e-9 * k) & (t < 11.35e-9 + 20e-9 * k)] = 1.8
+    h = blocks.fb_high_times(t, fb, 0.9)
+    assert len(h) == 5 and np.allclose(h, 1.05e-9, atol=2e-12)      # not 18.95 ns, the low time
+    assert len(blocks.fb_high_times(t, fb, 0.9, t_from=40e-9)) == 3
+    env = {"vdd": 1.8}
+    assert blocks.fb_high_time(env, [(t, fb, fb)]) == pytest.approx(1.05e-9, abs=2e-12)
+    with pytest.raises(ValueError):
+        blocks.fb_high_time(env, [(t, np.zeros_like(t), np.zeros_like(t))])   # no pulse
+    square = ((t // 10e-9) % 2) * 1.8            # a 50 % square: 10 ns high, not a pulse
+    with pytest.raises(ValueError):
+        blocks.fb_high_time(env, [(t, square, square)])
+
+
+def test_write_pump_params(tmp_path):
+    path = tmp_path / "pump.txt"
+    blocks.write_pump_params(path, ["a comment"], 50e6, 1.8,
+                             {0.9: ([-1e-9, 1e-9], [-3e-14, 3e-14]), 0.3: ([0, 1e-9], [0, 1e-14])})
+    lines = path.read_text().splitlines()
+    assert lines == ["# a comment", "fref 50000000", "vdd 1.8", "cp_q 0.3 2 0 0 1e-09 1e-14",
+                     "cp_q 0.9 2 -1e-09 -3e-14 1e-09 3e-14"]
+    for bad in ({}, {0.9: ([1e-9, -1e-9], [0, 0])}, {0.9: ([0, 1e-9], [0, float("nan")])}):
+        with pytest.raises(ValueError):
+            blocks.write_pump_params(path, [], 50e6, 1.8, bad)
 
 
 def test_filter_deck_loads_vctrl_with_an_idle_pfdcp():

@@ -49,8 +49,8 @@ def _reference_fb_edges(band, n, trim, v2, v1, tref0, tfb0, cycles):
     p, vco, cpq = _read_params(PARAMS)
     vdd = p["vdd"]
     r, c1, c2 = p[f"lpf_rc{trim}"]
-    cs_up = max(q[-1] / (vdd - vc) for vc, d, q in cpq)
-    cs_dn = max(-q[0] / vc for vc, d, q in cpq)
+    cs_up = max(max(q) / (vdd - vc) for vc, d, q in cpq)      # the largest packets (pll_params)
+    cs_dn = max(max(-q) / vc for vc, d, q in cpq)
 
     def charge(d, vc):
         q = np.interp(vc, [c[0] for c in cpq], [np.interp(d, c[1], c[2]) for c in cpq])
