@@ -142,12 +142,12 @@
 *     0.42/0.15 (aU or aD) into NC's source node: the pull-up half is weak and off while the clock is
 *     high, the pull-down half conducts only through NY; every gate minimum, so aU and aD see the
 *     least load. With the first drawing's pull-up (PK and PK2) in its place the zeros lay within
-*     2.5 ps of these (scratch, schematic, tt, 0.3 / 0.9 / 1.5 V, FB a 0.95 ns pulse: -35.1 /
-*     -19.0 / -4.4 ps against -37.4 / -20.2 / -2.6 ps), once aU's pfet was widened (below).
+*     3 ps of these (scratch, schematic, tt at 25 C, 0.3 / 0.9 / 1.5 V, FB a 0.95 ns pulse: -34.4 /
+*     -18.6 / -4.2 ps against -37.4 / -20.2 / -2.6 ps), once aU's pfet was widened (below).
 *   aU inverter: p 0.82/0.15, n 0.42/0.42. The pfet was 0.64 before the keeper: its two gates on aU
-*     slowed aU's rise and moved the zeros by +11 / +12 / +19 ps (schematic, tt, 0.3 / 0.9 / 1.5 V);
-*     0.82 brings them back within 2.5 ps (0.9 overshot by -6 / -6 / -3 ps). The long nfet delays aU's fall, so UPB's rise (S3 off)
-*     comes with DN's fall (S4 off). S3 turning off first lets S4 pull B up towards VCTRL while A
+*     slowed aU's rise and moved the zeros by +11 / +12 / +19 ps (schematic, tt at 27 C, 0.3 / 0.9 /
+*     1.5 V); 0.82 brings them back within 3 ps (0.9 overshot by -6 / -6 / -3 ps). The long nfet
+*     delays aU's fall, so UPB's rise (S3 off) comes with DN's fall (S4 off). S3 turning off first lets S4 pull B up towards VCTRL while A
 *     floats (the plates' parasitics then draw charge from VCTRL, most at 1.5 V); S4 turning off
 *     first does the same to A, with the opposite sign, most at 0.3 V: the length trades the high
 *     zero against the low one. On the schematic with estimated wire loads 0.33 balanced them
