@@ -29,6 +29,8 @@ cycle; schematic, the kit's plain sections; tt is 1.8 V at 25 C unless 27 C is s
 - The first drawing's schematic, tt at 27 C: the charge a cycle is +4.6 fC at d = -2 ns, +25 fC at -3 ns,
   +41 fC at -5 ns, +88 fC at -10 ns (FB leading: it should be negative); right only for
   -1.5 ns < d < +19 ns.
+- The same schematic at ss and -40 C (1.71 V), 0.7 V: negative only for -3.5 ns < d < 0; +6.6 fC at
+  -4 ns, +15 at -5 ns, +63 at -10 ns, +24 at -19 ns.
 - The pump tables, the pfdcp bench and the earlier reviews drove FB as a 50 % square wave, whose
   own pull-up is off for 10 ns, and read offsets out to +-3 ns only: both hid the reversal. The
   model's detector, an ideal tri-state one, holds its state for ever, which is why the model's
@@ -61,6 +63,7 @@ decks, 1 ns steps from -19 to +19 ns):
 - ss at -40 C (1.71 V), 0.7 V: -20 fC at -19 ns, -69 at -12 ns, +0.4 at 0, +65 at +13 ns, +20 at
   +19 ns; at 1.5 V: -24 at -19 ns, -77 at -13 ns, +21 at +9 ns, +4.2 at +19 ns;
 - ff at 85 C (1.89 V), 0.7 V: -35 fC at -19 ns, -70 at -10 ns, +2.2 at 0, +115 at +14 ns, +58 at
-  +19 ns.
+  +19 ns; at 0.3 V (the down side weakest): -13 at -19 ns, -30 at -10 ns, +2.6 at 0, +121 at
+  +14 ns, +62 at +19 ns.
 The magnitude falls towards +-T because Cp has less and less time to recharge between pulse
 pairs (the idle time is T - |d|), never through zero.
