@@ -10,16 +10,19 @@
 *        VCTRL    the pump's output, into pll_lpf and the oscillator
 *        VDD VSS  1.8 V +- 5 %
 *
-* Floorplan (layout/pll_pfdcp.py; 35.43 um x 14.07 um = 498 um^2 with its guard ring; the rows
-* take 25.3 um of the width, Cp with its gap to them 7.9 um):
+* Floorplan (layout/pll_pfdcp.py; 37.62 um x 14.50 um = 545.6 um^2 with its guard ring, from the
+* script's own print and the sign-off run's lvs figure; the rows take 27.5 um of the width, Cp with
+* its gap to them 7.9 um; 35.43 x 14.07 um = 498 um^2 before the keeper was drawn):
 *
-*   +-- p-tap guard ring (VSS) ------------------------------------------------------+
-*   |  top channel: 5 met1 tracks                                           +-----+  |
-*   |  P row:  up flop | down flop | reset | down drivers | up drivers | S1 S3 | Cp  |  |
-*   |  VDD rail (n-tap) / VSS rail (p-tap)                                |     |  |
-*   |  N row:  up flop | down flop | reset | up drivers | down drivers | S2 S4 |     |  |
-*   |  bottom channel: 6 met1 tracks                                      +-----+  |
-*   +--------------------------------------------------------------------------------+
+*   +-- p-tap guard ring (VSS) --------------------------------------------------------------------+
+*   |  top channel: 6 met1 tracks                                                         +-----+  |
+*   |  P row: up flop | down flop, K | reset | down drivers | PIU K PTU | S1 S3           | Cp  |  |
+*   |  VDD rail (n-tap) / VSS rail (p-tap)                                                |     |  |
+*   |  N row: up flop | down flop | reset | NGD NID K K | up drivers | down drivers | S2 S4 |     |  |
+*   |  bottom channel: 6 met1 tracks                                                      +-----+  |
+*   +----------------------------------------------------------------------------------------------+
+*   (K: the keepers' devices gated by aU or aD: PKD3 in the down flop's pull-up strip, the up
+*   pull-up PKU2-PKU3-PKU as a strip of its own, NKD and NKU)
 *
 *   Two rows of strips, the pfets in one nwell above, the nfets below, the n-tap (VDD) and p-tap
 *   (VSS) strips between them, so that every diffusion lies within 2.3 um of its tap. Each strip is
@@ -32,11 +35,25 @@
 *     one shared diffusion with one contact, and no wire joins the two switches of a side.
 *   - The four gate lines short and about equal: the strips next to the pump are the last drivers,
 *     the up side's (UP, UPB) beside S1 and S3 in the P row and the down side's (DN, DNB) beside S2
-*     and S4 in the N row, each line one jumper across the rows (extracted wiring: UP 3.3, UPB 4.5,
-*     DN 5.3, DNB 4.0 fF; with the first order, the down drivers far left, 1.8 to 6.8 fF).
+*     and S4 in the N row, each line one jumper across the rows (extracted wiring, `signoff extract
+*     signoff/pll_pfdcp.toml pll_pfdcp` of this drawing: UP 3.2, UPB 4.4, DN 5.7, DNB 4.4 fF; 3.3,
+*     4.5, 5.3, 4.0 before the keeper, whose up pull-up strip now lies between the down drivers
+*     and the pump, 3 um more on DN and DNB; with the first order, the down drivers far left, 1.8
+*     to 6.8 fF).
+*   - The keepers beside the inverters whose outputs gate them: aU comes from the weakest inverter
+*     of the up side and times S3, and the extraction's zeros moved by +7 to +14 ps for each fF on
+*     aU, against 1 to 2 ps for REF, FB, mqU or mqD (1 fF added to one net of an extraction; design
+*     note on drawing the keeper). So the up pull-up (PKU2 gate VSS, PKU3 gate aU, PKU gate REF) is
+*     a strip of its own between PIU and PTU and NKU sits beside NIU, aU's wiring 4.3 fF (3.7
+*     before the keeper), with REF (6.7 fF, on the sixth top track) and mqU (3.3 fF) running back
+*     to the up flop. The down flop is nearer its drivers: PKD3 stays in its pull-up strip, aD's
+*     top track running on to it, and NKD sits beside NID, mqD (3.0 fF) running back; aD's wiring
+*     7.6 fF (4.9 before). With both keepers in their flops' strips (the first attempt) aU's wiring
+*     was 8.8 fF and the zero at ss, -40 C, 1.5 V left the bench's +-200 ps search.
 *   - VCTRL off the gate lines: it leaves both pump strips at their last lane on a met2 jumper of its
 *     own, the rightmost wire of the rows; the gate-line tracks end before it, and only A's met3
-*     strip and B's met4 strap cross it, on their way to Cp (VCTRL wiring 1.6 fF).
+*     strip and B's met4 strap cross it, on their way to Cp (VCTRL wiring 1.6 fF, this drawing's
+*     extraction).
 *   - Cp (cap_mim_m3_1, 7 x 7 um) beside the rows, not over them: the plates stay off the switching
 *     wires, whose coupling would land on a plate while it floats in the reset overlap. Each plate
 *     net leaves its shared diffusion by a via stack at its own lane (no track): A's met3 runs
@@ -48,8 +65,9 @@
 *     (extracted block, removing each plate's wiring to VSS: B's 1.23 fF moved that zero by 19 ps,
 *     A's 2.30 fF by 18 ps). With B on the bottom plate (the first drawing) the zero there was 169
 *     ps, past the specification's 150; with A there, 144 ps, and 129 ps after the aU inverter's
-*     retune below. A's wiring is 2.9 fF (2.3 of it the bottom plate to the substrate), B's 1.6 fF,
-*     both counted without the 4.5 fF of fringe between the plates, which adds to Cp.
+*     retune below. A's wiring is 2.9 fF (2.3 of it the bottom plate to the substrate), B's 1.5 fF,
+*     both counted without the 4.5 fF of fringe between the plates, which adds to Cp (this
+*     drawing's extraction; 2.9 and 1.6 fF before the keeper).
 *   - Taps and guard ring: the two tap strips between the rows (latch-up and body ties), and a p-tap
 *     ring (tap, li1, met1) 0.5 um outside everything, around the rows and Cp, joined to the VSS
 *     rail at the left: it takes the logic's substrate current before it reaches the rest of the
@@ -144,7 +162,7 @@
 *     least load. With the first drawing's pull-up (PK and PK2) in its place the zeros lay within
 *     2.5 ps of these (scratch, schematic, tt, 0.3 / 0.9 / 1.5 V, FB a 0.95 ns pulse: -35.1 /
 *     -19.0 / -4.4 ps against -37.4 / -20.2 / -2.6 ps), once aU's pfet was widened (below).
-*   aU inverter: p 0.82/0.15, n 0.42/0.42. The pfet was 0.64 before the keeper: its two gates on aU
+*   aU inverter: p 0.82/0.15, n 0.42/0.25. The pfet was 0.64 before the keeper: its two gates on aU
 *     slowed aU's rise and moved the zeros by +11 / +12 / +19 ps (schematic, tt, 0.3 / 0.9 / 1.5 V);
 *     0.82 brings them back within 2.5 ps (0.9 overshot by -6 / -6 / -3 ps). The long nfet delays aU's fall, so UPB's rise (S3 off)
 *     comes with DN's fall (S4 off). S3 turning off first lets S4 pull B up towards VCTRL while A
@@ -155,7 +173,11 @@
 *     the extracted layout, whose plates carry more, 0.33 left the zeros at -112 ps (ss, 85 C,
 *     0.3 V) and +144 ps (ss, -40 C, 1.5 V); 0.25, 0.40 and 0.48 gave -94/+160, -126/+133 and
 *     -139/+122 ps there (`signoff sim` of the pfdcp bench at those two points, extracted block), so
-*     0.42 puts the two ends at -130 and +129 ps.
+*     0.42 put the two ends at -130 and +129 ps. With the keeper drawn, 0.42 left them at -153.2
+*     (ss, 85 C, 0.3 V) and +98.7 ps (ss, -40 C, 1.5 V); 0.30, 0.25 and 0.15 gave -130.1/+111.8,
+*     -119.0/+119.0 and -115.3/+119.3 ps, and 0.5 -162.7/+95.8 (`signoff sim signoff/metxpll.toml
+*     pfdcp --corner tt,ss,ff --samples 0`, extracted block, schematic and drawing alike): 0.25
+*     balances them, and below it the ends hardly move (design note on drawing the keeper).
 *   UPB driver (S3): p 1.5/0.15, n 0.42/0.15 (UPB falls in 46 ps, rises in 44 ps, 10-90 %, tt).
 *   UP driver (S1): p 0.42/0.3, n 0.42/0.15: the slow rise above. With a 0.42/0.22 pfet the kink
 *     was sharper and the slope at the 1.5 V zero fell to 0.66 (tt) and 0.62 (ss) of the wide
@@ -185,7 +207,8 @@
 *   point, REF and FB low or high, tt/ss/ff): UP, DN below 1 uV, UPB, DNB at VDD, supply current of
 *   detector and pump 24 to 25 nA (the simulator's 10 Gohm shunts and leakage).
 *
-* Charge against offset, extracted layout (pumpsweep bench: `make pumpsweep`, that is `signoff sim
+* Charge against offset, extracted layout of the drawing before the keeper (aU's nfet 0.42 um; not
+* rerun on this drawing) (pumpsweep bench: `make pumpsweep`, that is `signoff sim
 * signoff/metxpll.toml pumpsweep --corner tt,ss,ff`; -160..+160 ps in 5 ps steps; slope at the
 * zero by a least-squares fit over +-10 ps, wide slope (Q(+50) - Q(-50)) / 100 ps; plots
 * docs/plots/pump_charge_{tt,ss,ff}.png):
@@ -204,18 +227,22 @@
 *   zero 32.0 / 54.0 / 47.5 uA at tt (pfdcp bench with --schematic); the extraction's plate
 *   parasitics spread the zeros apart with VCTRL (design note on the first drawings).
 *
-* Static phase error, extracted layout (sign-off runs of .ci/run: `signoff run
-* signoff/pll_pfdcp.toml`, the tool's 30 mismatch samples at tt; static_phase_error_corners of
-* signoff/metxpll.toml for the ends of temperature):
-*   vc 0.3: samples signed -99.7 to -23.4 ps (mean -64.7, sigma 18.4)
-*   vc 0.9: samples signed -28.5 to +43.8 ps (mean +4.1, sigma 16.1)
-*   vc 1.5: samples signed +31.9 to +109.7 ps (mean +69.0, sigma 17.8)
-*   nominal devices at -40 / 85 C: tt -11.9 / -105.6 (0.3 V), +33.9 / -17.9 (0.9 V), +89.7 /
-*   +57.5 (1.5 V); ss +6.9 / -129.5, +51.3 / -38.0, +129.3 / +67.2; ff -33.6 / -105.4, +18.8 /
-*   -16.5, +64.4 / +44.7 ps.
-*   Worst 129.5 ps (ss, 85 C, 0.3 V) against the specification's 150 ps, 13.7 % margin; the
-*   samples' worst 109.7 ps (tt, 1.5 V), 27 % margin. Every run found one rising zero. (The two
-*   cells before the layout, with estimated wire loads: 49.7 ps worst.)
+* Static phase error, extracted layout of this drawing (the keeper drawn, aU's nfet 0.25 um): the
+* 30 mismatch samples at tt from `signoff run signoff/pll_pfdcp.toml` (SIGNOFF PASS); nominal
+* devices at the ends of temperature from `signoff sim signoff/metxpll.toml pfdcp --corner
+* tt,ss,ff,ss_cold,ff_hot --samples 0` (row static_phase_error_corners; ss_cold and ff_hot, at the
+* row's temperatures, repeat ss and ff):
+*   vc 0.3: samples signed -97.9 to -14.0 ps (mean -62.1, sigma 23.1)
+*   vc 0.9: samples signed -38.8 to +46.7 ps (mean -2.8, sigma 21.5)
+*   vc 1.5: samples signed +16.8 to +124.2 ps (mean +61.0, sigma 25.7)
+*   nominal devices at -40 / 85 C: tt -7.1 / -88.5 (0.3 V), +31.2 / -14.2 (0.9 V), +88.6 /
+*   +59.1 (1.5 V); ss -0.6 / -119.0, +36.4 / -38.6, +119.0 / +58.6; ff -21.0 / -86.1, +23.2 /
+*   -9.2, +69.7 / +50.0 ps.
+*   Worst 119.0 ps (ss, 85 C, 0.3 V and ss, -40 C, 1.5 V) against the specification's 150 ps, 20.7 %
+*   margin; the samples' worst 124.2 ps (tt, 1.5 V), 17.2 % margin. Every run found one rising
+*   zero. (The drawing before the keeper, aU's nfet 0.42 um: 129.5 ps worst at the ends of
+*   temperature, 109.7 ps over the samples; the two cells before the layout, with estimated wire
+*   loads: 49.7 ps worst.)
 *
 * ================================ the charge-transfer pump (pll_cp before it was drawn)
 *
@@ -298,7 +325,8 @@
 *   1.4 fC a cycle, more at high vc; and the overlaps' through-charges, which cancel between the
 *   two sides only where the up and down gains are equal. Static phase error over the sign-off's
 *   30 mismatch samples: at most 49.1 ps (1.5 V), 40.2 ps (0.3 V), 21.9 ps (0.9 V). On the layout
-*   the plates carry 2.9 fF (A) and 1.6 fF (B) of wiring, and the zeros spread to -130..+129 ps.
+*   the plates carry 2.9 fF (A) and 1.5 fF (B) of wiring, and the zeros spread to -119..+119 ps
+*   (nominal devices, ss at 85 and -40 C; -130..+129 ps on the drawing before the keeper).
 *
 .subckt pll_pfdcp REF FB EN VCTRL VDD VSS
 * ---- up flip-flop (clock REF)
