@@ -44,7 +44,7 @@ ValueError (a measurement); no function returns a default in place of a figure.
     the ammeter current over the cycle; offsets in OFFSETS (fine near zero, then out to +-3 ns, where
     the pump saturates), in an order that alternates sign so that the filter stays near VC; every
     control voltage in one ngspice process. steady_tables: the whole period, WIDE (+-3..+-19 ns in
-    1 ns steps and +-19.5 ns), each offset steady from the start (REF and FB periodic at it), the
+    1 ns steps), each offset steady from the start (REF and FB periodic at it), the
     table the last of STEADY_CYCLES cycles; merge_tables joins the two at +-3 ns (where both are
     measured, and must agree). sign_span: how far out the charge keeps the sign of the offset.
     pump_gain gives the slope at the rising zero of Q (the pump gain Icp, A).
@@ -115,11 +115,16 @@ OFFSETS = tuple(sorted({k * 10e-12 for k in range(-5, 6)} |
                        {s * d * 1e-12 for s in (-1, 1) for d in (500, 1000, 2000, 3000)}))
 PUMP_STEPS = ("100p", "40p", "20p")   # step limits, the later ones where trap stalls; 100 ps gave
                                        # the charges of 40 ps within 0.01 fC (scratch, tt, 0.9 V)
-# the whole period: steady offsets from 3 ns to 19.5 ns of either sign, 1 ns apart (19.5 ns: the
-# charge falls steeply as the offset nears a period), each in a transient of its own, REF and FB
-# periodic at that offset from the start (pumpdeck.steady_deck); the table takes the last of
-# STEADY_CYCLES cycles, the first one warming up Cp and the detector's state
-WIDE = tuple(sorted(s * d * 1e-9 for s in (-1, 1) for d in tuple(range(3, 20)) + (19.5,)))
+# the whole period: steady offsets from 3 ns to 19 ns of either sign, 1 ns apart, each in a
+# transient of its own, REF and FB periodic at that offset from the start (pumpdeck.steady_deck);
+# the table takes the last of STEADY_CYCLES cycles, the first one warming up Cp and the detector's
+# state (the second lay within 1.2 fC of the fourth at every one of these offsets: pumpsweep bench,
+# tt, the keeper's extracted drawing). Not +-19.5 ns: there FB comes 0.5 ns from the other REF
+# edge, and the keeper's detector, still recovering from its reset, takes it as the other input's
+# lead (the third cycle's charge +20 fC at -19.5 ns, 0.9 V, that of d + T = +0.5 ns), so a steady
+# cycle at that d is one of the other pairing, and the second cycle of a run lies between the two
+# (+4.5 fC): the ideal detector of the model makes that change at T instead
+WIDE = tuple(sorted(s * d * 1e-9 for s in (-1, 1) for d in range(3, 20)))
 WIDE_VCS = (0.3, 0.9, 1.5)  # control voltages of the whole-period tables (the model bench)
 STEADY_CYCLES = 2
 WIDE_STEPS = ("1n", "100p", "20p")     # 1 ns gave the steady charges of 100 ps within 0.15 fC

@@ -77,7 +77,7 @@ OPTIONS = ".option reltol=3e-4 abstol=1e-14 chgtol=1e-17"
 TRIM_DEFAULT = 4    # pll_lpf's trim code in the deck unless one is given (a middle code: see above)
 # The steady and beat decks (charges of some 10 to 100 fC over the whole period, no zero to find):
 # reltol = 1e-3 moved the steady charges by 0.4 fC at most from 3e-4 (12 offsets from -19.5 to
-# +19.5 ns at 0.9 V, tt, the keeper's schematic: scratch, side by side) for 13 % less CPU.
+# +19.5 ns at 0.9 V, tt, the keeper's schematic: scratch decks, side by side) for 13 % less CPU.
 OPTIONS_STEADY = ".option reltol=1e-3 abstol=1e-14 chgtol=1e-17"
 FB_HIGH_MIN, FB_HIGH_MAX = 0.3e-9, 3e-9   # FB's high time must lie in this range, s
 FB_BENCH = 1.0e-9   # FB's high time in the pfdcp and pumpsweep benches, which have no oscillator in

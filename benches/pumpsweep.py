@@ -16,8 +16,8 @@ its cells, so the pulse is one period at 1 GHz, 1.0 ns (pumpdeck.FB_BENCH), thro
     holds the extracted block's zeros (-130..+130 ps at the corners' ends of temperature).
 (b) the whole period, as the model bench measures it (blocks.pump_tables, steady_tables and
     merge_tables; pll_lpf at the preset trim, pll_core's 10 fF on VCTRL) at 0.3, 0.9 and 1.5 V: the
-    model's +-3 ns table (a cycle an offset) and the steady offsets +-3..+-19 ns in 1 ns steps and
-    +-19.5 ns (REF and FB periodic at the offset from the start, each offset its own transient),
+    model's +-3 ns table (a cycle an offset) and the steady offsets +-3..+-19 ns in 1 ns steps
+    (REF and FB periodic at the offset from the start, each offset its own transient),
     here with STEADY_CHECK = 4 cycles an offset, of which the table takes the second, as the model
     bench does (it runs two); steady_settle_fc is the largest change from that cycle to the last,
     the check that the second cycle is a steady one.
@@ -44,7 +44,7 @@ and monotonic (1 when all three are); for each control voltage of (b):
   _q_m19_fc, _q_m10_fc, _q_m1_fc, _q_p1_fc, _q_p10_fc, _q_p19_fc   Q at -19, -10, -1, +1, +10 and
                     +19 ns, fC
   _sign_span_ns     the least |d| beyond 0.5 ns at which Q takes the wrong sign (a detector that
-                    loses a pending state), or 19.5 where it never does
+                    loses a pending state), or 19 where it never does
 and period_seam_fc (the +-3 ns charges of the two tables, blocks.merge_tables), steady_settle_fc;
 for each error of (c), tags p02 m02 p05 m05 p10 m10 (+2 %, -2 %, ...), in fC a reference cycle:
   beat_TAG_fc             transistors, mean over the three beats

@@ -4,7 +4,7 @@ For each corner named on the command line (default tt), from the run folder of `
 signoff/metxpll.toml pumpsweep --corner ...` (build/signoff/metxpll.sim.pumpsweep/spec/pumpsweep/
 CORNER/, or the folder given with --runs):
   docs/plots/pump_charge_CORNER.png          near zero, -160..+160 ps (pumpsweep.csv)
-  docs/plots/pump_charge_period_CORNER.png   over the whole period, -19.5..+19.5 ns
+  docs/plots/pump_charge_period_CORNER.png   over the whole period, -19..+19 ns
                                              (pumpsweep_period.csv: the model bench's table)
 Each plot names that run and says whether its pll_pfdcp was the extracted layout or the schematic
 (read from the run folder's cells.spice). A missing or garbled input is an error.
@@ -58,6 +58,14 @@ def read(corner, name="pumpsweep.csv", column="offset_ps"):
     return {vc: sorted(points) for vc, points in curves.items()}
 
 
+def shown(path):
+    """path relative to the project's root where it lies inside it."""
+    try:
+        return path.relative_to(ROOT)
+    except ValueError:
+        return path
+
+
 def caption(fig, corner):
     fig.text(0.01, 0.005, f"pumpsweep bench, corner {corner}, {netlist_kind(corner)}; run: signoff sim "
              f"signoff/metxpll.toml pumpsweep --corner {corner}", fontsize=5.5)
@@ -87,7 +95,7 @@ def plot_period(corner):
     out = OUT / f"pump_charge_period_{corner}.png"
     fig.savefig(out)
     plt.close(fig)
-    print(f"plot_pumpsweep: wrote {out.relative_to(ROOT)}")
+    print(f"plot_pumpsweep: wrote {shown(out)}")
 
 
 def plot(corner):
@@ -109,7 +117,7 @@ def plot(corner):
     out = OUT / f"pump_charge_{corner}.png"
     fig.savefig(out)
     plt.close(fig)
-    print(f"plot_pumpsweep: wrote {out.relative_to(ROOT)}")
+    print(f"plot_pumpsweep: wrote {shown(out)}")
 
 
 if __name__ == "__main__":
