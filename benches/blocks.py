@@ -117,16 +117,20 @@ PUMP_STEPS = ("100p", "40p", "20p")   # step limits, the later ones where trap s
                                        # the charges of 40 ps within 0.01 fC (scratch, tt, 0.9 V)
 # the whole period: steady offsets from 3 ns to 19 ns of either sign, 1 ns apart, each in a
 # transient of its own, REF and FB periodic at that offset from the start (pumpdeck.steady_deck);
-# the table takes the last of STEADY_CYCLES cycles, the first one warming up Cp and the detector's
-# state (the second lay within 1.2 fC of the fourth at every one of these offsets: pumpsweep bench,
-# tt, the keeper's extracted drawing). Not +-19.5 ns: there FB comes 0.5 ns from the other REF
-# edge, and the keeper's detector, still recovering from its reset, takes it as the other input's
-# lead (the third cycle's charge +20 fC at -19.5 ns, 0.9 V, that of d + T = +0.5 ns), so a steady
-# cycle at that d is one of the other pairing, and the second cycle of a run lies between the two
-# (+4.5 fC): the ideal detector of the model makes that change at T instead
+# the table takes the last of STEADY_CYCLES cycles (STEADY_CYCLES_EDGE from EDGE_FROM on), the
+# first one warming up Cp and the detector's state. Within 1 ns of a period, FB comes so soon
+# after the other input's edge has reset the detector that the keeper's detector, still
+# recovering, loses it: the steady cycle is then one of the other pairing (its charge that of
+# d -+ T: +27.4 fC at -19 ns, 0.9 V, ss, where +1 ns gives +27.2 fC; at tt that happens at
+# 19.5 ns, not at 19), and the second cycle of a run lies between the two (+4.3 fC), the third
+# within 0.15 fC of the fourth. Below 19 ns the second lay within 1.3 fC of the fourth at every
+# offset (pumpsweep bench, tt and ss, the keeper's extracted drawing). The model's ideal detector
+# changes its pairing at T instead; the table holds what the transistors give at 19 ns.
 WIDE = tuple(sorted(s * d * 1e-9 for s in (-1, 1) for d in range(3, 20)))
 WIDE_VCS = (0.3, 0.9, 1.5)  # control voltages of the whole-period tables (the model bench)
 STEADY_CYCLES = 2
+STEADY_CYCLES_EDGE = 3
+EDGE_FROM = 18.5e-9
 WIDE_STEPS = ("1n", "100p", "20p")     # 1 ns gave the steady charges of 100 ps within 0.15 fC
                                        # (scratch, tt, 0.9 V, new detector's schematic)
 SEAM_TOL = 10e-15           # the fine table's and the steady table's charges at +-3 ns must agree
@@ -654,16 +658,23 @@ def pump_tables(env, name, vcs, *, fb_high, offsets=OFFSETS, steps=PUMP_STEPS, t
     return tables, retries
 
 
-def steady_tables(env, name, vcs, *, fb_high, offsets=WIDE, cycles=STEADY_CYCLES, steps=WIDE_STEPS,
+def steady_cycles(offsets, cycles=STEADY_CYCLES, edge=STEADY_CYCLES_EDGE, edge_from=EDGE_FROM):
+    """The cycles of each offset's steady run: `cycles`, or `edge` where |d| >= edge_from."""
+    return [edge if abs(d) >= edge_from else cycles for d in offsets]
+
+
+def steady_tables(env, name, vcs, *, fb_high, offsets=WIDE, cycles=None, steps=WIDE_STEPS,
                   trim=TRIM_PRESET, hold=False):
     """The charge a cycle at steady offsets (pumpdeck.steady_deck, every transient in one ngspice
     process): ({vc: (d array, q array)} with q the last cycle's charge (C), {vc: [[q of each cycle]
     for each offset]}, retries), d sorted, with pll_lpf at trim code trim (or, with hold, VCTRL
-    held at vc by a bench source), pll_core's wire on VCTRL and FB a pulse fb_high wide."""
+    held at vc by a bench source), pll_core's wire on VCTRL and FB a pulse fb_high wide. cycles:
+    one count for every offset, or None for steady_cycles(offsets)."""
     vcs = [float(v) for v in vcs]
     offsets = sorted(float(d) for d in offsets)
     if len(offsets) < 2 or any(b <= a for a, b in zip(offsets, offsets[1:])):
         raise ValueError("steady_tables: offsets must be at least two, all different")
+    cycles = steady_cycles(offsets) if cycles is None else cycles
     text, retries = spicerun.run_stepped(
         env, name, lambda s: pumpdeck.steady_deck(env, vcs, offsets, cycles, s, fb_high=fb_high,
                                                   wire=None if hold else C_VCTRL_WIRE, trim=trim,
@@ -715,22 +726,23 @@ SIGN_FROM = 0.5e-9          # sign_span looks for a wrong sign beyond this offse
 
 
 def sign_span(tables, start=SIGN_FROM):
-    """The least |d| beyond start at which a table's charge takes the wrong sign (Q <= 0 at
-    d > 0, Q >= 0 at d < 0: a detector that loses a pending state), over every table; where no
-    table does, the largest |d| they hold. ValueError on no table or none reaching past start."""
-    worst, reach = math.inf, 0.0
+    """The largest |d| up to which every point beyond start of every table has the sign of d (Q > 0
+    at d > 0, Q < 0 at d < 0): the last such |d| before the nearest wrong one (a detector that
+    loses a pending state), start if the nearest point is wrong already, or the largest |d| the
+    tables hold where none is. ValueError on no table or none reaching past start."""
+    points = []
     for vc, (d, q) in tables.items():
-        d, q = np.asarray(d, dtype=float), np.asarray(q, dtype=float)
-        out = np.abs(d) > start
-        if not np.any(out):
-            continue
-        reach = max(reach, float(np.max(np.abs(d[out]))))
-        wrong = out & (((d > 0) & (q <= 0)) | ((d < 0) & (q >= 0)))
-        if np.any(wrong):
-            worst = min(worst, float(np.min(np.abs(d[wrong]))))
-    if reach == 0.0:
+        for x, y in zip(np.asarray(d, dtype=float), np.asarray(q, dtype=float)):
+            if abs(x) > start:
+                points.append((abs(x), (x > 0 and y > 0) or (x < 0 and y < 0)))
+    if not points:
         raise ValueError(f"sign_span: no table reaches past {start:g} s")
-    return worst if math.isfinite(worst) else reach
+    span = start
+    for mag in sorted({m for m, _ in points}):
+        if not all(ok for m, ok in points if m == mag):
+            return span
+        span = mag
+    return span
 
 
 def fb_high_times(t, v_fb, vth, t_from=0.0):

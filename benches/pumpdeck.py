@@ -257,23 +257,22 @@ def steady_deck(env, vcs, offsets, cycles, max_step, *, fb_high, wire=None, trim
     for each transient by alter (so that no two sources' corners come within less than 1 fs of
     each other, where trap's step control stalls). The charge of each of `cycles` cycles is the
     integral of the ammeter current over steady_window; echoes 'SSTART j i v' (VCTRL 1 ns before
-    the first edge) and 'QSTEADY j i c q'. hold: VCTRL held at vc by a bench source in place of
-    the filter."""
+    the first edge) and 'QSTEADY j i c q'. cycles: a count for every offset, or a list of one
+    count an offset. hold: VCTRL held at vc by a bench source in place of the filter."""
     fb_high = check_fb_high(fb_high)
     vcs = [float(v) for v in vcs]
     offsets = [float(d) for d in offsets]
     if not vcs or not offsets:
         raise ValueError("pumpdeck: no control voltage or no offset")
-    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
-        raise ValueError(f"pumpdeck: {cycles!r} cycles")
+    counts = cycle_counts(cycles, len(offsets))
     for d in offsets:
         steady_window(d, 0)                     # -T < d < T, else ValueError
     vdd = env["vdd"]
     lines, first = [], True
     for j, vc in enumerate(vcs):
         for i, d in enumerate(offsets):
-            ref, fb = steady_edges(d, cycles)
-            windows = [steady_window(d, c) for c in range(cycles)]
+            ref, fb = steady_edges(d, counts[i])
+            windows = [steady_window(d, c) for c in range(counts[i])]
             stop = windows[-1][1] + 0.5e-9
             if not first:
                 lines += [f"alterparam vcset = {vc:.6g}", "reset"]
@@ -292,6 +291,16 @@ def steady_deck(env, vcs, offsets, cycles, max_step, *, fb_high, wire=None, trim
                     OPTIONS_STEADY)
 
 
+def cycle_counts(cycles, count):
+    """[cycles of each of count offsets] from one count for all or a list of one an offset, each a
+    whole number of at least 1 (ValueError)."""
+    counts = [cycles] * count if not isinstance(cycles, (list, tuple)) else list(cycles)
+    if len(counts) != count or any(isinstance(c, bool) or not isinstance(c, int) or c < 1
+                                   for c in counts):
+        raise ValueError(f"pumpdeck: {cycles!r} cycles for {count} offsets")
+    return counts
+
+
 def _starts(text, key, shape, vcs, tolerance):
     starts = spicerun.values(text, key)
     want = [tuple(ix) for ix in shape]
@@ -307,20 +316,25 @@ def _starts(text, key, shape, vcs, tolerance):
 
 def read_steady(text, vcs, count, cycles, tolerance=START_TOL):
     """[[[q of each cycle] for each offset] for each vc] (C) from a steady deck's output: one
-    'SSTART j i v' for each transient within tolerance of its vc, and 'QSTEADY j i c q' in order,
-    all finite; anything else raises spicerun.BenchError."""
+    'SSTART j i v' for each transient within tolerance of its vc, and 'QSTEADY j i c q' in order
+    (cycles as steady_deck takes it), all finite; anything else raises spicerun.BenchError."""
     vcs = [float(v) for v in vcs]
+    counts = cycle_counts(cycles, count)
     _starts(text, "SSTART", [(j, i) for j in range(len(vcs)) for i in range(count)], vcs, tolerance)
     rows = spicerun.values(text, "QSTEADY")
-    want = [(j, i, c) for j in range(len(vcs)) for i in range(count) for c in range(cycles)]
+    want = [(j, i, c) for j in range(len(vcs)) for i in range(count) for c in range(counts[i])]
     if [len(r) for r in rows] != [4] * len(rows) or [tuple(int(x) for x in r[:3]) for r in rows] != want:
         raise spicerun.BenchError(f"pump: expected {len(want)} steady charges QSTEADY j i c in order, "
                                   f"got {len(rows)} lines")
     if not all(math.isfinite(r[3]) for r in rows):
         raise spicerun.BenchError("pump: a steady cycle's charge is not finite")
-    q = [r[3] for r in rows]
-    return [[q[(j * count + i) * cycles:(j * count + i + 1) * cycles] for i in range(count)]
-            for j in range(len(vcs))]
+    out, k = [], 0
+    for j in range(len(vcs)):
+        out.append([])
+        for i in range(count):
+            out[j].append([r[3] for r in rows[k:k + counts[i]]])
+            k += counts[i]
+    return out
 
 
 # ---------------------------------------------------------------------------------------- frequency error

@@ -235,7 +235,7 @@ def test_steady_tables_take_the_last_cycle(tmp_path, monkeypatch):
 
     monkeypatch.setattr(blocks.spicerun, "run_stepped", fake)
     tables, every, retries = blocks.steady_tables(env, "pump_period", [0.9], offsets=(4e-9, -4e-9),
-                                                  fb_high=1e-9)
+                                                  fb_high=1e-9, cycles=2)
     d, q = tables[0.9]
     assert d.tolist() == [-4e-9, 4e-9] and q.tolist() == [-7e-14, 6e-14]
     assert every[0.9] == [[-9e-14, -7e-14], [8e-14, 6e-14]] and retries == 0
@@ -277,22 +277,37 @@ def test_merge_tables_joins_at_the_seam():
         blocks.merge_tables(fine, {0.6: steady[0.3]})          # no fine table at 0.6 V
 
 
-def test_sign_span_finds_the_nearest_wrong_sign_in_both_orders():
+def test_sign_span_stops_before_the_nearest_wrong_sign_in_both_orders():
     d = np.array([-19, -10, -5, -3, -1, 0, 1, 3, 5, 10, 19]) * 1e-9
     right = np.array([-20, -80, -70, -60, -35, 0, 35, 60, 70, 80, 20]) * 1e-15
     assert blocks.sign_span({0.9: (d, right)}) == pytest.approx(19e-9)
-    # a detector that loses its down state: positive charge from 5 ns of FB lead on
+    # a detector that loses its down state: positive charge from 5 ns of FB lead on: right to 3 ns
     lost = right.copy()
     lost[:3] = np.array([20, 80, 18]) * 1e-15
-    assert blocks.sign_span({0.9: (d, lost)}) == pytest.approx(5e-9)
-    # on the up side at +10 ns in another table: the nearer one, 5 ns, wins, whichever comes first
+    assert blocks.sign_span({0.9: (d, lost)}) == pytest.approx(3e-9)
+    # on the up side at +10 ns in another table: the nearer one, 5 ns, sets it, whichever comes first
     up = right.copy()
     up[9] = -1e-15
-    assert blocks.sign_span({0.3: (d, lost), 1.5: (d, up)}) == pytest.approx(5e-9)
-    assert blocks.sign_span({1.5: (d, up), 0.3: (d, lost)}) == pytest.approx(5e-9)
-    assert blocks.sign_span({1.5: (d, up)}) == pytest.approx(10e-9)
+    assert blocks.sign_span({0.3: (d, lost), 1.5: (d, up)}) == pytest.approx(3e-9)
+    assert blocks.sign_span({1.5: (d, up), 0.3: (d, lost)}) == pytest.approx(3e-9)
+    assert blocks.sign_span({1.5: (d, up)}) == pytest.approx(5e-9)
+    # the other pairing at -19 ns only (a detector that loses FB just after a reset): right to 10 ns
+    edge = right.copy()
+    edge[0] = 27e-15
+    assert blocks.sign_span({0.9: (d, edge)}) == pytest.approx(10e-9)
+    # wrong at the first point past 0.5 ns: the span is 0.5 ns; a zero charge is no sign
+    first = right.copy()
+    first[6] = 0.0
+    assert blocks.sign_span({0.9: (d, first)}) == pytest.approx(0.5e-9)
     with pytest.raises(ValueError):
         blocks.sign_span({0.9: (np.array([-1e-10, 1e-10]), np.array([-1e-15, 1e-15]))})
+
+
+def test_steady_cycles_three_within_a_nanosecond_of_the_period():
+    assert blocks.steady_cycles([-19e-9, -18e-9, 3e-9, 18.4e-9, 19e-9]) == [3, 2, 2, 2, 3]
+    assert blocks.steady_cycles(blocks.WIDE).count(3) == 2 and len(blocks.WIDE) == 34
+    assert min(blocks.WIDE) == pytest.approx(-19e-9) and max(blocks.WIDE) == pytest.approx(19e-9)
+    assert sorted(round(abs(x) * 1e9) for x in blocks.WIDE)[::2] == list(range(3, 20))   # 1 ns steps
 
 
 def test_fb_high_times_known_answer():

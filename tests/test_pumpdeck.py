@@ -245,6 +245,22 @@ def test_steady_deck_one_transient_an_offset():
         pumpdeck.steady_deck(ENV, [0.9], [5e-9], 2, "1n")
 
 
+def test_steady_deck_cycles_an_offset():
+    deck = pumpdeck.steady_deck(ENV, [0.9], [-19e-9, 5e-9], [3, 2], "1n", fb_high=FB)
+    echoes = [ln for ln in deck.splitlines() if ln.startswith('echo "QSTEADY')]
+    assert [e.split()[4] for e in echoes] == ["0", "1", "2", "0", "1"]
+    refs = alter_times(deck, "vref")
+    assert len(refs[0][1::4]) == 3 and len(refs[1][1::4]) == 2
+    text = ("SSTART 0 0 0.9\nQSTEADY 0 0 0 1e-14\nQSTEADY 0 0 1 2e-14\nQSTEADY 0 0 2 3e-14\n"
+            "SSTART 0 1 0.9\nQSTEADY 0 1 0 4e-14\nQSTEADY 0 1 1 5e-14\n")
+    assert pumpdeck.read_steady(text, [0.9], 2, [3, 2]) == [[[1e-14, 2e-14, 3e-14], [4e-14, 5e-14]]]
+    with pytest.raises(spicerun.BenchError):
+        pumpdeck.read_steady(text, [0.9], 2, [2, 3])                     # counts swapped
+    for bad in ([3], [3, 0], [3, 2.0], 0, True):
+        with pytest.raises(ValueError):
+            pumpdeck.steady_deck(ENV, [0.9], [-19e-9, 5e-9], bad, "1n", fb_high=FB)
+
+
 def test_read_steady_in_order_and_garbled():
     text = ("SSTART 0 0 0.9001\nQSTEADY 0 0 0 -1e-14\nQSTEADY 0 0 1 -2e-14\n"
             "SSTART 0 1 0.8999\nQSTEADY 0 1 0 3e-14\nQSTEADY 0 1 1 4e-14\n")
