@@ -286,7 +286,7 @@ def main():
     print(f"div_delay_ps = {m['div_delay'] * 1e12:.1f}")
     print(f"fb_high_ps = {m['fb_high'] * 1e12:.1f}")
     print(f"pump_seam_fc = {m['seam'] * 1e15:.3f}")
-    print(f"pump_sign_span_ns = {blocks.sign_span(m['wide']) * 1e9:.2f}")
+    print(f"pump_sign_span_ns = {blocks.sign_span({vc: m['tables'][vc] for vc in m['wide']}) * 1e9:.2f}")
     print(f"model: pump tables {m['pump_cpu'][0]:.0f} s CPU (+-3 ns), {m['pump_cpu'][1]:.0f} s "
           "(the whole period)", file=sys.stderr)
     for vc, (d, q) in sorted(m["wide"].items()):
