@@ -77,7 +77,7 @@ loop-sweep: layout
 	$(PYTHON) scripts/loop_sweep.py $(SWEEP_OUT) docs/loop-sweep.md
 
 # The pump's charge a cycle against offset, -160..+160 ps and over the whole period (steady
-# offsets to +-19 ns) at 0.3, 0.9, 1.5 V, and its mean at +-2, +-5, +-10 % frequency error at
+# offsets to +-18 ns) at 0.3, 0.9, 1.5 V, and its mean at +-2, +-5, +-10 % frequency error at
 # 0.9 V against the model's prediction, at tt, ss and ff (a design sweep, not a sign-off: some 10
 # CPU-minutes a corner), and its plots docs/plots/pump_charge_{tt,ss,ff}.png and
 # docs/plots/pump_charge_period_{tt,ss,ff}.png.

@@ -43,7 +43,7 @@ ValueError (a measurement); no function returns a default in place of a figure.
     pump_tables: each cycle has its own offset d = t_FB - t_REF and its charge is the integral of
     the ammeter current over the cycle; offsets in OFFSETS (fine near zero, then out to +-3 ns, where
     the pump saturates), in an order that alternates sign so that the filter stays near VC; every
-    control voltage in one ngspice process. steady_tables: the whole period, WIDE (+-3..+-19 ns in
+    control voltage in one ngspice process. steady_tables: the whole period, WIDE (+-3..+-18 ns in
     1 ns steps), each offset steady from the start (REF and FB periodic at it), the
     table the last of STEADY_CYCLES cycles; merge_tables joins the two at +-3 ns (where both are
     measured, and must agree). sign_span: how far out the charge keeps the sign of the offset.
@@ -115,22 +115,22 @@ OFFSETS = tuple(sorted({k * 10e-12 for k in range(-5, 6)} |
                        {s * d * 1e-12 for s in (-1, 1) for d in (500, 1000, 2000, 3000)}))
 PUMP_STEPS = ("100p", "40p", "20p")   # step limits, the later ones where trap stalls; 100 ps gave
                                        # the charges of 40 ps within 0.01 fC (scratch, tt, 0.9 V)
-# the whole period: steady offsets from 3 ns to 19 ns of either sign, 1 ns apart, each in a
+# the whole period: steady offsets from 3 ns to 18 ns of either sign, 1 ns apart, each in a
 # transient of its own, REF and FB periodic at that offset from the start (pumpdeck.steady_deck);
-# the table takes the last of STEADY_CYCLES cycles (STEADY_CYCLES_EDGE from EDGE_FROM on), the
-# first one warming up Cp and the detector's state. Within 1 ns of a period, FB comes so soon
-# after the other input's edge has reset the detector that the keeper's detector, still
-# recovering, loses it: the steady cycle is then one of the other pairing (its charge that of
-# d -+ T: +27.4 fC at -19 ns, 0.9 V, ss, where +1 ns gives +27.2 fC; at tt that happens at
-# 19.5 ns, not at 19), and the second cycle of a run lies between the two (+4.3 fC), the third
-# within 0.15 fC of the fourth. Below 19 ns the second lay within 1.3 fC of the fourth at every
-# offset (pumpsweep bench, tt and ss, the keeper's extracted drawing). The model's ideal detector
-# changes its pairing at T instead; the table holds what the transistors give at 19 ns.
-WIDE = tuple(sorted(s * d * 1e-9 for s in (-1, 1) for d in range(3, 20)))
+# the table takes the last of STEADY_CYCLES cycles, the first one warming up Cp and the
+# detector's state (the second lay within 1.3 fC of the fourth at every one of these offsets:
+# pumpsweep bench, tt and ss, the keeper's extracted drawing). Not nearer to a period: there an
+# edge comes so soon after the other input's edge has reset the detector that the keeper's
+# detector, still recovering, loses it, and the steady cycle is one of the other pairing (its
+# charge that of d -+ T: +27.4 fC at -19 ns, 0.9 V, ss, where +1 ns gives +27.2 fC; at tt from
+# 19.5 ns): a state the model's ideal detector does not take before T. Such a point in the table
+# also misled the model at a frequency error, where the pair of edges near the period follows
+# a reset some ns earlier: with +-19 ns (steady) the model's mean charge at -10 % lay 22 fC off
+# the transistors' at ss, against 8 fC with the table ending at 18 ns (pumpsweep bench, ss).
+# The model takes a d beyond the last offset at the table's end.
+WIDE = tuple(sorted(s * d * 1e-9 for s in (-1, 1) for d in range(3, 19)))
 WIDE_VCS = (0.3, 0.9, 1.5)  # control voltages of the whole-period tables (the model bench)
 STEADY_CYCLES = 2
-STEADY_CYCLES_EDGE = 3
-EDGE_FROM = 18.5e-9
 WIDE_STEPS = ("1n", "100p", "20p")     # 1 ns gave the steady charges of 100 ps within 0.15 fC
                                        # (scratch, tt, 0.9 V, new detector's schematic)
 SEAM_TOL = 10e-15           # the fine table's and the steady table's charges at +-3 ns must agree
@@ -658,23 +658,16 @@ def pump_tables(env, name, vcs, *, fb_high, offsets=OFFSETS, steps=PUMP_STEPS, t
     return tables, retries
 
 
-def steady_cycles(offsets, cycles=STEADY_CYCLES, edge=STEADY_CYCLES_EDGE, edge_from=EDGE_FROM):
-    """The cycles of each offset's steady run: `cycles`, or `edge` where |d| >= edge_from."""
-    return [edge if abs(d) >= edge_from else cycles for d in offsets]
-
-
-def steady_tables(env, name, vcs, *, fb_high, offsets=WIDE, cycles=None, steps=WIDE_STEPS,
+def steady_tables(env, name, vcs, *, fb_high, offsets=WIDE, cycles=STEADY_CYCLES, steps=WIDE_STEPS,
                   trim=TRIM_PRESET, hold=False):
     """The charge a cycle at steady offsets (pumpdeck.steady_deck, every transient in one ngspice
     process): ({vc: (d array, q array)} with q the last cycle's charge (C), {vc: [[q of each cycle]
     for each offset]}, retries), d sorted, with pll_lpf at trim code trim (or, with hold, VCTRL
-    held at vc by a bench source), pll_core's wire on VCTRL and FB a pulse fb_high wide. cycles:
-    one count for every offset, or None for steady_cycles(offsets)."""
+    held at vc by a bench source), pll_core's wire on VCTRL and FB a pulse fb_high wide."""
     vcs = [float(v) for v in vcs]
     offsets = sorted(float(d) for d in offsets)
     if len(offsets) < 2 or any(b <= a for a, b in zip(offsets, offsets[1:])):
         raise ValueError("steady_tables: offsets must be at least two, all different")
-    cycles = steady_cycles(offsets) if cycles is None else cycles
     text, retries = spicerun.run_stepped(
         env, name, lambda s: pumpdeck.steady_deck(env, vcs, offsets, cycles, s, fb_high=fb_high,
                                                   wire=None if hold else C_VCTRL_WIRE, trim=trim,

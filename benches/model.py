@@ -22,8 +22,8 @@ cached between runs), in six ngspice processes run one after another:
            oscillator period): charge per cycle against offset within +-3 ns at 0.3, 0.6, 0.9,
            1.2 and 1.5 V control, a cycle an offset
   pump_period the same at 0.3, 0.9 and 1.5 V over the whole period, steady offsets of
-           +-3..+-19 ns in 1 ns steps, each the second of two cycles at that offset (at
-           +-19 ns the third of three: blocks.WIDE's note)
+           +-3..+-18 ns in 1 ns steps, each the second of two cycles at that offset (not
+           nearer to a period: blocks.WIDE's note)
            (blocks.steady_tables), joined to the +-3 ns tables there (blocks.merge_tables), so that
            the model's detector gets the charge a cycle that the transistors give at any phase
            error, whether the detector holds a pending state or loses it (the model bench at tt on
@@ -62,7 +62,7 @@ Prints (model; every value of bw_mhz and pm_deg is a lock point and is judged):
   fb_high_ps            FB's high time in the tuning runs (median), the pump tables' FB pulse
   pump_seam_fc          the largest |charge of a cycle an offset - steady charge| at +-3 ns
   pump_sign_span_ns     the offset up to which every whole-period table's charge has the sign of d
-                        (blocks.sign_span; less than 19 for a detector that loses a pending state)
+                        (blocks.sign_span; less than 18 for a detector that loses a pending state)
   lpf_tK_r_kohm, lpf_tK_c1_pf, lpf_tK_c2_pf, lpf_tK_fit_pct   the filter at trim code K = 0..7
                         and the worst error of its three-element fit over 10 kHz..100 MHz, %
   lpf_r_kohm, lpf_c1_pf, lpf_c2_pf   the same at the preset trim (code 0, every unit in)
@@ -179,7 +179,7 @@ def write_params(env, m, path):
                 f"pump tables: FB a {m['fb_high'] * 1e9:.4g} ns pulse (its high time in the tuning "
                 f"runs); cp_q at {', '.join(f'{v:g}' for v in PUMP_VCS)} V over +-3 ns (a cycle "
                 f"an offset), those at {', '.join(f'{v:g}' for v in blocks.WIDE_VCS)} V on to "
-                "+-19 ns (steady offsets, the last of two cycles, of three at +-19 ns)"]
+                "+-18 ns (steady offsets, the last of two cycles)"]
     blocks.write_params(path, comments, scalars, m["tune"], m["tables"], pre["lpf"])
     blocks.read_params(path.read_text())                 # the file reads back (Interface 1)
 
@@ -292,7 +292,7 @@ def main():
     for vc, (d, q) in sorted(m["wide"].items()):
         print(f"model: pump at {vc:g} V over the period: " + ", ".join(
             f"{x * 1e9:+g} ns {y * 1e15:+.1f} fC" for x, y in zip(d, q) if abs(abs(x) - 10e-9) < 1e-12
-            or abs(abs(x) - 5e-9) < 1e-12 or abs(abs(x) - 19e-9) < 1e-12), file=sys.stderr)
+            or abs(abs(x) - 5e-9) < 1e-12 or abs(abs(x) - 18e-9) < 1e-12), file=sys.stderr)
     print(f"vco_start_ns = {m['vco_start'] * 1e9:.3f}")
     for vc in sorted(m["gains"]):
         print(f"model: pump at {vc:g} V: zero {m['zeros'][vc] * 1e12:.1f} ps, gain "

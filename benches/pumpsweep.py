@@ -16,12 +16,11 @@ its cells, so the pulse is one period at 1 GHz, 1.0 ns (pumpdeck.FB_BENCH), thro
     holds the extracted block's zeros (-130..+130 ps at the corners' ends of temperature).
 (b) the whole period, as the model bench measures it (blocks.pump_tables, steady_tables and
     merge_tables; pll_lpf at the preset trim, pll_core's 10 fF on VCTRL) at 0.3, 0.9 and 1.5 V: the
-    model's +-3 ns table (a cycle an offset) and the steady offsets +-3..+-19 ns in 1 ns steps
+    model's +-3 ns table (a cycle an offset) and the steady offsets +-3..+-18 ns in 1 ns steps
     (REF and FB periodic at the offset from the start, each offset its own transient),
-    here with STEADY_CHECK = 4 cycles an offset, of which the table takes the one the model bench
-    takes (the second of its two, the third of its three at +-19 ns: blocks.steady_cycles);
-    steady_settle_fc is the largest change from that cycle to the last, the check that the model
-    bench's cycle is a steady one.
+    here with STEADY_CHECK = 4 cycles an offset, of which the table takes the second, as the model
+    bench does (it runs two); steady_settle_fc is the largest change from that cycle to the last,
+    the check that the second cycle is a steady one.
 (c) steady frequency errors e = +-2, +-5 and +-10 % (FB's period T / (1 + e)) at 0.9 V, with
     VCTRL held there by a bench source (pumpdeck.beat_deck: the real filter would move by some
     0.5 V in three beats at 2 %), three beats of 1/|e| reference cycles each (150 cycles at 2 %),
@@ -42,9 +41,9 @@ Prints for each control voltage of (a) (names start with vc03_, vc09_, vc15_):
   _monotonic        1 when every 5 ps step raises Q, else 0
   _min_step_ua      the least slope between neighbouring offsets
 and monotonic (1 when all three are); for each control voltage of (b):
-  _q_m19_fc, _q_m10_fc, _q_m1_fc, _q_p1_fc, _q_p10_fc, _q_p19_fc   Q at -19, -10, -1, +1, +10 and
-                    +19 ns, fC
-  _sign_span_ns     the offset up to which Q has the sign of d (blocks.sign_span: less than 19 ns
+  _q_m18_fc, _q_m10_fc, _q_m1_fc, _q_p1_fc, _q_p10_fc, _q_p18_fc   Q at -18, -10, -1, +1, +10 and
+                    +18 ns, fC
+  _sign_span_ns     the offset up to which Q has the sign of d (blocks.sign_span: less than 18 ns
                     for a detector that loses a pending state)
 and period_seam_fc (the +-3 ns charges of the two tables, blocks.merge_tables), steady_settle_fc;
 for each error of (c), tags p02 m02 p05 m05 p10 m10 (+2 %, -2 %, ...), in fC a reference cycle:
@@ -82,7 +81,7 @@ STEADY_CHECK = 4    # cycles of each steady offset here (the model bench's table
 BEAT_VC = 0.9
 ERRORS = (0.02, -0.02, 0.05, -0.05, 0.1, -0.1)
 BEATS = 3
-SHOWN = (-19e-9, -10e-9, -1e-9, 1e-9, 10e-9, 19e-9)   # offsets whose charges are printed
+SHOWN = (-18e-9, -10e-9, -1e-9, 1e-9, 10e-9, 18e-9)   # offsets whose charges are printed
 
 
 def offsets():
@@ -156,25 +155,21 @@ def near_zero(env):
     return rows, failed
 
 
-def settle(every, offsets):
-    """The largest |q[the model bench's cycle] - q[last]| over every steady offset and control
-    voltage (C), the model bench's cycle that of blocks.steady_cycles for each offset."""
-    cycles = blocks.steady_cycles(sorted(offsets))
+def settle(every, cycle=blocks.STEADY_CYCLES - 1):
+    """The largest |q[cycle] - q[last]| over every steady offset and control voltage (C)."""
     worst = 0.0
     for rows in every.values():
-        for q, c in zip(rows, cycles):
-            if len(q) < c:
-                raise ValueError(f"settle: {len(q)} cycles, the table's cycle is {c - 1}")
-            worst = max(worst, abs(q[c - 1] - q[-1]))
+        for q in rows:
+            if len(q) <= cycle:
+                raise ValueError(f"settle: {len(q)} cycles, the table's cycle is {cycle}")
+            worst = max(worst, abs(q[cycle] - q[-1]))
     return worst
 
 
-def steady_at(every, offsets):
-    """{vc: (d, q)} of the steady runs at the model bench's cycle of each offset, d sorted."""
-    ds = sorted(offsets)
-    cycles = blocks.steady_cycles(ds)
-    return {vc: (np.array(ds), np.array([q[c - 1] for q, c in zip(rows, cycles)]))
-            for vc, rows in every.items()}
+def steady_at(every, offsets, cycle=blocks.STEADY_CYCLES - 1):
+    """{vc: (d, q)} of the steady runs' cycle `cycle` (the model bench's), d sorted."""
+    ds = np.array(sorted(offsets))
+    return {vc: (ds, np.array([q[cycle] for q in rows])) for vc, rows in every.items()}
 
 
 def value_at(d, q, x):
@@ -191,7 +186,7 @@ def whole_period(env, name, vcs, hold):
     _, every, _ = blocks.steady_tables(env, f"{name}_period", vcs, fb_high=pumpdeck.FB_BENCH,
                                        cycles=STEADY_CHECK, hold=hold)
     tables, seam = blocks.merge_tables(fine, steady_at(every, blocks.WIDE))
-    return tables, seam, settle(every, blocks.WIDE)
+    return tables, seam, settle(every)
 
 
 def beats(env, tables, held):

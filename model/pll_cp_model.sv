@@ -6,7 +6,7 @@
 //   q = Q(d, VCTRL)   (C, positive raises VCTRL)
 // into the filter, Q from the parameter file's cp_q tables (pll_params::cp_charge): linear in d
 // within each table; five tables over +-3 ns (a cycle an offset: Cp recharges in the 17 ns or more
-// between pulse pairs) and three of them on over the whole period to +-19 ns (steady offsets,
+// between pulse pairs) and three of them on over the whole period to +-18 ns (steady offsets,
 // each the second of two cycles at that d, so that the cycle finds Cp and the detector as the
 // cycle before left them: near +-T little time is left to recharge Cp and |Q| falls, at 0.9 V to
 // +36 fC at +19 ns from +81 fC at +10 ns with the keeper's detector: `signoff sim

@@ -22,13 +22,13 @@
 //                     tables whose offsets span d, and bounded so that a packet can't push VCTRL
 //                     past a rail (see cp_charge). Tables may span different offsets: the model
 //                     bench writes five tables over +-3 ns (the fine part) and three of them over
-//                     the whole period, -19..+19 ns (steady offsets: a table over -T..+T holds
+//                     the whole period, -18..+18 ns (steady offsets: a table over -T..+T holds
 //                     what the detector does with a pending state, kept or lost); a d that no
 //                     table spans is taken at the end of the widest tables on its side (clamped:
 //                     the pair of edges has lasted longer than any measured cycle).
 //   A pump-only file (load_pump: fref, vdd and cp_q records, nothing else) serves model/tb_beat.sv.
 // Sizes: at most 32 tuning points a band (MAXF) and 16 pump tables (MAXQ) of 128 points (MAXD):
-// the characterisation benches write 3..13 points a band and tables of 31 (+-3 ns) or 63 points
+// the characterisation benches write 3..13 points a band and tables of 31 (+-3 ns) or 61 points
 // (the whole period).
 package pll_params;
   localparam int MAXF = 32;

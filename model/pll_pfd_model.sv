@@ -14,7 +14,7 @@
 // (the first drawing, whose flop cleared itself when its own clock fell: FB's pulse is one
 // oscillator period wide, so a down state lasted about 1 ns and the reference then set up and
 // held it for 10 ns), is not modelled here but measured: the pump tables (pll_params, cp_q) are
-// the charge a cycle at a steady offset d over the whole period, -19..+19 ns, with FB driven
+// the charge a cycle at a steady offset d over the whole period, -18..+18 ns, with FB driven
 // as the loop's pulse of one oscillator period, so a detector that loses its state shows as a
 // charge of the wrong sign at those d (the first drawing's extraction, model bench at tt: at 0.9 V
 // +17 fC at -5 ns and +85 fC at -10 ns of FB lead, against -75 and -84 fC with the keeper's

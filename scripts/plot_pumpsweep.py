@@ -4,7 +4,7 @@ For each corner named on the command line (default tt), from the run folder of `
 signoff/metxpll.toml pumpsweep --corner ...` (build/signoff/metxpll.sim.pumpsweep/spec/pumpsweep/
 CORNER/, or the folder given with --runs):
   docs/plots/pump_charge_CORNER.png          near zero, -160..+160 ps (pumpsweep.csv)
-  docs/plots/pump_charge_period_CORNER.png   over the whole period, -19..+19 ns
+  docs/plots/pump_charge_period_CORNER.png   over the whole period, -18..+18 ns
                                              (pumpsweep_period.csv: the model bench's table)
 Each plot names that run and says whether its pll_pfdcp was the extracted layout or the schematic
 (read from the run folder's cells.spice). A missing or garbled input is an error.

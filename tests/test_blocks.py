@@ -303,11 +303,12 @@ def test_sign_span_stops_before_the_nearest_wrong_sign_in_both_orders():
         blocks.sign_span({0.9: (np.array([-1e-10, 1e-10]), np.array([-1e-15, 1e-15]))})
 
 
-def test_steady_cycles_three_within_a_nanosecond_of_the_period():
-    assert blocks.steady_cycles([-19e-9, -18e-9, 3e-9, 18.4e-9, 19e-9]) == [3, 2, 2, 2, 3]
-    assert blocks.steady_cycles(blocks.WIDE).count(3) == 2 and len(blocks.WIDE) == 34
-    assert min(blocks.WIDE) == pytest.approx(-19e-9) and max(blocks.WIDE) == pytest.approx(19e-9)
-    assert sorted(round(abs(x) * 1e9) for x in blocks.WIDE)[::2] == list(range(3, 20))   # 1 ns steps
+def test_whole_period_offsets():
+    assert len(blocks.WIDE) == 32 and blocks.STEADY_CYCLES == 2
+    assert min(blocks.WIDE) == pytest.approx(-18e-9) and max(blocks.WIDE) == pytest.approx(18e-9)
+    assert sorted(round(abs(x) * 1e9) for x in blocks.WIDE)[::2] == list(range(3, 19))   # 1 ns steps
+    assert min(abs(x) for x in blocks.WIDE) == pytest.approx(3e-9)       # the seam with OFFSETS
+    assert max(abs(x) for x in blocks.OFFSETS) == pytest.approx(3e-9)
 
 
 def test_fb_high_times_known_answer():
