@@ -9,8 +9,8 @@
 // between pulse pairs) and three of them on over the whole period to +-18 ns (steady offsets,
 // each the second of two cycles at that d, so that the cycle finds Cp and the detector as the
 // cycle before left them: near +-T little time is left to recharge Cp and |Q| falls, at 0.9 V to
-// +36 fC at +19 ns from +81 fC at +10 ns with the keeper's detector: `signoff sim
-// signoff/metxpll.toml model --corner tt --schematic`); linear in VCTRL between the tables that span
+// +59.8 fC at +18 ns from +84.3 fC at +10 ns with the keeper's detector: `signoff sim
+// signoff/metxpll.toml model --corner tt`, its extracted drawing); linear in VCTRL between the tables that span
 // d, clamped; d beyond every table is taken at the widest tables' end. Bounded so that a packet
 // can't push VCTRL past a rail (Cp (VDD - VC) up and Cp VC down). The tables are measured with
 // FB a pulse of the oscillator period (the corner's FB high time, model bench), into pll_lpf at

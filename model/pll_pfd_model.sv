@@ -17,8 +17,11 @@
 // the charge a cycle at a steady offset d over the whole period, -18..+18 ns, with FB driven
 // as the loop's pulse of one oscillator period, so a detector that loses its state shows as a
 // charge of the wrong sign at those d (the first drawing's extraction, model bench at tt: at 0.9 V
-// +17 fC at -5 ns and +85 fC at -10 ns of FB lead, against -75 and -84 fC with the keeper's
-// schematic) and the model's loop answers as the transistors do. FB's own width does
+// +17 fC at -5 ns and +85 fC at -10 ns of FB lead, against -76 and -86 fC with the keeper's
+// drawing) and the model's loop answers as the transistors do. Nearer than 2 ns to a period the
+// keeper's detector, still recovering from a reset, can lose the next edge and take the other
+// pairing (ss: at 19 ns); the ideal pairing here changes at T, and the tables stop at 18 ns
+// (benches/blocks.py, WIDE). FB's own width does
 // not enter here (only rising edges count; pll_div_model's FB is a 50 % wave).
 // Ports: ref_clk, fb, en (logic); pd_d (s), pd_seq (count of pulse pairs).
 module pll_pfd_model (

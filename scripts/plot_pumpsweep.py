@@ -83,9 +83,9 @@ def plot_period(corner):
     ax.axhline(0, color="0.5", lw=0.6)
     ax.axvline(0, color="0.5", lw=0.6)
     ax.set_xlim(-PERIOD_NS, PERIOD_NS)
-    ax.set_xlabel("phase error d = t_FB - t_REF (ns), steady every cycle; T = 20 ns")
+    ax.set_xlabel("phase error d = t_FB - t_REF (ns), the same every cycle", fontsize=9)
     ax.set_ylabel("net charge a cycle (fC)")
-    ax.set_title(f"pll_pfdcp, charge a cycle over the whole period, {corner} (FB a 1.0 ns pulse)",
+    ax.set_title(f"pll_pfdcp, charge a cycle over the period T = 20 ns, {corner} (FB a 1.0 ns pulse)",
                  fontsize=8)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7, loc="upper left")

@@ -204,7 +204,10 @@ schematic (junction areas and estimated wire loads). A few of them:
   109.9 ps over the 30 samples at tt (1.5 V), 130.7 ps at the five corners' temperature ends
   (ss, 85 C, 0.3 V): met, 12.9 % margin. The hardest corner is ss, where the pump gain is
   lowest (22 to 32 uA at the lock points). Charge against offset:
-  `docs/plots/pump_charge_{tt,ss,ff}.png` (`make pumpsweep`, three corners).
+  `docs/plots/pump_charge_{tt,ss,ff}.png` (`make pumpsweep`, three corners), and over the whole
+  period `docs/plots/pump_charge_period_{tt,ss,ff}.png` (the same pumpsweep runs on the keeper's
+  extracted drawing, FB a 1.0 ns pulse: the charge has the sign of the phase error from -18 to
+  +18 ns).
 - **Oscillator** (ring bench, every band at 0.05 V steps): fastest band at 1.5 V 2206 / 1702 /
   2955 / 1733 / 2787 MHz (tt / ss / ff / ss_cold / ff_hot), slowest at 0.3 V 457 / 331 / 648 /
   286 / 713 MHz; coverage margin 11.4 / 10.8 / 15.4 / 16.3 / 10.8 %, least overlap 55.4 %
@@ -245,7 +248,9 @@ Plots (from the sign-off run above unless their captions say otherwise, pll_pfdc
 other blocks schematic; `make plots` and `make phase-noise-plot` remake them from the last runs):
 `docs/plots/tuning_{tt,ss,ff,ss_cold,ff_hot}.png` (model bench: the tuning curves and Kvco / f beside them), `docs/plots/kvco_f_{tt,ss,ff,ss_cold,ff_hot}.png` (ring bench: Kvco / f at 0.05 V steps of every band, this oscillator and the one before it), `docs/plots/lock_tt.png` (loop bench: the
 phase-step response of the transistors and of the model), `docs/plots/phase_noise_tt.png` (model
-bench's budget, an estimate), `docs/plots/pump_charge_{tt,ss,ff}.png` (`make pumpsweep`),
+bench's budget, an estimate), `docs/plots/pump_charge_{tt,ss,ff}.png` and
+`docs/plots/pump_charge_period_{tt,ss,ff}.png` (`make pumpsweep`, the keeper's drawing, named in
+their captions),
 `docs/plots/pll_pfdcp_layout.png` (`make layout-plot`), `docs/plots/pll_ctrl_routed.png` (the
 routed logic, from the flow bench's GDS of the sign-off run; `make flow-plot` draws it from a
 `make flow` run).

@@ -64,9 +64,18 @@ stronger switch, at high VCTRL), and every femtofarad on a plate is charged from
 way. Which plate faces the substrate, and the aU inverter's nfet length that balances the two
 ends, were chosen on this (the schematic's header; design note: the first drawings of pll_pfdcp).
 
-Charge against offset on the extraction, -160..+160 ps in 5 ps steps (`make pumpsweep`, plots
-`docs/plots/pump_charge_{tt,ss,ff}.png`): monotonic, rising through one zero, at tt, ss and ff at
-0.3, 0.9 and 1.5 V; least slope between neighbouring offsets 10.2 uA (ss, 1.5 V).
+Charge against offset on the extraction of the keeper's drawing, FB a 1.0 ns pulse (one period at
+1 GHz, as pll_div's output is high for one oscillator period), -160..+160 ps in 5 ps steps
+(`make pumpsweep`: runs of `signoff sim signoff/metxpll.toml pumpsweep --corner tt`, ss and ff
+of 0df8565 with the whole-period tables, plots `docs/plots/pump_charge_{tt,ss,ff}.png`):
+monotonic, rising through one zero, at tt, ss and ff at 0.3, 0.9 and 1.5 V; least slope between
+neighbouring offsets 13.6 uA (ss, 1.5 V). Over the whole period, steady offsets from -18 to
++18 ns (the same runs, plots `docs/plots/pump_charge_period_{tt,ss,ff}.png`): the charge a cycle
+has the sign of the offset everywhere at the three corners and control voltages, -26 to -99 fC at
+-10 ns and +23 to +96 fC at +10 ns, falling in size near +-T as Cp has less time to recharge
+(at 0.9 V, tt: -57.4 fC at -18 ns, +59.7 fC at +18 ns); the first drawing lost a pending state
+and gave the wrong sign from 2 to 4 ns of FB lead on (design notes on the detector's memory and
+on the model's detector over the whole period).
 
 ## Static phase error of the drawn block (three corners, an earlier run)
 
