@@ -13,8 +13,9 @@ bench does; nothing is cached between runs):
   trim    the loop-gain trim the logic's own rule (logic/pll_ctrl_trim.sv, in Icarus:
           blocks.rule_trims) picks for that band and N
   pump    pll_pfdcp into pll_lpf at that trim, preset at the lock voltage: charge per cycle
-          against offset within +-3 ns, FB a pulse of its high time in the search's runs
-          (blocks.fb_high_time; the pump gain is the slope at its rising zero)
+          against offset within +-3 ns, FB a pulse of its high time in the search's run at the
+          grid level nearest the lock voltage (blocks.fb_high_time; the pump gain is the slope at
+          its rising zero)
 Then the whole transistor loop, pll_core (every block its transistor cell; no logic acts: EN high,
 PRE low, the band, P and the trim lines tied), started at the lock voltage from its operating
 point: .ic puts VCTRL at the lock voltage and the filter's inner node NZ (between C1 and the
@@ -267,8 +268,13 @@ def blocks_at(env, n):
                                   f"{target / 1e6:g} MHz")
     vlock, kvco = blocks.lock_point(v, f, target)
     trim = blocks.rule_trims(env, [(code, n)])[(code, n)]
+    # FB's high time at the lock point: the grid level nearest the lock voltage (the search's
+    # five trial runs come first, then one run a grid level)
+    if len(waves) != 5 + len(levels):
+        raise spicerun.BenchError(f"the search gave {len(waves)} runs for 5 trials and {len(levels)} levels")
+    near = min(range(len(levels)), key=lambda k: abs(levels[k]["vc"] - vlock))
     tables, pump_retries = blocks.pump_tables(env, "pump", [round(vlock, 4)], trim=trim,
-                                              fb_high=blocks.fb_high_time(env, waves))
+                                              fb_high=blocks.fb_high_time(env, [waves[5 + near]]))
     (vc, (d, q)), = tables.items()
     zero, icp = blocks.pump_gain(d, q)
     return {"pre": pre, "code": code, "trim": trim, "v": v, "f": f, "vlock": vlock, "kvco": kvco,

@@ -7,9 +7,11 @@ through 1 kohm with 150 ps edges at 50 MHz, one settling cycle and then one cycl
 d = t_FB - t_REF, the charge of a cycle the integral of the current into the filter (the cycles
 are independent). FB is a pulse as the loop's divider gives it, one oscillator period wide; this
 bench has no oscillator, so it is one period at 1 GHz, 1.0 ns (pumpdeck.FB_BENCH). Against FB as
-a 50 % square wave (the bench before), the zeros moved by 0.09 ps at most at tt and 0.10 ps at ss
-(12 runs of `signoff sim signoff/metxpll.toml pfdcp --samples 0`, --corner tt and ss, the first
-drawing's extraction: the worst, ss at 85 C and 0.3 V, 130.69 -> 130.59 ps).
+a 50 % square wave (the bench before), the zeros moved by 1.14 ps at most at tt (85 C, 0.3 V:
+88.46 -> 89.59 ps) and 0.25 ps at ss (the worst, 85 C, 0.3 V: 119.02 -> 119.27 ps) on the
+keeper's drawing, and by 0.09 and 0.10 ps on the first drawing (130.69 -> 130.59 ps at ss): runs
+of `signoff sim signoff/metxpll.toml pfdcp --samples 0 --corner tt` and ss, six a corner, side by
+side with the bench before.
 
 The static phase error is the offset at which that net charge Q(d) rises through zero (the loop's
 stable point: a positive offset, FB lagging, must give a net up charge). Q(d) is monotonic (the
