@@ -110,16 +110,24 @@ SAVED = ["v(ref)", "v(fb)", "v(outp)", "v(outn)", "i(vdd)", "v(xcore.vctrl)", "v
          "v(xcore.vco)"] + [f"i(v.xcore.vm_{inst})" for inst in METERED]
 
 
+def given_n():
+    """SIGNOFF_N (`--at n=...`) as an N of 16..22, or None when it is not set."""
+    given = os.environ.get("SIGNOFF_N")
+    if not given:
+        return None
+    try:
+        n = int(float(given))
+    except ValueError:
+        raise spicerun.BenchError(f"SIGNOFF_N = {given!r} is not a number") from None
+    if float(given) != n or n not in blocks.N_ALL:
+        raise spicerun.BenchError(f"SIGNOFF_N = {given!r} is not an N of 16..22")
+    return n
+
+
 def choose_n(env):
     """SIGNOFF_N if set, else the corner's hardest N (by corner name, then by process)."""
-    given = os.environ.get("SIGNOFF_N")
-    if given:
-        try:
-            n = int(float(given))
-        except ValueError:
-            raise spicerun.BenchError(f"SIGNOFF_N = {given!r} is not a number") from None
-        if float(given) != n or n not in blocks.N_ALL:
-            raise spicerun.BenchError(f"SIGNOFF_N = {given!r} is not an N of 16..22")
+    n = given_n()
+    if n is not None:
         return n
     for key in (env["corner"], os.environ.get("SIGNOFF_PROCESS", "")):
         if key in HARDEST:
@@ -157,28 +165,37 @@ def metered_core(env):
     return path
 
 
-def core_deck(env, title, code, n, trim, vlock, ref_expr, stop, save, max_step):
+def core_deck(env, title, code, n, trim, vlock, ref_expr, stop, save, max_step, controls=None,
+              ic=None, saved=SAVED):
+    """The deck of a pll_core run (metered_core) with the band's and P's lines tied, EN high and
+    REF from ref_expr through 1 kohm. controls: the lines that drive PRE and the trim lines TN2..TN0
+    (default: PRE at 0 V and the trim lines tied at trim's levels); ic: the .ic line (default:
+    VCTRL at vlock and the filter's inner node NZ at 0 V); saved: the vectors kept and written."""
     vdd = env["vdd"]
     band = "\n".join(f"VB{4 - i} b{4 - i} 0 {vdd * b}" for i, b in enumerate(blocks.band_bits(code)))
-    tn = "\n".join(f"VTN{2 - i} tn{2 - i} 0 {vdd * b:g}"
-                   for i, b in enumerate(blocks.trim_lines(trim)))
+    vpre = ""
+    if controls is None:
+        vpre = "VPRE pre 0 0\n"
+        controls = "\n".join(f"VTN{2 - i} tn{2 - i} 0 {vdd * b:g}"
+                              for i, b in enumerate(blocks.trim_lines(trim)))
+    if ic is None:
+        ic = f".ic v(xcore.vctrl)={vlock:.6f} v(xcore.xlpf.nz)=0"
     pset = "\n".join(f"VP{3 - i} p{3 - i} 0 {vdd * b}" for i, b in enumerate(blocks.p_bits(n)))
     return f"""{title}
 {spicerun.includes(env, parents=("pll_div",))}
 .include "{metered_core(env)}"
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
-VPRE pre 0 0
-BREF refs 0 V={ref_expr}
+{vpre}BREF refs 0 V={ref_expr}
 RREF refs ref 1k
 {band}
 {pset}
-{tn}
+{controls}
 Xcore ref en pre b4 b3 b2 b1 b0 p3 p2 p1 p0 fb outp outn tn2 tn1 tn0 vdd 0 pll_core
 * the serializer's load
 CLP outp 0 40f
 CLN outn 0 40f
-.ic v(xcore.vctrl)={vlock:.6f} v(xcore.xlpf.nz)=0
+{ic}
 .control
 set num_threads=1
 set wr_singlescale
@@ -186,9 +203,9 @@ set wr_vecnames
 * 15 digits: with 8, two time points a few fs apart print as one
 set numdgt=15
 * only what wrdata writes is kept (less to store a time point; the same solution)
-save {' '.join(SAVED)}
+save {' '.join(saved)}
 tran 5p {stop:.6e} 0 {max_step}
-wrdata {save} {' '.join(SAVED)}
+wrdata {save} {' '.join(saved)}
 quit
 .endc
 .end
@@ -198,6 +215,12 @@ quit
 def _smooth(x):
     """0 to 1 over x in -EDGE/2..EDGE/2 as a raised cosine (flat ends: no corner anywhere)."""
     return f"(0.5*(1+sin({np.pi:.15f}*max(-0.5,min(0.5,({x})/{EDGE:.6e})))))"
+
+
+def step_expression(v0, v1, t_mid):
+    """A source's voltage as an expression of time: v0, then one 150 ps raised-cosine edge whose
+    mid-swing falls at t_mid, then v1 (a formula, no breakpoint: see ref_expression)."""
+    return f"({v0:.6g}+({v1 - v0:.6g})*{_smooth(f'time-{t_mid:.12e}')})"
 
 
 def ref_expression(vdd, t_clear, start):
@@ -250,9 +273,12 @@ def simulate(env, name, code, n, trim, vlock, t_clear, start, stop):
     return pllmeas.read_wrdata(save, SAVED), retries
 
 
-def blocks_at(env, n):
-    """The block figures of this run: dict."""
-    pre = blocks.filter_and_preset(env, "lpf")
+def blocks_at(env, n, pre=None, pump_vcs=()):
+    """The block figures of this run: dict. pre: filter_and_preset's figures when already
+    measured; pump_vcs: control voltages at which the pump's table is measured besides the lock
+    voltage (tables holds them all; icp and zero are the lock voltage's)."""
+    if pre is None:
+        pre = blocks.filter_and_preset(env, "lpf")
     code, trials, levels, waves = blocks.search_deck_run(env, "search", pre["vpre"], n, GRID)
     for trial, f, kept in trials:
         print(f"loop: search: band {trial} at VPRE {pre['vpre']:.3f} V runs at {f / 1e6:.1f} MHz"
@@ -266,9 +292,9 @@ def blocks_at(env, n):
                                   f"{target / 1e6:g} MHz")
     vlock, kvco = blocks.lock_point(v, f, target)
     trim = blocks.rule_trims(env, [(code, n)])[(code, n)]
-    tables, pump_retries = blocks.pump_tables(env, "pump", [round(vlock, 4)], trim=trim)
-    (vc, (d, q)), = tables.items()
-    zero, icp = blocks.pump_gain(d, q)
+    vcs = sorted({round(vlock, 4)} | {round(float(v), 4) for v in pump_vcs})
+    tables, pump_retries = blocks.pump_tables(env, "pump", vcs, trim=trim)
+    zero, icp = blocks.pump_gain(*tables[round(vlock, 4)])
     return {"pre": pre, "code": code, "trim": trim, "v": v, "f": f, "vlock": vlock, "kvco": kvco,
             "tables": tables, "icp": icp, "zero": zero, "vco_start": blocks.vco_start(env, waves)}
 

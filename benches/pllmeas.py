@@ -20,6 +20,10 @@ __all__ = [
     "phase_errors",
     "lock_spread",
     "settle_time",
+    "wrapped_phase_errors",
+    "wrapped_difference",
+    "pfd_resets",
+    "largest_error",
     "spur_dbc",
     "duty_pct",
     "output_levels",
@@ -406,6 +410,116 @@ def settle_time(times, errors, band, t_step, cycles=50):
     if late.size == 0:
         return 0.0
     return float(t[late[-1]] - t_step)
+
+
+# ---------------------------------------------------------------------------
+# acquisition: phase error while the frequencies still differ
+# ---------------------------------------------------------------------------
+
+def _wrap(x, period):
+    """x folded into [-period/2, period/2)."""
+    return (np.asarray(x, dtype=float) + period / 2.0) % period - period / 2.0
+
+
+def wrapped_phase_errors(t_ref, t_fb, period):
+    """Phase error of the feedback clock at every reference edge, as a phase.
+
+    For each reference edge the nearest feedback edge is taken (either
+    side, at any distance up to one period) and error = t_fb - t_ref, folded
+    into [-period/2, period/2) (positive: the feedback lags). Unlike
+    phase_errors, a cycle slip is no error: while the loop acquires, the
+    feedback runs at another frequency and gains or loses whole cycles, and
+    the error wraps from one end of the range to the other. Returns one
+    error for every reference edge, in order.
+
+    Raises ValueError on empty, non-finite or unsorted edge lists, a period
+    that is not positive, or a reference edge whose nearest feedback edge
+    lies more than one period away (the feedback stopped or has not begun:
+    no phase to give).
+    """
+    r = _vector(t_ref, "t_ref", 1)
+    b = _vector(t_fb, "t_fb", 1)
+    _increasing(r, "t_ref")
+    _increasing(b, "t_fb")
+    period = _scalar(period, "period", positive=True)
+    j = np.searchsorted(b, r)
+    left = np.clip(j - 1, 0, b.size - 1)
+    right = np.clip(j, 0, b.size - 1)
+    d_left = b[left] - r
+    d_right = b[right] - r
+    d = np.where(np.abs(d_right) < np.abs(d_left), d_right, d_left)
+    far = np.nonzero(np.abs(d) > period)[0]
+    if far.size:
+        raise ValueError(f"wrapped_phase_errors: the reference edge at {r[far[0]]:.6e} s has no "
+                         "feedback edge within one period")
+    return _wrap(d, period)
+
+
+def wrapped_difference(a, b, period):
+    """Largest |a - b| over the common leading entries of two phase-error
+    records, the difference folded into [-period/2, period/2) (two records
+    that slip the same cycle a step apart still differ by that step only).
+
+    Raises ValueError on an empty or non-finite record or a period that is
+    not positive.
+    """
+    a = _vector(a, "a", 1)
+    b = _vector(b, "b", 1)
+    period = _scalar(period, "period", positive=True)
+    n = min(a.size, b.size)
+    return float(np.max(np.abs(_wrap(a[:n] - b[:n], period))))
+
+
+def pfd_resets(t_ref, t_fb):
+    """Times at which an ideal tri-state phase-frequency detector, at rest
+    before the first edge and fed these edges, comes back to rest.
+
+    A reference edge sets UP, a feedback edge sets DN, and the edge that
+    finds the other one set resets both (that edge's time is returned); an
+    edge that finds its own side already set does nothing. Edges at the same
+    instant count reference first. After a reference edge preceded by two
+    feedback edges since the reference edge before it, the detector is at
+    rest whatever its state before them.
+
+    Raises ValueError on empty, non-finite or unsorted edge lists.
+    """
+    r = _vector(t_ref, "t_ref", 1)
+    b = _vector(t_fb, "t_fb", 1)
+    _increasing(r, "t_ref")
+    _increasing(b, "t_fb")
+    events = sorted([(float(t), 0) for t in r] + [(float(t), 1) for t in b])
+    up = dn = False
+    out = []
+    for t, kind in events:
+        if kind == 0:
+            if dn:
+                dn = False
+                out.append(t)
+            else:
+                up = True
+        else:
+            if up:
+                up = False
+                out.append(t)
+            else:
+                dn = True
+    return np.array(out)
+
+
+def largest_error(errors):
+    """The key of {key: signed error} whose |error| is largest, and that
+    error. Two keys of equal |error| go to the smaller key.
+
+    Raises ValueError on an empty or non-dict input or a non-finite value.
+    """
+    if not isinstance(errors, dict) or not errors:
+        raise ValueError("largest_error: a dict of at least one error is needed")
+    best = None
+    for key in sorted(errors):
+        e = _scalar(errors[key], f"error of {key!r}")
+        if best is None or abs(e) > abs(best[1]):
+            best = (key, e)
+    return best
 
 
 # ---------------------------------------------------------------------------

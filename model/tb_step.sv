@@ -10,6 +10,13 @@
 //   +v2=V, +v1=V (default v2),
 //   +tref0=T and +tfb0=T (s), or +step=S with tref0 = 1 ns and tfb0 = tref0 + S, +cycles=C
 //   (reference edges, default 200), +fscale=S (tuning scale, default 1).
+//   +trel=T (s, optional): the run from the preset (the acquisition bench). Until T, PRE is high
+//   (VCTRL tied to VPRE through r_pre) and the trim is code 0, every filter unit in, as the
+//   sequencer holds them through the search; at T, PRE falls and the trim becomes +trim, as on the
+//   sequencer's release edge. The detector runs from time 0, as it does under the preset. VPRE must
+//   stand at vpre from time 0: the parameter file's tau_vpre must be 0 (else MODEL_ERROR). Without
+//   +trel, PRE stays low and the trim is +trim throughout.
+//   +fbs=FILE (optional): every FB rising edge's time (s), one a line.
 // Writes to +out one line per reference edge, "k t_ref t_fb err" (s; err = t_fb - t_ref, the FB
 // edge nearest to the reference edge within half a period; "nan" for t_fb and err without one),
 // and prints MODEL_DONE.
@@ -27,6 +34,8 @@ module tb_step;
   int         vp_seq, pd_seq, q_seq, vc_seq, n_edges, n_fb;
   real        vc_ta, vc_c0, vc_c1, vc_l1, vc_c2, vc_l2, vc_c3, vc_l3;
   real        v2 = 0.9, v1, tref0, tfb0, step, fscale = 1.0, ph0 = 0.0, phi1, period, half;
+  real        trel = -1.0;
+  string      fbs_name = "";
   int         b = 16, n = 20, trim = 0, cycles = 200, cnt0 = 0, fd, k, j, nf;
   bit         go = 1'b0;
   string      out_name;
@@ -76,7 +85,15 @@ module tb_step;
       $display("MODEL_ERROR +trim=%0d outside 0..7", trim);
       $fatal(1, "bad +trim");
     end
-    tn_l = ~3'(trim);
+    if ($value$plusargs("trel=%g", trel)) begin
+      if (trel <= 0.0) begin
+        $display("MODEL_ERROR +trel must be positive");
+        $fatal(1, "bad +trel");
+      end
+      pre  = 1'b1;
+      tn_l = 3'b111;  // trim code 0: every unit in under the preset
+    end else tn_l = ~3'(trim);
+    if (!$value$plusargs("fbs=%s", fbs_name)) fbs_name = "";
     if (!$value$plusargs("v2=%g", v2)) need("v2=V");
     if (!$value$plusargs("v1=%g", v1)) v1 = v2;
     if (!$value$plusargs("cycles=%d", cycles)) cycles = 200;
@@ -91,6 +108,10 @@ module tb_step;
     if (n < 16 || n > 22 || b < 0 || b > 31 || cycles < 1 || cycles > 99000) begin
       $display("MODEL_ERROR +n, +band or +cycles out of range");
       $fatal(1, "bad plusargs");
+    end
+    if (trel > 0.0 && tau_vpre != 0.0) begin
+      $display("MODEL_ERROR +trel needs tau_vpre = 0 in the parameter file (VPRE settled)");
+      $fatal(1, "tau_vpre with +trel");
     end
     if (!band_listed(b)) begin
       $display("MODEL_ERROR band %0d not in the parameter file", b);
@@ -107,6 +128,8 @@ module tb_step;
     half   = 0.5 / fref;
     // the filter has published its course from v2 and v1
     wait (vc_seq > 0 && $abs(vc_c0 + vc_c1 + vc_c2 + vc_c3 - v2) < 1e-12 && $abs(vc1 - v1) < 1e-12);
+    // under the preset, the course that heads for VPRE once the bias model has published it
+    if (trel > 0.0) wait (u_bias.vp_inf == vpre && vc_c0 == vpre);
     phi1 = vco_phase(0.0, tfb0 - div_delay, b, fscale, vc_ta, vc_c0, vc_c1, vc_l1, vc_c2, vc_l2,
                      vc_c3, vc_l3, 0);
     ph0  = n - phi1;
@@ -114,6 +137,11 @@ module tb_step;
     wait (u_vco.ph0 == ph0 && u_div.cnt0 == cnt0);  // the ports carry them
     go   = 1'b1;
     fork
+      if (trel > 0.0) begin
+        #(trel * 1e9);
+        pre  = 1'b0;
+        tn_l = ~3'(trim);
+      end
       begin
         #(tref0 * 1e9);
         repeat (cycles) begin
@@ -142,6 +170,15 @@ module tb_step;
         $fdisplay(fd, "%0d %0.15e nan nan", i, t_refs[i]);
     end
     $fclose(fd);
+    if (fbs_name != "") begin
+      fd = $fopen(fbs_name, "w");
+      if (fd == 0) begin
+        $display("MODEL_ERROR cannot write %s", fbs_name);
+        $fatal(1, "cannot write +fbs");
+      end
+      for (int i = 0; i < nf; i++) $fdisplay(fd, "%0.15e", t_fbs[i]);
+      $fclose(fd);
+    end
     $display("MODEL_DONE");
     $finish;
   end

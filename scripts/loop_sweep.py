@@ -2,15 +2,20 @@
 
 usage: python3 scripts/loop_sweep.py SWEEP_FOLDER OUTPUT.md
 
-SWEEP_FOLDER holds one folder a `signoff sim` call of the loop bench at one corner, loop_<corner>
-(every N from 16 to 22), each with the command beside it (<folder>.cmd) and the tool's output
-(<folder>.log). The corners are the locked limits' [[corner]] list (signoff/metxpll.limits.toml:
-tt, ss, ff, ss_cold, ff_hot), in its order; a folder of a corner the list does not name is an error.
-Every run of a call is a folder spec/loop/<where>/ with the bench's output, command.log. A run is
-listed as failed when its output lacks the bench's key figure (locked); its last lines are quoted.
-SWEEP_RUN, when set, names the checkout the runs came from (quoted into the page). Every result
-is listed, failures too; a corner whose call left no run at all, or that has no call,
-is listed (with the tail of its log, if any) and counted as failed.
+SWEEP_FOLDER holds one folder a `signoff sim` call of the acquire bench at one corner,
+acquire_<corner> (every N from 16 to 22: the whole transistor loop released from the preset in the
+band the logic's search finds, 150 reference cycles, then the model from the same start), each with
+the command beside it (<folder>.cmd) and the tool's output (<folder>.log). The corners are the
+locked limits' [[corner]] list (signoff/metxpll.limits.toml: tt, ss, ff, ss_cold, ff_hot), in its
+order; a folder of a corner the list does not name is an error. Every run of a call is a folder
+spec/acquire/<where>/ with the bench's output, command.log. A run is listed as failed when its
+output lacks the bench's key figure (locked); its last lines are quoted. A run that ran and did not
+lock (locked = 0), or whose model did not (model_locked = 0), says so; one whose transistor run
+gave its figures and whose model run then failed (no model_locked) is listed with those figures,
+its last lines quoted, and counted as failed. SWEEP_RUN, when set, names
+the checkout the runs came from (quoted into the page). Every result is listed, failures too; a
+corner whose call left no run at all, or that has no call, is listed (with the tail of its log, if
+any) and counted as failed.
 """
 
 import datetime
@@ -24,8 +29,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "metxpll.limits.toml"
 FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 KEY = "locked"
-LOOP_COLS = ["n", "band", "locked", "lock_spread_ps", "phase_error_ps", "settle_us", "spur_dbc",
-             "duty_pct", "power_mw", "f_out_mhz", "vctrl_v", "vlock_v", "model_error_pct", "cpu_s"]
+MODEL_KEY = "model_locked"
+BENCH = "acquire"
+COLS = ["n", "band", "trim", "freq_error_pct", "locked", "lock_spread_ps", "phase_error_ps",
+        "lock_time_us", "vctrl_min_v", "vctrl_max_v", "vctrl_end_v", "model_locked",
+        "model_lock_spread_ps", "model_lock_time_us", "model_max_diff_ps", "step_retries", "cpu_s"]
 
 
 def corners(limits_path=LIMITS):
@@ -50,7 +58,7 @@ def figures(text):
 def runs_of(call):
     """[(where, figures, text)] of one signoff sim call's folder."""
     out = []
-    for log in sorted(call.glob("spec/loop/*/command.log")):
+    for log in sorted(call.glob(f"spec/{BENCH}/*/command.log")):
         text = log.read_text(errors="replace")
         out.append((log.parent.name, figures(text), text))
     return out
@@ -61,15 +69,15 @@ def report(sweep, names):
     calls = {p.name: p for p in sweep.iterdir() if p.is_dir()} if sweep.is_dir() else {}
     if not calls:
         raise SystemExit(f"loop_sweep: no runs in {sweep}")
-    known = {f"loop_{c}" for c, _ in names}
+    known = {f"{BENCH}_{c}" for c, _ in names}
     stray = sorted(set(calls) - known)
     if stray:
         raise SystemExit(f"loop_sweep: {sweep} holds {', '.join(stray)}, which name no corner of "
                          f"the limits ({', '.join(c for c, _ in names)})")
     lines = []
-    failed = total = 0
+    failed = total = locked = unlocked = 0
     for corner, what in names:
-        name = f"loop_{corner}"
+        name = f"{BENCH}_{corner}"
         call = calls.get(name, sweep / name)
         cmd = call.with_suffix(".cmd")
         command = cmd.read_text().strip() if cmd.is_file() else "(command not recorded)"
@@ -85,23 +93,34 @@ def report(sweep, names):
             failed += 1
             total += 1
             continue
-        lines += ["| where | status | " + " | ".join(LOOP_COLS) + " |",
-                  "|---|---|" + "---|" * len(LOOP_COLS)]
+        lines += ["| where | status | " + " | ".join(COLS) + " |",
+                  "|---|---|" + "---|" * len(COLS)]
         notes = []
         for where, figs, text in runs:
             total += 1
-            ok = KEY in figs
-            if not ok:
+            if KEY not in figs:
                 failed += 1
-                notes.append((where, text.strip().splitlines()[-6:]))
-            status = "ran" if ok else "FAILED"
-            if ok and figs.get("locked") != "1":
-                status = "ran, not locked"
-            lines.append(f"| {where} | {status} | " + " | ".join(figs.get(c, "") for c in LOOP_COLS) + " |")
+                notes.append((where, "failed", text.strip().splitlines()[-6:]))
+                status = "FAILED"
+            else:
+                words = []
+                if figs[KEY] == "1":
+                    locked += 1
+                else:
+                    words.append("not locked")
+                    unlocked += 1
+                if MODEL_KEY not in figs:
+                    failed += 1
+                    words.append("model FAILED")
+                    notes.append((where, "failed in the model", text.strip().splitlines()[-6:]))
+                elif figs[MODEL_KEY] != "1":
+                    words.append("model not locked")
+                status = "ran" + "".join(f", {w}" for w in words)
+            lines.append(f"| {where} | {status} | " + " | ".join(figs.get(c, "") for c in COLS) + " |")
         lines.append("")
-        for where, tail in notes:
-            lines += [f"{where} failed; its last lines:", "", "```"] + tail + ["```", ""]
-    return lines, total, failed
+        for where, how, tail in notes:
+            lines += [f"{where} {how}; its last lines:", "", "```"] + tail + ["```", ""]
+    return lines, total, failed, locked, unlocked
 
 
 def main(argv, limits_path=LIMITS):
@@ -109,18 +128,26 @@ def main(argv, limits_path=LIMITS):
         raise SystemExit(__doc__)
     sweep, target = pathlib.Path(argv[1]), pathlib.Path(argv[2])
     names = corners(limits_path)
-    body, total, failed = report(sweep, names)
+    body, total, failed, locked, unlocked = report(sweep, names)
     lines = ["# Loop sweep", "",
-             "The loop bench (benches/loop.py: every block transistors, pll_pfdcp as its extracted "
-             "layout and the rest schematic, with junction areas and estimated wire loads) at every N "
-             f"from 16 to 22, at each corner of the sign-off ({', '.join(c for c, _ in names)}); "
-             "written by scripts/loop_sweep.py from the runs of `make loop-sweep` "
-             f"({datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC). Every run is "
-             "listed, failures too." + (f" Runs of: {os.environ['SWEEP_RUN']}." if os.environ.get("SWEEP_RUN")
-                                        else ""), ""] + body
-    lines += [f"{total} runs, {failed} failed.", ""]
+             "The acquire bench (benches/acquire.py: the whole loop on transistors, pll_pfdcp as the "
+             "extraction of its layout and the other blocks as schematics with junction areas and "
+             "estimated wire loads, released from its preset control voltage on a reference edge in "
+             "the band that the logic's search finds at VPRE, with the rule's trim from that edge and "
+             "the reference at its own phase, 150 reference cycles; then the model from the same "
+             "start) at every N from 16 to 22, at each corner of the sign-off "
+             f"({', '.join(c for c, _ in names)}); written by scripts/loop_sweep.py from the runs of "
+             f"`make loop-sweep` ({datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC). "
+             "Every run is listed, failures too. locked: 1 when the phase error stays within a 20 ps "
+             "band over the last 50 of the 150 cycles; freq_error_pct: the oscillator's error at "
+             "VPRE in that band at the release; lock_time_us: from the release to the last cycle "
+             "outside the final mean +- 10 ps; model_max_diff_ps: the largest difference of the "
+             "model's phase error from the transistors', as a phase; cpu_s: the run's CPU seconds."
+             + (f" Runs of: {os.environ['SWEEP_RUN']}." if os.environ.get("SWEEP_RUN") else ""), ""] + body
+    lines += [f"{total} runs: {locked} locked, {unlocked} not locked, {failed} failed (a run whose "
+              "transistor loop ran and whose model failed counts as failed and as locked or not).", ""]
     target.write_text("\n".join(lines))
-    print(f"loop_sweep: {total} runs, {failed} failed -> {target}")
+    print(f"loop_sweep: {total} runs, {unlocked} not locked, {failed} failed -> {target}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
-"""Tests of the loop and model benches' own choices and of the loop sweep's report: the corner's
-hardest N and its override, the clock source's edges, the sweep's figures and failures."""
+"""Tests of the loop and model benches' own choices: the corner's hardest N and its override, the
+clock source's edges, the main run's deck and ammeters (the loop sweep's report:
+tests/test_loop_sweep.py)."""
 
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -67,32 +67,6 @@ def test_nearest_n():
     assert model.nearest_n(targets, 1.01e9) == 20
     assert model.nearest_n(targets, 700e6) == 16
     assert model.nearest_n(targets, 2e9) == 22
-
-
-def test_loop_sweep_report(tmp_path):
-    sweep = tmp_path / "sweep"
-    ok = sweep / "loop_tt" / "spec" / "loop" / "tt_n_19"
-    bad = sweep / "loop_tt" / "spec" / "loop" / "tt_n_20"
-    ok.mkdir(parents=True)
-    bad.mkdir(parents=True)
-    (ok / "command.log").write_text("band = 12\nlocked = 1\nlock_spread_ps = 3.1\n")
-    (bad / "command.log").write_text("band = 11\nloop: the probe run gave fewer than two edges\n")
-    (sweep / "loop_tt.cmd").write_text("signoff sim signoff/metxpll.toml loop --corner tt\n")
-    (sweep / "loop_ss").mkdir()                      # a call that left no run
-    (sweep / "loop_ss.log").write_text("ERROR: something\n")
-    out = tmp_path / "sweep.md"
-    script = os.path.join(HERE, "..", "scripts", "loop_sweep.py")
-    done = subprocess.run([sys.executable, script, str(sweep), str(out)], capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    text = out.read_text()
-    assert "| tt_n_19 | ran | " in text and "| 12 | 1 | 3.1 |" in text
-    assert "| tt_n_20 | FAILED |" in text and "fewer than two edges" in text
-    assert "No run was made" in text and "ERROR: something" in text
-    assert text.count("Not run: the sweep folder holds no call") == 3   # ff, ss_cold, ff_hot
-    assert "6 runs, 5 failed." in text
-    empty = tmp_path / "none"
-    empty.mkdir()
-    assert subprocess.run([sys.executable, script, str(empty), str(out)], capture_output=True).returncode != 0
 
 
 def test_run_core_tolerates_only_the_gmin_warning(tmp_path, monkeypatch):

@@ -76,16 +76,17 @@ def test_loop_dynamics_refuses_a_trim_code_with_no_resistance(tmp_path):
 # ------------------------------------------------------------------ loop_sweep
 
 def sweep_call(folder, corner, ns, locked="1"):
-    call = folder / f"loop_{corner}"
+    call = folder / f"acquire_{corner}"
     for n in ns:
-        run = call / "spec" / "loop" / f"{corner} n={n}"
+        run = call / "spec" / "acquire" / f"{corner} n={n}"
         run.mkdir(parents=True)
-        lines = [f"n = {n}", "band = 4", f"settle_us = {0.5 + 0.1 * n:.2f}"]
+        lines = [f"n = {n}", "band = 4", f"lock_time_us = {0.5 + 0.1 * n:.2f}"]
         if locked is not None:
-            lines.append(f"locked = {locked}")
+            lines += [f"locked = {locked}", "model_locked = 1"]
         (run / "command.log").write_text("\n".join(lines) + "\n")
-    (folder / f"loop_{corner}.cmd").write_text(f"signoff sim signoff/metxpll.toml loop --corner {corner}\n")
-    (folder / f"loop_{corner}.log").write_text("the tool's log\n")
+    (folder / f"acquire_{corner}.cmd").write_text(
+        f"signoff sim signoff/metxpll.toml acquire --corner {corner}\n")
+    (folder / f"acquire_{corner}.log").write_text("the tool's log\n")
 
 
 def test_loop_sweep_lists_every_corner_in_the_limits_order(tmp_path):
@@ -100,7 +101,7 @@ def test_loop_sweep_lists_every_corner_in_the_limits_order(tmp_path):
     assert heads == [f"## {c}" for c in NAMES]
     cold = text.split("## ss_cold")[1].split("## ff_hot")[0]
     assert cold.count("ran, not locked") == 2
-    assert "10 runs, 0 failed." in text
+    assert "10 runs: 8 locked, 2 not locked, 0 failed" in text
 
 
 def test_loop_sweep_counts_missing_and_failed_runs(tmp_path):
@@ -113,15 +114,15 @@ def test_loop_sweep_counts_missing_and_failed_runs(tmp_path):
     text = out.read_text()
     assert "Not run: the sweep folder holds no call at this corner." in text.split("## ff_hot")[1]
     assert "| ff n=16 | FAILED |" in text
-    assert "5 runs, 2 failed." in text
+    assert "5 runs: 3 locked, 0 not locked, 2 failed" in text
 
 
 def test_loop_sweep_refuses_a_folder_of_no_corner(tmp_path):
     sweep = tmp_path / "sweep"
     sweep.mkdir()
     sweep_call(sweep, "tt", (16,))
-    (sweep / "loop_ss_t-40").mkdir()                # an old sweep's extra temperature point
-    with pytest.raises(SystemExit, match="loop_ss_t-40"):
+    (sweep / "acquire_ss_t-40").mkdir()             # an old sweep's extra temperature point
+    with pytest.raises(SystemExit, match="acquire_ss_t-40"):
         loop_sweep.main(["x", str(sweep), str(tmp_path / "o.md")], LIMITS)
     with pytest.raises(SystemExit):
         loop_sweep.main(["x", str(tmp_path / "none"), str(tmp_path / "o.md")], LIMITS)

@@ -45,10 +45,18 @@ def _read_params(path):
     return p, vco, cpq
 
 
-def _reference_fb_edges(band, n, trim, v2, v1, tref0, tfb0, cycles):
-    p, vco, cpq = _read_params(PARAMS)
+def _reference_fb_edges(band, n, trim, v2, v1, tref0, tfb0, cycles, trel=None, params=PARAMS):
+    """FB edge times of the loop, integrated here. With trel: PRE high (VCTRL tied to vpre through
+    r_pre) and the filter at trim code 0 until trel, then PRE low and the filter at trim."""
+    p, vco, cpq = _read_params(params)
     vdd = p["vdd"]
-    r, c1, c2 = p[f"lpf_rc{trim}"]
+    r_run, c1_run, c2_run = p[f"lpf_rc{trim}"]
+    r0, c10, c20 = p["lpf_rc0"]
+    t_sw = trel if trel is not None else -1.0
+
+    def filt(t):
+        """(R, C1, C2, preset on) of the filter at time t."""
+        return (r0, c10, c20, True) if t < t_sw else (r_run, c1_run, c2_run, False)
     cs_up = max(q[-1] / (vdd - vc) for vc, d, q in cpq)
     cs_dn = max(-q[0] / vc for vc, d, q in cpq)
 
@@ -56,21 +64,38 @@ def _reference_fb_edges(band, n, trim, v2, v1, tref0, tfb0, cycles):
         q = np.interp(vc, [c[0] for c in cpq], [np.interp(d, c[1], c[2]) for c in cpq])
         return min(q, cs_up * (vdd - vc)) if q > 0 else max(q, -cs_dn * vc)
 
-    def rhs(t, y):
-        i = (y[0] - y[1]) / r
-        return [-i / c2, i / c1, np.interp(y[0], *vco[band])]
+    def rhs_of(preset):
+        r, c1, c2, pre = filt(0.0) if preset else filt(t_sw + 1.0)
+
+        def rhs(t, y):
+            i = (y[0] - y[1]) / r
+            ipre = (y[0] - p["vpre"]) / p["r_pre"] if pre else 0.0
+            return [(-i - ipre) / c2, i / c1, np.interp(y[0], *vco[band])]
+        return rhs
+
+    def pieces(t0, t1):
+        """[(a, b, rhs)] of t0..t1, cut at the release."""
+        if t0 < t_sw < t1:
+            return [(t0, t_sw, rhs_of(True)), (t_sw, t1, rhs_of(False))]
+        return [(t0, t1, rhs_of(t0 < t_sw))]
 
     def advance(t0, t1, s):
         if t1 <= t0:
             return s
-        return solve_ivp(rhs, [t0, t1], s, rtol=1e-12, atol=1e-16, method="DOP853").y[:, -1]
+        for a, b, rhs in pieces(t0, t1):
+            s = solve_ivp(rhs, [a, b], s, rtol=1e-12, atol=1e-16, method="DOP853").y[:, -1]
+        return s
 
     def crossing(t0, s, target):
         def ev(tt, yy):
             return yy[2] - target
         ev.terminal = True
-        sol = solve_ivp(rhs, [t0, t0 + 1e-6], s, rtol=1e-12, atol=1e-16, method="DOP853", events=ev)
-        return sol.t_events[0][0]
+        for a, b, rhs in pieces(t0, t0 + 1e-6):
+            sol = solve_ivp(rhs, [a, b], s, rtol=1e-12, atol=1e-16, method="DOP853", events=ev)
+            if sol.t_events[0].size:
+                return sol.t_events[0][0]
+            s = sol.y[:, -1]
+        raise AssertionError("no oscillator edge within 1 us")
 
     period = 1 / p["fref"]
     s = advance(0.0, tfb0 - p["div_delay"], np.array([v2, v1, 0.0]))
@@ -93,6 +118,7 @@ def _reference_fb_edges(band, n, trim, v2, v1, tref0, tfb0, cycles):
         elif kind == "fb":
             fb_due = None
             edges.append(t)
+            c2 = filt(t)[2]
             if up:
                 state[0] += charge(t - t_up, state[0]) / c2
                 up = False
@@ -100,6 +126,7 @@ def _reference_fb_edges(band, n, trim, v2, v1, tref0, tfb0, cycles):
                 dn, t_dn = True, t
         else:
             ref_k += 1
+            c2 = filt(t)[2]
             if dn:
                 state[0] += charge(t_dn - t, state[0]) / c2
                 dn = False
@@ -128,6 +155,43 @@ def test_step_run_matches_numerical_integration(tmp_path):
     # another code's R moves the response: the model reads the trim's own record
     far = _reference_fb_edges(12, 19, 7, 0.92, 0.85, 1e-9, 1.5e-9, 30)
     assert np.max(np.abs(far - ref)) > 1e-12
+
+
+def test_preset_release_run_matches_numerical_integration(tmp_path):
+    """+trel: PRE high and trim code 0 until the release, then PRE low at the rule's code 6; the
+    oscillator starts 7.5 % fast at VPRE (band 11 at 0.8917 V, N = 20: the tt case)."""
+    sim = _compile(tmp_path, "tb_step", ["model/tb_step.sv"])
+    params = tmp_path / "params.txt"
+    params.write_text("".join("tau_vpre 0\n" if line.startswith("tau_vpre ") else line
+                              for line in open(PARAMS).read().splitlines(keepends=True)))
+    vpre = _read_params(PARAMS)[0]["vpre"]
+    out, fbs = tmp_path / "acq.txt", tmp_path / "fb.txt"
+    args = ["vvp", "-n", sim, "+params=" + str(params), "+out=" + str(out), "+band=11", "+n=20",
+            "+trim=6", f"+v2={vpre:.6f}", f"+v1={vpre:.6f}", "+tref0=1e-9", "+tfb0=1.5e-9",
+            "+cycles=30"]
+    r = subprocess.run(args + ["+trel=41.15e-9", "+fbs=" + str(fbs)], cwd=tmp_path,
+                       capture_output=True, text=True)
+    assert r.returncode == 0 and "MODEL_DONE" in r.stdout, r.stdout
+    t_fb = np.array([float(x) for x in fbs.read_text().split()])
+    ref = _reference_fb_edges(11, 20, 6, round(vpre, 6), round(vpre, 6), 1e-9, 1.5e-9, 30,
+                              trel=41.15e-9, params=str(params))
+    n = min(len(ref), len(t_fb))
+    assert n >= 30 and abs(len(ref) - len(t_fb)) <= 1
+    assert np.max(np.abs(t_fb[:n] - ref[:n])) < 1e-13
+    # under the preset the ring runs at its VPRE frequency, 7.5 % fast: 18.6 ns a FB period
+    assert np.diff(t_fb[:3]) == pytest.approx([20 / 1.0754e9] * 2, rel=2e-3)
+    # the +out file's FB column holds edges of the +fbs list
+    col = [float(x.split()[2]) for x in out.read_text().splitlines() if x.split()[2] != "nan"]
+    assert all(np.min(np.abs(t_fb - c)) < 1e-18 for c in col)
+    # without the preset the same start runs another course
+    plain = _reference_fb_edges(11, 20, 6, round(vpre, 6), round(vpre, 6), 1e-9, 1.5e-9, 30)
+    m = min(len(plain), n)
+    assert np.max(np.abs(plain[:m] - ref[:m])) > 1e-11
+    # the preset needs VPRE settled (tau_vpre 0), and a positive release time
+    for extra, pfile in ((["+trel=41.15e-9"], PARAMS), (["+trel=0"], str(params))):
+        bad = [a if not a.startswith("+params=") else "+params=" + pfile for a in args]
+        r = subprocess.run(bad + extra, cwd=tmp_path, capture_output=True, text=True)
+        assert r.returncode != 0 and "MODEL_ERROR" in r.stdout
 
 
 def test_step_run_needs_a_trim(tmp_path):

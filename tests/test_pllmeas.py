@@ -807,3 +807,91 @@ def test_kf_spread_bad():
         pm.kf_spread({0: np.array([30.0, np.nan])})
     with pytest.raises(ValueError):
         pm.kf_spread([np.array([30.0])])
+
+
+# ---------------------------------------------------------------------------
+# acquisition: wrapped phase errors, their difference, the ideal detector's
+# rests, the largest error
+# ---------------------------------------------------------------------------
+
+T_REF = 1 / FREF
+
+
+def test_wrapped_phase_errors_known_and_sign():
+    ref = np.arange(10) * T_REF + 5e-9
+    lag = pm.wrapped_phase_errors(ref, ref + 1.5e-9, T_REF)
+    assert lag == pytest.approx([1.5e-9] * 10, abs=1e-18)          # FB lags: positive
+    lead = pm.wrapped_phase_errors(ref, ref - 0.25e-9, T_REF)
+    assert lead == pytest.approx([-0.25e-9] * 10, abs=1e-18)
+
+
+def test_wrapped_phase_errors_through_slips():
+    # FB 5 % fast from 1 ns lag: the error falls 1 ns a cycle; at the 11th edge FB's next edge
+    # (+9 ns) lies nearer than the one that came 10 ns before: a slip, the error jumps by 19 ns
+    ref = np.arange(30) * T_REF + 2e-9
+    k = np.arange(30)
+    fb = 2e-9 + 1e-9 + np.arange(33) * T_REF * 0.95
+    e = pm.wrapped_phase_errors(ref, fb, T_REF)
+    assert e == pytest.approx(np.where(k <= 10, 1 - k, 20 - k) * 1e-9, abs=1e-15)
+    # FB 5 % slow from 0.3 ns lag: at the 10th edge the nearest FB edge lags 10.3 ns, more than
+    # half a period: folded to -9.7 ns; from the 11th on the nearest is the one before
+    fb = 2e-9 + 0.3e-9 + np.arange(29) * T_REF * 1.05
+    e = pm.wrapped_phase_errors(ref, fb, T_REF)
+    want = np.where(k <= 9, 0.3 + k, k - 20.7)
+    want[10] = -9.7
+    assert e == pytest.approx(want * 1e-9, abs=1e-15)
+    assert np.all((e >= -T_REF / 2) & (e < T_REF / 2))
+
+
+def test_wrapped_phase_errors_bad():
+    ref = np.arange(5) * T_REF
+    with pytest.raises(ValueError, match="within one period"):   # the feedback stops
+        pm.wrapped_phase_errors(ref, ref[:2] + 1e-9, T_REF)
+    for args in ((ref, [], T_REF), (ref, ref[::-1], T_REF), (ref, ref + 1e-9, 0.0),
+                 ([np.nan, 1e-8], ref, T_REF), ("x", ref, T_REF)):
+        with pytest.raises(ValueError):
+            pm.wrapped_phase_errors(*args)
+
+
+def test_wrapped_difference():
+    a = np.array([0.0, 9.5e-9, -2e-9, 1e-12])
+    b = np.array([1e-9, -9.5e-9, -2e-9])                 # b is one entry shorter
+    # 9.5 ns against -9.5 ns is 1 ns apart as a phase, not 19 ns
+    assert pm.wrapped_difference(a, b, T_REF) == pytest.approx(1e-9, abs=1e-18)
+    assert pm.wrapped_difference(b, a, T_REF) == pytest.approx(1e-9, abs=1e-18)
+    assert pm.wrapped_difference([3e-9], [-4e-9], T_REF) == pytest.approx(7e-9)
+    for args in (([], b, T_REF), (a, [np.inf], T_REF), (a, b, -1.0)):
+        with pytest.raises(ValueError):
+            pm.wrapped_difference(*args)
+
+
+def test_pfd_resets_known_sequences():
+    # alternate REF then FB: each FB edge resets the pending UP
+    ref = np.array([0.0, 20.0, 40.0])
+    fb = np.array([3.0, 23.0, 43.0])
+    assert list(pm.pfd_resets(ref, fb)) == [3.0, 23.0, 43.0]
+    # the same edges with the roles swapped: each REF edge resets the pending DN
+    assert list(pm.pfd_resets(fb - 6.0, ref)) == [0.0, 20.0, 40.0]
+    # two FB edges before the first REF: the second does nothing, the REF edge resets
+    assert list(pm.pfd_resets([10.0, 30.0], [1.0, 5.0, 31.0])) == [10.0, 31.0]
+    # FB twice between REF edges (FB fast): the first resets UP, the second sets DN, REF resets
+    assert list(pm.pfd_resets([0.0, 20.0], [8.0, 15.0])) == [8.0, 20.0]
+    # two REF edges and no FB: never at rest again
+    assert pm.pfd_resets([0.0, 20.0], [50.0]).tolist() == [50.0]
+
+
+def test_pfd_resets_bad():
+    for args in (([], [1.0]), ([1.0], []), ([2.0, 1.0], [1.5]), ([np.nan], [1.0])):
+        with pytest.raises(ValueError):
+            pm.pfd_resets(*args)
+
+
+def test_largest_error_both_orders_and_signs():
+    assert pm.largest_error({16: 0.01, 20: -0.075, 22: 0.02}) == (20, -0.075)
+    assert pm.largest_error({22: 0.02, 20: -0.075, 16: 0.01}) == (20, -0.075)
+    assert pm.largest_error({16: -0.075, 20: 0.01}) == (16, -0.075)
+    assert pm.largest_error({16: 0.01, 20: 0.075}) == (20, 0.075)
+    assert pm.largest_error({21: 0.03, 17: -0.03}) == (17, -0.03)    # a tie: the smaller key
+    for bad in ({}, [0.1], {16: float("nan")}, {16: "x"}, {16: None}):
+        with pytest.raises(ValueError):
+            pm.largest_error(bad)

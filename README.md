@@ -116,8 +116,14 @@ the next): `docs/notes/signoff-cpu.md` has the cuts, their effects and what is l
 Other targets: `make model` (the model bench at tt), `make ring`, `make pfdcp`, `make pumpsweep`
 (the pump's charge against offset, -160..+160 ps in 5 ps steps at 0.3/0.9/1.5 V, tt/ss/ff, and its
 plots), `make layout` and `make layout-plot` (the drawn block's GDS under build/ and its picture),
-`make loop-sweep` (the loop bench at every N from 16 to 22 at the five corners, 35 runs of about
-11 CPU-minutes; writes docs/loop-sweep.md with every result, failures too; its last run: 35 runs of the loop bench of 6203ba5, every N locked at every corner),
+`make acquire` (the acquire bench at tt: the loop released from the preset at the corner's worst
+N), `make loop-sweep` (the acquire bench at every N from 16 to 22 at the five corners: the whole
+transistor loop released from its preset in the band the logic's search finds, 150 reference
+cycles, and the model from the same start; 35 runs of about 18 CPU-minutes each (the tt run at the
+worst N on the first drawing's extraction, below); writes docs/loop-sweep.md with every result
+(locked, spread, band, frequency error at the release, lock time, the model's figures, CPU),
+failures too; the page now in the tree is from the sweep's earlier form, the loop bench from the
+lock voltage: 35 runs of the loop bench of 6203ba5, every N locked at every corner),
 `make flow` (the logic through the OpenROAD flow on sky130hd, `flow/run.sh`, everything under
 build/flow; `make gatesim` runs the logic bench's cases on its routed netlist; figures, CPU and
 the gate-level result in `docs/flow.md`), `make flow-plot`, `make plots`, `make phase-noise-plot`,
@@ -160,6 +166,7 @@ tool's model header and cell netlist; `benches/pllmeas.py` (waveforms to figures
 | pumpsweep | the same, Q(offset) -160..+160 ps in 5 ps steps (a design sweep, no row) | zero, slope at the zero and at +-50 ps, monotonic |
 | model | every leaf measured at the corner (tuning at every lock point, pump tables, the filter at each trim code, preset, divider); the linear loop at every lock point with the trim code that pll_ctrl's own rule picks there (the SystemVerilog run in Icarus); the real-number model's cold start around the real logic at N = 16..22; the jitter budget | bw_mhz, pm_deg (one pair a lock point), lock_time_us and its split, cold_start_assertions, jitter_ps |
 | loop | the block measurements, then pll_core (every block transistors) from the lock voltage with a 2 ns reference phase step, 100 cycles, then the model on the same start | locked, settle_us, spur_dbc, duty_pct, power_mw and power by block, the output's swing, common mode and edges, model_error_pct |
+| acquire | the block measurements (the preset VPRE, every band at VPRE, the band the logic's search finds and the frequency error at the release for each N 16..22, the rule's trim), then pll_core (every block transistors) at the N with the largest error (or `--at n=`): from its operating point under the preset (VCTRL and every filter unit's capacitor at VPRE, trim code 0), the reference free-running at its own phase, PRE falling and the trim lines switching to the rule's code on one reference edge, 150 cycles after it; then the model (tb_step from the preset) on the same start | locked, lock_spread_ps, lock_time_us, n, band, trim, vpre_v, freq_error_pct (and freq_error_pct_nN for every N), vctrl_min_v, vctrl_max_v, vctrl_end_v, model_locked, model_lock_time_us, model_max_diff_ps, cpu_s |
 | logic | pll_ctrl's self-checking bench around the model (14 cases: cold starts, calibration failures, loss of lock, track, hold band, off, registers, the trim at a slow and a fast corner's parameters and its override) and the reset test, in Icarus | failures, cases, reset_unknown_outputs |
 | flow | pll_ctrl through the stock OpenROAD flow on sky130hd from its RTL (flow/run.sh, one core), then OpenSTA on the routed design at the slow and fast Liberty corners, 5 % derate | setup_slack_ns, hold_slack_ns, route_violations, antenna_violations |
 
@@ -225,7 +232,7 @@ schematic (junction areas and estimated wire loads). A few of them:
 - **Closed loop on transistors** (loop bench, at each corner's hardest N: tt 20, ss 19, ff 22, ss_cold 21, ff_hot 16):
   locked at the five corners, last-50-cycle spread 1.24 / 7.99 / 0.08 / 4.63 / 1.83 ps, settling 0.72 / 0.98 / 0.56 / 0.84 / 0.64 us, spur
   -57.8 / -60.5 / -56.1 / -61.6 / -59.6 dBc, duty 49.54 / 49.39 / 49.38 / 50.15 / 49.51 %, power 1.46 / 1.14 / 1.96 / 1.14 / 1.91 mW, the model within 1.42 / 0.74 / 2.15 / 0.87 / 1.88 % of the 2 ns step. Every N
-  at every corner: `docs/loop-sweep.md`. Plot: `docs/plots/lock_tt.png`.
+  at every corner (that run of the loop bench): `docs/loop-sweep.md`. Plot: `docs/plots/lock_tt.png`.
 - **Logic** (flow bench): 1488 cells, setup slack 1.36 ns (slow), hold slack 0.14 ns (fast), no
   route or antenna violation; its 14 cases pass on the routed netlist too (scripts/gatesim.py,
   `docs/flow.md`). Picture: `docs/plots/pll_ctrl_routed.png`.
