@@ -669,12 +669,16 @@ def filter_deck(env, vc, t_pre, t_stop):
     alone: the transient then carries none of the ac part's devices at each of its time steps (at
     ff, -40 C it took 55 of the one deck's 60 s).
 
-    The pump's load on VCTRL is a whole pll_pfdcp, idle: EN high, REF and FB held low. Each flip-flop
-    then rests reset (qb held high by its pull-up while its clock is low) and the reset gate's
-    output low, so UP = DN = 0 and UPB = DNB = VDD, driven by the detector's output stages: S1 and
-    S2 on (plates A at VDD, B at VSS), S3 and S4 off. VCTRL sees the two off transfer switches'
-    drains (junctions, gate overlap to gates driven to a rail) and the wiring on their side, the
-    state between pulses in the loop (EN is high there). EN low gives the same switch states.
+    The pump's load on VCTRL is a whole pll_pfdcp, idle: EN low, REF and FB held low. EN low holds
+    both flip-flops reset, so UP = DN = 0 and UPB = DNB = VDD, driven by the detector's output
+    stages: S1 and S2 on (plates A at VDD, B at VSS), S3 and S4 off. VCTRL sees the two off
+    transfer switches' drains (junctions, gate overlap to gates driven to a rail) and the wiring on
+    their side: the switch states between pulses in the loop, where EN is high and both flops rest
+    reset. (EN was high here until the flip-flops got their keeper, which holds either state at DC:
+    the operating point of the extracted keeper's drawing at ss, 85 C then had the up flop set,
+    S3 on and Cp on VCTRL, VCTRL at 0.55 V against the 0.9 V bias, and the fit of the filter failed
+    with a worst error of 0.16: acquire bench, `signoff sim signoff/metxpll.toml acquire --corner
+    ss` on the merge of the redrawn pll_pfdcp.)
 
     The ac filter's trim lines come from sources VTA2..VTA0, altered between the ac runs (one
     a code of TRIMS, each written to lpf_ac_tK.txt); the transient's filter has its trim lines
@@ -700,8 +704,8 @@ quit
     ac = f"""lpf: the loop filter's impedance at each trim code
 {spicerun.includes(env)}
 VDD vdd 0 {vdd}
-* the idle pump's enable (filter_deck's docstring)
-VENP enp 0 {vdd}
+* the idle pump's enable, low: both flops held reset (filter_deck's docstring)
+VENP enp 0 0
 * ---- (d) pll_lpf, PRE low, VCTRL biased at vc through 1 Gohm, ac current into VCTRL
 VPRA prea 0 0
 VVPA vprea 0 {vc:.6g}
@@ -722,8 +726,8 @@ Cwoa outa 0 {C_OUT_WIRE}
     tran = f"""lpf_preset: the preset from pll_bias through the loop filter
 {spicerun.includes(env)}
 VDD vdd 0 {vdd}
-* the idle pump's enable (filter_deck's docstring)
-VENP enp 0 {vdd}
+* the idle pump's enable, low: both flops held reset (filter_deck's docstring)
+VENP enp 0 0
 * ---- (e) pll_bias with EN rising, pll_lpf with its loads on VPRE, pll_outbuf on VBN
 VENB enb 0 pwl(0 0 {T_EN_BIAS:.6e} 0 {T_EN_BIAS + EDGE:.6e} {vdd})
 VPRB preb 0 pwl(0 0 {t_pre:.6e} 0 {t_pre + EDGE:.6e} {vdd})

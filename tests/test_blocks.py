@@ -226,10 +226,11 @@ def test_filter_deck_loads_vctrl_with_an_idle_pfdcp():
     assert "Xlpfa" in ac and "Xvcoa" in ac and "Xlpfb" not in ac and "Xbias" not in ac
     assert "Xlpfb" in tran and "Xbias" in tran and "Xlpfa" not in tran and "Xvcoa" not in tran
     assert "tran 1n 8.500000e-06 0 4n" in tran and "tran" not in ac.split(".control")[1]
-    # one idle pll_pfdcp on each filter: REF and FB at ground, EN held high, its VCTRL the filter's
+    # one idle pll_pfdcp on each filter: REF and FB at ground, EN held low (both flops reset
+    # whatever the keeper held at DC), its VCTRL the filter's
     assert [ln for ln in lines if ln.endswith("pll_pfdcp")] == ["Xpfdcpa 0 0 enp vca vdd 0 pll_pfdcp",
                                                                  "Xpfdcpb 0 0 enp vcb2 vdd 0 pll_pfdcp"]
-    assert "VENP enp 0 1.8" in lines
+    assert [ln for ln in lines if ln.startswith("VENP ")] == ["VENP enp 0 0"] * 2
     assert "pll_cp" not in deck and "pll_pfd " not in deck
     assert "Xlpfa vca prea vprea ta2 ta1 ta0 0 pll_lpf" in lines
     assert "Xlpfb vcb2 preb vpreb tb2 tb1 tb0 0 pll_lpf" in lines
