@@ -66,7 +66,7 @@ model: layout
 # limits' list): the whole transistor loop released from its preset in the band the logic's search
 # finds, 150 reference cycles, and the model from the same start; every run lands in build/sweep/
 # (emptied first, so that the report holds this sweep's runs only), and the report lists each
-# result, failures too, and each corner not run. 35 runs of 10 to 20 CPU-minutes each.
+# result, failures too, and each corner not run. 35 runs of 12 to 21 CPU-minutes each.
 # One point: make loop-sweep SWEEP_CORNERS=ss_cold SWEEP_N=16
 JOBS          ?= 8
 SWEEP_N       ?= 16,17,18,19,20,21,22

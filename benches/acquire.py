@@ -41,6 +41,10 @@ run at N = 20 with the keeper's schematic for pll_pfdcp, `--corner tt --schemati
 the limit changed): 25 ps locked with a spread of 19.1 ps over the last 50 cycles against 0.67 ps
 at 20 ps (the error moved by up to 17 ps a cycle in lock); 40 ps locked with VCTRL at 0.6252 V
 against 0.6095 V (the tuning runs' lock voltage 0.6099 V), the ring running some 0.4 % slow.
+(A solver change gave nothing either: KLU took 72.7 s where the default took 64.8 s on the first
+300 ns of that deck.) The bench's CPU at each corner's worst N on the keeper's drawing: 738.5 s
+(tt) and 803.3 s (ff) with the machine nearly idle, 962.4 to 1276.7 s (ss, ss_cold, ff_hot, and
+ff once) beside other simulations; the block measurements take about 80 s of it.
 Then the model's run from the same start (model/tb_step.sv with +trel: the analog models with PRE
 high and the trim at code 0 until the release, then PRE low and the rule's code), with the model
 parameter file of the blocks measured above (tau_vpre written as 0: VPRE has settled long before
@@ -67,7 +71,11 @@ Prints (loop run, transistors, unless the name says model):
   preset_freq_error_pct  the same error measured in the transistor run itself, from the
                   oscillator's last ten periods before the release
   vctrl_min_v, vctrl_max_v, vctrl_end_v   VCTRL over the whole run and at its end;
-  vctrl_release_v VCTRL at the release edge
+  vctrl_release_v VCTRL at the release edge (with any pump packet of that detector cycle on C2:
+                  `signoff sim signoff/metxpll.toml acquire --corner ff_hot` on the keeper's
+                  drawing, extracted: a down packet set by FB 1.7 ns before held VCTRL 72 mV under
+                  VPRE for a few ns there); vc1_release_v  C1's voltage (VCTRL - NZ) there, the charge the
+                  preset left in the filter, which the packets hardly move
   div_delay_ps    the divider's delay in the run (oscillator edge to FB edge, median)
   step_retries    reruns at the finer step limit (0 or 1)
   model_locked, model_lock_spread_ps, model_lock_time_us   the same figures of the model's run
@@ -310,6 +318,7 @@ def main():
     print(f"vctrl_max_v = {float(np.max(vc)):.4f}")
     print(f"vctrl_end_v = {float(vc[-1]):.4f}")
     print(f"vctrl_release_v = {float(np.interp(t_release, t, vc)):.4f}")
+    print(f"vc1_release_v = {float(np.interp(t_release, t, vc - wave['v(xcore.xlpf.nz)'])):.4f}")
     print(f"step_retries = {retries}")
     refx = pllmeas.crossings(t, wave["v(ref)"], vdd / 2, "rise")
     fbx = pllmeas.crossings(t, wave["v(fb)"], vdd / 2, "rise")

@@ -119,8 +119,9 @@ plots), `make layout` and `make layout-plot` (the drawn block's GDS under build/
 `make acquire` (the acquire bench at tt: the loop released from the preset at the corner's worst
 N), `make loop-sweep` (the acquire bench at every N from 16 to 22 at the five corners: the whole
 transistor loop released from its preset in the band the logic's search finds, 150 reference
-cycles, and the model from the same start; 35 runs of about 18 CPU-minutes each (the tt run at the
-worst N on the first drawing's extraction, below); writes docs/loop-sweep.md with every result
+cycles, and the model from the same start; 35 runs of 12 to 21 CPU-minutes each, with the
+machine's load (the worst-N runs at the five corners in docs/notes/acquisition-from-preset.md);
+writes docs/loop-sweep.md with every result
 (locked, spread, band, frequency error at the release, lock time, the model's figures, CPU),
 failures too; the page now in the tree is from the sweep's earlier form, the loop bench from the
 lock voltage: 35 runs of the loop bench of 6203ba5, every N locked at every corner),

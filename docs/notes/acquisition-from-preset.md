@@ -1,0 +1,106 @@
+# Acquisition from the preset: the loop on the first drawing's detector runs away
+
+Block: the whole loop (analog/pll_core.spice), in the way the product starts it: pll_ctrl_seq holds
+PRE high (VCTRL tied to pll_bias's VPRE, every pll_lpf unit in: trim code 0) through the bias wait
+and the band search, then on one reference edge drops PRE and loads the rule's trim code
+(logic/pll_ctrl_trim.sv) for the band found, and the loop acquires from there. Bench: acquire
+(benches/acquire.py; its docstring has the run in full): the blocks measured at the corner (VPRE,
+every band at VPRE, the band the logic's search finds and the frequency error at the release for
+each N, the rule's trim), then pll_core on transistors from its operating point under the preset,
+the reference free-running at its own phase, PRE falling and the trim lines switching on the
+release edge, 150 reference cycles after it; then the model (model/tb_step.sv with +trel) from
+the same start. The row: "acquisition" of the locked limits (acquire.locked at least 1 at every
+corner).
+
+The runs of the symptom are `signoff sim signoff/metxpll.toml acquire --corner tt [--at n=N]
+[--schematic] --out DIR` on commit 9534440 with the acquire bench (h-acq 08d9aed), step limit
+20 ps: pll_pfdcp as the extraction of its first drawing (layout/pll_pfdcp.py as of 9534440,
+`make layout`; capacitance only), every other block its schematic with junction areas and
+estimated wire loads; the run named _schematic takes pll_pfdcp's schematic (the keeper) instead.
+The runs on the keeper's drawing are in their own section below.
+
+## Symptom
+
+The frequency error at the release at tt (bands run: every band at VPRE = 0.8917 V, the band each
+N's search ends on):
+
+| N | 16 | 17 | 18 | 19 | 20 | 21 | 22 |
+|---|---|---|---|---|---|---|---|
+| band | 16 | 15 | 13 | 12 | 11 | 11 | 10 |
+| error at the release, % | +1.334 | +1.371 | +2.841 | +0.926 | +7.540 | +2.419 | +1.663 |
+
+N = 20 leaves the largest error: band 11 runs at 1075.4 MHz at VPRE against 1000 MHz (band 12
+runs under 1 GHz there, at 959.0 MHz: the search keeps the slowest band still at or above the
+target). The rule gives trim code 6 there.
+
+Run tt_n20_extracted (`--corner tt`, the bench's own choice N = 20): not locked. From the release
+(VCTRL 0.892 V, the feedback 5.60 ns behind the release edge) the loop slips cycles for 1.5 us
+while VCTRL swings between 0.72 V (its least over the run) and 1.11 V at the reference edges
+(1.35 V at most, between them, where a pump packet lands on C2), then settles briefly near 1.04 V (the error near -6.3 ns from
+cycle 90 to 102), then climbs again, to 1.24 V at cycle 150, with the error slipping through
++-10 ns. It never comes near the lock voltage of band 11 at N = 20 (0.610 V, from the search deck's
+tuning points). Figures: locked 0, lock_spread_ps 16182, vctrl_min_v 0.7215, vctrl_max_v 1.3471,
+vctrl_end_v 1.2590, lock_time_us 3.0 (the last cycle, no lock). CPU 1088.8 s (18.1 min), of which
+82 s the block measurements. The model from the same start (its ideal detector): locked, spread
+1.40 ps, lock time 1.70 us; model_max_diff_ps 9822.8 (the two part at once and never meet).
+
+Run tt_n22_extracted (`--corner tt --at n=22`): not locked either, from a release error of only
++1.663 % (band 10, 1118.3 MHz at VPRE against 1100 MHz; trim 6). The feedback starts 8.97 ns ahead
+of the release edge; VCTRL swings between 0.82 and 1.09 V at the reference edges while the loop
+slips cycles, stays near 0.98 V from cycle 85 to 105 (the error near -4.6 ns), then climbs to
+1.233 V at cycle 150. The lock voltage of band 10 at N = 22 is 0.834 V. Figures: locked 0,
+lock_spread_ps 16668, vctrl_min_v 0.7560, vctrl_max_v 1.3471, vctrl_end_v 1.2767. CPU 1200.1 s
+(20.0 min). The model from the same start: locked, lock time 1.04 us, spread 0.01 ps.
+
+For comparison, run tt_n20_schematic (`--corner tt --schematic`: pll_pfdcp's schematic on main,
+with the keeper, instead of the first drawing's extraction; the other blocks as above): locked.
+From the same release (band 11, trim 6, 7.540 % at VPRE) VCTRL falls to 0.45 V (an undershoot of
+0.16 V under the lock voltage) by cycle 45, the error reaches -6.0 ns at cycle 25 and is back
+inside 1 ns by cycle 50; lock_spread_ps 0.67, phase_error_ps -14.86, lock_time_us 1.62,
+vctrl_end_v 0.6094 (the tuning's lock voltage 0.6099). The model: locked, lock time 1.68 us,
+spread 0.06 ps; model_max_diff_ps 1912.5 (during the first 50 cycles). CPU 1141.1 s.
+
+## Cause (as the review of the detector found it)
+
+The first drawing's flip-flops each had a weak pull-up (a pfet gated by the flop's own clock in
+series with an always-on 0.42/0.5 pfet) that held qb high while the clock was low, and so also
+cleared a pending state when the flop's own clock fell. FB is a pulse one oscillator period wide
+(pll_div), so a down state set by FB lasted about 1 ns instead of until the next reference edge.
+With FB leading by more than 2 to 3 ns (the oscillator fast, as it is at the release: the search
+leaves the band at or above the target), the reference edge then found no pending down state, set
+up, and held it until REF fell (10 ns): the charge a cycle took the wrong sign (+33 fC at a 5 ns FB
+lead, extracted, tt: pll_pfdcp's header on main), and a fast oscillator was pushed faster. In
+tt_n20_extracted VCTRL rises from 0.89 V to 1.1..1.25 V, as the review measured (1.1 to 1.2 V at
+tt for N = 20 band 11 and N = 22 band 10, not locked 3 us after the release). The model's detector
+holds its state until the other edge and locks from the same start; so does the schematic with the
+keeper (tt_n20_schematic).
+
+## Runs on the keeper's drawing
+
+The same bench after the merge of the redrawn pll_pfdcp (the keeper drawn, main's 0df8565) into
+h-acq, `make layout`, each at the corner's worst N (the bench's own choice), pll_pfdcp extracted
+(capacitance only), the other blocks schematic. At ss the first attempt failed in the block
+measurement: with EN high, the idle detector beside the filter's ac deck rested at the operating
+point with its up flop set (the keeper holds either state at DC), S3 on and Cp on VCTRL, and the
+three-element fit failed (worst error 0.16); blocks.filter_deck now holds that detector's EN low
+(h-acq 14fae24), and ss, ss_cold, ff_hot and the second tt and ff runs ran on that code (the first
+ff run, before it, gave the same figures as the second).
+
+| run | N | band | trim | error at release, % | locked | spread, ps | lock time, us | VCTRL min / end, V (lock voltage) | model: locked, lock time, us | CPU, s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_keeper | 20 | 11 | 6 | +7.540 | 1 | 0.34 | 1.60 | 0.449 / 0.610 (0.610) | 1, 1.66 | 738.5 |
+| ss_keeper | 19 | 6 | 6 | +5.637 | **0** | **29.68** | (3.00) | 0.384 / 0.596 (0.595) | 1, 1.82 | 1062.3 |
+| ff_keeper | 20 | 20 | 5 | +2.493 | 1 | 0.01 | 1.08 | 0.640 / 0.864 (0.864) | 1, 1.18 | 803.3 |
+| ss_cold_keeper | 17 | 6 | 6 | +6.534 | 1 | 0.81 | 1.54 | 0.469 / 0.628 (0.629) | 1, 1.42 | 962.4 |
+| ff_hot_keeper | 21 | 20 | 5 | +2.329 | 1 | 0.00 | 0.88 | 0.691 / 0.848 (0.846) | 1, 0.90 | 969.4 |
+
+At ss the loop acquires (one cycle slip near cycle 40, VCTRL down to 0.384 V 1.06 us after the
+release, 0.21 V under the lock voltage) but has not settled in 150 cycles: the phase error drifts from -103.1 ps
+at cycle 110 to -78.2 ps at cycle 150, so the last 50 cycles span 29.68 ps against the row's
+20 ps; the model from the same start settles to -62 ps with a 2.42 ps spread. The row is missed
+at ss, met at the other four corners. (The CPU figures differ with the machine's load: tt and ff
+ran with the machine nearly idle, the other three beside other simulations.)
+
+## Fix
+
+(to be completed.)
