@@ -407,6 +407,21 @@ def lock_table(run):
         "{:.4g}")
 
 
+def acquire_table(run):
+    return per_corner(run, "acquire", [
+        ("n", "N (the one whose preset leaves the largest frequency error)"), ("band", "band found"),
+        ("trim", "trim code loaded at the release"), ("vpre_v", "VPRE (V)"),
+        ("freq_error_pct", "frequency error at the release (%)"),
+        ("vctrl_min_v", "least VCTRL over the run (V)"), ("vctrl_end_v", "VCTRL at the end (V)"),
+        ("locked", "locked (last 50 of 150 cycles within 20 ps)"),
+        ("lock_spread_ps", "spread over the last 50 cycles (ps)"),
+        ("lock_time_us", "release to lock (us; 3.0: not locked)"),
+        ("model_lock_time_us", "the model from the same start: release to lock (us)"),
+        ("model_max_diff_ps", "largest phase-error difference, model against transistors (ps)"),
+        ("cpu_s", "the bench's CPU (s)")],
+        "{:.4g}")
+
+
 def loop_table(run):
     lines = ["| Figure | " + " | ".join(run.corners) + " |", "|---|" + "---|" * len(run.corners)]
     data = {}
@@ -587,6 +602,7 @@ def main():
         "POWER": power_table(ip),
         "AREA": area_table(drawn, flow_figs),
         "LOCK": lock_table(ip),
+        "ACQUIRE": acquire_table(ip),
         "LOOP": loop_table(ip),
         "JITTER": jitter_table(ip),
         "FLOW": flow_table(flow_figs),

@@ -144,6 +144,19 @@ transistor loop after a phase step: `docs/plots/lock_tt.png`.
 
 {{LOCK}}
 
+## Acquisition from the preset, on transistors
+
+The acquire bench (benches/acquire.py): every block measured at the corner (VPRE, every band at
+VPRE, the band the logic's search finds for each N and the frequency error it leaves), then the
+whole transistor loop (pll_core, pll_pfdcp its extraction, the rest schematic) from its operating
+point under the preset, released on one reference edge (PRE falls and the trim lines switch to the
+rule's code, as pll_ctrl_seq's registers do), the reference at its own phase, at the N whose preset
+leaves the largest frequency error, for 150 reference cycles; then the model from the same start.
+The detector's charge a cycle over the whole period, from the pumpsweep bench:
+`docs/plots/pump_charge_period_{tt,ss,ff}.png`.
+
+{{ACQUIRE}}
+
 ## Jitter budget by source (an estimate)
 
 Integrated rms jitter from 10 kHz to 25 MHz at the output, at each corner's worst N (budget/jitter.py
