@@ -148,11 +148,14 @@ its locked part `signoff/pll_pfdcp.limits.toml`): DRC of its layout in the kit's
 in Magic, LVS (Magic and netgen), the capacitance-only extraction, the static phase error row on
 that extraction, and its planted layout fault. `make test` runs both configurations whole; the
 IP's configuration names the block's layout, so that every bench that uses pll_pfdcp simulates
-its extraction. The four planted faults, each a slip a designer could make, all caught in the
-sign-off run above: fault_logic (the band search's comparison turned round: the logic bench
-fails), fault_circuit_a (the filter's ripple capacitor drawn 50 um wide for 5 um: the model's
-phase margin fails), fault_circuit_b (an inverter of pll_pfdcp at the minimum length in schematic and drawing:
-the static phase error at ss, -40 C, 1.5 V passes 150 ps) and fault_layout (Cp's bottom plate too
+its extraction. The five planted faults, each a slip a designer could make: fault_logic (the band
+search's comparison turned round: the logic bench fails), fault_circuit_a (the filter's ripple
+capacitor drawn 50 um wide for 5 um: the model's phase margin fails), fault_circuit_b (the aU
+inverter's nfet of pll_pfdcp drawn 0.5 um long for 0.25 in schematic and drawing: the static phase
+error at ss, 85 C, 0.3 V passes 150 ps), fault_circuit_c (both flip-flops of pll_pfdcp drawn with
+the first drawing's pull-up in place of the keeper, in schematic and drawing: the detector forgets
+a pending state when its clock falls, and the model's cold starts, built on the measured charge a
+cycle over the whole period, no longer all lock within 20 us) and fault_layout (Cp's bottom plate too
 near other met3: DRC fails); the datasheet quotes each patch's own description.
 
 The benches (`benches/`) are plain ngspice decks written by small Python scripts that read the
