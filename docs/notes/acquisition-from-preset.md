@@ -103,4 +103,32 @@ ran with the machine nearly idle, the other three beside other simulations.)
 
 ## Fix
 
-(to be completed.)
+The detector's keeper (analog/pll_pfdcp.spice, header; design note on the detector's memory): each
+flip-flop holds its state until the other edge, so the charge a cycle has the sign of the phase
+error over the whole period (the model bench's whole-period tables and the pumpsweep bench's plots
+`docs/plots/pump_charge_period_{tt,ss,ff}.png`), and the model's detector is built from those
+measured tables (design note on the model's detector over the whole period). With it the loop
+acquires from the preset at every corner's worst N (table above): at tt, ff, ss_cold and ff_hot
+within 0.9 to 1.6 us of the release, with a last-50-cycle spread of 0.81 ps at most.
+
+## Where the row stands: missed at ss
+
+At ss (1.71 V, 85 C, N = 19, band 6, +5.64 % at the release) the loop acquires with one cycle slip
+and is still settling at the end of the 150 cycles (29.68 ps over the last 50, against 20). The
+slow corner has the least loop gain (the model bench's lowest crossover, 1.30 MHz, is at ss) and
+the largest release error but for tt's, and the charge-transfer pump's down packet, bounded by
+Cp x VCTRL, is smallest near the lock voltage there (0.595 V). The row stays in signoff/pending
+with its best figure. The attempts at it:
+
+1. The first drawing's detector (a pull-up that cleared a pending state when its clock fell): the
+   loop ran away at tt (the symptom above), so the row failed at tt already.
+2. The keeper (the fix above): met at four corners; at ss 29.68 ps (table above).
+3. The release trim: the rule loads code 6 at ss, N = 19, band 6. Scratch runs of the acquire
+   bench at ss with the release code forced (a copy of benches/acquire.py whose trim after the
+   release is fixed; the model and the pump tables still at code 6): ATTEMPT3.
+
+What would meet it, not tried here: a band search that ends on the band nearest the target at
+VPRE rather than on the slowest that still reaches it (at most half a band step, 3 %, at the
+release; one more counting step, 1.3 us of lock time, in pll_ctrl_seq), or a loop-gain rule that
+raises the gain at the slow process's lock points (the trim rule's proxy sees the process).
+
