@@ -294,3 +294,32 @@ falls from 19.3 to 7.9 MHz (tt), and on a patched copy the model bench's least p
 44.4 deg at tt and 42.2 deg at ff (`signoff sim signoff/metxpll.toml model --corner ff,tt` on the
 copy; 55.2 and 52.1 deg without the slip): spec:phase_margin fails. It costs a whole model bench
 at each corner in the sign-off's fault run.
+
+## After the detector's keeper was drawn: the fast corner over 4 MHz
+
+### Symptom
+The sign-off run of `.ci/run` on a clean clone of c08156c (the keeper drawn in pll_pfdcp, the aU
+inverter's nfet 0.25 um long, the pump tables with FB a pulse of its measured high time) failed
+loop_bandwidth: 4.33 MHz at ff (10 lock points of 264 over 4 MHz, all at ff; crossover 1.41 MHz at
+least, at ss). Under the first drawing the same rule gave 1.30..3.92 MHz.
+
+### Cause
+The redrawn detector's pump gain at the zero is larger: the model bench at tt gave 1.77..3.31
+MHz on the first drawing and 2.05..3.73 MHz on the keeper's (design note on the model's detector
+over the whole period, its table of model bench runs), and at ff the strongest lock points at
+code 6 (X 588..608) and code 5 (X 630..684) crossed 4 MHz.
+
+### Fix
+New thresholds for pll_ctrl_trim: code 6 below X = 408, 5 from 408, 4 from 609. scripts/trim_rule.py
+run on that sign-off run's model bench folders at the five corners gives code 5 below 609 and 4
+from it (its minimax is set by ff_hot's phase margin, and its second pass then took code 5 at the
+slow corners: ss 1.13..2.00 MHz). A scan of TH2 and TH3 over the same lock points (scratch: the
+script's loop table, the linear loop of benches/loopmath.py with each run's measured R, C1 and C2
+at every code), keeping every crossover within 1.05..3.9 MHz and every phase margin over 46 deg
+and taking the largest least crossover, gave 408 and 609: 1.64..2.94 (tt), 1.41..2.54 (ss),
+1.98..3.51 (ff), 1.51..3.80 (ss_cold) and 1.25..2.27 MHz (ff_hot), phase margin at least 46.1 deg
+(ff_hot). The slow corners keep code 6, so their loop (and the acquisition at ss, the row still
+missed there) is as before; tt's lock points from X = 408 move to code 5. The logic bench (14 cases)
+passed with the new constants (`signoff sim signoff/metxpll.toml logic`). The constants are set by
+hand, and the module's comment says so: scripts/trim_rule.py --check would refuse them, since they
+are not its own assignment.
