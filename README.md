@@ -66,20 +66,24 @@ Rows that are not met or not yet built are listed in `signoff/pending` with thei
 
 ## Release state
 
-Every part of the specification is built: the seven analog cells (pll_pfdcp drawn, extracted and
-put back in every bench), the loop, the logic with its loop-gain trim and its OpenROAD flow, the
-model, the jitter budget, the four planted faults and the datasheet (`docs/datasheet.md`: every
-row at each of the five corners with its limit, figure, margin and source). Every one of the
-specification's 22 rows is met at every corner it names, and so is its stretch row (power at most
-6 mW: 1.46 mW at tt), in the sign-off run below: `signoff run signoff/pll_pfdcp.toml` and
-`signoff run signoff/metxpll.toml` both end `SIGNOFF PASS`, and `signoff/pending` lists none of
-the specification's rows. It lists one of the project's own items: the CI's CPU budget, 176.9
-CPU-minutes against 170 at the five corners (below).
+Built: the seven analog cells (pll_pfdcp drawn, extracted and put back in every bench; its
+detector keeps each flip-flop's state until the other edge), the loop, the logic with its
+loop-gain trim and its OpenROAD flow, the model (its detector built from the measured charge a
+cycle over the whole period), the jitter budget, the acquire bench (the transistor loop released
+from its preset, as the product starts), five planted faults and the datasheet
+(`docs/datasheet.md`: every row at each of the five corners with its limit, figure, margin and
+source). Not met: the acquisition row at ss (1.71 V, 85 C): the loop acquires from the preset but
+is still settling at the end of its 150 cycles (29.68 ps over the last 50 against 20; met at the
+other four corners); `signoff/pending` has it with its attempts. Not built yet: the drawn
+oscillator (pll_vco's layout and its configuration, whose locked limits are copied) and the
+fractional-N and spread-spectrum modes (ten locked rows), each listed in `signoff/pending`. So
+`signoff run signoff/metxpll.toml` ends `SIGNOFF OPEN` and `signoff run signoff/pll_pfdcp.toml`
+`SIGNOFF PASS` (the sign-off run below).
 Goals of the design not met (no row gates them, and each is recorded with its figures): Kvco / f
 inside a band within 1.3x (1.36..1.48x at the five corners, ring bench), a crossover spread of 2x
-over every lock point of the five corners (3.01x, 1.30..3.92 MHz) and a phase margin of 55
-deg at every lock point (46.8 deg at ff_hot, over the row's 45), the rule's proxy being blind
-to temperature (`docs/notes/loop-bandwidth-spread.md`, `docs/notes/loop-gain-trim.md`).
+over every lock point of the five corners and a phase margin of 55 deg at every lock point, the
+rule's proxy being blind to temperature (`docs/notes/loop-bandwidth-spread.md`,
+`docs/notes/loop-gain-trim.md`).
 
 ## Two commands
 

@@ -123,11 +123,22 @@ with its best figure. The attempts at it:
 1. The first drawing's detector (a pull-up that cleared a pending state when its clock fell): the
    loop ran away at tt (the symptom above), so the row failed at tt already.
 2. The keeper (the fix above): met at four corners; at ss 29.68 ps (table above).
-3. The release trim: the rule loads code 6 at ss, N = 19, band 6. Scratch runs of the acquire
-   bench at ss with the release code forced (a copy of benches/acquire.py whose trim after the
-   release is fixed; the model and the pump tables still at code 6): ATTEMPT3.
+3. The release trim: the rule loads code 6 at ss, N = 19, band 6 (X = 323). A scratch run of the
+   acquire bench at ss with the release code forced to 7 (a copy of the tree at 95fe337 whose
+   benches/acquire.py sets the trim after the release to 7; the model's run and the pump tables
+   still at code 6; `signoff sim signoff/metxpll.toml acquire --corner ss` on that copy): locked,
+   4.62 ps over the last 50 cycles, lock time 1.86 us, VCTRL down to 0.389 V, 867.7 CPU-s. So a
+   larger loop gain at the release meets the row at ss; but the rule can't give it there: its
+   proxy X = N x (K0 + band) does not see temperature, and ss at -40 C has lock points at the
+   same X (306..340) whose crossover at code 6 is already 3.6 to 3.80 MHz (model bench of the
+   sign-off run of c08156c), so code 7 at X = 323 takes them past the specification's 4 MHz. A
+   run with the code forced to 5 was started beside the sign-off run and stopped by the tool's
+   30-minute time-out for a run (the machine was loaded), so gave no figure.
 
-What would meet it, not tried here: a band search that ends on the band nearest the target at
+What would meet it, not tried here: a higher code for the first part of the acquisition only
+(a gear shift: the sequencer releases at code 7 and steps to the rule's code once locked, which
+moves VCTRL by the charge the switched unit shares: pll_lpf's header), a rule whose proxy also sees
+the temperature (the oscillator's gain falls steeply at the slow process's cold end), a band search that ends on the band nearest the target at
 VPRE rather than on the slowest that still reaches it (at most half a band step, 3 %, at the
 release; one more counting step, 1.3 us of lock time, in pll_ctrl_seq), or a loop-gain rule that
 raises the gain at the slow process's lock points (the trim rule's proxy sees the process).
