@@ -111,7 +111,14 @@ measured tables (design note on the model's detector over the whole period). Wit
 acquires from the preset at every corner's worst N (table above): at tt, ff, ss_cold and ff_hot
 within 0.9 to 1.6 us of the release, with a last-50-cycle spread of 0.81 ps at most.
 
-## Where the row stands: missed at ss
+## Where the row stands: missed at ss, and at tt since the trim's new thresholds
+
+The sign-off run of `.ci/run` on a clean clone of 95fe337 (pll_ctrl_trim: code 6 below X = 408, 5
+from it, 4 from 609; design note on the loop-gain trim, its last section) gave: tt (N = 20, band
+11, now trim 5) not locked, 66.55 ps, the model from the same start not locked either; ss (trim 6)
+29.68 ps as before; ff (trim 4) 0.02 ps, ss_cold 0.81 ps, ff_hot locked. A threshold of 532 in
+place of 408 keeps tt at code 6, where it locked (0.34 ps, the table above); not yet run.
+
 
 At ss (1.71 V, 85 C, N = 19, band 6, +5.64 % at the release) the loop acquires with one cycle slip
 and is still settling at the end of the 150 cycles (29.68 ps over the last 50, against 20). The

@@ -319,7 +319,18 @@ at every code), keeping every crossover within 1.05..3.9 MHz and every phase mar
 and taking the largest least crossover, gave 408 and 609: 1.64..2.94 (tt), 1.41..2.54 (ss),
 1.98..3.51 (ff), 1.51..3.80 (ss_cold) and 1.25..2.27 MHz (ff_hot), phase margin at least 46.1 deg
 (ff_hot). The slow corners keep code 6, so their loop (and the acquisition at ss, the row still
-missed there) is as before; tt's lock points from X = 408 move to code 5. The logic bench (14 cases)
+missed there) is as before; tt's lock points from X = 408 move to code 5.
+
+What it cost, in the sign-off run of `.ci/run` on a clean clone of 95fe337: the model rows as
+the scan gave them (bandwidth 1.25..3.80 MHz over the five corners, phase margin at least 46.1
+deg, ff_hot), the transistor loop locked at every corner, but the acquisition from the preset at
+tt, which locked with code 6 (0.34 ps over the last 50 cycles, sign-off run of c08156c), is missed
+with code 5: 66.55 ps, the loop slower by the lower gain (the model from the same start misses too,
+2.64 us). The scan's objective (the largest least crossover over every corner) is flat in TH2
+between 408 and 532, since the least crossover lies at ff_hot and ss; TH2 = 532 keeps every tt lock
+point at code 6 (2.05..3.73 MHz, phase margin at least 54.2 deg, the same scan) and leaves the
+other corners as they are here. It was found after that run began and is not yet run through the
+sign-off. The logic bench (14 cases)
 passed with the new constants (`signoff sim signoff/metxpll.toml logic`). The constants are set by
 hand, and the module's comment says so: scripts/trim_rule.py --check would refuse them, since they
 are not its own assignment.
