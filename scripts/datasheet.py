@@ -40,6 +40,8 @@ SOURCE = {
     "model": "model (real-number model and linear loop on blocks measured at the corner: "
              "pll_pfdcp extracted, the rest schematic)",
     "loop": "transistors: pll_core with pll_pfdcp extracted, the rest schematic",
+    "acquire": "transistors: pll_core released from the preset, pll_pfdcp extracted, the rest "
+               "schematic",
     "logic": "register level (Icarus, around the model)",
     "flow": "the logic's routed layout (OpenROAD flow, OpenSTA)",
 }
@@ -273,6 +275,15 @@ def row_table(run, limits, pending):
     for s in spec_rows(limits):
         name, bench = s["name"], s["figure"].split(".")[0]
         lo, hi, unit = s.get("min"), s.get("max"), s.get("unit", "")
+        key = f"metxpll:spec:{name}"
+        if bench not in SOURCE:
+            # a row whose bench is not built: only a pending row may stand so, and says why
+            if key not in pending:
+                raise ValueError(f"row {name}: no bench {bench} and no pending row")
+            lines.append(f"| **{name}**: {s.get('about', name)} | {limit_text(lo, hi, unit)} | "
+                         + " | ".join("-" for _ in corners)
+                         + f" | - | - | - | not built (signoff/pending: {pending[key]}) | - |")
+            continue
         pts = run.row_points(name)
         cells, judged = {}, []
         for corner in corners:
@@ -301,7 +312,6 @@ def row_table(run, limits, pending):
             mism = "no mismatch run"
         least, hardest = hardest_of(judged, lo, hi)
         ok = margin(least, lo, hi) >= 0
-        key = f"metxpll:spec:{name}"
         status = "met" if ok else ("missed (signoff/pending)" if key in pending else "MISSED")
         if s.get("stretch"):
             status += " (stretch)"

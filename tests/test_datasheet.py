@@ -227,3 +227,15 @@ def test_tables_refuse_a_missing_corner_folder(tmp_path):
     for table in (ds.lock_table, ds.loop_table, ds.hardest_list):
         with pytest.raises((FileNotFoundError, ValueError)):
             table(run)
+
+
+def test_row_table_a_row_with_no_bench_stands_only_when_pending():
+    limits = five_limits()
+    limits["spec"] = list(limits["spec"]) + [{"name": "frac_spur", "figure": "frac.spur_dbc",
+                                              "max": -40, "unit": "dBc"}]
+    run = ds.Run(TYPED_RUN, ds.corner_list(limits))
+    with pytest.raises(ValueError, match="frac_spur"):
+        ds.row_table(run, limits, {})
+    lines = ds.row_table(run, limits, {"metxpll:spec:frac_spur": "not built yet"}).splitlines()
+    row = [l for l in lines if "**frac_spur**" in l]
+    assert len(row) == 1 and "not built (signoff/pending: not built yet)" in row[0]

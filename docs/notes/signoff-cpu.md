@@ -189,3 +189,16 @@ moved. The budget is missed in both runs; the item stays open.
 In that run the longest bench run, the loop bench at ff (N = 22), took 1011 CPU-s (16.9
 CPU-minutes), over the 15 that half the sign-off's 30-minute time-out for a run allows (863 s in
 the run of 624186f); the other loop corners 873..912 s.
+
+## With the acquire bench and the detector's fault (sign-off run of 95fe337)
+`.ci/run` on a clean clone of 95fe337 printed 325.6 CPU-minutes in 58.9 minutes against a
+budget of 300 (one scratch acquire run shared the machine for the first 20 minutes). New since the
+last round: the acquire bench, 95.6 CPU-minutes over the five corners (1101 to 1206 CPU-s a
+corner, the transistor loop's 150 cycles after the release at a 20 ps step limit, about 80 s of it
+the block measurements), and fault_circuit_c's reruns of the model bench, 36.3; the model bench
+itself rose to 35.6 (the whole-period pump tables, 62 to 75 s a run). The acquire bench's longest
+run, ff, took 20.1 CPU-minutes, over the 20 a bench run may take. Not tried yet: the acquire and
+loop benches share their block measurements' kind but not their runs (benches share no results);
+a coarser step limit moved the acquire figures (benches/acquire.py's docstring); the fault's
+model bench could drop its jitter budget only by a change to the bench, which the row it catches
+does not need but every other row of it does.
