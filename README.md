@@ -217,9 +217,13 @@ tool's model header and cell netlist; `benches/pllmeas.py` (waveforms to figures
 
 `docs/datasheet.md` has every row at each corner with its margin and source, the output into the
 serializer load, power and area by block, the loop dynamics, the lock time's parts and the jitter
-budget by source, all from the sign-off run above (`.ci/run` on a clean clone of 624186f). The
+budget by source, the acquisition from the preset at each corner, all from the sign-off run above
+(`.ci/run` on a clean clone of 95fe337), and so are the tables at the top of this page. The
 drawn pll_pfdcp is simulated as its extracted layout (capacitance only); every other block is its
-schematic (junction areas and estimated wire loads). A few of them:
+schematic (junction areas and estimated wire loads). The figures below are from the earlier
+sign-off run of 624186f, before the detector's keeper, the pump tables with FB as a pulse and the
+trim's new thresholds, and were not redrawn from the new run (the plots neither, but for
+docs/plots/pll_pfdcp_layout.png and the pump plots, which name their runs):
 
 - **The drawn detector and pump** (layout/pll_pfdcp.py, `signoff run signoff/pll_pfdcp.toml`):
   35.43 x 14.07 um = 498 um^2 with its guard ring; DRC clean in KLayout and Magic, LVS match (43
