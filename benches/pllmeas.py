@@ -314,6 +314,22 @@ def output_levels(t, vp, vn, lo_frac=0.2, hi_frac=0.8):
 # phase error, lock, settling
 # ---------------------------------------------------------------------------
 
+def _nearest_fb(t_ref, t_fb, period):
+    """(reference edges, feedback edges, index of the feedback edge nearest each reference edge
+    (the earlier one on a tie), period), the inputs checked: one finite, rising vector each and a
+    positive period."""
+    r = _vector(t_ref, "t_ref", 1)
+    b = _vector(t_fb, "t_fb", 1)
+    _increasing(r, "t_ref")
+    _increasing(b, "t_fb")
+    period = _scalar(period, "period", positive=True)
+    j = np.searchsorted(b, r)
+    left = np.clip(j - 1, 0, b.size - 1)
+    right = np.clip(j, 0, b.size - 1)
+    near = np.where(np.abs(b[right] - r) < np.abs(b[left] - r), right, left)
+    return r, b, near, period
+
+
 def phase_errors(t_ref, t_fb, period):
     """Phase error of the feedback clock against the reference, per edge.
 
@@ -332,17 +348,7 @@ def phase_errors(t_ref, t_fb, period):
     Raises ValueError also on empty, non-finite or unsorted edge lists, a
     period that is not positive, or no matched edge at all.
     """
-    r = _vector(t_ref, "t_ref", 1)
-    b = _vector(t_fb, "t_fb", 1)
-    _increasing(r, "t_ref")
-    _increasing(b, "t_fb")
-    period = _scalar(period, "period", positive=True)
-    j = np.searchsorted(b, r)
-    left = np.clip(j - 1, 0, b.size - 1)
-    right = np.clip(j, 0, b.size - 1)
-    d_left = np.abs(b[left] - r)
-    d_right = np.abs(b[right] - r)
-    near = np.where(d_right < d_left, right, left)
+    r, b, near, period = _nearest_fb(t_ref, t_fb, period)
     ok = np.abs(b[near] - r) <= period / 2.0
     hit = np.nonzero(ok)[0]
     if hit.size == 0:
@@ -437,17 +443,8 @@ def wrapped_phase_errors(t_ref, t_fb, period):
     lies more than one period away (the feedback stopped or has not begun:
     no phase to give).
     """
-    r = _vector(t_ref, "t_ref", 1)
-    b = _vector(t_fb, "t_fb", 1)
-    _increasing(r, "t_ref")
-    _increasing(b, "t_fb")
-    period = _scalar(period, "period", positive=True)
-    j = np.searchsorted(b, r)
-    left = np.clip(j - 1, 0, b.size - 1)
-    right = np.clip(j, 0, b.size - 1)
-    d_left = b[left] - r
-    d_right = b[right] - r
-    d = np.where(np.abs(d_right) < np.abs(d_left), d_right, d_left)
+    r, b, near, period = _nearest_fb(t_ref, t_fb, period)
+    d = b[near] - r
     far = np.nonzero(np.abs(d) > period)[0]
     if far.size:
         raise ValueError(f"wrapped_phase_errors: the reference edge at {r[far[0]]:.6e} s has no "

@@ -87,12 +87,17 @@ def plot_period(corner):
     ax.set_ylabel("net charge a cycle (fC)")
     ax.set_title(f"pll_pfdcp, charge a cycle over the period T = 20 ns, {corner} (FB a 1.0 ns pulse)",
                  fontsize=8)
+    finish(fig, ax, corner, f"pump_charge_period_{corner}.png")
+
+
+def finish(fig, ax, corner, name):
+    """Grid, legend and caption, then the figure written as OUT/name and closed."""
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7, loc="upper left")
     caption(fig, corner)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     OUT.mkdir(parents=True, exist_ok=True)
-    out = OUT / f"pump_charge_period_{corner}.png"
+    out = OUT / name
     fig.savefig(out)
     plt.close(fig)
     print(f"plot_pumpsweep: wrote {shown(out)}")
@@ -109,15 +114,7 @@ def plot(corner):
     ax.set_xlabel("offset d = t_FB - t_REF (ps)")
     ax.set_ylabel("net charge a cycle (fC)")
     ax.set_title(f"pll_pfdcp, charge against offset, {corner}", fontsize=9)
-    ax.grid(True, lw=0.3)
-    ax.legend(fontsize=7, loc="upper left")
-    caption(fig, corner)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    OUT.mkdir(parents=True, exist_ok=True)
-    out = OUT / f"pump_charge_{corner}.png"
-    fig.savefig(out)
-    plt.close(fig)
-    print(f"plot_pumpsweep: wrote {shown(out)}")
+    finish(fig, ax, corner, f"pump_charge_{corner}.png")
 
 
 if __name__ == "__main__":
