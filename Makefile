@@ -20,7 +20,7 @@ CONFIG   := signoff/metxpll.toml
 PYTHON   ?= python3
 STAMP    := build/.setup
 
-.PHONY: setup layout layout-plot flow flow-plot gatesim loop acquire ring pfdcp pumpsweep model loop-sweep standins unit signoff pending test table datasheet plots phase-noise-plot clean
+.PHONY: setup layout layout-plot flow flow-plot gatesim loop acquire ring pfdcp pfdsign pumpsweep model loop-sweep standins unit signoff pending test table datasheet plots phase-noise-plot clean
 
 setup: $(STAMP)
 $(STAMP): scripts/setup.sh
@@ -59,6 +59,8 @@ ring: layout
 	signoff sim $(CONFIG) ring --corner tt
 pfdcp: layout
 	signoff sim $(CONFIG) pfdcp --corner tt --at vc=0.9
+pfdsign: layout
+	signoff sim $(CONFIG) pfdsign --corner tt
 model: layout
 	signoff sim $(CONFIG) model --corner tt
 

@@ -76,6 +76,7 @@ import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -95,6 +96,10 @@ COLD_CYCLES = 1050                # reference cycles of a cold-start run (21 us:
                                   # limit of 20 us, so that a start with no lock counts as over it)
 TUNE_STEPS = 40                   # time steps a period of a tuning run's fastest level (as the ring
                                   # bench's fine deck; the loop bench's search keeps blocks.STEPS)
+JOBS = 2                          # simulations at once: the filter beside the tuning, the two pump
+                                  # decks side by side, the cold starts beside the budget (each
+                                  # ngspice and vvp process one thread; the same decks and results,
+                                  # about a third less wall time)
 
 
 def relevant(tune, targets):
@@ -138,7 +143,12 @@ def fine_points(tune, targets):
 
 def measure(env):
     """Every block figure the model needs: a dict."""
-    pre = blocks.filter_and_preset(env, "lpf")
+    with ThreadPoolExecutor(JOBS) as pool:
+        return _measure(env, pool)
+
+
+def _measure(env, pool):
+    pre_job = pool.submit(blocks.filter_and_preset, env, "lpf")
     runs = blocks.all_bands_runs([blocks.V_LO, blocks.V_HI], N_TUNE)
     lv1, waves1 = blocks.run_tuning(env, "tune_all", runs, TUNE_STEPS)
     lv1, waves1 = lv1[len(runs[0]):], waves1[1:]          # the probe run is dropped
@@ -152,10 +162,11 @@ def measure(env):
         env, "tune_fine", blocks.staircase_runs(fine, lo=0.93, hi=1.06), TUNE_STEPS)
     tune = blocks.curves(lv1 + lv2 + lv3)
     fb_high = blocks.fb_high_time(env, waves2 + waves3)
+    pre = pre_job.result()
     t_pump = spicerun.cpu_seconds()
+    wide_job = pool.submit(blocks.steady_tables, env, "pump_period", blocks.WIDE_VCS, fb_high=fb_high)
     fine, retries = blocks.pump_tables(env, "pump", PUMP_VCS, fb_high=fb_high)
-    t_period = spicerun.cpu_seconds()
-    wide, _, wide_retries = blocks.steady_tables(env, "pump_period", blocks.WIDE_VCS, fb_high=fb_high)
+    wide, _, wide_retries = wide_job.result()
     t_done = spicerun.cpu_seconds()
     tables, seam = blocks.merge_tables(fine, wide)
     gains, zeros = {}, {}
@@ -163,7 +174,7 @@ def measure(env):
         zeros[vc], gains[vc] = blocks.pump_gain(d, q)
     return {"pre": pre, "tune": tune, "targets": targets, "tables": tables, "wide": wide,
             "gains": gains, "zeros": zeros, "pump_retries": retries + wide_retries, "seam": seam,
-            "fb_high": fb_high, "pump_cpu": (t_period - t_pump, t_done - t_period),
+            "fb_high": fb_high, "pump_cpu": t_done - t_pump,
             "levels": len(lv1) + len(lv2) + len(lv3), "vco_start": blocks.vco_start(env, waves1),
             "div_delay": blocks.div_delay(env, waves2 + waves3)}
 
@@ -287,8 +298,7 @@ def main():
     print(f"fb_high_ps = {m['fb_high'] * 1e12:.1f}")
     print(f"pump_seam_fc = {m['seam'] * 1e15:.3f}")
     print(f"pump_sign_span_ns = {blocks.sign_span({vc: m['tables'][vc] for vc in m['wide']}) * 1e9:.2f}")
-    print(f"model: pump tables {m['pump_cpu'][0]:.0f} s CPU (+-3 ns), {m['pump_cpu'][1]:.0f} s "
-          "(the whole period)", file=sys.stderr)
+    print(f"model: pump tables {m['pump_cpu']:.0f} s CPU (+-3 ns and the whole period)", file=sys.stderr)
     for vc, (d, q) in sorted(m["wide"].items()):
         print(f"model: pump at {vc:g} V over the period: " + ", ".join(
             f"{x * 1e9:+g} ns {y * 1e15:+.1f} fC" for x, y in zip(d, q) if abs(abs(x) - 10e-9) < 1e-12
@@ -302,8 +312,27 @@ def main():
     failures = []
     params = env["dir"] / "model_params.txt"
     write_params(env, m, params)
+    with ThreadPoolExecutor(JOBS) as pool:
+        budget_job = pool.submit(budget_run, env, m)
+        cold_job = pool.submit(cold_start, env, params)
+        report(failures, cold_job, budget_job)
+    print(f"cpu_s = {spicerun.cpu_seconds() - t0:.1f}")
+    print(f"model: wall {time.time() - wall:.0f} s", file=sys.stderr)
+    if failures:
+        raise spicerun.BenchError("; ".join(failures))
+
+
+def budget_run(env, m):
+    """The jitter budget (budget/jitter.py) at the cases of jitter_cases."""
+    from budget import jitter
+    return jitter.estimate(env, jitter_cases(env, m))
+
+
+def report(failures, cold_job, budget_job):
+    """Print the cold starts' and the budget's figures (in that order) as their runs end; what
+    fails goes into failures."""
     try:
-        cold, asserts = cold_start(env, params)
+        cold, asserts = cold_job.result()
         print(f"cold_start_assertions = {len(asserts)}")
         for line in asserts[:20]:
             print(f"model: cold start assertion: {line}", file=sys.stderr)
@@ -322,8 +351,7 @@ def main():
     except (spicerun.BenchError, ValueError) as error:
         failures.append(f"cold start: {error}")
     try:
-        from budget import jitter
-        result = jitter.estimate(env, jitter_cases(env, m))
+        result = budget_job.result()
         js = float(result["jitter_ps"])
         if not np.isfinite(js) or js <= 0:
             raise ValueError(f"the budget returned {result['jitter_ps']!r}")
@@ -339,10 +367,6 @@ def main():
         failures.append(f"jitter budget missing: {error}")
     except (spicerun.BenchError, ValueError, KeyError, TypeError) as error:
         failures.append(f"jitter budget: {error}")
-    print(f"cpu_s = {spicerun.cpu_seconds() - t0:.1f}")
-    print(f"model: wall {time.time() - wall:.0f} s", file=sys.stderr)
-    if failures:
-        raise spicerun.BenchError("; ".join(failures))
 
 
 if __name__ == "__main__":

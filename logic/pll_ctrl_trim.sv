@@ -51,14 +51,18 @@ module pll_ctrl_trim (
   // keeper was drawn: on the model bench's lock points of the sign-off run of commit c08156c at
   // tt, ss, ff, ss_cold, ff_hot (pll_pfdcp extracted, the rest schematic) the old constants (code
   // 6 below X = 609, 5 from it) left ff at 4.33 MHz; the script's own assignment gives code 5
-  // below 609 and 4 from it (ss 1.13..2.00 MHz). These thresholds come from a scan of TH2 and TH3
-  // over those lock points (the same linear loop and measured R, C1, C2), keeping every crossover
-  // within 1.05..3.9 MHz and every phase margin over 46 deg, and taking the largest least
-  // crossover: code 6 below 408 (the slow corners' lock points), 5 from 408, 4 from 609; it gives
-  // 1.64..2.94 (tt), 1.41..2.54 (ss), 1.98..3.51 (ff), 1.51..3.80 (ss_cold), 1.25..2.27 MHz
-  // (ff_hot), phase margin at least 46.1 deg (ff_hot). K0 as the script derives it.
+  // below 609 and 4 from it (ss 1.13..2.00 MHz). A scan of TH2 and TH3 over those lock points
+  // (the same linear loop and measured R, C1, C2), keeping every crossover within 1.05..3.9 MHz
+  // and every phase margin over 46 deg and taking the largest least crossover, gave TH3 = 609
+  // and a TH2 anywhere from 408 to 532 (the least crossover lies at ff_hot and ss, which TH2
+  // does not move). TH2 = 529 lies halfway between tt's largest X (525) and ff's least (532), so
+  // every tt lock point keeps code 6, where the loop acquires from the preset at tt (with TH2 =
+  // 408 tt's lock points from X = 408 took code 5, and tt's acquisition missed). On the lock
+  // points of the sign-off run of 95fe337 it gives 2.05..3.73 (tt), 1.41..2.54 (ss), 1.98..3.51
+  // (ff), 1.51..3.80 (ss_cold), 1.25..2.27 MHz (ff_hot), phase margin at least 46.1 deg
+  // (ff_hot). K0 as the script derives it.
   localparam int K0 = 11;
-  localparam logic [11:0] TH1 = 12'd0, TH2 = 12'd408, TH3 = 12'd609, TH4 = 12'd4095,
+  localparam logic [11:0] TH1 = 12'd0, TH2 = 12'd529, TH3 = 12'd609, TH4 = 12'd4095,
                           TH5 = 12'd4095, TH6 = 12'd4095, TH7 = 12'd4095;
   // ---- constants (end)
 

@@ -125,7 +125,7 @@ pfdcp bench's samples and temperature ends in both configurations, the logic ben
 DRC, LVS, extraction, set-up and the unit tests) about 42. `docs/notes/signoff-cpu.md` has the
 earlier cuts and what is left.
 
-Other targets: `make model` (the model bench at tt), `make ring`, `make pfdcp`, `make pumpsweep`
+Other targets: `make model` (the model bench at tt), `make ring`, `make pfdcp`, `make pfdsign`, `make pumpsweep`
 (the pump's charge against offset, -160..+160 ps in 5 ps steps at 0.3/0.9/1.5 V, tt/ss/ff, and its
 plots), `make layout` and `make layout-plot` (the drawn block's GDS under build/ and its picture),
 `make acquire` (the acquire bench at tt: the loop released from the preset at the corner's worst
@@ -179,6 +179,7 @@ tool's model header and cell netlist; `benches/pllmeas.py` (waveforms to figures
 |---|---|---|
 | ring | pll_vco loaded by pll_div's front and pll_outbuf, every band at 0.05 V steps of VCTRL over 0.3..1.5 V; one run with the whole divider for the block powers and EN low | coverage_margin_pct, overlap_min_pct, Kvco per band, Kvco / f at every step (kf.csv; kf_min_pct_per_v, kf_max_pct_per_v, kf_spread, kf_corner_spread), tuning.csv |
 | pfdcp | pll_pfdcp (extracted) into pll_lpf set at vc (30 mismatch samples; both temperature ends); REF a 50 % clock, FB a 1.0 ns pulse (the divider's one oscillator period, at 1 GHz) | spe_ps (zero of the charge a cycle against offset, pllmeas.bracket_zero), pump slopes |
+| pfdsign | pll_pfdcp (extracted) into pll_lpf preset at 0.3, 0.9, 1.5 V; REF a 50 % clock, FB a 1.0 ns pulse, both periodic at steady offsets +-0.5..+-2.5 ns in 0.5 ns steps and +-3..+-18 ns in 1 ns steps, each its own transient, the charge of the second cycle (the project's own row detector_sign_span: the charge has the phase error's sign out to 18 ns) | sign_span_ns (and per control voltage), least_up_fc, least_dn_fc |
 | pumpsweep | the same, Q(offset) -160..+160 ps in 5 ps steps; the charge a cycle over the whole period at 0.3, 0.9, 1.5 V (the model bench's table: steady offsets to +-18 ns); the mean charge a cycle at +-2, +-5, +-10 % frequency error (VCTRL held at 0.9 V, three beats) against the model's detector and pump on the same edges (model/tb_beat.sv) (a design sweep, no row) | zero, slope at the zero and at +-50 ps, monotonic; Q at +-1, +-10, +-18 ns and sign_span_ns; beat_*_fc against model_beat_*_fc |
 | model | every leaf measured at the corner (tuning at every lock point, pump tables with FB a pulse of its measured high time, +-3 ns at five control voltages and the whole period at three, the filter at each trim code, preset, divider); the linear loop at every lock point with the trim code that pll_ctrl's own rule picks there (the SystemVerilog run in Icarus); the real-number model's cold start around the real logic at N = 16..22; the jitter budget | bw_mhz, pm_deg (one pair a lock point), lock_time_us and its split, cold_start_assertions, jitter_ps; fb_high_ps, pump_seam_fc, pump_sign_span_ns |
 | loop | the block measurements, then pll_core (every block transistors) from the lock voltage with a 2 ns reference phase step, 100 cycles, then the model on the same start | locked, settle_us, spur_dbc, duty_pct, power_mw and power by block, the output's swing, common mode and edges, model_error_pct |

@@ -189,7 +189,7 @@ their charge and switching them out makes no step. The rule reads what the band 
 X = N x (K0 + band), a proxy for the process (at a slow process the search ends in a faster band,
 a lower band code, for the same N), against thresholds: a lower X loads a higher trim code, a
 larger R. Its constants come from the model bench's lock points at the five corners: K0 = 11
-(scripts/trim_rule.py), code 6 below X = 408, code 5 from it and code 4 from X = 609 (thresholds
+(scripts/trim_rule.py), code 6 below X = 529, code 5 from it and code 4 from X = 609 (thresholds
 set by a scan over those lock points with the rows' guard, not by the script's own assignment:
 logic/pll_ctrl_trim.sv, its constants' comment). Register 1 bit 2 and register 2's trim field override it,
 and CONTROL reads the trim in use. An override that switches a unit in while the loop tracks

@@ -329,8 +329,19 @@ with code 5: 66.55 ps, the loop slower by the lower gain (the model from the sam
 2.64 us). The scan's objective (the largest least crossover over every corner) is flat in TH2
 between 408 and 532, since the least crossover lies at ff_hot and ss; TH2 = 532 keeps every tt lock
 point at code 6 (2.05..3.73 MHz, phase margin at least 54.2 deg, the same scan) and leaves the
-other corners as they are here. It was found after that run began and is not yet run through the
-sign-off. The logic bench (14 cases)
+other corners as they are here. It was found after that run began.
+
+### TH2 = 529: tt back at code 6
+The thresholds now are code 6 below X = 529, 5 from 529, 4 from 609. On the lock points of the
+sign-off run of 95fe337 (its model bench folders, the same scan) tt's largest X is 525 (code 6
+with TH2 = 408 only below 408) and ff's least is 532; 529 lies halfway, so that a lock point of
+either corner that moves by a band keeps its code. It gives 2.05..3.73 MHz at tt (phase margin at
+least 54.2 deg) and leaves ss (1.41..2.54), ff (1.98..3.51), ss_cold (1.51..3.80) and ff_hot
+(1.25..2.27 MHz, 46.1 deg) as they were. The logic bench passed with it (14 cases, no failure:
+`signoff sim signoff/metxpll.toml logic`); the acquisition at tt with code 6 again is in the design
+note on the acquisition from the preset.
+
+The logic bench (14 cases)
 passed with the new constants (`signoff sim signoff/metxpll.toml logic`). The constants are set by
 hand, and the module's comment says so: scripts/trim_rule.py --check would refuse them, since they
 are not its own assignment.
