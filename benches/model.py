@@ -96,10 +96,12 @@ COLD_CYCLES = 1050                # reference cycles of a cold-start run (21 us:
                                   # limit of 20 us, so that a start with no lock counts as over it)
 TUNE_STEPS = 40                   # time steps a period of a tuning run's fastest level (as the ring
                                   # bench's fine deck; the loop bench's search keeps blocks.STEPS)
-JOBS = 2                          # simulations at once: the filter beside the tuning, the two pump
-                                  # decks side by side, the cold starts beside the budget (each
-                                  # ngspice and vvp process one thread; the same decks and results,
-                                  # about a third less wall time)
+JOBS = 2                          # simulations on the pool beside the bench's own thread (three at
+                                  # once at most): the filter beside the tuning; the whole-period
+                                  # pump deck and the budget's ring analyses beside the +-3 ns pump
+                                  # deck; the cold starts in two halves beside the rest of the
+                                  # budget. Each ngspice and vvp process has one thread; the decks
+                                  # and the figures are those of one run after another.
 
 
 def relevant(tune, targets):
@@ -141,13 +143,10 @@ def fine_points(tune, targets):
     return pts
 
 
-def measure(env):
-    """Every block figure the model needs: a dict."""
-    with ThreadPoolExecutor(JOBS) as pool:
-        return _measure(env, pool)
-
-
-def _measure(env, pool):
+def measure(env, pool):
+    """Every block figure the model needs: a dict. Runs the filter's deck beside the tuning, the
+    whole-period pump deck and the budget's ring analyses (m["rings_job"]) beside the +-3 ns
+    pump deck, on pool."""
     pre_job = pool.submit(blocks.filter_and_preset, env, "lpf")
     runs = blocks.all_bands_runs([blocks.V_LO, blocks.V_HI], N_TUNE)
     lv1, waves1 = blocks.run_tuning(env, "tune_all", runs, TUNE_STEPS)
@@ -163,6 +162,7 @@ def _measure(env, pool):
     tune = blocks.curves(lv1 + lv2 + lv3)
     fb_high = blocks.fb_high_time(env, waves2 + waves3)
     pre = pre_job.result()
+    rings_job = pool.submit(lambda: budget_rings(env, ring_cases(env, pre, tune, targets)))
     t_pump = spicerun.cpu_seconds()
     wide_job = pool.submit(blocks.steady_tables, env, "pump_period", blocks.WIDE_VCS, fb_high=fb_high)
     fine, retries = blocks.pump_tables(env, "pump", PUMP_VCS, fb_high=fb_high)
@@ -176,7 +176,7 @@ def _measure(env, pool):
             "gains": gains, "zeros": zeros, "pump_retries": retries + wide_retries, "seam": seam,
             "fb_high": fb_high, "pump_cpu": t_done - t_pump,
             "levels": len(lv1) + len(lv2) + len(lv3), "vco_start": blocks.vco_start(env, waves1),
-            "div_delay": blocks.div_delay(env, waves2 + waves3)}
+            "div_delay": blocks.div_delay(env, waves2 + waves3), "rings_job": rings_job}
 
 
 def write_params(env, m, path):
@@ -195,14 +195,51 @@ def write_params(env, m, path):
     blocks.read_params(path.read_text())                 # the file reads back (Interface 1)
 
 
-def cold_start(env, params):
-    """({n: parsed cold-start output}, assertion lines) for N = 16..22. The model's assertions
+def start_cold(env, params, pool):
+    """The cold starts for N = 16..22, the model compiled here once and the N run in two halves
+    on pool (cold_runs); returns a callable that waits for both and gives ({n: parsed cold-start
+    output}, assertion lines), or raises what the compilation or a run raised."""
+    try:
+        sim = blocks.build_model(env, "tb_coldstart")
+    except (spicerun.BenchError, ValueError) as error:
+        return deferred(error)
+    ns = list(blocks.N_ALL)
+    half = (len(ns) + 1) // 2
+    jobs = [pool.submit(cold_runs, env, sim, params, part) for part in (ns[:half], ns[half:])]
+
+    def result():
+        out, asserts = {}, []
+        for job in jobs:                   # every job waited for, in N order
+            o, a = job.result()
+            out.update(o)
+            asserts += a
+        return out, asserts
+    return result
+
+
+def deferred(error):
+    """A callable that raises error."""
+    def fail():
+        raise error
+    return fail
+
+
+def outcome(fn):
+    """Run fn now; a callable that returns its value, or raises what it raised."""
+    try:
+        value = fn()
+    except Exception as error:       # re-raised, unchanged, where the figures are printed
+        return deferred(error)
+    return lambda: value
+
+
+def cold_runs(env, sim, params, ns):
+    """({n: parsed cold-start output}, assertion lines) for the N of ns. The model's assertions
     only print here (soft runs): a cold start that does not lock, or that trips an assertion on
     the way, is a result of the design. An N with no lock point in the run, or not locked at its
     end, gets the run's length as its lock time: a lower bound, which fails the row, and is said."""
-    sim = blocks.build_model(env, "tb_coldstart")
     out, asserts = {}, []
-    for n in blocks.N_ALL:
+    for n in ns:
         text, errs = blocks.run_model(env, sim, f"cold_n{n}", params,
                                       {"n": n, "cycles": COLD_CYCLES}, soft=True)
         out[n] = blocks.parse_coldstart(text)
@@ -218,25 +255,38 @@ def cold_start(env, params):
     return out, asserts
 
 
-def jitter_cases(env, m):
-    """One case a N: the band the logic's search picks at VPRE, its lock point, and the filter at
-    the trim the logic's rule picks for that band and N."""
-    pre, tune = m["pre"], m["tune"]
-    picks = []
-    for n, target in m["targets"]:
-        code, _ = blocks.search_band(lambda c: blocks.interp_f(*tune[c], pre["vpre"]), target)
-        picks.append((code, n, target))
-    trims = blocks.rule_trims(env, [(c, n) for c, n, _ in picks], "trim_rule_budget")
+def ring_cases(env, pre, tune, targets):
+    """One case a N for the budget's ring analyses: the band the logic's search picks at VPRE and
+    its lock point (n, band, vlock, kvco_hz_per_v, fref, vdd)."""
     cases = []
-    for code, n, target in picks:
+    for n, target in targets:
+        code, _ = blocks.search_band(lambda c: blocks.interp_f(*tune[c], pre["vpre"]), target)
         v, f = tune[code]
         if not f[0] <= target <= f[-1]:
             raise ValueError(f"N = {n}: the search's band {code} does not hold {target / 1e6:g} MHz")
         vl, kv = blocks.lock_point(v, f, target)
+        cases.append({"n": n, "band": code, "vlock": vl, "kvco_hz_per_v": kv, "fref": blocks.F_REF,
+                      "vdd": env["vdd"]})
+    return cases
+
+
+def budget_rings(env, cases):
+    """The budget's ring analyses (budget.jitter.analyse_rings) for ring_cases' cases."""
+    from budget import jitter
+    return jitter.analyse_rings(env, cases)
+
+
+def jitter_cases(env, m):
+    """One case a N: the band the logic's search picks at VPRE, its lock point, and the filter at
+    the trim the logic's rule picks for that band and N."""
+    pre = m["pre"]
+    rings = ring_cases(env, pre, m["tune"], m["targets"])
+    trims = blocks.rule_trims(env, [(c["band"], c["n"]) for c in rings], "trim_rule_budget")
+    cases = []
+    for c in rings:
+        code, n, vl = c["band"], c["n"], c["vlock"]
         r, c1, c2 = pre["lpf"][trims[(code, n)]]
-        cases.append({"n": n, "band": code, "vlock": vl, "kvco_hz_per_v": kv,
-                      "icp_a": blocks.gain_at(m["gains"], vl), "lpf_r": r, "lpf_c1": c1,
-                      "lpf_c2": c2, "fref": blocks.F_REF, "vdd": env["vdd"]})
+        cases.append(dict(c, icp_a=blocks.gain_at(m["gains"], vl), lpf_r=r, lpf_c1=c1, lpf_c2=c2))
         print(f"model: jitter case N {n}: band {code}, trim {trims[(code, n)]}, R {r / 1e3:.2f} kohm",
               file=sys.stderr)
     return cases
@@ -246,7 +296,12 @@ def main():
     env = spicerun.environment()
     t0 = spicerun.cpu_seconds()
     wall = time.time()
-    m = measure(env)
+    with ThreadPoolExecutor(JOBS) as pool:
+        run(env, pool, t0, wall)
+
+
+def run(env, pool, t0, wall):
+    m = measure(env, pool)
     pre = m["pre"]
     lps = blocks.lock_points(m["tune"], m["targets"])
     if not lps:
@@ -312,10 +367,9 @@ def main():
     failures = []
     params = env["dir"] / "model_params.txt"
     write_params(env, m, params)
-    with ThreadPoolExecutor(JOBS) as pool:
-        budget_job = pool.submit(budget_run, env, m)
-        cold_job = pool.submit(cold_start, env, params)
-        report(failures, cold_job, budget_job)
+    cold = start_cold(env, params, pool)             # beside the budget, which runs here
+    budget = outcome(lambda: budget_run(env, m))
+    report(failures, cold, budget)
     print(f"cpu_s = {spicerun.cpu_seconds() - t0:.1f}")
     print(f"model: wall {time.time() - wall:.0f} s", file=sys.stderr)
     if failures:
@@ -323,16 +377,17 @@ def main():
 
 
 def budget_run(env, m):
-    """The jitter budget (budget/jitter.py) at the cases of jitter_cases."""
+    """The jitter budget (budget/jitter.py) at the cases of jitter_cases, on the ring analyses
+    that measure started."""
     from budget import jitter
-    return jitter.estimate(env, jitter_cases(env, m))
+    return jitter.estimate(env, jitter_cases(env, m), rings=m["rings_job"].result())
 
 
-def report(failures, cold_job, budget_job):
-    """Print the cold starts' and the budget's figures (in that order) as their runs end; what
-    fails goes into failures."""
+def report(failures, cold_result, budget_result):
+    """Print the cold starts' and the budget's figures (in that order; each argument a callable
+    that gives its result or raises); what fails goes into failures."""
     try:
-        cold, asserts = cold_job.result()
+        cold, asserts = cold_result()
         print(f"cold_start_assertions = {len(asserts)}")
         for line in asserts[:20]:
             print(f"model: cold start assertion: {line}", file=sys.stderr)
@@ -351,7 +406,7 @@ def report(failures, cold_job, budget_job):
     except (spicerun.BenchError, ValueError) as error:
         failures.append(f"cold start: {error}")
     try:
-        result = budget_job.result()
+        result = budget_result()
         js = float(result["jitter_ps"])
         if not np.isfinite(js) or js <= 0:
             raise ValueError(f"the budget returned {result['jitter_ps']!r}")

@@ -1133,12 +1133,26 @@ def jitter_ps(df, spectra, f_out):
     return math.sqrt(sum(v ** 2 for v in per.values())), per
 
 
-def estimate(env, cases):
-    """The jitter estimate (header). env: spicerun.environment(); cases: one dict per N."""
-    t_start = time.process_time()
+RING_KEYS = ("n", "band", "vlock", "fref", "vdd")    # what the ring analyses read of a case
+
+
+def _checked(env, cases, keys=CASE_KEYS):
+    """(env with dir a Path, cases checked): each case's keys (check_case, 1 standing in for the
+    keys left out of the check), N not repeated, each case at the corner's supply; ValueError
+    else."""
     if not isinstance(cases, (list, tuple)) or not cases:
         raise ValueError("cases: expected a non-empty list of case dicts")
-    cases = [check_case(c) for c in cases]
+    fill = {k: 1.0 for k in CASE_KEYS if k not in keys}
+    checked = []
+    for c in cases:
+        if not isinstance(c, dict):
+            raise ValueError(f"case: expected a dict, got {type(c).__name__}")
+        missing = [k for k in keys if k not in c]
+        if missing:
+            raise ValueError(f"case: missing {', '.join(missing)}")
+        out = check_case({**fill, **{k: c[k] for k in keys}})
+        checked.append({k: out[k] for k in keys})
+    cases = checked
     ns = [c["n"] for c in cases]
     if len(set(ns)) != len(ns):
         raise ValueError(f"cases: N repeated ({ns})")
@@ -1150,7 +1164,22 @@ def estimate(env, cases):
             raise ValueError(f"case N={c['n']}: vdd {c['vdd']} is not the corner's {env['vdd']}")
     env = dict(env)
     env["dir"] = pathlib.Path(env["dir"])
-    temp_k = float(env["temp"]) + 273.15
+    return env, cases
+
+
+def ring_signature(cases):
+    """[(representative's n, band, vlock, members' N)] of ring_groups(cases): what a set of ring
+    analyses was made for."""
+    return [(rep["n"], rep["band"], rep["vlock"], [m["n"] for m in members])
+            for rep, members in ring_groups(cases)]
+
+
+def analyse_rings(env, cases):
+    """The ring analyses (header, items 1 to 3) for these cases, of which only RING_KEYS are read:
+    one a group of ring_groups, each with its phase noise on grid() ('l') and the N it serves
+    ('members'). estimate takes them (rings=), so that they may run before the pump's and the
+    filter's figures of the cases are known."""
+    env, cases = _checked(env, cases, RING_KEYS)
     taps = write_taps(env)
     df = grid()
     rings = []
@@ -1158,7 +1187,24 @@ def estimate(env, cases):
         ring = analyse_ring(env, rep, taps, f"budget_b{rep['band']}_n{rep['n']}")
         ring["l"] = ring_phase_noise(ring, df)
         ring["members"] = [m["n"] for m in members]
+        ring["signature"] = (rep["n"], rep["band"], rep["vlock"], ring["members"])
         rings.append(ring)
+    return rings
+
+
+def estimate(env, cases, rings=None):
+    """The jitter estimate (header). env: spicerun.environment(); cases: one dict per N; rings:
+    analyse_rings' result for the same cases (their N, bands and lock voltages), or None to make
+    it here. ValueError when rings were made for other cases."""
+    t_start = time.process_time()
+    env, cases = _checked(env, cases)
+    temp_k = float(env["temp"]) + 273.15
+    if rings is None:
+        rings = analyse_rings(env, cases)
+    elif [r.get("signature") for r in rings] != [tuple(x) for x in ring_signature(cases)]:
+        raise ValueError("rings: made for other cases than these (N, band or lock voltage differ)")
+    taps = write_taps(env)
+    df = grid()
     div = divider_noise(env, taps, rings[0], df)
     vmed = sorted(cases, key=lambda c: c["vlock"])[len(cases) // 2]
     pfd_w, pfd_f, pfd_table, cp = detector_noise(env, taps, vmed, df)

@@ -42,6 +42,7 @@ SOURCE = {
     "loop": "transistors: pll_core with pll_pfdcp extracted, the rest schematic",
     "acquire": "transistors: pll_core released from the preset, pll_pfdcp extracted, the rest "
                "schematic",
+    "pfdsign": "extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic",
     "logic": "register level (Icarus, around the model)",
     "flow": "the logic's routed layout (OpenROAD flow, OpenSTA)",
 }
@@ -262,6 +263,20 @@ def spec_rows(limits):
     if not rows:
         raise ValueError("the limits hold no [[spec]] rows")
     return rows
+
+
+def own_rows(config, limits):
+    """The project's own [[spec]] rows of a configuration (beside the locked limits' rows), as a
+    limits table of its own: the limits' corners and those rows. ValueError when there is none or
+    one has a locked row's name."""
+    rows = config.get("spec") or []
+    if not rows:
+        raise ValueError("the configuration holds no row of its own")
+    locked = {s["name"] for s in spec_rows(limits)}
+    clash = sorted(r["name"] for r in rows if r["name"] in locked)
+    if clash:
+        raise ValueError(f"own rows with a locked row's name: {', '.join(clash)}")
+    return {"corner": limits.get("corner", []), "spec": rows}
 
 
 def row_table(run, limits, pending):
@@ -599,12 +614,14 @@ def main():
     drawn = Run(build / "signoff" / "pll_pfdcp", corner_list(drawn_limits))
     pending = pending_rows()
     flow_figs = figures(ip.single("flow") / "command.log")
+    own = own_rows(tomllib.loads((ROOT / "signoff" / "metxpll.toml").read_text()), limits)
     fields = {
         "RUN": args.run,
         "VERDICT_IP": str(ip.report.get("verdict")),
         "VERDICT_DRAWN": str(drawn.report.get("verdict")),
         "ROWS": row_table(ip, limits, pending),
         "DRAWN_ROW": row_table(drawn, drawn_limits, pending),
+        "OWN_ROWS": row_table(ip, own, pending),
         "CORNERS": corner_text(limits),
         "HARDEST": hardest_list(ip),
         "TUNING_PLOTS": ", ".join(f"`docs/plots/tuning_{c}.png`" for c in ip.corners),

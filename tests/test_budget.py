@@ -229,6 +229,33 @@ def test_estimate_rejects_before_running(tmp_path):
         jitter.estimate({k: v for k, v in env.items() if k != "header"}, [CASE])
 
 
+
+def test_rings_made_for_other_cases_are_refused_before_running(tmp_path):
+    env = {"header": "h", "netlist": "n", "dir": tmp_path, "vdd": 1.8, "temp": 25.0,
+           "corner": "tt"}
+    other = dict(CASE, n=22)
+    sig = jitter.ring_signature([jitter.check_case(other)])
+    rings = [{"signature": tuple(x)} for x in sig]
+    with pytest.raises(ValueError, match="other cases"):
+        jitter.estimate(env, [CASE], rings=rings)               # made for N = 22, asked for 20
+    moved = [{"signature": (20, 10, 0.95, [20])}]
+    with pytest.raises(ValueError, match="other cases"):
+        jitter.estimate(env, [CASE], rings=moved)               # another lock voltage
+    with pytest.raises(ValueError, match="other cases"):
+        jitter.estimate(env, [CASE], rings=[])
+
+
+def test_analyse_rings_reads_only_the_ring_keys_and_refuses_a_missing_one(tmp_path):
+    env = {"header": "h", "netlist": "n", "dir": tmp_path, "vdd": 1.8, "temp": 25.0,
+           "corner": "tt"}
+    ring_case = {k: CASE[k] for k in jitter.RING_KEYS}
+    assert jitter._checked(env, [ring_case], jitter.RING_KEYS)[1] == [ring_case]
+    with pytest.raises(ValueError, match="missing vlock"):
+        jitter.analyse_rings(env, [{k: v for k, v in ring_case.items() if k != "vlock"}])
+    with pytest.raises(ValueError):
+        jitter.analyse_rings(env, [dict(ring_case, band=40)])
+    assert jitter.ring_signature([jitter.check_case(CASE)]) == [(20, 10, 0.9, [20])]
+
 def test_ring_groups():
     a = [dict(CASE, n=16, band=3, vlock=0.8), dict(CASE, n=17, band=3, vlock=0.85),
          dict(CASE, n=22, band=1, vlock=1.2)]

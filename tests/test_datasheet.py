@@ -239,3 +239,16 @@ def test_row_table_a_row_with_no_bench_stands_only_when_pending():
     lines = ds.row_table(run, limits, {"metxpll:spec:frac_spur": "not built yet"}).splitlines()
     row = [l for l in lines if "**frac_spur**" in l]
     assert len(row) == 1 and "not built (signoff/pending: not built yet)" in row[0]
+
+
+def test_own_rows_are_the_configurations_and_refuse_a_locked_name_or_none():
+    limits = {"corner": [{"name": "tt"}, {"name": "ss"}],
+              "spec": [{"name": "jitter", "figure": "model.jitter_ps", "max": 15}]}
+    own = {"spec": [{"name": "detector_sign_span", "figure": "pfdsign.sign_span_ns", "min": 18}]}
+    got = ds.own_rows(own, limits)
+    assert [r["name"] for r in got["spec"]] == ["detector_sign_span"]
+    assert got["corner"] == limits["corner"]
+    with pytest.raises(ValueError):
+        ds.own_rows({"spec": [{"name": "jitter", "figure": "x.y", "max": 1}]}, limits)
+    with pytest.raises(ValueError):
+        ds.own_rows({}, limits)

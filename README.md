@@ -166,8 +166,10 @@ capacitor drawn 50 um wide for 5 um: the model's phase margin fails), fault_circ
 inverter's nfet of pll_pfdcp drawn 0.5 um long for 0.25 in schematic and drawing: the static phase
 error at ss, 85 C, 0.3 V passes 150 ps), fault_circuit_c (both flip-flops of pll_pfdcp drawn with
 the first drawing's pull-up in place of the keeper, in schematic and drawing: the detector forgets
-a pending state when its clock falls, and the model's cold starts, built on the measured charge a
-cycle over the whole period, no longer all lock within 20 us) and fault_layout (Cp's bottom plate too
+a pending state when its clock falls: the pfdsign bench's charge a cycle takes the wrong sign past
+a few ns of FB lead, the project's own row detector_sign_span fails; the model's cold starts, built
+on the measured charge a cycle over the whole period, no longer all lock within 20 us either) and
+fault_layout (Cp's bottom plate too
 near other met3: DRC fails); the datasheet quotes each patch's own description.
 
 The benches (`benches/`) are plain ngspice decks written by small Python scripts that read the

@@ -94,6 +94,12 @@ The hardest corner of each of the model bench's figures:
 
 {{ROWS}}
 
+The project's own row beside the specification's (signoff/metxpll.toml; the sign-off judges it as
+the others): the detector's charge a cycle has the phase error's sign over the whole period, the
+pfdsign bench's steady offsets out to +-18 ns at 0.3, 0.9 and 1.5 V:
+
+{{OWN_ROWS}}
+
 The drawn block's own configuration (the same bench on the extracted pll_pfdcp alone, with its
 DRC, LVS and extraction in the same run):
 

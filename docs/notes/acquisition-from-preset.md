@@ -111,13 +111,18 @@ measured tables (design note on the model's detector over the whole period). Wit
 acquires from the preset at every corner's worst N (table above): at tt, ff, ss_cold and ff_hot
 within 0.9 to 1.6 us of the release, with a last-50-cycle spread of 0.81 ps at most.
 
-## Where the row stands: missed at ss, and at tt since the trim's new thresholds
+## Where the row stands: missed at ss
 
 The sign-off run of `.ci/run` on a clean clone of 95fe337 (pll_ctrl_trim: code 6 below X = 408, 5
 from it, 4 from 609; design note on the loop-gain trim, its last section) gave: tt (N = 20, band
 11, now trim 5) not locked, 66.55 ps, the model from the same start not locked either; ss (trim 6)
-29.68 ps as before; ff (trim 4) 0.02 ps, ss_cold 0.81 ps, ff_hot locked. A threshold of 532 in
-place of 408 keeps tt at code 6, where it locked (0.34 ps, the table above); not yet run.
+29.68 ps as before; ff (trim 4) 0.02 ps, ss_cold 0.81 ps, ff_hot locked. The trim's TH2 is now
+529 (design note on the loop-gain trim, its last section), which keeps every tt lock point at code
+6: `signoff sim signoff/metxpll.toml acquire --corner tt` on f084fee (pll_pfdcp extracted) gives
+N = 20, band 11, +7.54 % at the release, trim 6: locked, 0.34 ps over the last 50 cycles, lock
+time 1.60 us, VCTRL 0.449..0.906 V and 0.6096 V at the end (the tuning's lock voltage 0.6099 V);
+the model from the same start locked too (0.05 ps, 1.66 us); 866.2 CPU-s beside other runs. The
+other corners' codes are as before, so the row is now missed at ss alone.
 
 
 At ss (1.71 V, 85 C, N = 19, band 6, +5.64 % at the release) the loop acquires with one cycle slip

@@ -67,3 +67,22 @@ decks, 1 ns steps from -19 to +19 ns):
   +14 ns, +62 at +19 ns.
 The magnitude falls towards +-T because Cp has less and less time to recharge between pulse
 pairs (the idle time is T - |d|), never through zero.
+
+## The row that guards it
+The sign over the whole period is now a row of the project's own beside the specification's,
+detector_sign_span (signoff/metxpll.toml: at least 18 ns at every corner), printed by the pfdsign
+bench (benches/pfdsign.py): the extracted pll_pfdcp into pll_lpf preset at 0.3, 0.9 and 1.5 V,
+REF a 50 % clock and FB a 1.0 ns pulse, both periodic at steady offsets of +-0.5..+-2.5 ns in
+0.5 ns steps and +-3..+-18 ns in 1 ns steps, the charge of the second cycle at each. Runs of
+`signoff sim signoff/metxpll.toml pfdsign --corner C` on the keeper's drawing, extracted: 18 ns at
+all five corners; the least charge with the phase error's sign, up side and down side, was 7.97
+and 8.98 fC (tt), 5.02 and 6.52 (ss), 11.80 and 10.61 (ff), 3.96 and 9.50 (ss_cold), 12.25 and
+8.40 fC (ff_hot): the up side's least at 1.5 V and +0.5 ns (Cp's packet is bounded by
+Cp x (VDD - VCTRL)), the down side's at 0.3 V and -0.5 ns. 54 to 74 CPU-s a corner. The planted
+fault fault_circuit_c (tests/faults/pfdcp_keeper_pullup.patch: the first drawing's clearing
+pull-up in place of the keeper, schematic and drawing) gives 2.5 ns at tt (vc 0.3 V: the first
+wrong sign at -3 ns; 4 ns at 0.9 V, 8 ns at 1.5 V; least charges -113.7 fC up side and -141.1 fC
+down side), the same bench on a patched copy. The fault was aimed at the model bench's lock_time
+before (21 us at every corner in the sign-off run of 95fe337: the model's detector, built from the
+whole-period tables, carries the reversal into the cold starts); this row catches it at about a sixth of
+that run's cost.
