@@ -8,6 +8,10 @@ docs/plots/tuning_{corner}.png  at each corner of the locked limits' [[corner]] 
                            point the bench measured) and lockpoints.csv
 docs/plots/lock_tt.png     phase error after the reference phase step, transistors and model, from
                            the loop bench's phase_error.csv
+docs/plots/acquire_{corner}.png  at tt and ss (the corner with the largest release error that
+                           locks, and the one where the row is missed): the phase error at each
+                           reference edge after the preset's release, transistors and model from
+                           the same start, with VCTRL beneath, from the acquire bench's acquire.csv
 
 Each plot names the run it comes from: the bench, the corner, the command that ran it, and what its
 transistors are (schematics, with pll_pfdcp as its extracted layout where the bench uses it; the
@@ -172,6 +176,41 @@ def lock(corner="tt"):
     plt.close(fig)
 
 
+ACQUIRE_CORNERS = ("tt", "ss")
+
+
+def acquire(corner="tt"):
+    folder, command = run_folder("acquire", corner)
+    data = np.genfromtxt(folder / "acquire.csv", delimiter=",", names=True)
+    fig_ = figures(folder, ["n", "band", "trim", "freq_error_pct", "locked", "lock_spread_ps",
+                            "vlock_v"])
+    fig, (ax, axv) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True,
+                                  gridspec_kw={"height_ratios": [2, 1]})
+    k = data["k"]
+    ax.plot(k, data["phase_error_transistors_s"] * 1e9, ".-", ms=2, lw=0.8, label="transistors")
+    model = data["phase_error_model_s"]
+    ok = np.isfinite(model)
+    ax.plot(k[ok], model[ok] * 1e9, "-", lw=0.8, label="model (same start)")
+    ax.axhline(0, color="0.6", lw=0.5)
+    ax.axvspan(k.max() - 50, k.max(), color="0.9", lw=0, label="last 50 cycles (the row)")
+    ax.set_ylabel("FB - REF, folded (ns)")
+    ax.legend(fontsize=7)
+    axv.plot(k, data["vctrl_v"], "-", lw=0.8, color="C2", label="VCTRL (transistors)")
+    axv.axhline(fig_["vlock_v"], color="0.5", lw=0.6, ls="--", label="lock voltage (tuning)")
+    axv.set_xlabel("reference cycles after the release of the preset")
+    axv.set_ylabel("VCTRL (V)")
+    axv.legend(fontsize=7)
+    state = "locked" if fig_["locked"] >= 1 else "not locked"
+    ax.set_title(f"metxpll acquisition from the preset at {corner}, N = {fig_['n']:.0f}, band "
+                 f"{fig_['band']:.0f}, trim {fig_['trim']:.0f}, {fig_['freq_error_pct']:+.2f} % at "
+                 f"the release:\n{state}, last 50 cycles {fig_['lock_spread_ps']:.2f} ps wide "
+                 "(20 ps allowed)", fontsize=8)
+    fig.text(0.01, 0.01, wrapped(source_line("acquire", corner, command), fig), fontsize=6)
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    fig.savefig(OUT / f"acquire_{corner}.png")
+    plt.close(fig)
+
+
 def main(argv=None):
     global SPEC, OUT
     ap = argparse.ArgumentParser(description="the docs' plots from the last runs")
@@ -181,6 +220,8 @@ def main(argv=None):
                                                 "every corner of the locked limits)")
     ap.add_argument("--out", help="folder for the PNGs (default docs/plots)")
     ap.add_argument("--no-lock", action="store_true", help="no lock_tt.png (a run without the loop bench)")
+    ap.add_argument("--no-acquire", action="store_true", help="no acquire_*.png (a run without the "
+                                                             "acquire bench)")
     args = ap.parse_args(argv)
     if args.spec:
         SPEC = pathlib.Path(args.spec)
@@ -194,6 +235,9 @@ def main(argv=None):
         tuning(corner)
     if not args.no_lock:
         lock()
+    if not args.no_acquire:
+        for corner in ACQUIRE_CORNERS:
+            acquire(corner)
 
 
 if __name__ == "__main__":

@@ -125,12 +125,25 @@ the model from the same start locked too (0.05 ps, 1.66 us); 866.2 CPU-s beside 
 other corners' codes are as before, so the row is now missed at ss alone.
 
 
-At ss (1.71 V, 85 C, N = 19, band 6, +5.64 % at the release) the loop acquires with one cycle slip
-and is still settling at the end of the 150 cycles (29.68 ps over the last 50, against 20). The
-slow corner has the least loop gain (the model bench's lowest crossover, 1.30 MHz, is at ss) and
-the largest release error but for tt's, and the charge-transfer pump's down packet, bounded by
-Cp x VCTRL, is smallest near the lock voltage there (0.595 V). The row stays in signoff/pending
-with its best figure. The attempts at it:
+At ss (1.71 V, 85 C, N = 19, band 6, +5.64 % at the release) the loop acquires and is still
+settling at the end of the 150 cycles (29.68 ps over the last 50, against 20).
+`docs/plots/acquire_ss.png` (from that sign-off run's acquire.csv: the phase error at each
+reference edge, folded into +-10 ns, and VCTRL) shows how. Under the preset the oscillator ran
+5.6 % fast, so the detector meets the release in its down state: FB 11.4 ns ahead of REF (folded:
++8.6 ns). It pumps down, and while VCTRL falls from 0.842 V to the lock voltage (0.597 V, some 20
+cycles) FB's lead grows to 15.5 ns. To take that lead back the oscillator must run slow: VCTRL
+goes on down to 0.384 V (cycle 52), then returns; the lead is gone by cycle 58 without a cycle
+slip, and the phase error then overshoots by 1.8 ns (cycle 68) and creeps from -108 ps (cycle 105)
+to -78 ps (cycle 150) on the filter zero's slow tail: the 29.68 ps. The model from the same start
+takes the other way out: its lead grows to a whole period and it slips one cycle (cycle 25), after
+which it is nearly in phase and locked by 1.82 us. The transistors' detector keeps the lead, as
+the pfdsign tables say it should (the charge a cycle keeps the lead's sign out to 18 ns); what
+sets the time is how far the lead grows while the frequency is pulled in, and so the pump's
+charge a cycle at large leads (on the down side at most some 88 fC at 0.9 V and 101 fC at 1.5 V
+at tt, 83 and 89 fC at ss at -40 C: pfdsign runs; the charge-transfer pump's packet, bounded by
+Cp's swing) against the release error. The slow corner has the least
+loop gain (the model bench's lowest crossover, 1.30 MHz, is at ss) and the largest release error
+but for tt's. The row stays in signoff/pending with its best figure. The attempts at it:
 
 1. The first drawing's detector (a pull-up that cleared a pending state when its clock fell): the
    loop ran away at tt (the symptom above), so the row failed at tt already.
@@ -147,7 +160,10 @@ with its best figure. The attempts at it:
    run with the code forced to 5 was started beside the sign-off run and stopped by the tool's
    30-minute time-out for a run (the machine was loaded), so gave no figure.
 
-What would meet it, not tried here: a higher code for the first part of the acquisition only
+What would meet it, not tried here: a release in phase (the divider restarted on the reference
+edge that drops PRE, so that the first FB edge comes one reference period less the release error,
+about 1.1 ns, ahead of REF rather than wherever the preset left it: the lead would then grow by the
+pull-in's 4 ns or so instead of from 11.4 ns; pll_div has no restart today), a higher code for the first part of the acquisition only
 (a gear shift: the sequencer releases at code 7 and steps to the rule's code once locked, which
 moves VCTRL by the charge the switched unit shares: pll_lpf's header), a rule whose proxy also sees
 the temperature (the oscillator's gain falls steeply at the slow process's cold end), a band search that ends on the band nearest the target at
