@@ -159,7 +159,9 @@ point under the preset, released on one reference edge (PRE falls and the trim l
 rule's code, as pll_ctrl_seq's registers do), the reference at its own phase, at the N whose preset
 leaves the largest frequency error, for 150 reference cycles; then the model from the same start.
 The detector's charge a cycle over the whole period, from the pumpsweep bench:
-`docs/plots/pump_charge_period_{tt,ss,ff}.png`.
+`docs/plots/pump_charge_period_{tt,ss,ff}.png`; the phase error and VCTRL after the release at tt
+and ss (the run above): `docs/plots/acquire_tt.png`, `docs/plots/acquire_ss.png`. The whole sweep
+(every N at the five corners, `make loop-sweep`) is in `docs/loop-sweep.md`.
 
 {{ACQUIRE}}
 

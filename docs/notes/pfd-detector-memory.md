@@ -78,7 +78,11 @@ REF a 50 % clock and FB a 1.0 ns pulse, both periodic at steady offsets of +-0.5
 all five corners; the least charge with the phase error's sign, up side and down side, was 7.97
 and 8.98 fC (tt), 5.02 and 6.52 (ss), 11.80 and 10.61 (ff), 3.96 and 9.50 (ss_cold), 12.25 and
 8.40 fC (ff_hot): the up side's least at 1.5 V and +0.5 ns (Cp's packet is bounded by
-Cp x (VDD - VCTRL)), the down side's at 0.3 V and -0.5 ns. 54 to 74 CPU-s a corner. The planted
+Cp x (VDD - VCTRL)), the down side's at 0.3 V and -0.5 ns. 54 to 74 CPU-s a corner. FB's width
+hardly matters: at ss_cold with FB a 0.909 ns and a 1.25 ns pulse (one period at 1.1 and at
+0.8 GHz, the ends of the output range; scratch copies of the bench with only that changed) the
+span stays 18 ns and the least charges are 3.95 and 9.40 fC, 3.98 and 9.53 fC (1.0 ns: 3.96
+and 9.50). The planted
 fault fault_circuit_c (tests/faults/pfdcp_keeper_pullup.patch: the first drawing's clearing
 pull-up in place of the keeper, schematic and drawing) gives 2.5 ns at tt (vc 0.3 V: the first
 wrong sign at -3 ns; 4 ns at 0.9 V, 8 ns at 1.5 V; least charges -113.7 fC up side and -141.1 fC
