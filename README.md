@@ -83,10 +83,10 @@ loop-gain trim and its OpenROAD flow, the model (its detector built from the mea
 cycle over the whole period), the jitter budget, the acquire bench (the transistor loop released
 from its preset, as the product starts), five planted faults and the datasheet
 (`docs/datasheet.md`: every row at each of the five corners with its limit, figure, margin and
-source). Not met: the acquisition row at tt and ss: the loop acquires from the preset but is
-still settling at the end of its 150 cycles (66.55 ps at tt, 29.68 ps at ss over the last 50,
-against 20; met at ff, ss_cold and ff_hot; tt met with the trim's earlier code 6, 0.34 ps);
-`signoff/pending` has it with its attempts. Not built yet: the drawn
+source). Not met: the acquisition row at ss (N = 19, +5.64 % at the release): the loop acquires
+from the preset but is still settling at the end of its 150 cycles (29.68 ps over the last 50,
+against 20; `docs/plots/acquire_ss.png`); met at tt, ff, ss_cold and ff_hot; `signoff/pending`
+has it with its attempts, and `docs/loop-sweep.md` has every N at the five corners. Not built yet: the drawn
 oscillator (pll_vco's layout and its configuration, whose locked limits are copied) and the
 fractional-N and spread-spectrum modes (ten locked rows), each listed in `signoff/pending`. So
 `signoff run signoff/metxpll.toml` ends `SIGNOFF OPEN` and `signoff run signoff/pll_pfdcp.toml`
@@ -131,12 +131,10 @@ plots), `make layout` and `make layout-plot` (the drawn block's GDS under build/
 `make acquire` (the acquire bench at tt: the loop released from the preset at the corner's worst
 N), `make loop-sweep` (the acquire bench at every N from 16 to 22 at the five corners: the whole
 transistor loop released from its preset in the band the logic's search finds, 150 reference
-cycles, and the model from the same start; 35 runs of 12 to 21 CPU-minutes each, with the
-machine's load (the worst-N runs at the five corners in docs/notes/acquisition-from-preset.md);
-writes docs/loop-sweep.md with every result
+cycles, and the model from the same start; 35 runs of some 16 to 18 CPU-minutes each, seven at
+a time, about 95 minutes; writes docs/loop-sweep.md with every result
 (locked, spread, band, frequency error at the release, lock time, the model's figures, CPU),
-failures too; the page now in the tree is from the sweep's earlier form, the loop bench from the
-lock voltage: 35 runs of the loop bench of 6203ba5, every N locked at every corner),
+failures too),
 `make flow` (the logic through the OpenROAD flow on sky130hd, `flow/run.sh`, everything under
 build/flow; `make gatesim` runs the logic bench's cases on its routed netlist; figures, CPU and
 the gate-level result in `docs/flow.md`), `make flow-plot`, `make plots`, `make phase-noise-plot`,

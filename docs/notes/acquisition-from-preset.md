@@ -124,6 +124,28 @@ time 1.60 us, VCTRL 0.449..0.906 V and 0.6096 V at the end (the tuning's lock vo
 the model from the same start locked too (0.05 ps, 1.66 us); 866.2 CPU-s beside other runs. The
 other corners' codes are as before, so the row is now missed at ss alone.
 
+The release's phase: the product releases the preset wherever the free-running reference and the
+oscillator stand, and the bench takes one such phase (the reference's first edge at REF_FIRST =
+40 ns). Scratch copies of the tree at f084fee with only REF_FIRST changed, `signoff sim
+signoff/metxpll.toml acquire --corner tt --at n=20` on each (the reference 5, 10 and 15 ns later
+against the oscillator, which starts from the operating point as before):
+
+| REF_FIRST | error at the release (in the run) | locked | last 50 cycles | lock time | VCTRL least | model |
+|---|---|---|---|---|---|---|
+| 40 ns (the bench) | +7.22 % | 1 | 0.34 ps | 1.60 us | 0.449 V | locked, 0.05 ps |
+| 45 ns | +7.50 % | 1 | 1.62 ps | 1.64 us | 0.415 V | locked, 9.8 ps |
+| 50 ns | +6.94 % | 1 | 5.22 ps | 1.90 us | 0.402 V | not locked, 59.65 ps |
+| 55 ns | +6.79 % | 1 | 0.34 ps | 1.48 us | 0.516 V | locked, 0.27 ps |
+
+So at tt the transistor loop locks at each of the four phases, with a spread of up to 5.22 ps
+(against 20) where the phase leaves FB's lead to grow furthest; the model, from the same starts,
+misses at one (it takes a cycle slip where the transistors do not, as at ss above). Those runs
+took 1170 to 1211 CPU-s each with nine simulations on the eight cores. The error at the release
+(the run's own ten oscillator periods before it) differs from the bands run's +7.54 % because the
+detector and pump act under the preset too: their packets move VCTRL off VPRE (0.892 V) for some
+ns around each reference edge, by an amount that goes with the phase (VCTRL at the release edge
+0.894, 0.892, 0.866 and 0.894 V in the four runs).
+
 
 At ss (1.71 V, 85 C, N = 19, band 6, +5.64 % at the release) the loop acquires and is still
 settling at the end of the 150 cycles (29.68 ps over the last 50, against 20).
