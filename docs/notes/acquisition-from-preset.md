@@ -182,6 +182,32 @@ but for tt's. The row stays in signoff/pending with its best figure. The attempt
    run with the code forced to 5 was started beside the sign-off run and stopped by the tool's
    30-minute time-out for a run (the machine was loaded), so gave no figure.
 
+### The sweep: every N at the five corners
+
+`make loop-sweep JOBS=7` on a clean clone of f084fee (docs/loop-sweep.md, every run listed): 35
+runs, 33 locked, none failed. Not locked: ss N = 19 (the row's run, 29.68 ps) and ff_hot N = 18
+(+1.31 % at the release, 20.35 ps over the last 50 cycles against 20; lock time 2.08 us). Near
+the band: ff_hot N = 22 (12.17 ps) and N = 16 (8.33 ps). The runs that settle slowest have one
+thing in common, the phase at the release: in every one, FB's nearest edge comes after REF's at
+the release (the folded phase error p0 at the first reference edge is positive: +8.64 ns at ss
+N = 19, +3.36, +3.77 and +4.43 ns at ff_hot N = 18, 22 and 16), where the detector, in its down
+state from the preset (the oscillator runs fast under it), takes the phase as FB leading by
+T - p0 (11.4 to 16.6 ns), pumps down and must take that lead back. With p0 negative (FB's
+nearest edge before REF's: 21 of the 35 runs) every run's last-50-cycle spread is under 1 ps and
+its lock time at most 1.52 us (ss N = 16); with p0 positive the spread runs from 0.02 ps (ss_cold
+N = 20) to 29.68 ps, and all five runs over 2 ps are among them. At
+ff_hot N = 18 the release error is small (+1.31 %): the lead of 16.6 ns, not the frequency, sets
+the transient, and the loop's least phase margin (46 deg, ff_hot) leaves the tail of the zero
+ringing over the last 50 cycles (+9.2 to -12.9 ps). The row itself runs the N with the largest
+release error at each corner (ff_hot: N = 21, p0 -1.68 ns, locked, 0.07 ps), so the sweep's miss
+at ff_hot N = 18 is not the row's; it is recorded here and in the sweep's page.
+
+What that points to, not built here: the detector held idle (its EN low) under the preset and
+enabled half a reference period before the release edge (a register on the reference's falling
+edge), so that its first pairing after the release is that of the nearest edges, a phase error
+within +-T/2 (p0 itself), rather than whatever state the preset left; pll_core would bring the
+detector's EN out apart from the blocks' EN, and pll_ctrl_seq would drive it.
+
 What would meet it, not tried here: a release in phase (the divider restarted on the reference
 edge that drops PRE, so that the first FB edge comes one reference period less the release error,
 about 1.1 ns, ahead of REF rather than wherever the preset left it: the lead would then grow by the
