@@ -150,7 +150,8 @@ def test_tuning_plot_at_a_five_corner_run(tmp_path, monkeypatch):
     shutil.copy(HERE / "cases" / "model_params_tt.txt", folder / "model_params.txt")
     shutil.copy(TYPED_RUN / "spec" / "model" / "ff_hot" / "lockpoints.csv", folder / "lockpoints.csv")
     out = tmp_path / "png"
-    plots.main(["--spec", str(spec), "--corner", "ff_hot", "--no-lock", "--out", str(out)])
+    plots.main(["--spec", str(spec), "--corner", "ff_hot", "--no-lock", "--no-acquire", "--out",
+                str(out)])
     png = out / "tuning_ff_hot.png"
     assert png.is_file() and png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     with pytest.raises(SystemExit):                 # a corner the limits do not name
@@ -170,3 +171,31 @@ def test_readme_corner_line(tmp_path):
     empty.write_text('kind = "models"\n')
     with pytest.raises(ValueError):
         readme_table.corners_of(empty)
+
+
+def test_acquire_plot_from_a_run_folder_and_a_missing_one(tmp_path):
+    spec = tmp_path / "spec"
+    folder = spec / "acquire" / "ss"
+    folder.mkdir(parents=True)
+    k = np.arange(151)
+    p = 8.6e-9 * np.exp(-k / 30.0)
+    with open(folder / "acquire.csv", "w") as fh:
+        fh.write("k,t_s,phase_error_transistors_s,phase_error_model_s,vctrl_v\n")
+        fh.writelines(f"{i},{i * 20e-9:e},{x:e},{x * 0.9:e},{0.6 + 0.2 * np.exp(-i / 20.0):.5f}\n"
+                      for i, x in zip(k, p))
+    (folder / "command.log").write_text("n = 19\nband = 6\ntrim = 6\nfreq_error_pct = 5.637\n"
+                                        "locked = 0\nlock_spread_ps = 29.68\nvlock_v = 0.5965\n")
+    out = tmp_path / "png"
+    out.mkdir()
+    plots.SPEC, plots.OUT = spec, out
+    try:
+        plots.acquire("ss")
+        png = out / "acquire_ss.png"
+        assert png.is_file() and png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+        with pytest.raises(SystemExit):             # no run at tt
+            plots.acquire("tt")
+        (folder / "command.log").write_text("n = 19\n")
+        with pytest.raises(SystemExit):             # figures missing from the run's output
+            plots.acquire("ss")
+    finally:
+        plots.SPEC, plots.OUT = None, plots.ROOT / "docs" / "plots"
