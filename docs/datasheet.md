@@ -15,7 +15,7 @@ three-stage ring whose pull-downs a fixed resistor and two control nfets set (no
 SystemVerilog controller, clocked at the reference, runs the start-up, the band search, the
 loop-gain trim and lock detection.
 
-Every figure below comes from `.ci/run` on a clean clone of 95fe337: `signoff run signoff/metxpll.toml` (verdict
+Every figure below comes from `.ci/run` on a clean clone of 4d9080e: `signoff run signoff/metxpll.toml` (verdict
 `OPEN`) and `signoff run signoff/pll_pfdcp.toml` (verdict `PASS`), each
 bench at every corner of the sign-off (listed under the operating conditions). Only `SIGNOFF PASS` is signed off; `OPEN` means that
 everything that failed stands in `signoff/pending` (listed at the end). What each figure is made
@@ -107,24 +107,24 @@ The hardest corner of each of the model bench's figures:
 | **band_overlap**: Least overlap of adjacent bands over 0.3-1.5 V control, % of the narrower band's range (ring bench, transistors) | at least 10 % | 66.91 | 58.39 | 73.31 | 77.87 | 55.41 | no mismatch run | +45.41 % | ff_hot | met | schematic (pll_vco, pll_div, pll_outbuf, pll_bias) |
 | **static_phase_error**: Static phase error, magnitude, untrimmed: worst of a 30-sample fixed-seed mismatch run at 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | (the samples: next column) | - | - | - | - | 124.2 (90 points: 30 samples at tt) | +25.82 ps (+17.2 %) | the samples at tt | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
 | **static_phase_error_corners**: Static phase error, magnitude, untrimmed, nominal devices, at both ends of the temperature range and 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | 89.59 | 119.3 | 86.13 | 119.3 | 86.13 | no mismatch run | +30.73 ps (+20.5 %) | ss, ss_cold | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
-| **loop_bandwidth**: Loop bandwidth, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | 1 to 4 MHz | 1.636 | 1.405 | 3.507 | 3.804 | 1.251 | no mismatch run | +0.1956 MHz (+4.9 %) | ss_cold | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
-| **phase_margin**: Phase margin, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | at least 45 deg | 55.63 | 57.37 | 52.36 | 54.64 | 46.1 | no mismatch run | +1.102 deg (+2.4 %) | ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
-| **jitter**: Integrated rms jitter, 10 kHz to 25 MHz, worst N: an estimate from .noise runs and the ring's impulse sensitivity function, not a noise simulation (model budget) | at most 15 ps | 3.555 | 4.876 | 2.265 | 3.018 | 3.178 | no mismatch run | +10.12 ps (+67.5 %) | ss | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
+| **loop_bandwidth**: Loop bandwidth, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | 1 to 4 MHz | 3.731 | 1.405 | 3.507 | 3.804 | 1.251 | no mismatch run | +0.1956 MHz (+4.9 %) | ss_cold | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
+| **phase_margin**: Phase margin, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | at least 45 deg | 54.22 | 57.37 | 52.36 | 54.64 | 46.1 | no mismatch run | +1.102 deg (+2.4 %) | ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
+| **jitter**: Integrated rms jitter, 10 kHz to 25 MHz, worst N: an estimate from .noise runs and the ring's impulse sensitivity function, not a noise simulation (model budget) | at most 15 ps | 3.158 | 4.876 | 2.265 | 3.018 | 3.178 | no mismatch run | +10.12 ps (+67.5 %) | ss | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
 | **lock_time**: Cold start to lock, band search included, worst N from 16 to 22 (model around the real logic) | at most 20 us | 14.67 | 14.67 | 14.67 | 14.67 | 14.67 | no mismatch run | +5.33 us (+26.6 %) | tt, ss, ff, ss_cold, ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
 | **model_assertions**: Assertions of the model around the real logic that fire in the cold starts at N = 16 to 22: rails, legal codes, no lost or double edge, lock held once declared (model) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
 | **lock_typical**: Reaches and holds lock: 1 when, over the last 50 reference cycles, the reference-to-feedback phase error stays within a 20 ps band (loop run, transistors) | at least 1 | 1 | 1 (not judged) | 1 (not judged) | 1 (not judged) | 1 (not judged) | no mismatch run | +0 | tt | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
 | **lock_corners**: Reaches and holds lock at every corner: 1 when, over the last 50 reference cycles, the reference-to-feedback phase error stays within a 20 ps band (loop run, transistors) | at least 1 | 1 | 1 | 1 | 1 | 1 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
-| **acquisition**: Acquires lock from the preset on transistors: 1 when the whole loop, released from its preset control voltage in the band that the logic's search finds, at the N of that corner whose preset leaves the largest frequency error, with the reference at its own phase, holds the reference-to-feedback phase error within a 20 ps band over the last 50 of 150 reference cycles after the release (loop run, transistors) | at least 1 | 0 | 0 | 1 | 1 | 1 | no mismatch run | -1 | tt, ss | missed (signoff/pending) | transistors: pll_core released from the preset, pll_pfdcp extracted, the rest schematic |
-| **reference_spur**: Reference spur at 50 MHz offset, in lock (loop run, transistors) | at most -33 dBc | -59.73 | -61.77 | -60.59 | -58.71 | -59.84 | no mismatch run | +25.71 dBc (+77.9 %) | ss_cold | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
-| **duty_cycle**: Output duty cycle at the buffer's differential output, in lock, into the serializer load (loop run, transistors) | 45 to 55 % | 49.62 | 49.39 | 49.38 | 50.15 | 49.52 | no mismatch run | +4.38 % | ff | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
+| **acquisition**: Acquires lock from the preset on transistors: 1 when the whole loop, released from its preset control voltage in the band that the logic's search finds, at the N of that corner whose preset leaves the largest frequency error, with the reference at its own phase, holds the reference-to-feedback phase error within a 20 ps band over the last 50 of 150 reference cycles after the release (loop run, transistors) | at least 1 | 1 | 0 | 1 | 1 | 1 | no mismatch run | -1 | ss | missed (signoff/pending) | transistors: pll_core released from the preset, pll_pfdcp extracted, the rest schematic |
+| **reference_spur**: Reference spur at 50 MHz offset, in lock (loop run, transistors) | at most -33 dBc | -59.46 | -61.77 | -60.59 | -58.71 | -59.84 | no mismatch run | +25.71 dBc (+77.9 %) | ss_cold | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
+| **duty_cycle**: Output duty cycle at the buffer's differential output, in lock, into the serializer load (loop run, transistors) | 45 to 55 % | 49.63 | 49.39 | 49.38 | 50.15 | 49.52 | no mismatch run | +4.38 % | ff | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
 | **power**: Supply power in lock, output buffer included (loop run, transistors) | at most 9 mW | 1.463 | 1.141 (not judged) | 1.961 (not judged) | 1.139 (not judged) | 1.915 (not judged) | no mismatch run | +7.537 mW (+83.7 %) | tt | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
 | **power_stretch**: Stretch: supply power in lock, output buffer included (loop run, transistors) | at most 6 mW | 1.463 | 1.141 (not judged) | 1.961 (not judged) | 1.139 (not judged) | 1.915 (not judged) | no mismatch run | +4.537 mW (+75.6 %) | tt | met (stretch) | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
-| **model_agreement**: Largest difference between the model's and the transistors' phase-error responses to the same reference phase step, % of the step (loop run against the model, same corner) | at most 20 % | 2.17 | 0.85 | 2.61 | 1.11 | 0.83 | no mismatch run | +17.39 % | ff | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
+| **model_agreement**: Largest difference between the model's and the transistors' phase-error responses to the same reference phase step, % of the step (loop run against the model, same corner) | at most 20 % | 1.83 | 0.85 | 2.61 | 1.11 | 0.83 | no mismatch run | +17.39 % | ff | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
 | **logic_bench**: Failed checks of the logic's self-checking bench, which closes its loops around the model | at most 0 | 0 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +0 | tt | met | register level (Icarus, around the model) |
 | **logic_cases**: Cases the logic's bench runs: cold start at several N, a calibration that can't succeed, loss of lock, hold band, off, register access | at least 6 | 14 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +8 | tt | met | register level (Icarus, around the model) |
 | **logic_reset**: Outputs unknown after reset, in Icarus | at most 0 | 0 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +0 | tt | met | register level (Icarus, around the model) |
 | **flow_setup_slack**: Worst setup slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 1.356 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +1.356 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
-| **flow_hold_slack**: Worst hold slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 0.1516 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0.1516 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
+| **flow_hold_slack**: Worst hold slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 0.1443 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0.1443 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
 | **flow_route_violations**: Detailed-route DRC violations of the logic's layout | at most 0 | 0 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0 | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
 | **flow_antenna_violations**: Antenna violations of the logic's routed layout | at most 0 | 0 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0 | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
 | **frac_jitter**: Integrated rms jitter, 10 kHz to 25 MHz, fractional-N mode, worst of the bench's words (near-integer, a quarter, a half, near the top, and spread spectrum on at N = 16 and 22): the modulator's quantization and the blocks' nonlinearity from the model's run around the real logic, plus the random part (an estimate from .noise runs and the ring's impulse sensitivity function), as a root sum of squares (model and budget) | at most 15 ps | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the fractional-N mode (modulator in pll_ctrl, the frac bench) does not exist) | - |
@@ -137,6 +137,17 @@ The hardest corner of each of the model bench's figures:
 | **ssc_up**: Spread spectrum, highest output frequency against N.F x 50 MHz: the greatest of the output frequency averaged over successive 1 us windows, over three periods in lock, at N = 16 and 22 (model around the real logic) | -250 to 100 ppm | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the spread-spectrum mode (pll_ctrl, the frac bench) does not exist) | - |
 | **frac_lock_typical**: Holds lock in the fractional-N mode: 1 when, over the last 50 of 100 reference cycles after a reference phase step at a fractional N (fraction between 0.1 and 0.9, away from 1/2), with the modulator and its calibration acting, the output's edges stay within a 50 ps band of an ideal clock at N.F x 50 MHz, its phase fitted (loop run, transistors, the logic co-simulated) | at least 1 | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist) | - |
 | **frac_model_agreement**: Largest difference between the model's and the transistors' reference-to-feedback phase-error responses to the same reference phase step in the fractional-N mode, with the same modulator sequence, % of the step (loop run against the model) | at most 20 % | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist) | - |
+
+The project's own row beside the specification's (signoff/metxpll.toml; the sign-off judges it as
+the others): the detector's charge a cycle has the phase error's sign over the whole period, the
+pfdsign bench's steady offsets out to +-18 ns at 0.3, 0.9 and 1.5 V. Its figure is the last offset
+of the tables when every point has the sign, so a met row reads 18 with no margin beyond it; the
+least charge with the right sign was 3.96 fC (ss_cold, +0.5 ns, 1.5 V) on the up side and 6.52 fC
+(ss, -0.5 ns, 0.3 V) on the down side (the bench's least_up_fc and least_dn_fc in that run):
+
+| Row | Limit | tt | ss | ff | ss_cold | ff_hot | Mismatch (30 samples) | Least margin | Hardest | Status | From |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| **detector_sign_span**: Phase error up to which the detector's charge a cycle has the phase error's sign (steady offsets, FB a one-period pulse, 0.3 to 1.5 V) | at least 18 ns | 18 | 18 | 18 | 18 | 18 | no mismatch run | +0 ns (+0.0 %) | tt, ss, ff, ss_cold, ff_hot | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
 
 The drawn block's own configuration (the same bench on the extracted pll_pfdcp alone, with its
 DRC, LVS and extraction in the same run):
@@ -158,10 +169,10 @@ apart at most), interpolated linearly.
 | output frequency (MHz) | 1000 | 950 | 1100 | 1050 | 800 |
 | differential swing OUTP - OUTN, peak to peak (V) | 1.117 | 1.014 | 1.207 | 0.9889 | 1.227 |
 | common mode (OUTP + OUTN) / 2 (V) | 1.494 | 1.429 | 1.561 | 1.436 | 1.558 |
-| rise time, 20-80 % of the differential (ps) | 91.5 | 103.1 | 75.5 | 120.7 | 77.1 |
-| fall time, 80-20 % (ps) | 103.2 | 111.2 | 90.8 | 110.7 | 95.5 |
-| duty cycle (%) | 49.62 | 49.39 | 49.38 | 50.15 | 49.52 |
-| reference spur (dBc) | -59.73 | -61.77 | -60.59 | -58.71 | -59.84 |
+| rise time, 20-80 % of the differential (ps) | 91.3 | 103.1 | 75.5 | 120.7 | 77.1 |
+| fall time, 80-20 % (ps) | 103.1 | 111.2 | 90.8 | 110.7 | 95.5 |
+| duty cycle (%) | 49.63 | 49.39 | 49.38 | 50.15 | 49.52 |
+| reference spur (dBc) | -59.46 | -61.77 | -60.59 | -58.71 | -59.84 |
 
 ## Power by block
 
@@ -188,8 +199,8 @@ over the last 50 cycles in lock (pll_lpf draws nothing from VDD; REF's source is
 | pll_div (4 x pll_div23) | 16 (devices only) | 0 / 0.0 / 16.0 | the schematic's device areas, not a layout |
 | pll_bias | 384 (devices only) | 256 / 85.7 / 42.3 | the schematic's device areas, not a layout |
 | pll_outbuf | 701 (devices only) | 454 / 218.9 / 28.1 | the schematic's device areas, not a layout |
-| pll_ctrl (logic) | 12708 (standard cells) | - | the routed flow's cell area |
-| **total** | **24382** | | a lower bound for the analog blocks not yet drawn |
+| pll_ctrl (logic) | 12527 (standard cells) | - | the routed flow's cell area |
+| **total** | **24201** | | a lower bound for the analog blocks not yet drawn |
 
 ## Loop dynamics
 
@@ -206,15 +217,15 @@ point: `docs/plots/tuning_tt.png`, `docs/plots/tuning_ss.png`, `docs/plots/tunin
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | lock points (bands x N held at 0.3-1.5 V) | 48 | 35 | 79 | 45 | 57 |
-| crossover (MHz) | 1.64 to 2.94 | 1.41 to 2.54 | 1.98 to 3.51 | 1.51 to 3.8 | 1.25 to 2.27 |
-| phase margin (deg) | 55.6 to 58.5 | 57.4 to 59.5 | 52.4 to 56.1 | 54.6 to 59 | 46.1 to 55.5 |
+| crossover (MHz) | 2.05 to 3.73 | 1.41 to 2.54 | 1.98 to 3.51 | 1.51 to 3.8 | 1.25 to 2.27 |
+| phase margin (deg) | 54.2 to 56.9 | 57.4 to 59.5 | 52.4 to 56.1 | 54.6 to 59 | 46.1 to 55.5 |
 | Kvco at the lock points (MHz/V) | 175 to 325 | 163 to 282 | 193 to 376 | 239 to 414 | 139 to 253 |
 | pump gain Icp at the lock points (uA) | 34.5 to 56.4 | 24 to 37.2 | 48.6 to 77.5 | 21 to 43 | 35.2 to 68 |
-| trim codes at the lock points (pll_ctrl's rule) | 5, 6 | 6 | 4, 5 | 6 | 4, 5 |
-| filter R (kohm) at those codes | 22.45, 29.4 | 33.49 | 16.39, 19.27 | 31.48 | 17.45, 20.5 |
-| filter C1 (pF) at those codes | 9.405, 7.19 | 8.111 | 9.73, 8.273 | 8.11 | 9.731, 8.273 |
-| filter C2 (pF) at those codes | 0.292, 0.292 | 0.303 | 0.279, 0.282 | 0.302 | 0.281, 0.284 |
-| filter zero 1 / (2 pi R C1) (MHz) at those codes | 0.754, 0.753 | 0.586 | 0.998, 0.998 | 0.623 | 0.937, 0.938 |
+| trim codes at the lock points (pll_ctrl's rule) | 6 | 6 | 4, 5 | 6 | 4, 5 |
+| filter R (kohm) at those codes | 29.4 | 33.49 | 16.39, 19.27 | 31.48 | 17.45, 20.5 |
+| filter C1 (pF) at those codes | 7.19 | 8.111 | 9.73, 8.273 | 8.11 | 9.731, 8.273 |
+| filter C2 (pF) at those codes | 0.292 | 0.303 | 0.279, 0.282 | 0.302 | 0.281, 0.284 |
+| filter zero 1 / (2 pi R C1) (MHz) at those codes | 0.753 | 0.586 | 0.998, 0.998 | 0.623 | 0.937, 0.938 |
 | preset VPRE (V) | 0.8917 | 0.8446 | 0.9378 | 0.8344 | 0.9475 |
 
 ## Lock time, split into its parts
@@ -244,23 +255,25 @@ point under the preset, released on one reference edge (PRE falls and the trim l
 rule's code, as pll_ctrl_seq's registers do), the reference at its own phase, at the N whose preset
 leaves the largest frequency error, for 150 reference cycles; then the model from the same start.
 The detector's charge a cycle over the whole period, from the pumpsweep bench:
-`docs/plots/pump_charge_period_{tt,ss,ff}.png`.
+`docs/plots/pump_charge_period_{tt,ss,ff}.png`; the phase error and VCTRL after the release at tt
+and ss (the run above): `docs/plots/acquire_tt.png`, `docs/plots/acquire_ss.png`. The whole sweep
+(every N at the five corners, `make loop-sweep`) is in `docs/loop-sweep.md`.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | N (the one whose preset leaves the largest frequency error) | 20 | 19 | 20 | 17 | 21 |
 | band found | 11 | 6 | 20 | 6 | 20 |
-| trim code loaded at the release | 5 | 6 | 4 | 6 | 4 |
+| trim code loaded at the release | 6 | 6 | 4 | 6 | 4 |
 | VPRE (V) | 0.8917 | 0.8446 | 0.9378 | 0.8344 | 0.9475 |
 | frequency error at the release (%) | 7.54 | 5.637 | 2.493 | 6.534 | 2.329 |
-| least VCTRL over the run (V) | 0.4232 | 0.3844 | 0.6464 | 0.4692 | 0.6858 |
+| least VCTRL over the run (V) | 0.4491 | 0.3844 | 0.6464 | 0.4692 | 0.6858 |
 | VCTRL at the end (V) | 0.6096 | 0.5958 | 0.8644 | 0.6282 | 0.8475 |
-| locked (last 50 of 150 cycles within 20 ps) | 0 | 0 | 1 | 1 | 1 |
-| spread over the last 50 cycles (ps) | 66.55 | 29.68 | 0.02 | 0.81 | 0.07 |
-| release to lock (us; 3.0: not locked) | 3 | 3 | 1.26 | 1.54 | 1.22 |
-| the model from the same start: release to lock (us) | 2.64 | 1.82 | 1.34 | 1.42 | 1.26 |
-| largest phase-error difference, model against transistors (ps) | 7170 | 9975 | 1750 | 4444 | 73.9 |
-| the bench's CPU (s) | 1140 | 1101 | 1206 | 1116 | 1172 |
+| locked (last 50 of 150 cycles within 20 ps) | 1 | 0 | 1 | 1 | 1 |
+| spread over the last 50 cycles (ps) | 0.34 | 29.68 | 0.02 | 0.81 | 0.07 |
+| release to lock (us; 3.0: not locked) | 1.6 | 3 | 1.26 | 1.54 | 1.22 |
+| the model from the same start: release to lock (us) | 1.66 | 1.82 | 1.34 | 1.42 | 1.26 |
+| largest phase-error difference, model against transistors (ps) | 1938 | 9975 | 1750 | 4444 | 73.9 |
+| the bench's CPU (s) | 1350 | 1279 | 1372 | 1282 | 1265 |
 
 ## Jitter budget by source (an estimate)
 
@@ -271,7 +284,7 @@ detector stages and an assumed crystal reference, each shaped by the linear loop
 periodic noise analysis: this is an estimate, not a noise simulation. By source at tt:
 `docs/plots/phase_noise_tt.png`.
 
-- tt: metxpll jitter budget (an estimate, not a noise simulation), corner tt, worst N = 20, 3.555 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.56, vco xmip 1.43, vco xmnv 1.10, vco xrn 1.07, vco xmsv 0.89, filter R 4kTR 0.65; the other 12 together 0.66.
+- tt: metxpll jitter budget (an estimate, not a noise simulation), corner tt, worst N = 20, 3.158 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.18, vco xmip 1.31, vco xrn 0.99, vco xmnv 0.98, vco xmsv 0.78, filter R 4kTR 0.67; the other 12 together 0.71.
 - ss: metxpll jitter budget (an estimate, not a noise simulation), corner ss, worst N = 19, 4.876 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 3.55, vco xmip 2.08, vco xrn 1.68, vco xmnv 1.50, filter R 4kTR 0.83, vco xmbs 0.52; the other 12 together 0.92.
 - ff: metxpll jitter budget (an estimate, not a noise simulation), corner ff, worst N = 20, 2.265 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 1.49, vco xmip 0.84, vco xmsv 0.80, vco xmnv 0.67, filter R 4kTR 0.59, vco xrn 0.57; the other 12 together 0.66.
 - ss_cold: metxpll jitter budget (an estimate, not a noise simulation), corner ss_cold, worst N = 21, 3.018 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.05, vco xmip 1.14, vco xmnv 1.09, vco xrn 0.95, filter R 4kTR 0.76, vco xmsv 0.63; the other 12 together 0.74.
@@ -298,7 +311,7 @@ their charge and switching them out makes no step. The rule reads what the band 
 X = N x (K0 + band), a proxy for the process (at a slow process the search ends in a faster band,
 a lower band code, for the same N), against thresholds: a lower X loads a higher trim code, a
 larger R. Its constants come from the model bench's lock points at the five corners: K0 = 11
-(scripts/trim_rule.py), code 6 below X = 408, code 5 from it and code 4 from X = 609 (thresholds
+(scripts/trim_rule.py), code 6 below X = 529, code 5 from it and code 4 from X = 609 (thresholds
 set by a scan over those lock points with the rows' guard, not by the script's own assignment:
 logic/pll_ctrl_trim.sv, its constants' comment). Register 1 bit 2 and register 2's trim field override it,
 and CONTROL reads the trim in use. An override that switches a unit in while the loop tracks
@@ -322,15 +335,15 @@ fast Liberty corners, one corner loaded at a time, with a 5 % derate:
 | Figure | Value |
 |---|---|
 | worst setup slack, worse corner (ns) | 1.356 |
-| worst hold slack, worse corner (ns) | 0.1516 |
+| worst hold slack, worse corner (ns) | 0.1443 |
 | setup slack, slow corner (ns) | 1.356 |
 | setup slack, fast corner (ns) | 2.16 |
-| hold slack, slow corner (ns) | 0.6145 |
-| hold slack, fast corner (ns) | 0.1516 |
+| hold slack, slow corner (ns) | 0.5894 |
+| hold slack, fast corner (ns) | 0.1443 |
 | detailed-route DRC violations | 0 |
 | antenna violations | 0 |
-| standard cells | 1504 |
-| cell area (um^2) | 1.271e+04 |
+| standard cells | 1498 |
+| cell area (um^2) | 1.253e+04 |
 
 The logic bench's 14 cases and its reset test pass on the routed netlist too, in Icarus with the
 kit's cell models (`make gatesim`, recorded in `docs/flow.md`).
@@ -343,7 +356,7 @@ turn a passing check into a failing one:
 - **fault_logic** (`signoff/metxpll.toml`, fails `spec:logic_bench`): Deliberate test bug (a planted fault, not a fix): the band search keeps the trial bit on the wrong side of its comparison. The sequencer should keep a bit while the feedback is still at least as fast as the reference (count >= W), since a higher band code is slower; this patch keeps it while the feedback is slower (count < W), the slip of a designer who takes a higher code for a faster one. The search then walks away from the target band, and the logic bench's cold starts fail (row spec:logic_bench). Apply to a copy of the project with patch -p1.
 - **fault_circuit_a** (`signoff/metxpll.toml`, fails `spec:phase_margin`): Deliberate test bug (a planted fault, not a fix): the loop filter's ripple capacitor C2 is drawn 50 um wide instead of 5 um, the slip of a designer who types one digit too many. The ripple capacitance on VCTRL (C2 with C1's bottom plates and the loads) rises from 0.29 to 0.76 pF at tt (0.69 pF at ff), so at trim code 6 the ripple pole (C1 + C2) / (2 pi R C1 C2) falls from 19.3 to 7.9 MHz at tt, close to the 1..4 MHz crossover, and takes phase from the loop there. The filter is still one R, C1, C2 at every code, so the model bench's fit holds and its phase-margin row (spec:phase_margin, at least 45 deg) reads the loss: least phase margin 44.4 deg at tt and 42.2 deg at ff (55.2 and 52.1 without the slip), in model bench runs on a patched copy at tt and ff. Apply to a copy of the project with patch -p1.
 - **fault_circuit_b** (`signoff/metxpll.toml`, fails `spec:static_phase_error_corners`): Deliberate test bug (a planted fault, not a fix): the aU inverter's nfet (XNIU, the first stage of the up side's drivers) is drawn 0.5 um long, the length of the keeper's always-on pfet PK2, in the schematic and in the drawing, in place of the 0.25 um that balances the up side's timing against the down side's on the extracted block: the slip of a designer who copies the long device of the keeper. Schematic and drawing still agree (LVS passes). aU falls later after qbU rises, S3 turns off after S4, and the static phase error at the slow corner, 85 C and 0.3 V control, rises past the specification's 150 ps (row spec:static_phase_error_corners). Apply to a copy of the project with patch -p1.
-- **fault_circuit_c** (`signoff/metxpll.toml`, fails `spec:lock_time`): Deliberate test bug (a planted fault, not a fix): both flip-flops of pll_pfdcp drawn with the first drawing's pull-up in place of the keeper, in the schematic and in the drawing alike (LVS still matches): PKU3 and PKD3 gated by the flop's clock (REF, FB), the net of the gate lane beside each, in place of the flop's output (aU, aD), and the pull-down halves NKU and NKD left without their source contact on NC's source node (mqU, mqD), so that they hold nothing. Each flop's pull-up then clears a pending state when its own clock falls: a down state set by FB, a pulse one oscillator period wide, ends about 1 ns after FB rises, and with FB leading by more than 2 to 3 ns the reference sets an up state and holds it until REF falls: the charge a cycle takes the wrong sign (+35 fC at a 5 ns FB lead and +88 fC at 10 ns, schematic, tt, 0.7 V, against -68 and -71 fC as designed). The model bench's pump tables over the whole period carry that reversal into the model's detector, and its cold starts around the real logic no longer all lock within the specification's 20 us (row spec:lock_time). Apply to a copy of the project with patch -p1.
+- **fault_circuit_c** (`signoff/metxpll.toml`, fails `spec:detector_sign_span`): Deliberate test bug (a planted fault, not a fix): both flip-flops of pll_pfdcp drawn with the first drawing's pull-up in place of the keeper, in the schematic and in the drawing alike (LVS still matches): PKU3 and PKD3 gated by the flop's clock (REF, FB), the net of the gate lane beside each, in place of the flop's output (aU, aD), and the pull-down halves NKU and NKD left without their source contact on NC's source node (mqU, mqD), so that they hold nothing. Each flop's pull-up then clears a pending state when its own clock falls: a down state set by FB, a pulse one oscillator period wide, ends about 1 ns after FB rises, and with FB leading by more than 2 to 3 ns the reference sets an up state and holds it until REF falls: the charge a cycle takes the wrong sign (+35 fC at a 5 ns FB lead and +88 fC at 10 ns, schematic, tt, 0.7 V, against -68 and -71 fC as designed). The pfdsign bench's steady tables show the reversal (row spec:detector_sign_span: 2.5 ns against 18 at tt, extracted drawing); the model bench's pump tables over the whole period carry it into the model's detector too, and its cold starts around the real logic then no longer all lock within the specification's 20 us (lock_time 21 us at tt). Apply to a copy of the project with patch -p1.
 - **fault_layout** (`signoff/pll_pfdcp.toml`, fails `drc`): Deliberate test bug (a planted layout fault for the sign-off; never applied to the product). The gap from the bottom plate of Cp to other met3 is set to 0.5 um (the spacing of capm to met3) instead of the 1.2 um that the kit asks of a MIM's bottom plate: the plate is drawn 0.5 um from the met3 island of B's via stack, which the kit's decks refuse (capm.2b).
 
 ## Open items
@@ -362,5 +375,5 @@ the records of their three attempts under `docs/notes/`):
 - `metxpll:spec:ssc_up`: not built yet: the spread-spectrum mode (pll_ctrl, the frac bench) does not exist
 - `metxpll:spec:frac_lock_typical`: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist
 - `metxpll:spec:frac_model_agreement`: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist
-- `metxpll:spec:acquisition`: missed at tt and ss, best figures 66.55 ps (tt, N = 20, band 11, +7.54 % at the release, trim 5) and 29.68 ps (ss, N = 19, band 6, +5.64 %, trim 6) over the last 50 of 150 cycles against the 20 ps band, pll_pfdcp extracted: the loop acquires and is still settling; met at ff, ss_cold and ff_hot (sign-off run of 95fe337); three attempts recorded in docs/notes/acquisition-from-preset.md (the first drawing's detector: ran away at tt; the keeper: met at tt with trim 6 (0.34 ps) and missed at ss (29.68 ps); the release code forced to 7 at ss: locked at 4.62 ps, which the trim rule can't give at that X without taking ss at -40 C past 4 MHz); tt fell to trim 5 with the thresholds that took ff under 4 MHz (docs/notes/loop-gain-trim.md: a threshold of 532 in place of 408 keeps tt at trim 6 within the rows, not yet run through the sign-off)
-- `ci_cpu_budget`: missed: `.ci/run` on a clean clone of 624186f printed 176.9 CPU-minutes in 38.8 minutes against the 170 CPU-minute budget at the five corners (6.9 over, 4 %), and on a clean clone of 8419040 (documents only changed) 202.4 in 44.1 with every figure the same; the loop bench alone moved from 56.5 to 64.9 CPU-minutes between two runs of the same code on this shared machine; three cuts recorded in docs/notes/signoff-cpu.md (model cold starts 21 us, model tuning at 40 steps a period, the filter's decks apart), best figure 176.9
+- `metxpll:spec:acquisition`: missed at ss, best figure 29.68 ps (N = 19, band 6, +5.64 % at the release, trim 6) over the last 50 of 150 cycles against the 20 ps band, pll_pfdcp extracted (sign-off run of 95fe337): the loop acquires with one cycle slip and is still settling; met at tt (N = 20, trim 6 again with the trim's threshold 529: 0.34 ps, `signoff sim signoff/metxpll.toml acquire --corner tt` on f084fee), ff, ss_cold and ff_hot; three attempts recorded in docs/notes/acquisition-from-preset.md (the first drawing's detector: ran away at tt; the keeper: 29.68 ps at ss; the release code forced to 7 at ss: locked at 4.62 ps, which the trim rule can't give at that X without taking ss at -40 C past 4 MHz); the loop sweep from the preset (`make loop-sweep`, docs/loop-sweep.md) locks 33 of 35 runs and misses ss N = 19 and ff_hot N = 18 (20.35 ps; +1.31 % at the release, FB's nearest edge after REF's there, which the detector, in its down state from the preset, takes as a 16.6 ns lead)
+- `ci_cpu_budget`: missed: `.ci/run` on a clean clone of 4d9080e printed 337.8 CPU-minutes in 58.2 minutes against the 300 CPU-minute budget at the five corners (37.8 over, 13 %; the wall time within its 60 minutes), and every run of the acquire bench took more than the 20 CPU-minutes a bench run may take (1264.7 to 1371.5 CPU-s; 738.5 s at tt and 803.3 s at ff on a nearly idle machine, the bench's docstring, and 866.2 s at tt beside one other bench: the transistor loop's 150 cycles after the release at a 20 ps step limit, which a 25 ps limit does not hold: benches/acquire.py's docstring); of the benches' own cpu_s: acquire 109.1, loop 84.2 (704.5 to 803.6 CPU-s a run in the run of 95fe337, 973.2 to 1082.1 in this one: the machine, not the code, moved), model 38.3 and its fault's reruns 34.7, ring 17.2, flow 12.1, pfdsign 6.1 and its fault's reruns 7.4; the cuts tried and taken in docs/notes/signoff-cpu.md (the detector's fault aimed at the pfdsign bench's row in place of a model-bench rerun: 36.3 CPU-minutes less for 13.5 more)

@@ -1,6 +1,6 @@
 # Loop dynamics at the lock points, by corner and N
 
-Written by scripts/loop_dynamics.py from the model bench's runs of ``.ci/run` on a clean clone of 95fe337`
+Written by scripts/loop_dynamics.py from the model bench's runs of ``.ci/run` on a clean clone of 4d9080e`
 (blocks measured at each corner, pll_pfdcp as its extracted layout and the others as their
 schematics; the crossover and phase margin of the
 linear loop with the reference's sampling delay, benches/loopmath.py; jitter an estimate).
@@ -13,24 +13,24 @@ the filter's R at that code. Every lock point of every band is in the run's lock
 
 | N | band | VCTRL at lock (V) | Kvco (MHz/V) | Kvco / f (%/V) | pump gain (uA) | trim | R (kohm) | crossover (MHz) | phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|---|
-| 16 | 16 | 0.845 | 220 | 27.5 | 55.9 | 5 | 22.45 | 2.74 | 58.5 |
-| 17 | 15 | 0.846 | 234 | 27.5 | 55.9 | 5 | 22.45 | 2.75 | 58.5 |
-| 18 | 13 | 0.790 | 235 | 26.1 | 55.2 | 5 | 22.45 | 2.59 | 58.5 |
-| 19 | 12 | 0.861 | 261 | 27.5 | 56.0 | 5 | 22.45 | 2.75 | 58.5 |
-| 20 | 11 | 0.611 | 228 | 22.8 | 53.1 | 5 | 22.45 | 2.20 | 58.2 |
-| 21 | 11 | 0.809 | 285 | 27.2 | 55.4 | 5 | 22.45 | 2.70 | 58.5 |
-| 22 | 10 | 0.836 | 305 | 27.8 | 55.7 | 5 | 22.45 | 2.76 | 58.5 |
+| 16 | 16 | 0.845 | 220 | 27.5 | 55.9 | 6 | 29.40 | 3.48 | 55.1 |
+| 17 | 15 | 0.846 | 234 | 27.5 | 55.9 | 6 | 29.40 | 3.48 | 55.0 |
+| 18 | 13 | 0.790 | 235 | 26.1 | 55.2 | 6 | 29.40 | 3.28 | 55.6 |
+| 19 | 12 | 0.861 | 261 | 27.5 | 56.0 | 6 | 29.40 | 3.48 | 55.0 |
+| 20 | 11 | 0.611 | 228 | 22.8 | 53.1 | 6 | 29.40 | 2.79 | 56.6 |
+| 21 | 11 | 0.809 | 285 | 27.2 | 55.4 | 6 | 29.40 | 3.42 | 55.2 |
+| 22 | 10 | 0.836 | 305 | 27.8 | 55.7 | 6 | 29.40 | 3.50 | 55.0 |
 
 The loop gain's parts at the lowest- and highest-crossover lock points of every band:
 
 | lock point | N | band | VCTRL at lock (V) | Kvco (MHz/V) | Kvco / f (%/V) | pump gain (uA) | trim | R (kohm) | crossover (MHz) | phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lowest crossover | 21 | 14 | 1.490 | 229 | 21.8 | 39.4 | 5 | 22.45 | 1.64 | 55.6 |
-| highest crossover | 22 | 11 | 0.970 | 325 | 29.6 | 56.1 | 5 | 22.45 | 2.94 | 58.3 |
+| lowest crossover | 21 | 14 | 1.490 | 229 | 21.8 | 39.4 | 6 | 29.40 | 2.05 | 56.4 |
+| highest crossover | 22 | 11 | 0.970 | 325 | 29.6 | 56.1 | 6 | 29.40 | 3.73 | 54.2 |
 
-Over all 48 lock points: crossover 1.64..2.94 MHz, phase margin 55.6..58.5 deg, Kvco 175..325 MHz/V, pump gain 34.5..56.4 uA.
+Over all 48 lock points: crossover 2.05..3.73 MHz, phase margin 54.2..56.9 deg, Kvco 175..325 MHz/V, pump gain 34.5..56.4 uA.
 Lock time (cold start, worst N = 16): 14.67 us = bias wait 2.65 + search 6.90 + settling 5.12 us.
-Jitter (estimate, worst N = 20): 3.56 ps rms; largest sources: vco xmin 2.56 ps, vco xmip 1.43 ps, vco xmnv 1.10 ps, vco xrn 1.07 ps, vco xmsv 0.89 ps.
+Jitter (estimate, worst N = 20): 3.16 ps rms; largest sources: vco xmin 2.18 ps, vco xmip 1.31 ps, vco xrn 0.99 ps, vco xmnv 0.98 ps, vco xmsv 0.78 ps.
 
 ## ss (ss devices, 1.71 V, 85 C)
 

@@ -13,19 +13,26 @@ track and jumper placed by the script's tables). `make layout` writes build/gds/
 
 `signoff run signoff/pll_pfdcp.toml` (kind analog): DRC in the kit's KLayout deck and in Magic's
 full rules, zero errors; LVS (Magic's extraction of the flattened layout against the schematic,
-netgen): 43 devices and 6 ports match, Cp's top plate B and bottom plate A included;
+netgen): 53 devices and 6 ports match on the keeper's drawing (43 on the first drawing), Cp's
+top plate B and bottom plate A included;
 capacitance-only extraction, which every bench that lists pll_pfdcp simulates, in this
 configuration and in signoff/metxpll.toml. The planted layout fault (tests/faults/
 layout_plate_gap.patch: the bottom plate's gap to other met3 taken as 0.5 um) fails DRC
 (KLayout capm.2b_a, Magic capm.11).
 
-Area: 35.43 um x 14.07 um = 498 um^2 inside and with its p-tap guard ring: the two rows of
+Area: 37.62 um x 14.50 um = 545.6 um^2 inside and with its p-tap guard ring on the keeper's
+drawing (the sign-off run of `.ci/run` on a clean clone of 4d9080e; design note on drawing the
+keeper). On the first drawing, 35.43 um x 14.07 um = 498 um^2:
+the two rows of
 strips take 25.3 um of the width, Cp with its 1.3 um gap to B's via stack 7.9 um. Cp sits beside
 the rows rather than over them (its plates would pick up the switching wires under them); the
 rows' lane pitch, 0.40 um, is the least that a licon and a 0.5 um gate allow with li1 and the
 jumpers at their spacing.
 
-## Wiring capacitance (extracted, `signoff extract signoff/pll_pfdcp.toml`, all nets each touches)
+## Wiring capacitance (extracted, `signoff extract signoff/pll_pfdcp.toml`, all nets each touches; the first drawing)
+
+(On the keeper's drawing the sign-off run of 4d9080e reports 82.5 fF of wiring over all nets,
+`pll_pfdcp.wiring_fF`; the net-by-net table below was not redone.)
 
 | net | UP | UPB | DN | DNB | A | B | VCTRL |
 |---|---|---|---|---|---|---|---|
@@ -109,7 +116,7 @@ From the sign-off runs of `.ci/run` on clean clones of b2b41da and 5346ab2 (the 
 (Before the layout, with the two schematic cells and their estimated wire loads: spread 1.9 / 1.1
 / 1.3 ps, settling 0.64 / 0.18 / 0.74 us, spur at worst -60.2 dBc.)
 
-## At the five corners (sign-off run of `.ci/run` on a clean clone of 624186f)
+## At the five corners, the first drawing (sign-off run of `.ci/run` on a clean clone of 624186f)
 
 - Samples (30 fixed-seed mismatch samples at tt, the same in both configurations): worst 109.9 ps
   (1.5 V, sample 5), a margin of 26.8 %; signed -100.5..-23.3 ps at 0.3 V (mean -65.3, sigma 18.8),
@@ -151,3 +158,34 @@ ps at most; benches/pumpdeck.py). The whole of `.ci/run` printed 178.6 CPU-minut
 machine (clean clone of 5346ab2), and 110.7 after the cuts of docs/notes/signoff-cpu.md (clean
 clone of d017f0a; this configuration passed there too, 109.9 ps worst over the samples, 26.8 %
 margin).
+
+## At the five corners, the keeper's drawing (sign-off run of `.ci/run` on a clean clone of 4d9080e)
+
+- Samples (30 fixed-seed mismatch samples at tt, the same in both configurations): worst 124.2 ps
+  (1.5 V, sample 4), a margin of 17.2 %; signed -98.0..-14.1 ps at 0.3 V (mean -62.1, sigma 23.1),
+  -38.7..+46.8 at 0.9 V (-2.8, 21.5), +16.8..+124.2 at 1.5 V (+61.0, 25.7).
+- Both ends of temperature at each corner (nominal devices), signed, at 0.3 / 0.9 / 1.5 V:
+
+| corner | -40 C | 85 C |
+|---|---|---|
+| tt | -7.1 / +31.2 / +88.5 | -89.6 / -14.2 / +59.3 |
+| ss | -0.7 / +36.4 / +119.3 | -119.3 / -38.6 / +58.8 |
+| ff | -21.0 / +23.2 / +69.6 | -86.1 / -9.2 / +50.1 |
+| ss_cold | -0.7 / +36.4 / +119.3 | -119.3 / -38.6 / +58.8 |
+| ff_hot | -21.0 / +23.2 / +69.6 | -86.1 / -9.2 / +50.1 |
+
+  Worst 119.3 ps (ss and ss_cold, 85 C at 0.3 V and -40 C at 1.5 V): a margin of 20.5 %.
+- The charge a cycle over the whole period (the pfdsign bench, the project's own row
+  detector_sign_span): the sign of the phase error from +-0.5 to +-18 ns at every corner and at
+  0.3, 0.9 and 1.5 V; least charge with that sign 3.96 fC (ss_cold, +0.5 ns, 1.5 V).
+- The loop with the drawn block (loop bench, each corner's hardest N, the trim the logic's rule
+  picks):
+
+| corner, N | trim | locked | lock spread (ps) | settling (us) | spur (dBc) | duty (%) | model error (% of the step) |
+|---|---|---|---|---|---|---|---|
+| tt, 20 | 6 | 1 | 0.24 | 0.68 | -59.5 | 49.63 | 1.83 |
+| ss, 19 | 6 | 1 | 4.83 | 0.94 | -61.8 | 49.39 | 0.85 |
+| ff, 22 | 4 | 1 | 0.07 | 0.56 | -60.6 | 49.38 | 2.61 |
+| ss_cold, 21 | 6 | 1 | 3.78 | 0.82 | -58.7 | 50.15 | 1.11 |
+| ff_hot, 16 | 4 | 1 | 3.66 | 0.86 | -59.8 | 49.52 | 0.83 |
+

@@ -96,7 +96,10 @@ The hardest corner of each of the model bench's figures:
 
 The project's own row beside the specification's (signoff/metxpll.toml; the sign-off judges it as
 the others): the detector's charge a cycle has the phase error's sign over the whole period, the
-pfdsign bench's steady offsets out to +-18 ns at 0.3, 0.9 and 1.5 V:
+pfdsign bench's steady offsets out to +-18 ns at 0.3, 0.9 and 1.5 V. Its figure is the last offset
+of the tables when every point has the sign, so a met row reads 18 with no margin beyond it; the
+least charge with the right sign was 3.96 fC (ss_cold, +0.5 ns, 1.5 V) on the up side and 6.52 fC
+(ss, -0.5 ns, 0.3 V) on the down side (the bench's least_up_fc and least_dn_fc in that run):
 
 {{OWN_ROWS}}
 

@@ -202,3 +202,42 @@ loop benches share their block measurements' kind but not their runs (benches sh
 a coarser step limit moved the acquire figures (benches/acquire.py's docstring); the fault's
 model bench could drop its jitter budget only by a change to the bench, which the row it catches
 does not need but every other row of it does.
+
+## The detector's fault moved, the model bench's runs side by side (sign-off run of 4d9080e)
+Two changes after the run of 95fe337:
+- fault_circuit_c (the first drawing's clearing pull-up in place of the keeper) is aimed at the
+  pfdsign bench's row detector_sign_span, a new bench of some 60 to 85 CPU-s a corner (the
+  detector's steady charge a cycle out to +-18 ns at three control voltages), in place of the
+  model bench's lock_time: its reruns cost 7.4 CPU-minutes against 36.3, and the bench adds 6.1
+  to the spec stage.
+- The model bench runs two simulations beside its own (benches/model.py, JOBS): the filter's deck
+  beside the tuning, the whole-period pump deck and the budget's ring analyses beside the +-3 ns
+  pump deck, the cold starts in two halves beside the rest of the budget. Every printed figure
+  the same at tt (`signoff sim signoff/metxpll.toml model --corner tt`, before and after); its
+  wall time 214 s against 285 there. The sign-off's fault stage took 737 s against 1278
+  (fault_circuit_c no longer reruns the model bench; fault_circuit_a's reruns, two corners at a
+  time, took 208 to 268 s of wall each).
+
+`.ci/run` on a clean clone of 4d9080e (nothing else running) printed 337.8 CPU-minutes in 58.2
+minutes: the wall time within the budget, the CPU over it by 37.8. By the benches' own cpu_s:
+acquire 109.1 (1264.7 to 1371.5 CPU-s a run, every one over the 20 CPU-minutes a bench run may
+take), loop 84.2, model 38.3 and fault_circuit_a's reruns 34.7, ring 17.2, flow 12.1, pfdsign
+6.1 and fault_circuit_c's reruns 7.4; the rest (the pfdcp bench's 240 runs over both
+configurations and fault_circuit_b, the logic bench twice, DRC, LVS, extraction, set-up, the
+unit tests) about 29. The same runs took more CPU than in the run of 95fe337: the loop bench at
+ss, whose inputs did not change, 988.3 CPU-s against 704.5; at ss_cold and ff_hot, which started
+after the model bench's runs had ended, 982.6 and 973.2 against 746.5 and 749.9; the ring bench,
+which ran before them, 17.2 CPU-minutes against 19.3. So the machine ran some 30 % slower over
+the spec stage than in that run, and the loop's first three runs (tt, ss, ff: +42 %, +40 %, +35 %)
+shared the cores with the model bench's extra simulations on top (up to 15 of them beside 3 loop
+runs on 8 cores for some 7 minutes). The budget is missed; the item stays open.
+
+What is left, each with what it would cost (none tried in this round):
+- the acquire bench's main run, 150 cycles after the release at a 20 ps step limit on the whole
+  core (155510 time points, 5 to 8 ms each): a 25 ps limit moved its figures (benches/acquire.py);
+  device bypass (`.option bypass=1`, a scratch run of the first 300 ns of its tt deck) took 15 %
+  less CPU but moved FB's edges by 2 ns in 300 ns (the ring some 0.7 % off): not taken;
+- the model bench's extra simulations at once could be kept to the fault stage only if the bench
+  knew where it runs, which it does not; JOBS = 1 (two simulations at a time) would take back
+  their share of the contention in the spec stage, and lengthen the fault stage by the reruns'
+  longer wall time (three rounds of them).
