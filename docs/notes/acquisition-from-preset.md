@@ -202,11 +202,25 @@ ringing over the last 50 cycles (+9.2 to -12.9 ps). The row itself runs the N wi
 release error at each corner (ff_hot: N = 21, p0 -1.68 ns, locked, 0.07 ps), so the sweep's miss
 at ff_hot N = 18 is not the row's; it is recorded here and in the sweep's page.
 
-What that points to, not built here: the detector held idle (its EN low) under the preset and
-enabled half a reference period before the release edge (a register on the reference's falling
-edge), so that its first pairing after the release is that of the nearest edges, a phase error
-within +-T/2 (p0 itself), rather than whatever state the preset left; pll_core would bring the
-detector's EN out apart from the blocks' EN, and pll_ctrl_seq would drive it.
+A fourth attempt, in scratch copies only: the detector held idle (its EN low) under the preset
+and enabled half a reference period before the release edge, so that its first pairing after
+the release is that of the nearest edges, a phase error within +-T/2 (p0 itself), rather than
+whatever state the preset left. A copy of the tree at 40589bd whose analog/pll_core.spice gives
+pll_pfdcp's EN a net of its own (PFDEN, a .global of the deck) and whose benches/acquire.py drives
+it from 0 to VDD with a 150 ps edge 10 ns before the release's mid-swing; `signoff sim
+signoff/metxpll.toml acquire` on it, three at once on the machine:
+
+| corner, N | as built | detector idle under the preset |
+|---|---|---|
+| ss, 19 | not locked, 29.68 ps | not locked, 32.91 ps (VCTRL least 0.413 V) |
+| ff_hot, 18 | not locked, 20.35 ps | locked, 0.10 ps, 1.08 us |
+| tt, 20 | locked, 0.34 ps | locked, 10.55 ps, 2.00 us |
+
+Mixed, so not taken. With p0 positive the idle detector meets REF first and pumps up (at ss
+VCTRL rose from 0.84 to 0.91 V in the first five cycles, the oscillator faster still), and the
+lead then grows during the pull-in as before (past 10 ns at ss, cycles 25 to 35). What a start
+needs is FB's first edge near REF's with no large phase error either way, which points back to
+the release in phase below.
 
 What would meet it, not tried here: a release in phase (the divider restarted on the reference
 edge that drops PRE, so that the first FB edge comes one reference period less the release error,
