@@ -181,6 +181,8 @@ but for tt's. The row stays in signoff/pending with its best figure. The attempt
    sign-off run of c08156c), so code 7 at X = 323 takes them past the specification's 4 MHz. A
    run with the code forced to 5 was started beside the sign-off run and stopped by the tool's
    30-minute time-out for a run (the machine was loaded), so gave no figure.
+4. The detector held idle under the preset (scratch copies; the sweep's section below): ss
+   32.91 ps, not taken.
 
 ### The sweep: every N at the five corners
 
