@@ -82,12 +82,16 @@ Built: the seven analog cells (pll_pfdcp drawn, extracted and put back in every 
 detector keeps each flip-flop's state until the other edge), the loop, the logic with its
 loop-gain trim and its OpenROAD flow, the model (its detector built from the measured charge a
 cycle over the whole period), the jitter budget, the acquire bench (the transistor loop released
-from its preset, as the product starts), five planted faults and the datasheet
+from its preset, as the product starts), the pfdsign bench with the project's own row
+detector_sign_span (the detector's charge a cycle has the phase error's sign out to 18 ns), five
+planted faults and the datasheet
 (`docs/datasheet.md`: every row at each of the five corners with its limit, figure, margin and
 source). Not met: the acquisition row at ss (N = 19, +5.64 % at the release): the loop acquires
 from the preset but is still settling at the end of its 150 cycles (29.68 ps over the last 50,
 against 20; `docs/plots/acquire_ss.png`); met at tt, ff, ss_cold and ff_hot; `signoff/pending`
-has it with its attempts, and `docs/loop-sweep.md` has every N at the five corners. Not built yet: the drawn
+has it with its attempts, and `docs/loop-sweep.md` has every N at the five corners. Missed too:
+the CI's 300 CPU-minute budget and the 20 CPU-minutes an acquire run may take (the sign-off run
+below; `signoff/pending`). Not built yet: the drawn
 oscillator (pll_vco's layout and its configuration, whose locked limits are copied) and the
 fractional-N and spread-spectrum modes (ten locked rows), each listed in `signoff/pending`. So
 `signoff run signoff/metxpll.toml` ends `SIGNOFF OPEN` and `signoff run signoff/pll_pfdcp.toml`
