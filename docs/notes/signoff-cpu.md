@@ -236,7 +236,10 @@ What is left, each with what it would cost (none tried in this round):
 - the acquire bench's main run, 150 cycles after the release at a 20 ps step limit on the whole
   core (155510 time points, 5 to 8 ms each): a 25 ps limit moved its figures (benches/acquire.py);
   device bypass (`.option bypass=1`, a scratch run of the first 300 ns of its tt deck) took 15 %
-  less CPU but moved FB's edges by 2 ns in 300 ns (the ring some 0.7 % off): not taken;
+  less CPU but moved FB's edges by 2 ns in 300 ns (the ring some 0.7 % off): not taken; looser
+  tolerances (`.option abstol=1e-10 vntol=1e-5`, the same scratch deck) kept FB's edges within
+  0.17 ps but took only 2 % less CPU (73.5 against 75.1 s): each time point's cost is the
+  devices' evaluation, not the Newton iterations, so neither is worth a change;
 - the model bench's extra simulations at once could be kept to the fault stage only if the bench
   knew where it runs, which it does not; JOBS = 1 (two simulations at a time) would take back
   their share of the contention in the spec stage, and lengthen the fault stage by the reruns'
