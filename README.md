@@ -175,7 +175,7 @@ inverter's nfet of pll_pfdcp drawn 0.5 um long for 0.25 in schematic and drawing
 error at ss, 85 C, 0.3 V passes 150 ps), fault_circuit_c (both flip-flops of pll_pfdcp drawn with
 the first drawing's pull-up in place of the keeper, in schematic and drawing: the detector forgets
 a pending state when its clock falls: the pfdsign bench's charge a cycle takes the wrong sign past
-a few ns of FB lead, the project's own row detector_sign_span fails; the model's cold starts, built
+a few ns of FB advance, the project's own row detector_sign_span fails; the model's cold starts, built
 on the measured charge a cycle over the whole period, no longer all lock within 20 us either) and
 fault_layout (Cp's bottom plate too
 near other met3: DRC fails); the datasheet quotes each patch's own description.
@@ -262,7 +262,7 @@ block is its schematic (junction areas and estimated wire loads).
   bias wait 2.65 + search 6.90 + the lock detector's run of 5.12 us, which outlasts the loop's
   settling after the preset's release everywhere.
 - **Jitter** (model bench's budget, an estimate): 3.16 / 4.88 / 2.27 / 3.02 / 3.18 ps at the worst N
-  (tt / ss / ff / ss_cold / ff_hot); the ring's inverter devices lead. Plot:
+  (tt / ss / ff / ss_cold / ff_hot); the ring's inverter devices are the largest sources. Plot:
   `docs/plots/phase_noise_tt.png`.
 - **Closed loop on transistors** (loop bench, at each corner's hardest N: tt 20, ss 19, ff 22,
   ss_cold 21, ff_hot 16, from the lock voltage after a 2 ns phase step): locked at the five
@@ -274,7 +274,7 @@ block is its schematic (junction areas and estimated wire loads).
   largest error at the release: tt 20, ss 19, ff 20, ss_cold 17, ff_hot 21; +7.54 / +5.64 / +2.49
   / +6.53 / +2.33 %): locked at tt, ff, ss_cold and ff_hot (last 50 cycles 0.34 / 0.02 / 0.81 /
   0.07 ps, lock time 1.60 / 1.26 / 1.54 / 1.22 us after the release), missed at ss (29.68 ps: the
-  phase error's slow tail after the lead that grew during the pull-in). Plots:
+  phase error's slow tail after FB's advance that grew during the pull-in). Plots:
   `docs/plots/acquire_tt.png`, `docs/plots/acquire_ss.png`. Every N at every corner
   (`make loop-sweep` on a clean clone of f084fee): 33 of 35 runs lock, ss N = 19 and ff_hot N = 18
   (20.35 ps) do not, `docs/loop-sweep.md`.

@@ -68,8 +68,8 @@ cleared a pending state when the flop's own clock fell. FB is a pulse one oscill
 (pll_div), so a down state set by FB lasted about 1 ns instead of until the next reference edge.
 With FB leading by more than 2 to 3 ns (the oscillator fast, as it is at the release: the search
 leaves the band at or above the target), the reference edge then found no pending down state, set
-up, and held it until REF fell (10 ns): the charge a cycle took the wrong sign (+33 fC at a 5 ns FB
-lead, extracted, tt: pll_pfdcp's header on main), and a fast oscillator was pushed faster. In
+up, and held it until REF fell (10 ns): the charge a cycle took the wrong sign (+33 fC with FB 5 ns
+ahead, extracted, tt: pll_pfdcp's header), and a fast oscillator was pushed faster. In
 tt_n20_extracted VCTRL rises from 0.89 V to 1.1..1.25 V, as the review measured (1.1 to 1.2 V at
 tt for N = 20 band 11 and N = 22 band 10, not locked 3 us after the release). The model's detector
 holds its state until the other edge and locks from the same start; so does the schematic with the
@@ -138,7 +138,7 @@ against the oscillator, which starts from the operating point as before):
 | 55 ns | +6.79 % | 1 | 0.34 ps | 1.48 us | 0.516 V | locked, 0.27 ps |
 
 So at tt the transistor loop locks at each of the four phases, with a spread of up to 5.22 ps
-(against 20) where the phase leaves FB's lead to grow furthest; the model, from the same starts,
+(against 20) where the phase leaves FB's advance to grow furthest; the model, from the same starts,
 misses at one (it takes a cycle slip where the transistors do not, as at ss above). Those runs
 took 1170 to 1211 CPU-s each with nine simulations on the eight cores. The error at the release
 (the run's own ten oscillator periods before it) differs from the bands run's +7.54 % because the
@@ -153,14 +153,14 @@ settling at the end of the 150 cycles (29.68 ps over the last 50, against 20).
 reference edge, folded into +-10 ns, and VCTRL) shows how. Under the preset the oscillator ran
 5.6 % fast, so the detector meets the release in its down state: FB 11.4 ns ahead of REF (folded:
 +8.6 ns). It pumps down, and while VCTRL falls from 0.842 V to the lock voltage (0.597 V, some 20
-cycles) FB's lead grows to 15.5 ns. To take that lead back the oscillator must run slow: VCTRL
-goes on down to 0.384 V (cycle 52), then returns; the lead is gone by cycle 58 without a cycle
+cycles) FB's advance grows to 15.5 ns. To take that advance back the oscillator must run slow: VCTRL
+goes on down to 0.384 V (cycle 52), then returns; the advance is gone by cycle 58 without a cycle
 slip, and the phase error then overshoots by 1.8 ns (cycle 68) and creeps from -108 ps (cycle 105)
 to -78 ps (cycle 150) on the filter zero's slow tail: the 29.68 ps. The model from the same start
-takes the other way out: its lead grows to a whole period and it slips one cycle (cycle 25), after
-which it is nearly in phase and locked by 1.82 us. The transistors' detector keeps the lead, as
-the pfdsign tables say it should (the charge a cycle keeps the lead's sign out to 18 ns); what
-sets the time is how far the lead grows while the frequency is pulled in, and so the pump's
+takes the other way out: its advance grows to a whole period and it slips one cycle (cycle 25), after
+which it is nearly in phase and locked by 1.82 us. The transistors' detector keeps the advance, as
+the pfdsign tables say it should (the charge a cycle keeps the advance's sign out to 18 ns); what
+sets the time is how far the advance grows while the frequency is pulled in, and so the pump's
 charge a cycle at large leads (on the down side at most some 88 fC at 0.9 V and 101 fC at 1.5 V
 at tt, 83 and 89 fC at ss at -40 C: pfdsign runs; the charge-transfer pump's packet, bounded by
 Cp's swing) against the release error. The slow corner has the least
@@ -194,11 +194,11 @@ thing in common, the phase at the release: in every one, FB's nearest edge comes
 the release (the folded phase error p0 at the first reference edge is positive: +8.64 ns at ss
 N = 19, +3.36, +3.77 and +4.43 ns at ff_hot N = 18, 22 and 16), where the detector, in its down
 state from the preset (the oscillator runs fast under it), takes the phase as FB leading by
-T - p0 (11.4 to 16.6 ns), pumps down and must take that lead back. With p0 negative (FB's
+T - p0 (11.4 to 16.6 ns), pumps down and must take that advance back. With p0 negative (FB's
 nearest edge before REF's: 21 of the 35 runs) every run's last-50-cycle spread is under 1 ps and
 its lock time at most 1.52 us (ss N = 16); with p0 positive the spread runs from 0.02 ps (ss_cold
 N = 20) to 29.68 ps, and all five runs over 2 ps are among them. At
-ff_hot N = 18 the release error is small (+1.31 %): the lead of 16.6 ns, not the frequency, sets
+ff_hot N = 18 the release error is small (+1.31 %): the advance of 16.6 ns, not the frequency, sets
 the transient, and the loop's least phase margin (46 deg, ff_hot) leaves the tail of the zero
 ringing over the last 50 cycles (+9.2 to -12.9 ps). The row itself runs the N with the largest
 release error at each corner (ff_hot: N = 21, p0 -1.68 ns, locked, 0.07 ps), so the sweep's miss
@@ -220,13 +220,13 @@ signoff/metxpll.toml acquire` on it, three at once on the machine:
 
 Mixed, so not taken. With p0 positive the idle detector meets REF first and pumps up (at ss
 VCTRL rose from 0.84 to 0.91 V in the first five cycles, the oscillator faster still), and the
-lead then grows during the pull-in as before (past 10 ns at ss, cycles 25 to 35). What a start
+advance then grows during the pull-in as before (past 10 ns at ss, cycles 25 to 35). What a start
 needs is FB's first edge near REF's with no large phase error either way, which points back to
 the release in phase below.
 
 What would meet it, not tried here: a release in phase (the divider restarted on the reference
 edge that drops PRE, so that the first FB edge comes one reference period less the release error,
-about 1.1 ns, ahead of REF rather than wherever the preset left it: the lead would then grow by the
+about 1.1 ns, ahead of REF rather than wherever the preset left it: the advance would then grow by the
 pull-in's 4 ns or so instead of from 11.4 ns; pll_div has no restart today), a higher code for the first part of the acquisition only
 (a gear shift: the sequencer releases at code 7 and steps to the rule's code once locked, which
 moves VCTRL by the charge the switched unit shares: pll_lpf's header), a rule whose proxy also sees

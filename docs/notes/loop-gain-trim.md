@@ -98,7 +98,7 @@ tripped before. Cause: after the band search VCTRL must slew from the preset to 
 up to 0.3 V with this oscillator (a band step over its flat low end), at what a saturated pump
 gives, about 3 uA: 80 mV/us with 35 pF at tt (model trace). During a slow slew the lock detector,
 which accepts a run of about 2 % frequency error, rises while the loop still slips an odd cycle
-(its own design note and its open issue at ss, -40 C). A smaller C1 slews faster. Scratch cold
+(its own design note and its open item at ss, -40 C). A smaller C1 slews faster. Scratch cold
 starts of the model on the runs' parameter files with C1 scaled and the rule derived anew for each
 (for 24 plates, the runs themselves, with the rule of that time, which had no phase-margin term;
 assertions over N = 16..22):
