@@ -162,7 +162,7 @@ def measure(env, pool):
     tune = blocks.curves(lv1 + lv2 + lv3)
     fb_high = blocks.fb_high_time(env, waves2 + waves3)
     pre = pre_job.result()
-    rings_job = pool.submit(lambda: budget_rings(env, ring_cases(env, pre, tune, targets)))
+    rings_job = pool.submit(budget_rings, env, pre, tune, targets)
     t_pump = spicerun.cpu_seconds()
     wide_job = pool.submit(blocks.steady_tables, env, "pump_period", blocks.WIDE_VCS, fb_high=fb_high)
     fine, retries = blocks.pump_tables(env, "pump", PUMP_VCS, fb_high=fb_high)
@@ -270,17 +270,18 @@ def ring_cases(env, pre, tune, targets):
     return cases
 
 
-def budget_rings(env, cases):
-    """The budget's ring analyses (budget.jitter.analyse_rings) for ring_cases' cases."""
+def budget_rings(env, pre, tune, targets):
+    """(ring_cases' cases, the budget's ring analyses for them: budget.jitter.analyse_rings)."""
     from budget import jitter
-    return jitter.analyse_rings(env, cases)
+    cases = ring_cases(env, pre, tune, targets)
+    return cases, jitter.analyse_rings(env, cases)
 
 
-def jitter_cases(env, m):
-    """One case a N: the band the logic's search picks at VPRE, its lock point, and the filter at
-    the trim the logic's rule picks for that band and N."""
+def jitter_cases(env, m, rings):
+    """One case a N: ring_cases' case (the band the logic's search picks at VPRE, its lock point)
+    with the pump's gain there and the filter at the trim the logic's rule picks for that band
+    and N."""
     pre = m["pre"]
-    rings = ring_cases(env, pre, m["tune"], m["targets"])
     trims = blocks.rule_trims(env, [(c["band"], c["n"]) for c in rings], "trim_rule_budget")
     cases = []
     for c in rings:
@@ -380,7 +381,8 @@ def budget_run(env, m):
     """The jitter budget (budget/jitter.py) at the cases of jitter_cases, on the ring analyses
     that measure started."""
     from budget import jitter
-    return jitter.estimate(env, jitter_cases(env, m), rings=m["rings_job"].result())
+    cases, rings = m["rings_job"].result()
+    return jitter.estimate(env, jitter_cases(env, m, cases), rings=rings)
 
 
 def report(failures, cold_result, budget_result):

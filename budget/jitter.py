@@ -183,14 +183,15 @@ def _num(value, name, positive=True):
     return v
 
 
-def check_case(case):
-    """A case dict with every key of CASE_KEYS, numbers in range; returns a clean copy."""
+def check_case(case, keys=CASE_KEYS):
+    """A case dict with every key of keys (CASE_KEYS, or a part of them that holds n, band, vlock
+    and vdd), numbers in range; returns a clean copy of those keys."""
     if not isinstance(case, dict):
         raise ValueError(f"case: expected a dict, got {type(case).__name__}")
-    missing = [k for k in CASE_KEYS if k not in case]
+    missing = [k for k in keys if k not in case]
     if missing:
         raise ValueError(f"case: missing {', '.join(missing)}")
-    out = {k: _num(case[k], k, positive=(k != "band")) for k in CASE_KEYS}
+    out = {k: _num(case[k], k, positive=(k != "band")) for k in keys}
     for k in ("n", "band"):
         if out[k] != int(out[k]):
             raise ValueError(f"{k}: not an integer ({case[k]!r})")
@@ -1137,22 +1138,11 @@ RING_KEYS = ("n", "band", "vlock", "fref", "vdd")    # what the ring analyses re
 
 
 def _checked(env, cases, keys=CASE_KEYS):
-    """(env with dir a Path, cases checked): each case's keys (check_case, 1 standing in for the
-    keys left out of the check), N not repeated, each case at the corner's supply; ValueError
-    else."""
+    """(env with dir a Path, cases checked): each case's keys (check_case), N not repeated, each
+    case at the corner's supply; ValueError else."""
     if not isinstance(cases, (list, tuple)) or not cases:
         raise ValueError("cases: expected a non-empty list of case dicts")
-    fill = {k: 1.0 for k in CASE_KEYS if k not in keys}
-    checked = []
-    for c in cases:
-        if not isinstance(c, dict):
-            raise ValueError(f"case: expected a dict, got {type(c).__name__}")
-        missing = [k for k in keys if k not in c]
-        if missing:
-            raise ValueError(f"case: missing {', '.join(missing)}")
-        out = check_case({**fill, **{k: c[k] for k in keys}})
-        checked.append({k: out[k] for k in keys})
-    cases = checked
+    cases = [check_case(c, keys) for c in cases]
     ns = [c["n"] for c in cases]
     if len(set(ns)) != len(ns):
         raise ValueError(f"cases: N repeated ({ns})")
@@ -1180,8 +1170,10 @@ def analyse_rings(env, cases):
     ('members'). estimate takes them (rings=), so that they may run before the pump's and the
     filter's figures of the cases are known."""
     env, cases = _checked(env, cases, RING_KEYS)
-    taps = write_taps(env)
-    df = grid()
+    return _rings(env, cases, write_taps(env), grid())
+
+
+def _rings(env, cases, taps, df):
     rings = []
     for rep, members in ring_groups(cases):
         ring = analyse_ring(env, rep, taps, f"budget_b{rep['band']}_n{rep['n']}")
@@ -1199,12 +1191,13 @@ def estimate(env, cases, rings=None):
     t_start = time.process_time()
     env, cases = _checked(env, cases)
     temp_k = float(env["temp"]) + 273.15
-    if rings is None:
-        rings = analyse_rings(env, cases)
-    elif [r.get("signature") for r in rings] != [tuple(x) for x in ring_signature(cases)]:
+    if rings is not None and \
+            [r.get("signature") for r in rings] != [tuple(x) for x in ring_signature(cases)]:
         raise ValueError("rings: made for other cases than these (N, band or lock voltage differ)")
     taps = write_taps(env)
     df = grid()
+    if rings is None:
+        rings = _rings(env, cases, taps, df)
     div = divider_noise(env, taps, rings[0], df)
     vmed = sorted(cases, key=lambda c: c["vlock"])[len(cases) // 2]
     pfd_w, pfd_f, pfd_table, cp = detector_noise(env, taps, vmed, df)
