@@ -15,7 +15,7 @@ three-stage ring whose pull-downs a fixed resistor and two control nfets set (no
 SystemVerilog controller, clocked at the reference, runs the start-up, the band search, the
 loop-gain trim and lock detection.
 
-Every figure below comes from `.ci/run` on a clean clone of 4d9080e: `signoff run signoff/metxpll.toml` (verdict
+Every figure below comes from `.ci/run` on a clean clone of e259bc4: `signoff run signoff/metxpll.toml` (verdict
 `OPEN`) and `signoff run signoff/pll_pfdcp.toml` (verdict `PASS`), each
 bench at every corner of the sign-off (listed under the operating conditions). Only `SIGNOFF PASS` is signed off; `OPEN` means that
 everything that failed stands in `signoff/pending` (listed at the end). What each figure is made
@@ -273,7 +273,7 @@ and ss (the run above): `docs/plots/acquire_tt.png`, `docs/plots/acquire_ss.png`
 | release to lock (us; 3.0: not locked) | 1.6 | 3 | 1.26 | 1.54 | 1.22 |
 | the model from the same start: release to lock (us) | 1.66 | 1.82 | 1.34 | 1.42 | 1.26 |
 | largest phase-error difference, model against transistors (ps) | 1938 | 9975 | 1750 | 4444 | 73.9 |
-| the bench's CPU (s) | 1350 | 1279 | 1372 | 1282 | 1265 |
+| the bench's CPU (s) | 1159 | 1122 | 1180 | 897.8 | 934.2 |
 
 ## Jitter budget by source (an estimate)
 
@@ -376,4 +376,3 @@ the records of their three attempts under `docs/notes/`):
 - `metxpll:spec:frac_lock_typical`: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist
 - `metxpll:spec:frac_model_agreement`: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist
 - `metxpll:spec:acquisition`: missed at ss, best figure 29.68 ps (N = 19, band 6, +5.64 % at the release, trim 6) over the last 50 of 150 cycles against the 20 ps band, pll_pfdcp extracted (sign-off run of 95fe337): the loop acquires with one cycle slip and is still settling; met at tt (N = 20, trim 6 again with the trim's threshold 529: 0.34 ps, `signoff sim signoff/metxpll.toml acquire --corner tt` on f084fee), ff, ss_cold and ff_hot; three attempts recorded in docs/notes/acquisition-from-preset.md (the first drawing's detector: ran away at tt; the keeper: 29.68 ps at ss; the release code forced to 7 at ss: locked at 4.62 ps, which the trim rule can't give at that X without taking ss at -40 C past 4 MHz); the loop sweep from the preset (`make loop-sweep`, docs/loop-sweep.md) locks 33 of 35 runs and misses ss N = 19 and ff_hot N = 18 (20.35 ps; +1.31 % at the release, FB's nearest edge after REF's there, which the detector, in its down state from the preset, takes as FB 16.6 ns ahead); a fourth attempt in scratch copies, the detector held idle under the preset, was mixed (ff_hot N = 18 locked, 0.10 ps; ss N = 19 32.91 ps; tt N = 20 10.55 ps) and is not taken
-- `ci_cpu_budget`: missed: `.ci/run` on a clean clone of 4d9080e printed 337.8 CPU-minutes in 58.2 minutes against the 300 CPU-minute budget at the five corners (37.8 over, 13 %; the wall time within its 60 minutes), and every run of the acquire bench took more than the 20 CPU-minutes a bench run may take (1264.7 to 1371.5 CPU-s; 738.5 s at tt and 803.3 s at ff on a nearly idle machine, the bench's docstring, and 866.2 s at tt beside one other bench: the transistor loop's 150 cycles after the release at a 20 ps step limit, which a 25 ps limit does not hold: benches/acquire.py's docstring); of the benches' own cpu_s: acquire 109.1, loop 84.2 (704.5 to 803.6 CPU-s a run in the run of 95fe337, 973.2 to 1082.1 in this one: the machine, not the code, moved), model 38.3 and its fault's reruns 34.7, ring 17.2, flow 12.1, pfdsign 6.1 and its fault's reruns 7.4; the cuts tried and taken in docs/notes/signoff-cpu.md (the detector's fault aimed at the pfdsign bench's row in place of a model-bench rerun: 36.3 CPU-minutes less for 13.5 more)

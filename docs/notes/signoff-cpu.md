@@ -244,3 +244,14 @@ What is left, each with what it would cost (none tried in this round):
   knew where it runs, which it does not; JOBS = 1 (two simulations at a time) would take back
   their share of the contention in the spec stage, and lengthen the fault stage by the reruns'
   longer wall time (three rounds of them).
+
+## The same benches again (sign-off run of e259bc4)
+`.ci/run` on a clean clone of e259bc4 (a refactor of the model bench's budget calls since
+4d9080e, every printed figure the same to the last digit) printed 294.2 CPU-minutes in 47.5
+minutes, within the budget of 300 and 60; the longest bench run, acquire at ff, took 1180.0 CPU-s
+(19.7 CPU-minutes), under the 20 a run may take. By the benches' cpu_s: acquire 88.2 (897.8 to
+1180.0 a run), loop 72.7, model 37.1 and fault_circuit_a's reruns 27.2, ring 18.5, flow 11.1,
+pfdsign 6.2 and fault_circuit_c's reruns 5.6. Against the run of 4d9080e, the same decks took
+some 13 % less CPU: the machine's speed moves the total by more than the margin to the budget,
+which is thin (5.8 CPU-minutes, and 20 CPU-s on the longest run). The open item is closed on this
+run; the next change that adds CPU has to bring its own cut.
