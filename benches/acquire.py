@@ -7,7 +7,7 @@ search; then, on one reference clock edge, PRE falls and the trim code of the ru
 (logic/pll_ctrl_trim.sv) for the band found is loaded, and the loop must acquire from there, the
 oscillator at VPRE in the searched band being up to one band step off N x 50 MHz.
 
-The run, at one corner: every block is measured first (benches/blocks.py; nothing is cached
+The run, at one corner: every block is measured first (benches/blocks/; nothing is cached
 between runs):
   lpf      the filter's R, C1, C2 at each trim code and the preset: VPRE, tau_vpre, r_pre
            (blocks.filter_and_preset)

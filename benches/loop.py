@@ -1,7 +1,7 @@
 """loop bench: the whole metxpll loop on transistors after a reference phase step, against the model.
 
 The run, at one corner and one N: the corner's hardest N (HARDEST: tt 20, ss 19, ff 22, ss_cold
-21, ff_hot 16), or SIGNOFF_N when set (`--at n=...`, the loop sweep). Every block is measured first (benches/blocks.py, as the model
+21, ff_hot 16), or SIGNOFF_N when set (`--at n=...`, the loop sweep). Every block is measured first (benches/blocks/, as the model
 bench does; nothing is cached between runs):
   lpf     the filter's R, C1, C2 at each trim code and the preset: pll_bias's VPRE, tau_vpre and
           r_pre

@@ -1,7 +1,7 @@
 """model bench: the loop's dynamics from block measurements at the corner, the model's cold start
 and the jitter budget.
 
-Every block is measured here as transistors at this run's corner (benches/blocks.py; nothing is
+Every block is measured here as transistors at this run's corner (benches/blocks/; nothing is
 cached between runs), in six ngspice processes run one after another:
   lpf      the filter's R, C1, C2 at each of its eight trim codes (an ac run of pll_lpf a code, with
            the VCTRL wire, the idle pump's switches and the oscillator's gates) and the preset

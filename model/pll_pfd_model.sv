@@ -21,7 +21,7 @@
 // drawing) and the model's loop answers as the transistors do. Nearer than 2 ns to a period the
 // keeper's detector, still recovering from a reset, can lose the next edge and take the other
 // pairing (ss: at 19 ns); the ideal pairing here changes at T, and the tables stop at 18 ns
-// (benches/blocks.py, WIDE). FB's own width does
+// (benches/blocks/pump.py, WIDE). FB's own width does
 // not enter here (only rising edges count; pll_div_model's FB is a 50 % wave).
 // Ports: ref_clk, fb, en (logic); pd_d (s), pd_seq (count of pulse pairs).
 module pll_pfd_model (

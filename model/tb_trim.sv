@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 // tb_trim: the loop-gain trim rule (logic/pll_ctrl_trim.sv, the logic's own module) evaluated on a
-// list of band and divider settings, for the benches (benches/blocks.py rule_trims) and for
+// list of band and divider settings, for the benches (benches/blocks/modelfile.py, rule_trims) and for
 // scripts/trim_rule.py's check of the constants.
 //
 // Plusargs: +in=FILE, lines "band p" (band 0..31, p 0..15, N = 16 + p; '#' lines skipped);

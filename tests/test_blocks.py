@@ -1,4 +1,4 @@
-"""Tests of benches/blocks.py: the parsing, fitting and search code of the block measurements.
+"""Tests of the block measurements (benches/blocks/): the parsing, fitting and search code of the block measurements.
 
 Known answers tight enough to catch a factor of 2 or a swapped sign, worst picks in both orders,
 and garbled or missing input that must raise.
@@ -573,6 +573,6 @@ def test_front_divider(tmp_path, monkeypatch):
     fake.mkdir()
     (fake / "pll_div.spice").write_text(".subckt pll_div CKIN P3 P2 P1 P0 FB VDD VSS\n"
                                         "X1 CKIN mod2 P0 ck1 mod1 VDD VSS pll_div23\n.ends pll_div\n")
-    monkeypatch.setattr(blocks, "ROOT", tmp_path)
+    monkeypatch.setattr(blocks.tuning, "ROOT", tmp_path)
     with pytest.raises(blocks.BenchError):
         blocks.front_divider({"dir": tmp_path})

@@ -1,5 +1,5 @@
 """Tests of the trim rule's derivation (scripts/trim_rule.py) and of the benches' run of the logic's
-rule in Icarus (benches/blocks.py rule_trims)."""
+rule in Icarus (benches/blocks/modelfile.py, rule_trims)."""
 
 import math
 import pathlib
@@ -196,7 +196,7 @@ def test_rule_trims_runs_the_module_in_order(tmp_path, monkeypatch):
     fake.write_text("module pll_ctrl_trim (input logic [4:0] band, input logic [3:0] p,\n"
                     "  output logic [2:0] trim);\n  assign trim = band[2:0] ^ {2'b00, p[0]};\n"
                     "endmodule\n")
-    monkeypatch.setattr(blocks, "RULE", fake)
+    monkeypatch.setattr(blocks.modelfile, "RULE", fake)
     pairs = [(5, 16), (5, 17), (0, 22), (31, 20), (6, 19)]
     got = blocks.rule_trims({"dir": tmp_path}, pairs)
     assert got == {(5, 16): 5, (5, 17): 4, (0, 22): 0, (31, 20): 7, (6, 19): 7}
@@ -212,7 +212,7 @@ def test_rule_trims_fails_on_a_broken_module_or_input(tmp_path, monkeypatch):
         blocks.rule_trims({"dir": tmp_path}, [(3, 15)])
     broken = tmp_path / "broken.sv"
     broken.write_text("module pll_ctrl_trim (input logic [4:0] band; endmodule\n")
-    monkeypatch.setattr(blocks, "RULE", broken)
+    monkeypatch.setattr(blocks.modelfile, "RULE", broken)
     with pytest.raises(blocks.BenchError):
         blocks.rule_trims({"dir": tmp_path}, [(3, 16)])
 

@@ -1,0 +1,362 @@
+"""The model's parameter file and its runs in Icarus (the model, the pump alone, the trim rule).
+
+write_params / read_params: the model parameter file (plain text, one record a line; the filter
+as one lpf_rc record a trim code).
+run_model: the real-number model's runs in Icarus (iverilog -g2012 then vvp), failing on a
+non-zero exit, a MODEL_ERROR line or no MODEL_DONE. write_pump_params and model_beats: the model's
+detector and pump alone at a steady frequency error (model/tb_beat.sv), from a pump-only file. rule_trims: the logic's trim rule run in Icarus
+on a list of band and N.
+"""
+
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+import pumpdeck  # noqa: E402
+from .base import *  # noqa: E402,F401,F403
+from .base import _finite  # noqa: E402,F401
+
+
+# ---------------------------------------------------------------------------------------- parameter file
+
+SCALAR_KEYS = ("fref", "vdd", "vpre", "r_pre", "tau_vpre", "vco_start", "div_delay")
+
+
+def write_params(path, comments, scalars, vco, cp, lpf):
+    """Write the model parameter file. scalars: every key of SCALAR_KEYS; vco: {band: (vc, f)}
+    with vc rising; cp: {vc: (d, q)} with d rising; lpf: {trim code: (R, C1, C2)} for every code
+    of TRIMS. Raises ValueError on a missing or extra key or code, a non-finite or non-positive
+    filter figure, a band outside 0..31 or points that do not rise."""
+    missing = [k for k in SCALAR_KEYS if k not in scalars]
+    extra = [k for k in scalars if k not in SCALAR_KEYS]
+    if missing or extra:
+        raise ValueError(f"write_params: missing {missing}, unknown {extra}")
+    if not vco or not cp:
+        raise ValueError("write_params: no vco_f or no cp_q records")
+    if sorted(lpf) != list(TRIMS):
+        raise ValueError(f"write_params: lpf_rc for codes {sorted(lpf)}, expected {list(TRIMS)}")
+    lines = [f"# {c}" for c in comments]
+    for k in SCALAR_KEYS:
+        lines.append(f"{k} {_finite(scalars[k], k):.9g}")
+    for code in TRIMS:
+        vals = [_finite(x, f"lpf_rc {code}") for x in lpf[code]]
+        if len(vals) != 3 or min(vals) <= 0:
+            raise ValueError(f"write_params: lpf_rc {code}: R, C1, C2 must be three positive numbers")
+        lines.append(f"lpf_rc {code} " + " ".join(f"{x:.9g}" for x in vals))
+    for band in sorted(vco):
+        band_bits(band)
+        v, f = (np.asarray(x, dtype=float) for x in vco[band])
+        if v.size < 1 or v.size != f.size or np.any(np.diff(v) <= 0) or not np.all(np.isfinite(f)):
+            raise ValueError(f"write_params: band {band}: bad tuning points")
+        lines.append(f"vco_f {band} {v.size} " + " ".join(f"{a:.6g} {b:.9g}" for a, b in zip(v, f)))
+    for vc in sorted(cp):
+        d, q = (np.asarray(x, dtype=float) for x in cp[vc])
+        if d.size < 2 or d.size != q.size or np.any(np.diff(d) <= 0) or not np.all(np.isfinite(q)):
+            raise ValueError(f"write_params: cp_q at {vc}: bad points")
+        lines.append(f"cp_q {_finite(vc, 'vc'):.6g} {d.size} " +
+                     " ".join(f"{a:.6g} {b:.6g}" for a, b in zip(d, q)))
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(text):
+    """Parse a parameter file's text (Interface 1): (scalars, vco, cp, lpf) as write_params takes
+    them. ValueError on an unknown key, a missing or repeated scalar or trim code, a record of the
+    wrong length or a garbled number."""
+    scalars, vco, cp, lpf = {}, {}, {}, {}
+    for no, line in enumerate(text.splitlines(), 1):
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        w = s.split()
+        key = w[0]
+        try:
+            if key in SCALAR_KEYS:
+                if len(w) != 2:
+                    raise ValueError("one value expected")
+                if key in scalars:
+                    raise ValueError("repeated")
+                scalars[key] = _finite(w[1], key)
+            elif key == "lpf_rc":
+                if len(w) != 5 or not re.fullmatch(r"[0-7]", w[1]):
+                    raise ValueError("lpf_rc T R C1 C2 expected, T in 0..7")
+                code = int(w[1])
+                if code in lpf:
+                    raise ValueError("repeated")
+                vals = tuple(_finite(x, key) for x in w[2:])
+                if min(vals) <= 0:
+                    raise ValueError("R, C1 and C2 must be positive")
+                lpf[code] = vals
+            elif key in ("vco_f", "cp_q"):
+                head = int(w[1]) if key == "vco_f" else _finite(w[1], "vc")
+                k = int(w[2])
+                nums = [_finite(x, key) for x in w[3:]]
+                if k < 1 or len(nums) != 2 * k:
+                    raise ValueError(f"{k} pairs announced, {len(nums) / 2:g} given")
+                xs, ys = np.array(nums[0::2]), np.array(nums[1::2])
+                if np.any(np.diff(xs) <= 0):
+                    raise ValueError("abscissae do not rise")
+                table = vco if key == "vco_f" else cp
+                if head in table:
+                    raise ValueError("repeated")
+                table[head] = (xs, ys)
+            else:
+                raise ValueError("unknown key")
+        except ValueError as exc:
+            raise ValueError(f"line {no} ({key}): {exc}") from None
+    missing = [k for k in SCALAR_KEYS if k not in scalars]
+    codes = [c for c in TRIMS if c not in lpf]
+    if missing or codes or not vco or not cp:
+        raise ValueError(f"parameter file: missing {missing or ''}"
+                         f"{f' lpf_rc {codes}' if codes else ''}{' vco_f' if not vco else ''}"
+                         f"{' cp_q' if not cp else ''}")
+    return scalars, vco, cp, lpf
+
+
+# ---------------------------------------------------------------------------------------- model runs
+
+MODEL = ROOT / "model"
+
+
+def model_sources():
+    """The model's source files in compile order (model/files.f), checked to exist."""
+    listing = MODEL / "files.f"
+    if not listing.is_file():
+        raise BenchError(f"the real-number model is missing: no {listing}")
+    files = []
+    for line in listing.read_text().splitlines():
+        s = line.split("//")[0].strip()
+        if not s or s.startswith("#"):
+            continue
+        p = pathlib.Path(s) if os.path.isabs(s) else ROOT / s
+        if not p.is_file():
+            raise BenchError(f"model/files.f names a missing file: {s}")
+        files.append(p)
+    if not files:
+        raise BenchError("model/files.f lists no file")
+    return files
+
+
+def build_model(env, tb):
+    """Compile the model with its bench tb (model/tb_step.sv or model/tb_coldstart.sv): the
+    executable's path."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on this machine")
+    bench = MODEL / f"{tb}.sv"
+    if not bench.is_file():
+        raise BenchError(f"the model's bench is missing: {bench}")
+    files = [f for f in model_sources() if f.resolve() != bench.resolve()]
+    sim = env["dir"] / f"{tb}.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(sim)] + [str(f) for f in files] + [str(bench)],
+                          cwd=ROOT, capture_output=True, text=True)
+    (env["dir"] / f"{tb}.build.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed on {tb}: {(done.stdout + done.stderr).strip()[-400:]}")
+    return sim
+
+
+BEAT_SOURCES = ("pll_params.sv", "pll_pfd_model.sv", "tb_beat.sv")
+
+
+def write_pump_params(path, comments, fref, vdd, tables):
+    """A pump-only parameter file (pll_params::load_pump: fref, vdd and one cp_q record a table,
+    {vc: (d, q)} with d rising) for model/tb_beat.sv. ValueError on bad points."""
+    if not tables:
+        raise ValueError("write_pump_params: no table")
+    lines = [f"# {c}" for c in comments]
+    lines += [f"fref {_finite(fref, 'fref'):.9g}", f"vdd {_finite(vdd, 'vdd'):.9g}"]
+    for vc in sorted(tables):
+        d, q = (np.asarray(x, dtype=float) for x in tables[vc])
+        if d.size < 2 or d.size != q.size or np.any(np.diff(d) <= 0) or not np.all(np.isfinite(q)):
+            raise ValueError(f"write_pump_params: cp_q at {vc}: bad points")
+        lines.append(f"cp_q {_finite(vc, 'vc'):.6g} {d.size} " +
+                     " ".join(f"{a:.6g} {b:.6g}" for a, b in zip(d, q)))
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def model_beats(env, params, vc, errors, beats, name="beat"):
+    """{e: [charge of each beat]} (C): the model's detector and pump (model/tb_beat.sv, in Icarus)
+    at each frequency error e with VCTRL held at vc, from a pump-only parameter file, over `beats`
+    beats of the same edges as pumpdeck.beat_deck. BenchError on a failed compile or run, or an
+    output that does not give every beat in order."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on this machine")
+    files = [MODEL / f for f in BEAT_SOURCES]
+    for f in files:
+        if not f.is_file():
+            raise BenchError(f"the beat bench needs {f}")
+    d = pathlib.Path(env["dir"])
+    sim = d / f"{name}.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "tb_beat", "-o", str(sim)] + [str(f) for f in files],
+                          cwd=ROOT, capture_output=True, text=True)
+    (d / f"{name}.build.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed on tb_beat: {(done.stdout + done.stderr).strip()[-400:]}")
+    out = {}
+    for k, e in enumerate(errors):
+        text = run_model(env, sim, f"{name}_{k}", params,
+                         {"vc": f"{float(vc):.6g}", "error": f"{float(e):.6g}", "beats": int(beats)})
+        rows = [ln.split() for ln in text.splitlines() if ln.strip()]
+        if len(rows) != beats or any(len(r) != 4 or r[0] != "QBEAT" or r[1] != str(b)
+                                     for b, r in enumerate(rows)):
+            raise BenchError(f"tb_beat at e = {e:g}: expected {beats} QBEAT lines in order")
+        out[e] = [_finite(r[2], "QBEAT") for r in rows]
+    return out
+
+
+RULE = ROOT / "logic" / "pll_ctrl_trim.sv"
+
+
+def rule_trims(env, pairs, name="trim_rule"):
+    """{(band, n): trim}: the loop-gain trim that the logic's own rule (logic/pll_ctrl_trim.sv)
+    gives for each (band, n), run in Icarus by model/tb_trim.sv (never a copy of the rule here).
+    pairs: (band 0..31, n 16..31) pairs. BenchError on a failed compile or run, a missing or
+    garbled output or one that does not answer every pair in order."""
+    pairs = [(int(b), int(n)) for b, n in pairs]
+    if not pairs:
+        raise ValueError("rule_trims: no (band, n) pair")
+    for b, n in pairs:
+        band_bits(b)
+        p_bits(n)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on this machine")
+    bench = MODEL / "tb_trim.sv"
+    for f in (RULE, bench):
+        if not f.is_file():
+            raise BenchError(f"the trim rule's bench needs {f}")
+    d = pathlib.Path(env["dir"])
+    sim, inp, out = d / f"{name}.vvp", d / f"{name}_in.txt", d / f"{name}_out.txt"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "tb_trim", "-o", str(sim), str(RULE),
+                           str(bench)], cwd=ROOT, capture_output=True, text=True)
+    (d / f"{name}.build.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed on the trim rule: {(done.stdout + done.stderr).strip()[-400:]}")
+    inp.write_text("".join(f"{b} {n - 16}\n" for b, n in pairs))
+    if out.exists():
+        out.unlink()
+    done = subprocess.run(["vvp", "-n", str(sim), f"+in={inp}", f"+out={out}"], cwd=d,
+                          capture_output=True, text=True)
+    (d / f"{name}.log").write_text(done.stdout + done.stderr)
+    check_model_output(done.stdout + done.stderr, done.returncode, name)
+    if not out.is_file():
+        raise BenchError(f"the trim rule's run wrote no {out.name}")
+    rows = [ln.split() for ln in out.read_text().splitlines() if ln.strip()]
+    if len(rows) != len(pairs):
+        raise BenchError(f"the trim rule answered {len(rows)} of {len(pairs)} pairs")
+    trims = {}
+    for (b, n), row in zip(pairs, rows):
+        if len(row) != 3 or not all(re.fullmatch(r"\d+", x) for x in row) or \
+                (int(row[0]), int(row[1])) != (b, n - 16) or int(row[2]) > 7:
+            raise BenchError(f"the trim rule's output {' '.join(row)!r} for band {b}, N {n}")
+        trims[(b, n)] = int(row[2])
+    return trims
+
+
+def run_model(env, sim, name, params, plusargs, soft=False):
+    """Run a compiled model: vvp -n SIM +params=FILE +out=FILE +k=v...; returns the +out file's
+    text. Fails on a non-zero exit, a MODEL_ERROR line, no MODEL_DONE or no out file. With soft,
+    the model's assertions only print (+soft_assert) and the run returns (text, the MODEL_ERROR
+    lines): for a run whose failure to lock is a figure, not a broken run."""
+    out = env["dir"] / f"{name}.out"
+    if out.exists():
+        out.unlink()
+    args = ["vvp", "-n", str(sim), f"+params={params}", f"+out={out}"]
+    args += [f"+{k}={v}" for k, v in plusargs.items()]
+    if soft:
+        args.append("+soft_assert")
+    done = subprocess.run(args, cwd=env["dir"], capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (env["dir"] / f"{name}.log").write_text(" ".join(args) + "\n" + text)
+    asserts = check_model_output(text, done.returncode, name, soft)
+    if not out.is_file():
+        raise BenchError(f"model run {name} wrote no {out.name}")
+    return (out.read_text(), asserts) if soft else out.read_text()
+
+
+def check_model_output(text, returncode, name="model", soft=False):
+    """Raise BenchError unless a model run exited 0, printed MODEL_DONE and (unless soft) no
+    MODEL_ERROR; returns the MODEL_ERROR lines (soft runs)."""
+    errs = re.findall(r"(?m)^.*MODEL_ERROR.*$", text)
+    if errs and not soft:
+        raise BenchError(f"model run {name}: {errs[0].strip()}")
+    if returncode != 0:
+        raise BenchError(f"model run {name} exited {returncode}: {text.strip()[-300:]}")
+    if not re.search(r"(?m)^\s*MODEL_DONE\b", text):
+        raise BenchError(f"model run {name} ended without MODEL_DONE")
+    return [e.strip() for e in errs]
+
+
+def parse_step(text):
+    """The phase-step run's lines 'k t_ref t_fb err' as arrays (k, t_ref, t_fb, err); k must count
+    up from 0 and err equal t_fb - t_ref (to 1 fs). ValueError on a garbled or empty output."""
+    rows = []
+    for line in text.splitlines():
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        w = s.split()
+        if len(w) != 4:
+            raise ValueError(f"phase-step output: {s!r}")
+        try:
+            rows.append([float(x) for x in w])
+        except ValueError:
+            raise ValueError(f"phase-step output: {s!r}") from None
+    if not rows:
+        raise ValueError("phase-step output: no lines")
+    a = np.array(rows)
+    if not np.all(np.isfinite(a)):
+        raise ValueError("phase-step output: non-finite values")
+    if not np.array_equal(a[:, 0], np.arange(len(rows))):
+        raise ValueError("phase-step output: k does not count up from 0")
+    if np.max(np.abs(a[:, 2] - a[:, 1] - a[:, 3])) > 1e-15:
+        raise ValueError("phase-step output: err is not t_fb - t_ref")
+    return a[:, 0].astype(int), a[:, 1], a[:, 2], a[:, 3]
+
+
+COLD_KEYS = ("lock_time_s", "band", "trim", "bias_wait_s", "search_s", "settle_s", "locked",
+             "vctrl_v")
+
+
+def parse_coldstart(text):
+    """The cold-start run's 'key value' lines: a dict of floats with every key of COLD_KEYS.
+    ValueError on a missing, repeated, unknown or garbled line."""
+    out = {}
+    for line in text.splitlines():
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        w = s.split()
+        if len(w) != 2 or w[0] not in COLD_KEYS or w[0] in out:
+            raise ValueError(f"cold-start output: {s!r}")
+        if w[1] == "inf" and w[0] in ("lock_time_s", "settle_s"):
+            out[w[0]] = math.inf             # no lock point in the run (tb_coldstart)
+            continue
+        out[w[0]] = _finite(w[1], w[0])
+    missing = [k for k in COLD_KEYS if k not in out]
+    if missing:
+        raise ValueError(f"cold-start output: missing {missing}")
+    return out
+
+
+def model_error_pct(err_model, err_tr, step):
+    """Largest |model - transistors| over the common edges, % of |step|; ValueError on empty or
+    unequal records shorter than 10 edges or a zero step."""
+    a = np.asarray(err_model, dtype=float)
+    b = np.asarray(err_tr, dtype=float)
+    n = min(a.size, b.size)
+    if n < 10:
+        raise ValueError(f"model_error_pct: {n} common edges, at least 10 needed")
+    step = _finite(step, "step")
+    if step == 0:
+        raise ValueError("model_error_pct: zero step")
+    return float(np.max(np.abs(a[:n] - b[:n])) / abs(step) * 100)

@@ -178,7 +178,8 @@ near other met3: DRC fails); the datasheet quotes each patch's own description.
 
 The benches (`benches/`) are plain ngspice decks written by small Python scripts that read the
 tool's model header and cell netlist; `benches/pllmeas.py` (waveforms to figures),
-`benches/blocks.py` (block measurements and the model's parameter file and runs) and
+`benches/blocks/` (the block measurements, one module a block: tuning, search, pump, lpf (filter and
+preset), divider; and modelfile, the model's parameter file and runs) and
 `benches/loopmath.py` (the linear loop) are tested by `tests/`.
 
 | bench | what it runs | figures |

@@ -208,7 +208,7 @@ The model bench at each corner: every band and every N the band holds between 0.
 lock point, with the oscillator gain and the pump gain measured there; the crossover and the phase
 margin come from the linear loop with the reference's sampling delay (benches/loopmath.py). The
 oscillator's tuning there is measured with its real loads, but for the divider's last three
-cells, which stand as their load on the first (benches/blocks.py, (a): the tuning points lie
+cells, which stand as their load on the first (benches/blocks/tuning.py, (a): the tuning points lie
 within 0.078 % rms of the whole divider's at tt); the ring bench's rows come from the same front
 (its fine deck at 0.05 V steps, within 0.09 % rms of the whole divider's held runs at the five
 corners), and the transistor loop runs the whole divider. The tuning curves, with Kvco / f between measured points and at each lock
