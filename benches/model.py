@@ -260,7 +260,9 @@ def ring_cases(env, pre, tune, targets):
     its lock point (n, band, vlock, kvco_hz_per_v, fref, vdd)."""
     cases = []
     for n, target in targets:
-        code, _ = blocks.search_band(lambda c: blocks.interp_f(*tune[c], pre["vpre"]), target)
+        code, _, fails = blocks.search_band(lambda c: blocks.interp_f(*tune[c], pre["vpre"]), target)
+        if fails:
+            raise ValueError(f"N = {n}: the search at VPRE ends in a calibration failure")
         v, f = tune[code]
         if not f[0] <= target <= f[-1]:
             raise ValueError(f"N = {n}: the search's band {code} does not hold {target / 1e6:g} MHz")

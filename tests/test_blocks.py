@@ -142,18 +142,91 @@ def test_staircase_runs_group_by_frequency():
 
 # ------------------------------------------------------------------ search
 
-def test_search_band_slowest_at_or_above_target():
-    f = lambda c: 2.0e9 - 40e6 * c             # a faster band has a lower code
-    code, trials = blocks.search_band(f, 1.0e9)
-    assert code == 25                          # 2e9 - 25 * 40e6 = 1.0e9 >= 1.0e9 is kept
-    assert [t[0] for t in trials] == [16, 24, 28, 26, 25]
-    assert [t[2] for t in trials] == [True, True, False, False, True]
-    code2, _ = blocks.search_band(f, 1.02e9)
-    assert code2 == 24
-    assert blocks.search_band(lambda c: 1e8, 1e9)[0] == 0      # nothing fast enough: band 0
-    assert blocks.search_band(lambda c: 5e9, 1e9)[0] == 31
+LIMITS = {"W": 64, "PULL_MAX": 14, "W_NEAR": 128}      # pll_ctrl_seq's
+
+
+def test_search_band_ends_on_the_nearest_band():
+    f = lambda c: 2.0e9 - 40e6 * c             # a faster band has a lower code; 40 MHz a code
+    # 1.0 GHz: the binary search keeps 25 (exactly 1.0 GHz); 26 runs 40 MHz under: 25 stays
+    code, trials, fails = blocks.search_band(f, 1.0e9, LIMITS)
+    assert (code, fails) == (25, False)
+    assert [t[0] for t in trials] == [16, 24, 28, 26, 25, 26]
+    assert [t[2] for t in trials] == [True, True, False, False, True, False]
+    # 1.01 GHz: the binary search ends on 24 (30 MHz over); 25 runs 10 MHz under: the nearer
+    code, trials, fails = blocks.search_band(f, 1.01e9, LIMITS)
+    assert (code, fails) == (25, False) and trials[-1] == (25, 1.0e9, True)
+    # 1.03 GHz: 24 runs 10 MHz over, 25 30 MHz under: 24 stays
+    code, trials, _ = blocks.search_band(f, 1.03e9, LIMITS)
+    assert code == 24 and trials[-1] == (25, 1.0e9, False)
+    # 1.02 GHz: 24 and 25 equally far (20 MHz): a tie keeps 24
+    assert blocks.search_band(f, 1.02e9, LIMITS)[0] == 24
+    # every band fast but within the pull range: 31, and no step past it
+    code, trials, fails = blocks.search_band(f, 0.7e9, LIMITS)
+    assert (code, fails, len(trials)) == (31, False, 5)
+
+
+def test_search_band_code_zero_and_its_neighbour():
+    # no bit kept: code 0 is measured, then code 1 again for the nearest band
+    f = lambda c: 1.05e9 if c == 0 else 0.99e9
+    code, trials, fails = blocks.search_band(f, 1.0e9, LIMITS)
+    assert [t[0] for t in trials] == [16, 8, 4, 2, 1, 0, 1]
+    assert (code, fails) == (1, False)            # 1 GHz - 10 MHz is nearer than + 50 MHz
+    f = lambda c: 1.01e9 if c == 0 else 0.95e9
+    assert blocks.search_band(f, 1.0e9, LIMITS)[:3:2] == (0, False)
+
+
+def test_search_band_calibration_failures():
+    # code 0 still slow: fails on code 0, no nearest-band step
+    code, trials, fails = blocks.search_band(lambda c: 1e8, 1e9, LIMITS)
+    assert (code, fails) == (0, True) and [t[0] for t in trials] == [16, 8, 4, 2, 1, 0]
+    # every band too fast: fails on 31
+    code, trials, fails = blocks.search_band(lambda c: 5e9, 1e9, LIMITS)
+    assert (code, fails, len(trials)) == (31, True, 5)
+    # a gap in the bands: code 10 runs 100 % fast, 11 half slow; fails on 10 (before the step
+    # to 11, whose sum with 10 would have moved the search)
+    gap = lambda c: 2e9 if c <= 10 else 0.5e9
+    code, trials, fails = blocks.search_band(gap, 1e9, LIMITS)
+    assert (code, fails) == (10, True) and [t[0] for t in trials] == [16, 8, 12, 10, 11]
+    # the pull limit itself: PULL_MAX / W = 14 / 64 above the target still releases, more fails
+    edge = 1e9 * (1 + 14 / 64)
+    assert blocks.search_band(lambda c: edge if c <= 10 else 0.5e9, 1e9, LIMITS)[2] is False
+    assert blocks.search_band(lambda c: edge * 1.001 if c <= 10 else 0.5e9, 1e9, LIMITS)[2] is True
     with pytest.raises(ValueError):
-        blocks.search_band(lambda c: float("nan"), 1e9)
+        blocks.search_band(lambda c: float("nan"), 1e9, LIMITS)
+    with pytest.raises(ValueError):
+        blocks.search_band(lambda c: 1e9, 1e9, {"W": 64})
+
+
+def test_search_limits_of_the_sequencer(tmp_path):
+    lim = blocks.search_limits()
+    assert (lim["W"], lim["PULL_MAX"]) == (64, 14) and lim["W_NEAR"] in (None, 128)
+    seq = tmp_path / "seq.sv"
+    seq.write_text("localparam int W = 64;\nlocalparam int PULL_MAX = 14;\n"
+                   "localparam int W_NEAR = 2 * W;\n")
+    assert blocks.search_limits(seq) == {"W": 64, "PULL_MAX": 14, "W_NEAR": 128}
+    seq.write_text("localparam int W = 64;\nlocalparam int PULL_MAX = 14;\n")
+    assert blocks.search_limits(seq)["W_NEAR"] is None
+    for bad in ("localparam int W = 64;\n",
+                "localparam int W = 64;\nlocalparam int PULL_MAX = 14;\nlocalparam int W_NEAR = 100;\n",
+                "localparam int W = x;\nlocalparam int PULL_MAX = 14;\n"):
+        seq.write_text(bad)
+        with pytest.raises(spicerun.BenchError):
+            blocks.search_limits(seq)
+    with pytest.raises(spicerun.BenchError):
+        blocks.search_limits(tmp_path / "none.sv")
+
+
+def test_replay_of_the_search_decks_trials():
+    # the deck's six trials when no bit was kept: 16, 8, 4, 2, 1, then code 0
+    measured = [(16, 0.5e9), (8, 0.7e9), (4, 0.8e9), (2, 0.9e9), (1, 0.98e9), (0, 1.03e9)]
+    code, trials, fails = blocks.search_band(blocks.replay(measured), 1e9, LIMITS)
+    assert (code, fails) == (1, False) and trials[-1] == (1, 0.98e9, True)   # code 1 from the fifth
+    # c + 1 measured twice (a binary trial and the sixth): each call takes its own figure
+    measured = [(16, 1.2e9), (24, 1.05e9), (28, 0.9e9), (26, 0.95e9), (25, 0.99e9), (25, 0.985e9)]
+    code, trials, _ = blocks.search_band(blocks.replay(measured), 1e9, LIMITS)
+    assert trials[4] == (25, 0.99e9, False) and trials[5] == (25, 0.985e9, True) and code == 25
+    with pytest.raises(ValueError):                 # a code the deck never measured
+        blocks.search_band(blocks.replay(measured[:5]), 1e9, LIMITS)
 
 
 # ------------------------------------------------------------------ pump

@@ -147,7 +147,10 @@ def tuning_deck(env, title, runs, body=None, stem="tune", steps=STEPS):
     a function (runs -> .control lines) that replaces the plain sequence (the search uses it)."""
     vdd = env["vdd"]
     nlev = sum(len(r) for r in runs)
-    names = ["ghm", "tmax", "tstop", "scode"] + [
+    # every vector of the .control block is made before the first transient: one made after a
+    # transient lives in that transient's plot and is gone after the next (scode .. sfn: the
+    # search's, search_deck_run)
+    names = ["ghm", "tmax", "tstop", "scode", "skeep", "sfail", "sfc", "sfn"] + [
         f"{p}{i}" for i in range(nlev) for p in ("gl", "gh", "cd", "ts", "tq", "te", "fm")] + [
         f"cb{b}_{i}" for i in range(nlev) for b in range(5)]
     declare = [f"let {n} = 0" for n in names]
