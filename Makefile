@@ -6,9 +6,9 @@
 #                margin, the cold-start lock time and the jitter budget
 #   make layout  the drawn block pll_pfdcp: build/gds/pll_pfdcp.gds from layout/pll_pfdcp.py (every
 #                bench of metxpll.toml simulates its extraction, so the targets below make it first)
-#   make loop-sweep  the acquire bench (the transistor loop released from the preset in the band
-#                the logic's search finds, 150 reference cycles) at every N from 16 to 22 at the
-#                five corners of the sign-off (tt, ss, ff, ss_cold, ff_hot); writes
+#   make loop-sweep  the loop bench (the transistor loop from the preset in the band the logic's
+#                search finds, released in phase, then a reference phase step) at every N from 16
+#                to 22 at the five corners of the sign-off (tt, ss, ff, ss_cold, ff_hot); writes
 #                docs/loop-sweep.md (a long run: JOBS=8 by default)
 #   make flow    the logic pll_ctrl through the OpenROAD flow on sky130hd (flow/run.sh): routed
 #                layout, slack at the slow and fast corners, route DRC and antenna reports, all
@@ -20,7 +20,7 @@ CONFIG   := signoff/metxpll.toml
 PYTHON   ?= python3
 STAMP    := build/.setup
 
-.PHONY: setup layout layout-plot flow flow-plot gatesim loop acquire ring pfdcp pfdsign pumpsweep model loop-sweep standins unit signoff pending test table datasheet plots phase-noise-plot clean
+.PHONY: setup layout layout-plot flow flow-plot gatesim loop ring pfdcp pfdsign pumpsweep model loop-sweep standins unit signoff pending test table datasheet plots phase-noise-plot clean
 
 setup: $(STAMP)
 $(STAMP): scripts/setup.sh
@@ -53,8 +53,6 @@ gatesim: $(FLOW_DONE)
 # One bench at one corner, while designing (not a sign-off).
 loop: layout
 	signoff sim $(CONFIG) loop --corner tt
-acquire: layout
-	signoff sim $(CONFIG) acquire --corner tt
 ring: layout
 	signoff sim $(CONFIG) ring --corner tt
 pfdcp: layout
@@ -64,11 +62,12 @@ pfdsign: layout
 model: layout
 	signoff sim $(CONFIG) model --corner tt
 
-# The acquire bench at every N at each corner of the sign-off (tt ss ff ss_cold ff_hot, the locked
-# limits' list): the whole transistor loop released from its preset in the band the logic's search
-# finds, 150 reference cycles, and the model from the same start; every run lands in build/sweep/
+# The loop bench at every N at each corner of the sign-off (tt ss ff ss_cold ff_hot, the locked
+# limits' list): the whole transistor loop from its preset in the band the logic's search finds,
+# released in phase, locked over cycles 75 to 125, then a 2 ns phase step and 50 cycles of its
+# response, and the model from the release and from the step; every run lands in build/sweep/
 # (emptied first, so that the report holds this sweep's runs only), and the report lists each
-# result, failures too, and each corner not run. 35 runs of 12 to 21 CPU-minutes each.
+# result, failures too, and each corner not run. 35 runs of some 12 to 20 CPU-minutes each.
 # One point: make loop-sweep SWEEP_CORNERS=ss_cold SWEEP_N=16
 JOBS          ?= 8
 SWEEP_N       ?= 16,17,18,19,20,21,22
@@ -77,9 +76,9 @@ SWEEP_OUT     := build/sweep
 loop-sweep: layout
 	rm -rf $(SWEEP_OUT) && mkdir -p $(SWEEP_OUT)
 	for corner in $(SWEEP_CORNERS); do \
-	  echo "signoff sim $(CONFIG) acquire --corner $$corner --at n=$(SWEEP_N) -j $(JOBS)" > $(SWEEP_OUT)/acquire_$$corner.cmd; \
-	  signoff sim $(CONFIG) acquire --corner $$corner --at n=$(SWEEP_N) -j $(JOBS) \
-	    --out $(SWEEP_OUT)/acquire_$$corner > $(SWEEP_OUT)/acquire_$$corner.log 2>&1; \
+	  echo "signoff sim $(CONFIG) loop --corner $$corner --at n=$(SWEEP_N) -j $(JOBS)" > $(SWEEP_OUT)/loop_$$corner.cmd; \
+	  signoff sim $(CONFIG) loop --corner $$corner --at n=$(SWEEP_N) -j $(JOBS) \
+	    --out $(SWEEP_OUT)/loop_$$corner > $(SWEEP_OUT)/loop_$$corner.log 2>&1; \
 	done; true
 	$(PYTHON) scripts/loop_sweep.py $(SWEEP_OUT) docs/loop-sweep.md
 

@@ -1,75 +1,127 @@
-"""loop bench: the whole metxpll loop on transistors after a reference phase step, against the model.
+"""loop bench: the whole metxpll loop on transistors, started as the product starts it (from the
+preset, in the band the logic's search finds, released in phase on a reference edge), locked over
+reference cycles 75 to 125 after the release, then a reference phase step and the model's
+comparison on its response.
 
-The run, at one corner and one N: the corner's hardest N (HARDEST: tt 20, ss 19, ff 22, ss_cold
-21, ff_hot 16), or SIGNOFF_N when set (`--at n=...`, the loop sweep). Every block is measured first (benches/blocks/, as the model
-bench does; nothing is cached between runs):
-  lpf     the filter's R, C1, C2 at each trim code and the preset: pll_bias's VPRE, tau_vpre and
-          r_pre
-  search  the logic's binary band search at the measured VPRE (five transients of pll_vco with its
-          real loads: pll_div's front at N (blocks (a)), pll_outbuf with pll_bias, 5 fF of wire,
-          40 fF on OUTP and OUTN;
-          a bit is kept while the oscillator still runs at or above N x 50 MHz), then that band at
-          0.3 to 1.5 V in 0.1 V steps; the lock voltage and Kvco are interpolated there
-  trim    the loop-gain trim the logic's own rule (logic/pll_ctrl_trim.sv, in Icarus:
-          blocks.rule_trims) picks for that band and N
-  pump    pll_pfdcp into pll_lpf at that trim, preset at the lock voltage: charge per cycle
-          against offset within +-3 ns, FB a pulse of its high time in the search's run at the
-          grid level nearest the lock voltage (blocks.fb_high_time; the pump gain is the slope at
-          its rising zero)
-Then the whole transistor loop, pll_core (every block its transistor cell; no logic acts: EN high,
-PRE low, the band, P and the trim lines tied), started at the lock voltage from its operating
-point: .ic puts VCTRL at the lock voltage and the filter's inner node NZ (between C1 and the
-resistor) at 0 V for the operating point, so that C1 holds the lock voltage, and the ring starts
-from it. (Until the band bank's off plates were tied, this start left the off plates at other
-voltages than the tuning runs' and the oscillator ran 0.7 % (tt) and 1.7 % (ss) slower than its
-tuning points, so the run started from zero node voltages with EN rising; design note on the
-band bank's floating plates. vco_scale below checks the start.)
-  probe   REF silent: tells where the feedback edges fall (t_f0, t_f1: the first two after 40 ns)
-          and gives the divider's delay (oscillator edge to FB edge) in the loop
-  main    identical until t_f0 + 2 ns, where one reference edge clears the detector's pending down
-          state (the first FB edge of the run set it); the periodic 50 MHz reference then starts
-          STEP = 2 ns before t_f1 (the reference leads: a phase step of 2 ns) and runs CYCLES
-          cycles. REF comes through 1 kohm from a source with 150 ps edges (raised cosines, given
-          as a formula of time: see ref_expression); OUTP and OUTN each drive 40 fF. Step limit
-          20 ps (1000 steps a reference period), rerun with 10 ps where trap's step control stalls
-          (as run_stepped does). Both runs keep only the vectors they write.
-Then the model's phase-step run (the model parameter file from the figures above, band and N of
-this run, VCTRL and C1's voltage (VCTRL - NZ) read from the main run 1 ns before the periodic
-reference's first edge,
-the main run's feedback edge that pairs with that reference edge, the same reference edges).
-
-Prints (loop run, transistors; the model's figure says so):
-  locked          1 when over the last 50 reference cycles the reference-to-feedback phase error
-                  stays within a 20 ps band (max - min), else 0
-  lock_spread_ps  that max - min
-  phase_error_ps  mean phase error over those cycles (positive: feedback lags)
-  settle_us       time from the periodic reference's first edge to the last cycle whose error lies
-                  outside final +- 10 ps
-  spur_dbc        reference spur of the differential output, from its edge times (last 50 cycles)
-  duty_pct        duty cycle of OUTP - OUTN (last 50 cycles)
-  power_mw        mean supply power over the last 50 cycles, everything included
+The run, at one corner and one N. Every block is measured first (benches/blocks/; nothing is
+cached between runs):
+  lpf      the filter's R, C1, C2 at each trim code and the preset: pll_bias's VPRE, tau_vpre and
+           r_pre (blocks.filter_and_preset)
+  bands    every band at VCTRL = VPRE in one tuning deck (blocks.all_bands_runs; pll_vco with its
+           real loads, pll_div's front at N = 20: blocks (a)); for each N of 16..22 the band the
+           logic's search ends on at VPRE (blocks.search_band on those frequencies: the binary
+           search, then the nearer of c and c + 1) and the frequency error it leaves at the
+           release, f(band, VPRE) / (N x 50 MHz) - 1 (release_points). The run's N is the one with
+           the largest |error| among those that release (worst_n), or SIGNOFF_N when set (`--at
+           n=...`, the loop sweep); an N whose search ends in a calibration failure is an error
+  search   the logic's search at VPRE with the divider at that N (blocks.search_deck_run: the five
+           binary steps, code 0's or c + 1's step, the decisions in the deck), then that band at
+           0.3 to 1.5 V in 0.1 V steps; the lock voltage and Kvco are interpolated there; the band
+           it finds is the run's (the bands run's is printed beside it where they differ)
+  trim     the rule's code for that band and N (logic/pll_ctrl_trim.sv in Icarus: blocks.rule_trims)
+  pump     pll_pfdcp into pll_lpf at that trim: charge a cycle against offset within +-3 ns at the
+           lock voltage and at VPRE (the model's tables), FB a pulse of its high time in the
+           search's run at the grid level nearest the lock voltage (blocks.fb_high_time)
+Then the whole transistor loop, pll_core (every block its transistor cell, pll_pfdcp as the
+configuration gives it: the extraction of its drawing), from its operating point under the preset:
+EN high, the band's and P's lines tied, PRE high, HOLD low and the trim at code 0; .ic puts VCTRL
+at VPRE and the inner node of every filter unit (NZ, NZ0, NZ1, NZ2) at 0 V, so that every unit's
+capacitor holds VPRE as under the sequencer's preset. The reference runs free (its own phase: no
+alignment to FB) through 1 kohm with 150 ps raised-cosine edges (ref_expression) from its first
+edge at REF_FIRST; HOLD rises 150 ps after that edge (a register's output), and on the reference
+edge HOLD_CYCLES = 2 periods later, the release, PRE and HOLD fall and the trim lines that the
+rule's code changes switch to it, each from a bench source through 1 kohm with a 150 ps edge whose
+mid-swing lies 150 ps after the reference's (release_controls), as pll_ctrl's registers move
+after their clock. HOLD high stops pll_div just after its next FB rising edge and holds the
+detector reset; HOLD falling restarts the divider with the oscillator's next whole cycle and
+enables the detector just after the release's edge, so that the first pairing is the first FB
+edge with the reference edge next to it (the release in phase). REF_FIRST is the shortest sound
+start: the oscillator and divider run from the operating point by then, and the divider gives its
+FB edge well inside the hold (hold_fb_edges counts them; none is an error). After the release
+edge k = 0, reference edge k at k periods: lock, spur, duty and power are read over reference
+cycles 75 to 125 (WINDOW: the phase errors at edges 76..125, the others over the time from edge 75
+to edge 125); then the reference takes a phase step of STEP = 2 ns between edges 125 and 126 (it
+leads: every later edge comes 2 ns early, built into ref_expression's formula, which has no
+breakpoint), and the run goes on for STEP_CYCLES = 50 cycles (to a quarter period after edge
+175). Step limit 20 ps (1000 steps a reference period; 25 ps and coarser moved the figures: design
+notes on signoff CPU and the loop's time step), 10 ps where trap's step control stalls (run_core);
+the steps are all at the limit, so the run's CPU goes with its length; the run keeps only the
+vectors it writes (SAVED).
+Then two model runs (model/tb_step.sv, in Icarus, with the model parameter file of the blocks
+measured above):
+  release  from T_MODEL = 1 ns after the release edge (PRE and the trim lines have switched; the
+           detector, held reset through the hold, is at rest): VCTRL and C1's voltage (VCTRL - NZ)
+           read from the transistor run there, the oscillator's phase set by the transistor run's
+           first FB edge after the release, the same reference edges from edge 1, through edge 125
+  step     from T_LEAD = 1 ns before the step's first reference edge (126; the detector rests
+           there, the pair of edge 125 long reset): VCTRL and C1's voltage there, the FB edge that
+           pairs with edge 126, the same 50 reference edges
+Prints (loop run, transistors, unless the name says model):
+  n, band, trim   the run's N, the band the search deck finds at VPRE and the rule's code there
+  vpre_v          the preset voltage (pll_bias into pll_lpf)
+  freq_error_pct  the oscillator's frequency error at the release, f(band, VPRE) / (N x 50 MHz) - 1,
+                  signed, from the bands run; freq_error_pct_nN the same for every N of 16..22
+                  (each at the band its search ends on)
+  preset_freq_error_pct  the same error measured in the transistor run, from the oscillator's last
+                  ten periods before the release;  vco_scale  that frequency over the band's
+                  tuning points at the same VCTRL (a check of the start from the operating point)
+  hold_fb_edges   FB's rising edges from HOLD's rise to the release edge (the divider stops after
+                  the first: 1)
+  first_fb_ns     from the release edge to the first FB edge after it;  first_fb_vco_edges  the
+                  oscillator's rising edges from HOLD's fall to that FB edge (the restart's count:
+                  about N)
+  first_pairing_ps  the phase error of the first pairing: that FB edge against the reference
+                  edge nearest it, FB - REF (positive: FB after REF);  first_pairing_k  that
+                  reference edge's k (1 in phase)
+  vctrl_release_v, vc1_release_v   VCTRL and C1's voltage (VCTRL - NZ) at the release edge
+  vctrl_min_v, vctrl_max_v, vctrl_end_v   VCTRL over the whole run and at its end
+  locked          1 when the reference-to-feedback phase error stays within a 20 ps band (max -
+                  min) over reference cycles 75 to 125 after the release, else 0 (lock_typical,
+                  lock_corners)
+  lock_spread_ps  that max - min;  phase_error_ps  the mean phase error there (positive: FB lags)
+  lock_time_us    from the release edge to the last reference edge (through 125) whose phase
+                  error lies outside that mean +- 10 ps (pllmeas.settle_time), 0 if none: a lock
+                  time only where locked = 1
+  cycle_slips     reference edges 1..125 at which the folded phase error wraps (the feedback
+                  gains or loses a cycle against the reference: cycle_slips)
+  spur_dbc        reference spur of the differential output, from its edge times (cycles 75..125)
+  duty_pct        duty cycle of OUTP - OUTN (the same cycles)
+  power_mw        mean supply power over the same cycles, everything included
   power_BLOCK_mw  the same for each block (pfdcp, vco, div, bias, buf), each block's VDD pin
                   through a 0 V ammeter of the bench (metered_core; pll_lpf draws nothing from
                   VDD); power_blocks_sum_mw their sum, which is power_mw
+  f_out_mhz       output frequency over the same cycles
   out_swing_diff_pp_v, out_cm_v, out_rise_ps, out_fall_ps
                   the output into the serializer load over the same cycles: OUTP - OUTN's
-                  peak-to-peak swing (mean over cycles), the common mode (OUTP + OUTN) / 2
-                  (time average), and its 20-80 % rise and fall times (pllmeas.output_levels; the
-                  edges interpolated between the run's time points, 20 ps apart at most)
-  band, n         the searched band and this run's N;  f_out_mhz  output frequency in lock;
-  trim            the trim the rule picks (the loop runs with it);  lpf_r_kohm, lpf_c1_pf,
-                  lpf_c2_pf  the filter measured at that trim
-  vctrl_v         control voltage at the end;  vlock_v, kvco_mhz_per_v, icp_ua  the block figures
-  model_error_pct largest |phase error of the model - of the transistors| over the response, % of
-                  the step (model against transistors)
-  vco_scale       the oscillator's frequency in the probe run just before the reference starts
-                  over its tuning points' at the same VCTRL (a check of the start: the loop starts
-                  from its operating point, the tuning runs from EN rising)
+                  peak-to-peak swing (mean over cycles), the common mode (OUTP + OUTN) / 2 (time
+                  average), and its 20-80 % rise and fall times (pllmeas.output_levels)
+  lpf_r_kohm, lpf_c1_pf, lpf_c2_pf  the filter measured at the run's trim;  vlock_v,
+                  kvco_mhz_per_v, icp_ua  the block figures at the lock point
+  div_delay_ps    the divider's delay in the run (oscillator edge to FB edge, median after the
+                  release)
+  step_error_ps   the phase error at the step's first edge (126): the step the model is judged on
+  settle_us       from that edge to the last edge of the response whose error lies outside the
+                  locked mean (cycles 75..125) +- 10 ps (settle_to), 0 if none
+  model_error_pct largest |phase error of the step model - of the transistors| over the 50 edges
+                  of the response, % of step_error_ps (model against transistors; model_agreement)
+  model_locked, model_lock_spread_ps, model_lock_time_us, model_cycle_slips   the release model's
+                  figures, as the transistors' above
+  model_max_diff_ps  largest |phase error of the release model - of the transistors| over edges
+                  1..125, the difference folded into +-10 ns (a cycle slipped a step apart counts
+                  as that step only)
+  step_retries    reruns at the finer step limit (0 or 1)
   cpu_s           this bench's CPU time, its ngspice and Icarus children included
-and writes phase_error.csv (k, t from the reference's first edge, both errors) in $SIGNOFF_DIR.
+The phase error at each reference edge through 125 is the nearest FB edge's time minus the edge's,
+folded into one reference period (pllmeas.wrapped_phase_errors: while the loop acquires it may slip
+cycles); over the step's response each edge must have its own FB edge within half a period
+(pllmeas.phase_errors). Writes loop.csv in $SIGNOFF_DIR: k (reference edges from the release, 1 to
+175; edge 0, the release, pairs with no FB edge: the divider is held), t from the release, the
+transistors' phase error, the model's (the release model's through edge 125, the step model's
+after it) and VCTRL at each edge.
 """
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -83,34 +135,40 @@ import spicerun  # noqa: E402
 F_REF = blocks.F_REF
 PERIOD = blocks.PERIOD
 EDGE = blocks.EDGE
-# Each corner's hardest N: the one whose lock point (the band the logic's search finds at VPRE, at
-# the trim its rule picks) has the lowest crossover of that corner, the slowest to settle after
-# the step, which is what the lock test reads: the model bench at the five corners (sign-off run
-# of `.ci/run` on a clean clone, fixed-zero filter; cold starts' bands, lockpoints.csv), crossover
-# there 2.40 (tt, N 20, band 11, 0.609 V), 1.60 (ss, N 19, band 6, 0.594 V), 3.41 (ff, N 22, band
-# 17, 0.882 V), 2.52 (ss_cold, N 21, band 3, 0.656 V) and 2.33 MHz (ff_hot, N 16, band 31,
-# 0.921 V); the other N of each corner lie within 1.02x (ff_hot) to 1.33x (ss) above. Lowest loop
-# gain of all: ss, then ff_hot. The highest crossover of each corner (the least phase margin) is
-# run by the loop sweep (make loop-sweep: every N at every corner).
-# The process's entry serves a corner not named here.
-HARDEST = {"tt": 20, "ss": 19, "ff": 22, "ss_cold": 21, "ff_hot": 16}
-STEP = 2e-9              # the reference leads the next feedback edge by this at its start
-CYCLES = 100             # reference cycles of the main run
-HOLD = 50                # cycles over which lock, spur, duty and power are judged
+# The free-running reference's first edge (mid-swing), which clocks HOLD high. The ring starts from
+# its operating point within some 6 ns (its first rising edge at 5.45 ns, its periods steady from
+# there, and the divider's first FB edge at 15.0 ns: tt run of this bench on the cells before the
+# hold cell, scratch), so from 10 ns the hold holds a running ring and divider, and the divider's
+# FB edge that it stops after comes inside the hold (hold_fb_edges)
+REF_FIRST = 10e-9
+HOLD_CYCLES = 2          # HOLD high for this many reference periods before the release edge
+WINDOW = (75, 125)       # reference cycles after the release over which lock, spur, duty, power are read
+STEP = 2e-9              # the reference's phase step after the window (it leads: its edges come early)
+STEP_CYCLES = 50         # reference cycles of the step's response
+STEP_AT = 0.7            # the step's time shift is applied 0.7 periods after edge WINDOW[1], with
+STEP_RAMP = 1e-9         # the reference low there and over the shift's 1 ns ramp
 BAND = 20e-12            # lock band (max - min of the phase error)
-PROBE_NS = 85            # length of the probe run
-SETTLED_NS = 40          # feedback edges before this may come from the divider's start
+N_BANDS = 20             # the divider's setting in the bands run (as the model bench's all-band run)
 # 20 ps divides the reference period (1000 steps): in lock REF and FB cross mid-swing at one place
 # in the step grid every cycle (21.0 ps, which does not, gave 0.8 ps rms of cycle-to-cycle noise
 # in the phase error: tt run of the bench)
 MAX_STEPS = ("20p", "10p")
 GRID = tuple(round(0.3 + 0.1 * k, 3) for k in range(13))
-T_LEAD = 1e-9            # the model starts this long before the periodic reference's first edge
+T_MODEL = 1e-9           # the release model starts this long after the release edge
+T_LEAD = 1e-9            # the step model starts this long before the step's first reference edge
+NZ_NODES = ("nz", "nz0", "nz1", "nz2")     # pll_lpf's unit inner nodes (its header)
 # pll_core's blocks on the supply, each measured through a 0 V ammeter of the bench (metered_core)
 METERED = ("xpfdcp", "xvco", "xdiv", "xbias", "xbuf")
 SAVED = ["v(ref)", "v(fb)", "v(outp)", "v(outn)", "i(vdd)", "v(xcore.vctrl)", "v(xcore.xlpf.nz)",
          "v(xcore.vco)"] + [f"i(v.xcore.vm_{inst})" for inst in METERED]
+# the deck's net for each of pll_core's ports (core_line)
+PORT_NETS = {"REF": "ref", "EN": "en", "PRE": "pre", "B4": "b4", "B3": "b3", "B2": "b2",
+             "B1": "b1", "B0": "b0", "P3": "p3", "P2": "p2", "P1": "p1", "P0": "p0", "FB": "fb",
+             "OUTP": "outp", "OUTN": "outn", "TN2": "tn2", "TN1": "tn1", "TN0": "tn0",
+             "HOLD": "hold", "VDD": "vdd", "VSS": "0"}
 
+
+# ---------------------------------------------------------------------------------------- the case
 
 def given_n():
     """SIGNOFF_N (`--at n=...`) as an N of 16..22, or None when it is not set."""
@@ -126,28 +184,97 @@ def given_n():
     return n
 
 
-def choose_n(env):
-    """SIGNOFF_N if set, else the corner's hardest N (by corner name, then by process)."""
-    n = given_n()
-    if n is not None:
-        return n
-    for key in (env["corner"], os.environ.get("SIGNOFF_PROCESS", "")):
-        if key in HARDEST:
-            return HARDEST[key]
-    raise spicerun.BenchError(f"no hardest N for corner {env['corner']!r}; set SIGNOFF_N")
+def release_points(f_vpre, limits, ns=blocks.N_ALL):
+    """{n: {band, error, fails}} for each N: the band the logic's search ends on at VPRE
+    (blocks.search_band on f_vpre, {band: Hz at VPRE}, every code 0..31, with the sequencer's
+    limits, blocks.search_limits' dict), the frequency error there f / (N x 50 MHz) - 1, and fails:
+    True where the sequencer's calibration fails instead of releasing. ValueError on a missing code
+    or a frequency that is not a positive number."""
+    if not isinstance(f_vpre, dict) or sorted(f_vpre) != list(range(32)):
+        raise ValueError("release_points: need the frequency of every band 0..31 at VPRE")
+    f = {c: pllmeas._scalar(v, f"band {c} at VPRE", positive=True) for c, v in f_vpre.items()}
+    out = {}
+    for n in ns:
+        target = n * F_REF
+        code, _, fails = blocks.search_band(lambda c: f[c], target, limits)
+        out[n] = {"band": code, "error": f[code] / target - 1, "fails": fails}
+    return out
 
+
+def worst_n(points):
+    """The N of release_points' result with the largest |error| among those that release (the
+    smaller N on a tie); ValueError when none releases."""
+    errs = {n: p["error"] for n, p in points.items() if not p["fails"]}
+    if not errs:
+        raise ValueError("worst_n: calibration fails at every N")
+    return pllmeas.largest_error(errs)[0]
+
+
+def bands_at(env, vpre):
+    """{band: Hz} of every band at VCTRL = vpre (one tuning deck, the probe level dropped)."""
+    runs = blocks.all_bands_runs([round(vpre, 6)], N_BANDS)
+    levels, _ = blocks.run_tuning(env, "bands", runs)
+    levels = levels[len(runs[0]):]
+    f = {}
+    for lev in levels:
+        if lev["code"] in f:
+            raise spicerun.BenchError(f"bands: band {lev['code']} measured twice")
+        f[lev["code"]] = lev["f"]
+    return f
+
+
+def blocks_at(env, n, pre, limits, pump_vcs=()):
+    """The block figures of this run at N: dict. pre: filter_and_preset's figures; limits: the
+    sequencer's (blocks.search_limits); pump_vcs: control voltages at which the pump's table is
+    measured besides the lock voltage (tables holds them all; icp and zero are the lock
+    voltage's)."""
+    code, trials, fails, levels, waves = blocks.search_deck_run(env, "search", pre["vpre"], n, GRID,
+                                                                limits)
+    stage("the search deck at N and the band's tuning")
+    for trial, f, kept in trials:
+        print(f"loop: search: band {trial} at VPRE {pre['vpre']:.3f} V runs at {f / 1e6:.1f} MHz"
+              f"{' (kept)' if kept else ''}", file=sys.stderr)
+    if fails:
+        raise spicerun.BenchError(f"N {n}: the search deck at VPRE ends in a calibration failure "
+                                  f"(band {code}), not a release")
+    tune = blocks.curves(levels)
+    v, f = tune[code]
+    target = n * F_REF
+    if not f[0] <= target <= f[-1]:
+        raise spicerun.BenchError(f"the searched band {code} runs at {f[0] / 1e6:.1f}.."
+                                  f"{f[-1] / 1e6:.1f} MHz over 0.3..1.5 V: it does not hold "
+                                  f"{target / 1e6:g} MHz")
+    vlock, kvco = blocks.lock_point(v, f, target)
+    trim = blocks.rule_trims(env, [(code, n)])[(code, n)]
+    # FB's high time at the lock point: the grid level nearest the lock voltage (the search's
+    # trial runs come first, then one run a grid level)
+    if len(waves) != blocks.SEARCH_TRIALS + len(levels):
+        raise spicerun.BenchError(f"the search gave {len(waves)} runs for {blocks.SEARCH_TRIALS} "
+                                  f"trials and {len(levels)} levels")
+    near = min(range(len(levels)), key=lambda k: abs(levels[k]["vc"] - vlock))
+    vcs = sorted({round(vlock, 4)} | {round(float(x), 4) for x in pump_vcs})
+    fb_high = blocks.fb_high_time(env, [waves[blocks.SEARCH_TRIALS + near]])
+    tables, _ = blocks.pump_tables(env, "pump", vcs, trim=trim, fb_high=fb_high)
+    zero, icp = blocks.pump_gain(*tables[round(vlock, 4)])
+    return {"pre": pre, "code": code, "trim": trim, "v": v, "f": f, "vlock": vlock, "kvco": kvco,
+            "tables": tables, "icp": icp, "zero": zero, "vco_start": blocks.vco_start(env, waves)}
+
+
+# ---------------------------------------------------------------------------------------- the deck
 
 def metered_core(env):
     """analog/pll_core.spice with each block's VDD pin on a node of its own, joined to VDD through
     a 0 V source Vm_INSTANCE (an ammeter of the bench, not of the circuit: the same circuit, one
-    more branch equation a block), written into the run folder; returns its path. Every instance of
-    METERED must have a VDD pin, and every instance with one must be in METERED."""
+    more branch equation a block), written into the run folder; returns (its path, pll_core's
+    ports in order). Every instance of METERED must have a VDD pin, and every instance with one
+    must be in METERED."""
     src = (spicerun.ROOT / "analog" / "pll_core.spice").read_text().splitlines()
-    out, inside, seen = [], False, []
+    out, inside, seen, ports = [], False, [], None
     for line in src:
         words = line.split()
         if words and words[0].lower() == ".subckt" and words[1].lower() == "pll_core":
             inside = True
+            ports = words[2:]
         elif words and words[0].lower() == ".ends":
             inside = False
         elif inside and words and words[0][0] in "xX" and "VDD" in words[1:-1]:
@@ -159,41 +286,48 @@ def metered_core(env):
             line = " ".join([words[0]] + nodes + [words[-1]])
             seen.append(inst)
         out.append(line)
+    if ports is None:
+        raise spicerun.BenchError("metered_core: analog/pll_core.spice has no .subckt pll_core")
     if sorted(seen) != sorted(METERED):
         raise spicerun.BenchError(f"metered_core: found {seen} in pll_core, expected {list(METERED)}")
     path = env["dir"] / "pll_core_metered.spice"
     path.write_text("* generated by benches/loop.py from analog/pll_core.spice: a 0 V ammeter in each "
                     "block's VDD\n" + "\n".join(out) + "\n")
-    return path
+    return path, ports
 
 
-def core_deck(env, title, code, n, trim, vlock, ref_expr, stop, save, max_step, controls=None,
-              ic=None, saved=SAVED):
-    """The deck of a pll_core run (metered_core) with the band's and P's lines tied, EN high and
-    REF from ref_expr through 1 kohm. controls: the lines that drive PRE and the trim lines TN2..TN0
-    (default: PRE at 0 V and the trim lines tied at trim's levels); ic: the .ic line (default:
-    VCTRL at vlock and the filter's inner node NZ at 0 V); saved: the vectors kept and written."""
+def core_line(ports):
+    """The deck's pll_core instance from the cell's ports in order (PORT_NETS names each one's
+    net): BenchError on a port the bench does not drive or a port of PORT_NETS the cell lacks
+    (HOLD among them: the release in phase needs pll_div's hold)."""
+    upper = [p.upper() for p in ports]
+    unknown = [p for p in upper if p not in PORT_NETS]
+    missing = [p for p in PORT_NETS if p not in upper]
+    if unknown or missing or len(set(upper)) != len(upper):
+        raise spicerun.BenchError(f"pll_core's ports {' '.join(ports)}: unknown to the bench "
+                                  f"{unknown}, missing {missing}")
+    return "Xcore " + " ".join(PORT_NETS[p] for p in upper) + " pll_core"
+
+
+def core_deck(env, title, code, n, ref_expr, controls, ic, stop, save, max_step, saved=SAVED):
+    """The deck of a pll_core run (metered_core) with the band's and P's lines tied, EN high, REF
+    from ref_expr through 1 kohm; controls: the lines that drive PRE, HOLD and the trim lines
+    TN2..TN0; ic: the .ic line; saved: the vectors kept and written (to save)."""
     vdd = env["vdd"]
     band = "\n".join(f"VB{4 - i} b{4 - i} 0 {vdd * b}" for i, b in enumerate(blocks.band_bits(code)))
-    vpre = ""
-    if controls is None:
-        vpre = "VPRE pre 0 0\n"
-        controls = "\n".join(f"VTN{2 - i} tn{2 - i} 0 {vdd * b:g}"
-                              for i, b in enumerate(blocks.trim_lines(trim)))
-    if ic is None:
-        ic = f".ic v(xcore.vctrl)={vlock:.6f} v(xcore.xlpf.nz)=0"
     pset = "\n".join(f"VP{3 - i} p{3 - i} 0 {vdd * b}" for i, b in enumerate(blocks.p_bits(n)))
+    core, ports = metered_core(env)
     return f"""{title}
 {spicerun.includes(env, parents=("pll_div",))}
-.include "{metered_core(env)}"
+.include "{core}"
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
-{vpre}BREF refs 0 V={ref_expr}
+BREF refs 0 V={ref_expr}
 RREF refs ref 1k
 {band}
 {pset}
 {controls}
-Xcore ref en pre b4 b3 b2 b1 b0 p3 p2 p1 p0 fb outp outn tn2 tn1 tn0 vdd 0 pll_core
+{core_line(ports)}
 * the serializer's load
 CLP outp 0 40f
 CLN outn 0 40f
@@ -207,6 +341,7 @@ set numdgt=15
 * only what wrdata writes is kept (less to store a time point; the same solution)
 save {' '.join(saved)}
 tran 5p {stop:.6e} 0 {max_step}
+rusage all
 wrdata {save} {' '.join(saved)}
 quit
 .endc
@@ -214,9 +349,9 @@ quit
 """
 
 
-def _smooth(x):
-    """0 to 1 over x in -EDGE/2..EDGE/2 as a raised cosine (flat ends: no corner anywhere)."""
-    return f"(0.5*(1+sin({np.pi:.15f}*max(-0.5,min(0.5,({x})/{EDGE:.6e})))))"
+def _smooth(x, width=EDGE):
+    """0 to 1 over x in -width/2..width/2 as a raised cosine (flat ends: no corner anywhere)."""
+    return f"(0.5*(1+sin({np.pi:.15f}*max(-0.5,min(0.5,({x})/{width:.6e})))))"
 
 
 def step_expression(v0, v1, t_mid):
@@ -225,17 +360,60 @@ def step_expression(v0, v1, t_mid):
     return f"({v0:.6g}+({v1 - v0:.6g})*{_smooth(f'time-{t_mid:.12e}')})"
 
 
-def ref_expression(vdd, t_clear, start):
-    """The reference source's voltage as an expression of time: one pulse of half a period whose
-    rising edge reaches mid-swing at t_clear, then a periodic clock whose rising edges reach
-    mid-swing at start + k PERIOD; every edge 150 ps from rail to rail, a raised cosine. As a
-    formula it has no breakpoints: with a PWL source (straight or raised-cosine segments), trap's
-    step control stalled at a segment's corner with a 20 ps step limit (design note: the loop
-    bench's reference source)."""
-    p = f"((time-{start:.12e}+{PERIOD / 4:.6e})-{PERIOD:.6e}*floor((time-{start:.12e}+{PERIOD / 4:.6e})/{PERIOD:.6e})-{PERIOD / 4:.6e})"
-    clear = f"{_smooth(f'time-{t_clear:.12e}')}*{_smooth(f'{t_clear + PERIOD / 2:.12e}-time')}"
-    clock = f"{_smooth(f'time-{start - PERIOD / 4:.12e}')}*{_smooth(p)}*{_smooth(f'{PERIOD / 2:.6e}-{p}')}"
-    return f"{vdd:.6g}*({clear}+{clock})"
+def pulse_expression(v, t_rise, t_fall):
+    """0, then v from a 150 ps raised-cosine edge whose mid-swing is t_rise to one whose mid-swing
+    is t_fall (t_fall at least one edge after t_rise), then 0: a formula, no breakpoint."""
+    if not t_fall - t_rise >= EDGE:
+        raise ValueError("pulse_expression: the pulse is shorter than its edges")
+    return f"({v:.6g}*{_smooth(f'time-{t_rise:.12e}')}*{_smooth(f'{t_fall:.12e}-time')})"
+
+
+def ref_expression(vdd, start, step_at=None, step=0.0):
+    """The reference source's voltage as an expression of time: 0 V, then a periodic clock whose
+    rising edges reach mid-swing at start + k PERIOD, every edge 150 ps from rail to rail, a raised
+    cosine, the clock high for half a period; with step_at, from there on every edge comes `step`
+    earlier (a phase step, the reference leading), the clock's time shifted over a raised-cosine
+    ramp of STEP_RAMP centred on step_at, which must lie where the clock is low over the ramp and
+    the shift (ValueError otherwise). As a formula it has no breakpoints: with a PWL source
+    (straight or raised-cosine segments), trap's step control stalled at a segment's corner with a
+    20 ps step limit (design note: the loop bench's reference source)."""
+    tau = "time"
+    if step_at is not None:
+        # the clock is low from half a period plus the edge after a rising edge to the next one
+        ph = (step_at - start) % PERIOD
+        lo, hi = ph - STEP_RAMP / 2, ph + STEP_RAMP / 2 + step
+        if step_at < start or not (PERIOD / 2 + EDGE <= lo and hi <= PERIOD - EDGE):
+            raise ValueError("ref_expression: the phase step must fall where the clock is low")
+        tau = f"(time+{step:.6e}*{_smooth(f'time-{step_at:.12e}', STEP_RAMP)})"
+    p = (f"(({tau}-{start:.12e}+{PERIOD / 4:.6e})-{PERIOD:.6e}*floor(({tau}-{start:.12e}+"
+         f"{PERIOD / 4:.6e})/{PERIOD:.6e})-{PERIOD / 4:.6e})")
+    clock = f"{_smooth(f'{tau}-{start - PERIOD / 4:.12e}')}*{_smooth(p)}*{_smooth(f'{PERIOD / 2:.6e}-{p}')}"
+    return f"{vdd:.6g}*({clock})"
+
+
+def ref_edges(start, count, step_at=None, step=0.0):
+    """The mid-swing times of ref_expression's first `count` rising edges."""
+    t = start + PERIOD * np.arange(count)
+    if step_at is not None:
+        t = np.where(t > step_at, t - step, t)
+    return t
+
+
+def release_controls(vdd, trim, t_hold, t_mid):
+    """The deck's lines for PRE, HOLD and TN2..TN0: HOLD from 0 to VDD with its mid-swing at
+    t_hold and back at t_mid; PRE from VDD to 0 and each trim line that code 0 and `trim` set apart
+    from code 0's level to trim's, with their mid-swing at t_mid; each a bench source through
+    1 kohm with 150 ps edges; the trim lines the code leaves alone tied."""
+    lines = [f"BPRE pres 0 V={step_expression(vdd, 0.0, t_mid)}", "RPRE pres pre 1k",
+             f"BHOLD holds 0 V={pulse_expression(vdd, t_hold, t_mid)}", "RHOLD holds hold 1k"]
+    for i, (a, b) in enumerate(zip(blocks.trim_lines(blocks.TRIM_PRESET), blocks.trim_lines(trim))):
+        k = 2 - i
+        if a == b:
+            lines.append(f"VTN{k} tn{k} 0 {vdd * a:g}")
+        else:
+            lines += [f"BTN{k} tns{k} 0 V={step_expression(vdd * a, vdd * b, t_mid)}",
+                      f"RTN{k} tns{k} tn{k} 1k"]
+    return "\n".join(lines)
 
 
 BENIGN = "Warning: Dynamic gmin stepping failed"
@@ -244,20 +422,21 @@ BENIGN = "Warning: Dynamic gmin stepping failed"
 def run_core(env, name, make_deck, steps):
     """spicerun.run_stepped, except that ngspice's warning that its dynamic gmin stepping failed
     on the way to the operating point (source stepping then converged: ff at 85 C) does not void
-    the run; any other line that spicerun counts as fatal still does. Returns the retries."""
+    the run; any other line that spicerun counts as fatal still does. Returns (the retries, the
+    run's log text)."""
     for k, step in enumerate(steps):
         tag = name if k == 0 else f"{name}_step{step}"
         try:
-            spicerun.run(env, tag, make_deck(step))
-            return k
+            return k, spicerun.run(env, tag, make_deck(step))
         except spicerun.BenchError as error:
             log = env["dir"] / f"{tag}.log"
             if BENIGN in str(error) and log.is_file():
-                rest = "\n".join(l for l in log.read_text().splitlines() if BENIGN not in l)
+                text = log.read_text()
+                rest = "\n".join(l for l in text.splitlines() if BENIGN not in l)
                 if not spicerun.FATAL.search(rest):
                     print(f"loop: {tag}: {BENIGN.lower()}; source stepping found the operating point",
                           file=sys.stderr)
-                    return k
+                    return k, text
                 error = spicerun.BenchError(f"ngspice on {tag}.sp: "
                                             f"{spicerun.FATAL.search(rest).group(0).strip()}")
             if "timestep too small" not in str(error).lower() or k == len(steps) - 1:
@@ -265,178 +444,381 @@ def run_core(env, name, make_deck, steps):
             print(f"{name}: stalled with a {step} step limit; rerun with {steps[k + 1]}", file=sys.stderr)
 
 
-def simulate(env, name, code, n, trim, vlock, t_clear, start, stop):
-    """A run of pll_core; t_clear and start as ref_expression takes them (the probe passes times
-    past its end: the reference stays at 0 V)."""
-    ref = ref_expression(env["vdd"], t_clear, start)
-    save = env["dir"] / f"{name}.txt"
-    retries = run_core(env, name, lambda s: core_deck(env, f"loop: {name}", code, n, trim, vlock,
-                                                      ref, stop, save, s), list(MAX_STEPS))
-    return pllmeas.read_wrdata(save, SAVED), retries
+RUSAGE = {"tranpoints": r"Transient timepoints\s*=\s*(\d+)",
+          "rejected": r"Rejected timepoints\s*=\s*(\d+)",
+          "traniter": r"Transient iterations\s*=\s*(\d+)",
+          "trantime_s": r"Transient analysis time\s*=\s*([0-9.eE+-]+)",
+          "loadtime_s": r"Transient load time\s*=\s*([0-9.eE+-]+)"}
 
 
-def blocks_at(env, n, pre=None, pump_vcs=()):
-    """The block figures of this run: dict. pre: filter_and_preset's figures when already
-    measured; pump_vcs: control voltages at which the pump's table is measured besides the lock
-    voltage (tables holds them all; icp and zero are the lock voltage's)."""
-    if pre is None:
-        pre = blocks.filter_and_preset(env, "lpf")
-    code, trials, levels, waves = blocks.search_deck_run(env, "search", pre["vpre"], n, GRID)
-    for trial, f, kept in trials:
-        print(f"loop: search: band {trial} at VPRE {pre['vpre']:.3f} V runs at {f / 1e6:.1f} MHz"
-              f"{' (kept)' if kept else ''}", file=sys.stderr)
-    tune = blocks.curves(levels)
-    v, f = tune[code]
-    target = n * F_REF
-    if not f[0] <= target <= f[-1]:
-        raise spicerun.BenchError(f"the searched band {code} runs at {f[0] / 1e6:.1f}.."
-                                  f"{f[-1] / 1e6:.1f} MHz over 0.3..1.5 V: it does not hold "
-                                  f"{target / 1e6:g} MHz")
-    vlock, kvco = blocks.lock_point(v, f, target)
-    trim = blocks.rule_trims(env, [(code, n)])[(code, n)]
-    # FB's high time at the lock point: the grid level nearest the lock voltage (the search's
-    # five trial runs come first, then one run a grid level)
-    if len(waves) != 5 + len(levels):
-        raise spicerun.BenchError(f"the search gave {len(waves)} runs for 5 trials and {len(levels)} levels")
-    near = min(range(len(levels)), key=lambda k: abs(levels[k]["vc"] - vlock))
-    vcs = sorted({round(vlock, 4)} | {round(float(v), 4) for v in pump_vcs})
-    tables, pump_retries = blocks.pump_tables(env, "pump", vcs, trim=trim,
-                                              fb_high=blocks.fb_high_time(env, [waves[5 + near]]))
-    zero, icp = blocks.pump_gain(*tables[round(vlock, 4)])
-    return {"pre": pre, "code": code, "trim": trim, "v": v, "f": f, "vlock": vlock, "kvco": kvco,
-            "tables": tables, "icp": icp, "zero": zero, "vco_start": blocks.vco_start(env, waves)}
+def rusage(text):
+    """ngspice's rusage lines of a run's log: {name: number} of those RUSAGE names found."""
+    out = {}
+    for key, pat in RUSAGE.items():
+        m = re.search(pat, text)
+        if m:
+            out[key] = float(m.group(1))
+    return out
 
 
-def model_response(env, b, n, div_delay, v2, v1, tfb0, tref0):
-    """The model's phase-step run: its errors per reference edge."""
+# ---------------------------------------------------------------------------------------- measures
+
+def release_edges(t_ref, t_release, count):
+    """The reference edges from the release on: the measured rising crossing nearest t_release
+    (within one edge time) and the count - 1 after it, as an array. BenchError when there is no
+    edge at the release or fewer than count edges from it."""
+    r = np.asarray(t_ref, dtype=float)
+    if r.size == 0:
+        raise spicerun.BenchError("no reference edge in the run")
+    near = np.abs(r - t_release)
+    k0 = int(np.argmin(near))
+    if near[k0] > EDGE:
+        raise spicerun.BenchError("no reference edge at the release")
+    edges = r[k0:k0 + count]
+    if edges.size != count:
+        raise spicerun.BenchError(f"{edges.size - 1} reference edges after the release, "
+                                  f"{count - 1} expected")
+    return edges
+
+
+def first_pairing(edges, t_fb):
+    """(t, k, error) of the first pairing after the release: the first FB edge after edges[0] (the
+    release edge), the k of the reference edge nearest it (edges[k]) and its phase error t -
+    edges[k] (positive: FB after REF). ValueError without an FB edge after the release, or one that
+    lies more than half a period past the last edge given."""
+    r = pllmeas._vector(edges, "edges", 2)
+    b = pllmeas._vector(t_fb, "t_fb", 1)
+    pllmeas._increasing(r, "edges")
+    pllmeas._increasing(b, "t_fb")
+    after = b[b > r[0]]
+    if after.size == 0:
+        raise ValueError("first_pairing: no FB edge after the release")
+    t = float(after[0])
+    k = int(np.argmin(np.abs(r - t)))
+    if abs(t - r[k]) > PERIOD / 2:
+        raise ValueError("first_pairing: the first FB edge lies past the reference edges given")
+    return t, k, t - float(r[k])
+
+
+def count_between(times, t0, t1):
+    """How many of times lie in (t0, t1]."""
+    x = np.asarray(times, dtype=float)
+    return int(np.count_nonzero((x > t0) & (x <= t1)))
+
+
+def cycle_slips(errors, period=PERIOD):
+    """The number of steps between successive folded phase errors (pllmeas.wrapped_phase_errors)
+    larger than half a period: each is the feedback gaining or losing a cycle against the
+    reference (the error wrapping from one end of +-period/2 to the other). ValueError on fewer
+    than two errors or non-finite ones."""
+    e = pllmeas._vector(errors, "errors", 2)
+    return int(np.count_nonzero(np.abs(np.diff(e)) > period / 2))
+
+
+def window_errors(errors, window=WINDOW):
+    """The phase errors over reference cycles window[0]..window[1] after the release: those of
+    edges window[0] + 1 .. window[1] from errors given for the edges 1, 2, ... (errors[k - 1] is
+    edge k's). ValueError when errors stop short of window[1]."""
+    e = pllmeas._vector(errors, "errors", 1)
+    a, b = window
+    if e.size < b:
+        raise ValueError(f"window_errors: {e.size} edges' errors, cycles {a}..{b} need {b}")
+    return e[a:b]
+
+
+def judge(times, errors, t_release, window=WINDOW):
+    """(locked, spread, mean, lock time) of phase errors at the edges 1, 2, ... after the release
+    (times their edges): locked 1 when the errors over the window's cycles (window_errors) stay
+    within BAND (max - min), their spread and mean, and the lock time from t_release to the last
+    edge through window[1] outside that mean +- BAND / 2 (0 if none)."""
+    t = pllmeas._vector(times, "times", 1)
+    e = pllmeas._vector(errors, "errors", 1)
+    if t.size != e.size:
+        raise ValueError(f"judge: {t.size} times for {e.size} errors")
+    w = window_errors(e, window)
+    spread = float(np.max(w) - np.min(w))
+    mean = float(np.mean(w))
+    upto = window[1]
+    when = pllmeas.settle_time(t[:upto], e[:upto], BAND, t_release, window[1] - window[0])
+    return (1 if spread <= BAND else 0), spread, mean, when
+
+
+def settle_to(times, errors, final, band, t_from):
+    """From t_from to the last of times (at or after t_from) whose error lies outside final +-
+    band / 2; 0.0 if none. ValueError on unequal or empty records or a band that is not positive."""
+    t = pllmeas._vector(times, "times", 1)
+    e = pllmeas._vector(errors, "errors", 1)
+    if t.size != e.size:
+        raise ValueError(f"settle_to: {t.size} times for {e.size} errors")
+    pllmeas._increasing(t, "times")
+    band = pllmeas._scalar(band, "band", positive=True)
+    final = pllmeas._scalar(final, "final")
+    late = np.nonzero((np.abs(e - final) > band / 2) & (t >= t_from))[0]
+    return 0.0 if late.size == 0 else float(t[late[-1]] - t_from)
+
+
+def step_response(edges, t_fb):
+    """(times, errors) of the step's response: each reference edge of edges with its own FB edge
+    within half a period (pllmeas.phase_errors); ValueError on a cycle slip or an edge (at either
+    end, too) without its FB edge."""
+    times, errors = pllmeas.phase_errors(edges, t_fb, PERIOD)
+    if times.size != np.asarray(edges).size:
+        raise ValueError(f"step_response: {times.size} of {np.asarray(edges).size} edges have an FB "
+                         "edge within half a period")
+    return times, errors
+
+
+def parse_model_edges(out_text, fbs_text):
+    """(t_ref, t_fb) of a tb_step run: the reference edges from its +out lines 'k t_ref t_fb err'
+    (k counting up from 0; t_fb and err may be nan) and every FB edge from its +fbs file, one time
+    a line, rising. ValueError on a garbled or empty input."""
+    refs = []
+    for line in out_text.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if len(w) != 4 or w[0] != str(len(refs)):
+            raise ValueError(f"model output: {line!r}")
+        refs.append(pllmeas._scalar(w[1], "t_ref"))
+    fbs = [pllmeas._scalar(w, "t_fb") for w in fbs_text.split()]
+    if not refs or not fbs:
+        raise ValueError("model output: no reference or no FB edge")
+    r, b = np.array(refs), np.array(fbs)
+    pllmeas._increasing(r, "t_ref")
+    pllmeas._increasing(b, "t_fb")
+    return r, b
+
+
+# ---------------------------------------------------------------------------------------- the model
+
+def model_params(env, b, n, div_delay):
+    """The model parameter file of this run's blocks (model_params.txt in the run folder): its path."""
     params = env["dir"] / "model_params.txt"
     pre = b["pre"]
     scalars = {"fref": F_REF, "vdd": env["vdd"], "vpre": pre["vpre"], "r_pre": pre["r_pre"],
                "tau_vpre": pre["tau_vpre"], "vco_start": b["vco_start"], "div_delay": div_delay}
     blocks.write_params(params, [f"model parameters from the loop bench (benches/loop.py), corner "
                                  f"{env['corner']}, {env['vdd']:g} V, {env['temp']:g} C, N {n}, "
-                                 "schematic"], scalars, {b["code"]: (b["v"], b["f"])}, b["tables"],
-                        pre["lpf"])
+                                 "the blocks' transistor runs"], scalars, {b["code"]: (b["v"], b["f"])},
+                        b["tables"], pre["lpf"])
     blocks.read_params(params.read_text())
-    sim = blocks.build_model(env, "tb_step")
-    text = blocks.run_model(env, sim, "step", params, {
-        "band": b["code"], "n": n, "trim": b["trim"], "v2": f"{v2:.6f}", "v1": f"{v1:.6f}", "tfb0": f"{tfb0:.6e}",
-        "tref0": f"{tref0:.6e}", "step": f"{tfb0 - tref0:.6e}", "cycles": CYCLES})
-    return blocks.parse_step(text)
+    return params
+
+
+def model_run(env, sim, name, params, b, n, wave, t0, tref0, tfb0, cycles):
+    """A tb_step run started at t0 of the transistor run (VCTRL and C1's voltage, VCTRL - NZ, read
+    there), its first reference edge tref0 and first FB edge tfb0 after t0: (reference edges, FB
+    edges), both in the transistor run's time."""
+    t = wave["time"]
+    v2 = float(np.interp(t0, t, wave["v(xcore.vctrl)"]))
+    v1 = v2 - float(np.interp(t0, t, wave["v(xcore.xlpf.nz)"]))
+    fbs = env["dir"] / f"{name}_fb.txt"
+    out = blocks.run_model(env, sim, name, params, {
+        "band": b["code"], "n": n, "trim": b["trim"], "v2": f"{v2:.6f}", "v1": f"{v1:.6f}",
+        "tref0": f"{tref0:.6e}", "tfb0": f"{tfb0:.6e}", "cycles": cycles, "fbs": fbs})
+    mref, mfb = parse_model_edges(out, fbs.read_text())
+    print(f"loop: model {name} from {t0 * 1e9:.3f} ns, VCTRL {v2:.4f} V, C1 {v1:.4f} V", file=sys.stderr)
+    return mref + t0, mfb + t0
+
+
+def same_edges(model_ref, edges, what):
+    """Raise ValueError unless the model's reference edges are the run's (within 5 ps each)."""
+    m = np.asarray(model_ref, dtype=float)
+    if m.size != np.asarray(edges).size or np.max(np.abs(m - edges)) > 5e-12:
+        raise ValueError(f"the {what} model's reference edges are not the run's")
+
+
+# ---------------------------------------------------------------------------------------- main
+
+_CPU = []                # CPU seconds at the bench's start and at each stage's end (stage)
+
+
+def stage(what):
+    """Print to stderr the CPU seconds of the stage just ended and since the bench started."""
+    now = spicerun.cpu_seconds()
+    if not _CPU:
+        _CPU.append(now)
+    print(f"loop: {what}: {now - _CPU[-1]:.1f} s CPU ({now - _CPU[0]:.1f} s in all)", file=sys.stderr)
+    _CPU.append(now)
 
 
 def main():
     env = spicerun.environment()
     t_cpu = spicerun.cpu_seconds()
+    _CPU[:] = [t_cpu]
     vdd = env["vdd"]
-    n = choose_n(env)
-    b = blocks_at(env, n)
-    code, vlock, trim = b["code"], b["vlock"], b["trim"]
-    print(f"loop: blocks measured in {spicerun.cpu_seconds() - t_cpu:.0f} s CPU", file=sys.stderr)
-
-    probe, r_probe = simulate(env, "probe", code, n, trim, vlock, 1.0, 1.0, PROBE_NS * 1e-9)
-    tp = probe["time"]
-    fb = pllmeas.crossings(tp, probe["v(fb)"], vdd / 2, "rise")
-    fb = fb[fb > SETTLED_NS * 1e-9]
-    if len(fb) < 2:
-        raise spicerun.BenchError("the probe run gave fewer than two settled feedback edges")
-    t_f0, t_f1 = fb[0], fb[1]
-    div_delay = float(np.median(blocks.divider_delays(tp, probe["v(xcore.vco)"], probe["v(fb)"],
-                                                      vdd / 2, t_from=SETTLED_NS * 1e-9)))
-    start = t_f1 - STEP                        # mid-swing of the periodic reference's first edge
-    stop = start + CYCLES * PERIOD + 2e-9
-    wave, r_main = simulate(env, "main", code, n, trim, vlock, t_f0 + 2e-9, start, stop)
-    t = wave["time"]
-    refx = pllmeas.crossings(t, wave["v(ref)"], vdd / 2, "rise")
-    fbx = pllmeas.crossings(t, wave["v(fb)"], vdd / 2, "rise")
-    refx = refx[refx > start - PERIOD / 4]     # the periodic reference only
-    fbx = fbx[fbx > start - PERIOD / 2]
-    times, errors = pllmeas.phase_errors(refx, fbx, PERIOD)
-    if abs(times[0] - refx[0]) > 1e-12:
-        raise spicerun.BenchError("the periodic reference's first edge found no feedback edge")
-    spread = pllmeas.lock_spread(errors, HOLD)
-    settle = pllmeas.settle_time(times, errors, BAND, refx[0], HOLD)
-    t_hold = times[-HOLD]
-    hold = t >= t_hold
-    diff = wave["v(outp)"] - wave["v(outn)"]
-    out_edges = pllmeas.crossings(t[hold], diff[hold], 0.0, "rise")
-    spur = pllmeas.spur_dbc(out_edges, F_REF)
-    duty = pllmeas.duty_pct(t[hold], diff[hold], 0.0)
-    t_end = t[-1]
-    power = pllmeas.integrate(t, -wave["i(vdd)"] * vdd, t_hold, t_end) / (t_end - t_hold)
-    block_mw = {inst: pllmeas.integrate(t, wave[f"i(v.xcore.vm_{inst})"] * vdd, t_hold, t_end)
-                / (t_end - t_hold) * 1e3 for inst in METERED}
-    edge_from = t >= t_hold - 2e-9                 # the first cycle's rising edge starts before t_hold
-    out = pllmeas.output_levels(t[edge_from], wave["v(outp)"][edge_from], wave["v(outn)"][edge_from])
-    f_out = (len(out_edges) - 1) / (out_edges[-1] - out_edges[0])
-    print(f"band = {code}")
+    limits = blocks.search_limits()
+    pre = blocks.filter_and_preset(env, "lpf")
+    vpre = pre["vpre"]
+    stage("filter and preset")
+    f_vpre = bands_at(env, vpre)
+    stage("every band at VPRE")
+    points = release_points(f_vpre, limits)
+    for m, p in points.items():
+        print(f"loop: N {m}: band {p['band']} at VPRE {vpre:.4f} V runs {100 * p['error']:+.3f} % "
+              f"off{' (calibration fails)' if p['fails'] else ''}", file=sys.stderr)
+    n = given_n()
+    if n is None:
+        n = worst_n(points)
+    if points[n]["fails"]:
+        raise spicerun.BenchError(f"N {n}: the search at VPRE ends in a calibration failure, "
+                                  "not a release")
+    b = blocks_at(env, n, pre, limits, pump_vcs=(vpre,))
+    code, trim, vlock = b["code"], b["trim"], b["vlock"]
+    if code != points[n]["band"]:
+        print(f"loop: the search deck at N {n} finds band {code}, the bands run "
+              f"{points[n]['band']}; the run takes the search deck's", file=sys.stderr)
+    f_err = f_vpre[code] / (n * F_REF) - 1
+    stage("the trim rule and the pump tables")
     print(f"n = {n}")
+    print(f"band = {code}")
     print(f"trim = {trim}")
-    r_t, c1_t, c2_t = b["pre"]["lpf"][trim]
+    r_t, c1_t, c2_t = pre["lpf"][trim]
     print(f"lpf_r_kohm = {r_t / 1e3:.3f}")
     print(f"lpf_c1_pf = {c1_t * 1e12:.4f}")
     print(f"lpf_c2_pf = {c2_t * 1e12:.4f}")
-    print(f"locked = {1 if spread <= BAND else 0}")
+    print(f"vpre_v = {vpre:.4f}")
+    print(f"freq_error_pct = {100 * f_err:.3f}")
+    for m, p in points.items():
+        print(f"freq_error_pct_n{m} = {100 * p['error']:.3f}")
+    print(f"vlock_v = {vlock:.4f}")
+    print(f"kvco_mhz_per_v = {b['kvco'] / 1e6:.2f}")
+    print(f"icp_ua = {b['icp'] * 1e6:.3f}")
+
+    # the transistor loop from the preset, released in phase
+    t_hold = REF_FIRST + EDGE                       # HOLD's rise (mid-swing)
+    t_release = REF_FIRST + HOLD_CYCLES * PERIOD    # the release edge, k = 0
+    t_mid = t_release + EDGE                        # PRE, HOLD and the trim lines switch
+    k_end = WINDOW[1] + STEP_CYCLES                 # the response's last edge
+    step_at = t_release + (WINDOW[1] + STEP_AT) * PERIOD
+    stop = t_release + k_end * PERIOD - STEP + PERIOD / 4
+    ref = ref_expression(vdd, REF_FIRST, step_at, STEP)
+    controls = release_controls(vdd, trim, t_hold, t_mid)
+    ic = f".ic v(xcore.vctrl)={vpre:.6f} " + " ".join(f"v(xcore.xlpf.{z})=0" for z in NZ_NODES)
+    save = env["dir"] / "main.txt"
+    retries, log = run_core(env, "main", lambda s: core_deck(
+        env, "loop: the loop from the preset, released in phase, then a phase step", code, n, ref,
+        controls, ic, stop, save, s), list(MAX_STEPS))
+    stage("the transistor loop (" + ", ".join(f"{k} {v:g}" for k, v in rusage(log).items())
+          + ")")
+    wave = pllmeas.read_wrdata(save, SAVED)
+    t, vc = wave["time"], wave["v(xcore.vctrl)"]
+    refx = pllmeas.crossings(t, wave["v(ref)"], vdd / 2, "rise")
+    fbx = pllmeas.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+    vcox = pllmeas.crossings(t, wave["v(xcore.vco)"], vdd / 2, "rise")
+    edges = release_edges(refx, t_release, k_end + 1)
+    if np.max(np.abs(edges - ref_edges(t_release, k_end + 1, step_at, STEP))) > 50e-12:
+        raise spicerun.BenchError("the run's reference edges are not the source's")
+    print(f"vctrl_release_v = {float(np.interp(edges[0], t, vc)):.4f}")
+    print(f"vc1_release_v = {float(np.interp(edges[0], t, vc - wave['v(xcore.xlpf.nz)'])):.4f}")
+    print(f"vctrl_min_v = {float(np.min(vc)):.4f}")
+    print(f"vctrl_max_v = {float(np.max(vc)):.4f}")
+    print(f"vctrl_end_v = {float(vc[-1]):.4f}")
+    print(f"step_retries = {retries}")
+    last = vcox[vcox < edges[0]]
+    if last.size < 11:
+        raise spicerun.BenchError("the oscillator has fewer than ten periods before the release")
+    f_run = 10 / (last[-1] - last[-11])
+    print(f"preset_freq_error_pct = {100 * (f_run / (n * F_REF) - 1):.3f}")
+    sel = (t >= last[-11]) & (t <= last[-1])
+    print(f"vco_scale = {f_run / blocks.interp_f(b['v'], b['f'], float(np.mean(vc[sel]))):.5f}")
+    held = count_between(fbx, t_hold, edges[0])
+    print(f"hold_fb_edges = {held}")
+    if held < 1:
+        raise spicerun.BenchError("no FB edge while HOLD was high: the divider was not held")
+    t_fb1, k_fb1, e_fb1 = first_pairing(edges, fbx)
+    print(f"first_fb_ns = {(t_fb1 - edges[0]) * 1e9:.4f}")
+    print(f"first_fb_vco_edges = {count_between(vcox, t_mid, t_fb1)}")
+    print(f"first_pairing_k = {k_fb1}")
+    print(f"first_pairing_ps = {e_fb1 * 1e12:.1f}")
+    div_delay = float(np.median(blocks.divider_delays(t, wave["v(xcore.vco)"], wave["v(fb)"],
+                                                      vdd / 2, t_from=t_fb1 - EDGE)))
+    print(f"div_delay_ps = {div_delay * 1e12:.1f}")
+    acq = edges[1:WINDOW[1] + 1]                    # edges 1..125
+    errors = pllmeas.wrapped_phase_errors(acq, fbx, PERIOD)
+    locked, spread, mean, when = judge(acq, errors, edges[0])
+    print(f"locked = {locked}")
     print(f"lock_spread_ps = {spread * 1e12:.2f}")
-    print(f"phase_error_ps = {float(np.mean(errors[-HOLD:])) * 1e12:.2f}")
-    print(f"settle_us = {settle * 1e6:.4f}")
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"duty_pct = {duty:.2f}")
+    print(f"phase_error_ps = {mean * 1e12:.2f}")
+    print(f"lock_time_us = {when * 1e6:.4f}")
+    print(f"cycle_slips = {cycle_slips(errors)}")
+
+    # spur, duty, power and the output over cycles 75..125
+    t_a, t_b = edges[WINDOW[0]], edges[WINDOW[1]]
+    inside = (t >= t_a) & (t <= t_b)
+    diff = wave["v(outp)"] - wave["v(outn)"]
+    out_edges = pllmeas.crossings(t[inside], diff[inside], 0.0, "rise")
+    print(f"spur_dbc = {pllmeas.spur_dbc(out_edges, F_REF):.2f}")
+    print(f"duty_pct = {pllmeas.duty_pct(t[inside], diff[inside], 0.0):.2f}")
+    power = pllmeas.integrate(t, -wave["i(vdd)"] * vdd, t_a, t_b) / (t_b - t_a)
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"f_out_mhz = {f_out / 1e6:.2f}")
+    print(f"f_out_mhz = {(out_edges.size - 1) / (out_edges[-1] - out_edges[0]) / 1e6:.2f}")
+    block_mw = {inst: pllmeas.integrate(t, wave[f"i(v.xcore.vm_{inst})"] * vdd, t_a, t_b)
+                / (t_b - t_a) * 1e3 for inst in METERED}
     for inst in METERED:
         print(f"power_{inst[1:]}_mw = {block_mw[inst]:.4f}")
     print(f"power_blocks_sum_mw = {sum(block_mw.values()):.4f}")
+    span = (t >= t_a - 2e-9) & (t <= t_b)           # the first cycle's rising edge starts before t_a
+    out = pllmeas.output_levels(t[span], wave["v(outp)"][span], wave["v(outn)"][span])
     print(f"out_swing_diff_pp_v = {out['swing_pp']:.4f}")
     print(f"out_cm_v = {out['cm']:.4f}")
     print(f"out_rise_ps = {out['rise'] * 1e12:.1f}")
     print(f"out_fall_ps = {out['fall'] * 1e12:.1f}")
-    print(f"vctrl_v = {float(wave['v(xcore.vctrl)'][-1]):.4f}")
-    print(f"vlock_v = {vlock:.4f}")
-    print(f"kvco_mhz_per_v = {b['kvco'] / 1e6:.2f}")
-    print(f"icp_ua = {b['icp'] * 1e6:.3f}")
-    print(f"div_delay_ps = {div_delay * 1e12:.1f}")
-    print(f"step_retries = {r_probe + r_main}")
 
-    t0 = refx[0] - T_LEAD
-    v2 = float(np.interp(t0, t, wave["v(xcore.vctrl)"]))
-    v1 = v2 - float(np.interp(t0, t, wave["v(xcore.xlpf.nz)"]))     # C1's voltage, VCTRL - NZ
-    # The model starts from the main run itself: VCTRL and C1's voltage at t0, the periodic
-    # reference's first edge, and the feedback edge that pairs with it (errors[0] after it). That
-    # feedback edge has felt the first up pulse for the 2 ns before it (a VCTRL change of a few
-    # mV, under 1 ps of phase), which the model then applies once more: a negligible double count.
-    tfb0, tref0 = refx[0] + errors[0] - t0, refx[0] - t0
-    # The oscillator's frequency in the loop before the reference starts, against its tuning
-    # points at the same VCTRL: the loop starts from its operating point and the tuning runs from
-    # EN rising, and this ratio, printed, shows that the two agree (with the bank's off plates
-    # floating they did not: 0.993 at tt, design note on the band bank's floating plates).
-    vp = pllmeas.crossings(tp, probe["v(xcore.vco)"], vdd / 2, "rise")
-    win = vp[(vp > t0 - 10e-9) & (vp < t0)]
-    if win.size < 4:
-        raise spicerun.BenchError("the probe run has too few oscillator edges before the reference")
-    f_probe = (win.size - 1) / (win[-1] - win[0])
-    sel = (tp >= win[0]) & (tp <= win[-1])
-    vco_scale = f_probe / blocks.interp_f(b["v"], b["f"], float(np.mean(probe["v(xcore.vctrl)"][sel])))
-    print(f"vco_scale = {vco_scale:.5f}")
-    failure = None
-    e_model = None
+    # the step's response: edges 126..175
+    resp = edges[WINDOW[1] + 1:]
+    _, e_step = step_response(resp, fbx)
+    step_error = float(e_step[0])
+    print(f"step_error_ps = {step_error * 1e12:.1f}")
+    print(f"settle_us = {settle_to(resp, e_step, mean, BAND, resp[0]) * 1e6:.4f}")
+
+    failures, e_rel, e_mstep = [], None, None
     try:
-        k, _, _, e_model = model_response(env, b, n, div_delay, v2, v1, tfb0, tref0)
-        err_pct = blocks.model_error_pct(e_model, errors, tfb0 - tref0)
-        print(f"model_error_pct = {err_pct:.2f}")
+        params = model_params(env, b, n, div_delay)
+        sim = blocks.build_model(env, "tb_step")
     except (spicerun.BenchError, ValueError) as error:
-        failure = f"model: {error}"
-    rows = len(errors) if e_model is None else min(len(errors), len(e_model))
-    with open(env["dir"] / "phase_error.csv", "w") as fh:
-        fh.write("k,t_s,phase_error_transistors_s,phase_error_model_s\n")
-        for j in range(len(errors)):
-            em = f"{e_model[j]:.6e}" if e_model is not None and j < len(e_model) else ""
-            fh.write(f"{j},{times[j] - refx[0]:.6e},{errors[j]:.6e},{em}\n")
+        failures.append(f"model: {error}")
+        sim = None
+    if sim is not None:
+        try:
+            t0 = resp[0] - T_LEAD
+            tfb0 = resp[0] + step_error
+            mref, mfb = model_run(env, sim, "model_step", params, b, n, wave, t0, T_LEAD, tfb0 - t0,
+                                  STEP_CYCLES)
+            same_edges(mref, resp, "step")
+            _, e_mstep = step_response(mref, mfb)
+            print(f"model_error_pct = {blocks.model_error_pct(e_mstep, e_step, step_error):.2f}")
+        except (spicerun.BenchError, ValueError) as error:
+            failures.append(f"model (step): {error}")
+        try:
+            t0 = edges[0] + T_MODEL
+            mref, mfb = model_run(env, sim, "model_release", params, b, n, wave, t0, acq[0] - t0,
+                                  t_fb1 - t0, WINDOW[1])
+            same_edges(mref, acq, "release")
+            e_rel = pllmeas.wrapped_phase_errors(mref, mfb, PERIOD)
+            m_locked, m_spread, _, m_when = judge(acq, e_rel, edges[0])
+            print(f"model_locked = {m_locked}")
+            print(f"model_lock_spread_ps = {m_spread * 1e12:.2f}")
+            print(f"model_lock_time_us = {m_when * 1e6:.4f}")
+            print(f"model_cycle_slips = {cycle_slips(e_rel)}")
+            print(f"model_max_diff_ps = {pllmeas.wrapped_difference(e_rel, errors, PERIOD) * 1e12:.1f}")
+        except (spicerun.BenchError, ValueError) as error:
+            failures.append(f"model (release): {error}")
+            e_rel = None
+    stage("the measures and the model runs")
+    with open(env["dir"] / "loop.csv", "w") as fh:
+        fh.write("k,t_s,phase_error_transistors_s,phase_error_model_s,vctrl_v\n")
+        e_tr = np.concatenate([errors, e_step])
+        for j in range(e_tr.size):
+            k = j + 1
+            em = e_rel if k <= WINDOW[1] else e_mstep
+            jm = j if k <= WINDOW[1] else j - WINDOW[1]
+            m = f"{em[jm]:.6e}" if em is not None and jm < len(em) else ""
+            fh.write(f"{k},{edges[k] - edges[0]:.6e},{e_tr[j]:.6e},{m},"
+                     f"{float(np.interp(edges[k], t, vc)):.5f}\n")
     print(f"cpu_s = {spicerun.cpu_seconds() - t_cpu:.1f}")
-    if rows < len(errors):
-        print(f"loop: the model gave {rows} of {len(errors)} edges", file=sys.stderr)
-    if failure:
-        raise spicerun.BenchError(failure)
+    if failures:
+        raise spicerun.BenchError("; ".join(failures))
 
 
 if __name__ == "__main__":
