@@ -39,9 +39,8 @@ SOURCE = {
     "pfdcp": "extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic",
     "model": "model (real-number model and linear loop on blocks measured at the corner: "
              "pll_pfdcp extracted, the rest schematic)",
-    "loop": "transistors: pll_core with pll_pfdcp extracted, the rest schematic",
-    "acquire": "transistors: pll_core released from the preset, pll_pfdcp extracted, the rest "
-               "schematic",
+    "loop": "transistors: pll_core released from the preset, pll_pfdcp extracted, the rest "
+            "schematic",
     "pfdsign": "extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic",
     "logic": "register level (Icarus, around the model)",
     "flow": "the logic's routed layout (OpenROAD flow, OpenSTA)",
@@ -402,7 +401,8 @@ def hardest_list(run):
 
 def output_table(run):
     return per_corner(run, "loop", [
-        ("n", "N (the corner's hardest)"), ("band", "band (the search's)"),
+        ("n", "N (the one whose preset leaves the largest frequency error)"),
+        ("band", "band (the search's)"),
         ("f_out_mhz", "output frequency (MHz)"),
         ("out_swing_diff_pp_v", "differential swing OUTP - OUTN, peak to peak (V)"),
         ("out_cm_v", "common mode (OUTP + OUTN) / 2 (V)"),
@@ -433,16 +433,20 @@ def lock_table(run):
 
 
 def acquire_table(run):
-    return per_corner(run, "acquire", [
+    return per_corner(run, "loop", [
         ("n", "N (the one whose preset leaves the largest frequency error)"), ("band", "band found"),
         ("trim", "trim code loaded at the release"), ("vpre_v", "VPRE (V)"),
         ("freq_error_pct", "frequency error at the release (%)"),
-        ("vctrl_min_v", "least VCTRL over the run (V)"), ("vctrl_end_v", "VCTRL at the end (V)"),
-        ("locked", "locked (last 50 of 150 cycles within 20 ps)"),
-        ("lock_spread_ps", "spread over the last 50 cycles (ps)"),
-        ("lock_time_us", "release to lock (us; 3.0: not locked)"),
-        ("model_lock_time_us", "the model from the same start: release to lock (us)"),
+        ("first_pairing_ps", "first pairing after the release, FB - REF (ps)"),
+        ("vctrl_min_v", "least VCTRL over the run (V)"),
+        ("locked", "locked (cycles 75 to 125 within 20 ps)"),
+        ("lock_spread_ps", "spread over cycles 75 to 125 (ps)"),
+        ("lock_time_us", "release to lock (us)"),
+        ("cycle_slips", "cycles slipped after the release"),
+        ("model_lock_time_us", "the model from the release: release to lock (us)"),
         ("model_max_diff_ps", "largest phase-error difference, model against transistors (ps)"),
+        ("model_error_pct", "the model's phase-step response against the transistors' (% of the "
+                            "step)"),
         ("cpu_s", "the bench's CPU (s)")],
         "{:.4g}")
 

@@ -2,20 +2,21 @@
 
 usage: python3 scripts/loop_sweep.py SWEEP_FOLDER OUTPUT.md
 
-SWEEP_FOLDER holds one folder a `signoff sim` call of the acquire bench at one corner,
-acquire_<corner> (every N from 16 to 22: the whole transistor loop released from the preset in the
-band the logic's search finds, 150 reference cycles, then the model from the same start), each with
-the command beside it (<folder>.cmd) and the tool's output (<folder>.log). The corners are the
-locked limits' [[corner]] list (signoff/metxpll.limits.toml: tt, ss, ff, ss_cold, ff_hot), in its
-order; a folder of a corner the list does not name is an error. Every run of a call is a folder
-spec/acquire/<where>/ with the bench's output, command.log. A run is listed as failed when its
-output lacks the bench's key figure (locked); its last lines are quoted. A run that ran and did not
-lock (locked = 0), or whose model did not (model_locked = 0), says so; one whose transistor run
-gave its figures and whose model run then failed (no model_locked) is listed with those figures,
-its last lines quoted, and counted as failed. SWEEP_RUN, when set, names
-the checkout the runs came from (quoted into the page). Every result is listed, failures too; a
-corner whose call left no run at all, or that has no call, is listed (with the tail of its log, if
-any) and counted as failed.
+SWEEP_FOLDER holds one folder a `signoff sim` call of the loop bench at one corner, loop_<corner>
+(every N from 16 to 22: the whole transistor loop from the preset in the band the logic's search
+finds, released in phase, locked over reference cycles 75 to 125, then a 2 ns reference phase step
+and 50 cycles of its response; the model from the release and from the step), each with the
+command beside it (<folder>.cmd) and the tool's output (<folder>.log). The corners are the locked
+limits' [[corner]] list (signoff/metxpll.limits.toml: tt, ss, ff, ss_cold, ff_hot), in its order; a
+folder of a corner the list does not name is an error. Every run of a call is a folder
+spec/loop/<where>/ with the bench's output, command.log. A run is listed as failed when its output
+lacks the bench's key figure (locked); its last lines are quoted. A run that ran and did not lock
+(locked = 0), or whose model from the release did not (model_locked = 0), says so; one whose
+transistor run gave its figures and whose model runs then failed (no model_error_pct or no
+model_locked) is listed with those figures, its last lines quoted, and counted as failed.
+SWEEP_RUN, when set, names the checkout the runs came from (quoted into the page). Every result is
+listed, failures too; a corner whose call left no run at all, or that has no call, is listed (with
+the tail of its log, if any) and counted as failed.
 """
 
 import datetime
@@ -29,11 +30,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "metxpll.limits.toml"
 FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 KEY = "locked"
-MODEL_KEY = "model_locked"
-BENCH = "acquire"
-COLS = ["n", "band", "trim", "freq_error_pct", "locked", "lock_spread_ps", "phase_error_ps",
-        "lock_time_us", "vctrl_min_v", "vctrl_max_v", "vctrl_end_v", "model_locked",
-        "model_lock_spread_ps", "model_lock_time_us", "model_max_diff_ps", "step_retries", "cpu_s"]
+MODEL_KEYS = ("model_error_pct", "model_locked")
+BENCH = "loop"
+COLS = ["n", "band", "trim", "freq_error_pct", "first_pairing_ps", "locked", "lock_spread_ps",
+        "lock_time_us", "cycle_slips", "spur_dbc", "duty_pct", "power_mw", "model_error_pct",
+        "model_locked", "model_lock_time_us", "model_cycle_slips", "step_retries", "cpu_s"]
 
 
 def corners(limits_path=LIMITS):
@@ -109,11 +110,11 @@ def report(sweep, names):
                 else:
                     words.append("not locked")
                     unlocked += 1
-                if MODEL_KEY not in figs:
+                if any(k not in figs for k in MODEL_KEYS):
                     failed += 1
                     words.append("model FAILED")
                     notes.append((where, "failed in the model", text.strip().splitlines()[-6:]))
-                elif figs[MODEL_KEY] != "1":
+                elif figs["model_locked"] != "1":
                     words.append("model not locked")
                 status = "ran" + "".join(f", {w}" for w in words)
             lines.append(f"| {where} | {status} | " + " | ".join(figs.get(c, "") for c in COLS) + " |")
@@ -130,19 +131,26 @@ def main(argv, limits_path=LIMITS):
     names = corners(limits_path)
     body, total, failed, locked, unlocked = report(sweep, names)
     lines = ["# Loop sweep", "",
-             "The acquire bench (benches/acquire.py: the whole loop on transistors, pll_pfdcp as the "
+             "The loop bench (benches/loop.py: the whole loop on transistors, pll_pfdcp as the "
              "extraction of its layout and the other blocks as schematics with junction areas and "
-             "estimated wire loads, released from its preset control voltage on a reference edge in "
-             "the band that the logic's search finds at VPRE, with the rule's trim from that edge and "
-             "the reference at its own phase, 150 reference cycles; then the model from the same "
-             "start) at every N from 16 to 22, at each corner of the sign-off "
-             f"({', '.join(c for c, _ in names)}); written by scripts/loop_sweep.py from the runs of "
-             f"`make loop-sweep` ({datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC). "
-             "Every run is listed, failures too. locked: 1 when the phase error stays within a 20 ps "
-             "band over the last 50 of the 150 cycles; freq_error_pct: the oscillator's error at "
-             "VPRE in that band at the release; lock_time_us: from the release to the last cycle "
-             "outside the final mean +- 10 ps; model_max_diff_ps: the largest difference of the "
-             "model's phase error from the transistors', as a phase; cpu_s: the run's CPU seconds."
+             "estimated wire loads, from its preset control voltage in the band that the logic's "
+             "search finds at VPRE (the nearer of the two bands around the target), the divider "
+             "held for two reference cycles and released in phase on a reference edge with the "
+             "rule's trim, the reference at its own phase; locked over reference cycles 75 to 125 "
+             "after the release, then a 2 ns reference phase step and 50 cycles of its response; the "
+             "model from the release and from the step) at every N from 16 to 22, at each corner of "
+             f"the sign-off ({', '.join(c for c, _ in names)}); written by scripts/loop_sweep.py from "
+             "the runs of `make loop-sweep` "
+             f"({datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC). Every run is "
+             "listed, failures too. freq_error_pct: the oscillator's error at VPRE in the band found; "
+             "first_pairing_ps: the first FB edge after the release against the reference edge next "
+             "to it (FB after REF positive); locked: 1 when the phase error stays within a 20 ps band "
+             "over cycles 75 to 125 (lock_spread_ps its max - min); lock_time_us: from the release to "
+             "the last cycle outside that band's mean +- 10 ps; cycle_slips: the cycles the feedback "
+             "gained or lost; spur_dbc, duty_pct, power_mw: over cycles 75 to 125; model_error_pct: "
+             "the largest difference of the model's response to the phase step from the "
+             "transistors', % of the step; model_locked, model_lock_time_us, model_cycle_slips: the "
+             "model from the release; cpu_s: the run's CPU seconds."
              + (f" Runs of: {os.environ['SWEEP_RUN']}." if os.environ.get("SWEEP_RUN") else ""), ""] + body
     lines += [f"{total} runs: {locked} locked, {unlocked} not locked, {failed} failed (a run whose "
               "transistor loop ran and whose model failed counts as failed and as locked or not).", ""]

@@ -6,12 +6,14 @@ docs/plots/tuning_{corner}.png  at each corner of the locked limits' [[corner]] 
                            against VCTRL, between adjacent measured points of each band and at each
                            lock point (right); from the model bench's model_params.txt (every tuning
                            point the bench measured) and lockpoints.csv
-docs/plots/lock_tt.png     phase error after the reference phase step, transistors and model, from
-                           the loop bench's phase_error.csv
-docs/plots/acquire_{corner}.png  at tt and ss (the corner with the largest release error that
-                           locks, and the one where the row is missed): the phase error at each
-                           reference edge after the preset's release, transistors and model from
-                           the same start, with VCTRL beneath, from the acquire bench's acquire.csv
+docs/plots/lock_tt.png     the loop bench at tt, from its loop.csv: the phase error at each
+                           reference edge after the release from the preset (transistors, and the
+                           model: from the release through cycle 125, from the step after it),
+                           through cycles 75 to 125 (where lock is judged, beneath in ps) and the
+                           2 ns reference phase step after them, with VCTRL at the bottom
+docs/plots/acquire_{corner}.png  the same plot of the loop bench at the hardest corner: the one
+                           whose run has the largest spread over cycles 75 to 125 (the least margin
+                           to the lock rows), or the corner given with --acquire-corner
 
 Each plot names the run it comes from: the bench, the corner, the command that ran it, and what its
 transistors are (schematics, with pll_pfdcp as its extracted layout where the bench uses it; the
@@ -20,7 +22,8 @@ tuning comes from pll_vco's schematic with its loads). The run folders are those
 (build/signoff/metxpll.sim.BENCH/spec/BENCH/CORNER), or those under --spec DIR (a run's spec
 folder, e.g. that of `signoff sim ... --out DIR`: DIR/spec). A missing input is an error.
 
-    python3 scripts/plots.py [--spec DIR] [--corner C ...] [--no-lock]
+    python3 scripts/plots.py [--spec DIR] [--corner C ...] [--no-lock] [--no-acquire]
+                             [--acquire-corner C]
 """
 
 import argparse
@@ -153,62 +156,72 @@ def figures(folder, names):
     return found
 
 
-def lock(corner="tt"):
+WINDOW = (75, 125)                # the loop bench's cycles of lock, after the release
+RESPONSE_FIGURES = ["n", "band", "trim", "freq_error_pct", "first_pairing_ps", "locked",
+                    "lock_spread_ps", "model_error_pct", "vlock_v"]
+
+
+def response(corner, stem, what):
+    """The loop bench's run at corner as a plot, docs/plots/{stem}_{corner}.png: the phase error
+    (transistors and model) at each reference edge from the release through the phase step, the
+    lock window in ps beneath it, and VCTRL; what: the title's first words."""
     folder, command = run_folder("loop", corner)
-    data = np.genfromtxt(folder / "phase_error.csv", delimiter=",", names=True)
-    fig_ = figures(folder, ["n", "band", "model_error_pct", "lock_spread_ps"])
-    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    t = data["t_s"] * 1e6
-    ax.plot(t, data["phase_error_transistors_s"] * 1e12, ".-", ms=2, lw=0.8, label="transistors")
-    model = data["phase_error_model_s"]
+    data = np.genfromtxt(folder / "loop.csv", delimiter=",", names=True)
+    need = ("k", "t_s", "phase_error_transistors_s", "phase_error_model_s", "vctrl_v")
+    if data.dtype.names is None or any(n not in data.dtype.names for n in need) or data.size < 2:
+        sys.exit(f"plots: {folder}/loop.csv lacks the columns {', '.join(need)}")
+    f = figures(folder, RESPONSE_FIGURES)
+    k, tr, model = data["k"], data["phase_error_transistors_s"], data["phase_error_model_s"]
+    if k.max() < WINDOW[1] + 1:
+        sys.exit(f"plots: {folder}/loop.csv ends before the phase step")
     ok = np.isfinite(model)
-    ax.plot(t[ok], model[ok] * 1e12, "-", lw=0.8, label="model (same start)")
+    fig, (ax, aw, av) = plt.subplots(3, 1, figsize=(6.4, 5.6), dpi=90, sharex=False,
+                                     gridspec_kw={"height_ratios": [2, 1.3, 1]})
+    ax.plot(k, tr * 1e9, ".-", ms=2, lw=0.8, label="transistors")
+    ax.plot(k[ok], model[ok] * 1e9, "-", lw=0.8, label="model (release; step)")
     ax.axhline(0, color="0.6", lw=0.5)
-    ax.set_xlabel("time after the reference phase step (us)")
-    ax.set_ylabel("FB - REF (ps)")
-    ax.legend(fontsize=7)
-    ax.set_title(f"metxpll phase-step response, N = {fig_['n']:.0f}, band {fig_['band']:.0f}:\n"
-                 f"model within {fig_['model_error_pct']:.1f} % of the step, "
-                 f"last 50 cycles {fig_['lock_spread_ps']:.1f} ps wide", fontsize=8)
-    fig.text(0.01, 0.01, wrapped(source_line("loop", corner, command), fig), fontsize=6)
-    fig.tight_layout(rect=(0, 0.07, 1, 1))
-    fig.savefig(OUT / f"lock_{corner}.png")
-    plt.close(fig)
-
-
-ACQUIRE_CORNERS = ("tt", "ss")
-
-
-def acquire(corner="tt"):
-    folder, command = run_folder("acquire", corner)
-    data = np.genfromtxt(folder / "acquire.csv", delimiter=",", names=True)
-    fig_ = figures(folder, ["n", "band", "trim", "freq_error_pct", "locked", "lock_spread_ps",
-                            "vlock_v"])
-    fig, (ax, axv) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True,
-                                  gridspec_kw={"height_ratios": [2, 1]})
-    k = data["k"]
-    ax.plot(k, data["phase_error_transistors_s"] * 1e9, ".-", ms=2, lw=0.8, label="transistors")
-    model = data["phase_error_model_s"]
-    ok = np.isfinite(model)
-    ax.plot(k[ok], model[ok] * 1e9, "-", lw=0.8, label="model (same start)")
-    ax.axhline(0, color="0.6", lw=0.5)
-    ax.axvspan(k.max() - 50, k.max(), color="0.9", lw=0, label="last 50 cycles (the row)")
+    ax.axvspan(*WINDOW, color="0.9", lw=0, label=f"cycles {WINDOW[0]}..{WINDOW[1]} (lock)")
+    ax.axvline(WINDOW[1] + 0.5, color="0.4", lw=0.6, ls="--", label="2 ns phase step")
     ax.set_ylabel("FB - REF, folded (ns)")
-    ax.legend(fontsize=7)
-    axv.plot(k, data["vctrl_v"], "-", lw=0.8, color="C2", label="VCTRL (transistors)")
-    axv.axhline(fig_["vlock_v"], color="0.5", lw=0.6, ls="--", label="lock voltage (tuning)")
-    axv.set_xlabel("reference cycles after the release of the preset")
-    axv.set_ylabel("VCTRL (V)")
-    axv.legend(fontsize=7)
-    state = "locked" if fig_["locked"] >= 1 else "not locked"
-    ax.set_title(f"metxpll acquisition from the preset at {corner}, N = {fig_['n']:.0f}, band "
-                 f"{fig_['band']:.0f}, trim {fig_['trim']:.0f}, {fig_['freq_error_pct']:+.2f} % at "
-                 f"the release:\n{state}, last 50 cycles {fig_['lock_spread_ps']:.2f} ps wide "
-                 "(20 ps allowed)", fontsize=8)
-    fig.text(0.01, 0.01, wrapped(source_line("acquire", corner, command), fig), fontsize=6)
-    fig.tight_layout(rect=(0, 0.06, 1, 1))
-    fig.savefig(OUT / f"acquire_{corner}.png")
+    ax.legend(fontsize=6, loc="upper right")
+    win = (k > WINDOW[0]) & (k <= WINDOW[1])
+    aw.plot(k[win], tr[win] * 1e12, ".-", ms=2, lw=0.8)
+    aw.plot(k[win & ok], model[win & ok] * 1e12, "-", lw=0.8)
+    mid = float(np.mean(tr[win]))
+    aw.axhspan((mid - 10e-12) * 1e12, (mid + 10e-12) * 1e12, color="0.9", lw=0,
+               label="20 ps band about the mean")
+    aw.set_ylabel("FB - REF (ps)")
+    aw.legend(fontsize=6, loc="upper right")
+    av.plot(k, data["vctrl_v"], "-", lw=0.8, color="C2", label="VCTRL (transistors)")
+    av.axhline(f["vlock_v"], color="0.5", lw=0.6, ls="--", label="lock voltage (tuning)")
+    av.set_xlabel("reference cycles after the release of the preset")
+    av.set_ylabel("VCTRL (V)")
+    av.legend(fontsize=6, loc="upper right")
+    state = "locked" if f["locked"] >= 1 else "not locked"
+    ax.set_title(f"{what} at {corner}, N = {f['n']:.0f}, band {f['band']:.0f}, trim {f['trim']:.0f}, "
+                 f"{f['freq_error_pct']:+.2f} % at the release, first pairing "
+                 f"{f['first_pairing_ps']:+.0f} ps:\n{state}, cycles {WINDOW[0]}..{WINDOW[1]} "
+                 f"{f['lock_spread_ps']:.2f} ps wide (20 allowed); the model's step response within "
+                 f"{f['model_error_pct']:.1f} % of the step", fontsize=7)
+    fig.text(0.01, 0.01, wrapped(source_line("loop", corner, command), fig), fontsize=6)
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    fig.savefig(OUT / f"{stem}_{corner}.png")
     plt.close(fig)
+
+
+def lock(corner="tt"):
+    response(corner, "lock", "metxpll from the preset to lock and through a phase step")
+
+
+def hardest(names):
+    """The corner of names whose loop run has the largest spread over cycles 75 to 125 (the first
+    of a tie, in the limits' order); a corner without a run is an error."""
+    spread = {c: figures(run_folder("loop", c)[0], ["lock_spread_ps"])["lock_spread_ps"] for c in names}
+    return max(names, key=lambda c: spread[c])
+
+
+def acquire(corner):
+    response(corner, "acquire", "metxpll acquisition from the preset")
 
 
 def main(argv=None):
@@ -220,8 +233,9 @@ def main(argv=None):
                                                 "every corner of the locked limits)")
     ap.add_argument("--out", help="folder for the PNGs (default docs/plots)")
     ap.add_argument("--no-lock", action="store_true", help="no lock_tt.png (a run without the loop bench)")
-    ap.add_argument("--no-acquire", action="store_true", help="no acquire_*.png (a run without the "
-                                                             "acquire bench)")
+    ap.add_argument("--no-acquire", action="store_true", help="no acquire_*.png")
+    ap.add_argument("--acquire-corner", help="the acquisition plot at this corner (default: the "
+                                             "hardest of every corner's loop run)")
     args = ap.parse_args(argv)
     if args.spec:
         SPEC = pathlib.Path(args.spec)
@@ -236,8 +250,9 @@ def main(argv=None):
     if not args.no_lock:
         lock()
     if not args.no_acquire:
-        for corner in ACQUIRE_CORNERS:
-            acquire(corner)
+        if args.acquire_corner and args.acquire_corner not in names:
+            sys.exit(f"plots: {args.acquire_corner} is not a corner of {LIMITS}")
+        acquire(args.acquire_corner or hardest(names))
 
 
 if __name__ == "__main__":

@@ -76,17 +76,17 @@ def test_loop_dynamics_refuses_a_trim_code_with_no_resistance(tmp_path):
 # ------------------------------------------------------------------ loop_sweep
 
 def sweep_call(folder, corner, ns, locked="1"):
-    call = folder / f"acquire_{corner}"
+    call = folder / f"loop_{corner}"
     for n in ns:
-        run = call / "spec" / "acquire" / f"{corner} n={n}"
+        run = call / "spec" / "loop" / f"{corner} n={n}"
         run.mkdir(parents=True)
         lines = [f"n = {n}", "band = 4", f"lock_time_us = {0.5 + 0.1 * n:.2f}"]
         if locked is not None:
-            lines += [f"locked = {locked}", "model_locked = 1"]
+            lines += [f"locked = {locked}", "model_error_pct = 2.5", "model_locked = 1"]
         (run / "command.log").write_text("\n".join(lines) + "\n")
-    (folder / f"acquire_{corner}.cmd").write_text(
-        f"signoff sim signoff/metxpll.toml acquire --corner {corner}\n")
-    (folder / f"acquire_{corner}.log").write_text("the tool's log\n")
+    (folder / f"loop_{corner}.cmd").write_text(
+        f"signoff sim signoff/metxpll.toml loop --corner {corner}\n")
+    (folder / f"loop_{corner}.log").write_text("the tool's log\n")
 
 
 def test_loop_sweep_lists_every_corner_in_the_limits_order(tmp_path):
@@ -121,8 +121,8 @@ def test_loop_sweep_refuses_a_folder_of_no_corner(tmp_path):
     sweep = tmp_path / "sweep"
     sweep.mkdir()
     sweep_call(sweep, "tt", (16,))
-    (sweep / "acquire_ss_t-40").mkdir()             # an old sweep's extra temperature point
-    with pytest.raises(SystemExit, match="acquire_ss_t-40"):
+    (sweep / "loop_ss_t-40").mkdir()                # an old sweep's extra temperature point
+    with pytest.raises(SystemExit, match="loop_ss_t-40"):
         loop_sweep.main(["x", str(sweep), str(tmp_path / "o.md")], LIMITS)
     with pytest.raises(SystemExit):
         loop_sweep.main(["x", str(tmp_path / "none"), str(tmp_path / "o.md")], LIMITS)
@@ -173,29 +173,61 @@ def test_readme_corner_line(tmp_path):
         readme_table.corners_of(empty)
 
 
-def test_acquire_plot_from_a_run_folder_and_a_missing_one(tmp_path):
-    spec = tmp_path / "spec"
-    folder = spec / "acquire" / "ss"
+def loop_run(spec, corner, spread="0.34"):
+    """A typed loop-bench run folder: loop.csv (edges 1..175, an acquisition that settles by cycle
+    60, then the step) and the figures the plots read."""
+    folder = spec / "loop" / corner
     folder.mkdir(parents=True)
-    k = np.arange(151)
-    p = 8.6e-9 * np.exp(-k / 30.0)
-    with open(folder / "acquire.csv", "w") as fh:
+    k = np.arange(1, 176)
+    p = np.where(k <= 125, 8.6e-9 * np.exp(-k / 12.0) - 15e-12,
+                 2e-9 * np.exp(-(k - 126) / 8.0) - 15e-12)
+    with open(folder / "loop.csv", "w") as fh:
         fh.write("k,t_s,phase_error_transistors_s,phase_error_model_s,vctrl_v\n")
         fh.writelines(f"{i},{i * 20e-9:e},{x:e},{x * 0.9:e},{0.6 + 0.2 * np.exp(-i / 20.0):.5f}\n"
                       for i, x in zip(k, p))
-    (folder / "command.log").write_text("n = 19\nband = 6\ntrim = 6\nfreq_error_pct = 5.637\n"
-                                        "locked = 0\nlock_spread_ps = 29.68\nvlock_v = 0.5965\n")
+    (folder / "command.log").write_text(
+        "n = 19\nband = 6\ntrim = 6\nfreq_error_pct = -2.637\nfirst_pairing_ps = -540.2\n"
+        f"locked = 1\nlock_spread_ps = {spread}\nmodel_error_pct = 3.1\nvlock_v = 0.5965\n")
+    return folder
+
+
+def test_response_plots_from_run_folders_and_missing_ones(tmp_path):
+    spec = tmp_path / "spec"
     out = tmp_path / "png"
     out.mkdir()
     plots.SPEC, plots.OUT = spec, out
     try:
+        folder = loop_run(spec, "ss")
         plots.acquire("ss")
         png = out / "acquire_ss.png"
         assert png.is_file() and png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+        assert png.stat().st_size < 150_000                     # a small PNG
         with pytest.raises(SystemExit):             # no run at tt
-            plots.acquire("tt")
+            plots.lock("tt")
+        loop_run(spec, "tt")
+        plots.lock("tt")
+        assert (out / "lock_tt.png").is_file()
+        # the hardest corner: the largest spread over cycles 75..125, in either order
+        for c, x in (("ff", "12.5"), ("ss_cold", "0.81"), ("ff_hot", "3.2")):
+            loop_run(spec, c, x)
+        assert plots.hardest(NAMES) == "ff"
+        assert plots.hardest(NAMES[::-1]) == "ff"
+        (spec / "loop" / "ss_cold" / "command.log").write_text("lock_spread_ps = 19.0\n")
+        assert plots.hardest(NAMES) == "ss_cold"
+        shutil.rmtree(spec / "loop" / "ff_hot")
+        with pytest.raises(SystemExit):             # a corner without its run
+            plots.hardest(NAMES)
         (folder / "command.log").write_text("n = 19\n")
         with pytest.raises(SystemExit):             # figures missing from the run's output
+            plots.acquire("ss")
+        loop_run(spec / "other", "ss")
+        csv = spec / "other" / "loop" / "ss" / "loop.csv"
+        csv.write_text("\n".join(csv.read_text().splitlines()[:100]) + "\n")
+        plots.SPEC = spec / "other"
+        with pytest.raises(SystemExit):             # the csv ends before the step
+            plots.acquire("ss")
+        csv.write_text("k,t_s\n1,2e-8\n2,4e-8\n")
+        with pytest.raises(SystemExit):             # columns missing
             plots.acquire("ss")
     finally:
         plots.SPEC, plots.OUT = None, plots.ROOT / "docs" / "plots"

@@ -1,5 +1,5 @@
 """Test of the loop sweep's report (scripts/loop_sweep.py) on the typed sweep of
-tests/cases/acquire_sweep: every run listed in the limits' corner order, locked and not, a run
+tests/cases/loop_sweep: every run listed in the limits' corner order, locked and not, a run
 that failed, one whose model failed, a call that left no run, corners with no call, and the count.
 
 Run from the project root:  python3 -m pytest -q tests/test_loop_sweep.py
@@ -16,7 +16,7 @@ sys.path.insert(0, str(HERE.parent / "scripts"))
 
 import loop_sweep  # noqa: E402
 
-CASE = HERE / "cases" / "acquire_sweep"
+CASE = HERE / "cases" / "loop_sweep"
 LIMITS = HERE / "cases" / "five_corners" / "limits.toml"     # tt, ss, ff, ss_cold, ff_hot
 
 
@@ -44,30 +44,41 @@ def test_report_of_the_typed_sweep(tmp_path):
     assert heads == ["## tt", "## ss", "## ff", "## ss_cold", "## ff_hot"]
     part = {h[3:]: text.split(h + " (")[1].split("\n## ")[0] for h in heads}
     tt = part["tt"]
-    assert "Command: `signoff sim signoff/metxpll.toml acquire --corner tt --at n=16,20 -j 2`" in tt
+    assert "Command: `signoff sim signoff/metxpll.toml loop --corner tt --at n=16,20 -j 2`" in tt
     head = next(l for l in tt.splitlines() if l.startswith("| where"))
-    assert head.split(" | ")[2:6] == ["n", "band", "trim", "freq_error_pct"]
-    assert ("| tt_n_16.0 | ran | 16 | 16 | 6 | 1.334 | 1 | 0.71 | -4.50 | 1.2200 | 0.8102 | 0.9001 "
-            "| 0.8441 | 1 | 0.02 | 1.1800 | 412.5 | 0 | 731.4 |") in tt
-    assert "| tt_n_20.0 | ran, not locked | 20 | 11 | 6 | 7.540 | 0 | 19876.20 |" in tt
+    assert head.split(" | ")[2:8] == ["n", "band", "trim", "freq_error_pct", "first_pairing_ps",
+                                      "locked"]
+    assert ("| tt_n_16.0 | ran | 16 | 16 | 6 | 1.334 | -263.5 | 1 | 0.71 | 1.2200 | 0 | -59.47 "
+            "| 49.63 | 1.463 | 1.83 | 1 | 1.1800 | 0 | 0 | 731.4 |") in tt
+    assert "| tt_n_20.0 | ran, not locked | 20 | 12 | 6 | -4.120 | 812.0 | 0 | 19876.20 |" in tt
     ss = part["ss"]
-    assert "| ss_n_19.0 | FAILED | 19 | 6 |" in ss
+    assert "| ss_n_19.0 | FAILED | 19 | 7 |" in ss
     assert "ss_n_19.0 failed; its last lines:" in ss and "no feedback edge within one period" in ss
-    assert "| ss_n_22.0 | ran, model FAILED | 22 | 4 | 6 | -0.412 | 1 | 7.43 |" in ss
-    assert "ss_n_22.0 failed in the model; its last lines:" in ss and "model_start" in ss
+    assert "| ss_n_22.0 | ran, model FAILED | 22 | 4 | 6 | -0.412 | 84.2 | 1 | 7.43 |" in ss
+    assert "ss_n_22.0 failed in the model; its last lines:" in ss and "release model" in ss
     assert "No run was made" in part["ff"] and "ERROR: extraction of pll_pfdcp failed" in part["ff"]
     for c in ("ss_cold", "ff_hot"):
         assert "Not run: the sweep folder holds no call at this corner." in part[c]
     assert text.rstrip().endswith("7 runs: 2 locked, 1 not locked, 5 failed (a run whose transistor "
                                   "loop ran and whose model failed counts as failed and as locked "
                                   "or not).")
-    assert "The acquire bench (benches/acquire.py" in text
+    assert "The loop bench (benches/loop.py" in text
+
+
+def test_a_run_whose_step_model_alone_failed_is_failed(tmp_path):
+    sweep = laid_out(tmp_path)
+    log = sweep / "loop_tt" / "spec" / "loop" / "tt_n_16.0" / "command.log"
+    log.write_text("\n".join(l for l in log.read_text().splitlines()
+                             if not l.startswith("model_error_pct")) + "\n")
+    out = tmp_path / "sweep.md"
+    loop_sweep.main(["x", str(sweep), str(out)], LIMITS)
+    assert "| tt_n_16.0 | ran, model FAILED | 16 |" in out.read_text()
 
 
 def test_report_refuses_a_stray_or_empty_folder(tmp_path):
     sweep = laid_out(tmp_path)
-    (sweep / "loop_tt").mkdir()                     # an old sweep's loop-bench call
-    with pytest.raises(SystemExit, match="loop_tt"):
+    (sweep / "acquire_tt").mkdir()                  # an old sweep's acquire-bench call
+    with pytest.raises(SystemExit, match="acquire_tt"):
         loop_sweep.main(["x", str(sweep), str(tmp_path / "o.md")], LIMITS)
     empty = tmp_path / "none"
     empty.mkdir()

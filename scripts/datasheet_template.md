@@ -111,15 +111,16 @@ DRC, LVS and extraction in the same run):
 ## The output into the serializer load
 
 The loop bench in lock (transistors: pll_core with pll_pfdcp extracted, the rest schematic), over
-its last 50 reference cycles at each corner's hardest N; edges from the run's time points (20 ps
-apart at most), interpolated linearly.
+reference cycles 75 to 125 after the release from the preset, at each corner's N whose preset
+leaves the largest frequency error; edges from the run's time points (20 ps apart at most),
+interpolated linearly.
 
 {{OUTPUT}}
 
 ## Power by block
 
 The same runs: each block's VDD pin measured through its own 0 V ammeter of the bench, averaged
-over the last 50 cycles in lock (pll_lpf draws nothing from VDD; REF's source is the bench's).
+over cycles 75 to 125 in lock (pll_lpf draws nothing from VDD; REF's source is the bench's).
 
 {{POWER}}
 
@@ -148,23 +149,25 @@ the release of rst_n with the registers' reset values (a 2.56 us bias wait, a bi
 five 64-cycle steps, then the lock detector's run of eight windows of 32 cycles, 5.12 us, which
 outlasts the slowest cold start's settling: design note on the lock declared during a slow
 loop's overshoot). The lock point is the later of the rise of locked and the phase error's
-settling into a 20 ps band. Lock transient of the
-transistor loop after a phase step: `docs/plots/lock_tt.png`.
+settling into a 20 ps band. The transistor loop from the preset's release to lock and through a
+phase step: `docs/plots/lock_tt.png`.
 
 {{LOCK}}
 
 ## Acquisition from the preset, on transistors
 
-The acquire bench (benches/acquire.py): every block measured at the corner (VPRE, every band at
-VPRE, the band the logic's search finds for each N and the frequency error it leaves), then the
-whole transistor loop (pll_core, pll_pfdcp its extraction, the rest schematic) from its operating
-point under the preset, released on one reference edge (PRE falls and the trim lines switch to the
-rule's code, as pll_ctrl_seq's registers do), the reference at its own phase, at the N whose preset
-leaves the largest frequency error, for 150 reference cycles; then the model from the same start.
-The detector's charge a cycle over the whole period, from the pumpsweep bench:
-`docs/plots/pump_charge_period_{tt,ss,ff}.png`; the phase error and VCTRL after the release at tt
-and ss (the run above): `docs/plots/acquire_tt.png`, `docs/plots/acquire_ss.png`. The whole sweep
-(every N at the five corners, `make loop-sweep`) is in `docs/loop-sweep.md`.
+The loop bench (benches/loop.py): every block measured at the corner (VPRE, every band at VPRE,
+the band the logic's search finds for each N, the nearer of the two around the target, and the
+frequency error it leaves), then the whole transistor loop (pll_core, pll_pfdcp its extraction,
+the rest schematic) from its operating point under the preset, the divider held for two reference
+cycles and released in phase on one reference edge (PRE and HOLD fall and the trim lines switch to
+the rule's code, as pll_ctrl's registers do), the reference at its own phase, at the N whose preset
+leaves the largest frequency error; lock over cycles 75 to 125 after the release, then a 2 ns
+reference phase step; the model from the release and from the step. The detector's charge a cycle
+over the whole period, from the pumpsweep bench: `docs/plots/pump_charge_period_{tt,ss,ff}.png`;
+the phase error and VCTRL from the release through the step: `docs/plots/lock_tt.png` and, at the
+hardest corner, `docs/plots/acquire_{corner}.png` (`make plots`). The whole sweep (every N at the
+five corners, `make loop-sweep`) is in `docs/loop-sweep.md`.
 
 {{ACQUIRE}}
 
