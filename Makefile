@@ -20,7 +20,7 @@ CONFIG   := signoff/metxpll.toml
 PYTHON   ?= python3
 STAMP    := build/.setup
 
-.PHONY: setup layout layout-plot flow flow-plot gatesim loop acquire ring pfdcp pfdsign pumpsweep model loop-sweep standins unit signoff pending test table datasheet plots phase-noise-plot clean
+.PHONY: setup layout layout-plot flow flow-plot gatesim loop acquire ring pfdcp pfdsign pumpsweep lpf-leak model loop-sweep standins unit signoff pending test table datasheet plots phase-noise-plot clean
 
 setup: $(STAMP)
 $(STAMP): scripts/setup.sh
@@ -91,6 +91,11 @@ loop-sweep: layout
 pumpsweep: layout
 	signoff sim $(CONFIG) pumpsweep --corner tt,ss,ff -j 2
 	$(PYTHON) scripts/plot_pumpsweep.py tt ss ff
+
+# The leak of pll_lpf's switched-out units with their inner nodes 0 to 0.5 V below ground, at the
+# five corners (a design sweep, not a sign-off: a second a corner; benches/lpfleak.py).
+lpf-leak: setup
+	signoff sim $(CONFIG) lpfleak --corner tt,ss,ff,ss_cold,ff_hot -j 5
 
 # The loop bench on the behavioural stand-ins of benches/standins.spice (a design aid, not a sign-off).
 standins: setup
