@@ -134,13 +134,12 @@ to both budgets is thin. `docs/notes/signoff-cpu.md` has the cuts and what is le
 Other targets: `make model` (the model bench at tt), `make ring`, `make pfdcp`, `make pfdsign`, `make pumpsweep`
 (the pump's charge against offset, -160..+160 ps in 5 ps steps at 0.3/0.9/1.5 V, tt/ss/ff, and its
 plots), `make layout` and `make layout-plot` (the drawn block's GDS under build/ and its picture),
-`make acquire` (the acquire bench at tt: the loop released from the preset at the corner's worst
-N), `make loop-sweep` (the acquire bench at every N from 16 to 22 at the five corners: the whole
-transistor loop released from its preset in the band the logic's search finds, 150 reference
-cycles, and the model from the same start; 35 runs of some 16 to 18 CPU-minutes each, seven at
-a time, about 95 minutes; writes docs/loop-sweep.md with every result
-(locked, spread, band, frequency error at the release, lock time, the model's figures, CPU),
-failures too),
+`make loop-sweep` (the loop bench at every N from 16 to 22 at the five corners: the whole
+transistor loop from its preset in the band the logic's search finds, released in phase, locked
+over cycles 75 to 125, then a 2 ns phase step, and the model from the release and from the step;
+35 runs of some 14 CPU-minutes each, seven at a time; writes docs/loop-sweep.md with every result
+(the release error, band, first pairing, lock time, spread, spur, duty, power, the model's
+agreement and lock, CPU), failures too),
 `make flow` (the logic through the OpenROAD flow on sky130hd, `flow/run.sh`, everything under
 build/flow; `make gatesim` runs the logic bench's cases on its routed netlist; figures, CPU and
 the gate-level result in `docs/flow.md`), `make flow-plot`, `make plots`, `make phase-noise-plot`,
@@ -189,8 +188,7 @@ preset), divider; and modelfile, the model's parameter file and runs) and
 | pfdsign | pll_pfdcp (extracted) into pll_lpf preset at 0.3, 0.9, 1.5 V; REF a 50 % clock, FB a 1.0 ns pulse, both periodic at steady offsets +-0.5..+-2.5 ns in 0.5 ns steps and +-3..+-18 ns in 1 ns steps, each its own transient, the charge of the second cycle (the project's own row detector_sign_span: the charge has the phase error's sign out to 18 ns) | sign_span_ns (and per control voltage), least_up_fc, least_dn_fc |
 | pumpsweep | the same, Q(offset) -160..+160 ps in 5 ps steps; the charge a cycle over the whole period at 0.3, 0.9, 1.5 V (the model bench's table: steady offsets to +-18 ns); the mean charge a cycle at +-2, +-5, +-10 % frequency error (VCTRL held at 0.9 V, three beats) against the model's detector and pump on the same edges (model/tb_beat.sv) (a design sweep, no row) | zero, slope at the zero and at +-50 ps, monotonic; Q at +-1, +-10, +-18 ns and sign_span_ns; beat_*_fc against model_beat_*_fc |
 | model | every leaf measured at the corner (tuning at every lock point, pump tables with FB a pulse of its measured high time, +-3 ns at five control voltages and the whole period at three, the filter at each trim code, preset, divider); the linear loop at every lock point with the trim code that pll_ctrl's own rule picks there (the SystemVerilog run in Icarus); the real-number model's cold start around the real logic at N = 16..22; the jitter budget | bw_mhz, pm_deg (one pair a lock point), lock_time_us and its split, cold_start_assertions, jitter_ps; fb_high_ps, pump_seam_fc, pump_sign_span_ns |
-| loop | the block measurements, then pll_core (every block transistors) from the lock voltage with a 2 ns reference phase step, 100 cycles, then the model on the same start | locked, settle_us, spur_dbc, duty_pct, power_mw and power by block, the output's swing, common mode and edges, model_error_pct |
-| acquire | the block measurements (the preset VPRE, every band at VPRE, the band the logic's search finds and the frequency error at the release for each N 16..22, the rule's trim), then pll_core (every block transistors) at the N with the largest error (or `--at n=`): from its operating point under the preset (VCTRL and every filter unit's capacitor at VPRE, trim code 0), the reference free-running at its own phase, PRE falling and the trim lines switching to the rule's code on one reference edge, 150 cycles after it; then the model (tb_step from the preset) on the same start | locked, lock_spread_ps, lock_time_us, n, band, trim, vpre_v, freq_error_pct (and freq_error_pct_nN for every N), vctrl_min_v, vctrl_max_v, vctrl_end_v, model_locked, model_lock_time_us, model_max_diff_ps, cpu_s |
+| loop | the block measurements (the filter and the preset VPRE, every band at VPRE, the band the logic's search ends on for each N 16..22 (the nearer of the two around the target) and the frequency error it leaves, the search deck at the run's N, the band's tuning, the rule's trim, the pump at the lock voltage and at VPRE), then pll_core (every block transistors) at the N with the largest error (or `--at n=`): from its operating point under the preset (VCTRL and every filter unit's capacitor at VPRE, trim code 0), the reference free-running at its own phase, HOLD two reference cycles, then on one reference edge PRE and HOLD falling and the trim lines switching to the rule's code (the divider restarted in phase); lock, spur, duty and power over cycles 75 to 125 after the release; a 2 ns reference phase step and 50 cycles of its response; the model from the release and from the step on the same starts | locked, lock_spread_ps, lock_time_us, cycle_slips, first_pairing_ps, first_fb_ns, hold_fb_edges, n, band, trim, vpre_v, freq_error_pct (and freq_error_pct_nN for every N), spur_dbc, duty_pct, power_mw and power by block, the output's swing, common mode and edges, step_error_ps, settle_us, model_error_pct, model_locked, model_lock_time_us, model_cycle_slips, model_max_diff_ps, cpu_s |
 | logic | pll_ctrl's self-checking bench around the model (14 cases: cold starts, calibration failures, loss of lock, track, hold band, off, registers, the trim at a slow and a fast corner's parameters and its override) and the reset test, in Icarus | failures, cases, reset_unknown_outputs |
 | flow | pll_ctrl through the stock OpenROAD flow on sky130hd from its RTL (flow/run.sh, one core), then OpenSTA on the routed design at the slow and fast Liberty corners, 5 % derate | setup_slack_ns, hold_slack_ns, route_violations, antenna_violations |
 
