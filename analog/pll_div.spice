@@ -24,8 +24,9 @@
 *
 * Measured: see pll_div23 (the chain was checked through this cell).
 *
-.subckt pll_div CKIN P3 P2 P1 P0 FB VDD VSS
-X1 CKIN mod2 P0 ck1 mod1 VDD VSS pll_div23
+.subckt pll_div CKIN P3 P2 P1 P0 FB HOLD EN DEN VDD VSS
+Xhold CKIN FB HOLD EN ck0 DEN VDD VSS pll_divhold
+X1 ck0 mod2 P0 ck1 mod1 VDD VSS pll_div23
 X2 ck1 mod3 P1 ck2 mod2 VDD VSS pll_div23
 X3 ck2 mod4 P2 ck3 mod3 VDD VSS pll_div23
 X4 ck3 VDD P3 ck4 mod4 VDD VSS pll_div23
@@ -33,6 +34,7 @@ XPb1 fbn mod1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XNb1 fbn mod1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPb2 FB fbn VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNb2 FB fbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Cw_ck0 ck0 VSS 2f
 Cw_ck1 ck1 VSS 2f
 Cw_ck2 ck2 VSS 2f
 Cw_ck3 ck3 VSS 2f
