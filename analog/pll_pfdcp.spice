@@ -208,25 +208,29 @@
 *   point, REF and FB low or high, tt/ss/ff): UP, DN below 1 uV, UPB, DNB at VDD, supply current of
 *   detector and pump 24 to 25 nA (the simulator's 10 Gohm shunts and leakage).
 *
-* Charge against offset, extracted layout of the drawing before the keeper (aU's nfet 0.42 um; not
-* rerun on this drawing) (pumpsweep bench: `make pumpsweep`, that is `signoff sim
-* signoff/metxpll.toml pumpsweep --corner tt,ss,ff`; -160..+160 ps in 5 ps steps; slope at the
-* zero by a least-squares fit over +-10 ps, wide slope (Q(+50) - Q(-50)) / 100 ps; plots
-* docs/plots/pump_charge_{tt,ss,ff}.png):
+* Charge against offset, extracted layout of this drawing (the keeper drawn, aU's nfet 0.25 um)
+* (pumpsweep bench: `make pumpsweep`, that is `signoff sim signoff/metxpll.toml pumpsweep --corner
+* tt,ss,ff`, on commit 6069092, whose pll_pfdcp and layout are the keeper's drawing's; -160..+160 ps
+* in 5 ps steps; slope at the zero by a least-squares fit over +-10 ps, wide slope (Q(+50) -
+* Q(-50)) / 100 ps; plots docs/plots/pump_charge_{tt,ss,ff}.png, and over the whole period
+* docs/plots/pump_charge_period_{tt,ss,ff}.png, from the same runs):
 *             vc    zero     slope at zero   wide slope   ratio   monotonic (least 5 ps step)
-*   tt       0.3   -63.9 ps     29.9 uA        35.8 uA     0.83    yes (24.7 uA)
-*            0.9    +3.6        50.1           49.3        1.01    yes (25.9)
-*            1.5   +66.5        38.4           48.4        0.79    yes (20.2)
-*   ss       0.3  -126.0        23.0           24.0        0.96    yes (17.5)
-*            0.9   -37.6        29.6           32.0        0.93    yes (21.3)
-*            1.5   +66.1        24.3           31.0        0.78    yes (10.2)
-*   ff       0.3   -33.2        37.3           48.7        0.77    yes (25.9)
-*            0.9   +18.8        73.7           69.2        1.07    yes (49.7)
-*            1.5   +63.3        58.0           68.5        0.85    yes (32.6)
-*   The schematic of this cell (no wire loads) has its zeros at -28.7 / -15.8 / -2.9 ps (tt),
-*   -58.1 / -36.8 / -11.9 (ss) and -16.9 / -8.2 / +0.3 (ff) at 0.3 / 0.9 / 1.5 V, slopes at the
-*   zero 32.0 / 54.0 / 47.5 uA at tt (pfdcp bench with --schematic); the extraction's plate
-*   parasitics spread the zeros apart with VCTRL (design note on the first drawings).
+*   tt       0.3   -50.6 ps     32.5 uA        42.2 uA     0.77    yes (26.9 uA)
+*            0.9    +4.3        58.2           55.9        1.04    yes (37.8)
+*            1.5   +65.9        39.2           52.4        0.75    yes (22.5)
+*   ss       0.3  -114.8        24.7           30.1        0.82    yes (22.9)
+*            0.9   -38.4        36.9           37.1        0.99    yes (25.6)
+*            1.5   +57.7        25.7           33.0        0.78    yes (13.6)
+*   ff       0.3   -20.4        43.9           53.8        0.82    yes (25.3)
+*            0.9   +23.1        81.5           75.8        1.07    yes (53.0)
+*            1.5   +67.4        59.3           74.1        0.80    yes (33.1)
+*   The schematic of this cell (the keeper, no wire loads) has its zeros at -12.6 / -3.0 / +10.6 ps
+*   (tt, -40 C), -36.6 / -23.0 / -6.2 (tt, 85 C), -15.9 / -1.6 / +22.9 (ss, -40 C), -51.4 / -35.2 /
+*   -13.1 (ss, 85 C), -13.9 / -5.3 / +5.1 (ff, -40 C) and -32.3 / -18.5 / -4.3 ps (ff, 85 C) at
+*   0.3 / 0.9 / 1.5 V, slopes at the zero 39.2 / 56.5 / 42.6 uA at tt, 85 C (`signoff sim
+*   signoff/metxpll.toml pfdcp --corner tt,ss,ff --samples 0 --schematic` on commit 6069092); the
+*   extraction's plate parasitics spread the zeros apart with VCTRL (design note on the first
+*   drawings).
 *
 * Static phase error, extracted layout of this drawing (the keeper drawn, aU's nfet 0.25 um): the
 * 30 mismatch samples at tt from `signoff run signoff/pll_pfdcp.toml` (SIGNOFF PASS); nominal
