@@ -5,13 +5,19 @@
 * the leaf cells.
 *
 *  REF --> pll_pfdcp --VCTRL--+--> pll_vco --VCO--+--> pll_outbuf --> OUTP, OUTN
-*   FB --^                  pll_lpf               |
-*   ^                 (PRE ties VCTRL to VPRE)    |
-*   '------ pll_div (4 x pll_div23, N = 16 + P) <-'
+*   FB --^  ^ EN: DEN       pll_lpf                |
+*   ^       |          (PRE ties VCTRL to VPRE)    |
+*   |       '---- DEN ----.                        |
+*   '------ pll_div (pll_divhold, then 4 x pll_div23, N = 16 + P) <-'   HOLD, EN into pll_div
 *  pll_pfdcp: the phase detector and the charge-transfer pump in one leaf (its gate lines UP, UPB,
 *  DN, DNB are internal nets).
 *  pll_bias: VPRE (control-voltage preset) to pll_lpf, VBN (tail bias) to pll_outbuf.
 *  pll_lpf: the loop filter, its resistor trimmed by TN2..TN0.
+*  pll_div's hold cell (pll_divhold, in the divider's clock path): while HOLD is high it stops the
+*  divider's clock just after an FB rising edge and holds the detector reset (DEN, pll_pfdcp's
+*  EN, low); when HOLD falls the clock restarts with the oscillator's next whole pulse and DEN
+*  rises, so the first FB edge after the release comes N oscillator periods later and the
+*  detector pairs it with the next reference edge (the release in phase: pll_divhold's header).
 *
 * Ports: REF          50 MHz reference, full-swing CMOS, from the chip's reference buffer
 *        EN           enable of every block (low: all off, no static current)
@@ -22,21 +28,27 @@
 *        OUTP OUTN    differential half-rate clock into the serializer (40 fF each)
 *        TN2 TN1 TN0  loop-gain trim of pll_lpf's resistor, the complement of the trim code
 *                     0..7 (from pll_ctrl's trim_n: a higher code is a larger R, more loop gain)
+*        HOLD         the release in phase, full swing, from pll_ctrl's div_hold (high for two
+*                     reference cycles before the release, falling on the release edge with
+*                     PRE): high stops the divider just after an FB edge and holds the detector
+*                     reset; low (tied low where no logic acts) lets both run
 *        VDD VSS      1.8 V +- 5 %
 *
 * Estimated wire loads (the blocks are not yet placed): the control line VCTRL runs from the pump
 * and filter to the oscillator (about 100 um of metal: 10 fF); the oscillator output VCO runs to the
-* divider and the buffer (about 50 um: 5 fF). The pump's four gate lines lie inside pll_pfdcp,
-* whose layout brings their capacitance.
+* divider and the buffer (about 50 um: 5 fF); the divider's DEN runs to the detector's EN (about
+* 50 um: 5 fF). The pump's four gate lines lie inside pll_pfdcp, whose layout brings their
+* capacitance.
 *
-.subckt pll_core REF EN PRE B4 B3 B2 B1 B0 P3 P2 P1 P0 FB OUTP OUTN TN2 TN1 TN0 VDD VSS
-Xpfdcp REF FB EN VCTRL VDD VSS pll_pfdcp
+.subckt pll_core REF EN PRE B4 B3 B2 B1 B0 P3 P2 P1 P0 FB OUTP OUTN TN2 TN1 TN0 HOLD VDD VSS
+Xpfdcp REF FB DEN VCTRL VDD VSS pll_pfdcp
 Xlpf VCTRL PRE VPRE TN2 TN1 TN0 VSS pll_lpf
 Xvco VCTRL B4 B3 B2 B1 B0 EN VCO VDD VSS pll_vco
-Xdiv VCO P3 P2 P1 P0 FB VDD VSS pll_div
+Xdiv VCO P3 P2 P1 P0 FB HOLD EN DEN VDD VSS pll_div
 Xbias EN VPRE VBN VDD VSS pll_bias
 Xbuf VCO EN VBN OUTP OUTN VDD VSS pll_outbuf
 * estimated wire loads
 Cw_vctrl VCTRL VSS 10f
 Cw_vco VCO VSS 5f
+Cw_den DEN VSS 5f
 .ends pll_core

@@ -41,6 +41,7 @@ Measured on each case (analyse_case), OUT = CKIN of the cell, CKOUT its output (
   while open (from RELEASE_SETTLE after the release to the run's end): delay_rise_ps,
       delay_fall_ps (CKIN's crossing of VDD/2 to CKOUT's, rising and falling: gate_delays),
       ckout_rise_ps, ckout_fall_ps (CKOUT's 10-90 % edges, medians: transition_times),
+      fb_rise_ps (FB's 10-90 % rise, the stop edge's and the first after the release),
       f_mhz (the oscillator), freq_error_pct (against N x 50 MHz), power_open_uw (the hold
       cell's supply over whole oscillator periods);
   the stop (stop_figures): the stop edge, the first FB rising edge after HOLD's rise; held_edges,
@@ -586,6 +587,7 @@ def analyse_case(w, vdd, n):
     out["delay_fall"] = float(np.median(gate_delays(cin_f, ckf, t0, t1 - t_osc, t_osc)))
     out["ckout_rise"] = float(np.median(transition_times(t, ckout, vdd, t0, t1, "rise")))
     out["ckout_fall"] = float(np.median(transition_times(t, ckout, vdd, t0, t1, "fall")))
+    out["fb_rise"] = float(np.median(transition_times(t, fb, vdd, out["stop"] - 1e-9, t1, "rise")))
     out["f"] = 1 / t_osc
     out["t_osc"] = t_osc
     out["freq_error"] = 1 / (t_osc * n * F_REF) - 1
@@ -762,7 +764,7 @@ def print_figures(prefix_map):
 CASE_PRINTS = (("f_mhz", "f", 1e-6), ("freq_error_pct", "freq_error", 100),
                ("delay_rise_ps", "delay_rise", 1e12), ("delay_fall_ps", "delay_fall", 1e12),
                ("ckout_rise_ps", "ckout_rise", 1e12), ("ckout_fall_ps", "ckout_fall", 1e12),
-               ("held_edges", "held_edges", None), ("ckout_held_max_mv", "ckout_held_max", 1e3),
+               ("fb_rise_ps", "fb_rise", 1e12), ("held_edges", "held_edges", None), ("ckout_held_max_mv", "ckout_held_max", 1e3),
                ("fb_held_min_v", "fb_held_min", 1), ("held_ns", "held", 1e9),
                ("restart_delay_ps", "restart_delay", 1e12), ("edges_to_fb", "edges_to_fb", None),
                ("count_error", "count_error", None), ("release_charge_fc", "release_charge", 1e15),

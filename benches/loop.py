@@ -193,7 +193,7 @@ RREF refs ref 1k
 {band}
 {pset}
 {controls}
-Xcore ref en pre b4 b3 b2 b1 b0 p3 p2 p1 p0 fb outp outn tn2 tn1 tn0 vdd 0 pll_core
+Xcore ref en pre b4 b3 b2 b1 b0 p3 p2 p1 p0 fb outp outn tn2 tn1 tn0 0 vdd 0 pll_core
 * the serializer's load
 CLP outp 0 40f
 CLN outn 0 40f

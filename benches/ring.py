@@ -7,8 +7,9 @@ OUTP and OUTN, and the divider: its front in the fine deck, the whole pll_div (N
 deck (both below). Two ngspice processes, one after the other:
 
 fine deck (every figure but the power and the EN-low state). The divider is pll_div's front, the
-  cells OUT drives (its first 2/3 cell X1 and the FB inverters, X2..X4 standing as their load:
-  blocks.front_divider, the model bench's tuning load), one transient a band, from the slowest
+  cells OUT drives (its hold cell pll_divhold, HOLD tied low, EN the deck's, DEN left open, then
+  the first 2/3 cell X1 and the FB inverters, X2..X4 standing as their load: blocks.front_divider,
+  the model bench's tuning load), one transient a band, from the slowest
   (31) to the fastest (0). Each starts from
   zero node voltages (uic) with EN low for 1 ns, EN rising at 1 ns (150 ps edge) and VCTRL at
   0.175 V; SETTLE_EN periods after EN, VCTRL ramps in 29 straight segments, segment j from
@@ -37,7 +38,8 @@ fine deck (every figure but the power and the EN-low state). The divider is pll_
   `signoff sim signoff/metxpll.toml ring --corner tt,ss,ff,ss_cold,ff_hot`), and it took 144 CPU-s
   of the bench's 348 at tt (the deck timed alone); the bench without it: 187 CPU-s at tt, coverage
   11.360 against 11.335 %, overlap 66.913 against 66.801 %.
-power deck (the block powers and the EN-low state). The whole divider (N = 20); each load has its
+power deck (the block powers and the EN-low state). The whole divider (N = 20, with its hold cell,
+  HOLD tied low: the divider's power includes it); each load has its
   own supply source, so each block's current is measured apart. An operating point with EN low
   (code 0, VCTRL 0.3 V): OUT and the oscillator's supply current (.option itl1=1000 gminsteps=0:
   from the direct solution straight to source stepping, which converges at every corner; the
@@ -190,7 +192,7 @@ VP2 p2 0 {vdd * P_BITS[1]}
 VP1 p1 0 {vdd * P_BITS[2]}
 VP0 p0 0 {vdd * P_BITS[3]}
 Xvco vc b4 b3 b2 b1 b0 en out vdd 0 pll_vco
-Xdiv out p3 p2 p1 p0 fb vdd 0 pll_div_front
+Xdiv out p3 p2 p1 p0 fb 0 en den vdd 0 pll_div_front
 Xbias en vpre vbn vdd 0 pll_bias
 Xbuf out en vbn outp outn vdd 0 pll_outbuf
 Cw_out out 0 {C_WIRE}
@@ -272,7 +274,7 @@ VB1 b1 0 0
 VB0 b0 0 0
 {pset}
 Xvco vc b4 b3 b2 b1 b0 en out vddv 0 pll_vco
-Xdiv out p3 p2 p1 p0 fb vddd 0 pll_div
+Xdiv out p3 p2 p1 p0 fb 0 en den vddd 0 pll_div
 Xbias en vpre vbn vddi 0 pll_bias
 Xbuf out en vbn outp outn vddb 0 pll_outbuf
 Cw_out out 0 {C_WIRE}

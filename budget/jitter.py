@@ -6,9 +6,10 @@ runs and a linear model:
 
 1. The ring's impulse sensitivity function (ISF). One transient of pll_vco with its real loads at
    the case's band code and VCTRL (held by sources), 200 time steps a cycle: OUT drives pll_div's
-   first 2/3 cell X1 and the FB inverters (the real cells; X2..X4, which OUT does not drive, stand
-   as 12 fF on X1's CKOUT and a static high on its MODIN, so X1 divides by 2 or 3 and its MODOUT
-   path makes an FB edge every few cycles), FB 8 fF more (detector input, wire, logic),
+   hold cell pll_divhold (HOLD tied low, its clock gate open) and behind it the first 2/3 cell X1
+   and the FB inverters (the real cells; X2..X4, which OUT does not drive, stand as 12 fF on X1's
+   CKOUT and a static high on its MODIN, so X1 divides by 2 or 3 and its MODOUT path makes an FB
+   edge every few cycles), FB 8 fF more (detector input, wire, logic),
    pll_outbuf with pll_bias, 5 fF of wire, 40 fF on OUTP and OUTN, as in the ring bench. The whole
    divider made the run twice as long (64 s against 31 s); the ISF's rms agreed within 5 % (tt,
    band 10, 0.9 V, scratch runs of this module's deck, with 2 fC and 1 fC kicks). A short probe run first
@@ -73,7 +74,8 @@ runs and a linear model:
    and C2 are the case's, measured at the trim code the logic's rule picks for it (the model
    bench's cases), and the trim's switches in series with R add their channel noise, which this
    takes as part of R's 4kTR (the switches' share of R is in the measured R).
-5. Divider and detector. Each stage that sets the feedback edge (pll_div23's MB flip-flop output,
+5. Divider and detector. Each stage that sets the feedback edge (pll_divhold's clock gate, its
+   NAND and output inverter, which OUT's edge now crosses first; pll_div23's MB flip-flop output,
    its MODOUT inverter, the two FB inverters) and each stage on the detector's four pump-gate edges
    (UPB and DN, on and off; the shared reset gate's noise moves both pulse ends alike and is left
    out) is frozen at the instant its output crosses VDD/2 (every signal node of the cell held at
@@ -437,7 +439,8 @@ def tapped(text, cell, new, nodes):
 
 
 DIV23_TAPS = ("x1", "y1", "qb", "x2", "y2", "mb")
-DIV_TAPS = ("fbn", "mod1", "ck1", "mod2")
+DIVHOLD_TAPS = ("fbb", "armb", "arm", "D", "stop", "ckb", "g", "gb", "nb", "denb")
+DIV_TAPS = ("ck0", "fbn", "mod1", "ck1", "mod2")
 # pll_pfdcp's nets brought out, by their schematic names (which its extraction keeps): the pump's
 # gate lines, the detector's signal nodes (its stack nodes stay inside) and Cp's plates
 PUMP_GATES = ("UP", "UPB", "DN", "DNB")
@@ -512,6 +515,7 @@ def write_taps(env):
     div = (ROOT / "analog" / "pll_div.spice").read_text()
     parts = [tapped(cells, "pll_vco", "pll_vco_taps", RING_NODES + BIAS_NODES),
              tapped(cells, "pll_div23", "pll_div23_taps", DIV23_TAPS),
+             tapped(cells, "pll_divhold", "pll_divhold_taps", DIVHOLD_TAPS),
              tapped(cells, "pll_pfdcp", "pll_pfdcp_taps", PFDCP_TAPS)]
     # pll_div (a parent cell, from analog/): X1 gets the tapped 2/3 cell, its nodes out as x1_*
     ports, body = subckt_text(div, "pll_div")
@@ -520,17 +524,23 @@ def write_taps(env):
                           rf"\1 {x1_nodes} pll_div23_taps", body, flags=re.M)
     if count != 1:
         raise spicerun.BenchError("pll_div: no single X1 pll_div23 line to tap")
+    # and its hold cell gets the tapped pll_divhold, its nodes out as h_*
+    h_nodes = " ".join(f"h_{n}" for n in DIVHOLD_TAPS)
+    body, count = re.subn(r"^(X\S+(?:\s+\S+){8})\s+pll_divhold\s*$",
+                          rf"\1 {h_nodes} pll_divhold_taps", body, flags=re.M)
+    if count != 1:
+        raise spicerun.BenchError("pll_div: no single pll_divhold line to tap")
     for node in DIV_TAPS:
         if not re.search(rf"\b{node}\b", body):
             raise spicerun.BenchError(f"pll_div: no node {node} to bring out")
-    parts.append(f".subckt pll_div_taps {ports} {' '.join(DIV_TAPS)} {x1_nodes}\n"
+    parts.append(f".subckt pll_div_taps {ports} {' '.join(DIV_TAPS)} {x1_nodes} {h_nodes}\n"
                  f"{body}.ends pll_div_taps\n")
     # the divider's front for the frozen decks: X1 and the FB inverters only (X2..X4, whose
     # dynamic nodes float at dc, are cut off by holding ck1 and mod2)
     front, count = re.subn(r"^X[234]\s.*$\n", "", body, flags=re.M)
     if count != 3:
         raise spicerun.BenchError(f"pll_div: {count} of the cells X2..X4 found, 3 expected")
-    parts.append(f".subckt pll_div_front {ports} {' '.join(DIV_TAPS)} {x1_nodes}\n"
+    parts.append(f".subckt pll_div_front {ports} {' '.join(DIV_TAPS)} {x1_nodes} {h_nodes}\n"
                  f"{front}.ends pll_div_front\n")
     path = env["dir"] / "budget_taps.spice"
     path.write_text("* cells of the sign-off netlist with internal nodes brought out (budget)\n"
@@ -541,6 +551,20 @@ def write_taps(env):
 # ---------------------------------------------------------------------------------------------
 # ngspice decks
 # ---------------------------------------------------------------------------------------------
+
+def div_instance():
+    """The ring and frozen decks' divider front: OUT into the hold cell (HOLD tied low, EN the
+    deck's, DEN a net of its own), every tapped node out as d_*, d_x1_* and d_h_*."""
+    taps = ([f"d_{n}" for n in DIV_TAPS] + [f"d_x1_{n}" for n in DIV23_TAPS] +
+            [f"d_h_{n}" for n in DIVHOLD_TAPS])
+    return f"Xdiv out p3 p2 p1 p0 fb 0 en den vddd 0 {' '.join(taps)} pll_div_front"
+
+
+def div_vectors():
+    """The divider's vectors the ring run writes: OUT, FB and every tapped node."""
+    return (["v(out)", "v(fb)"] + [f"v(d_{n})" for n in DIV_TAPS] +
+            [f"v(d_x1_{n})" for n in DIV23_TAPS] + [f"v(d_h_{n})" for n in DIVHOLD_TAPS])
+
 
 def _bits(value, width, vdd):
     return [vdd * ((value >> k) & 1) for k in reversed(range(width))]
@@ -560,8 +584,7 @@ def ring_deck(env, case, taps, wave_file):
     probe_stop = EN_END + (PRE_CYCLES + 3) * 1.6 / f_guess
     nk = KICKS_PER_NODE
     nodes = " ".join(f"v(r{n.lower()})" for n in RING_NODES)
-    div = "v(out) v(fb) " + " ".join(f"v(d_{n})" for n in DIV_TAPS) + " " + \
-        " ".join(f"v(d_x1_{n})" for n in DIV23_TAPS)
+    div = " ".join(div_vectors())
     return f"""budget: ring ISF by charge kicks, with the ring's real loads
 {spicerun.includes(env, parents=["pll_div"])}
 {taps}
@@ -581,7 +604,7 @@ VP2 p2 0 {p[1]}
 VP1 p1 0 {p[2]}
 VP0 p0 0 {p[3]}
 Xvco vc b4 b3 b2 b1 b0 en out vddv 0 {VCO_TAPS} pll_vco_taps
-Xdiv out p3 p2 p1 p0 fb vddd 0 {' '.join('d_' + n for n in DIV_TAPS)} {' '.join('d_x1_' + n for n in DIV23_TAPS)} pll_div_front
+{div_instance()}
 VMOD2 d_mod2 0 {vdd}
 Cck1 d_ck1 0 {C_CK1}
 Cfb fb 0 {C_FB}
@@ -703,8 +726,7 @@ def analyse_ring(env, case, taps, tag):
         raise spicerun.BenchError(f"{tag}: expected one KICKS line of 5 values, got {rows}")
     per0, perk, tda, tdb, tdc = rows[0]
     names = [f"v(r{n.lower()})" for n in RING_NODES]
-    divn = ["v(out)", "v(fb)"] + [f"v(d_{n})" for n in DIV_TAPS] + \
-        [f"v(d_x1_{n})" for n in DIV23_TAPS]
+    divn = div_vectors()
     try:
         wave = pllmeas.read_wrdata(src, names + divn)
     except ValueError as exc:
@@ -903,7 +925,8 @@ def ring_phase_noise(ring, df):
 # divider and detector: the edge-setting stages (header, item 5)
 # ---------------------------------------------------------------------------------------------
 
-DIV_CHAIN = (("d_x1_mb", "fall"), ("d_mod1", "rise"), ("d_fbn", "fall"), ("fb", "rise"))
+DIV_CHAIN = (("d_h_nb", "fall"), ("d_ck0", "rise"), ("d_x1_mb", "fall"), ("d_mod1", "rise"),
+             ("d_fbn", "fall"), ("fb", "rise"))
 PFD_CHAINS = {
     # the stages that set each pump edge (pll_pfdcp: UPB = INV(aU), aU = INV(qbU) on the up side;
     # DN = INV(tD), tD = qbD through a pass gate on the down side)
@@ -989,12 +1012,14 @@ def divider_noise(env, taps, ring, df):
     hold_map = {"hckin": "out", "hfb": "fb"}
     hold_map.update({f"h{n}": f"d_{n}" for n in DIV_TAPS})
     hold_map.update({f"hx1{n}": f"d_x1_{n}" for n in DIV23_TAPS})
+    hold_map.update({f"hh{n}": f"d_h_{n}" for n in DIVHOLD_TAPS})
     body = f"""VDDD vddd 0 {vdd}
+VEN en 0 {vdd}
 VP3 p3 0 {p[0]}
 VP2 p2 0 {p[1]}
 VP1 p1 0 {p[2]}
 VP0 p0 0 {p[3]}
-Xdiv out p3 p2 p1 p0 fb vddd 0 {' '.join('d_' + n for n in DIV_TAPS)} {' '.join('d_x1_' + n for n in DIV23_TAPS)} pll_div_front"""
+{div_instance()}"""
     return _run_stages(env, taps, "budget_div", body, "hckin", hold_map, stages, wave, t, vdd, df)
 
 

@@ -415,7 +415,7 @@ def power_table(run):
     return per_corner(run, "loop", [
         ("power_pfdcp_mw", "pll_pfdcp: detector and pump (mW)"),
         ("power_vco_mw", "pll_vco: ring and band bank (mW)"),
-        ("power_div_mw", "pll_div: four pll_div23 (mW)"),
+        ("power_div_mw", "pll_div: pll_divhold and four pll_div23 (mW)"),
         ("power_bias_mw", "pll_bias: preset and tail bias (mW)"),
         ("power_buf_mw", "pll_outbuf: into the serializer load (mW)"),
         ("power_blocks_sum_mw", "sum of the blocks (mW)"),

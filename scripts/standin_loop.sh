@@ -24,7 +24,7 @@ if ! diff <(grep -E "$pump" analog/pll_pfdcp.spice) <(grep -E "$pump" benches/st
     echo "standin_loop: the pump lines of benches/standins.spice differ from analog/pll_pfdcp.spice" >&2
     exit 1
 fi
-cat analog/pll_lpf.spice analog/pll_div23.spice analog/pll_bias.spice \
+cat analog/pll_lpf.spice analog/pll_div23.spice analog/pll_divhold.spice analog/pll_bias.spice \
     analog/pll_outbuf.spice benches/standins.spice > "$out/cells.spice"
 SIGNOFF_HEADER="$PWD/$out/header.spice" SIGNOFF_NETLIST="$PWD/$out/cells.spice" \
 SIGNOFF_DIR="$PWD/$out" SIGNOFF_VDD=1.8 SIGNOFF_TEMP=25 SIGNOFF_CORNER=tt \

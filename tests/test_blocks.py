@@ -558,12 +558,14 @@ def test_model_error_pct_both_orders():
 
 
 def test_front_divider(tmp_path, monkeypatch):
-    """X1 and the FB inverters of pll_div, X2..X4 as their load; an unexpected pll_div fails."""
+    """The hold cell, X1 and the FB inverters of pll_div, X2..X4 as their load; an unexpected
+    pll_div fails."""
     text = blocks.front_divider({"dir": tmp_path}).read_text()
     body = [l for l in text.splitlines() if l and not l.startswith("*")]
-    assert body[0].startswith(".subckt pll_div_front CKIN P3 P2 P1 P0 FB VDD VSS")
+    assert body[0].startswith(".subckt pll_div_front CKIN P3 P2 P1 P0 FB HOLD EN DEN VDD VSS")
     assert body[-1] == ".ends pll_div_front"
-    assert "X1 CKIN VDD P0 ck1 mod1 VDD VSS pll_div23" in body
+    assert "Xhold CKIN FB HOLD EN ck0 DEN VDD VSS pll_divhold" in body
+    assert "X1 ck0 VDD P0 ck1 mod1 VDD VSS pll_div23" in body
     assert f"Cl_ck1 ck1 VSS {blocks.C_CK1}" in body
     assert not any(l.split()[0] in ("X2", "X3", "X4") for l in body)
     nodes = {w for l in body[1:-1] for w in l.split()[1:]}
@@ -571,8 +573,12 @@ def test_front_divider(tmp_path, monkeypatch):
     assert sum(1 for l in body if "fet_01v8" in l) == 4           # the FB inverters
     fake = tmp_path / "analog"
     fake.mkdir()
-    (fake / "pll_div.spice").write_text(".subckt pll_div CKIN P3 P2 P1 P0 FB VDD VSS\n"
-                                        "X1 CKIN mod2 P0 ck1 mod1 VDD VSS pll_div23\n.ends pll_div\n")
     monkeypatch.setattr(blocks.tuning, "ROOT", tmp_path)
-    with pytest.raises(blocks.BenchError):
-        blocks.front_divider({"dir": tmp_path})
+    for bad in (".subckt pll_div CKIN P3 P2 P1 P0 FB VDD VSS\n"      # X1 alone, no hold cell
+                "X1 CKIN mod2 P0 ck1 mod1 VDD VSS pll_div23\n.ends pll_div\n",
+                ".subckt pll_div CKIN P3 P2 P1 P0 FB HOLD EN DEN VDD VSS\n"   # no X2..X4
+                "Xhold CKIN FB HOLD EN ck0 DEN VDD VSS pll_divhold\n"
+                "X1 ck0 mod2 P0 ck1 mod1 VDD VSS pll_div23\n.ends pll_div\n"):
+        (fake / "pll_div.spice").write_text(bad)
+        with pytest.raises(blocks.BenchError):
+            blocks.front_divider({"dir": tmp_path})

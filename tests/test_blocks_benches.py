@@ -3,6 +3,7 @@ clock source's edges, the main run's deck and ammeters (the loop sweep's report:
 tests/test_loop_sweep.py)."""
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -106,11 +107,16 @@ def test_loop_core_deck_saves_what_it_writes(tmp_path):
     assert "tran 5p 1.000000e-06 0 20p\n" in deck and "uic" not in deck
     assert "VEN en 0 1.8\n" in deck
     assert deck.index("save ") < deck.index("tran 5p")
-    # pll_core's trim lines at trim code 5 (TN = 0 1 0), its ports in order
+    # pll_core's trim lines at trim code 5 (TN = 0 1 0), its ports in order, HOLD tied low
     assert [ln for ln in lines if ln.startswith("VTN")] == ["VTN2 tn2 0 0", "VTN1 tn1 0 1.8",
                                                             "VTN0 tn0 0 0"]
-    assert ("Xcore ref en pre b4 b3 b2 b1 b0 p3 p2 p1 p0 fb outp outn tn2 tn1 tn0 vdd 0 pll_core"
+    assert ("Xcore ref en pre b4 b3 b2 b1 b0 p3 p2 p1 p0 fb outp outn tn2 tn1 tn0 0 vdd 0 pll_core"
             in lines)
+    ports = re.search(r"(?m)^\.subckt pll_core (.*)$",
+                      (loop.spicerun.ROOT / "analog" / "pll_core.spice").read_text()).group(1).split()
+    core = next(ln for ln in lines if ln.startswith("Xcore ")).split()
+    assert len(core) == len(ports) + 2 and ports[ports.index("HOLD")] == "HOLD"
+    assert core[1 + ports.index("HOLD")] == "0"
     # the loop starts with C1 holding the lock voltage: VCTRL there, the inner node NZ at 0 V
     assert ".ic v(xcore.vctrl)=0.860000 v(xcore.xlpf.nz)=0" in lines
 

@@ -403,3 +403,52 @@ def test_parse_showmod_pairs_in_order():
 def test_parse_showmod_rejects_missing_and_garbled(text, count):
     with pytest.raises(jitter.spicerun.BenchError):
         jitter.parse_showmod(text, count)
+
+
+# ---------------------------------------------------------------- the tapped divider front
+
+def test_write_taps_brings_the_hold_cell_out_and_matches_the_decks_instance(tmp_path):
+    """The tapped front holds pll_divhold between OUT and X1 with its nodes out as h_*, and its
+    ports match the decks' divider instance (HOLD tied low, EN, DEN, every tap)."""
+    root = pathlib.Path(__file__).resolve().parent.parent / "analog"
+    cells = "\n".join((root / f"{c}.spice").read_text()
+                      for c in ("pll_vco", "pll_div23", "pll_divhold", "pll_pfdcp"))
+    net = tmp_path / "cells.spice"
+    net.write_text(cells)
+    line = jitter.write_taps({"netlist": str(net), "dir": tmp_path})
+    text = (tmp_path / "budget_taps.spice").read_text()
+    assert line == f'.include "{tmp_path / "budget_taps.spice"}"'
+    ports, body = jitter.subckt_text(text, "pll_div_front")
+    words = ports.split()
+    assert words[:11] == ["CKIN", "P3", "P2", "P1", "P0", "FB", "HOLD", "EN", "DEN", "VDD", "VSS"]
+    assert words[11:] == (list(jitter.DIV_TAPS) + [f"x1_{n}" for n in jitter.DIV23_TAPS] +
+                          [f"h_{n}" for n in jitter.DIVHOLD_TAPS])
+    hold = [l for l in body.splitlines() if l.endswith("pll_divhold_taps")]
+    assert hold == ["Xhold CKIN FB HOLD EN ck0 DEN VDD VSS " +
+                    " ".join(f"h_{n}" for n in jitter.DIVHOLD_TAPS) + " pll_divhold_taps"]
+    assert not any(l.split()[0] in ("X2", "X3", "X4") for l in body.splitlines() if l.strip())
+    inst = jitter.div_instance().split()
+    assert inst[0] == "Xdiv" and inst[-1] == "pll_div_front" and len(inst) == len(words) + 2
+    assert inst[1:12] == ["out", "p3", "p2", "p1", "p0", "fb", "0", "en", "den", "vddd", "0"]
+    # the ring run writes every tapped node, and the divider's chain walks from the hold cell's
+    # NAND to FB through nodes that the run writes
+    vecs = jitter.div_vectors()
+    assert len(vecs) == len(set(vecs)) == 2 + len(words) - 11
+    assert jitter.DIV_CHAIN[0] == ("d_h_nb", "fall") and jitter.DIV_CHAIN[-1] == ("fb", "rise")
+    assert all(f"v({node})" in vecs for node, _ in jitter.DIV_CHAIN)
+
+
+def test_write_taps_refuses_a_divider_without_its_hold_cell(tmp_path, monkeypatch):
+    root = pathlib.Path(__file__).resolve().parent.parent / "analog"
+    cells = "\n".join((root / f"{c}.spice").read_text()
+                      for c in ("pll_vco", "pll_div23", "pll_divhold", "pll_pfdcp"))
+    net = tmp_path / "cells.spice"
+    net.write_text(cells)
+    fake = tmp_path / "root" / "analog"
+    fake.mkdir(parents=True)
+    text = (root / "pll_div.spice").read_text()
+    (fake / "pll_div.spice").write_text("\n".join(l for l in text.splitlines()
+                                                  if not l.endswith("pll_divhold")))
+    monkeypatch.setattr(jitter, "ROOT", tmp_path / "root")
+    with pytest.raises(jitter.spicerun.BenchError):
+        jitter.write_taps({"netlist": str(net), "dir": tmp_path})

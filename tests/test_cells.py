@@ -42,10 +42,33 @@ def test_pll_core_instantiates_pll_pfdcp():
     body = [ln for ln in core.splitlines() if ln.strip() and not ln.startswith("*")]
     assert subckt_ports((ROOT / "analog" / "pll_pfdcp.spice").read_text(), "pll_pfdcp") == \
         ["REF", "FB", "EN", "VCTRL", "VDD", "VSS"]
+    # the detector's enable comes from the divider's hold cell (DEN)
     assert [ln for ln in body if ln.split()[-1].startswith(("pll_pfd", "pll_cp"))] == \
-        ["Xpfdcp REF FB EN VCTRL VDD VSS pll_pfdcp"]
+        ["Xpfdcp REF FB DEN VCTRL VDD VSS pll_pfdcp"]
     caps = sorted(ln for ln in body if ln.startswith("C"))
-    assert caps == ["Cw_vco VCO VSS 5f", "Cw_vctrl VCTRL VSS 10f"]
+    assert caps == ["Cw_den DEN VSS 5f", "Cw_vco VCO VSS 5f", "Cw_vctrl VCTRL VSS 10f"]
+
+
+def test_pll_core_and_pll_div_carry_the_hold():
+    """pll_core's HOLD just before the supplies, into pll_div, whose hold cell sits between CKIN
+    and X1 and gives the detector's enable."""
+    core = (ROOT / "analog" / "pll_core.spice").read_text()
+    div = (ROOT / "analog" / "pll_div.spice").read_text()
+    assert subckt_ports(core, "pll_core") == ["REF", "EN", "PRE", "B4", "B3", "B2", "B1", "B0", "P3",
+                                              "P2", "P1", "P0", "FB", "OUTP", "OUTN", "TN2", "TN1",
+                                              "TN0", "HOLD", "VDD", "VSS"]
+    assert subckt_ports(div, "pll_div") == ["CKIN", "P3", "P2", "P1", "P0", "FB", "HOLD", "EN", "DEN",
+                                            "VDD", "VSS"]
+    assert subckt_ports((ROOT / "analog" / "pll_divhold.spice").read_text(), "pll_divhold") == \
+        ["CKIN", "FB", "HOLD", "EN", "CKOUT", "DEN", "VDD", "VSS"]
+    assert re.search(r"(?m)^Xdiv VCO P3 P2 P1 P0 FB HOLD EN DEN VDD VSS pll_div$", core)
+    assert re.search(r"(?m)^Xhold CKIN FB HOLD EN ck0 DEN VDD VSS pll_divhold$", div)
+    assert re.search(r"(?m)^X1 ck0 mod2 P0 ck1 mod1 VDD VSS pll_div23$", div)
+    config = tomllib.loads((ROOT / "signoff" / "metxpll.toml").read_text())
+    assert "pll_divhold" in config["library"]["cells"]
+    for bench in config["bench"]:
+        if "pll_div23" in bench.get("cell", []):
+            assert "pll_divhold" in bench["cell"], bench["name"]
 
 
 def test_includes_fill_in_only_the_schematics_the_netlist_lacks(tmp_path):
@@ -65,12 +88,12 @@ def test_includes_fill_in_only_the_schematics_the_netlist_lacks(tmp_path):
 
 
 def test_trim_bus_just_before_the_supplies():
-    """pll_lpf's trim bus comes just before VSS, pll_core's just before VDD VSS, and pll_core
-    hands its trim lines to pll_lpf in order."""
+    """pll_lpf's trim bus comes just before VSS, pll_core's before VDD VSS with only the port
+    added after it (HOLD) between, and pll_core hands its trim lines to pll_lpf in order."""
     lpf = (ROOT / "analog" / "pll_lpf.spice").read_text()
     core = (ROOT / "analog" / "pll_core.spice").read_text()
     assert subckt_ports(lpf, "pll_lpf") == ["VCTRL", "PRE", "VPRE", "TN2", "TN1", "TN0", "VSS"]
-    assert subckt_ports(core, "pll_core")[-5:] == ["TN2", "TN1", "TN0", "VDD", "VSS"]
+    assert subckt_ports(core, "pll_core")[-6:] == ["TN2", "TN1", "TN0", "HOLD", "VDD", "VSS"]
     body = [ln for ln in core.splitlines() if ln.strip() and not ln.startswith("*")]
     assert "Xlpf VCTRL PRE VPRE TN2 TN1 TN0 VSS pll_lpf" in body
 
