@@ -6,16 +6,21 @@
 //     pll_ctrl_regs     the register block (8 addresses; the map is in its header)
 //     pll_ctrl_fbcount  feedback edge counter: Gray code in the fb_clk domain, two-flop
 //                       synchroniser into clk_ref, edges per reference cycle
-//     pll_ctrl_seq      start-up sequencer and binary band search with the VCTRL preset
-//                       (states, timing, calibration failure and the safe state in its header),
-//                       and the loop-gain trim it loads when the search ends, from
+//     pll_ctrl_seq      start-up sequencer and band search with the VCTRL preset (a binary
+//                       search, then the band nearest the target), the release from the preset
+//                       through the divider hold (states, timing, calibration failure and the
+//                       safe state in its header), and the loop-gain trim it loads at the
+//                       release, from
 //     pll_ctrl_trim     the trim rule: band and N to pll_lpf's resistor trim (its derivation in
 //                       its header)
 //     pll_ctrl_lockdet  lock and loss-of-lock detector (thresholds from the registers)
 //   Modes (register 1, and the status output mode): 0 off (en low, pre low, locked low), 1 search
-//   (bias wait with preset, band search, track; a loss of lock restarts the search), 2 track
-//   (bias wait if it was off, then track with the present band), 3 hold band (the same with the
-//   band override register, no search). The trim is the rule's on the band the loop runs (in hold
+//   (bias wait with preset, band search, the divider hold, track; a loss of lock restarts the
+//   search), 2 track (bias wait and the divider hold if it was off, then track with the present
+//   band), 3 hold band (the same with the band override register, no search). Every release
+//   from the preset after a bias wait or a search goes through the divider hold: div_hold high
+//   for two reference cycles, then pre and div_hold fall on one reference edge (pll_ctrl_seq,
+//   state HOLD). The trim is the rule's on the band the loop runs (in hold
 //   band the held band, followed live), unless the trim override is enabled (register 1 bit 2).
 //   Safe state after a failed calibration: cal_fail high, en high, pre high (VCTRL tied to the
 //   preset, away from the rails), band at the code the search ended on, locked low; it holds until
@@ -34,13 +39,18 @@
 //                  bit is 1; the code reads back in register 7 bits 5:3
 //   en             enable of the analog blocks
 //   pre            preset: ties VCTRL to VPRE
+//   div_hold       to pll_core's HOLD: high, pll_divhold stops the divider just after its next FB
+//                  rising edge and holds the detector reset; low, the divider restarts with the
+//                  oscillator's next full cycle and the detector runs (after the reference edge
+//                  on which div_hold fell)
 //   locked         lock detector output
 //   lock_lost      sticky: lock was lost (cleared by a write of register 7, bit 0)
 //   cal_fail       calibration failed (cleared by a restart)
 //   mode[1:0]      the mode register
 //
 // Sizes: see each block's header; the top adds no state. All outputs come from flip-flops
-// (trim_n through one inverter a bit, from the sequencer's trim flops).
+// (trim_n through one inverter a bit, from the sequencer's trim flops; div_hold from its own
+// flop in the sequencer).
 module pll_ctrl (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -54,6 +64,7 @@ module pll_ctrl (
     output logic [2:0] trim_n,
     output logic       en,
     output logic       pre,
+    output logic       div_hold,
     output logic       locked,
     output logic       lock_lost,
     output logic       cal_fail,
@@ -127,6 +138,7 @@ module pll_ctrl (
       .trim        (trim),
       .en          (en),
       .pre         (pre),
+      .div_hold    (div_hold),
       .cal_fail    (cal_fail),
       .det_en      (det_en),
       .state       (state)

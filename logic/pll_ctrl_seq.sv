@@ -1,8 +1,8 @@
-// pll_ctrl_seq: start-up sequencer and binary band search of metxpll.
+// pll_ctrl_seq: start-up sequencer and band search of metxpll.
 //
-// What it does (states, 3-bit code as read back in register 7)
-//   0 OFF     en low, pre low, detector off. Mode off, and after reset (the mode register resets
-//             to off).
+// What it does (states, 3-bit code as read back in register 7; every code is a state)
+//   0 OFF     en low, pre low, div_hold low, detector off. Mode off, and after reset (the mode
+//             register resets to off).
 //   1 BIAS    en high, pre high: the bias block starts and VPRE charges the loop filter to the
 //             preset through the preset switch. Lasts bias_wait x 16 reference cycles (register 5;
 //             reset value 8: 128 cycles = 2.56 us; the register keeps at least 7 = 112 cycles,
@@ -11,64 +11,122 @@
 //             from a source follower, 2..3.5 kohm, and a low-threshold preset switch) VCTRL is
 //             within 1 mV of its final value 1.1 to 2.2 us after EN rises over tt, ss, ff and ss at
 //             -40 C (pll_bias header), so 2.56 us covers the slowest corner with margin.
-//             Then: search mode goes to the search, track and hold band modes go to TRACK.
-//             The phase detector and pump run whenever en is high (pll_core gives them the same
-//             EN), so during the bias wait and the search they pull VCTRL toward lock through the
-//             preset's series resistance: with the earlier 80 kohm preset by up to 0.3 V (design
-//             note: the band search and the pump's pull), with the present few kohm by a few mV. A
-//             trial code the pull can bring to N x f_ref counts exactly W and is kept, so the
-//             search ends on the slowest code the oscillator, at the preset, still reaches.
+//             Then: search mode goes to the search, track and hold band modes go to HOLD (the
+//             release, below).
+//             The phase detector and pump run whenever en is high and the divider hold is not
+//             holding (pll_core gives them EN; pll_divhold holds the detector reset while it
+//             holds the divider), so during the bias wait and the search they pull VCTRL toward
+//             lock through the preset's series resistance: with the earlier 80 kohm preset by up
+//             to 0.3 V (design note: the band search and the pump's pull), with the present few
+//             kohm by a few mV. A trial code the pull can bring to N x f_ref counts exactly W and
+//             is kept.
 //   2 SETTLE  search step, part 1: the trial code is on band (pre stays high, VCTRL at the
 //             preset); SETTLE = 4 cycles pass, covering the three cycles the feedback count
 //             takes to cross the synchroniser and the ring's settling to the new code (ns).
-//   3 COUNT   search step, part 2: feedback edges are summed over W = 64 reference cycles.
+//   3 COUNT   search step, part 2: feedback edges are summed over W = 64 reference cycles
+//             (W_NEAR = 128 in the nearest-band step).
 //   4 DECIDE  the trial bit is kept while the feedback is still at least as fast as the reference
 //             (count >= W), since a higher code is slower. Five steps, bit 4 down to bit 0, give
-//             the highest code whose oscillator, at the preset, still reaches N x f_ref: the loop
-//             then pulls VCTRL a little below the preset to lock. If no bit was kept, code 0 has
-//             not been measured yet and a sixth step measures it. Calibration fails (state FAIL)
-//             when code 0 is still slower than the target (count < W), or when the chosen code is
-//             faster than the target by more than PULL_MAX = 14 counts (21.9 %: the slowest band
-//             pulls down from the preset to 0.3 V by 18 % in frequency at tt, code 31 from about
-//             604 to 494 MHz, and by more at ss and ff, whose bands span more: oscillator header;
-//             8 counts, sized for the oscillator's earlier, narrower bands, failed a cold start
-//             at N = 16 at ff whose code 31 could still reach 800 MHz at 0.44 V).
-//             Otherwise pre falls and the loop tracks. Both ends of the search (the sixth step's
-//             and the fifth's) go through one task, end_search: the safe state, or track with
-//             the trim the rule gives for the band found (below).
-//   5 TRACK   en high, pre low, the lock detector runs. In search mode the loop must lock within
-//             LOCK_TIMEOUT = 512 cycles (10.24 us) or calibration fails; a loss of lock restarts
-//             at BIAS (preset again, then a new search): recovery. In track and hold band modes a
-//             loss of lock is only flagged (lock_lost) and the loop keeps its band. Hold band
-//             takes the band override register (live); track keeps the band it has.
+//             c, the highest code whose oscillator, at the preset, still reaches N x f_ref;
+//             count(c) is the count of the step that kept c. If no bit was kept, code 0 has not
+//             been measured yet and a sixth step measures it (c = 0, count(c) that step's
+//             count).
+//             Calibration fails (state FAIL) when code 0 is still slower than the target
+//             (count < W), or when c is faster than the target by more than PULL_MAX = 14 counts
+//             (21.9 %: the slowest band pulls down from the preset to 0.3 V by 18 % in frequency
+//             at tt, code 31 from about 604 to 494 MHz, and by more at ss and ff, whose bands span
+//             more: oscillator header; 8 counts, sized for the oscillator's earlier, narrower
+//             bands, failed a cold start at N = 16 at ff whose code 31 could still reach 800 MHz
+//             at 0.44 V). Both are decided on c, before the step below, and a failed calibration
+//             never takes it.
+//             The band nearest the target: when the calibration has not failed and c < 31, one
+//             more step (SETTLE, COUNT over W_NEAR cycles, DECIDE) measures the slower neighbour
+//             c + 1, and the search ends on c + 1 when it is nearer the target than c:
+//                 c + 1  iff  (W_NEAR / W) x count(c) + count(c + 1) > 2 x W_NEAR,
+//             i.e. f(c) + f(c + 1) > 2 x N x f_ref (f(c) >= the target >= f(c + 1) at the preset);
+//             on equality it keeps c, the faster band. c starts the loop up to a whole band step
+//             fast (3 to 12 % between adjacent codes at the preset, tt: +7.6 % at N = 20); the
+//             nearer band starts it within half a step of the target, plus the sum's
+//             quantisation: each count is within one of its frequency's share, so the sum is
+//             within +-3 counts of 256, +-1.2 % of the target. With c = 31 there is no slower
+//             neighbour and no such step.
+//             Every successful search ends in HOLD, with the band it ended on.
+//   7 HOLD    the release from the preset, part 1 (every release from the preset: the end of a
+//             successful search, the end of the bias wait in track and hold band modes): en high,
+//             pre high, the trim still TRIM_RESET (every filter unit in, as under every preset),
+//             band at the band the loop is about to run (the search's result, the held band in
+//             hold band, followed live, the present band in track), div_hold high, for
+//             HOLD_CYCLES = 2 reference cycles. pll_divhold stops the divider just after its next
+//             FB rising edge (FB held high) and holds the detector reset. That edge comes while
+//             HOLD is high whenever the FB period at the preset is under HOLD_CYCLES reference
+//             periods: after a search it is at most some 1.1 (the band nearest the target lies
+//             within half a band step and the sum's quantisation of it: at most 7.3 % slow at
+//             tt). (With a longer FB period, in track or hold band on a band far too slow, the
+//             divider may not stop, and the release is then not in phase.) Then, on one
+//             reference edge, the release: pre low, div_hold low, the trim from the rule (or the
+//             override) and, in search mode, the lock timeout armed: TRACK, with det_en rising
+//             DET_DELAY = 3 reference edges after the release edge (below). pll_divhold restarts
+//             the divider with the oscillator's next full cycle, so its first FB rising edge comes
+//             N oscillator periods later, one reference period less the frequency error after the
+//             release edge, and enables the detector again
+//             after that edge has passed: the release edge is not paired, and the first pairing is
+//             that of the first FB edge with the reference edge next to it, a phase error of about
+//             the frequency error times one period (pll_divhold header).
+//             DET_DELAY: an FB edge shows in delta three reference edges later (pll_ctrl_fbcount),
+//             so the lock detector, enabled on the release edge, would first count the cycles of
+//             the hold, in which the stopped divider gives one FB edge fewer than cycles: its run
+//             would start a cycle behind, and a locked loop's FB edge, which sits at the
+//             reference edge that samples the count, then took the run past lock_tol and
+//             restarted it (lock 18.69 us after the release of rst_n against 17.43 in the model's
+//             cold start at tt, N = 16, model/tb_coldstart.sv on the typed parameters). Enabled
+//             three edges after the release, its first count is that of the first reference cycle
+//             after the release edge.
+//   5 TRACK   en high, pre low, div_hold low, the lock detector runs (det_en, from DET_DELAY
+//             cycles after a release from HOLD, at once after a restart into TRACK). In search
+//             mode the loop must lock within LOCK_TIMEOUT = 512 cycles (10.24 us) of the release
+//             or calibration fails; a loss of lock restarts at BIAS (preset again, then a new
+//             search): recovery. In track and hold band modes a loss of lock is only flagged
+//             (lock_lost) and the loop keeps its band. Hold band takes the band override register
+//             (live); track keeps the band it has.
 //   6 FAIL    the safe state: cal_fail high, en high, pre high (VCTRL tied to the preset, away
 //             from the rails; the pump, still running, pulls it by up to its pull range: 0.63 V
 //             with every band too fast, 1.08 V with code 0 too slow, in the logic bench at tt),
-//             band at the code the search ended on (0 when code 0 was too slow, the chosen code
+//             div_hold low, band at the code the search ended on (0 when code 0 was too slow, c
 //             when it was too fast), detector off, locked low. It stays until the mode register is
 //             written or a restart is commanded (register 7).
+//   div_hold is high in HOLD only: low after reset and in every other state, and it falls on
+//   every restart and mode change.
 //   The loop-gain trim (trim[2:0], pll_lpf's units: a higher code switches units out, a larger R
 //   and a smaller C1 with the same R C1). After reset and on every entry to BIAS (a restart into
 //   search, the start from OFF, a loss of lock in search) the trim is TRIM_RESET = 0, every unit
-//   in, and stays so through the bias wait and the search: every unit's capacitor charges to the
-//   preset under PRE. On every entry to TRACK (the end of a search, a restart into track or hold
-//   band, the bias wait's end in those modes) the trim is loaded from the rule, pll_ctrl_trim, on
-//   the band the loop then runs (the search's result, the held band in hold band, the present
-//   band in track) and N: from the preset's code 0 it only switches units out, which keeps every
-//   unit's charge (pll_lpf header). In hold band it follows the held band while it tracks, as the
-//   band does; elsewhere it keeps its value. A code that switches a unit in while the loop
-//   tracks (a held band changed live, a restart into track or hold band from TRACK, the override)
-//   makes a step at VCTRL (pll_lpf header). With the override enabled (register 1 bit 2) the trim
-//   is the override field (register 2 bits 7:5) instead, live, in every mode; the rule's value is
-//   kept meanwhile.
-//   A write of the mode register (restart pulse) restarts: off -> OFF; search -> BIAS; track or
-//   hold band -> TRACK if the loop is already enabled, else BIAS. Writing N in search mode
-//   restarts the search. cal_fail clears on a restart.
+//   in, and stays so through the bias wait, the search and HOLD: every unit's capacitor charges
+//   to the preset under PRE. On every entry to TRACK (the release at the end of HOLD, a restart
+//   into track or hold band) the trim is loaded from the rule, pll_ctrl_trim, on the band the
+//   loop then runs (the search's result, the held band in hold band, the present band in track)
+//   and N: from the preset's code 0 it only switches units out, which keeps every unit's charge
+//   (pll_lpf header). In hold band it follows the held band while it tracks, as the band does;
+//   elsewhere it keeps its value. A code that switches a unit in while the loop tracks (a held
+//   band changed live, a restart into track or hold band from TRACK, the override) makes a step
+//   at VCTRL (pll_lpf header). With the override enabled (register 1 bit 2) the trim is the
+//   override field (register 2 bits 7:5) instead, live, in every mode; the rule's value is kept
+//   meanwhile.
+//   A write of the mode register (restart pulse) restarts, div_hold low: off -> OFF; search ->
+//   BIAS; track or hold band -> BIAS from OFF, else straight to TRACK (pre low at once, the
+//   rule's trim, no hold): from TRACK the loop runs on; from the bias wait, the search, HOLD or
+//   FAIL this is a release from the preset without the hold. Writing N in search mode restarts
+//   the search. cal_fail clears on a restart.
 //
 // Lock time with the reset values (reference cycles of 20 ns): bias wait 128 (2.56 us), search
-// 5 x (SETTLE + W + 1) = 345 (6.90 us): 9.5 us to the release of the preset; then the lock
-// detector's run of 8 windows of 32 cycles (5.12 us, pll_ctrl_lockdet: it covers the analog
-// settling), 14.6 us in all at the least, against the 20 us bound.
+// 5 x (SETTLE + W + 1) = 345 (6.90 us), the nearest-band step SETTLE + W_NEAR + 1 = 133
+// (2.66 us), HOLD 2 (0.04 us): 608 cycles, 12.16 us to the release of the preset; then DET_DELAY
+// 3 (0.06 us) and the lock detector's run of 8 windows of 32 cycles (5.12 us, pll_ctrl_lockdet:
+// it covers the analog settling), 867 cycles, 17.34 us in all at the least, against the 20 us
+// bound. A search that measures code 0 (the sixth step) takes 69 cycles more (18.72 us); one that
+// ends on c = 31 skips the nearest-band step (14.68 us). The model's cold start at tt with the
+// typed parameters (model/tb_coldstart.sv, +params=tests/cases/model_params_tt.txt, N = 16..22)
+// locks 17.43 us after the release of rst_n at every N: 2.65 us to the search's start (the
+// register writes and the bias wait), 9.60 us of search and hold to the fall of pre, 5.18 us to
+// the lock point (14.67 us before the nearest-band step and the hold: 2.65 + 6.90 + 5.12).
 // The model bench's cold start (benches/model.py around model/tb_coldstart.sv, with the blocks
 // measured at the corner) gives the figures of the lock-time row; its split is in the README.
 //
@@ -84,18 +142,23 @@
 //   delta[5:0]           feedback edges in the previous reference cycle
 //   locked, unlock_pulse from the lock detector
 //   band[4:0], en, pre   to pll_core (registered)
+//   div_hold             to pll_core's HOLD (registered): high in HOLD
 //   trim[2:0]            loop-gain trim code (registered; pll_ctrl sends its complement to
 //                        pll_core)
 //   cal_fail             calibration failed (registered, sticky until a restart)
-//   det_en               runs the lock detector
+//   det_en               runs the lock detector (registered)
 //   state[2:0]           the state code above
 //
 // Sizes
 //   W = 64: the count over the window resolves 1/64 = 1.6 % of frequency, under the smallest step
-//   between adjacent codes of the tuning curves (about 2 %). The window count has 12 bits:
-//   64 x 63 = 4032 < 4096 (delta carries at most 63 a cycle). The timer cnt has 12 bits: the bias
-//   wait reaches 255 x 16 = 4080 cycles, and the lock timeout 512. The trim has 3 bits (pll_lpf's
-//   eight codes); TRIM_RESET = 0, every pll_lpf unit in, is the trim of every preset.
+//   between adjacent codes of the tuning curves (about 2 %). W_NEAR = 128 = 2 W: the weight of
+//   count(c) is W_NEAR / W = 2, a shift, and the sum's quantisation, +-3 of 256, is +-1.2 % of the
+//   target (W_NEAR = W would give +-2 of 128, +-1.6 %, 1.28 us sooner). The window count acc has
+//   13 bits: W_NEAR x 63 = 8064 < 8192 (delta carries at most 63 a cycle); acc_keep holds a count
+//   of W cycles, 12 bits: 64 x 63 = 4032 < 4096; the sum 2 x 4032 + 8064 = 16128 < 16384, 14 bits.
+//   The timer cnt has 12 bits: the bias wait reaches 255 x 16 = 4080 cycles, and the lock timeout
+//   512. The trim has 3 bits (pll_lpf's eight codes); TRIM_RESET = 0, every pll_lpf unit in, is
+//   the trim of every preset.
 module pll_ctrl_seq #(
     parameter int GW = 6
 ) (
@@ -115,64 +178,87 @@ module pll_ctrl_seq #(
     output logic [2:0]    trim,
     output logic          en,
     output logic          pre,
+    output logic          div_hold,
     output logic          cal_fail,
     output logic          det_en,
     output logic [2:0]    state
 );
   localparam logic [1:0] M_OFF = 2'd0, M_SEARCH = 2'd1, M_TRACK = 2'd2, M_HOLD = 2'd3;
   localparam logic [2:0] S_OFF = 3'd0, S_BIAS = 3'd1, S_SETTLE = 3'd2, S_COUNT = 3'd3,
-                         S_DECIDE = 3'd4, S_TRACK = 3'd5, S_FAIL = 3'd6;
+                         S_DECIDE = 3'd4, S_TRACK = 3'd5, S_FAIL = 3'd6, S_HOLD = 3'd7;
   localparam int W            = 64;   // counting window of one search step, reference cycles
+  localparam int W_NEAR       = 128;  // counting window of the nearest-band step (a multiple of W)
   localparam int SETTLE       = 4;    // cycles after a band change before counting
   localparam int PULL_MAX     = 14;   // counts (of W) a band may run fast at the preset
+  localparam int HOLD_CYCLES  = 2;    // reference cycles in HOLD before the release
+  localparam int DET_DELAY    = 3;    // cycles from the release to det_en (the count's latency)
   localparam int LOCK_TIMEOUT = 512;  // cycles in TRACK without lock before cal_fail (search)
   localparam logic [2:0] TRIM_RESET = 3'd0;  // trim after reset and under every preset: all units in
 
   logic [11:0] cnt;       // timer
-  logic [11:0] acc;       // feedback edges in the window
-  logic [11:0] acc_keep;  // count at the last kept trial code
+  logic [12:0] acc;       // feedback edges in the window
+  logic [11:0] acc_keep;  // count(c): the count at the last kept trial code, or code 0's
   logic [4:0]  trial;     // code under test
-  logic [4:0]  result;    // bits kept so far
+  logic [4:0]  result;    // bits kept so far (c once the binary part is done)
   logic [2:0]  bitidx;    // bit under test
   logic        verify;    // measuring code 0 after no bit was kept
+  logic        near;      // measuring c + 1, the slower neighbour
   logic        armed;     // lock timeout running
+  logic [1:0]  det_wait;  // TRACK cycles left before det_en rises after a release from HOLD
 
   logic        keep;
   logic [4:0]  bitmask, new_result;
   logic [11:0] acc_final;
-  assign keep       = (acc >= 12'(W));
+  assign keep       = (acc >= 13'(W));
   assign bitmask    = 5'd1 << bitidx;
   assign new_result = keep ? trial : result;
-  assign acc_final  = keep ? acc : acc_keep;
+  assign acc_final  = keep ? acc[11:0] : acc_keep;
 
-  // The trim rule, on the band the loop is about to run: in DECIDE the code the search ends on
-  // (0 after the sixth step), otherwise the held band (hold band) or the present band.
+  // The nearest-band rule: c + 1 when (W_NEAR / W) count(c) + count(c + 1) > 2 W_NEAR.
+  logic [13:0] near_sum;
+  logic        take_near;
+  assign near_sum  = 14'(acc_keep) * 14'(W_NEAR / W) + 14'(acc);
+  assign take_near = (near_sum > 14'(2 * W_NEAR));
+
+  // The trim rule, on the band the loop is about to run: the held band (hold band) or the
+  // present band (at the release, the band the search ended on).
   logic [2:0]  trim_auto;  // the rule's value, loaded on entry to TRACK
   logic [2:0]  rule_trim;
   logic [4:0]  rule_band;
-  assign rule_band = (state == S_DECIDE && !restart) ? (verify ? 5'd0 : new_result)
-                   : (mode == M_HOLD) ? band_ovr : band;
+  assign rule_band = (mode == M_HOLD) ? band_ovr : band;
 
   pll_ctrl_trim u_rule (.band(rule_band), .p(p), .trim(rule_trim));
 
-  // Into TRACK: preset released, detector on, the trim from the rule (or the override).
-  task automatic to_track();
+  // Into TRACK: preset released, divider hold off, the trim from the rule (or the override),
+  // the lock detector on: at once, or (the release from HOLD) DET_DELAY cycles later.
+  task automatic to_track(input logic from_hold);
     state     <= S_TRACK;
     pre       <= 1'b0;
-    det_en    <= 1'b1;
+    div_hold  <= 1'b0;
+    det_en    <= !from_hold;
+    det_wait  <= from_hold ? 2'(DET_DELAY - 1) : 2'd0;
     trim_auto <= rule_trim;
     trim      <= trim_ovr_en ? trim_ovr : rule_trim;
   endtask
 
-  // The end of a band search: the safe state when it failed, else track (with the lock timeout).
-  task automatic end_search(input logic failed);
-    if (failed) begin
-      state    <= S_FAIL;
-      cal_fail <= 1'b1;
-    end else begin
-      to_track();
-      armed <= 1'b1;
-    end
+  // Into HOLD: the divider hold before the release (pre, the trim and the band stay).
+  task automatic to_hold();
+    state    <= S_HOLD;
+    div_hold <= 1'b1;
+    cnt      <= '0;
+  endtask
+
+  // A search step on the slower neighbour of c.
+  task automatic to_near(input logic [4:0] c);
+    near  <= 1'b1;
+    trial <= c + 5'd1;
+    state <= S_SETTLE;
+  endtask
+
+  // A failed calibration: the safe state.
+  task automatic to_fail();
+    state    <= S_FAIL;
+    cal_fail <= 1'b1;
   endtask
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -185,12 +271,15 @@ module pll_ctrl_seq #(
       result   <= '0;
       bitidx   <= 3'd4;
       verify   <= 1'b0;
+      near     <= 1'b0;
       armed    <= 1'b0;
+      det_wait <= '0;
       band     <= 5'd16;
       trim_auto <= TRIM_RESET;
       trim     <= TRIM_RESET;
       en       <= 1'b0;
       pre      <= 1'b0;
+      div_hold <= 1'b0;
       cal_fail <= 1'b0;
       det_en   <= 1'b0;
     end else if (restart || (mode == M_OFF && state != S_OFF)) begin
@@ -199,6 +288,7 @@ module pll_ctrl_seq #(
       cnt      <= '0;
       det_en   <= 1'b0;
       armed    <= 1'b0;
+      div_hold <= 1'b0;
       if (mode == M_OFF) begin
         state <= S_OFF;
         en    <= 1'b0;
@@ -211,12 +301,15 @@ module pll_ctrl_seq #(
         trim      <= trim_ovr_en ? trim_ovr : TRIM_RESET;
         if (mode == M_HOLD) band <= band_ovr;
       end else begin
-        to_track();
+        to_track(1'b0);
         en <= 1'b1;
         if (mode == M_HOLD) band <= band_ovr;
       end
     end else begin
-      trim <= trim_ovr_en ? trim_ovr : trim_auto;
+      trim     <= trim_ovr_en ? trim_ovr : trim_auto;
+      // high only in HOLD (to_hold, S_HOLD); not written low first while it stays high, so that
+      // a simulator, which applies each non-blocking write in turn, shows it no zero-width fall
+      if (state != S_HOLD) div_hold <= 1'b0;
       case (state)
         S_OFF: begin
           en     <= 1'b0;
@@ -238,9 +331,10 @@ module pll_ctrl_seq #(
               result   <= '0;
               bitidx   <= 3'd4;
               verify   <= 1'b0;
+              near     <= 1'b0;
               acc_keep <= '0;
             end else begin
-              to_track();
+              to_hold();
             end
           end else begin
             cnt <= cnt + 1'b1;
@@ -257,8 +351,8 @@ module pll_ctrl_seq #(
           end
         end
         S_COUNT: begin
-          acc <= acc + 12'(delta);
-          if (cnt >= 12'(W - 1)) begin
+          acc <= acc + 13'(delta);
+          if (cnt >= (near ? 12'(W_NEAR - 1) : 12'(W - 1))) begin
             cnt   <= '0;
             state <= S_DECIDE;
           end else begin
@@ -266,11 +360,21 @@ module pll_ctrl_seq #(
           end
         end
         S_DECIDE: begin
-          if (verify) begin
-            end_search(acc < 12'(W) || acc > 12'(W + PULL_MAX));
+          if (near) begin
+            // c + 1 (the trial, on band now) when it is nearer the target, else c; then HOLD
+            near <= 1'b0;
+            band <= take_near ? trial : result;
+            to_hold();
+          end else if (verify) begin
+            if (acc < 13'(W) || acc > 13'(W + PULL_MAX)) begin
+              to_fail();
+            end else begin
+              acc_keep <= acc[11:0];
+              to_near(5'd0);
+            end
           end else begin
             result <= new_result;
-            if (keep) acc_keep <= acc;
+            if (keep) acc_keep <= acc[11:0];
             if (bitidx != 3'd0) begin
               bitidx <= bitidx - 1'b1;
               trial  <= new_result | (bitmask >> 1);
@@ -281,14 +385,31 @@ module pll_ctrl_seq #(
               state  <= S_SETTLE;
             end else begin
               band <= new_result;
-              end_search(acc_final > 12'(W + PULL_MAX));
+              if (acc_final > 12'(W + PULL_MAX)) to_fail();
+              else if (new_result == 5'd31) to_hold();
+              else to_near(new_result);
             end
+          end
+        end
+        S_HOLD: begin
+          en       <= 1'b1;
+          pre      <= 1'b1;
+          det_en   <= 1'b0;
+          div_hold <= 1'b1;
+          if (mode == M_HOLD) band <= band_ovr;
+          if (cnt >= 12'(HOLD_CYCLES - 1)) begin
+            cnt   <= '0;
+            to_track(1'b1);
+            armed <= (mode == M_SEARCH);
+          end else begin
+            cnt <= cnt + 1'b1;
           end
         end
         S_TRACK: begin
           en     <= 1'b1;
           pre    <= 1'b0;
-          det_en <= 1'b1;
+          det_en <= (det_wait == 2'd0);
+          if (det_wait != 2'd0) det_wait <= det_wait - 1'b1;
           if (mode == M_HOLD) begin
             band      <= band_ovr;
             trim_auto <= rule_trim;
@@ -323,11 +444,6 @@ module pll_ctrl_seq #(
           pre      <= 1'b1;
           det_en   <= 1'b0;
           cal_fail <= 1'b1;
-        end
-        default: begin
-          state <= S_OFF;
-          en    <= 1'b0;
-          pre   <= 1'b0;
         end
       endcase
     end

@@ -1,0 +1,139 @@
+"""Test of the sequencer's nearest-band step and its release through the divider hold
+(logic/pll_ctrl_seq.sv) alone, in Icarus, on typed feedback counts (tests/cases/seq_near_tb.sv).
+
+The rule: after the binary search ends on c (count(c) over W = 64 cycles), the step on c + 1
+(count(c + 1) over W_NEAR = 128) takes c + 1 iff 2 count(c) + count(c + 1) > 256. Hand-worked:
+  66 (c +3.1 %) and 125 (c + 1 -2.3 %): 257, c + 1;  66 and 124: 256, a tie, c;  66 and 123: 255, c;
+  70 (+9.4 %) and 118 (-7.8 %): 258, c + 1;  72 (+12.5 %) and 110 (-14.1 %): 254, c;
+  code 0 by the sixth step at 66, band 1 at 125: 257, band 1;
+  every band at 66: c = 31, no step;  every band at 80 (over 64 + PULL_MAX): FAIL on 31, no step;
+  every band at 51: code 0 too slow, FAIL on 0;  count(c + 1) = 4196 (past 12 bits): c + 1.
+Each release: div_hold high for HOLD_CYCLES = 2 cycles, pre and div_hold falling on one edge, the
+trim 0 before it and the rule's after, det_en three edges later.
+
+Run from the project root:  python3 -m pytest -q tests/test_seq_near.py
+"""
+
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+SEQ = ROOT / "logic" / "pll_ctrl_seq.sv"
+
+# name: (state, band, windows as (cycles, band), hold cycles)
+NEAR = [(64, 16), (64, 8), (64, 12), (64, 14), (64, 13), (128, 13)]
+EXPECT = {
+    "slower": (5, 13, NEAR, 2),
+    "tie": (5, 12, NEAR, 2),
+    "faster": (5, 12, NEAR, 2),
+    "wide_slow": (5, 13, NEAR, 2),
+    "wide_fast": (5, 12, NEAR, 2),
+    "code0": (5, 1, [(64, 16), (64, 8), (64, 4), (64, 2), (64, 1), (64, 0), (128, 1)], 2),
+    "c31": (5, 31, [(64, 16), (64, 24), (64, 28), (64, 30), (64, 31)], 2),
+    "too_fast": (6, 31, [(64, 16), (64, 24), (64, 28), (64, 30), (64, 31)], 0),
+    "too_slow": (6, 0, [(64, 16), (64, 8), (64, 4), (64, 2), (64, 1), (64, 0)], 0),
+    "wide_count": (5, 13, NEAR, 2),
+}
+
+
+def parse(text):
+    """({name: (state, band, [(cycles, band)], hold)}, {name: {key: int}}) of the bench's
+    output; ValueError when SEQ_DONE is missing or a line is garbled or repeated."""
+    if not re.search(r"^SEQ_DONE\s*$", text, flags=re.M):
+        raise ValueError("no SEQ_DONE line: the run did not finish")
+    results, releases = {}, {}
+    for line in text.splitlines():
+        w = line.split()
+        if not w or w[0] not in ("RESULT", "RELEASE"):
+            continue
+        if w[0] == "RESULT":
+            if len(w) != 10 or w[2] != "state" or w[4] != "band" or w[6] != "windows" \
+                    or w[8] != "hold" or w[1] in results:
+                raise ValueError(f"garbled or repeated line: {line!r}")
+            wins = []
+            for item in w[7].split(","):
+                m = re.fullmatch(r"(\d+)@(\d+)", item)
+                if not m:
+                    raise ValueError(f"garbled window {item!r}")
+                wins.append((int(m.group(1)), int(m.group(2))))
+            results[w[1]] = (int(w[3]), int(w[5]), wins, int(w[9]))
+        else:
+            keys = w[2::2]
+            vals = w[3::2]
+            if len(w) != 14 or w[1] in releases or len(keys) != len(vals):
+                raise ValueError(f"garbled or repeated line: {line!r}")
+            releases[w[1]] = {k: int(v) for k, v in zip(keys, vals)}
+    return results, releases
+
+
+@pytest.fixture(scope="module")
+def output(tmp_path_factory):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on this machine: the sequencer's test can't run")
+    sim = tmp_path_factory.mktemp("seq") / "seq.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(sim), str(ROOT / "logic" / "pll_ctrl_trim.sv"),
+                           str(SEQ), str(HERE / "cases" / "seq_near_tb.sv")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    run = subprocess.run(["vvp", "-n", str(sim)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return parse(run.stdout)
+
+
+def _localparam(name):
+    m = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", SEQ.read_text())
+    assert m, f"no localparam {name} in {SEQ.name}"
+    return int(m.group(1))
+
+
+def test_constants_are_the_hand_worked_ones():
+    assert (_localparam("W"), _localparam("W_NEAR"), _localparam("PULL_MAX")) == (64, 128, 14)
+    assert (_localparam("HOLD_CYCLES"), _localparam("DET_DELAY")) == (2, 3)
+
+
+@pytest.mark.parametrize("name", sorted(EXPECT))
+def test_search_ends_where_the_rule_says(output, name):
+    results, _ = output
+    assert results[name] == EXPECT[name]
+
+
+@pytest.mark.parametrize("name", [n for n, e in sorted(EXPECT.items()) if e[0] == 5])
+def test_release_goes_through_the_hold(output, name):
+    _, releases = output
+    r = releases[name]
+    assert r["hold_cycles"] == 2 and r["same_edge"] == 1 and r["det_delay"] == 3
+    assert r["trim_before"] == 0 and r["trim_after"] == r["rule"] and r["rule"] > 0
+
+
+def test_failed_calibrations_do_not_release(output):
+    _, releases = output
+    assert "too_fast" not in releases and "too_slow" not in releases
+
+
+GOOD = ("RESULT a state 5 band 13 windows 64@16,128@13 hold 2\n"
+        "RELEASE a hold_cycles 2 same_edge 1 trim_before 0 trim_after 6 rule 6 det_delay 3\n"
+        "SEQ_DONE\n")
+
+
+def test_parse_reads_a_good_output():
+    results, releases = parse(GOOD)
+    assert results == {"a": (5, 13, [(64, 16), (128, 13)], 2)}
+    assert releases["a"]["det_delay"] == 3
+
+
+@pytest.mark.parametrize("bad", [
+    GOOD.replace("SEQ_DONE\n", ""),                     # did not finish
+    GOOD.replace("64@16", "64-16"),                     # garbled window
+    GOOD.replace(" hold 2", ""),                        # field missing
+    GOOD + GOOD.splitlines()[0] + "\n",                 # repeated
+    GOOD.replace(" det_delay 3", ""),                   # release line short
+])
+def test_parse_rejects(bad):
+    with pytest.raises(ValueError):
+        parse(bad)
