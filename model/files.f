@@ -5,6 +5,7 @@ model/pll_pfd_model.sv
 model/pll_cp_model.sv
 model/pll_lpf_model.sv
 model/pll_vco_model.sv
+model/pll_divhold_model.sv
 model/pll_div_model.sv
 model/pll_outbuf_model.sv
 model/pll_lockmon.sv

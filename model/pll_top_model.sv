@@ -1,16 +1,20 @@
 `timescale 1ns / 1fs
 // pll_top_model: metxpll as the real logic (pll_ctrl, logic/) around the real-number models of the
-// analog blocks: pll_pfd_model -> pll_cp_model -> pll_lpf_model -> pll_vco_model -> pll_div_model
-// -> FB, with pll_bias_model (VPRE) and pll_outbuf_model; pll_ctrl sets band, p, en, pre and the
-// loop-gain trim (trim_n, pll_lpf's TN2..TN0: the filter model takes R, C1, C2 of that code).
+// analog blocks: pll_pfd_model -> pll_cp_model -> pll_lpf_model -> pll_vco_model ->
+// pll_divhold_model -> pll_div_model -> FB, with pll_bias_model (VPRE) and pll_outbuf_model (on
+// the oscillator's output); pll_ctrl sets band, p, en, pre, div_hold (pll_divhold's HOLD: it
+// stops the divider and holds the detector reset, and the detector's enable is pll_divhold's
+// pd_en, en and not its stop flag) and the loop-gain trim (trim_n, pll_lpf's TN2..TN0: the
+// filter model takes R, C1, C2 of that code).
 // It loads the parameter file (+params=FILE) at time 0.
 //
 // Assertions (each prints "MODEL_ERROR <text>" and stops the run with $fatal; with +soft_assert
 // it counts them in n_errors and goes on, for a bench that reports failures itself):
 //   rails     VCTRL within 0..VDD at every event of the filter (between events it is a weighted
 //             sum of its state and VPRE, so it stays inside when these do)
-//   codes     band, p, en, pre and trim_n never x or z, and p <= 6 (N <= 22), checked at every falling
-//             edge of REF (half a cycle after the logic's outputs change) once rst_n is high
+//   codes     band, p, en, pre, div_hold and trim_n never x or z, and p <= 6 (N <= 22), checked
+//             at every falling edge of REF (half a cycle after the logic's outputs change) once
+//             rst_n is high
 //   edges     while locked, exactly one FB edge per reference cycle (counted between falling REF
 //             edges, so that an FB edge at the REF edge is not split across two counts): no lost
 //             and no double edge. A change of the hook fscale (a deliberate disturbance) suspends
@@ -36,6 +40,7 @@ module pll_top_model (
     output logic [2:0] trim_n,
     output logic       en,
     output logic       pre,
+    output logic       div_hold,
     output logic       locked,
     output logic       lock_lost,
     output logic       cal_fail,
@@ -49,6 +54,7 @@ module pll_top_model (
   import pll_traj::*;
 
   real vp_inf, vp_d, vp_t0, vp_tau, pd_d, q, vc1, f_now;
+  logic div_ck, pd_en, div_stop;
   int  vp_seq, pd_seq, q_seq, vc_seq, n_edges, n_fb;
   real vc_ta, vc_c0, vc_c1, vc_l1, vc_c2, vc_l2, vc_c3, vc_l3;
   bit  go = 1'b0;
@@ -85,13 +91,14 @@ module pll_top_model (
       .trim_n   (trim_n),
       .en       (en),
       .pre      (pre),
+      .div_hold (div_hold),
       .locked   (locked),
       .lock_lost(lock_lost),
       .cal_fail (cal_fail),
       .mode     (mode)
   );
 
-  pll_pfd_model u_pfd (.ref_clk(ref_clk), .fb(fb), .en(en), .pd_d(pd_d), .pd_seq(pd_seq));
+  pll_pfd_model u_pfd (.ref_clk(ref_clk), .fb(fb), .en(pd_en), .pd_d(pd_d), .pd_seq(pd_seq));
 
   pll_cp_model u_cp (
       .pd_d(pd_d), .pd_seq(pd_seq), .vc_ta(vc_ta), .vc_c0(vc_c0), .vc_c1(vc_c1), .vc_l1(vc_l1),
@@ -115,7 +122,10 @@ module pll_top_model (
       .preset_run(1'b0), .ph0(0.0), .go(go), .out(vco_out), .f_now(f_now), .n_edges(n_edges)
   );
 
-  pll_div_model u_div (.ckin(vco_out), .p(p), .cnt0(0), .go(go), .fb(fb), .n_fb(n_fb));
+  pll_divhold_model u_hold (.ckin(vco_out), .fb(fb), .hold(div_hold), .en(en), .ckout(div_ck),
+                            .pd_en(pd_en), .stop(div_stop));
+
+  pll_div_model u_div (.ckin(div_ck), .p(p), .cnt0(0), .go(go), .fb(fb), .n_fb(n_fb));
 
   pll_outbuf_model u_buf (.in(vco_out), .en(en), .outp(outp), .outn(outn));
 
@@ -134,9 +144,9 @@ module pll_top_model (
   // ---- codes
   always @(negedge ref_clk) begin
     if (rst_n === 1'b1) begin
-      if ((^{band, p, en, pre, trim_n}) === 1'bx)
-        fail($sformatf("unknown code: band %b p %b en %b pre %b trim_n %b", band, p, en, pre,
-                       trim_n));
+      if ((^{band, p, en, pre, div_hold, trim_n}) === 1'bx)
+        fail($sformatf("unknown code: band %b p %b en %b pre %b div_hold %b trim_n %b", band, p,
+                       en, pre, div_hold, trim_n));
       else if (p > 4'd6) fail($sformatf("p = %0d: N = %0d above 22", p, 16 + p));
     end
   end

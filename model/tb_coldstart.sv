@@ -12,7 +12,8 @@
 //   band B          the band at the end
 //   trim T          the loop-gain trim code at the end (pll_lpf's, 0..7: the complement of trim_n)
 //   bias_wait_s X   release to the start of the (last) band search: the register writes and the bias wait
-//   search_s X      the band search, to the fall of pre
+//   search_s X      the band search, to the fall of pre (the nearest-band step and the divider
+//                   hold before the release included)
 //   settle_s X      fall of pre to the lock point ("inf" without lock)
 //   locked 0|1      1 when a lock point was found (locked high from its last rise to the end)
 //   vctrl_v X       VCTRL at the end
@@ -27,7 +28,7 @@ module tb_coldstart;
   logic [3:0] p;
   logic [2:0] trim_n, trim_code;
   assign trim_code = ~trim_n;
-  logic       en, pre, locked, lock_lost, cal_fail, fb, vco_out, outp, outn;
+  logic       en, pre, div_hold, locked, lock_lost, cal_fail, fb, vco_out, outp, outn;
   logic [1:0] mode;
   real        fscale = 1.0;
   int         n = 20, cycles = 1500, fd, k_lock;
@@ -38,7 +39,8 @@ module tb_coldstart;
   pll_top_model u_top (
       .ref_clk(ref_clk), .rst_n(rst_n), .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata),
       .cfg_we(cfg_we), .cfg_rdata(cfg_rdata), .fscale(fscale), .band(band), .p(p), .trim_n(trim_n),
-      .en(en), .pre(pre), .locked(locked), .lock_lost(lock_lost), .cal_fail(cal_fail), .mode(mode),
+      .en(en), .pre(pre), .div_hold(div_hold), .locked(locked), .lock_lost(lock_lost),
+      .cal_fail(cal_fail), .mode(mode),
       .fb(fb), .vco_out(vco_out), .outp(outp), .outn(outn)
   );
 

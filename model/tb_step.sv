@@ -1,8 +1,8 @@
 `timescale 1ns / 1fs
 // tb_step: the reference phase-step run of the analog block models (no logic).
 //
-// The loop of pll_pfd_model, pll_cp_model, pll_lpf_model (PRE low), pll_vco_model and
-// pll_div_model, with EN high, band, N and the trim fixed, starts at time 0 with VCTRL = v2 and
+// The loop of pll_pfd_model, pll_cp_model, pll_lpf_model (PRE low), pll_vco_model,
+// pll_divhold_model and pll_div_model, with EN high, band, N and the trim fixed, starts at time 0 with VCTRL = v2 and
 // C1's voltage v1 (VCTRL - NZ: v1 = v2 is NZ at 0 V, at rest), the
 // oscillator already running with its phase set so that the first FB edge falls at tfb0, and the
 // periodic reference's first edge at tref0 (so the phase step is tfb0 - tref0).
@@ -16,6 +16,16 @@
 //   sequencer's release edge. The detector runs from time 0, as it does under the preset. VPRE must
 //   stand at vpre from time 0: the parameter file's tau_vpre must be 0 (else MODEL_ERROR). Without
 //   +trel, PRE stays low and the trim is +trim throughout.
+//   +thold=T (s, optional, with +trel, 0 < T < trel): the release through the divider hold, as
+//   the logic's (pll_ctrl_seq, state HOLD): HOLD (pll_divhold_model, between the oscillator and
+//   the divider) rises at T, so that the divider stops just after its next FB rising edge and the
+//   detector is held reset from there, and falls at trel with PRE, when the divider restarts with
+//   the oscillator's next rising edge and the detector runs again. The logic's HOLD falls just
+//   after a reference edge (a register's output): give trel a little after the edge (the acquire
+//   bench's release lies 150 ps after it), not on it. Without +thold, HOLD stays low throughout:
+//   the release is PRE's fall and the trim's change alone, with the divider and the detector
+//   wherever the preset left them (the release before the divider hold; the acquire bench's
+//   model run, benches/acquire.py, gives no +thold).
 //   +fbs=FILE (optional): every FB rising edge's time (s), one a line.
 // Writes to +out one line per reference edge, "k t_ref t_fb err" (s; err = t_fb - t_ref, the FB
 // edge nearest to the reference edge within half a period; "nan" for t_fb and err without one),
@@ -26,7 +36,8 @@
 module tb_step;
   import pll_params::*;
   import pll_traj::*;
-  logic       ref_clk = 1'b0, en = 1'b0, pre = 1'b0, fb, vco_out;
+  logic       ref_clk = 1'b0, en = 1'b0, pre = 1'b0, hold = 1'b0, fb, vco_out, div_ck, pd_en;
+  logic       div_stop;
   logic [4:0] band_l;
   logic [3:0] p_l;
   logic [2:0] tn_l = 3'b000;
@@ -34,7 +45,7 @@ module tb_step;
   int         vp_seq, pd_seq, q_seq, vc_seq, n_edges, n_fb;
   real        vc_ta, vc_c0, vc_c1, vc_l1, vc_c2, vc_l2, vc_c3, vc_l3;
   real        v2 = 0.9, v1, tref0, tfb0, step, fscale = 1.0, ph0 = 0.0, phi1, period, half;
-  real        trel = -1.0;
+  real        trel = -1.0, thold = -1.0;
   string      fbs_name = "";
   int         b = 16, n = 20, trim = 0, cycles = 200, cnt0 = 0, fd, k, j, nf;
   bit         go = 1'b0;
@@ -42,7 +53,7 @@ module tb_step;
   real        t_refs[0:99999];
   real        t_fbs [0:199999];
 
-  pll_pfd_model u_pfd (.ref_clk(ref_clk), .fb(fb), .en(en), .pd_d(pd_d), .pd_seq(pd_seq));
+  pll_pfd_model u_pfd (.ref_clk(ref_clk), .fb(fb), .en(pd_en), .pd_d(pd_d), .pd_seq(pd_seq));
   pll_cp_model u_cp (
       .pd_d(pd_d), .pd_seq(pd_seq), .vc_ta(vc_ta), .vc_c0(vc_c0), .vc_c1(vc_c1), .vc_l1(vc_l1),
       .vc_c2(vc_c2), .vc_l2(vc_l2), .vc_c3(vc_c3), .vc_l3(vc_l3), .q(q), .q_seq(q_seq)
@@ -62,7 +73,9 @@ module tb_step;
       .vc_c3(vc_c3), .vc_l3(vc_l3), .vc_seq(vc_seq), .band(band_l), .en(en), .fscale(fscale),
       .preset_run(1'b1), .ph0(ph0), .go(go), .out(vco_out), .f_now(f_now), .n_edges(n_edges)
   );
-  pll_div_model u_div (.ckin(vco_out), .p(p_l), .cnt0(cnt0), .go(go), .fb(fb), .n_fb(n_fb));
+  pll_divhold_model u_hold (.ckin(vco_out), .fb(fb), .hold(hold), .en(en), .ckout(div_ck),
+                            .pd_en(pd_en), .stop(div_stop));
+  pll_div_model u_div (.ckin(div_ck), .p(p_l), .cnt0(cnt0), .go(go), .fb(fb), .n_fb(n_fb));
 
   always @(posedge ref_clk) if (k < 100000) begin t_refs[k] = $realtime * 1e-9; k++; end
   always @(posedge fb) if (nf < 200000) begin t_fbs[nf] = $realtime * 1e-9; nf++; end
@@ -93,6 +106,12 @@ module tb_step;
       pre  = 1'b1;
       tn_l = 3'b111;  // trim code 0: every unit in under the preset
     end else tn_l = ~3'(trim);
+    if ($value$plusargs("thold=%g", thold)) begin
+      if (trel <= 0.0 || thold <= 0.0 || thold >= trel) begin
+        $display("MODEL_ERROR +thold needs +trel and 0 < thold < trel");
+        $fatal(1, "bad +thold");
+      end
+    end
     if (!$value$plusargs("fbs=%s", fbs_name)) fbs_name = "";
     if (!$value$plusargs("v2=%g", v2)) need("v2=V");
     if (!$value$plusargs("v1=%g", v1)) v1 = v2;
@@ -138,9 +157,14 @@ module tb_step;
     go   = 1'b1;
     fork
       if (trel > 0.0) begin
-        #(trel * 1e9);
+        if (thold > 0.0) begin
+          #(thold * 1e9);
+          hold = 1'b1;
+        end
+        #(trel * 1e9 - $realtime);
         pre  = 1'b0;
         tn_l = ~3'(trim);
+        hold = 1'b0;
       end
       begin
         #(tref0 * 1e9);

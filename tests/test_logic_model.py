@@ -45,9 +45,14 @@ def _read_params(path):
     return p, vco, cpq
 
 
-def _reference_fb_edges(band, n, trim, v2, v1, tref0, tfb0, cycles, trel=None, params=PARAMS):
+def _reference_fb_edges(band, n, trim, v2, v1, tref0, tfb0, cycles, trel=None, params=PARAMS,
+                        thold=None):
     """FB edge times of the loop, integrated here. With trel: PRE high (VCTRL tied to vpre through
-    r_pre) and the filter at trim code 0 until trel, then PRE low and the filter at trim."""
+    r_pre) and the filter at trim code 0 until trel, then PRE low and the filter at trim. With
+    thold too (thold < trel): the divider hold, HOLD high from thold to trel: the divider stops
+    at its first FB edge after thold (the detector sees that edge, then is held reset), and at
+    trel it restarts with the oscillator's next rising edge (the next whole cycle of phase), its
+    N-th edge giving the next FB edge div_delay later, and the detector runs again."""
     p, vco, cpq = _read_params(params)
     vdd = p["vdd"]
     r_run, c1_run, c2_run = p[f"lpf_rc{trim}"]
@@ -103,10 +108,15 @@ def _reference_fb_edges(band, n, trim, v2, v1, tref0, tfb0, cycles, trel=None, p
     target, fb_due, ref_k = n, None, 0
     up = dn = False
     t_up = t_dn = 0.0
+    stopped, held = False, thold is not None
     edges = []
     t_end = tref0 + (cycles - 0.5) * period
     while True:
-        cand = [(tref0 + ref_k * period, "ref"), (crossing(t, state, target), "cross")]
+        cand = [(tref0 + ref_k * period, "ref")]
+        if stopped:
+            cand.append((t_sw, "restart"))
+        else:
+            cand.append((crossing(t, state, target), "cross"))
         if fb_due is not None:
             cand.append((fb_due, "fb"))
         tn, kind = min(cand)
@@ -115,6 +125,9 @@ def _reference_fb_edges(band, n, trim, v2, v1, tref0, tfb0, cycles, trel=None, p
         state, t = advance(t, tn, state), tn
         if kind == "cross":
             fb_due, state[2], target = t + p["div_delay"], target, target + n
+        elif kind == "restart":
+            stopped, held = False, False
+            target = np.floor(state[2]) + n          # the next whole cycle is the divider's first
         elif kind == "fb":
             fb_due = None
             edges.append(t)
@@ -124,10 +137,14 @@ def _reference_fb_edges(band, n, trim, v2, v1, tref0, tfb0, cycles, trel=None, p
                 up = False
             elif not dn:
                 dn, t_dn = True, t
+            if held and thold < t < t_sw:
+                stopped, up, dn = True, False, False
         else:
             ref_k += 1
             c2 = filt(t)[2]
-            if dn:
+            if stopped:
+                pass
+            elif dn:
                 state[0] += charge(t_dn - t, state[0]) / c2
                 dn = False
             elif not up:
@@ -191,6 +208,53 @@ def test_preset_release_run_matches_numerical_integration(tmp_path):
     for extra, pfile in ((["+trel=41.15e-9"], PARAMS), (["+trel=0"], str(params))):
         bad = [a if not a.startswith("+params=") else "+params=" + pfile for a in args]
         r = subprocess.run(bad + extra, cwd=tmp_path, capture_output=True, text=True)
+        assert r.returncode != 0 and "MODEL_ERROR" in r.stdout
+
+
+def test_preset_release_through_the_hold_matches_numerical_integration(tmp_path):
+    """+thold: the release of the run above through the divider hold, HOLD high two reference
+    periods before the release (as pll_ctrl_seq's HOLD): the divider stops at the first FB edge
+    after thold and restarts with the oscillator's next cycle at the release, so the first FB edge
+    after it comes N oscillator periods later (band 11 at VPRE, N = 20, 7.5 % fast: 18.6 ns, less
+    the part of a period to the next oscillator edge, plus div_delay), where without the hold it
+    comes wherever the divider's count left it."""
+    sim = _compile(tmp_path, "tb_step", ["model/tb_step.sv"])
+    params = tmp_path / "params.txt"
+    params.write_text("".join("tau_vpre 0\n" if line.startswith("tau_vpre ") else line
+                              for line in open(PARAMS).read().splitlines(keepends=True)))
+    p, vco, _ = _read_params(PARAMS)
+    vpre, dd = p["vpre"], p["div_delay"]
+    trel, thold, period = 61.15e-9, 21.15e-9, 1 / p["fref"]
+    out, fbs = tmp_path / "acq.txt", tmp_path / "fb.txt"
+    args = ["vvp", "-n", sim, "+params=" + str(params), "+out=" + str(out), "+band=11", "+n=20",
+            "+trim=6", f"+v2={vpre:.6f}", f"+v1={vpre:.6f}", "+tref0=1e-9", "+tfb0=1.5e-9",
+            "+cycles=30", f"+trel={trel:.6e}"]
+    r = subprocess.run(args + [f"+thold={thold:.6e}", "+fbs=" + str(fbs)], cwd=tmp_path,
+                       capture_output=True, text=True)
+    assert r.returncode == 0 and "MODEL_DONE" in r.stdout, r.stdout
+    t_fb = np.array([float(x) for x in fbs.read_text().split()])
+    ref = _reference_fb_edges(11, 20, 6, round(vpre, 6), round(vpre, 6), 1e-9, 1.5e-9, 30,
+                              trel=trel, params=str(params), thold=thold)
+    m = min(len(ref), len(t_fb))
+    assert m >= 28 and abs(len(ref) - len(t_fb)) <= 1
+    assert np.max(np.abs(t_fb[:m] - ref[:m])) < 1e-13
+    # one FB edge while HOLD is high (the one that stops the divider), none after it to the release
+    assert np.sum((t_fb > thold) & (t_fb < trel)) == 1
+    f = np.interp(round(vpre, 6), *vco[11])
+    t_osc, e, first = 1 / f, f / (20 * p["fref"]) - 1, t_fb[t_fb > trel][0] - trel
+    assert 0.07 < e < 0.08
+    assert 20 * t_osc - t_osc + dd < first <= 20 * t_osc + dd
+    assert (1 - abs(e)) * period - t_osc <= first <= (1 + abs(e)) * period + t_osc
+    # without the hold the first FB edge after the release comes elsewhere
+    r = subprocess.run(args + ["+fbs=" + str(fbs)], cwd=tmp_path, capture_output=True, text=True)
+    assert r.returncode == 0 and "MODEL_DONE" in r.stdout, r.stdout
+    free = np.array([float(x) for x in fbs.read_text().split()])
+    assert abs((free[free > trel][0] - trel) - first) > 1e-9
+    # the hold needs a release after it
+    no_release = [x for x in args if not x.startswith("+trel=")]
+    for bad in (no_release + [f"+thold={thold:.6e}"], args + ["+thold=0"],
+                args + [f"+thold={trel + 1e-9:.6e}"]):
+        r = subprocess.run(bad, cwd=tmp_path, capture_output=True, text=True)
         assert r.returncode != 0 and "MODEL_ERROR" in r.stdout
 
 

@@ -1,0 +1,48 @@
+`timescale 1ns / 1fs
+// pll_divhold_model: real-number model of pll_divhold, the divider hold in the oscillator's clock
+// path to pll_div (the release from the preset in phase).
+//
+// Equations (events; the cell adds no delay of its own here: its delay is part of div_delay,
+// which the benches measure from the oscillator's edge to FB's, pll_div_model):
+//   stop    set at a rising FB edge while HOLD is high; cleared as soon as HOLD is low.
+//   ckout   the divider's clock: rises with a rising oscillator edge while stop is clear, falls
+//           with every falling oscillator edge. While stop is set no rising edge reaches the
+//           divider, which keeps its state (the one just after its FB rising edge, FB held high);
+//           once stop clears, the divider's next edge is the oscillator's next rising edge (a
+//           whole cycle: a clear while the oscillator is high passes no edge), so its first FB
+//           rising edge after the release comes N oscillator periods after the release, less
+//           the part of a period to that next rising edge, plus div_delay. Rising oscillator
+//           edges between the N-th edge of a cycle and its FB edge (div_delay later) reach the
+//           divider before stop is set, as in the cell, whose gate closes on FB (none where
+//           div_delay is shorter than an oscillator period: 0.17 ns against 0.45 ns or more at
+//           tt, model parameter file tests/cases/model_params_tt.txt).
+//   pd_en   the detector's enable: en and not stop. The FB edge that sets stop is still seen by
+//           the detector (stop is set just after it, a non-blocking update), then the detector is
+//           held reset until HOLD falls. HOLD falls on a reference edge (pll_ctrl's registered
+//           div_hold), after the detector has seen that edge with pd_en low: the release edge is
+//           not paired, and the first pairing is that of the first FB edge after the release
+//           with the reference edge next to it.
+// Ports: ckin (oscillator OUT), fb (pll_div_model's FB), hold (pll_ctrl's div_hold), en;
+//   ckout (to pll_div_model's ckin), pd_en (to pll_pfd_model's en), stop (the flag, for benches).
+module pll_divhold_model (
+    input  logic ckin,
+    input  logic fb,
+    input  logic hold,
+    input  logic en,
+    output logic ckout,
+    output logic pd_en,
+    output logic stop
+);
+  initial begin
+    stop  = 1'b0;
+    ckout = 1'b0;
+  end
+
+  always @(posedge fb) if (hold === 1'b1) stop <= 1'b1;
+  always @(hold) if (hold !== 1'b1) stop = 1'b0;
+
+  always @(posedge ckin) if (!stop) ckout = 1'b1;
+  always @(negedge ckin) ckout = 1'b0;
+
+  assign pd_en = (en === 1'b1) && !stop;
+endmodule
