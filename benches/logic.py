@@ -6,12 +6,16 @@ Runs in Icarus (iverilog -g2012, vvp), one vvp run a case, one after another:
   a committed parameter file (tests/cases/model_params_tt.txt, and for the trim's two corner cases
   model_params_ss.txt and model_params_ff.txt: each a model bench run's file, copied unchanged,
   not measured here), the model's assertions counted (+soft_assert):
-    cold_n16, cold_n19, cold_n22   cold start: lock within 20 us, usable band, no flags
-    calfail_fast, calfail_slow     tuning scaled by 2 and by 0.45: cal_fail, the safe state held
+    cold_n16, cold_n19, cold_n22   cold start: the release through the divider hold, lock within
+                                   20 us, usable band, no flags
+    calfail_fast, calfail_slow     tuning scaled by 2 and by 0.45: cal_fail, the safe state held,
+                                   no nearest-band step and no release
     timeout                        the tuning drops after the search: no lock, cal_fail on time-out
     loss                           a disturbance after lock: lock_lost, search again, relock
-    track                          track mode keeps the loop; a loss is only flagged
-    hold                           hold band: the override band, no search, lock
+    track                          track mode keeps the loop (no hold, no restart); a loss is only
+                                   flagged
+    hold                           hold band: the override band, no search, the release through
+                                   the hold, lock
     off                            off after reset and after a lock: en and pre low, no FB edge
     regs                           every register written and read back; the status read only
     trim_slow, trim_fast           cold start at N = 19 with the ss and the ff parameter files: the
@@ -19,6 +23,17 @@ Runs in Icarus (iverilog -g2012, vvp), one vvp run a case, one after another:
                                    and (a check of the bench) the slow corner's trim is above the
                                    fast corner's, else one more failure
     trim_override                  the override register's trim, live; the rule's once it is off
+    near_slow, near_fast           the band nearest the target, on the slower side (N = 20: c + 1)
+                                   and on the faster (N = 17: c), both bands' frequencies at VPRE
+                                   from the parameter file; the release through the hold, lock
+    near_c31                       tuning x 1.55, N = 16: the search ends on band 31, no extra step
+    near_tie                       the rule on exact counts (a second pll_ctrl on a synthetic
+                                   FB): a tie keeps c, one count over takes c + 1, one under keeps
+                                   c, from a binary search and from the code-0 step
+    release_track                  track mode from off: the bias wait, the release through the
+                                   hold in the present band, no search, lock
+    hold_restart                   mode writes that land in the hold: div_hold falls at once, and
+                                   search goes to the bias wait, off to off, track to track
   logic_reset_tb (benches/logic_reset_tb.sv), pll_ctrl alone: outputs with every input unknown in
   reset, and with each input unknown in turn.
 
@@ -58,6 +73,12 @@ CASES = [
     ("trim_slow", ["+case=trim", "+n=19"]),
     ("trim_fast", ["+case=trim", "+n=19"]),
     ("trim_override", ["+case=trim_override"]),
+    ("near_slow", ["+case=near_slow"]),
+    ("near_fast", ["+case=near_fast"]),
+    ("near_c31", ["+case=near_c31"]),
+    ("near_tie", ["+case=near_tie", "+lockcheck=0"]),
+    ("release_track", ["+case=release_track"]),
+    ("hold_restart", ["+case=hold_restart", "+lockcheck=0"]),
 ]
 # the cases that run on another parameter file than PARAMS
 CASE_PARAMS = {"trim_slow": PARAMS_SLOW, "trim_fast": PARAMS_FAST}

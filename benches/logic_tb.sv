@@ -2,19 +2,23 @@
 // logic_tb: self-checking bench of pll_ctrl, closed around the block models (pll_top_model).
 //
 // One case a run, chosen by +case=NAME (the bench script runs each in its own vvp):
-//   cold           +n=N: cold start; checks: a lock point within 20 us of the release of rst_n
-//                  (pll_lockmon: locked high and the phase error in a 20 ps band for 50 cycles),
-//                  no cal_fail or lock_lost, and a usable band: the band reaches N x fref at a
-//                  control voltage inside the specification's 0.3..1.5 V, and VCTRL at the end
-//                  sits at that voltage (within 20 mV). The band a preset held exactly at VPRE
-//                  would give (the highest code whose tuning at VPRE reaches N x fref) is printed
-//                  as information: the pump, which runs during the search, pulls VCTRL away from
-//                  the preset through r_pre, and the search then settles on a code that locks
-//                  at the pulled voltage.
+//   cold           +n=N: cold start; checks: the release through the divider hold (check_release,
+//                  below), a lock point within 20 us of the release of rst_n (pll_lockmon:
+//                  locked high and the phase error in a 20 ps band for 50 cycles), no cal_fail
+//                  or lock_lost, and a usable band: the band reaches N x fref at a control
+//                  voltage inside the specification's 0.3..1.5 V, and VCTRL at the end sits at
+//                  that voltage (within 20 mV). The band a preset held exactly at VPRE would give
+//                  (the band nearest N x fref at VPRE, by the sequencer's rule) is printed as
+//                  information: the pump, which runs during the search, pulls VCTRL away from the
+//                  preset through r_pre, and the search may then settle on a code that locks at
+//                  the pulled voltage.
 //   calfail_fast   tuning scaled by 2 (+fscale): every band too fast, N = 16. Checks: cal_fail set
 //                  by the end of the search, then the safe state held to the end of the run
 //                  (en 1, pre 1, locked 0, band 31, state FAIL, VCTRL inside 0.3..1.5 V).
 //   calfail_slow   tuning scaled by 0.45: code 0 too slow for N = 22; the same with band 0.
+//                  Both also check that the failure is decided before the nearest-band step:
+//                  five (fast) or six (slow, code 0 measured) windows of 64 cycles and none of
+//                  128, and div_hold never high.
 //   timeout        N = 16; right after the search the tuning drops to 0.7 of itself, so the loop
 //                  never locks: cal_fail after the lock timeout, and the safe state.
 //   loss           N = 19, locked, then at 20 us the tuning drops to 0.75 of itself (a disturbance
@@ -22,11 +26,13 @@
 //                  lock_lost set and locked low, the search restarts (search mode), and the loop
 //                  locks again on a new usable band within 20 us of the disturbance; a write of
 //                  register 7 bit 0 clears lock_lost.
-//   track          N = 19, locked in search mode, then mode track: no restart, still locked;
-//                  a deeper disturbance (tuning x 0.6) then sets lock_lost, and in track mode no search follows
-//                  (band, pre and state unchanged).
+//   track          N = 19, locked in search mode, then mode track: no restart, still locked, and
+//                  no hold (div_hold low, state TRACK throughout); a deeper disturbance (tuning x
+//                  0.6) then sets lock_lost, and in track mode no search follows (band, pre and
+//                  state unchanged).
 //   hold           band override 13, N = 19, mode hold band: band 13 from the start (never a search
-//                  state), locked within 20 us, the trim the rule's for band 13 and N = 19.
+//                  state), the release through the hold (band 13 at VPRE -2.5 %), locked within
+//                  20 us, the trim the rule's for band 13 and N = 19.
 //   trim           +n=N, a cold start with the parameter file given (the bench runs it with a slow
 //                  and a fast corner's files): when pre falls the trim is the rule's for the band
 //                  found and N (a second instance of pll_ctrl_trim in the bench on pll_ctrl's own
@@ -39,11 +45,39 @@
 //                  the override field to 1 changes it at once (live); search mode without the
 //                  override (register 1 = 1) restarts, the trim is 0 at every cycle of its preset,
 //                  and the new search ends with the rule's trim.
-//   off            after reset (mode off): en, pre, locked, lock_lost, cal_fail low, no FB edge,
-//                  outputs of the buffer both high; then a cold start, and mode off again: en and
+//   off            after reset (mode off), over 2 us: en, pre, div_hold, locked, lock_lost,
+//                  cal_fail low, no FB edge, outputs of the buffer both high; then a cold start, and mode off again: en and
 //                  pre low at once, locked low, lock_lost not set, no FB edge after.
 //   regs           every register written and read back (values stored as their nearest legal
 //                  value), reset values, the status register read only.
+//   near_slow      the band nearest the target on the slower side: N = 20, where the binary search
+//                  ends on c = 11 (1075.7 MHz at VPRE, +7.57 %) and c + 1 = 12 (959.0 MHz, -4.10 %)
+//                  is nearer (f(c) + f(c + 1) - 2 f = +3.47 % of f); checks: the premise from the
+//                  parameter file (printed), six windows, the last 128 cycles on c + 1, the search
+//                  ending on 12, the release, lock within 20 us on a usable band.
+//   near_fast      the same on the faster side: N = 17, c = 15 (861.8 MHz, +1.39 %) nearer than
+//                  16 (811.2 MHz, -4.56 %; the sum -3.17 % of f): the search ends on 15.
+//   near_c31       tuning x 1.55, N = 16: every bit kept, c = 31 (833.4 MHz at VPRE, +4.2 %): no
+//                  slower neighbour, five windows of 64 and none of 128, band 31, the release,
+//                  lock.
+//   near_tie       the rule on exact counts: a second pll_ctrl (u_syn) on a synthetic FB whose
+//                  frequency per band is a ratio that makes every window's count exact: count(c)
+//                  = 66 and count(c + 1) = q, 2 x 66 + q against 256: q = 124 (a tie) keeps c, 125
+//                  takes c + 1, 123 keeps c, for c = 12 (binary search) and c = 0 (the code-0
+//                  step: q = 125 takes 1, 124 keeps 0).
+//   release_track  track mode from off: the bias wait, then the release through the hold in the
+//                  reset band 16 (N = 16, +1.4 % at VPRE), no search state, lock within 20 us.
+//   hold_restart   mode writes that land while the sequencer is in HOLD (N = 19): search -> BIAS,
+//                  off -> OFF, track -> TRACK at once (pre low, the rule's trim), div_hold low on
+//                  the edge that takes the write, in each.
+// check_release (cold, hold, near_*, release_track): div_hold high for exactly HOLD_CYCLES = 2
+// reference cycles with the sequencer in HOLD, en and pre high and the trim 0; pre and div_hold
+// falling on the same reference edge, into TRACK, the trim the rule's from that edge; one FB edge
+// while div_hold is high (the one that stops the divider) and no detector pulse pair from there
+// to the release; in the model, the first FB edge after the release within (1 - |e|) .. (1 + |e|)
+// reference periods plus one oscillator period of the release edge (e the band's frequency error
+// at VPRE), and the first pulse pair after it that of this FB edge with the reference edge next
+// to it (|d| within |e| periods plus an oscillator period).
 // Every case also counts the model's own assertions (pll_top_model, +soft_assert) as failures.
 // Prints "CHECK PASS|FAIL name: detail" for each check, then "case_checks K", "case_failures K"
 // and "CASE_DONE".
@@ -56,7 +90,7 @@ module logic_tb;
   logic [4:0] band;
   logic [3:0] p;
   logic [2:0] trim_n;
-  logic       en, pre, locked, lock_lost, cal_fail, fb, vco_out, outp, outn;
+  logic       en, pre, div_hold, locked, lock_lost, cal_fail, fb, vco_out, outp, outn;
   logic [1:0] mode;
   logic [2:0] ref_trim;
   real        fscale = 1.0;
@@ -67,8 +101,8 @@ module logic_tb;
   pll_top_model u_top (
       .ref_clk(ref_clk), .rst_n(rst_n), .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata),
       .cfg_we(cfg_we), .cfg_rdata(cfg_rdata), .fscale(fscale), .band(band), .p(p), .trim_n(trim_n),
-      .en(en), .pre(pre), .locked(locked), .lock_lost(lock_lost), .cal_fail(cal_fail), .mode(mode),
-      .fb(fb), .vco_out(vco_out), .outp(outp), .outn(outn)
+      .en(en), .pre(pre), .div_hold(div_hold), .locked(locked), .lock_lost(lock_lost),
+      .cal_fail(cal_fail), .mode(mode), .fb(fb), .vco_out(vco_out), .outp(outp), .outn(outn)
   );
 
   pll_lockmon u_mon (.ref_clk(ref_clk), .fb(fb), .locked(locked), .pre(pre),
@@ -76,6 +110,91 @@ module logic_tb;
 
   // the trim rule on pll_ctrl's own band and divider outputs: the code the trim must have in TRACK
   pll_ctrl_trim u_ref_trim (.band(band), .p(p), .trim(ref_trim));
+
+  // the search's counting windows (length and band of each run of COUNT since the search began)
+  logic_tb_windows u_win (.ref_clk(ref_clk), .state(u_top.u_ctrl.state), .band(band));
+
+  // ---- the release: the times of its events (pll_ctrl's outputs move on reference edges)
+  real t_hold_rise = -1.0, t_hold_fall = -1.0, t_pre_fall = -1.0, t_trim_chg = -1.0;
+  real t_ref_last = -1.0, t_fb_after = -1.0, t_pair_after = -1.0, d_pair_after = 0.0;
+  int  fb_in_hold = 0, pairs_in_stop = 0, hold_rises = 0;
+  always @(posedge ref_clk) t_ref_last = now_s();
+  always @(posedge div_hold) begin
+    t_hold_rise   = now_s();
+    fb_in_hold    = 0;
+    pairs_in_stop = 0;
+    hold_rises++;
+  end
+  always @(negedge div_hold) begin
+    t_hold_fall  = now_s();
+    t_fb_after   = -1.0;
+    t_pair_after = -1.0;
+  end
+  always @(negedge pre) t_pre_fall = now_s();
+  always @(trim_n) t_trim_chg = now_s();
+  always @(posedge fb) begin
+    if (div_hold === 1'b1) fb_in_hold++;
+    else if (hold_rises > 0 && t_fb_after < 0.0 && now_s() > t_hold_fall) t_fb_after = now_s();
+  end
+  // detector pulse pairs while the divider is stopped, and the first one after the release
+  always @(u_top.pd_seq) begin
+    if (div_hold === 1'b1 && u_top.div_stop === 1'b1) pairs_in_stop++;
+    else if (div_hold !== 1'b1 && hold_rises > 0 && t_pair_after < 0.0 && now_s() > t_hold_fall) begin
+      t_pair_after = now_s();
+      d_pair_after = u_top.pd_d;
+    end
+  end
+
+  // ---- a second pll_ctrl on a synthetic feedback clock (case near_tie): exact counts
+  logic       syn_we = 1'b0, syn_fb = 1'b0;
+  logic [2:0] syn_addr = 3'd0;
+  logic [7:0] syn_wdata = 8'd0, syn_rdata;
+  logic [4:0] syn_band;
+  logic [3:0] syn_p;
+  logic [2:0] syn_trim_n;
+  logic       syn_en, syn_pre, syn_hold, syn_locked, syn_lost, syn_fail;
+  logic [1:0] syn_mode;
+  pll_ctrl u_syn (
+      .clk_ref(ref_clk), .rst_n(rst_n), .fb_clk(syn_fb), .cfg_addr(syn_addr),
+      .cfg_wdata(syn_wdata), .cfg_we(syn_we), .cfg_rdata(syn_rdata), .band(syn_band), .p(syn_p),
+      .trim_n(syn_trim_n), .en(syn_en), .pre(syn_pre), .div_hold(syn_hold), .locked(syn_locked),
+      .lock_lost(syn_lost), .cal_fail(syn_fail), .mode(syn_mode)
+  );
+  logic_tb_windows u_syn_win (.ref_clk(ref_clk), .state(u_syn.state), .band(syn_band));
+
+  // The synthetic FB: in band b, edges at fref x syn_num[b] / syn_den[b], a 1 ns pulse each, the
+  // train started afresh 0.3183 of its period after each band change and each new table
+  // (syn_kick; the band changes on a reference edge, and that offset keeps every edge well clear
+  // of the reference edges for the ratios used). A count over a window of whole periods of the ratio is then exact: 64 cycles at
+  // 33/32 count 66, 128 cycles at q/128 count q.
+  int  syn_num[0:31], syn_den[0:31];
+  bit  syn_on = 1'b0;
+  int  syn_gen = 0;
+  event syn_kick;
+  always @(syn_band or syn_kick) begin
+    if (syn_on) begin
+      syn_gen++;
+      fork
+        syn_train(syn_gen, syn_band);
+      join_none
+    end
+  end
+  task automatic syn_train(input int g, input logic [4:0] b);
+    real tp, t0;
+    int  j;
+    tp = period * syn_den[b] / syn_num[b];
+    t0 = now_s() + 0.3183 * tp;
+    j  = 0;
+    while (syn_gen == g) begin
+      #((t0 + j * tp) * 1e9 - $realtime);
+      if (syn_gen == g) begin
+        syn_fb = 1'b1;
+        #1;
+        syn_fb = 1'b0;
+      end
+      j++;
+    end
+  endtask
 
   function automatic logic [2:0] trim_now();
     return ~trim_n;
@@ -135,12 +254,20 @@ module logic_tb;
     return -1.0;
   endfunction
 
-  // the band of a search whose preset held VCTRL at VPRE exactly
+  // the band of a search whose preset held VCTRL at VPRE exactly: c, the highest code whose tuning
+  // at VPRE reaches f, or c + 1 when f(c) + f(c + 1) > 2 f (the band nearest f; pll_ctrl_seq)
   function automatic int ideal_band(input real f, input real s);
     int best;
     best = -1;
     for (int b = 0; b < 32; b++) if (band_listed(b) && s * vco_freq(vpre, b) >= f) best = b;
+    if (best >= 0 && best < 31 && band_listed(best + 1))
+      if (s * (vco_freq(vpre, best) + vco_freq(vpre, best + 1)) > 2.0 * f) best = best + 1;
     return best;
+  endfunction
+
+  // frequency error of band b at VPRE against N x fref (tuning scaled by s), a fraction
+  function automatic real vpre_error(input int b, input int nn, input real s);
+    return s * vco_freq(vpre, b) / (nn * fref) - 1.0;
   endfunction
 
   task automatic check_band(input string tag, input real s);
@@ -154,6 +281,116 @@ module logic_tb;
           $sformatf("N %0d band %0d reaches %0.1f MHz at %0.3f V; VCTRL %0.3f V at the end", n,
                     band, f * 1e-6, vl, vend));
     $display("INFO %s: band %0d, preset-ideal band %0d, VCTRL at lock %0.3f V", tag, band, bi, vend);
+  endtask
+
+
+  // The release from the preset through the divider hold, checked on pll_ctrl's outputs and the
+  // model: waits (a count of cycles) for div_hold to rise, then checks that it stays high for
+  // HOLD_CYCLES = 2 reference cycles with the sequencer in HOLD (state 7), en and pre high and
+  // the trim at trim_pre (0, every filter unit in, unless the override is on); that pre and
+  // div_hold fall on the same reference edge, the release, into TRACK, and the trim is the
+  // rule's (ref_trim) from that edge; that FB rose exactly once while div_hold was high (the edge
+  // that stops the divider) and the detector made no pulse pair from then to the release; and,
+  // in the model, that the first FB edge after the release lies within (1 - |e|) .. (1 + |e|)
+  // reference periods plus one oscillator period of the release edge (e the frequency error of
+  // the band at VPRE, tuning scaled by s) and the first pulse pair after it is that of this FB
+  // edge with the reference edge next to it (|d| within |e| periods plus one oscillator period:
+  // the release edge itself is not paired, which would give d near a whole period).
+  task automatic check_release(input string tag, input real s, input logic [2:0] trim_pre);
+    bit   held_ok;
+    int   k, samples, b;
+    real  e, t_osc, d_first, lo, hi;
+    for (k = 0; k < 1500 && div_hold !== 1'b1; k++) @(negedge ref_clk);
+    check(div_hold === 1'b1, {tag, "_hold_seen"},
+          $sformatf("div_hold rose %0.3f us after the release of rst_n", (t_hold_rise - t_rel) * 1e6));
+    if (div_hold !== 1'b1) return;
+    samples = 0;
+    held_ok = 1'b1;
+    while (div_hold === 1'b1 && samples < 20) begin
+      if (!(u_top.u_ctrl.state === 3'd7 && en === 1'b1 && pre === 1'b1 && trim_now() === trim_pre))
+        held_ok = 1'b0;
+      samples++;
+      @(negedge ref_clk);
+    end
+    check(samples == 2 && $abs(t_hold_fall - t_hold_rise - 2.0 * period) < 1e-12,
+          {tag, "_hold_cycles"}, $sformatf("div_hold high %0.3f ns (%0d reference cycles sampled)",
+                                           (t_hold_fall - t_hold_rise) * 1e9, samples));
+    check(held_ok, {tag, "_hold_state"},
+          $sformatf("state 7, en and pre high, trim %0d through the hold: %b", trim_pre, held_ok));
+    check(pre === 1'b0 && t_pre_fall == t_hold_fall && $abs(t_hold_fall - t_ref_last) < 1e-15 &&
+          u_top.u_ctrl.state === 3'd5, {tag, "_release_edge"},
+          $sformatf("pre fell %0.3f ns from div_hold, on the reference edge at %0.3f us, state %0d",
+                    (t_pre_fall - t_hold_fall) * 1e9, t_hold_fall * 1e6, u_top.u_ctrl.state));
+    check(trim_now() === ref_trim && !$isunknown(ref_trim) &&
+          (ref_trim == trim_pre || t_trim_chg == t_hold_fall), {tag, "_trim_on_release"},
+          $sformatf("trim %0d -> %0d (the rule's %0d for band %0d, N %0d), changed at the release: %b",
+                    trim_pre, trim_now(), ref_trim, band, n, t_trim_chg == t_hold_fall));
+    check(fb_in_hold == 1 && pairs_in_stop == 0, {tag, "_divider_stopped"},
+          $sformatf("%0d FB edges while div_hold was high, %0d pulse pairs while the divider stood",
+                    fb_in_hold, pairs_in_stop));
+    for (k = 0; k < 5 && (t_fb_after < 0.0 || t_pair_after < 0.0); k++) @(negedge ref_clk);
+    b       = int'(band);
+    e       = vpre_error(b, n, s);
+    t_osc   = 1.0 / (s * vco_freq(vpre, b));
+    d_first = t_fb_after - t_hold_fall;
+    lo      = (1.0 - $abs(e)) * period - t_osc;
+    hi      = (1.0 + $abs(e)) * period + t_osc;
+    check(t_fb_after > 0.0 && d_first >= lo && d_first <= hi, {tag, "_first_fb_in_phase"},
+          $sformatf("first FB edge %0.3f ns after the release, within %0.3f .. %0.3f ns (band %0d at VPRE %+0.2f %%)",
+                    d_first * 1e9, lo * 1e9, hi * 1e9, b, 100.0 * e));
+    check(t_pair_after > 0.0 && $abs(d_pair_after) <= $abs(e) * period + t_osc,
+          {tag, "_first_pairing"},
+          $sformatf("first pulse pair after the release %0.3f ns after it, phase error %0.3f ns",
+                    (t_pair_after - t_hold_fall) * 1e9, d_pair_after * 1e9));
+  endtask
+
+  // The counting windows of the search since it began: n_exp windows, the last of W_NEAR = 128
+  // cycles on band near_band when near_band >= 0, every other (and every one when near_band < 0)
+  // of W = 64 cycles.
+  task automatic check_windows(input string tag, input int n_exp, input int near_band);
+    bit ok;
+    string list;
+    ok   = (u_win.n == n_exp);
+    list = "";
+    for (int i = 0; i < u_win.n && i < 16; i++) begin
+      list = {list, $sformatf(" %0d@%0d", u_win.len[i], u_win.bnd[i])};
+      if (near_band >= 0 && i == n_exp - 1) begin
+        if (u_win.len[i] != 128 || u_win.bnd[i] != near_band) ok = 1'b0;
+      end else if (u_win.len[i] != 64) ok = 1'b0;
+    end
+    check(ok, {tag, "_windows"},
+          $sformatf("%0d windows (cycles@band):%s; expected %0d%s", u_win.n, list, n_exp,
+                    pick(near_band >= 0, $sformatf(", the last 128 on band %0d", near_band),
+                         string'(", every one 64"))));
+  endtask
+
+  // The premise of a nearest-band case, from the parameter file: c and c + 1 at VPRE for N
+  // (tuning scaled by s), and the side the rule picks; the sum must clear 2 x target by more
+  // than 2 % (the counts' +-1.2 % and room for the pump's pull of a few mV), else the case
+  // tests nothing.
+  task automatic near_premise(input string tag, input int nn, input real s, output int c,
+                              output int nearest);
+    real f, fc, f1, margin;
+    f = nn * fref;
+    c = -1;
+    for (int b = 0; b < 32; b++) if (band_listed(b) && s * vco_freq(vpre, b) >= f) c = b;
+    fc      = s * vco_freq(vpre, c);
+    f1      = s * vco_freq(vpre, c + 1);
+    margin  = (fc + f1 - 2.0 * f) / f;
+    nearest = (margin > 0.0) ? c + 1 : c;
+    check(c >= 0 && c < 31 && $abs(margin) > 0.02, {tag, "_premise"},
+          $sformatf("N %0d: band %0d %0.1f MHz (%+0.2f %%), band %0d %0.1f MHz (%+0.2f %%) at VPRE; f(c) + f(c+1) - 2 f = %+0.2f %% of f: band %0d nearer",
+                    nn, c, fc * 1e-6, 100.0 * (fc / f - 1.0), c + 1, f1 * 1e-6,
+                    100.0 * (f1 / f - 1.0), 100.0 * margin, nearest));
+  endtask
+
+  task automatic write_syn(input logic [2:0] a, input logic [7:0] d);
+    @(negedge ref_clk);
+    syn_addr  = a;
+    syn_wdata = d;
+    syn_we    = 1'b1;
+    @(negedge ref_clk);
+    syn_we = 1'b0;
   endtask
 
   // cold start from the release: N, then the mode
@@ -172,6 +409,7 @@ module logic_tb;
     bit  found;
     real t_lock;
     start(n, 2'd1);
+    check_release("cold", 1.0, 3'd0);
     wait_until(t_rel + 30e-6);
     lock_result(found, t_lock);
     check(found && t_lock - t_rel <= 20e-6, "cold_lock_time",
@@ -208,6 +446,10 @@ module logic_tb;
                     u_top.u_ctrl.state));
     check(band === band_exp, "calfail_band", $sformatf("band %0d, expected %0d", band, band_exp));
     check(v >= 0.3 && v <= 1.5, "calfail_vctrl_parked", $sformatf("VCTRL %0.3f V", v));
+    // decided on c before the nearest-band step: no step of 128 cycles, and no hold or release
+    check_windows("calfail", (band_exp == 5'd0) ? 6 : 5, -1);
+    check(hold_rises == 0, "calfail_no_release",
+          $sformatf("div_hold rose %0d times", hold_rises));
   endtask
 
   task automatic case_timeout();
@@ -271,20 +513,24 @@ module logic_tb;
 
   task automatic case_track();
     bit   stayed, lost_seen, searched;
+    int   h0;
     logic [4:0] b0;
     n = 19;
     start(n, 2'd1);
-    wait_until(t_rel + 16e-6);
-    check(locked === 1'b1, "track_locked_search", $sformatf("locked %b at 16 us", locked));
+    wait_until(t_rel + 19.9e-6);
+    check(locked === 1'b1, "track_locked_search", $sformatf("locked %b at 19.9 us", locked));
     b0 = band;
+    h0 = hold_rises;
     write_reg(3'd1, 8'd2);
     stayed = 1'b1;
     repeat (200) begin
       @(negedge ref_clk);
-      if (!(locked === 1'b1 && en === 1'b1 && pre === 1'b0 && band === b0)) stayed = 1'b0;
+      if (!(locked === 1'b1 && en === 1'b1 && pre === 1'b0 && band === b0 && div_hold === 1'b0 &&
+            u_top.u_ctrl.state === 3'd5)) stayed = 1'b0;
     end
-    check(stayed && mode === 2'd2, "track_no_restart",
-          $sformatf("mode %0d, locked, en, pre low and band %0d kept over 4 us: %b", mode, b0, stayed));
+    check(stayed && mode === 2'd2 && hold_rises == h0, "track_no_restart",
+          $sformatf("mode %0d, locked, en, pre and div_hold low, state 5 and band %0d kept over 4 us: %b",
+                    mode, b0, stayed));
     fscale    = 0.6;                      // past the band's pull range: band 13 at 1.5 V
     lost_seen = 1'b0;                     // runs at 1268 MHz x 0.6 = 761 MHz < 950 MHz
     searched  = 1'b0;
@@ -307,12 +553,16 @@ module logic_tb;
     start(n, 2'd3);
     bad_band = 1'b0;
     searched = 1'b0;
-    repeat (1000) begin
-      @(negedge ref_clk);
-      if (en === 1'b1 && band !== 5'd13) bad_band = 1'b1;
-      if (u_top.u_ctrl.state === 3'd2 || u_top.u_ctrl.state === 3'd3 || u_top.u_ctrl.state === 3'd4)
-        searched = 1'b1;
-    end
+    fork
+      check_release("hold", 1.0, 3'd0);
+      repeat (1000) begin
+        @(negedge ref_clk);
+        if (en === 1'b1 && band !== 5'd13) bad_band = 1'b1;
+        if (u_top.u_ctrl.state === 3'd2 || u_top.u_ctrl.state === 3'd3 ||
+            u_top.u_ctrl.state === 3'd4)
+          searched = 1'b1;
+      end
+    join
     lock_result(found, t_lock);
     check(trim_now() === ref_trim && ref_trim !== 3'bx, "hold_trim_rule",
           $sformatf("trim %0d, the rule's for band %0d and N %0d: %0d", trim_now(), band, n, ref_trim));
@@ -329,16 +579,17 @@ module logic_tb;
     n = 19;
     quiet = 1'b1;
     nfb0 = u_top.n_fb;
-    repeat (250) begin
+    repeat (100) begin  // 2 us, so that the start after it still locks within 20 us of rst_n
       @(negedge ref_clk);
-      if (!(en === 1'b0 && pre === 1'b0 && locked === 1'b0 && lock_lost === 1'b0 &&
-            cal_fail === 1'b0 && mode === 2'd0 && outp === 1'b1 && outn === 1'b1)) quiet = 1'b0;
+      if (!(en === 1'b0 && pre === 1'b0 && div_hold === 1'b0 && locked === 1'b0 &&
+            lock_lost === 1'b0 && cal_fail === 1'b0 && mode === 2'd0 && outp === 1'b1 &&
+            outn === 1'b1)) quiet = 1'b0;
     end
     check(quiet && u_top.n_fb == nfb0, "off_after_reset",
-          $sformatf("en %b pre %b locked %b outp %b outn %b, %0d FB edges in 5 us", en, pre, locked,
-                    outp, outn, u_top.n_fb - nfb0));
+          $sformatf("en %b pre %b div_hold %b locked %b outp %b outn %b, %0d FB edges in 2 us", en,
+                    pre, div_hold, locked, outp, outn, u_top.n_fb - nfb0));
     start(n, 2'd1);
-    wait_until(now_s() + 16e-6);
+    wait_until(now_s() + 19.5e-6);
     check(locked === 1'b1, "off_locked_first", $sformatf("locked %b", locked));
     write_reg(3'd1, 8'd0);
     @(posedge ref_clk);
@@ -441,6 +692,164 @@ module logic_tb;
           $sformatf("trim 0 at every cycle of the restart's preset (from trim 1): %b", all_in));
   endtask
 
+  // A nearest-band case (N and tuning scale s chosen so that the nearer band lies on the side
+  // the case tests: near_premise prints the two bands at VPRE): the binary part ends on c, the
+  // extra step counts 128 cycles on c + 1, the search ends on the nearer band, the release goes
+  // through the hold, and the loop locks within 20 us on a usable band.
+  task automatic case_near(input string tag, input int nn, input real s, input bit slower);
+    bit  found;
+    int  c, nearest;
+    real t_lock;
+    n      = nn;
+    fscale = s;
+    near_premise(tag, nn, s, c, nearest);
+    check((nearest == c + 1) == slower, {tag, "_side"},
+          $sformatf("the nearer band is c%s, as the case means to test", pick(slower, "+1", "")));
+    start(nn, 2'd1);
+    check_release(tag, s, 3'd0);
+    check_windows(tag, 6, c + 1);
+    check(int'(band) == nearest, {tag, "_band"},
+          $sformatf("the search ended on band %0d, c = %0d, the nearer %0d", band, c, nearest));
+    wait_until(t_rel + 30e-6);
+    lock_result(found, t_lock);
+    check(found && t_lock - t_rel <= 20e-6 && cal_fail === 1'b0, {tag, "_lock"},
+          pick(found, $sformatf("lock %0.3f us after release", (t_lock - t_rel) * 1e6),
+                  string'("no lock point")));
+    check_band(tag, s);
+  endtask
+
+  // c = 31: no slower neighbour, no extra step (tuning x 1.55, N = 16: band 31 at VPRE runs
+  // 833.4 MHz, +4.2 %, band 30 851.1 MHz, so every bit is kept), then the hold and lock.
+  task automatic case_near_c31();
+    bit  found;
+    real t_lock;
+    n      = 16;
+    fscale = 1.55;
+    check(ideal_band(n * fref, fscale) == 31 && vpre_error(31, n, fscale) > 0.0 &&
+          vpre_error(31, n, fscale) < 14.0 / 64.0, "near_c31_premise",
+          $sformatf("band 31 at VPRE %+0.2f %% (tuning x %0.2f, N %0d)",
+                    100.0 * vpre_error(31, n, fscale), fscale, n));
+    start(n, 2'd1);
+    check_release("near_c31", fscale, 3'd0);
+    check_windows("near_c31", 5, -1);
+    check(band === 5'd31, "near_c31_band", $sformatf("band %0d", band));
+    wait_until(t_rel + 30e-6);
+    lock_result(found, t_lock);
+    check(found && t_lock - t_rel <= 20e-6, "near_c31_lock",
+          pick(found, $sformatf("lock %0.3f us after release", (t_lock - t_rel) * 1e6),
+                  string'("no lock point")));
+    check_band("near_c31", fscale);
+  endtask
+
+  // The rule on exact counts: the second pll_ctrl (u_syn) on the synthetic FB, each sub-case a
+  // search from a mode write: count(c) = 66 (c at 33/32 of fref over 64 cycles), count(c + 1) = q
+  // (q/128 over 128 cycles): 2 x 66 + q against 256. c = 12 (bands under 12 at 6/5, over 13 at
+  // 4/5) with q = 124 (the tie: c), 125 (c + 1) and 123 (c); c = 0 (reached by the sixth step,
+  // code 0: every band from 1 up counts under 64) with q = 125 (c + 1) and 124 (the tie: c).
+  task automatic syn_case(input int c, input int q, input int expect_band);
+    bit ok;
+    for (int b = 0; b < 32; b++) begin
+      syn_num[b] = (b < c) ? 6 : (b == c) ? 33 : (b == c + 1) ? q : 4;
+      syn_den[b] = (b < c) ? 5 : (b == c) ? 32 : (b == c + 1) ? 128 : 5;
+    end
+    syn_on = 1'b1;
+    -> syn_kick;
+    write_syn(3'd1, 8'd1);                  // search: a restart
+    ok = 1'b0;
+    for (int i = 0; i < 1200 && !ok; i++) begin
+      @(negedge ref_clk);
+      if (u_syn.state === 3'd5 && syn_pre === 1'b0) ok = 1'b1;
+    end
+    check(ok && int'(syn_band) == expect_band && u_syn_win.n == ((c == 0) ? 7 : 6) &&
+          u_syn_win.len[u_syn_win.n - 1] == 128 && u_syn_win.bnd[u_syn_win.n - 1] == c + 1 &&
+          syn_fail === 1'b0, "near_tie_rule",
+          $sformatf("c %0d, count(c) 66, count(c+1) %0d: 2 x 66 + %0d = %0d against 256: band %0d (expected %0d), %0d windows, the last %0d cycles on band %0d",
+                    c, q, q, 132 + q, syn_band, expect_band, u_syn_win.n,
+                    u_syn_win.len[u_syn_win.n - 1], u_syn_win.bnd[u_syn_win.n - 1]));
+  endtask
+
+  task automatic case_near_tie();
+    n = 19;
+    write_syn(3'd0, 8'(n - 16));
+    syn_case(12, 124, 12);
+    syn_case(12, 125, 13);
+    syn_case(12, 123, 12);
+    syn_case(0, 125, 1);
+    syn_case(0, 124, 0);
+  endtask
+
+  // Track mode from off (after reset): the bias wait, then the release through the hold in the
+  // present band (16, the reset band; N = 16: 811.2 MHz at VPRE, +1.4 %), no search, and lock.
+  task automatic case_release_track();
+    bit  found, searched;
+    real t_lock;
+    n        = 16;
+    searched = 1'b0;
+    start(n, 2'd2);
+    fork
+      check_release("release_track", 1.0, 3'd0);
+      repeat (1000) begin
+        @(negedge ref_clk);
+        if (u_top.u_ctrl.state === 3'd2 || u_top.u_ctrl.state === 3'd3 ||
+            u_top.u_ctrl.state === 3'd4)
+          searched = 1'b1;
+      end
+    join
+    lock_result(found, t_lock);
+    check(!searched && band === 5'd16 && mode === 2'd2, "release_track_no_search",
+          $sformatf("no search state: %b, band %0d, mode %0d", !searched, band, mode));
+    check(found && t_lock - t_rel <= 20e-6, "release_track_lock",
+          pick(found, $sformatf("lock %0.3f us after release", (t_lock - t_rel) * 1e6),
+                  string'("no lock point")));
+  endtask
+
+  // A mode write that lands while the sequencer is in HOLD: waits for the nearest-band step's
+  // decision (DECIDE after a COUNT of 128 cycles), writes register 1 with m on the next cycle so
+  // that the register takes it on the edge that enters HOLD, and returns after the sequencer has
+  // seen it (hit: the sequencer was in HOLD with div_hold high in between).
+  task automatic write_mode_in_hold(input logic [7:0] m, output bit hit);
+    int run, k;
+    run = 0;
+    for (k = 0; k < 1500; k++) begin
+      @(negedge ref_clk);
+      if (u_top.u_ctrl.state === 3'd4 && run == 128) break;
+      run = (u_top.u_ctrl.state === 3'd3) ? run + 1 : 0;
+    end
+    cfg_addr  = 3'd1;
+    cfg_wdata = m;
+    cfg_we    = 1'b1;
+    @(negedge ref_clk);
+    cfg_we = 1'b0;
+    hit = (u_top.u_ctrl.state === 3'd7 && div_hold === 1'b1);
+    @(negedge ref_clk);
+  endtask
+
+  // div_hold falls on every restart and mode change, and a restart during HOLD goes where a
+  // restart goes: search -> BIAS (pre high, a new search), off -> OFF (en and pre low), track ->
+  // TRACK at once (pre low, the rule's trim).
+  task automatic case_hold_restart();
+    bit hit;
+    n = 19;
+    start(n, 2'd1);
+    write_mode_in_hold(8'd1, hit);
+    check(hit && div_hold === 1'b0 && u_top.u_ctrl.state === 3'd1 && pre === 1'b1 && en === 1'b1,
+          "hold_restart_search", $sformatf("in HOLD %b; after the write: div_hold %b state %0d pre %b en %b",
+                                           hit, div_hold, u_top.u_ctrl.state, pre, en));
+    write_mode_in_hold(8'd0, hit);
+    check(hit && div_hold === 1'b0 && u_top.u_ctrl.state === 3'd0 && pre === 1'b0 && en === 1'b0,
+          "hold_restart_off", $sformatf("in HOLD %b; after the write: div_hold %b state %0d pre %b en %b",
+                                        hit, div_hold, u_top.u_ctrl.state, pre, en));
+    start(n, 2'd1);
+    write_mode_in_hold(8'd2, hit);
+    check(hit && div_hold === 1'b0 && u_top.u_ctrl.state === 3'd5 && pre === 1'b0 &&
+          trim_now() === ref_trim, "hold_restart_track",
+          $sformatf("in HOLD %b; after the write: div_hold %b state %0d pre %b trim %0d (the rule's %0d)",
+                    hit, div_hold, u_top.u_ctrl.state, pre, trim_now(), ref_trim));
+    repeat (20) @(negedge ref_clk);
+    check(div_hold === 1'b0 && u_top.u_ctrl.state === 3'd5, "hold_restart_track_stays",
+          $sformatf("20 cycles on: div_hold %b state %0d", div_hold, u_top.u_ctrl.state));
+  endtask
+
   task automatic rw(input logic [2:0] a, input logic [7:0] w, input logic [7:0] expect_d);
     logic [7:0] d;
     write_reg(a, w);
@@ -528,6 +937,12 @@ module logic_tb;
     else if (case_name == "regs") case_regs();
     else if (case_name == "trim") case_trim();
     else if (case_name == "trim_override") case_trim_override();
+    else if (case_name == "near_slow") case_near("near_slow", 20, 1.0, 1'b1);
+    else if (case_name == "near_fast") case_near("near_fast", 17, 1.0, 1'b0);
+    else if (case_name == "near_c31") case_near_c31();
+    else if (case_name == "near_tie") case_near_tie();
+    else if (case_name == "release_track") case_release_track();
+    else if (case_name == "hold_restart") case_hold_restart();
     else check(1'b0, "setup", {"unknown case ", case_name});
     check(u_top.n_errors == 0, "model_assertions",
           $sformatf("%0d assertion failures of the model", u_top.n_errors));
@@ -535,5 +950,32 @@ module logic_tb;
     $display("case_failures %0d", n_fail);
     $display("CASE_DONE");
     $finish;
+  end
+endmodule
+
+// logic_tb_windows: the counting windows of a band search, for logic_tb's checks: each run of the
+// sequencer's COUNT state (code 3) since the last start of a search (BIAS to SETTLE), its length
+// in reference cycles (len) and the band at its first cycle (bnd); n runs so far (up to 16 kept).
+// Sampled at falling reference edges, half a cycle after the sequencer's outputs move.
+module logic_tb_windows (
+    input logic       ref_clk,
+    input logic [2:0] state,
+    input logic [4:0] band
+);
+  int n = 0, run = 0;
+  int len[0:15];
+  int bnd[0:15];
+  logic [2:0] prev = 3'd0;
+  always @(negedge ref_clk) begin
+    if (state === 3'd2 && prev === 3'd1) n = 0;
+    if (state === 3'd3) begin
+      if (run == 0 && n < 16) bnd[n] = int'(band);
+      run++;
+    end else if (run > 0) begin
+      if (n < 16) len[n] = run;
+      n++;
+      run = 0;
+    end
+    prev = state;
   end
 endmodule
