@@ -78,9 +78,10 @@
 //             would start a cycle behind, and a locked loop's FB edge, which sits at the
 //             reference edge that samples the count, then took the run past lock_tol and
 //             restarted it (lock 18.69 us after the release of rst_n against 17.43 in the model's
-//             cold start at tt, N = 16, model/tb_coldstart.sv on the typed parameters). Enabled
-//             three edges after the release, its first count is that of the first reference cycle
-//             after the release edge.
+//             cold start at tt, N = 16, model/tb_coldstart.sv on the typed parameters; design
+//             note: the lock detector counted the divider hold as a lost cycle). Enabled three
+//             edges after the release, its first count is that of the first reference cycle after
+//             the release edge.
 //   5 TRACK   en high, pre low, div_hold low, the lock detector runs (det_en, from DET_DELAY
 //             cycles after a release from HOLD, at once after a restart into TRACK). In search
 //             mode the loop must lock within LOCK_TIMEOUT = 512 cycles (10.24 us) of the release
@@ -309,6 +310,7 @@ module pll_ctrl_seq #(
       trim     <= trim_ovr_en ? trim_ovr : trim_auto;
       // high only in HOLD (to_hold, S_HOLD); not written low first while it stays high, so that
       // a simulator, which applies each non-blocking write in turn, shows it no zero-width fall
+      // (design note: div_hold fell for zero time in simulation in the middle of the hold)
       if (state != S_HOLD) div_hold <= 1'b0;
       case (state)
         S_OFF: begin

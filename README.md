@@ -200,16 +200,19 @@ tool's model header and cell netlist; `benches/pllmeas.py` (waveforms to figures
   overrides, lock thresholds, lock count, bias wait, status, control with the trim in use; map in
   pll_ctrl_regs), the loop-gain trim rule (pll_ctrl_trim: the band found and N to pll_lpf's trim
   code, its constants derived from the model bench at the five corners by scripts/trim_rule.py), the feedback counter (Gray code in the feedback's domain,
-  two-flop synchroniser), the sequencer and binary band search (bias wait 2.56 us, five steps of
-  64 reference cycles; cal_fail and its safe state: en high, pre high, band held; pll_ctrl_seq), and
+  two-flop synchroniser), the sequencer and band search (bias wait 2.56 us, a binary search of five
+  steps of 64 reference cycles, then a step of 128 on the slower neighbour that ends the search on
+  the band nearest the target; cal_fail and its safe state: en high, pre high, band held), the
+  release from the preset through the divider hold (div_hold high two cycles, then pre and div_hold
+  fall on one reference edge; pll_ctrl_seq), and
   the lock detector, which follows the phase in whole cycles (pll_ctrl_lockdet). Modes: off,
   search (then track; a loss of lock searches again), track, hold band. Yosys (`read_slang`,
   `synth -top pll_ctrl`) maps it with no latch.
 - `model/` (real-number SystemVerilog, Icarus): one model a block, each with its equations in its
   header (the pump as charge per cycle against offset and VCTRL from measured tables, the filter's
   exact R-C1-C2 solution between pump events and with the preset at the trim code in use, the
-  oscillator as a phase accumulator on the measured tuning points, the divider counting edges),
-  pll_top_model around the real pll_ctrl with assertions (rails, legal codes, no lost or double
+  oscillator as a phase accumulator on the measured tuning points, the divider counting edges,
+  the divider hold stopping it for the release), pll_top_model around the real pll_ctrl with assertions (rails, legal codes, no lost or double
   edge, lock within 20 us, lock held once declared),
   and the phase-step and cold-start runs the benches use. Its parameters come from the blocks
   measured at the corner, written by the bench into its run folder (`model_params.txt`);

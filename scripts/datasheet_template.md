@@ -65,6 +65,7 @@ pll_ctrl (logic, `logic/pll_ctrl.sv`, sky130_fd_sc_hd):
 | cfg_addr[2:0], cfg_wdata[7:0], cfg_we | in | register port, clk_ref domain |
 | cfg_rdata[7:0] | out | register read, one clk_ref edge after the address |
 | band[4:0], p[3:0], en, pre | out | to pll_core's B4..B0, P3..P0, EN, PRE |
+| div_hold | out | to pll_core's HOLD: high for two reference cycles before each release from the preset |
 | trim_n[2:0] | out | to pll_core's TN2..TN0: the complement of the loop-gain trim code (the rule's, or the override) |
 | locked, lock_lost, cal_fail, mode[1:0] | out | status |
 
@@ -145,7 +146,8 @@ point: {{TUNING_PLOTS}}; every lock point: `docs/loop-dynamics.md`.
 
 The model's cold start around the real pll_ctrl (model bench), at the worst N of each corner, from
 the release of rst_n with the registers' reset values (a 2.56 us bias wait, a binary band search of
-five 64-cycle steps, then the lock detector's run of eight windows of 32 cycles, 5.12 us, which
+five 64-cycle steps, the nearest-band step of 128 cycles and the two-cycle divider hold, then,
+three cycles after the release, the lock detector's run of eight windows of 32 cycles, 5.12 us, which
 outlasts the slowest cold start's settling: design note on the lock declared during a slow
 loop's overshoot). The lock point is the later of the rise of locked and the phase error's
 settling into a 20 ps band. Lock transient of the
@@ -182,9 +184,15 @@ periodic noise analysis: this is an estimate, not a noise simulation. By source 
 ## The logic: registers, modes and its flow
 
 Modes (register 1, and the status output mode[1:0]): 0 off (en low, pre low, locked low); 1 search
-(bias wait with the preset, binary band search, track; a loss of lock searches again); 2 track
-(bias wait if it was off, then track with the present band; a loss of lock is only flagged); 3
-hold band (the band override register, no search). A failed calibration (code 0 still slower than
+(bias wait with the preset, binary band search, one more step that ends the search on the band
+nearest the target, the release through the divider hold, track; a loss of lock searches again);
+2 track (bias wait and the hold if it was off, then track with the present band; a loss of lock
+is only flagged); 3 hold band (the band override register, no search). Every release from the
+preset after a bias wait or a search goes through the divider hold: div_hold high for two
+reference cycles (pll_divhold stops the divider just after an FB rising edge and holds the
+detector reset), then pre and div_hold fall on one reference edge, the divider restarts with the
+oscillator's next cycle and its first FB edge comes about one reference period later, in phase
+with the next reference edge (pll_ctrl_seq, state HOLD). A failed calibration (code 0 still slower than
 the target, the band the search chose faster than it by more than 21.9 %, or no lock within 512
 cycles of tracking in search mode) raises cal_fail and holds the safe state: en high, pre high,
 the band where the search ended, until the mode is written or a restart is commanded.
