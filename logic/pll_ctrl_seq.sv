@@ -385,11 +385,13 @@ module pll_ctrl_seq #(
               verify <= 1'b1;
               trial  <= 5'd0;
               state  <= S_SETTLE;
+            end else if (acc_final > 12'(W + PULL_MAX)) begin
+              band <= new_result;          // the safe state on c
+              to_fail();
+            end else if (new_result == 5'd31) begin
+              to_hold();                   // on band already: 31 was the last trial, and kept
             end else begin
-              band <= new_result;
-              if (acc_final > 12'(W + PULL_MAX)) to_fail();
-              else if (new_result == 5'd31) to_hold();
-              else to_near(new_result);
+              to_near(new_result);         // c + 1 goes on band in SETTLE
             end
           end
         end
