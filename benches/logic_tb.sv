@@ -72,7 +72,8 @@
 //                  the edge that takes the write, in each.
 // check_release (cold, hold, near_*, release_track): div_hold high for exactly HOLD_CYCLES = 2
 // reference cycles with the sequencer in HOLD, en and pre high and the trim 0; pre and div_hold
-// falling on the same reference edge, into TRACK, the trim the rule's from that edge; one FB edge
+// falling on the same reference edge (together, less than a quarter period after it: at once in
+// RTL, a register's delay later at gate level), into TRACK, the trim the rule's from that edge; one FB edge
 // while div_hold is high (the one that stops the divider) and no detector pulse pair from there
 // to the release; in the model, the first FB edge after the release within (1 - |e|) .. (1 + |e|)
 // reference periods plus one oscillator period of the release edge (e the band's frequency error
@@ -317,14 +318,16 @@ module logic_tb;
                                            (t_hold_fall - t_hold_rise) * 1e9, samples));
     check(held_ok, {tag, "_hold_state"},
           $sformatf("state 7, en and pre high, trim %0d through the hold: %b", trim_pre, held_ok));
-    check(pre === 1'b0 && t_pre_fall == t_hold_fall && $abs(t_hold_fall - t_ref_last) < 1e-15 &&
+    check(pre === 1'b0 && $abs(t_pre_fall - t_hold_fall) < 1e-12 &&
+          t_hold_fall - t_ref_last >= 0.0 && t_hold_fall - t_ref_last < 0.25 * period &&
           u_top.u_ctrl.state === 3'd5, {tag, "_release_edge"},
-          $sformatf("pre fell %0.3f ns from div_hold, on the reference edge at %0.3f us, state %0d",
-                    (t_pre_fall - t_hold_fall) * 1e9, t_hold_fall * 1e6, u_top.u_ctrl.state));
+          $sformatf("pre fell %0.3f ns from div_hold, %0.3f ns after the reference edge at %0.3f us, state %0d",
+                    (t_pre_fall - t_hold_fall) * 1e9, (t_hold_fall - t_ref_last) * 1e9,
+                    t_ref_last * 1e6, u_top.u_ctrl.state));
     check(trim_now() === ref_trim && !$isunknown(ref_trim) &&
-          (ref_trim == trim_pre || t_trim_chg == t_hold_fall), {tag, "_trim_on_release"},
+          (ref_trim == trim_pre || $abs(t_trim_chg - t_hold_fall) < 1e-12), {tag, "_trim_on_release"},
           $sformatf("trim %0d -> %0d (the rule's %0d for band %0d, N %0d), changed at the release: %b",
-                    trim_pre, trim_now(), ref_trim, band, n, t_trim_chg == t_hold_fall));
+                    trim_pre, trim_now(), ref_trim, band, n, $abs(t_trim_chg - t_hold_fall) < 1e-12));
     check(fb_in_hold == 1 && pairs_in_stop == 0, {tag, "_divider_stopped"},
           $sformatf("%0d FB edges while div_hold was high, %0d pulse pairs while the divider stood",
                     fb_in_hold, pairs_in_stop));

@@ -14,9 +14,15 @@
 #                   (-40 to 85 C) on the safe side (lower supply and hotter at the slow end, higher
 #                   supply and colder at the fast end). Synthesis maps with the platform's typical
 #                   LIB_FILES, as the stock flow does.
-#   HOLD_SLACK_MARGIN  0.1 ns: hold repair aims past zero, so that what the final timing
+#   HOLD_SLACK_MARGIN  0.2 ns: hold repair aims past zero, so that what the final timing
 #                   (flow/sta.tcl) adds, the 5 % derate, its own extraction at each corner's RC
-#                   and one corner loaded at a time, keeps hold slack above zero.
+#                   and one corner loaded at a time, keeps hold slack above zero. 0.1 ns did that
+#                   by 0.032 ns only, once the sequencer had its divider hold: the removal check
+#                   of the feedback counter's reset synchroniser onto the counter's clears
+#                   (u_fbcount.rst_fb_n to bin_fb and gray_fb, fast corner), which the repair had
+#                   left at 0.104 ns after clock tree synthesis; 0.2 ns gives 0.187 ns there,
+#                   with 14 more hold buffers (`signoff sim signoff/metxpll.toml flow`, both
+#                   runs).
 #   SETUP_SLACK_MARGIN 0.2 ns, for the same reason on the setup side (clk_ref has 20 ns; the
 #                   margin costs nothing here).
 #   CORE_UTILIZATION 40 %, PLACE_DENSITY 0.6: a small block with room for the hold buffers and
@@ -44,7 +50,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-export HOLD_SLACK_MARGIN  = 0.1
+export HOLD_SLACK_MARGIN  = 0.2
 export SETUP_SLACK_MARGIN = 0.2
 
 export CORE_UTILIZATION = 40

@@ -5,7 +5,7 @@ pll_ctrl (logic/, the top of the logic) goes through the stock OpenROAD-flow-scr
 
 | file | what it is |
 |---|---|
-| `flow/config.mk` | the design configuration: the five SystemVerilog files of logic/ (the ones the logic bench compiles) read by Yosys's slang front end, `CORNERS = slow fast` with the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, hold and setup repair margins of 0.1 and 0.2 ns, 40 % core utilisation |
+| `flow/config.mk` | the design configuration: the five SystemVerilog files of logic/ (the ones the logic bench compiles) read by Yosys's slang front end, `CORNERS = slow fast` with the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, hold and setup repair margins of 0.2 and 0.2 ns, 40 % core utilisation |
 | `flow/pll_ctrl.sdc` | the constraints (below) |
 | `flow/fastroute.tcl` | the platform's global-routing layers, with met1's capacity cut by 60 % |
 | `flow/sta.tcl` | the final timing of the routed layout, one corner a session |
@@ -131,3 +131,18 @@ failed 42 checks in 10 of the 11 cases: the cases see the gates.
   not run.
 - No timing at the typical corner, and none at the other kit corners between these two.
 - Gate-level simulation is functional with unit delay; the timing is OpenSTA's.
+
+## With the nearest-band step and the divider hold (the present logic)
+
+The sequencer has grown by the nearest-band step (a 13-bit window count, the 14-bit sum and its
+comparison), the HOLD state, the div_hold output and the lock detector's enable delay. The flow
+bench, `signoff sim signoff/metxpll.toml flow` on one core, with the hold repair's margin at 0.1 ns
+as before: setup slack 1.3559 ns (slow), hold slack 0.0322 ns (fast; slow 0.0561), no route or
+antenna violation, 1665 logic cells, 13463 um^2 in a 29796 um^2 core, 685.3 CPU-seconds. The worst
+hold path had moved to the removal check of the feedback counter's reset synchroniser onto the
+counter's clears (u_fbcount.rst_fb_n to bin_fb[4], fast corner), which the repair had left at
+0.104 ns after clock tree synthesis. With the margin at 0.2 ns (flow/config.mk): setup slack
+1.3559 ns (slow; fast 2.1598), hold slack 0.1874 ns (fast; slow 0.7160), no route or antenna
+violation, 1679 logic cells (14 more hold buffers), 13603 um^2 in the same core, 531.7
+CPU-seconds. The logic bench's 20 cases on that run's routed netlist (`python3 scripts/gatesim.py
+NETLIST OUT`, unit delay): failures 0, reset_unknown_outputs 0.
