@@ -67,9 +67,12 @@
 //                  step: q = 125 takes 1, 124 keeps 0).
 //   release_track  track mode from off: the bias wait, then the release through the hold in the
 //                  reset band 16 (N = 16, +1.4 % at VPRE), no search state, lock within 20 us.
-//   hold_restart   mode writes that land while the sequencer is in HOLD (N = 19): search -> BIAS,
-//                  off -> OFF, track -> TRACK at once (pre low, the rule's trim), div_hold low on
-//                  the edge that takes the write, in each.
+//   hold_restart   mode writes that land while the sequencer is in HOLD (N = 19): search -> BIAS
+//                  and off -> OFF, div_hold low on the edge that takes the write; track -> HOLD
+//                  anew (a release from the preset: div_hold stays high with no fall, pre high),
+//                  then the release through check_release's checks and TRACK with the rule's
+//                  trim; and a write of track mode in the safe state (FAIL, every band too fast)
+//                  -> HOLD, then TRACK, released in phase likewise.
 // check_release (cold, hold, near_*, release_track): div_hold high for exactly HOLD_CYCLES = 2
 // reference cycles with the sequencer in HOLD, en and pre high and the trim 0; pre and div_hold
 // falling on the same reference edge (together, less than a quarter period after it: at once in
@@ -120,6 +123,9 @@ module logic_tb;
   real t_ref_last = -1.0, t_fb_after = -1.0, t_pair_after = -1.0, d_pair_after = 0.0;
   int  fb_in_hold = 0, pairs_in_stop = 0, hold_rises = 0;
   always @(posedge ref_clk) t_ref_last = now_s();
+  // the reference edge at which the sequencer takes a restart (pll_ctrl's restart pulse high)
+  real t_restart = -1.0;
+  always @(posedge ref_clk) if (u_top.u_ctrl.restart === 1'b1) t_restart = now_s();
   always @(posedge div_hold) begin
     t_hold_rise   = now_s();
     fb_in_hold    = 0;
@@ -827,11 +833,15 @@ module logic_tb;
     @(negedge ref_clk);
   endtask
 
-  // div_hold falls on every restart and mode change, and a restart during HOLD goes where a
-  // restart goes: search -> BIAS (pre high, a new search), off -> OFF (en and pre low), track ->
-  // TRACK at once (pre low, the rule's trim).
+  // div_hold falls on every restart and mode change but a restart into track or hold band from a
+  // preset: a restart during HOLD goes to search -> BIAS (pre high, a new search), off -> OFF (en
+  // and pre low), track -> HOLD anew (div_hold high throughout, its two cycles counted from the
+  // write), then TRACK with the rule's trim; and from the safe state (FAIL) a write of track mode
+  // releases through HOLD too.
   task automatic case_hold_restart();
-    bit hit;
+    bit  hit, stayed, fell;
+    int  k;
+    real t_write;
     n = 19;
     start(n, 2'd1);
     write_mode_in_hold(8'd1, hit);
@@ -844,13 +854,36 @@ module logic_tb;
                                         hit, div_hold, u_top.u_ctrl.state, pre, en));
     start(n, 2'd1);
     write_mode_in_hold(8'd2, hit);
-    check(hit && div_hold === 1'b0 && u_top.u_ctrl.state === 3'd5 && pre === 1'b0 &&
+    t_write = t_restart;
+    check(hit && div_hold === 1'b1 && u_top.u_ctrl.state === 3'd7 && pre === 1'b1,
+          "hold_restart_track_holds", $sformatf("in HOLD %b; after the write: div_hold %b state %0d pre %b",
+                                                hit, div_hold, u_top.u_ctrl.state, pre));
+    stayed = 1'b1;
+    fell   = 1'b0;
+    for (k = 0; k < 5 && !fell; k++) begin
+      @(negedge ref_clk);
+      if (div_hold !== 1'b1) fell = 1'b1;
+      else if (!(u_top.u_ctrl.state === 3'd7 && pre === 1'b1)) stayed = 1'b0;
+    end
+    check(stayed && fell && $abs(t_hold_fall - t_write - 2.0 * period) < 1e-12 && pre === 1'b0 &&
+          $abs(t_pre_fall - t_hold_fall) < 1e-12 && u_top.u_ctrl.state === 3'd5 &&
           trim_now() === ref_trim, "hold_restart_track",
-          $sformatf("in HOLD %b; after the write: div_hold %b state %0d pre %b trim %0d (the rule's %0d)",
-                    hit, div_hold, u_top.u_ctrl.state, pre, trim_now(), ref_trim));
+          $sformatf("div_hold fell %0.3f ns after the restart's edge with pre (%0.3f ns apart), state %0d, trim %0d (the rule's %0d)",
+                    (t_hold_fall - t_write) * 1e9, (t_pre_fall - t_hold_fall) * 1e9,
+                    u_top.u_ctrl.state, trim_now(), ref_trim));
     repeat (20) @(negedge ref_clk);
     check(div_hold === 1'b0 && u_top.u_ctrl.state === 3'd5, "hold_restart_track_stays",
           $sformatf("20 cycles on: div_hold %b state %0d", div_hold, u_top.u_ctrl.state));
+    // the safe state, then track: every band too fast at N = 16 (as calfail_fast), mode track
+    n      = 16;
+    fscale = 2.0;
+    start(n, 2'd1);
+    wait_until(now_s() + 13e-6);
+    check(cal_fail === 1'b1 && u_top.u_ctrl.state === 3'd6, "hold_restart_fail_first",
+          $sformatf("cal_fail %b state %0d", cal_fail, u_top.u_ctrl.state));
+    write_reg(3'd1, 8'd2);
+    check_release("hold_restart_fail", fscale, 3'd0);
+    fscale = 1.0;
   endtask
 
   task automatic rw(input logic [2:0] a, input logic [7:0] w, input logic [7:0] expect_d);

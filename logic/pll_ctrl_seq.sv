@@ -83,7 +83,7 @@
 //             edges after the release, its first count is that of the first reference cycle after
 //             the release edge.
 //   5 TRACK   en high, pre low, div_hold low, the lock detector runs (det_en, from DET_DELAY
-//             cycles after a release from HOLD, at once after a restart into TRACK). In search
+//             cycles after a release from HOLD, at once after a restart into TRACK from TRACK). In search
 //             mode the loop must lock within LOCK_TIMEOUT = 512 cycles (10.24 us) of the release
 //             or calibration fails; a loss of lock restarts at BIAS (preset again, then a new
 //             search): recovery. In track and hold band modes a loss of lock is only flagged
@@ -96,7 +96,8 @@
 //             when it was too fast), detector off, locked low. It stays until the mode register is
 //             written or a restart is commanded (register 7).
 //   div_hold is high in HOLD only: low after reset and in every other state, and it falls on
-//   every restart and mode change.
+//   every restart and mode change but a restart into track or hold band from a preset, which
+//   enters HOLD (anew, if it came in HOLD).
 //   The loop-gain trim (trim[2:0], pll_lpf's units: a higher code switches units out, a larger R
 //   and a smaller C1 with the same R C1). After reset and on every entry to BIAS (a restart into
 //   search, the start from OFF, a loss of lock in search) the trim is TRIM_RESET = 0, every unit
@@ -111,11 +112,12 @@
 //   at VCTRL (pll_lpf header). With the override enabled (register 1 bit 2) the trim is the
 //   override field (register 2 bits 7:5) instead, live, in every mode; the rule's value is kept
 //   meanwhile.
-//   A write of the mode register (restart pulse) restarts, div_hold low: off -> OFF; search ->
-//   BIAS; track or hold band -> BIAS from OFF, else straight to TRACK (pre low at once, the
-//   rule's trim, no hold): from TRACK the loop runs on; from the bias wait, the search, HOLD or
-//   FAIL this is a release from the preset without the hold. Writing N in search mode restarts
-//   the search. cal_fail clears on a restart.
+//   A write of the mode register (restart pulse) restarts: off -> OFF; search -> BIAS (div_hold
+//   low in both); track or hold band -> BIAS from OFF; from a preset (pre high: the bias wait,
+//   the search, HOLD, FAIL) -> HOLD, so that this release from the preset is in phase too (the
+//   band the loop has, the held band in hold band; HOLD counts its two cycles anew); from TRACK
+//   -> TRACK (the loop runs on: pre low, the rule's trim, no hold). Writing N in search mode
+//   restarts the search. cal_fail clears on a restart.
 //
 // Lock time with the reset values (reference cycles of 20 ns): bias wait 128 (2.56 us), search
 // 5 x (SETTLE + W + 1) = 345 (6.90 us), the nearest-band step SETTLE + W_NEAR + 1 = 133
@@ -289,17 +291,25 @@ module pll_ctrl_seq #(
       cnt      <= '0;
       det_en   <= 1'b0;
       armed    <= 1'b0;
-      div_hold <= 1'b0;
       if (mode == M_OFF) begin
-        state <= S_OFF;
-        en    <= 1'b0;
-        pre   <= 1'b0;
+        state    <= S_OFF;
+        en       <= 1'b0;
+        pre      <= 1'b0;
+        div_hold <= 1'b0;
       end else if (mode == M_SEARCH || state == S_OFF) begin
         state     <= S_BIAS;
         en        <= 1'b1;
         pre       <= 1'b1;
+        div_hold  <= 1'b0;
         trim_auto <= TRIM_RESET;
         trim      <= trim_ovr_en ? trim_ovr : TRIM_RESET;
+        if (mode == M_HOLD) band <= band_ovr;
+      end else if (pre) begin
+        // track or hold band from a preset (the bias wait, the search, HOLD, FAIL): a release
+        // from the preset, so through HOLD (div_hold written high only: no zero-width fall when
+        // HOLD is re-entered)
+        to_hold();
+        en <= 1'b1;
         if (mode == M_HOLD) band <= band_ovr;
       end else begin
         to_track(1'b0);
