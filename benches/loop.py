@@ -29,7 +29,8 @@ at VPRE and the inner node of every filter unit (NZ, NZ0, NZ1, NZ2) at 0 V, so t
 capacitor holds VPRE as under the sequencer's preset. The reference runs free (its own phase: no
 alignment to FB) through 1 kohm with 150 ps raised-cosine edges (ref_expression) from its first
 edge at REF_FIRST; HOLD rises 150 ps after that edge (a register's output), and on the reference
-edge HOLD_CYCLES = 2 periods later, the release, PRE and HOLD fall and the trim lines that the
+edge HOLD_CYCLES periods later (the sequencer's localparam, logic/pll_ctrl_seq.sv: 2), the
+release, PRE and HOLD fall and the trim lines that the
 rule's code changes switch to it, each from a bench source through 1 kohm with a 150 ps edge whose
 mid-swing lies 150 ps after the reference's (release_controls), as pll_ctrl's registers move
 after their clock. HOLD high stops pll_div just after its next FB rising edge and holds the
@@ -49,10 +50,13 @@ the steps are all at the limit, so the run's CPU goes with its length; the run k
 vectors it writes (SAVED).
 Then two model runs (model/tb_step.sv, in Icarus, with the model parameter file of the blocks
 measured above):
-  release  from T_MODEL = 1 ns after the release edge (PRE and the trim lines have switched; the
-           detector, held reset through the hold, is at rest): VCTRL and C1's voltage (VCTRL - NZ)
-           read from the transistor run there, the oscillator's phase set by the transistor run's
-           first FB edge after the release, the same reference edges from edge 1, through edge 125
+  release  from the preset with the model's divider hold (tb_step with +thold and +trel:
+           pll_divhold_model stops the model's divider after its first FB edge while HOLD is
+           high and restarts it with the oscillator's next rising edge when HOLD falls with PRE
+           and the trim), from the run's start (T_START, before any edge: VCTRL and C1's voltage
+           at VPRE, the model's detector at rest), the oscillator's phase set by the transistor
+           run's first FB edge (release_model_start), HOLD's and the release's times and the
+           reference edges the transistor run's, through edge 125 after the release
   step     from T_LEAD = 1 ns before the step's first reference edge (126; the detector rests
            there, the pair of edge 125 long reset): VCTRL and C1's voltage there, the FB edge that
            pairs with edge 126, the same 50 reference edges
@@ -104,6 +108,8 @@ Prints (loop run, transistors, unless the name says model):
                   locked mean (cycles 75..125) +- 10 ps (settle_to), 0 if none
   model_error_pct largest |phase error of the step model - of the transistors| over the 50 edges
                   of the response, % of step_error_ps (model against transistors; model_agreement)
+  model_first_pairing_ps, model_first_pairing_k   the release model's first pairing (its own
+                  hold's restart, against the transistors' first_pairing_ps)
   model_locked, model_lock_spread_ps, model_lock_time_us, model_cycle_slips   the release model's
                   figures, as the transistors' above
   model_max_diff_ps  largest |phase error of the release model - of the transistors| over edges
@@ -141,7 +147,6 @@ EDGE = blocks.EDGE
 # hold cell, scratch), so from 10 ns the hold holds a running ring and divider, and the divider's
 # FB edge that it stops after comes inside the hold (hold_fb_edges)
 REF_FIRST = 10e-9
-HOLD_CYCLES = 2          # HOLD high for this many reference periods before the release edge
 WINDOW = (75, 125)       # reference cycles after the release over which lock, spur, duty, power are read
 STEP = 2e-9              # the reference's phase step after the window (it leads: its edges come early)
 STEP_CYCLES = 50         # reference cycles of the step's response
@@ -154,7 +159,8 @@ N_BANDS = 20             # the divider's setting in the bands run (as the model 
 # in the phase error: tt run of the bench)
 MAX_STEPS = ("20p", "10p")
 GRID = tuple(round(0.3 + 0.1 * k, 3) for k in range(13))
-T_MODEL = 1e-9           # the release model starts this long after the release edge
+T_START = 1e-12          # the release model starts here, before any edge of the run
+MODEL_MARGIN = 20e-12    # the model's first FB edge must come this long after div_delay
 T_LEAD = 1e-9            # the step model starts this long before the step's first reference edge
 NZ_NODES = ("nz", "nz0", "nz1", "nz2")     # pll_lpf's unit inner nodes (its header)
 # pll_core's blocks on the supply, each measured through a 0 V ammeter of the bench (metered_core)
@@ -595,30 +601,50 @@ def model_params(env, b, n, div_delay):
     """The model parameter file of this run's blocks (model_params.txt in the run folder): its path."""
     params = env["dir"] / "model_params.txt"
     pre = b["pre"]
+    # tau_vpre 0: VPRE has settled long before the release (the bias wait), as tb_step's run from
+    # the preset (+trel) needs; the step's run holds PRE low throughout, where VPRE plays no part
     scalars = {"fref": F_REF, "vdd": env["vdd"], "vpre": pre["vpre"], "r_pre": pre["r_pre"],
-               "tau_vpre": pre["tau_vpre"], "vco_start": b["vco_start"], "div_delay": div_delay}
+               "tau_vpre": 0.0, "vco_start": b["vco_start"], "div_delay": div_delay}
     blocks.write_params(params, [f"model parameters from the loop bench (benches/loop.py), corner "
                                  f"{env['corner']}, {env['vdd']:g} V, {env['temp']:g} C, N {n}, "
-                                 "the blocks' transistor runs"], scalars, {b["code"]: (b["v"], b["f"])},
+                                 "the blocks' transistor runs; tau_vpre 0: VPRE settled before the "
+                                 "release"], scalars, {b["code"]: (b["v"], b["f"])},
                         b["tables"], pre["lpf"])
     blocks.read_params(params.read_text())
     return params
 
 
-def model_run(env, sim, name, params, b, n, wave, t0, tref0, tfb0, cycles):
+def model_run(env, sim, name, params, b, n, wave, t0, tref0, tfb0, cycles, extra=None):
     """A tb_step run started at t0 of the transistor run (VCTRL and C1's voltage, VCTRL - NZ, read
-    there), its first reference edge tref0 and first FB edge tfb0 after t0: (reference edges, FB
-    edges), both in the transistor run's time."""
+    there), its first reference edge tref0 and first FB edge tfb0 after t0, `cycles` reference
+    edges; extra: more plusargs (times from t0, s). (reference edges, FB edges), both in the
+    transistor run's time."""
     t = wave["time"]
     v2 = float(np.interp(t0, t, wave["v(xcore.vctrl)"]))
     v1 = v2 - float(np.interp(t0, t, wave["v(xcore.xlpf.nz)"]))
     fbs = env["dir"] / f"{name}_fb.txt"
-    out = blocks.run_model(env, sim, name, params, {
-        "band": b["code"], "n": n, "trim": b["trim"], "v2": f"{v2:.6f}", "v1": f"{v1:.6f}",
-        "tref0": f"{tref0:.6e}", "tfb0": f"{tfb0:.6e}", "cycles": cycles, "fbs": fbs})
+    args = {"band": b["code"], "n": n, "trim": b["trim"], "v2": f"{v2:.6f}", "v1": f"{v1:.6f}",
+            "tref0": f"{tref0:.6e}", "tfb0": f"{tfb0:.6e}", "cycles": cycles, "fbs": fbs}
+    args.update({k: f"{v:.6e}" for k, v in (extra or {}).items()})
+    out = blocks.run_model(env, sim, name, params, args)
     mref, mfb = parse_model_edges(out, fbs.read_text())
     print(f"loop: model {name} from {t0 * 1e9:.3f} ns, VCTRL {v2:.4f} V, C1 {v1:.4f} V", file=sys.stderr)
     return mref + t0, mfb + t0
+
+
+def release_model_start(t_fb, div_delay, t0=T_START):
+    """(t0, the first FB edge after it) of the release model: the run's start t0, before any edge
+    (every node at its operating point, the model's detector at rest), with the divider's first FB
+    edge, which sets the model oscillator's phase (tb_step), more than div_delay + MODEL_MARGIN
+    after it. ValueError when there is no FB edge, or the first comes too soon."""
+    b = pllmeas._vector(t_fb, "t_fb", 1)
+    after = b[b > t0]
+    if after.size == 0:
+        raise ValueError("release_model_start: no FB edge in the run")
+    if after[0] - t0 <= div_delay + MODEL_MARGIN:
+        raise ValueError(f"release_model_start: the first FB edge at {after[0] * 1e9:.3f} ns comes "
+                         "within the divider's delay of the start")
+    return t0, float(after[0])
 
 
 def same_edges(model_ref, edges, what):
@@ -648,6 +674,10 @@ def main():
     _CPU[:] = [t_cpu]
     vdd = env["vdd"]
     limits = blocks.search_limits()
+    # HOLD high for the sequencer's HOLD_CYCLES reference periods before the release edge
+    hold_cycles = blocks.sequencer_constants(["HOLD_CYCLES"])["HOLD_CYCLES"]
+    if hold_cycles < 1:
+        raise spicerun.BenchError(f"the sequencer's HOLD_CYCLES = {hold_cycles}: no hold")
     pre = blocks.filter_and_preset(env, "lpf")
     vpre = pre["vpre"]
     stage("filter and preset")
@@ -687,7 +717,7 @@ def main():
 
     # the transistor loop from the preset, released in phase
     t_hold = REF_FIRST + EDGE                       # HOLD's rise (mid-swing)
-    t_release = REF_FIRST + HOLD_CYCLES * PERIOD    # the release edge, k = 0
+    t_release = REF_FIRST + hold_cycles * PERIOD    # the release edge, k = 0
     t_mid = t_release + EDGE                        # PRE, HOLD and the trim lines switch
     k_end = WINDOW[1] + STEP_CYCLES                 # the response's last edge
     step_at = t_release + (WINDOW[1] + STEP_AT) * PERIOD
@@ -791,11 +821,17 @@ def main():
         except (spicerun.BenchError, ValueError) as error:
             failures.append(f"model (step): {error}")
         try:
-            t0 = edges[0] + T_MODEL
-            mref, mfb = model_run(env, sim, "model_release", params, b, n, wave, t0, acq[0] - t0,
-                                  t_fb1 - t0, WINDOW[1])
-            same_edges(mref, acq, "release")
-            e_rel = pllmeas.wrapped_phase_errors(mref, mfb, PERIOD)
+            t0, fb0 = release_model_start(fbx, div_delay)
+            k_rel = hold_cycles                      # the release edge's index from REF_FIRST's
+            first = refx[refx > t0][0]              # the reference's first edge, as measured
+            mref, mfb = model_run(env, sim, "model_release", params, b, n, wave, t0, first - t0,
+                                  fb0 - t0, k_rel + WINDOW[1] + 1,
+                                  {"thold": t_hold - t0, "trel": t_mid - t0})
+            same_edges(mref[k_rel:], edges[:WINDOW[1] + 1], "release")
+            _, mk, m_first = first_pairing(mref[k_rel:], mfb)
+            print(f"model_first_pairing_k = {mk}")
+            print(f"model_first_pairing_ps = {m_first * 1e12:.1f}")
+            e_rel = pllmeas.wrapped_phase_errors(mref[k_rel + 1:], mfb, PERIOD)
             m_locked, m_spread, _, m_when = judge(acq, e_rel, edges[0])
             print(f"model_locked = {m_locked}")
             print(f"model_lock_spread_ps = {m_spread * 1e12:.2f}")

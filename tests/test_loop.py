@@ -414,3 +414,14 @@ def test_parse_model_edges():
                  (out, "2e-9\n1e-9\n"), (out, "1e-9 nan\n"), ("0 1e-9 1e-9 0\n1 5e-10 nan nan\n", "1e-9\n")):
         with pytest.raises(ValueError):
             loop.parse_model_edges(o, f)
+
+
+def test_release_model_start():
+    # the divider's first FB edge from the operating point sets the model oscillator's phase
+    assert loop.release_model_start([26.46e-9, 71.3e-9], 0.3e-9) == (loop.T_START, 26.46e-9)
+    with pytest.raises(ValueError):                 # within the divider's delay of the start
+        loop.release_model_start([0.25e-9, 20e-9], 0.3e-9)
+    with pytest.raises(ValueError):                 # no FB edge
+        loop.release_model_start([], 0.3e-9)
+    with pytest.raises(ValueError):
+        loop.release_model_start([np.nan], 0.3e-9)

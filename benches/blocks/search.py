@@ -35,31 +35,40 @@ SEARCH_TRIALS = 6           # the search deck's trial transients: five binary st
 
 # ---------------------------------------------------------------------------------------- (b) search
 
+def sequencer_constants(names, path=SEQ, optional=()):
+    """{name: int} of the sequencer's localparams (logic/pll_ctrl_seq.sv: `localparam int NAME =
+    VALUE;`, VALUE a whole number or `K * W`); a name of `optional` the file lacks is None.
+    BenchError on an unreadable file, a missing name or a value this reader does not take."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as exc:
+        raise BenchError(f"sequencer: cannot read {path} ({exc})") from None
+    vals = {}
+    for name in list(names) + [n for n in optional if n not in names]:
+        m = re.search(rf"localparam\s+int\s+{name}\s*=\s*([^;]+);", text)
+        if not m:
+            if name in optional:
+                vals[name] = None
+                continue
+            raise BenchError(f"{os.path.basename(str(path))}: no localparam {name}")
+        expr = m.group(1).strip()
+        times_w = re.fullmatch(r"(\d+)\s*\*\s*W", expr)
+        if re.fullmatch(r"\d+", expr):
+            vals[name] = int(expr)
+        elif times_w and vals.get("W"):
+            vals[name] = int(times_w.group(1)) * vals["W"]
+        else:
+            raise BenchError(f"{os.path.basename(str(path))}: localparam {name} = {expr!r} is not "
+                             "a number this bench reads")
+    return vals
+
+
 def search_limits(path=SEQ):
     """{"W", "PULL_MAX", "W_NEAR"} of the sequencer (logic/pll_ctrl_seq.sv's localparams): the
     search's window, the counts by which the band found may run fast before calibration fails,
     and the nearest-band step's window (None where the file names no W_NEAR). BenchError on a
     missing W or PULL_MAX, a W_NEAR that is not a positive whole multiple of W."""
-    try:
-        text = pathlib.Path(path).read_text()
-    except OSError as exc:
-        raise BenchError(f"search_limits: cannot read {path} ({exc})") from None
-    vals = {}
-    for name in ("W", "PULL_MAX", "W_NEAR"):
-        m = re.search(rf"localparam\s+int\s+{name}\s*=\s*([^;]+);", text)
-        if not m:
-            if name == "W_NEAR":
-                vals[name] = None
-                continue
-            raise BenchError(f"{os.path.basename(str(path))}: no localparam {name}")
-        expr = m.group(1).strip()
-        if re.fullmatch(r"\d+", expr):
-            vals[name] = int(expr)
-        elif name == "W_NEAR" and re.fullmatch(r"(\d+)\s*\*\s*W", expr):
-            vals[name] = int(re.fullmatch(r"(\d+)\s*\*\s*W", expr).group(1)) * vals["W"]
-        else:
-            raise BenchError(f"{os.path.basename(str(path))}: localparam {name} = {expr!r} is not "
-                             "a number this bench reads")
+    vals = sequencer_constants(("W", "PULL_MAX"), path, optional=("W_NEAR",))
     if vals["W"] <= 0 or vals["PULL_MAX"] < 0:
         raise BenchError(f"search_limits: W = {vals['W']}, PULL_MAX = {vals['PULL_MAX']}")
     if vals["W_NEAR"] is not None and (vals["W_NEAR"] <= 0 or vals["W_NEAR"] % vals["W"]):
