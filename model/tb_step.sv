@@ -21,11 +21,11 @@
 //   the divider) rises at T, so that the divider stops just after its next FB rising edge and the
 //   detector is held reset from there, and falls at trel with PRE, when the divider restarts with
 //   the oscillator's next rising edge and the detector runs again. The logic's HOLD falls just
-//   after a reference edge (a register's output): give trel a little after the edge (the acquire
-//   bench's release lies 150 ps after it), not on it. Without +thold, HOLD stays low throughout:
-//   the release is PRE's fall and the trim's change alone, with the divider and the detector
-//   wherever the preset left them (the release before the divider hold; the acquire bench's
-//   model run, benches/acquire.py, gives no +thold).
+//   after a reference edge (a register's output): give trel a little after the edge (the loop
+//   bench's release, benches/loop.py, lies 150 ps after it, and its model run from the preset
+//   gives +thold and +trel), not on it. Without +thold, HOLD stays low throughout: the release is
+//   PRE's fall and the trim's change alone, with the divider and the detector wherever the preset
+//   left them (the release before the divider hold).
 //   +fbs=FILE (optional): every FB rising edge's time (s), one a line.
 // Writes to +out one line per reference edge, "k t_ref t_fb err" (s; err = t_fb - t_ref, the FB
 // edge nearest to the reference edge within half a period; "nan" for t_fb and err without one),

@@ -198,11 +198,11 @@ def response(corner, stem, what):
     av.set_ylabel("VCTRL (V)")
     av.legend(fontsize=6, loc="upper right")
     state = "locked" if f["locked"] >= 1 else "not locked"
-    ax.set_title(f"{what} at {corner}, N = {f['n']:.0f}, band {f['band']:.0f}, trim {f['trim']:.0f}, "
-                 f"{f['freq_error_pct']:+.2f} % at the release, first pairing "
-                 f"{f['first_pairing_ps']:+.0f} ps:\n{state}, cycles {WINDOW[0]}..{WINDOW[1]} "
-                 f"{f['lock_spread_ps']:.2f} ps wide (20 allowed); the model's step response within "
-                 f"{f['model_error_pct']:.1f} % of the step", fontsize=7)
+    ax.set_title(f"{what} at {corner}: N = {f['n']:.0f}, band {f['band']:.0f}, trim {f['trim']:.0f}, "
+                 f"{f['freq_error_pct']:+.2f} % at the release\nfirst pairing "
+                 f"{f['first_pairing_ps']:+.0f} ps; {state}, cycles {WINDOW[0]}..{WINDOW[1]} "
+                 f"{f['lock_spread_ps']:.2f} ps wide (20 allowed)\nthe model's phase-step response "
+                 f"within {f['model_error_pct']:.1f} % of the step", fontsize=7)
     fig.text(0.01, 0.01, wrapped(source_line("loop", corner, command), fig), fontsize=6)
     fig.tight_layout(rect=(0, 0.05, 1, 1))
     fig.savefig(OUT / f"{stem}_{corner}.png")
@@ -210,7 +210,7 @@ def response(corner, stem, what):
 
 
 def lock(corner="tt"):
-    response(corner, "lock", "metxpll from the preset to lock and through a phase step")
+    response(corner, "lock", "metxpll from the preset through a phase step")
 
 
 def hardest(names):

@@ -48,8 +48,8 @@ def filter_deck(env, vc, t_pre, t_stop):
     reset. (EN was high here until the flip-flops got their keeper, which holds either state at DC:
     the operating point of the extracted keeper's drawing at ss, 85 C then had the up flop set,
     S3 on and Cp on VCTRL, VCTRL at 0.55 V against the 0.9 V bias, and the fit of the filter failed
-    with a worst error of 0.16: acquire bench, `signoff sim signoff/metxpll.toml acquire --corner
-    ss` on the merge of the redrawn pll_pfdcp.)
+    with a worst error of 0.16: the acquire bench, since folded into the loop bench, `signoff sim
+    signoff/metxpll.toml acquire --corner ss` on the merge of the redrawn pll_pfdcp.)
 
     The ac filter's trim lines come from sources VTA2..VTA0, altered between the ac runs (one
     a code of TRIMS, each written to lpf_ac_tK.txt); the transient's filter has its trim lines

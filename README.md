@@ -81,15 +81,18 @@ Rows that are not met or not yet built are listed in `signoff/pending` with thei
 Built: the seven analog cells (pll_pfdcp drawn, extracted and put back in every bench; its
 detector keeps each flip-flop's state until the other edge), the loop, the logic with its
 loop-gain trim and its OpenROAD flow, the model (its detector built from the measured charge a
-cycle over the whole period), the jitter budget, the acquire bench (the transistor loop released
-from its preset, as the product starts), the pfdsign bench with the project's own row
-detector_sign_span (the detector's charge a cycle has the phase error's sign out to 18 ns), five
-planted faults and the datasheet
-(`docs/datasheet.md`: every row at each of the five corners with its limit, figure, margin and
-source). Not met: the acquisition row at ss (N = 19, +5.64 % at the release): the loop acquires
-from the preset but is still settling at the end of its 150 cycles (29.68 ps over the last 50,
-against 20; `docs/plots/acquire_ss.png`); met at tt, ff, ss_cold and ff_hot; `signoff/pending`
-has it with its attempts, and `docs/loop-sweep.md` has every N at the five corners. Not built yet: the drawn
+cycle over the whole period), the jitter budget, the loop bench (the transistor loop started as
+the product starts it: from the preset in the band the logic's search finds, the nearer of the two
+around the target, the divider held two reference cycles by pll_divhold and released in phase,
+locked over cycles 75 to 125, then a phase step against the model), the pfdsign bench with the
+project's own row detector_sign_span (the detector's charge a cycle has the phase error's sign out
+to 18 ns), five planted faults and the datasheet (`docs/datasheet.md`: every row at each of the
+five corners with its limit, figure, margin and source, from the sign-off run below, before the
+hold and the nearest band). The loop from the preset, released in phase, locks at tt, ss and ff in
+the loop bench's runs so far (0.32 / 7.17 / 0.01 ps over cycles 75 to 125, against 20; design
+figures below); ss_cold, ff_hot and every N are still to run (`make loop-sweep`), and in the
+sign-off run below, before the hold, the acquisition row (since retired into the lock rows) was
+missed at ss. Not built yet: the drawn
 oscillator (pll_vco's layout and its configuration, whose locked limits are copied) and the
 fractional-N and spread-spectrum modes (ten locked rows), each listed in `signoff/pending`. So
 `signoff run signoff/metxpll.toml` ends `SIGNOFF OPEN` and `signoff run signoff/pll_pfdcp.toml`
@@ -113,9 +116,10 @@ Both first run `scripts/setup.sh`, which checks the tools and installs the Pytho
 use (numpy, scipy, pytest, matplotlib, and klayout's module where the machine's Python lacks it),
 and `make test` first draws the layout (`make layout`). `.ci/run` runs `make test` and prints, at
 its end, the CPU time that it and everything it started used. `make loop` (the loop bench at tt:
-block measurements, then the transistor loop from the lock voltage after a 2 ns phase step, then
-the model on the same start) took 14.9 CPU-minutes at tt in the sign-off run below (cpu_s; 12.0
-in the run of 95fe337, at trim 5), most of it the 2 us main transient at a 20 ps step
+block measurements, then the transistor loop from the preset, released in phase, through cycles
+75 to 125 and a 2 ns phase step, then the model from the release and from the step) took 1088 to
+1137 CPU-s at tt in two runs on this machine beside other work (988 to 1152 at ss and ff;
+`benches/loop.py` has where they go), most of it the 3.55 us main transient at a 20 ps step
 limit.
 
 `.ci/run` on a clean clone of e259bc4 on this 8-core machine (CI=true, an empty HOME, nothing
@@ -129,7 +133,10 @@ and temperature ends in both configurations and its fault, the logic bench and i
 LVS, extraction, set-up and the unit tests) about 27. The same benches on a clean clone of
 4d9080e, every figure the same, took 337.8 CPU-minutes in 58.2 minutes, every acquire run over 20
 CPU-minutes (1264.7 to 1371.5 CPU-s): the machine's speed moves these by a sixth, and the margin
-to both budgets is thin. `docs/notes/signoff-cpu.md` has the cuts and what is left.
+to both budgets is thin. The loop bench now carries what the loop and acquire benches ran
+(some 988 to 1152 CPU-s a corner in one transistor run against 640 to 1011 plus 738 to 1240 for
+the two: `docs/notes/signoff-cpu.md`, its last section); `docs/notes/signoff-cpu.md` has the cuts
+and what is left.
 
 Other targets: `make model` (the model bench at tt), `make ring`, `make pfdcp`, `make pfdsign`, `make pumpsweep`
 (the pump's charge against offset, -160..+160 ps in 5 ps steps at 0.3/0.9/1.5 V, tt/ss/ff, and its
@@ -228,10 +235,11 @@ preset), divider; and modelfile, the model's parameter file and runs) and
 serializer load, power and area by block, the loop dynamics, the lock time's parts and the jitter
 budget by source, the acquisition from the preset at each corner, all from the sign-off run above
 (`.ci/run` on a clean clone of e259bc4), and so are the tables at the top of this page and the
-figures below; the plots (tuning, lock, acquisition, phase noise) are from the run of 4d9080e,
+figures below (but for the loop from the preset, whose runs its bullet names); the plots (tuning,
+phase noise) are from the run of 4d9080e,
 whose figures are the same to the last digit, but for
-docs/plots/pll_pfdcp_layout.png, docs/plots/kvco_f_*.png and the pump plots, which name their own
-runs. The drawn pll_pfdcp is simulated as its extracted layout (capacitance only); every other
+docs/plots/pll_pfdcp_layout.png, docs/plots/kvco_f_*.png, the pump plots and the loop bench's
+lock and acquisition plots, which name their own runs. The drawn pll_pfdcp is simulated as its extracted layout (capacitance only); every other
 block is its schematic (junction areas and estimated wire loads).
 
 - **The drawn detector and pump** (layout/pll_pfdcp.py, `signoff run signoff/pll_pfdcp.toml`):
@@ -263,20 +271,24 @@ block is its schematic (junction areas and estimated wire loads).
 - **Jitter** (model bench's budget, an estimate): 3.16 / 4.88 / 2.27 / 3.02 / 3.18 ps at the worst N
   (tt / ss / ff / ss_cold / ff_hot); the ring's inverter devices are the largest sources. Plot:
   `docs/plots/phase_noise_tt.png`.
-- **Closed loop on transistors** (loop bench, at each corner's hardest N: tt 20, ss 19, ff 22,
-  ss_cold 21, ff_hot 16, from the lock voltage after a 2 ns phase step): locked at the five
-  corners, last-50-cycle spread 0.24 / 4.83 / 0.07 / 3.78 / 3.66 ps, settling 0.68 / 0.94 / 0.56 /
-  0.82 / 0.86 us, spur -59.5 / -61.8 / -60.6 / -58.7 / -59.8 dBc, duty 49.63 / 49.39 / 49.38 /
-  50.15 / 49.52 %, power 1.46 / 1.14 / 1.96 / 1.14 / 1.92 mW, the model within 1.83 / 0.85 / 2.61
-  / 1.11 / 0.83 % of the step. Plot: `docs/plots/lock_tt.png`.
-- **Acquisition from the preset on transistors** (acquire bench, at each corner's N with the
-  largest error at the release: tt 20, ss 19, ff 20, ss_cold 17, ff_hot 21; +7.54 / +5.64 / +2.49
-  / +6.53 / +2.33 %): locked at tt, ff, ss_cold and ff_hot (last 50 cycles 0.34 / 0.02 / 0.81 /
-  0.07 ps, lock time 1.60 / 1.26 / 1.54 / 1.22 us after the release), missed at ss (29.68 ps: the
-  phase error's slow tail after FB's advance that grew during the pull-in). Plots:
-  `docs/plots/acquire_tt.png`, `docs/plots/acquire_ss.png`. Every N at every corner
-  (`make loop-sweep` on a clean clone of f084fee): 33 of 35 runs lock, ss N = 19 and ff_hot N = 18
-  (20.35 ps) do not, `docs/loop-sweep.md`.
+- **Closed loop on transistors, from the preset** (loop bench: the band the logic's search finds,
+  the nearer of the two around the target, at each corner's N with the largest error at the
+  release, the divider held two cycles and released in phase, lock over cycles 75 to 125, then a
+  2 ns phase step; `signoff sim signoff/metxpll.toml loop --corner C` on a clean copy of f4af1bf,
+  not yet a sign-off run), tt / ss / ff: N 20 / 22 / 22, band 12 / 4 / 18, -4.12 / +3.57 / -1.32 %
+  at the release; the first FB edge 20 / 22 / 22 oscillator periods after it, its pairing +1335 /
+  -486 / +265 ps; locked, spread over cycles 75 to 125 0.32 / 7.17 / 0.01 ps, lock time 1.00 /
+  1.44 / 0.56 us after the release, no cycle slip; spur -68.1 / -65.0 / -64.0 dBc, duty 49.61 /
+  49.29 / 49.33 %, power 1.61 / 1.28 / 2.09 mW; the model's step response within 0.99 / 1.58 /
+  2.57 % of the step, the model from the preset through its own hold locked too (0.52 / 7.07 /
+  0.00 ps, 1.02 / 1.46 / 0.58 us). Not run yet: ss_cold, ff_hot and every N (`make loop-sweep`;
+  `docs/loop-sweep.md` is still the acquire bench's sweep, before the hold and the nearest band:
+  33 of 35 runs locked over its last 50 of 150 cycles). Plots: `docs/plots/lock_tt.png`,
+  `docs/plots/acquire_ss.png` (the largest spread of the three). In the sign-off run above, before
+  the hold and the nearest band, the loop bench started from the lock voltage (locked at the five
+  corners, 0.07 to 4.83 ps over its last 50 cycles) and the acquire bench from the preset missed
+  at ss alone (29.68 ps over the last 50 of 150 cycles, N = 19, +5.64 % at the release:
+  `docs/notes/acquisition-from-preset.md`).
 - **Logic** (flow bench): 1498 cells, setup slack 1.36 ns (slow), hold slack 0.14 ns (fast), no
   route or antenna violation. Its 14 cases passed on the routed netlist of an earlier build
   (scripts/gatesim.py, `docs/flow.md`; not rerun since the trim's threshold TH2 moved from 408 to
@@ -295,8 +307,10 @@ the datasheet's generator and template, and this page's table.
 
 Plots (from the sign-off run above unless their captions say otherwise, pll_pfdcp extracted and the
 other blocks schematic; `make plots` and `make phase-noise-plot` remake them from the last runs):
-`docs/plots/tuning_{tt,ss,ff,ss_cold,ff_hot}.png` (model bench: the tuning curves and Kvco / f beside them), `docs/plots/kvco_f_{tt,ss,ff,ss_cold,ff_hot}.png` (ring bench: Kvco / f at 0.05 V steps of every band, this oscillator and the one before it), `docs/plots/lock_tt.png` (loop bench: the
-phase-step response of the transistors and of the model), `docs/plots/phase_noise_tt.png` (model
+`docs/plots/tuning_{tt,ss,ff,ss_cold,ff_hot}.png` (model bench: the tuning curves and Kvco / f beside them), `docs/plots/kvco_f_{tt,ss,ff,ss_cold,ff_hot}.png` (ring bench: Kvco / f at 0.05 V steps of every band, this oscillator and the one before it), `docs/plots/lock_tt.png` and
+`docs/plots/acquire_ss.png` (loop bench at tt, and at the corner of the largest spread over cycles
+75 to 125 of the three run so far: the phase error from the release through the phase step,
+transistors and model, and VCTRL; from the runs of f4af1bf named in their captions), `docs/plots/phase_noise_tt.png` (model
 bench's budget, an estimate), `docs/plots/pump_charge_{tt,ss,ff}.png` and
 `docs/plots/pump_charge_period_{tt,ss,ff}.png` (`make pumpsweep`, the keeper's drawing, named in
 their captions),

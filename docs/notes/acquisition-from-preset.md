@@ -235,3 +235,32 @@ VPRE rather than on the slowest that still reaches it (at most half a band step,
 release; one more counting step, 1.3 us of lock time, in pll_ctrl_seq), or a loop-gain rule that
 raises the gain at the slow process's lock points (the trim rule's proxy sees the process).
 
+
+## The release in phase and the nearest band (the loop bench from the preset)
+
+Two of the steps named above are built: the band search ends on the band nearest the target at
+VPRE (pll_ctrl_seq's step on c + 1: at most half a band step at the release), and the release in
+phase (pll_divhold in pll_div's clock path: HOLD high stops the divider after its next FB edge and
+holds the detector reset; on the release edge HOLD falls with PRE and the divider restarts with
+the oscillator's next whole cycle, so the first FB edge comes N oscillator periods later, next to
+the reference's next edge). The loop bench now carries the rows from the preset (lock_typical and
+lock_corners over cycles 75 to 125 after the release; the acquisition row is retired into them),
+and the acquire bench is folded into it. Runs: `signoff sim signoff/metxpll.toml loop --corner
+C` on a clean copy of f4af1bf, pll_pfdcp extracted, the other blocks schematic, each corner's N
+with the largest |error| at the release:
+
+| corner | N | band | error at the release | first FB edge | first pairing | locked | spread 75..125 | lock time | model from the preset |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 20 | 12 | -4.12 % | 21.33 ns, 20 periods | +1334.5 ps | 1 | 0.32 ps | 1.00 us | locked, 0.52 ps, 1.02 us, pairing +1263.9 ps |
+| ss | 22 | 4 | +3.57 % | 19.51 ns, 22 periods | -485.5 ps | 1 | 7.17 ps | 1.44 us | locked, 7.07 ps, 1.46 us, pairing -595.8 ps |
+| ff | 22 | 18 | -1.32 % | 20.26 ns, 22 periods | +264.5 ps | 1 | 0.01 ps | 0.56 us | locked, 0.00 ps, 0.58 us, pairing +173.3 ps |
+
+The first pairing is the release error's own phase (a slow oscillator's FB edge comes after the
+reference's, a fast one's before it, by about N periods times the error), no longer the preset's
+leftover: at ss, where the acquire bench met the release with FB 11.4 ns ahead in the detector's
+down state and missed the row, the loop now starts 0.49 ns ahead, FB's advance grows to 3.3 ns
+during the pull-in (VCTRL down to 0.567 V against the lock voltage 0.689 V) and comes back without
+a cycle slip (`docs/plots/acquire_ss.png`). No run slipped a cycle. The tail that is left at ss
+(7.17 ps over cycles 75 to 125, the phase error creeping on the filter zero's slow tail toward
+its static -79 ps) is the slow corner's low loop gain; ss_cold and ff_hot, and every N at each
+corner, are still to be run (`make loop-sweep`).

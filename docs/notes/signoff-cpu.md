@@ -255,3 +255,42 @@ pfdsign 6.2 and fault_circuit_c's reruns 5.6. Against the run of 4d9080e, the sa
 some 13 % less CPU: the machine's speed moves the total by more than the margin to the budget,
 which is thin (5.8 CPU-minutes, and 20 CPU-s on the longest run). The open item is closed on this
 run; the next change that adds CPU has to bring its own cut.
+
+## The loop bench from the preset (2026-12-21): one transistor run a corner for two
+The loop bench now starts the loop as the product does (from the preset, the divider held two
+reference cycles and released in phase), reads lock, spur, duty and power over cycles 75 to 125,
+then takes the 2 ns phase step and 50 cycles of its response: one transistor run a corner in place
+of the loop bench's run from the lock voltage (100 cycles, 103k time points, 640 to 1011 CPU-s a
+corner in the runs above) and the acquire bench's (150 cycles, 155.5k points, 738 to 1240 s).
+Runs: `signoff sim signoff/metxpll.toml loop --corner C` on clean copies of 255ad2c and f4af1bf
+(the same decks; the second changes the model's start only), the real cells with pll_divhold,
+pll_pfdcp extracted, two runs side by side beside other workers' simulations:
+
+| corner | cpu_s (255ad2c, f4af1bf) | main run, s | blocks, s | Newton iterations a point |
+|---|---|---|---|---|
+| tt | 1088.4, 1136.6 | 1009.0, 1055.7 | 77.6, 78.0 | 4.35 |
+| ss | 1039.1, 988.4 | 964.2, 905.9 | 72.8, 80.5 | 4.16 |
+| ff | 1152.4, 1072.5 | 1044.6, 978.7 | 105.8, 92.0 | 4.85 |
+
+Where it goes: the main run is 177660 time points at the 20 ps limit (3.55 us: 50 ns of preset
+and hold, 125 cycles to the step, 50 after it, a quarter period), every step at the limit, three
+quarters of its analysis the devices' evaluation (ngspice's rusage: at tt 742 of 1007 s load, 131
+factor, 46 solve, 22 truncation), on 1724 equations (1448 before the hold cell's 50 devices). The
+blocks: filter and preset 5 s (17 to 19 s at ff, where the preset's transient takes 14 Newton
+iterations a point against 5 at tt), every band at VPRE 30 to 36 s, the search deck at N and the
+band's tuning 25 to 29 s, the trim rule and the pump tables 16 to 21 s; the measures and the two
+Icarus runs 2 to 3 s.
+
+Cut (the rows' figures unchanged by each): one transistor run and one set of block measurements a
+corner for two; the preset's start 50 ns (the reference's first edge at 10 ns, two cycles of hold)
+against the acquire bench's 100 ns (40 ns and three cycles under the preset: 2500 points, 1.4 %);
+50 cycles after the step (the row's least) against 100; the loop bench's 85 ns probe run (35 s) is
+gone. Measured and left: keeping 5 vectors against 13 changes nothing (the analysis over the
+devices' evaluation 1.3556 / 1.3559 with 13, 1.3610 / 1.3544 with 5, two pairs of 400 ns runs of
+the tt deck, the same iterations); the four control sources' formulas (PRE, HOLD, two trim lines)
+cost 3.2 % of a 300 ns run of the deck against constant sources, and the reference's 2.6 % of the
+devices' time against a PULSE source, which stalled trap at a corner ("timestep too small"): their
+edges shared through two formulas and linear sources would save some 2 %, not taken. What is left
+is the run's length, which the rows set (125 cycles to the end of the window, 50 after the step),
+at the 20 ps limit the figures need. The bench's `minutes` in signoff/metxpll.toml is 32: 1.6
+times the longest run, 1152 s.
