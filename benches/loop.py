@@ -30,15 +30,16 @@ capacitor holds VPRE as under the sequencer's preset. The reference runs free (i
 alignment to FB) through 1 kohm with 150 ps raised-cosine edges (ref_expression) from its first
 edge at REF_FIRST; HOLD rises 150 ps after that edge (a register's output), and on the reference
 edge HOLD_CYCLES periods later (the sequencer's localparam, logic/pll_ctrl_seq.sv: 2), the
-release, PRE and HOLD fall and the trim lines that the
-rule's code changes switch to it, each from a bench source through 1 kohm with a 150 ps edge whose
-mid-swing lies 150 ps after the reference's (release_controls), as pll_ctrl's registers move
-after their clock. HOLD high stops pll_div just after its next FB rising edge and holds the
+release, PRE and HOLD fall and the trim lines that the rule's code changes switch to it, each from
+a bench source through 1 kohm with a 150 ps edge whose mid-swing lies 150 ps after the
+reference's (release_controls), as pll_ctrl's registers move after their clock.
+HOLD high stops pll_div just after its next FB rising edge and holds the
 detector reset; HOLD falling restarts the divider with the oscillator's next whole cycle and
 enables the detector just after the release's edge, so that the first pairing is the first FB
-edge with the reference edge next to it (the release in phase). REF_FIRST is the shortest sound
-start: the oscillator and divider run from the operating point by then, and the divider gives its
-FB edge well inside the hold (hold_fb_edges counts them; none is an error). After the release
+edge with the reference edge next to it (the release in phase). REF_FIRST = 10 ns keeps the
+start short and sound: the ring runs from the operating point by then, and the divider's first FB
+edge, which the hold stops it after, comes 12 ns or more inside the hold (REF_FIRST's comment;
+hold_fb_edges counts them, and none is an error). After the release
 edge k = 0, reference edge k at k periods: lock, spur, duty and power are read over reference
 cycles 75 to 125 (WINDOW: the phase errors at edges 76..125, the others over the time from edge 75
 to edge 125); then the reference takes a phase step of STEP = 2 ns between edges 125 and 126 (it
@@ -52,10 +53,11 @@ CPU (`signoff sim signoff/metxpll.toml loop --corner C` on a clean copy of f4af1
 pll_pfdcp extracted, two runs side by side on the 8-core machine among other work): 1136.6 s at
 tt, 988.4 s at ss and 1072.5 s at ff (the same decks on 255ad2c: 1088.4, 1039.1 and 1152.4 s: the
 machine moves them by a tenth). The main run is 177660 time points at the 20 ps limit, 4.2 (ss) to
-4.8 (ff) Newton iterations each: 906 to 1056 s, three quarters of it the devices' evaluation (1724
-equations, 1448 on the cells before the hold cell's 50 devices); the blocks 73 to 92 s (the filter and preset 5 to 17, every band at VPRE 30 to 33, the search
-deck at N 25 to 27, the trim rule and the pump tables 16); the measures and the Icarus runs 2 to 3
-s. Cut against the two benches this one replaces (the loop bench from the lock voltage and the
+4.8 (ff) Newton iterations each: 906 to 1056 s, three quarters of it the devices' evaluation
+(1724 equations, 1448 on the cells before the hold cell's 50 devices); the blocks 73 to 106 s
+(the filter and preset 5 to 19, every band at VPRE 30 to 36, the search deck at N 25 to 29, the
+trim rule and the pump tables 16 to 21); the measures and the Icarus runs 2 to 3 s.
+Cut against the two benches this one replaces (the loop bench from the lock voltage and the
 acquire bench, 640 to 1011 and 738 to 1240 s a corner): one transistor run a corner (177660
 points against 103k + 155.5k), the preset's start 50 ns against 100 (REF_FIRST 10 ns against 40,
 two cycles of hold against three under the preset: 2500 points), 50 cycles after the step
@@ -159,10 +161,11 @@ F_REF = blocks.F_REF
 PERIOD = blocks.PERIOD
 EDGE = blocks.EDGE
 # The free-running reference's first edge (mid-swing), which clocks HOLD high. The ring starts from
-# its operating point within some 6 ns (its first rising edge at 5.45 ns, its periods steady from
-# there, and the divider's first FB edge at 15.0 ns: tt run of this bench on the cells before the
-# hold cell, scratch), so from 10 ns the hold holds a running ring and divider, and the divider's
-# FB edge that it stops after comes inside the hold (hold_fb_edges)
+# its operating point within 6 ns and the divider gives its first FB edge some 18 to 21 ns later,
+# which the hold stops it after (the ring's first rising edge at 5.39 / 4.22 / 4.60 ns, that FB
+# edge at 26.46 / 22.07 / 23.23 ns, tt / ss / ff: `signoff sim signoff/metxpll.toml loop` on a
+# clean copy of f4af1bf), so from 10 ns the hold holds a running ring, and its FB edge comes 12 ns
+# or more inside the hold's 40 ns (hold_fb_edges)
 REF_FIRST = 10e-9
 WINDOW = (75, 125)       # reference cycles after the release over which lock, spur, duty, power are read
 STEP = 2e-9              # the reference's phase step after the window (it leads: its edges come early)
