@@ -1,5 +1,88 @@
-* pll_divhold: the release-in-phase hold in the divider's clock path (draft: header to follow).
+* pll_divhold: the release-in-phase hold in pll_div's clock path, between the oscillator's OUT and
+* the first 2/3 cell X1: it stops the divider's clock low just after an FB rising edge while HOLD is
+* high, holds the detector reset meanwhile (DEN low), and restarts the clock with CKIN's next whole
+* pulse when HOLD falls, so that the first FB edge after the loop's release comes N oscillator
+* periods later (design note: acquisition from the preset, its last section).
 *
+* Topology: static CMOS gates and one clocked gate with its keeper, 50 devices.
+*
+*     HOLD ---------+------------------+---------------------+
+*                   v                  v                     v
+*   FB --+-> INV -fbb-> [arm latch] --arm--> [stop latch] --D--> NAND(EN, D) -> INV --> DEN
+*        |              arm = HOLD.(arm + fbb)   D = NOT(FB.arm + HOLD.stop), stop = NOT D
+*        |                              |           |
+*        '------------------------------+-----------+--> [clock-gate latch g: the same function
+*                                                         as D, evaluated only while CKIN is low,
+*                                                         kept while CKIN is high]
+*   CKIN --+--> INV --> ckb (the clock-gate latch's clock)        |
+*          '-----------------------------------------> NAND(CKIN, g) --nb--> INV --> CKOUT (X1)
+*
+*   arm latch: armb = NOT(HOLD AND (arm OR fbb)), arm = NOT armb. With HOLD low arm is 0; HOLD
+*     high arms it while FB is low (fbb high), and it stays armed until HOLD falls. A HOLD that
+*     rises while FB is high waits for FB to fall: the stop comes at the next FB rising edge, never
+*     partway through a feedback pulse (an edge-triggered start, from static gates).
+*   stop latch: D = NOT((FB AND arm) OR (HOLD AND stop)), stop = NOT D (arm implies HOLD). The
+*     armed FB rising edge pulls D low; stop then holds it low until HOLD falls, even if FB drooped.
+*     D high = run: DEN = EN AND D (the detector held reset, its pump idle, from the stop to HOLD's
+*     fall).
+*   clock-gate latch (the integrated clock gate's latch, transparent while CKIN is low): g is the
+*     same and-or-invert of FB, arm, HOLD and stop as D, built as one clocked gate whose pull-up
+*     has a pfet gated by CKIN and whose pull-down an nfet gated by ckb, so that g changes only
+*     while CKIN is low; a clocked inverter from gb = NOT g holds g while CKIN is high. CKOUT =
+*     CKIN AND g then has only whole pulses: the stop lands on the CKIN rise after the armed FB
+*     edge (FB rises while CKIN is high, g falls in the low phase that follows, and that rise never
+*     reaches CKOUT), and the restart on the first CKIN rise after g rose in a low phase. g takes
+*     FB directly, not D through a latch behind it: one gate from FB to the gate's input (at ss
+*     with the fastest band, 1.48 GHz and OUT high 65 % of the period, the low phase lasts 233 ps,
+*     which a latch behind D missed: design note on the clock gate's latch).
+*   The divider held: CKOUT low, X1..X4 stand in the state just after the FB edge (FB high); their
+*   TSPC nodes are dynamic while the clock stands (the retention below).
+*
+* Ports: CKIN   the oscillator's OUT (full swing, up to 2.5 GHz in the bench: band 0 at VPRE, ff_hot)
+*               gate load PGc 1.26 + NGc 1.26 (NAND) + PKi 0.84 + NKi 0.64 (ckb inverter) + PYk
+*               1.68 + NK2 0.42 = 6.10 um at L = 0.15, against X1's 7.36 um that OUT drove before
+*        FB     the divider's output (the FB net): gate load 0.84 (FBb) + 0.84 (D) + 1.68 um (g)
+*        HOLD   from the logic (pll_ctrl's div_hold), full swing: high = hold
+*        EN     the block enable: DEN = EN AND D
+*        CKOUT  to X1's CKIN, same polarity as CKIN
+*        DEN    to pll_pfdcp's EN (its gates PR3 0.84 + NR3 1.26 um and pll_core's 5 fF of wire)
+*        VDD VSS
+*
+* Sizes (W/L in um, every L 0.15, the minimum: the clock path runs up to 2.5 GHz and the stop must
+* settle inside one low phase):
+*   NAND(CKIN, g): PGc 1.26, NGc 1.26 (CKIN, at the output) and NGm 0.84 (g, at VSS: static while
+*     the clock runs, so CKIN's edge meets a discharged stack node), PGm 0.42 (g high while it
+*     runs: holds nb only while held). INV: PO 2.5, NO 1.5: X1's eight clock gates (7.36 um, about
+*     12 fF) and 2 fF of wire, CKOUT's edges 74..104 ps rising, 48..77 ps falling (10-90 %, table);
+*     the CKIN-to-CKOUT delay is two gates (85..138 ps).
+*   ckb inverter 0.84/0.64: drives the clocked gate's NYk (1.26) and the keeper's PK2 (0.42).
+*   clocked gate g: pull-down NYf (FB) 1.26 over NYa (arm) 1.26 over NYk (ckb) 1.26, the path of the
+*     stop (FB to g in one gate); NYh (HOLD) 0.42 over NYs (stop) 0.42, the hold term, static.
+*     Pull-up PYk (CKIN) 1.68 over PYa (arm) 1.68 parallel PYf (FB) 0.42, over PYh (HOLD) 1.68
+*     parallel PYs (stop) 0.42: the release's path (arm and HOLD falling), three in series, wide
+*     enough that g rises within a 233 ps low phase at ss (with 1.26 um it reached 0.93 V there
+*     and the keeper took it back each cycle: design note on the clock gate's latch); PYf is weak:
+*     it only holds g high while armed before the FB edge.
+*   keeper: gb inverter 0.42/0.42, PK1/PK2 and NK2/NK1 0.42: the least that holds g for half a
+*     period, and weak next to the clocked gate.
+*   arm latch: PAh (HOLD) 1.26 and NAi 1.26 / PAi 0.84 (arm's inverter): arm falls fast when HOLD
+*     falls (the release waits for it); the rest 0.42. The arm aperture: HOLD's rise must lead the
+*     FB edge by some tens of ps for that edge to stop the clock (sweep below), else the next FB
+*     edge does.
+*   stop latch, DEN, FBb: 0.42 everywhere (not on a timing path), DEN's inverter 0.84/0.42 for the
+*     detector's EN gates and wire.
+*   Junction areas: ad = as = 0.29 W, pd = ps = 2 W + 0.58 (each device's own contacted diffusion).
+*   Estimated wire loads (not yet drawn): 1 fF on g, nb, ckb, arm and stop (each reaches several
+*     gates), 0.5 fF on the others; in pll_div 2 fF on ck0 (CKOUT to X1), in pll_core 5 fF on DEN.
+*
+* Measured (schematic, junction areas and estimated wire loads included; the divhold bench,
+* `signoff sim signoff/metxpll.toml divhold --corner C` for each corner C: pll_vco at VPRE in the
+* band the logic's search finds for N = 16, 20, 22 (and band 0 at N = 22, the fastest the search
+* can visit) into pll_div with this cell, pll_outbuf and its serializer load on OUT, FB into
+* pll_pfdcp (extracted) and DEN into its EN, the pump into pll_lpf under the preset; REF 50 MHz,
+* HOLD raised on one reference edge, dropped two later, both through 1 kohm with 150 ps edges; the
+* bench's docstring has the run in full):
+MEASURED
 .subckt pll_divhold CKIN FB HOLD EN CKOUT DEN VDD VSS
 * ---- FBb = NOT FB
 XPFi fbb FB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

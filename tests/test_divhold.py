@@ -6,6 +6,7 @@ Run from the project root:  python3 -m pytest -q tests/test_divhold.py
 
 import math
 import os
+import pathlib
 import sys
 
 import numpy as np
@@ -291,8 +292,8 @@ def test_plan_sweep_places_every_step_on_the_predicted_train():
     c0, t_osc, n, d_cf = 1.1e-9, 0.95e-9, 16, 0.3e-9
     steps, stop = dh.plan_sweep(c0, t_osc, n, d_cf)
     t_fb = n * t_osc
-    assert [s["kind"] for s in steps] == (["sync"] + ["coarse"] * dh.SWEEP_COARSE +
-                                          ["fine"] * len(dh.SWEEP_FINE))
+    assert [s["kind"] for s in steps] == (["sync"] + ["fine"] * len(dh.SWEEP_FINE) +
+                                          ["coarse"] * dh.SWEEP_COARSE)
     assert steps[0]["fall"] - steps[0]["rise"] >= t_fb + dh.HOLD_AFTER
     assert steps[-1]["fall"] - steps[-1]["expect"] >= dh.RETENTION
     for k, s in enumerate(steps):
@@ -312,6 +313,12 @@ def test_plan_sweep_places_every_step_on_the_predicted_train():
                 assert s["rise"] - fb1 == pytest.approx(s["target"], abs=1e-15)
             assert s["fall"] > s["expect"] + dh.HOLD_AFTER
     assert stop > steps[-1]["fall"] + t_fb
+
+
+def test_plan_sweep_without_retention_holds_the_last_step_briefly():
+    c0, t_osc, n, d_cf = 1.1e-9, 0.95e-9, 16, 0.3e-9
+    steps, _ = dh.plan_sweep(c0, t_osc, n, d_cf, retention=False)
+    assert dh.HOLD_AFTER <= steps[-1]["fall"] - steps[-1]["expect"] < dh.HOLD_AFTER + t_osc + 1e-15
 
 
 def test_plan_sweep_refuses_garbled_inputs():
@@ -341,7 +348,8 @@ def test_sweep_summary_window_and_fine_sides():
     rows += [row("fine", t_fb - 20e-12, -20e-12), row("fine", 30e-12, 30e-12, held=50e-9)]
     s = dh.sweep_summary(rows, t_fb)
     assert s["sweep_steps"] == 12 and s["late_steps"] == 0 and s["late_window_ps"] == 0
-    assert s["retention_ns"] == pytest.approx(50) and s["sweep_held_edges"] == 0
+    assert s["sweep_held_max_ns"] == pytest.approx(50) and s["sweep_held_edges"] == 0
+    assert s["sweep_held_max_count_error"] == 0
     assert s["sweep_fine_lead_min_ps"] == pytest.approx(20) and s["sweep_fine_lag_min_ps"] == pytest.approx(30)
     # two late stops: the window is their span, and the held edges show in the worst figure
     rows[3] = row("coarse", 4.0e-9, 4.0e-9, held_edges=1, count_error=1)
@@ -357,8 +365,10 @@ def test_sweep_summary_refuses_one_sided_fine_steps_or_no_step():
             row("fine", 20e-12, 20e-12, held=50e-9)]
     with pytest.raises(ValueError):
         dh.sweep_summary(rows, t_fb)
+    short = rows[:1] + [row("fine", -10e-12, -10e-12), row("fine", 20e-12, 20e-12)]
     with pytest.raises(ValueError):                        # the last step not held long enough
-        dh.sweep_summary(rows[:1] + [row("fine", -10e-12, -10e-12), row("fine", 20e-12, 20e-12)], t_fb)
+        dh.sweep_summary(short, t_fb)
+    assert dh.sweep_summary(short, t_fb, retention=False)["sweep_held_max_ns"] == pytest.approx(2)
     with pytest.raises(ValueError):
         dh.sweep_summary([], t_fb)
     with pytest.raises(ValueError):
@@ -402,3 +412,15 @@ def test_detector_inputs_refuses_a_netlist_without_the_detector_or_its_inputs(tm
     net.write_text(".subckt pll_pfdcp REF FB EN VCTRL VDD VSS\nX9 q REF m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
     with pytest.raises(spicerun.BenchError):
         dh.detector_inputs({"netlist": str(net), "dir": tmp_path})
+
+
+def test_buffer_input_from_the_buffers_schematic(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text((pathlib.Path(HERE).parent / "analog" / "pll_outbuf.spice").read_text())
+    text = dh.buffer_input({"netlist": str(net), "dir": tmp_path}).read_text()
+    body = [l.split() for l in text.splitlines() if l and not l.startswith((".", "*"))]
+    assert body and all(w[2] == "IN" for w in body if w[0].startswith("X"))
+    assert all(w[1] == w[3] == w[4] for w in body if w[0].startswith("X"))    # drain, source on bulk
+    assert any(w[0].startswith("X") for w in body)
+    with pytest.raises(spicerun.BenchError):                                  # wrong ports
+        dh.input_load({"netlist": str(net), "dir": tmp_path}, "pll_outbuf", ("IN",), ("IN", "EN"))
