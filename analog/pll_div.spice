@@ -3,26 +3,41 @@
 * Parent cell (not a leaf of the sign-off configuration): the decks that use it .include
 * analog/pll_div.spice after the leaf cells, which bring pll_div23.
 *
-* Topology: four pll_div23 cells in a modular chain (Vaucher's programmable prescaler):
+* Topology: the hold cell pll_divhold in the clock path, then four pll_div23 cells in a modular
+* chain (Vaucher's programmable prescaler):
 *
-*   CKIN -> [X1 P0] -ck1-> [X2 P1] -ck2-> [X3 P2] -ck3-> [X4 P3] -ck4 (unused but loaded)
-*             ^ mod1 <-mod2-- | <--mod3-- | <--mod4--- |  <-- VDD (last MODIN high)
-*             '-- mod1 -> inv -> inv -> FB
+*   CKIN -> [Xhold] -ck0-> [X1 P0] -ck1-> [X2 P1] -ck2-> [X3 P2] -ck3-> [X4 P3] -ck4 (unused but loaded)
+*           ^  ^  |           ^ mod1 <-mod2-- | <--mod3-- | <--mod4--- |  <-- VDD (last MODIN high)
+*      HOLD EN FB '-> DEN     '-- mod1 -> inv -> inv -> FB (also into Xhold)
 *   Each cell divides by 2, or by 3 once per output cycle when its P is 1, so the chain divides by
 *   2^4 + sum(P_i 2^i). The divider's output is the first cell's MODOUT (mod1), one pulse per
-*   output cycle whose rising edge is retimed by CKIN; it goes out through two inverters.
+*   output cycle whose rising edge is retimed by its clock; it goes out through two inverters.
+*   pll_divhold passes CKIN to X1 (ck0, two gates later) while HOLD is low; while HOLD is high it
+*   stops ck0 low just after an FB rising edge, so X1..X4 keep the state they had just after it
+*   (FB high), and holds DEN low; when HOLD falls ck0 restarts with CKIN's next whole pulse and the
+*   first FB rising edge comes N ck0 edges later (the release in phase: pll_divhold's header).
 *
-* Ports: CKIN          the oscillator's full-swing output
+* Ports: CKIN          the oscillator's full-swing output (its load: pll_divhold's clock input,
+*                      6.10 um of gate at L = 0.15, against X1's 7.36 um before the hold cell)
 *        P3 P2 P1 P0   divider setting from the logic (P3 the most significant)
 *        FB            divided clock, to the phase detector and the logic
+*        HOLD          the release in phase (pll_ctrl's div_hold), high = hold (pll_divhold)
+*        EN            the block enable, into pll_divhold's DEN
+*        DEN           the detector's enable: EN, held low from the stopping FB edge to HOLD's
+*                      fall (to pll_pfdcp's EN)
 *        VDD VSS       supply
 *
 * Sizes: the FB buffer is fbn 0.84/0.42 um then FB 1.26/0.42 um: it drives the phase detector's
-*   input and the wire to it and the logic (about 10 fF); the wide pfet gives the FB rising edge
-*   (the edge the phase detector uses) 128 ps 10-90 % at tt, 1.1 GHz (design note: the divider's slow
-*   feedback edge). Wire loads: 2 fF on each inter-cell clock and mod line (about 20 um), 2 fF on FB.
+*   input and the wire to it and the logic (about 10 fF) and, since the hold cell, pll_divhold's FB
+*   inputs (3.4 um of gate); the wide pfet gives the FB rising edge (the edge the phase detector
+*   uses) 128 ps 10-90 % at tt, 1.1 GHz before the hold cell (design note: the divider's slow
+*   feedback edge) and 126 ps with it (126 / 143 / 120 / 151 / 115 ps at tt / ss / ff / ss_cold /
+*   ff_hot, the divhold bench's near-1 GHz cases, `signoff sim signoff/metxpll.toml divhold`).
+*   Wire loads: 2 fF on each inter-cell clock and mod line (about 20 um) and on ck0 (the hold cell
+*   to X1), 2 fF on FB.
 *
-* Measured: see pll_div23 (the chain was checked through this cell).
+* Measured: see pll_div23 (the chain was checked through this cell) and pll_divhold (the hold,
+* the restart and the count of N edges from it to FB, the divhold bench at the five corners).
 *
 .subckt pll_div CKIN P3 P2 P1 P0 FB HOLD EN DEN VDD VSS
 Xhold CKIN FB HOLD EN ck0 DEN VDD VSS pll_divhold

@@ -82,7 +82,51 @@
 * pll_pfdcp (extracted) and DEN into its EN, the pump into pll_lpf under the preset; REF 50 MHz,
 * HOLD raised on one reference edge, dropped two later, both through 1 kohm with 150 ps edges; the
 * bench's docstring has the run in full):
-MEASURED
+*                     CKIN->CKOUT  CKOUT 10-90 %  fastest  held   CKOUT max  FB least  longest  power    EN low
+*                     rise / fall  rise / fall    band     edges  held       held      hold     1 GHz    (static)
+*   tt 1.8V 25C       102..106 /   79 / 51 ps     1889 MHz   0    1.5 mV     1.787 V   33.2 ns  89.5 uW   49 nW
+*                     105..109 ps
+*   ss 1.71V 85C      134..137 /   94 / 62        1477       0    2.2        1.694     42.4     80.9      48
+*                     135..139
+*   ff 1.89V -40C      79..82 /    69 / 44        2484       0    1.6        1.875     35.9     97.3      53
+*                      85..93
+*   ss_cold 1.71V -40C 131..135 /  91 / 53        1391       0    1.2        1.696     29.2     77.4      43
+*                     136..138
+*   ff_hot 1.89V 85C   85..90 /    74 / 48        2489       0    2.1        1.877     42.0    106.1     369
+*                      87..92
+*   (CKIN->CKOUT: VDD/2 to VDD/2, the range over the four cases; CKOUT's edges in the fastest band's
+*   case, whose step limit is 20 ps: the near-1 GHz cases, at 40 ps, read 84..104 / 63..77 ps;
+*   fastest band: band 0 at VPRE; held edges: CKOUT rises after the stopping FB edge while HOLD
+*   was high, in every case and sweep step; FB least: FB's least level while held (it stays within
+*   16 mV of VDD); longest hold: the longest stand of the clock, the sweep's last stop at
+*   the 85 C corners (ss, ff_hot: the TSPC nodes leak most), after which the count was exact too;
+*   power: the cell's own supply, open, in the case nearest 1 GHz scaled to 1 GHz (it includes
+*   driving X1's clock gates, which OUT drove before); EN low: the operating point, CKIN low, with
+*   the simulator's 10 Gohm shunts; 369 nW at ff_hot is the devices' leakage at 85 C.)
+*   The count: CKOUT rises from HOLD's fall to the first FB rise after it = N in every release at
+*   every corner (N = 16, 20, 22 and 22 in the four cases, 16 in each of the sweep's 11 releases):
+*   the divider restarts from the state just after its FB edge. No runt (a CKOUT pulse narrower than
+*   a quarter period, or an excursion past 10 % of VDD that missed 90 %) in any run.
+*   The stop swept over an FB period (N = 16, the 1 GHz case's band; 10 phases of HOLD's rise: 8 at
+*   (k + 1/2) / 8 of the period, the widest gap between phases read 1.88 / 2.00 / 1.97 / 1.95 /
+*   1.98 ns, and two 20 ps from an FB edge, landing 9 to 20 ps before and 15 to 31 ps after it):
+*   the clock stopped right after an FB edge at every phase, never one oscillator edge later (no
+*   such window at any corner); a rise 9 to 20 ps before an FB edge stops at the next FB edge (the
+*   arm latch needs HOLD some tens of ps before FB's edge), as does a rise just after it.
+*   The release at the four cases (HOLD falling 150 ps after the release's reference edge): the
+*   first CKOUT edge 0.34 to 1.41 ns after HOLD's fall (the next CKIN rise after g's rise in a low
+*   phase); the charge into VCTRL from the release edge to the first FB edge 0.022 fC at most (the
+*   release edge not paired: UPB never fell, DN never rose there; pll_pfdcp's flip-flops, whose
+*   reset lifts while REF and FB are high, fire only on their next rising edges, as its header has
+*   it). The first pairing, first FB edge less the next reference edge, n16 / n20 / n22: tt -0.60 /
+*   -1.01 / +0.16 ns, ss -0.71 / +0.39 / -0.17, ff +0.09 / -0.17 / -0.19, ss_cold +0.24 / +0.20 /
+*   +0.72, ff_hot -0.17 / -0.60 / -0.29 ns, against N T_osc - T_ref (the frequency error alone)
+*   -0.23 / -1.32 / -0.24 at tt (+7.05 % at N = 20, band 11): the release's latency adds -0.37 to
+*   +0.85 ns over these cases (up to one oscillator period, as the restart waits for a CKIN edge), so
+*   near a zero error REF may come first; either way the detector pairs that FB edge with the next
+*   reference edge (FB first: DN from the FB edge, 235 to 475 ps later, to the reference edge;
+*   REF first: the up state, ended by FB).
+*   CPU of the bench: 83 / 79 / 114 / 90 / 86 s (tt / ss / ff / ss_cold / ff_hot, two runs at once).
 .subckt pll_divhold CKIN FB HOLD EN CKOUT DEN VDD VSS
 * ---- FBb = NOT FB
 XPFi fbb FB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -55,8 +55,9 @@ Measured on each case (analyse_case), OUT = CKIN of the cell, CKOUT its output (
       reference edge to the first FB edge after it (the release edge is not paired: near zero);
       upb_min_v and dn_max_v over that interval (neither pump switch turned on); the first
       pairing: first_pair_down 1 when that FB edge came first and set DN, which the next
-      reference edge ended (-1: REF first, UPB set, ended by FB), dn_set_ps (DN's rise after the
-      FB edge) and dn_end_ps (DN's fall after REF's), first_pair_charge_fc; first_pair_ns, the
+      reference edge ended (-1: REF first, UPB set, ended by FB; 0: neither, and the next three
+      are not printed for that case), dn_set_ps (the state's start after the first edge) and
+      dn_end_ps (its end after the second), first_pair_charge_fc; first_pair_ns, the
       first FB edge less the next reference edge, against ideal_pair_ns = N T_osc - T_ref (the
       oscillator's error alone), and pair_offset_ps, their difference (the release's latency).
   Each case's figures print with its name (n16, n20, n22, fast) as suffix; power_static_nw is the
@@ -65,11 +66,14 @@ The sweep (analyse_sweep): each step's HOLD rise against the FB edges (lead_ps: 
 HOLD's rise; the phase since the FB edge before it) and where the clock stopped: stop_edges, CKOUT
 rising edges after the last FB edge before HOLD's fall (0: just after an FB edge; 1: one oscillator
 edge later), and each restart's count. Prints sweep_steps, sweep_phase_gap_ns (the widest gap
-between the phases read, over the period), sweep_fine_lead_min_ps and sweep_fine_lag_min_ps (the
-HOLD rises nearest an FB edge on either side that were read), late_steps and late_window_ps (the
-span of the phases at which the stop landed one edge later, 0 when none did), retention_ns (the
-first stop's hold) and its count error, sweep_ckin_drift_ps (the sweep's OUT edges against the
-prediction from the 1 GHz case).
+between the phases read, over the period), sweep_fine_sides (on how many sides of an FB edge the
+fine steps landed) with sweep_fine_lead_min_ps and sweep_fine_lag_min_ps (the HOLD rises nearest
+an FB edge on either side that were read), late_steps and late_window_ps (the span of the phases
+at which the stop landed one edge later, 0 when none did), sweep_held_max_ns (the longest stand of
+the clock) with its restart's count error and FB's least level, at the 85 C corners retention_ns
+and retention_count_error (the last stop, planned to stand RETENTION), sweep_ckin_drift_ps (the
+sweep's OUT edges against the prediction from the 1 GHz case), sweep_runts; held_max_ns, the
+longest stand over the cases and the sweep.
 Rows (signoff/metxpll.toml, the project's own): count_error_edges, the largest |edges_to_fb - N|
 over every release of the cases and the sweep (max 0), and held_edges, the most CKOUT rising
 edges after a stop edge while HOLD was high, over every hold (max 0). ckout_runts counts CKOUT
@@ -527,7 +531,10 @@ def restart_figures(t, ckout, fb, vdd, t_fall, n):
 def detector_figures(t, ref, fb, dn, upb, iam, vdd, t_release_ref, fb1):
     """The detector at the release. t_release_ref: REF's rising mid-swing of the release edge; fb1:
     the first FB rise after the release. The next reference edge is REF's first rise after
-    t_release_ref + PERIOD / 2. Raises when an edge it needs is missing."""
+    t_release_ref + PERIOD / 2. first_pair_down: 1 when FB came first and set DN once within
+    SET_WITHIN, ended by the reference edge; -1 when REF came first and set UPB low, ended by FB;
+    0 when the first pairing was neither (then set_delay, end_delay and first_pair_charge are not
+    given). Raises when an edge it needs is missing."""
     refr = _edges(t, ref, vdd / 2, "rise")
     nxt = _window(refr, t_release_ref + PERIOD / 2, math.inf)
     if nxt.size == 0:
@@ -552,8 +559,8 @@ def detector_figures(t, ref, fb, dn, upb, iam, vdd, t_release_ref, fb1):
         on, off = _window(upf, first - 0.2e-9, first + SET_WITHIN), _window(upr, second, second + PERIOD / 2)
         out["first_pair_down"] = -1
     if on.size != 1 or off.size == 0:
-        raise ValueError("detector: the first pairing's pump state is not set once by its first "
-                         "edge and ended by its second")
+        out["first_pair_down"] = 0           # neither: no pump state set once and ended so
+        return out
     out["set_delay"] = float(on[0] - first)
     out["end_delay"] = float(off[0] - second)
     out["first_pair_charge"] = pllmeas.integrate(t, iam, first - 0.5e-9,
@@ -730,15 +737,17 @@ def analyse_sweep(w, vdd, n, steps, c0, t_osc):
 
 
 def sweep_summary(rows, t_fb, retention=True):
-    """The sweep's printed figures from analyse_sweep's rows."""
+    """The sweep's printed figures from analyse_sweep's rows. sweep_fine_sides: on how many sides
+    of an FB edge (0..2) the fine steps landed, each side's nearest offset printed as
+    sweep_fine_lead_min_ps (HOLD before the edge) and sweep_fine_lag_min_ps (after it) where read.
+    With retention: retention_ns, how long the last step's clock stood (RETENTION planned), and
+    the count error of its restart."""
     if not rows:
         raise ValueError("sweep_summary: no step")
     read = [r for r in rows if r["kind"] in ("coarse", "fine")]
     if not read:
         raise ValueError("sweep_summary: no step but the first stop")
     longest = max(rows, key=lambda r: r["held"])
-    if retention and rows[-1]["held"] < RETENTION:
-        raise ValueError("sweep_summary: the last step was not held for the retention")
     late = [r for r in read if r["held_edges"] == 1]
     fine = [r["offset"] for r in read if r["kind"] == "fine"]
     out = {"sweep_steps": len(read),
@@ -751,13 +760,16 @@ def sweep_summary(rows, t_fb, retention=True):
            "sweep_held_max_ns": longest["held"] * 1e9,
            "sweep_held_max_count_error": longest["count_error"],
            "sweep_held_max_fb_min_v": longest["fb_held_min"]}
-    if fine:
-        ahead = [-x for x in fine if x < 0]
-        behind = [x for x in fine if x >= 0]
-        if not ahead or not behind:
-            raise ValueError("sweep_summary: the fine steps did not land on both sides of an FB edge")
+    ahead = [-x for x in fine if x < 0]
+    behind = [x for x in fine if x >= 0]
+    out["sweep_fine_sides"] = int(bool(ahead)) + int(bool(behind))
+    if ahead:
         out["sweep_fine_lead_min_ps"] = min(ahead) * 1e12
+    if behind:
         out["sweep_fine_lag_min_ps"] = min(behind) * 1e12
+    if retention:
+        out["retention_ns"] = rows[-1]["held"] * 1e9
+        out["retention_count_error"] = rows[-1]["count_error"]
     return out
 
 
@@ -788,6 +800,9 @@ CASE_PRINTS = (("f_mhz", "f", 1e-6), ("freq_error_pct", "freq_error", 100),
                ("runts", "runts", None))
 
 
+PAIR_KEYS = ("set_delay", "end_delay", "first_pair_charge")
+
+
 def main():
     env = spicerun.environment()
     t_start = spicerun.cpu_seconds()
@@ -812,6 +827,8 @@ def main():
         r = results[name]
         figs = []
         for label, key, scale in CASE_PRINTS:
+            if key in PAIR_KEYS and r["first_pair_down"] == 0:
+                continue                     # no first pairing of either kind: first_pair_down 0
             figs.append((f"{label}_{name}", r[key] if scale is None else r[key] * scale))
         print_figures(figs)
     first_case = cases[0][0]

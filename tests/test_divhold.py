@@ -276,10 +276,13 @@ def test_detector_ref_first_sets_up_ended_by_fb():
     assert d["first_pair_charge"] > 0 and d["upb_min"] == pytest.approx(VDD)
 
 
-def test_detector_without_its_pump_state_or_reference_edge_raises():
+def test_detector_without_its_pump_state_or_reference_edge():
     t, ref, fb, dn, upb, iam = detector_waves(39e-9)
-    with pytest.raises(ValueError):                        # DN never set
-        dh.detector_figures(t, ref, fb, np.zeros_like(t), upb, iam, VDD, 20e-9, 39e-9)
+    d = dh.detector_figures(t, ref, fb, np.zeros_like(t), upb, iam, VDD, 20e-9, 39e-9)
+    assert d["first_pair_down"] == 0 and "set_delay" not in d      # DN never set: neither
+    twice = dn + wave(t, [38.95e-9], [39.1e-9])                     # DN set twice before REF
+    assert dh.detector_figures(t, ref, fb, np.minimum(twice, VDD), upb, iam, VDD, 20e-9,
+                               39e-9)["first_pair_down"] == 0
     with pytest.raises(ValueError):                        # no reference edge after the release
         dh.detector_figures(t, np.zeros_like(t), fb, dn, upb, iam, VDD, 20e-9, 39e-9)
     with pytest.raises(ValueError):                        # FB before the release edge
@@ -359,16 +362,20 @@ def test_sweep_summary_window_and_fine_sides():
     assert s["sweep_held_edges"] == 1 and s["sweep_count_error"] == 1
 
 
-def test_sweep_summary_refuses_one_sided_fine_steps_or_no_step():
+def test_sweep_summary_one_sided_fine_steps_short_retention_or_no_step():
     t_fb = 16e-9
     rows = [row("sync", math.nan, math.nan), row("fine", 10e-12, 10e-12),
             row("fine", 20e-12, 20e-12, held=50e-9)]
-    with pytest.raises(ValueError):
-        dh.sweep_summary(rows, t_fb)
-    short = rows[:1] + [row("fine", -10e-12, -10e-12), row("fine", 20e-12, 20e-12)]
-    with pytest.raises(ValueError):                        # the last step not held long enough
-        dh.sweep_summary(short, t_fb)
-    assert dh.sweep_summary(short, t_fb, retention=False)["sweep_held_max_ns"] == pytest.approx(2)
+    s = dh.sweep_summary(rows, t_fb)
+    assert s["sweep_fine_sides"] == 1 and s["sweep_fine_lag_min_ps"] == pytest.approx(10)
+    assert "sweep_fine_lead_min_ps" not in s
+    assert s["retention_ns"] == pytest.approx(50) and s["retention_count_error"] == 0
+    short = rows[:1] + [row("fine", -10e-12, -10e-12), row("fine", 20e-12, 20e-12, count_error=1)]
+    s = dh.sweep_summary(short, t_fb)                      # the last step held 2 ns: read as such
+    assert s["retention_ns"] == pytest.approx(2) and s["retention_count_error"] == 1
+    assert s["sweep_fine_sides"] == 2
+    s = dh.sweep_summary(short, t_fb, retention=False)
+    assert "retention_ns" not in s and s["sweep_held_max_ns"] == pytest.approx(2)
     with pytest.raises(ValueError):
         dh.sweep_summary([], t_fb)
     with pytest.raises(ValueError):

@@ -78,12 +78,15 @@ Rows that are not met or not yet built are listed in `signoff/pending` with thei
 
 ## Release state
 
-Built: the seven analog cells (pll_pfdcp drawn, extracted and put back in every bench; its
-detector keeps each flip-flop's state until the other edge), the loop, the logic with its
+Built: the eight analog cells (pll_pfdcp drawn, extracted and put back in every bench; its
+detector keeps each flip-flop's state until the other edge; pll_divhold, the release in phase in
+pll_div's clock path, with its divhold bench and the project's own rows divhold_count,
+divhold_held_edges and divhold_runts, met at the five corners; pll_ctrl's div_hold that drives its
+HOLD is not in the logic yet, so the loop and acquire benches tie HOLD low), the loop, the logic with its
 loop-gain trim and its OpenROAD flow, the model (its detector built from the measured charge a
 cycle over the whole period), the jitter budget, the acquire bench (the transistor loop released
 from its preset, as the product starts), the pfdsign bench with the project's own row
-detector_sign_span (the detector's charge a cycle has the phase error's sign out to 18 ns), five
+detector_sign_span (the detector's charge a cycle has the phase error's sign out to 18 ns), six
 planted faults and the datasheet
 (`docs/datasheet.md`: every row at each of the five corners with its limit, figure, margin and
 source). Not met: the acquisition row at ss (N = 19, +5.64 % at the release): the loop acquires
@@ -164,7 +167,7 @@ its locked part `signoff/pll_pfdcp.limits.toml`): DRC of its layout in the kit's
 in Magic, LVS (Magic and netgen), the capacitance-only extraction, the static phase error row on
 that extraction, and its planted layout fault. `make test` runs both configurations whole; the
 IP's configuration names the block's layout, so that every bench that uses pll_pfdcp simulates
-its extraction. The five planted faults, each a slip a designer could make: fault_logic (the band
+its extraction. The six planted faults, each a slip a designer could make: fault_logic (the band
 search's comparison turned round: the logic bench fails), fault_circuit_a (the filter's ripple
 capacitor drawn 50 um wide for 5 um: the model's phase margin fails), fault_circuit_b (the aU
 inverter's nfet of pll_pfdcp drawn 0.5 um long for 0.25 in schematic and drawing: the static phase
@@ -172,8 +175,10 @@ error at ss, 85 C, 0.3 V passes 150 ps), fault_circuit_c (both flip-flops of pll
 the first drawing's pull-up in place of the keeper, in schematic and drawing: the detector forgets
 a pending state when its clock falls: the pfdsign bench's charge a cycle takes the wrong sign past
 a few ns of FB advance, the project's own row detector_sign_span fails; the model's cold starts, built
-on the measured charge a cycle over the whole period, no longer all lock within 20 us either) and
-fault_layout (Cp's bottom plate too
+on the measured charge a cycle over the whole period, no longer all lock within 20 us either),
+fault_circuit_d (pll_divhold's clock-gate latch transparent while CKIN is high instead of low: runt
+pulses of the divider's clock at the release, the project's own row divhold_runts fails, and
+divhold_count with it) and fault_layout (Cp's bottom plate too
 near other met3: DRC fails); the datasheet quotes each patch's own description.
 
 The benches (`benches/`) are plain ngspice decks written by small Python scripts that read the
@@ -187,6 +192,7 @@ preset), divider; and modelfile, the model's parameter file and runs) and
 | ring | pll_vco loaded by pll_div's front and pll_outbuf, every band at 0.05 V steps of VCTRL over 0.3..1.5 V; one run with the whole divider for the block powers and EN low | coverage_margin_pct, overlap_min_pct, Kvco per band, Kvco / f at every step (kf.csv; kf_min_pct_per_v, kf_max_pct_per_v, kf_spread, kf_corner_spread), tuning.csv |
 | pfdcp | pll_pfdcp (extracted) into pll_lpf set at vc (30 mismatch samples; both temperature ends); REF a 50 % clock, FB a 1.0 ns pulse (the divider's one oscillator period, at 1 GHz) | spe_ps (zero of the charge a cycle against offset, pllmeas.bracket_zero), pump slopes |
 | pfdsign | pll_pfdcp (extracted) into pll_lpf preset at 0.3, 0.9, 1.5 V; REF a 50 % clock, FB a 1.0 ns pulse, both periodic at steady offsets +-0.5..+-2.5 ns in 0.5 ns steps and +-3..+-18 ns in 1 ns steps, each its own transient, the charge of the second cycle (the project's own row detector_sign_span: the charge has the phase error's sign out to 18 ns) | sign_span_ns (and per control voltage), least_up_fc, least_dn_fc |
+| divhold | pll_vco at VPRE in the band the search finds for N = 16, 20, 22 and in band 0 (the fastest it can visit) into pll_div (its hold cell pll_divhold in the clock path), FB into pll_pfdcp (extracted), the pump into pll_lpf under the preset; HOLD raised on a reference edge and dropped two later (one transient a case); then the stop swept over an FB period at N = 16 (ten phases of HOLD's rise, the 40 ns hold at the 85 C corners) | count_error_edges, held_edges, ckout_runts (the project's own rows divhold_count, divhold_held_edges, divhold_runts), the CKIN-to-CKOUT delays and edges, the first pairing's phase against the frequency error, the detector's charge from the release edge, power, late_steps and late_window_ps |
 | pumpsweep | the same, Q(offset) -160..+160 ps in 5 ps steps; the charge a cycle over the whole period at 0.3, 0.9, 1.5 V (the model bench's table: steady offsets to +-18 ns); the mean charge a cycle at +-2, +-5, +-10 % frequency error (VCTRL held at 0.9 V, three beats) against the model's detector and pump on the same edges (model/tb_beat.sv) (a design sweep, no row) | zero, slope at the zero and at +-50 ps, monotonic; Q at +-1, +-10, +-18 ns and sign_span_ns; beat_*_fc against model_beat_*_fc |
 | model | every leaf measured at the corner (tuning at every lock point, pump tables with FB a pulse of its measured high time, +-3 ns at five control voltages and the whole period at three, the filter at each trim code, preset, divider); the linear loop at every lock point with the trim code that pll_ctrl's own rule picks there (the SystemVerilog run in Icarus); the real-number model's cold start around the real logic at N = 16..22; the jitter budget | bw_mhz, pm_deg (one pair a lock point), lock_time_us and its split, cold_start_assertions, jitter_ps; fb_high_ps, pump_seam_fc, pump_sign_span_ns |
 | loop | the block measurements, then pll_core (every block transistors) from the lock voltage with a 2 ns reference phase step, 100 cycles, then the model on the same start | locked, settle_us, spur_dbc, duty_pct, power_mw and power by block, the output's swing, common mode and edges, model_error_pct |

@@ -235,3 +235,10 @@ VPRE rather than on the slowest that still reaches it (at most half a band step,
 release; one more counting step, 1.3 us of lock time, in pll_ctrl_seq), or a loop-gain rule that
 raises the gain at the slow process's lock points (the trim rule's proxy sees the process).
 
+Since then pll_div has the release in phase: its hold cell pll_divhold (analog/pll_divhold.spice)
+stops the divider just after an FB edge while HOLD is high and restarts it with the oscillator's
+next whole pulse when HOLD falls on the release edge, the detector held reset meanwhile; the
+divhold bench measures it on the chain at the five corners (the pll_divhold header: the first FB
+edge N periods after the restart at every corner, the first pairing within 1.02 ns of the next
+reference edge in the bands the search finds for N = 16, 20 and 22). The loop released in phase is
+not run yet: pll_ctrl does not drive HOLD, and the loop and acquire benches tie it low.
