@@ -114,6 +114,13 @@
 *   0.3..1.5 V) and kf_corner_spread (max / min over every band); nonmonotonic_bands = 0 at every
 *   corner. The goal of 1.3 inside a band is not met: 1.36..1.48. The bench's point nearest 1 GHz
 *   moves with the grid: at tt it is code 9 at 0.3 V, the cheapest end of a band.)
+*   Since pll_div's clock input is its hold cell (pll_divhold: 6.10 um of gate on OUT in place of
+*   X1's 7.36 um), the ring bench at tt (`signoff sim signoff/metxpll.toml ring --corner tt` on
+*   56c7001; the other corners not rerun): coverage margin 11.365 % (11.36 in the table's run),
+*   least overlap 66.913 % (66.91), f(code 0, 1.5 V) 2206 MHz and f(code 31, 0.3 V) 457 MHz as
+*   before, Kvco / f 20.5..30.0 %/V, the oscillator's power at its point nearest 1 GHz 0.477 mW
+*   (0.483): OUT's load moves OUT's own edges, not the ring's frequency (OUT is an output stage
+*   behind the ring).
 *   EN low (operating point, code 0, 0.3 V): OUT below 0.1 mV and oscillator supply current
 *   0.0162 uA (tt), 0.0168 (ss), 0.0164 (ff), 0.0145 (ss_cold), 0.243 uA (ff_hot, leakage).
 *   Start: latest first OUT edge after EN rises (startup_max_ns) 0.75 / 1.21 / 0.57 / 1.87 / 0.55 ns

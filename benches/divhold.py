@@ -27,15 +27,23 @@ First an operating point of pll_bias with pll_lpf under the preset gives VPRE an
 Then, in one ngspice process, one transient for each case of CASES (the band the logic's search
 finds at VPRE for N = 16, 20 and 22 at this corner, near 0.8, 1.0 and 1.1 GHz, and band 0 at N = 22,
 the fastest band the search can visit: pll_ctrl_seq tries code 0 when no bit was kept), to
-CASE_STOP, step limit CASE_STEP (FAST_STEP for band 0). Then the sweep (sweep_deck): the same chain
-at N = SWEEP_N with the band of the 1 GHz case, without pll_lpf and pll_bias (the pump into a held
-VCTRL, VBN from a source at its measured value; the oscillator is the same circuit at the same
-control, so its edges follow those of the 1 GHz case, whose rising OUT crossings, fitted, place
-every sweep edge: plan_sweep), HOLD a train of pulses: a first stop with a hold of at least
-RETENTION (the divider's TSPC nodes are dynamic while its clock is stopped low), then HOLD's rise
-at SWEEP_COARSE phases spread over one FB period and at the offsets SWEEP_FINE from an FB rising
-edge, each stop held HOLD_AFTER past its FB edge and released at a phase of CKIN (RELEASE_PHASES,
-a fraction of the oscillator period after a rising OUT edge) that varies from step to step.
+CASE_STOP, step limit CASE_STEP (FAST_STEP for band 0). Then the sweep (sweep_deck): the same
+oscillator (band of the 1 GHz case, VCTRL at VPRE) into the same divider at N = SWEEP_N, with
+pll_outbuf and pll_pfdcp as their input loads only (the devices whose gates are OUT, FB and EN,
+with the wiring there: input_load) and without pll_lpf, pll_bias and REF, which the sweep does not
+read; this runs some 20 % faster at ff (scratch runs of the deck) and leaves the ring's edges
+those of the 1 GHz case (OUT is an output stage behind the ring), whose rising OUT crossings,
+fitted, place every sweep edge (plan_sweep). HOLD is a train of pulses: a first stop ("sync"),
+then HOLD's rise at the offsets SWEEP_FINE from an FB rising edge (first, while the prediction is
+nearest) and at SWEEP_COARSE phases spread over one FB period; each stop is held HOLD_AFTER past
+its FB edge (the last one, at corners of RETENTION_TEMP and hotter, RETENTION more: the divider's
+TSPC nodes are dynamic while its clock is stopped low) and released at a phase of CKIN
+(RELEASE_PHASES, a fraction of the oscillator period after a rising OUT edge) that varies from
+step to step. The step limits: 40 ps near 1 GHz keeps the sweep's edges within 7 to 16 ps of the
+case's at the five corners (sweep_ckin_drift_ps; 50 ps let them drift 63 ps at tt and 178 ps at ff,
+and read CKOUT's 10-90 % edges some 10 ps slower than at 40 ps, scratch runs at tt and ff); the
+NR iterations, not the step count, set the CPU (about the same from 25 to 50 ps, ff). CPU 79 to
+114 s a corner (the pll_divhold header).
 
 Measured on each case (analyse_case), OUT = CKIN of the cell, CKOUT its output (pll_div's ck0):
   while open (from RELEASE_SETTLE after the release to the run's end): delay_rise_ps,
@@ -63,7 +71,7 @@ Measured on each case (analyse_case), OUT = CKIN of the cell, CKOUT its output (
   Each case's figures print with its name (n16, n20, n22, fast) as suffix; power_static_nw is the
   hold cell's supply at the operating point (EN low, CKIN low, HOLD low) of the first case.
 The sweep (analyse_sweep): each step's HOLD rise against the FB edges (lead_ps: the stop edge less
-HOLD's rise; the phase since the FB edge before it) and where the clock stopped: stop_edges, CKOUT
+HOLD's rise; the phase since the FB edge before it) and where the clock stopped: held_edges, CKOUT
 rising edges after the last FB edge before HOLD's fall (0: just after an FB edge; 1: one oscillator
 edge later), and each restart's count. Prints sweep_steps, sweep_phase_gap_ns (the widest gap
 between the phases read, over the period), sweep_fine_sides (on how many sides of an FB edge the
