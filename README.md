@@ -81,8 +81,8 @@ Rows that are not met or not yet built are listed in `signoff/pending` with thei
 Built: the eight analog cells (pll_pfdcp drawn, extracted and put back in every bench; its
 detector keeps each flip-flop's state until the other edge; pll_divhold, the release in phase in
 pll_div's clock path, with its divhold bench and the project's own rows divhold_count,
-divhold_held_edges and divhold_runts, met at the five corners; pll_ctrl's div_hold that drives its
-HOLD is not in the logic yet, so the loop and acquire benches tie HOLD low), the loop, the logic with its
+divhold_held_edges and divhold_runts, met at the five corners; the loop and acquire benches tie
+pll_core's HOLD low, so the loop released in phase is not run yet), the loop, the logic with its
 loop-gain trim and its OpenROAD flow, the model (its detector built from the measured charge a
 cycle over the whole period), the jitter budget, the acquire bench (the transistor loop released
 from its preset, as the product starts), the pfdsign bench with the project's own row

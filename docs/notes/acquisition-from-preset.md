@@ -241,4 +241,4 @@ next whole pulse when HOLD falls on the release edge, the detector held reset me
 divhold bench measures it on the chain at the five corners (the pll_divhold header: the first FB
 edge N periods after the restart at every corner, the first pairing within 1.02 ns of the next
 reference edge in the bands the search finds for N = 16, 20 and 22). The loop released in phase is
-not run yet: pll_ctrl does not drive HOLD, and the loop and acquire benches tie it low.
+not run yet: the loop and acquire benches tie pll_core's HOLD low.
