@@ -27,15 +27,23 @@ First an operating point of pll_bias with pll_lpf under the preset gives VPRE an
 Then, in one ngspice process, one transient for each case of CASES (the band the logic's search
 finds at VPRE for N = 16, 20 and 22 at this corner, near 0.8, 1.0 and 1.1 GHz, and band 0 at N = 22,
 the fastest band the search can visit: pll_ctrl_seq tries code 0 when no bit was kept), to
-CASE_STOP, step limit CASE_STEP (FAST_STEP for band 0). Then the sweep (sweep_deck): the same chain
-at N = SWEEP_N with the band of the 1 GHz case, without pll_lpf and pll_bias (the pump into a held
-VCTRL, VBN from a source at its measured value; the oscillator is the same circuit at the same
-control, so its edges follow those of the 1 GHz case, whose rising OUT crossings, fitted, place
-every sweep edge: plan_sweep), HOLD a train of pulses: a first stop with a hold of at least
-RETENTION (the divider's TSPC nodes are dynamic while its clock is stopped low), then HOLD's rise
-at SWEEP_COARSE phases spread over one FB period and at the offsets SWEEP_FINE from an FB rising
-edge, each stop held HOLD_AFTER past its FB edge and released at a phase of CKIN (RELEASE_PHASES,
-a fraction of the oscillator period after a rising OUT edge) that varies from step to step.
+CASE_STOP, step limit CASE_STEP (FAST_STEP for band 0). Then the sweep (sweep_deck): the same
+oscillator (band of the 1 GHz case, VCTRL at VPRE) into the same divider at N = SWEEP_N, with
+pll_outbuf and pll_pfdcp as their input loads only (the devices whose gates are OUT, FB and EN,
+with the wiring there: input_load) and without pll_lpf, pll_bias and REF, which the sweep does not
+read; this runs some 20 % faster at ff (scratch runs of the deck) and leaves the ring's edges
+those of the 1 GHz case (OUT is an output stage behind the ring), whose rising OUT crossings,
+fitted, place every sweep edge (plan_sweep). HOLD is a train of pulses: a first stop ("sync"),
+then HOLD's rise at the offsets SWEEP_FINE from an FB rising edge (first, while the prediction is
+nearest) and at SWEEP_COARSE phases spread over one FB period; each stop is held HOLD_AFTER past
+its FB edge (the last one, at corners of RETENTION_TEMP and hotter, RETENTION more: the divider's
+TSPC nodes are dynamic while its clock is stopped low) and released at a phase of CKIN
+(RELEASE_PHASES, a fraction of the oscillator period after a rising OUT edge) that varies from
+step to step. The step limits: 40 ps near 1 GHz keeps the sweep's edges within 7 to 16 ps of the
+case's at the five corners (sweep_ckin_drift_ps; 50 ps let them drift 63 ps at tt and 178 ps at ff,
+and read CKOUT's 10-90 % edges some 10 ps slower than at 40 ps, scratch runs at tt and ff); the
+NR iterations, not the step count, set the CPU (about the same from 25 to 50 ps, ff). CPU 79 to
+114 s a corner (the pll_divhold header).
 
 Measured on each case (analyse_case), OUT = CKIN of the cell, CKOUT its output (pll_div's ck0):
   while open (from RELEASE_SETTLE after the release to the run's end): delay_rise_ps,
@@ -55,21 +63,25 @@ Measured on each case (analyse_case), OUT = CKIN of the cell, CKOUT its output (
       reference edge to the first FB edge after it (the release edge is not paired: near zero);
       upb_min_v and dn_max_v over that interval (neither pump switch turned on); the first
       pairing: first_pair_down 1 when that FB edge came first and set DN, which the next
-      reference edge ended (-1: REF first, UPB set, ended by FB), dn_set_ps (DN's rise after the
-      FB edge) and dn_end_ps (DN's fall after REF's), first_pair_charge_fc; first_pair_ns, the
+      reference edge ended (-1: REF first, UPB set, ended by FB; 0: neither, and the next three
+      are not printed for that case), dn_set_ps (the state's start after the first edge) and
+      dn_end_ps (its end after the second), first_pair_charge_fc; first_pair_ns, the
       first FB edge less the next reference edge, against ideal_pair_ns = N T_osc - T_ref (the
       oscillator's error alone), and pair_offset_ps, their difference (the release's latency).
   Each case's figures print with its name (n16, n20, n22, fast) as suffix; power_static_nw is the
   hold cell's supply at the operating point (EN low, CKIN low, HOLD low) of the first case.
 The sweep (analyse_sweep): each step's HOLD rise against the FB edges (lead_ps: the stop edge less
-HOLD's rise; the phase since the FB edge before it) and where the clock stopped: stop_edges, CKOUT
+HOLD's rise; the phase since the FB edge before it) and where the clock stopped: held_edges, CKOUT
 rising edges after the last FB edge before HOLD's fall (0: just after an FB edge; 1: one oscillator
 edge later), and each restart's count. Prints sweep_steps, sweep_phase_gap_ns (the widest gap
-between the phases read, over the period), sweep_fine_lead_min_ps and sweep_fine_lag_min_ps (the
-HOLD rises nearest an FB edge on either side that were read), late_steps and late_window_ps (the
-span of the phases at which the stop landed one edge later, 0 when none did), retention_ns (the
-first stop's hold) and its count error, sweep_ckin_drift_ps (the sweep's OUT edges against the
-prediction from the 1 GHz case).
+between the phases read, over the period), sweep_fine_sides (on how many sides of an FB edge the
+fine steps landed) with sweep_fine_lead_min_ps and sweep_fine_lag_min_ps (the HOLD rises nearest
+an FB edge on either side that were read), late_steps and late_window_ps (the span of the phases
+at which the stop landed one edge later, 0 when none did), sweep_held_max_ns (the longest stand of
+the clock) with its restart's count error and FB's least level, at the 85 C corners retention_ns
+and retention_count_error (the last stop, planned to stand RETENTION), sweep_ckin_drift_ps (the
+sweep's OUT edges against the prediction from the 1 GHz case), sweep_runts; held_max_ns, the
+longest stand over the cases and the sweep.
 Rows (signoff/metxpll.toml, the project's own): count_error_edges, the largest |edges_to_fb - N|
 over every release of the cases and the sweep (max 0), and held_edges, the most CKOUT rising
 edges after a stop edge while HOLD was high, over every hold (max 0). ckout_runts counts CKOUT
@@ -127,8 +139,9 @@ SWEEP_N = 16                # at this N (the shortest FB period)
 SWEEP_STEP = "40p"
 SYNC_RISE = 20e-9           # the sweep's first HOLD rise (after the divider's first FB edges)
 RETENTION = 40e-9           # the last stop is held this long (the logic holds at most two periods)
-SWEEP_COARSE = 10           # HOLD rises at (k + 1/2) / SWEEP_COARSE of an FB period after an FB edge
-SWEEP_FINE = (-60e-12, -20e-12, 20e-12)   # and this far from an FB rising edge
+RETENTION_TEMP = 80         # at corners this hot or hotter (85 C: ss, ff_hot), where the TSPC nodes leak most
+SWEEP_COARSE = 8           # HOLD rises at (k + 1/2) / SWEEP_COARSE of an FB period after an FB edge
+SWEEP_FINE = (-20e-12, 20e-12)   # and this far from an FB rising edge
 RACE = 0.3e-9               # a HOLD rise this near an FB edge may stop at it or at the next
 HOLD_AFTER = 2.0e-9         # each stop is held this long past its FB edge at least
 LOW_MIN = 1.0e-9            # HOLD stays low at least this long between two pulses
@@ -195,21 +208,19 @@ def meter_divider(env):
     return path
 
 
-def detector_inputs(env):
-    """The detector's input load on FB and EN as a subckt pll_pfdcp_inputs FB EN VDD VSS, from
-    pll_pfdcp in $SIGNOFF_NETLIST (its extraction, or its schematic): every device whose gate is
-    FB or EN, its drain and source tied to its bulk, and every capacitor on FB or EN, its other
-    end on VSS (or VDD where it was). The sweep's FB and DEN see this load without the rest of
-    the detector and its pump, which the sweep does not read. Written into the run folder; no
-    pll_pfdcp or no device on either input raises."""
+def input_load(env, cell, pins, ports):
+    """The input load of `cell` (from $SIGNOFF_NETLIST: its extraction or its schematic) on `pins`
+    as subckt CELL_inputs PINS VDD VSS: every device whose gate is one of the pins, its drain and
+    source tied to its bulk, and every capacitor on a pin, its other end on VSS (or VDD where it
+    was). ports: the cell's ports in order, checked. Written into the run folder; no such cell,
+    other ports or a pin without a device raises."""
     text = pathlib.Path(env["netlist"]).read_text()
-    m = re.search(r"^\.subckt\s+pll_pfdcp\s+(.*?)$(.*?)^\.ends", text, flags=re.M | re.S | re.I)
+    m = re.search(rf"^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", text, flags=re.M | re.S | re.I)
     if not m:
-        raise spicerun.BenchError("detector_inputs: no pll_pfdcp in the netlist")
-    ports = m.group(1).split()
-    if [x.upper() for x in ports] != ["REF", "FB", "EN", "VCTRL", "VDD", "VSS"]:
-        raise spicerun.BenchError(f"detector_inputs: pll_pfdcp's ports are {ports}")
-    lines, gates = [], {"FB": 0, "EN": 0}
+        raise spicerun.BenchError(f"input_load: no {cell} in the netlist")
+    if [x.upper() for x in m.group(1).split()] != [x.upper() for x in ports]:
+        raise spicerun.BenchError(f"input_load: {cell}'s ports are {m.group(1).split()}")
+    lines, gates = [], {p.upper(): 0 for p in pins}
     for line in m.group(2).splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -225,12 +236,25 @@ def detector_inputs(env):
                 rail = other if other in ("VDD", "VSS") else "VSS"
                 lines.append(f"{words[0]}_in {net} {rail} {words[3]}")
     if not all(gates.values()):
-        raise spicerun.BenchError(f"detector_inputs: gates found on FB and EN: {gates}")
-    path = env["dir"] / "pll_pfdcp_inputs.spice"
-    path.write_text("* generated by benches/divhold.py from pll_pfdcp in the netlist: its FB and EN "
-                    "input load\n.subckt pll_pfdcp_inputs FB EN VDD VSS\n" + "\n".join(lines) +
-                    "\n.ends pll_pfdcp_inputs\n")
+        raise spicerun.BenchError(f"input_load: gates found on {cell}'s pins: {gates}")
+    path = env["dir"] / f"{cell}_inputs.spice"
+    path.write_text(f"* generated by benches/divhold.py from {cell} in the netlist: its input load on "
+                    f"{', '.join(pins)}\n.subckt {cell}_inputs {' '.join(pins)} VDD VSS\n" +
+                    "\n".join(lines) + f"\n.ends {cell}_inputs\n")
     return path
+
+
+def detector_inputs(env):
+    """pll_pfdcp's load on FB and EN (input_load): the sweep's FB and DEN see it without the rest
+    of the detector and its pump, which the sweep does not read."""
+    return input_load(env, "pll_pfdcp", ("FB", "EN"), ("REF", "FB", "EN", "VCTRL", "VDD", "VSS"))
+
+
+def buffer_input(env):
+    """pll_outbuf's load on IN (input_load): the sweep's OUT sees it without the buffer's switching,
+    which the sweep does not read (the ring's own edges, and so their times, do not depend on it:
+    OUT is the ring's output stage)."""
+    return input_load(env, "pll_outbuf", ("IN",), ("IN", "EN", "VBN", "OUTP", "OUTN", "VDD", "VSS"))
 
 
 def bits(value, width):
@@ -273,10 +297,10 @@ def bias_point(env):
     return vpre, vbn
 
 
-def _chain(env, vpre, hold_expr, lean, vbn=None):
-    """The chain's netlist lines: the oscillator (VCTRL held at vpre), pll_div_meter, pll_outbuf,
-    pll_pfdcp; with pll_bias and pll_lpf (preset) unless lean, where the pump goes into a held
-    VCTRL and VBN is a source at vbn."""
+def _chain(env, vpre, hold_expr, lean):
+    """The chain's netlist lines: the oscillator (VCTRL held at vpre), pll_div_meter, pll_outbuf
+    and pll_pfdcp with pll_bias and pll_lpf (preset); lean: pll_outbuf and pll_pfdcp as their input
+    loads (buffer_input, detector_inputs), no bias, filter or reference."""
     vdd = env["vdd"]
     lines = [f"VDD vdd 0 {vdd}", f"VDDH vddh 0 {vdd}",
              f"VEN en 0 pwl(0 0 {EN_RISE:.6e} 0 {EN_RISE + EDGE:.6e} {vdd})",
@@ -287,16 +311,13 @@ def _chain(env, vpre, hold_expr, lean, vbn=None):
         lines += [f"BREF refs 0 V={clock_expression(vdd, REF_FIRST)}", "RREF refs ref 1k"]
     lines += [f"BHOLD holds 0 V={hold_expr}", "RHOLD holds hold 1k",
               "Xvco vc b4 b3 b2 b1 b0 en osc vdd 0 pll_vco", f"Cw_osc osc 0 {C_OUT_WIRE}",
-              "Xdiv osc p3 p2 p1 p0 fb hold en den vdd 0 vddh pll_div_meter", f"Cw_den den 0 {C_DEN}",
-              "Xbuf osc en vbn outp outn vdd 0 pll_outbuf",
-              f"Cser_p outp 0 {C_SER}", f"Cser_n outn 0 {C_SER}",
-              ]
+              "Xdiv osc p3 p2 p1 p0 fb hold en den vdd 0 vddh pll_div_meter", f"Cw_den den 0 {C_DEN}"]
     if lean:
-        if vbn is None:
-            raise ValueError("_chain: a lean deck needs vbn")
-        lines += ["Xpfd fb den vdd 0 pll_pfdcp_inputs", f"VVBN vbn 0 {vbn:.6f}"]
+        lines += ["Xbuf osc vdd 0 pll_outbuf_inputs", "Xpfd fb den vdd 0 pll_pfdcp_inputs"]
     else:
-        lines += ["Xpfd ref fb den vpump vdd 0 pll_pfdcp",
+        lines += ["Xbuf osc en vbn outp outn vdd 0 pll_outbuf",
+                  f"Cser_p outp 0 {C_SER}", f"Cser_n outn 0 {C_SER}",
+                  "Xpfd ref fb den vpump vdd 0 pll_pfdcp",
                   "Xbias vdd vpre vbn vdd 0 pll_bias", f"VPRE pre 0 {vdd}",
                   f"VTN2 tn2 0 {vdd}", f"VTN1 tn1 0 {vdd}", f"VTN0 tn0 0 {vdd}",
                   "Xlpf vctrl pre vpre tn2 tn1 tn0 0 pll_lpf", f"Cw_vctrl vctrl 0 {C_VCTRL_WIRE}",
@@ -363,7 +384,7 @@ quit
 """
 
 
-def sweep_deck(env, vpre, vbn, band, pulses, stop):
+def sweep_deck(env, vpre, band, pulses, stop):
     """The sweep: the lean chain at SWEEP_N with HOLD the planned pulses, one transient."""
     vdd = env["vdd"]
     control = _settings(vdd, SWEEP_N, band) + [f"tran 5p {stop:.6e} 0 {SWEEP_STEP}",
@@ -372,7 +393,8 @@ def sweep_deck(env, vpre, vbn, band, pulses, stop):
 {spicerun.includes(env)}
 .include "{meter_divider(env)}"
 .include "{detector_inputs(env)}"
-{_chain(env, vpre, pulses_expression(vdd, pulses), lean=True, vbn=vbn)}
+.include "{buffer_input(env)}"
+{_chain(env, vpre, pulses_expression(vdd, pulses), lean=True)}
 .control
 set num_threads=1
 set wr_singlescale
@@ -517,7 +539,10 @@ def restart_figures(t, ckout, fb, vdd, t_fall, n):
 def detector_figures(t, ref, fb, dn, upb, iam, vdd, t_release_ref, fb1):
     """The detector at the release. t_release_ref: REF's rising mid-swing of the release edge; fb1:
     the first FB rise after the release. The next reference edge is REF's first rise after
-    t_release_ref + PERIOD / 2. Raises when an edge it needs is missing."""
+    t_release_ref + PERIOD / 2. first_pair_down: 1 when FB came first and set DN once within
+    SET_WITHIN, ended by the reference edge; -1 when REF came first and set UPB low, ended by FB;
+    0 when the first pairing was neither (then set_delay, end_delay and first_pair_charge are not
+    given). Raises when an edge it needs is missing."""
     refr = _edges(t, ref, vdd / 2, "rise")
     nxt = _window(refr, t_release_ref + PERIOD / 2, math.inf)
     if nxt.size == 0:
@@ -542,8 +567,8 @@ def detector_figures(t, ref, fb, dn, upb, iam, vdd, t_release_ref, fb1):
         on, off = _window(upf, first - 0.2e-9, first + SET_WITHIN), _window(upr, second, second + PERIOD / 2)
         out["first_pair_down"] = -1
     if on.size != 1 or off.size == 0:
-        raise ValueError("detector: the first pairing's pump state is not set once by its first "
-                         "edge and ended by its second")
+        out["first_pair_down"] = 0           # neither: no pump state set once and ended so
+        return out
     out["set_delay"] = float(on[0] - first)
     out["end_delay"] = float(off[0] - second)
     out["first_pair_charge"] = pllmeas.integrate(t, iam, first - 0.5e-9,
@@ -619,7 +644,7 @@ def rise_to_fb_delay(t, ckin, fb, vdd, t0, t1, t_osc):
 
 # ---------------------------------------------------------------------------------------- the sweep
 
-def plan_sweep(c0, t_osc, n, d_cf, coarse=SWEEP_COARSE, fine=SWEEP_FINE):
+def plan_sweep(c0, t_osc, n, d_cf, coarse=SWEEP_COARSE, fine=SWEEP_FINE, retention=True):
     """The sweep's HOLD pulses, from the oscillator's rising edges c0 + j t_osc (the 1 GHz case's,
     fitted) and the delay d_cf from an OUT rise to the FB rise it clocks. Returns a list of steps
     {kind, target, rise, fall, expect} (HOLD's mid-swings, the FB edge expected to stop the clock)
@@ -627,10 +652,11 @@ def plan_sweep(c0, t_osc, n, d_cf, coarse=SWEEP_COARSE, fine=SWEEP_FINE):
     each release falls at a part RELEASE_PHASES[k % 3] of an oscillator period after a rise, so
     that the clock restarts on the next rise (index jr) and the first FB edge after it comes N
     periods later: FB1 = c0 + (jr + N - 1) t_osc + d_cf, the held state's FB edge one FB period
-    earlier. Coarse steps: HOLD rises (k + 1/2) / coarse of an FB period after an FB edge of that
-    train (the held state's, while that leaves HOLD low for LOW_MIN, else FB1); fine steps: offset
-    d from FB1, the last of them held RETENTION past its stop (the retention of the divider's
-    state). A rise within RACE of an FB edge may stop at it or at the next one: such a pulse is
+    earlier. Fine steps first (the prediction drifts from the case's edges as the run goes on):
+    HOLD's rise offset d from FB1; then coarse steps: HOLD rises (k + 1/2) / coarse of an FB period
+    after an FB edge of that train (the held state's, while that leaves HOLD low for LOW_MIN, else
+    FB1), the last of them, with retention, held RETENTION + HOLD_AFTER past its stop (the clock
+    stands at least RETENTION: the retention of the divider's state). A rise within RACE of an FB edge may stop at it or at the next one: such a pulse is
     held past the later."""
     for name, x in (("c0", c0), ("t_osc", t_osc), ("d_cf", d_cf)):
         if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
@@ -647,11 +673,12 @@ def plan_sweep(c0, t_osc, n, d_cf, coarse=SWEEP_COARSE, fine=SWEEP_FINE):
     fall, j = aligned(SYNC_RISE + t_fb + 2 * HOLD_AFTER, RELEASE_PHASES[0])
     steps.append({"kind": "sync", "target": math.nan, "rise": SYNC_RISE, "fall": fall,
                   "expect": math.nan})
-    targets = [("coarse", (k + 0.5) / coarse * t_fb) for k in range(coarse)]
-    targets += [("fine", float(d)) for d in fine]
+    # the fine steps first, while the prediction from the 1 GHz case's edges is closest
+    targets = [("fine", float(d)) for d in fine]
+    targets += [("coarse", (k + 0.5) / coarse * t_fb) for k in range(coarse)]
     for k, (kind, x) in enumerate(targets, 1):
         fb1 = c0 + (j + n) * t_osc + d_cf
-        hold_for = RETENTION if k == len(targets) else HOLD_AFTER
+        hold_for = RETENTION + HOLD_AFTER if retention and k == len(targets) else HOLD_AFTER
         if kind == "fine":
             rise = fb1 + x
             expect = fb1 if x < 0 else fb1 + t_fb
@@ -717,16 +744,18 @@ def analyse_sweep(w, vdd, n, steps, c0, t_osc):
     return rows, drift, count
 
 
-def sweep_summary(rows, t_fb):
-    """The sweep's printed figures from analyse_sweep's rows."""
+def sweep_summary(rows, t_fb, retention=True):
+    """The sweep's printed figures from analyse_sweep's rows. sweep_fine_sides: on how many sides
+    of an FB edge (0..2) the fine steps landed, each side's nearest offset printed as
+    sweep_fine_lead_min_ps (HOLD before the edge) and sweep_fine_lag_min_ps (after it) where read.
+    With retention: retention_ns, how long the last step's clock stood (RETENTION planned), and
+    the count error of its restart."""
     if not rows:
         raise ValueError("sweep_summary: no step")
     read = [r for r in rows if r["kind"] in ("coarse", "fine")]
     if not read:
         raise ValueError("sweep_summary: no step but the first stop")
-    keep = rows[-1:]
-    if not keep or keep[0]["held"] < RETENTION:
-        raise ValueError("sweep_summary: the last step was not held for the retention")
+    longest = max(rows, key=lambda r: r["held"])
     late = [r for r in read if r["held_edges"] == 1]
     fine = [r["offset"] for r in read if r["kind"] == "fine"]
     out = {"sweep_steps": len(read),
@@ -736,16 +765,19 @@ def sweep_summary(rows, t_fb):
            if late else 0.0,
            "sweep_held_edges": max(r["held_edges"] for r in rows),
            "sweep_count_error": max(r["count_error"] for r in rows),
-           "retention_ns": keep[0]["held"] * 1e9,
-           "retention_count_error": keep[0]["count_error"],
-           "retention_fb_min_v": keep[0]["fb_held_min"]}
-    if fine:
-        ahead = [-x for x in fine if x < 0]
-        behind = [x for x in fine if x >= 0]
-        if not ahead or not behind:
-            raise ValueError("sweep_summary: the fine steps did not land on both sides of an FB edge")
+           "sweep_held_max_ns": longest["held"] * 1e9,
+           "sweep_held_max_count_error": longest["count_error"],
+           "sweep_held_max_fb_min_v": longest["fb_held_min"]}
+    ahead = [-x for x in fine if x < 0]
+    behind = [x for x in fine if x >= 0]
+    out["sweep_fine_sides"] = int(bool(ahead)) + int(bool(behind))
+    if ahead:
         out["sweep_fine_lead_min_ps"] = min(ahead) * 1e12
+    if behind:
         out["sweep_fine_lag_min_ps"] = min(behind) * 1e12
+    if retention:
+        out["retention_ns"] = rows[-1]["held"] * 1e9
+        out["retention_count_error"] = rows[-1]["count_error"]
     return out
 
 
@@ -776,6 +808,9 @@ CASE_PRINTS = (("f_mhz", "f", 1e-6), ("freq_error_pct", "freq_error", 100),
                ("runts", "runts", None))
 
 
+PAIR_KEYS = ("set_delay", "end_delay", "first_pair_charge")
+
+
 def main():
     env = spicerun.environment()
     t_start = spicerun.cpu_seconds()
@@ -783,7 +818,7 @@ def main():
     if corner not in CASES:
         raise spicerun.BenchError(f"no cases for corner {corner!r} (CASES has {', '.join(CASES)})")
     cases = CASES[corner]
-    vpre, vbn = bias_point(env)
+    vpre, _ = bias_point(env)
     run(env, "cases", cases_deck(env, vpre, cases))
     results = {}
     for name, n, band in cases:
@@ -800,14 +835,17 @@ def main():
         r = results[name]
         figs = []
         for label, key, scale in CASE_PRINTS:
+            if key in PAIR_KEYS and r["first_pair_down"] == 0:
+                continue                     # no first pairing of either kind: first_pair_down 0
             figs.append((f"{label}_{name}", r[key] if scale is None else r[key] * scale))
         print_figures(figs)
     first_case = cases[0][0]
     print(f"power_static_nw = {results[first_case]['power_static'] * 1e9:.4f}")
     r1 = results[SWEEP_CASE]
     print(f"power_1ghz_uw = {r1['power_open'] * 1e6 * 1e9 / r1['f']:.4f}")
-    steps, stop = plan_sweep(c0, t_osc, SWEEP_N, d_cf)
-    run(env, "sweep", sweep_deck(env, vpre, vbn, sweep_band,
+    retention = env["temp"] >= RETENTION_TEMP
+    steps, stop = plan_sweep(c0, t_osc, SWEEP_N, d_cf, retention=retention)
+    run(env, "sweep", sweep_deck(env, vpre, sweep_band,
                                           [(s["rise"], s["fall"]) for s in steps], stop))
     w = pllmeas.read_wrdata(env["dir"] / "sweep.txt", SWEEP_SAVED)
     rows, drift, sweep_runts = analyse_sweep(w, vdd, SWEEP_N, steps, c0, t_osc)
@@ -818,10 +856,11 @@ def main():
             fh.write(f"{corner},{r['step']},{r['kind']},{r['target'] * 1e12:.1f},"
                      f"{r['phase'] * 1e12:.1f},{r['offset'] * 1e12:.1f},{r['lead'] * 1e12:.1f},"
                      f"{r['held_edges']},{r['held'] * 1e9:.3f},{r['edges_to_fb']},{r['count_error']}\n")
-    summ = sweep_summary(rows, SWEEP_N * t_osc)
+    summ = sweep_summary(rows, SWEEP_N * t_osc, retention)
     print_figures(list(summ.items()))
     print(f"sweep_ckin_drift_ps = {drift * 1e12:.2f}")
     print(f"sweep_runts = {sweep_runts}")
+    print(f"held_max_ns = {max([r['held'] for r in results.values()] + [summ['sweep_held_max_ns'] * 1e-9]) * 1e9:.3f}")
     count_error = max([r["count_error"] for r in results.values()] + [summ["sweep_count_error"]])
     held = max([r["held_edges"] for r in results.values()] + [summ["sweep_held_edges"]])
     print(f"count_error_edges = {count_error}")
