@@ -6,6 +6,7 @@ Run from the project root:  python3 -m pytest -q tests/test_divhold.py
 
 import math
 import os
+import pathlib
 import sys
 
 import numpy as np
@@ -275,10 +276,13 @@ def test_detector_ref_first_sets_up_ended_by_fb():
     assert d["first_pair_charge"] > 0 and d["upb_min"] == pytest.approx(VDD)
 
 
-def test_detector_without_its_pump_state_or_reference_edge_raises():
+def test_detector_without_its_pump_state_or_reference_edge():
     t, ref, fb, dn, upb, iam = detector_waves(39e-9)
-    with pytest.raises(ValueError):                        # DN never set
-        dh.detector_figures(t, ref, fb, np.zeros_like(t), upb, iam, VDD, 20e-9, 39e-9)
+    d = dh.detector_figures(t, ref, fb, np.zeros_like(t), upb, iam, VDD, 20e-9, 39e-9)
+    assert d["first_pair_down"] == 0 and "set_delay" not in d      # DN never set: neither
+    twice = dn + wave(t, [38.95e-9], [39.1e-9])                     # DN set twice before REF
+    assert dh.detector_figures(t, ref, fb, np.minimum(twice, VDD), upb, iam, VDD, 20e-9,
+                               39e-9)["first_pair_down"] == 0
     with pytest.raises(ValueError):                        # no reference edge after the release
         dh.detector_figures(t, np.zeros_like(t), fb, dn, upb, iam, VDD, 20e-9, 39e-9)
     with pytest.raises(ValueError):                        # FB before the release edge
@@ -291,8 +295,8 @@ def test_plan_sweep_places_every_step_on_the_predicted_train():
     c0, t_osc, n, d_cf = 1.1e-9, 0.95e-9, 16, 0.3e-9
     steps, stop = dh.plan_sweep(c0, t_osc, n, d_cf)
     t_fb = n * t_osc
-    assert [s["kind"] for s in steps] == (["sync"] + ["coarse"] * dh.SWEEP_COARSE +
-                                          ["fine"] * len(dh.SWEEP_FINE))
+    assert [s["kind"] for s in steps] == (["sync"] + ["fine"] * len(dh.SWEEP_FINE) +
+                                          ["coarse"] * dh.SWEEP_COARSE)
     assert steps[0]["fall"] - steps[0]["rise"] >= t_fb + dh.HOLD_AFTER
     assert steps[-1]["fall"] - steps[-1]["expect"] >= dh.RETENTION
     for k, s in enumerate(steps):
@@ -312,6 +316,12 @@ def test_plan_sweep_places_every_step_on_the_predicted_train():
                 assert s["rise"] - fb1 == pytest.approx(s["target"], abs=1e-15)
             assert s["fall"] > s["expect"] + dh.HOLD_AFTER
     assert stop > steps[-1]["fall"] + t_fb
+
+
+def test_plan_sweep_without_retention_holds_the_last_step_briefly():
+    c0, t_osc, n, d_cf = 1.1e-9, 0.95e-9, 16, 0.3e-9
+    steps, _ = dh.plan_sweep(c0, t_osc, n, d_cf, retention=False)
+    assert dh.HOLD_AFTER <= steps[-1]["fall"] - steps[-1]["expect"] < dh.HOLD_AFTER + t_osc + 1e-15
 
 
 def test_plan_sweep_refuses_garbled_inputs():
@@ -341,7 +351,8 @@ def test_sweep_summary_window_and_fine_sides():
     rows += [row("fine", t_fb - 20e-12, -20e-12), row("fine", 30e-12, 30e-12, held=50e-9)]
     s = dh.sweep_summary(rows, t_fb)
     assert s["sweep_steps"] == 12 and s["late_steps"] == 0 and s["late_window_ps"] == 0
-    assert s["retention_ns"] == pytest.approx(50) and s["sweep_held_edges"] == 0
+    assert s["sweep_held_max_ns"] == pytest.approx(50) and s["sweep_held_edges"] == 0
+    assert s["sweep_held_max_count_error"] == 0
     assert s["sweep_fine_lead_min_ps"] == pytest.approx(20) and s["sweep_fine_lag_min_ps"] == pytest.approx(30)
     # two late stops: the window is their span, and the held edges show in the worst figure
     rows[3] = row("coarse", 4.0e-9, 4.0e-9, held_edges=1, count_error=1)
@@ -351,14 +362,20 @@ def test_sweep_summary_window_and_fine_sides():
     assert s["sweep_held_edges"] == 1 and s["sweep_count_error"] == 1
 
 
-def test_sweep_summary_refuses_one_sided_fine_steps_or_no_step():
+def test_sweep_summary_one_sided_fine_steps_short_retention_or_no_step():
     t_fb = 16e-9
     rows = [row("sync", math.nan, math.nan), row("fine", 10e-12, 10e-12),
             row("fine", 20e-12, 20e-12, held=50e-9)]
-    with pytest.raises(ValueError):
-        dh.sweep_summary(rows, t_fb)
-    with pytest.raises(ValueError):                        # the last step not held long enough
-        dh.sweep_summary(rows[:1] + [row("fine", -10e-12, -10e-12), row("fine", 20e-12, 20e-12)], t_fb)
+    s = dh.sweep_summary(rows, t_fb)
+    assert s["sweep_fine_sides"] == 1 and s["sweep_fine_lag_min_ps"] == pytest.approx(10)
+    assert "sweep_fine_lead_min_ps" not in s
+    assert s["retention_ns"] == pytest.approx(50) and s["retention_count_error"] == 0
+    short = rows[:1] + [row("fine", -10e-12, -10e-12), row("fine", 20e-12, 20e-12, count_error=1)]
+    s = dh.sweep_summary(short, t_fb)                      # the last step held 2 ns: read as such
+    assert s["retention_ns"] == pytest.approx(2) and s["retention_count_error"] == 1
+    assert s["sweep_fine_sides"] == 2
+    s = dh.sweep_summary(short, t_fb, retention=False)
+    assert "retention_ns" not in s and s["sweep_held_max_ns"] == pytest.approx(2)
     with pytest.raises(ValueError):
         dh.sweep_summary([], t_fb)
     with pytest.raises(ValueError):
@@ -402,3 +419,15 @@ def test_detector_inputs_refuses_a_netlist_without_the_detector_or_its_inputs(tm
     net.write_text(".subckt pll_pfdcp REF FB EN VCTRL VDD VSS\nX9 q REF m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
     with pytest.raises(spicerun.BenchError):
         dh.detector_inputs({"netlist": str(net), "dir": tmp_path})
+
+
+def test_buffer_input_from_the_buffers_schematic(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text((pathlib.Path(HERE).parent / "analog" / "pll_outbuf.spice").read_text())
+    text = dh.buffer_input({"netlist": str(net), "dir": tmp_path}).read_text()
+    body = [l.split() for l in text.splitlines() if l and not l.startswith((".", "*"))]
+    assert body and all(w[2] == "IN" for w in body if w[0].startswith("X"))
+    assert all(w[1] == w[3] == w[4] for w in body if w[0].startswith("X"))    # drain, source on bulk
+    assert any(w[0].startswith("X") for w in body)
+    with pytest.raises(spicerun.BenchError):                                  # wrong ports
+        dh.input_load({"netlist": str(net), "dir": tmp_path}, "pll_outbuf", ("IN",), ("IN", "EN"))
