@@ -429,16 +429,20 @@ def release_controls(vdd, trim, t_hold, t_mid):
     """The deck's lines for PRE, HOLD and TN2..TN0: HOLD from 0 to VDD with its mid-swing at
     t_hold and back at t_mid; PRE from VDD to 0 and each trim line that code 0 and `trim` set apart
     from code 0's level to trim's, with their mid-swing at t_mid; each a bench source through
-    1 kohm with 150 ps edges; the trim lines the code leaves alone tied."""
+    1 kohm with 150 ps edges; the trim lines the code leaves alone tied. Code 0 sets every trim
+    line high, so a line the code changes falls from VDD to 0 at the release, as PRE does: it takes
+    its own 1 kohm from PRE's source (one formula for them all: each formula is evaluated at every
+    Newton iteration of the run)."""
     lines = [f"BPRE pres 0 V={step_expression(vdd, 0.0, t_mid)}", "RPRE pres pre 1k",
              f"BHOLD holds 0 V={pulse_expression(vdd, t_hold, t_mid)}", "RHOLD holds hold 1k"]
     for i, (a, b) in enumerate(zip(blocks.trim_lines(blocks.TRIM_PRESET), blocks.trim_lines(trim))):
         k = 2 - i
         if a == b:
             lines.append(f"VTN{k} tn{k} 0 {vdd * a:g}")
+        elif (a, b) == (1, 0):
+            lines.append(f"RTN{k} pres tn{k} 1k")
         else:
-            lines += [f"BTN{k} tns{k} 0 V={step_expression(vdd * a, vdd * b, t_mid)}",
-                      f"RTN{k} tns{k} tn{k} 1k"]
+            raise ValueError(f"release_controls: trim line TN{k} would rise at the release")
     return "\n".join(lines)
 
 

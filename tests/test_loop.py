@@ -154,12 +154,11 @@ def test_release_controls_switch_only_the_changed_trim_lines():
     assert lines[0].startswith("BPRE pres 0 V=(1.8+(-1.8)*") and "1.001500000000e-07" in lines[0]
     assert lines[1] == "RPRE pres pre 1k"
     assert lines[3] == "RHOLD holds hold 1k"
-    assert [ln.split()[0] for ln in lines] == ["BPRE", "RPRE", "BHOLD", "RHOLD", "BTN2", "RTN2",
-                                               "BTN1", "RTN1", "VTN0"]
-    assert "VTN0 tn0 0 1.8" in lines and "RTN1 tns1 tn1 1k" in lines
+    # the lines that fall take their 1 kohm from PRE's source, which falls at the release
+    assert [ln.split()[0] for ln in lines] == ["BPRE", "RPRE", "BHOLD", "RHOLD", "RTN2", "RTN1",
+                                               "VTN0"]
+    assert "VTN0 tn0 0 1.8" in lines and "RTN1 pres tn1 1k" in lines and "RTN2 pres tn2 1k" in lines
     t = np.array([0.0, 59e-9, 61e-9, 99e-9, 101e-9])
-    tn2 = lines[4].split("V=", 1)[1]
-    assert evaluate(tn2, t) == pytest.approx([1.8, 1.8, 1.8, 1.8, 0.0])
     hold = lines[2].split("V=", 1)[1]
     assert evaluate(hold, t) == pytest.approx([0.0, 0.0, 1.8, 1.8, 0.0])
     pre = lines[0].split("V=", 1)[1]
@@ -167,6 +166,7 @@ def test_release_controls_switch_only_the_changed_trim_lines():
     same = loop.release_controls(1.8, 0, 6e-8, 1e-7).splitlines()
     assert [ln.split()[0] for ln in same] == ["BPRE", "RPRE", "BHOLD", "RHOLD", "VTN2", "VTN1", "VTN0"]
     assert loop.release_controls(1.8, 7, 6e-8, 1e-7).count("RTN") == 3
+    assert loop.release_controls(1.8, 7, 6e-8, 1e-7).count("pres tn") == 3
     with pytest.raises(ValueError):
         loop.release_controls(1.8, 8, 6e-8, 1e-7)
 
