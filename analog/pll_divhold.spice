@@ -4,167 +4,164 @@
 * pulse when HOLD falls, so that the first FB edge after the loop's release comes N oscillator
 * periods later (design note: acquisition from the preset, its last section).
 *
-* Topology: static CMOS gates and one clocked gate with its keeper, 50 devices.
+* Topology: an edge-triggered stop flip-flop clocked by FB, an integrated clock gate (a latch open
+* while CKIN is low, then a NAND) and an AND for DEN; static CMOS but for the flip-flop's
+* precharged node and the latch's transmission gate, 33 devices (the cell it replaces had 50: arm
+* and stop latches of static gates and a clocked gate with its keeper; design note on the clock
+* gate's latch, section 4).
 *
-*     HOLD ---------+------------------+---------------------+
-*                   v                  v                     v
-*   FB --+-> INV -fbb-> [arm latch] --arm--> [stop latch] --D--> NAND(EN, D) -> INV --> DEN
-*        |              arm = HOLD.(arm + fbb)   D = NOT(FB.arm + HOLD.stop), stop = NOT D
-*        |                              |           |
-*        '------------------------------+-----------+--> [clock-gate latch g: the same function
-*                                                         as D, evaluated only while CKIN is low,
-*                                                         kept while CKIN is high]
-*   CKIN --+--> INV --> ckb (the clock-gate latch's clock)        |
-*          '-----------------------------------------> NAND(CKIN, g) --nb--> INV --> CKOUT (X1)
+*     HOLD --+--> INV --hb--+
+*            |              v
+*   FB ------+--> [stop flip-flop: fy, run] --run--+--> NAND(EN, run) -> INV --> DEN
+*            |    run = NOT(FB.fy.HOLD)             |
+*            '---------------------------------     v
+*   CKIN --+--> INV --> ckb              [latch: transmission gate open while CKIN is low,
+*          |                              keeper while CKIN high] --g--+
+*          '-------------------------------------------------> NAND(CKIN, g) --nb--> INV --> CKOUT (X1)
 *
-*   arm latch: armb = NOT(HOLD AND (arm OR fbb)), arm = NOT armb. With HOLD low arm is 0; HOLD
-*     high arms it while FB is low (fbb high), and it stays armed until HOLD falls. A HOLD that
-*     rises while FB is high waits for FB to fall: the stop comes at the next FB rising edge, never
-*     partway through a feedback pulse (an edge-triggered start, from static gates).
-*   stop latch: D = NOT((FB AND arm) OR (HOLD AND stop)), stop = NOT D (arm implies HOLD). The
-*     armed FB rising edge pulls D low; stop then holds it low until HOLD falls, even if FB drooped.
-*     D high = run: DEN = EN AND D (the detector held reset, its pump idle, from the stop to HOLD's
-*     fall).
-*   clock-gate latch (the integrated clock gate's latch, transparent while CKIN is low): g is the
-*     same and-or-invert of FB, arm, HOLD and stop as D, built as one clocked gate whose pull-up
-*     has a pfet gated by CKIN and whose pull-down an nfet gated by ckb, so that g changes only
-*     while CKIN is low; a clocked inverter from gb = NOT g holds g while CKIN is high. CKOUT =
-*     CKIN AND g then has only whole pulses: the stop lands on the CKIN rise after the armed FB
-*     edge (FB rises while CKIN is high, g falls in the low phase that follows, and that rise never
-*     reaches CKOUT), and the restart on the first CKIN rise after g rose in a low phase. g takes
-*     FB directly, not D through a latch behind it: one gate from FB to the gate's input (at ss
-*     with the fastest band, 1.48 GHz and OUT high 65 % of the period, the low phase lasts 233 ps,
-*     which a latch behind D missed: design note on the clock gate's latch).
+*   stop flip-flop (a TSPC flip-flop with D = HOLD, its output stage cleared while HOLD is low):
+*     fy is precharged high while FB is low (XPYp) and discharged at FB's rise when HOLD is low
+*     (XNYh on hb = NOT HOLD, XNYf on FB). run = NOT(FB AND fy AND HOLD): its pull-down is FB, fy
+*     and HOLD in series, its pull-ups fy (XPRy) and FB (XPRf). At an FB rise with HOLD high fy
+*     stays high and run falls: the stop; XPYk (gate run) then holds fy high, so the stopped state
+*     is static for as long as HOLD stays high. At an FB rise with HOLD low fy falls and run stays
+*     high (XNRh keeps the pull-down open while fy falls). A HOLD that rises while FB is high finds
+*     fy already low: nothing pulls it up until FB falls, run stays high and the stop comes at the
+*     next FB rising edge, never partway through a feedback pulse. HOLD's fall opens the pull-down
+*     at once and lets fy fall (FB is high while held), and run rises: the release. run is driven in
+*     every state (high through XPRf while FB is low, through XPRy once fy fell while FB is high,
+*     low through the series pull-down), so CKIN stopped (EN low) never leaves it floating.
+*     DEN = EN AND run: the detector held reset from the stop to the release.
+*   clock gate (an integrated clock gate): g follows run through the transmission gate XNT/XPT
+*     while CKIN is low (ckb high) and is held by the keeper (gb = NOT g, then the clocked inverter
+*     XPK1/XPK2/XNK2/XNK1 of gb, on while CKIN is high) while CKIN is high; CKOUT = CKIN AND g then
+*     has only whole pulses: the stop lands on the CKIN rise after the stopping FB edge (FB rises
+*     while CKIN is high, run falls about then, and g falls in the low phase that follows, before
+*     the next CKIN rise, which never reaches CKOUT), the restart on the first CKIN rise after g
+*     rose in a low phase. The keeper decides a g caught partway at a CKIN rise (a release whose
+*     run rises just then): without it g stood there for the whole high phase, and the divider's
+*     clock had a partial pulse and the count was wrong (design note on the clock gate's latch,
+*     section 5).
 *   The divider held: CKOUT low, X1..X4 stand in the state just after the FB edge (FB high); their
 *   TSPC nodes are dynamic while the clock stands (the retention below).
 *
 * Ports: CKIN   the oscillator's OUT (full swing, up to 2.5 GHz in the bench: band 0 at VPRE, ff_hot)
-*               gate load PGc 1.26 + NGc 1.26 (NAND) + PKi 0.84 + NKi 0.64 (ckb inverter) + PYk
-*               1.68 + NK2 0.42 = 6.10 um at L = 0.15, against X1's 7.36 um that OUT drove before
-*        FB     the divider's output (the FB net): gate load 0.84 (FBb) + 0.84 (D) + 1.68 um (g)
-*        HOLD   from the logic (pll_ctrl's div_hold), full swing: high = hold
-*        EN     the block enable: DEN = EN AND D
+*               gate load PGc 1.26 + NGc 1.26 (NAND) + PKi 0.84 + NKi 0.42 (ckb inverter) + PT
+*               0.84 (transmission gate) + NK2 0.42 (keeper) = 5.04 um at L = 0.15, against
+*               X1's 7.36 um that OUT drove before the hold cell (and 6.10 um with the cell before)
+*        FB     the divider's output (the FB net): gate load XPYp 0.42 + XNYf 0.84 + XPRf 0.42 +
+*               XNRf 1.68 = 3.36 um, as before
+*        HOLD   from the logic (pll_ctrl's div_hold), full swing: high = hold; gate load 2.52 um
+*        EN     the block enable: DEN = EN AND run
 *        CKOUT  to X1's CKIN, same polarity as CKIN
 *        DEN    to pll_pfdcp's EN (its gates PR3 0.84 + NR3 1.26 um and pll_core's 5 fF of wire)
 *        VDD VSS
 *
 * Sizes (W/L in um, every L 0.15, the minimum: the clock path runs up to 2.5 GHz and the stop must
-* settle inside one low phase):
+* settle inside one low phase, 233 ps at ss in band 0):
+*   stop flip-flop: the pull-down of run, XNRf (FB) over XNRy (fy) over XNRh (HOLD), 1.68 each:
+*     the stop's path; run falls some 50 ps after FB's mid-swing and then sinks g's charge through
+*     the transmission gate once CKIN is low (with 1.26 um g crossed 10 % of VDD 67 ps before the
+*     next CKIN rise at ss in band 0, with 1.68 107 ps; scratch decks without the keeper, design
+*     note section 4). FB, the latest input, at the output. XPRy 0.84: run's rise at the release
+*     and its high level while FB is high; XPRf 0.42 only holds run high while FB is low. fy:
+*     XPYp 0.42 (precharge, over FB's low phase), XNYh and XNYf 0.84 (the discharge, which beats
+*     the keeper XPYk 0.42 at the release), XPYk 0.42 (weak: it holds a high fy and turns a fy
+*     partly discharged by a HOLD rising within FB's edge into a stop). hb inverter 0.42/0.42: it
+*     drives XNYh only, on the release's path, which has no deadline (the restart waits for CKIN).
+*   ckb inverter 0.84/0.42: its rise after CKIN's fall turns on the transmission gate's nfet,
+*     which passes the stop's low (the pfet only reaches |Vtp|); it drives XNT and XPK2.
+*   transmission gate XNT/XPT 0.84/0.84: g's load is the NAND's g input (0.84 + 0.42), the keeper's
+*     inverter and drains and 1 fF of wire.
+*   keeper: gb inverter 0.42/0.42, PK1/PK2/NK2/NK1 0.42 (the earlier cell's keeper): off while
+*     CKIN is low, so the transmission gate writes g without a fight.
 *   NAND(CKIN, g): PGc 1.26, NGc 1.26 (CKIN, at the output) and NGm 0.84 (g, at VSS: static while
 *     the clock runs, so CKIN's edge meets a discharged stack node), PGm 0.42 (g high while it
 *     runs: holds nb only while held). INV: PO 2.5, NO 1.5: X1's eight clock gates (7.36 um, about
-*     12 fF) and 2 fF of wire, CKOUT's edges 74..104 ps rising, 48..77 ps falling (10-90 %, table);
-*     the CKIN-to-CKOUT delay is two gates (85..138 ps).
-*   ckb inverter 0.84/0.64: drives the clocked gate's NYk (1.26) and the keeper's PK2 (0.42).
-*   clocked gate g: pull-down NYf (FB) 1.26 over NYa (arm) 1.26 over NYk (ckb) 1.26, the path of the
-*     stop (FB to g in one gate); NYh (HOLD) 0.42 over NYs (stop) 0.42, the hold term, static.
-*     Pull-up PYk (CKIN) 1.68 over PYa (arm) 1.68 parallel PYf (FB) 0.42, over PYh (HOLD) 1.68
-*     parallel PYs (stop) 0.42: the release's path (arm and HOLD falling), three in series, wide
-*     enough that g rises within a 233 ps low phase at ss (with 1.26 um it reached 0.93 V there
-*     and the keeper took it back each cycle: design note on the clock gate's latch); PYf is weak:
-*     it only holds g high while armed before the FB edge.
-*   keeper: gb inverter 0.42/0.42, PK1/PK2 and NK2/NK1 0.42: the least that holds g for half a
-*     period, and weak next to the clocked gate.
-*   arm latch: PAh (HOLD) 1.26 and NAi 1.26 / PAi 0.84 (arm's inverter): arm falls fast when HOLD
-*     falls (the release waits for it); the rest 0.42. The arm aperture: HOLD's rise must lead the
-*     FB edge by some tens of ps for that edge to stop the clock (sweep below), else the next FB
-*     edge does.
-*   stop latch, DEN, FBb: 0.42 everywhere (not on a timing path), DEN's inverter 0.84/0.42 for the
-*     detector's EN gates and wire.
+*     12 fF) and 2 fF of wire, CKOUT's edges 69..94 ps rising, 43..62 ps falling in band 0 (table);
+*     the CKIN-to-CKOUT delay is two gates (78..138 ps). These and DEN's are the earlier cell's.
+*   DEN: NAND 0.42 everywhere (not on a timing path), its inverter 0.84/0.42 for the detector's EN
+*     gates and wire.
 *   Junction areas: ad = as = 0.29 W, pd = ps = 2 W + 0.58 (each device's own contacted diffusion).
-*   Estimated wire loads (not yet drawn): 1 fF on g, nb, ckb, arm and stop (each reaches several
-*     gates), 0.5 fF on the others; in pll_div 2 fF on ck0 (CKOUT to X1), in pll_core 5 fF on DEN.
+*   Estimated wire loads (not yet drawn): 1 fF on run, ckb, g and nb (each reaches several gates),
+*     0.5 fF on hb, fy, gb and denb; in pll_div 2 fF on ck0 (CKOUT to X1), in pll_core 5 fF on DEN.
 *
 * Measured (schematic, junction areas and estimated wire loads included; the divhold bench,
-* `signoff sim signoff/metxpll.toml divhold --corner C` for each corner C: pll_vco at VPRE in the
-* band the logic's search finds for N = 16, 20, 22 (and band 0 at N = 22, the fastest the search
-* can visit) into pll_div with this cell, pll_outbuf and its serializer load on OUT, FB into
-* pll_pfdcp (extracted) and DEN into its EN, the pump into pll_lpf under the preset; REF 50 MHz,
-* HOLD raised on one reference edge, dropped two later, both through 1 kohm with 150 ps edges; the
-* bench's docstring has the run in full):
+* `signoff sim signoff/metxpll.toml divhold --corner tt,ss,ff,ss_cold,ff_hot -j 5`: pll_vco at
+* VPRE in the band the logic's search finds for N = 16, 20, 22 (and band 0 at N = 22, the fastest
+* the search can visit) into pll_div with this cell, pll_outbuf and its serializer load on OUT, FB
+* into pll_pfdcp (extracted) and DEN into its EN, the pump into pll_lpf under the preset; REF 50
+* MHz, HOLD raised on one reference edge, dropped two later, both through 1 kohm with 150 ps edges;
+* the bench's docstring has the run in full):
 *                     CKIN->CKOUT  CKOUT 10-90 %  fastest  held   CKOUT max  FB least  longest  power    EN low
 *                     rise / fall  rise / fall    band     edges  held       held      hold     1 GHz    (static)
-*   tt 1.8V 25C       102..106 /   79 / 51 ps     1889 MHz   0    1.5 mV     1.787 V   33.2 ns  89.5 uW   49 nW
-*                     105..109 ps
-*   ss 1.71V 85C      134..137 /   94 / 62        1477       0    2.2        1.694     42.4     80.9      48
-*                     135..139
-*   ff 1.89V -40C      79..82 /    69 / 44        2484       0    1.6        1.875     35.9     97.3      53
-*                      85..93
-*   ss_cold 1.71V -40C 131..135 /  91 / 53        1391       0    1.2        1.696     29.2     77.4      43
-*                     136..138
-*   ff_hot 1.89V 85C   85..90 /    74 / 48        2489       0    2.1        1.877     42.0    106.1     369
-*                      87..92
+*   tt 1.8V 25C       101..106 /   79 / 50 ps     1889 MHz   0    1.6 mV     1.787 V   33.2 ns  86.7 uW   32 nW
+*                     103..108 ps
+*   ss 1.71V 85C      133..136 /   94 / 62        1477       0    2.0        1.694     42.4     78.3      31
+*                     133..137
+*   ff 1.89V -40C      78..81 /    69 / 43        2485       0    1.7        1.876     36.0     94.0      34
+*                      84..91
+*   ss_cold 1.71V -40C 129..134 /  91 / 53        1391       0    1.3        1.696     29.2     74.9      28
+*                     134..138
+*   ff_hot 1.89V 85C   84..89 /    74 / 48        2489       0    2.2        1.878     42.0    102.2     286
+*                      86..91
 *   (CKIN->CKOUT: VDD/2 to VDD/2, the range over the four cases; CKOUT's edges in the fastest band's
-*   case, whose step limit is 20 ps: the near-1 GHz cases, at 40 ps, read 84..104 / 63..77 ps;
+*   case, whose step limit is 20 ps: the near-1 GHz cases, at 40 ps, read 79..104 / 50..77 ps;
 *   fastest band: band 0 at VPRE; held edges: CKOUT rises after the stopping FB edge while HOLD
 *   was high, in every case and sweep step; FB least: FB's least level while held (it stays within
-*   16 mV of VDD); longest hold: the longest stand of the clock, the sweep's last stop at
-*   the 85 C corners (ss, ff_hot: the TSPC nodes leak most), after which the count was exact too;
-*   power: the cell's own supply, open, in the case nearest 1 GHz scaled to 1 GHz (it includes
-*   driving X1's clock gates, which OUT drove before); EN low: the operating point, CKIN low, with
-*   the simulator's 10 Gohm shunts; 369 nW at ff_hot is the devices' leakage at 85 C.)
+*   17 mV of VDD); longest hold: the longest stand of the clock, the sweep's last stop at the 85 C
+*   corners (ss, ff_hot: the TSPC nodes leak most), after which the count was exact too; power: the
+*   cell's own supply, open, in the case nearest 1 GHz scaled to 1 GHz (it includes driving X1's
+*   clock gates, which OUT drove before; the earlier cell read 89.5 / 80.9 / 97.3 / 77.4 / 106.1
+*   uW); EN low: the operating point, CKIN low, with the simulator's 10 Gohm shunts (the earlier
+*   cell 49 / 48 / 53 / 43 / 369 nW); 286 nW at ff_hot is the devices' leakage at 85 C.)
 *   The count: CKOUT rises from HOLD's fall to the first FB rise after it = N in every release at
 *   every corner (N = 16, 20, 22 and 22 in the four cases, 16 in each of the sweep's 11 releases):
 *   the divider restarts from the state just after its FB edge. No runt (a CKOUT pulse narrower than
 *   a quarter period, or an excursion past 10 % of VDD that missed 90 %) in any run.
 *   The stop swept over an FB period (N = 16, the 1 GHz case's band; 10 phases of HOLD's rise: 8 at
-*   (k + 1/2) / 8 of the period, the widest gap between phases read 1.88 / 2.00 / 1.97 / 1.95 /
-*   1.98 ns, and two 20 ps from an FB edge, landing 9 to 20 ps before and 15 to 31 ps after it):
+*   (k + 1/2) / 8 of the period, the widest gap between phases read 1.88 / 2.00 / 1.98 / 1.94 /
+*   1.98 ns, and two 20 ps from an FB edge, landing 9 to 29 ps before and 12 to 31 ps after it):
 *   the clock stopped right after an FB edge at every phase, never one oscillator edge later (no
-*   such window at any corner); a rise 9 to 20 ps before an FB edge stops at the next FB edge (the
-*   arm latch needs HOLD some tens of ps before FB's edge), as does a rise just after it.
+*   such window at any corner); a rise up to 31 ps after an FB edge's mid-swing still stops at that
+*   edge (the flip-flop samples HOLD as fy evaluates, after FB's mid-swing), with the same state and
+*   count as a rise before it.
 *   The release at the four cases (HOLD falling 150 ps after the release's reference edge): the
-*   first CKOUT edge 0.34 to 1.41 ns after HOLD's fall (the next CKIN rise after g's rise in a low
+*   first CKOUT edge 0.41 to 1.41 ns after HOLD's fall (the next CKIN rise after g's rise in a low
 *   phase); the charge into VCTRL from the release edge to the first FB edge 0.022 fC at most (the
 *   release edge not paired: UPB never fell, DN never rose there; pll_pfdcp's flip-flops, whose
 *   reset lifts while REF and FB are high, fire only on their next rising edges, as its header has
 *   it). The first pairing, first FB edge less the next reference edge, n16 / n20 / n22: tt -0.60 /
-*   -1.01 / +0.16 ns, ss -0.71 / +0.39 / -0.17, ff +0.09 / -0.17 / -0.19, ss_cold +0.24 / +0.20 /
-*   +0.72, ff_hot -0.17 / -0.60 / -0.29 ns, against N T_osc - T_ref (the frequency error alone)
-*   -0.23 / -1.32 / -0.24 at tt (+7.05 % at N = 20, band 11): the release's latency adds -0.37 to
+*   -1.02 / +0.15 ns, ss -0.71 / +0.38 / -0.17, ff +0.10 / -0.18 / -0.19, ss_cold +0.23 / +0.19 /
+*   +0.71, ff_hot -0.17 / +0.38 / +0.61 ns, against N T_osc - T_ref (the frequency error alone)
+*   -0.23 / -1.32 / -0.24 at tt (+7.06 % at N = 20, band 11): the release's latency adds -0.37 to
 *   +0.85 ns over these cases (up to one oscillator period, as the restart waits for a CKIN edge), so
 *   near a zero error REF may come first; either way the detector pairs that FB edge with the next
-*   reference edge (FB first: DN from the FB edge, 235 to 475 ps later, to the reference edge;
+*   reference edge (FB first: DN from the FB edge, 236 to 477 ps later, to the reference edge;
 *   REF first: the up state, ended by FB).
-*   CPU of the bench: 83 / 79 / 114 / 90 / 86 s (tt / ss / ff / ss_cold / ff_hot, two runs at once).
+*   CPU of the bench: 108 / 100 / 137 / 105 / 111 s (tt / ss / ff / ss_cold / ff_hot, the run above
+*   with -j 5 beside five runs of a patched copy; the 50-device cell read 83 / 79 / 114 / 90 / 86 s
+*   two at a time). The whole loop's CPU with this cell: benches/loop.py's docstring.
 .subckt pll_divhold CKIN FB HOLD EN CKOUT DEN VDD VSS
-* ---- FBb = NOT FB
-XPFi fbb FB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNFi fbb FB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- arm latch: armb = NOT(HOLD AND (arm OR FBb)), arm = NOT armb
-XPAh armb HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XPAa pa arm VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPAf armb fbb pa VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNAa armb arm na VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNAf armb fbb na VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNAh na HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPAi arm armb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNAi arm armb VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* ---- stop latch: D = NOT((FB AND arm) OR (HOLD AND stop)), stop = NOT D
-XNDf D FB nd1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNDa nd1 arm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNDh D HOLD nd2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNDs nd2 stop VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPDf D FB pd1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPDa D arm pd1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPDh pd1 HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPDs pd1 stop VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPSi stop D VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNSi stop D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- clock-gate latch: g = NOT((FB AND arm) OR (HOLD AND stop)), the same function as D, evaluated
-*      only while CKIN is low (ckb high) and held by a keeper while CKIN is high
-XPKi ckb CKIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNKi ckb CKIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XNYf g FB ny1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNYa ny1 arm nyk VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNYh g HOLD ny2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNYs ny2 stop nyk VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNYk nyk ckb VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XPYk g CKIN py1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XPYf py1 FB py2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPYa py1 arm py2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XPYh py2 HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XPYs py2 stop VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- the stop flip-flop, clocked by FB: hb = NOT HOLD; fy precharged while FB is low, discharged at
+*      FB's rise when HOLD is low, kept high by XPYk once stopped; run = NOT(FB AND fy AND HOLD)
+XPHi hb HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNHi hb HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPYp fy FB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNYh fy hb ny VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNYf ny FB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPYk fy run VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPRy run fy VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRf run FB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNRf run FB nr1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNRy nr1 fy nr2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNRh nr2 HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* ---- the clock gate's latch: ckb = NOT CKIN; g = run through a transmission gate open while CKIN is
+*      low; gb = NOT g; the keeper, a clocked inverter of gb, holds g while CKIN is high
+XPKi ckb CKIN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNKi ckb CKIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNT g ckb run VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPT g CKIN run VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPGi gb g VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNGi gb g VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPK1 pk gb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -178,19 +175,17 @@ XNGc nb CKIN ng VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd
 XNGm ng g VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPO CKOUT nb VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XNO CKOUT nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* ---- DEN = EN AND D
+* ---- DEN = EN AND run
 XPEe denb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPEd denb D VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNEd denb D ne VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPEr denb run VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNEr denb run ne VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNEe ne EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPEo DEN denb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNEo DEN denb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- estimated wire loads
-Cw_fbb fbb VSS 0.5f
-Cw_armb armb VSS 0.5f
-Cw_arm arm VSS 1f
-Cw_D D VSS 0.5f
-Cw_stop stop VSS 1f
+Cw_hb hb VSS 0.5f
+Cw_fy fy VSS 0.5f
+Cw_run run VSS 1f
 Cw_ckb ckb VSS 1f
 Cw_g g VSS 1f
 Cw_gb gb VSS 0.5f

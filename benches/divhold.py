@@ -286,7 +286,7 @@ quit
 
 def bias_point(env):
     """(VPRE, VBN) in volts; a missing or implausible value raises."""
-    text = run(env, "bias", bias_deck(env))
+    text = spicerun.run(env, "bias", bias_deck(env))
     rows = spicerun.values(text, "BIAS")
     if len(rows) != 1 or len(rows[0]) != 2:
         raise spicerun.BenchError("bias: no 'BIAS vpre vbn' line")
@@ -323,29 +323,6 @@ def _chain(env, vpre, hold_expr, lean):
                   "Xlpf vctrl pre vpre tn2 tn1 tn0 0 pll_lpf", f"Cw_vctrl vctrl 0 {C_VCTRL_WIRE}",
                   "Vam vpump vctrl 0"]
     return "\n".join(lines)
-
-
-BENIGN = "Warning: Dynamic gmin stepping failed"
-
-
-def run(env, name, deck):
-    """spicerun.run, except that ngspice's warning that its dynamic gmin stepping failed on the way
-    to an operating point (source stepping then found it: ff at -40 C) does not void the run; any
-    other line that spicerun counts as fatal still does (as loop.run_core)."""
-    try:
-        return spicerun.run(env, name, deck)
-    except spicerun.BenchError as error:
-        log = env["dir"] / f"{name}.log"
-        if BENIGN not in str(error) or not log.is_file():
-            raise
-        text = log.read_text()
-        rest = "\n".join(line for line in text.splitlines() if BENIGN not in line)
-        bad = spicerun.FATAL.search(rest)
-        if bad:
-            raise spicerun.BenchError(f"ngspice on {name}.sp: {bad.group(0).strip()}") from None
-        print(f"divhold: {name}: {BENIGN.lower()}; source stepping found the operating point",
-              file=sys.stderr)
-        return text
 
 
 def _settings(vdd, n, band):
@@ -819,7 +796,7 @@ def main():
         raise spicerun.BenchError(f"no cases for corner {corner!r} (CASES has {', '.join(CASES)})")
     cases = CASES[corner]
     vpre, _ = bias_point(env)
-    run(env, "cases", cases_deck(env, vpre, cases))
+    spicerun.run(env, "cases", cases_deck(env, vpre, cases))
     results = {}
     for name, n, band in cases:
         w = pllmeas.read_wrdata(env["dir"] / f"case_{name}.txt", SAVED)
@@ -845,7 +822,7 @@ def main():
     print(f"power_1ghz_uw = {r1['power_open'] * 1e6 * 1e9 / r1['f']:.4f}")
     retention = env["temp"] >= RETENTION_TEMP
     steps, stop = plan_sweep(c0, t_osc, SWEEP_N, d_cf, retention=retention)
-    run(env, "sweep", sweep_deck(env, vpre, sweep_band,
+    spicerun.run(env, "sweep", sweep_deck(env, vpre, sweep_band,
                                           [(s["rise"], s["fall"]) for s in steps], stop))
     w = pllmeas.read_wrdata(env["dir"] / "sweep.txt", SWEEP_SAVED)
     rows, drift, sweep_runts = analyse_sweep(w, vdd, SWEEP_N, steps, c0, t_osc)

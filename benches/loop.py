@@ -46,7 +46,7 @@ to edge 125); then the reference takes a phase step of STEP = 2 ns between edges
 leads: every later edge comes 2 ns early, built into ref_expression's formula, which has no
 breakpoint), and the run goes on for STEP_CYCLES = 50 cycles (to a quarter period after edge
 175). Step limit 20 ps (1000 steps a reference period; 25 ps and coarser moved the figures: design
-notes on signoff CPU and the loop's time step), 10 ps where trap's step control stalls (run_core);
+notes on signoff CPU and the loop's time step), 10 ps where trap's step control stalls (spicerun.run_stepped);
 the steps are all at the limit, so the run's CPU goes with its length; the run keeps only the
 vectors it writes (SAVED).
 CPU (`signoff sim signoff/metxpll.toml loop --corner C` on a clean copy of f4af1bf, the real cells,
@@ -446,34 +446,6 @@ def release_controls(vdd, trim, t_hold, t_mid):
     return "\n".join(lines)
 
 
-BENIGN = "Warning: Dynamic gmin stepping failed"
-
-
-def run_core(env, name, make_deck, steps):
-    """spicerun.run_stepped, except that ngspice's warning that its dynamic gmin stepping failed
-    on the way to the operating point (source stepping then converged: ff at 85 C) does not void
-    the run; any other line that spicerun counts as fatal still does. Returns (the retries, the
-    run's log text)."""
-    for k, step in enumerate(steps):
-        tag = name if k == 0 else f"{name}_step{step}"
-        try:
-            return k, spicerun.run(env, tag, make_deck(step))
-        except spicerun.BenchError as error:
-            log = env["dir"] / f"{tag}.log"
-            if BENIGN in str(error) and log.is_file():
-                text = log.read_text()
-                rest = "\n".join(l for l in text.splitlines() if BENIGN not in l)
-                if not spicerun.FATAL.search(rest):
-                    print(f"loop: {tag}: {BENIGN.lower()}; source stepping found the operating point",
-                          file=sys.stderr)
-                    return k, text
-                error = spicerun.BenchError(f"ngspice on {tag}.sp: "
-                                            f"{spicerun.FATAL.search(rest).group(0).strip()}")
-            if "timestep too small" not in str(error).lower() or k == len(steps) - 1:
-                raise error
-            print(f"{name}: stalled with a {step} step limit; rerun with {steps[k + 1]}", file=sys.stderr)
-
-
 RUSAGE = {"tranpoints": r"Transient timepoints\s*=\s*(\d+)",
           "rejected": r"Rejected timepoints\s*=\s*(\d+)",
           "traniter": r"Transient iterations\s*=\s*(\d+)",
@@ -750,7 +722,7 @@ def main():
     controls = release_controls(vdd, trim, t_hold, t_mid)
     ic = f".ic v(xcore.vctrl)={vpre:.6f} " + " ".join(f"v(xcore.xlpf.{z})=0" for z in NZ_NODES)
     save = env["dir"] / "main.txt"
-    retries, log = run_core(env, "main", lambda s: core_deck(
+    log, retries = spicerun.run_stepped(env, "main", lambda s: core_deck(
         env, "loop: the loop from the preset, released in phase, then a phase step", code, n, ref,
         controls, ic, stop, save, s), list(MAX_STEPS))
     stage("the transistor loop (" + ", ".join(f"{k} {v:g}" for k, v in rusage(log).items())

@@ -21,6 +21,33 @@ FATAL = re.compile(r"(?im)^.*(\berror\b|timestep too small|simulation\(s\) abort
                    r"measure .* failed|\bfailed\b).*$")
 
 
+# ngspice's way to an operating point: dynamic gmin stepping, then true gmin stepping, then source
+# stepping, each tried only where the one before failed. A step's "failed" warning is no fault of
+# the run where a later step of the same search completed (the operating point was found); where
+# none did, the warning stays, and voids the run.
+OP_START = "Starting dynamic gmin stepping"
+OP_FAILED = re.compile(r"(?i)^warning: (dynamic|true) gmin stepping failed\s*$")
+OP_DONE = re.compile(r"(?i)^note: (true gmin|source) stepping completed\s*$")
+
+
+def without_recovered_op(text):
+    """text less the gmin-stepping warnings of every operating-point search that a later step
+    (true gmin or source stepping) completed, the search running from one 'Starting dynamic gmin
+    stepping' note to the next; the warnings of a search that never completed stay."""
+    lines = text.splitlines()
+    drop, pending = set(), []
+    for k, line in enumerate(lines):
+        line = line.strip()
+        if OP_START in line:
+            pending = []
+        elif OP_FAILED.match(line):
+            pending.append(k)
+        elif OP_DONE.match(line):
+            drop.update(pending)
+            pending = []
+    return "\n".join(line for k, line in enumerate(lines) if k not in drop)
+
+
 class BenchError(RuntimeError):
     """A simulation or measurement that can't give a figure."""
 
@@ -65,7 +92,9 @@ def run(env, name, deck):
     """Write deck as NAME.sp in the run folder, run ngspice on one thread, return its output.
 
     The deck's .control block must end with `quit`. A non-zero exit, or any line of the output that
-    reports an error, a failed measure or an aborted analysis, raises BenchError.
+    reports an error, a failed measure or an aborted analysis, raises BenchError; a gmin-stepping
+    warning on the way to an operating point that a later step found does not
+    (without_recovered_op).
     """
     folder = env["dir"]
     path = folder / f"{name}.sp"
@@ -76,7 +105,7 @@ def run(env, name, deck):
     log.write_text(text)
     if done.returncode != 0:
         raise BenchError(f"ngspice exited {done.returncode} on {path.name}; see {log}")
-    bad = FATAL.search(text)
+    bad = FATAL.search(without_recovered_op(text))
     if bad:
         raise BenchError(f"ngspice on {path.name}: {bad.group(0).strip()}; see {log}")
     return text

@@ -439,7 +439,7 @@ def tapped(text, cell, new, nodes):
 
 
 DIV23_TAPS = ("x1", "y1", "qb", "x2", "y2", "mb")
-DIVHOLD_TAPS = ("fbb", "armb", "arm", "D", "stop", "ckb", "g", "gb", "nb", "denb")
+DIVHOLD_TAPS = ("hb", "fy", "run", "ckb", "g", "gb", "nb", "denb")
 DIV_TAPS = ("ck0", "fbn", "mod1", "ck1", "mod2")
 # pll_pfdcp's nets brought out, by their schematic names (which its extraction keeps): the pump's
 # gate lines, the detector's signal nodes (its stack nodes stay inside) and Cp's plates

@@ -438,6 +438,23 @@ def test_write_taps_brings_the_hold_cell_out_and_matches_the_decks_instance(tmp_
     assert all(f"v({node})" in vecs for node, _ in jitter.DIV_CHAIN)
 
 
+def test_hold_cell_taps_are_its_signal_nodes():
+    """Every inner node of pll_divhold that drives a gate is tapped (so the frozen decks hold it),
+    and no stack node is: the taps follow the cell's netlist."""
+    root = pathlib.Path(__file__).resolve().parent.parent / "analog"
+    ports, body = jitter.subckt_text((root / "pll_divhold.spice").read_text(), "pll_divhold")
+    gates, nodes = set(), set()
+    for line in jitter.element_lines(body):
+        w = line.split()
+        if w[0][0] in "xX":
+            gates.add(w[2])
+            nodes.update(w[1:4])
+    inner = nodes - set(ports.split())
+    assert gates - set(ports.split()) == set(jitter.DIVHOLD_TAPS)
+    assert set(jitter.DIVHOLD_TAPS) < inner          # the stack nodes stay inside
+    assert len(jitter.DIVHOLD_TAPS) == len(set(jitter.DIVHOLD_TAPS))
+
+
 def test_write_taps_refuses_a_divider_without_its_hold_cell(tmp_path, monkeypatch):
     root = pathlib.Path(__file__).resolve().parent.parent / "analog"
     cells = "\n".join((root / f"{c}.spice").read_text()

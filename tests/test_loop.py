@@ -233,32 +233,6 @@ def test_metered_core_refuses_an_unmetered_block(tmp_path, monkeypatch):
         loop.metered_core({"dir": tmp_path})
 
 
-def test_run_core_tolerates_only_the_gmin_warning(tmp_path, monkeypatch):
-    env = {"dir": tmp_path}
-    script = []
-
-    def fake_run(env, name, deck):
-        log_text, message = script.pop(0)
-        (tmp_path / f"{name}.log").write_text(log_text)
-        if message:
-            raise spicerun.BenchError(message)
-        return log_text
-
-    monkeypatch.setattr(loop.spicerun, "run", fake_run)
-    benign = "Warning: Dynamic gmin stepping failed"
-    script[:] = [(f"x\n{benign}\nInitial Transient Solution\n", f"ngspice on p.sp: {benign}")]
-    assert loop.run_core(env, "p", lambda s: s, ["20p", "10p"])[0] == 0
-    script[:] = [(f"{benign}\nsingular matrix\n", f"ngspice on p.sp: {benign}")]
-    with pytest.raises(spicerun.BenchError, match="singular"):
-        loop.run_core(env, "p", lambda s: s, ["20p", "10p"])
-    script[:] = [("Timestep too small\n", "ngspice on p.sp: Timestep too small"), ("ok\n", None)]
-    assert loop.run_core(env, "p", lambda s: s, ["20p", "10p"]) == (1, "ok\n")
-    script[:] = [("Timestep too small\n", "ngspice: Timestep too small"),
-                 ("Timestep too small\n", "ngspice: Timestep too small")]
-    with pytest.raises(spicerun.BenchError):
-        loop.run_core(env, "p", lambda s: s, ["20p", "10p"])
-
-
 def test_rusage_lines():
     text = ("Transient timepoints = 178012\nRejected timepoints = 3\nTransient iterations = 730000\n"
             "Transient analysis time = 812.5\nTransient load time = 640.25\n")

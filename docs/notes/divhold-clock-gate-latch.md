@@ -52,3 +52,31 @@ HOLD. At ss, band 0 at VPRE: g rises in the first low phase after the release, 8
 CKIN's rise (the first CKOUT edge 660 ps after HOLD's fall), and the stop's g falls 115 ps before
 the next CKIN rise. The five corners' figures with this cell are in its header (every count N, no
 edge while held).
+
+## 4. The cell redrawn smaller: a stop flip-flop, and the latch's pull-down too weak (ss, fastest band)
+
+Why: the whole transistor loop's CPU goes with its device count, and the 50-device cell of
+section 3 was some 15 % of pll_core's devices. The arm and stop latches became one edge-triggered
+stop flip-flop clocked by FB (a precharged node fy, run = NOT(FB AND fy AND HOLD), 11 devices),
+and the clocked gate of section 3 a transmission gate from run to g, open while CKIN is low, with
+the same keeper (33 devices in all).
+
+Symptom: at ss, band 0 at VPRE (the 233 ps low phase of section 2), with run's series pull-down
+1.26 um the stop's g crossed 10 % of VDD only 67 ps before the next CKIN rise (scratch decks of
+the divhold bench's fast case with the cell's nodes saved, drafts in the working tree, not
+committed): a margin of less than one gate delay at the slow corner.
+
+Cause: run, falling some 50 ps after FB's mid-swing, must also sink g's charge through the
+transmission gate inside the short low phase.
+
+Fix: run's pull-down (FB, fy, HOLD in series) 1.68 um each: g crossed 10 % of VDD 107 ps before
+the next CKIN rise in the same deck.
+
+## 5. The transmission-gate latch without its keeper (a release at a CKIN rise)
+
+A draft without the keeper (g dynamic while CKIN is high, refreshed every low phase, 27 devices)
+failed where a release's run rose just as CKIN rose: the transmission gate closed with g partway,
+and g stood there for the whole high phase; the NAND passed part of the pulse, the divider's clock
+had a partial pulse and the count from the restart to FB was wrong (the same scratch decks). The
+keeper (gb = NOT g and a clocked inverter of gb, on while CKIN is high) decides such a g at once,
+and stays in the cell. The cell's figures at the five corners are in its header.
