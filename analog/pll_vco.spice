@@ -155,16 +155,19 @@
 *   ss_cold: code 0 1189..1735, code 15 476..707, code 16 452..671, code 31 286..423 MHz (0.3..1.5 V)
 *   ff_hot: code 0 2240..2789, code 15 1138..1447, code 16 1064..1352, code 31 713..905 MHz (0.3..1.5 V)
 *
-* In the loop (`signoff sim signoff/metxpll.toml loop --corner tt`, N = 19, band 12 at 0.860 V,
-*   started from its EN-high operating point): the oscillator at 949.98 MHz over its tuning points
-*   at the same VCTRL, vco_scale, 0.99993; its power in lock 0.546 mW (the earlier cell 0.495 mW),
-*   the loop's 1.471 mW (1.42 mW).
+* In the loop (the loop bench from the preset, `make loop-sweep` on a clean copy of d543087, tt,
+*   N = 20, band 12, locked at 1.035 V; pll_pfdcp extracted): the oscillator in the run against its
+*   tuning points at the same VCTRL, vco_scale, 0.99975 before the release (0.99941 to 1.00010
+*   over N = 16..22); its power in lock 0.569 mW, the loop's 1.600 mW (0.525..0.569 and
+*   1.487..1.610 mW over N = 16..22).
 *
 * Jitter budget (an estimate, budget/jitter.py run by the model bench,
-* `signoff sim signoff/metxpll.toml model --corner tt` and `--corner ss_cold`, schematic; worst N):
-*   tt 4.42 ps (N = 20; the earlier cell 6.59), ss_cold 4.29 ps (N = 21; the earlier cell 11.57).
-*   Largest at tt, N = 20: the ring's MIN 3.36 ps, MIP 1.68, MNV 1.32, XRN 1.23, MSV 1.11; at
-*   ss_cold, N = 21: MIN 3.25, MIP 1.51, MNV 1.51, XRN 1.20, MSV 0.92.
+* `signoff sim signoff/metxpll.toml model --corner tt` and `--corner ss_cold` on a clean copy of
+* d543087, schematic, pll_pfdcp extracted; worst N): tt 2.873 ps (N = 21), ss_cold 2.960 ps (N = 20)
+* (an earlier model bench run of this cell, on an earlier loop, read 4.42 and 4.29 ps; the cell
+* before this one 6.59 and 11.57). Largest at tt, N = 21: the ring's MIN 1.89 ps,
+* MIP 1.20, XRN 0.92, MNV 0.89, the filter's R 0.73; at ss_cold, N = 20: MIN 1.99, MIP 1.12, MNV
+* 1.07, XRN 0.94, the filter's R 0.77.
 *
 * Range left for an extracted ring (arithmetic on the ring bench's schematic figures above: an
 * extracted ring runs at a fraction k = 0.45..0.8 of the schematic's speed, and a uniform k scales

@@ -784,7 +784,13 @@ def main():
     for inst in METERED:
         print(f"power_{inst[1:]}_mw = {block_mw[inst]:.4f}")
     print(f"power_blocks_sum_mw = {sum(block_mw.values()):.4f}")
-    span = (t >= t_a - 2e-9) & (t <= t_b)           # the first cycle's rising edge starts before t_a
+    # the output's levels from its last falling zero crossing before t_a, so that the record holds
+    # the whole of the first rising edge (from t_a - 2 ns it could start partway up that edge)
+    before = (t >= t_a - 3e-9) & (t <= t_a)
+    falls = pllmeas.crossings(t[before], diff[before], 0.0, "fall")
+    if falls.size == 0:
+        raise ValueError("output levels: no falling zero crossing of the output in the 3 ns before cycle 75")
+    span = (t >= falls[-1]) & (t <= t_b)
     out = pllmeas.output_levels(t[span], wave["v(outp)"][span], wave["v(outn)"][span])
     print(f"out_swing_diff_pp_v = {out['swing_pp']:.4f}")
     print(f"out_cm_v = {out['cm']:.4f}")

@@ -32,7 +32,8 @@ FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 KEY = "locked"
 MODEL_KEYS = ("model_error_pct", "model_locked")
 BENCH = "loop"
-COLS = ["n", "band", "trim", "freq_error_pct", "first_pairing_ps", "locked", "lock_spread_ps",
+COLS = ["n", "band", "trim", "freq_error_pct", "vpre_v", "vlock_v", "vctrl_min_v",
+        "first_pairing_ps", "locked", "lock_spread_ps",
         "lock_time_us", "cycle_slips", "spur_dbc", "duty_pct", "power_mw", "model_error_pct",
         "model_locked", "model_lock_time_us", "model_cycle_slips", "step_retries", "cpu_s"]
 
@@ -143,6 +144,8 @@ def main(argv, limits_path=LIMITS):
              "the runs of `make loop-sweep` "
              f"({datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC). Every run is "
              "listed, failures too. freq_error_pct: the oscillator's error at VPRE in the band found; "
+             "vpre_v, vlock_v, vctrl_min_v: the preset, the lock voltage of that band at that N (the "
+             "search deck's tuning points) and VCTRL's least over the run; "
              "first_pairing_ps: the first FB edge after the release against the reference edge next "
              "to it (FB after REF positive); locked: 1 when the phase error stays within a 20 ps band "
              "over cycles 75 to 125 (lock_spread_ps its max - min); lock_time_us: from the release to "

@@ -46,15 +46,15 @@ def test_report_of_the_typed_sweep(tmp_path):
     tt = part["tt"]
     assert "Command: `signoff sim signoff/metxpll.toml loop --corner tt --at n=16,20 -j 2`" in tt
     head = next(l for l in tt.splitlines() if l.startswith("| where"))
-    assert head.split(" | ")[2:8] == ["n", "band", "trim", "freq_error_pct", "first_pairing_ps",
-                                      "locked"]
-    assert ("| tt_n_16.0 | ran | 16 | 16 | 6 | 1.334 | -263.5 | 1 | 0.71 | 1.2200 | 0 | -59.47 "
+    assert head.split(" | ")[2:11] == ["n", "band", "trim", "freq_error_pct", "vpre_v", "vlock_v",
+                                       "vctrl_min_v", "first_pairing_ps", "locked"]
+    assert ("| tt_n_16.0 | ran | 16 | 16 | 6 | 1.334 | 0.8917 |  | 0.8102 | -263.5 | 1 | 0.71 | 1.2200 | 0 | -59.47 "
             "| 49.63 | 1.463 | 1.83 | 1 | 1.1800 | 0 | 0 | 731.4 |") in tt
-    assert "| tt_n_20.0 | ran, not locked | 20 | 12 | 6 | -4.120 | 812.0 | 0 | 19876.20 |" in tt
+    assert "| tt_n_20.0 | ran, not locked | 20 | 12 | 6 | -4.120 | 0.8917 |  | 0.8902 | 812.0 | 0 | 19876.20 |" in tt
     ss = part["ss"]
     assert "| ss_n_19.0 | FAILED | 19 | 7 |" in ss
     assert "ss_n_19.0 failed; its last lines:" in ss and "no feedback edge within one period" in ss
-    assert "| ss_n_22.0 | ran, model FAILED | 22 | 4 | 6 | -0.412 | 84.2 | 1 | 7.43 |" in ss
+    assert "| ss_n_22.0 | ran, model FAILED | 22 | 4 | 6 | -0.412 |  |  |  | 84.2 | 1 | 7.43 |" in ss
     assert "ss_n_22.0 failed in the model; its last lines:" in ss and "release model" in ss
     assert "No run was made" in part["ff"] and "ERROR: extraction of pll_pfdcp failed" in part["ff"]
     for c in ("ss_cold", "ff_hot"):
