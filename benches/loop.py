@@ -655,6 +655,20 @@ def same_edges(model_ref, edges, what):
 _CPU = []                # CPU seconds at the bench's start and at each stage's end (stage)
 
 
+def output_window(t, vp, vn, t_a, t_b):
+    """pllmeas.output_levels of the output over t_a..t_b, the record taken from the output's last
+    falling zero crossing in the 3 ns before t_a, so that it holds the whole of the first rising
+    edge (a record from a fixed time before t_a can start partway up that edge, which
+    output_levels refuses); no such crossing is an error."""
+    diff = vp - vn
+    before = (t >= t_a - 3e-9) & (t <= t_a)
+    falls = pllmeas.crossings(t[before], diff[before], 0.0, "fall")
+    if falls.size == 0:
+        raise ValueError("output_window: no falling zero crossing of the output in the 3 ns before the window")
+    span = (t >= falls[-1]) & (t <= t_b)
+    return pllmeas.output_levels(t[span], vp[span], vn[span])
+
+
 def stage(what):
     """Print to stderr the CPU seconds of the stage just ended and since the bench started."""
     now = spicerun.cpu_seconds()
@@ -784,14 +798,7 @@ def main():
     for inst in METERED:
         print(f"power_{inst[1:]}_mw = {block_mw[inst]:.4f}")
     print(f"power_blocks_sum_mw = {sum(block_mw.values()):.4f}")
-    # the output's levels from its last falling zero crossing before t_a, so that the record holds
-    # the whole of the first rising edge (from t_a - 2 ns it could start partway up that edge)
-    before = (t >= t_a - 3e-9) & (t <= t_a)
-    falls = pllmeas.crossings(t[before], diff[before], 0.0, "fall")
-    if falls.size == 0:
-        raise ValueError("output levels: no falling zero crossing of the output in the 3 ns before cycle 75")
-    span = (t >= falls[-1]) & (t <= t_b)
-    out = pllmeas.output_levels(t[span], wave["v(outp)"][span], wave["v(outn)"][span])
+    out = output_window(t, wave["v(outp)"], wave["v(outn)"], t_a, t_b)
     print(f"out_swing_diff_pp_v = {out['swing_pp']:.4f}")
     print(f"out_cm_v = {out['cm']:.4f}")
     print(f"out_rise_ps = {out['rise'] * 1e12:.1f}")

@@ -399,3 +399,27 @@ def test_release_model_start():
         loop.release_model_start([], 0.3e-9)
     with pytest.raises(ValueError):
         loop.release_model_start([np.nan], 0.3e-9)
+
+
+def test_output_window_holds_the_first_rising_edge_whole():
+    """A window whose start falls partway up a rising edge of the output: the record is taken from
+    the fall before it, and the edges read as the full record's; an output with no fall in the
+    3 ns before the window is an error."""
+    period, per = 1e-9, 500
+    t = np.arange(60 * per + 1) * period / per
+    x = (t / period - 0.13) % 1.0 * period
+    up = np.clip(x / 60e-12, 0, 1)
+    down = np.clip((x - 30e-12 - 0.5 * period + 45e-12) / 90e-12, 0, 1)
+    d = 0.6 * (up - down - 0.5)
+    vp, vn = 1.2 + d / 2, 1.2 - d / 2
+    whole = loop.pllmeas.output_levels(t, vp, vn)
+    t_a = 10 * period + 0.13e-9 + 20e-12 + 3e-9       # 20 ps up a rising edge, 3 ns after it
+    with pytest.raises(ValueError):                   # the plain record from 3 ns before: refused
+        sel = t >= t_a - 3e-9
+        loop.pllmeas.output_levels(t[sel], vp[sel], vn[sel])
+    got = loop.output_window(t, vp, vn, t_a, 50 * period)
+    assert got["rise"] == pytest.approx(whole["rise"], rel=1e-3)
+    assert got["rise"] == pytest.approx(0.6 * 60e-12, rel=1e-2)
+    assert got["fall"] == pytest.approx(0.6 * 90e-12, rel=1e-2)
+    with pytest.raises(ValueError):
+        loop.output_window(t, np.full(t.size, 1.5), np.full(t.size, 0.9), t_a, 50 * period)
