@@ -49,14 +49,16 @@ breakpoint), and the run goes on for STEP_CYCLES = 50 cycles (to a quarter perio
 notes on signoff CPU and the loop's time step), 10 ps where trap's step control stalls (spicerun.run_stepped);
 the steps are all at the limit, so the run's CPU goes with its length; the run keeps only the
 vectors it writes (SAVED).
-CPU (`signoff sim signoff/metxpll.toml loop --corner C` on a clean copy of f4af1bf, the real cells,
-pll_pfdcp extracted, two runs side by side on the 8-core machine among other work): 1136.6 s at
-tt, 988.4 s at ss and 1072.5 s at ff (the same decks on 255ad2c: 1088.4, 1039.1 and 1152.4 s: the
-machine moves them by a tenth). The main run is 177660 time points at the 20 ps limit, 4.2 (ss) to
-4.8 (ff) Newton iterations each: 906 to 1056 s, three quarters of it the devices' evaluation
-(1724 equations, 1448 on the cells before the hold cell's 50 devices); the blocks 73 to 106 s
-(the filter and preset 5 to 19, every band at VPRE 30 to 36, the search deck at N 25 to 29, the
-trim rule and the pump tables 16 to 21); the measures and the Icarus runs 2 to 3 s.
+CPU (`make loop-sweep JOBS=7` on a clean copy of d543087, every N at the five corners, seven runs
+at once on the 8-core machine; docs/loop-sweep.md has each run's): 1406 to 1464 s a run at tt,
+1177 to 1223 at ss, 1532 to 1641 at ff, 1474 to 1499 at ss_cold, 1344 to 1430 at ff_hot. The main
+run is 177660 time points at the 20 ps limit, 4.1 (ss) to 4.8 (ff) Newton iterations each: 1092
+to 1500 s, three quarters of it the devices' load (1626 equations; pll_divhold's 33 devices about
+a tenth of the core's); the blocks 71 to 140 s (the filter and preset 5 to 34, every band at VPRE
+27 to 50, the search deck at N and the band's tuning 22 to 42, the trim rule and the pump tables
+16 to 30); the measures and the Icarus runs 2 to 5 s. With two or three runs at once the same
+bench took 988 to 1152 s (on f4af1bf, with the 50-device hold cell): the machine's load moves a
+run's CPU by a third.
 Cut against the two benches this one replaces (the loop bench from the lock voltage and the
 acquire bench, 640 to 1011 and 738 to 1240 s a corner): one transistor run a corner (177660
 points against 103k + 155.5k), the preset's start 50 ns against 100 (REF_FIRST 10 ns against 40,
@@ -66,7 +68,8 @@ vectors for 13 changes nothing (the analysis over the devices' evaluation 1.355 
 1.361 and 1.354 in two pairs of 400 ns runs); the four control sources' formulas cost 3.2 % of a
 300 ns deck against constant sources and the reference's 2.6 % of its device time against a
 PULSE source (which stalled trap at a corner), so sharing their edges through linear sources would
-save some 2 %.
+save some 2 %; KLU for Sparse 1.3 took 3.6 % less on a 600 ns cut of the tt deck (the matrix is a
+tenth of the time); not taken.
 Then two model runs (model/tb_step.sv, in Icarus, with the model parameter file of the blocks
 measured above):
   release  from the preset with the model's divider hold (tb_step with +thold and +trel:

@@ -42,6 +42,8 @@ SOURCE = {
     "loop": "transistors: pll_core released from the preset, pll_pfdcp extracted, the rest "
             "schematic",
     "pfdsign": "extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic",
+    "divhold": "schematic (pll_vco, pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), "
+               "pll_pfdcp extracted",
     "logic": "register level (Icarus, around the model)",
     "flow": "the logic's routed layout (OpenROAD flow, OpenSTA)",
 }

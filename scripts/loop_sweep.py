@@ -1,6 +1,10 @@
 """Write docs/loop-sweep.md from the runs of `make loop-sweep`.
 
-usage: python3 scripts/loop_sweep.py SWEEP_FOLDER OUTPUT.md
+usage: python3 scripts/loop_sweep.py SWEEP_FOLDER OUTPUT.md [RERUN_FOLDER]
+
+RERUN_FOLDER, laid out as SWEEP_FOLDER, holds runs made again after the sweep (for example after a
+fix of a measurement): they are listed in a section of their own after the sweep's, which stays as
+it ran; RERUN_WHY (environment) says why and on what.
 
 SWEEP_FOLDER holds one folder a `signoff sim` call of the loop bench at one corner, loop_<corner>
 (every N from 16 to 22: the whole transistor loop from the preset in the band the logic's search
@@ -66,8 +70,9 @@ def runs_of(call):
     return out
 
 
-def report(sweep, names):
-    """The page's lines and (runs, failed) for the calls under sweep, one a corner of names."""
+def report(sweep, names, called_only=False):
+    """The page's lines and (runs, failed) for the calls under sweep, one a corner of names (with
+    called_only, the corners that have no call there are left out, as in a folder of reruns)."""
     calls = {p.name: p for p in sweep.iterdir() if p.is_dir()} if sweep.is_dir() else {}
     if not calls:
         raise SystemExit(f"loop_sweep: no runs in {sweep}")
@@ -80,6 +85,8 @@ def report(sweep, names):
     failed = total = locked = unlocked = 0
     for corner, what in names:
         name = f"{BENCH}_{corner}"
+        if called_only and name not in calls:
+            continue
         call = calls.get(name, sweep / name)
         cmd = call.with_suffix(".cmd")
         command = cmd.read_text().strip() if cmd.is_file() else "(command not recorded)"
@@ -112,9 +119,11 @@ def report(sweep, names):
                     words.append("not locked")
                     unlocked += 1
                 if any(k not in figs for k in MODEL_KEYS):
+                    # the lock's figures printed, the run stopped before the model's (the output's
+                    # measures or the model runs, which come after them): its last lines say which
                     failed += 1
-                    words.append("model FAILED")
-                    notes.append((where, "failed in the model", text.strip().splitlines()[-6:]))
+                    words.append("FAILED after the lock figures")
+                    notes.append((where, "failed after its lock figures", text.strip().splitlines()[-6:]))
                 elif figs["model_locked"] != "1":
                     words.append("model not locked")
                 status = "ran" + "".join(f", {w}" for w in words)
@@ -126,11 +135,20 @@ def report(sweep, names):
 
 
 def main(argv, limits_path=LIMITS):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         raise SystemExit(__doc__)
     sweep, target = pathlib.Path(argv[1]), pathlib.Path(argv[2])
     names = corners(limits_path)
     body, total, failed, locked, unlocked = report(sweep, names)
+    rerun = []
+    if len(argv) == 4:
+        again, n_r, f_r, l_r, u_r = report(pathlib.Path(argv[3]), names, called_only=True)
+        rerun = ["# Reruns", "",
+                 "Runs made again after the sweep" + (f": {os.environ['RERUN_WHY']}" if
+                                                      os.environ.get("RERUN_WHY") else "")
+                 + ". The sweep's own runs above stay as they ran.", ""] + [l.replace("## ", "## rerun: ", 1)
+                                                         if l.startswith("## ") else l for l in again]
+        rerun += [f"{n_r} reruns: {l_r} locked, {u_r} not locked, {f_r} failed.", ""]
     lines = ["# Loop sweep", "",
              "The loop bench (benches/loop.py: the whole loop on transistors, pll_pfdcp as the "
              "extraction of its layout and the other blocks as schematics with junction areas and "
@@ -156,7 +174,8 @@ def main(argv, limits_path=LIMITS):
              "model from the release; cpu_s: the run's CPU seconds."
              + (f" Runs of: {os.environ['SWEEP_RUN']}." if os.environ.get("SWEEP_RUN") else ""), ""] + body
     lines += [f"{total} runs: {locked} locked, {unlocked} not locked, {failed} failed (a run whose "
-              "transistor loop ran and whose model failed counts as failed and as locked or not).", ""]
+              "transistor loop ran and that failed after its lock figures counts as failed and as locked or "
+              "not).", ""] + rerun
     target.write_text("\n".join(lines))
     print(f"loop_sweep: {total} runs, {unlocked} not locked, {failed} failed -> {target}")
 

@@ -1,6 +1,6 @@
 """Test of the loop sweep's report (scripts/loop_sweep.py) on the typed sweep of
 tests/cases/loop_sweep: every run listed in the limits' corner order, locked and not, a run
-that failed, one whose model failed, a call that left no run, corners with no call, and the count.
+that failed, one that failed after its lock figures (in the model), a call that left no run, corners with no call, and the count.
 
 Run from the project root:  python3 -m pytest -q tests/test_loop_sweep.py
 """
@@ -54,14 +54,14 @@ def test_report_of_the_typed_sweep(tmp_path):
     ss = part["ss"]
     assert "| ss_n_19.0 | FAILED | 19 | 7 |" in ss
     assert "ss_n_19.0 failed; its last lines:" in ss and "no feedback edge within one period" in ss
-    assert "| ss_n_22.0 | ran, model FAILED | 22 | 4 | 6 | -0.412 |  |  |  | 84.2 | 1 | 7.43 |" in ss
-    assert "ss_n_22.0 failed in the model; its last lines:" in ss and "release model" in ss
+    assert "| ss_n_22.0 | ran, FAILED after the lock figures | 22 | 4 | 6 | -0.412 |  |  |  | 84.2 | 1 | 7.43 |" in ss
+    assert "ss_n_22.0 failed after its lock figures; its last lines:" in ss and "release model" in ss
     assert "No run was made" in part["ff"] and "ERROR: extraction of pll_pfdcp failed" in part["ff"]
     for c in ("ss_cold", "ff_hot"):
         assert "Not run: the sweep folder holds no call at this corner." in part[c]
     assert text.rstrip().endswith("7 runs: 2 locked, 1 not locked, 5 failed (a run whose transistor "
-                                  "loop ran and whose model failed counts as failed and as locked "
-                                  "or not).")
+                                  "loop ran and that failed after its lock figures counts as failed "
+                                  "and as locked or not).")
     assert "The loop bench (benches/loop.py" in text
 
 
@@ -72,7 +72,7 @@ def test_a_run_whose_step_model_alone_failed_is_failed(tmp_path):
                              if not l.startswith("model_error_pct")) + "\n")
     out = tmp_path / "sweep.md"
     loop_sweep.main(["x", str(sweep), str(out)], LIMITS)
-    assert "| tt_n_16.0 | ran, model FAILED | 16 |" in out.read_text()
+    assert "| tt_n_16.0 | ran, FAILED after the lock figures | 16 |" in out.read_text()
 
 
 def test_report_refuses_a_stray_or_empty_folder(tmp_path):
@@ -86,3 +86,22 @@ def test_report_refuses_a_stray_or_empty_folder(tmp_path):
         loop_sweep.main(["x", str(empty), str(tmp_path / "o.md")], LIMITS)
     with pytest.raises(SystemExit):
         loop_sweep.main(["x", str(sweep)], LIMITS)
+
+
+def test_reruns_are_listed_after_the_sweep_which_stays(tmp_path):
+    sweep = laid_out(tmp_path)
+    again = tmp_path / "again"
+    again.mkdir()
+    shutil.copytree(sweep / "loop_tt", again / "loop_tt")
+    shutil.copy(sweep / "loop_tt.cmd", again / "loop_tt.cmd")
+    out = tmp_path / "sweep.md"
+    loop_sweep.main(["x", str(sweep), str(out), str(again)], LIMITS)
+    text = out.read_text()
+    head, tail = text.split("# Reruns")
+    assert head.rstrip().endswith("or not).")                    # the sweep's own count first
+    assert "## rerun: tt (" in tail and "## rerun: ss" not in tail and "Not run" not in tail
+    assert "| tt_n_16.0 | ran | 16 |" in head and "| tt_n_16.0 | ran | 16 |" in tail
+    assert tail.rstrip().endswith("failed.")
+    with pytest.raises(SystemExit):                               # a stray folder in the reruns
+        (again / "loop_nocorner").mkdir()
+        loop_sweep.main(["x", str(sweep), str(out), str(again)], LIMITS)

@@ -15,7 +15,7 @@ three-stage ring whose pull-downs a fixed resistor and two control nfets set (no
 SystemVerilog controller, clocked at the reference, runs the start-up, the band search, the
 loop-gain trim and lock detection.
 
-Every figure below comes from `.ci/run` on a clean clone of e259bc4: `signoff run signoff/metxpll.toml` (verdict
+Every figure below comes from .ci/run on a clean clone of 14205cc (2026-12-21, 11:36 to 12:36 UTC, this 8-core machine, nothing else running): `signoff run signoff/metxpll.toml` (verdict
 `OPEN`) and `signoff run signoff/pll_pfdcp.toml` (verdict `PASS`), each
 bench at every corner of the sign-off (listed under the operating conditions). Only `SIGNOFF PASS` is signed off; `OPEN` means that
 everything that failed stands in `signoff/pending` (listed at the end). What each figure is made
@@ -66,6 +66,7 @@ pll_ctrl (logic, `logic/pll_ctrl.sv`, sky130_fd_sc_hd):
 | cfg_addr[2:0], cfg_wdata[7:0], cfg_we | in | register port, clk_ref domain |
 | cfg_rdata[7:0] | out | register read, one clk_ref edge after the address |
 | band[4:0], p[3:0], en, pre | out | to pll_core's B4..B0, P3..P0, EN, PRE |
+| div_hold | out | to pll_core's HOLD: high for two reference cycles before each release from the preset |
 | trim_n[2:0] | out | to pll_core's TN2..TN0: the complement of the loop-gain trim code (the rule's, or the override) |
 | locked, lock_lost, cal_fail, mode[1:0] | out | status |
 
@@ -91,41 +92,40 @@ the corner (or the samples) where that worst figure lies. A row judged at tt onl
 bench's figure at the other corners, marked "not judged", where the bench runs there.
 The hardest corner of each of the model bench's figures:
 
-- cold start to lock: tt, at N = 16 (14.67 us; 5.12 us from the preset's release to lock)
-- cold start to lock: ss, at N = 16 (14.67 us; 5.12 us from the preset's release to lock)
-- cold start to lock: ff, at N = 16 (14.67 us; 5.12 us from the preset's release to lock)
-- cold start to lock: ss_cold, at N = 16 (14.67 us; 5.12 us from the preset's release to lock)
-- cold start to lock: ff_hot, at N = 16 (14.67 us; 5.12 us from the preset's release to lock)
-- loop crossover, lowest: ff_hot (1.251 MHz)
-- loop crossover, highest: ss_cold (3.804 MHz)
-- phase margin, least: ff_hot (46.1 deg)
-- jitter (an estimate), largest: ss (4.876 ps)
-- oscillator gain Kvco / f at a lock point, least: ff_hot (16.6 %/V)
+- cold start to lock: tt, at N = 16 (17.43 us; 5.18 us from the preset's release to lock)
+- cold start to lock: ss, at N = 16 (17.43 us; 5.18 us from the preset's release to lock)
+- cold start to lock: ff, at N = 16 (17.43 us; 5.18 us from the preset's release to lock)
+- cold start to lock: ss_cold, at N = 16 (17.43 us; 5.18 us from the preset's release to lock)
+- cold start to lock: ff_hot, at N = 17 (17.43 us; 5.18 us from the preset's release to lock)
+- loop crossover, lowest: ff_hot (1.265 MHz)
+- loop crossover, highest: ss_cold (3.803 MHz)
+- phase margin, least: ff_hot (46.33 deg)
+- jitter (an estimate), largest: ss (4.684 ps)
+- oscillator gain Kvco / f at a lock point, least: ff_hot (16.7 %/V)
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot | Mismatch (30 samples) | Least margin | Hardest | Status | From |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| **band_coverage**: Each N from 16 to 22 has a band whose 0.3-1.5 V tuning range holds N x 50 MHz: worst margin inside that range, % of the target (ring bench, transistors) | at least 0 % | 11.36 | 10.76 | 15.4 | 16.3 | 10.84 | no mismatch run | +10.76 % | ss | met | schematic (pll_vco, pll_div, pll_outbuf, pll_bias) |
-| **band_overlap**: Least overlap of adjacent bands over 0.3-1.5 V control, % of the narrower band's range (ring bench, transistors) | at least 10 % | 66.91 | 58.39 | 73.31 | 77.87 | 55.41 | no mismatch run | +45.41 % | ff_hot | met | schematic (pll_vco, pll_div, pll_outbuf, pll_bias) |
+| **band_coverage**: Each N from 16 to 22 has a band whose 0.3-1.5 V tuning range holds N x 50 MHz: worst margin inside that range, % of the target (ring bench, transistors) | at least 0 % | 11.37 | 10.74 | 15.4 | 16.31 | 10.84 | no mismatch run | +10.74 % | ss | met | schematic (pll_vco, pll_div, pll_outbuf, pll_bias) |
+| **band_overlap**: Least overlap of adjacent bands over 0.3-1.5 V control, % of the narrower band's range (ring bench, transistors) | at least 10 % | 66.92 | 58.48 | 73.25 | 78 | 55.46 | no mismatch run | +45.46 % | ff_hot | met | schematic (pll_vco, pll_div, pll_outbuf, pll_bias) |
 | **static_phase_error**: Static phase error, magnitude, untrimmed: worst of a 30-sample fixed-seed mismatch run at 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | (the samples: next column) | - | - | - | - | 124.2 (90 points: 30 samples at tt) | +25.82 ps (+17.2 %) | the samples at tt | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
 | **static_phase_error_corners**: Static phase error, magnitude, untrimmed, nominal devices, at both ends of the temperature range and 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | 89.59 | 119.3 | 86.13 | 119.3 | 86.13 | no mismatch run | +30.73 ps (+20.5 %) | ss, ss_cold | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
-| **loop_bandwidth**: Loop bandwidth, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | 1 to 4 MHz | 3.731 | 1.405 | 3.507 | 3.804 | 1.251 | no mismatch run | +0.1956 MHz (+4.9 %) | ss_cold | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
-| **phase_margin**: Phase margin, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | at least 45 deg | 54.22 | 57.37 | 52.36 | 54.64 | 46.1 | no mismatch run | +1.102 deg (+2.4 %) | ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
-| **jitter**: Integrated rms jitter, 10 kHz to 25 MHz, worst N: an estimate from .noise runs and the ring's impulse sensitivity function, not a noise simulation (model budget) | at most 15 ps | 3.158 | 4.876 | 2.265 | 3.018 | 3.178 | no mismatch run | +10.12 ps (+67.5 %) | ss | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
-| **lock_time**: Cold start to lock, band search included, worst N from 16 to 22 (model around the real logic) | at most 20 us | 14.67 | 14.67 | 14.67 | 14.67 | 14.67 | no mismatch run | +5.33 us (+26.6 %) | tt, ss, ff, ss_cold, ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
+| **loop_bandwidth**: Loop bandwidth, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | 1 to 4 MHz | 3.727 | 1.404 | 3.51 | 3.803 | 1.265 | no mismatch run | +0.1971 MHz (+4.9 %) | ss_cold | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
+| **phase_margin**: Phase margin, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | at least 45 deg | 54.23 | 57.36 | 52.36 | 54.65 | 46.33 | no mismatch run | +1.329 deg (+3.0 %) | ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
+| **jitter**: Integrated rms jitter, 10 kHz to 25 MHz, worst N: an estimate from .noise runs and the ring's impulse sensitivity function, not a noise simulation (model budget) | at most 15 ps | 2.873 | 4.684 | 2.256 | 2.96 | 3.104 | no mismatch run | +10.32 ps (+68.8 %) | ss | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
+| **lock_time**: Cold start to lock, band search included, worst N from 16 to 22 (model around the real logic) | at most 20 us | 17.43 | 17.43 | 17.43 | 17.43 | 17.43 | no mismatch run | +2.57 us (+12.8 %) | tt, ss, ff, ss_cold, ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
 | **model_assertions**: Assertions of the model around the real logic that fire in the cold starts at N = 16 to 22: rails, legal codes, no lost or double edge, lock held once declared (model) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
-| **lock_typical**: Reaches and holds lock: 1 when, over the last 50 reference cycles, the reference-to-feedback phase error stays within a 20 ps band (loop run, transistors) | at least 1 | 1 | 1 (not judged) | 1 (not judged) | 1 (not judged) | 1 (not judged) | no mismatch run | +0 | tt | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
-| **lock_corners**: Reaches and holds lock at every corner: 1 when, over the last 50 reference cycles, the reference-to-feedback phase error stays within a 20 ps band (loop run, transistors) | at least 1 | 1 | 1 | 1 | 1 | 1 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
-| **acquisition**: Acquires lock from the preset on transistors: 1 when the whole loop, released from its preset control voltage in the band that the logic's search finds, at the N of that corner whose preset leaves the largest frequency error, with the reference at its own phase, holds the reference-to-feedback phase error within a 20 ps band over the last 50 of 150 reference cycles after the release (loop run, transistors) | at least 1 | 1 | 0 | 1 | 1 | 1 | no mismatch run | -1 | ss | missed (signoff/pending) | transistors: pll_core released from the preset, pll_pfdcp extracted, the rest schematic |
-| **reference_spur**: Reference spur at 50 MHz offset, in lock (loop run, transistors) | at most -33 dBc | -59.46 | -61.77 | -60.59 | -58.71 | -59.84 | no mismatch run | +25.71 dBc (+77.9 %) | ss_cold | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
-| **duty_cycle**: Output duty cycle at the buffer's differential output, in lock, into the serializer load (loop run, transistors) | 45 to 55 % | 49.63 | 49.39 | 49.38 | 50.15 | 49.52 | no mismatch run | +4.38 % | ff | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
-| **power**: Supply power in lock, output buffer included (loop run, transistors) | at most 9 mW | 1.463 | 1.141 (not judged) | 1.961 (not judged) | 1.139 (not judged) | 1.915 (not judged) | no mismatch run | +7.537 mW (+83.7 %) | tt | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
-| **power_stretch**: Stretch: supply power in lock, output buffer included (loop run, transistors) | at most 6 mW | 1.463 | 1.141 (not judged) | 1.961 (not judged) | 1.139 (not judged) | 1.915 (not judged) | no mismatch run | +4.537 mW (+75.6 %) | tt | met (stretch) | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
-| **model_agreement**: Largest difference between the model's and the transistors' phase-error responses to the same reference phase step, % of the step (loop run against the model, same corner) | at most 20 % | 1.83 | 0.85 | 2.61 | 1.11 | 0.83 | no mismatch run | +17.39 % | ff | met | transistors: pll_core with pll_pfdcp extracted, the rest schematic |
+| **lock_typical**: Reaches and holds lock from its preset: 1 when the whole loop, released from its preset control voltage in the band that the logic's search finds, at the corner's N whose preset leaves the largest frequency error, holds the reference-to-feedback phase error within a 20 ps band over reference cycles 75 to 125 after the release (loop run, transistors) | at least 1 | 1 | 1 (not judged) | 1 (not judged) | 1 (not judged) | 1 (not judged) | no mismatch run | +0 | tt | met | transistors: pll_core released from the preset, pll_pfdcp extracted, the rest schematic |
+| **lock_corners**: Reaches and holds lock from its preset at every corner: 1 when the whole loop, released from its preset control voltage in the band that the logic's search finds, at the corner's N whose preset leaves the largest frequency error, holds the reference-to-feedback phase error within a 20 ps band over reference cycles 75 to 125 after the release (loop run, transistors) | at least 1 | 1 | 1 | 1 | 1 | 1 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | transistors: pll_core released from the preset, pll_pfdcp extracted, the rest schematic |
+| **reference_spur**: Reference spur at 50 MHz offset, in lock, over reference cycles 75 to 125 after the release from the preset (loop run, transistors) | at most -33 dBc | -68.46 | -64.9 | -63.91 | -67.37 | -68.22 | no mismatch run | +30.91 dBc (+93.7 %) | ff | met | transistors: pll_core released from the preset, pll_pfdcp extracted, the rest schematic |
+| **duty_cycle**: Output duty cycle at the buffer's differential output, in lock, into the serializer load, over reference cycles 75 to 125 after the release from the preset (loop run, transistors) | 45 to 55 % | 49.61 | 49.28 | 49.33 | 50.16 | 49.29 | no mismatch run | +4.28 % | ss | met | transistors: pll_core released from the preset, pll_pfdcp extracted, the rest schematic |
+| **power**: Supply power in lock, output buffer included (loop run, transistors) | at most 9 mW | 1.6 | 1.273 (not judged) | 2.079 (not judged) | 1.201 (not judged) | 2.097 (not judged) | no mismatch run | +7.4 mW (+82.2 %) | tt | met | transistors: pll_core released from the preset, pll_pfdcp extracted, the rest schematic |
+| **power_stretch**: Stretch: supply power in lock, output buffer included (loop run, transistors) | at most 6 mW | 1.6 | 1.273 (not judged) | 2.079 (not judged) | 1.201 (not judged) | 2.097 (not judged) | no mismatch run | +4.4 mW (+73.3 %) | tt | met (stretch) | transistors: pll_core released from the preset, pll_pfdcp extracted, the rest schematic |
+| **model_agreement**: Largest difference between the model's and the transistors' phase-error responses to the same reference phase step, % of the step (loop run against the model, same corner) | at most 20 % | 1.04 | 1.61 | 2.36 | 1.69 | 1.25 | no mismatch run | +17.64 % | ff | met | transistors: pll_core released from the preset, pll_pfdcp extracted, the rest schematic |
 | **logic_bench**: Failed checks of the logic's self-checking bench, which closes its loops around the model | at most 0 | 0 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +0 | tt | met | register level (Icarus, around the model) |
-| **logic_cases**: Cases the logic's bench runs: cold start at several N, a calibration that can't succeed, loss of lock, hold band, off, register access | at least 6 | 14 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +8 | tt | met | register level (Icarus, around the model) |
+| **logic_cases**: Cases the logic's bench runs: cold start at several N, a calibration that can't succeed, loss of lock, hold band, off, register access | at least 6 | 20 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +14 | tt | met | register level (Icarus, around the model) |
 | **logic_reset**: Outputs unknown after reset, in Icarus | at most 0 | 0 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +0 | tt | met | register level (Icarus, around the model) |
-| **flow_setup_slack**: Worst setup slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 1.356 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +1.356 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
-| **flow_hold_slack**: Worst hold slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 0.1443 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0.1443 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
+| **flow_setup_slack**: Worst setup slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 1.355 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +1.355 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
+| **flow_hold_slack**: Worst hold slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 0.1874 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0.1874 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
 | **flow_route_violations**: Detailed-route DRC violations of the logic's layout | at most 0 | 0 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0 | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
 | **flow_antenna_violations**: Antenna violations of the logic's routed layout | at most 0 | 0 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0 | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
 | **frac_jitter**: Integrated rms jitter, 10 kHz to 25 MHz, fractional-N mode, worst of the bench's words (near-integer, a quarter, a half, near the top, and spread spectrum on at N = 16 and 22): the modulator's quantization and the blocks' nonlinearity from the model's run around the real logic, plus the random part (an estimate from .noise runs and the ring's impulse sensitivity function), as a root sum of squares (model and budget) | at most 15 ps | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the fractional-N mode (modulator in pll_ctrl, the frac bench) does not exist) | - |
@@ -148,6 +148,9 @@ least charge with the right sign was 3.96 fC (ss_cold, +0.5 ns, 1.5 V) on the up
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot | Mismatch (30 samples) | Least margin | Hardest | Status | From |
 |---|---|---|---|---|---|---|---|---|---|---|---|
+| **divhold_count**: Clock edges from the divider's restart to its first FB rising edge, against N: the largest |count - N| over every release (divhold bench: four oscillator speeds, and the stop swept over an FB period) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | schematic (pll_vco, pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), pll_pfdcp extracted |
+| **divhold_held_edges**: Rising edges of the divider's clock after the FB edge that stops it, while HOLD is high: the most over every hold (divhold bench) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | schematic (pll_vco, pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), pll_pfdcp extracted |
+| **divhold_runts**: Runt pulses of the divider's clock (narrower than half the oscillator's half period, or crossing 10 % of VDD without reaching 90 %) over every run of the divhold bench | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | schematic (pll_vco, pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), pll_pfdcp extracted |
 | **detector_sign_span**: Phase error up to which the detector's charge a cycle has the phase error's sign (steady offsets, FB a one-period pulse, 0.3 to 1.5 V) | at least 18 ns | 18 | 18 | 18 | 18 | 18 | no mismatch run | +0 ns (+0.0 %) | tt, ss, ff, ss_cold, ff_hot | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
 
 The drawn block's own configuration (the same bench on the extracted pll_pfdcp alone, with its
@@ -160,35 +163,36 @@ DRC, LVS and extraction in the same run):
 ## The output into the serializer load
 
 The loop bench in lock (transistors: pll_core with pll_pfdcp extracted, the rest schematic), over
-its last 50 reference cycles at each corner's hardest N; edges from the run's time points (20 ps
-apart at most), interpolated linearly.
+reference cycles 75 to 125 after the release from the preset, at each corner's N whose preset
+leaves the largest frequency error; edges from the run's time points (20 ps apart at most),
+interpolated linearly.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| N (the corner's hardest) | 20 | 19 | 22 | 21 | 16 |
-| band (the search's) | 11 | 6 | 17 | 3 | 31 |
-| output frequency (MHz) | 1000 | 950 | 1100 | 1050 | 800 |
-| differential swing OUTP - OUTN, peak to peak (V) | 1.117 | 1.014 | 1.207 | 0.9889 | 1.227 |
-| common mode (OUTP + OUTN) / 2 (V) | 1.494 | 1.429 | 1.561 | 1.436 | 1.558 |
-| rise time, 20-80 % of the differential (ps) | 91.3 | 103.1 | 75.5 | 120.7 | 77.1 |
-| fall time, 80-20 % (ps) | 103.1 | 111.2 | 90.8 | 110.7 | 95.5 |
-| duty cycle (%) | 49.63 | 49.39 | 49.38 | 50.15 | 49.52 |
-| reference spur (dBc) | -59.46 | -61.77 | -60.59 | -58.71 | -59.84 |
+| N (the one whose preset leaves the largest frequency error) | 20 | 22 | 22 | 20 | 20 |
+| band (the search's) | 12 | 4 | 18 | 4 | 23 |
+| output frequency (MHz) | 1000 | 1100 | 1100 | 1000 | 1000 |
+| differential swing OUTP - OUTN, peak to peak (V) | 1.116 | 0.9969 | 1.207 | 0.9927 | 1.219 |
+| common mode (OUTP + OUTN) / 2 (V) | 1.495 | 1.43 | 1.561 | 1.436 | 1.558 |
+| rise time, 20-80 % of the differential (ps) | 91 | 100.9 | 74.6 | 123.5 | 74.4 |
+| fall time, 80-20 % (ps) | 102.7 | 107.2 | 90.6 | 110.6 | 93.7 |
+| duty cycle (%) | 49.61 | 49.28 | 49.33 | 50.16 | 49.29 |
+| reference spur (dBc) | -68.46 | -64.9 | -63.91 | -67.37 | -68.22 |
 
 ## Power by block
 
 The same runs: each block's VDD pin measured through its own 0 V ammeter of the bench, averaged
-over the last 50 cycles in lock (pll_lpf draws nothing from VDD; REF's source is the bench's).
+over cycles 75 to 125 in lock (pll_lpf draws nothing from VDD; REF's source is the bench's).
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| pll_pfdcp: detector and pump (mW) | 0.0262 | 0.0238 | 0.0286 | 0.0235 | 0.0304 |
-| pll_vco: ring and band bank (mW) | 0.5182 | 0.3921 | 0.7541 | 0.3696 | 0.7752 |
-| pll_div: four pll_div23 (mW) | 0.1412 | 0.121 | 0.1632 | 0.1262 | 0.1392 |
+| pll_pfdcp: detector and pump (mW) | 0.0257 | 0.0234 | 0.0281 | 0.0231 | 0.0299 |
+| pll_vco: ring and band bank (mW) | 0.5686 | 0.3995 | 0.7685 | 0.3654 | 0.7973 |
+| pll_div: pll_divhold and four pll_div23 (mW) | 0.2287 | 0.228 | 0.2675 | 0.1991 | 0.268 |
 | pll_bias: preset and tail bias (mW) | 0.0759 | 0.0581 | 0.1 | 0.0544 | 0.1028 |
-| pll_outbuf: into the serializer load (mW) | 0.701 | 0.5463 | 0.9147 | 0.565 | 0.8677 |
-| sum of the blocks (mW) | 1.463 | 1.141 | 1.961 | 1.139 | 1.915 |
-| the supply's total (mW) | 1.463 | 1.141 | 1.961 | 1.139 | 1.915 |
+| pll_outbuf: into the serializer load (mW) | 0.701 | 0.5643 | 0.9148 | 0.5585 | 0.8991 |
+| sum of the blocks (mW) | 1.6 | 1.273 | 2.079 | 1.2 | 2.097 |
+| the supply's total (mW) | 1.6 | 1.273 | 2.079 | 1.201 | 2.097 |
 
 ## Area by block
 
@@ -198,10 +202,11 @@ over the last 50 cycles in lock (pll_lpf draws nothing from VDD; REF's source is
 | pll_lpf | 9911 (devices only) | 9826 / 83.5 / 1.7 | the schematic's device areas, not a layout |
 | pll_vco | 116 (devices only) | 104 / 2.8 / 9.5 | the schematic's device areas, not a layout |
 | pll_div (4 x pll_div23) | 16 (devices only) | 0 / 0.0 / 16.0 | the schematic's device areas, not a layout |
+| pll_divhold | 4 (devices only) | 0 / 0.0 / 3.9 | the schematic's device areas, not a layout |
 | pll_bias | 384 (devices only) | 256 / 85.7 / 42.3 | the schematic's device areas, not a layout |
 | pll_outbuf | 701 (devices only) | 454 / 218.9 / 28.1 | the schematic's device areas, not a layout |
-| pll_ctrl (logic) | 12527 (standard cells) | - | the routed flow's cell area |
-| **total** | **24201** | | a lower bound for the analog blocks not yet drawn |
+| pll_ctrl (logic) | 13553 (standard cells) | - | the routed flow's cell area |
+| **total** | **25231** | | a lower bound for the analog blocks not yet drawn |
 
 ## Loop dynamics
 
@@ -218,10 +223,10 @@ point: `docs/plots/tuning_tt.png`, `docs/plots/tuning_ss.png`, `docs/plots/tunin
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | lock points (bands x N held at 0.3-1.5 V) | 48 | 35 | 79 | 45 | 57 |
-| crossover (MHz) | 2.05 to 3.73 | 1.41 to 2.54 | 1.98 to 3.51 | 1.51 to 3.8 | 1.25 to 2.27 |
-| phase margin (deg) | 54.2 to 56.9 | 57.4 to 59.5 | 52.4 to 56.1 | 54.6 to 59 | 46.1 to 55.5 |
-| Kvco at the lock points (MHz/V) | 175 to 325 | 163 to 282 | 193 to 376 | 239 to 414 | 139 to 253 |
-| pump gain Icp at the lock points (uA) | 34.5 to 56.4 | 24 to 37.2 | 48.6 to 77.5 | 21 to 43 | 35.2 to 68 |
+| crossover (MHz) | 2.05 to 3.73 | 1.4 to 2.54 | 1.98 to 3.51 | 1.53 to 3.8 | 1.27 to 2.27 |
+| phase margin (deg) | 54.2 to 56.9 | 57.4 to 59.5 | 52.4 to 56.1 | 54.6 to 59 | 46.3 to 55.5 |
+| Kvco at the lock points (MHz/V) | 175 to 325 | 163 to 281 | 193 to 377 | 240 to 418 | 139 to 253 |
+| pump gain Icp at the lock points (uA) | 34.5 to 56.3 | 24 to 37.2 | 48.5 to 77.5 | 21.1 to 43 | 35.2 to 68 |
 | trim codes at the lock points (pll_ctrl's rule) | 6 | 6 | 4, 5 | 6 | 4, 5 |
 | filter R (kohm) at those codes | 29.4 | 33.49 | 16.39, 19.27 | 31.48 | 17.45, 20.5 |
 | filter C1 (pF) at those codes | 7.19 | 8.111 | 9.73, 8.273 | 8.11 | 9.731, 8.273 |
@@ -233,48 +238,53 @@ point: `docs/plots/tuning_tt.png`, `docs/plots/tuning_ss.png`, `docs/plots/tunin
 
 The model's cold start around the real pll_ctrl (model bench), at the worst N of each corner, from
 the release of rst_n with the registers' reset values (a 2.56 us bias wait, a binary band search of
-five 64-cycle steps, then the lock detector's run of eight windows of 32 cycles, 5.12 us, which
+five 64-cycle steps, the nearest-band step of 128 cycles and the two-cycle divider hold, then,
+three cycles after the release, the lock detector's run of eight windows of 32 cycles, 5.12 us, which
 outlasts the slowest cold start's settling: design note on the lock declared during a slow
 loop's overshoot). The lock point is the later of the rise of locked and the phase error's
-settling into a 20 ps band. Lock transient of the
-transistor loop after a phase step: `docs/plots/lock_tt.png`.
+settling into a 20 ps band. The transistor loop from the preset's release to lock and through a
+phase step: `docs/plots/lock_tt.png`.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| cold start to lock, worst N (us) | 14.67 | 14.67 | 14.67 | 14.67 | 14.67 |
-| worst N | 16 | 16 | 16 | 16 | 16 |
+| cold start to lock, worst N (us) | 17.43 | 17.43 | 17.43 | 17.43 | 17.43 |
+| worst N | 16 | 16 | 16 | 16 | 17 |
 | reset release to the search: register writes, bias wait (us) | 2.65 | 2.65 | 2.65 | 2.65 | 2.65 |
-| band search, five steps of 64 cycles (us) | 6.9 | 6.9 | 6.9 | 6.9 | 6.9 |
-| preset release to lock: the loop's settling to a 20 ps band, or the lock detector's run if that ends later (us) | 5.12 | 5.12 | 5.12 | 5.12 | 5.12 |
+| band search (five steps of 64 cycles, the nearest-band step of 128) and the divider hold, to the preset's release (us) | 9.6 | 9.6 | 9.6 | 9.6 | 9.6 |
+| preset release to lock: the loop's settling to a 20 ps band, or the lock detector's run if that ends later (us) | 5.18 | 5.18 | 5.18 | 5.18 | 5.18 |
 
 ## Acquisition from the preset, on transistors
 
-The acquire bench (benches/acquire.py): every block measured at the corner (VPRE, every band at
-VPRE, the band the logic's search finds for each N and the frequency error it leaves), then the
-whole transistor loop (pll_core, pll_pfdcp its extraction, the rest schematic) from its operating
-point under the preset, released on one reference edge (PRE falls and the trim lines switch to the
-rule's code, as pll_ctrl_seq's registers do), the reference at its own phase, at the N whose preset
-leaves the largest frequency error, for 150 reference cycles; then the model from the same start.
-The detector's charge a cycle over the whole period, from the pumpsweep bench:
-`docs/plots/pump_charge_period_{tt,ss,ff}.png`; the phase error and VCTRL after the release at tt
-and ss (the run above): `docs/plots/acquire_tt.png`, `docs/plots/acquire_ss.png`. The whole sweep
-(every N at the five corners, `make loop-sweep`) is in `docs/loop-sweep.md`.
+The loop bench (benches/loop.py): every block measured at the corner (VPRE, every band at VPRE,
+the band the logic's search finds for each N, the nearer of the two around the target, and the
+frequency error it leaves), then the whole transistor loop (pll_core, pll_pfdcp its extraction,
+the rest schematic) from its operating point under the preset, the divider held for two reference
+cycles and released in phase on one reference edge (PRE and HOLD fall and the trim lines switch to
+the rule's code, as pll_ctrl's registers do), the reference at its own phase, at the N whose preset
+leaves the largest frequency error; lock over cycles 75 to 125 after the release, then a 2 ns
+reference phase step; the model from the release and from the step. The detector's charge a cycle
+over the whole period, from the pumpsweep bench: `docs/plots/pump_charge_period_{tt,ss,ff}.png`;
+the phase error and VCTRL from the release through the step: `docs/plots/lock_tt.png` and, at the
+hardest corner, `docs/plots/acquire_{corner}.png` (`make plots`). The whole sweep (every N at the
+five corners, `make loop-sweep`) is in `docs/loop-sweep.md`.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| N (the one whose preset leaves the largest frequency error) | 20 | 19 | 20 | 17 | 21 |
-| band found | 11 | 6 | 20 | 6 | 20 |
+| N (the one whose preset leaves the largest frequency error) | 20 | 22 | 22 | 20 | 20 |
+| band found | 12 | 4 | 18 | 4 | 23 |
 | trim code loaded at the release | 6 | 6 | 4 | 6 | 4 |
 | VPRE (V) | 0.8917 | 0.8446 | 0.9378 | 0.8344 | 0.9475 |
-| frequency error at the release (%) | 7.54 | 5.637 | 2.493 | 6.534 | 2.329 |
-| least VCTRL over the run (V) | 0.4491 | 0.3844 | 0.6464 | 0.4692 | 0.6858 |
-| VCTRL at the end (V) | 0.6096 | 0.5958 | 0.8644 | 0.6282 | 0.8475 |
-| locked (last 50 of 150 cycles within 20 ps) | 1 | 0 | 1 | 1 | 1 |
-| spread over the last 50 cycles (ps) | 0.34 | 29.68 | 0.02 | 0.81 | 0.07 |
-| release to lock (us; 3.0: not locked) | 1.6 | 3 | 1.26 | 1.54 | 1.22 |
-| the model from the same start: release to lock (us) | 1.66 | 1.82 | 1.34 | 1.42 | 1.26 |
-| largest phase-error difference, model against transistors (ps) | 1938 | 9975 | 1750 | 4444 | 73.9 |
-| the bench's CPU (s) | 1159 | 1122 | 1180 | 897.8 | 934.2 |
+| frequency error at the release (%) | -4.113 | 3.565 | -1.326 | 3.66 | -0.82 |
+| first pairing after the release, FB - REF (ps) | 1486 | -489.3 | 262.7 | 191 | 208.7 |
+| least VCTRL over the run (V) | 0.8732 | 0.5673 | 0.917 | 0.6134 | 0.9147 |
+| locked (cycles 75 to 125 within 20 ps) | 1 | 1 | 1 | 1 | 1 |
+| spread over cycles 75 to 125 (ps) | 0.29 | 7.22 | 0.01 | 0 | 0.01 |
+| release to lock (us) | 1.02 | 1.44 | 0.58 | 0.68 | 0.76 |
+| cycles slipped after the release | 0 | 0 | 0 | 0 | 0 |
+| the model from the release: release to lock (us) | 1.02 | 1.46 | 0.58 | 0.62 | 0.78 |
+| largest phase-error difference, model against transistors (ps) | 1115 | 238.2 | 88.9 | 1088 | 69.2 |
+| the model's phase-step response against the transistors' (% of the step) | 1.04 | 1.61 | 2.36 | 1.69 | 1.25 |
+| the bench's CPU (s) | 1446 | 1426 | 1588 | 1441 | 1435 |
 
 ## Jitter budget by source (an estimate)
 
@@ -285,18 +295,24 @@ detector stages and an assumed crystal reference, each shaped by the linear loop
 periodic noise analysis: this is an estimate, not a noise simulation. By source at tt:
 `docs/plots/phase_noise_tt.png`.
 
-- tt: metxpll jitter budget (an estimate, not a noise simulation), corner tt, worst N = 20, 3.158 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.18, vco xmip 1.31, vco xrn 0.99, vco xmnv 0.98, vco xmsv 0.78, filter R 4kTR 0.67; the other 12 together 0.71.
-- ss: metxpll jitter budget (an estimate, not a noise simulation), corner ss, worst N = 19, 4.876 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 3.55, vco xmip 2.08, vco xrn 1.68, vco xmnv 1.50, filter R 4kTR 0.83, vco xmbs 0.52; the other 12 together 0.92.
-- ff: metxpll jitter budget (an estimate, not a noise simulation), corner ff, worst N = 20, 2.265 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 1.49, vco xmip 0.84, vco xmsv 0.80, vco xmnv 0.67, filter R 4kTR 0.59, vco xrn 0.57; the other 12 together 0.66.
-- ss_cold: metxpll jitter budget (an estimate, not a noise simulation), corner ss_cold, worst N = 21, 3.018 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.05, vco xmip 1.14, vco xmnv 1.09, vco xrn 0.95, filter R 4kTR 0.76, vco xmsv 0.63; the other 12 together 0.74.
-- ff_hot: metxpll jitter budget (an estimate, not a noise simulation), corner ff_hot, worst N = 21, 3.178 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.14, vco xmip 1.46, vco xmsv 0.95, vco xrn 0.93, vco xmnv 0.87, filter R 4kTR 0.62; the other 12 together 0.68.
+- tt: metxpll jitter budget (an estimate, not a noise simulation), corner tt, worst N = 21, 2.873 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 1.89, vco xmip 1.20, vco xrn 0.92, vco xmnv 0.89, filter R 4kTR 0.73, vco xmsv 0.70; the other 12 together 0.76.
+- ss: metxpll jitter budget (an estimate, not a noise simulation), corner ss, worst N = 22, 4.684 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 3.31, vco xmip 1.94, vco xrn 1.50, vco xmnv 1.38, vco xmsv 1.19, filter R 4kTR 0.84; the other 12 together 0.95.
+- ff: metxpll jitter budget (an estimate, not a noise simulation), corner ff, worst N = 21, 2.256 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 1.46, vco xmip 0.84, vco xmsv 0.83, vco xmnv 0.65, filter R 4kTR 0.60, vco xrn 0.55; the other 12 together 0.68.
+- ss_cold: metxpll jitter budget (an estimate, not a noise simulation), corner ss_cold, worst N = 20, 2.960 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 1.99, vco xmip 1.12, vco xmnv 1.07, vco xrn 0.94, filter R 4kTR 0.77, vco xmsv 0.61; the other 12 together 0.75.
+- ff_hot: metxpll jitter budget (an estimate, not a noise simulation), corner ff_hot, worst N = 16, 3.104 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.08, vco xmip 1.43, vco xmsv 0.92, vco xrn 0.91, vco xmnv 0.85, filter R 4kTR 0.63; the other 12 together 0.69.
 
 ## The logic: registers, modes and its flow
 
 Modes (register 1, and the status output mode[1:0]): 0 off (en low, pre low, locked low); 1 search
-(bias wait with the preset, binary band search, track; a loss of lock searches again); 2 track
-(bias wait if it was off, then track with the present band; a loss of lock is only flagged); 3
-hold band (the band override register, no search). A failed calibration (code 0 still slower than
+(bias wait with the preset, binary band search, one more step that ends the search on the band
+nearest the target, the release through the divider hold, track; a loss of lock searches again);
+2 track (bias wait and the hold if it was off, then track with the present band; a loss of lock
+is only flagged); 3 hold band (the band override register, no search). Every release from the
+preset after a bias wait or a search goes through the divider hold: div_hold high for two
+reference cycles (pll_divhold stops the divider just after an FB rising edge and holds the
+detector reset), then pre and div_hold fall on one reference edge, the divider restarts with the
+oscillator's next cycle and its first FB edge comes about one reference period later, in phase
+with the next reference edge (pll_ctrl_seq, state HOLD). A failed calibration (code 0 still slower than
 the target, the band the search chose faster than it by more than 21.9 %, or no lock within 512
 cycles of tracking in search mode) raises cal_fail and holds the safe state: en high, pre high,
 the band where the search ended, until the mode is written or a restart is commanded.
@@ -335,16 +351,16 @@ fast Liberty corners, one corner loaded at a time, with a 5 % derate:
 
 | Figure | Value |
 |---|---|
-| worst setup slack, worse corner (ns) | 1.356 |
-| worst hold slack, worse corner (ns) | 0.1443 |
-| setup slack, slow corner (ns) | 1.356 |
+| worst setup slack, worse corner (ns) | 1.355 |
+| worst hold slack, worse corner (ns) | 0.1874 |
+| setup slack, slow corner (ns) | 1.355 |
 | setup slack, fast corner (ns) | 2.16 |
-| hold slack, slow corner (ns) | 0.5894 |
-| hold slack, fast corner (ns) | 0.1443 |
+| hold slack, slow corner (ns) | 0.716 |
+| hold slack, fast corner (ns) | 0.1874 |
 | detailed-route DRC violations | 0 |
 | antenna violations | 0 |
-| standard cells | 1498 |
-| cell area (um^2) | 1.253e+04 |
+| standard cells | 1651 |
+| cell area (um^2) | 1.355e+04 |
 
 The logic bench's 14 cases and its reset test pass on the routed netlist too, in Icarus with the
 kit's cell models (`make gatesim`, recorded in `docs/flow.md`).
@@ -358,6 +374,7 @@ turn a passing check into a failing one:
 - **fault_circuit_a** (`signoff/metxpll.toml`, fails `spec:phase_margin`): Deliberate test bug (a planted fault, not a fix): the loop filter's ripple capacitor C2 is drawn 50 um wide instead of 5 um, the slip of a designer who types one digit too many. The ripple capacitance on VCTRL (C2 with C1's bottom plates and the loads) rises from 0.29 to 0.76 pF at tt (0.69 pF at ff), so at trim code 6 the ripple pole (C1 + C2) / (2 pi R C1 C2) falls from 19.3 to 7.9 MHz at tt, close to the 1..4 MHz crossover, and takes phase from the loop there. The filter is still one R, C1, C2 at every code, so the model bench's fit holds and its phase-margin row (spec:phase_margin, at least 45 deg) reads the loss: least phase margin 44.4 deg at tt and 42.2 deg at ff (55.2 and 52.1 without the slip), in model bench runs on a patched copy at tt and ff. Apply to a copy of the project with patch -p1.
 - **fault_circuit_b** (`signoff/metxpll.toml`, fails `spec:static_phase_error_corners`): Deliberate test bug (a planted fault, not a fix): the aU inverter's nfet (XNIU, the first stage of the up side's drivers) is drawn 0.5 um long, the length of the keeper's always-on pfet PK2, in the schematic and in the drawing, in place of the 0.25 um that balances the up side's timing against the down side's on the extracted block: the slip of a designer who copies the long device of the keeper. Schematic and drawing still agree (LVS passes). aU falls later after qbU rises, S3 turns off after S4, and the static phase error at the slow corner, 85 C and 0.3 V control, rises past the specification's 150 ps (row spec:static_phase_error_corners). Apply to a copy of the project with patch -p1.
 - **fault_circuit_c** (`signoff/metxpll.toml`, fails `spec:detector_sign_span`): Deliberate test bug (a planted fault, not a fix): both flip-flops of pll_pfdcp drawn with the first drawing's pull-up in place of the keeper, in the schematic and in the drawing alike (LVS still matches): PKU3 and PKD3 gated by the flop's clock (REF, FB), the net of the gate lane beside each, in place of the flop's output (aU, aD), and the pull-down halves NKU and NKD left without their source contact on NC's source node (mqU, mqD), so that they hold nothing. Each flop's pull-up then clears a pending state when its own clock falls: a down state set by FB, a pulse one oscillator period wide, ends about 1 ns after FB rises, and with FB leading by more than 2 to 3 ns the reference sets an up state and holds it until REF falls: the charge a cycle takes the wrong sign (+35 fC at a 5 ns FB lead and +88 fC at 10 ns, schematic, tt, 0.7 V, against -68 and -71 fC as designed). The pfdsign bench's steady tables show the reversal (row spec:detector_sign_span: 2.5 ns against 18 at tt, extracted drawing); the model bench's pump tables over the whole period carry it into the model's detector too, and its cold starts around the real logic then no longer all lock within the specification's 20 us (lock_time 21 us at tt). Apply to a copy of the project with patch -p1.
+- **fault_circuit_d** (`signoff/metxpll.toml`, fails `spec:divhold_runts`): Deliberate test bug (a planted fault, not a fix): pll_divhold's clock-gate latch drawn with its clock phases swapped, transparent while CKIN is high instead of low: the transmission gate's nfet on CKIN and its pfet on ckb, the keeper's clocked pair on CKIN and ckb the other way round. g (the gate's enable) then follows run while CKIN is high, so CKOUT = CKIN AND g can change in the middle of a CKIN pulse: a release whose run rises while CKIN is high starts CKOUT partway through that pulse, and a stop cuts the pulse under way short. In divhold bench runs on a patched copy (`signoff sim signoff/metxpll.toml divhold --corner C`): runt pulses of the divider's clock 9 at tt, 8 at ss, 8 at ff, 0 at ss_cold and 5 at ff_hot (0 at every corner as designed: row spec:divhold_runts), the count from a restart to the first FB edge 20 edges off at tt and 1 at ss (row spec:divhold_count). Apply to a copy of the project with patch -p1.
 - **fault_layout** (`signoff/pll_pfdcp.toml`, fails `drc`): Deliberate test bug (a planted layout fault for the sign-off; never applied to the product). The gap from the bottom plate of Cp to other met3 is set to 0.5 um (the spacing of capm to met3) instead of the 1.2 um that the kit asks of a MIM's bottom plate: the plate is drawn 0.5 um from the met3 island of B's via stack, which the kit's decks refuse (capm.2b).
 
 ## Open items
@@ -376,4 +393,3 @@ the records of their three attempts under `docs/notes/`):
 - `metxpll:spec:ssc_up`: not built yet: the spread-spectrum mode (pll_ctrl, the frac bench) does not exist
 - `metxpll:spec:frac_lock_typical`: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist
 - `metxpll:spec:frac_model_agreement`: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist
-- `metxpll:spec:acquisition`: missed at ss, best figure 29.68 ps (N = 19, band 6, +5.64 % at the release, trim 6) over the last 50 of 150 cycles against the 20 ps band, pll_pfdcp extracted (sign-off run of 95fe337): the loop acquires with one cycle slip and is still settling; met at tt (N = 20, trim 6 again with the trim's threshold 529: 0.34 ps, `signoff sim signoff/metxpll.toml acquire --corner tt` on f084fee), ff, ss_cold and ff_hot; three attempts recorded in docs/notes/acquisition-from-preset.md (the first drawing's detector: ran away at tt; the keeper: 29.68 ps at ss; the release code forced to 7 at ss: locked at 4.62 ps, which the trim rule can't give at that X without taking ss at -40 C past 4 MHz); the loop sweep from the preset (`make loop-sweep`, docs/loop-sweep.md) locks 33 of 35 runs and misses ss N = 19 and ff_hot N = 18 (20.35 ps; +1.31 % at the release, FB's nearest edge after REF's there, which the detector, in its down state from the preset, takes as FB 16.6 ns ahead); a fourth attempt in scratch copies, the detector held idle under the preset, was mixed (ff_hot N = 18 locked, 0.10 ps; ss N = 19 32.91 ps; tt N = 20 10.55 ps) and is not taken

@@ -1,16 +1,34 @@
-# Acquisition from the preset: the loop on the first drawing's detector runs away
+# Acquisition from the preset: from a runaway to a release in phase
 
 Block: the whole loop (analog/pll_core.spice), in the way the product starts it: pll_ctrl_seq holds
 PRE high (VCTRL tied to pll_bias's VPRE, every pll_lpf unit in: trim code 0) through the bias wait
-and the band search, then on one reference edge drops PRE and loads the rule's trim code
-(logic/pll_ctrl_trim.sv) for the band found, and the loop acquires from there. Bench: acquire
-(benches/acquire.py; its docstring has the run in full): the blocks measured at the corner (VPRE,
-every band at VPRE, the band the logic's search finds and the frequency error at the release for
-each N, the rule's trim), then pll_core on transistors from its operating point under the preset,
-the reference free-running at its own phase, PRE falling and the trim lines switching on the
-release edge, 150 reference cycles after it; then the model (model/tb_step.sv with +trel) from
-the same start. The row: "acquisition" of the locked limits (acquire.locked at least 1 at every
-corner).
+and the band search, then holds the divider for two reference cycles (pll_divhold) and on one
+reference edge drops PRE and HOLD and loads the rule's trim code (logic/pll_ctrl_trim.sv) for the
+band found, and the loop acquires from there.
+
+What was changed, and what each change did (each by the runs in its section below):
+
+| change | runs | effect |
+|---|---|---|
+| the detector's keeper (pll_pfdcp holds a pending state until the other edge) | acquire bench at the five corners' worst N, 0df8565 | the runaway at tt gone: locked at four corners; ss missed, 29.68 ps over the last 50 of 150 cycles |
+| the trim rule's TH2 (code 6 at every tt lock point) | acquire bench, tt, f084fee | tt locked again (0.34 ps) after the rule of 95fe337 had left it unlocked |
+| the detector held idle under the preset (scratch copies) | acquire bench, ss, ff_hot, tt, 40589bd | mixed (ss 32.91 ps, tt 10.55 ps): not taken |
+| the band nearest the target at VPRE (pll_ctrl_seq's step on c + 1) | loop sweep, d543087 | the largest release error 7.54 % -> 4.11 % (tt), 5.64 -> 3.57 % (ss), 6.53 -> 3.71 % (ss_cold): table below |
+| the release in phase (pll_divhold: the divider stopped after an FB edge, restarted with the release) | loop sweep, d543087 | the first pairing within -0.49 to +1.49 ns of the reference edge, against up to a whole period; no cycle slip in any of the 35 runs |
+| both together, judged over cycles 75 to 125 after the release | loop sweep, d543087 | 35 of 35 runs locked (33 of 35 before), lock time from the release 0.16 to 1.44 us, median 0.68 (0.56 to 3.0 us, median 1.16, before, nine runs over 1.5 us) |
+
+The sections that follow are in the order the work was done: the runaway on the first drawing's
+detector, the keeper, the row that was missed at ss, and the release in phase with the nearest
+band, which meets it.
+
+The first sections' runs are of the acquire bench (benches/acquire.py, since folded into the
+loop bench): the blocks measured at the corner (VPRE, every band at VPRE, the band the logic's
+search finds and the frequency error at the release for each N, the rule's trim), then pll_core on
+transistors from its operating point under the preset, the reference free-running at its own
+phase, PRE falling and the trim lines switching on the release edge, 150 reference cycles after
+it; then the model (model/tb_step.sv with +trel) from the same start. Its row, "acquisition"
+(acquire.locked at least 1 at every corner, judged over the last 50 of the 150 cycles), is retired
+into lock_typical and lock_corners, which the loop bench now carries.
 
 The runs of the symptom are `signoff sim signoff/metxpll.toml acquire --corner tt [--at n=N]
 [--schematic] --out DIR` on commit 9534440 with the acquire bench (h-acq 08d9aed), step limit
@@ -111,7 +129,7 @@ measured tables (design note on the model's detector over the whole period). Wit
 acquires from the preset at every corner's worst N (table above): at tt, ff, ss_cold and ff_hot
 within 0.9 to 1.6 us of the release, with a last-50-cycle spread of 0.81 ps at most.
 
-## Where the row stands: missed at ss
+## The row at ss with the keeper: missed then
 
 The sign-off run of `.ci/run` on a clean clone of 95fe337 (pll_ctrl_trim: code 6 below X = 408, 5
 from it, 4 from 609; design note on the loop-gain trim, its last section) gave: tt (N = 20, band
@@ -246,28 +264,87 @@ runs in the loop bench (the section below).
 ## The release in phase and the nearest band (the loop bench from the preset)
 
 Two of the steps named above are built: the band search ends on the band nearest the target at
-VPRE (pll_ctrl_seq's step on c + 1: at most half a band step at the release), and the release in
-phase (pll_divhold in pll_div's clock path: HOLD high stops the divider after its next FB edge and
-holds the detector reset; on the release edge HOLD falls with PRE and the divider restarts with
-the oscillator's next whole cycle, so the first FB edge comes N oscillator periods later, next to
-the reference's next edge). The loop bench now carries the rows from the preset (lock_typical and
-lock_corners over cycles 75 to 125 after the release; the acquisition row is retired into them),
-and the acquire bench is folded into it. Runs: `signoff sim signoff/metxpll.toml loop --corner
-C` on a clean copy of f4af1bf, pll_pfdcp extracted, the other blocks schematic, each corner's N
-with the largest |error| at the release:
+VPRE (pll_ctrl_seq's step on c + 1, a 128-cycle count that keeps c + 1 where it runs nearer:
+at most about half a band step at the release), and the release in phase (pll_divhold in
+pll_div's clock path: HOLD high stops the divider just after its next FB edge and holds the
+detector reset; on the release edge HOLD falls with PRE and the divider restarts with the
+oscillator's next whole cycle, so the first FB edge comes about N oscillator periods later, next
+to the reference's next edge). The loop bench now carries the rows from the preset (lock_typical
+and lock_corners over cycles 75 to 125 after the release; the acquisition row is retired into
+them), and the acquire bench is folded into it.
 
-| corner | N | band | error at the release | first FB edge | first pairing | locked | spread 75..125 | lock time | model from the preset |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 20 | 12 | -4.12 % | 21.33 ns, 20 periods | +1334.5 ps | 1 | 0.32 ps | 1.00 us | locked, 0.52 ps, 1.02 us, pairing +1263.9 ps |
-| ss | 22 | 4 | +3.57 % | 19.51 ns, 22 periods | -485.5 ps | 1 | 7.17 ps | 1.44 us | locked, 7.07 ps, 1.46 us, pairing -595.8 ps |
-| ff | 22 | 18 | -1.32 % | 20.26 ns, 22 periods | +264.5 ps | 1 | 0.01 ps | 0.56 us | locked, 0.00 ps, 0.58 us, pairing +173.3 ps |
+Runs: `make loop-sweep JOBS=7` on a clean copy of d543087 (pll_divhold in its 33-device drawing,
+pll_pfdcp extracted, the other blocks schematic; seven runs at once on the 8-core machine), every
+N from 16 to 22 at the five corners, 35 runs, every one listed in docs/loop-sweep.md. "Before" is
+the acquire bench's sweep of f084fee (the slowest band still at or above the target, the
+detector and the divider wherever the preset left them, judged over the last 50 of 150 cycles);
+"after" is this sweep.
 
-The first pairing is the release error's own phase (a slow oscillator's FB edge comes after the
-reference's, a fast one's before it, by about N periods times the error), no longer the preset's
-leftover: at ss, where the acquire bench met the release with FB 11.4 ns ahead in the detector's
-down state and missed the row, the loop now starts 0.49 ns ahead, FB's advance grows to 3.3 ns
-during the pull-in (VCTRL down to 0.567 V against the lock voltage 0.689 V) and comes back without
-a cycle slip (`docs/plots/acquire_ss.png`). No run slipped a cycle. The tail that is left at ss
-(7.17 ps over cycles 75 to 125, the phase error creeping on the filter zero's slow tail toward
-its static -79 ps) is the slow corner's low loop gain; ss_cold and ff_hot, and every N at each
-corner, are still to be run (`make loop-sweep`).
+The frequency error at the release, %, f(band, VPRE) / (N x 50 MHz) - 1, with the band (bands run
+of each run's block measurements):
+
+| corner | N = 16 | N = 17 | N = 18 | N = 19 | N = 20 | N = 21 | N = 22 | largest |
+|---|---|---|---|---|---|---|---|---|
+| tt before | +1.33 (b16) | +1.37 (b15) | +2.84 (b13) | +0.93 (b12) | +7.54 (b11) | +2.42 (b11) | +1.66 (b10) | 7.54 |
+| tt after | +1.35 (b16) | +1.36 (b15) | -0.90 (b14) | +0.93 (b12) | -4.11 (b12) | +2.41 (b11) | +1.67 (b10) | 4.11 |
+| ss before | +3.98 (b10) | +0.49 (b9) | +3.81 (b7) | +5.64 (b6) | +0.35 (b6) | +0.83 (b5) | +3.56 (b4) | 5.64 |
+| ss after | -0.72 (b11) | +0.49 (b9) | -0.55 (b8) | -1.65 (b7) | +0.36 (b6) | +0.84 (b5) | +3.56 (b4) | 3.56 |
+| ff before | +0.12 (b29) | +0.28 (b27) | +0.88 (b24) | +2.05 (b22) | +2.49 (b20) | +0.77 (b19) | +1.89 (b17) | 2.49 |
+| ff after | +0.12 (b29) | +0.28 (b27) | +0.88 (b24) | -0.47 (b23) | -0.12 (b21) | +0.76 (b19) | -1.33 (b18) | 1.33 |
+| ss_cold before | +0.39 (b8) | +6.53 (b6) | +0.62 (b6) | +1.22 (b5) | +3.71 (b4) | +5.58 (b3) | +0.79 (b3) | 6.53 |
+| ss_cold after | +0.42 (b8) | -0.69 (b7) | +0.61 (b6) | +1.25 (b5) | +3.66 (b4) | -1.28 (b4) | +0.78 (b3) | 3.66 |
+| ff_hot before | +0.60 (b31) | +0.53 (b28) | +1.31 (b26) | +0.08 (b24) | +1.68 (b22) | +2.33 (b20) | +0.70 (b19) | 2.33 |
+| ff_hot after | +0.60 (b31) | +0.53 (b28) | -0.57 (b27) | +0.08 (b24) | -0.82 (b23) | -0.23 (b21) | +0.70 (b19) | 0.82 |
+
+The largest error falls from 7.54 to 4.11 % at tt, from 5.64 to 3.56 % at ss and from 6.53 to
+3.66 % at ss_cold; at ff and ff_hot, where the bands lie closer together, from 2.49 to 1.33 % and
+from 2.33 to 0.82 %. The errors left are about half the local band step, which is widest at tt N = 20
+(band 12 at 959.0 MHz and band 11 at 1075.2 MHz at VPRE around the 1000 MHz target).
+
+The first pairing, ps (the first FB edge after the release against the reference edge next to it,
+FB after REF positive; with the divider held and restarted on the release edge it is the release
+error's own phase, about N oscillator periods times the error, plus up to one oscillator period
+of the restart's latency):
+
+| corner | N = 16 | N = 17 | N = 18 | N = 19 | N = 20 | N = 21 | N = 22 |
+|---|---|---|---|---|---|---|---|
+| tt | -425.4 | 542.6 | 429.1 | 451.6 | 1486.0 | -116.3 | -70.0 |
+| ss | 546.7 | 312.9 | 545.0 | 1283.0 | 489.6 | -70.7 | -489.3 |
+| ff | -120.0 | -305.5 | -221.9 | 627.2 | -16.5 | 58.5 | 262.7 |
+| ss_cold | -88.6 | 928.0 | 390.0 | 563.3 | 191.0 | 1150.3 | 97.8 |
+| ff_hot | -344.8 | 124.6 | 703.9 | 648.3 | 208.7 | 419.2 | 365.1 |
+
+Over the 35 runs the first pairing lies between -0.49 and +1.49 ns of its reference edge (median |0.39| ns), largest where the release error is largest: at tt N = 20 (-4.11 %, the oscillator slow) the first FB edge comes 21.49 ns after the release edge: 20 periods of 1.043 ns (0.86 ns after the reference's next edge from the error alone) and the restart's wait for the next whole oscillator pulse (21 oscillator edges from HOLD's fall). The acquire bench's runs met the release with FB up to a whole period away (11.4
+ns ahead at ss N = 19, in the detector's down state from the preset). Every run's hold stopped
+the divider after one FB edge (hold_fb_edges = 1) and restarted it on the release: the first FB
+edge 19.5 to 21.5 ns after the release edge, N or N + 1 oscillator edges after HOLD's fall (N + 1
+where the restart waits for the next whole oscillator pulse).
+
+The time to lock from the release, us (to the last reference edge whose phase error lies outside
+the locked mean +- 10 ps; "before" through cycle 150, "after" through cycle 125):
+
+| corner | N = 16 | N = 17 | N = 18 | N = 19 | N = 20 | N = 21 | N = 22 | range |
+|---|---|---|---|---|---|---|---|---|
+| tt before | 0.82 | 0.86 | 1.06 | 0.92 | 1.60 | 1.06 | 1.02 | 0.82..1.60 |
+| tt after | 0.68 | 0.74 | 0.58 | 0.70 | 1.02 | 0.70 | 0.72 | 0.58..1.02 |
+| ss before | 1.52 | 1.06 | 1.50 | 3.00 (not locked) | 1.14 | 1.20 | 1.50 | 1.06..3.00 |
+| ss after | 0.72 | 0.90 | 0.60 | 0.76 | 0.86 | 0.90 | 1.44 | 0.60..1.44 |
+| ff before | 0.56 | 0.82 | 0.88 | 1.16 | 1.26 | 1.06 | 1.24 | 0.56..1.26 |
+| ff after | 0.16 | 0.20 | 0.40 | 0.40 | 0.34 | 0.44 | 0.58 | 0.16..0.58 |
+| ss_cold before | 1.20 | 1.54 | 1.02 | 1.10 | 0.82 | 1.34 | 1.04 | 0.82..1.54 |
+| ss_cold after | 0.66 | 0.48 | 0.82 | 0.92 | 0.68 | 0.66 | 0.80 | 0.48..0.92 |
+| ff_hot before | 1.98 | 1.86 | 2.08 (not locked) | 1.78 | 0.86 | 1.22 | 2.02 | 0.86..2.08 |
+| ff_hot after | 0.66 | 0.66 | 0.66 | 0.56 | 0.76 | 0.54 | 0.76 | 0.54..0.76 |
+
+Every run locks, the slowest 1.44 us after the release (ss N = 22, the largest error at the slow corner), against nine runs over 1.5 us and two not locked before (ss N = 19 and ff_hot N = 18); the spread over cycles 75 to 125 is 7.22 ps at most (ss N = 22) and under 0.7 ps in the other 34 runs. Spur -72.9 to -63.9 dBc, duty 49.24 to 50.23 %, power 1.140 to 2.130 mW, the model's step response within 0.79 to 2.44 % of the transistors' over the sweep (docs/loop-sweep.md). One run failed after its lock figures, ss_cold N = 19, at the measure of the output's edges (a record that began partway up a rising edge: a fault of the measurement, fixed in fa1b315 and with a test); its rerun on fa1b315 gave the same lock figures (locked, 0.63 ps, 0.92 us) and the rest (the sweep's page, its section of reruns).
+
+The rows' runs (each corner's N with the largest |error| at the release, as signoff runs the
+loop bench) are in the sweep: tt N = 20 (-4.11 %: locked, 0.29 ps, 1.02 us), ss N = 22 (+3.56 %: 7.22 ps, 1.44 us), ff N = 22 (-1.33 %: 0.01 ps, 0.58 us), ss_cold N = 20 (+3.66 %: 0.00 ps, 0.68 us) and ff_hot N = 20 (-0.82 %: 0.01 ps, 0.76 us). The slowest of them, ss N = 22 (band 4, +3.56 %), starts
+with FB 0.49 ns ahead of REF; FB's advance grows to some 3 ns during the pull-in (VCTRL down to
+0.567 V against the lock voltage 0.689 V) and comes back without a cycle slip; what is left over
+cycles 75 to 125 (7.22 ps) is the phase error creeping on the filter zero's slow tail toward its
+static -81 ps, the slow corner's low loop gain (`docs/plots/acquire_ss.png` from the sign-off run).
+No run slipped a cycle (cycle_slips 0 in all 35), and the model from the same release locked in
+every run.
+
+The CPU of the runs: 1177 to 1641 CPU-s a run with seven at once on the 8 cores (ss least, ff most; the main transient 1092 to 1500 s of it), 27.4 CPU-minutes at most (design note on the sign-off's CPU, its last section).

@@ -66,5 +66,14 @@ nfet_g5v0d10v5 reads negative thermal noise), a longer 1.8 V nfet leaks more, an
 off nfets of the same on-resistance (each twice as wide) leaks more too, 4.0 against 2.6 nA at ss
 and 14.7 against 13.2 nA at ff_hot with the drain at -0.3 V (scratch operating points: the device
 next to NZk keeps the offset as its gate-source voltage, and the middle node settles near it); the switch at the resistor's ground end is what gives the units their low, rail-driven
-on-resistance (pll_lpf's header). The loop sweep's lock voltages against the preset at every N and
-corner are in docs/loop-sweep.md (vlock_v, vpre_v).
+on-resistance (pll_lpf's header).
+
+Over the whole loop sweep (`make loop-sweep JOBS=7` on a clean copy of d543087, every N at the
+five corners: docs/loop-sweep.md, its columns vpre_v, vlock_v and vctrl_min_v) the lock voltage
+lies under the preset by 0.156 V at most at ss (N = 22), 0.114 V at ss_cold, 0.084 V at tt and
+0.031 and 0.026 V at ff_hot and ff, so in lock an off unit's node sits where the table gives
+under 1 nA at every corner (some 0.5 nA at ss, 85 C: under 0.4 ps of locked phase at an Icp of
+30 uA; ff_hot, the leakiest, at -0.03 V: less than its 0.33 nA at -0.10 V); 13 of the 35 lock points lie above the
+preset (the nodes above ground). VCTRL's least over a run lies 0.277 V
+under the preset at most (ss N = 22, for a few hundred ns of the pull-in: some 10 nA at ss, against
+the pump's few uA), against 0.47 V in the acquire bench's ss run that the symptom came from.

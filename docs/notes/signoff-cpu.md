@@ -294,3 +294,57 @@ edges shared through two formulas and linear sources would save some 2 %, not ta
 is the run's length, which the rows set (125 cycles to the end of the window, 50 after the step),
 at the 20 ps limit the figures need. The bench's `minutes` in signoff/metxpll.toml is 32: 1.6
 times the longest run, 1152 s.
+
+## The hold cell redrawn, and the loop bench with the machine full (sweep of d543087)
+Change: pll_divhold in 33 devices for 50 (a stop flip-flop clocked by FB in place of the arm and
+stop latches, the clock gate's latch a transmission gate with its keeper; design note on the clock
+gate's latch, section 4), every divhold row still met at the five corners. On a 600 ns cut of the
+loop bench's tt main deck (30010 time points at the 20 ps limit, one thread, scratch runs beside
+other work): 152.8 to 162.7 s of analysis with the 50-device cell, 144.1 to 144.4 s with the
+33-device cell, 127.2 to 127.3 s with a two-inverter buffer in its place: the cell's share of the
+loop's devices fell from some 15 to 10 %, the run's time by 6 to 11 %.
+
+Tried and left: KLU for Sparse 1.3 (`.options klu` on the same 600 ns deck, side by side with
+the Sparse run while the sweep ran): 149.2 s against 154.8 s of analysis (the matrix's factor
+19.7 against 20.5 s, its load 106.1 against 112.2 s, the runs' own spread): the matrix is a tenth
+of the time; not taken.
+
+The sweep (`make loop-sweep JOBS=7` on a clean copy of d543087: seven loop runs at once on the 8
+cores; beside them two model bench runs one after the other over the first 15 minutes of tt's,
+the KLU and Sparse 600 ns runs above at the start of ss's, and a rerun of ss_cold N = 19 over ff_hot's): every run's
+main transient 177660 points, 4.1 to 4.8 Newton iterations a point (ss least, ff most), three
+quarters of the analysis the devices' load; per run, cpu_s:
+
+| corner | cpu_s over N = 16..22 | main run, s | iterations a point |
+|---|---|---|---|
+| tt | 1406 to 1464 | 1290 to 1355 | 4.14 to 4.37 |
+| ss | 1177 to 1223 | 1092 to 1140 | 4.08 to 4.17 |
+| ff | 1532 to 1641 | 1392 to 1500 | 4.44 to 4.75 |
+| ss_cold | 1474 to 1499 (six runs; N = 19's rerun 1338.5) | 1376 to 1396 | 4.22 to 4.35 |
+| ff_hot | 1344 to 1430 | 1269 to 1357 | 4.18 to 4.42 |
+
+So with the machine full each run takes some 1.1 to 1.6 times what it took two or three at a time
+(988 to 1152 s on f4af1bf with the 50-device cell), and the longest, ff at N = 22, 1641 s (27.4
+CPU-minutes), is over the 20 CPU-minutes a bench run may take; the per-run limit holds only with
+the machine lightly loaded. What is left is the same as before: the run's length, which the rows
+set, at the 20 ps step limit the figures need, on some 280 devices; `minutes` for the loop bench
+is 50 (twice the longest run with the machine full, so that a machine 1.6 times slower stays
+inside it).
+
+## The sign-off run of 14205cc: over the budget
+`.ci/run` on a clean clone of 14205cc (this 8-core machine, nothing else running, CI=true, an
+empty HOME; 2026-12-21, 11:36 to 12:36 UTC) exited 0 (SIGNOFF PASS for pll_pfdcp, SIGNOFF OPEN for
+metxpll with the ten fractional rows open, faults 5 of 5 caught) and printed 290.0 CPU-minutes in
+59.6 minutes, against the budget of 250 and 42. The spec stage took 2068 s, the fault stage
+1396 s. signoff starts the runs in the locked limits' row order: the ring bench's five runs and
+the pfdcp bench's first, then the model bench's five (each with two simulations of its own beside
+it), the loop bench's tt run with them and its other four corners after them; the loop runs
+(1425.8 to 1587.6 CPU-s, ff the longest) then set the stage's end. By the benches' cpu_s: loop
+122.3 CPU-minutes, model 39.0 and fault_circuit_a's reruns 36.1, ring 24.8, flow 9.9, divhold 9.7
+and fault_circuit_d's reruns 9.5, fault_circuit_c's reruns 5.2, pfdsign 4.6, the rest about 38.
+The per-run limit of 20 CPU-minutes is missed by every loop run with the machine full, and the
+whole run's budget by 40 CPU-minutes and 18 minutes; the item stands in signoff/pending
+(ci_budget). What would cut it, none done here: a loop bench whose main run holds fewer devices
+(only the product's cells are in it, so this means smaller cells), a step limit the figures do not
+need (20 ps is the coarsest that kept them), or fewer reruns in the fault stage (fault_circuit_a
+must move a model row, and the model bench is the row's only source).
