@@ -18,7 +18,7 @@
 *   first FB rising edge comes N ck0 edges later (the release in phase: pll_divhold's header).
 *
 * Ports: CKIN          the oscillator's full-swing output (its load: pll_divhold's clock input,
-*                      6.10 um of gate at L = 0.15, against X1's 7.36 um before the hold cell)
+*                      5.04 um of gate at L = 0.15, against X1's 7.36 um before the hold cell)
 *        P3 P2 P1 P0   divider setting from the logic (P3 the most significant)
 *        FB            divided clock, to the phase detector and the logic
 *        HOLD          the release in phase (pll_ctrl's div_hold), high = hold (pll_divhold)
@@ -31,8 +31,10 @@
 *   input and the wire to it and the logic (about 10 fF) and, since the hold cell, pll_divhold's FB
 *   inputs (3.4 um of gate); the wide pfet gives the FB rising edge (the edge the phase detector
 *   uses) 128 ps 10-90 % at tt, 1.1 GHz before the hold cell (design note: the divider's slow
-*   feedback edge) and 126 ps with it (126 / 143 / 120 / 151 / 115 ps at tt / ss / ff / ss_cold /
-*   ff_hot, the divhold bench's near-1 GHz cases, `signoff sim signoff/metxpll.toml divhold`).
+*   feedback edge), 126 ps with the 50-device hold cell (126 / 143 / 120 / 151 / 115 ps at tt / ss /
+*   ff / ss_cold / ff_hot) and 136 / 151 / 127 / 163 / 124 ps with the 33-device one, whose stop
+*   flip-flop's pull-down nfet on FB is 1.68 um (the divhold bench's N = 20 case, near 1 GHz, in
+*   the sign-off run of 14205cc; 123 to 163 ps over its three near-1 GHz cases).
 *   Wire loads: 2 fF on each inter-cell clock and mod line (about 20 um) and on ck0 (the hold cell
 *   to X1), 2 fF on FB.
 *

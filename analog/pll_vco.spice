@@ -120,7 +120,9 @@
 *   least overlap 66.913 % (66.91), f(code 0, 1.5 V) 2206 MHz and f(code 31, 0.3 V) 457 MHz as
 *   before, Kvco / f 20.5..30.0 %/V, the oscillator's power at its point nearest 1 GHz 0.477 mW
 *   (0.483): OUT's load moves OUT's own edges, not the ring's frequency (OUT is an output stage
-*   behind the ring).
+*   behind the ring). With the 33-device hold cell (5.04 um of gate on OUT), in the sign-off run of
+*   14205cc: coverage margin 11.366 / 10.741 / 15.399 / 16.309 / 10.835 % and least overlap 66.917 /
+*   58.484 / 73.245 / 78.000 / 55.463 % at tt / ss / ff / ss_cold / ff_hot.
 *   EN low (operating point, code 0, 0.3 V): OUT below 0.1 mV and oscillator supply current
 *   0.0162 uA (tt), 0.0168 (ss), 0.0164 (ff), 0.0145 (ss_cold), 0.243 uA (ff_hot, leakage).
 *   Start: latest first OUT edge after EN rises (startup_max_ns) 0.75 / 1.21 / 0.57 / 1.87 / 0.55 ns
