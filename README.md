@@ -141,7 +141,11 @@ bench's runs cost 1.1 to 1.6 times what they cost with two or three at once: the
 model bench's five runs and the other four after them (signoff takes the rows in the locked
 limits' order: ring, pfdcp and model rows first), and they share the cores with the rest, and each is some 280 devices for 177660 time points at the 20 ps step
 limit that its figures need. What was cut and what was measured and left is in
-`docs/notes/signoff-cpu.md`, its last sections; the budget and the per-run limit stay missed.
+`docs/notes/signoff-cpu.md`, its last sections; the budget and the per-run limit stay missed. A second `.ci/run`, on a clean clone of 39d402d (the same
+code; the docs, the sweep page's generator and the open items changed), exited 0 with every
+figure the same and printed 368.2 CPU-minutes in 76.4 minutes: the loop runs took 1837 to 2070
+CPU-s, 1.2 to 1.3 times the first run's, on the same machine (its speed moves from hour to hour);
+the loop bench's `minutes` is 60 since (1.6 times 2070 s and a margin).
 
 Other targets: `make model` (the model bench at tt), `make ring`, `make pfdcp`, `make pfdsign`, `make pumpsweep`
 (the pump's charge against offset, -160..+160 ps in 5 ps steps at 0.3/0.9/1.5 V, tt/ss/ff, and its

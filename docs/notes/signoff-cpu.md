@@ -348,3 +348,10 @@ whole run's budget by 40 CPU-minutes and 18 minutes; the item stands in signoff/
 (only the product's cells are in it, so this means smaller cells), a step limit the figures do not
 need (20 ps is the coarsest that kept them), or fewer reruns in the fault stage (fault_circuit_a
 must move a model row, and the model bench is the row's only source).
+
+A second `.ci/run`, on a clean clone of 39d402d (the same code as 14205cc; docs, the sweep
+page's generator and the open items changed), exited 0, every figure the same, and printed 368.2
+CPU-minutes in 76.4 minutes: the loop runs 1879.1 / 1860.5 / 2070.2 / 1837.4 / 1907.8 CPU-s at
+tt / ss / ff / ss_cold / ff_hot, 1.2 to 1.3 times the first run's, the spec stage 2710 s. The
+same machine, idle both times, ran the same decks that much slower: the loop bench's `minutes`
+is 60 since (1.6 times 2070 s, 55 minutes, and a margin).
