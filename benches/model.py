@@ -2,12 +2,14 @@
 and the jitter budget.
 
 Every block is measured here as transistors at this run's corner (benches/blocks/; nothing is
-cached between runs), in six ngspice processes run one after another:
+cached between runs), in these decks (some cut into parts side by side: JOBS):
   lpf      the filter's R, C1, C2 at each of its eight trim codes (an ac run of pll_lpf a code, with
            the VCTRL wire, the idle pump's switches and the oscillator's gates) and the preset
            (pll_bias into pll_lpf at the logic's reset trim: vpre, tau_vpre, r_pre)
   tune_all every band at 0.3 and 1.5 V control (pll_vco with pll_div's front at N = 20, pll_outbuf,
-           pll_bias, the OUT wire and the serializer load: blocks (a)), slowest band first
+           pll_bias, the OUT wire and the serializer load: blocks (a)), slowest band first, one
+           deck a control voltage (tune_all_0.3V, tune_all_1.5V), each from its own probe of band
+           31 (blocks.all_bands_runs)
   tune_coarse every band that holds some N x 50 MHz (N = 16..22) between 0.3 and 1.5 V, at 0.6,
            0.9 and 1.2 V, each level with the divider at the N whose target lies nearest
   tune_fine the same bands on the 0.1 V grid within 0.2 V of each lock point estimated from the
@@ -96,12 +98,18 @@ COLD_CYCLES = 1050                # reference cycles of a cold-start run (21 us:
                                   # limit of 20 us, so that a start with no lock counts as over it)
 TUNE_STEPS = 40                   # time steps a period of a tuning run's fastest level (as the ring
                                   # bench's fine deck; the loop bench's search keeps blocks.STEPS)
-JOBS = 2                          # simulations on the pool beside the bench's own thread (three at
-                                  # once at most): the filter beside the tuning; the whole-period
-                                  # pump deck and the budget's ring analyses beside the +-3 ns pump
-                                  # deck; the cold starts in two halves beside the rest of the
-                                  # budget. Each ngspice and vvp process has one thread; the decks
-                                  # and the figures are those of one run after another.
+JOBS = 5                          # simulations at once at most, each on a worker of the pool: the
+                                  # filter beside the all-band tuning; the coarse and the fine
+                                  # tuning each in up to JOBS parts (their runs are independent
+                                  # transients, cut between runs); the budget's ring analyses (one
+                                  # a ring group), the whole-period pump tables and the +-3 ns ones
+                                  # (one control voltage a process); the cold starts (one N a
+                                  # process) and then the rest of the budget. The bench's own thread
+                                  # waits, or compiles the model and runs the trim rule in Icarus (a
+                                  # second or two). Each ngspice and vvp process has one thread,
+                                  # and every deck and figure is that of the runs one after another
+                                  # in one process: each transient starts from its own initial
+                                  # state (`uic` from zero, or the operating point after `reset`).
 
 
 def relevant(tune, targets):
@@ -143,30 +151,92 @@ def fine_points(tune, targets):
     return pts
 
 
+def gather(futures):
+    """The futures' results in their order, after every one has ended; the first failure (in that
+    order) is raised then."""
+    results, error = [], None
+    for future in futures:
+        try:
+            results.append(future.result())
+        except Exception as e:          # re-raised below, unchanged, once every job has ended
+            error = error or e
+    if error is not None:
+        raise error
+    return results
+
+
+def parts(runs, count=JOBS):
+    """The runs' indices dealt into at most count parts of about equal level counts (the longest
+    run first, each to the part with the fewest levels so far), each part's indices rising; no part
+    empty."""
+    count = max(1, min(count, len(runs)))
+    bins, load = [[] for _ in range(count)], [0] * count
+    for i in sorted(range(len(runs)), key=lambda i: (-len(runs[i]), i)):
+        k = min(range(count), key=lambda k: (load[k], k))
+        bins[k].append(i)
+        load[k] += len(runs[i])
+    return [sorted(b) for b in bins if b]
+
+
+def tuning_parts(env, pool, name, runs):
+    """blocks.run_tuning of runs dealt into parts (decks NAME_pK, parts), side by side on pool:
+    (levels, waves) in the runs' order, as one deck of every run gives them."""
+    cut = parts(runs)
+    done = gather([pool.submit(blocks.run_tuning, env, f"{name}_p{k}", [runs[i] for i in idx],
+                               TUNE_STEPS) for k, idx in enumerate(cut)])
+    per_run = {}
+    for idx, (levels, waves) in zip(cut, done):
+        if len(levels) != sum(len(runs[i]) for i in idx) or len(waves) != len(idx):
+            raise ValueError(f"{name}: a part's deck gave {len(levels)} levels and {len(waves)} "
+                             "waveforms, not its runs'")
+        at = 0
+        for i, wave in zip(idx, waves):
+            per_run[i] = (levels[at:at + len(runs[i])], wave)
+            at += len(runs[i])
+    return ([lev for i in range(len(runs)) for lev in per_run[i][0]],
+            [per_run[i][1] for i in range(len(runs))])
+
+
 def measure(env, pool):
-    """Every block figure the model needs: a dict. Runs the filter's deck beside the tuning, the
-    whole-period pump deck and the budget's ring analyses (m["rings_job"]) beside the +-3 ns
-    pump deck, on pool."""
+    """Every block figure the model needs: a dict. The filter's deck runs beside the all-band
+    tuning (a deck a control voltage), the coarse and fine tuning in parts side by side, then the budget's ring analyses and
+    the pump tables (one control voltage a deck) all on pool; m["rings"] holds the ring analyses'
+    cases and futures (budget_run waits for them)."""
     pre_job = pool.submit(blocks.filter_and_preset, env, "lpf")
-    runs = blocks.all_bands_runs([blocks.V_LO, blocks.V_HI], N_TUNE)
-    lv1, waves1 = blocks.run_tuning(env, "tune_all", runs, TUNE_STEPS)
-    lv1, waves1 = lv1[len(runs[0]):], waves1[1:]          # the probe run is dropped
+    lv1, waves1 = [], []
+    chains = [blocks.all_bands_runs([vc], N_TUNE) for vc in (blocks.V_LO, blocks.V_HI)]
+    for runs, (lv, waves) in zip(chains, gather(
+            [pool.submit(blocks.run_tuning, env, f"tune_all_{vc:g}V", runs, TUNE_STEPS)
+             for vc, runs in zip((blocks.V_LO, blocks.V_HI), chains)])):
+        lv1 += lv[len(runs[0]):]                          # each deck's probe run is dropped
+        waves1 += waves[1:]
     tune = blocks.curves(lv1)
     targets = [(n, n * blocks.F_REF) for n in blocks.N_ALL]
-    lv2, waves2 = blocks.run_tuning(env, "tune_coarse", blocks.staircase_runs(coarse_points(tune, targets)),
-                                    TUNE_STEPS)
+    lv2, waves2 = tuning_parts(env, pool, "tune_coarse",
+                               blocks.staircase_runs(coarse_points(tune, targets)))
     tune = blocks.curves(lv1 + lv2)
     fine = fine_points(tune, targets)
-    lv3, waves3 = ([], []) if not fine else blocks.run_tuning(
-        env, "tune_fine", blocks.staircase_runs(fine, lo=0.93, hi=1.06), TUNE_STEPS)
+    lv3, waves3 = ([], []) if not fine else tuning_parts(
+        env, pool, "tune_fine", blocks.staircase_runs(fine, lo=0.93, hi=1.06))
     tune = blocks.curves(lv1 + lv2 + lv3)
     fb_high = blocks.fb_high_time(env, waves2 + waves3)
     pre = pre_job.result()
-    rings_job = pool.submit(budget_rings, env, pre, tune, targets)
+    from budget import jitter
+    cases = ring_cases(env, pre, tune, targets)
+    rings = [pool.submit(job) for job in jitter.ring_jobs(env, cases)]      # the longest jobs first
     t_pump = spicerun.cpu_seconds()
-    wide_job = pool.submit(blocks.steady_tables, env, "pump_period", blocks.WIDE_VCS, fb_high=fb_high)
-    fine, retries = blocks.pump_tables(env, "pump", PUMP_VCS, fb_high=fb_high)
-    wide, _, wide_retries = wide_job.result()
+    wide_jobs = [pool.submit(blocks.steady_tables, env, f"pump_period_{vc:g}V", [vc], fb_high=fb_high)
+                 for vc in blocks.WIDE_VCS]
+    fine_jobs = [pool.submit(blocks.pump_tables, env, f"pump_{vc:g}V", [vc], fb_high=fb_high)
+                 for vc in PUMP_VCS]
+    wide, wide_retries = {}, 0
+    for tables, _, r in gather(wide_jobs):
+        wide.update(tables)
+        wide_retries += r
+    fine, retries = {}, 0
+    for tables, r in gather(fine_jobs):
+        fine.update(tables)
+        retries += r
     t_done = spicerun.cpu_seconds()
     tables, seam = blocks.merge_tables(fine, wide)
     gains, zeros = {}, {}
@@ -176,7 +246,7 @@ def measure(env, pool):
             "gains": gains, "zeros": zeros, "pump_retries": retries + wide_retries, "seam": seam,
             "fb_high": fb_high, "pump_cpu": t_done - t_pump,
             "levels": len(lv1) + len(lv2) + len(lv3), "vco_start": blocks.vco_start(env, waves1),
-            "div_delay": blocks.div_delay(env, waves2 + waves3), "rings_job": rings_job}
+            "div_delay": blocks.div_delay(env, waves2 + waves3), "rings": (cases, rings)}
 
 
 def write_params(env, m, path):
@@ -196,21 +266,18 @@ def write_params(env, m, path):
 
 
 def start_cold(env, params, pool):
-    """The cold starts for N = 16..22, the model compiled here once and the N run in two halves
-    on pool (cold_runs); returns a callable that waits for both and gives ({n: parsed cold-start
-    output}, assertion lines), or raises what the compilation or a run raised."""
+    """The cold starts for N = 16..22, the model compiled here once and each N run on pool
+    (cold_runs); returns a callable that waits for them all and gives ({n: parsed cold-start
+    output}, assertion lines in N order), or raises what the compilation or a run raised."""
     try:
         sim = blocks.build_model(env, "tb_coldstart")
     except (spicerun.BenchError, ValueError) as error:
         return deferred(error)
-    ns = list(blocks.N_ALL)
-    half = (len(ns) + 1) // 2
-    jobs = [pool.submit(cold_runs, env, sim, params, part) for part in (ns[:half], ns[half:])]
+    jobs = [pool.submit(cold_runs, env, sim, params, [n]) for n in blocks.N_ALL]
 
     def result():
         out, asserts = {}, []
-        for job in jobs:                   # every job waited for, in N order
-            o, a = job.result()
+        for o, a in gather(jobs):          # in N order
             out.update(o)
             asserts += a
         return out, asserts
@@ -222,15 +289,6 @@ def deferred(error):
     def fail():
         raise error
     return fail
-
-
-def outcome(fn):
-    """Run fn now; a callable that returns its value, or raises what it raised."""
-    try:
-        value = fn()
-    except Exception as error:       # re-raised, unchanged, where the figures are printed
-        return deferred(error)
-    return lambda: value
 
 
 def cold_runs(env, sim, params, ns):
@@ -270,13 +328,6 @@ def ring_cases(env, pre, tune, targets):
         cases.append({"n": n, "band": code, "vlock": vl, "kvco_hz_per_v": kv, "fref": blocks.F_REF,
                       "vdd": env["vdd"]})
     return cases
-
-
-def budget_rings(env, pre, tune, targets):
-    """(ring_cases' cases, the budget's ring analyses for them: budget.jitter.analyse_rings)."""
-    from budget import jitter
-    cases = ring_cases(env, pre, tune, targets)
-    return cases, jitter.analyse_rings(env, cases)
 
 
 def jitter_cases(env, m, rings):
@@ -370,9 +421,9 @@ def run(env, pool, t0, wall):
     failures = []
     params = env["dir"] / "model_params.txt"
     write_params(env, m, params)
-    cold = start_cold(env, params, pool)             # beside the budget, which runs here
-    budget = outcome(lambda: budget_run(env, m))
-    report(failures, cold, budget)
+    cold = start_cold(env, params, pool)
+    budget = pool.submit(budget_run, env, m)         # after the cold starts, on the same pool
+    report(failures, cold, budget.result)
     print(f"cpu_s = {spicerun.cpu_seconds() - t0:.1f}")
     print(f"model: wall {time.time() - wall:.0f} s", file=sys.stderr)
     if failures:
@@ -383,8 +434,8 @@ def budget_run(env, m):
     """The jitter budget (budget/jitter.py) at the cases of jitter_cases, on the ring analyses
     that measure started."""
     from budget import jitter
-    cases, rings = m["rings_job"].result()
-    return jitter.estimate(env, jitter_cases(env, m, cases), rings=rings)
+    cases, futures = m["rings"]
+    return jitter.estimate(env, jitter_cases(env, m, cases), rings=gather(futures))
 
 
 def report(failures, cold_result, budget_result):

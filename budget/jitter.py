@@ -130,6 +130,7 @@ random), limits by count. A failed run raises spicerun.BenchError.
 
 import argparse
 import csv
+import functools
 import math
 import pathlib
 import re
@@ -1198,15 +1199,25 @@ def analyse_rings(env, cases):
     return _rings(env, cases, write_taps(env), grid())
 
 
+def ring_jobs(env, cases):
+    """analyse_rings in one job a ring group, for a bench that runs them side by side: zero-argument
+    callables whose results, in their order, are analyse_rings' result for these cases (the tapped
+    cells are written here, once, before any of them runs; each job writes its own decks)."""
+    env, cases = _checked(env, cases, RING_KEYS)
+    taps, df = write_taps(env), grid()
+    return [functools.partial(_ring, env, rep, members, taps, df) for rep, members in ring_groups(cases)]
+
+
+def _ring(env, rep, members, taps, df):
+    ring = analyse_ring(env, rep, taps, f"budget_b{rep['band']}_n{rep['n']}")
+    ring["l"] = ring_phase_noise(ring, df)
+    ring["members"] = [m["n"] for m in members]
+    ring["signature"] = (rep["n"], rep["band"], rep["vlock"], ring["members"])
+    return ring
+
+
 def _rings(env, cases, taps, df):
-    rings = []
-    for rep, members in ring_groups(cases):
-        ring = analyse_ring(env, rep, taps, f"budget_b{rep['band']}_n{rep['n']}")
-        ring["l"] = ring_phase_noise(ring, df)
-        ring["members"] = [m["n"] for m in members]
-        ring["signature"] = (rep["n"], rep["band"], rep["vlock"], ring["members"])
-        rings.append(ring)
-    return rings
+    return [_ring(env, rep, members, taps, df) for rep, members in ring_groups(cases)]
 
 
 def estimate(env, cases, rings=None):

@@ -14,3 +14,62 @@ def test_nearest_n():
     assert model.nearest_n(targets, 1.01e9) == 20
     assert model.nearest_n(targets, 700e6) == 16
     assert model.nearest_n(targets, 2e9) == 22
+
+
+def test_parts_deal_every_run_once_in_balanced_parts_in_order():
+    runs = [[0] * 3, [0] * 7, [0] * 2, [0] * 8, [0] * 5]
+    for count in (1, 2, 3, 4, 9):
+        cut = model.parts(runs, count)
+        assert sorted(i for p in cut for i in p) == list(range(5))      # every run once
+        assert all(p == sorted(p) and p for p in cut)
+        assert len(cut) == min(count, 5)
+    assert [sum(len(runs[i]) for i in p) for p in model.parts(runs, 2)] == [13, 12]
+    assert model.parts(runs, 1) == [[0, 1, 2, 3, 4]]
+    assert model.parts([[0]], 4) == [[0]]
+
+
+def test_tuning_parts_puts_levels_and_waves_back_in_the_runs_order(monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+    runs = [[{"id": (r, k)} for k in range(n)] for r, n in enumerate((3, 1, 4, 2))]
+    seen = []
+
+    def fake(env, name, part, steps):
+        seen.append(name)
+        return [dict(lev, f=1.0) for run in part for lev in run], [("wave", run[0]["id"][0]) for run in part]
+    monkeypatch.setattr(model.blocks, "run_tuning", fake)
+    with ThreadPoolExecutor(3) as pool:
+        levels, waves = model.tuning_parts({}, pool, "tune_x", runs)
+    assert [lev["id"] for lev in levels] == [(r, k) for r, n in enumerate((3, 1, 4, 2)) for k in range(n)]
+    assert waves == [("wave", r) for r in range(4)]
+    assert sorted(seen) == [f"tune_x_p{k}" for k in range(len(seen))] and len(seen) == min(model.JOBS, 4)
+
+    def short(env, name, part, steps):                 # a deck that lost a run's waveform
+        levels, waves = fake(env, name, part, steps)
+        return levels, waves[:-1]
+    monkeypatch.setattr(model.blocks, "run_tuning", short)
+    with ThreadPoolExecutor(3) as pool:
+        with __import__("pytest").raises(ValueError, match="not its runs"):
+            model.tuning_parts({}, pool, "tune_x", runs)
+
+
+def test_gather_waits_for_every_job_and_raises_the_first_failure():
+    import threading
+    from concurrent.futures import ThreadPoolExecutor
+    import pytest
+    ended = []
+    gate = threading.Event()
+
+    def late():
+        gate.wait(5)
+        ended.append("late")
+        return 2
+
+    def fail(msg):
+        raise ValueError(msg)
+    with ThreadPoolExecutor(3) as pool:
+        assert model.gather([pool.submit(lambda: 1), pool.submit(lambda: 3)]) == [1, 3]
+        jobs = [pool.submit(fail, "first"), pool.submit(late), pool.submit(fail, "second")]
+        gate.set()
+        with pytest.raises(ValueError, match="first"):
+            model.gather(jobs)
+        assert ended == ["late"]

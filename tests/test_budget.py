@@ -469,3 +469,13 @@ def test_write_taps_refuses_a_divider_without_its_hold_cell(tmp_path, monkeypatc
     monkeypatch.setattr(jitter, "ROOT", tmp_path / "root")
     with pytest.raises(jitter.spicerun.BenchError):
         jitter.write_taps({"netlist": str(net), "dir": tmp_path})
+
+
+def test_ring_jobs_check_the_cases_before_any_job_is_made(tmp_path):
+    env = {"header": "h", "netlist": "n", "dir": tmp_path, "vdd": 1.8, "temp": 25.0,
+           "corner": "tt"}
+    ring_case = {k: CASE[k] for k in jitter.RING_KEYS}
+    with pytest.raises(ValueError, match="missing vlock"):
+        jitter.ring_jobs(env, [{k: v for k, v in ring_case.items() if k != "vlock"}])
+    with pytest.raises(ValueError):
+        jitter.ring_jobs(env, [])

@@ -355,3 +355,58 @@ CPU-minutes in 76.4 minutes: the loop runs 1879.1 / 1860.5 / 2070.2 / 1837.4 / 1
 tt / ss / ff / ss_cold / ff_hot, 1.2 to 1.3 times the first run's, the spec stage 2710 s. The
 same machine, idle both times, ran the same decks that much slower: the loop bench's `minutes`
 is 60 since (1.6 times 2070 s, 55 minutes, and a margin).
+
+## Where the sign-off's minutes go, and the model bench's runs side by side (2026-12-21, later)
+Read off the sign-off run of 14205cc (the run folders' file times, build/signoff/metxpll/):
+- The spec stage is 8 runs at a time, started in the locked rows' order: the ring bench's five
+  and the pfdcp bench's 120 short runs first (three at a time), the model bench's five when the
+  pfdcp runs end (3.8 minutes), the loop bench's as slots free (tt, ss, ff at 5.2 to 5.4 minutes,
+  ss_cold at 8.6 and ff_hot at 10.3, when the model runs at ss and tt ended); the loop runs then
+  took 24.2 to 28.3 minutes each and ended the stage at 34.5 minutes. From 20.3 minutes only the
+  five loop runs ran (three cores idle).
+- The fault stage runs each fault's corners one after another (the next corner's folder is made
+  when a run starts, its bench starts when that run ends): fault_circuit_a's five model bench
+  runs, 217 to 351 s each (the bench's own wall), took the stage's 23.2 minutes; the other faults
+  had ended by 9.6 minutes.
+- In a model bench run alone (the fault stage's ff_hot, 299 s): the three tuning decks one after
+  another, 196 s (tune_all 73, tune_coarse 42, tune_fine 81); the pump tables beside the ring
+  analyses 52 s; the cold starts and the rest of the budget 51 s.
+
+Measured on this machine (scratch runs, /tmp, of the sign-off run's decks):
+- The loop's step limit, once more (the first 500 ns of the ff main deck, five runs at once):
+  20 ps 25010 time points, 4.79 Newton iterations a point, 257.2 s; 25 ps 20011 points, 5.27
+  iterations a point, 230.1 s (-10.5 %: the iterations a point rise as the points fall); 25 ps
+  with trtol = 1 (the step set by the truncation error below the limit) 39792 points (10371
+  rejected), 362.1 s; 40 ps with trtol = 1 382.6 s; 10 ps 50009 points, 3.90 iterations a point,
+  426.8 s. A coarser limit buys a tenth at most; 20 ps stays.
+- Runs at once (the first 150 ns of the same deck): alone 73.1 CPU-s; four at once 76.4 to 78.6;
+  eight at once 78.5 to 83.7 (91 to 105 s of wall: the virtual machine's cores are not all ours);
+  sixteen at once 89.7 CPU-s on average (202 s of wall). So the cores' sharing costs some 10 %
+  of CPU a doubling; the rest of the spread between sign-off runs is the machine's speed at the
+  hour: the same model bench's tune_all at tt took 59 s in the sign-off run of 14205cc (eight runs
+  at once) and 93 s alone at 15:47 UTC the same day.
+
+Change (benches/model.py, JOBS = 5 workers): the coarse and the fine tuning decks cut between
+their runs into up to five parts side by side (each run is its own transient from zero, so each
+part gives what one deck of every run gives); the +-3 ns and the whole-period pump tables one
+control voltage a deck, and the budget's ring analyses one a ring group, all side by side; the
+cold starts one N a process; the all-band tuning one deck a control voltage, each from its own
+probe of band 31 (the 1.5 V deck's first levels were guessed from band 31 at 0.3 V). Runs
+(`signoff sim signoff/metxpll.toml model --corner tt`, alone, on a clean tree against the sign-off
+run of 14205cc): with the first cuts only (the all-band deck as before), all 156 printed figures
+equal to the last digit, the bench's wall 255 s; with the all-band deck cut too, wall 178 s and
+the 1.5 V points moved by up to 0.098 % (bands 28 to 31, the first run of that deck, which no
+N's target lies in) and 0.02 % elsewhere: Kvco at the 48 lock points within 0.30 % (0.068 %
+rms), bandwidths within 0.27 % (0.094 % rms; 2.049..3.7265 -> 2.0545..3.7286 MHz), least phase
+margin 54.235 -> 54.228 deg, jitter 2.873 -> 2.872 ps, lock time 17.43 us as before, the pump's
+seam 1.000 -> 0.914 fC (FB's high time moved below its printed 0.1 ps). The CPU is the same work
+(634.8 CPU-s against 643.5 with the first cuts, both at this hour's speed).
+At ff and ss_cold (`signoff sim signoff/metxpll.toml model --corner ff,ss_cold`, the two runs at
+once): walls 241 and 194 s. The same 79 and 45 lock points; the 0.3 V points equal, the 1.5 V
+points within 0.07 % (ff); the coarse and fine levels' guesses, and so their runs' step limits,
+follow the curves, so their points moved by the measurement's own scatter, and with them Kvco at
+the lock points next to the range's ends, where the local quadratic reaches the 0.3 or 1.5 V
+point: 6.4 % at band 23, N = 16 (0.312 V, ff), 3.9 % at band 29, N = 19 (1.466 V), 2.6 % or less
+elsewhere. ff: bandwidths 1.978..3.5102 -> 2.0563..3.5015 MHz, least phase margin 52.36 -> 52.815
+deg; ss_cold: 1.527..3.8029 -> 1.5249..3.8002 MHz, 54.648 -> 54.659 deg; jitter (2.256, 2.96 ps),
+lock time (17.43 us) and the assertions (0) as before. The sign-off run below gives every corner.
