@@ -865,7 +865,10 @@ module logic_tb;
       if (div_hold !== 1'b1) fell = 1'b1;
       else if (!(u_top.u_ctrl.state === 3'd7 && pre === 1'b1)) stayed = 1'b0;
     end
-    check(stayed && fell && $abs(t_hold_fall - t_write - 2.0 * period) < 1e-12 && pre === 1'b0 &&
+    // on the reference edge two periods after the restart's: at once in RTL, a register's delay
+    // later at gate level (less than a quarter period, as check_release takes it)
+    check(stayed && fell && t_hold_fall - t_write - 2.0 * period > -1e-12 &&
+          t_hold_fall - t_write - 2.0 * period < 0.25 * period && pre === 1'b0 &&
           $abs(t_pre_fall - t_hold_fall) < 1e-12 && u_top.u_ctrl.state === 3'd5 &&
           trim_now() === ref_trim, "hold_restart_track",
           $sformatf("div_hold fell %0.3f ns after the restart's edge with pre (%0.3f ns apart), state %0d, trim %0d (the rule's %0d)",

@@ -45,8 +45,10 @@ cycles 75 to 125 (WINDOW: the phase errors at edges 76..125, the others over the
 to edge 125); then the reference takes a phase step of STEP = 2 ns between edges 125 and 126 (it
 leads: every later edge comes 2 ns early, built into ref_expression's formula, which has no
 breakpoint), and the run goes on for STEP_CYCLES = 50 cycles (to a quarter period after edge
-175). Step limit 20 ps (1000 steps a reference period; 25 ps and coarser moved the figures: design
-notes on signoff CPU and the loop's time step), 10 ps where trap's step control stalls (spicerun.run_stepped);
+175). Step limit 20 ps (1000 steps a reference period; 25 ps and coarser moved the figures, and 25
+ps took only a tenth less CPU, its Newton iterations a point rising from 4.79 to 5.27 on the first
+500 ns of the ff deck: design notes on signoff CPU and the loop's time step), 10 ps where trap's
+step control stalls (spicerun.run_stepped);
 the steps are all at the limit, so the run's CPU goes with its length; the run keeps only the
 vectors it writes (SAVED).
 CPU (`make loop-sweep JOBS=7` on a clean copy of d543087, every N at the five corners, seven runs

@@ -16,8 +16,9 @@ $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog (primitives.v, sky130_fd_sc_h
 
 The netlist is copied to OUT with its module renamed pll_ctrl_gates, under a wrapper named
 pll_ctrl (written there too) with the same ports and no logic: it exposes the sequencer's state,
-which the bench reads at u_ctrl.state, from the three state registers' outputs (found by name in
-the netlist; a missing one stops the run).
+which the bench reads at u_ctrl.state, from the three state registers' outputs, and the restart
+pulse, which it reads at u_ctrl.restart, from the restart register's (each found by name in the
+netlist; a missing one stops the run).
 
 Prints each case's checks and failures, then cases, failures and reset_unknown_outputs, and writes
 OUT/summary.txt. Exits non-zero when a compile or run fails, a case's output can't be parsed, or
@@ -69,6 +70,10 @@ def gate_files(netlist, out):
         if not m:
             raise RuntimeError(f"{netlist}: no register u_seq.state[{i}]")
         state.append(m.group(1))
+    m = re.search(r"^\s*sky130_fd_sc_hd__\w+\s+(\\u_regs\.restart\S*)\s", text, flags=re.M)
+    if not m:
+        raise RuntimeError(f"{netlist}: no register u_regs.restart")
+    restart = m.group(1)
     decls = re.findall(r"^\s*(input|output)\s+(\[\d+:\d+\]\s+)?(\w+)\s*;", text, flags=re.M)
     gl = os.path.join(out, "pll_ctrl_gates.v")
     with open(gl, "w") as f:
@@ -76,14 +81,15 @@ def gate_files(netlist, out):
     wrap = os.path.join(out, "pll_ctrl_gl.sv")
     with open(wrap, "w") as f:
         f.write("// pll_ctrl around the routed netlist, for the logic bench at gate level; written by\n"
-                "// scripts/gatesim.py. No logic: the ports pass through, and state (read by the\n"
-                "// bench) is the three state registers' outputs.\n")
+                "// scripts/gatesim.py. No logic: the ports pass through; state and restart (read\n"
+                "// by the bench) are the three state registers' outputs and the restart register's.\n")
         f.write(f"module pll_ctrl ({', '.join(ports)});\n")
         for direction, width, name in decls:
             f.write(f"  {direction} {width or ''}{name};\n")
         f.write(f"  pll_ctrl_gates u_gl ({', '.join(f'.{p}({p})' for p in ports)});\n")
         f.write("  wire [2:0] state = {" + ", ".join(f"u_gl.{s} .Q" for s in reversed(state))
                 + "};\n")
+        f.write(f"  wire restart = u_gl.{restart} .Q;\n")
         f.write("endmodule\n")
     return gl, wrap
 

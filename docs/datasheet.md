@@ -15,7 +15,7 @@ three-stage ring whose pull-downs a fixed resistor and two control nfets set (no
 SystemVerilog controller, clocked at the reference, runs the start-up, the band search, the
 loop-gain trim and lock detection.
 
-Every figure below comes from .ci/run on a clean clone of 14205cc (2026-12-21, 11:36 to 12:36 UTC, this 8-core machine, nothing else running): `signoff run signoff/metxpll.toml` (verdict
+Every figure below comes from .ci/run on a clean clone of 0f8d798 (2026-12-21, 16:02 to 17:03 UTC, this 8-core machine, nothing else running): `signoff run signoff/metxpll.toml` (verdict
 `OPEN`) and `signoff run signoff/pll_pfdcp.toml` (verdict `PASS`), each
 bench at every corner of the sign-off (listed under the operating conditions). Only `SIGNOFF PASS` is signed off; `OPEN` means that
 everything that failed stands in `signoff/pending` (listed at the end). What each figure is made
@@ -97,11 +97,11 @@ The hardest corner of each of the model bench's figures:
 - cold start to lock: ff, at N = 16 (17.43 us; 5.18 us from the preset's release to lock)
 - cold start to lock: ss_cold, at N = 16 (17.43 us; 5.18 us from the preset's release to lock)
 - cold start to lock: ff_hot, at N = 17 (17.43 us; 5.18 us from the preset's release to lock)
-- loop crossover, lowest: ff_hot (1.265 MHz)
-- loop crossover, highest: ss_cold (3.803 MHz)
-- phase margin, least: ff_hot (46.33 deg)
+- loop crossover, lowest: ff_hot (1.23 MHz)
+- loop crossover, highest: ss_cold (3.8 MHz)
+- phase margin, least: ff_hot (45.75 deg)
 - jitter (an estimate), largest: ss (4.684 ps)
-- oscillator gain Kvco / f at a lock point, least: ff_hot (16.7 %/V)
+- oscillator gain Kvco / f at a lock point, least: ff_hot (16.6 %/V)
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot | Mismatch (30 samples) | Least margin | Hardest | Status | From |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -109,9 +109,9 @@ The hardest corner of each of the model bench's figures:
 | **band_overlap**: Least overlap of adjacent bands over 0.3-1.5 V control, % of the narrower band's range (ring bench, transistors) | at least 10 % | 66.92 | 58.48 | 73.25 | 78 | 55.46 | no mismatch run | +45.46 % | ff_hot | met | schematic (pll_vco, pll_div, pll_outbuf, pll_bias) |
 | **static_phase_error**: Static phase error, magnitude, untrimmed: worst of a 30-sample fixed-seed mismatch run at 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | (the samples: next column) | - | - | - | - | 124.2 (90 points: 30 samples at tt) | +25.82 ps (+17.2 %) | the samples at tt | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
 | **static_phase_error_corners**: Static phase error, magnitude, untrimmed, nominal devices, at both ends of the temperature range and 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | 89.59 | 119.3 | 86.13 | 119.3 | 86.13 | no mismatch run | +30.73 ps (+20.5 %) | ss, ss_cold | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
-| **loop_bandwidth**: Loop bandwidth, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | 1 to 4 MHz | 3.727 | 1.404 | 3.51 | 3.803 | 1.265 | no mismatch run | +0.1971 MHz (+4.9 %) | ss_cold | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
-| **phase_margin**: Phase margin, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | at least 45 deg | 54.23 | 57.36 | 52.36 | 54.65 | 46.33 | no mismatch run | +1.329 deg (+3.0 %) | ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
-| **jitter**: Integrated rms jitter, 10 kHz to 25 MHz, worst N: an estimate from .noise runs and the ring's impulse sensitivity function, not a noise simulation (model budget) | at most 15 ps | 2.873 | 4.684 | 2.256 | 2.96 | 3.104 | no mismatch run | +10.32 ps (+68.8 %) | ss | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
+| **loop_bandwidth**: Loop bandwidth, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | 1 to 4 MHz | 3.729 | 1.401 | 3.502 | 3.8 | 1.23 | no mismatch run | +0.1998 MHz (+5.0 %) | ss_cold | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
+| **phase_margin**: Phase margin, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | at least 45 deg | 54.23 | 57.34 | 52.81 | 54.66 | 45.75 | no mismatch run | +0.754 deg (+1.7 %) | ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
+| **jitter**: Integrated rms jitter, 10 kHz to 25 MHz, worst N: an estimate from .noise runs and the ring's impulse sensitivity function, not a noise simulation (model budget) | at most 15 ps | 2.872 | 4.684 | 2.256 | 2.96 | 3.104 | no mismatch run | +10.32 ps (+68.8 %) | ss | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
 | **lock_time**: Cold start to lock, band search included, worst N from 16 to 22 (model around the real logic) | at most 20 us | 17.43 | 17.43 | 17.43 | 17.43 | 17.43 | no mismatch run | +2.57 us (+12.8 %) | tt, ss, ff, ss_cold, ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
 | **model_assertions**: Assertions of the model around the real logic that fire in the cold starts at N = 16 to 22: rails, legal codes, no lost or double edge, lock held once declared (model) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
 | **lock_typical**: Reaches and holds lock from its preset: 1 when the whole loop, released from its preset control voltage in the band that the logic's search finds, at the corner's N whose preset leaves the largest frequency error, holds the reference-to-feedback phase error within a 20 ps band over reference cycles 75 to 125 after the release (loop run, transistors) | at least 1 | 1 | 1 (not judged) | 1 (not judged) | 1 (not judged) | 1 (not judged) | no mismatch run | +0 | tt | met | transistors: pll_core released from the preset, pll_pfdcp extracted, the rest schematic |
@@ -223,10 +223,10 @@ point: `docs/plots/tuning_tt.png`, `docs/plots/tuning_ss.png`, `docs/plots/tunin
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | lock points (bands x N held at 0.3-1.5 V) | 48 | 35 | 79 | 45 | 57 |
-| crossover (MHz) | 2.05 to 3.73 | 1.4 to 2.54 | 1.98 to 3.51 | 1.53 to 3.8 | 1.27 to 2.27 |
-| phase margin (deg) | 54.2 to 56.9 | 57.4 to 59.5 | 52.4 to 56.1 | 54.6 to 59 | 46.3 to 55.5 |
-| Kvco at the lock points (MHz/V) | 175 to 325 | 163 to 281 | 193 to 377 | 240 to 418 | 139 to 253 |
-| pump gain Icp at the lock points (uA) | 34.5 to 56.3 | 24 to 37.2 | 48.5 to 77.5 | 21.1 to 43 | 35.2 to 68 |
+| crossover (MHz) | 2.05 to 3.73 | 1.4 to 2.53 | 2.06 to 3.5 | 1.52 to 3.8 | 1.23 to 2.27 |
+| phase margin (deg) | 54.2 to 56.9 | 57.3 to 59.5 | 52.8 to 56.1 | 54.7 to 59 | 45.8 to 55.5 |
+| Kvco at the lock points (MHz/V) | 175 to 325 | 163 to 281 | 192 to 376 | 240 to 417 | 139 to 253 |
+| pump gain Icp at the lock points (uA) | 34.5 to 56.3 | 24.1 to 37.1 | 48.5 to 77.5 | 21.1 to 42.9 | 35.2 to 68 |
 | trim codes at the lock points (pll_ctrl's rule) | 6 | 6 | 4, 5 | 6 | 4, 5 |
 | filter R (kohm) at those codes | 29.4 | 33.49 | 16.39, 19.27 | 31.48 | 17.45, 20.5 |
 | filter C1 (pF) at those codes | 7.19 | 8.111 | 9.73, 8.273 | 8.11 | 9.731, 8.273 |
@@ -284,7 +284,7 @@ five corners, `make loop-sweep`) is in `docs/loop-sweep.md`.
 | the model from the release: release to lock (us) | 1.02 | 1.46 | 0.58 | 0.62 | 0.78 |
 | largest phase-error difference, model against transistors (ps) | 1115 | 238.2 | 88.9 | 1088 | 69.2 |
 | the model's phase-step response against the transistors' (% of the step) | 1.04 | 1.61 | 2.36 | 1.69 | 1.25 |
-| the bench's CPU (s) | 1446 | 1426 | 1588 | 1441 | 1435 |
+| the bench's CPU (s) | 1813 | 1814 | 1966 | 1782 | 1761 |
 
 ## Jitter budget by source (an estimate)
 
@@ -295,8 +295,8 @@ detector stages and an assumed crystal reference, each shaped by the linear loop
 periodic noise analysis: this is an estimate, not a noise simulation. By source at tt:
 `docs/plots/phase_noise_tt.png`.
 
-- tt: metxpll jitter budget (an estimate, not a noise simulation), corner tt, worst N = 21, 2.873 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 1.89, vco xmip 1.20, vco xrn 0.92, vco xmnv 0.89, filter R 4kTR 0.73, vco xmsv 0.70; the other 12 together 0.76.
-- ss: metxpll jitter budget (an estimate, not a noise simulation), corner ss, worst N = 22, 4.684 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 3.31, vco xmip 1.94, vco xrn 1.50, vco xmnv 1.38, vco xmsv 1.19, filter R 4kTR 0.84; the other 12 together 0.95.
+- tt: metxpll jitter budget (an estimate, not a noise simulation), corner tt, worst N = 21, 2.872 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 1.89, vco xmip 1.20, vco xrn 0.92, vco xmnv 0.89, filter R 4kTR 0.73, vco xmsv 0.70; the other 12 together 0.76.
+- ss: metxpll jitter budget (an estimate, not a noise simulation), corner ss, worst N = 22, 4.684 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 3.32, vco xmip 1.94, vco xrn 1.50, vco xmnv 1.38, vco xmsv 1.19, filter R 4kTR 0.84; the other 12 together 0.95.
 - ff: metxpll jitter budget (an estimate, not a noise simulation), corner ff, worst N = 21, 2.256 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 1.46, vco xmip 0.84, vco xmsv 0.83, vco xmnv 0.65, filter R 4kTR 0.60, vco xrn 0.55; the other 12 together 0.68.
 - ss_cold: metxpll jitter budget (an estimate, not a noise simulation), corner ss_cold, worst N = 20, 2.960 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 1.99, vco xmip 1.12, vco xmnv 1.07, vco xrn 0.94, filter R 4kTR 0.77, vco xmsv 0.61; the other 12 together 0.75.
 - ff_hot: metxpll jitter budget (an estimate, not a noise simulation), corner ff_hot, worst N = 16, 3.104 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.08, vco xmip 1.43, vco xmsv 0.92, vco xrn 0.91, vco xmnv 0.85, filter R 4kTR 0.63; the other 12 together 0.69.
@@ -393,3 +393,4 @@ the records of their three attempts under `docs/notes/`):
 - `metxpll:spec:ssc_up`: not built yet: the spread-spectrum mode (pll_ctrl, the frac bench) does not exist
 - `metxpll:spec:frac_lock_typical`: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist
 - `metxpll:spec:frac_model_agreement`: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist
+- `ci_budget`: missed: .ci/run on a clean clone of 0f8d798 took 375.5 CPU-minutes in 60.6 minutes on this 8-core machine against a budget of 250 and 42 (290.0 in 59.6 on a clean clone of 14205cc that morning, where the benches whose decks did not change took 1.17 to 1.54 times less CPU: the machine's speed at the hour), each loop bench run 1761 to 1966 CPU-s against the 20 CPU-minutes a run may take; the loop runs are the rows' length at the 20 ps step limit on some 280 devices and start after the ring, pfdcp and model runs; attempts and what was measured and left: docs/notes/signoff-cpu.md, its last sections

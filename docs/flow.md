@@ -122,6 +122,20 @@ case fails at gate level, so there is no miss to explain. As a control, `python3
 scratch copy of that netlist (not kept) whose first three nand2_1 cells were replaced by nor2_1
 failed 42 checks in 10 of the 11 cases: the cases see the gates.
 
+On the present logic and bench (2026-12-21): `python3 scripts/gatesim.py NETLIST OUT` on the routed
+netlist of the flow bench in the sign-off run of 0f8d798 (1651 cells) first failed to compile:
+the logic bench had come to read the restart pulse (u_ctrl.restart, in its hold_restart case),
+which the wrapper did not expose; the wrapper now takes it from the restart register's output, as
+it takes the state from the state registers' (scripts/gatesim.py; tests/test_gatesim.py). Then 20
+cases, 1 failure: hold_restart_track, "div_hold fell 41.000 ns after the restart's edge", where
+the check asked for exactly two reference periods (40 ns) from the restart's reference edge; at
+gate level the hold register's output moves 1 ns (UNIT_DELAY) after its clock edge, so the check
+now takes the fall on that edge or less than a quarter period after it, as check_release takes the
+release edge (benches/logic_tb.sv). Rerun: **20 cases, failures 0, reset test 0 unknown output
+bits** (258 CPU-seconds); the logic bench in RTL with the changed check (`signoff sim
+signoff/metxpll.toml logic`): 20 cases, 0 failures; the planted logic fault
+(tests/faults/logic_search_compare.patch) on a copy with the changed check: 78 failures.
+
 ## What was not run
 
 - This configuration is of kind models: the sign-off does not extract, time, DRC or LVS the logic

@@ -410,3 +410,46 @@ point: 6.4 % at band 23, N = 16 (0.312 V, ff), 3.9 % at band 29, N = 19 (1.466 V
 elsewhere. ff: bandwidths 1.978..3.5102 -> 2.0563..3.5015 MHz, least phase margin 52.36 -> 52.815
 deg; ss_cold: 1.527..3.8029 -> 1.5249..3.8002 MHz, 54.648 -> 54.659 deg; jitter (2.256, 2.96 ps),
 lock time (17.43 us) and the assertions (0) as before. The sign-off run below gives every corner.
+
+## The sign-off run of 0f8d798: the fault stage halved, the machine slower
+`.ci/run` on a clean clone of 0f8d798 (the model bench's decks side by side; this 8-core machine,
+nothing else running, CI=true, an empty HOME; 2026-12-21, 16:02 to 17:03 UTC) exited 0 (SIGNOFF
+PASS for pll_pfdcp; SIGNOFF OPEN for metxpll with the ten fractional rows open; faults 5 of 5
+caught) and printed 375.5 CPU-minutes in 60.6 minutes: spec stage 2747 s, fault stage 761 s
+(1396 in the run of 14205cc). By the benches' cpu_s, against the run of 14205cc:
+
+| bench | 0f8d798, CPU-minutes | 14205cc | ratio | decks changed |
+|---|---|---|---|---|
+| loop | 152.3 (1760.7 to 1966.2 s a run) | 122.3 (1425.8 to 1587.6) | 1.25 | no |
+| model | 59.0 | 39.0 | 1.51 | its schedule |
+| fault_circuit_a (model reruns) | 42.6 | 36.1 | 1.18 | its schedule |
+| ring | 35.1 | 24.8 | 1.42 | no |
+| flow | 13.8 | 9.9 | 1.39 | no |
+| divhold | 12.5 | 9.7 | 1.29 | no |
+| fault_circuit_d (divhold reruns) | 11.4 | 9.5 | 1.20 | no |
+| pfdsign | 7.1 | 4.6 | 1.54 | no |
+| fault_circuit_c (pfdsign reruns) | 6.1 | 5.2 | 1.17 | no |
+| the rest | about 36 | about 38 | | no |
+
+The benches whose decks did not change took 1.17 to 1.54 times their CPU of the morning's run:
+the machine's speed at the hour (the loop bench's figures are equal to the last digit in both
+runs, and so are the ring's, the divhold's and the pfdsign's). The schedule (run folders' times):
+the ring runs took 7.7 to 10.3 minutes (4.7 to 5.4 in the morning), the model runs started at 4.9
+to 8.3 minutes and ran 6 to 7.5 minutes each beside them, the loop runs started at 8.4 to 12.2
+minutes and took 31 to 35.5 minutes each, the stage ending at 45.8. The fault stage: every fault's
+first corner at once, fault_circuit_a's five model runs one after another in 138 to 166 s each
+(217 to 351 s in the morning's run), the stage 12.7 minutes. The model bench's figures moved by
+the tuning's scatter as measured above: least phase margin 54.228 / 57.343 / 52.815 / 54.659 /
+45.754 deg at tt / ss / ff / ss_cold / ff_hot (54.235 / 57.362 / 52.360 / 54.648 / 46.329 in the
+run of 14205cc); at ff_hot the least is band 22 at N = 18, lock voltage 0.302 V, at the range's
+end, Kvco 165.0 -> 158.8 MHz/V (-3.8 %), crossover 1.265 -> 1.230 MHz. Jitter, lock time, the
+assertions and every loop, ring, divhold and pfdsign figure as before.
+
+The budget stays missed (ci_budget in signoff/pending): the loop runs alone are 152 CPU-minutes of
+the 250 at this hour, each over the 20 a run may take, and they cannot start before the ring,
+pfdcp and model runs that signoff places ahead of them. Attempts, each recorded above: one
+transistor loop run a corner for two, a shorter start and 50 cycles after the step (the loop bench
+from the preset); the hold cell in 33 devices for 50; the model bench's decks side by side (this
+run: the fault stage 23.3 -> 12.7 minutes). Measured and left: a 25 ps step limit (a tenth less,
+the figures moved), trtol-driven steps (more CPU), device bypass (FB's edges moved), looser
+tolerances (2 %), KLU (3.6 %).
