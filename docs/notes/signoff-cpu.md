@@ -453,3 +453,11 @@ from the preset); the hold cell in 33 devices for 50; the model bench's decks si
 run: the fault stage 23.3 -> 12.7 minutes). Measured and left: a 25 ps step limit (a tenth less,
 the figures moved), trtol-driven steps (more CPU), device bypass (FB's edges moved), looser
 tolerances (2 %), KLU (3.6 %).
+
+The same once more on the final code: `.ci/run` on a clean clone of 2e29c94 (the logic bench's
+hold_restart check taking the register's delay at gate level, gatesim's wrapper, docs; 2026-12-21,
+17:21 to 18:22 UTC, nothing else running) exited 0 with every figure of the table equal to the run
+of 0f8d798's and printed 372.9 CPU-minutes in 60.4 minutes: spec stage 2698 s, fault stage 789 s;
+loop 148.5 CPU-minutes (1707.1 to 1905.9 CPU-s a run), model 58.6 and fault_circuit_a's reruns
+44.6 (142 to 166 s each), ring 36.5, flow 12.9, divhold 11.3 and fault_circuit_d's reruns 11.3,
+pfdsign 6.5 and fault_circuit_c's reruns 6.7, the rest about 36.
