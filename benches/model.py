@@ -201,7 +201,8 @@ def measure(env, pool):
     """Every block figure the model needs: a dict. The filter's deck runs beside the all-band
     tuning (a deck a control voltage), the coarse and fine tuning in parts side by side, then the budget's ring analyses and
     the pump tables (one control voltage a deck) all on pool; m["rings"] holds the ring analyses'
-    cases and futures (budget_run waits for them)."""
+    cases and futures (budget_run waits for them), or (None, the error) where their cases or decks
+    could not be made."""
     pre_job = pool.submit(blocks.filter_and_preset, env, "lpf")
     lv1, waves1 = [], []
     chains = [blocks.all_bands_runs([vc], N_TUNE) for vc in (blocks.V_LO, blocks.V_HI)]
@@ -222,8 +223,11 @@ def measure(env, pool):
     fb_high = blocks.fb_high_time(env, waves2 + waves3)
     pre = pre_job.result()
     from budget import jitter
-    cases = ring_cases(env, pre, tune, targets)
-    rings = [pool.submit(job) for job in jitter.ring_jobs(env, cases)]      # the longest jobs first
+    try:
+        cases = ring_cases(env, pre, tune, targets)
+        rings = [pool.submit(job) for job in jitter.ring_jobs(env, cases)]  # the longest jobs first
+    except (spicerun.BenchError, ValueError) as error:   # the budget's failure, said where it prints
+        cases, rings = None, error
     t_pump = spicerun.cpu_seconds()
     wide_jobs = [pool.submit(blocks.steady_tables, env, f"pump_period_{vc:g}V", [vc], fb_high=fb_high)
                  for vc in blocks.WIDE_VCS]
@@ -435,6 +439,8 @@ def budget_run(env, m):
     that measure started."""
     from budget import jitter
     cases, futures = m["rings"]
+    if isinstance(futures, Exception):
+        raise futures
     return jitter.estimate(env, jitter_cases(env, m, cases), rings=gather(futures))
 
 

@@ -73,3 +73,10 @@ def test_gather_waits_for_every_job_and_raises_the_first_failure():
         with pytest.raises(ValueError, match="first"):
             model.gather(jobs)
         assert ended == ["late"]
+
+
+def test_budget_run_raises_the_error_that_kept_its_ring_analyses_from_starting():
+    import pytest
+    with pytest.raises(ValueError, match="calibration failure"):
+        model.budget_run({}, {"rings": (None, ValueError("N = 16: the search at VPRE ends in a "
+                                                         "calibration failure"))})
