@@ -15,7 +15,7 @@ three-stage ring whose pull-downs a fixed resistor and two control nfets set (no
 SystemVerilog controller, clocked at the reference, runs the start-up, the band search, the
 loop-gain trim and lock detection.
 
-Every figure below comes from .ci/run on a clean clone of 2e29c94 (2026-12-21, 17:21 to 18:22 UTC, this 8-core machine, nothing else running): `signoff run signoff/metxpll.toml` (verdict
+Every figure below comes from .ci/run on a clean clone of 69f71a4 (2026-12-21, 18:30 to 19:25 UTC, this 8-core machine, nothing else running): `signoff run signoff/metxpll.toml` (verdict
 `OPEN`) and `signoff run signoff/pll_pfdcp.toml` (verdict `PASS`), each
 bench at every corner of the sign-off (listed under the operating conditions). Only `SIGNOFF PASS` is signed off; `OPEN` means that
 everything that failed stands in `signoff/pending` (listed at the end). What each figure is made
@@ -284,7 +284,7 @@ five corners, `make loop-sweep`) is in `docs/loop-sweep.md`.
 | the model from the release: release to lock (us) | 1.02 | 1.46 | 0.58 | 0.62 | 0.78 |
 | largest phase-error difference, model against transistors (ps) | 1115 | 238.2 | 88.9 | 1088 | 69.2 |
 | the model's phase-step response against the transistors' (% of the step) | 1.04 | 1.61 | 2.36 | 1.69 | 1.25 |
-| the bench's CPU (s) | 1773 | 1707 | 1906 | 1757 | 1770 |
+| the bench's CPU (s) | 1601 | 1650 | 1768 | 1637 | 1637 |
 
 ## Jitter budget by source (an estimate)
 
@@ -393,4 +393,4 @@ the records of their three attempts under `docs/notes/`):
 - `metxpll:spec:ssc_up`: not built yet: the spread-spectrum mode (pll_ctrl, the frac bench) does not exist
 - `metxpll:spec:frac_lock_typical`: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist
 - `metxpll:spec:frac_model_agreement`: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist
-- `ci_budget`: missed: .ci/run on clean clones of 0f8d798 and 2e29c94 took 375.5 CPU-minutes in 60.6 minutes and 372.9 in 60.4 on this 8-core machine against a budget of 250 and 42 (290.0 in 59.6 on a clean clone of 14205cc that morning, where the benches whose decks did not change took 1.17 to 1.54 times less CPU: the machine's speed at the hour), each loop bench run 1707 to 1966 CPU-s against the 20 CPU-minutes a run may take; the loop runs are the rows' length at the 20 ps step limit on some 280 devices and start after the ring, pfdcp and model runs; attempts and what was measured and left: docs/notes/signoff-cpu.md, its last sections
+- `ci_budget`: missed: .ci/run on clean clones of 0f8d798, 2e29c94 and 69f71a4 took 375.5 CPU-minutes in 60.6 minutes, 372.9 in 60.4 and 341.4 in 55.2 on this 8-core machine against a budget of 250 and 42 (290.0 in 59.6 on a clean clone of 14205cc that morning, where the benches whose decks did not change took 1.17 to 1.54 times less CPU: the machine's speed at the hour), each loop bench run 1601 to 1966 CPU-s against the 20 CPU-minutes a run may take; the loop runs are the rows' length at the 20 ps step limit on some 280 devices and start after the ring, pfdcp and model runs; attempts and what was measured and left: docs/notes/signoff-cpu.md, its last sections

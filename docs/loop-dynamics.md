@@ -1,6 +1,6 @@
 # Loop dynamics at the lock points, by corner and N
 
-Written by scripts/loop_dynamics.py from the model bench's runs of `.ci/run on a clean clone of 2e29c94`
+Written by scripts/loop_dynamics.py from the model bench's runs of `.ci/run on a clean clone of 69f71a4`
 (blocks measured at each corner, pll_pfdcp as its extracted layout and the others as their
 schematics; the crossover and phase margin of the
 linear loop with the reference's sampling delay, benches/loopmath.py; jitter an estimate).

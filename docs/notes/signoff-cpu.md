@@ -461,3 +461,9 @@ of 0f8d798's and printed 372.9 CPU-minutes in 60.4 minutes: spec stage 2698 s, f
 loop 148.5 CPU-minutes (1707.1 to 1905.9 CPU-s a run), model 58.6 and fault_circuit_a's reruns
 44.6 (142 to 166 s each), ring 36.5, flow 12.9, divhold 11.3 and fault_circuit_d's reruns 11.3,
 pfdsign 6.5 and fault_circuit_c's reruns 6.7, the rest about 36.
+
+And on main, 69f71a4 (the model bench's failure path for the budget's ring cases; 18:30 to 19:25
+UTC, nothing else running): exit 0, every figure of the table equal, 341.4 CPU-minutes in 55.2
+minutes, spec stage 2463 s, fault stage 718 s; loop 138.2 CPU-minutes (1601.3 to 1767.5 CPU-s a
+run), model 50.5 and fault_circuit_a's reruns 39.3, ring 32.6 (against 36.5 an hour before: the
+machine's speed again).
