@@ -4,8 +4,9 @@
 #                list of open items
 #   make model   the model bench at the typical corner: every lock point's bandwidth and phase
 #                margin, the cold-start lock time and the jitter budget
-#   make layout  the drawn block pll_pfdcp: build/gds/pll_pfdcp.gds from layout/pll_pfdcp.py (every
-#                bench of metxpll.toml simulates its extraction, so the targets below make it first)
+#   make layout  the drawn blocks pll_pfdcp and pll_vco: build/gds/pll_pfdcp.gds and pll_vco.gds from
+#                layout/pll_pfdcp.py and layout/pll_vco.py (every bench of metxpll.toml simulates
+#                their extractions, so the targets below make them first)
 #   make loop-sweep  the loop bench (the transistor loop from the preset in the band the logic's
 #                search finds, released in phase, then a reference phase step) at every N from 16
 #                to 22 at the five corners of the sign-off (tt, ss, ff, ss_cold, ff_hot); writes
@@ -20,20 +21,23 @@ CONFIG   := signoff/metxpll.toml
 PYTHON   ?= python3
 STAMP    := build/.setup
 
-.PHONY: setup layout layout-plot flow flow-plot gatesim loop ring pfdcp pfdsign pumpsweep lpf-leak model loop-sweep standins unit signoff pending test table datasheet plots phase-noise-plot clean
+.PHONY: setup layout layout-plot flow flow-plot gatesim loop ring pfdcp pfdsign pumpsweep vco-factor lpf-leak model loop-sweep standins unit signoff pending test table datasheet plots phase-noise-plot clean
 
 setup: $(STAMP)
 $(STAMP): scripts/setup.sh
 	bash scripts/setup.sh
 	mkdir -p build && touch $@
 
-# The drawn block's GDS (never committed), and its picture for the docs (committed).
-GDS := build/gds/pll_pfdcp.gds
+# The drawn blocks' GDS (never committed), and their pictures for the docs (committed).
+GDS := build/gds/pll_pfdcp.gds build/gds/pll_vco.gds
 layout: setup $(GDS)
-$(GDS): layout/pll_pfdcp.py
+build/gds/pll_pfdcp.gds: layout/pll_pfdcp.py
 	$(PYTHON) layout/pll_pfdcp.py $@
+build/gds/pll_vco.gds: layout/pll_vco.py layout/pll_pfdcp.py
+	$(PYTHON) layout/pll_vco.py $@
 layout-plot: setup
-	$(PYTHON) layout/pll_pfdcp.py $(GDS) docs/plots/pll_pfdcp_layout.png
+	$(PYTHON) layout/pll_pfdcp.py build/gds/pll_pfdcp.gds docs/plots/pll_pfdcp_layout.png
+	$(PYTHON) layout/pll_vco.py build/gds/pll_vco.gds docs/plots/pll_vco_layout.png
 
 # The logic's OpenROAD flow (flow/run.sh, from the RTL; every output under build/flow, never
 # committed). flow-plot and gatesim use its last run, and run it first when there is none or the
@@ -91,6 +95,18 @@ pumpsweep: layout
 	signoff sim $(CONFIG) pumpsweep --corner tt,ss,ff -j 2
 	$(PYTHON) scripts/plot_pumpsweep.py tt ss ff
 
+# pll_vco's extraction factor: the ring bench on its schematic (a configuration generated under
+# build/ from signoff/pll_vco.toml with the layout key emptied) and on its extraction
+# (signoff/pll_vco.toml) at the five corners (a design sweep, not a sign-off: some 30 CPU-minutes
+# each), then docs/vco-extraction.md from the two, the five corners side by side
+# (scripts/vco_factor.py: f(extracted) / f(schematic) at every band and control voltage).
+vco-factor: layout
+	mkdir -p build/vco_factor
+	sed 's|^layout = "build/gds/pll_vco.gds"|layout = ""|' signoff/pll_vco.toml > build/vco_factor/schematic.toml
+	signoff sim build/vco_factor/schematic.toml ring --corner tt,ss,ff,ss_cold,ff_hot --out build/vco_factor/schematic
+	signoff sim signoff/pll_vco.toml ring --corner tt,ss,ff,ss_cold,ff_hot --out build/vco_factor/extracted
+	$(PYTHON) scripts/vco_factor.py build/vco_factor/schematic build/vco_factor/extracted docs/vco-extraction.md --run "make vco-factor (signoff sim ... ring at the five corners, schematic and extraction)"
+
 # The leak of pll_lpf's switched-out units with their inner nodes 0 to 0.5 V below ground, at the
 # five corners (a design sweep, not a sign-off: a second a corner; benches/lpfleak.py).
 lpf-leak: setup
@@ -103,11 +119,11 @@ standins: setup
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-# The whole sign-off: the drawn block's configuration, then the IP's; the last line of each is its
-# verdict (only SIGNOFF PASS is signed off). Both run even when the first fails; make fails if
-# either does.
+# The whole sign-off: the drawn blocks' configurations, then the IP's; the last line of each is its
+# verdict (only SIGNOFF PASS is signed off). All run even when one fails; make fails if any does.
 signoff: layout
-	status=0; signoff run signoff/pll_pfdcp.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
+	status=0; signoff run signoff/pll_pfdcp.toml || status=1; signoff run signoff/pll_vco.toml || status=1; \
+	  signoff run $(CONFIG) || status=1; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -112,7 +112,11 @@ HOLD_LAG = 150e-12          # HOLD's edges after REF's, as a register's output a
 EN_RISE = 0.5e-9            # EN's edge starts here (150 ps), from the operating point
 REF_FIRST = 5e-9            # REF's first rising mid-swing; HOLD rises on it
 HOLD_CYCLES = 2             # HOLD falls this many reference edges later (the release edge)
-CASE_STOP = REF_FIRST + (HOLD_CYCLES + 1) * PERIOD + 3e-9   # past the first pairing's end
+CASE_STOP = REF_FIRST + (HOLD_CYCLES + 1) * PERIOD + 8e-9   # past the first pairing's end: the
+                            # first FB edge after the release comes N oscillator periods after it,
+                            # 20.6 ns for a band 3 % slow at VPRE; 3 ns past the pairing's
+                            # reference edge cut off that FB edge of a band 14 % slow (the old
+                            # bands on an earlier drawing of the oscillator)
 CASE_STEP = "40p"           # step limit of the cases near 1 GHz (25 steps an oscillator period)
 FAST_STEP = "20p"           # and of band 0 (up to about 3 GHz at ff)
 RELEASE_SETTLE = 2e-9       # open figures from this long after HOLD's fall
@@ -125,14 +129,16 @@ HELD_SETTLE = 0.5e-9        # CKOUT's level while held is read from this long af
 RUNT_FRACTION = 0.5         # a CKOUT pulse narrower than this part of OUT's half period is a runt
 
 # The cases: (name, N, band) at each corner. The bands are those the logic's search finds at VPRE
-# for N = 16, 20 and 22 (docs/loop-sweep.md, the acquire bench at every N), and band 0, the
-# fastest the search can visit, at N = 22.
+# for N = 16, 20 and 22 on the drawn oscillator's extraction (loop.release_points replayed on the
+# ring bench's tuning of the extracted pll_vco at 0.05 V steps, interpolated at the model bench's
+# VPRE: `signoff sim signoff/pll_vco.toml ring` at the five corners on the cell's last drawing),
+# and band 0, the fastest the search can visit, at N = 22.
 CASES = {
-    "tt": (("n16", 16, 16), ("n20", 20, 11), ("n22", 22, 10), ("fast", 22, 0)),
-    "ss": (("n16", 16, 10), ("n20", 20, 6), ("n22", 22, 4), ("fast", 22, 0)),
-    "ff": (("n16", 16, 29), ("n20", 20, 20), ("n22", 22, 17), ("fast", 22, 0)),
-    "ss_cold": (("n16", 16, 8), ("n20", 20, 4), ("n22", 22, 3), ("fast", 22, 0)),
-    "ff_hot": (("n16", 16, 31), ("n20", 20, 22), ("n22", 22, 19), ("fast", 22, 0)),
+    "tt": (("n16", 16, 16), ("n20", 20, 11), ("n22", 22, 8), ("fast", 22, 0)),
+    "ss": (("n16", 16, 8), ("n20", 20, 4), ("n22", 22, 2), ("fast", 22, 0)),
+    "ff": (("n16", 16, 30), ("n20", 20, 20), ("n22", 22, 16), ("fast", 22, 0)),
+    "ss_cold": (("n16", 16, 7), ("n20", 20, 2), ("n22", 22, 1), ("fast", 22, 0)),
+    "ff_hot": (("n16", 16, 30), ("n20", 20, 20), ("n22", 22, 16), ("fast", 22, 0)),
 }
 SWEEP_CASE = "n20"          # the sweep runs this case's oscillator (band, VCTRL)
 SWEEP_N = 16                # at this N (the shortest FB period)

@@ -99,6 +99,9 @@ import blocks  # noqa: E402
 import pllmeas  # noqa: E402
 import spicerun  # noqa: E402
 
+# The cells OUT drives and the divider's, included as their schematics where the configuration's
+# netlist lacks them (signoff/pll_vco.toml lists only the drawn oscillator).
+LOADS = ("pll_div23", "pll_divhold", "pll_outbuf", "pll_bias")
 CODES = list(range(31, -1, -1))       # slowest first
 V_LO, V_HI = 0.3, 1.5
 GRID_STEP = 0.05
@@ -177,7 +180,7 @@ def fine_deck(env):
                   f'echo "SEG {code} ' + " ".join(f"$&t{j}" for j in range(ng + 1)) + '"',
                   f"wrdata fine_c{code}.txt v(out)"]
     return f"""ring fine: pll_vco Kvco / f at 0.05 V steps, the divider's front as its load
-{spicerun.includes(env)}
+{spicerun.includes(env, schematics=LOADS)}
 .include "{blocks.front_divider(env)}"
 VDD vdd 0 {vdd}
 VEN en 0 pwl(0 0 {EN_RISE} 0 {EN_END} {vdd})
@@ -258,7 +261,7 @@ def power_deck(env, fine, points):
                   f"let f = {RISE_B - RISE_A}/(tb - ta)",
                   f'echo "ROW {code} {vc:g} $&f $&tst $&iav $&idv $&ibf $&ibs"']
     return f"""ring power: pll_vco with its real loads, each block on its own supply
-{spicerun.includes(env, parents=["pll_div"])}
+{spicerun.includes(env, parents=["pll_div"], schematics=LOADS)}
 .option itl1=1000 gminsteps=0
 VDD vdd 0 {vdd}
 VDDV vddv 0 {vdd}

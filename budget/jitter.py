@@ -57,10 +57,16 @@ runs and a linear model:
    power. Cross-check (scratch runs, tt, band 10, 0.9 V, the oscillator's earlier bias with an NB
    node): NB's sensitivity from two dc offsets of its current, 3.33 GHz/V, times NB's .noise
    voltage, as frequency modulation, gave 32.7 ps at N = 22 for XMND against 34.5 ps here. The
-   present pll_vco has no bias node (its control devices sit in each stage, gates at VCTRL), so
-   BIAS_NODES is empty; a device whose noise still reached several nodes would fail the run.
+   present pll_vco has no bias node (its control devices sit in each stage, gates at VCTRL); on its
+   extraction the output stage's middle node o1 reaches B (through the output nfet's and pfet's
+   gate-drain overlap) and A and C (the wiring's coupling), so o1's devices (MO1N, MO1P) are
+   shared: BIAS_NODES brings o1 out for their polarity. Any other device whose noise reaches
+   several nodes fails the run.
    The ring's phase noise is computed at its own frequency f_ring and scaled to the output
    frequency N fref by (N fref / f_ring)^2 (the same timing noise), with a warning past 5 %.
+   Each device's share is reported under its schematic instance less the stage number (vco xmin:
+   the three stages' MIN); an extraction's renumbered devices and fingers are named by the
+   schematic instance of the same model and nets (vco_instance_names).
 4. Pump and filter. The pump's switches: the paper's section 3.5 ("A charge transfer-based high
    performance, ultra-low power CMOS charge pump for PLLs", eqs. 27-31) gives each conducting
    switch's 4kTR, shaped by s Cp / (1 + s R Cp) into the filter; integrated over frequency that is
@@ -153,8 +159,10 @@ KICK_Q = 1e-15                   # charge of one kick, C
 KICK_W = 4e-12                   # its width (1 ps edges, 3 ps top): Q = I * 4 ps
 KICKS_PER_NODE = 12
 RING_NODES = ("A", "B", "C")
-BIAS_NODES = ()                  # bias nodes brought out (not held) for the polarity of shared
-                                 # noise: pll_vco has none (every control device sits in its stage)
+BIAS_NODES = ("o1",)             # nodes brought out (not held) for the polarity of shared noise:
+                                 # pll_vco has no bias node (every control device sits in its
+                                 # stage); the output stage's o1 reaches B, and on the extraction
+                                 # A and C too (header, item 3)
 VCO_TAPS = " ".join(f"r{n.lower()}" for n in RING_NODES + BIAS_NODES)   # their nets in the decks
 # a 0 A current source into each bias node (its .ac excitation gives the polarity)
 BIAS_SOURCES = "\n".join(f"I{n} 0 r{n.lower()} dc 0 ac 0" for n in BIAS_NODES)
@@ -464,6 +472,74 @@ def native_devices(text, cell="pll_vco_taps", inst="xvco"):
         if w[0][0] in "xX" and any(t.lower() == NATIVE for t in w[1:]):
             out.append(f"m.{inst}.{w[0].lower()}.m{NATIVE}")
     return out
+
+
+SCHEMATIC_VCO = ROOT / "analog" / "pll_vco.spice"
+
+
+def _device_key(line, cell):
+    """The key of a kit-device line (X name nets... model params): its model and its nets, lower
+    case, as an unordered pair where the terminals are interchangeable: four terminals (a MOSFET)
+    gate, bulk and {drain, source}; three (res_high_po) {the two ends} and the body; two (the
+    MIM) {the two plates}. The kit's fixed-width resistor models
+    (sky130_fd_pr__res_high_po_0p35, a subcircuit of res_high_po at w = 0.35, which the
+    extraction writes) count as res_high_po."""
+    words = re.sub(r"\s*=\s*", "=", line).lower().split()
+    end = next((i for i, w in enumerate(words) if "=" in w), len(words))
+    nets, model = words[1:end - 1], re.sub(r"^(sky130_fd_pr__res_high_po)_\d+p\d+$", r"\1",
+                                           words[end - 1])
+    if len(nets) == 4:
+        return model, nets[1], nets[3], frozenset((nets[0], nets[2]))
+    if len(nets) == 3:
+        return model, frozenset(nets[:2]), nets[2]
+    if len(nets) == 2:
+        return model, frozenset(nets)
+    raise spicerun.BenchError(f"{cell}: {line.split()[0]}: {len(nets)} terminals, 2 to 4 expected")
+
+
+def vco_instance_names(netlist, schematic, cell="pll_vco"):
+    """{instance of CELL in the netlist text (lower case, as ngspice names it): the schematic
+    instance it is (as written in the schematic text)}.
+
+    The budget reports the ring's noise by device (vco xmin, vco xrn, ...). An extraction keeps
+    the schematic's ports and net names but renumbers the devices (X0, X1, ...) and splits a
+    device drawn as fingers into several, so its instance names say nothing: each device is named
+    here by the schematic instance with the same model and nets (_device_key), case-insensitively
+    (the extraction writes internal nets in lower case); the fingers of one device get its one
+    name, and on the schematic every instance is its own. C elements (the extraction's wiring)
+    are left out. BenchError for a device that matches no schematic instance or more than one,
+    and for any other element than a kit device (X) or a C."""
+    def devices(text):
+        _, body = subckt_text(text, cell)
+        out = []
+        for line in element_lines(body):
+            kind = line[0].lower()
+            if kind == "c":
+                continue
+            if kind != "x":
+                raise spicerun.BenchError(f"{cell}: {line.split()[0]} is not a kit device (X) "
+                                          "nor a wiring capacitance (C)")
+            out.append((line.split()[0], _device_key(line, cell)))
+        return out
+
+    by_key = {}
+    for name, key in devices(schematic):
+        by_key.setdefault(key, []).append(name)
+    names = {}
+    for name, key in devices(netlist):
+        found = by_key.get(key, [])
+        if len(found) != 1:
+            raise spicerun.BenchError(
+                f"{cell}: device {name} matches {len(found)} schematic instances "
+                f"({', '.join(found) or 'none with its model and nets'}), 1 expected")
+        names[name.lower()] = found[0]
+    return names
+
+
+def vco_names(env):
+    """vco_instance_names of pll_vco in the netlist the budget simulates (env's), against the
+    schematic analog/pll_vco.spice."""
+    return vco_instance_names(pathlib.Path(env["netlist"]).read_text(), SCHEMATIC_VCO.read_text())
 
 
 def parse_showmod(text, count):
@@ -868,8 +944,11 @@ Cw_out out 0 20f"""
             "transfer": polarity, "c_node": c_node}
 
 
-def ring_phase_noise(ring, df):
-    """{group: L(df)} of the free-running ring at its own frequency (header, item 3)."""
+def ring_phase_noise(ring, df, names):
+    """{group: L(df)} of the free-running ring at its own frequency (header, item 3). names:
+    vco_instance_names of the simulated netlist; each device's noise goes to the group of its
+    schematic instance less the stage number ('vco xmin': MIN of the three stages, fingers
+    included). BenchError for a device the map does not name."""
     noise = ring["noise"]
     freq = noise["freq"]
     f0 = ring["f_ring"]
@@ -882,7 +961,9 @@ def ring_phase_noise(ring, df):
     out = {}
     for dev in noise["devices"]:
         inst = instance_of(dev, "xvco")
-        group = "vco " + re.sub(r"\d+$", "", inst)
+        if inst not in names:
+            raise spicerun.BenchError(f"{dev}: pll_vco's {inst} has no schematic instance")
+        group = "vco " + re.sub(r"\d+$", "", names[inst]).lower()
         power = {n: float(np.mean(noise["amp"][n][dev][:, 0] ** 2)) for n in RING_NODES}
         top = max(power.values())
         if top <= 0:
@@ -890,8 +971,9 @@ def ring_phase_noise(ring, df):
         shared = sum(1 for v in power.values() if v >= 0.01 * top) >= 2
         sign = {n: np.ones(FREEZE_PHASES) for n in RING_NODES}
         if shared and not noise["transfer"]:
-            raise spicerun.BenchError(f"{dev}: its noise reaches several ring nodes, but the cell "
-                                      "brings out no bias node (BIAS_NODES) to give its polarity")
+            raise spicerun.BenchError(f"{dev} ({names[inst]}): its noise reaches several ring "
+                                      "nodes, but the cell brings out no bias node (BIAS_NODES) "
+                                      "to give its polarity")
         if shared:
             # the bias node it acts through: the one whose transfer to the ring nodes has the
             # pattern of its noise over the nodes and phases (cosine of the two patterns)
@@ -1196,7 +1278,7 @@ def analyse_rings(env, cases):
     ('members'). estimate takes them (rings=), so that they may run before the pump's and the
     filter's figures of the cases are known."""
     env, cases = _checked(env, cases, RING_KEYS)
-    return _rings(env, cases, write_taps(env), grid())
+    return _rings(env, cases, write_taps(env), vco_names(env), grid())
 
 
 def ring_jobs(env, cases):
@@ -1204,20 +1286,21 @@ def ring_jobs(env, cases):
     callables whose results, in their order, are analyse_rings' result for these cases (the tapped
     cells are written here, once, before any of them runs; each job writes its own decks)."""
     env, cases = _checked(env, cases, RING_KEYS)
-    taps, df = write_taps(env), grid()
-    return [functools.partial(_ring, env, rep, members, taps, df) for rep, members in ring_groups(cases)]
+    taps, names, df = write_taps(env), vco_names(env), grid()
+    return [functools.partial(_ring, env, rep, members, taps, names, df)
+            for rep, members in ring_groups(cases)]
 
 
-def _ring(env, rep, members, taps, df):
+def _ring(env, rep, members, taps, names, df):
     ring = analyse_ring(env, rep, taps, f"budget_b{rep['band']}_n{rep['n']}")
-    ring["l"] = ring_phase_noise(ring, df)
+    ring["l"] = ring_phase_noise(ring, df, names)
     ring["members"] = [m["n"] for m in members]
     ring["signature"] = (rep["n"], rep["band"], rep["vlock"], ring["members"])
     return ring
 
 
-def _rings(env, cases, taps, df):
-    return [_ring(env, rep, members, taps, df) for rep, members in ring_groups(cases)]
+def _rings(env, cases, taps, names, df):
+    return [_ring(env, rep, members, taps, names, df) for rep, members in ring_groups(cases)]
 
 
 def estimate(env, cases, rings=None):
@@ -1233,7 +1316,7 @@ def estimate(env, cases, rings=None):
     taps = write_taps(env)
     df = grid()
     if rings is None:
-        rings = _rings(env, cases, taps, df)
+        rings = _rings(env, cases, taps, vco_names(env), df)
     div = divider_noise(env, taps, rings[0], df)
     vmed = sorted(cases, key=lambda c: c["vlock"])[len(cases) // 2]
     pfd_w, pfd_f, pfd_table, cp = detector_noise(env, taps, vmed, df)

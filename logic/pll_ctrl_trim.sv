@@ -47,22 +47,22 @@ module pll_ctrl_trim (
     output logic [2:0] trim
 );
   // ---- constants: printed by scripts/trim_rule.py (begin)
-  // set by hand, not by scripts/trim_rule.py's assignment (the header's TH), after the detector's
-  // keeper was drawn: on the model bench's lock points of the sign-off run of commit c08156c at
-  // tt, ss, ff, ss_cold, ff_hot (pll_pfdcp extracted, the rest schematic) the old constants (code
-  // 6 below X = 609, 5 from it) left ff at 4.33 MHz; the script's own assignment gives code 5
-  // below 609 and 4 from it (ss 1.13..2.00 MHz). A scan of TH2 and TH3 over those lock points
-  // (the same linear loop and measured R, C1, C2), keeping every crossover within 1.05..3.9 MHz
-  // and every phase margin over 46 deg and taking the largest least crossover, gave TH3 = 609
-  // and a TH2 anywhere from 408 to 532 (the least crossover lies at ff_hot and ss, which TH2
-  // does not move). TH2 = 529 lies halfway between tt's largest X (525) and ff's least (532), so
-  // every tt lock point keeps code 6, where the loop acquires from the preset at tt (with TH2 =
-  // 408 tt's lock points from X = 408 took code 5, and tt's acquisition missed). On the lock
-  // points of the sign-off run of 95fe337 it gives 2.05..3.73 (tt), 1.41..2.54 (ss), 1.98..3.51
-  // (ff), 1.51..3.80 (ss_cold), 1.25..2.27 MHz (ff_hot), phase margin at least 46.1 deg
-  // (ff_hot). K0 as the script derives it.
-  localparam int K0 = 11;
-  localparam logic [11:0] TH1 = 12'd0, TH2 = 12'd529, TH3 = 12'd609, TH4 = 12'd4095,
+  // K0 and TH2 as scripts/trim_rule.py derives them, TH3 set by hand, on the model bench's lock
+  // points of runs on the extracted pll_pfdcp and pll_vco (`signoff sim signoff/metxpll.toml model
+  // --corner C` at ss, ss_cold, tt, ff, ff_hot, the loop's other blocks their schematics), on the
+  // oscillator's fourth drawing (design note on the drawn oscillator's drawings). The script's
+  // assignment (code 6 below X = 681, 5 from it) left ff at 3.950 MHz, inside the row's 4 MHz but
+  // past its 3.8 MHz guard. A scan of TH3 over those lock points (the same linear loop and
+  // measured R, C1, C2): 760 gave ff 3.950 MHz, 740 3.910, 730 3.889, 720 and below 3.764 (ff's
+  // strongest lock points from X = 735 take code 4). TH3 = 720. On the drawing as it stands (the
+  // sixth; runs as above on the working tree of 2026-12-21, with these constants): crossover
+  // 1.629..3.660 (tt), 1.276..2.532 (ss), 1.835..3.493 (ff), 1.326..3.809 (ss_cold), 1.326..2.186
+  // MHz (ff_hot), phase margin at least 47.13 deg (ff_hot); every tt, ss and ss_cold lock point
+  // keeps code 6. The script rerun on those runs gives K0 = 17, TH2 = 676, TH3 = 717: ff up to
+  // 3.850 MHz, ff_hot at least 48.66 deg, the other corners as here; left as they are, whose
+  // largest crossover (3.809 MHz, ss_cold, code 6 at every rule) is the lower.
+  localparam int K0 = 19;
+  localparam logic [11:0] TH1 = 12'd0, TH2 = 12'd681, TH3 = 12'd720, TH4 = 12'd4095,
                           TH5 = 12'd4095, TH6 = 12'd4095, TH7 = 12'd4095;
   // ---- constants (end)
 

@@ -8,15 +8,19 @@ Reads, under DIR (default build/ of the project):
                                                    ring, flow: output levels, power by block, lock
                                                    time split, loop dynamics, the flow's figures)
   signoff/metxpll/spec/model/CORNER/phase_noise.csv   the jitter budget by source (an estimate)
-  signoff/pll_pfdcp/report.json, spec/values.csv  the drawn block's own run (its area, its row)
-and the locked limits (signoff/metxpll.limits.toml), the configurations' [[fault]] entries and
-signoff/pending. The corners are the locked limits' [[corner]] list, in its order (tt, ss, ff,
-ss_cold, ff_hot today): a column each, and every table of figures by corner has them all; a value
-at a corner the list does not name is an error, as is a corner of the list with no value where
-its row or table needs one. The hand-written parts (what the IP is, pins, conditions, registers,
-modes) are in scripts/datasheet_template.md, whose {{NAME}} fields this script fills. --run names
-the run in the text (e.g. "`.ci/run` on a clean clone of 1234abc"). A missing file, row, corner or
-figure is an error (exit 1): the datasheet is never written with a hole in it.
+  signoff/pll_pfdcp/report.json, spec/values.csv  the drawn blocks' own runs (each its layout's
+  signoff/pll_vco/report.json, spec/values.csv    area, NAME.area_um2, and its rows)
+and the locked limits (signoff/metxpll.limits.toml, signoff/pll_pfdcp.limits.toml and
+signoff/pll_vco.limits.toml), the configurations' [[fault]] entries, signoff/pending and
+docs/vco-extraction.md (the extracted ring's frequency against its schematic's, written by
+scripts/vco_factor.py). The corners are the locked limits' [[corner]] list, in its order (tt, ss,
+ff, ss_cold, ff_hot today): a column each, and every table of figures by corner has them all; a
+value at a corner the list does not name is an error, as is a corner of the list with no value
+where its row or table needs one. The hand-written parts (what the IP is, pins, conditions,
+registers, modes) are in scripts/datasheet_template.md, whose {{NAME}} fields this script fills.
+--run names the run in the text (e.g. "`.ci/run` on a clean clone of 1234abc"). A missing file,
+run folder, row, corner or figure (a drawn block's area among them) is an error (exit 1): the
+datasheet is never written with a hole in it.
 """
 
 import argparse
@@ -32,18 +36,25 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "scripts" / "datasheet_template.md"
 F_REF = 50e6          # the reference frequency of the specification, Hz
 OUT = ROOT / "docs" / "datasheet.md"
+VCO_FACTOR = ROOT / "docs" / "vco-extraction.md"
+
+# The drawn blocks: each has its own sign-off configuration, signoff/NAME.toml (including the
+# locked signoff/NAME.limits.toml), whose run folder is build/signoff/NAME, and every bench of the
+# IP's configuration that lists it simulates its extraction (capacitance only).
+DRAWN = ("pll_pfdcp", "pll_vco")
 
 # Where each bench's figures come from (the review's question: model, schematic or extracted).
 SOURCE = {
-    "ring": "schematic (pll_vco, pll_div, pll_outbuf, pll_bias)",
+    "ring": "extracted layout (pll_vco, capacitance only) with its loads' schematics (pll_outbuf, "
+            "pll_bias, pll_div's front)",
     "pfdcp": "extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic",
     "model": "model (real-number model and linear loop on blocks measured at the corner: "
-             "pll_pfdcp extracted, the rest schematic)",
-    "loop": "transistors: pll_core released from the preset, pll_pfdcp extracted, the rest "
-            "schematic",
+             "pll_pfdcp and pll_vco extracted, the rest schematic)",
+    "loop": "transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the "
+            "rest schematic",
     "pfdsign": "extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic",
-    "divhold": "schematic (pll_vco, pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), "
-               "pll_pfdcp extracted",
+    "divhold": "schematic (pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), pll_pfdcp and "
+               "pll_vco extracted",
     "logic": "register level (Icarus, around the model)",
     "flow": "the logic's routed layout (OpenROAD flow, OpenSTA)",
 }
@@ -250,11 +261,50 @@ class Run:
             raise ValueError(f"{self.folder}/spec/{bench}: {len(runs)} run folders, one expected")
         return runs[0]
 
+    def drawn_area(self, name):
+        """The layout's area of the drawn block NAME, the report's figure NAME.area_um2 (um^2);
+        ValueError when the report holds none or one that is not a positive finite number."""
+        value = self.report.get("figures", {}).get(f"{name}.area_um2")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{self.folder}/report.json holds no {name}.area_um2")
+        return float(value)
+
     def row_points(self, row):
         pts = [(split_where(w, self.corners), v) for r, w, v in self.values if r == row]
         if not pts:
             raise ValueError(f"{self.folder}: no values of row {row}")
         return pts
+
+
+def drawn_run(build, name):
+    """The drawn block NAME's own sign-off run, build/signoff/NAME, read at the corners of its
+    locked limits (signoff/NAME.limits.toml): (Run, limits). FileNotFoundError on a missing run
+    folder, report or values; ValueError on a report without the layout's area NAME.area_um2."""
+    folder = pathlib.Path(build) / "signoff" / name
+    if not folder.is_dir():
+        raise FileNotFoundError(f"{folder} is missing: the drawn block's run "
+                                f"(`signoff run signoff/{name}.toml`)")
+    limits = tomllib.loads((ROOT / "signoff" / f"{name}.limits.toml").read_text())
+    run = Run(folder, corner_list(limits))
+    run.drawn_area(name)
+    return run, limits
+
+
+def extraction_factor(path):
+    """The body of docs/vco-extraction.md (scripts/vco_factor.py's output) after its title line:
+    its paragraph and tables. FileNotFoundError on no file; ValueError when the first line is not
+    a '# ' title or the rest holds no table."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing: make vco-factor")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# "):
+        raise ValueError(f"{path}: the first line is not a '# ' title")
+    body = "\n".join(lines[1:]).strip()
+    if not any(l.startswith("|") for l in body.splitlines()):
+        raise ValueError(f"{path} holds no table")
+    return body
 
 
 # ------------------------------------------------------------------------------ sections
@@ -280,10 +330,11 @@ def own_rows(config, limits):
     return {"corner": limits.get("corner", []), "spec": rows}
 
 
-def row_table(run, limits, pending):
+def row_table(run, limits, pending, config="metxpll"):
     """Every row of the specification: its limit, its worst figure at each corner of the limits
     (and of the mismatch samples), the least margin and the corner (or samples) where it lies, the
-    status, and where the figure comes from."""
+    status, and where the figure comes from. A row's key in signoff/pending is
+    CONFIG:spec:ROW, CONFIG the configuration's name (metxpll, pll_pfdcp, pll_vco)."""
     corners = corner_list(limits)
     lines = ["| Row | Limit | " + " | ".join(corners) + " | Mismatch (30 samples) | Least margin | "
              "Hardest | Status | From |",
@@ -291,7 +342,7 @@ def row_table(run, limits, pending):
     for s in spec_rows(limits):
         name, bench = s["name"], s["figure"].split(".")[0]
         lo, hi, unit = s.get("min"), s.get("max"), s.get("unit", "")
-        key = f"metxpll:spec:{name}"
+        key = f"{config}:spec:{name}"
         if bench not in SOURCE:
             # a row whose bench is not built: only a pending row may stand so, and says why
             if key not in pending:
@@ -519,15 +570,20 @@ def jitter_table(run, shown=6):
     return "\n".join(lines)
 
 
-def area_table(pfdcp_run, flow_figs):
-    """Area by block: the drawn block's layout, the rest as device areas of their schematics."""
+def area_table(drawn_runs, flow_figs):
+    """Area by block: each drawn block's layout (its run's NAME.area_um2; drawn_runs: {NAME: Run}
+    for every NAME of DRAWN), the rest as device areas of their schematics."""
     lines = ["| Block | Area (um^2) | Of which MIM / resistor / MOS gate (um^2) | From |",
              "|---|---|---|---|"]
-    drawn = pfdcp_run.report.get("figures", {}).get("pll_pfdcp.area_um2")
-    if not isinstance(drawn, (int, float)):
-        raise ValueError("the drawn block's run holds no pll_pfdcp.area_um2")
+    missing = [n for n in DRAWN if n not in drawn_runs]
+    if missing:
+        raise ValueError(f"no run of the drawn block {', '.join(missing)}")
+    drawn = {n: drawn_runs[n].drawn_area(n) for n in DRAWN}
     total = 0.0
     cells = tomllib.loads((ROOT / "signoff" / "metxpll.toml").read_text())["library"]["cells"]
+    absent = [n for n in DRAWN if n not in cells]
+    if absent:
+        raise ValueError(f"signoff/metxpll.toml's cells lack the drawn block {', '.join(absent)}")
     div23 = len(re.findall(r"^X\S*\s.*\spll_div23\s*$", (ROOT / "analog" / "pll_div.spice").read_text(),
                            flags=re.M))
     if not div23:
@@ -537,10 +593,10 @@ def area_table(pfdcp_run, flow_figs):
         count = div23 if cell == "pll_div23" else 1
         dev = count * (mim + res + mos)
         split = f"{count * mim:.0f} / {count * res:.1f} / {count * mos:.1f}"
-        if cell == "pll_pfdcp":
-            lines.append(f"| pll_pfdcp (drawn) | {drawn:.0f} | {split} | the layout, with its guard "
-                         f"ring (`signoff run signoff/pll_pfdcp.toml`) |")
-            total += drawn
+        if cell in drawn:
+            lines.append(f"| {cell} (drawn) | {drawn[cell]:.0f} | {split} | the layout, with its "
+                         f"guard ring (`signoff run signoff/{cell}.toml`) |")
+            total += drawn[cell]
         else:
             name = f"pll_div ({count} x pll_div23)" if cell == "pll_div23" else cell
             lines.append(f"| {name} | {dev:.0f} (devices only) | {split} | the schematic's device "
@@ -556,7 +612,7 @@ def area_table(pfdcp_run, flow_figs):
 
 def fault_list():
     lines = []
-    for cfg in ("signoff/metxpll.toml", "signoff/pll_pfdcp.toml"):
+    for cfg in ("signoff/metxpll.toml", *(f"signoff/{n}.toml" for n in DRAWN)):
         data = tomllib.loads((ROOT / cfg).read_text())
         for f in data.get("fault", []):
             patch = ROOT / f["patch"]
@@ -616,9 +672,9 @@ def main():
     args = ap.parse_args()
     build = pathlib.Path(args.build)
     limits = tomllib.loads((ROOT / "signoff" / "metxpll.limits.toml").read_text())
-    drawn_limits = tomllib.loads((ROOT / "signoff" / "pll_pfdcp.limits.toml").read_text())
     ip = Run(build / "signoff" / "metxpll", corner_list(limits))
-    drawn = Run(build / "signoff" / "pll_pfdcp", corner_list(drawn_limits))
+    drawn, drawn_limits = drawn_run(build, "pll_pfdcp")
+    vco, vco_limits = drawn_run(build, "pll_vco")
     pending = pending_rows()
     flow_figs = figures(ip.single("flow") / "command.log")
     own = own_rows(tomllib.loads((ROOT / "signoff" / "metxpll.toml").read_text()), limits)
@@ -626,15 +682,18 @@ def main():
         "RUN": args.run,
         "VERDICT_IP": str(ip.report.get("verdict")),
         "VERDICT_DRAWN": str(drawn.report.get("verdict")),
+        "VERDICT_VCO": str(vco.report.get("verdict")),
         "ROWS": row_table(ip, limits, pending),
-        "DRAWN_ROW": row_table(drawn, drawn_limits, pending),
+        "DRAWN_ROW": row_table(drawn, drawn_limits, pending, "pll_pfdcp"),
+        "VCO_ROWS": row_table(vco, vco_limits, pending, "pll_vco"),
+        "VCO_FACTOR": extraction_factor(VCO_FACTOR),
         "OWN_ROWS": row_table(ip, own, pending),
         "CORNERS": corner_text(limits),
         "HARDEST": hardest_list(ip),
         "TUNING_PLOTS": ", ".join(f"`docs/plots/tuning_{c}.png`" for c in ip.corners),
         "OUTPUT": output_table(ip),
         "POWER": power_table(ip),
-        "AREA": area_table(drawn, flow_figs),
+        "AREA": area_table({"pll_pfdcp": drawn, "pll_vco": vco}, flow_figs),
         "LOCK": lock_table(ip),
         "ACQUIRE": acquire_table(ip),
         "LOOP": loop_table(ip),
@@ -644,7 +703,7 @@ def main():
         "PENDING": "\n".join(f"- `{k}`: {v}" for k, v in pending.items()) or "- none",
     }
     OUT.write_text(fill(TEMPLATE.read_text(), fields))
-    print(f"datasheet: {OUT.relative_to(ROOT)} from {build}/signoff/metxpll and pll_pfdcp")
+    print(f"datasheet: {OUT.relative_to(ROOT)} from {build}/signoff/metxpll, pll_pfdcp and pll_vco")
 
 
 if __name__ == "__main__":

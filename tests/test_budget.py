@@ -479,3 +479,68 @@ def test_ring_jobs_check_the_cases_before_any_job_is_made(tmp_path):
         jitter.ring_jobs(env, [{k: v for k, v in ring_case.items() if k != "vlock"}])
     with pytest.raises(ValueError):
         jitter.ring_jobs(env, [])
+
+
+# ---------------------------------------------------------------- the ring's devices by name
+
+VCO_SCHEMATIC = """.subckt pll_vco VCTRL B4 B3 B2 B1 B0 EN OUT VDD VSS
+XMIP1 A C VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15
+XMIN1 A C sn1 VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.15
+XMIN2 B A sn2 VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.15
+XRN1 sn1 se1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.85
+XCB0 A cb0 sky130_fd_pr__cap_mim_m3_1 w=1.725 l=1.725
+.ends pll_vco
+"""
+VCO_EXTRACTED = (pathlib.Path(__file__).resolve().parent / "cases" /
+                 "vco_extracted_small.spice").read_text()
+
+
+def test_vco_names_of_an_extraction_and_its_fingers():
+    names = jitter.vco_instance_names(VCO_EXTRACTED, VCO_SCHEMATIC)
+    assert names == {"x0": "XMIN1", "x1": "XMIP1", "x2": "XRN1", "x3": "XCB0", "x4": "XMIP1"}
+    # drain and source in the other order still match; the schematic maps to itself
+    swapped = VCO_EXTRACTED.replace("X0 a c sn1 VSS", "X0 sn1 c a VSS")
+    assert jitter.vco_instance_names(swapped, VCO_SCHEMATIC)["x0"] == "XMIN1"
+    assert jitter.vco_instance_names(VCO_SCHEMATIC, VCO_SCHEMATIC) == {
+        "xmip1": "XMIP1", "xmin1": "XMIN1", "xmin2": "XMIN2", "xrn1": "XRN1", "xcb0": "XCB0"}
+    real = jitter.SCHEMATIC_VCO.read_text()
+    assert all(k == v.lower() for k, v in jitter.vco_instance_names(real, real).items())
+
+
+@pytest.mark.parametrize("old, new, name", [
+    ("X0 a c sn1 VSS", "X0 c a sn1 VSS", "X0"),                       # gate and drain swapped
+    ("X1 a c VDD VDD", "X1 a c VDD VSS", "X1"),                       # another bulk
+    ("X2 sn1 se1 VSS", "X2 sn1 VSS se1", "X2"),                       # body and an end swapped
+    ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m4_2", "X3"),   # unknown model
+    ("X4 VDD c a VDD sky130_fd_pr__pfet_01v8", "X4 VDD c a VDD sky130_fd_pr__nfet_01v8", "X4"),
+    ("Cw1 a sn1", "R1 a sn1", "R1"),                                  # not a device nor a C
+])
+def test_vco_names_refuse_a_device_without_its_schematic_instance(old, new, name):
+    assert VCO_EXTRACTED.count(old) == 1
+    with pytest.raises(jitter.spicerun.BenchError, match=rf"\b{name}\b"):
+        jitter.vco_instance_names(VCO_EXTRACTED.replace(old, new), VCO_SCHEMATIC)
+
+
+def test_vco_names_refuse_two_schematic_instances_of_one_device():
+    twice = VCO_SCHEMATIC.replace(".ends", "XMIN9 sn1 C A VSS sky130_fd_pr__nfet_01v8\n.ends")
+    with pytest.raises(jitter.spicerun.BenchError, match=r"X0 matches 2 .*XMIN1, XMIN9"):
+        jitter.vco_instance_names(VCO_EXTRACTED, twice)
+
+
+def test_ring_phase_noise_groups_the_fingers_by_schematic_name():
+    freq = np.geomspace(1e4, 3e9, 10)
+    df = np.array([1e5, 1e6])
+    g, i_n = 2e13, 1e-11                                            # rad/C, A/rtHz
+    devs = [f"onoise.m.xvco.x{k}.msky130_fd_pr__pfet_01v8" for k in (1, 4)]
+    amp = {n: {d: np.full((jitter.FREEZE_PHASES, freq.size), i_n if n == "A" else 0.0)
+               for d in devs} for n in jitter.RING_NODES}
+    ring = {"noise": {"freq": freq, "devices": devs, "amp": amp, "transfer": {}},
+            "f_ring": 1e9, "g_grid": {n: np.full(jitter.FREEZE_PHASES, g)
+                                      for n in jitter.RING_NODES}}
+    names = jitter.vco_instance_names(VCO_EXTRACTED, VCO_SCHEMATIC)
+    out = jitter.ring_phase_noise(ring, df, names)
+    assert list(out) == ["vco xmip"]                                # both fingers, one group
+    one = g ** 2 * i_n ** 2 / (8 * math.pi ** 2 * df ** 2)          # a constant g: the dc term
+    assert np.allclose(out["vco xmip"], 2 * one, rtol=1e-6)
+    with pytest.raises(jitter.spicerun.BenchError, match="x4"):
+        jitter.ring_phase_noise(ring, df, {"x1": "XMIP1"})

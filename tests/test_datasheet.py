@@ -1,7 +1,9 @@
 """Tests of scripts/datasheet.py's figure handling: the worst pick (in both orders), the margin and
-its sign, the run folders' parsers on garbled input, device areas with a known answer, and the
+its sign, the run folders' parsers on garbled input, device areas with a known answer, the
 tables at the five corners of the limits (tests/cases/five_corners: a typed run folder, each kind
-of figure's hardest corner a different one).
+of figure's hardest corner a different one), and the two drawn blocks' own runs
+(tests/cases/drawn_runs: typed runs of pll_pfdcp and pll_vco): their rows, their layouts' areas in
+the area table, a missing run, report or area refused, and the extraction factor's text.
 
 Run from the project root:  python3 -m pytest -q tests/test_datasheet.py
 """
@@ -252,3 +254,127 @@ def test_own_rows_are_the_configurations_and_refuse_a_locked_name_or_none():
         ds.own_rows({"spec": [{"name": "jitter", "figure": "x.y", "max": 1}]}, limits)
     with pytest.raises(ValueError):
         ds.own_rows({}, limits)
+
+
+# ------------------------------------------------------------------ the drawn blocks (tests/cases/drawn_runs)
+
+import json  # noqa: E402
+import re  # noqa: E402
+
+DRAWN = HERE / "cases" / "drawn_runs"      # a typed build folder: signoff/pll_pfdcp, signoff/pll_vco
+
+
+def drawn_copy(tmp_path):
+    build = tmp_path / "build"
+    shutil.copytree(DRAWN, build)
+    return build
+
+
+def test_drawn_vco_run_and_its_rows_at_five_corners():
+    run, limits = ds.drawn_run(DRAWN, "pll_vco")
+    assert run.corners == tuple(NAMES)                       # signoff/pll_vco.limits.toml's list
+    assert run.drawn_area("pll_vco") == 1588.4
+    lines = ds.row_table(run, limits, {}, "pll_vco").splitlines()
+    head = [c.strip() for c in lines[0].strip("|").split("|")]
+    assert head[2:7] == NAMES
+    rows = {l.split("**")[1]: [c.strip() for c in l.strip("|").split("|")] for l in lines[2:]}
+    assert sorted(rows) == ["band_coverage", "band_overlap"]
+    hard = head.index("Hardest")
+    assert rows["band_coverage"][2:7] == ["11.2", "9.8", "14.9", "15.7", "10.1"]
+    assert rows["band_coverage"][hard] == "ss" and rows["band_coverage"][hard - 1] == "+9.8 %"
+    assert rows["band_overlap"][hard] == "ff_hot" and rows["band_overlap"][hard - 1] == "+42.6 %"
+    for r in rows.values():
+        assert r[hard + 1] == "met"
+        assert r[hard + 2].startswith("extracted layout (pll_vco, capacitance only) with its loads'")
+
+
+def test_drawn_vco_row_missed_is_pending_only_under_its_own_name(tmp_path):
+    build = drawn_copy(tmp_path)
+    csv_path = build / "signoff" / "pll_vco" / "spec" / "values.csv"
+    csv_path.write_text(csv_path.read_text().replace("band_overlap,ff_hot,52.6", "band_overlap,ff_hot,8.5"))
+    run, limits = ds.drawn_run(build, "pll_vco")
+
+    def status(pending):
+        row = next(l for l in ds.row_table(run, limits, pending, "pll_vco").splitlines()
+                   if "**band_overlap**" in l)
+        return [c.strip() for c in row.strip("|").split("|")][-2]
+    assert status({}) == "MISSED"
+    assert status({"metxpll:spec:band_overlap": "x"}) == "MISSED"      # the IP's key is another row
+    assert status({"pll_vco:spec:band_overlap": "x"}) == "missed (signoff/pending)"
+
+
+def test_drawn_run_refuses_a_missing_run_report_or_area(tmp_path):
+    build = drawn_copy(tmp_path)
+    vco = build / "signoff" / "pll_vco"
+    report = json.loads((vco / "report.json").read_text())
+    for area in ("1588.4", None, 0, float("nan"), True):
+        bad = dict(report, figures={k: v for k, v in report["figures"].items()
+                                    if k != "pll_vco.area_um2"})
+        if area is not None:
+            bad["figures"]["pll_vco.area_um2"] = area
+        (vco / "report.json").write_text(json.dumps(bad))
+        with pytest.raises(ValueError, match="pll_vco.area_um2"):
+            ds.drawn_run(build, "pll_vco")
+    (vco / "report.json").unlink()
+    with pytest.raises(FileNotFoundError, match="report.json"):
+        ds.drawn_run(build, "pll_vco")
+    shutil.rmtree(vco)
+    with pytest.raises(FileNotFoundError, match="pll_vco"):
+        ds.drawn_run(build, "pll_vco")
+    ds.drawn_run(build, "pll_pfdcp")                         # the other block's run still reads
+
+
+def area_rows(text):
+    return {l.split(" | ")[0].lstrip("| "): [c.strip() for c in l.strip("|").split("|")]
+            for l in text.splitlines()[2:]}
+
+
+def test_area_table_has_both_drawn_blocks_from_their_runs(tmp_path):
+    runs = {n: ds.drawn_run(DRAWN, n)[0] for n in ("pll_pfdcp", "pll_vco")}
+    flow = {"cell_area_um2": [2100.0]}
+    rows = area_rows(ds.area_table(runs, flow))
+    assert rows["pll_pfdcp (drawn)"][1] == "500"
+    assert rows["pll_vco (drawn)"][1] == "1588"
+    assert rows["pll_vco (drawn)"][3] == "the layout, with its guard ring (`signoff run signoff/pll_vco.toml`)"
+    assert "pll_vco" not in rows                             # not counted from its schematic too
+    assert rows["pll_ctrl (logic)"][1] == "2100 (standard cells)"
+    # the total counts the drawn area: 100 um^2 more of layout is 100 more in all
+    build = drawn_copy(tmp_path)
+    report = build / "signoff" / "pll_vco" / "report.json"
+    report.write_text(report.read_text().replace("1588.4", "1688.4"))
+    bigger = dict(runs, pll_vco=ds.drawn_run(build, "pll_vco")[0])
+    total = lambda t: float(re.sub(r"\*", "", area_rows(t)["**total**"][1]))  # noqa: E731
+    assert total(ds.area_table(bigger, flow)) - total(ds.area_table(runs, flow)) == pytest.approx(100, abs=1)
+    with pytest.raises(ValueError, match="pll_vco"):
+        ds.area_table({"pll_pfdcp": runs["pll_pfdcp"]}, flow)
+    report.write_text(report.read_text().replace('"pll_vco.area_um2": 1688.4, ', ""))
+    broken = ds.Run(build / "signoff" / "pll_vco", NAMES)
+    with pytest.raises(ValueError, match="pll_vco.area_um2"):
+        ds.area_table(dict(runs, pll_vco=broken), flow)
+
+
+def test_extraction_factor_is_the_body_after_the_title(tmp_path):
+    md = tmp_path / "vco-extraction.md"
+    md.write_text("# pll_vco: the extraction factor\n\nGenerated by scripts/vco_factor.py from two "
+                  "runs.\n\n| code | tt 0.3 V |\n|---:|---:|\n| 0 | 0.951 |\n")
+    body = ds.extraction_factor(md)
+    assert body.startswith("Generated by scripts/vco_factor.py") and body.endswith("| 0 | 0.951 |")
+    assert "# pll_vco" not in body
+    with pytest.raises(FileNotFoundError):
+        ds.extraction_factor(tmp_path / "none.md")
+    md.write_text("Generated, no title.\n\n| code |\n|---|\n")
+    with pytest.raises(ValueError, match="title"):
+        ds.extraction_factor(md)
+    md.write_text("# pll_vco: the extraction factor\n\nA paragraph and no table.\n")
+    with pytest.raises(ValueError, match="no table"):
+        ds.extraction_factor(md)
+
+
+def test_template_and_faults_cover_both_drawn_blocks():
+    template = ds.TEMPLATE.read_text()
+    fields = set(re.findall(r"\{\{([A-Z_]+)\}\}", template))
+    assert {"VERDICT_VCO", "VCO_ROWS", "VCO_FACTOR", "VERDICT_DRAWN", "DRAWN_ROW"} <= fields
+    assert "pll_vco (drawn)" in template and "signoff/pll_vco.toml" in template
+    faults = ds.fault_list()
+    assert "**fault_layout** (`signoff/pll_pfdcp.toml`" in faults
+    assert "**fault_layout_vco** (`signoff/pll_vco.toml`" in faults

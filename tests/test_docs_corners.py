@@ -1,7 +1,9 @@
 """Tests of the docs' generators at the five corners of the sign-off: scripts/loop_dynamics.py,
 scripts/loop_sweep.py, scripts/plots.py (the Kvco / f panel's arithmetic and a tuning plot drawn
-from a typed run folder) and scripts/readme_table.py's corner line. Inputs: tests/cases/five_corners
-(a typed model-bench run folder at tt, ss, ff, ss_cold, ff_hot) and tests/cases/model_params_tt.txt.
+from a typed run folder) and scripts/readme_table.py (its corner line, and its results block of the
+IP's run and the two drawn blocks' runs). Inputs: tests/cases/five_corners (a typed model-bench run
+folder at tt, ss, ff, ss_cold, ff_hot), tests/cases/drawn_runs (typed runs of pll_pfdcp and
+pll_vco) and tests/cases/model_params_tt.txt.
 
 Run from the project root:  python3 -m pytest -q tests/test_docs_corners.py
 """
@@ -171,6 +173,52 @@ def test_readme_corner_line(tmp_path):
     empty.write_text('kind = "models"\n')
     with pytest.raises(ValueError):
         readme_table.corners_of(empty)
+
+
+def readme_build(tmp_path):
+    """A build folder with the three runs the README shows: the typed drawn runs
+    (tests/cases/drawn_runs) and a typed IP run, each with a report and a spec/table.md."""
+    build = tmp_path / "build"
+    shutil.copytree(HERE / "cases" / "drawn_runs", build)
+    ip = build / "signoff" / "metxpll" / "spec"
+    ip.mkdir(parents=True)
+    (ip.parent / "report.json").write_text('{"verdict": "OPEN"}')
+    (ip / "table.md").write_text("| Row | Worst |\n|---|---|\n| typed IP row | 1 |\n")
+    return build
+
+
+def test_readme_results_hold_the_ip_and_both_drawn_blocks_in_order(tmp_path):
+    build = readme_build(tmp_path)
+    block = readme_table.results(build)
+    lines = block.splitlines()
+    assert lines[0] == readme_table.BEGIN and lines[-1] == readme_table.END
+    heads = [l for l in lines if l.startswith("From `signoff run ")]
+    assert [h.split("`")[1] for h in heads] == ["signoff run signoff/metxpll.toml",
+                                                "signoff run signoff/pll_pfdcp.toml",
+                                                "signoff run signoff/pll_vco.toml"]
+    assert "the drawn pll_pfdcp and pll_vco as their extracted layouts" in heads[0]
+    assert "verdict `PASS`" in heads[2] and heads[2].endswith(
+        "the drawn oscillator alone, extracted (capacitance only), with its loads' schematics; DRC "
+        "(KLayout and Magic) and LVS of its layout in the same run.")
+    assert "ff_hot (ff, 1.89 V, 85 C)" in heads[2]          # signoff/pll_vco.limits.toml's corners
+    vco_table = (build / "signoff" / "pll_vco" / "spec" / "table.md").read_text().strip()
+    assert block.index(vco_table) > block.index(heads[2]) > block.index(heads[1])
+    readme = "head\n" + readme_table.BEGIN + "\nold table\n" + readme_table.END + "\ntail\n"
+    new = readme_table.replace_results(readme, block)
+    assert new.startswith("head\n" + block) and new.endswith(block + "\ntail\n")
+    assert "old table" not in new
+    with pytest.raises(ValueError):
+        readme_table.replace_results("head\n" + readme_table.BEGIN + "\nno end\n", block)
+
+
+def test_readme_results_refuse_a_missing_drawn_run(tmp_path):
+    build = readme_build(tmp_path)
+    (build / "signoff" / "pll_vco" / "report.json").write_text('{"figures": {}}')
+    with pytest.raises(ValueError, match="verdict"):
+        readme_table.results(build)
+    shutil.rmtree(build / "signoff" / "pll_vco")
+    with pytest.raises(FileNotFoundError, match="pll_vco"):
+        readme_table.results(build)
 
 
 def loop_run(spec, corner, spread="0.34"):

@@ -11,7 +11,7 @@ Processing, 2016).
 ```
  REF ──►┌──────────────────┐ VCTRL ┌───────┐ OUT ┌──────────┐ OUTP/OUTN
         │pll_pfdcp (drawn) ├──┬───►│pll_vco├──┬─►│pll_outbuf├──► serializer (40 fF each)
-   ┌───►│detector, Cp + 4sw│  │    │ring + │  │  └──────────┘
+   ┌───►│detector, Cp + 4sw│  │    │(drawn)│  │  └──────────┘
    │    └──────────────────┘ pll_lpf│5b band│  │
    │ FB                             └───────┘  │
    └──────────── pll_div (4 x pll_div23, N = 16 + P) ◄┘
@@ -19,10 +19,12 @@ Processing, 2016).
 ```
 Every block is a hand-written SPICE subcircuit of kit devices in `analog/`, one cell a file, each
 header giving its topology, ports, the reason for each size and what it was measured to do.
-`analog/pll_core.spice` wires the whole loop. The phase detector and the charge-transfer pump are
-one drawn leaf, pll_pfdcp: `layout/pll_pfdcp.py` draws it with klayout.db (every device on the
-kit's layers, every wire placed by the script's tables), and every bench that uses it simulates
-its Magic extraction (capacitance only). Layout: `docs/plots/pll_pfdcp_layout.png`.
+`analog/pll_core.spice` wires the whole loop. Two leaves are drawn: the phase detector with the
+charge-transfer pump, pll_pfdcp (`layout/pll_pfdcp.py`), and the oscillator, pll_vco
+(`layout/pll_vco.py`). Each script draws its cell with klayout.db (every device on the kit's
+layers, every wire placed by the script's tables), and every bench that uses either cell
+simulates its Magic extraction (capacitance only). Layouts: `docs/plots/pll_pfdcp_layout.png`,
+`docs/plots/pll_vco_layout.png`; the drawn oscillator's page: docs/pll_vco.md.
 
 ## Results
 

@@ -15,24 +15,29 @@ three-stage ring whose pull-downs a fixed resistor and two control nfets set (no
 SystemVerilog controller, clocked at the reference, runs the start-up, the band search, the
 loop-gain trim and lock detection.
 
-Every figure below comes from {{RUN}}: `signoff run signoff/metxpll.toml` (verdict
-`{{VERDICT_IP}}`) and `signoff run signoff/pll_pfdcp.toml` (verdict `{{VERDICT_DRAWN}}`), each
-bench at every corner of the sign-off (listed under the operating conditions). Only `SIGNOFF PASS` is signed off; `OPEN` means that
-everything that failed stands in `signoff/pending` (listed at the end). What each figure is made
-from is given with it: **schematic** (hand-written SPICE of kit devices, with junction areas and
-estimated wire loads), **extracted layout** (the drawn pll_pfdcp, Magic's capacitance-only
-extraction), **model** (the real-number SystemVerilog model and the linear loop, on block figures
-measured on transistors at the same corner in the same run), or the logic's register-level bench
-and routed flow. The jitter figures are estimates, not noise simulations.
+Every figure below but the extraction factor's comes from {{RUN}}: `signoff run
+signoff/metxpll.toml` (verdict `{{VERDICT_IP}}`), `signoff run signoff/pll_pfdcp.toml` (verdict
+`{{VERDICT_DRAWN}}`) and `signoff run signoff/pll_vco.toml` (verdict `{{VERDICT_VCO}}`), each
+bench at every corner of the sign-off (listed under the operating conditions); the extraction
+factor's section names its own runs. Only `SIGNOFF PASS` is signed off; `OPEN` means that
+everything that failed stands in `signoff/pending` (listed at the end). The IP has two drawn
+blocks, pll_pfdcp (the phase detector and pump) and pll_vco (the oscillator), each extracted in
+every bench that lists it. What each figure is made from is given with it: **schematic**
+(hand-written SPICE of kit devices, with junction areas and estimated wire loads), **extracted
+layout** (the drawn pll_pfdcp and pll_vco, Magic's capacitance-only extraction), **model** (the
+real-number SystemVerilog model and the linear loop, on block figures measured on transistors at
+the same corner in the same run), or the logic's register-level bench and routed flow. The
+jitter figures are estimates, not noise simulations.
 
 ## Block diagram
 
 ```
- REF ──►┌──────────────────┐ VCTRL ┌───────┐ OUT ┌──────────┐ OUTP/OUTN
-        │pll_pfdcp (drawn) ├──┬───►│pll_vco├──┬─►│pll_outbuf├──► serializer (40 fF each)
-   ┌───►│detector, Cp + 4sw│  │    │ring + │  │  └──────────┘
-   │    └──────────────────┘ pll_lpf│5b band│  │
-   │ FB                             └───────┘  │
+ REF ──►┌──────────────────┐ VCTRL ┌───────────────┐ OUT ┌──────────┐ OUTP/OUTN
+        │pll_pfdcp (drawn) ├──┬───►│pll_vco (drawn)├──┬─►│pll_outbuf├──► serializer (40 fF each)
+   ┌───►│detector, Cp + 4sw│  │    │ring + 5b band │  │  └──────────┘
+   │    └──────────────────┘  │    └───────────────┘  │
+   │                       pll_lpf                    │
+   │ FB                                               │
    └──────────── pll_div (4 x pll_div23, N = 16 + P) ◄┘
         pll_bias feeds the buffer's tail and the preset;  pll_ctrl (logic) sets B, P, EN, PRE, TN
 ```
@@ -105,17 +110,32 @@ least charge with the right sign was 3.96 fC (ss_cold, +0.5 ns, 1.5 V) on the up
 
 {{OWN_ROWS}}
 
-The drawn block's own configuration (the same bench on the extracted pll_pfdcp alone, with its
+The drawn pump's own configuration (the same bench on the extracted pll_pfdcp alone, with its
 DRC, LVS and extraction in the same run):
 
 {{DRAWN_ROW}}
 
+The drawn oscillator's own configuration, `signoff run signoff/pll_vco.toml` (verdict
+`{{VERDICT_VCO}}`): the ring bench on the extracted pll_vco (capacitance only) with its loads'
+schematics (pll_outbuf, pll_bias, pll_div's front), every band at 0.05 V steps over 0.3 to 1.5 V
+control, with its layout's DRC, LVS and extraction in the same run:
+
+{{VCO_ROWS}}
+
+## The drawn oscillator's extraction factor
+
+The extracted ring's frequency against its schematic's: the ring bench's two runs, on the
+schematic and on the extraction (capacitance only), at 0.3 and 1.5 V control in every band at the
+five corners, from `make vco-factor` (docs/vco-extraction.md, written by scripts/vco_factor.py):
+
+{{VCO_FACTOR}}
+
 ## The output into the serializer load
 
-The loop bench in lock (transistors: pll_core with pll_pfdcp extracted, the rest schematic), over
-reference cycles 75 to 125 after the release from the preset, at each corner's N whose preset
-leaves the largest frequency error; edges from the run's time points (20 ps apart at most),
-interpolated linearly.
+The loop bench in lock (transistors: pll_core with pll_pfdcp and pll_vco extracted, the rest
+schematic), over reference cycles 75 to 125 after the release from the preset, at each corner's N
+whose preset leaves the largest frequency error; edges from the run's time points (20 ps apart at
+most), interpolated linearly.
 
 {{OUTPUT}}
 
@@ -161,16 +181,17 @@ phase step: `docs/plots/lock_tt.png`.
 
 The loop bench (benches/loop.py): every block measured at the corner (VPRE, every band at VPRE,
 the band the logic's search finds for each N, the nearer of the two around the target, and the
-frequency error it leaves), then the whole transistor loop (pll_core, pll_pfdcp its extraction,
-the rest schematic) from its operating point under the preset, the divider held for two reference
-cycles and released in phase on one reference edge (PRE and HOLD fall and the trim lines switch to
-the rule's code, as pll_ctrl's registers do), the reference at its own phase, at the N whose preset
-leaves the largest frequency error; lock over cycles 75 to 125 after the release, then a 2 ns
-reference phase step; the model from the release and from the step. The detector's charge a cycle
-over the whole period, from the pumpsweep bench: `docs/plots/pump_charge_period_{tt,ss,ff}.png`;
-the phase error and VCTRL from the release through the step: `docs/plots/lock_tt.png` and, at the
-hardest corner, `docs/plots/acquire_{corner}.png` (`make plots`). The whole sweep (every N at the
-five corners, `make loop-sweep`) is in `docs/loop-sweep.md`.
+frequency error it leaves), then the whole transistor loop (pll_core, pll_pfdcp and pll_vco
+their extractions, the rest schematic) from its operating point under the preset, the divider held
+for two reference cycles and released in phase on one reference edge (PRE and HOLD fall and the
+trim lines switch to the rule's code, as pll_ctrl's registers do), the reference at its own phase,
+at the N whose preset leaves the largest frequency error; lock over cycles 75 to 125 after the
+release, then a 2 ns reference phase step; the model from the release and from the step. The
+detector's charge a cycle over the whole period, from the pumpsweep bench:
+`docs/plots/pump_charge_period_{tt,ss,ff}.png`; the phase error and VCTRL from the release through
+the step: `docs/plots/lock_tt.png` and, at the hardest corner, `docs/plots/acquire_{corner}.png`
+(`make plots`). The whole sweep (every N at the five corners, `make loop-sweep`) is in
+`docs/loop-sweep.md`.
 
 {{ACQUIRE}}
 
