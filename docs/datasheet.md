@@ -15,24 +15,29 @@ three-stage ring whose pull-downs a fixed resistor and two control nfets set (no
 SystemVerilog controller, clocked at the reference, runs the start-up, the band search, the
 loop-gain trim and lock detection.
 
-Every figure below comes from .ci/run on a clean clone of 69f71a4 (2026-12-21, 18:30 to 19:25 UTC, this 8-core machine, nothing else running): `signoff run signoff/metxpll.toml` (verdict
-`OPEN`) and `signoff run signoff/pll_pfdcp.toml` (verdict `PASS`), each
-bench at every corner of the sign-off (listed under the operating conditions). Only `SIGNOFF PASS` is signed off; `OPEN` means that
-everything that failed stands in `signoff/pending` (listed at the end). What each figure is made
-from is given with it: **schematic** (hand-written SPICE of kit devices, with junction areas and
-estimated wire loads), **extracted layout** (the drawn pll_pfdcp, Magic's capacitance-only
-extraction), **model** (the real-number SystemVerilog model and the linear loop, on block figures
-measured on transistors at the same corner in the same run), or the logic's register-level bench
-and routed flow. The jitter figures are estimates, not noise simulations.
+Every figure below but the extraction factor's comes from .ci/run on a clean clone of b30d1ac (2026-12-21, 22:31 to 23:42 UTC): `signoff run
+signoff/metxpll.toml` (verdict `OPEN`), `signoff run signoff/pll_pfdcp.toml` (verdict
+`PASS`) and `signoff run signoff/pll_vco.toml` (verdict `PASS`), each
+bench at every corner of the sign-off (listed under the operating conditions); the extraction
+factor's section names its own runs. Only `SIGNOFF PASS` is signed off; `OPEN` means that
+everything that failed stands in `signoff/pending` (listed at the end). The IP has two drawn
+blocks, pll_pfdcp (the phase detector and pump) and pll_vco (the oscillator), each extracted in
+every bench that lists it. What each figure is made from is given with it: **schematic**
+(hand-written SPICE of kit devices, with junction areas and estimated wire loads), **extracted
+layout** (the drawn pll_pfdcp and pll_vco, Magic's capacitance-only extraction), **model** (the
+real-number SystemVerilog model and the linear loop, on block figures measured on transistors at
+the same corner in the same run), or the logic's register-level bench and routed flow. The
+jitter figures are estimates, not noise simulations.
 
 ## Block diagram
 
 ```
- REF ──►┌──────────────────┐ VCTRL ┌───────┐ OUT ┌──────────┐ OUTP/OUTN
-        │pll_pfdcp (drawn) ├──┬───►│pll_vco├──┬─►│pll_outbuf├──► serializer (40 fF each)
-   ┌───►│detector, Cp + 4sw│  │    │ring + │  │  └──────────┘
-   │    └──────────────────┘ pll_lpf│5b band│  │
-   │ FB                             └───────┘  │
+ REF ──►┌──────────────────┐ VCTRL ┌───────────────┐ OUT ┌──────────┐ OUTP/OUTN
+        │pll_pfdcp (drawn) ├──┬───►│pll_vco (drawn)├──┬─►│pll_outbuf├──► serializer (40 fF each)
+   ┌───►│detector, Cp + 4sw│  │    │ring + 5b band │  │  └──────────┘
+   │    └──────────────────┘  │    └───────────────┘  │
+   │                       pll_lpf                    │
+   │ FB                                               │
    └──────────── pll_div (4 x pll_div23, N = 16 + P) ◄┘
         pll_bias feeds the buffer's tail and the preset;  pll_ctrl (logic) sets B, P, EN, PRE, TN
 ```
@@ -92,40 +97,36 @@ the corner (or the samples) where that worst figure lies. A row judged at tt onl
 bench's figure at the other corners, marked "not judged", where the bench runs there.
 The hardest corner of each of the model bench's figures:
 
-- cold start to lock: tt, at N = 16 (17.43 us; 5.18 us from the preset's release to lock)
-- cold start to lock: ss, at N = 16 (17.43 us; 5.18 us from the preset's release to lock)
-- cold start to lock: ff, at N = 16 (17.43 us; 5.18 us from the preset's release to lock)
-- cold start to lock: ss_cold, at N = 16 (17.43 us; 5.18 us from the preset's release to lock)
-- cold start to lock: ff_hot, at N = 17 (17.43 us; 5.18 us from the preset's release to lock)
-- loop crossover, lowest: ff_hot (1.23 MHz)
-- loop crossover, highest: ss_cold (3.8 MHz)
-- phase margin, least: ff_hot (45.75 deg)
-- jitter (an estimate), largest: ss (4.684 ps)
-- oscillator gain Kvco / f at a lock point, least: ff_hot (16.6 %/V)
+- cold start to lock: ss_cold, at N = 22 (18.81 us; 5.18 us from the preset's release to lock)
+- loop crossover, lowest: ss (1.276 MHz)
+- loop crossover, highest: ss_cold (3.809 MHz)
+- phase margin, least: ff_hot (47.13 deg)
+- jitter (an estimate), largest: ss (4.348 ps)
+- oscillator gain Kvco / f at a lock point, least: ff_hot (15.2 %/V)
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot | Mismatch (30 samples) | Least margin | Hardest | Status | From |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| **band_coverage**: Each N from 16 to 22 has a band whose 0.3-1.5 V tuning range holds N x 50 MHz: worst margin inside that range, % of the target (ring bench, transistors) | at least 0 % | 11.37 | 10.74 | 15.4 | 16.31 | 10.84 | no mismatch run | +10.74 % | ss | met | schematic (pll_vco, pll_div, pll_outbuf, pll_bias) |
-| **band_overlap**: Least overlap of adjacent bands over 0.3-1.5 V control, % of the narrower band's range (ring bench, transistors) | at least 10 % | 66.92 | 58.48 | 73.25 | 78 | 55.46 | no mismatch run | +45.46 % | ff_hot | met | schematic (pll_vco, pll_div, pll_outbuf, pll_bias) |
+| **band_coverage**: Each N from 16 to 22 has a band whose 0.3-1.5 V tuning range holds N x 50 MHz: worst margin inside that range, % of the target (ring bench, transistors) | at least 0 % | 10.71 | 11.59 | 15.99 | 18.07 | 9.785 | no mismatch run | +9.785 % | ff_hot | met | extracted layout (pll_vco, capacitance only) with its loads' schematics (pll_outbuf, pll_bias, pll_div's front) |
+| **band_overlap**: Least overlap of adjacent bands over 0.3-1.5 V control, % of the narrower band's range (ring bench, transistors) | at least 10 % | 70.8 | 63.49 | 76.35 | 81.14 | 58.14 | no mismatch run | +48.14 % | ff_hot | met | extracted layout (pll_vco, capacitance only) with its loads' schematics (pll_outbuf, pll_bias, pll_div's front) |
 | **static_phase_error**: Static phase error, magnitude, untrimmed: worst of a 30-sample fixed-seed mismatch run at 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | (the samples: next column) | - | - | - | - | 124.2 (90 points: 30 samples at tt) | +25.82 ps (+17.2 %) | the samples at tt | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
 | **static_phase_error_corners**: Static phase error, magnitude, untrimmed, nominal devices, at both ends of the temperature range and 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | 89.59 | 119.3 | 86.13 | 119.3 | 86.13 | no mismatch run | +30.73 ps (+20.5 %) | ss, ss_cold | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
-| **loop_bandwidth**: Loop bandwidth, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | 1 to 4 MHz | 3.729 | 1.401 | 3.502 | 3.8 | 1.23 | no mismatch run | +0.1998 MHz (+5.0 %) | ss_cold | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
-| **phase_margin**: Phase margin, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | at least 45 deg | 54.23 | 57.34 | 52.81 | 54.66 | 45.75 | no mismatch run | +0.754 deg (+1.7 %) | ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
-| **jitter**: Integrated rms jitter, 10 kHz to 25 MHz, worst N: an estimate from .noise runs and the ring's impulse sensitivity function, not a noise simulation (model budget) | at most 15 ps | 2.872 | 4.684 | 2.256 | 2.96 | 3.104 | no mismatch run | +10.32 ps (+68.8 %) | ss | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
-| **lock_time**: Cold start to lock, band search included, worst N from 16 to 22 (model around the real logic) | at most 20 us | 17.43 | 17.43 | 17.43 | 17.43 | 17.43 | no mismatch run | +2.57 us (+12.8 %) | tt, ss, ff, ss_cold, ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
-| **model_assertions**: Assertions of the model around the real logic that fire in the cold starts at N = 16 to 22: rails, legal codes, no lost or double edge, lock held once declared (model) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp extracted, the rest schematic) |
-| **lock_typical**: Reaches and holds lock from its preset: 1 when the whole loop, released from its preset control voltage in the band that the logic's search finds, at the corner's N whose preset leaves the largest frequency error, holds the reference-to-feedback phase error within a 20 ps band over reference cycles 75 to 125 after the release (loop run, transistors) | at least 1 | 1 | 1 (not judged) | 1 (not judged) | 1 (not judged) | 1 (not judged) | no mismatch run | +0 | tt | met | transistors: pll_core released from the preset, pll_pfdcp extracted, the rest schematic |
-| **lock_corners**: Reaches and holds lock from its preset at every corner: 1 when the whole loop, released from its preset control voltage in the band that the logic's search finds, at the corner's N whose preset leaves the largest frequency error, holds the reference-to-feedback phase error within a 20 ps band over reference cycles 75 to 125 after the release (loop run, transistors) | at least 1 | 1 | 1 | 1 | 1 | 1 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | transistors: pll_core released from the preset, pll_pfdcp extracted, the rest schematic |
-| **reference_spur**: Reference spur at 50 MHz offset, in lock, over reference cycles 75 to 125 after the release from the preset (loop run, transistors) | at most -33 dBc | -68.46 | -64.9 | -63.91 | -67.37 | -68.22 | no mismatch run | +30.91 dBc (+93.7 %) | ff | met | transistors: pll_core released from the preset, pll_pfdcp extracted, the rest schematic |
-| **duty_cycle**: Output duty cycle at the buffer's differential output, in lock, into the serializer load, over reference cycles 75 to 125 after the release from the preset (loop run, transistors) | 45 to 55 % | 49.61 | 49.28 | 49.33 | 50.16 | 49.29 | no mismatch run | +4.28 % | ss | met | transistors: pll_core released from the preset, pll_pfdcp extracted, the rest schematic |
-| **power**: Supply power in lock, output buffer included (loop run, transistors) | at most 9 mW | 1.6 | 1.273 (not judged) | 2.079 (not judged) | 1.201 (not judged) | 2.097 (not judged) | no mismatch run | +7.4 mW (+82.2 %) | tt | met | transistors: pll_core released from the preset, pll_pfdcp extracted, the rest schematic |
-| **power_stretch**: Stretch: supply power in lock, output buffer included (loop run, transistors) | at most 6 mW | 1.6 | 1.273 (not judged) | 2.079 (not judged) | 1.201 (not judged) | 2.097 (not judged) | no mismatch run | +4.4 mW (+73.3 %) | tt | met (stretch) | transistors: pll_core released from the preset, pll_pfdcp extracted, the rest schematic |
-| **model_agreement**: Largest difference between the model's and the transistors' phase-error responses to the same reference phase step, % of the step (loop run against the model, same corner) | at most 20 % | 1.04 | 1.61 | 2.36 | 1.69 | 1.25 | no mismatch run | +17.64 % | ff | met | transistors: pll_core released from the preset, pll_pfdcp extracted, the rest schematic |
+| **loop_bandwidth**: Loop bandwidth, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | 1 to 4 MHz | 3.66 | 1.276 | 3.493 | 3.809 | 1.326 | no mismatch run | +0.1905 MHz (+4.8 %) | ss_cold | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **phase_margin**: Phase margin, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | at least 45 deg | 54.03 | 56.08 | 51.79 | 54.16 | 47.13 | no mismatch run | +2.128 deg (+4.7 %) | ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **jitter**: Integrated rms jitter, 10 kHz to 25 MHz, worst N: an estimate from .noise runs and the ring's impulse sensitivity function, not a noise simulation (model budget) | at most 15 ps | 2.767 | 4.348 | 2.283 | 2.751 | 3.451 | no mismatch run | +10.65 ps (+71.0 %) | ss | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **lock_time**: Cold start to lock, band search included, worst N from 16 to 22 (model around the real logic) | at most 20 us | 17.43 | 17.43 | 17.43 | 18.81 | 17.43 | no mismatch run | +1.19 us (+6.0 %) | ss_cold | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **model_assertions**: Assertions of the model around the real logic that fire in the cold starts at N = 16 to 22: rails, legal codes, no lost or double edge, lock held once declared (model) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **lock_typical**: Reaches and holds lock from its preset: 1 when the whole loop, released from its preset control voltage in the band that the logic's search finds, at the corner's N whose preset leaves the largest frequency error, holds the reference-to-feedback phase error within a 20 ps band over reference cycles 75 to 125 after the release (loop run, transistors) | at least 1 | 1 | 1 (not judged) | 1 (not judged) | 1 (not judged) | 1 (not judged) | no mismatch run | +0 | tt | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
+| **lock_corners**: Reaches and holds lock from its preset at every corner: 1 when the whole loop, released from its preset control voltage in the band that the logic's search finds, at the corner's N whose preset leaves the largest frequency error, holds the reference-to-feedback phase error within a 20 ps band over reference cycles 75 to 125 after the release (loop run, transistors) | at least 1 | 1 | 1 | 1 | 1 | 1 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
+| **reference_spur**: Reference spur at 50 MHz offset, in lock, over reference cycles 75 to 125 after the release from the preset (loop run, transistors) | at most -33 dBc | -69.02 | -64 | -70.07 | -68.89 | -72.06 | no mismatch run | +31 dBc (+93.9 %) | ss | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
+| **duty_cycle**: Output duty cycle at the buffer's differential output, in lock, into the serializer load, over reference cycles 75 to 125 after the release from the preset (loop run, transistors) | 45 to 55 % | 49.63 | 49.49 | 49.68 | 50.18 | 49.59 | no mismatch run | +4.49 % | ss | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
+| **power**: Supply power in lock, output buffer included (loop run, transistors) | at most 9 mW | 1.775 | 1.404 (not judged) | 2.186 (not judged) | 1.348 (not judged) | 2.205 (not judged) | no mismatch run | +7.225 mW (+80.3 %) | tt | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
+| **power_stretch**: Stretch: supply power in lock, output buffer included (loop run, transistors) | at most 6 mW | 1.775 | 1.404 (not judged) | 2.186 (not judged) | 1.348 (not judged) | 2.205 (not judged) | no mismatch run | +4.225 mW (+70.4 %) | tt | met (stretch) | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
+| **model_agreement**: Largest difference between the model's and the transistors' phase-error responses to the same reference phase step, % of the step (loop run against the model, same corner) | at most 20 % | 1.2 | 1.48 | 1.33 | 1.61 | 1.24 | no mismatch run | +18.39 % | ss_cold | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
 | **logic_bench**: Failed checks of the logic's self-checking bench, which closes its loops around the model | at most 0 | 0 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +0 | tt | met | register level (Icarus, around the model) |
 | **logic_cases**: Cases the logic's bench runs: cold start at several N, a calibration that can't succeed, loss of lock, hold band, off, register access | at least 6 | 20 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +14 | tt | met | register level (Icarus, around the model) |
 | **logic_reset**: Outputs unknown after reset, in Icarus | at most 0 | 0 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +0 | tt | met | register level (Icarus, around the model) |
 | **flow_setup_slack**: Worst setup slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 1.355 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +1.355 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
-| **flow_hold_slack**: Worst hold slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 0.1874 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0.1874 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
+| **flow_hold_slack**: Worst hold slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 0.1814 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0.1814 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
 | **flow_route_violations**: Detailed-route DRC violations of the logic's layout | at most 0 | 0 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0 | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
 | **flow_antenna_violations**: Antenna violations of the logic's routed layout | at most 0 | 0 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0 | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
 | **frac_jitter**: Integrated rms jitter, 10 kHz to 25 MHz, fractional-N mode, worst of the bench's words (near-integer, a quarter, a half, near the top, and spread spectrum on at N = 16 and 22): the modulator's quantization and the blocks' nonlinearity from the model's run around the real logic, plus the random part (an estimate from .noise runs and the ring's impulse sensitivity function), as a root sum of squares (model and budget) | at most 15 ps | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the fractional-N mode (modulator in pll_ctrl, the frac bench) does not exist) | - |
@@ -148,36 +149,101 @@ least charge with the right sign was 3.96 fC (ss_cold, +0.5 ns, 1.5 V) on the up
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot | Mismatch (30 samples) | Least margin | Hardest | Status | From |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| **divhold_count**: Clock edges from the divider's restart to its first FB rising edge, against N: the largest |count - N| over every release (divhold bench: four oscillator speeds, and the stop swept over an FB period) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | schematic (pll_vco, pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), pll_pfdcp extracted |
-| **divhold_held_edges**: Rising edges of the divider's clock after the FB edge that stops it, while HOLD is high: the most over every hold (divhold bench) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | schematic (pll_vco, pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), pll_pfdcp extracted |
-| **divhold_runts**: Runt pulses of the divider's clock (narrower than half the oscillator's half period, or crossing 10 % of VDD without reaching 90 %) over every run of the divhold bench | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | schematic (pll_vco, pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), pll_pfdcp extracted |
+| **divhold_count**: Clock edges from the divider's restart to its first FB rising edge, against N: the largest |count - N| over every release (divhold bench: four oscillator speeds, and the stop swept over an FB period) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | schematic (pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), pll_pfdcp and pll_vco extracted |
+| **divhold_held_edges**: Rising edges of the divider's clock after the FB edge that stops it, while HOLD is high: the most over every hold (divhold bench) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | schematic (pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), pll_pfdcp and pll_vco extracted |
+| **divhold_runts**: Runt pulses of the divider's clock (narrower than half the oscillator's half period, or crossing 10 % of VDD without reaching 90 %) over every run of the divhold bench | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | schematic (pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), pll_pfdcp and pll_vco extracted |
 | **detector_sign_span**: Phase error up to which the detector's charge a cycle has the phase error's sign (steady offsets, FB a one-period pulse, 0.3 to 1.5 V) | at least 18 ns | 18 | 18 | 18 | 18 | 18 | no mismatch run | +0 ns (+0.0 %) | tt, ss, ff, ss_cold, ff_hot | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
 
-The drawn block's own configuration (the same bench on the extracted pll_pfdcp alone, with its
+The drawn pump's own configuration (the same bench on the extracted pll_pfdcp alone, with its
 DRC, LVS and extraction in the same run):
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot | Mismatch (30 samples) | Least margin | Hardest | Status | From |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | **static_phase_error**: Static phase error of the drawn phase detector and pump, magnitude, untrimmed: worst of a 30-sample fixed-seed mismatch run at 0.3, 0.9 and 1.5 V control, on the extracted layout (PFD and pump bench, transistors) | at most 150 ps | (the samples: next column) | - | - | - | - | 124.2 (90 points: 30 samples at tt) | +25.82 ps (+17.2 %) | the samples at tt | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
 
+The drawn oscillator's own configuration, `signoff run signoff/pll_vco.toml` (verdict
+`PASS`): the ring bench on the extracted pll_vco (capacitance only) with its loads'
+schematics (pll_outbuf, pll_bias, pll_div's front), every band at 0.05 V steps over 0.3 to 1.5 V
+control, with its layout's DRC, LVS and extraction in the same run:
+
+| Row | Limit | tt | ss | ff | ss_cold | ff_hot | Mismatch (30 samples) | Least margin | Hardest | Status | From |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| **band_coverage**: Each N from 16 to 22 has a band whose 0.3-1.5 V tuning range holds N x 50 MHz: worst margin inside that range, % of the target, on the extracted layout of the oscillator with its real loads (ring bench, transistors) | at least 0 % | 10.71 | 11.59 | 15.99 | 18.07 | 9.785 | no mismatch run | +9.785 % | ff_hot | met | extracted layout (pll_vco, capacitance only) with its loads' schematics (pll_outbuf, pll_bias, pll_div's front) |
+| **band_overlap**: Least overlap of adjacent bands over 0.3-1.5 V control, % of the narrower band's range, on the extracted layout of the oscillator (ring bench, transistors) | at least 10 % | 70.8 | 63.49 | 76.35 | 81.14 | 58.14 | no mismatch run | +48.14 % | ff_hot | met | extracted layout (pll_vco, capacitance only) with its loads' schematics (pll_outbuf, pll_bias, pll_div's front) |
+
+## The drawn oscillator's extraction factor
+
+The extracted ring's frequency against its schematic's: the ring bench's two runs, on the
+schematic and on the extraction (capacitance only), at 0.3 and 1.5 V control in every band at the
+five corners, from `make vco-factor` (docs/vco-extraction.md, written by scripts/vco_factor.py):
+
+Generated by scripts/vco_factor.py from two runs of the ring bench, the schematic's and the extraction's: signoff sim build/scratch/vco_schematic.toml ring (pll_vco.toml with the layout key emptied: the schematic) and signoff sim signoff/pll_vco.toml ring (the extraction), --corner tt,ss,ff,ss_cold,ff_hot each, on the working tree of 2026-12-21 with the oscillator's sixth drawing (XRN 1.26 um, MNV 1.22/0.5, MSV 1.0/0.5, bank unit 1.965 um). The factor is f(extracted) / f(schematic) at the same band code, control voltage and corner (the ring bench's points, with its real loads).
+
+| code | tt 0.3 V | tt 1.5 V | ss 0.3 V | ss 1.5 V | ff 0.3 V | ff 1.5 V | ss_cold 0.3 V | ss_cold 1.5 V | ff_hot 0.3 V | ff_hot 1.5 V |
+|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| 0 | 0.536 | 0.530 | 0.537 | 0.531 | 0.523 | 0.514 | 0.521 | 0.516 | 0.539 | 0.529 |
+| 1 | 0.559 | 0.548 | 0.559 | 0.547 | 0.544 | 0.531 | 0.550 | 0.540 | 0.556 | 0.543 |
+| 2 | 0.563 | 0.549 | 0.560 | 0.544 | 0.550 | 0.535 | 0.561 | 0.546 | 0.557 | 0.541 |
+| 3 | 0.589 | 0.572 | 0.587 | 0.566 | 0.573 | 0.555 | 0.592 | 0.574 | 0.577 | 0.559 |
+| 4 | 0.585 | 0.569 | 0.584 | 0.567 | 0.570 | 0.552 | 0.590 | 0.575 | 0.571 | 0.553 |
+| 5 | 0.616 | 0.597 | 0.618 | 0.595 | 0.597 | 0.577 | 0.625 | 0.608 | 0.596 | 0.576 |
+| 6 | 0.621 | 0.601 | 0.621 | 0.598 | 0.603 | 0.583 | 0.633 | 0.615 | 0.599 | 0.578 |
+| 7 | 0.653 | 0.634 | 0.659 | 0.635 | 0.630 | 0.609 | 0.667 | 0.649 | 0.626 | 0.605 |
+| 8 | 0.646 | 0.626 | 0.649 | 0.625 | 0.625 | 0.604 | 0.661 | 0.645 | 0.619 | 0.595 |
+| 9 | 0.664 | 0.643 | 0.668 | 0.644 | 0.641 | 0.619 | 0.682 | 0.666 | 0.633 | 0.609 |
+| 10 | 0.662 | 0.642 | 0.664 | 0.641 | 0.641 | 0.619 | 0.680 | 0.666 | 0.631 | 0.608 |
+| 11 | 0.681 | 0.660 | 0.684 | 0.661 | 0.657 | 0.635 | 0.701 | 0.686 | 0.647 | 0.623 |
+| 12 | 0.714 | 0.698 | 0.725 | 0.707 | 0.686 | 0.667 | 0.728 | 0.716 | 0.681 | 0.661 |
+| 13 | 0.730 | 0.714 | 0.742 | 0.725 | 0.701 | 0.681 | 0.745 | 0.733 | 0.696 | 0.676 |
+| 14 | 0.736 | 0.721 | 0.748 | 0.731 | 0.707 | 0.688 | 0.752 | 0.740 | 0.701 | 0.682 |
+| 15 | 0.753 | 0.737 | 0.766 | 0.749 | 0.722 | 0.703 | 0.768 | 0.756 | 0.717 | 0.697 |
+| 16 | 0.752 | 0.737 | 0.763 | 0.749 | 0.722 | 0.704 | 0.765 | 0.754 | 0.717 | 0.699 |
+| 17 | 0.765 | 0.750 | 0.778 | 0.763 | 0.735 | 0.716 | 0.779 | 0.767 | 0.731 | 0.711 |
+| 18 | 0.769 | 0.755 | 0.781 | 0.767 | 0.739 | 0.720 | 0.782 | 0.771 | 0.734 | 0.716 |
+| 19 | 0.782 | 0.768 | 0.795 | 0.782 | 0.751 | 0.732 | 0.795 | 0.785 | 0.747 | 0.729 |
+| 20 | 0.778 | 0.763 | 0.789 | 0.775 | 0.747 | 0.728 | 0.793 | 0.781 | 0.741 | 0.723 |
+| 21 | 0.791 | 0.777 | 0.803 | 0.790 | 0.760 | 0.741 | 0.805 | 0.794 | 0.755 | 0.736 |
+| 22 | 0.793 | 0.781 | 0.806 | 0.793 | 0.763 | 0.745 | 0.807 | 0.798 | 0.757 | 0.741 |
+| 23 | 0.807 | 0.794 | 0.820 | 0.808 | 0.775 | 0.757 | 0.821 | 0.811 | 0.771 | 0.754 |
+| 24 | 0.806 | 0.795 | 0.819 | 0.807 | 0.775 | 0.758 | 0.820 | 0.810 | 0.771 | 0.755 |
+| 25 | 0.818 | 0.805 | 0.830 | 0.818 | 0.786 | 0.768 | 0.830 | 0.821 | 0.782 | 0.766 |
+| 26 | 0.820 | 0.808 | 0.832 | 0.820 | 0.788 | 0.771 | 0.833 | 0.823 | 0.784 | 0.768 |
+| 27 | 0.831 | 0.819 | 0.843 | 0.831 | 0.800 | 0.782 | 0.844 | 0.834 | 0.795 | 0.779 |
+| 28 | 0.830 | 0.819 | 0.842 | 0.831 | 0.798 | 0.783 | 0.841 | 0.833 | 0.795 | 0.781 |
+| 29 | 0.840 | 0.830 | 0.852 | 0.842 | 0.809 | 0.793 | 0.851 | 0.843 | 0.805 | 0.791 |
+| 30 | 0.843 | 0.832 | 0.855 | 0.845 | 0.812 | 0.796 | 0.853 | 0.846 | 0.807 | 0.794 |
+| 31 | 0.854 | 0.843 | 0.866 | 0.855 | 0.822 | 0.806 | 0.864 | 0.855 | 0.819 | 0.805 |
+| least | 0.536 | 0.530 | 0.537 | 0.531 | 0.523 | 0.514 | 0.521 | 0.516 | 0.539 | 0.529 |
+| most | 0.854 | 0.843 | 0.866 | 0.855 | 0.822 | 0.806 | 0.864 | 0.855 | 0.819 | 0.805 |
+
+Frequencies in MHz.
+
+| corner | f(0, 1.5 V) schematic | extracted | factor | f(31, 0.3 V) schematic | extracted | factor |
+|---|---:|---:|---:|---:|---:|---:|
+| tt | 3311.7 | 1755.1 | 0.530 | 556.9 | 475.3 | 0.854 |
+| ss | 2531.9 | 1345.2 | 0.531 | 401.3 | 347.4 | 0.866 |
+| ff | 4501.1 | 2313.2 | 0.514 | 794.3 | 653.2 | 0.822 |
+| ss_cold | 2686.5 | 1387.5 | 0.516 | 353.1 | 305.0 | 0.864 |
+| ff_hot | 4036.7 | 2136.5 | 0.529 | 854.7 | 700.1 | 0.819 |
+
 ## The output into the serializer load
 
-The loop bench in lock (transistors: pll_core with pll_pfdcp extracted, the rest schematic), over
-reference cycles 75 to 125 after the release from the preset, at each corner's N whose preset
-leaves the largest frequency error; edges from the run's time points (20 ps apart at most),
-interpolated linearly.
+The loop bench in lock (transistors: pll_core with pll_pfdcp and pll_vco extracted, the rest
+schematic), over reference cycles 75 to 125 after the release from the preset, at each corner's N
+whose preset leaves the largest frequency error; edges from the run's time points (20 ps apart at
+most), interpolated linearly.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| N (the one whose preset leaves the largest frequency error) | 20 | 22 | 22 | 20 | 20 |
-| band (the search's) | 12 | 4 | 18 | 4 | 23 |
-| output frequency (MHz) | 1000 | 1100 | 1100 | 1000 | 1000 |
-| differential swing OUTP - OUTN, peak to peak (V) | 1.116 | 0.9969 | 1.207 | 0.9927 | 1.219 |
-| common mode (OUTP + OUTN) / 2 (V) | 1.495 | 1.43 | 1.561 | 1.436 | 1.558 |
-| rise time, 20-80 % of the differential (ps) | 91 | 100.9 | 74.6 | 123.5 | 74.4 |
-| fall time, 80-20 % (ps) | 102.7 | 107.2 | 90.6 | 110.6 | 93.7 |
-| duty cycle (%) | 49.61 | 49.28 | 49.33 | 50.16 | 49.29 |
-| reference spur (dBc) | -68.46 | -64.9 | -63.91 | -67.37 | -68.22 |
+| N (the one whose preset leaves the largest frequency error) | 19 | 20 | 17 | 20 | 17 |
+| band (the search's) | 12 | 4 | 27 | 2 | 27 |
+| output frequency (MHz) | 950 | 1000 | 850 | 1000 | 850 |
+| differential swing OUTP - OUTN, peak to peak (V) | 1.12 | 1.011 | 1.216 | 0.9921 | 1.227 |
+| common mode (OUTP + OUTN) / 2 (V) | 1.494 | 1.429 | 1.561 | 1.436 | 1.558 |
+| rise time, 20-80 % of the differential (ps) | 92.6 | 103.8 | 76.8 | 121.8 | 78.6 |
+| fall time, 80-20 % (ps) | 104.2 | 110.1 | 92.5 | 112.2 | 95.4 |
+| duty cycle (%) | 49.63 | 49.49 | 49.68 | 50.18 | 49.59 |
+| reference spur (dBc) | -69.02 | -64 | -70.07 | -68.89 | -72.06 |
 
 ## Power by block
 
@@ -186,13 +252,13 @@ over cycles 75 to 125 in lock (pll_lpf draws nothing from VDD; REF's source is t
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| pll_pfdcp: detector and pump (mW) | 0.0257 | 0.0234 | 0.0281 | 0.0231 | 0.0299 |
-| pll_vco: ring and band bank (mW) | 0.5686 | 0.3995 | 0.7685 | 0.3654 | 0.7973 |
-| pll_div: pll_divhold and four pll_div23 (mW) | 0.2287 | 0.228 | 0.2675 | 0.1991 | 0.268 |
+| pll_pfdcp: detector and pump (mW) | 0.0257 | 0.0233 | 0.0281 | 0.0231 | 0.03 |
+| pll_vco: ring and band bank (mW) | 0.7647 | 0.5587 | 0.9703 | 0.5119 | 0.9758 |
+| pll_div: pll_divhold and four pll_div23 (mW) | 0.2147 | 0.2102 | 0.2105 | 0.1991 | 0.2309 |
 | pll_bias: preset and tail bias (mW) | 0.0759 | 0.0581 | 0.1 | 0.0544 | 0.1028 |
-| pll_outbuf: into the serializer load (mW) | 0.701 | 0.5643 | 0.9148 | 0.5585 | 0.8991 |
-| sum of the blocks (mW) | 1.6 | 1.273 | 2.079 | 1.2 | 2.097 |
-| the supply's total (mW) | 1.6 | 1.273 | 2.079 | 1.201 | 2.097 |
+| pll_outbuf: into the serializer load (mW) | 0.6941 | 0.5533 | 0.8771 | 0.5593 | 0.8653 |
+| sum of the blocks (mW) | 1.775 | 1.404 | 2.186 | 1.348 | 2.205 |
+| the supply's total (mW) | 1.775 | 1.404 | 2.186 | 1.348 | 2.205 |
 
 ## Area by block
 
@@ -200,13 +266,19 @@ over cycles 75 to 125 in lock (pll_lpf draws nothing from VDD; REF's source is t
 |---|---|---|---|
 | pll_pfdcp (drawn) | 546 | 49 / 0.0 / 5.9 | the layout, with its guard ring (`signoff run signoff/pll_pfdcp.toml`) |
 | pll_lpf | 9911 (devices only) | 9826 / 83.5 / 1.7 | the schematic's device areas, not a layout |
-| pll_vco | 116 (devices only) | 104 / 2.8 / 9.5 | the schematic's device areas, not a layout |
+| pll_vco (drawn) | 1601 | 120 / 1.3 / 11.2 | the layout, with its guard ring (`signoff run signoff/pll_vco.toml`) |
 | pll_div (4 x pll_div23) | 16 (devices only) | 0 / 0.0 / 16.0 | the schematic's device areas, not a layout |
 | pll_divhold | 4 (devices only) | 0 / 0.0 / 3.9 | the schematic's device areas, not a layout |
 | pll_bias | 384 (devices only) | 256 / 85.7 / 42.3 | the schematic's device areas, not a layout |
 | pll_outbuf | 701 (devices only) | 454 / 218.9 / 28.1 | the schematic's device areas, not a layout |
-| pll_ctrl (logic) | 13553 (standard cells) | - | the routed flow's cell area |
-| **total** | **25231** | | a lower bound for the analog blocks not yet drawn |
+| pll_ctrl (logic) | 13708 (standard cells) | - | the routed flow's cell area |
+| **total** | **26871** | | a lower bound for the analog blocks not yet drawn |
+
+The drawn blocks' layouts (`make layout-plot`, from layout/pll_pfdcp.py and layout/pll_vco.py):
+
+![pll_pfdcp layout](plots/pll_pfdcp_layout.png)
+
+![pll_vco layout](plots/pll_vco_layout.png)
 
 ## Loop dynamics
 
@@ -214,24 +286,25 @@ The model bench at each corner: every band and every N the band holds between 0.
 lock point, with the oscillator gain and the pump gain measured there; the crossover and the phase
 margin come from the linear loop with the reference's sampling delay (benches/loopmath.py). The
 oscillator's tuning there is measured with its real loads, but for the divider's last three
-cells, which stand as their load on the first (benches/blocks/tuning.py, (a): the tuning points lie
-within 0.078 % rms of the whole divider's at tt); the ring bench's rows come from the same front
-(its fine deck at 0.05 V steps, within 0.09 % rms of the whole divider's held runs at the five
-corners), and the transistor loop runs the whole divider. The tuning curves, with Kvco / f between measured points and at each lock
+cells, which stand as their load on the first (benches/blocks/tuning.py, (a): the tuning points lay
+within 0.078 % rms of the whole divider's at tt, measured on the oscillator's schematic before it
+was drawn, not redone on the extraction); the ring bench's rows come from the same front (its fine
+deck at 0.05 V steps, within 0.09 % rms of the whole divider's held runs at the five corners, the
+same schematic, not redone), and the transistor loop runs the whole divider. The tuning curves, with Kvco / f between measured points and at each lock
 point: `docs/plots/tuning_tt.png`, `docs/plots/tuning_ss.png`, `docs/plots/tuning_ff.png`, `docs/plots/tuning_ss_cold.png`, `docs/plots/tuning_ff_hot.png`; every lock point: `docs/loop-dynamics.md`.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| lock points (bands x N held at 0.3-1.5 V) | 48 | 35 | 79 | 45 | 57 |
-| crossover (MHz) | 2.05 to 3.73 | 1.4 to 2.53 | 2.06 to 3.5 | 1.52 to 3.8 | 1.23 to 2.27 |
-| phase margin (deg) | 54.2 to 56.9 | 57.3 to 59.5 | 52.8 to 56.1 | 54.7 to 59 | 45.8 to 55.5 |
-| Kvco at the lock points (MHz/V) | 175 to 325 | 163 to 281 | 192 to 376 | 240 to 417 | 139 to 253 |
-| pump gain Icp at the lock points (uA) | 34.5 to 56.3 | 24.1 to 37.1 | 48.5 to 77.5 | 21.1 to 42.9 | 35.2 to 68 |
-| trim codes at the lock points (pll_ctrl's rule) | 6 | 6 | 4, 5 | 6 | 4, 5 |
-| filter R (kohm) at those codes | 29.4 | 33.49 | 16.39, 19.27 | 31.48 | 17.45, 20.5 |
-| filter C1 (pF) at those codes | 7.19 | 8.111 | 9.73, 8.273 | 8.11 | 9.731, 8.273 |
-| filter C2 (pF) at those codes | 0.292 | 0.303 | 0.279, 0.282 | 0.302 | 0.281, 0.284 |
-| filter zero 1 / (2 pi R C1) (MHz) at those codes | 0.753 | 0.586 | 0.998, 0.998 | 0.623 | 0.937, 0.938 |
+| lock points (bands x N held at 0.3-1.5 V) | 56 | 39 | 89 | 52 | 62 |
+| crossover (MHz) | 1.63 to 3.66 | 1.28 to 2.53 | 1.83 to 3.49 | 1.33 to 3.81 | 1.33 to 2.19 |
+| phase margin (deg) | 54 to 56.6 | 56.1 to 59.2 | 51.8 to 55.8 | 54.2 to 58.8 | 47.1 to 55 |
+| Kvco at the lock points (MHz/V) | 149 to 338 | 138 to 273 | 199 to 379 | 194 to 404 | 138 to 241 |
+| pump gain Icp at the lock points (uA) | 33.9 to 56.4 | 26.3 to 37.2 | 49.3 to 77.5 | 23.3 to 43 | 36.1 to 68 |
+| trim codes at the lock points (pll_ctrl's rule) | 6 | 6 | 4, 5, 6 | 6 | 4, 5 |
+| filter R (kohm) at those codes | 29.4 | 33.49 | 16.39, 19.27, 25.24 | 31.48 | 17.45, 20.5 |
+| filter C1 (pF) at those codes | 7.19 | 8.111 | 9.73, 8.273, 6.324 | 8.11 | 9.731, 8.273 |
+| filter C2 (pF) at those codes | 0.304 | 0.315 | 0.292, 0.295, 0.294 | 0.314 | 0.295, 0.298 |
+| filter zero 1 / (2 pi R C1) (MHz) at those codes | 0.753 | 0.586 | 0.998, 0.998, 0.997 | 0.623 | 0.937, 0.938 |
 | preset VPRE (V) | 0.8917 | 0.8446 | 0.9378 | 0.8344 | 0.9475 |
 
 ## Lock time, split into its parts
@@ -247,44 +320,45 @@ phase step: `docs/plots/lock_tt.png`.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| cold start to lock, worst N (us) | 17.43 | 17.43 | 17.43 | 17.43 | 17.43 |
-| worst N | 16 | 16 | 16 | 16 | 17 |
+| cold start to lock, worst N (us) | 17.43 | 17.43 | 17.43 | 18.81 | 17.43 |
+| worst N | 16 | 16 | 16 | 22 | 16 |
 | reset release to the search: register writes, bias wait (us) | 2.65 | 2.65 | 2.65 | 2.65 | 2.65 |
-| band search (five steps of 64 cycles, the nearest-band step of 128) and the divider hold, to the preset's release (us) | 9.6 | 9.6 | 9.6 | 9.6 | 9.6 |
+| band search (five steps of 64 cycles, the nearest-band step of 128) and the divider hold, to the preset's release (us) | 9.6 | 9.6 | 9.6 | 10.98 | 9.6 |
 | preset release to lock: the loop's settling to a 20 ps band, or the lock detector's run if that ends later (us) | 5.18 | 5.18 | 5.18 | 5.18 | 5.18 |
 
 ## Acquisition from the preset, on transistors
 
 The loop bench (benches/loop.py): every block measured at the corner (VPRE, every band at VPRE,
 the band the logic's search finds for each N, the nearer of the two around the target, and the
-frequency error it leaves), then the whole transistor loop (pll_core, pll_pfdcp its extraction,
-the rest schematic) from its operating point under the preset, the divider held for two reference
-cycles and released in phase on one reference edge (PRE and HOLD fall and the trim lines switch to
-the rule's code, as pll_ctrl's registers do), the reference at its own phase, at the N whose preset
-leaves the largest frequency error; lock over cycles 75 to 125 after the release, then a 2 ns
-reference phase step; the model from the release and from the step. The detector's charge a cycle
-over the whole period, from the pumpsweep bench: `docs/plots/pump_charge_period_{tt,ss,ff}.png`;
-the phase error and VCTRL from the release through the step: `docs/plots/lock_tt.png` and, at the
-hardest corner, `docs/plots/acquire_{corner}.png` (`make plots`). The whole sweep (every N at the
-five corners, `make loop-sweep`) is in `docs/loop-sweep.md`.
+frequency error it leaves), then the whole transistor loop (pll_core, pll_pfdcp and pll_vco
+their extractions, the rest schematic) from its operating point under the preset, the divider held
+for two reference cycles and released in phase on one reference edge (PRE and HOLD fall and the
+trim lines switch to the rule's code, as pll_ctrl's registers do), the reference at its own phase,
+at the N whose preset leaves the largest frequency error; lock over cycles 75 to 125 after the
+release, then a 2 ns reference phase step; the model from the release and from the step. The
+detector's charge a cycle over the whole period, from the pumpsweep bench:
+`docs/plots/pump_charge_period_{tt,ss,ff}.png`; the phase error and VCTRL from the release through
+the step: `docs/plots/lock_tt.png` and, at the hardest corner, `docs/plots/acquire_{corner}.png`
+(`make plots`). The whole sweep (every N at the five corners, `make loop-sweep`) is in
+`docs/loop-sweep.md`.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| N (the one whose preset leaves the largest frequency error) | 20 | 22 | 22 | 20 | 20 |
-| band found | 12 | 4 | 18 | 4 | 23 |
+| N (the one whose preset leaves the largest frequency error) | 19 | 20 | 17 | 20 | 17 |
+| band found | 12 | 4 | 27 | 2 | 27 |
 | trim code loaded at the release | 6 | 6 | 4 | 6 | 4 |
 | VPRE (V) | 0.8917 | 0.8446 | 0.9378 | 0.8344 | 0.9475 |
-| frequency error at the release (%) | -4.113 | 3.565 | -1.326 | 3.66 | -0.82 |
-| first pairing after the release, FB - REF (ps) | 1486 | -489.3 | 262.7 | 191 | 208.7 |
-| least VCTRL over the run (V) | 0.8732 | 0.5673 | 0.917 | 0.6134 | 0.9147 |
+| frequency error at the release (%) | -4.609 | -2.782 | 1.467 | 2.459 | 2.041 |
+| first pairing after the release, FB - REF (ps) | 1684 | 587.6 | 235.8 | -68.3 | -502.8 |
+| least VCTRL over the run (V) | 0.8728 | 0.8284 | 0.8002 | 0.6921 | 0.717 |
 | locked (cycles 75 to 125 within 20 ps) | 1 | 1 | 1 | 1 | 1 |
-| spread over cycles 75 to 125 (ps) | 0.29 | 7.22 | 0.01 | 0 | 0.01 |
-| release to lock (us) | 1.02 | 1.44 | 0.58 | 0.68 | 0.76 |
+| spread over cycles 75 to 125 (ps) | 0.93 | 0.88 | 0 | 0.74 | 0.57 |
+| release to lock (us) | 1.14 | 0.96 | 0.44 | 0.96 | 0.98 |
 | cycles slipped after the release | 0 | 0 | 0 | 0 | 0 |
-| the model from the release: release to lock (us) | 1.02 | 1.46 | 0.58 | 0.62 | 0.78 |
-| largest phase-error difference, model against transistors (ps) | 1115 | 238.2 | 88.9 | 1088 | 69.2 |
-| the model's phase-step response against the transistors' (% of the step) | 1.04 | 1.61 | 2.36 | 1.69 | 1.25 |
-| the bench's CPU (s) | 1601 | 1650 | 1768 | 1637 | 1637 |
+| the model from the release: release to lock (us) | 1.2 | 1.02 | 0.58 | 0.96 | 1 |
+| largest phase-error difference, model against transistors (ps) | 1174 | 95.6 | 1220 | 120.6 | 109 |
+| the model's phase-step response against the transistors' (% of the step) | 1.2 | 1.48 | 1.33 | 1.61 | 1.24 |
+| the bench's CPU (s) | 1759 | 1664 | 1847 | 1770 | 1673 |
 
 ## Jitter budget by source (an estimate)
 
@@ -295,11 +369,11 @@ detector stages and an assumed crystal reference, each shaped by the linear loop
 periodic noise analysis: this is an estimate, not a noise simulation. By source at tt:
 `docs/plots/phase_noise_tt.png`.
 
-- tt: metxpll jitter budget (an estimate, not a noise simulation), corner tt, worst N = 21, 2.872 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 1.89, vco xmip 1.20, vco xrn 0.92, vco xmnv 0.89, filter R 4kTR 0.73, vco xmsv 0.70; the other 12 together 0.76.
-- ss: metxpll jitter budget (an estimate, not a noise simulation), corner ss, worst N = 22, 4.684 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 3.32, vco xmip 1.94, vco xrn 1.50, vco xmnv 1.38, vco xmsv 1.19, filter R 4kTR 0.84; the other 12 together 0.95.
-- ff: metxpll jitter budget (an estimate, not a noise simulation), corner ff, worst N = 21, 2.256 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 1.46, vco xmip 0.84, vco xmsv 0.83, vco xmnv 0.65, filter R 4kTR 0.60, vco xrn 0.55; the other 12 together 0.68.
-- ss_cold: metxpll jitter budget (an estimate, not a noise simulation), corner ss_cold, worst N = 20, 2.960 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 1.99, vco xmip 1.12, vco xmnv 1.07, vco xrn 0.94, filter R 4kTR 0.77, vco xmsv 0.61; the other 12 together 0.75.
-- ff_hot: metxpll jitter budget (an estimate, not a noise simulation), corner ff_hot, worst N = 16, 3.104 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.08, vco xmip 1.43, vco xmsv 0.92, vco xrn 0.91, vco xmnv 0.85, filter R 4kTR 0.63; the other 12 together 0.69.
+- tt: metxpll jitter budget (an estimate, not a noise simulation), corner tt, worst N = 19, 2.767 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.02, vco xmip 1.11, filter R 4kTR 0.75, vco xmnv 0.67, vco xmsv 0.63, vco xrn 0.60; the other 12 together 0.76.
+- ss: metxpll jitter budget (an estimate, not a noise simulation), corner ss, worst N = 19, 4.348 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 3.47, vco xmip 1.64, vco xrn 1.05, vco xmnv 1.05, filter R 4kTR 0.86, vco xmsv 0.65; the other 12 together 0.90.
+- ff: metxpll jitter budget (an estimate, not a noise simulation), corner ff, worst N = 17, 2.283 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 1.55, vco xmip 1.10, filter R 4kTR 0.61, vco xmnv 0.55, vco xmsv 0.55, detector 0.46; the other 12 together 0.65.
+- ss_cold: metxpll jitter budget (an estimate, not a noise simulation), corner ss_cold, worst N = 17, 2.751 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.01, vco xmip 0.95, filter R 4kTR 0.82, vco xmnv 0.79, vco xmsv 0.60, vco xrn 0.59; the other 12 together 0.78.
+- ff_hot: metxpll jitter budget (an estimate, not a noise simulation), corner ff_hot, worst N = 17, 3.451 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.43, vco xmip 1.91, vco xmsv 0.73, vco xmnv 0.72, vco xrn 0.69, filter R 4kTR 0.61; the other 12 together 0.67.
 
 ## The logic: registers, modes and its flow
 
@@ -352,15 +426,15 @@ fast Liberty corners, one corner loaded at a time, with a 5 % derate:
 | Figure | Value |
 |---|---|
 | worst setup slack, worse corner (ns) | 1.355 |
-| worst hold slack, worse corner (ns) | 0.1874 |
+| worst hold slack, worse corner (ns) | 0.1814 |
 | setup slack, slow corner (ns) | 1.355 |
 | setup slack, fast corner (ns) | 2.16 |
-| hold slack, slow corner (ns) | 0.716 |
-| hold slack, fast corner (ns) | 0.1874 |
+| hold slack, slow corner (ns) | 0.7361 |
+| hold slack, fast corner (ns) | 0.1814 |
 | detailed-route DRC violations | 0 |
 | antenna violations | 0 |
-| standard cells | 1651 |
-| cell area (um^2) | 1.355e+04 |
+| standard cells | 1657 |
+| cell area (um^2) | 1.371e+04 |
 
 The logic bench's 14 cases and its reset test pass on the routed netlist too, in Icarus with the
 kit's cell models (`make gatesim`, recorded in `docs/flow.md`).
@@ -376,13 +450,13 @@ turn a passing check into a failing one:
 - **fault_circuit_c** (`signoff/metxpll.toml`, fails `spec:detector_sign_span`): Deliberate test bug (a planted fault, not a fix): both flip-flops of pll_pfdcp drawn with the first drawing's pull-up in place of the keeper, in the schematic and in the drawing alike (LVS still matches): PKU3 and PKD3 gated by the flop's clock (REF, FB), the net of the gate lane beside each, in place of the flop's output (aU, aD), and the pull-down halves NKU and NKD left without their source contact on NC's source node (mqU, mqD), so that they hold nothing. Each flop's pull-up then clears a pending state when its own clock falls: a down state set by FB, a pulse one oscillator period wide, ends about 1 ns after FB rises, and with FB leading by more than 2 to 3 ns the reference sets an up state and holds it until REF falls: the charge a cycle takes the wrong sign (+35 fC at a 5 ns FB lead and +88 fC at 10 ns, schematic, tt, 0.7 V, against -68 and -71 fC as designed). The pfdsign bench's steady tables show the reversal (row spec:detector_sign_span: 2.5 ns against 18 at tt, extracted drawing); the model bench's pump tables over the whole period carry it into the model's detector too, and its cold starts around the real logic then no longer all lock within the specification's 20 us (lock_time 21 us at tt). Apply to a copy of the project with patch -p1.
 - **fault_circuit_d** (`signoff/metxpll.toml`, fails `spec:divhold_runts`): Deliberate test bug (a planted fault, not a fix): pll_divhold's clock-gate latch drawn with its clock phases swapped, transparent while CKIN is high instead of low: the transmission gate's nfet on CKIN and its pfet on ckb, the keeper's clocked pair on CKIN and ckb the other way round. g (the gate's enable) then follows run while CKIN is high, so CKOUT = CKIN AND g can change in the middle of a CKIN pulse: a release whose run rises while CKIN is high starts CKOUT partway through that pulse, and a stop cuts the pulse under way short. In divhold bench runs on a patched copy (`signoff sim signoff/metxpll.toml divhold --corner C`): runt pulses of the divider's clock 9 at tt, 8 at ss, 8 at ff, 0 at ss_cold and 5 at ff_hot (0 at every corner as designed: row spec:divhold_runts), the count from a restart to the first FB edge 20 edges off at tt and 1 at ss (row spec:divhold_count). Apply to a copy of the project with patch -p1.
 - **fault_layout** (`signoff/pll_pfdcp.toml`, fails `drc`): Deliberate test bug (a planted layout fault for the sign-off; never applied to the product). The gap from the bottom plate of Cp to other met3 is set to 0.5 um (the spacing of capm to met3) instead of the 1.2 um that the kit asks of a MIM's bottom plate: the plate is drawn 0.5 um from the met3 island of B's via stack, which the kit's decks refuse (capm.2b).
+- **fault_layout_vco** (`signoff/pll_vco.toml`, fails `lvs`): Deliberate test bug (a planted layout fault for the sign-off; never applied to the product). The native 3.3 V nfets MNV1..3 are drawn without the native marker (areaid 81/60) in their thick-oxide islands, a layer a designer copying the thick-oxide devices' recipe leaves out: Magic then reads each as the 5 V native sky130_fd_pr__nfet_05v0_nvt, which the schematic does not hold, and LVS fails (DRC passes: `signoff run signoff/pll_vco.toml --only drc,lvs` on a patched copy).
 
 ## Open items
 
 `signoff/pending` at the time of writing (rows measured and not met, with their best figures and
 the records of their three attempts under `docs/notes/`):
 
-- `pll_vco_drawn`: not built yet: the drawn oscillator (layout, signoff/pll_vco.toml including the locked signoff/pll_vco.limits.toml, its rows band_coverage and band_overlap on the extraction, and pll_vco's layout key in signoff/metxpll.toml); the ring is its schematic with estimated wire loads in every bench
 - `metxpll:spec:frac_jitter`: not built yet: the fractional-N mode (modulator in pll_ctrl, the frac bench) does not exist
 - `metxpll:spec:frac_spur`: not built yet: the fractional-N mode (modulator in pll_ctrl, the frac bench) does not exist
 - `metxpll:spec:frac_phase_margin`: not built yet: the fractional-N mode (modulator in pll_ctrl, the frac bench) does not exist

@@ -65,7 +65,8 @@ and the design note on the drawn oscillator's drawings, six of them).
 ## The rows on the extraction
 
 Ring bench, `signoff sim signoff/pll_vco.toml ring --corner tt,ss,ff,ss_cold,ff_hot` on the
-working tree of 2026-12-21 with this drawing (the sign-off run's figures are in the datasheet):
+working tree of 2026-12-21 with this drawing; the sign-off run of `.ci/run` on a clean clone of
+b30d1ac gave the same rows' figures in both configurations (its table is in the datasheet):
 
 | corner | coverage margin | least overlap | f(code 0, 1.5 V) | f(code 31, 0.3 V) |
 |---|---|---|---|---|

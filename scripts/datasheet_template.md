@@ -150,16 +150,23 @@ over cycles 75 to 125 in lock (pll_lpf draws nothing from VDD; REF's source is t
 
 {{AREA}}
 
+The drawn blocks' layouts (`make layout-plot`, from layout/pll_pfdcp.py and layout/pll_vco.py):
+
+![pll_pfdcp layout](plots/pll_pfdcp_layout.png)
+
+![pll_vco layout](plots/pll_vco_layout.png)
+
 ## Loop dynamics
 
 The model bench at each corner: every band and every N the band holds between 0.3 and 1.5 V is a
 lock point, with the oscillator gain and the pump gain measured there; the crossover and the phase
 margin come from the linear loop with the reference's sampling delay (benches/loopmath.py). The
 oscillator's tuning there is measured with its real loads, but for the divider's last three
-cells, which stand as their load on the first (benches/blocks/tuning.py, (a): the tuning points lie
-within 0.078 % rms of the whole divider's at tt); the ring bench's rows come from the same front
-(its fine deck at 0.05 V steps, within 0.09 % rms of the whole divider's held runs at the five
-corners), and the transistor loop runs the whole divider. The tuning curves, with Kvco / f between measured points and at each lock
+cells, which stand as their load on the first (benches/blocks/tuning.py, (a): the tuning points lay
+within 0.078 % rms of the whole divider's at tt, measured on the oscillator's schematic before it
+was drawn, not redone on the extraction); the ring bench's rows come from the same front (its fine
+deck at 0.05 V steps, within 0.09 % rms of the whole divider's held runs at the five corners, the
+same schematic, not redone), and the transistor loop runs the whole divider. The tuning curves, with Kvco / f between measured points and at each lock
 point: {{TUNING_PLOTS}}; every lock point: `docs/loop-dynamics.md`.
 
 {{LOOP}}

@@ -467,3 +467,20 @@ UTC, nothing else running): exit 0, every figure of the table equal, 341.4 CPU-m
 minutes, spec stage 2463 s, fault stage 718 s; loop 138.2 CPU-minutes (1601.3 to 1767.5 CPU-s a
 run), model 50.5 and fault_circuit_a's reruns 39.3, ring 32.6 (against 36.5 an hour before: the
 machine's speed again).
+
+## The drawn oscillator in every bench
+
+`.ci/run` on a clean clone of b30d1ac (pll_vco drawn and extracted in every bench that lists it, its
+own configuration signoff/pll_vco.toml with the ring bench at the five corners; 2026-12-21, 22:31
+to 23:42 UTC, nothing else running) exited 0 and printed 425.0 CPU-minutes in 71.0 minutes: spec
+stage 2701 s, fault stage 972 s (metxpll's; pll_vco's configuration took its ring runs' 441 s of
+wall before it, pll_pfdcp's 93 s). By the benches' cpu_s: loop 145.2 CPU-minutes (1663.8 to
+1847.0 CPU-s a run; 1601.3 to 1767.5 on the oscillator's schematic in the run of 69f71a4: the
+extraction's capacitors cost the loop runs some 4 %), model 63.1 (629 to
+912 s a run; 50.5 before), the ring bench 39.2 in metxpll's configuration and 33.3 in pll_vco's
+(440 to 499 and 371 to 436 s a run; 32.6 on the schematic, 187 s a run at tt: the extracted ring's
+many coupling capacitors about double each ring deck), divhold 14.3 (11.3), flow 14.6, pfdsign
+6.6. The ring bench runs twice on the same extraction because both locked files hold its two rows
+(band_coverage and band_overlap: metxpll.limits.toml on the IP's configuration, pll_vco.limits.toml
+on the drawn block's); no figure of one run feeds the other (signoff's benches share no results).
+Not tried this time: any cut of the loop runs (the attempts above stand).

@@ -116,3 +116,10 @@ DRC and LVS clean in its run.
   derived on drawing 4): every row met, crossover 1.276..3.809 MHz (3.809 at ss_cold, the corner
   of the widest in-band spread), phase margin at least 47.13 deg (ff_hot), jitter 2.283..4.348 ps,
   cold start to lock 17.43..18.81 us.
+- In the sign-off run (`.ci/run` on a clean clone of b30d1ac, the trim constants of
+  logic/pll_ctrl_trim.sv as derived on drawing 4 with TH3 set by hand, its header): the ring
+  bench's figures as above in both configurations (SIGNOFF PASS for pll_vco); every metxpll row
+  met at the five corners but the ten fractional rows (not built); the loop from the preset locked
+  at every corner's worst N (N = 19 at tt, -4.61 % at the release, 1.14 us to lock, 0.93 ps of
+  spread), the model's least phase margin 47.128 deg (ff_hot) and largest crossover 3.8095 MHz
+  (ss_cold), jitter at most 4.348 ps (ss), cold start at most 18.81 us (ss_cold, N = 22).
