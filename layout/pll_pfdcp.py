@@ -167,6 +167,127 @@ class Drawing:
         self.top.shapes(self.layers[layer]).insert(db.Text(name, db.Trans(round(x / DBU), round(y / DBU))))
 
 
+def diffusion(d, lanes, y0, y1, w, grid=None):
+    """A strip's diffusion from y0 to y1 over its lanes (0.145 beyond the end lanes' centres);
+    returns (xa, xb, ct_ys), ct_ys the y of each licon in a terminal's column (rounded by grid, a
+    function, when given)."""
+    xa = lanes[0][0] - CT / 2 - DIFF_CT
+    xb = lanes[-1][0] + CT / 2 + DIFF_CT
+    d.rect(DIFF, xa, y0, xb, y1)
+    n_ct = int((w - 2 * DIFF_CT - CT) // CT_PITCH) + 1
+    span = (n_ct - 1) * CT_PITCH
+    yc = (y0 + y1) / 2
+    ct_ys = [yc - span / 2 + k * CT_PITCH for k in range(n_ct)]
+    return xa, xb, [grid(y) for y in ct_ys] if grid else ct_ys
+
+
+def gate(d, x, length, y0, y1, top):
+    """A gate lane: poly across the diffusion (y0..y1), its endcap on the rail side, its contact pad
+    on the channel side (above the strip when top); returns the pad's centre y."""
+    if top:
+        py0, py1 = y0 - ENDCAP, y1 + PAD_GAP + PAD_H
+        pad_y0 = y1 + PAD_GAP
+    else:
+        py0, py1 = y0 - PAD_GAP - PAD_H, y1 + ENDCAP
+        pad_y0 = y0 - PAD_GAP - PAD_H
+    d.rect(POLY, x - length / 2, py0, x + length / 2, py1)
+    pw = max(PAD_W, length)
+    d.rect(POLY, x - pw / 2, pad_y0, x + pw / 2, pad_y0 + PAD_H)
+    pc = pad_y0 + PAD_H / 2
+    d.square(LICON, x, pc, CT)
+    return pc
+
+
+def row_layers(d, extents, yn, yp_top, nwell_y0, nwell_y1):
+    """Implants, well and npc over the two rows of strips (extents: {"P": [...], "N": [...]} of
+    (x0, x1, y0, y1) a strip); returns the rows' x span (row_x0, row_x1)."""
+    p_x0 = min(e[0] for e in extents["P"]); p_x1 = max(e[1] for e in extents["P"])
+    n_x0 = min(e[0] for e in extents["N"]); n_x1 = max(e[1] for e in extents["N"])
+    d.rect(PSDM, p_x0 - IMPLANT, min(e[2] for e in extents["P"]) - IMPLANT, p_x1 + IMPLANT, yp_top + IMPLANT)
+    d.rect(NSDM, n_x0 - IMPLANT, yn - IMPLANT, n_x1 + IMPLANT, max(e[3] for e in extents["N"]) + IMPLANT)
+    row_x0 = min(p_x0, n_x0)
+    row_x1 = max(p_x1, n_x1)
+    d.rect(NWELL, row_x0 - NWELL_ENC, nwell_y0, row_x1 + NWELL_ENC, nwell_y1)
+    d.rect(NPC, p_x0 - 0.1, yp_top + PAD_GAP + 0.08 - 0.1, p_x1 + 0.1, yp_top + PAD_GAP + 0.25 + 0.1)
+    d.rect(NPC, n_x0 - 0.1, yn - PAD_GAP - 0.25 - 0.1, n_x1 + 0.1, yn - PAD_GAP - 0.08 + 0.1)
+    return row_x0, row_x1
+
+
+def tap_strip(d, xa, xb, ya, yb, implant):
+    """A tap strip with its li1 and met1 rail from xa to xb, licons and mcons on the lane pitch;
+    returns the rail's centre y."""
+    d.rect(TAP, xa, ya, xb, yb)
+    d.rect(implant, xa - IMPLANT, ya - IMPLANT, xb + IMPLANT, yb + IMPLANT)
+    d.rect(LI, xa, ya + 0.05, xb, yb - 0.05)
+    d.rect(M1, xa, ya, xb, yb)
+    x = xa + 0.2
+    while x + 0.2 <= xb:
+        d.square(LICON, x, (ya + yb) / 2, CT)
+        d.square(MCON, x, (ya + yb) / 2, CT)
+        x += LANE
+    return (ya + yb) / 2
+
+
+def draw_tracks(d, channel, pins, table, ys, sign, spans, show=False):
+    """The met1 tracks of one channel. pins: {net: [(x, lo, hi)]} of the li1 stubs that end on the
+    channel; spans: {net: (x0, x1)} of each net's track; table: {net: track index}; ys: {index: y};
+    sign: +1 where the channel lies above its row (stubs run up), -1 below. Stops where a pin's net
+    has no track, a track has no pin, or two tracks on one line come closer than 0.14 um."""
+    for net in pins:
+        if net not in table:
+            raise SystemExit(f"{channel} channel: net {net} has no track")
+    for net in table:
+        if net not in spans:
+            raise SystemExit(f"{channel} channel: track for {net}, which has no pin there")
+    if show:
+        for net, (a, b) in sorted(spans.items(), key=lambda kv: kv[1]):
+            print(f"{channel:6s} {net:6s} {a:7.2f} {b:7.2f}")
+    by_track = {}
+    for net, (a, b) in spans.items():
+        by_track.setdefault(table[net], []).append((a, b, net))
+    for k, lst in by_track.items():
+        lst.sort()
+        for (a1, b1, n1), (a2, b2, n2) in zip(lst, lst[1:]):
+            if a2 - b1 < 0.14:
+                raise SystemExit(f"{channel} track {k}: {n1} and {n2} overlap")
+    for net, (a, b) in spans.items():
+        y = ys[table[net]]
+        d.rect(M1, a, y - TRACK / 2, b, y + TRACK / 2)
+        for x, lo, hi in pins.get(net, []):
+            if sign > 0:
+                d.rect(LI, x - CT / 2, lo, x + CT / 2, y + CT / 2)
+            else:
+                d.rect(LI, x - CT / 2, y - CT / 2, x + CT / 2, hi)
+            d.square(MCON, x, y, CT)
+
+
+def guard_ring(d):
+    """A p-tap guard ring (tap, psdm, licon, li1, mcon, met1) RING_GAP around everything drawn so
+    far; returns its outer box (gx0, gy0, gx1, gy1)."""
+    inner = d.top.bbox()
+    gx0, gy0 = inner.left * DBU - RING_GAP - RING_W, inner.bottom * DBU - RING_GAP - RING_W
+    gx1, gy1 = inner.right * DBU + RING_GAP + RING_W, inner.top * DBU + RING_GAP + RING_W
+    sides = [(gx0, gy0, gx1, gy0 + RING_W), (gx0, gy1 - RING_W, gx1, gy1),
+             (gx0, gy0, gx0 + RING_W, gy1), (gx1 - RING_W, gy0, gx1, gy1)]
+    for xa, ya, xb, yb in sides:
+        d.rect(TAP, xa, ya, xb, yb)
+        d.rect(LI, xa + 0.05, ya + 0.05, xb - 0.05, yb - 0.05)
+        d.rect(M1, xa, ya, xb, yb)
+        horizontal = (xb - xa) > (yb - ya)
+        start = 0.3 if horizontal else RING_W + 0.3      # the corners belong to the horizontal sides
+        n = int(((xb - xa if horizontal else yb - ya) - 2 * start) // LANE) + 1
+        for k in range(n):
+            cx = xa + start + k * LANE if horizontal else (xa + xb) / 2
+            cy = (ya + yb) / 2 if horizontal else ya + start + k * LANE
+            d.square(LICON, cx, cy, CT)
+            d.square(MCON, cx, cy, CT)
+    d.rect(PSDM, gx0 - IMPLANT, gy0 - IMPLANT, gx1 + IMPLANT, gy0 + RING_W + IMPLANT)
+    d.rect(PSDM, gx0 - IMPLANT, gy1 - RING_W - IMPLANT, gx1 + IMPLANT, gy1 + IMPLANT)
+    d.rect(PSDM, gx0 - IMPLANT, gy0 - IMPLANT, gx0 + RING_W + IMPLANT, gy1 + IMPLANT)
+    d.rect(PSDM, gx1 - RING_W - IMPLANT, gy0 - IMPLANT, gx1 + IMPLANT, gy1 + IMPLANT)
+    return gx0, gy0, gx1, gy1
+
+
 def place_row(row, x_end):
     """Strips placed right to left so that the row ends at x_end (its last lane's centre).
     Returns [(name, W, lanes)], lanes = [(x, kind, net, L)], kind "t" or "g"."""
@@ -216,13 +337,7 @@ def build():
     def strip(row, name, w, lanes):
         top = row == "P"
         y0, y1 = (yp_top - w, yp_top) if top else (yn, yn + w)
-        xa = lanes[0][0] - CT / 2 - DIFF_CT      # diffusion 0.145 beyond the end lanes' centres
-        xb = lanes[-1][0] + CT / 2 + DIFF_CT
-        d.rect(DIFF, xa, y0, xb, y1)
-        n_ct = int((w - 2 * DIFF_CT - CT) // CT_PITCH) + 1
-        span = (n_ct - 1) * CT_PITCH
-        yc = (y0 + y1) / 2
-        ct_ys = [yc - span / 2 + k * CT_PITCH for k in range(n_ct)]
+        xa, xb, ct_ys = diffusion(d, lanes, y0, y1, w)
         for idx, (x, kind, net, length) in enumerate(lanes):
             lane_x[(row, name, idx)] = x
             if kind == "t":
@@ -244,17 +359,7 @@ def build():
                     pins[channel].setdefault(net, []).append((x, lo, hi))
             else:
                 # gate: poly across the diffusion, endcap on the rail side, pad on the channel side
-                if top:
-                    py0, py1 = y0 - ENDCAP, y1 + PAD_GAP + PAD_H
-                    pad_y0 = y1 + PAD_GAP
-                else:
-                    py0, py1 = y0 - PAD_GAP - PAD_H, y1 + ENDCAP
-                    pad_y0 = y0 - PAD_GAP - PAD_H
-                d.rect(POLY, x - length / 2, py0, x + length / 2, py1)
-                pw = max(PAD_W, length)
-                d.rect(POLY, x - pw / 2, pad_y0, x + pw / 2, pad_y0 + PAD_H)
-                pc = pad_y0 + PAD_H / 2
-                d.square(LICON, x, pc, CT)
+                pc = gate(d, x, length, y0, y1, top)
                 channel = "top" if top else "bottom"
                 if net in ("VDD", "VSS"):
                     # a gate tied to a rail: its own short track piece and a jumper to the rail
@@ -269,33 +374,10 @@ def build():
     for name, w, lanes in n_strips:
         extents["N"].append(strip("N", name, w, lanes))
 
-    # implants, well, npc over each row
-    p_x0 = min(e[0] for e in extents["P"]); p_x1 = max(e[1] for e in extents["P"])
-    n_x0 = min(e[0] for e in extents["N"]); n_x1 = max(e[1] for e in extents["N"])
-    d.rect(PSDM, p_x0 - IMPLANT, min(e[2] for e in extents["P"]) - IMPLANT, p_x1 + IMPLANT, yp_top + IMPLANT)
-    d.rect(NSDM, n_x0 - IMPLANT, yn - IMPLANT, n_x1 + IMPLANT, max(e[3] for e in extents["N"]) + IMPLANT)
-    row_x0 = min(p_x0, n_x0)
-    row_x1 = max(p_x1, n_x1)
-    d.rect(NWELL, row_x0 - NWELL_ENC, nwell_y0, row_x1 + NWELL_ENC, nwell_y1)
-    d.rect(NPC, p_x0 - 0.1, yp_top + PAD_GAP + 0.08 - 0.1, p_x1 + 0.1, yp_top + PAD_GAP + 0.25 + 0.1)
-    d.rect(NPC, n_x0 - 0.1, yn - PAD_GAP - 0.25 - 0.1, n_x1 + 0.1, yn - PAD_GAP - 0.08 + 0.1)
-
-    # tap strips and rails
-    def tap_strip(ya, yb, implant):
-        xa, xb = row_x0, row_x1
-        d.rect(TAP, xa, ya, xb, yb)
-        d.rect(implant, xa - IMPLANT, ya - IMPLANT, xb + IMPLANT, yb + IMPLANT)
-        d.rect(LI, xa, ya + 0.05, xb, yb - 0.05)
-        d.rect(M1, xa, ya, xb, yb)
-        x = xa + 0.2
-        while x + 0.2 <= xb:
-            d.square(LICON, x, (ya + yb) / 2, CT)
-            d.square(MCON, x, (ya + yb) / 2, CT)
-            x += LANE
-        return (ya + yb) / 2
-
-    vss_rail_y = tap_strip(ptap_y0, ptap_y1, PSDM)
-    vdd_rail_y = tap_strip(ntap_y0, ntap_y1, NSDM)
+    # implants, well, npc over each row; tap strips and rails
+    row_x0, row_x1 = row_layers(d, extents, yn, yp_top, nwell_y0, nwell_y1)
+    vss_rail_y = tap_strip(d, row_x0, row_x1, ptap_y0, ptap_y1, PSDM)
+    vdd_rail_y = tap_strip(d, row_x0, row_x1, ntap_y0, ntap_y1, NSDM)
 
     # -------- jumpers: x of each (and of each gate tied to a rail, at the gate's own lane)
     if os.environ.get("PFDCP_SPANS"):
@@ -314,35 +396,12 @@ def build():
     def tracks(channel, table, ys, sign):
         spans = {}
         for net, plist in pins[channel].items():
-            if net not in table:
-                raise SystemExit(f"{channel} channel: net {net} has no track")
             xs_ = [p[0] for p in plist]
             if net in jump_x:
                 xs_.append(jump_x[net])
             spans[net] = (min(xs_) - TRACK_END, max(xs_) + TRACK_END)
-        for net in table:
-            if net not in spans:
-                raise SystemExit(f"{channel} channel: track for {net}, which has no pin there")
-        if os.environ.get("PFDCP_SPANS"):
-            for net, (a, b) in sorted(spans.items(), key=lambda kv: kv[1]):
-                print(f"{channel:6s} {net:6s} {a:7.2f} {b:7.2f}")
-        by_track = {}
-        for net, (a, b) in spans.items():
-            by_track.setdefault(table[net], []).append((a, b, net))
-        for k, lst in by_track.items():
-            lst.sort()
-            for (a1, b1, n1), (a2, b2, n2) in zip(lst, lst[1:]):
-                if a2 - b1 < 0.14:
-                    raise SystemExit(f"{channel} track {k}: {n1} and {n2} overlap")
-        for net, (a, b) in spans.items():
-            y = ys[table[net]]
-            d.rect(M1, a, y - TRACK / 2, b, y + TRACK / 2)
-            for x, lo, hi in pins[channel][net]:
-                if sign > 0:
-                    d.rect(LI, x - CT / 2, lo, x + CT / 2, y + CT / 2)
-                else:
-                    d.rect(LI, x - CT / 2, y - CT / 2, x + CT / 2, hi)
-                d.square(MCON, x, y, CT)
+        draw_tracks(d, channel, pins[channel], table, ys, sign, spans,
+                    show=bool(os.environ.get("PFDCP_SPANS")))
         return spans
 
     top_spans = tracks("top", TOP_TRACKS, top_track_y, +1)
@@ -423,27 +482,7 @@ def build():
 
     # -------- guard ring: p-tap (tap, psdm, licon, li1, mcon, met1) around everything, on VSS, joined
     # to the VSS rail at its left end
-    inner = d.top.bbox()
-    gx0, gy0 = inner.left * DBU - RING_GAP - RING_W, inner.bottom * DBU - RING_GAP - RING_W
-    gx1, gy1 = inner.right * DBU + RING_GAP + RING_W, inner.top * DBU + RING_GAP + RING_W
-    sides = [(gx0, gy0, gx1, gy0 + RING_W), (gx0, gy1 - RING_W, gx1, gy1),
-             (gx0, gy0, gx0 + RING_W, gy1), (gx1 - RING_W, gy0, gx1, gy1)]
-    for xa, ya, xb, yb in sides:
-        d.rect(TAP, xa, ya, xb, yb)
-        d.rect(LI, xa + 0.05, ya + 0.05, xb - 0.05, yb - 0.05)
-        d.rect(M1, xa, ya, xb, yb)
-        horizontal = (xb - xa) > (yb - ya)
-        start = 0.3 if horizontal else RING_W + 0.3      # the corners belong to the horizontal sides
-        n = int(((xb - xa if horizontal else yb - ya) - 2 * start) // LANE) + 1
-        for k in range(n):
-            cx = xa + start + k * LANE if horizontal else (xa + xb) / 2
-            cy = (ya + yb) / 2 if horizontal else ya + start + k * LANE
-            d.square(LICON, cx, cy, CT)
-            d.square(MCON, cx, cy, CT)
-    d.rect(PSDM, gx0 - IMPLANT, gy0 - IMPLANT, gx1 + IMPLANT, gy0 + RING_W + IMPLANT)
-    d.rect(PSDM, gx0 - IMPLANT, gy1 - RING_W - IMPLANT, gx1 + IMPLANT, gy1 + IMPLANT)
-    d.rect(PSDM, gx0 - IMPLANT, gy0 - IMPLANT, gx0 + RING_W + IMPLANT, gy1 + IMPLANT)
-    d.rect(PSDM, gx1 - RING_W - IMPLANT, gy0 - IMPLANT, gx1 + IMPLANT, gy1 + IMPLANT)
+    gx0, gy0, gx1, gy1 = guard_ring(d)
     d.rect(M1, gx0 + RING_W - 0.01, ptap_y0, row_x0 + 0.01, ptap_y1)
 
     bbox = d.top.bbox()
@@ -467,17 +506,22 @@ def write_png(d, path):
     view.save_image(path, 1200, 700)
 
 
-def main(argv):
-    gds = argv[1] if len(argv) > 1 else "build/gds/pll_pfdcp.gds"
-    d = build()
+def write_outputs(d, cell, argv):
+    """The command line of a layout script: argv[1] the GDS (default build/gds/CELL.gds), argv[2]
+    the picture if given; prints the cell's size and area."""
+    gds = argv[1] if len(argv) > 1 else f"build/gds/{cell}.gds"
     os.makedirs(os.path.dirname(gds) or ".", exist_ok=True)
     d.layout.write(gds)
     bbox = d.top.bbox()
     w, h = bbox.width() * DBU, bbox.height() * DBU
-    print(f"pll_pfdcp: {w:.2f} um x {h:.2f} um = {w * h:.1f} um^2 -> {gds}")
+    print(f"{cell}: {w:.2f} um x {h:.2f} um = {w * h:.1f} um^2 -> {gds}")
     if len(argv) > 2:
         write_png(d, argv[2])
         print(f"picture -> {argv[2]}")
+
+
+def main(argv):
+    write_outputs(build(), "pll_pfdcp", argv)
 
 
 if __name__ == "__main__":

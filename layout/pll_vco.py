@@ -4,7 +4,8 @@ drawn with klayout.db.
 One script for this block alone (analog/pll_vco.spice is its schematic; its sizes and their reasons
 are in that file's header). Every device is drawn here on the kit's layers at the schematic's sizes
 and every wire is placed by the tables below: nothing is routed automatically. The layers, the rule
-dimensions, the drawing object and the picture are those of layout/pll_pfdcp.py, imported.
+dimensions, the drawing object, the rows' implants, the tap rails, the track drawing, the guard ring
+and the picture are those of layout/pll_pfdcp.py, imported.
 
   python3 layout/pll_vco.py [GDS] [PNG]
 writes the GDS (default build/gds/pll_vco.gds, never committed) and, when a PNG path is given, a
@@ -52,10 +53,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
 
 from pll_pfdcp import (  # noqa: E402
-    NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, M1, VIA1, M2, VIA2, M3, VIA3, M4, CAPM,
-    M1_LABEL, M1_PIN, BOUNDARY, LANE, CT, CT_PITCH, DIFF_CT, STRIP_GAP, ENDCAP, PAD_GAP, PAD_H,
-    PAD_W, TRACK, TRACK_PITCH, TRACK_END, JUMP_W, JUMP_END, FIRST_TRACK, IMPLANT, NWELL_ENC, TAP_H,
-    ROW_TAP_GAP, WELL_GAP, RING_W, RING_GAP, CAPM_M3, V3, V3_PITCH, ISLAND, DBU, Drawing, write_png)
+    POLY, LICON, NPC, NSDM, PSDM, LI, MCON, M1, VIA1, M2, VIA2, M3, VIA3, M4, CAPM, M1_LABEL, M1_PIN,
+    BOUNDARY, LANE, CT, STRIP_GAP, PAD_H, TRACK, TRACK_PITCH, TRACK_END, JUMP_W, JUMP_END,
+    FIRST_TRACK, NWELL_ENC, TAP_H, ROW_TAP_GAP, WELL_GAP, RING_W, CAPM_M3, V3, V3_PITCH, ISLAND, DBU,
+    Drawing, write_outputs, diffusion, gate, row_layers, tap_strip, draw_tracks, guard_ring)
 
 # ---------------------------------------------------------------- layers this block adds
 HVI, HVNTM, LVTN, LVID = (75, 20), (125, 20), (125, 44), (81, 60)   # thick oxide, its n tip implant,
@@ -267,13 +268,7 @@ def build():
     def strip(row, name, w, kind, lanes):
         top = row == "P"
         y0, y1 = (yp_top - w, yp_top) if top else (yn, yn + w)
-        xa = lanes[0][0] - CT / 2 - DIFF_CT
-        xb = lanes[-1][0] + CT / 2 + DIFF_CT
-        d.rect(DIFF, xa, y0, xb, y1)
-        n_ct = int((w - 2 * DIFF_CT - CT) // CT_PITCH) + 1
-        span = (n_ct - 1) * CT_PITCH
-        yc = (y0 + y1) / 2
-        ct_ys = [snap(yc - span / 2 + k * CT_PITCH) for k in range(n_ct)]
+        xa, xb, ct_ys = diffusion(d, lanes, y0, y1, w, grid=snap)
         channel = "top" if top else "bottom"
         for idx, (x, lk, net, length) in enumerate(lanes):
             L.lane_x[(row, name, idx)] = x
@@ -288,17 +283,7 @@ def build():
                 else:
                     L.pins[channel].setdefault(net, []).append((x, lo, hi))
             else:
-                if top:
-                    py0, py1 = y0 - ENDCAP, y1 + PAD_GAP + PAD_H
-                    pad_y0 = y1 + PAD_GAP
-                else:
-                    py0, py1 = y0 - PAD_GAP - PAD_H, y1 + ENDCAP
-                    pad_y0 = y0 - PAD_GAP - PAD_H
-                d.rect(POLY, x - length / 2, py0, x + length / 2, py1)
-                pw = max(PAD_W, length)
-                d.rect(POLY, x - pw / 2, pad_y0, x + pw / 2, pad_y0 + PAD_H)
-                pc = pad_y0 + PAD_H / 2
-                d.square(LICON, x, pc, CT)
+                pc = gate(d, x, length, y0, y1, top)
                 L.pins[channel].setdefault(net, []).append((x, pc - PAD_H / 2, pc + PAD_H / 2))
         if kind == "nvt":
             # the native's thick-oxide island, as the kit's own device draws it: hvi and hvntm over
@@ -316,30 +301,9 @@ def build():
         for name, w, kind, lanes in placed[row]:
             extents[row].append(strip(row, name, w, kind, lanes))
 
-    p_x0 = min(e[0] for e in extents["P"]); p_x1 = max(e[1] for e in extents["P"])
-    n_x0 = min(e[0] for e in extents["N"]); n_x1 = max(e[1] for e in extents["N"])
-    d.rect(PSDM, p_x0 - IMPLANT, min(e[2] for e in extents["P"]) - IMPLANT, p_x1 + IMPLANT, yp_top + IMPLANT)
-    d.rect(NSDM, n_x0 - IMPLANT, yn - IMPLANT, n_x1 + IMPLANT, max(e[3] for e in extents["N"]) + IMPLANT)
-    row_x0, row_x1 = min(p_x0, n_x0), max(p_x1, n_x1)
-    d.rect(NWELL, row_x0 - NWELL_ENC, nwell_y0, row_x1 + NWELL_ENC, nwell_y1)
-    d.rect(NPC, p_x0 - 0.1, yp_top + PAD_GAP + 0.08 - 0.1, p_x1 + 0.1, yp_top + PAD_GAP + 0.25 + 0.1)
-    d.rect(NPC, n_x0 - 0.1, yn - PAD_GAP - 0.25 - 0.1, n_x1 + 0.1, yn - PAD_GAP - 0.08 + 0.1)
-
-    def tap_strip(ya, yb, implant):
-        xa, xb = row_x0, row_x1
-        d.rect(TAP, xa, ya, xb, yb)
-        d.rect(implant, xa - IMPLANT, ya - IMPLANT, xb + IMPLANT, yb + IMPLANT)
-        d.rect(LI, xa, ya + 0.05, xb, yb - 0.05)
-        d.rect(M1, xa, ya, xb, yb)
-        x = xa + 0.2
-        while x + 0.2 <= xb:
-            d.square(LICON, x, (ya + yb) / 2, CT)
-            d.square(MCON, x, (ya + yb) / 2, CT)
-            x += LANE
-        return (ya + yb) / 2
-
-    vss_rail_y = tap_strip(ptap_y0, ptap_y1, PSDM)
-    vdd_rail_y = tap_strip(ntap_y0, ntap_y1, NSDM)
+    row_x0, row_x1 = row_layers(d, extents, yn, yp_top, nwell_y0, nwell_y1)
+    vss_rail_y = tap_strip(d, row_x0, row_x1, ptap_y0, ptap_y1, PSDM)
+    vdd_rail_y = tap_strip(d, row_x0, row_x1, ntap_y0, ntap_y1, NSDM)
 
     jump_x = {net: L.lane_x[key] for net, key in JUMPERS.items()}
 
@@ -450,8 +414,6 @@ def build():
     def tracks(channel, table, ys, sign):
         spans = {}
         for net, plist in L.pins[channel].items():
-            if net not in table:
-                raise SystemExit(f"{channel} channel: net {net} has no track")
             xs_ = [p[0] for p in plist] + L.extra[channel].get(net, [])
             if net in jump_x:
                 xs_.append(jump_x[net])
@@ -461,29 +423,8 @@ def build():
                 short = node_len[channel] + 2 * TRACK_END - (b - a)
                 right = min(short, cell_x1 - b)
                 spans[net] = (a - (short - right), b + right)
-        for net in table:
-            if net not in spans:
-                raise SystemExit(f"{channel} channel: track for {net}, which has no pin there")
-        if os.environ.get("VCO_SPANS"):
-            for net, (a, b) in sorted(spans.items(), key=lambda kv: kv[1]):
-                print(f"{channel:6s} {net:6s} {a:7.2f} {b:7.2f}")
-        by_track = {}
-        for net, (a, b) in spans.items():
-            by_track.setdefault(table[net], []).append((a, b, net))
-        for k, lst in by_track.items():
-            lst.sort()
-            for (a1, b1, n1), (a2, b2, n2) in zip(lst, lst[1:]):
-                if a2 - b1 < 0.14:
-                    raise SystemExit(f"{channel} track {k}: {n1} and {n2} overlap")
-        for net, (a, b) in spans.items():
-            y = ys[table[net]]
-            d.rect(M1, a, y - TRACK / 2, b, y + TRACK / 2)
-            for x, lo, hi in L.pins[channel][net]:
-                if sign > 0:
-                    d.rect(LI, x - CT / 2, lo, x + CT / 2, y + CT / 2)
-                else:
-                    d.rect(LI, x - CT / 2, y - CT / 2, x + CT / 2, hi)
-                d.square(MCON, x, y, CT)
+        draw_tracks(d, channel, L.pins[channel], table, ys, sign, spans,
+                    show=bool(os.environ.get("VCO_SPANS")))
         return spans
 
     top_spans = tracks("top", TOP_TRACKS, top_track_y, +1)
@@ -519,28 +460,7 @@ def build():
 
     # -------- guard ring: p-tap around everything, on VSS, joined to the VSS rail at its left end and
     # to the resistors' VSS ends below them
-    inner = d.top.bbox()
-    gx0, gy0 = inner.left * DBU - RING_GAP - RING_W, inner.bottom * DBU - RING_GAP - RING_W
-    gx1, gy1 = inner.right * DBU + RING_GAP + RING_W, inner.top * DBU + RING_GAP + RING_W
-    gx0, gy0, gx1, gy1 = snap(gx0), snap(gy0), snap(gx1), snap(gy1)
-    sides = [(gx0, gy0, gx1, gy0 + RING_W), (gx0, gy1 - RING_W, gx1, gy1),
-             (gx0, gy0, gx0 + RING_W, gy1), (gx1 - RING_W, gy0, gx1, gy1)]
-    for xa, ya, xb, yb in sides:
-        d.rect(TAP, xa, ya, xb, yb)
-        d.rect(LI, xa + 0.05, ya + 0.05, xb - 0.05, yb - 0.05)
-        d.rect(M1, xa, ya, xb, yb)
-        horizontal = (xb - xa) > (yb - ya)
-        start = 0.3 if horizontal else RING_W + 0.3
-        n = int(((xb - xa if horizontal else yb - ya) - 2 * start) // LANE) + 1
-        for k in range(n):
-            cx = xa + start + k * LANE if horizontal else (xa + xb) / 2
-            cy = (ya + yb) / 2 if horizontal else ya + start + k * LANE
-            d.square(LICON, cx, cy, CT)
-            d.square(MCON, cx, cy, CT)
-    d.rect(PSDM, gx0 - IMPLANT, gy0 - IMPLANT, gx1 + IMPLANT, gy0 + RING_W + IMPLANT)
-    d.rect(PSDM, gx0 - IMPLANT, gy1 - RING_W - IMPLANT, gx1 + IMPLANT, gy1 + IMPLANT)
-    d.rect(PSDM, gx0 - IMPLANT, gy0 - IMPLANT, gx0 + RING_W + IMPLANT, gy1 + IMPLANT)
-    d.rect(PSDM, gx1 - RING_W - IMPLANT, gy0 - IMPLANT, gx1 + IMPLANT, gy1 + IMPLANT)
+    gx0, gy0, gx1, gy1 = guard_ring(d)
     d.rect(M1, gx0 + RING_W - 0.01, ptap_y0, row_x0 + 0.01, ptap_y1)
     for xr, yr in getattr(L, "res_vss", []):
         d.rect(M1, xr - 0.3, gy0 + RING_W - 0.01, xr + 0.3, yr)
@@ -551,16 +471,7 @@ def build():
 
 
 def main(argv):
-    gds = argv[1] if len(argv) > 1 else "build/gds/pll_vco.gds"
-    d = build()
-    os.makedirs(os.path.dirname(gds) or ".", exist_ok=True)
-    d.layout.write(gds)
-    bbox = d.top.bbox()
-    w, h = bbox.width() * DBU, bbox.height() * DBU
-    print(f"pll_vco: {w:.2f} um x {h:.2f} um = {w * h:.1f} um^2 -> {gds}")
-    if len(argv) > 2:
-        write_png(d, argv[2])
-        print(f"picture -> {argv[2]}")
+    write_outputs(build(), "pll_vco", argv)
 
 
 if __name__ == "__main__":
