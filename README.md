@@ -260,15 +260,14 @@ preset), divider; and modelfile, the model's parameter file and runs) and
 ## Design figures
 
 `docs/datasheet.md` has every row at each corner with its margin and source, the output into the
-serializer load, power and area by block, the loop dynamics, the lock time's parts and the jitter
-budget by source, the acquisition from the preset at each corner, all from the sign-off run above
-(`.ci/run` on a clean clone of e259bc4), and so are the tables at the top of this page and the
-figures below (but for the loop from the preset, whose runs its bullet names); the plots (tuning,
-phase noise) are from the run of 4d9080e,
-whose figures are the same to the last digit, but for
-docs/plots/pll_pfdcp_layout.png, docs/plots/kvco_f_*.png, the pump plots and the loop bench's
-lock and acquisition plots, which name their own runs. The drawn pll_pfdcp and pll_vco are simulated as their extracted layouts (capacitance only); every
-other block is its schematic (junction areas and estimated wire loads).
+serializer load, power and area by block, the loop dynamics, the lock time's parts, the jitter
+budget by source, the acquisition from the preset at each corner and the drawn oscillator's
+extraction factor, all from the sign-off run above (`.ci/run` on a clean clone of b30d1ac), and so
+are the tables at the top of this page, the figures below and the plots of `make plots` and `make
+phase-noise-plot` (tuning, lock, acquisition, phase noise), but for docs/plots/pll_pfdcp_layout.png,
+docs/plots/pll_vco_layout.png, docs/plots/kvco_f_*.png and the pump plots, which name their own
+runs. The drawn pll_pfdcp and pll_vco are simulated as their extracted layouts (capacitance only);
+every other block is its schematic (junction areas and estimated wire loads).
 
 - **The drawn detector and pump** (layout/pll_pfdcp.py, `signoff run signoff/pll_pfdcp.toml`):
   37.62 x 14.50 um = 545.6 um^2 with its guard ring; DRC clean in KLayout and Magic, LVS match (53
