@@ -166,8 +166,9 @@ BOTTOM_TRACKS = {"A": 0, "B": 1, "C": 2,
                  "B3": 8,
                  "B0": 9}
 # Jumpers (met2, bottom track to top track): at the x of a lane, (row, strip, lane index): each ring
-# node at its stage's nfet drain, each switch node and band bit at its nfet switch, EN at MEN1's
-# first gate, o1 and OUT at their output nfets' drains.
+# node at its stage's nfet drain, each switch node at its nfet switch's drain and each band bit at
+# one of its switches' VSS lanes (0.8 um from the riser), EN at MEN1's last gate, o1 and OUT at
+# their output nfets' drains.
 JUMPERS = {"A": ("N", "MIN1", 2), "B": ("N", "MIN2", 2), "C": ("N", "MIN3", 2),
            "cb5": ("N", "MBS5", 0), "cb3": ("N", "MBS3", 0), "cb0": ("N", "MBS0", 0),
            "cb7": ("N", "MBS7", 0), "cb2": ("N", "MBS2", 0), "cb6": ("N", "MBS6", 0),
@@ -203,8 +204,8 @@ class Layout:
 def place(strips, x0, first_lanes):
     """Strips placed left to right from x0 (the first lane's centre); a native strip keeps NATIVE_GAP
     from its thin neighbours, an entry ("align", STRIP[, DX]) puts the next strip's first lane at the
-    x of STRIP's (in first_lanes, the other row's) plus DX, and ("gap", DX) widens the next gap by DX. Returns [(name, W, kind, lanes)], lanes = [(x, kind,
-    net, L)], and the last lane's x."""
+    x of STRIP's (in first_lanes, the other row's) plus DX, and ("gap", DX) widens the next gap by
+    DX. Returns [(name, W, kind, lanes)], lanes = [(x, kind, net, L)], and the last lane's x."""
     out = []
     x = x0
     prev_kind = None
