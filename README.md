@@ -149,7 +149,11 @@ benches' own cpu_s: loop 145.2 CPU-minutes (1663.8 to 1847.0 CPU-s a run, agains
 on the oscillator's schematic in the run of 69f71a4: the extraction's capacitors cost the loop runs
 some 4 %), model 63.1, the ring bench 39.2 in metxpll's configuration and 33.3 more in pll_vco's own
 (the same bench on the same extraction, once for each locked file's rows; 32.6 on the schematic
-before), flow 14.6, divhold 14.3, pfdsign 6.6. The run before the drawing, on a clean clone of
+before), flow 14.6, divhold 14.3, pfdsign 6.6. `.ci/run` on a clean clone of f9dc7c9 (b30d1ac with the two layout scripts sharing
+pll_pfdcp.py's drawing helpers, both GDS unchanged; 23:47 to 00:53 UTC, nothing else running)
+exited 0 with every figure of the three tables equal to the run of b30d1ac and printed 392.9
+CPU-minutes in 66.1 minutes (loop 119.8 CPU-minutes, 1383.1 to 1508.5 CPU-s a run: the machine
+faster at that hour). The run before the drawing, on a clean clone of
 69f71a4 (18:30 to 19:25 UTC), printed 341.4 CPU-minutes in 55.2 minutes; the cuts tried and
 measured are in `docs/notes/signoff-cpu.md`, its last sections; the budget and the per-run limit
 stay missed. signoff starts the runs in the locked rows' order (ring, pfdcp and model first), so

@@ -484,3 +484,9 @@ many coupling capacitors about double each ring deck), divhold 14.3 (11.3), flow
 (band_coverage and band_overlap: metxpll.limits.toml on the IP's configuration, pll_vco.limits.toml
 on the drawn block's); no figure of one run feeds the other (signoff's benches share no results).
 Not tried this time: any cut of the loop runs (the attempts above stand).
+
+Once more on the code of main (f9dc7c9: b30d1ac with the two layout scripts sharing pll_pfdcp.py's
+drawing helpers, both GDS unchanged; 23:47 to 00:53 UTC, nothing else running): exit 0, every figure
+of the three tables equal, 392.9 CPU-minutes in 66.1 minutes, spec stage 2460 s, fault stage 872 s;
+loop 119.8 CPU-minutes (1383.1 to 1508.5 CPU-s a run), model 67.1, ring 39.8 and 36.3 in the two
+configurations, flow 13.4, divhold 10.9, pfdsign 6.6: the machine's speed at the hour again.
