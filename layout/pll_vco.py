@@ -463,7 +463,7 @@ def build():
     # to the resistors' VSS ends below them
     gx0, gy0, gx1, gy1 = guard_ring(d)
     d.rect(M1, gx0 + RING_W - 0.01, ptap_y0, row_x0 + 0.01, ptap_y1)
-    for xr, yr in getattr(L, "res_vss", []):
+    for xr, yr in L.res_vss:
         d.rect(M1, xr - 0.3, gy0 + RING_W - 0.01, xr + 0.3, yr)
 
     bbox = d.top.bbox()
