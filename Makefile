@@ -58,7 +58,7 @@ gatesim: $(FLOW_DONE)
 loop: layout
 	signoff sim $(CONFIG) loop --corner tt
 ring: layout
-	signoff sim $(CONFIG) ring --corner tt
+	signoff sim signoff/pll_vco.toml ring --corner tt
 pfdcp: layout
 	signoff sim $(CONFIG) pfdcp --corner tt --at vc=0.9
 pfdsign: layout
