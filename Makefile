@@ -119,11 +119,21 @@ standins: setup
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-# The whole sign-off: the drawn blocks' configurations, then the IP's; the last line of each is its
-# verdict (only SIGNOFF PASS is signed off). All run even when one fails; make fails if any does.
+# The whole sign-off: the three configurations side by side, so that no core idles while one of
+# them has work left (the drawn blocks' short runs fill the cores beside metxpll's loop runs); the
+# drawn blocks' output goes to build/signoff-NAME.log and is printed when metxpll's run ends. The
+# last line of each is its verdict (only SIGNOFF PASS is signed off). All run even when one fails;
+# make fails if any does.
+DRAWN_CONFIGS := pll_pfdcp pll_vco
 signoff: layout
-	status=0; signoff run signoff/pll_pfdcp.toml || status=1; signoff run signoff/pll_vco.toml || status=1; \
-	  signoff run $(CONFIG) || status=1; exit $$status
+	status=0; pids=""; \
+	for c in $(DRAWN_CONFIGS); do \
+	  signoff run signoff/$$c.toml > build/signoff-$$c.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	for p in $$pids; do wait $$p || status=1; done; \
+	for c in $(DRAWN_CONFIGS); do echo "==== signoff run signoff/$$c.toml"; cat build/signoff-$$c.log; done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
