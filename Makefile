@@ -11,6 +11,8 @@
 #                search finds, released in phase, then a reference phase step) at every N from 16
 #                to 22 at the five corners of the sign-off (tt, ss, ff, ss_cold, ff_hot); writes
 #                docs/loop-sweep.md (a long run: JOBS=8 by default)
+#   make trim-rule  the loop-gain trim rule's constants re-derived from model bench runs at the
+#                five corners (scripts/trim_rule.py --write; TRIM_RUNS="DIR ..." on runs made)
 #   make flow    the logic pll_ctrl through the OpenROAD flow on sky130hd (flow/run.sh): routed
 #                layout, slack at the slow and fast corners, route DRC and antenna reports, all
 #                under build/flow; make flow-plot draws docs/plots/pll_ctrl_routed.png from it, and
@@ -21,7 +23,7 @@ CONFIG   := signoff/metxpll.toml
 PYTHON   ?= python3
 STAMP    := build/.setup
 
-.PHONY: setup layout layout-plot flow flow-plot gatesim loop ring pfdcp pfdsign pumpsweep vco-factor lpf-leak model loop-sweep standins unit signoff pending test table datasheet plots phase-noise-plot clean
+.PHONY: trim-rule setup layout layout-plot flow flow-plot gatesim loop ring pfdcp pfdsign pumpsweep vco-factor lpf-leak model loop-sweep standins unit signoff pending test table datasheet plots phase-noise-plot clean
 
 setup: $(STAMP)
 $(STAMP): scripts/setup.sh
@@ -65,6 +67,26 @@ pfdsign: layout
 	signoff sim $(CONFIG) pfdsign --corner tt
 model: layout
 	signoff sim $(CONFIG) model --corner tt
+
+# The loop-gain trim rule re-derived on the present blocks, in one command: the model bench at
+# each corner of the sign-off, one after another, into build/trim/C (TRIM_RUNS="DIR ..." takes runs
+# already made instead), then scripts/trim_rule.py --write on them (logic/pll_ctrl_trim.sv's
+# constants, the module's comment naming TRIM_SOURCE) and its table of every band and N into
+# build/trim/table.txt; then `python3 scripts/trim_rule.py --check DIR ...` on the same runs.
+TRIM_CORNERS ?= tt ss ff ss_cold ff_hot
+TRIM_OUT     := build/trim
+TRIM_RUNS    ?=
+TRIM_SOURCE  ?= the blocks of commit $(shell git rev-parse --short HEAD)
+trim-rule: layout
+	@runs="$(TRIM_RUNS)"; \
+	if [ -z "$$runs" ]; then \
+	  for c in $(TRIM_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$c --out $(TRIM_OUT)/$$c || exit 1; \
+	    runs="$$runs $(TRIM_OUT)/$$c"; \
+	  done; \
+	fi; \
+	mkdir -p $(TRIM_OUT); \
+	$(PYTHON) scripts/trim_rule.py --write --source "$(TRIM_SOURCE)" --table $(TRIM_OUT)/table.txt $$runs
 
 # The loop bench at every N at each corner of the sign-off (tt ss ff ss_cold ff_hot, the locked
 # limits' list): the whole transistor loop from its preset in the band the logic's search finds,

@@ -16,54 +16,63 @@
 //   (TH1 <= TH2 <= ... <= TH7: X < TH1 gives 7, X >= TH7 gives 0; equal thresholds skip a code;
 //   a threshold of 0 is a code never used, of 4095 one used for every X).
 //
+//   An input the product never gives: p above P_MAX (N above 22, the largest N of the runs that
+//   derive the rule; pll_ctrl_regs stores a larger p as 6, so inside pll_ctrl this cannot occur).
+//   The thresholds say nothing there, so the rule holds the trim at SAFE, the one code that
+//   serves every lock point of the runs best (the same objective as below with one code for all),
+//   rather than extrapolate X; a bench that drives the rule directly sees SAFE for every band.
+//   Every band 0..31 is a legal input (the search and the hold band reach each one).
+//
 // Where the constants come from (scripts/trim_rule.py, which prints the lines between the
-// markers below; rerun it on new model bench runs whenever a block of the loop changes):
+// markers below and, with --write, puts them there; every constant is the script's, none is set
+// by hand). One command re-derives the rule on the present blocks: `make trim-rule` (the model
+// bench at the five corners, one after another, into build/trim/C, then the script with --write
+// on those runs; `make trim-rule TRIM_RUNS="DIR ..."` on runs already made), and
+// `python3 scripts/trim_rule.py --check DIR ...` confirms the module against those runs.
 //   K0   the median over the runs and over the control voltages 0.3..1.5 V in 0.3 V steps of the
 //        intercept over the slope of 1 / f(b) fitted against b (the runs' tuning points),
 //        rounded to an integer.
-//   TH   the monotone assignment of codes to the lock points' X (sorted; equal X share a code)
-//        that minimises the largest error over those lock points, the error of a code being
-//        |ln(fc / 2 MHz)| plus 1 for each degree of phase margin under 55 deg, plus 100 for each
-//        unit of ln(fc) outside 1.05..3.8 MHz and each degree under 46 deg (the specification's
-//        1..4 MHz and 45 deg rows with a guard), fc and the phase
-//        margin those of the linear loop (benches/loopmath.py) with the lock point's Icp and Kvco
-//        and the R, C1 and C2 that its run measured at that code; among the assignments with that
-//        least largest error, the one with the least sum of squared errors (two
-//        dynamic-programming passes). A threshold lies halfway between the last X of one code and the first X of the
-//        next (rounded up); below and above the runs' X the end codes hold. Runs at all five
-//        corners are used: the lock points of tt lie, in X, between and among those of the slow
-//        and the fast corners.
+//   TH   the monotone assignment of codes to the lock points' X (sorted; equal X share a code),
+//        fc and the phase margin of each lock point at each code those of the linear loop
+//        (benches/loopmath.py) with the lock point's Icp and Kvco and the R, C1 and C2 that its
+//        run measured at that code, chosen lexicographically: (1) the least largest miss of the
+//        rows' guard (ln of how far fc lies outside 1.05..3.8 MHz plus degrees under 46: the
+//        specification's 1..4 MHz and 45 deg rows with a guard); then, keeping that, (2) the
+//        least largest miss of the design's aim at the search's lock points (the band the logic's
+//        search ends on at the run's VPRE for each N, from the run's tuning points with
+//        benches/blocks/search.py's search_band): ln of how far fc lies outside 1.6..2.5 MHz;
+//        then (3) the least largest miss of the aim at every lock point: ln of how far fc lies
+//        outside 1.4..2.9 MHz plus 0.0336 (ln 1.4 / 10, the aim-to-row distance of the crossover
+//        over that of the phase margin) a degree under 55; then the least sum of squares of
+//        100 (1) + 10 ((2) + (3)) + |ln(fc / 2 MHz)| (ties: the higher code). A threshold lies
+//        halfway between the last X of one code and the first X of the next (rounded up); below
+//        and above the runs' X the end codes hold.
+//   P_MAX the runs' largest N less 16; SAFE the code above with all lock points as one group.
 //
 // Ports
 //   band[4:0]  the band code the search found (or the held band), 0 fastest
-//   p[3:0]     the divider setting, N = 16 + p (0..15 accepted: X fits in 12 bits for K0 <= 60)
+//   p[3:0]     the divider setting, N = 16 + p (0..P_MAX by the rule, above it SAFE)
 //   trim[2:0]  the trim code, 0 (smallest R) .. 7 (largest R)
 //
-// Sizes: X needs 12 bits: 31 x (K0 + 31) <= 2821 < 4096 for K0 <= 60; seven 12-bit comparators
-// and a 5 x 5 bit product, no state.
+// Sizes: X needs 12 bits: 31 x (K0 + 31) <= 2821 < 4096 for K0 <= 60; seven 12-bit comparators,
+// one 4-bit comparator and a 5 x 5 bit product, no state.
 module pll_ctrl_trim (
     input  logic [4:0] band,
     input  logic [3:0] p,
     output logic [2:0] trim
 );
   // ---- constants: printed by scripts/trim_rule.py (begin)
-  // K0 and TH2 as scripts/trim_rule.py derives them, TH3 set by hand, on the model bench's lock
-  // points of runs on the extracted pll_pfdcp and pll_vco (`signoff sim signoff/metxpll.toml model
-  // --corner C` at ss, ss_cold, tt, ff, ff_hot, the loop's other blocks their schematics), on the
-  // oscillator's fourth drawing (design note on the drawn oscillator's drawings). The script's
-  // assignment (code 6 below X = 681, 5 from it) left ff at 3.950 MHz, inside the row's 4 MHz but
-  // past its 3.8 MHz guard. A scan of TH3 over those lock points (the same linear loop and
-  // measured R, C1, C2): 760 gave ff 3.950 MHz, 740 3.910, 730 3.889, 720 and below 3.764 (ff's
-  // strongest lock points from X = 735 take code 4). TH3 = 720. On the drawing as it stands (the
-  // sixth; runs as above on the working tree of 2026-12-21, with these constants): crossover
-  // 1.629..3.660 (tt), 1.276..2.532 (ss), 1.835..3.493 (ff), 1.326..3.809 (ss_cold), 1.326..2.186
-  // MHz (ff_hot), phase margin at least 47.13 deg (ff_hot); every tt, ss and ss_cold lock point
-  // keeps code 6. The script rerun on those runs gives K0 = 17, TH2 = 676, TH3 = 717: ff up to
-  // 3.850 MHz, ff_hot at least 48.66 deg, the other corners as here; left as they are, whose
-  // largest crossover (3.809 MHz, ss_cold, code 6 at every rule) is the lower.
-  localparam int K0 = 19;
-  localparam logic [11:0] TH1 = 12'd0, TH2 = 12'd681, TH3 = 12'd720, TH4 = 12'd4095,
+  // derived by scripts/trim_rule.py (`make trim-rule`) from model bench runs (`signoff sim
+  // signoff/metxpll.toml model --corner C`) at tt, ss, ff, ss_cold, ff_hot, the extracted
+  // pll_pfdcp and pll_vco (the oscillator's sixth drawing) and the other blocks' schematics, the
+  // blocks of commit 7cb99d8: target crossover 2 MHz, aims 1.6..2.5 MHz at the search's lock
+  // points and 1.4..2.9 MHz, 55 deg at every lock point; P_MAX the runs' largest p, SAFE the
+  // best single code over every lock point
+  localparam int K0 = 17;
+  localparam logic [11:0] TH1 = 12'd0, TH2 = 12'd478, TH3 = 12'd691, TH4 = 12'd4095,
                           TH5 = 12'd4095, TH6 = 12'd4095, TH7 = 12'd4095;
+  localparam logic [3:0] P_MAX = 4'd6;
+  localparam logic [2:0] SAFE = 3'd5;
   // ---- constants (end)
 
   logic [11:0] x;
@@ -71,12 +80,16 @@ module pll_ctrl_trim (
 
   always_comb begin
     trim = 3'd0;
-    if (x < TH1) trim = trim + 3'd1;
-    if (x < TH2) trim = trim + 3'd1;
-    if (x < TH3) trim = trim + 3'd1;
-    if (x < TH4) trim = trim + 3'd1;
-    if (x < TH5) trim = trim + 3'd1;
-    if (x < TH6) trim = trim + 3'd1;
-    if (x < TH7) trim = trim + 3'd1;
+    if (p > P_MAX) begin
+      trim = SAFE;                // an N the runs never had: the code that serves all best
+    end else begin
+      if (x < TH1) trim = trim + 3'd1;
+      if (x < TH2) trim = trim + 3'd1;
+      if (x < TH3) trim = trim + 3'd1;
+      if (x < TH4) trim = trim + 3'd1;
+      if (x < TH5) trim = trim + 3'd1;
+      if (x < TH6) trim = trim + 3'd1;
+      if (x < TH7) trim = trim + 3'd1;
+    end
   end
 endmodule

@@ -67,25 +67,76 @@ def test_assign_codes_minimax_then_least_squares():
         trim_rule.assign_codes([], lambda p, k: 0.0)
 
 
-def test_error_counts_the_goal_and_the_rows():
-    # code 0: on target, margin met; 1: 1.8x high; 2: 4.2 MHz (over the row's 3.8 MHz guard);
-    # 3: 0.9 MHz (under 1.05); 4: 50 deg (5 under the goal); 5: 45.5 deg (under the row's 46)
-    p = {"fc": [2e6, 3.6e6, 4.2e6, 0.9e6, 2e6, 2e6, 2e6, 2e6],
-         "pm": [60.0, 60.0, 60.0, 60.0, 50.0, 45.5, 60.0, 60.0]}
-    e = [trim_rule.error(p, k) for k in range(8)]
-    assert e[0] == 0.0
-    assert e[1] == pytest.approx(math.log(1.8))                            # inside the rows
-    assert e[2] == pytest.approx(math.log(2.1) + 100 * math.log(4.2 / 3.8))
-    assert e[3] == pytest.approx(math.log(2 / 0.9) + 100 * math.log(1.05 / 0.9))
-    assert e[4] == pytest.approx(5.0)
-    assert e[5] == pytest.approx(9.5 + 100 * 0.5)
-    # a crossover just outside the row costs more than the largest in-row miss of the goal
-    assert e[2] > e[4] and e[3] > e[1]
-    # the rows pick the code inside them, both orders of the codes
-    for fcs in ([4.2e6, 3.5e6], [3.5e6, 4.2e6]):
-        q = {"fc": fcs + [2e6] * 6, "pm": [56.0] * 8}
-        good = fcs.index(3.5e6)
-        assert min(range(2), key=lambda k: trim_rule.error(q, k)) == good
+def point(fc, pm, search=False):
+    """A lock point with the crossovers fc (Hz) and phase margins pm (deg) of its eight codes."""
+    return {"fc": list(fc), "pm": list(pm), "search": search}
+
+
+def test_stage_errors_known_answers():
+    # code 0: on target; 1: 2.7 MHz (inside every-point's 1.4..2.9, over the search's 2.5);
+    # 2: 4.2 MHz (over the row's 3.8 guard and the aims); 3: 1.2 MHz (under both aims, inside the
+    # row's 1.05); 4: 50 deg (5 under the aim); 5: 45.5 deg (0.5 under the row's 46 guard)
+    fc = [2e6, 2.7e6, 4.2e6, 1.2e6, 2e6, 2e6, 2e6, 2e6]
+    pm = [60.0, 60.0, 60.0, 60.0, 50.0, 45.5, 60.0, 60.0]
+    s, o = point(fc, pm, True), point(fc, pm, False)
+    ln = math.log
+    assert [trim_rule.row_error(s, k) for k in range(6)] == pytest.approx(
+        [0, 0, ln(4.2 / 3.8), 0, 0, 0.5])
+    assert [trim_rule.search_error(s, k) for k in range(6)] == pytest.approx(
+        [0, ln(2.7 / 2.5), ln(4.2 / 2.5), ln(1.6 / 1.2), 0, 0])
+    assert [trim_rule.search_error(o, k) for k in range(6)] == [0.0] * 6   # not a search point
+    w = math.log(1.4) / 10
+    assert trim_rule.W_PM == pytest.approx(w)
+    assert [trim_rule.aim_error(o, k) for k in range(6)] == pytest.approx(
+        [0, 0, ln(4.2 / 2.9), ln(1.4 / 1.2), 5 * w, 9.5 * w])
+    # the final error: 100 x rows + 10 x aims + the target's ln
+    assert trim_rule.error(s, 2) == pytest.approx(
+        100 * ln(4.2 / 3.8) + 10 * (ln(4.2 / 2.5) + ln(4.2 / 2.9)) + ln(2.1))
+    assert trim_rule.error(o, 1) == pytest.approx(ln(1.35))
+    # a factor 2 either way is caught (under 1.05 and over 3.8 MHz): both sides count
+    assert trim_rule.row_error(point([1e6] * 8, [60] * 8), 0) == pytest.approx(ln(1.05))
+    assert trim_rule.row_error(point([4e6] * 8, [60] * 8), 0) == pytest.approx(ln(4 / 3.8))
+
+
+def test_stage_errors_refuse_garbled_points():
+    for fc, pm, search in ((math.nan, 60.0, False), (-2e6, 60.0, False), (0.0, 60.0, False),
+                           (2e6, math.nan, False), (2e6, None, False), (2e6, 60.0, "yes")):
+        p = point([fc] * 8, [pm] * 8, search)
+        with pytest.raises((ValueError, TypeError)):
+            trim_rule.error(p, 0)
+    with pytest.raises(KeyError):                          # no search flag
+        trim_rule.search_error({"fc": [2e6] * 8, "pm": [60.0] * 8}, 0)
+
+
+def test_assign_staged_holds_the_stages_in_order():
+    # two groups in X order; stage A wants code 3 at both (else 1 a step), stage B wants 5 at the
+    # first and 2 at the second; the final least squares prefers high codes
+    a = lambda p, k: abs(k - 3) / 1.0
+    b = lambda p, k: abs(k - p)
+    groups = [[5], [2]]
+    codes, worsts = trim_rule.assign_staged(groups, [a, b], lambda p, k: 7 - k)
+    assert codes == [3, 3] and worsts == pytest.approx([0.0, 2.0])
+    codes, worsts = trim_rule.assign_staged(groups, [b, a], lambda p, k: 7 - k)
+    assert codes == [5, 2] and worsts == pytest.approx([0.0, 2.0])
+    # an ideal that rises with X (4 then 7) cannot be followed: the least largest error is 2
+    # (both at 5 or both at 6, equal sums of squares; the higher code on a tie); in the other
+    # order no compromise
+    codes, worsts = trim_rule.assign_staged([[4], [7]], [b], b)
+    assert codes == [6, 6] and worsts == pytest.approx([2.0])
+    codes, worsts = trim_rule.assign_staged([[7], [4]], [b], b)
+    assert codes == [7, 4] and worsts == [0.0]
+    with pytest.raises(ValueError):
+        trim_rule.assign_staged([], [a], a)
+
+
+def test_rule_code_above_p_max_is_safe():
+    c = {"K0": 17, "TH": [0, 478, 691, 4095, 4095, 4095, 4095], "P_MAX": 6, "SAFE": 5}
+    assert trim_rule.rule_code(0, 16, c) == 6              # X = 272
+    assert trim_rule.rule_code(31, 22, c) == 4             # X = 1056
+    assert trim_rule.rule_code(12, 22, c) == 5             # X = 638
+    assert trim_rule.rule_code(0, 23, c) == 5 and trim_rule.rule_code(31, 31, c) == 5
+    c2 = dict(c, SAFE=2)
+    assert trim_rule.rule_code(0, 23, c2) == 2 and trim_rule.rule_code(0, 22, c2) == 6
 
 
 def test_thresholds_place_each_code_change_halfway():
@@ -105,68 +156,117 @@ def test_thresholds_place_each_code_change_halfway():
 def test_sv_block_reads_back():
     runs = [{"corner": "ss", "name": "build/x/ss"}, {"corner": "ff", "name": "build/x/ff"}]
     th = [300, 320, 340, 360, 500, 700, 900]
-    block = trim_rule.sv_block(17, th, runs, "schematic, commit abc1234")
+    block = trim_rule.sv_block(17, th, runs, "schematic, commit abc1234", safe=3, p_max=6)
     assert block.startswith(trim_rule.BEGIN) and block.endswith(trim_rule.END)
-    assert "at ss, ff, schematic, commit abc1234;" in " ".join(block.split())
+    assert "at ss, ff, schematic, commit abc1234:" in " ".join(block.split())
     assert all(len(line) <= 100 for line in block.splitlines())
     text = "module m;\n" + block + "\nendmodule\n"
-    assert trim_rule.file_constants(text) == (17, th)
+    assert trim_rule.file_constants(text) == {"K0": 17, "TH": th, "P_MAX": 6, "SAFE": 3}
     with pytest.raises(ValueError):                        # no markers
         trim_rule.file_constants("module m; endmodule\n")
     with pytest.raises(ValueError):                        # a threshold missing
         trim_rule.file_constants(text.replace("TH4 = 12'd360", "TH4 = 360"))
+    with pytest.raises(ValueError):                        # no safe code
+        trim_rule.file_constants(text.replace("SAFE = 3'd3", "SAFE = 3"))
+    with pytest.raises(ValueError):                        # a safe code out of range
+        trim_rule.file_constants(text.replace("SAFE = 3'd3", "SAFE = 3'd9"))
 
 
 def test_the_module_holds_a_block_in_the_scripts_form():
-    k0, th = trim_rule.file_constants(trim_rule.RULE.read_text())
-    assert 0 <= k0 <= trim_rule.K0_MAX and th == sorted(th) and len(th) == 7
+    c = trim_rule.file_constants(trim_rule.RULE.read_text())
+    assert 0 <= c["K0"] <= trim_rule.K0_MAX and c["TH"] == sorted(c["TH"]) and len(c["TH"]) == 7
+    assert c["P_MAX"] == 6                                 # N = 22, the specification's largest
+
+
+# ------------------------------------------------------------------ the search's lock points
+
+def test_search_points_replay_the_logics_search():
+    # f = 2e10 x v / (15 + b) at VPRE = 0.9 V: 1.8e10 / (15 + b); N = 16 (800 MHz): band 7 runs
+    # 818 MHz, band 8 783 MHz: the nearest is 8 (|+2.3 %| against |-2.2 %|: 783 is nearer)
+    vco = tuning(15.0, bands=range(32))
+    got = trim_rule.search_points(vco, 0.9, ns=(16, 22))
+    f = {b: 1.8e10 / (15 + b) for b in range(32)}
+    for n, b in got.items():
+        t = n * 50e6
+        assert f[b + 1] < t or abs(f[b] - t) <= abs(f[b + 1] - t) or f[b] < t
+        assert min(abs(f[b] / t - 1), abs(f.get(b - 1, 1e99) / t - 1)) <= 0.03
+    assert got[16] > got[22]                               # a higher N, a faster band
+    with pytest.raises(ValueError):                        # a band the search tries is missing
+        del vco[16]
+        trim_rule.search_points(vco, 0.9, ns=(16,))
+    with pytest.raises(ValueError):                        # every band too slow: it fails
+        trim_rule.search_points(tuning(15.0, scale=2e9, bands=range(32)), 0.9, ns=(16,))
 
 
 # ------------------------------------------------------------------ run folders
+# ------------------------------------------------------------------ run folders
 
-def write_run(folder, k0, icp, bands=range(4, 12)):
-    """A model bench run folder of synthetic lock points (the bands given, N 16, 19, 22), every
-    lock point at Kvco / f = 0.4 /V and pump gain icp."""
+def write_run(folder, k0, icp, scale=2e10, bands=None, ns=blocks.N_ALL):
+    """A model bench run folder: tuning f = scale x v / (k0 + b) for every band, VPRE 0.9 V, and
+    synthetic lock points at each N of ns, every one at Kvco / f = 0.4 /V and pump gain icp: at
+    the bands given, or (None) at the band the search ends on and its two neighbours."""
     folder.mkdir(parents=True)
     scal = {"fref": 5e7, "vdd": 1.8, "vpre": 0.9, "r_pre": 2e3, "tau_vpre": 5e-9,
             "vco_start": 5e-10, "div_delay": 1.7e-10}
     lpf = {k: (9.5e3 * (1 + 0.4 * k), 35e-12, 0.45e-12) for k in range(8)}
     cp = {0.9: ([-1e-9, 0.0, 1e-9], [-4e-14, 0.0, 4e-14])}
     blocks.write_params(folder / "model_params.txt", ["corner syn, 1.8 V, 25 C"], scal,
-                        {b: tuple(x.tolist() for x in c) for b, c in tuning(k0, bands=bands).items()},
-                        cp, lpf)
+                        {b: tuple(x.tolist() for x in c)
+                         for b, c in tuning(k0, scale=scale, bands=range(32)).items()}, cp, lpf)
     rows = ["band,n,vlock_v,kvco_hz_per_v,icp_a,trim,bw_hz,pm_deg"]
-    for b in bands:
-        for n in (16, 19, 22):
+    vco = blocks.read_params((folder / "model_params.txt").read_text())[1]
+    near = trim_rule.search_points(vco, 0.9, ns)
+    for n in ns:
+        for b in (bands if bands is not None else
+                  [c for c in (near[n] - 1, near[n], near[n] + 1) if 0 <= c <= 31]):
             rows.append(f"{b},{n},0.9,{0.4 * n * 5e7:.6e},{icp:.6e},4,2e6,60")
     (folder / "lockpoints.csv").write_text("\n".join(rows) + "\n")
 
 
 def test_derive_gives_low_codes_to_the_strong_corner(tmp_path):
-    # the fast corner's bands are higher for the same N (more capacitance for the same frequency)
-    write_run(tmp_path / "slow" / "spec" / "model" / "ss", 15.0, 22e-6, bands=range(0, 6))
-    write_run(tmp_path / "fast", 15.0, 66e-6, bands=range(20, 26))
+    # the fast corner's bands are higher for the same N (more capacitance for the same frequency:
+    # its search ends on bands 17..30, the slow corner's on 1..8)
+    write_run(tmp_path / "slow" / "spec" / "model" / "ss", 15.0, 22e-6)
+    write_run(tmp_path / "fast", 15.0, 66e-6, scale=4e10)
     runs = [trim_rule.load_run(tmp_path / "slow"), trim_rule.load_run(tmp_path / "fast")]
     assert runs[0]["corner"] == "syn"
-    k0, th, _, worst, pts = trim_rule.derive(runs)
-    assert k0 == 15
-    slow = [p["trim"] for p in pts if p["run"].endswith("slow")]
-    fast = [p["trim"] for p in pts if p["run"].endswith("fast")]
-    assert min(slow) > max(fast)                          # the strong pump gets the smaller R
-    for p in pts:                                         # every code within a step of 2 MHz
-        assert abs(math.log(p["fc"][p["trim"]] / trim_rule.FC_TARGET)) <= worst + 1e-12
-    assert math.exp(worst) < 1.25
-    # the same runs with the gains swapped: the codes swap sides
-    write_run(tmp_path / "slow2", 15.0, 66e-6, bands=range(0, 6))
-    write_run(tmp_path / "fast2", 15.0, 22e-6, bands=range(20, 26))
+    assert max(runs[0]["search"].values()) <= 8 and min(runs[1]["search"].values()) >= 16
+    d = trim_rule.derive(runs)
+    assert d["K0"] == 15 and d["P_MAX"] == 6
+    slow = [p for p in d["pts"] if p["run"].endswith("slow")]
+    fast = [p for p in d["pts"] if p["run"].endswith("fast")]
+    assert min(p["trim"] for p in slow) > max(p["trim"] for p in fast)   # strong pump, smaller R
+    assert sum(p["search"] for p in d["pts"]) == 14       # one search point an N a run
+    assert len(d["pts"]) == 42
+    assert d["worst"] == [0.0, 0.0, 0.0]                  # every aim reachable here
+    for p in d["pts"]:                                     # within the search's aim everywhere
+        assert 1.6e6 <= p["fc"][p["trim"]] <= 2.5e6
+    # the same runs with the gains swapped: the codes may not rise with X, so both share one code
+    # and the search's aim is missed at one corner or the other
+    write_run(tmp_path / "slow2", 15.0, 66e-6)
+    write_run(tmp_path / "fast2", 15.0, 22e-6, scale=4e10)
     runs = [trim_rule.load_run(tmp_path / "slow2"), trim_rule.load_run(tmp_path / "fast2")]
-    _, _, _, worst2, pts2 = trim_rule.derive(runs)
-    # codes may not rise with X: the two sides now share one code, far from both targets
-    assert len({p["trim"] for p in pts2}) == 1 and math.exp(worst2) > 1.6
+    d2 = trim_rule.derive(runs)
+    assert len({p["trim"] for p in d2["pts"]}) == 1 and d2["worst"][1] > 0.2
+    assert d2["SAFE"] == d2["pts"][0]["trim"]             # one code for all: the single best
+    # the report names both runs, each stage's worst point, and each N's search band and code
+    import io
+    buf = io.StringIO()
+    trim_rule.report(runs, d2, before={"K0": 15, "TH": [0] * 7, "P_MAX": 6, "SAFE": 0}, out=buf)
+    text = buf.getvalue()
+    assert text.count("# syn (module now): search") == 2 and text.count("# syn (derived): search") == 2
+    assert "the search's aim's largest error" in text and "spread" in text
+
+
+def test_load_run_needs_the_search_band_among_the_lock_points(tmp_path):
+    write_run(tmp_path / "r", 15.0, 22e-6, bands=range(2, 9))            # band 1 (N = 22) missing
+    with pytest.raises(ValueError):
+        trim_rule.load_run(tmp_path / "r")
 
 
 def test_load_run_rejects_garbled_input(tmp_path):
     write_run(tmp_path / "r", 15.0, 30e-6)
+    trim_rule.load_run(tmp_path / "r")                     # the good one loads
     lp = (tmp_path / "r" / "lockpoints.csv")
     good = lp.read_text()
     header = good.split("\n")[0]
@@ -219,12 +319,15 @@ def test_rule_trims_fails_on_a_broken_module_or_input(tmp_path, monkeypatch):
 
 @needs_icarus
 def test_the_logic_rule_falls_with_x(tmp_path):
-    # the committed module: a faster corner (higher band for the same N) never gets a higher code
-    pairs = [(b, n) for n in (16, 19, 22) for b in range(32)]
+    # the committed module: a faster corner (higher band for the same N) never gets a higher code;
+    # every N above P_MAX gets SAFE at every band
+    c = trim_rule.file_constants(trim_rule.RULE.read_text())
+    pairs = [(b, n) for n in range(16, 32) for b in range(32)]
     got = blocks.rule_trims({"dir": tmp_path}, pairs)
-    k0, th = trim_rule.file_constants(trim_rule.RULE.read_text())
     for (b, n), t in got.items():
-        assert t == trim_rule.rule(n * (k0 + b), th)
-    for n in (16, 19, 22):
+        assert t == trim_rule.rule_code(b, n, c)
+        if n > 16 + c["P_MAX"]:
+            assert t == c["SAFE"]
+    for n in range(16, 17 + c["P_MAX"]):
         codes = [got[(b, n)] for b in range(32)]
         assert codes == sorted(codes, reverse=True)
