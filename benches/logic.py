@@ -23,6 +23,9 @@ Runs in Icarus (iverilog -g2012, vvp), one vvp run a case, one after another:
                                    and (a check of the bench) the slow corner's trim is above the
                                    fast corner's, else one more failure
     trim_override                  the override register's trim, live; the rule's once it is off
+    trim_table                     the rule alone on a table of (band, p) and the code its constants
+                                   give (trim_table below, written into the run folder): both
+                                   ends of the inputs, each threshold's two sides, p above P_MAX
     near_slow, near_fast           the band nearest the target, on the slower side (N = 20: c + 1)
                                    and on the faster (N = 17: c), both bands' frequencies at VPRE
                                    from the parameter file; the release through the hold, lock
@@ -51,6 +54,9 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import trim_rule  # noqa: E402
 PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_tt.txt")
 PARAMS_SLOW = os.path.join(ROOT, "tests", "cases", "model_params_ss.txt")
 PARAMS_FAST = os.path.join(ROOT, "tests", "cases", "model_params_ff.txt")
@@ -73,6 +79,7 @@ CASES = [
     ("trim_slow", ["+case=trim", "+n=19"]),
     ("trim_fast", ["+case=trim", "+n=19"]),
     ("trim_override", ["+case=trim_override"]),
+    ("trim_table", ["+case=trim_table", "+lockcheck=0"]),
     ("near_slow", ["+case=near_slow"]),
     ("near_fast", ["+case=near_fast"]),
     ("near_c31", ["+case=near_c31"]),
@@ -82,6 +89,64 @@ CASES = [
 ]
 # the cases that run on another parameter file than PARAMS
 CASE_PARAMS = {"trim_slow": PARAMS_SLOW, "trim_fast": PARAMS_FAST}
+
+TRIM_TABLE = "trim_table.txt"
+
+
+def trim_table(text):
+    """[(band, p, code)] for the trim_table case, from the rule module's text (its constants, read
+    by scripts/trim_rule.py's file_constants, and the rule as the module's header states it,
+    trim_rule.rule_code; never a code typed here): band 0 and 31 at N = 16, 16 + P_MAX, the N
+    just above it and 31; for each threshold between 0 and 4095 the (band, N) of N 16..16 + P_MAX
+    with the largest X under it and the one with the least X at or over it (ties: the lower
+    band); in that order, each pair once. ValueError if the constants cannot be read."""
+    c = trim_rule.file_constants(text)
+    top = 16 + c["P_MAX"]
+    pairs = [(b, n) for n in (16, top, min(top + 1, 31), 31) for b in (0, 31)]
+    inside = [(b, n) for n in range(16, top + 1) for b in range(32)]
+
+    def x(q):
+        return q[1] * (c["K0"] + q[0])
+    for t in sorted(set(c["TH"])):
+        below = [q for q in inside if x(q) < t]
+        over = [q for q in inside if x(q) >= t]
+        if below and over:
+            pairs.append(max(below, key=lambda q: (x(q), -q[0])))
+            pairs.append(min(over, key=lambda q: (x(q), q[0])))
+    seen, out = set(), []
+    for b, n in pairs:
+        if (b, n) not in seen:
+            seen.add((b, n))
+            out.append((b, n - 16, trim_rule.rule_code(b, n, c)))
+    return out
+
+
+def write_trim_table(work, rule_path=None):
+    """Writes trim_table's lines into work/TRIM_TABLE; returns (path, number of lines)."""
+    with open(rule_path or trim_rule.RULE) as f:
+        rows = trim_table(f.read())
+    path = os.path.join(work, TRIM_TABLE)
+    with open(path, "w") as f:
+        f.write("# band p code: the trim rule's constants in logic/pll_ctrl_trim.sv (benches/logic.py)\n")
+        f.writelines(f"{b} {p} {c}\n" for b, p, c in rows)
+    return path, len(rows)
+
+
+def case_args(name, args, work):
+    """The plusargs of a case: args, and for trim_table the table written into work."""
+    if name == "trim_table":
+        path, _ = write_trim_table(work)
+        return args + ["+trim_table=" + path]
+    return args
+
+
+def parse_table_lines(text):
+    """K of the trim_table case's 'INFO trim_table_lines K' line (once), else ValueError."""
+    found = re.findall(r"^INFO trim_table_lines (\d+)\s*$", text, flags=re.M)
+    if len(found) != 1:
+        raise ValueError(f"expected one 'INFO trim_table_lines' line, found {len(found)}")
+    return int(found[0])
+
 
 _INT_LINE = r"^{}\s+(\S+)\s*$"
 
@@ -166,6 +231,11 @@ def main():
     trims = {}
     for name, args in CASES:
         pfile = CASE_PARAMS.get(name, PARAMS)
+        try:
+            args = case_args(name, args, work)
+        except (ValueError, OSError) as e:
+            print(f"logic bench: case {name}: {e}", file=sys.stderr)
+            return 1
         rc, out = _run(["vvp", "-n", sim, "+params=" + pfile, "+soft_assert"] + args, work)
         with open(os.path.join(work, name + ".log"), "w") as f:
             f.write(out)
@@ -183,6 +253,17 @@ def main():
         print(f"case {name}: {checks} checks, {failed} failed")
         failures += failed
         cases += 1
+        if name == "trim_table":
+            try:
+                lines = parse_table_lines(out)
+                want = len(trim_table(open(trim_rule.RULE).read()))
+            except (ValueError, OSError) as e:
+                print(f"logic bench: case {name}: {e}", file=sys.stderr)
+                return 1
+            if lines != want:
+                print(f"logic bench: case {name}: the bench read {lines} of the table's {want} "
+                      "lines", file=sys.stderr)
+                return 1
         if name in ("trim_slow", "trim_fast"):
             try:
                 trims[name] = parse_trim(out)

@@ -40,6 +40,11 @@
 //                  through the lock (within 20 us); the trim is 0 (every filter unit in) at every
 //                  cycle pre is high; prints "INFO trim_result T band B n N" for the
 //                  bench's comparison of the two corners.
+//   trim_table     +trim_table=FILE: the rule alone (a bench instance of pll_ctrl_trim) on each
+//                  line "band p code" of the file: both ends of its inputs (band 0 and 31 at N =
+//                  16, 22, 23 and 31), the pairs on either side of each threshold, and p above
+//                  P_MAX (N above 22, which pll_ctrl's register never passes), where the rule
+//                  holds SAFE; the expected codes from the module's constants (benches/logic.py).
 //   trim_override  N = 19, trim override 6 (register 2 bits 7:5) enabled with search mode
 //                  (register 1 = 5): the trim is 6 when pre falls and the loop locks; a write of
 //                  the override field to 1 changes it at once (live); search mode without the
@@ -114,6 +119,12 @@ module logic_tb;
 
   // the trim rule on pll_ctrl's own band and divider outputs: the code the trim must have in TRACK
   pll_ctrl_trim u_ref_trim (.band(band), .p(p), .trim(ref_trim));
+
+  // the trim rule driven by the bench alone (case trim_table): its inputs from the table file
+  logic [4:0] tab_band = 5'd0;
+  logic [3:0] tab_p = 4'd0;
+  logic [2:0] tab_trim;
+  pll_ctrl_trim u_tab_trim (.band(tab_band), .p(tab_p), .trim(tab_trim));
 
   // the search's counting windows (length and band of each run of COUNT since the search began)
   logic_tb_windows u_win (.ref_clk(ref_clk), .state(u_top.u_ctrl.state), .band(band));
@@ -668,6 +679,46 @@ module logic_tb;
     $display("INFO trim_result %0d band %0d n %0d", t0, band, n);
   endtask
 
+  // trim_table: the rule (its own instance, u_tab_trim) on each line "band p code" of the file
+  // +trim_table=FILE (written by benches/logic.py from the constants in the module's text and the
+  // rule as its header states it, scripts/trim_rule.py's rule_code): one check a line that the
+  // rule gives the code; a line that is not three numbers in range is a failure of its own, and
+  // so is a missing or unreadable file or one with no line. Prints "INFO trim_table_lines K".
+  task automatic case_trim_table();
+    string fname, line;
+    int    fin, b, pp, want, got, count;
+    if (!$value$plusargs("trim_table=%s", fname)) begin
+      check(1'b0, "trim_table_file", "no +trim_table=FILE");
+      return;
+    end
+    fin = $fopen(fname, "r");
+    if (fin == 0) begin
+      check(1'b0, "trim_table_file", {"cannot read ", fname});
+      return;
+    end
+    count = 0;
+    while (!$feof(fin)) begin
+      line = "";
+      if ($fgets(line, fin) == 0) break;
+      if (line.len() == 0 || line[0] == "#" || line == "\n") continue;
+      got = $sscanf(line, "%d %d %d", b, pp, want);
+      if (got != 3 || b < 0 || b > 31 || pp < 0 || pp > 15 || want < 0 || want > 7) begin
+        check(1'b0, "trim_table_line", {"garbled line: ", line});
+        continue;
+      end
+      tab_band = 5'(b);
+      tab_p    = 4'(pp);
+      #1;
+      check(tab_trim === 3'(want), $sformatf("trim_table_b%0d_n%0d", b, 16 + pp),
+            $sformatf("band %0d, N %0d: trim %0d, the rule's from the constants %0d", b, 16 + pp,
+                      tab_trim, want));
+      count++;
+    end
+    $fclose(fin);
+    check(count > 0, "trim_table_lines", $sformatf("%0d lines", count));
+    $display("INFO trim_table_lines %0d", count);
+  endtask
+
   task automatic case_trim_override();
     bit   tracked, found, all_in;
     real  t_lock;
@@ -976,6 +1027,7 @@ module logic_tb;
     else if (case_name == "regs") case_regs();
     else if (case_name == "trim") case_trim();
     else if (case_name == "trim_override") case_trim_override();
+    else if (case_name == "trim_table") case_trim_table();
     else if (case_name == "near_slow") case_near("near_slow", 20, 1.0, 1'b1);
     else if (case_name == "near_fast") case_near("near_fast", 17, 1.0, 1'b0);
     else if (case_name == "near_c31") case_near_c31();

@@ -140,6 +140,7 @@ def main(argv):
     missed = []
     for name, args in logic.CASES:
         pfile = logic.CASE_PARAMS.get(name, logic.PARAMS)   # the trim cases' corner parameters
+        args = logic.case_args(name, args, out)             # trim_table: its table in out
         rc, text = run(["vvp", "-n", sim, "+params=" + pfile, "+soft_assert"] + args, out)
         with open(os.path.join(out, name + ".log"), "w") as f:
             f.write(text)

@@ -228,7 +228,7 @@ preset), divider; and modelfile, the model's parameter file and runs) and
 | pumpsweep | the same, Q(offset) -160..+160 ps in 5 ps steps; the charge a cycle over the whole period at 0.3, 0.9, 1.5 V (the model bench's table: steady offsets to +-18 ns); the mean charge a cycle at +-2, +-5, +-10 % frequency error (VCTRL held at 0.9 V, three beats) against the model's detector and pump on the same edges (model/tb_beat.sv) (a design sweep, no row) | zero, slope at the zero and at +-50 ps, monotonic; Q at +-1, +-10, +-18 ns and sign_span_ns; beat_*_fc against model_beat_*_fc |
 | model | every leaf measured at the corner (tuning at every lock point, pump tables with FB a pulse of its measured high time, +-3 ns at five control voltages and the whole period at three, the filter at each trim code, preset, divider); the linear loop at every lock point with the trim code that pll_ctrl's own rule picks there (the SystemVerilog run in Icarus); the real-number model's cold start around the real logic at N = 16..22; the jitter budget | bw_mhz, pm_deg (one pair a lock point), lock_time_us and its split, cold_start_assertions, jitter_ps; fb_high_ps, pump_seam_fc, pump_sign_span_ns |
 | loop | the block measurements (the filter and the preset VPRE, every band at VPRE, the band the logic's search ends on for each N 16..22 (the nearer of the two around the target) and the frequency error it leaves, the search deck at the run's N, the band's tuning, the rule's trim, the pump at the lock voltage and at VPRE), then pll_core (every block transistors) at the N with the largest error (or `--at n=`): from its operating point under the preset (VCTRL and every filter unit's capacitor at VPRE, trim code 0), the reference free-running at its own phase, HOLD two reference cycles, then on one reference edge PRE and HOLD falling and the trim lines switching to the rule's code (the divider restarted in phase); lock, spur, duty and power over cycles 75 to 125 after the release; a 2 ns reference phase step and 50 cycles of its response; the model from the release and from the step on the same starts | locked, lock_spread_ps, lock_time_us, cycle_slips, first_pairing_ps, first_fb_ns, hold_fb_edges, n, band, trim, vpre_v, freq_error_pct (and freq_error_pct_nN for every N), spur_dbc, duty_pct, power_mw and power by block, the output's swing, common mode and edges, step_error_ps, settle_us, model_error_pct, model_locked, model_lock_time_us, model_cycle_slips, model_max_diff_ps, cpu_s |
-| logic | pll_ctrl's self-checking bench around the model (14 cases: cold starts, calibration failures, loss of lock, track, hold band, off, registers, the trim at a slow and a fast corner's parameters and its override) and the reset test, in Icarus | failures, cases, reset_unknown_outputs |
+| logic | pll_ctrl's self-checking bench around the model (21 cases: cold starts, calibration failures, loss of lock, track, hold band, off, registers, the trim at a slow and a fast corner's parameters and its override, the trim rule alone on a table of its inputs' ends, each threshold's two sides and N above 22 with the codes its constants give, the nearest-band step, the release and mode writes in the hold) and the reset test, in Icarus | failures, cases, reset_unknown_outputs |
 | flow | pll_ctrl through the stock OpenROAD flow on sky130hd from its RTL (flow/run.sh, one core), then OpenSTA on the routed design at the slow and fast Liberty corners, 5 % derate | setup_slack_ns, hold_slack_ns, route_violations, antenna_violations |
 
 ## The logic, the model and the budget
