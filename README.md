@@ -197,8 +197,10 @@ fails CI. Each drawn block has a configuration of its own (kind analog): `signof
 static phase error; the band coverage and overlap of the ring bench at the five corners), and a
 planted layout fault. `make test` runs the three configurations whole; the IP's configuration names
 both layouts, so that every bench that uses pll_pfdcp or pll_vco simulates its extraction. The
-seven planted faults, each a slip a designer could make: fault_logic (the band
-search's comparison turned round: the logic bench fails), fault_circuit_a (the filter's ripple
+eight planted faults, each a slip a designer could make: fault_logic (the band
+search's comparison turned round: the logic bench fails), fault_logic_trim (the trim rule's X with
+the band and the divider setting swapped: the logic bench's trim_table case fails at the pairs
+beside a threshold), fault_circuit_a (the filter's ripple
 capacitor drawn 50 um wide for 5 um: the model's phase margin fails), fault_circuit_b (the aU
 inverter's nfet of pll_pfdcp drawn 0.5 um long for 0.25 in schematic and drawing: the static phase
 error at ss, 85 C, 0.3 V passes 150 ps), fault_circuit_c (both flip-flops of pll_pfdcp drawn with
