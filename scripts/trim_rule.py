@@ -57,7 +57,8 @@ point that sets it, then for each run, with the module's present constants and w
 ones: the crossover range, its spread (largest over least) and the least phase margin at the
 search's lock points and at every lock point, the codes used, and each N's search band, code,
 crossover and phase margin. --table FILE writes the derived rule at every band 0..31 and N
-16..31 as lines "band N code".
+16..31 as lines "band N code". --hold adds hold_report's figures: in hold band the band and N,
+and so the rule's code, stay while the lock point moves with temperature.
 Exits non-zero on a missing or garbled run folder or file, too few bands for K0, a K0 outside
 0..60, a run without a trim code's filter, a search that fails, or (--check) a module that does
 not hold the constants or whose rule picks another code at some lock point or above P_MAX.
@@ -483,6 +484,87 @@ def report(runs, d, before=None, out=sys.stdout):
                               for p in srch), file=out)
 
 
+HOLD_PAIRS = (("ss_cold", "ss"), ("ff", "ff_hot"))   # the same process and supply at -40 and 85 C
+KF_MIN_POINTS = 5      # a band's Kvco / f is read where its tuning has this many points or more
+
+
+def kvco_f_spread(vco, min_points=KF_MIN_POINTS):
+    """[(band, least, largest)] of Kvco / f (1/V) inside each band with min_points tuning points or
+    more: the slope between adjacent points over their mean frequency. ValueError where f does
+    not rise with the control voltage."""
+    out = []
+    for b in sorted(vco):
+        v, f = (np.asarray(x, dtype=float) for x in vco[b])
+        if len(v) < min_points:
+            continue
+        kf = np.diff(f) / np.diff(v) / (0.5 * (f[1:] + f[:-1]))
+        if not np.all(kf > 0):
+            raise ValueError(f"band {b}: the tuning does not rise with the control voltage")
+        out.append((b, float(kf.min()), float(kf.max())))
+    return out
+
+
+def temperature_pairs(pts, cold, hot):
+    """[(band, n, point at cold, point at hot)] for every (band, N) that is a lock point of both
+    corners, in (band, N) order: the held band's lock point moving from -40 to 85 C."""
+    a = {(p["band"], p["n"]): p for p in pts if p["corner"] == cold}
+    b = {(p["band"], p["n"]): p for p in pts if p["corner"] == hot}
+    return [(k[0], k[1], a[k], b[k]) for k in sorted(set(a) & set(b))]
+
+
+def one_code_serves(p, q, fc_band, pm_min):
+    """Whether one code keeps both lock points p and q within fc_band and at pm_min or more."""
+    return any(all(fc_band[0] <= z["fc"][k] <= fc_band[1] and z["pm"][k] >= pm_min
+                   for z in (p, q)) for k in blocks.TRIMS)
+
+
+def hold_report(runs, d, out=sys.stdout):
+    """Hold band (the band and N fixed, so the rule's code too, while the lock point moves with
+    temperature): each run's Kvco / f inside its bands (kvco_f_spread); each run's crossover
+    spread over the lock points of one band at the rule's code; and for each pair of HOLD_PAIRS
+    the same (band, N) at -40 and 85 C at its one code: the largest and median ratio of the two
+    crossovers, the pairs where one code holds the rows' guard and the every-point aim at both.
+    ValueError if a corner of HOLD_PAIRS is not among the runs."""
+    corners = {r["corner"] for r in runs}
+    for r in runs:
+        kf = kvco_f_spread(r["vco"])
+        if not kf:
+            raise ValueError(f"{r['corner']}: no band with {KF_MIN_POINTS} tuning points")
+        wide = max(kf, key=lambda x: x[2] / x[1])
+        mine = [p for p in d["pts"] if p["run"] == r["name"]]
+        spread = []
+        for b in sorted({p["band"] for p in mine}):
+            fc = [p["fc"][p["trim"]] for p in mine if p["band"] == b]
+            spread.append((max(fc) / min(fc), b, min(fc), max(fc), len(fc)))
+        sw = max(spread)
+        print(f"# hold {r['corner']}: Kvco / f inside {len(kf)} bands {min(x[1] for x in kf):.3f}.."
+              f"{max(x[2] for x in kf):.3f} /V, within a band up to {wide[2] / wide[1]:.2f}x (band "
+              f"{wide[0]}: {wide[1]:.3f}..{wide[2]:.3f}), median "
+              f"{float(np.median([x[2] / x[1] for x in kf])):.2f}x; crossover over one band's lock "
+              f"points at the rule's code up to {sw[0]:.2f}x (band {sw[1]}: {sw[2] / 1e6:.2f}.."
+              f"{sw[3] / 1e6:.2f} MHz, {sw[4]} points), median "
+              f"{float(np.median([x[0] for x in spread])):.2f}x", file=out)
+    for cold, hot in HOLD_PAIRS:
+        if cold not in corners or hot not in corners:
+            raise ValueError(f"hold: needs runs at {cold} and {hot}")
+        pairs = temperature_pairs(d["pts"], cold, hot)
+        if not pairs:
+            raise ValueError(f"hold: no (band, N) is a lock point at both {cold} and {hot}")
+        ratios = []
+        for b, n, p, q in pairs:
+            fa, fb = p["fc"][p["trim"]], q["fc"][q["trim"]]
+            ratios.append((max(fa, fb) / min(fa, fb), b, n, p, q))
+        r0, b, n, p, q = max(ratios, key=lambda x: x[0])
+        rows = sum(one_code_serves(p, q, ROW_FC, ROW_PM) for _, _, p, q in pairs)
+        aims = sum(one_code_serves(p, q, AIM_FC, PM_GOAL) for _, _, p, q in pairs)
+        print(f"# hold {cold} -> {hot}: {len(pairs)} (band, N) lock points at both; crossover at "
+              f"the one code up to {r0:.2f}x apart (band {b}, N {n}, code {p['trim']}: "
+              f"{p['fc'][p['trim']] / 1e6:.2f} MHz {p['pm'][p['trim']]:.1f} deg at {cold}, "
+              f"{q['fc'][q['trim']] / 1e6:.2f} MHz {q['pm'][q['trim']]:.1f} deg at {hot}), median "
+              f"{float(np.median([x[0] for x in ratios])):.2f}x; one code holds the rows' guard at "
+              f"both for {rows} of {len(pairs)}, the every-point aim for {aims}", file=out)
+
+
 def table(d):
     """Lines 'band N code' of the derived rule at every band 0..31 and N 16..31 (the table a
     logic bench may read)."""
@@ -506,6 +588,8 @@ def main(argv=None):
     ap.add_argument("--source", default="", help="what made the runs, for the module's comment "
                     "(e.g. 'schematic, the cells of commit abc1234')")
     ap.add_argument("--table", help="also write the derived rule's table (band N code) here")
+    ap.add_argument("--hold", action="store_true", help="also print the hold band figures "
+                    "(hold_report: the gain inside a band, the same band and N at -40 and 85 C)")
     mode = ap.add_mutually_exclusive_group()
     mode.add_argument("--write", action="store_true", help="put the constants into the module")
     mode.add_argument("--check", action="store_true", help="fail unless the module holds them")
@@ -521,6 +605,8 @@ def main(argv=None):
         print(f"# the module's present constants are not read ({exc})")
         before = None
     report(runs, d, before)
+    if args.hold:
+        hold_report(runs, d)
     if args.table:
         pathlib.Path(args.table).write_text("\n".join(table(d)) + "\n")
     want = {k: d[k] for k in ("K0", "TH", "P_MAX", "SAFE")}

@@ -331,3 +331,56 @@ def test_the_logic_rule_falls_with_x(tmp_path):
     for n in range(16, 17 + c["P_MAX"]):
         codes = [got[(b, n)] for b in range(32)]
         assert codes == sorted(codes, reverse=True)
+
+
+# ------------------------------------------------------------------ hold band
+
+def test_kvco_f_spread_known_answer():
+    # f = 1e9 + 4e8 (v - 0.3): Kvco / f between adjacent points is 4e8 / the mean f
+    v = np.array([0.3, 0.6, 0.9, 1.2, 1.5])
+    vco = {3: (v, 1e9 + 4e8 * (v - 0.3)), 4: (np.array([0.3, 1.5]), np.array([1e9, 2e9]))}
+    (b, lo, hi), = trim_rule.kvco_f_spread(vco)             # band 4 has two points only
+    assert b == 3
+    assert lo == pytest.approx(4e8 / 1.42e9) and hi == pytest.approx(4e8 / 1.06e9)
+    with pytest.raises(ValueError):                        # falling with the control voltage
+        trim_rule.kvco_f_spread({1: (v, 2e9 - 4e8 * v)})
+
+
+def hold_point(corner, band, n, fc, pm, trim):
+    return {"corner": corner, "band": band, "n": n, "fc": [fc * (1 + 0.1 * k) for k in range(8)],
+            "pm": [pm] * 8, "trim": trim, "search": False, "run": corner}
+
+
+def test_temperature_pairs_and_one_code():
+    pts = [hold_point("ss_cold", 3, 19, 3.5e6, 56, 6), hold_point("ss", 3, 19, 1.7e6, 58, 6),
+           hold_point("ss", 4, 19, 1.7e6, 58, 6)]                          # no cold partner
+    for order in (pts, pts[::-1]):
+        pairs = trim_rule.temperature_pairs(order, "ss_cold", "ss")
+        assert [(b, n) for b, n, _, _ in pairs] == [(3, 19)]
+        assert pairs[0][2]["corner"] == "ss_cold" and pairs[0][3]["corner"] == "ss"
+    p, q = pts[0], pts[1]
+    # codes scale fc by 1 + 0.1 k: 1.7..2.89 and 3.5..5.95 MHz never share 1.4..2.9 MHz
+    assert not trim_rule.one_code_serves(p, q, trim_rule.AIM_FC, 55)
+    assert trim_rule.one_code_serves(p, q, (1.0e6, 4.0e6), 46)              # code 0: 3.5, 1.7
+    assert not trim_rule.one_code_serves(p, q, (1.0e6, 4.0e6), 57)          # 56 deg at cold
+
+
+def test_hold_report_names_the_widest_pair_in_both_orders():
+    def runs_and_d(order):
+        v = np.array([0.3, 0.6, 0.9, 1.2, 1.5])
+        runs = [{"corner": c, "name": c, "vco": {3: (v, 1e9 + 4e8 * v), 4: (v, 9e8 + 3e8 * v)}}
+                for c in ("ss_cold", "ss", "ff", "ff_hot")]
+        pts = [hold_point("ss_cold", 3, 19, 3.4e6, 56, 6), hold_point("ss", 3, 19, 1.7e6, 58, 6),
+               hold_point("ss_cold", 4, 18, 2.0e6, 56, 6), hold_point("ss", 4, 18, 1.9e6, 58, 6),
+               hold_point("ff", 20, 18, 2.9e6, 55, 5), hold_point("ff_hot", 20, 18, 1.45e6, 48, 5)]
+        return runs, {"pts": pts if order else pts[::-1]}
+    import io
+    for order in (True, False):
+        runs, d = runs_and_d(order)
+        buf = io.StringIO()
+        trim_rule.hold_report(runs, d, out=buf)
+        text = buf.getvalue()
+        assert "ss_cold -> ss: 2 (band, N)" in text and "up to 2.00x apart (band 3, N 19" in text
+        assert "ff -> ff_hot: 1 (band, N)" in text and "up to 2.00x apart (band 20, N 18" in text
+    with pytest.raises(ValueError):                        # a corner of the pairs missing
+        trim_rule.hold_report(runs[:3], d, out=io.StringIO())
