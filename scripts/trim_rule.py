@@ -53,8 +53,8 @@ FC_TARGET = 2 MHz: the specification's nominal crossover, the geometric centre o
 
 Prints the block of the module between its markers (the constants with a comment naming the
 runs' corners and, with --source, what made them), each stage's least largest error and the lock
-point that sets it, then for each run, with the module's present constants and with the derived
-ones: the crossover range, its spread (largest over least) and the least phase margin at the
+point that sets it, then for each run Icp and Kvco / f at the search's lock points and, with the
+module's present constants and with the derived ones: the crossover range, its spread (largest over least) and the least phase margin at the
 search's lock points and at every lock point, the codes used, and each N's search band, code,
 crossover and phase margin. --table FILE writes the derived rule at every band 0..31 and N
 16..31 as lines "band N code". --hold adds hold_report's figures: in hold band the band and N,
@@ -218,7 +218,8 @@ def loop_table(runs):
                 fc.append(f)
                 pm.append(p)
             pts.append({"run": r["name"], "corner": r["corner"], "band": b, "n": n,
-                        "search": r["search"].get(n) == b, "fc": fc, "pm": pm})
+                        "search": r["search"].get(n) == b, "fc": fc, "pm": pm,
+                        "icp": icp, "kvco_f": kv / (n * r["fref"])})
     return pts
 
 
@@ -448,7 +449,8 @@ def summary(pts, codes):
 
 
 def report(runs, d, before=None, out=sys.stdout):
-    """Prints the K0 values, each stage's largest error, and per run, with the derived constants
+    """Prints the K0 values, each stage's largest error, and per run the pump gain and Kvco / f at
+    the search's lock points and, with the derived constants
     (and with the module's present ones, before, if given): the crossover range, its spread as a
     ratio and the least phase margin at the search's lock points and at every lock point, and the
     code and band each N's search gives."""
@@ -471,6 +473,11 @@ def report(runs, d, before=None, out=sys.stdout):
     for r in runs:
         mine = [p for p in d["pts"] if p["run"] == r["name"]]
         srch = sorted((p for p in mine if p["search"]), key=lambda p: p["n"])
+        icp = [p["icp"] for p in srch]
+        kf = [p["kvco_f"] for p in srch]
+        print(f"# {r['corner']}: at the search's lock points Icp {min(icp) * 1e6:.1f}.."
+              f"{max(icp) * 1e6:.1f} uA, Kvco / f {min(kf):.3f}..{max(kf):.3f} /V (VPRE "
+              f"{r['vpre']:.3f} V)", file=out)
         for label, codes in sets:
             a, b = summary(srch, codes), summary(mine, codes)
             print(f"# {r['corner']} ({label}): search's {len(srch)} lock points {a[0] / 1e6:.3f}.."

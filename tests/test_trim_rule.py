@@ -256,6 +256,9 @@ def test_derive_gives_low_codes_to_the_strong_corner(tmp_path):
     text = buf.getvalue()
     assert text.count("# syn (module now): search") == 2 and text.count("# syn (derived): search") == 2
     assert "the search's aim's largest error" in text and "spread" in text
+    # slow2's pump gain 66 uA, fast2's 22 uA, both at Kvco / f = 0.4 /V: not swapped in print
+    assert "# syn: at the search's lock points Icp 66.0..66.0 uA, Kvco / f 0.400..0.400 /V" in text
+    assert text.index("Icp 66.0") < text.index("Icp 22.0")
 
 
 def test_load_run_needs_the_search_band_among_the_lock_points(tmp_path):
