@@ -239,10 +239,11 @@ VPRE; on entering track the sequencer loads the code of its rule, so the units i
 their charge and switching them out makes no step. The rule reads what the band search found:
 X = N x (K0 + band), a proxy for the process (at a slow process the search ends in a faster band,
 a lower band code, for the same N), against thresholds: a lower X loads a higher trim code, a
-larger R. Its constants come from the model bench's lock points at the five corners: K0 = 11
-(scripts/trim_rule.py), code 6 below X = 529, code 5 from it and code 4 from X = 609 (thresholds
-set by a scan over those lock points with the rows' guard, not by the script's own assignment:
-logic/pll_ctrl_trim.sv, its constants' comment). Register 1 bit 2 and register 2's trim field override it,
+larger R. Every constant is scripts/trim_rule.py's (`make trim-rule`), from the model bench's lock
+points at the five corners, toward the rows' guard first, then the design's aims (1.6..2.5 MHz at
+the search's lock points, 1.4..2.9 MHz and 55 deg at every lock point): K0 = 17, code 6 below X =
+478, code 5 from it and code 4 from X = 691; above N = 22 (a p that the N register never passes)
+the rule holds code 5 (logic/pll_ctrl_trim.sv, its constants' comment). Register 1 bit 2 and register 2's trim field override it,
 and CONTROL reads the trim in use. An override that switches a unit in while the loop tracks
 steps VCTRL by charge sharing (pll_lpf's header: +0.13 V for a unit 0.3 V off the others).
 
