@@ -345,3 +345,157 @@ The logic bench (14 cases)
 passed with the new constants (`signoff sim signoff/metxpll.toml logic`). The constants are set by
 hand, and the module's comment says so: scripts/trim_rule.py --check would refuse them, since they
 are not its own assignment.
+
+## Every constant from the script, with the design's aims in its objective
+
+### What was derived
+scripts/trim_rule.py now derives every constant of pll_ctrl_trim (K0, TH1..TH7, and two new ones,
+P_MAX and SAFE); none is set by hand, and `--check` passes on the runs below. One command
+re-derives the rule on the blocks as they stand: `make trim-rule` (the model bench at the five
+corners one after another into build/trim/C, then the script with `--write` on those runs and its
+table of every band and N into build/trim/table.txt); on runs already made, `make trim-rule
+TRIM_RUNS="DIR_tt DIR_ss DIR_ff DIR_ss_cold DIR_ff_hot"`; then `python3 scripts/trim_rule.py
+--check DIR ...` (add `--hold` for the hold band figures below).
+
+Runs: the model bench of commit 7cb99d8 (`signoff sim signoff/metxpll.toml model --corner C --out
+DIR` at tt, ss, ff, ss_cold and ff_hot; pll_pfdcp and pll_vco extracted, the oscillator's sixth
+drawing, the other blocks their schematics). Every figure of this section is the script's on those
+five runs (model bench, linear loop) unless it says otherwise.
+
+The objective, lexicographic (the module's header and the script's docstring have it whole):
+1. the rows' guard first: the least largest miss of 1.05..3.8 MHz and 46 deg (ln of the crossover
+   outside, plus degrees under);
+2. then the search's lock points toward 1.6..2.5 MHz: the band the logic's search ends on for each
+   N at the run's VPRE, computed in the script from the run's tuning points with
+   benches/blocks/search.py's search_band (the sequencer's own window and pull limit);
+3. then every lock point toward 1.4..2.9 MHz and 55 deg (a degree counts as ln 1.4 / 10, the aim's
+   distance to the row in crossover over that in phase margin);
+4. then the least sum of squares of 100 x (1) + 10 x ((2) + (3)) + |ln(fc / 2 MHz)|.
+Each stage keeps its least largest miss as a bound on every lock point for the stages after it.
+
+Result: K0 = 17 (the median of 25 values, 16.4..18.2 over the runs and 0.3..1.5 V), code 6 below
+X = 478, 5 from 478, 4 from 691 (TH1 = 0, TH2 = 478, TH3 = 691, TH4..TH7 = 4095); P_MAX = 6 and
+SAFE = 5. The stages' least largest misses: rows' guard 0.0025 (ss_cold band 6, N = 17, code 6:
+3.809 MHz, inside the 4 MHz row and 0.25 % over the 3.8 MHz guard), search's aim 0.413 (ss_cold
+band 2, N = 21, code 6: 3.779 MHz), every point's aim 0.319 (ff_hot band 22, N = 17, code 5:
+1.326 MHz, 47.13 deg).
+
+An input the product never gives: p above 6 (N above 22). pll_ctrl_regs stores a larger p as 6,
+so inside pll_ctrl the rule never sees one; the rule itself, driven alone, holds the trim at SAFE
+there, the single code that serves every lock point of the runs best (the same stages with one
+code for all), rather than extrapolate its thresholds to an N they never saw. No status bit: it
+would always read 0 behind the register's clamp. The logic bench's new case trim_table drives the
+rule alone with band 0 and 31 at N = 16, 22, 23 and 31, the (band, N) on each side of TH2 and TH3,
+and checks each code against the one its constants give (benches/logic.py computes it with the
+script's rule_code from the module's text; never a code typed by hand): `signoff sim
+signoff/metxpll.toml logic --corner tt` 21 cases, failures 0, reset_unknown_outputs 0.
+
+### Before and after, per corner
+"Before" is the module as it was (K0 = 19, TH2 = 681, TH3 = 720 set by hand); "after" the derived
+constants. Crossover range in MHz (spread, largest over least) and least phase margin in deg.
+
+| corner | search's 7 lock points, before | after | every lock point, before | after | codes before / after |
+|---|---|---|---|---|---|
+| tt | 3.521..3.660 (1.04x), 54.03 | 2.782..2.891 (1.04x), 58.11 | 1.629..3.660 (2.25x), 54.03 (56 points) | 1.317..2.891 (2.20x), 52.33 | 6 / 5, 6 |
+| ss | 2.095..2.495 (1.19x), 58.74 | the same | 1.276..2.532 (1.98x), 56.07 (39) | the same | 6 / 6 |
+| ff | 3.418..3.456 (1.01x), 55.70 | the same | 1.835..3.493 (1.90x), 51.79 (89) | the same | 4, 5, 6 / 4, 5 |
+| ss_cold | 3.442..3.779 (1.10x), 54.29 | the same | 1.326..3.809 (2.87x), 54.16 (52) | the same | 6 / 6 |
+| ff_hot | 2.093..2.178 (1.04x), 54.58 | the same | 1.326..2.186 (1.65x), 47.13 (62) | the same | 4, 5 / 4, 5 |
+
+The search's band and the code for each N (after; before, tt had code 6 at every N and the other
+corners the codes here):
+
+| N | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| 16 | band 16, code 5 | 8, 6 | 30, 4 | 7, 6 | 30, 4 |
+| 17 | 14, 5 | 7, 6 | 27, 4 | 5, 6 | 27, 4 |
+| 18 | 12, 5 | 6, 6 | 24, 4 | 4, 6 | 25, 4 |
+| 19 | 12, 5 | 4, 6 | 22, 4 | 3, 6 | 22, 4 |
+| 20 | 11, 5 | 4, 6 | 20, 4 | 2, 6 | 20, 4 |
+| 21 | 9, 5 | 3, 6 | 18, 4 | 2, 6 | 18, 4 |
+| 22 | 8, 5 | 2, 6 | 16, 4 | 1, 6 | 16, 4 |
+
+The model's cold starts (the same runs, around the real logic) end on another band at two N of
+each corner but ff (tt N = 19 and 22 on 11 and 7; ss 19 and 22 on 5 and 1; ss_cold 17 and 21 on 6
+and 1; ff_hot 19 and 20 on 23 and 21): the pump runs during the search and pulls VCTRL away from
+the preset (the logic bench's header). At the cold starts' bands the crossover is, after: tt
+2.43..2.88 MHz (before 3.08..3.65), ss 1.94..2.49, ff 3.42..3.46, ss_cold 3.36..3.81, ff_hot
+2.09..2.18 (as before).
+
+The model bench at tt with the new constants (`signoff sim signoff/metxpll.toml model --corner tt
+--out /tmp/cal/tt`): bw_min_mhz 1.3168, bw_max_mhz 2.8906, pm_min_deg 52.335 (56 lock points, codes
+5 and 6), lock_time_us 17.430 (worst N 16, trim 5), cold_start_assertions 0, jitter_ps 3.064
+(2.767 with code 6 before); the rows loop_bandwidth, phase_margin, jitter, lock_time and
+model_assertions met at tt. It agrees with the script's figures for tt above.
+
+### What the best rule on band and N leaves against the aims
+- Symptom: after the derivation, at the search's lock points tt runs 2.78..2.89 MHz (up to 16 %
+  over 2.5), ff 3.42..3.46 (38 % over), ss_cold 3.44..3.78 (51 % over); ss (2.10..2.50) and ff_hot
+  (2.09..2.18) meet 1.6..2.5. Over every lock point: tt 1.317..2.891 MHz with 52.33 deg, ss
+  1.276..2.532 with 56.07, ff 1.835..3.493 with 51.79, ss_cold 1.326..3.809 with 54.16, ff_hot
+  1.326..2.186 with 47.13 deg, against 1.4..2.9 MHz and 55 deg: no corner meets the every-point
+  aim, and the rows' guard is left 0.25 % over at ss_cold.
+- Cause: the rule's only inputs are the band and N, and the corners that need different codes
+  find the same X. The rows alone pin four corners: ss's weakest lock points up to X = 476 (band 11,
+  N = 17: 1.038 MHz at code 5) need code 6, so every X below (all of ss_cold's, 374..399) gets 6 or
+  more, and ss_cold's search points land at 3.44..3.78 MHz; ff_hot's weak point at X = 828 (band
+  29, N = 18: 45.5 deg at code 3) needs code 4 or more, so ff's search points (X = 726..752) get 4
+  (3.42..3.46 MHz) where code 1 would give 2.21..2.24 and code 2 2.47..2.50. ff and ff_hot find the
+  same bands for every N but N = 18 (24 and 25) and need codes about 1 and 4 for 2 MHz; ss_cold
+  finds bands 1 or 2 below ss's (lower X) yet needs a lower code (4 against 5 or 6). At the
+  search's lock points Icp and Kvco / f hardly move within a corner (the script's report): tt
+  55.5..56.4 uA, 0.280..0.290 /V; ss 35.4..37.2 uA, 0.224..0.258; ff 77.5 uA, 0.336..0.340; ss_cold
+  42.5..43.0 uA, 0.337..0.368; ff_hot 66.8..68.0 uA, 0.213..0.219 /V. Kvco / f at VPRE goes with
+  1 / T (the starvers in weak inversion: ff 0.338 against ff_hot 0.216, 1.56x, the absolute
+  temperatures' ratio 358 / 233 = 1.54), and the logic sees no temperature; the band and N tell
+  the process and the supply, not the temperature.
+- Fix (the design's next step): a measured Kvco / f, below. The rule on band and N is kept as
+  derived: it holds the rows (but the 0.25 % of the guard) and moves tt's search points from
+  3.52..3.66 to 2.78..2.89 MHz.
+
+### Hold band: the lock point moves, the code does not
+In hold band the band is the register's and N is fixed, so the rule's code stays while the lock
+point moves with temperature; the trim follows the held band live (a write of the band register),
+not the lock point. From the five runs (`python3 scripts/trim_rule.py --hold` on them; Kvco / f from
+the tuning points of bands with five or more, adjacent points' slope over their mean frequency):
+- Kvco / f inside one band over 0.3..1.5 V: tt 0.175..0.307 /V over its bands, up to 1.67x within
+  band 16 (median 1.58x); ss 0.143..0.284, up to 1.88x (band 8, median 1.62x); ff 0.202..0.351, up to
+  1.68x (band 22, median 1.63x); ss_cold 0.199..0.436, up to 2.14x (band 4, median 1.88x); ff_hot
+  0.141..0.228, up to 1.59x (band 19, median 1.42x). The crossover over one band's lock points at
+  the rule's code: up to 2.15x at tt (band 17, 1.32..2.83 MHz), 1.98x ss, 1.85x ff, 2.86x ss_cold
+  (band 6, 1.33..3.81 MHz), 1.64x ff_hot.
+- The same band and N from -40 to 85 C at its one code: ss_cold to ss, 37 (band, N) lock points at
+  both, the crossover up to 2.03x apart (band 3, N = 19, code 6: 3.49 MHz at ss_cold, 1.72 at ss;
+  median 1.42x); ff to ff_hot, 62 at both, up to 2.15x (band 22, N = 17, code 5: 2.85 MHz 54.8 deg
+  at ff, 1.33 MHz 47.1 deg at ff_hot; median 1.71x). One code holds the rows' guard at both
+  temperatures for 37 of 37 and 62 of 62; the every-point aim for 24 of 37 and 0 of 62.
+So one code serves the whole band over temperature for the rows, not for the aims. The other way,
+a trim that followed the lock point, would need the lock point's gain, which the logic does not
+see; and each code that switches a unit in while the loop tracks steps VCTRL by charge sharing,
+C1k (Vpre - Vlock) / (C1 + C2) (pll_lpf's header: +0.130 V for unit 2 at 0.3 V from the preset,
+scratch transient at tt), a frequency step of Kvco / f x 0.13 V, 2.8..5.7 % at 0.213..0.436 /V,
+the size of the release's own error from the preset (up to 4.61 %, which the transistor loop
+locks from in 1.14 us with no cycle slip, loop bench at tt in the sign-off run of b30d1ac); not
+run in the loop as a code change.
+
+### Why the aims need a measured Kvco / f, and what it costs
+The loop gain goes with Icp x (Kvco / f) x R; Icp and Kvco / f at the search's lock points are
+near constant within a corner (above) but differ between corners that the band and N cannot tell
+apart. Kvco / f can be measured where the loop starts: the FB counts over W reference cycles at
+VPRE and at a second preset voltage, VPRE + dV, on the band the search found. The count resolves
+one FB period in W reference cycles, so the two counts differ by W x (Kvco / f) x dV, and one count
+in it is 1 / (W (Kvco / f) dV) of Kvco / f. The trim's codes step R by 1.09..1.31x (model bench,
+tt: 10.61, 11.57, 13.17, 14.68, 19.11, 22.45, 29.40, 38.17 kohm), so Kvco / f to 5 % (about half of
+the least step) at dV = 0.5 V needs W >= 40 / (Kvco / f): 143 cycles at tt (0.280 /V), 179 at ss
+(0.224), 119 at ff (0.336) and ss_cold (0.337), 188 at ff_hot (0.213), the least Kvco / f of each
+corner's search points. W = 128 (2.56 us) serves ff and ss_cold only; W = 192 (3.84 us) every
+corner. With the preset's settling to the second voltage (R_pre 1.2..2.5 kohm into some 20 pF
+under the preset, some 0.3 us to settle) one more window costs some 2.9 us at W = 128 and 4.2 us at
+W = 192, if the count at VPRE comes from the search's own last window (the nearest-band step counts
+c + 1 over 128 cycles, c itself over 64: where the search ends on c a further window at VPRE is
+needed, 2.56 us more). Against the lock-time row (20 us): the cold start takes 17.43 us at every
+corner's worst N but ss_cold's, 18.81 us there (model bench, the sign-off run of b30d1ac; 17.430 at
+tt in the run above), a margin of 2.57 and 1.19 us, less than one window. So the measurement needs
+time found elsewhere in the start (the lock detector's run of 5.12 us, the bias wait of 2.56 us)
+before it can be added; and the rule then maps (band, N, measured Kvco / f) to the code, derived
+by the same script from the same runs. This is the design's next step; nothing of it is built.
