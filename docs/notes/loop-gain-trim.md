@@ -373,7 +373,7 @@ The objective, lexicographic (the module's header and the script's docstring hav
 4. then the least sum of squares of 100 x (1) + 10 x ((2) + (3)) + |ln(fc / 2 MHz)|.
 Each stage keeps its least largest miss as a bound on every lock point for the stages after it.
 
-Result: K0 = 17 (the median of 25 values, 16.4..18.2 over the runs and 0.3..1.5 V), code 6 below
+Result: K0 = 17 (the median of 25 values, 13.90..19.76 over the five runs at 0.3..1.5 V), code 6 below
 X = 478, 5 from 478, 4 from 691 (TH1 = 0, TH2 = 478, TH3 = 691, TH4..TH7 = 4095); P_MAX = 6 and
 SAFE = 5. The stages' least largest misses: rows' guard 0.0025 (ss_cold band 6, N = 17, code 6:
 3.809 MHz, inside the 4 MHz row and 0.25 % over the 3.8 MHz guard), search's aim 0.413 (ss_cold
@@ -441,7 +441,8 @@ model_assertions met at tt. It agrees with the script's figures for tt above.
   more, and ss_cold's search points land at 3.44..3.78 MHz; ff_hot's weak point at X = 828 (band
   29, N = 18: 45.5 deg at code 3) needs code 4 or more, so ff's search points (X = 726..752) get 4
   (3.42..3.46 MHz) where code 1 would give 2.21..2.24 and code 2 2.47..2.50. ff and ff_hot find the
-  same bands for every N but N = 18 (24 and 25) and need codes about 1 and 4 for 2 MHz; ss_cold
+  same bands for every N but N = 18 (24 and 25) and need codes 0 and 4 for 2 MHz (2.06..2.08 and
+  2.09..2.18 MHz); ss_cold
   finds bands 1 or 2 below ss's (lower X) yet needs a lower code (4 against 5 or 6). At the
   search's lock points Icp and Kvco / f hardly move within a corner (the script's report): tt
   55.5..56.4 uA, 0.280..0.290 /V; ss 35.4..37.2 uA, 0.224..0.258; ff 77.5 uA, 0.336..0.340; ss_cold
@@ -489,8 +490,8 @@ tt: 10.61, 11.57, 13.17, 14.68, 19.11, 22.45, 29.40, 38.17 kohm), so Kvco / f to
 the least step) at dV = 0.5 V needs W >= 40 / (Kvco / f): 143 cycles at tt (0.280 /V), 179 at ss
 (0.224), 119 at ff (0.336) and ss_cold (0.337), 188 at ff_hot (0.213), the least Kvco / f of each
 corner's search points. W = 128 (2.56 us) serves ff and ss_cold only; W = 192 (3.84 us) every
-corner. With the preset's settling to the second voltage (R_pre 1.2..2.5 kohm into some 20 pF
-under the preset, some 0.3 us to settle) one more window costs some 2.9 us at W = 128 and 4.2 us at
+corner. With the preset's settling to the second voltage (R_pre 1.20..2.52 kohm into C1 + C2 of
+17.8..22.8 pF at code 0, the five runs: a time constant of 21..57 ns, six of them some 0.35 us) one more window costs some 2.9 us at W = 128 and 4.2 us at
 W = 192, if the count at VPRE comes from the search's own last window (the nearest-band step counts
 c + 1 over 128 cycles, c itself over 64: where the search ends on c a further window at VPRE is
 needed, 2.56 us more). Against the lock-time row (20 us): the cold start takes 17.43 us at every
