@@ -70,9 +70,11 @@ model: layout
 
 # The loop-gain trim rule re-derived on the present blocks, in one command: the model bench at
 # each corner of the sign-off, one after another, into build/trim/C (TRIM_RUNS="DIR ..." takes runs
-# already made instead), then scripts/trim_rule.py --write on them (logic/pll_ctrl_trim.sv's
-# constants, the module's comment naming TRIM_SOURCE) and its table of every band and N into
-# build/trim/table.txt; then `python3 scripts/trim_rule.py --check DIR ...` on the same runs.
+# already made instead; each folder is emptied first, so that no earlier run's file is read, and
+# signoff's verdict on the model bench's rows is the sign-off's, not this target's), then
+# scripts/trim_rule.py --write on them (logic/pll_ctrl_trim.sv's constants, the module's comment
+# naming TRIM_SOURCE) and its table of every band and N into build/trim/table.txt; then
+# `python3 scripts/trim_rule.py --check DIR ...` on the same runs.
 TRIM_CORNERS ?= tt ss ff ss_cold ff_hot
 TRIM_OUT     := build/trim
 TRIM_RUNS    ?=
@@ -81,7 +83,9 @@ trim-rule: layout
 	@runs="$(TRIM_RUNS)"; \
 	if [ -z "$$runs" ]; then \
 	  for c in $(TRIM_CORNERS); do \
-	    signoff sim $(CONFIG) model --corner $$c --out $(TRIM_OUT)/$$c || exit 1; \
+	    rm -rf $(TRIM_OUT)/$$c; \
+	    signoff sim $(CONFIG) model --corner $$c --out $(TRIM_OUT)/$$c || \
+	      echo "trim-rule: signoff sim exited non-zero at $$c (rows not met or not measured, such as the pending fractional rows, are the sign-off's to judge; the script fails below if the run wrote no lock points or parameter file)"; \
 	    runs="$$runs $(TRIM_OUT)/$$c"; \
 	  done; \
 	fi; \
