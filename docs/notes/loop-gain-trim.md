@@ -390,6 +390,20 @@ and checks each code against the one its constants give (benches/logic.py comput
 script's rule_code from the module's text; never a code typed by hand): `signoff sim
 signoff/metxpll.toml logic --corner tt` 21 cases, failures 0, reset_unknown_outputs 0.
 
+The single command checked end to end on a copy of the tree at commit 4a39d25 (`make
+trim-rule`, 14.7 minutes of wall, 40.2 CPU-minutes): the model bench at the five corners with the
+derived constants in the module, then the script on those runs: the same K0, thresholds, P_MAX and
+SAFE (only the comment's free text differs), and `--check` passed on them. Those runs' figures
+(model bench, the new constants): bw_min_mhz..bw_max_mhz and pm_min_deg 1.3168..2.8906 MHz, 52.335
+deg (tt); 1.2755..2.5317, 56.075 (ss); 1.8347..3.4926, 51.791 (ff); 1.3265..3.8095, 54.157
+(ss_cold); 1.3257..2.1859, 47.128 (ff_hot); lock_time_us 17.430 at every corner but ss_cold's
+18.810; cold_start_assertions 0 at all five; jitter_ps 3.064 / 4.348 / 2.283 / 2.751 / 3.451; the
+model bench's rows loop_bandwidth, phase_margin, jitter, lock_time and model_assertions met at all
+five corners (the fractional rows, not built, not measured). The flow bench on the new rule
+(`signoff sim signoff/metxpll.toml flow --corner tt`): 1645 cells, setup slack 1.356 ns (slow),
+hold slack 0.193 ns (fast), no route or antenna violation; the logic bench's 21 cases on its routed
+netlist (`python3 scripts/gatesim.py NETLIST OUT`): 0 failures, 0 unknown outputs after reset.
+
 ### Before and after, per corner
 "Before" is the module as it was (K0 = 19, TH2 = 681, TH3 = 720 set by hand); "after" the derived
 constants. Crossover range in MHz (spread, largest over least) and least phase margin in deg.
