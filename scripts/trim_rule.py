@@ -530,7 +530,8 @@ def hold_report(runs, d, out=sys.stdout):
     temperature): each run's Kvco / f inside its bands (kvco_f_spread); each run's crossover
     spread over the lock points of one band at the rule's code; and for each pair of HOLD_PAIRS
     the same (band, N) at -40 and 85 C at its one code: the largest and median ratio of the two
-    crossovers, the pairs where one code holds the rows' guard and the every-point aim at both.
+    crossovers, the pairs where the rule's code, and where the best one code, holds the rows'
+    guard and the every-point aim at both.
     ValueError if a corner of HOLD_PAIRS is not among the runs."""
     corners = {r["corner"] for r in runs}
     for r in runs:
@@ -564,12 +565,17 @@ def hold_report(runs, d, out=sys.stdout):
         r0, b, n, p, q = max(ratios, key=lambda x: x[0])
         rows = sum(one_code_serves(p, q, ROW_FC, ROW_PM) for _, _, p, q in pairs)
         aims = sum(one_code_serves(p, q, AIM_FC, PM_GOAL) for _, _, p, q in pairs)
+        rule_rows = sum(row_error(p, p["trim"]) == 0 and row_error(q, q["trim"]) == 0
+                        for _, _, p, q in pairs)
+        rule_aims = sum(aim_error(p, p["trim"]) == 0 and aim_error(q, q["trim"]) == 0
+                        for _, _, p, q in pairs)
         print(f"# hold {cold} -> {hot}: {len(pairs)} (band, N) lock points at both; crossover at "
               f"the one code up to {r0:.2f}x apart (band {b}, N {n}, code {p['trim']}: "
               f"{p['fc'][p['trim']] / 1e6:.2f} MHz {p['pm'][p['trim']]:.1f} deg at {cold}, "
               f"{q['fc'][q['trim']] / 1e6:.2f} MHz {q['pm'][q['trim']]:.1f} deg at {hot}), median "
-              f"{float(np.median([x[0] for x in ratios])):.2f}x; one code holds the rows' guard at "
-              f"both for {rows} of {len(pairs)}, the every-point aim for {aims}", file=out)
+              f"{float(np.median([x[0] for x in ratios])):.2f}x; the rule's code holds the rows' "
+              f"guard at both for {rule_rows} of {len(pairs)}, the every-point aim for {rule_aims}; "
+              f"the best one code the guard for {rows}, the aim for {aims}", file=out)
 
 
 def table(d):

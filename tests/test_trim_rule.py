@@ -385,5 +385,9 @@ def test_hold_report_names_the_widest_pair_in_both_orders():
         text = buf.getvalue()
         assert "ss_cold -> ss: 2 (band, N)" in text and "up to 2.00x apart (band 3, N 19" in text
         assert "ff -> ff_hot: 1 (band, N)" in text and "up to 2.00x apart (band 20, N 18" in text
+        # ff_hot's 48 deg misses the 55 deg aim at every code; the rows' guard (46 deg, 1.05..3.8
+        # MHz) holds at the rule's code 5 (4.35 and 2.18 MHz: ff over 3.8) for none, at code 0
+        assert "the rule's code holds the rows' guard at both for 0 of 1, the every-point aim for 0; " \
+               "the best one code the guard for 1, the aim for 0" in text
     with pytest.raises(ValueError):                        # a corner of the pairs missing
         trim_rule.hold_report(runs[:3], d, out=io.StringIO())

@@ -482,9 +482,12 @@ the tuning points of bands with five or more, adjacent points' slope over their 
 - The same band and N from -40 to 85 C at its one code: ss_cold to ss, 37 (band, N) lock points at
   both, the crossover up to 2.03x apart (band 3, N = 19, code 6: 3.49 MHz at ss_cold, 1.72 at ss;
   median 1.42x); ff to ff_hot, 62 at both, up to 2.15x (band 22, N = 17, code 5: 2.85 MHz 54.8 deg
-  at ff, 1.33 MHz 47.1 deg at ff_hot; median 1.71x). One code holds the rows' guard at both
-  temperatures for 37 of 37 and 62 of 62; the every-point aim for 24 of 37 and 0 of 62.
-So one code serves the whole band over temperature for the rows, not for the aims. The other way,
+  at ff, 1.33 MHz 47.1 deg at ff_hot; median 1.71x). The rule's code holds the rows' guard at
+  both temperatures for 36 of 37 (the one left is ss_cold's 3.809 MHz above) and 62 of 62, the
+  every-point aim for 8 of 37 and 0 of 62; the best single code for each (band, N) would hold the
+  guard for 37 of 37 and 62 of 62 and the aim for 24 of 37 and 0 of 62.
+So one code serves the whole band over temperature for the rows (the rule's code, but for the
+0.25 % of the guard at one point), not for the aims. The other way,
 a trim that followed the lock point, would need the lock point's gain, which the logic does not
 see; and each code that switches a unit in while the loop tracks steps VCTRL by charge sharing,
 C1k (Vpre - Vlock) / (C1 + C2) (pll_lpf's header: +0.130 V for unit 2 at 0.3 V from the preset,
