@@ -383,7 +383,10 @@ band 2, N = 21, code 6: 3.779 MHz), every point's aim 0.319 (ff_hot band 22, N =
 An input the product never gives: p above 6 (N above 22). pll_ctrl_regs stores a larger p as 6,
 so inside pll_ctrl the rule never sees one; the rule itself, driven alone, holds the trim at SAFE
 there, the single code that serves every lock point of the runs best (the same stages with one
-code for all), rather than extrapolate its thresholds to an N they never saw. No status bit: it
+code for all), rather than extrapolate its thresholds to an N they never saw. Code 5 at every lock
+point of the five runs gives 1.03..4.03 MHz with at least 47.13 deg (code 4 0.91..3.49 MHz and
+45.21 deg, code 6 1.28..5.08 MHz): the nearest any single code comes to the 1..4 MHz row, 0.7 %
+over it at ff's strongest point. No status bit: it
 would always read 0 behind the register's clamp. The logic bench's new case trim_table drives the
 rule alone with band 0 and 31 at N = 16, 22, 23 and 31, the (band, N) on each side of TH2 and TH3,
 and checks each code against the one its constants give (benches/logic.py computes it with the
