@@ -31,9 +31,9 @@ $(STAMP): scripts/setup.sh
 # The drawn blocks' GDS (never committed), and their pictures for the docs (committed).
 GDS := build/gds/pll_pfdcp.gds build/gds/pll_vco.gds
 layout: setup $(GDS)
-build/gds/pll_pfdcp.gds: layout/pll_pfdcp.py
+build/gds/pll_pfdcp.gds: layout/pll_pfdcp.py layout/strips.py
 	$(PYTHON) layout/pll_pfdcp.py $@
-build/gds/pll_vco.gds: layout/pll_vco.py layout/pll_pfdcp.py
+build/gds/pll_vco.gds: layout/pll_vco.py layout/strips.py
 	$(PYTHON) layout/pll_vco.py $@
 layout-plot: setup
 	$(PYTHON) layout/pll_pfdcp.py build/gds/pll_pfdcp.gds docs/plots/pll_pfdcp_layout.png

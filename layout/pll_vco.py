@@ -4,8 +4,9 @@ drawn with klayout.db.
 One script for this block alone (analog/pll_vco.spice is its schematic; its sizes and their reasons
 are in that file's header). Every device is drawn here on the kit's layers at the schematic's sizes
 and every wire is placed by the tables below: nothing is routed automatically. The layers, the rule
-dimensions, the drawing object, the rows' implants, the tap rails, the track drawing, the guard ring
-and the picture are those of layout/pll_pfdcp.py, imported.
+dimensions, the drawing object, the strips' diffusions and gate lanes, the rows' implants, the tap
+rails, the track drawing, the guard ring and the picture are the shared primitives of
+layout/strips.py, imported.
 
   python3 layout/pll_vco.py [GDS] [PNG]
 writes the GDS (default build/gds/pll_vco.gds, never committed) and, when a PNG path is given, a
@@ -50,9 +51,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import klayout.db as db  # noqa: E402
-
-from pll_pfdcp import (  # noqa: E402
+from strips import (  # noqa: E402
     POLY, LICON, NPC, NSDM, PSDM, LI, MCON, M1, VIA1, M2, VIA2, M3, VIA3, M4, CAPM, M1_LABEL, M1_PIN,
     BOUNDARY, LANE, CT, STRIP_GAP, PAD_H, TRACK, TRACK_PITCH, TRACK_END, JUMP_W, JUMP_END,
     FIRST_TRACK, NWELL_ENC, TAP_H, ROW_TAP_GAP, WELL_GAP, RING_W, CAPM_M3, V3, V3_PITCH, ISLAND, DBU,
@@ -185,8 +184,7 @@ def snap(v):
 
 class Layout:
     def __init__(self):
-        self.d = Drawing()
-        self.d.top.name = "pll_vco"
+        self.d = Drawing("pll_vco")
         self.pins = {"top": {}, "bottom": {}}   # net -> [(x, lo, hi)] stubs ending on that channel
         self.lane_x = {}
         self.met2 = []                          # (x0, y0, x1, y1, what) of every vertical met2 wire

@@ -5,8 +5,8 @@ native nfet and a standard nfet in each stage), its 5-bit MIM band bank with tie
 its output stage, as one cell: `analog/pll_vco.spice` (schematic; its header gives each size and
 its reason, and the measured tables) and `layout/pll_vco.py` (the layout, drawn with klayout.db:
 every device on the kit's layers at the schematic's sizes, every track, jumper and riser placed by
-the script's tables; the layers, rule dimensions and drawing object are those of
-layout/pll_pfdcp.py, imported). `make layout` writes build/gds/pll_vco.gds (never committed); `make
+the script's tables; the layers, rule dimensions, drawing object and drawing primitives are those of
+layout/strips.py, which layout/pll_pfdcp.py imports too). `make layout` writes build/gds/pll_vco.gds (never committed); `make
 layout-plot` draws `docs/plots/pll_vco_layout.png`.
 
 ![layout](plots/pll_vco_layout.png)
