@@ -70,6 +70,7 @@ LVTN_ENC = 0.18      # lvtn beyond the native's gate
 LVID_ENC = 0.10      # native marker beyond the native's gate
 STACK_GAP = 2.30     # capm to capm of capacitors stacked in a column: the upper plate's tab (0.84 below
                      # its capm) 1.46 from the lower capm (Magic capm.11, 1.34)
+CAPM_GAP = 0.84      # capm to capm of the plates of one capacitor on its one bottom plate (capm.2a)
 TAB = 0.60           # met3 tab below a bottom plate, its via2 0.5 um below capm (0.1 from it at least)
 NODE_DROP = 1.70     # capm's lower edge to the node's via3 island's centre: the island 1.45 from capm
 BANK_GAP = 0.50      # top channel's outermost track to the node islands' centres
@@ -92,19 +93,20 @@ N_ROW = [
     ("MNV1", 1.22, ["se1", "sn1"], [("VCTRL", 0.5)], "nvt"),
     ("MNV2_MNV3", 1.22, ["sn2", "VSS", "sn3"], [("VCTRL", 0.5), ("VCTRL", 0.5)], "nvt"),
     ("MSV2_MSV3", 1.0, ["sn2", "VSS", "sn3"], [("VCTRL", 0.5), ("VCTRL", 0.5)], "n"),
-    ("MBS5", 1.95, ["cb5", "VSS"], [("B4", 0.15)], "n"),
-    ("MBS3", 1.56, ["cb3", "VSS"], [("B3", 0.15)], "n"),
+    ("MBS5", 2.08, ["cb5", "VSS"], [("B4", 0.15)], "n"),
+    ("MBS3", 1.0, ["cb3", "VSS"], [("B3", 0.15)], "n"),
     ("MBS0", 0.55, ["cb0", "VSS"], [("B0", 0.15)], "n"),
     ("MIN1", 1.7, ["sn1", "A", "sn1"], [("C", 0.15), ("C", 0.15)], "n"),
     ("MIN2", 1.7, ["sn2", "B", "sn2"], [("A", 0.15), ("A", 0.15)], "n"),
     ("MIN3", 1.7, ["sn3", "C", "sn3"], [("B", 0.15), ("B", 0.15)], "n"),
     ("MO1N", 0.84, ["VSS", "o1"], [("B", 0.15)], "n"),
     ("MO2N", 1.0, ["VSS", "OUT"], [("o1", 0.15)], "n"),
-    ("MBS7", 2.34, ["cb7", "VSS"], [("B4", 0.15)], "n"),
+    ("MBS7", 2.08, ["cb7", "VSS"], [("B4", 0.15)], "n"),
     ("MBS2", 1.56, ["cb2", "VSS"], [("B2", 0.15)], "n"),
+    ("MBS8", 1.0, ["cb8", "VSS"], [("B3", 0.15)], "n"),
     ("gap", 2.8),
-    ("MBS6", 1.95, ["cb6", "VSS"], [("B4", 0.15)], "n"),
-    ("MBS4", 1.56, ["cb4", "VSS"], [("B3", 0.15)], "n"),
+    ("MBS6", 2.08, ["cb6", "VSS"], [("B4", 0.15)], "n"),
+    ("MBS4", 1.0, ["cb4", "VSS"], [("B3", 0.15)], "n"),
     ("MBS1", 0.78, ["cb1", "VSS"], [("B1", 0.15)], "n"),
 ]
 # Each tie pfet MBT stands right above its switch MBS, their bottom-plate lanes (0) at one x, where a
@@ -124,6 +126,7 @@ P_ROW = [
     ("MO2P", 2.0, ["VDD", "OUT"], [("o1", 0.15)], "p"),
     ("align", "MBS7"), ("MBT7", 0.42, ["cb7", "C"], [("B4", 0.15)], "p"),
     ("align", "MBS2"), ("MBT2", 0.42, ["cb2", "C"], [("B2", 0.15)], "p"),
+    ("align", "MBS8"), ("MBT8", 0.42, ["cb8", "C"], [("B3", 0.15)], "p"),
     ("align", "MBS6"), ("MBT6", 0.42, ["cb6", "B"], [("B4", 0.15)], "p"),
     ("align", "MBS4"), ("MBT4", 0.42, ["cb4", "B"], [("B3", 0.15)], "p"),
     ("align", "MBS1"), ("MBT1", 0.42, ["cb1", "B"], [("B1", 0.15)], "p"),
@@ -138,12 +141,14 @@ RESISTORS = [("XRN1", "MSV1", "sn1", "se1"), ("XRN2", "MNV2_MNV3", "sn2", "VSS")
 RES_W, RES_L = 0.35, 1.26
 
 # The band bank: one column of capacitors for each ring node, over that node's switches, the largest
-# at the bottom: (node, [(name, bottom plate's net, side)]); sides on the 5 nm grid (the schematic's
-# w = l). Each plate's tab hangs below it at its switches' riser; the column's top plates are joined
-# by a met4 strap, which comes down to one via stack onto the node's top track below the column.
-CAPS = [("A", [("XCB5", "cb5", 4.395), ("XCB3", "cb3", 3.93), ("XCB0", "cb0", 1.965)]),
-        ("C", [("XCB7", "cb7", 4.815), ("XCB2", "cb2", 3.93)]),
-        ("B", [("XCB6", "cb6", 4.395), ("XCB4", "cb4", 3.93), ("XCB1", "cb1", 2.78)])]
+# at the bottom: (node, [(name, bottom plate's net, side, plates)]); sides on the 5 nm grid (the
+# schematic's w = l), plates the capm squares of one capacitor, stacked in y CAPM_GAP apart on its
+# one bottom plate (the schematic's parallel MIMs of that switch). Each bottom plate's tab hangs below
+# it at its switches' riser; the column's top plates are joined by a met4 strap, which comes down to
+# one via stack onto the node's top track below the column.
+CAPS = [("A", [("XCB5", "cb5", 2.5, 3), ("XCB3", "cb3", 3.165, 1), ("XCB0", "cb0", 1.965, 1)]),
+        ("C", [("XCB7", "cb7", 2.5, 3), ("XCB2", "cb2", 2.74, 2), ("XCB8", "cb8", 3.165, 1)]),
+        ("B", [("XCB6", "cb6", 2.5, 3), ("XCB4", "cb4", 3.165, 1), ("XCB1", "cb1", 2.78, 1)])]
 RING_NODES = ("A", "B", "C")
 
 # ---------------------------------------------------------------- wiring by hand
@@ -151,13 +156,14 @@ RING_NODES = ("A", "B", "C")
 # The ring nodes take the three tracks nearest each row; the bottom plates' nets have only a short
 # piece of track each, where their riser passes.
 TOP_TRACKS = {"A": 0, "B": 1, "C": 2,
-              "cb5": 3, "cb3": 3, "cb0": 3, "o1": 3, "cb7": 3, "cb2": 3, "cb6": 3, "cb4": 3, "cb1": 3,
+              "cb5": 3, "cb3": 3, "cb0": 3, "o1": 3, "cb7": 3, "cb2": 3, "cb8": 3, "cb6": 3, "cb4": 3,
+              "cb1": 3,
               "EN": 4, "B0": 4, "OUT": 4, "B2": 4, "B1": 4,
               "B4": 5,
               "B3": 6}
 BOTTOM_TRACKS = {"A": 0, "B": 1, "C": 2,
                  "EN": 3, "VCTRL": 3, "cb5": 3, "cb3": 3, "cb0": 3, "o1": 3, "cb7": 3, "cb2": 3,
-                 "cb6": 3, "cb4": 3, "cb1": 3,
+                 "cb8": 3, "cb6": 3, "cb4": 3, "cb1": 3,
                  "se1": 4, "sn2": 4, "OUT": 4, "B2": 4, "B1": 4,
                  "sn1": 5,
                  "sn3": 6,
@@ -170,7 +176,8 @@ BOTTOM_TRACKS = {"A": 0, "B": 1, "C": 2,
 # their output nfets' drains.
 JUMPERS = {"A": ("N", "MIN1", 2), "B": ("N", "MIN2", 2), "C": ("N", "MIN3", 2),
            "cb5": ("N", "MBS5", 0), "cb3": ("N", "MBS3", 0), "cb0": ("N", "MBS0", 0),
-           "cb7": ("N", "MBS7", 0), "cb2": ("N", "MBS2", 0), "cb6": ("N", "MBS6", 0),
+           "cb7": ("N", "MBS7", 0), "cb2": ("N", "MBS2", 0), "cb8": ("N", "MBS8", 0),
+           "cb6": ("N", "MBS6", 0),
            "cb4": ("N", "MBS4", 0), "cb1": ("N", "MBS1", 0),
            "B4": ("N", "MBS5", 2), "B3": ("N", "MBS3", 2), "B0": ("N", "MBS0", 2),
            "B2": ("N", "MBS2", 2), "B1": ("N", "MBS1", 2),
@@ -358,23 +365,28 @@ def build():
     cap_y0 = island_y + NODE_DROP
     riser_top = {}
     for node, column in CAPS:
-        xs_ = [jump_x[plate] for _, plate, _ in column]
+        xs_ = [jump_x[entry[1]] for entry in column]
         centre = snap((min(xs_) + max(xs_)) / 2)
         y = cap_y0
         spans_x = []
-        for name, plate, side in column:
+        for name, plate, side, n_plates in column:
             tx = jump_x[plate]
             cx0 = snap(min(max(centre - side / 2, tx + 0.3 - side), tx - 0.3))   # centred, over its riser
             cx1 = cx0 + side
             spans_x.append((cx0, cx1))
-            d.rect(CAPM, cx0, y, cx1, y + side)
-            d.rect(M3, cx0 - CAPM_M3, y - CAPM_M3, cx1 + CAPM_M3, y + side + CAPM_M3)
-            d.rect(M4, cx0, y, cx1, y + side)
-            n_v3 = int((side - 2 * 0.14 - V3) // V3_PITCH) + 1
-            off = snap((side - (n_v3 - 1) * V3_PITCH) / 2)
-            for i in range(n_v3):
-                for j in range(n_v3):
-                    d.square(VIA3, cx0 + off + i * V3_PITCH, y + off + j * V3_PITCH, V3)
+            # the capacitor's plates (capm squares) stacked in y on one bottom plate, each under its own
+            # met4 with a via3 grid; the column's strap below joins their met4
+            top = y + n_plates * side + (n_plates - 1) * CAPM_GAP
+            for k in range(n_plates):
+                yk = y + k * (side + CAPM_GAP)
+                d.rect(CAPM, cx0, yk, cx1, yk + side)
+                d.rect(M4, cx0, yk, cx1, yk + side)
+                n_v3 = int((side - 2 * 0.14 - V3) // V3_PITCH) + 1
+                off = snap((side - (n_v3 - 1) * V3_PITCH) / 2)
+                for i in range(n_v3):
+                    for j in range(n_v3):
+                        d.square(VIA3, cx0 + off + i * V3_PITCH, yk + off + j * V3_PITCH, V3)
+            d.rect(M3, cx0 - CAPM_M3, y - CAPM_M3, cx1 + CAPM_M3, top + CAPM_M3)
             # the bottom plate's tab, at its switches' riser, which ends on the tab's via2
             if not cx0 + 0.3 - 1e-6 <= tx <= cx1 - 0.3 + 1e-6:
                 raise SystemExit(f"{name}: its riser at {tx:.2f} misses the plate ({cx0:.2f} to {cx1:.2f})")
@@ -382,7 +394,7 @@ def build():
             d.square(VIA2, tx, y - 0.5, 0.2)
             d.square(M2, tx, y - 0.5, 0.4)
             riser_top[plate] = y - 0.5
-            y += side + STACK_GAP
+            y = top + STACK_GAP
         # the column's top plates joined by a met4 strap where every plate lies, and one stack down
         # from its foot (at the nearest x clear of the risers) to the node's top track
         sx = snap((max(c[0] for c in spans_x) + min(c[1] for c in spans_x)) / 2)
