@@ -101,9 +101,9 @@ N_ROW = [
     ("MIN3", 1.7, ["sn3", "C", "sn3"], [("B", 0.15), ("B", 0.15)], "n"),
     ("MO1N", 0.84, ["VSS", "o1"], [("B", 0.15)], "n"),
     ("MO2N", 1.0, ["VSS", "OUT"], [("o1", 0.15)], "n"),
+    ("MBS8", 1.0, ["cb8", "VSS"], [("B3", 0.15)], "n"),
     ("MBS7", 2.08, ["cb7", "VSS"], [("B4", 0.15)], "n"),
     ("MBS2", 1.56, ["cb2", "VSS"], [("B2", 0.15)], "n"),
-    ("MBS8", 1.0, ["cb8", "VSS"], [("B3", 0.15)], "n"),
     ("gap", 2.8),
     ("MBS6", 2.08, ["cb6", "VSS"], [("B4", 0.15)], "n"),
     ("MBS4", 1.0, ["cb4", "VSS"], [("B3", 0.15)], "n"),
@@ -124,9 +124,9 @@ P_ROW = [
     ("align", "MO1N"),
     ("MO1P", 0.84, ["VDD", "o1"], [("B", 0.15)], "p"),
     ("MO2P", 2.0, ["VDD", "OUT"], [("o1", 0.15)], "p"),
+    ("align", "MBS8"), ("MBT8", 0.42, ["cb8", "C"], [("B3", 0.15)], "p"),
     ("align", "MBS7"), ("MBT7", 0.42, ["cb7", "C"], [("B4", 0.15)], "p"),
     ("align", "MBS2"), ("MBT2", 0.42, ["cb2", "C"], [("B2", 0.15)], "p"),
-    ("align", "MBS8"), ("MBT8", 0.42, ["cb8", "C"], [("B3", 0.15)], "p"),
     ("align", "MBS6"), ("MBT6", 0.42, ["cb6", "B"], [("B4", 0.15)], "p"),
     ("align", "MBS4"), ("MBT4", 0.42, ["cb4", "B"], [("B3", 0.15)], "p"),
     ("align", "MBS1"), ("MBT1", 0.42, ["cb1", "B"], [("B1", 0.15)], "p"),
@@ -146,9 +146,9 @@ RES_W, RES_L = 0.35, 1.26
 # one bottom plate (the schematic's parallel MIMs of that switch). Each bottom plate's tab hangs below
 # it at its switches' riser; the column's top plates are joined by a met4 strap, which comes down to
 # one via stack onto the node's top track below the column.
-CAPS = [("A", [("XCB5", "cb5", 2.5, 3), ("XCB3", "cb3", 3.165, 1), ("XCB0", "cb0", 1.965, 1)]),
-        ("C", [("XCB7", "cb7", 2.5, 3), ("XCB2", "cb2", 2.74, 2), ("XCB8", "cb8", 3.165, 1)]),
-        ("B", [("XCB6", "cb6", 2.5, 3), ("XCB4", "cb4", 3.165, 1), ("XCB1", "cb1", 2.78, 1)])]
+CAPS = [("A", [("XCB5", "cb5", 2.435, 3), ("XCB3", "cb3", 3.08, 1), ("XCB0", "cb0", 1.815, 1)]),
+        ("C", [("XCB7", "cb7", 2.435, 3), ("XCB2", "cb2", 2.71, 2), ("XCB8", "cb8", 3.08, 1)]),
+        ("B", [("XCB6", "cb6", 2.435, 3), ("XCB4", "cb4", 3.08, 1), ("XCB1", "cb1", 2.78, 1)])]
 RING_NODES = ("A", "B", "C")
 
 # ---------------------------------------------------------------- wiring by hand
@@ -158,9 +158,10 @@ RING_NODES = ("A", "B", "C")
 TOP_TRACKS = {"A": 0, "B": 1, "C": 2,
               "cb5": 3, "cb3": 3, "cb0": 3, "o1": 3, "cb7": 3, "cb2": 3, "cb8": 3, "cb6": 3, "cb4": 3,
               "cb1": 3,
-              "EN": 4, "B0": 4, "OUT": 4, "B2": 4, "B1": 4,
+              "EN": 4, "OUT": 4, "B2": 4, "B1": 4,
               "B4": 5,
-              "B3": 6}
+              "B3": 6,
+              "B0": 7}
 BOTTOM_TRACKS = {"A": 0, "B": 1, "C": 2,
                  "EN": 3, "VCTRL": 3, "cb5": 3, "cb3": 3, "cb0": 3, "o1": 3, "cb7": 3, "cb2": 3,
                  "cb8": 3, "cb6": 3, "cb4": 3, "cb1": 3,
@@ -179,7 +180,7 @@ JUMPERS = {"A": ("N", "MIN1", 2), "B": ("N", "MIN2", 2), "C": ("N", "MIN3", 2),
            "cb7": ("N", "MBS7", 0), "cb2": ("N", "MBS2", 0), "cb8": ("N", "MBS8", 0),
            "cb6": ("N", "MBS6", 0),
            "cb4": ("N", "MBS4", 0), "cb1": ("N", "MBS1", 0),
-           "B4": ("N", "MBS5", 2), "B3": ("N", "MBS3", 2), "B0": ("N", "MBS0", 2),
+           "B4": ("N", "MEN1", 0), "B3": ("N", "MEN1", 2), "B0": ("N", "MEN1", 4),
            "B2": ("N", "MBS2", 2), "B1": ("N", "MBS1", 2),
            "EN": ("N", "MEN1", 5), "o1": ("N", "MO1N", 2), "OUT": ("N", "MO2N", 2)}
 PORTS = ["VCTRL", "B4", "B3", "B2", "B1", "B0", "EN", "OUT", "VDD", "VSS"]
