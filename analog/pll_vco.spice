@@ -31,13 +31,19 @@
 *
 *   Band bank: binary-weighted cap_mim_m3_1 from the ring nodes, each bottom plate switched to VSS by
 *   an nfet MBS whose gate is the band bit (bit high = capacitor in = slower; code 0 fastest):
-*     B0: 1 unit on A;  B1: 2 units on B;  B2: 4 units on C;  B3: 4 units on A and 4 on B;
-*     B4: 5 units on A, 5 on B and 6 on C  (1 unit = 1.965 um x 1.965 um; each capacitor one square
-*     MIM of its units' area, its side on the kit's 5 nm grid). A pfet MBT from each bottom plate
-*     to its own ring node, gate the same bit, shorts the capacitor while its bit is low: an off
-*     plate then follows its node (through MBT while the node is above the pfet's threshold,
-*     through the capacitor below it), holds no charge and has one defined voltage, whatever the
-*     run's start (design note: the band bank's off plates tied).
+*     B0: XCB0 on A (1.815 um square);  B1: XCB1 on B (2.78);  B2: XCB2 on C (two 2.71 um MIMs);
+*     B3: XCB3, XCB4, XCB8 on A, B and C (3.08 each);
+*     B4: XCB5, XCB6, XCB7 on A, B and C (three 2.435 um MIMs each),
+*   each capacitor on its own switch pair, its MIMs in parallel on one bottom plate (m = 2 or 3),
+*   sides on the kit's 5 nm grid. B3 and B4, the large bits, stand in three equal parts on the
+*   three nodes, so that the ring's load stays balanced from any code to any other (node shares,
+*   below); B4's and B2's capacitors are several small MIMs so that their plate edge keeps pace
+*   with the smaller bits' over the kit's MIM corners (design note "Oscillator: the band bank's
+*   uneven steps"). A pfet MBT from each bottom plate to its own ring node, gate the same bit,
+*   shorts the capacitor while its bit is low: an off plate then follows its node (through MBT
+*   while the node is above the pfet's threshold, through the capacitor below it), holds no charge
+*   and has one defined voltage, whatever the run's start (design note: the band bank's off plates
+*   tied).
 *
 *   Output: B -> o1 (nfet 0.84/0.15, pfet 0.84/0.15) -> OUT (nfet 1/0.15, pfet 2/0.15).
 *
@@ -94,13 +100,53 @@
 *   MEN1 6/0.15: stage 1's enable, wide so that its drop is small next to XRN1, MNV1 and MSV1;
 *     drawn as three fingers of 2 um.
 *   MAUP 0.42/0.15: the minimum switch.
-*   Bank MIMs: units of 1.965 um x 1.965 um; the ratio of the fastest to the slowest band at 0.3 V
-*     is 2.49 (ff_hot) .. 3.10 (ss_cold) on the extraction and makes up for the narrower per-band
-*     range, which the flat Kvco / f sets. Switches MBS 0.55 um for B0, then 0.78, 1.56, 1.95,
-*     2.34 um: on-resistance times capacitance about 20 ps; small switches keep the off-state load
-*     low. MBT 0.42/0.15, the minimum pfet: the ties cost about 8 % of the fastest band's speed
-*     (their junctions on the ring nodes; scratch run on an earlier cell, code 0 at 0.3 V: 1270
-*     against 1398 MHz).
+*   Bank MIMs and the ring nodes' shares. Each ring node's share, measured on the extraction of
+*     the drawing before this bank (B0 1 unit on A, B1 2 on B, B2 4 on C, B3 4 on A and 4 on B, B4
+*     5 on A, 5 on B and 6 on C; unit 1.965 um): a scratch deck of the ring bench's fine deck and
+*     loads with one 10 fF capacitor added from A, B or C to VSS, the code and VCTRL held, the
+*     frequency from OUT's 4th to 16th rising crossing (ngspice, one deck a corner, each probe
+*     against the same deck without it):
+*     corner    code  VCTRL  f (MHz)  dT/dC ps/fF A / B / C   df/f %/fF A / B / C
+*     tt           0  0.300   1326    5.95 / 5.48 / 6.16      -0.731 / -0.678 / -0.755
+*     tt           0  0.892   1530    5.10 / 4.69 / 5.28      -0.724 / -0.669 / -0.747
+*     tt           4  0.300   1101    6.99 / 6.31 / 4.92      -0.714 / -0.650 / -0.514
+*     tt           8  0.300    930    5.84 / 4.93 / 8.11      -0.516 / -0.439 / -0.702
+*     tt          12  0.300    777    6.23 / 5.82 / 6.27      -0.462 / -0.433 / -0.465
+*     tt          31  0.300    476    6.28 / 5.74 / 6.19      -0.290 / -0.266 / -0.286
+*     tt          31  0.892    555    5.43 / 4.94 / 5.34      -0.292 / -0.267 / -0.288
+*     ss_cold      0  0.300    948    8.20 / 7.65 / 8.35      -0.721 / -0.676 / -0.733
+*     ss_cold      0  0.834   1142    6.80 / 6.31 / 6.90      -0.721 / -0.672 / -0.731
+*     ss_cold      4  0.300    759    9.42 / 8.55 / 6.94      -0.667 / -0.610 / -0.500
+*     ss_cold      8  0.300    623    8.08 / 7.01 / 10.44     -0.479 / -0.418 / -0.611
+*     ss_cold     12  0.300    516    8.46 / 7.99 / 8.40      -0.418 / -0.396 / -0.415
+*     ss_cold     31  0.300    305    8.51 / 7.92 / 8.34      -0.253 / -0.236 / -0.248
+*     ff_hot       0  0.300   1746    4.56 / 4.16 / 4.80      -0.737 / -0.677 / -0.773
+*     ff_hot       0  0.948   1949    4.02 / 3.66 / 4.24      -0.727 / -0.666 / -0.763
+*     ff_hot       4  0.300   1496    5.39 / 4.89 / 3.79      -0.746 / -0.682 / -0.537
+*     ff_hot       8  0.300   1302    4.49 / 3.75 / 6.50      -0.552 / -0.466 / -0.780
+*     ff_hot      12  0.300   1103    4.85 / 4.49 / 4.97      -0.508 / -0.472 / -0.520
+*     ff_hot      31  0.300    701    4.91 / 4.42 / 4.87      -0.333 / -0.300 / -0.330
+*     (codes 4, 8 and 12 at VPRE: the same ratios within 2 %.) Where the three nodes carry the same
+*     load (codes 0, 12 and 31) their shares agree within 9 % at every corner, B the lowest (it
+*     also drives the output stage), and the period grows by the same ps per fF within 6 % at
+*     codes 0, 12 and 31: the ring is nearly linear in a balanced load. A node's share falls as its own load grows and rises with
+*     the others': at code 4 (4 units on C alone) C's share is 0.70 of A's, at code 8 (4 units on
+*     A and on B, none on C) 1.39 of A's. A bit on one or two nodes therefore weighs more or less
+*     as the other bits come and go (B2, on C alone, weighed 154 ps at tt with B3 out and 212..230
+*     with B3 in, so that step 11 -> 12 was 3 to 4 times its neighbours). Hence B3 and B4 in equal
+*     thirds; B0..B2 stay on one node each, the largest of them (B2, 4 of 31) moving a neighbour's
+*     share by about 17 %.
+*     The sizes: B3 3.08 um and B4 3 x 2.435 um a node, B2 2 x 2.71, B0 1.815, B1 2.78: from the
+*     first drawing of this bank (B0 1.965, B2 2 x 2.74, B3 3.165, B4 3 x 2.5) trimmed on its ring
+*     run (a replay of its periods with each bit's change in MIM and in off-plate wiring, at the
+*     measured ps per fF) so that no step is more than about 1.4 times a neighbour at any corner;
+*     the bits' weights follow each capacitor's MIM less the wiring its off plate hangs on its node
+*     (2 to 4 fF a plate), and the kit's MIM corners move both its area and its edge (dw), so that
+*     a capacitor of several MIMs tracks the small ones (design note). Switches MBS 0.55 um for
+*     B0, 0.78 B1, 1.56 B2, 1.0 for each third of B3 and 2.08 for each of B4: on-resistance times
+*     capacitance about 20 ps; small switches keep the off-state load low. MBT 0.42/0.15, the
+*     minimum pfet: the ties cost about 8 % of the fastest band's speed (their junctions on the
+*     ring nodes; scratch run on an earlier cell, code 0 at 0.3 V: 1270 against 1398 MHz).
 *   Output stage: o1 0.84/0.84 (small, so B carries little extra load; its nfet as wide as its pfet
 *     puts its threshold below the ring's); OUT 1/2 drives the divider's first CKIN, the buffer's
 *     NAND and 5 fF of wire.
@@ -228,22 +274,22 @@ XMAUP A EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * band bank: bit B0 on A, B1 on B, B2 on C, B3 and B4 each in three equal parts on A, B and C;
 * B2's capacitor is two equal MIMs in parallel (m = 2), each of B4's three (m = 3), on one switch; MBS puts the bottom plate at
 * VSS (bit high, capacitor in), MBT shorts it to its ring node (bit low, out)
-XCB0 A cb0 sky130_fd_pr__cap_mim_m3_1 w=1.815 l=1.815
+XCB0 A cb0 sky130_fd_pr__cap_mim_m3_1 w=1.965 l=1.965
 XMBS0 cb0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMBT0 cb0 B0 A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB1 B cb1 sky130_fd_pr__cap_mim_m3_1 w=2.78 l=2.78
+XCB1 B cb1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 XMBS1 cb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
 XMBT1 cb1 B1 B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB2 C cb2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71 m=2
+XCB2 C cb2 sky130_fd_pr__cap_mim_m3_1 w=2.73 l=2.73 m=2
 XMBS2 cb2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
 XMBT2 cb2 B2 C VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB3 A cb3 sky130_fd_pr__cap_mim_m3_1 w=3.08 l=3.08
+XCB3 A cb3 sky130_fd_pr__cap_mim_m3_1 w=3.165 l=3.165
 XMBS3 cb3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBT3 cb3 B3 A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB4 B cb4 sky130_fd_pr__cap_mim_m3_1 w=3.08 l=3.08
+XCB4 B cb4 sky130_fd_pr__cap_mim_m3_1 w=3.165 l=3.165
 XMBS4 cb4 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBT4 cb4 B3 B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB8 C cb8 sky130_fd_pr__cap_mim_m3_1 w=3.08 l=3.08
+XCB8 C cb8 sky130_fd_pr__cap_mim_m3_1 w=3.165 l=3.165
 XMBS8 cb8 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBT8 cb8 B3 C VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCB5 A cb5 sky130_fd_pr__cap_mim_m3_1 w=2.435 l=2.435 m=3

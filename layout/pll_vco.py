@@ -101,8 +101,8 @@ N_ROW = [
     ("MIN3", 1.7, ["sn3", "C", "sn3"], [("B", 0.15), ("B", 0.15)], "n"),
     ("MO1N", 0.84, ["VSS", "o1"], [("B", 0.15)], "n"),
     ("MO2N", 1.0, ["VSS", "OUT"], [("o1", 0.15)], "n"),
-    ("MBS8", 1.0, ["cb8", "VSS"], [("B3", 0.15)], "n"),
     ("MBS7", 2.08, ["cb7", "VSS"], [("B4", 0.15)], "n"),
+    ("MBS8", 1.0, ["cb8", "VSS"], [("B3", 0.15)], "n"),
     ("MBS2", 1.56, ["cb2", "VSS"], [("B2", 0.15)], "n"),
     ("gap", 2.8),
     ("MBS6", 2.08, ["cb6", "VSS"], [("B4", 0.15)], "n"),
@@ -124,8 +124,8 @@ P_ROW = [
     ("align", "MO1N"),
     ("MO1P", 0.84, ["VDD", "o1"], [("B", 0.15)], "p"),
     ("MO2P", 2.0, ["VDD", "OUT"], [("o1", 0.15)], "p"),
-    ("align", "MBS8"), ("MBT8", 0.42, ["cb8", "C"], [("B3", 0.15)], "p"),
     ("align", "MBS7"), ("MBT7", 0.42, ["cb7", "C"], [("B4", 0.15)], "p"),
+    ("align", "MBS8"), ("MBT8", 0.42, ["cb8", "C"], [("B3", 0.15)], "p"),
     ("align", "MBS2"), ("MBT2", 0.42, ["cb2", "C"], [("B2", 0.15)], "p"),
     ("align", "MBS6"), ("MBT6", 0.42, ["cb6", "B"], [("B4", 0.15)], "p"),
     ("align", "MBS4"), ("MBT4", 0.42, ["cb4", "B"], [("B3", 0.15)], "p"),
@@ -146,9 +146,9 @@ RES_W, RES_L = 0.35, 1.26
 # one bottom plate (the schematic's parallel MIMs of that switch). Each bottom plate's tab hangs below
 # it at its switches' riser; the column's top plates are joined by a met4 strap, which comes down to
 # one via stack onto the node's top track below the column.
-CAPS = [("A", [("XCB5", "cb5", 2.435, 3), ("XCB3", "cb3", 3.08, 1), ("XCB0", "cb0", 1.815, 1)]),
-        ("C", [("XCB7", "cb7", 2.435, 3), ("XCB2", "cb2", 2.71, 2), ("XCB8", "cb8", 3.08, 1)]),
-        ("B", [("XCB6", "cb6", 2.435, 3), ("XCB4", "cb4", 3.08, 1), ("XCB1", "cb1", 2.78, 1)])]
+CAPS = [("A", [("XCB5", "cb5", 2.435, 3), ("XCB3", "cb3", 3.165, 1), ("XCB0", "cb0", 1.965, 1)]),
+        ("C", [("XCB7", "cb7", 2.435, 3), ("XCB8", "cb8", 3.165, 1), ("XCB2", "cb2", 2.73, 2)]),
+        ("B", [("XCB6", "cb6", 2.435, 3), ("XCB4", "cb4", 3.165, 1), ("XCB1", "cb1", 2.8, 1)])]
 RING_NODES = ("A", "B", "C")
 
 # ---------------------------------------------------------------- wiring by hand
@@ -366,17 +366,19 @@ def build():
     cap_y0 = island_y + NODE_DROP
     riser_top = {}
     for node, column in CAPS:
-        xs_ = [jump_x[entry[1]] for entry in column]
-        centre = snap((min(xs_) + max(xs_)) / 2)
         y = cap_y0
-        spans_x = []
-        for name, plate, side, n_plates in column:
+        spans = []
+        for idx, (name, plate, side, n_plates) in enumerate(column):
             tx = jump_x[plate]
-            cx0 = snap(min(max(centre - side / 2, tx + 0.3 - side), tx - 0.3))   # centred, over its riser
-            cx1 = cx0 + side
-            spans_x.append((cx0, cx1))
+            # right edge 0.3 um beyond its own riser, so that the plate stays clear of the risers of
+            # the capacitors above it in the column, which stand to its right
+            cx1 = snap(tx + 0.3)
+            cx0 = cx1 - side
+            for _, upper, _, _ in column[idx + 1:]:
+                if jump_x[upper] < cx1 + 0.5 + 1e-6:
+                    raise SystemExit(f"{name}: the riser of {upper} at {jump_x[upper]:.2f} passes under it")
             # the capacitor's plates (capm squares) stacked in y on one bottom plate, each under its own
-            # met4 with a via3 grid; the column's strap below joins their met4
+            # met4 with a via3 grid
             top = y + n_plates * side + (n_plates - 1) * CAPM_GAP
             for k in range(n_plates):
                 yk = y + k * (side + CAPM_GAP)
@@ -389,16 +391,20 @@ def build():
                         d.square(VIA3, cx0 + off + i * V3_PITCH, yk + off + j * V3_PITCH, V3)
             d.rect(M3, cx0 - CAPM_M3, y - CAPM_M3, cx1 + CAPM_M3, top + CAPM_M3)
             # the bottom plate's tab, at its switches' riser, which ends on the tab's via2
-            if not cx0 + 0.3 - 1e-6 <= tx <= cx1 - 0.3 + 1e-6:
-                raise SystemExit(f"{name}: its riser at {tx:.2f} misses the plate ({cx0:.2f} to {cx1:.2f})")
             d.rect(M3, tx - TAB / 2, y - 0.5 - TAB / 2, tx + TAB / 2, y)
             d.square(VIA2, tx, y - 0.5, 0.2)
             d.square(M2, tx, y - 0.5, 0.4)
             riser_top[plate] = y - 0.5
+            spans.append((cx0, cx1, y, top))
             y = top + STACK_GAP
-        # the column's top plates joined by a met4 strap where every plate lies, and one stack down
-        # from its foot (at the nearest x clear of the risers) to the node's top track
-        sx = snap((max(c[0] for c in spans_x) + min(c[1] for c in spans_x)) / 2)
+        # the column's top plates joined by a met4 strap at the bottom capacitor's centre, carried
+        # sideways over the whole height of each capacitor it misses; one stack down from its foot
+        # (at the nearest x clear of the risers) to the node's top track
+        sx = snap((spans[0][0] + spans[0][1]) / 2)
+        for cx0, cx1, yb, yt in spans:
+            if not cx0 + 0.25 <= sx <= cx1 - 0.25:
+                d.rect(M4, min(sx - 0.25, cx0), yb, max(sx + 0.25, cx1), yt)
+        spans_x = [(c[0], c[1]) for c in spans]
         nx = free_x(sx, min(c[0] for c in spans_x) - 3.0, max(c[1] for c in spans_x) + 3.0)
         d.rect(M4, sx - 0.25, island_y - 0.25, sx + 0.25, y - STACK_GAP)
         d.rect(M4, min(sx, nx) - 0.25, island_y - 0.25, max(sx, nx) + 0.25, island_y + 0.25)
