@@ -274,31 +274,31 @@ XMAUP A EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * band bank: bit B0 on A, B1 on B, B2 on C, B3 and B4 each in three equal parts on A, B and C;
 * B2's capacitor is two equal MIMs in parallel (m = 2), each of B4's three (m = 3), on one switch; MBS puts the bottom plate at
 * VSS (bit high, capacitor in), MBT shorts it to its ring node (bit low, out)
-XCB0 A cb0 sky130_fd_pr__cap_mim_m3_1 w=1.965 l=1.965
+XCB0 A cb0 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2.03
 XMBS0 cb0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMBT0 cb0 B0 A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB1 B cb1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+XCB1 B cb1 sky130_fd_pr__cap_mim_m3_1 w=2.885 l=2.885
 XMBS1 cb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
 XMBT1 cb1 B1 B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB2 C cb2 sky130_fd_pr__cap_mim_m3_1 w=2.73 l=2.73 m=2
+XCB2 C cb2 sky130_fd_pr__cap_mim_m3_1 w=2.815 l=2.815 m=2
 XMBS2 cb2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
 XMBT2 cb2 B2 C VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB3 A cb3 sky130_fd_pr__cap_mim_m3_1 w=3.165 l=3.165
+XCB3 A cb3 sky130_fd_pr__cap_mim_m3_1 w=3.265 l=3.265
 XMBS3 cb3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBT3 cb3 B3 A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB4 B cb4 sky130_fd_pr__cap_mim_m3_1 w=3.165 l=3.165
+XCB4 B cb4 sky130_fd_pr__cap_mim_m3_1 w=3.265 l=3.265
 XMBS4 cb4 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBT4 cb4 B3 B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB8 C cb8 sky130_fd_pr__cap_mim_m3_1 w=3.165 l=3.165
+XCB8 C cb8 sky130_fd_pr__cap_mim_m3_1 w=3.265 l=3.265
 XMBS8 cb8 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBT8 cb8 B3 C VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB5 A cb5 sky130_fd_pr__cap_mim_m3_1 w=2.435 l=2.435 m=3
+XCB5 A cb5 sky130_fd_pr__cap_mim_m3_1 w=2.51 l=2.51 m=3
 XMBS5 cb5 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
 XMBT5 cb5 B4 A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB6 B cb6 sky130_fd_pr__cap_mim_m3_1 w=2.435 l=2.435 m=3
+XCB6 B cb6 sky130_fd_pr__cap_mim_m3_1 w=2.51 l=2.51 m=3
 XMBS6 cb6 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
 XMBT6 cb6 B4 B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB7 C cb7 sky130_fd_pr__cap_mim_m3_1 w=2.435 l=2.435 m=3
+XCB7 C cb7 sky130_fd_pr__cap_mim_m3_1 w=2.51 l=2.51 m=3
 XMBS7 cb7 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
 XMBT7 cb7 B4 C VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * output stage: B -> o1 -> OUT

@@ -146,9 +146,9 @@ RES_W, RES_L = 0.35, 1.26
 # one bottom plate (the schematic's parallel MIMs of that switch). Each bottom plate's tab hangs below
 # it at its switches' riser; the column's top plates are joined by a met4 strap, which comes down to
 # one via stack onto the node's top track below the column.
-CAPS = [("A", [("XCB5", "cb5", 2.435, 3), ("XCB3", "cb3", 3.165, 1), ("XCB0", "cb0", 1.965, 1)]),
-        ("C", [("XCB7", "cb7", 2.435, 3), ("XCB8", "cb8", 3.165, 1), ("XCB2", "cb2", 2.73, 2)]),
-        ("B", [("XCB6", "cb6", 2.435, 3), ("XCB4", "cb4", 3.165, 1), ("XCB1", "cb1", 2.8, 1)])]
+CAPS = [("A", [("XCB5", "cb5", 2.51, 3), ("XCB3", "cb3", 3.265, 1), ("XCB0", "cb0", 2.03, 1)]),
+        ("C", [("XCB7", "cb7", 2.51, 3), ("XCB8", "cb8", 3.265, 1), ("XCB2", "cb2", 2.815, 2)]),
+        ("B", [("XCB6", "cb6", 2.51, 3), ("XCB4", "cb4", 3.265, 1), ("XCB1", "cb1", 2.885, 1)])]
 RING_NODES = ("A", "B", "C")
 
 # ---------------------------------------------------------------- wiring by hand
