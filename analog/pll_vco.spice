@@ -151,17 +151,21 @@
 *     puts its threshold below the ring's); OUT 1/2 drives the divider's first CKIN, the buffer's
 *     NAND and 5 fF of wire.
 *
-* Layout: layout/pll_vco.py (37.32 x 42.89 um, 1601 um^2 with its guard ring; DRC in the kit's
+* Layout: layout/pll_vco.py (38.72 x 50.93 um, 1972 um^2 with its guard ring; DRC in the kit's
 *   KLayout deck and in Magic, LVS in netgen: `signoff run signoff/pll_vco.toml`). The three stages
 *   side by side (MIP1..3 over MIN1..3), A's switches left of them, the output stage, C's and B's
-*   switches right; each node's capacitors stacked in a column over its switches, each tie pfet
-*   over its switch, one met2 riser from the switch through the tie to the capacitor's plate; the
-*   starvers left with the resistors standing under them; the native nfets in their own
-*   thick-oxide islands. In each channel the three nodes' tracks are made as long as the longest.
-*   Extracted wiring (capacitance only, `signoff extract signoff/pll_vco.toml pll_vco`, every other
-*   net counted): A 13.9, B 16.1, C 14.2 fF (B, the middle track in both channels, couples to A and
-*   C: 2.0 and 2.9 fF), the bottom plates' nets 6.3..7.6 fF, sn1..3 5.9..6.6, se1 4.3, o1 3.3,
-*   OUT 3.2 fF. The schematic has no wire loads: every bench simulates the extraction.
+*   switches right; each node's capacitors stacked in a column over its switches, each plate left
+*   of its own riser so that the risers of the capacitors above it pass beside it, the MIMs of one
+*   capacitor 0.84 um apart on one bottom plate; each tie pfet over its switch, one met2 riser from
+*   the switch through the tie to the capacitor's plate; the band bits' jumpers at MEN1's lanes,
+*   away from the risers; the starvers left with the resistors standing under them; the native
+*   nfets in their own thick-oxide islands. In each channel the three nodes' tracks are made as
+*   long as the longest.
+*   Extracted wiring (capacitance only, `signoff run signoff/pll_vco.toml --only lock,drc,lvs,pex`,
+*   every other net counted): A 14.4, B 16.9, C 17.6 fF (B, the middle track in both channels,
+*   couples to A and C: 2.1 and 3.1 fF), the bottom plates' nets 5.2..7.8 fF (6.7 fF of it to the
+*   bit lines in all), sn1..3 5.8..6.7, se1 4.6, o1 3.3, OUT 3.3 fF. The schematic has no wire
+*   loads: every bench simulates the extraction.
 *
 * Measured (extracted layout, capacitance only; ring bench,
 * `signoff sim signoff/pll_vco.toml ring --corner tt,ss,ff,ss_cold,ff_hot` on the working tree of
@@ -253,52 +257,52 @@
 * ring stage 1: C -> A, its pull-down through MEN1
 XMIP1 A C VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XMIN1 A C sn1 VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
-XRN1 sn1 se1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.26
-XMNV1 sn1 VCTRL se1 VSS sky130_fd_pr__nfet_03v3_nvt w=1.22 l=0.5 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
-XMSV1 sn1 VCTRL se1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRN1 sn1 se1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.23
+XMNV1 sn1 VCTRL se1 VSS sky130_fd_pr__nfet_03v3_nvt w=1.255 l=0.5 ad=0.364 as=0.364 pd=3.09 ps=3.09
+XMSV1 sn1 VCTRL se1 VSS sky130_fd_pr__nfet_01v8 w=1.03 l=0.5 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
 * ring stage 2: A -> B
 XMIP2 B A VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XMIN2 B A sn2 VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
-XRN2 sn2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.26
-XMNV2 sn2 VCTRL VSS VSS sky130_fd_pr__nfet_03v3_nvt w=1.22 l=0.5 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
-XMSV2 sn2 VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRN2 sn2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.23
+XMNV2 sn2 VCTRL VSS VSS sky130_fd_pr__nfet_03v3_nvt w=1.255 l=0.5 ad=0.364 as=0.364 pd=3.09 ps=3.09
+XMSV2 sn2 VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1.03 l=0.5 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
 * ring stage 3: B -> C
 XMIP3 C B VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XMIN3 C B sn3 VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
-XRN3 sn3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.26
-XMNV3 sn3 VCTRL VSS VSS sky130_fd_pr__nfet_03v3_nvt w=1.22 l=0.5 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
-XMSV3 sn3 VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRN3 sn3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.23
+XMNV3 sn3 VCTRL VSS VSS sky130_fd_pr__nfet_03v3_nvt w=1.255 l=0.5 ad=0.364 as=0.364 pd=3.09 ps=3.09
+XMSV3 sn3 VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1.03 l=0.5 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
 * enable: stage 1's pull-down switch; A held at VDD while EN is low
 XMEN1 se1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMAUP A EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * band bank: bit B0 on A, B1 on B, B2 on C, B3 and B4 each in three equal parts on A, B and C;
 * B2's capacitor is two equal MIMs in parallel (m = 2), each of B4's three (m = 3), on one switch; MBS puts the bottom plate at
 * VSS (bit high, capacitor in), MBT shorts it to its ring node (bit low, out)
-XCB0 A cb0 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2.03
+XCB0 A cb0 sky130_fd_pr__cap_mim_m3_1 w=2.095 l=2.095
 XMBS0 cb0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMBT0 cb0 B0 A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB1 B cb1 sky130_fd_pr__cap_mim_m3_1 w=2.885 l=2.885
+XCB1 B cb1 sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92
 XMBS1 cb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
 XMBT1 cb1 B1 B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB2 C cb2 sky130_fd_pr__cap_mim_m3_1 w=2.815 l=2.815 m=2
+XCB2 C cb2 sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87 m=2
 XMBS2 cb2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
 XMBT2 cb2 B2 C VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB3 A cb3 sky130_fd_pr__cap_mim_m3_1 w=3.265 l=3.265
+XCB3 A cb3 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 XMBS3 cb3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBT3 cb3 B3 A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB4 B cb4 sky130_fd_pr__cap_mim_m3_1 w=3.265 l=3.265
+XCB4 B cb4 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 XMBS4 cb4 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBT4 cb4 B3 B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB8 C cb8 sky130_fd_pr__cap_mim_m3_1 w=3.265 l=3.265
+XCB8 C cb8 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 XMBS8 cb8 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBT8 cb8 B3 C VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB5 A cb5 sky130_fd_pr__cap_mim_m3_1 w=2.51 l=2.51 m=3
+XCB5 A cb5 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57 m=3
 XMBS5 cb5 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
 XMBT5 cb5 B4 A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB6 B cb6 sky130_fd_pr__cap_mim_m3_1 w=2.51 l=2.51 m=3
+XCB6 B cb6 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57 m=3
 XMBS6 cb6 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
 XMBT6 cb6 B4 B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB7 C cb7 sky130_fd_pr__cap_mim_m3_1 w=2.51 l=2.51 m=3
+XCB7 C cb7 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57 m=3
 XMBS7 cb7 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
 XMBT7 cb7 B4 C VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * output stage: B -> o1 -> OUT

@@ -18,17 +18,23 @@ the starvers; the bottom channel (met1 tracks of the N row's nets); the N row (t
 starvers MSV and MNV, A's bank switches, MIN1..3, the output stage's nfets, C's and B's switches);
 the VSS and VDD tap rails; the P row in its nwell (MAUP and A's tie pfets, MIP1..3, the output
 stage's pfets, C's and B's ties), each tie pfet MBT right above its switch MBS; the top channel; and
-the band bank, one column of MIMs for each ring node above that node's switches (A: 4.395, 3.93,
-1.965 um squares; C: 4.815, 3.93; B: 4.395, 3.93, 2.78), 2.3 um apart. A p-tap guard ring on VSS
-around it all. The native 3.3 V nfets (MNV) sit in their own thick-oxide islands (hvi, hvntm,
-lvtn and the native marker, as the kit's own native device draws them), 1.4 um of lane from their
-thin neighbours.
+the band bank, one column of capacitors for each ring node above that node's switches, 2.3 um
+apart (A: B4's part, three 2.51 um MIMs; B3's, 3.265 um; B0, 2.03 um. C: B4's part; B3's; B2, two
+2.815 um MIMs. B: B4's part; B3's; B1, 2.885 um). The MIMs of one capacitor stand 0.84 um apart on
+one bottom plate; each capacitor's plate lies left of its own riser, so that the risers of the
+capacitors above it pass beside it, not under it, and the column's met4 strap is carried sideways
+to the plates it misses. A p-tap guard ring on VSS around it all. The native 3.3 V nfets (MNV) sit
+in their own thick-oxide islands (hvi, hvntm, lvtn and the native marker, as the kit's own native
+device draws them), 1.4 um of lane from their thin neighbours.
 
 The ring's core is the three stages side by side, so that each ring node's wire runs only from its
 stage to the next stage's gates and to its own switches; in each channel the three nodes' tracks
 are made as long as the longest. Each bottom plate's net is one met2 riser from its switch's drain
-through its tie's to the plate's tab, with a short piece of track where it lands. The design note
-on the drawn oscillator's drawings gives the two floorplans before this one and what they cost.
+through its tie's to the plate's tab, with a short piece of track where it lands. The band bits'
+met2 jumpers (bottom track to top track) stand at MEN1's lanes at the cell's left end, away from
+every riser, and C's switches are ordered so that no riser has another bit's jumper beside it
+(design note "Oscillator: the band bank's uneven steps"). The design note on the drawn
+oscillator's drawings gives the floorplans before these and what they cost.
 
 ## Checks
 
@@ -40,17 +46,22 @@ on the extraction (the ring bench at the five corners). The planted layout fault
 (tests/faults/vco_native_marker.patch: the native nfets drawn without the native marker) fails LVS:
 Magic reads them as the 5 V native nfet_05v0_nvt.
 
-Area: 37.32 um x 42.89 um = 1601 um^2 with its guard ring (`python3 layout/pll_vco.py`).
+Area: 38.72 um x 50.93 um = 1972 um^2 with its guard ring (`python3 layout/pll_vco.py`; 1601 um^2
+before the bank of the design note on the uneven steps).
 
-## Wiring capacitance (extracted, `signoff extract signoff/pll_vco.toml pll_vco`, every other net counted)
+## Wiring capacitance (extracted, `signoff run signoff/pll_vco.toml --only lock,drc,lvs,pex`, every other net counted)
 
-| net | A | B | C | cb0..cb7 | sn1..sn3 | se1 | o1 | OUT | VCTRL |
+| net | A | B | C | cb0..cb8 | sn1..sn3 | se1 | o1 | OUT | VCTRL |
 |---|---|---|---|---|---|---|---|---|---|
-| fF | 13.9 | 16.1 | 14.2 | 6.3..7.6 | 5.9..6.6 | 4.3 | 3.3 | 3.2 | 4.1 |
+| fF | 14.4 | 16.9 | 17.6 | 5.2..7.8 | 5.8..6.7 | 4.6 | 3.3 | 3.3 | 4.1 |
 
-B, the middle track in both channels, couples to both other nodes (2.0 fF to A, 2.9 fF to C). A
+B, the middle track in both channels, couples to both other nodes (2.1 fF to A, 3.1 fF to C). A
 bottom plate's wiring loads its node whenever its bit is low (the tie shorts the plate to the
-node), so in the fastest band all eight load the ring.
+node), so in the fastest band all nine load the ring; the wiring from the plates to the bit lines
+is 6.7 fF in all (11.4 fF with the jumpers beside the risers). Two plates of one node's column
+couple through their risers, which run side by side 1.14 um apart (B3's plate to B0's, B1's and
+B2's 1.05..1.08 fF, to B4's 0.79 fF on each node): that coupling loads an off plate only while the
+other bit is in, and it is what is left of the steps' unevenness (design note).
 
 ## The extraction factor
 
@@ -60,7 +71,9 @@ voltage and corner: 0.514..0.539 in the fastest band (code 0) and 0.805..0.866 i
 the fastest band most, where the ring's own devices and wiring, and every off plate's wiring, are
 all its load; the starvers and the bank were sized on the extraction for it, so that the logic's
 search at the preset finds a band within a few % of every N at every corner (the cell's header,
-and the design note on the drawn oscillator's drawings, six of them).
+and the design note on the drawn oscillator's drawings, six of them). These figures are of the
+drawing before the bank of the design note on the uneven steps; `make vco-factor` has not been
+rerun on this one.
 
 ## The rows on the extraction
 
