@@ -16,8 +16,8 @@
 *             | snk
 *        +----+--------------+
 *      XRNk       MNVk            MSVk
-*   res_high_po  native nfet     nfet 1.0/0.5        the pull-down's starvers, in parallel:
-*   0.35 x 1.26  1.22/0.5        gate VCTRL          the fixed part and the two control parts
+*   res_high_po  native nfet     nfet 1.03/0.5       the pull-down's starvers, in parallel:
+*   0.35 x 1.23  1.255/0.5       gate VCTRL          the fixed part and the two control parts
 *   (fixed)      gate VCTRL
 *        +----+--------------+
 *             |  (stage 1 only: MEN1, nfet 6/0.15, gate EN)
@@ -31,9 +31,9 @@
 *
 *   Band bank: binary-weighted cap_mim_m3_1 from the ring nodes, each bottom plate switched to VSS by
 *   an nfet MBS whose gate is the band bit (bit high = capacitor in = slower; code 0 fastest):
-*     B0: XCB0 on A (1.815 um square);  B1: XCB1 on B (2.78);  B2: XCB2 on C (two 2.71 um MIMs);
-*     B3: XCB3, XCB4, XCB8 on A, B and C (3.08 each);
-*     B4: XCB5, XCB6, XCB7 on A, B and C (three 2.435 um MIMs each),
+*     B0: XCB0 on A (2.095 um square);  B1: XCB1 on B (2.92);  B2: XCB2 on C (two 2.87 um MIMs);
+*     B3: XCB3, XCB4, XCB8 on A, B and C (3.28 each);
+*     B4: XCB5, XCB6, XCB7 on A, B and C (three 2.57 um MIMs each),
 *   each capacitor on its own switch pair, its MIMs in parallel on one bottom plate (m = 2 or 3),
 *   sides on the kit's 5 nm grid. B3 and B4, the large bits, stand in three equal parts on the
 *   three nodes, so that the ring's load stays balanced from any code to any other (node shares,
@@ -49,8 +49,8 @@
 *
 * Ports (blocks-and-ports order)
 *   VCTRL       control voltage, 0.3 to 1.5 V; frequency rises with it. Gate load only (MNV1..3
-*               1.22/0.5 and MSV1..3 1.0/0.5): no DC current, so the charge-transfer pump and filter
-*               see a capacitor.
+*               1.255/0.5 and MSV1..3 1.03/0.5): no DC current, so the charge-transfer pump and
+*               filter see a capacitor.
 *   B4..B0      band code, full swing, B4 the MSB; a higher code is slower. Gate load only.
 *   EN          enable, active high, full swing. Low: ring stopped, OUT low, no static current.
 *   OUT         full-swing CMOS clock; drives pll_div's first pll_div23 CKIN, pll_outbuf IN and
@@ -67,12 +67,12 @@
 *     the control never has a dead spot at any corner; alone it gives a Kvco / f that falls 2.2
 *     times from 0.3 to 1.5 V (its gain falls as its own and the fixed current grow). The standard
 *     nfet MSV turns on at 0.5..0.7 V and adds its square-law gain over the upper half, where the
-*     native's relative gain falls: together they give Kvco / f within 1.56 to 2.39 times over
+*     native's relative gain falls: together they give Kvco / f within 1.58 to 2.46 times over
 *     0.3..1.5 V inside a band (table below; 1.36..1.48 on the first schematic cell, whose
 *     starvers were 0.69 times these). A low-threshold nfet in MSV's place (0.56/0.7, with
 *     MIP 6/0.15, MIN 4/0.15, XRN 2.2 um) put its gain on too early (most at 0.9 V) and left the top
 *     falling: 1.66 inside a band at ss_cold (ring bench, schematic).
-*   XRN res_high_po 0.35 x 1.26 um: the fixed part I0. Its share sets the per-band range, f(1.5 V)
+*   XRN res_high_po 0.35 x 1.23 um: the fixed part I0. Its share sets the per-band range, f(1.5 V)
 *     / f(0.3 V) = 1.23..1.26 (ff_hot) .. 1.47..1.49 (ss_cold) over the bands, and so Kvco / f
 *     (13..44 %/V). A resistor rather than an nfet with its gate at VDD: no gate to bias, no flicker
 *     noise, and it spread the slowest band at 0.3 V less over the corners (ff_hot against ss: 2.14
@@ -85,7 +85,7 @@
 *     range (with the low-threshold variant above: MIN 3 against 5 um, window 1.49 against 1.37;
 *     scratch runs at 0.1 V steps). Drawn as two fingers each (2 x 2.6 and 2 x 1.7 um, the node on
 *     the shared drain).
-*   MNV 1.22/0.5, MSV 1.0/0.5, XRN 1.26 um: the three parts of the pull-down current, sized with
+*   MNV 1.255/0.5, MSV 1.03/0.5, XRN 1.23 um: the three parts of the pull-down current, sized with
 *     the bank on the extraction (design note on the drawn oscillator's drawings). The drawing slows
 *     the fastest band most (its load is the ring's own devices and wiring, and every off plate's
 *     wiring; the slowest band's is mostly the MIMs), so it shrinks the bank's range, and the logic
@@ -96,7 +96,12 @@
 *     missed band_coverage at ss and ss_cold on the extraction; 1.44 times the current met both rows
 *     but left the fastest band at VPRE at 1055 and 988 MHz at ss and ss_cold; the bank 1.3 times
 *     larger (unit 1.965 um) and 1.17 times more current, 1097 and 1044; these (2.1 times the first
-*     current), 1179 and 1139 MHz, with the slowest band at VPRE 788 (ff) and 791 MHz (ff_hot).
+*     current), 1179 and 1139 MHz, with the slowest band at VPRE 788 (ff) and 791 MHz (ff_hot)
+*     (MNV 1.22, MSV 1.0, XRN 1.26 um). The present bank (design note "Oscillator: the band
+*     bank's uneven steps") hangs more wiring on the nodes (a ninth capacitor, taller columns) and
+*     ran the fastest band at VPRE at 1095 MHz at ss_cold; the starvers 1.03 times wider (these
+*     sizes): 1139 and 1103 MHz at ss and ss_cold, the slowest band at VPRE 772 (ff) and 774 MHz
+*     (ff_hot).
 *   MEN1 6/0.15: stage 1's enable, wide so that its drop is small next to XRN1, MNV1 and MSV1;
 *     drawn as three fingers of 2 um.
 *   MAUP 0.42/0.15: the minimum switch.
@@ -127,26 +132,30 @@
 *     ff_hot      12  0.300   1103    4.85 / 4.49 / 4.97      -0.508 / -0.472 / -0.520
 *     ff_hot      31  0.300    701    4.91 / 4.42 / 4.87      -0.333 / -0.300 / -0.330
 *     (codes 4, 8 and 12 at VPRE: the same ratios within 2 %.) Where the three nodes carry the same
-*     load (codes 0, 12 and 31) their shares agree within 9 % at every corner, B the lowest (it
-*     also drives the output stage), and the period grows by the same ps per fF within 6 % at
-*     codes 0, 12 and 31: the ring is nearly linear in a balanced load. A node's share falls as its own load grows and rises with
-*     the others': at code 4 (4 units on C alone) C's share is 0.70 of A's, at code 8 (4 units on
-*     A and on B, none on C) 1.39 of A's. A bit on one or two nodes therefore weighs more or less
-*     as the other bits come and go (B2, on C alone, weighed 154 ps at tt with B3 out and 212..230
-*     with B3 in, so that step 11 -> 12 was 3 to 4 times its neighbours). Hence B3 and B4 in equal
-*     thirds; B0..B2 stay on one node each, the largest of them (B2, 4 of 31) moving a neighbour's
-*     share by about 17 %.
-*     The sizes: B3 3.08 um and B4 3 x 2.435 um a node, B2 2 x 2.71, B0 1.815, B1 2.78: from the
-*     first drawing of this bank (B0 1.965, B2 2 x 2.74, B3 3.165, B4 3 x 2.5) trimmed on its ring
-*     run (a replay of its periods with each bit's change in MIM and in off-plate wiring, at the
-*     measured ps per fF) so that no step is more than about 1.4 times a neighbour at any corner;
-*     the bits' weights follow each capacitor's MIM less the wiring its off plate hangs on its node
-*     (2 to 4 fF a plate), and the kit's MIM corners move both its area and its edge (dw), so that
-*     a capacitor of several MIMs tracks the small ones (design note). Switches MBS 0.55 um for
-*     B0, 0.78 B1, 1.56 B2, 1.0 for each third of B3 and 2.08 for each of B4: on-resistance times
-*     capacitance about 20 ps; small switches keep the off-state load low. MBT 0.42/0.15, the
-*     minimum pfet: the ties cost about 8 % of the fastest band's speed (their junctions on the
-*     ring nodes; scratch run on an earlier cell, code 0 at 0.3 V: 1270 against 1398 MHz).
+*     load (codes 0, 12 and 31) their shares agree within 9 % at every corner, B the lowest (it also
+*     drives the output stage), and the period grows by the same ps per fF within 6 % at codes 0, 12
+*     and 31: the ring is nearly linear in a balanced load. A node's share falls as its own load
+*     grows and rises with the others': at code 4 (4 units on C alone) C's share is 0.70 of A's, at
+*     code 8 (4 units on A and on B, none on C) 1.39 of A's. A bit on one or two nodes therefore
+*     weighs more or less as the other bits come and go (B2, on C alone, weighed 154 ps at tt with
+*     B3 out and 212..230 with B3 in, so that step 11 -> 12 was 3 to 4 times its neighbours). Hence
+*     B3 and B4 in equal thirds; B0..B2 stay on one node each, the largest of them (B2, 4 of 31)
+*     moving a neighbour's share by about 17 %.
+*     The sizes: B0 2.095 um, B1 2.92, B2 2 x 2.87, B3 3.28 a node, B4 3 x 2.57 a node, the fourth
+*     drawing of this bank, each trimmed on the ring run of the one before (a replay of that run's
+*     periods with each bit's change in MIM, at the measured ps per fF; design note). A bit's
+*     weight is its MIM less the wiring its off plate hangs on its node (2 to 4 fF a plate), and
+*     the kit's MIM corners move the MIM's area and its edge (dw) but not the wiring, so a
+*     capacitor of several MIMs tracks the small ones over the corners. Two plates of one node's
+*     column couple through their risers, which run side by side (0.8 to 1.1 fF): the coupling
+*     loads an off plate only while the other bit is in, so each bit's weight still depends on the
+*     others', and the largest ratio of two adjacent steps stays 1.75 to 1.92 (goal 1.5; design
+*     note). The fastest to the slowest band at 0.3 V: 2.45 (ff_hot) .. 3.14 (ss_cold). Switches
+*     MBS 0.55 um for B0, 0.78 B1, 1.56 B2, 1.0 for each third of B3 and 2.08 for each of B4:
+*     on-resistance times capacitance about 20 ps; small switches keep the off-state load low.
+*     MBT 0.42/0.15, the minimum pfet: the ties cost about 8 % of the fastest band's speed (their
+*     junctions on the ring nodes; scratch run on an earlier cell, code 0 at 0.3 V: 1270 against
+*     1398 MHz).
 *   Output stage: o1 0.84/0.84 (small, so B carries little extra load; its nfet as wide as its pfet
 *     puts its threshold below the ring's); OUT 1/2 drives the divider's first CKIN, the buffer's
 *     NAND and 5 fF of wire.
@@ -168,47 +177,57 @@
 *   loads: every bench simulates the extraction.
 *
 * Measured (extracted layout, capacitance only; ring bench,
-* `signoff sim signoff/pll_vco.toml ring --corner tt,ss,ff,ss_cold,ff_hot` on the working tree of
-* 2026-12-21 with this cell, with its real loads as their schematics: pll_outbuf with pll_bias,
+* `signoff sim signoff/pll_vco.toml ring --corner tt,ss,ff,ss_cold,ff_hot -j 4` on the working tree
+* of 2026-12-22 with this cell, with its real loads as their schematics: pll_outbuf with pll_bias,
 * 5 fF wire, 40 fF on OUTP and OUTN, and pll_div's front (its first stage and the FB inverters, the
 * later stages as their load) in the fine deck at 0.05 V steps, whose points give every row below;
 * the whole pll_div at N = 20 in one more run, for the block powers near 1 GHz and the EN-low state)
 *   corner             coverage  overlap  f(code 0,  f(code 31, Kvco/f     Kvco/f spread  VCO power near 1 GHz
 *                      margin    min      1.5 V)     0.3 V)     %/V        in band/corner (bench point)
-*   tt 1.8V 25C        10.7 %    70.8 %   1755 MHz   475 MHz    15.9..29.8  1.73 / 1.87   0.842 mW (code 14, 1.5 V)
-*   ss 1.71V 85C       11.6 %    63.5 %   1345 MHz   347 MHz    14.0..27.0  1.77 / 1.94   0.487 mW (code 1, 0.3 V)
-*   ff 1.89V -40C      16.0 %    76.3 %   2313 MHz   653 MHz    18.1..34.3  1.78 / 1.89   0.843 mW (code 13, 0.3 V)
-*   ss_cold 1.71V -40C 18.1 %    81.1 %   1388 MHz   305 MHz    18.4..44.4  2.39 / 2.42   0.627 mW (code 6, 1.5 V)
-*   ff_hot 1.89V 85C    9.8 %    58.1 %   2137 MHz   700 MHz    12.8..22.1  1.56 / 1.73   1.107 mW (code 25, 1.5 V)
+*   tt 1.8V 25C        12.6 %    83.1 %   1696 MHz   459 MHz    16.0..30.0  1.77 / 1.88   0.853 mW (code 13, 1.5 V)
+*   ss 1.71V 85C       10.8 %    78.2 %   1300 MHz   331 MHz    14.0..27.4  1.79 / 1.96   0.625 mW (code 6, 1.5 V)
+*   ff 1.89V -40C      15.9 %    85.8 %   2235 MHz   639 MHz    17.9..34.3  1.81 / 1.92   1.161 mW (code 26, 1.5 V)
+*   ss_cold 1.71V -40C 16.9 %    84.9 %   1343 MHz   291 MHz    18.1..45.1  2.46 / 2.50   0.630 mW (code 6, 1.5 V)
+*   ff_hot 1.89V 85C    9.6 %    76.6 %   2062 MHz   685 MHz    12.8..22.4  1.58 / 1.75   0.912 mW (code 15, 0.3 V)
 *   (coverage margin: pllmeas.coverage_margin_pct, targets 800..1100 MHz in 50 MHz steps; overlap:
 *   pllmeas.overlap_min_pct over adjacent codes; Kvco / f: at 0.05 V steps of every band, the
 *   bench's kf_min_pct_per_v..kf_max_pct_per_v, kf_spread (largest max / min inside one band over
 *   0.3..1.5 V) and kf_corner_spread (max / min over every band); nonmonotonic_bands = 0 at every
-*   corner. The goal of 1.3 inside a band is not met: 1.56..2.39. The bench's point nearest 1 GHz
+*   corner. The goal of 1.3 inside a band is not met: 1.58..2.46. The bench's point nearest 1 GHz
 *   moves with the grid.)
+*   Band steps (f(k + 1) / f(k) - 1 of the same run's points, read at 0.3 V and at the preset VPRE,
+*   each band there interpolated between its 0.05 V points): -1.75 to -6.73 %, the largest ratio of
+*   two adjacent steps 1.80 / 1.87 / 1.87 / 1.85 / 1.92 at 0.3 V and 1.75 / 1.79 / 1.81 / 1.75 /
+*   1.88 at VPRE (tt / ss / ff / ss_cold / ff_hot; 3.68 / 3.39 / 4.25 / 2.73 / 4.82 with the bank
+*   before); the nearest band to N x 50 MHz at VPRE within 2.62 / 2.08 / 1.11 / 2.83 / 1.21 % of
+*   every N from 16 to 22 (4.74 / 2.92 / 1.33 / 2.60 / 1.92 % before). The fastest band at VPRE
+*   1475 / 1139 / 1924 / 1103 / 1875 MHz, the slowest 536 / 375 / 772 / 353 / 774 MHz. Every step
+*   and release by corner and N: design note "Oscillator: the band bank's uneven steps".
 *   EN low (operating point, code 0, 0.3 V): OUT below 0.1 mV and oscillator supply current
-*   0.0199 uA (tt), 0.0212 (ss), 0.0199 (ff), 0.0176 (ss_cold), 0.302 uA (ff_hot, leakage).
-*   Start: latest first OUT edge after EN rises (startup_max_ns) 0.72 / 1.32 / 0.57 / 2.40 / 0.56 ns
+*   0.0212 uA (tt), 0.0224 (ss), 0.0212 (ff), 0.0188 (ss_cold), 0.303 uA (ff_hot, leakage).
+*   Start: latest first OUT edge after EN rises (startup_max_ns) 0.71 / 0.87 / 0.59 / 1.02 / 0.57 ns
 *   (tt / ss / ff / ss_cold / ff_hot).
 *   Tuning at tt, MHz at VCTRL = 0.3 / 1.5 V, and Kvco / f over 0.3..1.5 V, %/V:
-*     code  0:  1323 /  1755, 15.9..27.2;   code  1:  1268 /  1689, 16.2..27.6
-*     code  2:  1213 /  1625, 16.5..28.2;   code  3:  1162 /  1561, 16.6..28.4
-*     code  4:  1099 /  1476, 16.7..28.4;   code  5:  1052 /  1416, 16.8..28.7
-*     code  6:  1006 /  1357, 17.1..28.9;   code  7:   963 /  1301, 17.0..29.0
-*     code  8:   929 /  1258, 17.0..29.2;   code  9:   903 /  1223, 17.1..29.2
-*     code 10:   881 /  1195, 17.2..29.5;   code 11:   857 /  1161, 17.0..29.5
-*     code 12:   776 /  1052, 17.1..29.3;   code 13:   757 /  1025, 17.2..29.4
-*     code 14:   734 /   996, 17.1..29.4;   code 15:   716 /   971, 17.2..29.5
-*     code 16:   683 /   925, 17.2..29.2;   code 17:   666 /   902, 17.1..29.3
-*     code 18:   647 /   877, 17.3..29.4;   code 19:   632 /   855, 17.1..29.4
-*     code 20:   617 /   836, 17.2..29.4;   code 21:   602 /   816, 17.0..29.5
-*     code 22:   584 /   793, 17.5..29.5;   code 23:   571 /   774, 17.2..29.4
-*     code 24:   551 /   748, 17.3..29.6;   code 25:   543 /   736, 17.1..29.6
-*     code 26:   531 /   721, 17.2..29.8;   code 27:   523 /   708, 17.2..29.6
-*     code 28:   501 /   679, 17.2..29.7;   code 29:   493 /   668, 17.0..29.3
-*     code 30:   482 /   654, 17.1..29.6;   code 31:   475 /   644, 17.2..29.5
+*     code  0:  1277 /  1696, 16.0..27.6;   code  1:  1209 /  1616, 16.2..28.1
+*     code  2:  1167 /  1565, 16.4..28.6;   code  3:  1105 /  1488, 16.6..28.8
+*     code  4:  1071 /  1441, 16.6..29.0;   code  5:  1011 /  1366, 16.7..29.3
+*     code  6:   977 /  1322, 16.9..29.4;   code  7:   924 /  1252, 17.1..29.7
+*     code  8:   871 /  1182, 17.3..29.7;   code  9:   840 /  1140, 17.0..29.7
+*     code 10:   815 /  1108, 17.3..29.9;   code 11:   787 /  1069, 17.2..29.8
+*     code 12:   762 /  1036, 17.3..30.0;   code 13:   736 /  1000, 17.1..30.0
+*     code 14:   714 /   972, 17.1..30.0;   code 15:   690 /   938, 17.1..29.9
+*     code 16:   667 /   904, 16.9..29.6;   code 17:   646 /   876, 17.0..29.6
+*     code 18:   630 /   855, 16.9..29.7;   code 19:   611 /   829, 17.1..29.8
+*     code 20:   596 /   810, 17.1..29.9;   code 21:   579 /   785, 17.2..29.7
+*     code 22:   564 /   767, 17.1..29.9;   code 23:   547 /   743, 17.1..29.8
+*     code 24:   535 /   727, 16.9..29.9;   code 25:   524 /   710, 17.0..29.8
+*     code 26:   513 /   696, 16.9..29.9;   code 27:   501 /   680, 17.1..29.9
+*     code 28:   489 /   664, 17.0..29.9;   code 29:   479 /   651, 17.0..29.9
+*     code 30:   469 /   636, 17.0..29.9;   code 31:   459 /   623, 17.1..29.8
 *
-* The extraction factor: the extracted ring's frequency over this schematic's (no wire loads) at
+* The extraction factor (of the drawing and bank before the design note on the band bank's uneven
+* steps, with MNV 1.22, MSV 1.0 and XRN 1.26 um; not rerun on this cell): the extracted ring's
+* frequency over that schematic's (no wire loads) at
 * the same band, control voltage and corner, the ring bench's points (`make vco-factor` runs the
 * ring bench on the schematic, through a configuration generated under build/ with the layout key
 * emptied, and on the extraction, at the five corners; these from such runs on the working tree of
@@ -276,8 +295,9 @@ XMSV3 sn3 VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1.03 l=0.5 ad=0.2987 as=0.2987
 XMEN1 se1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMAUP A EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * band bank: bit B0 on A, B1 on B, B2 on C, B3 and B4 each in three equal parts on A, B and C;
-* B2's capacitor is two equal MIMs in parallel (m = 2), each of B4's three (m = 3), on one switch; MBS puts the bottom plate at
-* VSS (bit high, capacitor in), MBT shorts it to its ring node (bit low, out)
+* B2's capacitor is two equal MIMs in parallel (m = 2), each of B4's three (m = 3), on one switch;
+* MBS puts the bottom plate at VSS (bit high, capacitor in), MBT shorts it to its ring node (bit
+* low, out)
 XCB0 A cb0 sky130_fd_pr__cap_mim_m3_1 w=2.095 l=2.095
 XMBS0 cb0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMBT0 cb0 B0 A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

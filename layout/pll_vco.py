@@ -14,12 +14,14 @@ picture of the layout (docs/plots/pll_vco_layout.png).
 
 Floorplan (x to the right, y up; um):
 
-  band bank       the eight MIM capacitors, one column for each ring node over that node's
-                  switches, the largest at the bottom (A's CB5, CB3, CB0 left of the ring's core,
-                  C's CB7, CB2 and B's CB6, CB4, CB1 right of it); the ring node on the top plates
-                  (capm, from met4, joined by a met4 strap down to one via stack onto the node's top
-                  track), the switch node on the bottom plate (met3), reached on a met3 tab below
-                  the plate by the riser from its switches
+  band bank       the nine capacitors (sixteen MIMs), one column for each ring node over that
+                  node's switches, the largest at the bottom (A's CB5, CB3, CB0 left of the ring's
+                  core, C's CB7, CB8, CB2 and B's CB6, CB4, CB1 right of it), each plate left of its
+                  own riser so that the risers of the capacitors above it pass beside it; the ring
+                  node on the top plates (capm, from met4, joined by a met4 strap, carried sideways
+                  to the plates it misses, down to one via stack onto the node's top track), the
+                  switch node on the bottom plate (met3), reached on a met3 tab below the plate by
+                  the riser from its switches; the MIMs of one capacitor stacked on one bottom plate
   top channel     met1 tracks of the P row's nets (TOP_TRACKS)
   P row           pfet strips in one nwell, gates contacted above them
   VDD rail        n-tap strip under met1, inside the nwell
@@ -172,9 +174,11 @@ BOTTOM_TRACKS = {"A": 0, "B": 1, "C": 2,
                  "B3": 8,
                  "B0": 9}
 # Jumpers (met2, bottom track to top track): at the x of a lane, (row, strip, lane index): each ring
-# node at its stage's nfet drain, each switch node at its nfet switch's drain and each band bit at
-# one of its switches' VSS lanes (0.8 um from the riser), EN at MEN1's last gate, o1 and OUT at
-# their output nfets' drains.
+# node at its stage's nfet drain, each switch node at its nfet switch's drain, B4, B3 and B0 at
+# MEN1's lanes at the cell's left end (away from every riser: a jumper beside a riser hangs 1.1 fF
+# of wiring on that plate's node while the bit is out), B2 and B1 at their switches' VSS lanes, with
+# no other bit's riser beside them, EN at MEN1's last gate, o1 and OUT at their output nfets'
+# drains.
 JUMPERS = {"A": ("N", "MIN1", 2), "B": ("N", "MIN2", 2), "C": ("N", "MIN3", 2),
            "cb5": ("N", "MBS5", 0), "cb3": ("N", "MBS3", 0), "cb0": ("N", "MBS0", 0),
            "cb7": ("N", "MBS7", 0), "cb2": ("N", "MBS2", 0), "cb8": ("N", "MBS8", 0),
