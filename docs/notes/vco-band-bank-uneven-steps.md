@@ -215,8 +215,13 @@ devices by schematic instance needs).
 
 ## Left
 The goal (every step within 1.5 times its neighbours' at every corner) is not met: 1.75 to 1.92.
-The steps' ratio is set by cause 3 with what is left of cause 1: the risers of one node's capacitors run
-side by side from the switches to the bank, and their coupling makes each bit's weight depend on
-the others'. Spreading each node's switches 1.4 um further apart would halve it (replay: worst
-ratio 1.37), but lengthens each ring node's tracks by about 7 um and slows the fastest band by
-about 2 %, which ss_cold's margin at VPRE does not have.
+The steps' ratio is set by cause 3 with what is left of cause 1: the risers of one node's
+capacitors run side by side 1.14 um apart from the switches to the bank, and their coupling makes
+each bit's weight depend on the others'. A fifth drawing, not kept (extraction and DRC / LVS only,
+no ring run): each node's switches 1.4 um further apart and the gap between C's and B's switches
+halved cut those couplings to about half (B3's plate to B0's, B1's and B2's 0.51..0.52 fF, to
+B4's 0.36 fF; the replay of drawing 4's run with them halved: worst ratio 1.48 after a trim), but
+the cell grew to 45.72 um wide, the nodes' wiring to fixed nets rose by 2.2 fF and the plates' by
+3.1 fF, which would slow the fastest band by some 4 % where ss_cold has 0.2 % to spare at VPRE,
+and B2's riser then passed beside B4's plate on B (0.47 fF). Going that way needs the ring about
+5 % faster (the starvers) and a bank larger by as much, and the trims again on its ring runs.
