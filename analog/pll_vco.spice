@@ -160,7 +160,7 @@
 *     puts its threshold below the ring's); OUT 1/2 drives the divider's first CKIN, the buffer's
 *     NAND and 5 fF of wire.
 *
-* Layout: layout/pll_vco.py (38.72 x 50.93 um, 1972 um^2 with its guard ring; DRC in the kit's
+* Layout: layout/pll_vco.py (38.72 x 51.22 um, 1983 um^2 with its guard ring; DRC in the kit's
 *   KLayout deck and in Magic, LVS in netgen: `signoff run signoff/pll_vco.toml`). The three stages
 *   side by side (MIP1..3 over MIN1..3), A's switches left of them, the output stage, C's and B's
 *   switches right; each node's capacitors stacked in a column over its switches, each plate left
@@ -171,8 +171,8 @@
 *   nfets in their own thick-oxide islands. In each channel the three nodes' tracks are made as
 *   long as the longest.
 *   Extracted wiring (capacitance only, `signoff run signoff/pll_vco.toml --only lock,drc,lvs,pex`,
-*   every other net counted): A 14.4, B 16.9, C 17.6 fF (B, the middle track in both channels,
-*   couples to A and C: 2.1 and 3.1 fF), the bottom plates' nets 5.2..7.8 fF (6.7 fF of it to the
+*   every other net counted): A 14.6, B 17.0, C 17.7 fF (B, the middle track in both channels,
+*   couples to A and C: 2.1 and 3.1 fF), the bottom plates' nets 5.2..7.9 fF (6.7 fF of it to the
 *   bit lines in all), sn1..3 5.8..6.7, se1 4.6, o1 3.3, OUT 3.3 fF. The schematic has no wire
 *   loads: every bench simulates the extraction.
 *
