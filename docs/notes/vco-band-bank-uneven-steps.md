@@ -217,11 +217,16 @@ devices by schematic instance needs).
 The goal (every step within 1.5 times its neighbours' at every corner) is not met: 1.75 to 1.92.
 The steps' ratio is set by cause 3 with what is left of cause 1: the risers of one node's
 capacitors run side by side 1.14 um apart from the switches to the bank, and their coupling makes
-each bit's weight depend on the others'. A fifth drawing, not kept (extraction and DRC / LVS only,
-no ring run): each node's switches 1.4 um further apart and the gap between C's and B's switches
-halved cut those couplings to about half (B3's plate to B0's, B1's and B2's 0.51..0.52 fF, to
-B4's 0.36 fF; the replay of drawing 4's run with them halved: worst ratio 1.48 after a trim), but
-the cell grew to 45.72 um wide, the nodes' wiring to fixed nets rose by 2.2 fF and the plates' by
-3.1 fF, which would slow the fastest band by some 4 % where ss_cold has 0.2 % to spare at VPRE,
-and B2's riser then passed beside B4's plate on B (0.47 fF). Going that way needs the ring about
-5 % faster (the starvers) and a bank larger by as much, and the trims again on its ring runs.
+each bit's weight depend on the others'. A fifth drawing, not kept: each node's switches 1.4 um
+further apart (cell 47.12 um wide), which cut those couplings to about half (B3's plate to B0's,
+B1's and B2's 0.51..0.53 fF, to B4's 0.36 fF), with the starvers 1.06 times wider still (MNV
+1.33/0.5, MSV 1.09/0.5, XRN 1.16 um) and the MIMs trimmed and 1.04 times larger (B0 2.14, B1 3.05,
+B2 2 x 2.99, B3 3.395, B4 3 x 2.67 um). Ring bench (/tmp/bank/ring5): the largest ratio of adjacent
+steps 1.52 / 1.62 / 1.62 / 1.53 / 1.72 at 0.3 V and 1.48 / 1.55 / 1.58 / 1.48 / 1.77 at VPRE (tt /
+ss / ff / ss_cold / ff_hot), releases within 1.81 / 2.51 / 1.50 / 2.98 / 0.91 %, band_coverage
+10.0 % and band_overlap 79.0 % at worst; but the fastest band at VPRE ran at 1101 MHz at ss and
+1067 MHz at ss_cold, under N = 22's 1100: the nodes' wiring to fixed nets rose by 2.4 fF and the
+plates' by 3.5 fF, and the wider starvers bought about 1 % (every band 3.5 to 4.4 % slower than
+drawing 4's at tt, ss_cold and ff), so the ring's drive is not the starvers' alone (MIN 3.4/0.15,
+MIP 5.2/0.15 in series). Going that way needs the ring's inverters as well as its starvers
+stronger, a bank larger by as much, and the trims again on its ring runs.
