@@ -37,7 +37,7 @@ nearest band at VPRE left N = 19 at tt 4.74 % off (full table below).
    wiring: a bit of few capacitors against lower bits of more weighs the most where the MIM is
    low (ff, ff_hot). Step 15 -> 16 (B4, three capacitors, against five below it) was 1.27 times
    its larger neighbour at ss_cold and 2.67 at ff_hot.
-3. Found on the way (drawing 3 below): an off plate that faces another bit's plate, through the
+3. Found on drawing 2's run (below): an off plate that faces another bit's plate, through the
    riser of the one passing under or beside the other, sees that coupling as load only while the
    other bit is in (its plate then at VSS), so the extracted plate-to-plate capacitance adds a
    term in (b_i xor b_j) to the period: B0's step fell by about 11 % whenever B3 came in.
