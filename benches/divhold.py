@@ -24,9 +24,12 @@ REF_FIRST and falling two reference edges later (the release edge). EN rises at 
 operating point (EN low: the ring stopped, OUT low).
 
 First an operating point of pll_bias with pll_lpf under the preset gives VPRE and VBN (bias_point).
-Then, in one ngspice process, one transient for each case of CASES (the band the logic's search
-finds at VPRE for N = 16, 20 and 22 at this corner, near 0.8, 1.0 and 1.1 GHz, and band 0 at N = 22,
-the fastest band the search can visit: pll_ctrl_seq tries code 0 when no bit was kept), to
+Then every band at VPRE in one tuning deck (loop.bands_at, the loop bench's), and on those
+frequencies the logic's search (loop.release_points: blocks.search_band, the binary search and the
+nearer of c and c + 1) gives the band of each N of CASE_NS (case_bands): the cases are found at run
+time, at this corner, on the oscillator the configuration gives. Then, in one ngspice process, one
+transient for each case (the bands for N = 16, 20 and 22, near 0.8, 1.0 and 1.1 GHz, and band 0
+at N = 22, the fastest band the search can visit: pll_ctrl_seq tries code 0 when no bit was kept), to
 CASE_STOP, step limit CASE_STEP (FAST_STEP for band 0). Then the sweep (sweep_deck): the same
 oscillator (band of the 1 GHz case, VCTRL at VPRE) into the same divider at N = SWEEP_N, with
 pll_outbuf and pll_pfdcp as their input loads only (the devices whose gates are OUT, FB and EN,
@@ -45,6 +48,16 @@ and read CKOUT's 10-90 % edges some 10 ps slower than at 40 ps, scratch runs at 
 NR iterations, not the step count, set the CPU (about the same from 25 to 50 ps, ff). CPU 79 to
 114 s a corner (the pll_divhold header).
 
+Then the restart's setup window (blocks.restart_setup, the deck that the model and loop benches
+run too: pll_vco in the 1 GHz case's band at VPRE into pll_divhold alone, FB and HOLD bench trains
+that stop the clock and release it STEPS = 32 times, HOLD's fall moving by a 32nd of the measured
+oscillator period from one release to the next): restart_setup_ps, the window before a rising
+CKIN crossing inside which a fall of HOLD (mid-swing) misses that edge, so that the first FB edge
+comes N + 1 oscillator edges after the fall in place of N (the mean of restart_miss_lead_max_ps,
+the misses' largest lead, and restart_pass_lead_min_ps, the passes' least), restart_period_ps,
+restart_missed (releases that missed an edge), restart_runts (CKOUT runts over those releases,
+counted in ckout_runts too); each figure but restart_setup_ps and restart_runts with the case's
+name as suffix; band_NAME, the band of each case.
 Measured on each case (analyse_case), OUT = CKIN of the cell, CKOUT its output (pll_div's ck0):
   while open (from RELEASE_SETTLE after the release to the run's end): delay_rise_ps,
       delay_fall_ps (CKIN's crossing of VDD/2 to CKOUT's, rising and falling: gate_delays),
@@ -101,6 +114,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import blocks  # noqa: E402
+import loop  # noqa: E402
 import pllmeas  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -128,18 +143,13 @@ SET_WITHIN = 1.5e-9          # the first pairing's pump state must follow its fi
 HELD_SETTLE = 0.5e-9        # CKOUT's level while held is read from this long after its last fall
 RUNT_FRACTION = 0.5         # a CKOUT pulse narrower than this part of OUT's half period is a runt
 
-# The cases: (name, N, band) at each corner. The bands are those the logic's search finds at VPRE
-# for N = 16, 20 and 22 on the drawn oscillator's extraction (loop.release_points replayed on the
-# ring bench's tuning of the extracted pll_vco at 0.05 V steps, interpolated at the model bench's
-# VPRE: `signoff sim signoff/pll_vco.toml ring` at the five corners on the cell's last drawing),
-# and band 0, the fastest the search can visit, at N = 22.
-CASES = {
-    "tt": (("n16", 16, 16), ("n20", 20, 11), ("n22", 22, 8), ("fast", 22, 0)),
-    "ss": (("n16", 16, 8), ("n20", 20, 4), ("n22", 22, 2), ("fast", 22, 0)),
-    "ff": (("n16", 16, 30), ("n20", 20, 20), ("n22", 22, 16), ("fast", 22, 0)),
-    "ss_cold": (("n16", 16, 7), ("n20", 20, 2), ("n22", 22, 1), ("fast", 22, 0)),
-    "ff_hot": (("n16", 16, 30), ("n20", 20, 20), ("n22", 22, 16), ("fast", 22, 0)),
-}
+# The cases: (name, N) with the band the logic's search ends on at VPRE for that N (case_bands, at
+# run time), and band 0 at N = 22, the fastest band the search can visit.
+CASE_NS = (("n16", 16), ("n20", 20), ("n22", 22))
+FAST = ("fast", 22, 0)
+RESTART_CASES = ("n20",)   # the restart's setup window is read in these cases' bands: the 1 GHz
+                           # case's (the window reads 344 / 357 / 355 ps in the bands of N = 20 /
+                           # 16 / 22 at tt, the three in one run: 72 s of CPU against 24 for one)
 SWEEP_CASE = "n20"          # the sweep runs this case's oscillator (band, VCTRL)
 SWEEP_N = 16                # at this N (the shortest FB period)
 SWEEP_STEP = "40p"
@@ -214,53 +224,25 @@ def meter_divider(env):
     return path
 
 
-def input_load(env, cell, pins, ports):
-    """The input load of `cell` (from $SIGNOFF_NETLIST: its extraction or its schematic) on `pins`
-    as subckt CELL_inputs PINS VDD VSS: every device whose gate is one of the pins, its drain and
-    source tied to its bulk, and every capacitor on a pin, its other end on VSS (or VDD where it
-    was). ports: the cell's ports in order, checked. Written into the run folder; no such cell,
-    other ports or a pin without a device raises."""
-    text = pathlib.Path(env["netlist"]).read_text()
-    m = re.search(rf"^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", text, flags=re.M | re.S | re.I)
-    if not m:
-        raise spicerun.BenchError(f"input_load: no {cell} in the netlist")
-    if [x.upper() for x in m.group(1).split()] != [x.upper() for x in ports]:
-        raise spicerun.BenchError(f"input_load: {cell}'s ports are {m.group(1).split()}")
-    lines, gates = [], {p.upper(): 0 for p in pins}
-    for line in m.group(2).splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0][0] in "Xx" and len(words) >= 6 and words[2].upper() in gates:
-            gates[words[2].upper()] += 1
-            bulk = words[4]
-            lines.append(" ".join([f"{words[0]}_in", bulk, words[2], bulk, bulk] + words[5:]))
-        elif words[0][0] in "Cc" and len(words) >= 4:
-            a, b = words[1].upper(), words[2].upper()
-            if a in gates or b in gates:
-                net, other = (words[1], b) if a in gates else (words[2], a)
-                rail = other if other in ("VDD", "VSS") else "VSS"
-                lines.append(f"{words[0]}_in {net} {rail} {words[3]}")
-    if not all(gates.values()):
-        raise spicerun.BenchError(f"input_load: gates found on {cell}'s pins: {gates}")
-    path = env["dir"] / f"{cell}_inputs.spice"
-    path.write_text(f"* generated by benches/divhold.py from {cell} in the netlist: its input load on "
-                    f"{', '.join(pins)}\n.subckt {cell}_inputs {' '.join(pins)} VDD VSS\n" +
-                    "\n".join(lines) + f"\n.ends {cell}_inputs\n")
-    return path
+input_load = blocks.input_load     # the input load of a cell on some pins (blocks.restart)
 
 
-def detector_inputs(env):
-    """pll_pfdcp's load on FB and EN (input_load): the sweep's FB and DEN see it without the rest
-    of the detector and its pump, which the sweep does not read."""
-    return input_load(env, "pll_pfdcp", ("FB", "EN"), ("REF", "FB", "EN", "VCTRL", "VDD", "VSS"))
+detector_inputs = blocks.detector_inputs   # pll_pfdcp's load on FB and EN: the sweep's FB and DEN
+                                           # see it without the rest of the detector and its pump
+buffer_input = blocks.buffer_input         # pll_outbuf's load on IN: the sweep's OUT sees it
+                                           # without the buffer's switching (OUT is the ring's
+                                           # output stage: its edges do not depend on it)
 
 
-def buffer_input(env):
-    """pll_outbuf's load on IN (input_load): the sweep's OUT sees it without the buffer's switching,
-    which the sweep does not read (the ring's own edges, and so their times, do not depend on it:
-    OUT is the ring's output stage)."""
-    return input_load(env, "pll_outbuf", ("IN",), ("IN", "EN", "VBN", "OUTP", "OUTN", "VDD", "VSS"))
+def case_bands(f_vpre, limits):
+    """The cases [(name, N, band)]: for each N of CASE_NS the band the logic's search ends on at
+    VPRE (loop.release_points on f_vpre, {band: Hz at VPRE} of every band, with the sequencer's
+    limits), then FAST. BenchError where the search at such an N ends in a calibration failure."""
+    points = loop.release_points(f_vpre, limits, [n for _, n in CASE_NS])
+    for name, n in CASE_NS:
+        if points[n]["fails"]:
+            raise spicerun.BenchError(f"N {n}: the search at VPRE ends in a calibration failure")
+    return [(name, n, points[n]["band"]) for name, n in CASE_NS] + [FAST]
 
 
 def bits(value, width):
@@ -438,32 +420,7 @@ def transition_times(t, v, vdd, t0, t1, edge):
     return np.array(out)
 
 
-def runts(t, v, vdd, t0, t1, min_width):
-    """CKOUT's runts in (t0, t1]: excursions that cross 10 % of VDD without reaching 90 %
-    (partial pulses), and pulses whose width at VDD/2 is under min_width."""
-    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
-    sel = (t > t0) & (t <= t1)
-    if np.count_nonzero(sel) < 2:
-        raise ValueError("runts: no samples in the window")
-    tt, vv = t[sel], v[sel]
-    count = 0
-    above = vv > 0.1 * vdd
-    # each excursion above 10 %: a run of samples; it must reach 90 % (unless cut by the window)
-    idx = np.flatnonzero(np.diff(above.astype(int)))
-    starts = list(idx[~above[idx]] + 1) if above.size else []
-    ends = list(idx[above[idx]] + 1)
-    for s in starts:
-        later = [e for e in ends if e > s]
-        if not later:
-            break
-        if vv[s:later[0]].max() < 0.9 * vdd:
-            count += 1
-    r, f = _edges(tt, vv, vdd / 2, "rise"), _edges(tt, vv, vdd / 2, "fall")
-    for x in r:
-        k = np.searchsorted(f, x)
-        if k < f.size and f[k] - x < min_width:
-            count += 1
-    return count
+runts = blocks.runts               # CKOUT's runts (blocks.restart)
 
 
 def oscillator_period(t_rise, t0, t1):
@@ -798,10 +755,9 @@ def main():
     env = spicerun.environment()
     t_start = spicerun.cpu_seconds()
     corner, vdd = env["corner"], env["vdd"]
-    if corner not in CASES:
-        raise spicerun.BenchError(f"no cases for corner {corner!r} (CASES has {', '.join(CASES)})")
-    cases = CASES[corner]
     vpre, _ = bias_point(env)
+    f_vpre = loop.bands_at(env, vpre)
+    cases = case_bands(f_vpre, blocks.search_limits())
     spicerun.run(env, "cases", cases_deck(env, vpre, cases))
     results = {}
     for name, n, band in cases:
@@ -843,12 +799,27 @@ def main():
     print_figures(list(summ.items()))
     print(f"sweep_ckin_drift_ps = {drift * 1e12:.2f}")
     print(f"sweep_runts = {sweep_runts}")
+    speeds = [(name, band, 1 / f_vpre[band]) for name, _, band in cases if name in RESTART_CASES]
+    restart = blocks.restart_setup(env, vpre, speeds)
+    for name, _, band in cases:
+        print(f"band_{name} = {band}")
+    for name, r in restart.items():
+        print(f"restart_setup_ps_{name} = {r['t_miss'] * 1e12:.1f}")
+        print(f"restart_miss_lead_max_ps_{name} = {r['lo'] * 1e12:.1f}")
+        print(f"restart_pass_lead_min_ps_{name} = {r['hi'] * 1e12:.1f}")
+        print(f"restart_period_ps_{name} = {r['t_osc'] * 1e12:.1f}")
+        print(f"restart_missed_{name} = {r['misses']}")
+    print(f"restart_setup_ps = {restart[SWEEP_CASE]['t_miss'] * 1e12:.1f}")
+    setups = [r["t_miss"] for r in restart.values()]
+    print(f"restart_setup_spread_ps = {(max(setups) - min(setups)) * 1e12:.1f}")
+    restart_runts = sum(r["runts"] for r in restart.values())
+    print(f"restart_runts = {restart_runts}")
     print(f"held_max_ns = {max([r['held'] for r in results.values()] + [summ['sweep_held_max_ns'] * 1e-9]) * 1e9:.3f}")
     count_error = max([r["count_error"] for r in results.values()] + [summ["sweep_count_error"]])
     held = max([r["held_edges"] for r in results.values()] + [summ["sweep_held_edges"]])
     print(f"count_error_edges = {count_error}")
     print(f"held_edges = {held}")
-    print(f"ckout_runts = {sum(r['runts'] for r in results.values()) + sweep_runts}")
+    print(f"ckout_runts = {sum(r['runts'] for r in results.values()) + sweep_runts + restart_runts}")
     print(f"cpu_s = {spicerun.cpu_seconds() - t_start:.1f}")
 
 

@@ -86,12 +86,26 @@ def test_settings_bits_and_range():
         dh._settings(VDD, 16, 32)
 
 
-def test_cases_cover_the_five_corners():
-    assert set(dh.CASES) == {"tt", "ss", "ff", "ss_cold", "ff_hot"}
-    for cases in dh.CASES.values():
-        names = [c[0] for c in cases]
-        assert names == ["n16", "n20", "n22", "fast"] and dh.SWEEP_CASE in names
-        assert [c[1] for c in cases] == [16, 20, 22, 22] and cases[-1][2] == 0
+def test_case_bands_are_the_searchs_at_run_time():
+    """The cases' bands from the bands at VPRE (code 31 the slowest, each lower code 5 % faster):
+    N = 20 ends on code 21 (0.977 GHz, nearer than code 20's 1.026), N = 16 and 22 on theirs, and
+    band 0 at N = 22 last; a search that fails at one of the cases' N raises."""
+    import blocks
+    f = {c: 600e6 * 1.05 ** (31 - c) for c in range(32)}
+    limits = blocks.search_limits()
+    cases = dh.case_bands(f, limits)
+    assert [c[0] for c in cases] == ["n16", "n20", "n22", "fast"] and dh.SWEEP_CASE == "n20"
+    assert [c[1] for c in cases] == [16, 20, 22, 22] and cases[-1][2] == 0
+    assert cases[1][2] == 21
+    for name, n, band in cases[:3]:
+        code, _, fails = blocks.search_band(lambda c: f[c], n * 50e6, limits)
+        assert band == code and not fails
+    assert cases[0][2] > cases[1][2] > cases[2][2]          # a lower N, a slower band
+    fast = {c: 0.99e9 * 1.05 ** (31 - c) for c in range(32)}    # N = 16 fails: code 31 too fast
+    with pytest.raises(spicerun.BenchError, match="N 16"):
+        dh.case_bands(fast, limits)
+    with pytest.raises(ValueError):
+        dh.case_bands({c: 1e9 for c in range(31)}, limits)      # a band missing
 
 
 # ---------------------------------------------------------------------------------------- decks

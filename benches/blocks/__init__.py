@@ -14,6 +14,7 @@ ValueError (a measurement); no function returns a default in place of a figure.
   pump       (c) the detector and pump's charge a cycle against the offset
   lpf        (d) the filter's R, C1, C2 at every trim code, (e) the preset
   divider    (f) the divider's delay and FB's high time, from tuning waveforms
+  restart    (g) the divider hold's restart: the clock gate's setup window against the oscillator
   modelfile  the model's parameter file and its runs in Icarus
 
 Each module's docstring says how it measures. The package's names are those of its modules
@@ -27,4 +28,5 @@ from .divider import *  # noqa: F401,F403
 from .search import *  # noqa: F401,F403
 from .pump import *  # noqa: F401,F403
 from .lpf import *  # noqa: F401,F403
+from .restart import *  # noqa: F401,F403
 from .modelfile import *  # noqa: F401,F403
