@@ -57,7 +57,8 @@ comes N + 1 oscillator edges after the fall in place of N (the mean of restart_m
 the misses' largest lead, and restart_pass_lead_min_ps, the passes' least), restart_period_ps,
 restart_missed (releases that missed an edge), restart_runts (CKOUT runts over those releases,
 counted in ckout_runts too); each figure but restart_setup_ps and restart_runts with the case's
-name as suffix; band_NAME, the band of each case.
+name as suffix (RESTART_CASES: the 1 GHz case's band only, to keep the CPU; with more cases also
+restart_setup_spread_ps, the spread of their windows); band_NAME, the band of each case.
 Measured on each case (analyse_case), OUT = CKIN of the cell, CKOUT its output (pll_div's ck0):
   while open (from RELEASE_SETTLE after the release to the run's end): delay_rise_ps,
       delay_fall_ps (CKIN's crossing of VDD/2 to CKOUT's, rising and falling: gate_delays),
@@ -811,7 +812,8 @@ def main():
         print(f"restart_missed_{name} = {r['misses']}")
     print(f"restart_setup_ps = {restart[SWEEP_CASE]['t_miss'] * 1e12:.1f}")
     setups = [r["t_miss"] for r in restart.values()]
-    print(f"restart_setup_spread_ps = {(max(setups) - min(setups)) * 1e12:.1f}")
+    if len(setups) > 1:
+        print(f"restart_setup_spread_ps = {(max(setups) - min(setups)) * 1e12:.1f}")
     restart_runts = sum(r["runts"] for r in restart.values())
     print(f"restart_runts = {restart_runts}")
     print(f"held_max_ns = {max([r['held'] for r in results.values()] + [summ['sweep_held_max_ns'] * 1e-9]) * 1e9:.3f}")

@@ -19,6 +19,8 @@ cached between runs):
            0.3 to 1.5 V in 0.1 V steps; the lock voltage and Kvco are interpolated there; the band
            it finds is the run's (the bands run's is printed beside it where they differ)
   trim     the rule's code for that band and N (logic/pll_ctrl_trim.sv in Icarus: blocks.rule_trims)
+  restart  the hold cell's setup window in that band at VPRE (blocks.restart_setup: HOLD's fall swept
+           over an oscillator period), the release model's restart_setup
   pump     pll_pfdcp into pll_lpf at that trim: charge a cycle against offset within +-3 ns at the
            lock voltage and at VPRE (the model's tables), FB a pulse of its high time in the
            search's run at the grid level nearest the lock voltage (blocks.fb_high_time)
@@ -76,8 +78,9 @@ Then two model runs (model/tb_step.sv, in Icarus, with the model parameter file 
 measured above):
   release  from the preset with the model's divider hold (tb_step with +thold and +trel:
            pll_divhold_model stops the model's divider after its first FB edge while HOLD is
-           high and restarts it with the oscillator's next rising edge when HOLD falls with PRE
-           and the trim), from the run's start (T_START, before any edge: VCTRL and C1's voltage
+           high and restarts it with the first rising oscillator edge at least restart_setup
+           after HOLD falls with PRE and the trim: the hold cell's setup window, measured in
+           the run's band at VPRE by blocks.restart_setup, printed as restart_setup_ps), from the run's start (T_START, before any edge: VCTRL and C1's voltage
            at VPRE, the model's detector at rest), the oscillator's phase set by the transistor
            run's first FB edge (release_model_start), HOLD's and the release's times and the
            reference edges the transistor run's, through edge 125 after the release
@@ -605,7 +608,8 @@ def model_params(env, b, n, div_delay):
     # tau_vpre 0: VPRE has settled long before the release (the bias wait), as tb_step's run from
     # the preset (+trel) needs; the step's run holds PRE low throughout, where VPRE plays no part
     scalars = {"fref": F_REF, "vdd": env["vdd"], "vpre": pre["vpre"], "r_pre": pre["r_pre"],
-               "tau_vpre": 0.0, "vco_start": b["vco_start"], "div_delay": div_delay}
+               "tau_vpre": 0.0, "vco_start": b["vco_start"], "div_delay": div_delay,
+               "restart_setup": b["restart"]["t_miss"]}
     blocks.write_params(params, [f"model parameters from the loop bench (benches/loop.py), corner "
                                  f"{env['corner']}, {env['vdd']:g} V, {env['temp']:g} C, N {n}, "
                                  "the blocks' transistor runs; tau_vpre 0: VPRE settled before the "
@@ -715,6 +719,9 @@ def main():
               f"{points[n]['band']}; the run takes the search deck's", file=sys.stderr)
     f_err = f_vpre[code] / (n * F_REF) - 1
     stage("the trim rule and the pump tables")
+    # the hold cell's setup window in the run's band at VPRE, for the release model
+    b["restart"] = blocks.restart_setup(env, vpre, [("run", code, 1 / f_vpre[code])])["run"]
+    stage("the hold cell's setup window")
     print(f"n = {n}")
     print(f"band = {code}")
     print(f"trim = {trim}")
@@ -729,6 +736,7 @@ def main():
     print(f"vlock_v = {vlock:.4f}")
     print(f"kvco_mhz_per_v = {b['kvco'] / 1e6:.2f}")
     print(f"icp_ua = {b['icp'] * 1e6:.3f}")
+    print(f"restart_setup_ps = {b['restart']['t_miss'] * 1e12:.1f}")
 
     # the transistor loop from the preset, released in phase
     t_hold = REF_FIRST + EDGE                       # HOLD's rise (mid-swing)

@@ -59,7 +59,10 @@ Prints (model; every value of bw_mhz and pm_deg is a lock point and is judged):
   lock_worst_trim       the trim the logic set at the worst N (every N's on stderr)
   jitter_ps             the budget's worst N (an estimate, see the budget), jitter_worst_n
   vpre_v, r_pre_kohm, tau_vpre_ns, div_delay_ps, vco_start_ns
-                        the measured block figures; preset_misfit_pct  the rms misfit of the
+                        the measured block figures; restart_setup_ps, restart_band  the divider
+                        hold's setup window (blocks.restart_setup: HOLD's fall swept over an
+                        oscillator period in the band the search ends on for N = 20, VCTRL at
+                        VPRE), the model's restart_setup; preset_misfit_pct  the rms misfit of the
                         one-resistor preset fit, % of VCTRL's swing
   fb_high_ps            FB's high time in the tuning runs (median), the pump tables' FB pulse
   pump_seam_fc          the largest |charge of a cycle an offset - steady charge| at +-3 ns
@@ -228,6 +231,14 @@ def measure(env, pool):
         rings = [pool.submit(job) for job in jitter.ring_jobs(env, cases)]  # the longest jobs first
     except (spicerun.BenchError, ValueError) as error:   # the budget's failure, said where it prints
         cases, rings = None, error
+    # the hold cell's setup window at the band the search ends on for N = 20 (about 1 GHz), VCTRL
+    # at VPRE: a small deck, queued after the ring analyses (blocks.restart_setup)
+    n_restart = 20
+    band_restart, _, _ = blocks.search_band(lambda c: blocks.interp_f(*tune[c], pre["vpre"]),
+                                            n_restart * blocks.F_REF)
+    f_restart = blocks.interp_f(*tune[band_restart], pre["vpre"])
+    restart_job = pool.submit(blocks.restart_setup, env, pre["vpre"],
+                              [(f"n{n_restart}", band_restart, 1 / f_restart)])
     t_pump = spicerun.cpu_seconds()
     wide_jobs = [pool.submit(blocks.steady_tables, env, f"pump_period_{vc:g}V", [vc], fb_high=fb_high)
                  for vc in blocks.WIDE_VCS]
@@ -246,7 +257,9 @@ def measure(env, pool):
     gains, zeros = {}, {}
     for vc, (d, q) in fine.items():
         zeros[vc], gains[vc] = blocks.pump_gain(d, q)
+    restart = restart_job.result()[f"n{n_restart}"]
     return {"pre": pre, "tune": tune, "targets": targets, "tables": tables, "wide": wide,
+            "restart": restart,
             "gains": gains, "zeros": zeros, "pump_retries": retries + wide_retries, "seam": seam,
             "fb_high": fb_high, "pump_cpu": t_done - t_pump,
             "levels": len(lv1) + len(lv2) + len(lv3), "vco_start": blocks.vco_start(env, waves1),
@@ -256,7 +269,8 @@ def measure(env, pool):
 def write_params(env, m, path):
     pre = m["pre"]
     scalars = {"fref": blocks.F_REF, "vdd": env["vdd"], "vpre": pre["vpre"], "r_pre": pre["r_pre"],
-               "tau_vpre": pre["tau_vpre"], "vco_start": m["vco_start"], "div_delay": m["div_delay"]}
+               "tau_vpre": pre["tau_vpre"], "vco_start": m["vco_start"], "div_delay": m["div_delay"],
+               "restart_setup": m["restart"]["t_miss"]}
     comments = [f"model parameters from the model bench (benches/model.py), corner {env['corner']}, "
                 f"{env['vdd']:g} V, {env['temp']:g} C",
                 "every figure measured on the transistor blocks in this run (pll_pfdcp as the "
@@ -417,6 +431,8 @@ def run(env, pool, t0, wall):
             f"{x * 1e9:+g} ns {y * 1e15:+.1f} fC" for x, y in zip(d, q) if abs(abs(x) - 10e-9) < 1e-12
             or abs(abs(x) - 5e-9) < 1e-12 or abs(abs(x) - 18e-9) < 1e-12), file=sys.stderr)
     print(f"vco_start_ns = {m['vco_start'] * 1e9:.3f}")
+    print(f"restart_setup_ps = {m['restart']['t_miss'] * 1e12:.1f}")
+    print(f"restart_band = {m['restart']['band']}")
     for vc in sorted(m["gains"]):
         print(f"model: pump at {vc:g} V: zero {m['zeros'][vc] * 1e12:.1f} ps, gain "
               f"{m['gains'][vc] * 1e6:.2f} uA", file=sys.stderr)

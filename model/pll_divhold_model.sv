@@ -7,11 +7,22 @@
 //   stop    set at a rising FB edge while HOLD is high; cleared as soon as HOLD is low.
 //   ckout   the divider's clock: rises with a rising oscillator edge while stop is clear, falls
 //           with every falling oscillator edge. While stop is set no rising edge reaches the
-//           divider, which keeps its state (the one just after its FB rising edge, FB held high);
-//           once stop clears, the divider's next edge is the oscillator's next rising edge (a
-//           whole cycle: a clear while the oscillator is high passes no edge), so its first FB
-//           rising edge after the release comes N oscillator periods after the release, less
-//           the part of a period to that next rising edge, plus div_delay. Rising oscillator
+//           divider, which keeps its state (the one just after its FB rising edge, FB held high).
+//           Once stop clears (HOLD's fall at t_clr), the divider's next edge is the first rising
+//           oscillator edge t_r with t_r - t_clr >= restart_setup (pll_params, the parameter
+//           file's key: the cell's setup window, measured on the transistor cell by the model
+//           and loop benches at their corner, benches/blocks/restart.py): a clear less than
+//           restart_setup before a rising edge passes no edge until the next one, as the cell's
+//           latch, which HOLD's fall reaches through the stop flip-flop, misses an edge that rises
+//           before run and g are up; a clear while the oscillator is high passes no edge before
+//           the next rising one either (a whole cycle). So the first FB rising edge after the
+//           release comes N oscillator periods after the first edge passed, plus div_delay: N
+//           or N + 1 edges after HOLD's fall. Measured window (the divhold bench's
+//           restart_setup_ps, `signoff sim signoff/metxpll.toml divhold --corner C`, the 1 GHz
+//           case's band at VPRE, the schematic cell, to +-16 ps: half a step of the sweep): tt
+//           344, ss 451, ff 281, ss_cold 500, ff_hot 256 ps; within that resolution the same in
+//           the bands of N = 16 and 22 (0.8 and 1.1 GHz). The model and loop benches measure
+//           their own at their corner and band. Rising oscillator
 //           edges between the N-th edge of a cycle and its FB edge (div_delay later) reach the
 //           divider before stop is set, as in the cell, whose gate closes on FB (none where
 //           div_delay is shorter than an oscillator period: 0.17 ns against 0.45 ns or more at
@@ -38,10 +49,16 @@ module pll_divhold_model (
     ckout = 1'b0;
   end
 
-  always @(posedge fb) if (hold === 1'b1) stop <= 1'b1;
-  always @(hold) if (hold !== 1'b1) stop = 1'b0;
+  real t_clr = -1.0e30;       // HOLD's last fall that cleared stop (ns)
 
-  always @(posedge ckin) if (!stop) ckout = 1'b1;
+  always @(posedge fb) if (hold === 1'b1) stop <= 1'b1;
+  always @(hold) if (hold !== 1'b1) begin
+    if (stop) t_clr = $realtime;
+    stop = 1'b0;
+  end
+
+  always @(posedge ckin)
+    if (!stop && $realtime - t_clr >= pll_params::restart_setup * 1e9) ckout = 1'b1;
   always @(negedge ckin) ckout = 1'b0;
 
   assign pd_en = (en === 1'b1) && !stop;

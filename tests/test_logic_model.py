@@ -51,8 +51,9 @@ def _reference_fb_edges(band, n, trim, v2, v1, tref0, tfb0, cycles, trel=None, p
     r_pre) and the filter at trim code 0 until trel, then PRE low and the filter at trim. With
     thold too (thold < trel): the divider hold, HOLD high from thold to trel: the divider stops
     at its first FB edge after thold (the detector sees that edge, then is held reset), and at
-    trel it restarts with the oscillator's next rising edge (the next whole cycle of phase), its
-    N-th edge giving the next FB edge div_delay later, and the detector runs again."""
+    trel it restarts with the oscillator's first rising edge restart_setup or more after trel (the
+    whole cycle of phase after trel + restart_setup), its N-th edge giving the next FB edge
+    div_delay later, and the detector runs again."""
     p, vco, cpq = _read_params(params)
     vdd = p["vdd"]
     r_run, c1_run, c2_run = p[f"lpf_rc{trim}"]
@@ -127,7 +128,9 @@ def _reference_fb_edges(band, n, trim, v2, v1, tref0, tfb0, cycles, trel=None, p
             fb_due, state[2], target = t + p["div_delay"], target, target + n
         elif kind == "restart":
             stopped, held = False, False
-            target = np.floor(state[2]) + n          # the next whole cycle is the divider's first
+            # the first rising edge restart_setup or more after the release is the divider's first
+            late = advance(t, t + p["restart_setup"], state.copy())
+            target = np.floor(late[2]) + n
         elif kind == "fb":
             fb_due = None
             edges.append(t)
@@ -243,7 +246,8 @@ def test_preset_release_through_the_hold_matches_numerical_integration(tmp_path)
     f = np.interp(round(vpre, 6), *vco[11])
     t_osc, e, first = 1 / f, f / (20 * p["fref"]) - 1, t_fb[t_fb > trel][0] - trel
     assert 0.07 < e < 0.08
-    assert 20 * t_osc - t_osc + dd < first <= 20 * t_osc + dd
+    setup = p["restart_setup"]
+    assert 20 * t_osc - t_osc + dd + setup <= first < 20 * t_osc + dd + setup
     assert (1 - abs(e)) * period - t_osc <= first <= (1 + abs(e)) * period + t_osc
     # without the hold the first FB edge after the release comes elsewhere
     r = subprocess.run(args + ["+fbs=" + str(fbs)], cwd=tmp_path, capture_output=True, text=True)
@@ -369,3 +373,51 @@ def test_vco_phase_over_tuning_points(tmp_path):
         want = sum(quad(lambda t: np.interp(v(t), vc, f), a, b, epsabs=0, epsrel=1e-13)[0]
                    for a, b in zip(edges[:-1], edges[1:]))
         assert got[k] == pytest.approx(want, rel=1e-12), k
+
+
+def test_hold_restart_waits_out_the_setup_window(tmp_path):
+    """The hold cell's setup window (restart_setup): the release of the run above with the window
+    0, half and 0.99 of an oscillator period. Each matches the integration here; with 0 the first
+    FB edge comes (N - 1) T + div_delay to N T + div_delay after the release, and a window wide
+    enough to cover the next rising edge (0.99 T) puts it one oscillator period later, in both
+    orders of the two files. A missing, repeated or negative restart_setup stops the model."""
+    sim = _compile(tmp_path, "tb_step", ["model/tb_step.sv"])
+    p, vco, _ = _read_params(PARAMS)
+    vpre, dd = p["vpre"], p["div_delay"]
+    t_osc = 1 / np.interp(round(vpre, 6), *vco[11])
+    trel, thold = 61.15e-9, 21.15e-9
+    base = [line for line in open(PARAMS).read().splitlines(keepends=True)
+            if not line.startswith(("tau_vpre ", "restart_setup "))] + ["tau_vpre 0\n"]
+
+    def first_fb(setup, tag):
+        params = tmp_path / f"params_{tag}.txt"
+        params.write_text("".join(base) + f"restart_setup {setup:.9g}\n")
+        out, fbs = tmp_path / f"acq_{tag}.txt", tmp_path / f"fb_{tag}.txt"
+        args = ["vvp", "-n", sim, "+params=" + str(params), "+out=" + str(out), "+band=11",
+                "+n=20", "+trim=6", f"+v2={vpre:.6f}", f"+v1={vpre:.6f}", "+tref0=1e-9",
+                "+tfb0=1.5e-9", "+cycles=6", f"+trel={trel:.6e}", f"+thold={thold:.6e}",
+                "+fbs=" + str(fbs)]
+        r = subprocess.run(args, cwd=tmp_path, capture_output=True, text=True)
+        assert r.returncode == 0 and "MODEL_DONE" in r.stdout, r.stdout
+        t_fb = np.array([float(x) for x in fbs.read_text().split()])
+        ref = _reference_fb_edges(11, 20, 6, round(vpre, 6), round(vpre, 6), 1e-9, 1.5e-9, 6,
+                                  trel=trel, params=str(params), thold=thold)
+        m = min(len(ref), len(t_fb))
+        assert m >= 4 and np.max(np.abs(t_fb[:m] - ref[:m])) < 1e-13
+        return t_fb[t_fb > trel][0] - trel, params
+
+    wide, _ = first_fb(0.99 * t_osc, "wide")
+    zero, params = first_fb(0.0, "zero")
+    half, _ = first_fb(0.5 * t_osc, "half")
+    assert 19 * t_osc + dd <= zero < 20 * t_osc + dd
+    assert abs(wide - zero - t_osc) < 0.01 * t_osc
+    assert min(abs(half - zero), abs(half - wide)) < 1e-12
+    text = params.read_text()
+    for bad in (text.replace("restart_setup 0\n", ""), text + "restart_setup 0\n",
+                text.replace("restart_setup 0\n", "restart_setup -1e-10\n"),
+                text.replace("restart_setup 0\n", "restart_setup 1e-10x\n")):
+        params.write_text(bad)
+        r = subprocess.run(["vvp", "-n", sim, "+params=" + str(params), "+out=x.txt", "+band=11",
+                            "+n=20", "+trim=6", f"+v2={vpre:.6f}", "+tref0=1e-9", "+tfb0=1.5e-9",
+                            "+cycles=3"], cwd=tmp_path, capture_output=True, text=True)
+        assert r.returncode != 0 and "MODEL_ERROR" in r.stdout

@@ -129,7 +129,7 @@ def write_run(folder, k0, icp, bands=range(4, 12)):
     lock point at Kvco / f = 0.4 /V and pump gain icp."""
     folder.mkdir(parents=True)
     scal = {"fref": 5e7, "vdd": 1.8, "vpre": 0.9, "r_pre": 2e3, "tau_vpre": 5e-9,
-            "vco_start": 5e-10, "div_delay": 1.7e-10}
+            "vco_start": 5e-10, "div_delay": 1.7e-10, "restart_setup": 3.5e-10}
     lpf = {k: (9.5e3 * (1 + 0.4 * k), 35e-12, 0.45e-12) for k in range(8)}
     cp = {0.9: ([-1e-9, 0.0, 1e-9], [-4e-14, 0.0, 4e-14])}
     blocks.write_params(folder / "model_params.txt", ["corner syn, 1.8 V, 25 C"], scal,

@@ -27,7 +27,7 @@ from .base import _finite  # noqa: E402,F401
 
 # ---------------------------------------------------------------------------------------- parameter file
 
-SCALAR_KEYS = ("fref", "vdd", "vpre", "r_pre", "tau_vpre", "vco_start", "div_delay")
+SCALAR_KEYS = ("fref", "vdd", "vpre", "r_pre", "tau_vpre", "vco_start", "div_delay", "restart_setup")
 
 
 def write_params(path, comments, scalars, vco, cp, lpf):
