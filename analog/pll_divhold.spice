@@ -139,9 +139,29 @@
 *   near a zero error REF may come first; either way the detector pairs that FB edge with the next
 *   reference edge (FB first: DN from the FB edge, 236 to 477 ps later, to the reference edge;
 *   REF first: the up state, ended by FB).
+*   The restart's setup window (schematic; the divhold bench's restart_setup_ps, `signoff sim
+*   signoff/metxpll.toml divhold --corner tt,ss,ff,ss_cold,ff_hot -j 2`: pll_vco in the 1 GHz
+*   case's band at VPRE into this cell alone, OUT with the buffer's input load, CKOUT into X1's,
+*   FB and HOLD bench trains through 1 kohm with 150 ps linear edges; 32 releases, HOLD's fall
+*   moving a 32nd of the period from one to the next): HOLD's fall (its mid-swing) less than
+*   t_miss before a rising CKIN crossing of VDD/2 misses that edge, and the clock restarts one
+*   period later (the first FB edge N + 1 oscillator edges after the fall): hb, fy and run must
+*   rise, and g follow through the transmission gate, before CKIN rises and the latch closes.
+*     t_miss  tt 344, ss 451, ff 281, ss_cold 500, ff_hot 256 ps (+-16 ps, half a step), read in
+*     the bands of N = 16 and 22 too (0.8 and 1.1 GHz, scratch runs of the same deck): tt 357 /
+*     355, ss 437 / 451, ff 256 / 264, ss_cold 492 / 502, ff_hot 261 / 262 ps: a time, not a
+*     part of the period. No runt in any of those releases (a fall inside the window misses the
+*     edge whole). A release lands anywhere in the period (the reference and the oscillator are
+*     not in phase at the release): the first FB edge after it comes N or N + 1 oscillator edges
+*     after HOLD's fall, and the loop bench read N + 1 at tt (N = 19, the next rise 239 ps after
+*     HOLD's fall, inside the 353 ps of its band) and ff (N = 17, 112 ps, inside 284 ps). The
+*     model takes the window (pll_divhold_model's restart_setup; design note on the model's
+*     restart).
 *   CPU of the bench: 108 / 100 / 137 / 105 / 111 s (tt / ss / ff / ss_cold / ff_hot, the run above
 *   with -j 5 beside five runs of a patched copy; the 50-device cell read 83 / 79 / 114 / 90 / 86 s
-*   two at a time). The whole loop's CPU with this cell: benches/loop.py's docstring.
+*   two at a time); with the bands found at run time and the restart's window, 153 / 155 / 192 / 161
+*   / 151 s (the run above, two at a time). The whole loop's CPU with this cell: benches/loop.py's
+*   docstring.
 .subckt pll_divhold CKIN FB HOLD EN CKOUT DEN VDD VSS
 * ---- the stop flip-flop, clocked by FB: hb = NOT HOLD; fy precharged while FB is low, discharged at
 *      FB's rise when HOLD is low, kept high by XPYk once stopped; run = NOT(FB AND fy AND HOLD)

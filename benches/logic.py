@@ -4,8 +4,9 @@ Runs in Icarus (iverilog -g2012, vvp), one vvp run a case, one after another:
 
   logic_tb (benches/logic_tb.sv), the real pll_ctrl inside pll_top_model with the block models and
   a committed parameter file (tests/cases/model_params_tt.txt, and for the trim's two corner cases
-  model_params_ss.txt and model_params_ff.txt: each a model bench run's file, copied unchanged,
-  not measured here), the model's assertions counted (+soft_assert):
+  model_params_ss.txt and model_params_ff.txt: each a model bench run's file, copied unchanged
+  but for its restart_setup record, added later from the divhold bench at that corner, not
+  measured here), the model's assertions counted (+soft_assert):
     cold_n16, cold_n19, cold_n22   cold start: the release through the divider hold, lock within
                                    20 us, usable band, no flags
     calfail_fast, calfail_slow     tuning scaled by 2 and by 0.45: cal_fail, the safe state held,

@@ -1,0 +1,83 @@
+# The model restarted one oscillator edge early: the hold cell's setup window
+
+Blocks: pll_divhold (analog/pll_divhold.spice) and its model, pll_divhold_model
+(model/pll_divhold_model.sv). Benches: loop (benches/loop.py), divhold (benches/divhold.py), model
+(benches/model.py); the window's deck and its reading: benches/blocks/restart.py.
+
+## Symptom
+
+The loop bench, from the preset through the divider hold (`signoff sim signoff/metxpll.toml loop
+--corner C`, pll_pfdcp and pll_vco extracted, the other blocks schematic): on transistors the first
+FB edge after HOLD's fall came N + 1 oscillator edges after it at tt (N = 19: first_fb_vco_edges
+20) and ff (N = 17: 18). The model from the same start restarted on the oscillator's next rising
+edge, and its first FB edge came one oscillator period earlier:
+
+| corner | first pairing, model / transistors | model_max_diff_ps | lock time after release, model / transistors |
+|---|---|---|---|
+| tt | 510.9 / 1684.5 ps | 1173.6 | 1.20 / 1.14 us |
+| ff | -983.6 / 235.8 ps | 1219.5 | 0.58 / 0.44 us |
+
+## Cause
+
+HOLD's fall reaches the gate through the stop flip-flop (hb, then fy falls, then run rises) and
+the latch's transmission gate (g follows run while CKIN is low). If CKIN rises before g is up, the
+latch closes with g low and that rising edge is missed: the clock restarts one period later. The
+model had no such window. In the loop bench's runs HOLD fell 239 ps before the next rising edge of
+the oscillator at tt and 112 ps before it at ff (read on the run's waveform of OUT at HOLD's
+mid-swing), each inside the cell's window.
+
+## Measurement
+
+blocks.restart_setup: pll_vco in one band with VCTRL at VPRE into pll_divhold alone (OUT with the
+buffer's input load and the wire, CKOUT into X1's input load, DEN into the detector's). FB and
+HOLD come from bench pulse trains through 1 kohm (150 ps linear edges). In each period of the
+train FB falls and rises while HOLD is high (the stop), then HOLD falls. A first transient reads
+the oscillator's period T; the trains are then set to m T + T / 32, so 32 releases sweep HOLD's
+fall over one whole period. For each release, the edge the gate passed is the last rising CKIN
+crossing before the first CKOUT rise, and the edges before it after the fall are the ones it
+missed. The window t_miss lies between the misses' largest lead and the passes' least lead; the
+two must not overlap. Tests: tests/test_blocks_restart.py (a gate of known window, 300 and 600
+ps; both orders; a clock that does not stop or restart; an unbracketed or split window).
+
+Divhold bench, `signoff sim signoff/metxpll.toml divhold --corner tt,ss,ff,ss_cold,ff_hot -j 2`
+(schematic cell), the band the search ends on for N = 20 at VPRE (restart_setup_ps, with its
+bracket):
+
+| corner | band, period | t_miss (bracket) | N = 16 band | N = 22 band |
+|---|---|---|---|---|
+| tt | 11, 999 ps | 344 ps (328..359) | 357 | 355 |
+| ss | 4, 1029 ps | 451 (434..467) | 437 | 451 |
+| ff | 20, 998 ps | 281 (265..297) | 256 | 264 |
+| ss_cold | 2, 976 ps | 500 (484..516) | 492 | 502 |
+| ff_hot | 20, 995 ps | 256 (240..272) | 261 | 262 |
+
+The N = 16 and N = 22 columns (0.8 and 1.1 GHz) come from the same deck in those cases' bands:
+the bench with all three cases at tt, and scratch runs of blocks.restart_setup at the other
+corners on each divhold run's header and netlist. Two runs of one band at different train
+periods give brackets that overlap (ff: 265..297 and 244..276; ff_hot: 240..272 and 266..286).
+So the window is one sharp edge, known to about +-16 ps, a time rather than a part of the period.
+No runt in any release.
+
+## Fix
+
+pll_divhold_model passes the first rising oscillator edge at least restart_setup after HOLD's
+fall. restart_setup is a new key of the model's parameter file, read by pll_params, and must be
+there exactly once and not negative. The model bench measures it at its corner in the band of N =
+20 (restart_setup_ps). The loop bench measures it in its run's band at VPRE and writes it into its
+parameter file for the release model. The committed parameter files under tests/cases got the
+divhold bench's value at their corner. The divhold bench runs the window's deck in its 1 GHz band
+only: 24 s of CPU against 72 s for three bands.
+
+Loop bench after the fix, `signoff sim signoff/metxpll.toml loop --corner tt,ff -j 2`:
+
+| corner | N, band | restart_setup_ps | first_fb_vco_edges | first_pairing_ps, transistors / model | model_max_diff_ps | lock_time_us / model | cycle slips / model |
+|---|---|---|---|---|---|---|---|
+| tt | 19, 12 | 352.7 | 20 | 1684.5 / 1614.1 | 807.3 | 1.14 / 1.20 | 0 / 0 |
+| ff | 17, 27 | 284.1 | 18 | 235.8 / 175.5 | 60.3 | 0.44 / 0.54 | 0 / 0 |
+
+The first pairing now agrees within 70.4 ps at tt and 60.3 ps at ff, where it was 1173.6 and
+1219.5 ps off. At tt the largest difference, 807.3 ps, now comes later, at reference cycle 20:
+after a first pairing within 70 ps, the model's phase error rises to 4438 ps at cycle 12 against
+the transistors' 4049 ps at cycle 10, and the two come back within 25 ps by cycle 32. That is the
+acquisition's own dynamics, not the restart. In both runs the model's first FB edge comes 60 to 70
+ps before the transistors'.
