@@ -45,8 +45,8 @@ TSPC nodes are dynamic while its clock is stopped low) and released at a phase o
 step to step. The step limits: 40 ps near 1 GHz keeps the sweep's edges within 7 to 16 ps of the
 case's at the five corners (sweep_ckin_drift_ps; 50 ps let them drift 63 ps at tt and 178 ps at ff,
 and read CKOUT's 10-90 % edges some 10 ps slower than at 40 ps, scratch runs at tt and ff); the
-NR iterations, not the step count, set the CPU (about the same from 25 to 50 ps, ff). CPU 79 to
-114 s a corner (the pll_divhold header).
+NR iterations, not the step count, set the CPU (about the same from 25 to 50 ps, ff). CPU 151 to
+192 s a corner with the bands deck and the restart's window (the pll_divhold header).
 
 Then the restart's setup window (blocks.restart_setup, the deck that the model and loop benches
 run too: pll_vco in the 1 GHz case's band at VPRE into pll_divhold alone, FB and HOLD bench trains

@@ -90,6 +90,8 @@ measured above):
 Prints (loop run, transistors, unless the name says model):
   n, band, trim   the run's N, the band the search deck finds at VPRE and the rule's code there
   vpre_v          the preset voltage (pll_bias into pll_lpf)
+  restart_setup_ps  the hold cell's setup window in the run's band at VPRE (blocks.restart_setup),
+                  the release model's restart_setup
   freq_error_pct  the oscillator's frequency error at the release, f(band, VPRE) / (N x 50 MHz) - 1,
                   signed, from the bands run; freq_error_pct_nN the same for every N of 16..22
                   (each at the band its search ends on)
