@@ -30,6 +30,10 @@ cached between runs), in these decks (some cut into parts side by side: JOBS):
            the model's detector gets the charge a cycle that the transistors give at any phase
            error, whether the detector holds a pending state or loses it (the model bench at tt on
            the first drawing's extraction: 89 s of CPU for this part, 59 s for the +-3 ns tables)
+  restart  pll_divhold's setup window (blocks.restart_setup: pll_vco in the band the logic's search
+           ends on for N = 20 at VPRE, on the tuning so far, into pll_divhold alone, HOLD's fall
+           swept over an oscillator period in 32 releases; one small deck, queued after the
+           budget's ring analyses): the model's restart_setup (24 s of CPU at tt)
 Lock points: every band and every N whose target the band holds between 0.3 and 1.5 V; the lock
 voltage and the oscillator gain Kvco from a local quadratic through the four grid points nearest
 the target (blocks.lock_point). The pump gain Icp at the lock voltage: the slope of the charge at
