@@ -801,21 +801,28 @@ def main():
     print(f"sweep_ckin_drift_ps = {drift * 1e12:.2f}")
     print(f"sweep_runts = {sweep_runts}")
     speeds = [(name, band, 1 / f_vpre[band]) for name, _, band in cases if name in RESTART_CASES]
-    restart = blocks.restart_setup(env, vpre, speeds)
+    waves = blocks.restart_waves(env, vpre, speeds)
     for name, _, band in cases:
         print(f"band_{name} = {band}")
+    restart_runts = sum(blocks.restart_runts(w, t_r, vdd) for w, t_r in waves.values())
+    print(f"restart_runts = {restart_runts}")
+    restart, restart_error = {}, None
+    try:                                # a window that can't be read fails the bench, after the rows
+        for name, (w, t_r) in waves.items():
+            restart[name] = blocks.restart_window(w, t_r, vdd)
+    except ValueError as error:
+        restart_error = f"restart {name}: {error}"
     for name, r in restart.items():
         print(f"restart_setup_ps_{name} = {r['t_miss'] * 1e12:.1f}")
         print(f"restart_miss_lead_max_ps_{name} = {r['lo'] * 1e12:.1f}")
         print(f"restart_pass_lead_min_ps_{name} = {r['hi'] * 1e12:.1f}")
         print(f"restart_period_ps_{name} = {r['t_osc'] * 1e12:.1f}")
         print(f"restart_missed_{name} = {r['misses']}")
-    print(f"restart_setup_ps = {restart[SWEEP_CASE]['t_miss'] * 1e12:.1f}")
-    setups = [r["t_miss"] for r in restart.values()]
-    if len(setups) > 1:
-        print(f"restart_setup_spread_ps = {(max(setups) - min(setups)) * 1e12:.1f}")
-    restart_runts = sum(r["runts"] for r in restart.values())
-    print(f"restart_runts = {restart_runts}")
+    if restart_error is None:
+        print(f"restart_setup_ps = {restart[SWEEP_CASE]['t_miss'] * 1e12:.1f}")
+        setups = [r["t_miss"] for r in restart.values()]
+        if len(setups) > 1:
+            print(f"restart_setup_spread_ps = {(max(setups) - min(setups)) * 1e12:.1f}")
     print(f"held_max_ns = {max([r['held'] for r in results.values()] + [summ['sweep_held_max_ns'] * 1e-9]) * 1e9:.3f}")
     count_error = max([r["count_error"] for r in results.values()] + [summ["sweep_count_error"]])
     held = max([r["held_edges"] for r in results.values()] + [summ["sweep_held_edges"]])
@@ -823,6 +830,8 @@ def main():
     print(f"held_edges = {held}")
     print(f"ckout_runts = {sum(r['runts'] for r in results.values()) + sweep_runts + restart_runts}")
     print(f"cpu_s = {spicerun.cpu_seconds() - t_start:.1f}")
+    if restart_error:
+        raise spicerun.BenchError(restart_error)
 
 
 if __name__ == "__main__":

@@ -159,3 +159,24 @@ def test_deck_sets_the_trains_from_the_measured_period(tmp_path):
     env["netlist"] = str(tmp_path / "bad.spice")
     with pytest.raises(spicerun.BenchError):
         blocks.restart_deck(env, 0.9, [("a", 11, 1e-9)])
+
+
+def test_window_of_a_waveform_and_its_runts():
+    """restart_window on the deck's vectors: the known 300 ps, all 32 releases; fewer releases than
+    planned raise; restart_runts counts a CKOUT pulse cut short and nothing on a clean record."""
+    t, ckin, ckout, hold, fb, _, _ = gate_waves(300e-12)
+    w = {"time": t, "v(osc)": ckin, "v(ck0)": ckout, "v(hold)": hold, "v(fb)": fb}
+    r = blocks.restart_window(w, 1e-9, VDD)
+    assert abs(r["t_miss"] - 300e-12) < 17e-12 and r["steps"] == 32 and 0 < r["misses"] < 32
+    assert blocks.restart_runts(w, 1e-9, VDD) == 0
+    short = dict(w)
+    k = np.searchsorted(t, 60e-9)
+    short["v(ck0)"] = ckout.copy()
+    short["v(ck0)"][k:k + 60] = VDD                   # a 120 ps pulse: under a quarter period
+    short["v(ck0)"][k - 20:k] = 0
+    short["v(ck0)"][k + 60:k + 80] = 0
+    assert blocks.restart_runts(short, 1e-9, VDD) >= 1
+    t2, a, b, c, d, _, _ = gate_waves(300e-12, steps=20)
+    with pytest.raises(ValueError, match="20 releases"):
+        blocks.restart_window({"time": t2, "v(osc)": a, "v(ck0)": b, "v(hold)": c, "v(fb)": d},
+                              1e-9, VDD)

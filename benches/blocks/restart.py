@@ -259,11 +259,9 @@ def setup_window(rows):
     return (lo + hi) / 2, lo, hi
 
 
-def restart_setup(env, vpre, cases, name="restart"):
-    """Run the restart deck for cases [(name, band, t_osc estimate)] at VCTRL = vpre and read each:
-    {case: {t_miss, lo, hi, t_osc, misses, steps, runts}} (misses: releases that missed an edge;
-    runts: CKOUT pulses narrower than a quarter period, or excursions past 10 % of VDD short of
-    90 %, over the releases). A window wider than 2.5 T / STEPS raises ValueError."""
+def restart_waves(env, vpre, cases, name="restart"):
+    """Run the restart deck (NAME.sp) for cases [(name, band, t_osc estimate)] at VCTRL = vpre:
+    {case: (waveform, T)}, T the period the deck measured (within 0.8..1.25 of the estimate)."""
     text = spicerun.run(env, name, restart_deck(env, vpre, cases, name))
     periods = {}
     for line in text.splitlines():
@@ -272,26 +270,51 @@ def restart_setup(env, vpre, cases, name="restart"):
             if len(w) != 3:
                 raise spicerun.BenchError(f"restart: garbled line {line!r}")
             periods[w[1]] = _finite(w[2], f"restart period {w[1]}")
-    vdd, out = env["vdd"], {}
+    out = {}
     for case, band, t_est in cases:
         if case not in periods:
             raise spicerun.BenchError(f"restart: no period echoed for {case}")
         t_osc = periods[case]
         if not 0.8 * t_est < t_osc < 1.25 * t_est:
             raise ValueError(f"restart: {case}: period {t_osc:.4e} s, {t_est:.4e} s expected")
-        w = pllmeas.read_wrdata(env["dir"] / f"{name}_{case}.txt", SAVED)
-        rows = restart_rows(w["time"], w["v(osc)"], w["v(ck0)"], w["v(hold)"], w["v(fb)"], vdd, t_osc)
-        if len(rows) != STEPS:
-            raise ValueError(f"restart: {case}: {len(rows)} releases read, {STEPS} planned")
-        t_miss, lo, hi = setup_window(rows)
-        if hi - lo > 2.5 * t_osc / STEPS:
-            raise ValueError(f"restart: {case}: the window is bracketed to {(hi - lo) * 1e12:.1f} ps "
-                             f"only, {2.5 * t_osc / STEPS * 1e12:.1f} expected")
-        t = w["time"]
-        count = runts(t, w["v(ck0)"], vdd, TRAINS_AT, t[-1], t_osc / 4)
-        out[case] = {"t_miss": t_miss, "lo": lo, "hi": hi, "t_osc": t_osc, "band": band,
-                     "misses": sum(1 for r in rows if r["missed"]), "steps": len(rows),
-                     "runts": count}
+        out[case] = (pllmeas.read_wrdata(env["dir"] / f"{name}_{case}.txt", SAVED), t_osc)
+    return out
+
+
+def restart_runts(w, t_osc, vdd):
+    """CKOUT's runts over a restart waveform's releases (runts, a quarter period the narrowest)."""
+    t = w["time"]
+    return runts(t, w["v(ck0)"], vdd, TRAINS_AT, t[-1], t_osc / 4)
+
+
+def restart_window(w, t_osc, vdd):
+    """The setup window of one case's restart waveform: {t_miss, lo, hi, t_osc, misses, steps}
+    (misses: releases that missed an edge). Fewer releases than STEPS, or a window bracketed
+    more loosely than 2.5 T / STEPS, raises ValueError."""
+    rows = restart_rows(w["time"], w["v(osc)"], w["v(ck0)"], w["v(hold)"], w["v(fb)"], vdd, t_osc)
+    if len(rows) != STEPS:
+        raise ValueError(f"restart: {len(rows)} releases read, {STEPS} planned")
+    t_miss, lo, hi = setup_window(rows)
+    if hi - lo > 2.5 * t_osc / STEPS:
+        raise ValueError(f"restart: the window is bracketed to {(hi - lo) * 1e12:.1f} ps only, "
+                         f"{2.5 * t_osc / STEPS * 1e12:.1f} expected")
+    return {"t_miss": t_miss, "lo": lo, "hi": hi, "t_osc": t_osc,
+            "misses": sum(1 for r in rows if r["missed"]), "steps": len(rows)}
+
+
+def restart_setup(env, vpre, cases, name="restart"):
+    """The restart deck for cases [(name, band, t_osc estimate)] at VCTRL = vpre, each read:
+    {case: {t_miss, lo, hi, t_osc, band, misses, steps, runts}} (restart_window, restart_runts).
+    Any case whose window can't be read raises."""
+    waves = restart_waves(env, vpre, cases, name)
+    out = {}
+    for case, band, _ in cases:
+        w, t_osc = waves[case]
+        try:
+            out[case] = dict(restart_window(w, t_osc, env["vdd"]), band=band,
+                             runts=restart_runts(w, t_osc, env["vdd"]))
+        except ValueError as exc:
+            raise ValueError(f"{case}: {exc}") from None
     return out
 
 
