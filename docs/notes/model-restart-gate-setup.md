@@ -68,16 +68,41 @@ parameter file for the release model. The committed parameter files under tests/
 divhold bench's value at their corner. The divhold bench runs the window's deck in its 1 GHz band
 only: 24 s of CPU against 72 s for three bands.
 
-Loop bench after the fix, `signoff sim signoff/metxpll.toml loop --corner tt,ff -j 2`:
+Loop bench after the fix, `signoff sim signoff/metxpll.toml loop --corner tt,ff -j 2` and
+`--corner ss_cold,ff_hot -j 2`:
 
 | corner | N, band | restart_setup_ps | first_fb_vco_edges | first_pairing_ps, transistors / model | model_max_diff_ps | lock_time_us / model | cycle slips / model |
 |---|---|---|---|---|---|---|---|
 | tt | 19, 12 | 352.7 | 20 | 1684.5 / 1614.1 | 807.3 | 1.14 / 1.20 | 0 / 0 |
 | ff | 17, 27 | 284.1 | 18 | 235.8 / 175.5 | 60.3 | 0.44 / 0.54 | 0 / 0 |
+| ss_cold | 20, 2 | 499.9 | 20 | -68.3 / -188.9 | 120.6 | 0.96 / 0.96 | 0 / 0 |
+| ff_hot | 17, 27 | 267.4 | 17 | -502.8 / -554.2 | 109.0 | 0.98 / 1.00 | 0 / 0 |
 
-The first pairing now agrees within 70.4 ps at tt and 60.3 ps at ff, where it was 1173.6 and
-1219.5 ps off. At tt the largest difference, 807.3 ps, now comes later, at reference cycle 20:
-after a first pairing within 70 ps, the model's phase error rises to 4438 ps at cycle 12 against
-the transistors' 4049 ps at cycle 10, and the two come back within 25 ps by cycle 32. That is the
-acquisition's own dynamics, not the restart. In both runs the model's first FB edge comes 60 to 70
-ps before the transistors'.
+The next rising edge after HOLD's fall came 239 ps after it at tt and 112 ps after it at ff, both
+inside the window, and 799 ps after it at ss_cold and 642 ps at ff_hot, both outside. The model now
+gives the transistors' count at all four corners. The first pairing agrees within 70.4 ps at tt,
+60.3 at ff and 51.4 at ff_hot. Before the fix it was 1173.6 ps off at tt and 1219.5 ps at ff. At
+ss_cold it is 120.6 ps off, over the 100 ps aimed at.
+
+At tt the largest difference, 807.3 ps, comes later, at reference cycle 20. After a first pairing
+within 70 ps, the model's phase error rises to 4438 ps at cycle 12, against the transistors' 4049
+ps at cycle 10, and the two come back within 25 ps by cycle 32. That is the acquisition's own
+dynamics, not the restart.
+
+The rest of the first pairing's difference has nothing to do with the restart. At every corner the
+model's first FB edge comes 51 to 121 ps before the transistors'. On the transistor runs'
+waveforms:
+
+- The divider's delay from OUT's rise to FB's is the same for the first FB edge after the restart
+  as for the edges before the hold and later (304 / 240 / 398 / 249 ps at tt / ff / ss_cold /
+  ff_hot). So neither the divider's delay nor the model's start is at fault.
+- The oscillator runs slower after the release than during the hold: its period is 0.194 / 0.114
+  / 0.198 / 0.066 % longer over the periods to the first FB edge. VCTRL dips 12.7 / 6.6 / 9.9 /
+  5.3 mV at 5 ns after the release (0.8920 to 0.8793 V at tt) as PRE and the trim lines switch.
+  That delays the first FB edge by some 15 to 40 ps.
+- At ss_cold the band's tuning points, interpolated at VPRE, also run 0.11 % faster than the ring
+  in the run (vco_scale 0.99891; 0.9998 or nearer 1 elsewhere). That is some 45 ps over the 45 ns
+  from the model's first FB edge to the first one after the release.
+
+Both are the release's filter transient and the tuning's interpolation, left for their own
+measurement.
