@@ -27,7 +27,8 @@ First an operating point of pll_bias with pll_lpf under the preset gives VPRE an
 Then every band at VPRE in one tuning deck (loop.bands_at, the loop bench's), and on those
 frequencies the logic's search (loop.release_points: blocks.search_band, the binary search and the
 nearer of c and c + 1) gives the band of each N of CASE_NS (case_bands): the cases are found at run
-time, at this corner, on the oscillator the configuration gives. Then, in one ngspice process, one
+time, at this corner, on the oscillator the configuration gives (bands_retries: 1 where the deck ran
+again at BANDS_RETRY_STEPS after trap's step control stalled, vpre_bands). Then, in one ngspice process, one
 transient for each case (the bands for N = 16, 20 and 22, near 0.8, 1.0 and 1.1 GHz, and band 0
 at N = 22, the fastest band the search can visit: pll_ctrl_seq tries code 0 when no bit was kept), to
 CASE_STOP, step limit CASE_STEP (FAST_STEP for band 0). Then the sweep (sweep_deck): the same
@@ -148,6 +149,9 @@ RUNT_FRACTION = 0.5         # a CKOUT pulse narrower than this part of OUT's hal
 # run time), and band 0 at N = 22, the fastest band the search can visit.
 CASE_NS = (("n16", 16), ("n20", 20), ("n22", 22))
 FAST = ("fast", 22, 0)
+BANDS_RETRY_STEPS = 40      # the bands deck's steps a period where the first stalls (the planted
+                            # fault of the hold cell's latch at tt stalled it at 50, not at 40 or
+                            # 60: scratch runs of the deck on that fault's netlist)
 RESTART_CASES = ("n20",)   # the restart's setup window is read in these cases' bands: the 1 GHz
                            # case's (the window reads 344 / 357 / 355 ps in the bands of N = 20 /
                            # 16 / 22 at tt, the three in one run: 72 s of CPU against 24 for one)
@@ -233,6 +237,20 @@ detector_inputs = blocks.detector_inputs   # pll_pfdcp's load on FB and EN: the 
 buffer_input = blocks.buffer_input         # pll_outbuf's load on IN: the sweep's OUT sees it
                                            # without the buffer's switching (OUT is the ring's
                                            # output stage: its edges do not depend on it)
+
+
+def vpre_bands(env, vpre):
+    """(loop.bands_at's {band: Hz} at VPRE, retries): where trap's step control stalls on the deck
+    ("timestep too small"), the deck once more at BANDS_RETRY_STEPS time steps a period (as
+    spicerun.run_stepped does for the long runs); any other failure, or a second stall, raises."""
+    try:
+        return loop.bands_at(env, vpre), 0
+    except spicerun.BenchError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"divhold: {error}; the bands deck again at {BANDS_RETRY_STEPS} steps a period",
+              file=sys.stderr)
+    return loop.bands_at(env, vpre, BANDS_RETRY_STEPS, "bands_retry"), 1
 
 
 def case_bands(f_vpre, limits):
@@ -757,7 +775,8 @@ def main():
     t_start = spicerun.cpu_seconds()
     corner, vdd = env["corner"], env["vdd"]
     vpre, _ = bias_point(env)
-    f_vpre = loop.bands_at(env, vpre)
+    f_vpre, bands_retries = vpre_bands(env, vpre)
+    print(f"bands_retries = {bands_retries}")
     cases = case_bands(f_vpre, blocks.search_limits())
     spicerun.run(env, "cases", cases_deck(env, vpre, cases))
     results = {}

@@ -246,10 +246,11 @@ def worst_n(points):
     return pllmeas.largest_error(errs)[0]
 
 
-def bands_at(env, vpre):
-    """{band: Hz} of every band at VCTRL = vpre (one tuning deck, the probe level dropped)."""
+def bands_at(env, vpre, steps=blocks.STEPS, name="bands"):
+    """{band: Hz} of every band at VCTRL = vpre (one tuning deck NAME, `steps` time steps a period
+    of its fastest level, the probe level dropped)."""
     runs = blocks.all_bands_runs([round(vpre, 6)], N_BANDS)
-    levels, _ = blocks.run_tuning(env, "bands", runs)
+    levels, _ = blocks.run_tuning(env, name, runs, steps)
     levels = levels[len(runs[0]):]
     f = {}
     for lev in levels:

@@ -445,3 +445,36 @@ def test_buffer_input_from_the_buffers_schematic(tmp_path):
     assert any(w[0].startswith("X") for w in body)
     with pytest.raises(spicerun.BenchError):                                  # wrong ports
         dh.input_load({"netlist": str(net), "dir": tmp_path}, "pll_outbuf", ("IN",), ("IN", "EN"))
+
+
+def test_vpre_bands_retries_a_stalled_deck_once(monkeypatch):
+    """A stall of trap's step control reruns the bands deck once at BANDS_RETRY_STEPS; any other
+    failure, or a second stall, raises."""
+    calls = []
+    f = {c: 1e9 for c in range(32)}
+
+    def stalls_once(env, vpre, steps=50, name="bands"):
+        calls.append((steps, name))
+        if len(calls) == 1:
+            raise spicerun.BenchError("ngspice on bands.sp: doAnalyses: TRAN:  Timestep too small")
+        return f
+    monkeypatch.setattr(dh.loop, "bands_at", stalls_once)
+    assert dh.vpre_bands({}, 0.9) == (f, 1)
+    assert calls == [(50, "bands"), (dh.BANDS_RETRY_STEPS, "bands_retry")]
+
+    def fine(env, vpre, steps=50, name="bands"):
+        return f
+    monkeypatch.setattr(dh.loop, "bands_at", fine)
+    assert dh.vpre_bands({}, 0.9) == (f, 0)
+
+    def other(env, vpre, steps=50, name="bands"):
+        raise spicerun.BenchError("ngspice exited 1 on bands.sp")
+    monkeypatch.setattr(dh.loop, "bands_at", other)
+    with pytest.raises(spicerun.BenchError, match="exited"):
+        dh.vpre_bands({}, 0.9)
+
+    def always(env, vpre, steps=50, name="bands"):
+        raise spicerun.BenchError("doAnalyses: TRAN:  Timestep too small")
+    monkeypatch.setattr(dh.loop, "bands_at", always)
+    with pytest.raises(spicerun.BenchError, match="Timestep"):
+        dh.vpre_bands({}, 0.9)
