@@ -22,7 +22,11 @@
 //           case's band at VPRE, the schematic cell, to +-16 ps: half a step of the sweep): tt
 //           344, ss 451, ff 281, ss_cold 500, ff_hot 256 ps; within that resolution the same in
 //           the bands of N = 16 and 22 (0.8 and 1.1 GHz). The model and loop benches measure
-//           their own at their corner and band. Rising oscillator
+//           their own at their corner and band. With it the loop bench's release model gives the
+//           transistors' count (N + 1 edges at tt and ff, N at ss_cold and ff_hot) and a first
+//           pairing 70 / 60 / 121 / 51 ps before theirs at tt / ff / ss_cold / ff_hot (one
+//           oscillator period, 1.17 and 1.22 ns, off at tt and ff before: design note on the
+//           model's restart). Rising oscillator
 //           edges between the N-th edge of a cycle and its FB edge (div_delay later) reach the
 //           divider before stop is set, as in the cell, whose gate closes on FB (none where
 //           div_delay is shorter than an oscillator period: 0.17 ns against 0.45 ns or more at
