@@ -23,7 +23,10 @@ measures the oscillator's period T (rising crossings 4 to 4 + K); the trains are
 + T / STEPS (m whole periods and one step more, `alter`), so that HOLD's fall moves by T / STEPS
 against the oscillator from one release to the next and STEPS releases sweep one whole period; the
 second transient, from the operating point again (the same oscillator edges up to the trains), runs
-the STEPS releases.
+the STEPS releases. (ngspice: the second transient stalled, "timestep too small", at the first's
+stop time when that was not a breakpoint of its own, 0.3 ns before the trains: the first stops at
+TRAINS_AT, where the trains start; and a vector made by `let` lives in the plot of the transient
+before it, so the period is echoed before the second transient. Scratch runs at tt.)
 
 Read from each release (restart_rows): the edge that the gate passed, the last rising CKIN
 crossing before the first CKOUT rise after HOLD's fall, and the rising CKIN crossings between
