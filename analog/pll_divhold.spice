@@ -147,7 +147,9 @@
 *   t_miss before a rising CKIN crossing of VDD/2 misses that edge, and the clock restarts one
 *   period later (the first FB edge N + 1 oscillator edges after the fall): hb, fy and run must
 *   rise, and g follow through the transmission gate, before CKIN rises and the latch closes.
-*     t_miss  tt 344, ss 451, ff 281, ss_cold 500, ff_hot 256 ps (+-16 ps, half a step), read in
+*     t_miss  tt 344, ss 451, ff 281, ss_cold 500, ff_hot 256 ps (+-16 ps, half a step; a second
+*     run of the five, the same commands: 341 / 449 / 280 / 499 / 280 ps, each bracket overlapping
+*     the first's, ff_hot's two within 270..272 ps together), read in
 *     the bands of N = 16 and 22 too (0.8 and 1.1 GHz, scratch runs of the same deck): tt 357 /
 *     355, ss 437 / 451, ff 256 / 264, ss_cold 492 / 502, ff_hot 261 / 262 ps: a time, not a
 *     part of the period. No runt in any of those releases (a fall inside the window misses the

@@ -20,7 +20,8 @@
 //           or N + 1 edges after HOLD's fall. Measured window (the divhold bench's
 //           restart_setup_ps, `signoff sim signoff/metxpll.toml divhold --corner C`, the 1 GHz
 //           case's band at VPRE, the schematic cell, to +-16 ps: half a step of the sweep): tt
-//           344, ss 451, ff 281, ss_cold 500, ff_hot 256 ps; within that resolution the same in
+//           344, ss 451, ff 281, ss_cold 500, ff_hot 256 ps (a second run: 341, 449, 280, 499,
+//           280, the brackets overlapping); within that resolution the same in
 //           the bands of N = 16 and 22 (0.8 and 1.1 GHz). The model and loop benches measure
 //           their own at their corner and band. With it the loop bench's release model gives the
 //           transistors' count (N + 1 edges at tt and ff, N at ss_cold and ff_hot) and a first

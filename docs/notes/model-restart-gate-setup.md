@@ -51,6 +51,13 @@ bracket):
 | ss_cold | 2, 976 ps | 500 (484..516) | 492 | 502 |
 | ff_hot | 20, 995 ps | 256 (240..272) | 261 | 262 |
 
+A second run of the five with the bench's final code (the same command) read 341.4 (325.8..357.1),
+448.6 (432.2..465.1), 279.8 (263.7..295.9), 498.7 (482.9..514.5) and 280.2 (269.9..290.5) ps. Each
+bracket overlaps the first run's; the extracted cells' numbers move the oscillator's phase by a
+few ps from run to run, and with it the phases read. Every divhold row was met in both runs: count
+0, held edges 0, runts 0, restart_runts 0, bands_retries 0. CPU 145.6 / 141.7 / 192.1 / 144.2 /
+162.6 s, against 108 to 137 s before the bands deck and the window (the cell's header).
+
 The N = 16 and N = 22 columns (0.8 and 1.1 GHz) come from the same deck in those cases' bands:
 the bench with all three cases at tt, and scratch runs of blocks.restart_setup at the other
 corners on each divhold run's header and netlist. Two runs of one band at different train
