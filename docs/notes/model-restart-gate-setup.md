@@ -53,8 +53,12 @@ bracket):
 
 A second run of the five with the bench's final code (the same command) read 341.4 (325.8..357.1),
 448.6 (432.2..465.1), 279.8 (263.7..295.9), 498.7 (482.9..514.5) and 280.2 (269.9..290.5) ps. Each
-bracket overlaps the first run's; the extracted cells' numbers move the oscillator's phase by a
-few ps from run to run, and with it the phases read. Every divhold row was met in both runs: count
+bracket overlaps the first run's. The two runs' decks and netlists are byte for byte the same, and
+so is the period each measured (ff_hot 994.874 ps), but their waveforms part from the 1706th
+sample on (ff_hot): ngspice took other time steps. The releases then land at phases some ps
+apart. The planted fault of the hold cell's latch at tt stalled the bands deck once ("timestep too
+small") and ran it clean the next time, which is why the bench reruns a stalled bands deck at 40
+steps a period. Every divhold row was met in both runs: count
 0, held edges 0, runts 0, restart_runts 0, bands_retries 0. CPU 145.6 / 141.7 / 192.1 / 144.2 /
 162.6 s, against 108 to 137 s before the bands deck and the window (the cell's header).
 
