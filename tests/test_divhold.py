@@ -86,12 +86,26 @@ def test_settings_bits_and_range():
         dh._settings(VDD, 16, 32)
 
 
-def test_cases_cover_the_five_corners():
-    assert set(dh.CASES) == {"tt", "ss", "ff", "ss_cold", "ff_hot"}
-    for cases in dh.CASES.values():
-        names = [c[0] for c in cases]
-        assert names == ["n16", "n20", "n22", "fast"] and dh.SWEEP_CASE in names
-        assert [c[1] for c in cases] == [16, 20, 22, 22] and cases[-1][2] == 0
+def test_case_bands_are_the_searchs_at_run_time():
+    """The cases' bands from the bands at VPRE (code 31 the slowest, each lower code 5 % faster):
+    N = 20 ends on code 21 (0.977 GHz, nearer than code 20's 1.026), N = 16 and 22 on theirs, and
+    band 0 at N = 22 last; a search that fails at one of the cases' N raises."""
+    import blocks
+    f = {c: 600e6 * 1.05 ** (31 - c) for c in range(32)}
+    limits = blocks.search_limits()
+    cases = dh.case_bands(f, limits)
+    assert [c[0] for c in cases] == ["n16", "n20", "n22", "fast"] and dh.SWEEP_CASE == "n20"
+    assert [c[1] for c in cases] == [16, 20, 22, 22] and cases[-1][2] == 0
+    assert cases[1][2] == 21
+    for name, n, band in cases[:3]:
+        code, _, fails = blocks.search_band(lambda c: f[c], n * 50e6, limits)
+        assert band == code and not fails
+    assert cases[0][2] > cases[1][2] > cases[2][2]          # a lower N, a slower band
+    fast = {c: 0.99e9 * 1.05 ** (31 - c) for c in range(32)}    # N = 16 fails: code 31 too fast
+    with pytest.raises(spicerun.BenchError, match="N 16"):
+        dh.case_bands(fast, limits)
+    with pytest.raises(ValueError):
+        dh.case_bands({c: 1e9 for c in range(31)}, limits)      # a band missing
 
 
 # ---------------------------------------------------------------------------------------- decks
@@ -431,3 +445,36 @@ def test_buffer_input_from_the_buffers_schematic(tmp_path):
     assert any(w[0].startswith("X") for w in body)
     with pytest.raises(spicerun.BenchError):                                  # wrong ports
         dh.input_load({"netlist": str(net), "dir": tmp_path}, "pll_outbuf", ("IN",), ("IN", "EN"))
+
+
+def test_vpre_bands_retries_a_stalled_deck_once(monkeypatch):
+    """A stall of trap's step control reruns the bands deck once at BANDS_RETRY_STEPS; any other
+    failure, or a second stall, raises."""
+    calls = []
+    f = {c: 1e9 for c in range(32)}
+
+    def stalls_once(env, vpre, steps=50, name="bands"):
+        calls.append((steps, name))
+        if len(calls) == 1:
+            raise spicerun.BenchError("ngspice on bands.sp: doAnalyses: TRAN:  Timestep too small")
+        return f
+    monkeypatch.setattr(dh.loop, "bands_at", stalls_once)
+    assert dh.vpre_bands({}, 0.9) == (f, 1)
+    assert calls == [(50, "bands"), (dh.BANDS_RETRY_STEPS, "bands_retry")]
+
+    def fine(env, vpre, steps=50, name="bands"):
+        return f
+    monkeypatch.setattr(dh.loop, "bands_at", fine)
+    assert dh.vpre_bands({}, 0.9) == (f, 0)
+
+    def other(env, vpre, steps=50, name="bands"):
+        raise spicerun.BenchError("ngspice exited 1 on bands.sp")
+    monkeypatch.setattr(dh.loop, "bands_at", other)
+    with pytest.raises(spicerun.BenchError, match="exited"):
+        dh.vpre_bands({}, 0.9)
+
+    def always(env, vpre, steps=50, name="bands"):
+        raise spicerun.BenchError("doAnalyses: TRAN:  Timestep too small")
+    monkeypatch.setattr(dh.loop, "bands_at", always)
+    with pytest.raises(spicerun.BenchError, match="Timestep"):
+        dh.vpre_bands({}, 0.9)
