@@ -57,7 +57,10 @@ CKIN crossing inside which a fall of HOLD (mid-swing) misses that edge, so that 
 comes N + 1 oscillator edges after the fall in place of N (the mean of restart_miss_lead_max_ps,
 the misses' largest lead, and restart_pass_lead_min_ps, the passes' least), restart_period_ps,
 restart_missed (releases that missed an edge), restart_runts (CKOUT runts over those releases,
-counted in ckout_runts too); each figure but restart_setup_ps and restart_runts with the case's
+counted in ckout_runts too), restart_window_read (1; 0 where the releases do not bracket a window,
+as with a latch that passes every edge: then no restart_setup_ps and the reason on stderr, while the
+rows' figures stand; no row reads the window here, and the model and loop benches, which use it,
+measure it themselves and fail without it); each figure but restart_setup_ps and restart_runts with the case's
 name as suffix (RESTART_CASES: the 1 GHz case's band only, to keep the CPU; with more cases also
 restart_setup_spread_ps, the spread of their windows); band_NAME, the band of each case.
 Measured on each case (analyse_case), OUT = CKIN of the cell, CKOUT its output (pll_div's ck0):
@@ -826,11 +829,12 @@ def main():
     restart_runts = sum(blocks.restart_runts(w, t_r, vdd) for w, t_r in waves.values())
     print(f"restart_runts = {restart_runts}")
     restart, restart_error = {}, None
-    try:                                # a window that can't be read fails the bench, after the rows
-        for name, (w, t_r) in waves.items():
+    try:              # no row reads the window here: the model and loop benches, which use it,
+        for name, (w, t_r) in waves.items():        # measure it themselves and fail without it
             restart[name] = blocks.restart_window(w, t_r, vdd)
     except ValueError as error:
         restart_error = f"restart {name}: {error}"
+    print(f"restart_window_read = {0 if restart_error else 1}")
     for name, r in restart.items():
         print(f"restart_setup_ps_{name} = {r['t_miss'] * 1e12:.1f}")
         print(f"restart_miss_lead_max_ps_{name} = {r['lo'] * 1e12:.1f}")
@@ -850,7 +854,8 @@ def main():
     print(f"ckout_runts = {sum(r['runts'] for r in results.values()) + sweep_runts + restart_runts}")
     print(f"cpu_s = {spicerun.cpu_seconds() - t_start:.1f}")
     if restart_error:
-        raise spicerun.BenchError(restart_error)
+        print(f"divhold: the restart's window was not read ({restart_error}): "
+              f"restart_window_read = 0, no restart_setup_ps", file=sys.stderr)
 
 
 if __name__ == "__main__":
