@@ -89,7 +89,7 @@ and LVS clean each time, `signoff run signoff/pll_vco.toml --only lock,drc,lvs,p
    the starvers wider still (drawing 6, next section).
 
 ## Drawing 6: the fastest band's margin at ss_cold
-Why: on drawing 4 the fastest band at VPRE ran at 1103 MHz at ss_cold, 0.24 % over the 1100 MHz
+(The fifth drawing, not kept, is under Left.) Why: on drawing 4 the fastest band at VPRE ran at 1103 MHz at ss_cold, 0.24 % over the 1100 MHz
 that N = 22 needs. The logic's search fails the calibration when code 0 is still slower than the
 target, so a few tenths of a percent of scatter or pull would keep N = 22 from starting at
 ss_cold. Aim: at least 1.5 % (1117 MHz), with both rows held, the slowest band at VPRE at ff and
