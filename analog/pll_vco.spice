@@ -311,7 +311,7 @@ XMBT0 cb0 B0 A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XCB1 B cb1 sky130_fd_pr__cap_mim_m3_1 w=2.98 l=2.98
 XMBS1 cb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
 XMBT1 cb1 B1 B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB2 C cb2 sky130_fd_pr__cap_mim_m3_1 w=2.925 l=2.925 m=2
+XCB2 C cb2 sky130_fd_pr__cap_mim_m3_1 w=3.02 l=3.02 m=2
 XMBS2 cb2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
 XMBT2 cb2 B2 C VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCB3 A cb3 sky130_fd_pr__cap_mim_m3_1 w=3.345 l=3.345

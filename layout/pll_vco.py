@@ -149,7 +149,7 @@ RES_W, RES_L = 0.35, 1.15
 # it at its switches' riser; the column's top plates are joined by a met4 strap, which comes down to
 # one via stack onto the node's top track below the column.
 CAPS = [("A", [("XCB5", "cb5", 2.62, 3), ("XCB3", "cb3", 3.345, 1), ("XCB0", "cb0", 2.135, 1)]),
-        ("C", [("XCB7", "cb7", 2.62, 3), ("XCB8", "cb8", 3.345, 1), ("XCB2", "cb2", 2.925, 2)]),
+        ("C", [("XCB7", "cb7", 2.62, 3), ("XCB8", "cb8", 3.345, 1), ("XCB2", "cb2", 3.02, 2)]),
         ("B", [("XCB6", "cb6", 2.62, 3), ("XCB4", "cb4", 3.345, 1), ("XCB1", "cb1", 2.98, 1)])]
 RING_NODES = ("A", "B", "C")
 
