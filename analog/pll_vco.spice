@@ -16,8 +16,8 @@
 *             | snk
 *        +----+--------------+
 *      XRNk       MNVk            MSVk
-*   res_high_po  native nfet     nfet 1.10/0.5       the pull-down's starvers, in parallel:
-*   0.35 x 1.15  1.345/0.5       gate VCTRL          the fixed part and the two control parts
+*   res_high_po  native nfet     nfet 1.03/0.5       the pull-down's starvers, in parallel:
+*   0.35 x 1.23  1.255/0.5       gate VCTRL          the fixed part and the two control parts
 *   (fixed)      gate VCTRL
 *        +----+--------------+
 *             |  (stage 1 only: MEN1, nfet 6/0.15, gate EN)
@@ -31,9 +31,9 @@
 *
 *   Band bank: binary-weighted cap_mim_m3_1 from the ring nodes, each bottom plate switched to VSS by
 *   an nfet MBS whose gate is the band bit (bit high = capacitor in = slower; code 0 fastest):
-*     B0: XCB0 on A (2.135 um square);  B1: XCB1 on B (2.98);  B2: XCB2 on C (two 2.925 um MIMs);
-*     B3: XCB3, XCB4, XCB8 on A, B and C (3.345 each);
-*     B4: XCB5, XCB6, XCB7 on A, B and C (three 2.62 um MIMs each),
+*     B0: XCB0 on A (2.095 um square);  B1: XCB1 on B (2.92);  B2: XCB2 on C (two 2.87 um MIMs);
+*     B3: XCB3, XCB4, XCB8 on A, B and C (3.28 each);
+*     B4: XCB5, XCB6, XCB7 on A, B and C (three 2.57 um MIMs each),
 *   each capacitor on its own switch pair, its MIMs in parallel on one bottom plate (m = 2 or 3),
 *   sides on the kit's 5 nm grid. B3 and B4, the large bits, stand in three equal parts on the
 *   three nodes, so that the ring's load stays balanced from any code to any other (node shares,
@@ -49,7 +49,7 @@
 *
 * Ports (blocks-and-ports order)
 *   VCTRL       control voltage, 0.3 to 1.5 V; frequency rises with it. Gate load only (MNV1..3
-*               1.345/0.5 and MSV1..3 1.10/0.5): no DC current, so the charge-transfer pump and
+*               1.255/0.5 and MSV1..3 1.03/0.5): no DC current, so the charge-transfer pump and
 *               filter see a capacitor.
 *   B4..B0      band code, full swing, B4 the MSB; a higher code is slower. Gate load only.
 *   EN          enable, active high, full swing. Low: ring stopped, OUT low, no static current.
@@ -67,14 +67,14 @@
 *     the control never has a dead spot at any corner; alone it gives a Kvco / f that falls 2.2
 *     times from 0.3 to 1.5 V (its gain falls as its own and the fixed current grow). The standard
 *     nfet MSV turns on at 0.5..0.7 V and adds its square-law gain over the upper half, where the
-*     native's relative gain falls: together they give Kvco / f within 1.62 to 2.62 times over
+*     native's relative gain falls: together they give Kvco / f within 1.58 to 2.46 times over
 *     0.3..1.5 V inside a band (table below; 1.36..1.48 on the first schematic cell, whose
-*     starvers were 0.69 times MNV 1.22/0.5, MSV 1.0/0.5, XRN 1.26 um). A low-threshold nfet in MSV's place (0.56/0.7, with
+*     starvers were 0.69 times these). A low-threshold nfet in MSV's place (0.56/0.7, with
 *     MIP 6/0.15, MIN 4/0.15, XRN 2.2 um) put its gain on too early (most at 0.9 V) and left the top
 *     falling: 1.66 inside a band at ss_cold (ring bench, schematic).
-*   XRN res_high_po 0.35 x 1.15 um: the fixed part I0. Its share sets the per-band range, f(1.5 V)
+*   XRN res_high_po 0.35 x 1.23 um: the fixed part I0. Its share sets the per-band range, f(1.5 V)
 *     / f(0.3 V) = 1.23..1.26 (ff_hot) .. 1.47..1.49 (ss_cold) over the bands, and so Kvco / f
-*     (12.5..46.4 %/V). A resistor rather than an nfet with its gate at VDD: no gate to bias, no flicker
+*     (13..44 %/V). A resistor rather than an nfet with its gate at VDD: no gate to bias, no flicker
 *     noise, and it spread the slowest band at 0.3 V less over the corners (ff_hot against ss: 2.14
 *     times against 2.28 with a 0.7/0.6 nfet; scratch runs on the schematic).
 *   MIN 3.4/0.15, MIP 5.2/0.15: the inverter devices at the minimum length for speed (design note
@@ -85,7 +85,7 @@
 *     range (with the low-threshold variant above: MIN 3 against 5 um, window 1.49 against 1.37;
 *     scratch runs at 0.1 V steps). Drawn as two fingers each (2 x 2.6 and 2 x 1.7 um, the node on
 *     the shared drain).
-*   MNV 1.345/0.5, MSV 1.10/0.5, XRN 1.15 um: the three parts of the pull-down current, sized with
+*   MNV 1.255/0.5, MSV 1.03/0.5, XRN 1.23 um: the three parts of the pull-down current, sized with
 *     the bank on the extraction (design note on the drawn oscillator's drawings). The drawing slows
 *     the fastest band most (its load is the ring's own devices and wiring, and every off plate's
 *     wiring; the slowest band's is mostly the MIMs), so it shrinks the bank's range, and the logic
@@ -99,14 +99,9 @@
 *     current), 1179 and 1139 MHz, with the slowest band at VPRE 788 (ff) and 791 MHz (ff_hot)
 *     (MNV 1.22, MSV 1.0, XRN 1.26 um). The present bank (design note "Oscillator: the band
 *     bank's uneven steps") hangs more wiring on the nodes (a ninth capacitor, taller columns) and
-*     ran the fastest band at VPRE at 1095 MHz at ss_cold; the starvers 1.03 times wider (MNV
-*     1.255, MSV 1.03, XRN 1.23 um): 1139 and 1103 MHz at ss and ss_cold, the slowest band at VPRE
-*     772 (ff) and 774 MHz (ff_hot), which left N = 22 at ss_cold 0.24 % to spare. 1.07 times
-*     wider still (these sizes), the bank's MIMs 1.04 times larger in capacitance to hold the
-*     slowest band: 1159 and 1126 MHz at ss and ss_cold (2.35 % over N = 22's 1100), the slowest
-*     band at VPRE 769 (ff) and 770 MHz (ff_hot). Starver width buys little at the fastest band
-*     (1.07 times wider with the larger MIMs, 1.02 times faster at ss_cold, code 0, VPRE: ring
-*     bench), where the ring's inverters and their own load share the period.
+*     ran the fastest band at VPRE at 1095 MHz at ss_cold; the starvers 1.03 times wider (these
+*     sizes): 1139 and 1103 MHz at ss and ss_cold, the slowest band at VPRE 772 (ff) and 774 MHz
+*     (ff_hot).
 *   MEN1 6/0.15: stage 1's enable, wide so that its drop is small next to XRN1, MNV1 and MSV1;
 *     drawn as three fingers of 2 um.
 *   MAUP 0.42/0.15: the minimum switch.
@@ -146,18 +141,16 @@
 *     B3 out and 212..230 with B3 in, so that step 11 -> 12 was 3 to 4 times its neighbours). Hence
 *     B3 and B4 in equal thirds; B0..B2 stay on one node each, the largest of them (B2, 4 of 31)
 *     moving a neighbour's share by about 17 %.
-*     The sizes: B0 2.135 um, B1 2.98, B2 2 x 2.925, B3 3.345 a node, B4 3 x 2.62 a node: the
-*     fourth drawing of this bank, each MIM trimmed on the ring run of the one before (a replay of
-*     that run's periods with each bit's change in MIM, at the measured ps per fF; design note),
-*     then all made 1.04 times larger in capacitance (2 % in side) with the starvers 1.07 times
-*     wider, for the slowest band at VPRE. A bit's
+*     The sizes: B0 2.095 um, B1 2.92, B2 2 x 2.87, B3 3.28 a node, B4 3 x 2.57 a node, the fourth
+*     drawing of this bank, each trimmed on the ring run of the one before (a replay of that run's
+*     periods with each bit's change in MIM, at the measured ps per fF; design note). A bit's
 *     weight is its MIM less the wiring its off plate hangs on its node (2 to 4 fF a plate), and
 *     the kit's MIM corners move the MIM's area and its edge (dw) but not the wiring, so a
 *     capacitor of several MIMs tracks the small ones over the corners. Two plates of one node's
 *     column couple through their risers, which run side by side (0.8 to 1.1 fF): the coupling
 *     loads an off plate only while the other bit is in, so each bit's weight still depends on the
-*     others', and the largest ratio of two adjacent steps stays 1.78 to 1.92 (goal 1.5; design
-*     note). The fastest to the slowest band at 0.3 V: 2.50 (ff_hot) .. 3.22 (ss_cold). Switches
+*     others', and the largest ratio of two adjacent steps stays 1.75 to 1.92 (goal 1.5; design
+*     note). The fastest to the slowest band at 0.3 V: 2.45 (ff_hot) .. 3.14 (ss_cold). Switches
 *     MBS 0.55 um for B0, 0.78 B1, 1.56 B2, 1.0 for each third of B3 and 2.08 for each of B4:
 *     on-resistance times capacitance about 20 ps; small switches keep the off-state load low.
 *     MBT 0.42/0.15, the minimum pfet: the ties cost about 8 % of the fastest band's speed (their
@@ -167,7 +160,7 @@
 *     puts its threshold below the ring's); OUT 1/2 drives the divider's first CKIN, the buffer's
 *     NAND and 5 fF of wire.
 *
-* Layout: layout/pll_vco.py (38.72 x 51.51 um, 1994 um^2 with its guard ring; DRC in the kit's
+* Layout: layout/pll_vco.py (38.72 x 51.22 um, 1983 um^2 with its guard ring; DRC in the kit's
 *   KLayout deck and in Magic, LVS in netgen: `signoff run signoff/pll_vco.toml`). The three stages
 *   side by side (MIP1..3 over MIN1..3), A's switches left of them, the output stage, C's and B's
 *   switches right; each node's capacitors stacked in a column over its switches, each plate left
@@ -178,59 +171,59 @@
 *   nfets in their own thick-oxide islands. In each channel the three nodes' tracks are made as
 *   long as the longest.
 *   Extracted wiring (capacitance only, `signoff run signoff/pll_vco.toml --only lock,drc,lvs,pex`,
-*   every other net counted): A 14.7, B 17.2, C 18.0 fF (B, the middle track in both channels,
-*   couples to A and C: 2.1 and 3.1 fF), the bottom plates' nets 5.3..8.1 fF (6.7 fF of it to the
-*   bit lines in all), sn1..3 5.9..6.7, se1 4.6, o1 3.3, OUT 3.3 fF. The schematic has no wire
+*   every other net counted): A 14.6, B 17.0, C 17.7 fF (B, the middle track in both channels,
+*   couples to A and C: 2.1 and 3.1 fF), the bottom plates' nets 5.2..7.9 fF (6.7 fF of it to the
+*   bit lines in all), sn1..3 5.8..6.7, se1 4.6, o1 3.3, OUT 3.3 fF. The schematic has no wire
 *   loads: every bench simulates the extraction.
 *
 * Measured (extracted layout, capacitance only; ring bench,
-* `signoff sim signoff/pll_vco.toml ring --corner tt,ss,ff,ss_cold,ff_hot -j 5` on the working tree
+* `signoff sim signoff/pll_vco.toml ring --corner tt,ss,ff,ss_cold,ff_hot -j 4` on the working tree
 * of 2026-12-22 with this cell, with its real loads as their schematics: pll_outbuf with pll_bias,
 * 5 fF wire, 40 fF on OUTP and OUTN, and pll_div's front (its first stage and the FB inverters, the
 * later stages as their load) in the fine deck at 0.05 V steps, whose points give every row below;
 * the whole pll_div at N = 20 in one more run, for the block powers near 1 GHz and the EN-low state)
 *   corner             coverage  overlap  f(code 0,  f(code 31, Kvco/f     Kvco/f spread  VCO power near 1 GHz
 *                      margin    min      1.5 V)     0.3 V)     %/V        in band/corner (bench point)
-*   tt 1.8V 25C        13.4 %    82.6 %   1724 MHz   457 MHz    15.4..30.9  1.87 / 2.00   0.870 mW (code 13, 1.5 V)
-*   ss 1.71V 85C       10.5 %    77.7 %   1322 MHz   330 MHz    13.7..28.1  1.88 / 2.06   0.639 mW (code 6, 1.5 V)
-*   ff 1.89V -40C      16.1 %    85.4 %   2271 MHz   635 MHz    17.3..34.5  1.88 / 1.99   1.183 mW (code 26, 1.5 V)
-*   ss_cold 1.71V -40C 16.4 %    84.4 %   1366 MHz   290 MHz    17.3..46.4  2.62 / 2.69   0.643 mW (code 6, 1.5 V)
-*   ff_hot 1.89V 85C    9.7 %    76.2 %   2091 MHz   680 MHz    12.5..22.5  1.62 / 1.80   0.929 mW (code 15, 0.3 V)
+*   tt 1.8V 25C        12.6 %    83.1 %   1696 MHz   459 MHz    16.0..30.0  1.77 / 1.88   0.853 mW (code 13, 1.5 V)
+*   ss 1.71V 85C       10.8 %    78.2 %   1300 MHz   331 MHz    14.0..27.4  1.79 / 1.96   0.625 mW (code 6, 1.5 V)
+*   ff 1.89V -40C      15.9 %    85.8 %   2235 MHz   639 MHz    17.9..34.3  1.81 / 1.92   1.161 mW (code 26, 1.5 V)
+*   ss_cold 1.71V -40C 16.9 %    84.9 %   1343 MHz   291 MHz    18.1..45.1  2.46 / 2.50   0.630 mW (code 6, 1.5 V)
+*   ff_hot 1.89V 85C    9.6 %    76.6 %   2062 MHz   685 MHz    12.8..22.4  1.58 / 1.75   0.912 mW (code 15, 0.3 V)
 *   (coverage margin: pllmeas.coverage_margin_pct, targets 800..1100 MHz in 50 MHz steps; overlap:
 *   pllmeas.overlap_min_pct over adjacent codes; Kvco / f: at 0.05 V steps of every band, the
 *   bench's kf_min_pct_per_v..kf_max_pct_per_v, kf_spread (largest max / min inside one band over
 *   0.3..1.5 V) and kf_corner_spread (max / min over every band); nonmonotonic_bands = 0 at every
-*   corner. The goal of 1.3 inside a band is not met: 1.62..2.62. The bench's point nearest 1 GHz
+*   corner. The goal of 1.3 inside a band is not met: 1.58..2.46. The bench's point nearest 1 GHz
 *   moves with the grid.)
 *   Band steps (f(k + 1) / f(k) - 1 of the same run's points, read at 0.3 V and at the preset VPRE,
-*   each band there interpolated between its 0.05 V points): -1.82 to -6.90 %, the largest ratio of
-*   two adjacent steps 1.89 / 1.92 / 1.84 / 1.90 / 1.89 at 0.3 V and 1.80 / 1.80 / 1.81 / 1.78 /
-*   1.87 at VPRE (tt / ss / ff / ss_cold / ff_hot; 3.68 / 3.39 / 4.25 / 2.73 / 4.82 with the bank
-*   before); the nearest band to N x 50 MHz at VPRE within 2.24 / 2.21 / 1.04 / 2.35 / 1.05 % of
+*   each band there interpolated between its 0.05 V points): -1.75 to -6.73 %, the largest ratio of
+*   two adjacent steps 1.80 / 1.87 / 1.87 / 1.85 / 1.92 at 0.3 V and 1.75 / 1.79 / 1.81 / 1.75 /
+*   1.88 at VPRE (tt / ss / ff / ss_cold / ff_hot; 3.68 / 3.39 / 4.25 / 2.73 / 4.82 with the bank
+*   before); the nearest band to N x 50 MHz at VPRE within 2.62 / 2.08 / 1.11 / 2.83 / 1.21 % of
 *   every N from 16 to 22 (4.74 / 2.92 / 1.33 / 2.60 / 1.92 % before). The fastest band at VPRE
-*   1502 / 1159 / 1959 / 1126 / 1905 MHz, the slowest 534 / 374 / 769 / 353 / 770 MHz. Every step
+*   1475 / 1139 / 1924 / 1103 / 1875 MHz, the slowest 536 / 375 / 772 / 353 / 774 MHz. Every step
 *   and release by corner and N: design note "Oscillator: the band bank's uneven steps".
 *   EN low (operating point, code 0, 0.3 V): OUT below 0.1 mV and oscillator supply current
 *   0.0212 uA (tt), 0.0224 (ss), 0.0212 (ff), 0.0188 (ss_cold), 0.303 uA (ff_hot, leakage).
-*   Start: latest first OUT edge after EN rises (startup_max_ns) 0.71 / 0.87 / 0.59 / 1.04 / 0.57 ns
+*   Start: latest first OUT edge after EN rises (startup_max_ns) 0.71 / 0.87 / 0.59 / 1.02 / 0.57 ns
 *   (tt / ss / ff / ss_cold / ff_hot).
 *   Tuning at tt, MHz at VCTRL = 0.3 / 1.5 V, and Kvco / f over 0.3..1.5 V, %/V:
-*     code  0:  1298 /  1724, 15.4..28.3;   code  1:  1228 /  1641, 15.8..28.8
-*     code  2:  1184 /  1589, 16.0..29.3;   code  3:  1119 /  1509, 16.2..29.6
-*     code  4:  1085 /  1461, 16.1..29.8;   code  5:  1023 /  1383, 16.4..30.0
-*     code  6:   987 /  1337, 16.6..30.2;   code  7:   932 /  1264, 16.7..30.4
-*     code  8:   877 /  1191, 16.6..30.5;   code  9:   845 /  1148, 16.7..30.5
-*     code 10:   819 /  1115, 16.8..30.7;   code 11:   790 /  1075, 16.8..30.7
-*     code 12:   765 /  1042, 16.7..30.9;   code 13:   738 /  1004, 16.7..30.8
-*     code 14:   716 /   975, 16.9..30.8;   code 15:   691 /   940, 16.7..30.8
-*     code 16:   668 /   905, 16.6..30.6;   code 17:   647 /   877, 16.5..30.4
-*     code 18:   630 /   856, 16.6..30.6;   code 19:   611 /   829, 16.9..30.6
-*     code 20:   596 /   810, 16.7..30.7;   code 21:   578 /   784, 16.7..30.6
-*     code 22:   563 /   766, 16.7..30.6;   code 23:   546 /   742, 16.7..30.6
-*     code 24:   534 /   725, 16.7..30.6;   code 25:   522 /   708, 16.4..30.6
-*     code 26:   511 /   693, 16.8..30.7;   code 27:   499 /   678, 16.6..30.7
-*     code 28:   487 /   662, 16.6..30.6;   code 29:   477 /   647, 16.6..30.7
-*     code 30:   467 /   634, 16.6..30.7;   code 31:   457 /   620, 16.6..30.6
+*     code  0:  1277 /  1696, 16.0..27.6;   code  1:  1209 /  1616, 16.2..28.1
+*     code  2:  1167 /  1565, 16.4..28.6;   code  3:  1105 /  1488, 16.6..28.8
+*     code  4:  1071 /  1441, 16.6..29.0;   code  5:  1011 /  1366, 16.7..29.3
+*     code  6:   977 /  1322, 16.9..29.4;   code  7:   924 /  1252, 17.1..29.7
+*     code  8:   871 /  1182, 17.3..29.7;   code  9:   840 /  1140, 17.0..29.7
+*     code 10:   815 /  1108, 17.3..29.9;   code 11:   787 /  1069, 17.2..29.8
+*     code 12:   762 /  1036, 17.3..30.0;   code 13:   736 /  1000, 17.1..30.0
+*     code 14:   714 /   972, 17.1..30.0;   code 15:   690 /   938, 17.1..29.9
+*     code 16:   667 /   904, 16.9..29.6;   code 17:   646 /   876, 17.0..29.6
+*     code 18:   630 /   855, 16.9..29.7;   code 19:   611 /   829, 17.1..29.8
+*     code 20:   596 /   810, 17.1..29.9;   code 21:   579 /   785, 17.2..29.7
+*     code 22:   564 /   767, 17.1..29.9;   code 23:   547 /   743, 17.1..29.8
+*     code 24:   535 /   727, 16.9..29.9;   code 25:   524 /   710, 17.0..29.8
+*     code 26:   513 /   696, 16.9..29.9;   code 27:   501 /   680, 17.1..29.9
+*     code 28:   489 /   664, 17.0..29.9;   code 29:   479 /   651, 17.0..29.9
+*     code 30:   469 /   636, 17.0..29.9;   code 31:   459 /   623, 17.1..29.8
 *
 * The extraction factor (of the drawing and bank before the design note on the band bank's uneven
 * steps, with MNV 1.22, MSV 1.0 and XRN 1.26 um; not rerun on this cell): the extracted ring's
@@ -283,21 +276,21 @@
 * ring stage 1: C -> A, its pull-down through MEN1
 XMIP1 A C VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XMIN1 A C sn1 VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
-XRN1 sn1 se1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-XMNV1 sn1 VCTRL se1 VSS sky130_fd_pr__nfet_03v3_nvt w=1.345 l=0.5 ad=0.39 as=0.39 pd=3.27 ps=3.27
-XMSV1 sn1 VCTRL se1 VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XRN1 sn1 se1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.23
+XMNV1 sn1 VCTRL se1 VSS sky130_fd_pr__nfet_03v3_nvt w=1.255 l=0.5 ad=0.364 as=0.364 pd=3.09 ps=3.09
+XMSV1 sn1 VCTRL se1 VSS sky130_fd_pr__nfet_01v8 w=1.03 l=0.5 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
 * ring stage 2: A -> B
 XMIP2 B A VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XMIN2 B A sn2 VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
-XRN2 sn2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-XMNV2 sn2 VCTRL VSS VSS sky130_fd_pr__nfet_03v3_nvt w=1.345 l=0.5 ad=0.39 as=0.39 pd=3.27 ps=3.27
-XMSV2 sn2 VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XRN2 sn2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.23
+XMNV2 sn2 VCTRL VSS VSS sky130_fd_pr__nfet_03v3_nvt w=1.255 l=0.5 ad=0.364 as=0.364 pd=3.09 ps=3.09
+XMSV2 sn2 VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1.03 l=0.5 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
 * ring stage 3: B -> C
 XMIP3 C B VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XMIN3 C B sn3 VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
-XRN3 sn3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-XMNV3 sn3 VCTRL VSS VSS sky130_fd_pr__nfet_03v3_nvt w=1.345 l=0.5 ad=0.39 as=0.39 pd=3.27 ps=3.27
-XMSV3 sn3 VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XRN3 sn3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.23
+XMNV3 sn3 VCTRL VSS VSS sky130_fd_pr__nfet_03v3_nvt w=1.255 l=0.5 ad=0.364 as=0.364 pd=3.09 ps=3.09
+XMSV3 sn3 VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1.03 l=0.5 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
 * enable: stage 1's pull-down switch; A held at VDD while EN is low
 XMEN1 se1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMAUP A EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -305,31 +298,31 @@ XMAUP A EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * B2's capacitor is two equal MIMs in parallel (m = 2), each of B4's three (m = 3), on one switch;
 * MBS puts the bottom plate at VSS (bit high, capacitor in), MBT shorts it to its ring node (bit
 * low, out)
-XCB0 A cb0 sky130_fd_pr__cap_mim_m3_1 w=2.135 l=2.135
+XCB0 A cb0 sky130_fd_pr__cap_mim_m3_1 w=2.095 l=2.095
 XMBS0 cb0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMBT0 cb0 B0 A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB1 B cb1 sky130_fd_pr__cap_mim_m3_1 w=2.98 l=2.98
+XCB1 B cb1 sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92
 XMBS1 cb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
 XMBT1 cb1 B1 B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB2 C cb2 sky130_fd_pr__cap_mim_m3_1 w=3.02 l=3.02 m=2
+XCB2 C cb2 sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87 m=2
 XMBS2 cb2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
 XMBT2 cb2 B2 C VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB3 A cb3 sky130_fd_pr__cap_mim_m3_1 w=3.345 l=3.345
+XCB3 A cb3 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 XMBS3 cb3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBT3 cb3 B3 A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB4 B cb4 sky130_fd_pr__cap_mim_m3_1 w=3.345 l=3.345
+XCB4 B cb4 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 XMBS4 cb4 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBT4 cb4 B3 B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB8 C cb8 sky130_fd_pr__cap_mim_m3_1 w=3.345 l=3.345
+XCB8 C cb8 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 XMBS8 cb8 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBT8 cb8 B3 C VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB5 A cb5 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62 m=3
+XCB5 A cb5 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57 m=3
 XMBS5 cb5 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
 XMBT5 cb5 B4 A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB6 B cb6 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62 m=3
+XCB6 B cb6 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57 m=3
 XMBS6 cb6 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
 XMBT6 cb6 B4 B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB7 C cb7 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62 m=3
+XCB7 C cb7 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57 m=3
 XMBS7 cb7 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
 XMBT7 cb7 B4 C VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * output stage: B -> o1 -> OUT

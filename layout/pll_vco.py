@@ -91,10 +91,10 @@ RES_GAP = 0.55       # bottom channel's outermost track to the resistor row's rp
 # nets (sn1..3, se1), which carry no ring node.
 N_ROW = [
     ("MEN1", 2.0, ["VSS", "se1", "VSS", "se1"], [("EN", 0.15)] * 3, "n"),
-    ("MSV1", 1.1, ["se1", "sn1"], [("VCTRL", 0.5)], "n"),
-    ("MNV1", 1.345, ["se1", "sn1"], [("VCTRL", 0.5)], "nvt"),
-    ("MNV2_MNV3", 1.345, ["sn2", "VSS", "sn3"], [("VCTRL", 0.5), ("VCTRL", 0.5)], "nvt"),
-    ("MSV2_MSV3", 1.1, ["sn2", "VSS", "sn3"], [("VCTRL", 0.5), ("VCTRL", 0.5)], "n"),
+    ("MSV1", 1.03, ["se1", "sn1"], [("VCTRL", 0.5)], "n"),
+    ("MNV1", 1.255, ["se1", "sn1"], [("VCTRL", 0.5)], "nvt"),
+    ("MNV2_MNV3", 1.255, ["sn2", "VSS", "sn3"], [("VCTRL", 0.5), ("VCTRL", 0.5)], "nvt"),
+    ("MSV2_MSV3", 1.03, ["sn2", "VSS", "sn3"], [("VCTRL", 0.5), ("VCTRL", 0.5)], "n"),
     ("MBS5", 2.08, ["cb5", "VSS"], [("B4", 0.15)], "n"),
     ("MBS3", 1.0, ["cb3", "VSS"], [("B3", 0.15)], "n"),
     ("MBS0", 0.55, ["cb0", "VSS"], [("B0", 0.15)], "n"),
@@ -140,7 +140,7 @@ P_ROW = [
 # second riser beside the resistor.
 RESISTORS = [("XRN1", "MSV1", "sn1", "se1"), ("XRN2", "MNV2_MNV3", "sn2", "VSS"),
              ("XRN3", "MSV2_MSV3", "sn3", "VSS")]
-RES_W, RES_L = 0.35, 1.15
+RES_W, RES_L = 0.35, 1.23
 
 # The band bank: one column of capacitors for each ring node, over that node's switches, the largest
 # at the bottom: (node, [(name, bottom plate's net, side, plates)]); sides on the 5 nm grid (the
@@ -148,9 +148,9 @@ RES_W, RES_L = 0.35, 1.15
 # one bottom plate (the schematic's parallel MIMs of that switch). Each bottom plate's tab hangs below
 # it at its switches' riser; the column's top plates are joined by a met4 strap, which comes down to
 # one via stack onto the node's top track below the column.
-CAPS = [("A", [("XCB5", "cb5", 2.62, 3), ("XCB3", "cb3", 3.345, 1), ("XCB0", "cb0", 2.135, 1)]),
-        ("C", [("XCB7", "cb7", 2.62, 3), ("XCB8", "cb8", 3.345, 1), ("XCB2", "cb2", 3.02, 2)]),
-        ("B", [("XCB6", "cb6", 2.62, 3), ("XCB4", "cb4", 3.345, 1), ("XCB1", "cb1", 2.98, 1)])]
+CAPS = [("A", [("XCB5", "cb5", 2.57, 3), ("XCB3", "cb3", 3.28, 1), ("XCB0", "cb0", 2.095, 1)]),
+        ("C", [("XCB7", "cb7", 2.57, 3), ("XCB8", "cb8", 3.28, 1), ("XCB2", "cb2", 2.87, 2)]),
+        ("B", [("XCB6", "cb6", 2.57, 3), ("XCB4", "cb4", 3.28, 1), ("XCB1", "cb1", 2.92, 1)])]
 RING_NODES = ("A", "B", "C")
 
 # ---------------------------------------------------------------- wiring by hand

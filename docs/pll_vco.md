@@ -19,8 +19,8 @@ starvers MSV and MNV, A's bank switches, MIN1..3, the output stage's nfets, C's 
 the VSS and VDD tap rails; the P row in its nwell (MAUP and A's tie pfets, MIP1..3, the output
 stage's pfets, C's and B's ties), each tie pfet MBT right above its switch MBS; the top channel; and
 the band bank, one column of capacitors for each ring node above that node's switches, 2.3 um
-apart (A: B4's part, three 2.62 um MIMs; B3's, 3.345 um; B0, 2.135 um. C: B4's part; B3's; B2, two
-2.925 um MIMs. B: B4's part; B3's; B1, 2.98 um). The MIMs of one capacitor stand 0.84 um apart on
+apart (A: B4's part, three 2.57 um MIMs; B3's, 3.28 um; B0, 2.095 um. C: B4's part; B3's; B2, two
+2.87 um MIMs. B: B4's part; B3's; B1, 2.92 um). The MIMs of one capacitor stand 0.84 um apart on
 one bottom plate; each capacitor's plate lies left of its own riser, so that the risers of the
 capacitors above it pass beside it, not under it, and the column's met4 strap is carried sideways
 to the plates it misses. A p-tap guard ring on VSS around it all. The native 3.3 V nfets (MNV) sit
@@ -46,21 +46,21 @@ on the extraction (the ring bench at the five corners). The planted layout fault
 (tests/faults/vco_native_marker.patch: the native nfets drawn without the native marker) fails LVS:
 Magic reads them as the 5 V native nfet_05v0_nvt.
 
-Area: 38.72 um x 51.51 um = 1994 um^2 with its guard ring (`python3 layout/pll_vco.py`; 1601 um^2
+Area: 38.72 um x 51.22 um = 1983 um^2 with its guard ring (`python3 layout/pll_vco.py`; 1601 um^2
 before the bank of the design note on the uneven steps).
 
 ## Wiring capacitance (extracted, `signoff run signoff/pll_vco.toml --only lock,drc,lvs,pex`, every other net counted)
 
 | net | A | B | C | cb0..cb8 | sn1..sn3 | se1 | o1 | OUT | VCTRL |
 |---|---|---|---|---|---|---|---|---|---|
-| fF | 14.7 | 17.2 | 18.0 | 5.3..8.1 | 5.9..6.7 | 4.6 | 3.3 | 3.3 | 4.1 |
+| fF | 14.6 | 17.0 | 17.7 | 5.2..7.9 | 5.8..6.7 | 4.6 | 3.3 | 3.3 | 4.1 |
 
 B, the middle track in both channels, couples to both other nodes (2.1 fF to A, 3.1 fF to C). A
 bottom plate's wiring loads its node whenever its bit is low (the tie shorts the plate to the
 node), so in the fastest band all nine load the ring; the wiring from the plates to the bit lines
 is 6.7 fF in all (11.4 fF with the jumpers beside the risers). Two plates of one node's column
 couple through their risers, which run side by side 1.14 um apart (B3's plate to B0's, B1's and
-B2's 1.07..1.09 fF, to B4's 0.80 fF on each node): that coupling loads an off plate only while the
+B2's 1.06..1.08 fF, to B4's 0.80 fF on each node): that coupling loads an off plate only while the
 other bit is in, and it is what is left of the steps' unevenness (design note).
 
 ## The extraction factor
@@ -77,8 +77,8 @@ rerun on this one.
 
 ## The band bank
 
-Five bits, code 0 the fastest: B0 on A (2.135 um MIM), B1 on B (2.98 um), B2 on C (two 2.925 um
-MIMs), B3 in three equal parts on A, B and C (3.345 um each) and B4 likewise (three 2.62 um MIMs a
+Five bits, code 0 the fastest: B0 on A (2.095 um MIM), B1 on B (2.92 um), B2 on C (two 2.87 um
+MIMs), B3 in three equal parts on A, B and C (3.28 um each) and B4 likewise (three 2.57 um MIMs a
 node), each capacitor on its own switch MBS to VSS and tie MBT to its node. The large bits stand
 on all three nodes because a node's share of the period falls with its own load and rises with
 the others' (measured on the drawing before, 10 fF added to one node: equal shares within 9 %
@@ -87,28 +87,27 @@ with 4 units on A and on B; the cell's header has the table): a bit on one or tw
 more or less as the other bits come and go, which made step 11 -> 12 3 to 4 times its
 neighbours. B4's and B2's capacitors are several small MIMs so that their edge, which the kit's
 MIM corners move, keeps pace with the small bits'. Ring bench on this drawing, at 0.3 V / at the
-preset VPRE: every step between -1.82 and -6.90 %; the largest ratio of two adjacent steps 1.89 /
-1.80 (tt), 1.92 / 1.80 (ss), 1.84 / 1.81 (ff), 1.90 / 1.78 (ss_cold), 1.89 / 1.87 (ff_hot),
+preset VPRE: every step between -1.75 and -6.73 %; the largest ratio of two adjacent steps 1.80 /
+1.75 (tt), 1.87 / 1.79 (ss), 1.87 / 1.81 (ff), 1.85 / 1.75 (ss_cold), 1.92 / 1.88 (ff_hot),
 against 2.73 to 4.82 before; the goal of 1.5 is not met (what is left, and why: design note
 "Oscillator: the band bank's uneven steps", with every step and release). The band nearest
-N x 50 MHz at VPRE is within 2.24 / 2.21 / 1.04 / 2.35 / 1.05 % of every N from 16 to 22 (tt / ss
+N x 50 MHz at VPRE is within 2.62 / 2.08 / 1.11 / 2.83 / 1.21 % of every N from 16 to 22 (tt / ss
 / ff / ss_cold / ff_hot; 4.74 / 2.92 / 1.33 / 2.60 / 1.92 % before). The fastest band at VPRE
-runs at 1159 MHz at ss and 1126 MHz at ss_cold (N = 22 needs 1100: 2.35 % to spare, with the
-starvers MNV 1.345/0.5, MSV 1.10/0.5, XRN 1.15 um, 1.07 times those that left 0.24 %), the slowest
-at 769 and 770 MHz at ff and ff_hot (N = 16 needs one at or under 800).
+runs at 1139 MHz at ss and 1103 MHz at ss_cold (N = 22 needs 1100), the slowest at 772 and
+774 MHz at ff and ff_hot.
 
 ## The rows on the extraction
 
-Ring bench, `signoff sim signoff/pll_vco.toml ring --corner tt,ss,ff,ss_cold,ff_hot -j 5` on the
+Ring bench, `signoff sim signoff/pll_vco.toml ring --corner tt,ss,ff,ss_cold,ff_hot -j 4` on the
 working tree of 2026-12-22 with this drawing (not yet a sign-off run):
 
 | corner | coverage margin | least overlap | f(code 0, 1.5 V) | f(code 31, 0.3 V) |
 |---|---|---|---|---|
-| tt | 13.4 % | 82.6 % | 1724 MHz | 457 MHz |
-| ss | 10.5 % | 77.7 % | 1322 MHz | 330 MHz |
-| ff | 16.1 % | 85.4 % | 2271 MHz | 635 MHz |
-| ss_cold | 16.4 % | 84.4 % | 1366 MHz | 290 MHz |
-| ff_hot | 9.7 % | 76.2 % | 2091 MHz | 680 MHz |
+| tt | 12.6 % | 83.1 % | 1696 MHz | 459 MHz |
+| ss | 10.8 % | 78.2 % | 1300 MHz | 331 MHz |
+| ff | 15.9 % | 85.8 % | 2235 MHz | 639 MHz |
+| ss_cold | 16.9 % | 84.9 % | 1343 MHz | 291 MHz |
+| ff_hot | 9.6 % | 76.6 % | 2062 MHz | 685 MHz |
 
 band_coverage asks 0 % and band_overlap 10 %: both met at every corner; both are hardest at ff_hot,
 where each band's range is narrowest (f(1.5 V) / f(0.3 V) = 1.23..1.26 over the bands, against

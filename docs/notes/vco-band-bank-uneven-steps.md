@@ -84,52 +84,62 @@ and LVS clean each time, `signoff run signoff/pll_vco.toml --only lock,drc,lvs,p
    ss_cold (the larger MIMs and the carried straps, 1.3 fF more on the nodes).
 4. The starvers 1.03 times wider (MNV 1.255/0.5, MSV 1.03/0.5, XRN 1.23 um) and the MIMs trimmed
    on the third run (B0 2.095 um, B1 2.92, B2 2 x 2.87, B3 3.28 a node, B4 3 x 2.57 a node)
-   (/tmp/bank/ring4). The replay of this run's periods finds no set of MIM sizes that brings the
-   worst ratio under 1.84. The bank as it stands is this one with its MIMs 2 % larger in side and
-   the starvers wider still (drawing 6, next section).
+   (/tmp/bank/ring4): this is the bank as it stands. The replay of this run's periods finds no
+   set of MIM sizes that brings the worst ratio under 1.84.
 
-## Drawing 6: the fastest band's margin at ss_cold
-(The fifth drawing, not kept, is under Left.) Why: on drawing 4 the fastest band at VPRE ran at 1103 MHz at ss_cold, 0.24 % over the 1100 MHz
+## Drawings 6 and 7, not kept: the fastest band's margin at ss_cold
+Why: on drawing 4 the fastest band at VPRE runs at 1103 MHz at ss_cold, 0.24 % over the 1100 MHz
 that N = 22 needs. The logic's search fails the calibration when code 0 is still slower than the
 target, so a few tenths of a percent of scatter or pull would keep N = 22 from starting at
 ss_cold. Aim: at least 1.5 % (1117 MHz), with both rows held, the slowest band at VPRE at ff and
-ff_hot at or under 800 MHz with about the margin it had (772 / 774 MHz), and the steps about as
-even.
+ff_hot at or under 800 MHz with about the margin it has (772 / 774 MHz), and the largest ratio of
+adjacent steps about where it is (1.75..1.92).
 
-What changed: the starvers 1.07 times wider (MNV 1.345/0.5, MSV 1.10/0.5, XRN 1.15 um) and every
-MIM 1.04 times larger in capacitance, 2 % in side (B0 2.135 um, B1 2.98, B2 2 x 2.925, B3 3.345 a
-node, B4 3 x 2.62 a node), for the slowest band; the cell 0.29 um taller (38.72 x 51.51 um). Sized
-by scratch runs on drawing 4's extraction (the starvers' widths, the resistors' length and the
+Sizing: scratch runs on drawing 4's extraction (the starvers' widths, the resistors' length and the
 MIMs' sides scaled in the extracted netlist; code 0 at VPRE at ss_cold and code 31 at VPRE at ff
 and ff_hot, f from OUT's 4th to 12th rising crossing; the unscaled deck gave code 0 1105 MHz at
 ss_cold against the ring bench's 1103): starvers 1.06 / 1.10 / 1.15 times wider ran code 0 at
 1128 / 1143 / 1161 MHz at ss_cold, and 1.10 times wider ran code 31 at ff from 773 to 798 MHz;
-1.07 times wider with the MIMs 1.04 times larger, 1131 MHz at ss_cold and 772 MHz at ff_hot, code
-31 at ff 776 / 766 MHz with the MIMs 1.03 / 1.05 times larger. Starver width buys little at the
-fastest band (2 % for 7 %): its period is shared with the ring's inverters and their own load.
+1.07 times wider with every MIM 1.04 times larger in capacitance, 1131 MHz at ss_cold and 772 MHz
+at ff_hot, code 31 at ff 776 / 766 MHz with the MIMs 1.03 / 1.05 times larger. Starver width buys
+little at the fastest band (about 2 % for 7 %).
 
-Figures (ring bench, /tmp/bank2/ring1; tables below): the fastest band at VPRE 1502 / 1159 / 1959
-/ 1126 / 1905 MHz (tt / ss / ff / ss_cold / ff_hot; 1475 / 1139 / 1924 / 1103 / 1875 on drawing
-4), 2.35 % over N = 22's 1100 at ss_cold; the slowest 534 / 374 / 769 / 353 / 770 MHz (536 / 375
-/ 772 / 353 / 774); band_coverage 13.4 / 10.5 / 16.1 / 16.4 / 9.7 %, band_overlap 82.6 / 77.7 /
-85.4 / 84.4 / 76.2 %; the largest ratio of adjacent steps 1.89 / 1.92 / 1.84 / 1.90 / 1.89 at 0.3 V
-and 1.80 / 1.80 / 1.81 / 1.78 / 1.87 at VPRE (1.80 / 1.87 / 1.87 / 1.85 / 1.92 and 1.75 / 1.79 /
-1.81 / 1.75 / 1.88 on drawing 4), at the same places (codes 4 and 8); releases within 2.24 / 2.21
-/ 1.04 / 2.35 / 1.05 % (2.62 / 2.08 / 1.11 / 2.83 / 1.21). Kvco / f 12.5..46.4 %/V, inside a band
-1.62..2.62 times (12.8..45.1 and 1.58..2.46 on drawing 4); no band non-monotonic. Extracted wiring
-(capacitance only): A 14.7, B 17.2, C 18.0 fF (14.6, 17.0, 17.7), the plates' nets 5.3..8.1 fF,
-6.7 fF of it to the bit lines, as before. DRC (KLayout and Magic) and LVS clean (`signoff run
-signoff/pll_vco.toml --only lock,drc,lvs,pex`). Command: `signoff sim signoff/pll_vco.toml ring
---corner tt,ss,ff,ss_cold,ff_hot -j 5 --out /tmp/bank2/ring1`.
+6. The starvers 1.07 times wider (MNV 1.345/0.5, MSV 1.10/0.5, XRN 1.15 um), every MIM 2 % larger
+   in side (B0 2.135 um, B1 2.98, B2 2 x 2.925, B3 3.345 a node, B4 3 x 2.62 a node; cell 38.72 x
+   51.51 um) (ring bench, /tmp/bank2/ring1; DRC in KLayout and Magic and LVS clean): the fastest
+   band at VPRE 1502 / 1159 / 1959 / 1126 / 1905 MHz (tt / ss / ff / ss_cold / ff_hot), 2.35 % over
+   N = 22's 1100 at ss_cold; the slowest 534 / 374 / 769 / 353 / 770 MHz; band_coverage 13.4 /
+   10.5 / 16.1 / 16.4 / 9.7 %, band_overlap 82.6 / 77.7 / 85.4 / 84.4 / 76.2 %; the largest ratio
+   of adjacent steps 1.89 / 1.92 / 1.84 / 1.90 / 1.89 at 0.3 V and 1.80 / 1.80 / 1.81 / 1.78 / 1.87
+   at VPRE, at codes 4 and 8 as on drawing 4; releases within 2.24 / 2.21 / 1.04 / 2.35 / 1.05 %;
+   Kvco / f 12.5..46.4 %/V, inside a band 1.62..2.62 times. Every row of the ring bench and every
+   aim met, but the model bench at ss_cold (`signoff sim signoff/metxpll.toml model --corner
+   ss_cold`) missed loop_bandwidth: 0.959 MHz, under its 1 MHz, at band 4 and N = 22, which band 4
+   now just reaches at the top of the control range (f(1.5 V) 1102.5 MHz; the model's lock at
+   1.477 V, where the pump's charge is least: Icp 19.5 uA, Kvco 188 MHz/V); the same bench on
+   drawing 4 gave 1.181 MHz at worst. Symptom: a loop bandwidth under 1 MHz. Cause: the faster
+   bands move a band's top edge onto N x 50 MHz at the corner where the pump is weakest near
+   1.5 V. Not kept.
+7. Drawing 6 with B2's two MIMs 3.02 um (band 4 1 % slower, off N = 22 at ss_cold and ss; cell
+   38.72 x 51.70 um) (/tmp/bank2/ring2; DRC and LVS clean): the fastest band at VPRE 1501 / 1159 /
+   1958 / 1125 / 1903 MHz, the slowest 531 / 371 / 765 / 350 / 766 MHz, band_coverage 9.9 % and
+   band_overlap 77.6 % at worst, releases within 2.29 / 1.43 / 1.00 / 2.28 / 1.07 %; band 4 no longer
+   reaches N = 22 at ss and ss_cold. But step 23 -> 24 (B3 in for B2, B1
+   and B0, B4 in) fell to -1.27 % at ss_cold, 0.3 V (-1.96 on drawing 6) against -3.34 % before it:
+   the largest ratio of adjacent steps 1.94 / 2.14 / 1.67 / 2.63 / 1.67 at 0.3 V and 1.84 / 2.10 /
+   1.62 / 2.50 / 1.68 at VPRE, out of the aim. Not kept.
+The bank stays drawing 4. Left for this aim: starvers about 1.06 times wider with the MIMs about
+1.03 times larger (the scratch runs put code 0 near 1120 MHz at ss_cold), checked on the ring
+bench and on the model bench at ss and ss_cold for a band whose top edge lands on N x 50 MHz.
 
 ## Before and after
 The ring bench's rows on both (band_coverage at least 0 %, band_overlap at least 10 %): coverage
-10.7 / 11.6 / 16.0 / 18.1 / 9.8 % before and 13.4 / 10.5 / 16.1 / 16.4 / 9.7 % after, overlap
-70.8 / 63.5 / 76.3 / 81.1 / 58.1 % before and 82.6 / 77.7 / 85.4 / 84.4 / 76.2 % after (tt / ss /
-ff / ss_cold / ff_hot; after is drawing 6). The fastest band at VPRE 1179 and 1139 MHz at ss and
-ss_cold before, 1159 and 1126 after (N = 22 needs 1100); the slowest at ff and ff_hot 788 and 791
-before, 769 and 770 after. Kvco / f 12.5..46.4 %/V, inside a band 1.62..2.62 times (12.8..44.4 and
-1.56..2.39 before); no band non-monotonic.
+10.7 / 11.6 / 16.0 / 18.1 / 9.8 % before and 12.6 / 10.8 / 15.9 / 16.9 / 9.6 % after, overlap
+70.8 / 63.5 / 76.3 / 81.1 / 58.1 % before and 83.1 / 78.2 / 85.8 / 84.9 / 76.6 % after (tt / ss /
+ff / ss_cold / ff_hot). The fastest band at VPRE 1179 and 1139 MHz at ss and ss_cold before, 1139
+and 1103 after (N = 22 needs 1100); the slowest at ff and ff_hot 788 and 791 before, 772 and 774
+after. Kvco / f 12.8..45.1 %/V, inside a band 1.58..2.46 times (12.8..44.4 and 1.56..2.39
+before); no band non-monotonic.
 
 Band steps, f(k+1) / f(k) - 1 in %, before (the drawing before this note, /tmp/bank/ring0): at 0.3 V / at the preset VPRE
 
@@ -183,56 +193,56 @@ Nearest band at VPRE and its error |f / (N x 50 MHz) - 1|, before (the drawing b
 | f(0), f(31) at VPRE, MHz | 1527, 554 | 1179, 393 | 1990, 788 | 1139, 370 | 1945, 791 |
 
 
-Band steps, f(k+1) / f(k) - 1 in %, after (drawing 6, /tmp/bank2/ring1): at 0.3 V / at the preset VPRE
+Band steps, f(k+1) / f(k) - 1 in %, after (drawing 4, /tmp/bank/ring4): at 0.3 V / at the preset VPRE
 
 | step | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0->1 | -5.40 / -5.10 | -5.81 / -5.49 | -4.81 / -4.55 | -6.90 / -6.59 | -4.09 / -3.89 |
-| 1->2 | -3.61 / -3.41 | -3.86 / -3.60 | -3.36 / -3.17 | -4.70 / -4.53 | -2.81 / -2.58 |
-| 2->3 | -5.43 / -5.25 | -6.02 / -5.80 | -4.76 / -4.61 | -6.69 / -6.52 | -4.27 / -4.11 |
-| 3->4 | -3.05 / -3.07 | -3.34 / -3.42 | -2.88 / -2.90 | -3.55 / -3.72 | -2.80 / -2.77 |
-| 4->5 | -5.77 / -5.54 | -6.42 / -6.17 | -5.04 / -4.85 | -6.75 / -6.61 | -4.59 / -4.45 |
-| 5->6 | -3.43 / -3.43 | -3.65 / -3.65 | -3.25 / -3.21 | -4.10 / -4.02 | -2.94 / -2.85 |
-| 6->7 | -5.65 / -5.57 | -6.47 / -6.37 | -4.88 / -4.79 | -6.42 / -6.34 | -4.69 / -4.61 |
-| 7->8 | -5.86 / -5.76 | -5.99 / -6.00 | -5.71 / -5.58 | -5.53 / -5.57 | -5.73 / -5.60 |
-| 8->9 | -3.62 / -3.66 | -4.20 / -4.19 | -3.10 / -3.09 | -4.30 / -4.29 | -3.04 / -3.00 |
-| 9->10 | -3.09 / -2.98 | -3.26 / -3.19 | -2.86 / -2.76 | -3.49 / -3.43 | -2.63 / -2.56 |
-| 10->11 | -3.58 / -3.60 | -4.14 / -4.17 | -3.01 / -3.05 | -4.13 / -4.16 | -3.00 / -3.03 |
-| 11->12 | -3.11 / -3.04 | -3.20 / -3.15 | -3.10 / -3.04 | -3.39 / -3.37 | -2.99 / -2.90 |
-| 12->13 | -3.61 / -3.66 | -4.19 / -4.21 | -3.06 / -3.10 | -4.10 / -4.11 | -3.06 / -3.10 |
-| 13->14 | -2.97 / -2.94 | -3.13 / -3.12 | -2.78 / -2.73 | -3.18 / -3.19 | -2.71 / -2.67 |
-| 14->15 | -3.52 / -3.56 | -4.08 / -4.14 | -2.99 / -3.03 | -3.92 / -3.91 | -3.06 / -3.06 |
-| 15->16 | -3.26 / -3.46 | -4.00 / -4.21 | -2.76 / -2.88 | -2.89 / -3.09 | -3.49 / -3.72 |
-| 16->17 | -3.19 / -3.16 | -3.54 / -3.50 | -2.85 / -2.83 | -3.69 / -3.59 | -2.77 / -2.70 |
-| 17->18 | -2.55 / -2.47 | -2.60 / -2.58 | -2.40 / -2.34 | -2.69 / -2.73 | -2.26 / -2.23 |
-| 18->19 | -3.10 / -3.15 | -3.46 / -3.47 | -2.81 / -2.81 | -3.54 / -3.51 | -2.75 / -2.72 |
-| 19->20 | -2.41 / -2.32 | -2.38 / -2.35 | -2.30 / -2.26 | -2.39 / -2.42 | -2.30 / -2.27 |
-| 20->21 | -3.09 / -3.13 | -3.44 / -3.46 | -2.80 / -2.84 | -3.52 / -3.45 | -2.80 / -2.77 |
-| 21->22 | -2.52 / -2.44 | -2.56 / -2.55 | -2.36 / -2.31 | -2.50 / -2.56 | -2.28 / -2.29 |
-| 22->23 | -3.02 / -3.08 | -3.35 / -3.39 | -2.79 / -2.78 | -3.34 / -3.33 | -2.77 / -2.77 |
-| 23->24 | -2.23 / -2.27 | -2.27 / -2.23 | -2.29 / -2.28 | -1.96 / -2.00 | -2.48 / -2.46 |
-| 24->25 | -2.23 / -2.28 | -2.55 / -2.54 | -1.95 / -1.99 | -2.64 / -2.58 | -1.90 / -1.92 |
-| 25->26 | -2.17 / -2.11 | -2.16 / -2.20 | -2.08 / -2.01 | -2.17 / -2.24 | -2.02 / -1.99 |
-| 26->27 | -2.26 / -2.23 | -2.48 / -2.50 | -1.88 / -1.98 | -2.49 / -2.50 | -1.87 / -1.94 |
-| 27->28 | -2.36 / -2.35 | -2.37 / -2.34 | -2.46 / -2.36 | -2.42 / -2.39 | -2.45 / -2.38 |
-| 28->29 | -2.21 / -2.22 | -2.41 / -2.48 | -1.92 / -1.96 | -2.38 / -2.47 | -1.92 / -1.95 |
-| 29->30 | -2.10 / -2.07 | -2.19 / -2.15 | -2.03 / -2.00 | -2.18 / -2.11 | -2.03 / -1.99 |
-| 30->31 | -2.11 / -2.14 | -2.41 / -2.36 | -1.86 / -1.89 | -2.37 / -2.34 | -1.82 / -1.84 |
-| largest ratio of adjacent steps | 1.89 (4) / 1.80 (4) | 1.92 (4) / 1.80 (4) | 1.84 (8) / 1.81 (8) | 1.90 (4) / 1.78 (4) | 1.89 (8) / 1.87 (8) |
+| 0->1 | -5.28 / -5.00 | -5.75 / -5.44 | -4.66 / -4.43 | -6.73 / -6.46 | -3.97 / -3.78 |
+| 1->2 | -3.54 / -3.35 | -3.80 / -3.56 | -3.29 / -3.09 | -4.56 / -4.42 | -2.79 / -2.56 |
+| 2->3 | -5.28 / -5.12 | -5.88 / -5.70 | -4.61 / -4.48 | -6.52 / -6.35 | -4.14 / -4.01 |
+| 3->4 | -3.09 / -3.08 | -3.35 / -3.38 | -2.92 / -2.91 | -3.56 / -3.68 | -2.82 / -2.80 |
+| 4->5 | -5.58 / -5.38 | -6.27 / -6.04 | -4.88 / -4.71 | -6.57 / -6.46 | -4.44 / -4.30 |
+| 5->6 | -3.37 / -3.35 | -3.55 / -3.57 | -3.15 / -3.12 | -3.99 / -3.90 | -2.88 / -2.79 |
+| 6->7 | -5.46 / -5.39 | -6.26 / -6.18 | -4.71 / -4.63 | -6.24 / -6.16 | -4.50 / -4.44 |
+| 7->8 | -5.69 / -5.63 | -5.81 / -5.82 | -5.57 / -5.43 | -5.39 / -5.39 | -5.60 / -5.46 |
+| 8->9 | -3.52 / -3.53 | -4.12 / -4.08 | -2.98 / -3.00 | -4.19 / -4.22 | -2.92 / -2.91 |
+| 9->10 | -3.01 / -2.91 | -3.19 / -3.13 | -2.80 / -2.69 | -3.40 / -3.34 | -2.59 / -2.49 |
+| 10->11 | -3.48 / -3.48 | -4.02 / -4.04 | -2.92 / -2.96 | -4.04 / -4.07 | -2.88 / -2.91 |
+| 11->12 | -3.14 / -3.09 | -3.23 / -3.17 | -3.11 / -3.03 | -3.40 / -3.40 | -3.00 / -2.93 |
+| 12->13 | -3.48 / -3.52 | -4.11 / -4.07 | -2.97 / -3.00 | -3.99 / -3.98 | -2.97 / -2.99 |
+| 13->14 | -2.92 / -2.86 | -3.02 / -3.07 | -2.71 / -2.66 | -3.11 / -3.11 | -2.61 / -2.57 |
+| 14->15 | -3.42 / -3.44 | -3.97 / -4.02 | -2.89 / -2.92 | -3.83 / -3.83 | -2.97 / -2.94 |
+| 15->16 | -3.29 / -3.44 | -3.98 / -4.15 | -2.78 / -2.88 | -2.95 / -3.09 | -3.49 / -3.71 |
+| 16->17 | -3.10 / -3.11 | -3.51 / -3.44 | -2.79 / -2.77 | -3.62 / -3.55 | -2.66 / -2.64 |
+| 17->18 | -2.50 / -2.42 | -2.52 / -2.55 | -2.35 / -2.28 | -2.62 / -2.67 | -2.23 / -2.19 |
+| 18->19 | -3.06 / -3.09 | -3.40 / -3.41 | -2.73 / -2.75 | -3.46 / -3.43 | -2.68 / -2.65 |
+| 19->20 | -2.41 / -2.30 | -2.40 / -2.36 | -2.33 / -2.28 | -2.44 / -2.44 | -2.33 / -2.30 |
+| 20->21 | -2.96 / -3.09 | -3.36 / -3.39 | -2.75 / -2.76 | -3.37 / -3.39 | -2.71 / -2.69 |
+| 21->22 | -2.52 / -2.38 | -2.53 / -2.51 | -2.29 / -2.26 | -2.53 / -2.50 | -2.23 / -2.24 |
+| 22->23 | -2.94 / -3.05 | -3.30 / -3.32 | -2.70 / -2.72 | -3.29 / -3.25 | -2.69 / -2.69 |
+| 23->24 | -2.17 / -2.20 | -2.19 / -2.17 | -2.25 / -2.21 | -1.93 / -1.96 | -2.41 / -2.39 |
+| 24->25 | -2.22 / -2.23 | -2.52 / -2.49 | -1.89 / -1.95 | -2.56 / -2.53 | -1.84 / -1.87 |
+| 25->26 | -2.11 / -2.06 | -2.12 / -2.16 | -2.03 / -1.97 | -2.15 / -2.19 | -2.01 / -1.94 |
+| 26->27 | -2.19 / -2.19 | -2.43 / -2.46 | -1.83 / -1.93 | -2.44 / -2.45 | -1.80 / -1.88 |
+| 27->28 | -2.40 / -2.36 | -2.37 / -2.36 | -2.47 / -2.37 | -2.41 / -2.38 | -2.50 / -2.40 |
+| 28->29 | -2.16 / -2.18 | -2.38 / -2.43 | -1.87 / -1.91 | -2.42 / -2.45 | -1.83 / -1.88 |
+| 29->30 | -2.06 / -2.03 | -2.15 / -2.11 | -1.98 / -1.94 | -2.13 / -2.07 | -1.99 / -1.95 |
+| 30->31 | -2.07 / -2.09 | -2.37 / -2.32 | -1.82 / -1.84 | -2.30 / -2.33 | -1.75 / -1.77 |
+| largest ratio of adjacent steps | 1.80 (4) / 1.75 (4) | 1.87 (4) / 1.79 (4) | 1.87 (8) / 1.81 (8) | 1.85 (4) / 1.75 (4) | 1.92 (8) / 1.88 (8) |
 
-Nearest band at VPRE and its error |f / (N x 50 MHz) - 1|, after (drawing 6, /tmp/bank2/ring1)
+Nearest band at VPRE and its error |f / (N x 50 MHz) - 1|, after (drawing 4, /tmp/bank/ring4)
 
 | N | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| 16 | 15: +1.09 % | 7: +1.68 % | 29: -0.02 % | 6: +1.25 % | 29: +0.05 % |
-| 17 | 14: -1.35 % | 6: +2.21 % | 26: +0.28 % | 5: -0.72 % | 26: +0.32 % |
-| 18 | 12: -0.36 % | 5: +0.19 % | 23: +0.92 % | 4: +0.40 % | 23: +1.05 % |
-| 19 | 10: +1.00 % | 4: +1.15 % | 21: +0.66 % | 3: -1.21 % | 21: +0.77 % |
-| 20 | 9: -1.11 % | 3: -0.51 % | 19: +0.70 % | 2: +0.40 % | 19: +0.75 % |
-| 21 | 8: -2.24 % | 2: +0.59 % | 17: +1.04 % | 1: +0.15 % | 17: +0.89 % |
-| 22 | 7: -0.98 % | 1: -0.39 % | 16: -0.74 % | 0: +2.35 % | 16: -1.03 % |
-| worst | 2.24 % | 2.21 % | 1.04 % | 2.35 % | 1.05 % |
-| f(0), f(31) at VPRE, MHz | 1502, 534 | 1159, 374 | 1959, 769 | 1126, 353 | 1905, 770 |
+| 16 | 15: +0.76 % | 7: +0.57 % | 29: +0.21 % | 6: -0.09 % | 29: +0.51 % |
+| 17 | 13: +1.11 % | 6: +0.89 % | 26: +0.42 % | 5: -2.15 % | 26: +0.68 % |
+| 18 | 12: -1.02 % | 5: -1.19 % | 23: +0.90 % | 4: -1.21 % | 24: -1.17 % |
+| 19 | 10: +0.25 % | 4: -0.37 % | 21: +0.53 % | 3: -2.83 % | 21: +0.82 % |
+| 20 | 8: +1.68 % | 3: -2.04 % | 19: +0.51 % | 2: -1.43 % | 19: +0.74 % |
+| 21 | 7: +2.62 % | 2: -1.07 % | 17: +0.72 % | 1: -1.78 % | 17: +0.76 % |
+| 22 | 7: -2.05 % | 1: -2.08 % | 16: -1.11 % | 0: +0.24 % | 16: -1.21 % |
+| worst | 2.62 % | 2.08 % | 1.11 % | 2.83 % | 1.21 % |
+| f(0), f(31) at VPRE, MHz | 1475, 536 | 1139, 375 | 1924, 772 | 1103, 353 | 1875, 774 |
 
 
 "largest ratio of adjacent steps" gives, in brackets, the code where the two steps meet (12: steps
@@ -242,14 +252,14 @@ by 10 to 20 % against B1's and B2's whenever a large bit comes in, through the r
 cause 3 and the nodes' shares of cause 1.
 
 Commands: the ring bench as above (--out /tmp/bank/ring0 on 7cb99d8, the drawing before; ring1 ..
-ring4 on the drawings of this note, and /tmp/bank2/ring1 on drawing 6 with -j 5); `signoff run signoff/pll_vco.toml --only lock,drc,lvs,pex`
+ring4 on the drawings of this note); `signoff run signoff/pll_vco.toml --only lock,drc,lvs,pex`
 after each drawing (DRC in the kit's KLayout deck and in Magic, LVS: 55 devices and 10 ports
 match on drawing 1 with each MIM its own schematic instance, 48 on the last, where each
 capacitor's parallel MIMs are one instance with m = 2 or 3, as the budget's naming of the extracted
 devices by schematic instance needs).
 
 ## Left
-The goal (every step within 1.5 times its neighbours' at every corner) is not met: 1.78 to 1.92.
+The goal (every step within 1.5 times its neighbours' at every corner) is not met: 1.75 to 1.92.
 The steps' ratio is set by cause 3 with what is left of cause 1: the risers of one node's
 capacitors run side by side 1.14 um apart from the switches to the bank, and their coupling makes
 each bit's weight depend on the others'. A fifth drawing, not kept: each node's switches 1.4 um
