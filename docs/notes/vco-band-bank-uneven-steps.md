@@ -124,8 +124,9 @@ little at the fastest band (about 2 % for 7 %).
    38.72 x 51.70 um) (/tmp/bank2/ring2; DRC and LVS clean): the fastest band at VPRE 1501 / 1159 /
    1958 / 1125 / 1903 MHz, the slowest 531 / 371 / 765 / 350 / 766 MHz, band_coverage 9.9 % and
    band_overlap 77.6 % at worst, releases within 2.29 / 1.43 / 1.00 / 2.28 / 1.07 %; band 4 no longer
-   reaches N = 22 at ss and ss_cold. But step 23 -> 24 (B3 in for B2, B1
-   and B0, B4 in) fell to -1.27 % at ss_cold, 0.3 V (-1.96 on drawing 6) against -3.34 % before it:
+   reaches N = 22 at ss and ss_cold, and the model bench at ss_cold met loop_bandwidth (1.244 MHz
+   at worst, band 10 at N = 16, lock at 1.428 V). But step 23 -> 24 (B3 in for B2, B1 and B0, B4
+   in) fell to -1.27 % at ss_cold, 0.3 V (-1.96 on drawing 6) against -3.34 % before it:
    the largest ratio of adjacent steps 1.94 / 2.14 / 1.67 / 2.63 / 1.67 at 0.3 V and 1.84 / 2.10 /
    1.62 / 2.50 / 1.68 at VPRE, out of the aim. Not kept.
 The bank stays drawing 4. Left for this aim: starvers about 1.06 times wider with the MIMs about
