@@ -129,9 +129,19 @@ little at the fastest band (about 2 % for 7 %).
    in) fell to -1.27 % at ss_cold, 0.3 V (-1.96 on drawing 6) against -3.34 % before it:
    the largest ratio of adjacent steps 1.94 / 2.14 / 1.67 / 2.63 / 1.67 at 0.3 V and 1.84 / 2.10 /
    1.62 / 2.50 / 1.68 at VPRE, out of the aim. Not kept.
-The bank stays drawing 4. Left for this aim: starvers about 1.06 times wider with the MIMs about
-1.03 times larger (the scratch runs put code 0 near 1120 MHz at ss_cold), checked on the ring
-bench and on the model bench at ss and ss_cold for a band whose top edge lands on N x 50 MHz.
+8. The starvers 1.06 times wider (MNV 1.33/0.5, MSV 1.09/0.5, XRN 1.16 um), every MIM 1.5 %
+   larger in side (B0 2.125, B1 2.965, B2 2 x 2.915, B3 3.33, B4 3 x 2.61 um; cell 38.72 x 51.45
+   um) (/tmp/bank2/ring3, ring bench only): the fastest band at VPRE 1498 / 1157 / 1955 / 1123 /
+   1901 MHz, the slowest 536 / 374 / 771 / 353 / 772 MHz, band_coverage 9.8 % and band_overlap
+   76.3 % at worst, the largest ratio of adjacent steps 1.86 / 1.90 / 1.85 / 1.86 / 1.92 at 0.3 V
+   and 1.77 / 1.79 / 1.80 / 1.74 / 1.87 at VPRE, releases within 2.28 / 2.07 / 1.10 / 2.05 / 1.23 %;
+   but band 4 still reaches N = 22 at the top of the control at ss_cold (f(1.5 V) 1101.2 MHz, lock
+   near 1.49 V) and at ss (1103.2 MHz), the case that missed loop_bandwidth on drawing 6. The model
+   bench was not run on it. Not kept.
+The bank stays drawing 4. Left for this aim: a drawing whose fastest band at VPRE clears 1117 MHz
+at ss_cold with no band's top edge within a few tenths of a percent above 1100 MHz at ss and
+ss_cold (band 4 either 1 % slower at 1.5 V without moving step 23 -> 24, or clear of it), checked
+on the ring bench and on the model bench at every corner.
 
 ## Before and after
 The ring bench's rows on both (band_coverage at least 0 %, band_overlap at least 10 %): coverage
