@@ -87,6 +87,62 @@ and LVS clean each time, `signoff run signoff/pll_vco.toml --only lock,drc,lvs,p
    (/tmp/bank/ring4): this is the bank as it stands. The replay of this run's periods finds no
    set of MIM sizes that brings the worst ratio under 1.84.
 
+## Drawings 6 and 7, not kept: the fastest band's margin at ss_cold
+Why: on drawing 4 the fastest band at VPRE runs at 1103 MHz at ss_cold, 0.24 % over the 1100 MHz
+that N = 22 needs. The logic's search fails the calibration when code 0 is still slower than the
+target, so a few tenths of a percent of scatter or pull would keep N = 22 from starting at
+ss_cold. Aim: at least 1.5 % (1117 MHz), with both rows held, the slowest band at VPRE at ff and
+ff_hot at or under 800 MHz with about the margin it has (772 / 774 MHz), and the largest ratio of
+adjacent steps about where it is (1.75..1.92).
+
+Sizing: scratch runs on drawing 4's extraction (the starvers' widths, the resistors' length and the
+MIMs' sides scaled in the extracted netlist; code 0 at VPRE at ss_cold and code 31 at VPRE at ff
+and ff_hot, f from OUT's 4th to 12th rising crossing; the unscaled deck gave code 0 1105 MHz at
+ss_cold against the ring bench's 1103): starvers 1.06 / 1.10 / 1.15 times wider ran code 0 at
+1128 / 1143 / 1161 MHz at ss_cold, and 1.10 times wider ran code 31 at ff from 773 to 798 MHz;
+1.07 times wider with every MIM 1.04 times larger in capacitance, 1131 MHz at ss_cold and 772 MHz
+at ff_hot, code 31 at ff 776 / 766 MHz with the MIMs 1.03 / 1.05 times larger. Starver width buys
+little at the fastest band (about 2 % for 7 %).
+
+6. The starvers 1.07 times wider (MNV 1.345/0.5, MSV 1.10/0.5, XRN 1.15 um), every MIM 2 % larger
+   in side (B0 2.135 um, B1 2.98, B2 2 x 2.925, B3 3.345 a node, B4 3 x 2.62 a node; cell 38.72 x
+   51.51 um) (ring bench, /tmp/bank2/ring1; DRC in KLayout and Magic and LVS clean): the fastest
+   band at VPRE 1502 / 1159 / 1959 / 1126 / 1905 MHz (tt / ss / ff / ss_cold / ff_hot), 2.35 % over
+   N = 22's 1100 at ss_cold; the slowest 534 / 374 / 769 / 353 / 770 MHz; band_coverage 13.4 /
+   10.5 / 16.1 / 16.4 / 9.7 %, band_overlap 82.6 / 77.7 / 85.4 / 84.4 / 76.2 %; the largest ratio
+   of adjacent steps 1.89 / 1.92 / 1.84 / 1.90 / 1.89 at 0.3 V and 1.80 / 1.80 / 1.81 / 1.78 / 1.87
+   at VPRE, at codes 4 and 8 as on drawing 4; releases within 2.24 / 2.21 / 1.04 / 2.35 / 1.05 %;
+   Kvco / f 12.5..46.4 %/V, inside a band 1.62..2.62 times. Every row of the ring bench and every
+   aim met, but the model bench at ss_cold (`signoff sim signoff/metxpll.toml model --corner
+   ss_cold`) missed loop_bandwidth: 0.959 MHz, under its 1 MHz, at band 4 and N = 22, which band 4
+   now just reaches at the top of the control range (f(1.5 V) 1102.5 MHz; the model's lock at
+   1.477 V, where the pump's charge is least: Icp 19.5 uA, Kvco 188 MHz/V); the same bench on
+   drawing 4 gave 1.181 MHz at worst. Symptom: a loop bandwidth under 1 MHz. Cause: the faster
+   bands move a band's top edge onto N x 50 MHz at the corner where the pump is weakest near
+   1.5 V. Not kept.
+7. Drawing 6 with B2's two MIMs 3.02 um (band 4 1 % slower, off N = 22 at ss_cold and ss; cell
+   38.72 x 51.70 um) (/tmp/bank2/ring2; DRC and LVS clean): the fastest band at VPRE 1501 / 1159 /
+   1958 / 1125 / 1903 MHz, the slowest 531 / 371 / 765 / 350 / 766 MHz, band_coverage 9.9 % and
+   band_overlap 77.6 % at worst, releases within 2.29 / 1.43 / 1.00 / 2.28 / 1.07 %; band 4 no longer
+   reaches N = 22 at ss and ss_cold, and the model bench at ss_cold met loop_bandwidth (1.244 MHz
+   at worst, band 10 at N = 16, lock at 1.428 V). But step 23 -> 24 (B3 in for B2, B1 and B0, B4
+   in) fell to -1.27 % at ss_cold, 0.3 V (-1.96 on drawing 6) against -3.34 % before it:
+   the largest ratio of adjacent steps 1.94 / 2.14 / 1.67 / 2.63 / 1.67 at 0.3 V and 1.84 / 2.10 /
+   1.62 / 2.50 / 1.68 at VPRE, out of the aim. Not kept.
+8. The starvers 1.06 times wider (MNV 1.33/0.5, MSV 1.09/0.5, XRN 1.16 um), every MIM 1.5 %
+   larger in side (B0 2.125, B1 2.965, B2 2 x 2.915, B3 3.33, B4 3 x 2.61 um; cell 38.72 x 51.45
+   um) (/tmp/bank2/ring3, ring bench only): the fastest band at VPRE 1498 / 1157 / 1955 / 1123 /
+   1901 MHz, the slowest 536 / 374 / 771 / 353 / 772 MHz, band_coverage 9.8 % and band_overlap
+   76.3 % at worst, the largest ratio of adjacent steps 1.86 / 1.90 / 1.85 / 1.86 / 1.92 at 0.3 V
+   and 1.77 / 1.79 / 1.80 / 1.74 / 1.87 at VPRE, releases within 2.28 / 2.07 / 1.10 / 2.05 / 1.23 %;
+   but band 4 still reaches N = 22 at the top of the control at ss_cold (f(1.5 V) 1101.2 MHz, lock
+   near 1.49 V) and at ss (1103.2 MHz), the case that missed loop_bandwidth on drawing 6. The model
+   bench was not run on it. Not kept.
+The bank stays drawing 4. Left for this aim: a drawing whose fastest band at VPRE clears 1117 MHz
+at ss_cold with no band's top edge within a few tenths of a percent above 1100 MHz at ss and
+ss_cold (band 4 either 1 % slower at 1.5 V without moving step 23 -> 24, or clear of it), checked
+on the ring bench and on the model bench at every corner.
+
 ## Before and after
 The ring bench's rows on both (band_coverage at least 0 %, band_overlap at least 10 %): coverage
 10.7 / 11.6 / 16.0 / 18.1 / 9.8 % before and 12.6 / 10.8 / 15.9 / 16.9 / 9.6 % after, overlap
