@@ -63,13 +63,12 @@ module pll_ctrl_trim (
 );
   // ---- constants: printed by scripts/trim_rule.py (begin)
   // derived by scripts/trim_rule.py (`make trim-rule`) from model bench runs (`signoff sim
-  // signoff/metxpll.toml model --corner C`) at tt, ss, ff, ss_cold, ff_hot, the extracted
-  // pll_pfdcp and pll_vco (the oscillator's sixth drawing) and the other blocks' schematics, the
-  // blocks of commit 7cb99d8: target crossover 2 MHz, aims 1.6..2.5 MHz at the search's lock
-  // points and 1.4..2.9 MHz, 55 deg at every lock point; P_MAX the runs' largest p, SAFE the
-  // best single code over every lock point
+  // signoff/metxpll.toml model --corner C`) at tt, ss, ff, ss_cold, ff_hot, the blocks of commit
+  // cdf5701 (the band bank redrawn, the restart window in the model): target crossover 2 MHz,
+  // aims 1.6..2.5 MHz at the search's lock points and 1.4..2.9 MHz, 55 deg at every lock point;
+  // P_MAX the runs' largest p, SAFE the best single code over every lock point
   localparam int K0 = 17;
-  localparam logic [11:0] TH1 = 12'd0, TH2 = 12'd478, TH3 = 12'd691, TH4 = 12'd4095,
+  localparam logic [11:0] TH1 = 12'd0, TH2 = 12'd442, TH3 = 12'd676, TH4 = 12'd4095,
                           TH5 = 12'd4095, TH6 = 12'd4095, TH7 = 12'd4095;
   localparam logic [3:0] P_MAX = 4'd6;
   localparam logic [2:0] SAFE = 3'd5;
