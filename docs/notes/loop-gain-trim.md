@@ -520,3 +520,37 @@ tt in the run above), a margin of 2.57 and 1.19 us, less than one window. So the
 time found elsewhere in the start (the lock detector's run of 5.12 us, the bias wait of 2.56 us)
 before it can be added; and the rule then maps (band, N, measured Kvco / f) to the code, derived
 by the same script from the same runs. This is the design's next step; nothing of it is built.
+
+### On the redrawn band bank (the rule derived again)
+The band bank was redrawn for even steps (design note on the band bank's uneven steps, drawing 4)
+and the model's hold cell got the restart's setup window (design note on the model's restart).
+The rule derived again on them: the model bench at the five corners (`signoff sim
+signoff/metxpll.toml model --corner tt,ss,ff,ss_cold,ff_hot -j 5 --out DIR` on cdf5701), then
+`make trim-rule TRIM_RUNS="DIR/spec/model/tt ..."` (`--check` passes): K0 = 17, code 6 below X =
+442, 5 from 442, 4 from 676 (TH2 = 442, TH3 = 676; P_MAX 6, SAFE 5). The script's figures on those
+runs (the linear loop with each run's measured blocks), before = the first table of this section
+(the sixth drawing's bank, K0 19, TH2 681, TH3 720 by hand), after = this bank and rule:
+
+| corner | search's lock points: before | after | every lock point: before | after | codes at the search's points |
+|---|---|---|---|---|---|
+| tt | 3.521..3.660 MHz, 54.03 deg | 2.632..2.910 (1.11x), 58.08 | 1.629..3.660 (2.25x), 54.03 | 1.301..2.943 (2.26x), 52.12 | 5 at every N (was 6) |
+| ss | 2.095..2.495, 58.74 | 2.216..2.513 (1.13x), 58.69 | 1.276..2.532 (1.98x), 56.07 | 1.495..2.513 (1.68x), 57.75 | 6 |
+| ff | 3.418..3.456, 55.70 | 3.408..3.460 (1.02x), 55.69 | 1.835..3.493 (1.90x), 51.79 | 1.704..3.475 (2.04x), 50.66 | 4 |
+| ss_cold | 3.442..3.779, 54.29 | 3.432..3.798 (1.11x), 54.19 | 1.326..3.809 (2.87x), 54.16 | 1.181..3.798 (3.21x), 53.88 | 6 |
+| ff_hot | 2.093..2.178, 54.58 | 2.125..2.199 (1.03x), 54.72 | 1.326..2.186 (1.65x), 47.13 | 1.342..2.203 (1.64x), 47.44 | 4 |
+
+The search's band and code at each N (after): tt 15, 13, 12, 10, 9, 7, 7 at N = 16..22, code 5;
+ss 7, 6, 5, 4, 3, 2, 1, code 6; ff 29, 26, 23, 21, 19, 17, 16, code 4; ss_cold 6, 5, 4, 3, 2, 1,
+0, code 6; ff_hot 29, 26, 24, 21, 19, 17, 16, code 4. The model bench's rows on those runs:
+loop_bandwidth 1.1813..3.7977 MHz (293 lock points; least at ss_cold, band 10, N = 16, locked near
+1.45 V), phase_margin at least 47.445 deg (ff_hot), jitter 2.286..4.117 ps (an estimate), lock time
+17.43 us (18.81 at ss and ss_cold, N = 22 and 21), no assertion. Against the aims: the search's
+points meet 1.6..2.5 MHz at ss and ff_hot only (tt 16 % over, ff 38 %, ss_cold 52 %); no corner
+meets 1.4..2.9 MHz with 55 deg at every lock point. The cause is the one above: the logic sees no
+temperature, and the measured Kvco / f that would is not built.
+
+A stronger ring would have given N = 22 more room at ss_cold (its fastest band at VPRE is 1103 MHz
+on this bank, 0.24 % over the target), but with code 6 there its loop went under 1 MHz at one lock
+point (0.959 MHz, drawing 6 of the band bank's note): with the rule on band and N, ss_cold's code
+is pinned by ss, and the margin of the fastest band and the loop's bandwidth at ss_cold pull
+against each other. A measured Kvco / f would free both.
