@@ -270,9 +270,11 @@ class Run:
             raise ValueError(f"{self.folder}/report.json holds no {name}.area_um2")
         return float(value)
 
-    def row_points(self, row):
+    def row_points(self, row, missing_ok=False):
         pts = [(split_where(w, self.corners), v) for r, w, v in self.values if r == row]
         if not pts:
+            if missing_ok:
+                return []
             raise ValueError(f"{self.folder}: no values of row {row}")
         return pts
 
@@ -343,15 +345,17 @@ def row_table(run, limits, pending, config="metxpll"):
         name, bench = s["name"], s["figure"].split(".")[0]
         lo, hi, unit = s.get("min"), s.get("max"), s.get("unit", "")
         key = f"{config}:spec:{name}"
-        if bench not in SOURCE:
-            # a row whose bench is not built: only a pending row may stand so, and says why
+        # a row whose bench is not built, or whose bench prints no figure for it yet (a mode not
+        # built, the model bench's fractional rows): only a pending row may stand so, and says why
+        pts = run.row_points(name, missing_ok=True) if bench in SOURCE else []
+        if not pts:
             if key not in pending:
-                raise ValueError(f"row {name}: no bench {bench} and no pending row")
+                what = f"no bench {bench}" if bench not in SOURCE else f"no values of row {name}"
+                raise ValueError(f"row {name}: {what} and no pending row")
             lines.append(f"| **{name}**: {s.get('about', name)} | {limit_text(lo, hi, unit)} | "
                          + " | ".join("-" for _ in corners)
                          + f" | - | - | - | not built (signoff/pending: {pending[key]}) | - |")
             continue
-        pts = run.row_points(name)
         cells, judged = {}, []
         for corner in corners:
             vals = [v for (c, _, smp), v in pts if c == corner and smp is None]

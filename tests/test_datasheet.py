@@ -243,6 +243,20 @@ def test_row_table_a_row_with_no_bench_stands_only_when_pending():
     assert len(row) == 1 and "not built (signoff/pending: not built yet)" in row[0]
 
 
+def test_row_table_a_built_bench_without_the_rows_figure_stands_only_when_pending():
+    limits = five_limits()
+    limits["spec"] = list(limits["spec"]) + [{"name": "frac_jitter", "figure": "model.frac_jitter_ps",
+                                              "max": 15, "unit": "ps"}]
+    run = ds.Run(TYPED_RUN, ds.corner_list(limits))
+    with pytest.raises(ValueError, match="no values of row frac_jitter and no pending row"):
+        ds.row_table(run, limits, {})
+    lines = ds.row_table(run, limits, {"metxpll:spec:frac_jitter": "mode not built"}).splitlines()
+    row = [l for l in lines if "**frac_jitter**" in l]
+    assert len(row) == 1 and "not built (signoff/pending: mode not built)" in row[0]
+    # a measured row of the same bench is still read and judged
+    assert any("**loop_bandwidth**" in l and "not built" not in l for l in lines)
+
+
 def test_own_rows_are_the_configurations_and_refuse_a_locked_name_or_none():
     limits = {"corner": [{"name": "tt"}, {"name": "ss"}],
               "spec": [{"name": "jitter", "figure": "model.jitter_ps", "max": 15}]}

@@ -490,3 +490,49 @@ drawing helpers, both GDS unchanged; 23:47 to 00:53 UTC, nothing else running): 
 of the three tables equal, 392.9 CPU-minutes in 66.1 minutes, spec stage 2460 s, fault stage 872 s;
 loop 119.8 CPU-minutes (1383.1 to 1508.5 CPU-s a run), model 67.1, ring 39.8 and 36.3 in the two
 configurations, flow 13.4, divhold 10.9, pfdsign 6.6: the machine's speed at the hour again.
+
+## The configurations side by side, the loop runs first (sign-off run of d2a24f3, 2026-12-22)
+Symptom: the budget is stated in L, the loop bench's tt run's cpu_s in the same CI run (the
+machines that run CI differ by up to 2.8 times): the whole run within 14 L of CPU and 2.2 L of
+wall, no bench run over 1.2 L. The review's run of 0f75d10 took 15.2 L in 2.55 L of wall: the two
+drawn blocks' configurations ran alone before metxpll's (4.0 minutes), metxpll's ring bench ran
+the same extraction a second time for rows that now stand in pll_vco.limits.toml only, the loop
+runs started some 5 minutes into the spec stage behind the ring and model runs, and for the fault
+stage's last 3 minutes one fault's model runs ran alone.
+
+Changes:
+- The lock lists the loop bench's rows first; signoff starts a configuration's runs in its rows'
+  order, so the five loop runs, the longest, start at once.
+- metxpll's ring bench judged no row any more and is gone from metxpll.toml (`make ring` runs it
+  in signoff/pll_vco.toml, whose rows it carries).
+- `make signoff` (in `make test`, which `.ci/run` calls) starts the three configurations side by
+  side: pll_pfdcp's and pll_vco's runs fill the cores beside metxpll's loop runs (their output goes
+  to build/signoff-NAME.log and is printed when metxpll's run ends).
+- `.ci/run` prints the CPU and wall in L and each bench's CPU in L (scripts/ci_cpu.py).
+
+Run: `.ci/run` on a clean clone of d2a24f3 (06:01 to 06:58 UTC, CI=true, an empty HOME, nothing
+else running on this 8-core machine): exit 0, **362.7 CPU-minutes in 56.4 minutes; L = 1677.0 s;
+12.98 L of CPU (budget 14), 2.02 L of wall (budget 2.2); the longest run 1.07 L (the loop at ff,
+1796.3 CPU-s)**. By the benches' cpu_s, in L: loop 5.12 (143.2 CPU-minutes, 1677.0..1796.3 CPU-s
+a run), model 1.99 (55.7), fault_circuit_a's model reruns 1.41 (39.4), pll_vco's ring 1.34 (37.6),
+divhold 0.62 (17.4), fault_circuit_d's divhold reruns 0.53 (14.7), flow 0.45 (12.6), pfdsign 0.19,
+fault_circuit_c's pfdsign reruns 0.17; the pfdcp and logic benches print no cpu_s (their CPU is in
+the whole run's figure only). This machine ran the loop alone at tt in 1377.7 CPU-s (`signoff sim
+signoff/metxpll.toml loop --corner tt` on 0f75d10 at 04:08 UTC): the side-by-side start, some 24
+processes on 8 cores for the first 20 minutes, costs the loop runs about 22 % of CPU.
+
+Where the minutes went (the run folders' file times, minutes from the spec stage's start):
+- 0 to 41: the five loop runs, all from the start, ending at 39.0 (tt, ss), 39.2 (ss_cold), 40.3
+  (ff_hot) and 40.9 (ff); the spec stage ended with the last, 2454 s.
+- 0 to 18.7: pll_vco's five ring runs and pll_pfdcp's pfdcp runs beside them (both drawn blocks'
+  configurations ended SIGNOFF PASS by 20 minutes).
+- 0 to 17.3: metxpll's five model runs (ss, tt, ff from the start, 9.2 to 11.1 minutes; ss_cold
+  and ff_hot after them), with the pfdcp bench's 120 short runs.
+- 20.0 to 33.1: logic, divhold (five corners one after another, 2.8 to 4.7 minutes each), flow
+  (12.7 minutes), pfdsign (five, about 1 minute each). From 33 to 41 minutes only the loop runs
+  ran (three cores idle).
+- 41 to 56: the fault stage, 899 s: each fault's corners one after another, the faults side by
+  side; fault_circuit_d's five divhold reruns (2.5 to 7.0 minutes each, 41.0 to 55.9) and
+  fault_circuit_a's five model reruns (2.3 to 5.5 minutes each, 41.0 to 53.2) set its end.
+What is left to pack: the eight idle minutes at the spec stage's end (nothing is left to start
+then), and the fault stage, whose length is one fault's five corners in a row (signoff's order).
