@@ -89,36 +89,39 @@ Rows that are not met or not yet built are listed in `signoff/pending` with thei
 
 Built: the eight analog cells (pll_pfdcp and pll_vco drawn, extracted and put back in every
 bench; pll_pfdcp's detector keeps each flip-flop's state until the other edge; pll_vco's starvers
-and band bank sized on its extraction, in six drawings; pll_divhold, the release in phase in
-pll_div's clock path, 33 devices, with its divhold bench and the project's own rows divhold_count,
-divhold_held_edges and divhold_runts, met at the five corners), the loop, the logic with its
-loop-gain trim (its constants from model bench runs on the extracted oscillator) and its OpenROAD
-flow, the model (its detector built from the measured charge a cycle over the whole period), the
-jitter budget (on the extracted netlists, each extracted device named by its schematic instance),
-the loop bench (the transistor loop started as the product starts it: from the preset in the band
-the logic's search finds, the nearer of the two around the target, the divider held two reference
-cycles by pll_divhold and released in phase, locked over cycles 75 to 125, then a phase step
-against the model), the pfdsign bench with the project's own row detector_sign_span (the
-detector's charge a cycle has the phase error's sign out to 18 ns), seven planted faults and the
-datasheet (`docs/datasheet.md`: every row at each of the five corners with its limit, figure,
-margin and source, from the sign-off run below). The loop from the preset, released in phase, on
-the extracted pll_pfdcp and pll_vco, locks at every corner in the sign-off run below (each
-corner's N whose preset leaves the largest frequency error: N = 19 at tt, -4.61 %; spread 0.93 ps
-at most against 20). The loop sweep (`docs/loop-sweep.md`, 35 runs, every N at the five corners,
-all locked) was run on the oscillator's schematic with estimated wire loads, before the drawing,
-and is not rerun on the extraction. Not built yet: the fractional-N and spread-spectrum modes (ten
-locked rows), listed in `signoff/pending`. So `signoff run signoff/metxpll.toml` ends `SIGNOFF
-OPEN`, and `signoff run signoff/pll_pfdcp.toml` and `signoff run signoff/pll_vco.toml` `SIGNOFF
-PASS` (the sign-off run below).
-The CI's budget is missed: 425.0 CPU-minutes in 71.0 minutes in the last sign-off run (below),
-against a budget of 280 CPU-minutes and 48 minutes, and each loop bench run over the 20
-CPU-minutes a run may take (`ci_budget` in `signoff/pending`).
-Goals of the design not met (no row gates them, and each is recorded with its figures): Kvco / f
-inside a band within 1.3x (1.56..2.39x on the extraction at the five corners, ring bench; 1.36..1.48x
-on the schematic cell before the drawing), a crossover spread of 2x over every lock point of the
-five corners (1.28..3.81 MHz) and a phase margin of 55 deg at every lock point (47.1 deg at least,
-ff_hot), the rule's proxy being blind to temperature (`docs/notes/loop-bandwidth-spread.md`,
-`docs/notes/loop-gain-trim.md`).
+and band bank sized on its extraction, the bank redrawn for even steps (B3 and B4 in equal thirds
+on the three ring nodes, the bit lines' jumpers and the plates' risers placed apart): the largest
+ratio of adjacent band steps 1.75..1.92 at the five corners, 2.73..4.82 before; pll_divhold, the
+release in phase in pll_div's clock path, 33 devices, with its divhold bench and the project's own
+rows divhold_count, divhold_held_edges and divhold_runts, met at the five corners), the loop, the
+logic with its loop-gain trim (every constant derived by scripts/trim_rule.py from model bench runs
+at the five corners, `make trim-rule`) and its OpenROAD flow, the model (its detector built from
+the measured charge a cycle over the whole period; its hold cell with the transistor cell's setup
+window, so that it restarts on the same oscillator edge), the jitter budget (on the extracted
+netlists, each extracted device named by its schematic instance), the loop bench (the transistor
+loop started as the product starts it: from the preset in the band the logic's search finds, the
+nearer of the two around the target, the divider held two reference cycles by pll_divhold and
+released in phase, locked over cycles 75 to 125, then a phase step against the model), the
+pfdsign bench with the project's own row detector_sign_span, eight planted faults and the datasheet
+(`docs/datasheet.md`: every row at each of the five corners with its limit, figure, margin and
+source, from the sign-off run below). The loop from the preset, released in phase, on the
+extracted pll_pfdcp and pll_vco, locks at every corner in the sign-off run below (each corner's N
+whose preset leaves the largest frequency error: N = 21 at tt, +2.69 %; spread 0.37 ps at most
+against 20). Not built yet: the fractional-N and spread-spectrum modes (ten locked rows), listed in
+`signoff/pending`. So `signoff run signoff/metxpll.toml` ends `SIGNOFF OPEN`, and `signoff run
+signoff/pll_pfdcp.toml` and `signoff run signoff/pll_vco.toml` `SIGNOFF PASS` (the sign-off run
+below). The CI's budget is met in that run: 12.98 L of CPU and 2.02 L of wall against 14 and 2.2
+(L = 1677.0 s, the loop bench's tt run), the longest run 1.07 L.
+Goals of the design not met (no row gates them, each recorded with its figures): a crossover of
+1.6..2.5 MHz at the lock points the search picks (tt 2.63..2.94, ff 3.41..3.46, ss_cold 3.43..3.80
+MHz; ss and ff_hot within) and of 1.4..2.9 MHz with 55 deg at every lock point (1.18..3.80 MHz,
+47.4 deg at least, ff_hot): the rule reads band and N, which tell the process and the supply but
+not the temperature (Kvco / f at the preset goes as 1 / T: ff 0.34 against ff_hot 0.22 /V at the
+same bands), and the measured Kvco / f that would see it is not built (`docs/notes/loop-gain-trim.md`,
+its last sections); every band step within 1.5 times its neighbours' (1.75..1.92,
+`docs/notes/vco-band-bank-uneven-steps.md`); the fastest band at the preset runs 1103 MHz at
+ss_cold, 0.24 % over N = 22's target (a stronger ring took ss_cold's loop under 1 MHz with the code
+the rule must give it there); Kvco / f inside a band within 1.3x (1.58..2.46x).
 
 ## Two commands
 
@@ -143,26 +146,16 @@ cycles 75 to 125 and a 2 ns phase step, then the model from the release and from
 20 to 25 CPU-minutes, most of it the 3.55 us main transient at a 20 ps step limit
 (`benches/loop.py` has where it goes).
 
-The last `.ci/run`, on a clean clone of b30d1ac (2026-12-21, 22:31 to 23:42 UTC, CI=true, an
-empty HOME, nothing else running on this 8-core machine), exited 0 and printed **425.0 CPU-minutes
-in 71.0 minutes**: SIGNOFF PASS for pll_pfdcp and for pll_vco, SIGNOFF OPEN for metxpll (26 of 36
-rows met, the ten fractional rows not built), faults 5 of 5 in metxpll's configuration and one in
-each drawn block's. The sign-off's spec stage took 2701 s and its fault stage 972 s. By the
-benches' own cpu_s: loop 145.2 CPU-minutes (1663.8 to 1847.0 CPU-s a run, against 1601.3 to 1767.5
-on the oscillator's schematic in the run of 69f71a4: the extraction's capacitors cost the loop runs
-some 4 %), model 63.1, the ring bench 39.2 in metxpll's configuration and 33.3 more in pll_vco's own
-(the same bench on the same extraction, once for each locked file's rows; 32.6 on the schematic
-before), flow 14.6, divhold 14.3, pfdsign 6.6. `.ci/run` on a clean clone of f9dc7c9 (b30d1ac with the two layout scripts sharing
-pll_pfdcp.py's drawing helpers, both GDS unchanged; 23:47 to 00:53 UTC, nothing else running)
-exited 0 with every figure of the three tables equal to the run of b30d1ac and printed 392.9
-CPU-minutes in 66.1 minutes (loop 119.8 CPU-minutes, 1383.1 to 1508.5 CPU-s a run: the machine
-faster at that hour). The run before the drawing, on a clean clone of
-69f71a4 (18:30 to 19:25 UTC), printed 341.4 CPU-minutes in 55.2 minutes; the cuts tried and
-measured are in `docs/notes/signoff-cpu.md`, its last sections; the budget and the per-run limit
-stay missed. signoff starts the runs in the locked rows' order (ring, pfdcp and model first), so
-the loop runs, each some 280 devices and the extraction's capacitors for 177660 time points at the
-20 ps step limit that its figures need, start after those and set the spec stage's end. The
-loop bench's `minutes` is 60 (1.6 times 2070 s, the longest loop run measured, and a margin).
+The last `.ci/run`, on a clean clone of d2a24f3 (2026-12-22, 06:01 to 06:58 UTC, CI=true, an
+empty HOME, nothing else running on this 8-core machine), exited 0 and printed **362.7 CPU-minutes
+in 56.4 minutes, L = 1677.0 s: 12.98 L of CPU and 2.02 L of wall** (budget 14 and 2.2), the
+longest run 1.07 L (the loop at ff): SIGNOFF PASS for pll_pfdcp and for pll_vco, SIGNOFF OPEN for
+metxpll (24 of 34 rows met, the ten fractional rows not built), faults 6 of 6 in metxpll's
+configuration and one in each drawn block's. The spec stage took 2454 s and the fault stage 899 s.
+By the benches' own cpu_s, in L: loop 5.12 (1677.0 to 1796.3 CPU-s a run), model 1.99, pll_vco's
+ring 1.34, divhold 0.62, flow 0.45, pfdsign 0.19; the faults' reruns 2.11 (fault_circuit_a's
+model runs 1.41). Where the minutes go, and what was cut: `docs/notes/signoff-cpu.md`, its last
+section. The loop bench's `minutes` is 60 (1.6 times 1796 s with a margin).
 
 Other targets: `make model` (the model bench at tt), `make ring`, `make pfdcp`, `make pfdsign`, `make pumpsweep`
 (the pump's charge against offset, -160..+160 ps in 5 ps steps at 0.3/0.9/1.5 V, tt/ss/ff, and its
@@ -288,50 +281,49 @@ every other block is its schematic (junction areas and estimated wire loads).
   `docs/plots/pump_charge_{tt,ss,ff}.png` (`make pumpsweep`, three corners), and over the whole
   period `docs/plots/pump_charge_period_{tt,ss,ff}.png` (the same pumpsweep runs on the keeper's
   extracted drawing, FB a 1.0 ns pulse).
-- **The drawn oscillator** (layout/pll_vco.py, `signoff run signoff/pll_vco.toml`): 37.32 x 42.89
-  um = 1601 um^2 with its guard ring; DRC clean in KLayout and Magic, LVS match; every bench that
-  lists pll_vco simulates its extraction (capacitance only; no estimated wire loads are left in the
-  schematic). The extracted ring runs at 0.51..0.54 of its schematic's frequency in the fastest
-  band and 0.81..0.87 in the slowest (`docs/vco-extraction.md`, every band at 0.3 and 1.5 V at the
-  five corners, `make vco-factor`), so the starvers and the bank were sized on the extraction, in
-  six drawings (`docs/notes/vco-layout-drawings.md`); its page: `docs/pll_vco.md`. Ring bench on the
-  extraction (every band at 0.05 V steps): fastest band at 1.5 V 1755 / 1345 / 2313 / 1388 / 2137
-  MHz (tt / ss / ff / ss_cold / ff_hot), slowest at 0.3 V 475 / 347 / 653 / 305 / 700 MHz;
-  coverage margin 10.7 / 11.6 / 16.0 / 18.1 / 9.8 %, least overlap 58.1 % (ff_hot); Kvco / f inside
-  a band within 1.56..2.39x (2.39 at ss_cold), 12.8..44.4 %/V over the five corners, every band
-  monotonic. At the preset VPRE the logic's search, replayed on the ring bench's points, ends on a
-  band within -4.7..+2.3 % of every N at every corner (the largest at tt, N = 19, where the step
-  from band 11 to 12 is 9 %). Kvco / f per
-  band: `docs/plots/kvco_f_{corner}.png` (the schematic cell before the drawing); tuning with the
-  lock points (model bench): `docs/plots/tuning_{corner}.png`.
-- **Loop dynamics** (model bench, at the trim that pll_ctrl's rule picks at each lock point: code
-  6 at tt, ss and ss_cold, 4 to 6 at ff, 4 and 5 at ff_hot): crossover 1.63..3.66 (tt), 1.28..2.53
-  (ss), 1.83..3.49 (ff), 1.33..3.81 (ss_cold), 1.33..2.19 MHz (ff_hot); phase margin at least 54.0 /
-  56.1 / 51.8 / 54.2 / 47.1 deg. The largest crossover, 3.81 MHz at ss_cold, 4.8 % under the row's
-  4 MHz, comes from the widest Kvco / f inside a band (2.39x at ss_cold on the extraction). The loop
-  gain's parts at each corner's lowest and highest lock points, and every N: `docs/loop-dynamics.md`.
+- **The drawn oscillator** (layout/pll_vco.py, `signoff run signoff/pll_vco.toml`): 38.72 x 51.22
+  um = 1983 um^2 with its guard ring; DRC clean in KLayout and Magic, LVS match; every bench that
+  lists pll_vco simulates its extraction (capacitance only). The starvers and the bank were sized
+  on the extraction (`docs/notes/vco-layout-drawings.md`), the bank redrawn for even steps
+  (`docs/notes/vco-band-bank-uneven-steps.md`: each ring node's share of the period measured, B3
+  and B4 in equal thirds on A, B and C); its page: `docs/pll_vco.md`. Ring bench on the extraction
+  (sign-off run above, every band at 0.05 V steps): coverage margin 12.6 / 10.8 / 15.9 / 16.9 /
+  9.6 % (tt / ss / ff / ss_cold / ff_hot), least overlap 76.6 % (ff_hot); the largest ratio of
+  adjacent band steps 1.80 / 1.87 / 1.87 / 1.85 / 1.92 at 0.3 V (3.68 / 3.39 / 4.25 / 2.73 / 4.82
+  before); at the preset the nearest band leaves every N within 2.62 / 2.08 / 1.11 / 2.83 / 1.21 %
+  (4.74 / 2.92 / 1.33 / 2.60 / 1.92 % before; the design note's tables, its ring runs). The
+  extraction factor (`docs/vco-extraction.md`) and the Kvco / f plots `docs/plots/kvco_f_{corner}.png`
+  are of earlier drawings (not rerun); tuning with the lock points (model bench):
+  `docs/plots/tuning_{corner}.png`.
+- **Loop dynamics** (model bench, at the trim that pll_ctrl's rule picks at each lock point: code 5
+  at tt, 6 at ss and ss_cold, 4 and 5 at ff and ff_hot): crossover 1.30..2.94 (tt), 1.50..2.51
+  (ss), 1.70..3.48 (ff), 1.18..3.80 (ss_cold), 1.34..2.20 MHz (ff_hot); phase margin at least 52.1 /
+  57.8 / 50.7 / 53.9 / 47.4 deg. At the search's lock points: 2.63..2.91 / 2.22..2.51 / 3.41..3.46
+  / 3.43..3.80 / 2.13..2.20 MHz (`docs/notes/loop-gain-trim.md`). The loop gain's parts at each
+  corner's lowest and highest lock points, and every N: `docs/loop-dynamics.md`.
 - **Lock time** (model bench, cold start around the real logic): 17.43 us at every corner's worst
-  N but ss_cold's, 18.81 us there (N = 22: the bias wait, the binary search, the nearest-band step,
-  the two-cycle hold, and a longer settling from the preset before the lock detector's run of
-  5.12 us); at most 20.
-- **Jitter** (model bench's budget on the extracted netlists, an estimate): 2.77 / 4.35 / 2.28 /
-  2.75 / 3.45 ps at the worst N (tt / ss / ff / ss_cold / ff_hot); the ring's inverter devices are
-  the largest sources (vco xmin 2.02 ps alone at tt). Plot: `docs/plots/phase_noise_tt.png`.
+  N but ss's and ss_cold's, 18.81 us there (N = 22 and 21); at most 20.
+- **Jitter** (model bench's budget on the extracted netlists, an estimate): 3.06 / 4.12 / 2.29 /
+  2.79 / 3.41 ps at the worst N (tt / ss / ff / ss_cold / ff_hot). Plot:
+  `docs/plots/phase_noise_tt.png`.
 - **Closed loop on transistors, from the preset** (loop bench in the sign-off run above, pll_pfdcp
   and pll_vco extracted: the band the logic's search finds, the nearer of the two around the
   target, at each corner's N with the largest error at the release, the divider held two cycles
   and released in phase, lock over cycles 75 to 125, then a 2 ns phase step), tt / ss / ff /
-  ss_cold / ff_hot: N 19 / 20 / 17 / 20 / 17, band 12 / 4 / 27 / 2 / 27, -4.61 / -2.78 / +1.47 /
-  +2.46 / +2.04 % at the release; the first pairing +1685 / +588 / +236 / -68 / -503 ps; locked,
-  spread over cycles 75 to 125 0.93 / 0.88 / 0.00 / 0.74 / 0.57 ps (against 20), lock time 1.14 /
-  0.96 / 0.44 / 0.96 / 0.98 us after the release, no cycle slip; spur -69.0 / -64.0 / -70.1 / -68.9
-  / -72.1 dBc, duty 49.63 / 49.49 / 49.68 / 50.18 / 49.59 %, power 1.775 / 1.404 / 2.186 / 1.348 /
-  2.205 mW; the model's step response within 1.20 / 1.48 / 1.33 / 1.61 / 1.24 % of the step, the
-  model from the preset through its own hold locked too. Every N at the five corners on the
-  oscillator's schematic before the drawing: `docs/loop-sweep.md` (35 runs, all locked, 0.16 to
-  1.44 us; not rerun on the extraction). Plots: `docs/plots/lock_tt.png`, `docs/plots/acquire_tt.png`.
-- **Logic** (flow bench in the sign-off run above): 1651 cells, setup slack 1.36 ns (slow), hold
-  slack 0.19 ns (fast), no route or antenna violation. The logic bench's 20 cases on that run's routed
+  ss_cold / ff_hot: N 21 / 20 / 22 / 19 / 22, band 7 / 3 / 16 / 3 / 16, trim 5 / 6 / 4 / 6 / 4,
+  +2.69 / -1.98 / -1.08 / -2.68 / -1.21 % at the release; the first FB edge 21 / 20 / 22 / 19 / 23
+  oscillator edges after HOLD's fall, the first pairing -458 / +846 / +236 / +1093 / +866 ps
+  (the model's -551 / +748 / +150 / +983 / +786 ps, its hold cell with the setup window measured at
+  the corner, 333 / 453 / 265 / 504 / 265 ps); locked, spread over cycles 75 to 125 0.11 / 0.27 /
+  0.00 / 0.37 / 0.01 ps (against 20), lock time 0.98 / 0.82 / 0.40 / 0.82 / 0.82 us after the
+  release (the model's 1.02 / 0.82 / 0.40 / 0.84 / 0.82), no cycle slip in either; spur -67.6 /
+  -65.1 / -64.2 / -68.4 / -67.0 dBc, duty 49.47 / 49.50 / 49.46 / 50.18 / 49.38 %, power 1.781 /
+  1.403 / 2.339 / 1.354 / 2.368 mW; the model's step response within 1.30 / 1.48 / 1.98 / 1.80 /
+  2.28 % of the step, its largest difference from the release 153 / 98 / 86 / 109 / 80 ps (1174 ps
+  at tt before the setup window). The loop sweep (`docs/loop-sweep.md`) is of the runs its page
+  names. Plots: `docs/plots/lock_tt.png`, `docs/plots/acquire_ss_cold.png`.
+- **Logic** (flow bench in the sign-off run above): 1693 cells, setup slack 1.36 ns (slow), hold
+  slack 0.19 ns (fast), no route or antenna violation. The logic bench's 20 cases on an earlier run's routed
   netlist (scripts/gatesim.py, unit delay): 0 failures, 0 unknown outputs after reset, once the
   wrapper exposed the restart pulse that the bench reads and the hold_restart case's check took
   the register's delay (`docs/flow.md`). Picture of an earlier build:
@@ -351,9 +343,9 @@ the datasheet's generator and template, and this page's table.
 Plots (from the sign-off run above unless their captions say otherwise, pll_pfdcp and pll_vco
 extracted and the other blocks schematic; `make plots` and `make phase-noise-plot` remake them from the last runs):
 `docs/plots/tuning_{tt,ss,ff,ss_cold,ff_hot}.png` (model bench: the tuning curves and Kvco / f beside them), `docs/plots/kvco_f_{tt,ss,ff,ss_cold,ff_hot}.png` (ring bench on the oscillator's schematic before the drawing: Kvco / f at 0.05 V steps of every band, that oscillator and the one before it), `docs/plots/lock_tt.png` and
-`docs/plots/acquire_tt.png` (loop bench at tt, which is also the corner of the largest spread over cycles
-75 to 125: the phase error from the release through the phase step, transistors and model, and
-VCTRL), `docs/plots/phase_noise_tt.png` (model
+`docs/plots/acquire_ss_cold.png` (loop bench at tt, and at ss_cold, the corner of the largest spread over
+cycles 75 to 125: the phase error from the release through the phase step, transistors and model,
+and VCTRL), `docs/plots/phase_noise_tt.png` (model
 bench's budget, an estimate), `docs/plots/pump_charge_{tt,ss,ff}.png` and
 `docs/plots/pump_charge_period_{tt,ss,ff}.png` (`make pumpsweep`, the keeper's drawing, named in
 their captions),
