@@ -242,7 +242,7 @@ a lower band code, for the same N), against thresholds: a lower X loads a higher
 larger R. Every constant is scripts/trim_rule.py's (`make trim-rule`), from the model bench's lock
 points at the five corners, toward the rows' guard first, then the design's aims (1.6..2.5 MHz at
 the search's lock points, 1.4..2.9 MHz and 55 deg at every lock point): K0 = 17, code 6 below X =
-478, code 5 from it and code 4 from X = 691; above N = 22 (a p that the N register never passes)
+442, code 5 from it and code 4 from X = 676 (derived on the redrawn band bank); above N = 22 (a p that the N register never passes)
 the rule holds code 5 (logic/pll_ctrl_trim.sv, its constants' comment). Register 1 bit 2 and register 2's trim field override it,
 and CONTROL reads the trim in use. An override that switches a unit in while the loop tracks
 steps VCTRL by charge sharing (pll_lpf's header: +0.13 V for a unit 0.3 V off the others).
