@@ -83,7 +83,7 @@ def main(argv):
     out = pathlib.Path(argv[3]) if len(argv) == 4 else pathlib.Path("docs/loop-dynamics.md")
     lines = ["# Loop dynamics at the lock points, by corner and N", "",
              f"Written by scripts/loop_dynamics.py from the model bench's runs of `{command}`",
-             "(blocks measured at each corner, pll_pfdcp as its extracted layout and the others as their",
+             "(blocks measured at each corner, pll_pfdcp and pll_vco as their extracted layouts and the others as their",
              "schematics; the crossover and phase margin of the",
              "linear loop with the reference's sampling delay, benches/loopmath.py; jitter an estimate).",
              "For each N: the band the real logic's search chose in the model's cold start, and that",

@@ -16,8 +16,8 @@ docs/plots/acquire_{corner}.png  the same plot of the loop bench at the hardest 
                            to the lock rows), or the corner given with --acquire-corner
 
 Each plot names the run it comes from: the bench, the corner, the command that ran it, and what its
-transistors are (schematics, with pll_pfdcp as its extracted layout where the bench uses it; the
-tuning comes from pll_vco's schematic with its loads). The run folders are those of `signoff run`
+transistors are (schematics, with pll_pfdcp and pll_vco as their extracted layouts where the bench uses them; the
+tuning comes from pll_vco's extraction with its loads' schematics). The run folders are those of `signoff run`
 (build/signoff/metxpll/spec/BENCH/CORNER) or, failing that, of `signoff sim`
 (build/signoff/metxpll.sim.BENCH/spec/BENCH/CORNER), or those under --spec DIR (a run's spec
 folder, e.g. that of `signoff sim ... --out DIR`: DIR/spec). A missing input is an error.
@@ -73,7 +73,7 @@ def run_folder(bench, corner):
     sys.exit(f"plots: no run of bench {bench} at corner {corner} under build/signoff")
 
 
-DRAWN = "schematics with pll_pfdcp as its extracted layout (capacitance only)"
+DRAWN = "schematics with pll_pfdcp and pll_vco as their extracted layouts (capacitance only)"
 
 
 def wrapped(text, fig):
