@@ -150,9 +150,9 @@ def main(argv, limits_path=LIMITS):
                                                          if l.startswith("## ") else l for l in again]
         rerun += [f"{n_r} reruns: {l_r} locked, {u_r} not locked, {f_r} failed.", ""]
     lines = ["# Loop sweep", "",
-             "The loop bench (benches/loop.py: the whole loop on transistors, pll_pfdcp as the "
-             "extraction of its layout and the other blocks as schematics with junction areas and "
-             "estimated wire loads, from its preset control voltage in the band that the logic's "
+             "The loop bench (benches/loop.py: the whole loop on transistors, pll_pfdcp and pll_vco "
+             "as the extractions of their layouts and the other blocks as schematics with junction "
+             "areas and estimated wire loads, from its preset control voltage in the band that the logic's "
              "search finds at VPRE (the nearer of the two bands around the target), the divider "
              "held for two reference cycles and released in phase on a reference edge with the "
              "rule's trim, the reference at its own phase; locked over reference cycles 75 to 125 "

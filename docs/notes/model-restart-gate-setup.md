@@ -117,3 +117,31 @@ waveforms:
 
 Both are the release's filter transient and the tuning's interpolation, left for their own
 measurement.
+
+## Over the loop sweep, after the fix
+A partial loop sweep on the final design (main after d2a24f3, the redrawn band bank and the rule
+derived on it; `signoff sim signoff/metxpll.toml loop --corner tt --at n=16,18,20,22 -j 4` and the
+same at ff, side by side; every run in docs/loop-sweep.md), with the sign-off run of d2a24f3 for
+each corner's hardest N. Transistors / model:
+
+| corner, N | first FB after HOLD's fall (edges) | first pairing (ps) | lock time after the release (us) | cycle slips | model_max_diff_ps |
+|---|---|---|---|---|---|
+| tt, 16 | 16 | 200.2 / 135.4 | 0.66 / 0.66 | 0 / 0 | 64.9 |
+| tt, 18 | 18 | 386.8 / 323.7 | 0.52 / 0.54 | 0 / 0 | 63.1 |
+| tt, 20 | 20 | 224.6 / 142.9 | 0.70 / 0.72 | 0 / 0 | 81.7 |
+| tt, 21 (sign-off) | 21 | -457.8 / -551.1 | 0.98 / 1.02 | 0 / 0 | 152.6 |
+| tt, 22 | 22 | 468.1 / 374.4 | 0.76 / 0.78 | 0 / 0 | 93.7 |
+| ss, 20 (sign-off) | 20 | 845.7 / 747.7 | 0.82 / 0.82 | 0 / 0 | 97.9 |
+| ff, 16 | 16 | 113.7 / 57.5 | 0.42 / 0.40 | 0 / 0 | 56.2 |
+| ff, 18 | 18 | -476.2 / -538.4 | 0.38 / 0.34 | 0 / 0 | 62.2 |
+| ff, 20 | 20 | -22.0 / -94.9 | 0.44 / 0.42 | 0 / 0 | 72.9 |
+| ff, 22 (sweep and sign-off) | 22 | 236.3 / 150.0 | 0.40 / 0.40 | 0 / 0 | 86.3 |
+| ss_cold, 19 (sign-off) | 19 | 1092.5 / 983.4 | 0.82 / 0.84 | 0 / 0 | 109.1 |
+| ff_hot, 22 (sign-off) | 23 | 866.1 / 786.1 | 0.82 / 0.82 | 0 / 0 | 80.0 |
+
+In every run the model locks where the transistors lock, with the same cycle slips (none), its
+time to lock within 10.5 % of theirs (ff, N = 18: 0.34 against 0.38 us; within 4 % elsewhere),
+and its first pairing 56 to 110 ps before theirs (under 100 ps but at ss_cold, 109 ps, and tt N =
+21, 93 ps). ff_hot's hardest N restarts on the N + 1-th edge on transistors, and the model with
+it. Not run: the other N at ss, ss_cold and ff_hot (the whole sweep is 35 runs, some two hours of
+the 8 cores).
