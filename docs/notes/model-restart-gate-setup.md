@@ -140,8 +140,8 @@ each corner's hardest N. Transistors / model:
 | ff_hot, 22 (sign-off) | 23 | 866.1 / 786.1 | 0.82 / 0.82 | 0 / 0 | 80.0 |
 
 In every run the model locks where the transistors lock, with the same cycle slips (none), its
-time to lock within 10.5 % of theirs (ff, N = 18: 0.34 against 0.38 us; within 4 % elsewhere),
-and its first pairing 56 to 110 ps before theirs (under 100 ps but at ss_cold, 109 ps, and tt N =
-21, 93 ps). ff_hot's hardest N restarts on the N + 1-th edge on transistors, and the model with
+time to lock within 10.5 % of theirs (ff, N = 18: 0.34 against 0.38 us; within 5 % elsewhere),
+and its first pairing 56 to 109 ps before theirs (under 100 ps in every run but ss_cold's, 109.1
+ps). ff_hot's hardest N restarts on the N + 1-th edge on transistors, and the model with
 it. Not run: the other N at ss, ss_cold and ff_hot (the whole sweep is 35 runs, some two hours of
 the 8 cores).
