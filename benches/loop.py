@@ -260,6 +260,31 @@ def bands_at(env, vpre, steps=blocks.STEPS, name="bands"):
     return f
 
 
+def gain_step(env, n, pre, trials):
+    """The sequencer's gain step after the search (pll_ctrl_seq): its band m (blocks.gain_band of
+    the search deck's steps) at VPRE and at VPRE_HI in one tuning deck (gain: two levels, the
+    divider at N), and the counts it reads: dcnt and ecnt at the counts' expected values rounded
+    (the run's reading, for the trim), and every reading the window's phase allows
+    (blocks.gain_readings, printed with the codes they give). dict: band, f_lo, f_hi, dcnt, ecnt,
+    readings."""
+    m = blocks.gain_band(trials)
+    guess = next((f for c, f, _ in trials if c == m), n * F_REF)
+    runs = [[{"code": m, "vc": round(pre["vpre"], 6), "n": n, "lo": f"{0.8 * guess:.6e}",
+              "hi": f"{1.25 * guess:.6e}"}],
+            [{"code": m, "vc": round(pre["vpre_hi"], 6), "n": n, "lo": "fm0", "hi": "1.4*fm0"}]]
+    levels, _ = blocks.run_tuning(env, "gain", runs)
+    if len(levels) != 2:
+        raise spicerun.BenchError(f"the gain step's deck gave {len(levels)} levels, not 2")
+    f_lo, f_hi = levels[0]["f"], levels[1]["f"]
+    glim = blocks.gain_limits()
+    t = n * F_REF
+    lo = round(glim["W_NEAR"] * f_lo / t)
+    dcnt = round(glim["W_GAIN"] * f_hi / t) - lo
+    ecnt = max(-128, min(127, lo - glim["W_NEAR"]))
+    return {"band": m, "f_lo": f_lo, "f_hi": f_hi, "dcnt": dcnt, "ecnt": ecnt,
+            "readings": sorted(set(blocks.gain_readings(f_lo, f_hi, n, glim)) | {(dcnt, ecnt)})}
+
+
 def blocks_at(env, n, pre, limits, pump_vcs=()):
     """The block figures of this run at N: dict. pre: filter_and_preset's figures; limits: the
     sequencer's (blocks.search_limits); pump_vcs: control voltages at which the pump's table is
@@ -282,7 +307,14 @@ def blocks_at(env, n, pre, limits, pump_vcs=()):
                                   f"{f[-1] / 1e6:.1f} MHz over 0.3..1.5 V: it does not hold "
                                   f"{target / 1e6:g} MHz")
     vlock, kvco = blocks.lock_point(v, f, target)
-    trim = blocks.rule_trims(env, [(code, n)])[(code, n)]
+    gain = gain_step(env, n, pre, trials)
+    stage("the gain step's band at VPRE and VPRE_HI")
+    trims = blocks.rule_trims(env, [(code, n, dc, ec) for dc, ec in gain["readings"]])
+    trim, bad = trims[(code, n, gain["dcnt"], gain["ecnt"])]
+    if bad:
+        raise spicerun.BenchError(f"N {n}: the gain step in band {gain['band']} reads dcnt = "
+                                  f"{gain['dcnt']}: the rule flags a count that can't occur")
+    gain["trims"] = sorted({t for t, _ in trims.values()})
     # FB's high time at the lock point: the grid level nearest the lock voltage (the search's
     # trial runs come first, then one run a grid level)
     if len(waves) != blocks.SEARCH_TRIALS + len(levels):
@@ -293,7 +325,8 @@ def blocks_at(env, n, pre, limits, pump_vcs=()):
     fb_high = blocks.fb_high_time(env, [waves[blocks.SEARCH_TRIALS + near]])
     tables, _ = blocks.pump_tables(env, "pump", vcs, trim=trim, fb_high=fb_high)
     zero, icp = blocks.pump_gain(*tables[round(vlock, 4)])
-    return {"pre": pre, "code": code, "trim": trim, "v": v, "f": f, "vlock": vlock, "kvco": kvco,
+    return {"pre": pre, "code": code, "trim": trim, "gain": gain, "v": v, "f": f, "vlock": vlock,
+            "kvco": kvco,
             "tables": tables, "icp": icp, "zero": zero, "vco_start": blocks.vco_start(env, waves)}
 
 
@@ -728,6 +761,15 @@ def main():
     print(f"n = {n}")
     print(f"band = {code}")
     print(f"trim = {trim}")
+    g = b["gain"]
+    print(f"gain_band = {g['band']}")
+    print(f"gain_dcnt = {g['dcnt']}")
+    print(f"gain_ecnt = {g['ecnt']}")
+    print(f"vpre_hi_v = {pre['vpre_hi']:.4f}")
+    print(f"loop: the gain step in band {g['band']}: {g['f_lo'] / 1e6:.2f} MHz at VPRE, "
+          f"{g['f_hi'] / 1e6:.2f} MHz at VPRE_HI; the readings the windows' phase allows "
+          + ", ".join(f"({d}, {e})" for d, e in g["readings"]) + f" give the codes {g['trims']}; "
+          f"the run takes ({g['dcnt']}, {g['ecnt']}), code {trim}", file=sys.stderr)
     r_t, c1_t, c2_t = pre["lpf"][trim]
     print(f"lpf_r_kohm = {r_t / 1e3:.3f}")
     print(f"lpf_c1_pf = {c1_t * 1e12:.4f}")

@@ -128,13 +128,16 @@ def nearest_n(targets, f):
     return min(targets, key=lambda nt: abs(nt[1] - f))[0]
 
 
-def coarse_points(tune, targets):
-    """Pass A: 0.6, 0.9 and 1.2 V on every band that holds a target, guessed on the chord between
-    its 0.3 and 1.5 V points (the tuning curves sag below it: windows from 0.85 of the guess)."""
+def coarse_points(tune, targets, presets=()):
+    """Pass A: 0.6, 0.9 and 1.2 V on every band that holds a target, and the preset levels (VPRE
+    and VPRE_HI, presets) on those bands and on the next slower band of each (the gain step's band
+    after a search, c + 1, may lie next to them), guessed on the chord between its 0.3 and 1.5 V
+    points (the tuning curves sag below it: windows from 0.85 of the guess)."""
     pts = []
-    for code in relevant(tune, targets):
+    bands = relevant(tune, targets)
+    for code in sorted(set(bands) | {c + 1 for c in bands if c + 1 in tune}):
         v, f = tune[code]
-        for vc in COARSE:
+        for vc in sorted({round(x, 4) for x in (COARSE if code in bands else ()) + tuple(presets)}):
             guess = float(np.interp(vc, v, f))
             pts.append({"code": code, "vc": vc, "n": nearest_n(targets, guess), "guess": guess})
     if not pts:
@@ -220,15 +223,16 @@ def measure(env, pool):
         waves1 += waves[1:]
     tune = blocks.curves(lv1)
     targets = [(n, n * blocks.F_REF) for n in blocks.N_ALL]
+    pre = pre_job.result()             # the preset levels are points of the coarse tuning
+    presets = (round(pre["vpre"], 4), round(pre["vpre_hi"], 4))
     lv2, waves2 = tuning_parts(env, pool, "tune_coarse",
-                               blocks.staircase_runs(coarse_points(tune, targets)))
+                               blocks.staircase_runs(coarse_points(tune, targets, presets)))
     tune = blocks.curves(lv1 + lv2)
     fine = fine_points(tune, targets)
     lv3, waves3 = ([], []) if not fine else tuning_parts(
         env, pool, "tune_fine", blocks.staircase_runs(fine, lo=0.93, hi=1.06))
     tune = blocks.curves(lv1 + lv2 + lv3)
     fb_high = blocks.fb_high_time(env, waves2 + waves3)
-    pre = pre_job.result()
     from budget import jitter
     try:
         cases = ring_cases(env, pre, tune, targets)
@@ -272,7 +276,8 @@ def measure(env, pool):
 
 def write_params(env, m, path):
     pre = m["pre"]
-    scalars = {"fref": blocks.F_REF, "vdd": env["vdd"], "vpre": pre["vpre"], "r_pre": pre["r_pre"],
+    scalars = {"fref": blocks.F_REF, "vdd": env["vdd"], "vpre": pre["vpre"],
+               "vpre_hi": pre["vpre_hi"], "r_pre": pre["r_pre"],
                "tau_vpre": pre["tau_vpre"], "vco_start": m["vco_start"], "div_delay": m["div_delay"],
                "restart_setup": m["restart"]["t_miss"]}
     comments = [f"model parameters from the model bench (benches/model.py), corner {env['corner']}, "
@@ -352,19 +357,74 @@ def ring_cases(env, pre, tune, targets):
     return cases
 
 
+def lock_point_readings(tune, pre, lps, limits=None):
+    """The lock points as the logic reads them (scripts/trim_rule.py's items): for each lock point
+    (band, n, vlock, kvco) of lps, every (dcnt, ecnt) the sequencer's gain step can read
+    (blocks.gain_readings) in hold band (the gain step in the band itself) and, where the band is
+    the one the logic's search ends on at VPRE for that N, in search (the gain step in band m =
+    blocks.gain_band of the search's steps): a list of dicts band, n, vlock, kvco, mode, m, dcnt,
+    ecnt. The frequencies at VPRE and VPRE_HI are the tuning points there (coarse_points puts
+    both levels on every band that may be read)."""
+    limits = blocks.search_limits() if limits is None else limits
+    glim = blocks.gain_limits()
+    vp, vh = pre["vpre"], pre["vpre_hi"]
+    search = {}
+    for n in blocks.N_ALL:
+        code, trials, fails = blocks.search_band(lambda c: blocks.interp_f(*tune[c], vp),
+                                                 n * blocks.F_REF, limits)
+        if not fails:
+            search[n] = (code, blocks.gain_band(trials))
+    out = []
+    for code, n, vl, kv in lps:
+        modes = [("hold", code)]
+        if search.get(n, (None,))[0] == code:
+            modes.append(("search", search[n][1]))
+        for mode, mb in modes:
+            f_lo, f_hi = blocks.interp_f(*tune[mb], vp), blocks.interp_f(*tune[mb], vh)
+            for dc, ec in blocks.gain_readings(f_lo, f_hi, n, glim):
+                out.append({"band": code, "n": n, "vlock": vl, "kvco": kv, "mode": mode, "m": mb,
+                            "dcnt": dc, "ecnt": ec})
+    return out
+
+
+def search_reading(tune, pre, n, limits=None):
+    """(band, dcnt, ecnt) of the logic's search at N on tuning at VPRE: the band it ends on, and
+    the gain step's counts in its gain band at the counts' expected values rounded (the reading a
+    run gives when each window starts half an FB period from an edge)."""
+    limits = blocks.search_limits() if limits is None else limits
+    glim = blocks.gain_limits()
+    code, trials, fails = blocks.search_band(lambda c: blocks.interp_f(*tune[c], pre["vpre"]),
+                                             n * blocks.F_REF, limits)
+    if fails:
+        raise ValueError(f"N = {n}: the search at VPRE ends in a calibration failure")
+    mb = blocks.gain_band(trials)
+    t = n * blocks.F_REF
+    lo = round(glim["W_NEAR"] * blocks.interp_f(*tune[mb], pre["vpre"]) / t)
+    hi = round(glim["W_GAIN"] * blocks.interp_f(*tune[mb], pre["vpre_hi"]) / t)
+    return code, hi - lo, max(-128, min(127, lo - glim["W_NEAR"]))
+
+
 def jitter_cases(env, m, rings):
     """One case a N: ring_cases' case (the band the logic's search picks at VPRE, its lock point)
     with the pump's gain there and the filter at the trim the logic's rule picks for that band
     and N."""
     pre = m["pre"]
-    trims = blocks.rule_trims(env, [(c["band"], c["n"]) for c in rings], "trim_rule_budget")
-    cases = []
+    keys = []
     for c in rings:
+        band, dc, ec = search_reading(m["tune"], pre, c["n"])
+        if band != c["band"]:
+            raise ValueError(f"N = {c['n']}: the search ends on band {band}, the ring case's is "
+                             f"{c['band']}")
+        keys.append((band, c["n"], dc, ec))
+    trims = blocks.rule_trims(env, keys, "trim_rule_budget")
+    cases = []
+    for c, k in zip(rings, keys):
         code, n, vl = c["band"], c["n"], c["vlock"]
-        r, c1, c2 = pre["lpf"][trims[(code, n)]]
+        trim = trims[k][0]
+        r, c1, c2 = pre["lpf"][trim]
         cases.append(dict(c, icp_a=blocks.gain_at(m["gains"], vl), lpf_r=r, lpf_c1=c1, lpf_c2=c2))
-        print(f"model: jitter case N {n}: band {code}, trim {trims[(code, n)]}, R {r / 1e3:.2f} kohm",
-              file=sys.stderr)
+        print(f"model: jitter case N {n}: band {code}, dcnt {k[2]}, ecnt {k[3]}, trim {trim}, R "
+              f"{r / 1e3:.2f} kohm", file=sys.stderr)
     return cases
 
 
@@ -382,32 +442,46 @@ def run(env, pool, t0, wall):
     lps = blocks.lock_points(m["tune"], m["targets"])
     if not lps:
         raise ValueError("no lock point")
-    trims = blocks.rule_trims(env, [(code, n) for code, n, _, _ in lps])
+    cases = lock_point_readings(m["tune"], pre, lps)
+    trims = blocks.rule_trims(env, [(c["band"], c["n"], c["dcnt"], c["ecnt"]) for c in cases])
     rows = []
-    for code, n, vl, kv in lps:
+    for c in cases:
+        code, n, vl, kv = c["band"], c["n"], c["vlock"], c["kvco"]
         icp = blocks.gain_at(m["gains"], vl)
-        trim = trims[(code, n)]
+        trim, bad = trims[(code, n, c["dcnt"], c["ecnt"])]
+        if bad:
+            raise ValueError(f"band {c['m']} at N = {n} reads dcnt = {c['dcnt']}: the rule flags a "
+                             "count that can't occur")
         r, c1, c2 = pre["lpf"][trim]
         fc, pm = loopmath.crossover_pm(icp, kv, n, r, c1, c2, blocks.F_REF)
-        rows.append((code, n, vl, kv, icp, trim, fc, pm))
+        rows.append((code, n, vl, kv, icp, trim, fc, pm, c["mode"], c["m"], c["dcnt"], c["ecnt"]))
     with open(env["dir"] / "lockpoints.csv", "w") as fh:
-        fh.write("band,n,vlock_v,kvco_hz_per_v,icp_a,trim,bw_hz,pm_deg\n")
+        fh.write("band,n,vlock_v,kvco_hz_per_v,icp_a,trim,bw_hz,pm_deg,mode,gain_band,dcnt,ecnt\n")
         for r in rows:
-            fh.write(f"{r[0]},{r[1]},{r[2]:.4f},{r[3]:.5e},{r[4]:.5e},{r[5]},{r[6]:.5e},{r[7]:.3f}\n")
+            fh.write(f"{r[0]},{r[1]},{r[2]:.4f},{r[3]:.5e},{r[4]:.5e},{r[5]},{r[6]:.5e},{r[7]:.3f},"
+                     f"{r[8]},{r[9]},{r[10]},{r[11]}\n")
     for r in rows:
         print(f"bw_mhz = {r[6] / 1e6:.4f}")
         print(f"pm_deg = {r[7]:.3f}")
     lo = min(rows, key=lambda r: r[6])
     hi = max(rows, key=lambda r: r[6])
     pmw = min(rows, key=lambda r: r[7])
-    print(f"lock_points = {len(rows)}")
+    print(f"lock_points = {len({(r[0], r[1]) for r in rows})}")
+    print(f"lock_point_readings = {len(rows)}")
+    srch = [r for r in rows if r[8] == "search"]
+    print(f"bw_search_min_mhz = {min(r[6] for r in srch) / 1e6:.4f}")
+    print(f"bw_search_max_mhz = {max(r[6] for r in srch) / 1e6:.4f}")
+    print(f"pm_search_min_deg = {min(r[7] for r in srch):.3f}")
+    print(f"dcnt_search_min = {min(r[10] for r in srch)}")
+    print(f"dcnt_search_max = {max(r[10] for r in srch)}")
     print(f"bw_min_mhz = {lo[6] / 1e6:.4f}")
     print(f"bw_max_mhz = {hi[6] / 1e6:.4f}")
     print(f"pm_min_deg = {pmw[7]:.3f}")
     print(f"trim_min = {min(r[5] for r in rows)}")
     print(f"trim_max = {max(r[5] for r in rows)}")
     for tag, r in (("lowest bandwidth", lo), ("highest bandwidth", hi), ("least phase margin", pmw)):
-        print(f"model: {tag}: band {r[0]} N {r[1]} vlock {r[2]:.3f} V Kvco {r[3] / 1e6:.1f} MHz/V "
+        print(f"model: {tag}: band {r[0]} N {r[1]} ({r[8]}: the gain step in band {r[9]}, dcnt "
+              f"{r[10]}, ecnt {r[11]}) vlock {r[2]:.3f} V Kvco {r[3] / 1e6:.1f} MHz/V "
               f"Kvco/f {r[3] / (r[1] * blocks.F_REF):.3f} /V Icp {r[4] * 1e6:.2f} uA trim {r[5]} "
               f"R {pre['lpf'][r[5]][0] / 1e3:.2f} kohm bw {r[6] / 1e6:.3f} MHz pm {r[7]:.2f} deg",
               file=sys.stderr)

@@ -6,62 +6,85 @@
     python3 scripts/trim_rule.py --write RUN [RUN ...]    also put them into logic/pll_ctrl_trim.sv
     python3 scripts/trim_rule.py --check RUN [RUN ...]    exit 1 unless the file holds them, and
                                                           run the file's rule in Icarus on every
-                                                          lock point to confirm it picks the codes
+                                                          reading to confirm it picks the codes
 
 RUN is a model bench run folder (`signoff sim signoff/metxpll.toml model --corner C --out DIR`:
 DIR/spec/model/C, or that folder itself) holding lockpoints.csv (band, n, icp_a, kvco_hz_per_v of
-every lock point; its trim and bw columns are not used) and model_params.txt (the tuning points
-and the filter's R, C1 and C2 at every trim code, as that run measured them). The rule (the
-module's header): X = N x (K0 + band), trim = the number of thresholds TH1..TH7 that X lies below
-(SAFE where p = N - 16 is above P_MAX).
+every lock point; its other columns are not used) and model_params.txt (the tuning points, VPRE and
+VPRE_HI, and the filter's R, C1 and C2 at every trim code, as that run measured them).
+
+The rule (the module's header): from the band the loop runs, N, and the sequencer's gain step (FB
+counted W_GAIN reference cycles at VPRE_HI and W_NEAR at VPRE in one band: dcnt = cnt_hi - cnt_lo,
+ecnt = cnt_lo - W_NEAR), the score
+    S = WX x X + WD x dcnt + WE x ecnt + WA x |ecnt|,   X = N x (K0 + band),
+and trim = the number of thresholds TH1..TH7 that S lies below (SAFE where p = N - 16 is above
+P_MAX or dcnt <= 0, a count that can't occur).
+
+Readings. Each lock point of a run (band b, N) is read as the sequencer would read it:
+  hold   the gain step in band b itself (hold band, or track, released from the preset in b);
+  search at the search's lock point for N only (the band the logic's search ends on at VPRE,
+         blocks.search_band on the run's tuning points interpolated at VPRE; never a copy of the
+         search here): the gain step in band m = c + 1 (c the binary search's code, 31 at most,
+         blocks.gain_band).
+Each count is the floor or the ceiling of its window x f / (N x 50 MHz) (blocks.gain_readings, f
+the run's tuning interpolated at VPRE and VPRE_HI): up to four (dcnt, ecnt) a reading, and each is
+an item that the rule must serve.
 
 K0, the ring's own capacitance in band steps: in each run, at each control voltage of K0_VCS, the
 bands whose tuning points span it give f(b); 1 / f = s (K0 + b) fitted by least squares over b
 (at least three bands) gives K0 = intercept / slope. The median over every run and voltage,
 rounded to an integer, is K0 (each value is printed).
 
-The search's lock points: at each run's VPRE (model_params.txt's vpre), the band that the logic's
-search ends on for each N of 16..22 (blocks.search_band, the benches' replay of pll_ctrl_seq's
-search with the sequencer's own W and PULL_MAX, on the run's tuning points interpolated at VPRE;
-never a copy of the search here). A search that fails, or whose band is not a lock point of the
-run, is an error.
+The weights. The crossover goes with Icp x Kvco / f x R: the rule must rank the items by their loop
+gain Icp x Kvco / f. For each of SEARCH_WEIGHTS w, a weighted least-squares fit of ln(Icp x Kvco /
+f) on (1, X, dcnt, ecnt, |ecnt|) over every item (the search's items weighted w, the others 1)
+gives the weights; they are scaled by the largest power of two that keeps |S| under S_LIMIT for
+every input the module takes (band 0..31, p 0..P_MAX, dcnt 1..127, ecnt -128..127) and rounded to
+integers. Of the fits, the one whose thresholds (below) give the least stage errors, compared in
+order, is kept (ties: the smaller w). Then a pattern search: each of WD, WE and WA in turn scaled
+by each factor of PATTERN_STEPS (WX held; 0 drops the term, -1 turns its sign), a change kept where
+the stage errors fall (compared in order) and |S| stays under S_LIMIT, round after round until a
+round keeps none or PATTERN_ROUNDS have run. Every step is fixed: the same runs give the same
+constants.
 
-Thresholds: every lock point of the runs, at every trim code k, gives the crossover fc_k and phase
-margin of the linear loop (benches/loopmath.py) with its Icp and Kvco and its run's R, C1, C2 at
-code k. The lock points are sorted by X (equal X form one group, which gets one code); the codes
-must not rise with X. Among those assignments, lexicographically (assign_staged):
+Thresholds: every item, at every trim code k, gives the crossover fc_k and phase margin of the
+linear loop (benches/loopmath.py) with its lock point's Icp and Kvco and its run's R, C1, C2 at
+code k. The items are sorted by S (equal S form one group, which gets one code); the codes must not
+rise with S. Among those assignments, lexicographically (assign_staged):
   1. row_error: the least largest miss of the rows' guard, ln of how far fc lies outside ROW_FC
      plus the degrees under ROW_PM (the specification's 1..4 MHz and 45 deg with a guard of 5 %
      and 1 deg for what moves between the runs that derive the rule and later runs);
-  2. search_error: keeping 1, the least largest miss of the design's aim at the search's lock
-     points, ln of how far fc lies outside AIM_SEARCH_FC (1.6..2.5 MHz);
-  3. aim_error: keeping 1 and 2, the least largest miss of the aim at every lock point, ln of how
-     far fc lies outside AIM_FC (1.4..2.9 MHz) plus W_PM a degree under PM_GOAL (55 deg). W_PM =
+  2. search_error: keeping 1, the least largest miss of the design's aim at the search's items,
+     ln of how far fc lies outside AIM_SEARCH_FC (1.6..2.5 MHz);
+  3. aim_error: keeping 1 and 2, the least largest miss of the aim at every item, ln of how far fc
+     lies outside AIM_FC (1.4..2.9 MHz) plus W_PM a degree under PM_GOAL (55 deg). W_PM =
      ln(1.4 / 1.0) / 10: the aim lies ln 1.4 (crossover) and 10 deg (phase margin) inside the rows,
      so one degree counts as a tenth of that distance;
   4. keeping 1 to 3, the least sum of squares of W_ROW x (1) + W_AIM x ((2) + (3)) +
      |ln(fc / FC_TARGET)| (ties: the higher code first group by group, for the more phase margin
      of a larger zero-to-crossover ratio).
-A stage whose miss cannot be 0 keeps its least largest value as a bound on every lock point;
-the report names the lock point that sets it. The code is j or more where X < TH(8-j); that
-threshold lies halfway between the last X whose code is j or more and the first X whose code is
-below j, rounded up; 0 when even the lowest X has a code below j, MAX_TH when none does.
+A stage whose miss cannot be 0 keeps its least largest value as a bound on every item; the report
+names the item that sets it. The code is j or more where S < TH(8-j); that threshold lies halfway
+between the last S whose code is j or more and the first S whose code is below j, rounded up;
+MIN_TH when even the lowest S has a code below j, MAX_TH when none does.
 P_MAX: the runs' largest N less 16 (above it the module gives SAFE); SAFE: the same stages with
-every lock point in one group (the best single code).
+every item in one group (the best single code).
 
 FC_TARGET = 2 MHz: the specification's nominal crossover, the geometric centre of its 1..4 MHz.
 
 Prints the block of the module between its markers (the constants with a comment naming the
-runs' corners and, with --source, what made them), each stage's least largest error and the lock
-point that sets it, then for each run Icp and Kvco / f at the search's lock points and, with the
-module's present constants and with the derived ones: the crossover range, its spread (largest over least) and the least phase margin at the
-search's lock points and at every lock point, the codes used, and each N's search band, code,
-crossover and phase margin. --table FILE writes the derived rule at every band 0..31 and N
-16..31 as lines "band N code". --hold adds hold_report's figures: in hold band the band and N,
-and so the rule's code, stay while the lock point moves with temperature.
+runs' corners and, with --source, what made them), the fit, each stage's least largest error and
+the item that sets it, then for each run Icp and Kvco / f at the search's lock points, the counts
+read there, and, with the module's present constants (where they are in this form) and with the
+derived ones: the crossover range, its spread (largest over least) and the least phase margin at
+the search's items and at every item, the codes used, and each N's search band, codes, crossover
+and phase margin. --table FILE writes the derived rule on a grid of inputs as lines "band N dcnt
+ecnt code". --hold adds hold_report's figures: in hold band the band and N stay while the lock
+point moves with temperature, and the gain step is read anew at each start from the preset.
 Exits non-zero on a missing or garbled run folder or file, too few bands for K0, a K0 outside
-0..60, a run without a trim code's filter, a search that fails, or (--check) a module that does
-not hold the constants or whose rule picks another code at some lock point or above P_MAX.
+0..60, a run without a trim code's filter or VPRE_HI, a search that fails, a reading that can't
+occur (dcnt <= 0), or (--check) a module that does not hold the constants or whose rule picks
+another code at some item or on the grid.
 """
 
 import argparse
@@ -95,7 +118,13 @@ W_AIM = 10.0
 K0_VCS = (0.3, 0.6, 0.9, 1.2, 1.5)
 K0_MAX = 60            # X keeps 12 bits up to here (the module's header)
 N_TH = 7               # thresholds of the 3-bit code
-MAX_TH = 4095
+MIN_TH = -(1 << 23)    # a threshold no score lies below: a code never used
+MAX_TH = (1 << 23) - 1  # a threshold every score lies below: a code used for every score
+S_LIMIT = 1 << 22      # |S| stays under this for every input the module takes (its 24-bit score)
+SEARCH_WEIGHTS = (1, 4, 16)   # weights of the search's items in the fit of the score's weights
+PATTERN_STEPS = (0.5, 0.75, 0.9, 1.1, 1.25, 1.5, 2.0, 0.0, -1.0)   # the pattern search's factors
+PATTERN_ROUNDS = 4
+D_MAX, E_MIN, E_MAX = 127, -128, 127   # the counts' ranges the module takes
 LP_KEYS = ("band", "n", "icp_a", "kvco_hz_per_v")
 
 
@@ -139,40 +168,50 @@ def read_lockpoints(text):
     return out
 
 
-def search_points(vco, vpre, ns=blocks.N_ALL, limits=None):
+def search_points(vco, vpre, ns=blocks.N_ALL, limits=None, gain=False):
     """{n: band}: the band the logic's search ends on at VPRE for each N (blocks.search_band, the
     benches' replay of pll_ctrl_seq's search, on the run's tuning points interpolated at vpre);
-    limits: the sequencer's (read from logic/pll_ctrl_seq.sv when None). ValueError where the
-    search ends in a calibration failure or a band has no tuning points at vpre."""
+    with gain, also {n: m}, the band its gain step counts in (blocks.gain_band). limits: the
+    sequencer's (read from logic/pll_ctrl_seq.sv when None). ValueError where the search ends in a
+    calibration failure or a band has no tuning points at vpre."""
     if limits is None:
         limits = blocks.search_limits()
-    out = {}
+    out, bands = {}, {}
     for n in ns:
         def f(code):
             if code not in vco:
                 raise ValueError(f"search at N = {n}: band {code} has no tuning points")
             return blocks.interp_f(*vco[code], vpre)
-        code, _, fails = blocks.search_band(f, n * blocks.F_REF, limits)
+        code, trials, fails = blocks.search_band(f, n * blocks.F_REF, limits)
         if fails:
             raise ValueError(f"search at N = {n}: calibration fails (band {code})")
         out[n] = code
-    return out
+        bands[n] = blocks.gain_band(trials)
+    return (out, bands) if gain else out
 
 
 def load_run(path, limits=None):
-    """dict: name, corner, lock points, vco tuning, lpf {code: (R, C1, C2)}, fref, vpre and the
-    search's band for each N (search_points), each of which must be one of the run's lock points."""
+    """dict: name, corner, lock points, vco tuning, lpf {code: (R, C1, C2)}, fref, vpre, vpre_hi,
+    the search's band for each N (search_points), each of which must be one of the run's lock
+    points, and the band its gain step counts in (gain: {n: m})."""
     folder = run_folder(path)
     text = (folder / "model_params.txt").read_text()
     scalars, vco, _, lpf = blocks.read_params(text)
+    if not scalars["vpre_hi"] > scalars["vpre"]:
+        raise ValueError(f"{path}: VPRE_HI {scalars['vpre_hi']} V is not above VPRE "
+                         f"{scalars['vpre']} V")
     points = read_lockpoints((folder / "lockpoints.csv").read_text())
-    search = search_points(vco, scalars["vpre"], limits=limits)
+    points = list(dict.fromkeys(points))
+    if len({(b, n) for b, n, _, _ in points}) != len(points):
+        raise ValueError(f"{path}: a lock point (band, N) given twice with other figures")
+    search, gain = search_points(vco, scalars["vpre"], limits=limits, gain=True)
     have = {(b, n) for b, n, _, _ in points}
     for n, b in search.items():
         if (b, n) not in have:
             raise ValueError(f"{path}: the search's band {b} at N = {n} is not a lock point of the run")
     return {"name": str(path), "corner": corner_of(text), "fref": scalars["fref"], "vco": vco,
-            "lpf": lpf, "points": points, "vpre": scalars["vpre"], "search": search}
+            "lpf": lpf, "points": points, "vpre": scalars["vpre"], "vpre_hi": scalars["vpre_hi"],
+            "search": search, "gain": gain}
 
 
 def k0_values(vco, vcs=K0_VCS):
@@ -207,7 +246,7 @@ def derive_k0(runs):
 
 def loop_table(runs):
     """Every lock point with fc and pm at every code: list of dicts (run, corner, band, n, search,
-    fc[8], pm[8]); search is True at the band the run's search ends on for that N."""
+    fc[8], pm[8], icp, kvco_f); search is True at the band the run's search ends on for that N."""
     pts = []
     for r in runs:
         for b, n, icp, kv in r["points"]:
@@ -221,6 +260,102 @@ def loop_table(runs):
                         "search": r["search"].get(n) == b, "fc": fc, "pm": pm,
                         "icp": icp, "kvco_f": kv / (n * r["fref"])})
     return pts
+
+
+def readings(runs, pts, k0, limits=None):
+    """The items: every (dcnt, ecnt) each lock point of pts can be read with (module docstring):
+    in hold, the gain step in its own band; at a search's lock point also in search, in the gain
+    band m of that N. Each item is a dict: the point's keys (search True only for the search's
+    reading), mode, m, dcnt, ecnt, x = N x (K0 + band), point (the lock point's dict).
+    ValueError on a reading that can't occur (dcnt <= 0) or a band without tuning at VPRE_HI."""
+    if limits is None:
+        limits = blocks.gain_limits()
+    by = {r["name"]: r for r in runs}
+    items = []
+    for p in pts:
+        r = by[p["run"]]
+        modes = [("hold", p["band"])]
+        if p["search"]:
+            modes.append(("search", r["gain"][p["n"]]))
+        for mode, m in modes:
+            if m not in r["vco"]:
+                raise ValueError(f"{r['corner']}: band {m} has no tuning points")
+            f_lo = blocks.interp_f(*r["vco"][m], r["vpre"])
+            f_hi = blocks.interp_f(*r["vco"][m], r["vpre_hi"])
+            if mode == "hold":
+                t = p["n"] * blocks.F_REF
+                lo = round(limits["W_NEAR"] * f_lo / t)
+                p["nominal"] = (round(limits["W_GAIN"] * f_hi / t) - lo,
+                                max(E_MIN, min(E_MAX, lo - limits["W_NEAR"])))
+            for dc, ec in blocks.gain_readings(f_lo, f_hi, p["n"], limits):
+                if dc <= 0:
+                    raise ValueError(f"{r['corner']}: band {m} at N = {p['n']} reads dcnt = {dc}: "
+                                     "a count that can't occur")
+                items.append(dict(p, search=(mode == "search"), mode=mode, m=m, dcnt=dc,
+                                  ecnt=ec, x=p["n"] * (k0 + p["band"]), point=p))
+    return items
+
+
+def drift_items(items, pairs=None):
+    """Items for the loop that drifts in temperature while locked: for each pair of HOLD_PAIRS
+    whose two corners are among the items, for each (band, N) that is a lock point at both, each
+    item of the one temperature again with the other's crossovers and phase margins (its reading,
+    and so its score and code, kept; search False, drift True). The rows' guard holds at them; the
+    aims do not apply (aim_error, error)."""
+    pairs = HOLD_PAIRS if pairs is None else pairs
+    corners = {q["corner"] for q in items}
+    out = []
+    for a, b in pairs:
+        if a not in corners or b not in corners:
+            continue
+        pa = {(q["band"], q["n"]): q["point"] for q in items if q["corner"] == a}
+        pb = {(q["band"], q["n"]): q["point"] for q in items if q["corner"] == b}
+        both = set(pa) & set(pb)
+        for q in items:
+            key = (q["band"], q["n"])
+            if key not in both or q["corner"] not in (a, b):
+                continue
+            other = pb[key] if q["corner"] == a else pa[key]
+            out.append(dict(q, fc=other["fc"], pm=other["pm"], search=False, drift=True,
+                            drift_to=other["corner"]))
+    return out
+
+
+def features(x, dcnt, ecnt):
+    """The score's terms: (X, dcnt, ecnt, |ecnt|)."""
+    return (x, dcnt, ecnt, abs(ecnt))
+
+
+def fit_weights(items, w_search, k0, p_max):
+    """(WX, WD, WE, WA): the weighted least-squares fit of ln(Icp x Kvco / f) on (1, X, dcnt,
+    ecnt, |ecnt|) (search items weighted w_search), scaled by the largest power of two that keeps
+    |S| under S_LIMIT for every input the module takes, rounded. ValueError on a fit with no
+    weight or a scale under 1."""
+    a = np.array([(1.0, *features(q["x"], q["dcnt"], q["ecnt"])) for q in items])
+    y = np.array([math.log(q["icp"] * q["kvco_f"]) for q in items])
+    w = np.sqrt(np.array([w_search if q["search"] else 1.0 for q in items]))
+    coef, *_ = np.linalg.lstsq(a * w[:, None], y * w, rcond=None)
+    c = coef[1:]
+    reach = (abs(c[0]) * (16 + p_max) * (k0 + 31) + abs(c[1]) * D_MAX + abs(c[2]) * abs(E_MIN)
+             + abs(c[3]) * abs(E_MIN))
+    if not reach > 0:
+        raise ValueError("fit_weights: the fit gives no weight")
+    k = math.floor(math.log2(S_LIMIT / reach))
+    if k < 0:
+        raise ValueError("fit_weights: the weights do not fit the score's width")
+    return tuple(int(round(v * 2 ** k)) for v in c)
+
+
+def score_reach(c, p_max):
+    """The largest |S| of weights c over every input the module takes."""
+    return (abs(c["WX"]) * (16 + p_max) * (c["K0"] + 31) + abs(c["WD"]) * D_MAX
+            + (abs(c["WE"]) + abs(c["WA"])) * abs(E_MIN))
+
+
+def score(c, x, dcnt, ecnt):
+    """The module's score S on constants c."""
+    return sum(w * f for w, f in zip((c["WX"], c["WD"], c["WE"], c["WA"]),
+                                     features(x, dcnt, ecnt)))
 
 
 def assign_staged(groups, stages, final):
@@ -283,20 +418,20 @@ def assign_codes(groups, err):
 
 
 def thresholds(xs, codes):
-    """TH1..TH7, ascending, of codes (non-increasing) at the sorted group values xs: the code is
-    j or more exactly where X lies below TH(8-j) (module header)."""
+    """TH1..TH7, ascending, of codes (non-increasing) at the sorted group scores xs: the code is
+    j or more exactly where S lies below TH(8-j) (module header)."""
     if any(b > a for a, b in zip(codes, codes[1:])):
-        raise ValueError("thresholds: the codes rise with X")
+        raise ValueError("thresholds: the codes rise with the score")
     th = []
     for j in range(N_TH, 0, -1):
         below = [i for i, c in enumerate(codes) if c < j]
         if not below:
             th.append(MAX_TH)
         elif below[0] == 0:
-            th.append(0)
+            th.append(MIN_TH)
         else:
             i = below[0]
-            th.append((xs[i - 1] + xs[i] + 1) // 2)
+            th.append(-((-(xs[i - 1] + xs[i])) // 2))
     return th
 
 
@@ -305,32 +440,35 @@ def rule(x, th):
     return sum(1 for t in th if x < t)
 
 
-def rule_code(band, n, c):
+def rule_code(band, n, c, dcnt, ecnt):
     """The module's whole rule on constants c (file_constants' dict): SAFE where p = N - 16 is
-    above P_MAX, else rule(N x (K0 + band), TH)."""
-    if n - 16 > c["P_MAX"]:
+    above P_MAX or dcnt <= 0 (a count that can't occur), else rule(S, TH)."""
+    if n - 16 > c["P_MAX"] or dcnt <= 0:
         return c["SAFE"]
-    return rule(n * (c["K0"] + band), c["TH"])
+    return rule(score(c, n * (c["K0"] + band), dcnt, ecnt), c["TH"])
 
 
-def sv_block(k0, th, runs, source="", safe=0, p_max=6):
-    """The lines between the module's markers: the constants, and a comment that names the runs'
-    corners, the command that makes such runs and what made these (source, free text)."""
+def sv_block(c, runs, source=""):
+    """The lines between the module's markers: the constants of c (K0, WX, WD, WE, WA, TH, P_MAX,
+    SAFE), and a comment that names the runs' corners, the command that makes such runs and what
+    made these (source, free text)."""
     corners = ", ".join(r["corner"] for r in runs)
-    words = [f"TH{j + 1} = 12'd{t}" for j, t in enumerate(th)]
+    words = [f"TH{j + 1} = {t}" for j, t in enumerate(c["TH"])]
     what = (f"derived by scripts/trim_rule.py (`make trim-rule`) from model bench runs (`signoff "
             f"sim signoff/metxpll.toml model --corner C`) at {corners}"
             f"{', ' + source if source else ''}: target crossover {FC_TARGET / 1e6:g} MHz, aims "
             f"{AIM_SEARCH_FC[0] / 1e6:g}..{AIM_SEARCH_FC[1] / 1e6:g} MHz at the search's lock "
             f"points and {AIM_FC[0] / 1e6:g}..{AIM_FC[1] / 1e6:g} MHz, {PM_GOAL:g} deg at every "
-            f"lock point; P_MAX the runs' largest p, SAFE the best single code over every lock point")
+            f"lock point; the weights the fit of the loop gain on the score's terms; P_MAX the "
+            f"runs' largest p, SAFE the best single code over every reading")
     lines = [BEGIN,
              *wrap_comment(what),
-             f"  localparam int K0 = {k0};",
-             "  localparam logic [11:0] " + ", ".join(words[:4]) + ",",
-             "                          " + ", ".join(words[4:]) + ";",
-             f"  localparam logic [3:0] P_MAX = 4'd{p_max};",
-             f"  localparam logic [2:0] SAFE = 3'd{safe};",
+             f"  localparam int K0 = {c['K0']};",
+             f"  localparam int WX = {c['WX']}, WD = {c['WD']}, WE = {c['WE']}, WA = {c['WA']};",
+             "  localparam int " + ", ".join(words[:4]) + ",",
+             "                 " + ", ".join(words[4:]) + ";",
+             f"  localparam logic [3:0] P_MAX = 4'd{c['P_MAX']};",
+             f"  localparam logic [2:0] SAFE = 3'd{c['SAFE']};",
              END]
     return "\n".join(lines)
 
@@ -356,19 +494,25 @@ def file_block(text):
 
 
 def file_constants(text):
-    """{"K0", "TH" [TH1..TH7], "P_MAX", "SAFE"} as the module's text holds them (ValueError where
-    one is missing or out of its range)."""
+    """{"K0", "WX", "WD", "WE", "WA", "TH" [TH1..TH7], "P_MAX", "SAFE"} as the module's text holds
+    them (ValueError where one is missing or out of its range)."""
     block = file_block(text)
+    num = r"(-?\d+)"
     k0 = re.search(r"localparam int K0 = (\d+);", block)
-    th = dict(re.findall(r"TH(\d) = 12'd(\d+)", block))
+    ws = re.search(rf"localparam int WX = {num}, WD = {num}, WE = {num}, WA = {num};", block)
+    th = dict(re.findall(rf"\bTH(\d) = {num}\b", block))
     p_max = re.search(r"localparam logic \[3:0\] P_MAX = 4'd(\d+);", block)
     safe = re.search(r"localparam logic \[2:0\] SAFE = 3'd(\d+);", block)
-    if not k0 or sorted(th) != [str(j) for j in range(1, N_TH + 1)] or not p_max or not safe:
-        raise ValueError(f"{RULE.name}: K0, TH1..TH7, P_MAX or SAFE not found between the markers")
-    c = {"K0": int(k0.group(1)), "TH": [int(th[str(j)]) for j in range(1, N_TH + 1)],
+    if not k0 or not ws or sorted(th) != [str(j) for j in range(1, N_TH + 1)] or not p_max \
+            or not safe:
+        raise ValueError(f"{RULE.name}: K0, WX..WA, TH1..TH7, P_MAX or SAFE not found between "
+                         "the markers")
+    c = {"K0": int(k0.group(1)), "WX": int(ws.group(1)), "WD": int(ws.group(2)),
+         "WE": int(ws.group(3)), "WA": int(ws.group(4)),
+         "TH": [int(th[str(j)]) for j in range(1, N_TH + 1)],
          "P_MAX": int(p_max.group(1)), "SAFE": int(safe.group(1))}
     if not (c["K0"] <= K0_MAX and c["P_MAX"] <= 15 and c["SAFE"] <= 7
-            and all(t <= MAX_TH for t in c["TH"])):
+            and all(MIN_TH <= t <= MAX_TH for t in c["TH"]) and c["TH"] == sorted(c["TH"])):
         raise ValueError(f"{RULE.name}: a constant out of its range: {c}")
     return c
 
@@ -404,13 +548,17 @@ def search_error(p, k):
 
 def aim_error(p, k):
     """The every-point aim at code k: ln of how far fc lies outside AIM_FC + W_PM x degrees of
-    phase margin under PM_GOAL."""
+    phase margin under PM_GOAL; 0 at a drift item (drift_items: the aims hold at a start)."""
+    if p.get("drift"):
+        return 0.0
     return ln_outside(p["fc"][k], AIM_FC) + W_PM * pm_under(p["pm"][k], PM_GOAL)
 
 
 def error(p, k):
     """The final least squares' error at code k: W_ROW x row_error + W_AIM x (search_error +
     aim_error) + |ln(fc / FC_TARGET)|."""
+    if p.get("drift"):
+        return W_ROW * row_error(p, k)
     return (W_ROW * row_error(p, k) + W_AIM * (search_error(p, k) + aim_error(p, k))
             + abs(math.log(p["fc"][k] / FC_TARGET)))
 
@@ -419,76 +567,135 @@ STAGES = (row_error, search_error, aim_error)
 STAGE_NAMES = ("rows' guard", "search's aim", "every point's aim")
 
 
+def assign_on(items, c):
+    """(codes by item, stage worsts, scores) of items grouped by their score on weights c
+    (assign_staged), and the thresholds."""
+    for q in items:
+        q["s"] = score(c, q["x"], q["dcnt"], q["ecnt"])
+    ss = sorted({q["s"] for q in items})
+    index = {v: i for i, v in enumerate(ss)}
+    groups = [[] for _ in ss]
+    for q in items:
+        groups[index[q["s"]]].append(q)
+    codes, worst = assign_staged(groups, STAGES, error)
+    th = thresholds(ss, codes)
+    for v, k in zip(ss, codes):
+        if rule(v, th) != k:
+            raise ValueError(f"thresholds: S = {v} gets {rule(v, th)}, assigned {k}")
+    return th, worst
+
+
 def derive(runs):
-    """dict: K0, TH, P_MAX, SAFE, the K0 values, each stage's largest error (worst) and the
-    lock points with their X and code (pts)."""
+    """dict: K0, WX, WD, WE, WA, TH, P_MAX, SAFE, the K0 values, the fit chosen (w_search), each
+    stage's largest error (worst), the lock points (pts) and the items with their score and code
+    (items)."""
     k0, k0s = derive_k0(runs)
     pts = loop_table(runs)
-    for p in pts:
-        p["x"] = p["n"] * (k0 + p["band"])
-    xs = sorted({p["x"] for p in pts})
-    groups = [[p for p in pts if p["x"] == x] for x in xs]
-    codes, worst = assign_staged(groups, STAGES, error)
-    th = thresholds(xs, codes)
-    for x, c in zip(xs, codes):
-        if rule(x, th) != c:
-            raise ValueError(f"thresholds: X = {x} gets {rule(x, th)}, assigned {c}")
-    (safe,), _ = assign_staged([pts], STAGES, error)
+    items = readings(runs, pts, k0)
+    items += drift_items(items)
     p_max = max(p["n"] for p in pts) - 16
-    c = {"K0": k0, "TH": th, "P_MAX": p_max, "SAFE": safe}
-    for p in pts:
-        p["trim"] = rule_code(p["band"], p["n"], c)
-    return dict(c, k0s=k0s, worst=worst, pts=pts)
+    best = None
+    for w in SEARCH_WEIGHTS:
+        wx, wd, we, wa = fit_weights([q for q in items if not q.get("drift")], w, k0, p_max)
+        c = {"K0": k0, "WX": wx, "WD": wd, "WE": we, "WA": wa}
+        th, worst = assign_on(items, c)
+        key = tuple(round(v, 9) for v in worst)
+        if best is None or key < best[0]:
+            best = (key, w, dict(c, TH=th), worst)
+    # then a pattern search on the fit's weights (each of WD, WE, WA in turn scaled by each of
+    # PATTERN_STEPS, WX held), kept where the stage errors fall, in order, until a round keeps none
+    # or PATTERN_ROUNDS rounds have run
+    for _ in range(PATTERN_ROUNDS):
+        moved = False
+        for name in ("WD", "WE", "WA"):
+            for f in PATTERN_STEPS:
+                c = {k: best[2][k] for k in ("K0", "WX", "WD", "WE", "WA")}
+                c[name] = int(round(c[name] * f))
+                if c == {k: best[2][k] for k in c} or score_reach(c, p_max) >= S_LIMIT:
+                    continue
+                th, worst = assign_on(items, c)
+                key = tuple(round(v, 9) for v in worst)
+                if key < best[0]:
+                    best = (key, best[1], dict(c, TH=th), worst)
+                    moved = True
+        if not moved:
+            break
+    _, w_search, c, worst = best
+    assign_on(items, c)
+    (safe,), _ = assign_staged([items], STAGES, error)
+    c = dict(c, P_MAX=p_max, SAFE=safe)
+    for q in items:
+        q["trim"] = rule_code(q["band"], q["n"], c, q["dcnt"], q["ecnt"])
+    for p in pts:       # hold_report's code of a lock point: its hold reading at rounded counts
+        p["trim"] = rule_code(p["band"], p["n"], c, *p["nominal"])
+    return dict(c, k0s=k0s, worst=worst, pts=pts, items=items, w_search=w_search)
 
 
 def summary(pts, codes):
-    """Figures of lock points pts at codes {id(point): code}: (fc min, fc max, pm min)."""
+    """Figures of items pts at codes {id(item): code}: (fc min, fc max, pm min)."""
     fc = [p["fc"][codes[id(p)]] for p in pts]
     pm = [p["pm"][codes[id(p)]] for p in pts]
     return min(fc), max(fc), min(pm)
 
 
 def report(runs, d, before=None, out=sys.stdout):
-    """Prints the K0 values, each stage's largest error, and per run the pump gain and Kvco / f at
-    the search's lock points and, with the derived constants
-    (and with the module's present ones, before, if given): the crossover range, its spread as a
-    ratio and the least phase margin at the search's lock points and at every lock point, and the
-    code and band each N's search gives."""
+    """Prints the K0 values, the fit, each stage's largest error, and per run the pump gain, Kvco /
+    f and the counts at the search's lock points and, with the derived constants (and with the
+    module's present ones, before, if given): the crossover range, its spread as a ratio and the
+    least phase margin at the search's items and at every item, and the codes and band each N's
+    search gives."""
     for name, vc, k in d["k0s"]:
         print(f"# K0 at {vc:g} V in {name}: {k:.2f}", file=out)
-    print(f"# K0 = {d['K0']}, P_MAX = {d['P_MAX']}, SAFE = {d['SAFE']}; least largest error of "
-          + ", ".join(f"the {n} {w:.4f}" for n, w in zip(STAGE_NAMES, d["worst"]))
-          + " (in ln of crossover; the aims' phase margin at "
-          f"{W_PM:.4f} a degree)", file=out)
+    print(f"# K0 = {d['K0']}, WX = {d['WX']}, WD = {d['WD']}, WE = {d['WE']}, WA = {d['WA']} (the "
+          f"fit with the search's items weighted {d['w_search']}), P_MAX = {d['P_MAX']}, SAFE = "
+          f"{d['SAFE']}; {len(d['items'])} items of {len(d['pts'])} lock points; least largest "
+          "error of " + ", ".join(f"the {n} {w:.4f}" for n, w in zip(STAGE_NAMES, d["worst"]))
+          + f" (in ln of crossover; the aims' phase margin at {W_PM:.4f} a degree)", file=out)
     for name, st, w in zip(STAGE_NAMES, STAGES, d["worst"]):
-        p = max(d["pts"], key=lambda q: st(q, q["trim"]))
+        p = max(d["items"], key=lambda q: st(q, q["trim"]))
         k = p["trim"]
         print(f"#   the {name}'s largest error {w:.4f} at {p['corner']} band {p['band']} N "
-              f"{p['n']} (X = {p['x']}, code {k}): {p['fc'][k] / 1e6:.3f} MHz, {p['pm'][k]:.2f} "
-              f"deg", file=out)
-    sets = [("derived", {id(p): p["trim"] for p in d["pts"]})]
+              f"{p['n']} ({p['mode']}, dcnt {p['dcnt']}, ecnt {p['ecnt']}, code {k}): "
+              f"{p['fc'][k] / 1e6:.3f} MHz, {p['pm'][k]:.2f} deg", file=out)
+    sets = [("derived", {id(q): q["trim"] for q in d["items"]})]
     if before is not None:
-        sets.insert(0, ("module now", {id(p): rule_code(p["band"], p["n"], before)
-                                        for p in d["pts"]}))
+        sets.insert(0, ("module now", {id(q): rule_code(q["band"], q["n"], before, q["dcnt"],
+                                                        q["ecnt"]) for q in d["items"]}))
+    drift = [q for q in d["items"] if q.get("drift")]
+    for a, b in HOLD_PAIRS:
+        for x, y in ((a, b), (b, a)):
+            dq = [q for q in drift if q["corner"] == x and q["drift_to"] == y]
+            if dq:
+                lo, hi, pm = summary(dq, {id(q): q["trim"] for q in dq})
+                print(f"# drifted while locked, read at {x} and run at {y}: {len(dq)} items "
+                      f"{lo / 1e6:.3f}..{hi / 1e6:.3f} MHz, phase margin at least {pm:.2f} deg "
+                      f"(derived)", file=out)
     for r in runs:
-        mine = [p for p in d["pts"] if p["run"] == r["name"]]
-        srch = sorted((p for p in mine if p["search"]), key=lambda p: p["n"])
-        icp = [p["icp"] for p in srch]
-        kf = [p["kvco_f"] for p in srch]
+        mine = [q for q in d["items"] if q["run"] == r["name"] and not q.get("drift")]
+        srch = sorted((q for q in mine if q["search"]), key=lambda q: (q["n"], q["dcnt"], q["ecnt"]))
+        icp = [q["icp"] for q in srch]
+        kf = [q["kvco_f"] for q in srch]
         print(f"# {r['corner']}: at the search's lock points Icp {min(icp) * 1e6:.1f}.."
-              f"{max(icp) * 1e6:.1f} uA, Kvco / f {min(kf):.3f}..{max(kf):.3f} /V (VPRE "
-              f"{r['vpre']:.3f} V)", file=out)
+              f"{max(icp) * 1e6:.1f} uA, Kvco / f {min(kf):.3f}..{max(kf):.3f} /V, dcnt "
+              f"{min(q['dcnt'] for q in srch)}..{max(q['dcnt'] for q in srch)} (VPRE "
+              f"{r['vpre']:.3f} V, VPRE_HI {r['vpre_hi']:.3f} V)", file=out)
         for label, codes in sets:
             a, b = summary(srch, codes), summary(mine, codes)
-            print(f"# {r['corner']} ({label}): search's {len(srch)} lock points {a[0] / 1e6:.3f}.."
+            print(f"# {r['corner']} ({label}): search's {len(srch)} items {a[0] / 1e6:.3f}.."
                   f"{a[1] / 1e6:.3f} MHz (spread {a[1] / a[0]:.2f}x), phase margin at least "
-                  f"{a[2]:.2f} deg; every one of {len(mine)} lock points {b[0] / 1e6:.3f}.."
+                  f"{a[2]:.2f} deg; every one of {len(mine)} items {b[0] / 1e6:.3f}.."
                   f"{b[1] / 1e6:.3f} MHz (spread {b[1] / b[0]:.2f}x), phase margin at least "
-                  f"{b[2]:.2f} deg; codes {sorted({codes[id(p)] for p in mine})}", file=out)
-            print(f"#   {r['corner']} ({label}) search's N: band, code, crossover MHz, pm deg: "
-                  + "; ".join(f"{p['n']}: {p['band']}, {codes[id(p)]}, "
-                              f"{p['fc'][codes[id(p)]] / 1e6:.2f}, {p['pm'][codes[id(p)]]:.1f}"
-                              for p in srch), file=out)
+                  f"{b[2]:.2f} deg; codes {sorted({codes[id(q)] for q in mine})}", file=out)
+            per_n = {}
+            for q in srch:
+                per_n.setdefault(q["n"], []).append(q)
+            print(f"#   {r['corner']} ({label}) search's N: band, codes, crossover MHz, least pm "
+                  "deg: " + "; ".join(
+                      f"{n}: {qs[0]['band']}, {'/'.join(str(k) for k in sorted({codes[id(q)] for q in qs}))}, "
+                      f"{min(q['fc'][codes[id(q)]] for q in qs) / 1e6:.2f}.."
+                      f"{max(q['fc'][codes[id(q)]] for q in qs) / 1e6:.2f}, "
+                      f"{min(q['pm'][codes[id(q)]] for q in qs):.1f}"
+                      for n, qs in sorted(per_n.items())), file=out)
 
 
 HOLD_PAIRS = (("ss_cold", "ss"), ("ff", "ff_hot"))   # the same process and supply at -40 and 85 C
@@ -526,12 +733,15 @@ def one_code_serves(p, q, fc_band, pm_min):
 
 
 def hold_report(runs, d, out=sys.stdout):
-    """Hold band (the band and N fixed, so the rule's code too, while the lock point moves with
-    temperature): each run's Kvco / f inside its bands (kvco_f_spread); each run's crossover
-    spread over the lock points of one band at the rule's code; and for each pair of HOLD_PAIRS
-    the same (band, N) at -40 and 85 C at its one code: the largest and median ratio of the two
-    crossovers, the pairs where the rule's code, and where the best one code, holds the rows'
-    guard and the every-point aim at both.
+    """Hold band (the band and N fixed while the lock point moves with temperature): each run's
+    Kvco / f inside its bands (kvco_f_spread); each run's crossover spread over the lock points of
+    one band at the code each reads (p["trim"]: its hold reading at rounded counts); and for each
+    pair of HOLD_PAIRS the same (band, N) at -40 and 85 C: started from the preset at each
+    temperature (each its own reading's code: the gain step runs at every start from the preset),
+    the largest and median ratio of the two crossovers and the pairs where those codes hold the
+    rows' guard and the every-point aim at both; drifted while locked (the code read at one
+    temperature kept at the other, both ways), the pairs where the rows' guard and the aim hold;
+    and the pairs where the best one code holds them.
     ValueError if a corner of HOLD_PAIRS is not among the runs."""
     corners = {r["corner"] for r in runs}
     for r in runs:
@@ -549,7 +759,7 @@ def hold_report(runs, d, out=sys.stdout):
               f"{max(x[2] for x in kf):.3f} /V, within a band up to {wide[2] / wide[1]:.2f}x (band "
               f"{wide[0]}: {wide[1]:.3f}..{wide[2]:.3f}), median "
               f"{float(np.median([x[2] / x[1] for x in kf])):.2f}x; crossover over one band's lock "
-              f"points at the rule's code up to {sw[0]:.2f}x (band {sw[1]}: {sw[2] / 1e6:.2f}.."
+              f"points at the codes they read up to {sw[0]:.2f}x (band {sw[1]}: {sw[2] / 1e6:.2f}.."
               f"{sw[3] / 1e6:.2f} MHz, {sw[4]} points), median "
               f"{float(np.median([x[0] for x in spread])):.2f}x", file=out)
     for cold, hot in HOLD_PAIRS:
@@ -565,34 +775,51 @@ def hold_report(runs, d, out=sys.stdout):
         r0, b, n, p, q = max(ratios, key=lambda x: x[0])
         rows = sum(one_code_serves(p, q, ROW_FC, ROW_PM) for _, _, p, q in pairs)
         aims = sum(one_code_serves(p, q, AIM_FC, PM_GOAL) for _, _, p, q in pairs)
-        rule_rows = sum(row_error(p, p["trim"]) == 0 and row_error(q, q["trim"]) == 0
-                        for _, _, p, q in pairs)
-        rule_aims = sum(aim_error(p, p["trim"]) == 0 and aim_error(q, q["trim"]) == 0
-                        for _, _, p, q in pairs)
-        print(f"# hold {cold} -> {hot}: {len(pairs)} (band, N) lock points at both; crossover at "
-              f"the one code up to {r0:.2f}x apart (band {b}, N {n}, code {p['trim']}: "
-              f"{p['fc'][p['trim']] / 1e6:.2f} MHz {p['pm'][p['trim']]:.1f} deg at {cold}, "
-              f"{q['fc'][q['trim']] / 1e6:.2f} MHz {q['pm'][q['trim']]:.1f} deg at {hot}), median "
-              f"{float(np.median([x[0] for x in ratios])):.2f}x; the rule's code holds the rows' "
-              f"guard at both for {rule_rows} of {len(pairs)}, the every-point aim for {rule_aims}; "
-              f"the best one code the guard for {rows}, the aim for {aims}", file=out)
+        own_rows = sum(row_error(p, p["trim"]) == 0 and row_error(q, q["trim"]) == 0
+                       for _, _, p, q in pairs)
+        own_aims = sum(aim_error(p, p["trim"]) == 0 and aim_error(q, q["trim"]) == 0
+                       for _, _, p, q in pairs)
+        drift_rows = sum(row_error(q, p["trim"]) == 0 and row_error(p, q["trim"]) == 0
+                         for _, _, p, q in pairs)
+        drift_aims = sum(aim_error(q, p["trim"]) == 0 and aim_error(p, q["trim"]) == 0
+                         for _, _, p, q in pairs)
+        print(f"# hold {cold} -> {hot}: {len(pairs)} (band, N) lock points at both; started at each "
+              f"temperature, the crossovers up to {r0:.2f}x apart (band {b}, N {n}: code "
+              f"{p['trim']}, {p['fc'][p['trim']] / 1e6:.2f} MHz {p['pm'][p['trim']]:.1f} deg at "
+              f"{cold}; code {q['trim']}, {q['fc'][q['trim']] / 1e6:.2f} MHz "
+              f"{q['pm'][q['trim']]:.1f} deg at {hot}), median "
+              f"{float(np.median([x[0] for x in ratios])):.2f}x; the codes read hold the rows' "
+              f"guard at both for {own_rows} of {len(pairs)}, the every-point aim for {own_aims}; "
+              f"drifted while locked (each code kept at the other temperature) the guard for "
+              f"{drift_rows}, the aim for {drift_aims}; the best one code the guard for {rows}, "
+              f"the aim for {aims}", file=out)
+
+
+TABLE_D = (1, 4, 8, 12, 16, 24, 127)     # the grid of --table and --check: dcnt
+TABLE_E = (-128, -40, -8, 0, 8, 40, 127)  # and ecnt
 
 
 def table(d):
-    """Lines 'band N code' of the derived rule at every band 0..31 and N 16..31 (the table a
-    logic bench may read)."""
-    return [f"{b} {n} {rule_code(b, n, d)}" for n in range(16, 32) for b in range(32)]
+    """Lines 'band N dcnt ecnt code' of the derived rule at every band 0..31 and N 16..31 on the
+    grid TABLE_D x TABLE_E and at dcnt 0 and -1 (the table a logic bench may read)."""
+    return [f"{b} {n} {dc} {ec} {rule_code(b, n, d, dc, ec)}"
+            for n in range(16, 32) for b in range(32) for dc in (-1, 0) + TABLE_D for ec in TABLE_E]
 
 
-def check_in_icarus(pts, c):
-    """Run the module's rule (blocks.rule_trims) on every lock point and on every band at each N
-    above the runs' (16 + P_MAX + 1..31); the mismatches against rule_code on constants c."""
-    pairs = sorted({(p["band"], p["n"]) for p in pts}
-                   | {(b, n) for b in range(32) for n in range(17 + c["P_MAX"], 32)})
+def check_in_icarus(items, c):
+    """Run the module's rule (blocks.rule_trims) on every item and on table's grid; the
+    mismatches (band, n, dcnt, ecnt, wanted, got) against rule_code on constants c."""
+    cases = sorted({(q["band"], q["n"], q["dcnt"], q["ecnt"]) for q in items}
+                   | {(b, n, dc, ec) for n in range(16, 32) for b in range(32)
+                      for dc in (-1, 0) + TABLE_D for ec in TABLE_E})
     with tempfile.TemporaryDirectory() as td:
-        got = blocks.rule_trims({"dir": pathlib.Path(td)}, pairs, "trim_check")
-    want = {(b, n): rule_code(b, n, c) for b, n in pairs}
-    return [(b, n, want[(b, n)], got[(b, n)]) for b, n in pairs if got[(b, n)] != want[(b, n)]]
+        got = blocks.rule_trims({"dir": pathlib.Path(td)}, cases, "trim_check")
+    out = []
+    for k in cases:
+        want = rule_code(k[0], k[1], c, k[2], k[3])
+        if got[k][0] != want or got[k][1] != (k[2] <= 0):
+            out.append((*k, want, got[k]))
+    return out
 
 
 def main(argv=None):
@@ -609,7 +836,8 @@ def main(argv=None):
     args = ap.parse_args(argv)
     runs = [load_run(p) for p in args.runs]
     d = derive(runs)
-    block = sv_block(d["K0"], d["TH"], runs, args.source, d["SAFE"], d["P_MAX"])
+    want = {k: d[k] for k in ("K0", "WX", "WD", "WE", "WA", "TH", "P_MAX", "SAFE")}
+    block = sv_block(want, runs, args.source)
     print(block)
     text = RULE.read_text()
     try:
@@ -622,7 +850,6 @@ def main(argv=None):
         hold_report(runs, d)
     if args.table:
         pathlib.Path(args.table).write_text("\n".join(table(d)) + "\n")
-    want = {k: d[k] for k in ("K0", "TH", "P_MAX", "SAFE")}
     if args.write:
         RULE.write_text(text.replace(file_block(text), block))
         print(f"# written into {RULE.relative_to(ROOT)}")
@@ -630,15 +857,16 @@ def main(argv=None):
         if before != want:
             print(f"trim_rule: {RULE.name} holds {before}; the runs give {want}", file=sys.stderr)
             return 1
-        bad = check_in_icarus(d["pts"], want)
+        bad = check_in_icarus(d["items"], want)
         if bad:
-            for b, n, w, g in bad[:10]:
-                print(f"trim_rule: band {b} N {n}: the module picks {g}, the derivation {w}",
-                      file=sys.stderr)
+            for b, n, dc, ec, w, g in bad[:10]:
+                print(f"trim_rule: band {b} N {n} dcnt {dc} ecnt {ec}: the module gives {g}, the "
+                      f"derivation {w}", file=sys.stderr)
             return 1
         print(f"# {RULE.name} holds these constants, and its rule (Icarus) picks the derived code "
-              f"at all {len({(p['band'], p['n']) for p in d['pts']})} band and N pairs of the lock "
-              f"points and at every band for N above {16 + d['P_MAX']}")
+              f"at all {len({(q['band'], q['n'], q['dcnt'], q['ecnt']) for q in d['items']})} "
+              f"readings of the lock points and on the grid of every band and N 16..31, and flags "
+              f"dcnt <= 0")
     return 0
 
 

@@ -129,14 +129,20 @@ def test_assign_staged_holds_the_stages_in_order():
         trim_rule.assign_staged([], [a], a)
 
 
-def test_rule_code_above_p_max_is_safe():
-    c = {"K0": 17, "TH": [0, 478, 691, 4095, 4095, 4095, 4095], "P_MAX": 6, "SAFE": 5}
-    assert trim_rule.rule_code(0, 16, c) == 6              # X = 272
-    assert trim_rule.rule_code(31, 22, c) == 4             # X = 1056
-    assert trim_rule.rule_code(12, 22, c) == 5             # X = 638
-    assert trim_rule.rule_code(0, 23, c) == 5 and trim_rule.rule_code(31, 31, c) == 5
+def test_rule_code_above_p_max_or_a_count_that_cannot_occur_is_safe():
+    # S = 2 X + 30 dcnt - 4 ecnt + 10 |ecnt|
+    c = {"K0": 17, "WX": 2, "WD": 30, "WE": -4, "WA": 10,
+         "TH": [trim_rule.MIN_TH, 900, 1200, 1500, trim_rule.MAX_TH, trim_rule.MAX_TH,
+                trim_rule.MAX_TH], "P_MAX": 6, "SAFE": 5}
+    assert trim_rule.score(c, 272, 10, -3) == 544 + 300 + 12 + 30
+    assert trim_rule.rule_code(0, 16, c, 10, -3) == 6              # S = 886 < 900
+    assert trim_rule.rule_code(0, 16, c, 12, 0) == 5               # S = 544 + 360 = 904
+    assert trim_rule.rule_code(31, 22, c, 10, 0) == 3              # S = 2112 + 300 >= 1500
+    assert trim_rule.rule_code(12, 22, c, 1, 0) == 4               # S = 1276 + 30 = 1306
+    assert trim_rule.rule_code(0, 23, c, 10, 0) == 5 and trim_rule.rule_code(31, 31, c, 10, 0) == 5
+    assert trim_rule.rule_code(0, 16, c, 0, 0) == 5 and trim_rule.rule_code(0, 16, c, -4, 0) == 5
     c2 = dict(c, SAFE=2)
-    assert trim_rule.rule_code(0, 23, c2) == 2 and trim_rule.rule_code(0, 22, c2) == 6
+    assert trim_rule.rule_code(0, 23, c2, 10, 0) == 2 and trim_rule.rule_code(0, 22, c2, 10, 0) == 5
 
 
 def test_thresholds_place_each_code_change_halfway():
@@ -147,25 +153,33 @@ def test_thresholds_place_each_code_change_halfway():
     assert [trim_rule.rule(x, th) for x in xs] == codes
     assert th == [370, 370, 551, 551, 551, 551, 800]
     assert trim_rule.rule(299, th) == 7 and trim_rule.rule(4000, th) == 0
-    assert trim_rule.thresholds([10, 20], [3, 3]) == [0, 0, 0, 0, trim_rule.MAX_TH,
-                                                      trim_rule.MAX_TH, trim_rule.MAX_TH]
+    assert trim_rule.thresholds([10, 20], [3, 3]) == [trim_rule.MIN_TH] * 4 + [trim_rule.MAX_TH,
+                                                        trim_rule.MAX_TH, trim_rule.MAX_TH]
+    # negative scores: halfway, rounded up
+    assert trim_rule.thresholds([-301, -100], [4, 2]) == [trim_rule.MIN_TH] * 3 + [
+        -200, -200, trim_rule.MAX_TH, trim_rule.MAX_TH]
     with pytest.raises(ValueError):                        # codes that rise with X
         trim_rule.thresholds([10, 20], [2, 3])
 
 
 def test_sv_block_reads_back():
     runs = [{"corner": "ss", "name": "build/x/ss"}, {"corner": "ff", "name": "build/x/ff"}]
-    th = [300, 320, 340, 360, 500, 700, 900]
-    block = trim_rule.sv_block(17, th, runs, "schematic, commit abc1234", safe=3, p_max=6)
+    th = [-8000, 320, 340, 360, 500, 700, 900]
+    c = {"K0": 17, "WX": 227, "WD": 9000, "WE": -94, "WA": -5500, "TH": th, "P_MAX": 6, "SAFE": 3}
+    block = trim_rule.sv_block(c, runs, "schematic, commit abc1234")
     assert block.startswith(trim_rule.BEGIN) and block.endswith(trim_rule.END)
     assert "at ss, ff, schematic, commit abc1234:" in " ".join(block.split())
     assert all(len(line) <= 100 for line in block.splitlines())
     text = "module m;\n" + block + "\nendmodule\n"
-    assert trim_rule.file_constants(text) == {"K0": 17, "TH": th, "P_MAX": 6, "SAFE": 3}
+    assert trim_rule.file_constants(text) == c
     with pytest.raises(ValueError):                        # no markers
         trim_rule.file_constants("module m; endmodule\n")
     with pytest.raises(ValueError):                        # a threshold missing
-        trim_rule.file_constants(text.replace("TH4 = 12'd360", "TH4 = 360"))
+        trim_rule.file_constants(text.replace("TH4 = 360", "TH4 = x"))
+    with pytest.raises(ValueError):                        # a weight missing
+        trim_rule.file_constants(text.replace("WE = -94, ", ""))
+    with pytest.raises(ValueError):                        # thresholds out of order
+        trim_rule.file_constants(text.replace("TH4 = 360", "TH4 = 330"))
     with pytest.raises(ValueError):                        # no safe code
         trim_rule.file_constants(text.replace("SAFE = 3'd3", "SAFE = 3"))
     with pytest.raises(ValueError):                        # a safe code out of range
@@ -176,6 +190,7 @@ def test_the_module_holds_a_block_in_the_scripts_form():
     c = trim_rule.file_constants(trim_rule.RULE.read_text())
     assert 0 <= c["K0"] <= trim_rule.K0_MAX and c["TH"] == sorted(c["TH"]) and len(c["TH"]) == 7
     assert c["P_MAX"] == 6                                 # N = 22, the specification's largest
+    assert trim_rule.score_reach(c, c["P_MAX"]) < trim_rule.S_LIMIT   # the score's width holds
 
 
 # ------------------------------------------------------------------ the search's lock points
@@ -206,7 +221,7 @@ def write_run(folder, k0, icp, scale=2e10, bands=None, ns=blocks.N_ALL):
     synthetic lock points at each N of ns, every one at Kvco / f = 0.4 /V and pump gain icp: at
     the bands given, or (None) at the band the search ends on and its two neighbours."""
     folder.mkdir(parents=True)
-    scal = {"fref": 5e7, "vdd": 1.8, "vpre": 0.9, "r_pre": 2e3, "tau_vpre": 5e-9,
+    scal = {"fref": 5e7, "vdd": 1.8, "vpre": 0.9, "vpre_hi": 1.2, "r_pre": 2e3, "tau_vpre": 5e-9,
             "vco_start": 5e-10, "div_delay": 1.7e-10, "restart_setup": 3.5e-10}
     lpf = {k: (9.5e3 * (1 + 0.4 * k), 35e-12, 0.45e-12) for k in range(8)}
     cp = {0.9: ([-1e-9, 0.0, 1e-9], [-4e-14, 0.0, 4e-14])}
@@ -229,36 +244,118 @@ def test_derive_gives_low_codes_to_the_strong_corner(tmp_path):
     write_run(tmp_path / "slow" / "spec" / "model" / "ss", 15.0, 22e-6)
     write_run(tmp_path / "fast", 15.0, 66e-6, scale=4e10)
     runs = [trim_rule.load_run(tmp_path / "slow"), trim_rule.load_run(tmp_path / "fast")]
-    assert runs[0]["corner"] == "syn"
+    assert runs[0]["corner"] == "syn" and runs[0]["vpre_hi"] == 1.2
     assert max(runs[0]["search"].values()) <= 8 and min(runs[1]["search"].values()) >= 16
     d = trim_rule.derive(runs)
     assert d["K0"] == 15 and d["P_MAX"] == 6
-    slow = [p for p in d["pts"] if p["run"].endswith("slow")]
-    fast = [p for p in d["pts"] if p["run"].endswith("fast")]
-    assert min(p["trim"] for p in slow) > max(p["trim"] for p in fast)   # strong pump, smaller R
-    assert sum(p["search"] for p in d["pts"]) == 14       # one search point an N a run
-    assert len(d["pts"]) == 42
+    slow = [q for q in d["items"] if q["run"].endswith("slow")]
+    fast = [q for q in d["items"] if q["run"].endswith("fast")]
+    assert min(q["trim"] for q in slow) > max(q["trim"] for q in fast)   # strong pump, smaller R
+    assert len(d["pts"]) == 42 and sum(p["search"] for p in d["pts"]) == 14
+    # every lock point is read in hold band, a search's lock point in search mode too; f rises by
+    # 1.2 / 0.9 from VPRE to VPRE_HI, so dcnt is about 128 / 3 x f / (N x 50 MHz)
+    assert {q["mode"] for q in d["items"]} == {"hold", "search"}
+    assert sum(q["search"] for q in d["items"]) >= 14
+    assert all(35 <= q["dcnt"] <= 52 for q in d["items"])
     assert d["worst"] == [0.0, 0.0, 0.0]                  # every aim reachable here
-    for p in d["pts"]:                                     # within the search's aim everywhere
-        assert 1.6e6 <= p["fc"][p["trim"]] <= 2.5e6
-    # the same runs with the gains swapped: the codes may not rise with X, so both share one code
-    # and the search's aim is missed at one corner or the other
+    for q in d["items"]:                                   # within the search's aim everywhere
+        assert 1.6e6 <= q["fc"][q["trim"]] <= 2.5e6
+    assert d["WX"] > 0                                     # a larger X, a stronger pump here
+    # the same runs with the gains swapped: the fitted score turns with them (WX < 0), and the
+    # codes follow, the weak pump's corner now the higher X
     write_run(tmp_path / "slow2", 15.0, 66e-6)
     write_run(tmp_path / "fast2", 15.0, 22e-6, scale=4e10)
-    runs = [trim_rule.load_run(tmp_path / "slow2"), trim_rule.load_run(tmp_path / "fast2")]
-    d2 = trim_rule.derive(runs)
-    assert len({p["trim"] for p in d2["pts"]}) == 1 and d2["worst"][1] > 0.2
-    assert d2["SAFE"] == d2["pts"][0]["trim"]             # one code for all: the single best
-    # the report names both runs, each stage's worst point, and each N's search band and code
+    runs2 = [trim_rule.load_run(tmp_path / "slow2"), trim_rule.load_run(tmp_path / "fast2")]
+    d2 = trim_rule.derive(runs2)
+    slow2 = [q for q in d2["items"] if q["run"].endswith("slow2")]
+    fast2 = [q for q in d2["items"] if q["run"].endswith("fast2")]
+    assert d2["WX"] < 0 and min(q["trim"] for q in fast2) > max(q["trim"] for q in slow2)
+    assert d2["worst"] == [0.0, 0.0, 0.0]
+    # the report names both runs, each stage's worst item, and each N's search band and codes
     import io
     buf = io.StringIO()
-    trim_rule.report(runs, d2, before={"K0": 15, "TH": [0] * 7, "P_MAX": 6, "SAFE": 0}, out=buf)
+    before = {"K0": 15, "WX": 1, "WD": 0, "WE": 0, "WA": 0, "TH": [trim_rule.MIN_TH] * 7,
+              "P_MAX": 6, "SAFE": 0}
+    trim_rule.report(runs2, d2, before=before, out=buf)
     text = buf.getvalue()
     assert text.count("# syn (module now): search") == 2 and text.count("# syn (derived): search") == 2
     assert "the search's aim's largest error" in text and "spread" in text
     # slow2's pump gain 66 uA, fast2's 22 uA, both at Kvco / f = 0.4 /V: not swapped in print
     assert "# syn: at the search's lock points Icp 66.0..66.0 uA, Kvco / f 0.400..0.400 /V" in text
     assert text.index("Icp 66.0") < text.index("Icp 22.0")
+
+
+def test_gain_readings_floor_and_ceiling_of_each_window():
+    lim = {"W_GAIN": 128, "W_NEAR": 128}
+    # N = 20 (1 GHz): 1.03 GHz at VPRE counts 131.84, 1.10 GHz at VPRE_HI 140.8
+    got = blocks.gain_readings(1.03e9, 1.10e9, 20, lim)
+    assert got == [(8, 4), (9, 3), (9, 4), (10, 3)]       # 140/141 less 131/132, ecnt 3/4
+    # whole counts give one reading
+    assert blocks.gain_readings(1.0e9, 1.0625e9, 20, lim) == [(8, 0)]
+    # ecnt saturates at -128 (a band far too slow)
+    assert min(e for _, e in blocks.gain_readings(1e6, 1.5e6, 20, lim)) == -128
+    # swapping the levels turns dcnt's sign: a count that can't occur, which the rule flags
+    assert all(d < 0 for d, _ in blocks.gain_readings(1.10e9, 1.03e9, 20, lim))
+    for bad in ((0.0, 1e9, 20), (1e9, float("nan"), 20), (1e9, 1.1e9, 15)):
+        with pytest.raises(ValueError):
+            blocks.gain_readings(*bad, lim)
+
+
+def test_gain_band_is_the_binary_code_plus_one():
+    # steps (code, f, kept): 16 kept, 24 not, 20 kept, 22 not, 21 kept -> c = 21, m = 22
+    trials = [(16, 1.1e9, True), (24, 0.9e9, False), (20, 1.02e9, True), (22, 0.98e9, False),
+              (21, 1.0e9, True), (22, 0.98e9, True)]
+    assert blocks.binary_code(trials) == 21 and blocks.gain_band(trials) == 22
+    # no bit kept: c = 0 (code 0's step follows), m = 1
+    assert blocks.gain_band([(16, 1, False), (8, 1, False), (4, 1, False), (2, 1, False),
+                             (1, 1, False), (0, 2, True)]) == 1
+    # every bit kept: c = 31, no slower band, m = 31
+    assert blocks.gain_band([(16, 1, True), (24, 1, True), (28, 1, True), (30, 1, True),
+                             (31, 1, True)]) == 31
+    with pytest.raises(ValueError):
+        blocks.binary_code(trials[:4])
+
+
+def test_fit_weights_recovers_a_known_gain_law():
+    # ln(Icp Kvco / f) = -12 + 0.002 X + 0.05 dcnt - 0.01 ecnt + 0 |ecnt| exactly
+    items = []
+    for x in (300, 500, 700):
+        for dc in (6, 10, 14):
+            for ec in (-20, 0, 15):
+                g = math.exp(-12 + 0.002 * x + 0.05 * dc - 0.01 * ec)
+                items.append({"x": x, "dcnt": dc, "ecnt": ec, "icp": g, "kvco_f": 1.0,
+                              "search": False})
+    w = trim_rule.fit_weights(items, 1, 17, 6)
+    scale = w[0] / 0.002
+    assert w[1] / scale == pytest.approx(0.05, rel=1e-3) and w[2] / scale == pytest.approx(-0.01, rel=1e-3)
+    assert abs(w[3]) / scale < 1e-5
+    c = dict(zip(("WX", "WD", "WE", "WA"), w), K0=17)
+    assert trim_rule.S_LIMIT / 2 <= trim_rule.score_reach(c, 6) < trim_rule.S_LIMIT
+    # the gain law's sign turned: so are the weights
+    for q in items:
+        q["icp"] = 1 / q["icp"]
+    assert all(a == -b or abs(a + b) <= 1 for a, b in zip(trim_rule.fit_weights(items, 1, 17, 6), w))
+
+
+def test_drift_items_cross_the_temperatures_both_ways():
+    def item(corner, band, n, fc, mode="hold"):
+        pt = {"corner": corner, "band": band, "n": n, "fc": [fc] * 8, "pm": [60.0] * 8}
+        return dict(pt, mode=mode, search=(mode == "search"), dcnt=9, ecnt=0, point=pt,
+                    run=corner)
+    items = [item("ss_cold", 3, 19, 3e6), item("ss", 3, 19, 1.5e6), item("ss", 4, 19, 1.7e6),
+             item("ss_cold", 3, 19, 3e6, "search")]
+    for order in (items, items[::-1]):
+        out = trim_rule.drift_items(order, pairs=(("ss_cold", "ss"),))
+        assert len(out) == 3                               # band 4 has no cold partner
+        cold = [q for q in out if q["corner"] == "ss_cold"]
+        hot = [q for q in out if q["corner"] == "ss"]
+        assert len(cold) == 2 and all(q["fc"][0] == 1.5e6 and q["drift_to"] == "ss" for q in cold)
+        assert len(hot) == 1 and hot[0]["fc"][0] == 3e6
+        assert all(q["drift"] and not q["search"] for q in out)
+        # the aims do not apply to a drift item; the rows' guard does
+        assert trim_rule.aim_error(dict(cold[0], fc=[1e6] * 8), 0) == 0.0
+        assert trim_rule.row_error(dict(cold[0], fc=[1e6] * 8), 0) > 0
+    assert trim_rule.drift_items(items, pairs=(("ff", "ff_hot"),)) == []
 
 
 def test_load_run_needs_the_search_band_among_the_lock_points(tmp_path):
@@ -294,46 +391,53 @@ def test_load_run_rejects_garbled_input(tmp_path):
 
 @needs_icarus
 def test_rule_trims_runs_the_module_in_order(tmp_path, monkeypatch):
-    # a stand-in module with a known answer: trim = band's low three bits, N's bit 0 on top of it
+    # a stand-in module with a known answer: trim = band's low three bits xor N's bit 0, then
+    # plus dcnt's bit 0 and ecnt's sign bit; bad = dcnt's bit 7
     fake = tmp_path / "fake_trim.sv"
     fake.write_text("module pll_ctrl_trim (input logic [4:0] band, input logic [3:0] p,\n"
-                    "  output logic [2:0] trim);\n  assign trim = band[2:0] ^ {2'b00, p[0]};\n"
-                    "endmodule\n")
+                    "  input logic [7:0] dcnt, input logic [7:0] ecnt,\n"
+                    "  output logic [2:0] trim, output logic bad);\n"
+                    "  assign trim = (band[2:0] ^ {2'b00, p[0]}) + dcnt[0] + ecnt[7];\n"
+                    "  assign bad = dcnt[7];\nendmodule\n")
     monkeypatch.setattr(blocks.modelfile, "RULE", fake)
-    pairs = [(5, 16), (5, 17), (0, 22), (31, 20), (6, 19)]
-    got = blocks.rule_trims({"dir": tmp_path}, pairs)
-    assert got == {(5, 16): 5, (5, 17): 4, (0, 22): 0, (31, 20): 7, (6, 19): 7}
+    cases = [(5, 16, 0, 0), (5, 17, 1, 0), (0, 22, 0, -1), (31, 20, 0, 5), (6, 19, -2, 3),
+             (5, 16, 0, 0)]                                # a repeat is answered once
+    got = blocks.rule_trims({"dir": tmp_path}, cases)
+    assert got == {(5, 16, 0, 0): (5, False), (5, 17, 1, 0): (5, False), (0, 22, 0, -1): (1, False),
+                   (31, 20, 0, 5): (7, False), (6, 19, -2, 3): (7, True)}
 
 
 @needs_icarus
 def test_rule_trims_fails_on_a_broken_module_or_input(tmp_path, monkeypatch):
     with pytest.raises(ValueError):
         blocks.rule_trims({"dir": tmp_path}, [])
-    with pytest.raises(ValueError):
-        blocks.rule_trims({"dir": tmp_path}, [(32, 16)])
-    with pytest.raises(ValueError):
-        blocks.rule_trims({"dir": tmp_path}, [(3, 15)])
+    for bad in ((32, 16, 5, 0), (3, 15, 5, 0), (3, 16, 128, 0), (3, 16, 5, -129)):
+        with pytest.raises(ValueError):
+            blocks.rule_trims({"dir": tmp_path}, [bad])
     broken = tmp_path / "broken.sv"
     broken.write_text("module pll_ctrl_trim (input logic [4:0] band; endmodule\n")
     monkeypatch.setattr(blocks.modelfile, "RULE", broken)
     with pytest.raises(blocks.BenchError):
-        blocks.rule_trims({"dir": tmp_path}, [(3, 16)])
+        blocks.rule_trims({"dir": tmp_path}, [(3, 16, 5, 0)])
 
 
 @needs_icarus
-def test_the_logic_rule_falls_with_x(tmp_path):
-    # the committed module: a faster corner (higher band for the same N) never gets a higher code;
-    # every N above P_MAX gets SAFE at every band
+def test_the_logic_rule_is_the_scripts(tmp_path):
+    # the committed module picks rule_code's code on the script's grid and flags dcnt <= 0 with
+    # SAFE; every N above P_MAX gets SAFE; at a fixed reading the code never rises with the band
+    # where WX > 0 (a faster corner, a higher band, a stronger pump)
     c = trim_rule.file_constants(trim_rule.RULE.read_text())
-    pairs = [(b, n) for n in range(16, 32) for b in range(32)]
-    got = blocks.rule_trims({"dir": tmp_path}, pairs)
-    for (b, n), t in got.items():
-        assert t == trim_rule.rule_code(b, n, c)
-        if n > 16 + c["P_MAX"]:
+    cases = [(b, n, dc, ec) for n in range(16, 32) for b in range(0, 32, 3)
+             for dc in (-1, 0, 1, 9, 127) for ec in (-128, 0, 40)]
+    got = blocks.rule_trims({"dir": tmp_path}, cases)
+    for (b, n, dc, ec), (t, bad) in got.items():
+        assert t == trim_rule.rule_code(b, n, c, dc, ec) and bad == (dc <= 0)
+        if n > 16 + c["P_MAX"] or dc <= 0:
             assert t == c["SAFE"]
-    for n in range(16, 17 + c["P_MAX"]):
-        codes = [got[(b, n)] for b in range(32)]
-        assert codes == sorted(codes, reverse=True)
+    if c["WX"] > 0:
+        for n in range(16, 17 + c["P_MAX"]):
+            codes = [got[(b, n, 9, 0)][0] for b in range(0, 32, 3)]
+            assert codes == sorted(codes, reverse=True)
 
 
 # ------------------------------------------------------------------ hold band
@@ -386,8 +490,10 @@ def test_hold_report_names_the_widest_pair_in_both_orders():
         assert "ss_cold -> ss: 2 (band, N)" in text and "up to 2.00x apart (band 3, N 19" in text
         assert "ff -> ff_hot: 1 (band, N)" in text and "up to 2.00x apart (band 20, N 18" in text
         # ff_hot's 48 deg misses the 55 deg aim at every code; the rows' guard (46 deg, 1.05..3.8
-        # MHz) holds at the rule's code 5 (4.35 and 2.18 MHz: ff over 3.8) for none, at code 0
-        assert "the rule's code holds the rows' guard at both for 0 of 1, the every-point aim for 0; " \
-               "the best one code the guard for 1, the aim for 0" in text
+        # MHz) holds at the codes read (5 at both: 4.35 and 2.18 MHz, ff over 3.8) for none, and
+        # drifted (the same codes) for none, at code 0 for both
+        assert "the codes read hold the rows' guard at both for 0 of 1, the every-point aim for " \
+               "0; drifted while locked (each code kept at the other temperature) the guard for " \
+               "0, the aim for 0; the best one code the guard for 1, the aim for 0" in text
     with pytest.raises(ValueError):                        # a corner of the pairs missing
         trim_rule.hold_report(runs[:3], d, out=io.StringIO())

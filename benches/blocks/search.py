@@ -14,6 +14,7 @@ sequencer's constants W, PULL_MAX (and W_NEAR where the logic names one) are rea
 logic/pll_ctrl_seq.sv (search_limits), never copied here.
 """
 
+import math
 import os
 import pathlib
 import re
@@ -121,6 +122,60 @@ def search_band(freq_at_vpre, target, limits=None):
         if nearer:
             code += 1
     return code, trials, False
+
+
+def binary_code(trials):
+    """c, the binary search's code, from search_band's trials: the last of the five binary steps
+    whose bit was kept, or 0 when none was (code 0's step follows). ValueError on fewer than five
+    steps or a trial that is not (code, f, kept)."""
+    if len(trials) < 5:
+        raise ValueError(f"binary_code: {len(trials)} steps, the binary search has five")
+    code = 0
+    for t in trials[:5]:
+        if len(t) != 3 or not 0 <= int(t[0]) <= 31:
+            raise ValueError(f"binary_code: garbled step {t!r}")
+        if t[2]:
+            code = int(t[0])
+    return code
+
+
+def gain_band(trials):
+    """The band the sequencer's gain step counts in after a search (pll_ctrl_seq): m = c + 1, c the
+    binary search's code (binary_code), or 31 where c = 31."""
+    return min(binary_code(trials) + 1, 31)
+
+
+def gain_limits(path=SEQ):
+    """{"W_GAIN", "W_NEAR"} of the sequencer: the gain step's windows at VPRE_HI and at VPRE.
+    BenchError on a missing or non-positive one."""
+    vals = sequencer_constants(("W_GAIN", "W_NEAR"), path)
+    if vals["W_GAIN"] <= 0 or vals["W_NEAR"] <= 0:
+        raise BenchError(f"gain_limits: W_GAIN = {vals['W_GAIN']}, W_NEAR = {vals['W_NEAR']}")
+    return vals
+
+
+def gain_readings(f_lo, f_hi, n, limits=None):
+    """Every (dcnt, ecnt) the sequencer's gain step can read in a band whose oscillator runs at
+    f_lo at VPRE and f_hi at VPRE_HI, at divider N: each window's count of FB edges is the floor or
+    the ceiling of its window x f / (N x 50 MHz) (where the window starts against the FB phase),
+    dcnt = cnt_hi - cnt_lo and ecnt = cnt_lo - W_NEAR saturated to -128..127, as pll_ctrl_seq
+    forms them. Sorted, without repeats. limits: gain_limits' dict (read from the sequencer when
+    None). ValueError on a frequency that is not a positive finite number or an N outside 16..31."""
+    f_lo, f_hi = _finite(f_lo, "f at VPRE"), _finite(f_hi, "f at VPRE_HI")
+    if not (f_lo > 0 and f_hi > 0):
+        raise ValueError(f"gain_readings: f {f_lo!r}, {f_hi!r} must be positive")
+    if not 16 <= int(n) <= 31:
+        raise ValueError(f"gain_readings: N = {n} is outside 16..31")
+    if limits is None:
+        limits = gain_limits()
+    wg, wn = int(limits["W_GAIN"]), int(limits["W_NEAR"])
+    t = int(n) * F_REF
+    hi, lo = wg * f_hi / t, wn * f_lo / t
+    out = set()
+    for ch in {math.floor(hi), math.ceil(hi)}:
+        for cl in {math.floor(lo), math.ceil(lo)}:
+            out.add((ch - cl, max(-128, min(127, cl - wn))))
+    return sorted(out)
 
 
 def search_deck_run(env, name, vpre, n, grid=None, limits=None):
