@@ -7,21 +7,24 @@
 //     pll_ctrl_fbcount  feedback edge counter: Gray code in the fb_clk domain, two-flop
 //                       synchroniser into clk_ref, edges per reference cycle
 //     pll_ctrl_seq      start-up sequencer and band search with the VCTRL preset (a binary
-//                       search, then the band nearest the target), the release from the preset
-//                       through the divider hold (states, timing, calibration failure and the
-//                       safe state in its header), and the loop-gain trim it loads at the
-//                       release, from
-//     pll_ctrl_trim     the trim rule: band and N to pll_lpf's resistor trim (its derivation in
-//                       its header)
+//                       search, then the gain step: two counts in one band, at VPRE_HI (pstep
+//                       high) and at VPRE, which also decide the band nearest the target), the
+//                       release from the preset through the divider hold (states, timing,
+//                       calibration failure and the safe state in its header), and the
+//                       loop-gain trim it loads at the release, from
+//     pll_ctrl_trim     the trim rule: band, N and the gain step's two counts to pll_lpf's
+//                       resistor trim (its derivation in its header)
 //     pll_ctrl_lockdet  lock and loss-of-lock detector (thresholds from the registers)
 //   Modes (register 1, and the status output mode): 0 off (en low, pre low, locked low), 1 search
-//   (bias wait with preset, band search, the divider hold, track; a loss of lock restarts the
-//   search), 2 track (bias wait and the divider hold if it was off, then track with the present
-//   band), 3 hold band (the same with the band override register, no search). Every release
+//   (bias wait with preset, band search, the gain step, the divider hold, track; a loss of lock
+//   restarts the search), 2 track (bias wait, the gain step and the divider hold if it was off,
+//   then track with the present band), 3 hold band (the same with the band override register,
+//   no search). Every release
 //   from the preset after a bias wait or a search goes through the divider hold: div_hold high
 //   for two reference cycles, then pre and div_hold fall on one reference edge (pll_ctrl_seq,
 //   state HOLD). The trim is the rule's on the band the loop runs (in hold
-//   band the held band, followed live), unless the trim override is enabled (register 1 bit 2).
+//   band the held band, followed live) and the last gain step's counts, unless the trim override
+//   is enabled (register 1 bit 2).
 //   Safe state after a failed calibration: cal_fail high, en high, pre high (VCTRL tied to the
 //   preset, away from the rails), band at the code the search ended on, locked low; it holds until
 //   the mode register is written or a restart is commanded.
@@ -39,6 +42,8 @@
 //                  bit is 1; the code reads back in register 7 bits 5:3
 //   en             enable of the analog blocks
 //   pre            preset: ties VCTRL to VPRE
+//   pstep          to pll_core's PSTEP (pll_bias): high, VPRE steps up by about 0.30 V (VPRE_HI);
+//                  high only in the gain step's half at VPRE_HI (pll_ctrl_seq), low after reset
 //   div_hold       to pll_core's HOLD: high, pll_divhold stops the divider just after its next FB
 //                  rising edge and holds the detector reset; low, the divider restarts with the
 //                  oscillator's next full cycle and the detector runs (after the reference edge
@@ -49,8 +54,9 @@
 //   mode[1:0]      the mode register
 //
 // Sizes: see each block's header; the top adds no state. All outputs come from flip-flops
-// (trim_n through one inverter a bit, from the sequencer's trim flops; div_hold from its own
-// flop in the sequencer).
+// (trim_n through one inverter a bit, from the sequencer's trim flops; div_hold and pstep from
+// their own flops in the sequencer). dcnt and ecnt, the rule's held inputs, are internal (the
+// register map has no room for 16 bits without moving a field: pll_ctrl_regs).
 module pll_ctrl (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -64,6 +70,7 @@ module pll_ctrl (
     output logic [2:0] trim_n,
     output logic       en,
     output logic       pre,
+    output logic       pstep,
     output logic       div_hold,
     output logic       locked,
     output logic       lock_lost,
@@ -80,6 +87,7 @@ module pll_ctrl (
   logic [7:0]    bias_wait;
   logic          restart, clear_lost, det_en, unlock_pulse;
   logic [2:0]    state;
+  logic [7:0]    dcnt, ecnt;     // the gain step's counts, held (the rule's inputs; not readable)
   logic          det_restart;
 
   // A restart into off or search (or from off) leaves the loop: locked falls at once. A switch of
@@ -138,9 +146,12 @@ module pll_ctrl (
       .trim        (trim),
       .en          (en),
       .pre         (pre),
+      .pstep       (pstep),
       .div_hold    (div_hold),
       .cal_fail    (cal_fail),
       .det_en      (det_en),
+      .dcnt        (dcnt),
+      .ecnt        (ecnt),
       .state       (state)
   );
 

@@ -33,6 +33,9 @@
 //                     use, [6] pre, [7] en                   the present mode; reads the state
 //                                                            and the trim pll_lpf gets (reset 0)
 //   Writing N in search mode also restarts (a new target needs a new search).
+//   The gain step's counts (pll_ctrl_seq's dcnt and ecnt, 8 bits each, the trim rule's inputs)
+//   are not readable: 16 bits do not fit the spare bits (register 0 bits 7:4, 1 bits 7:3, 4 bits
+//   7:4) without moving a field; the trim they give reads back in register 7.
 //
 // Ports
 //   clk_ref, rst_n                      reference clock, asynchronous active-low reset

@@ -181,18 +181,23 @@ module pll_ctrl_seq #(
     output logic [2:0]    trim,
     output logic          en,
     output logic          pre,
+    output logic          pstep,
     output logic          div_hold,
     output logic          cal_fail,
     output logic          det_en,
+    output logic [7:0]    dcnt,
+    output logic [7:0]    ecnt,
     output logic [2:0]    state
 );
   localparam logic [1:0] M_OFF = 2'd0, M_SEARCH = 2'd1, M_TRACK = 2'd2, M_HOLD = 2'd3;
   localparam logic [2:0] S_OFF = 3'd0, S_BIAS = 3'd1, S_SETTLE = 3'd2, S_COUNT = 3'd3,
                          S_DECIDE = 3'd4, S_TRACK = 3'd5, S_FAIL = 3'd6, S_HOLD = 3'd7;
-  localparam int W            = 64;   // counting window of one search step, reference cycles
-  localparam int W_NEAR       = 128;  // counting window of the nearest-band step (a multiple of W)
+  localparam int W            = 32;   // counting window of one binary search step, reference cycles
+  localparam int W_NEAR       = 128;  // counting window at VPRE of the gain step (a multiple of W)
+  localparam int W_GAIN       = 128;  // counting window at VPRE_HI of the gain step
   localparam int SETTLE       = 4;    // cycles after a band change before counting
-  localparam int PULL_MAX     = 14;   // counts (of W) a band may run fast at the preset
+  localparam int SETTLE_K     = 24;   // cycles after a preset level change before counting
+  localparam int PULL_MAX     = 7;    // counts (of W) a band may run fast at the preset
   localparam int HOLD_CYCLES  = 2;    // reference cycles in HOLD before the release
   localparam int DET_DELAY    = 3;    // cycles from the release to det_en (the count's latency)
   localparam int LOCK_TIMEOUT = 512;  // cycles in TRACK without lock before cal_fail (search)
@@ -200,40 +205,61 @@ module pll_ctrl_seq #(
 
   logic [11:0] cnt;       // timer
   logic [12:0] acc;       // feedback edges in the window
-  logic [11:0] acc_keep;  // count(c): the count at the last kept trial code, or code 0's
-  logic [4:0]  trial;     // code under test
+  logic [10:0] acc_keep;  // count(c): the count at the last kept trial code, or code 0's
+  logic [12:0] cnt_hi;    // the gain step's count at VPRE_HI
+  logic [4:0]  trial;     // code under test (the gain step's band m in search mode)
   logic [4:0]  result;    // bits kept so far (c once the binary part is done)
   logic [2:0]  bitidx;    // bit under test
   logic        verify;    // measuring code 0 after no bit was kept
-  logic        near;      // measuring c + 1, the slower neighbour
+  logic        gain;      // in the gain step
+  logic        hi;        // the gain step's half at VPRE_HI (pstep high)
   logic        armed;     // lock timeout running
   logic [1:0]  det_wait;  // TRACK cycles left before det_en rises after a release from HOLD
 
   logic        keep;
   logic [4:0]  bitmask, new_result;
-  logic [11:0] acc_final;
+  logic [10:0] acc_final;
   assign keep       = (acc >= 13'(W));
   assign bitmask    = 5'd1 << bitidx;
   assign new_result = keep ? trial : result;
-  assign acc_final  = keep ? acc[11:0] : acc_keep;
+  assign acc_final  = keep ? acc[10:0] : acc_keep;
 
-  // The nearest-band rule: c + 1 when (W_NEAR / W) count(c) + count(c + 1) > 2 W_NEAR.
+  // The nearest-band rule: c + 1 when (W_NEAR / W) count(c) + count(c + 1) > 2 W_NEAR, count(c + 1)
+  // the gain step's count at VPRE (acc in its last DECIDE).
   logic [13:0] near_sum;
   logic        take_near;
   assign near_sum  = 14'(acc_keep) * 14'(W_NEAR / W) + 14'(acc);
   assign take_near = (near_sum > 14'(2 * W_NEAR));
 
+  // The gain step's results: dcnt = cnt_hi - cnt_lo, ecnt = cnt_lo - W_NEAR, each saturated to
+  // -128..127 (cnt_lo is acc in the gain step's last DECIDE).
+  logic signed [13:0] dcnt_wide, ecnt_wide;
+  logic        [7:0]  dcnt_new, ecnt_new;
+  assign dcnt_wide = $signed({1'b0, cnt_hi}) - $signed({1'b0, acc});
+  assign ecnt_wide = $signed({1'b0, acc}) - 14'sd128;
+  assign dcnt_new  = (dcnt_wide > 14'sd127) ? 8'h7f : (dcnt_wide < -14'sd128) ? 8'h80 : dcnt_wide[7:0];
+  assign ecnt_new  = (ecnt_wide > 14'sd127) ? 8'h7f : (ecnt_wide < -14'sd128) ? 8'h80 : ecnt_wide[7:0];
+
   // The trim rule, on the band the loop is about to run: the held band (hold band) or the
-  // present band (at the release, the band the search ended on).
+  // present band (at the release, the band the search ended on), and the gain step's counts: the
+  // held ones, or in the gain step's last DECIDE the new ones (so that its bad flag is seen there).
+  logic        gain_end;
   logic [2:0]  trim_auto;  // the rule's value, loaded on entry to TRACK
   logic [2:0]  rule_trim;
+  logic        rule_bad;
   logic [4:0]  rule_band;
+  logic [7:0]  rule_dcnt, rule_ecnt;
+  assign gain_end  = (state == S_DECIDE) && gain && !hi;
   assign rule_band = (mode == M_HOLD) ? band_ovr : band;
+  assign rule_dcnt = gain_end ? dcnt_new : dcnt;
+  assign rule_ecnt = gain_end ? ecnt_new : ecnt;
 
-  pll_ctrl_trim u_rule (.band(rule_band), .p(p), .trim(rule_trim));
+  pll_ctrl_trim u_rule (.band(rule_band), .p(p), .dcnt(rule_dcnt), .ecnt(rule_ecnt),
+                        .trim(rule_trim), .bad(rule_bad));
 
   // Into TRACK: preset released, divider hold off, the trim from the rule (or the override),
-  // the lock detector on: at once, or (the release from HOLD) DET_DELAY cycles later.
+  // the lock detector on: at once, or (the release from HOLD) DET_DELAY cycles later. In track
+  // and hold band a count that can't occur (the rule's bad: its trim is SAFE) sets cal_fail.
   task automatic to_track(input logic from_hold);
     state     <= S_TRACK;
     pre       <= 1'b0;
@@ -242,6 +268,7 @@ module pll_ctrl_seq #(
     det_wait  <= from_hold ? 2'(DET_DELAY - 1) : 2'd0;
     trim_auto <= rule_trim;
     trim      <= trim_ovr_en ? trim_ovr : rule_trim;
+    if (mode != M_SEARCH && rule_bad) cal_fail <= 1'b1;
   endtask
 
   // Into HOLD: the divider hold before the release (pre, the trim and the band stay).
@@ -251,10 +278,14 @@ module pll_ctrl_seq #(
     cnt      <= '0;
   endtask
 
-  // A search step on the slower neighbour of c.
-  task automatic to_near(input logic [4:0] c);
-    near  <= 1'b1;
-    trial <= c + 5'd1;
+  // The gain step in band m (search: min(c + 1, 31); track: the present band; hold band: the
+  // held band, live): its half at VPRE_HI first, pstep rising now.
+  task automatic to_gain(input logic [4:0] m);
+    gain  <= 1'b1;
+    hi    <= 1'b1;
+    pstep <= 1'b1;
+    trial <= m;
+    cnt   <= '0;
     state <= S_SETTLE;
   endtask
 
@@ -270,11 +301,13 @@ module pll_ctrl_seq #(
       cnt      <= '0;
       acc      <= '0;
       acc_keep <= '0;
+      cnt_hi   <= '0;
       trial    <= 5'd16;
       result   <= '0;
       bitidx   <= 3'd4;
       verify   <= 1'b0;
-      near     <= 1'b0;
+      gain     <= 1'b0;
+      hi       <= 1'b0;
       armed    <= 1'b0;
       det_wait <= '0;
       band     <= 5'd16;
@@ -282,15 +315,21 @@ module pll_ctrl_seq #(
       trim     <= TRIM_RESET;
       en       <= 1'b0;
       pre      <= 1'b0;
+      pstep    <= 1'b0;
       div_hold <= 1'b0;
       cal_fail <= 1'b0;
       det_en   <= 1'b0;
+      dcnt     <= '0;
+      ecnt     <= '0;
     end else if (restart || (mode == M_OFF && state != S_OFF)) begin
       trim     <= trim_ovr_en ? trim_ovr : trim_auto;
       cal_fail <= 1'b0;
       cnt      <= '0;
       det_en   <= 1'b0;
       armed    <= 1'b0;
+      pstep    <= 1'b0;
+      gain     <= 1'b0;
+      hi       <= 1'b0;
       if (mode == M_OFF) begin
         state    <= S_OFF;
         en       <= 1'b0;
@@ -305,9 +344,9 @@ module pll_ctrl_seq #(
         trim      <= trim_ovr_en ? trim_ovr : TRIM_RESET;
         if (mode == M_HOLD) band <= band_ovr;
       end else if (pre) begin
-        // track or hold band from a preset (the bias wait, the search, HOLD, FAIL): a release
-        // from the preset, so through HOLD (div_hold written high only: no zero-width fall when
-        // HOLD is re-entered)
+        // track or hold band from a preset (the bias wait, the search, the gain step, HOLD,
+        // FAIL): a release from the preset, so through HOLD (div_hold written high only: no
+        // zero-width fall when HOLD is re-entered), on the counts of the last gain step
         to_hold();
         en <= 1'b1;
         if (mode == M_HOLD) band <= band_ovr;
@@ -343,19 +382,19 @@ module pll_ctrl_seq #(
               result   <= '0;
               bitidx   <= 3'd4;
               verify   <= 1'b0;
-              near     <= 1'b0;
               acc_keep <= '0;
             end else begin
-              to_hold();
+              to_gain(band);         // track: the present band; hold band: band_ovr, live
             end
           end else begin
             cnt <= cnt + 1'b1;
           end
         end
         S_SETTLE: begin
-          band <= trial;
+          if (mode == M_SEARCH) band <= trial;
+          else if (mode == M_HOLD) band <= band_ovr;
           acc  <= '0;
-          if (cnt >= 12'(SETTLE - 1)) begin
+          if (cnt >= (gain ? 12'(SETTLE_K - 1) : 12'(SETTLE - 1))) begin
             cnt   <= '0;
             state <= S_COUNT;
           end else begin
@@ -363,30 +402,50 @@ module pll_ctrl_seq #(
           end
         end
         S_COUNT: begin
+          if (mode == M_HOLD) band <= band_ovr;
           acc <= acc + 13'(delta);
-          if (cnt >= (near ? 12'(W_NEAR - 1) : 12'(W - 1))) begin
+          if (cnt >= (!gain ? 12'(W - 1) : hi ? 12'(W_GAIN - 1) : 12'(W_NEAR - 1))) begin
             cnt   <= '0;
             state <= S_DECIDE;
+            if (gain && hi) pstep <= 1'b0;   // VPRE_HI's count is done: back to VPRE
           end else begin
             cnt <= cnt + 1'b1;
           end
         end
         S_DECIDE: begin
-          if (near) begin
-            // c + 1 (the trial, on band now) when it is nearer the target, else c; then HOLD
-            near <= 1'b0;
-            band <= take_near ? trial : result;
-            to_hold();
+          if (mode == M_HOLD) band <= band_ovr;
+          if (gain && hi) begin
+            // the count at VPRE_HI; now the same band at VPRE (SETTLE_K, then W_NEAR cycles)
+            cnt_hi <= acc;
+            hi     <= 1'b0;
+            state  <= S_SETTLE;
+          end else if (gain) begin
+            // the count at VPRE: the rule's inputs, held from here on
+            gain <= 1'b0;
+            dcnt <= dcnt_new;
+            ecnt <= ecnt_new;
+            if (mode == M_SEARCH) begin
+              if (rule_bad) begin
+                band <= result;            // a count that can't occur: the safe state on c
+                to_fail();
+              end else begin
+                // c + 1 (the trial, on band now) when it is nearer the target, else c; then HOLD
+                band <= (result != 5'd31 && take_near) ? trial : result;
+                to_hold();
+              end
+            end else begin
+              to_hold();                   // track and hold band: no nearest-band decision
+            end
           end else if (verify) begin
             if (acc < 13'(W) || acc > 13'(W + PULL_MAX)) begin
               to_fail();
             end else begin
-              acc_keep <= acc[11:0];
-              to_near(5'd0);
+              acc_keep <= acc[10:0];
+              to_gain(5'd1);               // c = 0: the gain step on c + 1 = 1
             end
           end else begin
             result <= new_result;
-            if (keep) acc_keep <= acc[11:0];
+            if (keep) acc_keep <= acc[10:0];
             if (bitidx != 3'd0) begin
               bitidx <= bitidx - 1'b1;
               trial  <= new_result | (bitmask >> 1);
@@ -395,13 +454,13 @@ module pll_ctrl_seq #(
               verify <= 1'b1;
               trial  <= 5'd0;
               state  <= S_SETTLE;
-            end else if (acc_final > 12'(W + PULL_MAX)) begin
+            end else if (acc_final > 11'(W + PULL_MAX)) begin
               band <= new_result;          // the safe state on c
               to_fail();
             end else if (new_result == 5'd31) begin
-              to_hold();                   // on band already: 31 was the last trial, and kept
+              to_gain(5'd31);              // no slower neighbour: the gain step on c itself
             end else begin
-              to_near(new_result);         // c + 1 goes on band in SETTLE
+              to_gain(new_result + 5'd1);  // on c + 1, which goes on band in SETTLE
             end
           end
         end

@@ -3,92 +3,123 @@
 // What it does
 //   Chooses the trim code of pll_lpf (0..7: a higher code switches filter units out, a larger R
 //   with a smaller C1 and the same zero, more loop gain) from what the logic knows when the band
-//   search ends: the band it found and N.
+//   search ends: the band it found, N, and the two counts of the sequencer's gain step
+//   (pll_ctrl_seq), which measure the oscillator's gain in that band.
 //   The loop gain goes with Icp x (Kvco / f) x R. The pump's gain at lock is set by the strength
 //   of its four minimum switches, which moves about 3x over the corners (model bench); the band
 //   the search finds for N tells how strong the devices are: the ring's frequency is its current
 //   over its capacitance, so the current it needs for N x f_ref in band b goes with
-//       X = N x (K0 + b),
+//       X = N x (K0 + b),   N = 16 + p,
 //   K0 the ring's own capacitance in units of one band step (1 / f is linear in b at a fixed
-//   control voltage). A fast corner needs a higher band (more capacitance) for the same N: a
-//   larger X, a stronger pump, a smaller R. So the code falls as X rises:
-//       trim = the number of thresholds TH1..TH7 that X lies below
-//   (TH1 <= TH2 <= ... <= TH7: X < TH1 gives 7, X >= TH7 gives 0; equal thresholds skip a code;
-//   a threshold of 0 is a code never used, of 4095 one used for every X).
+//   control voltage). X cannot see temperature, and Kvco / f at VPRE goes as 1 / T (the ring's
+//   starvers in weak inversion). The gain step measures it: the feedback edges over W_GAIN = 128
+//   reference cycles with the preset raised to VPRE_HI (pll_bias's PSTEP, about +0.30 V) less
+//   those over W_NEAR = 128 cycles at VPRE, in one band, and the count at VPRE less its window:
+//       D = dcnt (cnt_hi - cnt_lo),   E = ecnt (cnt_lo - W_NEAR),   both two's complement,
+//   (a count over 128 cycles is 128 f / (N f_ref), so D is about 128 x (Kvco / f) x 0.30 V x
+//   f / (N f_ref): 10 to 40 counts for Kvco / f of 0.3 to 1 per volt), E the band's frequency
+//   error at VPRE in counts of 128 (1/128 = 0.78 % a count). The rule scores
+//       S = WX x X + WD x D + WE x E + WA x |E|
+//   and the code falls as S rises:
+//       trim = the number of thresholds TH1..TH7 that S lies below (S < THj)
+//   (TH1 <= TH2 <= ... <= TH7: S < TH1 gives 7, S >= TH7 gives 0; equal thresholds skip a code;
+//   a threshold of -8388608 = -2^23 is a code never used, of 8388607 = 2^23 - 1 one used for
+//   every score, since |S| < 2^23).
 //
-//   An input the product never gives: p above P_MAX (N above 22, the largest N of the runs that
-//   derive the rule; pll_ctrl_regs stores a larger p as 6, so inside pll_ctrl this cannot occur).
-//   The thresholds say nothing there, so the rule holds the trim at SAFE, the one code that
-//   serves every lock point of the runs best (the same objective as below with one code for all),
-//   rather than extrapolate X; a bench that drives the rule directly sees SAFE for every band.
-//   Every band 0..31 is a legal input (the search and the hold band reach each one).
+//   Inputs the product never gives:
+//   - D <= 0: a higher control voltage always speeds the ring, so the count at VPRE_HI is above
+//     the count at VPRE; a difference of zero or less is a fault (the preset step, the counter,
+//     or an oscillator that does not run). The rule flags it (bad high) and gives SAFE; the
+//     sequencer then fails the calibration in search mode, and in track and hold band releases
+//     the loop on SAFE with cal_fail set (pll_ctrl_seq).
+//   - p above P_MAX (N above 22, the largest N of the runs that derive the rule; pll_ctrl_regs
+//     stores a larger p as 6, so inside pll_ctrl this cannot occur). The thresholds say nothing
+//     there, so the rule holds the trim at SAFE, the one code that serves every lock point of the
+//     runs best, rather than extrapolate; a bench that drives the rule directly sees SAFE there.
+//   Every band 0..31, every dcnt 1..127 and every ecnt -128..127 is a legal input.
+//
+// Equations as the hardware forms them (all signed, 24 bits):
+//   x  = (16 + p) x (K0 + band)                      12 bits unsigned: 31 x (K0 + 31) < 4096
+//   d  = dcnt, e = ecnt                              8 bits two's complement
+//   ea = |e|                                         0..128, 9 bits
+//   s  = WX x x + WD x d + WE x e + WA x ea          24 bits signed (|S| < 2^23 by the
+//                                                    constants' derivation)
+//   trim = SAFE when p > P_MAX or bad, else #{j : s < THj};   bad = (d <= 0)
 //
 // Where the constants come from (scripts/trim_rule.py, which prints the lines between the
 // markers below and, with --write, puts them there; every constant is the script's, none is set
 // by hand). One command re-derives the rule on the present blocks: `make trim-rule` (the model
-// bench at the five corners, one after another, into build/trim/C, then the script with --write
-// on those runs; `make trim-rule TRIM_RUNS="DIR ..."` on runs already made), and
-// `python3 scripts/trim_rule.py --check DIR ...` confirms the module against those runs.
-//   K0   the median over the runs and over the control voltages 0.3..1.5 V in 0.3 V steps of the
-//        intercept over the slope of 1 / f(b) fitted against b (the runs' tuning points),
-//        rounded to an integer.
-//   TH   the monotone assignment of codes to the lock points' X (sorted; equal X share a code),
-//        fc and the phase margin of each lock point at each code those of the linear loop
-//        (benches/loopmath.py) with the lock point's Icp and Kvco and the R, C1 and C2 that its
-//        run measured at that code, chosen lexicographically: (1) the least largest miss of the
-//        rows' guard (ln of how far fc lies outside 1.05..3.8 MHz plus degrees under 46: the
-//        specification's 1..4 MHz and 45 deg rows with a guard); then, keeping that, (2) the
-//        least largest miss of the design's aim at the search's lock points (the band the logic's
-//        search ends on at the run's VPRE for each N, from the run's tuning points with
-//        benches/blocks/search.py's search_band): ln of how far fc lies outside 1.6..2.5 MHz;
-//        then (3) the least largest miss of the aim at every lock point: ln of how far fc lies
-//        outside 1.4..2.9 MHz plus 0.0336 (ln 1.4 / 10, the aim-to-row distance of the crossover
-//        over that of the phase margin) a degree under 55; then the least sum of squares of
-//        100 (1) + 10 ((2) + (3)) + |ln(fc / 2 MHz)| (ties: the higher code). A threshold lies
-//        halfway between the last X of one code and the first X of the next (rounded up); below
-//        and above the runs' X the end codes hold.
-//   P_MAX the runs' largest N less 16; SAFE the code above with all lock points as one group.
+// bench at the five corners, one after another, then the script with --write on those runs).
+// The values below are the placeholder of the measured calibration's interface: WX = 1 and
+// WD = WE = WA = 0 with TH1 never used and TH4..TH7 used for every score reproduce the rule on X
+// alone as the script last derived it on the redrawn band bank (K0 17, code 6 below X = 442, 5
+// from 442, 4 from 676); they are to be re-derived by the script on the gain step's counts.
+//   K0   the median over the runs and over the control voltages 0.3..1.5 V of the intercept over
+//        the slope of 1 / f(b) fitted against b (the runs' tuning points), rounded to an integer.
+//   WX, WD, WE, WA, TH   the weights of the score and its thresholds (the script's fit on the
+//        lock points of the runs, the counts' quantisation included).
+//   P_MAX the runs' largest N less 16; SAFE the code that serves every lock point best as one.
 //
 // Ports
 //   band[4:0]  the band code the search found (or the held band), 0 fastest
 //   p[3:0]     the divider setting, N = 16 + p (0..P_MAX by the rule, above it SAFE)
+//   dcnt[7:0]  the gain step's count difference, cnt_hi - cnt_lo (two's complement, saturated)
+//   ecnt[7:0]  the gain step's count at VPRE less W_NEAR (two's complement, saturated)
 //   trim[2:0]  the trim code, 0 (smallest R) .. 7 (largest R)
+//   bad        a count that can't occur (dcnt <= 0): trim is SAFE
 //
-// Sizes: X needs 12 bits: 31 x (K0 + 31) <= 2821 < 4096 for K0 <= 60; seven 12-bit comparators,
-// one 4-bit comparator and a 5 x 5 bit product, no state.
+// Sizes: X 12 bits (31 x (K0 + 31) <= 2821 < 4096 for K0 <= 60); the score 24 bits signed; four
+// products by constants (a constant of 0 or 1 costs nothing), seven 24-bit comparators, one
+// 4-bit comparator and a 5 x 5 bit product; no state.
 module pll_ctrl_trim (
     input  logic [4:0] band,
     input  logic [3:0] p,
-    output logic [2:0] trim
+    input  logic [7:0] dcnt,   // two's complement
+    input  logic [7:0] ecnt,   // two's complement
+    output logic [2:0] trim,
+    output logic       bad
 );
   // ---- constants: printed by scripts/trim_rule.py (begin)
-  // derived by scripts/trim_rule.py (`make trim-rule`) from model bench runs (`signoff sim
-  // signoff/metxpll.toml model --corner C`) at tt, ss, ff, ss_cold, ff_hot, the blocks of commit
-  // cdf5701 (the band bank redrawn, the restart window in the model): target crossover 2 MHz,
-  // aims 1.6..2.5 MHz at the search's lock points and 1.4..2.9 MHz, 55 deg at every lock point;
-  // P_MAX the runs' largest p, SAFE the best single code over every lock point
+  // placeholder of the measured calibration's interface: today's rule on X (derived by
+  // scripts/trim_rule.py on model bench runs at tt, ss, ff, ss_cold, ff_hot of commit cdf5701:
+  // K0 17, code 6 below X = 442, 5 from 442, 4 from 676), the counts' weights 0; to be
+  // re-derived by scripts/trim_rule.py (`make trim-rule`) on the gain step's counts
   localparam int K0 = 17;
-  localparam logic [11:0] TH1 = 12'd0, TH2 = 12'd442, TH3 = 12'd676, TH4 = 12'd4095,
-                          TH5 = 12'd4095, TH6 = 12'd4095, TH7 = 12'd4095;
+  localparam int WX = 1, WD = 0, WE = 0, WA = 0;
+  localparam int TH1 = -8388608, TH2 = 442, TH3 = 676, TH4 = 8388607, TH5 = 8388607, TH6 = 8388607, TH7 = 8388607;
   localparam logic [3:0] P_MAX = 4'd6;
   localparam logic [2:0] SAFE = 3'd5;
   // ---- constants (end)
 
-  logic [11:0] x;
-  assign x = 12'(5'd16 + 5'(p)) * 12'(7'(K0) + 7'(band));
+  localparam logic signed [23:0] C_WX = 24'(WX), C_WD = 24'(WD), C_WE = 24'(WE), C_WA = 24'(WA);
+  localparam logic signed [23:0] C_TH1 = 24'(TH1), C_TH2 = 24'(TH2), C_TH3 = 24'(TH3),
+                                 C_TH4 = 24'(TH4), C_TH5 = 24'(TH5), C_TH6 = 24'(TH6),
+                                 C_TH7 = 24'(TH7);
+
+  logic [11:0]        x;
+  logic signed [7:0]  d, e;
+  logic [8:0]         ea;
+  logic signed [23:0] s;
+  assign x  = 12'(5'd16 + 5'(p)) * 12'(7'(K0) + 7'(band));
+  assign d  = dcnt;
+  assign e  = ecnt;
+  assign ea = e[7] ? 9'(-$signed({e[7], e})) : {1'b0, e};
+  assign s  = C_WX * $signed({12'd0, x}) + C_WD * 24'(d) + C_WE * 24'(e)
+              + C_WA * $signed({15'd0, ea});
+  assign bad = (d <= 8'sd0);
 
   always_comb begin
     trim = 3'd0;
-    if (p > P_MAX) begin
-      trim = SAFE;                // an N the runs never had: the code that serves all best
+    if (p > P_MAX || bad) begin
+      trim = SAFE;                // an N the runs never had, or a count that can't occur
     end else begin
-      if (x < TH1) trim = trim + 3'd1;
-      if (x < TH2) trim = trim + 3'd1;
-      if (x < TH3) trim = trim + 3'd1;
-      if (x < TH4) trim = trim + 3'd1;
-      if (x < TH5) trim = trim + 3'd1;
-      if (x < TH6) trim = trim + 3'd1;
-      if (x < TH7) trim = trim + 3'd1;
+      if (s < C_TH1) trim = trim + 3'd1;
+      if (s < C_TH2) trim = trim + 3'd1;
+      if (s < C_TH3) trim = trim + 3'd1;
+      if (s < C_TH4) trim = trim + 3'd1;
+      if (s < C_TH5) trim = trim + 3'd1;
+      if (s < C_TH6) trim = trim + 3'd1;
+      if (s < C_TH7) trim = trim + 3'd1;
     end
   end
 endmodule

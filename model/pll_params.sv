@@ -3,8 +3,10 @@
 //
 // The file (the contract's model parameter file: plain text, one record a line, fields separated
 // by spaces, '#' starts a comment line, SI units, records in any order):
-//   fref vdd vpre r_pre tau_vpre vco_start div_delay restart_setup   one number each, exactly once
-//                                    (restart_setup: pll_divhold's setup window, s, pll_divhold_model)
+//   fref vdd vpre vpre_hi r_pre tau_vpre vco_start div_delay restart_setup
+//                                    one number each, exactly once (restart_setup: pll_divhold's
+//                                    setup window, s, pll_divhold_model; vpre_hi: VPRE with
+//                                    pll_bias's PSTEP high, measured as vpre is, above vpre)
 //   lpf_rc T R C1 C2                 the filter at trim code T (0..7): R, C1, C2 as measured
 //                                    (pll_lpf, model bench); each code exactly once
 //   vco_f BAND K v1 f1 ... vK fK     tuning points of band BAND (0..31), VCTRL ascending
@@ -37,7 +39,8 @@ package pll_params;
   localparam int MAXD = 128;
 
   localparam int NTRIM = 8;      // trim codes of pll_lpf
-  real fref, vdd, vpre, r_pre, tau_vpre, vco_start, div_delay, restart_setup;
+  localparam int NSCAL = 9;      // the scalar keys
+  real fref, vdd, vpre, vpre_hi, r_pre, tau_vpre, vco_start, div_delay, restart_setup;
   real lpf_r [0:NTRIM-1];        // the filter at each trim code
   real lpf_c1[0:NTRIM-1];
   real lpf_c2[0:NTRIM-1];
@@ -127,13 +130,14 @@ package pll_params;
   endtask
 
   task automatic load_file(input string fname);
-    int    fd, r, line_no, nt, i, j, b, k, n_seen[0:7], t_seen[0:NTRIM-1];
-    string line, tok[0:255], key, names[0:7];
-    real   vals[0:7];
+    int    fd, r, line_no, nt, i, j, b, k, n_seen[0:NSCAL-1], t_seen[0:NTRIM-1];
+    string line, tok[0:255], key, names[0:NSCAL-1];
+    real   vals[0:NSCAL-1];
     byte   c;
     file_name = fname;
-    names = '{"fref", "vdd", "vpre", "r_pre", "tau_vpre", "vco_start", "div_delay", "restart_setup"};
-    for (i = 0; i < 8; i++) n_seen[i] = 0;
+    names = '{"fref", "vdd", "vpre", "r_pre", "tau_vpre", "vco_start", "div_delay", "restart_setup",
+              "vpre_hi"};
+    for (i = 0; i < NSCAL; i++) n_seen[i] = 0;
     for (i = 0; i < NTRIM; i++) t_seen[i] = 0;
     for (i = 0; i < 32; i++) vf_k[i] = 0;
     nq = 0;
@@ -207,7 +211,7 @@ package pll_params;
         nq++;
       end else begin
         j = -1;
-        for (i = 0; i < 8; i++) if (key == names[i]) j = i;
+        for (i = 0; i < NSCAL; i++) if (key == names[i]) j = i;
         if (j < 0) die(line_no, {"unknown key '", key, "'"});
         if (nt != 2) die(line_no, {"key '", key, "' needs exactly one number"});
         if (n_seen[j] != 0) die(line_no, {"key '", key, "' given twice"});
@@ -216,10 +220,10 @@ package pll_params;
       end
     end
     $fclose(fd);
-    for (i = 0; i < 8; i++)
+    for (i = 0; i < NSCAL; i++)
       if (n_seen[i] == 0 && !(pump_only && i > 1)) die(line_no, {"missing key '", names[i], "'"});
     if (pump_only) begin
-      for (i = 2; i < 8; i++) vals[i] = 0.0;   // not in a pump-only file, and not used
+      for (i = 2; i < NSCAL; i++) vals[i] = 0.0;   // not in a pump-only file, and not used
     end else begin
       for (i = 0; i < NTRIM; i++) if (t_seen[i] == 0) die(line_no, $sformatf("no lpf_rc record for trim code %0d", i));
       k = 0;
@@ -235,10 +239,13 @@ package pll_params;
     vco_start = vals[5];
     div_delay = vals[6];
     restart_setup = vals[7];
+    vpre_hi   = vals[8];
     if (fref <= 0 || vdd <= 0 || (!pump_only && r_pre <= 0))
       die(line_no, "fref, vdd and r_pre must be positive");
     if (tau_vpre < 0 || vco_start < 0 || div_delay < 0 || restart_setup < 0)
       die(line_no, "tau_vpre, vco_start, div_delay and restart_setup must not be negative");
+    if (!pump_only && !(vpre_hi > vpre))
+      die(line_no, "vpre_hi must lie above vpre (PSTEP raises the preset)");
     // pump tables in ascending VC (insertion sort)
     for (i = 1; i < nq; i++) begin
       for (j = i; j > 0 && q_vc[j-1] > q_vc[j]; j--) begin

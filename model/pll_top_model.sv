@@ -12,7 +12,7 @@
 // it counts them in n_errors and goes on, for a bench that reports failures itself):
 //   rails     VCTRL within 0..VDD at every event of the filter (between events it is a weighted
 //             sum of its state and VPRE, so it stays inside when these do)
-//   codes     band, p, en, pre, div_hold and trim_n never x or z, and p <= 6 (N <= 22), checked
+//   codes     band, p, en, pre, pstep, div_hold and trim_n never x or z, and p <= 6 (N <= 22), checked
 //             at every falling edge of REF (half a cycle after the logic's outputs change) once
 //             rst_n is high
 //   edges     while locked, exactly one FB edge per reference cycle (counted between falling REF
@@ -40,6 +40,7 @@ module pll_top_model (
     output logic [2:0] trim_n,
     output logic       en,
     output logic       pre,
+    output logic       pstep,
     output logic       div_hold,
     output logic       locked,
     output logic       lock_lost,
@@ -91,6 +92,7 @@ module pll_top_model (
       .trim_n   (trim_n),
       .en       (en),
       .pre      (pre),
+      .pstep    (pstep),
       .div_hold (div_hold),
       .locked   (locked),
       .lock_lost(lock_lost),
@@ -106,7 +108,7 @@ module pll_top_model (
   );
 
   pll_bias_model u_bias (
-      .en(en), .vp_inf(vp_inf), .vp_d(vp_d), .vp_t0(vp_t0), .vp_tau(vp_tau), .vp_seq(vp_seq)
+      .en(en), .pstep(pstep), .vp_inf(vp_inf), .vp_d(vp_d), .vp_t0(vp_t0), .vp_tau(vp_tau), .vp_seq(vp_seq)
   );
 
   pll_lpf_model u_lpf (
@@ -144,9 +146,9 @@ module pll_top_model (
   // ---- codes
   always @(negedge ref_clk) begin
     if (rst_n === 1'b1) begin
-      if ((^{band, p, en, pre, div_hold, trim_n}) === 1'bx)
-        fail($sformatf("unknown code: band %b p %b en %b pre %b div_hold %b trim_n %b", band, p,
-                       en, pre, div_hold, trim_n));
+      if ((^{band, p, en, pre, pstep, div_hold, trim_n}) === 1'bx)
+        fail($sformatf("unknown code: band %b p %b en %b pre %b pstep %b div_hold %b trim_n %b",
+                       band, p, en, pre, pstep, div_hold, trim_n));
       else if (p > 4'd6) fail($sformatf("p = %0d: N = %0d above 22", p, 16 + p));
     end
   end

@@ -28,7 +28,7 @@ module tb_coldstart;
   logic [3:0] p;
   logic [2:0] trim_n, trim_code;
   assign trim_code = ~trim_n;
-  logic       en, pre, div_hold, locked, lock_lost, cal_fail, fb, vco_out, outp, outn;
+  logic       en, pre, pstep, div_hold, locked, lock_lost, cal_fail, fb, vco_out, outp, outn;
   logic [1:0] mode;
   real        fscale = 1.0;
   int         n = 20, cycles = 1500, fd, k_lock;
@@ -39,8 +39,8 @@ module tb_coldstart;
   pll_top_model u_top (
       .ref_clk(ref_clk), .rst_n(rst_n), .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata),
       .cfg_we(cfg_we), .cfg_rdata(cfg_rdata), .fscale(fscale), .band(band), .p(p), .trim_n(trim_n),
-      .en(en), .pre(pre), .div_hold(div_hold), .locked(locked), .lock_lost(lock_lost),
-      .cal_fail(cal_fail), .mode(mode),
+      .en(en), .pre(pre), .pstep(pstep), .div_hold(div_hold), .locked(locked),
+      .lock_lost(lock_lost), .cal_fail(cal_fail), .mode(mode),
       .fb(fb), .vco_out(vco_out), .outp(outp), .outn(outn)
   );
 

@@ -59,7 +59,7 @@ module tb_step;
       .vc_c2(vc_c2), .vc_l2(vc_l2), .vc_c3(vc_c3), .vc_l3(vc_l3), .q(q), .q_seq(q_seq)
   );
   pll_bias_model u_bias (
-      .en(en), .vp_inf(vp_inf), .vp_d(vp_d), .vp_t0(vp_t0), .vp_tau(vp_tau), .vp_seq(vp_seq)
+      .en(en), .pstep(1'b0), .vp_inf(vp_inf), .vp_d(vp_d), .vp_t0(vp_t0), .vp_tau(vp_tau), .vp_seq(vp_seq)
   );
   pll_lpf_model u_lpf (
       .pre(pre), .tn(tn_l), .vp_inf(vp_inf), .vp_d(vp_d), .vp_t0(vp_t0), .vp_tau(vp_tau),

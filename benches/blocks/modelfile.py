@@ -27,7 +27,8 @@ from .base import _finite  # noqa: E402,F401
 
 # ---------------------------------------------------------------------------------------- parameter file
 
-SCALAR_KEYS = ("fref", "vdd", "vpre", "r_pre", "tau_vpre", "vco_start", "div_delay", "restart_setup")
+SCALAR_KEYS = ("fref", "vdd", "vpre", "vpre_hi", "r_pre", "tau_vpre", "vco_start", "div_delay",
+               "restart_setup")
 
 
 def write_params(path, comments, scalars, vco, cp, lpf):
