@@ -55,9 +55,6 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
-
-import trim_rule  # noqa: E402
 PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_tt.txt")
 PARAMS_SLOW = os.path.join(ROOT, "tests", "cases", "model_params_ss.txt")
 PARAMS_FAST = os.path.join(ROOT, "tests", "cases", "model_params_ff.txt")
@@ -81,6 +78,10 @@ CASES = [
     ("trim_fast", ["+case=trim", "+n=19"]),
     ("trim_override", ["+case=trim_override"]),
     ("trim_table", ["+case=trim_table", "+lockcheck=0"]),
+    ("trim_bad", ["+case=trim_table", "+lockcheck=0"]),
+    ("gain_step", ["+case=gain_step", "+n=22"]),
+    ("gain_bad_search", ["+case=gain_bad_search", "+lockcheck=0"]),
+    ("gain_bad_hold", ["+case=gain_bad_hold", "+lockcheck=0"]),
     ("near_slow", ["+case=near_slow"]),
     ("near_fast", ["+case=near_fast"]),
     ("near_c31", ["+case=near_c31"]),
@@ -92,51 +93,141 @@ CASES = [
 CASE_PARAMS = {"trim_slow": PARAMS_SLOW, "trim_fast": PARAMS_FAST}
 
 TRIM_TABLE = "trim_table.txt"
+TRIM_BAD = "trim_bad.txt"
+RULE = os.path.join(ROOT, "logic", "pll_ctrl_trim.sv")
+
+# the markers of the rule module's constants block (scripts/trim_rule.py writes what lies between)
+BEGIN = "  // ---- constants: printed by scripts/trim_rule.py (begin)"
+END = "  // ---- constants (end)"
+S_MIN, S_MAX = -(1 << 23), (1 << 23) - 1     # the score's range, 24 bits signed
+K0_MAX = 60                                  # the module's X is 12 bits: 31 x (K0 + 31) < 4096
+
+
+def rule_constants(text):
+    """{"K0", "WX", "WD", "WE", "WA", "TH" [TH1..TH7], "P_MAX", "SAFE"} as the rule module's text
+    holds them between its markers (the constants block of the measured calibration's
+    interface). ValueError when the markers are not there once each, or a constant is missing,
+    given twice, garbled or out of its range (K0 0..60, TH1 <= .. <= TH7 within the 24-bit
+    score's range, P_MAX 0..15, SAFE 0..7)."""
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise ValueError("the rule's constants markers are not there once each")
+    block = text[text.index(BEGIN):text.index(END)]
+    code = "\n".join(ln for ln in block.splitlines() if not ln.strip().startswith("//"))
+    c = {}
+    k0 = re.findall(r"localparam int K0 = (\d+);", code)
+    w = re.findall(r"\bW([XDEA]) = (-?\d+)\b", code)
+    th = re.findall(r"\bTH(\d) = (-?\d+)\b", code)
+    p_max = re.findall(r"localparam logic \[3:0\] P_MAX = 4'd(\d+);", code)
+    safe = re.findall(r"localparam logic \[2:0\] SAFE = 3'd(\d+);", code)
+    if len(k0) != 1 or len(p_max) != 1 or len(safe) != 1:
+        raise ValueError("K0, P_MAX or SAFE not found once between the markers")
+    if sorted(n for n, _ in w) != ["A", "D", "E", "X"]:
+        raise ValueError("WX, WD, WE and WA not found once each between the markers")
+    if sorted(n for n, _ in th) != [str(j) for j in range(1, 8)]:
+        raise ValueError("TH1..TH7 not found once each between the markers")
+    c["K0"] = int(k0[0])
+    c.update({"W" + n: int(v) for n, v in w})
+    thd = dict(th)
+    c["TH"] = [int(thd[str(j)]) for j in range(1, 8)]
+    c["P_MAX"] = int(p_max[0])
+    c["SAFE"] = int(safe[0])
+    if not (0 <= c["K0"] <= K0_MAX and c["P_MAX"] <= 15 and c["SAFE"] <= 7
+            and all(S_MIN <= x <= S_MAX for x in c["TH"])
+            and all(a <= b for a, b in zip(c["TH"], c["TH"][1:]))):
+        raise ValueError(f"a constant out of its range: {c}")
+    return c
+
+
+def rule_score(band, p, dcnt, ecnt, c):
+    """The rule's score S = WX x X + WD x D + WE x E + WA x |E|, X = (16 + p) (K0 + band), as
+    the module's header states it (dcnt and ecnt signed integers -128..127)."""
+    x = (16 + p) * (c["K0"] + band)
+    return c["WX"] * x + c["WD"] * dcnt + c["WE"] * ecnt + c["WA"] * abs(ecnt)
+
+
+def rule_eval(band, p, dcnt, ecnt, c):
+    """(code, bad) of the rule as its header states it: bad = D <= 0; SAFE when p > P_MAX or bad,
+    else the number of thresholds that S lies below."""
+    for v, lo, hi in ((band, 0, 31), (p, 0, 15), (dcnt, -128, 127), (ecnt, -128, 127)):
+        if not lo <= v <= hi:
+            raise ValueError(f"rule input {v} outside {lo}..{hi}")
+    bad = dcnt <= 0
+    if p > c["P_MAX"] or bad:
+        return c["SAFE"], int(bad)
+    s = rule_score(band, p, dcnt, ecnt, c)
+    return sum(1 for t in c["TH"] if s < t), 0
 
 
 def trim_table(text):
-    """[(band, p, code)] for the trim_table case, from the rule module's text (its constants, read
-    by scripts/trim_rule.py's file_constants, and the rule as the module's header states it,
-    trim_rule.rule_code; never a code typed here): band 0 and 31 at N = 16, 16 + P_MAX, the N
-    just above it and 31; for each threshold between 0 and 4095 the (band, N) of N 16..16 + P_MAX
-    with the largest X under it and the one with the least X at or over it (ties: the lower
-    band); in that order, each pair once. ValueError if the constants cannot be read."""
-    c = trim_rule.file_constants(text)
-    top = 16 + c["P_MAX"]
-    pairs = [(b, n) for n in (16, top, min(top + 1, 31), 31) for b in (0, 31)]
-    inside = [(b, n) for n in range(16, top + 1) for b in range(32)]
-
-    def x(q):
-        return q[1] * (c["K0"] + q[0])
+    """[(band, p, dcnt, ecnt, code, bad)] for the trim_table case, from the rule module's text
+    (its constants, rule_constants, and the rule as the module's header states it, rule_eval;
+    never a code typed here): both ends of every input (band 0 and 31, p 0, P_MAX, the p above it
+    and 15, dcnt 1 and 127, ecnt -128 and 127); then, for each threshold inside the scores of the
+    grid band 0..31 x p 0..P_MAX x dcnt (1, 127) x ecnt (-128, 0, 127), the input with the largest
+    score under it and the one with the least score at or over it (ties: the first in the grid's
+    order); in that order, each input once. ValueError if the constants cannot be read."""
+    c = rule_constants(text)
+    top = c["P_MAX"]
+    ends = [(b, p, d, e) for p in (0, top, min(top + 1, 15), 15) for b in (0, 31)
+            for d in (1, 127) for e in (-128, 127)]
+    grid = [(b, p, d, e) for p in range(top + 1) for b in range(32) for d in (1, 127)
+            for e in (-128, 0, 127)]
+    score = {q: rule_score(*q, c) for q in grid}
+    picks = []
     for t in sorted(set(c["TH"])):
-        below = [q for q in inside if x(q) < t]
-        over = [q for q in inside if x(q) >= t]
+        below = [q for q in grid if score[q] < t]
+        over = [q for q in grid if score[q] >= t]
         if below and over:
-            pairs.append(max(below, key=lambda q: (x(q), -q[0])))
-            pairs.append(min(over, key=lambda q: (x(q), q[0])))
+            picks.append(max(below, key=lambda q: score[q]))   # max keeps the first of equals
+            picks.append(min(over, key=lambda q: score[q]))
     seen, out = set(), []
-    for b, n in pairs:
-        if (b, n) not in seen:
-            seen.add((b, n))
-            out.append((b, n - 16, trim_rule.rule_code(b, n, c)))
+    for q in ends + picks:
+        if q not in seen:
+            seen.add(q)
+            out.append(q + rule_eval(*q, c))
     return out
 
 
-def write_trim_table(work, rule_path=None):
-    """Writes trim_table's lines into work/TRIM_TABLE; returns (path, number of lines)."""
-    with open(rule_path or trim_rule.RULE) as f:
-        rows = trim_table(f.read())
-    path = os.path.join(work, TRIM_TABLE)
+def trim_bad_table(text):
+    """[(band, p, dcnt, ecnt, code, bad)] for the trim_bad case: counts that can't occur (dcnt 0,
+    -1 and -128, with ecnt -128, 0 and 127) at band 0 and 31, p 0 and P_MAX, each expected
+    flagged (bad 1) and SAFE by the rule as its header states it; ValueError if the constants
+    cannot be read or the rule as stated would not flag one of them."""
+    c = rule_constants(text)
+    out = []
+    for p in (0, c["P_MAX"]):
+        for b in (0, 31):
+            for d in (0, -1, -128):
+                for e in (-128, 0, 127):
+                    code, bad = rule_eval(b, p, d, e, c)
+                    if not bad or code != c["SAFE"]:
+                        raise ValueError(f"the rule does not flag dcnt {d}")
+                    out.append((b, p, d, e, code, bad))
+    return out
+
+
+def write_trim_table(work, rule_path=None, name=TRIM_TABLE, maker=trim_table):
+    """Writes a table's lines (maker: trim_table or trim_bad_table) into work/name; returns
+    (path, number of lines)."""
+    with open(rule_path or RULE) as f:
+        rows = maker(f.read())
+    path = os.path.join(work, name)
     with open(path, "w") as f:
-        f.write("# band p code: the trim rule's constants in logic/pll_ctrl_trim.sv (benches/logic.py)\n")
-        f.writelines(f"{b} {p} {c}\n" for b, p, c in rows)
+        f.write("# band p dcnt ecnt code bad: the trim rule's constants in logic/pll_ctrl_trim.sv "
+                "(benches/logic.py)\n")
+        f.writelines(" ".join(str(v) for v in row) + "\n" for row in rows)
     return path, len(rows)
 
 
+TABLES = {"trim_table": (TRIM_TABLE, trim_table), "trim_bad": (TRIM_BAD, trim_bad_table)}
+
+
 def case_args(name, args, work):
-    """The plusargs of a case: args, and for trim_table the table written into work."""
-    if name == "trim_table":
-        path, _ = write_trim_table(work)
+    """The plusargs of a case: args, and for trim_table and trim_bad the table written into
+    work."""
+    if name in TABLES:
+        fname, maker = TABLES[name]
+        path, _ = write_trim_table(work, name=fname, maker=maker)
         return args + ["+trim_table=" + path]
     return args
 
@@ -254,10 +345,10 @@ def main():
         print(f"case {name}: {checks} checks, {failed} failed")
         failures += failed
         cases += 1
-        if name == "trim_table":
+        if name in TABLES:
             try:
                 lines = parse_table_lines(out)
-                want = len(trim_table(open(trim_rule.RULE).read()))
+                want = len(TABLES[name][1](open(RULE).read()))
             except (ValueError, OSError) as e:
                 print(f"logic bench: case {name}: {e}", file=sys.stderr)
                 return 1

@@ -99,9 +99,10 @@ module logic_tb;
   logic [4:0] band;
   logic [3:0] p;
   logic [2:0] trim_n;
-  logic       en, pre, div_hold, locked, lock_lost, cal_fail, fb, vco_out, outp, outn;
+  logic       en, pre, pstep, div_hold, locked, lock_lost, cal_fail, fb, vco_out, outp, outn;
   logic [1:0] mode;
   logic [2:0] ref_trim;
+  logic       ref_bad;
   real        fscale = 1.0;
   string      case_name;
   int         n_checks = 0, n_fail = 0, n = 19;
@@ -110,24 +111,52 @@ module logic_tb;
   pll_top_model u_top (
       .ref_clk(ref_clk), .rst_n(rst_n), .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata),
       .cfg_we(cfg_we), .cfg_rdata(cfg_rdata), .fscale(fscale), .band(band), .p(p), .trim_n(trim_n),
-      .en(en), .pre(pre), .div_hold(div_hold), .locked(locked), .lock_lost(lock_lost),
-      .cal_fail(cal_fail), .mode(mode), .fb(fb), .vco_out(vco_out), .outp(outp), .outn(outn)
+      .en(en), .pre(pre), .pstep(pstep), .div_hold(div_hold), .locked(locked),
+      .lock_lost(lock_lost), .cal_fail(cal_fail), .mode(mode), .fb(fb), .vco_out(vco_out),
+      .outp(outp), .outn(outn)
   );
 
   pll_lockmon u_mon (.ref_clk(ref_clk), .fb(fb), .locked(locked), .pre(pre),
                      .seq_state(u_top.u_ctrl.state));
 
-  // the trim rule on pll_ctrl's own band and divider outputs: the code the trim must have in TRACK
-  pll_ctrl_trim u_ref_trim (.band(band), .p(p), .trim(ref_trim));
+  // the trim rule on pll_ctrl's own band and divider outputs and the sequencer's held counts of
+  // the gain step (pll_ctrl's dcnt and ecnt, by hierarchical reference): the code the trim must
+  // have in TRACK
+  pll_ctrl_trim u_ref_trim (.band(band), .p(p), .dcnt(u_top.u_ctrl.dcnt), .ecnt(u_top.u_ctrl.ecnt),
+                            .trim(ref_trim), .bad(ref_bad));
 
-  // the trim rule driven by the bench alone (case trim_table): its inputs from the table file
+  // the trim rule driven by the bench alone (cases trim_table, trim_bad): its inputs from the
+  // table file
   logic [4:0] tab_band = 5'd0;
   logic [3:0] tab_p = 4'd0;
+  logic [7:0] tab_dcnt = 8'd1, tab_ecnt = 8'd0;
   logic [2:0] tab_trim;
-  pll_ctrl_trim u_tab_trim (.band(tab_band), .p(tab_p), .trim(tab_trim));
+  logic       tab_bad;
+  pll_ctrl_trim u_tab_trim (.band(tab_band), .p(tab_p), .dcnt(tab_dcnt), .ecnt(tab_ecnt),
+                            .trim(tab_trim), .bad(tab_bad));
 
-  // the search's counting windows (length and band of each run of COUNT since the search began)
-  logic_tb_windows u_win (.ref_clk(ref_clk), .state(u_top.u_ctrl.state), .band(band));
+  // the search's counting windows (length, band and pstep of each run of COUNT since the search
+  // began)
+  logic_tb_windows u_win (.ref_clk(ref_clk), .state(u_top.u_ctrl.state), .band(band), .pstep(pstep));
+
+  // ---- the gain step: pstep's rises and falls, and VCTRL at the last falling reference edge
+  // with pstep high (the end of the count at VPRE_HI) and at the last one of the hold (just before
+  // the release); mid-cycle, away from the pump's packets at the rising edges
+  real t_pstep_rise = -1.0, t_pstep_fall = -1.0, v_pstep_fall = -1.0, v_release = -1.0;
+  int  pstep_rises = 0;
+  always @(posedge pstep) begin
+    t_pstep_rise = now_s();
+    pstep_rises++;
+  end
+  always @(negedge pstep) t_pstep_fall = now_s();
+  always @(negedge ref_clk) begin
+    if (pstep === 1'b1) v_pstep_fall = u_top.vctrl_now();
+    if (pre === 1'b1 && div_hold === 1'b1) v_release = u_top.vctrl_now();
+  end
+  // a count that can't occur, made in the loop: the tuning scaled by gain_scale while pstep is
+  // high (cases gain_bad_*: gain_scale 0.9, so the count at VPRE_HI falls below the count at VPRE)
+  real gain_scale = 1.0;
+  always @(pstep) if (gain_scale != 1.0) fscale = (pstep === 1'b1) ? gain_scale : 1.0;
 
   // ---- the release: the times of its events (pll_ctrl's outputs move on reference edges)
   real t_hold_rise = -1.0, t_hold_fall = -1.0, t_pre_fall = -1.0, t_trim_chg = -1.0;
@@ -170,37 +199,40 @@ module logic_tb;
   logic [4:0] syn_band;
   logic [3:0] syn_p;
   logic [2:0] syn_trim_n;
-  logic       syn_en, syn_pre, syn_hold, syn_locked, syn_lost, syn_fail;
+  logic       syn_en, syn_pre, syn_pstep, syn_hold, syn_locked, syn_lost, syn_fail;
   logic [1:0] syn_mode;
   pll_ctrl u_syn (
       .clk_ref(ref_clk), .rst_n(rst_n), .fb_clk(syn_fb), .cfg_addr(syn_addr),
       .cfg_wdata(syn_wdata), .cfg_we(syn_we), .cfg_rdata(syn_rdata), .band(syn_band), .p(syn_p),
-      .trim_n(syn_trim_n), .en(syn_en), .pre(syn_pre), .div_hold(syn_hold), .locked(syn_locked),
-      .lock_lost(syn_lost), .cal_fail(syn_fail), .mode(syn_mode)
+      .trim_n(syn_trim_n), .en(syn_en), .pre(syn_pre), .pstep(syn_pstep), .div_hold(syn_hold),
+      .locked(syn_locked), .lock_lost(syn_lost), .cal_fail(syn_fail), .mode(syn_mode)
   );
-  logic_tb_windows u_syn_win (.ref_clk(ref_clk), .state(u_syn.state), .band(syn_band));
+  logic_tb_windows u_syn_win (.ref_clk(ref_clk), .state(u_syn.state), .band(syn_band),
+                              .pstep(syn_pstep));
 
-  // The synthetic FB: in band b, edges at fref x syn_num[b] / syn_den[b], a 1 ns pulse each, the
-  // train started afresh 0.3183 of its period after each band change and each new table
-  // (syn_kick; the band changes on a reference edge, and that offset keeps every edge well clear
-  // of the reference edges for the ratios used). A count over a window of whole periods of the ratio is then exact: 64 cycles at
-  // 33/32 count 66, 128 cycles at q/128 count q.
+  // The synthetic FB: in band b, edges at fref x syn_num[b] / syn_den[b] (x 1.1 while pstep is
+  // high: the preset step speeds it, so the gain step's difference is positive), a 1 ns pulse
+  // each, the train started afresh 0.3183 of its period after each band change, each change of
+  // pstep and each new table (syn_kick; the band and pstep change on a reference edge, and that
+  // offset keeps every edge well clear of the reference edges for the ratios used). A count over
+  // a window of whole periods of the ratio is then exact: 32 cycles at 33/32 count 33, 128
+  // cycles at q/128 count q.
   int  syn_num[0:31], syn_den[0:31];
   bit  syn_on = 1'b0;
   int  syn_gen = 0;
   event syn_kick;
-  always @(syn_band or syn_kick) begin
+  always @(syn_band or syn_pstep or syn_kick) begin
     if (syn_on) begin
       syn_gen++;
       fork
-        syn_train(syn_gen, syn_band);
+        syn_train(syn_gen, syn_band, syn_pstep === 1'b1);
       join_none
     end
   end
-  task automatic syn_train(input int g, input logic [4:0] b);
+  task automatic syn_train(input int g, input logic [4:0] b, input bit fast);
     real tp, t0;
     int  j;
-    tp = period * syn_den[b] / syn_num[b];
+    tp = period * syn_den[b] / syn_num[b] / (fast ? 1.1 : 1.0);
     t0 = now_s() + 0.3183 * tp;
     j  = 0;
     while (syn_gen == g) begin
@@ -364,24 +396,55 @@ module logic_tb;
                     (t_pair_after - t_hold_fall) * 1e9, d_pair_after * 1e9));
   endtask
 
-  // The counting windows of the search since it began: n_exp windows, the last of W_NEAR = 128
-  // cycles on band near_band when near_band >= 0, every other (and every one when near_band < 0)
-  // of W = 64 cycles.
-  task automatic check_windows(input string tag, input int n_exp, input int near_band);
+  // The counting windows of the search since it began: n_bin windows of W = 32 cycles with pstep
+  // low at every cycle, then, when gain_band >= 0, the gain step's two on gain_band: W_GAIN = 128
+  // cycles with pstep high at every cycle (VPRE_HI), then W_NEAR = 128 with pstep low (VPRE).
+  task automatic check_windows(input string tag, input int n_bin, input int gain_band);
     bit ok;
+    int n_exp;
     string list;
-    ok   = (u_win.n == n_exp);
-    list = "";
+    n_exp = n_bin + ((gain_band >= 0) ? 2 : 0);
+    ok    = (u_win.n == n_exp);
+    list  = "";
     for (int i = 0; i < u_win.n && i < 16; i++) begin
-      list = {list, $sformatf(" %0d@%0d", u_win.len[i], u_win.bnd[i])};
-      if (near_band >= 0 && i == n_exp - 1) begin
-        if (u_win.len[i] != 128 || u_win.bnd[i] != near_band) ok = 1'b0;
-      end else if (u_win.len[i] != 64) ok = 1'b0;
+      list = {list, $sformatf(" %0d@%0d%s", u_win.len[i], u_win.bnd[i], pick(u_win.hi[i] > 0,
+                                                                              "^", ""))};
+      if (i < n_bin) begin
+        if (u_win.len[i] != 32 || u_win.hi[i] != 0) ok = 1'b0;
+      end else if (i == n_bin) begin
+        if (u_win.len[i] != 128 || u_win.bnd[i] != gain_band || u_win.hi[i] != 128) ok = 1'b0;
+      end else if (u_win.len[i] != 128 || u_win.bnd[i] != gain_band || u_win.hi[i] != 0) ok = 1'b0;
     end
     check(ok, {tag, "_windows"},
-          $sformatf("%0d windows (cycles@band):%s; expected %0d%s", u_win.n, list, n_exp,
-                    pick(near_band >= 0, $sformatf(", the last 128 on band %0d", near_band),
-                         string'(", every one 64"))));
+          $sformatf("%0d windows (cycles@band, ^ pstep high):%s; expected %0d of 32%s", u_win.n,
+                    list, n_bin,
+                    pick(gain_band >= 0, $sformatf(", then 128^ and 128 on band %0d", gain_band),
+                         string'(" and no gain step"))));
+  endtask
+
+  // The gain step in the loop: pstep rose once and stayed high for SETTLE_K + W_GAIN = 24 + 128
+  // reference cycles exactly; VCTRL at the end of the count at VPRE_HI (the last falling
+  // reference edge with pstep high) within 10 mV of the parameter file's vpre_hi, and at the end
+  // of the hold (the last falling edge before the release) within 10 mV of vpre (back at the
+  // preset);
+  // the held counts those of a ring that speeds up with its control voltage: dcnt 1..127, the
+  // rule's bad low. Prints the counts.
+  task automatic check_gain(input string tag);
+    int d, e;
+    d = int'($signed(u_top.u_ctrl.dcnt));
+    e = int'($signed(u_top.u_ctrl.ecnt));
+    check(pstep_rises == 1 && pstep === 1'b0 && t_pstep_fall > t_pstep_rise &&
+          $abs(t_pstep_fall - t_pstep_rise - 152.0 * period) < 1e-12, {tag, "_pstep_cycles"},
+          $sformatf("pstep rose %0d times, high %0.3f ns (%0.2f reference cycles; 24 + 128 = 152 expected), now %b",
+                    pstep_rises, (t_pstep_fall - t_pstep_rise) * 1e9,
+                    (t_pstep_fall - t_pstep_rise) / period, pstep));
+    check($abs(v_pstep_fall - vpre_hi) <= 0.01 && $abs(v_release - vpre) <= 0.01,
+          {tag, "_vctrl_vpre_hi"},
+          $sformatf("VCTRL %0.4f V at pstep's fall (vpre_hi %0.4f V), %0.4f V at the release (vpre %0.4f V)",
+                    v_pstep_fall, vpre_hi, v_release, vpre));
+    check(d >= 1 && d <= 127 && ref_bad === 1'b0, {tag, "_counts"},
+          $sformatf("dcnt %0d, ecnt %0d, the rule's bad %b", d, e, ref_bad));
+    $display("INFO %s gain step: dcnt %0d ecnt %0d band %0d n %0d", tag, d, e, band, n);
   endtask
 
   // The premise of a nearest-band case, from the parameter file: c and c + 1 at VPRE for N
@@ -430,6 +493,7 @@ module logic_tb;
     real t_lock;
     start(n, 2'd1);
     check_release("cold", 1.0, 3'd0);
+    check_gain("cold");
     wait_until(t_rel + 30e-6);
     lock_result(found, t_lock);
     check(found && t_lock - t_rel <= 20e-6, "cold_lock_time",
@@ -466,10 +530,11 @@ module logic_tb;
                     u_top.u_ctrl.state));
     check(band === band_exp, "calfail_band", $sformatf("band %0d, expected %0d", band, band_exp));
     check(v >= 0.3 && v <= 1.5, "calfail_vctrl_parked", $sformatf("VCTRL %0.3f V", v));
-    // decided on c before the nearest-band step: no step of 128 cycles, and no hold or release
+    // decided on c before the gain step: no step of 128 cycles, pstep never high, and no hold or
+    // release
     check_windows("calfail", (band_exp == 5'd0) ? 6 : 5, -1);
-    check(hold_rises == 0, "calfail_no_release",
-          $sformatf("div_hold rose %0d times", hold_rises));
+    check(hold_rises == 0 && pstep_rises == 0, "calfail_no_release",
+          $sformatf("div_hold rose %0d times, pstep %0d times", hold_rises, pstep_rises));
   endtask
 
   task automatic case_timeout();
@@ -566,28 +631,27 @@ module logic_tb;
   endtask
 
   task automatic case_hold();
-    bit  found, bad_band, searched;
+    bit  found, bad_band;
     real t_lock;
     n = 19;
     write_reg(3'd2, 8'd13);
     start(n, 2'd3);
     bad_band = 1'b0;
-    searched = 1'b0;
     fork
       check_release("hold", 1.0, 3'd0);
       repeat (1000) begin
         @(negedge ref_clk);
         if (en === 1'b1 && band !== 5'd13) bad_band = 1'b1;
-        if (u_top.u_ctrl.state === 3'd2 || u_top.u_ctrl.state === 3'd3 ||
-            u_top.u_ctrl.state === 3'd4)
-          searched = 1'b1;
       end
     join
     lock_result(found, t_lock);
     check(trim_now() === ref_trim && ref_trim !== 3'bx, "hold_trim_rule",
           $sformatf("trim %0d, the rule's for band %0d and N %0d: %0d", trim_now(), band, n, ref_trim));
     check(!bad_band, "hold_band_override", $sformatf("band %0d (override 13) whenever en is high", band));
-    check(!searched, "hold_no_search", "no search state");
+    // no binary step: only the gain step's two windows, in the held band
+    check_windows("hold", 0, 13);
+    check_gain("hold");
+    check(cal_fail === 1'b0, "hold_no_cal_fail", $sformatf("cal_fail %b", cal_fail));
     check(found && t_lock - t_rel <= 20e-6 && mode === 2'd3, "hold_locked",
           pick(found, $sformatf("lock %0.3f us after release, mode %0d", (t_lock - t_rel) * 1e6, mode),
                   string'("no lock point")));
@@ -679,14 +743,17 @@ module logic_tb;
     $display("INFO trim_result %0d band %0d n %0d", t0, band, n);
   endtask
 
-  // trim_table: the rule (its own instance, u_tab_trim) on each line "band p code" of the file
-  // +trim_table=FILE (written by benches/logic.py from the constants in the module's text and the
-  // rule as its header states it, scripts/trim_rule.py's rule_code): one check a line that the
-  // rule gives the code; a line that is not three numbers in range is a failure of its own, and
-  // so is a missing or unreadable file or one with no line. Prints "INFO trim_table_lines K".
+  // trim_table: the rule (its own instance, u_tab_trim) on each line "band p dcnt ecnt code bad"
+  // of the file +trim_table=FILE (written by benches/logic.py from the constants in the module's
+  // text and the rule as its header states it; dcnt and ecnt signed, -128..127): one check a line
+  // that the rule gives the code and the flag; a line that is not six numbers in range is a
+  // failure of its own, and so is a missing or unreadable file or one with no line. Prints
+  // "INFO trim_table_lines K". The cases trim_table (both ends of every input, each threshold's
+  // two sides, p above P_MAX) and trim_bad (counts that can't occur: dcnt 0 and negative, each
+  // flagged and SAFE) run it on their own files.
   task automatic case_trim_table();
     string fname, line;
-    int    fin, b, pp, want, got, count;
+    int    fin, b, pp, dd, ee, want, want_bad, got, count;
     if (!$value$plusargs("trim_table=%s", fname)) begin
       check(1'b0, "trim_table_file", "no +trim_table=FILE");
       return;
@@ -701,22 +768,94 @@ module logic_tb;
       line = "";
       if ($fgets(line, fin) == 0) break;
       if (line.len() == 0 || line[0] == "#" || line == "\n") continue;
-      got = $sscanf(line, "%d %d %d", b, pp, want);
-      if (got != 3 || b < 0 || b > 31 || pp < 0 || pp > 15 || want < 0 || want > 7) begin
+      got = $sscanf(line, "%d %d %d %d %d %d", b, pp, dd, ee, want, want_bad);
+      if (got != 6 || b < 0 || b > 31 || pp < 0 || pp > 15 || dd < -128 || dd > 127 ||
+          ee < -128 || ee > 127 || want < 0 || want > 7 || want_bad < 0 || want_bad > 1) begin
         check(1'b0, "trim_table_line", {"garbled line: ", line});
         continue;
       end
       tab_band = 5'(b);
       tab_p    = 4'(pp);
+      tab_dcnt = 8'(dd);
+      tab_ecnt = 8'(ee);
       #1;
-      check(tab_trim === 3'(want), $sformatf("trim_table_b%0d_n%0d", b, 16 + pp),
-            $sformatf("band %0d, N %0d: trim %0d, the rule's from the constants %0d", b, 16 + pp,
-                      tab_trim, want));
+      check(tab_trim === 3'(want) && tab_bad === 1'(want_bad),
+            $sformatf("trim_table_b%0d_n%0d_d%0d_e%0d", b, 16 + pp, dd, ee),
+            $sformatf("band %0d, N %0d, dcnt %0d, ecnt %0d: trim %0d bad %b, the rule's from the constants %0d bad %0d",
+                      b, 16 + pp, dd, ee, tab_trim, tab_bad, want, want_bad));
       count++;
     end
     $fclose(fin);
     check(count > 0, "trim_table_lines", $sformatf("%0d lines", count));
     $display("INFO trim_table_lines %0d", count);
+  endtask
+
+  // The gain step in the loop: a cold start at N (search), the gain step's pstep and VCTRL
+  // (check_gain), its two windows after the five binary ones, the release, and lock within 20 us.
+  task automatic case_gain_step();
+    bit  found;
+    real t_lock;
+    start(n, 2'd1);
+    check_release("gain_step", 1.0, 3'd0);
+    check_gain("gain_step");
+    check_windows("gain_step", 5, (u_win.n >= 6) ? u_win.bnd[5] : -2);
+    check(u_win.n >= 6 && (int'(band) == u_win.bnd[5] || int'(band) == u_win.bnd[5] - 1),
+          "gain_step_band", $sformatf("the gain step on band %0d (c + 1, or c = 31), the search ended on %0d",
+                                      (u_win.n >= 6) ? u_win.bnd[5] : -1, band));
+    wait_until(t_rel + 30e-6);
+    lock_result(found, t_lock);
+    check(found && t_lock - t_rel <= 20e-6 && cal_fail === 1'b0, "gain_step_lock",
+          pick(found, $sformatf("N %0d lock %0.3f us after release", n, (t_lock - t_rel) * 1e6),
+                  $sformatf("N %0d no lock point", n)));
+  endtask
+
+  // A count that can't occur, in the loop: the tuning drops to 0.6 of itself while pstep is high
+  // (gain_scale), so the count at VPRE_HI falls under the count at VPRE and dcnt <= 0.
+  //   search (N = 19): the calibration fails after the gain step: cal_fail, the safe state (state
+  //   FAIL, en and pre high, locked low) held, no release (div_hold never high), the rule's bad
+  //   high on the held counts.
+  //   hold band (band 13, N = 19): the release through the hold with the rule's trim, which is
+  //   SAFE (bad high), and cal_fail set from the release on.
+  task automatic case_gain_bad(input bit search);
+    bit held;
+    n          = 19;
+    gain_scale = 0.6;
+    if (search) begin
+      start(n, 2'd1);
+      for (int i = 0; i < 1000 && u_top.u_ctrl.state !== 3'd6; i++) @(negedge ref_clk);
+      check(u_top.u_ctrl.state === 3'd6 && cal_fail === 1'b1 && ref_bad === 1'b1 &&
+            $signed(u_top.u_ctrl.dcnt) <= 0, "gain_bad_search_fail",
+            $sformatf("state %0d cal_fail %b, dcnt %0d, the rule's bad %b", u_top.u_ctrl.state,
+                      cal_fail, $signed(u_top.u_ctrl.dcnt), ref_bad));
+      held = 1'b1;
+      repeat (100) begin
+        @(negedge ref_clk);
+        if (!(cal_fail === 1'b1 && en === 1'b1 && pre === 1'b1 && locked === 1'b0 &&
+              u_top.u_ctrl.state === 3'd6)) held = 1'b0;
+      end
+      check(held && hold_rises == 0 && pstep_rises == 1, "gain_bad_search_safe_state",
+            $sformatf("the safe state held over 2 us: %b, div_hold rose %0d times, pstep %0d",
+                      held, hold_rises, pstep_rises));
+      check_windows("gain_bad_search", 5, (u_win.n >= 6) ? u_win.bnd[5] : -2);
+    end else begin
+      write_reg(3'd2, 8'd13);
+      start(n, 2'd3);
+      check_release("gain_bad_hold", 1.0, 3'd0);
+      check(ref_bad === 1'b1 && $signed(u_top.u_ctrl.dcnt) <= 0 && trim_now() === ref_trim &&
+            cal_fail === 1'b1 && band === 5'd13 && u_top.u_ctrl.state === 3'd5, "gain_bad_hold_safe",
+            $sformatf("dcnt %0d, the rule's bad %b, trim %0d (the rule's %0d), cal_fail %b, band %0d, state %0d",
+                      $signed(u_top.u_ctrl.dcnt), ref_bad, trim_now(), ref_trim, cal_fail, band,
+                      u_top.u_ctrl.state));
+      // SAFE itself: the bench's own rule instance with a count that can't occur
+      tab_band = 5'd13;
+      tab_p    = p;
+      tab_dcnt = 8'd0;
+      tab_ecnt = 8'd0;
+      #1;
+      check(trim_now() === tab_trim && tab_bad === 1'b1, "gain_bad_hold_trim_safe",
+            $sformatf("trim %0d, the rule's SAFE %0d", trim_now(), tab_trim));
+    end
+    gain_scale = 1.0;
   endtask
 
   task automatic case_trim_override();
@@ -767,7 +906,7 @@ module logic_tb;
           $sformatf("the nearer band is c%s, as the case means to test", pick(slower, "+1", "")));
     start(nn, 2'd1);
     check_release(tag, s, 3'd0);
-    check_windows(tag, 6, c + 1);
+    check_windows(tag, 5, c + 1);
     check(int'(band) == nearest, {tag, "_band"},
           $sformatf("the search ended on band %0d, c = %0d, the nearer %0d", band, c, nearest));
     wait_until(t_rel + 30e-6);
@@ -786,12 +925,12 @@ module logic_tb;
     n      = 16;
     fscale = 1.55;
     check(ideal_band(n * fref, fscale) == 31 && vpre_error(31, n, fscale) > 0.0 &&
-          vpre_error(31, n, fscale) < 14.0 / 64.0, "near_c31_premise",
+          vpre_error(31, n, fscale) < 7.0 / 32.0, "near_c31_premise",
           $sformatf("band 31 at VPRE %+0.2f %% (tuning x %0.2f, N %0d)",
                     100.0 * vpre_error(31, n, fscale), fscale, n));
     start(n, 2'd1);
     check_release("near_c31", fscale, 3'd0);
-    check_windows("near_c31", 5, -1);
+    check_windows("near_c31", 5, 31);
     check(band === 5'd31, "near_c31_band", $sformatf("band %0d", band));
     wait_until(t_rel + 30e-6);
     lock_result(found, t_lock);
@@ -802,10 +941,11 @@ module logic_tb;
   endtask
 
   // The rule on exact counts: the second pll_ctrl (u_syn) on the synthetic FB, each sub-case a
-  // search from a mode write: count(c) = 66 (c at 33/32 of fref over 64 cycles), count(c + 1) = q
-  // (q/128 over 128 cycles): 2 x 66 + q against 256. c = 12 (bands under 12 at 6/5, over 13 at
-  // 4/5) with q = 124 (the tie: c), 125 (c + 1) and 123 (c); c = 0 (reached by the sixth step,
-  // code 0: every band from 1 up counts under 64) with q = 125 (c + 1) and 124 (the tie: c).
+  // search from a mode write: count(c) = 33 (c at 33/32 of fref over W = 32 cycles), count(c + 1)
+  // = q (q/128 over the gain step's W_NEAR = 128 cycles at VPRE): 4 x 33 + q against 256. c = 12
+  // (bands under 12 at 6/5, over 13 at 4/5) with q = 124 (the tie: c), 125 (c + 1) and 123 (c);
+  // c = 0 (reached by the sixth step, code 0: every band from 1 up counts under 32) with q = 125
+  // (c + 1) and 124 (the tie: c).
   task automatic syn_case(input int c, input int q, input int expect_band);
     bit ok;
     for (int b = 0; b < 32; b++) begin
@@ -816,16 +956,20 @@ module logic_tb;
     -> syn_kick;
     write_syn(3'd1, 8'd1);                  // search: a restart
     ok = 1'b0;
-    for (int i = 0; i < 1200 && !ok; i++) begin
+    for (int i = 0; i < 1500 && !ok; i++) begin
       @(negedge ref_clk);
       if (u_syn.state === 3'd5 && syn_pre === 1'b0) ok = 1'b1;
     end
-    check(ok && int'(syn_band) == expect_band && u_syn_win.n == ((c == 0) ? 7 : 6) &&
+    check(ok && int'(syn_band) == expect_band && u_syn_win.n == ((c == 0) ? 8 : 7) &&
+          u_syn_win.len[u_syn_win.n - 2] == 128 && u_syn_win.bnd[u_syn_win.n - 2] == c + 1 &&
+          u_syn_win.hi[u_syn_win.n - 2] == 128 &&
           u_syn_win.len[u_syn_win.n - 1] == 128 && u_syn_win.bnd[u_syn_win.n - 1] == c + 1 &&
-          syn_fail === 1'b0, "near_tie_rule",
-          $sformatf("c %0d, count(c) 66, count(c+1) %0d: 2 x 66 + %0d = %0d against 256: band %0d (expected %0d), %0d windows, the last %0d cycles on band %0d",
+          u_syn_win.hi[u_syn_win.n - 1] == 0 && syn_fail === 1'b0, "near_tie_rule",
+          $sformatf("c %0d, count(c) 33, count(c+1) %0d: 4 x 33 + %0d = %0d against 256: band %0d (expected %0d), %0d windows, the last two %0d (pstep high %0d) and %0d (%0d) cycles on band %0d",
                     c, q, q, 132 + q, syn_band, expect_band, u_syn_win.n,
-                    u_syn_win.len[u_syn_win.n - 1], u_syn_win.bnd[u_syn_win.n - 1]));
+                    u_syn_win.len[u_syn_win.n - 2], u_syn_win.hi[u_syn_win.n - 2],
+                    u_syn_win.len[u_syn_win.n - 1], u_syn_win.hi[u_syn_win.n - 1],
+                    u_syn_win.bnd[u_syn_win.n - 1]));
   endtask
 
   task automatic case_near_tie();
@@ -841,39 +985,41 @@ module logic_tb;
   // Track mode from off (after reset): the bias wait, then the release through the hold in the
   // present band (16, the reset band; N = 16: 811.2 MHz at VPRE, +1.4 %), no search, and lock.
   task automatic case_release_track();
-    bit  found, searched;
+    bit  found;
     real t_lock;
-    n        = 16;
-    searched = 1'b0;
+    n = 16;
     start(n, 2'd2);
-    fork
-      check_release("release_track", 1.0, 3'd0);
-      repeat (1000) begin
-        @(negedge ref_clk);
-        if (u_top.u_ctrl.state === 3'd2 || u_top.u_ctrl.state === 3'd3 ||
-            u_top.u_ctrl.state === 3'd4)
-          searched = 1'b1;
-      end
-    join
+    check_release("release_track", 1.0, 3'd0);
+    wait_until(t_rel + 30e-6);
     lock_result(found, t_lock);
-    check(!searched && band === 5'd16 && mode === 2'd2, "release_track_no_search",
-          $sformatf("no search state: %b, band %0d, mode %0d", !searched, band, mode));
+    // no binary step: only the gain step's two windows, in the present band
+    check_windows("release_track", 0, 16);
+    check_gain("release_track");
+    check(band === 5'd16 && mode === 2'd2, "release_track_no_search",
+          $sformatf("band %0d, mode %0d", band, mode));
     check(found && t_lock - t_rel <= 20e-6, "release_track_lock",
           pick(found, $sformatf("lock %0.3f us after release", (t_lock - t_rel) * 1e6),
                   string'("no lock point")));
   endtask
 
-  // A mode write that lands while the sequencer is in HOLD: waits for the nearest-band step's
-  // decision (DECIDE after a COUNT of 128 cycles), writes register 1 with m on the next cycle so
-  // that the register takes it on the edge that enters HOLD, and returns after the sequencer has
-  // seen it (hit: the sequencer was in HOLD with div_hold high in between).
+  // A mode write that lands while the sequencer is in HOLD: waits for the gain step's last
+  // decision (DECIDE after a COUNT of 128 cycles with pstep low, the count at VPRE), writes
+  // register 1 with m on the next cycle so that the register takes it on the edge that enters
+  // HOLD, and returns after the sequencer has seen it (hit: the sequencer was in HOLD with
+  // div_hold high in between).
   task automatic write_mode_in_hold(input logic [7:0] m, output bit hit);
     int run, k;
-    run = 0;
+    bit run_hi;
+    run    = 0;
+    run_hi = 1'b0;
     for (k = 0; k < 1500; k++) begin
       @(negedge ref_clk);
-      if (u_top.u_ctrl.state === 3'd4 && run == 128) break;
-      run = (u_top.u_ctrl.state === 3'd3) ? run + 1 : 0;
+      if (u_top.u_ctrl.state === 3'd4 && run == 128 && !run_hi) break;
+      if (u_top.u_ctrl.state === 3'd3) begin
+        if (run == 0) run_hi = 1'b0;
+        if (pstep === 1'b1) run_hi = 1'b1;
+        run++;
+      end else run = 0;
     end
     cfg_addr  = 3'd1;
     cfg_wdata = m;
@@ -1028,6 +1174,9 @@ module logic_tb;
     else if (case_name == "trim") case_trim();
     else if (case_name == "trim_override") case_trim_override();
     else if (case_name == "trim_table") case_trim_table();
+    else if (case_name == "gain_step") case_gain_step();
+    else if (case_name == "gain_bad_search") case_gain_bad(1'b1);
+    else if (case_name == "gain_bad_hold") case_gain_bad(1'b0);
     else if (case_name == "near_slow") case_near("near_slow", 20, 1.0, 1'b1);
     else if (case_name == "near_fast") case_near("near_fast", 17, 1.0, 1'b0);
     else if (case_name == "near_c31") case_near_c31();
@@ -1045,27 +1194,35 @@ module logic_tb;
 endmodule
 
 // logic_tb_windows: the counting windows of a band search, for logic_tb's checks: each run of the
-// sequencer's COUNT state (code 3) since the last start of a search (BIAS to SETTLE), its length
-// in reference cycles (len) and the band at its first cycle (bnd); n runs so far (up to 16 kept).
-// Sampled at falling reference edges, half a cycle after the sequencer's outputs move.
+// sequencer's COUNT state (code 3) since the last start of a search or a gain step (BIAS to
+// SETTLE), its length in reference cycles (len), the band at its first cycle (bnd) and the cycles
+// of it with pstep high (hi); n runs so far (up to 16 kept). Sampled at falling reference edges,
+// half a cycle after the sequencer's outputs move.
 module logic_tb_windows (
     input logic       ref_clk,
     input logic [2:0] state,
-    input logic [4:0] band
+    input logic [4:0] band,
+    input logic       pstep
 );
-  int n = 0, run = 0;
+  int n = 0, run = 0, run_hi = 0;
   int len[0:15];
   int bnd[0:15];
+  int hi[0:15];
   logic [2:0] prev = 3'd0;
   always @(negedge ref_clk) begin
     if (state === 3'd2 && prev === 3'd1) n = 0;
     if (state === 3'd3) begin
       if (run == 0 && n < 16) bnd[n] = int'(band);
       run++;
+      if (pstep === 1'b1) run_hi++;
     end else if (run > 0) begin
-      if (n < 16) len[n] = run;
+      if (n < 16) begin
+        len[n] = run;
+        hi[n]  = run_hi;
+      end
       n++;
-      run = 0;
+      run    = 0;
+      run_hi = 0;
     end
     prev = state;
   end
