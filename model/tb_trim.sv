@@ -1,20 +1,23 @@
 `timescale 1ns / 1ps
 // tb_trim: the loop-gain trim rule (logic/pll_ctrl_trim.sv, the logic's own module) evaluated on a
-// list of band and divider settings, for the benches (benches/blocks/modelfile.py, rule_trims) and for
+// list of its inputs, for the benches (benches/blocks/modelfile.py, rule_trims) and for
 // scripts/trim_rule.py's check of the constants.
 //
-// Plusargs: +in=FILE, lines "band p" (band 0..31, p 0..15, N = 16 + p; '#' lines skipped);
-//   +out=FILE, written with one line "band p trim" for each input line, in order.
+// Plusargs: +in=FILE, lines "band p dcnt ecnt" (band 0..31, p 0..15, N = 16 + p; dcnt and ecnt the
+//   gain step's counts, -128..127; '#' lines skipped);
+//   +out=FILE, written with one line "band p dcnt ecnt trim bad" for each input line, in order.
 // Prints MODEL_DONE at the end; a missing plusarg, an unreadable file or a value out of range
 // prints MODEL_ERROR and stops with $fatal.
 module tb_trim;
   logic [4:0] band;
   logic [3:0] p;
+  logic [7:0] dcnt, ecnt;
   logic [2:0] trim;
+  logic       bad;
   string      in_name, out_name, line;
-  int         fin, fout, b, pp, got, count;
+  int         fin, fout, b, pp, dd, ee, got, count;
 
-  pll_ctrl_trim u_rule (.band(band), .p(p), .trim(trim));
+  pll_ctrl_trim u_rule (.band(band), .p(p), .dcnt(dcnt), .ecnt(ecnt), .trim(trim), .bad(bad));
 
   task automatic stop(input string msg);
     $display("MODEL_ERROR tb_trim: %s", msg);
@@ -33,13 +36,16 @@ module tb_trim;
       line = "";
       if ($fgets(line, fin) == 0) break;
       if (line.len() == 0 || line[0] == "#" || line == "\n") continue;
-      got = $sscanf(line, "%d %d", b, pp);
-      if (got != 2) stop({"garbled line: ", line});
-      if (b < 0 || b > 31 || pp < 0 || pp > 15) stop($sformatf("band %0d or p %0d out of range", b, pp));
+      got = $sscanf(line, "%d %d %d %d", b, pp, dd, ee);
+      if (got != 4) stop({"garbled line: ", line});
+      if (b < 0 || b > 31 || pp < 0 || pp > 15 || dd < -128 || dd > 127 || ee < -128 || ee > 127)
+        stop($sformatf("band %0d, p %0d, dcnt %0d or ecnt %0d out of range", b, pp, dd, ee));
       band = 5'(b);
       p    = 4'(pp);
+      dcnt = 8'(dd);
+      ecnt = 8'(ee);
       #1;
-      $fdisplay(fout, "%0d %0d %0d", band, p, trim);
+      $fdisplay(fout, "%0d %0d %0d %0d %0d %0d", band, p, dd, ee, trim, bad);
       count++;
     end
     $fclose(fin);

@@ -66,35 +66,92 @@ def test_reset_bad_raises(bad):
 
 # ------------------------------------------------------------------ the trim_table case's table
 
-def rule_text(k0=17, th=(0, 478, 691, 4095, 4095, 4095, 4095), p_max=6, safe=5):
-    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
-                                    "scripts"))
-    import trim_rule
-    runs = [{"corner": "tt", "name": "x"}]
-    return "module m;\n" + trim_rule.sv_block(k0, list(th), runs, "", safe, p_max) + "\nendmodule\n"
+def rule_text(k0=17, w=(1, 0, 0, 0), th=(-8388608, 478, 691, 8388607, 8388607, 8388607, 8388607),
+              p_max=6, safe=5):
+    """A module text with the constants block of the rule's interface (typed here, not the
+    project's module)."""
+    ths = ", ".join(f"TH{j + 1} = {v}" for j, v in enumerate(th))
+    return ("module m;\n" + logic.BEGIN + "\n  // a comment line: WX = 99, TH1 = 5\n"
+            f"  localparam int K0 = {k0};\n"
+            f"  localparam int WX = {w[0]}, WD = {w[1]}, WE = {w[2]}, WA = {w[3]};\n"
+            f"  localparam int {ths};\n"
+            f"  localparam logic [3:0] P_MAX = 4'd{p_max};\n"
+            f"  localparam logic [2:0] SAFE = 3'd{safe};\n" + logic.END + "\nendmodule\n")
+
+
+def test_rule_constants_read_the_block():
+    c = logic.rule_constants(rule_text(w=(2, -3, 4, -5)))
+    assert c == {"K0": 17, "WX": 2, "WD": -3, "WE": 4, "WA": -5,
+                 "TH": [-8388608, 478, 691, 8388607, 8388607, 8388607, 8388607], "P_MAX": 6, "SAFE": 5}
+
+
+def test_rule_eval_known_answers():
+    c = logic.rule_constants(rule_text())
+    # X = 16 x 17 = 272 < 478: 6 (TH2..TH7); 22 x 48 = 1056 >= 691: 4; dcnt and ecnt weigh 0
+    assert logic.rule_eval(0, 0, 1, -128, c) == (6, 0)
+    assert logic.rule_eval(31, 6, 127, 127, c) == (4, 0)
+    assert logic.rule_eval(0, 7, 5, 0, c) == (5, 0)                  # p above P_MAX: SAFE
+    assert logic.rule_eval(0, 0, 0, 0, c) == (5, 1)                  # dcnt 0: bad, SAFE
+    assert logic.rule_eval(0, 0, -1, 0, c) == (5, 1)
+    # the counts move the score: WD = 2 takes X 272 + 2 x 127 = 526 over 478 (5, not 6); WE = -1
+    # with WA = 2: E = -100 gives +100 + 200 = 572 (5); E = +100 gives -100 + 200 = 372 (6)
+    c = logic.rule_constants(rule_text(w=(1, 2, 0, 0)))
+    assert logic.rule_eval(0, 0, 127, 0, c) == (5, 0) and logic.rule_eval(0, 0, 1, 0, c) == (6, 0)
+    c = logic.rule_constants(rule_text(w=(1, 0, -1, 2)))
+    assert logic.rule_score(0, 0, 1, -100, c) == 572 and logic.rule_eval(0, 0, 1, -100, c) == (5, 0)
+    assert logic.rule_score(0, 0, 1, 100, c) == 372 and logic.rule_eval(0, 0, 1, 100, c) == (6, 0)
+    with pytest.raises(ValueError):
+        logic.rule_eval(0, 0, 128, 0, c)                              # dcnt outside 8 bits
 
 
 def test_trim_table_known_answers():
     rows = logic.trim_table(rule_text())
-    # the ends: band 0 and 31 at N 16, 22, 23, 31 (p 0, 6, 7, 15); above P_MAX the safe code
-    assert rows[:8] == [(0, 0, 6), (31, 0, 4), (0, 6, 6), (31, 6, 4),
-                        (0, 7, 5), (31, 7, 5), (0, 15, 5), (31, 15, 5)]
-    # the two sides of TH2 = 478 (X = 476 at band 11, N 17; 480 at band 7, N 20, the lower band
-    # of the two with X = 480) and of TH3 = 691 (688 at band 26, N 16; 693 at band 16, N 21)
-    assert rows[8:] == [(11, 1, 6), (7, 4, 5), (26, 0, 5), (16, 5, 4)]
-    for b, p, c in rows[8:]:
+    # the ends: band 0 and 31 at p 0, 6, 7, 15, dcnt 1 and 127, ecnt -128 and 127
+    assert rows[:4] == [(0, 0, 1, -128, 6, 0), (0, 0, 1, 127, 6, 0), (0, 0, 127, -128, 6, 0),
+                        (0, 0, 127, 127, 6, 0)]
+    assert rows[4] == (31, 0, 1, -128, 4, 0) and rows[8] == (0, 6, 1, -128, 6, 0)
+    assert all(r[4] == 5 for r in rows[16:32])                       # p 7 and 15: SAFE
+    assert len(rows[:32]) == 32 and {r[2] for r in rows[:32]} == {1, 127}
+    # the two sides of TH2 = 478 (X = 476 at band 11, N 17; 480 at band 13, N 16, the first of the
+    # grid at that score, which runs p before band: band 7 at N 20 is 480 too) and of TH3 = 691
+    # (688 at band 26, N 16; 693 at band 16, N 21)
+    assert [r[:2] for r in rows[32:]] == [(11, 1), (13, 0), (26, 0), (16, 5)]
+    for b, p, d, e, code, bad in rows[32:]:
         x = (16 + p) * (17 + b)
-        assert (x < 478) == (c == 6) and (x >= 691) == (c == 4)
+        assert (x < 478) == (code == 6) and (x >= 691) == (code == 4) and bad == 0
     # another safe code and another P_MAX move the table with them
     rows = logic.trim_table(rule_text(safe=2, p_max=4))
-    assert (0, 5, 2) in rows and (31, 15, 2) in rows and (0, 4, 6) in rows
+    assert (0, 5, 1, -128, 2, 0) in rows and (31, 15, 127, 127, 2, 0) in rows
+    assert (0, 4, 1, -128, 6, 0) in rows
+
+
+def test_trim_table_follows_the_weights():
+    # WD = 2: the score rises with dcnt, so TH2's two sides are found on dcnt as well
+    rows = logic.trim_table(rule_text(w=(1, 2, 0, 0)))
+    c = logic.rule_constants(rule_text(w=(1, 2, 0, 0)))
+    for b, p, d, e, code, bad in rows:
+        assert logic.rule_eval(b, p, d, e, c) == (code, bad)
+    assert (0, 0, 127, -128, 5, 0) in rows and (0, 0, 1, -128, 6, 0) in rows
+
+
+def test_trim_bad_table():
+    rows = logic.trim_bad_table(rule_text(safe=3))
+    assert len(rows) == 36 and all(r[4] == 3 and r[5] == 1 for r in rows)
+    assert {r[2] for r in rows} == {0, -1, -128} and {r[3] for r in rows} == {-128, 0, 127}
 
 
 def test_trim_table_refuses_a_module_without_constants():
     with pytest.raises(ValueError):
         logic.trim_table("module m; endmodule\n")
-    with pytest.raises(ValueError):
-        logic.trim_table(rule_text().replace("SAFE = 3'd5", "SAFE = 5"))
+    for bad in (rule_text().replace("SAFE = 3'd5", "SAFE = 5"),      # garbled
+                rule_text().replace(", WA = 0", ""),                  # a weight missing
+                rule_text().replace("TH3 = 691", "TH3 = 6x1"),        # garbled threshold
+                rule_text().replace("TH2 = 478", "TH2 = 800"),        # not ascending
+                rule_text(th=(-8388609, 478, 691, 8388607, 8388607, 8388607, 8388607)),  # range
+                rule_text(k0=61),
+                rule_text() + logic.END + "\n"):                     # a marker twice
+        with pytest.raises(ValueError):
+            logic.trim_table(bad)
 
 
 def test_trim_table_lines():
@@ -105,8 +162,14 @@ def test_trim_table_lines():
 
 
 def test_case_args_writes_the_table(tmp_path):
-    args = logic.case_args("trim_table", ["+case=trim_table"], str(tmp_path))
-    assert args[0] == "+case=trim_table" and args[1].startswith("+trim_table=")
-    lines = [ln for ln in open(args[1].split("=", 1)[1]) if not ln.startswith("#")]
-    assert len(lines) >= 8 and all(len(ln.split()) == 3 for ln in lines)
+    for name in ("trim_table", "trim_bad"):
+        args = logic.case_args(name, ["+case=trim_table"], str(tmp_path))
+        assert args[0] == "+case=trim_table" and args[1].startswith("+trim_table=")
+        lines = [ln for ln in open(args[1].split("=", 1)[1]) if not ln.startswith("#")]
+        assert len(lines) >= 32 and all(len(ln.split()) == 6 for ln in lines)
     assert logic.case_args("cold_n16", ["+case=cold"], str(tmp_path)) == ["+case=cold"]
+
+
+def test_the_project_rule_reads():
+    c = logic.rule_constants(open(logic.RULE).read())
+    assert set(c) == {"K0", "WX", "WD", "WE", "WA", "TH", "P_MAX", "SAFE"}
