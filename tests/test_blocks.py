@@ -199,7 +199,7 @@ def test_search_band_calibration_failures():
 
 def test_search_limits_of_the_sequencer(tmp_path):
     lim = blocks.search_limits()
-    assert lim == {"W": 64, "PULL_MAX": 14, "W_NEAR": 128}
+    assert lim == {"W": 32, "PULL_MAX": 7, "W_NEAR": 128}
     assert blocks.sequencer_constants(["HOLD_CYCLES"]) == {"HOLD_CYCLES": 2}
     seq = tmp_path / "seq.sv"
     seq.write_text("localparam int W = 64;\nlocalparam int PULL_MAX = 14;\n"
