@@ -11,48 +11,69 @@
 //             from a source follower, 2..3.5 kohm, and a low-threshold preset switch) VCTRL is
 //             within 1 mV of its final value 1.1 to 2.2 us after EN rises over tt, ss, ff and ss at
 //             -40 C (pll_bias header), so 2.56 us covers the slowest corner with margin.
-//             Then: search mode goes to the search, track and hold band modes go to HOLD (the
-//             release, below).
+//             Then: search mode goes to the search, track and hold band modes to the gain step
+//             (below), then HOLD (the release).
 //             The phase detector and pump run whenever en is high and the divider hold is not
 //             holding (pll_core gives them EN; pll_divhold holds the detector reset while it
 //             holds the divider), so during the bias wait and the search they pull VCTRL toward
 //             lock through the preset's series resistance: with the earlier 80 kohm preset by up
 //             to 0.3 V (design note: the band search and the pump's pull), with the present few
 //             kohm by a few mV. A trial code the pull can bring to N x f_ref counts exactly W and
-//             is kept.
+//             is kept. The pump runs through the gain step as well: at VPRE_HI the ring runs fast
+//             and each packet pulls VCTRL down by some 25 mV on the ripple capacitor, restored
+//             through the preset in a few ns (the logic bench at tt: VCTRL within 1 mV of
+//             VPRE_HI at mid-cycle).
 //   2 SETTLE  search step, part 1: the trial code is on band (pre stays high, VCTRL at the
 //             preset); SETTLE = 4 cycles pass, covering the three cycles the feedback count
-//             takes to cross the synchroniser and the ring's settling to the new code (ns).
-//   3 COUNT   search step, part 2: feedback edges are summed over W = 64 reference cycles
-//             (W_NEAR = 128 in the nearest-band step).
+//             takes to cross the synchroniser and the ring's settling to the new code (ns). In
+//             the gain step (flag gain, below) SETTLE_K = 24 cycles instead: the preset's level
+//             has changed, and VCTRL follows it through the preset switch and the filter.
+//   3 COUNT   search step, part 2: feedback edges are summed over W = 32 reference cycles
+//             (in the gain step W_GAIN = 128 at VPRE_HI, then W_NEAR = 128 at VPRE).
 //   4 DECIDE  the trial bit is kept while the feedback is still at least as fast as the reference
 //             (count >= W), since a higher code is slower. Five steps, bit 4 down to bit 0, give
 //             c, the highest code whose oscillator, at the preset, still reaches N x f_ref;
 //             count(c) is the count of the step that kept c. If no bit was kept, code 0 has not
-//             been measured yet and a sixth step measures it (c = 0, count(c) that step's
-//             count).
+//             been measured yet and a sixth step (flag verify) measures it (c = 0, count(c) that
+//             step's count).
 //             Calibration fails (state FAIL) when code 0 is still slower than the target
-//             (count < W), or when c is faster than the target by more than PULL_MAX = 14 counts
-//             (21.9 %: the slowest band pulls down from the preset to 0.3 V by 18 % in frequency
-//             at tt, code 31 from about 604 to 494 MHz, and by more at ss and ff, whose bands span
-//             more: oscillator header; 8 counts, sized for the oscillator's earlier, narrower
-//             bands, failed a cold start at N = 16 at ff whose code 31 could still reach 800 MHz
-//             at 0.44 V). Both are decided on c, before the step below, and a failed calibration
-//             never takes it.
-//             The band nearest the target: when the calibration has not failed and c < 31, one
-//             more step (SETTLE, COUNT over W_NEAR cycles, DECIDE) measures the slower neighbour
-//             c + 1, and the search ends on c + 1 when it is nearer the target than c:
+//             (count < W), or when c is faster than the target by more than PULL_MAX = 7 counts
+//             of 32 (21.9 %, as 14 of 64 before the window was halved: the slowest band pulls
+//             down from the preset to 0.3 V by 18 % in frequency at tt, code 31 from about 604 to
+//             494 MHz, and by more at ss and ff, whose bands span more: oscillator header; 8
+//             counts of 64, sized for the oscillator's earlier, narrower bands, failed a cold
+//             start at N = 16 at ff whose code 31 could still reach 800 MHz at 0.44 V). Both are
+//             decided on c, before the gain step, and a failed calibration never takes it.
+//             The gain step (flag gain; flag hi its first half), in band m = min(c + 1, 31):
+//               pstep high (pll_bias raises VPRE by about 0.30 V to VPRE_HI), SETTLE_K cycles,
+//               COUNT over W_GAIN cycles -> cnt_hi, pstep falling on the edge that ends that
+//               COUNT, DECIDE; then at VPRE: SETTLE_K cycles, COUNT over W_NEAR cycles -> cnt_lo,
+//               DECIDE. pstep is high for SETTLE_K + W_GAIN = 152 cycles, and in no other state.
+//               The rule's inputs, held from here on (a restart from TRACK into TRACK keeps them,
+//               and so does a new search until its own gain step): dcnt = cnt_hi - cnt_lo and
+//               ecnt = cnt_lo - W_NEAR, each saturated to -128..127 (8 bits, two's complement).
+//               A count that can't occur, dcnt <= 0 (a higher control voltage always speeds the
+//               ring; the rule's bad output, seen in this DECIDE on the new counts), fails the
+//               calibration: FAIL on c, cal_fail.
+//             The band nearest the target: when c < 31, cnt_lo is the count of c + 1 at VPRE over
+//             W_NEAR, and in the gain step's last DECIDE the search ends on c + 1 when it is
+//             nearer the target than c:
 //                 c + 1  iff  (W_NEAR / W) x count(c) + count(c + 1) > 2 x W_NEAR,
-//             i.e. f(c) + f(c + 1) > 2 x N x f_ref (f(c) >= the target >= f(c + 1) at the preset);
-//             on equality it keeps c, the faster band. c starts the loop up to a whole band step
-//             fast (3 to 12 % between adjacent codes at the preset, tt: +7.6 % at N = 20); the
-//             nearer band starts it within half a step of the target, plus the sum's
-//             quantisation: each count is within one of its frequency's share, so the sum is
-//             within +-3 counts of 256, +-1.2 % of the target. With c = 31 there is no slower
-//             neighbour and no such step.
+//             i.e. f(c) + f(c + 1) > 2 x N x f_ref (f(c) >= the target >= f(c + 1) at the preset),
+//             the weight W_NEAR / W = 4 a shift; on equality it keeps c, the faster band. c starts
+//             the loop up to a whole band step fast (3 to 12 % between adjacent codes at the
+//             preset, tt: +7.6 % at N = 20); the nearer band starts it within half a step of the
+//             target, plus the sum's quantisation: each count is within one of its frequency's
+//             share, so the sum is within +-5 counts of 256 (4 x +-1 and +-1), +-2.0 % of the
+//             target. With c = 31 there is no slower neighbour: the gain step runs on c itself
+//             and there is no decision.
 //             Every successful search ends in HOLD, with the band it ended on.
+//             Track and hold band (from the bias wait): the same gain step in the band the loop
+//             is about to run (the present band in track, the held band, band_ovr followed live,
+//             in hold band), no decision, then HOLD; dcnt <= 0 there releases the loop on the
+//             rule's SAFE code with cal_fail set (to_track).
 //   7 HOLD    the release from the preset, part 1 (every release from the preset: the end of a
-//             successful search, the end of the bias wait in track and hold band modes): en high,
+//             successful search, the end of the gain step in track and hold band modes): en high,
 //             pre high, the trim still TRIM_RESET (every filter unit in, as under every preset),
 //             band at the band the loop is about to run (the search's result, the held band in
 //             hold band, followed live, the present band in track), div_hold high, for
@@ -64,7 +85,10 @@
 //             tt). (With a longer FB period, in track or hold band on a band far too slow, the
 //             divider may not stop, and the release is then not in phase.) Then, on one
 //             reference edge, the release: pre low, div_hold low, the trim from the rule (or the
-//             override) and, in search mode, the lock timeout armed: TRACK, with det_en rising
+//             override; the rule on the band, N and the held dcnt and ecnt) and, in search mode,
+//             the lock timeout armed; in track and hold band, cal_fail when the rule flags the
+//             held counts (bad: a count that can't occur, or none measured since reset, whose
+//             dcnt is 0): TRACK, with det_en rising
 //             DET_DELAY = 3 reference edges after the release edge (below). pll_divhold restarts
 //             the divider with the oscillator's next full cycle, so its first FB rising edge comes
 //             N oscillator periods later, one reference period less the frequency error after the
@@ -92,8 +116,9 @@
 //   6 FAIL    the safe state: cal_fail high, en high, pre high (VCTRL tied to the preset, away
 //             from the rails; the pump, still running, pulls it by up to its pull range: 0.63 V
 //             with every band too fast, 1.08 V with code 0 too slow, in the logic bench at tt),
-//             div_hold low, band at the code the search ended on (0 when code 0 was too slow, c
-//             when it was too fast), detector off, locked low. It stays until the mode register is
+//             div_hold low, pstep low, band at the code the search ended on (0 when code 0 was
+//             too slow, c when it was too fast or when the gain step's counts can't occur),
+//             detector off, locked low. It stays until the mode register is
 //             written or a restart is commanded (register 7).
 //   div_hold is high in HOLD only: low after reset and in every other state, and it falls on
 //   every restart and mode change but a restart into track or hold band from a preset, which
@@ -114,22 +139,25 @@
 //   meanwhile.
 //   A write of the mode register (restart pulse) restarts: off -> OFF; search -> BIAS (div_hold
 //   low in both); track or hold band -> BIAS from OFF; from a preset (pre high: the bias wait,
-//   the search, HOLD, FAIL) -> HOLD, so that this release from the preset is in phase too (the
-//   band the loop has, the held band in hold band; HOLD counts its two cycles anew); from TRACK
-//   -> TRACK (the loop runs on: pre low, the rule's trim, no hold). Writing N in search mode
-//   restarts the search. cal_fail clears on a restart.
+//   the search, the gain step, HOLD, FAIL) -> HOLD, so that this release from the preset is in
+//   phase too (the band the loop has, the held band in hold band; HOLD counts its two cycles
+//   anew; the trim on the counts of the last gain step, no new one); from TRACK -> TRACK (the
+//   loop runs on: pre low, the rule's trim, no hold). Every restart takes pstep low and ends a
+//   gain step. Writing N in search mode restarts the search. cal_fail clears on a restart.
 //
 // Lock time with the reset values (reference cycles of 20 ns): bias wait 128 (2.56 us), search
-// 5 x (SETTLE + W + 1) = 345 (6.90 us), the nearest-band step SETTLE + W_NEAR + 1 = 133
-// (2.66 us), HOLD 2 (0.04 us): 608 cycles, 12.16 us to the release of the preset; then DET_DELAY
-// 3 (0.06 us) and the lock detector's run of 8 windows of 32 cycles (5.12 us, pll_ctrl_lockdet:
-// it covers the analog settling), 867 cycles, 17.34 us in all at the least, against the 20 us
-// bound. A search that measures code 0 (the sixth step) takes 69 cycles more (18.72 us); one that
-// ends on c = 31 skips the nearest-band step (14.68 us). The model's cold start at tt with the
-// typed parameters (model/tb_coldstart.sv, +params=tests/cases/model_params_tt.txt, N = 16..22)
-// locks 17.43 us after the release of rst_n at every N: 2.65 us to the search's start (the
-// register writes and the bias wait), 9.60 us of search and hold to the fall of pre, 5.18 us to
-// the lock point (14.67 us before the nearest-band step and the hold: 2.65 + 6.90 + 5.12).
+// 5 x (SETTLE + W + 1) = 185 (3.70 us), the gain step 2 x (SETTLE_K + 128 + 1) = 306 (6.12 us),
+// HOLD 2 (0.04 us): 621 cycles, 12.42 us to the release of the preset; then DET_DELAY 3 (0.06 us)
+// and the lock detector's run of 8 windows of 32 cycles (5.12 us, pll_ctrl_lockdet: it covers
+// the analog settling), 880 cycles, 17.60 us in all at the least, against the 20 us bound. A
+// search that measures code 0 (the sixth step) takes 37 cycles more (18.34 us); one that ends on
+// c = 31 takes the same 880 (the gain step runs on c). The model's cold start at tt with the typed
+// parameters (model/tb_coldstart.sv, +params=tests/cases/model_params_tt.txt, its vpre_hi a
+// stand-in at vpre + 0.300 V, N = 16..22) locks 17.69 us after the release of rst_n at every N:
+// 2.65 us to the search's start (the register writes and the bias wait), 9.86 us of search, gain
+// step and hold to the fall of pre, 5.18 us to the lock point. Before the gain step (W = 64, the
+// nearest-band step of 128 cycles) the same run gave 17.43 us: the halved binary windows pay for
+// all but 0.26 us of it.
 // The model bench's cold start (benches/model.py around model/tb_coldstart.sv, with the blocks
 // measured at the corner) gives the figures of the lock-time row; its split is in the README.
 //
@@ -145,23 +173,33 @@
 //   delta[5:0]           feedback edges in the previous reference cycle
 //   locked, unlock_pulse from the lock detector
 //   band[4:0], en, pre   to pll_core (registered)
+//   pstep                to pll_core's PSTEP (registered): high in the gain step's half at VPRE_HI
 //   div_hold             to pll_core's HOLD (registered): high in HOLD
 //   trim[2:0]            loop-gain trim code (registered; pll_ctrl sends its complement to
 //                        pll_core)
 //   cal_fail             calibration failed (registered, sticky until a restart)
 //   det_en               runs the lock detector (registered)
+//   dcnt[7:0], ecnt[7:0] the last gain step's counts, the rule's inputs (registered, two's
+//                        complement; 0 after reset, so the rule flags them until a gain step)
 //   state[2:0]           the state code above
 //
 // Sizes
-//   W = 64: the count over the window resolves 1/64 = 1.6 % of frequency, under the smallest step
-//   between adjacent codes of the tuning curves (about 2 %). W_NEAR = 128 = 2 W: the weight of
-//   count(c) is W_NEAR / W = 2, a shift, and the sum's quantisation, +-3 of 256, is +-1.2 % of the
-//   target (W_NEAR = W would give +-2 of 128, +-1.6 %, 1.28 us sooner). The window count acc has
-//   13 bits: W_NEAR x 63 = 8064 < 8192 (delta carries at most 63 a cycle); acc_keep holds a count
-//   of W cycles, 12 bits: 64 x 63 = 4032 < 4096; the sum 2 x 4032 + 8064 = 16128 < 16384, 14 bits.
-//   The timer cnt has 12 bits: the bias wait reaches 255 x 16 = 4080 cycles, and the lock timeout
-//   512. The trim has 3 bits (pll_lpf's eight codes); TRIM_RESET = 0, every pll_lpf unit in, is
-//   the trim of every preset.
+//   W = 32: a binary step misjudged by the count's quantisation lies within 1/32 of the target,
+//   which leaves c within about 3 % of it (the adjacent codes' steps are 3 to 12 % at the
+//   preset), and the nearest-band decision compares c and c + 1 with c + 1 counted over W_NEAR;
+//   the time the halved windows free (5 x 32 cycles) pays for most of the gain step.
+//   PULL_MAX = 7: 21.9 % of W, as 14 of 64 (above). W_NEAR = 128 = 4 W: the weight of count(c) is
+//   W_NEAR / W = 4, a shift. W_GAIN = 128: dcnt resolves 1/128 of the frequency, some 10 to 40
+//   counts for the 0.30 V step (Kvco / f of 0.3 to 1 per volt). SETTLE_K = 24 (0.48 us): VCTRL
+//   follows the preset's step through the preset switch and the filter at the reset trim (every
+//   unit in: a few hundred ns), the pump's pull included (the logic bench at tt: within 1 mV of
+//   VPRE_HI).
+//   The window count acc has 13 bits: W_GAIN x 63 = 8064 < 8192 (delta carries at most 63 a
+//   cycle); acc_keep holds a count of W cycles, 11 bits: 32 x 63 = 2016 < 2048; cnt_hi 13 bits as
+//   acc; the sum 4 x 2016 + 8064 = 16128 < 16384, 14 bits; dcnt and ecnt come from 14-bit signed
+//   differences, saturated to 8 bits. The timer cnt has 12 bits: the bias wait reaches 255 x 16 =
+//   4080 cycles, and the lock timeout 512. The trim has 3 bits (pll_lpf's eight codes);
+//   TRIM_RESET = 0, every pll_lpf unit in, is the trim of every preset.
 module pll_ctrl_seq #(
     parameter int GW = 6
 ) (
