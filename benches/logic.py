@@ -5,18 +5,20 @@ Runs in Icarus (iverilog -g2012, vvp), one vvp run a case, one after another:
   logic_tb (benches/logic_tb.sv), the real pll_ctrl inside pll_top_model with the block models and
   a committed parameter file (tests/cases/model_params_tt.txt, and for the trim's two corner cases
   model_params_ss.txt and model_params_ff.txt: each a model bench run's file, copied unchanged
-  but for its restart_setup record, added later from the divhold bench at that corner, not
-  measured here), the model's assertions counted (+soft_assert):
-    cold_n16, cold_n19, cold_n22   cold start: the release through the divider hold, lock within
+  but for its restart_setup record, added later from the divhold bench at that corner, and its
+  vpre_hi record, a stand-in at vpre + 0.300 V until the bias block's measured value is typed
+  in; neither measured here), the model's assertions counted (+soft_assert):
+    cold_n16, cold_n19, cold_n22   cold start: the gain step (pstep high 24 + 128 cycles, VCTRL
+                                   at vpre_hi), the release through the divider hold, lock within
                                    20 us, usable band, no flags
     calfail_fast, calfail_slow     tuning scaled by 2 and by 0.45: cal_fail, the safe state held,
-                                   no nearest-band step and no release
+                                   no gain step and no release
     timeout                        the tuning drops after the search: no lock, cal_fail on time-out
     loss                           a disturbance after lock: lock_lost, search again, relock
     track                          track mode keeps the loop (no hold, no restart); a loss is only
                                    flagged
-    hold                           hold band: the override band, no search, the release through
-                                   the hold, lock
+    hold                           hold band: the override band, no binary step, the gain step
+                                   in that band, the release through the hold, lock
     off                            off after reset and after a lock: en and pre low, no FB edge
     regs                           every register written and read back; the status read only
     trim_slow, trim_fast           cold start at N = 19 with the ss and the ff parameter files: the
@@ -24,18 +26,27 @@ Runs in Icarus (iverilog -g2012, vvp), one vvp run a case, one after another:
                                    and (a check of the bench) the slow corner's trim is above the
                                    fast corner's, else one more failure
     trim_override                  the override register's trim, live; the rule's once it is off
-    trim_table                     the rule alone on a table of (band, p) and the code its constants
-                                   give (trim_table below, written into the run folder): both
-                                   ends of the inputs, each threshold's two sides, p above P_MAX
+    trim_table                     the rule alone on a table of (band, p, dcnt, ecnt) and the code
+                                   and flag its constants give (trim_table below, written into
+                                   the run folder): both ends of every input, each threshold's
+                                   two sides, p above P_MAX
+    trim_bad                       the same on counts that can't occur (dcnt 0, -1, -128: the
+                                   table trim_bad_table): each flagged bad and SAFE
+    gain_step                      cold start at N = 22: the gain step's pstep, VCTRL and counts,
+                                   its two windows, the release, lock within 20 us
+    gain_bad_search, gain_bad_hold the tuning x 0.6 while pstep is high (dcnt <= 0): in search the
+                                   calibration fails (cal_fail, no release); in hold band the
+                                   release on SAFE with cal_fail
     near_slow, near_fast           the band nearest the target, on the slower side (N = 20: c + 1)
                                    and on the faster (N = 17: c), both bands' frequencies at VPRE
                                    from the parameter file; the release through the hold, lock
-    near_c31                       tuning x 1.55, N = 16: the search ends on band 31, no extra step
+    near_c31                       tuning x 1.55, N = 16: the search ends on band 31, the gain
+                                   step on 31 itself
     near_tie                       the rule on exact counts (a second pll_ctrl on a synthetic
                                    FB): a tie keeps c, one count over takes c + 1, one under keeps
                                    c, from a binary search and from the code-0 step
-    release_track                  track mode from off: the bias wait, the release through the
-                                   hold in the present band, no search, lock
+    release_track                  track mode from off: the bias wait, the gain step, the release
+                                   through the hold in the present band, no binary step, lock
     hold_restart                   mode writes that land in the hold: div_hold falls at once, and
                                    search goes to the bias wait, off to off, track to track
   logic_reset_tb (benches/logic_reset_tb.sv), pll_ctrl alone: outputs with every input unknown in

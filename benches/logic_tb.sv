@@ -3,7 +3,7 @@
 //
 // One case a run, chosen by +case=NAME (the bench script runs each in its own vvp):
 //   cold           +n=N: cold start; checks: the release through the divider hold (check_release,
-//                  below), a lock point within 20 us of the release of rst_n (pll_lockmon:
+//                  below), the gain step (check_gain, below), a lock point within 20 us of the release of rst_n (pll_lockmon:
 //                  locked high and the phase error in a 20 ps band for 50 cycles), no cal_fail
 //                  or lock_lost, and a usable band: the band reaches N x fref at a control
 //                  voltage inside the specification's 0.3..1.5 V, and VCTRL at the end sits at
@@ -16,9 +16,9 @@
 //                  by the end of the search, then the safe state held to the end of the run
 //                  (en 1, pre 1, locked 0, band 31, state FAIL, VCTRL inside 0.3..1.5 V).
 //   calfail_slow   tuning scaled by 0.45: code 0 too slow for N = 22; the same with band 0.
-//                  Both also check that the failure is decided before the nearest-band step:
-//                  five (fast) or six (slow, code 0 measured) windows of 64 cycles and none of
-//                  128, and div_hold never high.
+//                  Both also check that the failure is decided before the gain step: five
+//                  (fast) or six (slow, code 0 measured) windows of 32 cycles and none of 128,
+//                  pstep and div_hold never high.
 //   timeout        N = 16; right after the search the tuning drops to 0.7 of itself, so the loop
 //                  never locks: cal_fail after the lock timeout, and the safe state.
 //   loss           N = 19, locked, then at 20 us the tuning drops to 0.75 of itself (a disturbance
@@ -30,21 +30,36 @@
 //                  no hold (div_hold low, state TRACK throughout); a deeper disturbance (tuning x
 //                  0.6) then sets lock_lost, and in track mode no search follows (band, pre and
 //                  state unchanged).
-//   hold           band override 13, N = 19, mode hold band: band 13 from the start (never a search
-//                  state), the release through the hold (band 13 at VPRE -2.5 %), locked within
-//                  20 us, the trim the rule's for band 13 and N = 19.
+//   hold           band override 13, N = 19, mode hold band: band 13 from the start, no binary
+//                  step (the gain step's two windows of 128 on band 13 and no other), the gain
+//                  step (check_gain), the release through the hold (band 13 at VPRE -2.5 %),
+//                  locked within 20 us, the trim the rule's for band 13, N = 19 and the counts,
+//                  no cal_fail.
 //   trim           +n=N, a cold start with the parameter file given (the bench runs it with a slow
 //                  and a fast corner's files): when pre falls the trim is the rule's for the band
-//                  found and N (a second instance of pll_ctrl_trim in the bench on pll_ctrl's own
-//                  band and p outputs), trim_n its complement, register 7 reads it, and it holds
+//                  found, N and the gain step's counts (a second instance of pll_ctrl_trim in the
+//                  bench on pll_ctrl's own band and p outputs and, by hierarchical reference,
+//                  pll_ctrl's dcnt and ecnt, the sequencer's held counts), trim_n its complement, register 7 reads it, and it holds
 //                  through the lock (within 20 us); the trim is 0 (every filter unit in) at every
 //                  cycle pre is high; prints "INFO trim_result T band B n N" for the
 //                  bench's comparison of the two corners.
 //   trim_table     +trim_table=FILE: the rule alone (a bench instance of pll_ctrl_trim) on each
-//                  line "band p code" of the file: both ends of its inputs (band 0 and 31 at N =
-//                  16, 22, 23 and 31), the pairs on either side of each threshold, and p above
-//                  P_MAX (N above 22, which pll_ctrl's register never passes), where the rule
-//                  holds SAFE; the expected codes from the module's constants (benches/logic.py).
+//                  line "band p dcnt ecnt code bad" of the file: both ends of its inputs (band 0
+//                  and 31 at N = 16, 22, 23 and 31, dcnt 1 and 127, ecnt -128 and 127), the inputs
+//                  on either side of each threshold, and p above P_MAX (N above 22, which
+//                  pll_ctrl's register never passes), where the rule holds SAFE; the expected
+//                  codes and flags from the module's constants (benches/logic.py). The bench's
+//                  case trim_bad runs it on counts that can't occur (dcnt 0, -1 and -128): each
+//                  flagged (bad high) and SAFE.
+//   gain_step      +n=N: a cold start: the gain step (check_gain), its two windows of 128 on c + 1
+//                  (or 31) after the five binary ones, the search ending on that band or the one
+//                  under it, the release, lock within 20 us.
+//   gain_bad_search, gain_bad_hold
+//                  a count that can't occur in the loop: the tuning x 0.6 while pstep is high, so
+//                  the count at VPRE_HI falls under the count at VPRE (dcnt <= 0). Search (N =
+//                  19): FAIL with cal_fail after the gain step, the safe state held, no release.
+//                  Hold band (band 13): the release through the hold on the rule's SAFE code
+//                  (bad high), cal_fail set.
 //   trim_override  N = 19, trim override 6 (register 2 bits 7:5) enabled with search mode
 //                  (register 1 = 5): the trim is 6 when pre falls and the loop locks; a write of
 //                  the override field to 1 changes it at once (live); search mode without the
@@ -58,21 +73,26 @@
 //   near_slow      the band nearest the target on the slower side: N = 20, where the binary search
 //                  ends on c = 11 (1075.7 MHz at VPRE, +7.57 %) and c + 1 = 12 (959.0 MHz, -4.10 %)
 //                  is nearer (f(c) + f(c + 1) - 2 f = +3.47 % of f); checks: the premise from the
-//                  parameter file (printed), six windows, the last 128 cycles on c + 1, the search
-//                  ending on 12, the release, lock within 20 us on a usable band.
+//                  parameter file (printed), five windows of 32, then the gain step's two of 128
+//                  on c + 1, the search ending on 12, the release, lock within 20 us on a usable
+//                  band.
 //   near_fast      the same on the faster side: N = 17, c = 15 (861.8 MHz, +1.39 %) nearer than
 //                  16 (811.2 MHz, -4.56 %; the sum -3.17 % of f): the search ends on 15.
 //   near_c31       tuning x 1.55, N = 16: every bit kept, c = 31 (833.4 MHz at VPRE, +4.2 %): no
-//                  slower neighbour, five windows of 64 and none of 128, band 31, the release,
-//                  lock.
+//                  slower neighbour, five windows of 32, the gain step's two of 128 on 31 itself,
+//                  band 31, the release, lock.
 //   near_tie       the rule on exact counts: a second pll_ctrl (u_syn) on a synthetic FB whose
-//                  frequency per band is a ratio that makes every window's count exact: count(c)
-//                  = 66 and count(c + 1) = q, 2 x 66 + q against 256: q = 124 (a tie) keeps c, 125
-//                  takes c + 1, 123 keeps c, for c = 12 (binary search) and c = 0 (the code-0
-//                  step: q = 125 takes 1, 124 keeps 0).
-//   release_track  track mode from off: the bias wait, then the release through the hold in the
-//                  reset band 16 (N = 16, +1.4 % at VPRE), no search state, lock within 20 us.
-//   hold_restart   mode writes that land while the sequencer is in HOLD (N = 19): search -> BIAS
+//                  frequency per band is a ratio that makes every window's count exact (1.1 times
+//                  faster while pstep is high): count(c) = 33 over 32 cycles and count(c + 1) = q
+//                  over the gain step's 128 at VPRE, 4 x 33 + q against 256: q = 124 (a tie) keeps
+//                  c, 125 takes c + 1, 123 keeps c, for c = 12 (binary search) and c = 0 (the
+//                  code-0 step: q = 125 takes 1, 124 keeps 0); the gain step's two windows of 128
+//                  on c + 1, the first with pstep high.
+//   release_track  track mode from off: the bias wait, the gain step in the reset band 16 (its two
+//                  windows and no binary one; check_gain), then the release through the hold in
+//                  band 16 (N = 16, +1.4 % at VPRE), lock within 20 us.
+//   hold_restart   mode writes that land while the sequencer is in HOLD (N = 19; the write timed
+//                  from the gain step's last decision): search -> BIAS
 //                  and off -> OFF, div_hold low on the edge that takes the write; track -> HOLD
 //                  anew (a release from the preset: div_hold stays high with no fall, pre high),
 //                  then the release through check_release's checks and TRACK with the rule's
@@ -87,6 +107,10 @@
 // reference periods plus one oscillator period of the release edge (e the band's frequency error
 // at VPRE), and the first pulse pair after it that of this FB edge with the reference edge next
 // to it (|d| within |e| periods plus an oscillator period).
+// check_gain (cold, hold, gain_step, release_track): pstep rose once and stayed high for exactly
+// SETTLE_K + W_GAIN = 152 reference cycles; VCTRL at the end of the count at VPRE_HI within 10 mV
+// of the parameter file's vpre_hi and, at the end of the hold, within 10 mV of vpre; the held
+// dcnt 1..127 and the rule's bad low.
 // Every case also counts the model's own assertions (pll_top_model, +soft_assert) as failures.
 // Prints "CHECK PASS|FAIL name: detail" for each check, then "case_checks K", "case_failures K"
 // and "CASE_DONE".
