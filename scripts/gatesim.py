@@ -16,9 +16,13 @@ $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog (primitives.v, sky130_fd_sc_h
 
 The netlist is copied to OUT with its module renamed pll_ctrl_gates, under a wrapper named
 pll_ctrl (written there too) with the same ports and no logic: it exposes the sequencer's state,
-which the bench reads at u_ctrl.state, from the three state registers' outputs, and the restart
-pulse, which it reads at u_ctrl.restart, from the restart register's (each found by name in the
-netlist; a missing one stops the run).
+which the bench reads at u_ctrl.state, from the three state registers' outputs, the restart
+pulse, which it reads at u_ctrl.restart, from the restart register's, and the gain step's held
+counts, which it reads at u_ctrl.dcnt and u_ctrl.ecnt (the trim rule's inputs), from their eight
+registers each (each found by name in the netlist; a missing state, restart or dcnt register
+stops the run). A bit of ecnt whose register synthesis removed (no output depends on it: the
+rule's weights of E and |E| are 0) is tied to 0 in the wrapper, and the run prints and records
+which bits those are; a rule that reads E keeps them.
 
 Prints each case's checks and failures, then cases, failures and reset_unknown_outputs, and writes
 OUT/summary.txt. Exits non-zero when a compile or run fails, a case's output can't be parsed, or
@@ -74,6 +78,17 @@ def gate_files(netlist, out):
     if not m:
         raise RuntimeError(f"{netlist}: no register u_regs.restart")
     restart = m.group(1)
+    counts = {}
+    for name in ("dcnt", "ecnt"):
+        bits = []
+        for i in range(8):
+            m = re.search(r"^\s*sky130_fd_sc_hd__\w+\s+(\\u_seq\.%s\[%d\]\S*)\s" % (name, i), text,
+                          flags=re.M)
+            if not m and name == "dcnt":
+                raise RuntimeError(f"{netlist}: no register u_seq.dcnt[{i}]")
+            bits.append(m.group(1) if m else None)
+        counts[name] = bits
+    tied = [i for i, b in enumerate(counts["ecnt"]) if b is None]
     decls = re.findall(r"^\s*(input|output)\s+(\[\d+:\d+\]\s+)?(\w+)\s*;", text, flags=re.M)
     gl = os.path.join(out, "pll_ctrl_gates.v")
     with open(gl, "w") as f:
@@ -81,8 +96,12 @@ def gate_files(netlist, out):
     wrap = os.path.join(out, "pll_ctrl_gl.sv")
     with open(wrap, "w") as f:
         f.write("// pll_ctrl around the routed netlist, for the logic bench at gate level; written by\n"
-                "// scripts/gatesim.py. No logic: the ports pass through; state and restart (read\n"
-                "// by the bench) are the three state registers' outputs and the restart register's.\n")
+                "// scripts/gatesim.py. No logic: the ports pass through; state, restart, dcnt and\n"
+                "// ecnt (read by the bench) are the three state registers' outputs, the restart\n"
+                "// register's and the gain step's count registers'.\n")
+        if tied:
+            f.write("// ecnt bits tied to 0, their registers removed by synthesis (no output depends\n"
+                    f"// on them): {' '.join(str(i) for i in tied)}\n")
         f.write(f"module pll_ctrl ({', '.join(ports)});\n")
         for direction, width, name in decls:
             f.write(f"  {direction} {width or ''}{name};\n")
@@ -90,8 +109,11 @@ def gate_files(netlist, out):
         f.write("  wire [2:0] state = {" + ", ".join(f"u_gl.{s} .Q" for s in reversed(state))
                 + "};\n")
         f.write(f"  wire restart = u_gl.{restart} .Q;\n")
+        for name, bits in counts.items():
+            f.write(f"  wire [7:0] {name} = {{" + ", ".join(f"u_gl.{b} .Q" if b else "1'b0"
+                                                          for b in reversed(bits)) + "};\n")
         f.write("endmodule\n")
-    return gl, wrap
+    return gl, wrap, tied
 
 
 def run(cmd, cwd):
@@ -112,7 +134,7 @@ def main(argv):
             return 1
     os.makedirs(out, exist_ok=True)
     try:
-        gl, wrap = gate_files(netlist, out)
+        gl, wrap, tied = gate_files(netlist, out)
     except RuntimeError as e:
         print(f"gatesim: {e}", file=sys.stderr)
         return 1
@@ -125,7 +147,10 @@ def main(argv):
         ["iverilog", "-g2012", *DEFINES, "-s", "logic_reset_tb", "-o", rsim, *gates,
          os.path.join(ROOT, "benches", "logic_reset_tb.sv")],
     ]
-    lines = [f"netlist: {netlist}", f"cell models: {CELLS} ({' '.join(DEFINES)})"]
+    lines = [f"netlist: {netlist}", f"cell models: {CELLS} ({' '.join(DEFINES)})",
+             "ecnt bits tied to 0 (registers removed by synthesis): "
+             + (" ".join(str(i) for i in tied) if tied else "none")]
+    print(lines[-1])
     for cmd in compiles:
         lines.append("compile: " + " ".join(os.path.relpath(c, ROOT) if c.startswith(ROOT) else c
                                              for c in cmd))
