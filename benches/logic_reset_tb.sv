@@ -6,8 +6,8 @@
 // and fb_clk running unless unknown). In each case the outputs are checked at the end of the reset
 // pulse (rst_n still low, 5 reference cycles long), and again 3 cycles after a release with every
 // input known (cfg_we low). Counted: output bits that are x or z at a check (cfg_rdata 8, band 5,
-// p 4, trim_n 3, en, pre, div_hold, locked, lock_lost, cal_fail, mode 2: 28 bits a check, 12
-// checks).
+// p 4, trim_n 3, en, pre, pstep, div_hold, locked, lock_lost, cal_fail, mode 2: 29 bits a check,
+// 12 checks).
 // Prints "reset_case K unknown_bits M" per case, then "reset_unknown_outputs K" (the sum) and
 // "RESET_DONE".
 module logic_reset_tb;
@@ -18,7 +18,7 @@ module logic_reset_tb;
   logic [4:0] band;
   logic [3:0] p;
   logic [2:0] trim_n;
-  logic       en, pre, div_hold, locked, lock_lost, cal_fail;
+  logic       en, pre, pstep, div_hold, locked, lock_lost, cal_fail;
   logic [1:0] mode;
   bit         clk_x, fb_x;
   int         total = 0;
@@ -26,7 +26,7 @@ module logic_reset_tb;
   pll_ctrl dut (
       .clk_ref(clk_ref), .rst_n(rst_n), .fb_clk(fb_clk), .cfg_addr(cfg_addr),
       .cfg_wdata(cfg_wdata), .cfg_we(cfg_we), .cfg_rdata(cfg_rdata), .band(band), .p(p),
-      .trim_n(trim_n), .en(en), .pre(pre), .div_hold(div_hold), .locked(locked),
+      .trim_n(trim_n), .en(en), .pre(pre), .pstep(pstep), .div_hold(div_hold), .locked(locked),
       .lock_lost(lock_lost), .cal_fail(cal_fail), .mode(mode)
   );
 
@@ -48,11 +48,11 @@ module logic_reset_tb;
   end
 
   function automatic int unknown_bits();
-    logic [27:0] o;
+    logic [28:0] o;
     int c;
-    o = {cfg_rdata, band, p, trim_n, en, pre, div_hold, locked, lock_lost, cal_fail, mode};
+    o = {cfg_rdata, band, p, trim_n, en, pre, pstep, div_hold, locked, lock_lost, cal_fail, mode};
     c = 0;
-    for (int i = 0; i < 28; i++) if (o[i] !== 1'b0 && o[i] !== 1'b1) c++;
+    for (int i = 0; i < 29; i++) if (o[i] !== 1'b0 && o[i] !== 1'b1) c++;
     return c;
   endfunction
 
