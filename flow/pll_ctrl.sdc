@@ -15,8 +15,10 @@
 #   (tens of ps) with margin.
 #
 # Ports: every data input comes from, and every output goes to, logic clocked by clk_ref
-#   (the register port from the chip's host; band, p, en, pre to pll_core, whose switches and
-#   divider settings change only between search steps; status to the host).
+#   (the register port from the chip's host; band, p, en, pre, pstep, div_hold and trim_n to
+#   pll_core, whose switches, preset step and divider settings change only on reference edges
+#   between search steps or at the release; status to the host). pstep, an output like the
+#   others, takes the same output delay and load through [all_outputs].
 #   Input and output delay 4 ns (20 % of the period) at most outside the block, 0 at least (no
 #   credit for the outside's clock-to-output, so that inputs get hold repair).
 #   Driving cell sky130_fd_sc_hd__buf_4 at every input, clocks too; load 20 fF at every output
