@@ -12,8 +12,8 @@
 //   band B          the band at the end
 //   trim T          the loop-gain trim code at the end (pll_lpf's, 0..7: the complement of trim_n)
 //   bias_wait_s X   release to the start of the (last) band search: the register writes and the bias wait
-//   search_s X      the band search, to the fall of pre (the nearest-band step and the divider
-//                   hold before the release included)
+//   search_s X      the band search, to the fall of pre (the gain step, which also decides the
+//                   band nearest the target, and the divider hold before the release included)
 //   settle_s X      fall of pre to the lock point ("inf" without lock)
 //   locked 0|1      1 when a lock point was found (locked high from its last rise to the end)
 //   vctrl_v X       VCTRL at the end
