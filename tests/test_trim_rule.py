@@ -206,7 +206,7 @@ def write_run(folder, k0, icp, scale=2e10, bands=None, ns=blocks.N_ALL):
     synthetic lock points at each N of ns, every one at Kvco / f = 0.4 /V and pump gain icp: at
     the bands given, or (None) at the band the search ends on and its two neighbours."""
     folder.mkdir(parents=True)
-    scal = {"fref": 5e7, "vdd": 1.8, "vpre": 0.9, "vpre_hi": 1.2, "r_pre": 2e3, "tau_vpre": 5e-9,
+    scal = {"fref": 5e7, "vdd": 1.8, "vpre": 0.9, "r_pre": 2e3, "tau_vpre": 5e-9,
             "vco_start": 5e-10, "div_delay": 1.7e-10, "restart_setup": 3.5e-10}
     lpf = {k: (9.5e3 * (1 + 0.4 * k), 35e-12, 0.45e-12) for k in range(8)}
     cp = {0.9: ([-1e-9, 0.0, 1e-9], [-4e-14, 0.0, 4e-14])}
@@ -294,32 +294,30 @@ def test_load_run_rejects_garbled_input(tmp_path):
 
 @needs_icarus
 def test_rule_trims_runs_the_module_in_order(tmp_path, monkeypatch):
-    # a stand-in module with a known answer: trim = band's low three bits, N's bit 0 on top of it,
-    # dcnt's bit 1 on top of that; bad = ecnt's sign
+    # a stand-in module with a known answer: trim = band's low three bits, N's bit 0 on top of it
     fake = tmp_path / "fake_trim.sv"
     fake.write_text("module pll_ctrl_trim (input logic [4:0] band, input logic [3:0] p,\n"
-                    "  input logic [7:0] dcnt, input logic [7:0] ecnt,\n"
-                    "  output logic [2:0] trim, output logic bad);\n"
-                    "  assign trim = band[2:0] ^ {2'b00, p[0]} ^ {1'b0, dcnt[1], 1'b0};\n"
-                    "  assign bad = ecnt[7];\nendmodule\n")
+                    "  output logic [2:0] trim);\n  assign trim = band[2:0] ^ {2'b00, p[0]};\n"
+                    "endmodule\n")
     monkeypatch.setattr(blocks.modelfile, "RULE", fake)
-    pts = [(5, 16, 1, 0), (5, 17, 1, -3), (0, 22, 2, 127), (31, 20, 3, -128), (6, 19, -2, 5)]
-    got = blocks.rule_trims({"dir": tmp_path}, pts)
-    assert got == {(5, 16, 1, 0): 5, (5, 17, 1, -3): 4, (0, 22, 2, 127): 2, (31, 20, 3, -128): 5,
-                   (6, 19, -2, 5): 5}
+    pairs = [(5, 16), (5, 17), (0, 22), (31, 20), (6, 19)]
+    got = blocks.rule_trims({"dir": tmp_path}, pairs)
+    assert got == {(5, 16): 5, (5, 17): 4, (0, 22): 0, (31, 20): 7, (6, 19): 7}
 
 
 @needs_icarus
 def test_rule_trims_fails_on_a_broken_module_or_input(tmp_path, monkeypatch):
-    for bad in ([], [(32, 16, 1, 0)], [(3, 15, 1, 0)], [(3, 16)], [(3, 16, 128, 0)],
-                [(3, 16, 1, -129)]):
-        with pytest.raises(ValueError):
-            blocks.rule_trims({"dir": tmp_path}, bad)
+    with pytest.raises(ValueError):
+        blocks.rule_trims({"dir": tmp_path}, [])
+    with pytest.raises(ValueError):
+        blocks.rule_trims({"dir": tmp_path}, [(32, 16)])
+    with pytest.raises(ValueError):
+        blocks.rule_trims({"dir": tmp_path}, [(3, 15)])
     broken = tmp_path / "broken.sv"
     broken.write_text("module pll_ctrl_trim (input logic [4:0] band; endmodule\n")
     monkeypatch.setattr(blocks.modelfile, "RULE", broken)
     with pytest.raises(blocks.BenchError):
-        blocks.rule_trims({"dir": tmp_path}, [(3, 16, 1, 0)])
+        blocks.rule_trims({"dir": tmp_path}, [(3, 16)])
 
 
 @needs_icarus

@@ -27,8 +27,7 @@ from .base import _finite  # noqa: E402,F401
 
 # ---------------------------------------------------------------------------------------- parameter file
 
-SCALAR_KEYS = ("fref", "vdd", "vpre", "vpre_hi", "r_pre", "tau_vpre", "vco_start", "div_delay",
-               "restart_setup")
+SCALAR_KEYS = ("fref", "vdd", "vpre", "vpre_hi", "r_pre", "tau_vpre", "vco_start", "div_delay", "restart_setup")
 
 
 def write_params(path, comments, scalars, vco, cp, lpf):
@@ -217,26 +216,20 @@ def model_beats(env, params, vc, errors, beats, name="beat"):
 RULE = ROOT / "logic" / "pll_ctrl_trim.sv"
 
 
-def rule_trims(env, points, name="trim_rule"):
-    """{(band, n, dcnt, ecnt): trim}: the loop-gain trim that the logic's own rule
-    (logic/pll_ctrl_trim.sv) gives for each point, run in Icarus by model/tb_trim.sv (never a copy
-    of the rule here). points: (band 0..31, n 16..31, dcnt, ecnt), the last two the gain step's
-    counts (pll_ctrl_seq: cnt_hi - cnt_lo and cnt_lo - W_NEAR, each -128..127). ValueError on a
-    point that is not four integers in range; BenchError on a failed compile or run, a missing or
-    garbled output or one that does not answer every point in order."""
-    pts = []
-    for q in points:
-        if len(q) != 4:
-            raise ValueError(f"rule_trims: {q!r} is not (band, n, dcnt, ecnt): the rule reads the "
-                             "gain step's counts too")
-        b, n, d, e = (int(v) for v in q)
+def rule_trims(env, cases, name="trim_rule"):
+    """{case: (trim, bad)}: the loop-gain trim that the logic's own rule (logic/pll_ctrl_trim.sv)
+    gives, and its flag of a count that can't occur, for each case (band 0..31, n 16..31, dcnt,
+    ecnt: the gain step's counts, -128..127), run in Icarus by model/tb_trim.sv (never a copy of
+    the rule here). BenchError on a failed compile or run, a missing or garbled output or one
+    that does not answer every case in order; ValueError on no case or one out of range."""
+    cases = [(int(b), int(n), int(d), int(e)) for b, n, d, e in cases]
+    if not cases:
+        raise ValueError("rule_trims: no case")
+    for b, n, d, e in cases:
         band_bits(b)
         p_bits(n)
         if not (-128 <= d <= 127 and -128 <= e <= 127):
-            raise ValueError(f"rule_trims: dcnt {d} or ecnt {e} outside -128..127")
-        pts.append((b, n, d, e))
-    if not pts:
-        raise ValueError("rule_trims: no point")
+            raise ValueError(f"rule_trims: dcnt {d} or ecnt {e} is outside -128..127")
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on this machine")
@@ -251,7 +244,8 @@ def rule_trims(env, points, name="trim_rule"):
     (d / f"{name}.build.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"iverilog failed on the trim rule: {(done.stdout + done.stderr).strip()[-400:]}")
-    inp.write_text("".join(f"{b} {n - 16} {dc} {ec}\n" for b, n, dc, ec in pts))
+    uniq = list(dict.fromkeys(cases))
+    inp.write_text("".join(f"{b} {n - 16} {dc} {ec}\n" for b, n, dc, ec in uniq))
     if out.exists():
         out.unlink()
     done = subprocess.run(["vvp", "-n", str(sim), f"+in={inp}", f"+out={out}"], cwd=d,
@@ -261,16 +255,16 @@ def rule_trims(env, points, name="trim_rule"):
     if not out.is_file():
         raise BenchError(f"the trim rule's run wrote no {out.name}")
     rows = [ln.split() for ln in out.read_text().splitlines() if ln.strip()]
-    if len(rows) != len(pts):
-        raise BenchError(f"the trim rule answered {len(rows)} of {len(pts)} points")
+    if len(rows) != len(uniq):
+        raise BenchError(f"the trim rule answered {len(rows)} of {len(uniq)} cases")
     trims = {}
-    for (b, n, dc, ec), row in zip(pts, rows):
+    for (b, n, dc, ec), row in zip(uniq, rows):
         if len(row) != 6 or not all(re.fullmatch(r"-?\d+", x) for x in row) or \
-                tuple(int(x) for x in row[:4]) != (b, n - 16, dc, ec) or not 0 <= int(row[4]) <= 7 \
-                or row[5] not in ("0", "1"):
+                tuple(int(x) for x in row[:4]) != (b, n - 16, dc, ec) or \
+                not 0 <= int(row[4]) <= 7 or row[5] not in ("0", "1"):
             raise BenchError(f"the trim rule's output {' '.join(row)!r} for band {b}, N {n}, "
                              f"dcnt {dc}, ecnt {ec}")
-        trims[(b, n, dc, ec)] = int(row[4])
+        trims[(b, n, dc, ec)] = (int(row[4]), row[5] == "1")
     return trims
 
 
