@@ -106,7 +106,8 @@
 // to the release; in the model, the first FB edge after the release within (1 - |e|) .. (1 + |e|)
 // reference periods plus one oscillator period of the release edge (e the band's frequency error
 // at VPRE), and the first pulse pair after it that of this FB edge with the reference edge next
-// to it (|d| within |e| periods plus an oscillator period).
+// to it (|d - lag| within |e| periods plus an oscillator period, lag the release's delay after
+// its reference edge: 0 in RTL, a register's delay at gate level).
 // check_gain (cold, hold, gain_step, release_track): pstep rose once and stayed high for exactly
 // SETTLE_K + W_GAIN = 152 reference cycles; VCTRL at the end of the count at VPRE_HI within 10 mV
 // of the parameter file's vpre_hi and, at the end of the hold, within 10 mV of vpre; the held
@@ -234,19 +235,27 @@ module logic_tb;
   logic_tb_windows u_syn_win (.ref_clk(ref_clk), .state(u_syn.state), .band(syn_band),
                               .pstep(syn_pstep));
 
-  // The synthetic FB: in band b, edges at fref x syn_num[b] / syn_den[b] (x 1.1 while pstep is
-  // high: the preset step speeds it, so the gain step's difference is positive), a 1 ns pulse
-  // each, the train started afresh 0.3183 of its period after each band change, each change of
-  // pstep and each new table (syn_kick; the band and pstep change on a reference edge, and that
-  // offset keeps every edge well clear of the reference edges for the ratios used). A count over
-  // a window of whole periods of the ratio is then exact: 32 cycles at 33/32 count 33, 128
-  // cycles at q/128 count q.
+  // The synthetic FB: in band b, syn_num[b] edges every syn_den[b] reference cycles (9/8 of that
+  // while pstep is high: the preset step speeds it, so the gain step's difference is positive),
+  // spread as evenly as whole cycles allow: in the k-th cycle from each band change, each change
+  // of pstep and each new table (syn_kick; cycle 0 the one the change came in), floor((k + 1) num / den) - floor(k num / den) edges,
+  // 1 ns pulses 5 ns apart from 6 ns after the reference edge, so that every edge lies well
+  // inside its cycle, at gate level too (where the band and pstep move a register's delay after
+  // the edge). Any den consecutive cycles then carry num edges exactly: 32 cycles at 33/32 count
+  // 33, 128 cycles at q/128 count q. c + 1's ratio (syn_sw_*) is put in place when pstep first
+  // rises, at the gain step's start: through the binary steps it runs at 4/5 (25 or 26 of 32),
+  // since q/128 would count 31 or 32 of 32 by the phase of k and could be kept.
   int  syn_num[0:31], syn_den[0:31];
+  int  syn_sw_band = -1, syn_sw_num = 0, syn_sw_den = 1;
   bit  syn_on = 1'b0;
   int  syn_gen = 0;
   event syn_kick;
   always @(syn_band or syn_pstep or syn_kick) begin
     if (syn_on) begin
+      if (syn_pstep === 1'b1 && syn_sw_band >= 0) begin
+        syn_num[syn_sw_band] = syn_sw_num;
+        syn_den[syn_sw_band] = syn_sw_den;
+      end
       syn_gen++;
       fork
         syn_train(syn_gen, syn_band, syn_pstep === 1'b1);
@@ -254,19 +263,28 @@ module logic_tb;
     end
   end
   task automatic syn_train(input int g, input logic [4:0] b, input bit fast);
-    real tp, t0;
-    int  j;
-    tp = period * syn_den[b] / syn_num[b] / (fast ? 1.1 : 1.0);
-    t0 = now_s() + 0.3183 * tp;
-    j  = 0;
+    longint nn, dd, k, m;
+    real    t_cyc;
+    nn = fast ? 9 * syn_num[b] : syn_num[b];
+    dd = fast ? 8 * syn_den[b] : syn_den[b];
+    k  = 0;
     while (syn_gen == g) begin
-      #((t0 + j * tp) * 1e9 - $realtime);
-      if (syn_gen == g) begin
+      // cycle 0 is the one the change came in (on its reference edge, or a register's delay
+      // after it at gate level: the clock's edges lie at 10 ns + whole periods)
+      if (k == 0) t_cyc = 10.0 + $floor(($realtime - 10.0) / (period * 1e9)) * period * 1e9;
+      else begin
+        @(posedge ref_clk);
+        t_cyc = $realtime;
+      end
+      m = ((k + 1) * nn) / dd - (k * nn) / dd;
+      #(t_cyc + 6.0 - $realtime);
+      for (longint i = 0; i < m && syn_gen == g; i++) begin
         syn_fb = 1'b1;
         #1;
         syn_fb = 1'b0;
+        #4;
       end
-      j++;
+      k++;
     end
   endtask
 
@@ -368,12 +386,14 @@ module logic_tb;
   // in the model, that the first FB edge after the release lies within (1 - |e|) .. (1 + |e|)
   // reference periods plus one oscillator period of the release edge (e the frequency error of
   // the band at VPRE, tuning scaled by s) and the first pulse pair after it is that of this FB
-  // edge with the reference edge next to it (|d| within |e| periods plus one oscillator period:
-  // the release edge itself is not paired, which would give d near a whole period).
+  // edge with the reference edge next to it (|d - lag| within |e| periods plus one oscillator
+  // period, lag the release's delay after its reference edge, 0 in RTL and a register's delay at
+  // gate level, since the divider restarts from div_hold's fall: the release edge itself is not
+  // paired, which would give d near a whole period).
   task automatic check_release(input string tag, input real s, input logic [2:0] trim_pre);
     bit   held_ok;
     int   k, samples, b;
-    real  e, t_osc, d_first, lo, hi;
+    real  e, t_osc, d_first, lo, hi, lag;
     for (k = 0; k < 1500 && div_hold !== 1'b1; k++) @(negedge ref_clk);
     check(div_hold === 1'b1, {tag, "_hold_seen"},
           $sformatf("div_hold rose %0.3f us after the release of rst_n", (t_hold_rise - t_rel) * 1e6));
@@ -391,8 +411,10 @@ module logic_tb;
                                            (t_hold_fall - t_hold_rise) * 1e9, samples));
     check(held_ok, {tag, "_hold_state"},
           $sformatf("state 7, en and pre high, trim %0d through the hold: %b", trim_pre, held_ok));
+    lag = t_hold_fall - t_ref_last;   // the release after its reference edge: 0 in RTL, a
+                                      // register's delay at gate level
     check(pre === 1'b0 && $abs(t_pre_fall - t_hold_fall) < 1e-12 &&
-          t_hold_fall - t_ref_last >= 0.0 && t_hold_fall - t_ref_last < 0.25 * period &&
+          lag >= 0.0 && lag < 0.25 * period &&
           u_top.u_ctrl.state === 3'd5, {tag, "_release_edge"},
           $sformatf("pre fell %0.3f ns from div_hold, %0.3f ns after the reference edge at %0.3f us, state %0d",
                     (t_pre_fall - t_hold_fall) * 1e9, (t_hold_fall - t_ref_last) * 1e9,
@@ -414,10 +436,11 @@ module logic_tb;
     check(t_fb_after > 0.0 && d_first >= lo && d_first <= hi, {tag, "_first_fb_in_phase"},
           $sformatf("first FB edge %0.3f ns after the release, within %0.3f .. %0.3f ns (band %0d at VPRE %+0.2f %%)",
                     d_first * 1e9, lo * 1e9, hi * 1e9, b, 100.0 * e));
-    check(t_pair_after > 0.0 && $abs(d_pair_after) <= $abs(e) * period + t_osc,
+    check(t_pair_after > 0.0 && $abs(d_pair_after - lag) <= $abs(e) * period + t_osc,
           {tag, "_first_pairing"},
-          $sformatf("first pulse pair after the release %0.3f ns after it, phase error %0.3f ns",
-                    (t_pair_after - t_hold_fall) * 1e9, d_pair_after * 1e9));
+          $sformatf("first pulse pair after the release %0.3f ns after it, phase error %0.3f ns, %0.3f ns from the release's lag of %0.3f ns (within %0.3f)",
+                    (t_pair_after - t_hold_fall) * 1e9, d_pair_after * 1e9,
+                    (d_pair_after - lag) * 1e9, lag * 1e9, ($abs(e) * period + t_osc) * 1e9));
   endtask
 
   // The counting windows of the search since it began: n_bin windows of W = 32 cycles with pstep
@@ -973,9 +996,12 @@ module logic_tb;
   task automatic syn_case(input int c, input int q, input int expect_band);
     bit ok;
     for (int b = 0; b < 32; b++) begin
-      syn_num[b] = (b < c) ? 6 : (b == c) ? 33 : (b == c + 1) ? q : 4;
-      syn_den[b] = (b < c) ? 5 : (b == c) ? 32 : (b == c + 1) ? 128 : 5;
+      syn_num[b] = (b < c) ? 6 : (b == c) ? 33 : 4;
+      syn_den[b] = (b < c) ? 5 : (b == c) ? 32 : 5;
     end
+    syn_sw_band = c + 1;                    // q/128 from the gain step on
+    syn_sw_num  = q;
+    syn_sw_den  = 128;
     syn_on = 1'b1;
     -> syn_kick;
     write_syn(3'd1, 8'd1);                  // search: a restart
