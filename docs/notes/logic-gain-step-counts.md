@@ -37,3 +37,29 @@ ripple capacitor down), and VPRE's course changes on the same edge. A trace of t
 Fix (the bench): VCTRL is read at the last falling reference edge with pstep high (mid-cycle,
 1.1908 V, within 1 mV of vpre_hi) and at the last falling edge of the hold (0.8923 V against vpre
 0.8917 V). The cold, hold, gain_step and release_track cases pass the check.
+
+## 3. Gate level: the first pairing and the synthetic FB's exact counts
+
+Symptom: the logic bench's cases on the routed netlist of this logic (`python3 scripts/gatesim.py
+NETLIST OUT`, the flow bench's 6_final.v, unit delay) failed 6 checks where RTL passed: the first
+pairing in cold_n19, cold_n22, hold and gain_step (phase error 1.65 to 1.99 ns against a bound of
+1.37 to 1.57 ns), and near_tie's tie and one-under sub-cases (band 13 for 12).
+
+Causes: (a) at gate level div_hold falls a register's delay (1 ns) after its reference edge and
+the divider restarts from that fall, so the first FB edge, and the phase error of its pairing,
+come that much later; the bound counted from the reference edge. The cold start at N = 19 also
+ended on band 13 at gate level (12 in RTL): c = 12 at +0.95 % and c + 1 at -2.54 % sum to -1.59 %
+of the target, inside the decision's quantisation of +-2 % (+-5 of 256 with W = 32), so the
+count's phase, which the register's delay moves, decides it; both bands are legal outcomes.
+(b) The synthetic FB ran as a train at a ratio of the reference, restarted 0.3183 of its period
+after each change: with the windows of 32 and the gain step's timing some edges fell within a
+register's delay of a reference edge, and at gate level a count moved by one. Its first form here
+(whole edges a cycle from the next reference edge) left the change's own cycle without edges and
+counted 32 for 33.
+
+Fixes (the bench): (a) the first pairing is taken from the release's lag after its reference
+edge (check_release measures that lag already: 0 in RTL, a register's delay at gate level). (b)
+The synthetic FB puts floor((k + 1) num / den) - floor(k num / den) edges in the k-th cycle from
+each change, cycle 0 the change's own, 6 ns after the reference edge and 5 ns apart, so any den
+consecutive cycles count num exactly, and c + 1 runs at 4/5 through the binary steps and at q/128
+from the gain step on.
