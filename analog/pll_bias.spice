@@ -78,7 +78,20 @@
 *   Buffer tail current (outbuf characterisation deck, VBN as above): 287 uA tt at 1.1 GHz,
 *   227 uA ss, 367 uA ff.
 *
-.subckt pll_bias EN VPRE VBN VDD VSS
+.subckt pll_bias EN VPRE VBN PSTEP VDD VSS
+* step gate: PSB = NAND(PSTEP, EN), PSE its complement
+XNA1 PSB PSTEP nna VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNA2 nna EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPA1 PSB PSTEP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPA2 PSB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNI PSE PSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPI PSE PSB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* VPRE_HI: a divider of three equal units switched across the supply, its tap on VPRE
+XMPT ndt PSB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRU1 ndt VPRE VSS sky130_fd_pr__res_high_po w=0.69 l=18.5
+XRU2 VPRE ndm VSS sky130_fd_pr__res_high_po w=0.69 l=18.5
+XRU3 ndm ndb VSS sky130_fd_pr__res_high_po w=0.69 l=18.5
+XMNB ndb PSE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * enable inverter
 XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -89,7 +102,10 @@ XMR VG VG VM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 
 XR2 VM VQ VSS sky130_fd_pr__res_high_po w=0.35 l=124
 XMQ VQ VQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMF VDD VG VPRE VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-XMS VPRE VQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+* the follower's sink, its gate VQS: VQ through MSP (PSTEP low), VSS through MSD (PSTEP high)
+XMSP VQ PSB VQS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSD VQS PSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS VPRE VQS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
 XMGD VG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMVD VPRE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * VBN reference leg
@@ -108,4 +124,11 @@ Cw_vq VQ VSS 1f
 Cw_vpre VPRE VSS 2f
 Cw_nrb nrb VSS 0.5f
 Cw_nsw nsw VSS 0.5f
+Cw_psb PSB VSS 1f
+Cw_pse PSE VSS 1f
+Cw_nna nna VSS 0.5f
+Cw_vqs VQS VSS 1f
+Cw_ndt ndt VSS 0.5f
+Cw_ndm ndm VSS 0.5f
+Cw_ndb ndb VSS 0.5f
 .ends pll_bias

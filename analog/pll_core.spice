@@ -11,7 +11,8 @@
 *   '------ pll_div (pll_divhold, then 4 x pll_div23, N = 16 + P) <-'   HOLD, EN into pll_div
 *  pll_pfdcp: the phase detector and the charge-transfer pump in one leaf (its gate lines UP, UPB,
 *  DN, DNB are internal nets).
-*  pll_bias: VPRE (control-voltage preset) to pll_lpf, VBN (tail bias) to pll_outbuf.
+*  pll_bias: VPRE (control-voltage preset) to pll_lpf, VBN (tail bias) to pll_outbuf; PSTEP raises
+*  VPRE to VPRE_HI for the logic's loop-gain count.
 *  pll_lpf: the loop filter, its resistor trimmed by TN2..TN0.
 *  pll_div's hold cell (pll_divhold, in the divider's clock path): while HOLD is high it stops the
 *  divider's clock just after an FB rising edge and holds the detector reset (DEN, pll_pfdcp's
@@ -32,6 +33,11 @@
 *                     reference cycles before the release, falling on the release edge with
 *                     PRE): high stops the divider just after an FB edge and holds the detector
 *                     reset; low (tied low where no logic acts) lets both run
+*        PSTEP        preset step, full swing, from pll_ctrl's pstep, to pll_bias: high raises
+*                     VPRE from about VDD / 2 to about 2/3 VDD (VPRE_HI, 0.28..0.31 V higher at
+*                     the five corners, pll_bias's header), for the count at VPRE_HI of the
+*                     logic's gain step under the preset; low (tied low where no logic acts)
+*                     leaves VPRE as it was; ignored while EN is low
 *        VDD VSS      1.8 V +- 5 %
 *
 * Estimated wire loads (the blocks are not yet placed): the control line VCTRL runs from the pump
@@ -40,12 +46,12 @@
 * 50 um: 5 fF). The pump's four gate lines lie inside pll_pfdcp, whose layout brings their
 * capacitance.
 *
-.subckt pll_core REF EN PRE B4 B3 B2 B1 B0 P3 P2 P1 P0 FB OUTP OUTN TN2 TN1 TN0 HOLD VDD VSS
+.subckt pll_core REF EN PRE B4 B3 B2 B1 B0 P3 P2 P1 P0 FB OUTP OUTN TN2 TN1 TN0 HOLD PSTEP VDD VSS
 Xpfdcp REF FB DEN VCTRL VDD VSS pll_pfdcp
 Xlpf VCTRL PRE VPRE TN2 TN1 TN0 VSS pll_lpf
 Xvco VCTRL B4 B3 B2 B1 B0 EN VCO VDD VSS pll_vco
 Xdiv VCO P3 P2 P1 P0 FB HOLD EN DEN VDD VSS pll_div
-Xbias EN VPRE VBN VDD VSS pll_bias
+Xbias EN VPRE VBN PSTEP VDD VSS pll_bias
 Xbuf VCO EN VBN OUTP OUTN VDD VSS pll_outbuf
 * estimated wire loads
 Cw_vctrl VCTRL VSS 10f

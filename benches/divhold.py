@@ -279,7 +279,7 @@ def bias_deck(env):
     return f"""divhold: pll_bias and pll_lpf under the preset, operating point
 {spicerun.includes(env)}
 VDD vdd 0 {vdd}
-Xbias vdd vpre vbn vdd 0 pll_bias
+Xbias vdd vpre vbn 0 vdd 0 pll_bias
 Xlpf vctrl vdd vpre vdd vdd vdd 0 pll_lpf
 Cw_vctrl vctrl 0 {C_VCTRL_WIRE}
 .control
@@ -328,7 +328,7 @@ def _chain(env, vpre, hold_expr, lean):
         lines += ["Xbuf osc en vbn outp outn vdd 0 pll_outbuf",
                   f"Cser_p outp 0 {C_SER}", f"Cser_n outn 0 {C_SER}",
                   "Xpfd ref fb den vpump vdd 0 pll_pfdcp",
-                  "Xbias vdd vpre vbn vdd 0 pll_bias", f"VPRE pre 0 {vdd}",
+                  "Xbias vdd vpre vbn 0 vdd 0 pll_bias", f"VPRE pre 0 {vdd}",
                   f"VTN2 tn2 0 {vdd}", f"VTN1 tn1 0 {vdd}", f"VTN0 tn0 0 {vdd}",
                   "Xlpf vctrl pre vpre tn2 tn1 tn0 0 pll_lpf", f"Cw_vctrl vctrl 0 {C_VCTRL_WIRE}",
                   "Vam vpump vctrl 0"]

@@ -201,7 +201,7 @@ SAVED = ["v(ref)", "v(fb)", "v(outp)", "v(outn)", "i(vdd)", "v(xcore.vctrl)", "v
 PORT_NETS = {"REF": "ref", "EN": "en", "PRE": "pre", "B4": "b4", "B3": "b3", "B2": "b2",
              "B1": "b1", "B0": "b0", "P3": "p3", "P2": "p2", "P1": "p1", "P0": "p0", "FB": "fb",
              "OUTP": "outp", "OUTN": "outn", "TN2": "tn2", "TN1": "tn1", "TN0": "tn0",
-             "HOLD": "hold", "VDD": "vdd", "VSS": "0"}
+             "HOLD": "hold", "PSTEP": "pstep", "VDD": "vdd", "VSS": "0"}
 
 
 # ---------------------------------------------------------------------------------------- the case
@@ -336,7 +336,8 @@ def metered_core(env):
 def core_line(ports):
     """The deck's pll_core instance from the cell's ports in order (PORT_NETS names each one's
     net): BenchError on a port the bench does not drive or a port of PORT_NETS the cell lacks
-    (HOLD among them: the release in phase needs pll_div's hold)."""
+    (HOLD among them: the release in phase needs pll_div's hold; PSTEP, pll_bias's preset step,
+    which core_deck ties low)."""
     upper = [p.upper() for p in ports]
     unknown = [p for p in upper if p not in PORT_NETS]
     missing = [p for p in PORT_NETS if p not in upper]
@@ -347,8 +348,8 @@ def core_line(ports):
 
 
 def core_deck(env, title, code, n, ref_expr, controls, ic, stop, save, max_step, saved=SAVED):
-    """The deck of a pll_core run (metered_core) with the band's and P's lines tied, EN high, REF
-    from ref_expr through 1 kohm; controls: the lines that drive PRE, HOLD and the trim lines
+    """The deck of a pll_core run (metered_core) with the band's and P's lines tied, EN high, PSTEP
+    tied low, REF from ref_expr through 1 kohm; controls: the lines that drive PRE, HOLD and the trim lines
     TN2..TN0; ic: the .ic line; saved: the vectors kept and written (to save)."""
     vdd = env["vdd"]
     band = "\n".join(f"VB{4 - i} b{4 - i} 0 {vdd * b}" for i, b in enumerate(blocks.band_bits(code)))
@@ -363,6 +364,8 @@ BREF refs 0 V={ref_expr}
 RREF refs ref 1k
 {band}
 {pset}
+* the preset step (pll_bias's PSTEP), low: the run starts at HOLD, after the logic's gain step
+VSTEP pstep 0 0
 {controls}
 {core_line(ports)}
 * the serializer's load

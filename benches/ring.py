@@ -196,7 +196,7 @@ VP1 p1 0 {vdd * P_BITS[2]}
 VP0 p0 0 {vdd * P_BITS[3]}
 Xvco vc b4 b3 b2 b1 b0 en out vdd 0 pll_vco
 Xdiv out p3 p2 p1 p0 fb 0 en den vdd 0 pll_div_front
-Xbias en vpre vbn vdd 0 pll_bias
+Xbias en vpre vbn 0 vdd 0 pll_bias
 Xbuf out en vbn outp outn vdd 0 pll_outbuf
 Cw_out out 0 {C_WIRE}
 Cser_p outp 0 {C_SER}
@@ -278,7 +278,7 @@ VB0 b0 0 0
 {pset}
 Xvco vc b4 b3 b2 b1 b0 en out vddv 0 pll_vco
 Xdiv out p3 p2 p1 p0 fb 0 en den vddd 0 pll_div
-Xbias en vpre vbn vddi 0 pll_bias
+Xbias en vpre vbn 0 vddi 0 pll_bias
 Xbuf out en vbn outp outn vddb 0 pll_outbuf
 Cw_out out 0 {C_WIRE}
 Cser_p outp 0 {C_SER}

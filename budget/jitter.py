@@ -685,7 +685,7 @@ Xvco vc b4 b3 b2 b1 b0 en out vddv 0 {VCO_TAPS} pll_vco_taps
 VMOD2 d_mod2 0 {vdd}
 Cck1 d_ck1 0 {C_CK1}
 Cfb fb 0 {C_FB}
-Xbias en vpre vbn vddi 0 pll_bias
+Xbias en vpre vbn 0 vddi 0 pll_bias
 Xbuf out en vbn outp outn vddb 0 pll_outbuf
 Cw_out out 0 5f
 Cser_p outp 0 40f

@@ -50,13 +50,13 @@ def test_pll_core_instantiates_pll_pfdcp():
 
 
 def test_pll_core_and_pll_div_carry_the_hold():
-    """pll_core's HOLD just before the supplies, into pll_div, whose hold cell sits between CKIN
-    and X1 and gives the detector's enable."""
+    """pll_core's HOLD just before PSTEP and the supplies, into pll_div, whose hold cell sits
+    between CKIN and X1 and gives the detector's enable."""
     core = (ROOT / "analog" / "pll_core.spice").read_text()
     div = (ROOT / "analog" / "pll_div.spice").read_text()
     assert subckt_ports(core, "pll_core") == ["REF", "EN", "PRE", "B4", "B3", "B2", "B1", "B0", "P3",
                                               "P2", "P1", "P0", "FB", "OUTP", "OUTN", "TN2", "TN1",
-                                              "TN0", "HOLD", "VDD", "VSS"]
+                                              "TN0", "HOLD", "PSTEP", "VDD", "VSS"]
     assert subckt_ports(div, "pll_div") == ["CKIN", "P3", "P2", "P1", "P0", "FB", "HOLD", "EN", "DEN",
                                             "VDD", "VSS"]
     assert subckt_ports((ROOT / "analog" / "pll_divhold.spice").read_text(), "pll_divhold") == \
@@ -69,6 +69,16 @@ def test_pll_core_and_pll_div_carry_the_hold():
     for bench in config["bench"]:
         if "pll_div23" in bench.get("cell", []):
             assert "pll_divhold" in bench["cell"], bench["name"]
+
+
+def test_pll_core_hands_the_preset_step_to_pll_bias():
+    """pll_bias's PSTEP comes just before its supplies; pll_core wires its own PSTEP to it."""
+    bias = (ROOT / "analog" / "pll_bias.spice").read_text()
+    core = (ROOT / "analog" / "pll_core.spice").read_text()
+    assert subckt_ports(bias, "pll_bias") == ["EN", "VPRE", "VBN", "PSTEP", "VDD", "VSS"]
+    body = [ln for ln in core.splitlines() if ln.strip() and not ln.startswith("*")]
+    assert [ln for ln in body if ln.split()[-1] == "pll_bias"] == \
+        ["Xbias EN VPRE VBN PSTEP VDD VSS pll_bias"]
 
 
 def test_includes_fill_in_only_the_schematics_the_netlist_lacks(tmp_path):
@@ -88,12 +98,12 @@ def test_includes_fill_in_only_the_schematics_the_netlist_lacks(tmp_path):
 
 
 def test_trim_bus_just_before_the_supplies():
-    """pll_lpf's trim bus comes just before VSS, pll_core's before VDD VSS with only the port
-    added after it (HOLD) between, and pll_core hands its trim lines to pll_lpf in order."""
+    """pll_lpf's trim bus comes just before VSS, pll_core's before VDD VSS with only the ports
+    added after it (HOLD, PSTEP) between, and pll_core hands its trim lines to pll_lpf in order."""
     lpf = (ROOT / "analog" / "pll_lpf.spice").read_text()
     core = (ROOT / "analog" / "pll_core.spice").read_text()
     assert subckt_ports(lpf, "pll_lpf") == ["VCTRL", "PRE", "VPRE", "TN2", "TN1", "TN0", "VSS"]
-    assert subckt_ports(core, "pll_core")[-6:] == ["TN2", "TN1", "TN0", "HOLD", "VDD", "VSS"]
+    assert subckt_ports(core, "pll_core")[-7:] == ["TN2", "TN1", "TN0", "HOLD", "PSTEP", "VDD", "VSS"]
     body = [ln for ln in core.splitlines() if ln.strip() and not ln.startswith("*")]
     assert "Xlpf VCTRL PRE VPRE TN2 TN1 TN0 VSS pll_lpf" in body
 

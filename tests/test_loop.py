@@ -173,16 +173,17 @@ def test_release_controls_switch_only_the_changed_trim_lines():
 
 # ------------------------------------------------------------------ the deck
 
-PORTS = ("REF EN PRE B4 B3 B2 B1 B0 P3 P2 P1 P0 FB OUTP OUTN TN2 TN1 TN0 HOLD VDD VSS").split()
+PORTS = ("REF EN PRE B4 B3 B2 B1 B0 P3 P2 P1 P0 FB OUTP OUTN TN2 TN1 TN0 HOLD PSTEP VDD VSS").split()
 
 
 def test_core_line_from_the_ports():
     assert loop.core_line(PORTS) == ("Xcore ref en pre b4 b3 b2 b1 b0 p3 p2 p1 p0 fb outp outn tn2 "
-                                     "tn1 tn0 hold vdd 0 pll_core")
+                                     "tn1 tn0 hold pstep vdd 0 pll_core")
     # the cell's order is followed, whatever it is
-    moved = PORTS[:18] + ["VDD", "HOLD", "VSS"]
-    assert loop.core_line(moved).endswith("tn0 vdd hold 0 pll_core")
-    for bad in ([p for p in PORTS if p != "HOLD"], PORTS + ["XTRA"], PORTS + ["HOLD"]):
+    moved = PORTS[:18] + ["VDD", "PSTEP", "HOLD", "VSS"]
+    assert loop.core_line(moved).endswith("tn0 vdd pstep hold 0 pll_core")
+    for bad in ([p for p in PORTS if p != "HOLD"], [p for p in PORTS if p != "PSTEP"],
+                PORTS + ["XTRA"], PORTS + ["HOLD"]):
         with pytest.raises(spicerun.BenchError):
             loop.core_line(bad)
 
@@ -205,6 +206,9 @@ def test_core_deck_saves_what_it_writes(tmp_path, monkeypatch):
     assert [ln for ln in lines if ln.startswith("VP")] == ["VP3 p3 0 0.0", "VP2 p2 0 0.0",
                                                            "VP1 p1 0 1.8", "VP0 p0 0 1.8"]
     assert loop.core_line(PORTS) in lines and "RHOLD holds hold 1k" in lines
+    # the preset step is tied low, by a source of its own, ahead of the instance
+    assert "VSTEP pstep 0 0" in lines
+    assert lines.index("VSTEP pstep 0 0") < lines.index(loop.core_line(PORTS))
 
 
 def test_metered_core(tmp_path):

@@ -184,7 +184,7 @@ VP1 p1 0 {zero}
 VP0 p0 0 {zero}
 Xvco vc b4 b3 b2 b1 b0 en out vdd 0 pll_vco
 Xdiv out p3 p2 p1 p0 fb 0 en den vdd 0 pll_div_front
-Xbias en vpre vbn vdd 0 pll_bias
+Xbias en vpre vbn 0 vdd 0 pll_bias
 Xbuf out en vbn outp outn vdd 0 pll_outbuf
 Cw_out out 0 {C_OUT_WIRE}
 Cser_p outp 0 {C_SER}
