@@ -6,7 +6,7 @@ comparison on its response.
 The run, at one corner and one N. Every block is measured first (benches/blocks/; nothing is
 cached between runs):
   lpf      the filter's R, C1, C2 at each trim code and the preset: pll_bias's VPRE, tau_vpre and
-           r_pre (blocks.filter_and_preset)
+           r_pre, and VPRE with PSTEP high, vpre_hi (blocks.filter_and_preset)
   bands    every band at VCTRL = VPRE in one tuning deck (blocks.all_bands_runs; pll_vco with its
            real loads, pll_div's front at N = 20: blocks (a)); for each N of 16..22 the band the
            logic's search ends on at VPRE (blocks.search_band on those frequencies: the binary
@@ -90,6 +90,7 @@ measured above):
 Prints (loop run, transistors, unless the name says model):
   n, band, trim   the run's N, the band the search deck finds at VPRE and the rule's code there
   vpre_v          the preset voltage (pll_bias into pll_lpf)
+  vpre_hi_v       the preset voltage with pll_bias's PSTEP high (written into the model's file)
   restart_setup_ps  the hold cell's setup window in the run's band at VPRE (blocks.restart_setup),
                   the release model's restart_setup
   freq_error_pct  the oscillator's frequency error at the release, f(band, VPRE) / (N x 50 MHz) - 1,
@@ -613,15 +614,17 @@ def model_params(env, b, n, div_delay):
     pre = b["pre"]
     # tau_vpre 0: VPRE has settled long before the release (the bias wait), as tb_step's run from
     # the preset (+trel) needs; the step's run holds PRE low throughout, where VPRE plays no part
-    scalars = {"fref": F_REF, "vdd": env["vdd"], "vpre": pre["vpre"], "r_pre": pre["r_pre"],
-               "tau_vpre": 0.0, "vco_start": b["vco_start"], "div_delay": div_delay,
+    scalars = {"fref": F_REF, "vdd": env["vdd"], "vpre": pre["vpre"], "vpre_hi": pre["vpre_hi"],
+               "r_pre": pre["r_pre"], "tau_vpre": 0.0, "vco_start": b["vco_start"], "div_delay": div_delay,
                "restart_setup": b["restart"]["t_miss"]}
     blocks.write_params(params, [f"model parameters from the loop bench (benches/loop.py), corner "
                                  f"{env['corner']}, {env['vdd']:g} V, {env['temp']:g} C, N {n}, "
                                  "the blocks' transistor runs; tau_vpre 0: VPRE settled before the "
                                  "release"], scalars, {b["code"]: (b["v"], b["f"])},
                         b["tables"], pre["lpf"])
-    blocks.read_params(params.read_text())
+    back = blocks.read_params(params.read_text())[0]
+    if "vpre_hi" not in back or abs(back["vpre_hi"] - scalars["vpre_hi"]) > 1e-8:
+        raise spicerun.BenchError("model_params.txt: vpre_hi did not read back")
     return params
 
 
@@ -736,6 +739,7 @@ def main():
     print(f"lpf_c1_pf = {c1_t * 1e12:.4f}")
     print(f"lpf_c2_pf = {c2_t * 1e12:.4f}")
     print(f"vpre_v = {vpre:.4f}")
+    print(f"vpre_hi_v = {pre['vpre_hi']:.4f}")
     print(f"freq_error_pct = {100 * f_err:.3f}")
     for m, p in points.items():
         print(f"freq_error_pct_n{m} = {100 * p['error']:.3f}")

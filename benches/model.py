@@ -5,7 +5,8 @@ Every block is measured here as transistors at this run's corner (benches/blocks
 cached between runs), in these decks (some cut into parts side by side: JOBS):
   lpf      the filter's R, C1, C2 at each of its eight trim codes (an ac run of pll_lpf a code, with
            the VCTRL wire, the idle pump's switches and the oscillator's gates) and the preset
-           (pll_bias into pll_lpf at the logic's reset trim: vpre, tau_vpre, r_pre)
+           (pll_bias into pll_lpf at the logic's reset trim: vpre, tau_vpre, r_pre; then
+           PSTEP high: vpre_hi)
   tune_all every band at 0.3 and 1.5 V control (pll_vco with pll_div's front at N = 20, pll_outbuf,
            pll_bias, the OUT wire and the serializer load: blocks (a)), slowest band first, one
            deck a control voltage (tune_all_0.3V, tune_all_1.5V), each from its own probe of band
@@ -68,6 +69,9 @@ Prints (model; every value of bw_mhz and pm_deg is a lock point and is judged):
                         oscillator period in the band the search ends on for N = 20, VCTRL at
                         VPRE), the model's restart_setup; preset_misfit_pct  the rms misfit of the
                         one-resistor preset fit, % of VCTRL's swing
+  vpre_hi_v, vctrl_hi_lag_mv  VPRE with pll_bias's PSTEP high under the preset (the file's
+                        vpre_hi), and VCTRL's mean shortfall below it over the gain count (24 to
+                        152 reference cycles after PSTEP rises: blocks.filter_and_preset)
   fb_high_ps            FB's high time in the tuning runs (median), the pump tables' FB pulse
   pump_seam_fc          the largest |charge of a cycle an offset - steady charge| at +-3 ns
   pump_sign_span_ns     the offset up to which every whole-period table's charge has the sign of d
@@ -272,8 +276,8 @@ def measure(env, pool):
 
 def write_params(env, m, path):
     pre = m["pre"]
-    scalars = {"fref": blocks.F_REF, "vdd": env["vdd"], "vpre": pre["vpre"], "r_pre": pre["r_pre"],
-               "tau_vpre": pre["tau_vpre"], "vco_start": m["vco_start"], "div_delay": m["div_delay"],
+    scalars = {"fref": blocks.F_REF, "vdd": env["vdd"], "vpre": pre["vpre"],
+               "vpre_hi": pre["vpre_hi"], "r_pre": pre["r_pre"], "tau_vpre": pre["tau_vpre"], "vco_start": m["vco_start"], "div_delay": m["div_delay"],
                "restart_setup": m["restart"]["t_miss"]}
     comments = [f"model parameters from the model bench (benches/model.py), corner {env['corner']}, "
                 f"{env['vdd']:g} V, {env['temp']:g} C",
@@ -284,7 +288,9 @@ def write_params(env, m, path):
                 f"an offset), those at {', '.join(f'{v:g}' for v in blocks.WIDE_VCS)} V on to "
                 "+-18 ns (steady offsets, the last of two cycles)"]
     blocks.write_params(path, comments, scalars, m["tune"], m["tables"], pre["lpf"])
-    blocks.read_params(path.read_text())                 # the file reads back (Interface 1)
+    back = blocks.read_params(path.read_text())[0]       # the file reads back (Interface 1)
+    if "vpre_hi" not in back or abs(back["vpre_hi"] - scalars["vpre_hi"]) > 1e-8:
+        raise spicerun.BenchError("model_params.txt: vpre_hi did not read back")
 
 
 def start_cold(env, params, pool):
@@ -412,6 +418,8 @@ def run(env, pool, t0, wall):
               f"R {pre['lpf'][r[5]][0] / 1e3:.2f} kohm bw {r[6] / 1e6:.3f} MHz pm {r[7]:.2f} deg",
               file=sys.stderr)
     print(f"vpre_v = {pre['vpre']:.4f}")
+    print(f"vpre_hi_v = {pre['vpre_hi']:.4f}")
+    print(f"vctrl_hi_lag_mv = {pre['vctrl_hi_lag'] * 1e3:.2f}")
     print(f"r_pre_kohm = {pre['r_pre'] / 1e3:.2f}")
     print(f"tau_vpre_ns = {pre['tau_vpre'] * 1e9:.2f}")
     print(f"preset_misfit_pct = {pre['preset_misfit'] * 100:.2f}")

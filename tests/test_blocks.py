@@ -432,6 +432,14 @@ def test_filter_deck_loads_vctrl_with_an_idle_pfdcp():
     assert "Xlpfa vca prea vprea ta2 ta1 ta0 0 pll_lpf" in lines
     assert "Xlpfb vcb2 preb vpreb tb2 tb1 tb0 0 pll_lpf" in lines
     assert "Cwa vca 0 10f" in lines and "Cwb vcb2 0 10f" in lines
+    # pll_bias's preset step tied low without t_step; with it, a rise after PRE's
+    assert "Xbias enb vpreb vbnb pstepb vdd 0 pll_bias" in lines and "VPSB pstepb 0 0" in lines
+    _, stepped = blocks.filter_deck(env, 0.9, 1.5e-6, 12.5e-6, 8.5e-6)
+    assert "VPSB pstepb 0 pwl(0 0 8.500000e-06 0 8.500150e-06 1.8)" in stepped.splitlines()
+    assert "tran 1n 1.250000e-05 0 4n" in stepped
+    for bad in (1e-6, 12.5e-6, 13e-6):           # before PRE, at or after the end
+        with pytest.raises(ValueError):
+            blocks.filter_deck(env, 0.9, 1.5e-6, 12.5e-6, bad)
     # one ac a trim code, its trim lines the code's complement: code 6 is TN = 0 0 1
     acs = [ln for ln in lines if ln.startswith("wrdata lpf_ac_t")]
     assert acs == [f"wrdata lpf_ac_t{k}.txt zr zi" for k in range(8)]
@@ -521,13 +529,46 @@ def test_rise_tau_known_answer():
         blocks.rise_tau(t, np.where(t < ten, 0.0, 0.889 * (1 - np.exp(-(t - ten) / 1e-6))), ten)
 
 
+def test_step_level_known_answer():
+    t = np.linspace(8e-6, 12e-6, 4001)
+    ts = 8.5e-6
+    v = np.where(t < ts, 0.892, 1.187 - 0.295 * np.exp(-(t - ts) / 150e-9))
+    assert blocks.step_level(t, v, ts) == pytest.approx(1.187, abs=1e-6)
+    # a step of a sixth of the supply still counts; a flat record (the step did not act), a
+    # fall, a record not settled (tau 2 us in 3.5 us), NaN, a step outside the record all fail
+    for bad_v, bad_t in ((np.full_like(t, 0.892), ts), (1.784 - v, ts),
+                         (np.where(t < ts, 0.892, 1.187 - 0.295 * np.exp(-(t - ts) / 2e-6)), ts),
+                         (np.where(t > 11e-6, np.nan, v), ts), (v, 7e-6), (v, 12e-6)):
+        with pytest.raises(ValueError):
+            blocks.step_level(t, bad_v, bad_t)
+    with pytest.raises(ValueError):
+        blocks.step_level(t[:3], v[:3], ts)
+
+
+def test_mean_lag_known_answer():
+    t = np.linspace(0, 4e-6, 4001)
+    # VCTRL 10 mV under the level throughout, then an exponential lag: 0.1 V e^(-t / 0.2 us)
+    assert blocks.mean_lag(t, np.full_like(t, 1.18), 1.19, 0.48e-6, 3.04e-6) == \
+        pytest.approx(0.01, rel=1e-9)
+    v = 1.19 - 0.1 * np.exp(-t / 0.2e-6)
+    want = 0.1 * 0.2e-6 * (np.exp(-0.48 / 0.2) - np.exp(-3.04 / 0.2)) / 2.56e-6
+    assert blocks.mean_lag(t, v, 1.19, 0.48e-6, 3.04e-6) == pytest.approx(want, rel=1e-4)
+    # above the level: negative, by as much
+    assert blocks.mean_lag(t, 2.38 - v, 1.19, 0.48e-6, 3.04e-6) == pytest.approx(-want, rel=1e-4)
+    for t0, t1 in ((3.04e-6, 0.48e-6), (0.48e-6, 5e-6), (-1e-9, 1e-6)):
+        with pytest.raises(ValueError):
+            blocks.mean_lag(t, v, 1.19, t0, t1)
+    with pytest.raises(ValueError):
+        blocks.mean_lag(t, np.where(t > 1e-6, np.nan, v), 1.19, 0.48e-6, 3.04e-6)
+
+
 # ------------------------------------------------------------------ parameter file
 
 LPF = {k: (10e3 + 4e3 * k, 35e-12, 0.45e-12) for k in range(8)}
 
 
 def params_ok(tmp_path):
-    scal = {"fref": 5e7, "vdd": 1.8, "vpre": 0.889, "r_pre": 8e4, "tau_vpre": 7e-8,
+    scal = {"fref": 5e7, "vdd": 1.8, "vpre": 0.889, "vpre_hi": 1.187, "r_pre": 8e4, "tau_vpre": 7e-8,
             "vco_start": 3e-10, "div_delay": 1.7e-10, "restart_setup": 3.5e-10}
     vco = {5: ([0.3, 0.9, 1.5], [1.1e9, 1.3e9, 1.6e9]), 31: ([0.3, 1.5], [5e8, 7e8])}
     cp = {0.9: ([-1e-9, 0.0, 1e-9], [-4e-14, 1e-15, 3e-14])}
@@ -541,6 +582,9 @@ def test_params_round_trip(tmp_path):
     text = path.read_text()
     assert text.startswith("# test\n")
     assert "lpf_rc 3 22000 3.5e-11 4.5e-13" in text.splitlines()
+    # vpre_hi on the line after vpre
+    lines = text.splitlines()
+    assert lines[lines.index("vpre 0.889") + 1] == "vpre_hi 1.187"
     s, vco, cp, lpf = blocks.read_params(text)
     assert s == pytest.approx(scal)
     assert list(vco) == [5, 31] and vco[5][1][2] == pytest.approx(1.6e9)
@@ -563,7 +607,11 @@ def test_params_bad_input(tmp_path):
                 text.replace("lpf_rc 5 30000", "lpf_rc 8 30000"),         # code out of range
                 text.replace("lpf_rc 5 30000", "lpf_rc 5 -30000"),        # not positive
                 text.replace("lpf_rc 5 30000 3.5e-11", "lpf_rc 5 30000"),  # a field missing
-                text + "lpf_r 18000\n"):                      # the untrimmed key, no longer read
+                text + "lpf_r 18000\n",                      # the untrimmed key, no longer read
+                text + "vpre_hi 1.2\n",                       # vpre_hi twice
+                text.replace("vpre_hi 1.187", "vpre_hi 1.1x"),  # garbled
+                text.replace("vpre_hi 1.187", "vpre_hi 0.8"),   # not above vpre
+                text.replace("vpre_hi 1.187", "vpre_hi")):      # no value
         with pytest.raises(ValueError):
             blocks.read_params(bad)
     with pytest.raises(ValueError):
@@ -572,6 +620,14 @@ def test_params_bad_input(tmp_path):
     with pytest.raises(ValueError):
         blocks.write_params(tmp_path / "q.txt", [], scal, {40: ([0.3], [1e9])},
                             {0.9: ([0, 1e-9], [0, 1e-15])}, LPF)
+    # a file from before the preset step (no vpre_hi) still reads, without the key
+    assert "vpre_hi" not in blocks.read_params(text.replace("vpre_hi 1.187\n", ""))[0]
+    # but a writer must give it, above vpre
+    for bad in ({k: v for k, v in scal.items() if k != "vpre_hi"}, dict(scal, vpre_hi=0.889),
+                dict(scal, vpre_hi=float("nan"))):
+        with pytest.raises(ValueError):
+            blocks.write_params(tmp_path / "q.txt", [], bad, {1: ([0.3], [1e9])},
+                                {0.9: ([0, 1e-9], [0, 1e-15])}, LPF)
     with pytest.raises(ValueError):                           # a code without its filter
         blocks.write_params(tmp_path / "q.txt", [], scal, {1: ([0.3], [1e9])},
                             {0.9: ([0, 1e-9], [0, 1e-15])}, {k: LPF[k] for k in range(7)})

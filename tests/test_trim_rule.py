@@ -206,7 +206,7 @@ def write_run(folder, k0, icp, scale=2e10, bands=None, ns=blocks.N_ALL):
     synthetic lock points at each N of ns, every one at Kvco / f = 0.4 /V and pump gain icp: at
     the bands given, or (None) at the band the search ends on and its two neighbours."""
     folder.mkdir(parents=True)
-    scal = {"fref": 5e7, "vdd": 1.8, "vpre": 0.9, "r_pre": 2e3, "tau_vpre": 5e-9,
+    scal = {"fref": 5e7, "vdd": 1.8, "vpre": 0.9, "vpre_hi": 1.2, "r_pre": 2e3, "tau_vpre": 5e-9,
             "vco_start": 5e-10, "div_delay": 1.7e-10, "restart_setup": 3.5e-10}
     lpf = {k: (9.5e3 * (1 + 0.4 * k), 35e-12, 0.45e-12) for k in range(8)}
     cp = {0.9: ([-1e-9, 0.0, 1e-9], [-4e-14, 0.0, 4e-14])}

@@ -10,7 +10,11 @@ parasitic pole lies above the fit's range, and the worst error of each fit is ke
 (e) The preset: a transient of pll_bias (EN rising at 10 ns) with pll_lpf (at TRIM_PRESET, the
 logic's trim whenever the preset is on: every filter unit in) and its loads on VPRE and pll_outbuf on VBN: VPRE's own rise with
 PRE low gives vpre and tau_vpre; PRE then rises and VCTRL's charging is fitted with an ideal
-vpre behind r_pre into the measured R, C1, C2 of that code.
+vpre behind r_pre into the measured R, C1, C2 of that code. Then, under the preset, PSTEP rises
+(pll_bias's preset step, low until then): VPRE's settled level gives vpre_hi (step_level), and
+VCTRL's mean shortfall below it over the sequencer's gain count (GAIN_SETTLE to GAIN_SETTLE +
+GAIN_COUNT after the step) gives vctrl_hi_lag (mean_lag): how far the filter, through pll_lpf's
+preset switch, is from the level the count assumes.
 """
 
 import math
@@ -32,9 +36,12 @@ from .base import _finite  # noqa: E402,F401
 AC_FMIN, AC_FMAX = 1e4, 1e8
 T_EN_BIAS = 10e-9
 PRESET_SKIP = 0.5e-9        # the preset fit starts this long after PRE rises (its edge)
+T_STEP_REC = 4e-6           # the record after PSTEP rises (VPRE's level is read at its end)
+GAIN_SETTLE = 24 * PERIOD   # the sequencer's cycles after a preset level change before a count
+GAIN_COUNT = 128 * PERIOD   # and the count at VPRE_HI (SETTLE_K, W_GAIN of the interface)
 
 
-def filter_deck(env, vc, t_pre, t_stop):
+def filter_deck(env, vc, t_pre, t_stop, t_step=None):
     """Two decks for (d) and (e), (ac, tran): an op + ac of the filter with its loads on VCTRL, and
     a transient of the bias block with the filter and its loads. They share no node, so each runs
     alone: the transient then carries none of the ac part's devices at each of its time steps (at
@@ -53,7 +60,10 @@ def filter_deck(env, vc, t_pre, t_stop):
 
     The ac filter's trim lines come from sources VTA2..VTA0, altered between the ac runs (one
     a code of TRIMS, each written to lpf_ac_tK.txt); the transient's filter has its trim lines
-    at TRIM_PRESET."""
+    at TRIM_PRESET. pll_bias's PSTEP is low, and rises at t_step when given (t_pre < t_step <
+    t_stop)."""
+    if t_step is not None and not t_pre < t_step < t_stop:
+        raise ValueError("filter_deck: PSTEP must rise after PRE and before the end")
     vdd = env["vdd"]
     acs = []
     for code in TRIMS:
@@ -94,6 +104,8 @@ VENA ena 0 {vdd}
 Xvcoa vca 0 0 0 0 0 ena outa vdd 0 pll_vco
 Cwoa outa 0 {C_OUT_WIRE}
 """ + control.format("op\n" + "\n".join(acs))
+    pstep = ("VPSB pstepb 0 0" if t_step is None else
+             f"VPSB pstepb 0 pwl(0 0 {t_step:.6e} 0 {t_step + EDGE:.6e} {vdd})")
     tran = f"""lpf_preset: the preset from pll_bias through the loop filter
 {spicerun.includes(env)}
 VDD vdd 0 {vdd}
@@ -102,7 +114,8 @@ VENP enp 0 0
 * ---- (e) pll_bias with EN rising, pll_lpf with its loads on VPRE, pll_outbuf on VBN
 VENB enb 0 pwl(0 0 {T_EN_BIAS:.6e} 0 {T_EN_BIAS + EDGE:.6e} {vdd})
 VPRB preb 0 pwl(0 0 {t_pre:.6e} 0 {t_pre + EDGE:.6e} {vdd})
-Xbias enb vpreb vbnb vdd 0 pll_bias
+{pstep}
+Xbias enb vpreb vbnb pstepb vdd 0 pll_bias
 {tpre}
 Xlpfb vcb2 preb vpreb tb2 tb1 tb0 0 pll_lpf
 Cwb vcb2 0 {C_VCTRL_WIRE}
@@ -224,12 +237,53 @@ def rise_tau(t, v, t_start):
     return final, float(x[0] - t_start)
 
 
+def step_level(t, v, t_step, least=0.1):
+    """The level that v (VPRE) settles at after PSTEP rises at t_step: v's last point, where v has
+    risen from its value at t_step by more than `least` (V). ValueError on too few points, a
+    non-finite value, t_step outside the record, a smaller rise (the step did not act), or a record
+    not settled at its end (its last tenth after t_step moves by more than 0.2 % of the rise)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 4 or t.size != v.size or not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
+        raise ValueError("step_level: need at least 4 finite points")
+    if not t[0] <= t_step < t[-1]:
+        raise ValueError("step_level: the step lies outside the record")
+    v0 = float(np.interp(t_step, t, v))
+    final = float(v[-1])
+    if not final - v0 > least:
+        raise ValueError(f"step_level: VPRE rose {1e3 * (final - v0):.1f} mV after the step, "
+                         f"not more than {1e3 * least:g} mV")
+    tail = t >= t[-1] - (t[-1] - t_step) / 10
+    if np.ptp(v[tail]) > 2e-3 * (final - v0):
+        raise ValueError("step_level: not settled at the end of the record")
+    return final
+
+
+def mean_lag(t, v, level, t0, t1):
+    """The time average of level - v(t) over t0..t1 (trapezoids on the record's points, the ends
+    interpolated): positive where v lies below level. ValueError on a window that is empty, runs
+    backwards or leaves the record, or a non-finite value."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or t.size != v.size or not np.all(np.isfinite(v)) or not np.isfinite(level):
+        raise ValueError("mean_lag: need at least 2 finite points and a finite level")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise ValueError("mean_lag: the window must lie inside the record and rise")
+    inside = (t > t0) & (t < t1)
+    x = np.concatenate([[t0], t[inside], [t1]])
+    y = level - np.concatenate([[np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]])
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(x)) / 2 / (t1 - t0))
+
+
 def filter_and_preset(env, name, vc=0.9, t_pre=1.5e-6, t_after=7e-6):
     """Measure (d) and (e). Returns dict lpf {code: (R, C1, C2)} for every code of TRIMS, fit_err
-    {code: worst relative error of its fit}, vpre, tau_vpre, r_pre, preset_misfit.
+    {code: worst relative error of its fit}, vpre, tau_vpre, r_pre, preset_misfit, vpre_hi and
+    vctrl_hi_lag (V).
     The ac runs' VCTRL sits at vc; VPRE must have settled before PRE rises at t_pre (rise_tau
-    checks), and VCTRL must cover 1 - 1/e of its way to VPRE in the t_after that follow."""
-    ac, tran = filter_deck(env, vc, t_pre, t_pre + t_after)
+    checks), and VCTRL must cover 1 - 1/e of its way to VPRE in the t_after that follow; PSTEP
+    rises at their end, and VPRE must have settled T_STEP_REC later (step_level)."""
+    t_step = t_pre + t_after
+    ac, tran = filter_deck(env, vc, t_pre, t_step + T_STEP_REC, t_step)
     spicerun.run(env, name, ac)
     spicerun.run(env, f"{name}_preset", tran)
     lpf, errs = {}, {}
@@ -251,7 +305,7 @@ def filter_and_preset(env, name, vc=0.9, t_pre=1.5e-6, t_after=7e-6):
     # The fit starts as PRE's edge ends, from the measured VCTRL and C1's voltage (VCTRL - NZ):
     # with the follower's few kohm, C2 charges within a few ns, and a later start (50 ns, with the
     # earlier resistive preset) left VCTRL too near VPRE to fit (ff)
-    after = t >= t_pre + PRESET_SKIP
+    after = (t >= t_pre + PRESET_SKIP) & (t <= t_step)
     t1 = t[after] - t[after][0]
     v_c = w["v(vcb2)"][after]
     if abs(v_c[-1] - v_c[0]) < (1 - math.exp(-1)) * abs(vpre - v_c[0]):
@@ -259,7 +313,10 @@ def filter_and_preset(env, name, vc=0.9, t_pre=1.5e-6, t_after=7e-6):
                          f"{t_after * 1e6:g} us: too slow to fit")
     v_c1 = float(v_c[0] - w["v(xlpfb.nz)"][after][0])
     r_pre, misfit = fit_preset(t1, v_c, v_c1, vpre, r, c1, c2)
+    hi = t >= t_step
+    vpre_hi = step_level(t[hi], w["v(vpreb)"][hi], t_step)
+    lag = mean_lag(t, w["v(vcb2)"], vpre_hi, t_step + GAIN_SETTLE, t_step + GAIN_SETTLE + GAIN_COUNT)
     return {"lpf": lpf, "fit_err": errs, "vpre": vpre, "tau_vpre": tau, "r_pre": r_pre,
-            "preset_misfit": misfit}
+            "preset_misfit": misfit, "vpre_hi": vpre_hi, "vctrl_hi_lag": lag}
 
 

@@ -27,18 +27,25 @@ from .base import _finite  # noqa: E402,F401
 
 # ---------------------------------------------------------------------------------------- parameter file
 
-SCALAR_KEYS = ("fref", "vdd", "vpre", "r_pre", "tau_vpre", "vco_start", "div_delay", "restart_setup")
+SCALAR_KEYS = ("fref", "vdd", "vpre", "vpre_hi", "r_pre", "tau_vpre", "vco_start", "div_delay",
+               "restart_setup")
+# vpre_hi (VPRE with pll_bias's PSTEP high, filter_and_preset) came with the preset step: a file
+# from before it has none, and read_params still reads it (a reader that needs the key indexes it
+# and fails); write_params always writes it.
+READ_OPTIONAL = ("vpre_hi",)
 
 
 def write_params(path, comments, scalars, vco, cp, lpf):
     """Write the model parameter file. scalars: every key of SCALAR_KEYS; vco: {band: (vc, f)}
     with vc rising; cp: {vc: (d, q)} with d rising; lpf: {trim code: (R, C1, C2)} for every code
     of TRIMS. Raises ValueError on a missing or extra key or code, a non-finite or non-positive
-    filter figure, a band outside 0..31 or points that do not rise."""
+    filter figure, a band outside 0..31 or points that do not rise, or vpre_hi not above vpre."""
     missing = [k for k in SCALAR_KEYS if k not in scalars]
     extra = [k for k in scalars if k not in SCALAR_KEYS]
     if missing or extra:
         raise ValueError(f"write_params: missing {missing}, unknown {extra}")
+    if not _finite(scalars["vpre_hi"], "vpre_hi") > _finite(scalars["vpre"], "vpre"):
+        raise ValueError("write_params: vpre_hi must lie above vpre")
     if not vco or not cp:
         raise ValueError("write_params: no vco_f or no cp_q records")
     if sorted(lpf) != list(TRIMS):
@@ -69,7 +76,8 @@ def write_params(path, comments, scalars, vco, cp, lpf):
 def read_params(text):
     """Parse a parameter file's text (Interface 1): (scalars, vco, cp, lpf) as write_params takes
     them. ValueError on an unknown key, a missing or repeated scalar or trim code, a record of the
-    wrong length or a garbled number."""
+    wrong length or a garbled number, or a vpre_hi not above vpre; vpre_hi alone may be missing
+    (READ_OPTIONAL)."""
     scalars, vco, cp, lpf = {}, {}, {}, {}
     for no, line in enumerate(text.splitlines(), 1):
         s = line.strip()
@@ -111,12 +119,14 @@ def read_params(text):
                 raise ValueError("unknown key")
         except ValueError as exc:
             raise ValueError(f"line {no} ({key}): {exc}") from None
-    missing = [k for k in SCALAR_KEYS if k not in scalars]
+    missing = [k for k in SCALAR_KEYS if k not in scalars and k not in READ_OPTIONAL]
     codes = [c for c in TRIMS if c not in lpf]
     if missing or codes or not vco or not cp:
         raise ValueError(f"parameter file: missing {missing or ''}"
                          f"{f' lpf_rc {codes}' if codes else ''}{' vco_f' if not vco else ''}"
                          f"{' cp_q' if not cp else ''}")
+    if "vpre_hi" in scalars and not scalars["vpre_hi"] > scalars["vpre"]:
+        raise ValueError("parameter file: vpre_hi must lie above vpre")
     return scalars, vco, cp, lpf
 
 
