@@ -38,7 +38,7 @@ T_EN_BIAS = 10e-9
 PRESET_SKIP = 0.5e-9        # the preset fit starts this long after PRE rises (its edge)
 T_STEP_REC = 4e-6           # the record after PSTEP rises (VPRE's level is read at its end)
 GAIN_SETTLE = 24 * PERIOD   # the sequencer's cycles after a preset level change before a count
-GAIN_COUNT = 128 * PERIOD   # and the count at VPRE_HI (SETTLE_K, W_GAIN of the interface)
+GAIN_COUNT = 128 * PERIOD   # and the count at VPRE_HI (pll_ctrl_seq's SETTLE_K and W_GAIN)
 
 
 def filter_deck(env, vc, t_pre, t_stop, t_step=None):
