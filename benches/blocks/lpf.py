@@ -313,8 +313,7 @@ def filter_and_preset(env, name, vc=0.9, t_pre=1.5e-6, t_after=7e-6):
                          f"{t_after * 1e6:g} us: too slow to fit")
     v_c1 = float(v_c[0] - w["v(xlpfb.nz)"][after][0])
     r_pre, misfit = fit_preset(t1, v_c, v_c1, vpre, r, c1, c2)
-    hi = t >= t_step
-    vpre_hi = step_level(t[hi], w["v(vpreb)"][hi], t_step)
+    vpre_hi = step_level(t, w["v(vpreb)"], t_step)
     lag = mean_lag(t, w["v(vcb2)"], vpre_hi, t_step + GAIN_SETTLE, t_step + GAIN_SETTLE + GAIN_COUNT)
     return {"lpf": lpf, "fit_err": errs, "vpre": vpre, "tau_vpre": tau, "r_pre": r_pre,
             "preset_misfit": misfit, "vpre_hi": vpre_hi, "vctrl_hi_lag": lag}
