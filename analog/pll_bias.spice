@@ -148,13 +148,16 @@
 *   ss_cold   > 5 us    > 5 us     -157.4 mV  -116.6 mV 3.50 % 1.55 us  1.97 us    +23.1 mV  +2.99 mV 0.09 %
 *   VCTRL 5 us after the rise: 0.8 / 6.2 / 77.2 mV under VPRE_HI (tt / ss / ss_cold); VPRE
 *   itself was 23.9 / 28.4 / 18.7 mV under it at 0.48 us (the switch's current through the
-*   divider's resistance).
-*   So SETTLE_K = 24 cycles is enough after PSTEP falls (the count's error 0.05..0.13 %, a
-*   tenth to a sixth of one count in 128, though VCTRL is within 1 mV only after 1.2..1.7 us)
+*   divider's resistance). The model bench's own reading (blocks.filter_and_preset: its preset
+*   deck, pll_pfdcp extracted, PSTEP rising under the preset; `signoff sim
+*   signoff/metxpll.toml model --corner tt`): vpre_hi 1.1854 V (VPRE 4 us after the step),
+*   VCTRL's mean shortfall over the window 20.92 mV.
+*   So SETTLE_K = 24 cycles is enough after PSTEP falls (the count's error 0.05..0.13 %, 0.07
+*   to 0.17 of one count in 128, though VCTRL is within 1 mV only after 1.2..1.7 us)
 *   and is not enough after it rises, nor would any wait of the sequencer's be: the rise is
 *   set by pll_lpf's preset switch, an nfet_01v8_lvt whose gate drive VDD - VPRE_HI is 0.59 V
 *   at ss_cold (0.61 V at tt), near its threshold. With an ideal 1 ohm source in place of this
-*   cell (the same filter deck), VCTRL's mean error over the window was -19.1 mV at tt
+*   cell (pll_lpf alone under the preset, the same headers), VCTRL's mean error over the window was -19.1 mV at tt
 *   (0.892 -> 1.192 V), -38.8 mV at ss and -38.9 mV at ss_cold (0.84 -> 1.14 V; VCTRL 1.050 V
 *   at ss_cold 5 us later), -3.4 mV at ff and -0.8 mV at ff_hot (0.94 -> 1.24 V); the switch
 *   4x wider (24/0.15) gave -3.7 mV at tt and -37.9 mV at ss_cold. A step down instead (the
