@@ -55,8 +55,8 @@
 //                  (or 31) after the five binary ones, the search ending on that band or the one
 //                  under it, the release, lock within 20 us.
 //   gain_bad_search, gain_bad_hold
-//                  a count that can't occur in the loop: the tuning x 0.6 while pstep is high, so
-//                  the count at VPRE_HI falls under the count at VPRE (dcnt <= 0). Search (N =
+//                  a count that can't occur in the loop: the tuning x 1.5 while pstep is high, so
+//                  the count at VPRE_LO rises over the count at VPRE (dcnt <= 0). Search (N =
 //                  19): FAIL with cal_fail after the gain step, the safe state held, no release.
 //                  Hold band (band 13): the release through the hold on the rule's SAFE code
 //                  (bad high), cal_fail set.
@@ -82,8 +82,8 @@
 //                  slower neighbour, five windows of 32, the gain step's two of 128 on 31 itself,
 //                  band 31, the release, lock.
 //   near_tie       the rule on exact counts: a second pll_ctrl (u_syn) on a synthetic FB whose
-//                  frequency per band is a ratio that makes every window's count exact (1.1 times
-//                  faster while pstep is high): count(c) = 33 over 32 cycles and count(c + 1) = q
+//                  frequency per band is a ratio that makes every window's count exact (8/9 of it
+//                  while pstep is high): count(c) = 33 over 32 cycles and count(c + 1) = q
 //                  over the gain step's 128 at VPRE, 4 x 33 + q against 256: q = 124 (a tie) keeps
 //                  c, 125 takes c + 1, 123 keeps c, for c = 12 (binary search) and c = 0 (the
 //                  code-0 step: q = 125 takes 1, 124 keeps 0); the gain step's two windows of 128
@@ -109,8 +109,8 @@
 // to it (|d - lag| within |e| periods plus an oscillator period, lag the release's delay after
 // its reference edge: 0 in RTL, a register's delay at gate level).
 // check_gain (cold, hold, gain_step, release_track): pstep rose once and stayed high for exactly
-// SETTLE_K + W_GAIN = 152 reference cycles; VCTRL at the end of the count at VPRE_HI within 10 mV
-// of the parameter file's vpre_hi and, at the end of the hold, within 10 mV of vpre; the held
+// SETTLE_K + W_GAIN = 152 reference cycles; VCTRL at the end of the count at VPRE_LO within 10 mV
+// of the parameter file's vpre_lo and, at the end of the hold, within 10 mV of vpre; the held
 // dcnt 1..127 and the rule's bad low.
 // Every case also counts the model's own assertions (pll_top_model, +soft_assert) as failures.
 // Prints "CHECK PASS|FAIL name: detail" for each check, then "case_checks K", "case_failures K"
@@ -165,7 +165,7 @@ module logic_tb;
   logic_tb_windows u_win (.ref_clk(ref_clk), .state(u_top.u_ctrl.state), .band(band), .pstep(pstep));
 
   // ---- the gain step: pstep's rises and falls, and VCTRL at the last falling reference edge
-  // with pstep high (the end of the count at VPRE_HI) and at the last one of the hold (just before
+  // with pstep high (the end of the count at VPRE_LO) and at the last one of the hold (just before
   // the release); mid-cycle, away from the pump's packets at the rising edges
   real t_pstep_rise = -1.0, t_pstep_fall = -1.0, v_pstep_fall = -1.0, v_release = -1.0;
   int  pstep_rises = 0;
@@ -179,7 +179,7 @@ module logic_tb;
     if (pre === 1'b1 && div_hold === 1'b1) v_release = u_top.vctrl_now();
   end
   // a count that can't occur, made in the loop: the tuning scaled by gain_scale while pstep is
-  // high (cases gain_bad_*: gain_scale 0.9, so the count at VPRE_HI falls below the count at VPRE)
+  // high (cases gain_bad_*: gain_scale 1.5, so the count at VPRE_LO rises over the count at VPRE)
   real gain_scale = 1.0;
   always @(pstep) if (gain_scale != 1.0) fscale = (pstep === 1'b1) ? gain_scale : 1.0;
 
@@ -235,8 +235,9 @@ module logic_tb;
   logic_tb_windows u_syn_win (.ref_clk(ref_clk), .state(u_syn.state), .band(syn_band),
                               .pstep(syn_pstep));
 
-  // The synthetic FB: in band b, syn_num[b] edges every syn_den[b] reference cycles (9/8 of that
-  // while pstep is high: the preset step speeds it, so the gain step's difference is positive),
+  // The synthetic FB: in band b, syn_num[b] edges every syn_den[b] reference cycles (8/9 of that
+  // while pstep is high: the preset stepped down slows it, so the gain step's difference is
+  // positive),
   // spread as evenly as whole cycles allow: in the k-th cycle from each band change, each change
   // of pstep and each new table (syn_kick; cycle 0 the one the change came in), floor((k + 1) num / den) - floor(k num / den) edges,
   // 1 ns pulses 5 ns apart from 6 ns after the reference edge, so that every edge lies well
@@ -262,11 +263,11 @@ module logic_tb;
       join_none
     end
   end
-  task automatic syn_train(input int g, input logic [4:0] b, input bit fast);
+  task automatic syn_train(input int g, input logic [4:0] b, input bit slow);
     longint nn, dd, k, m;
     real    t_cyc;
-    nn = fast ? 9 * syn_num[b] : syn_num[b];
-    dd = fast ? 8 * syn_den[b] : syn_den[b];
+    nn = slow ? 8 * syn_num[b] : syn_num[b];
+    dd = slow ? 9 * syn_den[b] : syn_den[b];
     k  = 0;
     while (syn_gen == g) begin
       // cycle 0 is the one the change came in (on its reference edge, or a register's delay
@@ -445,7 +446,7 @@ module logic_tb;
 
   // The counting windows of the search since it began: n_bin windows of W = 32 cycles with pstep
   // low at every cycle, then, when gain_band >= 0, the gain step's two on gain_band: W_GAIN = 128
-  // cycles with pstep high at every cycle (VPRE_HI), then W_NEAR = 128 with pstep low (VPRE).
+  // cycles with pstep high at every cycle (VPRE_LO), then W_NEAR = 128 with pstep low (VPRE).
   task automatic check_windows(input string tag, input int n_bin, input int gain_band);
     bit ok;
     int n_exp;
@@ -470,11 +471,11 @@ module logic_tb;
   endtask
 
   // The gain step in the loop: pstep rose once and stayed high for SETTLE_K + W_GAIN = 24 + 128
-  // reference cycles exactly; VCTRL at the end of the count at VPRE_HI (the last falling
-  // reference edge with pstep high) within 10 mV of the parameter file's vpre_hi, and at the end
+  // reference cycles exactly; VCTRL at the end of the count at VPRE_LO (the last falling
+  // reference edge with pstep high) within 10 mV of the parameter file's vpre_lo, and at the end
   // of the hold (the last falling edge before the release) within 10 mV of vpre (back at the
   // preset);
-  // the held counts those of a ring that speeds up with its control voltage: dcnt 1..127, the
+  // the held counts those of a ring that slows with its control voltage lowered: dcnt 1..127, the
   // rule's bad low. Prints the counts.
   task automatic check_gain(input string tag);
     int d, e;
@@ -485,10 +486,10 @@ module logic_tb;
           $sformatf("pstep rose %0d times, high %0.3f ns (%0.2f reference cycles; 24 + 128 = 152 expected), now %b",
                     pstep_rises, (t_pstep_fall - t_pstep_rise) * 1e9,
                     (t_pstep_fall - t_pstep_rise) / period, pstep));
-    check($abs(v_pstep_fall - vpre_hi) <= 0.01 && $abs(v_release - vpre) <= 0.01,
-          {tag, "_vctrl_vpre_hi"},
-          $sformatf("VCTRL %0.4f V at pstep's fall (vpre_hi %0.4f V), %0.4f V at the release (vpre %0.4f V)",
-                    v_pstep_fall, vpre_hi, v_release, vpre));
+    check($abs(v_pstep_fall - vpre_lo) <= 0.01 && $abs(v_release - vpre) <= 0.01,
+          {tag, "_vctrl_vpre_lo"},
+          $sformatf("VCTRL %0.4f V at pstep's fall (vpre_lo %0.4f V), %0.4f V at the release (vpre %0.4f V)",
+                    v_pstep_fall, vpre_lo, v_release, vpre));
     check(d >= 1 && d <= 127 && ref_bad === 1'b0, {tag, "_counts"},
           $sformatf("dcnt %0d, ecnt %0d, the rule's bad %b", d, e, ref_bad));
     $display("INFO %s gain step: dcnt %0d ecnt %0d band %0d n %0d", tag, d, e, band, n);
@@ -856,8 +857,8 @@ module logic_tb;
                   $sformatf("N %0d no lock point", n)));
   endtask
 
-  // A count that can't occur, in the loop: the tuning drops to 0.6 of itself while pstep is high
-  // (gain_scale), so the count at VPRE_HI falls under the count at VPRE and dcnt <= 0.
+  // A count that can't occur, in the loop: the tuning rises to 1.5 times itself while pstep is
+  // high (gain_scale), so the count at VPRE_LO rises over the count at VPRE and dcnt <= 0.
   //   search (N = 19): the calibration fails after the gain step: cal_fail, the safe state (state
   //   FAIL, en and pre high, locked low) held, no release (div_hold never high), the rule's bad
   //   high on the held counts.
@@ -866,7 +867,7 @@ module logic_tb;
   task automatic case_gain_bad(input bit search);
     bit held;
     n          = 19;
-    gain_scale = 0.6;
+    gain_scale = 1.5;
     if (search) begin
       start(n, 2'd1);
       for (int i = 0; i < 1000 && u_top.u_ctrl.state !== 3'd6; i++) @(negedge ref_clk);

@@ -6,7 +6,7 @@ comparison on its response.
 The run, at one corner and one N. Every block is measured first (benches/blocks/; nothing is
 cached between runs):
   lpf      the filter's R, C1, C2 at each trim code and the preset: pll_bias's VPRE, tau_vpre and
-           r_pre, and VPRE with PSTEP high, vpre_hi (blocks.filter_and_preset)
+           r_pre, and VPRE with PSTEP high, vpre_lo (blocks.filter_and_preset)
   bands    every band at VCTRL = VPRE in one tuning deck (blocks.all_bands_runs; pll_vco with its
            real loads, pll_div's front at N = 20: blocks (a)); for each N of 16..22 the band the
            logic's search ends on at VPRE (blocks.search_band on those frequencies: the binary
@@ -90,7 +90,7 @@ measured above):
 Prints (loop run, transistors, unless the name says model):
   n, band, trim   the run's N, the band the search deck finds at VPRE and the rule's code there
   vpre_v          the preset voltage (pll_bias into pll_lpf)
-  vpre_hi_v       the preset voltage with pll_bias's PSTEP high (written into the model's file)
+  vpre_lo_v       the preset voltage with pll_bias's PSTEP high (written into the model's file)
   restart_setup_ps  the hold cell's setup window in the run's band at VPRE (blocks.restart_setup),
                   the release model's restart_setup
   freq_error_pct  the oscillator's frequency error at the release, f(band, VPRE) / (N x 50 MHz) - 1,
@@ -263,27 +263,24 @@ def bands_at(env, vpre, steps=blocks.STEPS, name="bands"):
 
 def gain_step(env, n, pre, trials):
     """The sequencer's gain step after the search (pll_ctrl_seq): its band m (blocks.gain_band of
-    the search deck's steps) at VPRE and at VPRE_HI in one tuning deck (gain: two levels, the
+    the search deck's steps) at VPRE and at VPRE_LO in one tuning deck (gain: two levels, the
     divider at N), and the counts it reads: dcnt and ecnt at the counts' expected values rounded
     (the run's reading, for the trim), and every reading the window's phase allows
-    (blocks.gain_readings, printed with the codes they give). dict: band, f_lo, f_hi, dcnt, ecnt,
+    (blocks.gain_readings, printed with the codes they give). dict: band, f_pre, f_step, dcnt, ecnt,
     readings."""
     m = blocks.gain_band(trials)
     guess = next((f for c, f, _ in trials if c == m), n * F_REF)
     runs = [[{"code": m, "vc": round(pre["vpre"], 6), "n": n, "lo": f"{0.8 * guess:.6e}",
               "hi": f"{1.25 * guess:.6e}"}],
-            [{"code": m, "vc": round(pre["vpre_hi"], 6), "n": n, "lo": "fm0", "hi": "1.4*fm0"}]]
+            [{"code": m, "vc": round(pre["vpre_lo"], 6), "n": n, "lo": "0.6*fm0", "hi": "1.05*fm0"}]]
     levels, _ = blocks.run_tuning(env, "gain", runs)
     if len(levels) != 2:
         raise spicerun.BenchError(f"the gain step's deck gave {len(levels)} levels, not 2")
-    f_lo, f_hi = levels[0]["f"], levels[1]["f"]
+    f_pre, f_step = levels[0]["f"], levels[1]["f"]
     glim = blocks.gain_limits()
-    t = n * F_REF
-    lo = round(glim["W_NEAR"] * f_lo / t)
-    dcnt = round(glim["W_GAIN"] * f_hi / t) - lo
-    ecnt = max(-128, min(127, lo - glim["W_NEAR"]))
-    return {"band": m, "f_lo": f_lo, "f_hi": f_hi, "dcnt": dcnt, "ecnt": ecnt,
-            "readings": sorted(set(blocks.gain_readings(f_lo, f_hi, n, glim)) | {(dcnt, ecnt)})}
+    dcnt, ecnt = blocks.gain_nominal(f_pre, f_step, n, glim)
+    return {"band": m, "f_pre": f_pre, "f_step": f_step, "dcnt": dcnt, "ecnt": ecnt,
+            "readings": sorted(set(blocks.gain_readings(f_pre, f_step, n, glim)) | {(dcnt, ecnt)})}
 
 
 def blocks_at(env, n, pre, limits, pump_vcs=()):
@@ -309,7 +306,7 @@ def blocks_at(env, n, pre, limits, pump_vcs=()):
                                   f"{target / 1e6:g} MHz")
     vlock, kvco = blocks.lock_point(v, f, target)
     gain = gain_step(env, n, pre, trials)
-    stage("the gain step's band at VPRE and VPRE_HI")
+    stage("the gain step's band at VPRE and VPRE_LO")
     trims = blocks.rule_trims(env, [(code, n, dc, ec) for dc, ec in gain["readings"]])
     trim, bad = trims[(code, n, gain["dcnt"], gain["ecnt"])]
     if bad:
@@ -647,7 +644,7 @@ def model_params(env, b, n, div_delay):
     pre = b["pre"]
     # tau_vpre 0: VPRE has settled long before the release (the bias wait), as tb_step's run from
     # the preset (+trel) needs; the step's run holds PRE low throughout, where VPRE plays no part
-    scalars = {"fref": F_REF, "vdd": env["vdd"], "vpre": pre["vpre"], "vpre_hi": pre["vpre_hi"],
+    scalars = {"fref": F_REF, "vdd": env["vdd"], "vpre": pre["vpre"], "vpre_lo": pre["vpre_lo"],
                "r_pre": pre["r_pre"], "tau_vpre": 0.0, "vco_start": b["vco_start"], "div_delay": div_delay,
                "restart_setup": b["restart"]["t_miss"]}
     blocks.write_params(params, [f"model parameters from the loop bench (benches/loop.py), corner "
@@ -656,8 +653,8 @@ def model_params(env, b, n, div_delay):
                                  "release"], scalars, {b["code"]: (b["v"], b["f"])},
                         b["tables"], pre["lpf"])
     back = blocks.read_params(params.read_text())[0]
-    if "vpre_hi" not in back or abs(back["vpre_hi"] - scalars["vpre_hi"]) > 1e-8:
-        raise spicerun.BenchError("model_params.txt: vpre_hi did not read back")
+    if "vpre_lo" not in back or abs(back["vpre_lo"] - scalars["vpre_lo"]) > 1e-8:
+        raise spicerun.BenchError("model_params.txt: vpre_lo did not read back")
     return params
 
 
@@ -771,9 +768,9 @@ def main():
     print(f"gain_band = {g['band']}")
     print(f"gain_dcnt = {g['dcnt']}")
     print(f"gain_ecnt = {g['ecnt']}")
-    print(f"vpre_hi_v = {pre['vpre_hi']:.4f}")
-    print(f"loop: the gain step in band {g['band']}: {g['f_lo'] / 1e6:.2f} MHz at VPRE, "
-          f"{g['f_hi'] / 1e6:.2f} MHz at VPRE_HI; the readings the windows' phase allows "
+    print(f"vpre_lo_v = {pre['vpre_lo']:.4f}")
+    print(f"loop: the gain step in band {g['band']}: {g['f_pre'] / 1e6:.2f} MHz at VPRE, "
+          f"{g['f_step'] / 1e6:.2f} MHz at VPRE_LO; the readings the windows' phase allows "
           + ", ".join(f"({d}, {e})" for d, e in g["readings"]) + f" give the codes {g['trims']}; "
           f"the run takes ({g['dcnt']}, {g['ecnt']}), code {trim}", file=sys.stderr)
     r_t, c1_t, c2_t = pre["lpf"][trim]
@@ -781,7 +778,7 @@ def main():
     print(f"lpf_c1_pf = {c1_t * 1e12:.4f}")
     print(f"lpf_c2_pf = {c2_t * 1e12:.4f}")
     print(f"vpre_v = {vpre:.4f}")
-    print(f"vpre_hi_v = {pre['vpre_hi']:.4f}")
+    print(f"vpre_lo_v = {pre['vpre_lo']:.4f}")
     print(f"freq_error_pct = {100 * f_err:.3f}")
     for m, p in points.items():
         print(f"freq_error_pct_n{m} = {100 * p['error']:.3f}")

@@ -6,7 +6,7 @@ cached between runs), in these decks (some cut into parts side by side: JOBS):
   lpf      the filter's R, C1, C2 at each of its eight trim codes (an ac run of pll_lpf a code, with
            the VCTRL wire, the idle pump's switches and the oscillator's gates) and the preset
            (pll_bias into pll_lpf at the logic's reset trim: vpre, tau_vpre, r_pre; then
-           PSTEP high: vpre_hi)
+           PSTEP high: vpre_lo)
   tune_all every band at 0.3 and 1.5 V control (pll_vco with pll_div's front at N = 20, pll_outbuf,
            pll_bias, the OUT wire and the serializer load: blocks (a)), slowest band first, one
            deck a control voltage (tune_all_0.3V, tune_all_1.5V), each from its own probe of band
@@ -69,9 +69,11 @@ Prints (model; every value of bw_mhz and pm_deg is a lock point and is judged):
                         oscillator period in the band the search ends on for N = 20, VCTRL at
                         VPRE), the model's restart_setup; preset_misfit_pct  the rms misfit of the
                         one-resistor preset fit, % of VCTRL's swing
-  vpre_hi_v, vctrl_hi_lag_mv  VPRE with pll_bias's PSTEP high under the preset (the file's
-                        vpre_hi), and VCTRL's mean shortfall below it over the gain count (24 to
-                        152 reference cycles after PSTEP rises: blocks.filter_and_preset)
+  vpre_lo_v, vctrl_lo_lag_mv, vctrl_back_lag_mv  VPRE with pll_bias's PSTEP high under the
+                        preset (the file's vpre_lo, the preset stepped down), and VCTRL's mean error
+                        against it over the gain count at VPRE_LO (24 to 152 reference cycles after
+                        PSTEP rises), and against VPRE over the count at VPRE after PSTEP falls
+                        (blocks.filter_and_preset; positive: VCTRL above the level)
   fb_high_ps            FB's high time in the tuning runs (median), the pump tables' FB pulse
   pump_seam_fc          the largest |charge of a cycle an offset - steady charge| at +-3 ns
   pump_sign_span_ns     the offset up to which every whole-period table's charge has the sign of d
@@ -134,7 +136,7 @@ def nearest_n(targets, f):
 
 def coarse_points(tune, targets, presets=()):
     """Pass A: 0.6, 0.9 and 1.2 V on every band that holds a target, and the preset levels (VPRE
-    and VPRE_HI, presets) on those bands and on the next slower band of each (the gain step's band
+    and VPRE_LO, presets) on those bands and on the next slower band of each (the gain step's band
     after a search, c + 1, may lie next to them), guessed on the chord between its 0.3 and 1.5 V
     points (the tuning curves sag below it: windows from 0.85 of the guess)."""
     pts = []
@@ -228,7 +230,7 @@ def measure(env, pool):
     tune = blocks.curves(lv1)
     targets = [(n, n * blocks.F_REF) for n in blocks.N_ALL]
     pre = pre_job.result()             # the preset levels are points of the coarse tuning
-    presets = (round(pre["vpre"], 4), round(pre["vpre_hi"], 4))
+    presets = (round(pre["vpre"], 4), round(pre["vpre_lo"], 4))
     lv2, waves2 = tuning_parts(env, pool, "tune_coarse",
                                blocks.staircase_runs(coarse_points(tune, targets, presets)))
     tune = blocks.curves(lv1 + lv2)
@@ -281,7 +283,7 @@ def measure(env, pool):
 def write_params(env, m, path):
     pre = m["pre"]
     scalars = {"fref": blocks.F_REF, "vdd": env["vdd"], "vpre": pre["vpre"],
-               "vpre_hi": pre["vpre_hi"], "r_pre": pre["r_pre"],
+               "vpre_lo": pre["vpre_lo"], "r_pre": pre["r_pre"],
                "tau_vpre": pre["tau_vpre"], "vco_start": m["vco_start"], "div_delay": m["div_delay"],
                "restart_setup": m["restart"]["t_miss"]}
     comments = [f"model parameters from the model bench (benches/model.py), corner {env['corner']}, "
@@ -294,8 +296,8 @@ def write_params(env, m, path):
                 "+-18 ns (steady offsets, the last of two cycles)"]
     blocks.write_params(path, comments, scalars, m["tune"], m["tables"], pre["lpf"])
     back = blocks.read_params(path.read_text())[0]       # the file reads back (Interface 1)
-    if "vpre_hi" not in back or abs(back["vpre_hi"] - scalars["vpre_hi"]) > 1e-8:
-        raise spicerun.BenchError("model_params.txt: vpre_hi did not read back")
+    if "vpre_lo" not in back or abs(back["vpre_lo"] - scalars["vpre_lo"]) > 1e-8:
+        raise spicerun.BenchError("model_params.txt: vpre_lo did not read back")
 
 
 def start_cold(env, params, pool):
@@ -369,11 +371,11 @@ def lock_point_readings(tune, pre, lps, limits=None):
     (blocks.gain_readings) in hold band (the gain step in the band itself) and, where the band is
     the one the logic's search ends on at VPRE for that N, in search (the gain step in band m =
     blocks.gain_band of the search's steps): a list of dicts band, n, vlock, kvco, mode, m, dcnt,
-    ecnt. The frequencies at VPRE and VPRE_HI are the tuning points there (coarse_points puts
+    ecnt. The frequencies at VPRE and VPRE_LO are the tuning points there (coarse_points puts
     both levels on every band that may be read)."""
     limits = blocks.search_limits() if limits is None else limits
     glim = blocks.gain_limits()
-    vp, vh = pre["vpre"], pre["vpre_hi"]
+    vp, vs = pre["vpre"], pre["vpre_lo"]
     search = {}
     for n in blocks.N_ALL:
         code, trials, fails = blocks.search_band(lambda c: blocks.interp_f(*tune[c], vp),
@@ -386,8 +388,8 @@ def lock_point_readings(tune, pre, lps, limits=None):
         if search.get(n, (None,))[0] == code:
             modes.append(("search", search[n][1]))
         for mode, mb in modes:
-            f_lo, f_hi = blocks.interp_f(*tune[mb], vp), blocks.interp_f(*tune[mb], vh)
-            for dc, ec in blocks.gain_readings(f_lo, f_hi, n, glim):
+            f_pre, f_step = blocks.interp_f(*tune[mb], vp), blocks.interp_f(*tune[mb], vs)
+            for dc, ec in blocks.gain_readings(f_pre, f_step, n, glim):
                 out.append({"band": code, "n": n, "vlock": vl, "kvco": kv, "mode": mode, "m": mb,
                             "dcnt": dc, "ecnt": ec})
     return out
@@ -404,10 +406,9 @@ def search_reading(tune, pre, n, limits=None):
     if fails:
         raise ValueError(f"N = {n}: the search at VPRE ends in a calibration failure")
     mb = blocks.gain_band(trials)
-    t = n * blocks.F_REF
-    lo = round(glim["W_NEAR"] * blocks.interp_f(*tune[mb], pre["vpre"]) / t)
-    hi = round(glim["W_GAIN"] * blocks.interp_f(*tune[mb], pre["vpre_hi"]) / t)
-    return code, hi - lo, max(-128, min(127, lo - glim["W_NEAR"]))
+    dc, ec = blocks.gain_nominal(blocks.interp_f(*tune[mb], pre["vpre"]),
+                                 blocks.interp_f(*tune[mb], pre["vpre_lo"]), n, glim)
+    return code, dc, ec
 
 
 def jitter_cases(env, m, rings):
@@ -492,8 +493,9 @@ def run(env, pool, t0, wall):
               f"R {pre['lpf'][r[5]][0] / 1e3:.2f} kohm bw {r[6] / 1e6:.3f} MHz pm {r[7]:.2f} deg",
               file=sys.stderr)
     print(f"vpre_v = {pre['vpre']:.4f}")
-    print(f"vpre_hi_v = {pre['vpre_hi']:.4f}")
-    print(f"vctrl_hi_lag_mv = {pre['vctrl_hi_lag'] * 1e3:.2f}")
+    print(f"vpre_lo_v = {pre['vpre_lo']:.4f}")
+    print(f"vctrl_lo_lag_mv = {pre['vctrl_lo_lag'] * 1e3:.2f}")
+    print(f"vctrl_back_lag_mv = {pre['vctrl_back_lag'] * 1e3:.2f}")
     print(f"r_pre_kohm = {pre['r_pre'] / 1e3:.2f}")
     print(f"tau_vpre_ns = {pre['tau_vpre'] * 1e9:.2f}")
     print(f"preset_misfit_pct = {pre['preset_misfit'] * 100:.2f}")

@@ -7,7 +7,7 @@
 //     pll_ctrl_fbcount  feedback edge counter: Gray code in the fb_clk domain, two-flop
 //                       synchroniser into clk_ref, edges per reference cycle
 //     pll_ctrl_seq      start-up sequencer and band search with the VCTRL preset (a binary
-//                       search, then the gain step: two counts in one band, at VPRE_HI (pstep
+//                       search, then the gain step: two counts in one band, at VPRE_LO (pstep
 //                       high) and at VPRE, which also decide the band nearest the target), the
 //                       release from the preset through the divider hold (states, timing,
 //                       calibration failure and the safe state in its header), and the
@@ -42,8 +42,8 @@
 //                  bit is 1; the code reads back in register 7 bits 5:3
 //   en             enable of the analog blocks
 //   pre            preset: ties VCTRL to VPRE
-//   pstep          to pll_core's PSTEP (pll_bias): high, VPRE steps up by about 0.30 V (VPRE_HI);
-//                  high only in the gain step's half at VPRE_HI (pll_ctrl_seq), low after reset
+//   pstep          to pll_core's PSTEP (pll_bias): high, VPRE steps down by about 0.30 V (VPRE_LO);
+//                  high only in the gain step's half at VPRE_LO (pll_ctrl_seq), low after reset
 //   div_hold       to pll_core's HOLD: high, pll_divhold stops the divider just after its next FB
 //                  rising edge and holds the detector reset; low, the divider restarts with the
 //                  oscillator's next full cycle and the detector runs (after the reference edge

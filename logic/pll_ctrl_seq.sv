@@ -19,17 +19,16 @@
 //             lock through the preset's series resistance: with the earlier 80 kohm preset by up
 //             to 0.3 V (design note: the band search and the pump's pull), with the present few
 //             kohm by a few mV. A trial code the pull can bring to N x f_ref counts exactly W and
-//             is kept. The pump runs through the gain step as well: at VPRE_HI the ring runs fast
-//             and each packet pulls VCTRL down by some 25 mV on the ripple capacitor, restored
-//             through the preset in a few ns (the logic bench at tt: VCTRL within 1 mV of
-//             VPRE_HI at mid-cycle).
+//             is kept. The pump runs through the gain step as well: at VPRE_LO the ring runs
+//             slow and each packet pulls VCTRL up on the ripple capacitor, restored through the
+//             preset in a few ns (VCTRL read at mid-cycle, the logic bench's check).
 //   2 SETTLE  search step, part 1: the trial code is on band (pre stays high, VCTRL at the
 //             preset); SETTLE = 4 cycles pass, covering the three cycles the feedback count
 //             takes to cross the synchroniser and the ring's settling to the new code (ns). In
 //             the gain step (flag gain, below) SETTLE_K = 24 cycles instead: the preset's level
 //             has changed, and VCTRL follows it through the preset switch and the filter.
 //   3 COUNT   search step, part 2: feedback edges are summed over W = 32 reference cycles
-//             (in the gain step W_GAIN = 128 at VPRE_HI, then W_NEAR = 128 at VPRE).
+//             (in the gain step W_GAIN = 128 at VPRE_LO, then W_NEAR = 128 at VPRE).
 //   4 DECIDE  the trial bit is kept while the feedback is still at least as fast as the reference
 //             (count >= W), since a higher code is slower. Five steps, bit 4 down to bit 0, give
 //             c, the highest code whose oscillator, at the preset, still reaches N x f_ref;
@@ -45,17 +44,17 @@
 //             start at N = 16 at ff whose code 31 could still reach 800 MHz at 0.44 V). Both are
 //             decided on c, before the gain step, and a failed calibration never takes it.
 //             The gain step (flag gain; flag hi its first half), in band m = min(c + 1, 31):
-//               pstep high (pll_bias raises VPRE by about 0.30 V to VPRE_HI), SETTLE_K cycles,
-//               COUNT over W_GAIN cycles -> cnt_hi, pstep falling on the edge that ends that
-//               COUNT, DECIDE; then at VPRE: SETTLE_K cycles, COUNT over W_NEAR cycles -> cnt_lo,
+//               pstep high (pll_bias lowers VPRE by about 0.30 V to VPRE_LO), SETTLE_K cycles,
+//               COUNT over W_GAIN cycles -> cnt_step, pstep falling on the edge that ends that
+//               COUNT, DECIDE; then at VPRE: SETTLE_K cycles, COUNT over W_NEAR cycles -> cnt_pre,
 //               DECIDE. pstep is high for SETTLE_K + W_GAIN = 152 cycles, and in no other state.
 //               The rule's inputs, held from here on (a restart from TRACK into TRACK keeps them,
-//               and so does a new search until its own gain step): dcnt = cnt_hi - cnt_lo and
-//               ecnt = cnt_lo - W_NEAR, each saturated to -128..127 (8 bits, two's complement).
-//               A count that can't occur, dcnt <= 0 (a higher control voltage always speeds the
+//               and so does a new search until its own gain step): dcnt = cnt_pre - cnt_step and
+//               ecnt = cnt_pre - W_NEAR, each saturated to -128..127 (8 bits, two's complement).
+//               A count that can't occur, dcnt <= 0 (a lower control voltage always slows the
 //               ring; the rule's bad output, seen in this DECIDE on the new counts), fails the
 //               calibration: FAIL on c, cal_fail.
-//             The band nearest the target: when c < 31, cnt_lo is the count of c + 1 at VPRE over
+//             The band nearest the target: when c < 31, cnt_pre is the count of c + 1 at VPRE over
 //             W_NEAR, and in the gain step's last DECIDE the search ends on c + 1 when it is
 //             nearer the target than c:
 //                 c + 1  iff  (W_NEAR / W) x count(c) + count(c + 1) > 2 x W_NEAR,
@@ -152,8 +151,8 @@
 // the analog settling), 880 cycles, 17.60 us in all at the least, against the 20 us bound. A
 // search that measures code 0 (the sixth step) takes 37 cycles more (18.34 us); one that ends on
 // c = 31 takes the same 880 (the gain step runs on c). The model's cold start at tt with the typed
-// parameters (model/tb_coldstart.sv, +params=tests/cases/model_params_tt.txt, its vpre_hi a
-// stand-in at vpre + 0.300 V, N = 16..22) locks 17.69 us after the release of rst_n at every N:
+// parameters (model/tb_coldstart.sv, +params=tests/cases/model_params_tt.txt, N = 16..22) locks
+// 17.69 us after the release of rst_n at every N (its vpre_lo then a stand-in 0.300 V above vpre):
 // 2.65 us to the search's start (the register writes and the bias wait), 9.86 us of search, gain
 // step and hold to the fall of pre, 5.18 us to the lock point. Before the gain step (W = 64, the
 // nearest-band step of 128 cycles) the same run gave 17.43 us: the halved binary windows pay for
@@ -173,7 +172,7 @@
 //   delta[5:0]           feedback edges in the previous reference cycle
 //   locked, unlock_pulse from the lock detector
 //   band[4:0], en, pre   to pll_core (registered)
-//   pstep                to pll_core's PSTEP (registered): high in the gain step's half at VPRE_HI
+//   pstep                to pll_core's PSTEP (registered): high in the gain step's half at VPRE_LO
 //   div_hold             to pll_core's HOLD (registered): high in HOLD
 //   trim[2:0]            loop-gain trim code (registered; pll_ctrl sends its complement to
 //                        pll_core)
@@ -189,13 +188,13 @@
 //   preset), and the nearest-band decision compares c and c + 1 with c + 1 counted over W_NEAR;
 //   the time the halved windows free (5 x 32 cycles) pays for most of the gain step.
 //   PULL_MAX = 7: 21.9 % of W, as 14 of 64 (above). W_NEAR = 128 = 4 W: the weight of count(c) is
-//   W_NEAR / W = 4, a shift. W_GAIN = 128: dcnt resolves 1/128 of the frequency, some 10 to 40
-//   counts for the 0.30 V step (Kvco / f of 0.3 to 1 per volt). SETTLE_K = 24 (0.48 us): VCTRL
-//   follows the preset's step through the preset switch and the filter at the reset trim (every
-//   unit in: a few hundred ns), the pump's pull included (the logic bench at tt: within 1 mV of
-//   VPRE_HI).
+//   W_NEAR / W = 4, a shift. W_GAIN = 128: dcnt resolves 1/128 of the frequency, some 7 to 20
+//   counts for the 0.30 V step (Kvco / f of 0.2 to 0.5 per volt). SETTLE_K = 24 (0.48 us): VCTRL
+//   follows the preset's step down through the preset switch and the filter at the reset trim
+//   (every unit in), and back up; pll_bias's header measures the error each leaves over the count
+//   that follows (a step up, towards VDD, did not settle: the preset switch's gate drive).
 //   The window count acc has 13 bits: W_GAIN x 63 = 8064 < 8192 (delta carries at most 63 a
-//   cycle); acc_keep holds a count of W cycles, 11 bits: 32 x 63 = 2016 < 2048; cnt_hi 13 bits as
+//   cycle); acc_keep holds a count of W cycles, 11 bits: 32 x 63 = 2016 < 2048; cnt_step 13 bits as
 //   acc; the sum 4 x 2016 + 8064 = 16128 < 16384, 14 bits; dcnt and ecnt come from 14-bit signed
 //   differences, saturated to 8 bits. The timer cnt has 12 bits: the bias wait reaches 255 x 16 =
 //   4080 cycles, and the lock timeout 512. The trim has 3 bits (pll_lpf's eight codes);
@@ -232,7 +231,7 @@ module pll_ctrl_seq #(
                          S_DECIDE = 3'd4, S_TRACK = 3'd5, S_FAIL = 3'd6, S_HOLD = 3'd7;
   localparam int W            = 32;   // counting window of one binary search step, reference cycles
   localparam int W_NEAR       = 128;  // counting window at VPRE of the gain step (a multiple of W)
-  localparam int W_GAIN       = 128;  // counting window at VPRE_HI of the gain step
+  localparam int W_GAIN       = 128;  // counting window at VPRE_LO of the gain step
   localparam int SETTLE       = 4;    // cycles after a band change before counting
   localparam int SETTLE_K     = 24;   // cycles after a preset level change before counting
   localparam int PULL_MAX     = 7;    // counts (of W) a band may run fast at the preset
@@ -244,13 +243,13 @@ module pll_ctrl_seq #(
   logic [11:0] cnt;       // timer
   logic [12:0] acc;       // feedback edges in the window
   logic [10:0] acc_keep;  // count(c): the count at the last kept trial code, or code 0's
-  logic [12:0] cnt_hi;    // the gain step's count at VPRE_HI
+  logic [12:0] cnt_step;  // the gain step's count at VPRE_LO
   logic [4:0]  trial;     // code under test (the gain step's band m in search mode)
   logic [4:0]  result;    // bits kept so far (c once the binary part is done)
   logic [2:0]  bitidx;    // bit under test
   logic        verify;    // measuring code 0 after no bit was kept
   logic        gain;      // in the gain step
-  logic        hi;        // the gain step's half at VPRE_HI (pstep high)
+  logic        hi;        // the gain step's half at VPRE_LO (pstep high)
   logic        armed;     // lock timeout running
   logic [1:0]  det_wait;  // TRACK cycles left before det_en rises after a release from HOLD
 
@@ -269,11 +268,11 @@ module pll_ctrl_seq #(
   assign near_sum  = 14'(acc_keep) * 14'(W_NEAR / W) + 14'(acc);
   assign take_near = (near_sum > 14'(2 * W_NEAR));
 
-  // The gain step's results: dcnt = cnt_hi - cnt_lo, ecnt = cnt_lo - W_NEAR, each saturated to
-  // -128..127 (cnt_lo is acc in the gain step's last DECIDE).
+  // The gain step's results: dcnt = cnt_pre - cnt_step, ecnt = cnt_pre - W_NEAR, each saturated to
+  // -128..127 (cnt_pre is acc in the gain step's last DECIDE).
   logic signed [13:0] dcnt_wide, ecnt_wide;
   logic        [7:0]  dcnt_new, ecnt_new;
-  assign dcnt_wide = $signed({1'b0, cnt_hi}) - $signed({1'b0, acc});
+  assign dcnt_wide = $signed({1'b0, acc}) - $signed({1'b0, cnt_step});
   assign ecnt_wide = $signed({1'b0, acc}) - 14'sd128;
   assign dcnt_new  = (dcnt_wide > 14'sd127) ? 8'h7f : (dcnt_wide < -14'sd128) ? 8'h80 : dcnt_wide[7:0];
   assign ecnt_new  = (ecnt_wide > 14'sd127) ? 8'h7f : (ecnt_wide < -14'sd128) ? 8'h80 : ecnt_wide[7:0];
@@ -317,7 +316,7 @@ module pll_ctrl_seq #(
   endtask
 
   // The gain step in band m (search: min(c + 1, 31); track: the present band; hold band: the
-  // held band, live): its half at VPRE_HI first, pstep rising now.
+  // held band, live): its half at VPRE_LO first, pstep rising now.
   task automatic to_gain(input logic [4:0] m);
     gain  <= 1'b1;
     hi    <= 1'b1;
@@ -339,7 +338,7 @@ module pll_ctrl_seq #(
       cnt      <= '0;
       acc      <= '0;
       acc_keep <= '0;
-      cnt_hi   <= '0;
+      cnt_step   <= '0;
       trial    <= 5'd16;
       result   <= '0;
       bitidx   <= 3'd4;
@@ -445,7 +444,7 @@ module pll_ctrl_seq #(
           if (cnt >= (!gain ? 12'(W - 1) : hi ? 12'(W_GAIN - 1) : 12'(W_NEAR - 1))) begin
             cnt   <= '0;
             state <= S_DECIDE;
-            if (gain && hi) pstep <= 1'b0;   // VPRE_HI's count is done: back to VPRE
+            if (gain && hi) pstep <= 1'b0;   // VPRE_LO's count is done: back to VPRE
           end else begin
             cnt <= cnt + 1'b1;
           end
@@ -453,8 +452,8 @@ module pll_ctrl_seq #(
         S_DECIDE: begin
           if (mode == M_HOLD) band <= band_ovr;
           if (gain && hi) begin
-            // the count at VPRE_HI; now the same band at VPRE (SETTLE_K, then W_NEAR cycles)
-            cnt_hi <= acc;
+            // the count at VPRE_LO; now the same band at VPRE (SETTLE_K, then W_NEAR cycles)
+            cnt_step <= acc;
             hi     <= 1'b0;
             state  <= S_SETTLE;
           end else if (gain) begin

@@ -12,12 +12,13 @@
 //       X = N x (K0 + b),   N = 16 + p,
 //   K0 the ring's own capacitance in units of one band step (1 / f is linear in b at a fixed
 //   control voltage). X cannot see temperature, and Kvco / f at VPRE goes as 1 / T (the ring's
-//   starvers in weak inversion). The gain step measures it: the feedback edges over W_GAIN = 128
-//   reference cycles with the preset raised to VPRE_HI (pll_bias's PSTEP, about +0.30 V) less
-//   those over W_NEAR = 128 cycles at VPRE, in one band, and the count at VPRE less its window:
-//       D = dcnt (cnt_hi - cnt_lo),   E = ecnt (cnt_lo - W_NEAR),   both two's complement,
+//   starvers in weak inversion). The gain step measures it: the feedback edges over W_NEAR = 128
+//   reference cycles at VPRE less those over W_GAIN = 128 cycles with the preset lowered to
+//   VPRE_LO (pll_bias's PSTEP, about 0.30 V down), in one band, and the count at VPRE less its
+//   window:
+//       D = dcnt (cnt_pre - cnt_step),   E = ecnt (cnt_pre - W_NEAR),   both two's complement,
 //   (a count over 128 cycles is 128 f / (N f_ref), so D is about 128 x (Kvco / f) x 0.30 V x
-//   f / (N f_ref): 10 to 40 counts for Kvco / f of 0.3 to 1 per volt), E the band's frequency
+//   f / (N f_ref): 7 to 20 counts for Kvco / f of 0.2 to 0.5 per volt), E the band's frequency
 //   error at VPRE in counts of 128 (1/128 = 0.78 % a count). The rule scores
 //       S = WX x X + WD x D + WE x E + WA x |E|
 //   and the code falls as S rises:
@@ -27,7 +28,7 @@
 //   every score, since |S| < 2^23).
 //
 //   Inputs the product never gives:
-//   - D <= 0: a higher control voltage always speeds the ring, so the count at VPRE_HI is above
+//   - D <= 0: a lower control voltage always slows the ring, so the count at VPRE_LO is under
 //     the count at VPRE; a difference of zero or less is a fault (the preset step, the counter,
 //     or an oscillator that does not run). The rule flags it (bad high) and gives SAFE; the
 //     sequencer then fails the calibration in search mode, and in track and hold band releases
@@ -63,7 +64,7 @@
 // Ports
 //   band[4:0]  the band code the search found (or the held band), 0 fastest
 //   p[3:0]     the divider setting, N = 16 + p (0..P_MAX by the rule, above it SAFE)
-//   dcnt[7:0]  the gain step's count difference, cnt_hi - cnt_lo (two's complement, saturated)
+//   dcnt[7:0]  the gain step's count difference, cnt_pre - cnt_step (two's complement, saturated)
 //   ecnt[7:0]  the gain step's count at VPRE less W_NEAR (two's complement, saturated)
 //   trim[2:0]  the trim code, 0 (smallest R) .. 7 (largest R)
 //   bad        a count that can't occur (dcnt <= 0): trim is SAFE

@@ -3,10 +3,10 @@
 //
 // The file (the contract's model parameter file: plain text, one record a line, fields separated
 // by spaces, '#' starts a comment line, SI units, records in any order):
-//   fref vdd vpre vpre_hi r_pre tau_vpre vco_start div_delay restart_setup
+//   fref vdd vpre vpre_lo r_pre tau_vpre vco_start div_delay restart_setup
 //                                    one number each, exactly once (restart_setup: pll_divhold's
-//                                    setup window, s, pll_divhold_model; vpre_hi: VPRE with
-//                                    pll_bias's PSTEP high, measured as vpre is, above vpre)
+//                                    setup window, s, pll_divhold_model; vpre_lo: VPRE with
+//                                    pll_bias's PSTEP high, measured as vpre is, below vpre)
 //   lpf_rc T R C1 C2                 the filter at trim code T (0..7): R, C1, C2 as measured
 //                                    (pll_lpf, model bench); each code exactly once
 //   vco_f BAND K v1 f1 ... vK fK     tuning points of band BAND (0..31), VCTRL ascending
@@ -40,7 +40,7 @@ package pll_params;
 
   localparam int NTRIM = 8;      // trim codes of pll_lpf
   localparam int NSCAL = 9;      // the scalar keys
-  real fref, vdd, vpre, vpre_hi, r_pre, tau_vpre, vco_start, div_delay, restart_setup;
+  real fref, vdd, vpre, vpre_lo, r_pre, tau_vpre, vco_start, div_delay, restart_setup;
   real lpf_r [0:NTRIM-1];        // the filter at each trim code
   real lpf_c1[0:NTRIM-1];
   real lpf_c2[0:NTRIM-1];
@@ -136,7 +136,7 @@ package pll_params;
     byte   c;
     file_name = fname;
     names = '{"fref", "vdd", "vpre", "r_pre", "tau_vpre", "vco_start", "div_delay", "restart_setup",
-              "vpre_hi"};
+              "vpre_lo"};
     for (i = 0; i < NSCAL; i++) n_seen[i] = 0;
     for (i = 0; i < NTRIM; i++) t_seen[i] = 0;
     for (i = 0; i < 32; i++) vf_k[i] = 0;
@@ -239,13 +239,13 @@ package pll_params;
     vco_start = vals[5];
     div_delay = vals[6];
     restart_setup = vals[7];
-    vpre_hi   = vals[8];
+    vpre_lo   = vals[8];
     if (fref <= 0 || vdd <= 0 || (!pump_only && r_pre <= 0))
       die(line_no, "fref, vdd and r_pre must be positive");
     if (tau_vpre < 0 || vco_start < 0 || div_delay < 0 || restart_setup < 0)
       die(line_no, "tau_vpre, vco_start, div_delay and restart_setup must not be negative");
-    if (!pump_only && !(vpre_hi > vpre))
-      die(line_no, "vpre_hi must lie above vpre (PSTEP raises the preset)");
+    if (!pump_only && !(vpre_lo < vpre && vpre_lo > 0))
+      die(line_no, "vpre_lo must lie between 0 and vpre (PSTEP lowers the preset)");
     // pump tables in ascending VC (insertion sort)
     for (i = 1; i < nq; i++) begin
       for (j = i; j > 0 && q_vc[j-1] > q_vc[j]; j--) begin

@@ -15,7 +15,7 @@
 //   sequencer holds them through the search; at T, PRE falls and the trim becomes +trim, as on the
 //   sequencer's release edge. The detector runs from time 0, as it does under the preset. VPRE must
 //   stand at vpre from time 0: the parameter file's tau_vpre must be 0 (else MODEL_ERROR); the
-//   bias model's PSTEP is held low (no gain step here: VPRE at vpre, never vpre_hi). Without
+//   bias model's PSTEP is held low (no gain step here: VPRE at vpre, never vpre_lo). Without
 //   +trel, PRE stays low and the trim is +trim throughout.
 //   +thold=T (s, optional, with +trel, 0 < T < trel): the release through the divider hold, as
 //   the logic's (pll_ctrl_seq, state HOLD): HOLD (pll_divhold_model, between the oscillator and

@@ -484,7 +484,7 @@ def lock_table(run):
         ("lock_time_us", "cold start to lock, worst N (us)"), ("lock_worst_n", "worst N"),
         ("bias_wait_us", "reset release to the search: register writes, bias wait (us)"),
         ("search_us", "band search (five steps of 32 cycles), the gain step (128 cycles at "
-                      "VPRE_HI and 128 at VPRE, each after 24 of settling) and the divider hold, "
+                      "VPRE_LO and 128 at VPRE, each after 24 of settling) and the divider hold, "
                       "to the preset's release (us)"),
         ("settle_us", "preset release to lock: the loop's settling to a 20 ps band, or the lock "
                       "detector's run if that ends later (us)")],

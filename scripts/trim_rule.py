@@ -11,11 +11,11 @@
 RUN is a model bench run folder (`signoff sim signoff/metxpll.toml model --corner C --out DIR`:
 DIR/spec/model/C, or that folder itself) holding lockpoints.csv (band, n, icp_a, kvco_hz_per_v of
 every lock point; its other columns are not used) and model_params.txt (the tuning points, VPRE and
-VPRE_HI, and the filter's R, C1 and C2 at every trim code, as that run measured them).
+VPRE_LO, and the filter's R, C1 and C2 at every trim code, as that run measured them).
 
 The rule (the module's header): from the band the loop runs, N, and the sequencer's gain step (FB
-counted W_GAIN reference cycles at VPRE_HI and W_NEAR at VPRE in one band: dcnt = cnt_hi - cnt_lo,
-ecnt = cnt_lo - W_NEAR), the score
+counted W_GAIN reference cycles at VPRE_LO and W_NEAR at VPRE in one band: dcnt = cnt_pre - cnt_step,
+ecnt = cnt_pre - W_NEAR), the score
     S = WX x X + WD x dcnt + WE x ecnt + WA x |ecnt|,   X = N x (K0 + band),
 and trim = the number of thresholds TH1..TH7 that S lies below (SAFE where p = N - 16 is above
 P_MAX or dcnt <= 0, a count that can't occur).
@@ -27,7 +27,7 @@ Readings. Each lock point of a run (band b, N) is read as the sequencer would re
          search here): the gain step in band m = c + 1 (c the binary search's code, 31 at most,
          blocks.gain_band).
 Each count is the floor or the ceiling of its window x f / (N x 50 MHz) (blocks.gain_readings, f
-the run's tuning interpolated at VPRE and VPRE_HI): up to four (dcnt, ecnt) a reading, and each is
+the run's tuning interpolated at VPRE and VPRE_LO): up to four (dcnt, ecnt) a reading, and each is
 an item that the rule must serve.
 
 K0, the ring's own capacitance in band steps: in each run, at each control voltage of K0_VCS, the
@@ -82,7 +82,7 @@ and phase margin. --table FILE writes the derived rule on a grid of inputs as li
 ecnt code". --hold adds hold_report's figures: in hold band the band and N stay while the lock
 point moves with temperature, and the gain step is read anew at each start from the preset.
 Exits non-zero on a missing or garbled run folder or file, too few bands for K0, a K0 outside
-0..60, a run without a trim code's filter or VPRE_HI, a search that fails, a reading that can't
+0..60, a run without a trim code's filter or VPRE_LO, a search that fails, a reading that can't
 occur (dcnt <= 0), or (--check) a module that does not hold the constants or whose rule picks
 another code at some item or on the grid.
 """
@@ -191,14 +191,14 @@ def search_points(vco, vpre, ns=blocks.N_ALL, limits=None, gain=False):
 
 
 def load_run(path, limits=None):
-    """dict: name, corner, lock points, vco tuning, lpf {code: (R, C1, C2)}, fref, vpre, vpre_hi,
+    """dict: name, corner, lock points, vco tuning, lpf {code: (R, C1, C2)}, fref, vpre, vpre_lo,
     the search's band for each N (search_points), each of which must be one of the run's lock
     points, and the band its gain step counts in (gain: {n: m})."""
     folder = run_folder(path)
     text = (folder / "model_params.txt").read_text()
     scalars, vco, _, lpf = blocks.read_params(text)
-    if not scalars["vpre_hi"] > scalars["vpre"]:
-        raise ValueError(f"{path}: VPRE_HI {scalars['vpre_hi']} V is not above VPRE "
+    if not 0 < scalars["vpre_lo"] < scalars["vpre"]:
+        raise ValueError(f"{path}: VPRE_LO {scalars['vpre_lo']} V is not between 0 and VPRE "
                          f"{scalars['vpre']} V")
     points = read_lockpoints((folder / "lockpoints.csv").read_text())
     points = list(dict.fromkeys(points))
@@ -210,7 +210,7 @@ def load_run(path, limits=None):
         if (b, n) not in have:
             raise ValueError(f"{path}: the search's band {b} at N = {n} is not a lock point of the run")
     return {"name": str(path), "corner": corner_of(text), "fref": scalars["fref"], "vco": vco,
-            "lpf": lpf, "points": points, "vpre": scalars["vpre"], "vpre_hi": scalars["vpre_hi"],
+            "lpf": lpf, "points": points, "vpre": scalars["vpre"], "vpre_lo": scalars["vpre_lo"],
             "search": search, "gain": gain}
 
 
@@ -267,7 +267,7 @@ def readings(runs, pts, k0, limits=None):
     in hold, the gain step in its own band; at a search's lock point also in search, in the gain
     band m of that N. Each item is a dict: the point's keys (search True only for the search's
     reading), mode, m, dcnt, ecnt, x = N x (K0 + band), point (the lock point's dict).
-    ValueError on a reading that can't occur (dcnt <= 0) or a band without tuning at VPRE_HI."""
+    ValueError on a reading that can't occur (dcnt <= 0) or a band without tuning at VPRE_LO."""
     if limits is None:
         limits = blocks.gain_limits()
     by = {r["name"]: r for r in runs}
@@ -280,14 +280,11 @@ def readings(runs, pts, k0, limits=None):
         for mode, m in modes:
             if m not in r["vco"]:
                 raise ValueError(f"{r['corner']}: band {m} has no tuning points")
-            f_lo = blocks.interp_f(*r["vco"][m], r["vpre"])
-            f_hi = blocks.interp_f(*r["vco"][m], r["vpre_hi"])
+            f_pre = blocks.interp_f(*r["vco"][m], r["vpre"])
+            f_step = blocks.interp_f(*r["vco"][m], r["vpre_lo"])
             if mode == "hold":
-                t = p["n"] * blocks.F_REF
-                lo = round(limits["W_NEAR"] * f_lo / t)
-                p["nominal"] = (round(limits["W_GAIN"] * f_hi / t) - lo,
-                                max(E_MIN, min(E_MAX, lo - limits["W_NEAR"])))
-            for dc, ec in blocks.gain_readings(f_lo, f_hi, p["n"], limits):
+                p["nominal"] = blocks.gain_nominal(f_pre, f_step, p["n"], limits)
+            for dc, ec in blocks.gain_readings(f_pre, f_step, p["n"], limits):
                 if dc <= 0:
                     raise ValueError(f"{r['corner']}: band {m} at N = {p['n']} reads dcnt = {dc}: "
                                      "a count that can't occur")
@@ -678,7 +675,7 @@ def report(runs, d, before=None, out=sys.stdout):
         print(f"# {r['corner']}: at the search's lock points Icp {min(icp) * 1e6:.1f}.."
               f"{max(icp) * 1e6:.1f} uA, Kvco / f {min(kf):.3f}..{max(kf):.3f} /V, dcnt "
               f"{min(q['dcnt'] for q in srch)}..{max(q['dcnt'] for q in srch)} (VPRE "
-              f"{r['vpre']:.3f} V, VPRE_HI {r['vpre_hi']:.3f} V)", file=out)
+              f"{r['vpre']:.3f} V, VPRE_LO {r['vpre_lo']:.3f} V)", file=out)
         for label, codes in sets:
             a, b = summary(srch, codes), summary(mine, codes)
             print(f"# {r['corner']} ({label}): search's {len(srch)} items {a[0] / 1e6:.3f}.."

@@ -568,7 +568,7 @@ LPF = {k: (10e3 + 4e3 * k, 35e-12, 0.45e-12) for k in range(8)}
 
 
 def params_ok(tmp_path):
-    scal = {"fref": 5e7, "vdd": 1.8, "vpre": 0.889, "vpre_hi": 1.189, "r_pre": 8e4, "tau_vpre": 7e-8,
+    scal = {"fref": 5e7, "vdd": 1.8, "vpre": 0.889, "vpre_lo": 0.589, "r_pre": 8e4, "tau_vpre": 7e-8,
             "vco_start": 3e-10, "div_delay": 1.7e-10, "restart_setup": 3.5e-10}
     vco = {5: ([0.3, 0.9, 1.5], [1.1e9, 1.3e9, 1.6e9]), 31: ([0.3, 1.5], [5e8, 7e8])}
     cp = {0.9: ([-1e-9, 0.0, 1e-9], [-4e-14, 1e-15, 3e-14])}
@@ -582,9 +582,9 @@ def test_params_round_trip(tmp_path):
     text = path.read_text()
     assert text.startswith("# test\n")
     assert "lpf_rc 3 22000 3.5e-11 4.5e-13" in text.splitlines()
-    # vpre_hi on the line after vpre
+    # vpre_lo on the line after vpre
     lines = text.splitlines()
-    assert lines[lines.index("vpre 0.889") + 1] == "vpre_hi 1.187"
+    assert lines[lines.index("vpre 0.889") + 1] == "vpre_lo 0.589"
     s, vco, cp, lpf = blocks.read_params(text)
     assert s == pytest.approx(scal)
     assert list(vco) == [5, 31] and vco[5][1][2] == pytest.approx(1.6e9)
@@ -598,7 +598,9 @@ def test_params_bad_input(tmp_path):
     text = path.read_text()
     for bad in (text + "bogus 1\n",                          # unknown key
                 text.replace("vpre 0.889\n", ""),             # missing key
-                text.replace("vpre_hi 1.189\n", ""),          # missing key (the preset step's)
+                text.replace("vpre_lo 0.589\n", ""),          # missing key (the preset step's)
+                text.replace("vpre_lo 0.589", "vpre_lo 0.989"),  # the step not down
+                text.replace("vpre_lo 0.589", "vpre_lo -0.1"),   # the step below ground
                 text + "vpre 0.9\n",                          # repeated key
                 text.replace("r_pre 80000", "r_pre 8e4x"),    # garbled number
                 text.replace("vco_f 31 2", "vco_f 31 3"),     # wrong count

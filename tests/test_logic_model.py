@@ -288,7 +288,7 @@ def _run_reader(tmp_path, text):
 
 GOOD = open(PARAMS).read()
 VPRE = next(line for line in GOOD.splitlines() if line.startswith("vpre "))
-VPRE_HI = next(line for line in GOOD.splitlines() if line.startswith("vpre_hi "))
+VPRE_LO = next(line for line in GOOD.splitlines() if line.startswith("vpre_lo "))
 LPF3 = next(line for line in GOOD.splitlines() if line.startswith("lpf_rc 3 "))
 V31 = next(line for line in GOOD.splitlines() if line.startswith("vco_f 31 "))
 
@@ -320,9 +320,9 @@ def test_reader_reads_the_file(tmp_path):
     GOOD.replace(LPF3, LPF3.replace("lpf_rc 3 ", "lpf_rc 9 ")),   # a code out of 0..7
     GOOD.replace(LPF3, " ".join(LPF3.split()[:4])),         # a field missing
     GOOD + "lpf_r 18000\n",                                 # the untrimmed key: unknown now
-    GOOD.replace(VPRE_HI + "\n", ""),                       # the preset step's VPRE missing
-    GOOD.replace(VPRE_HI, "vpre_hi " + VPRE.split()[1]),    # VPRE_HI not above VPRE
-    GOOD + VPRE_HI + "\n",                                  # given twice
+    GOOD.replace(VPRE_LO + "\n", ""),                       # the preset step's VPRE missing
+    GOOD.replace(VPRE_LO, "vpre_lo " + VPRE.split()[1]),    # VPRE_LO not below VPRE
+    GOOD + VPRE_LO + "\n",                                  # given twice
 ])
 def test_reader_rejects(tmp_path, bad):
     r = _run_reader(tmp_path, bad)

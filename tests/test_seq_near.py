@@ -3,7 +3,7 @@ divider hold (logic/pll_ctrl_seq.sv) alone, in Icarus, on typed feedback counts
 (tests/cases/seq_near_tb.sv).
 
 The rule: after the binary search ends on c (count(c) over W = 32 cycles), the gain step in band
-c + 1 counts W_GAIN = 128 cycles with pstep high (the ring 9/8 faster in the typed counts), then
+c + 1 counts W_GAIN = 128 cycles with pstep high (the ring at 8/9 in the typed counts), then
 W_NEAR = 128 with pstep low, and that count at VPRE takes c + 1 iff 4 count(c) + count(c + 1) >
 256. Hand-worked:
   33 (c +3.1 %) and 125 (c + 1 -2.3 %): 257, c + 1;  33 and 124: 256, a tie, c;  33 and 123: 255, c;

@@ -221,7 +221,7 @@ def write_run(folder, k0, icp, scale=2e10, bands=None, ns=blocks.N_ALL):
     synthetic lock points at each N of ns, every one at Kvco / f = 0.4 /V and pump gain icp: at
     the bands given, or (None) at the band the search ends on and its two neighbours."""
     folder.mkdir(parents=True)
-    scal = {"fref": 5e7, "vdd": 1.8, "vpre": 0.9, "vpre_hi": 1.2, "r_pre": 2e3, "tau_vpre": 5e-9,
+    scal = {"fref": 5e7, "vdd": 1.8, "vpre": 0.9, "vpre_lo": 0.6, "r_pre": 2e3, "tau_vpre": 5e-9,
             "vco_start": 5e-10, "div_delay": 1.7e-10, "restart_setup": 3.5e-10}
     lpf = {k: (9.5e3 * (1 + 0.4 * k), 35e-12, 0.45e-12) for k in range(8)}
     cp = {0.9: ([-1e-9, 0.0, 1e-9], [-4e-14, 0.0, 4e-14])}
@@ -244,7 +244,7 @@ def test_derive_gives_low_codes_to_the_strong_corner(tmp_path):
     write_run(tmp_path / "slow" / "spec" / "model" / "ss", 15.0, 22e-6)
     write_run(tmp_path / "fast", 15.0, 66e-6, scale=4e10)
     runs = [trim_rule.load_run(tmp_path / "slow"), trim_rule.load_run(tmp_path / "fast")]
-    assert runs[0]["corner"] == "syn" and runs[0]["vpre_hi"] == 1.2
+    assert runs[0]["corner"] == "syn" and runs[0]["vpre_lo"] == 0.6
     assert max(runs[0]["search"].values()) <= 8 and min(runs[1]["search"].values()) >= 16
     d = trim_rule.derive(runs)
     assert d["K0"] == 15 and d["P_MAX"] == 6
@@ -253,7 +253,7 @@ def test_derive_gives_low_codes_to_the_strong_corner(tmp_path):
     assert min(q["trim"] for q in slow) > max(q["trim"] for q in fast)   # strong pump, smaller R
     assert len(d["pts"]) == 42 and sum(p["search"] for p in d["pts"]) == 14
     # every lock point is read in hold band, a search's lock point in search mode too; f rises by
-    # 1.2 / 0.9 from VPRE to VPRE_HI, so dcnt is about 128 / 3 x f / (N x 50 MHz)
+    # 0.6 / 0.9 from VPRE to VPRE_LO, so dcnt is about 128 / 3 x f / (N x 50 MHz)
     assert {q["mode"] for q in d["items"]} == {"hold", "search"}
     assert sum(q["search"] for q in d["items"]) >= 14
     assert all(35 <= q["dcnt"] <= 52 for q in d["items"])
@@ -287,15 +287,16 @@ def test_derive_gives_low_codes_to_the_strong_corner(tmp_path):
 
 def test_gain_readings_floor_and_ceiling_of_each_window():
     lim = {"W_GAIN": 128, "W_NEAR": 128}
-    # N = 20 (1 GHz): 1.03 GHz at VPRE counts 131.84, 1.10 GHz at VPRE_HI 140.8
-    got = blocks.gain_readings(1.03e9, 1.10e9, 20, lim)
-    assert got == [(8, 4), (9, 3), (9, 4), (10, 3)]       # 140/141 less 131/132, ecnt 3/4
+    # N = 20 (1 GHz): 1.10 GHz at VPRE counts 140.8, 1.03 GHz at VPRE_LO 131.84
+    got = blocks.gain_readings(1.10e9, 1.03e9, 20, lim)
+    assert got == [(8, 12), (9, 12), (9, 13), (10, 13)]   # 140/141 less 131/132, ecnt 12/13
+    assert blocks.gain_nominal(1.10e9, 1.03e9, 20, lim) == (9, 13)   # 141 - 132
     # whole counts give one reading
-    assert blocks.gain_readings(1.0e9, 1.0625e9, 20, lim) == [(8, 0)]
+    assert blocks.gain_readings(1.0625e9, 1.0e9, 20, lim) == [(8, 8)]
     # ecnt saturates at -128 (a band far too slow)
-    assert min(e for _, e in blocks.gain_readings(1e6, 1.5e6, 20, lim)) == -128
+    assert min(e for _, e in blocks.gain_readings(1e6, 0.5e6, 20, lim)) == -128
     # swapping the levels turns dcnt's sign: a count that can't occur, which the rule flags
-    assert all(d < 0 for d, _ in blocks.gain_readings(1.10e9, 1.03e9, 20, lim))
+    assert all(d < 0 for d, _ in blocks.gain_readings(1.03e9, 1.10e9, 20, lim))
     for bad in ((0.0, 1e9, 20), (1e9, float("nan"), 20), (1e9, 1.1e9, 15)):
         with pytest.raises(ValueError):
             blocks.gain_readings(*bad, lim)

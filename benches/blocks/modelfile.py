@@ -27,20 +27,20 @@ from .base import _finite  # noqa: E402,F401
 
 # ---------------------------------------------------------------------------------------- parameter file
 
-SCALAR_KEYS = ("fref", "vdd", "vpre", "vpre_hi", "r_pre", "tau_vpre", "vco_start", "div_delay", "restart_setup")
+SCALAR_KEYS = ("fref", "vdd", "vpre", "vpre_lo", "r_pre", "tau_vpre", "vco_start", "div_delay", "restart_setup")
 
 
 def write_params(path, comments, scalars, vco, cp, lpf):
     """Write the model parameter file. scalars: every key of SCALAR_KEYS; vco: {band: (vc, f)}
     with vc rising; cp: {vc: (d, q)} with d rising; lpf: {trim code: (R, C1, C2)} for every code
     of TRIMS. Raises ValueError on a missing or extra key or code, a non-finite or non-positive
-    filter figure, a band outside 0..31 or points that do not rise, or vpre_hi not above vpre."""
+    filter figure, a band outside 0..31 or points that do not rise, or vpre_lo not below vpre."""
     missing = [k for k in SCALAR_KEYS if k not in scalars]
     extra = [k for k in scalars if k not in SCALAR_KEYS]
     if missing or extra:
         raise ValueError(f"write_params: missing {missing}, unknown {extra}")
-    if not _finite(scalars["vpre_hi"], "vpre_hi") > _finite(scalars["vpre"], "vpre"):
-        raise ValueError("write_params: vpre_hi must lie above vpre")
+    if not 0 < _finite(scalars["vpre_lo"], "vpre_lo") < _finite(scalars["vpre"], "vpre"):
+        raise ValueError("write_params: vpre_lo must lie between 0 and vpre")
     if not vco or not cp:
         raise ValueError("write_params: no vco_f or no cp_q records")
     if sorted(lpf) != list(TRIMS):
@@ -71,8 +71,7 @@ def write_params(path, comments, scalars, vco, cp, lpf):
 def read_params(text):
     """Parse a parameter file's text (Interface 1): (scalars, vco, cp, lpf) as write_params takes
     them. ValueError on an unknown key, a missing or repeated scalar or trim code, a record of the
-    wrong length or a garbled number, or a vpre_hi not above vpre; vpre_hi alone may be missing
-    (READ_OPTIONAL)."""
+    wrong length or a garbled number, or a vpre_lo not below vpre."""
     scalars, vco, cp, lpf = {}, {}, {}, {}
     for no, line in enumerate(text.splitlines(), 1):
         s = line.strip()
@@ -120,8 +119,8 @@ def read_params(text):
         raise ValueError(f"parameter file: missing {missing or ''}"
                          f"{f' lpf_rc {codes}' if codes else ''}{' vco_f' if not vco else ''}"
                          f"{' cp_q' if not cp else ''}")
-    if "vpre_hi" in scalars and not scalars["vpre_hi"] > scalars["vpre"]:
-        raise ValueError("parameter file: vpre_hi must lie above vpre")
+    if not 0 < scalars["vpre_lo"] < scalars["vpre"]:
+        raise ValueError("parameter file: vpre_lo must lie between 0 and vpre")
     return scalars, vco, cp, lpf
 
 

@@ -146,7 +146,7 @@ def gain_band(trials):
 
 
 def gain_limits(path=SEQ):
-    """{"W_GAIN", "W_NEAR"} of the sequencer: the gain step's windows at VPRE_HI and at VPRE.
+    """{"W_GAIN", "W_NEAR"} of the sequencer: the gain step's windows at VPRE_LO and at VPRE.
     BenchError on a missing or non-positive one."""
     vals = sequencer_constants(("W_GAIN", "W_NEAR"), path)
     if vals["W_GAIN"] <= 0 or vals["W_NEAR"] <= 0:
@@ -154,28 +154,41 @@ def gain_limits(path=SEQ):
     return vals
 
 
-def gain_readings(f_lo, f_hi, n, limits=None):
+def gain_readings(f_pre, f_step, n, limits=None):
     """Every (dcnt, ecnt) the sequencer's gain step can read in a band whose oscillator runs at
-    f_lo at VPRE and f_hi at VPRE_HI, at divider N: each window's count of FB edges is the floor or
-    the ceiling of its window x f / (N x 50 MHz) (where the window starts against the FB phase),
-    dcnt = cnt_hi - cnt_lo and ecnt = cnt_lo - W_NEAR saturated to -128..127, as pll_ctrl_seq
-    forms them. Sorted, without repeats. limits: gain_limits' dict (read from the sequencer when
-    None). ValueError on a frequency that is not a positive finite number or an N outside 16..31."""
-    f_lo, f_hi = _finite(f_lo, "f at VPRE"), _finite(f_hi, "f at VPRE_HI")
-    if not (f_lo > 0 and f_hi > 0):
-        raise ValueError(f"gain_readings: f {f_lo!r}, {f_hi!r} must be positive")
+    f_pre at VPRE and f_step at VPRE_LO (the preset stepped down), at divider N: each window's
+    count of FB edges is the floor or the ceiling of its window x f / (N x 50 MHz) (where the
+    window starts against the FB phase), dcnt = cnt_pre - cnt_step and ecnt = cnt_pre - W_NEAR,
+    each saturated to -128..127, as pll_ctrl_seq forms them. Sorted, without repeats. limits:
+    gain_limits' dict (read from the sequencer when None). ValueError on a frequency that is not a
+    positive finite number or an N outside 16..31."""
+    f_pre, f_step = _finite(f_pre, "f at VPRE"), _finite(f_step, "f at VPRE_LO")
+    if not (f_pre > 0 and f_step > 0):
+        raise ValueError(f"gain_readings: f {f_pre!r}, {f_step!r} must be positive")
     if not 16 <= int(n) <= 31:
         raise ValueError(f"gain_readings: N = {n} is outside 16..31")
     if limits is None:
         limits = gain_limits()
     wg, wn = int(limits["W_GAIN"]), int(limits["W_NEAR"])
     t = int(n) * F_REF
-    hi, lo = wg * f_hi / t, wn * f_lo / t
+    step, pre = wg * f_step / t, wn * f_pre / t
+    sat = lambda v: max(-128, min(127, v))
     out = set()
-    for ch in {math.floor(hi), math.ceil(hi)}:
-        for cl in {math.floor(lo), math.ceil(lo)}:
-            out.add((ch - cl, max(-128, min(127, cl - wn))))
+    for cs in {math.floor(step), math.ceil(step)}:
+        for cp in {math.floor(pre), math.ceil(pre)}:
+            out.add((sat(cp - cs), sat(cp - wn)))
     return sorted(out)
+
+
+def gain_nominal(f_pre, f_step, n, limits=None):
+    """(dcnt, ecnt) of gain_readings at the counts' expected values rounded: the reading a window
+    gives that starts half an FB period from an edge."""
+    if limits is None:
+        limits = gain_limits()
+    t = int(n) * F_REF
+    cp = round(limits["W_NEAR"] * _finite(f_pre, "f at VPRE") / t)
+    cs = round(limits["W_GAIN"] * _finite(f_step, "f at VPRE_LO") / t)
+    return max(-128, min(127, cp - cs)), max(-128, min(127, cp - limits["W_NEAR"]))
 
 
 def search_deck_run(env, name, vpre, n, grid=None, limits=None):

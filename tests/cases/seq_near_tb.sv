@@ -5,8 +5,8 @@
 // is typed here: in band b, delta(k) = floor((k + 1) num[b] / den[b]) - floor(k num[b] / den[b])
 // for the reference cycle k, so that any den[b] consecutive cycles carry exactly num[b] edges and
 // a window of W = 32 (or W_NEAR = 128) cycles counts exactly W num / den when den divides it;
-// while pstep is high (the gain step's count at VPRE_HI) the ratio is 9/8 of the band's (the
-// preset step speeds the ring), so the gain step's difference is positive.
+// while pstep is high (the gain step's count at VPRE_LO) the ratio is 8/9 of the band's (the
+// preset stepped down slows the ring), so the gain step's difference is positive.
 // Each sub-case sets the table, commands a restart and follows the search to TRACK or FAIL
 // (at most 2000 cycles), then prints one line
 //   RESULT name state S band B windows L1@B1,L2@B2,... hold H pstep P
@@ -58,7 +58,7 @@ module seq_near_tb;
   // the typed count of the cycle that ends at the next rising edge
   always @(negedge clk) begin
     if (pstep === 1'b1)
-      delta = 6'((((k + 1) * 9 * num[band]) / (8 * den[band])) - ((k * 9 * num[band]) / (8 * den[band])));
+      delta = 6'((((k + 1) * 8 * num[band]) / (9 * den[band])) - ((k * 8 * num[band]) / (9 * den[band])));
     else
       delta = 6'((((k + 1) * num[band]) / den[band]) - ((k * num[band]) / den[band]));
     k     = k + 1;

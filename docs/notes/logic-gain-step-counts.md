@@ -1,11 +1,11 @@
 # The gain step's counts: a binary step that keeps a slow neighbour, and VCTRL read on a packet
 
 Block: pll_ctrl_seq (logic/pll_ctrl_seq.sv), the band search with the gain step (two counts in
-one band, W_GAIN = 128 cycles at VPRE_HI with pstep high, then W_NEAR = 128 at VPRE), the
+one band, W_GAIN = 128 cycles at VPRE_LO with pstep high, then W_NEAR = 128 at VPRE), the
 binary steps' window halved to W = 32. Benches: the sequencer's own test on typed counts
 (tests/cases/seq_near_tb.sv, `python3 -m pytest -q tests/test_seq_near.py`) and the logic bench
 (`signoff sim signoff/metxpll.toml logic --corner tt`, register level around the model, the typed
-tt parameters with vpre_hi at vpre + 0.300 V).
+tt parameters with vpre_lo at vpre + 0.300 V).
 
 ## 1. The binary step on c + 1 read the target (typed counts)
 
@@ -24,18 +24,18 @@ Fix (the test): the typed counts put c + 1 at 4/5 through the five binary steps 
 and switch it to its sub-case's ratio from the gain step on, so every sub-case tests the
 decision it names (tie, one over, one under, the count past 12 bits). All ten sub-cases pass.
 
-## 2. VCTRL at VPRE_HI read at the reference edge (logic bench)
+## 2. VCTRL at VPRE_LO read at the reference edge (logic bench)
 
-Symptom: the first logic bench run with the gain step failed cold_vctrl_vpre_hi in every cold
-start: VCTRL 0.9364 V at pstep's fall against vpre_hi 1.1917 V.
+Symptom: the first logic bench run with the gain step failed cold_vctrl_vpre_lo in every cold
+start: VCTRL 0.9364 V at pstep's fall against vpre_lo 1.1917 V.
 
 Cause: the check read VCTRL on pstep's fall, a reference edge: the pump's packets land at the
-reference and feedback edges (the ring runs some 9 % fast at VPRE_HI, so each packet pulls the
+reference and feedback edges (the ring runs some 9 % fast at VPRE_LO, so each packet pulls the
 ripple capacitor down), and VPRE's course changes on the same edge. A trace of the same run at
 1 ns steps showed VCTRL at 1.1908 V between packets, dipping to 1.166 V at each for about 2 ns.
 
 Fix (the bench): VCTRL is read at the last falling reference edge with pstep high (mid-cycle,
-1.1908 V, within 1 mV of vpre_hi) and at the last falling edge of the hold (0.8923 V against vpre
+1.1908 V, within 1 mV of vpre_lo) and at the last falling edge of the hold (0.8923 V against vpre
 0.8917 V). The cold, hold, gain_step and release_track cases pass the check.
 
 ## 3. Gate level: the first pairing and the synthetic FB's exact counts
