@@ -611,10 +611,9 @@ def test_params_bad_input(tmp_path):
                 text.replace("lpf_rc 5 30000", "lpf_rc 5 -30000"),        # not positive
                 text.replace("lpf_rc 5 30000 3.5e-11", "lpf_rc 5 30000"),  # a field missing
                 text + "lpf_r 18000\n",                      # the untrimmed key, no longer read
-                text + "vpre_hi 1.2\n",                       # vpre_hi twice
-                text.replace("vpre_hi 1.187", "vpre_hi 1.1x"),  # garbled
-                text.replace("vpre_hi 1.187", "vpre_hi 0.8"),   # not above vpre
-                text.replace("vpre_hi 1.187", "vpre_hi")):      # no value
+                text + "vpre_lo 0.6\n",                       # vpre_lo twice
+                text.replace("vpre_lo 0.589", "vpre_lo 0.5x"),  # garbled
+                text.replace("vpre_lo 0.589", "vpre_lo")):      # no value
         with pytest.raises(ValueError):
             blocks.read_params(bad)
     with pytest.raises(ValueError):
@@ -623,11 +622,9 @@ def test_params_bad_input(tmp_path):
     with pytest.raises(ValueError):
         blocks.write_params(tmp_path / "q.txt", [], scal, {40: ([0.3], [1e9])},
                             {0.9: ([0, 1e-9], [0, 1e-15])}, LPF)
-    # a file from before the preset step (no vpre_hi) still reads, without the key
-    assert "vpre_hi" not in blocks.read_params(text.replace("vpre_hi 1.187\n", ""))[0]
-    # but a writer must give it, above vpre
-    for bad in ({k: v for k, v in scal.items() if k != "vpre_hi"}, dict(scal, vpre_hi=0.889),
-                dict(scal, vpre_hi=float("nan"))):
+    # a writer must give vpre_lo, below vpre and above 0
+    for bad in ({k: v for k, v in scal.items() if k != "vpre_lo"}, dict(scal, vpre_lo=0.889),
+                dict(scal, vpre_lo=1.1), dict(scal, vpre_lo=0.0), dict(scal, vpre_lo=float("nan"))):
         with pytest.raises(ValueError):
             blocks.write_params(tmp_path / "q.txt", [], bad, {1: ([0.3], [1e9])},
                                 {0.9: ([0, 1e-9], [0, 1e-15])}, LPF)
