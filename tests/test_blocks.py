@@ -432,7 +432,8 @@ def test_filter_deck_loads_vctrl_with_an_idle_pfdcp():
     assert "Xlpfa vca prea vprea ta2 ta1 ta0 0 pll_lpf" in lines
     assert "Xlpfb vcb2 preb vpreb tb2 tb1 tb0 0 pll_lpf" in lines
     assert "Cwa vca 0 10f" in lines and "Cwb vcb2 0 10f" in lines
-    # pll_bias's preset step tied low without t_step; with it, a rise after PRE's
+    # pll_bias's preset step tied low without t_step; with it, a rise after PRE's, and with t_fall
+    # its fall
     assert "Xbias enb vpreb vbnb pstepb vdd 0 pll_bias" in lines and "VPSB pstepb 0 0" in lines
     _, stepped = blocks.filter_deck(env, 0.9, 1.5e-6, 12.5e-6, 8.5e-6)
     assert "VPSB pstepb 0 pwl(0 0 8.500000e-06 0 8.500150e-06 1.8)" in stepped.splitlines()
@@ -440,6 +441,14 @@ def test_filter_deck_loads_vctrl_with_an_idle_pfdcp():
     for bad in (1e-6, 12.5e-6, 13e-6):           # before PRE, at or after the end
         with pytest.raises(ValueError):
             blocks.filter_deck(env, 0.9, 1.5e-6, 12.5e-6, bad)
+    _, both = blocks.filter_deck(env, 0.9, 1.5e-6, 16.5e-6, 8.5e-6, 12.5e-6)
+    assert ("VPSB pstepb 0 pwl(0 0 8.500000e-06 0 8.500150e-06 1.8 1.250000e-05 1.8 "
+            "1.250015e-05 0)") in both.splitlines()
+    for bad in (8.5e-6, 8.5001e-6, 16.5e-6, 17e-6):   # at or within the rise, at or after the end
+        with pytest.raises(ValueError):
+            blocks.filter_deck(env, 0.9, 1.5e-6, 16.5e-6, 8.5e-6, bad)
+    with pytest.raises(ValueError):                  # a fall with no rise
+        blocks.filter_deck(env, 0.9, 1.5e-6, 16.5e-6, None, 12.5e-6)
     # one ac a trim code, its trim lines the code's complement: code 6 is TN = 0 0 1
     acs = [ln for ln in lines if ln.startswith("wrdata lpf_ac_t")]
     assert acs == [f"wrdata lpf_ac_t{k}.txt zr zi" for k in range(8)]
@@ -532,34 +541,129 @@ def test_rise_tau_known_answer():
 def test_step_level_known_answer():
     t = np.linspace(8e-6, 12e-6, 4001)
     ts = 8.5e-6
-    v = np.where(t < ts, 0.892, 1.187 - 0.295 * np.exp(-(t - ts) / 150e-9))
-    assert blocks.step_level(t, v, ts) == pytest.approx(1.187, abs=1e-6)
-    # a step of a sixth of the supply still counts; a flat record (the step did not act), a
-    # fall, a record not settled (tau 2 us in 3.5 us), NaN, a step outside the record all fail
-    for bad_v, bad_t in ((np.full_like(t, 0.892), ts), (1.784 - v, ts),
-                         (np.where(t < ts, 0.892, 1.187 - 0.295 * np.exp(-(t - ts) / 2e-6)), ts),
-                         (np.where(t > 11e-6, np.nan, v), ts), (v, 7e-6), (v, 12e-6)):
+    # PSTEP rises: VPRE falls from 0.892 to VPRE_LO 0.599 (the default sign, -1)
+    v = np.where(t < ts, 0.892, 0.599 + 0.293 * np.exp(-(t - ts) / 150e-9))
+    assert blocks.step_level(t, v, ts) == pytest.approx(0.599, abs=1e-6)
+    # PSTEP falls: VPRE back up to 0.892 (sign +1)
+    up = 1.491 - v
+    assert blocks.step_level(t, up, ts, sign=+1) == pytest.approx(0.892, abs=1e-6)
+    # a step of a sixth of the supply still counts; a flat record (the step did not act), a move
+    # the other way, a record not settled (tau 2 us in 3.5 us), NaN, a step outside the record all
+    # fail, in either direction
+    for bad_v, bad_t, sign in ((np.full_like(t, 0.892), ts, -1), (up, ts, -1), (v, ts, +1),
+                               (np.full_like(t, 0.892), ts, +1),
+                               (np.where(t < ts, 0.892, 0.599 + 0.293 * np.exp(-(t - ts) / 2e-6)), ts, -1),
+                               (np.where(t > 11e-6, np.nan, v), ts, -1), (v, 7e-6, -1), (v, 12e-6, -1)):
         with pytest.raises(ValueError):
-            blocks.step_level(t, bad_v, bad_t)
+            blocks.step_level(t, bad_v, bad_t, sign=sign)
     with pytest.raises(ValueError):
         blocks.step_level(t[:3], v[:3], ts)
+    for bad_sign in (0, 2, -2, "down"):
+        with pytest.raises(ValueError):
+            blocks.step_level(t, v, ts, sign=bad_sign)
 
 
-def test_mean_lag_known_answer():
+def test_mean_error_known_answer():
     t = np.linspace(0, 4e-6, 4001)
-    # VCTRL 10 mV under the level throughout, then an exponential lag: 0.1 V e^(-t / 0.2 us)
-    assert blocks.mean_lag(t, np.full_like(t, 1.18), 1.19, 0.48e-6, 3.04e-6) == \
+    # VCTRL 10 mV above the level throughout, then an exponential: 0.1 V e^(-t / 0.2 us) above it
+    assert blocks.mean_error(t, np.full_like(t, 0.61), 0.60, 0.48e-6, 3.04e-6) == \
         pytest.approx(0.01, rel=1e-9)
-    v = 1.19 - 0.1 * np.exp(-t / 0.2e-6)
+    v = 0.60 + 0.1 * np.exp(-t / 0.2e-6)
     want = 0.1 * 0.2e-6 * (np.exp(-0.48 / 0.2) - np.exp(-3.04 / 0.2)) / 2.56e-6
-    assert blocks.mean_lag(t, v, 1.19, 0.48e-6, 3.04e-6) == pytest.approx(want, rel=1e-4)
-    # above the level: negative, by as much
-    assert blocks.mean_lag(t, 2.38 - v, 1.19, 0.48e-6, 3.04e-6) == pytest.approx(-want, rel=1e-4)
+    assert blocks.mean_error(t, v, 0.60, 0.48e-6, 3.04e-6) == pytest.approx(want, rel=1e-4)
+    # below the level: negative, by as much
+    assert blocks.mean_error(t, 1.20 - v, 0.60, 0.48e-6, 3.04e-6) == pytest.approx(-want, rel=1e-4)
     for t0, t1 in ((3.04e-6, 0.48e-6), (0.48e-6, 5e-6), (-1e-9, 1e-6)):
         with pytest.raises(ValueError):
-            blocks.mean_lag(t, v, 1.19, t0, t1)
+            blocks.mean_error(t, v, 0.60, t0, t1)
     with pytest.raises(ValueError):
-        blocks.mean_lag(t, np.where(t > 1e-6, np.nan, v), 1.19, 0.48e-6, 3.04e-6)
+        blocks.mean_error(t, np.where(t > 1e-6, np.nan, v), 0.60, 0.48e-6, 3.04e-6)
+    with pytest.raises(ValueError):
+        blocks.mean_error(t, v, float("nan"), 0.48e-6, 3.04e-6)
+
+
+# the preset transient's synthetic record: VPRE 0.892 V, VPRE_LO 0.599 V; VCTRL 30 mV above VPRE_LO
+# after PSTEP rises (tau 0.3 us) and 15 mV under VPRE after it falls (tau 0.25 us)
+SYN = {"vpre": 0.892, "lo": 0.599, "a": 0.030, "tau_a": 0.3e-6, "b": 0.015, "tau_b": 0.25e-6,
+       "r_pre": 5e3}
+
+
+def _window_mean(amp, tau):
+    """amp e^(-t / tau) averaged over the gain count's window, 24 to 152 reference cycles."""
+    a, b = 24 * blocks.PERIOD, 152 * blocks.PERIOD
+    return amp * tau * (math.exp(-a / tau) - math.exp(-b / tau)) / (b - a)
+
+
+def _fake_preset_runs(monkeypatch, back=None, lo=None):
+    """spicerun.run replaced by a writer of the filter's ac files (LPF's R, C1, C2 at each code) and
+    of the preset's transient (SYN; VPRE back at `back` after PSTEP falls, at `lo` with PSTEP high)."""
+    back = SYN["vpre"] if back is None else back
+    lo = SYN["lo"] if lo is None else lo
+
+    def fake(env, name, deck):
+        d = env["dir"]
+        if "ac dec" in deck:
+            f = np.logspace(4, 8, 41)
+            w = 2 * math.pi * f
+            for code, (r, c1, c2) in LPF.items():
+                z = 1 / (1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r * c1))
+                np.savetxt(d / f"lpf_ac_t{code}.txt", np.column_stack([f, z.real, z.imag]),
+                           header="frequency zr zi", comments="")
+            return
+        t_pre, t_step = 1.5e-6, 8.5e-6
+        t_fall, t_stop = t_step + blocks.T_STEP_REC, t_step + 2 * blocks.T_STEP_REC
+        assert f"{t_fall:.6e}" in deck and f"tran 1n {t_stop:.6e}" in deck
+        t = np.arange(0, t_stop + 0.5e-9, 1e-9)
+        t0 = blocks.T_EN_BIAS + blocks.EDGE / 2
+        vp = np.where(t < t0, 0.0, SYN["vpre"] * (1 - np.exp(-(t - t0) / 70e-9)))
+        vp = np.where(t < t_step, vp, lo + (SYN["vpre"] - lo) * np.exp(-(t - t_step) / 100e-9))
+        vp = np.where(t < t_fall, vp, back + (lo - back) * np.exp(-(t - t_fall) / 100e-9))
+        r, c1, c2 = LPF[blocks.TRIM_PRESET]
+        ts = t_pre + blocks.PRESET_SKIP
+        vc = np.where(t < ts, 0.0, blocks.rc_response(np.maximum(t - ts, 0), 0.0, 0.0, SYN["vpre"],
+                                                      SYN["r_pre"], r, c1, c2))
+        vc = np.where(t < t_step, vc, lo + SYN["a"] * np.exp(-(t - t_step) / SYN["tau_a"]))
+        vc = np.where(t < t_fall, vc, back - SYN["b"] * np.exp(-(t - t_fall) / SYN["tau_b"]))
+        np.savetxt(d / "lpf_tran.txt", np.column_stack([t, vp, vc, vc]),
+                   header="time v(vpreb) v(vcb2) v(xlpfb.nz)", comments="")
+
+    monkeypatch.setattr(spicerun, "run", fake)
+
+
+def test_filter_and_preset_known_answer(tmp_path, monkeypatch):
+    _fake_preset_runs(monkeypatch)
+    env = {"header": "h.spice", "netlist": str(STUB), "vdd": 1.8, "dir": tmp_path}
+    pre = blocks.filter_and_preset(env, "lpf")
+    assert pre["vpre"] == pytest.approx(SYN["vpre"], abs=1e-6)
+    assert pre["tau_vpre"] == pytest.approx(70e-9, rel=2e-2)
+    assert pre["r_pre"] == pytest.approx(SYN["r_pre"], rel=1e-2)
+    for code, (r, c1, c2) in LPF.items():
+        assert pre["lpf"][code] == pytest.approx((r, c1, c2), rel=1e-4)
+    assert pre["vpre_lo"] == pytest.approx(SYN["lo"], abs=1e-6)
+    # above VPRE_LO after the rise (positive), under VPRE after the fall (negative)
+    assert pre["vctrl_lo_lag"] == pytest.approx(_window_mean(SYN["a"], SYN["tau_a"]), rel=1e-3)
+    assert pre["vctrl_back_lag"] == pytest.approx(-_window_mean(SYN["b"], SYN["tau_b"]), rel=1e-3)
+    assert pre["vctrl_lo_lag"] > 0 > pre["vctrl_back_lag"]
+    assert "vpre_hi" not in pre and "vctrl_hi_lag" not in pre
+
+
+def test_filter_and_preset_failing_inputs(tmp_path, monkeypatch):
+    env = {"header": "h.spice", "netlist": str(STUB), "vdd": 1.8, "dir": tmp_path}
+    # VPRE not back within 1 mV of vpre after PSTEP falls (1.5 mV under it)
+    _fake_preset_runs(monkeypatch, back=SYN["vpre"] - 1.5e-3)
+    with pytest.raises(ValueError, match="not back"):
+        blocks.filter_and_preset(env, "lpf")
+    # the step upward (the old VPRE_HI) or no step at all: PSTEP high must take VPRE down
+    for lo in (SYN["vpre"] + 0.3, SYN["vpre"]):
+        _fake_preset_runs(monkeypatch, lo=lo)
+        with pytest.raises(ValueError, match="step_level"):
+            blocks.filter_and_preset(env, "lpf")
+    # a missing transient record
+    _fake_preset_runs(monkeypatch)
+    monkeypatch.setattr(spicerun, "run", lambda env, name, deck: None)
+    (tmp_path / "lpf_tran.txt").unlink(missing_ok=True)
+    with pytest.raises(ValueError):
+        blocks.filter_and_preset(env, "lpf")
 
 
 # ------------------------------------------------------------------ parameter file

@@ -11,10 +11,13 @@ parasitic pole lies above the fit's range, and the worst error of each fit is ke
 logic's trim whenever the preset is on: every filter unit in) and its loads on VPRE and pll_outbuf on VBN: VPRE's own rise with
 PRE low gives vpre and tau_vpre; PRE then rises and VCTRL's charging is fitted with an ideal
 vpre behind r_pre into the measured R, C1, C2 of that code. Then, under the preset, PSTEP rises
-(pll_bias's preset step, low until then): VPRE's settled level gives vpre_hi (step_level), and
-VCTRL's mean shortfall below it over the sequencer's gain count (GAIN_SETTLE to GAIN_SETTLE +
-GAIN_COUNT after the step) gives vctrl_hi_lag (mean_lag): how far the filter, through pll_lpf's
-preset switch, is from the level the count assumes.
+(pll_bias's preset step, low until then), which takes VPRE down to about VDD / 3: VPRE's settled
+level gives vpre_lo (step_level), and VCTRL's mean error against it over the sequencer's gain count
+(GAIN_SETTLE to GAIN_SETTLE + GAIN_COUNT after the rise) gives vctrl_lo_lag (mean_error). PSTEP then
+falls, VPRE returns to its level (step_level again, within BACK_TOL of vpre), and VCTRL's mean error
+against vpre over the same window after the fall (the count at VPRE that follows the gain count)
+gives vctrl_back_lag. Each is how far the filter, through pll_lpf's preset switch, is from the level
+the count assumes; positive where VCTRL lies above it.
 """
 
 import math
@@ -36,12 +39,14 @@ from .base import _finite  # noqa: E402,F401
 AC_FMIN, AC_FMAX = 1e4, 1e8
 T_EN_BIAS = 10e-9
 PRESET_SKIP = 0.5e-9        # the preset fit starts this long after PRE rises (its edge)
-T_STEP_REC = 4e-6           # the record after PSTEP rises (VPRE's level is read at its end)
+T_STEP_REC = 4e-6           # the record after PSTEP rises, and again after it falls (VPRE's level
+                            # is read at the end of each)
 GAIN_SETTLE = 24 * PERIOD   # the sequencer's cycles after a preset level change before a count
-GAIN_COUNT = 128 * PERIOD   # and the count at VPRE_HI (pll_ctrl_seq's SETTLE_K and W_GAIN)
+GAIN_COUNT = 128 * PERIOD   # and the count at VPRE_LO (pll_ctrl_seq's SETTLE_K and W_GAIN)
+BACK_TOL = 1e-3             # VPRE back within this of vpre after PSTEP falls (V)
 
 
-def filter_deck(env, vc, t_pre, t_stop, t_step=None):
+def filter_deck(env, vc, t_pre, t_stop, t_step=None, t_fall=None):
     """Two decks for (d) and (e), (ac, tran): an op + ac of the filter with its loads on VCTRL, and
     a transient of the bias block with the filter and its loads. They share no node, so each runs
     alone: the transient then carries none of the ac part's devices at each of its time steps (at
@@ -60,10 +65,12 @@ def filter_deck(env, vc, t_pre, t_stop, t_step=None):
 
     The ac filter's trim lines come from sources VTA2..VTA0, altered between the ac runs (one
     a code of TRIMS, each written to lpf_ac_tK.txt); the transient's filter has its trim lines
-    at TRIM_PRESET. pll_bias's PSTEP is low, and rises at t_step when given (t_pre < t_step <
-    t_stop)."""
+    at TRIM_PRESET. pll_bias's PSTEP is low, rises at t_step when given (t_pre < t_step <
+    t_stop), and falls again at t_fall when given (t_step + EDGE < t_fall < t_stop)."""
     if t_step is not None and not t_pre < t_step < t_stop:
         raise ValueError("filter_deck: PSTEP must rise after PRE and before the end")
+    if t_fall is not None and (t_step is None or not t_step + EDGE < t_fall < t_stop):
+        raise ValueError("filter_deck: PSTEP must fall after its rise and before the end")
     vdd = env["vdd"]
     acs = []
     for code in TRIMS:
@@ -105,7 +112,8 @@ Xvcoa vca 0 0 0 0 0 ena outa vdd 0 pll_vco
 Cwoa outa 0 {C_OUT_WIRE}
 """ + control.format("op\n" + "\n".join(acs))
     pstep = ("VPSB pstepb 0 0" if t_step is None else
-             f"VPSB pstepb 0 pwl(0 0 {t_step:.6e} 0 {t_step + EDGE:.6e} {vdd})")
+             f"VPSB pstepb 0 pwl(0 0 {t_step:.6e} 0 {t_step + EDGE:.6e} {vdd}" +
+             ("" if t_fall is None else f" {t_fall:.6e} {vdd} {t_fall + EDGE:.6e} 0") + ")")
     tran = f"""lpf_preset: the preset from pll_bias through the loop filter
 {spicerun.includes(env)}
 VDD vdd 0 {vdd}
@@ -237,53 +245,59 @@ def rise_tau(t, v, t_start):
     return final, float(x[0] - t_start)
 
 
-def step_level(t, v, t_step, least=0.1):
-    """The level that v (VPRE) settles at after PSTEP rises at t_step: v's last point, where v has
-    risen from its value at t_step by more than `least` (V). ValueError on too few points, a
-    non-finite value, t_step outside the record, a smaller rise (the step did not act), or a record
-    not settled at its end (its last tenth after t_step moves by more than 0.2 % of the rise)."""
+def step_level(t, v, t_step, sign=-1, least=0.1):
+    """The level that v (VPRE) settles at after a PSTEP edge at t_step: v's last point, where v has
+    moved from its value at t_step by more than `least` (V) in the direction `sign` (-1: a fall,
+    the step down to VPRE_LO as PSTEP rises; +1: a rise, back to VPRE as PSTEP falls). ValueError on
+    too few points, a non-finite value, t_step outside the record, a sign other than -1 or +1, a
+    smaller move or one the other way (the step did not act), or a record not settled at its end
+    (its last tenth after t_step moves by more than 0.2 % of the step)."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
+    if sign not in (-1, 1):
+        raise ValueError("step_level: sign must be -1 (a fall) or +1 (a rise)")
     if t.size < 4 or t.size != v.size or not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
         raise ValueError("step_level: need at least 4 finite points")
     if not t[0] <= t_step < t[-1]:
         raise ValueError("step_level: the step lies outside the record")
     v0 = float(np.interp(t_step, t, v))
     final = float(v[-1])
-    if not final - v0 > least:
-        raise ValueError(f"step_level: VPRE rose {1e3 * (final - v0):.1f} mV after the step, "
-                         f"not more than {1e3 * least:g} mV")
+    if not sign * (final - v0) > least:
+        raise ValueError(f"step_level: VPRE moved {1e3 * (final - v0):+.1f} mV after the step, "
+                         f"not {'+' if sign > 0 else '-'}{1e3 * least:g} mV or more")
     tail = t >= t[-1] - (t[-1] - t_step) / 10
-    if np.ptp(v[tail]) > 2e-3 * (final - v0):
+    if np.ptp(v[tail]) > 2e-3 * abs(final - v0):
         raise ValueError("step_level: not settled at the end of the record")
     return final
 
 
-def mean_lag(t, v, level, t0, t1):
-    """The time average of level - v(t) over t0..t1 (trapezoids on the record's points, the ends
-    interpolated): positive where v lies below level. ValueError on a window that is empty, runs
+def mean_error(t, v, level, t0, t1):
+    """The time average of v(t) - level over t0..t1 (trapezoids on the record's points, the ends
+    interpolated): positive where v lies above level. ValueError on a window that is empty, runs
     backwards or leaves the record, or a non-finite value."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.size < 2 or t.size != v.size or not np.all(np.isfinite(v)) or not np.isfinite(level):
-        raise ValueError("mean_lag: need at least 2 finite points and a finite level")
+        raise ValueError("mean_error: need at least 2 finite points and a finite level")
     if not t[0] <= t0 < t1 <= t[-1]:
-        raise ValueError("mean_lag: the window must lie inside the record and rise")
+        raise ValueError("mean_error: the window must lie inside the record and rise")
     inside = (t > t0) & (t < t1)
     x = np.concatenate([[t0], t[inside], [t1]])
-    y = level - np.concatenate([[np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]])
+    y = np.concatenate([[np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]]) - level
     return float(np.sum((y[1:] + y[:-1]) * np.diff(x)) / 2 / (t1 - t0))
 
 
 def filter_and_preset(env, name, vc=0.9, t_pre=1.5e-6, t_after=7e-6):
     """Measure (d) and (e). Returns dict lpf {code: (R, C1, C2)} for every code of TRIMS, fit_err
-    {code: worst relative error of its fit}, vpre, tau_vpre, r_pre, preset_misfit, vpre_hi and
-    vctrl_hi_lag (V).
+    {code: worst relative error of its fit}, vpre, tau_vpre, r_pre, preset_misfit, vpre_lo,
+    vctrl_lo_lag and vctrl_back_lag (V).
     The ac runs' VCTRL sits at vc; VPRE must have settled before PRE rises at t_pre (rise_tau
     checks), and VCTRL must cover 1 - 1/e of its way to VPRE in the t_after that follow; PSTEP
-    rises at their end, and VPRE must have settled T_STEP_REC later (step_level)."""
+    rises at their end, VPRE must have fallen and settled T_STEP_REC later (step_level), when PSTEP
+    falls, and must be back within BACK_TOL of vpre and settled T_STEP_REC after that."""
     t_step = t_pre + t_after
-    ac, tran = filter_deck(env, vc, t_pre, t_step + T_STEP_REC, t_step)
+    t_fall = t_step + T_STEP_REC
+    ac, tran = filter_deck(env, vc, t_pre, t_fall + T_STEP_REC, t_step, t_fall)
     spicerun.run(env, name, ac)
     spicerun.run(env, f"{name}_preset", tran)
     lpf, errs = {}, {}
@@ -313,9 +327,18 @@ def filter_and_preset(env, name, vc=0.9, t_pre=1.5e-6, t_after=7e-6):
                          f"{t_after * 1e6:g} us: too slow to fit")
     v_c1 = float(v_c[0] - w["v(xlpfb.nz)"][after][0])
     r_pre, misfit = fit_preset(t1, v_c, v_c1, vpre, r, c1, c2)
-    vpre_hi = step_level(t, w["v(vpreb)"], t_step)
-    lag = mean_lag(t, w["v(vcb2)"], vpre_hi, t_step + GAIN_SETTLE, t_step + GAIN_SETTLE + GAIN_COUNT)
+    low = t <= t_fall
+    vpre_lo = step_level(t[low], w["v(vpreb)"][low], t_step, sign=-1)
+    lo_lag = mean_error(t, w["v(vcb2)"], vpre_lo, t_step + GAIN_SETTLE,
+                        t_step + GAIN_SETTLE + GAIN_COUNT)
+    back = step_level(t, w["v(vpreb)"], t_fall, sign=+1)
+    if abs(back - vpre) > BACK_TOL:
+        raise ValueError(f"preset: VPRE {back:.4f} V after PSTEP falls, not back within "
+                         f"{BACK_TOL * 1e3:g} mV of vpre {vpre:.4f} V")
+    back_lag = mean_error(t, w["v(vcb2)"], vpre, t_fall + GAIN_SETTLE,
+                          t_fall + GAIN_SETTLE + GAIN_COUNT)
     return {"lpf": lpf, "fit_err": errs, "vpre": vpre, "tau_vpre": tau, "r_pre": r_pre,
-            "preset_misfit": misfit, "vpre_hi": vpre_hi, "vctrl_hi_lag": lag}
+            "preset_misfit": misfit, "vpre_lo": vpre_lo, "vctrl_lo_lag": lo_lag,
+            "vctrl_back_lag": back_lag}
 
 
