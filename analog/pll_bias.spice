@@ -1,5 +1,5 @@
-* pll_bias -- bias block of metxpll: the control-voltage preset VPRE (and its raised level
-* VPRE_HI while PSTEP is high) and the output buffer's tail bias VBN, all switched off by EN.
+* pll_bias -- bias block of metxpll: the control-voltage preset VPRE (and its lowered level
+* VPRE_LO while PSTEP is high) and the output buffer's tail bias VBN, all switched off by EN.
 *
 * Topology
 *
@@ -10,14 +10,15 @@
 *   VDD -- MF (gate VG) -- VPRE -- MS (gate VQ) -- VSS          (MF = 4 x MR, MS = 4 x MQ)
 *   EN low: MGD pulls VG and MVD pulls VPRE to VSS.
 *
-*   VPRE_HI (the preset step): PSTEP --- NAND with EN (NA1, NA2, PA1, PA2) --- PSB --- INV (NI, PI)
-*   --- PSE; PSE high only while PSTEP and EN are both high.
-*   VDD -- MPT (gate PSB) -- ndt -- RU1 -- VPRE -- RU2 -- ndm -- RU3 -- ndb -- MNB (gate PSE) -- VSS
-*   MS's gate VQS: VQ through MSP (gate PSB) while PSE is low, VSS through MSD (gate PSE) while
-*   it is high. PSE high: the divider of three equal units holds VPRE at 2/3 VDD and MS is off;
-*   the follower MF, its gate still at VG, about 0.3 V under VPRE_HI plus its Vgs, carries nA.
-*   PSE low: MPT and MNB off, the divider floats on VPRE (leakage only), VQS = VQ: the cell as it
-*   was before the step was added.
+*   VPRE_LO (the preset step, downward): PSTEP --- NAND with EN (NA1, NA2, PA1, PA2) --- PSB ---
+*   INV (NI, PI) --- PSE; PSE high only while PSTEP and EN are both high.
+*   VDD -- MPT (gate PSB) -- ndt -- RU1 -- ndm -- RU2 -- VPRE -- RU3 -- ndb -- MNB (gate PSE) -- VSS
+*   MFD (gate PSE) pulls the follower's gate VG to VSS while PSE is high. MS's gate VQS: VQ
+*   through MSP (gate PSB) while PSE is low, VSS through MSD (gate PSE) while it is high.
+*   PSE high: the divider of three equal units holds VPRE at VDD / 3, the follower MF and its
+*   sink MS both off (MF's gate at 0.04..0.06 V, its source at VPRE_LO), so the divider alone
+*   sources and sinks. PSE low: MPT, MNB and MFD off, the divider floats on VPRE (leakage only),
+*   VQS = VQ: the cell as it was before the step was added.
 *
 *   VDD -- MPS2 (gate ENB) -- nrb -- RB --+-- VBN (MD diode-connected, drain = gate)
 *                                         |   MD (2 x 1/0.5) -- nsw -- MSW (gate EN) -- VSS
@@ -33,10 +34,10 @@
 *         VPRE held at VSS by MVD.
 *   VBN   tail bias of pll_outbuf (mirrored 12:1 there). EN low: pulled to VSS.
 *   PSTEP preset step, active high, full swing (pll_ctrl's pstep through pll_core); gate load
-*         NA1 0.84/0.15 + PA1 0.84/0.15 (0.25 um^2). High with EN high: VPRE = VPRE_HI, about
-*         2/3 VDD, 0.28..0.31 V above VPRE at the five corners (table below), output resistance
-*         5.4..7.4 kohm (the divider's, sourcing and sinking alike). Low: VPRE as without the
-*         step (within 0.01 mV at every corner). EN low: ignored (VPRE at VSS).
+*         NA1 0.84/0.15 + PA1 0.84/0.15 (0.25 um^2). High with EN high: VPRE = VPRE_LO, about
+*         VDD / 3, 0.267..0.317 V under VPRE at the five corners (table below), output
+*         resistance 5.3..7.3 kohm (the divider's, sourcing and sinking alike). Low: VPRE as
+*         without the step (within 0.008 mV at every corner). EN low: ignored (VPRE at VSS).
 *   VDD, VSS  1.8 V supply and ground.
 *
 * Why a follower. An earlier VPRE was a resistive divider (2 x 150 kohm, 75 kohm source
@@ -70,24 +71,38 @@
 *   CB (MIM 16 x 16 um, about 0.51 pF): keeps VBN quiet against the tail node's
 *     switching through the tail gate-drain capacitance.
 *   RU1..RU3 (res_high_po 0.69 x 18.5 um, about 9.4 kohm each): three equal units, so the tap
-*     sits at 2/3 of the supply whatever the resistor corner and the head-to-body share of each
-*     unit (each has one head), and VPRE_HI - VPRE = 2/3 VDD - VPRE follows VDD / 6 (VPRE being
-*     near VDD / 2): 0.28..0.31 V. The divider's 6.4 kohm (tt) is the follower's 2.6 kohm x 2.4
-*     for 62.6 uA while PSTEP is high (units of 4.5 kohm gave 3.4 kohm for 120 uA: scratch op;
-*     the rise through pll_lpf's preset switch is not set by this resistance, below).
-*     Why a divider and not the follower's chain: shorting most of R1 (85 um) with a pfet raised
-*     VPRE by only 0.214 / 0.198 / 0.226 / 0.151 / 0.271 V (tt / ss / ff / ss_cold / ff_hot,
-*     84 of 85 um shorted): VG cannot pass VDD, so VPRE_HI <= VDD - Vgs(MF), and the step went
-*     as VDD - 2 Vgs (design note: the preset step for the gain count).
+*     a unit up from the bottom sits at 1/3 of the supply whatever the resistor corner and the
+*     head-to-body share of each unit (each has one head), and VPRE - VPRE_LO = VPRE - VDD / 3
+*     follows VDD / 6 (VPRE being near VDD / 2): 0.267..0.317 V. The divider's 6.3 kohm (tt) is
+*     the follower's 2.6 kohm x 2.4 for 62.6 uA while PSTEP is high. It sets VCTRL's settling
+*     after the step: C1's charge flows out through the preset switch into the divider, and
+*     VPRE itself is still 26.7 mV above VPRE_LO 0.48 us after PSTEP rises at tt, VCTRL 27.6 mV
+*     (table below); units half as long are measured below.
+*     Why downward: an upward step (the same divider with its tap two units up, VPRE_HI about
+*     2/3 VDD) left VCTRL 21 / 42 / 117 mV under VPRE_HI on average over the gain count at tt /
+*     ss / ss_cold, because pll_lpf's preset switch (an nfet gated at VDD) is near its threshold
+*     at 2/3 VDD; at VDD / 3 it has 1.14..1.26 V of gate drive (design note: the preset step
+*     for the gain count). Why a divider and not the follower's chain: the chain's step goes as
+*     VDD - 2 Vgs (0.151..0.271 V upward with most of R1 shorted; same note).
 *   MPT (pfet 12/0.25) and MNB (nfet 4/0.15): 0.44 and 0.19 kohm on at tt (27.6 and 12.1 mV
-*     at the divider's 62.6 uA, op run), which put VPRE_HI 14.4 mV under 2/3 VDD at tt; small
-*     next to the step's spread over the corners (24 mV). L = 0.25 um on MPT: 8/0.15 (the same
-*     on resistance within 0.1 kohm) leaked 0.33 uA more at ff, 85 C with EN low than the cell
-*     without the step (12/0.25: 35 nA more).
+*     at the divider's 62.6 uA, op run); with the tap a unit up, MNB's drop adds to the lower
+*     unit's and MPT's comes off the two upper units' share, so VPRE_LO sits 1.1 mV under
+*     VDD / 3 at tt (0.59890 V). L = 0.25 um on MPT: 8/0.15 (the same on resistance within
+*     0.1 kohm) leaked 0.33 uA more at ff, 85 C with EN low than the cell without the step
+*     (12/0.25: 35 nA more).
+*   MFD (nfet 0.42/0.15, gate PSE): turns the follower off while PSTEP is high by pulling VG to
+*     VSS (0.047 V at tt), as MGD does with EN low; R1's current then flows into it, 16.4 uA at tt
+*     (the cell's current with PSTEP high 107.6 against 91.2 uA with the follower's gate left at
+*     VG, op runs). Why not switch MF's gate through a pass device (VG to MF's gate by a pfet
+*     0.42/0.15, that gate to VSS by an nfet): the pass device's node loaded VG by 0.76 nA at tt
+*     (the run's 10 Gohm node shunts and the nfet's leakage; VG's source resistance is about
+*     50 kohm), which moved VPRE by 30..36 uV with PSTEP low at the five corners, against 6.2..
+*     7.6 uV with MFD on VG (scratch op runs); l = 1 um on MFD gave the same 7 uV.
 *   NA1, NA2 (nfet 0.84/0.15, in series), PA1, PA2 (pfet 0.84/0.15), NI (nfet 0.42/0.15),
 *     PI (pfet 0.84/0.15): the gate of PSTEP with EN, minimum logic; MPT's and MNB's gates are
 *     their only loads.
-*   MSP, MSD (nfet 0.42/0.15): MS's gate switch. No dc current flows through MSP (gate only),
+*   MSP, MSD (nfet 0.42/0.15): MS's gate switch, so MS does not sink from the divider while
+*     VQ decays after VG falls. No dc current flows through MSP (gate only),
 *     so VQS = VQ exactly while PSE is low; cutting MS's drain instead (nfet 2/0.15 in series)
 *     moved VPRE by 0.5 mV at tt and 1.0 mV at ss_cold (its drop across MS's output
 *     conductance; scratch op).
@@ -119,52 +134,52 @@
 * ac current into VPRE: scratch op runs including the header.spice of each corner's run folder of
 * `signoff sim signoff/metxpll.toml lpfleak --corner tt,ss,ff,ss_cold,ff_hot -j 2` (the sign-off
 * tool's models, supply, temperature, resistor and capacitor corners):
-*   corner     VPRE      VPRE_HI   step      current            output resistance
-*              PSTEP low PSTEP high            low / high         low / high
-*   tt         0.89170   1.18565   0.2940 V  42.17 / 91.20 uA   2.64 / 6.37 kohm
-*   ss         0.84460   1.12695   0.2824 V  33.95 / 74.26 uA   3.62 / 7.37 kohm
-*   ff         0.93765   1.24416   0.3065 V  52.95 / 114.05 uA  1.91 / 5.37 kohm
-*   ss_cold    0.83458   1.12512   0.2905 V  31.81 / 77.59 uA   3.36 / 6.95 kohm
-*   ff_hot     0.94748   1.24538   0.2979 V  54.48 / 108.66 uA  2.22 / 5.70 kohm
-*   The same runs of the cell without the step: VPRE 0.89171 / 0.84460 / 0.93765 / 0.83458 /
-*   0.94748 V, 42.17 / 33.95 / 52.95 / 31.81 / 54.45 uA, 2.64 / 3.62 / 1.91 / 3.36 / 2.22 kohm:
-*   PSTEP low moves VPRE by 0.01 mV at most, and the current by 0.03 uA (ff_hot, the divider's
-*   off switches). VBN unchanged (0.8826 / 0.8763 / 0.8917 / 0.9015 / 0.8729 V).
+*   corner     VPRE      VPRE_LO    step       current             output resistance
+*              PSTEP low PSTEP high             low / high          low / high
+*   tt         0.89170   0.59890    -0.2928 V  42.17 / 107.64 uA   2.64 / 6.29 kohm
+*   ss         0.84459   0.57018    -0.2744 V  33.95 / 87.81 uA    3.62 / 7.29 kohm
+*   ff         0.93765   0.62715    -0.3105 V  52.95 / 134.31 uA   1.91 / 5.29 kohm
+*   ss_cold    0.83457   0.56756    -0.2670 V  31.81 / 92.77 uA    3.36 / 6.85 kohm
+*   ff_hot     0.94747   0.63007    -0.3174 V  54.48 / 126.88 uA   2.22 / 5.65 kohm
+*   The same runs of the cell with the upward step it replaced, PSTEP low: VPRE 7.1 / 6.2 / 6.5 /
+*   7.6 / 7.0 uV higher (0.891705 / 0.844597 / 0.937654 / 0.834581 / 0.947475 V; that cell was
+*   itself within 0.01 mV of the cell without a step), the current within 0.2 nA, the output
+*   resistance equal to 0.01 kohm. VBN unchanged (0.8826 / 0.8763 / 0.8917 / 0.9015 / 0.8729 V).
 *   EN low, PSTEP low or high: VPRE 0.07 / 1.23 / 0.004 / 0.004 / 2.67 uV, cell current 7.6 /
-*   9.5 / 7.2 / 6.4 / 208 nA (PSTEP low; 0.4 nA more with PSTEP high); without the step 3.8 /
-*   5.3 / 3.4 / 2.9 / 173 nA.
+*   9.5 / 7.2 / 6.4 / 208 nA (PSTEP low; 0.4 nA more with PSTEP high), as with the upward step;
+*   without any step 3.8 / 5.3 / 3.4 / 2.9 / 173 nA (the same op runs on that cell, earlier).
 *
 * VCTRL after the step, under the preset (scratch transient, schematic: this cell, pll_lpf with
 * PRE high at trim code 0 (every unit in), an idle pll_pfdcp (EN low, its schematic), pll_vco's
 * schematic with EN low (its gates on VCTRL, the ring stopped), 10 fF of wire on VCTRL, pll_outbuf
 * on VBN; the same corner headers; 2 ns largest step; EN rising at 10 ns, PSTEP rising at 4 us and
-* falling at 9 us, 150 ps edges). Error = VCTRL less the operating point's level; the mean is over
-* the 128 reference cycles (2.56 us) that follow 24 cycles (0.48 us) of settling, the gain count's
-* window; the count error is that mean x Kvco / f (about 0.3 /V):
-*   corner    PSTEP rises (to VPRE_HI)                        PSTEP falls (to VPRE)
-*             to 1 mV   to 0.3 mV  at 0.48 us  mean   count    to 1 mV  to 0.3 mV  at 0.48 us  mean   count
-*   tt        4.68 us   > 5 us     -66.6 mV   -21.2 mV 0.64 %  1.24 us  1.57 us    +17.0 mV  +1.73 mV 0.05 %
-*   ss        > 5 us    > 5 us     -94.5 mV   -42.3 mV 1.27 %  1.74 us  2.19 us    +32.4 mV  +4.46 mV 0.13 %
-*   ss_cold   > 5 us    > 5 us     -157.4 mV  -116.6 mV 3.50 % 1.55 us  1.97 us    +23.1 mV  +2.99 mV 0.09 %
-*   VCTRL 5 us after the rise: 0.8 / 6.2 / 77.2 mV under VPRE_HI (tt / ss / ss_cold); VPRE
-*   itself was 23.9 / 28.4 / 18.7 mV under it at 0.48 us (the switch's current through the
-*   divider's resistance). The model bench's own reading (blocks.filter_and_preset: its preset
-*   deck, pll_pfdcp extracted, PSTEP rising under the preset; `signoff sim
-*   signoff/metxpll.toml model --corner tt`): vpre_hi 1.1854 V (VPRE 4 us after the step),
-*   VCTRL's mean shortfall over the window 20.92 mV.
-*   So SETTLE_K = 24 cycles is enough after PSTEP falls (the count's error 0.05..0.13 %, 0.07
-*   to 0.17 of one count in 128, though VCTRL is within 1 mV only after 1.2..1.7 us)
-*   and is not enough after it rises, nor would any wait of the sequencer's be: the rise is
-*   set by pll_lpf's preset switch, an nfet_01v8_lvt whose gate drive VDD - VPRE_HI is 0.59 V
-*   at ss_cold (0.61 V at tt), near its threshold. With an ideal 1 ohm source in place of this
-*   cell (pll_lpf alone under the preset, the same headers), VCTRL's mean error over the window was -19.1 mV at tt
-*   (0.892 -> 1.192 V), -38.8 mV at ss and -38.9 mV at ss_cold (0.84 -> 1.14 V; VCTRL 1.050 V
-*   at ss_cold 5 us later), -3.4 mV at ff and -0.8 mV at ff_hot (0.94 -> 1.24 V); the switch
-*   4x wider (24/0.15) gave -3.7 mV at tt and -37.9 mV at ss_cold. A step down instead (the
-*   same divider with its tap at VDD / 3 and MF's gate switched to VSS, 0.267..0.317 V down):
-*   mean +3.65 / +6.24 / +5.23 mV to VPRE_LO and -1.13 / -2.70 / -2.18 mV back to VPRE (tt /
-*   ss / ss_cold, scratch cell, the same deck). (Design note: the preset step for the gain
-*   count.)
+* falling at 9 us, 150 ps edges). Error = VCTRL less VPRE's settled level in the same run (its value
+* at the end of each 5 us phase); the mean is over the 128 reference cycles (2.56 us) that follow
+* 24 cycles (0.48 us) of settling, the gain count's window and the count at VPRE after it; the
+* count error is that mean x Kvco / f (about 0.3 /V); VPRE's own error at 0.48 us in brackets:
+*   corner    PSTEP rises (down to VPRE_LO)                   PSTEP falls (back to VPRE)
+*             to 1 mV / 0.3 mV  at 0.48 us      mean (count)    to 1 mV / 0.3 mV  at 0.48 us      mean (count)
+*   tt        1.61 / 2.03 us  +27.6 (+26.7) mV  +3.67 mV 0.11 %  1.13 / 1.46 us  -10.3 (-8.6) mV   -1.13 mV 0.03 %
+*   ss        2.07 / 2.61 us  +36.4 (+34.7) mV  +6.28 mV 0.19 %  1.58 / 2.04 us  -17.8 (-14.0) mV  -2.69 mV 0.08 %
+*   ss_cold   1.92 / 2.42 us  +32.5 (+31.5) mV  +5.26 mV 0.16 %  1.46 / 1.89 us  -15.3 (-12.0) mV  -2.17 mV 0.07 %
+*   ff        1.22 / 1.52 us  +17.8 (+17.4) mV  +1.78 mV 0.05 %  0.80 / 1.04 us  -4.9 (-4.3) mV    -0.38 mV 0.01 %
+*   ff_hot    1.31 / 1.64 us  +20.8 (+20.1) mV  +2.22 mV 0.07 %  0.90 / 1.16 us  -6.7 (-5.7) mV    -0.57 mV 0.02 %
+*   VCTRL ends each phase within 0.002 mV of VPRE's level. VPRE itself carries most of the error
+*   (the bracketed figures): the filter's charge through the divider's 5..7 kohm, the preset
+*   switch adding 0.4..1.6 mV after the rise and 0.6..3.8 mV after the fall. The upward step it
+*   replaced: -21.2 / -42.3 / -116.6 mV mean at tt / ss / ss_cold after the rise (design note:
+*   the preset step for the gain count).
+*   The benches' own reading (blocks.filter_and_preset, the model and loop benches' preset deck:
+*   pll_pfdcp and pll_vco extracted, PSTEP rising 7 us after PRE and falling 4 us later; called
+*   from a scratch script with each corner's header above and the leaf netlist of `signoff sim
+*   signoff/metxpll.toml model --corner tt`'s run folder, stopped once written): vpre_lo 0.59890
+*   / 0.57019 / 0.62715 / 0.56756 / 0.63007 V, vctrl_lo_lag +3.684 / +6.262 / +1.776 / +5.245 /
+*   +2.226 mV, vctrl_back_lag -1.129 / -2.691 / -0.381 / -2.172 / -0.570 mV (tt / ss / ff /
+*   ss_cold / ff_hot).
+*   Units half as long (0.69 x 9.25 um; the same scratch op and transient): 3.39 kohm and
+*   162.0 uA with PSTEP high at tt (3.93 kohm, 132.4 uA at ss), mean +1.53 mV after the rise at tt
+*   and +2.80 mV at ss, the return unchanged (-1.13 / -2.69 mV): not taken, the 9.4 kohm units'
+*   error being 0.24 of one count in 128 at worst (ss) for 54 uA less during the gain step.
 *
 .subckt pll_bias EN VPRE VBN PSTEP VDD VSS
 * step gate: PSB = NAND(PSTEP, EN), PSE its complement
@@ -174,11 +189,11 @@ XPA1 PSB PSTEP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XPA2 PSB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNI PSE PSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI PSE PSB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* VPRE_HI: a divider of three equal units switched across the supply, its tap on VPRE
+* VPRE_LO: a divider of three equal units switched across the supply, its tap (a third up) on VPRE
 XMPT ndt PSB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XRU1 ndt VPRE VSS sky130_fd_pr__res_high_po w=0.69 l=18.5
-XRU2 VPRE ndm VSS sky130_fd_pr__res_high_po w=0.69 l=18.5
-XRU3 ndm ndb VSS sky130_fd_pr__res_high_po w=0.69 l=18.5
+XRU1 ndt ndm VSS sky130_fd_pr__res_high_po w=0.69 l=18.5
+XRU2 ndm VPRE VSS sky130_fd_pr__res_high_po w=0.69 l=18.5
+XRU3 VPRE ndb VSS sky130_fd_pr__res_high_po w=0.69 l=18.5
 XMNB ndb PSE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * enable inverter
 XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -190,6 +205,8 @@ XMR VG VG VM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 
 XR2 VM VQ VSS sky130_fd_pr__res_high_po w=0.35 l=124
 XMQ VQ VQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMF VDD VG VPRE VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+* the follower off while PSTEP is high: MFD pulls its gate VG to VSS
+XMFD VG PSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the follower's sink, its gate VQS: VQ through MSP (PSTEP low), VSS through MSD (PSTEP high)
 XMSP VQ PSB VQS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSD VQS PSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
