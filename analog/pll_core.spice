@@ -11,8 +11,8 @@
 *   '------ pll_div (pll_divhold, then 4 x pll_div23, N = 16 + P) <-'   HOLD, EN into pll_div
 *  pll_pfdcp: the phase detector and the charge-transfer pump in one leaf (its gate lines UP, UPB,
 *  DN, DNB are internal nets).
-*  pll_bias: VPRE (control-voltage preset) to pll_lpf, VBN (tail bias) to pll_outbuf; PSTEP raises
-*  VPRE to VPRE_HI for the logic's loop-gain count.
+*  pll_bias: VPRE (control-voltage preset) to pll_lpf, VBN (tail bias) to pll_outbuf; PSTEP lowers
+*  VPRE to VPRE_LO for the logic's loop-gain count.
 *  pll_lpf: the loop filter, its resistor trimmed by TN2..TN0.
 *  pll_div's hold cell (pll_divhold, in the divider's clock path): while HOLD is high it stops the
 *  divider's clock just after an FB rising edge and holds the detector reset (DEN, pll_pfdcp's
@@ -33,9 +33,9 @@
 *                     reference cycles before the release, falling on the release edge with
 *                     PRE): high stops the divider just after an FB edge and holds the detector
 *                     reset; low (tied low where no logic acts) lets both run
-*        PSTEP        preset step, full swing, from pll_ctrl's pstep, to pll_bias: high raises
-*                     VPRE from about VDD / 2 to about 2/3 VDD (VPRE_HI, 0.28..0.31 V higher at
-*                     the five corners, pll_bias's header), for the count at VPRE_HI of the
+*        PSTEP        preset step, full swing, from pll_ctrl's pstep, to pll_bias: high lowers
+*                     VPRE from about VDD / 2 to about VDD / 3 (VPRE_LO, 0.27..0.32 V lower at
+*                     the five corners, pll_bias's header), for the count at VPRE_LO of the
 *                     logic's gain step under the preset; low (tied low where no logic acts)
 *                     leaves VPRE as it was; ignored while EN is low
 *        VDD VSS      1.8 V +- 5 %

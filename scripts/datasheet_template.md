@@ -57,7 +57,7 @@ pll_core (analog, `analog/pll_core.spice`):
 | TN2..TN0 | in | loop-gain trim of pll_lpf, full swing: the complement of the trim code 0..7 (pll_ctrl's trim_n); a higher code is a larger filter R, more loop gain |
 | P3..P0 | in | divider setting, N = 16 + 8 P3 + 4 P2 + 2 P1 + P0 (0 to 6 used: N = 16 to 22) |
 | HOLD | in | the release in phase, full swing (from pll_ctrl's div_hold: high for two reference cycles before the release, falling on the release edge with PRE): high stops the divider's clock just after an FB rising edge and holds the detector reset; when it falls the clock restarts with the oscillator's next whole pulse, so the first FB edge after the release comes N oscillator periods later (pll_divhold, in pll_div's clock path) |
-| PSTEP | in | preset step, full swing (from pll_ctrl's pstep): high, with EN high, raises VPRE from about VDD / 2 to about 2/3 VDD (VPRE_HI, 0.28 to 0.31 V above VPRE at the five corners) for the logic's count at VPRE_HI under the preset; low leaves VPRE as it was (pll_bias) |
+| PSTEP | in | preset step, full swing (from pll_ctrl's pstep): high, with EN high, lowers VPRE from about VDD / 2 to about VDD / 3 (VPRE_LO, 0.27 to 0.32 V below VPRE at the five corners) for the logic's count at VPRE_LO under the preset; low leaves VPRE as it was (pll_bias) |
 | FB | out | the divided clock, full swing, to pll_ctrl's fb_clk |
 | OUTP, OUTN | out | the differential output into the serializer (40 fF to VSS each in every bench) |
 | VDD, VSS | supply | 1.8 V +- 5 %, ground |
