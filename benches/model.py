@@ -567,7 +567,8 @@ def report(failures, cold_result, budget_result):
             print(f"settle_us = {w['settle_s'] * 1e6:.3f}")
         for n in sorted(cold):
             print(f"model: cold start N {n}: {cold[n]['lock_time_s'] * 1e6:.3f} us, band "
-                  f"{cold[n]['band']:g}, trim {cold[n]['trim']:g}", file=sys.stderr)
+                  f"{cold[n]['band']:g}, trim {cold[n]['trim']:g}, dcnt {cold[n]['dcnt']:g}, ecnt "
+                  f"{cold[n]['ecnt']:g}", file=sys.stderr)
     except (spicerun.BenchError, ValueError) as error:
         failures.append(f"cold start: {error}")
     try:

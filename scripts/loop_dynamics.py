@@ -44,9 +44,11 @@ def corner_figures(folder):
     rows = list(csv.DictReader((folder / "lockpoints.csv").open()))
     if not rows:
         raise SystemExit(f"{folder}/lockpoints.csv has no lock points")
-    bands = {int(n): int(b) for n, b in re.findall(r"model: cold start N (\d+): [\d.]+ us, band (\d+)", log)}
-    if sorted(bands) != list(range(16, 23)):
-        raise SystemExit(f"{folder}/command.log: cold-start bands for N = {sorted(bands)}, not 16..22")
+    cold = {int(n): (int(b), int(t), int(d), int(e)) for n, b, t, d, e in re.findall(
+        r"model: cold start N (\d+): [\d.]+ us, band (\d+), trim (\d+), dcnt (-?\d+), ecnt (-?\d+)",
+        log)}
+    if sorted(cold) != list(range(16, 23)):
+        raise SystemExit(f"{folder}/command.log: cold starts for N = {sorted(cold)}, not 16..22")
 
     def fig(name):
         m = re.search(rf"(?m)^{name} = (\S+)$", log)
@@ -55,6 +57,8 @@ def corner_figures(folder):
         return float(m.group(1))
 
     r_kohm = {int(k): float(v) for k, v in re.findall(r"(?m)^lpf_t(\d)_r_kohm = (\S+)$", log)}
+    lpf = {k: (r_kohm[k] * 1e3, fig(f"lpf_t{k}_c1_pf") * 1e-12, fig(f"lpf_t{k}_c2_pf") * 1e-12)
+           for k in r_kohm}
     for r in rows:
         if "trim" not in r or int(r["trim"]) not in r_kohm:
             raise SystemExit(f"{folder}: lock point band {r['band']} N {r['n']}: no trim code, or no "
@@ -62,7 +66,25 @@ def corner_figures(folder):
     sources = re.findall(r"model: jitter source at N (\d+): (.+) ([\d.]+) ps", log)
     if len(sources) < 5:
         raise SystemExit(f"{folder}/command.log lists {len(sources)} jitter sources, not 5")
-    return rows, bands, fig, sources, r_kohm
+    return rows, cold, fig, sources, r_kohm, lpf
+
+
+def at_code(rows, band, n, trim, lpf):
+    """The lock point (band, n) of rows at trim code trim: a row of the bench's (a reading that gave
+    that code), or the point's Icp and Kvco with the filter at that code (benches/loopmath.py)
+    where no reading did. An error where (band, n) is not a lock point."""
+    mine = [r for r in rows if int(r["n"]) == n and int(r["band"]) == band]
+    if not mine:
+        raise SystemExit(f"N = {n}, band {band}: not a lock point of the run")
+    for r in mine:
+        if int(r["trim"]) == trim:
+            return r
+    sys.path.insert(0, str(ROOT / "benches"))
+    import loopmath
+    r = dict(mine[0], trim=str(trim))
+    fc, pm = loopmath.crossover_pm(float(r["icp_a"]), float(r["kvco_hz_per_v"]), n, *lpf[trim], F_REF)
+    r["bw_hz"], r["pm_deg"] = str(fc), str(pm)
+    return r
 
 
 def parts(r, r_kohm):
@@ -86,24 +108,28 @@ def main(argv):
              "(blocks measured at each corner, pll_pfdcp and pll_vco as their extracted layouts and the others as their",
              "schematics; the crossover and phase margin of the",
              "linear loop with the reference's sampling delay, benches/loopmath.py; jitter an estimate).",
-             "For each N: the band the real logic's search chose in the model's cold start, and that",
-             "band's lock point with the loop gain's parts: the pump gain Icp, Kvco / f (f = N x 50 MHz),",
-             "the trim code that pll_ctrl's rule (logic/pll_ctrl_trim.sv, run in Icarus) chose there and",
-             "the filter's R at that code. Every lock point of every band is in the run's lockpoints.csv.", ""]
+             "For each N: the band the real logic's search chose in the model's cold start, the gain step's",
+             "counts it read there (dcnt, ecnt), and that band's lock point with the loop gain's parts: the",
+             "pump gain Icp, Kvco / f (f = N x 50 MHz), the trim code that pll_ctrl's rule",
+             "(logic/pll_ctrl_trim.sv) chose in the cold start and the filter's R at that code. Every lock",
+             "point of every band, at every reading of the gain step the windows' phase allows (in hold band",
+             "and, at the search's band, in search), is in the run's lockpoints.csv; the extremes below are",
+             "over all of them.", ""]
     for corner, what in corners():
         folder = spec / "model" / corner
         if not folder.is_dir():
             raise SystemExit(f"{folder} is missing: the run has no model bench at corner {corner}")
-        rows, bands, fig, sources, r_kohm = corner_figures(folder)
+        rows, cold, fig, sources, r_kohm, lpf = corner_figures(folder)
         lines += [f"## {corner} ({what})", "",
-                  "| N | band | VCTRL at lock (V) | Kvco (MHz/V) | Kvco / f (%/V) | pump gain (uA) | trim | R (kohm) "
-                  "| crossover (MHz) | phase margin (deg) |",
-                  "|---|---|---|---|---|---|---|---|---|---|"]
+                  "| N | band | dcnt, ecnt | VCTRL at lock (V) | Kvco (MHz/V) | Kvco / f (%/V) | pump gain (uA) "
+                  "| trim | R (kohm) | crossover (MHz) | phase margin (deg) |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
         for n in range(16, 23):
-            hit = [r for r in rows if int(r["n"]) == n and int(r["band"]) == bands[n]]
-            if len(hit) != 1:
-                raise SystemExit(f"{corner}: N = {n}, band {bands[n]}: {len(hit)} lock points")
-            lines.append(f"| {n} | {bands[n]} | " + parts(hit[0], r_kohm) + " |")
+            band, trim, dc, ec = cold[n]
+            if trim not in lpf:
+                raise SystemExit(f"{corner}: N = {n}: no filter lines for the cold start's code {trim}")
+            lines.append(f"| {n} | {band} | {dc}, {ec} | " + parts(at_code(rows, band, n, trim, lpf), r_kohm)
+                         + " |")
         bw = [float(r["bw_hz"]) / 1e6 for r in rows]
         pm = [float(r["pm_deg"]) for r in rows]
         kv = [float(r["kvco_hz_per_v"]) / 1e6 for r in rows]
@@ -118,7 +144,7 @@ def main(argv):
                   f"| lowest crossover | {low['n']} | {low['band']} | " + parts(low, r_kohm) + " |",
                   f"| highest crossover | {high['n']} | {high['band']} | " + parts(high, r_kohm) + " |"]
         lines += ["",
-                  f"Over all {len(rows)} lock points: crossover {min(bw):.2f}..{max(bw):.2f} MHz, phase "
+                  f"Over all {len({(r['band'], r['n']) for r in rows})} lock points ({len(rows)} readings): crossover {min(bw):.2f}..{max(bw):.2f} MHz, phase "
                   f"margin {min(pm):.1f}..{max(pm):.1f} deg, Kvco {min(kv):.0f}..{max(kv):.0f} MHz/V, "
                   f"pump gain {min(ic):.1f}..{max(ic):.1f} uA.",
                   f"Lock time (cold start, worst N = {fig('lock_worst_n'):.0f}): {fig('lock_time_us'):.2f} us = "

@@ -750,11 +750,13 @@ def test_parse_step():
 
 
 def test_parse_coldstart():
-    good = ("lock_time_s 1.2e-5\nband 14\ntrim 5\nbias_wait_s 1e-6\nsearch_s 6e-6\nsettle_s 5e-6\n"
-            "locked 1\nvctrl_v 0.85\n")
+    good = ("lock_time_s 1.2e-5\nband 14\ntrim 5\ndcnt 9\necnt -6\nbias_wait_s 1e-6\n"
+            "search_s 6e-6\nsettle_s 5e-6\nlocked 1\nvctrl_v 0.85\n")
     d = blocks.parse_coldstart(good)
     assert d["lock_time_s"] == pytest.approx(1.2e-5) and d["band"] == 14 and d["trim"] == 5
+    assert d["dcnt"] == 9 and d["ecnt"] == -6                # the gain step's counts, signed
     for bad in (good.replace("band 14\n", ""), good + "band 3\n", good.replace("0.85", "abc"),
+                good.replace("ecnt -6\n", ""), good.replace("dcnt 9", "dcnt 9x"),
                 good + "extra 1\n", good.replace("band 14", "band inf"),
                 good.replace("trim 5\n", ""), good.replace("trim 5", "trim inf")):
         with pytest.raises(ValueError):

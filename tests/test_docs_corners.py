@@ -45,8 +45,8 @@ def test_loop_dynamics_every_corner(tmp_path):
                      "## ff_hot (ff devices, 1.89 V, 85 C)"]
     cold = text.split("## ss_cold")[1].split("## ff_hot")[0]
     # N = 22: the search's band 1, not band 2's other lock point at 1.2 V
-    assert "| 22 | 1 | 0.800 |" in cold and "| 22 | 2 |" not in cold
-    assert "| 21 | 3 | 0.750 | 145 | 13.8 | 30.0 | 6 | 36.00 |" in cold   # Kvco 1.45e8 Hz/V, f 1.05 GHz
+    assert "| 22 | 1 | 9, 0 | 0.800 |" in cold and "| 22 | 2 |" not in cold
+    assert "| 21 | 3 | 9, 0 | 0.750 | 145 | 13.8 | 30.0 | 6 | 36.00 |" in cold   # Kvco 1.45e8 Hz/V, f 1.05 GHz
     # the loop gain's parts at the extremes: lowest N = 21 (trim 6, 36 kohm), highest N = 20 (trim 2)
     assert "| lowest crossover | 21 | 3 | 0.750 | 145 | 13.8 | 30.0 | 6 | 36.00 | 0.83 | 60.0 |" in cold
     assert "| highest crossover | 20 | 4 | 0.700 | 500 | 50.0 | 30.0 | 2 | 14.00 | 3.18 | 57.9 |" in cold
@@ -279,3 +279,24 @@ def test_response_plots_from_run_folders_and_missing_ones(tmp_path):
             plots.acquire("ss")
     finally:
         plots.SPEC, plots.OUT = None, plots.ROOT / "docs" / "plots"
+
+
+def test_loop_dynamics_takes_the_cold_starts_code(tmp_path):
+    # the cold start at ss_cold N = 21 read counts that gave code 2, which no reading of the
+    # bench's gave at band 3: the page computes that lock point at code 2 (loopmath), whose R is
+    # code 2's 14 kohm against code 6's 36, so its crossover falls from code 6's 0.83 MHz
+    spec = tmp_path / "spec"
+    shutil.copytree(TYPED_RUN / "spec", spec)
+    log = spec / "model" / "ss_cold" / "command.log"
+    log.write_text(log.read_text().replace("N 21: 16.650 us, band 3, trim 6, dcnt 9, ecnt 0",
+                                           "N 21: 16.650 us, band 3, trim 2, dcnt 14, ecnt -3"))
+    out = tmp_path / "dyn.md"
+    loop_dynamics.main(["x", str(spec), "signoff run (test)", str(out)])
+    row = next(l for l in out.read_text().split("## ss_cold")[1].splitlines() if l.startswith("| 21 |"))
+    cells = [c.strip() for c in row.strip("|").split("|")]
+    assert cells[:3] == ["21", "3", "14, -3"] and cells[7:9] == ["2", "14.00"]
+    assert 0.3 < float(cells[9]) < 0.8                       # R 36 -> 14 kohm: fc down
+    # a cold start whose counts line is missing is refused
+    log.write_text(log.read_text().replace(", trim 2, dcnt 14, ecnt -3", ""))
+    with pytest.raises(SystemExit, match="cold starts"):
+        loop_dynamics.main(["x", str(spec), "signoff run (test)", str(out)])

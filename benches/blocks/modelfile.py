@@ -333,8 +333,8 @@ def parse_step(text):
     return a[:, 0].astype(int), a[:, 1], a[:, 2], a[:, 3]
 
 
-COLD_KEYS = ("lock_time_s", "band", "trim", "bias_wait_s", "search_s", "settle_s", "locked",
-             "vctrl_v")
+COLD_KEYS = ("lock_time_s", "band", "trim", "dcnt", "ecnt", "bias_wait_s", "search_s", "settle_s",
+             "locked", "vctrl_v")
 
 
 def parse_coldstart(text):
