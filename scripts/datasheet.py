@@ -538,9 +538,20 @@ def loop_table(run):
 
     def at_codes(c, what, fmt):
         return ", ".join(fmt.format(one(data[c][1], f"lpf_t{k}_{what}", c)) for k in codes(c))
-    rows = [("lock points (bands x N held at 0.3-1.5 V)", lambda c: f"{len(data[c][0])}"),
-            ("crossover (MHz)", lambda c: rng("bw_hz", 1e-6, c)),
-            ("phase margin (deg)", lambda c: rng("pm_deg", 1, c)),
+    def search_rng(key, scale, c):
+        xs = [float(r[key]) * scale for r in data[c][0] if r.get("mode") == "search"]
+        if not xs:
+            raise ValueError(f"model bench at {c}: lockpoints.csv has no reading in search mode")
+        return f"{min(xs):.3g} to {max(xs):.3g}"
+    rows = [("lock points (bands x N held at 0.3-1.5 V)",
+             lambda c: f"{len({(r['band'], r['n']) for r in data[c][0]})}"),
+            ("readings of the gain step at them (hold band, and search at the search's band)",
+             lambda c: f"{len(data[c][0])}"),
+            ("crossover (MHz), every reading", lambda c: rng("bw_hz", 1e-6, c)),
+            ("crossover (MHz), the search's readings", lambda c: search_rng("bw_hz", 1e-6, c)),
+            ("phase margin (deg), every reading", lambda c: rng("pm_deg", 1, c)),
+            ("phase margin (deg), the search's readings", lambda c: search_rng("pm_deg", 1, c)),
+            ("gain step's dcnt, the search's readings", lambda c: search_rng("dcnt", 1, c)),
             ("Kvco at the lock points (MHz/V)", lambda c: rng("kvco_hz_per_v", 1e-6, c)),
             ("pump gain Icp at the lock points (uA)", lambda c: rng("icp_a", 1e6, c)),
             ("trim codes at the lock points (pll_ctrl's rule)",
@@ -550,7 +561,8 @@ def loop_table(run):
             ("filter C2 (pF) at those codes", lambda c: at_codes(c, "c2_pf", "{:.3g}")),
             ("filter zero 1 / (2 pi R C1) (MHz) at those codes",
              lambda c: ", ".join(f"{zero_mhz(c, k):.3g}" for k in codes(c))),
-            ("preset VPRE (V)", lambda c: f"{one(data[c][1], 'vpre_v', c):.4g}")]
+            ("preset VPRE (V)", lambda c: f"{one(data[c][1], 'vpre_v', c):.4g}"),
+            ("preset step VPRE_LO (V)", lambda c: f"{one(data[c][1], 'vpre_lo_v', c):.4g}")]
     for label, f in rows:
         lines.append(f"| {label} | " + " | ".join(f(c) for c in run.corners) + " |")
     return "\n".join(lines)
