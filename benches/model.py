@@ -134,16 +134,13 @@ def nearest_n(targets, f):
     return min(targets, key=lambda nt: abs(nt[1] - f))[0]
 
 
-def coarse_points(tune, targets, presets=()):
-    """Pass A: 0.6, 0.9 and 1.2 V on every band that holds a target, and the preset levels (VPRE
-    and VPRE_LO, presets) on those bands and on the next slower band of each (the gain step's band
-    after a search, c + 1, may lie next to them), guessed on the chord between its 0.3 and 1.5 V
-    points (the tuning curves sag below it: windows from 0.85 of the guess)."""
+def coarse_points(tune, targets):
+    """Pass A: 0.6, 0.9 and 1.2 V on every band that holds a target, guessed on the chord between
+    its 0.3 and 1.5 V points (the tuning curves sag below it: windows from 0.85 of the guess)."""
     pts = []
-    bands = relevant(tune, targets)
-    for code in sorted(set(bands) | {c + 1 for c in bands if c + 1 in tune}):
+    for code in relevant(tune, targets):
         v, f = tune[code]
-        for vc in sorted({round(x, 4) for x in (COARSE if code in bands else ()) + tuple(presets)}):
+        for vc in COARSE:
             guess = float(np.interp(vc, v, f))
             pts.append({"code": code, "vc": vc, "n": nearest_n(targets, guess), "guess": guess})
     if not pts:
@@ -229,16 +226,15 @@ def measure(env, pool):
         waves1 += waves[1:]
     tune = blocks.curves(lv1)
     targets = [(n, n * blocks.F_REF) for n in blocks.N_ALL]
-    pre = pre_job.result()             # the preset levels are points of the coarse tuning
-    presets = (round(pre["vpre"], 4), round(pre["vpre_lo"], 4))
     lv2, waves2 = tuning_parts(env, pool, "tune_coarse",
-                               blocks.staircase_runs(coarse_points(tune, targets, presets)))
+                               blocks.staircase_runs(coarse_points(tune, targets)))
     tune = blocks.curves(lv1 + lv2)
     fine = fine_points(tune, targets)
     lv3, waves3 = ([], []) if not fine else tuning_parts(
         env, pool, "tune_fine", blocks.staircase_runs(fine, lo=0.93, hi=1.06))
     tune = blocks.curves(lv1 + lv2 + lv3)
     fb_high = blocks.fb_high_time(env, waves2 + waves3)
+    pre = pre_job.result()
     from budget import jitter
     try:
         cases = ring_cases(env, pre, tune, targets)
@@ -371,8 +367,10 @@ def lock_point_readings(tune, pre, lps, limits=None):
     (blocks.gain_readings) in hold band (the gain step in the band itself) and, where the band is
     the one the logic's search ends on at VPRE for that N, in search (the gain step in band m =
     blocks.gain_band of the search's steps): a list of dicts band, n, vlock, kvco, mode, m, dcnt,
-    ecnt. The frequencies at VPRE and VPRE_LO are the tuning points there (coarse_points puts
-    both levels on every band that may be read)."""
+    ecnt. The frequencies at VPRE and VPRE_LO are the tuning's, interpolated (as the model's
+    oscillator takes them: both levels lie within 0.05 V of a grid point, 0.6 or 0.9 V, where the
+    linear interpolation's error is under 0.1 % of f, a tenth of a count); a band read with no
+    tuning point within 0.1 V of a level is an error."""
     limits = blocks.search_limits() if limits is None else limits
     glim = blocks.gain_limits()
     vp, vs = pre["vpre"], pre["vpre_lo"]
@@ -388,6 +386,10 @@ def lock_point_readings(tune, pre, lps, limits=None):
         if search.get(n, (None,))[0] == code:
             modes.append(("search", search[n][1]))
         for mode, mb in modes:
+            grid = np.asarray(tune[mb][0], dtype=float)
+            for level in (vp, vs):
+                if np.min(np.abs(grid - level)) > 0.1 + 1e-9:
+                    raise ValueError(f"band {mb}: no tuning point within 0.1 V of {level:.3f} V")
             f_pre, f_step = blocks.interp_f(*tune[mb], vp), blocks.interp_f(*tune[mb], vs)
             for dc, ec in blocks.gain_readings(f_pre, f_step, n, glim):
                 out.append({"band": code, "n": n, "vlock": vl, "kvco": kv, "mode": mode, "m": mb,
