@@ -30,6 +30,13 @@ Each count is the floor or the ceiling of its window x f / (N x 50 MHz) (blocks.
 the run's tuning interpolated at VPRE and VPRE_LO): up to four (dcnt, ecnt) a reading, and each is
 an item that the rule must serve.
 
+Drift. A loop released at one end of the temperature range keeps its code while it warms or cools
+(the gain step needs the preset): for each pair of HOLD_PAIRS (the same process and supply at -40
+and 85 C) every item of a (band, N) that is a lock point at both is also an item with the other
+temperature's crossover and phase margin and its own reading (drift_items). The rows themselves
+(1..4 MHz, 45 deg: DRIFT_FC, DRIFT_PM) hold there; the aims are for the loop at the temperature
+it was released at.
+
 K0, the ring's own capacitance in band steps: in each run, at each control voltage of K0_VCS, the
 bands whose tuning points span it give f(b); 1 / f = s (K0 + b) fitted by least squares over b
 (at least three bands) gives K0 = intercept / slope. The median over every run and voltage,
@@ -109,6 +116,8 @@ END = "  // ---- constants (end)"
 FC_TARGET = 2e6       # Hz: the specification's nominal crossover
 ROW_FC = (1.05e6, 3.8e6)   # Hz: the specification's 1..4 MHz row, 5 % inside
 ROW_PM = 46.0          # deg: the specification's 45 deg row, 1 deg above
+DRIFT_FC = (1.0e6, 4.0e6)  # Hz: the specification's 1..4 MHz row, held at a drift item
+DRIFT_PM = 45.0        # deg: the specification's 45 deg row, held at a drift item
 AIM_SEARCH_FC = (1.6e6, 2.5e6)   # Hz: the design's aim at the search's lock points
 AIM_FC = (1.4e6, 2.9e6)          # Hz: the design's aim at every lock point
 PM_GOAL = 55.0         # deg: the design's aim for the phase margin at every lock point
@@ -297,8 +306,9 @@ def drift_items(items, pairs=None):
     """Items for the loop that drifts in temperature while locked: for each pair of HOLD_PAIRS
     whose two corners are among the items, for each (band, N) that is a lock point at both, each
     item of the one temperature again with the other's crossovers and phase margins (its reading,
-    and so its score and code, kept; search False, drift True). The rows' guard holds at them; the
-    aims do not apply (aim_error, error)."""
+    and so its score and code, kept; search False, drift True). The rows themselves hold at them
+    (row_error: DRIFT_FC, DRIFT_PM, no guard: the drift over the whole temperature range is itself
+    the extreme the guard stands for); the aims do not apply (aim_error, error)."""
     pairs = HOLD_PAIRS if pairs is None else pairs
     corners = {q["corner"] for q in items}
     out = []
@@ -531,7 +541,10 @@ def pm_under(pm, goal):
 
 
 def row_error(p, k):
-    """The rows' guard at code k: ln of how far fc lies outside ROW_FC + degrees under ROW_PM."""
+    """The rows' guard at code k: ln of how far fc lies outside ROW_FC + degrees under ROW_PM; at a
+    drift item (drift_items) the rows themselves, DRIFT_FC and DRIFT_PM."""
+    if p.get("drift"):
+        return ln_outside(p["fc"][k], DRIFT_FC) + pm_under(p["pm"][k], DRIFT_PM)
     return ln_outside(p["fc"][k], ROW_FC) + pm_under(p["pm"][k], ROW_PM)
 
 

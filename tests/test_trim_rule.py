@@ -353,9 +353,16 @@ def test_drift_items_cross_the_temperatures_both_ways():
         assert len(cold) == 2 and all(q["fc"][0] == 1.5e6 and q["drift_to"] == "ss" for q in cold)
         assert len(hot) == 1 and hot[0]["fc"][0] == 3e6
         assert all(q["drift"] and not q["search"] for q in out)
-        # the aims do not apply to a drift item; the rows' guard does
+        # the aims do not apply to a drift item; the rows do, without the guard: 1.02 MHz and
+        # 45.5 deg hold the rows (and would miss the guard's 1.05 MHz and 46 deg), 0.98 MHz or
+        # 44.5 deg miss them, on either side
         assert trim_rule.aim_error(dict(cold[0], fc=[1e6] * 8), 0) == 0.0
-        assert trim_rule.row_error(dict(cold[0], fc=[1e6] * 8), 0) > 0
+        assert trim_rule.row_error(dict(cold[0], fc=[1.02e6] * 8, pm=[45.5] * 8), 0) == 0.0
+        assert trim_rule.row_error(dict(cold[0], fc=[0.98e6] * 8), 0) == pytest.approx(math.log(1 / 0.98))
+        assert trim_rule.row_error(dict(cold[0], fc=[4.1e6] * 8), 0) == pytest.approx(math.log(4.1 / 4.0))
+        assert trim_rule.row_error(dict(cold[0], pm=[44.5] * 8), 0) == pytest.approx(0.5)
+        plain = dict(cold[0], fc=[1.02e6] * 8, pm=[45.5] * 8, drift=False)
+        assert trim_rule.row_error(plain, 0) > 0                   # the guard at a plain item
     assert trim_rule.drift_items(items, pairs=(("ff", "ff_hot"),)) == []
 
 
