@@ -6,8 +6,8 @@ Runs in Icarus (iverilog -g2012, vvp), one vvp run a case, one after another:
   a committed parameter file (tests/cases/model_params_tt.txt, and for the trim's two corner cases
   model_params_ss.txt and model_params_ff.txt: each a model bench run's file, copied unchanged
   but for its restart_setup record, added later from the divhold bench at that corner, and its
-  vpre_lo record, a stand-in at vpre + 0.300 V until the bias block's measured value is typed
-  in; neither measured here), the model's assertions counted (+soft_assert):
+  vpre_lo record, typed in later from the model bench at that corner; neither measured here),
+  the model's assertions counted (+soft_assert):
     cold_n16, cold_n19, cold_n22   cold start: the gain step (pstep high 24 + 128 cycles, VCTRL
                                    at vpre_lo), the release through the divider hold, lock within
                                    20 us, usable band, no flags

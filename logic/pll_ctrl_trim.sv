@@ -81,13 +81,16 @@ module pll_ctrl_trim (
     output logic       bad
 );
   // ---- constants: printed by scripts/trim_rule.py (begin)
-  // placeholder of the measured calibration's interface: today's rule on X (derived by
-  // scripts/trim_rule.py on model bench runs at tt, ss, ff, ss_cold, ff_hot of commit cdf5701:
-  // K0 17, code 6 below X = 442, 5 from 442, 4 from 676), the counts' weights 0; to be
-  // re-derived by scripts/trim_rule.py (`make trim-rule`) on the gain step's counts
+  // derived by scripts/trim_rule.py (`make trim-rule`) from model bench runs (`signoff sim
+  // signoff/metxpll.toml model --corner C`) at tt, ss, ff, ss_cold, ff_hot, the blocks of commit
+  // 24067cc (the preset step down to VPRE_LO, the gain step): target crossover 2 MHz, aims
+  // 1.6..2.5 MHz at the search's lock points and 1.4..2.9 MHz, 55 deg at every lock point; the
+  // weights the fit of the loop gain on the score's terms; P_MAX the runs' largest p, SAFE the
+  // best single code over every reading
   localparam int K0 = 17;
-  localparam int WX = 1, WD = 0, WE = 0, WA = 0;
-  localparam int TH1 = -8388608, TH2 = 442, TH3 = 676, TH4 = 8388607, TH5 = 8388607, TH6 = 8388607, TH7 = 8388607;
+  localparam int WX = 126, WD = 7234, WE = -834, WA = -4160;
+  localparam int TH1 = -8388608, TH2 = 73032, TH3 = 84403, TH4 = 149898,
+                 TH5 = 153055, TH6 = 156664, TH7 = 166050;
   localparam logic [3:0] P_MAX = 4'd6;
   localparam logic [2:0] SAFE = 3'd5;
   // ---- constants (end)
