@@ -109,7 +109,7 @@
 // to it (|d - lag| within |e| periods plus an oscillator period, lag the release's delay after
 // its reference edge: 0 in RTL, a register's delay at gate level).
 // check_gain (cold, hold, gain_step, release_track): pstep rose once and stayed high for exactly
-// SETTLE_K + W_GAIN = 152 reference cycles; VCTRL at the end of the count at VPRE_LO within 10 mV
+// SETTLE_K + W_GAIN = 152 reference cycles; VCTRL's mean over the count at VPRE_LO within 10 mV
 // of the parameter file's vpre_lo and, at the end of the hold, within 10 mV of vpre; the held
 // dcnt 1..127 and the rule's bad low.
 // Every case also counts the model's own assertions (pll_top_model, +soft_assert) as failures.
@@ -164,18 +164,33 @@ module logic_tb;
   // began)
   logic_tb_windows u_win (.ref_clk(ref_clk), .state(u_top.u_ctrl.state), .band(band), .pstep(pstep));
 
-  // ---- the gain step: pstep's rises and falls, and VCTRL at the last falling reference edge
-  // with pstep high (the end of the count at VPRE_LO) and at the last one of the hold (just before
-  // the release); mid-cycle, away from the pump's packets at the rising edges
-  real t_pstep_rise = -1.0, t_pstep_fall = -1.0, v_pstep_fall = -1.0, v_release = -1.0;
-  int  pstep_rises = 0;
+  // ---- the gain step: pstep's rises and falls; VCTRL's mean over the count at VPRE_LO (every
+  // 0.5 ns from SETTLE_K = 24 cycles after pstep rises to its fall: the ring's frequency, and so
+  // the count, follows VCTRL's mean, the pump's packets on the ripple capacitor included, which
+  // one sample can catch at their peak: design note on the gain step's counts), and VCTRL at the
+  // last falling reference edge of the hold (just before the release; the detector is held
+  // reset there, no packets)
+  real t_pstep_rise = -1.0, t_pstep_fall = -1.0, v_release = -1.0;
+  real v_lo_sum = 0.0, v_pstep_fall = -1.0;
+  int  pstep_rises = 0, v_lo_n = 0;
   always @(posedge pstep) begin
     t_pstep_rise = now_s();
     pstep_rises++;
+    v_lo_sum = 0.0;
+    v_lo_n   = 0;
   end
-  always @(negedge pstep) t_pstep_fall = now_s();
+  always @(negedge pstep) begin
+    t_pstep_fall = now_s();
+    v_pstep_fall = (v_lo_n > 0) ? v_lo_sum / v_lo_n : -1.0;
+  end
+  initial forever begin
+    #0.5;
+    if (pstep === 1'b1 && t_pstep_rise >= 0.0 && now_s() - t_pstep_rise >= 24.0 * period) begin
+      v_lo_sum += u_top.vctrl_now();
+      v_lo_n++;
+    end
+  end
   always @(negedge ref_clk) begin
-    if (pstep === 1'b1) v_pstep_fall = u_top.vctrl_now();
     if (pre === 1'b1 && div_hold === 1'b1) v_release = u_top.vctrl_now();
   end
   // a count that can't occur, made in the loop: the tuning scaled by gain_scale while pstep is
@@ -471,10 +486,9 @@ module logic_tb;
   endtask
 
   // The gain step in the loop: pstep rose once and stayed high for SETTLE_K + W_GAIN = 24 + 128
-  // reference cycles exactly; VCTRL at the end of the count at VPRE_LO (the last falling
-  // reference edge with pstep high) within 10 mV of the parameter file's vpre_lo, and at the end
-  // of the hold (the last falling edge before the release) within 10 mV of vpre (back at the
-  // preset);
+  // reference cycles exactly; VCTRL's mean over the count at VPRE_LO within 10 mV of the
+  // parameter file's vpre_lo, and at the end of the hold (the last falling edge before the
+  // release) within 10 mV of vpre (back at the preset);
   // the held counts those of a ring that slows with its control voltage lowered: dcnt 1..127, the
   // rule's bad low. Prints the counts.
   task automatic check_gain(input string tag);
@@ -488,7 +502,7 @@ module logic_tb;
                     (t_pstep_fall - t_pstep_rise) / period, pstep));
     check($abs(v_pstep_fall - vpre_lo) <= 0.01 && $abs(v_release - vpre) <= 0.01,
           {tag, "_vctrl_vpre_lo"},
-          $sformatf("VCTRL %0.4f V at pstep's fall (vpre_lo %0.4f V), %0.4f V at the release (vpre %0.4f V)",
+          $sformatf("VCTRL %0.4f V mean over the count at VPRE_LO (vpre_lo %0.4f V), %0.4f V at the release (vpre %0.4f V)",
                     v_pstep_fall, vpre_lo, v_release, vpre));
     check(d >= 1 && d <= 127 && ref_bad === 1'b0, {tag, "_counts"},
           $sformatf("dcnt %0d, ecnt %0d, the rule's bad %b", d, e, ref_bad));

@@ -261,13 +261,14 @@ def bands_at(env, vpre, steps=blocks.STEPS, name="bands"):
     return f
 
 
-def gain_step(env, n, pre, trials):
+def gain_step(env, n, pre, trials, code):
     """The sequencer's gain step after the search (pll_ctrl_seq): its band m (blocks.gain_band of
     the search deck's steps) at VPRE and at VPRE_LO in one tuning deck (gain: two levels, the
     divider at N), and the counts it reads: dcnt and ecnt at the counts' expected values rounded
     (the run's reading, for the trim), and every reading the window's phase allows
-    (blocks.gain_readings, printed with the codes they give). dict: band, f_pre, f_step, dcnt, ecnt,
-    readings."""
+    (blocks.gain_readings, printed with the codes they give); where the search ends on c (code),
+    not on m, ecnt from c's binary count (c's frequency in the search deck's step that kept it).
+    dict: band, f_pre, f_step, dcnt, ecnt, readings."""
     m = blocks.gain_band(trials)
     guess = next((f for c, f, _ in trials if c == m), n * F_REF)
     runs = [[{"code": m, "vc": round(pre["vpre"], 6), "n": n, "lo": f"{0.8 * guess:.6e}",
@@ -278,9 +279,16 @@ def gain_step(env, n, pre, trials):
         raise spicerun.BenchError(f"the gain step's deck gave {len(levels)} levels, not 2")
     f_pre, f_step = levels[0]["f"], levels[1]["f"]
     glim = blocks.gain_limits()
-    dcnt, ecnt = blocks.gain_nominal(f_pre, f_step, n, glim)
+    f_end = None
+    if code != m:
+        kept = [f for c, f, k in trials if c == code and k]
+        if not kept:
+            raise spicerun.BenchError(f"the search deck ends on band {code}, which no step kept")
+        f_end = kept[-1]
+    dcnt, ecnt = blocks.gain_nominal(f_pre, f_step, n, glim, f_end)
     return {"band": m, "f_pre": f_pre, "f_step": f_step, "dcnt": dcnt, "ecnt": ecnt,
-            "readings": sorted(set(blocks.gain_readings(f_pre, f_step, n, glim)) | {(dcnt, ecnt)})}
+            "readings": sorted(set(blocks.gain_readings(f_pre, f_step, n, glim, f_end))
+                               | {(dcnt, ecnt)})}
 
 
 def blocks_at(env, n, pre, limits, pump_vcs=()):
@@ -305,7 +313,7 @@ def blocks_at(env, n, pre, limits, pump_vcs=()):
                                   f"{f[-1] / 1e6:.1f} MHz over 0.3..1.5 V: it does not hold "
                                   f"{target / 1e6:g} MHz")
     vlock, kvco = blocks.lock_point(v, f, target)
-    gain = gain_step(env, n, pre, trials)
+    gain = gain_step(env, n, pre, trials, code)
     stage("the gain step's band at VPRE and VPRE_LO")
     trims = blocks.rule_trims(env, [(code, n, dc, ec) for dc, ec in gain["readings"]])
     trim, bad = trims[(code, n, gain["dcnt"], gain["ecnt"])]

@@ -391,7 +391,9 @@ def lock_point_readings(tune, pre, lps, limits=None):
                 if np.min(np.abs(grid - level)) > 0.1 + 1e-9:
                     raise ValueError(f"band {mb}: no tuning point within 0.1 V of {level:.3f} V")
             f_pre, f_step = blocks.interp_f(*tune[mb], vp), blocks.interp_f(*tune[mb], vs)
-            for dc, ec in blocks.gain_readings(f_pre, f_step, n, glim):
+            # a search that ends on c, not on the band it counted: ecnt from c's binary count
+            f_end = blocks.interp_f(*tune[code], vp) if mode == "search" and code != mb else None
+            for dc, ec in blocks.gain_readings(f_pre, f_step, n, glim, f_end):
                 out.append({"band": code, "n": n, "vlock": vl, "kvco": kv, "mode": mode, "m": mb,
                             "dcnt": dc, "ecnt": ec})
     return out
@@ -408,8 +410,9 @@ def search_reading(tune, pre, n, limits=None):
     if fails:
         raise ValueError(f"N = {n}: the search at VPRE ends in a calibration failure")
     mb = blocks.gain_band(trials)
+    f_end = blocks.interp_f(*tune[code], pre["vpre"]) if code != mb else None
     dc, ec = blocks.gain_nominal(blocks.interp_f(*tune[mb], pre["vpre"]),
-                                 blocks.interp_f(*tune[mb], pre["vpre_lo"]), n, glim)
+                                 blocks.interp_f(*tune[mb], pre["vpre_lo"]), n, glim, f_end)
     return code, dc, ec
 
 

@@ -50,7 +50,12 @@
 //               DECIDE. pstep is high for SETTLE_K + W_GAIN = 152 cycles, and in no other state.
 //               The rule's inputs, held from here on (a restart from TRACK into TRACK keeps them,
 //               and so does a new search until its own gain step): dcnt = cnt_pre - cnt_step and
-//               ecnt = cnt_pre - W_NEAR, each saturated to -128..127 (8 bits, two's complement).
+//               ecnt, the band the loop is about to run against the target at VPRE in counts of
+//               W_NEAR: cnt_pre - W_NEAR where that band is the one counted (c + 1, or c = 31, or
+//               the held band), (W_NEAR / W) count(c) - W_NEAR where the search ends on c; each
+//               saturated to -128..127 (8 bits, two's complement). (ecnt was first cnt_pre - W_NEAR
+//               always: a search ending on c then told the rule c + 1's offset, up to a whole band
+//               step off the lock point's; design note: the gain step's counts.)
 //               A count that can't occur, dcnt <= 0 (a lower control voltage always slows the
 //               ring; the rule's bad output, seen in this DECIDE on the new counts), fails the
 //               calibration: FAIL on c, cal_fail.
@@ -268,12 +273,19 @@ module pll_ctrl_seq #(
   assign near_sum  = 14'(acc_keep) * 14'(W_NEAR / W) + 14'(acc);
   assign take_near = (near_sum > 14'(2 * W_NEAR));
 
-  // The gain step's results: dcnt = cnt_pre - cnt_step, ecnt = cnt_pre - W_NEAR, each saturated to
-  // -128..127 (cnt_pre is acc in the gain step's last DECIDE).
+  // The gain step's results: dcnt = cnt_pre - cnt_step; ecnt the band the loop runs against the
+  // target at VPRE, in counts of W_NEAR: cnt_pre - W_NEAR, or, where a search ends on c rather than
+  // on c + 1 (the band counted), (W_NEAR / W) count(c) - W_NEAR; each saturated to -128..127
+  // (cnt_pre is acc in the gain step's last DECIDE).
   logic signed [13:0] dcnt_wide, ecnt_wide;
   logic        [7:0]  dcnt_new, ecnt_new;
+  logic               ends_on_c;
+  logic        [12:0] count_c;   // (W_NEAR / W) count(c): 4 x 2016 = 8064 < 8192
+  assign ends_on_c = (mode == M_SEARCH) && (result != 5'd31) && !take_near;
+  assign count_c   = 13'(acc_keep) * 13'(W_NEAR / W);
   assign dcnt_wide = $signed({1'b0, acc}) - $signed({1'b0, cnt_step});
-  assign ecnt_wide = $signed({1'b0, acc}) - 14'sd128;
+  assign ecnt_wide = ends_on_c ? $signed({1'b0, count_c}) - 14'sd128
+                               : $signed({1'b0, acc}) - 14'sd128;
   assign dcnt_new  = (dcnt_wide > 14'sd127) ? 8'h7f : (dcnt_wide < -14'sd128) ? 8'h80 : dcnt_wide[7:0];
   assign ecnt_new  = (ecnt_wide > 14'sd127) ? 8'h7f : (ecnt_wide < -14'sd128) ? 8'h80 : ecnt_wide[7:0];
 

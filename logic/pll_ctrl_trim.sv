@@ -16,7 +16,9 @@
 //   reference cycles at VPRE less those over W_GAIN = 128 cycles with the preset lowered to
 //   VPRE_LO (pll_bias's PSTEP, about 0.30 V down), in one band, and the count at VPRE less its
 //   window:
-//       D = dcnt (cnt_pre - cnt_step),   E = ecnt (cnt_pre - W_NEAR),   both two's complement,
+//       D = dcnt (cnt_pre - cnt_step),   E = ecnt (the run band's count at VPRE - W_NEAR),
+//   both two's complement (pll_ctrl_seq: where a search ends on c, not on the band counted, E is
+//   (W_NEAR / W) count(c) - W_NEAR),
 //   (a count over 128 cycles is 128 f / (N f_ref), so D is about 128 x (Kvco / f) x 0.30 V x
 //   f / (N f_ref): 7 to 20 counts for Kvco / f of 0.2 to 0.5 per volt), E the band's frequency
 //   error at VPRE in counts of 128 (1/128 = 0.78 % a count). The rule scores
@@ -65,7 +67,8 @@
 //   band[4:0]  the band code the search found (or the held band), 0 fastest
 //   p[3:0]     the divider setting, N = 16 + p (0..P_MAX by the rule, above it SAFE)
 //   dcnt[7:0]  the gain step's count difference, cnt_pre - cnt_step (two's complement, saturated)
-//   ecnt[7:0]  the gain step's count at VPRE less W_NEAR (two's complement, saturated)
+//   ecnt[7:0]  the band the loop runs, its count at VPRE less W_NEAR (two's complement,
+//              saturated; pll_ctrl_seq)
 //   trim[2:0]  the trim code, 0 (smallest R) .. 7 (largest R)
 //   bad        a count that can't occur (dcnt <= 0): trim is SAFE
 //
@@ -88,9 +91,9 @@ module pll_ctrl_trim (
   // weights the fit of the loop gain on the score's terms; P_MAX the runs' largest p, SAFE the
   // best single code over every reading
   localparam int K0 = 17;
-  localparam int WX = 126, WD = 7234, WE = -834, WA = -4160;
-  localparam int TH1 = -8388608, TH2 = 73032, TH3 = 84403, TH4 = 149898,
-                 TH5 = 153055, TH6 = 156664, TH7 = 166050;
+  localparam int WX = 130, WD = 0, WE = -384, WA = -4125;
+  localparam int TH1 = -8388608, TH2 = 5037, TH3 = 28589, TH4 = 71602,
+                 TH5 = 74609, TH6 = 8388607, TH7 = 8388607;
   localparam logic [3:0] P_MAX = 4'd6;
   localparam logic [2:0] SAFE = 3'd5;
   // ---- constants (end)

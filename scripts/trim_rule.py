@@ -47,12 +47,12 @@ gain Icp x Kvco / f. For each of SEARCH_WEIGHTS w, a weighted least-squares fit 
 f) on (1, X, dcnt, ecnt, |ecnt|) over every item (the search's items weighted w, the others 1)
 gives the weights; they are scaled by the largest power of two that keeps |S| under S_LIMIT for
 every input the module takes (band 0..31, p 0..P_MAX, dcnt 1..127, ecnt -128..127) and rounded to
-integers. Of the fits, the one whose thresholds (below) give the least stage errors, compared in
-order, is kept (ties: the smaller w). Then a pattern search: each of WD, WE and WA in turn scaled
-by each factor of PATTERN_STEPS (WX held; 0 drops the term, -1 turns its sign), a change kept where
-the stage errors fall (compared in order) and |S| stays under S_LIMIT, round after round until a
-round keeps none or PATTERN_ROUNDS have run. Every step is fixed: the same runs give the same
-constants.
+integers. From each fit a pattern search: each of WD, WE and WA in turn scaled by each factor of
+PATTERN_STEPS (WX held; 0 drops the term, -1 turns its sign), a change kept where the stage errors
+(thresholds below) fall, compared in order, and |S| stays under S_LIMIT, round after round until a
+round keeps none or PATTERN_ROUNDS have run. Of the searches' ends the one with the least stage
+errors, compared in order, is kept (ties: the smaller w). Every step is fixed: the same runs give
+the same constants.
 
 Thresholds: every item, at every trim code k, gives the crossover fc_k and phase margin of the
 linear loop (benches/loopmath.py) with its lock point's Icp and Kvco and its run's R, C1, C2 at
@@ -291,9 +291,12 @@ def readings(runs, pts, k0, limits=None):
                 raise ValueError(f"{r['corner']}: band {m} has no tuning points")
             f_pre = blocks.interp_f(*r["vco"][m], r["vpre"])
             f_step = blocks.interp_f(*r["vco"][m], r["vpre_lo"])
+            # a search that ends on c, not on the band it counted: ecnt from c's binary count
+            f_end = (blocks.interp_f(*r["vco"][p["band"]], r["vpre"])
+                     if mode == "search" and p["band"] != m else None)
             if mode == "hold":
                 p["nominal"] = blocks.gain_nominal(f_pre, f_step, p["n"], limits)
-            for dc, ec in blocks.gain_readings(f_pre, f_step, p["n"], limits):
+            for dc, ec in blocks.gain_readings(f_pre, f_step, p["n"], limits, f_end):
                 if dc <= 0:
                     raise ValueError(f"{r['corner']}: band {m} at N = {p['n']} reads dcnt = {dc}: "
                                      "a count that can't occur")
@@ -577,6 +580,32 @@ STAGES = (row_error, search_error, aim_error)
 STAGE_NAMES = ("rows' guard", "search's aim", "every point's aim")
 
 
+def pattern_search(items, c, w, p_max):
+    """(key, w, constants with TH, stage worsts) from weights c: a pattern search (module
+    docstring: each of WD, WE and WA in turn scaled by each of PATTERN_STEPS, WX held, a change
+    kept where the stage errors fall, compared in order, and |S| stays under S_LIMIT), round after
+    round until a round keeps none or PATTERN_ROUNDS have run. key: the stage errors rounded, for
+    comparing fits."""
+    th, worst = assign_on(items, c)
+    best = (tuple(round(v, 9) for v in worst), w, dict(c, TH=th), worst)
+    for _ in range(PATTERN_ROUNDS):
+        moved = False
+        for name in ("WD", "WE", "WA"):
+            for f in PATTERN_STEPS:
+                c = {k: best[2][k] for k in ("K0", "WX", "WD", "WE", "WA")}
+                c[name] = int(round(c[name] * f))
+                if c == {k: best[2][k] for k in c} or score_reach(c, p_max) >= S_LIMIT:
+                    continue
+                th, worst = assign_on(items, c)
+                key = tuple(round(v, 9) for v in worst)
+                if key < best[0]:
+                    best = (key, w, dict(c, TH=th), worst)
+                    moved = True
+        if not moved:
+            break
+    return best
+
+
 def assign_on(items, c):
     """(codes by item, stage worsts, scores) of items grouped by their score on weights c
     (assign_staged), and the thresholds."""
@@ -607,29 +636,9 @@ def derive(runs):
     best = None
     for w in SEARCH_WEIGHTS:
         wx, wd, we, wa = fit_weights([q for q in items if not q.get("drift")], w, k0, p_max)
-        c = {"K0": k0, "WX": wx, "WD": wd, "WE": we, "WA": wa}
-        th, worst = assign_on(items, c)
-        key = tuple(round(v, 9) for v in worst)
-        if best is None or key < best[0]:
-            best = (key, w, dict(c, TH=th), worst)
-    # then a pattern search on the fit's weights (each of WD, WE, WA in turn scaled by each of
-    # PATTERN_STEPS, WX held), kept where the stage errors fall, in order, until a round keeps none
-    # or PATTERN_ROUNDS rounds have run
-    for _ in range(PATTERN_ROUNDS):
-        moved = False
-        for name in ("WD", "WE", "WA"):
-            for f in PATTERN_STEPS:
-                c = {k: best[2][k] for k in ("K0", "WX", "WD", "WE", "WA")}
-                c[name] = int(round(c[name] * f))
-                if c == {k: best[2][k] for k in c} or score_reach(c, p_max) >= S_LIMIT:
-                    continue
-                th, worst = assign_on(items, c)
-                key = tuple(round(v, 9) for v in worst)
-                if key < best[0]:
-                    best = (key, best[1], dict(c, TH=th), worst)
-                    moved = True
-        if not moved:
-            break
+        cand = pattern_search(items, {"K0": k0, "WX": wx, "WD": wd, "WE": we, "WA": wa}, w, p_max)
+        if best is None or cand[0] < best[0]:
+            best = cand
     _, w_search, c, worst = best
     assign_on(items, c)
     (safe,), _ = assign_staged([items], STAGES, error)

@@ -118,7 +118,14 @@ def test_release_goes_through_the_hold(output, name):
     _, releases = output
     r = releases[name]
     assert r["hold_cycles"] == 2 and r["same_edge"] == 1 and r["det_delay"] == 3
-    assert r["trim_before"] == 0 and r["trim_after"] == r["rule"] and r["rule"] > 0
+    assert r["trim_before"] == 0 and r["trim_after"] == r["rule"]
+
+
+def test_the_release_switches_the_trim_somewhere(output):
+    # the rule's code on the typed counts is 0 in some sub-cases (code 0 is a code the rule
+    # gives, with its derived constants); the trim's change at the release shows where it is not
+    _, releases = output
+    assert any(r["rule"] > 0 and r["trim_after"] == r["rule"] for r in releases.values())
 
 
 def test_failed_calibrations_do_not_release(output):

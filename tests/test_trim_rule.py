@@ -286,7 +286,7 @@ def test_derive_gives_low_codes_to_the_strong_corner(tmp_path):
 
 
 def test_gain_readings_floor_and_ceiling_of_each_window():
-    lim = {"W_GAIN": 128, "W_NEAR": 128}
+    lim = {"W": 32, "W_GAIN": 128, "W_NEAR": 128}
     # N = 20 (1 GHz): 1.10 GHz at VPRE counts 140.8, 1.03 GHz at VPRE_LO 131.84
     got = blocks.gain_readings(1.10e9, 1.03e9, 20, lim)
     assert got == [(8, 12), (9, 12), (9, 13), (10, 13)]   # 140/141 less 131/132, ecnt 12/13
@@ -297,6 +297,13 @@ def test_gain_readings_floor_and_ceiling_of_each_window():
     assert min(e for _, e in blocks.gain_readings(1e6, 0.5e6, 20, lim)) == -128
     # swapping the levels turns dcnt's sign: a count that can't occur, which the rule flags
     assert all(d < 0 for d, _ in blocks.gain_readings(1.03e9, 1.10e9, 20, lim))
+    # a search that ends on c, not on the band counted: ecnt is 4 count(c) - 128 with count(c)
+    # over 32 cycles: c at 1.015 GHz counts 32.48, 32 or 33: ecnt 0 or 4 (not 12..13)
+    got = blocks.gain_readings(1.10e9, 1.03e9, 20, lim, f_end=1.015e9)
+    assert got == [(8, 0), (8, 4), (9, 0), (9, 4), (10, 0), (10, 4)]
+    assert blocks.gain_nominal(1.10e9, 1.03e9, 20, lim, f_end=1.015e9) == (9, 0)
+    with pytest.raises(ValueError):
+        blocks.gain_readings(1.10e9, 1.03e9, 20, lim, f_end=-1.0)
     for bad in ((0.0, 1e9, 20), (1e9, float("nan"), 20), (1e9, 1.1e9, 15)):
         with pytest.raises(ValueError):
             blocks.gain_readings(*bad, lim)

@@ -146,49 +146,62 @@ def gain_band(trials):
 
 
 def gain_limits(path=SEQ):
-    """{"W_GAIN", "W_NEAR"} of the sequencer: the gain step's windows at VPRE_LO and at VPRE.
-    BenchError on a missing or non-positive one."""
-    vals = sequencer_constants(("W_GAIN", "W_NEAR"), path)
-    if vals["W_GAIN"] <= 0 or vals["W_NEAR"] <= 0:
-        raise BenchError(f"gain_limits: W_GAIN = {vals['W_GAIN']}, W_NEAR = {vals['W_NEAR']}")
+    """{"W", "W_GAIN", "W_NEAR"} of the sequencer: the binary steps' window and the gain step's
+    windows at VPRE_LO and at VPRE. BenchError on a missing or non-positive one, or a W_NEAR that is
+    not a whole multiple of W."""
+    vals = sequencer_constants(("W", "W_GAIN", "W_NEAR"), path)
+    if min(vals.values()) <= 0 or vals["W_NEAR"] % vals["W"]:
+        raise BenchError(f"gain_limits: {vals}")
     return vals
 
 
-def gain_readings(f_pre, f_step, n, limits=None):
+def _counts(window, f, n):
+    """The floor and the ceiling of window x f / (N x 50 MHz): the counts a window can read."""
+    x = window * f / (int(n) * F_REF)
+    return sorted({math.floor(x), math.ceil(x)})
+
+
+def gain_readings(f_pre, f_step, n, limits=None, f_end=None):
     """Every (dcnt, ecnt) the sequencer's gain step can read in a band whose oscillator runs at
     f_pre at VPRE and f_step at VPRE_LO (the preset stepped down), at divider N: each window's
     count of FB edges is the floor or the ceiling of its window x f / (N x 50 MHz) (where the
-    window starts against the FB phase), dcnt = cnt_pre - cnt_step and ecnt = cnt_pre - W_NEAR,
-    each saturated to -128..127, as pll_ctrl_seq forms them. Sorted, without repeats. limits:
-    gain_limits' dict (read from the sequencer when None). ValueError on a frequency that is not a
-    positive finite number or an N outside 16..31."""
+    window starts against the FB phase); dcnt = cnt_pre - cnt_step; ecnt = cnt_pre - W_NEAR or,
+    where a search ends on c rather than on the band counted (f_end, c's frequency at VPRE, given),
+    (W_NEAR / W) count(c) - W_NEAR with count(c) over W; each saturated to -128..127, as
+    pll_ctrl_seq forms them. Sorted, without repeats. limits: gain_limits' dict (read from the
+    sequencer when None). ValueError on a frequency that is not a positive finite number or an N
+    outside 16..31."""
     f_pre, f_step = _finite(f_pre, "f at VPRE"), _finite(f_step, "f at VPRE_LO")
-    if not (f_pre > 0 and f_step > 0):
-        raise ValueError(f"gain_readings: f {f_pre!r}, {f_step!r} must be positive")
+    if f_end is not None:
+        f_end = _finite(f_end, "f of the band the search ends on")
+    if not (f_pre > 0 and f_step > 0 and (f_end is None or f_end > 0)):
+        raise ValueError(f"gain_readings: f {f_pre!r}, {f_step!r}, {f_end!r} must be positive")
     if not 16 <= int(n) <= 31:
         raise ValueError(f"gain_readings: N = {n} is outside 16..31")
     if limits is None:
         limits = gain_limits()
-    wg, wn = int(limits["W_GAIN"]), int(limits["W_NEAR"])
-    t = int(n) * F_REF
-    step, pre = wg * f_step / t, wn * f_pre / t
+    wg, wn, w = int(limits["W_GAIN"]), int(limits["W_NEAR"]), int(limits["W"])
     sat = lambda v: max(-128, min(127, v))
+    ends = None if f_end is None else [(wn // w) * c - wn for c in _counts(w, f_end, n)]
     out = set()
-    for cs in {math.floor(step), math.ceil(step)}:
-        for cp in {math.floor(pre), math.ceil(pre)}:
-            out.add((sat(cp - cs), sat(cp - wn)))
+    for cs in _counts(wg, f_step, n):
+        for cp in _counts(wn, f_pre, n):
+            for e in (ends if ends is not None else [cp - wn]):
+                out.add((sat(cp - cs), sat(e)))
     return sorted(out)
 
 
-def gain_nominal(f_pre, f_step, n, limits=None):
-    """(dcnt, ecnt) of gain_readings at the counts' expected values rounded: the reading a window
-    gives that starts half an FB period from an edge."""
+def gain_nominal(f_pre, f_step, n, limits=None, f_end=None):
+    """(dcnt, ecnt) of gain_readings at the counts' expected values rounded: the reading of windows
+    that start half an FB period from an edge."""
     if limits is None:
         limits = gain_limits()
     t = int(n) * F_REF
-    cp = round(limits["W_NEAR"] * _finite(f_pre, "f at VPRE") / t)
+    wn, w = limits["W_NEAR"], limits["W"]
+    cp = round(wn * _finite(f_pre, "f at VPRE") / t)
     cs = round(limits["W_GAIN"] * _finite(f_step, "f at VPRE_LO") / t)
-    return max(-128, min(127, cp - cs)), max(-128, min(127, cp - limits["W_NEAR"]))
+    e = cp - wn if f_end is None else (wn // w) * round(w * _finite(f_end, "f_end") / t) - wn
+    return max(-128, min(127, cp - cs)), max(-128, min(127, e))
 
 
 def search_deck_run(env, name, vpre, n, grid=None, limits=None):
