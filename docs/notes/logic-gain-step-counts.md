@@ -1,11 +1,13 @@
 # The gain step's counts: a binary step that keeps a slow neighbour, and VCTRL read on a packet
 
 Block: pll_ctrl_seq (logic/pll_ctrl_seq.sv), the band search with the gain step (two counts in
-one band, W_GAIN = 128 cycles at VPRE_LO with pstep high, then W_NEAR = 128 at VPRE), the
-binary steps' window halved to W = 32. Benches: the sequencer's own test on typed counts
-(tests/cases/seq_near_tb.sv, `python3 -m pytest -q tests/test_seq_near.py`) and the logic bench
-(`signoff sim signoff/metxpll.toml logic --corner tt`, register level around the model, the typed
-tt parameters with vpre_lo at vpre + 0.300 V).
+one band, W_GAIN = 128 cycles at the preset's step level with pstep high, then W_NEAR = 128 at
+VPRE), the binary steps' window halved to W = 32. Benches: the sequencer's own test on typed
+counts (tests/cases/seq_near_tb.sv, `python3 -m pytest -q tests/test_seq_near.py`) and the logic
+bench (`signoff sim signoff/metxpll.toml logic --corner tt`, register level around the model, the
+typed tt parameters). Sections 1 to 3 ran with the first, upward preset step (VPRE_HI, a stand-in
+0.300 V above VPRE in the typed parameters); the step is now downward, to VPRE_LO (design note on
+the preset step for the gain count), and sections 4 and 5 ran with it.
 
 ## 1. The binary step on c + 1 read the target (typed counts)
 
@@ -24,19 +26,21 @@ Fix (the test): the typed counts put c + 1 at 4/5 through the five binary steps 
 and switch it to its sub-case's ratio from the gain step on, so every sub-case tests the
 decision it names (tie, one over, one under, the count past 12 bits). All ten sub-cases pass.
 
-## 2. VCTRL at VPRE_LO read at the reference edge (logic bench)
+## 2. VCTRL at the step level read at the reference edge (logic bench)
 
-Symptom: the first logic bench run with the gain step failed cold_vctrl_vpre_lo in every cold
-start: VCTRL 0.9364 V at pstep's fall against vpre_lo 1.1917 V.
+Symptom: the first logic bench run with the gain step failed its VCTRL check at the step level
+in every cold start: VCTRL 0.9364 V at pstep's fall against the step level 1.1917 V (then
+VPRE_HI).
 
 Cause: the check read VCTRL on pstep's fall, a reference edge: the pump's packets land at the
-reference and feedback edges (the ring runs some 9 % fast at VPRE_LO, so each packet pulls the
-ripple capacitor down), and VPRE's course changes on the same edge. A trace of the same run at
+reference and feedback edges (the ring ran some 9 % fast at the upward step's level, so each
+packet pulled the ripple capacitor down), and VPRE's course changes on the same edge. A trace of the same run at
 1 ns steps showed VCTRL at 1.1908 V between packets, dipping to 1.166 V at each for about 2 ns.
 
 Fix (the bench): VCTRL is read at the last falling reference edge with pstep high (mid-cycle,
-1.1908 V, within 1 mV of vpre_lo) and at the last falling edge of the hold (0.8923 V against vpre
-0.8917 V). The cold, hold, gain_step and release_track cases pass the check.
+1.1908 V, within 1 mV of the step level) and at the last falling edge of the hold (0.8923 V
+against vpre 0.8917 V). The cold, hold, gain_step and release_track cases passed the check.
+(Section 5: with the downward step one mid-cycle sample still caught a packet.)
 
 ## 3. Gate level: the first pairing and the synthetic FB's exact counts
 
@@ -63,3 +67,37 @@ The synthetic FB puts floor((k + 1) num / den) - floor(k num / den) edges in the
 each change, cycle 0 the change's own, 6 ns after the reference edge and 5 ns apart, so any den
 consecutive cycles count num exactly, and c + 1 runs at 4/5 through the binary steps and at q/128
 from the gain step on.
+
+## 4. ecnt told the rule the band counted, not the band the loop runs (the rule's derivation)
+
+Symptom: the logic bench's trim_fast case (a cold start at N = 19 on the typed ff parameters)
+released on code 4, where the rule's table on the same tuning gives 0 or 1: the case
+trim_slow_above_fast failed (code 4 at ss and at ff).
+
+Cause: the binary step on band 23 (0.4 % slow at VPRE) counted 32 of 32 and kept it, so c = 23
+and the gain step counted band 24, 4.7 % slow: ecnt = -6. The nearest-band decision then ended on
+23, but ecnt, the lock point's offset from VPRE that the rule reads, was band 24's. The benches'
+replay (ideal frequencies) had c = 22 and counted 23: ecnt -1 or 0. A search may end on c or on
+c + 1, and a misjudged binary step moves which band is counted.
+
+Fix (the logic and the replay): ecnt is the band the loop runs: cnt_pre - 128 where it is the band
+counted, 4 count(c) - 128 (count(c) over the binary step's 32 cycles) where the search ends on c.
+The replay (blocks.gain_readings with f_end) forms it so. The same start now reads dcnt 10, ecnt 0
+on band 23 (4 x 32 - 128), and the rule gives code 2 at ff against 4 at ss.
+
+## 5. VCTRL at VPRE_LO: one sample on a packet (logic bench)
+
+Symptom: release_track_vctrl_vpre_lo failed: VCTRL 0.6287 V at the last mid-cycle sample with
+pstep high, against vpre_lo 0.5989 V (tt); the cold starts read 0.5996 V.
+
+Cause: in release_track the gain step counts band 16, the reset band, 8 % slow at VPRE_LO; the
+feedback edge drifts through the reference period, and the last sample came just after a packet
+on the ripple capacitor. A scratch probe of VCTRL every 0.5 ns over the count gave a mean of
+0.6051 V in release_track and 0.6049 V in the cold start at N = 19: the same, 6 mV above vpre_lo
+(the pump's pull through the preset's resistance, r_pre in the model), peaks to 0.84 V.
+
+Fix (the bench): the check takes VCTRL's mean over the count at VPRE_LO (every 0.5 ns from 24
+cycles after pstep rises to its fall), which is what the count follows, within the same 10 mV.
+All 25 cases pass. The 6 mV of pull at VPRE_LO shifts dcnt by about 0.2 of a count in the model; on
+transistors the preset's source there is pll_bias's divider (5.3 to 7.3 kohm against the
+follower's 1.9 to 3.6 kohm), so the pull is larger: not measured on transistors.

@@ -554,3 +554,114 @@ on this bank, 0.24 % over the target), but with code 6 there its loop went under
 point (0.959 MHz, drawing 6 of the band bank's note): with the rule on band and N, ss_cold's code
 is pinned by ss, and the margin of the fastest band and the loop's bandwidth at ss_cold pull
 against each other. A measured Kvco / f would free both.
+
+## The gain step: Kvco / f and the lock point's offset measured at the start
+
+### What was built
+- **pll_bias** has a preset step, PSTEP (a port before the supplies). While PSTEP and EN are high
+  it holds VPRE at VPRE_LO, about VDD / 3: 0.267 to 0.317 V under VPRE at the five corners. It was
+  first an upward step; VCTRL did not follow that through pll_lpf's nfet preset switch (design note
+  on the preset step for the gain count). pll_core and pll_ctrl carry the pin (pll_ctrl's pstep).
+- **pll_ctrl_seq** runs a gain step after the binary search:
+  - The binary steps now count W = 32 cycles (64 before). A step misjudged by the count's
+    quantisation leaves c within 1/32 of the target, and the nearest-band decision still compares
+    c with c + 1.
+  - Then, in band m = min(c + 1, 31): pstep high, 24 cycles to settle, a count over W_GAIN = 128
+    cycles (cnt_step); pstep low, 24 cycles, a count over W_NEAR = 128 at VPRE (cnt_pre, also the
+    nearest-band count of c + 1).
+  - dcnt = cnt_pre - cnt_step: about 128 x (Kvco / f) x 0.29 V, 6 to 13 counts over the search's
+    lock points of the five corners.
+  - ecnt is the band the loop runs, against the target at VPRE, in counts of 128: cnt_pre - 128,
+    or 4 count(c) - 128 where the search ends on c.
+  - Track and hold band run the same gain step in their band after the bias wait.
+  - A dcnt <= 0 can't occur (a lower control voltage always slows the ring). The rule flags it:
+    the search fails the calibration, and track and hold band release on SAFE with cal_fail set.
+  - The cold start's least time goes from 17.34 to 17.60 us (880 reference cycles); the halved
+    binary windows pay for all but 0.26 us of the gain step.
+- **pll_ctrl_trim** scores S = WX x X + WD x dcnt + WE x ecnt + WA x |ecnt|, with
+  X = N (K0 + band), and counts the thresholds S lies below.
+- **scripts/trim_rule.py** derives every weight and threshold.
+  - It reads every lock point as the logic would: in hold band (the gain step in the band itself),
+    and at the search's band in search (the gain step in c + 1). Each count can be the floor or
+    the ceiling of its window's share: up to four readings a point, 1252 readings of 294 lock
+    points over the five corners.
+  - It holds the rows at each reading carried to the other temperature (drift items: a loop
+    released at -40 C keeps its code at 85 C, and the reverse). It then fits the weights to
+    ln(Icp Kvco / f) by least squares and runs a pattern search against the staged objective.
+- The model bench reads every lock point the same way (lockpoints.csv has a row a reading). The
+  loop bench measures the gain step's band at both levels on transistors and takes the rounded
+  reading.
+
+### What the derivation gave
+`python3 scripts/trim_rule.py --write --hold RUN...` on the model bench's five corners of the
+blocks of 24067cc (`signoff sim signoff/metxpll.toml model --corner tt,ss,ff,ss_cold,ff_hot -j 5`,
+schematic cells and the two extracted ones, the linear loop with each run's measured blocks):
+- K0 17; WX 130, WD 0, WE -384, WA -4125; thresholds 5037, 28589, 71602, 74609 (codes 2..6 in use);
+  SAFE 5.
+- **The rule gives dcnt no weight.** The derivation weighs the measured Kvco / f against the rows
+  held through the temperature drift, and at this resolution it loses:
+  - dcnt spans 6..8 at ss, 7..9 at ff_hot, 7..11 at tt, 9..12 at ss_cold and 10..13 at ff, and each
+    reading can be off by one count in either window.
+  - The same derivation without the drift items (a scratch run of the script with them left out)
+    gives WD = 17846. It brings every lock point's aim error from 0.292 to 0.214, but not the
+    search's (1.524 MHz at ss either way).
+  - That rule takes 30 of about 930 drift items out of the rows themselves: 0.947 MHz when read at
+    -40 C and run at 85 C (ss, band 0, N = 22), 4.36 MHz and 44.3 deg elsewhere.
+  - A loop calibrated once at start-up must hold the specification wherever the temperature goes
+    after it, so the drift items stay in the objective, and the rule leaves Kvco / f out.
+  - A step of 0.44 V (VPRE_LO near VDD / 4), replayed on the same runs' tuning (scratch), gave
+    WD = 7734 with the drift items. It brought every lock point's aim error from 0.292 to 0.239,
+    but the search's aim was no better. It was not built.
+- What brings the search's lock points into the aim is ecnt, the lock point's offset from VPRE:
+  - With it the rule tells the search's points (ecnt near 0) from hold band's far ones in the same
+    band and N, which X alone could not.
+  - The old rule, monotone in X, had to serve both with one code. At tt, ff and ss_cold the search's
+    points ran 16 to 52 % over 2.5 MHz.
+
+| corner | search's lock points: before | after | every lock point: before | after | codes at the search's points, after |
+|---|---|---|---|---|---|
+| tt | 2.632..2.910 MHz (1.11x), 58.08 deg | 2.285..2.522 (1.10x), 58.93 | 1.301..2.943 (2.26x), 52.12 | 1.301..2.741 (2.11x), 52.13 | 4 at every N (was 5) |
+| ss | 2.216..2.513 (1.13x), 58.69 | 1.524..1.721 (1.13x), 59.85 | 1.495..2.513 (1.68x), 57.75 | 1.267..1.937 (1.53x), 57.02 | 4 (was 6) |
+| ff | 3.408..3.460 (1.02x), 55.69 | 2.465..2.500 (1.01x), 56.23 | 1.704..3.475 (2.04x), 50.66 | 1.704..3.501 (2.06x), 50.66 | 2 (was 4) |
+| ss_cold | 3.432..3.798 (1.11x), 54.19 | 2.341..2.583 (1.10x), 61.38 | 1.181..3.798 (3.21x), 53.88 | 1.181..3.589 (3.04x), 53.88 | 4 (was 6) |
+| ff_hot | 2.125..2.199 (1.03x), 54.72 | 1.577..1.627 (1.03x), 51.61 | 1.342..2.203 (1.64x), 47.44 | 1.342..1.972 (1.47x), 47.44 | 2 (was 4) |
+
+How to read the table:
+- Before: the rule on band and N (section above), on the runs of cdf5701.
+- After: this rule, on every reading of the runs of 24067cc (the "every lock point" columns take
+  the hold band readings and the search's).
+- The search's band at each N is unchanged: tt 15, 13, 12, 10, 9, 7, 7; ss 7, 6, 5, 4, 3, 2, 1;
+  ff 29, 26, 23, 21, 19, 17, 16; ss_cold 6, 5, 4, 3, 2, 1, 0; ff_hot 29, 26, 24, 21, 19, 17, 16.
+
+Against the aims:
+- At the search's lock points, 1.6..2.5 MHz is met within 5 %. The misses are ss at 1.524 MHz
+  (N = 17) and ss_cold at 2.583 MHz (N = 17).
+- At every lock point, 1.4..2.9 MHz with 55 deg is not met. The worst is the phase margin at
+  ff_hot, 47.44 deg at band 21, N = 17, where the loop's pole-zero spacing at the codes that hold
+  the rows' guard leaves no more.
+- The rows hold at every reading with their guard: 1.181..3.589 MHz and 47.44 deg at least.
+- Drifted across the temperature range they hold without the guard: 1.170..3.706 MHz and
+  47.44 deg at least over the drift items.
+
+### Hold band
+The gain step runs at every start from the preset, in hold band as in search, so the trim follows
+where the held band's lock point lies at that start: ecnt reads it. While the loop tracks, the
+code stays; the drift items hold the rows for the same (band, N) read at one end of the
+temperature range and run at the other. The figures (`--hold`, same runs):
+- ss_cold -> ss: 35 (band, N) pairs. Started at each temperature, the crossovers lie up to 1.90x
+  apart, median 1.61x. The rows' guard holds at both for all 35, the every-point aim for 27.
+  Drifted while locked, the guard holds for all 35, the aim for 19.
+- ff -> ff_hot: 64 pairs. Started at each temperature, up to 2.16x apart, median 1.72x. The guard
+  holds for all 64, the aim for none (ff_hot's phase margin). Drifted, the guard holds for all 64.
+- So one code serves a held band through the drift for the rows, and it is re-read at every start.
+  No unit is switched in while the loop tracks, except for a held band changed live (pll_lpf's
+  header measures that step).
+
+### Left open
+- **Kvco / f counts too coarsely to be used.**
+  - The count's resolution (one count in 6..13) against the drift's demand is the limit.
+  - A longer count (W_GAIN 256) would cost 2.56 us of the lock-time row's 1.57 us margin (18.43 us
+    at ss, model bench on 24067cc with the rule of the band and N).
+  - A counter on the oscillator's own edges instead of FB's would resolve N times finer, but it
+    needs a fast counter in the analog clock domain.
+- **Fast devices with typical passives, held out:** see the next section.
