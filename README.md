@@ -234,11 +234,15 @@ preset), divider; and modelfile, the model's parameter file and runs) and
 - `logic/` (synthesisable SystemVerilog, one module a file, clocked at the reference): pll_ctrl with
   its register block (8 addresses: N, mode with the trim override's enable, band and trim
   overrides, lock thresholds, lock count, bias wait, status, control with the trim in use; map in
-  pll_ctrl_regs), the loop-gain trim rule (pll_ctrl_trim: the band found and N to pll_lpf's trim
-  code, its constants derived from the model bench at the five corners by scripts/trim_rule.py), the feedback counter (Gray code in the feedback's domain,
-  two-flop synchroniser), the sequencer and band search (bias wait 2.56 us, a binary search of five
-  steps of 64 reference cycles, then a step of 128 on the slower neighbour that ends the search on
-  the band nearest the target; cal_fail and its safe state: en high, pre high, band held), the
+  pll_ctrl_regs), the loop-gain trim rule (pll_ctrl_trim: a score on X = N (K0 + band) and the
+  gain step's two counts to pll_lpf's trim code, its weights and thresholds derived from the model
+  bench at the five corners by scripts/trim_rule.py), the feedback counter (Gray code in the
+  feedback's domain, two-flop synchroniser), the sequencer and band search (bias wait 2.56 us, a
+  binary search of five steps of 32 reference cycles, then the gain step on the slower neighbour:
+  128 cycles with the preset stepped down to VPRE_LO (pstep) and 128 at VPRE, the second count also
+  ending the search on the band nearest the target; dcnt, the counts' difference, and ecnt, the
+  band's offset from the target at VPRE, go to the rule; track and hold band run the same gain
+  step in their band; cal_fail and its safe state: en high, pre high, band held), the
   release from the preset through the divider hold (div_hold high two cycles, then pre and div_hold
   fall on one reference edge; pll_ctrl_seq), and
   the lock detector, which follows the phase in whole cycles (pll_ctrl_lockdet). Modes: off,

@@ -39,7 +39,7 @@ jitter figures are estimates, not noise simulations.
    │                       pll_lpf                    │
    │ FB                                               │
    └──────────── pll_div (4 x pll_div23, N = 16 + P) ◄┘
-        pll_bias feeds the buffer's tail and the preset;  pll_ctrl (logic) sets B, P, EN, PRE, TN
+        pll_bias feeds the buffer's tail and the preset;  pll_ctrl (logic) sets B, P, EN, PRE, TN, HOLD, PSTEP
 ```
 
 `analog/pll_core.spice` wires the analog blocks; pll_ctrl (`logic/`) drives its digital inputs.
@@ -73,6 +73,7 @@ pll_ctrl (logic, `logic/pll_ctrl.sv`, sky130_fd_sc_hd):
 | cfg_rdata[7:0] | out | register read, one clk_ref edge after the address |
 | band[4:0], p[3:0], en, pre | out | to pll_core's B4..B0, P3..P0, EN, PRE |
 | div_hold | out | to pll_core's HOLD: high for two reference cycles before each release from the preset |
+| pstep | out | to pll_core's PSTEP: high for the gain step's count at VPRE_LO (24 + 128 reference cycles after the search, or after the bias wait in track and hold band) |
 | trim_n[2:0] | out | to pll_core's TN2..TN0: the complement of the loop-gain trim code (the rule's, or the override) |
 | locked, lock_lost, cal_fail, mode[1:0] | out | status |
 
@@ -311,7 +312,8 @@ point: `docs/plots/tuning_tt.png`, `docs/plots/tuning_ss.png`, `docs/plots/tunin
 
 The model's cold start around the real pll_ctrl (model bench), at the worst N of each corner, from
 the release of rst_n with the registers' reset values (a 2.56 us bias wait, a binary band search of
-five 64-cycle steps, the nearest-band step of 128 cycles and the two-cycle divider hold, then,
+five 32-cycle steps, the gain step (24 + 128 cycles at VPRE_LO, then 24 + 128 at VPRE, the
+second count also the nearest-band decision's) and the two-cycle divider hold, then,
 three cycles after the release, the lock detector's run of eight windows of 32 cycles, 5.12 us, which
 outlasts the slowest cold start's settling: design note on the lock declared during a slow
 loop's overshoot). The lock point is the later of the rise of locked and the phase error's
