@@ -665,3 +665,37 @@ temperature range and run at the other. The figures (`--hold`, same runs):
   - A counter on the oscillator's own edges instead of FB's would resolve N times finer, but it
     needs a fast counter in the analog clock domain.
 - **Fast devices with typical passives, held out:** see the next section.
+
+### Fast devices with typical passives, held out (scratch)
+This corner is not a sign-off corner. It was run on a copy of the project whose limits file
+carries it as a sixth corner, ff_tp: ff devices, 1.89 V, -40 C, no res or cap key, so the kit's
+typical passives. The run was `signoff sim signoff/metxpll.toml model --corner ff_tp` on that
+copy of 8a7a7e5, with the rule above.
+
+| figure | value |
+|---|---|
+| lock points | 89, 394 readings |
+| crossover over every reading | 2.087..4.959 MHz; 199 readings of 53 lock points over 4 MHz |
+| least phase margin | 48.54 deg (band 13, N = 19, a hold band reading at code 6) |
+| search's readings | 3.09..3.17 MHz at code 2; 4.35..4.45 MHz at code 4 where the search ends on c and ecnt reads +4 (4 x 33 - 128) |
+| lock time | 17.69 us at every N |
+| jitter | 2.50 ps (an estimate) |
+
+The review's run of the rule on band and N gave 2.03..6.33 MHz and 41.6 deg at fast devices with
+typical passives. So loop_bandwidth still misses at this corner.
+
+Cause:
+- The rule reads the pump's strength from X. X follows the ring's capacitance, and here the
+  passives do not follow the devices: the searches end on bands 23..12 (X about 640), where ff's
+  end on 29..16 (X about 725).
+- The pump is ff's (Icp 78.8 uA at the search's lock points), and Kvco / f is higher than ff's
+  (0.37..0.38 against 0.34 /V). Its gain wants code 0 or 1, which the rule, derived on the five
+  corners, never gives: its least code is 2.
+- dcnt here reads 11..14, within ss_cold's 9..12 and ff's 10..13, so the counts cannot tell this
+  corner's pump either.
+- The script on the five runs and this one together (scratch) cannot hold even the rows' guard.
+  Its least largest miss is 0.089: 0.961 MHz at ss_cold, band 10, N = 16. Nothing the logic counts
+  today sees the pump's own strength.
+
+A measure of the pump itself is the next step: for example, the charge of a known number of
+packets into C1 under the preset, counted as a frequency step. It is not built.
