@@ -145,3 +145,33 @@ and its first pairing 56 to 109 ps before theirs (under 100 ps in every run but 
 ps). ff_hot's hardest N restarts on the N + 1-th edge on transistors, and the model with
 it. Not run: the other N at ss, ss_cold and ff_hot (the whole sweep is 35 runs, some two hours of
 the 8 cores).
+
+## With the gain step and the rule derived on it (8a7a7e5)
+The loop bench at the five corners, on the design with the gain step (the preset stepped down to
+VPRE_LO, the binary steps of 32 cycles) and the trim rule derived on it. The runs were
+`signoff sim signoff/metxpll.toml loop --corner C`, one a corner, five side by side, on 8a7a7e5,
+each at its corner's hardest N. The codes are 4, 4, 2, 4, 2 (tt, ss, ff, ss_cold, ff_hot); they
+were 5, 6, 4, 6, 4 before. Transistors / model:
+
+| corner, N | trim | first FB after HOLD's fall (edges) | first pairing (ps) | lock time after the release (us) | cycle slips | model_max_diff_ps |
+|---|---|---|---|---|---|---|
+| tt, 21 | 4 | 21 | -510.2 / -594.6 | 1.10 / 1.14 | 0 / 0 | 217.0 |
+| ss, 20 | 4 | 20 | 918.0 / 832.6 | 1.36 / 1.38 | 0 / 0 | 96.6 |
+| ff, 22 | 2 | 22 | 167.9 / 95.7 | 0.78 / 0.78 | 0 / 0 | 72.3 |
+| ss_cold, 19 | 4 | 19 | 1076.8 / 984.2 | 1.22 / 1.22 | 0 / 0 | 92.6 |
+| ff_hot, 22 | 2 | 23 | 716.8 / 643.0 | 1.36 / 1.34 | 0 / 0 | 73.8 |
+
+In every run:
+- The model locks where the transistors lock, with the same cycle slips (none).
+- Its time to lock is within 3.6 % of theirs.
+- Its first pairing is 72 to 93 ps before theirs, so the 100 ps aim is met at every corner
+  (ss_cold 92.6 ps; it was 109.1 ps before).
+- The loop locks 0.78 to 1.36 us after the release, against 0.40 to 0.98 us before: the
+  crossovers at these codes lie nearer 2 MHz.
+- The lock spread is 0.00 to 3.27 ps.
+
+tt's model_max_diff_ps is 217.0, 153 before. It is the largest difference of the two phase errors
+over the acquisition (over the step response the agreement is 1.51 %); it was not analysed
+further.
+
+The whole sweep (every N at each corner) was not rerun on this design.
