@@ -1,7 +1,5 @@
 # Loop sweep
 
-These runs are of the design before the gain step and its trim rule (the rule on band and N, codes 5 at tt and 4 at ff at these N). The sweep was not rerun on the present design. The present design's loop bench at each corner's hardest N is in the design note on the model's restart, its last section, and in the sign-off run.
-
 The loop bench (benches/loop.py: the whole loop on transistors, pll_pfdcp and pll_vco as the extractions of their layouts and the other blocks as schematics with junction areas and estimated wire loads, from its preset control voltage in the band that the logic's search finds at VPRE (the nearer of the two bands around the target), the divider held for two reference cycles and released in phase on a reference edge with the rule's trim, the reference at its own phase; locked over reference cycles 75 to 125 after the release, then a 2 ns reference phase step and 50 cycles of its response; the model from the release and from the step) at every N from 16 to 22, at each corner of the sign-off (tt, ss, ff, ss_cold, ff_hot); written by scripts/loop_sweep.py from the runs of `make loop-sweep` (2026-12-22 07:37 UTC). Every run is listed, failures too. freq_error_pct: the oscillator's error at VPRE in the band found; vpre_v, vlock_v, vctrl_min_v: the preset, the lock voltage of that band at that N (the search deck's tuning points) and VCTRL's least over the run; first_pairing_ps: the first FB edge after the release against the reference edge next to it (FB after REF positive); locked: 1 when the phase error stays within a 20 ps band over cycles 75 to 125 (lock_spread_ps its max - min); lock_time_us: from the release to the last cycle outside that band's mean +- 10 ps; cycle_slips: the cycles the feedback gained or lost; spur_dbc, duty_pct, power_mw: over cycles 75 to 125; model_error_pct: the largest difference of the model's response to the phase step from the transistors', % of the step; model_locked, model_lock_time_us, model_cycle_slips: the model from the release; cpu_s: the run's CPU seconds. Runs of: main at dc05693 (the blocks of d2a24f3, docs only since): a partial sweep, tt and ff at N = 16, 18, 20, 22 (two signoff sim calls side by side, 8 runs at once); ss, ss_cold and ff_hot not run here for time, their hardest N ran in the sign-off run of d2a24f3.
 
 ## tt (tt devices, 1.8 V, 25 C)
