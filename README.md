@@ -94,8 +94,12 @@ on the three ring nodes, the bit lines' jumpers and the plates' risers placed ap
 ratio of adjacent band steps 1.75..1.92 at the five corners, 2.73..4.82 before; pll_divhold, the
 release in phase in pll_div's clock path, 33 devices, with its divhold bench and the project's own
 rows divhold_count, divhold_held_edges and divhold_runts, met at the five corners), the loop, the
-logic with its loop-gain trim (every constant derived by scripts/trim_rule.py from model bench runs
-at the five corners, `make trim-rule`) and its OpenROAD flow, the model (its detector built from
+logic with its loop-gain calibration (the gain step: after the band search the FB count over
+128 reference cycles with pll_bias's preset stepped down to VPRE_LO, about VDD / 3, and over 128
+at VPRE, in one band; the trim rule scores N x (K0 + band), the counts' difference and the band's
+offset at VPRE, every weight and threshold derived by scripts/trim_rule.py from model bench runs
+at the five corners, `make trim-rule`, with the rows held after the temperature drifts from one
+end of the range to the other) and its OpenROAD flow, the model (its detector built from
 the measured charge a cycle over the whole period; its hold cell with the transistor cell's setup
 window, so that it restarts on the same oscillator edge), the jitter budget (on the extracted
 netlists, each extracted device named by its schematic instance), the loop bench (the transistor
@@ -112,16 +116,23 @@ against 20). Not built yet: the fractional-N and spread-spectrum modes (ten lock
 signoff/pll_pfdcp.toml` and `signoff run signoff/pll_vco.toml` `SIGNOFF PASS` (the sign-off run
 below). The CI's budget is met in that run: 12.98 L of CPU and 2.02 L of wall against 14 and 2.2
 (L = 1677.0 s, the loop bench's tt run), the longest run 1.07 L.
-Goals of the design not met (no row gates them, each recorded with its figures): a crossover of
-1.6..2.5 MHz at the lock points the search picks (tt 2.63..2.94, ff 3.41..3.46, ss_cold 3.43..3.80
-MHz; ss and ff_hot within) and of 1.4..2.9 MHz with 55 deg at every lock point (1.18..3.80 MHz,
-47.4 deg at least, ff_hot): the rule reads band and N, which tell the process and the supply but
-not the temperature (Kvco / f at the preset goes as 1 / T: ff 0.34 against ff_hot 0.22 /V at the
-same bands), and the measured Kvco / f that would see it is not built (`docs/notes/loop-gain-trim.md`,
-its last sections); every band step within 1.5 times its neighbours' (1.75..1.92,
-`docs/notes/vco-band-bank-uneven-steps.md`); the fastest band at the preset runs 1103 MHz at
-ss_cold, 0.24 % over N = 22's target (a stronger ring took ss_cold's loop under 1 MHz with the code
-the rule must give it there); Kvco / f inside a band within 1.3x (1.58..2.46x).
+Goals of the design not met (no row gates them, each recorded with its figures):
+- A crossover of 1.6..2.5 MHz at the lock points the search picks is met within 5 %. The
+  misses are ss 1.524 MHz and ss_cold 2.583 MHz; it was 2.63..3.80 MHz at tt, ff and ss_cold
+  before the gain step.
+- 1.4..2.9 MHz with 55 deg at every lock point is not met: 1.18..3.59 MHz, 47.4 deg at least
+  (ff_hot). The rows hold with their guard at every reading, and after a drift across the
+  temperature range. `docs/notes/loop-gain-trim.md`, its last sections.
+- The measured Kvco / f gets no weight in the rule. Its 6..13 counts, each window's count off by
+  one either way, do not help against rows that must hold through the temperature drift.
+- At fast devices with typical passives (a held-out corner) the loop's bandwidth still runs
+  2.09..4.96 MHz (48.5 deg at least), outside the 1..4 MHz row at 53 of 89 lock points. Nothing
+  the logic counts sees the pump's own strength.
+- Every band step within 1.5 times its neighbours' is not met: 1.75..1.92
+  (`docs/notes/vco-band-bank-uneven-steps.md`).
+- The fastest band at the preset runs 1103 MHz at ss_cold, 0.24 % over N = 22's target.
+- Kvco / f inside a band is not within 1.3x: 1.58..2.46x.
+- The loop sweep (every N at each corner) was not rerun on the design with the gain step.
 
 ## Two commands
 
