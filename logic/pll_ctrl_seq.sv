@@ -290,20 +290,20 @@ module pll_ctrl_seq #(
   assign ecnt_new  = (ecnt_wide > 14'sd127) ? 8'h7f : (ecnt_wide < -14'sd128) ? 8'h80 : ecnt_wide[7:0];
 
   // The trim rule, on the band the loop is about to run: the held band (hold band) or the
-  // present band (at the release, the band the search ended on), and the gain step's counts: the
-  // held ones, or in the gain step's last DECIDE the new ones (so that its bad flag is seen there).
-  logic        gain_end;
+  // present band (at the release, the band the search ended on), and the gain step's held counts
+  // (registered in the gain step's last DECIDE, two reference cycles or more before a release,
+  // HOLD's). The count that can't occur is seen in that DECIDE on the new difference itself
+  // (new_bad, the rule's own test, dcnt <= 0): the rule's path from the window count through the
+  // score and its comparators missed the flow's setup at the slow corner (-0.84 ns; design note:
+  // the gain step's counts), so the rule reads registers only.
   logic [2:0]  trim_auto;  // the rule's value, loaded on entry to TRACK
   logic [2:0]  rule_trim;
-  logic        rule_bad;
+  logic        rule_bad, new_bad;
   logic [4:0]  rule_band;
-  logic [7:0]  rule_dcnt, rule_ecnt;
-  assign gain_end  = (state == S_DECIDE) && gain && !hi;
   assign rule_band = (mode == M_HOLD) ? band_ovr : band;
-  assign rule_dcnt = gain_end ? dcnt_new : dcnt;
-  assign rule_ecnt = gain_end ? ecnt_new : ecnt;
+  assign new_bad   = (dcnt_wide <= 14'sd0);
 
-  pll_ctrl_trim u_rule (.band(rule_band), .p(p), .dcnt(rule_dcnt), .ecnt(rule_ecnt),
+  pll_ctrl_trim u_rule (.band(rule_band), .p(p), .dcnt(dcnt), .ecnt(ecnt),
                         .trim(rule_trim), .bad(rule_bad));
 
   // Into TRACK: preset released, divider hold off, the trim from the rule (or the override),
@@ -474,7 +474,7 @@ module pll_ctrl_seq #(
             dcnt <= dcnt_new;
             ecnt <= ecnt_new;
             if (mode == M_SEARCH) begin
-              if (rule_bad) begin
+              if (new_bad) begin
                 band <= result;            // a count that can't occur: the safe state on c
                 to_fail();
               end else begin
