@@ -15,8 +15,8 @@ three-stage ring whose pull-downs a fixed resistor and two control nfets set (no
 SystemVerilog controller, clocked at the reference, runs the start-up, the band search, the
 loop-gain trim and lock detection.
 
-Every figure below but the extraction factor's comes from `.ci/run` on a clean clone of d2a24f3 (2026-12-22, 06:01 to 06:58 UTC): `signoff run
-signoff/metxpll.toml` (verdict `OPEN`), `signoff run signoff/pll_pfdcp.toml` (verdict
+Every figure below but the extraction factor's comes from .ci/run on a clean clone of 960da94 (2026-12-22, 11:09 to 12:13 UTC): `signoff run
+signoff/metxpll.toml` (verdict `FAIL`), `signoff run signoff/pll_pfdcp.toml` (verdict
 `PASS`) and `signoff run signoff/pll_vco.toml` (verdict `PASS`), each
 bench at every corner of the sign-off (listed under the operating conditions); the extraction
 factor's section names its own runs. Only `SIGNOFF PASS` is signed off; `OPEN` means that
@@ -99,37 +99,37 @@ the corner (or the samples) where that worst figure lies. A row judged at tt onl
 bench's figure at the other corners, marked "not judged", where the bench runs there.
 The hardest corner of each of the model bench's figures:
 
-- cold start to lock: ss, at N = 22 (18.81 us; 5.18 us from the preset's release to lock)
-- cold start to lock: ss_cold, at N = 21 (18.81 us; 5.18 us from the preset's release to lock)
+- cold start to lock: ss, at N = 22 (18.43 us; 5.18 us from the preset's release to lock)
+- cold start to lock: ss_cold, at N = 22 (18.43 us; 5.18 us from the preset's release to lock)
 - loop crossover, lowest: ss_cold (1.181 MHz)
-- loop crossover, highest: ss_cold (3.798 MHz)
+- loop crossover, highest: ss_cold (3.59 MHz)
 - phase margin, least: ff_hot (47.45 deg)
-- jitter (an estimate), largest: ss (4.117 ps)
+- jitter (an estimate), largest: ss (5.134 ps)
 - oscillator gain Kvco / f at a lock point, least: ff_hot (14.9 %/V)
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot | Mismatch (30 samples) | Least margin | Hardest | Status | From |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | **lock_typical**: Reaches and holds lock from its preset: 1 when the whole loop, released from its preset control voltage in the band that the logic's search finds, at the corner's N whose preset leaves the largest frequency error, holds the reference-to-feedback phase error within a 20 ps band over reference cycles 75 to 125 after the release (loop run, transistors) | at least 1 | 1 | 1 (not judged) | 1 (not judged) | 1 (not judged) | 1 (not judged) | no mismatch run | +0 | tt | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
 | **lock_corners**: Reaches and holds lock from its preset at every corner: 1 when the whole loop, released from its preset control voltage in the band that the logic's search finds, at the corner's N whose preset leaves the largest frequency error, holds the reference-to-feedback phase error within a 20 ps band over reference cycles 75 to 125 after the release (loop run, transistors) | at least 1 | 1 | 1 | 1 | 1 | 1 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
-| **reference_spur**: Reference spur at 50 MHz offset, in lock, over reference cycles 75 to 125 after the release from the preset (loop run, transistors) | at most -33 dBc | -67.57 | -65.06 | -64.18 | -68.36 | -66.99 | no mismatch run | +31.18 dBc (+94.5 %) | ff | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
+| **reference_spur**: Reference spur at 50 MHz offset, in lock, over reference cycles 75 to 125 after the release from the preset (loop run, transistors) | at most -33 dBc | -67.82 | -66.07 | -65.18 | -69.02 | -66.72 | no mismatch run | +32.18 dBc (+97.5 %) | ff | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
 | **duty_cycle**: Output duty cycle at the buffer's differential output, in lock, into the serializer load, over reference cycles 75 to 125 after the release from the preset (loop run, transistors) | 45 to 55 % | 49.47 | 49.5 | 49.46 | 50.18 | 49.38 | no mismatch run | +4.38 % | ff_hot | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
 | **power**: Supply power in lock, output buffer included (loop run, transistors) | at most 9 mW | 1.781 | 1.403 (not judged) | 2.339 (not judged) | 1.354 (not judged) | 2.368 (not judged) | no mismatch run | +7.219 mW (+80.2 %) | tt | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
 | **power_stretch**: Stretch: supply power in lock, output buffer included (loop run, transistors) | at most 6 mW | 1.781 | 1.403 (not judged) | 2.339 (not judged) | 1.354 (not judged) | 2.368 (not judged) | no mismatch run | +4.219 mW (+70.3 %) | tt | met (stretch) | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
-| **model_agreement**: Largest difference between the model's and the transistors' phase-error responses to the same reference phase step, % of the step (loop run against the model, same corner) | at most 20 % | 1.3 | 1.48 | 1.98 | 1.8 | 2.28 | no mismatch run | +17.72 % | ff_hot | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
+| **model_agreement**: Largest difference between the model's and the transistors' phase-error responses to the same reference phase step, % of the step (loop run against the model, same corner) | at most 20 % | 1.51 | 1.56 | 2.44 | 1.88 | 2.78 | no mismatch run | +17.22 % | ff_hot | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
 | **frac_lock_typical**: Holds lock in the fractional-N mode: 1 when, over the last 50 of 100 reference cycles after a reference phase step at a fractional N (fraction between 0.1 and 0.9, away from 1/2), with the modulator and its calibration acting, the output's edges stay within a 50 ps band of an ideal clock at N.F x 50 MHz, its phase fitted (loop run, transistors, the logic co-simulated) | at least 1 | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist) | - |
 | **frac_model_agreement**: Largest difference between the model's and the transistors' reference-to-feedback phase-error responses to the same reference phase step in the fractional-N mode, with the same modulator sequence, % of the step (loop run against the model) | at most 20 % | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist) | - |
-| **loop_bandwidth**: Loop bandwidth, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | 1 to 4 MHz | 1.301 | 1.495 | 3.475 | 1.181 | 1.342 | no mismatch run | +0.1813 MHz (+18.1 %) | ss_cold | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
-| **phase_margin**: Phase margin, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | at least 45 deg | 52.12 | 57.75 | 50.66 | 53.88 | 47.45 | no mismatch run | +2.445 deg (+5.4 %) | ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
-| **jitter**: Integrated rms jitter, 10 kHz to 25 MHz, worst N: an estimate from .noise runs and the ring's impulse sensitivity function, not a noise simulation (model budget) | at most 15 ps | 3.057 | 4.117 | 2.286 | 2.789 | 3.405 | no mismatch run | +10.88 ps (+72.6 %) | ss | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
-| **lock_time**: Cold start to lock, band search included, worst N from 16 to 22 (model around the real logic) | at most 20 us | 17.43 | 18.81 | 17.43 | 18.81 | 17.43 | no mismatch run | +1.19 us (+6.0 %) | ss, ss_cold | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **loop_bandwidth**: Loop bandwidth, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | 1 to 4 MHz | 1.301 | 1.267 | 3.501 | 1.181 | 1.342 | no mismatch run | +0.1814 MHz (+18.1 %) | ss_cold | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **phase_margin**: Phase margin, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | at least 45 deg | 52.13 | 57.02 | 50.66 | 53.88 | 47.45 | no mismatch run | +2.445 deg (+5.4 %) | ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **jitter**: Integrated rms jitter, 10 kHz to 25 MHz, worst N: an estimate from .noise runs and the ring's impulse sensitivity function, not a noise simulation (model budget) | at most 15 ps | 3.304 | 5.134 | 2.691 | 3.331 | 4.139 | no mismatch run | +9.866 ps (+65.8 %) | ss | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **lock_time**: Cold start to lock, band search included, worst N from 16 to 22 (model around the real logic) | at most 20 us | 17.69 | 18.43 | 17.69 | 18.43 | 17.69 | no mismatch run | +1.57 us (+7.9 %) | ss, ss_cold | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
 | **model_assertions**: Assertions of the model around the real logic that fire in the cold starts at N = 16 to 22: rails, legal codes, no lost or double edge, lock held once declared (model) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
 | **static_phase_error**: Static phase error, magnitude, untrimmed: worst of a 30-sample fixed-seed mismatch run at 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | (the samples: next column) | - | - | - | - | 124.2 (90 points: 30 samples at tt) | +25.82 ps (+17.2 %) | the samples at tt | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
 | **static_phase_error_corners**: Static phase error, magnitude, untrimmed, nominal devices, at both ends of the temperature range and 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | 89.59 | 119.3 | 86.13 | 119.3 | 86.13 | no mismatch run | +30.73 ps (+20.5 %) | ss, ss_cold | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
 | **logic_bench**: Failed checks of the logic's self-checking bench, which closes its loops around the model | at most 0 | 0 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +0 | tt | met | register level (Icarus, around the model) |
-| **logic_cases**: Cases the logic's bench runs: cold start at several N, a calibration that can't succeed, loss of lock, hold band, off, register access | at least 6 | 21 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +15 | tt | met | register level (Icarus, around the model) |
+| **logic_cases**: Cases the logic's bench runs: cold start at several N, a calibration that can't succeed, loss of lock, hold band, off, register access | at least 6 | 25 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +19 | tt | met | register level (Icarus, around the model) |
 | **logic_reset**: Outputs unknown after reset, in Icarus | at most 0 | 0 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +0 | tt | met | register level (Icarus, around the model) |
-| **flow_setup_slack**: Worst setup slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 1.356 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +1.356 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
-| **flow_hold_slack**: Worst hold slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 0.1855 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0.1855 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
+| **flow_setup_slack**: Worst setup slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | -0.8419 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | -0.8419 ns | tt | MISSED | the logic's routed layout (OpenROAD flow, OpenSTA) |
+| **flow_hold_slack**: Worst hold slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 0.1775 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0.1775 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
 | **flow_route_violations**: Detailed-route DRC violations of the logic's layout | at most 0 | 0 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0 | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
 | **flow_antenna_violations**: Antenna violations of the logic's routed layout | at most 0 | 0 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0 | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
 | **frac_jitter**: Integrated rms jitter, 10 kHz to 25 MHz, fractional-N mode, worst of the bench's words (near-integer, a quarter, a half, near the top, and spread spectrum on at N = 16 and 22): the modulator's quantization and the blocks' nonlinearity from the model's run around the real logic, plus the random part (an estimate from .noise runs and the ring's impulse sensitivity function), as a root sum of squares (model and budget) | at most 15 ps | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the fractional-N mode (a modulator in pll_ctrl) does not exist; its figure is to come from the model bench) | - |
@@ -169,8 +169,8 @@ control, with its layout's DRC, LVS and extraction in the same run:
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot | Mismatch (30 samples) | Least margin | Hardest | Status | From |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| **band_coverage**: Each N from 16 to 22 has a band whose 0.3-1.5 V tuning range holds N x 50 MHz: worst margin inside that range, % of the target, on the extracted layout of the oscillator with its real loads (ring bench, transistors) | at least 0 % | 12.56 | 10.82 | 15.9 | 16.92 | 9.61 | no mismatch run | +9.61 % | ff_hot | met | extracted layout (pll_vco, capacitance only) with its loads' schematics (pll_outbuf, pll_bias, pll_div's front) |
-| **band_overlap**: Least overlap of adjacent bands over 0.3-1.5 V control, % of the narrower band's range, on the extracted layout of the oscillator (ring bench, transistors) | at least 10 % | 83.1 | 78.17 | 85.77 | 84.89 | 76.6 | no mismatch run | +66.6 % | ff_hot | met | extracted layout (pll_vco, capacitance only) with its loads' schematics (pll_outbuf, pll_bias, pll_div's front) |
+| **band_coverage**: Each N from 16 to 22 has a band whose 0.3-1.5 V tuning range holds N x 50 MHz: worst margin inside that range, % of the target, on the extracted layout of the oscillator with its real loads (ring bench, transistors) | at least 0 % | 12.57 | 10.82 | 15.9 | 16.92 | 9.607 | no mismatch run | +9.607 % | ff_hot | met | extracted layout (pll_vco, capacitance only) with its loads' schematics (pll_outbuf, pll_bias, pll_div's front) |
+| **band_overlap**: Least overlap of adjacent bands over 0.3-1.5 V control, % of the narrower band's range, on the extracted layout of the oscillator (ring bench, transistors) | at least 10 % | 83.09 | 78.17 | 85.77 | 84.89 | 76.61 | no mismatch run | +66.61 % | ff_hot | met | extracted layout (pll_vco, capacitance only) with its loads' schematics (pll_outbuf, pll_bias, pll_div's front) |
 
 ## The drawn oscillator's extraction factor
 
@@ -244,7 +244,7 @@ most), interpolated linearly.
 | rise time, 20-80 % of the differential (ps) | 90.8 | 103.4 | 76.5 | 121.4 | 78.3 |
 | fall time, 80-20 % (ps) | 102.2 | 111.2 | 91.1 | 112.7 | 93.5 |
 | duty cycle (%) | 49.47 | 49.5 | 49.46 | 50.18 | 49.38 |
-| reference spur (dBc) | -67.57 | -65.06 | -64.18 | -68.36 | -66.99 |
+| reference spur (dBc) | -67.82 | -66.07 | -65.18 | -69.02 | -66.72 |
 
 ## Power by block
 
@@ -256,7 +256,7 @@ over cycles 75 to 125 in lock (pll_lpf draws nothing from VDD; REF's source is t
 | pll_pfdcp: detector and pump (mW) | 0.0258 | 0.0234 | 0.0281 | 0.0231 | 0.0299 |
 | pll_vco: ring and band bank (mW) | 0.734 | 0.5586 | 1.029 | 0.5365 | 1.04 |
 | pll_div: pll_divhold and four pll_div23 (mW) | 0.2374 | 0.21 | 0.2675 | 0.1864 | 0.2916 |
-| pll_bias: preset and tail bias (mW) | 0.0759 | 0.0581 | 0.1 | 0.0544 | 0.1028 |
+| pll_bias: preset and tail bias (mW) | 0.0759 | 0.0581 | 0.1 | 0.0544 | 0.1029 |
 | pll_outbuf: into the serializer load (mW) | 0.7079 | 0.5534 | 0.9147 | 0.5539 | 0.9038 |
 | sum of the blocks (mW) | 1.781 | 1.403 | 2.339 | 1.354 | 2.368 |
 | the supply's total (mW) | 1.781 | 1.403 | 2.339 | 1.354 | 2.368 |
@@ -270,10 +270,10 @@ over cycles 75 to 125 in lock (pll_lpf draws nothing from VDD; REF's source is t
 | pll_vco (drawn) | 1983 | 121 / 1.3 / 11.3 | the layout, with its guard ring (`signoff run signoff/pll_vco.toml`) |
 | pll_div (4 x pll_div23) | 16 (devices only) | 0 / 0.0 / 16.0 | the schematic's device areas, not a layout |
 | pll_divhold | 4 (devices only) | 0 / 0.0 / 3.9 | the schematic's device areas, not a layout |
-| pll_bias | 384 (devices only) | 256 / 85.7 / 42.3 | the schematic's device areas, not a layout |
+| pll_bias | 427 (devices only) | 256 / 124.0 / 46.8 | the schematic's device areas, not a layout |
 | pll_outbuf | 701 (devices only) | 454 / 218.9 / 28.1 | the schematic's device areas, not a layout |
-| pll_ctrl (logic) | 13872 (standard cells) | - | the routed flow's cell area |
-| **total** | **27417** | | a lower bound for the analog blocks not yet drawn |
+| pll_ctrl (logic) | 21348 (standard cells) | - | the routed flow's cell area |
+| **total** | **34936** | | a lower bound for the analog blocks not yet drawn |
 
 The drawn blocks' layouts (`make layout-plot`, from layout/pll_pfdcp.py and layout/pll_vco.py):
 
@@ -297,16 +297,21 @@ point: `docs/plots/tuning_tt.png`, `docs/plots/tuning_ss.png`, `docs/plots/tunin
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | lock points (bands x N held at 0.3-1.5 V) | 59 | 35 | 92 | 44 | 64 |
-| crossover (MHz) | 1.3 to 2.94 | 1.5 to 2.51 | 1.7 to 3.48 | 1.18 to 3.8 | 1.34 to 2.2 |
-| phase margin (deg) | 52.1 to 58.3 | 57.8 to 59.2 | 50.7 to 55.8 | 53.9 to 58.7 | 47.4 to 55.1 |
+| readings of the gain step at them (hold band, and search at the search's band) | 272 | 172 | 408 | 208 | 294 |
+| crossover (MHz), every reading | 1.3 to 2.74 | 1.27 to 1.94 | 1.7 to 3.5 | 1.18 to 3.59 | 1.34 to 1.97 |
+| crossover (MHz), the search's readings | 2.28 to 2.52 | 1.52 to 1.72 | 2.46 to 2.5 | 2.34 to 2.58 | 1.58 to 1.63 |
+| phase margin (deg), every reading | 52.1 to 59.2 | 57 to 60.9 | 50.7 to 56.4 | 53.9 to 61.4 | 47.4 to 53.9 |
+| phase margin (deg), the search's readings | 58.9 to 59.2 | 59.9 to 60.9 | 56.2 to 56.3 | 61.4 to 61.4 | 51.6 to 52.2 |
+| gain step's dcnt, the search's readings | 7 to 11 | 6 to 8 | 10 to 13 | 9 to 12 | 7 to 9 |
 | Kvco at the lock points (MHz/V) | 146 to 318 | 142 to 270 | 182 to 375 | 163 to 397 | 135 to 238 |
-| pump gain Icp at the lock points (uA) | 36.4 to 56.4 | 25 to 37.2 | 48.8 to 77.5 | 21.3 to 43 | 35.8 to 68 |
-| trim codes at the lock points (pll_ctrl's rule) | 5 | 6 | 4, 5 | 6 | 4, 5 |
-| filter R (kohm) at those codes | 22.45 | 33.49 | 16.39, 19.27 | 31.48 | 17.45, 20.5 |
-| filter C1 (pF) at those codes | 9.405 | 8.111 | 9.73, 8.273 | 8.11 | 9.731, 8.273 |
-| filter C2 (pF) at those codes | 0.305 | 0.316 | 0.292, 0.295 | 0.315 | 0.296, 0.299 |
-| filter zero 1 / (2 pi R C1) (MHz) at those codes | 0.754 | 0.586 | 0.998, 0.998 | 0.623 | 0.937, 0.938 |
+| pump gain Icp at the lock points (uA) | 36.4 to 56.4 | 25 to 37.2 | 48.8 to 77.5 | 21.3 to 43.1 | 35.8 to 68 |
+| trim codes at the lock points (pll_ctrl's rule) | 4, 5, 6 | 4, 5, 6 | 2, 3, 4, 5, 6 | 4, 5, 6 | 2, 3, 4, 5 |
+| filter R (kohm) at those codes | 19.11, 22.45, 29.4 | 21.77, 25.58, 33.49 | 11.3, 12.6, 16.39, 19.27, 25.24 | 20.45, 24.03, 31.48 | 12.03, 13.4, 17.45, 20.5 |
+| filter C1 (pF) at those codes | 11.06, 9.405, 7.19 | 12.48, 10.61, 8.111 | 14.11, 12.65, 9.73, 8.273, 6.324 | 12.48, 10.61, 8.11 | 14.11, 12.65, 9.731, 8.273 |
+| filter C2 (pF) at those codes | 0.302, 0.305, 0.305 | 0.312, 0.316, 0.316 | 0.291, 0.294, 0.292, 0.295, 0.295 | 0.311, 0.315, 0.315 | 0.294, 0.297, 0.296, 0.299 |
+| filter zero 1 / (2 pi R C1) (MHz) at those codes | 0.753, 0.754, 0.753 | 0.586, 0.587, 0.586 | 0.998, 0.998, 0.998, 0.998, 0.997 | 0.624, 0.624, 0.623 | 0.938, 0.938, 0.937, 0.938 |
 | preset VPRE (V) | 0.8917 | 0.8446 | 0.9378 | 0.8344 | 0.9475 |
+| preset step VPRE_LO (V) | 0.5989 | 0.5701 | 0.6271 | 0.5676 | 0.6301 |
 
 ## Lock time, split into its parts
 
@@ -322,10 +327,10 @@ phase step: `docs/plots/lock_tt.png`.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| cold start to lock, worst N (us) | 17.43 | 18.81 | 17.43 | 18.81 | 17.43 |
-| worst N | 16 | 22 | 16 | 21 | 16 |
+| cold start to lock, worst N (us) | 17.69 | 18.43 | 17.69 | 18.43 | 17.69 |
+| worst N | 16 | 22 | 16 | 22 | 16 |
 | reset release to the search: register writes, bias wait (us) | 2.65 | 2.65 | 2.65 | 2.65 | 2.65 |
-| band search (five steps of 64 cycles, the nearest-band step of 128) and the divider hold, to the preset's release (us) | 9.6 | 10.98 | 9.6 | 10.98 | 9.6 |
+| band search (five steps of 32 cycles), the gain step (128 cycles at VPRE_LO and 128 at VPRE, each after 24 of settling) and the divider hold, to the preset's release (us) | 9.86 | 10.6 | 9.86 | 10.6 | 9.86 |
 | preset release to lock: the loop's settling to a 20 ps band, or the lock detector's run if that ends later (us) | 5.18 | 5.18 | 5.18 | 5.18 | 5.18 |
 
 ## Acquisition from the preset, on transistors
@@ -348,19 +353,19 @@ the step: `docs/plots/lock_tt.png` and, at the hardest corner, `docs/plots/acqui
 |---|---|---|---|---|---|
 | N (the one whose preset leaves the largest frequency error) | 21 | 20 | 22 | 19 | 22 |
 | band found | 7 | 3 | 16 | 3 | 16 |
-| trim code loaded at the release | 5 | 6 | 4 | 6 | 4 |
+| trim code loaded at the release | 4 | 4 | 2 | 4 | 2 |
 | VPRE (V) | 0.8917 | 0.8446 | 0.9378 | 0.8344 | 0.9475 |
-| frequency error at the release (%) | 2.688 | -1.981 | -1.076 | -2.676 | -1.206 |
-| first pairing after the release, FB - REF (ps) | -457.8 | 845.7 | 236.3 | 1092 | 866.1 |
-| least VCTRL over the run (V) | 0.6778 | 0.8284 | 0.9075 | 0.8189 | 0.9275 |
+| frequency error at the release (%) | 2.689 | -1.981 | -1.077 | -2.678 | -1.207 |
+| first pairing after the release, FB - REF (ps) | -510.2 | 918 | 167.9 | 1077 | 716.8 |
+| least VCTRL over the run (V) | 0.6685 | 0.8305 | 0.8964 | 0.8209 | 0.9165 |
 | locked (cycles 75 to 125 within 20 ps) | 1 | 1 | 1 | 1 | 1 |
-| spread over cycles 75 to 125 (ps) | 0.11 | 0.27 | 0 | 0.37 | 0.01 |
-| release to lock (us) | 0.98 | 0.82 | 0.4 | 0.82 | 0.82 |
+| spread over cycles 75 to 125 (ps) | 0.28 | 2.13 | 0 | 2.35 | 3.27 |
+| release to lock (us) | 1.1 | 1.36 | 0.78 | 1.22 | 1.36 |
 | cycles slipped after the release | 0 | 0 | 0 | 0 | 0 |
-| the model from the release: release to lock (us) | 1.02 | 0.82 | 0.4 | 0.84 | 0.82 |
-| largest phase-error difference, model against transistors (ps) | 152.6 | 97.9 | 86.3 | 109.1 | 80 |
-| the model's phase-step response against the transistors' (% of the step) | 1.3 | 1.48 | 1.98 | 1.8 | 2.28 |
-| the bench's CPU (s) | 1677 | 1679 | 1796 | 1688 | 1753 |
+| the model from the release: release to lock (us) | 1.14 | 1.38 | 0.78 | 1.22 | 1.34 |
+| largest phase-error difference, model against transistors (ps) | 217 | 96.6 | 72.3 | 92.6 | 73.8 |
+| the model's phase-step response against the transistors' (% of the step) | 1.51 | 1.56 | 2.44 | 1.88 | 2.78 |
+| the bench's CPU (s) | 1971 | 1983 | 2081 | 1966 | 2072 |
 
 ## Jitter budget by source (an estimate)
 
@@ -371,11 +376,11 @@ detector stages and an assumed crystal reference, each shaped by the linear loop
 periodic noise analysis: this is an estimate, not a noise simulation. By source at tt:
 `docs/plots/phase_noise_tt.png`.
 
-- tt: metxpll jitter budget (an estimate, not a noise simulation), corner tt, worst N = 21, 3.057 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.35, vco xmip 1.19, vco xmsv 0.74, vco xmnv 0.72, filter R 4kTR 0.70, vco xrn 0.61; the other 12 together 0.67.
-- ss: metxpll jitter budget (an estimate, not a noise simulation), corner ss, worst N = 17, 4.117 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 3.25, vco xmip 1.55, vco xmnv 0.97, vco xrn 0.96, filter R 4kTR 0.88, vco xmsv 0.72; the other 12 together 0.92.
-- ff: metxpll jitter budget (an estimate, not a noise simulation), corner ff, worst N = 21, 2.286 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 1.56, vco xmip 1.10, filter R 4kTR 0.61, vco xmsv 0.57, vco xmnv 0.54, detector 0.45; the other 12 together 0.64.
-- ss_cold: metxpll jitter budget (an estimate, not a noise simulation), corner ss_cold, worst N = 22, 2.789 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.06, vco xmip 0.99, filter R 4kTR 0.82, vco xmnv 0.81, vco xrn 0.61, vco xmsv 0.48; the other 12 together 0.78.
-- ff_hot: metxpll jitter budget (an estimate, not a noise simulation), corner ff_hot, worst N = 21, 3.405 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.40, vco xmip 1.88, vco xmsv 0.75, vco xmnv 0.68, vco xrn 0.65, filter R 4kTR 0.61; the other 12 together 0.67.
+- tt: metxpll jitter budget (an estimate, not a noise simulation), corner tt, worst N = 21, 3.304 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.60, vco xmip 1.26, vco xmsv 0.81, vco xmnv 0.77, filter R 4kTR 0.69, vco xrn 0.64; the other 12 together 0.65.
+- ss: metxpll jitter budget (an estimate, not a noise simulation), corner ss, worst N = 17, 5.134 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 4.26, vco xmip 1.83, vco xmnv 1.17, vco xrn 1.12, vco xmsv 0.90, filter R 4kTR 0.85; the other 12 together 0.87.
+- ff: metxpll jitter budget (an estimate, not a noise simulation), corner ff, worst N = 21, 2.691 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 1.97, vco xmip 1.26, vco xmsv 0.70, vco xmnv 0.64, filter R 4kTR 0.58, vco xrn 0.44; the other 12 together 0.60.
+- ss_cold: metxpll jitter budget (an estimate, not a noise simulation), corner ss_cold, worst N = 22, 3.331 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.65, vco xmip 1.15, vco xmnv 0.96, filter R 4kTR 0.78, vco xrn 0.69, vco xmsv 0.58; the other 12 together 0.66.
+- ff_hot: metxpll jitter budget (an estimate, not a noise simulation), corner ff_hot, worst N = 21, 4.139 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 3.08, vco xmip 2.19, vco xmsv 0.94, vco xmnv 0.81, vco xrn 0.76, filter R 4kTR 0.60; the other 12 together 0.64.
 
 ## The logic: registers, modes and its flow
 
@@ -428,16 +433,16 @@ fast Liberty corners, one corner loaded at a time, with a 5 % derate:
 
 | Figure | Value |
 |---|---|
-| worst setup slack, worse corner (ns) | 1.356 |
-| worst hold slack, worse corner (ns) | 0.1855 |
-| setup slack, slow corner (ns) | 1.356 |
-| setup slack, fast corner (ns) | 2.16 |
-| hold slack, slow corner (ns) | 0.7252 |
-| hold slack, fast corner (ns) | 0.1855 |
+| worst setup slack, worse corner (ns) | -0.8419 |
+| worst hold slack, worse corner (ns) | 0.1775 |
+| setup slack, slow corner (ns) | -0.8419 |
+| setup slack, fast corner (ns) | 2.159 |
+| hold slack, slow corner (ns) | 0.7361 |
+| hold slack, fast corner (ns) | 0.1775 |
 | detailed-route DRC violations | 0 |
 | antenna violations | 0 |
-| standard cells | 1693 |
-| cell area (um^2) | 1.387e+04 |
+| standard cells | 2472 |
+| cell area (um^2) | 2.135e+04 |
 
 The logic bench's 14 cases and its reset test pass on the routed netlist too, in Icarus with the
 kit's cell models (`make gatesim`, recorded in `docs/flow.md`).
@@ -448,7 +453,8 @@ Each is a patch under `tests/faults/`, applied by the sign-off to a copy of the 
 turn a passing check into a failing one:
 
 - **fault_logic** (`signoff/metxpll.toml`, fails `spec:logic_bench`): Deliberate test bug (a planted fault, not a fix): the band search keeps the trial bit on the wrong side of its comparison. The sequencer should keep a bit while the feedback is still at least as fast as the reference (count >= W), since a higher band code is slower; this patch keeps it while the feedback is slower (count < W), the slip of a designer who takes a higher code for a faster one. The search then walks away from the target band, and the logic bench's cold starts fail (row spec:logic_bench). Apply to a copy of the project with patch -p1.
-- **fault_logic_trim** (`signoff/metxpll.toml`, fails `spec:logic_bench`): Deliberate test bug (a planted fault, not a fix): the trim rule's X with the band and the divider setting swapped. The rule should form X = N x (K0 + band), N = 16 + p; this patch forms (16 + band) x (K0 + p), the slip of a designer who puts each input on the other factor. At band 0 and p 0 the two agree, and so do most (band, N) pairs; where X lies near a threshold the code moves by one (band 11 at N = 17 gets 5 for 6, band 26 at N = 16 gets 4 for 5, with the constants of the model bench runs at the five corners of commit 7cb99d8), and the logic bench's trim_table case counts those as failures (row spec:logic_bench). Apply to a copy of the project with patch -p1.
+- **fault_logic_trim** (`signoff/metxpll.toml`, fails `spec:logic_bench`): Deliberate test bug (a planted fault, not a fix): the trim rule's X with the band and the divider setting swapped. The rule should form X = N x (K0 + band), N = 16 + p; this patch forms (16 + band) x (K0 + p), the slip of a designer who puts each input on the other factor. At band 0 and p 0 the two agree, and so do most (band, N) pairs; where X lies near a threshold the code moves by one (band 25 at N = 16 gets 4 for 5 with the constants of the rule on X, K0 17 and thresholds 442 and 676), and the logic bench's trim_table case counts that as a failure (row spec:logic_bench). Apply to a copy of the project with patch -p1.
+- **fault_logic_gain** (`signoff/metxpll.toml`, fails `spec:logic_bench`): Deliberate test bug (a planted fault, not a fix): the gain step's count difference taken the wrong way round. The sequencer should form dcnt = cnt_pre - cnt_step, the count at VPRE less the count at VPRE_LO, positive since a lower control voltage slows the ring; this patch forms cnt_step - cnt_pre, the slip of a designer who subtracts in the order the two counts are taken. Every gain step then gives dcnt <= 0, a count that can't occur: in search mode each calibration fails (FAIL, cal_fail, no release), and in track and hold band the loop is released on the rule's SAFE code with cal_fail set; the logic bench's cold starts and gain-step checks count those as failures (row spec:logic_bench). Apply to a copy of the project with patch -p1.
 - **fault_circuit_a** (`signoff/metxpll.toml`, fails `spec:phase_margin`): Deliberate test bug (a planted fault, not a fix): the loop filter's ripple capacitor C2 is drawn 50 um wide instead of 5 um, the slip of a designer who types one digit too many. The ripple capacitance on VCTRL (C2 with C1's bottom plates and the loads) rises from 0.29 to 0.76 pF at tt (0.69 pF at ff), so at trim code 6 the ripple pole (C1 + C2) / (2 pi R C1 C2) falls from 19.3 to 7.9 MHz at tt, close to the 1..4 MHz crossover, and takes phase from the loop there. The filter is still one R, C1, C2 at every code, so the model bench's fit holds and its phase-margin row (spec:phase_margin, at least 45 deg) reads the loss: least phase margin 44.4 deg at tt and 42.2 deg at ff (55.2 and 52.1 without the slip), in model bench runs on a patched copy at tt and ff. Apply to a copy of the project with patch -p1.
 - **fault_circuit_b** (`signoff/metxpll.toml`, fails `spec:static_phase_error_corners`): Deliberate test bug (a planted fault, not a fix): the aU inverter's nfet (XNIU, the first stage of the up side's drivers) is drawn 0.5 um long, the length of the keeper's always-on pfet PK2, in the schematic and in the drawing, in place of the 0.25 um that balances the up side's timing against the down side's on the extracted block: the slip of a designer who copies the long device of the keeper. Schematic and drawing still agree (LVS passes). aU falls later after qbU rises, S3 turns off after S4, and the static phase error at the slow corner, 85 C and 0.3 V control, rises past the specification's 150 ps (row spec:static_phase_error_corners). Apply to a copy of the project with patch -p1.
 - **fault_circuit_c** (`signoff/metxpll.toml`, fails `spec:detector_sign_span`): Deliberate test bug (a planted fault, not a fix): both flip-flops of pll_pfdcp drawn with the first drawing's pull-up in place of the keeper, in the schematic and in the drawing alike (LVS still matches): PKU3 and PKD3 gated by the flop's clock (REF, FB), the net of the gate lane beside each, in place of the flop's output (aU, aD), and the pull-down halves NKU and NKD left without their source contact on NC's source node (mqU, mqD), so that they hold nothing. Each flop's pull-up then clears a pending state when its own clock falls: a down state set by FB, a pulse one oscillator period wide, ends about 1 ns after FB rises, and with FB leading by more than 2 to 3 ns the reference sets an up state and holds it until REF falls: the charge a cycle takes the wrong sign (+35 fC at a 5 ns FB lead and +88 fC at 10 ns, schematic, tt, 0.7 V, against -68 and -71 fC as designed). The pfdsign bench's steady tables show the reversal (row spec:detector_sign_span: 2.5 ns against 18 at tt, extracted drawing); the model bench's pump tables over the whole period carry it into the model's detector too, and its cold starts around the real logic then no longer all lock within the specification's 20 us (lock_time 21 us at tt). Apply to a copy of the project with patch -p1.

@@ -536,3 +536,20 @@ Where the minutes went (the run folders' file times, minutes from the spec stage
   fault_circuit_a's five model reruns (2.3 to 5.5 minutes each, 41.0 to 53.2) set its end.
 What is left to pack: the eight idle minutes at the spec stage's end (nothing is left to start
 then), and the fault stage, whose length is one fault's five corners in a row (signoff's order).
+
+## The gain step's design (sign-off run of 960da94, 2026-12-22)
+Run: `.ci/run` on a clean clone of 960da94 (11:09 to 12:13 UTC, CI=true, an empty HOME; this
+8-core machine, with the held-out model run and two scratch flow runs beside its first minutes).
+It exited non-zero: SIGNOFF FAIL for metxpll on flow_setup_slack (-0.84 ns; design note on the
+gain step's counts, section 6). Its CPU:
+- **429.9 CPU-minutes in 63.8 minutes; L = 1971.0 s; 13.09 L of CPU (budget 14), 1.94 L of wall
+  (budget 2.2); the longest run 1.06 L (the loop at ff, 2080.7 CPU-s).**
+- By the benches' cpu_s, in L: loop 5.11 (167.9 CPU-minutes, 1966.4..2080.7 CPU-s a run), model
+  2.00 (65.6), fault_circuit_a's model reruns 1.40 (46.1), pll_vco's ring 1.38 (45.5), divhold 0.63
+  (20.6), flow 0.57 (18.6), fault_circuit_d's divhold reruns 0.45 (14.9), pfdsign 0.18,
+  fault_circuit_c's pfdsign reruns 0.15. The new fault fault_logic_gain's logic run prints no
+  cpu_s.
+- The spec stage took 2848 s and the fault stage 929 s.
+- Against d2a24f3's run the same benches took 17 % more CPU-s a run (L 1971.0 against 1677.0 s).
+  The loop's CPU-s went up with L, and the ratios in L stayed within 0.02. The gain step's small
+  deck adds some 6 s to a loop run, and the preset's longer transient about 10 s to a model run.
