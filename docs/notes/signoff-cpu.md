@@ -551,5 +551,6 @@ gain step's counts, section 6). Its CPU:
   cpu_s.
 - The spec stage took 2848 s and the fault stage 929 s.
 - Against d2a24f3's run the same benches took 17 % more CPU-s a run (L 1971.0 against 1677.0 s).
-  The loop's CPU-s went up with L, and the ratios in L stayed within 0.02. The gain step's small
-  deck adds some 6 s to a loop run, and the preset's longer transient about 10 s to a model run.
+  The loop's CPU-s went up with L; each bench's share in L moved by 0.04 at most (the ring 1.38
+  against 1.34). The gain step's small deck adds 5 to 7 CPU-s to a loop run (the runs' own stage
+  lines).
