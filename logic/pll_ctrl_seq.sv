@@ -293,9 +293,9 @@ module pll_ctrl_seq #(
   // present band (at the release, the band the search ended on), and the gain step's held counts
   // (registered in the gain step's last DECIDE, two reference cycles or more before a release,
   // HOLD's). The count that can't occur is seen in that DECIDE on the new difference itself
-  // (new_bad, the rule's own test, dcnt <= 0): the rule's path from the window count through the
-  // score and its comparators missed the flow's setup at the slow corner (-0.84 ns; design note:
-  // the gain step's counts), so the rule reads registers only.
+  // (new_bad, the rule's own test, dcnt <= 0). The rule is the pipelined one (PIPE): its code
+  // follows its inputs one reference cycle late (the whole rule in one period missed the flow's
+  // setup at the slow corner, -0.84 ns: design note on the gain step's counts).
   logic [2:0]  trim_auto;  // the rule's value, loaded on entry to TRACK
   logic [2:0]  rule_trim;
   logic        rule_bad, new_bad;
@@ -303,8 +303,9 @@ module pll_ctrl_seq #(
   assign rule_band = (mode == M_HOLD) ? band_ovr : band;
   assign new_bad   = (dcnt_wide <= 14'sd0);
 
-  pll_ctrl_trim u_rule (.band(rule_band), .p(p), .dcnt(dcnt), .ecnt(ecnt),
-                        .trim(rule_trim), .bad(rule_bad));
+  pll_ctrl_trim #(.PIPE(1'b1)) u_rule (.band(rule_band), .p(p), .dcnt(dcnt), .ecnt(ecnt),
+                                      .trim(rule_trim), .bad(rule_bad), .clk_ref(clk_ref),
+                                      .rst_n(rst_n));
 
   // Into TRACK: preset released, divider hold off, the trim from the rule (or the override),
   // the lock detector on: at once, or (the release from HOLD) DET_DELAY cycles later. In track

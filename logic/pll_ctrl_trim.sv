@@ -75,13 +75,17 @@
 // Sizes: X 12 bits (31 x (K0 + 31) <= 2821 < 4096 for K0 <= 60); the score 24 bits signed; four
 // products by constants (a constant of 0 or 1 costs nothing), seven 24-bit comparators, one
 // 4-bit comparator and a 5 x 5 bit product; no state.
-module pll_ctrl_trim (
+module pll_ctrl_trim #(
+    parameter bit PIPE = 1'b0  // 1: the score's two terms registered (pll_ctrl_seq), 0: no state
+) (
     input  logic [4:0] band,
     input  logic [3:0] p,
     input  logic [7:0] dcnt,   // two's complement
     input  logic [7:0] ecnt,   // two's complement
     output logic [2:0] trim,
-    output logic       bad
+    output logic       bad,
+    input  logic       clk_ref,  // PIPE only: the reference clock
+    input  logic       rst_n     // PIPE only: asynchronous active-low reset
 );
   // ---- constants: printed by scripts/trim_rule.py (begin)
   // derived by scripts/trim_rule.py (`make trim-rule`) from model bench runs (`signoff sim
@@ -106,18 +110,47 @@ module pll_ctrl_trim (
   logic [11:0]        x;
   logic signed [7:0]  d, e;
   logic [8:0]         ea;
-  logic signed [23:0] s;
-  assign x  = 12'(5'd16 + 5'(p)) * 12'(7'(K0) + 7'(band));
-  assign d  = dcnt;
-  assign e  = ecnt;
-  assign ea = e[7] ? 9'(-$signed({e[7], e})) : {1'b0, e};
-  assign s  = C_WX * $signed({12'd0, x}) + C_WD * 24'(d) + C_WE * 24'(e)
-              + C_WA * $signed({15'd0, ea});
-  assign bad = (d <= 8'sd0);
+  logic signed [23:0] sx, sc, sx_q, sc_q, s;
+  logic               over, over_q, bad_q;
+  assign x    = 12'(5'd16 + 5'(p)) * 12'(7'(K0) + 7'(band));
+  assign d    = dcnt;
+  assign e    = ecnt;
+  assign ea   = e[7] ? 9'(-$signed({e[7], e})) : {1'b0, e};
+  assign sx   = C_WX * $signed({12'd0, x});
+  assign sc   = C_WD * 24'(d) + C_WE * 24'(e) + C_WA * $signed({15'd0, ea});
+  assign over = (p > P_MAX);
+
+  // PIPE: the two terms and the flags registered, the sum and the comparators after them, so that
+  // neither half of the path is the whole rule (the whole rule in one reference period missed the
+  // flow's setup at the slow corner: design note on the gain step's counts). The code then follows
+  // its inputs one reference cycle late; pll_ctrl_seq holds them two cycles or more before a release.
+  // In reset the registered flag is bad (the counts' reset value, 0, is a count that can't occur).
+  if (PIPE) begin : g_pipe
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+      if (!rst_n) begin
+        sx_q   <= '0;
+        sc_q   <= '0;
+        over_q <= 1'b0;
+        bad_q  <= 1'b1;
+      end else begin
+        sx_q   <= sx;
+        sc_q   <= sc;
+        over_q <= over;
+        bad_q  <= (d <= 8'sd0);
+      end
+    end
+  end else begin : g_comb
+    assign sx_q   = sx;
+    assign sc_q   = sc;
+    assign over_q = over;
+    assign bad_q  = (d <= 8'sd0);
+  end
+  assign s   = sx_q + sc_q;
+  assign bad = bad_q;
 
   always_comb begin
     trim = 3'd0;
-    if (p > P_MAX || bad) begin
+    if (over_q || bad_q) begin
       trim = SAFE;                // an N the runs never had, or a count that can't occur
     end else begin
       if (s < C_TH1) trim = trim + 3'd1;
