@@ -101,3 +101,27 @@ cycles after pstep rises to its fall), which is what the count follows, within t
 All 25 cases pass. The 6 mV of pull at VPRE_LO shifts dcnt by about 0.2 of a count in the model; on
 transistors the preset's source there is pll_bias's divider (5.3 to 7.3 kohm against the
 follower's 1.9 to 3.6 kohm), so the pull is larger: not measured on transistors.
+
+## 6. The trim rule's path missed the flow's setup at the slow corner (flow bench)
+
+Symptom: in the sign-off run of 960da94 (`.ci/run` on a clean clone) the flow's worst setup slack
+was -0.8419 ns at the kit's slow Liberty corner, with a 5 % derate: row flow_setup_slack missed.
+It was +1.36 ns with the rule on band and N. The worst path ran from the mode register, through
+the rule's band multiplexer, X = (16 + p)(K0 + band), the score's sum and its comparators, to the
+trim registers: some 21 ns of ripple adders in one 20 ns reference period.
+
+Attempts:
+1. The rule reads the held counts only. Before, in the gain step's last DECIDE it read the new
+   counts, so the window count's subtraction and saturation stood in front of it. The count that
+   can't occur is then seen on the new difference itself. Result: -0.8457 ns (`signoff sim
+   signoff/metxpll.toml flow --corner tt` on 4166f50). The path did not start there.
+2. ABC's delay-oriented mapping (ABC_AREA = 0 in flow/config.mk, a scratch copy of 4166f50).
+   The timing repair after global routing still reported a worst slack of -1.088 ns, with its
+   0.2 ns margin, on the same path (trim_auto). Not kept.
+3. The score as tables of constants (a scratch copy): the rule's code equal on 25088 inputs. The
+   global router stopped on congestion. Not kept.
+4. The rule pipelined (parameter PIPE of pll_ctrl_trim, set in pll_ctrl_seq): the score's two terms
+   (WX x X, and the counts' terms) and its flags are registered, and the sum and the comparators
+   come after them. The code follows its inputs one reference cycle late. The sequencer holds
+   band, N and the counts two cycles or more before a release (HOLD), and in hold band a live band
+   change reaches the trim one cycle later. The benches' instances keep PIPE = 0. Result: below.
