@@ -48,15 +48,17 @@
 //   s  = WX x x + WD x d + WE x e + WA x ea          24 bits signed (|S| < 2^23 by the
 //                                                    constants' derivation)
 //   trim = SAFE when p > P_MAX or bad, else #{j : s < THj};   bad = (d <= 0)
+//   With PIPE (pll_ctrl_seq's instance) WX x x, the counts' terms, p > P_MAX and bad are
+//   registered on clk_ref and the sum, the comparators and the code follow them: trim and bad lag
+//   the inputs by one reference cycle. PIPE = 0 (the benches' instances): no state.
 //
 // Where the constants come from (scripts/trim_rule.py, which prints the lines between the
 // markers below and, with --write, puts them there; every constant is the script's, none is set
 // by hand). One command re-derives the rule on the present blocks: `make trim-rule` (the model
 // bench at the five corners, one after another, then the script with --write on those runs).
-// The values below are the placeholder of the measured calibration's interface: WX = 1 and
-// WD = WE = WA = 0 with TH1 never used and TH4..TH7 used for every score reproduce the rule on X
-// alone as the script last derived it on the redrawn band bank (K0 17, code 6 below X = 442, 5
-// from 442, 4 from 676); they are to be re-derived by the script on the gain step's counts.
+// The values below are the script's on the gain step's counts (the comment between the markers
+// names the runs); the derivation and what it leaves: design note on the loop-gain trim, its
+// section on the gain step.
 //   K0   the median over the runs and over the control voltages 0.3..1.5 V of the intercept over
 //        the slope of 1 / f(b) fitted against b (the runs' tuning points), rounded to an integer.
 //   WX, WD, WE, WA, TH   the weights of the score and its thresholds (the script's fit on the
@@ -74,7 +76,7 @@
 //
 // Sizes: X 12 bits (31 x (K0 + 31) <= 2821 < 4096 for K0 <= 60); the score 24 bits signed; four
 // products by constants (a constant of 0 or 1 costs nothing), seven 24-bit comparators, one
-// 4-bit comparator and a 5 x 5 bit product; no state.
+// 4-bit comparator and a 5 x 5 bit product; with PIPE, 50 flip-flops (two 24-bit terms, two flags).
 module pll_ctrl_trim #(
     parameter bit PIPE = 1'b0  // 1: the score's two terms registered (pll_ctrl_seq), 0: no state
 ) (

@@ -112,10 +112,14 @@ source, from the sign-off run below). The loop from the preset, released in phas
 extracted pll_pfdcp and pll_vco, locks at every corner in the sign-off run below (each corner's N
 whose preset leaves the largest frequency error: N = 21 at tt, +2.69 %; spread 0.37 ps at most
 against 20). Not built yet: the fractional-N and spread-spectrum modes (ten locked rows), listed in
-`signoff/pending`. So `signoff run signoff/metxpll.toml` ends `SIGNOFF OPEN`, and `signoff run
-signoff/pll_pfdcp.toml` and `signoff run signoff/pll_vco.toml` `SIGNOFF PASS` (the sign-off run
-below). The CI's budget is met in that run: 12.98 L of CPU and 2.02 L of wall against 14 and 2.2
-(L = 1677.0 s, the loop bench's tt run), the longest run 1.07 L.
+`signoff/pending`. In the sign-off run below `signoff run signoff/metxpll.toml` ended `SIGNOFF
+FAIL`: flow_setup_slack missed at -0.84 ns, the trim rule's path from the mode register through
+the score in one reference period. The rule is now pipelined; see the logic bullet below and the
+design note on the gain step's counts, section 6. That fix was checked by the flow bench alone,
+not by a whole sign-off run. `signoff run signoff/pll_pfdcp.toml` and `signoff run
+signoff/pll_vco.toml` ended `SIGNOFF PASS`. The CI's budget is met in that run: 13.09 L of CPU
+and 1.94 L of wall against 14 and 2.2 (L = 1971.0 s, the loop bench's tt run); the longest run
+was 1.06 L.
 Goals of the design not met (no row gates them, each recorded with its figures):
 - A crossover of 1.6..2.5 MHz at the lock points the search picks is met within 5 %. The
   misses are ss 1.524 MHz and ss_cold 2.583 MHz; it was 2.63..3.80 MHz at tt, ff and ss_cold
@@ -157,16 +161,21 @@ cycles 75 to 125 and a 2 ns phase step, then the model from the release and from
 20 to 25 CPU-minutes, most of it the 3.55 us main transient at a 20 ps step limit
 (`benches/loop.py` has where it goes).
 
-The last `.ci/run`, on a clean clone of d2a24f3 (2026-12-22, 06:01 to 06:58 UTC, CI=true, an
-empty HOME, nothing else running on this 8-core machine), exited 0 and printed **362.7 CPU-minutes
-in 56.4 minutes, L = 1677.0 s: 12.98 L of CPU and 2.02 L of wall** (budget 14 and 2.2), the
-longest run 1.07 L (the loop at ff): SIGNOFF PASS for pll_pfdcp and for pll_vco, SIGNOFF OPEN for
-metxpll (24 of 34 rows met, the ten fractional rows not built), faults 6 of 6 in metxpll's
-configuration and one in each drawn block's. The spec stage took 2454 s and the fault stage 899 s.
-By the benches' own cpu_s, in L: loop 5.12 (1677.0 to 1796.3 CPU-s a run), model 1.99, pll_vco's
-ring 1.34, divhold 0.62, flow 0.45, pfdsign 0.19; the faults' reruns 2.11 (fault_circuit_a's
-model runs 1.41). Where the minutes go, and what was cut: `docs/notes/signoff-cpu.md`, its last
-section. The loop bench's `minutes` is 60 (1.6 times 1796 s with a margin).
+The last `.ci/run`, on a clean clone of 960da94 (2026-12-22, 11:09 to 12:13 UTC, CI=true, an
+empty HOME, this 8-core machine), exited non-zero and printed **429.9 CPU-minutes in 63.8
+minutes, L = 1971.0 s: 13.09 L of CPU and 1.94 L of wall** (budget 14 and 2.2). The longest run
+was 1.06 L (the loop at ff).
+- SIGNOFF PASS for pll_pfdcp and for pll_vco.
+- SIGNOFF FAIL for metxpll: 23 of 34 rows met. flow_setup_slack missed at -0.8419 ns (fixed
+  since, checked by the flow bench alone; above), and the ten fractional rows are not built.
+- Faults: 7 of 7 in metxpll's configuration, one in each drawn block's.
+- The spec stage took 2848 s and the fault stage 929 s.
+- By the benches' own cpu_s, in L: loop 5.11 (1966.4 to 2080.7 CPU-s a run), model 2.00, pll_vco's
+  ring 1.38, divhold 0.63, flow 0.57, pfdsign 0.18; the faults' reruns 2.00 (fault_circuit_a's
+  model runs 1.40).
+
+Where the minutes go, and what was cut: `docs/notes/signoff-cpu.md`, its last section.
+The loop bench's `minutes` is 60 (1.6 times the longest run's 2081 s is 55.5 minutes).
 
 Other targets: `make model` (the model bench at tt), `make ring`, `make pfdcp`, `make pfdsign`, `make pumpsweep`
 (the pump's charge against offset, -160..+160 ps in 5 ps steps at 0.3/0.9/1.5 V, tt/ss/ff, and its
@@ -340,11 +349,14 @@ every other block is its schematic (junction areas and estimated wire loads).
   difference from the release 217 / 97 / 72 / 93 / 74 ps. The loop sweep (`docs/loop-sweep.md`) is
   of the runs its page names (the design before the gain step).
   Plots: `docs/plots/lock_tt.png`, `docs/plots/acquire_ff_hot.png`.
-- **Logic** (flow bench in the sign-off run above): 1693 cells, setup slack 1.36 ns (slow), hold
-  slack 0.19 ns (fast), no route or antenna violation. The logic bench's 20 cases on an earlier run's routed
-  netlist (scripts/gatesim.py, unit delay): 0 failures, 0 unknown outputs after reset, once the
-  wrapper exposed the restart pulse that the bench reads and the hold_restart case's check took
-  the register's delay (`docs/flow.md`). Picture of an earlier build:
+- **Logic**: in the sign-off run above the flow bench gave 2472 cells and setup slack -0.84 ns at
+  the slow corner (missed: the trim rule's path in one period). With the rule pipelined (`signoff
+  sim signoff/metxpll.toml flow --corner tt` on 1dfcfea) it gives 2584 cells, setup slack 1.35 ns
+  (slow) and hold slack 0.19 ns (fast), with no route or antenna violation. The logic bench's
+  cases on an earlier logic's routed netlist (scripts/gatesim.py, unit delay) gave 0 failures and
+  0 unknown outputs after reset, once the wrapper exposed the restart pulse that the bench reads
+  and the hold_restart case's check took the register's delay (`docs/flow.md`); not rerun on the
+  pipelined rule. Picture of an earlier build:
   `docs/plots/pll_ctrl_routed.png`.
 
 ## Where things are

@@ -124,4 +124,7 @@ Attempts:
    (WX x X, and the counts' terms) and its flags are registered, and the sum and the comparators
    come after them. The code follows its inputs one reference cycle late. The sequencer holds
    band, N and the counts two cycles or more before a release (HOLD), and in hold band a live band
-   change reaches the trim one cycle later. The benches' instances keep PIPE = 0. Result: below.
+   change reaches the trim one cycle later. The benches' instances keep PIPE = 0. Result (`signoff
+   sim signoff/metxpll.toml flow --corner tt` on 1dfcfea): setup slack +1.3519 ns, hold slack
+   +0.1852 ns, no route or antenna violation; the logic bench 0 failures in 25 cases on the same
+   tree. Kept. Not yet confirmed by a whole sign-off run.
