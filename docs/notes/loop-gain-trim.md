@@ -583,7 +583,7 @@ against each other. A measured Kvco / f would free both.
 - **scripts/trim_rule.py** derives every weight and threshold.
   - It reads every lock point as the logic would: in hold band (the gain step in the band itself),
     and at the search's band in search (the gain step in c + 1). Each count can be the floor or
-    the ceiling of its window's share: up to four readings a point, 1269 readings of 294 lock
+    the ceiling of its window's share: up to six readings a point, 1269 readings of 294 lock
     points over the five corners.
   - It holds the rows at each reading carried to the other temperature (drift items: a loop
     released at -40 C keeps its code at 85 C, and the reverse). It then fits the weights to
