@@ -59,6 +59,7 @@ CORNERS = {
     "ff_hot": dict(fc=(1.58e6, 1.63e6), random_ps=4.139),
 }
 PM_MIN_DEG = 47.4
+PM_MAX_DEG = 61.4          # the greatest phase margin of the same row (61.443 deg), same run
 SPEC_PS = 15.0
 SPEC_SPUR_DBC = -40.0
 # The DTC's step over the corners: an estimate (15..40 ps) until the DTC's bench measures it.
@@ -352,20 +353,24 @@ CANDIDATES = [
 def uncancelled_ps(name, fc, k, f0=F0):
     kind, order = name.split(":")
     step = 1 / 6 if kind.startswith("six") else 1.0
-    return modulator_jitter_ps(int(order), fc, k, f0=f0, step_periods=step)
+    ks = tuple(k) if isinstance(k, (tuple, list)) else (k,)
+    return max(modulator_jitter_ps(int(order), fc, kk, f0=f0, step_periods=step) for kk in ks)
 
 
 def evaluate(name, fc, k, t_osc=1 / F0, words=WORDS, **kw):
-    """Worst over the words: (deterministic jitter ps, spur dBc, spur offset, is_line, word)."""
+    """Worst over the words and over k (a float or a tuple of spreads: the phase margin's range):
+    ((deterministic jitter ps, word), (spur dBc, spur offset, is_line, word))."""
+    ks = tuple(k) if isinstance(k, (tuple, list)) else (k,)
     worst_j, worst_s = None, None
     for label, w in words.items():
         r = candidate_residue(name, w, t_osc, **kw)
-        j = residue_jitter_ps(r, fc, k)
-        s = residue_spur(r, fc, k, f0=1 / t_osc)
-        if worst_j is None or j > worst_j[0]:
-            worst_j = (j, label)
-        if worst_s is None or s[0] > worst_s[0]:
-            worst_s = (s[0], s[1], s[2], label)
+        for kk in ks:
+            j = residue_jitter_ps(r, fc, kk)
+            s = residue_spur(r, fc, kk, f0=1 / t_osc)
+            if worst_j is None or j > worst_j[0]:
+                worst_j = (j, label)
+            if worst_s is None or s[0] > worst_s[0]:
+                worst_s = (s[0], s[1], s[2], label)
     return worst_j, worst_s
 
 
@@ -445,8 +450,9 @@ def comparison(fc, k, gain_error=GAIN_ERROR, inl_fraction=INL_FRACTION):
 def corner_residuals(name="dtc:2", gain_error=GAIN_ERROR, inl_fraction=INL_FRACTION,
                      steps_ps=DTC_STEP_PS, code_mode="round"):
     """The chosen block at each corner: worst of the corner's two crossovers, PM 47.4 deg, the
-    DTC's step at the estimate's upper end (for the residue) at 1 GHz and at 0.8 GHz."""
-    k = k_of_pm(PM_MIN_DEG)
+    DTC's step at the estimate's upper end (for the residue) at 1 GHz and at 0.8 GHz,
+    the worse of the phase margin's two ends (47.4 and 61.4 deg)."""
+    k = (k_of_pm(PM_MIN_DEG), k_of_pm(PM_MAX_DEG))
     out = {}
     for corner, c in CORNERS.items():
         worst = None
@@ -527,10 +533,11 @@ def main(argv=None):
         print(f"  {ORDERS[m]:24s} " + " ".join(f"{v:6.1f}" for v in vals) +
               f"   reference {'/'.join(map(str, ref))}: {'agrees' if good else 'DIFFERS'}")
     fc_w = max(max(c["fc"]) for c in CORNERS.values())
-    k = k_of_pm(PM_MIN_DEG)
+    k = (k_of_pm(PM_MIN_DEG), k_of_pm(PM_MAX_DEG))
     rnd = max(c["random_ps"] for c in CORNERS.values())
     rows = comparison(fc_w, k)
-    print(f"\ncandidates at fc = {fc_w / 1e6:.2f} MHz, PM {PM_MIN_DEG} deg (k = {k:.2f}), 1 GHz, "
+    print(f"\ncandidates at fc = {fc_w / 1e6:.2f} MHz, worst of PM {PM_MIN_DEG} and {PM_MAX_DEG} deg "
+          f"(k = {k[0]:.2f}, {k[1]:.2f}), 1 GHz, "
           f"gain error {GAIN_ERROR:.0%}, INL bow {INL_FRACTION:.1%} of range, "
           f"random part {rnd} ps")
     sep = "|" if args.markdown else " "
@@ -555,7 +562,7 @@ def main(argv=None):
     for mode, how in modes.items():
         print(f"\nchosen: DTC on REF after MASH 1-1, {how}; at each corner (worst of its two "
               f"crossovers and of 1 and 0.8 GHz; DTC step {DTC_STEP_PS[1]} ps, gain error "
-              f"{GAIN_ERROR:.0%}, INL {INL_FRACTION:.1%} of its range, PM {PM_MIN_DEG} deg)")
+              f"{GAIN_ERROR:.0%}, INL {INL_FRACTION:.1%} of its range, PM {PM_MIN_DEG}..{PM_MAX_DEG} deg)")
         res = corner_residuals(code_mode=mode)
         if args.markdown:
             print("\n| corner | fc (MHz) | at | deterministic (ps) | random (ps) | RSS (ps) | "
@@ -570,7 +577,7 @@ def main(argv=None):
                      "meets" if meets else "misses"]
             print(("| " + " | ".join(cells) + " |") if args.markdown else "  " + "; ".join(cells))
         print(f"\nthe same block ({mode}) against the INL bow's peak (ps), fc {fc_w / 1e6:.2f} MHz, "
-              f"PM {PM_MIN_DEG} deg, random {rnd} ps, gain error {GAIN_ERROR:.0%}: RSS ps / spur dBc")
+              f"PM {PM_MIN_DEG}..{PM_MAX_DEG} deg, random {rnd} ps, gain error {GAIN_ERROR:.0%}: RSS ps / spur dBc")
         for step_ps in (dtc_range_check()["least_step_ps"], DTC_STEP_PS[1]):
             for f0 in (1e9, 0.8e9):
                 sc = inl_scan(fc_w, k, rnd, step_ps, f0, code_mode=mode)

@@ -41,8 +41,11 @@ def test_factor_of_two_is_caught():
 def test_phase_margin_and_spread():
     assert fa.pm_of_k(3.2) == pytest.approx(55.29, abs=0.01)
     assert fa.k_of_pm(fa.pm_of_k(2.56)) == pytest.approx(2.56, rel=1e-9)
-    # less margin, more peaking, more noise at the same crossover
-    assert fa.modulator_jitter_ps(2, 2.5e6, k=fa.k_of_pm(47.4)) > fa.modulator_jitter_ps(2, 2.5e6)
+    # less margin: more peaking, more of a white residue; MASH 1-1's rising noise the other way
+    f = fa.grid()
+    assert fa.closed_loop(f, 2.5e6, fa.k_of_pm(47.4)).max() > fa.closed_loop(f, 2.5e6, 3.2).max()
+    assert fa.modulator_jitter_ps(1, 2.5e6, k=fa.k_of_pm(47.4)) > fa.modulator_jitter_ps(1, 2.5e6)
+    assert fa.modulator_jitter_ps(2, 2.5e6, k=fa.k_of_pm(61.4)) > fa.modulator_jitter_ps(2, 2.5e6)
 
 
 def test_simulated_mash_matches_equation():
