@@ -449,7 +449,7 @@ def comparison(fc, k, gain_error=GAIN_ERROR, inl_fraction=INL_FRACTION):
 
 def corner_residuals(name="dtc:2", gain_error=GAIN_ERROR, inl_fraction=INL_FRACTION,
                      steps_ps=DTC_STEP_PS, code_mode="round"):
-    """The chosen block at each corner: worst of the corner's two crossovers, PM 47.4 deg, the
+    """The chosen block at each corner: worst of the corner's two crossovers, the
     DTC's step at the estimate's upper end (for the residue) at 1 GHz and at 0.8 GHz,
     the worse of the phase margin's two ends (47.4 and 61.4 deg)."""
     k = (k_of_pm(PM_MIN_DEG), k_of_pm(PM_MAX_DEG))
