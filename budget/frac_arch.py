@@ -79,6 +79,9 @@ INL_FRACTION = 0.005       # a DTC's or charge DAC's INL: a bow of peak 0.5 % of
 PHASE_MISMATCH_S = 3e-12   # rms error of the ring's six edges as selected (2 % of T/6 at 1 GHz)
 WORDS = {"20 + 2^-16": 20 + 2 ** -16, "20.25": 20.25, "20.5": 20.5,
          "21.9": 20 + 1 + round(0.9 * 2 ** 16) / 2 ** 16}
+# and spread spectrum on at N.F = 16.0 and 22.0: the register's top spread, 0.50 %, 31.49 kHz
+# (added below, after ssc_word)
+SSC_SPREAD = 0.005
 
 
 def _positive(value, name):
@@ -168,16 +171,36 @@ def _carry_accumulate(inp, bits=FRAC_BITS):
     return carry, residue
 
 
+def ssc_word(n_dot_f, spread=0.005, half_period=794, cycles=SIM_CYCLES):
+    """The modulator's input with spread spectrum: a triangle from the reference, down-spread
+    only, from N.F at its top to N.F (1 - spread), half a period of `half_period` cycles."""
+    n_dot_f = _positive(n_dot_f, "N.F")
+    spread = _positive(spread, "spread")
+    k = np.arange(int(cycles)) % (2 * half_period)
+    tri = np.where(k < half_period, k, 2 * half_period - k) / half_period    # 0..1..0
+    return n_dot_f * (1 - spread * tri)
+
+
+WORDS["16.0 ssc"] = ssc_word(16.0, SSC_SPREAD)
+WORDS["22.0 ssc"] = ssc_word(22.0, SSC_SPREAD)
+
+
 def modulator_error(word, order, cycles=SIM_CYCLES, seed=SEED, dither=None):
-    """Phase error e_k (oscillator periods) of feedback edge k and the modulus offsets y_k
-    (M_k = int(word) + y_k): e_k = sum_{j<=k} (M_j - x_j), x_j the input with its dither."""
+    """Phase error e_k (oscillator periods) of feedback edge k and the moduli M_k:
+    e_k = sum_{j<=k} (M_j - x_j), x_j the input (with its dither). word: N.F, or one input a
+    cycle (spread spectrum)."""
     if order not in ORDERS:
         raise ValueError(f"order {order!r}: 1, 2 or 3")
-    word = _positive(word, "word")
     cycles = int(cycles)
     if cycles < 1024:
         raise ValueError("at least 1024 cycles")
-    frac = int(round((word - math.floor(word)) * (1 << FRAC_BITS)))
+    if np.ndim(word) == 0:
+        word = np.full(cycles, _positive(word, "word"))
+    word = np.asarray(word, dtype=float)
+    if word.shape != (cycles,) or not np.all(np.isfinite(word)) or np.any(word < 2):
+        raise ValueError("word: N.F >= 2, or one finite input per cycle")
+    base = int(math.floor(word.min() + 1e-12))
+    frac = np.round((word - base) * (1 << FRAC_BITS)).astype(np.int64)
     dither = (order > 1) if dither is None else dither
     d = np.random.default_rng(seed).integers(0, 2, cycles) if dither else np.zeros(cycles, int)
     x = frac + d                                   # the first accumulator's input, in LSBs
@@ -190,18 +213,23 @@ def modulator_error(word, order, cycles=SIM_CYCLES, seed=SEED, dither=None):
         c3, _ = _carry_accumulate(r2)
         y = y + np.diff(np.concatenate(([0, 0], c3)), n=2)
     e = np.cumsum(y - x / (1 << FRAC_BITS))
-    return e, y
+    return e, base + y
 
 
-def divider_range(n_dot_f_lo, n_dot_f_hi, order, cycles=1 << 14):
-    """Least and greatest modulus over inputs from n_dot_f_lo to n_dot_f_hi (31 words)."""
-    lo, hi = None, None
-    for w in np.linspace(n_dot_f_lo, n_dot_f_hi, 31):
-        _, y = modulator_error(w, order, cycles=cycles)
-        base = math.floor(w + 1e-12)
-        lo = base + y.min() if lo is None else min(lo, base + y.min())
-        hi = base + y.max() if hi is None else max(hi, base + y.max())
-    return int(lo), int(hi)
+MODULUS_OFFSETS = {1: (0, 1), 2: (-1, 2), 3: (-3, 4)}   # y = M - int(x): c1, + (1-z^-1) c2, ...
+
+
+def modulus_bounds(n_dot_f, order, spread=0.005):
+    """The moduli the structure allows with spread spectrum at N.F: int(x) + (least, greatest y)."""
+    lo_y, hi_y = MODULUS_OFFSETS[order]
+    lo_x = math.floor(_positive(n_dot_f, "N.F") * (1 - spread))
+    return lo_x + lo_y, math.floor(n_dot_f) + hi_y
+
+
+def divider_range(n_dot_f, order, spread=0.005, cycles=1 << 15):
+    """Least and greatest modulus with spread spectrum on at N.F (the triangle's whole swing)."""
+    _, m = modulator_error(ssc_word(n_dot_f, spread, cycles=cycles), order, cycles=cycles)
+    return int(m.min()), int(m.max())
 
 
 # ---------------------------------------------------------------- residues through H
@@ -326,8 +354,8 @@ def candidate_residue(name, word, t_osc, gain_error=GAIN_ERROR, inl_fraction=INL
         return charge_dac_residue(e, t_osc, RANGE_PERIODS[order], fall, sides,
                                   gain_error=gain_error, inl_fraction=inl_fraction)
     if kind in ("six", "six+dtc"):
-        e6, y6 = modulator_error(6 * word, order)
-        sel = np.cumsum(y6 + int(math.floor(6 * word + 1e-12)))
+        e6, m6 = modulator_error(6 * np.asarray(word), order)
+        sel = np.cumsum(m6)
         r, _ = phase_select_residue(e6, sel, t_osc, mismatch_s=mismatch_s)
         if kind == "six+dtc":
             r = r - np.asarray(e6) * t_osc / 6 + dtc_residue(
@@ -594,11 +622,13 @@ def main(argv=None):
           f"127 steps of {DTC_STEP_PS[0]}..{DTC_STEP_PS[1]} ps give "
           f"{rc['full_ns'][0]:.2f}..{rc['full_ns'][1]:.2f} ns; 2.6 ns needs a step of at least "
           f"{rc['least_step_ps']:.1f} ps at the fastest corner")
-    print("\ndivider moduli (N.F from 0.5 % below to the top):")
+    print("\ndivider moduli, spread spectrum on (0.5 % down from N.F):")
     for m in (2, 3):
         for top in (16.0, 22.0):
-            lo, hi = divider_range(top * 0.995, top, m)
-            print(f"  {ORDERS[m]}, N.F = {top}: {lo} .. {hi}")
+            lo, hi = divider_range(top, m)
+            blo, bhi = modulus_bounds(top, m)
+            print(f"  {ORDERS[m]}, N.F = {top}: {lo} .. {hi} in the simulation (2^15 cycles); "
+                  f"{blo} .. {bhi} the structure's bound")
     print("\nthe script's check (the reference table): " + ("agrees" if ok else "DIFFERS"))
     return 0 if ok else 1
 

@@ -71,8 +71,23 @@ def test_modulator_ranges_and_moduli():
         e, y = fa.modulator_error(20.25, order)
         assert e.min() >= lo - 1e-9 and e.max() <= hi + 1e-9
         assert e.max() - e.min() > 0.7 * (hi - lo)
-    assert fa.divider_range(16 * 0.995, 16.0, 2) == (14, 17)
-    assert fa.divider_range(16 * 0.995, 16.0, 3)[0] == 12
+    assert fa.divider_range(16.0, 2) == (14, 17)
+    assert fa.modulus_bounds(16.0, 2) == (14, 18) and fa.modulus_bounds(16.0, 3) == (12, 20)
+    assert fa.modulus_bounds(22.0, 2) == (20, 24)
+    lo, hi = fa.divider_range(16.0, 3)
+    assert 12 <= lo <= 13 and 19 <= hi <= 20                 # within the bound, near it
+    assert fa.divider_range(22.0, 2) == (20, 23)
+    _, m = fa.modulator_error(20.25, 2)
+    assert (m.min(), m.max()) == (19, 22)                   # N - 1 .. N + 2
+
+
+def test_spread_spectrum_word():
+    w = fa.ssc_word(16.0, 0.005)
+    assert w.max() == pytest.approx(16.0) and w.min() == pytest.approx(16.0 * 0.995)
+    assert np.argmin(w[:2000]) == 794                        # the half period
+    e, m = fa.modulator_error(w, 2)
+    assert np.mean(m) == pytest.approx(np.mean(w), abs=2e-3)  # the moduli follow the input
+    assert e.min() > -1 and e.max() <= 1
 
 
 def test_spur_known_line():
@@ -116,6 +131,8 @@ def test_pump_sides_both_orders():
     lambda: fa.dtc_residue(np.array([0.0, 1.5] * 600), 1e-9, 2),           # out of range
     lambda: fa.dtc_residue(np.zeros(2048), 1e-9, 2, code_mode="nearest"),  # unknown mode
     lambda: fa.candidate_residue("dtc-2", 20.5, 1e-9),                    # garbled name
+    lambda: fa.modulator_error(np.full(5000, 20.5), 2),                    # wrong length
+    lambda: fa.modulator_error("20.5", 2, cycles=100),                     # too short
 ])
 def test_garbled_inputs_raise(call):
     with pytest.raises(ValueError):
