@@ -313,7 +313,7 @@ def pump_charge(tau, fall, sides, span=PUMP_SPAN_S):
 
 
 def charge_dac_residue(e, t_osc, range_periods, fall, sides, bits=DTC_BITS, gain_error=0.0,
-                       inl_fraction=0.0):
+                       inl_fraction=0.0, code_mode="round"):
     """Timing-equivalent error of a charge DAC that cancels the linear part of the charge the
     detector sees at offset e_k t_osc + tau0 (tau0 where the mean charge is zero); best gain."""
     tau = np.asarray(e) * t_osc
@@ -324,7 +324,7 @@ def charge_dac_residue(e, t_osc, range_periods, fall, sides, bits=DTC_BITS, gain
     slope = float(np.dot(q - q.mean(), tau) / np.dot(tau, tau))     # the calibration's best gain
     nonlin = (q - q.mean()) / slope - tau
     dac = dtc_residue(e, t_osc, range_periods, bits=bits, gain_error=gain_error,
-                      inl_fraction=inl_fraction)
+                      inl_fraction=inl_fraction, code_mode=code_mode)
     return nonlin + dac
 
 
@@ -352,7 +352,8 @@ def candidate_residue(name, word, t_osc, gain_error=GAIN_ERROR, inl_fraction=INL
         e, _ = modulator_error(word, order)
         fall, sides = PUMP_CASES[pump]
         return charge_dac_residue(e, t_osc, RANGE_PERIODS[order], fall, sides,
-                                  gain_error=gain_error, inl_fraction=inl_fraction)
+                                  gain_error=gain_error, inl_fraction=inl_fraction,
+                                  code_mode=code_mode)
     if kind in ("six", "six+dtc"):
         e6, m6 = modulator_error(6 * np.asarray(word), order)
         sel = np.cumsum(m6)
@@ -360,7 +361,7 @@ def candidate_residue(name, word, t_osc, gain_error=GAIN_ERROR, inl_fraction=INL
         if kind == "six+dtc":
             r = r - np.asarray(e6) * t_osc / 6 + dtc_residue(
                 e6, t_osc / 6, RANGE_PERIODS[order], gain_error=gain_error,
-                inl_fraction=inl_fraction)
+                inl_fraction=inl_fraction, code_mode=code_mode)
         return r
     raise ValueError(f"candidate {name!r}")
 
@@ -455,7 +456,7 @@ def estimate_cost(name):
     return dict(power_uw=(p + acc_power) * 1e6, area_um2=area + acc_area, how=how, cal=cal)
 
 
-def comparison(fc, k, gain_error=GAIN_ERROR, inl_fraction=INL_FRACTION):
+def comparison(fc, k, gain_error=GAIN_ERROR, inl_fraction=INL_FRACTION, code_mode="round"):
     rows = []
     for name, group, label in CANDIDATES:
         words = first_order_words() if name.endswith(":1") else WORDS
@@ -465,10 +466,11 @@ def comparison(fc, k, gain_error=GAIN_ERROR, inl_fraction=INL_FRACTION):
             (j, jw), spur = evaluate(name, fc, k, words=words)
             parts["step"] = unc
         else:
-            (jq, _), _ = evaluate(name, fc, k, words=words, gain_error=0.0, inl_fraction=0.0)
+            (jq, _), _ = evaluate(name, fc, k, words=words, gain_error=0.0, inl_fraction=0.0,
+                                  code_mode=code_mode)
             parts["step"] = jq
             (j, jw), spur = evaluate(name, fc, k, words=words, gain_error=gain_error,
-                                     inl_fraction=inl_fraction)
+                                     inl_fraction=inl_fraction, code_mode=code_mode)
         parts["gain"] = gain_error * unc if not name.startswith("six:") else 0.0
         rows.append(dict(name=name, group=group, label=label, uncancelled=unc, det=j, word=jw,
                          spur=spur, **parts, **estimate_cost(name)))
@@ -477,18 +479,26 @@ def comparison(fc, k, gain_error=GAIN_ERROR, inl_fraction=INL_FRACTION):
 
 def corner_residuals(name="dtc:2", gain_error=GAIN_ERROR, inl_fraction=INL_FRACTION,
                      steps_ps=DTC_STEP_PS, code_mode="round"):
-    """The chosen block at each corner: worst of the corner's two crossovers, the
-    DTC's step at the estimate's upper end (for the residue) at 1 GHz and at 0.8 GHz,
-    the worse of the phase margin's two ends (47.4 and 61.4 deg)."""
+    """The chosen block at each corner: worst of the corner's two crossovers, the DTC's step at
+    the estimate's upper end (for the residue) at 1 GHz and at 0.8 GHz, the worse of the phase
+    margin's two ends (47.4 and 61.4 deg). Also the largest gain error that leaves the RSS at
+    15 ps: sqrt(15^2 - random^2 - residue^2 without gain error) / the uncancelled jitter, least
+    over the same cases."""
     k = (k_of_pm(PM_MIN_DEG), k_of_pm(PM_MAX_DEG))
     out = {}
     for corner, c in CORNERS.items():
-        worst = None
+        worst, allowed = None, None
         for fc in c["fc"]:
             for f0 in (1e9, 0.8e9):
                 (j, w), spur = evaluate(name, fc, k, t_osc=1 / f0, gain_error=gain_error,
                                         inl_fraction=inl_fraction, step=steps_ps[1] * 1e-12,
                                         code_mode=code_mode)
+                (jg, _), _ = evaluate(name, fc, k, t_osc=1 / f0, gain_error=0.0,
+                                      inl_fraction=inl_fraction, step=steps_ps[1] * 1e-12,
+                                      code_mode=code_mode)
+                room = SPEC_PS ** 2 - c["random_ps"] ** 2 - jg ** 2
+                eps = math.sqrt(max(room, 0.0)) / uncancelled_ps(name, fc, k, f0=f0)
+                allowed = eps if allowed is None else min(allowed, eps)
                 total = math.hypot(j, c["random_ps"])
                 if worst is None or total > worst["total"]:
                     (j0, _), spur0 = evaluate(name, fc, k, t_osc=1 / f0, gain_error=gain_error,
@@ -496,6 +506,7 @@ def corner_residuals(name="dtc:2", gain_error=GAIN_ERROR, inl_fraction=INL_FRACT
                                               code_mode=code_mode)
                     worst = dict(fc=fc, f0=f0, det=j, word=w, spur=spur, total=total,
                                  random=c["random_ps"], det0=j0, spur0=spur0)
+        worst["gain_allowed"] = allowed
         out[corner] = worst
     return out
 
@@ -527,6 +538,7 @@ def inl_scan(fc, k, random_ps, step_ps, f0, gain_error=GAIN_ERROR, code_mode="ro
 
 
 def mismatch_scan(fc, k, random_ps, f0=F0):
+    """The six-edge divider without a DTC against the edges' rms mismatch (ps)."""
     res = {}
     for p in MISMATCH_SCAN_PS:
         (j, _), spur = evaluate("six:2", fc, k, t_osc=1 / f0, mismatch_s=p * 1e-12)
@@ -563,23 +575,29 @@ def main(argv=None):
     fc_w = max(max(c["fc"]) for c in CORNERS.values())
     k = (k_of_pm(PM_MIN_DEG), k_of_pm(PM_MAX_DEG))
     rnd = max(c["random_ps"] for c in CORNERS.values())
-    rows = comparison(fc_w, k)
-    print(f"\ncandidates at fc = {fc_w / 1e6:.2f} MHz, worst of PM {PM_MIN_DEG} and {PM_MAX_DEG} deg "
-          f"(k = {k[0]:.2f}, {k[1]:.2f}), 1 GHz, "
-          f"gain error {GAIN_ERROR:.0%}, INL bow {INL_FRACTION:.1%} of range, "
-          f"random part {rnd} ps")
-    sep = "|" if args.markdown else " "
-    if args.markdown:
-        print("\n| | candidate | uncancelled (ps) | step residue (ps) | gain error (ps) | "
-              "deterministic, all (ps) | RSS with random (ps) | largest spur (dBc) | "
-              "power (uW) | area (um^2) | gain calibration |")
-        print("|---|---|---|---|---|---|---|---|---|---|---|")
+    for mode, how in (("round", "code = round(g (e + 1)), as the interface states"),
+                      ("ds1", "the code from a dithered first-order requantizer of g (e + 1)")):
+        rows = comparison(fc_w, k, code_mode=mode)
+        print(f"\ncandidates, {how}: fc = {fc_w / 1e6:.2f} MHz, worst of PM {PM_MIN_DEG} and "
+              f"{PM_MAX_DEG} deg (k = {k[0]:.2f}, {k[1]:.2f}), 1 GHz, {DTC_BITS} bits over each "
+              f"order's range, gain error {GAIN_ERROR:.0%}, INL bow {INL_FRACTION:.1%} of the range, "
+              f"random part {rnd} ps, worst of the words")
+        if args.markdown:
+            print("\n| | candidate | uncancelled (ps) | without gain error and INL (ps) | "
+                  "gain error x uncancelled (ps) | deterministic, all (ps) | RSS with random (ps) | "
+                  "largest spur (dBc) | power (uW) | area (um^2) |")
+            print("|---|---|---|---|---|---|---|---|---|---|")
+        for r in rows:
+            rss = math.hypot(r["det"], rnd)
+            cells = [r["group"], r["label"], f"{r['uncancelled']:.1f}", f"{r['step']:.2f}",
+                     f"{r['gain']:.2f}", f"{r['det']:.2f} ({r['word']})", f"{rss:.2f}",
+                     fmt_spur(r["spur"]), f"{r['power_uw']:.0f}", f"{r['area_um2']:.0f}"]
+            print(("| " + " | ".join(cells) + " |") if args.markdown else "  " + "; ".join(cells))
+    print("\nhow power and area are estimated, and the gain's calibration:")
     for r in rows:
-        rss = math.hypot(r["det"], rnd)
-        cells = [r["group"], r["label"], f"{r['uncancelled']:.1f}", f"{r['step']:.2f}",
-                 f"{r['gain']:.2f}", f"{r['det']:.2f} ({r['word']})", f"{rss:.2f}",
-                 fmt_spur(r["spur"]), f"{r['power_uw']:.0f}", f"{r['area_um2']:.0f}", r["cal"]]
-        print(("| " + " | ".join(cells) + " |") if args.markdown else "  " + "; ".join(cells))
+        print(f"- {r['label']}: {r['how']}; the modulator's accumulators ({FRAC_BITS} bits each, "
+              f"{ACC_BIT_UM2:.0f} um^2 and {ACC_BIT_F * 1e15:.0f} fF a bit, activity 0.5, 50 MHz) "
+              f"included. Calibration: {r['cal']}.")
     print("\npump nonlinearity alone (charge DAC, MASH 1-1), by pump case:")
     for case in PUMP_CASES:
         (j, w), s = evaluate("qdac:2", fc_w, k, gain_error=0.0, inl_fraction=0.0, pump=case)
@@ -595,14 +613,14 @@ def main(argv=None):
         if args.markdown:
             print("\n| corner | fc (MHz) | at | deterministic (ps) | random (ps) | RSS (ps) | "
                   "without INL: deterministic (ps) / spur (dBc) | largest spur (dBc) | "
-                  "15 ps and -40 dBc |")
-            print("|---|---|---|---|---|---|---|---|---|")
+                  "15 ps and -40 dBc | gain error allowed |")
+            print("|---|---|---|---|---|---|---|---|---|---|")
         for corner, w in res.items():
             meets = w["total"] <= SPEC_PS and w["spur"][0] <= SPEC_SPUR_DBC
             cells = [corner, f"{w['fc'] / 1e6:.2f}", f"{w['f0'] / 1e9:.1f} GHz",
                      f"{w['det']:.2f} ({w['word']})", f"{w['random']:.3f}", f"{w['total']:.2f}",
                      f"{w['det0']:.2f} / {w['spur0'][0]:.1f}", fmt_spur(w["spur"]),
-                     "meets" if meets else "misses"]
+                     "meets" if meets else "misses", f"{w['gain_allowed']:.1%}"]
             print(("| " + " | ".join(cells) + " |") if args.markdown else "  " + "; ".join(cells))
         print(f"\nthe same block ({mode}) against the INL bow's peak (ps), fc {fc_w / 1e6:.2f} MHz, "
               f"PM {PM_MIN_DEG}..{PM_MAX_DEG} deg, random {rnd} ps, gain error {GAIN_ERROR:.0%}: RSS ps / spur dBc")
@@ -613,10 +631,12 @@ def main(argv=None):
                       ", ".join(f"{p}: {v[0]:.2f}/{v[1]:.1f}" for p, v in sc.items()) +
                       f"; meets both up to {largest_meeting(INL_SCAN_PS, sc)} ps "
                       f"(scan {INL_SCAN_PS[0]}..{INL_SCAN_PS[-1]})")
-    sc = mismatch_scan(fc_w, k, rnd)
-    print("six-edge divider, MASH 1-1, no DTC, against the edges' rms mismatch (ps), 1 GHz: " +
-          ", ".join(f"{p}: {v[0]:.2f}/{v[1]:.1f}" for p, v in sc.items()) +
-          f"; meets both up to {largest_meeting(MISMATCH_SCAN_PS, sc)} ps")
+    for f0 in (1e9, 0.8e9):
+        sc = mismatch_scan(fc_w, k, rnd, f0=f0)
+        print(f"six-edge divider, MASH 1-1, no DTC, against the edges' rms mismatch (ps), "
+              f"{f0 / 1e9:.1f} GHz: RSS ps / spur dBc " +
+              ", ".join(f"{p}: {v[0]:.2f}/{v[1]:.1f}" for p, v in sc.items()) +
+              f"; meets both up to {largest_meeting(MISMATCH_SCAN_PS, sc)} ps")
     rc = dtc_range_check()
     print(f"\nDTC range: MASH 1-1 needs {rc['need_ns']:.2f} ns at 0.8 GHz (2.6 ns with margin); "
           f"127 steps of {DTC_STEP_PS[0]}..{DTC_STEP_PS[1]} ps give "

@@ -117,6 +117,18 @@ def test_pump_sides_both_orders():
     assert s2 == pytest.approx(0.25, rel=1e-4)
 
 
+def test_worst_word_either_order():
+    """evaluate picks the worse word and the worse spread whichever comes first."""
+    two = {"20.5": 20.5, "20 + 2^-16": 20 + 2 ** -16}
+    kw = dict(step=40e-12, gain_error=0.0, inl_fraction=0.0)
+    a = fa.evaluate("dtc:2", 2.5e6, (2.56, 3.92), words=two, **kw)
+    b = fa.evaluate("dtc:2", 2.5e6, (3.92, 2.56), words=dict(reversed(list(two.items()))), **kw)
+    assert a == b
+    assert a[1][3] == "20 + 2^-16" and a[1][0] > -35          # the near-integer word's spur
+    one = fa.evaluate("dtc:2", 2.5e6, 2.56, words={"20.5": 20.5}, **kw)
+    assert one[1][0] < a[1][0] - 5 and a[0][0] > 1.5 * one[0][0]     # -34 against -28 dBc
+
+
 @pytest.mark.parametrize("call", [
     lambda: fa.modulator_jitter_ps(4, 2e6),                  # no such order
     lambda: fa.modulator_jitter_ps(2, -2e6),                 # negative crossover
