@@ -70,7 +70,8 @@ MASH 1-1 at 2.5 MHz).
 (a) a DTC on the reference path; (b) a charge DAC into the loop filter that cancels the error's
 charge; (c) a divider that steps by the three-stage ring's six edges (T/6), with and without a DTC
 after it. "without gain error and INL": the DTC's (or DAC's) rounding alone, for (b) with the
-pump's nonlinearity, for (c) without a DTC the T/6 quantization and the edges' mismatch.
+pump's nonlinearity; for (c) without a DTC it repeats the uncancelled T/6 column, and the edges'
+mismatch enters the simulation's "deterministic, all".
 "gain error x uncancelled": 2 % of the uncancelled column (the equation). "deterministic, all": the
 simulation with rounding, gain error and INL together, and the word where it is worst.
 
@@ -119,7 +120,7 @@ each, 45 um^2 and 15 fF a bit, activity 0.5, at 50 MHz):
   range; 127 unit cells of 4 um^2 and 150 um^2 for the stage and the sampler. Its gain g by
   sign-sign LMS on the sampler's EARLY against sign(e).
 - Charge DAC: capacitors C = slope x range / (VDD/2) (slope 50.6 uA, tt at 0.9 V, extracted:
-  pll_pfdcp's page, static phase error table), C VDD^2 x 50 MHz, and a reference buffer of 50 uA
+  the pll_pfdcp page, section "Extracted against schematic"), C VDD^2 x 50 MHz, and a reference buffer of 50 uA
   that settles in 10 ns; units below the MIM's minimum, so 4 times the MIM area at 2 fF/um^2. Its
   gain must follow the pump's slope, which moves 22 to 82 uA with corner and control voltage
   (same table): an LMS against the detector's sign.
@@ -182,7 +183,9 @@ and 2 at the top.
 
 DTC on REF after MASH 1-1, step 40 ps (the estimate's upper end), gain error 2 %, INL 0.5 % of the
 DTC's full range (25 ps over 127 x 40 ps), worst of each corner's two crossovers, of 1 and 0.8 GHz,
-of 47.4 and 61.4 deg and of the six words. "gain error allowed": the gain error that leaves the
+of 47.4 and 61.4 deg and of the six words. Every word is taken at both 1 GHz and 0.8 GHz (the
+oscillator period scales the uncancelled error; the words themselves run at 0.8 to 1.1 GHz), so
+the 0.8 GHz figures bound them. "gain error allowed": the gain error that leaves the
 RSS at 15 ps, least over the same cases.
 
 Code rounded (as the interfaces state it today): misses -40 dBc at every corner.
