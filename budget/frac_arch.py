@@ -20,8 +20,12 @@ Equations (all one-sided densities, integrated from 10 kHz to 25 MHz):
   neighbouring bins, else the largest bin's level is printed as an upper bound.
 
 The modulators (16-bit fraction, fixed-seed LSB dither on MASH; the first order without dither) and
-the cancellations are simulated over 2^17 reference cycles. Everything typed in here names its
-source in the constant's comment. Run: python3 budget/frac_arch.py (the note's tables: --markdown).
+the cancellations are simulated over 2^17 reference cycles at the model bench's words (spread
+spectrum included), each figure the worst over the words and over the phase margin's two ends. The
+DTC's code is taken three ways: rounded, round(g (e + 1)); dithered, floor(g (e + 1) + u); and
+from a dithered first-order requantizer. Everything typed in here names its source in the
+constant's comment. Run: python3 budget/frac_arch.py (the note's tables: --markdown; about 5
+minutes on one core). Exit status 1 when the script's check (the reference table) differs.
 """
 
 import argparse
@@ -565,7 +569,8 @@ def main(argv=None):
     args = ap.parse_args(argv)
     ok = True
     table = reference_table()
-    print("check: uncancelled modulator jitter (ps rms, 1 GHz, k = 3.2, PM %.1f deg)" % pm_of_k(3.2))
+    print("check: uncancelled modulator jitter (ps rms, 1 GHz, k = 3.2, PM %.1f deg)"
+          % pm_of_k(3.2))
     for m, vals in table.items():
         ref = REFERENCE_PS[m]
         good = all(abs(v - r) <= 1.0 for v, r in zip(vals, ref))
@@ -580,11 +585,13 @@ def main(argv=None):
         rows = comparison(fc_w, k, code_mode=mode)
         print(f"\ncandidates, {how}: fc = {fc_w / 1e6:.2f} MHz, worst of PM {PM_MIN_DEG} and "
               f"{PM_MAX_DEG} deg (k = {k[0]:.2f}, {k[1]:.2f}), 1 GHz, {DTC_BITS} bits over each "
-              f"order's range, gain error {GAIN_ERROR:.0%}, INL bow {INL_FRACTION:.1%} of the range, "
+              f"order's range, gain error {GAIN_ERROR:.0%}, "
+              f"INL bow {INL_FRACTION:.1%} of the range, "
               f"random part {rnd} ps, worst of the words")
         if args.markdown:
             print("\n| | candidate | uncancelled (ps) | without gain error and INL (ps) | "
-                  "gain error x uncancelled (ps) | deterministic, all (ps) | RSS with random (ps) | "
+                  "gain error x uncancelled (ps) | deterministic, all (ps) | "
+                  "RSS with random (ps) | "
                   "largest spur (dBc) | power (uW) | area (um^2) |")
             print("|---|---|---|---|---|---|---|---|---|---|")
         for r in rows:
@@ -608,7 +615,8 @@ def main(argv=None):
     for mode, how in modes.items():
         print(f"\nchosen: DTC on REF after MASH 1-1, {how}; at each corner (worst of its two "
               f"crossovers and of 1 and 0.8 GHz; DTC step {DTC_STEP_PS[1]} ps, gain error "
-              f"{GAIN_ERROR:.0%}, INL {INL_FRACTION:.1%} of its range, PM {PM_MIN_DEG}..{PM_MAX_DEG} deg)")
+              f"{GAIN_ERROR:.0%}, INL {INL_FRACTION:.1%} of its range, "
+              f"PM {PM_MIN_DEG}..{PM_MAX_DEG} deg)")
         res = corner_residuals(code_mode=mode)
         if args.markdown:
             print("\n| corner | fc (MHz) | at | deterministic (ps) | random (ps) | RSS (ps) | "
@@ -622,8 +630,9 @@ def main(argv=None):
                      f"{w['det0']:.2f} / {w['spur0'][0]:.1f}", fmt_spur(w["spur"]),
                      "meets" if meets else "misses", f"{w['gain_allowed']:.1%}"]
             print(("| " + " | ".join(cells) + " |") if args.markdown else "  " + "; ".join(cells))
-        print(f"\nthe same block ({mode}) against the INL bow's peak (ps), fc {fc_w / 1e6:.2f} MHz, "
-              f"PM {PM_MIN_DEG}..{PM_MAX_DEG} deg, random {rnd} ps, gain error {GAIN_ERROR:.0%}: RSS ps / spur dBc")
+        print(f"\nthe same block ({mode}) against the INL bow's peak (ps), "
+              f"fc {fc_w / 1e6:.2f} MHz, PM {PM_MIN_DEG}..{PM_MAX_DEG} deg, random {rnd} ps, "
+              f"gain error {GAIN_ERROR:.0%}: RSS ps / spur dBc")
         for step_ps in (dtc_range_check()["least_step_ps"], DTC_STEP_PS[1]):
             for f0 in (1e9, 0.8e9):
                 sc = inl_scan(fc_w, k, rnd, step_ps, f0, code_mode=mode)
