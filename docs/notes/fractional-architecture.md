@@ -43,9 +43,10 @@ the modulator's sequence, not a circuit simulation; what is assumed is said wher
   jitter budget's estimate, each corner's worst N, sign-off run of 960da94); the candidates' table
   uses the largest, 5.134 ps. The total is the root sum of squares against the specification's
   15 ps; spurs against -40 dBc.
-- The DTC's step: 15..40 ps over the corners, an estimate until the DTC's own bench measures it
-  (no measured figure existed when this was run). The corner table uses 40 ps (the residue grows
-  with the step); the range check uses 15 ps.
+- The DTC's step: 15..40 ps over the corners, an estimate until the DTC's own bench measures it.
+  When this was run, pll_dtc's schematic header gave no measured step yet (its ramp resistor is
+  sized for "about 20 ps at ff (1.89 V, -40 C) so that 127 steps exceed 2.6 ns there"). The corner
+  table uses 40 ps (the residue grows with the step); the range check uses the least step.
 - The pump's nonlinearity, for the charge DAC: the slope falls 4 to 9 times between 0 and +-2 ns
   and its two sides differ by up to 3.7 times at ss, -40 C (the review's sweep of the extracted
   pll_pfdcp into a 20 pF hold capacitor, offsets -2 to +2 ns). Modelled as a slope
@@ -229,7 +230,8 @@ and 0.8 GHz 8.56 / -56.9 at 10 ps and 9.31 / -53.9 at 60 ps. So the INL may reac
 - MASH 1-1 needs two oscillator periods: 2.50 ns at 0.8 GHz, 2.6 ns with margin. 127 steps of
   15..40 ps span 1.91..5.08 ns: 2.6 ns needs a step of at least 20.5 ps at the fastest corner
   (script run, range check), so a 15 ps step would not reach it; with the requantizer's 4 codes
-  of excursion, 2.6 ns over 123 codes: a step of at least 21.1 ps.
+  of excursion, 2.6 ns over 123 codes: a step of at least 21.1 ps at the fastest corner (pll_dtc's
+  aim of about 20 ps at ff sits at that edge).
 - Moduli each modulator needs (the structure's bound: y = M - int(x) in -1..2 for MASH 1-1, -3..4
   for MASH 1-1-1; in brackets what 2^15 cycles of the simulation reached), spread spectrum 0.5 %
   down: MASH 1-1 at N.F = 16.0: 14..18 (14..17), at 22.0: 20..24 (20..23); MASH 1-1-1 at 16.0:
