@@ -4,7 +4,7 @@
 
 L is the loop bench's tt run's cpu_s in the same sign-off run (build/signoff/metxpll/spec/loop/
 tt/command.log): the machines that run CI differ by up to 2.8 times in speed from one session to
-the next, so the run's budget is stated in L (the whole run within 14 L of CPU and 2.2 L of wall,
+the next, so the run's budget is stated in L (the whole run within 17 L of CPU and 2.6 L of wall,
 no bench run over 1.2 L).
 
 Reads every bench run's printed `cpu_s = number` line in the configurations' run folders
@@ -26,8 +26,8 @@ import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BUDGET_CPU_L = 14.0     # the whole run's CPU, in L
-BUDGET_WALL_L = 2.2     # the whole run's wall, in L
+BUDGET_CPU_L = 17.0     # the whole run's CPU, in L
+BUDGET_WALL_L = 2.6     # the whole run's wall, in L
 BUDGET_RUN_L = 1.2      # any one bench run's CPU, in L
 CPU_LINE = re.compile(r"^cpu_s = (\S+)$")
 

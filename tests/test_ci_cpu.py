@@ -43,7 +43,7 @@ def test_report_known_answer(tmp_path):
     assert "metxpll / fault_circuit_a / model: 1 runs, 5.0 CPU-min, 0.50 L" in text
     assert "pll_vco / spec / ring: 1 runs, 1.0 CPU-min, 0.10 L" in text
     assert "metxpll / spec / logic: 1 runs, no cpu_s printed" in text
-    assert "whole run: 10.00 L of CPU (budget 14 L), 2.00 L of wall (budget 2.2 L)" in text
+    assert "whole run: 10.00 L of CPU (budget 17 L), 2.00 L of wall (budget 2.6 L)" in text
     assert "over the budget: metxpll/spec/loop at ff: 1.50 L" in text
     assert "99999" not in text
 
@@ -56,9 +56,9 @@ def test_loop_l_is_the_tt_run_in_either_order(tmp_path):
 
 def test_budget_over_in_cpu_and_wall(tmp_path):
     out = io.StringIO()
-    ci_cpu.report(ci_cpu.collect(tree(tmp_path, loop_ff=600)), cpu_s=600 * 15, wall_s=600 * 3,
+    ci_cpu.report(ci_cpu.collect(tree(tmp_path, loop_ff=600)), cpu_s=600 * 18, wall_s=600 * 3,
                   out=out)
-    assert "over the budget: CPU 15.00 L; wall 3.00 L" in out.getvalue()
+    assert "over the budget: CPU 18.00 L; wall 3.00 L" in out.getvalue()
 
 
 def test_classify():

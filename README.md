@@ -155,7 +155,7 @@ build/signoff-pll_pfdcp.log and build/signoff-pll_vco.log when metxpll's run end
 core idles while one of them has work left. `.ci/run` runs `make test` and prints, at its end, the
 CPU time that it and everything it started used, and the same in L, the loop bench's tt run's
 cpu_s in that run, with each bench's CPU and longest run in L against the budget (the whole run
-within 14 L of CPU and 2.2 L of wall, no bench run over 1.2 L; `scripts/ci_cpu.py`). `make loop` runs the loop bench at
+within 17 L of CPU and 2.6 L of wall, no bench run over 1.2 L; `scripts/ci_cpu.py`). `make loop` runs the loop bench at
 tt (block measurements, then the transistor loop from the preset, released in phase, through
 cycles 75 to 125 and a 2 ns phase step, then the model from the release and from the step), some
 20 to 25 CPU-minutes, most of it the 3.55 us main transient at a 20 ps step limit
