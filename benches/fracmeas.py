@@ -1,0 +1,384 @@
+"""Measurements of the fractional-N and spread-spectrum runs of the model (model/tb_frac.sv).
+
+The run's log (parse_frac) holds, for every rising reference edge k after the release of rst_n,
+  E k t_ref phi word d locked g
+  t_ref   the edge's time (s)
+  phi     the oscillator's phase at that instant, in cycles: its rising edges counted (edge m at
+          phase m), the fraction interpolated linearly in time between the two edges around it
+          (0 while the ring stands still)
+  word    the modulator's input of that reference cycle, N + F / 2^16 plus the spread-spectrum
+          offset (<= 0), in oscillator periods a reference cycle
+  d       the detector's offset of that cycle, DREF - FB (s): the delayed reference's rising edge
+          at the detector and the feedback edge nearest it within half a reference period, or nan
+          when there is none
+  locked  the logic's locked output at the edge (0 or 1)
+  g       the DTC gain in use (codes per oscillator period)
+and "key value" lines: SUMMARY_KEYS.
+
+Figures (each function raises ValueError on an input it can't measure; nothing returns a default):
+  lock_point      the lock point of a fractional run: the earliest reference edge at or after the
+                  last rise of locked (locked high from there to the end) from which every later
+                  cycle's detector offset d is paired and lies within a band of LOCK_BAND_S plus
+                  one DTC step (the delayed reference moves on the DTC's grid), the run going on
+                  at least LOCK_HOLD cycles past it. The cold start's lock time is that edge's time
+                  less the release, so the band search, the gain step and the DTC's calibration
+                  (until the offsets settle) are all inside it.
+  phase_error     the oscillator's phase against the ideal clock, whose phase at edge k is the
+                  cumulative sum of the commanded words up to edge k - D, plus a linear phase
+                  a + b k: the integer pipeline delay D (0..MAX_DELAY cycles) and a, b fitted by
+                  least squares (the delay of least rms; on a tie the least delay)
+  spectrum        the one-sided phase spectrum (rad^2/Hz) of the phase error, Hann window,
+                  sampled at the reference (50 MS/s): S_k = 2 |X_k|^2 / (fs sum w^2)
+  jitter_rms_s    the integrated rms jitter from F_LO to F_HI (10 kHz..25 MHz) at the output
+                  frequency (the mean word x fref), s
+  largest_spur    the largest line from F_LO to F_HI: a local peak of S whose LINE_BINS bins
+                  either side hold LINE_DB more than the local floor (the median of S over
+                  FLOOR_BINS bins either side, the line's own bins left out); its power the sum of
+                  S df over those bins less the floor's, in dBc 10 log10(P / 2) (a sine phase
+                  modulation of A rad gives 20 log10(A / 2)). With no line above the floor, the
+                  largest peak's whole power over its bins, a bound, flagged as no line.
+  ssc_profile     the output frequency averaged over successive windows of SSC_WINDOW cycles
+                  (1 us), against the nominal N.F x fref in ppm
+  ssc_figures     over the first SSC_PERIODS (three) periods of the triangle in the record: the
+                  least (down) and greatest (up) window average, ppm, and the triangle's rate (Hz)
+                  from its crossings of the mid level (hysteresis a quarter of the swing), rising
+                  and falling crossings each a series t0 + i P fitted by least squares
+"""
+
+import math
+
+import numpy as np
+
+F_REF = 50e6
+F_LO, F_HI = 1e4, 25e6          # the jitter's and the spurs' band
+MIN_FFT = 2 ** 13               # cycles of a spectrum at least (6.1 kHz bins at 50 MS/s)
+MAX_DELAY = 16                  # the pipeline delays phase_error tries, cycles
+LOCK_BAND_S = 20e-12            # the integer mode's lock band (pll_lockmon's BAND_S)
+LOCK_HOLD = 50                  # cycles the run goes on past a lock point at least
+LINE_BINS = 3                   # a line's bins either side of its peak (Hann: > 99.9 % of it)
+FLOOR_BINS = 40                 # the local floor's bins either side of a peak
+LINE_DB = 10.0                  # a line stands this far above the local floor
+SSC_WINDOW = 50                 # cycles of a frequency window (1 us at 50 MHz)
+SSC_PERIODS = 3                 # periods of the triangle the figures take
+PERIOD_TOL = 1e-3               # a reference period may differ this much (relative) from 1 / fref
+
+SUMMARY_KEYS = ("release_s", "locked_rise_s", "locked_end", "band", "trim", "dcnt", "ecnt",
+                "g_final", "dtc_step_s", "assertions", "n_reg", "f_reg", "ssc")
+
+
+def _finite(x, name):
+    try:
+        v = float(x)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: not a number ({x!r})") from None
+    if not math.isfinite(v):
+        raise ValueError(f"{name}: not finite ({x!r})")
+    return v
+
+
+def parse_frac(text, fref=F_REF):
+    """The run's log as a dict: every key of SUMMARY_KEYS (floats; locked_rise_s may be inf: no
+    rise, or locked low at the end) and arrays k, t_ref, phi, word, d, locked, g. ValueError on a
+    missing, repeated, unknown or garbled line, no E line, k not counting up from 0 by one (a
+    missing or swapped edge), a reference period off 1 / fref by more than PERIOD_TOL, phi
+    falling, or a word, gain or locked value that is not finite (or not 0 / 1)."""
+    out, rows = {}, []
+    for no, line in enumerate(text.splitlines(), 1):
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        w = s.split()
+        if w[0] == "E":
+            if len(w) != 8:
+                raise ValueError(f"frac log line {no}: {s!r}: E k t_ref phi word d locked g expected")
+            try:
+                rows.append([float(x) for x in w[1:]])
+            except ValueError:
+                raise ValueError(f"frac log line {no}: {s!r}: a garbled number") from None
+            continue
+        if len(w) != 2 or w[0] not in SUMMARY_KEYS or w[0] in out:
+            raise ValueError(f"frac log line {no}: {s!r}")
+        if w[0] == "locked_rise_s" and w[1] == "inf":
+            out[w[0]] = math.inf
+        else:
+            out[w[0]] = _finite(w[1], w[0])
+    missing = [k for k in SUMMARY_KEYS if k not in out]
+    if missing:
+        raise ValueError(f"frac log: missing {missing}")
+    if not rows:
+        raise ValueError("frac log: no E line")
+    a = np.array(rows)
+    k = a[:, 0]
+    if not np.array_equal(k, np.arange(len(rows))):
+        raise ValueError("frac log: k does not count up from 0 by one (a missing or swapped edge)")
+    for col, name in ((1, "t_ref"), (2, "phi"), (3, "word"), (5, "locked"), (6, "g")):
+        if not np.all(np.isfinite(a[:, col])):
+            raise ValueError(f"frac log: {name} not finite")
+    per = np.diff(a[:, 1])
+    if per.size and np.max(np.abs(per * fref - 1)) > PERIOD_TOL:
+        raise ValueError("frac log: a reference period is not 1 / fref (a missing or swapped edge)")
+    if np.any(np.diff(a[:, 2]) < 0):
+        raise ValueError("frac log: the oscillator's phase falls")
+    if not np.all(np.isin(a[:, 5], (0.0, 1.0))):
+        raise ValueError("frac log: locked is not 0 or 1")
+    out.update(k=k.astype(int), t_ref=a[:, 1], phi=a[:, 2], word=a[:, 3], d=a[:, 4],
+               locked=a[:, 5].astype(int), g=a[:, 6])
+    return out
+
+
+def lock_point(d, locked, dtc_step, band=LOCK_BAND_S, hold=LOCK_HOLD):
+    """Index of the lock point (module docstring) in the arrays d (s, nan unpaired) and locked
+    (0/1), or None when there is none. dtc_step: the DTC's step (s, >= 0)."""
+    d = np.asarray(d, dtype=float)
+    locked = np.asarray(locked)
+    if d.ndim != 1 or d.size != locked.size or d.size == 0:
+        raise ValueError("lock_point: d and locked must be equal 1-D arrays")
+    step = _finite(dtc_step, "dtc_step")
+    if step < 0:
+        raise ValueError("lock_point: a negative DTC step")
+    width = band + step
+    found = None
+    mx, mn = -math.inf, math.inf
+    for k in range(d.size - 1, -1, -1):
+        if locked[k] != 1 or not math.isfinite(d[k]):
+            break
+        mx, mn = max(mx, d[k]), min(mn, d[k])
+        if mx - mn > width:
+            break
+        if d.size - 1 - k >= hold:
+            found = k
+    return found
+
+
+def phase_error(phi, word, max_delay=MAX_DELAY):
+    """(theta, delay): the phase error (cycles) of phi against the ideal clock of the words
+    (module docstring), theta[k] for every k of the record (the first max_delay edges included,
+    their ideal phase the sum of the words before them), and the fitted delay. ValueError on
+    unequal or short records, non-finite values, or a step of theta over half a cycle between two
+    edges (an oscillator edge lost or doubled)."""
+    phi = np.asarray(phi, dtype=float)
+    word = np.asarray(word, dtype=float)
+    if phi.ndim != 1 or phi.size != word.size or phi.size < max_delay + 16:
+        raise ValueError(f"phase_error: phi and word must be equal records of at least "
+                         f"{max_delay + 16} edges")
+    if not (np.all(np.isfinite(phi)) and np.all(np.isfinite(word))):
+        raise ValueError("phase_error: non-finite values")
+    n = phi.size
+    cum = np.concatenate([[0.0], np.cumsum(word)])       # cum[j] = sum of word[0..j-1]
+    kk = np.arange(n, dtype=float)
+    design = np.column_stack([np.ones(n), kk - kk.mean()])
+    best = None
+    for delay in range(max_delay + 1):
+        # ideal phase at edge k: the words of cycles before k - delay (the first edges take the
+        # first word for the cycles before the record)
+        idx = np.arange(n) - delay
+        ideal = np.where(idx >= 0, cum[np.clip(idx, 0, n)], idx * word[0])
+        r = phi - ideal
+        coef, *_ = np.linalg.lstsq(design, r, rcond=None)
+        theta = r - design @ coef
+        rms = float(np.sqrt(np.mean(theta ** 2)))
+        if best is None or rms < best[0] * (1 - 1e-9) - 1e-15:
+            best = (rms, theta, delay)
+    theta = best[1]
+    if np.max(np.abs(np.diff(theta))) > 0.5:
+        raise ValueError("phase_error: the phase error steps by over half a cycle between two "
+                         "edges (an oscillator edge lost or doubled)")
+    return theta, best[2]
+
+
+def spectrum(theta_rad, fs=F_REF):
+    """(f, S): the one-sided phase spectrum (rad^2/Hz) of theta_rad (module docstring), f > 0 up
+    to fs / 2."""
+    x = np.asarray(theta_rad, dtype=float)
+    if x.ndim != 1 or x.size < 64 or not np.all(np.isfinite(x)):
+        raise ValueError("spectrum: a finite record of at least 64 samples expected")
+    fs = _finite(fs, "fs")
+    w = np.hanning(x.size + 2)[1:-1]                    # no zero end points
+    xw = (x - np.mean(x)) * w
+    spec = np.fft.rfft(xw)
+    s = 2 * np.abs(spec) ** 2 / (fs * np.sum(w ** 2))
+    f = np.arange(s.size) * fs / x.size
+    return f[1:], s[1:]
+
+
+def _band(f, f_lo, f_hi):
+    sel = (f >= f_lo) & (f <= f_hi)
+    if np.count_nonzero(sel) < 2:
+        raise ValueError(f"the spectrum has fewer than two bins in {f_lo:g}..{f_hi:g} Hz")
+    return sel
+
+
+def jitter_rms_s(f, s, f_out, f_lo=F_LO, f_hi=F_HI):
+    """rms jitter (s) at f_out of the spectrum (f, S) from f_lo to f_hi: sqrt(sum S df) / (2 pi
+    f_out), df the bin width."""
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(s, dtype=float)
+    f_out = _finite(f_out, "f_out")
+    if f_out <= 0 or f.size < 2 or f.size != s.size:
+        raise ValueError("jitter_rms_s: bad spectrum or output frequency")
+    df = f[1] - f[0]
+    sel = _band(f, f_lo, f_hi)
+    return math.sqrt(float(np.sum(s[sel])) * df) / (2 * math.pi * f_out)
+
+
+def largest_spur(f, s, f_lo=F_LO, f_hi=F_HI, line_db=LINE_DB, line_bins=LINE_BINS,
+                 floor_bins=FLOOR_BINS):
+    """(dbc, f_spur, is_line) of the largest spur from f_lo to f_hi (module docstring)."""
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(s, dtype=float)
+    if f.size < 2 * (line_bins + floor_bins) or f.size != s.size or not np.all(np.isfinite(s)):
+        raise ValueError("largest_spur: a finite spectrum of enough bins expected")
+    df = f[1] - f[0]
+    sel = np.flatnonzero(_band(f, f_lo, f_hi))
+    best_line, best_any = None, None
+    for k in sel:
+        lo, hi = max(0, k - line_bins), min(s.size, k + line_bins + 1)
+        if s[k] < np.max(s[lo:hi]) or (k > 0 and s[k] == s[k - 1]):
+            continue                                       # not the peak of its bins
+        power = float(np.sum(s[lo:hi])) * df
+        around = np.concatenate([s[max(0, k - line_bins - floor_bins):lo],
+                                 s[hi:min(s.size, hi + floor_bins)]])
+        floor = float(np.median(around)) if around.size else 0.0
+        excess = power - floor * df * (hi - lo)
+        if best_any is None or power > best_any[0]:
+            best_any = (power, f[k])
+        if excess > 0 and power >= floor * df * (hi - lo) * 10 ** (line_db / 10):
+            if best_line is None or excess > best_line[0]:
+                best_line = (excess, f[k])
+    if best_line is not None:
+        return 10 * math.log10(best_line[0] / 2), float(best_line[1]), True
+    if best_any is None or best_any[0] <= 0:
+        raise ValueError("largest_spur: no peak in the band")
+    return 10 * math.log10(best_any[0] / 2), float(best_any[1]), False
+
+
+def tail(n, count):
+    """The last count indices of a record of n (count a power of two at least MIN_FFT, at most n):
+    a slice. ValueError when n < MIN_FFT."""
+    if n < MIN_FFT:
+        raise ValueError(f"{n} cycles after the lock point: a spectrum needs {MIN_FFT}")
+    size = 2 ** int(math.floor(math.log2(min(n, count))))
+    return slice(n - size, n)
+
+
+def word_figures(log, fref=F_REF, cycles=None):
+    """The figures of one fractional run (parse_frac's dict): a dict with lock_k (None without a
+    lock point), lock_time_s (inf without), and, from the lock point on, delay (cycles),
+    f_out (Hz), jitter_s, spur_dbc, spur_hz, spur_is_line, d_min_s, d_max_s (the detector's
+    offsets in lock), g_first_lock / g_end (the gain at the lock point and at the end), and the
+    spectrum (f, S) over the last power-of-two count of cycles of the record (at most cycles,
+    default all). ValueError when there is no lock point, or too short a record after it."""
+    k_lock = lock_point(log["d"], log["locked"], log["dtc_step_s"])
+    res = {"lock_k": k_lock, "lock_time_s": math.inf if k_lock is None else
+           float(log["t_ref"][k_lock] - log["release_s"])}
+    if k_lock is None:
+        raise ValueError("no lock point in the run (the detector's offsets never settle with "
+                         "locked high)")
+    n = log["k"].size - k_lock
+    sl = tail(n, n if cycles is None else cycles)
+    phi = log["phi"][k_lock:][sl]
+    word = log["word"][k_lock:][sl]
+    theta, delay = phase_error(phi, word)
+    f_out = float(np.mean(word)) * fref
+    f, s = spectrum(2 * math.pi * theta, fref)
+    dbc, fsp, is_line = largest_spur(f, s)
+    d = log["d"][k_lock:]
+    res.update(delay=delay, f_out=f_out, jitter_s=jitter_rms_s(f, s, f_out), spur_dbc=dbc,
+               spur_hz=fsp, spur_is_line=is_line, d_min_s=float(np.min(d)),
+               d_max_s=float(np.max(d)), g_first_lock=float(log["g"][k_lock]),
+               g_end=float(log["g"][-1]), f=f, s=s, theta=theta, cycles=int(phi.size))
+    return res
+
+
+def ssc_profile(phi, fref=F_REF, f_nom=None, window=SSC_WINDOW):
+    """(t, ppm): the frequency averaged over successive windows of `window` cycles of the phases
+    phi (cycles at successive reference edges), t each window's centre (s from the record's start),
+    ppm against f_nom (Hz). ValueError on a record of fewer than two windows."""
+    phi = np.asarray(phi, dtype=float)
+    f_nom = _finite(f_nom, "f_nom")
+    if phi.ndim != 1 or phi.size < 2 * window + 1 or not np.all(np.isfinite(phi)) or f_nom <= 0:
+        raise ValueError("ssc_profile: a finite record of at least two windows expected")
+    starts = np.arange(0, phi.size - window, window)
+    freq = (phi[starts + window] - phi[starts]) * fref / window
+    t = (starts + window / 2) / fref
+    return t, (freq / f_nom - 1) * 1e6
+
+
+def _crossings(t, y, level, hyst, rising):
+    """Times where y crosses level (upwards when rising), armed after it was hyst beyond it."""
+    out, armed = [], False
+    for i in range(1, len(y)):
+        if rising:
+            if y[i - 1] < level - hyst:
+                armed = True
+            if armed and y[i - 1] < level <= y[i]:
+                out.append(t[i - 1] + (level - y[i - 1]) * (t[i] - t[i - 1]) / (y[i] - y[i - 1]))
+                armed = False
+        else:
+            if y[i - 1] > level + hyst:
+                armed = True
+            if armed and y[i - 1] > level >= y[i]:
+                out.append(t[i - 1] + (level - y[i - 1]) * (t[i] - t[i - 1]) / (y[i] - y[i - 1]))
+                armed = False
+    return np.array(out)
+
+
+def _rate(t, y):
+    level = 0.5 * (np.max(y) + np.min(y))
+    hyst = 0.25 * (np.max(y) - np.min(y))
+    periods = []
+    for rising in (True, False):
+        c = _crossings(t, y, level, hyst, rising)
+        if c.size >= 2:
+            i = np.arange(c.size)
+            periods.append((float(np.polyfit(i, c, 1)[0]), c.size - 1))
+    if not periods:
+        raise ValueError("ssc: fewer than two crossings of the mid level in either direction")
+    per = sum(p * w for p, w in periods) / sum(w for _, w in periods)
+    return 1.0 / per
+
+
+def ssc_figures(phi, fref=F_REF, f_nom=None, periods=SSC_PERIODS, window=SSC_WINDOW):
+    """{"rate_hz", "down_ppm", "up_ppm", "t", "ppm"} of a spread-spectrum record (module
+    docstring): the rate from the whole profile, then down and up over the windows of the first
+    `periods` periods. ValueError when the record holds fewer than `periods` periods."""
+    t, ppm = ssc_profile(phi, fref, f_nom, window)
+    if np.max(ppm) - np.min(ppm) <= 0:
+        raise ValueError("ssc: the frequency does not move")
+    rate = _rate(t, ppm)
+    span = periods / rate
+    if t[-1] - t[0] + window / fref < span * (1 - 1e-9):
+        raise ValueError(f"ssc: the record holds {(t[-1] - t[0]) * rate:.2f} periods, "
+                         f"{periods} needed")
+    sel = t - t[0] + window / (2 * fref) <= span + 1e-12
+    return {"rate_hz": rate, "down_ppm": float(np.min(ppm[sel])), "up_ppm": float(np.max(ppm[sel])),
+            "t": t, "ppm": ppm}
+
+
+def worst(values, limit_lo=None, limit_hi=None):
+    """The item of values ({name: figure}) nearest its limit: with limit_hi only, the greatest;
+    with limit_lo only, the least; with both, the one of least margin min(v - lo, hi - v).
+    Returns (name, figure). ValueError on no value or no limit."""
+    if not values:
+        raise ValueError("worst: no value")
+    if limit_lo is None and limit_hi is None:
+        raise ValueError("worst: no limit")
+
+    def margin(v):
+        m = math.inf
+        if limit_lo is not None:
+            m = min(m, v - limit_lo)
+        if limit_hi is not None:
+            m = min(m, limit_hi - v)
+        return m
+    name = min(values, key=lambda n: (margin(values[n]), str(n)))
+    return name, values[name]
+
+
+def rss(*parts):
+    """Root sum of squares of finite non-negative parts."""
+    vals = [_finite(p, "rss part") for p in parts]
+    if any(v < 0 for v in vals):
+        raise ValueError("rss: a negative part")
+    return math.sqrt(sum(v * v for v in vals))
+
