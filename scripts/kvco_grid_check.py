@@ -151,7 +151,7 @@ def main(argv=None):
     try:
         for corner in a.corners.split(","):
             fine = read_fine(run_file(a.ring, "ring", corner, "kf.csv"))
-            _, vco, _, _ = blocks.read_params(
+            _, vco, _, _, _ = blocks.read_params(
                 run_file(a.model, "model", corner, "model_params.txt").read_text())
             grids = {code: vc for code, (vc, _) in vco.items()}
             pts = read_lockpoints(run_file(a.model, "model", corner, "lockpoints.csv"))

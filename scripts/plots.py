@@ -105,7 +105,7 @@ def tuning(corner="tt"):
     sys.path.insert(0, str(ROOT / "benches"))
     import blocks  # the parameter file's reader
     folder, command = run_folder("model", corner)
-    _, vco, _, _ = blocks.read_params((folder / "model_params.txt").read_text())
+    _, vco, _, _, _ = blocks.read_params((folder / "model_params.txt").read_text())
     lps = np.atleast_1d(np.genfromtxt(folder / "lockpoints.csv", delimiter=",", names=True))
     if lps.size == 0 or lps.dtype.names is None or "kvco_hz_per_v" not in lps.dtype.names:
         sys.exit(f"plots: {folder}/lockpoints.csv has no lock points")

@@ -205,7 +205,7 @@ def load_run(path, limits=None):
     points, and the band its gain step counts in (gain: {n: m})."""
     folder = run_folder(path)
     text = (folder / "model_params.txt").read_text()
-    scalars, vco, _, lpf = blocks.read_params(text)
+    scalars, vco, _, lpf, _ = blocks.read_params(text)
     if not 0 < scalars["vpre_lo"] < scalars["vpre"]:
         raise ValueError(f"{path}: VPRE_LO {scalars['vpre_lo']} V is not between 0 and VPRE "
                          f"{scalars['vpre']} V")

@@ -689,7 +689,8 @@ def test_params_round_trip(tmp_path):
     # vpre_lo on the line after vpre
     lines = text.splitlines()
     assert lines[lines.index("vpre 0.889") + 1] == "vpre_lo 0.589"
-    s, vco, cp, lpf = blocks.read_params(text)
+    s, vco, cp, lpf, dtc = blocks.read_params(text)
+    assert dtc is None                                    # a file without the DTC
     assert s == pytest.approx(scal)
     assert list(vco) == [5, 31] and vco[5][1][2] == pytest.approx(1.6e9)
     assert cp[0.9][1][0] == pytest.approx(-4e-14)
@@ -735,6 +736,91 @@ def test_params_bad_input(tmp_path):
     with pytest.raises(ValueError):                           # a code without its filter
         blocks.write_params(tmp_path / "q.txt", [], scal, {1: ([0.3], [1e9])},
                             {0.9: ([0, 1e-9], [0, 1e-15])}, {k: LPF[k] for k in range(7)})
+
+
+# the DTC's records (fractional-N mode): 128 delays rising with the code, and the sampler's offset
+DTC = [0.45e-9 + 21.3e-12 * k for k in range(128)]
+
+
+def params_dtc(tmp_path, delays=DTC, why=None):
+    _, scal = params_ok(tmp_path)
+    scal = dict(scal, dtc_early_offset=-12e-12)
+    path = tmp_path / "pd.txt"
+    blocks.write_params(path, ["test"], scal, {5: ([0.3, 1.5], [1.1e9, 1.6e9])},
+                        {0.9: ([-1e-9, 0.0, 1e-9], [-4e-14, 1e-15, 3e-14])}, LPF,
+                        dtc_delay=delays, dtc_why=why)
+    return path, scal
+
+
+def test_params_dtc_round_trip(tmp_path):
+    path, scal = params_dtc(tmp_path)
+    text = path.read_text()
+    lines = text.splitlines()
+    assert "dtc_early_offset -1.2e-11" in lines
+    assert "dtc_delay 0 4.5e-10" in lines and "dtc_delay 127 3.1551e-09" in lines
+    assert sum(ln.startswith("dtc_delay ") for ln in lines) == 128
+    s, _, _, _, dtc = blocks.read_params(text, require_dtc=True)
+    assert s["dtc_early_offset"] == pytest.approx(-12e-12)
+    assert dtc.shape == (128,) and dtc[0] == pytest.approx(0.45e-9)
+    assert dtc[127] - dtc[0] == pytest.approx(127 * 21.3e-12)
+    # a file without the DTC reads where it need not have it, and fails where it must
+    plain = params_ok(tmp_path)[0].read_text()
+    assert blocks.read_params(plain)[4] is None
+    with pytest.raises(ValueError, match="dtc_early_offset"):
+        blocks.read_params(plain, require_dtc=True)
+
+
+def swap_line(text, start, line):
+    """text with its line that starts with start replaced by line (exactly one such line)."""
+    lines = text.splitlines()
+    hits = [i for i, ln in enumerate(lines) if ln.startswith(start)]
+    assert len(hits) == 1
+    lines[hits[0]] = line
+    return "\n".join(lines) + "\n"
+
+
+def test_params_dtc_bad(tmp_path):
+    path, scal = params_dtc(tmp_path)
+    text = path.read_text()
+    for bad in (text.replace("dtc_delay 64 ", "dtc_delay 200 "),           # code out of range
+                text.replace("dtc_delay 64 ", "dtc_delay 63 "),            # repeated, 64 missing
+                "\n".join(ln for ln in text.splitlines() if not ln.startswith("dtc_delay 127")),
+                text.replace("dtc_early_offset -1.2e-11\n", ""),           # the offset missing
+                "\n".join(ln for ln in text.splitlines() if not ln.startswith("dtc_delay")),
+                swap_line(text, "dtc_delay 5 ", "dtc_delay 5 5e-10x"),      # garbled
+                swap_line(text, "dtc_delay 5 ", "dtc_delay 5 nan"),         # not finite
+                swap_line(text, "dtc_delay 5 ", "dtc_delay 5 -1e-10"),      # not positive
+                swap_line(text, "dtc_delay 70 ", "dtc_delay 70 1e-10"),     # falls, no reason
+                swap_line(text, "dtc_delay 7 ", "dtc_delay 7 1e-10 2e-10")):  # a field too many
+        with pytest.raises(ValueError):
+            blocks.read_params(bad)
+    # the writer: 128 finite rising delays, the offset with the table and not without it
+    for delays in (DTC[:127], DTC + [4e-9], DTC[:5] + [float("nan")] + DTC[6:],
+                   DTC[:5] + [0.0] + DTC[6:], DTC[:64] + [DTC[62]] + DTC[65:]):
+        with pytest.raises(ValueError):
+            params_dtc(tmp_path, delays)
+    _, plain = params_ok(tmp_path)
+    with pytest.raises(ValueError, match="dtc_early_offset"):
+        blocks.write_params(tmp_path / "q.txt", [], plain, {1: ([0.3], [1e9])},
+                            {0.9: ([0, 1e-9], [0, 1e-15])}, LPF, dtc_delay=DTC)
+    with pytest.raises(ValueError, match="unknown"):
+        blocks.write_params(tmp_path / "q.txt", [], dict(plain, dtc_early_offset=0.0),
+                            {1: ([0.3], [1e9])}, {0.9: ([0, 1e-9], [0, 1e-15])}, LPF)
+
+
+def test_params_dtc_fall_with_its_reason(tmp_path):
+    delays = DTC[:64] + [DTC[63] - 3e-12] + DTC[65:]          # a step down at the carry to 64
+    with pytest.raises(ValueError, match="64"):
+        params_dtc(tmp_path, delays)
+    path, _ = params_dtc(tmp_path, delays, why="measured so at the corner (the major carry)")
+    text = path.read_text()
+    assert "# dtc_delay does not rise at code(s) 64: measured so at the corner" in text
+    dtc = blocks.read_params(text, require_dtc=True)[4]
+    assert dtc[64] < dtc[63]
+    # the same table without the writer's comment fails
+    with pytest.raises(ValueError, match="does not rise"):
+        blocks.read_params("\n".join(ln for ln in text.splitlines()
+                                      if not ln.startswith("# dtc_delay")))
 
 
 # ------------------------------------------------------------------ model outputs

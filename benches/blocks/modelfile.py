@@ -1,7 +1,8 @@
 """The model's parameter file and its runs in Icarus (the model, the pump alone, the trim rule).
 
 write_params / read_params: the model parameter file (plain text, one record a line; the filter
-as one lpf_rc record a trim code).
+as one lpf_rc record a trim code; the DTC of the fractional-N mode as one dtc_delay record a code,
+0..127, and the scalar dtc_early_offset).
 run_model: the real-number model's runs in Icarus (iverilog -g2012 then vvp), failing on a
 non-zero exit, a MODEL_ERROR line or no MODEL_DONE. write_pump_params and model_beats: the model's
 detector and pump alone at a steady frequency error (model/tb_beat.sv), from a pump-only file. rule_trims: the logic's trim rule run in Icarus
@@ -27,18 +28,54 @@ from .base import _finite  # noqa: E402,F401
 
 # ---------------------------------------------------------------------------------------- parameter file
 
-SCALAR_KEYS = ("fref", "vdd", "vpre", "vpre_lo", "r_pre", "tau_vpre", "vco_start", "div_delay", "restart_setup")
+DTC_SCALARS = ("dtc_early_offset",)  # the DTC's sampler: EARLY = 1 when FB rises more than this
+                                    # before DREF (s, either sign)
+SCALAR_KEYS = ("fref", "vdd", "vpre", "vpre_lo", "r_pre", "tau_vpre", "vco_start", "div_delay",
+               "restart_setup") + DTC_SCALARS
+DTC_CODES = 128                     # pll_dtc's codes 0..127 (D6..D0)
+DTC_MAX_DELAY = 20e-9               # a dtc_delay beyond this (a reference period) is no DTC's delay
 
 
-def write_params(path, comments, scalars, vco, cp, lpf):
-    """Write the model parameter file. scalars: every key of SCALAR_KEYS; vco: {band: (vc, f)}
-    with vc rising; cp: {vc: (d, q)} with d rising; lpf: {trim code: (R, C1, C2)} for every code
-    of TRIMS. Raises ValueError on a missing or extra key or code, a non-finite or non-positive
-    filter figure, a band outside 0..31 or points that do not rise, or vpre_lo not below vpre."""
-    missing = [k for k in SCALAR_KEYS if k not in scalars]
-    extra = [k for k in scalars if k not in SCALAR_KEYS]
+def dtc_falls(delays):
+    """[(code, fall in s)] of every code whose delay is not above the code before's."""
+    d = np.asarray(delays, dtype=float)
+    return [(k, float(d[k - 1] - d[k])) for k in range(1, d.size) if not d[k] > d[k - 1]]
+
+
+def check_dtc(delays, why=None, name="dtc_delay"):
+    """The DTC's delay table as a float array of DTC_CODES values (code 0 first), each finite,
+    positive and under DTC_MAX_DELAY, rising with the code; a table that does not rise passes only
+    with a reason (why: a non-empty string, which the writer puts in the file). ValueError
+    otherwise."""
+    d = np.asarray(delays, dtype=float)
+    if d.ndim != 1 or d.size != DTC_CODES:
+        raise ValueError(f"{name}: {DTC_CODES} delays expected (codes 0..{DTC_CODES - 1}), got "
+                         f"{d.size}")
+    if not np.all(np.isfinite(d)) or np.any(d <= 0) or np.any(d >= DTC_MAX_DELAY):
+        raise ValueError(f"{name}: every delay must be finite, above 0 and under "
+                         f"{DTC_MAX_DELAY * 1e9:g} ns")
+    falls = dtc_falls(d)
+    if falls and not (isinstance(why, str) and why.strip()):
+        raise ValueError(f"{name}: the delay does not rise at code(s) "
+                         + ", ".join(f"{k} ({x * 1e12:.2f} ps down)" for k, x in falls[:8])
+                         + " and no reason is given")
+    return d
+
+
+def write_params(path, comments, scalars, vco, cp, lpf, dtc_delay=None, dtc_why=None):
+    """Write the model parameter file. scalars: every key of SCALAR_KEYS (dtc_early_offset with
+    the DTC's table only); vco: {band: (vc, f)} with vc rising; cp: {vc: (d, q)} with d rising;
+    lpf: {trim code: (R, C1, C2)} for every code of TRIMS; dtc_delay: the DTC's delay at each code
+    0..127 (s, check_dtc; dtc_why the reason, written as a comment, where it does not rise), or
+    None for a file without the fractional mode's DTC (then no dtc_early_offset either). Raises
+    ValueError on a missing or extra key or code, a non-finite or non-positive filter figure, a
+    band outside 0..31 or points that do not rise, vpre_lo not below vpre, or a bad DTC table."""
+    need = [k for k in SCALAR_KEYS if k not in DTC_SCALARS or dtc_delay is not None]
+    missing = [k for k in need if k not in scalars]
+    extra = [k for k in scalars if k not in need]
     if missing or extra:
         raise ValueError(f"write_params: missing {missing}, unknown {extra}")
+    dtc = None if dtc_delay is None else check_dtc(dtc_delay, dtc_why, "write_params: dtc_delay")
     if not 0 < _finite(scalars["vpre_lo"], "vpre_lo") < _finite(scalars["vpre"], "vpre"):
         raise ValueError("write_params: vpre_lo must lie between 0 and vpre")
     if not vco or not cp:
@@ -46,13 +83,18 @@ def write_params(path, comments, scalars, vco, cp, lpf):
     if sorted(lpf) != list(TRIMS):
         raise ValueError(f"write_params: lpf_rc for codes {sorted(lpf)}, expected {list(TRIMS)}")
     lines = [f"# {c}" for c in comments]
-    for k in SCALAR_KEYS:
+    if dtc is not None and dtc_falls(dtc):
+        lines.append(f"# dtc_delay does not rise at code(s) "
+                     + ", ".join(str(k) for k, _ in dtc_falls(dtc)) + f": {dtc_why.strip()}")
+    for k in need:
         lines.append(f"{k} {_finite(scalars[k], k):.9g}")
     for code in TRIMS:
         vals = [_finite(x, f"lpf_rc {code}") for x in lpf[code]]
         if len(vals) != 3 or min(vals) <= 0:
             raise ValueError(f"write_params: lpf_rc {code}: R, C1, C2 must be three positive numbers")
         lines.append(f"lpf_rc {code} " + " ".join(f"{x:.9g}" for x in vals))
+    if dtc is not None:
+        lines += [f"dtc_delay {code} {x:.9g}" for code, x in enumerate(dtc)]
     for band in sorted(vco):
         band_bits(band)
         v, f = (np.asarray(x, dtype=float) for x in vco[band])
@@ -68,19 +110,33 @@ def write_params(path, comments, scalars, vco, cp, lpf):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_params(text):
-    """Parse a parameter file's text (Interface 1): (scalars, vco, cp, lpf) as write_params takes
-    them. ValueError on an unknown key, a missing or repeated scalar or trim code, a record of the
-    wrong length or a garbled number, or a vpre_lo not below vpre."""
-    scalars, vco, cp, lpf = {}, {}, {}, {}
+def read_params(text, require_dtc=False):
+    """Parse a parameter file's text (Interface 1): (scalars, vco, cp, lpf, dtc) as write_params
+    takes them, dtc the DTC's delays at codes 0..127 (an array) or None in a file without them.
+    ValueError on an unknown key, a missing or repeated scalar or trim code, a record of the wrong
+    length or a garbled number, or a vpre_lo not below vpre; and on a DTC table of missing,
+    repeated or out-of-range codes, a bad delay (check_dtc: a table that does not rise needs the
+    writer's comment that says so), a table without dtc_early_offset or the other way round, or
+    (require_dtc) a file without them: the model bench's own file must have them, a file of a run
+    before the fractional mode need not."""
+    scalars, vco, cp, lpf, dtc = {}, {}, {}, {}, {}
+    why = None
     for no, line in enumerate(text.splitlines(), 1):
         s = line.strip()
+        if s.startswith("# dtc_delay does not rise"):
+            why = s
         if not s or s.startswith("#"):
             continue
         w = s.split()
         key = w[0]
         try:
-            if key in SCALAR_KEYS:
+            if key == "dtc_delay":
+                if len(w) != 3 or not re.fullmatch(r"\d{1,3}", w[1]) or int(w[1]) >= DTC_CODES:
+                    raise ValueError(f"dtc_delay CODE SECONDS expected, CODE in 0..{DTC_CODES - 1}")
+                if int(w[1]) in dtc:
+                    raise ValueError("repeated")
+                dtc[int(w[1])] = _finite(w[2], key)
+            elif key in SCALAR_KEYS:
                 if len(w) != 2:
                     raise ValueError("one value expected")
                 if key in scalars:
@@ -113,7 +169,8 @@ def read_params(text):
                 raise ValueError("unknown key")
         except ValueError as exc:
             raise ValueError(f"line {no} ({key}): {exc}") from None
-    missing = [k for k in SCALAR_KEYS if k not in scalars]
+    has_dtc = bool(dtc) or any(k in scalars for k in DTC_SCALARS) or require_dtc
+    missing = [k for k in SCALAR_KEYS if k not in scalars and (has_dtc or k not in DTC_SCALARS)]
     codes = [c for c in TRIMS if c not in lpf]
     if missing or codes or not vco or not cp:
         raise ValueError(f"parameter file: missing {missing or ''}"
@@ -121,7 +178,14 @@ def read_params(text):
                          f"{' cp_q' if not cp else ''}")
     if not 0 < scalars["vpre_lo"] < scalars["vpre"]:
         raise ValueError("parameter file: vpre_lo must lie between 0 and vpre")
-    return scalars, vco, cp, lpf
+    table = None
+    if has_dtc:
+        absent = [c for c in range(DTC_CODES) if c not in dtc]
+        if absent:
+            raise ValueError(f"parameter file: dtc_delay lacks code(s) {absent[:8]}"
+                             f"{' ...' if len(absent) > 8 else ''}")
+        table = check_dtc([dtc[c] for c in range(DTC_CODES)], why, "parameter file: dtc_delay")
+    return scalars, vco, cp, lpf, table
 
 
 # ---------------------------------------------------------------------------------------- model runs
