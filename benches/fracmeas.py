@@ -42,7 +42,8 @@ Figures (each function raises ValueError on an input it can't measure; nothing r
   ssc_figures     over the first SSC_PERIODS (three) periods of the triangle in the record: the
                   least (down) and greatest (up) window average, ppm, and the triangle's rate (Hz)
                   from its crossings of the mid level (hysteresis a quarter of the swing), rising
-                  and falling crossings each a series t0 + i P fitted by least squares
+                  and falling crossings each a series t0 + i P fitted by least squares; a profile
+                  that swings less than SSC_MIN_SWING has no triangle (an error)
 """
 
 import math
@@ -60,6 +61,7 @@ FLOOR_BINS = 40                 # the local floor's bins either side of a peak
 LINE_DB = 10.0                  # a line stands this far above the local floor
 SSC_WINDOW = 50                 # cycles of a frequency window (1 us at 50 MHz)
 SSC_PERIODS = 3                 # periods of the triangle the figures take
+SSC_MIN_SWING = 500.0           # ppm: a profile that swings less has no triangle to measure
 PERIOD_TOL = 1e-3               # a reference period may differ this much (relative) from 1 / fref
 
 SUMMARY_KEYS = ("release_s", "locked_rise_s", "locked_end", "band", "trim", "dcnt", "ecnt",
@@ -343,8 +345,10 @@ def ssc_figures(phi, fref=F_REF, f_nom=None, periods=SSC_PERIODS, window=SSC_WIN
     docstring): the rate from the whole profile, then down and up over the windows of the first
     `periods` periods. ValueError when the record holds fewer than `periods` periods."""
     t, ppm = ssc_profile(phi, fref, f_nom, window)
-    if np.max(ppm) - np.min(ppm) <= 0:
-        raise ValueError("ssc: the frequency does not move")
+    swing = float(np.max(ppm) - np.min(ppm))
+    if not swing >= SSC_MIN_SWING:
+        raise ValueError(f"ssc: the frequency swings {swing:.3g} ppm, under {SSC_MIN_SWING:g}: no "
+                         "triangle")
     rate = _rate(t, ppm)
     span = periods / rate
     if t[-1] - t[0] + window / fref < span * (1 - 1e-9):

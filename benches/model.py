@@ -99,6 +99,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import blocks  # noqa: E402
+import fracmeas  # noqa: E402
 import loopmath  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -109,6 +110,20 @@ FINE = tuple(round(0.4 + 0.1 * k, 3) for k in range(11))
 FINE_SPAN = 0.2                   # fine points within this of each estimated lock point
 COLD_CYCLES = 1050                # reference cycles of a cold-start run (21 us: past the lock-time
                                   # limit of 20 us, so that a start with no lock counts as over it)
+FRAC_WORDS = (                    # the fractional runs: (tag, N register, F, spread spectrum)
+    ("n20f1", 20, 1, 0),          # near-integer, 20 + 2^-16
+    ("n20f16384", 20, 16384, 0),  # a quarter, 20.25
+    ("n20f32768", 20, 32768, 0),  # a half, 20.5
+    ("n21f58982", 21, 58982, 0),  # near the top, 21.9 (F = round(0.9 x 2^16))
+    ("ssc16", 16, 0, 1),          # spread spectrum on at N.F = 16.0
+    ("ssc22", 22, 0, 1))          # and at 22.0
+FRAC_CYCLES = 9400                # reference cycles of a fractional run (188 us): the cold start's
+                                  # 21 us, then 2^13 cycles for the spectrum (6.1 kHz bins), so that a
+                                  # lock point by 24 us leaves a whole spectrum; three periods of the
+                                  # spread spectrum's triangle (95 us at 31.5 kHz) lie inside them
+SSC_LIMITS = {"rate": (30e3, 33e3), "down": (-5000.0, -4000.0), "up": (-250.0, 100.0)}
+                                  # the specification's rows (ssc_rate, ssc_down, ssc_up): only to
+                                  # pick the worst of N = 16 and 22, the value nearest its limit
 TUNE_STEPS = 40                   # time steps a period of a tuning run's fastest level (as the ring
                                   # bench's fine deck; the loop bench's search keeps blocks.STEPS)
 JOBS = 5                          # simulations at once at most, each on a worker of the pool: the
@@ -252,8 +267,10 @@ def measure(env, pool):
     t_pump = spicerun.cpu_seconds()
     wide_jobs = [pool.submit(blocks.steady_tables, env, f"pump_period_{vc:g}V", [vc], fb_high=fb_high)
                  for vc in blocks.WIDE_VCS]
-    fine_jobs = [pool.submit(blocks.pump_tables, env, f"pump_{vc:g}V", [vc], fb_high=fb_high)
+    fine_jobs = [pool.submit(blocks.pump_tables, env, f"pump_{vc:g}V", [vc], fb_high=fb_high,
+                             offsets=blocks.OFFSETS_FRAC)
                  for vc in PUMP_VCS]
+    dtc_job = pool.submit(measure_dtc, env)
     wide, wide_retries = {}, 0
     for tables, _, r in gather(wide_jobs):
         wide.update(tables)
@@ -268,12 +285,39 @@ def measure(env, pool):
     for vc, (d, q) in fine.items():
         zeros[vc], gains[vc] = blocks.pump_gain(d, q)
     restart = restart_job.result()[f"n{n_restart}"]
+    dtc = dtc_job.result()
     return {"pre": pre, "tune": tune, "targets": targets, "tables": tables, "wide": wide,
-            "restart": restart,
+            "restart": restart, "dtc": dtc,
             "gains": gains, "zeros": zeros, "pump_retries": retries + wide_retries, "seam": seam,
             "fb_high": fb_high, "pump_cpu": t_done - t_pump,
             "levels": len(lv1) + len(lv2) + len(lv3), "vco_start": blocks.vco_start(env, waves1),
             "div_delay": blocks.div_delay(env, waves2 + waves3), "rings": (cases, rings)}
+
+
+def measure_dtc(env):
+    """The DTC at the corner (blocks.dtc.measure_dtc: its delay at each code 0..127 and the
+    sampler's offset, on transistors): {"delay": array of 128 s, "early_offset": s, "why": the
+    reason its delay does not rise where it does not, or None}. BenchError when the measurement
+    is missing; ValueError on a table of the wrong size or with a bad delay."""
+    try:
+        from blocks import dtc as dtcmod
+    except ImportError as error:
+        raise spicerun.BenchError(f"the DTC's measurement (benches/blocks/dtc.py) is missing: "
+                                  f"{error}") from None
+    got = dtcmod.measure_dtc(env)
+    delay = np.asarray(got["delay"], dtype=float)
+    early = float(got["early_offset"])
+    if not math.isfinite(early):
+        raise ValueError(f"the DTC's early_offset is {got['early_offset']!r}")
+    falls = blocks.dtc_falls(delay) if delay.size == blocks.DTC_CODES else []
+    why = None
+    if falls:
+        why = ("measured so on transistors at this corner (the DTC's steps unequal there; the "
+               "model takes the table as measured)")
+        print("model: the DTC's delay does not rise at code(s) " + ", ".join(
+            f"{k} ({x * 1e12:.2f} ps down)" for k, x in falls[:8]), file=sys.stderr)
+    blocks.check_dtc(delay, why)
+    return {"delay": delay, "early_offset": early, "why": why}
 
 
 def write_params(env, m, path):
@@ -281,7 +325,7 @@ def write_params(env, m, path):
     scalars = {"fref": blocks.F_REF, "vdd": env["vdd"], "vpre": pre["vpre"],
                "vpre_lo": pre["vpre_lo"], "r_pre": pre["r_pre"],
                "tau_vpre": pre["tau_vpre"], "vco_start": m["vco_start"], "div_delay": m["div_delay"],
-               "restart_setup": m["restart"]["t_miss"]}
+               "restart_setup": m["restart"]["t_miss"], "dtc_early_offset": m["dtc"]["early_offset"]}
     comments = [f"model parameters from the model bench (benches/model.py), corner {env['corner']}, "
                 f"{env['vdd']:g} V, {env['temp']:g} C",
                 "every figure measured on the transistor blocks in this run (pll_pfdcp as the "
@@ -290,10 +334,16 @@ def write_params(env, m, path):
                 f"runs); cp_q at {', '.join(f'{v:g}' for v in PUMP_VCS)} V over +-3 ns (a cycle "
                 f"an offset), those at {', '.join(f'{v:g}' for v in blocks.WIDE_VCS)} V on to "
                 "+-18 ns (steady offsets, the last of two cycles)"]
-    blocks.write_params(path, comments, scalars, m["tune"], m["tables"], pre["lpf"])
-    back = blocks.read_params(path.read_text())[0]       # the file reads back (Interface 1)
-    if "vpre_lo" not in back or abs(back["vpre_lo"] - scalars["vpre_lo"]) > 1e-8:
+    comments.append("dtc_delay: pll_dtc's delay from REF's 50 % crossing at its input to DREF's at "
+                    "pll_pfdcp's input at each code, measured on transistors at the corner "
+                    "(blocks.dtc.measure_dtc)")
+    blocks.write_params(path, comments, scalars, m["tune"], m["tables"], pre["lpf"],
+                        dtc_delay=m["dtc"]["delay"], dtc_why=m["dtc"]["why"])
+    back = blocks.read_params(path.read_text(), require_dtc=True)   # the file reads back (Interface 1)
+    if "vpre_lo" not in back[0] or abs(back[0]["vpre_lo"] - scalars["vpre_lo"]) > 1e-8:
         raise spicerun.BenchError("model_params.txt: vpre_lo did not read back")
+    if np.max(np.abs(back[4] - m["dtc"]["delay"])) > 1e-18:
+        raise spicerun.BenchError("model_params.txt: dtc_delay did not read back")
 
 
 def start_cold(env, params, pool):
@@ -342,6 +392,200 @@ def cold_runs(env, sim, params, ns):
             out[n]["lock_time_s"] = COLD_CYCLES / blocks.F_REF
             out[n]["settle_s"] = math.nan
     return out, asserts
+
+
+def word_of(n, f16):
+    """N.F of a word, oscillator periods a reference cycle."""
+    return n + f16 / 65536
+
+
+def start_frac(env, params, pool):
+    """The fractional runs of FRAC_WORDS (model/tb_frac.sv, the model compiled here once, each
+    word a run on pool, soft assertions); returns a callable that waits for them all and gives
+    ({tag: parsed log (fracmeas.parse_frac)}, assertion lines in the words' order), or raises what
+    the compilation or a run raised."""
+    try:
+        sim = blocks.build_model(env, "tb_frac")
+    except (spicerun.BenchError, ValueError) as error:
+        return deferred(error)
+
+    def one(tag, n, f16, ssc):
+        text, errs = blocks.run_model(env, sim, f"frac_{tag}", params,
+                                      {"n": n, "f16": f16, "ssc": ssc, "cycles": FRAC_CYCLES},
+                                      soft=True)
+        return tag, fracmeas.parse_frac(text), [f"{tag}: {e}" for e in errs]
+    jobs = [pool.submit(one, *w) for w in FRAC_WORDS]
+
+    def result():
+        logs, asserts = {}, []
+        for tag, log, errs in gather(jobs):
+            logs[tag] = log
+            asserts += errs
+        return logs, asserts
+    return result
+
+
+def nearest_n_random(per_n, word):
+    """(N, ps): the budget's random jitter at the integer N nearest the word (of two equally near,
+    the larger figure), N within 16..22."""
+    lo, hi = math.floor(word), math.ceil(word)
+    cands = [k for k in {lo, hi} if abs(k - word) <= 0.5 + 1e-12 and k in per_n]
+    if not cands:
+        raise ValueError(f"the budget has no N near {word:g}")
+    best = min(abs(k - word) for k in cands)
+    near = [k for k in cands if abs(abs(k - word) - best) < 1e-9]
+    k = max(near, key=lambda k: (float(per_n[k]), k))
+    return k, float(per_n[k])
+
+
+def frac_lock_loop(m, band, trim, word):
+    """(crossover Hz, phase margin deg, vlock, kvco, icp, (R, C1, C2)) of the linear loop at the
+    word's lock point in the band the run ended on, with the trim code the logic set there
+    (loopmath.crossover_pm, as the integer lock points)."""
+    band, trim = int(band), int(trim)
+    if band not in m["tune"]:
+        raise ValueError(f"band {band} has no tuning points")
+    v, f = m["tune"][band]
+    target = word * blocks.F_REF
+    if not f[0] <= target <= f[-1]:
+        raise ValueError(f"band {band} does not hold {target / 1e6:.3f} MHz between "
+                         f"{v[0]:g} and {v[-1]:g} V")
+    vl, kv = blocks.lock_point(v, f, target)
+    icp = blocks.gain_at(m["gains"], vl)
+    rc = m["pre"]["lpf"][trim]
+    fc, pm = loopmath.crossover_pm(icp, kv, word, *rc, blocks.F_REF)
+    return fc, pm, vl, kv, icp, rc
+
+
+def write_frac_outputs(env, tag, res, ssc):
+    """The run's spectrum (frac_TAG_spectrum.csv: f, L = 10 log10(S / 2) dBc/Hz) and, with the
+    spread spectrum, its 1 us profile (ssc_TAG.csv: t from the lock point, us; ppm) in the run
+    folder, for the plots."""
+    with open(env["dir"] / f"frac_{tag}_spectrum.csv", "w") as fh:
+        fh.write(f"# model, fractional run {tag}: phase error against the ideal clock, Hann window, "
+                 f"{res['cycles']} cycles at 50 MS/s\nf_hz,l_dbc_hz\n")
+        for f, s in zip(res["f"], res["s"]):
+            fh.write(f"{f:.6g},{10 * math.log10(max(s, 1e-300) / 2):.3f}\n")
+    if ssc is not None:
+        with open(env["dir"] / f"ssc_{tag}.csv", "w") as fh:
+            fh.write(f"# model, spread spectrum {tag}: the output frequency over successive 1 us "
+                     f"windows from the lock point, against N.F x 50 MHz\nt_us,ppm\n")
+            for t, p in zip(ssc["t"], ssc["ppm"]):
+                fh.write(f"{t * 1e6:.4f},{p:.2f}\n")
+
+
+def report_frac(failures, env, m, frac_result, budget_result):
+    """Print the fractional runs' figures (module docstring); what fails goes into failures."""
+    try:
+        logs, asserts = frac_result()
+    except (spicerun.BenchError, ValueError) as error:
+        failures.append(f"fractional runs: {error}")
+        return
+    print(f"frac_assertions = {len(asserts)}")
+    for line in asserts[:20]:
+        print(f"model: fractional run assertion: {line}", file=sys.stderr)
+    try:
+        per_n = budget_result()["per_n"]
+    except Exception as error:      # the budget's own failure is reported by report()
+        per_n = None
+        failures.append(f"fractional jitter: no random part from the budget ({error})")
+    from budget import fracquant
+    totals, quants, randoms, spurs, locks, ssc, eqs = {}, {}, {}, {}, {}, {}, {}
+    fine_edge = max(abs(x) for x in blocks.OFFSETS_FRAC if abs(x) <= 1e-9 + 1e-15)
+    for tag, n, f16, on in FRAC_WORDS:
+        log, word = logs[tag], word_of(n, f16)
+        try:
+            res = fracmeas.word_figures(log)
+        except ValueError as error:
+            failures.append(f"fractional run {tag} (N.F = {word:.6f}): {error}")
+            locks[tag] = FRAC_CYCLES / blocks.F_REF
+            print(f"model: fractional run {tag}: no figures ({error}); its lock time is given as "
+                  f"the run's length, {locks[tag] * 1e6:g} us, a lower bound", file=sys.stderr)
+            print(f"frac_lock_time_us_{tag} = {locks[tag] * 1e6:.3f}")
+            continue
+        locks[tag] = res["lock_time_s"]
+        quant = res["jitter_s"] * 1e12
+        quants[tag], spurs[tag] = quant, res["spur_dbc"]
+        print(f"frac_quant_ps_{tag} = {quant:.4f}")
+        print(f"frac_spur_dbc_{tag} = {res['spur_dbc']:.2f}")
+        print(f"frac_lock_time_us_{tag} = {locks[tag] * 1e6:.3f}")
+        print(f"frac_delay_{tag} = {res['delay']}")
+        print(f"frac_d_min_ps_{tag} = {res['d_min_s'] * 1e12:.2f}")
+        print(f"frac_d_max_ps_{tag} = {res['d_max_s'] * 1e12:.2f}")
+        g_tail = float(np.mean(log["g"][-res["cycles"]:]))
+        g_last = log["g"][-res["cycles"] // 4:]
+        print(f"frac_g_{tag} = {g_tail:.4f}")
+        print(f"frac_g_span_{tag} = {float(np.max(g_last) - np.min(g_last)):.4f}")
+        if max(abs(res["d_min_s"]), abs(res["d_max_s"])) > fine_edge:
+            print(f"model: fractional run {tag}: the detector's offsets in lock reach "
+                  f"{res['d_min_s'] * 1e12:.1f}..{res['d_max_s'] * 1e12:.1f} ps, beyond the pump "
+                  f"tables' fine steps (+-{fine_edge * 1e12:.0f} ps)", file=sys.stderr)
+        try:
+            fc, pm, vl, kv, icp, rc = frac_lock_loop(m, log["band"], log["trim"], word)
+            print(f"frac_pm_deg = {pm:.3f}")
+            print(f"frac_pm_deg_{tag} = {pm:.3f}")
+            print(f"frac_bw_mhz_{tag} = {fc / 1e6:.4f}")
+            eq = fracquant.word_case(word, blocks.F_REF, m["dtc"]["delay"], g_tail, icp, kv, *rc)
+            eqs[tag] = eq["jitter_s"] * 1e12
+            print(f"frac_quant_eq_ps_{tag} = {eqs[tag]:.4f}")
+            print(f"frac_gain_error_pct_{tag} = {eq['eps'] * 100:.3f}")
+            print(f"model: fractional run {tag}: N.F {word:.6f}, band {log['band']:g}, trim "
+                  f"{log['trim']:g}, vlock {vl:.3f} V, Kvco {kv / 1e6:.1f} MHz/V, Icp {icp * 1e6:.2f} "
+                  f"uA, bw {fc / 1e6:.3f} MHz, pm {pm:.2f} deg; DTC step {eq['step'] * 1e12:.2f} ps, "
+                  f"g {g_tail:.3f} against {eq['g_ideal']:.3f} codes a period; pipeline delay "
+                  f"{res['delay']} cycles; spur at {res['spur_hz'] / 1e3:.1f} kHz"
+                  f"{'' if res['spur_is_line'] else ' (no line above the floor: the largest peak)'}",
+                  file=sys.stderr)
+        except ValueError as error:
+            failures.append(f"fractional run {tag}: lock point or equation: {error}")
+        sres = None
+        if on:
+            try:
+                k0 = res["lock_k"]
+                sres = fracmeas.ssc_figures(log["phi"][k0:], blocks.F_REF, word * blocks.F_REF)
+                ssc[n] = sres
+                print(f"ssc_rate_khz_n{n} = {sres['rate_hz'] / 1e3:.3f}")
+                print(f"ssc_down_ppm_n{n} = {sres['down_ppm']:.1f}")
+                print(f"ssc_up_ppm_n{n} = {sres['up_ppm']:.1f}")
+            except ValueError as error:
+                failures.append(f"spread spectrum at N = {n}: {error}")
+        write_frac_outputs(env, tag, res, sres)
+        if per_n is not None:
+            try:
+                k, rnd = nearest_n_random(per_n, word)
+                randoms[tag] = rnd
+                totals[tag] = fracmeas.rss(quant, rnd)
+                print(f"frac_random_ps_{tag} = {rnd:.4f}")
+                print(f"frac_jitter_ps_{tag} = {totals[tag]:.4f}")
+            except ValueError as error:
+                failures.append(f"fractional jitter {tag}: {error}")
+    if locks:
+        tag, t = fracmeas.worst(locks, limit_hi=20e-6)
+        print(f"frac_lock_time_us = {t * 1e6:.3f}")
+        print(f"model: fractional lock time worst: {tag}", file=sys.stderr)
+    if totals:
+        tag, j = fracmeas.worst(totals, limit_hi=15.0)
+        print(f"frac_jitter_ps = {j:.4f}")
+        print(f"frac_quant_ps = {quants[tag]:.4f}")
+        print(f"frac_random_ps = {randoms[tag]:.4f}")
+        if tag in eqs:
+            print(f"frac_quant_eq_ps = {eqs[tag]:.4f}")
+        print(f"model: fractional jitter worst: {tag}", file=sys.stderr)
+    if spurs:
+        tag, sp = fracmeas.worst(spurs, limit_hi=-40.0)
+        print(f"frac_spur_dbc = {sp:.2f}")
+        print(f"model: fractional spur worst: {tag}", file=sys.stderr)
+    if ssc:
+        for key, name, scale, unit in (("rate", "ssc_rate_khz", 1e-3, "rate_hz"),
+                                        ("down", "ssc_down_ppm", 1, "down_ppm"),
+                                        ("up", "ssc_up_ppm", 1, "up_ppm")):
+            lo, hi = SSC_LIMITS[key]
+            n, v = fracmeas.worst({k: r[unit] for k, r in ssc.items()}, lo, hi)
+            print(f"{name} = {v * scale:.3f}")
+            print(f"model: {name} worst at N = {n}", file=sys.stderr)
+    missing = [w[0] for w in FRAC_WORDS if w[0] not in totals]
+    if missing:
+        failures.append(f"fractional jitter: no figure for {', '.join(missing)}")
 
 
 def ring_cases(env, pre, tune, targets):
@@ -535,8 +779,10 @@ def run(env, pool, t0, wall):
     params = env["dir"] / "model_params.txt"
     write_params(env, m, params)
     cold = start_cold(env, params, pool)
+    frac = start_frac(env, params, pool)             # beside the cold starts, on the same pool
     budget = pool.submit(budget_run, env, m)         # after the cold starts, on the same pool
     report(failures, cold, budget.result)
+    report_frac(failures, env, m, frac, budget.result)
     print(f"cpu_s = {spicerun.cpu_seconds() - t0:.1f}")
     print(f"model: wall {time.time() - wall:.0f} s", file=sys.stderr)
     if failures:

@@ -232,6 +232,10 @@ def test_flat_frequency_fails():
     word = np.full(5000, 16.0)
     with pytest.raises(ValueError):
         fm.ssc_figures(clock(word), FREF, 16.0 * FREF)
+    rng = np.random.default_rng(5)                         # a wobble of some ppm is no triangle
+    wob = clock(word, rng.normal(0, 1e-4, word.size))
+    with pytest.raises(ValueError, match="no triangle"):
+        fm.ssc_figures(wob, FREF, 16.0 * FREF)
 
 
 # ------------------------------------------------------------------ worst picks

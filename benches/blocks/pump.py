@@ -38,6 +38,15 @@ from .base import _finite  # noqa: E402,F401
 OFFSETS = tuple(sorted({k * 10e-12 for k in range(-5, 6)} |
                        {s * d * 1e-12 for s in (-1, 1) for d in (75, 100, 125, 150, 175, 200)} |
                        {s * d * 1e-12 for s in (-1, 1) for d in (500, 1000, 2000, 3000)}))
+# the model bench's tables (the fractional-N mode's offsets too): OFFSETS and 50 ps steps from 250
+# ps to +-1 ns, then 1.5 and 2.5 ns. In the fractional mode the detector sees the feedback edge's
+# quantization error less the DTC's correction: a few ps once the DTC's gain is calibrated, and up
+# to one or two oscillator periods (1.25 ns at 0.8 GHz, 2.5 ns for two) while it is not; OFFSETS'
+# 300 and 500 ps steps between 200 ps and 1 ns left the charge there to a linear interpolation
+# across the pump's bend (the model bench's pump tables 59 s of CPU at tt with OFFSETS)
+OFFSETS_FRAC = tuple(sorted(set(OFFSETS) |
+                            {s * d * 1e-12 for s in (-1, 1) for d in range(250, 1001, 50)} |
+                            {s * d * 1e-12 for s in (-1, 1) for d in (1500, 2500)}))
 PUMP_STEPS = ("100p", "40p", "20p")   # step limits, the later ones where trap stalls; 100 ps gave
                                        # the charges of 40 ps within 0.01 fC (scratch, tt, 0.9 V)
 # the whole period: steady offsets from 3 ns to 18 ns of either sign, 1 ns apart, each in a
