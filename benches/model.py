@@ -35,6 +35,12 @@ cached between runs), in these decks (some cut into parts side by side: JOBS):
            ends on for N = 20 at VPRE, on the tuning so far, into pll_divhold alone, HOLD's fall
            swept over an oscillator period in 32 releases; one small deck, queued after the
            budget's ring analyses): the model's restart_setup (24 s of CPU at tt)
+  dtc      pll_dtc at the corner (blocks.dtc.measure_dtc): its delay at each code 0..127 and the
+           sampler's decision offset, the parameter file's dtc_delay and dtc_early_offset; a table
+           that does not rise is written as measured, with the reason in the file
+The pump's fine tables take OFFSETS_FRAC (blocks.pump): the integer tables' offsets and 50 ps
+steps from 250 ps to +-1 ns, then 1.5 and 2.5 ns, for the fractional mode's offsets (a few ps with
+the DTC calibrated, up to two oscillator periods before).
 Lock points: every band and every N whose target the band holds between 0.3 and 1.5 V; the lock
 voltage and the oscillator gain Kvco from a local quadratic through the four grid points nearest
 the target (blocks.lock_point). The pump gain Icp at the lock voltage: the slope of the charge at
@@ -52,7 +58,23 @@ time. The jitter budget, budget.jitter.estimate(env, cases), gets one case per N
 logic's search picks at VPRE (blocks.search_band on the measured tuning points) with its lock
 point and the filter at the trim the rule picks there.
 
-Prints (model; every value of bw_mhz and pm_deg is a lock point and is judged):
+The fractional runs (model/tb_frac.sv, the model around the real logic, run beside the cold
+starts on the pool, FRAC_CYCLES = 9400 reference cycles each, soft assertions): from a cold start
+as the product starts (reset, the N, F and fractional-mode registers, spread spectrum on or off,
+mode search) at the words of FRAC_WORDS: 20 + 2^-16, 20.25, 20.5, 21.9 (F = 58982), and spread
+spectrum on at N.F = 16.0 and 22.0. Each run's log (benches/fracmeas.py) gives its lock point (the
+first reference edge after locked's last rise from which DREF - FB stays within 20 ps plus one DTC
+step to the end: search, gain step and the DTC's calibration inside it), then over the last 2^13
+cycles the phase error against the ideal clock of the commanded words (the pipeline delay and a
+linear phase fitted), its spectrum (Hann, 50 MS/s, 6.1 kHz bins), the rms jitter 10 kHz..25 MHz and
+the largest spur there; with the spread spectrum the output frequency over successive 1 us windows
+from the lock point (its least and greatest over three periods, against N.F x 50 MHz, and the
+triangle's rate). The random part of the jitter is the budget's at the integer N nearest the word
+(of two equally near the larger). The equation's quantization jitter (budget/fracquant.py) takes
+the DTC's step over the codes the word uses, the gain the calibration holds over the record, and
+the linear loop at the word's lock point.
+
+Prints (model; every value of bw_mhz, pm_deg and frac_pm_deg is a lock point and is judged):
   bw_mhz, pm_deg        crossover (MHz) and phase margin (deg) of each lock point, one pair a point,
                         at the trim the rule picks there
   lock_points           count of lock points;  bw_min_mhz, bw_max_mhz, pm_min_deg for the log;
@@ -81,9 +103,29 @@ Prints (model; every value of bw_mhz and pm_deg is a lock point and is judged):
   lpf_tK_r_kohm, lpf_tK_c1_pf, lpf_tK_c2_pf, lpf_tK_fit_pct   the filter at trim code K = 0..7
                         and the worst error of its three-element fit over 10 kHz..100 MHz, %
   lpf_r_kohm, lpf_c1_pf, lpf_c2_pf   the same at the preset trim (code 0, every unit in)
+  frac_jitter_ps        the fractional runs' worst word: the model's quantization and
+  frac_quant_ps,        nonlinearity (frac_quant_ps, the phase error's rms jitter) and the budget's
+  frac_random_ps        random part at the nearest integer N (frac_random_ps), root sum of squares;
+  frac_quant_eq_ps      the equation's quantization jitter at that word (budget/fracquant.py)
+  frac_spur_dbc         the largest spur 10 kHz..25 MHz, worst word (no line above the floor: the
+                        largest peak's power, a bound, said on stderr)
+  frac_pm_deg           phase margin at each word's lock point (the band and trim of its run)
+  frac_lock_time_us     cold start to the lock point, worst word (a word with no lock point: the
+                        run's length, a lower bound)
+  frac_assertions       the model's assertion failures over the fractional runs
+  ssc_rate_khz, ssc_down_ppm, ssc_up_ppm   the spread spectrum's rate and its least and greatest
+                        1 us frequency against N.F x 50 MHz: of N = 16 and 22 the value nearest its
+                        limit; each N's as ssc_rate_khz_nN, ssc_down_ppm_nN, ssc_up_ppm_nN
+  frac_*_TAG            each word's figures (TAG of FRAC_WORDS): frac_jitter_ps, frac_quant_ps,
+                        frac_random_ps, frac_quant_eq_ps, frac_spur_dbc, frac_pm_deg, frac_bw_mhz,
+                        frac_lock_time_us, frac_delay (the fitted pipeline delay, cycles),
+                        frac_d_min_ps / frac_d_max_ps (DREF - FB in lock), frac_g (the DTC gain,
+                        codes a period, mean over the record), frac_g_span (its spread over the last
+                        quarter), frac_gain_error_pct (against the DTC's step)
   cpu_s                 this bench's own CPU time (its ngspice and Icarus children included)
-and writes lockpoints.csv (band, n, vlock, kvco, icp, trim, bw, pm) and model_params.txt in
-$SIGNOFF_DIR.
+and writes lockpoints.csv (band, n, vlock, kvco, icp, trim, bw, pm), model_params.txt, each
+fractional run's spectrum (frac_TAG_spectrum.csv) and the spread-spectrum profiles (ssc_TAG.csv)
+in $SIGNOFF_DIR.
 A missing model or budget, a failed run or a measurement that can't be made exits non-zero.
 """
 
