@@ -71,7 +71,7 @@ PARAMS_SLOW = os.path.join(ROOT, "tests", "cases", "model_params_ss.txt")
 PARAMS_FAST = os.path.join(ROOT, "tests", "cases", "model_params_ff.txt")
 FILES_F = os.path.join(ROOT, "model", "files.f")
 LOGIC = ["pll_ctrl_regs.sv", "pll_ctrl_fbcount.sv", "pll_ctrl_trim.sv", "pll_ctrl_seq.sv",
-         "pll_ctrl_lockdet.sv", "pll_ctrl.sv"]
+         "pll_ctrl_lockdet.sv", "pll_ctrl_frac.sv", "pll_ctrl.sv"]
 
 CASES = [
     ("cold_n16", ["+case=cold", "+n=16"]),

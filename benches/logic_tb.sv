@@ -118,11 +118,14 @@
 module logic_tb;
   import pll_params::*;
   logic       ref_clk = 1'b0, rst_n = 1'b1, cfg_we = 1'b0;
-  logic [2:0] cfg_addr = 3'd0;
+  logic [3:0] cfg_addr = 4'd0;
   logic [7:0] cfg_wdata = 8'd0;
   logic [7:0] cfg_rdata;
   logic [4:0] band;
-  logic [3:0] p;
+  logic [4:0] p;          // the divider's modulus M (16 + the N register's p in integer mode)
+  logic [3:0] p_n;        // M - 16: the trim rule's p in integer mode
+  logic [6:0] dtc;
+  logic       early, dref;
   logic [2:0] trim_n;
   logic       en, pre, pstep, div_hold, locked, lock_lost, cal_fail, fb, vco_out, outp, outn;
   logic [1:0] mode;
@@ -135,7 +138,8 @@ module logic_tb;
 
   pll_top_model u_top (
       .ref_clk(ref_clk), .rst_n(rst_n), .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata),
-      .cfg_we(cfg_we), .cfg_rdata(cfg_rdata), .fscale(fscale), .band(band), .p(p), .trim_n(trim_n),
+      .cfg_we(cfg_we), .cfg_rdata(cfg_rdata), .fscale(fscale), .band(band), .p(p), .dtc(dtc),
+      .early(early), .dref(dref), .trim_n(trim_n),
       .en(en), .pre(pre), .pstep(pstep), .div_hold(div_hold), .locked(locked),
       .lock_lost(lock_lost), .cal_fail(cal_fail), .mode(mode), .fb(fb), .vco_out(vco_out),
       .outp(outp), .outn(outn)
@@ -147,7 +151,8 @@ module logic_tb;
   // the trim rule on pll_ctrl's own band and divider outputs and the sequencer's held counts of
   // the gain step (pll_ctrl's dcnt and ecnt, by hierarchical reference): the code the trim must
   // have in TRACK
-  pll_ctrl_trim u_ref_trim (.band(band), .p(p), .dcnt(u_top.u_ctrl.dcnt), .ecnt(u_top.u_ctrl.ecnt),
+  assign p_n = 4'(p - 5'd16);
+  pll_ctrl_trim u_ref_trim (.band(band), .p(p_n), .dcnt(u_top.u_ctrl.dcnt), .ecnt(u_top.u_ctrl.ecnt),
                             .trim(ref_trim), .bad(ref_bad));
 
   // the trim rule driven by the bench alone (cases trim_table, trim_bad): its inputs from the
@@ -234,16 +239,18 @@ module logic_tb;
 
   // ---- a second pll_ctrl on a synthetic feedback clock (case near_tie): exact counts
   logic       syn_we = 1'b0, syn_fb = 1'b0;
-  logic [2:0] syn_addr = 3'd0;
+  logic [3:0] syn_addr = 4'd0;
   logic [7:0] syn_wdata = 8'd0, syn_rdata;
   logic [4:0] syn_band;
-  logic [3:0] syn_p;
+  logic [4:0] syn_p;
+  logic [6:0] syn_dtc;
   logic [2:0] syn_trim_n;
   logic       syn_en, syn_pre, syn_pstep, syn_hold, syn_locked, syn_lost, syn_fail;
   logic [1:0] syn_mode;
   pll_ctrl u_syn (
       .clk_ref(ref_clk), .rst_n(rst_n), .fb_clk(syn_fb), .cfg_addr(syn_addr),
-      .cfg_wdata(syn_wdata), .cfg_we(syn_we), .cfg_rdata(syn_rdata), .band(syn_band), .p(syn_p),
+      .cfg_wdata(syn_wdata), .cfg_we(syn_we), .cfg_rdata(syn_rdata), .early(1'b0), .band(syn_band),
+      .p(syn_p), .dtc(syn_dtc),
       .trim_n(syn_trim_n), .en(syn_en), .pre(syn_pre), .pstep(syn_pstep), .div_hold(syn_hold),
       .locked(syn_locked), .lock_lost(syn_lost), .cal_fail(syn_fail), .mode(syn_mode)
   );
@@ -325,7 +332,7 @@ module logic_tb;
     $display("CHECK %s %s: %s", ok ? "PASS" : "FAIL", name, detail);
   endtask
 
-  task automatic write_reg(input logic [2:0] a, input logic [7:0] d);
+  task automatic write_reg(input logic [3:0] a, input logic [7:0] d);
     @(negedge ref_clk);
     cfg_addr  = a;
     cfg_wdata = d;
@@ -334,7 +341,7 @@ module logic_tb;
     cfg_we = 1'b0;
   endtask
 
-  task automatic read_reg(input logic [2:0] a, output logic [7:0] d);
+  task automatic read_reg(input logic [3:0] a, output logic [7:0] d);
     @(negedge ref_clk);
     cfg_addr = a;
     cfg_we   = 1'b0;
@@ -529,7 +536,7 @@ module logic_tb;
                     100.0 * (f1 / f - 1.0), 100.0 * margin, nearest));
   endtask
 
-  task automatic write_syn(input logic [2:0] a, input logic [7:0] d);
+  task automatic write_syn(input logic [3:0] a, input logic [7:0] d);
     @(negedge ref_clk);
     syn_addr  = a;
     syn_wdata = d;
@@ -910,7 +917,7 @@ module logic_tb;
                       u_top.u_ctrl.state));
       // SAFE itself: the bench's own rule instance with a count that can't occur
       tab_band = 5'd13;
-      tab_p    = p;
+      tab_p    = p_n;
       tab_dcnt = 8'd0;
       tab_ecnt = 8'd0;
       #1;
@@ -1151,7 +1158,7 @@ module logic_tb;
     fscale = 1.0;
   endtask
 
-  task automatic rw(input logic [2:0] a, input logic [7:0] w, input logic [7:0] expect_d);
+  task automatic rw(input logic [3:0] a, input logic [7:0] w, input logic [7:0] expect_d);
     logic [7:0] d;
     write_reg(a, w);
     read_reg(a, d);
@@ -1164,7 +1171,7 @@ module logic_tb;
     logic [7:0] rst_val[0:7];
     rst_val = '{8'h04, 8'h00, 8'h10, 8'h41, 8'h08, 8'h08, 8'h10, 8'h00};
     for (int a = 0; a < 8; a++) begin
-      read_reg(3'(a), d);
+      read_reg(4'(a), d);
       check(d === rst_val[a], "regs_reset_value",
             $sformatf("addr %0d read 0x%02h expected 0x%02h", a, d, rst_val[a]));
     end
@@ -1173,7 +1180,9 @@ module logic_tb;
     rw(3'd0, 8'h07, 8'h06);
     rw(3'd0, 8'hff, 8'h06);
     rw(3'd0, 8'h00, 8'h00);
-    check(p === 4'd0, "regs_p_output", $sformatf("p %0d", p));
+    // the modulus leaves from the modulator's register on fb_clk: in mode off no FB edge moves it,
+    // and it keeps its reset value, 20 (N = 20)
+    check(p === 5'd20, "regs_p_output", $sformatf("p %0d (no FB edge in mode off)", p));
     rw(3'd2, 8'hff, 8'hff);
     rw(3'd2, 8'h0a, 8'h0a);
     check(trim_now() === 3'd0, "regs_trim_reset", $sformatf("trim %0d after reset", trim_now()));

@@ -3,7 +3,7 @@
 # and puts every output under build/flow/ (WORK_HOME); nothing is written into $FLOW_HOME.
 #
 # Settings, and why
-#   VERILOG_FILES   the six SystemVerilog files of logic/, the same files the logic bench compiles
+#   VERILOG_FILES   the seven SystemVerilog files of logic/, the same files the logic bench compiles
 #                   (model/files.f), read by Yosys's built-in slang front end (SYNTH_HDL_FRONTEND =
 #                   slang, which this flow supports): a complete SystemVerilog elaborator, so that
 #                   synthesis reads the language the bench compiles, not a subset of it.
@@ -41,6 +41,7 @@ export PLATFORM        = sky130hd
 
 export VERILOG_FILES = $(addprefix $(PROJECT_ROOT)/logic/, \
     pll_ctrl_regs.sv pll_ctrl_fbcount.sv pll_ctrl_trim.sv pll_ctrl_seq.sv pll_ctrl_lockdet.sv \
+    pll_ctrl_frac.sv \
     pll_ctrl.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_ROOT)/flow/pll_ctrl.sdc

@@ -1,4 +1,4 @@
-// pll_ctrl_regs: register block of metxpll (clk_ref domain, 8 addresses of 8 bits).
+// pll_ctrl_regs: register block of metxpll (clk_ref domain, 16 addresses of 8 bits).
 //
 // What it does
 //   A write (cfg_we high at a clk_ref edge) stores cfg_wdata at cfg_addr; a read is registered:
@@ -32,31 +32,67 @@
 //                     state, [5:3] trim in                   bit 1 = 1 restarts the sequencer in
 //                     use, [6] pre, [7] en                   the present mode; reads the state
 //                                                            and the trim pll_lpf gets (reset 0)
-//   Writing N in search mode also restarts (a new target needs a new search).
+//     8     FRAC_LO   [7:0] F[7:0]          0            the fraction's low byte: a write stages
+//                                                            it; it takes effect with the next
+//                                                            FRAC_HI write (reads the F in use)
+//     9     FRAC_HI   [7:0] F[15:8]         0            a write sets F = {this byte, the staged
+//                                                            low byte}: N.F = N + F / 65536
+//     10    FMODE     [0] frac on           0            1: fractional-N mode (the modulator sets
+//                                                            P4..P0, the DTC code follows its error)
+//                     [1] spread on         0            spread spectrum (fractional mode only)
+//                     [2] dither on         1            the modulator's LSB dither
+//                     [3] gain override     0            1: the DTC gain is held at registers
+//                                                            11-12, 0: the calibration's
+//                     [4] calibration runs  -            read only (locked, fractional, no
+//                                                            override)
+//                     [5] fine step         -            read only: the calibration's fine step
+//     11    GAIN_LO   [5:0] G[5:0]          0            the DTC gain G = 64 g (g codes per
+//     12    GAIN_HI   [6:0] G[12:6]         40           oscillator period): a GAIN_LO write stages
+//                                                            its bits, a GAIN_HI write sets G =
+//                                                            {this byte, the staged bits} (the
+//                                                            calibration's start value, and the
+//                                                            override's value) and restarts the
+//                                                            calibration from it; reads: the G in
+//                                                            use (a GAIN_HI read also takes G's low
+//                                                            bits into GAIN_LO's read, so read
+//                                                            GAIN_HI, then GAIN_LO, for one value)
+//     13    SSCAMP    [7:0] amplitude       45 (0.45 %)  spread depth in 0.01 % of N.F, stored
+//                                                            within 40..50 (0.40..0.50 %)
+//     14    DTC       [6:0] code in use     -            read only: the DTC code now
+//     15    -         reads 0                            (none)
+//   Writing N in search mode also restarts (a new target needs a new search), and so do a FRAC_HI
+//   write and an FMODE write that changes frac on.
 //   The gain step's counts (pll_ctrl_seq's dcnt and ecnt, 8 bits each, the trim rule's inputs)
 //   are not readable: 16 bits do not fit the spare bits (register 0 bits 7:4, 1 bits 7:3, 4 bits
 //   7:4) without moving a field; the trim they give reads back in register 7.
 //
 // Ports
 //   clk_ref, rst_n                      reference clock, asynchronous active-low reset
-//   cfg_addr[2:0], cfg_wdata[7:0],
+//   cfg_addr[3:0], cfg_wdata[7:0],
 //   cfg_we, cfg_rdata[7:0]              the register port (cfg_rdata registered, 0 in reset)
 //   st_band, st_locked, st_lock_lost,
 //   st_cal_fail, st_en, st_pre,
 //   st_state[2:0], st_trim[2:0]         status read back
+//   st_gain[12:0], st_dtc[6:0],
+//   st_cal_run, st_cal_fine             the fractional logic's status read back
 //   p, mode, band_ovr, trim_ovr,
 //   trim_ovr_en, lock_tol,
 //   unlock_tol, lock_cnt, bias_wait     register values
-//   restart, clear_lost                 one-cycle command pulses (registered)
+//   frac, frac_on, spread_on, dither_on,
+//   gain_ovr_en, gain_reg, ssc_amp      the fractional mode's register values
+//   restart, clear_lost, gain_load      one-cycle command pulses (registered; gain_load on a
+//                                       GAIN_HI write and with every restart)
 //
 // Sizes: each field as wide as the value it holds (p 4 bits as the divider's P3..P0 port, mode
 // 2, band 5, trim 3 as pll_lpf's trim bus, thresholds and count 4, bias wait 8: up to 4080
 // cycles, 82 us). The trim fields sit where the map had room: the override beside the band
-// override, its enable beside the mode, the trim in use beside the state.
+// override, its enable beside the mode, the trim in use beside the state. The fractional mode's
+// fields have addresses 8..14 of their own: F 16 bits as the modulator's fraction, G 13 bits
+// (7 integer, 6 fractional: the calibration's resolution, pll_ctrl_frac), the amplitude 8 bits.
 module pll_ctrl_regs (
     input  logic       clk_ref,
     input  logic       rst_n,
-    input  logic [2:0] cfg_addr,
+    input  logic [3:0] cfg_addr,
     input  logic [7:0] cfg_wdata,
     input  logic       cfg_we,
     output logic [7:0] cfg_rdata,
@@ -68,6 +104,10 @@ module pll_ctrl_regs (
     input  logic       st_pre,
     input  logic [2:0] st_state,
     input  logic [2:0] st_trim,
+    input  logic [12:0] st_gain,
+    input  logic [6:0] st_dtc,
+    input  logic       st_cal_run,
+    input  logic       st_cal_fine,
     output logic [3:0] p,
     output logic [1:0] mode,
     output logic [4:0] band_ovr,
@@ -77,13 +117,28 @@ module pll_ctrl_regs (
     output logic [3:0] unlock_tol,
     output logic [3:0] lock_cnt,
     output logic [7:0] bias_wait,
+    output logic [15:0] frac,
+    output logic       frac_on,
+    output logic       spread_on,
+    output logic       dither_on,
+    output logic       gain_ovr_en,
+    output logic [12:0] gain_reg,
+    output logic [7:0] ssc_amp,
     output logic       restart,
-    output logic       clear_lost
+    output logic       clear_lost,
+    output logic       gain_load
 );
   localparam logic [3:0] P_MAX     = 4'd6;   // N = 22
   localparam logic [7:0] WAIT_MIN  = 8'd7;   // 112 cycles, 2.24 us
-  localparam logic [2:0] A_N = 3'd0, A_MODE = 3'd1, A_BAND = 3'd2, A_LOCKTOL = 3'd3,
-                         A_LOCKCNT = 3'd4, A_BIASWAIT = 3'd5, A_STATUS = 3'd6, A_CONTROL = 3'd7;
+  localparam logic [7:0] AMP_MIN   = 8'd40;  // 0.40 %
+  localparam logic [7:0] AMP_MAX   = 8'd50;  // 0.50 %
+  localparam logic [3:0] A_N = 4'd0, A_MODE = 4'd1, A_BAND = 4'd2, A_LOCKTOL = 4'd3,
+                         A_LOCKCNT = 4'd4, A_BIASWAIT = 4'd5, A_STATUS = 4'd6, A_CONTROL = 4'd7,
+                         A_FRAC_LO = 4'd8, A_FRAC_HI = 4'd9, A_FMODE = 4'd10, A_GAIN_LO = 4'd11,
+                         A_GAIN_HI = 4'd12, A_SSCAMP = 4'd13, A_DTC = 4'd14;
+  logic [7:0] frac_lo_st;   // FRAC_LO's staged byte
+  logic [5:0] gain_lo_st;   // GAIN_LO's staged bits
+  logic [5:0] gain_lo_rd;   // G's low bits taken by a GAIN_HI read
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
@@ -98,9 +153,20 @@ module pll_ctrl_regs (
       bias_wait  <= 8'd8;
       restart    <= 1'b0;
       clear_lost <= 1'b0;
+      frac       <= 16'h0000;
+      frac_lo_st <= 8'h00;
+      frac_on    <= 1'b0;
+      spread_on  <= 1'b0;
+      dither_on  <= 1'b1;
+      gain_ovr_en <= 1'b0;
+      gain_reg   <= 13'd2560;   // 40.0 codes per period
+      gain_lo_st <= 6'd0;
+      ssc_amp    <= 8'd45;
+      gain_load  <= 1'b0;
     end else begin
       restart    <= 1'b0;
       clear_lost <= 1'b0;
+      gain_load  <= restart;   // the calibration starts again after every restart
       if (cfg_we) begin
         case (cfg_addr)
           A_N: begin
@@ -126,7 +192,26 @@ module pll_ctrl_regs (
             clear_lost <= cfg_wdata[0];
             restart    <= cfg_wdata[1];
           end
-          default: ;  // A_STATUS is read only
+          A_FRAC_LO: frac_lo_st <= cfg_wdata;
+          A_FRAC_HI: begin
+            frac <= {cfg_wdata, frac_lo_st};
+            if (mode == 2'd1) restart <= 1'b1;
+          end
+          A_FMODE: begin
+            frac_on     <= cfg_wdata[0];
+            spread_on   <= cfg_wdata[1];
+            dither_on   <= cfg_wdata[2];
+            gain_ovr_en <= cfg_wdata[3];
+            if (mode == 2'd1 && cfg_wdata[0] != frac_on) restart <= 1'b1;
+          end
+          A_GAIN_LO: gain_lo_st <= cfg_wdata[5:0];
+          A_GAIN_HI: begin
+            gain_reg  <= {cfg_wdata[6:0], gain_lo_st};
+            gain_load <= 1'b1;
+          end
+          A_SSCAMP: ssc_amp <= (cfg_wdata < AMP_MIN) ? AMP_MIN :
+                               (cfg_wdata > AMP_MAX) ? AMP_MAX : cfg_wdata;
+          default: ;  // A_STATUS and A_DTC are read only
         endcase
       end
     end
@@ -134,8 +219,10 @@ module pll_ctrl_regs (
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      cfg_rdata <= 8'h00;
+      cfg_rdata  <= 8'h00;
+      gain_lo_rd <= 6'd0;
     end else begin
+      if (cfg_addr == A_GAIN_HI) gain_lo_rd <= st_gain[5:0];
       case (cfg_addr)
         A_N:        cfg_rdata <= {4'h0, p};
         A_MODE:     cfg_rdata <= {5'h00, trim_ovr_en, mode};
@@ -144,7 +231,16 @@ module pll_ctrl_regs (
         A_LOCKCNT:  cfg_rdata <= {4'h0, lock_cnt};
         A_BIASWAIT: cfg_rdata <= bias_wait;
         A_STATUS:   cfg_rdata <= {st_cal_fail, st_lock_lost, st_locked, st_band};
-        default:    cfg_rdata <= {st_en, st_pre, st_trim, st_state};
+        A_CONTROL:  cfg_rdata <= {st_en, st_pre, st_trim, st_state};
+        A_FRAC_LO:  cfg_rdata <= frac[7:0];
+        A_FRAC_HI:  cfg_rdata <= frac[15:8];
+        A_FMODE:    cfg_rdata <= {2'b00, st_cal_fine, st_cal_run, gain_ovr_en, dither_on, spread_on,
+                                  frac_on};
+        A_GAIN_LO:  cfg_rdata <= {2'b00, gain_lo_rd};
+        A_GAIN_HI:  cfg_rdata <= {1'b0, st_gain[12:6]};
+        A_SSCAMP:   cfg_rdata <= ssc_amp;
+        A_DTC:      cfg_rdata <= {1'b0, st_dtc};
+        default:    cfg_rdata <= 8'h00;
       endcase
     end
   end

@@ -6,6 +6,7 @@ model/pll_cp_model.sv
 model/pll_lpf_model.sv
 model/pll_vco_model.sv
 model/pll_divhold_model.sv
+model/pll_dtc_model.sv
 model/pll_div_model.sv
 model/pll_outbuf_model.sv
 model/pll_lockmon.sv
@@ -14,5 +15,6 @@ logic/pll_ctrl_fbcount.sv
 logic/pll_ctrl_trim.sv
 logic/pll_ctrl_seq.sv
 logic/pll_ctrl_lockdet.sv
+logic/pll_ctrl_frac.sv
 logic/pll_ctrl.sv
 model/pll_top_model.sv

@@ -3,10 +3,15 @@
 //
 // The file (the contract's model parameter file: plain text, one record a line, fields separated
 // by spaces, '#' starts a comment line, SI units, records in any order):
-//   fref vdd vpre vpre_lo r_pre tau_vpre vco_start div_delay restart_setup
+//   fref vdd vpre vpre_lo r_pre tau_vpre vco_start div_delay restart_setup dtc_early_offset
 //                                    one number each, exactly once (restart_setup: pll_divhold's
 //                                    setup window, s, pll_divhold_model; vpre_lo: VPRE with
-//                                    pll_bias's PSTEP high, measured as vpre is, below vpre)
+//                                    pll_bias's PSTEP high, measured as vpre is, below vpre;
+//                                    dtc_early_offset: pll_dtc's sampler's decision point, s, EARLY
+//                                    = 1 when FB rises more than this before DREF, may be negative)
+//   dtc_delay CODE SECONDS           pll_dtc's delay at code CODE (0..127), REF's 50 % crossing at
+//                                    its input to DREF's at pll_pfdcp's input; each code exactly
+//                                    once, all 128, none negative (pll_dtc_model)
 //   lpf_rc T R C1 C2                 the filter at trim code T (0..7): R, C1, C2 as measured
 //                                    (pll_lpf, model bench); each code exactly once
 //   vco_f BAND K v1 f1 ... vK fK     tuning points of band BAND (0..31), VCTRL ascending
@@ -15,7 +20,8 @@
 // load(FILE) stops the run with $fatal (non-zero exit) on a file that can't be opened, an unknown
 // key, a key missing or given twice, a garbled number (the whole field must be a number), a
 // wrong count of fields, a band or trim code out of range, points not ascending, a trim code
-// missing or given twice, or no vco_f / cp_q record.
+// missing or given twice, a DTC code out of range, missing or given twice, a negative DTC delay,
+// or no vco_f / cp_q record.
 //
 // Look-ups (the contract's interpolation rules):
 //   vco_freq(v, b)  = f_i + (f_{i+1} - f_i) (v - v_i) / (v_{i+1} - v_i),  v_i <= v <= v_{i+1};
@@ -39,8 +45,11 @@ package pll_params;
   localparam int MAXD = 128;
 
   localparam int NTRIM = 8;      // trim codes of pll_lpf
-  localparam int NSCAL = 9;      // the scalar keys
+  localparam int NSCAL = 10;     // the scalar keys
+  localparam int NDTC  = 128;    // pll_dtc's codes
   real fref, vdd, vpre, vpre_lo, r_pre, tau_vpre, vco_start, div_delay, restart_setup;
+  real dtc_early_offset;
+  real dtc_delay[0:NDTC-1];      // pll_dtc's delay at each code, s
   real lpf_r [0:NTRIM-1];        // the filter at each trim code
   real lpf_c1[0:NTRIM-1];
   real lpf_c2[0:NTRIM-1];
@@ -130,14 +139,15 @@ package pll_params;
   endtask
 
   task automatic load_file(input string fname);
-    int    fd, r, line_no, nt, i, j, b, k, n_seen[0:NSCAL-1], t_seen[0:NTRIM-1];
+    int    fd, r, line_no, nt, i, j, b, k, n_seen[0:NSCAL-1], t_seen[0:NTRIM-1], d_seen[0:NDTC-1];
     string line, tok[0:255], key, names[0:NSCAL-1];
     real   vals[0:NSCAL-1];
     byte   c;
     file_name = fname;
     names = '{"fref", "vdd", "vpre", "r_pre", "tau_vpre", "vco_start", "div_delay", "restart_setup",
-              "vpre_lo"};
+              "vpre_lo", "dtc_early_offset"};
     for (i = 0; i < NSCAL; i++) n_seen[i] = 0;
+    for (i = 0; i < NDTC; i++) d_seen[i] = 0;
     for (i = 0; i < NTRIM; i++) t_seen[i] = 0;
     for (i = 0; i < 32; i++) vf_k[i] = 0;
     nq = 0;
@@ -194,6 +204,14 @@ package pll_params;
         if (lpf_r[b] <= 0.0 || lpf_c1[b] <= 0.0 || lpf_c2[b] <= 0.0)
           die(line_no, "lpf_rc R, C1 and C2 must be positive");
         t_seen[b] = 1;
+      end else if (key == "dtc_delay") begin
+        if (nt != 3 || !is_int(tok[1])) die(line_no, "dtc_delay needs CODE SECONDS");
+        b = str_int(tok[1]);
+        if (b >= NDTC) die(line_no, "dtc_delay code out of 0..127");
+        if (d_seen[b] != 0) die(line_no, "dtc_delay code given twice");
+        dtc_delay[b] = num(tok[2], line_no);
+        if (dtc_delay[b] < 0.0) die(line_no, "dtc_delay negative");
+        d_seen[b] = 1;
       end else if (key == "cp_q") begin
         if (nt < 3 || !is_int(tok[2])) die(line_no, "cp_q needs VC K and K pairs");
         if (nq >= MAXQ) die(line_no, "too many cp_q tables");
@@ -226,6 +244,7 @@ package pll_params;
       for (i = 2; i < NSCAL; i++) vals[i] = 0.0;   // not in a pump-only file, and not used
     end else begin
       for (i = 0; i < NTRIM; i++) if (t_seen[i] == 0) die(line_no, $sformatf("no lpf_rc record for trim code %0d", i));
+      for (i = 0; i < NDTC; i++) if (d_seen[i] == 0) die(line_no, $sformatf("no dtc_delay record for code %0d", i));
       k = 0;
       for (i = 0; i < 32; i++) if (vf_k[i] != 0) k++;
       if (k == 0) die(line_no, "no vco_f record");
@@ -240,6 +259,7 @@ package pll_params;
     div_delay = vals[6];
     restart_setup = vals[7];
     vpre_lo   = vals[8];
+    dtc_early_offset = vals[9];
     if (fref <= 0 || vdd <= 0 || (!pump_only && r_pre <= 0))
       die(line_no, "fref, vdd and r_pre must be positive");
     if (tau_vpre < 0 || vco_start < 0 || div_delay < 0 || restart_setup < 0)

@@ -1,8 +1,10 @@
 `timescale 1ns / 1fs
 // pll_top_model: metxpll as the real logic (pll_ctrl, logic/) around the real-number models of the
-// analog blocks: pll_pfd_model -> pll_cp_model -> pll_lpf_model -> pll_vco_model ->
-// pll_divhold_model -> pll_div_model -> FB, with pll_bias_model (VPRE) and pll_outbuf_model (on
-// the oscillator's output); pll_ctrl sets band, p, en, pre, div_hold (pll_divhold's HOLD: it
+// analog blocks: ref_clk -> pll_dtc_model (DREF, and its sampler's EARLY on FB) -> pll_pfd_model
+// (DREF against FB) -> pll_cp_model -> pll_lpf_model -> pll_vco_model -> pll_divhold_model ->
+// pll_div_model -> FB, with pll_bias_model (VPRE) and pll_outbuf_model (on the oscillator's
+// output); FB (before any delay) is also the logic's fb_clk, and EARLY its early input; pll_ctrl
+// sets band, p (the divider's modulus M, 5 bits), dtc (the DTC code), en, pre, div_hold (pll_divhold's HOLD: it
 // stops the divider and holds the detector reset, and the detector's enable is pll_divhold's
 // pd_en, en and not its stop flag) and the loop-gain trim (trim_n, pll_lpf's TN2..TN0: the
 // filter model takes R, C1, C2 of that code).
@@ -12,9 +14,12 @@
 // it counts them in n_errors and goes on, for a bench that reports failures itself):
 //   rails     VCTRL within 0..VDD at every event of the filter (between events it is a weighted
 //             sum of its state and VPRE, so it stays inside when these do)
-//   codes     band, p, en, pre, pstep, div_hold and trim_n never x or z, and p <= 6 (N <= 22), checked
-//             at every falling edge of REF (half a cycle after the logic's outputs change) once
-//             rst_n is high
+//   codes     band, p, dtc, en, pre, pstep, div_hold and trim_n never x or z, checked at every
+//             falling edge of REF (half a cycle after the logic's outputs change) once rst_n is
+//             high; in integer mode (the logic's fractional-mode bit low) p within 16..22 (N <= 22)
+//             and dtc 0
+//   modulus   every modulus the divider reads (at its count 4) inside 8..31 (the divider's range),
+//             and inside 16..22 in integer mode, once rst_n is high
 //   edges     while locked, exactly one FB edge per reference cycle (counted between falling REF
 //             edges, so that an FB edge at the REF edge is not split across two counts): no lost
 //             and no double edge. A change of the hook fscale (a deliberate disturbance) suspends
@@ -23,20 +28,24 @@
 //   held      once locked has risen, it stays high: a fall of locked is a lock declared and then
 //             lost, unless a register write that can restart the loop (N, mode or control:
 //             addresses 0, 1 and 7), a fall of en or a change of the hook fscale came first since
-//             locked last rose (then the fall is the logic's answer to it)
+//             locked last rose (then the fall is the logic's answer to it); the fractional
+//             registers that can restart (addresses 9 and 10) count as such writes too
 //   lock      locked high LOCK_BOUND (20 us, +lock_bound=S) after the release of rst_n, unless
 //             +lockcheck=0 (a run where lock is not expected)
 // Hooks: fscale (real input) scales the oscillator's tuning (1 normally).
 module pll_top_model (
     input  logic       ref_clk,
     input  logic       rst_n,
-    input  logic [2:0] cfg_addr,
+    input  logic [3:0] cfg_addr,
     input  logic [7:0] cfg_wdata,
     input  logic       cfg_we,
     output logic [7:0] cfg_rdata,
     input  real        fscale,
     output logic [4:0] band,
-    output logic [3:0] p,
+    output logic [4:0] p,
+    output logic [6:0] dtc,
+    output logic       early,
+    output logic       dref,
     output logic [2:0] trim_n,
     output logic       en,
     output logic       pre,
@@ -56,7 +65,7 @@ module pll_top_model (
 
   real vp_inf, vp_d, vp_t0, vp_tau, pd_d, q, vc1, f_now;
   logic div_ck, pd_en, div_stop;
-  int  vp_seq, pd_seq, q_seq, vc_seq, n_edges, n_fb;
+  int  vp_seq, pd_seq, q_seq, vc_seq, n_edges, n_fb, m_read, n_reads;
   real vc_ta, vc_c0, vc_c1, vc_l1, vc_c2, vc_l2, vc_c3, vc_l3;
   bit  go = 1'b0;
   int  n_errors = 0;
@@ -87,8 +96,10 @@ module pll_top_model (
       .cfg_wdata(cfg_wdata),
       .cfg_we   (cfg_we),
       .cfg_rdata(cfg_rdata),
+      .early    (early),
       .band     (band),
       .p        (p),
+      .dtc      (dtc),
       .trim_n   (trim_n),
       .en       (en),
       .pre      (pre),
@@ -100,7 +111,20 @@ module pll_top_model (
       .mode     (mode)
   );
 
-  pll_pfd_model u_pfd (.ref_clk(ref_clk), .fb(fb), .en(pd_en), .pd_d(pd_d), .pd_seq(pd_seq));
+  pll_dtc_model u_dtc (.ref_clk(ref_clk), .code(dtc), .en(en), .fb(fb), .dref(dref), .early(early));
+
+  // The detector's enable, retimed to DREF: pll_divhold's pd_en (en and not its stop flag) falls
+  // at once, and rises just after the next DREF rising edge, so that the reference edge on which
+  // the hold is released, which reaches the detector t0 + code x step after REF through the DTC,
+  // is not paired (as pll_divhold's own model has it for a detector on REF: the release edge is
+  // seen with the detector held). A detector released by HOLD's fall alone, with no delay past
+  // the DTC's, would pair that edge with the first FB edge, a phase error of nearly a whole period
+  // (design note on the divider hold and the DTC on the reference path).
+  logic pd_en_dref = 1'b0;
+  always @(pd_en) if (pd_en !== 1'b1) pd_en_dref = 1'b0;
+  always @(posedge dref) pd_en_dref <= pd_en;
+
+  pll_pfd_model u_pfd (.ref_clk(dref), .fb(fb), .en(pd_en_dref), .pd_d(pd_d), .pd_seq(pd_seq));
 
   pll_cp_model u_cp (
       .pd_d(pd_d), .pd_seq(pd_seq), .vc_ta(vc_ta), .vc_c0(vc_c0), .vc_c1(vc_c1), .vc_l1(vc_l1),
@@ -127,7 +151,8 @@ module pll_top_model (
   pll_divhold_model u_hold (.ckin(vco_out), .fb(fb), .hold(div_hold), .en(en), .ckout(div_ck),
                             .pd_en(pd_en), .stop(div_stop));
 
-  pll_div_model u_div (.ckin(div_ck), .p(p), .cnt0(0), .go(go), .fb(fb), .n_fb(n_fb));
+  pll_div_model u_div (.ckin(div_ck), .p(p), .cnt0(0), .go(go), .fb(fb), .n_fb(n_fb),
+                       .m_read(m_read), .n_reads(n_reads));
 
   pll_outbuf_model u_buf (.in(vco_out), .en(en), .outp(outp), .outn(outn));
 
@@ -143,13 +168,45 @@ module pll_top_model (
     if (go && (va < -1e-9 || va > vdd + 1e-9)) fail($sformatf("VCTRL %0.4f V outside the rails", va));
   end
 
+  // the mode, from the register port (address 10 bit 0, reset 0): int_mode once the bit has been
+  // low for 8 reference cycles (the modulator's word follows within a few FB edges)
+  bit frac_bit = 1'b0, int_mode = 1'b1;
+  int int_age = 8;
+  always @(posedge ref_clk or negedge rst_n) begin
+    if (rst_n !== 1'b1) begin
+      frac_bit = 1'b0;
+    end else if (cfg_we === 1'b1 && cfg_addr === 4'd10) begin
+      if (cfg_wdata[0] !== frac_bit) int_age = 0;
+      frac_bit = (cfg_wdata[0] === 1'b1);
+    end
+    if (frac_bit) int_age = 0;
+    else if (int_age < 8) int_age++;
+    int_mode = !frac_bit && int_age >= 8;
+  end
+
   // ---- codes
   always @(negedge ref_clk) begin
     if (rst_n === 1'b1) begin
-      if ((^{band, p, en, pre, pstep, div_hold, trim_n}) === 1'bx)
-        fail($sformatf("unknown code: band %b p %b en %b pre %b pstep %b div_hold %b trim_n %b",
-                       band, p, en, pre, pstep, div_hold, trim_n));
-      else if (p > 4'd6) fail($sformatf("p = %0d: N = %0d above 22", p, 16 + p));
+      if ((^{band, p, dtc, en, pre, pstep, div_hold, trim_n}) === 1'bx)
+        fail($sformatf("unknown code: band %b p %b dtc %b en %b pre %b pstep %b div_hold %b trim_n %b",
+                       band, p, dtc, en, pre, pstep, div_hold, trim_n));
+      else if (int_mode && (p < 5'd16 || p > 5'd22))
+        fail($sformatf("integer mode: modulus %0d outside 16..22", p));
+      else if (int_mode && dtc !== 7'd0)
+        fail($sformatf("integer mode: DTC code %0d, not 0", dtc));
+    end
+  end
+
+
+  // ---- modulus
+  bit released = 1'b0;
+  always @(posedge rst_n) released = 1'b1;
+  always @(n_reads) begin
+    if (released && rst_n === 1'b1 && go) begin
+      if (m_read < 8 || m_read > 31)
+        fail($sformatf("the divider read modulus %0d, outside 8..31", m_read));
+      else if (int_mode && (m_read < 16 || m_read > 22))
+        fail($sformatf("integer mode: the divider read modulus %0d, outside 16..22", m_read));
     end
   end
 
@@ -172,7 +229,8 @@ module pll_top_model (
   always @(fscale) if (go) lock_excused = 1'b1;
   always @(negedge en) lock_excused = 1'b1;
   always @(posedge ref_clk)
-    if (cfg_we === 1'b1 && (cfg_addr === 3'd0 || cfg_addr === 3'd1 || cfg_addr === 3'd7))
+    if (cfg_we === 1'b1 && (cfg_addr === 4'd0 || cfg_addr === 4'd1 || cfg_addr === 4'd7 ||
+                            cfg_addr === 4'd9 || cfg_addr === 4'd10))
       lock_excused = 1'b1;
   always @(negedge locked)
     if (rst_n === 1'b1 && !lock_excused)

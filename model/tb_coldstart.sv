@@ -21,11 +21,13 @@
 module tb_coldstart;
   import pll_params::*;
   logic       ref_clk = 1'b0, rst_n = 1'b1, cfg_we = 1'b0;
-  logic [2:0] cfg_addr = 3'd0;
+  logic [3:0] cfg_addr = 4'd0;
   logic [7:0] cfg_wdata = 8'd0;
   logic [7:0] cfg_rdata;
   logic [4:0] band;
-  logic [3:0] p;
+  logic [4:0] p;
+  logic [6:0] dtc;
+  logic       early, dref;
   logic [2:0] trim_n, trim_code;
   assign trim_code = ~trim_n;
   logic       en, pre, pstep, div_hold, locked, lock_lost, cal_fail, fb, vco_out, outp, outn;
@@ -40,14 +42,14 @@ module tb_coldstart;
       .ref_clk(ref_clk), .rst_n(rst_n), .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata),
       .cfg_we(cfg_we), .cfg_rdata(cfg_rdata), .fscale(fscale), .band(band), .p(p), .trim_n(trim_n),
       .en(en), .pre(pre), .pstep(pstep), .div_hold(div_hold), .locked(locked),
-      .lock_lost(lock_lost), .cal_fail(cal_fail), .mode(mode),
-      .fb(fb), .vco_out(vco_out), .outp(outp), .outn(outn)
+      .lock_lost(lock_lost), .cal_fail(cal_fail), .mode(mode), .dtc(dtc), .early(early),
+      .dref(dref), .fb(fb), .vco_out(vco_out), .outp(outp), .outn(outn)
   );
 
   pll_lockmon u_mon (.ref_clk(ref_clk), .fb(fb), .locked(locked), .pre(pre),
                      .seq_state(u_top.u_ctrl.state));
 
-  task automatic write_reg(input logic [2:0] a, input logic [7:0] d);
+  task automatic write_reg(input logic [3:0] a, input logic [7:0] d);
     @(negedge ref_clk);
     cfg_addr  = a;
     cfg_wdata = d;
@@ -91,8 +93,8 @@ module tb_coldstart;
     @(negedge ref_clk);
     rst_n = 1'b1;
     t_rel = $realtime * 1e-9;
-    write_reg(3'd0, 8'(n - 16));
-    write_reg(3'd1, 8'd1);
+    write_reg(4'd0, 8'(n - 16));
+    write_reg(4'd1, 8'd1);
     #((t_rel + cycles * period) * 1e9 - $realtime);
     u_mon.lock_point(locked, found, t_lock, k_lock);
     t_start = u_mon.last_before(0, found ? t_lock : 1.0);

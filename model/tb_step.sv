@@ -40,7 +40,7 @@ module tb_step;
   logic       ref_clk = 1'b0, en = 1'b0, pre = 1'b0, hold = 1'b0, fb, vco_out, div_ck, pd_en;
   logic       div_stop;
   logic [4:0] band_l;
-  logic [3:0] p_l;
+  logic [4:0] p_l;     // the modulus M = N
   logic [2:0] tn_l = 3'b000;
   real        vp_inf, vp_d, vp_t0, vp_tau, pd_d, q, vc1, f_now;
   int         vp_seq, pd_seq, q_seq, vc_seq, n_edges, n_fb;
@@ -142,7 +142,7 @@ module tb_step;
       $fatal(1, "bad start times");
     end
     band_l = b[4:0];
-    p_l    = 4'(n - 16);
+    p_l    = 5'(n);
     en     = 1'b1;
     period = 1.0 / fref;
     half   = 0.5 / fref;

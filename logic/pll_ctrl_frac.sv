@@ -1,0 +1,340 @@
+// pll_ctrl_frac: the fractional-N and spread-spectrum logic of metxpll: the MASH 1-1 modulator
+// (fb_clk domain), the DTC code paired with each feedback edge, the DTC gain calibration and the
+// spread-spectrum triangle (clk_ref domain), and the crossings between the two clocks.
+//
+// What it does
+//   Modulator (fb_clk, rising). Its input each feedback cycle j is x_j = N + F - s_j (N = 16 + p,
+//   F = frac / 2^16, s_j >= 0 the spread-spectrum offset), held in 17 fractional bits: the word
+//   X = (N << 17) + (F << 1) - S + d_j - d_{j-1}, S the offset in 2^-17 and d the LSB dither, a
+//   fixed-seed 16-bit LFSR's bit (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1, period 65535), taken
+//   as a first difference so that its sum telescopes: the dither moves no mean, and the modulator's
+//   mean modulus over any window is N.F - mean(s) within (2 + 2^-16) / (window) exactly. The
+//   word's integer part Nint = X >> 17 and fraction u = X mod 2^17 feed two 17-bit accumulators:
+//       stage 1: r1_j + 2^17 c1_j = r1_{j-1} + u_j           (carry c1, residue r1)
+//       stage 2: r2_j + 2^17 c2_j = r2_{j-1} + r1_j          (carry c2)
+//       M_j = Nint_j + c1_j + c2_j - c2_{j-1}                (the modulus, to P4..P0)
+//   so that e_k = sum_{j<=k} (M_j - x_j) = c2_k - r1_k / 2^17 lies in (-1, +1] (the interface's
+//   phase error of feedback edge k, in oscillator periods; the dither's telescoped part, at most
+//   2^-17 of a period, is left out of it). M lies in Nint - 1 .. Nint + 2: 14..24 over N = 16..22
+//   with F < 1 and spread on (8..31 is the divider's range).
+//   Pipeline (be exact: the reference edge that meets FB edge k carries code_k). The accumulators
+//   run one step ahead of the modulus and code registers: before FB edge k-1 they hold step k
+//   (r1_k, c1_k, c2_k, c2_{k-1}, Nint_k), and at FB edge k-1 the modulus register takes M_k (the
+//   length of the cycle that ends at FB edge k: the divider reads it from that cycle's count 4)
+//   while the code register takes code_k = round(g (e_k + 1)) from the same step's state, with
+//   sign(e_k) = c2_k (e_k > 0 exactly when c2_k = 1), and the accumulators move on to step k + 1. In lock FB edge k-1 comes 0.2..5 ns after
+//   reference edge k-1 (FB aligns with DREF), so the clk_ref falling edge 10 ns after reference
+//   edge k-1 takes code_k into dtc, which then holds it through reference edge k: DREF edge k is
+//   delayed by code_k steps, and FB edge k, which lands on it, is the edge whose error e_k is.
+//   (The logic bench's case frac_pair checks this with an ideal oscillator.)
+//   DTC code: code = round(g (e + 1)) = (G x E1 + 2^17) >> 18, saturated to 127, G = 64 g
+//   (13 bits) and E1 = (e + 1) in 2^-12 of a period (14 bits, e's 17 fractional bits truncated to
+//   12: at most 128 x 2^-12 = 0.03 code). dtc is 0 in the integer mode, and round(g) (the code of
+//   e = 0) in the fractional mode while pre is high (the preset, the search: FB is not locked to
+//   the reference then, and the code register would be sampled out of step).
+//   Calibration (clk_ref). EARLY (pll_dtc's sampler: FB before DREF) of reference edge k is stable
+//   from DREF edge k + clk-to-q to DREF edge k + 1; the clk_ref falling edge after reference edge
+//   k samples it together with sign(e_k), which dtc's register holds beside code_k until that same
+//   edge. Sign-sign LMS on the next rising edge, while locked in the fractional mode with the
+//   override off: g += mu (EARLY ? -1 : +1) sign(e_k) (too small a g leaves FB late when e is
+//   large). mu = MU_FAST = 1/8 code per period for CAL_FAST = 1024 reference cycles (20.5 us) after
+//   each rise of locked, then MU_FINE = 1/64. g is held to G_MIN..G_MAX (8.0 .. 127.98 codes per
+//   period) and starts from the gain register's value (reset 40.0) at reset, at every restart and
+//   gain register write, and whenever the fractional mode is off. With the override on, g is the
+//   register's value (held). The value in use reads back (pll_ctrl_regs).
+//   Spread spectrum (clk_ref). A triangle, down-spread only: the offset s rises from 0 (the top,
+//   x = N.F) by a step D / H each reference cycle for H = 794 cycles, then falls back to 0 over
+//   the next 794: one period 1588 cycles, 31.49 kHz. D = amp / 10000 x N.F (amp the register, in
+//   0.01 %: 40..50, reset 45), formed as the step T = (amp x NF16 x 541) >> 16 in 2^-32 of a
+//   modulus (541 = round(2^32 / (10000 x 794)), 0.009 % high) and accumulated exactly, so it comes
+//   back to 0 at every top. It runs while locked in the fractional mode with spread on, holds its
+//   value while not locked, and is 0 with spread or the fractional mode off and under the preset.
+//
+// Clock-domain crossings (each in flow/pll_ctrl.sdc)
+//   1 clk_ref -> fb_clk: N's p, F, the offset S, g and the two mode bits (frac on, dither on)
+//     are launched from one 48-bit register L on clk_ref's FALLING edge, and L changes only every
+//     second reference cycle (phase toggles each falling edge): each word is stable for 40 ns. The
+//     fb_clk domain samples L into s1 at each FB edge and takes s1 as its word W only when L still
+//     equals s1 at the next FB edge: a sample that caught L changing differs from the settled L and
+//     is dropped, and no mixed word is ever used, with FB asynchronous (search, acquisition) or in
+//     lock (FB 0.2..5 ns after clk_ref's rise: 5..9.8 ns after the launch, synchronous then).
+//   2 fb_clk -> clk_ref: the code register and sign(e) into dtc's register on clk_ref's FALLING
+//     edge, 5..9.8 ns after the FB edge that wrote them in lock; used only with pre low in the
+//     fractional mode (the loop released, FB following the reference).
+//   3 pll_dtc -> clk_ref: early sampled on clk_ref's falling edge into early_q (EARLY is stable
+//     from DREF + clk-to-q, DREF 0.2..5 ns after REF, to the next DREF).
+//   4 rst_n -> fb_clk: its own two-flop reset synchroniser (asynchronous assert, release after two
+//     FB edges), as pll_ctrl_fbcount's.
+//   p (M) leaves from the fb_clk modulus register (FB rise + clk-to-q); the divider reads it from
+//   its cycle's input count 4 (model/pll_div_model.sv).
+//
+// Ports
+//   clk_ref, rst_n   reference clock, asynchronous active-low reset
+//   fb_clk           pll_core's FB (pll_div's output)
+//   p_int[3:0]       the N register's p (0..6), N = 16 + p
+//   frac[15:0]       F in 2^-16 (registers 8 and 9)
+//   frac_on          fractional mode (register 10 bit 0); off: M = 16 + p, dtc = 0
+//   spread_on        spread spectrum (register 10 bit 1)
+//   dither_on        the modulator's LSB dither (register 10 bit 2)
+//   gain_ovr_en      the DTC gain override (register 10 bit 3): g held at gain_reg
+//   gain_reg[12:0]   G = 64 g: the calibration's start value, and the override (registers 11, 12)
+//   gain_load        one-cycle pulse: g restarts from gain_reg (a gain write, a restart)
+//   ssc_amp[7:0]     spread amplitude in 0.01 % of N.F (register 13, 40..50)
+//   locked, pre      from the lock detector and the sequencer (clk_ref)
+//   early            pll_dtc's EARLY
+//   p_out[4:0]       the modulus M to P4..P0 (fb_clk register)
+//   dtc[6:0]         the DTC code to D6..D0 (clk_ref falling-edge register)
+//   gain_use[12:0]   G in use (to the registers' read-back)
+//   cal_run, cal_fine  the calibration runs / is in its fine step (status)
+//
+// Sizes
+//   Accumulators 17 bits: F's 16 and the dither's LSB below them. X 23 bits signed (N up to 22
+//   plus F and the dither, less S: 22.999 x 2^17 < 2^22). S 14 bits: 0.50 % of 22.999 in 2^-17 is
+//   15073 < 16384. Nint 5 bits, M 5 bits (8..31). G 13 bits, 6 fractional: 1/64 code per period,
+//   which moves a code by at most 2/64 at e = +1. The spread step T 23 bits (amp 8 bits x NF16 21
+//   bits x 541 >> 16 < 2^23), the offset accumulator 30 bits (794 T < 2^30), its count 10 bits.
+//   L, s1 and W 48 bits each: 3 (p) + 16 (F) + 14 (S) + 13 (G) + 2 (mode bits).
+module pll_ctrl_frac (
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic        fb_clk,
+    input  logic [3:0]  p_int,
+    input  logic [15:0] frac,
+    input  logic        frac_on,
+    input  logic        spread_on,
+    input  logic        dither_on,
+    input  logic        gain_ovr_en,
+    input  logic [12:0] gain_reg,
+    input  logic        gain_load,
+    input  logic [7:0]  ssc_amp,
+    input  logic        locked,
+    input  logic        pre,
+    input  logic        early,
+    output logic [4:0]  p_out,
+    output logic [6:0]  dtc,
+    output logic [12:0] gain_use,
+    output logic        cal_run,
+    output logic        cal_fine
+);
+  localparam int           H        = 794;       // half period of the triangle, reference cycles
+  localparam int           CAL_FAST = 1024;      // cycles of the fast step after each lock
+  localparam logic [12:0]  MU_FAST  = 13'd8;     // 1/8 code per period
+  localparam logic [12:0]  MU_FINE  = 13'd1;     // 1/64
+  localparam logic [12:0]  G_MIN    = 13'd512;   // 8.0 codes per period
+  localparam logic [12:0]  G_MAX    = 13'd8191;  // 127.98
+  localparam int           LW       = 48;        // the launched word
+
+  // ================================================================ clk_ref domain
+  // ---- spread spectrum: the step, the triangle, the offset
+  logic [20:0] nf16;
+  logic [22:0] ssc_step;
+  logic [29:0] ssc_acc;
+  logic [9:0]  ssc_cnt;
+  logic        ssc_up;      // 1: the offset falls back towards the top
+  logic [38:0] ssc_prod;
+
+  assign nf16     = {5'd16 + {1'b0, p_int}, frac};     // N.F in 2^-16
+  assign ssc_prod = 39'(ssc_amp) * 39'(nf16) * 39'd541;
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      ssc_step <= '0;
+      ssc_acc  <= '0;
+      ssc_cnt  <= '0;
+      ssc_up   <= 1'b0;
+    end else begin
+      ssc_step <= ssc_prod[38:16];
+      if (!frac_on || !spread_on || pre) begin
+        ssc_acc <= '0;
+        ssc_cnt <= '0;
+        ssc_up  <= 1'b0;
+      end else if (locked) begin
+        ssc_acc <= ssc_up ? ssc_acc - 30'(ssc_step) : ssc_acc + 30'(ssc_step);
+        if (ssc_cnt == 10'(H - 1)) begin
+          ssc_cnt <= '0;
+          ssc_up  <= !ssc_up;
+        end else begin
+          ssc_cnt <= ssc_cnt + 1'b1;
+        end
+      end
+    end
+  end
+
+  // ---- calibration of g (sign-sign LMS)
+  logic [12:0] g_cal;
+  logic [10:0] cal_cnt;
+  logic        early_q, pair_sgn, pair_act, sgn_q, act_q;
+  logic [12:0] mu;
+  logic [13:0] g_up, g_dn;
+
+  assign cal_run  = frac_on && locked && !gain_ovr_en;
+  assign cal_fine = (cal_cnt >= 11'(CAL_FAST));
+  assign mu       = cal_fine ? MU_FINE : MU_FAST;
+  assign g_up     = {1'b0, g_cal} + {1'b0, mu};
+  assign g_dn     = {1'b0, g_cal} - {1'b0, mu};
+  assign gain_use = gain_ovr_en ? gain_reg : g_cal;
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      g_cal   <= 13'd2560;   // 40.0 codes per period, the register's reset value
+      cal_cnt <= '0;
+    end else begin
+      if (!locked || !frac_on) cal_cnt <= '0;
+      else if (cal_run && !cal_fine) cal_cnt <= cal_cnt + 1'b1;
+      if (gain_load || !frac_on) begin
+        g_cal <= gain_reg;
+      end else if (cal_run && pair_act) begin
+        // g += mu (EARLY ? -1 : +1) sign(e): up when early and sign(e) differ
+        if (early_q ^ pair_sgn) g_cal <= (g_up > {1'b0, G_MAX}) ? G_MAX : g_up[12:0];
+        else                    g_cal <= (g_dn[13] || g_dn[12:0] < G_MIN) ? G_MIN : g_dn[12:0];
+      end
+    end
+  end
+
+  // ---- falling edge: the launch to the modulator, dtc, and EARLY's sample
+  logic [LW-1:0] launch;
+  logic          phase;
+  logic [6:0]    code_fb;    // fb_clk domain (below)
+  logic          sgn_fb;
+  logic [6:0]    code_mid;
+  logic [13:0]   g_round;
+  logic          dtc_act;
+
+  assign g_round  = {1'b0, gain_use} + 14'd32;
+  assign code_mid = (g_round[13:6] > 8'd127) ? 7'd127 : g_round[12:6];
+  assign dtc_act  = frac_on && !pre;
+
+  always_ff @(negedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      launch   <= {3'd4, 16'h0000, 14'd0, 13'd2560, 1'b0, 1'b1};
+      phase    <= 1'b0;
+      dtc      <= '0;
+      sgn_q    <= 1'b0;
+      act_q    <= 1'b0;
+      early_q  <= 1'b0;
+      pair_sgn <= 1'b0;
+      pair_act <= 1'b0;
+    end else begin
+      phase <= !phase;
+      if (phase)
+        launch <= {p_int[2:0], frac, ssc_acc[28:15], gain_use, frac_on, dither_on};
+      // EARLY of the reference edge just past, with the sign of the error its code carried
+      early_q  <= early;
+      pair_sgn <= sgn_q;
+      pair_act <= act_q;
+      // the code for the next reference edge
+      dtc   <= dtc_act ? code_fb : (frac_on ? code_mid : 7'd0);
+      sgn_q <= dtc_act && sgn_fb;
+      act_q <= dtc_act;
+    end
+  end
+
+  // ================================================================ fb_clk domain
+  logic          rst_fb_q1, rst_fb_n;
+  logic [LW-1:0] s1, w;
+  logic [2:0]    w_p;
+  logic [15:0]   w_f;
+  logic [13:0]   w_s;
+  logic [12:0]   w_g;
+  logic          w_frac, w_dith;
+
+  assign {w_p, w_f, w_s, w_g, w_frac, w_dith} = w;
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rst_fb_q1 <= 1'b0;
+      rst_fb_n  <= 1'b0;
+    end else begin
+      rst_fb_q1 <= 1'b1;
+      rst_fb_n  <= rst_fb_q1;
+    end
+  end
+
+  // ---- the launched word, taken when two samples agree
+  always_ff @(posedge fb_clk or negedge rst_fb_n) begin
+    if (!rst_fb_n) begin
+      s1 <= {3'd4, 16'h0000, 14'd0, 13'd2560, 1'b0, 1'b1};
+      w  <= {3'd4, 16'h0000, 14'd0, 13'd2560, 1'b0, 1'b1};
+    end else begin
+      s1 <= launch;
+      if (launch == s1) w <= s1;
+    end
+  end
+
+  // ---- the modulator
+  logic [15:0] lfsr;
+  logic        d_prev;
+  logic signed [23:0] xw;
+  logic [4:0]  nint, nint_r;
+  logic [16:0] u, r1, r2, r1n, r2n;
+  logic        c1, c2, c2p, c1n, c2n;
+  logic [17:0] sum1, sum2;
+  logic [1:0]  ddith;     // d_j - d_{j-1} + 1: 0, 1 or 2
+
+  assign ddith = w_dith ? (2'(lfsr[0]) + 2'd1 - 2'(d_prev)) : 2'd1;
+  assign xw    = $signed({2'b00, 5'd16 + {2'b00, w_p}, 17'd0}) + $signed({7'd0, w_f, 1'b0})
+               - $signed({10'd0, w_s}) + $signed({22'd0, ddith}) - 24'sd1;
+  assign nint  = xw[21:17];
+  assign u     = xw[16:0];
+  assign sum1  = {1'b0, r1} + {1'b0, u};
+  assign r1n   = sum1[16:0];
+  assign c1n   = sum1[17];
+  assign sum2  = {1'b0, r2} + {1'b0, r1n};
+  assign r2n   = sum2[16:0];
+  assign c2n   = sum2[17];
+
+  // ---- the code of the step the accumulators hold: round(g (e + 1)), e = c2 - r1 / 2^17
+  logic [18:0] e1_17;   // (e + 1) in 2^-17: c2 x 2^17 + 2^17 - r1, 1 .. 2^18
+  logic [13:0] e1_12;
+  logic [26:0] gprod;
+  logic [8:0]  code_full;
+  logic [6:0]  code_new;
+
+  assign e1_17     = {1'b0, c2, 17'd0} + 19'h20000 - {2'b00, r1};
+  assign e1_12     = e1_17[18:5];
+  assign gprod     = 27'(w_g) * 27'(e1_12);
+  assign code_full = 9'((gprod + 27'h20000) >> 18);
+  assign code_new  = (code_full > 9'd127) ? 7'd127 : code_full[6:0];
+
+  always_ff @(posedge fb_clk or negedge rst_fb_n) begin
+    if (!rst_fb_n) begin
+      lfsr    <= 16'hACE1;
+      d_prev  <= 1'b0;
+      r1      <= '0;
+      r2      <= '0;
+      c1      <= 1'b0;
+      c2      <= 1'b0;
+      c2p     <= 1'b0;
+      nint_r  <= 5'd20;
+      p_out   <= 5'd20;
+      code_fb <= '0;
+      sgn_fb  <= 1'b0;
+    end else if (!w_frac) begin
+      // integer mode: M = 16 + p, the accumulators cleared
+      lfsr    <= 16'hACE1;
+      d_prev  <= 1'b0;
+      r1      <= '0;
+      r2      <= '0;
+      c1      <= 1'b0;
+      c2      <= 1'b0;
+      c2p     <= 1'b0;
+      nint_r  <= 5'd16 + {2'b00, w_p};
+      p_out   <= 5'd16 + {2'b00, w_p};
+      code_fb <= '0;
+      sgn_fb  <= 1'b0;
+    end else begin
+      // the modulus and code of the step held (M_k, code_k), then the next step (k + 1)
+      p_out   <= nint_r + {4'd0, c1} + {4'd0, c2} - {4'd0, c2p};
+      code_fb <= code_new;
+      sgn_fb  <= c2;
+      lfsr    <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+      d_prev  <= w_dith ? lfsr[0] : 1'b0;
+      r1      <= r1n;
+      r2      <= r2n;
+      c1      <= c1n;
+      c2p     <= c2;
+      c2      <= c2n;
+      nint_r  <= nint;
+    end
+  end
+endmodule
