@@ -16,13 +16,17 @@ The run's log (parse_frac) holds, for every rising reference edge k after the re
 and "key value" lines: SUMMARY_KEYS.
 
 Figures (each function raises ValueError on an input it can't measure; nothing returns a default):
-  lock_point      the lock point of a fractional run: the earliest reference edge at or after the
-                  last rise of locked (locked high from there to the end) from which every later
-                  cycle's detector offset d is paired and lies within a band of LOCK_BAND_S plus
-                  one DTC step (the delayed reference moves on the DTC's grid), the run going on
-                  at least LOCK_HOLD cycles past it. The cold start's lock time is that edge's time
-                  less the release, so the band search, the gain step and the DTC's calibration
-                  (until the offsets settle) are all inside it.
+  lock_point      the lock point of a fractional run: the earliest reference edge after which
+                  locked stays high and every cycle's detector offset d is paired and lies inside
+                  its steady envelope, the least and greatest d of the run's last LOCK_TAIL cycles
+                  widened by LOCK_BAND_S / 2 on each side; the steady envelope must itself have
+                  settled (each end within LOCK_BAND_S / 2 of the LOCK_TAIL cycles before's), else
+                  there is no lock point. In the fractional mode d keeps the DTC's rounding, the
+                  calibrated gain's residue of the modulator's error and the detector's static
+                  offset, tens of ps wide: a band of fixed width (the integer mode's 20 ps) would
+                  not hold it. The cold start's lock time is that edge's time less the release, so
+                  the band search, the gain step and the DTC's calibration (until the offsets
+                  settle) are all inside it.
   phase_error     the oscillator's phase against the ideal clock, whose phase at edge k is the
                   cumulative sum of the commanded words up to edge k - D, plus a linear phase
                   a + b k: the integer pipeline delay D (0..MAX_DELAY cycles) and a, b fitted by
@@ -33,10 +37,11 @@ Figures (each function raises ValueError on an input it can't measure; nothing r
                   frequency (the mean word x fref), s
   largest_spur    the largest line from F_LO to F_HI: a local peak of S whose LINE_BINS bins
                   either side hold LINE_DB more than the local floor (the median of S over
-                  FLOOR_BINS bins either side, the line's own bins left out); its power the sum of
-                  S df over those bins less the floor's, in dBc 10 log10(P / 2) (a sine phase
-                  modulation of A rad gives 20 log10(A / 2)). With no line above the floor, the
-                  largest peak's whole power over its bins, a bound, flagged as no line.
+                  FLOOR_BINS bins on each side, the line's own bins left out, the higher of the
+                  two: a noise slope, as the phase wander near the band's low end, is no line);
+                  its power the sum of S df over those bins less the floor's, in dBc 10 log10(P /
+                  2) (a sine phase modulation of A rad gives 20 log10(A / 2)). With no line, the
+                  largest such excess over the floor of any peak, flagged as no line.
   ssc_profile     the output frequency averaged over successive windows of SSC_WINDOW cycles
                   (1 us), against the nominal N.F x fref in ppm
   ssc_figures     over the first SSC_PERIODS (three) periods of the triangle in the record: the
@@ -54,8 +59,10 @@ F_REF = 50e6
 F_LO, F_HI = 1e4, 25e6          # the jitter's and the spurs' band
 MIN_FFT = 2 ** 13               # cycles of a spectrum at least (6.1 kHz bins at 50 MS/s)
 MAX_DELAY = 16                  # the pipeline delays phase_error tries, cycles
-LOCK_BAND_S = 20e-12            # the integer mode's lock band (pll_lockmon's BAND_S)
-LOCK_HOLD = 50                  # cycles the run goes on past a lock point at least
+LOCK_BAND_S = 20e-12            # the integer mode's lock band (pll_lockmon's BAND_S): here the
+                                # steady envelope's margin, half on each side
+LOCK_TAIL = 2048                # cycles of the steady envelope at the run's end (more than a period of
+                                # the spread spectrum's triangle, 1588 cycles, so that its corners are in it)
 LINE_BINS = 3                   # a line's bins either side of its peak (Hann: > 99.9 % of it)
 FLOOR_BINS = 40                 # the local floor's bins either side of a peak
 LINE_DB = 10.0                  # a line stands this far above the local floor
@@ -128,27 +135,30 @@ def parse_frac(text, fref=F_REF):
     return out
 
 
-def lock_point(d, locked, dtc_step, band=LOCK_BAND_S, hold=LOCK_HOLD):
+def lock_point(d, locked, band=LOCK_BAND_S, tail=LOCK_TAIL):
     """Index of the lock point (module docstring) in the arrays d (s, nan unpaired) and locked
-    (0/1), or None when there is none. dtc_step: the DTC's step (s, >= 0)."""
+    (0/1), or None when there is none: the last 2 tail cycles not all paired with locked high, the
+    envelope of the last tail cycles moved from that of the tail before by more than band / 2 at
+    either end (not settled by the end), or no edge from which every later d lies inside the last
+    tail's envelope widened by band / 2 on each side with locked high."""
     d = np.asarray(d, dtype=float)
     locked = np.asarray(locked)
     if d.ndim != 1 or d.size != locked.size or d.size == 0:
         raise ValueError("lock_point: d and locked must be equal 1-D arrays")
-    step = _finite(dtc_step, "dtc_step")
-    if step < 0:
-        raise ValueError("lock_point: a negative DTC step")
-    width = band + step
+    if d.size < 2 * tail:
+        return None
+    last, prev = d[-tail:], d[-2 * tail:-tail]
+    if not (np.all(np.isfinite(d[-2 * tail:])) and np.all(locked[-2 * tail:] == 1)):
+        return None
+    lo, hi = float(np.min(last)), float(np.max(last))
+    if abs(float(np.min(prev)) - lo) > band / 2 or abs(float(np.max(prev)) - hi) > band / 2:
+        return None
+    lo, hi = lo - band / 2, hi + band / 2
     found = None
-    mx, mn = -math.inf, math.inf
     for k in range(d.size - 1, -1, -1):
-        if locked[k] != 1 or not math.isfinite(d[k]):
+        if locked[k] != 1 or not math.isfinite(d[k]) or not lo <= d[k] <= hi:
             break
-        mx, mn = max(mx, d[k]), min(mn, d[k])
-        if mx - mn > width:
-            break
-        if d.size - 1 - k >= hold:
-            found = k
+        found = k
     return found
 
 
@@ -179,7 +189,7 @@ def phase_error(phi, word, max_delay=MAX_DELAY):
         coef, *_ = np.linalg.lstsq(design, r, rcond=None)
         theta = r - design @ coef
         rms = float(np.sqrt(np.mean(theta ** 2)))
-        if best is None or rms < best[0] * (1 - 1e-9) - 1e-15:
+        if best is None or rms < best[0] * (1 - 1e-6) - 1e-12:    # (a tie, to rounding: the least)
             best = (rms, theta, delay)
     theta = best[1]
     if np.max(np.abs(np.diff(theta))) > 0.5:
@@ -238,19 +248,20 @@ def largest_spur(f, s, f_lo=F_LO, f_hi=F_HI, line_db=LINE_DB, line_bins=LINE_BIN
         if s[k] < np.max(s[lo:hi]) or (k > 0 and s[k] == s[k - 1]):
             continue                                       # not the peak of its bins
         power = float(np.sum(s[lo:hi])) * df
-        around = np.concatenate([s[max(0, k - line_bins - floor_bins):lo],
-                                 s[hi:min(s.size, hi + floor_bins)]])
-        floor = float(np.median(around)) if around.size else 0.0
+        left = s[max(0, k - line_bins - floor_bins):lo]
+        right = s[hi:min(s.size, hi + floor_bins)]
+        sides = [float(np.median(x)) for x in (left, right) if x.size]
+        floor = max(sides) if sides else 0.0       # the higher side: a slope is no line
         excess = power - floor * df * (hi - lo)
-        if best_any is None or power > best_any[0]:
-            best_any = (power, f[k])
+        if excess > 0 and (best_any is None or excess > best_any[0]):
+            best_any = (excess, f[k])
         if excess > 0 and power >= floor * df * (hi - lo) * 10 ** (line_db / 10):
             if best_line is None or excess > best_line[0]:
                 best_line = (excess, f[k])
     if best_line is not None:
         return 10 * math.log10(best_line[0] / 2), float(best_line[1]), True
-    if best_any is None or best_any[0] <= 0:
-        raise ValueError("largest_spur: no peak in the band")
+    if best_any is None:
+        raise ValueError("largest_spur: no peak above its floor in the band")
     return 10 * math.log10(best_any[0] / 2), float(best_any[1]), False
 
 
@@ -265,17 +276,19 @@ def tail(n, count):
 
 def word_figures(log, fref=F_REF, cycles=None):
     """The figures of one fractional run (parse_frac's dict): a dict with lock_k (None without a
-    lock point), lock_time_s (inf without), and, from the lock point on, delay (cycles),
-    f_out (Hz), jitter_s, spur_dbc, spur_hz, spur_is_line, d_min_s, d_max_s (the detector's
-    offsets in lock), g_first_lock / g_end (the gain at the lock point and at the end), and the
-    spectrum (f, S) over the last power-of-two count of cycles of the record (at most cycles,
-    default all). ValueError when there is no lock point, or too short a record after it."""
-    k_lock = lock_point(log["d"], log["locked"], log["dtc_step_s"])
+    lock point), lock_time_s (inf without), start_k (the lock point, or without one the start of
+    the record's last MIN_FFT cycles: the figures are then those of the run's end, and the caller
+    says so), and from start_k on: delay (cycles), f_out (Hz), jitter_s, spur_dbc, spur_hz,
+    spur_is_line, d_min_s, d_max_s (the detector's offsets), g_first_lock / g_end (the gain at
+    start_k and at the end), and the spectrum (f, S) over the last power-of-two count of cycles
+    of the record (at most cycles, default all). ValueError on too short a record after the lock
+    point."""
+    k_lock = lock_point(log["d"], log["locked"])
     res = {"lock_k": k_lock, "lock_time_s": math.inf if k_lock is None else
            float(log["t_ref"][k_lock] - log["release_s"])}
-    if k_lock is None:
-        raise ValueError("no lock point in the run (the detector's offsets never settle with "
-                         "locked high)")
+    if k_lock is None:                # the figures of the record's end all the same
+        k_lock = max(0, log["k"].size - (MIN_FFT if cycles is None else cycles))
+    res["start_k"] = k_lock
     n = log["k"].size - k_lock
     sl = tail(n, n if cycles is None else cycles)
     phi = log["phi"][k_lock:][sl]

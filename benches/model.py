@@ -59,12 +59,13 @@ logic's search picks at VPRE (blocks.search_band on the measured tuning points) 
 point and the filter at the trim the rule picks there.
 
 The fractional runs (model/tb_frac.sv, the model around the real logic, run beside the cold
-starts on the pool, FRAC_CYCLES = 9400 reference cycles each, soft assertions): from a cold start
+starts on the pool, FRAC_CYCLES = 10300 reference cycles each, soft assertions): from a cold start
 as the product starts (reset, the N, F and fractional-mode registers, spread spectrum on or off,
 mode search) at the words of FRAC_WORDS: 20 + 2^-16, 20.25, 20.5, 21.9 (F = 58982), and spread
 spectrum on at N.F = 16.0 and 22.0. Each run's log (benches/fracmeas.py) gives its lock point (the
-first reference edge after locked's last rise from which DREF - FB stays within 20 ps plus one DTC
-step to the end: search, gain step and the DTC's calibration inside it), then over the last 2^13
+first reference edge after which locked stays high and DREF - FB stays inside its steady envelope,
+that of the last 2048 cycles widened by 10 ps each side, itself settled: search, gain step and the
+DTC's calibration inside it), then over the last 2^13
 cycles the phase error against the ideal clock of the commanded words (the pipeline delay and a
 linear phase fitted), its spectrum (Hann, 50 MS/s, 6.1 kHz bins), the rms jitter 10 kHz..25 MHz and
 the largest spur there; with the spread spectrum the output frequency over successive 1 us windows
@@ -159,10 +160,11 @@ FRAC_WORDS = (                    # the fractional runs: (tag, N register, F, sp
     ("n21f58982", 21, 58982, 0),  # near the top, 21.9 (F = round(0.9 x 2^16))
     ("ssc16", 16, 0, 1),          # spread spectrum on at N.F = 16.0
     ("ssc22", 22, 0, 1))          # and at 22.0
-FRAC_CYCLES = 9400                # reference cycles of a fractional run (188 us): the cold start's
-                                  # 21 us, then 2^13 cycles for the spectrum (6.1 kHz bins), so that a
-                                  # lock point by 24 us leaves a whole spectrum; three periods of the
-                                  # spread spectrum's triangle (95 us at 31.5 kHz) lie inside them
+FRAC_CYCLES = 10300               # reference cycles of a fractional run (206 us): 2^13 cycles for the
+                                  # spectrum (6.1 kHz bins) after a lock point as late as 42 us (twice
+                                  # the limit), the last 4096 the lock point's two steady envelopes;
+                                  # three periods of the spread spectrum's triangle (95 us at 31.5 kHz)
+                                  # lie inside them
 SSC_LIMITS = {"rate": (30e3, 33e3), "down": (-5000.0, -4000.0), "up": (-250.0, 100.0)}
                                   # the specification's rows (ssc_rate, ssc_down, ssc_up): only to
                                   # pick the worst of N = 16 and 22, the value nearest its limit
@@ -545,7 +547,14 @@ def report_frac(failures, env, m, frac_result, budget_result):
                   f"the run's length, {locks[tag] * 1e6:g} us, a lower bound", file=sys.stderr)
             print(f"frac_lock_time_us_{tag} = {locks[tag] * 1e6:.3f}")
             continue
-        locks[tag] = res["lock_time_s"]
+        if res["lock_k"] is None:
+            locks[tag] = FRAC_CYCLES / blocks.F_REF
+            print(f"model: fractional run {tag}: no lock point (DREF - FB never settles inside its "
+                  f"steady envelope with locked high): its lock time is given as the run's length, "
+                  f"{locks[tag] * 1e6:g} us, a lower bound; its figures are those of the run's last "
+                  f"{res['cycles']} cycles", file=sys.stderr)
+        else:
+            locks[tag] = res["lock_time_s"]
         quant = res["jitter_s"] * 1e12
         quants[tag], spurs[tag] = quant, res["spur_dbc"]
         print(f"frac_quant_ps_{tag} = {quant:.4f}")
@@ -583,7 +592,7 @@ def report_frac(failures, env, m, frac_result, budget_result):
         sres = None
         if on:
             try:
-                k0 = res["lock_k"]
+                k0 = res["start_k"]
                 sres = fracmeas.ssc_figures(log["phi"][k0:], blocks.F_REF, word * blocks.F_REF)
                 ssc[n] = sres
                 print(f"ssc_rate_khz_n{n} = {sres['rate_hz'] / 1e3:.3f}")

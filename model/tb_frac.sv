@@ -7,7 +7,7 @@
 //
 // Plusargs: +params=FILE (the model parameter file), +out=FILE, +n=N (16..22, the N register:
 //   the word's integer part), +f16=F (0..65535, the fraction F / 2^16), +ssc=0|1 (spread spectrum
-//   off / on), +cycles=C (reference cycles after the release; default 9400), +soft_assert (the
+//   off / on), +cycles=C (reference cycles after the release; default 10300), +soft_assert (the
 //   model's assertions print and count, pll_top_model).
 // Writes to +out (fracmeas.parse_frac reads it; SI units):
 //   release_s X      the release of rst_n
@@ -29,28 +29,33 @@
 //                    half a reference period ("nan" when there is none); locked at the edge; g the
 //                    DTC gain then
 // and prints MODEL_DONE at the end.
-// The logic's names this bench reads (the register map's fractional fields, the modulator's input
-// and the gain) are the FRAC_* macros below, each set to the logic's own signal.
+// The logic's names this bench reads (pll_ctrl_regs' map: F at addresses 8 and 9, FMODE at 10;
+// pll_ctrl_frac's launched word and gain) are the FRAC_* macros below.
+//   word: pll_ctrl_frac's launch register, the word the modulator takes (N = 16 + p, F in 2^-16,
+//         the spread offset S in 2^-17 subtracted), as it stands at the REF edge
+//   gain: pll_ctrl_frac's gain_use, G = 64 g
 `ifndef FRAC_ADDR_F_LO
-`define FRAC_ADDR_F_LO 4'd8           // the fraction's low byte
+`define FRAC_ADDR_F_LO 4'd8           // FRAC_LO, the fraction's low byte (staged)
 `endif
 `ifndef FRAC_ADDR_F_HI
-`define FRAC_ADDR_F_HI 4'd9           // the fraction's high byte
+`define FRAC_ADDR_F_HI 4'd9           // FRAC_HI: F = {this byte, the staged low byte}
 `endif
 `ifndef FRAC_ADDR_MODE
-`define FRAC_ADDR_MODE 4'd10          // the fractional mode's control: bit 0 on, bit 1 spread
+`define FRAC_ADDR_MODE 4'd10          // FMODE: bit 0 frac on, bit 1 spread on, bit 2 dither on
 `endif
 `ifndef FRAC_MODE_BITS
-`define FRAC_MODE_BITS(s) (8'd1 | ((s) ? 8'd2 : 8'd0))
+`define FRAC_MODE_BITS(s) (8'd5 | ((s) ? 8'd2 : 8'd0))  // frac on, dither on (its reset), spread
 `endif
 `ifndef FRAC_WORD
-`define FRAC_WORD (real'(n) + real'(f16) / 65536.0)     // the modulator's input, periods
+`define FRAC_WORD (16.0 + real'(u_top.u_ctrl.u_frac.launch[47:45]) \
+                  + real'(u_top.u_ctrl.u_frac.launch[44:29]) / 65536.0 \
+                  - real'(u_top.u_ctrl.u_frac.launch[28:15]) / 131072.0)
 `endif
 `ifndef FRAC_GAIN
-`define FRAC_GAIN (0.0)                                  // the DTC gain, codes per period
+`define FRAC_GAIN (real'(u_top.u_ctrl.u_frac.gain_use) / 64.0)
 `endif
 `ifndef FRAC_DTC_STEP
-`define FRAC_DTC_STEP (0.0)                              // the DTC's mean step, s
+`define FRAC_DTC_STEP ((dtc_delay[127] - dtc_delay[0]) / 127.0)
 `endif
 module tb_frac;
   import pll_params::*;
@@ -69,7 +74,7 @@ module tb_frac;
   logic       early, dref;
   logic [1:0] mode;
   real        fscale = 1.0;
-  int         n = 20, f16 = 0, ssc = 0, cycles = 9400, fd;
+  int         n = 20, f16 = 0, ssc = 0, cycles = 10300, fd;
   string      out_name;
   real        period, t_rel = -1.0, t_rise = -1.0;
 
@@ -155,7 +160,7 @@ module tb_frac;
     if (!$value$plusargs("n=%d", n)) n = 20;
     if (!$value$plusargs("f16=%d", f16)) f16 = 0;
     if (!$value$plusargs("ssc=%d", ssc)) ssc = 0;
-    if (!$value$plusargs("cycles=%d", cycles)) cycles = 9400;
+    if (!$value$plusargs("cycles=%d", cycles)) cycles = 10300;
     if (n < 16 || n > 22 || f16 < 0 || f16 > 65535 || (ssc != 0 && ssc != 1)) begin
       $display("MODEL_ERROR +n=%0d +f16=%0d +ssc=%0d: N 16..22, F 0..65535, ssc 0 or 1", n, f16, ssc);
       $fatal(1, "bad word");

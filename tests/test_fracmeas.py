@@ -119,7 +119,7 @@ def test_log_roundtrip_and_word_figures():
     k = np.arange(N + 600)
     word = np.full(k.size, 20.25)
     theta = 0.004 / (2 * math.pi) * np.sin(2 * math.pi * 2.5e6 * k / FREF)
-    d = np.where(k < 400, 1e-9 * np.cos(k), 4e-12 * np.sin(k))
+    d = np.where(k < 400, 1e-9 * (2 + np.cos(k)), 4e-12 * np.sin(k))
     locked = (k >= 300).astype(int)
     log = fm.parse_frac(log_text(clock(word, theta), word, d=d, locked=locked))
     assert log["n_reg"] == 4 and log["k"].size == k.size
@@ -132,24 +132,58 @@ def test_log_roundtrip_and_word_figures():
 
 
 def test_lock_point():
-    d = np.concatenate([np.full(100, 1e-9), np.full(200, 5e-12)])
-    d[150] = -10e-12                                       # within 20 ps + a 0 ps step
-    assert fm.lock_point(d, np.ones(300, int), 0.0) == 100
-    d[200] = 40e-12                                        # a late excursion moves the lock point
-    assert fm.lock_point(d, np.ones(300, int), 0.0) == 201
-    assert fm.lock_point(d, np.ones(300, int), 30e-12) == 100      # a DTC step widens the band
-    locked = np.ones(300, int)
-    locked[299] = 0
-    assert fm.lock_point(d, locked, 0.0) is None           # locked low at the end
-    d[260] = math.nan
-    assert fm.lock_point(d, np.ones(300, int), 0.0) is None  # 39 cycles after the unpaired one
+    rng = np.random.default_rng(1)
+    steady = rng.uniform(-40e-12, 10e-12, 5000)            # a steady envelope 50 ps wide
+    d = np.concatenate([np.full(100, 1e-9), np.linspace(300e-12, 0, 50), steady])
+    k = fm.lock_point(d, np.ones(d.size, int))
+    assert 135 <= k <= 150                                  # where the ramp enters -50..+20 ps
+    assert np.all(d[k:] >= np.min(steady) - 10e-12) and d[k - 1] > np.max(steady) + 10e-12
+    d2 = d.copy()
+    d2[600] = 45e-12                                       # a late excursion moves the lock point
+    assert fm.lock_point(d2, np.ones(d.size, int)) == 601
+    d3 = d.copy()
+    d3[-500:] += 30e-12                                     # the envelope still moving at the end
+    assert fm.lock_point(d3, np.ones(d.size, int)) is None
+    locked = np.ones(d.size, int)
+    locked[-1] = 0
+    assert fm.lock_point(d, locked) is None                 # locked low at the end
+    locked = np.ones(d.size, int)
+    locked[:700] = 0
+    assert fm.lock_point(d, locked) == 700                 # not before locked's last rise
+    d4 = d.copy()
+    d4[-100] = math.nan
+    assert fm.lock_point(d4, np.ones(d.size, int)) is None  # unpaired in the tail
+    assert fm.lock_point(d[:4000], np.ones(4000, int)) is None   # shorter than two tails
+    with pytest.raises(ValueError):
+        fm.lock_point(d, np.ones(5, int))
 
 
-def test_no_lock_point_fails_the_figures():
-    word = np.full(N + 100, 20.25)
-    log = fm.parse_frac(log_text(clock(word), word, locked=np.zeros(word.size, int)))
-    with pytest.raises(ValueError, match="no lock point"):
-        fm.word_figures(log)
+def test_no_lock_point_gives_the_end_figures():
+    k = np.arange(N + 100)
+    word = np.full(k.size, 20.25)
+    theta = 0.01 / (2 * math.pi) * np.sin(2 * math.pi * 1.5e6 * k / FREF)
+    log = fm.parse_frac(log_text(clock(word, theta), word, locked=np.zeros(word.size, int)))
+    res = fm.word_figures(log)
+    assert res["lock_k"] is None and res["lock_time_s"] == math.inf
+    assert res["start_k"] == 100 and res["cycles"] == N
+    assert res["spur_dbc"] == pytest.approx(20 * math.log10(0.005), abs=0.5)
+
+
+def test_spur_on_a_slope_is_no_line():
+    # phase wander falling 40 dB a decade from the band's low end, no line in it
+    rng = np.random.default_rng(11)
+    word = np.full(N, 21.9)
+    walk = np.cumsum(np.cumsum(rng.normal(0, 1e-7, N)))
+    th, _ = fm.phase_error(clock(word, walk), word)
+    f, s = fm.spectrum(2 * math.pi * th)
+    assert fm.largest_spur(f, s)[2] is False
+    # a line on that slope is found, at its level
+    k = np.arange(N)
+    line = 0.01 / (2 * math.pi) * np.sin(2 * math.pi * 2.1e6 * k / FREF)
+    th, _ = fm.phase_error(clock(word, walk + line), word)
+    dbc, fsp, is_line = fm.largest_spur(*fm.spectrum(2 * math.pi * th))
+    assert is_line and abs(fsp - 2.1e6) < 2 * FREF / N
+    assert dbc == pytest.approx(20 * math.log10(0.005), abs=0.5)
 
 
 def test_short_record_fails():
