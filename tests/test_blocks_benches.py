@@ -80,3 +80,45 @@ def test_budget_run_raises_the_error_that_kept_its_ring_analyses_from_starting()
     with pytest.raises(ValueError, match="calibration failure"):
         model.budget_run({}, {"rings": (None, ValueError("N = 16: the search at VPRE ends in a "
                                                          "calibration failure"))})
+
+
+# ------------------------------------------------------------------ the fractional runs
+
+def test_frac_words_as_the_interface_names_them():
+    words = {tag: model.word_of(n, f) for tag, n, f, _ in model.FRAC_WORDS}
+    assert words["n20f1"] == 20 + 2 ** -16
+    assert words["n20f16384"] == 20.25 and words["n20f32768"] == 20.5
+    assert abs(words["n21f58982"] - 21.9) < 2 ** -16
+    assert [(n, s) for t, n, f, s in model.FRAC_WORDS if s] == [(16, 1), (22, 1)]
+    assert model.FRAC_CYCLES - 2 ** 13 >= 2 * 1050        # a spectrum after a lock as late as 42 us
+
+
+def test_nearest_n_random_in_both_orders():
+    per_n = {20: 3.1, 21: 3.3, 22: 3.0, 16: 3.2}
+    for p in (per_n, dict(reversed(list(per_n.items())))):
+        assert model.nearest_n_random(p, 20 + 2 ** -16) == (20, 3.1)
+        assert model.nearest_n_random(p, 21.9) == (22, 3.0)
+        assert model.nearest_n_random(p, 20.5) == (21, 3.3)   # equally near: the larger figure
+        assert model.nearest_n_random(p, 16.0) == (16, 3.2)
+    assert model.nearest_n_random({20: 3.4, 21: 3.3}, 20.5) == (20, 3.4)
+    import pytest
+    with pytest.raises(ValueError):
+        model.nearest_n_random({16: 3.0}, 20.25)
+
+
+def test_frac_lock_loop_reads_the_band_and_trim_of_the_run():
+    import numpy as np
+    import pytest
+    m = {"tune": {7: (np.array([0.3, 0.9, 1.5]), np.array([0.95e9, 1.05e9, 1.15e9]))},
+         "gains": {0.3: 30e-6, 1.5: 50e-6},
+         "pre": {"lpf": {t: (10e3 + 3e3 * t, 13e-12, 0.3e-12) for t in range(8)}}}
+    fc, pm, vl, kv, icp, rc = model.frac_lock_loop(m, 7, 4, 21.0)
+    assert vl == pytest.approx(0.9, abs=0.02) and kv == pytest.approx(166.7e6, rel=0.05)
+    assert rc == (22e3, 13e-12, 0.3e-12)
+    assert icp == pytest.approx(40e-6, rel=0.02)
+    fc2, pm2, *_ = model.frac_lock_loop(m, 7, 0, 21.0)     # another trim, another loop
+    assert (fc2, pm2) != (fc, pm)
+    with pytest.raises(ValueError):
+        model.frac_lock_loop(m, 7, 4, 23.5)                 # the band does not hold it
+    with pytest.raises(ValueError):
+        model.frac_lock_loop(m, 8, 4, 21.0)                 # a band without tuning points
