@@ -24,7 +24,8 @@
 *        EN           enable of every block (low: all off, no static current)
 *        PRE          preset: high ties VCTRL to VPRE (the logic holds it during band search)
 *        B4..B0       oscillator band code (up: slower)
-*        P3..P0       divider setting, N = 16 + 8*P3 + 4*P2 + 2*P1 + P0
+*        P4..P0       divider setting, the modulus itself: M = 16*P4 + 8*P3 + 4*P2 + 2*P1 + P0
+*                     (8..31; P4 = 0 takes three cells, M = 8..15; integer N = 16..22: P4 = 1)
 *        FB           divided clock, to the logic (its lock and loss-of-lock detectors)
 *        OUTP OUTN    differential half-rate clock into the serializer (40 fF each)
 *        TN2 TN1 TN0  loop-gain trim of pll_lpf's resistor, the complement of the trim code
@@ -46,11 +47,11 @@
 * 50 um: 5 fF). The pump's four gate lines lie inside pll_pfdcp, whose layout brings their
 * capacitance.
 *
-.subckt pll_core REF EN PRE B4 B3 B2 B1 B0 P3 P2 P1 P0 FB OUTP OUTN TN2 TN1 TN0 HOLD PSTEP VDD VSS
+.subckt pll_core REF EN PRE B4 B3 B2 B1 B0 P4 P3 P2 P1 P0 FB OUTP OUTN TN2 TN1 TN0 HOLD PSTEP VDD VSS
 Xpfdcp REF FB DEN VCTRL VDD VSS pll_pfdcp
 Xlpf VCTRL PRE VPRE TN2 TN1 TN0 VSS pll_lpf
 Xvco VCTRL B4 B3 B2 B1 B0 EN VCO VDD VSS pll_vco
-Xdiv VCO P3 P2 P1 P0 FB HOLD EN DEN VDD VSS pll_div
+Xdiv VCO P4 P3 P2 P1 P0 FB HOLD EN DEN VDD VSS pll_div
 Xbias EN VPRE VBN PSTEP VDD VSS pll_bias
 Xbuf VCO EN VBN OUTP OUTN VDD VSS pll_outbuf
 * estimated wire loads

@@ -41,12 +41,26 @@
 * Measured: see pll_div23 (the chain was checked through this cell) and pll_divhold (the hold,
 * the restart and the count of N edges from it to FB, the divhold bench at the five corners).
 *
-.subckt pll_div CKIN P3 P2 P1 P0 FB HOLD EN DEN VDD VSS
+.subckt pll_div CKIN P4 P3 P2 P1 P0 FB HOLD EN DEN VDD VSS
 Xhold CKIN FB HOLD EN ck0 DEN VDD VSS pll_divhold
 X1 ck0 mod2 P0 ck1 mod1 VDD VSS pll_div23
 X2 ck1 mod3 P1 ck2 mod2 VDD VSS pll_div23
-X3 ck2 mod4 P2 ck3 mod3 VDD VSS pll_div23
-X4 ck3 VDD P3 ck4 mod4 VDD VSS pll_div23
+X3 ck2 min3 P2 ck3 mod3 VDD VSS pll_div23
+X4 ck3g VDD P3 ck4 mod4 VDD VSS pll_div23
+* X4's clock gate: ck3g = ck3 AND P4 (X4 stands still in three-cell mode)
+XPg1m ck3n ck3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPg1p ck3n P4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNg1m ck3n ck3 ng1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNg1p ng1 P4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPg2 ck3g ck3n VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNg2 ck3g ck3n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the extension gate: min3 = mod4 | !P4 = NAND(!mod4, P4)
+XPe1 m4b mod4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNe1 m4b mod4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPe2m min3 m4b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPe2p min3 P4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNe2m min3 m4b ne2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNe2p ne2 P4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPb1 fbn mod1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNb1 fbn mod1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPb2 FB fbn VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -55,11 +69,15 @@ Cw_ck0 ck0 VSS 2f
 Cw_ck1 ck1 VSS 2f
 Cw_ck2 ck2 VSS 2f
 Cw_ck3 ck3 VSS 2f
+Cw_ck3n ck3n VSS 0.5f
+Cw_ck3g ck3g VSS 2f
 Cw_ck4 ck4 VSS 1f
 Cw_mod1 mod1 VSS 1f
 Cw_mod2 mod2 VSS 2f
 Cw_mod3 mod3 VSS 2f
-Cw_mod4 mod4 VSS 2f
+Cw_mod4 mod4 VSS 1f
+Cw_m4b m4b VSS 0.5f
+Cw_min3 min3 VSS 2f
 Cw_fbn fbn VSS 0.5f
 Cw_FB FB VSS 2f
 .ends pll_div

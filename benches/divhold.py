@@ -316,12 +316,12 @@ def _chain(env, vpre, hold_expr, lean):
              f"VEN en 0 pwl(0 0 {EN_RISE:.6e} 0 {EN_RISE + EDGE:.6e} {vdd})",
              f"VVC vc 0 {vpre:.6f}"]
     lines += [f"VB{4 - i} b{4 - i} 0 0" for i in range(5)]
-    lines += [f"VP{3 - i} p{3 - i} 0 0" for i in range(4)]
+    lines += [f"VP{4 - i} p{4 - i} 0 0" for i in range(5)]
     if not lean:
         lines += [f"BREF refs 0 V={clock_expression(vdd, REF_FIRST)}", "RREF refs ref 1k"]
     lines += [f"BHOLD holds 0 V={hold_expr}", "RHOLD holds hold 1k",
               "Xvco vc b4 b3 b2 b1 b0 en osc vdd 0 pll_vco", f"Cw_osc osc 0 {C_OUT_WIRE}",
-              "Xdiv osc p3 p2 p1 p0 fb hold en den vdd 0 vddh pll_div_meter", f"Cw_den den 0 {C_DEN}"]
+              "Xdiv osc p4 p3 p2 p1 p0 fb hold en den vdd 0 vddh pll_div_meter", f"Cw_den den 0 {C_DEN}"]
     if lean:
         lines += ["Xbuf osc vdd 0 pll_outbuf_inputs", "Xpfd fb den vdd 0 pll_pfdcp_inputs"]
     else:
@@ -337,11 +337,10 @@ def _chain(env, vpre, hold_expr, lean):
 
 def _settings(vdd, n, band):
     """.control lines that set the band and P sources for (n, band)."""
-    p = n - 16
-    if not 0 <= p <= 15 or not 0 <= band <= 31:
+    if not 16 <= n <= 31 or not 0 <= band <= 31:
         raise ValueError(f"N = {n}, band {band} out of range")
     out = [f"alter vb{4 - i} dc = {vdd * b:g}" for i, b in enumerate(bits(band, 5))]
-    out += [f"alter vp{3 - i} dc = {vdd * b:g}" for i, b in enumerate(bits(p, 4))]
+    out += [f"alter vp{4 - i} dc = {vdd * b:g}" for i, b in enumerate(bits(n, 5))]
     return out
 
 

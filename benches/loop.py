@@ -200,7 +200,7 @@ SAVED = ["v(ref)", "v(fb)", "v(outp)", "v(outn)", "i(vdd)", "v(xcore.vctrl)", "v
          "v(xcore.vco)"] + [f"i(v.xcore.vm_{inst})" for inst in METERED]
 # the deck's net for each of pll_core's ports (core_line)
 PORT_NETS = {"REF": "ref", "EN": "en", "PRE": "pre", "B4": "b4", "B3": "b3", "B2": "b2",
-             "B1": "b1", "B0": "b0", "P3": "p3", "P2": "p2", "P1": "p1", "P0": "p0", "FB": "fb",
+             "B1": "b1", "B0": "b0", "P4": "p4", "P3": "p3", "P2": "p2", "P1": "p1", "P0": "p0", "FB": "fb",
              "OUTP": "outp", "OUTN": "outn", "TN2": "tn2", "TN1": "tn1", "TN0": "tn0",
              "HOLD": "hold", "PSTEP": "pstep", "VDD": "vdd", "VSS": "0"}
 
@@ -392,7 +392,7 @@ def core_deck(env, title, code, n, ref_expr, controls, ic, stop, save, max_step,
     TN2..TN0; ic: the .ic line; saved: the vectors kept and written (to save)."""
     vdd = env["vdd"]
     band = "\n".join(f"VB{4 - i} b{4 - i} 0 {vdd * b}" for i, b in enumerate(blocks.band_bits(code)))
-    pset = "\n".join(f"VP{3 - i} p{3 - i} 0 {vdd * b}" for i, b in enumerate(blocks.p_bits(n)))
+    pset = "\n".join(f"VP{4 - i} p{4 - i} 0 {vdd * b}" for i, b in enumerate(blocks.p_bits(n)))
     core, ports = metered_core(env)
     return f"""{title}
 {spicerun.includes(env, parents=("pll_div",))}

@@ -129,7 +129,7 @@ RISE_A, RISE_B = 5, 10                 # 5th to 10th rising crossing after EN
 MARGIN = 0.3                           # spare periods at the end of a run
 GUESS_LO, GUESS_HI = 0.97, 1.03        # a row run's length and step from the fine deck's figure
 
-P_BITS = (0, 1, 0, 0)                  # pll_div P3..P0 for N = 20 (P = 4)
+P_BITS = (1, 0, 1, 0, 0)               # pll_div P4..P0 for N = 20 (the modulus in binary)
 C_WIRE = "5f"                          # wire from OUT to the divider and the buffer
 C_SER = "40f"                          # serializer load on each of OUTP and OUTN
 
@@ -190,12 +190,13 @@ VB3 b3 0 0
 VB2 b2 0 0
 VB1 b1 0 0
 VB0 b0 0 0
-VP3 p3 0 {vdd * P_BITS[0]}
-VP2 p2 0 {vdd * P_BITS[1]}
-VP1 p1 0 {vdd * P_BITS[2]}
-VP0 p0 0 {vdd * P_BITS[3]}
+VP4 p4 0 {vdd * P_BITS[0]}
+VP3 p3 0 {vdd * P_BITS[1]}
+VP2 p2 0 {vdd * P_BITS[2]}
+VP1 p1 0 {vdd * P_BITS[3]}
+VP0 p0 0 {vdd * P_BITS[4]}
 Xvco vc b4 b3 b2 b1 b0 en out vdd 0 pll_vco
-Xdiv out p3 p2 p1 p0 fb 0 en den vdd 0 pll_div_front
+Xdiv out p4 p3 p2 p1 p0 fb 0 en den vdd 0 pll_div_front
 Xbias en vpre vbn 0 vdd 0 pll_bias
 Xbuf out en vbn outp outn vdd 0 pll_outbuf
 Cw_out out 0 {C_WIRE}
@@ -242,7 +243,7 @@ def power_deck(env, fine, points):
     """The power deck: the operating point with EN low, then one transient at each (code, vc) of
     points. fine: {code: f array over FINE}, which sizes the windows and the step limit."""
     vdd = env["vdd"]
-    pset = "\n".join(f"VP{3 - i} p{3 - i} 0 {vdd * b}" for i, b in enumerate(P_BITS))
+    pset = "\n".join(f"VP{4 - i} p{4 - i} 0 {vdd * b}" for i, b in enumerate(P_BITS))
     lines = []
     for code, vc in points:
         lines += [f"alter vb{4 - i} dc = {b:.4g}" for i, b in enumerate(code_bits(code, vdd))]
@@ -277,7 +278,7 @@ VB1 b1 0 0
 VB0 b0 0 0
 {pset}
 Xvco vc b4 b3 b2 b1 b0 en out vddv 0 pll_vco
-Xdiv out p3 p2 p1 p0 fb 0 en den vddd 0 pll_div
+Xdiv out p4 p3 p2 p1 p0 fb 0 en den vddd 0 pll_div
 Xbias en vpre vbn 0 vddi 0 pll_bias
 Xbuf out en vbn outp outn vddb 0 pll_outbuf
 Cw_out out 0 {C_WIRE}

@@ -617,6 +617,10 @@ def write_taps(env):
     front, count = re.subn(r"^X[234]\s.*$\n", "", body, flags=re.M)
     if count != 3:
         raise spicerun.BenchError(f"pll_div: {count} of the cells X2..X4 found, 3 expected")
+    # with them the extension gate and X4's clock gate, which only X3 and X4 use
+    front, count = re.subn(r"^X[PN][eg]\d\w*\s.*$\n", "", front, flags=re.M)
+    if count != 12:
+        raise spicerun.BenchError(f"pll_div: {count} devices of the extension and clock gates, 12 expected")
     parts.append(f".subckt pll_div_front {ports} {' '.join(DIV_TAPS)} {x1_nodes} {h_nodes}\n"
                  f"{front}.ends pll_div_front\n")
     path = env["dir"] / "budget_taps.spice"
@@ -634,7 +638,7 @@ def div_instance():
     deck's, DEN a net of its own), every tapped node out as d_*, d_x1_* and d_h_*."""
     taps = ([f"d_{n}" for n in DIV_TAPS] + [f"d_x1_{n}" for n in DIV23_TAPS] +
             [f"d_h_{n}" for n in DIVHOLD_TAPS])
-    return f"Xdiv out p3 p2 p1 p0 fb 0 en den vddd 0 {' '.join(taps)} pll_div_front"
+    return f"Xdiv out p4 p3 p2 p1 p0 fb 0 en den vddd 0 {' '.join(taps)} pll_div_front"
 
 
 def div_vectors():
@@ -656,7 +660,7 @@ def ring_deck(env, case, taps, wave_file):
     vdd = case["vdd"]
     f_guess = case["n"] * case["fref"]
     b = _bits(case["band"], 5, vdd)
-    p = _bits(case["n"] - 16, 4, vdd)
+    p = _bits(case["n"], 5, vdd)
     ik = KICK_Q / KICK_W
     probe_stop = EN_END + (PRE_CYCLES + 3) * 1.6 / f_guess
     nk = KICKS_PER_NODE
@@ -676,10 +680,11 @@ VB3 b3 0 {b[1]}
 VB2 b2 0 {b[2]}
 VB1 b1 0 {b[3]}
 VB0 b0 0 {b[4]}
-VP3 p3 0 {p[0]}
-VP2 p2 0 {p[1]}
-VP1 p1 0 {p[2]}
-VP0 p0 0 {p[3]}
+VP4 p4 0 {p[0]}
+VP3 p3 0 {p[1]}
+VP2 p2 0 {p[2]}
+VP1 p1 0 {p[3]}
+VP0 p0 0 {p[4]}
 Xvco vc b4 b3 b2 b1 b0 en out vddv 0 {VCO_TAPS} pll_vco_taps
 {div_instance()}
 VMOD2 d_mod2 0 {vdd}
@@ -1077,7 +1082,7 @@ def divider_noise(env, taps, ring, df):
     case = ring["case"]
     vdd = case["vdd"]
     wave, t = ring["wave"], ring["wave"]["time"]
-    p = _bits(case["n"] - 16, 4, vdd)
+    p = _bits(case["n"], 5, vdd)
     fb = pllmeas.crossings(t, wave["v(fb)"], vdd / 2, "rise")
     fb = fb[fb > EN_END + 10 * ring["period"]]
     if fb.size == 0:
@@ -1098,10 +1103,11 @@ def divider_noise(env, taps, ring, df):
     hold_map.update({f"hh{n}": f"d_h_{n}" for n in DIVHOLD_TAPS})
     body = f"""VDDD vddd 0 {vdd}
 VEN en 0 {vdd}
-VP3 p3 0 {p[0]}
-VP2 p2 0 {p[1]}
-VP1 p1 0 {p[2]}
-VP0 p0 0 {p[3]}
+VP4 p4 0 {p[0]}
+VP3 p3 0 {p[1]}
+VP2 p2 0 {p[2]}
+VP1 p1 0 {p[3]}
+VP0 p0 0 {p[4]}
 {div_instance()}"""
     return _run_stages(env, taps, "budget_div", body, "hckin", hold_map, stages, wave, t, vdd, df)
 

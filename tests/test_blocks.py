@@ -22,9 +22,9 @@ STUB = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "leaf_c
 # ------------------------------------------------------------------ codes
 
 def test_bits():
-    assert blocks.p_bits(16) == (0, 0, 0, 0)
-    assert blocks.p_bits(22) == (0, 1, 1, 0)
-    assert blocks.p_bits(31) == (1, 1, 1, 1)
+    assert blocks.p_bits(16) == (1, 0, 0, 0, 0)
+    assert blocks.p_bits(22) == (1, 0, 1, 1, 0)
+    assert blocks.p_bits(31) == (1, 1, 1, 1, 1)
     assert blocks.band_bits(0) == (0, 0, 0, 0, 0)
     assert blocks.band_bits(19) == (1, 0, 0, 1, 1)
     for bad in (15, 32, 20.0, True, "20"):
@@ -798,21 +798,21 @@ def test_front_divider(tmp_path, monkeypatch):
     pll_div fails."""
     text = blocks.front_divider({"dir": tmp_path}).read_text()
     body = [l for l in text.splitlines() if l and not l.startswith("*")]
-    assert body[0].startswith(".subckt pll_div_front CKIN P3 P2 P1 P0 FB HOLD EN DEN VDD VSS")
+    assert body[0].startswith(".subckt pll_div_front CKIN P4 P3 P2 P1 P0 FB HOLD EN DEN VDD VSS")
     assert body[-1] == ".ends pll_div_front"
     assert "Xhold CKIN FB HOLD EN ck0 DEN VDD VSS pll_divhold" in body
     assert "X1 ck0 VDD P0 ck1 mod1 VDD VSS pll_div23" in body
     assert f"Cl_ck1 ck1 VSS {blocks.C_CK1}" in body
     assert not any(l.split()[0] in ("X2", "X3", "X4") for l in body)
     nodes = {w for l in body[1:-1] for w in l.split()[1:]}
-    assert not nodes & {"ck2", "ck3", "ck4", "mod2", "mod3", "mod4"}
+    assert not nodes & {"ck2", "ck3", "ck4", "mod2", "mod3", "mod4", "m4b", "min3", "ck3n", "ck3g"}
     assert sum(1 for l in body if "fet_01v8" in l) == 4           # the FB inverters
     fake = tmp_path / "analog"
     fake.mkdir()
     monkeypatch.setattr(blocks.tuning, "ROOT", tmp_path)
     for bad in (".subckt pll_div CKIN P3 P2 P1 P0 FB VDD VSS\n"      # X1 alone, no hold cell
                 "X1 CKIN mod2 P0 ck1 mod1 VDD VSS pll_div23\n.ends pll_div\n",
-                ".subckt pll_div CKIN P3 P2 P1 P0 FB HOLD EN DEN VDD VSS\n"   # no X2..X4
+                ".subckt pll_div CKIN P4 P3 P2 P1 P0 FB HOLD EN DEN VDD VSS\n"   # no X2..X4
                 "Xhold CKIN FB HOLD EN ck0 DEN VDD VSS pll_divhold\n"
                 "X1 ck0 mod2 P0 ck1 mod1 VDD VSS pll_div23\n.ends pll_div\n"):
         (fake / "pll_div.spice").write_text(bad)

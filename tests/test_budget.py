@@ -420,8 +420,8 @@ def test_write_taps_brings_the_hold_cell_out_and_matches_the_decks_instance(tmp_
     assert line == f'.include "{tmp_path / "budget_taps.spice"}"'
     ports, body = jitter.subckt_text(text, "pll_div_front")
     words = ports.split()
-    assert words[:11] == ["CKIN", "P3", "P2", "P1", "P0", "FB", "HOLD", "EN", "DEN", "VDD", "VSS"]
-    assert words[11:] == (list(jitter.DIV_TAPS) + [f"x1_{n}" for n in jitter.DIV23_TAPS] +
+    assert words[:12] == ["CKIN", "P4", "P3", "P2", "P1", "P0", "FB", "HOLD", "EN", "DEN", "VDD", "VSS"]
+    assert words[12:] == (list(jitter.DIV_TAPS) + [f"x1_{n}" for n in jitter.DIV23_TAPS] +
                           [f"h_{n}" for n in jitter.DIVHOLD_TAPS])
     hold = [l for l in body.splitlines() if l.endswith("pll_divhold_taps")]
     assert hold == ["Xhold CKIN FB HOLD EN ck0 DEN VDD VSS " +
@@ -429,11 +429,11 @@ def test_write_taps_brings_the_hold_cell_out_and_matches_the_decks_instance(tmp_
     assert not any(l.split()[0] in ("X2", "X3", "X4") for l in body.splitlines() if l.strip())
     inst = jitter.div_instance().split()
     assert inst[0] == "Xdiv" and inst[-1] == "pll_div_front" and len(inst) == len(words) + 2
-    assert inst[1:12] == ["out", "p3", "p2", "p1", "p0", "fb", "0", "en", "den", "vddd", "0"]
+    assert inst[1:13] == ["out", "p4", "p3", "p2", "p1", "p0", "fb", "0", "en", "den", "vddd", "0"]
     # the ring run writes every tapped node, and the divider's chain walks from the hold cell's
     # NAND to FB through nodes that the run writes
     vecs = jitter.div_vectors()
-    assert len(vecs) == len(set(vecs)) == 2 + len(words) - 11
+    assert len(vecs) == len(set(vecs)) == 2 + len(words) - 12
     assert jitter.DIV_CHAIN[0] == ("d_h_nb", "fall") and jitter.DIV_CHAIN[-1] == ("fb", "rise")
     assert all(f"v({node})" in vecs for node, _ in jitter.DIV_CHAIN)
 

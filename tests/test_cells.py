@@ -54,14 +54,14 @@ def test_pll_core_and_pll_div_carry_the_hold():
     between CKIN and X1 and gives the detector's enable."""
     core = (ROOT / "analog" / "pll_core.spice").read_text()
     div = (ROOT / "analog" / "pll_div.spice").read_text()
-    assert subckt_ports(core, "pll_core") == ["REF", "EN", "PRE", "B4", "B3", "B2", "B1", "B0", "P3",
-                                              "P2", "P1", "P0", "FB", "OUTP", "OUTN", "TN2", "TN1",
+    assert subckt_ports(core, "pll_core") == ["REF", "EN", "PRE", "B4", "B3", "B2", "B1", "B0", "P4",
+                                              "P3", "P2", "P1", "P0", "FB", "OUTP", "OUTN", "TN2", "TN1",
                                               "TN0", "HOLD", "PSTEP", "VDD", "VSS"]
-    assert subckt_ports(div, "pll_div") == ["CKIN", "P3", "P2", "P1", "P0", "FB", "HOLD", "EN", "DEN",
+    assert subckt_ports(div, "pll_div") == ["CKIN", "P4", "P3", "P2", "P1", "P0", "FB", "HOLD", "EN", "DEN",
                                             "VDD", "VSS"]
     assert subckt_ports((ROOT / "analog" / "pll_divhold.spice").read_text(), "pll_divhold") == \
         ["CKIN", "FB", "HOLD", "EN", "CKOUT", "DEN", "VDD", "VSS"]
-    assert re.search(r"(?m)^Xdiv VCO P3 P2 P1 P0 FB HOLD EN DEN VDD VSS pll_div$", core)
+    assert re.search(r"(?m)^Xdiv VCO P4 P3 P2 P1 P0 FB HOLD EN DEN VDD VSS pll_div$", core)
     assert re.search(r"(?m)^Xhold CKIN FB HOLD EN ck0 DEN VDD VSS pll_divhold$", div)
     assert re.search(r"(?m)^X1 ck0 mod2 P0 ck1 mod1 VDD VSS pll_div23$", div)
     config = tomllib.loads((ROOT / "signoff" / "metxpll.toml").read_text())

@@ -77,9 +77,9 @@ def test_case_hold_follows_the_reference_edges():
 
 
 def test_settings_bits_and_range():
-    lines = dh._settings(VDD, 22, 11)         # P = 6 (0110), band 01011
+    lines = dh._settings(VDD, 22, 11)         # P4..P0 = 10110, band 01011
     assert lines[:5] == [f"alter vb{4 - i} dc = {VDD * b:g}" for i, b in enumerate([0, 1, 0, 1, 1])]
-    assert lines[5:] == [f"alter vp{3 - i} dc = {VDD * b:g}" for i, b in enumerate([0, 1, 1, 0])]
+    assert lines[5:] == [f"alter vp{4 - i} dc = {VDD * b:g}" for i, b in enumerate([1, 0, 1, 1, 0])]
     with pytest.raises(ValueError):
         dh._settings(VDD, 15, 0)
     with pytest.raises(ValueError):
@@ -113,7 +113,7 @@ def test_case_bands_are_the_searchs_at_run_time():
 def test_meter_divider_renames_only_the_hold_cells_supply(tmp_path):
     env = {"dir": tmp_path}
     text = dh.meter_divider(env).read_text()
-    assert ".subckt pll_div_meter CKIN P3 P2 P1 P0 FB HOLD EN DEN VDD VSS VDDH" in text
+    assert ".subckt pll_div_meter CKIN P4 P3 P2 P1 P0 FB HOLD EN DEN VDD VSS VDDH" in text
     hold = [l for l in text.splitlines() if l.endswith("pll_divhold")]
     assert hold == ["Xhold CKIN FB HOLD EN ck0 DEN VDDH VSS pll_divhold"]
     assert ".ends pll_div_meter" in text

@@ -173,14 +173,14 @@ def test_release_controls_switch_only_the_changed_trim_lines():
 
 # ------------------------------------------------------------------ the deck
 
-PORTS = ("REF EN PRE B4 B3 B2 B1 B0 P3 P2 P1 P0 FB OUTP OUTN TN2 TN1 TN0 HOLD PSTEP VDD VSS").split()
+PORTS = ("REF EN PRE B4 B3 B2 B1 B0 P4 P3 P2 P1 P0 FB OUTP OUTN TN2 TN1 TN0 HOLD PSTEP VDD VSS").split()
 
 
 def test_core_line_from_the_ports():
-    assert loop.core_line(PORTS) == ("Xcore ref en pre b4 b3 b2 b1 b0 p3 p2 p1 p0 fb outp outn tn2 "
+    assert loop.core_line(PORTS) == ("Xcore ref en pre b4 b3 b2 b1 b0 p4 p3 p2 p1 p0 fb outp outn tn2 "
                                      "tn1 tn0 hold pstep vdd 0 pll_core")
     # the cell's order is followed, whatever it is
-    moved = PORTS[:18] + ["VDD", "PSTEP", "HOLD", "VSS"]
+    moved = PORTS[:19] + ["VDD", "PSTEP", "HOLD", "VSS"]
     assert loop.core_line(moved).endswith("tn0 vdd pstep hold 0 pll_core")
     for bad in ([p for p in PORTS if p != "HOLD"], [p for p in PORTS if p != "PSTEP"],
                 PORTS + ["XTRA"], PORTS + ["HOLD"]):
@@ -199,12 +199,13 @@ def test_core_deck_saves_what_it_writes(tmp_path, monkeypatch):
     assert "tran 5p 1.000000e-06 0 20p\n" in deck and "uic" not in deck
     assert "VEN en 0 1.8\n" in deck and ".ic v(xcore.vctrl)=0.9" in lines
     assert deck.index("save ") < deck.index("tran 5p") < deck.index("rusage") < deck.index("wrdata s.txt")
-    # band 13 = 01101 and N = 19 (P = 0011)
+    # band 13 = 01101 and N = 19 (P4..P0 = 10011)
     assert [ln for ln in lines if ln.startswith("VB")] == ["VB4 b4 0 0.0", "VB3 b3 0 1.8",
                                                            "VB2 b2 0 1.8", "VB1 b1 0 0.0",
                                                            "VB0 b0 0 1.8"]
-    assert [ln for ln in lines if ln.startswith("VP")] == ["VP3 p3 0 0.0", "VP2 p2 0 0.0",
-                                                           "VP1 p1 0 1.8", "VP0 p0 0 1.8"]
+    assert [ln for ln in lines if ln.startswith("VP")] == ["VP4 p4 0 1.8", "VP3 p3 0 0.0",
+                                                           "VP2 p2 0 0.0", "VP1 p1 0 1.8",
+                                                           "VP0 p0 0 1.8"]
     assert loop.core_line(PORTS) in lines and "RHOLD holds hold 1k" in lines
     # the preset step is tied low, by a source of its own, ahead of the instance
     assert "VSTEP pstep 0 0" in lines

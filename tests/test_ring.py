@@ -147,5 +147,5 @@ def test_decks_shape(tmp_path):
     assert "pll_div\n" in rows and "pll_div_front" not in rows
     assert "pll_div_front" in fine
     # the divider's hold cell: HOLD tied low, EN the deck's enable, DEN a net of its own
-    assert "\nXdiv out p3 p2 p1 p0 fb 0 en den vddd 0 pll_div\n" in rows
-    assert "\nXdiv out p3 p2 p1 p0 fb 0 en den vdd 0 pll_div_front\n" in fine
+    assert "\nXdiv out p4 p3 p2 p1 p0 fb 0 en den vddd 0 pll_div\n" in rows
+    assert "\nXdiv out p4 p3 p2 p1 p0 fb 0 en den vdd 0 pll_div_front\n" in fine

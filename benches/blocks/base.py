@@ -36,11 +36,11 @@ ROOT = spicerun.ROOT
 # ---------------------------------------------------------------------------------------- helpers
 
 def p_bits(n):
-    """(P3, P2, P1, P0) of pll_div for N = 16 + P."""
+    """(P4, P3, P2, P1, P0) of pll_div for the integer N = 16..31: the modulus itself in binary
+    (M = 16 P4 + 8 P3 + 4 P2 + 2 P1 + P0), so P4 = 1 and P3..P0 = N - 16."""
     if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or not 16 <= n <= 31:
         raise ValueError(f"N = {n!r} is outside 16..31")
-    p = int(n) - 16
-    return tuple((p >> bit) & 1 for bit in (3, 2, 1, 0))
+    return tuple((int(n) >> bit) & 1 for bit in (4, 3, 2, 1, 0))
 
 
 def trim_lines(code):
