@@ -49,6 +49,35 @@ Runs in Icarus (iverilog -g2012, vvp), one vvp run a case, one after another:
                                    through the hold in the present band, no binary step, lock
     hold_restart                   mode writes that land in the hold: div_hold falls at once, and
                                    search goes to the bias wait, off to off, track to track
+    frac_mean                      the modulator (a pll_ctrl on an ideal divider) at N.F = 20 + 2^-16,
+                                   20.25, 20.5, 21.9, 16.0 and 22 + 65535/65536, dither on, and
+                                   20 + 2^-16 and 20.25 with it off: every modulus within N-1..N+2,
+                                   the first differences within -3..+3, every prefix's sum within 2
+                                   periods of L x N.F, and with the dither off the sum over the
+                                   run's whole periods exactly N.F a cycle
+    frac_pair                      the DTC code's pipeline with an ideal oscillator at exactly N.F
+                                   (20.25, 21.9, 20 + 2^-16) and an ideal DTC of 25 ps a code, g
+                                   held at Tvco / 25 ps: FB - DREF within one code step over the run
+                                   (the reference edge that meets FB edge k carries code_k), and
+                                   the codes of the edges before or after spread it by ten steps
+                                   or more
+    frac_cold                      fractional cold start at 20.25: locked within 20 us and held,
+                                   the band the search ends on usable at N.F x fref, the moduli
+                                   from lock on within N-1..N+2, FB - DREF within two code steps
+                                   plus 10 ps, g within 3 % of Tvco / step within 40 us of lock
+    frac_cal_low, frac_cal_high    the same from a start 30 % under (the slow corner's DTC table,
+                                   35 ps a code) and 30 % over (the fast corner's, 18 ps) Tvco /
+                                   step: g within 3 % within 40 us of lock (the tt blocks with that
+                                   corner's dtc_delay records: a file written into the run folder)
+    frac_override                  the gain override: g held at the written value in lock, then
+                                   the calibration from it once the override is off
+    spread_n16, spread_n22         spread spectrum at N.F = 16.0 and 22.0: locked within 20 us,
+                                   held over 100 us (three triangle periods), the output's 1 us
+                                   averages from -5000..-4000 to -250..+100 ppm of N.F x fref, the
+                                   triangle's rate 30..33 kHz, the moduli within N-2..N+2
+    regs_frac                      the fractional registers (addresses 8..15): reset values, every
+                                   field written and read back, the staged bytes, the amplitude's
+                                   limits, the read-only DTC code
   logic_reset_tb (benches/logic_reset_tb.sv), pll_ctrl alone: outputs with every input unknown in
   reset, and with each input unknown in turn.
 
@@ -99,9 +128,50 @@ CASES = [
     ("near_tie", ["+case=near_tie", "+lockcheck=0"]),
     ("release_track", ["+case=release_track"]),
     ("hold_restart", ["+case=hold_restart", "+lockcheck=0"]),
+    ("frac_mean", ["+case=frac_mean", "+lockcheck=0"]),
+    ("frac_pair", ["+case=frac_pair", "+lockcheck=0"]),
+    ("frac_cold", ["+case=frac_cold"]),
+    ("frac_cal_low", ["+case=frac_cal_low"]),
+    ("frac_cal_high", ["+case=frac_cal_high"]),
+    ("frac_override", ["+case=frac_override"]),
+    ("spread_n16", ["+case=spread_n16"]),
+    ("spread_n22", ["+case=spread_n22"]),
+    ("regs_frac", ["+case=regs_frac", "+lockcheck=0"]),
 ]
 # the cases that run on another parameter file than PARAMS
 CASE_PARAMS = {"trim_slow": PARAMS_SLOW, "trim_fast": PARAMS_FAST}
+# the cases that run on PARAMS with another corner's DTC records (dtc_delay, dtc_early_offset)
+CASE_DTC = {"frac_cal_low": PARAMS_SLOW, "frac_cal_high": PARAMS_FAST}
+DTC_KEYS = ("dtc_delay", "dtc_early_offset")
+
+
+def dtc_swap(base_text, dtc_text, dtc_name):
+    """The text of base_text with its DTC records (dtc_delay, dtc_early_offset) replaced by those of
+    dtc_text, and a comment that says so. ValueError when either text has no dtc_delay record or
+    no dtc_early_offset."""
+    def dtc_lines(text):
+        return [ln for ln in text.splitlines() if ln.split()[:1] and ln.split()[0] in DTC_KEYS]
+    for t in (base_text, dtc_text):
+        keys = {ln.split()[0] for ln in dtc_lines(t)}
+        if keys != set(DTC_KEYS):
+            raise ValueError(f"a parameter file without its DTC records ({sorted(keys)})")
+    keep = [ln for ln in base_text.splitlines() if ln not in dtc_lines(base_text)]
+    return "\n".join(keep + [f"# the DTC records below are {dtc_name}'s (benches/logic.py, dtc_swap)"]
+                     + dtc_lines(dtc_text)) + "\n"
+
+
+def case_params(name, work):
+    """The parameter file of a case: PARAMS, its CASE_PARAMS file, or for a CASE_DTC case PARAMS
+    with that file's DTC records, written into work."""
+    if name in CASE_DTC:
+        src = CASE_DTC[name]
+        with open(PARAMS) as f, open(src) as g:
+            text = dtc_swap(f.read(), g.read(), os.path.basename(src))
+        path = os.path.join(work, f"params_{name}.txt")
+        with open(path, "w") as f:
+            f.write(text)
+        return path
+    return CASE_PARAMS.get(name, PARAMS)
 
 TRIM_TABLE = "trim_table.txt"
 TRIM_BAD = "trim_bad.txt"
@@ -333,8 +403,8 @@ def main():
     cases = 0
     trims = {}
     for name, args in CASES:
-        pfile = CASE_PARAMS.get(name, PARAMS)
         try:
+            pfile = case_params(name, work)
             args = case_args(name, args, work)
         except (ValueError, OSError) as e:
             print(f"logic bench: case {name}: {e}", file=sys.stderr)

@@ -1211,6 +1211,440 @@ module logic_tb;
                     u_top.u_ctrl.state));
   endtask
 
+  // ================================================================ the fractional-N cases
+  // ---- a third pll_ctrl (u_frc) on an ideal feedback clock: an ideal oscillator of period
+  // frc_tvco (ns) and an ideal divider that reads u_frc's modulus at each cycle's input count 4
+  // (as pll_div_model does); FB high for one oscillator period. frc_m[k] is the modulus of the
+  // cycle that ends at FB edge k, frc_tf[k] that edge's time (ns).
+  localparam int FRC_MAX = 140000;
+  logic       frc_we = 1'b0, frc_fb = 1'b0;
+  logic [3:0] frc_addr = 4'd0;
+  logic [7:0] frc_wdata = 8'd0, frc_rdata;
+  logic [4:0] frc_p;
+  logic [6:0] frc_dtc;
+  pll_ctrl u_frc (
+      .clk_ref(ref_clk), .rst_n(rst_n), .fb_clk(frc_fb), .cfg_addr(frc_addr),
+      .cfg_wdata(frc_wdata), .cfg_we(frc_we), .cfg_rdata(frc_rdata), .early(1'b0), .band(),
+      .p(frc_p), .dtc(frc_dtc), .trim_n(), .en(), .pre(), .pstep(), .div_hold(), .locked(),
+      .lock_lost(), .cal_fail(), .mode()
+  );
+  int  frc_m[0:FRC_MAX-1];
+  real frc_tf[0:FRC_MAX-1];
+  int  frc_n = 0;
+
+  task automatic write_frc(input logic [3:0] a, input logic [7:0] d);
+    @(negedge ref_clk);
+    frc_addr  = a;
+    frc_wdata = d;
+    frc_we    = 1'b1;
+    @(negedge ref_clk);
+    frc_we = 1'b0;
+  endtask
+
+  // ncyc FB edges, the first at t_first (ns), the oscillator's period tvco (ns)
+  task automatic frc_run(input real t_first, input real tvco, input int ncyc);
+    real t;
+    int  m;
+    t = t_first;
+    m = 20;
+    frc_n = 0;
+    for (int k = 0; k < ncyc && k < FRC_MAX; k++) begin
+      #(t - $realtime);
+      frc_fb = 1'b1;
+      frc_m[k]  = m;
+      frc_tf[k] = t;
+      frc_n     = k + 1;
+      #(tvco);
+      frc_fb = 1'b0;
+      #(3.0 * tvco);
+      m = (frc_p === 5'bx) ? -1 : int'(frc_p);
+      if (m < 8) m = 8;         // an illegal modulus is caught by the checks on frc_m
+      t = t + m * tvco;
+    end
+  endtask
+
+  // the modulator's mean: N = nn, F = f (2^-16), dither on or off; K FB edges after 16 to set up.
+  // Checks: every modulus within N - 1 .. N + 2, the first differences within -3 .. +3, the sum
+  // over every prefix of L cycles within 2 (+ 2^-16, the dither's telescoped part) of L x N.F (e
+  // in (-1, 1] at both ends); with the dither off, the sum over the whole run (a whole number of
+  // the modulator's periods) exactly K x N.F.
+  task automatic frac_mean(input string tag, input int nn, input int f, input bit dith, input int K);
+    longint s, want, dev, worst;
+    int     mn, mx, dmn, dmx;
+    real    mean;
+    write_frc(4'd0, 8'(nn - 16));
+    write_frc(4'd8, 8'(f & 255));
+    write_frc(4'd9, 8'(f >> 8));
+    write_frc(4'd10, {5'd0, dith, 2'b01});
+    repeat (4) @(negedge ref_clk);
+    frc_run($realtime + 5.0, 0.125, K + 16);
+    s = 0; worst = 0; mn = 99; mx = -99; dmn = 99; dmx = -99;
+    for (int k = 16; k < K + 16; k++) begin
+      s    += frc_m[k];
+      want  = longint'(k - 15) * (longint'(nn) * 65536 + f);
+      dev   = s * 65536 - want;
+      if (dev < 0) dev = -dev;
+      if (dev > worst) worst = dev;
+      if (frc_m[k] < mn) mn = frc_m[k];
+      if (frc_m[k] > mx) mx = frc_m[k];
+      if (k > 16) begin
+        if (frc_m[k] - frc_m[k-1] < dmn) dmn = frc_m[k] - frc_m[k-1];
+        if (frc_m[k] - frc_m[k-1] > dmx) dmx = frc_m[k] - frc_m[k-1];
+      end
+    end
+    mean = real'(s) / K;
+    check(mn >= nn - 1 && mx <= nn + 2 && mn >= 8 && mx <= 31, {tag, "_range"},
+          $sformatf("N %0d F %0d/65536 dither %0d: modulus %0d..%0d over %0d cycles (N-1..N+2: %0d..%0d)",
+                    nn, f, dith, mn, mx, K, nn - 1, nn + 2));
+    check(dmn >= -3 && dmx <= 3, {tag, "_steps"},
+          $sformatf("first differences %0d..%0d (MASH 1-1: -3..+3)", dmn, dmx));
+    check(worst <= 2 * 65536 + 1, {tag, "_prefix"},
+          $sformatf("largest |sum of L moduli - L N.F| over every prefix %0.6f periods (at most 2 + 2^-16)",
+                    real'(worst) / 65536.0));
+    $display("INFO %s mean modulus %0.9f against N.F %0.9f (%0.3f ppm) over %0d cycles", tag, mean,
+             nn + f / 65536.0, (mean / (nn + f / 65536.0) - 1.0) * 1e6, K);
+    if (!dith)
+      check(s * 65536 == longint'(K) * (longint'(nn) * 65536 + f), {tag, "_exact"},
+            $sformatf("dither off: sum %0d over %0d cycles, K x N.F = %0.6f", s, K,
+                      K * (nn + f / 65536.0)));
+    write_frc(4'd10, 8'h04);
+  endtask
+
+  task automatic case_frac_mean();
+    // F = 2^-16, 1/4, 1/2 and 0.9 with the dither on; 2^-16 and 1/4 with it off (periods 2^17
+    // and 8 cycles: the run of 2^17 cycles holds whole periods)
+    frac_mean("mean_lsb", 20, 1, 1'b1, 65536);
+    frac_mean("mean_quarter", 20, 16384, 1'b1, 65536);
+    frac_mean("mean_half", 20, 32768, 1'b1, 65536);
+    frac_mean("mean_09", 21, 58982, 1'b1, 65536);
+    frac_mean("mean_lsb_nodither", 20, 1, 1'b0, 131072);
+    frac_mean("mean_quarter_nodither", 20, 16384, 1'b0, 131072);
+    frac_mean("mean_n16", 16, 0, 1'b1, 65536);
+    frac_mean("mean_n22", 22, 65535, 1'b1, 65536);
+  endtask
+
+  // The pairing with an ideal oscillator at exactly N.F x fref: DREF_k = REF_k + 150 ps +
+  // code_k x 25 ps (an ideal DTC, the code at REF_k's rise), g held by the override at
+  // Tvco / 25 ps; FB edge k the one 0..10 ns after REF_k. d_k = FB_k - DREF_k must stay within one
+  // code step plus 2 ps over the run (the code's rounding, and g's to 1/64); the same with the code
+  // of the reference edge before or after would spread by the error's own steps (printed, and
+  // checked to be over ten steps, so that the check can tell).
+  task automatic frac_pair(input string tag, input int nn, input int f);
+    real tvco, nf, step, t0, dmin, dmax, pmin, pmax, qmin, qmax, d;
+    int  g64, j, kref, npair;
+    real t_ref_k[0:2999];
+    int  c_ref_k[0:2999];
+    nf   = nn + f / 65536.0;
+    tvco = period * 1e9 / nf;
+    step = 0.025;
+    t0   = 0.150;
+    g64  = int'($floor(64.0 * tvco / step + 0.5));
+    write_frc(4'd0, 8'(nn - 16));
+    write_frc(4'd8, 8'(f & 255));
+    write_frc(4'd9, 8'(f >> 8));
+    write_frc(4'd11, 8'(g64 & 63));
+    write_frc(4'd12, 8'(g64 >> 6));
+    write_frc(4'd10, 8'h0d);                 // frac on, dither on, gain override
+    repeat (3) @(negedge ref_clk);
+    frc_run($realtime + 2.6, tvco, 64);      // the new word into the modulator, its pipeline full
+    @(posedge ref_clk);
+    kref = 0;
+    fork
+      frc_run($realtime + 2.6, tvco, 2400);
+      begin
+        for (int k = 0; k < 2400; k++) begin
+          t_ref_k[k] = $realtime;
+          c_ref_k[k] = int'(frc_dtc);
+          @(posedge ref_clk);
+        end
+      end
+    join
+    // pair FB edge j with the reference edge just before it (0..10 ns)
+    dmin = 1e9; dmax = -1e9; pmin = 1e9; pmax = -1e9; qmin = 1e9; qmax = -1e9; npair = 0;
+    for (j = 100; j < frc_n - 2; j++) begin
+      kref = int'($floor((frc_tf[j] - t_ref_k[0]) / (period * 1e9)));
+      if (kref < 1 || kref >= 2398) continue;
+      if (frc_tf[j] - t_ref_k[kref] < 0.0 || frc_tf[j] - t_ref_k[kref] > 10.0) continue;
+      d = frc_tf[j] - (t_ref_k[kref] + t0 + c_ref_k[kref] * step);
+      if (d < dmin) dmin = d;
+      if (d > dmax) dmax = d;
+      d = frc_tf[j] - (t_ref_k[kref] + t0 + c_ref_k[kref - 1] * step);
+      if (d < pmin) pmin = d;
+      if (d > pmax) pmax = d;
+      d = frc_tf[j] - (t_ref_k[kref] + t0 + c_ref_k[kref + 1] * step);
+      if (d < qmin) qmin = d;
+      if (d > qmax) qmax = d;
+      npair++;
+    end
+    check(npair > 2000 && dmax - dmin <= step + 0.002, {tag, "_pairing"},
+          $sformatf("N.F %0.5f, g %0.3f: FB - DREF within %0.1f ps (%0.3f .. %0.3f ns) over %0d edges; one code step %0.0f ps",
+                    nf, g64 / 64.0, (dmax - dmin) * 1e3, dmin, dmax, npair, step * 1e3));
+    check(pmax - pmin > 10.0 * step && qmax - qmin > 10.0 * step, {tag, "_pairing_sensitive"},
+          $sformatf("with the code of the reference edge before: %0.1f ps, after: %0.1f ps",
+                    (pmax - pmin) * 1e3, (qmax - qmin) * 1e3));
+    write_frc(4'd10, 8'h04);
+  endtask
+
+  task automatic case_frac_pair();
+    frac_pair("pair_quarter", 20, 16384);
+    frac_pair("pair_09", 21, 58982);
+    frac_pair("pair_lsb", 20, 1);
+  endtask
+
+  // ---- the model cases: a fractional cold start, N = nn, F = f, mode bits fm (register 10)
+  task automatic start_frac(input int nn, input int f, input logic [7:0] fm);
+    write_reg(4'd8, 8'(f & 255));
+    write_reg(4'd9, 8'(f >> 8));
+    write_reg(4'd10, fm);
+    start(nn, 2'd1);
+  endtask
+
+  // DREF to FB in the model: d = t_FB - t_DREF of each FB edge within 10 ns of the DREF edge before
+  // it; the spread over the last 50 edges, and the moduli the divider reads while mon_on
+  real t_dref_last = -1.0;
+  real dq[0:49];
+  int  dq_n = 0;
+  bit  mon_on = 1'b0;
+  int  m_min = 99, m_max = -99;
+  always @(posedge dref) t_dref_last = now_s();
+  always @(posedge fb) if (t_dref_last > 0.0 && now_s() - t_dref_last < 10e-9) begin
+    dq[dq_n % 50] = now_s() - t_dref_last;
+    dq_n++;
+  end
+  always @(u_top.n_reads) if (mon_on) begin
+    if (u_top.m_read < m_min) m_min = u_top.m_read;
+    if (u_top.m_read > m_max) m_max = u_top.m_read;
+  end
+  function automatic real dq_spread();
+    real lo, hi;
+    lo = 1.0; hi = -1.0;
+    for (int i = 0; i < 50; i++) begin
+      if (dq[i] < lo) lo = dq[i];
+      if (dq[i] > hi) hi = dq[i];
+    end
+    return hi - lo;
+  endfunction
+
+  // the DTC gain in use, from the registers (GAIN_HI, then GAIN_LO), codes per period
+  task automatic read_gain(output real g);
+    logic [7:0] hi, lo;
+    read_reg(4'd12, hi);
+    read_reg(4'd11, lo);
+    g = (hi * 64 + lo[5:0]) / 64.0;
+  endtask
+
+  // the table's step (codes 0 to 127, a straight line's slope) and the true g at N.F
+  function automatic real dtc_step();
+    return (dtc_delay[127] - dtc_delay[0]) / 127.0;
+  endfunction
+
+  real t_lock_rise = -1.0;
+  int  lock_rises = 0, lock_falls = 0;
+  always @(posedge locked) begin t_lock_rise = now_s(); lock_rises++; end
+  always @(negedge locked) if (rst_n === 1'b1) lock_falls++;
+
+  // a fractional cold start: lock (locked rises) within 20 us of the release of rst_n and stays,
+  // no cal_fail or lock_lost; the band the search (with the modulator running) ends on reaches
+  // N.F x fref inside 0.3..1.5 V and VCTRL sits there; the moduli the divider reads from lock on
+  // within N - 1 .. N + 2 (8..31); after the calibration, FB - DREF within two code steps plus 10 ps
+  // over the last 50 edges; the calibrated g within 3 % of Tvco / step. gstart (codes per period,
+  // 0: the reset value) is written first; t_end the run's end after the release.
+  task automatic frac_cold(input string tag, input int nn, input int f, input real gstart,
+                           input real t_end, input real g_tol);
+    real nf, fnf, vl, vend, g, gt, t_conv, sp;
+    int  g64;
+    bit  conv;
+    nf  = nn + f / 65536.0;
+    fnf = nf * fref;
+    gt  = 1.0 / fnf / dtc_step();
+    if (gstart == -1.0) gstart = 0.7 * gt;   // 30 % low
+    if (gstart == -2.0) gstart = 1.3 * gt;   // 30 % high
+    if (gstart == 0.0) gstart = 40.0;        // the register's reset value
+    else begin
+      g64 = int'($floor(64.0 * gstart + 0.5));
+      write_reg(4'd11, 8'(g64 & 63));
+      write_reg(4'd12, 8'(g64 >> 6));
+    end
+    start_frac(nn, f, 8'h05);
+    wait_until(t_rel + 20e-6);
+    check(locked === 1'b1 && t_lock_rise > 0.0 && t_lock_rise - t_rel <= 20e-6, {tag, "_lock_time"},
+          $sformatf("N.F %0.5f: locked rose %0.3f us after the release of rst_n", nf,
+                    (t_lock_rise - t_rel) * 1e6));
+    mon_on = 1'b1;
+    m_min = 99; m_max = -99;
+    conv = 1'b0;
+    t_conv = -1.0;
+    while (now_s() < t_rel + t_end) begin
+      wait_until(now_s() + 1e-6);
+      read_gain(g);
+      if ($abs(g / gt - 1.0) <= g_tol) begin
+        if (!conv) t_conv = now_s();
+        conv = 1'b1;
+      end else conv = 1'b0;
+    end
+    mon_on = 1'b0;
+    sp = dq_spread();
+    check(lock_rises == 1 && locked === 1'b1 && cal_fail === 1'b0 && lock_lost === 1'b0,
+          {tag, "_lock_held"}, $sformatf("locked rose %0d times, locked %b, cal_fail %b, lock_lost %b at %0.1f us",
+                                         lock_rises, locked, cal_fail, lock_lost, (now_s() - t_rel) * 1e6));
+    vl   = lock_voltage(int'(band), fnf, 1.0);
+    vend = u_top.vctrl_now();
+    check(vl >= 0.3 && vl <= 1.5 && $abs(vend - vl) <= 0.02, {tag, "_band_usable"},
+          $sformatf("band %0d reaches %0.3f MHz at %0.3f V; VCTRL %0.3f V at the end", band,
+                    fnf * 1e-6, vl, vend));
+    check(m_min >= nn - 1 && m_max <= nn + 2, {tag, "_moduli"},
+          $sformatf("moduli read from lock on: %0d..%0d (N-1..N+2: %0d..%0d)", m_min, m_max,
+                    nn - 1, nn + 2));
+    check(conv && t_conv - t_lock_rise <= 40e-6, {tag, "_gain_converged"},
+          $sformatf("g %0.3f against Tvco / step %0.3f (%+0.2f %%, start %0.3f), within %0.0f %% from %0.1f us after lock to the end",
+                    g, gt, (g / gt - 1.0) * 100.0, gstart, g_tol * 100.0, (t_conv - t_lock_rise) * 1e6));
+    check(sp <= 2.0 * dtc_step() + 10e-12, {tag, "_cancelled"},
+          $sformatf("FB - DREF within %0.1f ps over the last 50 edges (two steps + 10 ps: %0.1f)",
+                    sp * 1e12, (2.0 * dtc_step() + 10e-12) * 1e12));
+    $display("INFO %s lock %0.3f us, gain %0.3f (true %0.3f) converged %0.1f us after lock, FB-DREF spread %0.1f ps",
+             tag, (t_lock_rise - t_rel) * 1e6, g, gt, (t_conv - t_lock_rise) * 1e6, sp * 1e12);
+  endtask
+
+  // the override: g held at the written value while locked in the fractional mode
+  task automatic case_frac_override();
+    real g, gw;
+    bit  held;
+    gw = 35.5;
+    write_reg(4'd11, 8'(2272 & 63));         // 35.5 x 64 = 2272
+    write_reg(4'd12, 8'(2272 >> 6));
+    start_frac(20, 16384, 8'h0d);            // frac on, dither on, override
+    wait_until(t_rel + 20e-6);
+    check(locked === 1'b1, "override_locked", $sformatf("locked %b at 20 us", locked));
+    held = 1'b1;
+    for (int i = 0; i < 15; i++) begin
+      wait_until(now_s() + 1e-6);
+      read_gain(g);
+      if (g != gw) held = 1'b0;
+    end
+    check(held && locked === 1'b1, "override_held",
+          $sformatf("g %0.4f over 15 us in lock, written %0.4f", g, gw));
+    write_reg(4'd10, 8'h05);                 // override off: the calibration from the value held
+    wait_until(now_s() + 30e-6);
+    read_gain(g);
+    check(locked === 1'b1 && $abs(g / (1.0 / (20.25 * fref) / dtc_step()) - 1.0) <= 0.03,
+          "override_off_calibrates", $sformatf("g %0.3f 30 us after the override's release (true %0.3f)",
+                                               g, 1.0 / (20.25 * fref) / dtc_step()));
+  endtask
+
+  // spread spectrum at N.F = nn (F = 0): locked within 20 us, then three triangle periods held in
+  // lock; the output frequency averaged over 1 us windows, against N.F x fref: its least within
+  // -5000..-4000 ppm, its greatest within -250..+100 ppm, its triangle's rate 30..33 kHz (the
+  // midpoint's falling crossings); the moduli read within N - 2 .. N + 2 (the input spans
+  // N - 0.5 % .. N) and 8..31.
+  int  vco_n = 0;
+  real vco_t = 0.0;
+  always @(posedge vco_out) begin vco_n++; vco_t = now_s(); end
+  task automatic case_spread(input int nn);
+    real prof[0:199], tw[0:199], f0, lo, hi, mid, tc[0:15];
+    int  nw, n0, nc;
+    real t0;
+    string tag;
+    tag = $sformatf("spread_n%0d", nn);
+    start_frac(nn, 0, 8'h07);                // frac, spread, dither on
+    wait_until(t_rel + 20e-6);
+    check(locked === 1'b1 && t_lock_rise - t_rel <= 20e-6, {tag, "_lock_time"},
+          $sformatf("locked rose %0.3f us after the release", (t_lock_rise - t_rel) * 1e6));
+    mon_on = 1'b1;
+    m_min = 99; m_max = -99;
+    f0 = nn * fref;
+    wait_until(now_s() + 0.5e-6);
+    n0 = vco_n; t0 = vco_t;
+    nw = 0;
+    while (nw < 100) begin                   // 100 us: three periods of 31.76 us and more
+      wait_until(now_s() + 1e-6);
+      prof[nw] = ((vco_n - n0) / (vco_t - t0)) / f0 - 1.0;
+      tw[nw]   = 0.5 * (vco_t + t0);
+      n0 = vco_n; t0 = vco_t;
+      nw++;
+    end
+    mon_on = 1'b0;
+    lo = 1.0; hi = -1.0;
+    for (int i = 0; i < nw; i++) begin
+      if (prof[i] < lo) lo = prof[i];
+      if (prof[i] > hi) hi = prof[i];
+    end
+    mid = 0.5 * (lo + hi);
+    nc = 0;
+    for (int i = 1; i < nw && nc < 16; i++)
+      if (prof[i-1] >= mid && prof[i] < mid) begin
+        tc[nc] = tw[i-1] + (prof[i-1] - mid) / (prof[i-1] - prof[i]) * (tw[i] - tw[i-1]);
+        nc++;
+      end
+    check(lock_rises == 1 && locked === 1'b1 && lock_lost === 1'b0 && cal_fail === 1'b0,
+          {tag, "_held"}, $sformatf("locked rose %0d times, locked %b, lock_lost %b over 100 us of spread",
+                                    lock_rises, locked, lock_lost));
+    check(lo * 1e6 >= -5000.0 && lo * 1e6 <= -4000.0 && hi * 1e6 >= -250.0 && hi * 1e6 <= 100.0,
+          {tag, "_depth"}, $sformatf("1 us averages from %0.0f to %0.0f ppm of N.F x fref", lo * 1e6,
+                                     hi * 1e6));
+    check(nc >= 3 && (nc - 1) / (tc[nc-1] - tc[0]) >= 30e3 && (nc - 1) / (tc[nc-1] - tc[0]) <= 33e3,
+          {tag, "_rate"}, $sformatf("%0d falling crossings, rate %0.3f kHz", nc,
+                                    (nc > 1) ? (nc - 1) / (tc[nc-1] - tc[0]) * 1e-3 : 0.0));
+    check(m_min >= nn - 2 && m_max <= nn + 2 && m_min >= 8 && m_max <= 31, {tag, "_moduli"},
+          $sformatf("moduli read: %0d..%0d (N-2..N+2: %0d..%0d)", m_min, m_max, nn - 2, nn + 2));
+  endtask
+
+  // the fractional registers: reset values, every field written and read back
+  task automatic case_regs_frac();
+    logic [7:0] d;
+    logic [7:0] rst_val[8:15];
+    rst_val = '{8'h00, 8'h00, 8'h04, 8'h00, 8'h28, 8'h2d, 8'h00, 8'h00};
+    for (int a = 8; a < 16; a++) begin
+      if (a == 11) read_reg(4'd12, d);       // GAIN_LO reads the bits a GAIN_HI read took
+      read_reg(4'(a), d);
+      check(d === rst_val[a], "regsf_reset_value",
+            $sformatf("addr %0d read 0x%02h expected 0x%02h", a, d, rst_val[a]));
+    end
+    write_reg(4'd8, 8'h5a);
+    read_reg(4'd8, d);
+    check(d === 8'h00, "regsf_frac_lo_staged", $sformatf("FRAC_LO 0x%02h before FRAC_HI's write", d));
+    write_reg(4'd9, 8'hc3);
+    read_reg(4'd8, d);
+    check(d === 8'h5a, "regsf_frac_lo", $sformatf("FRAC_LO 0x%02h", d));
+    read_reg(4'd9, d);
+    check(d === 8'hc3, "regsf_frac_hi", $sformatf("FRAC_HI 0x%02h", d));
+    for (int v = 0; v < 16; v++) begin
+      write_reg(4'd10, {4'hf, 4'(v)});
+      read_reg(4'd10, d);
+      check(d === {4'h0, 4'(v)}, "regsf_fmode", $sformatf("FMODE wrote 0x%02h read 0x%02h", {4'hf, 4'(v)}, d));
+    end
+    write_reg(4'd10, 8'h00);
+    write_reg(4'd11, 8'hff);                 // G = 127 x 64 + 63
+    write_reg(4'd12, 8'hff);
+    read_reg(4'd12, d);
+    check(d === 8'h7f, "regsf_gain_hi", $sformatf("GAIN_HI 0x%02h", d));
+    read_reg(4'd11, d);
+    check(d === 8'h3f, "regsf_gain_lo", $sformatf("GAIN_LO 0x%02h", d));
+    write_reg(4'd11, 8'h15);
+    write_reg(4'd12, 8'h23);
+    read_reg(4'd12, d);
+    check(d === 8'h23, "regsf_gain_hi", $sformatf("GAIN_HI 0x%02h", d));
+    read_reg(4'd11, d);
+    check(d === 8'h15, "regsf_gain_lo", $sformatf("GAIN_LO 0x%02h", d));
+    write_reg(4'd13, 8'd30);
+    read_reg(4'd13, d);
+    check(d === 8'd40, "regsf_amp_low", $sformatf("SSCAMP wrote 30 read %0d (0.40 %% the least)", d));
+    write_reg(4'd13, 8'd60);
+    read_reg(4'd13, d);
+    check(d === 8'd50, "regsf_amp_high", $sformatf("SSCAMP wrote 60 read %0d (0.50 %% the most)", d));
+    write_reg(4'd13, 8'd43);
+    read_reg(4'd13, d);
+    check(d === 8'd43, "regsf_amp", $sformatf("SSCAMP wrote 43 read %0d", d));
+    write_reg(4'd14, 8'h55);
+    read_reg(4'd14, d);
+    check(d === {1'b0, dtc} && dtc === 7'd0, "regsf_dtc_read_only",
+          $sformatf("DTC 0x%02h after a write of 0x55 (integer mode: 0)", d));
+    write_reg(4'd15, 8'hff);
+    read_reg(4'd15, d);
+    check(d === 8'h00, "regsf_spare", $sformatf("addr 15 0x%02h", d));
+    read_reg(4'd0, d);
+    check(d === 8'h04, "regsf_n_unchanged", $sformatf("N 0x%02h after the fractional writes", d));
+  endtask
+
   // ---------------------------------------------------------------- main
   initial begin
     if (!$value$plusargs("case=%s", case_name)) begin
@@ -1257,6 +1691,15 @@ module logic_tb;
     else if (case_name == "near_tie") case_near_tie();
     else if (case_name == "release_track") case_release_track();
     else if (case_name == "hold_restart") case_hold_restart();
+    else if (case_name == "frac_mean") case_frac_mean();
+    else if (case_name == "frac_pair") case_frac_pair();
+    else if (case_name == "frac_cold") frac_cold("frac_cold", 20, 16384, 0.0, 60e-6, 0.03);
+    else if (case_name == "frac_cal_low") frac_cold("frac_cal_low", 20, 16384, -1.0, 60e-6, 0.03);
+    else if (case_name == "frac_cal_high") frac_cold("frac_cal_high", 20, 16384, -2.0, 60e-6, 0.03);
+    else if (case_name == "frac_override") case_frac_override();
+    else if (case_name == "spread_n16") case_spread(16);
+    else if (case_name == "spread_n22") case_spread(22);
+    else if (case_name == "regs_frac") case_regs_frac();
     else check(1'b0, "setup", {"unknown case ", case_name});
     check(u_top.n_errors == 0, "model_assertions",
           $sformatf("%0d assertion failures of the model", u_top.n_errors));

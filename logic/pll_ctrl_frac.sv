@@ -37,8 +37,20 @@
 //   k samples it together with sign(e_k), which dtc's register holds beside code_k until that same
 //   edge. Sign-sign LMS on the next rising edge, while locked in the fractional mode with the
 //   override off: g += mu (EARLY ? -1 : +1) sign(e_k) (too small a g leaves FB late when e is
-//   large). mu = MU_FAST = 1/8 code per period for CAL_FAST = 1024 reference cycles (20.5 us) after
-//   each rise of locked, then MU_FINE = 1/64. g is held to G_MIN..G_MAX (8.0 .. 127.98 codes per
+//   large), as a comparison of two edges of either sign of e: on each edge whose |e| is 1/4 or
+//   more (big: e >= 1/4 when c2 = 1 and r1 <= 3/4, e <= -1/4 when c2 = 0 and r1 >= 1/4), its EARLY
+//   against that of the last big edge of the other sign; when they differ, g moves up if the edge
+//   with e < 0 was the early one, down if it was the late one; when they agree, g stays. The loop
+//   holds FB - DREF on average at the detector's static offset (tens of ps, pll_pfdcp), which the
+//   sampler (its decision point at 0 in the estimate) sees as one sign whatever e's is once the
+//   residual spread falls under it: the update on each edge alone, g += mu (EARLY ? -1 : +1)
+//   sign(e), then drifts g by that offset's sign and the share of e > 0 (3/8 at F = 1/4: -3 % in
+//   40 us at N.F = 20.25, and with the edges at e = 0 counted, 34.3 codes per period against 39.5
+//   after 40 us from 27.7, in the logic bench's frac_cal_low, model at tt); two edges of opposite
+//   sign that agree carry no sign of the error, and the comparison stands still there. What it
+//   leaves: g stops where the residual of the big edges no longer straddles the offset, about
+//   offset / (Tvco x the spread of e over the big edges). mu = MU_FAST = 1/8 code per period for
+//   CAL_FAST = 1024 reference cycles (20.5 us) after each rise of locked, then MU_FINE = 1/64. g is held to G_MIN..G_MAX (8.0 .. 127.98 codes per
 //   period) and starts from the gain register's value (reset 40.0) at reset, at every restart and
 //   gain register write, and whenever the fractional mode is off. With the override on, g is the
 //   register's value (held). The value in use reads back (pll_ctrl_regs).
@@ -163,7 +175,9 @@ module pll_ctrl_frac (
   // ---- calibration of g (sign-sign LMS)
   logic [12:0] g_cal;
   logic [10:0] cal_cnt;
-  logic        early_q, pair_sgn, pair_act, sgn_q, act_q;
+  logic        early_q, pair_sgn, pair_act, sgn_q, act_q, big_q, pair_big;
+  logic        pos_early, neg_early, pos_ok, neg_ok;   // the last big edge of each sign: EARLY
+  logic        upd, up;
   logic [12:0] mu;
   logic [13:0] g_up, g_dn;
 
@@ -173,20 +187,35 @@ module pll_ctrl_frac (
   assign g_up     = {1'b0, g_cal} + {1'b0, mu};
   assign g_dn     = {1'b0, g_cal} - {1'b0, mu};
   assign gain_use = gain_ovr_en ? gain_reg : g_cal;
+  // an update when this big edge's EARLY differs from that of the last big edge of the other sign:
+  // up when the edge with e < 0 was early (and so the one with e > 0 late), down the other way
+  assign upd = cal_run && pair_act && pair_big && (pair_sgn ? (neg_ok && neg_early != early_q)
+                                                            : (pos_ok && pos_early != early_q));
+  assign up  = pair_sgn ? !early_q : early_q;
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      g_cal   <= 13'd2560;   // 40.0 codes per period, the register's reset value
-      cal_cnt <= '0;
+      g_cal     <= 13'd2560; // 40.0 codes per period, the register's reset value
+      cal_cnt   <= '0;
+      pos_early <= 1'b0;
+      neg_early <= 1'b0;
+      pos_ok    <= 1'b0;
+      neg_ok    <= 1'b0;
     end else begin
       if (!locked || !frac_on) cal_cnt <= '0;
       else if (cal_run && !cal_fine) cal_cnt <= cal_cnt + 1'b1;
+      if (gain_load || !frac_on || !cal_run) begin
+        pos_ok <= 1'b0;
+        neg_ok <= 1'b0;
+      end else if (pair_act && pair_big) begin
+        if (pair_sgn) begin pos_early <= early_q; pos_ok <= 1'b1; end
+        else          begin neg_early <= early_q; neg_ok <= 1'b1; end
+      end
       if (gain_load || !frac_on) begin
         g_cal <= gain_reg;
-      end else if (cal_run && pair_act) begin
-        // g += mu (EARLY ? -1 : +1) sign(e): up when early and sign(e) differ
-        if (early_q ^ pair_sgn) g_cal <= (g_up > {1'b0, G_MAX}) ? G_MAX : g_up[12:0];
-        else                    g_cal <= (g_dn[13] || g_dn[12:0] < G_MIN) ? G_MIN : g_dn[12:0];
+      end else if (upd) begin
+        if (up) g_cal <= (g_up > {1'b0, G_MAX}) ? G_MAX : g_up[12:0];
+        else    g_cal <= (g_dn[13] || g_dn[12:0] < G_MIN) ? G_MIN : g_dn[12:0];
       end
     end
   end
@@ -195,7 +224,7 @@ module pll_ctrl_frac (
   logic [LW-1:0] launch;
   logic          phase;
   logic [6:0]    code_fb;    // fb_clk domain (below)
-  logic          sgn_fb;
+  logic          sgn_fb, big_fb;
   logic [6:0]    code_mid;
   logic [13:0]   g_round;
   logic          dtc_act;
@@ -214,6 +243,8 @@ module pll_ctrl_frac (
       early_q  <= 1'b0;
       pair_sgn <= 1'b0;
       pair_act <= 1'b0;
+      big_q    <= 1'b0;
+      pair_big <= 1'b0;
     end else begin
       phase <= !phase;
       if (phase)
@@ -222,9 +253,11 @@ module pll_ctrl_frac (
       early_q  <= early;
       pair_sgn <= sgn_q;
       pair_act <= act_q;
+      pair_big <= big_q;
       // the code for the next reference edge
       dtc   <= dtc_act ? code_fb : (frac_on ? code_mid : 7'd0);
       sgn_q <= dtc_act && sgn_fb;
+      big_q <= dtc_act && big_fb;
       act_q <= dtc_act;
     end
   end
@@ -309,6 +342,7 @@ module pll_ctrl_frac (
       p_out   <= 5'd20;
       code_fb <= '0;
       sgn_fb  <= 1'b0;
+      big_fb  <= 1'b0;
     end else if (!w_frac) begin
       // integer mode: M = 16 + p, the accumulators cleared
       lfsr    <= 16'hACE1;
@@ -322,11 +356,13 @@ module pll_ctrl_frac (
       p_out   <= 5'd16 + {2'b00, w_p};
       code_fb <= '0;
       sgn_fb  <= 1'b0;
+      big_fb  <= 1'b0;
     end else begin
       // the modulus and code of the step held (M_k, code_k), then the next step (k + 1)
       p_out   <= nint_r + {4'd0, c1} + {4'd0, c2} - {4'd0, c2p};
       code_fb <= code_new;
       sgn_fb  <= c2;
+      big_fb  <= c2 ? (r1 <= 17'h18000) : (r1 >= 17'h08000);   // |e| >= 1/4
       lfsr    <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
       d_prev  <= w_dith ? lfsr[0] : 1'b0;
       r1      <= r1n;

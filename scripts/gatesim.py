@@ -128,7 +128,8 @@ def main(argv):
         print(f"gatesim: no netlist {netlist} (make flow writes it)", file=sys.stderr)
         return 1
     cells = [os.path.join(CELLS, "primitives.v"), os.path.join(CELLS, "sky130_fd_sc_hd.v")]
-    for path in cells + [logic.PARAMS] + sorted(set(logic.CASE_PARAMS.values())):
+    for path in (cells + [logic.PARAMS] + sorted(set(logic.CASE_PARAMS.values()))
+                 + sorted(set(logic.CASE_DTC.values()))):
         if not os.path.isfile(path):
             print(f"gatesim: missing {path}", file=sys.stderr)
             return 1
@@ -164,8 +165,8 @@ def main(argv):
     cases = 0
     missed = []
     for name, args in logic.CASES:
-        pfile = logic.CASE_PARAMS.get(name, logic.PARAMS)   # the trim cases' corner parameters
-        args = logic.case_args(name, args, out)             # trim_table: its table in out
+        pfile = logic.case_params(name, out)    # the trim cases' corner files, the DTC cases' file
+        args = logic.case_args(name, args, out)  # trim_table: its table in out
         rc, text = run(["vvp", "-n", sim, "+params=" + pfile, "+soft_assert"] + args, out)
         with open(os.path.join(out, name + ".log"), "w") as f:
             f.write(text)
