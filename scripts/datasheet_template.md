@@ -55,10 +55,12 @@ pll_core (analog, `analog/pll_core.spice`):
 | PRE | in | preset, active high: ties VCTRL to VPRE (about VDD / 2) through the filter's preset switch |
 | B4..B0 | in | oscillator band code, full swing; code 0 is the fastest band |
 | TN2..TN0 | in | loop-gain trim of pll_lpf, full swing: the complement of the trim code 0..7 (pll_ctrl's trim_n); a higher code is a larger filter R, more loop gain |
-| P3..P0 | in | divider setting, N = 16 + 8 P3 + 4 P2 + 2 P1 + P0 (0 to 6 used: N = 16 to 22) |
+| P4..P0 | in | the divider's modulus M = 16 P4 + 8 P3 + 4 P2 + 2 P1 + P0, 8 to 31 (pll_ctrl's p: 16 to 22 in integer mode, N - 1 to N + 2 of each cycle's input from the modulator in the fractional-N mode); it may change after FB's rise and must be stable from the cycle's input count 4 to its end |
+| D6..D0 | in | the DTC code of pll_dtc on the reference path (pll_ctrl's dtc; D6 the most significant, code 0 the least delay): 0 in integer mode; in the fractional-N mode round(g (e + 1)) for the feedback edge the next reference edge meets; it changes on the reference's falling edges |
 | HOLD | in | the release in phase, full swing (from pll_ctrl's div_hold: high for two reference cycles before the release, falling on the release edge with PRE): high stops the divider's clock just after an FB rising edge and holds the detector reset; when it falls the clock restarts with the oscillator's next whole pulse, so the first FB edge after the release comes N oscillator periods later (pll_divhold, in pll_div's clock path) |
 | PSTEP | in | preset step, full swing (from pll_ctrl's pstep): high, with EN high, lowers VPRE from about VDD / 2 to about VDD / 3 (VPRE_LO, 0.27 to 0.32 V below VPRE at the five corners) for the logic's count at VPRE_LO under the preset; low leaves VPRE as it was (pll_bias) |
 | FB | out | the divided clock, full swing, to pll_ctrl's fb_clk |
+| EARLY | out | pll_dtc's sampler, full swing, to pll_ctrl's early: FB sampled on the delayed reference's rising edge (1: FB rose before it) |
 | OUTP, OUTN | out | the differential output into the serializer (40 fF to VSS each in every bench) |
 | VDD, VSS | supply | 1.8 V +- 5 %, ground |
 
@@ -69,9 +71,12 @@ pll_ctrl (logic, `logic/pll_ctrl.sv`, sky130_fd_sc_hd):
 | clk_ref | in | the 50 MHz reference, the clock of all but the feedback counter's first stage |
 | rst_n | in | asynchronous active-low reset; every register and output has its value in reset |
 | fb_clk | in | FB from pll_core, asynchronous until lock (its own clock domain, Gray-coded counter, two-flop synchroniser) |
-| cfg_addr[2:0], cfg_wdata[7:0], cfg_we | in | register port, clk_ref domain |
+| cfg_addr[3:0], cfg_wdata[7:0], cfg_we | in | register port, clk_ref domain (16 addresses) |
 | cfg_rdata[7:0] | out | register read, one clk_ref edge after the address |
-| band[4:0], p[3:0], en, pre | out | to pll_core's B4..B0, P3..P0, EN, PRE |
+| early | in | from pll_core's EARLY (pll_dtc's sampler), sampled on clk_ref's falling edge, for the DTC gain calibration |
+| band[4:0], en, pre | out | to pll_core's B4..B0, EN, PRE |
+| p[4:0] | out | to pll_core's P4..P0: the divider's modulus M, from the modulator's register on fb_clk's rising edge (16 + the N register's p in integer mode) |
+| dtc[6:0] | out | to pll_core's D6..D0: the DTC code, from a register on clk_ref's falling edge (0 in integer mode) |
 | div_hold | out | to pll_core's HOLD: high for two reference cycles before each release from the preset |
 | pstep | out | to pll_core's PSTEP: high for the gain step's count at VPRE_LO (24 + 128 reference cycles after the search, or after the bias wait in track and hold band) |
 | trim_n[2:0] | out | to pll_core's TN2..TN0: the complement of the loop-gain trim code (the rule's, or the override) |
@@ -232,6 +237,24 @@ the target, the band the search chose faster than it by more than 21.9 %, or no 
 cycles of tracking in search mode) raises cal_fail and holds the safe state: en high, pre high,
 the band where the search ended, until the mode is written or a restart is commanded.
 
+Modes of the divider (register 10): integer mode (bit 0 low, the reset value): the modulus is
+16 + p, the DTC code 0 (a constant delay of the reference), every integer figure as above.
+Fractional-N mode (bit 0 high): a MASH 1-1 modulator (pll_ctrl_frac, clocked by FB) divides by
+N.F = N + F / 65536 on average, its moduli within N - 1 .. N + 2 of each cycle's input, with an
+LSB dither (bit 2, on after reset) taken as a first difference, so it moves no mean; the DTC on the
+reference path delays each reference edge by round(g (e + 1)) codes, e the quantisation error of
+the feedback edge it meets (in oscillator periods, -1 < e <= 1), so that the detector sees the
+feedback edges' error cancelled. g (codes per oscillator period) starts from registers 11-12 and
+is calibrated while locked: the sampler in pll_dtc tells whether FB came before the delayed
+reference, and a sign-sign rule compares that between feedback edges of opposite error sign (a
+step of 1/8 code per period for the first 1024 reference cycles after each lock, then 1/64), or
+it is held at the registers' value (bit 3). The band search runs with the modulator on and so
+counts against N.F; the lock detector counts feedback edges per reference cycle in both modes.
+Spread spectrum (bit 1, the fractional-N mode only): a triangle from the reference, down-spread
+only, its depth register 13's 0.40..0.50 % of N.F (0.45 % after reset), a period of 1588
+reference cycles (31.49 kHz), the top at N.F; it starts at the top when locked and runs while
+locked.
+
 The loop-gain trim (pll_ctrl_trim; design note on the loop-gain trim): the loop gain goes with
 Icp x (Kvco / f) x R, and the pump's gain Icp, a product of its four minimum switches' strength,
 spans about 2x over the corners. pll_lpf's series branch is four parallel units with one R C1
@@ -260,6 +283,14 @@ steps VCTRL by charge sharing (pll_lpf's header: +0.13 V for a unit 0.3 V off th
 | 5 | BIASWAIT | [7:0] | 8 (128 cycles) | reference cycles of the bias wait, in units of 16 (at least 7) |
 | 6 | STATUS | [4:0] band, [5] locked, [6] lock_lost, [7] cal_fail | 0x10 | read only |
 | 7 | CONTROL | read: [2:0] sequencer state, [5:3] trim in use, [6] pre, [7] en | 0 | write: bit 0 clears lock_lost, bit 1 restarts in the present mode; reads the trim code pll_lpf gets |
+| 8 | FRAC_LO | [7:0] F[7:0] | 0 | a write stages the byte; it takes effect with the next FRAC_HI write; reads the F in use |
+| 9 | FRAC_HI | [7:0] F[15:8] | 0 | a write sets F = {this byte, the staged low byte}, N.F = N + F / 65536; in search mode it restarts the search |
+| 10 | FMODE | [0] fractional-N, [1] spread spectrum, [2] dither, [3] DTC gain override; read only: [4] calibration running, [5] its fine step | 0, 0, 1, 0 | a write that changes bit 0 in search mode restarts the search |
+| 11 | GAIN_LO | [5:0] G[5:0] | 0 | the DTC gain G = 64 g: a write stages the bits; reads the low bits taken by the last GAIN_HI read (read GAIN_HI, then GAIN_LO) |
+| 12 | GAIN_HI | [6:0] G[12:6] | 40 (g = 40.0) | a write sets G = {this byte, the staged bits}: the calibration's start value (it starts again from it) and the override's value; reads the g in use |
+| 13 | SSCAMP | [7:0] | 45 (0.45 %) | spread-spectrum depth in 0.01 % of N.F, stored within 40..50 |
+| 14 | DTC | [6:0] | 0 | read only: the DTC code now |
+| 15 | - | - | 0 | reads 0 |
 
 The flow (`flow/`, the stock OpenROAD flow for sky130hd; the routed block:
 `docs/plots/pll_ctrl_routed.png`), timed with OpenSTA on the routed design at the kit's slow and
@@ -267,8 +298,8 @@ fast Liberty corners, one corner loaded at a time, with a 5 % derate:
 
 {{FLOW}}
 
-The logic bench's 14 cases and its reset test pass on the routed netlist too, in Icarus with the
-kit's cell models (`make gatesim`, recorded in `docs/flow.md`).
+The logic bench's cases and its reset test also run on the routed netlist, in Icarus with the
+kit's cell models (`make gatesim`; its last record, with its netlist's commit, in `docs/flow.md`).
 
 ## Faults the sign-off plants
 

@@ -1,0 +1,26 @@
+# The DTC on the reference path and the divider hold's release edge
+
+Block: the model around the logic (model/pll_top_model.sv), with pll_dtc's model between the
+reference and the detector (the fractional-N architecture: the DTC delays REF by t0 + code x step).
+
+Symptom: with the DTC model in place and the integer mode unchanged (code 0, 150 ps), the logic
+bench's cold start at N = 16 (model at tt, tests/cases/model_params_tt.txt with the estimated DTC
+table) failed its check cold_first_pairing: the first pulse pair after the release came 19.60 ns
+after it with a phase error of 19.45 ns, where the check allows the band's frequency error times a
+period plus an oscillator period (1.61 ns). Every other check of the case passed.
+
+Cause: pll_divhold holds the detector reset until HOLD falls, on the release's reference edge, so
+that this edge is seen with the detector held and the first pairing is that of the first FB edge
+after the release with the next reference edge. Through the DTC that reference edge reaches the
+detector t0 + code x step after REF (0.15 ns at code 0, about 1.1 ns at the fractional mode's
+mean code), after HOLD's fall in the model (the logic's registers switch at the edge itself): the
+detector saw the release edge and paired it with the first FB edge, nearly a period later. On
+transistors the same race is between HOLD's clock-to-output plus pll_divhold's path and the DTC's
+delay; a code of about 40 (1 ns) loses it whatever the flip-flop.
+
+Fix (model): the detector's enable is retimed to DREF: it falls with pll_divhold's pd_en at once
+and rises just after the next DREF rising edge, so the release edge, delayed or not, is seen with
+the detector held. The case passes again (cold_n16: 15 checks, 0 failed; the logic bench's 25
+integer cases, 0 failures). The transistor core needs the equivalent: the detector released from
+its hold by the delayed reference (DREF) rather than by HOLD's fall alone; until pll_core has it, the
+model's release is the retimed one, which the logic bench's release checks now assume.
