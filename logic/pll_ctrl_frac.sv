@@ -5,7 +5,7 @@
 // What it does
 //   Modulator (fb_clk, rising). Its input each feedback cycle j is x_j = N + F - s_j (N = 16 + p,
 //   F = frac / 2^16, s_j >= 0 the spread-spectrum offset), held in 17 fractional bits: the word
-//   X = (N << 17) + (F << 1) - S + d_j - d_{j-1}, S the offset in 2^-17 and d the LSB dither, a
+//   X = X0 + d_j - d_{j-1}, X0 = (N << 17) + (F << 1) - S (formed in clk_ref), S the offset in 2^-17 and d the LSB dither, a
 //   fixed-seed 16-bit LFSR's bit (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1, period 65535), taken
 //   as a first difference so that its sum telescopes: the dither moves no mean, and the modulator's
 //   mean modulus over any window is N.F - mean(s) within (2 + 2^-16) / (window) exactly. The
@@ -27,9 +27,9 @@
 //   edge k-1 takes code_k into dtc, which then holds it through reference edge k: DREF edge k is
 //   delayed by code_k steps, and FB edge k, which lands on it, is the edge whose error e_k is.
 //   (The logic bench's case frac_pair checks this with an ideal oscillator.)
-//   DTC code: code = round(g (e + 1)) = (G x E1 + 2^17) >> 18, saturated to 127, G = 64 g
-//   (13 bits) and E1 = (e + 1) in 2^-12 of a period (14 bits, e's 17 fractional bits truncated to
-//   12: at most 128 x 2^-12 = 0.03 code). dtc is 0 in the integer mode, and round(g) (the code of
+//   DTC code: code = round(g (e + 1)) = (G x E1 + 2^16) >> 17, saturated to 127, G = 64 g
+//   (13 bits) and E1 = (e + 1) in 2^-11 of a period (13 bits, e's 17 fractional bits truncated to
+//   11: at most 128 x 2^-11 = 0.06 code). dtc is 0 in the integer mode, and round(g) (the code of
 //   e = 0) in the fractional mode while pre is high (the preset, the search: FB is not locked to
 //   the reference then, and the code register would be sampled out of step).
 //   Calibration (clk_ref). EARLY (pll_dtc's sampler: FB before DREF) of reference edge k is stable
@@ -57,14 +57,16 @@
 //   Spread spectrum (clk_ref). A triangle, down-spread only: the offset s rises from 0 (the top,
 //   x = N.F) by a step D / H each reference cycle for H = 794 cycles, then falls back to 0 over
 //   the next 794: one period 1588 cycles, 31.49 kHz. D = amp / 10000 x N.F (amp the register, in
-//   0.01 %: 40..50, reset 45), formed as the step T = (amp x NF16 x 541) >> 16 in 2^-32 of a
-//   modulus (541 = round(2^32 / (10000 x 794)), 0.009 % high) and accumulated exactly, so it comes
-//   back to 0 at every top. It runs while locked in the fractional mode with spread on, holds its
+//   0.01 %: 40..50, reset 45), formed as the step T = (amp x 541 x NF16) >> 16 in 2^-32 of a
+//   modulus (541 = round(2^32 / (10000 x 794)), 0.009 % high; NF16 = N.F in 2^-16), a product
+//   formed serially, one bit of NF16 a reference cycle, and formed again every 21 cycles; the step
+//   is accumulated exactly, so the offset comes back to 0 at every top. It runs while locked in the fractional mode with spread on, holds its
 //   value while not locked, and is 0 with spread or the fractional mode off and under the preset.
 //
 // Clock-domain crossings (each in flow/pll_ctrl.sdc)
-//   1 clk_ref -> fb_clk: N's p, F, the offset S, g and the two mode bits (frac on, dither on)
-//     are launched from one 48-bit register L on clk_ref's FALLING edge, and L changes only every
+//   1 clk_ref -> fb_clk: the modulator's input less its dither, X0 = (N << 17) + (F << 1) - S (N
+//     alone in integer mode), g and the two mode bits (frac on, dither on) are launched from one
+//     37-bit register L on clk_ref's FALLING edge, and L changes only every
 //     second reference cycle (phase toggles each falling edge): each word is stable for 40 ns. The
 //     fb_clk domain samples L into s1 at each FB edge and takes s1 as its word W only when L still
 //     equals s1 at the next FB edge: a sample that caught L changing differs from the settled L and
@@ -100,12 +102,13 @@
 //   cal_run, cal_fine  the calibration runs / is in its fine step (status)
 //
 // Sizes
-//   Accumulators 17 bits: F's 16 and the dither's LSB below them. X 23 bits signed (N up to 22
-//   plus F and the dither, less S: 22.999 x 2^17 < 2^22). S 14 bits: 0.50 % of 22.999 in 2^-17 is
-//   15073 < 16384. Nint 5 bits, M 5 bits (8..31). G 13 bits, 6 fractional: 1/64 code per period,
-//   which moves a code by at most 2/64 at e = +1. The spread step T 23 bits (amp 8 bits x NF16 21
-//   bits x 541 >> 16 < 2^23), the offset accumulator 30 bits (794 T < 2^30), its count 10 bits.
-//   L, s1 and W 48 bits each: 3 (p) + 16 (F) + 14 (S) + 13 (G) + 2 (mode bits).
+//   Accumulators 17 bits: F's 16 and the dither's LSB below them. X0 and X 22 bits, unsigned (N
+//   up to 22 plus F and the dither, less S: 22.999 x 2^17 < 2^22; at least 16 x 2^17 - S - 1 > 0).
+//   S 14 bits: 0.50 % of 22.999 in 2^-17 is 15073 < 16384. Nint 5 bits, M 5 bits (8..31). G 13
+//   bits, 6 fractional: 1/64 code per period, which moves a code by at most 2/64 at e = +1. The
+//   spread step T 20 bits (amp 6 bits, at most 50, x 541 x NF16 21 bits >> 16 < 2^20), its serial
+//   product 36 bits, the offset accumulator 30 bits (794 T < 2^30), its count 10 bits. L, s1 and W
+//   37 bits each: 22 (X0) + 13 (G) + 2 (mode bits).
 module pll_ctrl_frac (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -134,19 +137,24 @@ module pll_ctrl_frac (
   localparam logic [12:0]  MU_FINE  = 13'd1;     // 1/64
   localparam logic [12:0]  G_MIN    = 13'd512;   // 8.0 codes per period
   localparam logic [12:0]  G_MAX    = 13'd8191;  // 127.98
-  localparam int           LW       = 48;        // the launched word
+  localparam int           LW       = 37;        // the launched word
 
   // ================================================================ clk_ref domain
   // ---- spread spectrum: the step, the triangle, the offset
   logic [20:0] nf16;
-  logic [22:0] ssc_step;
+  logic [19:0] ssc_step;
   logic [29:0] ssc_acc;
   logic [9:0]  ssc_cnt;
   logic        ssc_up;      // 1: the offset falls back towards the top
-  logic [38:0] ssc_prod;
+  logic [14:0] amp541;      // amp x 541 (amp <= 50: 27050)
+  logic [35:0] mul_acc;     // the serial product amp541 x nf16, from nf16's top bit down
+  logic [4:0]  mul_bit;
+  logic [35:0] mul_next;
 
   assign nf16     = {5'd16 + {1'b0, p_int}, frac};     // N.F in 2^-16
-  assign ssc_prod = 39'(ssc_amp) * 39'(nf16) * 39'd541;
+  assign amp541   = (15'(ssc_amp[5:0]) << 9) + (15'(ssc_amp[5:0]) << 4) + (15'(ssc_amp[5:0]) << 3)
+                  + (15'(ssc_amp[5:0]) << 2) + 15'(ssc_amp[5:0]);
+  assign mul_next = (mul_acc << 1) + (nf16[mul_bit] ? 36'(amp541) : 36'd0);
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
@@ -154,8 +162,18 @@ module pll_ctrl_frac (
       ssc_acc  <= '0;
       ssc_cnt  <= '0;
       ssc_up   <= 1'b0;
+      mul_acc  <= '0;
+      mul_bit  <= 5'd20;
     end else begin
-      ssc_step <= ssc_prod[38:16];
+      // T = (amp x 541 x NF16) >> 16, one bit of NF16 a cycle (21 cycles), then again
+      if (mul_bit == 5'd0) begin
+        ssc_step <= mul_next[35:16];
+        mul_acc  <= '0;
+        mul_bit  <= 5'd20;
+      end else begin
+        mul_acc  <= mul_next;
+        mul_bit  <= mul_bit - 1'b1;
+      end
       if (!frac_on || !spread_on || pre) begin
         ssc_acc <= '0;
         ssc_cnt <= '0;
@@ -222,6 +240,11 @@ module pll_ctrl_frac (
 
   // ---- falling edge: the launch to the modulator, dtc, and EARLY's sample
   logic [LW-1:0] launch;
+  logic [21:0]   xbase;      // the modulator's input less the dither: N.F - s in 2^-17
+
+  // integer mode: N alone (F and the offset are the fractional mode's)
+  assign xbase = {5'd16 + {1'b0, p_int}, 17'd0}
+               + (frac_on ? {5'd0, frac, 1'b0} - {8'd0, ssc_acc[28:15]} : 22'd0);
   logic          phase;
   logic [6:0]    code_fb;    // fb_clk domain (below)
   logic          sgn_fb, big_fb;
@@ -235,7 +258,7 @@ module pll_ctrl_frac (
 
   always_ff @(negedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      launch   <= {3'd4, 16'h0000, 14'd0, 13'd2560, 1'b0, 1'b1};
+      launch   <= {5'd20, 17'd0, 13'd2560, 1'b0, 1'b1};
       phase    <= 1'b0;
       dtc      <= '0;
       sgn_q    <= 1'b0;
@@ -248,7 +271,7 @@ module pll_ctrl_frac (
     end else begin
       phase <= !phase;
       if (phase)
-        launch <= {p_int[2:0], frac, ssc_acc[28:15], gain_use, frac_on, dither_on};
+        launch <= {xbase, gain_use, frac_on, dither_on};
       // EARLY of the reference edge just past, with the sign of the error its code carried
       early_q  <= early;
       pair_sgn <= sgn_q;
@@ -265,13 +288,11 @@ module pll_ctrl_frac (
   // ================================================================ fb_clk domain
   logic          rst_fb_q1, rst_fb_n;
   logic [LW-1:0] s1, w;
-  logic [2:0]    w_p;
-  logic [15:0]   w_f;
-  logic [13:0]   w_s;
+  logic [21:0]   w_x;
   logic [12:0]   w_g;
   logic          w_frac, w_dith;
 
-  assign {w_p, w_f, w_s, w_g, w_frac, w_dith} = w;
+  assign {w_x, w_g, w_frac, w_dith} = w;
 
   always_ff @(posedge fb_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -286,8 +307,8 @@ module pll_ctrl_frac (
   // ---- the launched word, taken when two samples agree
   always_ff @(posedge fb_clk or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
-      s1 <= {3'd4, 16'h0000, 14'd0, 13'd2560, 1'b0, 1'b1};
-      w  <= {3'd4, 16'h0000, 14'd0, 13'd2560, 1'b0, 1'b1};
+      s1 <= {5'd20, 17'd0, 13'd2560, 1'b0, 1'b1};
+      w  <= {5'd20, 17'd0, 13'd2560, 1'b0, 1'b1};
     end else begin
       s1 <= launch;
       if (launch == s1) w <= s1;
@@ -297,7 +318,7 @@ module pll_ctrl_frac (
   // ---- the modulator
   logic [15:0] lfsr;
   logic        d_prev;
-  logic signed [23:0] xw;
+  logic [21:0] xw;
   logic [4:0]  nint, nint_r;
   logic [16:0] u, r1, r2, r1n, r2n;
   logic        c1, c2, c2p, c1n, c2n;
@@ -305,8 +326,7 @@ module pll_ctrl_frac (
   logic [1:0]  ddith;     // d_j - d_{j-1} + 1: 0, 1 or 2
 
   assign ddith = w_dith ? (2'(lfsr[0]) + 2'd1 - 2'(d_prev)) : 2'd1;
-  assign xw    = $signed({2'b00, 5'd16 + {2'b00, w_p}, 17'd0}) + $signed({7'd0, w_f, 1'b0})
-               - $signed({10'd0, w_s}) + $signed({22'd0, ddith}) - 24'sd1;
+  assign xw    = w_x + 22'(ddith) - 22'd1;
   assign nint  = xw[21:17];
   assign u     = xw[16:0];
   assign sum1  = {1'b0, r1} + {1'b0, u};
@@ -318,15 +338,15 @@ module pll_ctrl_frac (
 
   // ---- the code of the step the accumulators hold: round(g (e + 1)), e = c2 - r1 / 2^17
   logic [18:0] e1_17;   // (e + 1) in 2^-17: c2 x 2^17 + 2^17 - r1, 1 .. 2^18
-  logic [13:0] e1_12;
-  logic [26:0] gprod;
+  logic [12:0] e1_11;
+  logic [25:0] gprod;
   logic [8:0]  code_full;
   logic [6:0]  code_new;
 
   assign e1_17     = {1'b0, c2, 17'd0} + 19'h20000 - {2'b00, r1};
-  assign e1_12     = e1_17[18:5];
-  assign gprod     = 27'(w_g) * 27'(e1_12);
-  assign code_full = 9'((gprod + 27'h20000) >> 18);
+  assign e1_11     = e1_17[18:6];
+  assign gprod     = 26'(w_g) * 26'(e1_11);
+  assign code_full = 9'((gprod + 26'h10000) >> 17);
   assign code_new  = (code_full > 9'd127) ? 7'd127 : code_full[6:0];
 
   always_ff @(posedge fb_clk or negedge rst_fb_n) begin
@@ -352,8 +372,8 @@ module pll_ctrl_frac (
       c1      <= 1'b0;
       c2      <= 1'b0;
       c2p     <= 1'b0;
-      nint_r  <= 5'd16 + {2'b00, w_p};
-      p_out   <= 5'd16 + {2'b00, w_p};
+      nint_r  <= w_x[21:17];
+      p_out   <= w_x[21:17];
       code_fb <= '0;
       sgn_fb  <= 1'b0;
       big_fb  <= 1'b0;

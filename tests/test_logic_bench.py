@@ -173,3 +173,53 @@ def test_case_args_writes_the_table(tmp_path):
 def test_the_project_rule_reads():
     c = logic.rule_constants(open(logic.RULE).read())
     assert set(c) == {"K0", "WX", "WD", "WE", "WA", "TH", "P_MAX", "SAFE"}
+
+
+# ---- the DTC cases' parameter file: one corner's blocks with another's DTC records
+BASE = """# base
+fref 50000000
+dtc_early_offset 0
+dtc_delay 0 1.5e-10
+dtc_delay 1 1.75e-10
+vpre 0.9
+"""
+OTHER = """# other
+dtc_delay 0 1.6e-10
+dtc_early_offset -3e-12
+dtc_delay 1 1.95e-10
+vpre 0.8
+"""
+
+
+def test_dtc_swap_takes_the_other_records_only():
+    out = logic.dtc_swap(BASE, OTHER, "other.txt")
+    lines = out.splitlines()
+    # the base's own records but its DTC ones, in order; the other's DTC records, in its order
+    assert [ln for ln in lines if ln.startswith(("fref", "vpre"))] == ["fref 50000000", "vpre 0.9"]
+    dtc = [ln for ln in lines if ln.startswith("dtc_")]
+    assert dtc == ["dtc_delay 0 1.6e-10", "dtc_early_offset -3e-12", "dtc_delay 1 1.95e-10"]
+    assert "dtc_delay 0 1.5e-10" not in out and "vpre 0.8" not in out
+    assert any("other.txt" in ln for ln in lines if ln.startswith("#"))
+
+
+@pytest.mark.parametrize("drop", ["dtc_early_offset", "dtc_delay"])
+def test_dtc_swap_refuses_a_file_without_dtc_records(drop):
+    cut = "\n".join(ln for ln in OTHER.splitlines() if not ln.startswith(drop)) + "\n"
+    with pytest.raises(ValueError):
+        logic.dtc_swap(BASE, cut, "other.txt")
+    with pytest.raises(ValueError):
+        logic.dtc_swap(cut.replace("# other", "# base"), OTHER, "other.txt")
+
+
+def test_case_params_writes_the_dtc_file(tmp_path):
+    path = logic.case_params("frac_cal_low", str(tmp_path))
+    text = open(path).read()
+    slow = open(logic.PARAMS_SLOW).read()
+    typical = open(logic.PARAMS).read()
+    want = [ln for ln in slow.splitlines() if ln.startswith("dtc_delay 127 ")]
+    assert want and want[0] in text.splitlines()
+    # the blocks stay the typical file's
+    vco = [ln for ln in typical.splitlines() if ln.startswith("vco_f ")]
+    assert vco and all(ln in text.splitlines() for ln in vco)
+    assert logic.case_params("trim_slow", str(tmp_path)) == logic.PARAMS_SLOW
+    assert logic.case_params("cold_n16", str(tmp_path)) == logic.PARAMS

@@ -291,6 +291,8 @@ VPRE = next(line for line in GOOD.splitlines() if line.startswith("vpre "))
 VPRE_LO = next(line for line in GOOD.splitlines() if line.startswith("vpre_lo "))
 LPF3 = next(line for line in GOOD.splitlines() if line.startswith("lpf_rc 3 "))
 V31 = next(line for line in GOOD.splitlines() if line.startswith("vco_f 31 "))
+D64 = next(line for line in GOOD.splitlines() if line.startswith("dtc_delay 64 "))
+DOFF = next(line for line in GOOD.splitlines() if line.startswith("dtc_early_offset "))
 
 
 def _swapped(line):
@@ -303,6 +305,27 @@ def _swapped(line):
 def test_reader_reads_the_file(tmp_path):
     r = _run_reader(tmp_path, GOOD)
     assert r.returncode == 0 and f"READ_OK {float(VPRE.split()[1]):.4g}" in r.stdout
+
+
+def test_reader_reads_the_dtc_records(tmp_path):
+    """dtc_delay by code (not by line order) and the sampler's offset, a negative one too."""
+    text = GOOD.replace(D64, "dtc_delay 64 2.5e-09").replace(DOFF, "dtc_early_offset -7e-12")
+    src = tmp_path / "dtc_tb.sv"
+    src.write_text("module dtc_tb; import pll_params::*;\n"
+                   "initial begin load_plusarg(); $display(\"DTC %g %g %g %g\", dtc_delay[0], "
+                   "dtc_delay[64], dtc_delay[127], dtc_early_offset); end endmodule\n")
+    sim = str(tmp_path / "dtc.vvp")
+    r = subprocess.run(["iverilog", "-g2012", "-s", "dtc_tb", "-o", sim,
+                        os.path.join(ROOT, "model", "pll_params.sv"), str(src)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    pf = tmp_path / "p.txt"
+    pf.write_text(text)
+    r = subprocess.run(["vvp", "-n", sim, "+params=" + str(pf)], capture_output=True, text=True)
+    d0 = float(next(ln for ln in GOOD.splitlines() if ln.startswith("dtc_delay 0 ")).split()[2])
+    d127 = float(next(ln for ln in GOOD.splitlines() if ln.startswith("dtc_delay 127 ")).split()[2])
+    got = [float(x) for x in r.stdout.split("DTC ")[1].split()[:4]]
+    assert got == pytest.approx([d0, 2.5e-9, d127, -7e-12], rel=1e-5)
 
 
 @pytest.mark.parametrize("bad", [
@@ -323,6 +346,13 @@ def test_reader_reads_the_file(tmp_path):
     GOOD.replace(VPRE_LO + "\n", ""),                       # the preset step's VPRE missing
     GOOD.replace(VPRE_LO, "vpre_lo " + VPRE.split()[1]),    # VPRE_LO not below VPRE
     GOOD + VPRE_LO + "\n",                                  # given twice
+    GOOD.replace(D64 + "\n", ""),                           # a DTC code's delay missing
+    GOOD + D64 + "\n",                                      # a DTC code twice
+    GOOD.replace(D64, D64.replace("dtc_delay 64 ", "dtc_delay 128 ")),   # a code out of 0..127
+    GOOD.replace(D64, "dtc_delay 64 -1e-12"),               # a negative delay
+    GOOD.replace(D64, D64 + " 1"),                          # an extra field
+    GOOD.replace(DOFF + "\n", ""),                          # the sampler's offset missing
+    GOOD + DOFF + "\n",                                     # given twice
 ])
 def test_reader_rejects(tmp_path, bad):
     r = _run_reader(tmp_path, bad)
@@ -425,3 +455,48 @@ def test_hold_restart_waits_out_the_setup_window(tmp_path):
                             "+n=20", "+trim=6", f"+v2={vpre:.6f}", "+tref0=1e-9", "+tfb0=1.5e-9",
                             "+cycles=3"], cwd=tmp_path, capture_output=True, text=True)
         assert r.returncode != 0 and "MODEL_ERROR" in r.stdout
+
+
+def _run_dtc(tmp_path, offset, fb_after_dref_ps):
+    """pll_dtc_model at code 40 (the file's delay, the offset given): DREF's delay after REF (ns)
+    and EARLY after a DREF edge with FB rising fb_after_dref_ps after it (negative: before)."""
+    text = GOOD.replace(DOFF, f"dtc_early_offset {offset:g}")
+    pf = tmp_path / "p.txt"
+    pf.write_text(text)
+    src = tmp_path / "dtcm_tb.sv"
+    src.write_text(f"""`timescale 1ns / 1fs
+module dtcm_tb; import pll_params::*;
+  logic ref_clk = 0, fb = 0, dref, early; real t_ref, t_dref;
+  pll_dtc_model u (.ref_clk(ref_clk), .code(7'd40), .en(1'b1), .fb(fb), .dref(dref), .early(early));
+  always @(posedge dref) t_dref = $realtime;
+  initial begin
+    load_plusarg();
+    #100 ref_clk = 1; t_ref = $realtime;
+    #((dtc_delay[40] * 1e9) + {fb_after_dref_ps} * 1e-3) fb = 1;
+    #1 fb = 0;
+    #5;
+    $display("DTCM %0.6f %0d", t_dref - t_ref, early);
+    #(10 - 6 - (dtc_delay[40] * 1e9)) ref_clk = 0;
+    $finish;
+  end
+endmodule
+""")
+    sim = str(tmp_path / "dtcm.vvp")
+    r = subprocess.run(["iverilog", "-g2012", "-s", "dtcm_tb", "-o", sim,
+                        os.path.join(ROOT, "model", "pll_params.sv"),
+                        os.path.join(ROOT, "model", "pll_dtc_model.sv"), str(src)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    r = subprocess.run(["vvp", "-n", sim, "+params=" + str(pf)], capture_output=True, text=True)
+    w = r.stdout.split("DTCM ")[1].split()
+    return float(w[0]), int(w[1])
+
+
+def test_dtc_model_delay_and_sampler(tmp_path):
+    d40 = float(next(ln for ln in GOOD.splitlines() if ln.startswith("dtc_delay 40 ")).split()[2])
+    delay, early = _run_dtc(tmp_path, 0.0, -30)            # FB 30 ps before DREF: early
+    assert delay == pytest.approx(d40 * 1e9, abs=1e-6) and early == 1
+    assert _run_dtc(tmp_path, 0.0, 30)[1] == 0              # FB 30 ps after DREF: late
+    assert _run_dtc(tmp_path, 50e-12, -30)[1] == 0          # not 50 ps before: late
+    assert _run_dtc(tmp_path, -50e-12, 30)[1] == 1          # a negative offset: up to 50 ps after
+    assert _run_dtc(tmp_path, -50e-12, 70)[1] == 0
