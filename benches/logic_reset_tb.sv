@@ -2,21 +2,22 @@
 // logic_reset_tb: reset test of pll_ctrl in Icarus.
 //
 // Case 0: rst_n low with every other input unknown (clk_ref, fb_clk, cfg_addr, cfg_wdata,
-// cfg_we all x). Cases 1..5: rst_n low with one input unknown in turn and the rest known (clk_ref
+// cfg_we, early all x). Cases 1..6: rst_n low with one input unknown in turn and the rest known (clk_ref
 // and fb_clk running unless unknown). In each case the outputs are checked at the end of the reset
 // pulse (rst_n still low, 5 reference cycles long), and again 3 cycles after a release with every
 // input known (cfg_we low). Counted: output bits that are x or z at a check (cfg_rdata 8, band 5,
-// p 4, trim_n 3, en, pre, pstep, div_hold, locked, lock_lost, cal_fail, mode 2: 29 bits a check,
-// 12 checks).
+// p 5, dtc 7, trim_n 3, en, pre, pstep, div_hold, locked, lock_lost, cal_fail, mode 2: 37 bits a
+// check, 14 checks).
 // Prints "reset_case K unknown_bits M" per case, then "reset_unknown_outputs K" (the sum) and
 // "RESET_DONE".
 module logic_reset_tb;
-  logic       clk_ref, rst_n, fb_clk, cfg_we;
-  logic [2:0] cfg_addr;
+  logic       clk_ref, rst_n, fb_clk, cfg_we, early;
+  logic [3:0] cfg_addr;
   logic [7:0] cfg_wdata;
   logic [7:0] cfg_rdata;
   logic [4:0] band;
-  logic [3:0] p;
+  logic [4:0] p;
+  logic [6:0] dtc;
   logic [2:0] trim_n;
   logic       en, pre, pstep, div_hold, locked, lock_lost, cal_fail;
   logic [1:0] mode;
@@ -25,7 +26,8 @@ module logic_reset_tb;
 
   pll_ctrl dut (
       .clk_ref(clk_ref), .rst_n(rst_n), .fb_clk(fb_clk), .cfg_addr(cfg_addr),
-      .cfg_wdata(cfg_wdata), .cfg_we(cfg_we), .cfg_rdata(cfg_rdata), .band(band), .p(p),
+      .cfg_wdata(cfg_wdata), .cfg_we(cfg_we), .cfg_rdata(cfg_rdata), .early(early), .band(band),
+      .p(p), .dtc(dtc),
       .trim_n(trim_n), .en(en), .pre(pre), .pstep(pstep), .div_hold(div_hold), .locked(locked),
       .lock_lost(lock_lost), .cal_fail(cal_fail), .mode(mode)
   );
@@ -48,11 +50,12 @@ module logic_reset_tb;
   end
 
   function automatic int unknown_bits();
-    logic [28:0] o;
+    logic [36:0] o;
     int c;
-    o = {cfg_rdata, band, p, trim_n, en, pre, pstep, div_hold, locked, lock_lost, cal_fail, mode};
+    o = {cfg_rdata, band, p, dtc, trim_n, en, pre, pstep, div_hold, locked, lock_lost, cal_fail,
+         mode};
     c = 0;
-    for (int i = 0; i < 29; i++) if (o[i] !== 1'b0 && o[i] !== 1'b1) c++;
+    for (int i = 0; i < 37; i++) if (o[i] !== 1'b0 && o[i] !== 1'b1) c++;
     return c;
   endfunction
 
@@ -60,9 +63,10 @@ module logic_reset_tb;
     int u1, u2;
     clk_x = (k == 0 || k == 1);
     fb_x  = (k == 0 || k == 2);
-    cfg_addr  = (k == 0 || k == 3) ? 3'bxxx : 3'd6;
+    cfg_addr  = (k == 0 || k == 3) ? 4'bxxxx : 4'd6;
     cfg_wdata = (k == 0 || k == 4) ? 8'hxx : 8'h5a;
     cfg_we    = (k == 0 || k == 5) ? 1'bx : 1'b0;
+    early     = (k == 0 || k == 6) ? 1'bx : 1'b0;
     rst_n = 1'b1;
     #7 rst_n = 1'b0;
     #100;
@@ -70,9 +74,10 @@ module logic_reset_tb;
     // release with every input known
     clk_x = 1'b0;
     fb_x  = 1'b0;
-    cfg_addr  = 3'd6;
+    cfg_addr  = 4'd6;
     cfg_wdata = 8'h00;
     cfg_we    = 1'b0;
+    early     = 1'b0;
     #15 rst_n = 1'b1;
     #60;
     u2 = unknown_bits();
@@ -88,8 +93,9 @@ module logic_reset_tb;
     cfg_addr = 'x;
     cfg_wdata = 'x;
     cfg_we = 1'bx;
+    early = 1'bx;
     #50;
-    for (int k = 0; k <= 5; k++) run_case(k);
+    for (int k = 0; k <= 6; k++) run_case(k);
     $display("reset_unknown_outputs %0d", total);
     $display("RESET_DONE");
     $finish;
