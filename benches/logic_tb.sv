@@ -98,6 +98,40 @@
 //                  then the release through check_release's checks and TRACK with the rule's
 //                  trim; and a write of track mode in the safe state (FAIL, every band too fast)
 //                  -> HOLD, then TRACK, released in phase likewise.
+// The fractional-N cases (register 10 bit 0 set; the model's DTC, pll_dtc_model, on the
+// parameter file's dtc_delay table, between the reference and the detector):
+//   frac_mean      a third pll_ctrl (u_frc) on an ideal divider of an ideal oscillator, which reads
+//                  its modulus at each cycle's input count 4: at N.F = 20 + 2^-16, 20.25, 20.5, 21.9,
+//                  16.0 and 22 + 65535/65536 with the dither on, and 20 + 2^-16 and 20.25 with it
+//                  off: every modulus within N-1..N+2, the first differences within -3..+3, the sum
+//                  of every prefix of L moduli within 2 (+ 2^-16) of L x N.F, and with the dither off
+//                  the sum over the run (whole periods of the modulator) exactly K x N.F.
+//   frac_pair      u_frc on an ideal oscillator at exactly N.F x fref (20.25, 21.9, 20 + 2^-16), the
+//                  gain held by the override at Tvco / 25 ps, and an ideal DTC in the bench (REF +
+//                  150 ps + code x 25 ps, the code at REF's rise): FB - DREF within one code step
+//                  (+ 2 ps) over 2300 edges, which holds only if the reference edge that meets FB
+//                  edge k carries code_k; with the code of the edge before or after it spreads by
+//                  ten steps or more (checked too, so that the check can tell).
+//   frac_cold      cold start at N.F = 20.25 (search mode, dither on): locked within 20 us of the
+//                  release of rst_n and held to 60 us, no cal_fail or lock_lost, the band the search
+//                  (the modulator running) ends on reaches N.F x fref inside 0.3..1.5 V, the moduli
+//                  the divider reads from lock on within N-1..N+2, FB - DREF within two code steps
+//                  plus 10 ps over the last 50 edges, and g (read back) within 3 % of Tvco / step
+//                  from within 40 us of lock to the end.
+//   frac_cal_low, frac_cal_high
+//                  the same from a start 30 % under and 30 % over Tvco / step, on the parameter
+//                  files the bench script writes (the tt blocks with the ss and the ff file's DTC
+//                  records: 35 and 18 ps a code).
+//   frac_override  the override (g 35.5 written, register 10 bit 3): g held at the written value
+//                  over 15 us in lock; then the override off: g within 3 % 30 us later.
+//   spread_n16, spread_n22
+//                  spread spectrum at N.F = 16.0 and 22.0: locked within 20 us, then 100 us (three
+//                  triangle periods) held in lock; the oscillator's frequency over 1 us windows
+//                  against N.F x fref: least within -5000..-4000 ppm, greatest within -250..+100 ppm,
+//                  the triangle's rate (its midpoint's falling crossings) 30..33 kHz; the moduli
+//                  read within N-2..N+2 (the input spans N - 0.5 % .. N).
+//   regs_frac      addresses 8..15: reset values, every field written and read back, the staged
+//                  bytes (FRAC_LO, GAIN_LO), the amplitude's limits, DTC read only, 15 reads 0.
 // check_release (cold, hold, near_*, release_track): div_hold high for exactly HOLD_CYCLES = 2
 // reference cycles with the sequencer in HOLD, en and pre high and the trim 0; pre and div_hold
 // falling on the same reference edge (together, less than a quarter period after it: at once in
