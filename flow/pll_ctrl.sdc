@@ -63,8 +63,10 @@ set_input_delay  -clock clk_ref -min 0.2     [get_ports early]
 set ref_outputs [get_ports {cfg_rdata* band* trim_n* en pre pstep div_hold locked lock_lost cal_fail mode* dtc*}]
 set_output_delay -clock clk_ref -max $io_max $ref_outputs
 set_output_delay -clock clk_ref -min 0.0     $ref_outputs
-set_output_delay -clock fb_clk  -max [expr {$fb_period - 3.0}] [get_ports p*]
-set_output_delay -clock fb_clk  -min 0.0     [get_ports p*]
+# (p's five bits by name: a pattern p* would take pre and pstep too)
+set fb_outputs [get_ports {p[0] p[1] p[2] p[3] p[4]}]
+set_output_delay -clock fb_clk  -max [expr {$fb_period - 3.0}] $fb_outputs
+set_output_delay -clock fb_clk  -min 0.0     $fb_outputs
 set_load 0.020 [all_outputs]
 
 # Crossing 1, fb_clk to clk_ref: the Gray register of the feedback counter into the first
