@@ -31,8 +31,8 @@
 // and prints MODEL_DONE at the end.
 // The logic's names this bench reads (pll_ctrl_regs' map: F at addresses 8 and 9, FMODE at 10;
 // pll_ctrl_frac's launched word and gain) are the FRAC_* macros below.
-//   word: pll_ctrl_frac's launch register, the word the modulator takes (N = 16 + p, F in 2^-16,
-//         the spread offset S in 2^-17 subtracted), as it stands at the REF edge
+//   word: pll_ctrl_frac's launch register's xbase field (its top 22 of 37 bits), the word the
+//         modulator takes less its dither, N.F - s in 2^-17, as it stands at the REF edge
 //   gain: pll_ctrl_frac's gain_use, G = 64 g
 `ifndef FRAC_ADDR_F_LO
 `define FRAC_ADDR_F_LO 4'd8           // FRAC_LO, the fraction's low byte (staged)
@@ -47,9 +47,7 @@
 `define FRAC_MODE_BITS(s) (8'd5 | ((s) ? 8'd2 : 8'd0))  // frac on, dither on (its reset), spread
 `endif
 `ifndef FRAC_WORD
-`define FRAC_WORD (16.0 + real'(u_top.u_ctrl.u_frac.launch[47:45]) \
-                  + real'(u_top.u_ctrl.u_frac.launch[44:29]) / 65536.0 \
-                  - real'(u_top.u_ctrl.u_frac.launch[28:15]) / 131072.0)
+`define FRAC_WORD (real'(u_top.u_ctrl.u_frac.launch[36:15]) / 131072.0)   // xbase: N.F - s, 2^-17
 `endif
 `ifndef FRAC_GAIN
 `define FRAC_GAIN (real'(u_top.u_ctrl.u_frac.gain_use) / 64.0)
