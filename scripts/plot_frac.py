@@ -16,8 +16,8 @@ and the budget's phase_noise.csv:
                                       ss_cold and ff_hot (the run's cp_q tables at 0.9 V), with the
                                       detector's offsets in lock (DREF - FB over every word's
                                       record, the cancellation on) marked
-Usage: python3 scripts/plot_frac.py --tt DIR [--ss_cold DIR] [--ff_hot DIR]  (the pump plot needs
-all three). A missing or garbled input is an error (exit non-zero), never an empty plot.
+Usage: python3 scripts/plot_frac.py --tt DIR [--ss_cold DIR] [--ff_hot DIR] [--label TEXT] (the pump
+plot needs all three; TEXT, the runs' command and commit, goes into every title). A missing or garbled input is an error (exit non-zero), never an empty plot.
 """
 
 import argparse
@@ -41,6 +41,7 @@ import blocks  # noqa: E402
 
 WORD_LABELS = {"n20f1": "20 + 2^-16", "n20f16384": "20.25", "n20f32768": "20.5",
                "n21f58982": "21.9", "ssc16": "16.0, spread", "ssc22": "22.0, spread"}
+LABEL = [""]                    # the runs the plots are of (--label), in every title
 PUMP_VC = 0.9
 PUMP_SPAN_NS = 2.5
 
@@ -84,13 +85,14 @@ def read_csv(path, cols):
 
 def plot_ssc(folder, out):
     d = read_csv(pathlib.Path(folder) / "ssc_ssc16.csv", ("t_us", "ppm"))
-    fig, ax = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    fig, ax = plt.subplots(figsize=(6.4, 3.4), dpi=100)
     ax.plot(d["t_us"], d["ppm"], ".-", ms=2, lw=0.8)
     for y, style in ((-5000, ":"), (-4000, ":"), (-250, "--"), (100, "--")):
         ax.axhline(y, color="grey", ls=style, lw=0.8)
     ax.set_xlabel("time from the lock point (us)")
-    ax.set_ylabel("1 us mean frequency vs 16 x 50 MHz (ppm)")
-    ax.set_title("Spread spectrum at N.F = 16.0, tt (model bench, around the real logic)", fontsize=9)
+    ax.set_ylabel("1 us mean vs 800 MHz (ppm)")
+    ax.set_title("Spread spectrum at N.F = 16.0, tt (model around the real logic)\n" + LABEL[0],
+                 fontsize=8)
     ax.grid(True, lw=0.3)
     fig.tight_layout()
     fig.savefig(out)
@@ -134,7 +136,8 @@ def plot_noise(folder, out):
     ax.semilogx(f[sel], tot[sel], "k--", lw=1.2, label="budget, random (an estimate)")
     ax.set_xlabel("offset (Hz)")
     ax.set_ylabel("L (dBc/Hz)")
-    ax.set_title("Fractional-N phase noise by source, tt (model bench)", fontsize=9)
+    ax.set_ylim(-170, -60)
+    ax.set_title("Fractional-N phase noise by source, tt (model bench)\n" + LABEL[0], fontsize=8)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
@@ -165,7 +168,7 @@ def plot_pump(folders, out):
     ax.set_xlabel("offset t_FB - t_REF (ns)")
     ax.set_ylabel("charge a cycle (fC)")
     ax.set_title("Pump charge over the fractional mode's range; shaded: DREF - FB in lock, "
-                 "DTC on (model bench)", fontsize=8)
+                 "DTC on (model bench)\n" + LABEL[0], fontsize=8)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()
@@ -179,7 +182,9 @@ def main(argv=None):
     ap.add_argument("--ss_cold")
     ap.add_argument("--ff_hot")
     ap.add_argument("--out", default=str(OUT))
+    ap.add_argument("--label", default="", help="the runs, named in every title")
     a = ap.parse_args(argv)
+    LABEL[0] = a.label
     out = pathlib.Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
