@@ -165,6 +165,9 @@ FRAC_CYCLES = 10300               # reference cycles of a fractional run (206 us
                                   # the limit), the last 4096 the lock point's two steady envelopes;
                                   # three periods of the spread spectrum's triangle (95 us at 31.5 kHz)
                                   # lie inside them
+G_SETTLED = 1.0                   # codes a period: the DTC gain's span over the record's last quarter
+                                  # within which it is called settled (a code of g moves DREF by at
+                                  # most one DTC step at e = 0 and two at e = 1)
 SSC_LIMITS = {"rate": (30e3, 33e3), "down": (-5000.0, -4000.0), "up": (-250.0, 100.0)}
                                   # the specification's rows (ssc_rate, ssc_down, ssc_up): only to
                                   # pick the worst of N = 16 and 22, the value nearest its limit
@@ -566,7 +569,12 @@ def report_frac(failures, env, m, frac_result, budget_result):
         g_tail = float(np.mean(log["g"][-res["cycles"]:]))
         g_last = log["g"][-res["cycles"] // 4:]
         print(f"frac_g_{tag} = {g_tail:.4f}")
-        print(f"frac_g_span_{tag} = {float(np.max(g_last) - np.min(g_last)):.4f}")
+        span = float(np.max(g_last) - np.min(g_last))
+        print(f"frac_g_span_{tag} = {span:.4f}")
+        print(f"model: fractional run {tag}: the DTC gain g (codes a period) every 1024 reference "
+              f"cycles from the release: " + " ".join(f"{x:.2f}" for x in log["g"][::1024])
+              + f"; {'settled' if span <= G_SETTLED else 'not settled'} over the last quarter "
+              f"(span {span:.3f} codes, settled within {G_SETTLED:g})", file=sys.stderr)
         if max(abs(res["d_min_s"]), abs(res["d_max_s"])) > fine_edge:
             print(f"model: fractional run {tag}: the detector's offsets in lock reach "
                   f"{res['d_min_s'] * 1e12:.1f}..{res['d_max_s'] * 1e12:.1f} ps, beyond the pump "
