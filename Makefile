@@ -23,7 +23,7 @@ CONFIG   := signoff/metxpll.toml
 PYTHON   ?= python3
 STAMP    := build/.setup
 
-.PHONY: trim-rule setup layout layout-plot flow flow-plot gatesim loop ring pfdcp pfdsign pumpsweep vco-factor lpf-leak model loop-sweep standins unit signoff pending test table datasheet plots phase-noise-plot clean
+.PHONY: trim-rule setup layout layout-plot flow flow-plot gatesim loop ring pfdcp pfdsign pumpsweep vco-factor lpf-leak dtc model loop-sweep standins unit signoff pending test table datasheet plots phase-noise-plot clean
 
 setup: $(STAMP)
 $(STAMP): scripts/setup.sh
@@ -190,3 +190,9 @@ phase-noise-plot: setup
 
 clean:
 	rm -rf build
+
+# The reference path's DTC, pll_dtc, at the five corners (benches/dtc.py: the delay at every code,
+# INL and DNL, the sampler's decision point, supply sensitivity, power and the jitter estimate),
+# two corners at a time; each corner's table is build/dtc/CORNER/dtc_table.txt.
+dtc: setup
+	signoff sim $(CONFIG) dtc --corner tt,ss,ff,ss_cold,ff_hot -j 2 --out build/dtc

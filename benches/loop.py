@@ -195,14 +195,18 @@ MODEL_MARGIN = 20e-12    # the model's first FB edge must come this long after d
 T_LEAD = 1e-9            # the step model starts this long before the step's first reference edge
 NZ_NODES = ("nz", "nz0", "nz1", "nz2")     # pll_lpf's unit inner nodes (its header)
 # pll_core's blocks on the supply, each measured through a 0 V ammeter of the bench (metered_core)
-METERED = ("xpfdcp", "xvco", "xdiv", "xbias", "xbuf")
+METERED = ("xdtc", "xpfdcp", "xvco", "xdiv", "xbias", "xbuf")
 SAVED = ["v(ref)", "v(fb)", "v(outp)", "v(outn)", "i(vdd)", "v(xcore.vctrl)", "v(xcore.xlpf.nz)",
          "v(xcore.vco)"] + [f"i(v.xcore.vm_{inst})" for inst in METERED]
 # the deck's net for each of pll_core's ports (core_line)
 PORT_NETS = {"REF": "ref", "EN": "en", "PRE": "pre", "B4": "b4", "B3": "b3", "B2": "b2",
              "B1": "b1", "B0": "b0", "P3": "p3", "P2": "p2", "P1": "p1", "P0": "p0", "FB": "fb",
              "OUTP": "outp", "OUTN": "outn", "TN2": "tn2", "TN1": "tn1", "TN0": "tn0",
-             "HOLD": "hold", "PSTEP": "pstep", "VDD": "vdd", "VSS": "0"}
+             "HOLD": "hold", "PSTEP": "pstep", "VDD": "vdd", "VSS": "0",
+             # the DTC's code tied low (integer mode: code 0, a constant delay of the reference);
+             # EARLY into a logic input's capacitance (CEARLY)
+             "D6": "0", "D5": "0", "D4": "0", "D3": "0", "D2": "0", "D1": "0", "D0": "0",
+             "EARLY": "early"}
 
 
 # ---------------------------------------------------------------------------------------- the case
@@ -410,6 +414,8 @@ VSTEP pstep 0 0
 * the serializer's load
 CLP outp 0 40f
 CLN outn 0 40f
+* EARLY into a logic input (a kit flip-flop's D) and its wire
+CEARLY early 0 3f
 {ic}
 .control
 set num_threads=1

@@ -44,9 +44,31 @@ def test_pll_core_instantiates_pll_pfdcp():
         ["REF", "FB", "EN", "VCTRL", "VDD", "VSS"]
     # the detector's enable comes from the divider's hold cell (DEN)
     assert [ln for ln in body if ln.split()[-1].startswith(("pll_pfd", "pll_cp"))] == \
-        ["Xpfdcp REF FB DEN VCTRL VDD VSS pll_pfdcp"]
+        ["Xpfdcp DREF FB DEN VCTRL VDD VSS pll_pfdcp"]
     caps = sorted(ln for ln in body if ln.startswith("C"))
-    assert caps == ["Cw_den DEN VSS 5f", "Cw_vco VCO VSS 5f", "Cw_vctrl VCTRL VSS 10f"]
+    assert caps == ["Cw_den DEN VSS 5f", "Cw_dref DREF VSS 5f", "Cw_vco VCO VSS 5f",
+                    "Cw_vctrl VCTRL VSS 10f"]
+
+
+def test_pll_core_puts_the_dtc_on_the_reference_path():
+    """pll_dtc between the reference pin and the detector's REF (DREF), its code and EARLY as
+    pll_core's ports just before the supplies, FB (the port) pll_div's output before any delay."""
+    core = (ROOT / "analog" / "pll_core.spice").read_text()
+    dtc = (ROOT / "analog" / "pll_dtc.spice").read_text()
+    assert subckt_ports(dtc, "pll_dtc") == ["REF", "D6", "D5", "D4", "D3", "D2", "D1", "D0", "EN",
+                                            "FB", "DREF", "EARLY", "VDD", "VSS"]
+    assert subckt_ports(core, "pll_core")[-10:] == ["D6", "D5", "D4", "D3", "D2", "D1", "D0",
+                                                    "EARLY", "VDD", "VSS"]
+    body = [ln for ln in core.splitlines() if ln.strip() and not ln.startswith("*")]
+    assert [ln for ln in body if ln.split()[-1] == "pll_dtc"] == \
+        ["Xdtc REF D6 D5 D4 D3 D2 D1 D0 EN FB DREF EARLY VDD VSS pll_dtc"]
+    # REF reaches nothing but the DTC; FB leaves pll_div and reaches the detector and the sampler
+    assert [ln.split()[0] for ln in body[1:-1] if "REF" in ln.split()[1:-1]] == ["Xdtc"]
+    config = tomllib.loads((ROOT / "signoff" / "metxpll.toml").read_text())
+    assert "pll_dtc" in config["library"]["cells"]
+    for bench in config["bench"]:
+        if bench["name"] in ("loop", "model", "dtc"):
+            assert "pll_dtc" in bench["cell"], bench["name"]
 
 
 def test_pll_core_and_pll_div_carry_the_hold():
@@ -56,7 +78,8 @@ def test_pll_core_and_pll_div_carry_the_hold():
     div = (ROOT / "analog" / "pll_div.spice").read_text()
     assert subckt_ports(core, "pll_core") == ["REF", "EN", "PRE", "B4", "B3", "B2", "B1", "B0", "P3",
                                               "P2", "P1", "P0", "FB", "OUTP", "OUTN", "TN2", "TN1",
-                                              "TN0", "HOLD", "PSTEP", "VDD", "VSS"]
+                                              "TN0", "HOLD", "PSTEP", "D6", "D5", "D4", "D3", "D2",
+                                              "D1", "D0", "EARLY", "VDD", "VSS"]
     assert subckt_ports(div, "pll_div") == ["CKIN", "P3", "P2", "P1", "P0", "FB", "HOLD", "EN", "DEN",
                                             "VDD", "VSS"]
     assert subckt_ports((ROOT / "analog" / "pll_divhold.spice").read_text(), "pll_divhold") == \
@@ -99,11 +122,14 @@ def test_includes_fill_in_only_the_schematics_the_netlist_lacks(tmp_path):
 
 def test_trim_bus_just_before_the_supplies():
     """pll_lpf's trim bus comes just before VSS, pll_core's before VDD VSS with only the ports
-    added after it (HOLD, PSTEP) between, and pll_core hands its trim lines to pll_lpf in order."""
+    added after it (HOLD, PSTEP, the DTC's D6..D0 and EARLY) between, and pll_core hands its trim
+    lines to pll_lpf in order."""
     lpf = (ROOT / "analog" / "pll_lpf.spice").read_text()
     core = (ROOT / "analog" / "pll_core.spice").read_text()
     assert subckt_ports(lpf, "pll_lpf") == ["VCTRL", "PRE", "VPRE", "TN2", "TN1", "TN0", "VSS"]
-    assert subckt_ports(core, "pll_core")[-7:] == ["TN2", "TN1", "TN0", "HOLD", "PSTEP", "VDD", "VSS"]
+    assert subckt_ports(core, "pll_core")[-15:] == ["TN2", "TN1", "TN0", "HOLD", "PSTEP", "D6", "D5",
+                                                    "D4", "D3", "D2", "D1", "D0", "EARLY", "VDD",
+                                                    "VSS"]
     body = [ln for ln in core.splitlines() if ln.strip() and not ln.startswith("*")]
     assert "Xlpf VCTRL PRE VPRE TN2 TN1 TN0 VSS pll_lpf" in body
 

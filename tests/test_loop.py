@@ -173,16 +173,19 @@ def test_release_controls_switch_only_the_changed_trim_lines():
 
 # ------------------------------------------------------------------ the deck
 
-PORTS = ("REF EN PRE B4 B3 B2 B1 B0 P3 P2 P1 P0 FB OUTP OUTN TN2 TN1 TN0 HOLD PSTEP VDD VSS").split()
+PORTS = ("REF EN PRE B4 B3 B2 B1 B0 P3 P2 P1 P0 FB OUTP OUTN TN2 TN1 TN0 HOLD PSTEP "
+         "D6 D5 D4 D3 D2 D1 D0 EARLY VDD VSS").split()
 
 
 def test_core_line_from_the_ports():
+    # the DTC's code tied low (integer mode, code 0), EARLY into its load
     assert loop.core_line(PORTS) == ("Xcore ref en pre b4 b3 b2 b1 b0 p3 p2 p1 p0 fb outp outn tn2 "
-                                     "tn1 tn0 hold pstep vdd 0 pll_core")
+                                     "tn1 tn0 hold pstep 0 0 0 0 0 0 0 early vdd 0 pll_core")
     # the cell's order is followed, whatever it is
-    moved = PORTS[:18] + ["VDD", "PSTEP", "HOLD", "VSS"]
-    assert loop.core_line(moved).endswith("tn0 vdd pstep hold 0 pll_core")
+    moved = PORTS[:18] + PORTS[20:28] + ["VDD", "PSTEP", "HOLD", "VSS"]
+    assert loop.core_line(moved).endswith("tn0 0 0 0 0 0 0 0 early vdd pstep hold 0 pll_core")
     for bad in ([p for p in PORTS if p != "HOLD"], [p for p in PORTS if p != "PSTEP"],
+                [p for p in PORTS if p != "EARLY"], [p for p in PORTS if p != "D3"],
                 PORTS + ["XTRA"], PORTS + ["HOLD"]):
         with pytest.raises(spicerun.BenchError):
             loop.core_line(bad)
@@ -229,10 +232,10 @@ def test_metered_core(tmp_path):
 
 
 def test_metered_core_refuses_an_unmetered_block(tmp_path, monkeypatch):
-    monkeypatch.setattr(loop, "METERED", ("xpfdcp", "xvco", "xdiv", "xbias"))
+    monkeypatch.setattr(loop, "METERED", ("xdtc", "xpfdcp", "xvco", "xdiv", "xbias"))
     with pytest.raises(loop.spicerun.BenchError):
         loop.metered_core({"dir": tmp_path})
-    monkeypatch.setattr(loop, "METERED", ("xpfdcp", "xvco", "xdiv", "xbias", "xbuf", "xnone"))
+    monkeypatch.setattr(loop, "METERED", ("xdtc", "xpfdcp", "xvco", "xdiv", "xbias", "xbuf", "xnone"))
     with pytest.raises(loop.spicerun.BenchError):
         loop.metered_core({"dir": tmp_path})
 

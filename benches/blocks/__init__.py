@@ -15,6 +15,8 @@ ValueError (a measurement); no function returns a default in place of a figure.
   lpf        (d) the filter's R, C1, C2 at every trim code, (e) the preset
   divider    (f) the divider's delay and FB's high time, from tuning waveforms
   restart    (g) the divider hold's restart: the clock gate's setup window against the oscillator
+  dtc        (h) the reference path's DTC: its delay at every code, its sampler's decision point
+             (blocks.measure_dtc; its other names stay in blocks.dtc)
   modelfile  the model's parameter file and its runs in Icarus
 
 Each module's docstring says how it measures. The package's names are those of its modules
@@ -29,4 +31,5 @@ from .search import *  # noqa: F401,F403
 from .pump import *  # noqa: F401,F403
 from .lpf import *  # noqa: F401,F403
 from .restart import *  # noqa: F401,F403
+from .dtc import measure_dtc  # noqa: F401
 from .modelfile import *  # noqa: F401,F403
