@@ -23,7 +23,7 @@ CONFIG   := signoff/metxpll.toml
 PYTHON   ?= python3
 STAMP    := build/.setup
 
-.PHONY: trim-rule setup layout layout-plot flow flow-plot gatesim loop ring pfdcp pfdsign pumpsweep vco-factor lpf-leak model loop-sweep standins unit signoff pending test table datasheet plots phase-noise-plot clean
+.PHONY: divtiming trim-rule setup layout layout-plot flow flow-plot gatesim loop ring pfdcp pfdsign pumpsweep vco-factor lpf-leak model loop-sweep standins unit signoff pending test table datasheet plots phase-noise-plot clean
 
 setup: $(STAMP)
 $(STAMP): scripts/setup.sh
@@ -137,6 +137,10 @@ vco-factor: layout
 # five corners (a design sweep, not a sign-off: a second a corner; benches/lpfleak.py).
 lpf-leak: setup
 	signoff sim $(CONFIG) lpfleak --corner tt,ss,ff,ss_cold,ff_hot -j 5
+
+# pll_div's moduli and its P window (benches/divtiming.py) at the five corners, two at once.
+divtiming: layout
+	signoff sim $(CONFIG) divtiming --corner tt,ss,ff,ss_cold,ff_hot -j 2
 
 # The loop bench on the behavioural stand-ins of benches/standins.spice (a design aid, not a sign-off).
 standins: setup

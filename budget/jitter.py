@@ -617,10 +617,13 @@ def write_taps(env):
     front, count = re.subn(r"^X[234]\s.*$\n", "", body, flags=re.M)
     if count != 3:
         raise spicerun.BenchError(f"pll_div: {count} of the cells X2..X4 found, 3 expected")
-    # with them the extension gate and X4's clock gate, which only X3 and X4 use
-    front, count = re.subn(r"^X[PN][eg]\d\w*\s.*$\n", "", front, flags=re.M)
-    if count != 12:
-        raise spicerun.BenchError(f"pll_div: {count} devices of the extension and clock gates, 12 expected")
+    # with them the extension gate and X4's clock gate, which only X3 and X4 use, and P's
+    # register (clocked by X2's mod2): X1 takes P0 itself
+    front, count = re.subn(r"^(X[PN][eg]\d|XR)\w*\s.*$\n", "", front, flags=re.M)
+    front, p0 = re.subn(r"^(X1\s+\S+\s+\S+\s+)q0(\s)", r"\1P0\2", front, flags=re.M)
+    if (count, p0) != (108, 1):
+        raise spicerun.BenchError(f"pll_div: {count} devices of the gates and P's register (108 "
+                                  f"expected), X1 on q0 {p0} (1 expected)")
     parts.append(f".subckt pll_div_front {ports} {' '.join(DIV_TAPS)} {x1_nodes} {h_nodes}\n"
                  f"{front}.ends pll_div_front\n")
     path = env["dir"] / "budget_taps.spice"
