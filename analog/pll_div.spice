@@ -1,27 +1,63 @@
-* pll_div: the metxpll feedback divider, N = 16 + 8*P3 + 4*P2 + 2*P1 + P0 (16..31; used 16..22).
+* pll_div: the metxpll feedback divider, modulus M = 16*P4 + 8*P3 + 4*P2 + 2*P1 + P0, 8..31
+* (P4 = 0: three cells, M = 8..15 with P3 = 1; the integer N = 16..22 with P4 = 1; the fractional
+* mode asks N-1 .. N+2, 14..24, of it cycle by cycle).
 *
 * Parent cell (not a leaf of the sign-off configuration): the decks that use it .include
-* analog/pll_div.spice after the leaf cells, which bring pll_div23.
+* analog/pll_div.spice after the leaf cells, which bring pll_div23 and pll_divhold; its own devices
+* (P's register, the extension and clock gates, the FB buffer) are simulated as written here.
 *
 * Topology: the hold cell pll_divhold in the clock path, then four pll_div23 cells in a modular
-* chain (Vaucher's programmable prescaler):
+* chain with the extended range (Vaucher et al., "A family of low-power truly modular
+* programmable dividers in standard 0.35-um CMOS technology", IEEE JSSC 2000, the extended
+* division range), the cells' P from a register:
 *
-*   CKIN -> [Xhold] -ck0-> [X1 P0] -ck1-> [X2 P1] -ck2-> [X3 P2] -ck3-> [X4 P3] -ck4 (unused but loaded)
-*           ^  ^  |           ^ mod1 <-mod2-- | <--mod3-- | <--mod4--- |  <-- VDD (last MODIN high)
+*   CKIN -> [Xhold] -ck0-> [X1 q0] -ck1-> [X2 q1] -ck2-> [X3 q2] -ck3-+-> [AND q4] -ck3g-> [X4 q3] -ck4
+*           ^  ^  |           ^ mod1 <-mod2-- | <--min3-- | <--[OR !q4]-- mod4 ---|  <-- VDD
 *      HOLD EN FB '-> DEN     '-- mod1 -> inv -> inv -> FB (also into Xhold)
-*   Each cell divides by 2, or by 3 once per output cycle when its P is 1, so the chain divides by
-*   2^4 + sum(P_i 2^i). The divider's output is the first cell's MODOUT (mod1), one pulse per
-*   output cycle whose rising edge is retimed by its clock; it goes out through two inverters.
+*   P4..P0 -> [register: a static master-slave flip-flop a bit, clocked by mod2] -> q4..q0
+*   Each cell divides by 2, or by 3 once per output cycle when its P is 1, so the four-cell chain
+*   divides by 2^4 + sum(q_i 2^i). The extension gate min3 = mod4 OR NOT q4 (XPe/XNe: an inverter
+*   on mod4, then NAND(m4b, q4)) forces X3's MODIN high while q4 = 0, so X3 is the chain's last
+*   cell and X1..X3 divide by 8 + 4 q2 + 2 q1 + q0. X4's clock gate ck3g = ck3 AND q4 (XPg/XNg:
+*   NAND then inverter) stops X4 while q4 = 0: it stands (clock low) in the state that it has at
+*   every cycle's boundary in the four-cell chain (mod4 high, the state it entered at its last
+*   ck3 edge before the FB edge), so the first four-cell cycle after three-cell ones counts right.
+*   Without the gate X4 ran on, dividing by 3 (q3 = 1), and its phase at the return was one of
+*   three: the first 18 after 15s counted 10 (design note: the divider's extended range, X4's
+*   phase). q4 moves only while ck3 is low (from about 2.7 periods before an FB rise to 1.2 after
+*   it, in both ranges), so the gate passes no partial pulse.
+*   The register (XR devices): each bit a transmission-gate master (open while rcm is low) and
+*   slave (open while rcs is high), each with a clocked keeper, so the word is static between
+*   cycles. rcm = mod2 AND NOT HOLD, rcs = mod2 OR HOLD (from m2b = NOT mod2 and hb = NOT HOLD:
+*   rcm = NOR(m2b, HOLD), rcs = NAND(m2b, hb), and their complements). With HOLD low it is a
+*   flip-flop on mod2's rise, about one oscillator period before each FB rising edge (mod2, X2's
+*   MODOUT, rises once a cycle and ends it through X1): the word present then sets the next cycle,
+*   the one that FB rising edge begins, and stands until the same point of that cycle. The cells
+*   read their q at different points of a cycle (X1 q0 at the first ck0 rising edge after the FB
+*   edge, 0.8 ns at tt, 1 GHz; X2 q1 1.9 ns, X3 q2 4.1 ns and X4 q3 8.2 ns after it; q4 through min3
+*   at X3's end of cycle, about 2.9 ns before the next FB edge), all of them between two of the
+*   register's edges. Without the register the word had to change between 2.9 ns before an FB
+*   edge and 0.8 ns after it (less the setup), and the logic changes P 0.3 to 1 ns after FB's rise
+*   (design note: the divider's P window). With HOLD high both latches are open (q = P): the
+*   release cycle takes the word present at HOLD's fall (a stop that came before the register's
+*   first edge after power-up still releases with the right count).
 *   pll_divhold passes CKIN to X1 (ck0, two gates later) while HOLD is low; while HOLD is high it
 *   stops ck0 low just after an FB rising edge, so X1..X4 keep the state they had just after it
 *   (FB high), and holds DEN low; when HOLD falls ck0 restarts with CKIN's next whole pulse and the
-*   first FB rising edge comes N ck0 edges later (the release in phase: pll_divhold's header).
+*   first FB rising edge comes M ck0 edges later (the release in phase: pll_divhold's header).
+*   X4 standing in the three-cell range keeps its state on dynamic TSPC nodes, as the whole chain
+*   does while held (the divhold bench holds it 40 ns at 85 C): a longer run of three-cell cycles
+*   is not verified. After power-up in the three-cell range X4's state is arbitrary, so the first
+*   four-cell cycle may count wrong (as the first FB periods after power-up may anyway).
 *
 * Ports: CKIN          the oscillator's full-swing output (its load: pll_divhold's clock input,
 *                      5.04 um of gate at L = 0.15, against X1's 7.36 um before the hold cell)
-*        P3 P2 P1 P0   divider setting from the logic (P3 the most significant)
+*        P4 P3 P2 P1 P0 the modulus from the logic (P4 the most significant), through the register
+*                      (one master transmission gate a bit, 0.84 um of diffusion; P4..P0 change
+*                      once per cycle, 0.3 to 1 ns after FB's rise, from fb_clk's register)
 *        FB            divided clock, to the phase detector and the logic
-*        HOLD          the release in phase (pll_ctrl's div_hold), high = hold (pll_divhold)
+*        HOLD          the release in phase (pll_ctrl's div_hold), high = hold (pll_divhold), and
+*                      the register open (gate load 2.1 um more: hb's inverter and the NOR)
 *        EN            the block enable, into pll_divhold's DEN
 *        DEN           the detector's enable: EN, held low from the stopping FB edge to HOLD's
 *                      fall (to pll_pfdcp's EN)
@@ -35,11 +71,24 @@
 *   ff / ss_cold / ff_hot) and 136 / 151 / 127 / 163 / 124 ps with the 33-device one, whose stop
 *   flip-flop's pull-down nfet on FB is 1.68 um (the divhold bench's N = 20 case, near 1 GHz, in
 *   the sign-off run of 14205cc; 123 to 163 ps over its three near-1 GHz cases).
+*   Extension gate: m4b's inverter 0.84/0.42 um (mod4's load 1.26 um of gate, against X3's MODIN
+*   gates, 1.84 um, that it drove before); the NAND 0.84 um pfets and two 0.84 um nfets in series,
+*   near balanced: it drives X3's MODIN (1.84 um and 2 fF of wire), a level that X3 reads at ck2's
+*   edges, an eighth of CKIN's rate at most.
+*   X4's clock gate: the NAND 0.84 um throughout (ck3's load 1.68 um of gate, against X4's 7.36
+*   um before: ck3 is lighter, ck0..ck2 are as they were); the inverter 1.26/0.84 um, a cell's
+*   CKOUT inverter, drives X4's clock (7.36 um and 2 fF).
+*   Register: every device 0.42 um (the minimum width) but the clock gates: the word changes once
+*   a cycle and is read a period or more later, so no speed is needed; m2b's inverter 0.42/0.42
+*   um is all that mod2 gains (0.84 um of gate beside X1's MODIN, 1.84 um); the NAND and NOR
+*   0.84 um pfets (the NOR's in series) with 0.84 / 0.42 um nfets and the complements' inverters
+*   0.84/0.42 um drive each clock's five bits (4.2 um of gate and 1 fF).
 *   Wire loads: 2 fF on each inter-cell clock and mod line (about 20 um) and on ck0 (the hold cell
-*   to X1), 2 fF on FB.
+*   to X1), 2 fF on FB, 1 fF on each q and register clock, 0.5 fF on the gates' inner nodes.
 *
 * Measured: see pll_div23 (the chain was checked through this cell) and pll_divhold (the hold,
-* the restart and the count of N edges from it to FB, the divhold bench at the five corners).
+* the restart and the count of M edges from it to FB, the divhold bench at the five corners).
+* MEASURED_DIVTIMING
 *
 .subckt pll_div CKIN P4 P3 P2 P1 P0 FB HOLD EN DEN VDD VSS
 Xhold CKIN FB HOLD EN ck0 DEN VDD VSS pll_divhold

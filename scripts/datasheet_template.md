@@ -55,7 +55,7 @@ pll_core (analog, `analog/pll_core.spice`):
 | PRE | in | preset, active high: ties VCTRL to VPRE (about VDD / 2) through the filter's preset switch |
 | B4..B0 | in | oscillator band code, full swing; code 0 is the fastest band |
 | TN2..TN0 | in | loop-gain trim of pll_lpf, full swing: the complement of the trim code 0..7 (pll_ctrl's trim_n); a higher code is a larger filter R, more loop gain |
-| P3..P0 | in | divider setting, N = 16 + 8 P3 + 4 P2 + 2 P1 + P0 (0 to 6 used: N = 16 to 22) |
+| P4..P0 | in | divider setting, the modulus itself: M = 16 P4 + 8 P3 + 4 P2 + 2 P1 + P0, 8 to 31 (P4 = 0: three cells, M = 8 to 15 with P3 = 1; integer N = 16 to 22: P4 = 1); taken by the divider's register about one oscillator period before each FB rising edge, so a word changed after an FB rising edge (fb_clk's register, 0.3 to 1 ns) sets the cycle that the next FB rising edge begins; while HOLD is high the register passes P, and the cycle after the release takes the word at HOLD's fall |
 | HOLD | in | the release in phase, full swing (from pll_ctrl's div_hold: high for two reference cycles before the release, falling on the release edge with PRE): high stops the divider's clock just after an FB rising edge and holds the detector reset; when it falls the clock restarts with the oscillator's next whole pulse, so the first FB edge after the release comes N oscillator periods later (pll_divhold, in pll_div's clock path) |
 | PSTEP | in | preset step, full swing (from pll_ctrl's pstep): high, with EN high, lowers VPRE from about VDD / 2 to about VDD / 3 (VPRE_LO, 0.27 to 0.32 V below VPRE at the five corners) for the logic's count at VPRE_LO under the preset; low leaves VPRE as it was (pll_bias) |
 | FB | out | the divided clock, full swing, to pll_ctrl's fb_clk |
@@ -71,7 +71,7 @@ pll_ctrl (logic, `logic/pll_ctrl.sv`, sky130_fd_sc_hd):
 | fb_clk | in | FB from pll_core, asynchronous until lock (its own clock domain, Gray-coded counter, two-flop synchroniser) |
 | cfg_addr[2:0], cfg_wdata[7:0], cfg_we | in | register port, clk_ref domain |
 | cfg_rdata[7:0] | out | register read, one clk_ref edge after the address |
-| band[4:0], p[3:0], en, pre | out | to pll_core's B4..B0, P3..P0, EN, PRE |
+| band[4:0], p[4:0], en, pre | out | to pll_core's B4..B0, P4..P0, EN, PRE (p the modulus itself; integer mode 16 + the N register's p) |
 | div_hold | out | to pll_core's HOLD: high for two reference cycles before each release from the preset |
 | pstep | out | to pll_core's PSTEP: high for the gain step's count at VPRE_LO (24 + 128 reference cycles after the search, or after the bias wait in track and hold band) |
 | trim_n[2:0] | out | to pll_core's TN2..TN0: the complement of the loop-gain trim code (the rule's, or the override) |

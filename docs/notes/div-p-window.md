@@ -1,0 +1,34 @@
+# Divider: the P inputs' window and the logic's change point
+
+Cell: pll_div (analog/pll_div.spice). The logic changes P on fb_clk's rising edge plus its
+register's clock-to-output, 0.3 to 1 ns after FB's rise, once a cycle in the fractional mode.
+
+## Symptom
+With the cells' P taken straight from the pins, a scratch run at tt (1 GHz bench clock, the
+chain at 31 and 15, the cells' nodes written) showed the cells reading their P at these points
+after FB's rising edge: X1 P0 at the first ck0 rising edge, 0.80 ns; X2 P1 at 1.94 ns; X3 P2 at
+4.09 ns; X4 P3 at 8.24 ns; P4 (through the extension gate) at X3's end of cycle, 2.9 ns before the
+next FB rising edge. A word for the cycle that has just begun had to arrive between 2.9 ns before
+FB's rise and 0.8 ns after it, less the setup: the logic's change at 0.3 to 1 ns lies across the
+end of that window at 1 GHz, and past it at 1.1 GHz (the first ck0 edge 0.71 ns after FB).
+The divtiming bench on this design at tt (its first run) gave the figures in this note's last
+section.
+
+## Cause
+In the modular chain the first cell reads its P at the first clock edge after the chain's output
+pulse starts: the output (mod1) and the read are one oscillator period apart, and FB is mod1
+through two inverters, so no point after FB's rise plus a register's delay is safe for P0 while
+P1..P4 are read later in the cycle.
+
+## Fix
+A register in pll_div between the P pins and the cells: a static master-slave flip-flop a bit,
+clocked by X2's mod2, which rises once a cycle about one oscillator period before the FB rising
+edge (at 0.94 ns before it at tt, 1 GHz). The word present at mod2's rise sets the next cycle
+(the one that FB edge begins); every cell's read lies between two of the register's edges. The
+logic's word launched after FB edge j then sets the cycle from FB edge j + 1: one cycle of
+latency, and a window from the register's edge before FB edge j to the next one, nearly a whole
+cycle wide (the divtiming bench's figures in pll_div's header). A first version with the clock
+mod2 alone left the release count wrong whenever the hold's stop came before the register's
+first edge after power-up (the held state keeps mod2 high, so the word of the operating point
+stood through the hold): the register is open while HOLD is high (rcm = mod2 AND NOT HOLD for the
+master, rcs = mod2 OR HOLD for the slave), so the release cycle takes the word at HOLD's fall.
