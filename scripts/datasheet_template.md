@@ -55,7 +55,7 @@ pll_core (analog, `analog/pll_core.spice`):
 | PRE | in | preset, active high: ties VCTRL to VPRE (about VDD / 2) through the filter's preset switch |
 | B4..B0 | in | oscillator band code, full swing; code 0 is the fastest band |
 | TN2..TN0 | in | loop-gain trim of pll_lpf, full swing: the complement of the trim code 0..7 (pll_ctrl's trim_n); a higher code is a larger filter R, more loop gain |
-| P4..P0 | in | the divider's modulus M = 16 P4 + 8 P3 + 4 P2 + 2 P1 + P0, 8 to 31 (pll_ctrl's p: 16 to 22 in integer mode, N - 1 to N + 2 of each cycle's input from the modulator in the fractional-N mode); it may change after FB's rise and must be stable from the cycle's input count 4 to its end |
+| P4..P0 | in | divider setting, the modulus itself: M = 16 P4 + 8 P3 + 4 P2 + 2 P1 + P0, 8 to 31 (P4 = 0: three cells, M = 8 to 15 with P3 = 1; integer N = 16 to 22: P4 = 1); taken by the divider's register about one oscillator period before each FB rising edge, so a word changed after an FB rising edge (fb_clk's register, 0.3 to 1 ns) sets the cycle that the next FB rising edge begins; while HOLD is high the register passes P, and the cycle after the release takes the word at HOLD's fall |
 | D6..D0 | in | the DTC code of pll_dtc on the reference path (pll_ctrl's dtc; D6 the most significant, code 0 the least delay): 0 in integer mode; in the fractional-N mode round(g (e + 1)) for the feedback edge the next reference edge meets; it changes on the reference's falling edges |
 | HOLD | in | the release in phase, full swing (from pll_ctrl's div_hold: high for two reference cycles before the release, falling on the release edge with PRE): high stops the divider's clock just after an FB rising edge and holds the detector reset; when it falls the clock restarts with the oscillator's next whole pulse, so the first FB edge after the release comes N oscillator periods later (pll_divhold, in pll_div's clock path) |
 | PSTEP | in | preset step, full swing (from pll_ctrl's pstep): high, with EN high, lowers VPRE from about VDD / 2 to about VDD / 3 (VPRE_LO, 0.27 to 0.32 V below VPRE at the five corners) for the logic's count at VPRE_LO under the preset; low leaves VPRE as it was (pll_bias) |
