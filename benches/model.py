@@ -273,12 +273,14 @@ def tuning_parts(env, pool, name, runs):
 
 
 def measure(env, pool):
-    """Every block figure the model needs: a dict. The filter's deck runs beside the all-band
+    """Every block figure the model needs: a dict. The filter's deck and the DTC's runs go beside the all-band
     tuning (a deck a control voltage), the coarse and fine tuning in parts side by side, then the budget's ring analyses and
     the pump tables (one control voltage a deck) all on pool; m["rings"] holds the ring analyses'
     cases and futures (budget_run waits for them), or (None, the error) where their cases or decks
     could not be made."""
     pre_job = pool.submit(blocks.filter_and_preset, env, "lpf")
+    dtc_job = pool.submit(measure_dtc, env)      # beside the filter and the all-band tuning: it
+                                                 # needs no other figure, and the model waits for it
     lv1, waves1 = [], []
     chains = [blocks.all_bands_runs([vc], N_TUNE) for vc in (blocks.V_LO, blocks.V_HI)]
     for runs, (lv, waves) in zip(chains, gather(
@@ -317,7 +319,6 @@ def measure(env, pool):
     fine_jobs = [pool.submit(blocks.pump_tables, env, f"pump_{vc:g}V", [vc], fb_high=fb_high,
                              offsets=blocks.OFFSETS_FRAC)
                  for vc in PUMP_VCS]
-    dtc_job = pool.submit(measure_dtc, env)
     wide, wide_retries = {}, 0
     for tables, _, r in gather(wide_jobs):
         wide.update(tables)
