@@ -390,7 +390,7 @@ def write_params(env, m, path):
     back = blocks.read_params(path.read_text(), require_dtc=True)   # the file reads back (Interface 1)
     if "vpre_lo" not in back[0] or abs(back[0]["vpre_lo"] - scalars["vpre_lo"]) > 1e-8:
         raise spicerun.BenchError("model_params.txt: vpre_lo did not read back")
-    if np.max(np.abs(back[4] - m["dtc"]["delay"])) > 1e-18:
+    if np.max(np.abs(back[4] / m["dtc"]["delay"] - 1)) > 1e-8:       # (nine digits written)
         raise spicerun.BenchError("model_params.txt: dtc_delay did not read back")
 
 
