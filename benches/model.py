@@ -73,7 +73,11 @@ from the lock point (its least and greatest over three periods, against N.F x 50
 triangle's rate). The random part of the jitter is the budget's at the integer N nearest the word
 (of two equally near the larger). The equation's quantization jitter (budget/fracquant.py) takes
 the DTC's step over the codes the word uses, the gain the calibration holds over the record, and
-the linear loop at the word's lock point.
+the linear loop at the word's lock point. The two agree where the DTC's rounding is close to white
+(21.9; the near-integer word, whose gain error makes the figure), not at 1/4 and 1/2, whose rounding
+errors are lines at fref / 4 and fref / 2 that the loop passes little, nor with the spread spectrum,
+whose figure holds the loop's tracking of the triangle (design note on the fractional-N quantization
+jitter, the equation against the model's run).
 
 Prints (model; every value of bw_mhz, pm_deg and frac_pm_deg is a lock point and is judged):
   bw_mhz, pm_deg        crossover (MHz) and phase margin (deg) of each lock point, one pair a point,
