@@ -63,7 +63,10 @@ def test_pll_core_and_pll_div_carry_the_hold():
         ["CKIN", "FB", "HOLD", "EN", "CKOUT", "DEN", "VDD", "VSS"]
     assert re.search(r"(?m)^Xdiv VCO P4 P3 P2 P1 P0 FB HOLD EN DEN VDD VSS pll_div$", core)
     assert re.search(r"(?m)^Xhold CKIN FB HOLD EN ck0 DEN VDD VSS pll_divhold$", div)
-    assert re.search(r"(?m)^X1 ck0 mod2 P0 ck1 mod1 VDD VSS pll_div23$", div)
+    assert re.search(r"(?m)^X1 ck0 mod2 q0 ck1 mod1 VDD VSS pll_div23$", div)
+    # the cells take P's register outputs q4..q0, the register P4..P0 (its masters' gates)
+    for b in range(5):
+        assert re.search(rf"(?m)^XRNt{b}a rm{b} rcmb P{b} VSS ", div)
     config = tomllib.loads((ROOT / "signoff" / "metxpll.toml").read_text())
     assert "pll_divhold" in config["library"]["cells"]
     for bench in config["bench"]:
