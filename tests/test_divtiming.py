@@ -152,7 +152,9 @@ def test_copies_and_deck_shape(tmp_path, monkeypatch):
         list(dt.MODULI_ALL)
     ups = [p for p in plans if p["kind"] == "up"]
     assert [p["tau"] for p in ups] == list(dt.sweep_taus(15, full=False))
-    assert len(dt.sweep_taus(15)) > len(dt.sweep_taus(15, full=False))
+    assert len(dt.sweep_taus(15)) > len(dt.sweep_taus(15, full=False)) > \
+        len(dt.sweep_taus(15, full=False, fewest=True))
+    assert len(dt.copies("ff")) < len(dt.copies("ss")) < len(dt.copies("tt"))
     assert [p["tau"] for p in dt.copies("tt") if p["kind"] == "down"] == list(dt.sweep_taus(18))
     assert ups[0]["moduli"] == [15, 15, 15, 18]
     assert ups[0]["changes"][0][1] == 15 and ups[0]["changes"][1][1] == 18
