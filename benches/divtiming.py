@@ -24,9 +24,8 @@ at planned times, all of its bits at once (as the logic's register changes them)
   sweep copies: the change N-1 -> N+2 and back at N = SWEEP_N (15 <-> 18, across the three- and
       four-cell ranges: P4 changes, and P3, P2 and P0): cycles 0..2 at the old modulus, the step
       to the new at FB_2 + tau (cycle k = 2), tau of sweep_taus (periods after FB_k's rise: near
-      its start, SWEEP_EARLY, and near its end, cycle k's modulus plus SWEEP_LATE; at the corners
-      but CORNER_ALL the fewer points of SWEEP_EARLY_FEW and SWEEP_LATE_FEW, SWEEP_LATE_FEWEST at
-      FEWEST_CORNERS: the CPU of a transient of 16 to 32 copies).
+      its start and near its end, cycle k's modulus less a period or so: SWEEP_GRID, a few points
+      at each corner, since a transient costs about a CPU-minute a copy).
 Measured from the waveforms (analyse_copy): FB's rising crossings of VDD/2 after the release, the
 P change's crossing of VDD/2 at pll_div's input (the first bit that changes), tau the change's
 time less FB_2's rise in periods of the bench clock; the counts of the cycles k-1, k, k+1 (each FB
@@ -94,12 +93,13 @@ LOGIC_LATE = 1.0e-9         # ... and at the latest (fb_clk's rise plus the regi
 SAFE_MARGIN = 0.2           # periods: the logic's point inside the window by at least this much
 SWEEP_N = 16
 OLD_UP, NEW_UP = SWEEP_N - 1, SWEEP_N + 2       # 15 -> 18
-SWEEP_EARLY = (-1.4, -1.0, -0.8, -0.6, -0.4, 0.3)       # tau, periods after FB_k's rise
-SWEEP_LATE = (-2.0, -1.4, -1.2, -1.0, -0.8, -0.4)       # tau less cycle k's modulus
-SWEEP_EARLY_FEW = (-1.0, -0.5, 0.3)                     # at the corners but CORNER_ALL (the CPU:
-SWEEP_LATE_FEW = (-1.5, -1.0, -0.5)                      # 18 copies against 32)
-SWEEP_LATE_FEWEST = (-1.0, -0.4)                         # and at FEWEST_CORNERS (16 copies)
-FEWEST_CORNERS = ("ff", "ss_cold", "ff_hot")
+# the sweep's tau at each corner: (near the window's start, periods after FB_k's rise; near its
+# end, less cycle k's modulus); the CPU of one transient (about a CPU-minute a copy) sets how few
+SWEEP_GRID = {"tt": ((-0.5, 0.3), (-1.0,)),
+              "ss": ((-1.0, -0.5, 0.3), (-1.5, -1.0, -0.5)),
+              "ff": ((-1.0, -0.5, 0.3), (-1.0,)),
+              "ss_cold": ((-1.0, -0.5, 0.3), (-1.0,)),
+              "ff_hot": ((-1.0, -0.5, 0.3), (-1.0,))}
 CORNER_ALL = "tt"           # every modulus 8..31 at this corner, 12..26 at the others
 MODULI_ALL = tuple(range(8, 32))
 MODULI = tuple(range(12, 27))
@@ -155,12 +155,12 @@ def planned_fb(moduli):
     return out
 
 
-def sweep_taus(m_k, full=True, fewest=False):
-    """The sweep's tau (periods after FB_k's rise) for a cycle k of modulus m_k (full: the grid of
-    CORNER_ALL, else the fewer points, fewest: fewer at the window's end)."""
-    early, late = (SWEEP_EARLY, SWEEP_LATE) if full else (SWEEP_EARLY_FEW, SWEEP_LATE_FEW)
-    if fewest and not full:
-        late = SWEEP_LATE_FEWEST
+def sweep_taus(m_k, corner):
+    """The sweep's tau (periods after FB_k's rise) for a cycle k of modulus m_k at the corner
+    (SWEEP_GRID); a corner it lacks raises."""
+    if corner not in SWEEP_GRID:
+        raise ValueError(f"no sweep grid for corner {corner!r}")
+    early, late = SWEEP_GRID[corner]
     return tuple(early) + tuple(round(m_k + d, 3) for d in late)
 
 
@@ -179,7 +179,7 @@ def copies(corner):
     for kind, old, new in (("up", OLD_UP, NEW_UP), ("down", NEW_UP, OLD_UP)):
         moduli = [old, old, old, new]
         fb = planned_fb(moduli)
-        for tau in sweep_taus(old, corner == CORNER_ALL, corner in FEWEST_CORNERS):
+        for tau in sweep_taus(old, corner):
             changes = [(hold_set, old), (fb[1] + tau * T, new)]
             out.append({"kind": kind, "moduli": moduli, "tau": tau, "changes": changes,
                         "old": old, "new": new})

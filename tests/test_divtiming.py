@@ -151,11 +151,11 @@ def test_copies_and_deck_shape(tmp_path, monkeypatch):
     assert sorted(m for p in dt.copies("tt") if p["kind"] == "seq" for m in p["moduli"][1:]) == \
         list(dt.MODULI_ALL)
     ups = [p for p in plans if p["kind"] == "up"]
-    assert [p["tau"] for p in ups] == list(dt.sweep_taus(15, full=False))
-    assert len(dt.sweep_taus(15)) > len(dt.sweep_taus(15, full=False)) > \
-        len(dt.sweep_taus(15, full=False, fewest=True))
-    assert len(dt.copies("ff")) < len(dt.copies("ss")) < len(dt.copies("tt"))
-    assert [p["tau"] for p in dt.copies("tt") if p["kind"] == "down"] == list(dt.sweep_taus(18))
+    assert [p["tau"] for p in ups] == list(dt.sweep_taus(15, "ss"))
+    assert dt.sweep_taus(18, "tt") == (-0.5, 0.3, 17.0)
+    assert [p["tau"] for p in dt.copies("tt") if p["kind"] == "down"] == list(dt.sweep_taus(18, "tt"))
+    with pytest.raises(ValueError):
+        dt.sweep_taus(18, "typical")
     assert ups[0]["moduli"] == [15, 15, 15, 18]
     assert ups[0]["changes"][0][1] == 15 and ups[0]["changes"][1][1] == 18
     fb = dt.planned_fb(ups[0]["moduli"])
