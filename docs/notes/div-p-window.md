@@ -11,8 +11,6 @@ after FB's rising edge: X1 P0 at the first ck0 rising edge, 0.80 ns; X2 P1 at 1.
 next FB rising edge. A word for the cycle that has just begun had to arrive between 2.9 ns before
 FB's rise and 0.8 ns after it, less the setup: the logic's change at 0.3 to 1 ns lies across the
 end of that window at 1 GHz, and past it at 1.1 GHz (the first ck0 edge 0.71 ns after FB).
-The divtiming bench on this design at tt (its first run) gave the figures in this note's last
-section.
 
 ## Cause
 In the modular chain the first cell reads its P at the first clock edge after the chain's output
@@ -28,7 +26,11 @@ edge (at 0.94 ns before it at tt, 1 GHz). The word present at mod2's rise sets t
 logic's word launched after FB edge j then sets the cycle from FB edge j + 1: one cycle of
 latency, and a window from the register's edge before FB edge j to the next one, nearly a whole
 cycle wide (the divtiming bench's figures in pll_div's header). A first version with the clock
-mod2 alone left the release count wrong whenever the hold's stop came before the register's
-first edge after power-up (the held state keeps mod2 high, so the word of the operating point
-stood through the hold): the register is open while HOLD is high (rcm = mod2 AND NOT HOLD for the
-master, rcs = mod2 OR HOLD for the slave), so the release cycle takes the word at HOLD's fall.
+mod2 alone left the release count wrong when the hold's stop came before the register's first
+edge after power-up (the held state keeps mod2 high, so the word of the operating point stood
+through the hold): in a scratch run at tt (two copies, the bench clock at 1 GHz) the first FB
+edge after the release came 8.0 periods early, a release cycle of 10 in place of 18. So the
+register is open while HOLD is high (rcm = mod2 AND NOT HOLD for the master, rcs = mod2 OR HOLD
+for the slave), and the release cycle takes the word at HOLD's fall: the same scratch run then
+counted 18, 15, 18, 15, 15, 18 and 16, 20, 22, 15, 24 for words changed 0.5 and 0.8 periods
+after each FB rising edge, each word in the cycle after its change.
