@@ -31,6 +31,6 @@ edge after power-up (the held state keeps mod2 high, so the word of the operatin
 through the hold): in a scratch run at tt (two copies, the bench clock at 1 GHz) the first FB
 edge after the release came 8.0 periods early, a release cycle of 10 in place of 18. So the
 register is open while HOLD is high (rcm = mod2 AND NOT HOLD for the master, rcs = mod2 OR HOLD
-for the slave), and the release cycle takes the word at HOLD's fall: the same scratch run then
+for the slave), and the release cycle takes the word at HOLD's fall: the same scratch deck then
 counted 18, 15, 18, 15, 15, 18 and 16, 20, 22, 15, 24 for words changed 0.5 and 0.8 periods
 after each FB rising edge, each word in the cycle after its change.
