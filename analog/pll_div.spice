@@ -88,7 +88,32 @@
 *
 * Measured: see pll_div23 (the chain was checked through this cell) and pll_divhold (the hold,
 * the restart and the count of M edges from it to FB, the divhold bench at the five corners).
-* MEASURED_DIVTIMING
+* Measured with the register (schematic, every cell as its schematic but pll_pfdcp's input load,
+* the extraction of its drawing): the divtiming bench, `signoff sim signoff/metxpll.toml divtiming
+* --corner C` (copies of this cell on a 1.000 GHz bench clock through two inverters, FB into
+* pll_pfdcp's input load; tau in oscillator periods after FB rising edge k, the word changed at
+* pll_div's pins, all bits at once; "k+1": the change set the cycle after the one in which it
+* came, the register's window; a few tau a corner, each a CPU-minute a copy; the cell's devices
+* as in commit b89ea79 and since):
+*   corner   moduli counted         tau read, outcome (up 15 -> 18 | down 18 -> 15)       FB 10-90 %
+*   tt       8..31, each right      -0.51 0.29 13.99: k+1 | -0.51 0.29 16.99: k+1          125.0 ps
+*   ss       12..26, each right     -1.12 k, -0.62 0.18 13.38 13.88 k+1, 14.38 k+2 |       142.7 ps
+*                                   -1.12 k, -0.62 0.18 16.38 16.88 k+1, 17.38 k+2
+*   ff       12..26, each right     -0.44 14.06: k+1 | -0.44 17.06: k+1                    115.1 ps
+*   RESULTS_REST
+*   No change gave a mixed count. The register takes the word between 1.12 and 0.62 periods
+*   before each FB rising edge (ss: the bracket read; tt: within it), so a word changed 0.3 to 1 ns
+*   after FB edge k (the logic's point) sets cycle k+1 with 0.8 periods or more to spare on the
+*   early side and M - 2 periods or more on the late side (logic_margin_early_T 0.81 / 0.92 / 0.74
+*   at tt / ss / ff, lower bounds but at ss; logic_margin_late_T 12.99 / 12.88 / 13.06). The
+*   source edge to FB's rise: 366 / 468 / 289 ps at tt / ss / ff (latency_ps).
+*   The divhold bench at tt with this cell (`signoff sim signoff/metxpll.toml divhold --corner
+*   tt`): every row met (count_error_edges 0, held_edges 0, ckout_runts 0), every release's count
+*   N; FB's 10-90 % rise at N = 20 131.97 ps (132.05 ps in the last sign-off run, before the
+*   register and the gates), at N = 16 / 22 / band 0 135.45 / 135.44 / 126.98 ps (135.45 / 136.43
+*   / 126.70 before). The ring bench at tt (`signoff sim signoff/pll_vco.toml ring --corner tt`):
+*   every figure as in the last sign-off run but div_power_mw_1ghz, 0.2316 mW against 0.2288 (the
+*   whole pll_div at N = 20 near 1 GHz: the register, the extension and clock gates).
 *
 .subckt pll_div CKIN P4 P3 P2 P1 P0 FB HOLD EN DEN VDD VSS
 Xhold CKIN FB HOLD EN ck0 DEN VDD VSS pll_divhold
@@ -96,14 +121,14 @@ X1 ck0 mod2 q0 ck1 mod1 VDD VSS pll_div23
 X2 ck1 mod3 q1 ck2 mod2 VDD VSS pll_div23
 X3 ck2 min3 q2 ck3 mod3 VDD VSS pll_div23
 X4 ck3g VDD q3 ck4 mod4 VDD VSS pll_div23
-* X4's clock gate: ck3g = ck3 AND P4 (X4 stands still in three-cell mode)
+* X4's clock gate: ck3g = ck3 AND q4 (X4 stands still in the three-cell range)
 XPg1m ck3n ck3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPg1p ck3n q4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNg1m ck3n ck3 ng1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNg1p ng1 q4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPg2 ck3g ck3n VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNg2 ck3g ck3n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* the extension gate: min3 = mod4 | !P4 = NAND(!mod4, P4)
+* the extension gate: min3 = mod4 | !q4 = NAND(!mod4, q4)
 XPe1 m4b mod4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNe1 m4b mod4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPe2m min3 m4b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
