@@ -13,6 +13,8 @@
 #                docs/loop-sweep.md (a long run: JOBS=8 by default)
 #   make trim-rule  the loop-gain trim rule's constants re-derived from model bench runs at the
 #                five corners (scripts/trim_rule.py --write; TRIM_RUNS="DIR ..." on runs made)
+#   make divtiming  pll_div's moduli counted and its P register's window (benches/divtiming.py)
+#                at the five corners, two at once (no row: figures for pll_div's header)
 #   make flow    the logic pll_ctrl through the OpenROAD flow on sky130hd (flow/run.sh): routed
 #                layout, slack at the slow and fast corners, route DRC and antenna reports, all
 #                under build/flow; make flow-plot draws docs/plots/pll_ctrl_routed.png from it, and
