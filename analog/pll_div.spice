@@ -101,14 +101,14 @@
 *                                   -1.12 k, -0.62 0.18 16.38 16.88 k+1, 17.38 k+2
 *   ff       12..26, each right     -0.44 14.06: k+1 | -0.44 17.06: k+1                    115.1 ps
 *   ff_hot   12..26, each right     -0.46 14.05: k+1 | -0.46 17.05: k+1                    114.5 ps
-*   RESULTS_REST
+*   ss_cold  12..26, each right     -0.61 13.89: k+1 | -0.61 16.89: k+1                    154.6 ps
 *   No change gave a mixed count. The register takes the word between 1.12 and 0.62 periods
 *   before each FB rising edge (ss: the bracket read; tt: within it), so a word changed 0.3 to 1 ns
 *   after FB edge k (the logic's point) sets cycle k+1 with 0.8 periods or more to spare on the
 *   early side and M - 2 periods or more on the late side (logic_margin_early_T 0.81 / 0.92 / 0.74
-*   / 0.76 at tt / ss / ff / ff_hot, lower bounds but at ss; logic_margin_late_T 12.99 / 12.88 /
-*   13.06 / 13.05). The source edge to FB's rise: 366 / 468 / 289 / 308 ps at tt / ss / ff /
-*   ff_hot (latency_ps).
+*   / 0.91 / 0.76 at tt / ss / ff / ss_cold / ff_hot, lower bounds but at ss; logic_margin_late_T
+*   12.99 / 12.88 / 13.06 / 12.89 / 13.05). The source edge to FB's rise: 366 / 468 / 289 / 465 /
+*   308 ps (latency_ps).
 *   The divhold bench at tt with this cell (`signoff sim signoff/metxpll.toml divhold --corner
 *   tt`): every row met (count_error_edges 0, held_edges 0, ckout_runts 0), every release's count
 *   N; FB's 10-90 % rise at N = 20 131.97 ps (132.05 ps in the last sign-off run, before the
