@@ -1,4 +1,92 @@
-* pll_dtc (header to come)
+* pll_dtc: the digital-to-time converter on metxpll's reference path, one leaf: a 7-bit
+* resistor-limited ramp loaded by binary-weighted switched MIM capacitors, a threshold stage and a
+* buffer that drives pll_pfdcp's REF (DREF), and a kit flip-flop that samples FB on DREF (EARLY).
+*
+* It delays the reference by t0 + code x step (code D6..D0, D6 the most significant, 0 the least
+* delay), so that the detector's reference edge follows the feedback edge's quantization error in
+* the fractional-N mode; in integer mode its code is 0, a constant delay of the reference.
+*
+* Ports: REF       the reference pin, full swing (benches: 1 kohm source, 150 ps edges); gate load
+*                  the NAND's PNA 1.0/0.15 and NNA 1.0/0.15
+*        D6..D0    the code, full swing, from the logic's dtc[6:0]; it changes only on clk_ref's
+*                  falling edge, while N1 holds R reset; gate load a minimum inverter a bit
+*        EN        enable, active high: low holds R reset and DREF low, no static current
+*        FB        pll_div's FB (the sampler's D: the kit flip-flop's D pin)
+*        DREF      the delayed reference, to pll_pfdcp's REF (pll_core: 5 fF of wire)
+*        EARLY     the sampler's Q: FB sampled on DREF's rising edge, 1 = FB rose before DREF
+*        VDD VSS   1.8 V +- 5 %
+*
+* Topology:
+*
+*            VDD                    VDD  VDD
+*   REF -+    |                      |    |
+*        NAND -- rb --+-|P1 4.0  ----'    +---------+
+*   EN --+            |   |               |         |
+*                     |  m1               |      INV PT/NT -- t1 -- INV -- t2 -- INV -- t3 -- INV -- DREF
+*                     |   XR (res_high_po 0.35 x 6)          (threshold)  (sharpen)         (150 ps edges)
+*                     |   |                                                                    |
+*                     +--N1 1.0-- R ---+------+------ ... -----+                        kit dfxtp_1: CLK = DREF,
+*                            |         |      |                |                        D = FB, Q = EARLY
+*                           VSS       TG0    TG1              TG6   (nfet gate ds_i, pfet gate db_i)
+*                                      |      |                |
+*                                     K0     K1               K6
+*                                      |      |                |
+*                                    1 Cu   2 Cu    ...      64 Cu   (cap_mim_m3_1 units, to VSS)
+*
+*   REF low (or EN low): rb high, P1 off, N1 on: R is held at VSS, so DREF is low.
+*   REF rises (EN high): rb falls, N1 lets go and P1 joins R to VDD through the resistor XR: R
+*   rises as an RC charge of C0 + code x Cu (C0 the node's own capacitance: the transmission
+*   gates' R-side junctions, N1, the threshold inverter's gate and the wire), and DREF rises when
+*   R passes the threshold inverter's switching point, about VDD / 2, at
+*     t = t_in + (R_XR + R_P1) x (C0 + code x Cu) x ln(VDD / (VDD - V_M)) + t_out,
+*   linear in the code (the charge needed grows with the capacitance alone, whatever the ramp's
+*   shape), and with V_M / VDD nearly fixed, little moved by the supply.
+*   Each bit i is 2^i copies of one unit: a 1.5 x 1.5 um MIM capacitor behind a transmission gate
+*   of a 0.42/0.15 nfet and a 0.42/0.15 pfet (m = 2^i for both): every bit has the same
+*   switch-resistance-to-capacitance ratio and the same parasitics per unit, so its weight is 2^i
+*   units by construction (the DNL of a binary array without a thermometer segment).
+*   Top-plate switching (the capacitor's other plate on VSS, the gate between R and the plate): an
+*   off unit's plate K is cut from R and holds its level; bottom-plate switches left K floating on
+*   a junction and gave the delay a memory of the code before (design note on the DTC's
+*   bottom-plate memory).
+*   No bias current: at rest R sits at a rail (VDD with REF high, VSS with REF low), every gate is
+*   complementary CMOS and the resistor carries current only while R ramps.
+*   The threshold stage sees a slow input (R's slope at the switching point is VDD / 2 over some
+*   R x C: 0.3 to 2 V/ns), so it is small (its gate is part of C0) and two inverters after it
+*   sharpen the edge before the last stage, which is sized for about 120 ps (10-90 %) into
+*   pll_pfdcp's REF, its wire and the sampler's clock, as the bench's source gives pll_pfdcp.
+*
+* Sizes (W/L in um, L = 0.15 unless given) and why:
+*   NAND PNA, PNB 1.0; NNA, NNB 1.0 (series): drives rb, the gates of P1 and N1 (about 8 fF),
+*     within some 40 ps; the enable is in the same gate, so no other device sees EN.
+*   P1 pfet 4.0: R's switch to VDD, on-resistance about 0.3 to 0.5 kohm, a small part of the
+*     ramp's 6.5 kohm, so that the ramp's time constant follows the poly resistor, whose spread
+*     over process and temperature is smaller than a transistor's.
+*   XR res_high_po 0.35 x 6 um (about 6 kohm): sets the step: about 20 ps at ff (1.89 V, -40 C)
+*     so that 127 steps exceed 2.6 ns there (two oscillator periods at 0.8 GHz with margin).
+*   N1 nfet 1.0: resets R (up to about 0.9 pF at code 127) within a few ns of REF's fall, well inside
+*     REF's 10 ns low half, so that each rising edge starts from VSS.
+*   Cu cap_mim_m3_1 1.5 x 1.5 um: a small unit (the kit's area capacitance) with the unit switch's
+*     junctions small against it; 127 units and C0 keep the step at ff near 20 ps with the resistor
+*     above.
+*   Unit transmission gate n 0.42 + p 0.42: the minimum; its on-resistance (a few kohm) times Cu
+*     (about 10 ps) is small against the ramp's time constant (0.6 to 6 ns), and the gates'
+*     R-side junctions on R (all 127 units, on or off) are the larger part of C0 (t0).
+*   Code buffers: two inverters a bit (db_i = NOT D_i drives the pfets' gates, ds_i = NOT db_i the
+*     nfets'); first stage 0.42/0.42 (n/p), second 0.42/0.42 for D0..D3 and 0.84, 1.68, 3.36 for
+*     D4, D5, D6, which drive 16, 32 and 64 unit gates. Only a minimum inverter loads each of the
+*     logic's lines.
+*   Threshold inverter PT 0.84, NT 0.42: a small gate on R; its switching point about VDD / 2.
+*   Sharpening inverters P2, P3 1.0, N2, N3 0.5; last stage P4 1.0, N4 0.5: DREF rises in about
+*     120 ps (10-90 %) into pll_pfdcp, its 5 fF of wire and the sampler (0.84/0.15 gave 138 ps,
+*     0.42/0.15 272 ps: scratch, tt).
+*   Sampler: the kit's sky130_fd_sc_hd__dfxtp_1 (its SPICE netlist from the kit's libs.ref, which
+*     the .include above the cell gives; the sign-off tool takes that cell from it), clocked by
+*     DREF, D = FB, Q = EARLY, its supplies and wells on VDD and VSS.
+*   Junction areas as the other cells: AD = AS = 0.29 um x W, PD = PS = 2 W + 0.58 um. Estimated
+*   wire loads (not yet drawn): R 3 fF (it runs along the capacitor array, about 20 x 20 um), rb
+*   1 fF, t1 to t3 0.5 fF each.
+*
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .subckt pll_dtc REF D6 D5 D4 D3 D2 D1 D0 EN FB DREF EARLY VDD VSS
 XPNA rb REF VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

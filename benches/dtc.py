@@ -82,7 +82,7 @@ def supply_deck(env, name, vdd_run, codes):
     """A short delay transient at supply vdd_run (the cell and its loads on it), two cycles a code,
     saving the threshold stage's output t1 too."""
     e = dict(env, vdd=vdd_run)
-    rises = [dtc.T0 + k * blocks.PERIOD + dtc.FB_LEAD for k in range(2 * len(codes))]
+    rises = None
     stop = dtc.T0 + 2 * len(codes) * blocks.PERIOD - 1e-9
     deck = dtc.dtc_deck(e, name, codes, 2, rises, "50p", stop)
     return deck.replace(f"wrdata {name}.txt {' '.join(dtc.SAVED)}",
@@ -208,8 +208,7 @@ def main():
 
     # delay at every code
     codes = list(range(dtc.CODES))
-    rises = [dtc.T0 + k * blocks.PERIOD + dtc.FB_LEAD for k in range(dtc.CODES * CYCLES)]
-    w = dtc.run_waves(env, "delay", codes, CYCLES, rises)
+    w = dtc.run_waves(env, "delay", codes, CYCLES, None)
     t = w["time"]
     _, all_d = dtc.edge_pairs(t, w["ref"], w["dref"], vdd / 2)
     delays = dtc.delays_from_waves(t, w["ref"], w["dref"], vdd, dtc.CODES, CYCLES)

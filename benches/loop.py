@@ -121,7 +121,10 @@ Prints (loop run, transistors, unless the name says model):
   spur_dbc        reference spur of the differential output, from its edge times (cycles 75..125)
   duty_pct        duty cycle of OUTP - OUTN (the same cycles)
   power_mw        mean supply power over the same cycles, everything included
-  power_BLOCK_mw  the same for each block (pfdcp, vco, div, bias, buf), each block's VDD pin
+  dtc_delay_ps    pll_dtc's delay at code 0 in the run (REF to DREF, median over cycles 75..125):
+                  the model of this bench has no DTC, so its reference edges are the run's DREF
+                  and its phase errors are read against REF, as the transistors' are
+  power_BLOCK_mw  the same for each block (dtc, pfdcp, vco, div, bias, buf), each block's VDD pin
                   through a 0 V ammeter of the bench (metered_core; pll_lpf draws nothing from
                   VDD); power_blocks_sum_mw their sum, which is power_mw
   f_out_mhz       output frequency over the same cycles
@@ -197,7 +200,7 @@ NZ_NODES = ("nz", "nz0", "nz1", "nz2")     # pll_lpf's unit inner nodes (its hea
 # pll_core's blocks on the supply, each measured through a 0 V ammeter of the bench (metered_core)
 METERED = ("xdtc", "xpfdcp", "xvco", "xdiv", "xbias", "xbuf")
 SAVED = ["v(ref)", "v(fb)", "v(outp)", "v(outn)", "i(vdd)", "v(xcore.vctrl)", "v(xcore.xlpf.nz)",
-         "v(xcore.vco)"] + [f"i(v.xcore.vm_{inst})" for inst in METERED]
+         "v(xcore.vco)", "v(xcore.dref)"] + [f"i(v.xcore.vm_{inst})" for inst in METERED]
 # the deck's net for each of pll_core's ports (core_line)
 PORT_NETS = {"REF": "ref", "EN": "en", "PRE": "pre", "B4": "b4", "B3": "b3", "B2": "b2",
              "B1": "b1", "B0": "b0", "P3": "p3", "P2": "p2", "P1": "p1", "P0": "p0", "FB": "fb",
@@ -705,6 +708,28 @@ def release_model_start(t_fb, div_delay, t0=T_START):
     return t0, float(after[0])
 
 
+def dtc_delay(t, v_dref, vdd, edges):
+    """pll_dtc's delay in the run: the median, over the reference edges `edges` (REF's rising
+    crossings), of DREF's first rising crossing after each less the edge (s). The model of this
+    bench has no DTC: its reference edges are the run's DREF (REF's edges this much later), and
+    its phase errors are read against REF as the transistors' are. ValueError where an edge has
+    no DREF edge within half a period, or the delays spread by more than 3 ps (the code is 0
+    throughout: a constant delay)."""
+    d_edges = pllmeas.crossings(t, v_dref, vdd / 2, "rise")
+    out = []
+    for e in np.asarray(edges, dtype=float):
+        k = np.searchsorted(d_edges, e)
+        if k >= d_edges.size or not d_edges[k] - e < PERIOD / 2:
+            raise ValueError(f"dtc_delay: no DREF edge within half a period of {e:.5e} s")
+        out.append(d_edges[k] - e)
+    if not out:
+        raise ValueError("dtc_delay: no reference edge")
+    if max(out) - min(out) > 3e-12:
+        raise ValueError(f"dtc_delay: the DTC's delay spreads by {(max(out) - min(out)) * 1e12:.2f} "
+                         "ps at a constant code")
+    return float(np.median(out))
+
+
 def same_edges(model_ref, edges, what):
     """Raise ValueError unless the model's reference edges are the run's (within 5 ps each)."""
     m = np.asarray(model_ref, dtype=float)
@@ -858,6 +883,9 @@ def main():
     print(f"phase_error_ps = {mean * 1e12:.2f}")
     print(f"lock_time_us = {when * 1e6:.4f}")
     print(f"cycle_slips = {cycle_slips(errors)}")
+    # pll_dtc at code 0 (integer mode): the detector's reference is DREF, a constant delay of REF
+    t_dtc = dtc_delay(t, wave["v(xcore.dref)"], vdd, acq[WINDOW[0] - 1:])
+    print(f"dtc_delay_ps = {t_dtc * 1e12:.2f}")
 
     # spur, duty, power and the output over cycles 75..125
     t_a, t_b = edges[WINDOW[0]], edges[WINDOW[1]]
@@ -898,8 +926,9 @@ def main():
         try:
             t0 = resp[0] - T_LEAD
             tfb0 = resp[0] + step_error
-            mref, mfb = model_run(env, sim, "model_step", params, b, n, wave, t0, T_LEAD, tfb0 - t0,
-                                  STEP_CYCLES)
+            mref, mfb = model_run(env, sim, "model_step", params, b, n, wave, t0, T_LEAD + t_dtc,
+                                  tfb0 - t0, STEP_CYCLES)
+            mref = mref - t_dtc                      # the model's reference is the run's DREF
             same_edges(mref, resp, "step")
             _, e_mstep = step_response(mref, mfb)
             print(f"model_error_pct = {blocks.model_error_pct(e_mstep, e_step, step_error):.2f}")
@@ -909,9 +938,10 @@ def main():
             t0, fb0 = release_model_start(fbx, div_delay)
             k_rel = hold_cycles                      # the release edge's index from REF_FIRST's
             first = refx[refx > t0][0]              # the reference's first edge, as measured
-            mref, mfb = model_run(env, sim, "model_release", params, b, n, wave, t0, first - t0,
-                                  fb0 - t0, k_rel + WINDOW[1] + 1,
+            mref, mfb = model_run(env, sim, "model_release", params, b, n, wave, t0,
+                                  first - t0 + t_dtc, fb0 - t0, k_rel + WINDOW[1] + 1,
                                   {"thold": t_hold - t0, "trel": t_mid - t0})
+            mref = mref - t_dtc                      # the model's reference is the run's DREF
             same_edges(mref[k_rel:], edges[:WINDOW[1] + 1], "release")
             _, mk, m_first = first_pairing(mref[k_rel:], mfb)
             print(f"model_first_pairing_k = {mk}")

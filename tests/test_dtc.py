@@ -225,3 +225,36 @@ def test_t1_slopes_known_slope():
         t1[seg] = np.clip(VDD - 2e9 * (t[seg] - r - 1e-9), 0, VDD)
     s = bench.t1_slopes(t, t1, square(t, ref_r, T / 2), VDD, 1)
     assert s == pytest.approx([2e9, 2e9], rel=0.01)
+
+
+def evaluate(expr, t):
+    """An ngspice B-source expression of time, evaluated at t (s)."""
+    import math
+    return eval(expr.replace("time", repr(float(t))),
+                {"sin": math.sin, "max": max, "min": min, "floor": math.floor})
+
+
+def test_code_lines_as_expressions_follow_the_code():
+    """For the run 0..127 the code lines are square waves (no breakpoint): at the middle of each
+    code's cycles they give that code's bits, and they change only inside REF's low half."""
+    cycles = 2
+    lines = dtc.code_sources(list(range(128)), cycles, VDD)
+    expr = {ln.split()[0][2:]: ln.split("V=", 1)[1] for ln in lines if ln.startswith("BD")}
+    assert sorted(expr) == [str(b) for b in range(7)]
+    for code in (0, 1, 2, 5, 63, 64, 100, 127):
+        t_mid = dtc.T0 + (code * cycles + 0.25) * T       # REF high, a quarter into the code's cycles
+        bits = tuple(int(evaluate(expr[str(b)], t_mid) > VDD / 2) for b in range(6, -1, -1))
+        assert bits == dtc.code_bits(code), code
+        for k in range(cycles):                            # steady through each REF high half
+            for frac in (0.0, 0.25, 0.5):
+                tt = dtc.T0 + (code * cycles + k + frac) * T
+                assert all(abs(evaluate(expr[str(b)], tt) - VDD * dtc.code_bits(code)[6 - b]) < 1e-9
+                           for b in range(7)), (code, k, frac)
+    # a constant code: DC lines; the reference as an expression crosses mid-swing at T0 + EDGE / 2
+    assert all(ln.startswith(("VD", "RD")) for ln in dtc.code_sources([5] * 4, 1, VDD))
+    ref = dtc.square_expression(VDD, dtc.T0 + blocks.EDGE / 2, T, T / 2, blocks.EDGE)
+    assert evaluate(ref, dtc.T0 + blocks.EDGE / 2 + T) == pytest.approx(VDD / 2, abs=1e-9)
+    assert evaluate(ref, dtc.T0 + T / 4 + T) == pytest.approx(VDD, abs=1e-9)
+    assert evaluate(ref, dtc.T0 + 3 * T / 4 + T) == pytest.approx(0, abs=1e-9)
+    with pytest.raises(ValueError):
+        dtc.square_expression(VDD, 0, T, 0.9 * T, blocks.EDGE)

@@ -430,3 +430,26 @@ def test_output_window_holds_the_first_rising_edge_whole():
     assert got["fall"] == pytest.approx(0.6 * 90e-12, rel=1e-2)
     with pytest.raises(ValueError):
         loop.output_window(t, np.full(t.size, 1.5), np.full(t.size, 0.9), t_a, 50 * period)
+
+
+def test_dtc_delay_from_the_waves():
+    """The DTC's delay at a constant code: DREF's rise after each reference edge, its median; a
+    missing DREF edge, or delays that spread, raise."""
+    vdd, per = 1.8, loop.PERIOD
+    edges = 5e-9 + np.arange(5) * per
+    t = np.arange(0, edges[-1] + per, 2e-12)
+
+    def wave(rises):
+        v = np.zeros_like(t)
+        for r in rises:
+            v += vdd * (np.clip((t - r + 50e-12) / 100e-12, 0, 1)
+                        - np.clip((t - r - per / 2 + 50e-12) / 100e-12, 0, 1))
+        return v
+    assert loop.dtc_delay(t, wave(edges + 765e-12), vdd, edges) == pytest.approx(765e-12, abs=0.05e-12)
+    with pytest.raises(ValueError):
+        loop.dtc_delay(t, wave(edges[:-1] + 765e-12), vdd, edges)
+    with pytest.raises(ValueError):
+        loop.dtc_delay(t, wave(edges + 765e-12 + np.arange(5) * 2e-12), vdd, edges)
+    # DREF before REF (a swapped pair) is no delay: the next DREF edge is a period away
+    with pytest.raises(ValueError):
+        loop.dtc_delay(t, wave(edges - 765e-12), vdd, edges)

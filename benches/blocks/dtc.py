@@ -108,24 +108,71 @@ def fb_pwl(rises, vdd):
     return " ".join(f"{_t(a)} {b:.6g}" for a, b in pts)
 
 
+def _smooth(x, width):
+    """0 to 1 over x in -width/2..width/2 as a raised cosine (flat ends: no corner anywhere)."""
+    return f"(0.5*(1+sin({np.pi:.15f}*max(-0.5,min(0.5,({x})/{width:.6e})))))"
+
+
+def square_expression(vdd, first, period, high, edge):
+    """vdd x a periodic pulse train as an expression of time, no breakpoint: 0 V, then rising
+    edges whose mid-swing is first + k period, each pulse high for `high` (mid-swing to mid-swing),
+    every edge a raised cosine `edge` long (the construction of the loop bench's reference)."""
+    if not (edge < period / 4 and edge <= high <= 3 * period / 4 - edge):
+        raise ValueError("square_expression: the pulse does not fit its period")
+    start = first - period / 4
+    p = (f"((time-{start:.12e})-{period:.6e}*floor((time-{start:.12e})/{period:.6e})"
+         f"-{period / 4:.6e})")
+    return (f"{vdd:.6g}*({_smooth(f'time-{start:.12e}', edge)}*{_smooth(p, edge)}*"
+            f"{_smooth(f'{high:.6e}-{p}', edge)})")
+
+
+def code_change(j, cycles):
+    """The time (mid-swing) at which the code lines change to the j-th code of the run (j >= 1)."""
+    return T0 + (j * cycles - 1) * PERIOD + PERIOD / 2 + CODE_AFTER_FALL + CODE_EDGE / 2
+
+
+def code_sources(codes, cycles, vdd):
+    """The code lines' sources: DC for a constant code; for the run 0, 1, .., 127 each line D_i a
+    square wave of expressions (code_change(2^i) first, period 2^(i+1) codes: no breakpoint);
+    otherwise PWL (code_pwl). Each through 1 kohm, as the logic's outputs."""
+    lines = []
+    for bit in range(BITS - 1, -1, -1):
+        if len(set(codes)) == 1:
+            src = f"VD{bit} d{bit}s 0 {vdd * code_bits(codes[0])[BITS - 1 - bit]}"
+        elif list(codes) == list(range(CODES)):
+            tc = cycles * PERIOD
+            expr = square_expression(vdd, code_change(2 ** bit, cycles), 2 ** (bit + 1) * tc,
+                                     2 ** bit * tc, CODE_EDGE)
+            src = f"BD{bit} d{bit}s 0 V={expr}"
+        else:
+            src = f"VD{bit} d{bit}s 0 PWL({code_pwl(codes, cycles, vdd, bit)})"
+        lines += [src, f"RD{bit} d{bit}s d{bit} 1k"]
+    return lines
+
+
 def dtc_deck(env, name, codes, cycles, fb_rises, step, stop):
     """The deck text (see the module's docstring): codes each `cycles` reference cycles, FB pulses
-    at the source starts fb_rises, a transient to `stop` with step limit `step`, the waves of SAVED
-    written to NAME.txt."""
+    at the source starts fb_rises (None: FB_LEAD after every REF edge, an expression), a transient
+    to `stop` with step limit `step`, the waves of SAVED written to NAME.txt. REF (and FB where
+    periodic) are expressions of time with raised-cosine edges, so that the one transient has no
+    breakpoint at each edge; REF's mid-swing at its source comes EDGE / 2 after T0 + k T."""
     vdd = env["vdd"]
+    ref = square_expression(vdd, T0 + EDGE / 2, PERIOD, PERIOD / 2, EDGE)
+    if fb_rises is None:
+        fb = "BFB fbs 0 V=" + square_expression(vdd, T0 + FB_LEAD + EDGE / 2, PERIOD, FB_HIGH, EDGE)
+    else:
+        fb = f"VFB fbs 0 PWL({fb_pwl(fb_rises, vdd)})"
     lines = [f"* pll_dtc: {name}", spicerun.includes(env, schematics=("pll_dtc", "pll_pfdcp")),
              OPTIONS,
              f"VDD vdd 0 {vdd}",
              "VDTC vdd vdtc 0",
              f"VEN en 0 {vdd}",
-             f"VREF refs 0 PULSE(0 {vdd} {_t(T0)} {EDGE} {EDGE} {_t(PERIOD / 2 - EDGE)} {_t(PERIOD)})",
+             f"BREF refs 0 V={ref}",
              "RREF refs ref 1k",
-             f"VFB fbs 0 PWL({fb_pwl(fb_rises, vdd)})",
+             fb,
              "RFB fbs fb 1k",
              f"VVC vc 0 {vdd / 2}"]
-    for bit in range(BITS - 1, -1, -1):
-        lines += [f"VD{bit} d{bit}s 0 PWL({code_pwl(codes, cycles, vdd, bit)})",
-                  f"RD{bit} d{bit}s d{bit} 1k"]
+    lines += code_sources(codes, cycles, vdd)
     lines += ["Xdtc ref d6 d5 d4 d3 d2 d1 d0 en fb dref early vdtc 0 pll_dtc",
               f"Cw_dref dref 0 {C_DREF_WIRE}",
               "Xpfdcp dref fb en vc vdd 0 pll_pfdcp",
@@ -133,6 +180,7 @@ def dtc_deck(env, name, codes, cycles, fb_rises, step, stop):
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
+              "set numdgt=15",
               f"tran 10p {_t(stop)} 0 {step}",
               f"wrdata {name}.txt {' '.join(SAVED)}",
               "quit",
@@ -268,8 +316,8 @@ def sampler_round(env, name, code, dref_delay, offsets):
     """One sampler transient at code: one cycle an offset, FB's source starting so that its 50 %
     crossing at the input comes `offset` after DREF's (dref_delay after REF's at the input);
     returns (measured offsets, early)."""
-    # REF's source starts at T0 + k T and crosses 50 % at the input EDGE / 2 later (1 kohm into a
-    # few fF); FB's the same
+    # REF's source crosses mid-swing at T0 + k T + EDGE / 2; FB's PWL source starts its edge at the
+    # time given, so that it crosses mid-swing EDGE / 2 later
     rises = [T0 + k * PERIOD + dref_delay + o for k, o in enumerate(offsets)]
     w = run_waves(env, name, [code] * len(offsets), 1, rises)
     return sampler_points(w["time"], w["ref"], w["dref"], w["fb"], w["early"], env["vdd"])
@@ -309,6 +357,5 @@ def measure_dtc(env, cycles=1, name="dtc"):
 def measure_delays(env, name, cycles):
     """The delay at every code 0..127 from one transient, `cycles` reference cycles a code."""
     codes = list(range(CODES))
-    rises = [T0 + k * PERIOD + FB_LEAD for k in range(CODES * cycles)]
-    w = run_waves(env, f"{name}_delay", codes, cycles, rises)
+    w = run_waves(env, f"{name}_delay", codes, cycles, None)
     return delays_from_waves(w["time"], w["ref"], w["dref"], env["vdd"], CODES, cycles)
