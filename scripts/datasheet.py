@@ -470,6 +470,7 @@ def output_table(run):
 
 def power_table(run):
     return per_corner(run, "loop", [
+        ("power_dtc_mw", "pll_dtc: the reference's DTC and its sampler, code 0 (mW)"),
         ("power_pfdcp_mw", "pll_pfdcp: detector and pump (mW)"),
         ("power_vco_mw", "pll_vco: ring and band bank (mW)"),
         ("power_div_mw", "pll_div: pll_divhold and four pll_div23 (mW)"),

@@ -32,14 +32,13 @@ jitter figures are estimates, not noise simulations.
 ## Block diagram
 
 ```
- REF ──►┌──────────────────┐ VCTRL ┌───────────────┐ OUT ┌──────────┐ OUTP/OUTN
-        │pll_pfdcp (drawn) ├──┬───►│pll_vco (drawn)├──┬─►│pll_outbuf├──► serializer (40 fF each)
-   ┌───►│detector, Cp + 4sw│  │    │ring + 5b band │  │  └──────────┘
-   │    └──────────────────┘  │    └───────────────┘  │
-   │                       pll_lpf                    │
-   │ FB                                               │
-   └──────────── pll_div (4 x pll_div23, N = 16 + P) ◄┘
-        pll_bias feeds the buffer's tail and the preset;  pll_ctrl (logic) sets B, P, EN, PRE, TN, HOLD, PSTEP
+ REF ──►┌───────┐ DREF ┌──────────────────┐ VCTRL ┌───────────────┐ OUT ┌──────────┐ OUTP/OUTN
+ D6..0─►│pll_dtc├─────►│pll_pfdcp (drawn) ├──┬───►│pll_vco (drawn)├──┬─►│pll_outbuf├──► serializer
+ EARLY◄─┤7b DTC ├─┐ ┌─►│detector, Cp + 4sw│  │    │ring + 5b band │  │  └──────────┘  (40 fF each)
+        └───────┘ │ │  └──────────────────┘  │    └───────────────┘  │
+                  FB│                     pll_lpf                    │
+                  └─┴──────────── pll_div (4 x pll_div23, N = 16 + P) ◄┘
+        pll_bias feeds the buffer's tail and the preset;  pll_ctrl (logic) sets B, P, EN, PRE, TN, HOLD, PSTEP, D
 ```
 
 `analog/pll_core.spice` wires the analog blocks; pll_ctrl (`logic/`) drives its digital inputs.
@@ -50,7 +49,7 @@ pll_core (analog, `analog/pll_core.spice`):
 
 | Pin | Direction | What it is |
 |---|---|---|
-| REF | in | 50 MHz reference, full swing (the benches drive it through 1 kohm with 150 ps edges) |
+| REF | in | 50 MHz reference, full swing (the benches drive it through 1 kohm with 150 ps edges), into pll_dtc |
 | EN | in | enable, active high: low holds the detector reset, both plates of Cp at the rails, the ring stopped, the bias and the buffer off |
 | PRE | in | preset, active high: ties VCTRL to VPRE (about VDD / 2) through the filter's preset switch |
 | B4..B0 | in | oscillator band code, full swing; code 0 is the fastest band |
@@ -58,6 +57,8 @@ pll_core (analog, `analog/pll_core.spice`):
 | P3..P0 | in | divider setting, N = 16 + 8 P3 + 4 P2 + 2 P1 + P0 (0 to 6 used: N = 16 to 22) |
 | HOLD | in | the release in phase, full swing (from pll_ctrl's div_hold: high for two reference cycles before the release, falling on the release edge with PRE): high stops the divider's clock just after an FB rising edge and holds the detector reset; when it falls the clock restarts with the oscillator's next whole pulse, so the first FB edge after the release comes N oscillator periods later (pll_divhold, in pll_div's clock path) |
 | PSTEP | in | preset step, full swing (from pll_ctrl's pstep): high, with EN high, lowers VPRE from about VDD / 2 to about VDD / 3 (VPRE_LO, 0.27 to 0.32 V below VPRE at the five corners) for the logic's count at VPRE_LO under the preset; low leaves VPRE as it was (pll_bias) |
+| D6..D0 | in | the DTC's code, full swing (from pll_ctrl's dtc[6:0], D6 the most significant): pll_dtc delays the reference by t0 + code x step before the detector; it changes only on the reference's falling edge; 0 (the least delay, a constant delay of the reference) in integer mode |
+| EARLY | out | the DTC's sampler, full swing, to pll_ctrl's early: FB sampled on the delayed reference's rising edge by a kit flip-flop (1: FB rose before it), for the logic's DTC gain calibration |
 | FB | out | the divided clock, full swing, to pll_ctrl's fb_clk |
 | OUTP, OUTN | out | the differential output into the serializer (40 fF to VSS each in every bench) |
 | VDD, VSS | supply | 1.8 V +- 5 %, ground |
