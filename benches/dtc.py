@@ -4,17 +4,16 @@ Runs (benches/blocks/dtc.py builds the decks: pll_dtc with REF through 1 kohm an
 DREF with pll_core's 5 fF of wire into pll_pfdcp and the sampler, FB a one-period pulse through
 1 kohm, EARLY into a logic input; the cell's own supply through a 0 V ammeter), one ngspice job at
 a time:
-  delay   one transient, the code stepped 0..127, CYCLES reference cycles a code (the code changes
-          0.5 ns after REF's fall, as the logic changes it); each code's delay from REF's 50 %
-          rising crossing at pll_dtc's input to DREF's at pll_pfdcp's input, the code's last
-          cycle, every cycle of a code within 0.5 ps of the others (no memory of the code
-          before). INL and DNL by an endpoint fit (blocks.dtc.linearity; a code that does not
+  delay   one transient, the code stepped 0..127, one reference cycle a code (the code changes
+          0.5 ns after REF's fall, as the logic may change it every cycle); each code's delay
+          from REF's 50 % rising crossing at pll_dtc's input to DREF's at pll_pfdcp's input. INL and DNL by an endpoint fit (blocks.dtc.linearity; a code that does not
           add delay is an error: not monotonic). Writes dtc_table.txt (code, delay, INL, DNL).
   early   the sampler's decision point at codes 0 and 127: FB's rise swept against DREF, one
-          offset a cycle, 25 ps steps over -600..+400 ps and then 1 ps steps across the flip
+          offset a cycle, 25 ps steps over -400..+250 ps and then 2 ps steps across the flip
           (blocks.dtc.early_offset).
-  supply  codes 0 and 127 at VDD + 10 mV and VDD - 10 mV (two short transients): the delay's
-          supply sensitivity, ps/mV.
+  supply  codes 0 and 127, two cycles each, at VDD + 10 mV, VDD - 10 mV and VDD (three short
+          transients): the delay's supply sensitivity, ps/mV; and the settling of the largest
+          code change (all seven bits, 0 to 127): the two cycles of each code within 0.5 ps.
   static  the cell at rest after activity (one transient, code 127: EN high with REF low, then
           REF high, then EN low): the cell's supply current, and DREF with EN low.
   noise   an estimate, not a noise simulation: the threshold stage's output t1 biased at VDD / 2
@@ -29,7 +28,8 @@ Prints (SI units in the names):
   inl_smooth_ps                   the largest |INL| of a cubic fit to the INL against the code (its
                                   smooth part), ps; inl_rest_ps the largest residual of that fit
   monotonic                       1 (a table that is not raises)
-  settle_ps                       the largest difference between the cycles of one code
+  settle_ps                       the largest difference between the two cycles of code 0 or 127
+                                  in the supply runs (after the change 0 to 127, all bits)
   early_offset_ps_code0, early_offset_ps_code127   the model's dtc_early_offset at each code:
                                   EARLY = 1 when FB rises more than this before DREF; and
                                   early_resolution_ps, half the last pair's distance
@@ -56,7 +56,8 @@ import blocks.dtc as dtc  # noqa: E402
 import pllmeas  # noqa: E402
 import spicerun  # noqa: E402
 
-CYCLES = 2              # reference cycles a code in the delay run
+CYCLES = 1              # reference cycles a code in the delay run (the logic may change the code
+                        # every cycle; the supply runs check the settling of the largest change)
 SUPPLY_STEP = 0.010     # V, each side of the corner's VDD
 NOISE_BAND = (1e6, 1e10)
 
@@ -90,14 +91,17 @@ def supply_deck(env, name, vdd_run, codes):
 
 
 def supply_run(env, name, vdd_run, codes):
-    text_ok = spicerun.run(env, name, supply_deck(env, name, vdd_run, codes))
-    del text_ok
+    """supply_deck's run: (delays of the codes, time, t1, REF, the largest spread of a code's two
+    cycles); the two cycles of each code must agree within blocks.dtc.SETTLE_TOL."""
+    spicerun.run(env, name, supply_deck(env, name, vdd_run, codes))
     names, data = blocks.read_columns(env["dir"] / f"{name}.txt", "time")
     data = dtc.distinct_times(data)
     col = {n: data[:, k] for k, n in enumerate(names)}
     t = col["time"]
     d = dtc.delays_from_waves(t, col["v(ref)"], col["v(dref)"], vdd_run, len(codes), 2)
-    return d, t, col["v(xdtc.t1)"], col["v(ref)"]
+    _, pairs = dtc.edge_pairs(t, col["v(ref)"], col["v(dref)"], vdd_run / 2)
+    per = pairs.reshape(len(codes), 2)
+    return d, t, col["v(xdtc.t1)"], col["v(ref)"], float(np.max(per.max(axis=1) - per.min(axis=1)))
 
 
 def t1_slopes(t, v_t1, v_ref, vdd, n):
@@ -210,10 +214,7 @@ def main():
     codes = list(range(dtc.CODES))
     w = dtc.run_waves(env, "delay", codes, CYCLES, None)
     t = w["time"]
-    _, all_d = dtc.edge_pairs(t, w["ref"], w["dref"], vdd / 2)
     delays = dtc.delays_from_waves(t, w["ref"], w["dref"], vdd, dtc.CODES, CYCLES)
-    per = all_d.reshape(dtc.CODES, CYCLES)
-    settle = float(np.max(per.max(axis=1) - per.min(axis=1)))
     lin = dtc.linearity(delays)
     smooth, rest = inl_parts(lin["inl"], lin["step"])
     with open(env["dir"] / "dtc_table.txt", "w") as fh:
@@ -238,7 +239,6 @@ def main():
     print(f"inl_smooth_ps = {smooth * 1e12:.2f}")
     print(f"inl_rest_ps = {rest * 1e12:.2f}")
     print("monotonic = 1")
-    print(f"settle_ps = {settle * 1e12:.3f}")
     for c in (0, dtc.CODES - 1):
         print(f"power_uw_code{c} = {power[c] * 1e6:.2f}")
 
@@ -250,9 +250,10 @@ def main():
 
     # supply sensitivity and the threshold stage's slope
     ends = [0, dtc.CODES - 1]
-    hi, _, _, _ = supply_run(env, "supply_hi", vdd + SUPPLY_STEP, ends)
-    lo, _, _, _ = supply_run(env, "supply_lo", vdd - SUPPLY_STEP, ends)
-    nom, tn, t1, rf = supply_run(env, "supply_nom", vdd, ends)
+    hi, _, _, _, _ = supply_run(env, "supply_hi", vdd + SUPPLY_STEP, ends)
+    lo, _, _, _, _ = supply_run(env, "supply_lo", vdd - SUPPLY_STEP, ends)
+    nom, tn, t1, rf, settle = supply_run(env, "supply_nom", vdd, ends)
+    print(f"settle_ps = {settle * 1e12:.3f}")
     slopes = t1_slopes(tn, t1, rf, vdd, len(ends))
     for k, c in enumerate(ends):
         print(f"psr_ps_per_mv_code{c} = {(hi[k] - lo[k]) / (2 * SUPPLY_STEP * 1e3) * 1e12:.4f}")

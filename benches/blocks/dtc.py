@@ -25,8 +25,8 @@ flip-flop's Q, 1 above VDD / 2). Each offset is measured from the waves (FB's 50
 at the inputs, less DREF's), not taken from the sources. EARLY must be 1 at every offset below the
 decision point and 0 at every offset above it (one flip); the decision point is the middle of the
 last offset with EARLY = 1 and the first with EARLY = 0, to half their distance. Two rounds: ROUND1
-(-600..+400 ps around the code's DREF time in 25 ps steps), then ROUND2 offsets across the
-bracketing pair (1 ps apart). The model's dtc_early_offset is minus the decision point: EARLY = 1
+(-400..+250 ps around the code's DREF time in 25 ps steps), then offsets across the bracketing
+pair 2 ps apart (ROUND2_STEP). The model's dtc_early_offset is minus the decision point: EARLY = 1
 when FB's rise comes more than early_offset before DREF's (FB - DREF < -early_offset).
 
 measure_dtc(env) runs one delay transient (one cycle a code) and the sampler's two rounds at code
@@ -59,8 +59,8 @@ C_EARLY = "3f"              # EARLY into a logic input (a kit flip-flop's D, 1.7
 SETTLE_TOL = 0.5e-12        # the cycles of one code agree within this (no memory of the code before)
 OPTIONS = ".option reltol=1e-4 abstol=1e-14 chgtol=1e-17"
 MAX_STEPS = ("200p", "50p", "20p")
-ROUND1 = (-600e-12, 400e-12, 25e-12)
-ROUND2_STEP = 1e-12
+ROUND1 = (-400e-12, 250e-12, 25e-12)
+ROUND2_STEP = 2e-12
 SAVED = ["v(ref)", "v(dref)", "v(fb)", "v(early)", "i(vdtc)"]
 
 
@@ -152,7 +152,8 @@ def code_sources(codes, cycles, vdd):
 
 def dtc_deck(env, name, codes, cycles, fb_rises, step, stop):
     """The deck text (see the module's docstring): codes each `cycles` reference cycles, FB pulses
-    at the source starts fb_rises (None: FB_LEAD after every REF edge, an expression), a transient
+    at the source starts fb_rises (None: FB_LEAD after every REF edge, an expression; "low": FB
+    held low), a transient
     to `stop` with step limit `step`, the waves of SAVED written to NAME.txt. REF (and FB where
     periodic) are expressions of time with raised-cosine edges, so that the one transient has no
     breakpoint at each edge; REF's mid-swing at its source comes EDGE / 2 after T0 + k T."""
@@ -160,6 +161,8 @@ def dtc_deck(env, name, codes, cycles, fb_rises, step, stop):
     ref = square_expression(vdd, T0 + EDGE / 2, PERIOD, PERIOD / 2, EDGE)
     if fb_rises is None:
         fb = "BFB fbs 0 V=" + square_expression(vdd, T0 + FB_LEAD + EDGE / 2, PERIOD, FB_HIGH, EDGE)
+    elif isinstance(fb_rises, str) and fb_rises == "low":
+        fb = "VFB fbs 0 0"
     else:
         fb = f"VFB fbs 0 PWL({fb_pwl(fb_rises, vdd)})"
     lines = [f"* pll_dtc: {name}", spicerun.includes(env, schematics=("pll_dtc", "pll_pfdcp")),
@@ -333,7 +336,7 @@ def early_offset(env, name, code, dref_delay):
     ones = [o for o, e in zip(o1, e1) if e == 1]
     zeros = [o for o, e in zip(o1, e1) if e == 0]
     a, b = max(ones), min(zeros)
-    # the second round's source offsets: across the bracketing pair (as measured), 1 ps apart
+    # the second round's source offsets: across the bracketing pair (as measured), ROUND2_STEP apart
     shift = d1 - (first[int(np.argmin(np.abs(np.array(o1) - d1)))])
     n = int(math.ceil((b - a) / ROUND2_STEP)) + 1
     second = [a - shift + k * ROUND2_STEP for k in range(n + 1)]
@@ -345,17 +348,21 @@ def early_offset(env, name, code, dref_delay):
 
 def measure_dtc(env, cycles=1, name="dtc"):
     """The model's DTC figures at the corner: {'delay': [128 delays, s], 'early_offset': s}, the
-    delay from one transient (`cycles` cycles a code) and the decision point at code 0 (the
-    sampler's two rounds); early_offset is minus the decision point (the parameter file's
-    dtc_early_offset: EARLY = 1 when FB rises more than this before DREF)."""
-    delays = measure_delays(env, name, cycles)
+    delay from one transient (`cycles` cycles a code, FB held low: see measure_delays) and the
+    decision point at code 0 (the sampler's two rounds); early_offset is minus the decision point
+    (the parameter file's dtc_early_offset: EARLY = 1 when FB rises more than this before DREF)."""
+    delays = measure_delays(env, name, cycles, fb="low")
     linearity(delays)                       # monotonic, or it raises
     point, _, _ = early_offset(env, f"{name}_early0", 0, delays[0])
     return {"delay": delays, "early_offset": float(-point)}
 
 
-def measure_delays(env, name, cycles):
-    """The delay at every code 0..127 from one transient, `cycles` reference cycles a code."""
+def measure_delays(env, name, cycles, fb=None):
+    """The delay at every code 0..127 from one transient, `cycles` reference cycles a code; fb:
+    None for FB's pulses FB_LEAD after each REF edge, "low" for FB held low (pll_pfdcp's up
+    flip-flop then stays set and its REF gates are the same load; the detector and the sampler's
+    data stay quiet): 40 % fewer time points and Newton iterations, and delays within 0.28 ps of
+    those with FB's pulses (codes 0..11, ff, a scratch comparison of the two decks)."""
     codes = list(range(CODES))
-    w = run_waves(env, f"{name}_delay", codes, cycles, None)
+    w = run_waves(env, f"{name}_delay", codes, cycles, fb)
     return delays_from_waves(w["time"], w["ref"], w["dref"], env["vdd"], CODES, cycles)
