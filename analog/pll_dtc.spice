@@ -76,7 +76,14 @@
 *     nfets'); first stage 0.42/0.42 (n/p), second 0.42/0.42 for D0..D3 and 0.84, 1.68, 3.36 for
 *     D4, D5, D6, which drive 16, 32 and 64 unit gates. Only a minimum inverter loads each of the
 *     logic's lines.
-*   Threshold inverter PT 0.84, NT 0.42: a small gate on R; its switching point about VDD / 2.
+*   Threshold inverter PT 2.52, NT 1.26: its own delay (from R's crossing to t1's) shrinks as R's
+*     ramp slows (a slow input moves t1 before R reaches the switching point), which bends the
+*     delay against the code; a strong inverter into a small next stage keeps that delay short.
+*     0.84/0.42 (the first draft) bent it by +9.0 / +11.0 / +8.9 ps at codes 64 / 32 / 96 at ff
+*     (the endpoint line through codes 0 and 127; R's crossing of VDD / 2 to DREF: 180 ps at code 0,
+*     -5 ps at code 127) and -4.6 / +0.6 / +4.4 ps at tt; 2.52/1.26: +1.7 / +4.9 / +1.5 ps at ff and
+*     -3.7 / -4.4 / -0.7 ps at tt (scratch, five codes, the deck of the block measurement); 3.36/1.68
+*     into a 0.84/0.42 next stage: +6.8 / +5.0 / +1.3 ps at ff. Its gate (3.8 um) is part of C0.
 *   Sharpening inverters P2, P3 1.0, N2, N3 0.5; last stage P4 1.0, N4 0.5: DREF rises in about
 *     120 ps (10-90 %) into pll_pfdcp, its 5 fF of wire and the sampler (0.84/0.15 gave 138 ps,
 *     0.42/0.15 272 ps: scratch, tt).
@@ -145,8 +152,8 @@ XPB6b ds6 db6 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 
 XCU6 K6 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=64
 XNS6 K6 ds6 R VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64
 XPS6 K6 db6 R VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64
-XPT t1 R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNT t1 R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPT t1 R VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XNT t1 R VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XP2 t2 t1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN2 t2 t1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XP3 t3 t2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
