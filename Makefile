@@ -193,6 +193,6 @@ clean:
 
 # The reference path's DTC, pll_dtc, at the five corners (benches/dtc.py: the delay at every code,
 # INL and DNL, the sampler's decision point, supply sensitivity, power and the jitter estimate),
-# two corners at a time; each corner's table is build/dtc/CORNER/dtc_table.txt.
+# two corners at a time; each corner's table is build/dtc/spec/dtc/CORNER/dtc_table.txt.
 dtc: setup
 	signoff sim $(CONFIG) dtc --corner tt,ss,ff,ss_cold,ff_hot -j 2 --out build/dtc
