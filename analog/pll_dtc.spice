@@ -42,7 +42,7 @@
 *   linear in the code (the charge needed grows with the capacitance alone, whatever the ramp's
 *   shape), and with V_M / VDD nearly fixed, little moved by the supply.
 *   Each bit i is 2^i copies of one unit: a 1.5 x 1.5 um MIM capacitor behind a transmission gate
-*   of a 0.42/0.15 nfet and a 0.42/0.15 pfet (m = 2^i for both): every bit has the same
+*   of a 0.84/0.15 nfet and a 0.84/0.15 pfet (m = 2^i for both): every bit has the same
 *   switch-resistance-to-capacitance ratio and the same parasitics per unit, so its weight is 2^i
 *   units by construction (the DNL of a binary array without a thermometer segment).
 *   Top-plate switching (the capacitor's other plate on VSS, the gate between R and the plate): an
@@ -69,13 +69,17 @@
 *   Cu cap_mim_m3_1 1.5 x 1.5 um: a small unit (the kit's area capacitance) with the unit switch's
 *     junctions small against it; 127 units and C0 keep the step at ff near 20 ps with the resistor
 *     above.
-*   Unit transmission gate n 0.42 + p 0.42: the minimum; its on-resistance (a few kohm) times Cu
-*     (about 10 ps) is small against the ramp's time constant (0.6 to 6 ns), and the gates'
-*     R-side junctions on R (all 127 units, on or off) are the larger part of C0 (t0).
-*   Code buffers: two inverters a bit (db_i = NOT D_i drives the pfets' gates, ds_i = NOT db_i the
-*     nfets'); first stage 0.42/0.42 (n/p), second 0.42/0.42 for D0..D3 and 0.84, 1.68, 3.36 for
-*     D4, D5, D6, which drive 16, 32 and 64 unit gates. Only a minimum inverter loads each of the
-*     logic's lines.
+*   Unit transmission gate n 0.84 + p 0.84: the nfet carries the unit's charge over the lower
+*     half of the ramp, where the pfet is still off; with a minimum nfet (0.42, the draft) the
+*     slow corner bent the delay by -61.5 / -64.5 / -30.3 ps at codes 32 / 64 / 96 (ss, against the
+*     endpoint line; a 1.26 um pfet with it: -67.4 ps at 64, no better), with 0.84 / 0.84 by -4.8 /
+*     -1.4 / +13.7 ps (ss), +6.1 / +6.4 / +0.7 ps (ff) and +11.1 / +6.9 / +5.3 ps (tt) (scratch, five
+*     codes). The gates' R-side junctions on R (all 127 units, on or off) are the larger part of
+*     C0, so t0 rose from 712 to 1061 ps at tt (and the range from 4.3 to 5.0 ns).
+*   Code buffers: two inverters a bit (db_i = NOT D_i drives the pfets' gates and the second
+*     stage, ds_i = NOT db_i the nfets'), each stage n and p of one width: 0.42 for D0..D3, and
+*     0.84, 1.68, 3.36 for D4, D5, D6, which drive 16, 32 and 64 unit gates (0.84 um each); the
+*     logic's line D6 sees two 3.36 um gates, D0..D3 two minimum ones.
 *   Threshold inverter PT 2.52, NT 1.26: its own delay (from R's crossing to t1's) shrinks as R's
 *     ramp slows (a slow input moves t1 before R reaches the switching point), which bends the
 *     delay against the code; a strong inverter into a small next stage keeps that delay short.
@@ -108,50 +112,50 @@ XPB0a db0 D0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XNB0b ds0 db0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPB0b ds0 db0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCU0 K0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1
-XNS0 K0 ds0 R VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPS0 K0 db0 R VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNS0 K0 ds0 R VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPS0 K0 db0 R VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNB1a db1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPB1a db1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNB1b ds1 db1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPB1b ds1 db1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCU1 K1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
-XNS1 K1 ds1 R VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-XPS1 K1 db1 R VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
+XNS1 K1 ds1 R VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2
+XPS1 K1 db1 R VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2
 XNB2a db2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPB2a db2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNB2b ds2 db2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPB2b ds2 db2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCU2 K2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
-XNS2 K2 ds2 R VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-XPS2 K2 db2 R VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+XNS2 K2 ds2 R VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=4
+XPS2 K2 db2 R VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=4
 XNB3a db3 D3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPB3a db3 D3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNB3b ds3 db3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPB3b ds3 db3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCU3 K3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=8
-XNS3 K3 ds3 R VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-XPS3 K3 db3 R VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-XNB4a db4 D4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPB4a db4 D4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNS3 K3 ds3 R VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=8
+XPS3 K3 db3 R VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=8
+XNB4a db4 D4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB4a db4 D4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNB4b ds4 db4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPB4b ds4 db4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XCU4 K4 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16
-XNS4 K4 ds4 R VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XPS4 K4 db4 R VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XNB5a db5 D5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPB5a db5 D5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNS4 K4 ds4 R VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16
+XPS4 K4 db4 R VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16
+XNB5a db5 D5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XPB5a db5 D5 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XNB5b ds5 db5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XPB5b ds5 db5 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XCU5 K5 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=32
-XNS5 K5 ds5 R VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-XPS5 K5 db5 R VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-XNB6a db6 D6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPB6a db6 D6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNS5 K5 ds5 R VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=32
+XPS5 K5 db5 R VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=32
+XNB6a db6 D6 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XPB6a db6 D6 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XNB6b ds6 db6 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XPB6b ds6 db6 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XCU6 K6 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=64
-XNS6 K6 ds6 R VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64
-XPS6 K6 db6 R VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64
+XNS6 K6 ds6 R VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=64
+XPS6 K6 db6 R VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=64
 XPT t1 R VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XNT t1 R VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XP2 t2 t1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
