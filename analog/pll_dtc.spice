@@ -62,13 +62,15 @@
 *   P1 pfet 4.0: R's switch to VDD, on-resistance about 0.3 to 0.5 kohm, a small part of the
 *     ramp's 6.5 kohm, so that the ramp's time constant follows the poly resistor, whose spread
 *     over process and temperature is smaller than a transistor's.
-*   XR res_high_po 0.35 x 6 um (about 6 kohm): sets the step: about 20 ps at ff (1.89 V, -40 C)
-*     so that 127 steps exceed 2.6 ns there (two oscillator periods at 0.8 GHz with margin).
-*   N1 nfet 1.0: resets R (up to about 0.9 pF at code 127) within a few ns of REF's fall, well inside
-*     REF's 10 ns low half, so that each rising edge starts from VSS.
-*   Cu cap_mim_m3_1 1.5 x 1.5 um: a small unit (the kit's area capacitance) with the unit switch's
-*     junctions small against it; 127 units and C0 keep the step at ff near 20 ps with the resistor
-*     above.
+*   XR res_high_po 0.35 x 6 um (about 6 kohm): sets the step, 26.9 ps at ff (1.89 V, -40 C), so
+*     that 127 steps (3.42 ns) exceed 2.6 ns there (two oscillator periods at 0.8 GHz with margin).
+*   N1 nfet 1.0: resets R while REF is low. At tt and ff it brings R back to VSS within REF's 10 ns
+*     low half; at ss (about 1.2 pF at code 127) it does not after the largest code change (the
+*     first cycle at 127 after 0 is 29 ps off; 4.0 um brought that to 0.7 ps in a scratch run:
+*     design note on the ramp's reset; not yet in the cell).
+*   Cu cap_mim_m3_1 1.5 x 1.5 um: a small unit (the kit's area capacitance), so that 127 units
+*     and C0 charge through a resistor a few squares long, with the unit switch's junctions
+*     against it.
 *   Unit transmission gate n 0.84 + p 0.84: the nfet carries the unit's charge over the lower
 *     half of the ramp, where the pfet is still off; with a minimum nfet (0.42, the draft) the
 *     slow corner bent the delay by -61.5 / -64.5 / -30.3 ps at codes 32 / 64 / 96 (ss, against the
@@ -97,6 +99,63 @@
 *   Junction areas as the other cells: AD = AS = 0.29 um x W, PD = PS = 2 W + 0.58 um. Estimated
 *   wire loads (not yet drawn): R 3 fF (it runs along the capacitor array, about 20 x 20 um), rb
 *   1 fF, t1 to t3 0.5 fF each.
+*
+* Measured (schematic, junction areas and estimated wire loads; cell of commit 9043b4e, which this
+* header's text follows): the DTC bench, `signoff sim signoff/metxpll.toml dtc --corner
+* tt,ff,ss,ff_hot -j 2 --out build/dtc` and `... dtc --corner ss_cold --out build/dtc_cold` (what
+* `make dtc` runs, the corners in two calls), benches/dtc.py: one transient with the code stepped
+* 0..127, one reference cycle a code; the delay from REF's 50 % at the cell's input (1 kohm, 150 ps
+* edges) to DREF's 50 % at pll_pfdcp's input (its 5 fF of wire and the sampler), FB a 1 ns pulse
+* 0.2 ns after REF; INL and DNL by an endpoint fit (LSB = the step); each corner's table is
+* build/dtc*/spec/dtc/CORNER/dtc_table.txt:
+*                                        tt       ss       ff  ss_cold   ff_hot
+*   t0 (code 0), ps                  1095.8   1434.7    825.3   1388.4    916.6
+*   step, ps                          39.61    56.04    26.93    48.19     32.7
+*   range (127 steps), ps            5030.4   7117.5   3420.0   6120.3   4152.8
+*   |DNL| largest, LSB                0.037    0.062    0.045    0.153    0.035
+*   |INL| largest, LSB                0.195    0.401    0.277    0.141    0.146
+*   |INL| largest, ps                   7.7     22.5     7.45     6.79     4.76
+*   INL's smooth part, ps              7.58    22.32     7.55     3.82     4.68
+*   INL less that part, ps             2.27     2.11     2.71     3.89     1.95
+*   early offset, code 0, ps          32.27    48.79    24.88    33.63    25.34
+*   early offset, code 127, ps        32.17    49.26    24.64    32.67    24.73
+*   power, code 0, uW                 34.47    31.92    35.69    30.03     41.7
+*   power, code 127, uW               135.7    119.9    148.1    112.7    175.3
+*   settling 0 -> 127, ps                 -        -    0.038        -    0.089
+*   supply, code 0, ps/mV                 -        -  -0.4021        -  -0.4586
+*   supply, code 127, ps/mV               -        -  -0.8739        -   -1.077
+*   at rest, REF low, nA                  -        -     38.2        -    478.5
+*   at rest, REF high, nA                 -        -    45.79        -    507.1
+*   EN low, nA                            -        -     38.8        -    479.2
+*   jitter estimate, code 0, fs           -        -    366.2        -    530.5
+*   jitter estimate, code 127, fs         -        -   2376.7        -   3485.2
+*   (INL's smooth part: the largest value of a cubic least-squares fit to the INL against the code;
+*   early offset: the sampler's decision point, EARLY = 1 when FB rises more than this before DREF,
+*   to 1 to 5 ps; power: the cell's own supply over one reference cycle at that code; settling: the
+*   two cycles of code 127 after the change from 0; supply: the delay's change for +-10 mV; jitter:
+*   an estimate, not a noise simulation: .noise at the threshold stage's output biased at VDD / 2,
+*   1 MHz to 10 GHz, over that node's slope at its crossing in the transient; pessimistic, since
+*   the node sits at its bias for a moment only.)
+*   Monotonic at every corner run; the full range exceeds 2.6 ns at ff (3.42 ns) and ff_hot
+*   (4.15 ns). The INL's smooth part, the part that the fractional spur row is sensitive to, is
+*   under about 5 ps at ff_hot (4.68) and ss_cold (3.82) only; 7.6 ps at tt and ff and 22.3 ps at
+*   ss (the slow corner's bend: design note on the slow corner's bow). The runs at tt, ss and
+*   ss_cold stopped on the settling check after the table and the sampler (0.56 ps at tt, 29.4 ps
+*   at ss, 2.03 ps at ss_cold: design note on the ramp's reset), so their supply, rest and jitter
+*   figures are "-" above. At tt, a scratch rerun of the bench's supply, rest and noise decks with
+*   the settling check reporting only: settling 0.57 ps, supply -0.593 ps/mV (code 0) and
+*   -1.276 ps/mV (code 127), at rest 38 nA (REF low) and 58 nA (REF high), 39 nA with EN low (the
+*   simulator's 10 Gohm shunts and leakage; 0.48 to 0.51 uA at ff_hot, 85 C), DREF 0.5 uV with EN
+*   low, jitter estimate 578 fs (code 0) and 3434 fs (code 127).
+*   The random jitter estimate against the loop's 15 ps budget: at most 3.5 ps (code 127, ff_hot
+*   and tt).
+*   Cost of blocks.measure_dtc (the model's: one delay transient with FB held low and the sampler's
+*   two rounds at code 0): 574 CPU-s at ff on a cell of this topology (scratch, this machine,
+*   8 cores under load); the delay transient alone 340 CPU-s.
+*   In the loop (integer mode, code 0): `signoff sim signoff/metxpll.toml loop --corner tt` on the
+*   cell before its last two resizings (threshold inverter 0.84/0.42, gates 0.42 um): locked, lock
+*   spread 0.42 ps, lock time 1.08 us, spur -67.57 dBc, duty 49.47 %, power 1.801 mW (the DTC's
+*   0.0203 mW), the model's step agreement 2.08 %, the DTC's delay there 792.75 ps.
 *
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .subckt pll_dtc REF D6 D5 D4 D3 D2 D1 D0 EN FB DREF EARLY VDD VSS
