@@ -11,9 +11,12 @@ a time:
   early   the sampler's decision point at codes 0 and 127: FB's rise swept against DREF, one
           offset a cycle, 25 ps steps over -400..+250 ps and then 2 ps steps across the flip
           (blocks.dtc.early_offset).
-  supply  codes 0 and 127, two cycles each, at VDD + 10 mV, VDD - 10 mV and VDD (three short
-          transients): the delay's supply sensitivity, ps/mV; and the settling of the largest
-          code change (all seven bits, 0 to 127): the two cycles of each code within 0.5 ps.
+  supply  codes 127 (a lead-in, not measured), 0 and 127, two cycles each, at VDD + 10 mV,
+          VDD - 10 mV and VDD (three short transients): the delay's supply sensitivity, ps/mV; and
+          the settling of the largest code changes (all seven bits, 127 to 0 and 0 to 127): the
+          two cycles of each code within 0.5 ps. The lead-in's first cycle follows the
+          simulator's operating point, not a code change (it differs from its second by about
+          0.5 ps whatever the reset: scratch, ss), so it is not judged.
   static  the cell at rest after activity (one transient, code 127: EN high with REF low, then
           REF high, then EN low): the cell's supply current, and DREF with EN low.
   noise   an estimate, not a noise simulation: the threshold stage's output t1 biased at VDD / 2
@@ -29,7 +32,7 @@ Prints (SI units in the names):
                                   smooth part), ps; inl_rest_ps the largest residual of that fit
   monotonic                       1 (a table that is not raises)
   settle_ps                       the largest difference between the two cycles of code 0 or 127
-                                  in the supply runs (after the change 0 to 127, all bits)
+                                  in the supply runs (after the changes 127 to 0 and 0 to 127)
   early_offset_ps_code0, early_offset_ps_code127   the model's dtc_early_offset at each code:
                                   EARLY = 1 when FB rises more than this before DREF; and
                                   early_resolution_ps, half the last pair's distance
@@ -60,6 +63,7 @@ CYCLES = 1              # reference cycles a code in the delay run (the logic ma
                         # every cycle; the supply runs check the settling of the largest change)
 SUPPLY_STEP = 0.010     # V, each side of the corner's VDD
 NOISE_BAND = (1e6, 1e10)
+LEAD_CODE = 127         # the supply runs' lead-in code: then 0 and 127, each a change of every bit
 
 
 def inl_parts(inl_lsb, step):
@@ -90,18 +94,37 @@ def supply_deck(env, name, vdd_run, codes):
                         f"wrdata {name}.txt {' '.join(dtc.SAVED)} v(xdtc.t1)")
 
 
+def code_spread(pairs, n_codes, skip=1):
+    """The largest difference between the two cycles of one code (pairs: the run's delays, two
+    cycles a code, n_codes codes), over the codes after the first `skip` (the lead-in: its first
+    cycle follows the simulator's operating point, not a code change)."""
+    per = np.asarray(pairs, dtype=float)
+    if per.size != 2 * n_codes or n_codes <= skip:
+        raise ValueError(f"code_spread: {per.size} delays for {n_codes} codes of two cycles")
+    per = per.reshape(n_codes, 2)[skip:]
+    return float(np.max(per.max(axis=1) - per.min(axis=1)))
+
+
 def supply_run(env, name, vdd_run, codes):
-    """supply_deck's run: (delays of the codes, time, t1, REF, the largest spread of a code's two
-    cycles); the two cycles of each code must agree within blocks.dtc.SETTLE_TOL."""
-    spicerun.run(env, name, supply_deck(env, name, vdd_run, codes))
+    """supply_deck's run with LEAD_CODE first (two cycles, not measured: the transient starts at an
+    operating point, whose first cycle is not a code change) and then codes: (delays of codes,
+    time, t1, REF, the largest spread of a code's two cycles after the lead-in); the two cycles of
+    each of codes must agree within blocks.dtc.SETTLE_TOL (each follows a change of every bit)."""
+    run_codes = [LEAD_CODE] + list(codes)
+    spicerun.run(env, name, supply_deck(env, name, vdd_run, run_codes))
     names, data = blocks.read_columns(env["dir"] / f"{name}.txt", "time")
     data = dtc.distinct_times(data)
     col = {n: data[:, k] for k, n in enumerate(names)}
     t = col["time"]
-    d = dtc.delays_from_waves(t, col["v(ref)"], col["v(dref)"], vdd_run, len(codes), 2)
+    d = dtc.delays_from_waves(t, col["v(ref)"], col["v(dref)"], vdd_run, len(run_codes), 2,
+                              settle_tol=float("inf"))
     _, pairs = dtc.edge_pairs(t, col["v(ref)"], col["v(dref)"], vdd_run / 2)
-    per = pairs.reshape(len(codes), 2)
-    return d, t, col["v(xdtc.t1)"], col["v(ref)"], float(np.max(per.max(axis=1) - per.min(axis=1)))
+    spread = code_spread(pairs, len(run_codes))
+    if spread > dtc.SETTLE_TOL:
+        raise ValueError(f"{name}: the two cycles of a code differ by {spread * 1e12:.2f} ps after "
+                         f"a change of every bit (more than {dtc.SETTLE_TOL * 1e12:.2f} ps: the "
+                         f"code has not settled)")
+    return d[1:], t, col["v(xdtc.t1)"], col["v(ref)"], spread
 
 
 def t1_slopes(t, v_t1, v_ref, vdd, n):
@@ -254,7 +277,7 @@ def main():
     lo, _, _, _, _ = supply_run(env, "supply_lo", vdd - SUPPLY_STEP, ends)
     nom, tn, t1, rf, settle = supply_run(env, "supply_nom", vdd, ends)
     print(f"settle_ps = {settle * 1e12:.3f}")
-    slopes = t1_slopes(tn, t1, rf, vdd, len(ends))
+    slopes = t1_slopes(tn, t1, rf, vdd, len(ends) + 1)[2:]     # less the lead-in's two
     for k, c in enumerate(ends):
         print(f"psr_ps_per_mv_code{c} = {(hi[k] - lo[k]) / (2 * SUPPLY_STEP * 1e3) * 1e12:.4f}")
 

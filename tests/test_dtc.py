@@ -258,3 +258,29 @@ def test_code_lines_as_expressions_follow_the_code():
     assert evaluate(ref, dtc.T0 + 3 * T / 4 + T) == pytest.approx(0, abs=1e-9)
     with pytest.raises(ValueError):
         dtc.square_expression(VDD, 0, T, 0.9 * T, blocks.EDGE)
+
+
+def test_code_spread_skips_the_lead_in_and_catches_an_unsettled_code():
+    # lead-in 127 (its first cycle 3 ps off: the operating point), then 0 (settled), then 127 whose
+    # first cycle is 2 ps late: the spread is 2 ps, not 3 ps and not 0
+    pairs = [8.003e-9, 8.0e-9, 1.0e-9, 1.0e-9, 8.002e-9, 8.0e-9]
+    assert bench.code_spread(pairs, 3) == pytest.approx(2e-12, abs=1e-16)
+    # the unsettled cycle second instead of first: the same spread (a swapped order)
+    pairs2 = [8.003e-9, 8.0e-9, 1.0e-9, 1.0e-9, 8.0e-9, 8.002e-9]
+    assert bench.code_spread(pairs2, 3) == pytest.approx(2e-12, abs=1e-16)
+    assert bench.code_spread(pairs, 3, skip=0) == pytest.approx(3e-12, abs=1e-16)
+    with pytest.raises(ValueError):
+        bench.code_spread(pairs[:-1], 3)      # a missing cycle
+    with pytest.raises(ValueError):
+        bench.code_spread(pairs[:2], 1)       # only the lead-in
+
+
+def test_model_options_are_the_deck_options(tmp_path):
+    env = {"header": str(tmp_path / "h.spice"), "netlist": str(tmp_path / "n.spice"),
+           "dir": tmp_path, "vdd": VDD, "temp": 27.0, "corner": "tt"}
+    (tmp_path / "h.spice").write_text("* h\n")
+    (tmp_path / "n.spice").write_text(".subckt pll_dtc a\n.ends\n.subckt pll_pfdcp a\n.ends\n")
+    fine = dtc.dtc_deck(env, "x", [0, 127], 1, "low", "50p", 40e-9)
+    coarse = dtc.dtc_deck(env, "x", [0, 127], 1, "low", "50p", 40e-9, dtc.MODEL_OPTIONS)
+    assert dtc.OPTIONS in fine and dtc.MODEL_OPTIONS not in fine
+    assert dtc.MODEL_OPTIONS in coarse and dtc.OPTIONS not in coarse

@@ -58,6 +58,7 @@ C_DREF_WIRE = "5f"          # DREF from pll_dtc to pll_pfdcp (pll_core's estimat
 C_EARLY = "3f"              # EARLY into a logic input (a kit flip-flop's D, 1.7 fF) and its wire
 SETTLE_TOL = 0.5e-12        # the cycles of one code agree within this (no memory of the code before)
 OPTIONS = ".option reltol=1e-4 abstol=1e-14 chgtol=1e-17"
+MODEL_OPTIONS = ".option reltol=1e-3 abstol=1e-12 chgtol=1e-15"   # measure_dtc's (see there)
 MAX_STEPS = ("200p", "50p", "20p")
 ROUND1 = (-400e-12, 250e-12, 25e-12)
 ROUND2_STEP = 2e-12
@@ -150,7 +151,7 @@ def code_sources(codes, cycles, vdd):
     return lines
 
 
-def dtc_deck(env, name, codes, cycles, fb_rises, step, stop):
+def dtc_deck(env, name, codes, cycles, fb_rises, step, stop, options=OPTIONS):
     """The deck text (see the module's docstring): codes each `cycles` reference cycles, FB pulses
     at the source starts fb_rises (None: FB_LEAD after every REF edge, an expression; "low": FB
     held low), a transient
@@ -166,7 +167,7 @@ def dtc_deck(env, name, codes, cycles, fb_rises, step, stop):
     else:
         fb = f"VFB fbs 0 PWL({fb_pwl(fb_rises, vdd)})"
     lines = [f"* pll_dtc: {name}", spicerun.includes(env, schematics=("pll_dtc", "pll_pfdcp")),
-             OPTIONS,
+             options,
              f"VDD vdd 0 {vdd}",
              "VDTC vdd vdtc 0",
              f"VEN en 0 {vdd}",
@@ -192,12 +193,12 @@ def dtc_deck(env, name, codes, cycles, fb_rises, step, stop):
     return "\n".join(lines) + "\n"
 
 
-def run_waves(env, name, codes, cycles, fb_rises):
+def run_waves(env, name, codes, cycles, fb_rises, options=OPTIONS):
     """Run dtc_deck (spicerun.run_stepped) to the end of the codes' cycles less 1 ns; return the
     waves as {'time', 'ref', 'dref', 'fb', 'early', 'idtc'} arrays."""
     stop = T0 + len(codes) * cycles * PERIOD - 1e-9
     spicerun.run_stepped(env, name, lambda step: dtc_deck(env, name, codes, cycles, fb_rises,
-                                                          step, stop), MAX_STEPS)
+                                                          step, stop, options), MAX_STEPS)
     names, data = read_columns(env["dir"] / f"{name}.txt", "time")
     want = ["time"] + [s.lower() for s in SAVED]
     if names != want:
@@ -315,23 +316,23 @@ def decision_point(offsets, early):
     return (hi1 + lo0) / 2, (lo0 - hi1) / 2
 
 
-def sampler_round(env, name, code, dref_delay, offsets):
+def sampler_round(env, name, code, dref_delay, offsets, options=OPTIONS):
     """One sampler transient at code: one cycle an offset, FB's source starting so that its 50 %
     crossing at the input comes `offset` after DREF's (dref_delay after REF's at the input);
     returns (measured offsets, early)."""
     # REF's source crosses mid-swing at T0 + k T + EDGE / 2; FB's PWL source starts its edge at the
     # time given, so that it crosses mid-swing EDGE / 2 later
     rises = [T0 + k * PERIOD + dref_delay + o for k, o in enumerate(offsets)]
-    w = run_waves(env, name, [code] * len(offsets), 1, rises)
+    w = run_waves(env, name, [code] * len(offsets), 1, rises, options)
     return sampler_points(w["time"], w["ref"], w["dref"], w["fb"], w["early"], env["vdd"])
 
 
-def early_offset(env, name, code, dref_delay):
+def early_offset(env, name, code, dref_delay, options=OPTIONS):
     """The sampler's decision point at code (two rounds, see the module's docstring): (decision
     point, resolution, points) in s."""
     lo, hi, st = ROUND1
     first = list(np.arange(lo, hi + st / 2, st))
-    o1, e1 = sampler_round(env, f"{name}_r1", code, dref_delay, first)
+    o1, e1 = sampler_round(env, f"{name}_r1", code, dref_delay, first, options)
     d1, _ = decision_point(o1, e1)
     ones = [o for o, e in zip(o1, e1) if e == 1]
     zeros = [o for o, e in zip(o1, e1) if e == 0]
@@ -341,28 +342,28 @@ def early_offset(env, name, code, dref_delay):
     n = int(math.ceil((b - a) / ROUND2_STEP)) + 1
     second = [a - shift + k * ROUND2_STEP for k in range(n + 1)]
     second = [float(x) for x in second]
-    o2, e2 = sampler_round(env, f"{name}_r2", code, dref_delay, second)
+    o2, e2 = sampler_round(env, f"{name}_r2", code, dref_delay, second, options)
     d2, res = decision_point(o1 + o2, e1 + e2)
     return d2, res, list(zip(o1 + o2, e1 + e2))
 
 
-def measure_dtc(env, cycles=1, name="dtc"):
+def measure_dtc(env, cycles=1, name="dtc", options=MODEL_OPTIONS):
     """The model's DTC figures at the corner: {'delay': [128 delays, s], 'early_offset': s}, the
     delay from one transient (`cycles` cycles a code, FB held low: see measure_delays) and the
     decision point at code 0 (the sampler's two rounds); early_offset is minus the decision point
     (the parameter file's dtc_early_offset: EARLY = 1 when FB rises more than this before DREF)."""
-    delays = measure_delays(env, name, cycles, fb="low")
+    delays = measure_delays(env, name, cycles, fb="low", options=options)
     linearity(delays)                       # monotonic, or it raises
-    point, _, _ = early_offset(env, f"{name}_early0", 0, delays[0])
+    point, _, _ = early_offset(env, f"{name}_early0", 0, delays[0], options)
     return {"delay": delays, "early_offset": float(-point)}
 
 
-def measure_delays(env, name, cycles, fb=None):
+def measure_delays(env, name, cycles, fb=None, options=OPTIONS):
     """The delay at every code 0..127 from one transient, `cycles` reference cycles a code; fb:
     None for FB's pulses FB_LEAD after each REF edge, "low" for FB held low (pll_pfdcp's up
     flip-flop then stays set and its REF gates are the same load; the detector and the sampler's
     data stay quiet): 40 % fewer time points and Newton iterations, and delays within 0.28 ps of
     those with FB's pulses (codes 0..11, ff, a scratch comparison of the two decks)."""
     codes = list(range(CODES))
-    w = run_waves(env, f"{name}_delay", codes, cycles, fb)
+    w = run_waves(env, f"{name}_delay", codes, cycles, fb, options)
     return delays_from_waves(w["time"], w["ref"], w["dref"], env["vdd"], CODES, cycles)
