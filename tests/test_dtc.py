@@ -225,3 +225,62 @@ def test_t1_slopes_known_slope():
         t1[seg] = np.clip(VDD - 2e9 * (t[seg] - r - 1e-9), 0, VDD)
     s = bench.t1_slopes(t, t1, square(t, ref_r, T / 2), VDD, 1)
     assert s == pytest.approx([2e9, 2e9], rel=0.01)
+
+
+def evaluate(expr, t):
+    """An ngspice B-source expression of time, evaluated at t (s)."""
+    import math
+    return eval(expr.replace("time", repr(float(t))),
+                {"sin": math.sin, "max": max, "min": min, "floor": math.floor})
+
+
+def test_code_lines_as_expressions_follow_the_code():
+    """For the run 0..127 the code lines are square waves (no breakpoint): at the middle of each
+    code's cycles they give that code's bits, and they change only inside REF's low half."""
+    cycles = 2
+    lines = dtc.code_sources(list(range(128)), cycles, VDD)
+    expr = {ln.split()[0][2:]: ln.split("V=", 1)[1] for ln in lines if ln.startswith("BD")}
+    assert sorted(expr) == [str(b) for b in range(7)]
+    for code in (0, 1, 2, 5, 63, 64, 100, 127):
+        t_mid = dtc.T0 + (code * cycles + 0.25) * T       # REF high, a quarter into the code's cycles
+        bits = tuple(int(evaluate(expr[str(b)], t_mid) > VDD / 2) for b in range(6, -1, -1))
+        assert bits == dtc.code_bits(code), code
+        for k in range(cycles):                            # steady through each REF high half
+            for frac in (0.0, 0.25, 0.5):
+                tt = dtc.T0 + (code * cycles + k + frac) * T
+                assert all(abs(evaluate(expr[str(b)], tt) - VDD * dtc.code_bits(code)[6 - b]) < 1e-9
+                           for b in range(7)), (code, k, frac)
+    # a constant code: DC lines; the reference as an expression crosses mid-swing at T0 + EDGE / 2
+    assert all(ln.startswith(("VD", "RD")) for ln in dtc.code_sources([5] * 4, 1, VDD))
+    ref = dtc.square_expression(VDD, dtc.T0 + blocks.EDGE / 2, T, T / 2, blocks.EDGE)
+    assert evaluate(ref, dtc.T0 + blocks.EDGE / 2 + T) == pytest.approx(VDD / 2, abs=1e-9)
+    assert evaluate(ref, dtc.T0 + T / 4 + T) == pytest.approx(VDD, abs=1e-9)
+    assert evaluate(ref, dtc.T0 + 3 * T / 4 + T) == pytest.approx(0, abs=1e-9)
+    with pytest.raises(ValueError):
+        dtc.square_expression(VDD, 0, T, 0.9 * T, blocks.EDGE)
+
+
+def test_code_spread_skips_the_lead_in_and_catches_an_unsettled_code():
+    # lead-in 127 (its first cycle 3 ps off: the operating point), then 0 (settled), then 127 whose
+    # first cycle is 2 ps late: the spread is 2 ps, not 3 ps and not 0
+    pairs = [8.003e-9, 8.0e-9, 1.0e-9, 1.0e-9, 8.002e-9, 8.0e-9]
+    assert bench.code_spread(pairs, 3) == pytest.approx(2e-12, abs=1e-16)
+    # the unsettled cycle second instead of first: the same spread (a swapped order)
+    pairs2 = [8.003e-9, 8.0e-9, 1.0e-9, 1.0e-9, 8.0e-9, 8.002e-9]
+    assert bench.code_spread(pairs2, 3) == pytest.approx(2e-12, abs=1e-16)
+    assert bench.code_spread(pairs, 3, skip=0) == pytest.approx(3e-12, abs=1e-16)
+    with pytest.raises(ValueError):
+        bench.code_spread(pairs[:-1], 3)      # a missing cycle
+    with pytest.raises(ValueError):
+        bench.code_spread(pairs[:2], 1)       # only the lead-in
+
+
+def test_model_options_are_the_deck_options(tmp_path):
+    env = {"header": str(tmp_path / "h.spice"), "netlist": str(tmp_path / "n.spice"),
+           "dir": tmp_path, "vdd": VDD, "temp": 27.0, "corner": "tt"}
+    (tmp_path / "h.spice").write_text("* h\n")
+    (tmp_path / "n.spice").write_text(".subckt pll_dtc a\n.ends\n.subckt pll_pfdcp a\n.ends\n")
+    fine = dtc.dtc_deck(env, "x", [0, 127], 1, "low", "50p", 40e-9)
+    coarse = dtc.dtc_deck(env, "x", [0, 127], 1, "low", "50p", 40e-9, dtc.MODEL_OPTIONS)
+    assert dtc.OPTIONS in fine and dtc.MODEL_OPTIONS not in fine
+    assert dtc.MODEL_OPTIONS in coarse and dtc.OPTIONS not in coarse

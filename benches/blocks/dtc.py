@@ -25,8 +25,8 @@ flip-flop's Q, 1 above VDD / 2). Each offset is measured from the waves (FB's 50
 at the inputs, less DREF's), not taken from the sources. EARLY must be 1 at every offset below the
 decision point and 0 at every offset above it (one flip); the decision point is the middle of the
 last offset with EARLY = 1 and the first with EARLY = 0, to half their distance. Two rounds: ROUND1
-(-600..+400 ps around the code's DREF time in 25 ps steps), then ROUND2 offsets across the
-bracketing pair (1 ps apart). The model's dtc_early_offset is minus the decision point: EARLY = 1
+(-400..+250 ps around the code's DREF time in 25 ps steps), then offsets across the bracketing
+pair 2 ps apart (ROUND2_STEP). The model's dtc_early_offset is minus the decision point: EARLY = 1
 when FB's rise comes more than early_offset before DREF's (FB - DREF < -early_offset).
 
 measure_dtc(env) runs one delay transient (one cycle a code) and the sampler's two rounds at code
@@ -58,9 +58,10 @@ C_DREF_WIRE = "5f"          # DREF from pll_dtc to pll_pfdcp (pll_core's estimat
 C_EARLY = "3f"              # EARLY into a logic input (a kit flip-flop's D, 1.7 fF) and its wire
 SETTLE_TOL = 0.5e-12        # the cycles of one code agree within this (no memory of the code before)
 OPTIONS = ".option reltol=1e-4 abstol=1e-14 chgtol=1e-17"
+MODEL_OPTIONS = ".option reltol=1e-3 abstol=1e-12 chgtol=1e-15"   # measure_dtc's (see there)
 MAX_STEPS = ("200p", "50p", "20p")
-ROUND1 = (-600e-12, 400e-12, 25e-12)
-ROUND2_STEP = 1e-12
+ROUND1 = (-400e-12, 250e-12, 25e-12)
+ROUND2_STEP = 2e-12
 SAVED = ["v(ref)", "v(dref)", "v(fb)", "v(early)", "i(vdtc)"]
 
 
@@ -108,24 +109,74 @@ def fb_pwl(rises, vdd):
     return " ".join(f"{_t(a)} {b:.6g}" for a, b in pts)
 
 
-def dtc_deck(env, name, codes, cycles, fb_rises, step, stop):
+def _smooth(x, width):
+    """0 to 1 over x in -width/2..width/2 as a raised cosine (flat ends: no corner anywhere)."""
+    return f"(0.5*(1+sin({np.pi:.15f}*max(-0.5,min(0.5,({x})/{width:.6e})))))"
+
+
+def square_expression(vdd, first, period, high, edge):
+    """vdd x a periodic pulse train as an expression of time, no breakpoint: 0 V, then rising
+    edges whose mid-swing is first + k period, each pulse high for `high` (mid-swing to mid-swing),
+    every edge a raised cosine `edge` long (the construction of the loop bench's reference)."""
+    if not (edge < period / 4 and edge <= high <= 3 * period / 4 - edge):
+        raise ValueError("square_expression: the pulse does not fit its period")
+    start = first - period / 4
+    p = (f"((time-{start:.12e})-{period:.6e}*floor((time-{start:.12e})/{period:.6e})"
+         f"-{period / 4:.6e})")
+    return (f"{vdd:.6g}*({_smooth(f'time-{start:.12e}', edge)}*{_smooth(p, edge)}*"
+            f"{_smooth(f'{high:.6e}-{p}', edge)})")
+
+
+def code_change(j, cycles):
+    """The time (mid-swing) at which the code lines change to the j-th code of the run (j >= 1)."""
+    return T0 + (j * cycles - 1) * PERIOD + PERIOD / 2 + CODE_AFTER_FALL + CODE_EDGE / 2
+
+
+def code_sources(codes, cycles, vdd):
+    """The code lines' sources: DC for a constant code; for the run 0, 1, .., 127 each line D_i a
+    square wave of expressions (code_change(2^i) first, period 2^(i+1) codes: no breakpoint);
+    otherwise PWL (code_pwl). Each through 1 kohm, as the logic's outputs."""
+    lines = []
+    for bit in range(BITS - 1, -1, -1):
+        if len(set(codes)) == 1:
+            src = f"VD{bit} d{bit}s 0 {vdd * code_bits(codes[0])[BITS - 1 - bit]}"
+        elif list(codes) == list(range(CODES)):
+            tc = cycles * PERIOD
+            expr = square_expression(vdd, code_change(2 ** bit, cycles), 2 ** (bit + 1) * tc,
+                                     2 ** bit * tc, CODE_EDGE)
+            src = f"BD{bit} d{bit}s 0 V={expr}"
+        else:
+            src = f"VD{bit} d{bit}s 0 PWL({code_pwl(codes, cycles, vdd, bit)})"
+        lines += [src, f"RD{bit} d{bit}s d{bit} 1k"]
+    return lines
+
+
+def dtc_deck(env, name, codes, cycles, fb_rises, step, stop, options=OPTIONS):
     """The deck text (see the module's docstring): codes each `cycles` reference cycles, FB pulses
-    at the source starts fb_rises, a transient to `stop` with step limit `step`, the waves of SAVED
-    written to NAME.txt."""
+    at the source starts fb_rises (None: FB_LEAD after every REF edge, an expression; "low": FB
+    held low), a transient
+    to `stop` with step limit `step`, the waves of SAVED written to NAME.txt. REF (and FB where
+    periodic) are expressions of time with raised-cosine edges, so that the one transient has no
+    breakpoint at each edge; REF's mid-swing at its source comes EDGE / 2 after T0 + k T."""
     vdd = env["vdd"]
+    ref = square_expression(vdd, T0 + EDGE / 2, PERIOD, PERIOD / 2, EDGE)
+    if fb_rises is None:
+        fb = "BFB fbs 0 V=" + square_expression(vdd, T0 + FB_LEAD + EDGE / 2, PERIOD, FB_HIGH, EDGE)
+    elif isinstance(fb_rises, str) and fb_rises == "low":
+        fb = "VFB fbs 0 0"
+    else:
+        fb = f"VFB fbs 0 PWL({fb_pwl(fb_rises, vdd)})"
     lines = [f"* pll_dtc: {name}", spicerun.includes(env, schematics=("pll_dtc", "pll_pfdcp")),
-             OPTIONS,
+             options,
              f"VDD vdd 0 {vdd}",
              "VDTC vdd vdtc 0",
              f"VEN en 0 {vdd}",
-             f"VREF refs 0 PULSE(0 {vdd} {_t(T0)} {EDGE} {EDGE} {_t(PERIOD / 2 - EDGE)} {_t(PERIOD)})",
+             f"BREF refs 0 V={ref}",
              "RREF refs ref 1k",
-             f"VFB fbs 0 PWL({fb_pwl(fb_rises, vdd)})",
+             fb,
              "RFB fbs fb 1k",
              f"VVC vc 0 {vdd / 2}"]
-    for bit in range(BITS - 1, -1, -1):
-        lines += [f"VD{bit} d{bit}s 0 PWL({code_pwl(codes, cycles, vdd, bit)})",
-                  f"RD{bit} d{bit}s d{bit} 1k"]
+    lines += code_sources(codes, cycles, vdd)
     lines += ["Xdtc ref d6 d5 d4 d3 d2 d1 d0 en fb dref early vdtc 0 pll_dtc",
               f"Cw_dref dref 0 {C_DREF_WIRE}",
               "Xpfdcp dref fb en vc vdd 0 pll_pfdcp",
@@ -133,6 +184,7 @@ def dtc_deck(env, name, codes, cycles, fb_rises, step, stop):
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
+              "set numdgt=15",
               f"tran 10p {_t(stop)} 0 {step}",
               f"wrdata {name}.txt {' '.join(SAVED)}",
               "quit",
@@ -141,12 +193,12 @@ def dtc_deck(env, name, codes, cycles, fb_rises, step, stop):
     return "\n".join(lines) + "\n"
 
 
-def run_waves(env, name, codes, cycles, fb_rises):
+def run_waves(env, name, codes, cycles, fb_rises, options=OPTIONS):
     """Run dtc_deck (spicerun.run_stepped) to the end of the codes' cycles less 1 ns; return the
     waves as {'time', 'ref', 'dref', 'fb', 'early', 'idtc'} arrays."""
     stop = T0 + len(codes) * cycles * PERIOD - 1e-9
     spicerun.run_stepped(env, name, lambda step: dtc_deck(env, name, codes, cycles, fb_rises,
-                                                          step, stop), MAX_STEPS)
+                                                          step, stop, options), MAX_STEPS)
     names, data = read_columns(env["dir"] / f"{name}.txt", "time")
     want = ["time"] + [s.lower() for s in SAVED]
     if names != want:
@@ -264,51 +316,54 @@ def decision_point(offsets, early):
     return (hi1 + lo0) / 2, (lo0 - hi1) / 2
 
 
-def sampler_round(env, name, code, dref_delay, offsets):
+def sampler_round(env, name, code, dref_delay, offsets, options=OPTIONS):
     """One sampler transient at code: one cycle an offset, FB's source starting so that its 50 %
     crossing at the input comes `offset` after DREF's (dref_delay after REF's at the input);
     returns (measured offsets, early)."""
-    # REF's source starts at T0 + k T and crosses 50 % at the input EDGE / 2 later (1 kohm into a
-    # few fF); FB's the same
+    # REF's source crosses mid-swing at T0 + k T + EDGE / 2; FB's PWL source starts its edge at the
+    # time given, so that it crosses mid-swing EDGE / 2 later
     rises = [T0 + k * PERIOD + dref_delay + o for k, o in enumerate(offsets)]
-    w = run_waves(env, name, [code] * len(offsets), 1, rises)
+    w = run_waves(env, name, [code] * len(offsets), 1, rises, options)
     return sampler_points(w["time"], w["ref"], w["dref"], w["fb"], w["early"], env["vdd"])
 
 
-def early_offset(env, name, code, dref_delay):
+def early_offset(env, name, code, dref_delay, options=OPTIONS):
     """The sampler's decision point at code (two rounds, see the module's docstring): (decision
     point, resolution, points) in s."""
     lo, hi, st = ROUND1
     first = list(np.arange(lo, hi + st / 2, st))
-    o1, e1 = sampler_round(env, f"{name}_r1", code, dref_delay, first)
+    o1, e1 = sampler_round(env, f"{name}_r1", code, dref_delay, first, options)
     d1, _ = decision_point(o1, e1)
     ones = [o for o, e in zip(o1, e1) if e == 1]
     zeros = [o for o, e in zip(o1, e1) if e == 0]
     a, b = max(ones), min(zeros)
-    # the second round's source offsets: across the bracketing pair (as measured), 1 ps apart
+    # the second round's source offsets: across the bracketing pair (as measured), ROUND2_STEP apart
     shift = d1 - (first[int(np.argmin(np.abs(np.array(o1) - d1)))])
     n = int(math.ceil((b - a) / ROUND2_STEP)) + 1
     second = [a - shift + k * ROUND2_STEP for k in range(n + 1)]
     second = [float(x) for x in second]
-    o2, e2 = sampler_round(env, f"{name}_r2", code, dref_delay, second)
+    o2, e2 = sampler_round(env, f"{name}_r2", code, dref_delay, second, options)
     d2, res = decision_point(o1 + o2, e1 + e2)
     return d2, res, list(zip(o1 + o2, e1 + e2))
 
 
-def measure_dtc(env, cycles=1, name="dtc"):
+def measure_dtc(env, cycles=1, name="dtc", options=MODEL_OPTIONS):
     """The model's DTC figures at the corner: {'delay': [128 delays, s], 'early_offset': s}, the
-    delay from one transient (`cycles` cycles a code) and the decision point at code 0 (the
-    sampler's two rounds); early_offset is minus the decision point (the parameter file's
-    dtc_early_offset: EARLY = 1 when FB rises more than this before DREF)."""
-    delays = measure_delays(env, name, cycles)
+    delay from one transient (`cycles` cycles a code, FB held low: see measure_delays) and the
+    decision point at code 0 (the sampler's two rounds); early_offset is minus the decision point
+    (the parameter file's dtc_early_offset: EARLY = 1 when FB rises more than this before DREF)."""
+    delays = measure_delays(env, name, cycles, fb="low", options=options)
     linearity(delays)                       # monotonic, or it raises
-    point, _, _ = early_offset(env, f"{name}_early0", 0, delays[0])
+    point, _, _ = early_offset(env, f"{name}_early0", 0, delays[0], options)
     return {"delay": delays, "early_offset": float(-point)}
 
 
-def measure_delays(env, name, cycles):
-    """The delay at every code 0..127 from one transient, `cycles` reference cycles a code."""
+def measure_delays(env, name, cycles, fb=None, options=OPTIONS):
+    """The delay at every code 0..127 from one transient, `cycles` reference cycles a code; fb:
+    None for FB's pulses FB_LEAD after each REF edge, "low" for FB held low (pll_pfdcp's up
+    flip-flop then stays set and its REF gates are the same load; the detector and the sampler's
+    data stay quiet): 40 % fewer time points and Newton iterations, and delays within 0.28 ps of
+    those with FB's pulses (codes 0..11, ff, a scratch comparison of the two decks)."""
     codes = list(range(CODES))
-    rises = [T0 + k * PERIOD + FB_LEAD for k in range(CODES * cycles)]
-    w = run_waves(env, f"{name}_delay", codes, cycles, rises)
+    w = run_waves(env, f"{name}_delay", codes, cycles, fb, options)
     return delays_from_waves(w["time"], w["ref"], w["dref"], env["vdd"], CODES, cycles)
