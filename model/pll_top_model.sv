@@ -114,15 +114,31 @@ module pll_top_model (
   pll_dtc_model u_dtc (.ref_clk(ref_clk), .code(dtc), .en(en), .fb(fb), .dref(dref), .early(early));
 
   // The detector's enable, retimed to DREF: pll_divhold's pd_en (en and not its stop flag) falls
-  // at once, and rises just after the next DREF rising edge, so that the reference edge on which
-  // the hold is released, which reaches the detector t0 + code x step after REF through the DTC,
-  // is not paired (as pll_divhold's own model has it for a detector on REF: the release edge is
-  // seen with the detector held). A detector released by HOLD's fall alone, with no delay past
-  // the DTC's, would pair that edge with the first FB edge, a phase error of nearly a whole period
+  // at once; when it rises while the DREF edge of the last REF edge is still inside the DTC
+  // (dref_due: REF rose, DREF not yet), it rises just after that DREF edge, else at once. So the
+  // reference edge on which the hold is released, which reaches the detector t0 + code x step
+  // after REF through the DTC, is seen with the detector held and not paired (as pll_divhold's own
+  // model has it for a detector on REF), whether HOLD falls at the edge itself (RTL) or a
+  // register's delay after it (gate level, after that DREF edge). A detector released by HOLD's
+  // fall alone would pair that edge with the first FB edge, a phase error of nearly a whole period
   // (design note on the divider hold and the DTC on the reference path).
   logic pd_en_dref = 1'b0;
-  always @(pd_en) if (pd_en !== 1'b1) pd_en_dref = 1'b0;
-  always @(posedge dref) pd_en_dref <= pd_en;
+  bit   dref_due = 1'b0, en_wait = 1'b0;
+  always @(posedge ref_clk) if (en === 1'b1) dref_due = 1'b1;
+  always @(pd_en) begin
+    if (pd_en !== 1'b1) begin
+      pd_en_dref = 1'b0;
+      en_wait    = 1'b0;
+    end else if (dref_due) en_wait = 1'b1;
+    else pd_en_dref = 1'b1;
+  end
+  always @(posedge dref) begin
+    dref_due = 1'b0;
+    if (en_wait && pd_en === 1'b1) begin
+      en_wait = 1'b0;
+      pd_en_dref <= 1'b1;
+    end
+  end
 
   pll_pfd_model u_pfd (.ref_clk(dref), .fb(fb), .en(pd_en_dref), .pd_d(pd_d), .pd_seq(pd_seq));
 

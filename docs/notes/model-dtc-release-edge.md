@@ -18,9 +18,13 @@ detector saw the release edge and paired it with the first FB edge, nearly a per
 transistors the same race is between HOLD's clock-to-output plus pll_divhold's path and the DTC's
 delay; a code of about 40 (1 ns) loses it whatever the flip-flop.
 
-Fix (model): the detector's enable is retimed to DREF: it falls with pll_divhold's pd_en at once
-and rises just after the next DREF rising edge, so the release edge, delayed or not, is seen with
-the detector held. The case passes again (cold_n16: 15 checks, 0 failed; the logic bench's 25
+Fix (model): the detector's enable is retimed to DREF: it falls with pll_divhold's pd_en at once;
+when pd_en rises while the DREF edge of the last REF edge is still inside the DTC, it rises just
+after that DREF edge, else at once; so the release edge is seen with the detector held whether
+HOLD falls at the edge itself (RTL) or a register's delay after it. (A first version rose just
+after the next DREF edge in every case: at gate level, HOLD 1 ns after the edge and DREF 0.15 ns
+after it, the detector then waited a whole cycle and missed the first FB edge, first pairing
+-18.35 ns at N = 16, `python3 scripts/gatesim.py` on the routed netlist of this logic.) The case passes again (cold_n16: 15 checks, 0 failed; the logic bench's 25
 integer cases, 0 failures). The transistor core needs the equivalent: the detector released from
 its hold by the delayed reference (DREF) rather than by HOLD's fall alone; until pll_core has it, the
 model's release is the retimed one, which the logic bench's release checks now assume.
