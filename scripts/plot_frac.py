@@ -44,6 +44,8 @@ WORD_LABELS = {"n20f1": "20 + 2^-16", "n20f16384": "20.25", "n20f32768": "20.5",
 LABEL = [""]                    # the runs the plots are of (--label), in every title
 PUMP_VC = 0.9
 PUMP_SPAN_NS = 2.5
+RUN_US = 206.0                  # a fractional run's length (benches/model.py FRAC_CYCLES): a word
+                                # whose lock time is given as it has no lock point
 
 
 def figures(folder):
@@ -145,6 +147,26 @@ def plot_noise(folder, out):
     plt.close(fig)
 
 
+def detector_range(figs):
+    """({"all", "locked"}, {"all", "locked"}): the least and greatest DREF - FB (ps) over every
+    word's record, and over the words with a lock point (lock time under the run's length; None
+    where none has one)."""
+    lo, hi, lo_l, hi_l = [], [], [], []
+    for tag in WORD_LABELS:
+        try:
+            a, b = figs[f"frac_d_min_ps_{tag}"][0], figs[f"frac_d_max_ps_{tag}"][0]
+            t = figs[f"frac_lock_time_us_{tag}"][0]
+        except KeyError:
+            raise ValueError(f"no frac_d_min_ps / frac_d_max_ps / frac_lock_time_us of {tag}") from None
+        lo.append(a)
+        hi.append(b)
+        if t < RUN_US - 1e-6:
+            lo_l.append(a)
+            hi_l.append(b)
+    return ({"all": min(lo), "locked": min(lo_l) if lo_l else None},
+            {"all": max(hi), "locked": max(hi_l) if hi_l else None})
+
+
 def plot_pump(folders, out):
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for corner, folder in folders.items():
@@ -159,16 +181,16 @@ def plot_pump(folders, out):
         sel = np.abs(d) <= PUMP_SPAN_NS * 1e-9 + 1e-15
         line, = ax.plot(d[sel] * 1e9, q[sel] * 1e15, ".-", ms=3, lw=0.9,
                         label=f"{corner} ({PUMP_VC:g} V)")
-        figs = figures(folder)
-        lo = [v for k, vs in figs.items() if k.startswith("frac_d_min_ps_") for v in vs]
-        hi = [v for k, vs in figs.items() if k.startswith("frac_d_max_ps_") for v in vs]
-        if not lo or not hi:
-            raise ValueError(f"{folder}: no frac_d_min_ps / frac_d_max_ps figures")
-        ax.axvspan(min(lo) / 1e3, max(hi) / 1e3, color=line.get_color(), alpha=0.25)
+        lo, hi = detector_range(figures(folder))
+        # the pump's offset is t_FB - t_REF, the detector's DREF - FB: the other sign
+        ax.axvspan(-hi["all"] / 1e3, -lo["all"] / 1e3, color=line.get_color(), alpha=0.12)
+        if hi["locked"] is not None:
+            ax.axvspan(-hi["locked"] / 1e3, -lo["locked"] / 1e3, color=line.get_color(), alpha=0.3)
     ax.set_xlabel("offset t_FB - t_REF (ns)")
     ax.set_ylabel("charge a cycle (fC)")
-    ax.set_title("Pump charge over the fractional mode's range; shaded: DREF - FB in lock, "
-                 "DTC on (model bench)\n" + LABEL[0], fontsize=8)
+    ax.set_title("Pump charge over the fractional mode's range; shaded: the detector's offsets, DTC on\n"
+                 "(dark: the words with a lock point, light: every word's record) " + LABEL[0],
+                 fontsize=7)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()

@@ -20,7 +20,8 @@ def run_folder(path, d_lo=-8.0, d_hi=9.0):
     path.mkdir()
     lines = ["bw_mhz = 2.5", "model: not a figure"]
     for tag in plot_frac.WORD_LABELS:
-        lines += [f"frac_d_min_ps_{tag} = {d_lo}", f"frac_d_max_ps_{tag} = {d_hi}"]
+        lines += [f"frac_d_min_ps_{tag} = {d_lo}", f"frac_d_max_ps_{tag} = {d_hi}",
+                  f"frac_lock_time_us_{tag} = {206.0 if tag == 'n20f1' else 21.0}"]
     (path / "command.log").write_text("\n".join(lines) + "\n")
     f = np.arange(1, 4097) * 50e6 / 8192
     for tag in plot_frac.WORD_LABELS:
@@ -52,6 +53,19 @@ def test_figures_and_plots(tmp_path):
                     "--ff_hot", str(runs["ff_hot"]), "--out", str(out)])
     for name in ("ssc_profile_tt.png", "frac_phase_noise_tt.png", "frac_pump_charge.png"):
         assert (out / name).stat().st_size > 5000
+
+
+def test_detector_range_locked_words_apart():
+    figs = {f"frac_{k}_{t}": [v] for t in plot_frac.WORD_LABELS
+            for k, v in (("d_min_ps", -10.0), ("d_max_ps", 5.0), ("lock_time_us", 21.0))}
+    figs["frac_d_min_ps_n20f1"], figs["frac_d_max_ps_n20f1"] = [-200.0], [400.0]
+    figs["frac_lock_time_us_n20f1"] = [206.0]
+    lo, hi = plot_frac.detector_range(figs)
+    assert (lo["all"], hi["all"]) == (-200.0, 400.0)
+    assert (lo["locked"], hi["locked"]) == (-10.0, 5.0)
+    del figs["frac_d_max_ps_ssc22"]
+    with pytest.raises(ValueError):
+        plot_frac.detector_range(figs)
 
 
 def test_missing_or_garbled_inputs_fail(tmp_path):
