@@ -71,3 +71,24 @@ load: the fine pump tables' 63 offsets (against 31) take 22.3 s of CPU a control
 six of them). The DTC's own measurement (its delay transient over 128 codes and the sampler's
 rounds) and the load's slowing of every run make the rest, not separated here: a run on a quiet
 machine would tell.
+
+## 5. ss_cold and ff_hot, the same commit
+
+`signoff sim signoff/metxpll.toml model --corner ss_cold,ff_hot -j 2` on 6b3da89 (the DTC's step
+39.9 to 40.1 ps at ss_cold, 27.2 to 27.3 ps at ff_hot; the same start value of g, 40):
+
+| word | ss_cold jitter ps (model's) | spur dBc | lock us | g (ideal) | ff_hot jitter ps (model's) | spur dBc | lock us | g (ideal) |
+|---|---|---|---|---|---|---|---|---|
+| 20 + 2^-16 | 52.40 (52.30) | -28.10 | none (206) | 40.00 (24.92) | 10.23 (9.39) | -31.37 | 17.83 | 40.00 (36.69) |
+| 20.25 | 6.07 (5.17) | -35.06 | 22.93 | 26.25 (24.74) | 4.50 (1.92) | -43.63 | 19.13 | 36.63 (36.20) |
+| 20.5 | 8.91 (8.32) | -28.58 | 22.11 | 26.75 (24.43) | 4.56 (1.92) | -42.27 | 19.03 | 36.63 (35.76) |
+| 21.9 | 6.27 (5.31) | -42.82 | 23.73 | 24.00 (22.90) | 5.44 (3.57) | -53.60 | 19.39 | 33.46 (33.44) |
+| 16.0, spread | 8.88 (8.29) | -35.13 | 25.71 | 31.88 (31.22) | 8.45 (7.40) | -33.42 | 20.09 | 46.11 (45.92) |
+| 22.0, spread | 8.98 (8.33) | -32.18 | 26.19 | 23.71 (22.80) | 7.87 (6.71) | -32.05 | 20.01 | 33.37 (33.29) |
+
+Rows at ss_cold / ff_hot: frac_jitter 52.40 / 10.23 ps, frac_spur -28.10 / -31.37 dBc, frac_pm_deg
+61.35..61.45 / 51.81..52.02 deg, frac_lock_time 206 (no lock point) / 20.09 us, frac_assertions 0 /
+0, ssc_rate 31.481 / 31.486 kHz, ssc_down -4419.8 / -4441.7 ppm, ssc_up -78.1 / -57.7 ppm; cpu_s
+1239.4 / 1363.6. At ss_cold the calibration ends 4 to 10 % above its ideal gain at the words it
+calibrates (the comparison of big edges stops where their residual no longer straddles the
+detector's offset, pll_ctrl_frac's header), and the words' DREF - FB reaches -108 ps.
