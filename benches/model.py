@@ -35,6 +35,12 @@ cached between runs), in these decks (some cut into parts side by side: JOBS):
            ends on for N = 20 at VPRE, on the tuning so far, into pll_divhold alone, HOLD's fall
            swept over an oscillator period in 32 releases; one small deck, queued after the
            budget's ring analyses): the model's restart_setup (24 s of CPU at tt)
+  dtc      pll_dtc at the corner (blocks.dtc.measure_dtc): its delay at each code 0..127 and the
+           sampler's decision offset, the parameter file's dtc_delay and dtc_early_offset; a table
+           that does not rise is written as measured, with the reason in the file
+The pump's fine tables take OFFSETS_FRAC (blocks.pump): the integer tables' offsets and 50 ps
+steps from 250 ps to +-1 ns, then 1.5 and 2.5 ns, for the fractional mode's offsets (a few ps with
+the DTC calibrated, up to two oscillator periods before).
 Lock points: every band and every N whose target the band holds between 0.3 and 1.5 V; the lock
 voltage and the oscillator gain Kvco from a local quadratic through the four grid points nearest
 the target (blocks.lock_point). The pump gain Icp at the lock voltage: the slope of the charge at
@@ -52,7 +58,28 @@ time. The jitter budget, budget.jitter.estimate(env, cases), gets one case per N
 logic's search picks at VPRE (blocks.search_band on the measured tuning points) with its lock
 point and the filter at the trim the rule picks there.
 
-Prints (model; every value of bw_mhz and pm_deg is a lock point and is judged):
+The fractional runs (model/tb_frac.sv, the model around the real logic, run beside the cold
+starts on the pool, FRAC_CYCLES = 10300 reference cycles each, soft assertions): from a cold start
+as the product starts (reset, the N, F and fractional-mode registers, spread spectrum on or off,
+mode search) at the words of FRAC_WORDS: 20 + 2^-16, 20.25, 20.5, 21.9 (F = 58982), and spread
+spectrum on at N.F = 16.0 and 22.0. Each run's log (benches/fracmeas.py) gives its lock point (the
+first reference edge after which locked stays high and DREF - FB stays inside its steady envelope,
+that of the last 2048 cycles widened by 10 ps each side, itself settled: search, gain step and the
+DTC's calibration inside it), then over the last 2^13
+cycles the phase error against the ideal clock of the commanded words (the pipeline delay and a
+linear phase fitted), its spectrum (Hann, 50 MS/s, 6.1 kHz bins), the rms jitter 10 kHz..25 MHz and
+the largest spur there; with the spread spectrum the output frequency over successive 1 us windows
+from the lock point (its least and greatest over three periods, against N.F x 50 MHz, and the
+triangle's rate). The random part of the jitter is the budget's at the integer N nearest the word
+(of two equally near the larger). The equation's quantization jitter (budget/fracquant.py) takes
+the DTC's step over the codes the word uses, the gain the calibration holds over the record, and
+the linear loop at the word's lock point. The two agree where the DTC's rounding is close to white
+(21.9; the near-integer word, whose gain error makes the figure), not at 1/4 and 1/2, whose rounding
+errors are lines at fref / 4 and fref / 2 that the loop passes little, nor with the spread spectrum,
+whose figure holds the loop's tracking of the triangle (design note on the fractional-N quantization
+jitter, the equation against the model's run).
+
+Prints (model; every value of bw_mhz, pm_deg and frac_pm_deg is a lock point and is judged):
   bw_mhz, pm_deg        crossover (MHz) and phase margin (deg) of each lock point, one pair a point,
                         at the trim the rule picks there
   lock_points           count of lock points;  bw_min_mhz, bw_max_mhz, pm_min_deg for the log;
@@ -81,9 +108,29 @@ Prints (model; every value of bw_mhz and pm_deg is a lock point and is judged):
   lpf_tK_r_kohm, lpf_tK_c1_pf, lpf_tK_c2_pf, lpf_tK_fit_pct   the filter at trim code K = 0..7
                         and the worst error of its three-element fit over 10 kHz..100 MHz, %
   lpf_r_kohm, lpf_c1_pf, lpf_c2_pf   the same at the preset trim (code 0, every unit in)
+  frac_jitter_ps        the fractional runs' worst word: the model's quantization and
+  frac_quant_ps,        nonlinearity (frac_quant_ps, the phase error's rms jitter) and the budget's
+  frac_random_ps        random part at the nearest integer N (frac_random_ps), root sum of squares;
+  frac_quant_eq_ps      the equation's quantization jitter at that word (budget/fracquant.py)
+  frac_spur_dbc         the largest spur 10 kHz..25 MHz, worst word (no line above the floor: the
+                        largest peak's power, a bound, said on stderr)
+  frac_pm_deg           phase margin at each word's lock point (the band and trim of its run)
+  frac_lock_time_us     cold start to the lock point, worst word (a word with no lock point: the
+                        run's length, a lower bound)
+  frac_assertions       the model's assertion failures over the fractional runs
+  ssc_rate_khz, ssc_down_ppm, ssc_up_ppm   the spread spectrum's rate and its least and greatest
+                        1 us frequency against N.F x 50 MHz: of N = 16 and 22 the value nearest its
+                        limit; each N's as ssc_rate_khz_nN, ssc_down_ppm_nN, ssc_up_ppm_nN
+  frac_*_TAG            each word's figures (TAG of FRAC_WORDS): frac_jitter_ps, frac_quant_ps,
+                        frac_random_ps, frac_quant_eq_ps, frac_spur_dbc, frac_pm_deg, frac_bw_mhz,
+                        frac_lock_time_us, frac_delay (the fitted pipeline delay, cycles),
+                        frac_d_min_ps / frac_d_max_ps (DREF - FB in lock), frac_g (the DTC gain,
+                        codes a period, mean over the record), frac_g_span (its spread over the last
+                        quarter), frac_gain_error_pct (against the DTC's step)
   cpu_s                 this bench's own CPU time (its ngspice and Icarus children included)
-and writes lockpoints.csv (band, n, vlock, kvco, icp, trim, bw, pm) and model_params.txt in
-$SIGNOFF_DIR.
+and writes lockpoints.csv (band, n, vlock, kvco, icp, trim, bw, pm), model_params.txt, each
+fractional run's spectrum (frac_TAG_spectrum.csv) and the spread-spectrum profiles (ssc_TAG.csv)
+in $SIGNOFF_DIR.
 A missing model or budget, a failed run or a measurement that can't be made exits non-zero.
 """
 
@@ -99,6 +146,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import blocks  # noqa: E402
+import fracmeas  # noqa: E402
 import loopmath  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -109,6 +157,24 @@ FINE = tuple(round(0.4 + 0.1 * k, 3) for k in range(11))
 FINE_SPAN = 0.2                   # fine points within this of each estimated lock point
 COLD_CYCLES = 1050                # reference cycles of a cold-start run (21 us: past the lock-time
                                   # limit of 20 us, so that a start with no lock counts as over it)
+FRAC_WORDS = (                    # the fractional runs: (tag, N register, F, spread spectrum)
+    ("n20f1", 20, 1, 0),          # near-integer, 20 + 2^-16
+    ("n20f16384", 20, 16384, 0),  # a quarter, 20.25
+    ("n20f32768", 20, 32768, 0),  # a half, 20.5
+    ("n21f58982", 21, 58982, 0),  # near the top, 21.9 (F = round(0.9 x 2^16))
+    ("ssc16", 16, 0, 1),          # spread spectrum on at N.F = 16.0
+    ("ssc22", 22, 0, 1))          # and at 22.0
+FRAC_CYCLES = 10300               # reference cycles of a fractional run (206 us): 2^13 cycles for the
+                                  # spectrum (6.1 kHz bins) after a lock point as late as 42 us (twice
+                                  # the limit), the last 4096 the lock point's two steady envelopes;
+                                  # three periods of the spread spectrum's triangle (95 us at 31.5 kHz)
+                                  # lie inside them
+G_SETTLED = 1.0                   # codes a period: the DTC gain's span over the record's last quarter
+                                  # within which it is called settled (a code of g moves DREF by at
+                                  # most one DTC step at e = 0 and two at e = 1)
+SSC_LIMITS = {"rate": (30e3, 33e3), "down": (-5000.0, -4000.0), "up": (-250.0, 100.0)}
+                                  # the specification's rows (ssc_rate, ssc_down, ssc_up): only to
+                                  # pick the worst of N = 16 and 22, the value nearest its limit
 TUNE_STEPS = 40                   # time steps a period of a tuning run's fastest level (as the ring
                                   # bench's fine deck; the loop bench's search keeps blocks.STEPS)
 JOBS = 5                          # simulations at once at most, each on a worker of the pool: the
@@ -211,12 +277,14 @@ def tuning_parts(env, pool, name, runs):
 
 
 def measure(env, pool):
-    """Every block figure the model needs: a dict. The filter's deck runs beside the all-band
+    """Every block figure the model needs: a dict. The filter's deck and the DTC's runs go beside the all-band
     tuning (a deck a control voltage), the coarse and fine tuning in parts side by side, then the budget's ring analyses and
     the pump tables (one control voltage a deck) all on pool; m["rings"] holds the ring analyses'
     cases and futures (budget_run waits for them), or (None, the error) where their cases or decks
     could not be made."""
     pre_job = pool.submit(blocks.filter_and_preset, env, "lpf")
+    dtc_job = pool.submit(measure_dtc, env)      # beside the filter and the all-band tuning: it
+                                                 # needs no other figure, and the model waits for it
     lv1, waves1 = [], []
     chains = [blocks.all_bands_runs([vc], N_TUNE) for vc in (blocks.V_LO, blocks.V_HI)]
     for runs, (lv, waves) in zip(chains, gather(
@@ -252,7 +320,8 @@ def measure(env, pool):
     t_pump = spicerun.cpu_seconds()
     wide_jobs = [pool.submit(blocks.steady_tables, env, f"pump_period_{vc:g}V", [vc], fb_high=fb_high)
                  for vc in blocks.WIDE_VCS]
-    fine_jobs = [pool.submit(blocks.pump_tables, env, f"pump_{vc:g}V", [vc], fb_high=fb_high)
+    fine_jobs = [pool.submit(blocks.pump_tables, env, f"pump_{vc:g}V", [vc], fb_high=fb_high,
+                             offsets=blocks.OFFSETS_FRAC)
                  for vc in PUMP_VCS]
     wide, wide_retries = {}, 0
     for tables, _, r in gather(wide_jobs):
@@ -268,12 +337,39 @@ def measure(env, pool):
     for vc, (d, q) in fine.items():
         zeros[vc], gains[vc] = blocks.pump_gain(d, q)
     restart = restart_job.result()[f"n{n_restart}"]
+    dtc = dtc_job.result()
     return {"pre": pre, "tune": tune, "targets": targets, "tables": tables, "wide": wide,
-            "restart": restart,
+            "restart": restart, "dtc": dtc,
             "gains": gains, "zeros": zeros, "pump_retries": retries + wide_retries, "seam": seam,
             "fb_high": fb_high, "pump_cpu": t_done - t_pump,
             "levels": len(lv1) + len(lv2) + len(lv3), "vco_start": blocks.vco_start(env, waves1),
             "div_delay": blocks.div_delay(env, waves2 + waves3), "rings": (cases, rings)}
+
+
+def measure_dtc(env):
+    """The DTC at the corner (blocks.dtc.measure_dtc: its delay at each code 0..127 and the
+    sampler's offset, on transistors): {"delay": array of 128 s, "early_offset": s, "why": the
+    reason its delay does not rise where it does not, or None}. BenchError when the measurement
+    is missing; ValueError on a table of the wrong size or with a bad delay."""
+    try:
+        from blocks import dtc as dtcmod
+    except ImportError as error:
+        raise spicerun.BenchError(f"the DTC's measurement (benches/blocks/dtc.py) is missing: "
+                                  f"{error}") from None
+    got = dtcmod.measure_dtc(env)
+    delay = np.asarray(got["delay"], dtype=float)
+    early = float(got["early_offset"])
+    if not math.isfinite(early):
+        raise ValueError(f"the DTC's early_offset is {got['early_offset']!r}")
+    falls = blocks.dtc_falls(delay) if delay.size == blocks.DTC_CODES else []
+    why = None
+    if falls:
+        why = ("measured so on transistors at this corner (the DTC's steps unequal there; the "
+               "model takes the table as measured)")
+        print("model: the DTC's delay does not rise at code(s) " + ", ".join(
+            f"{k} ({x * 1e12:.2f} ps down)" for k, x in falls[:8]), file=sys.stderr)
+    blocks.check_dtc(delay, why)
+    return {"delay": delay, "early_offset": early, "why": why}
 
 
 def write_params(env, m, path):
@@ -281,7 +377,7 @@ def write_params(env, m, path):
     scalars = {"fref": blocks.F_REF, "vdd": env["vdd"], "vpre": pre["vpre"],
                "vpre_lo": pre["vpre_lo"], "r_pre": pre["r_pre"],
                "tau_vpre": pre["tau_vpre"], "vco_start": m["vco_start"], "div_delay": m["div_delay"],
-               "restart_setup": m["restart"]["t_miss"]}
+               "restart_setup": m["restart"]["t_miss"], "dtc_early_offset": m["dtc"]["early_offset"]}
     comments = [f"model parameters from the model bench (benches/model.py), corner {env['corner']}, "
                 f"{env['vdd']:g} V, {env['temp']:g} C",
                 "every figure measured on the transistor blocks in this run (pll_pfdcp as the "
@@ -290,10 +386,16 @@ def write_params(env, m, path):
                 f"runs); cp_q at {', '.join(f'{v:g}' for v in PUMP_VCS)} V over +-3 ns (a cycle "
                 f"an offset), those at {', '.join(f'{v:g}' for v in blocks.WIDE_VCS)} V on to "
                 "+-18 ns (steady offsets, the last of two cycles)"]
-    blocks.write_params(path, comments, scalars, m["tune"], m["tables"], pre["lpf"])
-    back = blocks.read_params(path.read_text())[0]       # the file reads back (Interface 1)
-    if "vpre_lo" not in back or abs(back["vpre_lo"] - scalars["vpre_lo"]) > 1e-8:
+    comments.append("dtc_delay: pll_dtc's delay from REF's 50 % crossing at its input to DREF's at "
+                    "pll_pfdcp's input at each code, measured on transistors at the corner "
+                    "(blocks.dtc.measure_dtc)")
+    blocks.write_params(path, comments, scalars, m["tune"], m["tables"], pre["lpf"],
+                        dtc_delay=m["dtc"]["delay"], dtc_why=m["dtc"]["why"])
+    back = blocks.read_params(path.read_text(), require_dtc=True)   # the file reads back (Interface 1)
+    if "vpre_lo" not in back[0] or abs(back[0]["vpre_lo"] - scalars["vpre_lo"]) > 1e-8:
         raise spicerun.BenchError("model_params.txt: vpre_lo did not read back")
+    if np.max(np.abs(back[4] / m["dtc"]["delay"] - 1)) > 1e-8:       # (nine digits written)
+        raise spicerun.BenchError("model_params.txt: dtc_delay did not read back")
 
 
 def start_cold(env, params, pool):
@@ -342,6 +444,212 @@ def cold_runs(env, sim, params, ns):
             out[n]["lock_time_s"] = COLD_CYCLES / blocks.F_REF
             out[n]["settle_s"] = math.nan
     return out, asserts
+
+
+def word_of(n, f16):
+    """N.F of a word, oscillator periods a reference cycle."""
+    return n + f16 / 65536
+
+
+def start_frac(env, params, pool):
+    """The fractional runs of FRAC_WORDS (model/tb_frac.sv, the model compiled here once, each
+    word a run on pool, soft assertions); returns a callable that waits for them all and gives
+    ({tag: parsed log (fracmeas.parse_frac)}, assertion lines in the words' order), or raises what
+    the compilation or a run raised."""
+    try:
+        sim = blocks.build_model(env, "tb_frac")
+    except (spicerun.BenchError, ValueError) as error:
+        return deferred(error)
+
+    def one(tag, n, f16, ssc):
+        text, errs = blocks.run_model(env, sim, f"frac_{tag}", params,
+                                      {"n": n, "f16": f16, "ssc": ssc, "cycles": FRAC_CYCLES},
+                                      soft=True)
+        return tag, fracmeas.parse_frac(text), [f"{tag}: {e}" for e in errs]
+    jobs = [pool.submit(one, *w) for w in FRAC_WORDS]
+
+    def result():
+        logs, asserts = {}, []
+        for tag, log, errs in gather(jobs):
+            logs[tag] = log
+            asserts += errs
+        return logs, asserts
+    return result
+
+
+def nearest_n_random(per_n, word):
+    """(N, ps): the budget's random jitter at the integer N nearest the word (of two equally near,
+    the larger figure), N within 16..22."""
+    lo, hi = math.floor(word), math.ceil(word)
+    cands = [k for k in {lo, hi} if abs(k - word) <= 0.5 + 1e-12 and k in per_n]
+    if not cands:
+        raise ValueError(f"the budget has no N near {word:g}")
+    best = min(abs(k - word) for k in cands)
+    near = [k for k in cands if abs(abs(k - word) - best) < 1e-9]
+    k = max(near, key=lambda k: (float(per_n[k]), k))
+    return k, float(per_n[k])
+
+
+def frac_lock_loop(m, band, trim, word):
+    """(crossover Hz, phase margin deg, vlock, kvco, icp, (R, C1, C2)) of the linear loop at the
+    word's lock point in the band the run ended on, with the trim code the logic set there
+    (loopmath.crossover_pm, as the integer lock points)."""
+    band, trim = int(band), int(trim)
+    if band not in m["tune"]:
+        raise ValueError(f"band {band} has no tuning points")
+    v, f = m["tune"][band]
+    target = word * blocks.F_REF
+    if not f[0] <= target <= f[-1]:
+        raise ValueError(f"band {band} does not hold {target / 1e6:.3f} MHz between "
+                         f"{v[0]:g} and {v[-1]:g} V")
+    vl, kv = blocks.lock_point(v, f, target)
+    icp = blocks.gain_at(m["gains"], vl)
+    rc = m["pre"]["lpf"][trim]
+    fc, pm = loopmath.crossover_pm(icp, kv, word, *rc, blocks.F_REF)
+    return fc, pm, vl, kv, icp, rc
+
+
+def write_frac_outputs(env, tag, res, ssc):
+    """The run's spectrum (frac_TAG_spectrum.csv: f, L = 10 log10(S / 2) dBc/Hz) and, with the
+    spread spectrum, its 1 us profile (ssc_TAG.csv: t from the lock point, us; ppm) in the run
+    folder, for the plots."""
+    with open(env["dir"] / f"frac_{tag}_spectrum.csv", "w") as fh:
+        fh.write(f"# model, fractional run {tag}: phase error against the ideal clock, Hann window, "
+                 f"{res['cycles']} cycles at 50 MS/s\nf_hz,l_dbc_hz\n")
+        for f, s in zip(res["f"], res["s"]):
+            fh.write(f"{f:.6g},{10 * math.log10(max(s, 1e-300) / 2):.3f}\n")
+    if ssc is not None:
+        with open(env["dir"] / f"ssc_{tag}.csv", "w") as fh:
+            fh.write(f"# model, spread spectrum {tag}: the output frequency over successive 1 us "
+                     f"windows from the lock point, against N.F x 50 MHz\nt_us,ppm\n")
+            for t, p in zip(ssc["t"], ssc["ppm"]):
+                fh.write(f"{t * 1e6:.4f},{p:.2f}\n")
+
+
+def report_frac(failures, env, m, frac_result, budget_result):
+    """Print the fractional runs' figures (module docstring); what fails goes into failures."""
+    try:
+        logs, asserts = frac_result()
+    except (spicerun.BenchError, ValueError) as error:
+        failures.append(f"fractional runs: {error}")
+        return
+    print(f"frac_assertions = {len(asserts)}")
+    for line in asserts[:20]:
+        print(f"model: fractional run assertion: {line}", file=sys.stderr)
+    try:
+        per_n = budget_result()["per_n"]
+    except Exception as error:      # the budget's own failure is reported by report()
+        per_n = None
+        failures.append(f"fractional jitter: no random part from the budget ({error})")
+    from budget import fracquant
+    totals, quants, randoms, spurs, locks, ssc, eqs = {}, {}, {}, {}, {}, {}, {}
+    fine_edge = max(abs(x) for x in blocks.OFFSETS_FRAC if abs(x) <= 1e-9 + 1e-15)
+    for tag, n, f16, on in FRAC_WORDS:
+        log, word = logs[tag], word_of(n, f16)
+        try:
+            res = fracmeas.word_figures(log)
+        except ValueError as error:
+            failures.append(f"fractional run {tag} (N.F = {word:.6f}): {error}")
+            locks[tag] = FRAC_CYCLES / blocks.F_REF
+            print(f"model: fractional run {tag}: no figures ({error}); its lock time is given as "
+                  f"the run's length, {locks[tag] * 1e6:g} us, a lower bound", file=sys.stderr)
+            print(f"frac_lock_time_us_{tag} = {locks[tag] * 1e6:.3f}")
+            continue
+        if res["lock_k"] is None:
+            locks[tag] = FRAC_CYCLES / blocks.F_REF
+            print(f"model: fractional run {tag}: no lock point (DREF - FB never settles inside its "
+                  f"steady envelope with locked high): its lock time is given as the run's length, "
+                  f"{locks[tag] * 1e6:g} us, a lower bound; its figures are those of the run's last "
+                  f"{res['cycles']} cycles", file=sys.stderr)
+        else:
+            locks[tag] = res["lock_time_s"]
+        quant = res["jitter_s"] * 1e12
+        quants[tag], spurs[tag] = quant, res["spur_dbc"]
+        print(f"frac_quant_ps_{tag} = {quant:.4f}")
+        print(f"frac_spur_dbc_{tag} = {res['spur_dbc']:.2f}")
+        print(f"frac_lock_time_us_{tag} = {locks[tag] * 1e6:.3f}")
+        print(f"frac_delay_{tag} = {res['delay']}")
+        print(f"frac_d_min_ps_{tag} = {res['d_min_s'] * 1e12:.2f}")
+        print(f"frac_d_max_ps_{tag} = {res['d_max_s'] * 1e12:.2f}")
+        g_tail = float(np.mean(log["g"][-res["cycles"]:]))
+        g_last = log["g"][-res["cycles"] // 4:]
+        print(f"frac_g_{tag} = {g_tail:.4f}")
+        span = float(np.max(g_last) - np.min(g_last))
+        print(f"frac_g_span_{tag} = {span:.4f}")
+        print(f"model: fractional run {tag}: the DTC gain g (codes a period) every 1024 reference "
+              f"cycles from the release: " + " ".join(f"{x:.2f}" for x in log["g"][::1024])
+              + f"; {'settled' if span <= G_SETTLED else 'not settled'} over the last quarter "
+              f"(span {span:.3f} codes, settled within {G_SETTLED:g})", file=sys.stderr)
+        if max(abs(res["d_min_s"]), abs(res["d_max_s"])) > fine_edge:
+            print(f"model: fractional run {tag}: the detector's offsets in lock reach "
+                  f"{res['d_min_s'] * 1e12:.1f}..{res['d_max_s'] * 1e12:.1f} ps, beyond the pump "
+                  f"tables' fine steps (+-{fine_edge * 1e12:.0f} ps)", file=sys.stderr)
+        try:
+            fc, pm, vl, kv, icp, rc = frac_lock_loop(m, log["band"], log["trim"], word)
+            print(f"frac_pm_deg = {pm:.3f}")
+            print(f"frac_pm_deg_{tag} = {pm:.3f}")
+            print(f"frac_bw_mhz_{tag} = {fc / 1e6:.4f}")
+            eq = fracquant.word_case(word, blocks.F_REF, m["dtc"]["delay"], g_tail, icp, kv, *rc)
+            eqs[tag] = eq["jitter_s"] * 1e12
+            print(f"frac_quant_eq_ps_{tag} = {eqs[tag]:.4f}")
+            print(f"frac_gain_error_pct_{tag} = {eq['eps'] * 100:.3f}")
+            print(f"model: fractional run {tag}: N.F {word:.6f}, band {log['band']:g}, trim "
+                  f"{log['trim']:g}, vlock {vl:.3f} V, Kvco {kv / 1e6:.1f} MHz/V, Icp {icp * 1e6:.2f} "
+                  f"uA, bw {fc / 1e6:.3f} MHz, pm {pm:.2f} deg; DTC step {eq['step'] * 1e12:.2f} ps, "
+                  f"g {g_tail:.3f} against {eq['g_ideal']:.3f} codes a period; pipeline delay "
+                  f"{res['delay']} cycles; spur at {res['spur_hz'] / 1e3:.1f} kHz"
+                  f"{'' if res['spur_is_line'] else ' (no line above the floor: the largest peak)'}",
+                  file=sys.stderr)
+        except ValueError as error:
+            failures.append(f"fractional run {tag}: lock point or equation: {error}")
+        sres = None
+        if on:
+            try:
+                k0 = res["start_k"]
+                sres = fracmeas.ssc_figures(log["phi"][k0:], blocks.F_REF, word * blocks.F_REF)
+                ssc[n] = sres
+                print(f"ssc_rate_khz_n{n} = {sres['rate_hz'] / 1e3:.3f}")
+                print(f"ssc_down_ppm_n{n} = {sres['down_ppm']:.1f}")
+                print(f"ssc_up_ppm_n{n} = {sres['up_ppm']:.1f}")
+            except ValueError as error:
+                failures.append(f"spread spectrum at N = {n}: {error}")
+        write_frac_outputs(env, tag, res, sres)
+        if per_n is not None:
+            try:
+                k, rnd = nearest_n_random(per_n, word)
+                randoms[tag] = rnd
+                totals[tag] = fracmeas.rss(quant, rnd)
+                print(f"frac_random_ps_{tag} = {rnd:.4f}")
+                print(f"frac_jitter_ps_{tag} = {totals[tag]:.4f}")
+            except ValueError as error:
+                failures.append(f"fractional jitter {tag}: {error}")
+    if locks:
+        tag, t = fracmeas.worst(locks, limit_hi=20e-6)
+        print(f"frac_lock_time_us = {t * 1e6:.3f}")
+        print(f"model: fractional lock time worst: {tag}", file=sys.stderr)
+    if totals:
+        tag, j = fracmeas.worst(totals, limit_hi=15.0)
+        print(f"frac_jitter_ps = {j:.4f}")
+        print(f"frac_quant_ps = {quants[tag]:.4f}")
+        print(f"frac_random_ps = {randoms[tag]:.4f}")
+        if tag in eqs:
+            print(f"frac_quant_eq_ps = {eqs[tag]:.4f}")
+        print(f"model: fractional jitter worst: {tag}", file=sys.stderr)
+    if spurs:
+        tag, sp = fracmeas.worst(spurs, limit_hi=-40.0)
+        print(f"frac_spur_dbc = {sp:.2f}")
+        print(f"model: fractional spur worst: {tag}", file=sys.stderr)
+    if ssc:
+        for key, name, scale, unit in (("rate", "ssc_rate_khz", 1e-3, "rate_hz"),
+                                        ("down", "ssc_down_ppm", 1, "down_ppm"),
+                                        ("up", "ssc_up_ppm", 1, "up_ppm")):
+            lo, hi = SSC_LIMITS[key]
+            n, v = fracmeas.worst({k: r[unit] for k, r in ssc.items()}, lo, hi)
+            print(f"{name} = {v * scale:.3f}")
+            print(f"model: {name} worst at N = {n}", file=sys.stderr)
+    missing = [w[0] for w in FRAC_WORDS if w[0] not in totals]
+    if missing:
+        failures.append(f"fractional jitter: no figure for {', '.join(missing)}")
 
 
 def ring_cases(env, pre, tune, targets):
@@ -535,8 +843,10 @@ def run(env, pool, t0, wall):
     params = env["dir"] / "model_params.txt"
     write_params(env, m, params)
     cold = start_cold(env, params, pool)
+    frac = start_frac(env, params, pool)             # beside the cold starts, on the same pool
     budget = pool.submit(budget_run, env, m)         # after the cold starts, on the same pool
     report(failures, cold, budget.result)
+    report_frac(failures, env, m, frac, budget.result)
     print(f"cpu_s = {spicerun.cpu_seconds() - t0:.1f}")
     print(f"model: wall {time.time() - wall:.0f} s", file=sys.stderr)
     if failures:
