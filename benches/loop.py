@@ -74,8 +74,10 @@ vectors for 13 changes nothing (the analysis over the devices' evaluation 1.355 
 PULSE source (which stalled trap at a corner), so sharing their edges through linear sources would
 save some 2 %; KLU for Sparse 1.3 took 3.6 % less on a 600 ns cut of the tt deck (the matrix is a
 tenth of the time); not taken.
-Then two model runs (model/tb_step.sv, in Icarus, with the model parameter file of the blocks
-measured above):
+Then two model runs (model/tb_step.sv with +dtc=1, in Icarus, with the model parameter file of the
+blocks measured above, the DTC's table from blocks.measure_dtc at the corner among them: the model's
+reference is the run's REF, and its detector sees it through pll_dtc_model at code 0, as the
+core's detector sees DREF):
   release  from the preset with the model's divider hold (tb_step with +thold and +trel:
            pll_divhold_model stops the model's divider after its first FB edge while HOLD is
            high and restarts it with the first rising oscillator edge at least restart_setup
@@ -121,9 +123,9 @@ Prints (loop run, transistors, unless the name says model):
   spur_dbc        reference spur of the differential output, from its edge times (cycles 75..125)
   duty_pct        duty cycle of OUTP - OUTN (the same cycles)
   power_mw        mean supply power over the same cycles, everything included
-  dtc_delay_ps    pll_dtc's delay at code 0 in the run (REF to DREF, median over cycles 75..125):
-                  the model of this bench has no DTC, so its reference edges are the run's DREF
-                  and its phase errors are read against REF, as the transistors' are
+  dtc_delay_ps    pll_dtc's delay at code 0 in the run (REF to DREF, median over cycles 75..125);
+                  model_dtc_delay_ps the model's (the measured table's code 0, blocks.measure_dtc
+                  at the corner), and dtc_delay_diff_ps the run's less the model's
   power_BLOCK_mw  the same for each block (dtc, pfdcp, vco, div, bias, buf), each block's VDD pin
                   through a 0 V ammeter of the bench (metered_core; pll_lpf draws nothing from
                   VDD); power_blocks_sum_mw their sum, which is power_mw
@@ -655,21 +657,22 @@ def parse_model_edges(out_text, fbs_text):
 
 # ---------------------------------------------------------------------------------------- the model
 
-def model_params(env, b, n, div_delay):
-    """The model parameter file of this run's blocks (model_params.txt in the run folder): its path."""
+def model_params(env, b, n, div_delay, dtc):
+    """The model parameter file of this run's blocks (model_params.txt in the run folder), with the
+    DTC's table and sampler offset (dtc: blocks.measure_dtc's answer): its path."""
     params = env["dir"] / "model_params.txt"
     pre = b["pre"]
     # tau_vpre 0: VPRE has settled long before the release (the bias wait), as tb_step's run from
     # the preset (+trel) needs; the step's run holds PRE low throughout, where VPRE plays no part
     scalars = {"fref": F_REF, "vdd": env["vdd"], "vpre": pre["vpre"], "vpre_lo": pre["vpre_lo"],
                "r_pre": pre["r_pre"], "tau_vpre": 0.0, "vco_start": b["vco_start"], "div_delay": div_delay,
-               "restart_setup": b["restart"]["t_miss"]}
+               "restart_setup": b["restart"]["t_miss"], "dtc_early_offset": dtc["early_offset"]}
     blocks.write_params(params, [f"model parameters from the loop bench (benches/loop.py), corner "
                                  f"{env['corner']}, {env['vdd']:g} V, {env['temp']:g} C, N {n}, "
                                  "the blocks' transistor runs; tau_vpre 0: VPRE settled before the "
                                  "release"], scalars, {b["code"]: (b["v"], b["f"])},
-                        b["tables"], pre["lpf"])
-    back = blocks.read_params(params.read_text())[0]
+                        b["tables"], pre["lpf"], dtc_delay=dtc["delay"])
+    back = blocks.read_params(params.read_text(), require_dtc=True)[0]
     if "vpre_lo" not in back or abs(back["vpre_lo"] - scalars["vpre_lo"]) > 1e-8:
         raise spicerun.BenchError("model_params.txt: vpre_lo did not read back")
     return params
@@ -685,7 +688,7 @@ def model_run(env, sim, name, params, b, n, wave, t0, tref0, tfb0, cycles, extra
     v1 = v2 - float(np.interp(t0, t, wave["v(xcore.xlpf.nz)"]))
     fbs = env["dir"] / f"{name}_fb.txt"
     args = {"band": b["code"], "n": n, "trim": b["trim"], "v2": f"{v2:.6f}", "v1": f"{v1:.6f}",
-            "tref0": f"{tref0:.6e}", "tfb0": f"{tfb0:.6e}", "cycles": cycles, "fbs": fbs}
+            "tref0": f"{tref0:.6e}", "tfb0": f"{tfb0:.6e}", "cycles": cycles, "fbs": fbs, "dtc": 1}
     args.update({k: f"{v:.6e}" for k, v in (extra or {}).items()})
     out = blocks.run_model(env, sim, name, params, args)
     mref, mfb = parse_model_edges(out, fbs.read_text())
@@ -710,9 +713,8 @@ def release_model_start(t_fb, div_delay, t0=T_START):
 
 def dtc_delay(t, v_dref, vdd, edges):
     """pll_dtc's delay in the run: the median, over the reference edges `edges` (REF's rising
-    crossings), of DREF's first rising crossing after each less the edge (s). The model of this
-    bench has no DTC: its reference edges are the run's DREF (REF's edges this much later), and
-    its phase errors are read against REF as the transistors' are. ValueError where an edge has
+    crossings), of DREF's first rising crossing after each less the edge (s), printed beside the
+    model's (the measured table's code 0, which the model's pll_dtc_model applies). ValueError where an edge has
     no DREF edge within half a period, or the delays spread by more than 3 ps (the code is 0
     throughout: a constant delay)."""
     d_edges = pllmeas.crossings(t, v_dref, vdd / 2, "rise")
@@ -797,6 +799,15 @@ def main():
               f"{points[n]['band']}; the run takes the search deck's", file=sys.stderr)
     f_err = f_vpre[code] / (n * F_REF) - 1
     stage("the trim rule and the pump tables")
+    # the DTC at the corner for the model (its table and sampler offset); a failure here fails the
+    # model's rows, not the transistor run's
+    dtc, dtc_error = None, None
+    try:
+        dtc = blocks.measure_dtc(env)
+    except (spicerun.BenchError, ValueError) as error:
+        dtc_error = str(error)
+        print(f"loop: the DTC's measurement failed: {error}", file=sys.stderr)
+    stage("the DTC's table")
     # the hold cell's setup window in the run's band at VPRE, for the release model
     b["restart"] = blocks.restart_setup(env, vpre, [("run", code, 1 / f_vpre[code])])["run"]
     stage("the hold cell's setup window")
@@ -883,9 +894,13 @@ def main():
     print(f"phase_error_ps = {mean * 1e12:.2f}")
     print(f"lock_time_us = {when * 1e6:.4f}")
     print(f"cycle_slips = {cycle_slips(errors)}")
-    # pll_dtc at code 0 (integer mode): the detector's reference is DREF, a constant delay of REF
+    # pll_dtc at code 0 (integer mode): the detector's reference is DREF, a constant delay of REF;
+    # the model's is the measured table's code 0
     t_dtc = dtc_delay(t, wave["v(xcore.dref)"], vdd, acq[WINDOW[0] - 1:])
     print(f"dtc_delay_ps = {t_dtc * 1e12:.2f}")
+    if dtc is not None:
+        print(f"model_dtc_delay_ps = {dtc['delay'][0] * 1e12:.2f}")
+        print(f"dtc_delay_diff_ps = {(t_dtc - dtc['delay'][0]) * 1e12:.2f}")
 
     # spur, duty, power and the output over cycles 75..125
     t_a, t_b = edges[WINDOW[0]], edges[WINDOW[1]]
@@ -917,7 +932,9 @@ def main():
 
     failures, e_rel, e_mstep = [], None, None
     try:
-        params = model_params(env, b, n, div_delay)
+        if dtc is None:
+            raise ValueError(f"the DTC's measurement failed: {dtc_error}")
+        params = model_params(env, b, n, div_delay, dtc)
         sim = blocks.build_model(env, "tb_step")
     except (spicerun.BenchError, ValueError) as error:
         failures.append(f"model: {error}")
@@ -926,9 +943,8 @@ def main():
         try:
             t0 = resp[0] - T_LEAD
             tfb0 = resp[0] + step_error
-            mref, mfb = model_run(env, sim, "model_step", params, b, n, wave, t0, T_LEAD + t_dtc,
+            mref, mfb = model_run(env, sim, "model_step", params, b, n, wave, t0, T_LEAD,
                                   tfb0 - t0, STEP_CYCLES)
-            mref = mref - t_dtc                      # the model's reference is the run's DREF
             same_edges(mref, resp, "step")
             _, e_mstep = step_response(mref, mfb)
             print(f"model_error_pct = {blocks.model_error_pct(e_mstep, e_step, step_error):.2f}")
@@ -939,9 +955,8 @@ def main():
             k_rel = hold_cycles                      # the release edge's index from REF_FIRST's
             first = refx[refx > t0][0]              # the reference's first edge, as measured
             mref, mfb = model_run(env, sim, "model_release", params, b, n, wave, t0,
-                                  first - t0 + t_dtc, fb0 - t0, k_rel + WINDOW[1] + 1,
+                                  first - t0, fb0 - t0, k_rel + WINDOW[1] + 1,
                                   {"thold": t_hold - t0, "trel": t_mid - t0})
-            mref = mref - t_dtc                      # the model's reference is the run's DREF
             same_edges(mref[k_rel:], edges[:WINDOW[1] + 1], "release")
             _, mk, m_first = first_pairing(mref[k_rel:], mfb)
             print(f"model_first_pairing_k = {mk}")

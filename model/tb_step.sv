@@ -28,6 +28,10 @@
 //   PRE's fall and the trim's change alone, with the divider and the detector wherever the preset
 //   left them (the release before the divider hold).
 //   +fbs=FILE (optional): every FB rising edge's time (s), one a line.
+//   +dtc=1 (optional): the reference reaches the detector through pll_dtc_model at code 0 (the
+//   core's integer mode: DREF = REF + dtc_delay[0], the parameter file's table), as pll_core's
+//   pll_dtc sits between its REF pin and the detector; without it the detector sees the reference
+//   itself. The +out lines' t_ref are the reference's edges (REF) either way.
 // Writes to +out one line per reference edge, "k t_ref t_fb err" (s; err = t_fb - t_ref, the FB
 // edge nearest to the reference edge within half a period; "nan" for t_fb and err without one),
 // and prints MODEL_DONE.
@@ -39,6 +43,8 @@ module tb_step;
   import pll_traj::*;
   logic       ref_clk = 1'b0, en = 1'b0, pre = 1'b0, hold = 1'b0, fb, vco_out, div_ck, pd_en;
   logic       div_stop;
+  logic       dref, early, pd_ref;
+  int         use_dtc = 0;
   logic [4:0] band_l;
   logic [4:0] p_l;     // the modulus M = N
   logic [2:0] tn_l = 3'b000;
@@ -54,7 +60,10 @@ module tb_step;
   real        t_refs[0:99999];
   real        t_fbs [0:199999];
 
-  pll_pfd_model u_pfd (.ref_clk(ref_clk), .fb(fb), .en(pd_en), .pd_d(pd_d), .pd_seq(pd_seq));
+  pll_dtc_model u_dtc (.ref_clk(ref_clk), .code(7'd0), .en(1'b1), .fb(fb), .dref(dref),
+                       .early(early));
+  assign pd_ref = (use_dtc != 0) ? dref : ref_clk;
+  pll_pfd_model u_pfd (.ref_clk(pd_ref), .fb(fb), .en(pd_en), .pd_d(pd_d), .pd_seq(pd_seq));
   pll_cp_model u_cp (
       .pd_d(pd_d), .pd_seq(pd_seq), .vc_ta(vc_ta), .vc_c0(vc_c0), .vc_c1(vc_c1), .vc_l1(vc_l1),
       .vc_c2(vc_c2), .vc_l2(vc_l2), .vc_c3(vc_c3), .vc_l3(vc_l3), .q(q), .q_seq(q_seq)
@@ -118,6 +127,7 @@ module tb_step;
     if (!$value$plusargs("v1=%g", v1)) v1 = v2;
     if (!$value$plusargs("cycles=%d", cycles)) cycles = 200;
     if (!$value$plusargs("fscale=%g", fscale)) fscale = 1.0;
+    if (!$value$plusargs("dtc=%d", use_dtc)) use_dtc = 0;
     load_plusarg();
     if ($value$plusargs("tref0=%g", tref0)) begin
       if (!$value$plusargs("tfb0=%g", tfb0)) need("tfb0=T");

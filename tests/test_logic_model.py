@@ -500,3 +500,35 @@ def test_dtc_model_delay_and_sampler(tmp_path):
     assert _run_dtc(tmp_path, 50e-12, -30)[1] == 0          # not 50 ps before: late
     assert _run_dtc(tmp_path, -50e-12, 30)[1] == 1          # a negative offset: up to 50 ps after
     assert _run_dtc(tmp_path, -50e-12, 70)[1] == 0
+
+
+def test_step_run_through_the_dtc_delays_the_detectors_reference(tmp_path):
+    """+dtc=1: the detector sees the reference through pll_dtc_model at code 0, dtc_delay[0] later.
+    Its FB edges are those of a run without the DTC whose reference starts dtc_delay[0] later (not
+    earlier), and its +out lines keep the reference's own edges."""
+    sim = _compile(tmp_path, "tb_step", ["model/tb_step.sv"])
+    params = tmp_path / "params.txt"
+    d0 = 0.75e-9                                   # a code-0 delay unequal to the file's, so it counts
+    params.write_text("".join(f"dtc_delay 0 {d0:.6e}\n" if line.startswith("dtc_delay 0 ") else line
+                              for line in open(PARAMS).read().splitlines(keepends=True)))
+
+    def run(tag, tref0, extra):
+        out, fbs = tmp_path / f"{tag}.txt", tmp_path / f"{tag}_fb.txt"
+        r = subprocess.run(["vvp", "-n", sim, "+params=" + str(params), "+out=" + str(out),
+                            "+band=12", "+n=19", "+trim=6", "+v2=0.92", "+v1=0.85",
+                            f"+tref0={tref0:.6e}", "+tfb0=2.5e-9", "+cycles=20", "+fbs=" + str(fbs)]
+                           + extra, cwd=tmp_path, capture_output=True, text=True)
+        assert r.returncode == 0 and "MODEL_DONE" in r.stdout, r.stdout
+        refs = np.array([float(line.split()[1]) for line in out.read_text().splitlines()])
+        return refs, np.array([float(x) for x in fbs.read_text().split()])
+
+    ref_d, fb_d = run("dtc", 1.0e-9, ["+dtc=1"])
+    ref_l, fb_l = run("late", 1.0e-9 + d0, [])
+    ref_e, fb_e = run("early", 1.0e-9 - d0 / 2, [])
+    assert ref_d[0] == pytest.approx(1.0e-9, abs=1e-15)       # the reference's own edge
+    n = min(len(fb_d), len(fb_l))
+    assert n >= 18
+    assert np.max(np.abs(fb_d[:n] - fb_l[:n])) < 1e-14
+    assert np.max(np.abs(fb_d[:n] - fb_e[:n])) > 1e-12        # a wrong sign would match this one
+    ref_0, fb_0 = run("plain", 1.0e-9, [])
+    assert np.max(np.abs(fb_0[:n] - fb_d[:n])) > 1e-12        # without +dtc the DTC is not there
