@@ -62,6 +62,8 @@ MODEL_OPTIONS = ".option reltol=1e-3 abstol=1e-12 chgtol=1e-15"   # measure_dtc'
 MAX_STEPS = ("200p", "50p", "20p")
 ROUND1 = (-400e-12, 250e-12, 25e-12)
 ROUND2_STEP = 2e-12
+MODEL_ROUND1 = (-200e-12, 150e-12, 25e-12)   # measure_dtc's sampler rounds (see there)
+MODEL_ROUND2_STEP = 5e-12
 SAVED = ["v(ref)", "v(dref)", "v(fb)", "v(early)", "i(vdtc)"]
 
 
@@ -327,10 +329,11 @@ def sampler_round(env, name, code, dref_delay, offsets, options=OPTIONS):
     return sampler_points(w["time"], w["ref"], w["dref"], w["fb"], w["early"], env["vdd"])
 
 
-def early_offset(env, name, code, dref_delay, options=OPTIONS):
+def early_offset(env, name, code, dref_delay, options=OPTIONS, round1=ROUND1,
+                 round2_step=ROUND2_STEP):
     """The sampler's decision point at code (two rounds, see the module's docstring): (decision
     point, resolution, points) in s."""
-    lo, hi, st = ROUND1
+    lo, hi, st = round1
     first = list(np.arange(lo, hi + st / 2, st))
     o1, e1 = sampler_round(env, f"{name}_r1", code, dref_delay, first, options)
     d1, _ = decision_point(o1, e1)
@@ -339,8 +342,8 @@ def early_offset(env, name, code, dref_delay, options=OPTIONS):
     a, b = max(ones), min(zeros)
     # the second round's source offsets: across the bracketing pair (as measured), ROUND2_STEP apart
     shift = d1 - (first[int(np.argmin(np.abs(np.array(o1) - d1)))])
-    n = int(math.ceil((b - a) / ROUND2_STEP)) + 1
-    second = [a - shift + k * ROUND2_STEP for k in range(n + 1)]
+    n = int(math.ceil((b - a) / round2_step)) + 1
+    second = [a - shift + k * round2_step for k in range(n + 1)]
     second = [float(x) for x in second]
     o2, e2 = sampler_round(env, f"{name}_r2", code, dref_delay, second, options)
     d2, res = decision_point(o1 + o2, e1 + e2)
@@ -354,7 +357,8 @@ def measure_dtc(env, cycles=1, name="dtc", options=MODEL_OPTIONS):
     (the parameter file's dtc_early_offset: EARLY = 1 when FB rises more than this before DREF)."""
     delays = measure_delays(env, name, cycles, fb="low", options=options)
     linearity(delays)                       # monotonic, or it raises
-    point, _, _ = early_offset(env, f"{name}_early0", 0, delays[0], options)
+    point, _, _ = early_offset(env, f"{name}_early0", 0, delays[0], options, MODEL_ROUND1,
+                               MODEL_ROUND2_STEP)
     return {"delay": delays, "early_offset": float(-point)}
 
 
