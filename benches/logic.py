@@ -56,17 +56,22 @@ Runs in Icarus (iverilog -g2012, vvp), one vvp run a case, one after another:
                                    periods of L x N.F, and with the dither off the sum over the
                                    run's whole periods exactly N.F a cycle
     frac_pair                      the DTC code's pipeline with an ideal oscillator at exactly N.F
-                                   (20.25, 21.9, 20 + 2^-16) and an ideal DTC of 25 ps a code, g
-                                   held at Tvco / 25 ps: FB - DREF within one code step over the run
-                                   (the reference edge that meets FB edge k carries code_k), and
+                                   (20.25, 21.9, 20 + 2^-16), an ideal divider with pll_div's one
+                                   cycle of latency and an ideal DTC of 25 ps a code, g held at
+                                   Tvco / 25 ps: FB - DREF within the requantizer's 2 + 240/1024
+                                   code steps over the run (the reference edge that meets FB edge k
+                                   carries code_k), the requantizer's mean (within 1/64 of v over
+                                   256 edges) and range, and
                                    the codes of the edges before or after spread it by ten steps
                                    or more
     frac_cold                      fractional cold start at 20.25: locked within 20 us and held,
                                    the band the search ends on usable at N.F x fref, the moduli
                                    from lock on within N-1..N+2, FB - DREF within two code steps
-                                   plus 10 ps, g within 3 % of Tvco / step within 40 us of lock
-    frac_cal_low, frac_cal_high    the same from a start 30 % under (the slow corner's DTC table,
-                                   35 ps a code) and 30 % over (the fast corner's, 18 ps) Tvco /
+                                   plus 10 ps, g within 2 % of Tvco / step at locked's rise (from
+                                   the reset value 28.0) and within 3 % within 40 us of lock
+    frac_cal_lsb                   the same at the near-integer word 20 + 2^-16
+    frac_cal_low, frac_cal_high    the same from a start 30 % under (the slow corner's DTC table)
+                                   and 30 % over (the fast corner's) Tvco /
                                    step: g within 3 % within 40 us of lock (the tt blocks with that
                                    corner's dtc_delay records: a file written into the run folder)
     frac_override                  the gain override: g held at the written value in lock, then
@@ -133,6 +138,7 @@ CASES = [
     ("frac_cold", ["+case=frac_cold"]),
     ("frac_cal_low", ["+case=frac_cal_low"]),
     ("frac_cal_high", ["+case=frac_cal_high"]),
+    ("frac_cal_lsb", ["+case=frac_cal_lsb"]),
     ("frac_override", ["+case=frac_override"]),
     ("spread_n16", ["+case=spread_n16"]),
     ("spread_n22", ["+case=spread_n22"]),

@@ -101,27 +101,31 @@
 // The fractional-N cases (register 10 bit 0 set; the model's DTC, pll_dtc_model, on the
 // parameter file's dtc_delay table, between the reference and the detector):
 //   frac_mean      a third pll_ctrl (u_frc) on an ideal divider of an ideal oscillator, which reads
-//                  its modulus at each cycle's input count 4: at N.F = 20 + 2^-16, 20.25, 20.5, 21.9,
+//                  its modulus at count M - 1 of each cycle for the next: at N.F = 20 + 2^-16, 20.25, 20.5, 21.9,
 //                  16.0 and 22 + 65535/65536 with the dither on, and 20 + 2^-16 and 20.25 with it
 //                  off: every modulus within N-1..N+2, the first differences within -3..+3, the sum
 //                  of every prefix of L moduli within 2 (+ 2^-16) of L x N.F, and with the dither off
 //                  the sum over the run (whole periods of the modulator) exactly K x N.F.
 //   frac_pair      u_frc on an ideal oscillator at exactly N.F x fref (20.25, 21.9, 20 + 2^-16), the
-//                  gain held by the override at Tvco / 25 ps, and an ideal DTC in the bench (REF +
-//                  150 ps + code x 25 ps, the code at REF's rise): FB - DREF within one code step
-//                  (+ 2 ps) over 2300 edges, which holds only if the reference edge that meets FB
+//                  gain held by the override at Tvco / 25 ps, an ideal divider with pll_div's one
+//                  cycle of latency, and an ideal DTC in the bench (REF + 150 ps + code x 25 ps, the
+//                  code at REF's rise): FB - DREF within the requantizer's 2 + 240/1024 code steps
+//                  (+ 2 ps) over 2300 edges, the code's mean over windows of 256 edges within 1/64
+//                  of v = g (e + 1)'s, each code within 0..127 and within 1 + 120/1024 of its v, which holds only if the reference edge that meets FB
 //                  edge k carries code_k; with the code of the edge before or after it spreads by
 //                  ten steps or more (checked too, so that the check can tell).
 //   frac_cold      cold start at N.F = 20.25 (search mode, dither on): locked within 20 us of the
 //                  release of rst_n and held to 60 us, no cal_fail or lock_lost, the band the search
 //                  (the modulator running) ends on reaches N.F x fref inside 0.3..1.5 V, the moduli
 //                  the divider reads from lock on within N-1..N+2, FB - DREF within two code steps
-//                  plus 10 ps over the last 50 edges, and g (read back) within 3 % of Tvco / step
-//                  from within 40 us of lock to the end.
+//                  plus 10 ps over the last 50 edges, g at locked's rise within 2 % of Tvco / step
+//                  (from the reset value 28.0), and g (read back) within 3 % of it from within
+//                  40 us of lock to the end.
 //   frac_cal_low, frac_cal_high
 //                  the same from a start 30 % under and 30 % over Tvco / step, on the parameter
 //                  files the bench script writes (the tt blocks with the ss and the ff file's DTC
-//                  records: 35 and 18 ps a code).
+//                  records).
+//   frac_cal_lsb   the same at the near-integer word 20 + 2^-16 from the reset value.
 //   frac_override  the override (g 35.5 written, register 10 bit 3): g held at the written value
 //                  over 15 us in lock; then the override off: g within 3 % 30 us later.
 //   spread_n16, spread_n22
@@ -1247,8 +1251,8 @@ module logic_tb;
 
   // ================================================================ the fractional-N cases
   // ---- a third pll_ctrl (u_frc) on an ideal feedback clock: an ideal oscillator of period
-  // frc_tvco (ns) and an ideal divider that reads u_frc's modulus at each cycle's input count 4
-  // (as pll_div_model does); FB high for one oscillator period. frc_m[k] is the modulus of the
+  // frc_tvco (ns) and an ideal divider that reads u_frc's modulus at count M - 1 of each cycle for
+  // the next cycle (as pll_div_model does); FB high for one oscillator period. frc_m[k] is the modulus of the
   // cycle that ends at FB edge k, frc_tf[k] that edge's time (ns).
   localparam int FRC_MAX = 140000;
   logic       frc_we = 1'b0, frc_fb = 1'b0;
@@ -1276,11 +1280,14 @@ module logic_tb;
   endtask
 
   // ncyc FB edges, the first at t_first (ns), the oscillator's period tvco (ns)
+  // (the divider's register: the word read one oscillator period before the edge that ends the
+  // running cycle sets the next cycle, as pll_div_model does)
   task automatic frc_run(input real t_first, input real tvco, input int ncyc);
     real t;
-    int  m;
+    int  m, m_next, m_rd;
     t = t_first;
     m = 20;
+    m_next = 20;
     frc_n = 0;
     for (int k = 0; k < ncyc && k < FRC_MAX; k++) begin
       #(t - $realtime);
@@ -1290,10 +1297,12 @@ module logic_tb;
       frc_n     = k + 1;
       #(tvco);
       frc_fb = 1'b0;
-      #(3.0 * tvco);
-      m = (frc_p === 5'bx) ? -1 : int'(frc_p);
-      if (m < 8) m = 8;         // an illegal modulus is caught by the checks on frc_m
+      #((m_next - 2) * tvco);   // count M - 1 of the cycle that FB edge k began
+      m_rd = (frc_p === 5'bx) ? -1 : int'(frc_p);
+      if (m_rd < 8) m_rd = 8;   // an illegal modulus is caught by the checks on frc_m
+      m = m_next;
       t = t + m * tvco;
+      m_next = m_rd;
     end
   endtask
 
@@ -1357,10 +1366,57 @@ module logic_tb;
     frac_mean("mean_n22", 22, 65535, 1'b1, 65536);
   endtask
 
+  // The requantizer (pll_ctrl_frac's code stage) seen at each FB edge of u_frc: the code the edge
+  // registers and its v = g (e + 1) (in 2^-10 of a code), while rq_on.
+  bit  rq_on = 1'b0;
+  int  rq_n = 0;
+  int  rq_code[0:2999];
+  int  rq_v[0:2999];
+  always @(posedge frc_fb) if (rq_on && rq_n < 3000) begin
+    rq_code[rq_n] = int'(u_frc.u_frac.code_new);
+    rq_v[rq_n]    = int'(u_frc.u_frac.v10);
+    rq_n++;
+  end
+
+  // the code's mean over every window of RQ_W edges equal to v's within 1/64 of a code, each code
+  // within 0..127 and within 1 + 2 x 60/1024 of its v (the carried fraction's range, the dither's
+  // +-60/1024), and the code taking more than one value (the requantizer's dither and carry)
+  localparam int RQ_W = 256;
+  task automatic check_requant(input string tag, input int n0);
+    longint sc, sv;
+    real    worst, dmax, d;
+    int     cmin, cmax, nw;
+    worst = 0.0; dmax = 0.0; cmin = 999; cmax = -999; nw = 0;
+    for (int k = n0; k < rq_n; k++) begin
+      if (rq_code[k] < cmin) cmin = rq_code[k];
+      if (rq_code[k] > cmax) cmax = rq_code[k];
+      d = $abs(rq_code[k] - rq_v[k] / 1024.0);
+      if (d > dmax) dmax = d;
+    end
+    for (int k = n0; k + RQ_W <= rq_n; k += RQ_W / 4) begin
+      sc = 0; sv = 0;
+      for (int i = k; i < k + RQ_W; i++) begin
+        sc += rq_code[i];
+        sv += rq_v[i];
+      end
+      d = $abs(real'(sc) - real'(sv) / 1024.0) / RQ_W;
+      if (d > worst) worst = d;
+      nw++;
+    end
+    check(nw >= 4 && worst <= 1.0 / 64.0, {tag, "_requant_mean"},
+          $sformatf("the code's mean against v's over %0d windows of %0d edges: within %0.5f code (1/64: %0.5f)",
+                    nw, RQ_W, worst, 1.0 / 64.0));
+    check(cmin >= 0 && cmax <= 127 && cmax > cmin && dmax < 1.0 + 120.0 / 1024.0 + 1e-9,
+          {tag, "_requant_range"},
+          $sformatf("codes %0d..%0d, |code - v| up to %0.4f (under 1 + 120/1024 = %0.4f)",
+                    cmin, cmax, dmax, 1.0 + 120.0 / 1024.0));
+  endtask
+
   // The pairing with an ideal oscillator at exactly N.F x fref: DREF_k = REF_k + 150 ps +
   // code_k x 25 ps (an ideal DTC, the code at REF_k's rise), g held by the override at
-  // Tvco / 25 ps; FB edge k the one 0..10 ns after REF_k. d_k = FB_k - DREF_k must stay within one
-  // code step plus 2 ps over the run (the code's rounding, and g's to 1/64); the same with the code
+  // Tvco / 25 ps; FB edge k the one 0..10 ns after REF_k. d_k = FB_k - DREF_k must stay within the
+  // requantizer's span, 2 + 240/1024 code steps, plus 2 ps over the run (its carried fraction
+  // and dither, and g's rounding to 1/64); the same with the code
   // of the reference edge before or after would spread by the error's own steps (printed, and
   // checked to be over ten steps, so that the check can tell).
   task automatic frac_pair(input string tag, input int nn, input int f);
@@ -1383,6 +1439,8 @@ module logic_tb;
     frc_run($realtime + 2.6, tvco, 64);      // the new word into the modulator, its pipeline full
     @(posedge ref_clk);
     kref = 0;
+    rq_n  = 0;
+    rq_on = 1'b1;
     fork
       frc_run($realtime + 2.6, tvco, 2400);
       begin
@@ -1393,6 +1451,8 @@ module logic_tb;
         end
       end
     join
+    rq_on = 1'b0;
+    check_requant(tag, 100);
     // pair FB edge j with the reference edge just before it (0..10 ns)
     dmin = 1e9; dmax = -1e9; pmin = 1e9; pmax = -1e9; qmin = 1e9; qmax = -1e9; npair = 0;
     for (j = 100; j < frc_n - 2; j++) begin
@@ -1410,9 +1470,10 @@ module logic_tb;
       if (d > qmax) qmax = d;
       npair++;
     end
-    check(npair > 2000 && dmax - dmin <= step + 0.002, {tag, "_pairing"},
-          $sformatf("N.F %0.5f, g %0.3f: FB - DREF within %0.1f ps (%0.3f .. %0.3f ns) over %0d edges; one code step %0.0f ps",
-                    nf, g64 / 64.0, (dmax - dmin) * 1e3, dmin, dmax, npair, step * 1e3));
+    check(npair > 2000 && dmax - dmin <= (2.0 + 240.0 / 1024.0) * step + 0.002, {tag, "_pairing"},
+          $sformatf("N.F %0.5f, g %0.3f: FB - DREF within %0.1f ps (%0.3f .. %0.3f ns) over %0d edges; the requantizer's error spans %0.1f ps (2 + 240/1024 steps of %0.0f ps)",
+                    nf, g64 / 64.0, (dmax - dmin) * 1e3, dmin, dmax, npair,
+                    (2.0 + 240.0 / 1024.0) * step * 1e3, step * 1e3));
     check(pmax - pmin > 10.0 * step && qmax - qmin > 10.0 * step, {tag, "_pairing_sensitive"},
           $sformatf("with the code of the reference edge before: %0.1f ps, after: %0.1f ps",
                     (pmax - pmin) * 1e3, (qmax - qmin) * 1e3));
@@ -1474,7 +1535,12 @@ module logic_tb;
 
   real t_lock_rise = -1.0;
   int  lock_rises = 0, lock_falls = 0;
-  always @(posedge locked) begin t_lock_rise = now_s(); lock_rises++; end
+  real g_at_lock = -1.0;
+  always @(posedge locked) begin
+    t_lock_rise = now_s();
+    lock_rises++;
+    g_at_lock = u_top.u_ctrl.u_frac.gain_use / 64.0;
+  end
   always @(negedge locked) if (rst_n === 1'b1) lock_falls++;
 
   // a fractional cold start: lock (locked rises) within 20 us of the release of rst_n and stays,
@@ -1493,7 +1559,7 @@ module logic_tb;
     gt  = 1.0 / fnf / dtc_step();
     if (gstart == -1.0) gstart = 0.7 * gt;   // 30 % low
     if (gstart == -2.0) gstart = 1.3 * gt;   // 30 % high
-    if (gstart == 0.0) gstart = 40.0;        // the register's reset value
+    if (gstart == 0.0) gstart = 28.0;        // the register's reset value
     else begin
       g64 = int'($floor(64.0 * gstart + 0.5));
       write_reg(4'd11, 8'(g64 & 63));
@@ -1532,11 +1598,16 @@ module logic_tb;
     check(conv && t_conv - t_lock_rise <= 40e-6, {tag, "_gain_converged"},
           $sformatf("g %0.3f against Tvco / step %0.3f (%+0.2f %%, start %0.3f), within %0.0f %% from %0.1f us after lock to the end",
                     g, gt, (g / gt - 1.0) * 100.0, gstart, g_tol * 100.0, (t_conv - t_lock_rise) * 1e6));
+    check(g_at_lock > 0.0 && $abs(g_at_lock / gt - 1.0) <= 0.02, {tag, "_gain_at_lock"},
+          $sformatf("g %0.3f at locked's rise against Tvco / step %0.3f (%+0.2f %%, within 2 %%; the preset released %0.2f us before)",
+                    g_at_lock, gt, (g_at_lock / gt - 1.0) * 100.0, (t_lock_rise - t_pre_fall) * 1e6));
     check(sp <= 2.0 * dtc_step() + 10e-12, {tag, "_cancelled"},
           $sformatf("FB - DREF within %0.1f ps over the last 50 edges (two steps + 10 ps: %0.1f)",
                     sp * 1e12, (2.0 * dtc_step() + 10e-12) * 1e12));
     $display("INFO %s lock %0.3f us, gain %0.3f (true %0.3f) converged %0.1f us after lock, FB-DREF spread %0.1f ps",
              tag, (t_lock_rise - t_rel) * 1e6, g, gt, (t_conv - t_lock_rise) * 1e6, sp * 1e12);
+    $display("INFO %s preset released %0.3f us after rst_n, g at locked's rise %0.3f (%+0.2f %% of the true %0.3f)",
+             tag, (t_pre_fall - t_rel) * 1e6, g_at_lock, (g_at_lock / gt - 1.0) * 100.0, gt);
   endtask
 
   // the override: g held at the written value while locked in the fractional mode
@@ -1626,7 +1697,7 @@ module logic_tb;
   task automatic case_regs_frac();
     logic [7:0] d;
     logic [7:0] rst_val[8:15];
-    rst_val = '{8'h00, 8'h00, 8'h04, 8'h00, 8'h28, 8'h2d, 8'h00, 8'h00};
+    rst_val = '{8'h00, 8'h00, 8'h04, 8'h00, 8'h1c, 8'h2d, 8'h00, 8'h00};
     for (int a = 8; a < 16; a++) begin
       if (a == 11) read_reg(4'd12, d);       // GAIN_LO reads the bits a GAIN_HI read took
       read_reg(4'(a), d);
@@ -1730,6 +1801,7 @@ module logic_tb;
     else if (case_name == "frac_cold") frac_cold("frac_cold", 20, 16384, 0.0, 60e-6, 0.03);
     else if (case_name == "frac_cal_low") frac_cold("frac_cal_low", 20, 16384, -1.0, 60e-6, 0.03);
     else if (case_name == "frac_cal_high") frac_cold("frac_cal_high", 20, 16384, -2.0, 60e-6, 0.03);
+    else if (case_name == "frac_cal_lsb") frac_cold("frac_cal_lsb", 20, 1, 0.0, 60e-6, 0.03);
     else if (case_name == "frac_override") case_frac_override();
     else if (case_name == "spread_n16") case_spread(16);
     else if (case_name == "spread_n22") case_spread(22);

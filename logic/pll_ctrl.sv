@@ -220,6 +220,7 @@ module pll_ctrl (
       .ssc_amp    (ssc_amp),
       .locked     (locked),
       .pre        (pre),
+      .track      (state == 3'd5),   // the sequencer's TRACK: the loop released from the preset
       .early      (early),
       .p_out      (p),
       .dtc        (dtc),

@@ -17,43 +17,67 @@
 //   phase error of feedback edge k, in oscillator periods; the dither's telescoped part, at most
 //   2^-17 of a period, is left out of it). M lies in Nint - 1 .. Nint + 2: 14..24 over N = 16..22
 //   with F < 1 and spread on (8..31 is the divider's range).
-//   Pipeline (be exact: the reference edge that meets FB edge k carries code_k). The accumulators
-//   run one step ahead of the modulus and code registers: before FB edge k-1 they hold step k
-//   (r1_k, c1_k, c2_k, c2_{k-1}, Nint_k), and at FB edge k-1 the modulus register takes M_k (the
-//   length of the cycle that ends at FB edge k: the divider reads it from that cycle's count 4)
-//   while the code register takes code_k = round(g (e_k + 1)) from the same step's state, with
-//   sign(e_k) = c2_k (e_k > 0 exactly when c2_k = 1), and the accumulators move on to step k + 1. In lock FB edge k-1 comes 0.2..5 ns after
+//   Pipeline (be exact: the reference edge that meets FB edge k carries code_k). pll_div's P
+//   register takes the word about one oscillator period before each FB rising edge, so a word
+//   launched after FB edge j sets the cycle from FB edge j + 1 to j + 2 (pll_div's header,
+//   model/pll_div_model.sv). The accumulators run two steps ahead of the code register: before
+//   FB edge k-2 they hold step k (r1_k, c1_k, c2_k, c2_{k-1}, Nint_k); at FB edge k-2 the modulus
+//   register takes M_k (the length of the cycle from FB edge k-1 to k, which the divider's register
+//   takes a period before FB edge k-1) and the code's first stage takes code_k from the same
+//   step's state, with e_k's side of its running mean; at FB edge k-1 code_k moves on to the code
+//   register, and the accumulators move on each edge. In lock FB edge k-1 comes 0.2..5 ns after
 //   reference edge k-1 (FB aligns with DREF), so the clk_ref falling edge 10 ns after reference
 //   edge k-1 takes code_k into dtc, which then holds it through reference edge k: DREF edge k is
 //   delayed by code_k steps, and FB edge k, which lands on it, is the edge whose error e_k is.
-//   (The logic bench's case frac_pair checks this with an ideal oscillator.)
-//   DTC code: code = round(g (e + 1)) = (G x E1 + 2^16) >> 17, saturated to 127, G = 64 g
-//   (13 bits) and E1 = (e + 1) in 2^-11 of a period (13 bits, e's 17 fractional bits truncated to
-//   11: at most 128 x 2^-11 = 0.06 code). dtc is 0 in the integer mode, and round(g) (the code of
-//   e = 0) in the fractional mode while pre is high (the preset, the search: FB is not locked to
-//   the reference then, and the code register would be sampled out of step).
+//   (The logic bench's case frac_pair checks this with an ideal oscillator and an ideal divider
+//   with the register's one cycle of latency.)
+//   DTC code: a dithered first-order requantizer of v = g (e + 1): code_k = floor(v_k + rq_{k-1}
+//   + u_k), rq_k = v_k + rq_{k-1} - code_k (the fraction carried, error feedback), u_k = 1/2 +
+//   (8 x L - 60) / 1024 with L the modulator LFSR's bits 8..5 (0..15: a dither of +-60/1024 code
+//   about a rounding's 1/2), saturated to 0..127 (rq cleared when it saturates). v = G x E1 / 2^17
+//   in 2^-10 of a code, G = 64 g (13 bits) and E1 = (e + 1) in 2^-11 of a period (13 bits, e's 17
+//   fractional bits truncated to 11: at most 128 x 2^-11 = 0.06 code). The code's sum over any
+//   run of W edges is v's within rq's range, (-1/2 - 60/1024, 1/2 + 60/1024], so its mean is v's
+//   within 1.12 / W (1/64 over 72 edges or more), and each code is within 1 + 120/1024 of its v:
+//   at a near-integer word the error of round(v), a sawtooth of one step in time with e's slow
+//   ramp (a spur), becomes a high-passed, dithered one (design note on the DTC code's rounding
+//   spur). dtc is 0 in the integer mode, and round(g) (the code of e = 0) in the fractional mode
+//   while pre is high (the preset, the search: FB is not locked to the reference then, and the
+//   code register would be sampled out of step).
 //   Calibration (clk_ref). EARLY (pll_dtc's sampler: FB before DREF) of reference edge k is stable
 //   from DREF edge k + clk-to-q to DREF edge k + 1; the clk_ref falling edge after reference edge
-//   k samples it together with sign(e_k), which dtc's register holds beside code_k until that same
-//   edge. Sign-sign LMS on the next rising edge, while locked in the fractional mode with the
-//   override off: g += mu (EARLY ? -1 : +1) sign(e_k) (too small a g leaves FB late when e is
-//   large), as a comparison of two edges of either sign of e: on each edge whose |e| is 1/4 or
-//   more (big: e >= 1/4 when c2 = 1 and r1 <= 3/4, e <= -1/4 when c2 = 0 and r1 >= 1/4), its EARLY
-//   against that of the last big edge of the other sign; when they differ, g moves up if the edge
-//   with e < 0 was the early one, down if it was the late one; when they agree, g stays. The loop
-//   holds FB - DREF on average at the detector's static offset (tens of ps, pll_pfdcp), which the
-//   sampler (its decision point at 0 in the estimate) sees as one sign whatever e's is once the
-//   residual spread falls under it: the update on each edge alone, g += mu (EARLY ? -1 : +1)
-//   sign(e), then drifts g by that offset's sign and the share of e > 0 (3/8 at F = 1/4: -3 % in
-//   40 us at N.F = 20.25, and with the edges at e = 0 counted, 34.3 codes per period against 39.5
-//   after 40 us from 27.7, in the logic bench's frac_cal_low, model at tt); two edges of opposite
-//   sign that agree carry no sign of the error, and the comparison stands still there. What it
-//   leaves: g stops where the residual of the big edges no longer straddles the offset, about
-//   offset / (Tvco x the spread of e over the big edges). mu = MU_FAST = 1/8 code per period for
-//   CAL_FAST = 1024 reference cycles (20.5 us) after each rise of locked, then MU_FINE = 1/64. g is held to G_MIN..G_MAX (8.0 .. 127.98 codes per
-//   period) and starts from the gain register's value (reset 40.0) at reset, at every restart and
-//   gain register write, and whenever the fractional mode is off. With the override on, g is the
-//   register's value (held). The value in use reads back (pll_ctrl_regs).
+//   k samples it together with the side of e_k against e's running mean (a first-order average
+//   over 32 edges, in 2^-11 of a period with 5 more bits), which dtc's register holds beside code_k
+//   until that same edge. Sign-sign LMS on the next rising edge, in the sequencer's TRACK (from
+//   the release of the preset) in the fractional mode with the override off: g += mu (EARLY ? -1 :
+//   +1) sign(e_k - mean e) (too small a g leaves FB late when e is large), as a comparison of two
+//   edges on either side of the mean: each edge above (below) it is compared with the last unused
+//   edge below (above) it, and both are then used; an edge with no unused partner waits for one.
+//   When their EARLYs differ, g moves up if the edge below the mean was the early one, down if it
+//   was the late one; when they agree, g stays. Against the mean, not 0: at a near-integer word
+//   e stays in (-0.16, 0] but at the second stage's carries (e near +1), and every edge is on one
+//   side or the other of the mean (an edge equal to it is not compared), so g learns at every
+//   word (the carries against the edges between them). The loop holds FB - DREF on average at the
+//   detector's static offset (tens of ps, pll_pfdcp), which the sampler sees as one sign whatever
+//   e's is once the residual spread falls under it: the update on each edge alone would drift g by
+//   that offset's sign and the share of e above the mean; two edges on opposite sides that agree
+//   carry no sign of the error, and the comparison stands still there. What it leaves: g stops
+//   where the residual no longer straddles the offset, about offset / (Tvco x the spread of e).
+//   A gear: mu = MU_COARSE = 1 code per period for the first CAL_COARSE = 128 reference cycles
+//   from the release, then MU_FAST = 1/4 to the rise of locked (the loop is within tens of ps of
+//   phase lock about 1 us after the release, and locked rises about 5.2 us after it), MU_FINE =
+//   1/32 while locked. The first stage's residue r1 starts at 1/2 (reset, and in the integer
+//   mode): at a near-integer word e then swings about its mean by about 1/2 from the start (the
+//   second stage carries every other edge while r1 is near 1/2), where from r1 = 0 it stays in
+//   (-0.16, 0] but for rare carries and g hardly moves (28.8 against 40.0 in 60 us, logic bench's
+//   frac_cal_lsb, model at tt, estimated DTC table). g is held to G_MIN..G_MAX (8.0 .. 127.98 codes per period)
+//   and starts from the gain register's value (reset 28.0: near the middle, in the log sense, of
+//   the 16..46 codes per period that N = 16..22 and the corners' steps of 27 to 56 ps ask) at
+//   reset, at every restart and gain register write, and whenever the fractional mode is off. With
+//   the override on, g is the register's value (held). The value in use reads back
+//   (pll_ctrl_regs). Measured (logic bench, `signoff sim signoff/metxpll.toml logic --corner tt`,
+//   model at tt with the DTC tables of pll_dtc's header): see the logic bench's fractional cases
+//   and the design note on the DTC gain calibration.
 //   Spread spectrum (clk_ref). A triangle, down-spread only: the offset s rises from 0 (the top,
 //   x = N.F) by a step D / H each reference cycle for H = 794 cycles, then falls back to 0 over
 //   the next 794: one period 1588 cycles, 31.49 kHz. D = amp / 10000 x N.F (amp the register, in
@@ -79,8 +103,8 @@
 //     from DREF + clk-to-q, DREF 0.2..5 ns after REF, to the next DREF).
 //   4 rst_n -> fb_clk: its own two-flop reset synchroniser (asynchronous assert, release after two
 //     FB edges), as pll_ctrl_fbcount's.
-//   p (M) leaves from the fb_clk modulus register (FB rise + clk-to-q); the divider reads it from
-//   its cycle's input count 4 (model/pll_div_model.sv).
+//   p (M) leaves from the fb_clk modulus register (FB rise + clk-to-q); the divider's P register
+//   takes it about one oscillator period before the next FB rise (pll_div's header).
 //
 // Ports
 //   clk_ref, rst_n   reference clock, asynchronous active-low reset
@@ -95,6 +119,7 @@
 //   gain_load        one-cycle pulse: g restarts from gain_reg (a gain write, a restart)
 //   ssc_amp[7:0]     spread amplitude in 0.01 % of N.F (register 13, 40..50)
 //   locked, pre      from the lock detector and the sequencer (clk_ref)
+//   track            the sequencer in TRACK (released from the preset, the loop running; clk_ref)
 //   early            pll_dtc's EARLY
 //   p_out[4:0]       the modulus M to P4..P0 (fb_clk register)
 //   dtc[6:0]         the DTC code to D6..D0 (clk_ref falling-edge register)
@@ -105,7 +130,9 @@
 //   Accumulators 17 bits: F's 16 and the dither's LSB below them. X0 and X 22 bits, unsigned (N
 //   up to 22 plus F and the dither, less S: 22.999 x 2^17 < 2^22; at least 16 x 2^17 - S - 1 > 0).
 //   S 14 bits: 0.50 % of 22.999 in 2^-17 is 15073 < 16384. Nint 5 bits, M 5 bits (8..31). G 13
-//   bits, 6 fractional: 1/64 code per period, which moves a code by at most 2/64 at e = +1. The
+//   bits, 6 fractional: 1/64 code per period, which moves a code by at most 2/64 at e = +1. v 19
+//   bits (2^-10 of a code, up to 511), the carried fraction rq 11 bits signed, the requantizer's sum
+//   21 bits signed; e's running mean 18 bits (32 x (e + 1) in 2^-11). The
 //   spread step T 20 bits (amp 6 bits, at most 50, x 541 x NF16 21 bits >> 16 < 2^20), its serial
 //   product 36 bits, the offset accumulator 30 bits (794 T < 2^30), its count 10 bits. L, s1 and W
 //   37 bits each: 22 (X0) + 13 (G) + 2 (mode bits).
@@ -124,6 +151,7 @@ module pll_ctrl_frac (
     input  logic [7:0]  ssc_amp,
     input  logic        locked,
     input  logic        pre,
+    input  logic        track,
     input  logic        early,
     output logic [4:0]  p_out,
     output logic [6:0]  dtc,
@@ -132,11 +160,13 @@ module pll_ctrl_frac (
     output logic        cal_fine
 );
   localparam int           H        = 794;       // half period of the triangle, reference cycles
-  localparam int           CAL_FAST = 1024;      // cycles of the fast step after each lock
-  localparam logic [12:0]  MU_FAST  = 13'd8;     // 1/8 code per period
-  localparam logic [12:0]  MU_FINE  = 13'd1;     // 1/64
+  localparam logic [12:0]  MU_COARSE = 13'd64;   // 1 code per period (the release's first CAL_COARSE cycles)
+  localparam int           CAL_COARSE = 128;
+  localparam logic [12:0]  MU_FAST  = 13'd16;    // 1/4 code per period (then to the rise of locked)
+  localparam logic [12:0]  MU_FINE  = 13'd2;     // 1/32 (once locked)
   localparam logic [12:0]  G_MIN    = 13'd512;   // 8.0 codes per period
   localparam logic [12:0]  G_MAX    = 13'd8191;  // 127.98
+  localparam logic [12:0]  G_RST    = 13'd1792;  // 28.0: the reset value (the register's)
   localparam int           LW       = 37;        // the launched word
 
   // ================================================================ clk_ref domain
@@ -192,20 +222,21 @@ module pll_ctrl_frac (
 
   // ---- calibration of g (sign-sign LMS)
   logic [12:0] g_cal;
-  logic [10:0] cal_cnt;
+  logic [7:0]  cal_cnt;     // reference cycles of the calibration since the release, to 128
   logic        early_q, pair_sgn, pair_act, sgn_q, act_q, big_q, pair_big;
-  logic        pos_early, neg_early, pos_ok, neg_ok;   // the last big edge of each sign: EARLY
+  logic        pos_early, neg_early, pos_ok, neg_ok;   // the last unused edge of each side: EARLY
   logic        upd, up;
   logic [12:0] mu;
   logic [13:0] g_up, g_dn;
 
-  assign cal_run  = frac_on && locked && !gain_ovr_en;
-  assign cal_fine = (cal_cnt >= 11'(CAL_FAST));
-  assign mu       = cal_fine ? MU_FINE : MU_FAST;
+  assign cal_run  = frac_on && track && !pre && !gain_ovr_en;
+  assign cal_fine = locked;
+  assign mu       = cal_fine ? MU_FINE : (cal_cnt[7] ? MU_FAST : MU_COARSE);
   assign g_up     = {1'b0, g_cal} + {1'b0, mu};
   assign g_dn     = {1'b0, g_cal} - {1'b0, mu};
   assign gain_use = gain_ovr_en ? gain_reg : g_cal;
-  // an update when this big edge's EARLY differs from that of the last big edge of the other sign:
+  // (sgn: above e's running mean; big: above or below it, not equal)
+  // an update when this edge's EARLY differs from that of the last unused edge of the other side:
   // up when the edge with e < 0 was early (and so the one with e > 0 late), down the other way
   assign upd = cal_run && pair_act && pair_big && (pair_sgn ? (neg_ok && neg_early != early_q)
                                                             : (pos_ok && pos_early != early_q));
@@ -213,21 +244,28 @@ module pll_ctrl_frac (
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      g_cal     <= 13'd2560; // 40.0 codes per period, the register's reset value
+      g_cal     <= G_RST;
       cal_cnt   <= '0;
       pos_early <= 1'b0;
       neg_early <= 1'b0;
       pos_ok    <= 1'b0;
       neg_ok    <= 1'b0;
     end else begin
-      if (!locked || !frac_on) cal_cnt <= '0;
-      else if (cal_run && !cal_fine) cal_cnt <= cal_cnt + 1'b1;
+      if (!cal_run) cal_cnt <= '0;
+      else if (!cal_cnt[7]) cal_cnt <= cal_cnt + 1'b1;
+      // each edge is compared once: with the last unused edge of the other side of the mean, or
+      // kept as the one its side's next partner meets
       if (gain_load || !frac_on || !cal_run) begin
         pos_ok <= 1'b0;
         neg_ok <= 1'b0;
       end else if (pair_act && pair_big) begin
-        if (pair_sgn) begin pos_early <= early_q; pos_ok <= 1'b1; end
-        else          begin neg_early <= early_q; neg_ok <= 1'b1; end
+        if (pair_sgn) begin
+          if (neg_ok) neg_ok <= 1'b0;
+          else begin pos_early <= early_q; pos_ok <= 1'b1; end
+        end else begin
+          if (pos_ok) pos_ok <= 1'b0;
+          else begin neg_early <= early_q; neg_ok <= 1'b1; end
+        end
       end
       if (gain_load || !frac_on) begin
         g_cal <= gain_reg;
@@ -246,7 +284,8 @@ module pll_ctrl_frac (
   assign xbase = {5'd16 + {1'b0, p_int}, 17'd0}
                + (frac_on ? {5'd0, frac, 1'b0} - {8'd0, ssc_acc[28:15]} : 22'd0);
   logic          phase;
-  logic [6:0]    code_fb;    // fb_clk domain (below)
+  logic [6:0]    code_fb, code_pf;    // fb_clk domain (below)
+  logic          sgn_pf, big_pf;
   logic          sgn_fb, big_fb;
   logic [6:0]    code_mid;
   logic [13:0]   g_round;
@@ -258,7 +297,7 @@ module pll_ctrl_frac (
 
   always_ff @(negedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      launch   <= {5'd20, 17'd0, 13'd2560, 1'b0, 1'b1};
+      launch   <= {5'd20, 17'd0, G_RST, 1'b0, 1'b1};
       phase    <= 1'b0;
       dtc      <= '0;
       sgn_q    <= 1'b0;
@@ -307,8 +346,8 @@ module pll_ctrl_frac (
   // ---- the launched word, taken when two samples agree
   always_ff @(posedge fb_clk or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
-      s1 <= {5'd20, 17'd0, 13'd2560, 1'b0, 1'b1};
-      w  <= {5'd20, 17'd0, 13'd2560, 1'b0, 1'b1};
+      s1 <= {5'd20, 17'd0, G_RST, 1'b0, 1'b1};
+      w  <= {5'd20, 17'd0, G_RST, 1'b0, 1'b1};
     end else begin
       s1 <= launch;
       if (launch == s1) w <= s1;
@@ -336,24 +375,49 @@ module pll_ctrl_frac (
   assign r2n   = sum2[16:0];
   assign c2n   = sum2[17];
 
-  // ---- the code of the step the accumulators hold: round(g (e + 1)), e = c2 - r1 / 2^17
+  // ---- the code of the step the accumulators hold: v = g (e + 1), e = c2 - r1 / 2^17, through
+  // the dithered first-order requantizer: code = floor(v + rq + u), rq the fraction carried
   logic [18:0] e1_17;   // (e + 1) in 2^-17: c2 x 2^17 + 2^17 - r1, 1 .. 2^18
   logic [12:0] e1_11;
   logic [25:0] gprod;
-  logic [8:0]  code_full;
+  logic [18:0] v10;     // v in 2^-10 of a code
+  logic signed [20:0] qy, qs;
+  logic signed [10:0] qu, rq;
   logic [6:0]  code_new;
+  logic signed [10:0] rq_new;
+  logic [17:0] emean;   // e's running mean, (e + 1) in 2^-11 with 5 more bits
+  logic [12:0] emean_i;
+  logic        above, below;
 
-  assign e1_17     = {1'b0, c2, 17'd0} + 19'h20000 - {2'b00, r1};
-  assign e1_11     = e1_17[18:6];
-  assign gprod     = 26'(w_g) * 26'(e1_11);
-  assign code_full = 9'((gprod + 26'h10000) >> 17);
-  assign code_new  = (code_full > 9'd127) ? 7'd127 : code_full[6:0];
+  assign e1_17   = {1'b0, c2, 17'd0} + 19'h20000 - {2'b00, r1};
+  assign e1_11   = e1_17[18:6];
+  assign gprod   = 26'(w_g) * 26'(e1_11);
+  assign v10     = gprod[25:7];
+  assign qu      = 11'sd452 + $signed({7'd0, lfsr[8:5]}) * 11'sd8;     // 1/2 + (-60..+60) / 1024
+  assign qy      = $signed({2'b00, v10}) + rq;                         // v + rq
+  assign qs      = qy + qu;
+  always_comb begin
+    if (qs[20]) begin                      // below 0: code 0, nothing carried
+      code_new = 7'd0;
+      rq_new   = 11'sd0;
+    end else if (qs[19:10] > 10'd127) begin // over 127: saturated, nothing carried
+      code_new = 7'd127;
+      rq_new   = 11'sd0;
+    end else begin
+      code_new = qs[16:10];
+      rq_new   = 11'(qy - $signed({4'd0, qs[16:10], 10'd0}));
+    end
+  end
+  // the side of e's running mean (time constant 32 edges): the calibration's comparison
+  assign emean_i = emean[17:5];
+  assign above   = e1_11 > emean_i;
+  assign below   = e1_11 < emean_i;
 
   always_ff @(posedge fb_clk or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
       lfsr    <= 16'hACE1;
       d_prev  <= 1'b0;
-      r1      <= '0;
+      r1      <= 17'h10000;   // 1/2: e swings about 0 from the start (calibration)
       r2      <= '0;
       c1      <= 1'b0;
       c2      <= 1'b0;
@@ -363,11 +427,16 @@ module pll_ctrl_frac (
       code_fb <= '0;
       sgn_fb  <= 1'b0;
       big_fb  <= 1'b0;
+      code_pf <= '0;
+      sgn_pf  <= 1'b0;
+      big_pf  <= 1'b0;
+      rq      <= '0;
+      emean   <= {13'd2048, 5'd0};
     end else if (!w_frac) begin
       // integer mode: M = 16 + p, the accumulators cleared
       lfsr    <= 16'hACE1;
       d_prev  <= 1'b0;
-      r1      <= '0;
+      r1      <= 17'h10000;   // 1/2: e swings about 0 from the start (calibration)
       r2      <= '0;
       c1      <= 1'b0;
       c2      <= 1'b0;
@@ -377,12 +446,25 @@ module pll_ctrl_frac (
       code_fb <= '0;
       sgn_fb  <= 1'b0;
       big_fb  <= 1'b0;
+      code_pf <= '0;
+      sgn_pf  <= 1'b0;
+      big_pf  <= 1'b0;
+      rq      <= '0;
+      emean   <= {13'd2048, 5'd0};
     end else begin
-      // the modulus and code of the step held (M_k, code_k), then the next step (k + 1)
+      // at FB edge k - 2: the modulus of the step held (M_k, the cycle from FB edge k - 1 to k:
+      // the divider's register takes it a period before FB edge k - 1) and its code into the
+      // code's first stage; at FB edge k - 1 that code moves on to code_fb (to dtc at the next
+      // clk_ref fall); then the next step (k + 1)
       p_out   <= nint_r + {4'd0, c1} + {4'd0, c2} - {4'd0, c2p};
-      code_fb <= code_new;
-      sgn_fb  <= c2;
-      big_fb  <= c2 ? (r1 <= 17'h18000) : (r1 >= 17'h08000);   // |e| >= 1/4
+      code_pf <= code_new;
+      rq      <= rq_new;
+      sgn_pf  <= above;                    // e above its running mean
+      big_pf  <= above || below;           // on either side of it (not equal)
+      emean   <= emean + 18'(e1_11) - 18'(emean_i);
+      code_fb <= code_pf;
+      sgn_fb  <= sgn_pf;
+      big_fb  <= big_pf;
       lfsr    <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
       d_prev  <= w_dith ? lfsr[0] : 1'b0;
       r1      <= r1n;

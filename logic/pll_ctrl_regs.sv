@@ -47,7 +47,7 @@
 //                                                            override)
 //                     [5] fine step         -            read only: the calibration's fine step
 //     11    GAIN_LO   [5:0] G[5:0]          0            the DTC gain G = 64 g (g codes per
-//     12    GAIN_HI   [6:0] G[12:6]         40           oscillator period): a GAIN_LO write stages
+//     12    GAIN_HI   [6:0] G[12:6]         28           oscillator period): a GAIN_LO write stages
 //                                                            its bits, a GAIN_HI write sets G =
 //                                                            {this byte, the staged bits} (the
 //                                                            calibration's start value, and the
@@ -159,7 +159,7 @@ module pll_ctrl_regs (
       spread_on  <= 1'b0;
       dither_on  <= 1'b1;
       gain_ovr_en <= 1'b0;
-      gain_reg   <= 13'd2560;   // 40.0 codes per period
+      gain_reg   <= 13'd1792;   // 28.0 codes per period
       gain_lo_st <= 6'd0;
       ssc_amp    <= 8'd45;
       gain_load  <= 1'b0;

@@ -18,7 +18,7 @@
 //             falling edge of REF (half a cycle after the logic's outputs change) once rst_n is
 //             high; in integer mode (the logic's fractional-mode bit low) p within 16..22 (N <= 22)
 //             and dtc 0
-//   modulus   every modulus the divider reads (at its count 4) inside 8..31 (the divider's range),
+//   modulus   every modulus the divider reads (at its count M - 1, and at HOLD's fall) inside 8..31 (the divider's range),
 //             and inside 16..22 in integer mode, once rst_n is high
 //   edges     while locked, exactly one FB edge per reference cycle (counted between falling REF
 //             edges, so that an FB edge at the REF edge is not split across two counts): no lost
@@ -167,7 +167,7 @@ module pll_top_model (
   pll_divhold_model u_hold (.ckin(vco_out), .fb(fb), .hold(div_hold), .en(en), .ckout(div_ck),
                             .pd_en(pd_en), .stop(div_stop));
 
-  pll_div_model u_div (.ckin(div_ck), .p(p), .cnt0(0), .go(go), .fb(fb), .n_fb(n_fb),
+  pll_div_model u_div (.ckin(div_ck), .p(p), .hold(div_hold), .cnt0(0), .go(go), .fb(fb), .n_fb(n_fb),
                        .m_read(m_read), .n_reads(n_reads));
 
   pll_outbuf_model u_buf (.in(vco_out), .en(en), .outp(outp), .outn(outn));

@@ -85,7 +85,7 @@ module tb_step;
   );
   pll_divhold_model u_hold (.ckin(vco_out), .fb(fb), .hold(hold), .en(en), .ckout(div_ck),
                             .pd_en(pd_en), .stop(div_stop));
-  pll_div_model u_div (.ckin(div_ck), .p(p_l), .cnt0(cnt0), .go(go), .fb(fb), .n_fb(n_fb));
+  pll_div_model u_div (.ckin(div_ck), .p(p_l), .hold(1'b0), .cnt0(cnt0), .go(go), .fb(fb), .n_fb(n_fb));
 
   always @(posedge ref_clk) if (k < 100000) begin t_refs[k] = $realtime * 1e-9; k++; end
   always @(posedge fb) if (nf < 200000) begin t_fbs[nf] = $realtime * 1e-9; nf++; end

@@ -288,7 +288,7 @@ steps VCTRL by charge sharing (pll_lpf's header: +0.13 V for a unit 0.3 V off th
 | 9 | FRAC_HI | [7:0] F[15:8] | 0 | a write sets F = {this byte, the staged low byte}, N.F = N + F / 65536; in search mode it restarts the search |
 | 10 | FMODE | [0] fractional-N, [1] spread spectrum, [2] dither, [3] DTC gain override; read only: [4] calibration running, [5] its fine step | 0, 0, 1, 0 | a write that changes bit 0 in search mode restarts the search |
 | 11 | GAIN_LO | [5:0] G[5:0] | 0 | the DTC gain G = 64 g: a write stages the bits; reads the low bits taken by the last GAIN_HI read (read GAIN_HI, then GAIN_LO) |
-| 12 | GAIN_HI | [6:0] G[12:6] | 40 (g = 40.0) | a write sets G = {this byte, the staged bits}: the calibration's start value (it starts again from it) and the override's value; reads the g in use |
+| 12 | GAIN_HI | [6:0] G[12:6] | 28 (g = 28.0) | a write sets G = {this byte, the staged bits}: the calibration's start value (it starts again from it) and the override's value; reads the g in use |
 | 13 | SSCAMP | [7:0] | 45 (0.45 %) | spread-spectrum depth in 0.01 % of N.F, stored within 40..50 |
 | 14 | DTC | [6:0] | 0 | read only: the DTC code now |
 | 15 | - | - | 0 | reads 0 |

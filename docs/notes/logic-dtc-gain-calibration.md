@@ -35,3 +35,26 @@ big edges' residual no longer straddles the offset, about offset / (Tvco x the s
 those edges): some 1 to 3 % with the tt pump; a sampler whose decision point matches the
 detector's lock point (pll_dtc's dtc_early_offset against pll_pfdcp's static offset) takes it to
 the code's rounding.
+
+## Second pass: the near-integer word, the time to settle, the reset value
+Symptom (model bench at tt with the measured DTC, 35.5 ps a code; the design note on the model's
+first fractional run): at 20 + 2^-16 g never moved from 40 where 28.2 was needed (jitter 35.9 ps,
+spur -29 dBc), and at the other words g settled 1000 to 2000 cycles after locked rose, over the
+lock-time row.
+Cause: only edges with |e| >= 1/4 were compared, and at a near-integer word e stays in (-0.16, 0]
+but for the second stage's rare carries; and the calibration ran only while locked. With the
+comparison moved to e's running mean (every edge on one side of it, each edge used once) the
+near-integer word still hardly moved: from r1 = 0 the carries come every 100 cycles or more in the
+first 40 us (logic bench case frac_cal_lsb, model at tt, estimated table of 25 ps: 28.0 to 28.8
+against 40.0 in 60 us, FB - DREF spread 304 ps). With the measured DTC tables (pll_dtc's header)
+and a fast step of 1/2 from the release, the sampler's measured offset (32 ps at tt) left g 4 to 7 %
+off at lock (frac_cold +4.27 %, frac_cal_low -7.26 %, frac_cal_high +6.80 %, frac_cal_lsb +6.94 %).
+Fix: (1) the comparison against e's running mean (32 edges); (2) r1 starts at 1/2, so that at a
+near-integer word e swings by about 1/2 either side of its mean from the start; (3) the gear runs
+from the release: 1 code per period for 128 reference cycles, 1/4 to the rise of locked, 1/32
+while locked; (4) the reset value 28.0. Logic bench runs of the cases by hand (model at tt; the
+ss / ff DTC records in frac_cal_low / frac_cal_high), g at locked's rise against Tvco / step:
+estimated tables (25 / 35 / 18 ps): frac_cold -1.28 %, frac_cal_low -0.77 %, frac_cal_high
+-0.08 %, frac_cal_lsb +1.25 %; measured tables (39.6 / 56.0 / 26.9 ps): +0.26 %, -1.59 %, -0.01 %,
+-0.98 %; the preset released 5.18 us before locked rose in each. The figures of the committed
+bench run are in the logic bench's cases (frac_*_gain_at_lock, within 2 %).
