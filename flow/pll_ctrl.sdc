@@ -26,10 +26,11 @@
 #   to the host). pstep, an output like the others, takes the same output delay and load.
 #   dtc leaves clk_ref's falling edge, so its output delay leaves it half a period less: 6 ns to
 #   settle before the rising edge that goes through pll_dtc.
-#   p (the modulus to P4..P0) leaves the modulator's register on fb_clk: pll_div takes it from its
-#   cycle's input count 4 (model/pll_div_model.sv; the divider's transistor bench measures the
-#   window), 4 oscillator periods after FB rises, 3.6 ns at 1.1 GHz: p must settle within 3.0 ns of
-#   fb_clk's rise (output delay 17 ns of its 20), and may change at once after it (min 0).
+#   p (the modulus to P4..P0) leaves the modulator's register on fb_clk: pll_div's P register
+#   takes it 0.62 to 1.12 oscillator periods before the next FB rise (pll_div's header, the
+#   divtiming bench), at least (14 - 1.12) periods = 11.7 ns after fb_clk's rise at M = 14 and
+#   1.1 GHz; the constraint stays the tighter one of the earlier count-4 read: p settles within
+#   3.0 ns of fb_clk's rise (output delay 17 ns of its 20), and may change at once after it (min 0).
 #   early (pll_dtc's EARLY) is sampled on clk_ref's falling edge: it is stable from DREF +
 #   clk-to-q (DREF 0.2..5 ns after REF, a kit flip-flop's 0.5 ns) to the next DREF, so its input
 #   delay is 5.5 ns at most and 0.2 ns at least after clk_ref's rise (4.5 ns to the falling edge).

@@ -47,7 +47,8 @@
 //   p[4:0]         the divider's modulus M to pll_core (P4..P0), 8..31: 16 + the N register's p
 //                  (at most 6, N = 22) in integer mode, the modulator's M in the fractional mode;
 //                  it changes only on fb_clk rising edges (pll_ctrl_frac's register), and the
-//                  divider takes it from its cycle's input count 4
+//                  divider's P register takes it about one oscillator period before the next FB
+//                  rise, for the cycle after (one cycle of latency: pll_div's header)
 //   dtc[6:0]       the DTC code to pll_dtc (D6..D0): changes only on clk_ref falling edges; 0 in
 //                  integer mode
 //   early          pll_dtc's EARLY (FB rose before DREF), sampled on clk_ref's falling edge
