@@ -13,6 +13,8 @@
 #                docs/loop-sweep.md (a long run: JOBS=8 by default)
 #   make trim-rule  the loop-gain trim rule's constants re-derived from model bench runs at the
 #                five corners (scripts/trim_rule.py --write; TRIM_RUNS="DIR ..." on runs made)
+#   make divtiming  pll_div's moduli counted and its P register's window (benches/divtiming.py)
+#                at the five corners, two at once (no row: figures for pll_div's header)
 #   make flow    the logic pll_ctrl through the OpenROAD flow on sky130hd (flow/run.sh): routed
 #                layout, slack at the slow and fast corners, route DRC and antenna reports, all
 #                under build/flow; make flow-plot draws docs/plots/pll_ctrl_routed.png from it, and
@@ -23,7 +25,7 @@ CONFIG   := signoff/metxpll.toml
 PYTHON   ?= python3
 STAMP    := build/.setup
 
-.PHONY: trim-rule setup layout layout-plot flow flow-plot gatesim loop ring pfdcp pfdsign pumpsweep vco-factor lpf-leak model loop-sweep standins unit signoff pending test table datasheet plots phase-noise-plot clean
+.PHONY: divtiming trim-rule setup layout layout-plot flow flow-plot gatesim loop ring pfdcp pfdsign pumpsweep vco-factor lpf-leak dtc model loop-sweep standins unit signoff pending test table datasheet plots phase-noise-plot clean
 
 setup: $(STAMP)
 $(STAMP): scripts/setup.sh
@@ -138,6 +140,10 @@ vco-factor: layout
 lpf-leak: setup
 	signoff sim $(CONFIG) lpfleak --corner tt,ss,ff,ss_cold,ff_hot -j 5
 
+# pll_div's moduli and its P window (benches/divtiming.py) at the five corners, two at once.
+divtiming: layout
+	signoff sim $(CONFIG) divtiming --corner tt,ss,ff,ss_cold,ff_hot -j 2
+
 # The loop bench on the behavioural stand-ins of benches/standins.spice (a design aid, not a sign-off).
 standins: setup
 	bash scripts/standin_loop.sh
@@ -190,3 +196,9 @@ phase-noise-plot: setup
 
 clean:
 	rm -rf build
+
+# The reference path's DTC, pll_dtc, at the five corners (benches/dtc.py: the delay at every code,
+# INL and DNL, the sampler's decision point, supply sensitivity, power and the jitter estimate),
+# two corners at a time; each corner's table is build/dtc/spec/dtc/CORNER/dtc_table.txt.
+dtc: setup
+	signoff sim $(CONFIG) dtc --corner tt,ss,ff,ss_cold,ff_hot -j 2 --out build/dtc

@@ -74,8 +74,10 @@ vectors for 13 changes nothing (the analysis over the devices' evaluation 1.355 
 PULSE source (which stalled trap at a corner), so sharing their edges through linear sources would
 save some 2 %; KLU for Sparse 1.3 took 3.6 % less on a 600 ns cut of the tt deck (the matrix is a
 tenth of the time); not taken.
-Then two model runs (model/tb_step.sv, in Icarus, with the model parameter file of the blocks
-measured above):
+Then two model runs (model/tb_step.sv with +dtc=1, in Icarus, with the model parameter file of the
+blocks measured above, the DTC's table from blocks.measure_dtc at the corner among them: the model's
+reference is the run's REF, and its detector sees it through pll_dtc_model at code 0, as the
+core's detector sees DREF):
   release  from the preset with the model's divider hold (tb_step with +thold and +trel:
            pll_divhold_model stops the model's divider after its first FB edge while HOLD is
            high and restarts it with the first rising oscillator edge at least restart_setup
@@ -121,7 +123,10 @@ Prints (loop run, transistors, unless the name says model):
   spur_dbc        reference spur of the differential output, from its edge times (cycles 75..125)
   duty_pct        duty cycle of OUTP - OUTN (the same cycles)
   power_mw        mean supply power over the same cycles, everything included
-  power_BLOCK_mw  the same for each block (pfdcp, vco, div, bias, buf), each block's VDD pin
+  dtc_delay_ps    pll_dtc's delay at code 0 in the run (REF to DREF, median over cycles 75..125);
+                  model_dtc_delay_ps the model's (the measured table's code 0, blocks.measure_dtc
+                  at the corner), and dtc_delay_diff_ps the run's less the model's
+  power_BLOCK_mw  the same for each block (dtc, pfdcp, vco, div, bias, buf), each block's VDD pin
                   through a 0 V ammeter of the bench (metered_core; pll_lpf draws nothing from
                   VDD); power_blocks_sum_mw their sum, which is power_mw
   f_out_mhz       output frequency over the same cycles
@@ -195,14 +200,18 @@ MODEL_MARGIN = 20e-12    # the model's first FB edge must come this long after d
 T_LEAD = 1e-9            # the step model starts this long before the step's first reference edge
 NZ_NODES = ("nz", "nz0", "nz1", "nz2")     # pll_lpf's unit inner nodes (its header)
 # pll_core's blocks on the supply, each measured through a 0 V ammeter of the bench (metered_core)
-METERED = ("xpfdcp", "xvco", "xdiv", "xbias", "xbuf")
+METERED = ("xdtc", "xpfdcp", "xvco", "xdiv", "xbias", "xbuf")
 SAVED = ["v(ref)", "v(fb)", "v(outp)", "v(outn)", "i(vdd)", "v(xcore.vctrl)", "v(xcore.xlpf.nz)",
-         "v(xcore.vco)"] + [f"i(v.xcore.vm_{inst})" for inst in METERED]
+         "v(xcore.vco)", "v(xcore.dref)"] + [f"i(v.xcore.vm_{inst})" for inst in METERED]
 # the deck's net for each of pll_core's ports (core_line)
 PORT_NETS = {"REF": "ref", "EN": "en", "PRE": "pre", "B4": "b4", "B3": "b3", "B2": "b2",
-             "B1": "b1", "B0": "b0", "P3": "p3", "P2": "p2", "P1": "p1", "P0": "p0", "FB": "fb",
+             "B1": "b1", "B0": "b0", "P4": "p4", "P3": "p3", "P2": "p2", "P1": "p1", "P0": "p0", "FB": "fb",
              "OUTP": "outp", "OUTN": "outn", "TN2": "tn2", "TN1": "tn1", "TN0": "tn0",
-             "HOLD": "hold", "PSTEP": "pstep", "VDD": "vdd", "VSS": "0"}
+             "HOLD": "hold", "PSTEP": "pstep", "VDD": "vdd", "VSS": "0",
+             # the DTC's code tied low (integer mode: code 0, a constant delay of the reference);
+             # EARLY into a logic input's capacitance (CEARLY)
+             "D6": "0", "D5": "0", "D4": "0", "D3": "0", "D2": "0", "D1": "0", "D0": "0",
+             "EARLY": "early"}
 
 
 # ---------------------------------------------------------------------------------------- the case
@@ -392,7 +401,7 @@ def core_deck(env, title, code, n, ref_expr, controls, ic, stop, save, max_step,
     TN2..TN0; ic: the .ic line; saved: the vectors kept and written (to save)."""
     vdd = env["vdd"]
     band = "\n".join(f"VB{4 - i} b{4 - i} 0 {vdd * b}" for i, b in enumerate(blocks.band_bits(code)))
-    pset = "\n".join(f"VP{3 - i} p{3 - i} 0 {vdd * b}" for i, b in enumerate(blocks.p_bits(n)))
+    pset = "\n".join(f"VP{4 - i} p{4 - i} 0 {vdd * b}" for i, b in enumerate(blocks.p_bits(n)))
     core, ports = metered_core(env)
     return f"""{title}
 {spicerun.includes(env, parents=("pll_div",))}
@@ -410,6 +419,8 @@ VSTEP pstep 0 0
 * the serializer's load
 CLP outp 0 40f
 CLN outn 0 40f
+* EARLY into a logic input (a kit flip-flop's D) and its wire
+CEARLY early 0 3f
 {ic}
 .control
 set num_threads=1
@@ -646,21 +657,22 @@ def parse_model_edges(out_text, fbs_text):
 
 # ---------------------------------------------------------------------------------------- the model
 
-def model_params(env, b, n, div_delay):
-    """The model parameter file of this run's blocks (model_params.txt in the run folder): its path."""
+def model_params(env, b, n, div_delay, dtc):
+    """The model parameter file of this run's blocks (model_params.txt in the run folder), with the
+    DTC's table and sampler offset (dtc: blocks.measure_dtc's answer): its path."""
     params = env["dir"] / "model_params.txt"
     pre = b["pre"]
     # tau_vpre 0: VPRE has settled long before the release (the bias wait), as tb_step's run from
     # the preset (+trel) needs; the step's run holds PRE low throughout, where VPRE plays no part
     scalars = {"fref": F_REF, "vdd": env["vdd"], "vpre": pre["vpre"], "vpre_lo": pre["vpre_lo"],
                "r_pre": pre["r_pre"], "tau_vpre": 0.0, "vco_start": b["vco_start"], "div_delay": div_delay,
-               "restart_setup": b["restart"]["t_miss"]}
+               "restart_setup": b["restart"]["t_miss"], "dtc_early_offset": dtc["early_offset"]}
     blocks.write_params(params, [f"model parameters from the loop bench (benches/loop.py), corner "
                                  f"{env['corner']}, {env['vdd']:g} V, {env['temp']:g} C, N {n}, "
                                  "the blocks' transistor runs; tau_vpre 0: VPRE settled before the "
                                  "release"], scalars, {b["code"]: (b["v"], b["f"])},
-                        b["tables"], pre["lpf"])
-    back = blocks.read_params(params.read_text())[0]
+                        b["tables"], pre["lpf"], dtc_delay=dtc["delay"])
+    back = blocks.read_params(params.read_text(), require_dtc=True)[0]
     if "vpre_lo" not in back or abs(back["vpre_lo"] - scalars["vpre_lo"]) > 1e-8:
         raise spicerun.BenchError("model_params.txt: vpre_lo did not read back")
     return params
@@ -676,7 +688,7 @@ def model_run(env, sim, name, params, b, n, wave, t0, tref0, tfb0, cycles, extra
     v1 = v2 - float(np.interp(t0, t, wave["v(xcore.xlpf.nz)"]))
     fbs = env["dir"] / f"{name}_fb.txt"
     args = {"band": b["code"], "n": n, "trim": b["trim"], "v2": f"{v2:.6f}", "v1": f"{v1:.6f}",
-            "tref0": f"{tref0:.6e}", "tfb0": f"{tfb0:.6e}", "cycles": cycles, "fbs": fbs}
+            "tref0": f"{tref0:.6e}", "tfb0": f"{tfb0:.6e}", "cycles": cycles, "fbs": fbs, "dtc": 1}
     args.update({k: f"{v:.6e}" for k, v in (extra or {}).items()})
     out = blocks.run_model(env, sim, name, params, args)
     mref, mfb = parse_model_edges(out, fbs.read_text())
@@ -697,6 +709,27 @@ def release_model_start(t_fb, div_delay, t0=T_START):
         raise ValueError(f"release_model_start: the first FB edge at {after[0] * 1e9:.3f} ns comes "
                          "within the divider's delay of the start")
     return t0, float(after[0])
+
+
+def dtc_delay(t, v_dref, vdd, edges):
+    """pll_dtc's delay in the run: the median, over the reference edges `edges` (REF's rising
+    crossings), of DREF's first rising crossing after each less the edge (s), printed beside the
+    model's (the measured table's code 0, which the model's pll_dtc_model applies). ValueError where an edge has
+    no DREF edge within half a period, or the delays spread by more than 3 ps (the code is 0
+    throughout: a constant delay)."""
+    d_edges = pllmeas.crossings(t, v_dref, vdd / 2, "rise")
+    out = []
+    for e in np.asarray(edges, dtype=float):
+        k = np.searchsorted(d_edges, e)
+        if k >= d_edges.size or not d_edges[k] - e < PERIOD / 2:
+            raise ValueError(f"dtc_delay: no DREF edge within half a period of {e:.5e} s")
+        out.append(d_edges[k] - e)
+    if not out:
+        raise ValueError("dtc_delay: no reference edge")
+    if max(out) - min(out) > 3e-12:
+        raise ValueError(f"dtc_delay: the DTC's delay spreads by {(max(out) - min(out)) * 1e12:.2f} "
+                         "ps at a constant code")
+    return float(np.median(out))
 
 
 def same_edges(model_ref, edges, what):
@@ -766,6 +799,15 @@ def main():
               f"{points[n]['band']}; the run takes the search deck's", file=sys.stderr)
     f_err = f_vpre[code] / (n * F_REF) - 1
     stage("the trim rule and the pump tables")
+    # the DTC at the corner for the model (its table and sampler offset); a failure here fails the
+    # model's rows, not the transistor run's
+    dtc, dtc_error = None, None
+    try:
+        dtc = blocks.measure_dtc(env)
+    except (spicerun.BenchError, ValueError) as error:
+        dtc_error = str(error)
+        print(f"loop: the DTC's measurement failed: {error}", file=sys.stderr)
+    stage("the DTC's table")
     # the hold cell's setup window in the run's band at VPRE, for the release model
     b["restart"] = blocks.restart_setup(env, vpre, [("run", code, 1 / f_vpre[code])])["run"]
     stage("the hold cell's setup window")
@@ -852,6 +894,13 @@ def main():
     print(f"phase_error_ps = {mean * 1e12:.2f}")
     print(f"lock_time_us = {when * 1e6:.4f}")
     print(f"cycle_slips = {cycle_slips(errors)}")
+    # pll_dtc at code 0 (integer mode): the detector's reference is DREF, a constant delay of REF;
+    # the model's is the measured table's code 0
+    t_dtc = dtc_delay(t, wave["v(xcore.dref)"], vdd, acq[WINDOW[0] - 1:])
+    print(f"dtc_delay_ps = {t_dtc * 1e12:.2f}")
+    if dtc is not None:
+        print(f"model_dtc_delay_ps = {dtc['delay'][0] * 1e12:.2f}")
+        print(f"dtc_delay_diff_ps = {(t_dtc - dtc['delay'][0]) * 1e12:.2f}")
 
     # spur, duty, power and the output over cycles 75..125
     t_a, t_b = edges[WINDOW[0]], edges[WINDOW[1]]
@@ -883,7 +932,9 @@ def main():
 
     failures, e_rel, e_mstep = [], None, None
     try:
-        params = model_params(env, b, n, div_delay)
+        if dtc is None:
+            raise ValueError(f"the DTC's measurement failed: {dtc_error}")
+        params = model_params(env, b, n, div_delay, dtc)
         sim = blocks.build_model(env, "tb_step")
     except (spicerun.BenchError, ValueError) as error:
         failures.append(f"model: {error}")
@@ -892,8 +943,8 @@ def main():
         try:
             t0 = resp[0] - T_LEAD
             tfb0 = resp[0] + step_error
-            mref, mfb = model_run(env, sim, "model_step", params, b, n, wave, t0, T_LEAD, tfb0 - t0,
-                                  STEP_CYCLES)
+            mref, mfb = model_run(env, sim, "model_step", params, b, n, wave, t0, T_LEAD,
+                                  tfb0 - t0, STEP_CYCLES)
             same_edges(mref, resp, "step")
             _, e_mstep = step_response(mref, mfb)
             print(f"model_error_pct = {blocks.model_error_pct(e_mstep, e_step, step_error):.2f}")
@@ -903,8 +954,8 @@ def main():
             t0, fb0 = release_model_start(fbx, div_delay)
             k_rel = hold_cycles                      # the release edge's index from REF_FIRST's
             first = refx[refx > t0][0]              # the reference's first edge, as measured
-            mref, mfb = model_run(env, sim, "model_release", params, b, n, wave, t0, first - t0,
-                                  fb0 - t0, k_rel + WINDOW[1] + 1,
+            mref, mfb = model_run(env, sim, "model_release", params, b, n, wave, t0,
+                                  first - t0, fb0 - t0, k_rel + WINDOW[1] + 1,
                                   {"thold": t_hold - t0, "trel": t_mid - t0})
             same_edges(mref[k_rel:], edges[:WINDOW[1] + 1], "release")
             _, mk, m_first = first_pairing(mref[k_rel:], mfb)

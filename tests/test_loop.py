@@ -173,16 +173,19 @@ def test_release_controls_switch_only_the_changed_trim_lines():
 
 # ------------------------------------------------------------------ the deck
 
-PORTS = ("REF EN PRE B4 B3 B2 B1 B0 P3 P2 P1 P0 FB OUTP OUTN TN2 TN1 TN0 HOLD PSTEP VDD VSS").split()
+PORTS = ("REF EN PRE B4 B3 B2 B1 B0 P4 P3 P2 P1 P0 FB OUTP OUTN TN2 TN1 TN0 HOLD PSTEP "
+         "D6 D5 D4 D3 D2 D1 D0 EARLY VDD VSS").split()
 
 
 def test_core_line_from_the_ports():
-    assert loop.core_line(PORTS) == ("Xcore ref en pre b4 b3 b2 b1 b0 p3 p2 p1 p0 fb outp outn tn2 "
-                                     "tn1 tn0 hold pstep vdd 0 pll_core")
+    # the DTC's code tied low (integer mode, code 0), EARLY into its load
+    assert loop.core_line(PORTS) == ("Xcore ref en pre b4 b3 b2 b1 b0 p4 p3 p2 p1 p0 fb outp outn tn2 "
+                                     "tn1 tn0 hold pstep 0 0 0 0 0 0 0 early vdd 0 pll_core")
     # the cell's order is followed, whatever it is
-    moved = PORTS[:18] + ["VDD", "PSTEP", "HOLD", "VSS"]
-    assert loop.core_line(moved).endswith("tn0 vdd pstep hold 0 pll_core")
+    moved = PORTS[:19] + PORTS[21:29] + ["VDD", "PSTEP", "HOLD", "VSS"]
+    assert loop.core_line(moved).endswith("tn0 0 0 0 0 0 0 0 early vdd pstep hold 0 pll_core")
     for bad in ([p for p in PORTS if p != "HOLD"], [p for p in PORTS if p != "PSTEP"],
+                [p for p in PORTS if p != "EARLY"], [p for p in PORTS if p != "D3"],
                 PORTS + ["XTRA"], PORTS + ["HOLD"]):
         with pytest.raises(spicerun.BenchError):
             loop.core_line(bad)
@@ -199,12 +202,13 @@ def test_core_deck_saves_what_it_writes(tmp_path, monkeypatch):
     assert "tran 5p 1.000000e-06 0 20p\n" in deck and "uic" not in deck
     assert "VEN en 0 1.8\n" in deck and ".ic v(xcore.vctrl)=0.9" in lines
     assert deck.index("save ") < deck.index("tran 5p") < deck.index("rusage") < deck.index("wrdata s.txt")
-    # band 13 = 01101 and N = 19 (P = 0011)
+    # band 13 = 01101 and N = 19 (P4..P0 = 10011)
     assert [ln for ln in lines if ln.startswith("VB")] == ["VB4 b4 0 0.0", "VB3 b3 0 1.8",
                                                            "VB2 b2 0 1.8", "VB1 b1 0 0.0",
                                                            "VB0 b0 0 1.8"]
-    assert [ln for ln in lines if ln.startswith("VP")] == ["VP3 p3 0 0.0", "VP2 p2 0 0.0",
-                                                           "VP1 p1 0 1.8", "VP0 p0 0 1.8"]
+    assert [ln for ln in lines if ln.startswith("VP")] == ["VP4 p4 0 1.8", "VP3 p3 0 0.0",
+                                                           "VP2 p2 0 0.0", "VP1 p1 0 1.8",
+                                                           "VP0 p0 0 1.8"]
     assert loop.core_line(PORTS) in lines and "RHOLD holds hold 1k" in lines
     # the preset step is tied low, by a source of its own, ahead of the instance
     assert "VSTEP pstep 0 0" in lines
@@ -229,10 +233,10 @@ def test_metered_core(tmp_path):
 
 
 def test_metered_core_refuses_an_unmetered_block(tmp_path, monkeypatch):
-    monkeypatch.setattr(loop, "METERED", ("xpfdcp", "xvco", "xdiv", "xbias"))
+    monkeypatch.setattr(loop, "METERED", ("xdtc", "xpfdcp", "xvco", "xdiv", "xbias"))
     with pytest.raises(loop.spicerun.BenchError):
         loop.metered_core({"dir": tmp_path})
-    monkeypatch.setattr(loop, "METERED", ("xpfdcp", "xvco", "xdiv", "xbias", "xbuf", "xnone"))
+    monkeypatch.setattr(loop, "METERED", ("xdtc", "xpfdcp", "xvco", "xdiv", "xbias", "xbuf", "xnone"))
     with pytest.raises(loop.spicerun.BenchError):
         loop.metered_core({"dir": tmp_path})
 
@@ -427,3 +431,26 @@ def test_output_window_holds_the_first_rising_edge_whole():
     assert got["fall"] == pytest.approx(0.6 * 90e-12, rel=1e-2)
     with pytest.raises(ValueError):
         loop.output_window(t, np.full(t.size, 1.5), np.full(t.size, 0.9), t_a, 50 * period)
+
+
+def test_dtc_delay_from_the_waves():
+    """The DTC's delay at a constant code: DREF's rise after each reference edge, its median; a
+    missing DREF edge, or delays that spread, raise."""
+    vdd, per = 1.8, loop.PERIOD
+    edges = 5e-9 + np.arange(5) * per
+    t = np.arange(0, edges[-1] + per, 2e-12)
+
+    def wave(rises):
+        v = np.zeros_like(t)
+        for r in rises:
+            v += vdd * (np.clip((t - r + 50e-12) / 100e-12, 0, 1)
+                        - np.clip((t - r - per / 2 + 50e-12) / 100e-12, 0, 1))
+        return v
+    assert loop.dtc_delay(t, wave(edges + 765e-12), vdd, edges) == pytest.approx(765e-12, abs=0.05e-12)
+    with pytest.raises(ValueError):
+        loop.dtc_delay(t, wave(edges[:-1] + 765e-12), vdd, edges)
+    with pytest.raises(ValueError):
+        loop.dtc_delay(t, wave(edges + 765e-12 + np.arange(5) * 2e-12), vdd, edges)
+    # DREF before REF (a swapped pair) is no delay: the next DREF edge is a period away
+    with pytest.raises(ValueError):
+        loop.dtc_delay(t, wave(edges - 765e-12), vdd, edges)

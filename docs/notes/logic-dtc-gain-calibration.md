@@ -1,0 +1,60 @@
+# The DTC gain calibration stood off its value
+
+Block: pll_ctrl_frac (logic/pll_ctrl_frac.sv), the sign-sign calibration of g (DTC codes per
+oscillator period) on pll_dtc's EARLY.
+
+Symptom (the logic bench's frac_cold and frac_cal_low cases run by hand on
+tests/cases/model_params_tt.txt itself, the model around the logic at tt, N.F = 20.25, the
+estimated DTC table of 25 ps a code: g's true value Tvco / step = 39.51):
+1. The update on every edge, g += mu (EARLY ? -1 : +1) sign(e), from the register's start 40.0:
+   38.30 after 40 us in lock (-3.06 %), still falling (frac_cold).
+2. The same with the updates alternating between the two signs of e, from 30 % under (27.65):
+   34.27 after 40 us (-13.3 %), FB - DREF spread 98.5 ps (frac_cal_low).
+3. Alternating, on edges with |e| >= 1/4 only: 37.78 within 6 us, then no move at all (-4.4 %).
+
+Cause: the loop holds FB - DREF on average at the detector's static offset (the pump's zero-charge
+offset, +3.5 to +24 ps at 0.9 to 1.2 V in the tt file's pump tables, -130 to +68 ps over the
+corners' tables and control voltages), not at the sampler's decision point (0 in the estimate).
+Once g's residual spread of FB - DREF falls under that offset, EARLY holds one value whatever e's
+sign. Then (1) every update moves g by mu x sign(e), and e > 0 is not half of the edges (3/8 at
+F = 1/4: the share of c2 = 1 is the mean of r1), a drift; (2) the edges with e = 0 exactly (r1 = 0,
+c2 = 0, counted as negative) always saw FB late and pulled g down; (3) at F = 1/4 the error runs a
+pattern of four edges, and the alternation locked onto it, always pairing a positive edge with the
+negative one of e = -1/4 (both late, no information) and never with the one of e = -1/2.
+
+Fix: the update compares two edges of opposite sign: on each edge with |e| >= 1/4, its EARLY
+against that of the last such edge of the other sign; g moves up when the negative one was early
+(the positive one late), down the other way, and not at all when they agree, which is what an
+offset larger than the residual gives. Runs by hand as above: frac_cold from 40.0: 40.00
+(+1.25 %), in lock from 17.81 us; frac_cal_low from 27.65: 38.53 (-2.47 %) 4.2 us after lock, FB -
+DREF within 28.2 ps over the last 50 edges. The bench's own cases (benches/logic.py, commit
+ca94d65: frac_cal_low and frac_cal_high on the tt blocks with the ss and the ff file's DTC tables,
+35 and 18 ps a code): from 19.75 to 28.25 against 28.22 (+0.11 %) within 3.2 us of lock, and from
+71.33 to 55.45 against 54.87 (+1.06 %) within 4.2 us. What it leaves: g stops where the
+big edges' residual no longer straddles the offset, about offset / (Tvco x the spread of e over
+those edges): some 1 to 3 % with the tt pump; a sampler whose decision point matches the
+detector's lock point (pll_dtc's dtc_early_offset against pll_pfdcp's static offset) takes it to
+the code's rounding.
+
+## Second pass: the near-integer word, the time to settle, the reset value
+Symptom (model bench at tt with the measured DTC, 35.5 ps a code; the design note on the model's
+first fractional run): at 20 + 2^-16 g never moved from 40 where 28.2 was needed (jitter 35.9 ps,
+spur -29 dBc), and at the other words g settled 1000 to 2000 cycles after locked rose, over the
+lock-time row.
+Cause: only edges with |e| >= 1/4 were compared, and at a near-integer word e stays in (-0.16, 0]
+but for the second stage's rare carries; and the calibration ran only while locked. With the
+comparison moved to e's running mean (every edge on one side of it, each edge used once) the
+near-integer word still hardly moved: from r1 = 0 the carries come every 100 cycles or more in the
+first 40 us (logic bench case frac_cal_lsb, model at tt, estimated table of 25 ps: 28.0 to 28.8
+against 40.0 in 60 us, FB - DREF spread 304 ps). With the measured DTC tables (pll_dtc's header)
+and a fast step of 1/2 from the release, the sampler's measured offset (32 ps at tt) left g 4 to 7 %
+off at lock (frac_cold +4.27 %, frac_cal_low -7.26 %, frac_cal_high +6.80 %, frac_cal_lsb +6.94 %).
+Fix: (1) the comparison against e's running mean (32 edges); (2) r1 starts at 1/2, so that at a
+near-integer word e swings by about 1/2 either side of its mean from the start; (3) the gear runs
+from the release: 1 code per period for 128 reference cycles, 1/4 to the rise of locked, 1/32
+while locked; (4) the reset value 28.0. Logic bench runs of the cases by hand (model at tt; the
+ss / ff DTC records in frac_cal_low / frac_cal_high), g at locked's rise against Tvco / step:
+estimated tables (25 / 35 / 18 ps): frac_cold -1.28 %, frac_cal_low -0.77 %, frac_cal_high
+-0.08 %, frac_cal_lsb +1.25 %; measured tables (39.6 / 56.0 / 26.9 ps): +0.26 %, -1.59 %, -0.01 %,
+-0.98 %; the preset released 5.18 us before locked rose in each. The figures of the committed
+bench run are in the logic bench's cases (frac_*_gain_at_lock, within 2 %).
