@@ -30,7 +30,18 @@ Figures (each function raises ValueError on an input it can't measure; nothing r
   phase_error     the oscillator's phase against the ideal clock, whose phase at edge k is the
                   cumulative sum of the commanded words up to edge k - D, plus a linear phase
                   a + b k: the integer pipeline delay D (0..MAX_DELAY cycles) and a, b fitted by
-                  least squares (the delay of least rms; on a tie the least delay)
+                  least squares (the delay of least rms; on a tie the least delay). When the word
+                  moves (spread spectrum on), the ideal clock is the loop's linear response to
+                  the commanded profile, not the profile itself: a type-II loop follows a
+                  frequency ramp with a constant phase lag (the ramp over its natural frequency
+                  squared) that flips sign at each corner of the triangle, a square wave of the
+                  triangle's period with the loop's own settling at each corner, which is neither
+                  the modulator's quantization nor a block's nonlinearity (the rows' definitions).
+                  It is fitted with the rest: its regressors are the word's first difference (the
+                  commanded ramp) and that difference through one-pole smoothers of TRACK_TAUS
+                  cycles (the corners' settling), functions of the commanded profile alone, so
+                  that nothing uncorrelated with it (quantization, nonlinearity) is removed; the
+                  rms of the removed part is returned as the tracking error (0 with a constant word)
   spectrum        the one-sided phase spectrum (rad^2/Hz) of the phase error, Hann window,
                   sampled at the reference (50 MS/s): S_k = 2 |X_k|^2 / (fs sum w^2)
   jitter_rms_s    the integrated rms jitter from F_LO to F_HI (10 kHz..25 MHz) at the output
@@ -59,6 +70,9 @@ F_REF = 50e6
 F_LO, F_HI = 1e4, 25e6          # the jitter's and the spurs' band
 MIN_FFT = 2 ** 13               # cycles of a spectrum at least (6.1 kHz bins at 50 MS/s)
 MAX_DELAY = 16                  # the pipeline delays phase_error tries, cycles
+TRACK_TAUS = (2.0, 8.0, 32.0)   # cycles: the smoothers of the commanded ramp (phase_error) that
+                                # span the loop's settling at a triangle's corner (a crossover of
+                                # 1.5 to 3.6 MHz settles in some 5 to 40 reference cycles)
 LOCK_BAND_S = 20e-12            # the integer mode's lock band (pll_lockmon's BAND_S): here the
                                 # steady envelope's margin, half on each side
 LOCK_TAIL = 2048                # cycles of the steady envelope at the run's end (more than a period of
@@ -162,12 +176,35 @@ def lock_point(d, locked, band=LOCK_BAND_S, tail=LOCK_TAIL):
     return found
 
 
-def phase_error(phi, word, max_delay=MAX_DELAY):
+def track_regressors(word, taus=TRACK_TAUS):
+    """The spread spectrum's tracking regressors of a record of words (phase_error): the word's
+    first difference (0 at the first edge) and that difference through a one-pole smoother of
+    each tau in taus (cycles), as the columns of an array (n, 1 + len(taus)); an array of no
+    columns when the word is constant."""
+    word = np.asarray(word, dtype=float)
+    n = word.size
+    dw = np.concatenate([[0.0], np.diff(word)])
+    if not np.any(dw != 0.0):
+        return np.zeros((n, 0))
+    cols = [dw]
+    for tau in taus:
+        a = math.exp(-1.0 / tau)
+        y = np.empty(n)
+        acc = 0.0
+        for i in range(n):
+            acc = a * acc + (1.0 - a) * dw[i]
+            y[i] = acc
+        cols.append(y)
+    return np.column_stack(cols)
+
+
+def phase_error(phi, word, max_delay=MAX_DELAY, with_track=False):
     """(theta, delay): the phase error (cycles) of phi against the ideal clock of the words
     (module docstring), theta[k] for every k of the record (the first max_delay edges included,
-    their ideal phase the sum of the words before them), and the fitted delay. ValueError on
-    unequal or short records, non-finite values, or a step of theta over half a cycle between two
-    edges (an oscillator edge lost or doubled)."""
+    their ideal phase the sum of the words before them), and the fitted delay; with with_track,
+    (theta, delay, track) where track is the rms (cycles) of the fitted tracking of a moving
+    word (0 for a constant one). ValueError on unequal or short records, non-finite values, or a
+    step of theta over half a cycle between two edges (an oscillator edge lost or doubled)."""
     phi = np.asarray(phi, dtype=float)
     word = np.asarray(word, dtype=float)
     if phi.ndim != 1 or phi.size != word.size or phi.size < max_delay + 16:
@@ -178,7 +215,9 @@ def phase_error(phi, word, max_delay=MAX_DELAY):
     n = phi.size
     cum = np.concatenate([[0.0], np.cumsum(word)])       # cum[j] = sum of word[0..j-1]
     kk = np.arange(n, dtype=float)
-    design = np.column_stack([np.ones(n), kk - kk.mean()])
+    base = np.column_stack([np.ones(n), kk - kk.mean()])
+    reg = track_regressors(word)
+    design = np.column_stack([base, reg])
     best = None
     for delay in range(max_delay + 1):
         # ideal phase at edge k: the words of cycles before k - delay (the first edges take the
@@ -188,13 +227,16 @@ def phase_error(phi, word, max_delay=MAX_DELAY):
         r = phi - ideal
         coef, *_ = np.linalg.lstsq(design, r, rcond=None)
         theta = r - design @ coef
+        track = reg @ coef[2:] if reg.shape[1] else np.zeros(n)
         rms = float(np.sqrt(np.mean(theta ** 2)))
         if best is None or rms < best[0] * (1 - 1e-6) - 1e-12:    # (a tie, to rounding: the least)
-            best = (rms, theta, delay)
+            best = (rms, theta, delay, float(np.sqrt(np.mean((track - track.mean()) ** 2))))
     theta = best[1]
     if np.max(np.abs(np.diff(theta))) > 0.5:
         raise ValueError("phase_error: the phase error steps by over half a cycle between two "
                          "edges (an oscillator edge lost or doubled)")
+    if with_track:
+        return theta, best[2], best[3]
     return theta, best[2]
 
 
@@ -293,12 +335,12 @@ def word_figures(log, fref=F_REF, cycles=None):
     sl = tail(n, n if cycles is None else cycles)
     phi = log["phi"][k_lock:][sl]
     word = log["word"][k_lock:][sl]
-    theta, delay = phase_error(phi, word)
+    theta, delay, track = phase_error(phi, word, with_track=True)
     f_out = float(np.mean(word)) * fref
     f, s = spectrum(2 * math.pi * theta, fref)
     dbc, fsp, is_line = largest_spur(f, s)
     d = log["d"][k_lock:]
-    res.update(delay=delay, f_out=f_out, jitter_s=jitter_rms_s(f, s, f_out), spur_dbc=dbc,
+    res.update(delay=delay, f_out=f_out, track_s=track / f_out, jitter_s=jitter_rms_s(f, s, f_out), spur_dbc=dbc,
                spur_hz=fsp, spur_is_line=is_line, d_min_s=float(np.min(d)),
                d_max_s=float(np.max(d)), g_first_lock=float(log["g"][k_lock]),
                g_end=float(log["g"][-1]), f=f, s=s, theta=theta, cycles=int(phi.size))

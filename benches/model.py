@@ -75,9 +75,12 @@ triangle's rate). The random part of the jitter is the budget's at the integer N
 the DTC's step over the codes the word uses, the gain the calibration holds over the record, and
 the linear loop at the word's lock point. The two agree where the DTC's rounding is close to white
 (21.9; the near-integer word, whose gain error makes the figure), not at 1/4 and 1/2, whose rounding
-errors are lines at fref / 4 and fref / 2 that the loop passes little, nor with the spread spectrum,
-whose figure holds the loop's tracking of the triangle (design note on the fractional-N quantization
-jitter, the equation against the model's run).
+errors are lines at fref / 4 and fref / 2 that the loop passes little (design note on the
+fractional-N quantization jitter, the equation against the model's run). With the spread spectrum on,
+the loop's lag behind the commanded triangle (a square wave of its period, the type-II loop's
+constant lag behind a frequency ramp flipping at each corner) is fitted and removed before the
+jitter and the spur (fracmeas.phase_error): it is neither quantization nor a block's nonlinearity,
+and it is printed (frac_track_ps_TAG).
 
 Prints (model; every value of bw_mhz, pm_deg and frac_pm_deg is a lock point and is judged):
   bw_mhz, pm_deg        crossover (MHz) and phase margin (deg) of each lock point, one pair a point,
@@ -124,6 +127,9 @@ Prints (model; every value of bw_mhz, pm_deg and frac_pm_deg is a lock point and
   frac_*_TAG            each word's figures (TAG of FRAC_WORDS): frac_jitter_ps, frac_quant_ps,
                         frac_random_ps, frac_quant_eq_ps, frac_spur_dbc, frac_pm_deg, frac_bw_mhz,
                         frac_lock_time_us, frac_delay (the fitted pipeline delay, cycles),
+                        frac_track_ps (the rms of the loop's fitted lag behind the spread spectrum's
+                        commanded ramps, removed from the phase error before jitter and spur:
+                        fracmeas.phase_error; 0 at a word without spread),
                         frac_d_min_ps / frac_d_max_ps (DREF - FB in lock), frac_g (the DTC gain,
                         codes a period, mean over the record), frac_g_span (its spread over the last
                         quarter), frac_gain_error_pct (against the DTC's step)
@@ -569,6 +575,7 @@ def report_frac(failures, env, m, frac_result, budget_result):
         print(f"frac_spur_dbc_{tag} = {res['spur_dbc']:.2f}")
         print(f"frac_lock_time_us_{tag} = {locks[tag] * 1e6:.3f}")
         print(f"frac_delay_{tag} = {res['delay']}")
+        print(f"frac_track_ps_{tag} = {res['track_s'] * 1e12:.4f}")
         print(f"frac_d_min_ps_{tag} = {res['d_min_s'] * 1e12:.2f}")
         print(f"frac_d_max_ps_{tag} = {res['d_max_s'] * 1e12:.2f}")
         g_tail = float(np.mean(log["g"][-res["cycles"]:]))

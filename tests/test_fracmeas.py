@@ -292,3 +292,47 @@ def test_rss():
     assert fm.rss(3.0, 4.0) == pytest.approx(5.0)
     with pytest.raises(ValueError):
         fm.rss(3.0, math.nan)
+
+
+# ------------------------------------------------------------------ the spread spectrum's tracking
+
+def loop_lag(word, lag_cycles, tau):
+    """A type-II loop's lag behind a commanded frequency ramp, as phase (cycles): lag_cycles x the
+    ramp (the word's first difference, normalised to its step), settling at each corner through a
+    one-pole of tau cycles (a stand-in for the loop's response, not one of phase_error's own
+    smoothers)."""
+    dw = np.concatenate([[0.0], np.diff(word)])
+    step = np.max(np.abs(dw))
+    a = math.exp(-1.0 / tau)
+    out, acc = np.empty(word.size), 0.0
+    for i, x in enumerate(dw / step):
+        acc = a * acc + (1 - a) * x
+        out[i] = lag_cycles * acc
+    return out
+
+
+@pytest.mark.parametrize("lag", [0.007, 0.014])
+def test_spread_tracking_removed_and_white_kept(lag):
+    """A triangle word, the clock lagging its ramps by a square wave of +-lag cycles (the loop's
+    tracking, settling in 5 cycles: between two of the fit's smoothers), plus white phase noise of
+    0.002 cycles rms: the phase error keeps the white noise (within 10 %), and the removed
+    tracking is reported near the square wave's rms (lag, within 15 %): a factor of 2 in either
+    is caught."""
+    rng = np.random.default_rng(11)
+    word = triangle_word(16.0, 0.0045, 794, N)
+    white = 0.002 * rng.standard_normal(N)
+    phi = clock(word, loop_lag(word, lag, 5.0) + white)
+    theta, delay, track = fm.phase_error(phi, word, with_track=True)
+    assert float(np.std(theta)) == pytest.approx(0.002, rel=0.10)
+    assert track == pytest.approx(lag, rel=0.15)
+
+
+def test_constant_word_has_no_tracking_regressors():
+    """A constant word: no tracking columns, the tracking 0, the white noise kept."""
+    rng = np.random.default_rng(5)
+    word = np.full(N, 20.25)
+    white = 0.003 * rng.standard_normal(N)
+    theta, delay, track = fm.phase_error(clock(word, white), word, with_track=True)
+    assert track == 0.0
+    assert fm.track_regressors(word).shape == (N, 0)
+    assert float(np.std(theta)) == pytest.approx(0.003, rel=0.05)
