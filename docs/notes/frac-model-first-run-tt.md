@@ -59,8 +59,17 @@ itself, the pipeline delay fitted); the loop follows the triangle's frequency ra
 that changes sign at each corner (a type-II loop's error to a frequency ramp is the ramp rate over
 its natural frequency squared), a square wave of the triangle's period in the phase error.
 
-What it means: this is the loop's tracking of the triangle, not quantization; the figures count it
-as the measurement defines them (rows frac_jitter and frac_spur, worst of the bench's words).
+What it means: this is the loop's tracking of the triangle, not quantization; the figures of this
+run count it, as the measurement then defined them (rows frac_jitter and frac_spur, worst of the
+bench's words).
+
+Fix (the measurement, after this run): the rows count the modulator's quantization and the
+blocks' nonlinearity, so with the spread spectrum on the ideal clock is the loop's linear response
+to the commanded profile: the lag is fitted on regressors of the commanded ramp alone (its first
+difference, and that through one-pole smoothers of 2, 8 and 32 cycles for the corners' settling)
+and removed before jitter and spur, and its rms is printed (frac_track_ps_TAG;
+benches/fracmeas.py, phase_error; its test: a known lag and white noise, the white kept within
+10 %).
 
 ## 4. The bench's CPU
 
