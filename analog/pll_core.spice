@@ -5,7 +5,7 @@
 * the leaf cells.
 *
 *  REF --> pll_dtc --DREF--> pll_pfdcp --VCTRL--+--> pll_vco --VCO--+--> pll_outbuf --> OUTP, OUTN
-*   D6..D0 -^   |  EARLY        ^    ^ EN: DEN   pll_lpf             |
+*   D6..D0 -^   |  EARLY        ^    ^ EN: PDEN  pll_lpf             |
 *   FB ---------+---------------'                                    |
 *   ^       |          (PRE ties VCTRL to VPRE)    |
 *   |       '---- DEN ----.                        |
@@ -14,16 +14,20 @@
 *  x step (code D6..D0, 0 the least delay), into pll_pfdcp's REF; its sampler (a kit flip-flop
 *  clocked by DREF, data FB) gives EARLY for the logic's gain calibration. FB, the port, stays
 *  pll_div's output, before any delay.
+*  pll_pden: the detector's enable (PDEN, pll_pfdcp's EN) is pll_divhold's DEN let through only
+*  from DREF's first falling edge after HOLD's fall, so that the release edge, which reaches the
+*  detector through pll_dtc after HOLD's fall, is seen with the detector held (pll_pden's header).
 *  pll_pfdcp: the phase detector and the charge-transfer pump in one leaf (its gate lines UP, UPB,
 *  DN, DNB are internal nets).
 *  pll_bias: VPRE (control-voltage preset) to pll_lpf, VBN (tail bias) to pll_outbuf; PSTEP lowers
 *  VPRE to VPRE_LO for the logic's loop-gain count.
 *  pll_lpf: the loop filter, its resistor trimmed by TN2..TN0.
 *  pll_div's hold cell (pll_divhold, in the divider's clock path): while HOLD is high it stops the
-*  divider's clock just after an FB rising edge and holds the detector reset (DEN, pll_pfdcp's
-*  EN, low); when HOLD falls the clock restarts with the oscillator's next whole pulse and DEN
-*  rises, so the first FB edge after the release comes N oscillator periods later and the
-*  detector pairs it with the next reference edge (the release in phase: pll_divhold's header).
+*  divider's clock just after an FB rising edge and holds the detector reset (DEN low, and so
+*  pll_pden's PDEN, pll_pfdcp's EN); when HOLD falls the clock restarts with the oscillator's next
+*  whole pulse and DEN rises (PDEN on DREF's next falling edge), so the first FB edge after the
+*  release comes N oscillator periods later and the detector pairs it with the next reference
+*  edge (the release in phase: pll_divhold's header).
 *
 * Ports: REF          50 MHz reference, full-swing CMOS, from the chip's reference buffer, into
 *                     pll_dtc
@@ -62,7 +66,8 @@
 *
 .subckt pll_core REF EN PRE B4 B3 B2 B1 B0 P4 P3 P2 P1 P0 FB OUTP OUTN TN2 TN1 TN0 HOLD PSTEP D6 D5 D4 D3 D2 D1 D0 EARLY VDD VSS
 Xdtc REF D6 D5 D4 D3 D2 D1 D0 EN FB DREF EARLY VDD VSS pll_dtc
-Xpfdcp DREF FB DEN VCTRL VDD VSS pll_pfdcp
+Xpden DEN DREF HOLD PDEN VDD VSS pll_pden
+Xpfdcp DREF FB PDEN VCTRL VDD VSS pll_pfdcp
 Xlpf VCTRL PRE VPRE TN2 TN1 TN0 VSS pll_lpf
 Xvco VCTRL B4 B3 B2 B1 B0 EN VCO VDD VSS pll_vco
 Xdiv VCO P4 P3 P2 P1 P0 FB HOLD EN DEN VDD VSS pll_div

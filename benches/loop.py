@@ -200,7 +200,7 @@ MODEL_MARGIN = 20e-12    # the model's first FB edge must come this long after d
 T_LEAD = 1e-9            # the step model starts this long before the step's first reference edge
 NZ_NODES = ("nz", "nz0", "nz1", "nz2")     # pll_lpf's unit inner nodes (its header)
 # pll_core's blocks on the supply, each measured through a 0 V ammeter of the bench (metered_core)
-METERED = ("xdtc", "xpfdcp", "xvco", "xdiv", "xbias", "xbuf")
+METERED = ("xdtc", "xpden", "xpfdcp", "xvco", "xdiv", "xbias", "xbuf")
 SAVED = ["v(ref)", "v(fb)", "v(outp)", "v(outn)", "i(vdd)", "v(xcore.vctrl)", "v(xcore.xlpf.nz)",
          "v(xcore.vco)", "v(xcore.dref)"] + [f"i(v.xcore.vm_{inst})" for inst in METERED]
 # the deck's net for each of pll_core's ports (core_line)

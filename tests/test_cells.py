@@ -42,9 +42,12 @@ def test_pll_core_instantiates_pll_pfdcp():
     body = [ln for ln in core.splitlines() if ln.strip() and not ln.startswith("*")]
     assert subckt_ports((ROOT / "analog" / "pll_pfdcp.spice").read_text(), "pll_pfdcp") == \
         ["REF", "FB", "EN", "VCTRL", "VDD", "VSS"]
-    # the detector's enable comes from the divider's hold cell (DEN)
+    # the detector's enable is the divider's hold cell's DEN retimed to DREF's falling edge after
+    # HOLD's fall (pll_pden: PDEN)
     assert [ln for ln in body if ln.split()[-1].startswith(("pll_pfd", "pll_cp"))] == \
-        ["Xpfdcp DREF FB DEN VCTRL VDD VSS pll_pfdcp"]
+        ["Xpfdcp DREF FB PDEN VCTRL VDD VSS pll_pfdcp"]
+    assert [ln for ln in body if ln.split()[-1] == "pll_pden"] == \
+        ["Xpden DEN DREF HOLD PDEN VDD VSS pll_pden"]
     caps = sorted(ln for ln in body if ln.startswith("C"))
     assert caps == ["Cw_den DEN VSS 5f", "Cw_dref DREF VSS 5f", "Cw_vco VCO VSS 5f",
                     "Cw_vctrl VCTRL VSS 10f"]

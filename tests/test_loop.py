@@ -233,10 +233,10 @@ def test_metered_core(tmp_path):
 
 
 def test_metered_core_refuses_an_unmetered_block(tmp_path, monkeypatch):
-    monkeypatch.setattr(loop, "METERED", ("xdtc", "xpfdcp", "xvco", "xdiv", "xbias"))
+    monkeypatch.setattr(loop, "METERED", ("xdtc", "xpden", "xpfdcp", "xvco", "xdiv", "xbias"))
     with pytest.raises(loop.spicerun.BenchError):
         loop.metered_core({"dir": tmp_path})
-    monkeypatch.setattr(loop, "METERED", ("xdtc", "xpfdcp", "xvco", "xdiv", "xbias", "xbuf", "xnone"))
+    monkeypatch.setattr(loop, "METERED", ("xdtc", "xpden", "xpfdcp", "xvco", "xdiv", "xbias", "xbuf", "xnone"))
     with pytest.raises(loop.spicerun.BenchError):
         loop.metered_core({"dir": tmp_path})
 

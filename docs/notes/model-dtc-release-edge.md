@@ -28,3 +28,19 @@ after it, the detector then waited a whole cycle and missed the first FB edge, f
 integer cases, 0 failures). The transistor core needs the equivalent: the detector released from
 its hold by the delayed reference (DREF) rather than by HOLD's fall alone; until pll_core has it, the
 model's release is the retimed one, which the logic bench's release checks now assume.
+
+## The transistor core: pll_pden
+
+Fix (pll_core): a new leaf, pll_pden (kit standard cells: an inverter, a falling-edge flip-flop
+with reset, an AND), between pll_divhold's DEN and pll_pfdcp's EN: while HOLD is high its flop is
+reset and the detector held; after HOLD falls the flop sets on DREF's next falling edge, half a
+reference period after the release edge's DREF rise and half a period before the next one's, and
+from then the detector's enable is DEN. So the release edge is seen held whatever the DTC's delay
+(0.8 to 1.4 ns at code 0 over the corners, a few ns at the fractional mode's codes) and HOLD's
+clock-to-output. A scratch deck of the cell alone (tt, DREF a 50 MHz clock with 150 ps edges, HOLD
+falling 0.3 ns after a reference edge and 0.7 ns before that edge's DREF rise) gave PDEN's fall
+5.3 ns (HOLD's rise at 5.15 ns) and its rise at 51.36 ns, 0.36 ns after the falling edge of DREF
+that followed HOLD's fall at 40.3 ns; the DREF rise at 41 ns passed with the detector held. The
+model's retiming (above) enables the detector just after the release edge's DREF instead of at
+DREF's fall: both leave that edge unseen and enable the detector some 9 ns or more before the
+first FB edge, so the pairing is the same.
