@@ -41,7 +41,7 @@ jitter figures are estimates, not noise simulations.
         pll_bias feeds the buffer's tail and the preset;  pll_ctrl (logic) sets B, P, EN, PRE, TN, HOLD, PSTEP, D
 ```
 
-`analog/pll_core.spice` wires the analog blocks; pll_ctrl (`logic/`) drives its digital inputs.
+`analog/pll_core.spice` wires the analog blocks; pll_ctrl (`logic/`) drives its digital inputs. Between pll_divhold's detector enable and pll_pfdcp's EN sits pll_pden (kit standard cells): after the release it lets the enable through only from the delayed reference's next falling edge, so that the release's reference edge, which reaches the detector through pll_dtc after HOLD falls, is seen with the detector held.
 
 ## Pins
 
