@@ -26,3 +26,13 @@ Transmission gates of 0.84 um nfet and pfet: -4.8 / -1.4 / +13.7 ps at codes 32 
 C0: every gate's R-side junctions stay on R, so t0 rose (1061 ps at tt, from 712) and the range
 with it (5.0 ns at tt, 3.4 ns at ff). The DTC bench's tables at the corners are in the cell's
 header.
+
+## What was left at ss, and why
+The DTC bench on the 0.84 um gates (one cycle a code, 0..127) still gave an INL whose smooth part
+(a cubic fit) was 22.3 ps at ss against 7.6 ps at tt and ff. In that run each code followed the
+one below it by one cycle, and the ramp's reset (N1 of 1.0 um) did not bring R back to VSS within
+REF's low half at ss (design note on the ramp's reset): the residue grows with the code's
+capacitance, so it bent the table as a smooth function of the code. With N1 of 2.5 um (commit
+d264427) the same bench gave 4.47 ps at ss (`signoff sim signoff/metxpll.toml dtc --corner tt,ss
+-j 2 --out build/dtc2`; |INL| 5.89 ps, 0.105 LSB) and 7.66 ps at tt (unchanged: there the reset
+had finished).
