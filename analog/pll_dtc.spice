@@ -25,7 +25,7 @@
 *                     |  m1               |      INV PT/NT -- t1 -- INV -- t2 -- INV -- t3 -- INV -- DREF
 *                     |   XR (res_high_po 0.35 x 6)          (threshold)  (sharpen)         (150 ps edges)
 *                     |   |                                                                    |
-*                     +--N1 1.0-- R ---+------+------ ... -----+                        kit dfxtp_1: CLK = DREF,
+*                     +--N1 2.5-- R ---+------+------ ... -----+                        kit dfxtp_1: CLK = DREF,
 *                            |         |      |                |                        D = FB, Q = EARLY
 *                           VSS       TG0    TG1              TG6   (nfet gate ds_i, pfet gate db_i)
 *                                      |      |                |
@@ -64,10 +64,13 @@
 *     over process and temperature is smaller than a transistor's.
 *   XR res_high_po 0.35 x 6 um (about 6 kohm): sets the step, 26.9 ps at ff (1.89 V, -40 C), so
 *     that 127 steps (3.42 ns) exceed 2.6 ns there (two oscillator periods at 0.8 GHz with margin).
-*   N1 nfet 1.0: resets R while REF is low. At tt and ff it brings R back to VSS within REF's 10 ns
-*     low half; at ss (about 1.2 pF at code 127) it does not after the largest code change (the
-*     first cycle at 127 after 0 is 29 ps off; 4.0 um brought that to 0.7 ps in a scratch run:
-*     design note on the ramp's reset; not yet in the cell).
+*   N1 nfet 2.5: resets R while REF is low. The reset must finish within REF's 10 ns low half at
+*     every corner, or the next ramp starts where the code before left it: with 1.0 um, at ss
+*     (about 1.2 pF at code 127) the first cycle at 127 after 0 was 31 ps off the next (and the
+*     table's smooth bow was 22 ps); 2.5 / 3.0 / 4.0 um left 0.079 / 0.037 / 0.089 ps (scratch, ss,
+*     the bench's delay deck with FB low, codes 0, 127, 0, 127, 64, 63, 64, three cycles each), t0
+*     at ss 1461.9 / 1470.8 / 1488.1 ps against 1434.4 ps: the narrowest that settles, as N1's drain
+*     on R and its gate on rb add to t0 (design note on the ramp's reset).
 *   Cu cap_mim_m3_1 1.5 x 1.5 um: a small unit (the kit's area capacitance), so that 127 units
 *     and C0 charge through a resistor a few squares long, with the unit switch's junctions
 *     against it.

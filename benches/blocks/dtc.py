@@ -58,7 +58,7 @@ C_DREF_WIRE = "5f"          # DREF from pll_dtc to pll_pfdcp (pll_core's estimat
 C_EARLY = "3f"              # EARLY into a logic input (a kit flip-flop's D, 1.7 fF) and its wire
 SETTLE_TOL = 0.5e-12        # the cycles of one code agree within this (no memory of the code before)
 OPTIONS = ".option reltol=1e-4 abstol=1e-14 chgtol=1e-17"
-MODEL_OPTIONS = ".option reltol=1e-3 abstol=1e-12 chgtol=1e-15"   # measure_dtc's (see there)
+MODEL_OPTIONS = ".option reltol=1e-4 abstol=1e-14 chgtol=1e-15"   # measure_dtc's (see there)
 MAX_STEPS = ("200p", "50p", "20p")
 ROUND1 = (-400e-12, 250e-12, 25e-12)
 ROUND2_STEP = 2e-12
@@ -350,12 +350,22 @@ def early_offset(env, name, code, dref_delay, options=OPTIONS, round1=ROUND1,
     return d2, res, list(zip(o1 + o2, e1 + e2))
 
 
-def measure_dtc(env, cycles=1, name="dtc", options=MODEL_OPTIONS):
+def measure_dtc(env, cycles=1, name="dtc", options=OPTIONS, fb="low"):
     """The model's DTC figures at the corner: {'delay': [128 delays, s], 'early_offset': s}, the
-    delay from one transient (`cycles` cycles a code, FB held low: see measure_delays) and the
-    decision point at code 0 (the sampler's two rounds); early_offset is minus the decision point
-    (the parameter file's dtc_early_offset: EARLY = 1 when FB rises more than this before DREF)."""
-    delays = measure_delays(env, name, cycles, fb="low", options=options)
+    delay from one transient (`cycles` cycles a code; fb: "low" for FB held low, see
+    measure_delays, or None for FB's pulses FB_LEAD after each REF edge, as the DTC bench's) and
+    the decision point at code 0 (the sampler's two rounds, MODEL_ROUND1 and MODEL_ROUND2_STEP:
+    5 ps steps, a 2.5 ps resolution); early_offset is minus the decision point (the parameter
+    file's dtc_early_offset: EARLY = 1 when FB rises more than this before DREF).
+    The cheaper deck options MODEL_OPTIONS (chgtol 1e-15 C, not 1e-17: about 4x fewer time points)
+    are not the default: checked against the DTC bench's tables (the cell of commit d264427,
+    `signoff sim signoff/metxpll.toml dtc --corner tt,ss -j 2`) with FB's pulses, every code
+    within 0.86 ps at tt (mean -0.29 ps) but 1.89 ps at ss (19 codes beyond 1 ps, mean -0.52 ps),
+    the delay transient 197 and 193 CPU-s (this machine, loaded; the bench's whole run 571 and
+    545); with FB held low, codes 2..5 came 1.8 to 3.5 ps early at tt (the first cycles after the
+    operating point). The decision point with MODEL_ROUND1 / MODEL_ROUND2_STEP: 29.81 ps at tt
+    against the bench's 30.28 ps."""
+    delays = measure_delays(env, name, cycles, fb=fb, options=options)
     linearity(delays)                       # monotonic, or it raises
     point, _, _ = early_offset(env, f"{name}_early0", 0, delays[0], options, MODEL_ROUND1,
                                MODEL_ROUND2_STEP)
