@@ -103,62 +103,62 @@
 *   wire loads (not yet drawn): R 3 fF (it runs along the capacitor array, about 20 x 20 um), rb
 *   1 fF, t1 to t3 0.5 fF each.
 *
-* Measured (schematic, junction areas and estimated wire loads; cell of commit 9043b4e, which this
-* header's text follows): the DTC bench, `signoff sim signoff/metxpll.toml dtc --corner
-* tt,ff,ss,ff_hot -j 2 --out build/dtc` and `... dtc --corner ss_cold --out build/dtc_cold` (what
-* `make dtc` runs, the corners in two calls), benches/dtc.py: one transient with the code stepped
-* 0..127, one reference cycle a code; the delay from REF's 50 % at the cell's input (1 kohm, 150 ps
-* edges) to DREF's 50 % at pll_pfdcp's input (its 5 fF of wire and the sampler), FB a 1 ns pulse
-* 0.2 ns after REF; INL and DNL by an endpoint fit (LSB = the step); each corner's table is
-* build/dtc*/spec/dtc/CORNER/dtc_table.txt:
-*                                        tt       ss       ff  ss_cold   ff_hot
-*   t0 (code 0), ps                  1095.8   1434.7    825.3   1388.4    916.6
-*   step, ps                          39.61    56.04    26.93    48.19     32.7
-*   range (127 steps), ps            5030.4   7117.5   3420.0   6120.3   4152.8
-*   |DNL| largest, LSB                0.037    0.062    0.045    0.153    0.035
-*   |INL| largest, LSB                0.195    0.401    0.277    0.141    0.146
-*   |INL| largest, ps                   7.7     22.5     7.45     6.79     4.76
-*   INL's smooth part, ps              7.58    22.32     7.55     3.82     4.68
-*   INL less that part, ps             2.27     2.11     2.71     3.89     1.95
-*   early offset, code 0, ps          32.27    48.79    24.88    33.63    25.34
-*   early offset, code 127, ps        32.17    49.26    24.64    32.67    24.73
-*   power, code 0, uW                 34.47    31.92    35.69    30.03     41.7
-*   power, code 127, uW               135.7    119.9    148.1    112.7    175.3
-*   settling 0 -> 127, ps                 -        -    0.038        -    0.089
-*   supply, code 0, ps/mV                 -        -  -0.4021        -  -0.4586
-*   supply, code 127, ps/mV               -        -  -0.8739        -   -1.077
-*   at rest, REF low, nA                  -        -     38.2        -    478.5
-*   at rest, REF high, nA                 -        -    45.79        -    507.1
-*   EN low, nA                            -        -     38.8        -    479.2
-*   jitter estimate, code 0, fs           -        -    366.2        -    530.5
-*   jitter estimate, code 127, fs         -        -   2376.7        -   3485.2
+* Measured (schematic, junction areas and estimated wire loads; cell of commit d264427, N1 of
+* 2.5 um, which this header's text follows): the DTC bench, benches/dtc.py, in four calls of two
+* jobs at most: `signoff sim signoff/metxpll.toml dtc --corner tt,ss -j 2 --out build/dtc2`, then
+* `... dtc --corner ss_cold --out build/dtc2_cold`, `... --corner ff --out build/dtc2_ff` and
+* `... --corner ff_hot --out build/dtc2_hot` (the corners `make dtc` runs): one transient with the
+* code stepped 0..127, one reference cycle a code; the delay from REF's 50 % at the cell's input
+* (1 kohm, 150 ps edges) to DREF's 50 % at pll_pfdcp's input (its 5 fF of wire and the sampler), FB
+* a 1 ns pulse 0.2 ns after REF; INL and DNL by an endpoint fit (LSB = the step); each corner's
+* table is build/dtc2*/spec/dtc/CORNER/dtc_table.txt:
+*                                               tt       ss       ff  ss_cold   ff_hot
+*   t0 (code 0), ps                       1116.86  1462.04        -  1412.64        -
+*   step, ps                               39.623   56.361        -   48.220        -
+*   range (127 steps), ps                  5032.1   7157.8        -   6124.0        -
+*   |DNL| largest, LSB                      0.039    0.055        -    0.153        -
+*   |INL| largest, LSB                      0.198    0.105        -    0.127        -
+*   |INL| largest, ps                        7.85     5.89        -     6.12        -
+*   INL's smooth part, ps                    7.66     4.47        -     2.73        -
+*   INL less that part, ps                   1.90     3.22        -     3.82        -
+*   early offset, code 0, ps                30.28    48.91        -    34.29        -
+*   early offset, code 127, ps              32.14    48.91        -    32.78        -
+*   power, code 0, uW                       34.99    32.40        -    31.20        -
+*   power, code 127, uW                    138.53   121.35        -   114.71        -
+*   settling 127/0 -> 0/127, ps             0.043    0.017        -    0.041        -
+*   supply, code 0, ps/mV                 -0.6036  -0.8902        -  -1.3582        -
+*   supply, code 127, ps/mV               -1.2913  -1.8901        -  -2.4859        -
+*   at rest, REF low, nA                   37.989   40.538        -   34.404        -
+*   at rest, REF high, nA                  58.632  178.855        -  129.603        -
+*   EN low, nA                             38.677   41.327        -   34.931        -
+*   jitter estimate, code 0, fs             580.8    911.0        -    633.7        -
+*   jitter estimate, code 127, fs          3437.3   4890.2        -   2452.6        -
+*   bench CPU, s                            571.2    545.3        -    556.0        -
 *   (INL's smooth part: the largest value of a cubic least-squares fit to the INL against the code;
 *   early offset: the sampler's decision point, EARLY = 1 when FB rises more than this before DREF,
 *   to 1 to 5 ps; power: the cell's own supply over one reference cycle at that code; settling: the
-*   two cycles of code 127 after the change from 0; supply: the delay's change for +-10 mV; jitter:
-*   an estimate, not a noise simulation: .noise at the threshold stage's output biased at VDD / 2,
-*   1 MHz to 10 GHz, over that node's slope at its crossing in the transient; pessimistic, since
-*   the node sits at its bias for a moment only.)
-*   Monotonic at every corner run; the full range exceeds 2.6 ns at ff (3.42 ns) and ff_hot
-*   (4.15 ns). The INL's smooth part, the part that the fractional spur row is sensitive to, is
-*   under about 5 ps at ff_hot (4.68) and ss_cold (3.82) only; 7.6 ps at tt and ff and 22.3 ps at
-*   ss (the slow corner's bend: design note on the slow corner's bow). The runs at tt, ss and
-*   ss_cold stopped on the settling check after the table and the sampler (0.56 ps at tt, 29.4 ps
-*   at ss, 2.03 ps at ss_cold: design note on the ramp's reset), so their supply, rest and jitter
-*   figures are "-" above. At tt, a scratch rerun of the bench's supply, rest and noise decks with
-*   the settling check reporting only: settling 0.57 ps, supply -0.593 ps/mV (code 0) and
-*   -1.276 ps/mV (code 127), at rest 38 nA (REF low) and 58 nA (REF high), 39 nA with EN low (the
-*   simulator's 10 Gohm shunts and leakage; 0.48 to 0.51 uA at ff_hot, 85 C), DREF 0.5 uV with EN
-*   low, jitter estimate 578 fs (code 0) and 3434 fs (code 127).
-*   The random jitter estimate against the loop's 15 ps budget: at most 3.5 ps (code 127, ff_hot
-*   and tt).
+*   two cycles of each code after the changes 127 to 0 and 0 to 127 (all seven bits), after a
+*   lead-in code; supply: the delay's change for +-10 mV; at rest: the simulator's 10 Gohm shunts
+*   and leakage; jitter: an estimate, not a noise simulation: .noise at the threshold stage's
+*   output biased at VDD / 2, 1 MHz to 10 GHz, over that node's slope at its crossing in the
+*   transient; pessimistic, since the node sits at its bias for a moment only; CPU on this
+*   machine, 8 cores under load.)
+*   Monotonic at every corner run, and settled (the bench's 0.5 ps) at every corner run. With N1
+*   of 1.0 um the settling was 0.56 / 29.4 / 2.03 ps at tt / ss / ss_cold and the INL's smooth part
+*   22.3 ps at ss: both were the unfinished reset (design notes on the ramp's reset and on the slow
+*   corner's bow); t0 rose by 21 ps at tt, 27 ps at ss and 24 ps at ss_cold with the wider N1.
+*   The INL's smooth part, the part that the fractional spur row is sensitive to, is under about
+*   5 ps at ss and ss_cold; 7.66 ps at tt (and ff, ff_hot as in the table).
+*   The random jitter estimate against the loop's 15 ps budget: at most 4.9 ps (code 127, ss).
 *   Cost of blocks.measure_dtc (the model's: one delay transient with FB held low and the sampler's
-*   two rounds at code 0): 574 CPU-s at ff on a cell of this topology (scratch, this machine,
-*   8 cores under load); the delay transient alone 340 CPU-s.
+*   two rounds at code 0): 574 CPU-s at ff on the cell before N1's widening (scratch, this machine,
+*   8 cores under load), the delay transient alone 340 CPU-s; the sampler's rounds are now narrower
+*   (5 ps steps). Its cheaper deck options (chgtol 1e-15 C) are within 0.86 ps of the bench at
+*   every code at tt but 1.89 ps at ss, so they are not its default (its docstring).
 *   In the loop (integer mode, code 0): `signoff sim signoff/metxpll.toml loop --corner tt` on the
-*   cell before its last two resizings (threshold inverter 0.84/0.42, gates 0.42 um): locked, lock
-*   spread 0.42 ps, lock time 1.08 us, spur -67.57 dBc, duty 49.47 %, power 1.801 mW (the DTC's
-*   0.0203 mW), the model's step agreement 2.08 %, the DTC's delay there 792.75 ps.
+*   cell before its last three resizings (threshold inverter 0.84/0.42, gates 0.42 um, N1 1.0 um):
+*   locked, lock spread 0.42 ps, lock time 1.08 us, spur -67.57 dBc, duty 49.47 %, power 1.801 mW
+*   (the DTC's 0.0203 mW), the model's step agreement 2.08 %, the DTC's delay there 792.75 ps.
 *
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .subckt pll_dtc REF D6 D5 D4 D3 D2 D1 D0 EN FB DREF EARLY VDD VSS
