@@ -57,7 +57,7 @@
 *   pll_pfdcp's REF, its wire and the sampler's clock, as the bench's source gives pll_pfdcp.
 *
 * Sizes (W/L in um, L = 0.15 unless given) and why:
-*   NAND PNA, PNB 1.0; NNA, NNB 1.0 (series): drives rb, the gates of P1 and N1 (about 8 fF),
+*   NAND PNA, PNB 1.0; NNA, NNB 1.0 (series): drives rb, the gates of P1 and N1 (about 10 fF),
 *     within some 40 ps; the enable is in the same gate, so no other device sees EN.
 *   P1 pfet 4.0: R's switch to VDD, on-resistance about 0.3 to 0.5 kohm, a small part of the
 *     ramp's 6.5 kohm, so that the ramp's time constant follows the poly resistor, whose spread
@@ -113,27 +113,27 @@
 * a 1 ns pulse 0.2 ns after REF; INL and DNL by an endpoint fit (LSB = the step); each corner's
 * table is build/dtc2*/spec/dtc/CORNER/dtc_table.txt:
 *                                               tt       ss       ff  ss_cold   ff_hot
-*   t0 (code 0), ps                       1116.86  1462.04        -  1412.64        -
-*   step, ps                               39.623   56.361        -   48.220        -
-*   range (127 steps), ps                  5032.1   7157.8        -   6124.0        -
-*   |DNL| largest, LSB                      0.039    0.055        -    0.153        -
-*   |INL| largest, LSB                      0.198    0.105        -    0.127        -
-*   |INL| largest, ps                        7.85     5.89        -     6.12        -
-*   INL's smooth part, ps                    7.66     4.47        -     2.73        -
-*   INL less that part, ps                   1.90     3.22        -     3.82        -
-*   early offset, code 0, ps                30.28    48.91        -    34.29        -
-*   early offset, code 127, ps              32.14    48.91        -    32.78        -
-*   power, code 0, uW                       34.99    32.40        -    31.20        -
-*   power, code 127, uW                    138.53   121.35        -   114.71        -
-*   settling 127/0 -> 0/127, ps             0.043    0.017        -    0.041        -
-*   supply, code 0, ps/mV                 -0.6036  -0.8902        -  -1.3582        -
-*   supply, code 127, ps/mV               -1.2913  -1.8901        -  -2.4859        -
-*   at rest, REF low, nA                   37.989   40.538        -   34.404        -
-*   at rest, REF high, nA                  58.632  178.855        -  129.603        -
-*   EN low, nA                             38.677   41.327        -   34.931        -
-*   jitter estimate, code 0, fs             580.8    911.0        -    633.7        -
-*   jitter estimate, code 127, fs          3437.3   4890.2        -   2452.6        -
-*   bench CPU, s                            571.2    545.3        -    556.0        -
+*   t0 (code 0), ps                       1116.86  1462.04   841.52  1412.64   933.13
+*   step, ps                               39.623   56.361   26.939   48.220   32.721
+*   range (127 steps), ps                  5032.1   7157.8   3421.2   6124.0   4155.6
+*   |DNL| largest, LSB                      0.039    0.055    0.046    0.153    0.030
+*   |INL| largest, LSB                      0.198    0.105    0.291    0.127    0.181
+*   |INL| largest, ps                        7.85     5.89     7.85     6.12     5.91
+*   INL's smooth part, ps                    7.66     4.47     7.99     2.73     5.94
+*   INL less that part, ps                   1.90     3.22     2.76     3.82     2.09
+*   early offset, code 0, ps                30.28    48.91    24.83    34.29    26.72
+*   early offset, code 127, ps              32.14    48.91    24.59    32.78    24.76
+*   power, code 0, uW                       34.99    32.40    36.24    31.20    42.36
+*   power, code 127, uW                    138.53   121.35   152.53   114.71   180.05
+*   settling 127/0 -> 0/127, ps             0.043    0.017    0.017    0.041    0.040
+*   supply, code 0, ps/mV                 -0.6036  -0.8902  -0.4088  -1.3582  -0.3870
+*   supply, code 127, ps/mV               -1.2913  -1.8901  -0.8794  -2.4859  -1.0817
+*   at rest, REF low, nA                   37.989   40.538   38.202   34.404  478.532
+*   at rest, REF high, nA                  58.632  178.855   46.068  129.603  507.209
+*   EN low, nA                             38.677   41.327   38.800   34.931  479.238
+*   jitter estimate, code 0, fs             580.8    911.0    368.1    633.7    533.9
+*   jitter estimate, code 127, fs          3437.3   4890.2   2379.6   2452.6   3488.4
+*   bench CPU, s                            571.2    545.3    779.6    556.0    468.8
 *   (INL's smooth part: the largest value of a cubic least-squares fit to the INL against the code;
 *   early offset: the sampler's decision point, EARLY = 1 when FB rises more than this before DREF,
 *   to 1 to 5 ps; power: the cell's own supply over one reference cycle at that code; settling: the
@@ -146,9 +146,10 @@
 *   Monotonic at every corner run, and settled (the bench's 0.5 ps) at every corner run. With N1
 *   of 1.0 um the settling was 0.56 / 29.4 / 2.03 ps at tt / ss / ss_cold and the INL's smooth part
 *   22.3 ps at ss: both were the unfinished reset (design notes on the ramp's reset and on the slow
-*   corner's bow); t0 rose by 21 ps at tt, 27 ps at ss and 24 ps at ss_cold with the wider N1.
+*   corner's bow); t0 rose by 21 ps at tt, 27 ps at ss, 16 ps at ff, 24 ps at ss_cold and 16 ps at ff_hot with
+*   the wider N1. The full range exceeds 2.6 ns at ff (3.42 ns) and ff_hot (4.16 ns).
 *   The INL's smooth part, the part that the fractional spur row is sensitive to, is under about
-*   5 ps at ss and ss_cold; 7.66 ps at tt (and ff, ff_hot as in the table).
+*   5 ps at ss (4.47) and ss_cold (2.73) only; 7.66 ps at tt, 7.99 ps at ff, 5.94 ps at ff_hot.
 *   The random jitter estimate against the loop's 15 ps budget: at most 4.9 ps (code 127, ss).
 *   Cost of blocks.measure_dtc (the model's: one delay transient with FB held low and the sampler's
 *   two rounds at code 0): 574 CPU-s at ff on the cell before N1's widening (scratch, this machine,
