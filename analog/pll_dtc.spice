@@ -146,8 +146,9 @@
 *   Monotonic at every corner run, and settled (the bench's 0.5 ps) at every corner run. With N1
 *   of 1.0 um the settling was 0.56 / 29.4 / 2.03 ps at tt / ss / ss_cold and the INL's smooth part
 *   22.3 ps at ss: both were the unfinished reset (design notes on the ramp's reset and on the slow
-*   corner's bow); t0 rose by 21 ps at tt, 27 ps at ss, 16 ps at ff, 24 ps at ss_cold and 16 ps at ff_hot with
-*   the wider N1. The full range exceeds 2.6 ns at ff (3.42 ns) and ff_hot (4.16 ns).
+*   corner's bow); t0 rose by 21 ps at tt, 27 ps at ss, 16 ps at ff, 24 ps at ss_cold and 16 ps
+*   at ff_hot with the wider N1. The full range exceeds 2.6 ns at ff (3.42 ns) and ff_hot
+*   (4.16 ns).
 *   The INL's smooth part, the part that the fractional spur row is sensitive to, is under about
 *   5 ps at ss (4.47) and ss_cold (2.73) only; 7.66 ps at tt, 7.99 ps at ff, 5.94 ps at ff_hot.
 *   The random jitter estimate against the loop's 15 ps budget: at most 4.9 ps (code 127, ss).
