@@ -25,7 +25,7 @@
 *                     |  m1               |      INV PT/NT -- t1 -- INV -- t2 -- INV -- t3 -- INV -- DREF
 *                     |   XR (res_high_po 0.35 x 6)          (threshold)  (sharpen)         (150 ps edges)
 *                     |   |                                                                    |
-*                     +--N1 1.0-- R ---+------+------ ... -----+                        kit dfxtp_1: CLK = DREF,
+*                     +--N1 2.5-- R ---+------+------ ... -----+                        kit dfxtp_1: CLK = DREF,
 *                            |         |      |                |                        D = FB, Q = EARLY
 *                           VSS       TG0    TG1              TG6   (nfet gate ds_i, pfet gate db_i)
 *                                      |      |                |
@@ -57,17 +57,20 @@
 *   pll_pfdcp's REF, its wire and the sampler's clock, as the bench's source gives pll_pfdcp.
 *
 * Sizes (W/L in um, L = 0.15 unless given) and why:
-*   NAND PNA, PNB 1.0; NNA, NNB 1.0 (series): drives rb, the gates of P1 and N1 (about 8 fF),
+*   NAND PNA, PNB 1.0; NNA, NNB 1.0 (series): drives rb, the gates of P1 and N1 (about 10 fF),
 *     within some 40 ps; the enable is in the same gate, so no other device sees EN.
 *   P1 pfet 4.0: R's switch to VDD, on-resistance about 0.3 to 0.5 kohm, a small part of the
 *     ramp's 6.5 kohm, so that the ramp's time constant follows the poly resistor, whose spread
 *     over process and temperature is smaller than a transistor's.
 *   XR res_high_po 0.35 x 6 um (about 6 kohm): sets the step, 26.9 ps at ff (1.89 V, -40 C), so
 *     that 127 steps (3.42 ns) exceed 2.6 ns there (two oscillator periods at 0.8 GHz with margin).
-*   N1 nfet 1.0: resets R while REF is low. At tt and ff it brings R back to VSS within REF's 10 ns
-*     low half; at ss (about 1.2 pF at code 127) it does not after the largest code change (the
-*     first cycle at 127 after 0 is 29 ps off; 4.0 um brought that to 0.7 ps in a scratch run:
-*     design note on the ramp's reset; not yet in the cell).
+*   N1 nfet 2.5: resets R while REF is low. The reset must finish within REF's 10 ns low half at
+*     every corner, or the next ramp starts where the code before left it: with 1.0 um, at ss
+*     (about 1.2 pF at code 127) the first cycle at 127 after 0 was 31 ps off the next (and the
+*     table's smooth bow was 22 ps); 2.5 / 3.0 / 4.0 um left 0.079 / 0.037 / 0.089 ps (scratch, ss,
+*     the bench's delay deck with FB low, codes 0, 127, 0, 127, 64, 63, 64, three cycles each), t0
+*     at ss 1461.9 / 1470.8 / 1488.1 ps against 1434.4 ps: the narrowest that settles, as N1's drain
+*     on R and its gate on rb add to t0 (design note on the ramp's reset).
 *   Cu cap_mim_m3_1 1.5 x 1.5 um: a small unit (the kit's area capacitance), so that 127 units
 *     and C0 charge through a resistor a few squares long, with the unit switch's junctions
 *     against it.
@@ -100,62 +103,64 @@
 *   wire loads (not yet drawn): R 3 fF (it runs along the capacitor array, about 20 x 20 um), rb
 *   1 fF, t1 to t3 0.5 fF each.
 *
-* Measured (schematic, junction areas and estimated wire loads; cell of commit 9043b4e, which this
-* header's text follows): the DTC bench, `signoff sim signoff/metxpll.toml dtc --corner
-* tt,ff,ss,ff_hot -j 2 --out build/dtc` and `... dtc --corner ss_cold --out build/dtc_cold` (what
-* `make dtc` runs, the corners in two calls), benches/dtc.py: one transient with the code stepped
-* 0..127, one reference cycle a code; the delay from REF's 50 % at the cell's input (1 kohm, 150 ps
-* edges) to DREF's 50 % at pll_pfdcp's input (its 5 fF of wire and the sampler), FB a 1 ns pulse
-* 0.2 ns after REF; INL and DNL by an endpoint fit (LSB = the step); each corner's table is
-* build/dtc*/spec/dtc/CORNER/dtc_table.txt:
-*                                        tt       ss       ff  ss_cold   ff_hot
-*   t0 (code 0), ps                  1095.8   1434.7    825.3   1388.4    916.6
-*   step, ps                          39.61    56.04    26.93    48.19     32.7
-*   range (127 steps), ps            5030.4   7117.5   3420.0   6120.3   4152.8
-*   |DNL| largest, LSB                0.037    0.062    0.045    0.153    0.035
-*   |INL| largest, LSB                0.195    0.401    0.277    0.141    0.146
-*   |INL| largest, ps                   7.7     22.5     7.45     6.79     4.76
-*   INL's smooth part, ps              7.58    22.32     7.55     3.82     4.68
-*   INL less that part, ps             2.27     2.11     2.71     3.89     1.95
-*   early offset, code 0, ps          32.27    48.79    24.88    33.63    25.34
-*   early offset, code 127, ps        32.17    49.26    24.64    32.67    24.73
-*   power, code 0, uW                 34.47    31.92    35.69    30.03     41.7
-*   power, code 127, uW               135.7    119.9    148.1    112.7    175.3
-*   settling 0 -> 127, ps                 -        -    0.038        -    0.089
-*   supply, code 0, ps/mV                 -        -  -0.4021        -  -0.4586
-*   supply, code 127, ps/mV               -        -  -0.8739        -   -1.077
-*   at rest, REF low, nA                  -        -     38.2        -    478.5
-*   at rest, REF high, nA                 -        -    45.79        -    507.1
-*   EN low, nA                            -        -     38.8        -    479.2
-*   jitter estimate, code 0, fs           -        -    366.2        -    530.5
-*   jitter estimate, code 127, fs         -        -   2376.7        -   3485.2
+* Measured (schematic, junction areas and estimated wire loads; cell of commit d264427, N1 of
+* 2.5 um, which this header's text follows): the DTC bench, benches/dtc.py, in four calls of two
+* jobs at most: `signoff sim signoff/metxpll.toml dtc --corner tt,ss -j 2 --out build/dtc2`, then
+* `... dtc --corner ss_cold --out build/dtc2_cold`, `... --corner ff --out build/dtc2_ff` and
+* `... --corner ff_hot --out build/dtc2_hot` (the corners `make dtc` runs): one transient with the
+* code stepped 0..127, one reference cycle a code; the delay from REF's 50 % at the cell's input
+* (1 kohm, 150 ps edges) to DREF's 50 % at pll_pfdcp's input (its 5 fF of wire and the sampler), FB
+* a 1 ns pulse 0.2 ns after REF; INL and DNL by an endpoint fit (LSB = the step); each corner's
+* table is build/dtc2*/spec/dtc/CORNER/dtc_table.txt:
+*                                               tt       ss       ff  ss_cold   ff_hot
+*   t0 (code 0), ps                       1116.86  1462.04   841.52  1412.64   933.13
+*   step, ps                               39.623   56.361   26.939   48.220   32.721
+*   range (127 steps), ps                  5032.1   7157.8   3421.2   6124.0   4155.6
+*   |DNL| largest, LSB                      0.039    0.055    0.046    0.153    0.030
+*   |INL| largest, LSB                      0.198    0.105    0.291    0.127    0.181
+*   |INL| largest, ps                        7.85     5.89     7.85     6.12     5.91
+*   INL's smooth part, ps                    7.66     4.47     7.99     2.73     5.94
+*   INL less that part, ps                   1.90     3.22     2.76     3.82     2.09
+*   early offset, code 0, ps                30.28    48.91    24.83    34.29    26.72
+*   early offset, code 127, ps              32.14    48.91    24.59    32.78    24.76
+*   power, code 0, uW                       34.99    32.40    36.24    31.20    42.36
+*   power, code 127, uW                    138.53   121.35   152.53   114.71   180.05
+*   settling 127/0 -> 0/127, ps             0.043    0.017    0.017    0.041    0.040
+*   supply, code 0, ps/mV                 -0.6036  -0.8902  -0.4088  -1.3582  -0.3870
+*   supply, code 127, ps/mV               -1.2913  -1.8901  -0.8794  -2.4859  -1.0817
+*   at rest, REF low, nA                   37.989   40.538   38.202   34.404  478.532
+*   at rest, REF high, nA                  58.632  178.855   46.068  129.603  507.209
+*   EN low, nA                             38.677   41.327   38.800   34.931  479.238
+*   jitter estimate, code 0, fs             580.8    911.0    368.1    633.7    533.9
+*   jitter estimate, code 127, fs          3437.3   4890.2   2379.6   2452.6   3488.4
+*   bench CPU, s                            571.2    545.3    779.6    556.0    468.8
 *   (INL's smooth part: the largest value of a cubic least-squares fit to the INL against the code;
 *   early offset: the sampler's decision point, EARLY = 1 when FB rises more than this before DREF,
 *   to 1 to 5 ps; power: the cell's own supply over one reference cycle at that code; settling: the
-*   two cycles of code 127 after the change from 0; supply: the delay's change for +-10 mV; jitter:
-*   an estimate, not a noise simulation: .noise at the threshold stage's output biased at VDD / 2,
-*   1 MHz to 10 GHz, over that node's slope at its crossing in the transient; pessimistic, since
-*   the node sits at its bias for a moment only.)
-*   Monotonic at every corner run; the full range exceeds 2.6 ns at ff (3.42 ns) and ff_hot
-*   (4.15 ns). The INL's smooth part, the part that the fractional spur row is sensitive to, is
-*   under about 5 ps at ff_hot (4.68) and ss_cold (3.82) only; 7.6 ps at tt and ff and 22.3 ps at
-*   ss (the slow corner's bend: design note on the slow corner's bow). The runs at tt, ss and
-*   ss_cold stopped on the settling check after the table and the sampler (0.56 ps at tt, 29.4 ps
-*   at ss, 2.03 ps at ss_cold: design note on the ramp's reset), so their supply, rest and jitter
-*   figures are "-" above. At tt, a scratch rerun of the bench's supply, rest and noise decks with
-*   the settling check reporting only: settling 0.57 ps, supply -0.593 ps/mV (code 0) and
-*   -1.276 ps/mV (code 127), at rest 38 nA (REF low) and 58 nA (REF high), 39 nA with EN low (the
-*   simulator's 10 Gohm shunts and leakage; 0.48 to 0.51 uA at ff_hot, 85 C), DREF 0.5 uV with EN
-*   low, jitter estimate 578 fs (code 0) and 3434 fs (code 127).
-*   The random jitter estimate against the loop's 15 ps budget: at most 3.5 ps (code 127, ff_hot
-*   and tt).
+*   two cycles of each code after the changes 127 to 0 and 0 to 127 (all seven bits), after a
+*   lead-in code; supply: the delay's change for +-10 mV; at rest: the simulator's 10 Gohm shunts
+*   and leakage; jitter: an estimate, not a noise simulation: .noise at the threshold stage's
+*   output biased at VDD / 2, 1 MHz to 10 GHz, over that node's slope at its crossing in the
+*   transient; pessimistic, since the node sits at its bias for a moment only; CPU on this
+*   machine, 8 cores under load.)
+*   Monotonic at every corner run, and settled (the bench's 0.5 ps) at every corner run. With N1
+*   of 1.0 um the settling was 0.56 / 29.4 / 2.03 ps at tt / ss / ss_cold and the INL's smooth part
+*   22.3 ps at ss: both were the unfinished reset (design notes on the ramp's reset and on the slow
+*   corner's bow); t0 rose by 21 ps at tt, 27 ps at ss, 16 ps at ff, 24 ps at ss_cold and 16 ps
+*   at ff_hot with the wider N1. The full range exceeds 2.6 ns at ff (3.42 ns) and ff_hot
+*   (4.16 ns).
+*   The INL's smooth part, the part that the fractional spur row is sensitive to, is under about
+*   5 ps at ss (4.47) and ss_cold (2.73) only; 7.66 ps at tt, 7.99 ps at ff, 5.94 ps at ff_hot.
+*   The random jitter estimate against the loop's 15 ps budget: at most 4.9 ps (code 127, ss).
 *   Cost of blocks.measure_dtc (the model's: one delay transient with FB held low and the sampler's
-*   two rounds at code 0): 574 CPU-s at ff on a cell of this topology (scratch, this machine,
-*   8 cores under load); the delay transient alone 340 CPU-s.
+*   two rounds at code 0): 574 CPU-s at ff on the cell before N1's widening (scratch, this machine,
+*   8 cores under load), the delay transient alone 340 CPU-s; the sampler's rounds are now narrower
+*   (5 ps steps). Its cheaper deck options (chgtol 1e-15 C) are within 0.86 ps of the bench at
+*   every code at tt but 1.89 ps at ss, so they are not its default (its docstring).
 *   In the loop (integer mode, code 0): `signoff sim signoff/metxpll.toml loop --corner tt` on the
-*   cell before its last two resizings (threshold inverter 0.84/0.42, gates 0.42 um): locked, lock
-*   spread 0.42 ps, lock time 1.08 us, spur -67.57 dBc, duty 49.47 %, power 1.801 mW (the DTC's
-*   0.0203 mW), the model's step agreement 2.08 %, the DTC's delay there 792.75 ps.
+*   cell before its last three resizings (threshold inverter 0.84/0.42, gates 0.42 um, N1 1.0 um):
+*   locked, lock spread 0.42 ps, lock time 1.08 us, spur -67.57 dBc, duty 49.47 %, power 1.801 mW
+*   (the DTC's 0.0203 mW), the model's step agreement 2.08 %, the DTC's delay there 792.75 ps.
 *
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .subckt pll_dtc REF D6 D5 D4 D3 D2 D1 D0 EN FB DREF EARLY VDD VSS
