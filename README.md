@@ -111,15 +111,24 @@ pfdsign bench with the project's own row detector_sign_span, eight planted fault
 source, from the sign-off run below). The loop from the preset, released in phase, on the
 extracted pll_pfdcp and pll_vco, locks at every corner in the sign-off run below (each corner's N
 whose preset leaves the largest frequency error: N = 21 at tt, +2.69 %; spread 0.37 ps at most
-against 20). Not built yet: the fractional-N and spread-spectrum modes (ten locked rows), listed in
-`signoff/pending`. In the sign-off run below `signoff run signoff/metxpll.toml` ended `SIGNOFF
-FAIL`: flow_setup_slack missed at -0.84 ns, the trim rule's path from the mode register through
-the score in one reference period. The rule is now pipelined; see the logic bullet below and the
-design note on the gain step's counts, section 6. That fix was checked by the flow bench alone,
-not by a whole sign-off run. `signoff run signoff/pll_pfdcp.toml` and `signoff run
-signoff/pll_vco.toml` ended `SIGNOFF PASS`. The CI's budget is met in that run: 13.09 L of CPU
-and 1.94 L of wall against 14 and 2.2 (L = 1971.0 s, the loop bench's tt run); the longest run
-was 1.06 L.
+against 20). The table above and the datasheet are from the sign-off run of 960da94 (integer mode only).
+In that run `signoff run signoff/metxpll.toml` ended `SIGNOFF FAIL` on flow_setup_slack
+(-0.84 ns); the trim rule was then pipelined (d1d744a), and the landing's CI of d1d744a passed
+(3639 s). `signoff run signoff/pll_pfdcp.toml` and `signoff run signoff/pll_vco.toml` ended
+`SIGNOFF PASS`. The CI's budget was met in the run of 960da94: 13.09 L of CPU and 1.94 L of wall
+(L = 1971.0 s, the loop bench's tt run); the longest run was 1.06 L.
+
+The fractional-N and spread-spectrum modes are built (below, "The fractional-N mode"): their
+rows are printed by the model bench at every corner. At tt (`signoff sim signoff/metxpll.toml
+model --corner tt` on a clean clone of d4042e2, model around the real logic, every block measured
+at tt as its schematic or extraction): frac_jitter 8.45 ps (the near-integer word 20 + 2^-16;
+5.1 to 5.3 ps at the others), frac_phase_margin 59.1 deg, frac_assertions 0, ssc_rate 31.48 kHz,
+ssc_down -4437 ppm, ssc_up -61 ppm met; frac_spur missed at -31.0 dBc (the near-integer word's line
+at 18.3 kHz; -42.1 to -61.4 dBc at the other words) and frac_lock_time missed (the near-integer
+word's detector offsets never settle into a steady envelope within its 206 us run, and 20.5
+settles at 24.55 us; 17.83 us at 1/4, 21.9 and with spread). Those two stand in
+`signoff/pending` with their figures; frac_lock_typical and frac_model_agreement (the fractional
+loop on transistors) are not built yet.
 Goals of the design not met (no row gates them, each recorded with its figures):
 - A crossover of 1.6..2.5 MHz at the lock points the search picks is met within 5 %. The
   misses are ss 1.524 MHz and ss_cold 2.583 MHz; it was 2.63..3.80 MHz at tt, ff and ss_cold
@@ -173,6 +182,8 @@ was 1.06 L (the loop at ff).
 - By the benches' own cpu_s, in L: loop 5.11 (1966.4 to 2080.7 CPU-s a run), model 2.00, pll_vco's
   ring 1.38, divhold 0.63, flow 0.57, pfdsign 0.18; the faults' reruns 2.00 (fault_circuit_a's
   model runs 1.40).
+
+A later `.ci/run`, on a clean clone of d1d744a (2026-12-22, 14:15 to 16:12 UTC), ran while other design runs loaded the machine (load average 13 to 23 on its 8 cores): the loop and ring benches reached their wall-clock time-outs and the run failed with no L; it gives no figure of the design. The landing's CI of d1d744a passed.
 
 Where the minutes go, and what was cut: `docs/notes/signoff-cpu.md`, its last section.
 The loop bench's `minutes` is 60 (1.6 times the longest run's 2081 s is 55.5 minutes).
@@ -282,6 +293,36 @@ preset), divider; and modelfile, the model's parameter file and runs) and
   simulation): the ring's impulse sensitivity from 36 charge kicks in one transient, .noise at 24
   frozen points of its cycle, the pump's kT/C, the filter's resistor, the divider and detector
   stages, an assumed 50 MHz crystal reference, each shaped by the linear loop.
+
+## The fractional-N mode
+
+N.F = N + F / 2^16 from 16.0 to 22.0, and spread spectrum on top (down-spread 0.40 to 0.50 % of
+N.F, a triangle of 794 reference cycles each way, 31.49 kHz). The architecture by numbers is
+`docs/notes/fractional-architecture.md` (`budget/frac_arch.py`: a DTC after MASH 1-1 against a
+first-order accumulator, MASH 1-1-1, a charge DAC into the filter and a divider on the ring's six
+edges). What is built:
+- pll_ctrl_frac (`logic/`): a MASH 1-1 modulator with a fixed-seed LSB dither, clocked by the
+  feedback (fb_clk), its modulus M = 8..31 to P4..P0 one cycle ahead of the divider's P register;
+  the DTC code, a dithered first-order requantizer of g (e + 1), e the feedback edge's accumulated
+  error in oscillator periods, launched on the reference's falling edge; the DTC gain g (codes a
+  period) by sign-sign correlation of pll_dtc's sampler with e against its running mean, from the
+  release (a fast step, then a finer one once locked), read back and overridable (registers 11,
+  12); the spread-spectrum triangle (register 13); registers 8..15 (`logic/pll_ctrl_regs.sv`).
+- pll_div's extended range (Vaucher's modular chain, P4 before P3: M = 8..31) with a register for
+  P clocked by X2's mod2; the divtiming bench (`make divtiming`) measured every modulus 12..26 at the
+  five corners and where a change of P takes effect (the next cycle, at every corner).
+- pll_dtc: a 7-bit DTC on the reference path (a resistor-limited ramp into binary-weighted MIM
+  capacitors through transmission gates, a threshold stage and a buffer), with a kit flip-flop
+  sampling FB on DREF (EARLY); its bench (`make dtc`): step 26.9 ps (ff) to 56.4 ps (ss), range 3.42
+  to 7.16 ns, DNL within 0.16 LSB, INL 5.9 to 7.9 ps (schematic, DTC bench at the five corners, in
+  pll_dtc's header). pll_pden retimes the detector's enable after the release to DREF.
+- The model bench's fractional runs (`model/tb_frac.sv`, `benches/fracmeas.py`): the words 20 +
+  2^-16, 20.25, 20.5, 21.9, and spread on at 16.0 and 22.0, each from a cold start as the product
+  starts, 10300 reference cycles; jitter and spur from the phase error against the ideal clock
+  (with spread on, the loop's fitted lag behind the commanded ramps removed and printed); the
+  quantization's equation beside it (`budget/fracquant.py`). Plots: `docs/plots/ssc_profile_tt.png`,
+  `docs/plots/frac_phase_noise_tt.png`, `docs/plots/frac_pump_charge.png`.
+Not built: the fractional loop on transistors with the logic co-simulated (the fracloop bench).
 
 ## Design figures
 
