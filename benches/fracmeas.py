@@ -318,9 +318,10 @@ def tail(n, count):
 
 def word_figures(log, fref=F_REF, cycles=None):
     """The figures of one fractional run (parse_frac's dict): a dict with lock_k (None without a
-    lock point), lock_time_s (inf without), start_k (the lock point, or without one the start of
-    the record's last MIN_FFT cycles: the figures are then those of the run's end, and the caller
-    says so), and from start_k on: delay (cycles), f_out (Hz), jitter_s, spur_dbc, spur_hz,
+    lock point), lock_time_s (inf without), start_k (the lock point, or without one, or with one
+    fewer than MIN_FFT cycles before the record's end (early_start), the start of the record's last
+    MIN_FFT cycles: the figures are then those of the run's end, and the caller says so), and from
+    start_k on: delay (cycles), f_out (Hz), jitter_s, spur_dbc, spur_hz,
     spur_is_line, d_min_s, d_max_s (the detector's offsets), g_first_lock / g_end (the gain at
     start_k and at the end), and the spectrum (f, S) over the last power-of-two count of cycles
     of the record (at most cycles, default all). ValueError on too short a record after the lock
@@ -330,6 +331,11 @@ def word_figures(log, fref=F_REF, cycles=None):
            float(log["t_ref"][k_lock] - log["release_s"])}
     if k_lock is None:                # the figures of the record's end all the same
         k_lock = max(0, log["k"].size - (MIN_FFT if cycles is None else cycles))
+    # a lock point too late for a spectrum after it: the figures of the record's last MIN_FFT
+    # cycles, which then begin before the lock point (flagged: early_start)
+    res["early_start"] = log["k"].size - k_lock < MIN_FFT
+    if res["early_start"]:
+        k_lock = max(0, log["k"].size - MIN_FFT)
     res["start_k"] = k_lock
     n = log["k"].size - k_lock
     sl = tail(n, n if cycles is None else cycles)

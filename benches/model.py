@@ -561,6 +561,11 @@ def report_frac(failures, env, m, frac_result, budget_result):
                   f"the run's length, {locks[tag] * 1e6:g} us, a lower bound", file=sys.stderr)
             print(f"frac_lock_time_us_{tag} = {locks[tag] * 1e6:.3f}")
             continue
+        if res["early_start"] and res["lock_k"] is not None:
+            print(f"model: fractional run {tag}: its lock point comes fewer than "
+                  f"{fracmeas.MIN_FFT} cycles before the run's end: its figures are those of the "
+                  f"run's last {res['cycles']} cycles, which begin before the lock point",
+                  file=sys.stderr)
         if res["lock_k"] is None:
             locks[tag] = FRAC_CYCLES / blocks.F_REF
             print(f"model: fractional run {tag}: no lock point (DREF - FB never settles inside its "

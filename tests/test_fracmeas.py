@@ -169,6 +169,22 @@ def test_no_lock_point_gives_the_end_figures():
     assert res["spur_dbc"] == pytest.approx(20 * math.log10(0.005), abs=0.5)
 
 
+def test_late_lock_point_gives_the_end_figures_and_keeps_its_time():
+    """Locked from edge 3000 of N + 2000: fewer than N cycles after the lock point, so the figures
+    are those of the last N cycles (flagged early_start), and the lock time is still the lock
+    point's (about 3000 cycles, not infinite)."""
+    k = np.arange(N + 2000)
+    word = np.full(k.size, 20.25)
+    theta = 0.01 / (2 * math.pi) * np.sin(2 * math.pi * 1.5e6 * k / FREF)
+    locked = (k >= 3000).astype(int)
+    log = fm.parse_frac(log_text(clock(word, theta), word, locked=locked))
+    res = fm.word_figures(log)
+    assert res["lock_k"] is not None and 3000 <= res["lock_k"] < 3100
+    assert res["early_start"] and res["start_k"] == 2000 and res["cycles"] == N
+    assert res["lock_time_s"] == pytest.approx(log["t_ref"][res["lock_k"]] - log["release_s"])
+    assert res["spur_dbc"] == pytest.approx(20 * math.log10(0.005), abs=0.5)
+
+
 def test_spur_on_a_slope_is_no_line():
     # phase wander falling 40 dB a decade from the band's low end, no line in it
     rng = np.random.default_rng(11)
