@@ -25,19 +25,19 @@ What it was: the code a dithered first-order requantizer of g (e + 1); g compare
 running mean at every word, from the release, in three steps (1, 1/4, then 1/32 code a period
 once locked), reset value 28; the modulus one cycle ahead of pll_div's new P register; the spread
 words' tracking lag removed before jitter and spur (benches/fracmeas.py).
-Figures (worst word of each corner):
+Figures (worst word of each corner; the model bench in the .ci/run of c79ec3b, the same design
+with the bench's late-lock-point fix: a word whose lock point comes fewer than 8192 cycles before
+the run's end gets the figures of the run's last 8192 cycles and keeps its lock time):
 
-| corner | frac_spur dBc (word) | frac_lock_time us (word) | frac_jitter ps |
+| corner | frac_spur dBc (word) | frac_lock_time us (word) | frac_jitter ps (word) |
 |---|---|---|---|
-| tt | -31.02 (20 + 2^-16, 18.3 kHz) | 206, no lock point (20 + 2^-16); 24.55 (20.5) | 8.45 |
-| ss | -35.01 (20 + 2^-16) | 206 (22.0 spread) | 8.94 |
-| ff | -38.22 (20.5) | 206 (20 + 2^-16); 32.97 (16.0 spread) | 5.17 |
-| ss_cold | -37.39 (20.5) | 206 (20.25, 22.0 spread) | 6.43 |
-| ff_hot | -34.93 (20 + 2^-16) | 206 (20 + 2^-16) | 6.33 |
+| tt | -31.02 (20 + 2^-16, 18.3 kHz) | 206, no lock point (20 + 2^-16); 24.55 (20.5) | 8.45 (20 + 2^-16) |
+| ss | -33.85 (22.0 spread) | 56.33 (22.0 spread) | 8.94 (21.9) |
+| ff | -38.22 (20.5) | 72.71 (20 + 2^-16); 32.97 (16.0 spread) | 5.17 (16.0 spread) |
+| ss_cold | -37.39 (20.5) | 206 (20.25); 49.15 (22.0 spread) | 6.43 (16.0 spread) |
+| ff_hot | -34.93 (20 + 2^-16) | 206 (20 + 2^-16) | 6.33 (20 + 2^-16) |
 
-(At ss and ss_cold the run stopped before its figures on a word whose lock point came too late
-for a spectrum after it; the figures above are the words it printed. The bench then takes such a
-word's figures over the run's last 8192 cycles.) frac_jitter, frac_phase_margin (51.3 deg at
+frac_jitter, frac_phase_margin (51.3 deg at
 least), frac_assertions (0) and the spread-spectrum rows (31.48 to 31.49 kHz, -4431 to -4443 ppm,
 -61 to -74 ppm) met at the five corners.
 Why it falls short: the near-integer word keeps a line (18.3 kHz at tt) whose cause is not found
