@@ -186,7 +186,7 @@ was 1.06 L (the loop at ff).
 A later `.ci/run`, on a clean clone of d1d744a (2026-12-22, 14:15 to 16:12 UTC), ran while other design runs loaded the machine (load average 13 to 23 on its 8 cores): the loop and ring benches reached their wall-clock time-outs and the run failed with no L; it gives no figure of the design. The landing's CI of d1d744a passed.
 
 Where the minutes go, and what was cut: `docs/notes/signoff-cpu.md`, its last section.
-The loop bench's `minutes` is 76 (1.6 times the longest run's 2081 s, plus the DTC's measurement at every code, up to 780 s).
+The loop bench's `minutes` is 150: in the `.ci/run` of c79ec3b its runs, with pll_dtc and pll_pden in the core, were stopped by the 76 minutes then set (signoff/pending, ci_loop_time).
 
 Other targets: `make model` (the model bench at tt), `make ring`, `make pfdcp`, `make pfdsign`, `make pumpsweep`
 (the pump's charge against offset, -160..+160 ps in 5 ps steps at 0.3/0.9/1.5 V, tt/ss/ff, and its
