@@ -34,3 +34,13 @@ register is open while HOLD is high (rcm = mod2 AND NOT HOLD for the master, rcs
 for the slave), and the release cycle takes the word at HOLD's fall: the same scratch deck then
 counted 18, 15, 18, 15, 15, 18 and 16, 20, 22, 15, 24 for words changed 0.5 and 0.8 periods
 after each FB rising edge, each word in the cycle after its change.
+
+## Missed at ss (the .ci/run of c79ec3b)
+
+Symptom: the divhold bench at ss counted the release cycle 8 oscillator periods short at N = 16, 20
+and 22 (count_error 8; 0 at tt, ff, ss_cold and ff_hot): the same sign and size as the first
+version's at tt above. Cause: not yet found. The register is open while HOLD is high, and the
+release cycle should take the word present at HOLD's fall. At ss (1.71 V, 85 C) the register's
+timing may let the word of the operating point stand, or the hold may stop the chain before the
+register's first edge. Before the merge, the fix was checked with the divhold bench at tt only.
+Fix: not made.
