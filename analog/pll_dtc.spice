@@ -138,7 +138,7 @@
 *   early offset: the sampler's decision point, EARLY = 1 when FB rises more than this before DREF,
 *   to 1 to 5 ps; power: the cell's own supply over one reference cycle at that code; settling: the
 *   two cycles of each code after the changes 127 to 0 and 0 to 127 (all seven bits), after a
-*   lead-in code; supply: the delay's change for +-10 mV; at rest: the simulator's 10 Gohm shunts
+*   run-in code; supply: the delay's change for +-10 mV; at rest: the simulator's 10 Gohm shunts
 *   and leakage; jitter: an estimate, not a noise simulation: .noise at the threshold stage's
 *   output biased at VDD / 2, 1 MHz to 10 GHz, over that node's slope at its crossing in the
 *   transient; pessimistic, since the node sits at its bias for a moment only; CPU on this
@@ -162,7 +162,7 @@
 *   locked, lock spread 0.42 ps, lock time 1.08 us, spur -67.57 dBc, duty 49.47 %, power 1.801 mW
 *   (the DTC's 0.0203 mW), the model's step agreement 2.08 %, the DTC's delay there 792.75 ps.
 *
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .subckt pll_dtc REF D6 D5 D4 D3 D2 D1 D0 EN FB DREF EARLY VDD VSS
 XPNA rb REF VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPNB rb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

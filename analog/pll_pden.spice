@@ -33,7 +33,7 @@
 *   reference period before the first pairing). Estimated wire loads (not yet drawn): q and hb
 *   0.5 fF each; PDEN's run to pll_pfdcp is in pll_core's DEN estimate.
 *
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .subckt pll_pden DEN DREF HOLD PDEN VDD VSS
 XIh HOLD VSS VSS VDD VDD hb sky130_fd_sc_hd__inv_1
 XFq DREF VDD hb VSS VSS VDD VDD q sky130_fd_sc_hd__dfrtn_1

@@ -11,10 +11,10 @@ a time:
   early   the sampler's decision point at codes 0 and 127: FB's rise swept against DREF, one
           offset a cycle, 25 ps steps over -400..+250 ps and then 2 ps steps across the flip
           (blocks.dtc.early_offset).
-  supply  codes 127 (a lead-in, not measured), 0 and 127, two cycles each, at VDD + 10 mV,
+  supply  codes 127 (a run-in, not measured), 0 and 127, two cycles each, at VDD + 10 mV,
           VDD - 10 mV and VDD (three short transients): the delay's supply sensitivity, ps/mV; and
           the settling of the largest code changes (all seven bits, 127 to 0 and 0 to 127): the
-          two cycles of each code within 0.5 ps. The lead-in's first cycle follows the
+          two cycles of each code within 0.5 ps. The run-in's first cycle follows the
           simulator's operating point, not a code change (it differs from its second by about
           0.5 ps whatever the reset: scratch, ss), so it is not judged.
   static  the cell at rest after activity (one transient, code 127: EN high with REF low, then
@@ -63,7 +63,7 @@ CYCLES = 1              # reference cycles a code in the delay run (the logic ma
                         # every cycle; the supply runs check the settling of the largest change)
 SUPPLY_STEP = 0.010     # V, each side of the corner's VDD
 NOISE_BAND = (1e6, 1e10)
-LEAD_CODE = 127         # the supply runs' lead-in code: then 0 and 127, each a change of every bit
+LEAD_CODE = 127         # the supply runs' run-in code: then 0 and 127, each a change of every bit
 
 
 def inl_parts(inl_lsb, step):
@@ -96,7 +96,7 @@ def supply_deck(env, name, vdd_run, codes):
 
 def code_spread(pairs, n_codes, skip=1):
     """The largest difference between the two cycles of one code (pairs: the run's delays, two
-    cycles a code, n_codes codes), over the codes after the first `skip` (the lead-in: its first
+    cycles a code, n_codes codes), over the codes after the first `skip` (the run-in: its first
     cycle follows the simulator's operating point, not a code change)."""
     per = np.asarray(pairs, dtype=float)
     if per.size != 2 * n_codes or n_codes <= skip:
@@ -108,7 +108,7 @@ def code_spread(pairs, n_codes, skip=1):
 def supply_run(env, name, vdd_run, codes):
     """supply_deck's run with LEAD_CODE first (two cycles, not measured: the transient starts at an
     operating point, whose first cycle is not a code change) and then codes: (delays of codes,
-    time, t1, REF, the largest spread of a code's two cycles after the lead-in); the two cycles of
+    time, t1, REF, the largest spread of a code's two cycles after the run-in); the two cycles of
     each of codes must agree within blocks.dtc.SETTLE_TOL (each follows a change of every bit)."""
     run_codes = [LEAD_CODE] + list(codes)
     spicerun.run(env, name, supply_deck(env, name, vdd_run, run_codes))
@@ -277,7 +277,7 @@ def main():
     lo, _, _, _, _ = supply_run(env, "supply_lo", vdd - SUPPLY_STEP, ends)
     nom, tn, t1, rf, settle = supply_run(env, "supply_nom", vdd, ends)
     print(f"settle_ps = {settle * 1e12:.3f}")
-    slopes = t1_slopes(tn, t1, rf, vdd, len(ends) + 1)[2:]     # less the lead-in's two
+    slopes = t1_slopes(tn, t1, rf, vdd, len(ends) + 1)[2:]     # less the run-in's two
     for k, c in enumerate(ends):
         print(f"psr_ps_per_mv_code{c} = {(hi[k] - lo[k]) / (2 * SUPPLY_STEP * 1e3) * 1e12:.4f}")
 

@@ -260,8 +260,8 @@ def test_code_lines_as_expressions_follow_the_code():
         dtc.square_expression(VDD, 0, T, 0.9 * T, blocks.EDGE)
 
 
-def test_code_spread_skips_the_lead_in_and_catches_an_unsettled_code():
-    # lead-in 127 (its first cycle 3 ps off: the operating point), then 0 (settled), then 127 whose
+def test_code_spread_skips_the_run_in_and_catches_an_unsettled_code():
+    # run-in 127 (its first cycle 3 ps off: the operating point), then 0 (settled), then 127 whose
     # first cycle is 2 ps late: the spread is 2 ps, not 3 ps and not 0
     pairs = [8.003e-9, 8.0e-9, 1.0e-9, 1.0e-9, 8.002e-9, 8.0e-9]
     assert bench.code_spread(pairs, 3) == pytest.approx(2e-12, abs=1e-16)
@@ -272,7 +272,7 @@ def test_code_spread_skips_the_lead_in_and_catches_an_unsettled_code():
     with pytest.raises(ValueError):
         bench.code_spread(pairs[:-1], 3)      # a missing cycle
     with pytest.raises(ValueError):
-        bench.code_spread(pairs[:2], 1)       # only the lead-in
+        bench.code_spread(pairs[:2], 1)       # only the run-in
 
 
 def test_model_options_are_the_deck_options(tmp_path):

@@ -26,5 +26,5 @@ reference cycle over 128 cycles (113740 rows at tt); the charge tolerance sets m
 The sampler's rounds of measure_dtc are narrower (-200..+150 ps in 25 ps steps, then 5 ps steps:
 about 22 cycles, not 41). The cheaper deck options stay an option (MODEL_OPTIONS), not the default,
 since they miss the 1 ps agreement at ss. Left: a deck that meets 1 ps at every corner for under
-about 100 CPU-s (e.g. chgtol 1e-16, or lead-in cycles before code 0 with FB held low, checked at
+about 100 CPU-s (e.g. chgtol 1e-16, or run-in cycles before code 0 with FB held low, checked at
 tt and ss).

@@ -30,5 +30,5 @@ N1 of 2.5 um (2.5 / 3.0 / 4.0 um at ss: the two cycles of 127 after 0 within 0.0
 0.089 ps, the two visits of 127 within 0.1 ps, 64 after 63 within 0.06 ps; code 0's delay
 1461.9 / 1470.8 / 1488.1 ps against 1434.4 ps with 1.0 um): the narrowest of the three that
 settles, for the least t0 (N1's drain on R and its gate on rb cost some 27 ps of t0 at ss).
-The supply runs now start with a lead-in code (127, two cycles, not judged), then 0 and 127: each
+The supply runs now start with a run-in code (127, two cycles, not judged), then 0 and 127: each
 judged code follows a change of every bit (127 to 0 and 0 to 127).
