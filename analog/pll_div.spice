@@ -28,8 +28,9 @@
 *   it, in both ranges), so the gate passes no partial pulse.
 *   The register (XR devices): each bit a transmission-gate master (open while rcm is low) and
 *   slave (open while rcs is high), each with a clocked keeper, so the word is static between
-*   cycles. rcm = mod2 AND NOT HOLD, rcs = mod2 OR HOLD (from m2b = NOT mod2 and hb = NOT HOLD:
-*   rcm = NOR(m2b, HOLD), rcs = NAND(m2b, hb), and their complements). With HOLD low it is a
+*   cycles. rcm = mod2 AND NOT ho, rcs = mod2 OR ho, with ho = HOLD OR NOT EN the open command
+*   (from m2b = NOT mod2, enb = NOT EN, hb = NOR(HOLD, enb) and ho = NOT hb: rcm = NOR(m2b, ho),
+*   rcs = NAND(m2b, hb), and their complements). With HOLD low and EN high it is a
 *   flip-flop on mod2's rise, about one oscillator period before each FB rising edge (mod2, X2's
 *   MODOUT, rises once a cycle and ends it through X1): the word present then sets the next cycle,
 *   the one that FB rising edge begins, and stands until the same point of that cycle. The cells
@@ -39,8 +40,11 @@
 *   register's edges. Without the register the word had to change between 2.9 ns before an FB
 *   edge and 0.8 ns after it (less the setup), and the logic changes P 0.3 to 1 ns after FB's rise
 *   (design note: the divider's P window). With HOLD high both latches are open (q = P): the
-*   release cycle takes the word present at HOLD's fall (a stop that came before the register's
-*   first edge after power-up still releases with the right count).
+*   release cycle takes the word present at HOLD's fall. With EN low they are open too, so the
+*   chain starts from the word at the pins: the register's slave is a latch whose state at power-up
+*   is the operating point's choice, and with q4 = 0 there (ss, the divhold bench) X4 stood gated
+*   until HOLD opened the register, the first FB edge after that came from the three-cell chain,
+*   and the release counted 8 short (design note: the divider's P window, the miss at ss).
 *   pll_divhold passes CKIN to X1 (ck0, two gates later) while HOLD is low; while HOLD is high it
 *   stops ck0 low just after an FB rising edge, so X1..X4 keep the state they had just after it
 *   (FB high), and holds DEN low; when HOLD falls ck0 restarts with CKIN's next whole pulse and the
@@ -58,7 +62,8 @@
 *        FB            divided clock, to the phase detector and the logic
 *        HOLD          the release in phase (pll_ctrl's div_hold), high = hold (pll_divhold), and
 *                      the register open (gate load 2.1 um more: hb's inverter and the NOR)
-*        EN            the block enable, into pll_divhold's DEN
+*        EN            the block enable, into pll_divhold's DEN, and the register open while it
+*                      is low (0.84 um of gate more: enb's inverter)
 *        DEN           the detector's enable: EN, held low from the stopping FB edge to HOLD's
 *                      fall (to pll_pfdcp's EN)
 *        VDD VSS       supply
@@ -82,7 +87,11 @@
 *   a cycle and is read a period or more later, so no speed is needed; m2b's inverter 0.42/0.42
 *   um is all that mod2 gains (0.84 um of gate beside X1's MODIN, 1.84 um); the NAND and NOR
 *   0.84 um pfets (the NOR's in series) with 0.84 / 0.42 um nfets and the complements' inverters
-*   0.84/0.42 um drive each clock's five bits (4.2 um of gate and 1 fF).
+*   0.84/0.42 um drive each clock's five bits (4.2 um of gate and 1 fF). The open command's
+*   gates (enb's and ho's inverters 0.42/0.42, hb's NOR 0.84 um pfets in series and 0.42 um nfets)
+*   are minimum or near it: HOLD and EN move a few times a start-up, never on a timing path; ho
+*   adds two gates between HOLD's fall and the master's close, some 100 ps against the logic's P
+*   that stands still while the divider is held.
 *   Wire loads: 2 fF on each inter-cell clock and mod line (about 20 um) and on ck0 (the hold cell
 *   to X1), 2 fF on FB, 1 fF on each q and register clock, 0.5 fF on the gates' inner nodes.
 *
@@ -116,6 +125,10 @@
 *   / 126.70 before). The ring bench at tt (`signoff sim signoff/pll_vco.toml ring --corner tt`):
 *   every figure as in the last sign-off run but div_power_mw_1ghz, 0.2316 mW against 0.2288 (the
 *   whole pll_div at N = 20 near 1 GHz: the register, the extension and clock gates).
+*   With the register open while EN is low (the open command ho), the divhold bench at the five
+*   corners (`signoff sim signoff/metxpll.toml divhold --corner tt,ss,ff,ss_cold,ff_hot -j 3`):
+*   count_error_edges 0, held_edges 0, ckout_runts 0 at each (before it, 8 at ss: the register's
+*   power-up state, design note: the divider's P window); FB's 10-90 % rise at N = 20 at ss 154.9 ps.
 *
 .subckt pll_div CKIN P4 P3 P2 P1 P0 FB HOLD EN DEN VDD VSS
 Xhold CKIN FB HOLD EN ck0 DEN VDD VSS pll_divhold
@@ -138,12 +151,19 @@ XPe2p min3 q4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XNe2m min3 m4b ne2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNe2p ne2 q4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * P's register: a static master-slave flip-flop a bit, q4..q0 to the cells and gates
-* its clocks: master closed while rcm = mod2 AND NOT HOLD is high, slave open while rcs = mod2 OR
-* HOLD is high (HOLD high: both open, q = P)
+* its clocks: master closed while rcm = mod2 AND NOT ho is high, slave open while rcs = mod2 OR
+* ho is high, ho = HOLD OR NOT EN (HOLD high or EN low: both open, q = P)
 XRPa m2b mod2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRNa m2b mod2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRPh hb HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRNh hb HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the register's open command ho = HOLD OR NOT EN, hb = NOT ho = NOR(HOLD, enb), enb = NOT EN
+XRPe enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRNe enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRPh1 rph HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRPh2 hb enb rph VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRNh1 hb HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRNh2 hb enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRPo ho hb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRNo ho hb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * rcs = NAND(m2b, hb), rcsb = NOT rcs
 XRPs1 rcs m2b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRPs2 rcs hb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -151,11 +171,11 @@ XRNs1 rcs m2b rns VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XRNs2 rns hb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRPsi rcsb rcs VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRNsi rcsb rcs VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* rcm = NOR(m2b, HOLD), rcmb = NOT rcm
+* rcm = NOR(m2b, ho), rcmb = NOT rcm
 XRPm1 rpm m2b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRPm2 rcm HOLD rpm VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRPm2 rcm ho rpm VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRNm1 rcm m2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRNm2 rcm HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRNm2 rcm ho VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRPmi rcmb rcm VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRNmi rcmb rcm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 4: master rm4 (open while rcm is low), slave rs4 (open while rcs is high), q4
@@ -268,6 +288,9 @@ Cw_q2 q2 VSS 1f
 Cw_q1 q1 VSS 1f
 Cw_q0 q0 VSS 1f
 Cw_m2b m2b VSS 0.5f
+Cw_enb enb VSS 0.5f
+Cw_hb hb VSS 0.5f
+Cw_ho ho VSS 0.5f
 Cw_rcs rcs VSS 1f
 Cw_rcsb rcsb VSS 1f
 Cw_rcm rcm VSS 1f

@@ -621,8 +621,8 @@ def write_taps(env):
     # register (clocked by X2's mod2): X1 takes P0 itself
     front, count = re.subn(r"^(X[PN][eg]\d|XR)\w*\s.*$\n", "", front, flags=re.M)
     front, p0 = re.subn(r"^(X1\s+\S+\s+\S+\s+)q0(\s)", r"\1P0\2", front, flags=re.M)
-    if (count, p0) != (108, 1):
-        raise spicerun.BenchError(f"pll_div: {count} devices of the gates and P's register (108 "
+    if (count, p0) != (114, 1):
+        raise spicerun.BenchError(f"pll_div: {count} devices of the gates and P's register (114 "
                                   f"expected), X1 on q0 {p0} (1 expected)")
     parts.append(f".subckt pll_div_front {ports} {' '.join(DIV_TAPS)} {x1_nodes} {h_nodes}\n"
                  f"{front}.ends pll_div_front\n")

@@ -9,8 +9,9 @@
 // each FB rising edge) sets the NEXT cycle: here p is read at count M - 1 of the running cycle (one
 // oscillator period before the edge that ends it, div_delay before FB) and is the modulus of the
 // cycle that FB edge begins. So a word the logic launches after FB edge j sets the cycle from FB
-// edge j + 1 to j + 2 (one cycle of latency). While HOLD is high the register is open, and the
-// release cycle (the first after HOLD's fall) takes the word present at HOLD's fall. Measured on
+// edge j + 1 to j + 2 (one cycle of latency). While HOLD is high (and while EN is low: here the
+// word read at go) the register is open, and the release cycle (the first after HOLD's fall)
+// takes the word present at HOLD's fall. Measured on
 // the transistor cell (the divtiming bench, `signoff sim signoff/metxpll.toml divtiming --corner C`,
 // schematic, pll_div's header): the register takes the word between 1.12 and 0.62 periods before
 // each FB rising edge (tt: -0.51 and 0.29 periods after FB edge k set cycle k + 1 for 15 -> 18 and

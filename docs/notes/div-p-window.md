@@ -35,12 +35,28 @@ for the slave), and the release cycle takes the word at HOLD's fall: the same sc
 counted 18, 15, 18, 15, 15, 18 and 16, 20, 22, 15, 24 for words changed 0.5 and 0.8 periods
 after each FB rising edge, each word in the cycle after its change.
 
-## Missed at ss (the .ci/run of c79ec3b)
+## Missed at ss (the .ci/run of c79ec3b, and the CI of 39ae184)
 
 Symptom: the divhold bench at ss counted the release cycle 8 oscillator periods short at N = 16, 20
-and 22 (count_error 8; 0 at tt, ff, ss_cold and ff_hot): the same sign and size as the first
-version's at tt above. Cause: not yet found. The register is open while HOLD is high, and the
-release cycle should take the word present at HOLD's fall. At ss (1.71 V, 85 C) the register's
-timing may let the word of the operating point stand, or the hold may stop the chain before the
-register's first edge. Before the merge, the fix was checked with the divhold bench at tt only.
-Fix: not made.
+and 22 (count_error 8; 0 at tt, ff, ss_cold and ff_hot), the same sign and size as the first
+version's at tt above. Before the merge the fix had been checked with the divhold bench at tt only.
+
+Cause (a scratch copy of the bench's case deck at ss, N = 16, the register's and X4's nodes
+written): the register's slave is a latch, and with HOLD low and mod2 low at the operating point
+(EN low, the ring stopped) it holds whatever the operating point gives it. At ss that was q4 = 0
+(q3..q0 as P: 0). With q4 = 0 the clock gate stopped X4 and the extension gate forced X3's MODIN
+high, so from EN's rise at 0.5 ns the chain ran as three cells. HOLD rose at 5.15 ns and opened the
+register (q4 = 1 at 5.5 ns), but X4 had never been clocked: the first FB edge after HOLD's rise, at
+6.51 ns, ended a three-cell cycle and stopped the chain with X4 in its power-up state, and the
+release cycle counted 8 ck0 edges (16 asked). At tt the operating point gave q4 = 1. The bench
+raises HOLD 4.6 ns after EN, before the chain has run one whole cycle, which is where a
+power-up state shows; in the product the band search runs the divider for microseconds first, but
+a register that starts from a latch's arbitrary state is not what the cell should do.
+
+Fix: the register is open while EN is low as well as while HOLD is high (ho = HOLD OR NOT EN in
+place of HOLD in the register's clock gates: an inverter on EN, a NOR and an inverter in place of
+hb's inverter, six devices more), so the chain starts from the word at the pins. The divhold bench
+at the five corners (`signoff sim signoff/metxpll.toml divhold --corner tt,ss,ff,ss_cold,ff_hot -j
+3`, schematic) then counted every release right: count_error_edges 0, held_edges 0, ckout_runts 0 at
+each corner (ss: edges_to_fb 16 / 20 / 22 / 22 for N = 16 / 20 / 22 and band 0, and every step of
+its sweep).
