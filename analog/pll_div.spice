@@ -129,6 +129,9 @@
 *   corners (`signoff sim signoff/metxpll.toml divhold --corner tt,ss,ff,ss_cold,ff_hot -j 3`):
 *   count_error_edges 0, held_edges 0, ckout_runts 0 at each (before it, 8 at ss: the register's
 *   power-up state, design note: the divider's P window); FB's 10-90 % rise at N = 20 at ss 154.9 ps.
+*   The divtiming bench at ss with it (`signoff sim signoff/metxpll.toml divtiming --corner ss`):
+*   the table's ss row unchanged (12..26 each right, -1.12 k, -0.62 .. 13.88 k+1, 14.38 k+2 up and
+*   -0.62 .. 16.88 k+1 down, no mixed count, FB 142.7 ps).
 *
 .subckt pll_div CKIN P4 P3 P2 P1 P0 FB HOLD EN DEN VDD VSS
 Xhold CKIN FB HOLD EN ck0 DEN VDD VSS pll_divhold
