@@ -113,32 +113,23 @@ module pll_top_model (
 
   pll_dtc_model u_dtc (.ref_clk(ref_clk), .code(dtc), .en(en), .fb(fb), .dref(dref), .early(early));
 
-  // The detector's enable, retimed to DREF: pll_divhold's pd_en (en and not its stop flag) falls
-  // at once; when it rises while the DREF edge of the last REF edge is still inside the DTC
-  // (dref_due: REF rose, DREF not yet), it rises just after that DREF edge, else at once. So the
-  // reference edge on which the hold is released, which reaches the detector t0 + code x step
-  // after REF through the DTC, is seen with the detector held and not paired (as pll_divhold's own
-  // model has it for a detector on REF), whether HOLD falls at the edge itself (RTL) or a
-  // register's delay after it (gate level, after that DREF edge). A detector released by HOLD's
-  // fall alone would pair that edge with the first FB edge, a phase error of nearly a whole period
-  // (design note on the divider hold and the DTC on the reference path).
-  logic pd_en_dref = 1'b0;
-  bit   dref_due = 1'b0, en_wait = 1'b0;
-  always @(posedge ref_clk) if (en === 1'b1) dref_due = 1'b1;
-  always @(pd_en) begin
-    if (pd_en !== 1'b1) begin
-      pd_en_dref = 1'b0;
-      en_wait    = 1'b0;
-    end else if (dref_due) en_wait = 1'b1;
-    else pd_en_dref = 1'b1;
+  // The detector's enable, retimed to DREF as pll_pden does it: a flip-flop q, reset while
+  // div_hold is high, set on DREF's falling edge, and pd_en_dref = pd_en AND q (pll_divhold's pd_en:
+  // en and not its stop flag). So after the hold's release the detector waits for the first DREF
+  // fall after div_hold's fall: the release edge, which reaches the detector t0 + code x step after
+  // REF through the DTC, after div_hold's fall, is seen with the detector held and not paired, and
+  // the first FB edge after the release (M oscillator periods after it) pairs with the next DREF
+  // rise, half a reference period after that fall. A detector released by div_hold's fall alone
+  // would pair the release edge with the first FB edge, a phase error of nearly a whole period
+  // (design note on the divider hold and the DTC on the reference path). q starts low (the
+  // operating point's choice in the cell; with div_hold low from the start q rises on DREF's first
+  // fall, as pll_pden's header has it for a bench with no logic).
+  logic pd_en_dref, pden_q = 1'b0;
+  always @(negedge dref or posedge div_hold) begin
+    if (div_hold === 1'b1) pden_q <= 1'b0;
+    else pden_q <= 1'b1;
   end
-  always @(posedge dref) begin
-    dref_due = 1'b0;
-    if (en_wait && pd_en === 1'b1) begin
-      en_wait = 1'b0;
-      pd_en_dref <= 1'b1;
-    end
-  end
+  assign pd_en_dref = (pd_en === 1'b1) && pden_q;
 
   pll_pfd_model u_pfd (.ref_clk(dref), .fb(fb), .en(pd_en_dref), .pd_d(pd_d), .pd_seq(pd_seq));
 
