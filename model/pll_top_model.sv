@@ -6,7 +6,7 @@
 // output); FB (before any delay) is also the logic's fb_clk, and EARLY its early input; pll_ctrl
 // sets band, p (the divider's modulus M, 5 bits), dtc (the DTC code), en, pre, div_hold (pll_divhold's HOLD: it
 // stops the divider and holds the detector reset, and the detector's enable is pll_divhold's
-// pd_en, en and not its stop flag) and the loop-gain trim (trim_n, pll_lpf's TN2..TN0: the
+// pd_en, en and not its stop flag, retimed to DREF as pll_pden does) and the loop-gain trim (trim_n, pll_lpf's TN2..TN0: the
 // filter model takes R, C1, C2 of that code).
 // It loads the parameter file (+params=FILE) at time 0.
 //
