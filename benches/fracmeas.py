@@ -66,6 +66,8 @@ import math
 
 import numpy as np
 
+from pllmeas import _scalar as _finite  # a finite float, or ValueError naming the input
+
 F_REF = 50e6
 F_LO, F_HI = 1e4, 25e6          # the jitter's and the spurs' band
 MIN_FFT = 2 ** 13               # cycles of a spectrum at least (6.1 kHz bins at 50 MS/s)
@@ -87,16 +89,6 @@ PERIOD_TOL = 1e-3               # a reference period may differ this much (relat
 
 SUMMARY_KEYS = ("release_s", "locked_rise_s", "locked_end", "band", "trim", "dcnt", "ecnt",
                 "g_final", "dtc_step_s", "assertions", "n_reg", "f_reg", "ssc")
-
-
-def _finite(x, name):
-    try:
-        v = float(x)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name}: not a number ({x!r})") from None
-    if not math.isfinite(v):
-        raise ValueError(f"{name}: not finite ({x!r})")
-    return v
 
 
 def parse_frac(text, fref=F_REF):
