@@ -74,6 +74,11 @@ vectors for 13 changes nothing (the analysis over the devices' evaluation 1.355 
 PULSE source (which stalled trap at a corner), so sharing their edges through linear sources would
 save some 2 %; KLU for Sparse 1.3 took 3.6 % less on a 600 ns cut of the tt deck (the matrix is a
 tenth of the time); not taken.
+With pll_dtc and pll_pden in the core (39ae184, `signoff sim signoff/metxpll.toml loop --corner tt`,
+this machine beside other work): 3670.0 CPU-s, the main run 3296.7 s on 2969 equations, still
+177660 points at the 20 ps limit and 4.3 iterations a point; the two cells' 116 MOSFETs make each
+iteration dearer, not the steps smaller, and the DTC's table takes 233.3 s (design note on the CPU
+that pll_dtc and pll_pden cost the loop's main transient).
 Then two model runs (model/tb_step.sv with +dtc=1, in Icarus, with the model parameter file of the
 blocks measured above, the DTC's table from blocks.measure_dtc at the corner among them: the model's
 reference is the run's REF, and its detector sees it through pll_dtc_model at code 0, as the
