@@ -29,6 +29,7 @@ this machine beside other work (load average 3 to 6), ngspice's `rusage all`:
 | pll_dtc out | 0.3 us | 15010 | 0 | 63710 | 2537 | 114.1 | 83.1 |
 | as built | 1.5 us | 75010 | 0 | 322207 | 2969 | 749.4 | 549.0 |
 | both out | 1.5 us | 75010 | 0 | 320994 | 2348 | 534.9 | 393.5 |
+| as built, the 2 ns phase step moved to 1.3 us | 1.9 us | 95010 | 0 | 408396 | 2969 | 1311.8 | 983.6 |
 | both out | 3.553 us (whole run) | 177660 | 0 | 761743 | 2348 | 1435.8 | 1057.0 |
 
 These scratch runs were started without the sign-off tool's start-up file (ngspice's plain mode;
@@ -43,7 +44,9 @@ whole run without the cells in plain mode (table, last row) took 1435.8 s beside
 the same iterations as the default: their spread, 148 to 172 s, is the machine's load, so only
 the side-by-side 1.5 us pair is read as a ratio.) The 1.5 us runs cover the preset, the hold, the
 release and some 60 reference cycles of the loop in lock: FB's rising edge 22.4 to 22.8 ps after
-DREF's over the last ten cycles, EARLY low throughout.
+DREF's over the last ten cycles, EARLY low throughout; the run with the phase step moved into
+its lock (1.3 us) keeps every point at the limit and 4.30 iterations a point through the step's
+response (its dearer iterations, 2.41 against 1.70 ms of load, are the machine's load then).
 
 ## Cause
 No node of either cell forces the step: every run, with the cells or without them, takes every
