@@ -160,14 +160,19 @@ module pll_ctrl_frac (
     output logic        cal_fine
 );
   localparam int           H        = 794;       // half period of the triangle, reference cycles
-  localparam logic [12:0]  MU_COARSE = 13'd64;   // 1 code per period (the release's first CAL_COARSE cycles)
-  localparam int           CAL_COARSE = 128;
-  localparam logic [12:0]  MU_FAST  = 13'd16;    // 1/4 code per period (then to the rise of locked)
-  localparam logic [12:0]  MU_FINE  = 13'd2;     // 1/32 (once locked)
+  localparam logic [9:0]   SG_START = 10'd64;    // g's first step, 1 code per period (in 1/64)
+  localparam logic [9:0]   SG_ACQ   = 10'd128;   // its largest until locked, 2
+  localparam logic [9:0]   SG_LOCK  = 10'd8;     // its largest once locked, 1/8
+  localparam logic [6:0]   SK_ACQ   = 7'd4;      // the probe offset's step until locked, 1/8 code (in 1/32)
+  localparam logic [6:0]   SK_LOCK  = 7'd1;      // once locked, 1/32
+  localparam int           HOLD_AFTER = 48;      // reference cycles of calibration after locked rises
+  localparam int           FINE_AT  = 32;        // of them, the first in the fine gear
+  localparam int           CAL_WAIT = 48;        // reference cycles from the release before g moves
   localparam logic [12:0]  G_MIN    = 13'd512;   // 8.0 codes per period
   localparam logic [12:0]  G_MAX    = 13'd8191;  // 127.98
   localparam logic [12:0]  G_RST    = 13'd1792;  // 28.0: the reset value (the register's)
-  localparam int           LW       = 37;        // the launched word
+  localparam logic signed [8:0] K_MAX = 9'sd255; // +-7.97 codes
+  localparam int           LW       = 47;        // the launched word
 
   // ================================================================ clk_ref domain
   // ---- spread spectrum: the step, the triangle, the offset
@@ -222,43 +227,88 @@ module pll_ctrl_frac (
 
   // ---- calibration of g (sign-sign LMS)
   logic [12:0] g_cal;
-  logic [7:0]  cal_cnt;     // reference cycles of the calibration since the release, to 128
-  logic        early_q, pair_sgn, pair_act, sgn_q, act_q, big_q, pair_big;
+  logic [9:0]  sg, sg_nx, sg_max;   // g's step (1/64 code per period), adapted (below)
+  logic [6:0]  sk_nx;               // the probe offset's step (1/32 code)
+  logic        g_last, g_seen;
+  logic [1:0]  g_run;               // updates in a row the same way, less one (to 3)
+  logic [5:0]  wait_cnt;            // reference cycles since the release, to CAL_WAIT
+  logic        g_on;
+  logic [6:0]  hold_cnt;    // reference cycles since locked rose, to HOLD_AFTER
+  logic        cal_hold;    // the calibration's window is over: g and the offset held, no probes
+  logic        cal_on;
+  logic        early_q, pair_sgn, pair_act, sgn_q, act_q, big_q, pair_big, prb_q, pair_prb;
+  logic signed [8:0] k_off;  // the probe edges' code offset, in 1/32 code (learnt: EARLY half the time)
+  logic signed [9:0] k_up, k_dn;
   logic        pos_early, neg_early, pos_ok, neg_ok;   // the last unused edge of each side: EARLY
-  logic        upd, up;
-  logic [12:0] mu;
+  logic        upd, up, pair_use;
   logic [13:0] g_up, g_dn;
 
   assign cal_run  = frac_on && track && !pre && !gain_ovr_en;
-  assign cal_fine = locked;
-  assign mu       = cal_fine ? MU_FINE : (cal_cnt[7] ? MU_FAST : MU_COARSE);
-  assign g_up     = {1'b0, g_cal} + {1'b0, mu};
-  assign g_dn     = {1'b0, g_cal} - {1'b0, mu};
+  assign cal_fine = hold_cnt >= 7'(FINE_AT);
+  assign cal_hold = hold_cnt == 7'(HOLD_AFTER);
+  assign cal_on   = cal_run && !cal_hold;
+  assign g_on     = wait_cnt == 6'(CAL_WAIT);
+  // the steps adapt: halved at each reversal of their update's direction, doubled after three
+  // updates the same way, within 1 LSB .. their gear's largest (acquisition until locked, then lock)
+  assign sg_max   = cal_fine ? SG_LOCK : SG_ACQ;
+  assign sk_nx    = cal_fine ? SK_LOCK : SK_ACQ;
+  always_comb begin
+    if (g_seen && up != g_last) sg_nx = (sg > 10'd1) ? (sg >> 1) : 10'd1;
+    else if (g_seen && g_run == 2'd3) sg_nx = ((sg << 1) > sg_max) ? sg_max : (sg << 1);
+    else                        sg_nx = (sg > sg_max) ? sg_max : sg;
+  end
+  assign g_up     = {1'b0, g_cal} + {4'd0, sg_nx};
+  assign g_dn     = {1'b0, g_cal} - {4'd0, sg_nx};
   assign gain_use = gain_ovr_en ? gain_reg : g_cal;
+  assign pair_use = pair_act && pair_big && pair_prb;   // a probe edge on one side of the mean
   // (sgn: above e's running mean; big: above or below it, not equal)
   // an update when this edge's EARLY differs from that of the last unused edge of the other side:
   // up when the edge with e < 0 was early (and so the one with e > 0 late), down the other way
-  assign upd = cal_run && pair_act && pair_big && (pair_sgn ? (neg_ok && neg_early != early_q)
+  assign upd = cal_on && g_on && pair_use && (pair_sgn ? (neg_ok && neg_early != early_q)
                                                             : (pos_ok && pos_early != early_q));
   assign up  = pair_sgn ? !early_q : early_q;
+  // the probe offset: down when the probe edge was early (its DREF late against the sampler's
+  // threshold), up when it was late; so that the probes' offsets straddle the threshold
+  assign k_up = 10'(k_off) + $signed({3'd0, sk_nx});
+  assign k_dn = 10'(k_off) - $signed({3'd0, sk_nx});
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       g_cal     <= G_RST;
-      cal_cnt   <= '0;
+      k_off     <= '0;
+      sg        <= SG_START;
+      hold_cnt  <= '0;
+      wait_cnt  <= '0;
+      g_last    <= 1'b0;
+      g_run     <= '0;
+      g_seen    <= 1'b0;
       pos_early <= 1'b0;
       neg_early <= 1'b0;
       pos_ok    <= 1'b0;
       neg_ok    <= 1'b0;
     end else begin
-      if (!cal_run) cal_cnt <= '0;
-      else if (!cal_cnt[7]) cal_cnt <= cal_cnt + 1'b1;
+      if (gain_load || !frac_on || !cal_run) hold_cnt <= '0;
+      else if (locked && g_on && !cal_hold) hold_cnt <= hold_cnt + 1'b1;
+      if (gain_load || !frac_on || !cal_run) wait_cnt <= '0;
+      else if (!g_on) wait_cnt <= wait_cnt + 1'b1;
+      if (gain_load || !frac_on || !cal_run) begin
+        sg     <= SG_START;
+        g_seen <= 1'b0;
+        g_run  <= '0;
+      end else begin
+        if (upd) begin
+          sg     <= sg_nx;
+          g_run  <= (g_seen && up == g_last && g_run != 2'd3) ? g_run + 1'b1 : 2'd0;
+          g_last <= up;
+          g_seen <= 1'b1;
+        end else if (sg > sg_max) sg <= sg_max;
+      end
       // each edge is compared once: with the last unused edge of the other side of the mean, or
       // kept as the one its side's next partner meets
       if (gain_load || !frac_on || !cal_run) begin
         pos_ok <= 1'b0;
         neg_ok <= 1'b0;
-      end else if (pair_act && pair_big) begin
+      end else if (pair_use) begin
         if (pair_sgn) begin
           if (neg_ok) neg_ok <= 1'b0;
           else begin pos_early <= early_q; pos_ok <= 1'b1; end
@@ -266,6 +316,12 @@ module pll_ctrl_frac (
           if (pos_ok) pos_ok <= 1'b0;
           else begin neg_early <= early_q; neg_ok <= 1'b1; end
         end
+      end
+      if (gain_load || !frac_on) begin
+        k_off <= '0;
+      end else if (cal_on && pair_act && pair_prb) begin
+        if (early_q) k_off <= (k_dn < -10'sd255) ? -K_MAX : 9'(k_dn);
+        else         k_off <= (k_up >  10'sd255) ?  K_MAX : 9'(k_up);
       end
       if (gain_load || !frac_on) begin
         g_cal <= gain_reg;
@@ -285,8 +341,8 @@ module pll_ctrl_frac (
                + (frac_on ? {5'd0, frac, 1'b0} - {8'd0, ssc_acc[28:15]} : 22'd0);
   logic          phase;
   logic [6:0]    code_fb, code_pf;    // fb_clk domain (below)
-  logic          sgn_pf, big_pf;
-  logic          sgn_fb, big_fb;
+  logic          sgn_pf, big_pf, prb_pf;
+  logic          sgn_fb, big_fb, prb_fb;
   logic [6:0]    code_mid;
   logic [13:0]   g_round;
   logic          dtc_act;
@@ -297,7 +353,7 @@ module pll_ctrl_frac (
 
   always_ff @(negedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      launch   <= {5'd20, 17'd0, G_RST, 1'b0, 1'b1};
+      launch   <= {5'd20, 17'd0, G_RST, 9'd0, 1'b0, 1'b0, 1'b1};
       phase    <= 1'b0;
       dtc      <= '0;
       sgn_q    <= 1'b0;
@@ -307,19 +363,23 @@ module pll_ctrl_frac (
       pair_act <= 1'b0;
       big_q    <= 1'b0;
       pair_big <= 1'b0;
+      prb_q    <= 1'b0;
+      pair_prb <= 1'b0;
     end else begin
       phase <= !phase;
       if (phase)
-        launch <= {xbase, gain_use, frac_on, dither_on};
+        launch <= {xbase, gain_use, k_off, cal_on, frac_on, dither_on};
       // EARLY of the reference edge just past, with the sign of the error its code carried
       early_q  <= early;
       pair_sgn <= sgn_q;
       pair_act <= act_q;
       pair_big <= big_q;
+      pair_prb <= prb_q;
       // the code for the next reference edge
       dtc   <= dtc_act ? code_fb : (frac_on ? code_mid : 7'd0);
       sgn_q <= dtc_act && sgn_fb;
       big_q <= dtc_act && big_fb;
+      prb_q <= dtc_act && prb_fb;
       act_q <= dtc_act;
     end
   end
@@ -329,9 +389,10 @@ module pll_ctrl_frac (
   logic [LW-1:0] s1, w;
   logic [21:0]   w_x;
   logic [12:0]   w_g;
-  logic          w_frac, w_dith;
+  logic signed [8:0] w_k;
+  logic          w_cal, w_frac, w_dith;
 
-  assign {w_x, w_g, w_frac, w_dith} = w;
+  assign {w_x, w_g, w_k, w_cal, w_frac, w_dith} = w;
 
   always_ff @(posedge fb_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -346,8 +407,8 @@ module pll_ctrl_frac (
   // ---- the launched word, taken when two samples agree
   always_ff @(posedge fb_clk or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
-      s1 <= {5'd20, 17'd0, G_RST, 1'b0, 1'b1};
-      w  <= {5'd20, 17'd0, G_RST, 1'b0, 1'b1};
+      s1 <= {5'd20, 17'd0, G_RST, 9'd0, 1'b0, 1'b0, 1'b1};
+      w  <= {5'd20, 17'd0, G_RST, 9'd0, 1'b0, 1'b0, 1'b1};
     end else begin
       s1 <= launch;
       if (launch == s1) w <= s1;
@@ -388,13 +449,18 @@ module pll_ctrl_frac (
   logic [17:0] emean;   // e's running mean, (e + 1) in 2^-11 with 5 more bits
   logic [12:0] emean_i;
   logic        above, below;
+  logic        prb_new, prb_last;   // this step a probe; the last step was one (its compensation)
+  logic signed [20:0] koff10;       // the offset this step adds to v, 2^-10 code
 
   assign e1_17   = {1'b0, c2, 17'd0} + 19'h20000 - {2'b00, r1};
   assign e1_11   = e1_17[18:6];
   assign gprod   = 26'(w_g) * 26'(e1_11);
   assign v10     = gprod[25:7];
-  assign qu      = 11'sd452 + $signed({7'd0, lfsr[8:5]}) * 11'sd8;     // 1/2 + (-60..+60) / 1024
-  assign qy      = $signed({2'b00, v10}) + rq;                         // v + rq
+  assign qu      = 11'sd272 + $signed({7'd0, lfsr[8:5]}) * 11'sd32;    // 1/2 + (-240..+240) / 1024
+  // a probe edge (a quarter of the edges, never two in a row): v + K; the edge after it: v - K
+  assign prb_new = w_cal && lfsr[12] && !prb_last;
+  assign koff10  = prb_new ? (21'(w_k) <<< 5) : (prb_last ? -(21'(w_k) <<< 5) : 21'sd0);
+  assign qy      = $signed({2'b00, v10}) + rq + koff10;                // v + rq (+- K)
   assign qs      = qy + qu;
   always_comb begin
     if (qs[20]) begin                      // below 0: code 0, nothing carried
@@ -427,9 +493,12 @@ module pll_ctrl_frac (
       code_fb <= '0;
       sgn_fb  <= 1'b0;
       big_fb  <= 1'b0;
+      prb_fb  <= 1'b0;
       code_pf <= '0;
       sgn_pf  <= 1'b0;
       big_pf  <= 1'b0;
+      prb_pf  <= 1'b0;
+      prb_last <= 1'b0;
       rq      <= '0;
       emean   <= {13'd2048, 5'd0};
     end else if (!w_frac) begin
@@ -446,9 +515,12 @@ module pll_ctrl_frac (
       code_fb <= '0;
       sgn_fb  <= 1'b0;
       big_fb  <= 1'b0;
+      prb_fb  <= 1'b0;
       code_pf <= '0;
       sgn_pf  <= 1'b0;
       big_pf  <= 1'b0;
+      prb_pf  <= 1'b0;
+      prb_last <= 1'b0;
       rq      <= '0;
       emean   <= {13'd2048, 5'd0};
     end else begin
@@ -461,10 +533,13 @@ module pll_ctrl_frac (
       rq      <= rq_new;
       sgn_pf  <= above;                    // e above its running mean
       big_pf  <= above || below;           // on either side of it (not equal)
+      prb_pf  <= prb_new;
+      prb_last <= prb_new;
       emean   <= emean + 18'(e1_11) - 18'(emean_i);
       code_fb <= code_pf;
       sgn_fb  <= sgn_pf;
       big_fb  <= big_pf;
+      prb_fb  <= prb_pf;
       lfsr    <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
       d_prev  <= w_dith ? lfsr[0] : 1'b0;
       r1      <= r1n;
