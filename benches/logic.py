@@ -58,8 +58,8 @@ Runs in Icarus (iverilog -g2012, vvp), one vvp run a case, one after another:
     frac_pair                      the DTC code's pipeline with an ideal oscillator at exactly N.F
                                    (20.25, 21.9, 20 + 2^-16), an ideal divider with pll_div's one
                                    cycle of latency and an ideal DTC of 25 ps a code, g held at
-                                   Tvco / 25 ps: FB - DREF within the requantizer's 2 + 960/1024
-                                   code steps over the run (the reference edge that meets FB edge k
+                                   Tvco / 25 ps: FB - DREF within the requantizer's 2 code steps
+                                   and 4 ps over the run (the reference edge that meets FB edge k
                                    carries code_k), the requantizer's mean (within 1/64 of v over
                                    256 edges) and range, and
                                    the codes of the edges before or after spread it by ten steps

@@ -33,51 +33,65 @@
 //   with the register's one cycle of latency.)
 //   DTC code: a dithered first-order requantizer of v = g (e + 1): code_k = floor(v_k + rq_{k-1}
 //   + u_k), rq_k = v_k + rq_{k-1} - code_k (the fraction carried, error feedback), u_k = 1/2 +
-//   (8 x L - 60) / 1024 with L the modulator LFSR's bits 8..5 (0..15: a dither of +-60/1024 code
-//   about a rounding's 1/2), saturated to 0..127 (rq cleared when it saturates). v = G x E1 / 2^17
+//   (32 x L - 240) / 1024 with L the modulator LFSR's bits 8..5 (0..15: a dither of +-240/1024 code
+//   about a rounding's 1/2), then held within one step of v (when floor() lands more than one
+//   step from v, the neighbour on v's side: rq takes the difference and stays in (-1, 1]),
+//   saturated to 0..127 (rq cleared when it saturates). (The probe edges of the calibration add
+//   +K to v and the edge after each -K: below; the one-step bound is then about v +- K.) v = G x E1 / 2^17
 //   in 2^-10 of a code, G = 64 g (13 bits) and E1 = (e + 1) in 2^-11 of a period (13 bits, e's 17
 //   fractional bits truncated to 11: at most 128 x 2^-11 = 0.06 code). The code's sum over any
-//   run of W edges is v's within rq's range, (-1/2 - 60/1024, 1/2 + 60/1024], so its mean is v's
-//   within 1.12 / W (1/64 over 72 edges or more), and each code is within 1 + 120/1024 of its v:
+//   run of W edges is v's within rq's range, (-1, 1], so its mean is v's within 2 / W (1/64 over
+//   128 edges or more), and each code is within one step of its v (the third attempt at the
+//   fractional rows: the dither was +-60/1024, and its codes at F = 1/4 ran a near-periodic
+//   pattern whose error correlated with e and biased the calibration, g 6 % low at ss in the
+//   model, which +-240/1024 breaks up; without the one-step bound the error's rare extremes,
+//   up to 1 + 480/1024 steps, left single edges of DREF - FB outside the lock point's envelope):
 //   at a near-integer word the error of round(v), a sawtooth of one step in time with e's slow
 //   ramp (a spur), becomes a high-passed, dithered one (design note on the DTC code's rounding
 //   spur). dtc is 0 in the integer mode, and round(g) (the code of e = 0) in the fractional mode
 //   while pre is high (the preset, the search: FB is not locked to the reference then, and the
 //   code register would be sampled out of step).
-//   Calibration (clk_ref). EARLY (pll_dtc's sampler: FB before DREF) of reference edge k is stable
-//   from DREF edge k + clk-to-q to DREF edge k + 1; the clk_ref falling edge after reference edge
-//   k samples it together with the side of e_k against e's running mean (a first-order average
-//   over 32 edges, in 2^-11 of a period with 5 more bits), which dtc's register holds beside code_k
-//   until that same edge. Sign-sign LMS on the next rising edge, in the sequencer's TRACK (from
-//   the release of the preset) in the fractional mode with the override off: g += mu (EARLY ? -1 :
-//   +1) sign(e_k - mean e) (too small a g leaves FB late when e is large), as a comparison of two
-//   edges on either side of the mean: each edge above (below) it is compared with the last unused
-//   edge below (above) it, and both are then used; an edge with no unused partner waits for one.
-//   When their EARLYs differ, g moves up if the edge below the mean was the early one, down if it
-//   was the late one; when they agree, g stays. Against the mean, not 0: at a near-integer word
-//   e stays in (-0.16, 0] but at the second stage's carries (e near +1), and every edge is on one
-//   side or the other of the mean (an edge equal to it is not compared), so g learns at every
-//   word (the carries against the edges between them). The loop holds FB - DREF on average at the
-//   detector's static offset (tens of ps, pll_pfdcp), which the sampler sees as one sign whatever
-//   e's is once the residual spread falls under it: the update on each edge alone would drift g by
-//   that offset's sign and the share of e above the mean; two edges on opposite sides that agree
-//   carry no sign of the error, and the comparison stands still there. What it leaves: g stops
-//   where the residual no longer straddles the offset, about offset / (Tvco x the spread of e).
-//   A gear: mu = MU_COARSE = 1 code per period for the first CAL_COARSE = 128 reference cycles
-//   from the release, then MU_FAST = 1/4 to the rise of locked (the loop is within tens of ps of
-//   phase lock about 1 us after the release, and locked rises about 5.2 us after it), MU_FINE =
-//   1/32 while locked. The first stage's residue r1 starts at 1/2 (reset, and in the integer
+//   Calibration (clk_ref), a window from the release to 48 reference cycles after locked rises,
+//   then g held (design note on the DTC gain calibration; the fractional rows' attempts, third).
+//   EARLY (pll_dtc's sampler: FB before DREF - its offset) of reference edge k is stable from DREF
+//   edge k + clk-to-q to DREF edge k + 1; the clk_ref falling edge after reference edge k samples
+//   it together with the side of e_k against e's running mean (a first-order average over 32
+//   edges, in 2^-11 of a period with 5 more bits) and the edge's probe flag, which dtc's register
+//   holds beside code_k until that same edge.
+//   Probes. The loop holds DREF - FB on average at the detector's static offset, and the sampler
+//   decides at its own (dtc_early_offset): 5 to 67 ps apart in the model's corners, more than the
+//   residual's spread at ss_cold and ff, where EARLY then never changed and g stopped 2.5 to 4 %
+//   off (the third attempt's diagnosis). So, while the window is open, about a third of the
+//   edges are probes (the modulator LFSR's bit 12, never two in a row): the code of a probe is
+//   that of v + K and of the edge after it that of v - K (the requantizer carries the rest, the
+//   mean code is unchanged: a doublet the loop hardly sees), and K (9 bits signed, 1/32 code,
+//   +-7.97) is learnt on the probes alone, K -= 1/8 code (1/32 from the window's fine gear) when
+//   a probe was early and += when it was late, so that the probes' DREF - FB straddles the
+//   sampler's decision point.
+//   Gain. Sign-sign on the probes alone, 48 reference cycles after the release (the loop's
+//   acquisition before that gives no usable sign): each probe on one side of the mean is
+//   compared with the last unused probe on the other side (an edge equal to the mean is not
+//   compared), and both are then used; when their EARLYs differ, g moves up if the one below the
+//   mean was the early one (too small a g leaves FB late when e is large), down if it was the
+//   late one; when they agree, g stays. The step adapts: from 1 code per period, halved at each
+//   reversal of the update's direction, doubled at every second update the same way after the
+//   first (at most 2 codes; 1/64 at least); the fine gear, the window's last 16 cycles (cal_fine),
+//   at most 1/8. At the window's end (cal_hold) g and K hold and the probes stop, so that DREF - FB
+//   keeps the requantizer's spread alone: the lock point (the model bench's) does not wait for a
+//   calibration in lock, and the doublets add nothing to the jitter after it. What it leaves: g
+//   within 0 to 5 % of Tvco / step at the hold (model bench at the five corners, measured blocks:
+//   the 50 to 80 probe comparisons of the window set that), and no tracking of a drift in lock (a
+//   restart or a gain write opens a new window). r1 starts at 1/2 (reset, and in the integer
 //   mode): at a near-integer word e then swings about its mean by about 1/2 from the start (the
-//   second stage carries every other edge while r1 is near 1/2), where from r1 = 0 it stays in
-//   (-0.16, 0] but for rare carries and g hardly moves (28.8 against 40.0 in 60 us, logic bench's
-//   frac_cal_lsb, model at tt, estimated DTC table). g is held to G_MIN..G_MAX (8.0 .. 127.98 codes per period)
-//   and starts from the gain register's value (reset 28.0: near the middle, in the log sense, of
-//   the 16..46 codes per period that N = 16..22 and the corners' steps of 27 to 56 ps ask) at
-//   reset, at every restart and gain register write, and whenever the fractional mode is off. With
-//   the override on, g is the register's value (held). The value in use reads back
-//   (pll_ctrl_regs). Measured (logic bench, `signoff sim signoff/metxpll.toml logic --corner tt`,
-//   model at tt with the DTC tables of pll_dtc's header): see the logic bench's fractional cases
-//   and the design note on the DTC gain calibration.
+//   second stage carries every other edge while r1 is near 1/2). g is held to G_MIN..G_MAX (8.0 ..
+//   127.98 codes per period) and starts from the gain register's value (reset 28.0: near the
+//   middle, in the log sense, of the 16..46 codes per period that N = 16..22 and the corners'
+//   steps of 27 to 56 ps ask) at reset, at every restart and gain register write, and whenever the
+//   fractional mode is off; a gain write or a restart (gain_load) also clears K and reopens the
+//   window. With the override on, g is the register's value (held), no probes. The value in use
+//   reads back (pll_ctrl_regs). Measured: the model bench (`signoff sim signoff/metxpll.toml model
+//   --corner tt`, and `--corner ss,ff,ss_cold,ff_hot -j 1`, measured blocks) in the attempts note
+//   of the fractional rows (third attempt), and the logic bench's fractional cases.
 //   Spread spectrum (clk_ref). A triangle, down-spread only: the offset s rises from 0 (the top,
 //   x = N.F) by a step D / H each reference cycle for H = 794 cycles, then falls back to 0 over
 //   the next 794: one period 1588 cycles, 31.49 kHz. D = amp / 10000 x N.F (amp the register, in
@@ -89,8 +103,8 @@
 //
 // Clock-domain crossings (each in flow/pll_ctrl.sdc)
 //   1 clk_ref -> fb_clk: the modulator's input less its dither, X0 = (N << 17) + (F << 1) - S (N
-//     alone in integer mode), g and the two mode bits (frac on, dither on) are launched from one
-//     37-bit register L on clk_ref's FALLING edge, and L changes only every
+//     alone in integer mode), g, the probe offset K and the three mode bits (window open, frac
+//     on, dither on) are launched from one 47-bit register L on clk_ref's FALLING edge, and L changes only every
 //     second reference cycle (phase toggles each falling edge): each word is stable for 40 ns. The
 //     fb_clk domain samples L into s1 at each FB edge and takes s1 as its word W only when L still
 //     equals s1 at the next FB edge: a sample that caught L changing differs from the settled L and
@@ -124,18 +138,20 @@
 //   p_out[4:0]       the modulus M to P4..P0 (fb_clk register)
 //   dtc[6:0]         the DTC code to D6..D0 (clk_ref falling-edge register)
 //   gain_use[12:0]   G in use (to the registers' read-back)
-//   cal_run, cal_fine  the calibration runs / is in its fine step (status)
+//   cal_run, cal_fine  the calibration runs / is in its window's fine gear (status)
 //
 // Sizes
 //   Accumulators 17 bits: F's 16 and the dither's LSB below them. X0 and X 22 bits, unsigned (N
 //   up to 22 plus F and the dither, less S: 22.999 x 2^17 < 2^22; at least 16 x 2^17 - S - 1 > 0).
 //   S 14 bits: 0.50 % of 22.999 in 2^-17 is 15073 < 16384. Nint 5 bits, M 5 bits (8..31). G 13
 //   bits, 6 fractional: 1/64 code per period, which moves a code by at most 2/64 at e = +1. v 19
-//   bits (2^-10 of a code, up to 511), the carried fraction rq 11 bits signed, the requantizer's sum
+//   bits (2^-10 of a code, up to 511), the carried fraction rq 12 bits signed, the requantizer's sum
 //   21 bits signed; e's running mean 18 bits (32 x (e + 1) in 2^-11). The
 //   spread step T 20 bits (amp 6 bits, at most 50, x 541 x NF16 21 bits >> 16 < 2^20), its serial
 //   product 36 bits, the offset accumulator 30 bits (794 T < 2^30), its count 10 bits. L, s1 and W
-//   37 bits each: 22 (X0) + 13 (G) + 2 (mode bits).
+//   47 bits each: 22 (X0) + 13 (G) + 9 (K) + 3 (mode bits). K 9 bits signed (1/32 code), koff in
+//   2^-10 code 21 bits signed; the requantizer's sum with it stays within 21 bits (v + rq + K
+//   under 2^19 + 2^13).
 module pll_ctrl_frac (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -161,12 +177,12 @@ module pll_ctrl_frac (
 );
   localparam int           H        = 794;       // half period of the triangle, reference cycles
   localparam logic [9:0]   SG_START = 10'd64;    // g's first step, 1 code per period (in 1/64)
-  localparam logic [9:0]   SG_ACQ   = 10'd128;   // its largest until locked, 2
-  localparam logic [9:0]   SG_LOCK  = 10'd8;     // its largest once locked, 1/8
-  localparam logic [6:0]   SK_ACQ   = 7'd4;      // the probe offset's step until locked, 1/8 code (in 1/32)
-  localparam logic [6:0]   SK_LOCK  = 7'd1;      // once locked, 1/32
-  localparam int           HOLD_AFTER = 48;      // reference cycles of calibration after locked rises
-  localparam int           FINE_AT  = 32;        // of them, the first in the fine gear
+  localparam logic [9:0]   SG_ACQ   = 10'd128;   // its largest before the fine gear, 2
+  localparam logic [9:0]   SG_LOCK  = 10'd8;     // its largest in the fine gear, 1/8
+  localparam logic [6:0]   SK_ACQ   = 7'd4;      // the probe offset's step before the fine gear, 1/8 code (in 1/32)
+  localparam logic [6:0]   SK_LOCK  = 7'd1;      // in the fine gear, 1/32
+  localparam int           HOLD_AFTER = 48;      // reference cycles of the window after locked rises (and g moves)
+  localparam int           FINE_AT  = 32;        // of them, the first in the fine gear (cal_fine)
   localparam int           CAL_WAIT = 48;        // reference cycles from the release before g moves
   localparam logic [12:0]  G_MIN    = 13'd512;   // 8.0 codes per period
   localparam logic [12:0]  G_MAX    = 13'd8191;  // 127.98
@@ -233,7 +249,7 @@ module pll_ctrl_frac (
   logic [1:0]  g_run;               // updates in a row the same way, less one (to 3)
   logic [5:0]  wait_cnt;            // reference cycles since the release, to CAL_WAIT
   logic        g_on;
-  logic [6:0]  hold_cnt;    // reference cycles since locked rose, to HOLD_AFTER
+  logic [6:0]  hold_cnt;    // reference cycles locked with g moving, to HOLD_AFTER
   logic        cal_hold;    // the calibration's window is over: g and the offset held, no probes
   logic        cal_on;
   logic        early_q, pair_sgn, pair_act, sgn_q, act_q, big_q, pair_big, prb_q, pair_prb;
@@ -443,9 +459,12 @@ module pll_ctrl_frac (
   logic [25:0] gprod;
   logic [18:0] v10;     // v in 2^-10 of a code
   logic signed [20:0] qy, qs;
-  logic signed [10:0] qu, rq;
+  logic signed [10:0] qu;
+  logic signed [11:0] rq;
   logic [6:0]  code_new;
-  logic signed [10:0] rq_new;
+  logic signed [11:0] rq_new;
+  logic signed [20:0] vt, errq;     // the code's target v (+- K), and floor()'s error from it
+  logic [6:0]  cf, cc;
   logic [17:0] emean;   // e's running mean, (e + 1) in 2^-11 with 5 more bits
   logic [12:0] emean_i;
   logic        above, below;
@@ -462,16 +481,25 @@ module pll_ctrl_frac (
   assign koff10  = prb_new ? (21'(w_k) <<< 5) : (prb_last ? -(21'(w_k) <<< 5) : 21'sd0);
   assign qy      = $signed({2'b00, v10}) + rq + koff10;                // v + rq (+- K)
   assign qs      = qy + qu;
+  assign vt = $signed({2'b00, v10}) + koff10;
   always_comb begin
+    cf = 7'd0; errq = 21'sd0; cc = 7'd0;
     if (qs[20]) begin                      // below 0: code 0, nothing carried
       code_new = 7'd0;
-      rq_new   = 11'sd0;
+      rq_new   = 12'sd0;
     end else if (qs[19:10] > 10'd127) begin // over 127: saturated, nothing carried
       code_new = 7'd127;
-      rq_new   = 11'sd0;
+      rq_new   = 12'sd0;
     end else begin
-      code_new = qs[16:10];
-      rq_new   = 11'(qy - $signed({4'd0, qs[16:10], 10'd0}));
+      // the code within one step of its target v (+- K): the other neighbour when floor() is
+      // further (the carried fraction takes the difference)
+      cf = qs[16:10];
+      errq = $signed({4'd0, cf, 10'd0}) - vt;
+      if (errq > 21'sd1024 && cf != 7'd0) cc = cf - 1'b1;
+      else if (errq < -21'sd1024 && cf != 7'd127) cc = cf + 1'b1;
+      else cc = cf;
+      code_new = cc;
+      rq_new   = 12'(qy - $signed({4'd0, cc, 10'd0}));
     end
   end
   // the side of e's running mean (time constant 32 edges): the calibration's comparison

@@ -307,9 +307,11 @@ edges). What is built:
   feedback (fb_clk), its modulus M = 8..31 to P4..P0 one cycle ahead of the divider's P register;
   the DTC code, a dithered first-order requantizer of g (e + 1), e the feedback edge's accumulated
   error in oscillator periods, launched on the reference's falling edge; the DTC gain g (codes a
-  period) by sign-sign correlation of pll_dtc's sampler with e against its running mean, from the
-  release (a fast step, then a finer one once locked), read back and overridable (registers 11,
-  12); the spread-spectrum triangle (register 13); registers 8..15 (`logic/pll_ctrl_regs.sv`).
+  period) by sign-sign correlation of pll_dtc's sampler with e against its running mean, on probe
+  edges whose code offset K (learnt) puts them on the sampler's decision point, with adaptive
+  steps, in a window from the release to 48 reference cycles after locked rises, then held; read
+  back and overridable (registers 11, 12); the spread-spectrum triangle (register 13); registers
+  8..15 (`logic/pll_ctrl_regs.sv`).
 - pll_div's extended range (Vaucher's modular chain, P4 before P3: M = 8..31) with a register for
   P clocked by X2's mod2; the divtiming bench (`make divtiming`) measured every modulus 12..26 at the
   five corners and where a change of P takes effect (the next cycle, at every corner).

@@ -58,3 +58,32 @@ estimated tables (25 / 35 / 18 ps): frac_cold -1.28 %, frac_cal_low -0.77 %, fra
 -0.08 %, frac_cal_lsb +1.25 %; measured tables (39.6 / 56.0 / 26.9 ps): +0.26 %, -1.59 %, -0.01 %,
 -0.98 %; the preset released 5.18 us before locked rose in each. The figures of the committed
 bench run are in the logic bench's cases (frac_*_gain_at_lock, within 2 %).
+
+## Third pass: the sampler's offset at the model's corners, and the lock point
+Symptom (model bench in the .ci/run of c79ec3b, measured blocks; its fractional runs rerun with
+its own parameter files and the same tb_frac, identical edges): frac_lock_time 24.6 to 206 us at
+every corner (seven of the 30 word-corner runs over 20 us), frac_spur -31.0 (tt, 20 + 2^-16, a line
+at 18.3 kHz) to -38.2 dBc. Fitting each run's DREF - FB over its last 8800 edges against e, the
+code's requantization error and the DTC table's INL: at ss_cold (20.25) -25 ps per period of e
+(g 20.03 against Tvco / step = 20.7), at ff (20 + 2^-16) -37 ps (36.0 against 37.1), at tt -3.6;
+and at tt 20 + 2^-16 g hunting from 25.2 to 25.75 with a period of about 50 us.
+Cause: the sampler decides at dtc_early_offset (25 to 45 ps over the corners) while the loop holds
+DREF - FB on average at the detector's offset (-37 to +48 ps): 5 to 67 ps apart. At ss_cold and ff
+the largest DREF - FB of the run sat just under the sampler's offset (29.7 against 33.6 ps, 26.3
+against 25.3): EARLY never rose, and g stood where the residual's tail stopped reaching it, which
+the second pass's note names as what it leaves; at tt the tail reached it only at the slow
+residue's extremes (the hunting, and the 18.3 kHz line). The lock points that came late were
+single edges of DREF - FB 1 to 14 ps outside the last 2048 cycles' envelope plus its margin, from
+the e-dependent part g's error leaves, which moves with the slow residue.
+Fix (logic/pll_ctrl_frac.sv's header): (1) probe edges, a third of the edges, whose code is that
+of v + K (the edge after: v - K), K learnt on them so that they straddle the sampler's decision
+point, and the gain compared on the probes alone; (2) adaptive steps (halved at each reversal,
+doubled after runs); (3) a window, from 48 cycles after the release to 48 after locked rises, then
+g and K held and no probes; (4) the requantizer's dither +-240/1024 (at +-60/1024 the codes at
+F = 1/4 ran a near-periodic pattern correlated with e: g 6 % low at ss). Measured in the attempts
+note of the fractional rows (third attempt): the near-integer word's line is gone (-65.1 dBc at
+tt), g ends 0 to 5 % off Tvco / step, and most words reach their lock point 18.5 to 19.6 us after
+the release. What it leaves: a window of 300 cycles holds 50 to 80 probe comparisons, and a
+sign-sign estimate from that many is good to a few per cent only (the logic bench's frac_cal_low,
+from 30 % under on the slow table: -4.76 % at the hold, over its 2 % and 3 %); no tracking in lock;
+and lock points lost to single edges outside the envelope (the requantizer's rare extra step).
