@@ -47,6 +47,46 @@ DNL to 0.15 LSB, pll_dtc's header) seen one step at a time; not verified. The lo
 come late are words whose offsets keep moving while g still moves (its finest step 1/32 code a
 period) or whose envelope the measurement's 20 ps margin does not yet hold.
 
-## Attempt 3
+## Attempt 3: the gain on probe edges in a window, then held; the code within a step (9058d61)
 
-Not made.
+Diagnosis (the model bench's fractional runs of the .ci/run of c79ec3b rerun by hand with that
+run's parameter files and the same tb_frac, identical edges; DREF - FB of each run's last 8800
+edges fitted against e, the requantization error and the DTC table's INL): the sampler decides at
+dtc_early_offset (25 to 45 ps) and the loop holds DREF - FB on average 5 to 67 ps from it; at
+ss_cold and ff DREF - FB never reached it once g was near its value, so EARLY stood still and g
+stopped 2.5 to 4 % off (-25 and -37 ps per period of e); at tt g hunted over 0.55 codes with a
+period of about 50 us, and the near-integer word's 18.3 kHz line was that hunting (the INL is not
+its cause: with the DTC table made linear in a scratch parameter file, 20.25 at tt went from
+-37.2 to -43.0 dBc, and ss 20.25 stayed at -37.3 dBc, where g was 6 % low). The late lock points
+were single edges of DREF - FB outside the last 2048 cycles' envelope plus its 10 ps margin.
+What it was (logic/pll_ctrl_frac.sv's header; design note on the DTC gain calibration, third
+pass): a third of the edges are probes, their code that of v + K and the next edge's that of
+v - K, K learnt so that the probes straddle the sampler's decision point; g compared on the
+probes alone with adaptive steps (halved at each reversal, doubled after runs, 2 codes at most,
+1/8 in the last 16 cycles), from 48 cycles after the release to 48 after locked rises, then g and
+K held and no probes; the requantizer's dither +-240/1024 (was +-60/1024); each code within one
+step of its target.
+Runs: `signoff sim signoff/metxpll.toml model --corner tt --out /tmp/frac3/mtt2` and `--corner
+ss,ff,ss_cold,ff_hot -j 1 --out /tmp/frac3/m42` at 9058d61 (schematic, every block measured at
+the corner). Per word (spur dBc / lock us / g against Tvco / step):
+
+| corner | 20 + 2^-16 | 20.25 | 20.5 | 21.9 | 16.0 spread | 22.0 spread | frac_spur | frac_lock_time | frac_jitter ps |
+|---|---|---|---|---|---|---|---|---|---|
+TABLE_ROWS
+
+The same with the code's one-step bound left out (71d3b0e; `signoff sim signoff/metxpll.toml
+model --corner tt --out /tmp/frac3/mtt` and `--corner ss,ff,ss_cold,ff_hot -j 1 --out
+/tmp/frac3/m4`): frac_lock_time 92.09 (tt, 22.0 spread), 206 (ss: 20 + 2^-16 and 16.0 spread),
+18.89 (ff), 206 (ss_cold: 20 + 2^-16, 21.9, 16.0 spread), 18.85 us (ff_hot); frac_spur -40.58,
+-39.37, -38.50, -36.15, -40.61 dBc; frac_jitter 6.21 to 7.32 ps.
+Met: frac_lock_time at tt, ss, ff and ff_hot; frac_spur at tt and ff_hot; frac_jitter,
+frac_phase_margin, frac_assertions and the spread-spectrum rows at the five corners.
+Why it falls short: a window of some 300 reference cycles (the cold start leaves 2.2 us between
+locked's rise and the row's 20 us) holds 50 to 80 probe comparisons, and a sign-sign estimate from
+that many leaves g 0 to 5 % off its value; where it is 2 % or more off, the e-dependent residual
+moves with the slow residue (ss_cold 20 + 2^-16: g 21.25 against 20.74, no lock point) or leaves
+a line of the word's pattern (ss_cold 20.25: 19.50 against 20.49, -36.3 dBc at 18.75 MHz; ff 20.5:
+35.05 against 36.11, -38.6 dBc at 12.5 MHz). The spread words' line at the triangle's rate (30.5
+kHz, -39.4 to -42.8 dBc) is the same before and after, and did not move with g. The logic
+bench's frac_cal_low (from 30 % under, the slow DTC table) ends -4.76 % off (its 2 % and 3 %
+checks fail). g is not tracked in lock.

@@ -80,10 +80,14 @@ of v + K (the edge after: v - K), K learnt on them so that they straddle the sam
 point, and the gain compared on the probes alone; (2) adaptive steps (halved at each reversal,
 doubled after runs); (3) a window, from 48 cycles after the release to 48 after locked rises, then
 g and K held and no probes; (4) the requantizer's dither +-240/1024 (at +-60/1024 the codes at
-F = 1/4 ran a near-periodic pattern correlated with e: g 6 % low at ss). Measured in the attempts
-note of the fractional rows (third attempt): the near-integer word's line is gone (-65.1 dBc at
-tt), g ends 0 to 5 % off Tvco / step, and most words reach their lock point 18.5 to 19.6 us after
-the release. What it leaves: a window of 300 cycles holds 50 to 80 probe comparisons, and a
-sign-sign estimate from that many is good to a few per cent only (the logic bench's frac_cal_low,
-from 30 % under on the slow table: -4.76 % at the hold, over its 2 % and 3 %); no tracking in lock;
-and lock points lost to single edges outside the envelope (the requantizer's rare extra step).
+F = 1/4 ran a near-periodic pattern correlated with e: g 6 % low at ss); (5) each code held within
+one step of its target (the requantizer's error, up to 1 + 480/1024 steps, reached its extremes
+rarely, and those single edges fell outside the lock point's envelope: 5 of the 30 word-corner
+runs before (5), 1 after, in the fast reruns of the model's fractional runs on the parameter
+files of the .ci/run of c79ec3b). Measured in the attempts note of the fractional rows (third
+attempt): the near-integer word's line is gone (-63.9 dBc at tt), g ends 0 to 5 % off Tvco /
+step, and the words reach their lock point 17.8 to 19.6 us after the release. What it leaves: a
+window of 300 cycles holds 50 to 80 probe comparisons, and a sign-sign estimate from that many is
+good to a few per cent only (the logic bench's frac_cal_low, from 30 % under on the slow table:
+-4.76 % at the hold, over its 2 % and 3 %; ss_cold's 20.25, 19.50 against 20.49: a line of -36.3
+dBc at 18.75 MHz); and no tracking of a drift in lock.
