@@ -58,8 +58,8 @@ Runs in Icarus (iverilog -g2012, vvp), one vvp run a case, one after another:
     frac_pair                      the DTC code's pipeline with an ideal oscillator at exactly N.F
                                    (20.25, 21.9, 20 + 2^-16), an ideal divider with pll_div's one
                                    cycle of latency and an ideal DTC of 25 ps a code, g held at
-                                   Tvco / 25 ps: FB - DREF within the requantizer's 2 code steps
-                                   and 4 ps over the run (the reference edge that meets FB edge k
+                                   Tvco / 25 ps: FB - DREF within the requantizer's 2 + 240/1024
+                                   code steps over the run (the reference edge that meets FB edge k
                                    carries code_k), the requantizer's mean (within 1/64 of v over
                                    256 edges) and range, and
                                    the codes of the edges before or after spread it by ten steps
@@ -67,9 +67,8 @@ Runs in Icarus (iverilog -g2012, vvp), one vvp run a case, one after another:
     frac_cold                      fractional cold start at 20.25: locked within 20 us and held,
                                    the band the search ends on usable at N.F x fref, the moduli
                                    from lock on within N-1..N+2, FB - DREF within two code steps
-                                   plus 10 ps, g within 2 % of Tvco / step at the calibration's
-                                   hold (within 1.5 us of locked's rise; from the reset value
-                                   28.0), held from there to the end, and within 3 % at the end
+                                   plus 10 ps, g within 2 % of Tvco / step at locked's rise (from
+                                   the reset value 28.0) and within 3 % within 40 us of lock
     frac_cal_lsb                   the same at the near-integer word 20 + 2^-16
     frac_cal_low, frac_cal_high    the same from a start 30 % under (the slow corner's DTC table)
                                    and 30 % over (the fast corner's) Tvco /

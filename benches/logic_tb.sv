@@ -109,9 +109,9 @@
 //   frac_pair      u_frc on an ideal oscillator at exactly N.F x fref (20.25, 21.9, 20 + 2^-16), the
 //                  gain held by the override at Tvco / 25 ps, an ideal divider with pll_div's one
 //                  cycle of latency, and an ideal DTC in the bench (REF + 150 ps + code x 25 ps, the
-//                  code at REF's rise): FB - DREF within the requantizer's 2 code steps and 4 ps
+//                  code at REF's rise): FB - DREF within the requantizer's 2 + 240/1024 code steps
 //                  (+ 2 ps) over 2300 edges, the code's mean over windows of 256 edges within 1/64
-//                  of v = g (e + 1)'s, each code within 0..127 and within one step of its v, which holds only if the reference edge that meets FB
+//                  of v = g (e + 1)'s, each code within 0..127 and within 1 + 120/1024 of its v, which holds only if the reference edge that meets FB
 //                  edge k carries code_k; with the code of the edge before or after it spreads by
 //                  ten steps or more (checked too, so that the check can tell).
 //   frac_cold      cold start at N.F = 20.25 (search mode, dither on): locked within 20 us of the
@@ -1406,16 +1406,16 @@ module logic_tb;
     check(nw >= 4 && worst <= 1.0 / 64.0, {tag, "_requant_mean"},
           $sformatf("the code's mean against v's over %0d windows of %0d edges: within %0.5f code (1/64: %0.5f)",
                     nw, RQ_W, worst, 1.0 / 64.0));
-    check(cmin >= 0 && cmax <= 127 && cmax > cmin && dmax <= 1.0 + 1e-9,
+    check(cmin >= 0 && cmax <= 127 && cmax > cmin && dmax < 1.0 + 120.0 / 1024.0 + 1e-9,
           {tag, "_requant_range"},
-          $sformatf("codes %0d..%0d, |code - v| up to %0.4f (at most one step)",
-                    cmin, cmax, dmax));
+          $sformatf("codes %0d..%0d, |code - v| up to %0.4f (under 1 + 120/1024 = %0.4f)",
+                    cmin, cmax, dmax, 1.0 + 120.0 / 1024.0));
   endtask
 
   // The pairing with an ideal oscillator at exactly N.F x fref: DREF_k = REF_k + 150 ps +
   // code_k x 25 ps (an ideal DTC, the code at REF_k's rise), g held by the override at
   // Tvco / 25 ps; FB edge k the one 0..10 ns after REF_k. d_k = FB_k - DREF_k must stay within the
-  // requantizer's span, 2 code steps, plus 4 ps over the run (its carried fraction
+  // requantizer's span, 2 + 240/1024 code steps, plus 2 ps over the run (its carried fraction
   // and dither, and g's rounding to 1/64); the same with the code
   // of the reference edge before or after would spread by the error's own steps (printed, and
   // checked to be over ten steps, so that the check can tell).
@@ -1470,10 +1470,10 @@ module logic_tb;
       if (d > qmax) qmax = d;
       npair++;
     end
-    check(npair > 2000 && dmax - dmin <= 2.0 * step + 0.004, {tag, "_pairing"},
-          $sformatf("N.F %0.5f, g %0.3f: FB - DREF within %0.1f ps (%0.3f .. %0.3f ns) over %0d edges; the requantizer's error spans %0.1f ps (2 steps of %0.0f ps, and 4 ps for e's truncation and g's rounding)",
+    check(npair > 2000 && dmax - dmin <= (2.0 + 240.0 / 1024.0) * step + 0.002, {tag, "_pairing"},
+          $sformatf("N.F %0.5f, g %0.3f: FB - DREF within %0.1f ps (%0.3f .. %0.3f ns) over %0d edges; the requantizer's error spans %0.1f ps (2 + 240/1024 steps of %0.0f ps)",
                     nf, g64 / 64.0, (dmax - dmin) * 1e3, dmin, dmax, npair,
-                    2.0 * step * 1e3, step * 1e3));
+                    (2.0 + 240.0 / 1024.0) * step * 1e3, step * 1e3));
     check(pmax - pmin > 10.0 * step && qmax - qmin > 10.0 * step, {tag, "_pairing_sensitive"},
           $sformatf("with the code of the reference edge before: %0.1f ps, after: %0.1f ps",
                     (pmax - pmin) * 1e3, (qmax - qmin) * 1e3));
@@ -1535,11 +1535,7 @@ module logic_tb;
 
   real t_lock_rise = -1.0;
   int  lock_rises = 0, lock_falls = 0;
-  real g_at_lock = -1.0, g_at_hold = -1.0, t_hold_cal = -1.0;
-  always @(posedge u_top.u_ctrl.u_frac.cal_hold) begin
-    t_hold_cal = now_s();
-    g_at_hold  = u_top.u_ctrl.u_frac.gain_use / 64.0;
-  end
+  real g_at_lock = -1.0;
   always @(posedge locked) begin
     t_lock_rise = now_s();
     lock_rises++;
@@ -1602,13 +1598,9 @@ module logic_tb;
     check(conv && t_conv - t_lock_rise <= 40e-6, {tag, "_gain_converged"},
           $sformatf("g %0.3f against Tvco / step %0.3f (%+0.2f %%, start %0.3f), within %0.0f %% from %0.1f us after lock to the end",
                     g, gt, (g / gt - 1.0) * 100.0, gstart, g_tol * 100.0, (t_conv - t_lock_rise) * 1e6));
-    check(g_at_hold > 0.0 && $abs(g_at_hold / gt - 1.0) <= 0.02 && t_hold_cal > t_lock_rise &&
-          t_hold_cal - t_lock_rise <= 1.5e-6, {tag, "_gain_at_hold"},
-          $sformatf("g %0.3f at the calibration's hold, %0.2f us after locked's rise (at most 1.5), against Tvco / step %0.3f (%+0.2f %%, within 2 %%; g %0.3f at locked's rise)",
-                    g_at_hold, (t_hold_cal - t_lock_rise) * 1e6, gt, (g_at_hold / gt - 1.0) * 100.0, g_at_lock));
-    check(g_at_hold > 0.0 && g == g_at_hold && u_top.u_ctrl.u_frac.cal_hold === 1'b1, {tag, "_gain_held"},
-          $sformatf("g %0.4f at the end, %0.4f at the hold: held (hold %b)", g, g_at_hold,
-                    u_top.u_ctrl.u_frac.cal_hold));
+    check(g_at_lock > 0.0 && $abs(g_at_lock / gt - 1.0) <= 0.02, {tag, "_gain_at_lock"},
+          $sformatf("g %0.3f at locked's rise against Tvco / step %0.3f (%+0.2f %%, within 2 %%; the preset released %0.2f us before)",
+                    g_at_lock, gt, (g_at_lock / gt - 1.0) * 100.0, (t_lock_rise - t_pre_fall) * 1e6));
     check(sp <= 2.0 * dtc_step() + 10e-12, {tag, "_cancelled"},
           $sformatf("FB - DREF within %0.1f ps over the last 50 edges (two steps + 10 ps: %0.1f)",
                     sp * 1e12, (2.0 * dtc_step() + 10e-12) * 1e12));

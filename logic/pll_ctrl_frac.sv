@@ -33,65 +33,51 @@
 //   with the register's one cycle of latency.)
 //   DTC code: a dithered first-order requantizer of v = g (e + 1): code_k = floor(v_k + rq_{k-1}
 //   + u_k), rq_k = v_k + rq_{k-1} - code_k (the fraction carried, error feedback), u_k = 1/2 +
-//   (32 x L - 240) / 1024 with L the modulator LFSR's bits 8..5 (0..15: a dither of +-240/1024 code
-//   about a rounding's 1/2), then held within one step of v (when floor() lands more than one
-//   step from v, the neighbour on v's side: rq takes the difference and stays in (-1, 1]),
-//   saturated to 0..127 (rq cleared when it saturates). (The probe edges of the calibration add
-//   +K to v and the edge after each -K: below; the one-step bound is then about v +- K.) v = G x E1 / 2^17
+//   (8 x L - 60) / 1024 with L the modulator LFSR's bits 8..5 (0..15: a dither of +-60/1024 code
+//   about a rounding's 1/2), saturated to 0..127 (rq cleared when it saturates). v = G x E1 / 2^17
 //   in 2^-10 of a code, G = 64 g (13 bits) and E1 = (e + 1) in 2^-11 of a period (13 bits, e's 17
 //   fractional bits truncated to 11: at most 128 x 2^-11 = 0.06 code). The code's sum over any
-//   run of W edges is v's within rq's range, (-1, 1], so its mean is v's within 2 / W (1/64 over
-//   128 edges or more), and each code is within one step of its v (the third attempt at the
-//   fractional rows: the dither was +-60/1024, and its codes at F = 1/4 ran a near-periodic
-//   pattern whose error correlated with e and biased the calibration, g 6 % low at ss in the
-//   model, which +-240/1024 breaks up; without the one-step bound the error's rare extremes,
-//   up to 1 + 480/1024 steps, left single edges of DREF - FB outside the lock point's envelope):
+//   run of W edges is v's within rq's range, (-1/2 - 60/1024, 1/2 + 60/1024], so its mean is v's
+//   within 1.12 / W (1/64 over 72 edges or more), and each code is within 1 + 120/1024 of its v:
 //   at a near-integer word the error of round(v), a sawtooth of one step in time with e's slow
 //   ramp (a spur), becomes a high-passed, dithered one (design note on the DTC code's rounding
 //   spur). dtc is 0 in the integer mode, and round(g) (the code of e = 0) in the fractional mode
 //   while pre is high (the preset, the search: FB is not locked to the reference then, and the
 //   code register would be sampled out of step).
-//   Calibration (clk_ref), a window from the release to 48 reference cycles after locked rises,
-//   then g held (design note on the DTC gain calibration; the fractional rows' attempts, third).
-//   EARLY (pll_dtc's sampler: FB before DREF - its offset) of reference edge k is stable from DREF
-//   edge k + clk-to-q to DREF edge k + 1; the clk_ref falling edge after reference edge k samples
-//   it together with the side of e_k against e's running mean (a first-order average over 32
-//   edges, in 2^-11 of a period with 5 more bits) and the edge's probe flag, which dtc's register
-//   holds beside code_k until that same edge.
-//   Probes. The loop holds DREF - FB on average at the detector's static offset, and the sampler
-//   decides at its own (dtc_early_offset): 5 to 67 ps apart in the model's corners, more than the
-//   residual's spread at ss_cold and ff, where EARLY then never changed and g stopped 2.5 to 4 %
-//   off (the third attempt's diagnosis). So, while the window is open, about a third of the
-//   edges are probes (the modulator LFSR's bit 12, never two in a row): the code of a probe is
-//   that of v + K and of the edge after it that of v - K (the requantizer carries the rest, the
-//   mean code is unchanged: a doublet the loop hardly sees), and K (9 bits signed, 1/32 code,
-//   +-7.97) is learnt on the probes alone, K -= 1/8 code (1/32 from the window's fine gear) when
-//   a probe was early and += when it was late, so that the probes' DREF - FB straddles the
-//   sampler's decision point.
-//   Gain. Sign-sign on the probes alone, 48 reference cycles after the release (the loop's
-//   acquisition before that gives no usable sign): each probe on one side of the mean is
-//   compared with the last unused probe on the other side (an edge equal to the mean is not
-//   compared), and both are then used; when their EARLYs differ, g moves up if the one below the
-//   mean was the early one (too small a g leaves FB late when e is large), down if it was the
-//   late one; when they agree, g stays. The step adapts: from 1 code per period, halved at each
-//   reversal of the update's direction, doubled at every second update the same way after the
-//   first (at most 2 codes; 1/64 at least); the fine gear, the window's last 16 cycles (cal_fine),
-//   at most 1/8. At the window's end (cal_hold) g and K hold and the probes stop, so that DREF - FB
-//   keeps the requantizer's spread alone: the lock point (the model bench's) does not wait for a
-//   calibration in lock, and the doublets add nothing to the jitter after it. What it leaves: g
-//   within 0 to 5 % of Tvco / step at the hold (model bench at the five corners, measured blocks:
-//   the 50 to 80 probe comparisons of the window set that), and no tracking of a drift in lock (a
-//   restart or a gain write opens a new window). r1 starts at 1/2 (reset, and in the integer
+//   Calibration (clk_ref). EARLY (pll_dtc's sampler: FB before DREF) of reference edge k is stable
+//   from DREF edge k + clk-to-q to DREF edge k + 1; the clk_ref falling edge after reference edge
+//   k samples it together with the side of e_k against e's running mean (a first-order average
+//   over 32 edges, in 2^-11 of a period with 5 more bits), which dtc's register holds beside code_k
+//   until that same edge. Sign-sign LMS on the next rising edge, in the sequencer's TRACK (from
+//   the release of the preset) in the fractional mode with the override off: g += mu (EARLY ? -1 :
+//   +1) sign(e_k - mean e) (too small a g leaves FB late when e is large), as a comparison of two
+//   edges on either side of the mean: each edge above (below) it is compared with the last unused
+//   edge below (above) it, and both are then used; an edge with no unused partner waits for one.
+//   When their EARLYs differ, g moves up if the edge below the mean was the early one, down if it
+//   was the late one; when they agree, g stays. Against the mean, not 0: at a near-integer word
+//   e stays in (-0.16, 0] but at the second stage's carries (e near +1), and every edge is on one
+//   side or the other of the mean (an edge equal to it is not compared), so g learns at every
+//   word (the carries against the edges between them). The loop holds FB - DREF on average at the
+//   detector's static offset (tens of ps, pll_pfdcp), which the sampler sees as one sign whatever
+//   e's is once the residual spread falls under it: the update on each edge alone would drift g by
+//   that offset's sign and the share of e above the mean; two edges on opposite sides that agree
+//   carry no sign of the error, and the comparison stands still there. What it leaves: g stops
+//   where the residual no longer straddles the offset, about offset / (Tvco x the spread of e).
+//   A gear: mu = MU_COARSE = 1 code per period for the first CAL_COARSE = 128 reference cycles
+//   from the release, then MU_FAST = 1/4 to the rise of locked (the loop is within tens of ps of
+//   phase lock about 1 us after the release, and locked rises about 5.2 us after it), MU_FINE =
+//   1/32 while locked. The first stage's residue r1 starts at 1/2 (reset, and in the integer
 //   mode): at a near-integer word e then swings about its mean by about 1/2 from the start (the
-//   second stage carries every other edge while r1 is near 1/2). g is held to G_MIN..G_MAX (8.0 ..
-//   127.98 codes per period) and starts from the gain register's value (reset 28.0: near the
-//   middle, in the log sense, of the 16..46 codes per period that N = 16..22 and the corners'
-//   steps of 27 to 56 ps ask) at reset, at every restart and gain register write, and whenever the
-//   fractional mode is off; a gain write or a restart (gain_load) also clears K and reopens the
-//   window. With the override on, g is the register's value (held), no probes. The value in use
-//   reads back (pll_ctrl_regs). Measured: the model bench (`signoff sim signoff/metxpll.toml model
-//   --corner tt`, and `--corner ss,ff,ss_cold,ff_hot -j 1`, measured blocks) in the attempts note
-//   of the fractional rows (third attempt), and the logic bench's fractional cases.
+//   second stage carries every other edge while r1 is near 1/2), where from r1 = 0 it stays in
+//   (-0.16, 0] but for rare carries and g hardly moves (28.8 against 40.0 in 60 us, logic bench's
+//   frac_cal_lsb, model at tt, estimated DTC table). g is held to G_MIN..G_MAX (8.0 .. 127.98 codes per period)
+//   and starts from the gain register's value (reset 28.0: near the middle, in the log sense, of
+//   the 16..46 codes per period that N = 16..22 and the corners' steps of 27 to 56 ps ask) at
+//   reset, at every restart and gain register write, and whenever the fractional mode is off. With
+//   the override on, g is the register's value (held). The value in use reads back
+//   (pll_ctrl_regs). Measured (logic bench, `signoff sim signoff/metxpll.toml logic --corner tt`,
+//   model at tt with the DTC tables of pll_dtc's header): see the logic bench's fractional cases
+//   and the design note on the DTC gain calibration.
 //   Spread spectrum (clk_ref). A triangle, down-spread only: the offset s rises from 0 (the top,
 //   x = N.F) by a step D / H each reference cycle for H = 794 cycles, then falls back to 0 over
 //   the next 794: one period 1588 cycles, 31.49 kHz. D = amp / 10000 x N.F (amp the register, in
@@ -103,8 +89,8 @@
 //
 // Clock-domain crossings (each in flow/pll_ctrl.sdc)
 //   1 clk_ref -> fb_clk: the modulator's input less its dither, X0 = (N << 17) + (F << 1) - S (N
-//     alone in integer mode), g, the probe offset K and the three mode bits (window open, frac
-//     on, dither on) are launched from one 47-bit register L on clk_ref's FALLING edge, and L changes only every
+//     alone in integer mode), g and the two mode bits (frac on, dither on) are launched from one
+//     37-bit register L on clk_ref's FALLING edge, and L changes only every
 //     second reference cycle (phase toggles each falling edge): each word is stable for 40 ns. The
 //     fb_clk domain samples L into s1 at each FB edge and takes s1 as its word W only when L still
 //     equals s1 at the next FB edge: a sample that caught L changing differs from the settled L and
@@ -138,20 +124,18 @@
 //   p_out[4:0]       the modulus M to P4..P0 (fb_clk register)
 //   dtc[6:0]         the DTC code to D6..D0 (clk_ref falling-edge register)
 //   gain_use[12:0]   G in use (to the registers' read-back)
-//   cal_run, cal_fine  the calibration runs / is in its window's fine gear (status)
+//   cal_run, cal_fine  the calibration runs / is in its fine step (status)
 //
 // Sizes
 //   Accumulators 17 bits: F's 16 and the dither's LSB below them. X0 and X 22 bits, unsigned (N
 //   up to 22 plus F and the dither, less S: 22.999 x 2^17 < 2^22; at least 16 x 2^17 - S - 1 > 0).
 //   S 14 bits: 0.50 % of 22.999 in 2^-17 is 15073 < 16384. Nint 5 bits, M 5 bits (8..31). G 13
 //   bits, 6 fractional: 1/64 code per period, which moves a code by at most 2/64 at e = +1. v 19
-//   bits (2^-10 of a code, up to 511), the carried fraction rq 12 bits signed, the requantizer's sum
+//   bits (2^-10 of a code, up to 511), the carried fraction rq 11 bits signed, the requantizer's sum
 //   21 bits signed; e's running mean 18 bits (32 x (e + 1) in 2^-11). The
 //   spread step T 20 bits (amp 6 bits, at most 50, x 541 x NF16 21 bits >> 16 < 2^20), its serial
 //   product 36 bits, the offset accumulator 30 bits (794 T < 2^30), its count 10 bits. L, s1 and W
-//   47 bits each: 22 (X0) + 13 (G) + 9 (K) + 3 (mode bits). K 9 bits signed (1/32 code), koff in
-//   2^-10 code 21 bits signed; the requantizer's sum with it stays within 21 bits (v + rq + K
-//   under 2^19 + 2^13).
+//   37 bits each: 22 (X0) + 13 (G) + 2 (mode bits).
 module pll_ctrl_frac (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -176,19 +160,14 @@ module pll_ctrl_frac (
     output logic        cal_fine
 );
   localparam int           H        = 794;       // half period of the triangle, reference cycles
-  localparam logic [9:0]   SG_START = 10'd64;    // g's first step, 1 code per period (in 1/64)
-  localparam logic [9:0]   SG_ACQ   = 10'd128;   // its largest before the fine gear, 2
-  localparam logic [9:0]   SG_LOCK  = 10'd8;     // its largest in the fine gear, 1/8
-  localparam logic [6:0]   SK_ACQ   = 7'd4;      // the probe offset's step before the fine gear, 1/8 code (in 1/32)
-  localparam logic [6:0]   SK_LOCK  = 7'd1;      // in the fine gear, 1/32
-  localparam int           HOLD_AFTER = 48;      // reference cycles of the window after locked rises (and g moves)
-  localparam int           FINE_AT  = 32;        // of them, the first in the fine gear (cal_fine)
-  localparam int           CAL_WAIT = 48;        // reference cycles from the release before g moves
+  localparam logic [12:0]  MU_COARSE = 13'd64;   // 1 code per period (the release's first CAL_COARSE cycles)
+  localparam int           CAL_COARSE = 128;
+  localparam logic [12:0]  MU_FAST  = 13'd16;    // 1/4 code per period (then to the rise of locked)
+  localparam logic [12:0]  MU_FINE  = 13'd2;     // 1/32 (once locked)
   localparam logic [12:0]  G_MIN    = 13'd512;   // 8.0 codes per period
   localparam logic [12:0]  G_MAX    = 13'd8191;  // 127.98
   localparam logic [12:0]  G_RST    = 13'd1792;  // 28.0: the reset value (the register's)
-  localparam logic signed [8:0] K_MAX = 9'sd255; // +-7.97 codes
-  localparam int           LW       = 47;        // the launched word
+  localparam int           LW       = 37;        // the launched word
 
   // ================================================================ clk_ref domain
   // ---- spread spectrum: the step, the triangle, the offset
@@ -243,88 +222,43 @@ module pll_ctrl_frac (
 
   // ---- calibration of g (sign-sign LMS)
   logic [12:0] g_cal;
-  logic [9:0]  sg, sg_nx, sg_max;   // g's step (1/64 code per period), adapted (below)
-  logic [6:0]  sk_nx;               // the probe offset's step (1/32 code)
-  logic        g_last, g_seen;
-  logic [1:0]  g_run;               // updates in a row the same way, less one (to 3)
-  logic [5:0]  wait_cnt;            // reference cycles since the release, to CAL_WAIT
-  logic        g_on;
-  logic [6:0]  hold_cnt;    // reference cycles locked with g moving, to HOLD_AFTER
-  logic        cal_hold;    // the calibration's window is over: g and the offset held, no probes
-  logic        cal_on;
-  logic        early_q, pair_sgn, pair_act, sgn_q, act_q, big_q, pair_big, prb_q, pair_prb;
-  logic signed [8:0] k_off;  // the probe edges' code offset, in 1/32 code (learnt: EARLY half the time)
-  logic signed [9:0] k_up, k_dn;
+  logic [7:0]  cal_cnt;     // reference cycles of the calibration since the release, to 128
+  logic        early_q, pair_sgn, pair_act, sgn_q, act_q, big_q, pair_big;
   logic        pos_early, neg_early, pos_ok, neg_ok;   // the last unused edge of each side: EARLY
-  logic        upd, up, pair_use;
+  logic        upd, up;
+  logic [12:0] mu;
   logic [13:0] g_up, g_dn;
 
   assign cal_run  = frac_on && track && !pre && !gain_ovr_en;
-  assign cal_fine = hold_cnt >= 7'(FINE_AT);
-  assign cal_hold = hold_cnt == 7'(HOLD_AFTER);
-  assign cal_on   = cal_run && !cal_hold;
-  assign g_on     = wait_cnt == 6'(CAL_WAIT);
-  // the steps adapt: halved at each reversal of their update's direction, doubled after three
-  // updates the same way, within 1 LSB .. their gear's largest (acquisition until locked, then lock)
-  assign sg_max   = cal_fine ? SG_LOCK : SG_ACQ;
-  assign sk_nx    = cal_fine ? SK_LOCK : SK_ACQ;
-  always_comb begin
-    if (g_seen && up != g_last) sg_nx = (sg > 10'd1) ? (sg >> 1) : 10'd1;
-    else if (g_seen && g_run == 2'd3) sg_nx = ((sg << 1) > sg_max) ? sg_max : (sg << 1);
-    else                        sg_nx = (sg > sg_max) ? sg_max : sg;
-  end
-  assign g_up     = {1'b0, g_cal} + {4'd0, sg_nx};
-  assign g_dn     = {1'b0, g_cal} - {4'd0, sg_nx};
+  assign cal_fine = locked;
+  assign mu       = cal_fine ? MU_FINE : (cal_cnt[7] ? MU_FAST : MU_COARSE);
+  assign g_up     = {1'b0, g_cal} + {1'b0, mu};
+  assign g_dn     = {1'b0, g_cal} - {1'b0, mu};
   assign gain_use = gain_ovr_en ? gain_reg : g_cal;
-  assign pair_use = pair_act && pair_big && pair_prb;   // a probe edge on one side of the mean
   // (sgn: above e's running mean; big: above or below it, not equal)
   // an update when this edge's EARLY differs from that of the last unused edge of the other side:
   // up when the edge with e < 0 was early (and so the one with e > 0 late), down the other way
-  assign upd = cal_on && g_on && pair_use && (pair_sgn ? (neg_ok && neg_early != early_q)
+  assign upd = cal_run && pair_act && pair_big && (pair_sgn ? (neg_ok && neg_early != early_q)
                                                             : (pos_ok && pos_early != early_q));
   assign up  = pair_sgn ? !early_q : early_q;
-  // the probe offset: down when the probe edge was early (its DREF late against the sampler's
-  // threshold), up when it was late; so that the probes' offsets straddle the threshold
-  assign k_up = 10'(k_off) + $signed({3'd0, sk_nx});
-  assign k_dn = 10'(k_off) - $signed({3'd0, sk_nx});
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       g_cal     <= G_RST;
-      k_off     <= '0;
-      sg        <= SG_START;
-      hold_cnt  <= '0;
-      wait_cnt  <= '0;
-      g_last    <= 1'b0;
-      g_run     <= '0;
-      g_seen    <= 1'b0;
+      cal_cnt   <= '0;
       pos_early <= 1'b0;
       neg_early <= 1'b0;
       pos_ok    <= 1'b0;
       neg_ok    <= 1'b0;
     end else begin
-      if (gain_load || !frac_on || !cal_run) hold_cnt <= '0;
-      else if (locked && g_on && !cal_hold) hold_cnt <= hold_cnt + 1'b1;
-      if (gain_load || !frac_on || !cal_run) wait_cnt <= '0;
-      else if (!g_on) wait_cnt <= wait_cnt + 1'b1;
-      if (gain_load || !frac_on || !cal_run) begin
-        sg     <= SG_START;
-        g_seen <= 1'b0;
-        g_run  <= '0;
-      end else begin
-        if (upd) begin
-          sg     <= sg_nx;
-          g_run  <= (g_seen && up == g_last && g_run != 2'd3) ? g_run + 1'b1 : 2'd0;
-          g_last <= up;
-          g_seen <= 1'b1;
-        end else if (sg > sg_max) sg <= sg_max;
-      end
+      if (!cal_run) cal_cnt <= '0;
+      else if (!cal_cnt[7]) cal_cnt <= cal_cnt + 1'b1;
       // each edge is compared once: with the last unused edge of the other side of the mean, or
       // kept as the one its side's next partner meets
       if (gain_load || !frac_on || !cal_run) begin
         pos_ok <= 1'b0;
         neg_ok <= 1'b0;
-      end else if (pair_use) begin
+      end else if (pair_act && pair_big) begin
         if (pair_sgn) begin
           if (neg_ok) neg_ok <= 1'b0;
           else begin pos_early <= early_q; pos_ok <= 1'b1; end
@@ -332,12 +266,6 @@ module pll_ctrl_frac (
           if (pos_ok) pos_ok <= 1'b0;
           else begin neg_early <= early_q; neg_ok <= 1'b1; end
         end
-      end
-      if (gain_load || !frac_on) begin
-        k_off <= '0;
-      end else if (cal_on && pair_act && pair_prb) begin
-        if (early_q) k_off <= (k_dn < -10'sd255) ? -K_MAX : 9'(k_dn);
-        else         k_off <= (k_up >  10'sd255) ?  K_MAX : 9'(k_up);
       end
       if (gain_load || !frac_on) begin
         g_cal <= gain_reg;
@@ -357,8 +285,8 @@ module pll_ctrl_frac (
                + (frac_on ? {5'd0, frac, 1'b0} - {8'd0, ssc_acc[28:15]} : 22'd0);
   logic          phase;
   logic [6:0]    code_fb, code_pf;    // fb_clk domain (below)
-  logic          sgn_pf, big_pf, prb_pf;
-  logic          sgn_fb, big_fb, prb_fb;
+  logic          sgn_pf, big_pf;
+  logic          sgn_fb, big_fb;
   logic [6:0]    code_mid;
   logic [13:0]   g_round;
   logic          dtc_act;
@@ -369,7 +297,7 @@ module pll_ctrl_frac (
 
   always_ff @(negedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      launch   <= {5'd20, 17'd0, G_RST, 9'd0, 1'b0, 1'b0, 1'b1};
+      launch   <= {5'd20, 17'd0, G_RST, 1'b0, 1'b1};
       phase    <= 1'b0;
       dtc      <= '0;
       sgn_q    <= 1'b0;
@@ -379,23 +307,19 @@ module pll_ctrl_frac (
       pair_act <= 1'b0;
       big_q    <= 1'b0;
       pair_big <= 1'b0;
-      prb_q    <= 1'b0;
-      pair_prb <= 1'b0;
     end else begin
       phase <= !phase;
       if (phase)
-        launch <= {xbase, gain_use, k_off, cal_on, frac_on, dither_on};
+        launch <= {xbase, gain_use, frac_on, dither_on};
       // EARLY of the reference edge just past, with the sign of the error its code carried
       early_q  <= early;
       pair_sgn <= sgn_q;
       pair_act <= act_q;
       pair_big <= big_q;
-      pair_prb <= prb_q;
       // the code for the next reference edge
       dtc   <= dtc_act ? code_fb : (frac_on ? code_mid : 7'd0);
       sgn_q <= dtc_act && sgn_fb;
       big_q <= dtc_act && big_fb;
-      prb_q <= dtc_act && prb_fb;
       act_q <= dtc_act;
     end
   end
@@ -405,10 +329,9 @@ module pll_ctrl_frac (
   logic [LW-1:0] s1, w;
   logic [21:0]   w_x;
   logic [12:0]   w_g;
-  logic signed [8:0] w_k;
-  logic          w_cal, w_frac, w_dith;
+  logic          w_frac, w_dith;
 
-  assign {w_x, w_g, w_k, w_cal, w_frac, w_dith} = w;
+  assign {w_x, w_g, w_frac, w_dith} = w;
 
   always_ff @(posedge fb_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -423,8 +346,8 @@ module pll_ctrl_frac (
   // ---- the launched word, taken when two samples agree
   always_ff @(posedge fb_clk or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
-      s1 <= {5'd20, 17'd0, G_RST, 9'd0, 1'b0, 1'b0, 1'b1};
-      w  <= {5'd20, 17'd0, G_RST, 9'd0, 1'b0, 1'b0, 1'b1};
+      s1 <= {5'd20, 17'd0, G_RST, 1'b0, 1'b1};
+      w  <= {5'd20, 17'd0, G_RST, 1'b0, 1'b1};
     end else begin
       s1 <= launch;
       if (launch == s1) w <= s1;
@@ -459,47 +382,30 @@ module pll_ctrl_frac (
   logic [25:0] gprod;
   logic [18:0] v10;     // v in 2^-10 of a code
   logic signed [20:0] qy, qs;
-  logic signed [10:0] qu;
-  logic signed [11:0] rq;
+  logic signed [10:0] qu, rq;
   logic [6:0]  code_new;
-  logic signed [11:0] rq_new;
-  logic signed [20:0] vt, errq;     // the code's target v (+- K), and floor()'s error from it
-  logic [6:0]  cf, cc;
+  logic signed [10:0] rq_new;
   logic [17:0] emean;   // e's running mean, (e + 1) in 2^-11 with 5 more bits
   logic [12:0] emean_i;
   logic        above, below;
-  logic        prb_new, prb_last;   // this step a probe; the last step was one (its compensation)
-  logic signed [20:0] koff10;       // the offset this step adds to v, 2^-10 code
 
   assign e1_17   = {1'b0, c2, 17'd0} + 19'h20000 - {2'b00, r1};
   assign e1_11   = e1_17[18:6];
   assign gprod   = 26'(w_g) * 26'(e1_11);
   assign v10     = gprod[25:7];
-  assign qu      = 11'sd272 + $signed({7'd0, lfsr[8:5]}) * 11'sd32;    // 1/2 + (-240..+240) / 1024
-  // a probe edge (a quarter of the edges, never two in a row): v + K; the edge after it: v - K
-  assign prb_new = w_cal && lfsr[12] && !prb_last;
-  assign koff10  = prb_new ? (21'(w_k) <<< 5) : (prb_last ? -(21'(w_k) <<< 5) : 21'sd0);
-  assign qy      = $signed({2'b00, v10}) + rq + koff10;                // v + rq (+- K)
+  assign qu      = 11'sd452 + $signed({7'd0, lfsr[8:5]}) * 11'sd8;     // 1/2 + (-60..+60) / 1024
+  assign qy      = $signed({2'b00, v10}) + rq;                         // v + rq
   assign qs      = qy + qu;
-  assign vt = $signed({2'b00, v10}) + koff10;
   always_comb begin
-    cf = 7'd0; errq = 21'sd0; cc = 7'd0;
     if (qs[20]) begin                      // below 0: code 0, nothing carried
       code_new = 7'd0;
-      rq_new   = 12'sd0;
+      rq_new   = 11'sd0;
     end else if (qs[19:10] > 10'd127) begin // over 127: saturated, nothing carried
       code_new = 7'd127;
-      rq_new   = 12'sd0;
+      rq_new   = 11'sd0;
     end else begin
-      // the code within one step of its target v (+- K): the other neighbour when floor() is
-      // further (the carried fraction takes the difference)
-      cf = qs[16:10];
-      errq = $signed({4'd0, cf, 10'd0}) - vt;
-      if (errq > 21'sd1024 && cf != 7'd0) cc = cf - 1'b1;
-      else if (errq < -21'sd1024 && cf != 7'd127) cc = cf + 1'b1;
-      else cc = cf;
-      code_new = cc;
-      rq_new   = 12'(qy - $signed({4'd0, cc, 10'd0}));
+      code_new = qs[16:10];
+      rq_new   = 11'(qy - $signed({4'd0, qs[16:10], 10'd0}));
     end
   end
   // the side of e's running mean (time constant 32 edges): the calibration's comparison
@@ -521,12 +427,9 @@ module pll_ctrl_frac (
       code_fb <= '0;
       sgn_fb  <= 1'b0;
       big_fb  <= 1'b0;
-      prb_fb  <= 1'b0;
       code_pf <= '0;
       sgn_pf  <= 1'b0;
       big_pf  <= 1'b0;
-      prb_pf  <= 1'b0;
-      prb_last <= 1'b0;
       rq      <= '0;
       emean   <= {13'd2048, 5'd0};
     end else if (!w_frac) begin
@@ -543,12 +446,9 @@ module pll_ctrl_frac (
       code_fb <= '0;
       sgn_fb  <= 1'b0;
       big_fb  <= 1'b0;
-      prb_fb  <= 1'b0;
       code_pf <= '0;
       sgn_pf  <= 1'b0;
       big_pf  <= 1'b0;
-      prb_pf  <= 1'b0;
-      prb_last <= 1'b0;
       rq      <= '0;
       emean   <= {13'd2048, 5'd0};
     end else begin
@@ -561,13 +461,10 @@ module pll_ctrl_frac (
       rq      <= rq_new;
       sgn_pf  <= above;                    // e above its running mean
       big_pf  <= above || below;           // on either side of it (not equal)
-      prb_pf  <= prb_new;
-      prb_last <= prb_new;
       emean   <= emean + 18'(e1_11) - 18'(emean_i);
       code_fb <= code_pf;
       sgn_fb  <= sgn_pf;
       big_fb  <= big_pf;
-      prb_fb  <= prb_pf;
       lfsr    <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
       d_prev  <= w_dith ? lfsr[0] : 1'b0;
       r1      <= r1n;

@@ -47,7 +47,7 @@
 `define FRAC_MODE_BITS(s) (8'd5 | ((s) ? 8'd2 : 8'd0))  // frac on, dither on (its reset), spread
 `endif
 `ifndef FRAC_WORD
-`define FRAC_WORD (real'(u_top.u_ctrl.u_frac.launch[46:25]) / 131072.0)   // xbase: N.F - s, 2^-17
+`define FRAC_WORD (real'(u_top.u_ctrl.u_frac.launch[36:15]) / 131072.0)   // xbase: N.F - s, 2^-17
 `endif
 `ifndef FRAC_GAIN
 `define FRAC_GAIN (real'(u_top.u_ctrl.u_frac.gain_use) / 64.0)

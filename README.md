@@ -119,16 +119,18 @@ In that run `signoff run signoff/metxpll.toml` ended `SIGNOFF FAIL` on flow_setu
 (L = 1971.0 s, the loop bench's tt run); the longest run was 1.06 L.
 
 The fractional-N and spread-spectrum modes are built (below, "The fractional-N mode"): their
-rows are printed by the model bench at every corner. With the DTC gain calibration's third
-version (9058d61; `signoff sim signoff/metxpll.toml model --corner tt` and `--corner
-ss,ff,ss_cold,ff_hot -j 1`, model around the real logic, every block measured at the corner as its
-schematic or extraction): at tt every fractional row met, frac_jitter 6.18 ps, frac_spur -40.59
-dBc (22.0 with spread, the triangle's 30.5 kHz line; the near-integer word's 18.3 kHz line of the
-second version is gone, -63.9 dBc), frac_lock_time 18.89 us, frac_phase_margin 59.1 deg,
-frac_assertions 0, ssc_rate 31.49 kHz, ssc_down -4426 ppm, ssc_up -55 ppm. Over the five corners
-frac_lock_time is missed at ss_cold alone (20 + 2^-16 has no lock point in its 206 us run) and
-frac_spur at ss (-39.35), ff (-38.55) and ss_cold (-36.33 dBc), where the calibration's window left
-g 2 to 5 % off (the attempts note of the fractional rows, third attempt). Those two stand in
+rows are printed by the model bench at every corner. At tt (`signoff sim signoff/metxpll.toml
+model --corner tt` on a clean clone of d4042e2, model around the real logic, every block measured
+at tt as its schematic or extraction): frac_jitter 8.45 ps (the near-integer word 20 + 2^-16;
+5.1 to 5.3 ps at the others), frac_phase_margin 59.1 deg, frac_assertions 0, ssc_rate 31.48 kHz,
+ssc_down -4437 ppm, ssc_up -61 ppm met; frac_spur missed at -31.0 dBc (the near-integer word's line
+at 18.3 kHz; -42.1 to -61.4 dBc at the other words) and frac_lock_time missed (the near-integer
+word's detector offsets never settle into a steady envelope within its 206 us run, and 20.5
+settles at 24.55 us; 17.83 us at 1/4, 21.9 and with spread). A third version of the DTC gain
+calibration (probe edges in a window, then g held; 9058d61) met frac_lock_time at four corners
+and frac_spur at two in the model bench, but its requantizer path on fb_clk left the flow's setup
+slack at -3.84 ns and the logic bench's frac_cal_low 4.76 % off, so the product keeps the second
+version (the attempts note of the fractional rows, third attempt). Those two stand in
 `signoff/pending` with their figures; frac_lock_typical and frac_model_agreement (the fractional
 loop on transistors) are not built yet.
 Goals of the design not met (no row gates them, each recorded with its figures):
@@ -309,11 +311,9 @@ edges). What is built:
   feedback (fb_clk), its modulus M = 8..31 to P4..P0 one cycle ahead of the divider's P register;
   the DTC code, a dithered first-order requantizer of g (e + 1), e the feedback edge's accumulated
   error in oscillator periods, launched on the reference's falling edge; the DTC gain g (codes a
-  period) by sign-sign correlation of pll_dtc's sampler with e against its running mean, on probe
-  edges whose code offset K (learnt) puts them on the sampler's decision point, with adaptive
-  steps, in a window from the release to 48 reference cycles after locked rises, then held; read
-  back and overridable (registers 11, 12); the spread-spectrum triangle (register 13); registers
-  8..15 (`logic/pll_ctrl_regs.sv`).
+  period) by sign-sign correlation of pll_dtc's sampler with e against its running mean, from the
+  release (a fast step, then a finer one once locked), read back and overridable (registers 11,
+  12); the spread-spectrum triangle (register 13); registers 8..15 (`logic/pll_ctrl_regs.sv`).
 - pll_div's extended range (Vaucher's modular chain, P4 before P3: M = 8..31) with a register for
   P clocked by X2's mod2; the divtiming bench (`make divtiming`) measured every modulus 12..26 at the
   five corners and where a change of P takes effect (the next cycle, at every corner).

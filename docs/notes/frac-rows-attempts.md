@@ -94,3 +94,12 @@ a line of the word's pattern (ss_cold 20.25: 19.50 against 20.49, -36.3 dBc at 1
 kHz, -39.4 to -42.8 dBc) is the same before and after, and did not move with g. The logic
 bench's frac_cal_low (from 30 % under, the slow DTC table) ends -4.76 % off (its 2 % and 3 %
 checks fail). g is not tracked in lock.
+
+Taken out again: in the `.ci/run` of 83dd53a (the third attempt merged) the flow printed
+setup_slack_slow_ns -3.84 (flow_setup_slack, met with the second attempt's logic): the probe offset
+and the one-step bound lengthened the fb_clk path from r1 into the requantizer to 23.3 ns against
+20 (design note on the DTC gain calibration, its last section). With the logic bench's frac_cal_low
+also failing (-4.76 %) and g no longer tracked in lock, the product keeps the second attempt's
+logic; the figures above are the third attempt's own, on its commit 9058d61, and the best of the
+three for both rows (the corners met).
+

@@ -91,3 +91,19 @@ window of 300 cycles holds 50 to 80 probe comparisons, and a sign-sign estimate 
 good to a few per cent only (the logic bench's frac_cal_low, from 30 % under on the slow table:
 -4.76 % at the hold, over its 2 % and 3 %; ss_cold's 20.25, 19.50 against 20.49: a line of -36.3
 dBc at 18.75 MHz); and no tracking of a drift in lock.
+
+## The third pass taken out again: the flow's setup slack
+
+Symptom: the flow bench in the `.ci/run` of 83dd53a (the third pass merged; `signoff run
+signoff/metxpll.toml`, the flow at the kit's slow Liberty corner) printed setup_slack_slow_ns
+-3.84 (flow_setup_slack, a row met with the second pass). The worst paths were on fb_clk, from
+the first residue r1 through e, E1, the product G x E1, the probe offset and the one-step bound
+into the requantizer's carried fraction rq and the code's first stage code_pf: 23.3 ns of logic
+against fb_clk's 20 ns period; a clk_ref half-cycle path from early_q into g_cal failed by 33 ps.
+Cause: the probe offset K and the one-step bound went into the one fb_clk cycle that already held
+the product and the requantizer.
+Fix: not made in time. The product keeps the second pass (logic/pll_ctrl_frac.sv as at 39ae184),
+whose flow rows and logic bench are met; the third pass stays on its commits (71d3b0e, 9058d61)
+with its figures in the attempts note of the fractional rows. To take it again the product and the
+requantizer need a register stage between them (the accumulators a step further ahead of the code
+register), and the calibration's window its tracking in lock.
