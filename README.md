@@ -189,7 +189,9 @@ was 1.06 L (the loop at ff).
 
 A later `.ci/run`, on a clean clone of d1d744a (2026-12-22, 14:15 to 16:12 UTC), ran while other design runs loaded the machine (load average 13 to 23 on its 8 cores): the loop and ring benches reached their wall-clock time-outs and the run failed with no L; it gives no figure of the design. The landing's CI of d1d744a passed.
 
-The last `.ci/run`, on a clean clone of c79ec3b (the fractional-N mode; 2026-12-22 from 17:30 UTC, CI=true, an empty HOME, this machine), failed: the loop bench's run at every corner, with pll_dtc and pll_pden in the core, was stopped by its 76-minute time-out after its main transient had taken over 47 CPU-minutes (about 25 before the DTC), so the loop's rows gave no value. Its model bench printed every other row (the fractional rows above); the time-out is now 150 minutes, not yet run (`signoff/pending`, ci_loop_time). The loop's runs at ss and ss_cold ended (3371 and 3393 CPU-s) and met their rows. The same run missed divhold_count at ss (8: the release count is 8 oscillator periods short at N = 16, 20 and 22, the failure the design note on the divider's P window records at tt, whose fix does not hold at ss). It is a row met before and now missed, and is not in `signoff/pending`.
+A `.ci/run` on a clean clone of c79ec3b (the fractional-N mode; 2026-12-22 from 17:30 UTC) failed: the loop bench's runs were stopped by the 76-minute time-out then set (now 150 minutes), and divhold_count was missed at ss (8). The landing's CI of 39ae184 ran every loop corner to its end (L = 3637.6 s; 104.0 minutes of wall, 10.95 L of CPU and 1.72 L of wall) and failed on divhold_count at ss alone. Its cause, the divider's P register coming up from a latch's power-up state, and its fix (the register open while EN is low) are in the design note on the divider's P window; the divhold bench then met its rows at the five corners.
+
+The last `.ci/run`, on a clean clone of 83dd53a (2026-12-22, 22:59 UTC on, CI=true, an empty HOME, this machine), carried the DTC gain calibration's third version and failed on flow_setup_slack (-3.84 ns at the slow Liberty corner, its fb_clk requantizer path); that version is taken out again (bccc7af), so the product's logic is the second version's, whose flow rows the landing's CI of 39ae184 met. In that run divhold_count was met at the five corners (0), the loop's rows too (its five corners 4085 to 4618 CPU-s; L = 4385.0 s, the tt run), and every other row met or in `signoff/pending`.
 
 Where the minutes go, and what was cut: `docs/notes/signoff-cpu.md`, its last section.
 The loop bench's `minutes` is 150: in the `.ci/run` of c79ec3b its runs, with pll_dtc and pll_pden in the core, were stopped by the 76 minutes then set (signoff/pending, ci_loop_time).
