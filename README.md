@@ -191,7 +191,7 @@ A later `.ci/run`, on a clean clone of d1d744a (2026-12-22, 14:15 to 16:12 UTC),
 
 A `.ci/run` on a clean clone of c79ec3b (the fractional-N mode; 2026-12-22 from 17:30 UTC) failed: the loop bench's runs were stopped by the 76-minute time-out then set (now 150 minutes), and divhold_count was missed at ss (8). The landing's CI of 39ae184 ran every loop corner to its end (L = 3637.6 s; 104.0 minutes of wall, 10.95 L of CPU and 1.72 L of wall) and failed on divhold_count at ss alone. Its cause, the divider's P register coming up from a latch's power-up state, and its fix (the register open while EN is low) are in the design note on the divider's P window; the divhold bench then met its rows at the five corners.
 
-The last `.ci/run`, on a clean clone of 83dd53a (2026-12-22, 22:59 UTC on, CI=true, an empty HOME, this machine), carried the DTC gain calibration's third version and failed on flow_setup_slack (-3.84 ns at the slow Liberty corner, its fb_clk requantizer path); that version is taken out again (bccc7af), so the product's logic is the second version's, whose flow rows the landing's CI of 39ae184 met. In that run divhold_count was met at the five corners (0), the loop's rows too (its five corners 4085 to 4618 CPU-s; L = 4385.0 s, the tt run), and every other row met or in `signoff/pending`. Its four logic faults failed because the logic bench already failed without them (the third version's frac_cal_low); with the second version the logic bench is back at 0 failures in 35 cases (`signoff sim signoff/metxpll.toml logic --corner tt` on bccc7af). pll_pfdcp and pll_vco: SIGNOFF PASS. It printed 802.8 CPU-minutes in 133.9 minutes, L = 4385.0 s: 10.98 L of CPU and 1.83 L of wall (budget 17 and 2.6), the longest run 1.05 L (the loop). Its last 50 minutes shared the machine with model bench runs of bccc7af (five to ten more processes), so its minutes are no measure of CI's 120; the landing's CI of 39ae184, alone, took 104.0. No `.ci/run` has been made of bccc7af or later.
+The last `.ci/run`, on a clean clone of 83dd53a (2026-12-22, 22:59 UTC on, CI=true, an empty HOME, this machine), carried the DTC gain calibration's third version and failed on flow_setup_slack (-3.84 ns at the slow Liberty corner, its fb_clk requantizer path); that version is taken out again (bccc7af), so the product's logic is the second version's, whose flow rows the landing's CI of 39ae184 met. In that run divhold_count was met at the five corners (0), the loop's rows too (its five corners 4085 to 4618 CPU-s; L = 4385.0 s, the tt run), and every other row met or in `signoff/pending`. Its four logic faults failed because the logic bench already failed without them (the third version's frac_cal_low); with the second version the logic bench is back at 0 failures in 35 cases (`signoff sim signoff/metxpll.toml logic --corner tt` on bccc7af). pll_pfdcp and pll_vco: SIGNOFF PASS. It printed 802.8 CPU-minutes in 133.9 minutes, L = 4385.0 s: 10.98 L of CPU and 1.83 L of wall (budget 17 and 2.6), the longest run 1.05 L (the loop). Its last 45 minutes shared the machine with model bench runs of bccc7af (five to ten more processes), so its minutes are no measure of CI's 120; the landing's CI of 39ae184, alone, took 104.0. No `.ci/run` has been made of bccc7af or later.
 
 Where the minutes go, and what was cut: `docs/notes/signoff-cpu.md`, its last section.
 The loop bench's `minutes` is 150: in the `.ci/run` of c79ec3b its runs, with pll_dtc and pll_pden in the core, were stopped by the 76 minutes then set (signoff/pending, ci_loop_time).
