@@ -4,10 +4,10 @@
 // (DREF against FB) -> pll_cp_model -> pll_lpf_model -> pll_vco_model -> pll_divhold_model ->
 // pll_div_model -> FB, with pll_bias_model (VPRE) and pll_outbuf_model (on the oscillator's
 // output); FB (before any delay) is also the logic's fb_clk, and EARLY its early input; pll_ctrl
-// sets band, p (the divider's modulus M, 5 bits), dtc (the DTC code), en, pre, div_hold (pll_divhold's HOLD: it
-// stops the divider and holds the detector reset, and the detector's enable is pll_divhold's
-// pd_en, en and not its stop flag, retimed to DREF as pll_pden does) and the loop-gain trim (trim_n, pll_lpf's TN2..TN0: the
-// filter model takes R, C1, C2 of that code).
+// sets band, p (the divider's modulus M, 5 bits), dtc (the DTC code), en, pre, div_hold
+// (pll_divhold's HOLD: it stops the divider and holds the detector reset, and the detector's
+// enable is pll_divhold's pd_en, en and not its stop flag, retimed to DREF as pll_pden does) and
+// the loop-gain trim (trim_n, pll_lpf's TN2..TN0: the filter model takes R, C1, C2 of that code).
 // It loads the parameter file (+params=FILE) at time 0.
 //
 // Assertions (each prints "MODEL_ERROR <text>" and stops the run with $fatal; with +soft_assert
