@@ -96,8 +96,8 @@ OLD_UP, NEW_UP = SWEEP_N - 1, SWEEP_N + 2       # 15 -> 18
 # the sweep's tau at each corner: (near the window's start, periods after FB_k's rise; near its
 # end, less cycle k's modulus); the CPU of one transient (about a CPU-minute a copy) sets how few
 SWEEP_GRID = {"tt": ((-0.5, 0.3), (-1.0,)),
-              "ss": ((-1.0, -0.5, 0.3), (-1.5, -1.0, -0.5)),
-              "ff": ((-0.5,), (-1.0,)),
+              "ss_rc_low": ((-1.0, -0.5, 0.3), (-1.5, -1.0, -0.5)),
+              "ff_rc_high": ((-0.5,), (-1.0,)),
               "ss_cold": ((-0.5,), (-1.0,)),
               "ff_hot": ((-0.5,), (-1.0,))}
 CORNER_ALL = "tt"           # every modulus 8..31 at this corner, 12..26 at the others

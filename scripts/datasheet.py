@@ -13,14 +13,14 @@ Reads, under DIR (default build/ of the project):
 and the locked limits (signoff/metxpll.limits.toml, signoff/pll_pfdcp.limits.toml and
 signoff/pll_vco.limits.toml), the configurations' [[fault]] entries, signoff/pending and
 docs/vco-extraction.md (the extracted ring's frequency against its schematic's, written by
-scripts/vco_factor.py). The corners are the locked limits' [[corner]] list, in its order (tt, ss,
-ff, ss_cold, ff_hot today): a column each, and every table of figures by corner has them all; a
-value at a corner the list does not name is an error, as is a corner of the list with no value
-where its row or table needs one. The hand-written parts (what the IP is, pins, conditions,
-registers, modes) are in scripts/datasheet_template.md, whose {{NAME}} fields this script fills.
---run names the run in the text (e.g. "`.ci/run` on a clean clone of 1234abc"). A missing file,
-run folder, row, corner or figure (a drawn block's area among them) is an error (exit 1): the
-datasheet is never written with a hole in it.
+scripts/vco_factor.py). The corners are the locked limits' [[corner]] list, in its order (tt,
+ss_rc_low, ff_rc_high, ss_cold, ff_hot today): a column each, and every table of figures by corner
+has them all; a value at a corner the list does not name is an error, as is a corner of the list
+with no value where its row or table needs one. The hand-written parts (what the IP is, pins,
+conditions, registers, modes) are in scripts/datasheet_template.md, whose {{NAME}} fields this
+script fills. --run names the run in the text (e.g. "`.ci/run` on a clean clone of 1234abc"). A
+missing file, run folder, row, corner or figure (a drawn block's area among them) is an error
+(exit 1): the datasheet is never written with a hole in it.
 """
 
 import argparse

@@ -1,6 +1,6 @@
 """How far the model bench's oscillator gain at a lock point is from the gain of the smooth curve.
 
-    python3 scripts/kvco_grid_check.py RING MODEL [--corners tt,ss,ff,ss_cold,ff_hot]
+    python3 scripts/kvco_grid_check.py RING MODEL [--corners tt,ss_cold,ff_hot]
 
 The model bench (benches/model.py) measures each band that holds some N x 50 MHz on a grid of
 0.1 V steps near its lock points (and 0.3 V steps elsewhere), and takes the lock point's Kvco from
@@ -24,8 +24,13 @@ Prints, per corner, the count of lock points, the rms and the largest |est / ref
 where, for lock voltages inside 0.35..1.45 V and at the ends apart, and the largest
 |ref3 / ref - 1|; exits 1 on a missing or garbled file, or a lock point whose band the ring run
 lacks.
-RING and MODEL are run folders (`signoff sim ... ring|model --corner C --out DIR`); each corner's
-files are read from DIR/spec/BENCH/CORNER/ or DIR/CORNER/ or DIR itself.
+RING and MODEL are run folders (`signoff sim signoff/pll_vco.toml ring --corner C --out DIR` and
+`signoff sim signoff/metxpll.toml model --corner C --out DIR`); each corner's files are read from
+DIR/spec/BENCH/CORNER/ or DIR/CORNER/ or DIR itself. A corner is compared only where both
+configurations name it with the same conditions: by default tt, ss_cold and ff_hot (CORNERS).
+pll_vco's ss and ff (85 C with high passives, -40 C with low) are not metxpll's ss_rc_low and
+ff_rc_high (the same process, supply and temperature with the other passive corner), and the
+ring's frequency goes with its MIM bank and its poly resistors.
 """
 
 import argparse
@@ -40,7 +45,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
 
-CORNERS = ("tt", "ss", "ff", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot")   # named alike in pll_vco.limits.toml and metxpll.limits.toml
 REF_HALF = 0.1            # the reference's points lie within this of the crossing (V)
 
 

@@ -5,8 +5,8 @@ jitter budget's largest sources.
 Usage: python3 scripts/loop_dynamics.py RUN_SPEC_DIR COMMAND [OUT]
   RUN_SPEC_DIR  the spec folder of a sign-off run (build/signoff/metxpll/spec), holding
                 model/CORNER for every corner of the locked limits' [[corner]] list
-                (signoff/metxpll.limits.toml: tt, ss, ff, ss_cold, ff_hot), each with the bench's
-                command.log and lockpoints.csv
+                (signoff/metxpll.limits.toml: tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot), each
+                with the bench's command.log and lockpoints.csv
   COMMAND       the command that made the run, quoted into the page
   OUT           default docs/loop-dynamics.md
 For each N the page gives the band the model's cold start chose (the real logic's search) and that

@@ -9,18 +9,18 @@ it ran; RERUN_WHY (environment) says why and on what.
 SWEEP_FOLDER holds one folder a `signoff sim` call of the loop bench at one corner, loop_<corner>
 (every N from 16 to 22: the whole transistor loop from the preset in the band the logic's search
 finds, released in phase, locked over reference cycles 75 to 125, then a 2 ns reference phase step
-and 50 cycles of its response; the model from the release and from the step), each with the
-command beside it (<folder>.cmd) and the tool's output (<folder>.log). The corners are the locked
-limits' [[corner]] list (signoff/metxpll.limits.toml: tt, ss, ff, ss_cold, ff_hot), in its order; a
-folder of a corner the list does not name is an error. Every run of a call is a folder
+and 50 cycles of its response; the model from the release and from the step), each with the command
+beside it (<folder>.cmd) and the tool's output (<folder>.log). The corners are the locked limits'
+[[corner]] list (signoff/metxpll.limits.toml: tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot), in its
+order; a folder of a corner the list does not name is an error. Every run of a call is a folder
 spec/loop/<where>/ with the bench's output, command.log. A run is listed as failed when its output
 lacks the bench's key figure (locked); its last lines are quoted. A run that ran and did not lock
 (locked = 0), or whose model from the release did not (model_locked = 0), says so; one whose
 transistor run gave its figures and whose model runs then failed (no model_error_pct or no
-model_locked) is listed with those figures, its last lines quoted, and counted as failed.
-SWEEP_RUN, when set, names the checkout the runs came from (quoted into the page). Every result is
-listed, failures too; a corner whose call left no run at all, or that has no call, is listed (with
-the tail of its log, if any) and counted as failed.
+model_locked) is listed with those figures, its last lines quoted, and counted as failed. SWEEP_RUN,
+when set, names the checkout the runs came from (quoted into the page). Every result is listed,
+failures too; a corner whose call left no run at all, or that has no call, is listed (with the tail
+of its log, if any) and counted as failed.
 """
 
 import datetime

@@ -3,13 +3,14 @@
     python3 scripts/plot_kf.py BEFORE AFTER [--corners tt,ss,ff,ss_cold,ff_hot]
                                [--before-label TEXT] [--after-label TEXT] [--out docs/plots]
 
-BEFORE and AFTER are run folders of the ring bench (`signoff sim signoff/metxpll.toml ring --corner
+BEFORE and AFTER are run folders of the ring bench (`signoff sim signoff/pll_vco.toml ring --corner
 C --out DIR`, one folder a corner or one for several; "{corner}" in a folder's name stands for each
-corner's): each corner's kf.csv is read from DIR/spec/ring/CORNER/kf.csv, or from
-DIR/CORNER/kf.csv, or from DIR/kf.csv when DIR holds a single corner's files. kf.csv is the ring bench's fine grid (code, vc, f_hz, kf_pct_per_v: Kvco / f at
-0.05 V steps, pll_vco's schematic with the divider's front as its load). Writes
-docs/plots/kvco_f_CORNER.png (900 x 600) for each corner; the title names both runs and the corner.
-A missing or garbled file is an error (exit 1).
+corner's; the corners are pll_vco.limits.toml's, whose ss and ff are not metxpll's): each corner's
+kf.csv is read from DIR/spec/ring/CORNER/kf.csv, or from DIR/CORNER/kf.csv, or from DIR/kf.csv
+when DIR holds a single corner's files. kf.csv is the ring bench's fine grid (code, vc, f_hz,
+kf_pct_per_v: Kvco / f at 0.05 V steps, pll_vco's schematic with the divider's front as its
+load). Writes docs/plots/kvco_f_CORNER.png (900 x 600) for each corner; the title names both runs
+and the corner. A missing or garbled file is an error (exit 1).
 """
 
 import argparse
@@ -24,7 +25,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "ss", "ff", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss", "ff", "ss_cold", "ff_hot")   # signoff/pll_vco.limits.toml's (the ring bench's)
 
 
 def kf_file(folder, corner):

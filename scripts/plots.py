@@ -1,11 +1,12 @@
 """Makes the docs' plots from the outputs of the last bench runs (make plots).
 
-docs/plots/tuning_{corner}.png  at each corner of the locked limits' [[corner]] list (tt, ss, ff,
-                           ss_cold, ff_hot): the oscillator's tuning curves, every band's measured
-                           points, with the lock points (left), and beside them Kvco / f in %/V
-                           against VCTRL, between adjacent measured points of each band and at each
-                           lock point (right); from the model bench's model_params.txt (every tuning
-                           point the bench measured) and lockpoints.csv
+docs/plots/tuning_{corner}.png  at each corner of the locked limits' [[corner]] list (tt,
+                           ss_rc_low, ff_rc_high, ss_cold, ff_hot): the oscillator's tuning curves,
+                           every band's measured points, with the lock points (left), and beside
+                           them Kvco / f in %/V against VCTRL, between adjacent measured points of
+                           each band and at each lock point (right); from the model bench's
+                           model_params.txt (every tuning point the bench measured) and
+                           lockpoints.csv
 docs/plots/lock_tt.png     the loop bench at tt, from its loop.csv: the phase error at each
                            reference edge after the release from the preset (transistors, and the
                            model: from the release through cycle 125, from the step after it),

@@ -32,10 +32,10 @@ an item that the rule must serve.
 
 Drift. A loop released at one end of the temperature range keeps its code while it warms or cools
 (the gain step needs the preset): for each pair of HOLD_PAIRS (the same process and supply at -40
-and 85 C) every item of a (band, N) that is a lock point at both is also an item with the other
-temperature's crossover and phase margin and its own reading (drift_items). The rows themselves
-(1..4 MHz, 45 deg: DRIFT_FC, DRIFT_PM) hold there; the aims are for the loop at the temperature
-it was released at.
+and 85 C, each end at another passive corner: a stand-in, see HOLD_PAIRS) every item of a
+(band, N) that is a lock point at both is also an item with the other temperature's crossover and
+phase margin and its own reading (drift_items). The rows themselves (1..4 MHz, 45 deg: DRIFT_FC,
+DRIFT_PM) hold there; the aims are for the loop at the temperature it was released at.
 
 K0, the ring's own capacitance in band steps: in each run, at each control voltage of K0_VCS, the
 bands whose tuning points span it give f(b); 1 / f = s (K0 + b) fitted by least squares over b
@@ -717,7 +717,11 @@ def report(runs, d, before=None, out=sys.stdout):
                       for n, qs in sorted(per_n.items())), file=out)
 
 
-HOLD_PAIRS = (("ss_cold", "ss"), ("ff", "ff_hot"))   # the same process and supply at -40 and 85 C
+# The same process and supply at -40 and 85 C, but not the same passives: ss_cold has high R and C
+# and ss_rc_low low, ff_rc_high high and ff_hot low. One chip's passives do not change with its
+# temperature, so these pairs stand in for a drift in temperature until the rule is re-derived on
+# the corners of signoff/metxpll.limits.toml.
+HOLD_PAIRS = (("ss_cold", "ss_rc_low"), ("ff_rc_high", "ff_hot"))
 KF_MIN_POINTS = 5      # a band's Kvco / f is read where its tuning has this many points or more
 
 

@@ -113,7 +113,7 @@ import five_corners  # noqa: E402  (tests/five_corners.py)
 
 FIVE = HERE / "cases" / "five_corners"
 TYPED_RUN = five_corners.typed_run()    # the case laid out as a run folder (tests/five_corners.py)
-NAMES = ["tt", "ss", "ff", "ss_cold", "ff_hot"]
+NAMES = ["tt", "ss_rc_low", "ff_rc_high", "ss_cold", "ff_hot"]
 
 
 def five_limits():
@@ -191,7 +191,7 @@ def test_hardest_of_in_both_orders():
 def test_tables_by_corner_and_the_hardest_list():
     run = ds.Run(TYPED_RUN, NAMES)
     lock = ds.lock_table(run).splitlines()
-    assert lock[0] == "| Figure | tt | ss | ff | ss_cold | ff_hot |"
+    assert lock[0] == "| Figure | tt | ss_rc_low | ff_rc_high | ss_cold | ff_hot |"
     assert lock[2].endswith("| 11.47 | 11.65 | 13.97 | 16.75 | 12.9 |")
     loop = ds.loop_table(run).splitlines()
     assert loop[0] == lock[0] and "| 8 | 8 | 8 | 8 | 8 |" in loop[2]
@@ -215,7 +215,7 @@ def test_tables_by_corner_and_the_hardest_list():
 def test_loop_table_refuses_a_code_with_no_filter_figures(tmp_path):
     run_dir = tmp_path / "run"
     shutil.copytree(TYPED_RUN, run_dir)
-    log = run_dir / "spec" / "model" / "ss" / "command.log"
+    log = run_dir / "spec" / "model" / "ss_rc_low" / "command.log"
     log.write_text("\n".join(l for l in log.read_text().splitlines() if not l.startswith("lpf_t6_c1_pf")))
     with pytest.raises(KeyError, match="lpf_t6_c1_pf"):
         ds.loop_table(ds.Run(run_dir, NAMES))
@@ -276,6 +276,7 @@ import json  # noqa: E402
 import re  # noqa: E402
 
 DRAWN = HERE / "cases" / "drawn_runs"      # a typed build folder: signoff/pll_pfdcp, signoff/pll_vco
+DRAWN_NAMES = ["tt", "ss", "ff", "ss_cold", "ff_hot"]   # signoff/pll_vco.limits.toml's corners
 
 
 def drawn_copy(tmp_path):
@@ -286,11 +287,11 @@ def drawn_copy(tmp_path):
 
 def test_drawn_vco_run_and_its_rows_at_five_corners():
     run, limits = ds.drawn_run(DRAWN, "pll_vco")
-    assert run.corners == tuple(NAMES)                       # signoff/pll_vco.limits.toml's list
+    assert run.corners == tuple(DRAWN_NAMES)                 # signoff/pll_vco.limits.toml's list
     assert run.drawn_area("pll_vco") == 1588.4
     lines = ds.row_table(run, limits, {}, "pll_vco").splitlines()
     head = [c.strip() for c in lines[0].strip("|").split("|")]
-    assert head[2:7] == NAMES
+    assert head[2:7] == DRAWN_NAMES
     rows = {l.split("**")[1]: [c.strip() for c in l.strip("|").split("|")] for l in lines[2:]}
     assert sorted(rows) == ["band_coverage", "band_overlap"]
     hard = head.index("Hardest")
@@ -362,7 +363,7 @@ def test_area_table_has_both_drawn_blocks_from_their_runs(tmp_path):
     with pytest.raises(ValueError, match="pll_vco"):
         ds.area_table({"pll_pfdcp": runs["pll_pfdcp"]}, flow)
     report.write_text(report.read_text().replace('"pll_vco.area_um2": 1688.4, ', ""))
-    broken = ds.Run(build / "signoff" / "pll_vco", NAMES)
+    broken = ds.Run(build / "signoff" / "pll_vco", DRAWN_NAMES)
     with pytest.raises(ValueError, match="pll_vco.area_um2"):
         ds.area_table(dict(runs, pll_vco=broken), flow)
 

@@ -135,7 +135,7 @@ def test_rise_times_known_answer():
 
 
 def test_missing_or_garbled_waveform_fails(tmp_path):
-    plans = dt.copies("ss")
+    plans = dt.copies("ss_rc_low")
     with pytest.raises(ValueError):
         dt.read_waves(tmp_path / "none.txt", plans)
     bad = tmp_path / "divtiming.txt"
@@ -145,13 +145,13 @@ def test_missing_or_garbled_waveform_fails(tmp_path):
 
 
 def test_copies_and_deck_shape(tmp_path, monkeypatch):
-    plans = dt.copies("ss")
+    plans = dt.copies("ss_rc_low")
     seq = [p for p in plans if p["kind"] == "seq"]
     assert sorted(m for p in seq for m in p["moduli"][1:]) == list(dt.MODULI)
     assert sorted(m for p in dt.copies("tt") if p["kind"] == "seq" for m in p["moduli"][1:]) == \
         list(dt.MODULI_ALL)
     ups = [p for p in plans if p["kind"] == "up"]
-    assert [p["tau"] for p in ups] == list(dt.sweep_taus(15, "ss"))
+    assert [p["tau"] for p in ups] == list(dt.sweep_taus(15, "ss_rc_low"))
     assert dt.sweep_taus(18, "tt") == (-0.5, 0.3, 17.0)
     assert [p["tau"] for p in dt.copies("tt") if p["kind"] == "down"] == list(dt.sweep_taus(18, "tt"))
     with pytest.raises(ValueError):

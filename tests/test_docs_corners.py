@@ -2,8 +2,8 @@
 scripts/loop_sweep.py, scripts/plots.py (the Kvco / f panel's arithmetic and a tuning plot drawn
 from a typed run folder) and scripts/readme_table.py (its corner line, and its results block of the
 IP's run and the two drawn blocks' runs). Inputs: tests/cases/five_corners (a typed model-bench run
-folder at tt, ss, ff, ss_cold, ff_hot), tests/cases/drawn_runs (typed runs of pll_pfdcp and
-pll_vco) and tests/cases/model_params_tt.txt.
+folder at tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot), tests/cases/drawn_runs (typed runs of
+pll_pfdcp and pll_vco) and tests/cases/model_params_tt.txt.
 
 Run from the project root:  python3 -m pytest -q tests/test_docs_corners.py
 """
@@ -29,7 +29,7 @@ import five_corners  # noqa: E402  (tests/five_corners.py)
 FIVE = HERE / "cases" / "five_corners"
 TYPED_RUN = five_corners.typed_run()    # the case laid out as a run folder (tests/five_corners.py)
 LIMITS = FIVE / "limits.toml"
-NAMES = ["tt", "ss", "ff", "ss_cold", "ff_hot"]
+NAMES = ["tt", "ss_rc_low", "ff_rc_high", "ss_cold", "ff_hot"]
 
 
 # ------------------------------------------------------------------ loop_dynamics
@@ -40,8 +40,9 @@ def test_loop_dynamics_every_corner(tmp_path):
     loop_dynamics.main(["x", str(TYPED_RUN / "spec"), "signoff run (test)", str(out)])
     text = out.read_text()
     heads = [l for l in text.splitlines() if l.startswith("## ")]
-    assert heads == ["## tt (tt devices, 1.8 V, 25 C)", "## ss (ss devices, 1.71 V, 85 C)",
-                     "## ff (ff devices, 1.89 V, -40 C)", "## ss_cold (ss devices, 1.71 V, -40 C)",
+    assert heads == ["## tt (tt devices, 1.8 V, 25 C)", "## ss_rc_low (ss devices, 1.71 V, 85 C)",
+                     "## ff_rc_high (ff devices, 1.89 V, -40 C)",
+                     "## ss_cold (ss devices, 1.71 V, -40 C)",
                      "## ff_hot (ff devices, 1.89 V, 85 C)"]
     cold = text.split("## ss_cold")[1].split("## ff_hot")[0]
     # N = 22: the search's band 1, not band 2's other lock point at 1.2 V
@@ -69,7 +70,7 @@ def test_loop_dynamics_refuses_a_missing_corner(tmp_path):
 def test_loop_dynamics_refuses_a_trim_code_with_no_resistance(tmp_path):
     spec = tmp_path / "spec"
     shutil.copytree(TYPED_RUN / "spec", spec)
-    log = spec / "model" / "ff" / "command.log"
+    log = spec / "model" / "ff_rc_high" / "command.log"
     log.write_text("\n".join(l for l in log.read_text().splitlines() if not l.startswith("lpf_t6_r_kohm")))
     with pytest.raises(SystemExit, match="lpf_tK_r_kohm"):
         loop_dynamics.main(["x", str(spec), "cmd", str(tmp_path / "o.md")])
@@ -109,13 +110,13 @@ def test_loop_sweep_lists_every_corner_in_the_limits_order(tmp_path):
 def test_loop_sweep_counts_missing_and_failed_runs(tmp_path):
     sweep = tmp_path / "sweep"
     sweep.mkdir()
-    for c in ("tt", "ss", "ff", "ss_cold"):          # ff_hot never run
-        sweep_call(sweep, c, (16,), locked=None if c == "ff" else "1")
+    for c in ("tt", "ss_rc_low", "ff_rc_high", "ss_cold"):          # ff_hot never run
+        sweep_call(sweep, c, (16,), locked=None if c == "ff_rc_high" else "1")
     out = tmp_path / "sweep.md"
     loop_sweep.main(["x", str(sweep), str(out)], LIMITS)
     text = out.read_text()
     assert "Not run: the sweep folder holds no call at this corner." in text.split("## ff_hot")[1]
-    assert "| ff n=16 | FAILED |" in text
+    assert "| ff_rc_high n=16 | FAILED |" in text
     assert "5 runs: 3 locked, 0 not locked, 2 failed" in text
 
 
@@ -167,7 +168,7 @@ def test_tuning_plot_at_a_five_corner_run(tmp_path, monkeypatch):
 
 def test_readme_corner_line(tmp_path):
     text = readme_table.corners_of(LIMITS)
-    assert text.startswith("tt (tt, 1.8 V, 25 C), ss (ss, 1.71 V, 85 C)")
+    assert text.startswith("tt (tt, 1.8 V, 25 C), ss_rc_low (ss, 1.71 V, 85 C)")
     assert text.endswith("ss_cold (ss, 1.71 V, -40 C), ff_hot (ff, 1.89 V, 85 C)")
     empty = tmp_path / "none.toml"
     empty.write_text('kind = "models"\n')
@@ -245,9 +246,9 @@ def test_response_plots_from_run_folders_and_missing_ones(tmp_path):
     out.mkdir()
     plots.SPEC, plots.OUT = spec, out
     try:
-        folder = loop_run(spec, "ss")
-        plots.acquire("ss")
-        png = out / "acquire_ss.png"
+        folder = loop_run(spec, "ss_rc_low")
+        plots.acquire("ss_rc_low")
+        png = out / "acquire_ss_rc_low.png"
         assert png.is_file() and png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
         assert png.stat().st_size < 150_000                     # a small PNG
         with pytest.raises(SystemExit):             # no run at tt
@@ -256,10 +257,10 @@ def test_response_plots_from_run_folders_and_missing_ones(tmp_path):
         plots.lock("tt")
         assert (out / "lock_tt.png").is_file()
         # the hardest corner: the largest spread over cycles 75..125, in either order
-        for c, x in (("ff", "12.5"), ("ss_cold", "0.81"), ("ff_hot", "3.2")):
+        for c, x in (("ff_rc_high", "12.5"), ("ss_cold", "0.81"), ("ff_hot", "3.2")):
             loop_run(spec, c, x)
-        assert plots.hardest(NAMES) == "ff"
-        assert plots.hardest(NAMES[::-1]) == "ff"
+        assert plots.hardest(NAMES) == "ff_rc_high"
+        assert plots.hardest(NAMES[::-1]) == "ff_rc_high"
         (spec / "loop" / "ss_cold" / "command.log").write_text("lock_spread_ps = 19.0\n")
         assert plots.hardest(NAMES) == "ss_cold"
         shutil.rmtree(spec / "loop" / "ff_hot")
@@ -267,16 +268,16 @@ def test_response_plots_from_run_folders_and_missing_ones(tmp_path):
             plots.hardest(NAMES)
         (folder / "command.log").write_text("n = 19\n")
         with pytest.raises(SystemExit):             # figures missing from the run's output
-            plots.acquire("ss")
-        loop_run(spec / "other", "ss")
-        csv = spec / "other" / "loop" / "ss" / "loop.csv"
+            plots.acquire("ss_rc_low")
+        loop_run(spec / "other", "ss_rc_low")
+        csv = spec / "other" / "loop" / "ss_rc_low" / "loop.csv"
         csv.write_text("\n".join(csv.read_text().splitlines()[:100]) + "\n")
         plots.SPEC = spec / "other"
         with pytest.raises(SystemExit):             # the csv ends before the step
-            plots.acquire("ss")
+            plots.acquire("ss_rc_low")
         csv.write_text("k,t_s\n1,2e-8\n2,4e-8\n")
         with pytest.raises(SystemExit):             # columns missing
-            plots.acquire("ss")
+            plots.acquire("ss_rc_low")
     finally:
         plots.SPEC, plots.OUT = None, plots.ROOT / "docs" / "plots"
 

@@ -17,7 +17,7 @@ sys.path.insert(0, str(HERE.parent / "scripts"))
 import loop_sweep  # noqa: E402
 
 CASE = HERE / "cases" / "loop_sweep"
-LIMITS = HERE / "cases" / "five_corners" / "limits.toml"     # tt, ss, ff, ss_cold, ff_hot
+LIMITS = HERE / "cases" / "five_corners" / "limits.toml"     # tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot
 
 
 def laid_out(tmp_path):
@@ -41,7 +41,7 @@ def test_report_of_the_typed_sweep(tmp_path):
     loop_sweep.main(["x", str(sweep), str(out)], LIMITS)
     text = out.read_text()
     heads = [l.split(" (")[0] for l in text.splitlines() if l.startswith("## ")]
-    assert heads == ["## tt", "## ss", "## ff", "## ss_cold", "## ff_hot"]
+    assert heads == ["## tt", "## ss_rc_low", "## ff_rc_high", "## ss_cold", "## ff_hot"]
     part = {h[3:]: text.split(h + " (")[1].split("\n## ")[0] for h in heads}
     tt = part["tt"]
     assert "Command: `signoff sim signoff/metxpll.toml loop --corner tt --at n=16,20 -j 2`" in tt
@@ -51,12 +51,13 @@ def test_report_of_the_typed_sweep(tmp_path):
     assert ("| tt_n_16.0 | ran | 16 | 16 | 6 | 1.334 | 0.8917 |  | 0.8102 | -263.5 | 1 | 0.71 | 1.2200 | 0 | -59.47 "
             "| 49.63 | 1.463 | 1.83 | 1 | 1.1800 | 0 | 0 | 731.4 |") in tt
     assert "| tt_n_20.0 | ran, not locked | 20 | 12 | 6 | -4.120 | 0.8917 |  | 0.8902 | 812.0 | 0 | 19876.20 |" in tt
-    ss = part["ss"]
-    assert "| ss_n_19.0 | FAILED | 19 | 7 |" in ss
-    assert "ss_n_19.0 failed; its last lines:" in ss and "no feedback edge within one period" in ss
-    assert "| ss_n_22.0 | ran, FAILED after the lock figures | 22 | 4 | 6 | -0.412 |  |  |  | 84.2 | 1 | 7.43 |" in ss
-    assert "ss_n_22.0 failed after its lock figures; its last lines:" in ss and "release model" in ss
-    assert "No run was made" in part["ff"] and "ERROR: extraction of pll_pfdcp failed" in part["ff"]
+    ss = part["ss_rc_low"]
+    assert "| ss_rc_low_n_19.0 | FAILED | 19 | 7 |" in ss
+    assert "ss_rc_low_n_19.0 failed; its last lines:" in ss and "no feedback edge within one period" in ss
+    assert "| ss_rc_low_n_22.0 | ran, FAILED after the lock figures | 22 | 4 | 6 | -0.412 |  |  |  | 84.2 | 1 | 7.43 |" in ss
+    assert "ss_rc_low_n_22.0 failed after its lock figures; its last lines:" in ss and "release model" in ss
+    assert "No run was made" in part["ff_rc_high"]
+    assert "ERROR: extraction of pll_pfdcp failed" in part["ff_rc_high"]
     for c in ("ss_cold", "ff_hot"):
         assert "Not run: the sweep folder holds no call at this corner." in part[c]
     assert text.rstrip().endswith("7 runs: 2 locked, 1 not locked, 5 failed (a run whose transistor "

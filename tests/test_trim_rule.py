@@ -350,14 +350,15 @@ def test_drift_items_cross_the_temperatures_both_ways():
         pt = {"corner": corner, "band": band, "n": n, "fc": [fc] * 8, "pm": [60.0] * 8}
         return dict(pt, mode=mode, search=(mode == "search"), dcnt=9, ecnt=0, point=pt,
                     run=corner)
-    items = [item("ss_cold", 3, 19, 3e6), item("ss", 3, 19, 1.5e6), item("ss", 4, 19, 1.7e6),
-             item("ss_cold", 3, 19, 3e6, "search")]
+    items = [item("ss_cold", 3, 19, 3e6), item("ss_rc_low", 3, 19, 1.5e6),
+             item("ss_rc_low", 4, 19, 1.7e6), item("ss_cold", 3, 19, 3e6, "search")]
     for order in (items, items[::-1]):
-        out = trim_rule.drift_items(order, pairs=(("ss_cold", "ss"),))
+        out = trim_rule.drift_items(order, pairs=(("ss_cold", "ss_rc_low"),))
         assert len(out) == 3                               # band 4 has no cold partner
         cold = [q for q in out if q["corner"] == "ss_cold"]
-        hot = [q for q in out if q["corner"] == "ss"]
-        assert len(cold) == 2 and all(q["fc"][0] == 1.5e6 and q["drift_to"] == "ss" for q in cold)
+        hot = [q for q in out if q["corner"] == "ss_rc_low"]
+        assert len(cold) == 2 and all(q["fc"][0] == 1.5e6 and q["drift_to"] == "ss_rc_low"
+                                      for q in cold)
         assert len(hot) == 1 and hot[0]["fc"][0] == 3e6
         assert all(q["drift"] and not q["search"] for q in out)
         # the aims do not apply to a drift item; the rows do, without the guard: 1.02 MHz and
@@ -370,7 +371,7 @@ def test_drift_items_cross_the_temperatures_both_ways():
         assert trim_rule.row_error(dict(cold[0], pm=[44.5] * 8), 0) == pytest.approx(0.5)
         plain = dict(cold[0], fc=[1.02e6] * 8, pm=[45.5] * 8, drift=False)
         assert trim_rule.row_error(plain, 0) > 0                   # the guard at a plain item
-    assert trim_rule.drift_items(items, pairs=(("ff", "ff_hot"),)) == []
+    assert trim_rule.drift_items(items, pairs=(("ff_rc_high", "ff_hot"),)) == []
 
 
 def test_load_run_needs_the_search_band_among_the_lock_points(tmp_path):
@@ -474,12 +475,12 @@ def hold_point(corner, band, n, fc, pm, trim):
 
 
 def test_temperature_pairs_and_one_code():
-    pts = [hold_point("ss_cold", 3, 19, 3.5e6, 56, 6), hold_point("ss", 3, 19, 1.7e6, 58, 6),
-           hold_point("ss", 4, 19, 1.7e6, 58, 6)]                          # no cold partner
+    pts = [hold_point("ss_cold", 3, 19, 3.5e6, 56, 6), hold_point("ss_rc_low", 3, 19, 1.7e6, 58, 6),
+           hold_point("ss_rc_low", 4, 19, 1.7e6, 58, 6)]                   # no cold partner
     for order in (pts, pts[::-1]):
-        pairs = trim_rule.temperature_pairs(order, "ss_cold", "ss")
+        pairs = trim_rule.temperature_pairs(order, "ss_cold", "ss_rc_low")
         assert [(b, n) for b, n, _, _ in pairs] == [(3, 19)]
-        assert pairs[0][2]["corner"] == "ss_cold" and pairs[0][3]["corner"] == "ss"
+        assert pairs[0][2]["corner"] == "ss_cold" and pairs[0][3]["corner"] == "ss_rc_low"
     p, q = pts[0], pts[1]
     # codes scale fc by 1 + 0.1 k: 1.7..2.89 and 3.5..5.95 MHz never share 1.4..2.9 MHz
     assert not trim_rule.one_code_serves(p, q, trim_rule.AIM_FC, 55)
@@ -491,10 +492,13 @@ def test_hold_report_names_the_widest_pair_in_both_orders():
     def runs_and_d(order):
         v = np.array([0.3, 0.6, 0.9, 1.2, 1.5])
         runs = [{"corner": c, "name": c, "vco": {3: (v, 1e9 + 4e8 * v), 4: (v, 9e8 + 3e8 * v)}}
-                for c in ("ss_cold", "ss", "ff", "ff_hot")]
-        pts = [hold_point("ss_cold", 3, 19, 3.4e6, 56, 6), hold_point("ss", 3, 19, 1.7e6, 58, 6),
-               hold_point("ss_cold", 4, 18, 2.0e6, 56, 6), hold_point("ss", 4, 18, 1.9e6, 58, 6),
-               hold_point("ff", 20, 18, 2.9e6, 55, 5), hold_point("ff_hot", 20, 18, 1.45e6, 48, 5)]
+                for c in ("ss_cold", "ss_rc_low", "ff_rc_high", "ff_hot")]
+        pts = [hold_point("ss_cold", 3, 19, 3.4e6, 56, 6),
+               hold_point("ss_rc_low", 3, 19, 1.7e6, 58, 6),
+               hold_point("ss_cold", 4, 18, 2.0e6, 56, 6),
+               hold_point("ss_rc_low", 4, 18, 1.9e6, 58, 6),
+               hold_point("ff_rc_high", 20, 18, 2.9e6, 55, 5),
+               hold_point("ff_hot", 20, 18, 1.45e6, 48, 5)]
         return runs, {"pts": pts if order else pts[::-1]}
     import io
     for order in (True, False):
@@ -502,11 +506,13 @@ def test_hold_report_names_the_widest_pair_in_both_orders():
         buf = io.StringIO()
         trim_rule.hold_report(runs, d, out=buf)
         text = buf.getvalue()
-        assert "ss_cold -> ss: 2 (band, N)" in text and "up to 2.00x apart (band 3, N 19" in text
-        assert "ff -> ff_hot: 1 (band, N)" in text and "up to 2.00x apart (band 20, N 18" in text
+        assert "ss_cold -> ss_rc_low: 2 (band, N)" in text
+        assert "up to 2.00x apart (band 3, N 19" in text
+        assert "ff_rc_high -> ff_hot: 1 (band, N)" in text
+        assert "up to 2.00x apart (band 20, N 18" in text
         # ff_hot's 48 deg misses the 55 deg aim at every code; the rows' guard (46 deg, 1.05..3.8
-        # MHz) holds at the codes read (5 at both: 4.35 and 2.18 MHz, ff over 3.8) for none, and
-        # drifted (the same codes) for none, at code 0 for both
+        # MHz) holds at the codes read (5 at both: 4.35 and 2.18 MHz, ff_rc_high over 3.8) for
+        # none, and drifted (the same codes) for none, at code 0 for both
         assert "the codes read hold the rows' guard at both for 0 of 1, the every-point aim for " \
                "0; drifted while locked (each code kept at the other temperature) the guard for " \
                "0, the aim for 0; the best one code the guard for 1, the aim for 0" in text

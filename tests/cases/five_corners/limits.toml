@@ -10,20 +10,20 @@ vdd = 1.8
 temp = 25
 
 [[corner]]
-name = "ss"
+name = "ss_rc_low"
 process = "ss"
 vdd = 1.71
 temp = 85
-res = "high"
-cap = "high"
+res = "low"
+cap = "low"
 
 [[corner]]
-name = "ff"
+name = "ff_rc_high"
 process = "ff"
 vdd = 1.89
 temp = -40
-res = "low"
-cap = "low"
+res = "high"
+cap = "high"
 
 [[corner]]
 name = "ss_cold"

@@ -1,1 +1,0 @@
-signoff sim signoff/metxpll.toml loop --corner ff --at n=16,17,18,19,20,21,22 -j 2
