@@ -9,7 +9,7 @@
 #                their extractions, so the targets below make them first)
 #   make loop-sweep  the loop bench (the transistor loop from the preset in the band the logic's
 #                search finds, released in phase, then a reference phase step) at every N from 16
-#                to 22 at the five corners of the sign-off (tt, ss, ff, ss_cold, ff_hot); writes
+#                to 22 at the five corners of the sign-off (tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot); writes
 #                docs/loop-sweep.md (a long run: JOBS=8 by default)
 #   make trim-rule  the loop-gain trim rule's constants re-derived from model bench runs at the
 #                five corners (scripts/trim_rule.py --write; TRIM_RUNS="DIR ..." on runs made)
@@ -77,7 +77,7 @@ model: layout
 # scripts/trim_rule.py --write on them (logic/pll_ctrl_trim.sv's constants, the module's comment
 # naming TRIM_SOURCE) and its table of every band and N into build/trim/table.txt; then
 # `python3 scripts/trim_rule.py --check DIR ...` on the same runs.
-TRIM_CORNERS ?= tt ss ff ss_cold ff_hot
+TRIM_CORNERS ?= tt ss_rc_low ff_rc_high ss_cold ff_hot
 TRIM_OUT     := build/trim
 TRIM_RUNS    ?=
 TRIM_SOURCE  ?= the blocks of commit $(shell git rev-parse --short HEAD)
@@ -94,7 +94,7 @@ trim-rule: layout
 	mkdir -p $(TRIM_OUT); \
 	$(PYTHON) scripts/trim_rule.py --write --source "$(TRIM_SOURCE)" --table $(TRIM_OUT)/table.txt $$runs
 
-# The loop bench at every N at each corner of the sign-off (tt ss ff ss_cold ff_hot, the locked
+# The loop bench at every N at each corner of the sign-off (tt ss_rc_low ff_rc_high ss_cold ff_hot, the locked
 # limits' list): the whole transistor loop from its preset in the band the logic's search finds,
 # released in phase, locked over cycles 75 to 125, then a 2 ns phase step and 50 cycles of its
 # response, and the model from the release and from the step; every run lands in build/sweep/
@@ -103,7 +103,7 @@ trim-rule: layout
 # One point: make loop-sweep SWEEP_CORNERS=ss_cold SWEEP_N=16
 JOBS          ?= 8
 SWEEP_N       ?= 16,17,18,19,20,21,22
-SWEEP_CORNERS ?= tt ss ff ss_cold ff_hot
+SWEEP_CORNERS ?= tt ss_rc_low ff_rc_high ss_cold ff_hot
 SWEEP_OUT     := build/sweep
 loop-sweep: layout
 	rm -rf $(SWEEP_OUT) && mkdir -p $(SWEEP_OUT)
@@ -116,12 +116,15 @@ loop-sweep: layout
 
 # The pump's charge a cycle against offset, -160..+160 ps and over the whole period (steady
 # offsets to +-18 ns) at 0.3, 0.9, 1.5 V, and its mean at +-2, +-5, +-10 % frequency error at
-# 0.9 V against the model's prediction, at tt, ss and ff (a design sweep, not a sign-off: some 10
-# CPU-minutes a corner), and its plots docs/plots/pump_charge_{tt,ss,ff}.png and
-# docs/plots/pump_charge_period_{tt,ss,ff}.png.
+# 0.9 V against the model's prediction, at tt and the two slow-hot and fast-cold corners of the
+# sign-off (a design sweep, not a sign-off: some 10 CPU-minutes a corner), and its plots
+# docs/plots/pump_charge_CORNER.png and docs/plots/pump_charge_period_CORNER.png. (The committed
+# pump_charge_{ss,ff} plots are of the sign-off's earlier corners, ss at 85 C and ff at -40 C with
+# the passives moving with the process: high at ss, low at ff.)
+PUMP_CORNERS ?= tt ss_rc_low ff_rc_high
 pumpsweep: layout
-	signoff sim $(CONFIG) pumpsweep --corner tt,ss,ff -j 2
-	$(PYTHON) scripts/plot_pumpsweep.py tt ss ff
+	signoff sim $(CONFIG) pumpsweep --corner $(shell echo $(PUMP_CORNERS) | tr ' ' ,) -j 2
+	$(PYTHON) scripts/plot_pumpsweep.py $(PUMP_CORNERS)
 
 # pll_vco's extraction factor: the ring bench on its schematic (a configuration generated under
 # build/ from signoff/pll_vco.toml with the layout key emptied) and on its extraction
@@ -138,11 +141,11 @@ vco-factor: layout
 # The leak of pll_lpf's switched-out units with their inner nodes 0 to 0.5 V below ground, at the
 # five corners (a design sweep, not a sign-off: a second a corner; benches/lpfleak.py).
 lpf-leak: setup
-	signoff sim $(CONFIG) lpfleak --corner tt,ss,ff,ss_cold,ff_hot -j 5
+	signoff sim $(CONFIG) lpfleak --corner tt,ss_rc_low,ff_rc_high,ss_cold,ff_hot -j 5
 
 # pll_div's moduli and its P window (benches/divtiming.py) at the five corners, two at once.
 divtiming: layout
-	signoff sim $(CONFIG) divtiming --corner tt,ss,ff,ss_cold,ff_hot -j 2
+	signoff sim $(CONFIG) divtiming --corner tt,ss_rc_low,ff_rc_high,ss_cold,ff_hot -j 2
 
 # The loop bench on the behavioural stand-ins of benches/standins.spice (a design aid, not a sign-off).
 standins: setup
@@ -152,15 +155,19 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # The whole sign-off: the three configurations side by side, so that no core idles while one of
-# them has work left (the drawn blocks' short runs fill the cores beside metxpll's loop runs); the
-# drawn blocks' output goes to build/signoff-NAME.log and is printed when metxpll's run ends. The
-# last line of each is its verdict (only SIGNOFF PASS is signed off). All run even when one fails;
-# make fails if any does.
+# them has work left; the drawn blocks' output goes to build/signoff-NAME.log and is printed when
+# metxpll's run ends. The last line of each is its verdict (only SIGNOFF PASS is signed off). All
+# run even when one fails; make fails if any does. The drawn blocks' configurations run at the
+# lowest scheduling priority (nice 19): metxpll's runs, eight at once on eight cores with the five
+# loop runs first, set the run's length, and the drawn blocks' short runs take only the cores that
+# those leave (the rest of metxpll's spec stage and its fault stage), where before they shared the
+# cores with the loop runs from the start (their patience in signoff/pll_pfdcp.toml and
+# signoff/pll_vco.toml lets a run wait for a core).
 DRAWN_CONFIGS := pll_pfdcp pll_vco
 signoff: layout
 	status=0; pids=""; \
 	for c in $(DRAWN_CONFIGS); do \
-	  signoff run signoff/$$c.toml > build/signoff-$$c.log 2>&1 & pids="$$pids $$!"; \
+	  nice -n 19 signoff run signoff/$$c.toml > build/signoff-$$c.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	signoff run $(CONFIG) || status=1; \
 	for p in $$pids; do wait $$p || status=1; done; \
@@ -201,4 +208,4 @@ clean:
 # INL and DNL, the sampler's decision point, supply sensitivity, power and the jitter estimate),
 # two corners at a time; each corner's table is build/dtc/spec/dtc/CORNER/dtc_table.txt.
 dtc: setup
-	signoff sim $(CONFIG) dtc --corner tt,ss,ff,ss_cold,ff_hot -j 2 --out build/dtc
+	signoff sim $(CONFIG) dtc --corner tt,ss_rc_low,ff_rc_high,ss_cold,ff_hot -j 2 --out build/dtc
