@@ -760,7 +760,16 @@ def jitter_cases(env, m, rings):
     return cases
 
 
+NICE = 10                         # the bench's scheduling priority, lowered by this much: its JOBS
+                                  # processes would otherwise take the cores of the loop bench's
+                                  # runs, which the sign-off starts beside it and which set the
+                                  # sign-off's length (five loop runs and three model runs of five
+                                  # processes each on eight cores); niced, the model runs take the
+                                  # cores the loop runs leave. Priority moves no figure.
+
+
 def main():
+    os.nice(NICE)
     env = spicerun.environment()
     t0 = spicerun.cpu_seconds()
     wall = time.time()

@@ -1,0 +1,91 @@
+# The loop's margin and bandwidth where the devices' and the passives' corners part
+
+Rows: loop_bandwidth (1 to 4 MHz) and phase_margin (at least 45 deg), at every lock point of every
+band, at the sign-off's corners. Since the corners changed, each extreme process is signed off once
+with each passive corner: ss_rc_low (ss, 1.71 V, 85 C, low passives) and ff_rc_high (ff, 1.89 V,
+-40 C, high passives) are new. ss_cold and ff_hot stay. Both rows miss at the new corners, and
+frac_phase_margin misses at ss_rc_low (signoff/pending).
+
+Runs: `signoff sim signoff/metxpll.toml model --corner ss_rc_low,ff_rc_high -j 2` and `... model
+--corner tt,ss_cold,ff_hot -j 3` on 84b51c1. This is the model bench, with every block measured at
+the corner: the drawn pll_pfdcp and pll_vco as their extractions, the others as their schematics.
+
+## What moves with what
+At code 4, R is the filter's series resistance, C1 its series capacitor and C2 its ripple
+capacitor. The zero is 1 / (2 pi R C1), the same at every code. The ripple pole is
+1 / (2 pi R C1 C2 / (C1 + C2)). Icp and Kvco / f are over every lock point, f = N x 50 MHz. The
+crossover and margin are at every lock point, at the trim the product's rule picks.
+
+| corner | R at code 4 / 7, kohm | C1 at code 4, pF | C2, pF | zero, MHz | ripple pole at code 4, MHz | Icp at lock, uA | Kvco / f at lock, /V | lowest crossover (band, N, V, code) | highest crossover | least margin (band, N, code) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 19.10 / 38.17 | 11.06 | 0.302 | 0.753 | 28.4 | 36.4..56.4 | 0.166..0.297 | 1.301 MHz (13, 20, 1.50 V, 5) | 2.741 MHz (12, 16, 0.47 V, 6) | 52.13 deg (13, 20, 5) |
+| ss_rc_low | 16.36 / 32.58 | 9.73 | 0.294 | 1.000 | 34.0 | 25.0..35.7 | 0.110..0.205 | 0.736 MHz (16, 16, 1.46 V, 5) | 1.200 MHz (9, 18, 0.96 V, 4) | 32.22 deg (16, 16, 5) |
+| ff_rc_high | 21.84 / 43.71 | 12.48 | 0.310 | 0.584 | 24.1 | 51.5..80.0 | 0.252..0.424 | 3.155 MHz (22, 17, 1.44 V, 5) | 6.368 MHz (15, 16, 0.67 V, 6) | 39.77 deg (15, 16, 6) |
+| ss_cold | 20.45 / 40.87 | 12.48 | 0.311 | 0.624 | 25.7 | 21.3..43.1 | 0.204..0.410 | 1.181 MHz (10, 16, 1.45 V, 6) | 3.589 MHz (3, 16, 0.41 V, 6) | 53.88 deg (10, 16, 6) |
+| ff_hot | 17.45 / 34.84 | 9.73 | 0.296 | 0.937 | 31.8 | 35.8..68.0 | 0.149..0.224 | 1.342 MHz (26, 19, 1.49 V, 4) | 1.972 MHz (20, 19, 0.78 V, 4) | 47.45 deg (21, 17, 5) |
+
+(Table from a scratch script on those runs' model_params.txt and lockpoints.csv.)
+
+- **The passives alone set the zero.** It runs from 0.584 MHz with high passives to 1.000 MHz
+  with low ones: 1.71 times. At one passive corner it is the same at either temperature (ss_cold
+  and ff_rc_high 0.584 to 0.624, ss_rc_low and ff_hot 0.937 to 1.000). pll_lpf's trim keeps R C1
+  fixed, so no code moves the zero.
+- **The devices set the gain.** Icp x Kvco / f at a lock point runs from 2.96 to 7.30 uA/V at
+  ss_rc_low, and from 15.82 to 33.58 uA/V at ff_rc_high. The crossover goes with Icp x Kvco / f x R, so R's own corner, from
+  16.4 to 21.8 kohm at code 4, moves it too.
+- **Slow devices with low passives** give the least gain against the highest zero. At ss_rc_low's
+  worst point, band 16 at N = 16 and 1.46 V, the top of the band's tuning, Kvco / f is 0.110 /V and
+  Icp 26.9 uA. There the crossover is 0.736 MHz at code 5, under the 1.000 MHz zero.
+- **Fast devices with high passives** give the most gain against the lowest zero. At ff_rc_high's
+  worst point, band 15 at N = 16 and 0.67 V, code 6 gives 6.368 MHz, 39.8 deg. There the ripple
+  pole at code 6, 15.7 MHz, lies within 2.5 times the crossover.
+- **What the rule reads.** pll_ctrl_trim's rule reads the band, N and the gain step's counts.
+  - The counts see Kvco at VPRE. The band and the offset see the ring's speed against its MIM
+    bank.
+  - Nothing it reads sees the poly resistor.
+  - Its constants came from corners where the passives moved with the process: high with slow,
+    low with fast.
+
+## Attempt 1: the rule re-derived on the new corners, its inputs unchanged
+- **What was run.** `python3 scripts/trim_rule.py` (print mode, no --write) on the five runs
+  above.
+- **What was derived.** K0 17, WX 138, WD 22486, WE -782, WA -3926, TH1..TH7 185543, 197151,
+  280056, 328055 (x4), P_MAX 6, SAFE 5. It used 1554 readings of 288 lock points.
+- **What it gives (model):**
+
+  | corner | every lock point, derived | least margin, derived | the product's rule today |
+  |---|---|---|---|
+  | tt | 1.301..2.992 MHz | 52.13 deg | 1.301..2.741 MHz, 52.13 deg |
+  | ss_rc_low | 1.001..1.985 MHz | 38.27 deg | 0.736..1.200 MHz, 32.22 deg |
+  | ff_rc_high | 2.055..5.302 MHz | 52.23 deg | 3.155..6.368 MHz, 39.77 deg |
+  | ss_cold | 0.961..3.082 MHz | 50.99 deg | 1.181..3.589 MHz, 53.88 deg |
+  | ff_hot | 1.348..2.523 MHz | 47.44 deg | 1.342..1.972 MHz, 47.45 deg |
+
+  Its codes at the search's lock points:
+  - ss_rc_low: 5 to 7, 1.21 to 1.88 MHz.
+  - ff_rc_high: 0 at every N, 3.15 to 3.24 MHz. Codes 4 and 5 serve the other lock points, and
+    codes 1 to 3 are used nowhere.
+- **Why it falls short.**
+  - ss_rc_low's worst point is the rows' bound. There, at code 7, the largest R, the crossover
+    reaches only 1.014 MHz against the 1.000 MHz zero, and 38.27 deg.
+  - No code of today's filter holds 45 deg there. R7 / R0 is 3.6, and the zero is fixed.
+  - The pattern search then trades the other corners against that point. ss_cold's bandwidth falls
+    to 0.961 MHz, where the product's rule meets it, and ff_rc_high's search points take code 0.
+  - A loop that drifts in temperature while locked keeps its code. With the derived constants
+    such a loop is at least 37.97 deg: read at ff_rc_high, run at ff_hot.
+- **Not taken into the product.** It meets neither row. It newly misses the bandwidth at
+  ss_cold, and its code jump at ff_rc_high has had no run of the transistor loop. The product's
+  rule and constants are those derived on the earlier corners.
+
+## What the next attempt needs
+- A trim that moves the zero with the gain, with R raised and C1 held where the gain is low, so
+  that the zero falls as the crossover rises. The zero must be at most some 0.4 MHz at ss_rc_low's
+  worst point, for 2.5 times over a crossover of 1 to 1.2 MHz.
+- Or a reading of the passives that the logic can make. pll_dtc's step is R x C of the same
+  res_high_po and cap_mim_m3_1 as pll_lpf, and the fractional calibration's gain g counts its codes
+  in an oscillator period, which also goes with the devices. The sequencer could measure it during
+  the cold start.
+- Either way the model bench must be run at the five corners and at the two corners off the
+  sign-off's that the aims name (ss at -40 C with low passives, ff at -40 C with typical passives).
+  Then the transistor loop at the five corners, with lock_corners judging each corner's N of the
+  largest release error.
