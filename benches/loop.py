@@ -77,12 +77,17 @@ tenth of the time); not taken.
 With pll_dtc and pll_pden in the core (39ae184, `signoff sim signoff/metxpll.toml loop --corner tt`,
 this machine beside other work): 3670.0 CPU-s, the main run 3296.7 s on 2969 equations, still
 177660 points at the 20 ps limit and 4.3 iterations a point; the two cells' 116 MOSFETs make each
-iteration dearer, not the steps smaller, and the DTC's table takes 233.3 s (design note on the CPU
-that pll_dtc and pll_pden cost the loop's main transient).
+iteration dearer, not the steps smaller, and the DTC's table took 233.3 s. The bench now measures
+the DTC's code 0 alone (abd9127 with that change, tt, on a machine 2.9 times as fast: cpu_s
+1244.6, the blocks 91.0 s, the DTC 25.9 s against 105.1 s for its whole table there; the same
+figures: design note on the CPU that pll_dtc and pll_pden cost the loop's main transient, section
+"Fix").
 Then two model runs (model/tb_step.sv with +dtc=1, in Icarus, with the model parameter file of the
-blocks measured above, the DTC's table from blocks.measure_dtc at the corner among them: the model's
-reference is the run's REF, and its detector sees it through pll_dtc_model at code 0, as the
-core's detector sees DREF):
+blocks measured above, the DTC's code 0 and sampler offset from blocks.measure_dtc at the corner
+among them (codes=1: code 0 alone, not the other 127 codes, which the integer mode never reads;
+the file says so by its record dtc_codes 1, and the model's fractional mode refuses it): the
+model's reference is the run's REF, and its detector sees it through pll_dtc_model at code 0, as
+the core's detector sees DREF):
   release  from the preset with the model's divider hold (tb_step with +thold and +trel:
            pll_divhold_model stops the model's divider after its first FB edge while HOLD is
            high and restarts it with the first rising oscillator edge at least restart_setup
@@ -129,8 +134,10 @@ Prints (loop run, transistors, unless the name says model):
   duty_pct        duty cycle of OUTP - OUTN (the same cycles)
   power_mw        mean supply power over the same cycles, everything included
   dtc_delay_ps    pll_dtc's delay at code 0 in the run (REF to DREF, median over cycles 75..125);
-                  model_dtc_delay_ps the model's (the measured table's code 0, blocks.measure_dtc
-                  at the corner), and dtc_delay_diff_ps the run's less the model's
+                  model_dtc_delay_ps the model's (code 0's delay, blocks.measure_dtc at the
+                  corner), and dtc_delay_diff_ps the run's less the model's; dtc_delay_spread_ps
+                  the largest less the least of those delays (a run in lock whose spread passes
+                  DTC_SPREAD exits non-zero; out of lock FB's edges move DREF's, and it is printed)
   power_BLOCK_mw  the same for each block (dtc, pfdcp, vco, div, bias, buf), each block's VDD pin
                   through a 0 V ammeter of the bench (metered_core; pll_lpf draws nothing from
                   VDD); power_blocks_sum_mw their sum, which is power_mw
@@ -194,6 +201,11 @@ STEP_CYCLES = 50         # reference cycles of the step's response
 STEP_AT = 0.7            # the step's time shift is applied 0.7 periods after edge WINDOW[1], with
 STEP_RAMP = 1e-9         # the reference low there and over the shift's 1 ns ramp
 BAND = 20e-12            # lock band (max - min of the phase error)
+DTC_SPREAD = 3e-12       # pll_dtc's delay at its constant code (0) over cycles 74..125 may spread by
+                         # this much in lock, where the model's constant delay stands for it; out of
+                         # lock an FB edge some 100 to 200 ps before DREF's moves DREF's edge by up
+                         # to 8 ps (ss_rc_low, unlocked in the window: design note on DREF's pull by
+                         # FB), so there the spread is printed and the run goes on
 N_BANDS = 20             # the divider's setting in the bands run (as the model bench's all-band run)
 # 20 ps divides the reference period (1000 steps): in lock REF and FB cross mid-swing at one place
 # in the step grid every cycle (21.0 ps, which does not, gave 0.8 ps rms of cycle-to-cycle noise
@@ -664,7 +676,9 @@ def parse_model_edges(out_text, fbs_text):
 
 def model_params(env, b, n, div_delay, dtc):
     """The model parameter file of this run's blocks (model_params.txt in the run folder), with the
-    DTC's table and sampler offset (dtc: blocks.measure_dtc's answer): its path."""
+    DTC's code 0 and sampler offset (dtc: blocks.measure_dtc's answer for code 0 alone, a table of
+    blocks.INTEGER_DTC_CODES written with its record dtc_codes: the integer mode's file, which the
+    model's fractional mode refuses): its path."""
     params = env["dir"] / "model_params.txt"
     pre = b["pre"]
     # tau_vpre 0: VPRE has settled long before the release (the bias wait), as tb_step's run from
@@ -675,9 +689,13 @@ def model_params(env, b, n, div_delay, dtc):
     blocks.write_params(params, [f"model parameters from the loop bench (benches/loop.py), corner "
                                  f"{env['corner']}, {env['vdd']:g} V, {env['temp']:g} C, N {n}, "
                                  "the blocks' transistor runs; tau_vpre 0: VPRE settled before the "
-                                 "release"], scalars, {b["code"]: (b["v"], b["f"])},
-                        b["tables"], pre["lpf"], dtc_delay=dtc["delay"])
-    back = blocks.read_params(params.read_text(), require_dtc=True)[0]
+                                 "release",
+                                 "dtc_delay: pll_dtc's code 0 alone (dtc_codes 1), the integer "
+                                 "mode's"], scalars, {b["code"]: (b["v"], b["f"])},
+                        b["tables"], pre["lpf"], dtc_delay=dtc["delay"],
+                        dtc_codes=blocks.INTEGER_DTC_CODES)
+    back = blocks.read_params(params.read_text(), require_dtc=True,
+                              dtc_codes=blocks.INTEGER_DTC_CODES)[0]
     if "vpre_lo" not in back or abs(back["vpre_lo"] - scalars["vpre_lo"]) > 1e-8:
         raise spicerun.BenchError("model_params.txt: vpre_lo did not read back")
     return params
@@ -720,8 +738,8 @@ def dtc_delay(t, v_dref, vdd, edges):
     """pll_dtc's delay in the run: the median, over the reference edges `edges` (REF's rising
     crossings), of DREF's first rising crossing after each less the edge (s), printed beside the
     model's (the measured table's code 0, which the model's pll_dtc_model applies). ValueError where an edge has
-    no DREF edge within half a period, or the delays spread by more than 3 ps (the code is 0
-    throughout: a constant delay)."""
+    no DREF edge within half a period. Returns (median, spread: max - min); the caller judges the
+    spread (DTC_SPREAD, in lock)."""
     d_edges = pllmeas.crossings(t, v_dref, vdd / 2, "rise")
     out = []
     for e in np.asarray(edges, dtype=float):
@@ -731,10 +749,7 @@ def dtc_delay(t, v_dref, vdd, edges):
         out.append(d_edges[k] - e)
     if not out:
         raise ValueError("dtc_delay: no reference edge")
-    if max(out) - min(out) > 3e-12:
-        raise ValueError(f"dtc_delay: the DTC's delay spreads by {(max(out) - min(out)) * 1e12:.2f} "
-                         "ps at a constant code")
-    return float(np.median(out))
+    return float(np.median(out)), float(max(out) - min(out))
 
 
 def same_edges(model_ref, edges, what):
@@ -804,15 +819,16 @@ def main():
               f"{points[n]['band']}; the run takes the search deck's", file=sys.stderr)
     f_err = f_vpre[code] / (n * F_REF) - 1
     stage("the trim rule and the pump tables")
-    # the DTC at the corner for the model (its table and sampler offset); a failure here fails the
-    # model's rows, not the transistor run's
+    # the DTC at the corner for the model: code 0's delay and the sampler's offset, what the
+    # integer-mode model reads (not the other 127 codes); a failure here fails the model's rows,
+    # not the transistor run's
     dtc, dtc_error = None, None
     try:
-        dtc = blocks.measure_dtc(env)
+        dtc = blocks.measure_dtc(env, codes=blocks.INTEGER_DTC_CODES)
     except (spicerun.BenchError, ValueError) as error:
         dtc_error = str(error)
         print(f"loop: the DTC's measurement failed: {error}", file=sys.stderr)
-    stage("the DTC's table")
+    stage("the DTC's code 0 and its sampler")
     # the hold cell's setup window in the run's band at VPRE, for the release model
     b["restart"] = blocks.restart_setup(env, vpre, [("run", code, 1 / f_vpre[code])])["run"]
     stage("the hold cell's setup window")
@@ -900,9 +916,13 @@ def main():
     print(f"lock_time_us = {when * 1e6:.4f}")
     print(f"cycle_slips = {cycle_slips(errors)}")
     # pll_dtc at code 0 (integer mode): the detector's reference is DREF, a constant delay of REF;
-    # the model's is the measured table's code 0
-    t_dtc = dtc_delay(t, wave["v(xcore.dref)"], vdd, acq[WINDOW[0] - 1:])
+    # the model's is code 0's, measured (blocks.measure_dtc)
+    t_dtc, dtc_spread = dtc_delay(t, wave["v(xcore.dref)"], vdd, acq[WINDOW[0] - 1:])
     print(f"dtc_delay_ps = {t_dtc * 1e12:.2f}")
+    print(f"dtc_delay_spread_ps = {dtc_spread * 1e12:.2f}")
+    if locked and dtc_spread > DTC_SPREAD:
+        raise spicerun.BenchError(f"dtc_delay: the DTC's delay spreads by {dtc_spread * 1e12:.2f} "
+                                  "ps at a constant code in lock")
     if dtc is not None:
         print(f"model_dtc_delay_ps = {dtc['delay'][0] * 1e12:.2f}")
         print(f"dtc_delay_diff_ps = {(t_dtc - dtc['delay'][0]) * 1e12:.2f}")

@@ -7,7 +7,9 @@
 // that goes through the cell); DREF falls with REF's falling edge, delayed by the same table at
 // the code then (only rising edges reach the detector). dtc_delay is the parameter file's table
 // (the delay from REF's 50 % crossing at the cell's input to DREF's at pll_pfdcp's input, measured
-// on transistors at the corner), so t0 and the step are whatever the table holds.
+// on transistors at the corner), so t0 and the step are whatever the table holds. A code outside
+// the file's table (a file of dtc_codes 1, code 0 only, for the integer mode) stops the run
+// (pll_params::dtc_delay_at).
 // Sampler (a kit flip-flop clocked by DREF, data FB): EARLY = 1 when FB's rising edge came more
 // than dtc_early_offset before DREF's rising edge (the offset may be negative: then FB may come
 // up to |offset| after DREF and still read early), among FB rising edges within half a reference
@@ -32,8 +34,8 @@ module pll_dtc_model (
   end
 
   function automatic real delay_of(input logic [6:0] c);
-    if ((^c) === 1'bx) return dtc_delay[0];   // the top's assertion reports an unknown code
-    return dtc_delay[int'(c)];
+    if ((^c) === 1'bx) return dtc_delay_at(0);   // the top's assertion reports an unknown code
+    return dtc_delay_at(int'(c));               // a code the file's table lacks stops the run
   endfunction
 
   always @(posedge fb) t_fb_last = $realtime * 1e-9;

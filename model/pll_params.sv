@@ -10,8 +10,14 @@
 //                                    dtc_early_offset: pll_dtc's sampler's decision point, s, EARLY
 //                                    = 1 when FB rises more than this before DREF, may be negative)
 //   dtc_delay CODE SECONDS           pll_dtc's delay at code CODE (0..127), REF's 50 % crossing at
-//                                    its input to DREF's at pll_pfdcp's input; each code exactly
-//                                    once, all 128, none negative (pll_dtc_model)
+//                                    its input to DREF's at pll_pfdcp's input; each code of the
+//                                    table exactly once, none negative (pll_dtc_model)
+//   dtc_codes K                      optional, at most once: the table holds codes 0..K-1 (1..128),
+//                                    no other; without it, all 128. A file for the integer mode
+//                                    alone (the loop bench's: code 0) may hold K = 1; a code outside
+//                                    the table is refused when a run reads it (dtc_delay_at), and
+//                                    the fractional mode refuses a table short of 128 codes
+//                                    (pll_top_model, when the mode's bit is written)
 //   lpf_rc T R C1 C2                 the filter at trim code T (0..7): R, C1, C2 as measured
 //                                    (pll_lpf, model bench); each code exactly once
 //   vco_f BAND K v1 f1 ... vK fK     tuning points of band BAND (0..31), VCTRL ascending
@@ -20,8 +26,11 @@
 // load(FILE) stops the run with $fatal (non-zero exit) on a file that can't be opened, an unknown
 // key, a key missing or given twice, a garbled number (the whole field must be a number), a
 // wrong count of fields, a band or trim code out of range, points not ascending, a trim code
-// missing or given twice, a DTC code out of range, missing or given twice, a negative DTC delay,
-// or no vco_f / cp_q record.
+// missing or given twice, a DTC code out of range, missing or given twice, a DTC code outside the
+// table (dtc_codes), a dtc_codes outside 1..128 or given twice, a negative DTC delay, or no vco_f /
+// cp_q record.
+// dtc_delay_at(code): the table's delay at code; a code outside 0..dtc_codes-1 stops the run
+// (MODEL_ERROR and $fatal, also with +soft_assert: a file that lacks the code, not a figure).
 //
 // Look-ups (the contract's interpolation rules):
 //   vco_freq(v, b)  = f_i + (f_{i+1} - f_i) (v - v_i) / (v_{i+1} - v_i),  v_i <= v <= v_{i+1};
@@ -49,7 +58,9 @@ package pll_params;
   localparam int NDTC  = 128;    // pll_dtc's codes
   real fref, vdd, vpre, vpre_lo, r_pre, tau_vpre, vco_start, div_delay, restart_setup;
   real dtc_early_offset;
-  real dtc_delay[0:NDTC-1];      // pll_dtc's delay at each code, s
+  real dtc_delay[0:NDTC-1];      // pll_dtc's delay at each code, s (codes 0..dtc_codes-1 only:
+                                 // read it through dtc_delay_at)
+  int  dtc_codes = NDTC;         // the codes the file's table holds (dtc_codes, else all 128)
   real lpf_r [0:NTRIM-1];        // the filter at each trim code
   real lpf_c1[0:NTRIM-1];
   real lpf_c2[0:NTRIM-1];
@@ -140,6 +151,7 @@ package pll_params;
 
   task automatic load_file(input string fname);
     int    fd, r, line_no, nt, i, j, b, k, n_seen[0:NSCAL-1], t_seen[0:NTRIM-1], d_seen[0:NDTC-1];
+    int    ncodes_line;
     string line, tok[0:255], key, names[0:NSCAL-1];
     real   vals[0:NSCAL-1];
     byte   c;
@@ -148,6 +160,8 @@ package pll_params;
               "vpre_lo", "dtc_early_offset"};
     for (i = 0; i < NSCAL; i++) n_seen[i] = 0;
     for (i = 0; i < NDTC; i++) d_seen[i] = 0;
+    dtc_codes = NDTC;
+    ncodes_line = 0;
     for (i = 0; i < NTRIM; i++) t_seen[i] = 0;
     for (i = 0; i < 32; i++) vf_k[i] = 0;
     nq = 0;
@@ -211,7 +225,14 @@ package pll_params;
         if (d_seen[b] != 0) die(line_no, "dtc_delay code given twice");
         dtc_delay[b] = num(tok[2], line_no);
         if (dtc_delay[b] < 0.0) die(line_no, "dtc_delay negative");
-        d_seen[b] = 1;
+        d_seen[b] = line_no;
+      end else if (key == "dtc_codes") begin
+        if (nt != 2 || !is_int(tok[1])) die(line_no, "dtc_codes needs one count K");
+        if (ncodes_line != 0) die(line_no, "dtc_codes given twice");
+        k = str_int(tok[1]);
+        if (k < 1 || k > NDTC) die(line_no, "dtc_codes out of 1..128");
+        dtc_codes = k;
+        ncodes_line = line_no;
       end else if (key == "cp_q") begin
         if (nt < 3 || !is_int(tok[2])) die(line_no, "cp_q needs VC K and K pairs");
         if (nq >= MAXQ) die(line_no, "too many cp_q tables");
@@ -244,7 +265,11 @@ package pll_params;
       for (i = 2; i < NSCAL; i++) vals[i] = 0.0;   // not in a pump-only file, and not used
     end else begin
       for (i = 0; i < NTRIM; i++) if (t_seen[i] == 0) die(line_no, $sformatf("no lpf_rc record for trim code %0d", i));
-      for (i = 0; i < NDTC; i++) if (d_seen[i] == 0) die(line_no, $sformatf("no dtc_delay record for code %0d", i));
+      for (i = 0; i < dtc_codes; i++) if (d_seen[i] == 0) die(line_no, $sformatf("no dtc_delay record for code %0d", i));
+      for (i = dtc_codes; i < NDTC; i++)
+        if (d_seen[i] != 0)
+          die(d_seen[i], $sformatf("dtc_delay code %0d outside the table (dtc_codes %0d: codes 0..%0d)",
+                                   i, dtc_codes, dtc_codes - 1));
       k = 0;
       for (i = 0; i < 32; i++) if (vf_k[i] != 0) k++;
       if (k == 0) die(line_no, "no vco_f record");
@@ -294,6 +319,16 @@ package pll_params;
     end
     loaded = 1'b1;
   endtask
+
+  // The DTC's delay at code (s): the run stops where the file's table lacks the code (dtc_codes).
+  function automatic real dtc_delay_at(input int code);
+    if (code < 0 || code >= dtc_codes) begin
+      $display("MODEL_ERROR params %s: DTC code %0d read, outside the file's table (dtc_codes %0d: codes 0..%0d)",
+               file_name, code, dtc_codes, dtc_codes - 1);
+      $fatal(1, "DTC code %0d outside the parameter file's table (dtc_codes %0d)", code, dtc_codes);
+    end
+    return dtc_delay[code];
+  endfunction
 
   // Load from the plusarg +params=FILE ($fatal without it).
   task automatic load_plusarg();

@@ -33,6 +33,9 @@
 //   lock      locked high LOCK_BOUND (20 us, +lock_bound=S) after the release of rst_n, unless
 //             +lockcheck=0 (a run where lock is not expected)
 // Hooks: fscale (real input) scales the oscillator's tuning (1 normally).
+// The fractional mode's bit written high with a parameter file whose DTC table is short of the 128
+// codes (dtc_codes, a file for the integer mode alone) stops the run (MODEL_ERROR and $fatal, also
+// with +soft_assert): a misused file, not an assertion of the design.
 module pll_top_model (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -185,6 +188,11 @@ module pll_top_model (
     end else if (cfg_we === 1'b1 && cfg_addr === 4'd10) begin
       if (cfg_wdata[0] !== frac_bit) int_age = 0;
       frac_bit = (cfg_wdata[0] === 1'b1);
+      if (frac_bit && dtc_codes < NDTC) begin   // a file for the integer mode alone (dtc_codes)
+        $display("MODEL_ERROR the fractional mode with a DTC table of %0d code(s), not %0d (dtc_codes in %s)",
+                 dtc_codes, NDTC, file_name);
+        $fatal(1, "the fractional mode needs the parameter file's whole DTC table");
+      end
     end
     if (frac_bit) int_age = 0;
     else if (int_age < 8) int_age++;

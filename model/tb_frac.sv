@@ -53,7 +53,7 @@
 `define FRAC_GAIN (real'(u_top.u_ctrl.u_frac.gain_use) / 64.0)
 `endif
 `ifndef FRAC_DTC_STEP
-`define FRAC_DTC_STEP ((dtc_delay[127] - dtc_delay[0]) / 127.0)
+`define FRAC_DTC_STEP ((dtc_delay_at(127) - dtc_delay_at(0)) / 127.0)
 `endif
 module tb_frac;
   import pll_params::*;

@@ -29,7 +29,8 @@
 //   left them (the release before the divider hold).
 //   +fbs=FILE (optional): every FB rising edge's time (s), one a line.
 //   +dtc=1 (optional): the reference reaches the detector through pll_dtc_model at code 0 (the
-//   core's integer mode: DREF = REF + dtc_delay[0], the parameter file's table), as pll_core's
+//   core's integer mode: DREF = REF + dtc_delay[0], the parameter file's table; code 0 is all this
+//   run reads, so a file of code 0 alone, dtc_codes 1, serves: the loop bench's), as pll_core's
 //   pll_dtc sits between its REF pin and the detector; without it the detector sees the reference
 //   itself. The +out lines' t_ref are the reference's edges (REF) either way.
 // Writes to +out one line per reference edge, "k t_ref t_fb err" (s; err = t_fb - t_ref, the FB

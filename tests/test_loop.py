@@ -434,8 +434,8 @@ def test_output_window_holds_the_first_rising_edge_whole():
 
 
 def test_dtc_delay_from_the_waves():
-    """The DTC's delay at a constant code: DREF's rise after each reference edge, its median; a
-    missing DREF edge, or delays that spread, raise."""
+    """The DTC's delay at a constant code: DREF's rise after each reference edge, its median and
+    its spread (the caller judges the spread in lock); a missing DREF edge raises."""
     vdd, per = 1.8, loop.PERIOD
     edges = 5e-9 + np.arange(5) * per
     t = np.arange(0, edges[-1] + per, 2e-12)
@@ -446,11 +446,15 @@ def test_dtc_delay_from_the_waves():
             v += vdd * (np.clip((t - r + 50e-12) / 100e-12, 0, 1)
                         - np.clip((t - r - per / 2 + 50e-12) / 100e-12, 0, 1))
         return v
-    assert loop.dtc_delay(t, wave(edges + 765e-12), vdd, edges) == pytest.approx(765e-12, abs=0.05e-12)
+    median, spread = loop.dtc_delay(t, wave(edges + 765e-12), vdd, edges)
+    assert median == pytest.approx(765e-12, abs=0.05e-12) and spread == pytest.approx(0, abs=0.05e-12)
     with pytest.raises(ValueError):
         loop.dtc_delay(t, wave(edges[:-1] + 765e-12), vdd, edges)
-    with pytest.raises(ValueError):
-        loop.dtc_delay(t, wave(edges + 765e-12 + np.arange(5) * 2e-12), vdd, edges)
+    # delays 765, 767, ..., 773 ps: the median 769, the spread 8 (in either order of the edges)
+    for ramp in (np.arange(5), np.arange(5)[::-1]):
+        median, spread = loop.dtc_delay(t, wave(edges + 765e-12 + ramp * 2e-12), vdd, edges)
+        assert median == pytest.approx(769e-12, abs=0.05e-12)
+        assert spread == pytest.approx(8e-12, abs=0.05e-12)
     # DREF before REF (a swapped pair) is no delay: the next DREF edge is a period away
     with pytest.raises(ValueError):
         loop.dtc_delay(t, wave(edges - 765e-12), vdd, edges)

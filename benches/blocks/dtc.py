@@ -30,7 +30,9 @@ pair 2 ps apart (ROUND2_STEP). The model's dtc_early_offset is minus the decisio
 when FB's rise comes more than early_offset before DREF's (FB - DREF < -early_offset).
 
 measure_dtc(env) runs one delay transient (one cycle a code) and the sampler's two rounds at code
-0 for the model bench. Any failure raises BenchError (a run) or ValueError (a measurement).
+0 for the model bench; measure_dtc(env, codes=1) the same for code 0 alone (one reference cycle:
+the loop bench's integer-mode model reads code 0's delay and the sampler's offset only). Any
+failure raises BenchError (a run) or ValueError (a measurement).
 """
 
 import math
@@ -350,10 +352,14 @@ def early_offset(env, name, code, dref_delay, options=OPTIONS, round1=ROUND1,
     return d2, res, list(zip(o1 + o2, e1 + e2))
 
 
-def measure_dtc(env, cycles=1, name="dtc", options=OPTIONS, fb="low"):
-    """The model's DTC figures at the corner: {'delay': [128 delays, s], 'early_offset': s}, the
-    delay from one transient (`cycles` cycles a code; fb: "low" for FB held low, see
-    measure_delays, or None for FB's pulses FB_LEAD after each REF edge, as the DTC bench's) and
+def measure_dtc(env, cycles=1, name="dtc", options=OPTIONS, fb="low", codes=CODES):
+    """The model's DTC figures at the corner: {'delay': [a delay a code of 0..codes-1, s; all 128
+    unless told], 'early_offset': s}, the delay from one transient (`cycles` cycles a code; fb:
+    "low" for FB held low, see measure_delays, or None for FB's pulses FB_LEAD after each REF
+    edge, as the DTC bench's; codes 1: code 0 alone, one reference cycle with the code lines held
+    low, whose delay is the whole table's code 0, read there before the first code change: 1.4e-10
+    ps apart at tt, design note on the CPU that pll_dtc and pll_pden cost the loop's main
+    transient, section "Fix") and
     the decision point at code 0 (the sampler's two rounds, MODEL_ROUND1 and MODEL_ROUND2_STEP:
     5 ps steps, a 2.5 ps resolution); early_offset is minus the decision point (the parameter
     file's dtc_early_offset: EARLY = 1 when FB rises more than this before DREF).
@@ -365,19 +371,23 @@ def measure_dtc(env, cycles=1, name="dtc", options=OPTIONS, fb="low"):
     545); with FB held low, codes 2..5 came 1.8 to 3.5 ps early at tt (the first cycles after the
     operating point). The decision point with MODEL_ROUND1 / MODEL_ROUND2_STEP: 29.81 ps at tt
     against the bench's 30.28 ps."""
-    delays = measure_delays(env, name, cycles, fb=fb, options=options)
-    linearity(delays)                       # monotonic, or it raises
+    delays = measure_delays(env, name, cycles, fb=fb, options=options, codes=codes)
+    if len(delays) >= 3:
+        linearity(delays)                   # monotonic, or it raises
     point, _, _ = early_offset(env, f"{name}_early0", 0, delays[0], options, MODEL_ROUND1,
                                MODEL_ROUND2_STEP)
     return {"delay": delays, "early_offset": float(-point)}
 
 
-def measure_delays(env, name, cycles, fb=None, options=OPTIONS):
-    """The delay at every code 0..127 from one transient, `cycles` reference cycles a code; fb:
-    None for FB's pulses FB_LEAD after each REF edge, "low" for FB held low (pll_pfdcp's up
-    flip-flop then stays set and its REF gates are the same load; the detector and the sampler's
-    data stay quiet): 40 % fewer time points and Newton iterations, and delays within 0.28 ps of
-    those with FB's pulses (codes 0..11, ff, a scratch comparison of the two decks)."""
-    codes = list(range(CODES))
-    w = run_waves(env, f"{name}_delay", codes, cycles, fb, options)
-    return delays_from_waves(w["time"], w["ref"], w["dref"], env["vdd"], CODES, cycles)
+def measure_delays(env, name, cycles, fb=None, options=OPTIONS, codes=CODES):
+    """The delay at each code 0..codes-1 (every code unless told) from one transient, `cycles`
+    reference cycles a code; fb: None for FB's pulses FB_LEAD after each REF edge, "low" for FB
+    held low (pll_pfdcp's up flip-flop then stays set and its REF gates are the same load; the
+    detector and the sampler's data stay quiet): 40 % fewer time points and Newton iterations,
+    and delays within 0.28 ps of those with FB's pulses (codes 0..11, ff, a scratch comparison of
+    the two decks)."""
+    if isinstance(codes, bool) or not isinstance(codes, (int, np.integer)) or \
+            not 1 <= codes <= CODES:
+        raise ValueError(f"measure_delays: {codes!r} codes, 1..{CODES} expected")
+    w = run_waves(env, f"{name}_delay", list(range(codes)), cycles, fb, options)
+    return delays_from_waves(w["time"], w["ref"], w["dref"], env["vdd"], codes, cycles)

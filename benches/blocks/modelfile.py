@@ -2,7 +2,8 @@
 
 write_params / read_params: the model parameter file (plain text, one record a line; the filter
 as one lpf_rc record a trim code; the DTC of the fractional-N mode as one dtc_delay record a code,
-0..127, and the scalar dtc_early_offset).
+0..127, and the scalar dtc_early_offset; a file for the integer mode alone may hold a table of
+codes 0..K-1 only, declared by its record dtc_codes K, which the model's fractional mode refuses).
 run_model: the real-number model's runs in Icarus (iverilog -g2012 then vvp), failing on a
 non-zero exit, a MODEL_ERROR line or no MODEL_DONE. write_pump_params and model_beats: the model's
 detector and pump alone at a steady frequency error (model/tb_beat.sv), from a pump-only file. rule_trims: the logic's trim rule run in Icarus
@@ -33,6 +34,7 @@ DTC_SCALARS = ("dtc_early_offset",)  # the DTC's sampler: EARLY = 1 when FB rise
 SCALAR_KEYS = ("fref", "vdd", "vpre", "vpre_lo", "r_pre", "tau_vpre", "vco_start", "div_delay",
                "restart_setup") + DTC_SCALARS
 DTC_CODES = 128                     # pll_dtc's codes 0..127 (D6..D0)
+INTEGER_DTC_CODES = 1               # the integer mode's table: code 0 alone (dtc_codes 1)
 DTC_MAX_DELAY = 20e-9               # a dtc_delay beyond this (a reference period) is no DTC's delay
 
 
@@ -42,15 +44,23 @@ def dtc_falls(delays):
     return [(k, float(d[k - 1] - d[k])) for k in range(1, d.size) if not d[k] > d[k - 1]]
 
 
-def check_dtc(delays, why=None, name="dtc_delay"):
-    """The DTC's delay table as a float array of DTC_CODES values (code 0 first), each finite,
-    positive and under DTC_MAX_DELAY, rising with the code; a table that does not rise passes only
-    with a reason (why: a non-empty string, which the writer puts in the file). ValueError
-    otherwise."""
+def table_codes(codes):
+    """codes, checked to be a table's count of DTC codes: an int in 1..DTC_CODES."""
+    if isinstance(codes, bool) or not isinstance(codes, (int, np.integer)) or \
+            not 1 <= codes <= DTC_CODES:
+        raise ValueError(f"a DTC table of {codes!r} codes: 1..{DTC_CODES} expected")
+    return int(codes)
+
+
+def check_dtc(delays, why=None, name="dtc_delay", codes=DTC_CODES):
+    """The DTC's delay table as a float array of `codes` values (codes 0..codes-1, code 0 first;
+    the whole table, DTC_CODES, unless told), each finite, positive and under DTC_MAX_DELAY, rising
+    with the code; a table that does not rise passes only with a reason (why: a non-empty string,
+    which the writer puts in the file). ValueError otherwise."""
+    codes = table_codes(codes)
     d = np.asarray(delays, dtype=float)
-    if d.ndim != 1 or d.size != DTC_CODES:
-        raise ValueError(f"{name}: {DTC_CODES} delays expected (codes 0..{DTC_CODES - 1}), got "
-                         f"{d.size}")
+    if d.ndim != 1 or d.size != codes:
+        raise ValueError(f"{name}: {codes} delays expected (codes 0..{codes - 1}), got {d.size}")
     if not np.all(np.isfinite(d)) or np.any(d <= 0) or np.any(d >= DTC_MAX_DELAY):
         raise ValueError(f"{name}: every delay must be finite, above 0 and under "
                          f"{DTC_MAX_DELAY * 1e9:g} ns")
@@ -62,20 +72,26 @@ def check_dtc(delays, why=None, name="dtc_delay"):
     return d
 
 
-def write_params(path, comments, scalars, vco, cp, lpf, dtc_delay=None, dtc_why=None):
+def write_params(path, comments, scalars, vco, cp, lpf, dtc_delay=None, dtc_why=None,
+                 dtc_codes=DTC_CODES):
     """Write the model parameter file. scalars: every key of SCALAR_KEYS (dtc_early_offset with
     the DTC's table only); vco: {band: (vc, f)} with vc rising; cp: {vc: (d, q)} with d rising;
     lpf: {trim code: (R, C1, C2)} for every code of TRIMS; dtc_delay: the DTC's delay at each code
-    0..127 (s, check_dtc; dtc_why the reason, written as a comment, where it does not rise), or
-    None for a file without the fractional mode's DTC (then no dtc_early_offset either). Raises
-    ValueError on a missing or extra key or code, a non-finite or non-positive filter figure, a
-    band outside 0..31 or points that do not rise, vpre_lo not below vpre, or a bad DTC table."""
+    0..dtc_codes-1 (s, check_dtc; dtc_why the reason, written as a comment, where it does not
+    rise), or None for a file without the fractional mode's DTC (then no dtc_early_offset either).
+    dtc_codes: the table's codes, all 128 unless told; a shorter table (INTEGER_DTC_CODES, code 0
+    alone: a file for the integer mode) is written with its record dtc_codes K, which the model's
+    reader (pll_params) needs to accept it. Raises ValueError on a missing or extra key or code, a
+    non-finite or non-positive filter figure, a band outside 0..31 or points that do not rise,
+    vpre_lo not below vpre, or a bad DTC table (one of another size than dtc_codes among them)."""
     need = [k for k in SCALAR_KEYS if k not in DTC_SCALARS or dtc_delay is not None]
     missing = [k for k in need if k not in scalars]
     extra = [k for k in scalars if k not in need]
     if missing or extra:
         raise ValueError(f"write_params: missing {missing}, unknown {extra}")
-    dtc = None if dtc_delay is None else check_dtc(dtc_delay, dtc_why, "write_params: dtc_delay")
+    dtc_codes = table_codes(dtc_codes)
+    dtc = None if dtc_delay is None else check_dtc(dtc_delay, dtc_why, "write_params: dtc_delay",
+                                                   dtc_codes)
     if not 0 < _finite(scalars["vpre_lo"], "vpre_lo") < _finite(scalars["vpre"], "vpre"):
         raise ValueError("write_params: vpre_lo must lie between 0 and vpre")
     if not vco or not cp:
@@ -94,6 +110,8 @@ def write_params(path, comments, scalars, vco, cp, lpf, dtc_delay=None, dtc_why=
             raise ValueError(f"write_params: lpf_rc {code}: R, C1, C2 must be three positive numbers")
         lines.append(f"lpf_rc {code} " + " ".join(f"{x:.9g}" for x in vals))
     if dtc is not None:
+        if dtc_codes < DTC_CODES:
+            lines.append(f"dtc_codes {dtc_codes}")
         lines += [f"dtc_delay {code} {x:.9g}" for code, x in enumerate(dtc)]
     for band in sorted(vco):
         band_bits(band)
@@ -110,17 +128,20 @@ def write_params(path, comments, scalars, vco, cp, lpf, dtc_delay=None, dtc_why=
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_params(text, require_dtc=False):
+def read_params(text, require_dtc=False, dtc_codes=DTC_CODES):
     """Parse a parameter file's text (Interface 1): (scalars, vco, cp, lpf, dtc) as write_params
-    takes them, dtc the DTC's delays at codes 0..127 (an array) or None in a file without them.
-    ValueError on an unknown key, a missing or repeated scalar or trim code, a record of the wrong
-    length or a garbled number, or a vpre_lo not below vpre; and on a DTC table of missing,
-    repeated or out-of-range codes, a bad delay (check_dtc: a table that does not rise needs the
-    writer's comment that says so), a table without dtc_early_offset or the other way round, or
-    (require_dtc) a file without them: the model bench's own file must have them, a file of a run
-    before the fractional mode need not."""
+    takes them, dtc the DTC's delays at codes 0..dtc_codes-1 (an array) or None in a file without
+    them. dtc_codes: the table's size the caller takes, all 128 unless told (the file's record
+    dtc_codes K, 128 without it, must say the same). ValueError on an unknown key, a missing or
+    repeated scalar or trim code, a record of the wrong length or a garbled number, or a vpre_lo
+    not below vpre; and on a DTC table of missing, repeated or out-of-range codes (a code at or
+    above the file's dtc_codes among them), a table of another size than dtc_codes, a bad delay
+    (check_dtc: a table that does not rise needs the writer's comment that says so), a table
+    without dtc_early_offset or the other way round, or (require_dtc) a file without them: the
+    model bench's own file must have them, a file of a run before the fractional mode need not."""
+    dtc_codes = table_codes(dtc_codes)
     scalars, vco, cp, lpf, dtc = {}, {}, {}, {}, {}
-    why = None
+    why, file_codes = None, None
     for no, line in enumerate(text.splitlines(), 1):
         s = line.strip()
         if s.startswith("# dtc_delay does not rise"):
@@ -136,6 +157,13 @@ def read_params(text, require_dtc=False):
                 if int(w[1]) in dtc:
                     raise ValueError("repeated")
                 dtc[int(w[1])] = _finite(w[2], key)
+            elif key == "dtc_codes":
+                if len(w) != 2 or not re.fullmatch(r"\d{1,3}", w[1]) or \
+                        not 1 <= int(w[1]) <= DTC_CODES:
+                    raise ValueError(f"dtc_codes K expected, K in 1..{DTC_CODES}")
+                if file_codes is not None:
+                    raise ValueError("repeated")
+                file_codes = int(w[1])
             elif key in SCALAR_KEYS:
                 if len(w) != 2:
                     raise ValueError("one value expected")
@@ -169,7 +197,8 @@ def read_params(text, require_dtc=False):
                 raise ValueError("unknown key")
         except ValueError as exc:
             raise ValueError(f"line {no} ({key}): {exc}") from None
-    has_dtc = bool(dtc) or any(k in scalars for k in DTC_SCALARS) or require_dtc
+    has_dtc = bool(dtc) or any(k in scalars for k in DTC_SCALARS) or file_codes is not None or \
+        require_dtc
     missing = [k for k in SCALAR_KEYS if k not in scalars and (has_dtc or k not in DTC_SCALARS)]
     codes = [c for c in TRIMS if c not in lpf]
     if missing or codes or not vco or not cp:
@@ -180,11 +209,19 @@ def read_params(text, require_dtc=False):
         raise ValueError("parameter file: vpre_lo must lie between 0 and vpre")
     table = None
     if has_dtc:
-        absent = [c for c in range(DTC_CODES) if c not in dtc]
+        size = DTC_CODES if file_codes is None else file_codes
+        if size != dtc_codes:
+            raise ValueError(f"parameter file: a DTC table of {size} code(s) (dtc_codes), "
+                             f"{dtc_codes} expected")
+        outside = sorted(c for c in dtc if c >= size)
+        if outside:
+            raise ValueError(f"parameter file: dtc_delay code(s) {outside[:8]} outside the table "
+                             f"(dtc_codes {size}: codes 0..{size - 1})")
+        absent = [c for c in range(size) if c not in dtc]
         if absent:
             raise ValueError(f"parameter file: dtc_delay lacks code(s) {absent[:8]}"
                              f"{' ...' if len(absent) > 8 else ''}")
-        table = check_dtc([dtc[c] for c in range(DTC_CODES)], why, "parameter file: dtc_delay")
+        table = check_dtc([dtc[c] for c in range(size)], why, "parameter file: dtc_delay", size)
     return scalars, vco, cp, lpf, table
 
 

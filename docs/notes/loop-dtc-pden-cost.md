@@ -72,13 +72,54 @@ Options tried on the 0.3 us deck: KLU for Sparse 1.3, 152.6 s (load 114.7, facto
 64021: it changes the solution (as the CPU note found for this bench: FB's edges moved), not taken.
 
 ## Fix
-None found in the time. None in the cells: the main transient's cost follows their device count, and every device is the
+In the cells none: the main transient's cost follows their device count, and every device is the
 cell's function (the sampler the logic's calibration needs, the code buffers and switches the
 fractional mode's codes, pll_pden's flip-flop the release edge; a hand-made flip-flop for
-pll_pden's kit cells would save some 8 of the 524 MOSFETs). What is left, with what it would save:
-- the loop bench measuring only what its model run reads (code 0's delay and the sampler's
-  offset) in place of the whole table: some 150 to 200 CPU-s a corner; it needs a parameter file
-  without the other 127 codes, which the model's parameter reader (pll_params) refuses today;
+pll_pden's kit cells would save some 8 of the 524 MOSFETs).
+
+In the bench, done: the loop bench measures only what its model runs read. Its model runs
+(model/tb_step.sv with +dtc=1, the integer mode) read pll_dtc_model at code 0 and nothing else of
+the table, so benches/loop.py asks blocks.dtc.measure_dtc for code 0 alone (codes=1: one
+reference cycle with the code lines held low, then the sampler's two rounds at code 0 as before)
+and writes a parameter file of code 0 alone, declared by a new record, `dtc_codes 1` (the table
+holds codes 0..K-1; without the record, all 128, so the model bench's files are unchanged). The
+readers take it only when told: blocks.read_params refuses a table of another size than its
+dtc_codes argument (128 unless told; the loop bench passes 1), and the model (model/pll_params.sv)
+keeps the count, reads every code through dtc_delay_at, which stops the run (MODEL_ERROR and
+$fatal, with +soft_assert too) on a code outside the table, and pll_top_model stops the run when
+the fractional mode's bit is written with a table short of 128 codes (tb_frac's DTC step reads
+codes 127 and 0 through dtc_delay_at). tests/test_dtc_codes.py holds a table of one code read
+back (Python and the model: DREF 1.2345 ns after REF), its code 5 and the fractional mode (tb_frac)
+refused, and the garbled or misplaced records. The model bench (benches/model.py) still measures
+and writes the whole table.
+
+Measured on abd9127 with the change, this machine, 2026-12-23, tt (the machine 2.9 times as
+fast as in the run above: the main transient 1148.7 s of analysis against 3296.7 s, the same
+177660 points):
+- the DTC's measurement alone, one scratch bench run measuring both in turn (`signoff sim
+  signoff/metxpll.toml loop --corner tt` on a copy whose loop.py ran blocks.dtc.measure_dtc with
+  codes=1 and then with the whole table): 23.8 CPU-s against 106.2. Code 0's delay 1116.83433897210
+  against 1116.83433897224 ps (the one-code transient takes its own time steps: a difference of
+  1.4e-10 ps), the sampler's offset 29.7697801 ps both; the parameter file's dtc_delay 0 and
+  dtc_early_offset records (nine digits) are the same;
+- the bench's blocks to the end of the hold cell's window, copies of HEAD and of the change cut
+  there (each writing its parameter file with one fixed div_delay), one after the other with the
+  same command: 169.8 CPU-s on HEAD (the DTC's table 105.1), 94.1 with the change (the DTC 23.3).
+  Every figure they print is the same, and the parameter files differ only in the 127 codes, the
+  dtc_codes record and one comment line;
+- the whole bench with the change (`signoff sim signoff/metxpll.toml loop --corner tt --out
+  DIR`): cpu_s 1244.6, the blocks 91.0 s (the DTC 25.9), the main transient
+  1151.3 s. Its figures are those of 39ae184's run above and of the landing's CI: locked 1,
+  lock_spread_ps 0.37, lock_time_us 1.08, cycle_slips 0, spur_dbc -67.75, duty_pct 49.47, power_mw
+  1.826 (dtc 0.0331, pden 0.0009), model_error_pct 2.17, dtc_delay_ps 1124.15 (the model's
+  1116.83), settle_us 0.72. Both model runs of that run (step and release), rerun with HEAD's model
+  on the same file with the whole table put back, give the same output files byte for byte.
+So the saving is some 80 CPU-s a corner at tt on this machine; at the speed of the run above (its
+DTC's table 233.3 s) the same ratio, 23.8 / 106.2, would make it some 180, 5 % of that bench. What
+is left of the DTC's share is mostly the sampler's two rounds (22 reference cycles against the
+delay's one).
+
+What is left, with what it would save:
 - the compatibility mode's cost: why `ngbehavior=hsa` makes each iteration 1.7 to 2 times as
   dear, and more so with the cells (the kit's standard cells' netlists among them), is not found;
   the mode is the sign-off tool's, so a bench cannot choose another;
