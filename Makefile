@@ -58,6 +58,16 @@ flow-plot: setup $(FLOW_DONE)
 gatesim: $(FLOW_DONE)
 	$(PYTHON) scripts/gatesim.py
 
+# make logic-power: the routed logic's power in lock at 50 MHz on the platform's typical Liberty
+# (tt, 25 C, 1.8 V): flow/power_vcd.py writes a VCD of a locked stretch of the logic bench's cold
+# start on the routed netlist 6_final.v, then flow/power.tcl runs OpenROAD's report_power on
+# 6_final.odb with the flow's 6_final.spef and that activity (build/flow/power/power.rpt).
+# ACTIVITY=X sets a global activity of X instead of the VCD's (set_power_activity -global).
+.PHONY: logic-power
+logic-power: $(FLOW_DONE)
+	$(PYTHON) flow/power_vcd.py
+	POWER_ACTIVITY=$(ACTIVITY) openroad -no_init -threads 1 -exit flow/power.tcl
+
 # One bench at one corner, while designing (not a sign-off).
 loop: layout
 	signoff sim $(CONFIG) loop --corner tt

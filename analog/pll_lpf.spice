@@ -38,10 +38,12 @@
 * to 0.18..0.23 MHz at the code the slow corners used, and the loop's slow pole-zero tail (a time
 * constant near R C1, 0.6..0.9 us) had not settled in the transistor loop's 50-cycle lock window at
 * four corners (lock spread 20.9..38.9 ps against 20 ps). Here C1 moves with R: the zero stays near
-* 0.75 MHz at tt (0.59 at ss, 1.00 at ff) at every code.
+* 0.75 MHz at tt at every code (0.59 at the earlier ss, 85 C with high passives, 1.00 at the earlier
+* ff, -40 C with low passives; the tables below).
 *
 * Sizes (tt values of the kit's devices, op and ac runs of single pieces; measured figures below):
-*   R C1 = 0.211 us at tt (0.271 at ss, 0.160 at ff: the kit's corners move both): scratch model
+*   R C1 = 0.211 us at tt (0.271 at the earlier ss, 0.160 at the earlier ff: the kit's passive
+*       corners move both; the sizing runs were at the earlier corners): scratch model
 *       runs of the transistor loop's phase step (tb_step on the loop bench's parameter files, R and
 *       C1 replaced) and of the linear loop on the model bench's lock points, the rule derived anew
 *       for each: 0.20 to 0.22 us settled the step at every corner's searched lock points to a
@@ -54,15 +56,16 @@
 *       plate counts up
 *       to 40 in all with R7 / R0 in 3.6..4.4 (scratch enumeration; units of binary weight cannot be
 *       geometric, and the step 3 to 4 needs unit 2 above units 0 and 1 together). R7 = 38 kohm
-*       at tt, the earlier trim's top: the present oscillator uses codes 5 and 6 (the rule derived
-*       on the model bench at the five corners), leaving codes 0..4 for an oscillator of larger
-*       Kvco / f; R7 = 40 kohm gave the same margins within 0.6 deg and a crossover over 4 MHz at
-*       ff (scratch).
+*       at tt, the earlier trim's top: the oscillator of that sizing used codes 5 and 6 (the rule
+*       then derived on the model bench at the earlier five corners), leaving codes 0..4 for an
+*       oscillator of larger Kvco / f; R7 = 40 kohm gave the same margins within 0.6 deg and a
+*       crossover over 4 MHz at the earlier ff (scratch). Today's rule, with the gain step, picks
+*       codes 4..6 at tt (the model bench run below).
 *   C1k  cap_mim_m3_1 16.5 um x 16.5 um plates (0.552 pF each at tt; 16 um: 0.522, 17 um: 0.588),
 *       36 in all: C1 = 19.9 pF at code 0 (every unit in) down to 5.5 pF at code 7 (the base unit).
 *       C1 sets the slew from the preset to the lock voltage: a saturated pump's few uA move the
-*       smaller C1 of the codes in use (7.2 pF at code 6, 9.4 pF at code 5) faster than the earlier
-*       25 pF (design note: the loop-gain trim, its C1 section).
+*       smaller C1 of the codes in use (11.1 pF at code 4 to 7.2 pF at code 6 at tt) faster than the
+*       earlier 25 pF (design note: the loop-gain trim, its C1 section).
 *   Rk  res_high_po 0.35 um wide (0.994 kohm a micrometre + 0.97 kohm, op runs at tt):
 *         RB  37.28 um   38.0 kohm   (base, no switch)
 *         R0  125.3 um  125.5 kohm + S0 1.25 kohm = 126.8 kohm   (unit 0, 1.66 pF)
@@ -106,13 +109,14 @@
 *       within unit 2's R C1, with no overshoot. In the loop that is a step of Kvco x 0.13 V in
 *       frequency, which the loop pulls back as a disturbance (not run in the loop).
 *   C2  cap_mim_m3_1 5 um x 5 um (0.06 pF) drawn: with C1's bottom plate (below) and the loads on
-*       VCTRL (pump, oscillator gates, wire: about 40 fF) the ripple capacitance is 0.28..0.30 pF
-*       at tt. It sets the pole (C1 + C2) / (2 pi R C1 C2): 19 MHz at code 6 at tt, 16 MHz at ss,
-*       30 MHz at code 5 at ff. Smaller than the earlier 0.46 pF: the zero now lies nearer the
-*       crossover (0.6..1.0 MHz against 1.3..3.9), so the margin needs the pole farther out
-*       (scratch, the rule derived anew: a C2 of 0.7 x the earlier filter's left 46.1 deg at ff,
-*       85 C, 0.55 x 47.0 deg). A pump packet (up to 92 fC, saturated, during acquisition) steps
-*       VCTRL by 0.3 V before R and C1 take it up; in lock a few fC, some mV.
+*       VCTRL (pump, oscillator gates, wire: about 40 fF) the ripple capacitance is 0.297..0.309 pF
+*       at tt (the run below). It sets the pole (C1 + C2) / (2 pi R C1 C2): 18.5 MHz at code 6 and
+*       28.4 MHz at code 4 at tt (the run below); 16 MHz at the earlier ss and 30 MHz at code 5 at
+*       the earlier ff (the fixed-zero design's runs). Smaller than the earlier 0.46 pF: the zero
+*       now lies nearer the crossover (0.6..1.0 MHz against 1.3..3.9), so the margin needs the pole
+*       farther out (scratch, the rule derived anew: a C2 of 0.7 x the earlier filter's left
+*       46.1 deg at ff, 85 C, 0.55 x 47.0 deg). A pump packet (up to 92 fC, saturated, during
+*       acquisition) steps VCTRL by 0.3 V before R and C1 take it up; in lock a few fC, some mV.
 *   Cbp  C1's bottom plate to the substrate, an estimate (the kit's MIM model has none): 36 top plates
 *       on one met3 plane of 6 x 6 places with 1.2 um gaps, 107.4 um square: 11500 um^2 x 12.37
 *       aF/um^2 + 430 um x 41 aF/um (met3 to substrate, area and fringe, the kit's extraction rules
@@ -135,12 +139,29 @@
 * VCTRL down by 0.6 V takes them to -0.6 V, which then decays with R C1); the switches' junctions
 * then conduct a little. In lock the inner nodes carry only the pump's packets, some mV.
 *
-* Measured (model bench, schematic: `signoff sim signoff/metxpll.toml model --corner C` on commit
-* 363d5f9, the ac fit of benches/blocks.py (d) at each code, which includes the estimated loads,
-* 10 kHz..100 MHz; worst fit error 0.7..1.4 %), R in kohm at codes 0..7, C1 in pF at codes 0..7:
-*   tt       R  10.61 11.56 13.17 14.68 19.10 22.45 29.40 38.17
-*            C1 19.91 18.26 16.04 14.38 11.06  9.40  7.19  5.53
-*            C2 0.284..0.296 pF, R C1 0.2111..0.2114 us, zero 0.753..0.754 MHz at every code
+* Measured at tt (model bench: `signoff sim signoff/metxpll.toml model --corner tt --out
+* /tmp/docs_model_tt` on a clean export of commit abd9127, 2026-12-23; pll_lpf as this schematic,
+* with its estimated loads; the figures lpf_tK_r_kohm, lpf_tK_c1_pf, lpf_tK_c2_pf and lpf_tK_fit_pct
+* of its command.log: the ac fit of benches/blocks/lpf.py at each code K, 10 kHz..100 MHz). The zero
+* 1 / (2 pi R C1) and the ripple pole (C1 + C2) / (2 pi R C1 C2) are computed from those R, C1, C2:
+*   code            0       1       2       3       4       5       6       7
+*   R (kohm)   10.610  11.565  13.169  14.676  19.105  22.452  29.399  38.167
+*   C1 (pF)   19.9135 18.2565 16.0415 14.3845 11.0619  9.4050  7.1899  5.5330
+*   C2 (pF)    0.2970  0.3006  0.3003  0.3039  0.3017  0.3054  0.3050  0.3087
+*   fit (%)     0.111   0.307   0.176   0.428   0.254   0.436   0.470   0.712
+*   zero (MHz)  0.753   0.754   0.753   0.754   0.753   0.754   0.753   0.754
+*   pole (MHz)  51.3    46.5    41.0    36.4    28.4    24.0    18.5    14.3
+* R C1 0.2111..0.2114 us: the zero stays put at every code.
+* Crossovers at tt, the same run (its lockpoints.csv and summary; the linear loop at each lock
+* point with the code pll_ctrl's rule picks there, 59 lock points, 272 readings): at the lock points
+* the search picks, code 4, crossover 2.285..2.522 MHz and phase margin at least 58.93 deg (36
+* readings); at every lock point, with the gain step read in its band, code 4 1.98..2.55 MHz (120
+* readings), code 5 1.30..2.46 MHz (80), code 6 2.40..2.74 MHz (36): 1.301..2.741 MHz in all, phase
+* margin at least 52.13 deg (band 13, N = 20, code 5, the lowest crossover).
+* At the earlier corners (the fixed-zero design's model bench runs, `signoff sim
+* signoff/metxpll.toml model --corner C` on commit 363d5f9; the cell's devices unchanged since; ss
+* is ss, 1.71 V, 85 C with high passives and ff is ff, 1.89 V, -40 C with low passives, the corners
+* the sign-off used until 2026-12-23), R in kohm and C1 in pF at codes 0..7:
 *   ss       R  12.09 13.18 15.00 16.71 21.77 25.58 33.49 43.43
 *            C1 22.46 20.59 18.10 16.23 12.48 10.61  8.11  6.24
 *            C2 0.294..0.307 pF, R C1 0.2711..0.2717 us, zero 0.586..0.587 MHz at every code
@@ -153,14 +174,18 @@
 *   ff_hot   R   9.69 10.56 12.03 13.40 17.45 20.50 26.84 34.84
 *            C1 17.52 16.06 14.11 12.65  9.73  8.27  6.33  4.87
 *            C2 0.276..0.287 pF, R C1 0.1696..0.1698 us, zero 0.937..0.938 MHz at every code
-* With the codes the logic's rule picks (pll_ctrl_trim, derived on those runs: 6 at tt, ss and ss
-* at -40 C, 5 and 6 at ff and ff at 85 C; `signoff sim signoff/metxpll.toml model --corner C`
-* on commit 4817ea8):
-* crossover 1.74..3.31 MHz at tt, 1.33..2.19 at ss, 2.20..3.91 at ff, 1.65..3.24 at ss_cold,
-* 1.32..2.40 at ff_hot; phase margin at least 55.2, 56.7, 52.1, 56.9 and 46.7 deg (design note: the
-* loop-gain trim, its fixed-zero section). The transistor loop (`signoff sim signoff/metxpll.toml
-* loop --corner C`, the same commit, the corner's hardest N): locked at all five corners, lock
-* spread 1.24 (tt), 7.99 (ss), 0.07 (ff), 4.63 (ss_cold), 1.83 ps (ff_hot), settling 0.54..0.98 us.
+* ss_cold and ff_hot are corners of today's sign-off too. At its two new corners, where the passives
+* go against the devices (ss_rc_low: ss, 1.71 V, 85 C, low passives; ff_rc_high: ff, 1.89 V, -40 C,
+* high passives), the model bench (`signoff sim signoff/metxpll.toml model --corner
+* ss_rc_low,ff_rc_high -j 2` on commit 84b51c1; its fitted filter as tabled in the design note on
+* the loop's margin and bandwidth where the devices' and the passives' corners part, section "What
+* moves with what") gave R at codes 4 / 7 16.36 / 32.58 kohm, C1 at code 4 9.73 pF, C2 0.294 pF and
+* the zero at 1.000 MHz at ss_rc_low, and 21.84 / 43.71 kohm, 12.48 pF, 0.310 pF and 0.584 MHz at
+* ff_rc_high; with the rule's codes, crossovers 0.736..1.200 MHz and 3.155..6.368 MHz and phase
+* margins down to 32.22 and 39.77 deg, outside the rows (signoff/pending: loop_bandwidth,
+* phase_margin). The transistor loop (`signoff sim signoff/metxpll.toml loop --corner
+* ss_rc_low,ff_rc_high -j 2`, the same commit) did not lock within the window at ss_rc_low (spread
+* 248.39 ps against 20 ps over cycles 75 to 125) and locked at ff_rc_high (1.40 ps).
 *
 .subckt pll_lpf VCTRL PRE VPRE TN2 TN1 TN0 VSS
 XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1

@@ -15,12 +15,14 @@ three-stage ring whose pull-downs a fixed resistor and two control nfets set (no
 SystemVerilog controller, clocked at the reference, runs the start-up, the band search, the
 loop-gain trim and lock detection.
 
-Every figure below but the extraction factor's comes from {{RUN}}: `signoff run
+Every figure below but the extraction factor's and the logic's power and present size comes from
+{{RUN}}: `signoff run
 signoff/metxpll.toml` (verdict `{{VERDICT_IP}}`), `signoff run signoff/pll_pfdcp.toml` (verdict
 `{{VERDICT_DRAWN}}`) and `signoff run signoff/pll_vco.toml` (verdict `{{VERDICT_VCO}}`), each
 bench at every corner of the sign-off (listed under the operating conditions); the extraction
-factor's section names its own runs. Only `SIGNOFF PASS` is signed off; `OPEN` means that
-everything that failed stands in `signoff/pending` (listed at the end). The IP has two drawn
+factor's section and the logic's paragraphs under power and area name their own runs. Only
+`SIGNOFF PASS` is signed off; `OPEN` means that everything that failed stands in
+`signoff/pending` (listed at the end). The IP has two drawn
 blocks, pll_pfdcp (the phase detector and pump) and pll_vco (the oscillator), each extracted in
 every bench that lists it. What each figure is made from is given with it: **schematic**
 (hand-written SPICE of kit devices, with junction areas and estimated wire loads), **extracted
@@ -154,9 +156,31 @@ over cycles 75 to 125 in lock (pll_lpf draws nothing from VDD; REF's source is t
 
 {{POWER}}
 
+These are the analog blocks alone, as the specification's power row counts them; the loop bench
+drives pll_core's digital inputs from its own sources, as pll_ctrl's registers would. The logic,
+pll_ctrl, in lock at 50 MHz: **2.834 mW** at the platform's typical Liberty
+(sky130_fd_sc_hd__tt_025C_1v80, 25 C, 1.8 V), from `make logic-power` on the routed design of
+`NUM_CORES=1 make flow` on commit abd9127 (the flow, not the sign-off run above): OpenROAD's
+report_power (flow/power.tcl) on 6_final.odb with the flow's 6_final.spef, clocks propagated, the
+switching activity a VCD read with read_vcd, 10 us of a locked stretch (integer mode, N = 20) of
+the logic bench's cold start on the routed netlist (flow/power_vcd.py: Icarus, the kit's cell
+models, functional with unit delay, so no glitches: an estimate). By group: flip-flops (682)
+1.412 mW, clock tree 1.352 mW, combinational 0.070 mW; leakage 0.00003 mW. With a global activity
+of 0.1 transitions a cycle in place of the VCD (`make logic-power ACTIVITY=0.1`): 3.442 mW. Beside
+the analog blocks' 1.826 mW at tt (the loop bench, `signoff sim signoff/metxpll.toml loop --corner
+tt` on commit 39ae184, pll_dtc and pll_pden in pll_core, transistors; pll_div's P register has
+changed by a few minimum devices since, not rerun), the IP draws about 4.66 mW at tt. The
+fractional-N mode's logic power was not run.
+
 ## Area by block
 
 {{AREA}}
+
+The logic's row is the sign-off run's flow bench. The logic of commit abd9127, with the
+fractional-N mode (`NUM_CORES=1 make flow`, flow/sta.tcl's report of the routed design): 6075
+cells, 53,848 um^2 of cells (1612 tap cells besides) in a 120,448 um^2 core, several times the
+analog blocks' area (about 13,900 um^2: the drawn pll_pfdcp and pll_vco, 545.6 and 1983.2 um^2,
+and the other cells' device areas, pll_dtc's 327 um^2 among them, on the same commit).
 
 The drawn blocks' layouts (`make layout-plot`, from layout/pll_pfdcp.py and layout/pll_vco.py):
 

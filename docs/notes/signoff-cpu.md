@@ -494,7 +494,7 @@ configurations, flow 13.4, divhold 10.9, pfdsign 6.6: the machine's speed at the
 ## The configurations side by side, the loop runs first (sign-off run of d2a24f3, 2026-12-22)
 Symptom: the budget is stated in L, the loop bench's tt run's cpu_s in the same CI run (the
 machines that run CI differ by up to 2.8 times): the whole run within 14 L of CPU and 2.2 L of
-wall, no bench run over 1.2 L. The review's run of 0f75d10 took 15.2 L in 2.55 L of wall: the two
+wall, no bench run over 1.2 L. A CI run of 0f75d10 took 15.2 L in 2.55 L of wall: the two
 drawn blocks' configurations ran alone before metxpll's (4.0 minutes), metxpll's ring bench ran
 the same extraction a second time for rows that now stand in pll_vco.limits.toml only, the loop
 runs started some 5 minutes into the spec stage behind the ring and model runs, and for the fault
@@ -554,3 +554,42 @@ gain step's counts, section 6). Its CPU:
   The loop's CPU-s went up with L; each bench's share in L moved by 0.04 at most (the ring 1.38
   against 1.34). The gain step's small deck adds 5 to 7 CPU-s to a loop run (the runs' own stage
   lines).
+
+
+## Earlier CI runs, as the README recorded them
+
+Moved here from the README (its release state and its "Two commands" section) on 2026-12-23,
+verbatim, when the sign-off's corners changed (now tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot):
+every run below is of the earlier corners, tt, ss (85 C, high passives), ff (-40 C, low
+passives), ss_cold and ff_hot. In them, "the table above" and "above" meant the README's table
+of results and its release state, "its last section" of this note the section before this one,
+and "the last `.ci/run`" the last one at the time each paragraph was written.
+
+The table above and the datasheet are from the sign-off run of 960da94 (integer mode only).
+In that run `signoff run signoff/metxpll.toml` ended `SIGNOFF FAIL` on flow_setup_slack
+(-0.84 ns); the trim rule was then pipelined (d1d744a), and the landing's CI of d1d744a passed
+(3639 s). `signoff run signoff/pll_pfdcp.toml` and `signoff run signoff/pll_vco.toml` ended
+`SIGNOFF PASS`. The CI's budget was met in the run of 960da94: 13.09 L of CPU and 1.94 L of wall
+(L = 1971.0 s, the loop bench's tt run); the longest run was 1.06 L.
+
+The last `.ci/run`, on a clean clone of 960da94 (2026-12-22, 11:09 to 12:13 UTC, CI=true, an
+empty HOME, this 8-core machine), exited non-zero and printed **429.9 CPU-minutes in 63.8
+minutes, L = 1971.0 s: 13.09 L of CPU and 1.94 L of wall** (budget 14 and 2.2). The longest run
+was 1.06 L (the loop at ff).
+- SIGNOFF PASS for pll_pfdcp and for pll_vco.
+- SIGNOFF FAIL for metxpll: 23 of 34 rows met. flow_setup_slack missed at -0.8419 ns (fixed
+  since, checked by the flow bench alone; above), and the ten fractional rows are not built.
+- Faults: 7 of 7 in metxpll's configuration, one in each drawn block's.
+- The spec stage took 2848 s and the fault stage 929 s.
+- By the benches' own cpu_s, in L: loop 5.11 (1966.4 to 2080.7 CPU-s a run), model 2.00, pll_vco's
+  ring 1.38, divhold 0.63, flow 0.57, pfdsign 0.18; the faults' reruns 2.00 (fault_circuit_a's
+  model runs 1.40).
+
+A later `.ci/run`, on a clean clone of d1d744a (2026-12-22, 14:15 to 16:12 UTC), ran while other design runs loaded the machine (load average 13 to 23 on its 8 cores): the loop and ring benches reached their wall-clock time-outs and the run failed with no L; it gives no figure of the design. The landing's CI of d1d744a passed.
+
+A `.ci/run` on a clean clone of c79ec3b (the fractional-N mode; 2026-12-22 from 17:30 UTC) failed: the loop bench's runs were stopped by the 76-minute time-out then set (now 150 minutes), and divhold_count was missed at ss (8). The landing's CI of 39ae184 ran every loop corner to its end (L = 3637.6 s; 104.0 minutes of wall, 10.95 L of CPU and 1.72 L of wall) and failed on divhold_count at ss alone. Its cause, the divider's P register coming up from a latch's power-up state, and its fix (the register open while EN is low) are in the design note on the divider's P window; the divhold bench then met its rows at the five corners.
+
+The last `.ci/run`, on a clean clone of 83dd53a (2026-12-22, 22:59 UTC on, CI=true, an empty HOME, this machine), carried the DTC gain calibration's third version and failed on flow_setup_slack (-3.84 ns at the slow Liberty corner, its fb_clk requantizer path); that version is taken out again (bccc7af), so the product's logic is the second version's, whose flow rows the landing's CI of 39ae184 met. In that run divhold_count was met at the five corners (0), the loop's rows too (its five corners 4085 to 4618 CPU-s; L = 4385.0 s, the tt run), and every other row met or in `signoff/pending`. Its four logic faults failed because the logic bench already failed without them (the third version's frac_cal_low); with the second version the logic bench is back at 0 failures in 35 cases (`signoff sim signoff/metxpll.toml logic --corner tt` on bccc7af). pll_pfdcp and pll_vco: SIGNOFF PASS. It printed 802.8 CPU-minutes in 133.9 minutes, L = 4385.0 s: 10.98 L of CPU and 1.83 L of wall (budget 17 and 2.6), the longest run 1.05 L (the loop). Its last 45 minutes shared the machine with model bench runs of bccc7af (five to ten more processes), so its minutes are no measure of CI's 120; the landing's CI of 39ae184, alone, took 104.0. No `.ci/run` has been made of bccc7af or later.
+
+Where the minutes go, and what was cut: `docs/notes/signoff-cpu.md`, its last section.
+The loop bench's `minutes` is 150: in the `.ci/run` of c79ec3b its runs, with pll_dtc and pll_pden in the core, were stopped by the 76 minutes then set (signoff/pending, ci_loop_time).
