@@ -153,6 +153,13 @@
 // Every case also counts the model's own assertions (pll_top_model, +soft_assert) as failures.
 // Prints "CHECK PASS|FAIL name: detail" for each check, then "case_checks K", "case_failures K"
 // and "CASE_DONE".
+// GATE_LEVEL (defined by scripts/gatesim.py and flow/power_vcd.py, which put the routed netlist in
+// place of the RTL pll_ctrl): the probes of signals inside the RTL's modulator (u_frac's
+// code_new, v10 and gain_use; the flat netlist has neither the instance nor the nets) are left
+// out, and so are the checks that need them: frac_pair's <tag>_requant_mean and
+// <tag>_requant_range (code_new, v10) and the frac_cold cases' <tag>_gain_at_lock (gain_use).
+// Each such check prints "NOT_RUN name: reason" in its place, counted in "case_not_run K" before
+// "CASE_DONE"; it is neither passed nor failed. Without GATE_LEVEL (RTL) nothing changes.
 module logic_tb;
   import pll_params::*;
   logic       ref_clk = 1'b0, rst_n = 1'b1, cfg_we = 1'b0;
@@ -369,6 +376,16 @@ module logic_tb;
     if (!ok) n_fail++;
     $display("CHECK %s %s: %s", ok ? "PASS" : "FAIL", name, detail);
   endtask
+
+`ifdef GATE_LEVEL
+  // a check that can't run on the routed netlist (it needs a signal inside the RTL): reported
+  // with its reason, neither passed nor failed
+  int n_not_run = 0;
+  task automatic not_run(input string name, input string reason);
+    n_not_run++;
+    $display("NOT_RUN %s: %s", name, reason);
+  endtask
+`endif
 
   task automatic write_reg(input logic [3:0] a, input logic [7:0] d);
     @(negedge ref_clk);
@@ -1372,17 +1389,25 @@ module logic_tb;
   int  rq_n = 0;
   int  rq_code[0:2999];
   int  rq_v[0:2999];
+`ifndef GATE_LEVEL
   always @(posedge frc_fb) if (rq_on && rq_n < 3000) begin
     rq_code[rq_n] = int'(u_frc.u_frac.code_new);
     rq_v[rq_n]    = int'(u_frc.u_frac.v10);
     rq_n++;
   end
+`endif
 
   // the code's mean over every window of RQ_W edges equal to v's within 1/64 of a code, each code
   // within 0..127 and within 1 + 2 x 60/1024 of its v (the carried fraction's range, the dither's
   // +-60/1024), and the code taking more than one value (the requantizer's dither and carry)
   localparam int RQ_W = 256;
   task automatic check_requant(input string tag, input int n0);
+`ifdef GATE_LEVEL
+    not_run({tag, "_requant_mean"},
+            "needs u_frac.code_new and u_frac.v10 inside the RTL's modulator; the routed netlist is flat");
+    not_run({tag, "_requant_range"},
+            "needs u_frac.code_new and u_frac.v10 inside the RTL's modulator; the routed netlist is flat");
+`else
     longint sc, sv;
     real    worst, dmax, d;
     int     cmin, cmax, nw;
@@ -1410,6 +1435,7 @@ module logic_tb;
           {tag, "_requant_range"},
           $sformatf("codes %0d..%0d, |code - v| up to %0.4f (under 1 + 120/1024 = %0.4f)",
                     cmin, cmax, dmax, 1.0 + 120.0 / 1024.0));
+`endif
   endtask
 
   // The pairing with an ideal oscillator at exactly N.F x fref: DREF_k = REF_k + 150 ps +
@@ -1539,7 +1565,9 @@ module logic_tb;
   always @(posedge locked) begin
     t_lock_rise = now_s();
     lock_rises++;
+`ifndef GATE_LEVEL
     g_at_lock = u_top.u_ctrl.u_frac.gain_use / 64.0;
+`endif
   end
   always @(negedge locked) if (rst_n === 1'b1) lock_falls++;
 
@@ -1598,16 +1626,26 @@ module logic_tb;
     check(conv && t_conv - t_lock_rise <= 40e-6, {tag, "_gain_converged"},
           $sformatf("g %0.3f against Tvco / step %0.3f (%+0.2f %%, start %0.3f), within %0.0f %% from %0.1f us after lock to the end",
                     g, gt, (g / gt - 1.0) * 100.0, gstart, g_tol * 100.0, (t_conv - t_lock_rise) * 1e6));
+`ifdef GATE_LEVEL
+    not_run({tag, "_gain_at_lock"},
+            "needs u_frac.gain_use inside the RTL's modulator at locked's rise; the routed netlist is flat");
+`else
     check(g_at_lock > 0.0 && $abs(g_at_lock / gt - 1.0) <= 0.02, {tag, "_gain_at_lock"},
           $sformatf("g %0.3f at locked's rise against Tvco / step %0.3f (%+0.2f %%, within 2 %%; the preset released %0.2f us before)",
                     g_at_lock, gt, (g_at_lock / gt - 1.0) * 100.0, (t_lock_rise - t_pre_fall) * 1e6));
+`endif
     check(sp <= 2.0 * dtc_step() + 10e-12, {tag, "_cancelled"},
           $sformatf("FB - DREF within %0.1f ps over the last 50 edges (two steps + 10 ps: %0.1f)",
                     sp * 1e12, (2.0 * dtc_step() + 10e-12) * 1e12));
     $display("INFO %s lock %0.3f us, gain %0.3f (true %0.3f) converged %0.1f us after lock, FB-DREF spread %0.1f ps",
              tag, (t_lock_rise - t_rel) * 1e6, g, gt, (t_conv - t_lock_rise) * 1e6, sp * 1e12);
+`ifdef GATE_LEVEL
+    $display("INFO %s preset released %0.3f us after rst_n (g at locked's rise not probed at gate level)",
+             tag, (t_pre_fall - t_rel) * 1e6);
+`else
     $display("INFO %s preset released %0.3f us after rst_n, g at locked's rise %0.3f (%+0.2f %% of the true %0.3f)",
              tag, (t_pre_fall - t_rel) * 1e6, g_at_lock, (g_at_lock / gt - 1.0) * 100.0, gt);
+`endif
   endtask
 
   // the override: g held at the written value while locked in the fractional mode
@@ -1811,6 +1849,9 @@ module logic_tb;
           $sformatf("%0d assertion failures of the model", u_top.n_errors));
     $display("case_checks %0d", n_checks);
     $display("case_failures %0d", n_fail);
+`ifdef GATE_LEVEL
+    $display("case_not_run %0d", n_not_run);
+`endif
     $display("CASE_DONE");
     $finish;
   end

@@ -12,9 +12,9 @@ a flip-flop's output moves 1 ns after its clock and a gate has no delay; no glit
 A second top module, power_dump, waits for the logic's locked output to rise, lets SETTLE_NS more
 pass, then dumps every net of the netlist's instance (logic_tb.u_top.u_ctrl.u_gl) for WINDOW_NS
 into OUT/pll_ctrl_lock.vcd and ends the run: the VCD holds a locked stretch alone, integer mode,
-clk_ref and fb_clk at 50 MHz. The bench reads three signals inside the RTL's modulator for its
-fractional cases; the wrapper carries a stub of that name with them held at 0 (the cold start reads
-none of them).
+clk_ref and fb_clk at 50 MHz. The bench is compiled with scripts/gatesim.py's BENCH_DEFINES
+(GATE_LEVEL), as make gatesim compiles it: without its probes inside the RTL's modulator, which the
+flat netlist lacks (the cold start's checks need none of them).
 
 Prints vcd = PATH, scope = the instance path for read_vcd, window_ns and lock_ns (when locked rose),
 and exits non-zero when a compile or the run fails or the run never locks.
@@ -34,17 +34,6 @@ SCOPE = "logic_tb/u_top/u_ctrl/u_gl"   # the netlist's instance, as read_vcd's -
 SETTLE_NS = 2000.0                     # after locked rises, before the dump starts
 WINDOW_NS = 10000.0                    # the dumped stretch: 500 reference cycles
 N = 20
-
-# The bench reads three signals inside the RTL's modulator (u_frac) for its fractional cases'
-# checks; the flat netlist has no such instance, so the wrapper gets a stub with those names, held
-# at 0. The cold start that this run takes its VCD from reads none of them.
-FRAC_STUB = """
-// power_frac_stub: written by flow/power_vcd.py. The names the logic bench reads inside the RTL's
-// modulator (u_frac), held at 0: the netlist is flat; the integer cold start does not read them.
-module power_frac_stub;
-  logic [31:0] code_new = 0, v10 = 0, gain_use = 0;
-endmodule
-"""
 
 DUMP = """`timescale 1ns / 1fs
 // power_dump: written by flow/power_vcd.py. Dumps the routed pll_ctrl's nets over a locked
@@ -77,13 +66,6 @@ def main(argv):
     if os.path.exists(vcd):
         os.remove(vcd)
     gl, wrap, _ = gatesim.gate_files(netlist, out)
-    with open(wrap) as f:
-        text = f.read()
-    if text.count("endmodule") != 1:
-        print(f"power_vcd: unexpected wrapper {wrap}", file=sys.stderr)
-        return 1
-    with open(wrap, "w") as f:
-        f.write(text.replace("endmodule", "  power_frac_stub u_frac ();\nendmodule") + FRAC_STUB)
     dump = os.path.join(out, "power_dump.sv")
     with open(dump, "w") as f:
         f.write(DUMP.replace("{settle}", f"{SETTLE_NS:.1f}").replace("{window}", f"{WINDOW_NS:.1f}")
@@ -91,9 +73,9 @@ def main(argv):
     cells = [os.path.join(gatesim.CELLS, "primitives.v"),
              os.path.join(gatesim.CELLS, "sky130_fd_sc_hd.v")]
     sim = os.path.join(out, "logic_tb_power.vvp")
-    cmd = ["iverilog", "-g2012", *gatesim.DEFINES, "-s", "logic_tb", "-s", "power_dump", "-o", sim,
-           *gatesim.model_files(), *cells, gl, wrap, os.path.join(ROOT, "benches", "logic_tb.sv"),
-           dump]
+    cmd = ["iverilog", "-g2012", *gatesim.DEFINES, *gatesim.BENCH_DEFINES, "-s", "logic_tb",
+           "-s", "power_dump", "-o", sim, *gatesim.model_files(), *cells, gl, wrap,
+           os.path.join(ROOT, "benches", "logic_tb.sv"), dump]
     rc, text = gatesim.run(cmd, ROOT)
     if rc != 0:
         print(text)

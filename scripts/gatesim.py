@@ -24,9 +24,17 @@ stops the run). A bit of ecnt whose register synthesis removed (no output depend
 rule's weights of E and |E| are 0) is tied to 0 in the wrapper, and the run prints and records
 which bits those are; a rule that reads E keeps them.
 
-Prints each case's checks and failures, then cases, failures and reset_unknown_outputs, and writes
-OUT/summary.txt. Exits non-zero when a compile or run fails, a case's output can't be parsed, or
-any check fails (a failed case is a miss, and is listed).
+The bench is compiled with GATE_LEVEL defined (BENCH_DEFINES): it then leaves out its probes of
+signals inside the RTL's modulator (u_frac's code_new, v10 and gain_use), which the flat netlist
+lacks, and the checks that need them (frac_pair's requantizer checks, the frac_cold cases'
+gain at lock); each of those prints "NOT_RUN name: reason" instead, and the case "case_not_run K".
+Those checks are neither passed nor failed here: each is listed, with its case and reason, in the
+summary and its count printed as not_run (parse_not_run refuses a case without its count, or
+whose count disagrees with its NOT_RUN lines).
+
+Prints each case's checks and failures, then cases, failures, not_run and reset_unknown_outputs,
+and writes OUT/summary.txt. Exits non-zero when a compile or run fails, a case's output can't be
+parsed, or any check fails (a failed case is a miss, and is listed).
 """
 
 import os
@@ -43,6 +51,8 @@ NETLIST = os.path.join(ROOT, "build", "flow", "results", "sky130hd", "pll_ctrl",
 CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
                      "sky130_fd_sc_hd", "verilog")
 DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
+# the logic bench at gate level: no probe inside the RTL (benches/logic_tb.sv, GATE_LEVEL)
+BENCH_DEFINES = ["-DGATE_LEVEL"]
 
 
 # The bench's own reference for the trim it expects (benches/logic_tb.sv instantiates the rule as
@@ -116,6 +126,19 @@ def gate_files(netlist, out):
     return gl, wrap, tied
 
 
+def parse_not_run(text):
+    """[(check, reason)] of one gate-level logic_tb run's output: its 'NOT_RUN name: reason'
+    lines, which must agree with its one 'case_not_run K' line. Raises ValueError when that line is
+    missing (the bench was not compiled with GATE_LEVEL), garbled or inconsistent."""
+    found = re.findall(r"^NOT_RUN (\S+): (.*?)\s*$", text, flags=re.M)
+    count = logic._int_field(text, "case_not_run")
+    if count != len(found):
+        raise ValueError(f"case_not_run {count} but {len(found)} NOT_RUN lines")
+    if any(not reason for _, reason in found):
+        raise ValueError("a NOT_RUN line without its reason")
+    return found
+
+
 def run(cmd, cwd):
     r = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     return r.returncode, r.stdout
@@ -143,12 +166,14 @@ def main(argv):
     sim = os.path.join(out, "logic_tb_gl.vvp")
     rsim = os.path.join(out, "logic_reset_tb_gl.vvp")
     compiles = [
-        ["iverilog", "-g2012", *DEFINES, "-s", "logic_tb", "-o", sim, *model_files(), *gates,
+        ["iverilog", "-g2012", *DEFINES, *BENCH_DEFINES, "-s", "logic_tb", "-o", sim,
+         *model_files(), *gates,
          os.path.join(ROOT, "benches", "logic_tb.sv")],
         ["iverilog", "-g2012", *DEFINES, "-s", "logic_reset_tb", "-o", rsim, *gates,
          os.path.join(ROOT, "benches", "logic_reset_tb.sv")],
     ]
     lines = [f"netlist: {netlist}", f"cell models: {CELLS} ({' '.join(DEFINES)})",
+             f"bench: benches/logic_tb.sv ({' '.join(BENCH_DEFINES)}: no probe inside the RTL)",
              "ecnt bits tied to 0 (registers removed by synthesis): "
              + (" ".join(str(i) for i in tied) if tied else "none")]
     print(lines[-1])
@@ -164,6 +189,7 @@ def main(argv):
     failures = 0
     cases = 0
     missed = []
+    skipped = []    # (case, check, reason): the checks the bench does not run at gate level
     for name, args in logic.CASES:
         pfile = logic.case_params(name, out)    # the trim cases' corner files, the DTC cases' file
         args = logic.case_args(name, args, out)  # trim_table: its table in out
@@ -178,11 +204,14 @@ def main(argv):
             return 1
         try:
             checks, failed = logic.parse_case(text)
+            not_run = parse_not_run(text)
         except ValueError as e:
             print(f"gatesim: case {name}: {e}", file=sys.stderr)
             return 1
-        lines.append(f"case {name}: {checks} checks, {failed} failed")
+        lines.append(f"case {name}: {checks} checks, {failed} failed"
+                     + (f", {len(not_run)} not run at gate level" if not_run else ""))
         print(lines[-1])
+        skipped += [(name, check, reason) for check, reason in not_run]
         failures += failed
         cases += 1
         if failed:
@@ -200,11 +229,16 @@ def main(argv):
         print(f"gatesim: reset test: {e}", file=sys.stderr)
         return 1
     lines += [line for line in text.splitlines() if line.startswith("reset_case")]
-    lines += [f"cases = {cases}", f"failures = {failures}", f"reset_unknown_outputs = {unknown}",
-              "missed: " + (", ".join(missed) if missed else "none")]
+    lines += [f"not run at gate level: case {c}: {check} ({reason})" for c, check, reason in skipped]
+    tail = [f"cases = {cases}", f"failures = {failures}", f"not_run = {len(skipped)}",
+            f"reset_unknown_outputs = {unknown}",
+            "missed: " + (", ".join(missed) if missed else "none")]
+    lines += tail
     with open(os.path.join(out, "summary.txt"), "w") as f:
         f.write("\n".join(lines) + "\n")
-    for line in lines[-4:]:
+    for c, check, reason in skipped:
+        print(f"not run at gate level: case {c}: {check} ({reason})")
+    for line in tail:
         print(line)
     return 1 if failures or unknown else 0
 

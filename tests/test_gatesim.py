@@ -1,6 +1,7 @@
 """scripts/gatesim.py's wrapper around a routed netlist (a made-up netlist of a few lines)."""
 
 import os
+import re
 import sys
 
 import pytest
@@ -60,3 +61,58 @@ def test_a_missing_register_or_module_stops_it(tmp_path):
     src.write_text(NETLIST.replace("module pll_ctrl ", "module other "))
     with pytest.raises(RuntimeError, match="one 'module pll_ctrl'"):
         gatesim.gate_files(str(src), str(tmp_path))
+
+
+CASE_TAIL = "case_checks 2\ncase_failures 0\n"
+
+
+def test_not_run_checks_are_listed_with_their_reasons():
+    text = ("CHECK PASS pair_lsb_pairing: ok\n"
+            "NOT_RUN pair_lsb_requant_mean: needs u_frac.code_new; the routed netlist is flat\n"
+            "NOT_RUN pair_lsb_requant_range: needs u_frac.v10\n"
+            "CHECK PASS model_assertions: 0\n" + CASE_TAIL + "case_not_run 2\nCASE_DONE\n")
+    assert gatesim.parse_not_run(text) == [
+        ("pair_lsb_requant_mean", "needs u_frac.code_new; the routed netlist is flat"),
+        ("pair_lsb_requant_range", "needs u_frac.v10")]
+    # a case that runs every check at gate level still says so
+    assert gatesim.parse_not_run("CHECK PASS a: ok\n" + CASE_TAIL + "case_not_run 0\nCASE_DONE\n") == []
+
+
+def test_not_run_needs_the_gate_level_count_and_agreement():
+    # no count: the bench was not compiled with GATE_LEVEL, so nothing says what was left out
+    with pytest.raises(ValueError, match="case_not_run"):
+        gatesim.parse_not_run("CHECK PASS a: ok\n" + CASE_TAIL + "CASE_DONE\n")
+    with pytest.raises(ValueError, match="case_not_run 1 but 0"):
+        gatesim.parse_not_run(CASE_TAIL + "case_not_run 1\nCASE_DONE\n")
+    with pytest.raises(ValueError, match="case_not_run 0 but 1"):
+        gatesim.parse_not_run("NOT_RUN x: reason\n" + CASE_TAIL + "case_not_run 0\nCASE_DONE\n")
+    with pytest.raises(ValueError, match="without its reason"):
+        gatesim.parse_not_run("NOT_RUN x: \n" + CASE_TAIL + "case_not_run 1\nCASE_DONE\n")
+
+
+def rtl_probes_outside_rtl_only_code(bench):
+    """Lines of the bench that reach inside the RTL's modulator (a hierarchical reference through
+    an instance's u_frac) outside `ifndef GATE_LEVEL (or the `else of `ifdef GATE_LEVEL)."""
+    stack, bad = [], []
+    for line in bench.splitlines():
+        s = line.strip()
+        m = re.match(r"`(ifdef|ifndef)\s+(\w+)", s)
+        if m:
+            stack.append((m.group(1) == "ifndef", m.group(2)))
+        elif s.startswith("`else"):
+            stack[-1] = (not stack[-1][0], stack[-1][1])
+        elif s.startswith("`endif"):
+            stack.pop()
+        elif re.search(r"\bu_\w+\.(\w+\.)*u_frac\.", s.split("//")[0]) \
+                and (True, "GATE_LEVEL") not in stack:
+            bad.append(line)
+    return bad
+
+
+def test_the_bench_is_compiled_without_rtl_probes_at_gate_level():
+    assert "-DGATE_LEVEL" in gatesim.BENCH_DEFINES
+    bench = open(os.path.join(HERE, "..", "benches", "logic_tb.sv")).read()
+    assert rtl_probes_outside_rtl_only_code(bench) == []
+    # the check sees a probe left unguarded
+    assert rtl_probes_outside_rtl_only_code(
+        bench + "\nmodule x; initial $display(u_top.u_ctrl.u_frac.gain_use); endmodule\n") != []

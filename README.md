@@ -457,11 +457,12 @@ loads).
   in (`NUM_CORES=1 make flow` on abd9127, 2026-12-23, flow/sta.tcl's reports): 6075 cells, 53,848
   um^2 of cells in a 120,448 um^2 core, setup slack 0.485 ns (slow; 2.085 fast), hold slack 0.095 ns
   (fast; 0.346 slow), no route DRC or antenna violation; its power in "What the IP draws". The logic
-  bench's cases on an earlier logic's routed netlist (scripts/gatesim.py, unit delay) gave 0
-  failures and 0 unknown outputs after reset (`docs/flow.md`); on abd9127's netlist
-  `scripts/gatesim.py` does not compile: the logic bench reads three signals inside the RTL's
-  modulator (u_frac's code_new, v10 and gain_use), which the flat netlist lacks. Picture of an
-  earlier build: `docs/plots/pll_ctrl_routed.png`.
+  bench's cases on abd9127's routed netlist (`make gatesim`: scripts/gatesim.py, unit delay, the
+  bench compiled with GATE_LEVEL) gave 35 cases, 0 failures and 0 unknown outputs after reset;
+  452 checks ran, and 10 were not run at gate level, each printed with its reason: the requantizer
+  checks of frac_pair's three words and the gain at lock of four fractional cases read signals
+  inside the RTL's modulator (u_frac's code_new, v10 and gain_use), which the flat netlist lacks
+  (`docs/flow.md`). Picture of an earlier build: `docs/plots/pll_ctrl_routed.png`.
 
 ## Where things are
 

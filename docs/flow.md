@@ -136,6 +136,27 @@ bits** (258 CPU-seconds); the logic bench in RTL with the changed check (`signof
 signoff/metxpll.toml logic`): 20 cases, 0 failures; the planted logic fault
 (tests/faults/logic_search_compare.patch) on a copy with the changed check: 78 failures.
 
+What gatesim runs at gate level and what it does not: every case of the logic bench and the reset
+test, each check as in RTL, except the few that read signals inside the RTL's modulator, which the
+flat netlist has neither as an instance nor as nets. scripts/gatesim.py compiles the bench with
+GATE_LEVEL defined (BENCH_DEFINES; flow/power_vcd.py too), which leaves out those probes (u_frac's
+code_new and v10, the requantizer's code and its v, and gain_use, the DTC gain in use) and the
+checks that need them: frac_pair's `<tag>_requant_mean` and `<tag>_requant_range` (three tags) and
+`<tag>_gain_at_lock` of frac_cold, frac_cal_low, frac_cal_high and frac_cal_lsb. Each prints
+`NOT_RUN name: reason` in its place, and the summary lists it, with its case and reason, and counts
+it as not_run: neither passed nor failed. Every other check of those cases runs (frac_pair's
+pairing of FB with DREF, the frac_cold cases' lock, band, moduli, gain read back through the
+registers and cancellation). In RTL (`signoff sim`, no GATE_LEVEL) the bench is unchanged.
+
+On the present logic and bench (2026-12-23): `make gatesim` on the routed netlist of the
+`NUM_CORES=1 make flow` run in build/flow (abd9127's logic, 6075 cells): **35 cases, failures 0,
+not_run 10, reset test 0 unknown output bits** (452 checks run and 10 not run of the RTL bench's
+462; 560 CPU-seconds). The logic bench in RTL (`signoff sim signoff/metxpll.toml logic --corner
+tt`) on a clean clone before the change and on one with it: failures 0, cases 35,
+reset_unknown_outputs 0 both times, every case's log the same but for the line number of
+`$finish`. `make logic-power` with the define in place of its former stub (three signals of that
+name held at 0): the same VCD (but its date) and 2.834 mW.
+
 ## What was not run
 
 - This configuration is of kind models: the sign-off does not extract, time, DRC or LVS the logic
@@ -145,6 +166,9 @@ signoff/metxpll.toml logic`): 20 cases, 0 failures; the planted logic fault
   not run.
 - No timing at the typical corner, and none at the other kit corners between these two.
 - Gate-level simulation is functional with unit delay; the timing is OpenSTA's.
+- At gate level, the logic bench's checks that read signals inside the RTL's modulator (10 of
+  its 462: frac_pair's requantizer checks, the frac_cold cases' gain at lock) are not run: the
+  netlist is flat (Gate-level simulation, above).
 
 ## With the nearest-band step and the divider hold (the present logic)
 
