@@ -6,6 +6,7 @@ model/pll_cp_model.sv
 model/pll_lpf_model.sv
 model/pll_vco_model.sv
 model/pll_divhold_model.sv
+model/pll_pden_model.sv
 model/pll_dtc_model.sv
 model/pll_div_model.sv
 model/pll_outbuf_model.sv

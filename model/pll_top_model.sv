@@ -113,23 +113,20 @@ module pll_top_model (
 
   pll_dtc_model u_dtc (.ref_clk(ref_clk), .code(dtc), .en(en), .fb(fb), .dref(dref), .early(early));
 
-  // The detector's enable, retimed to DREF as pll_pden does it: a flip-flop q, reset while
-  // div_hold is high, set on DREF's falling edge, and pd_en_dref = pd_en AND q (pll_divhold's pd_en:
-  // en and not its stop flag). So after the hold's release the detector waits for the first DREF
+  // The detector's enable, retimed to DREF as pll_pden does it (pll_pden_model): a flip-flop,
+  // reset while div_hold is high, set on DREF's falling edge, ANDed with pll_divhold's pd_en (en
+  // and not its stop flag). So after the hold's release the detector waits for the first DREF
   // fall after div_hold's fall: the release edge, which reaches the detector t0 + code x step after
   // REF through the DTC, after div_hold's fall, is seen with the detector held and not paired, and
   // the first FB edge after the release (M oscillator periods after it) pairs with the next DREF
   // rise, half a reference period after that fall. A detector released by div_hold's fall alone
   // would pair the release edge with the first FB edge, a phase error of nearly a whole period
-  // (design note on the divider hold and the DTC on the reference path). q starts low (the
-  // operating point's choice in the cell; with div_hold low from the start q rises on DREF's first
-  // fall, as pll_pden's header has it for a bench with no logic).
-  logic pd_en_dref, pden_q = 1'b0;
-  always @(negedge dref or posedge div_hold) begin
-    if (div_hold === 1'b1) pden_q <= 1'b0;
-    else pden_q <= 1'b1;
-  end
-  assign pd_en_dref = (pd_en === 1'b1) && pden_q;
+  // (design note on the divider hold and the DTC on the reference path). The flop starts low (the
+  // operating point's choice in the cell; with div_hold low from the start it rises on DREF's
+  // first fall, as pll_pden's header has it for a bench with no logic).
+  logic pd_en_dref, pden_q;
+  pll_pden_model #(.Q_INIT(1'b0)) u_pden (.den(pd_en), .dref(dref), .hold(div_hold),
+                                          .pden(pd_en_dref), .q(pden_q));
 
   pll_pfd_model u_pfd (.ref_clk(dref), .fb(fb), .en(pd_en_dref), .pd_d(pd_d), .pd_seq(pd_seq));
 

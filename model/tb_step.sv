@@ -2,7 +2,7 @@
 // tb_step: the reference phase-step run of the analog block models (no logic).
 //
 // The loop of pll_pfd_model, pll_cp_model, pll_lpf_model (PRE low), pll_vco_model,
-// pll_divhold_model and pll_div_model, with EN high, band, N and the trim fixed, starts at time 0 with VCTRL = v2 and
+// pll_divhold_model, pll_pden_model (the detector's enable) and pll_div_model, with EN high, band, N and the trim fixed, starts at time 0 with VCTRL = v2 and
 // C1's voltage v1 (VCTRL - NZ: v1 = v2 is NZ at 0 V, at rest), the
 // oscillator already running with its phase set so that the first FB edge falls at tfb0, and the
 // periodic reference's first edge at tref0 (so the phase step is tfb0 - tref0).
@@ -19,9 +19,12 @@
 //   +trel, PRE stays low and the trim is +trim throughout.
 //   +thold=T (s, optional, with +trel, 0 < T < trel): the release through the divider hold, as
 //   the logic's (pll_ctrl_seq, state HOLD): HOLD (pll_divhold_model, between the oscillator and
-//   the divider) rises at T, so that the divider stops just after its next FB rising edge and the
-//   detector is held reset from there, and falls at trel with PRE, when the divider restarts with
-//   the oscillator's next rising edge and the detector runs again. The logic's HOLD falls just
+//   the divider) rises at T, so that the divider stops just after its next FB rising edge, and
+//   the detector is held reset from T (pll_pden_model: a pending pulse pair is dropped there), and
+//   falls at trel with PRE, when the divider restarts with the oscillator's next rising edge
+//   (restart_setup) and the detector runs again from the first fall of its reference (REF, or
+//   DREF with +dtc=1) after trel, as pll_pden in pll_core: so the release edge, which reaches the
+//   detector after HOLD's fall through the DTC, is not paired. The logic's HOLD falls just
 //   after a reference edge (a register's output): give trel a little after the edge (the loop
 //   bench's release, benches/loop.py, lies 150 ps after it, and its model run from the preset
 //   gives +thold and +trel), not on it. Without +thold, HOLD stays low throughout: the release is
@@ -43,7 +46,7 @@ module tb_step;
   import pll_traj::*;
   logic       ref_clk = 1'b0, en = 1'b0, pre = 1'b0, hold = 1'b0, fb, vco_out, div_ck, pd_en;
   logic       div_stop;
-  logic       dref, early, pd_ref;
+  logic       dref, early, pd_ref, pden, pden_q;
   int         use_dtc = 0;
   logic [4:0] band_l;
   logic [4:0] p_l;     // the modulus M = N
@@ -63,7 +66,12 @@ module tb_step;
   pll_dtc_model u_dtc (.ref_clk(ref_clk), .code(7'd0), .en(1'b1), .fb(fb), .dref(dref),
                        .early(early));
   assign pd_ref = (use_dtc != 0) ? dref : ref_clk;
-  pll_pfd_model u_pfd (.ref_clk(pd_ref), .fb(fb), .en(pd_en), .pd_d(pd_d), .pd_seq(pd_seq));
+  // the detector's enable through pll_pden's model, as in pll_core (pll_divhold's DEN, retimed to
+  // the detector's reference): running from time 0 (q high), reset by HOLD's rise and enabled
+  // again on the reference's first fall after HOLD's fall
+  pll_pden_model #(.Q_INIT(1'b1)) u_pden (.den(pd_en), .dref(pd_ref), .hold(hold), .pden(pden),
+                                          .q(pden_q));
+  pll_pfd_model u_pfd (.ref_clk(pd_ref), .fb(fb), .en(pden), .pd_d(pd_d), .pd_seq(pd_seq));
   pll_cp_model u_cp (
       .pd_d(pd_d), .pd_seq(pd_seq), .vc_ta(vc_ta), .vc_c0(vc_c0), .vc_c1(vc_c1), .vc_l1(vc_l1),
       .vc_c2(vc_c2), .vc_l2(vc_l2), .vc_c3(vc_c3), .vc_l3(vc_l3), .q(q), .q_seq(q_seq)

@@ -46,14 +46,16 @@ def _read_params(path):
 
 
 def _reference_fb_edges(band, n, trim, v2, v1, tref0, tfb0, cycles, trel=None, params=PARAMS,
-                        thold=None):
+                        thold=None, dref=0.0, enable_at_release=False):
     """FB edge times of the loop, integrated here. With trel: PRE high (VCTRL tied to vpre through
     r_pre) and the filter at trim code 0 until trel, then PRE low and the filter at trim. With
     thold too (thold < trel): the divider hold, HOLD high from thold to trel: the divider stops
-    at its first FB edge after thold (the detector sees that edge, then is held reset), and at
-    trel it restarts with the oscillator's first rising edge restart_setup or more after trel (the
-    whole cycle of phase after trel + restart_setup), its N-th edge giving the next FB edge
-    div_delay later, and the detector runs again."""
+    at its first FB edge after thold, and at trel it restarts with the oscillator's first rising
+    edge restart_setup or more after trel (the whole cycle of phase after trel + restart_setup),
+    its N-th edge giving the next FB edge div_delay later. The detector (pll_pden's enable) is
+    held reset from thold, its pending state dropped, and runs again from the first fall of its
+    reference after trel (or at trel itself with enable_at_release: a detector released by HOLD's
+    fall alone). dref: the detector's reference is REF delayed by this much (the DTC at code 0)."""
     p, vco, cpq = _read_params(params)
     vdd = p["vdd"]
     r_run, c1_run, c2_run = p[f"lpf_rc{trim}"]
@@ -104,6 +106,14 @@ def _reference_fb_edges(band, n, trim, v2, v1, tref0, tfb0, cycles, trel=None, p
         raise AssertionError("no oscillator edge within 1 us")
 
     period = 1 / p["fref"]
+    # the detector is held from thold to t_on: the first fall of its reference after trel
+    t_on = None
+    if thold is not None:
+        t_on = trel if enable_at_release else \
+            tref0 + dref + period / 2 + period * np.ceil((trel - tref0 - dref - period / 2) / period)
+
+    def detector_on(t):
+        return t_on is None or not thold <= t < t_on
     s = advance(0.0, tfb0 - p["div_delay"], np.array([v2, v1, 0.0]))
     state, t = np.array([v2, v1, n - s[2]]), 0.0
     target, fb_due, ref_k = n, None, 0
@@ -113,7 +123,9 @@ def _reference_fb_edges(band, n, trim, v2, v1, tref0, tfb0, cycles, trel=None, p
     edges = []
     t_end = tref0 + (cycles - 0.5) * period
     while True:
-        cand = [(tref0 + ref_k * period, "ref")]
+        cand = [(tref0 + ref_k * period + dref, "ref")]
+        if thold is not None and t < thold:
+            cand.append((thold, "hold"))
         if stopped:
             cand.append((t_sw, "restart"))
         else:
@@ -124,7 +136,9 @@ def _reference_fb_edges(band, n, trim, v2, v1, tref0, tfb0, cycles, trel=None, p
         if tn > t_end:
             return np.array(edges)
         state, t = advance(t, tn, state), tn
-        if kind == "cross":
+        if kind == "hold":
+            up = dn = False                    # HOLD's rise resets the detector (pll_pden)
+        elif kind == "cross":
             fb_due, state[2], target = t + p["div_delay"], target, target + n
         elif kind == "restart":
             stopped, held = False, False
@@ -135,7 +149,9 @@ def _reference_fb_edges(band, n, trim, v2, v1, tref0, tfb0, cycles, trel=None, p
             fb_due = None
             edges.append(t)
             c2 = filt(t)[2]
-            if up:
+            if not detector_on(t):
+                pass
+            elif up:
                 state[0] += charge(t - t_up, state[0]) / c2
                 up = False
             elif not dn:
@@ -145,7 +161,7 @@ def _reference_fb_edges(band, n, trim, v2, v1, tref0, tfb0, cycles, trel=None, p
         else:
             ref_k += 1
             c2 = filt(t)[2]
-            if stopped:
+            if stopped or not detector_on(t):
                 pass
             elif dn:
                 state[0] += charge(t_dn - t, state[0]) / c2
@@ -407,6 +423,39 @@ def test_vco_phase_over_tuning_points(tmp_path):
         want = sum(quad(lambda t: np.interp(v(t), vc, f), a, b, epsabs=0, epsrel=1e-13)[0]
                    for a, b in zip(edges[:-1], edges[1:]))
         assert got[k] == pytest.approx(want, rel=1e-12), k
+
+
+def test_release_through_the_hold_and_the_dtc_skips_the_release_edge(tmp_path):
+    """+thold with +dtc=1: HOLD falls 150 ps after the release's reference edge, whose DREF comes
+    1 ns after it, after HOLD's fall. The detector's enable (pll_pden_model) is reset by HOLD's
+    rise and set again on DREF's first fall after HOLD's fall, so that DREF edge is not paired and
+    the first FB edge after the release pairs with the next one: the FB edges match the
+    integration here with that enable, and not one whose detector runs again at HOLD's fall (which
+    pairs the release edge's DREF with the first FB edge, a lag of nearly a period)."""
+    sim = _compile(tmp_path, "tb_step", ["model/tb_step.sv"])
+    d0 = 1.0e-9
+    params = tmp_path / "params.txt"
+    params.write_text("".join("tau_vpre 0\n" if line.startswith("tau_vpre ") else
+                              f"dtc_delay 0 {d0:.6e}\n" if line.startswith("dtc_delay 0 ") else line
+                              for line in open(PARAMS).read().splitlines(keepends=True)))
+    vpre = _read_params(PARAMS)[0]["vpre"]
+    trel, thold = 61.15e-9, 21.15e-9
+    out, fbs = tmp_path / "acq.txt", tmp_path / "fb.txt"
+    r = subprocess.run(["vvp", "-n", sim, "+params=" + str(params), "+out=" + str(out), "+band=11",
+                        "+n=20", "+trim=6", f"+v2={vpre:.6f}", f"+v1={vpre:.6f}", "+tref0=1e-9",
+                        "+tfb0=1.5e-9", "+cycles=12", f"+trel={trel:.6e}", f"+thold={thold:.6e}",
+                        "+dtc=1", "+fbs=" + str(fbs)], cwd=tmp_path, capture_output=True, text=True)
+    assert r.returncode == 0 and "MODEL_DONE" in r.stdout, r.stdout
+    t_fb = np.array([float(x) for x in fbs.read_text().split()])
+    kw = dict(trel=trel, params=str(params), thold=thold, dref=d0)
+    ref = _reference_fb_edges(11, 20, 6, round(vpre, 6), round(vpre, 6), 1e-9, 1.5e-9, 12, **kw)
+    m = min(len(ref), len(t_fb))
+    assert m >= 10 and abs(len(ref) - len(t_fb)) <= 1
+    assert np.max(np.abs(t_fb[:m] - ref[:m])) < 1e-13
+    early = _reference_fb_edges(11, 20, 6, round(vpre, 6), round(vpre, 6), 1e-9, 1.5e-9, 12,
+                                enable_at_release=True, **kw)
+    k = min(m, len(early))
+    assert np.max(np.abs(t_fb[:k] - early[:k])) > 1e-10
 
 
 def test_hold_restart_waits_out_the_setup_window(tmp_path):
