@@ -87,10 +87,15 @@ core's detector sees DREF):
            pll_divhold_model stops the model's divider after its first FB edge while HOLD is
            high and restarts it with the first rising oscillator edge at least restart_setup
            after HOLD falls with PRE and the trim: the hold cell's setup window, measured in
-           the run's band at VPRE by blocks.restart_setup, printed as restart_setup_ps), from the run's start (T_START, before any edge: VCTRL and C1's voltage
-           at VPRE, the model's detector at rest), the oscillator's phase set by the transistor
-           run's first FB edge (release_model_start), HOLD's and the release's times and the
-           reference edges the transistor run's, through edge 125 after the release
+           the run's band at VPRE by blocks.restart_setup, printed as restart_setup_ps; the
+           detector's enable through pll_pden_model, as pll_pden in the core: held reset from
+           HOLD's rise and enabled again on DREF's first fall after HOLD's fall, so that the
+           release edge's DREF, which comes after HOLD's fall, is not paired: design note on
+           the model's slip at the release), from the run's start (T_START, before any edge:
+           VCTRL and C1's voltage at VPRE, the model's detector at rest), the oscillator's phase
+           set by the transistor run's first FB edge (release_model_start), HOLD's and the
+           release's times and the reference edges the transistor run's, through edge 125
+           after the release
   step     from T_LEAD = 1 ns before the step's first reference edge (126; the detector rests
            there, the pair of edge 125 long reset): VCTRL and C1's voltage there, the FB edge that
            pairs with edge 126, the same 50 reference edges

@@ -37,7 +37,9 @@
 //           held reset until HOLD falls. HOLD falls on a reference edge (pll_ctrl's registered
 //           div_hold), after the detector has seen that edge with pd_en low: the release edge is
 //           not paired, and the first pairing is that of the first FB edge after the release
-//           with the reference edge next to it.
+//           with the reference edge next to it. Through pll_dtc the release edge reaches the
+//           detector (DREF) after HOLD's fall: pll_pden_model, between pd_en and the detector as
+//           pll_pden in pll_core, holds it until DREF's first fall after HOLD's fall.
 // Ports: ckin (oscillator OUT), fb (pll_div_model's FB), hold (pll_ctrl's div_hold), en;
 //   ckout (to pll_div_model's ckin), pd_en (to pll_pfd_model's en), stop (the flag, for benches).
 module pll_divhold_model (
