@@ -44,3 +44,9 @@ that followed HOLD's fall at 40.3 ns; the DREF rise at 41 ns passed with the det
 model's retiming (above) enables the detector just after the release edge's DREF instead of at
 DREF's fall: both leave that edge unseen and enable the detector some 9 ns or more before the
 first FB edge, so the pairing is the same.
+
+## The loop bench's release model
+pll_top_model's retiming now follows pll_pden (the flop set on DREF's fall), in a module of its own,
+pll_pden_model. tb_step, which the loop bench's release model runs, had kept pll_divhold's enable
+alone and slipped a cycle at the release; it now takes pll_pden_model too (design note "The release
+model slipped a cycle: its detector saw the release edge's DREF").
