@@ -458,3 +458,25 @@ def test_dtc_delay_from_the_waves():
     # DREF before REF (a swapped pair) is no delay: the next DREF edge is a period away
     with pytest.raises(ValueError):
         loop.dtc_delay(t, wave(edges - 765e-12), vdd, edges)
+
+
+# ------------------------------------------------------------------ the divider's register at the start
+
+def test_register_ic_puts_the_word():
+    """The deck's .ic puts pll_div's P register at the word of N (q4..q0 = P4..P0, rs the
+    complement), on the cell's own netlist, for every integer N."""
+    for n in range(16, 23):
+        terms = dict(t.split("=") for t in loop.register_ic(n, 1.8))
+        bits = [(n >> b) & 1 for b in (4, 3, 2, 1, 0)]
+        for i, bit in zip((4, 3, 2, 1, 0), bits):
+            assert float(terms[f"v(xcore.xdiv.q{i})"]) == pytest.approx(1.8 * bit)
+            assert float(terms[f"v(xcore.xdiv.rs{i})"]) == pytest.approx(1.8 * (1 - bit))
+
+
+def test_register_ic_refuses_a_renamed_register():
+    """A netlist without the slave latch's inverter rs4 -> q4 is refused, not initialised by name."""
+    text = (loop.spicerun.ROOT / "analog" / "pll_div.spice").read_text()
+    renamed = text.replace(" q4 rs4 ", " q4x rs4 ")
+    assert renamed != text
+    with pytest.raises(spicerun.BenchError):
+        loop.register_ic(16, 1.8, renamed)
