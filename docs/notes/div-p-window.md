@@ -60,3 +60,6 @@ at the five corners (`signoff sim signoff/metxpll.toml divhold --corner tt,ss,ff
 3`, schematic) then counted every release right: count_error_edges 0, held_edges 0, ckout_runts 0 at
 each corner (ss: edges_to_fb 16 / 20 / 22 / 22 for N = 16 / 20 / 22 and band 0, and every step of
 its sweep).
+
+The loop bench's deck, which starts from an operating point with EN already high, bypassed this
+opening and met the same short count at ss_rc_low: div-restart-short-ss-rc-low.md.
