@@ -15,12 +15,14 @@ three-stage ring whose pull-downs a fixed resistor and two control nfets set (no
 SystemVerilog controller, clocked at the reference, runs the start-up, the band search, the
 loop-gain trim and lock detection.
 
-Every figure below but the extraction factor's comes from .ci/run on a clean clone of 960da94 (2026-12-22, 11:09 to 12:13 UTC): `signoff run
-signoff/metxpll.toml` (verdict `FAIL`), `signoff run signoff/pll_pfdcp.toml` (verdict
+Every figure below but the extraction factor's and the logic's power and present size comes from
+`.ci/run` on a clean clone of 34b8de6 (2026-12-23, 09:16 to 10:01 UTC, CI=true, an empty HOME): `signoff run
+signoff/metxpll.toml` (verdict `OPEN`), `signoff run signoff/pll_pfdcp.toml` (verdict
 `PASS`) and `signoff run signoff/pll_vco.toml` (verdict `PASS`), each
 bench at every corner of the sign-off (listed under the operating conditions); the extraction
-factor's section names its own runs. Only `SIGNOFF PASS` is signed off; `OPEN` means that
-everything that failed stands in `signoff/pending` (listed at the end). The IP has two drawn
+factor's section and the logic's paragraphs under power and area name their own runs. Only
+`SIGNOFF PASS` is signed off; `OPEN` means that everything that failed stands in
+`signoff/pending` (listed at the end). The IP has two drawn
 blocks, pll_pfdcp (the phase detector and pump) and pll_vco (the oscillator), each extracted in
 every bench that lists it. What each figure is made from is given with it: **schematic**
 (hand-written SPICE of kit devices, with junction areas and estimated wire loads), **extracted
@@ -32,17 +34,16 @@ jitter figures are estimates, not noise simulations.
 ## Block diagram
 
 ```
- REF ──►┌──────────────────┐ VCTRL ┌───────────────┐ OUT ┌──────────┐ OUTP/OUTN
-        │pll_pfdcp (drawn) ├──┬───►│pll_vco (drawn)├──┬─►│pll_outbuf├──► serializer (40 fF each)
-   ┌───►│detector, Cp + 4sw│  │    │ring + 5b band │  │  └──────────┘
-   │    └──────────────────┘  │    └───────────────┘  │
-   │                       pll_lpf                    │
-   │ FB                                               │
-   └──────────── pll_div (4 x pll_div23, N = 16 + P) ◄┘
-        pll_bias feeds the buffer's tail and the preset;  pll_ctrl (logic) sets B, P, EN, PRE, TN, HOLD, PSTEP
+ REF ──►┌───────┐ DREF ┌──────────────────┐ VCTRL ┌───────────────┐ OUT ┌──────────┐ OUTP/OUTN
+ D6..0─►│pll_dtc├─────►│pll_pfdcp (drawn) ├──┬───►│pll_vco (drawn)├──┬─►│pll_outbuf├──► serializer
+ EARLY◄─┤7b DTC ├─┐ ┌─►│detector, Cp + 4sw│  │    │ring + 5b band │  │  └──────────┘  (40 fF each)
+        └───────┘ │ │  └──────────────────┘  │    └───────────────┘  │
+                  FB│                     pll_lpf                    │
+                  └─┴──────────── pll_div (4 x pll_div23, N = 16 + P) ◄┘
+        pll_bias feeds the buffer's tail and the preset;  pll_ctrl (logic) sets B, P, EN, PRE, TN, HOLD, PSTEP, D
 ```
 
-`analog/pll_core.spice` wires the analog blocks; pll_ctrl (`logic/`) drives its digital inputs.
+`analog/pll_core.spice` wires the analog blocks; pll_ctrl (`logic/`) drives its digital inputs. Between pll_divhold's detector enable and pll_pfdcp's EN sits pll_pden (kit standard cells): after the release it lets the enable through only from the delayed reference's next falling edge, so that the release's reference edge, which reaches the detector through pll_dtc after HOLD falls, is seen with the detector held.
 
 ## Pins
 
@@ -50,15 +51,19 @@ pll_core (analog, `analog/pll_core.spice`):
 
 | Pin | Direction | What it is |
 |---|---|---|
-| REF | in | 50 MHz reference, full swing (the benches drive it through 1 kohm with 150 ps edges) |
+| REF | in | 50 MHz reference, full swing (the benches drive it through 1 kohm with 150 ps edges), into pll_dtc |
 | EN | in | enable, active high: low holds the detector reset, both plates of Cp at the rails, the ring stopped, the bias and the buffer off |
 | PRE | in | preset, active high: ties VCTRL to VPRE (about VDD / 2) through the filter's preset switch |
 | B4..B0 | in | oscillator band code, full swing; code 0 is the fastest band |
 | TN2..TN0 | in | loop-gain trim of pll_lpf, full swing: the complement of the trim code 0..7 (pll_ctrl's trim_n); a higher code is a larger filter R, more loop gain |
-| P3..P0 | in | divider setting, N = 16 + 8 P3 + 4 P2 + 2 P1 + P0 (0 to 6 used: N = 16 to 22) |
+| P4..P0 | in | divider setting, the modulus itself: M = 16 P4 + 8 P3 + 4 P2 + 2 P1 + P0, 8 to 31 (P4 = 0: three cells, M = 8 to 15 with P3 = 1; integer N = 16 to 22: P4 = 1); taken by the divider's register about one oscillator period before each FB rising edge, so a word changed after an FB rising edge (fb_clk's register, 0.3 to 1 ns) sets the cycle that the next FB rising edge begins; while HOLD is high the register passes P, and the cycle after the release takes the word at HOLD's fall |
+| D6..D0 | in | the DTC code of pll_dtc on the reference path (pll_ctrl's dtc; D6 the most significant, code 0 the least delay): 0 in integer mode; in the fractional-N mode round(g (e + 1)) for the feedback edge the next reference edge meets; it changes on the reference's falling edges |
 | HOLD | in | the release in phase, full swing (from pll_ctrl's div_hold: high for two reference cycles before the release, falling on the release edge with PRE): high stops the divider's clock just after an FB rising edge and holds the detector reset; when it falls the clock restarts with the oscillator's next whole pulse, so the first FB edge after the release comes N oscillator periods later (pll_divhold, in pll_div's clock path) |
 | PSTEP | in | preset step, full swing (from pll_ctrl's pstep): high, with EN high, lowers VPRE from about VDD / 2 to about VDD / 3 (VPRE_LO, 0.27 to 0.32 V below VPRE at the five corners) for the logic's count at VPRE_LO under the preset; low leaves VPRE as it was (pll_bias) |
+| D6..D0 | in | the DTC's code, full swing (from pll_ctrl's dtc[6:0], D6 the most significant): pll_dtc delays the reference by t0 + code x step before the detector; it changes only on the reference's falling edge; 0 (the least delay, a constant delay of the reference) in integer mode |
+| EARLY | out | the DTC's sampler, full swing, to pll_ctrl's early: FB sampled on the delayed reference's rising edge by a kit flip-flop (1: FB rose before it), for the logic's DTC gain calibration |
 | FB | out | the divided clock, full swing, to pll_ctrl's fb_clk |
+| EARLY | out | pll_dtc's sampler, full swing, to pll_ctrl's early: FB sampled on the delayed reference's rising edge (1: FB rose before it) |
 | OUTP, OUTN | out | the differential output into the serializer (40 fF to VSS each in every bench) |
 | VDD, VSS | supply | 1.8 V +- 5 %, ground |
 
@@ -69,9 +74,12 @@ pll_ctrl (logic, `logic/pll_ctrl.sv`, sky130_fd_sc_hd):
 | clk_ref | in | the 50 MHz reference, the clock of all but the feedback counter's first stage |
 | rst_n | in | asynchronous active-low reset; every register and output has its value in reset |
 | fb_clk | in | FB from pll_core, asynchronous until lock (its own clock domain, Gray-coded counter, two-flop synchroniser) |
-| cfg_addr[2:0], cfg_wdata[7:0], cfg_we | in | register port, clk_ref domain |
+| cfg_addr[3:0], cfg_wdata[7:0], cfg_we | in | register port, clk_ref domain (16 addresses) |
 | cfg_rdata[7:0] | out | register read, one clk_ref edge after the address |
-| band[4:0], p[3:0], en, pre | out | to pll_core's B4..B0, P3..P0, EN, PRE |
+| early | in | from pll_core's EARLY (pll_dtc's sampler), sampled on clk_ref's falling edge, for the DTC gain calibration |
+| band[4:0], en, pre | out | to pll_core's B4..B0, EN, PRE |
+| p[4:0] | out | to pll_core's P4..P0: the divider's modulus M, from the modulator's register on fb_clk's rising edge (16 + the N register's p in integer mode) |
+| dtc[6:0] | out | to pll_core's D6..D0: the DTC code, from a register on clk_ref's falling edge (0 in integer mode) |
 | div_hold | out | to pll_core's HOLD: high for two reference cycles before each release from the preset |
 | pstep | out | to pll_core's PSTEP: high for the gain step's count at VPRE_LO (24 + 128 reference cycles after the search, or after the bias wait in track and hold band) |
 | trim_n[2:0] | out | to pll_core's TN2..TN0: the complement of the loop-gain trim code (the rule's, or the override) |
@@ -87,7 +95,7 @@ pll_ctrl (logic, `logic/pll_ctrl.sv`, sky130_fd_sc_hd):
 | N | 16 to 22 (output 800 to 1100 MHz) |
 | output load | the serializer, 40 fF on each of OUTP and OUTN |
 
-Corners of the sign-off (the locked limits' list): tt (tt devices, 1.8 V, 25 C); ss (ss devices, high resistance and capacitance, 1.71 V, 85 C); ff (ff devices, low resistance and capacitance, 1.89 V, -40 C); ss_cold (ss devices, high resistance and capacitance, 1.71 V, -40 C); ff_hot (ff devices, low resistance and capacitance, 1.89 V, 85 C). The pfdcp bench also runs each
+Corners of the sign-off (the locked limits' list): tt (tt devices, 1.8 V, 25 C); ss_rc_low (ss devices, low resistance and capacitance, 1.71 V, 85 C); ff_rc_high (ff devices, high resistance and capacitance, 1.89 V, -40 C); ss_cold (ss devices, high resistance and capacitance, 1.71 V, -40 C); ff_hot (ff devices, low resistance and capacitance, 1.89 V, 85 C). The pfdcp bench also runs each
 corner at both temperature ends; its mismatch run is 30 fixed-seed samples at tt.
 
 ## Every row of the specification, at each corner
@@ -99,47 +107,46 @@ the corner (or the samples) where that worst figure lies. A row judged at tt onl
 bench's figure at the other corners, marked "not judged", where the bench runs there.
 The hardest corner of each of the model bench's figures:
 
-- cold start to lock: ss, at N = 22 (18.43 us; 5.18 us from the preset's release to lock)
-- cold start to lock: ss_cold, at N = 22 (18.43 us; 5.18 us from the preset's release to lock)
-- loop crossover, lowest: ss_cold (1.181 MHz)
-- loop crossover, highest: ss_cold (3.59 MHz)
-- phase margin, least: ff_hot (47.45 deg)
-- jitter (an estimate), largest: ss (5.134 ps)
-- oscillator gain Kvco / f at a lock point, least: ff_hot (14.9 %/V)
+- cold start to lock: ss_cold, at N = 21 (18.43 us; 5.18 us from the preset's release to lock)
+- loop crossover, lowest: ss_rc_low (0.7364 MHz)
+- loop crossover, highest: ff_rc_high (6.368 MHz)
+- phase margin, least: ss_rc_low (32.22 deg)
+- jitter (an estimate), largest: ss_rc_low (7.153 ps)
+- oscillator gain Kvco / f at a lock point, least: ss_rc_low (11 %/V)
 
-| Row | Limit | tt | ss | ff | ss_cold | ff_hot | Mismatch (30 samples) | Least margin | Hardest | Status | From |
+| Row | Limit | tt | ss_rc_low | ff_rc_high | ss_cold | ff_hot | Mismatch (30 samples) | Least margin | Hardest | Status | From |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| **lock_typical**: Reaches and holds lock from its preset: 1 when the whole loop, released from its preset control voltage in the band that the logic's search finds, at the corner's N whose preset leaves the largest frequency error, holds the reference-to-feedback phase error within a 20 ps band over reference cycles 75 to 125 after the release (loop run, transistors) | at least 1 | 1 | 1 (not judged) | 1 (not judged) | 1 (not judged) | 1 (not judged) | no mismatch run | +0 | tt | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
-| **lock_corners**: Reaches and holds lock from its preset at every corner: 1 when the whole loop, released from its preset control voltage in the band that the logic's search finds, at the corner's N whose preset leaves the largest frequency error, holds the reference-to-feedback phase error within a 20 ps band over reference cycles 75 to 125 after the release (loop run, transistors) | at least 1 | 1 | 1 | 1 | 1 | 1 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
-| **reference_spur**: Reference spur at 50 MHz offset, in lock, over reference cycles 75 to 125 after the release from the preset (loop run, transistors) | at most -33 dBc | -67.82 | -66.07 | -65.18 | -69.02 | -66.72 | no mismatch run | +32.18 dBc (+97.5 %) | ff | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
-| **duty_cycle**: Output duty cycle at the buffer's differential output, in lock, into the serializer load, over reference cycles 75 to 125 after the release from the preset (loop run, transistors) | 45 to 55 % | 49.47 | 49.5 | 49.46 | 50.18 | 49.38 | no mismatch run | +4.38 % | ff_hot | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
-| **power**: Supply power in lock, output buffer included (loop run, transistors) | at most 9 mW | 1.781 | 1.403 (not judged) | 2.339 (not judged) | 1.354 (not judged) | 2.368 (not judged) | no mismatch run | +7.219 mW (+80.2 %) | tt | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
-| **power_stretch**: Stretch: supply power in lock, output buffer included (loop run, transistors) | at most 6 mW | 1.781 | 1.403 (not judged) | 2.339 (not judged) | 1.354 (not judged) | 2.368 (not judged) | no mismatch run | +4.219 mW (+70.3 %) | tt | met (stretch) | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
-| **model_agreement**: Largest difference between the model's and the transistors' phase-error responses to the same reference phase step, % of the step (loop run against the model, same corner) | at most 20 % | 1.51 | 1.56 | 2.44 | 1.88 | 2.78 | no mismatch run | +17.22 % | ff_hot | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
+| **lock_typical**: Reaches and holds lock from its preset: 1 when the whole loop, released from its preset control voltage in the band that the logic's search finds, at the corner's N whose preset leaves the largest frequency error, holds the reference-to-feedback phase error within a 20 ps band over reference cycles 75 to 125 after the release (loop run, transistors) | at least 1 | 1 | 0 (not judged) | 1 (not judged) | 1 (not judged) | 1 (not judged) | no mismatch run | +0 | tt | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
+| **lock_corners**: Reaches and holds lock from its preset at every corner: 1 when the whole loop, released from its preset control voltage in the band that the logic's search finds, at the corner's N whose preset leaves the largest frequency error, holds the reference-to-feedback phase error within a 20 ps band over reference cycles 75 to 125 after the release (loop run, transistors) | at least 1 | 1 | 0 | 1 | 1 | 1 | no mismatch run | -1 | ss_rc_low | missed (signoff/pending) | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
+| **reference_spur**: Reference spur at 50 MHz offset, in lock, over reference cycles 75 to 125 after the release from the preset (loop run, transistors) | at most -33 dBc | -67.75 | -46.46 | -62.04 | -68.38 | -66.67 | no mismatch run | +13.46 dBc (+40.8 %) | ss_rc_low | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
+| **duty_cycle**: Output duty cycle at the buffer's differential output, in lock, into the serializer load, over reference cycles 75 to 125 after the release from the preset (loop run, transistors) | 45 to 55 % | 49.47 | 49.49 | 49.66 | 50.18 | 49.38 | no mismatch run | +4.38 % | ff_hot | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
+| **power**: Supply power in lock, output buffer included (loop run, transistors) | at most 9 mW | 1.826 | 1.597 (not judged) | 2.151 (not judged) | 1.395 (not judged) | 2.423 (not judged) | no mismatch run | +7.174 mW (+79.7 %) | tt | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
+| **power_stretch**: Stretch: supply power in lock, output buffer included (loop run, transistors) | at most 6 mW | 1.826 | 1.597 (not judged) | 2.151 (not judged) | 1.395 (not judged) | 2.423 (not judged) | no mismatch run | +4.174 mW (+69.6 %) | tt | met (stretch) | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
+| **model_agreement**: Largest difference between the model's and the transistors' phase-error responses to the same reference phase step, % of the step (loop run against the model, same corner) | at most 20 % | 2.17 | 3.81 | 1.62 | 2.23 | 2.64 | no mismatch run | +16.19 % | ss_rc_low | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
 | **frac_lock_typical**: Holds lock in the fractional-N mode: 1 when, over the last 50 of 100 reference cycles after a reference phase step at a fractional N (fraction between 0.1 and 0.9, away from 1/2), with the modulator and its calibration acting, the output's edges stay within a 50 ps band of an ideal clock at N.F x 50 MHz, its phase fitted (loop run, transistors, the logic co-simulated) | at least 1 | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist) | - |
 | **frac_model_agreement**: Largest difference between the model's and the transistors' reference-to-feedback phase-error responses to the same reference phase step in the fractional-N mode, with the same modulator sequence, % of the step (loop run against the model) | at most 20 % | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist) | - |
-| **loop_bandwidth**: Loop bandwidth, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | 1 to 4 MHz | 1.301 | 1.267 | 3.501 | 1.181 | 1.342 | no mismatch run | +0.1814 MHz (+18.1 %) | ss_cold | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
-| **phase_margin**: Phase margin, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | at least 45 deg | 52.13 | 57.02 | 50.66 | 53.88 | 47.45 | no mismatch run | +2.445 deg (+5.4 %) | ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
-| **jitter**: Integrated rms jitter, 10 kHz to 25 MHz, worst N: an estimate from .noise runs and the ring's impulse sensitivity function, not a noise simulation (model budget) | at most 15 ps | 3.304 | 5.134 | 2.691 | 3.331 | 4.139 | no mismatch run | +9.866 ps (+65.8 %) | ss | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
-| **lock_time**: Cold start to lock, band search included, worst N from 16 to 22 (model around the real logic) | at most 20 us | 17.69 | 18.43 | 17.69 | 18.43 | 17.69 | no mismatch run | +1.57 us (+7.9 %) | ss, ss_cold | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
-| **model_assertions**: Assertions of the model around the real logic that fire in the cold starts at N = 16 to 22: rails, legal codes, no lost or double edge, lock held once declared (model) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **loop_bandwidth**: Loop bandwidth, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | 1 to 4 MHz | 1.301 | 0.7364 | 6.368 | 1.181 | 1.342 | no mismatch run | -2.368 MHz (-59.2 %) | ff_rc_high | missed (signoff/pending) | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **phase_margin**: Phase margin, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | at least 45 deg | 52.13 | 32.22 | 39.77 | 53.88 | 47.45 | no mismatch run | -12.78 deg (-28.4 %) | ss_rc_low | missed (signoff/pending) | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **jitter**: Integrated rms jitter, 10 kHz to 25 MHz, worst N: an estimate from .noise runs and the ring's impulse sensitivity function, not a noise simulation (model budget) | at most 15 ps | 3.304 | 7.153 | 2.225 | 3.331 | 4.139 | no mismatch run | +7.847 ps (+52.3 %) | ss_rc_low | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **lock_time**: Cold start to lock, band search included, worst N from 16 to 22 (model around the real logic) | at most 20 us | 17.69 | 17.69 | 17.69 | 18.43 | 17.69 | no mismatch run | +1.57 us (+7.9 %) | ss_cold | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **model_assertions**: Assertions of the model around the real logic that fire in the cold starts at N = 16 to 22: rails, legal codes, no lost or double edge, lock held once declared (model) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
 | **static_phase_error**: Static phase error, magnitude, untrimmed: worst of a 30-sample fixed-seed mismatch run at 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | (the samples: next column) | - | - | - | - | 124.2 (90 points: 30 samples at tt) | +25.82 ps (+17.2 %) | the samples at tt | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
-| **static_phase_error_corners**: Static phase error, magnitude, untrimmed, nominal devices, at both ends of the temperature range and 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | 89.59 | 119.3 | 86.13 | 119.3 | 86.13 | no mismatch run | +30.73 ps (+20.5 %) | ss, ss_cold | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
+| **static_phase_error_corners**: Static phase error, magnitude, untrimmed, nominal devices, at both ends of the temperature range and 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | 89.59 | 124.6 | 80.72 | 119.3 | 86.13 | no mismatch run | +25.41 ps (+16.9 %) | ss_rc_low | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
 | **logic_bench**: Failed checks of the logic's self-checking bench, which closes its loops around the model | at most 0 | 0 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +0 | tt | met | register level (Icarus, around the model) |
-| **logic_cases**: Cases the logic's bench runs: cold start at several N, a calibration that can't succeed, loss of lock, hold band, off, register access | at least 6 | 25 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +19 | tt | met | register level (Icarus, around the model) |
+| **logic_cases**: Cases the logic's bench runs: cold start at several N, a calibration that can't succeed, loss of lock, hold band, off, register access | at least 6 | 35 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +29 | tt | met | register level (Icarus, around the model) |
 | **logic_reset**: Outputs unknown after reset, in Icarus | at most 0 | 0 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +0 | tt | met | register level (Icarus, around the model) |
-| **flow_setup_slack**: Worst setup slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | -0.8419 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | -0.8419 ns | tt | MISSED | the logic's routed layout (OpenROAD flow, OpenSTA) |
-| **flow_hold_slack**: Worst hold slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 0.1775 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0.1775 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
+| **flow_setup_slack**: Worst setup slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 0.4849 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0.4849 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
+| **flow_hold_slack**: Worst hold slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 0.095 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0.095 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
 | **flow_route_violations**: Detailed-route DRC violations of the logic's layout | at most 0 | 0 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0 | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
 | **flow_antenna_violations**: Antenna violations of the logic's routed layout | at most 0 | 0 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0 | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
-| **frac_jitter**: Integrated rms jitter, 10 kHz to 25 MHz, fractional-N mode, worst of the bench's words (near-integer, a quarter, a half, near the top, and spread spectrum on at N = 16 and 22): the modulator's quantization and the blocks' nonlinearity from the model's run around the real logic, plus the random part (an estimate from .noise runs and the ring's impulse sensitivity function), as a root sum of squares (model and budget) | at most 15 ps | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the fractional-N mode (a modulator in pll_ctrl) does not exist; its figure is to come from the model bench) | - |
-| **frac_spur**: Largest spur of the output from 10 kHz to 25 MHz offset in the fractional-N mode, the reference spur excluded, worst of the bench's words (model around the real logic, on the pump's, oscillator's and divider's measured curves) | at most -40 dBc | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the fractional-N mode (a modulator in pll_ctrl) does not exist; its figure is to come from the model bench) | - |
-| **frac_phase_margin**: Phase margin in the fractional-N mode, at each word the bench runs, with the loop-gain trim the logic picks in that mode (model) | at least 45 deg | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the fractional-N mode (a modulator in pll_ctrl) does not exist; its figure is to come from the model bench) | - |
-| **frac_lock_time**: Cold start to lock in the fractional-N mode, band search and any calibration included, worst of the bench's words (model around the real logic) | at most 20 us | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the fractional-N mode (a modulator in pll_ctrl) does not exist; its figure is to come from the model bench) | - |
-| **frac_assertions**: Assertions of the model around the real logic that fire in the fractional-N and spread-spectrum runs: rails, legal codes, every modulus inside the divider's range, no lost or double edge, lock held once declared (model) | at most 0 | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the fractional-N mode (a modulator in pll_ctrl) does not exist; its figure is to come from the model bench) | - |
-| **ssc_rate**: Spread-spectrum modulation rate: the output frequency's triangle, one period of it a cycle (model around the real logic) | 30 to 33 kHz | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the spread-spectrum mode (in pll_ctrl) does not exist; its figure is to come from the model bench) | - |
-| **ssc_down**: Spread spectrum, lowest output frequency against N.F x 50 MHz: the least of the output frequency averaged over successive 1 us windows, over three periods in lock, at N = 16 and 22 (model around the real logic) | -5000 to -4000 ppm | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the spread-spectrum mode (in pll_ctrl) does not exist; its figure is to come from the model bench) | - |
-| **ssc_up**: Spread spectrum, highest output frequency against N.F x 50 MHz: the greatest of the output frequency averaged over successive 1 us windows, over three periods in lock, at N = 16 and 22 (model around the real logic) | -250 to 100 ppm | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the spread-spectrum mode (in pll_ctrl) does not exist; its figure is to come from the model bench) | - |
+| **frac_jitter**: Integrated rms jitter, 10 kHz to 25 MHz, fractional-N mode, worst of the bench's words (near-integer, a quarter, a half, near the top, and spread spectrum on at N = 16 and 22): the modulator's quantization and the blocks' nonlinearity from the model's run around the real logic, plus the random part (an estimate from .noise runs and the ring's impulse sensitivity function), as a root sum of squares (model and budget) | at most 15 ps | 8.448 | 8.44 | 13.59 | 6.95 | 6.332 | no mismatch run | +1.414 ps (+9.4 %) | ff_rc_high | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **frac_spur**: Largest spur of the output from 10 kHz to 25 MHz offset in the fractional-N mode, the reference spur excluded, worst of the bench's words (model around the real logic, on the pump's, oscillator's and divider's measured curves) | at most -40 dBc | -31.02 | -35.69 | -30.18 | -37.42 | -34.93 | no mismatch run | -9.82 dBc (-24.6 %) | ff_rc_high | missed (signoff/pending) | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **frac_phase_margin**: Phase margin in the fractional-N mode, at each word the bench runs, with the loop-gain trim the logic picks in that mode (model) | at least 45 deg | 59.14 | 41.03 | 51.08 | 61.35 | 51.27 | no mismatch run | -3.97 deg (-8.8 %) | ss_rc_low | missed (signoff/pending) | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **frac_lock_time**: Cold start to lock in the fractional-N mode, band search and any calibration included, worst of the bench's words (model around the real logic) | at most 20 us | 206 | 206 | 19.31 | 206 | 206 | no mismatch run | -186 us (-930.0 %) | tt, ss_rc_low, ss_cold, ff_hot | missed (signoff/pending) | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **frac_assertions**: Assertions of the model around the real logic that fire in the fractional-N and spread-spectrum runs: rails, legal codes, every modulus inside the divider's range, no lost or double edge, lock held once declared (model) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **ssc_rate**: Spread-spectrum modulation rate: the output frequency's triangle, one period of it a cycle (model around the real logic) | 30 to 33 kHz | 31.48 | 31.48 | 31.48 | 31.49 | 31.49 | no mismatch run | +1.484 kHz (+4.9 %) | tt, ss_rc_low | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **ssc_down**: Spread spectrum, lowest output frequency against N.F x 50 MHz: the least of the output frequency averaged over successive 1 us windows, over three periods in lock, at N = 16 and 22 (model around the real logic) | -5000 to -4000 ppm | -4437 | -4448 | -4414 | -4434 | -4441 | no mismatch run | +413.6 ppm (+10.3 %) | ff_rc_high | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **ssc_up**: Spread spectrum, highest output frequency against N.F x 50 MHz: the greatest of the output frequency averaged over successive 1 us windows, over three periods in lock, at N = 16 and 22 (model around the real logic) | -250 to 100 ppm | -60.85 | -55.51 | -47.35 | -46.52 | -65.78 | no mismatch run | +146.5 ppm (+146.5 %) | ss_cold | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
 
 The project's own row beside the specification's (signoff/metxpll.toml; the sign-off judges it as
 the others): the detector's charge a cycle has the phase error's sign over the whole period, the
@@ -148,12 +155,12 @@ of the tables when every point has the sign, so a met row reads 18 with no margi
 least charge with the right sign was 3.96 fC (ss_cold, +0.5 ns, 1.5 V) on the up side and 6.52 fC
 (ss, -0.5 ns, 0.3 V) on the down side (the bench's least_up_fc and least_dn_fc in that run):
 
-| Row | Limit | tt | ss | ff | ss_cold | ff_hot | Mismatch (30 samples) | Least margin | Hardest | Status | From |
+| Row | Limit | tt | ss_rc_low | ff_rc_high | ss_cold | ff_hot | Mismatch (30 samples) | Least margin | Hardest | Status | From |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| **divhold_count**: Clock edges from the divider's restart to its first FB rising edge, against N: the largest |count - N| over every release (divhold bench: four oscillator speeds, and the stop swept over an FB period) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | schematic (pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), pll_pfdcp and pll_vco extracted |
-| **divhold_held_edges**: Rising edges of the divider's clock after the FB edge that stops it, while HOLD is high: the most over every hold (divhold bench) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | schematic (pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), pll_pfdcp and pll_vco extracted |
-| **divhold_runts**: Runt pulses of the divider's clock (narrower than half the oscillator's half period, or crossing 10 % of VDD without reaching 90 %) over every run of the divhold bench | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss, ff, ss_cold, ff_hot | met | schematic (pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), pll_pfdcp and pll_vco extracted |
-| **detector_sign_span**: Phase error up to which the detector's charge a cycle has the phase error's sign (steady offsets, FB a one-period pulse, 0.3 to 1.5 V) | at least 18 ns | 18 | 18 | 18 | 18 | 18 | no mismatch run | +0 ns (+0.0 %) | tt, ss, ff, ss_cold, ff_hot | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
+| **divhold_count**: Clock edges from the divider's restart to its first FB rising edge, against N: the largest |count - N| over every release (divhold bench: four oscillator speeds, and the stop swept over an FB period) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot | met | schematic (pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), pll_pfdcp and pll_vco extracted |
+| **divhold_held_edges**: Rising edges of the divider's clock after the FB edge that stops it, while HOLD is high: the most over every hold (divhold bench) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot | met | schematic (pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), pll_pfdcp and pll_vco extracted |
+| **divhold_runts**: Runt pulses of the divider's clock (narrower than half the oscillator's half period, or crossing 10 % of VDD without reaching 90 %) over every run of the divhold bench | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot | met | schematic (pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), pll_pfdcp and pll_vco extracted |
+| **detector_sign_span**: Phase error up to which the detector's charge a cycle has the phase error's sign (steady offsets, FB a one-period pulse, 0.3 to 1.5 V) | at least 18 ns | 18 | 18 | 18 | 18 | 18 | no mismatch run | +0 ns (+0.0 %) | tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
 
 The drawn pump's own configuration (the same bench on the extracted pll_pfdcp alone, with its
 DRC, LVS and extraction in the same run):
@@ -234,37 +241,56 @@ schematic), over reference cycles 75 to 125 after the release from the preset, a
 whose preset leaves the largest frequency error; edges from the run's time points (20 ps apart at
 most), interpolated linearly.
 
-| Figure | tt | ss | ff | ss_cold | ff_hot |
+| Figure | tt | ss_rc_low | ff_rc_high | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| N (the one whose preset leaves the largest frequency error) | 21 | 20 | 22 | 19 | 22 |
-| band (the search's) | 7 | 3 | 16 | 3 | 16 |
-| output frequency (MHz) | 1050 | 1000 | 1100 | 950 | 1100 |
-| differential swing OUTP - OUTN, peak to peak (V) | 1.111 | 1.013 | 1.208 | 0.9983 | 1.216 |
-| common mode (OUTP + OUTN) / 2 (V) | 1.495 | 1.429 | 1.561 | 1.436 | 1.558 |
-| rise time, 20-80 % of the differential (ps) | 90.8 | 103.4 | 76.5 | 121.4 | 78.3 |
-| fall time, 80-20 % (ps) | 102.2 | 111.2 | 91.1 | 112.7 | 93.5 |
-| duty cycle (%) | 49.47 | 49.5 | 49.46 | 50.18 | 49.38 |
-| reference spur (dBc) | -67.82 | -66.07 | -65.18 | -69.02 | -66.72 |
+| N (the one whose preset leaves the largest frequency error) | 21 | 21 | 21 | 19 | 22 |
+| band (the search's) | 7 | 4 | 11 | 3 | 16 |
+| output frequency (MHz) | 1050 | 1050 | 1050 | 950 | 1100 |
+| differential swing OUTP - OUTN, peak to peak (V) | 1.111 | 0.9739 | 1.23 | 0.9983 | 1.216 |
+| common mode (OUTP + OUTN) / 2 (V) | 1.495 | 1.445 | 1.549 | 1.436 | 1.558 |
+| rise time, 20-80 % of the differential (ps) | 90.8 | 76.2 | 108.3 | 121.4 | 78.3 |
+| fall time, 80-20 % (ps) | 102.2 | 80.5 | 122.3 | 112.7 | 93.5 |
+| duty cycle (%) | 49.47 | 49.49 | 49.66 | 50.18 | 49.38 |
+| reference spur (dBc) | -67.75 | -46.46 | -62.04 | -68.38 | -66.67 |
 
 ## Power by block
 
 The same runs: each block's VDD pin measured through its own 0 V ammeter of the bench, averaged
 over cycles 75 to 125 in lock (pll_lpf draws nothing from VDD; REF's source is the bench's).
 
-| Figure | tt | ss | ff | ss_cold | ff_hot |
+| Figure | tt | ss_rc_low | ff_rc_high | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| pll_pfdcp: detector and pump (mW) | 0.0258 | 0.0234 | 0.0281 | 0.0231 | 0.0299 |
-| pll_vco: ring and band bank (mW) | 0.734 | 0.5586 | 1.029 | 0.5365 | 1.04 |
-| pll_div: pll_divhold and four pll_div23 (mW) | 0.2374 | 0.21 | 0.2675 | 0.1864 | 0.2916 |
-| pll_bias: preset and tail bias (mW) | 0.0759 | 0.0581 | 0.1 | 0.0544 | 0.1029 |
-| pll_outbuf: into the serializer load (mW) | 0.7079 | 0.5534 | 0.9147 | 0.5539 | 0.9038 |
-| sum of the blocks (mW) | 1.781 | 1.403 | 2.339 | 1.354 | 2.368 |
-| the supply's total (mW) | 1.781 | 1.403 | 2.339 | 1.354 | 2.368 |
+| pll_dtc: the reference's DTC and its sampler, code 0 (mW) | 0.0331 | 0.0319 | 0.0346 | 0.03 | 0.04 |
+| pll_pfdcp: detector and pump (mW) | 0.0257 | 0.0235 | 0.0281 | 0.023 | 0.0298 |
+| pll_vco: ring and band bank (mW) | 0.734 | 0.5763 | 0.9918 | 0.5365 | 1.04 |
+| pll_div: pll_divhold and four pll_div23 (mW) | 0.2487 | 0.2284 | 0.2683 | 0.1962 | 0.305 |
+| pll_bias: preset and tail bias (mW) | 0.0759 | 0.0736 | 0.0778 | 0.0544 | 0.1029 |
+| pll_outbuf: into the serializer load (mW) | 0.7079 | 0.6624 | 0.7493 | 0.5539 | 0.9038 |
+| sum of the blocks (mW) | 1.826 | 1.597 | 2.151 | 1.395 | 2.422 |
+| the supply's total (mW) | 1.826 | 1.597 | 2.151 | 1.395 | 2.423 |
+
+These are the analog blocks alone, as the specification's power row counts them; the loop bench
+drives pll_core's digital inputs from its own sources, as pll_ctrl's registers would. The logic,
+pll_ctrl, in lock at 50 MHz: **2.834 mW** at the platform's typical Liberty
+(sky130_fd_sc_hd__tt_025C_1v80, 25 C, 1.8 V), from `make logic-power` on the routed design of
+`NUM_CORES=1 make flow` on commit abd9127 (the flow, not the sign-off run above): OpenROAD's
+report_power (flow/power.tcl) on 6_final.odb with the flow's 6_final.spef, clocks propagated, the
+switching activity a VCD read with read_vcd, 10 us of a locked stretch (integer mode, N = 20) of
+the logic bench's cold start on the routed netlist (flow/power_vcd.py: Icarus, the kit's cell
+models, functional with unit delay, so no glitches: an estimate). By group: flip-flops (682)
+1.412 mW, clock tree 1.352 mW, combinational 0.070 mW; leakage 0.00003 mW. With a global activity
+of 0.1 transitions a cycle in place of the VCD (`make logic-power ACTIVITY=0.1`): 3.442 mW. Beside
+the analog blocks' 1.826 mW at tt (the loop bench, `signoff sim signoff/metxpll.toml loop --corner
+tt` on commit 39ae184, pll_dtc and pll_pden in pll_core, transistors; pll_div's P register has
+changed by a few minimum devices since, not rerun), the IP draws about 4.66 mW at tt. The
+fractional-N mode's logic power was not run.
 
 ## Area by block
 
 | Block | Area (um^2) | Of which MIM / resistor / MOS gate (um^2) | From |
 |---|---|---|---|
+| pll_dtc | 327 (devices only) | 286 / 2.1 / 39.4 | the schematic's device areas, not a layout |
+| pll_pden | 0 (devices only) | 0 / 0.0 / 0.0 | the schematic's device areas, not a layout |
 | pll_pfdcp (drawn) | 546 | 49 / 0.0 / 5.9 | the layout, with its guard ring (`signoff run signoff/pll_pfdcp.toml`) |
 | pll_lpf | 9911 (devices only) | 9826 / 83.5 / 1.7 | the schematic's device areas, not a layout |
 | pll_vco (drawn) | 1983 | 121 / 1.3 / 11.3 | the layout, with its guard ring (`signoff run signoff/pll_vco.toml`) |
@@ -272,8 +298,14 @@ over cycles 75 to 125 in lock (pll_lpf draws nothing from VDD; REF's source is t
 | pll_divhold | 4 (devices only) | 0 / 0.0 / 3.9 | the schematic's device areas, not a layout |
 | pll_bias | 427 (devices only) | 256 / 124.0 / 46.8 | the schematic's device areas, not a layout |
 | pll_outbuf | 701 (devices only) | 454 / 218.9 / 28.1 | the schematic's device areas, not a layout |
-| pll_ctrl (logic) | 21348 (standard cells) | - | the routed flow's cell area |
-| **total** | **34936** | | a lower bound for the analog blocks not yet drawn |
+| pll_ctrl (logic) | 53848 (standard cells) | - | the routed flow's cell area |
+| **total** | **67763** | | a lower bound for the analog blocks not yet drawn |
+
+The logic's row is the sign-off run's flow bench. The logic of commit abd9127, with the
+fractional-N mode (`NUM_CORES=1 make flow`, flow/sta.tcl's report of the routed design): 6075
+cells, 53,848 um^2 of cells (1612 tap cells besides) in a 120,448 um^2 core, several times the
+analog blocks' area (about 13,900 um^2: the drawn pll_pfdcp and pll_vco, 545.6 and 1983.2 um^2,
+and the other cells' device areas, pll_dtc's 327 um^2 among them, on the same commit).
 
 The drawn blocks' layouts (`make layout-plot`, from layout/pll_pfdcp.py and layout/pll_vco.py):
 
@@ -292,26 +324,26 @@ within 0.078 % rms of the whole divider's at tt, measured on the oscillator's sc
 was drawn, not redone on the extraction); the ring bench's rows come from the same front (its fine
 deck at 0.05 V steps, within 0.09 % rms of the whole divider's held runs at the five corners, the
 same schematic, not redone), and the transistor loop runs the whole divider. The tuning curves, with Kvco / f between measured points and at each lock
-point: `docs/plots/tuning_tt.png`, `docs/plots/tuning_ss.png`, `docs/plots/tuning_ff.png`, `docs/plots/tuning_ss_cold.png`, `docs/plots/tuning_ff_hot.png`; every lock point: `docs/loop-dynamics.md`.
+point: `docs/plots/tuning_tt.png`, `docs/plots/tuning_ss_rc_low.png`, `docs/plots/tuning_ff_rc_high.png`, `docs/plots/tuning_ss_cold.png`, `docs/plots/tuning_ff_hot.png`; every lock point: `docs/loop-dynamics.md`.
 
-| Figure | tt | ss | ff | ss_cold | ff_hot |
+| Figure | tt | ss_rc_low | ff_rc_high | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| lock points (bands x N held at 0.3-1.5 V) | 59 | 35 | 92 | 44 | 64 |
-| readings of the gain step at them (hold band, and search at the search's band) | 272 | 172 | 408 | 208 | 294 |
-| crossover (MHz), every reading | 1.3 to 2.74 | 1.27 to 1.94 | 1.7 to 3.5 | 1.18 to 3.59 | 1.34 to 1.97 |
-| crossover (MHz), the search's readings | 2.28 to 2.52 | 1.52 to 1.72 | 2.46 to 2.5 | 2.34 to 2.58 | 1.58 to 1.63 |
-| phase margin (deg), every reading | 52.1 to 59.2 | 57 to 60.9 | 50.7 to 56.4 | 53.9 to 61.4 | 47.4 to 53.9 |
-| phase margin (deg), the search's readings | 58.9 to 59.2 | 59.9 to 60.9 | 56.2 to 56.3 | 61.4 to 61.4 | 51.6 to 52.2 |
-| gain step's dcnt, the search's readings | 7 to 11 | 6 to 8 | 10 to 13 | 9 to 12 | 7 to 9 |
-| Kvco at the lock points (MHz/V) | 146 to 318 | 142 to 270 | 182 to 375 | 163 to 397 | 135 to 238 |
-| pump gain Icp at the lock points (uA) | 36.4 to 56.4 | 25 to 37.2 | 48.8 to 77.5 | 21.3 to 43.1 | 35.8 to 68 |
+| lock points (bands x N held at 0.3-1.5 V) | 59 | 42 | 79 | 44 | 64 |
+| readings of the gain step at them (hold band, and search at the search's band) | 272 | 208 | 352 | 208 | 294 |
+| crossover (MHz), every reading | 1.3 to 2.74 | 0.736 to 1.2 | 3.15 to 6.37 | 1.18 to 3.59 | 1.34 to 1.97 |
+| crossover (MHz), the search's readings | 2.28 to 2.52 | 1.04 to 1.15 | 3.94 to 5.58 | 2.34 to 2.58 | 1.58 to 1.63 |
+| phase margin (deg), every reading | 52.1 to 59.2 | 32.2 to 43.9 | 39.8 to 60.9 | 53.9 to 61.4 | 47.4 to 53.9 |
+| phase margin (deg), the search's readings | 58.9 to 59.2 | 40.6 to 42.8 | 50.9 to 60.9 | 61.4 to 61.4 | 51.6 to 52.2 |
+| gain step's dcnt, the search's readings | 7 to 11 | 4 to 7 | 12 to 15 | 9 to 12 | 7 to 9 |
+| Kvco at the lock points (MHz/V) | 146 to 318 | 87.9 to 215 | 203 to 460 | 163 to 397 | 135 to 238 |
+| pump gain Icp at the lock points (uA) | 36.4 to 56.4 | 25 to 35.7 | 51.5 to 80 | 21.3 to 43.1 | 35.8 to 68 |
 | trim codes at the lock points (pll_ctrl's rule) | 4, 5, 6 | 4, 5, 6 | 2, 3, 4, 5, 6 | 4, 5, 6 | 2, 3, 4, 5 |
-| filter R (kohm) at those codes | 19.11, 22.45, 29.4 | 21.77, 25.58, 33.49 | 11.3, 12.6, 16.39, 19.27, 25.24 | 20.45, 24.03, 31.48 | 12.03, 13.4, 17.45, 20.5 |
-| filter C1 (pF) at those codes | 11.06, 9.405, 7.19 | 12.48, 10.61, 8.111 | 14.11, 12.65, 9.73, 8.273, 6.324 | 12.48, 10.61, 8.11 | 14.11, 12.65, 9.731, 8.273 |
-| filter C2 (pF) at those codes | 0.302, 0.305, 0.305 | 0.312, 0.316, 0.316 | 0.291, 0.294, 0.292, 0.295, 0.295 | 0.311, 0.315, 0.315 | 0.294, 0.297, 0.296, 0.299 |
-| filter zero 1 / (2 pi R C1) (MHz) at those codes | 0.753, 0.754, 0.753 | 0.586, 0.587, 0.586 | 0.998, 0.998, 0.998, 0.998, 0.997 | 0.624, 0.624, 0.623 | 0.938, 0.938, 0.937, 0.938 |
-| preset VPRE (V) | 0.8917 | 0.8446 | 0.9378 | 0.8344 | 0.9475 |
-| preset step VPRE_LO (V) | 0.5989 | 0.5701 | 0.6271 | 0.5676 | 0.6301 |
+| filter R (kohm) at those codes | 19.11, 22.45, 29.4 | 16.36, 19.21, 25.14 | 15.05, 16.77, 21.84, 25.67, 33.64 | 20.45, 24.03, 31.48 | 12.03, 13.4, 17.45, 20.5 |
+| filter C1 (pF) at those codes | 11.06, 9.405, 7.19 | 9.73, 8.273, 6.324 | 18.1, 16.23, 12.48, 10.61, 8.111 | 12.48, 10.61, 8.11 | 14.11, 12.65, 9.731, 8.273 |
+| filter C2 (pF) at those codes | 0.302, 0.305, 0.305 | 0.294, 0.298, 0.298 | 0.309, 0.312, 0.31, 0.314, 0.313 | 0.311, 0.315, 0.315 | 0.294, 0.297, 0.296, 0.299 |
+| filter zero 1 / (2 pi R C1) (MHz) at those codes | 0.753, 0.754, 0.753 | 1, 1, 1 | 0.584, 0.585, 0.584, 0.584, 0.583 | 0.624, 0.624, 0.623 | 0.938, 0.938, 0.937, 0.938 |
+| preset VPRE (V) | 0.8917 | 0.8411 | 0.9409 | 0.8344 | 0.9475 |
+| preset step VPRE_LO (V) | 0.5989 | 0.5702 | 0.6279 | 0.5676 | 0.6301 |
 
 ## Lock time, split into its parts
 
@@ -325,12 +357,12 @@ loop's overshoot). The lock point is the later of the rise of locked and the pha
 settling into a 20 ps band. The transistor loop from the preset's release to lock and through a
 phase step: `docs/plots/lock_tt.png`.
 
-| Figure | tt | ss | ff | ss_cold | ff_hot |
+| Figure | tt | ss_rc_low | ff_rc_high | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| cold start to lock, worst N (us) | 17.69 | 18.43 | 17.69 | 18.43 | 17.69 |
-| worst N | 16 | 22 | 16 | 22 | 16 |
+| cold start to lock, worst N (us) | 17.69 | 17.69 | 17.69 | 18.43 | 17.69 |
+| worst N | 16 | 16 | 16 | 21 | 16 |
 | reset release to the search: register writes, bias wait (us) | 2.65 | 2.65 | 2.65 | 2.65 | 2.65 |
-| band search (five steps of 32 cycles), the gain step (128 cycles at VPRE_LO and 128 at VPRE, each after 24 of settling) and the divider hold, to the preset's release (us) | 9.86 | 10.6 | 9.86 | 10.6 | 9.86 |
+| band search (five steps of 32 cycles), the gain step (128 cycles at VPRE_LO and 128 at VPRE, each after 24 of settling) and the divider hold, to the preset's release (us) | 9.86 | 9.86 | 9.86 | 10.6 | 9.86 |
 | preset release to lock: the loop's settling to a 20 ps band, or the lock detector's run if that ends later (us) | 5.18 | 5.18 | 5.18 | 5.18 | 5.18 |
 
 ## Acquisition from the preset, on transistors
@@ -349,23 +381,23 @@ the step: `docs/plots/lock_tt.png` and, at the hardest corner, `docs/plots/acqui
 (`make plots`). The whole sweep (every N at the five corners, `make loop-sweep`) is in
 `docs/loop-sweep.md`.
 
-| Figure | tt | ss | ff | ss_cold | ff_hot |
+| Figure | tt | ss_rc_low | ff_rc_high | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| N (the one whose preset leaves the largest frequency error) | 21 | 20 | 22 | 19 | 22 |
-| band found | 7 | 3 | 16 | 3 | 16 |
-| trim code loaded at the release | 4 | 4 | 2 | 4 | 2 |
-| VPRE (V) | 0.8917 | 0.8446 | 0.9378 | 0.8344 | 0.9475 |
-| frequency error at the release (%) | 2.689 | -1.981 | -1.077 | -2.678 | -1.207 |
-| first pairing after the release, FB - REF (ps) | -510.2 | 918 | 167.9 | 1077 | 716.8 |
-| least VCTRL over the run (V) | 0.6685 | 0.8305 | 0.8964 | 0.8209 | 0.9165 |
-| locked (cycles 75 to 125 within 20 ps) | 1 | 1 | 1 | 1 | 1 |
-| spread over cycles 75 to 125 (ps) | 0.28 | 2.13 | 0 | 2.35 | 3.27 |
-| release to lock (us) | 1.1 | 1.36 | 0.78 | 1.22 | 1.36 |
+| N (the one whose preset leaves the largest frequency error) | 21 | 21 | 21 | 19 | 22 |
+| band found | 7 | 4 | 11 | 3 | 16 |
+| trim code loaded at the release | 4 | 4 | 4 | 4 | 2 |
+| VPRE (V) | 0.8917 | 0.8411 | 0.9409 | 0.8344 | 0.9475 |
+| frequency error at the release (%) | 2.689 | 1.641 | -2.067 | -2.678 | -1.207 |
+| first pairing after the release, FB - REF (ps) | -501.6 | 89.5 | 610.5 | 1083 | 743.8 |
+| least VCTRL over the run (V) | 0.6621 | 0.6207 | 0.8457 | 0.7863 | 0.8971 |
+| locked (cycles 75 to 125 within 20 ps) | 1 | 0 | 1 | 1 | 1 |
+| spread over cycles 75 to 125 (ps) | 0.37 | 250.9 | 1.4 | 3.7 | 5.77 |
+| release to lock (us) | 1.08 | 2.5 | 1 | 1.28 | 1.38 |
 | cycles slipped after the release | 0 | 0 | 0 | 0 | 0 |
-| the model from the release: release to lock (us) | 1.14 | 1.38 | 0.78 | 1.22 | 1.34 |
-| largest phase-error difference, model against transistors (ps) | 217 | 96.6 | 72.3 | 92.6 | 73.8 |
-| the model's phase-step response against the transistors' (% of the step) | 1.51 | 1.56 | 2.44 | 1.88 | 2.78 |
-| the bench's CPU (s) | 1971 | 1983 | 2081 | 1966 | 2072 |
+| the model from the release: release to lock (us) | 1.12 | 2.5 | 1 | 1.28 | 1.4 |
+| largest phase-error difference, model against transistors (ps) | 288.6 | 351.9 | 70.8 | 93.2 | 80.8 |
+| the model's phase-step response against the transistors' (% of the step) | 2.17 | 3.81 | 1.62 | 2.23 | 2.64 |
+| the bench's CPU (s) | 1153 | 1126 | 1238 | 1107 | 1152 |
 
 ## Jitter budget by source (an estimate)
 
@@ -377,8 +409,8 @@ periodic noise analysis: this is an estimate, not a noise simulation. By source 
 `docs/plots/phase_noise_tt.png`.
 
 - tt: metxpll jitter budget (an estimate, not a noise simulation), corner tt, worst N = 21, 3.304 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.60, vco xmip 1.26, vco xmsv 0.81, vco xmnv 0.77, filter R 4kTR 0.69, vco xrn 0.64; the other 12 together 0.65.
-- ss: metxpll jitter budget (an estimate, not a noise simulation), corner ss, worst N = 17, 5.134 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 4.26, vco xmip 1.83, vco xmnv 1.17, vco xrn 1.12, vco xmsv 0.90, filter R 4kTR 0.85; the other 12 together 0.87.
-- ff: metxpll jitter budget (an estimate, not a noise simulation), corner ff, worst N = 21, 2.691 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 1.97, vco xmip 1.26, vco xmsv 0.70, vco xmnv 0.64, filter R 4kTR 0.58, vco xrn 0.44; the other 12 together 0.60.
+- ss_rc_low: metxpll jitter budget (an estimate, not a noise simulation), corner ss_rc_low, worst N = 21, 7.153 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 6.28, vco xmip 2.38, vco xrn 1.41, vco xmnv 1.31, vco xmsv 0.97, filter R 4kTR 0.75; the other 12 together 0.92.
+- ff_rc_high: metxpll jitter budget (an estimate, not a noise simulation), corner ff_rc_high, worst N = 20, 2.225 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 1.43, vco xmip 1.03, filter R 4kTR 0.67, vco xmnv 0.62, vco xmsv 0.59, detector 0.47; the other 12 together 0.66.
 - ss_cold: metxpll jitter budget (an estimate, not a noise simulation), corner ss_cold, worst N = 22, 3.331 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.65, vco xmip 1.15, vco xmnv 0.96, filter R 4kTR 0.78, vco xrn 0.69, vco xmsv 0.58; the other 12 together 0.66.
 - ff_hot: metxpll jitter budget (an estimate, not a noise simulation), corner ff_hot, worst N = 21, 4.139 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 3.08, vco xmip 2.19, vco xmsv 0.94, vco xmnv 0.81, vco xrn 0.76, filter R 4kTR 0.60; the other 12 together 0.64.
 
@@ -397,6 +429,24 @@ with the next reference edge (pll_ctrl_seq, state HOLD). A failed calibration (c
 the target, the band the search chose faster than it by more than 21.9 %, or no lock within 512
 cycles of tracking in search mode) raises cal_fail and holds the safe state: en high, pre high,
 the band where the search ended, until the mode is written or a restart is commanded.
+
+Modes of the divider (register 10): integer mode (bit 0 low, the reset value): the modulus is
+16 + p, the DTC code 0 (a constant delay of the reference), every integer figure as above.
+Fractional-N mode (bit 0 high): a MASH 1-1 modulator (pll_ctrl_frac, clocked by FB) divides by
+N.F = N + F / 65536 on average, its moduli within N - 1 .. N + 2 of each cycle's input, with an
+LSB dither (bit 2, on after reset) taken as a first difference, so it moves no mean; the DTC on the
+reference path delays each reference edge by round(g (e + 1)) codes, e the quantisation error of
+the feedback edge it meets (in oscillator periods, -1 < e <= 1), so that the detector sees the
+feedback edges' error cancelled. g (codes per oscillator period) starts from registers 11-12 and
+is calibrated while locked: the sampler in pll_dtc tells whether FB came before the delayed
+reference, and a sign-sign rule compares that between feedback edges of opposite error sign (a
+step of 1/8 code per period for the first 1024 reference cycles after each lock, then 1/64), or
+it is held at the registers' value (bit 3). The band search runs with the modulator on and so
+counts against N.F; the lock detector counts feedback edges per reference cycle in both modes.
+Spread spectrum (bit 1, the fractional-N mode only): a triangle from the reference, down-spread
+only, its depth register 13's 0.40..0.50 % of N.F (0.45 % after reset), a period of 1588
+reference cycles (31.49 kHz), the top at N.F; it starts at the top when locked and runs while
+locked.
 
 The loop-gain trim (pll_ctrl_trim; design note on the loop-gain trim): the loop gain goes with
 Icp x (Kvco / f) x R, and the pump's gain Icp, a product of its four minimum switches' strength,
@@ -426,6 +476,14 @@ steps VCTRL by charge sharing (pll_lpf's header: +0.13 V for a unit 0.3 V off th
 | 5 | BIASWAIT | [7:0] | 8 (128 cycles) | reference cycles of the bias wait, in units of 16 (at least 7) |
 | 6 | STATUS | [4:0] band, [5] locked, [6] lock_lost, [7] cal_fail | 0x10 | read only |
 | 7 | CONTROL | read: [2:0] sequencer state, [5:3] trim in use, [6] pre, [7] en | 0 | write: bit 0 clears lock_lost, bit 1 restarts in the present mode; reads the trim code pll_lpf gets |
+| 8 | FRAC_LO | [7:0] F[7:0] | 0 | a write stages the byte; it takes effect with the next FRAC_HI write; reads the F in use |
+| 9 | FRAC_HI | [7:0] F[15:8] | 0 | a write sets F = {this byte, the staged low byte}, N.F = N + F / 65536; in search mode it restarts the search |
+| 10 | FMODE | [0] fractional-N, [1] spread spectrum, [2] dither, [3] DTC gain override; read only: [4] calibration running, [5] its fine step | 0, 0, 1, 0 | a write that changes bit 0 in search mode restarts the search |
+| 11 | GAIN_LO | [5:0] G[5:0] | 0 | the DTC gain G = 64 g: a write stages the bits; reads the low bits taken by the last GAIN_HI read (read GAIN_HI, then GAIN_LO) |
+| 12 | GAIN_HI | [6:0] G[12:6] | 28 (g = 28.0) | a write sets G = {this byte, the staged bits}: the calibration's start value (it starts again from it) and the override's value; reads the g in use |
+| 13 | SSCAMP | [7:0] | 45 (0.45 %) | spread-spectrum depth in 0.01 % of N.F, stored within 40..50 |
+| 14 | DTC | [6:0] | 0 | read only: the DTC code now |
+| 15 | - | - | 0 | reads 0 |
 
 The flow (`flow/`, the stock OpenROAD flow for sky130hd; the routed block:
 `docs/plots/pll_ctrl_routed.png`), timed with OpenSTA on the routed design at the kit's slow and
@@ -433,19 +491,19 @@ fast Liberty corners, one corner loaded at a time, with a 5 % derate:
 
 | Figure | Value |
 |---|---|
-| worst setup slack, worse corner (ns) | -0.8419 |
-| worst hold slack, worse corner (ns) | 0.1775 |
-| setup slack, slow corner (ns) | -0.8419 |
-| setup slack, fast corner (ns) | 2.159 |
-| hold slack, slow corner (ns) | 0.7361 |
-| hold slack, fast corner (ns) | 0.1775 |
+| worst setup slack, worse corner (ns) | 0.4849 |
+| worst hold slack, worse corner (ns) | 0.095 |
+| setup slack, slow corner (ns) | 0.4849 |
+| setup slack, fast corner (ns) | 2.085 |
+| hold slack, slow corner (ns) | 0.3464 |
+| hold slack, fast corner (ns) | 0.095 |
 | detailed-route DRC violations | 0 |
 | antenna violations | 0 |
-| standard cells | 2472 |
-| cell area (um^2) | 2.135e+04 |
+| standard cells | 6075 |
+| cell area (um^2) | 5.385e+04 |
 
-The logic bench's 14 cases and its reset test pass on the routed netlist too, in Icarus with the
-kit's cell models (`make gatesim`, recorded in `docs/flow.md`).
+The logic bench's cases and its reset test also run on the routed netlist, in Icarus with the
+kit's cell models (`make gatesim`; its last record, with its netlist's commit, in `docs/flow.md`).
 
 ## Faults the sign-off plants
 
@@ -453,8 +511,9 @@ Each is a patch under `tests/faults/`, applied by the sign-off to a copy of the 
 turn a passing check into a failing one:
 
 - **fault_logic** (`signoff/metxpll.toml`, fails `spec:logic_bench`): Deliberate test bug (a planted fault, not a fix): the band search keeps the trial bit on the wrong side of its comparison. The sequencer should keep a bit while the feedback is still at least as fast as the reference (count >= W), since a higher band code is slower; this patch keeps it while the feedback is slower (count < W), the slip of a designer who takes a higher code for a faster one. The search then walks away from the target band, and the logic bench's cold starts fail (row spec:logic_bench). Apply to a copy of the project with patch -p1.
-- **fault_logic_trim** (`signoff/metxpll.toml`, fails `spec:logic_bench`): Deliberate test bug (a planted fault, not a fix): the trim rule's X with the band and the divider setting swapped. The rule should form X = N x (K0 + band), N = 16 + p; this patch forms (16 + band) x (K0 + p), the slip of a designer who puts each input on the other factor. At band 0 and p 0 the two agree, and so do most (band, N) pairs; where X lies near a threshold the code moves by one (band 25 at N = 16 gets 4 for 5 with the constants of the rule on X, K0 17 and thresholds 442 and 676), and the logic bench's trim_table case counts that as a failure (row spec:logic_bench). Apply to a copy of the project with patch -p1.
+- **fault_logic_trim** (`signoff/metxpll.toml`, fails `spec:logic_bench`): Deliberate test bug (a planted fault, not a fix): the trim rule's X with the band and the divider setting swapped. The rule should form X = N x (K0 + band), N = 16 + p; this patch forms (16 + band) x (K0 + p), the slip of a designer who puts each input on the other factor. At band 0 and p 0 the two agree, and so do most (band, N) pairs; where the score lies near a threshold the code moves by one (band 8 and 9 at N = 22, dcnt 1, ecnt 0, with the constants derived on the gain step), and the logic bench's trim_table case counts that as a failure (row spec:logic_bench). Apply to a copy of the project with patch -p1.
 - **fault_logic_gain** (`signoff/metxpll.toml`, fails `spec:logic_bench`): Deliberate test bug (a planted fault, not a fix): the gain step's count difference taken the wrong way round. The sequencer should form dcnt = cnt_pre - cnt_step, the count at VPRE less the count at VPRE_LO, positive since a lower control voltage slows the ring; this patch forms cnt_step - cnt_pre, the slip of a designer who subtracts in the order the two counts are taken. Every gain step then gives dcnt <= 0, a count that can't occur: in search mode each calibration fails (FAIL, cal_fail, no release), and in track and hold band the loop is released on the rule's SAFE code with cal_fail set; the logic bench's cold starts and gain-step checks count those as failures (row spec:logic_bench). Apply to a copy of the project with patch -p1.
+- **fault_logic_mash** (`signoff/metxpll.toml`, fails `spec:logic_bench`): Deliberate test bug (a planted fault, not a fix): the modulator's second-stage carry not delayed. MASH 1-1 forms the modulus M_k = Nint_k + c1_k + c2_k - c2_{k-1}, with c2_{k-1} the second stage's carry of the step before, held in its own register c2p. This patch loads c2p with the new carry c2n, the value c2 takes on the same edge, for c2, its old value: the slip of a designer who writes the delay register from the wrong side of the accumulator. The modulus is then Nint_k + c1_k + c2_k - c2_{k+1}: its mean is still N.F (the carries' difference telescopes), but the feedback edges' phase error is no longer c2_k - r1_k, the error the DTC code is computed from, so the reference edge no longer follows the feedback edge. The logic bench's frac_pair case (an ideal oscillator and DTC) counts that as failures (row spec:logic_bench). Apply to a copy of the project with patch -p1.
 - **fault_circuit_a** (`signoff/metxpll.toml`, fails `spec:phase_margin`): Deliberate test bug (a planted fault, not a fix): the loop filter's ripple capacitor C2 is drawn 50 um wide instead of 5 um, the slip of a designer who types one digit too many. The ripple capacitance on VCTRL (C2 with C1's bottom plates and the loads) rises from 0.29 to 0.76 pF at tt (0.69 pF at ff), so at trim code 6 the ripple pole (C1 + C2) / (2 pi R C1 C2) falls from 19.3 to 7.9 MHz at tt, close to the 1..4 MHz crossover, and takes phase from the loop there. The filter is still one R, C1, C2 at every code, so the model bench's fit holds and its phase-margin row (spec:phase_margin, at least 45 deg) reads the loss: least phase margin 44.4 deg at tt and 42.2 deg at ff (55.2 and 52.1 without the slip), in model bench runs on a patched copy at tt and ff. Apply to a copy of the project with patch -p1.
 - **fault_circuit_b** (`signoff/metxpll.toml`, fails `spec:static_phase_error_corners`): Deliberate test bug (a planted fault, not a fix): the aU inverter's nfet (XNIU, the first stage of the up side's drivers) is drawn 0.5 um long, the length of the keeper's always-on pfet PK2, in the schematic and in the drawing, in place of the 0.25 um that balances the up side's timing against the down side's on the extracted block: the slip of a designer who copies the long device of the keeper. Schematic and drawing still agree (LVS passes). aU falls later after qbU rises, S3 turns off after S4, and the static phase error at the slow corner, 85 C and 0.3 V control, rises past the specification's 150 ps (row spec:static_phase_error_corners). Apply to a copy of the project with patch -p1.
 - **fault_circuit_c** (`signoff/metxpll.toml`, fails `spec:detector_sign_span`): Deliberate test bug (a planted fault, not a fix): both flip-flops of pll_pfdcp drawn with the first drawing's pull-up in place of the keeper, in the schematic and in the drawing alike (LVS still matches): PKU3 and PKD3 gated by the flop's clock (REF, FB), the net of the gate lane beside each, in place of the flop's output (aU, aD), and the pull-down halves NKU and NKD left without their source contact on NC's source node (mqU, mqD), so that they hold nothing. Each flop's pull-up then clears a pending state when its own clock falls: a down state set by FB, a pulse one oscillator period wide, ends about 1 ns after FB rises, and with FB leading by more than 2 to 3 ns the reference sets an up state and holds it until REF falls: the charge a cycle takes the wrong sign (+35 fC at a 5 ns FB lead and +88 fC at 10 ns, schematic, tt, 0.7 V, against -68 and -71 fC as designed). The pfdsign bench's steady tables show the reversal (row spec:detector_sign_span: 2.5 ns against 18 at tt, extracted drawing); the model bench's pump tables over the whole period carry it into the model's detector too, and its cold starts around the real logic then no longer all lock within the specification's 20 us (lock_time 21 us at tt). Apply to a copy of the project with patch -p1.
@@ -467,13 +526,13 @@ turn a passing check into a failing one:
 `signoff/pending` at the time of writing (rows measured and not met, with their best figures and
 the records of their three attempts under `docs/notes/`):
 
-- `metxpll:spec:frac_jitter`: not built yet: the fractional-N mode (a modulator in pll_ctrl) does not exist; its figure is to come from the model bench
-- `metxpll:spec:frac_spur`: not built yet: the fractional-N mode (a modulator in pll_ctrl) does not exist; its figure is to come from the model bench
-- `metxpll:spec:frac_phase_margin`: not built yet: the fractional-N mode (a modulator in pll_ctrl) does not exist; its figure is to come from the model bench
-- `metxpll:spec:frac_lock_time`: not built yet: the fractional-N mode (a modulator in pll_ctrl) does not exist; its figure is to come from the model bench
-- `metxpll:spec:frac_assertions`: not built yet: the fractional-N mode (a modulator in pll_ctrl) does not exist; its figure is to come from the model bench
-- `metxpll:spec:ssc_rate`: not built yet: the spread-spectrum mode (in pll_ctrl) does not exist; its figure is to come from the model bench
-- `metxpll:spec:ssc_down`: not built yet: the spread-spectrum mode (in pll_ctrl) does not exist; its figure is to come from the model bench
-- `metxpll:spec:ssc_up`: not built yet: the spread-spectrum mode (in pll_ctrl) does not exist; its figure is to come from the model bench
 - `metxpll:spec:frac_lock_typical`: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist
 - `metxpll:spec:frac_model_agreement`: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist
+- `metxpll:spec:lock_corners`: missed at ss_rc_low, a new corner (no limit moved): locked 0, the phase error spread 250.91 ps over cycles 75 to 125 against the 20 ps band (N = 21, band 4, trim 4, released 1.64 % fast from the preset, no cycle slip; `.ci/run` on a clean clone of 34b8de6, transistors), 248.39 ps in the first run there, whose error swings -1.6 to +2.1 ns over the first 60 cycles and still creeps from 1026 to 1269 ps through the window, FB settling on DREF (`signoff sim signoff/metxpll.toml loop --corner ss_rc_low,ff_rc_high -j 2` on 84b51c1; the design note on DREF's pull by FB); met at ff_rc_high (1.40 ps, N = 21, band 11, released 2.07 % slow) and at the other three corners; cause: slow devices with low passives give the loop its lowest crossover and margin (the model bench there: 0.74 to 1.20 MHz and 32 to 44 deg at every lock point), too slow a pull-in from the preset's release error for the window; at every N there (`make loop-sweep SWEEP_CORNERS="ss_rc_low ss_cold"` on b577dfe, transistors) only N = 22 locked (13.49 ps), N = 16 to 20 with their divider restarting 7 to 8 oscillator edges short, a fault of that bench's start (its operating point with EN high left pll_div's P register at 00000, which the product's start with EN low never does; the bench's .ic now sets it: design note on the divider's short restart at ss_rc_low), after which N = 16 restarts on its 16th edge and still misses the band, lock_spread 57.6 ps (`signoff sim signoff/metxpll.toml loop --corner ss_rc_low --at n=16` on de06ebc); no attempt at this corner yet
+- `metxpll:spec:loop_bandwidth`: missed at the sign-off's new corners, where each extreme process is paired with the other passive corner (no limit moved): 0.736 to 1.200 MHz at ss_rc_low (the least at band 16, N = 16, 1.462 V: Kvco 87.9 MHz/V, Icp 26.9 uA, trim 5), 3.155 to 6.368 MHz at ff_rc_high (the most at band 15, N = 16, 0.672 V: Kvco 282 MHz/V, Icp 75.3 uA, trim 6), 66 of ss_rc_low's 208 and 312 of ff_rc_high's 352 lock-point readings outside 1 to 4 MHz (`signoff sim signoff/metxpll.toml model --corner ss_rc_low,ff_rc_high -j 2` on 84b51c1's blocks, model); met at tt, ss_cold and ff_hot; cause: the crossover follows Icp x Kvco x R (mostly the devices) and pll_lpf's zero and ripple pole follow the kit's poly resistor and MIM capacitor alone, while the trim rule reads the band, N and the gain step's counts, which see the devices and the ring's MIM bank but not R, and its constants come from corners where the passives moved with the process; one attempt of three recorded: the rule re-derived on the new corners with its inputs unchanged gives 1.001..1.985 MHz and 38.27 deg at ss_rc_low (code 7 there, the largest R, still under 45 deg: the rows' bound with today's filter) and 2.055..5.302 MHz at ff_rc_high, with 0.961 MHz newly under 1 at ss_cold, not taken into the product (docs/notes/loop-dynamics-split-corners.md)
+- `metxpll:spec:phase_margin`: missed at the sign-off's new corners (no limit moved): 32.22 deg at ss_rc_low (band 16, N = 16, 1.462 V, trim 5: the lowest crossover, 0.736 MHz, against the highest zero of low passives; every one of its 208 lock-point readings under 45 deg) and 39.77 deg at ff_rc_high (band 15, N = 16, 0.672 V, trim 6, 6.368 MHz; 72 of 352 readings under 45) (`signoff sim signoff/metxpll.toml model --corner ss_rc_low,ff_rc_high -j 2` on 84b51c1's blocks, model); met at tt, ss_cold and ff_hot; the cause as for loop_bandwidth; one attempt of three recorded: the rule re-derived on the new corners with its inputs unchanged gives 1.001..1.985 MHz and 38.27 deg at ss_rc_low (code 7 there, the largest R, still under 45 deg: the rows' bound with today's filter) and 2.055..5.302 MHz at ff_rc_high, with 0.961 MHz newly under 1 at ss_cold, not taken into the product (docs/notes/loop-dynamics-split-corners.md)
+- `metxpll:spec:frac_phase_margin`: missed at ss_rc_low, a new corner (no limit moved): 41.03 deg at 21.9 (N = 21, F = 58982 / 65536), 42.24 to 43.83 deg at the other words; met at ff_rc_high and the other three corners (`signoff sim signoff/metxpll.toml model --corner ss_rc_low,ff_rc_high -j 2` on 84b51c1's blocks, model); the integer loop's margin at that corner (phase_margin) sets it; no attempt at these corners yet
+- `metxpll:faults:fault_circuit_a`: its row, phase_margin, fails without the fault at ss_rc_low and ff_rc_high (the sign-off's new corners), so the fault can catch nothing there until the row is met again; the fault stays planted and run
+- `metxpll:spec:frac_spur`: missed at every corner; the row's figure -30.18 dBc (ff_rc_high, at 20.5; at most -40) with the second attempt's calibration, which the product keeps; at the sign-off's new corners ss_rc_low -35.69 (20 + 2^-16) and ff_rc_high -30.18 dBc (20.5; -33.36 at 20.25) (`signoff sim signoff/metxpll.toml model --corner ss_rc_low,ff_rc_high -j 2` on 84b51c1's blocks, model); at tt -31.02 dBc: the near-integer word 20 + 2^-16 leaves a line at 18.3 kHz at tt, g hunting over 0.55 codes with a period of about 50 us because the sampler decides 5 to 67 ps from where the loop holds DREF - FB (the third attempt's diagnosis); worst words elsewhere ss_cold -37.42, ff_hot -34.93 (20 + 2^-16) dBc, and at the corners since replaced ss (85 C, high passives) -33.85 (22.0 spread), ff (-40 C, low passives) -38.22 (20.5) (`signoff sim signoff/metxpll.toml model --corner tt` and `--corner ss,ff,ss_cold,ff_hot -j 2` on bccc7af, model); the best of three attempts, the third (probe edges in a window, 9058d61): -36.33 dBc (ss_cold), met at tt and ff_hot, taken out again for the flow's setup slack (-3.84 ns on its fb_clk requantizer path); attempts recorded in docs/notes/frac-rows-attempts.md (three of three)
+- `metxpll:spec:frac_lock_time`: missed at four of the five corners (met at ff_rc_high); the row's figure 206 us (at most 20) with the second attempt's calibration, which the product keeps, a lower bound (the run's length) where a word's detector offsets DREF - FB do not settle into their steady envelope within the run while the gain's calibration still moves: tt 20 + 2^-16 (206), ss_cold 206, ff_hot 206 us, at the sign-off's new corners ss_rc_low 206 (20.5) and ff_rc_high 19.31 us (met there; `signoff sim signoff/metxpll.toml model --corner ss_rc_low,ff_rc_high -j 2` on 84b51c1's blocks), and at the corners since replaced ss (85 C, high passives) 56.33 (22.0 spread), ff (-40 C, low passives) 72.71 (20 + 2^-16); every other word 17.8 to 18.6 us (`signoff sim signoff/metxpll.toml model --corner tt` and `--corner ss,ff,ss_cold,ff_hot -j 2` on bccc7af, model); the best of three attempts, the third (9058d61): met at tt, ss, ff and ff_hot (18.81 to 18.89 us), 206 at ss_cold (20 + 2^-16), taken out again for the flow's setup slack (-3.84 ns); attempts recorded in docs/notes/frac-rows-attempts.md (three of three)
+- `ci_loop_time`: the loop bench with pll_dtc and pll_pden in pll_core: `signoff sim signoff/metxpll.toml loop --corner tt` on 39ae184 (this machine, 2026-12-22, beside other work) took 3670.0 CPU-s, its main transient 3296.7 s (177660 points, every one at the 20 ps limit, 0 rejected, 764657 Newton iterations) and the DTC's table 233.3 s, every row met at tt; no node of either cell forces the step or adds iterations (the same points and 4.3 iterations a point with the cells or without them): the cost is the devices' evaluation, 116 more MOSFETs (621 of 2969 equations), 1.40x the main transient over 1.5 us in ngspice's plain mode and 1.53x over 0.3 us in the sign-off tool's mode (ngbehavior=hsa), which itself makes each iteration 1.7 to 2 times as dear (scratch decks: the design note on the CPU that pll_dtc and pll_pden cost the loop's main transient); not cut: left the loop's DTC measurement for code 0 only (some 200 CPU-s a corner; the parameter file's format) and fewer MOSFETs in pll_dtc; in the project's CI of 39ae184 (its landing run) every loop corner ended inside the 150-minute time-out: L = 3637.6 s, the loop's five runs 298.5 CPU-minutes, the longest 1.07 L, and the whole CI 104.0 of its 120 minutes of wall (10.95 L of CPU, 1.72 L of wall): too near CI's limit for a machine 1.6 times slower; in the .ci/run of 83dd53a (its loop runs sharing the machine with its own runs and, for about three minutes, four model runs of a check) the loop's five runs took 4085 to 4618 CPU-s, L = 4385.0 s

@@ -593,3 +593,70 @@ The last `.ci/run`, on a clean clone of 83dd53a (2026-12-22, 22:59 UTC on, CI=tr
 
 Where the minutes go, and what was cut: `docs/notes/signoff-cpu.md`, its last section.
 The loop bench's `minutes` is 150: in the `.ci/run` of c79ec3b its runs, with pll_dtc and pll_pden in the core, were stopped by the 76 minutes then set (signoff/pending, ci_loop_time).
+
+## The loop runs given their cores, the DTC measured at code 0 (sign-off run of 34b8de6, 2026-12-23)
+Symptom: the landing's CI of 39ae184 took 104.0 of CI's 120 minutes on this kind of machine (L =
+3637.6 s, 1.72 L of wall), and the landing's CI of e4ee9ae 7181 s. The loop runs, then some 61 to 77
+CPU-minutes each, were the critical path. For the first 20 minutes they shared the eight cores
+with some 20 other processes: three model runs of five processes each (benches/model.py's JOBS)
+and the two drawn blocks' configurations, started beside metxpll's.
+
+Changes, none of which moves a figure:
+- The drawn blocks' configurations run at nice 19 (`make signoff`), with patience 4 in
+  signoff/pll_pfdcp.toml and signoff/pll_vco.toml, so that a run may wait for a core.
+- The model bench lowers its own priority by 10 (benches/model.py, NICE). Its five processes take
+  the cores the loop runs leave.
+- The loop bench measures pll_dtc at code 0 alone, with its sampler: the integer-mode model's
+  whole read. Its DTC stage fell from 106 to 24 CPU-s at tt (the design note on the CPU that
+  pll_dtc and pll_pden cost the loop).
+
+Run: `.ci/run` on a clean clone of 34b8de6 (09:16 to 10:01 UTC, CI=true, an empty HOME, nothing
+else running on this 8-core machine). It exited 0:
+- SIGNOFF OPEN for metxpll (everything that failed stands in signoff/pending). SIGNOFF PASS for
+  pll_pfdcp and pll_vco.
+- **259.0 CPU-minutes in 45.0 minutes. L = 1153.3 s: 13.48 L of CPU (budget 17), 2.34 L of wall
+  (budget 2.6). The longest run was 1.07 L (the loop at ff_rc_high, 1238.0 CPU-s).**
+- This machine ran the same decks about 2.9 times as fast as on 2026-12-22: the loop's main
+  transient took 1148.7 s of analysis at tt, against 3296.7 s then, for the same 177660 points.
+  So the 45.0 minutes are not comparable with the 104.0 minutes before. What the changes bought
+  is in the schedule below, in L.
+- By the benches' cpu_s, in L:
+
+  | bench | L | CPU-minutes | per run |
+  |---|---|---|---|
+  | loop | 5.01 | 96.3 | 1106.8 to 1238.0 CPU-s |
+  | model | 2.20 | 42.4 | |
+  | fault_circuit_a's model reruns | 2.03 | 39.1 | |
+  | pll_vco's ring | 0.75 | 14.4 | |
+  | flow | 0.72 | 13.8 | |
+  | fault_circuit_d's divhold reruns | 0.49 | 9.5 | |
+  | divhold | 0.44 | 8.5 | |
+  | pfdsign | 0.14 | 2.8 | |
+  | fault_circuit_c's pfdsign reruns | 0.15 | 3.0 | |
+
+  The pfdcp and logic benches print no cpu_s.
+
+Where the minutes went, from the run folders' file times (each run's command.log.cmd written at its
+start, its command.log at its end), in minutes from the sign-off's start:
+- 0 to 20.9: the five loop runs, from the start, each at 99 % of a core throughout (`ps`: the
+  model's ngspice processes at nice 10 took 16 to 22 % each, the drawn blocks' at nice 19 some 3 %).
+- 0 to 19.7: metxpll's five model runs, three at once and then two.
+- 0 to 23.4: pll_vco's five ring runs and pll_pfdcp's 90 pfdcp runs, in the cores left.
+- 10.4 to 16.2: metxpll's 120 pfdcp runs. 16.2 to 19.0: the logic bench. 19.0 to 21.4: divhold and
+  pfdsign.
+- 18.6 to 32.5: the flow bench, which ends the spec stage (1954 s). From 21.4 to 32.5 minutes it
+  ran alone, with seven cores idle. signoff starts the runs in the rows' order, and the flow's rows
+  come after the pfdcp bench's 120 runs and the logic bench in the locked file.
+- 32.6 to 44.6: the fault stage (725 s). fault_circuit_a's five model reruns, one after another,
+  set its end (44.6); fault_circuit_d's five divhold reruns ended at 42.1, the four logic faults by
+  38.7.
+
+What is left to pack:
+- The flow bench's late start: the spec stage could end by some 23 minutes if the flow started
+  beside the loop runs. The order of the runs is the locked rows' order.
+- The fault stage, whose length is one fault's five corners in a row, fault_circuit_a's.
+  fault_circuit_a stands in signoff/pending while its row, phase_margin, fails without it at the
+  new corners, and it is still planted and run.
+- On a machine as slow as 2026-12-22's (L near 3640 s), the same 2.34 L of wall would be some
+  140 minutes, over CI's 120. The loop runs alone would be some 65 minutes there, so the flow's
+  tail and the fault stage, 0.58 L and 0.63 L here, are what the wall would need cut first.
