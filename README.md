@@ -196,9 +196,14 @@ lock_corners and frac_phase_margin have no attempt yet (`signoff/pending`; the d
 pull by FB).
 
 At ss_rc_low the loop is too slow and too little damped for the window. That run's N = 21
-(band 4, released 1.64 % fast) spreads 250.91 ps over cycles 75 to 125. In the loop sweep there
-(every N, `make loop-sweep SWEEP_CORNERS="ss_rc_low ss_cold"`, docs/loop-sweep.md) the runs ring
-through the window.
+(band 4, released 1.64 % fast) spreads 250.91 ps over cycles 75 to 125.
+
+The loop sweep (`make loop-sweep SWEEP_CORNERS="ss_rc_low ss_cold" JOBS=7` on 34b8de6,
+transistors, docs/loop-sweep.md) ran every N at those two corners:
+- ss_rc_low: N = 19 and 22 lock (7.98 and 14.16 ps). N = 16, 17, 18 and 20 still settle through
+  the window (57.63, 37.91, 24.37, 24.00 ps), and N = 21 spreads 250.91 ps. There is no cycle slip.
+- ss_cold: every N locks (0.01 to 3.70 ps), settled 0.74 to 1.28 us after the release.
+- The model from the release gives the transistors' locked flag at every one of the 14 runs.
 - Out of lock, FB's edges move DREF's by up to 8 ps. The loop bench now prints that spread and
   judges it in lock only; it had stopped on it at ss_rc_low with every row unmeasured (the design
   note on DREF's pull by FB).
