@@ -46,6 +46,30 @@ crossover and margin are at every lock point, at the trim the product's rule pic
   - Its constants came from corners where the passives moved with the process: high with slow,
     low with fast.
 
+## The product's rule at the search's lock points, and at two corners off the sign-off's
+This is the rule of logic/pll_ctrl_trim.sv as built, read by `python3 scripts/trim_rule.py` (print
+mode) on the runs above (model). The two further corners are model bench runs on a scratch copy
+whose limits add them, `signoff sim signoff/metxpll.toml model --corner ss_cold_rc_low,ff_cold_rc_typ
+-j 2` on 2f10e95's blocks. They are not the sign-off's, and their names are the scratch copy's:
+- ss_cold_rc_low: ss devices, 1.71 V, -40 C, low passives;
+- ff_cold_rc_typ: ff devices, 1.89 V, -40 C, typical passives.
+
+| corner | search's lock points: crossover, least margin, code | every lock point: crossover, least margin, codes |
+|---|---|---|
+| tt | 2.285..2.522 MHz, 58.93 deg, 4 | 1.301..2.741 MHz, 52.13 deg, 4..6 |
+| ss_rc_low | 1.039..1.145 MHz, 40.62 deg, 4 | 0.736..1.200 MHz, 32.22 deg, 4..6 |
+| ff_rc_high | 3.938..5.577 MHz, 50.92 deg, 3 and 4 (2 and 3 at N = 20) | 3.155..6.368 MHz, 39.77 deg, 2..6 |
+| ss_cold | 2.341..2.583 MHz, 61.38 deg, 4 | 1.181..3.589 MHz, 53.88 deg, 4..6 |
+| ff_hot | 1.577..1.627 MHz, 51.61 deg, 2 | 1.342..1.972 MHz, 47.44 deg, 2..5 |
+| ss_cold_rc_low (off the sign-off) | 1.592..1.704 MHz, 47.99 deg, 4 | 0.818..2.291 MHz, 32.61 deg, 4..6 |
+| ff_cold_rc_typ (off the sign-off) | 3.092..4.450 MHz, 55.50 deg, 2 and 4 | 2.087..4.959 MHz, 48.54 deg, 2..6 |
+
+The aims are 1.6 to 2.5 MHz at the search's lock points and at least 50 deg at every lock point.
+- The margin's aim is met at tt and ss_cold.
+- The crossover's aim is met at no corner of the seven. tt and ss_cold run up to 2.522 and
+  2.583 MHz. ff_hot and ss_cold_rc_low come down to 1.577 and 1.592 MHz. ss_rc_low and
+  ff_rc_high lie far outside.
+
 ## Attempt 1: the rule re-derived on the new corners, its inputs unchanged
 - **What was run.** `python3 scripts/trim_rule.py` (print mode, no --write) on the five runs
   above.
