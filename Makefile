@@ -12,7 +12,8 @@
 #                to 22 at the five corners of the sign-off (tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot); writes
 #                docs/loop-sweep.md (a long run: JOBS=8 by default)
 #   make trim-rule  the loop-gain trim rule's constants re-derived from model bench runs at the
-#                five corners (scripts/trim_rule.py --write; TRIM_RUNS="DIR ..." on runs made)
+#                five corners and their four drift partners (scripts/trim_rule.py --write;
+#                TRIM_RUNS="DIR ..." on runs made)
 #   make divtiming  pll_div's moduli counted and its P register's window (benches/divtiming.py)
 #                at the five corners, two at once (no row: figures for pll_div's header)
 #   make flow    the logic pll_ctrl through the OpenROAD flow on sky130hd (flow/run.sh): routed
@@ -81,22 +82,28 @@ model: layout
 	signoff sim $(CONFIG) model --corner tt
 
 # The loop-gain trim rule re-derived on the present blocks, in one command: the model bench at
-# each corner of the sign-off, one after another, into build/trim/C (TRIM_RUNS="DIR ..." takes runs
-# already made instead; each folder is emptied first, so that no earlier run's file is read, and
-# signoff's verdict on the model bench's rows is the sign-off's, not this target's), then
-# scripts/trim_rule.py --write on them (logic/pll_ctrl_trim.sv's constants, the module's comment
-# naming TRIM_SOURCE) and its table of every band and N into build/trim/table.txt; then
-# `python3 scripts/trim_rule.py --check DIR ...` on the same runs.
-TRIM_CORNERS ?= tt ss_rc_low ff_rc_high ss_cold ff_hot
-TRIM_OUT     := build/trim
-TRIM_RUNS    ?=
-TRIM_SOURCE  ?= the blocks of commit $(shell git rev-parse --short HEAD)
+# each corner of the sign-off and at each drift partner (scripts/trim_partners.toml: the same
+# process, supply and passives at the other end of the temperature range, on build/trim/partners.toml,
+# the sign-off's configuration with those corners added), one after another, into build/trim/C
+# (TRIM_RUNS="DIR ..." takes runs already made instead; each folder is emptied first, so that no
+# earlier run's file is read, and signoff's verdict on the model bench's rows is the sign-off's,
+# not this target's), then scripts/trim_rule.py --write on them (logic/pll_ctrl_trim.sv's
+# constants, the module's comment naming TRIM_SOURCE) and its table of every band and N into
+# build/trim/table.txt; then `python3 scripts/trim_rule.py --check DIR ...` on the same runs.
+TRIM_CORNERS  ?= tt ss_rc_low ff_rc_high ss_cold ff_hot
+TRIM_PARTNERS ?= ss_cold_rc_low ss_hot_rc_high ff_cold_rc_low ff_hot_rc_high
+TRIM_OUT      := build/trim
+TRIM_RUNS     ?=
+TRIM_SOURCE   ?= the blocks of commit $(shell git rev-parse --short HEAD)
 trim-rule: layout
 	@runs="$(TRIM_RUNS)"; \
 	if [ -z "$$runs" ]; then \
-	  for c in $(TRIM_CORNERS); do \
+	  mkdir -p $(TRIM_OUT); \
+	  { echo 'include = "$(CONFIG)"'; cat scripts/trim_partners.toml; } > $(TRIM_OUT)/partners.toml; \
+	  for c in $(TRIM_CORNERS) $(TRIM_PARTNERS); do \
+	    cfg=$(CONFIG); case " $(TRIM_PARTNERS) " in *" $$c "*) cfg=$(TRIM_OUT)/partners.toml;; esac; \
 	    rm -rf $(TRIM_OUT)/$$c; \
-	    signoff sim $(CONFIG) model --corner $$c --out $(TRIM_OUT)/$$c || \
+	    signoff sim $$cfg model --corner $$c --out $(TRIM_OUT)/$$c || \
 	      echo "trim-rule: signoff sim exited non-zero at $$c (rows not met or not measured, such as the pending fractional rows, are the sign-off's to judge; the script fails below if the run wrote no lock points or parameter file)"; \
 	    runs="$$runs $(TRIM_OUT)/$$c"; \
 	  done; \

@@ -5,8 +5,11 @@ Runs in Icarus (iverilog -g2012, vvp), one vvp run a case, one after another:
   logic_tb (benches/logic_tb.sv), the real pll_ctrl inside pll_top_model with the block models and
   a committed parameter file (tests/cases/model_params_tt.txt, and for the trim's two corner cases
   model_params_ss.txt and model_params_ff.txt: each a model bench run's file, copied unchanged
-  but for its restart_setup record, added later from the divhold bench at that corner, and its
-  vpre_lo record, typed in later from the model bench at that corner; neither measured here),
+  but for its restart_setup record, added later from the divhold bench at that corner, its
+  vpre_lo record, typed in later from the model bench at that corner, and its eight lpf_rc
+  records, copied later from a model bench run at that corner on the filter with its series
+  segments (`signoff sim signoff/metxpll.toml model --corner C`: tt; ss, 85 C and ff, -40 C on a
+  configuration that adds those corners, build/trim/partners.toml); none measured here),
   the model's assertions counted (+soft_assert):
     cold_n16, cold_n19, cold_n22   cold start: the gain step (pstep high 24 + 128 cycles, VCTRL
                                    at vpre_lo), the release through the divider hold, lock within

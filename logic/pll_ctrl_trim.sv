@@ -1,8 +1,9 @@
 // pll_ctrl_trim: the loop-gain calibration rule of metxpll (combinational).
 //
 // What it does
-//   Chooses the trim code of pll_lpf (0..7: a higher code switches filter units out, a larger R
-//   with a smaller C1 and the same zero, more loop gain) from what the logic knows when the band
+//   Chooses the trim code of pll_lpf (0..7: a higher code switches filter units out and series
+//   segments in, a larger R, 8.65 times from code 0 to 7 at tt, with the zero lower at the upper
+//   codes; more loop gain) from what the logic knows when the band
 //   search ends: the band it found, N, and the two counts of the sequencer's gain step
 //   (pll_ctrl_seq), which measure the oscillator's gain in that band.
 //   The loop gain goes with Icp x (Kvco / f) x R. The pump's gain at lock is set by the strength
@@ -91,17 +92,19 @@ module pll_ctrl_trim #(
 );
   // ---- constants: printed by scripts/trim_rule.py (begin)
   // derived by scripts/trim_rule.py (`make trim-rule`) from model bench runs (`signoff sim
-  // signoff/metxpll.toml model --corner C`) at tt, ss, ff, ss_cold, ff_hot, the blocks of commit
-  // 24067cc (the preset step down to VPRE_LO, the gain step): target crossover 2 MHz, aims
-  // 1.6..2.5 MHz at the search's lock points and 1.4..2.9 MHz, 55 deg at every lock point; the
-  // weights the fit of the loop gain on the score's terms; P_MAX the runs' largest p, SAFE the
-  // best single code over every reading
+  // signoff/metxpll.toml model --corner C`) at tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot,
+  // ss_cold_rc_low, ss_hot_rc_high, ff_cold_rc_low, ff_hot_rc_high, the blocks of the commit
+  // that brings these constants (pll_lpf with its series segments), the four drift partners'
+  // runs on build/trim/partners.toml: target crossover 2 MHz, aims 1.6..2.5 MHz at the search's
+  // lock points and 1.4..2.9 MHz, 55 deg at every lock point; the weights the fit of the loop
+  // gain on the score's terms; P_MAX the runs' largest p, SAFE the best single code over every
+  // reading
   localparam int K0 = 17;
-  localparam int WX = 130, WD = 0, WE = -384, WA = -4125;
-  localparam int TH1 = -8388608, TH2 = 5037, TH3 = 28589, TH4 = 71602,
-                 TH5 = 74609, TH6 = 8388607, TH7 = 8388607;
+  localparam int WX = 160, WD = 21706, WE = -606, WA = -3526;
+  localparam int TH1 = 130497, TH2 = 176876, TH3 = 203209, TH4 = 222415,
+                 TH5 = 284394, TH6 = 319776, TH7 = 396463;
   localparam logic [3:0] P_MAX = 4'd6;
-  localparam logic [2:0] SAFE = 3'd5;
+  localparam logic [2:0] SAFE = 3'd3;
   // ---- constants (end)
 
   localparam logic signed [23:0] C_WX = 24'(WX), C_WD = 24'(WD), C_WE = 24'(WE), C_WA = 24'(WA);

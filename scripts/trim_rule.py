@@ -31,11 +31,13 @@ the run's tuning interpolated at VPRE and VPRE_LO): up to four (dcnt, ecnt) a re
 an item that the rule must serve.
 
 Drift. A loop released at one end of the temperature range keeps its code while it warms or cools
-(the gain step needs the preset): for each pair of HOLD_PAIRS (the same process and supply at -40
-and 85 C, each end at another passive corner: a stand-in, see HOLD_PAIRS) every item of a
-(band, N) that is a lock point at both is also an item with the other temperature's crossover and
-phase margin and its own reading (drift_items). The rows themselves (1..4 MHz, 45 deg: DRIFT_FC,
-DRIFT_PM) hold there; the aims are for the loop at the temperature it was released at.
+(the gain step needs the preset): for each pair of HOLD_PAIRS (the same process, supply and passive
+corner at -40 and 85 C) every item of a (band, N) that is a lock point at both is also an item with
+the other temperature's crossover and phase margin and its own reading (drift_items). One end of
+each pair is a corner of the sign-off and the other one of PARTNERS, whose run (given among the
+RUNs) serves only so: its own items are not held to the rows or aims. The rows themselves (1..4
+MHz, 45 deg: DRIFT_FC, DRIFT_PM) are the second stage there, after the rows' guard at the sign-off's
+corners; the aims are for the loop at the temperature it was released at.
 
 K0, the ring's own capacitance in band steps: in each run, at each control voltage of K0_VCS, the
 bands whose tuning points span it give f(b); 1 / f = s (K0 + b) fitted by least squares over b
@@ -58,17 +60,19 @@ Thresholds: every item, at every trim code k, gives the crossover fc_k and phase
 linear loop (benches/loopmath.py) with its lock point's Icp and Kvco and its run's R, C1, C2 at
 code k. The items are sorted by S (equal S form one group, which gets one code); the codes must not
 rise with S. Among those assignments, lexicographically (assign_staged):
-  1. row_error: the least largest miss of the rows' guard, ln of how far fc lies outside ROW_FC
-     plus the degrees under ROW_PM (the specification's 1..4 MHz and 45 deg with a guard of 5 %
-     and 1 deg for what moves between the runs that derive the rule and later runs);
-  2. search_error: keeping 1, the least largest miss of the design's aim at the search's items,
-     ln of how far fc lies outside AIM_SEARCH_FC (1.6..2.5 MHz);
-  3. aim_error: keeping 1 and 2, the least largest miss of the aim at every item, ln of how far fc
+  1. own_row_error: the least largest miss of the rows' guard at the items of a loop started
+     where it runs, ln of how far fc lies outside ROW_FC plus the degrees under ROW_PM (the
+     specification's 1..4 MHz and 45 deg with a guard of 5 % and 1 deg for what moves between the
+     runs that derive the rule and later runs);
+  2. drift_row_error: keeping 1, the least largest miss of the rows themselves at the drift items;
+  3. search_error: keeping 1 and 2, the least largest miss of the design's aim at the search's
+     items, ln of how far fc lies outside AIM_SEARCH_FC (1.6..2.5 MHz);
+  4. aim_error: keeping 1 to 3, the least largest miss of the aim at every item, ln of how far fc
      lies outside AIM_FC (1.4..2.9 MHz) plus W_PM a degree under PM_GOAL (55 deg). W_PM =
      ln(1.4 / 1.0) / 10: the aim lies ln 1.4 (crossover) and 10 deg (phase margin) inside the rows,
      so one degree counts as a tenth of that distance;
-  4. keeping 1 to 3, the least sum of squares of W_ROW x (1) + W_AIM x ((2) + (3)) +
-     |ln(fc / FC_TARGET)| (ties: the higher code first group by group, for the more phase margin
+  5. keeping 1 to 4, the least sum of squares of W_ROW x row_error + W_AIM x (search_error +
+     aim_error) + |ln(fc / FC_TARGET)| (ties: the higher code first group by group, for the more phase margin
      of a larger zero-to-crossover ratio).
 A stage whose miss cannot be 0 keeps its least largest value as a bound on every item; the report
 names the item that sets it. The code is j or more where S < TH(8-j); that threshold lies halfway
@@ -551,6 +555,16 @@ def row_error(p, k):
     return ln_outside(p["fc"][k], ROW_FC) + pm_under(p["pm"][k], ROW_PM)
 
 
+def own_row_error(p, k):
+    """The first stage: row_error at an item of a loop started where it runs; 0 at a drift item."""
+    return 0.0 if p.get("drift") else row_error(p, k)
+
+
+def drift_row_error(p, k):
+    """The second stage: row_error at a drift item (the rows themselves); 0 at any other item."""
+    return row_error(p, k) if p.get("drift") else 0.0
+
+
 def search_error(p, k):
     """The search's aim at code k: ln of how far fc lies outside AIM_SEARCH_FC at a search's lock
     point; 0 at every other lock point."""
@@ -576,8 +590,8 @@ def error(p, k):
             + abs(math.log(p["fc"][k] / FC_TARGET)))
 
 
-STAGES = (row_error, search_error, aim_error)
-STAGE_NAMES = ("rows' guard", "search's aim", "every point's aim")
+STAGES = (own_row_error, drift_row_error, search_error, aim_error)
+STAGE_NAMES = ("rows' guard", "drift's rows", "search's aim", "every point's aim")
 
 
 def pattern_search(items, c, w, p_max):
@@ -628,10 +642,16 @@ def derive(runs):
     """dict: K0, WX, WD, WE, WA, TH, P_MAX, SAFE, the K0 values, the fit chosen (w_search), each
     stage's largest error (worst), the lock points (pts) and the items with their score and code
     (items)."""
-    k0, k0s = derive_k0(runs)
+    own = [r for r in runs if r["corner"] not in PARTNERS]
+    if not own:
+        raise ValueError("derive: every run is a drift partner's (PARTNERS); the rule needs a "
+                         "corner of the sign-off")
+    k0, k0s = derive_k0(own)
     pts = loop_table(runs)
     items = readings(runs, pts, k0)
     items += drift_items(items)
+    partner_items = [q for q in items if not q.get("drift") and q["corner"] in PARTNERS]
+    items = [q for q in items if q.get("drift") or q["corner"] not in PARTNERS]
     p_max = max(p["n"] for p in pts) - 16
     best = None
     for w in SEARCH_WEIGHTS:
@@ -643,11 +663,12 @@ def derive(runs):
     assign_on(items, c)
     (safe,), _ = assign_staged([items], STAGES, error)
     c = dict(c, P_MAX=p_max, SAFE=safe)
-    for q in items:
+    for q in items + partner_items:
         q["trim"] = rule_code(q["band"], q["n"], c, q["dcnt"], q["ecnt"])
     for p in pts:       # hold_report's code of a lock point: its hold reading at rounded counts
         p["trim"] = rule_code(p["band"], p["n"], c, *p["nominal"])
-    return dict(c, k0s=k0s, worst=worst, pts=pts, items=items, w_search=w_search)
+    return dict(c, k0s=k0s, worst=worst, pts=pts, items=items, w_search=w_search,
+                partner_items=partner_items)
 
 
 def summary(pts, codes):
@@ -676,10 +697,11 @@ def report(runs, d, before=None, out=sys.stdout):
         print(f"#   the {name}'s largest error {w:.4f} at {p['corner']} band {p['band']} N "
               f"{p['n']} ({p['mode']}, dcnt {p['dcnt']}, ecnt {p['ecnt']}, code {k}): "
               f"{p['fc'][k] / 1e6:.3f} MHz, {p['pm'][k]:.2f} deg", file=out)
-    sets = [("derived", {id(q): q["trim"] for q in d["items"]})]
+    every = d["items"] + d.get("partner_items", [])
+    sets = [("derived", {id(q): q["trim"] for q in every})]
     if before is not None:
         sets.insert(0, ("module now", {id(q): rule_code(q["band"], q["n"], before, q["dcnt"],
-                                                        q["ecnt"]) for q in d["items"]}))
+                                                        q["ecnt"]) for q in every}))
     drift = [q for q in d["items"] if q.get("drift")]
     for a, b in HOLD_PAIRS:
         for x, y in ((a, b), (b, a)):
@@ -690,10 +712,14 @@ def report(runs, d, before=None, out=sys.stdout):
                       f"{lo / 1e6:.3f}..{hi / 1e6:.3f} MHz, phase margin at least {pm:.2f} deg "
                       f"(derived)", file=out)
     for r in runs:
-        mine = [q for q in d["items"] if q["run"] == r["name"] and not q.get("drift")]
+        mine = [q for q in d["items"] + d.get("partner_items", [])
+                if q["run"] == r["name"] and not q.get("drift")]
         srch = sorted((q for q in mine if q["search"]), key=lambda q: (q["n"], q["dcnt"], q["ecnt"]))
         icp = [q["icp"] for q in srch]
         kf = [q["kvco_f"] for q in srch]
+        if r["corner"] in PARTNERS:
+            print(f"# {r['corner']}: a drift partner (PARTNERS): its own items are not fitted; "
+                  "the figures below are of a loop started there with the derived rule", file=out)
         print(f"# {r['corner']}: at the search's lock points Icp {min(icp) * 1e6:.1f}.."
               f"{max(icp) * 1e6:.1f} uA, Kvco / f {min(kf):.3f}..{max(kf):.3f} /V, dcnt "
               f"{min(q['dcnt'] for q in srch)}..{max(q['dcnt'] for q in srch)} (VPRE "
@@ -717,11 +743,20 @@ def report(runs, d, before=None, out=sys.stdout):
                       for n, qs in sorted(per_n.items())), file=out)
 
 
-# The same process and supply at -40 and 85 C, but not the same passives: ss_cold has high R and C
-# and ss_rc_low low, ff_rc_high high and ff_hot low. One chip's passives do not change with its
-# temperature, so these pairs stand in for a drift in temperature until the rule is re-derived on
-# the corners of signoff/metxpll.limits.toml.
-HOLD_PAIRS = (("ss_cold", "ss_rc_low"), ("ff_rc_high", "ff_hot"))
+# The same process, supply and passives at -40 and 85 C (cold first): one chip's resistors and
+# capacitors keep their corner while its temperature moves, so a loop that drifts in hold band
+# keeps its passive corner. Each pair holds one corner of the sign-off and one that is not
+# (PARTNERS): ss_rc_low (ss, 85 C, low passives) with ss, -40 C, low; ss_cold (ss, -40 C, high)
+# with ss, 85 C, high; ff_rc_high (ff, -40 C, high) with ff, 85 C, high; ff_hot (ff, 85 C, low)
+# with ff, -40 C, low. The Makefile's trim-rule target runs the model bench at the partners on a
+# configuration it writes under build/trim (the sign-off's configuration and these corners).
+HOLD_PAIRS = (("ss_cold_rc_low", "ss_rc_low"), ("ss_cold", "ss_hot_rc_high"),
+              ("ff_rc_high", "ff_hot_rc_high"), ("ff_cold_rc_low", "ff_hot"))
+# Corners whose runs serve only as the other end of a drift: their lock points give the drift
+# items' crossovers and margins and their readings the codes of a loop started there, but they are
+# not corners the rule is fitted or assigned on by themselves (the rows and aims hold at the
+# sign-off's corners; derive).
+PARTNERS = ("ss_cold_rc_low", "ss_hot_rc_high", "ff_cold_rc_low", "ff_hot_rc_high")
 KF_MIN_POINTS = 5      # a band's Kvco / f is read where its tuning has this many points or more
 
 

@@ -140,27 +140,53 @@ def test_trim_bus_just_before_the_supplies():
     assert "Xlpf VCTRL PRE VPRE TN2 TN1 TN0 VSS pll_lpf" in body
 
 
-def test_each_trim_line_switches_one_filter_unit():
-    """pll_lpf's series branch is parallel units, each a MIM capacitor with its bottom plate on
-    VCTRL, its top plate on the unit's inner node and a resistor from there down: the base unit's
-    resistor (top plate NZ) ends at VSS; each of the three others ends at the drain of one nfet
-    whose gate is one TN line and whose source is VSS. Unit k's capacitance (plate count) rises
-    with k, and unit 2's exceeds units 0 and 1 together, so that the codes' R rise in order."""
+def test_each_trim_line_switches_one_filter_unit_and_one_segment():
+    """pll_lpf's series branch is parallel units over a series chain. Each unit is a MIM capacitor
+    with its bottom plate on VCTRL, its top plate on the unit's inner node and a resistor from
+    there down: the base unit's resistor (top plate NZ) ends at the chain's top NB; each of the
+    three others ends at the drain of one nfet whose gate is one TN line and whose source is NB.
+    The chain runs from NB to VSS through three resistors, each with an nfet across it whose gate
+    is one TN line, every line gating one unit's switch and one segment's. Unit k's capacitance
+    (plate count) and segment k's length rise with k, unit 2's plates exceed units 0 and 1
+    together and segment 2's length segments 0 and 1 together, so that the codes' R rise in
+    order."""
     lpf = (ROOT / "analog" / "pll_lpf.spice").read_text()
     lines = [ln.split() for ln in lpf.splitlines() if ln and ln[0] in "XC"]
-    res = {w[1]: w[2] for w in lines if len(w) > 4 and w[4] == "sky130_fd_pr__res_high_po"}
+    res = {w[0]: (w[1], w[2], w) for w in lines
+           if len(w) > 4 and w[4] == "sky130_fd_pr__res_high_po"}
     caps = {w[1]: (w[2], w) for w in lines if len(w) > 3 and w[3] == "sky130_fd_pr__cap_mim_m3_1"}
-    switches = {w[2]: w for w in lines if len(w) > 5 and w[5] == "sky130_fd_pr__nfet_01v8"}
-    assert sorted(switches) == ["TN0", "TN1", "TN2"]
-    assert res["NZ"] == "VSS" and caps["NZ"][0] == "VCTRL"          # the base unit, always in
-    plates = {}
-    for tn, w in switches.items():
+    nfets = [w for w in lines if len(w) > 5 and w[5] == "sky130_fd_pr__nfet_01v8"]
+    assert sorted(w[2] for w in nfets) == ["TN0", "TN0", "TN1", "TN1", "TN2", "TN2"]
+    assert all(w[4] == "VSS" for w in nfets)
+    def length(w):
+        return float([f for f in w if f.startswith("l=")][0][2:])
+    ends = {frozenset((a, b)): (name, w) for name, (a, b, w) in res.items()}
+    top_of = {b: a for name, (a, b, w) in res.items() if a in caps}     # a unit's resistor
+    assert top_of.get("NB") == "NZ" and caps["NZ"][0] == "VCTRL"        # the base unit, always in
+    plates, seg = {}, {}
+    for w in nfets:
+        k = int(w[2][2])
         drain, source = w[1], w[3]
-        assert source == "VSS" and w[4] == "VSS", w
-        top = [n for n, bottom in res.items() if bottom == drain]
-        assert len(top) == 1, (tn, drain)
-        assert caps[top[0]][0] == "VCTRL", top                     # bottom plate on VCTRL
-        m = [f for f in caps[top[0]][1] if f.startswith("m=")]
-        plates[int(tn[2])] = int(m[0][2:]) if m else 1
-    assert len(res) == 4
+        unit = [a for name, (a, b, _) in res.items() if b == drain and a in caps and b != "NB"]
+        if unit:                                                        # a unit's switch
+            assert source == "NB" and k not in plates, w
+            assert caps[unit[0]][0] == "VCTRL", unit                    # bottom plate on VCTRL
+            m = [f for f in caps[unit[0]][1] if f.startswith("m=")]
+            plates[k] = int(m[0][2:]) if m else 1
+        else:                                                           # a segment's switch
+            across = ends.get(frozenset((drain, source)))
+            assert across is not None and k not in seg, w
+            seg[k] = (drain, source, length(across[1]))
+    assert sorted(plates) == sorted(seg) == [0, 1, 2]
+    assert len(res) == 7
     assert plates[0] < plates[1] < plates[2] and plates[2] > plates[0] + plates[1]
+    assert seg[0][2] < seg[1][2] < seg[2][2] and seg[2][2] > seg[0][2] + seg[1][2]
+    # the chain: NB down to VSS through segment 2, 1 and 0 in turn
+    node, order = "NB", []
+    for _ in range(3):
+        k = [k for k, (a, b, _) in seg.items() if node in (a, b) and k not in order]
+        assert len(k) == 1, node
+        order.append(k[0])
+        a, b, _ = seg[k[0]]
+        node = b if a == node else a
+    assert node == "VSS" and order == [2, 1, 0]

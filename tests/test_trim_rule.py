@@ -257,7 +257,7 @@ def test_derive_gives_low_codes_to_the_strong_corner(tmp_path):
     assert {q["mode"] for q in d["items"]} == {"hold", "search"}
     assert sum(q["search"] for q in d["items"]) >= 14
     assert all(35 <= q["dcnt"] <= 52 for q in d["items"])
-    assert d["worst"] == [0.0, 0.0, 0.0]                  # every aim reachable here
+    assert d["worst"] == [0.0, 0.0, 0.0, 0.0]             # every aim reachable here
     for q in d["items"]:                                   # within the search's aim everywhere
         assert 1.6e6 <= q["fc"][q["trim"]] <= 2.5e6
     assert d["WX"] > 0                                     # a larger X, a stronger pump here
@@ -270,7 +270,7 @@ def test_derive_gives_low_codes_to_the_strong_corner(tmp_path):
     slow2 = [q for q in d2["items"] if q["run"].endswith("slow2")]
     fast2 = [q for q in d2["items"] if q["run"].endswith("fast2")]
     assert d2["WX"] < 0 and min(q["trim"] for q in fast2) > max(q["trim"] for q in slow2)
-    assert d2["worst"] == [0.0, 0.0, 0.0]
+    assert d2["worst"] == [0.0, 0.0, 0.0, 0.0]
     # the report names both runs, each stage's worst item, and each N's search band and codes
     import io
     buf = io.StringIO()
@@ -372,6 +372,32 @@ def test_drift_items_cross_the_temperatures_both_ways():
         plain = dict(cold[0], fc=[1.02e6] * 8, pm=[45.5] * 8, drift=False)
         assert trim_rule.row_error(plain, 0) > 0                   # the guard at a plain item
     assert trim_rule.drift_items(items, pairs=(("ff_rc_high", "ff_hot"),)) == []
+
+
+def test_the_stages_split_the_rows_between_starts_and_drifts():
+    # a loop started where it runs is held to the rows' guard in the first stage and not in the
+    # second; a drift item to the rows themselves in the second and not in the first
+    plain = {"fc": [1.02e6] * 8, "pm": [60.0] * 8, "search": False}
+    drift = dict(plain, fc=[0.98e6] * 8, drift=True)
+    assert trim_rule.own_row_error(plain, 0) == pytest.approx(math.log(1.05 / 1.02))
+    assert trim_rule.drift_row_error(plain, 0) == 0.0
+    assert trim_rule.own_row_error(drift, 0) == 0.0
+    assert trim_rule.drift_row_error(drift, 0) == pytest.approx(math.log(1 / 0.98))
+    assert trim_rule.STAGES[:2] == (trim_rule.own_row_error, trim_rule.drift_row_error)
+    # every pair holds one partner and one corner that is not
+    for a, b in trim_rule.HOLD_PAIRS:
+        assert (a in trim_rule.PARTNERS) != (b in trim_rule.PARTNERS)
+
+
+def test_derive_keeps_a_partners_items_to_its_drifts(tmp_path, monkeypatch):
+    # two synthetic runs (both named syn by their parameter files); with syn a partner there is
+    # no corner left to fit the rule on, which fails
+    write_run(tmp_path / "a", 15.0, 22e-6)
+    write_run(tmp_path / "b", 15.0, 66e-6, scale=4e10)
+    runs = [trim_rule.load_run(tmp_path / "a"), trim_rule.load_run(tmp_path / "b")]
+    monkeypatch.setattr(trim_rule, "PARTNERS", ("syn",))
+    with pytest.raises(ValueError):
+        trim_rule.derive(runs)
 
 
 def test_load_run_needs_the_search_band_among_the_lock_points(tmp_path):
@@ -488,7 +514,9 @@ def test_temperature_pairs_and_one_code():
     assert not trim_rule.one_code_serves(p, q, (1.0e6, 4.0e6), 57)          # 56 deg at cold
 
 
-def test_hold_report_names_the_widest_pair_in_both_orders():
+def test_hold_report_names_the_widest_pair_in_both_orders(monkeypatch):
+    # the report's form on two pairs of four synthetic runs (not the product's pairs)
+    monkeypatch.setattr(trim_rule, "HOLD_PAIRS", (("ss_cold", "ss_rc_low"), ("ff_rc_high", "ff_hot")))
     def runs_and_d(order):
         v = np.array([0.3, 0.6, 0.9, 1.2, 1.5])
         runs = [{"corner": c, "name": c, "vco": {3: (v, 1e9 + 4e8 * v), 4: (v, 9e8 + 3e8 * v)}}

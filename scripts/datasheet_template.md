@@ -280,23 +280,24 @@ only, its depth register 13's 0.40..0.50 % of N.F (0.45 % after reset), a period
 reference cycles (31.49 kHz), the top at N.F; it starts at the top when locked and runs while
 locked.
 
-The loop-gain trim (pll_ctrl_trim; design note on the loop-gain trim): the loop gain goes with
-Icp x (Kvco / f) x R, and the pump's gain Icp, a product of its four minimum switches' strength,
-spans about 2x over the corners. pll_lpf's series branch is four parallel units with one R C1
-(0.21 us at tt), three of them switched by the trim lines, so the trim moves R (10.6 to 38.2 kohm
-at tt over codes 0 to 7) and C1 together and the filter's zero stays put (0.75 MHz at tt, 0.59 at
-ss, 1.00 at ff at every code). Under every preset the trim is code 0, every unit in and charged to
-VPRE; on entering track the sequencer loads the code of its rule, so the units it leaves out keep
-their charge and switching them out makes no step. The rule reads what the band search found:
-X = N x (K0 + band), a proxy for the process (at a slow process the search ends in a faster band,
-a lower band code, for the same N), against thresholds: a lower X loads a higher trim code, a
-larger R. Every constant is scripts/trim_rule.py's (`make trim-rule`), from the model bench's lock
-points at the five corners, toward the rows' guard first, then the design's aims (1.6..2.5 MHz at
-the search's lock points, 1.4..2.9 MHz and 55 deg at every lock point): K0 = 17, code 6 below X =
-442, code 5 from it and code 4 from X = 676 (derived on the redrawn band bank); above N = 22 (a p that the N register never passes)
-the rule holds code 5 (logic/pll_ctrl_trim.sv, its constants' comment). Register 1 bit 2 and register 2's trim field override it,
+The loop-gain trim (pll_ctrl_trim; design notes on the loop-gain trim and on the loop's margin
+and bandwidth where the devices' and the passives' corners part): the loop gain goes with Icp x
+(Kvco / f) x R, and over the corners of the sign-off and the other ends of their temperature drifts
+Icp x Kvco / N spans about 12 times, 17 with the poly resistor's own corner. pll_lpf's series
+branch is four parallel units with one R C1 over a chain of three series segments, each trim line
+switching one unit and shorting one segment, so R runs from 8.42 to 72.84 kohm at tt over codes 0
+to 7, with the zero at 0.43..0.80 MHz (lower at the upper codes, where the gain is least). Under
+every preset the trim is code 0, every unit in and charged to VPRE and every segment shorted; on
+entering track the sequencer loads the code of its rule, so the units it leaves out keep their
+charge and switching them out makes no step. The rule reads what the band search and the gain
+step found: the score S = WX x N x (K0 + band) + WD x dcnt + WE x ecnt + WA x |ecnt| against seven
+thresholds, a lower score a higher code, a larger R. Every constant is scripts/trim_rule.py's
+(`make trim-rule`), from the model bench's lock points at the five corners and at the four drift
+partners, toward the rows' guard first, the rows after a drift second, then the design's aims;
+above N = 22 (a p that the N register never passes) the rule holds SAFE (logic/pll_ctrl_trim.sv,
+its constants and their comment). Register 1 bit 2 and register 2's trim field override it,
 and CONTROL reads the trim in use. An override that switches a unit in while the loop tracks
-steps VCTRL by charge sharing (pll_lpf's header: +0.13 V for a unit 0.3 V off the others).
+steps VCTRL by charge sharing, C1k (Vpre - Vlock) / (C1 + C2) (pll_lpf's header).
 
 | Address | Name | Bits | Reset | Use |
 |---|---|---|---|---|

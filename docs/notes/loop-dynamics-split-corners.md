@@ -101,7 +101,7 @@ The aims are 1.6 to 2.5 MHz at the search's lock points and at least 50 deg at e
   ss_cold, and its code jump at ff_rc_high has had no run of the transistor loop. The product's
   rule and constants are those derived on the earlier corners.
 
-## What the next attempt needs
+## What the next attempt needed (written after attempt 1)
 - A trim that moves the zero with the gain, with R raised and C1 held where the gain is low, so
   that the zero falls as the crossover rises. The zero must be at most some 0.4 MHz at ss_rc_low's
   worst point, for 2.5 times over a crossover of 1 to 1.2 MHz.
@@ -113,3 +113,81 @@ The aims are 1.6 to 2.5 MHz at the search's lock points and at least 50 deg at e
   sign-off's that the aims name (ss at -40 C with low passives, ff at -40 C with typical passives).
   Then the transistor loop at the five corners, with lock_corners judging each corner's N of the
   largest release error.
+
+## Attempt 2: a trim whose R spans nine times, with the zero falling where R is large (taken)
+- **What changed in the cell.** pll_lpf keeps its four parallel units (C1k with Rk, every unit the
+  same Rk C1k) and adds a series chain under them: RS2, RS1, RS0 from the units' common node to
+  VSS, each shorted by an nfet on the same trim line as unit k. A trim bit at 1 takes unit k out
+  (R up, C1 down, the zero kept) and puts segment k in (R up, C1 kept, the zero down). So R spans
+  8.65 times from code 0 to 7 at tt (8.42 to 72.84 kohm) against 3.6 before, and the zero sits
+  at 0.43..0.56 MHz over codes 4..7 at tt (0.57..0.75 with low passives) against 0.75 (1.00).
+  Plate counts 7, 4, 10, 22 (43 in all, 36 before), segments 2.73, 5.70, 15.22 kohm, tau 0.1887
+  us: the cell's header gives each size, its reason and the measured R, C1, C2 and zero at every
+  code and corner.
+- **How it was chosen (scratch, not committed).** The lock points of model bench runs at the
+  five corners and at the four drift partners below (Icp and Kvco do not depend on the filter's
+  trim) were read with candidate filters scaled by each corner's passive factors, first for
+  whether any code holds the rows at every lock point (an exhaustive read over codes), then with
+  the rule derived on them by scripts/trim_rule.py's own derivation. The one taken met the rows'
+  guard at every corner of the sign-off with the least miss of the drift's rows of the four fits
+  tried.
+- **The drift pairs made physical.** The rule's HOLD_PAIRS had stood in for a drift with pairs
+  at other passive corners (ss_cold with ss_rc_low, ff_rc_high with ff_hot), which no chip makes:
+  its resistors and capacitors keep their corner as it warms or cools. With them no rule could hold
+  the rows (the derivation's least largest error 4.67 on the candidates). They are now the same
+  process, supply and passives at the other end of the temperature range: ss_rc_low with ss at
+  -40 C and low passives, ss_cold with ss at 85 C and high, ff_rc_high with ff at 85 C and high,
+  ff_hot with ff at -40 C and low. Those four partner corners are not the sign-off's; `make
+  trim-rule` runs the model bench at them on a configuration it writes (scripts/trim_partners.toml
+  added to the sign-off's), and the derivation uses their runs only as the drift's other end
+  (trim_rule.PARTNERS). The stages are now the rows' guard at the sign-off's corners first, the
+  rows at the drift items second, then the aims.
+- **What was run.** `signoff sim signoff/metxpll.toml model --corner C --out build/trim/C` at the
+  five corners, and the same on a scratch copy whose limits add the four partners and
+  ff_cold_rc_typ, all on the new cell; then `python3 scripts/trim_rule.py --write --hold` on the
+  nine runs (the constants in logic/pll_ctrl_trim.sv; `--check` then passed in Icarus at all 2099
+  readings and on the grid).
+- **What the derived rule gives (model, the linear loop at every lock point, the code the rule
+  picks there):**
+
+  | corner | search's lock points: crossover, least margin, codes | every lock point: crossover, least margin, codes | before (the product's rule on the earlier filter) |
+  |---|---|---|---|
+  | tt | 1.952..3.847 MHz, 54.80 deg, 2..4 | 1.131..3.847 MHz, 54.80 deg, 2..5 | 1.301..2.741 MHz, 52.13 deg |
+  | ss_rc_low | 1.030..2.307 MHz, 52.09 deg, 3..6 | 1.030..2.473 MHz, 47.22 deg, 3..7 | 0.736..1.200 MHz, 32.22 deg |
+  | ff_rc_high | 2.490..3.542 MHz, 63.36 deg, 0 and 1 | 1.727..3.807 MHz, 61.06 deg, 0..3 | 3.155..6.368 MHz, 39.77 deg |
+  | ss_cold | 2.004..2.718 MHz, 64.09 deg, 2 and 3 | 1.031..3.822 MHz, 51.39 deg, 2..6 | 1.181..3.589 MHz, 53.88 deg |
+  | ff_hot | 1.809..2.257 MHz, 60.17 deg, 2 and 3 | 1.155..2.301 MHz, 55.60 deg, 2..5 | 1.342..1.972 MHz, 47.45 deg |
+  | ss_cold_rc_low (off the sign-off, a partner) | 1.562..2.443 MHz, 57.59 deg, 3 and 4 | 0.636..3.573 MHz, 39.38 deg, 3..6 | 0.818..2.291 MHz, 32.61 deg |
+  | ff_cold_rc_typ (off the sign-off) | 2.080..2.833 MHz, 59.24 deg, 0 and 1 | 1.186..3.550 MHz, 56.19 deg, 0..3 | 2.087..4.959 MHz, 48.54 deg |
+
+  (ss_cold_rc_low and ff_cold_rc_typ: `python3` on the rule's constants and those runs, scratch.)
+  - Both rows hold at every lock point at the five corners of the sign-off: 1.030 to 3.847 MHz,
+    at least 47.22 deg (ss_rc_low, band 16, N = 16, code 7, the top of that band's tuning).
+  - The aims: 50 deg at every lock point is met at tt, ff_rc_high, ss_cold, ff_hot and
+    ff_cold_rc_typ, and missed at ss_rc_low (47.22) and ss_cold_rc_low (39.38 deg at band 8, N =
+    20, code 3, 0.636 MHz). 1.6 to 2.5 MHz at the search's lock points is met at ff_hot and
+    ss_cold_rc_low only: the score now spreads each corner's search points over two to four codes,
+    with tt's N = 19 (band 10) at 3.847 MHz and ss_rc_low's N = 18 at 1.030.
+- **The drift (a miss).** A loop started at one end of the temperature range and kept in hold
+  band while it warms or cools keeps its code (model, the same runs):
+
+  | started at | run at | crossover | least margin |
+  |---|---|---|---|
+  | ss_cold_rc_low | ss_rc_low | 0.718..2.365 MHz | 44.02 deg |
+  | ss_rc_low | ss_cold_rc_low | 0.822..3.839 MHz | 45.82 deg |
+  | ss_cold | ss_hot_rc_high | 0.969..3.062 MHz | 54.77 deg |
+  | ss_hot_rc_high | ss_cold | 0.826..5.474 MHz | 32.01 deg |
+  | ff_rc_high | ff_hot_rc_high | 1.072..2.271 MHz | 56.38 deg |
+  | ff_hot_rc_high | ff_rc_high | 3.340..5.808 MHz | 48.34 deg |
+  | ff_cold_rc_low | ff_hot | 0.823..1.860 MHz | 42.86 deg |
+  | ff_hot | ff_cold_rc_low | 2.425..4.724 MHz | 47.82 deg |
+
+  The rows do not hold after a drift of the whole range in six of the eight directions. The worst is
+  a loop released at ss, 85 C with high passives on code 6 (band 6, N = 16) and cooled to -40 C:
+  5.474 MHz and 32.01 deg. Cooling raises Kvco / f (the ring's starvers in weak inversion) and the
+  loop gain with it at a fixed code, on top of the rule's spread at a start (started at each end
+  with its own code, the same (band, N) runs up to 1.84 times apart in crossover, medians 1.14 to
+  1.19: `--hold`'s report). Started from the preset at each end
+  (the gain step read anew), the rows' guard holds at both for 190 of the 193 (band, N) pairs. A
+  loop that must hold its rows through a drift of 125 C has to be restarted through the preset
+  (the gain step then reads the new temperature); the rule alone cannot serve both ends.
