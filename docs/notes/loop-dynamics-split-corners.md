@@ -3,8 +3,12 @@
 Rows: loop_bandwidth (1 to 4 MHz) and phase_margin (at least 45 deg), at every lock point of every
 band, at the sign-off's corners. Since the corners changed, each extreme process is signed off once
 with each passive corner: ss_rc_low (ss, 1.71 V, 85 C, low passives) and ff_rc_high (ff, 1.89 V,
--40 C, high passives) are new. ss_cold and ff_hot stay. Both rows miss at the new corners, and
-frac_phase_margin misses at ss_rc_low (signoff/pending).
+-40 C, high passives) are new. ss_cold and ff_hot stay. With the earlier filter both rows missed
+at the new corners, and frac_phase_margin at ss_rc_low. Attempt 2 below (a trim whose R spans
+8.65 times, the rule re-derived with physical drift pairs) holds both rows and frac_phase_margin
+at every corner in the model; the transistor loop from the preset then locks at four corners and
+misses lock_corners' window at ss_cold (signoff/pending); the rows after a temperature drift in
+hold band are missed.
 
 Runs: `signoff sim signoff/metxpll.toml model --corner ss_rc_low,ff_rc_high -j 2` and `... model
 --corner tt,ss_cold,ff_hot -j 3` on 84b51c1. This is the model bench, with every block measured at
@@ -191,3 +195,37 @@ The aims are 1.6 to 2.5 MHz at the search's lock points and at least 50 deg at e
   (the gain step read anew), the rows' guard holds at both for 190 of the 193 (band, N) pairs. A
   loop that must hold its rows through a drift of 125 C has to be restarted through the preset
   (the gain step then reads the new temperature); the rule alone cannot serve both ends.
+- **The model bench on the new cell and rule.** `signoff sim signoff/metxpll.toml model --corner
+  ss_rc_low` on commit 83c6fe1's blocks: loop_bandwidth 1.0298..2.4727 MHz and phase_margin at
+  least 47.219 deg (met), the cold start 17.69 us at every N (at most 20), jitter 4.902 ps,
+  frac_phase_margin 57.827 deg (met; 41.03 before), frac_spur -34.43 dBc and frac_lock_time 206 us
+  (missed, as before). The other corners' model figures are those of the sign-off run.
+- **The transistor loop from the preset** (`signoff sim signoff/metxpll.toml loop --corner C` on
+  commit 83c6fe1's blocks, each corner's N of the largest release error; the five corners' loop
+  runs and five model runs side by side on one 8-core machine):
+
+  | corner | N, band, trim | released from the preset | locked, spread over cycles 75 to 125 | settled within 20 ps from | model from the same release: locked, spread, settled | model_max_diff_ps | first pairing |
+  |---|---|---|---|---|---|---|---|
+  | tt | 21, 7, 3 | 2.69 % fast | 1, 4.19 ps | 1.28 us | 1, 6.90 ps, 1.38 us | 274.8 | -587.2 ps |
+  | ss_rc_low | 21, 4, 5 | 1.64 % fast | 1, 3.13 ps | 1.36 us | 1, 3.37 ps, 1.38 us | 206.3 | +364.5 ps |
+  | ff_rc_high | 21, 11, 0 | 2.07 % slow | 1, 1.81 ps | 1.20 us | 1, 1.65 ps, 1.18 us | 56.6 | +552.8 ps |
+  | ss_cold | 19, 3, 2 | 2.68 % slow | 0, 24.45 ps | 1.62 us (cycle 81) | 0, 24.74 ps, 1.62 us | 96.6 | +1105.7 ps |
+  | ff_hot | 22, 16, 2 | 1.21 % slow | 1, 0.28 ps | 1.20 us | 1, 0.35 ps, 1.20 us | 74.8 | +770.6 ps |
+
+  No cycle slip at any corner, in the transistors or the model. model_agreement (the phase step's
+  response) 1.61 to 3.45 %.
+  - ss_rc_low, where the earlier filter left N = 21 at 250.91 ps, now settles by 1.36 us.
+  - ss_cold misses the window by its first six cycles: trim 2 there has its zero at 0.44 MHz
+    (0.62 MHz with the earlier filter's fixed zero), and the tail of a 2.7 % pull-in settles
+    within 20 ps only at 1.62 us, where the earlier filter settled every N there by 0.74 to 1.28
+    us. The model, from the same release, misses it the same way. lock_corners stays in
+    signoff/pending with these figures.
+- **Not run on this cell:** the loop at every N (`make loop-sweep`; docs/loop-sweep.md is of the
+  earlier filter), the pump sweep, and the transistor loop after a drift in temperature.
+- **What is left.** The drift's rows (above); the aims at ss_rc_low and at ss, -40 C with low
+  passives; lock_corners at ss_cold, whose cause is the lower zero at the lower-middle codes (a
+  code map that keeps the zero of codes 0 to 3 at the earlier filter's 0.75 MHz, with the segments
+  only on the upper codes, trades the R range against it); and a reading of the passives (pll_dtc's
+  R x C step counted against an oscillator period during the cold start) that would let the rule
+  see R's own corner (0.80 to 1.15 of its typical value over these runs), one part of the spread
+  the rule leaves.
