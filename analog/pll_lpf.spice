@@ -46,8 +46,8 @@
 * process with each passive corner (design note: the loop's margin and bandwidth where the
 * devices' and the passives' corners part). Over the five corners of the sign-off and the four
 * at the other end of their temperature drifts (the model bench's lock points, every band and N)
-* the loop gain Icp x Kvco / N runs from 139 to 1679 A Hz/V, and with the poly resistor's own
-* corner (0.80 to 1.15 of its typical value) the product that sets the crossover spans 17 times.
+* the loop gain Icp x Kvco / N runs from 139 to 1682 A Hz/V, and with the poly resistor's own
+* corner (0.80 to 1.22 of its typical value) the product that sets the crossover spans 17 times.
 * The earlier filter's trim (R7 / R0 = 3.6, the zero fixed at 0.75 MHz at tt, 1.00 MHz with low
 * passives) left slow devices with low passives a crossover of 0.74 to 1.20 MHz under a zero of
 * 1.00 MHz and 32 deg: no code reached 45 deg there. Here R spans 9.1 times, and the segments that

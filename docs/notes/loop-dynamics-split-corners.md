@@ -213,7 +213,9 @@ The aims are 1.6 to 2.5 MHz at the search's lock points and at least 50 deg at e
   | ff_hot | 22, 16, 2 | 1.21 % slow | 1, 0.28 ps | 1.20 us | 1, 0.35 ps, 1.20 us | 74.8 | +770.6 ps |
 
   No cycle slip at any corner, in the transistors or the model. model_agreement (the phase step's
-  response) 1.61 to 3.45 %.
+  response) 1.61 to 3.45 %. The model's first pairing lies within 41 to 99 ps of the transistors'
+  (-670.5, +266.0, +511.6, +1041.7 and +715.5 ps in the order of the table), and its settling
+  time within 8 % (tt: 1.38 against 1.28 us).
   - ss_rc_low, where the earlier filter left N = 21 at 250.91 ps, now settles by 1.36 us.
   - ss_cold misses the window by its first six cycles: trim 2 there has its zero at 0.44 MHz
     (0.62 MHz with the earlier filter's fixed zero), and the tail of a 2.7 % pull-in settles
@@ -227,5 +229,5 @@ The aims are 1.6 to 2.5 MHz at the search's lock points and at least 50 deg at e
   code map that keeps the zero of codes 0 to 3 at the earlier filter's 0.75 MHz, with the segments
   only on the upper codes, trades the R range against it); and a reading of the passives (pll_dtc's
   R x C step counted against an oscillator period during the cold start) that would let the rule
-  see R's own corner (0.80 to 1.15 of its typical value over these runs), one part of the spread
+  see R's own corner (0.80 to 1.22 of its typical value over these runs), one part of the spread
   the rule leaves.

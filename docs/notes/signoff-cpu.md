@@ -660,3 +660,39 @@ What is left to pack:
 - On a machine as slow as 2026-12-22's (L near 3640 s), the same 2.34 L of wall would be some
   140 minutes, over CI's 120. The loop runs alone would be some 65 minutes there, so the flow's
   tail and the fault stage, 0.58 L and 0.63 L here, are what the wall would need cut first.
+
+## The filter with its series segments, on a slower machine (sign-off run of a4f710d, 2026-12-23)
+Run: `.ci/run` on a clean clone of a4f710d (14:14 UTC on, CI=true, an empty HOME, nothing else
+running on this session's 8-core machine). It exited 1: SIGNOFF FAIL for metxpll on flow_setup_slack
+(-0.1861 ns, not in signoff/pending then; every other failed row was), faults 8 of 8; SIGNOFF PASS
+for pll_pfdcp and pll_vco.
+- **590.5 CPU-minutes in 96.6 minutes. L = 3116.1 s: 11.37 L of CPU (budget 17), 1.86 L of wall
+  (budget 2.6). The longest run was 1.04 L (the loop at ff_rc_high, 3252.5 CPU-s).**
+- By the benches' cpu_s, in L: loop 4.98 (258.8 CPU-minutes), model 1.77, fault_circuit_a's model
+  reruns 1.48, flow 0.65, pll_vco's ring 0.50, fault_circuit_d's divhold reruns 0.39, divhold 0.38,
+  fault_circuit_c's pfdsign reruns 0.10, pfdsign 0.09.
+
+This machine ran the loop at tt in 3116.1 CPU-s in this run (L), against 1153.3 s in the run of
+34b8de6 on the session before's machine: the same decks some 2.7 times as slowly (a first run of
+83c6fe1 here, with the five model runs beside the loop runs, was stopped when those model runs
+passed their 40 minutes; patience = 2 in signoff/metxpll.toml now doubles every time-out).
+
+Where the minutes went, from the run folders' file times (each run's command.log.cmd written at its
+start, its command.log at its end), in minutes from the sign-off's start (14:15:06):
+- 0 to 49.8..54.7: the five loop runs, 2962.0 to 3252.5 CPU-s each.
+- 0 to 22.1: three of metxpll's model runs; 21.6 to 43.1: the other two (1028.4 to 1185.1 CPU-s
+  each).
+- 0 to 56.5: pll_vco's five ring runs, at nice 19.
+- 22.1 to 32.8: metxpll's 120 pfdcp runs. 32.8 to 37.8: the logic bench. 42.6 to 53.3: divhold;
+  51.1 to 53.1: pfdsign.
+- 37.8 to 71.7: the flow bench (2019.7 CPU-s, 2035.6 s of wall), which ends the spec stage: from
+  54.7 minutes on it ran alone, with seven cores idle, for 17 minutes.
+- 71.8 to some 95: the fault stage (1438 s): fault_circuit_a's five model reruns, 15:26 to 15:54,
+  two or three at once, each stopped early on its failed row, set its end.
+- The 96.6 minutes are over the project's 80 on this machine: 1.86 L of wall, against 2.34 L in
+  the run of 34b8de6.
+
+What the wall needs cut, in this order (signoff/pending, ci_loop_time): the loop runs (some 52
+minutes here, the phase step and its model comparison could run as a second ngspice run beside the
+main one), the flow's late start (the locked rows' order starts it after the pfdcp bench's runs and
+the logic bench), and the fault stage.
