@@ -23,8 +23,11 @@
 #                   left at 0.104 ns after clock tree synthesis; 0.2 ns gives 0.187 ns there,
 #                   with 14 more hold buffers (`signoff sim signoff/metxpll.toml flow`, both
 #                   runs).
-#   SETUP_SLACK_MARGIN 0.2 ns, for the same reason on the setup side (clk_ref has 20 ns; the
-#                   margin costs nothing here).
+#   SETUP_SLACK_MARGIN 1.2 ns, for the same reason on the setup side: the final timing's 5 %
+#                   derate takes 1.0 ns of a 20 ns path, so setup repair aims past it. At 0.2 ns
+#                   the fractional block's fb_clk path u_frac.r1 to u_frac.code_pf ended at
+#                   -0.1861 ns at the slow corner once the trim rule's constants grew the design
+#                   (the `.ci/run` of a4f710d).
 #   CORE_UTILIZATION 40 %, PLACE_DENSITY 0.6: a small block with room for the hold buffers and
 #                   tap cells; routes without congestion.
 #   ABC_AREA        area-oriented mapping: 50 MHz leaves ample setup slack, and fewer cells
@@ -52,7 +55,7 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export HOLD_SLACK_MARGIN  = 0.2
-export SETUP_SLACK_MARGIN = 0.2
+export SETUP_SLACK_MARGIN = 1.2
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60

@@ -150,7 +150,10 @@ at the five corners. It exited 1: `signoff run signoff/metxpll.toml` ended `SIGN
   on transistors, not built yet). The sixth, flow_setup_slack, was -0.1861 ns at the flow's slow
   corner on the fractional block's fb_clk path (u_frac.r1 to u_frac.code_pf), logic that did not
   change: the trim rule's new constants (a third product by a constant) enlarged the design the
-  flow places; it was met in the run before. It stands in `signoff/pending` now, with no attempt.
+  flow places; it was met in the run before. Since then flow/config.mk's SETUP_SLACK_MARGIN is
+  1.2 ns (the final timing's 5 % derate is 1.0 ns of 20), and the flow bench alone (`signoff sim
+  signoff/metxpll.toml flow` on b09ad92 with that change) gave setup slack 0.2782 ns and hold 0.1092 ns
+  at the slow corner: met; no `.ci/run` has run with it.
 - Faults: 8 of 8 (fault_circuit_a, the ripple capacitor drawn 50 um wide, caught again).
 - `signoff run signoff/pll_pfdcp.toml` and `signoff run signoff/pll_vco.toml` ended
   `SIGNOFF PASS`.
