@@ -15,19 +15,23 @@ side with the bench before.
 
 The static phase error is the offset at which that net charge Q(d) rises through zero (the loop's
 stable point: a positive offset, FB lagging, must give a net up charge). Q(d) is monotonic (the
-detector has no dead zone; see the header of pll_pfdcp), so the search is pllmeas.bracket_zero
-in two rounds: nine offsets, -200..+200 ps in 50 ps steps (which holds the offsets that the gains
-and the wide slope need), then five over the bracketing pair (12.5 ps apart, three of them new),
-and a linear interpolation in the last pair: two transients run one after another, 12 offset
-cycles in all (and a settling cycle each). On a hard 2:1 kink at the zero itself a 12.5 ps pair
+detector has no dead zone; see the header of pll_pfdcp), so the search is a grid and then
+pllmeas.bracket_zero: nine offsets, -200..+200 ps in 50 ps steps (which holds the offsets that
+the gains and the wide slope need); where the charge has one sign over all nine, the grid goes on
+past the end the zero must lie beyond (all negative: above +200 ps, all positive: below -200 ps),
+four more offsets 50 ps apart a transient, up to +-1000 ps (REACH), so that a mismatch sample or a
+corner whose zero lies past +-200 ps still gives its figure; then five offsets over the
+bracketing pair (12.5 ps apart, three of them new), and a linear interpolation in the last pair:
+two transients run one after another, 12 offset cycles in all (and a settling cycle each), and
+one more transient for each 200 ps that the grid goes on. On a hard 2:1 kink at the zero itself a 12.5 ps pair
 would put the zero up to 2.2 ps off (tests/test_pfdcp.py); the extracted block's Q(d) bends over
 some 50 ps (pumpsweep), and on it the zeros moved by at most 0.36 ps from those of the earlier
 search, nine offsets in the second round 6.25 ps apart (16 offset cycles in all), at tt, ss and
 ff and 0.3, 0.9 and 1.5 V; slope_lock, one pair's slope, moved by up to 17 % (comparison in the
 design note on the first drawings of pll_pfdcp). A run costs about 6.6 CPU-seconds at reltol =
 1e-4 (9 before), a quarter less at 3e-4.
-A zero outside +-200 ps, more than one sign change in a round, or a zero through
-which the charge falls is an error (exit status 1), never a figure.
+A zero outside +-1000 ps, more than one sign change over the grid or in a round, or a zero
+through which the charge falls is an error (exit status 1), never a figure.
 Mismatch comes from the row's samples only (the header's seed); this script sets no seed.
 Prints, in ps and uA:
   spe_ps            magnitude of the zero-charge offset (the row's figure)
@@ -58,21 +62,25 @@ import pllmeas  # noqa: E402
 import pumpdeck  # noqa: E402
 import spicerun  # noqa: E402
 
-BOUND = 200e-12     # the search looks for the zero within +-BOUND
-POINTS = (9, 5)     # offsets of each round of the search (the second round's ends are known)
+BOUND = 200e-12     # the first grid: +-BOUND
+POINTS = (9, 5)     # offsets of the first grid and of each later round (whose ends are known)
+REACH = 1000e-12    # the grid goes on past +-BOUND, where the zero lies there, up to +-REACH
+EXTEND = 4          # offsets a transient as the grid goes on
 PROBE = 100e-12     # offset at which the gains are read
 WIDE = 50e-12       # half width of the wide slope
 MAX_STEPS = ("1n", "100p", "20p")  # the transient's step limit, and the smaller ones it retries with
 
 
-def figures(evaluate, bound=BOUND, points=POINTS):
+def figures(evaluate, bound=BOUND, points=POINTS, reach=REACH, extend=EXTEND):
     """The bench's figures (dict, SI units) from evaluate(offsets) -> charges, one call a round;
-    points: the offsets of each round, the first over +-bound, each later one over the pair that
-    brackets the zero in the round before.
+    points: the offsets of the first grid, over +-bound, and of each later round, over the pair
+    that brackets the zero in the round before. Where the first grid's charges all have one sign,
+    the grid goes on past the end the zero must lie beyond, `extend` offsets a call at the grid's
+    spacing, up to +-reach.
 
     evaluate is called only with offsets not asked for before. Raises ValueError when the zero
-    is outside +-bound, a round sees more than one sign change, the charge falls through the
-    zero, a charge is not finite, or evaluate returns the wrong count.
+    is outside +-reach, the grid or a round sees more than one sign change, the charge falls
+    through the zero, a charge is not finite, or evaluate returns the wrong count.
     """
     known = {}
 
@@ -89,15 +97,45 @@ def figures(evaluate, bound=BOUND, points=POINTS):
 
     if not points:
         raise ValueError("figures: no round")
-    lo, hi = -bound, bound
-    for count in points:
-        zero = pllmeas.bracket_zero(cached, lo, hi, points=count, rounds=1)
+    if points[0] < 2 or not bound < reach or extend < 1:
+        raise ValueError("figures: the grid needs two offsets, a reach past its bound and a step")
+    step = 2 * bound / (points[0] - 1)
+    grid = [-bound + k * step for k in range(points[0])]
+    cached(grid)
+    while True:
         xs = sorted(known)
-        below = [x for x in xs if lo <= x < zero]
-        above = [x for x in xs if zero < x <= hi]
-        if not below or not above:
-            break                  # an exact zero on a grid point: no pair to refine
-        lo, hi = below[-1], above[0]
+        signs = [math.copysign(1, known[x]) if known[x] != 0 else 0 for x in xs]
+        if 0 in signs or len(set(signs)) > 1:
+            break
+        side = 1 if signs[0] < 0 else -1           # all negative: the zero lies above the grid
+        end = xs[-1] if side > 0 else xs[0]
+        more = [end + side * step * (k + 1) for k in range(extend)]
+        more = [x for x in more if abs(x) <= reach * (1 + 1e-9)]
+        if not more:
+            raise ValueError(f"no zero within +-{reach * 1e12:.0f} ps: the charge is "
+                             f"{'negative' if side > 0 else 'positive'} over the whole grid")
+        cached(more)
+    xs = sorted(known)
+    ys = [known[x] for x in xs]
+    exact = [x for x, y in zip(xs, ys) if y == 0]
+    changes = [k for k in range(len(xs) - 1) if ys[k] != 0 and ys[k + 1] != 0 and (ys[k] < 0) != (ys[k + 1] < 0)]
+    if exact:
+        zero = exact[0]
+    elif len(changes) > 1:
+        raise ValueError(f"the grid's charge changes sign {len(changes)} times (not monotonic)")
+    else:
+        lo, hi = xs[changes[0]], xs[changes[0] + 1]
+        zero = None
+        for count in points[1:]:
+            zero = pllmeas.bracket_zero(cached, lo, hi, points=count, rounds=1)
+            xs = sorted(known)
+            below = [x for x in xs if lo <= x < zero]
+            above = [x for x in xs if zero < x <= hi]
+            if not below or not above:
+                break              # an exact zero on a grid point: no pair to refine
+            lo, hi = below[-1], above[0]
+        if zero is None:           # no later round: interpolate in the grid's pair
+            zero = lo - known[lo] * (hi - lo) / (known[hi] - known[lo])
     xs = sorted(known)
     below = [x for x in xs if x < zero]
     above = [x for x in xs if x > zero]

@@ -87,11 +87,28 @@ def test_falling_characteristic_fails():
         pfdcp.figures(charges(lambda d: -30e-6 * (d - 10e-12))[0])
 
 
-def test_zero_outside_the_range_fails():
-    with pytest.raises(ValueError):
-        pfdcp.figures(charges(kinked(250e-12, 30e-6, 30e-6))[0])
-    with pytest.raises(ValueError):
-        pfdcp.figures(charges(kinked(-230e-12, 30e-6, 30e-6))[0])
+@pytest.mark.parametrize("zero, calls_made", [(260e-12, [9, 4, 3]), (-230e-12, [9, 4, 3]),
+                                               (660e-12, [9, 4, 4, 4, 3]), (-975e-12, [9, 4, 4, 4, 4, 3])])
+def test_zero_past_the_first_grid_is_found(zero, calls_made):
+    # The grid goes on past +-200 ps on the side the charge's sign points to (all negative: above),
+    # four offsets a transient, then refines as before; the gains still come from the first grid.
+    evaluate, calls = charges(offset_kink(zero, 30e-6, 15e-6))
+    f = pfdcp.figures(evaluate)
+    assert f["zero"] == pytest.approx(zero, abs=0.01e-12)
+    assert [len(c) for c in calls] == calls_made
+    assert all(abs(d) <= 1000e-12 * (1 + 1e-9) for c in calls for d in c)
+    assert f["slope_lock"] == pytest.approx(30e-6 if zero > 0 else 15e-6, rel=1e-6)
+    assert f["gain_up"] == pytest.approx(30e-6, rel=1e-6)
+    assert f["gain_dn"] == pytest.approx(15e-6, rel=1e-6)
+    side = calls[1]
+    assert (min(side) > 200e-12) if zero > 0 else (max(side) < -200e-12)
+
+
+def test_zero_beyond_the_reach_fails():
+    with pytest.raises(ValueError, match="no zero within"):
+        pfdcp.figures(charges(kinked(1200e-12, 30e-6, 30e-6))[0])
+    with pytest.raises(ValueError, match="no zero within"):
+        pfdcp.figures(charges(kinked(-1050e-12, 30e-6, 30e-6))[0])
 
 
 def test_two_crossings_fail():
