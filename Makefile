@@ -133,15 +133,15 @@ loop-sweep: layout
 
 # The pump's charge a cycle against offset, -160..+160 ps and over the whole period (steady
 # offsets to +-18 ns) at 0.3, 0.9, 1.5 V, and its mean at +-2, +-5, +-10 % frequency error at
-# 0.9 V against the model's prediction, at tt and the two slow-hot and fast-cold corners of the
-# sign-off (a design sweep, not a sign-off: some 10 CPU-minutes a corner), and its plots
-# docs/plots/pump_charge_CORNER.png and docs/plots/pump_charge_period_CORNER.png. (The committed
-# pump_charge_{ss,ff} plots are of the sign-off's earlier corners, ss at 85 C and ff at -40 C with
-# the passives moving with the process: high at ss, low at ff.)
-PUMP_CORNERS ?= tt ss_rc_low ff_rc_high
+# 0.9 V against the model's prediction, at the five corners of the sign-off (a design sweep, not a
+# sign-off: some 10 CPU-minutes a corner), and its plots docs/plots/pump_charge_CORNER.png and
+# docs/plots/pump_charge_period_CORNER.png for PLOT_CORNERS (tt and the two slow corners, where
+# one side of the pump is weakest at the ends of the control range).
+PUMP_CORNERS ?= tt ss_rc_low ff_rc_high ss_cold ff_hot
+PLOT_CORNERS ?= tt ss_rc_low ss_cold
 pumpsweep: layout
-	signoff sim $(CONFIG) pumpsweep --corner $(shell echo $(PUMP_CORNERS) | tr ' ' ,) -j 2
-	$(PYTHON) scripts/plot_pumpsweep.py $(PUMP_CORNERS)
+	signoff sim $(CONFIG) pumpsweep --corner $(shell echo $(PUMP_CORNERS) | tr ' ' ,) -j 3
+	$(PYTHON) scripts/plot_pumpsweep.py $(PLOT_CORNERS)
 
 # pll_vco's extraction factor: the ring bench on its schematic (a configuration generated under
 # build/ from signoff/pll_vco.toml with the layout key emptied) and on its extraction

@@ -24,6 +24,14 @@ cached between runs), in these decks (some cut into parts side by side: JOBS):
            its high time in the tune_coarse and tune_fine runs (pll_div's output is high for one
            oscillator period): charge per cycle against offset within +-3 ns at 0.3, 0.6, 0.9,
            1.2 and 1.5 V control, a cycle an offset
+  pump_gain the same within +-200 ps at 1.35 and 1.45 V (blocks.OFFSETS), for the pump gain alone:
+           near the top of the control range the up side's gain falls fastest (the transfer switch
+           S3 has VDD - VCTRL across it) and the zero moves onto it, so the gain between the 1.2
+           and 1.5 V tables is no straight line (`signoff sim signoff/metxpll.toml model --corner
+           ss_rc_low`, the drawn block's extraction: 34.17, 31.78, 26.38 and 23.04 uA at 1.2,
+           1.35, 1.45 and 1.5 V, where the 1.2 and 1.5 V tables alone give 28.61 and 24.90 uA at
+           1.35 and 1.45 V); these tables give no cp_q record (the model's tables stay the five
+           above)
   pump_period the same at 0.3, 0.9 and 1.5 V over the whole period, steady offsets of
            +-3..+-18 ns in 1 ns steps, each the second of two cycles at that offset (not
            nearer to a period: blocks.WIDE's note)
@@ -44,7 +52,8 @@ the DTC calibrated, up to two oscillator periods before).
 Lock points: every band and every N whose target the band holds between 0.3 and 1.5 V; the lock
 voltage and the oscillator gain Kvco from a local quadratic through the four grid points nearest
 the target (blocks.lock_point). The pump gain Icp at the lock voltage: the slope of the charge at
-its rising zero (blocks.pump_gain) at each table's control voltage, interpolated linearly.
+its rising zero (blocks.pump_gain) at each table's control voltage (the five pump tables and the
+two pump_gain ones), interpolated linearly.
 The trim of each lock point is the one the logic's own rule (logic/pll_ctrl_trim.sv, run in
 Icarus by model/tb_trim.sv: blocks.rule_trims) picks for its band and N; then
 loopmath.crossover_pm (the linear loop with the sampling delay), with the filter's R, C1, C2
@@ -158,6 +167,7 @@ import spicerun  # noqa: E402
 
 N_TUNE = 20                       # the divider's setting for the all-band run (as the ring bench)
 PUMP_VCS = (0.3, 0.6, 0.9, 1.2, 1.5)
+GAIN_VCS = (1.35, 1.45)           # the pump_gain tables: the pump gain alone, no cp_q record
 COARSE = (0.6, 0.9, 1.2)
 FINE = tuple(round(0.4 + 0.1 * k, 3) for k in range(11))
 FINE_SPAN = 0.2                   # fine points within this of each estimated lock point
@@ -329,6 +339,9 @@ def measure(env, pool):
     fine_jobs = [pool.submit(blocks.pump_tables, env, f"pump_{vc:g}V", [vc], fb_high=fb_high,
                              offsets=blocks.OFFSETS_FRAC)
                  for vc in PUMP_VCS]
+    gain_jobs = [pool.submit(blocks.pump_tables, env, f"pump_gain_{vc:g}V", [vc], fb_high=fb_high,
+                             offsets=blocks.OFFSETS)
+                 for vc in GAIN_VCS]
     wide, wide_retries = {}, 0
     for tables, _, r in gather(wide_jobs):
         wide.update(tables)
@@ -337,11 +350,17 @@ def measure(env, pool):
     for tables, r in gather(fine_jobs):
         fine.update(tables)
         retries += r
-    t_done = spicerun.cpu_seconds()
     tables, seam = blocks.merge_tables(fine, wide)
     gains, zeros = {}, {}
     for vc, (d, q) in fine.items():
         zeros[vc], gains[vc] = blocks.pump_gain(d, q)
+    for gtables, r in gather(gain_jobs):
+        for vc, (d, q) in gtables.items():
+            if vc in gains:
+                raise ValueError(f"model: a pump_gain table at {vc:g} V beside a pump table there")
+            zeros[vc], gains[vc] = blocks.pump_gain(d, q)
+        retries += r
+    t_done = spicerun.cpu_seconds()
     restart = restart_job.result()[f"n{n_restart}"]
     dtc = dtc_job.result()
     return {"pre": pre, "tune": tune, "targets": targets, "tables": tables, "wide": wide,
@@ -847,7 +866,7 @@ def run(env, pool, t0, wall):
     print(f"fb_high_ps = {m['fb_high'] * 1e12:.1f}")
     print(f"pump_seam_fc = {m['seam'] * 1e15:.3f}")
     print(f"pump_sign_span_ns = {blocks.sign_span({vc: m['tables'][vc] for vc in m['wide']}) * 1e9:.2f}")
-    print(f"model: pump tables {m['pump_cpu']:.0f} s CPU (+-3 ns and the whole period)", file=sys.stderr)
+    print(f"model: pump tables {m['pump_cpu']:.0f} s CPU (+-3 ns, the whole period and the gain-only tables)", file=sys.stderr)
     for vc, (d, q) in sorted(m["wide"].items()):
         print(f"model: pump at {vc:g} V over the period: " + ", ".join(
             f"{x * 1e9:+g} ns {y * 1e15:+.1f} fC" for x, y in zip(d, q) if abs(abs(x) - 10e-9) < 1e-12

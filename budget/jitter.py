@@ -1020,11 +1020,11 @@ DIV_CHAIN = (("d_h_nb", "fall"), ("d_ck0", "rise"), ("d_x1_mb", "fall"), ("d_mod
              ("d_fbn", "fall"), ("fb", "rise"))
 PFD_CHAINS = {
     # the stages that set each pump edge (pll_pfdcp: UPB = INV(aU), aU = INV(qbU) on the up side;
-    # DN = INV(tD), tD = qbD through a pass gate on the down side)
+    # DN = INV(tD), tD = INV(aD), aD = INV(qbD) on the down side)
     "up on": (("qbU", "fall"), ("aU", "rise"), ("UPB", "fall")),
-    "down on": (("qbD", "fall"), ("tD", "fall"), ("DN", "rise")),
+    "down on": (("qbD", "fall"), ("aD", "rise"), ("tD", "fall"), ("DN", "rise")),
     "up off": (("yU", "fall"), ("qbU", "rise"), ("aU", "fall"), ("UPB", "rise")),
-    "down off": (("yD", "fall"), ("qbD", "rise"), ("tD", "rise"), ("DN", "fall")),
+    "down off": (("yD", "fall"), ("qbD", "rise"), ("aD", "fall"), ("tD", "rise"), ("DN", "fall")),
 }
 F_WHITE = 1e9      # the stages' white floor is read here
 

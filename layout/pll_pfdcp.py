@@ -45,59 +45,62 @@ from strips import (  # noqa: E402
 # with no contact; gates are (net, L). Left to right; both rows end at the same x (the pump).
 P_ROW = [
     ("PBU_PAU", 0.42, ["yU", "", "VDD"], [("rst", 0.15), ("REF", 0.15)]),
-    ("PQU", 1.26, ["qbU", "VDD"], [("yU", 0.15)]),
+    ("PQU", 1.26, ["qbU", "VDD", "qbU"], [("yU", 0.15), ("yU", 0.15)]),
     ("PBD_PAD_PKD_PKD3_PKD2", 0.42, ["yD", "", "VDD", "", "", "qbD"],
      [("rst", 0.15), ("FB", 0.15), ("FB", 0.15), ("aD", 0.15), ("VSS", 0.5)]),
-    ("PQD", 1.26, ["qbD", "VDD"], [("yD", 0.15)]),
-    ("PR2_PR1", 1.68, ["rst", "", "VDD"], [("qbD", 0.15), ("qbU", 0.15)]),
-    ("PR3_PID", 0.84, ["rst", "VDD", "aD"], [("EN", 0.15), ("qbD", 0.15)]),
-    ("PGD", 1.5, ["tD", "qbD"], [("VSS", 0.15)]),
+    ("PQD", 1.26, ["qbD", "VDD", "qbD"], [("yD", 0.15), ("yD", 0.15)]),
+    ("PR2a_PR1a_PR1b_PR2b", 1.68, ["rst", "", "VDD", "", "rst"],
+     [("qbD", 0.15), ("qbU", 0.15), ("qbU", 0.15), ("qbD", 0.15)]),
+    ("PR3_PID", 1.26, ["rst", "VDD", "aD"], [("EN", 0.15), ("qbD", 0.15)]),
+    ("PD2", 1.68, ["VDD", "tD"], [("aD", 0.15)]),
     ("PTD", 1.8, ["VDD", "DN"], [("tD", 0.15)]),
-    ("PHDb_PHDa", 1.68, ["DNB", "", "VDD"], [("DN", 0.15), ("aD", 0.15)]),
-    ("PIU", 0.82, ["VDD", "aU"], [("qbU", 0.15)]),
+    ("PHD", 0.84, ["DNB", "VDD"], [("DN", 0.15)]),
+    ("PIU", 0.7, ["VDD", "aU"], [("qbU", 0.15)]),
     ("PKU2_PKU3_PKU", 0.42, ["qbU", "", "", "VDD"], [("VSS", 0.5), ("aU", 0.15), ("REF", 0.15)]),
-    ("PTU", 1.5, ["VDD", "UPB"], [("aU", 0.15)]),
-    ("PHU_S1_S3", 0.42, ["UP", "VDD", "A", "VCTRL"], [("UPB", 0.3), ("UP", 0.15), ("UPB", 0.15)]),
+    ("PHU", 0.42, ["UP", "VDD"], [("UPB", 0.15)]),
+    ("PTU_S1_S3", 0.42, ["UPB", "VDD", "A", "VCTRL"], [("aU", 0.5), ("UP", 0.15), ("UPB", 0.15)]),
 ]
 N_ROW = [
-    ("NCU_NYU_NRU", 0.84, ["qbU", "mqU", "VSS", "yU"], [("REF", 0.15), ("yU", 0.15), ("rst", 0.15)]),
-    ("NCD_NYD_NRD", 0.84, ["qbD", "mqD", "VSS", "yD"], [("FB", 0.15), ("yD", 0.15), ("rst", 0.15)]),
+    ("NCU_NYU_NRU", 1.68, ["qbU", "mqU", "VSS", "yU"], [("REF", 0.15), ("yU", 0.15), ("rst", 0.15)]),
+    ("NCD_NYD_NRD", 1.68, ["qbD", "mqD", "VSS", "yD"], [("FB", 0.15), ("yD", 0.15), ("rst", 0.15)]),
     ("NR1_NR2", 0.84, ["mr2", "rst", "mr2"], [("qbU", 0.15), ("qbD", 0.15)]),
-    ("NR3", 1.26, ["mr2", "VSS"], [("EN", 0.15)]),
-    ("NGD", 0.42, ["qbD", "tD"], [("VDD", 0.15)]),
-    ("NID", 0.42, ["VSS", "aD"], [("qbD", 0.15)]),
+    ("NR3_ND2", 1.26, ["mr2", "VSS", "tD"], [("EN", 0.15), ("aD", 0.15)]),
+    ("NID", 0.64, ["VSS", "aD"], [("qbD", 0.15)]),
     ("NKD", 0.42, ["mqD", "qbD"], [("aD", 0.15)]),
     ("NKU", 0.42, ["mqU", "qbU"], [("aU", 0.15)]),
-    ("NIU_NTU", 0.42, ["aU", "VSS", "UPB"], [("qbU", 0.25), ("aU", 0.15)]),
+    ("NIU", 0.42, ["aU", "VSS"], [("qbU", 0.25)]),
+    ("NTU", 1.68, ["VSS", "UPB"], [("aU", 0.18)]),
     ("NHU", 0.42, ["VSS", "UP"], [("UPB", 0.15)]),
-    ("NTD", 2.0, ["VSS", "DN"], [("tD", 0.15)]),
-    ("NHDa_NHDb", 0.6, ["VSS", "DNB", "VSS"], [("aD", 0.15), ("DN", 0.15)]),
-    ("S2_S4", 0.42, ["VSS", "B", "VCTRL"], [("DNB", 0.15), ("DN", 0.15)]),
+    ("NHD", 1.0, ["VSS", "DNB"], [("DN", 0.15)]),
+    ("NTDa_NTDb_S2_S4", 0.42, ["DN", "", "VSS", "B", "VCTRL"],
+     [("tD", 0.4), ("tD", 0.4), ("DNB", 0.15), ("DN", 0.15)]),
 ]
 
 # ---------------------------------------------------------------- wiring by hand
 # Track of each net in each channel (0 = nearest its row). Nets on one track must not overlap in x
 # (checked below).
-TOP_TRACKS = {"yU": 0, "aD": 0, "aU": 0, "UP": 0, "VCTRL": 0,
-              "rst": 1, "tD": 1, "DNB": 1,
-              "yD": 2, "EN": 2, "DN": 2, "UPB": 2,
+TOP_TRACKS = {"yU": 0, "qbD": 0, "DN": 0, "aU": 0, "VCTRL": 0,
+              "rst": 1, "tD": 1, "DNB": 1, "UP": 1,
+              "REF": 2, "UPB": 2,
               "qbU": 3,
-              "FB": 4, "qbD": 4,
-              "REF": 5}
-BOTTOM_TRACKS = {"qbU": 0, "UPB": 0,
-                 "REF": 1, "yU": 1, "FB": 1, "yD": 1, "mr2": 1, "tD": 1, "DNB": 1, "VCTRL": 1,
-                 "rst": 2, "EN": 2, "aD": 2,
-                 "qbD": 3, "aU": 3, "UP": 3,
-                 "mqD": 4, "DN": 4,
-                 "mqU": 5}
+              "yD": 4, "EN": 4,
+              "FB": 5,
+              "aD": 6}
+BOTTOM_TRACKS = {"qbU": 0, "UPB": 0, "VCTRL": 0,
+                 "REF": 1, "yU": 1, "FB": 1, "yD": 1, "mr2": 1, "aD": 1, "DN": 1,
+                 "mqU": 2, "DNB": 2,
+                 "rst": 3, "EN": 3, "tD": 3,
+                 "qbD": 4, "aU": 4, "UP": 4,
+                 "mqD": 5}
 # Jumpers (met2, top track to bottom track, or to a rail): at the x of a pin, (row, strip, lane).
 JUMPERS = {
-    "REF": ("N", "NCU_NYU_NRU", 1), "yU": ("N", "NCU_NYU_NRU", 3), "rst": ("N", "NCU_NYU_NRU", 5),
-    "qbU": ("N", "NCU_NYU_NRU", 0), "FB": ("N", "NCD_NYD_NRD", 1), "yD": ("N", "NCD_NYD_NRD", 6),
-    "qbD": ("P", "PBD_PAD_PKD_PKD3_PKD2", 10), "EN": ("N", "NR3", 1), "aD": ("N", "NID", 2),
-    "tD": ("N", "NGD", 2), "aU": ("P", "PIU", 2), "UPB": ("P", "PTU", 2), "UP": ("P", "PHU_S1_S3", 0),
-    "DN": ("P", "PTD", 2), "DNB": ("N", "NHDa_NHDb", 1),
-    "VCTRL": ("N", "S2_S4", 4),
+    "REF": ("N", "NCU_NYU_NRU", 1), "yU": ("N", "NCU_NYU_NRU", 3), "qbU": ("N", "NCU_NYU_NRU", 0),
+    "FB": ("N", "NCD_NYD_NRD", 1), "yD": ("N", "NCD_NYD_NRD", 6),
+    "qbD": ("P", "PBD_PAD_PKD_PKD3_PKD2", 10), "rst": ("P", "PR2a_PR1a_PR1b_PR2b", 0),
+    "EN": ("N", "NR3_ND2", 1), "tD": ("N", "NR3_ND2", 4), "aD": ("N", "NID", 2),
+    "DN": ("P", "PTD", 2), "aU": ("P", "PIU", 2), "UP": ("P", "PHU", 0),
+    "UPB": ("P", "PTU_S1_S3", 0), "DNB": ("P", "PHD", 0),
+    "VCTRL": ("N", "NTDa_NTDb_S2_S4", 8),
 }
 PORTS = ["REF", "FB", "EN", "VCTRL", "VDD", "VSS"]
 

@@ -346,7 +346,7 @@ def test_pfdcp_tapped_on_schematic_and_extraction():
         out = jitter.tapped(text, "pll_pfdcp", "pll_pfdcp_taps", jitter.PFDCP_TAPS)
         assert out.startswith(f".subckt pll_pfdcp_taps {ports}\n")
         assert out.rstrip().endswith(".ends pll_pfdcp_taps")
-        assert sum(1 for ln in out.splitlines() if ln.startswith("X")) == 47     # 42 + 4 switches + Cp
+        assert sum(1 for ln in out.splitlines() if ln.startswith("X")) == 48     # 43 + 4 switches + Cp
     # every node of the detector's edge chains is brought out
     chained = {node for chain in jitter.PFD_CHAINS.values() for node, _ in chain}
     assert chained <= set(jitter.PFDCP_TAPS)

@@ -297,8 +297,9 @@ difference taken the wrong way round: every gain step gives a count that can't o
 bench's cold starts and gain-step checks fail), fault_logic_mash (the modulator's second-stage carry not delayed: the logic
 bench's frac_pair case fails), fault_circuit_a (the filter's ripple capacitor drawn 50 um wide for 5
 um: the model's phase margin fails, 42.84 deg at tt on a patched copy),
-fault_circuit_b (the aU inverter's nfet of pll_pfdcp drawn 0.5 um long for 0.25 in schematic and
-drawing: the static phase error at ss, 85 C, 0.3 V passes 150 ps, at the earlier corners),
+fault_circuit_b (the nfet of pll_pfdcp's S2 driver drawn at the minimum, 0.42 um for 1.0, in
+schematic and drawing: S2 lets go late, and the static phase error at ss_rc_low's devices, -40 C,
+1.5 V passes 150 ps: 202.89 ps on a patched copy),
 fault_circuit_c (both flip-flops of pll_pfdcp drawn with the first drawing's pull-up in place of the
 keeper, in schematic and drawing: the detector forgets a pending state when its clock falls: the
 pfdsign bench's charge a cycle takes the wrong sign past a few ns of FB advance, the project's own
@@ -408,15 +409,20 @@ layouts (capacitance only); every other block is its schematic (junction areas a
 loads).
 
 - **The drawn detector and pump** (layout/pll_pfdcp.py, `signoff run signoff/pll_pfdcp.toml`):
-  37.62 x 14.50 um = 545.6 um^2 with its guard ring; DRC clean in KLayout and Magic, LVS match (53
-  devices, 6 ports); its figures in full in `docs/pll_pfdcp.md`. Static phase error: at most
-  124.2 ps over the 30 samples at tt (1.5 V), 119.3 ps at the earlier five corners' temperature ends
-  (ss, 85 C at 0.3 V and -40 C at 1.5 V): met, 17.2 % margin. Each flip-flop keeps its state
+  40.02 x 14.64 um = 586.0 um^2 with its guard ring; DRC clean in KLayout and Magic, LVS match;
+  its figures in full in `docs/pll_pfdcp.md` and its schematic's header. Both sides of the
+  detector are chains of inverters (their delays track over temperature), the pump's turn-off is
+  slow on both sides, and the timing devices are sized for matching. Static phase error over the
+  30 fixed-seed mismatch samples at the two slow corners (the project's row
+  static_phase_error_slow): at most 86.49 ps (ss_cold, 1.5 V); at tt 55.43 ps; nominal devices at
+  both ends of temperature at the five corners at most 59.44 ps (`signoff sim
+  signoff/metxpll.toml pfdcp --corner ss_rc_low,ss_cold,tt,ff_rc_high,ff_hot`, the extraction;
+  design note on the static phase error at the slow corners). Each flip-flop keeps its state
   until the other edge (the keeper), so the charge a cycle has the phase error's sign from +-0.5
-  to +-18 ns at every corner (the pfdsign bench; least 3.96 fC, ss_cold). Charge against offset:
-  `docs/plots/pump_charge_{tt,ss,ff}.png` (`make pumpsweep`, three corners), and over the whole
-  period `docs/plots/pump_charge_period_{tt,ss,ff}.png` (the same pumpsweep runs on the keeper's
-  extracted drawing, FB a 1.0 ns pulse).
+  to +-18 ns at every corner (the pfdsign bench; least 0.87 fC, ss_cold, +18 ns). Charge against
+  offset: `docs/plots/pump_charge_{tt,ss_rc_low,ss_cold}.png` (`make pumpsweep`, run at the five
+  corners), and over the whole period `docs/plots/pump_charge_period_{tt,ss_rc_low,ss_cold}.png`
+  (the same runs, FB a 1.0 ns pulse).
 - **The drawn oscillator** (layout/pll_vco.py, `signoff run signoff/pll_vco.toml`): 38.72 x 51.22 um
   = 1983 um^2 with its guard ring; DRC clean in KLayout and Magic, LVS match; every bench that lists
   pll_vco simulates its extraction (capacitance only). The starvers and the bank were sized on the
@@ -494,9 +500,9 @@ the drawing: Kvco / f at 0.05 V steps of every band, that oscillator and the one
 `docs/plots/lock_tt.png` and `docs/plots/acquire_ff_hot.png` (loop bench at tt, and at ff_hot, the
 corner of the largest spread over cycles 75 to 125: the phase error from the release through the
 phase step, transistors and model, and VCTRL); `docs/plots/phase_noise_tt.png` (model bench's
-budget, an estimate); `docs/plots/pump_charge_{tt,ss,ff}.png` and
-`docs/plots/pump_charge_period_{tt,ss,ff}.png` (`make pumpsweep` at the earlier corners, the
-keeper's drawing, named in their captions); `docs/plots/pll_pfdcp_layout.png` and
+budget, an estimate); `docs/plots/pump_charge_{tt,ss_rc_low,ss_cold}.png` and
+`docs/plots/pump_charge_period_{tt,ss_rc_low,ss_cold}.png` (`make pumpsweep`, named in their
+captions); `docs/plots/pll_pfdcp_layout.png` and
 `docs/plots/pll_vco_layout.png` (`make layout-plot`); `docs/plots/pll_ctrl_routed.png` (the routed
 logic of an earlier build, from the flow bench's GDS; `make flow-plot` draws it from a `make flow`
 run).

@@ -179,7 +179,7 @@ fractional-N mode's logic power was not run.
 The logic's row is the sign-off run's flow bench. The logic of commit abd9127, with the
 fractional-N mode (`NUM_CORES=1 make flow`, flow/sta.tcl's report of the routed design): 6075
 cells, 53,848 um^2 of cells (1612 tap cells besides) in a 120,448 um^2 core, several times the
-analog blocks' area (about 13,900 um^2: the drawn pll_pfdcp and pll_vco, 545.6 and 1983.2 um^2,
+analog blocks' area (about 13,900 um^2: the drawn pll_pfdcp and pll_vco, 586.0 and 1983.2 um^2,
 and the other cells' device areas, pll_dtc's 327 um^2 among them, on the same commit).
 
 The drawn blocks' layouts (`make layout-plot`, from layout/pll_pfdcp.py and layout/pll_vco.py):
@@ -228,7 +228,7 @@ trim lines switch to the rule's code, as pll_ctrl's registers do), the reference
 at the N whose preset leaves the largest frequency error; lock over cycles 75 to 125 after the
 release, then a 2 ns reference phase step; the model from the release and from the step. The
 detector's charge a cycle over the whole period, from the pumpsweep bench:
-`docs/plots/pump_charge_period_{tt,ss,ff}.png`; the phase error and VCTRL from the release through
+`docs/plots/pump_charge_period_{tt,ss_rc_low,ss_cold}.png`; the phase error and VCTRL from the release through
 the step: `docs/plots/lock_tt.png` and, at the hardest corner, `docs/plots/acquire_{corner}.png`
 (`make plots`). The whole sweep (every N at the five corners, `make loop-sweep`) is in
 `docs/loop-sweep.md`.
