@@ -306,8 +306,9 @@ def gain_step(env, n, pre, trials, code):
     the search deck's steps) at VPRE and at VPRE_LO in one tuning deck (gain: two levels, the
     divider at N), and the counts it reads: dcnt and ecnt at the counts' expected values rounded
     (the run's reading, for the trim), and every reading the window's phase allows
-    (blocks.gain_readings, printed with the codes they give); where the search ends on c (code),
-    not on m, ecnt from c's binary count (c's frequency in the search deck's step that kept it).
+    (blocks.gain_readings, with its frequency tolerance F_TOL, printed with the codes they give);
+    where the search ends on c (code), not on m, ecnt from c's binary count (c's frequency in the
+    search deck's step that kept it).
     dict: band, f_pre, f_step, dcnt, ecnt, readings."""
     m = blocks.gain_band(trials)
     guess = next((f for c, f, _ in trials if c == m), n * F_REF)

@@ -703,7 +703,8 @@ def ring_cases(env, pre, tune, targets):
 def lock_point_readings(tune, pre, lps, limits=None):
     """The lock points as the logic reads them (scripts/trim_rule.py's items): for each lock point
     (band, n, vlock, kvco) of lps, every (dcnt, ecnt) the sequencer's gain step can read
-    (blocks.gain_readings) in hold band (the gain step in the band itself) and, where the band is
+    (blocks.gain_readings, with the oscillator up to blocks.F_TOL faster or slower than its
+    tuning here) in hold band (the gain step in the band itself) and, where the band is
     the one the logic's search ends on at VPRE for that N, in search (the gain step in band m =
     blocks.gain_band of the search's steps): a list of dicts band, n, vlock, kvco, mode, m, dcnt,
     ecnt. The frequencies at VPRE and VPRE_LO are the tuning's, interpolated (as the model's

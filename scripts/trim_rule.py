@@ -27,8 +27,10 @@ Readings. Each lock point of a run (band b, N) is read as the sequencer would re
          search here): the gain step in band m = c + 1 (c the binary search's code, 31 at most,
          blocks.gain_band).
 Each count is the floor or the ceiling of its window x f / (N x 50 MHz) (blocks.gain_readings, f
-the run's tuning interpolated at VPRE and VPRE_LO): up to four (dcnt, ecnt) a reading, and each is
-an item that the rule must serve.
+the run's tuning interpolated at VPRE and VPRE_LO), with the oscillator up to blocks.F_TOL (0.5 %)
+faster or slower than the run's tuning, by the same factor at both levels (the chip's ring, loads
+and preset against the bench's: a count near a whole number then reads the one beside it): up to
+eight or so (dcnt, ecnt) a reading, and each is an item that the rule must serve.
 
 Drift. A loop released at one end of the temperature range keeps its code while it warms or cools
 (the gain step needs the preset): for each pair of HOLD_PAIRS (the same process, supply and passive

@@ -286,20 +286,21 @@ def test_derive_gives_low_codes_to_the_strong_corner(tmp_path):
 
 
 def test_gain_readings_floor_and_ceiling_of_each_window():
+    # with no tolerance: the floor and the ceiling of each exact count
     lim = {"W": 32, "W_GAIN": 128, "W_NEAR": 128}
     # N = 20 (1 GHz): 1.10 GHz at VPRE counts 140.8, 1.03 GHz at VPRE_LO 131.84
-    got = blocks.gain_readings(1.10e9, 1.03e9, 20, lim)
+    got = blocks.gain_readings(1.10e9, 1.03e9, 20, lim, tol=0)
     assert got == [(8, 12), (9, 12), (9, 13), (10, 13)]   # 140/141 less 131/132, ecnt 12/13
     assert blocks.gain_nominal(1.10e9, 1.03e9, 20, lim) == (9, 13)   # 141 - 132
     # whole counts give one reading
-    assert blocks.gain_readings(1.0625e9, 1.0e9, 20, lim) == [(8, 8)]
+    assert blocks.gain_readings(1.0625e9, 1.0e9, 20, lim, tol=0) == [(8, 8)]
     # ecnt saturates at -128 (a band far too slow)
     assert min(e for _, e in blocks.gain_readings(1e6, 0.5e6, 20, lim)) == -128
     # swapping the levels turns dcnt's sign: a count that can't occur, which the rule flags
     assert all(d < 0 for d, _ in blocks.gain_readings(1.03e9, 1.10e9, 20, lim))
     # a search that ends on c, not on the band counted: ecnt is 4 count(c) - 128 with count(c)
     # over 32 cycles: c at 1.015 GHz counts 32.48, 32 or 33: ecnt 0 or 4 (not 12..13)
-    got = blocks.gain_readings(1.10e9, 1.03e9, 20, lim, f_end=1.015e9)
+    got = blocks.gain_readings(1.10e9, 1.03e9, 20, lim, f_end=1.015e9, tol=0)
     assert got == [(8, 0), (8, 4), (9, 0), (9, 4), (10, 0), (10, 4)]
     assert blocks.gain_nominal(1.10e9, 1.03e9, 20, lim, f_end=1.015e9) == (9, 0)
     with pytest.raises(ValueError):
@@ -308,6 +309,25 @@ def test_gain_readings_floor_and_ceiling_of_each_window():
         with pytest.raises(ValueError):
             blocks.gain_readings(*bad, lim)
 
+
+
+def test_gain_readings_take_in_a_frequency_tolerance():
+    lim = {"W": 32, "W_GAIN": 128, "W_NEAR": 128}
+    # 0.5 % (the default, blocks.F_TOL), the same factor at both levels: 140.8 and 131.84 move to
+    # 140.1..141.5 and 131.2..132.5 together, so dcnt spreads by one count, not by the sum of both
+    assert blocks.F_TOL == 0.005
+    got = blocks.gain_readings(1.10e9, 1.03e9, 20, lim)
+    assert got == [(7, 12), (8, 12), (8, 13), (9, 12), (9, 13), (9, 14), (10, 13), (10, 14)]
+    assert set(blocks.gain_readings(1.10e9, 1.03e9, 20, lim, tol=0)) < set(got)
+    # the windows' counts 105.54 and 96.19 (N = 16): 0.3 % slower they read 106 and 95
+    assert (11, -22) in blocks.gain_readings(659.63e6, 601.19e6, 16, lim)
+    assert all(d <= 10 for d, e in blocks.gain_readings(659.63e6, 601.19e6, 16, lim, tol=0.001))
+    # a search that ends on c: its count takes the same factor
+    got = blocks.gain_readings(1.10e9, 1.03e9, 20, lim, f_end=1.015e9)
+    assert got == [(7, 0), (7, 4), (8, 0), (8, 4), (9, 0), (9, 4), (10, 0), (10, 4)]
+    for bad in (-0.01, 0.1, float("nan")):
+        with pytest.raises(ValueError):
+            blocks.gain_readings(1.10e9, 1.03e9, 20, lim, tol=bad)
 
 def test_gain_band_is_the_binary_code_plus_one():
     # steps (code, f, kept): 16 kept, 24 not, 20 kept, 22 not, 21 kept -> c = 21, m = 22

@@ -155,22 +155,47 @@ def gain_limits(path=SEQ):
     return vals
 
 
+F_TOL = 0.005               # the relative error allowed in the oscillator's frequency, the same at
+                            # both levels the gain step counts at: a bench's tuning against the ring
+                            # the chip makes (its real loads, the supply, the preset's level), against
+                            # which a count of some 100 sits within 0.2 to 0.3 % of a whole number at
+                            # some lock points (ss_cold, band 10, N = 16: the windows count 105.54 at
+                            # VPRE and 96.19 at VPRE_LO; 0.3 % slower they read 106 and 95, dcnt 11)
+
+
+def _breakpoints(xs, tol):
+    """The relative errors e within +-tol at which some x (1 + e) of xs is a whole number, the
+    ends +-tol, and the midpoints between them, sorted: every e at which the floors and ceilings
+    of the counts can change, and one inside each interval where they stay."""
+    es = {-tol, tol, 0.0}
+    for x in xs:
+        for k in range(math.floor(x * (1 - tol)), math.ceil(x * (1 + tol)) + 1):
+            e = k / x - 1
+            if -tol <= e <= tol:
+                es.add(e)
+    es = sorted(es)
+    return sorted(set(es) | {(a + b) / 2 for a, b in zip(es, es[1:])})
+
+
 def _counts(window, f, n):
-    """The floor and the ceiling of window x f / (N x 50 MHz): the counts a window can read."""
+    """The floor and the ceiling of window x f / (N x 50 MHz): the counts a window can read (where
+    it starts against the FB phase)."""
     x = window * f / (int(n) * F_REF)
     return sorted({math.floor(x), math.ceil(x)})
 
 
-def gain_readings(f_pre, f_step, n, limits=None, f_end=None):
+def gain_readings(f_pre, f_step, n, limits=None, f_end=None, tol=F_TOL):
     """Every (dcnt, ecnt) the sequencer's gain step can read in a band whose oscillator runs at
-    f_pre at VPRE and f_step at VPRE_LO (the preset stepped down), at divider N: each window's
-    count of FB edges is the floor or the ceiling of its window x f / (N x 50 MHz) (where the
-    window starts against the FB phase); dcnt = cnt_pre - cnt_step; ecnt = cnt_pre - W_NEAR or,
-    where a search ends on c rather than on the band counted (f_end, c's frequency at VPRE, given),
+    f_pre at VPRE and f_step at VPRE_LO (the preset stepped down), at divider N, where the
+    oscillator may run up to tol faster or slower than given, by the same factor at both levels
+    (F_TOL): at each such factor each window's count of FB edges is the floor or the ceiling of
+    its window x f / (N x 50 MHz) (where the window starts against the FB phase); dcnt = cnt_pre -
+    cnt_step; ecnt = cnt_pre - W_NEAR or, where a search ends on c rather than on the band
+    counted (f_end, c's frequency at VPRE, given, taken with the same factor),
     (W_NEAR / W) count(c) - W_NEAR with count(c) over W; each saturated to -128..127, as
     pll_ctrl_seq forms them. Sorted, without repeats. limits: gain_limits' dict (read from the
     sequencer when None). ValueError on a frequency that is not a positive finite number or an N
-    outside 16..31."""
+    outside 16..31, or a tolerance outside 0..10 %."""
     f_pre, f_step = _finite(f_pre, "f at VPRE"), _finite(f_step, "f at VPRE_LO")
     if f_end is not None:
         f_end = _finite(f_end, "f of the band the search ends on")
@@ -178,16 +203,22 @@ def gain_readings(f_pre, f_step, n, limits=None, f_end=None):
         raise ValueError(f"gain_readings: f {f_pre!r}, {f_step!r}, {f_end!r} must be positive")
     if not 16 <= int(n) <= 31:
         raise ValueError(f"gain_readings: N = {n} is outside 16..31")
+    if not 0 <= tol < 0.1:
+        raise ValueError(f"gain_readings: a frequency tolerance of {tol!r} is not within 0..10 %")
     if limits is None:
         limits = gain_limits()
     wg, wn, w = int(limits["W_GAIN"]), int(limits["W_NEAR"]), int(limits["W"])
     sat = lambda v: max(-128, min(127, v))
-    ends = None if f_end is None else [(wn // w) * c - wn for c in _counts(w, f_end, n)]
+    t = int(n) * F_REF
+    xs = [wg * f_step / t, wn * f_pre / t] + ([] if f_end is None else [w * f_end / t])
     out = set()
-    for cs in _counts(wg, f_step, n):
-        for cp in _counts(wn, f_pre, n):
-            for e in (ends if ends is not None else [cp - wn]):
-                out.add((sat(cp - cs), sat(e)))
+    for e in (_breakpoints(xs, tol) if tol else [0.0]):
+        k = 1 + e
+        ends = None if f_end is None else [(wn // w) * c - wn for c in _counts(w, f_end * k, n)]
+        for cs in _counts(wg, f_step * k, n):
+            for cp in _counts(wn, f_pre * k, n):
+                for ec in (ends if ends is not None else [cp - wn]):
+                    out.add((sat(cp - cs), sat(ec)))
     return sorted(out)
 
 
