@@ -158,12 +158,12 @@
 *              C1 20.92 18.98 16.05 14.11 10.21 8.27 5.35 3.41
 *              C2 0.339..0.353 pF, zero 0.533..0.971 MHz, pole 7.5..61.0 MHz, fit within 1.89 %
 * R rises with the code at every corner (8.65 times from code 0 to 7 at tt). The crossover and
-* margin with the rule derived on these runs and the drift partners' (scripts/trim_rule.py on
-* build/trim/C, model: the linear loop at every lock point, with the code the rule picks there;
-* the design note on the loop's margin and bandwidth where the devices' and the passives' corners
-* part, its second attempt): at every lock point tt 1.131..3.847 MHz and at least 54.80 deg,
-* ss_rc_low 1.030..2.473 MHz and 47.22 deg, ff_rc_high 1.727..3.807 MHz and 61.06 deg, ss_cold
-* 1.031..3.822 MHz and 51.39 deg, ff_hot 1.155..2.301 MHz and 55.60 deg; codes 0..7 in use.
+* margin with the rule derived on the model bench runs of these blocks and the drift partners'
+* (scripts/trim_rule.py, model: the linear loop at every reading of the gain step at every lock
+* point, with the code the rule picks there; the design note on the loop-gain trim, its last
+* section): tt 1.097..3.892 MHz and at least 54.55 deg, ss_rc_low 1.175..2.625 MHz and 50.10 deg,
+* ff_rc_high 1.489..3.805 MHz and 61.07 deg, ss_cold 1.067..3.259 MHz and 56.94 deg, ff_hot
+* 1.131..3.541 MHz and 53.68 deg; codes 0..6 in use.
 *
 .subckt pll_lpf VCTRL PRE VPRE TN2 TN1 TN0 VSS
 XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1

@@ -253,14 +253,16 @@ def trim_table(text):
     (its constants, rule_constants, and the rule as the module's header states it, rule_eval;
     never a code typed here): both ends of every input (band 0 and 31, p 0, P_MAX, the p above it
     and 15, dcnt 1 and 127, ecnt -128 and 127); then, for each threshold inside the scores of the
-    grid band 0..31 x p 0..P_MAX x dcnt (1, 127) x ecnt (-128, 0, 127), the input with the largest
+    grid band 0..31 x p 0..P_MAX x dcnt 1..127 x ecnt (-128, 0, 127), the input with the largest
     score under it and the one with the least score at or over it (ties: the first in the grid's
-    order); in that order, each input once. ValueError if the constants cannot be read."""
+    order); in that order, each input once. Every dcnt is in the grid: with a large WD the
+    thresholds lie between the scores of neighbouring counts, and only there are their two sides
+    the nearest inputs. ValueError if the constants cannot be read."""
     c = rule_constants(text)
     top = c["P_MAX"]
     ends = [(b, p, d, e) for p in (0, top, min(top + 1, 15), 15) for b in (0, 31)
             for d in (1, 127) for e in (-128, 127)]
-    grid = [(b, p, d, e) for p in range(top + 1) for b in range(32) for d in (1, 127)
+    grid = [(b, p, d, e) for p in range(top + 1) for b in range(32) for d in range(1, 128)
             for e in (-128, 0, 127)]
     score = {q: rule_score(*q, c) for q in grid}
     picks = []

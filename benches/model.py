@@ -11,7 +11,8 @@ cached between runs), in these decks (some cut into parts side by side: JOBS):
            pll_bias, the OUT wire and the serializer load: blocks (a)), slowest band first, one
            deck a control voltage (tune_all_0.3V, tune_all_1.5V), each from its own probe of band
            31 (blocks.all_bands_runs)
-  tune_coarse every band that holds some N x 50 MHz (N = 16..22) between 0.3 and 1.5 V, at 0.6,
+  tune_coarse every band that holds some N x 50 MHz (N = 16..22) between 0.3 and 1.5 V (the
+           range's ends with blocks.F_TOL: lock points below), at 0.6,
            0.9 and 1.2 V, each level with the divider at the N whose target lies nearest
   tune_fine the same bands on the 0.1 V grid within 0.2 V of each lock point estimated from the
            coarse curves, so that the four points that give a lock point's Kvco lie within
@@ -51,7 +52,12 @@ steps from 250 ps to +-1 ns, then 1.5 and 2.5 ns, for the fractional mode's offs
 the DTC calibrated, up to two oscillator periods before).
 Lock points: every band and every N whose target the band holds between 0.3 and 1.5 V; the lock
 voltage and the oscillator gain Kvco from a local quadratic through the four grid points nearest
-the target (blocks.lock_point). The pump gain Icp at the lock voltage: the slope of the charge at
+the target (blocks.lock_point). The range's ends are lock points too: a band whose 1.5 V (0.3 V)
+point lies up to blocks.F_TOL (0.5 %) under (over) a target holds it at 1.5 V (0.3 V) on a ring
+that much faster (slower) than this bench's, the chip's ring and loads against the decks', so such
+a (band, N) is a lock point at that end, with the band's slope there (blocks.lock_points with tol:
+the weakest loop gain a band gives, at the top, is judged whether or not a target falls inside
+this run's points); such bands are measured as the others (tune_coarse, tune_fine). The pump gain Icp at the lock voltage: the slope of the charge at
 its rising zero (blocks.pump_gain) at each table's control voltage (the five pump tables and the
 two pump_gain ones), interpolated linearly.
 The trim of each lock point is the one the logic's own rule (logic/pll_ctrl_trim.sv, run in
@@ -208,8 +214,10 @@ JOBS = 5                          # simulations at once at most, each on a worke
 
 
 def relevant(tune, targets):
-    """Bands that hold some target between their 0.3 and 1.5 V points."""
-    return [c for c, (v, f) in sorted(tune.items()) if any(f[0] <= t <= f[-1] for _, t in targets)]
+    """Bands that hold some target between their 0.3 and 1.5 V points, with the ring up to
+    blocks.F_TOL off (blocks.covers: the lock points at the range's ends)."""
+    return [c for c, (v, f) in sorted(tune.items())
+            if any(blocks.covers(f, t, blocks.F_TOL) for _, t in targets)]
 
 
 def nearest_n(targets, f):
@@ -238,7 +246,7 @@ def fine_points(tune, targets):
         v, f = tune[code]
         have = set(np.round(v, 3))
         need = set()
-        for _, _, vl, _ in blocks.lock_points({code: (v, f)}, targets):
+        for _, _, vl, _ in blocks.lock_points({code: (v, f)}, targets, tol=blocks.F_TOL):
             need |= {g for g in FINE if abs(g - vl) <= FINE_SPAN and g not in have}
         for vc in sorted(need):
             guess = float(np.interp(vc, v, f))
@@ -800,7 +808,7 @@ def main():
 def run(env, pool, t0, wall):
     m = measure(env, pool)
     pre = m["pre"]
-    lps = blocks.lock_points(m["tune"], m["targets"])
+    lps = blocks.lock_points(m["tune"], m["targets"], tol=blocks.F_TOL)
     if not lps:
         raise ValueError("no lock point")
     cases = lock_point_readings(m["tune"], pre, lps)

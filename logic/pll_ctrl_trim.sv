@@ -62,8 +62,11 @@
 // section on the gain step.
 //   K0   the median over the runs and over the control voltages 0.3..1.5 V of the intercept over
 //        the slope of 1 / f(b) fitted against b (the runs' tuning points), rounded to an integer.
-//   WX, WD, WE, WA, TH   the weights of the score and its thresholds (the script's fit on the
-//        lock points of the runs, the counts' quantisation included).
+//   WX, WD, WE, WA, TH   the weights of the score and its thresholds (the script's search from
+//        least-squares fits of the loop gain and from a linear program that holds the rows
+//        first, on every reading of the runs' lock points, the counts' quantisation and a 0.5 %
+//        frequency tolerance included; the comment between the markers names the start kept).
+//        A zero weight drops its term.
 //   P_MAX the runs' largest N less 16; SAFE the code that serves every lock point best as one.
 //
 // Ports
@@ -93,16 +96,16 @@ module pll_ctrl_trim #(
   // ---- constants: printed by scripts/trim_rule.py (begin)
   // derived by scripts/trim_rule.py (`make trim-rule`) from model bench runs (`signoff sim
   // signoff/metxpll.toml model --corner C`) at tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot,
-  // ss_cold_rc_low, ss_hot_rc_high, ff_cold_rc_low, ff_hot_rc_high, the blocks of the commit
-  // that brings these constants (pll_lpf with its series segments), the four drift partners'
-  // runs on build/trim/partners.toml: target crossover 2 MHz, aims 1.6..2.5 MHz at the search's
-  // lock points and 1.4..2.9 MHz, 55 deg at every lock point; the weights the fit of the loop
-  // gain on the score's terms; P_MAX the runs' largest p, SAFE the best single code over every
-  // reading
+  // ss_cold_rc_low, ss_hot_rc_high, ff_cold_rc_low, ff_hot_rc_high, the blocks of commit 0def2f8
+  // (pll_pfdcp mended at the slow corners), the four drift partners' runs on
+  // build/trim/partners.toml: target crossover 2 MHz, aims 1.6..2.5 MHz at the search's lock
+  // points and 1.4..2.9 MHz, 55 deg at every lock point; the weights the fit of the loop gain
+  // with the search's items weighted 1, then a pattern search; P_MAX the runs' largest p, SAFE
+  // the best single code over every reading
   localparam int K0 = 17;
-  localparam int WX = 160, WD = 21706, WE = -606, WA = -3526;
-  localparam int TH1 = 130497, TH2 = 176876, TH3 = 203209, TH4 = 222415,
-                 TH5 = 284394, TH6 = 319776, TH7 = 396463;
+  localparam int WX = 149, WD = 29992, WE = -105, WA = -1412;
+  localparam int TH1 = -8388608, TH2 = 273009, TH3 = 277075, TH4 = 302842,
+                 TH5 = 367568, TH6 = 415712, TH7 = 520480;
   localparam logic [3:0] P_MAX = 4'd6;
   localparam logic [2:0] SAFE = 3'd3;
   // ---- constants (end)

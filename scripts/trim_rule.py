@@ -47,16 +47,27 @@ bands whose tuning points span it give f(b); 1 / f = s (K0 + b) fitted by least 
 rounded to an integer, is K0 (each value is printed).
 
 The weights. The crossover goes with Icp x Kvco / f x R: the rule must rank the items by their loop
-gain Icp x Kvco / f. For each of SEARCH_WEIGHTS w, a weighted least-squares fit of ln(Icp x Kvco /
-f) on (1, X, dcnt, ecnt, |ecnt|) over every item (the search's items weighted w, the others 1)
-gives the weights; they are scaled by the largest power of two that keeps |S| under S_LIMIT for
+gain Icp x Kvco / f. Two kinds of start:
+  the fits: for each of SEARCH_WEIGHTS w, a weighted least-squares fit of ln(Icp x Kvco / f) on
+    (1, X, dcnt, ecnt, |ecnt|) over every item (the search's items weighted w, the others 1);
+  the stages' linear program (lp_weights): the stages (thresholds below) held one after another
+    at their least largest error that some weights and thresholds can serve, each item kept to
+    the span of the codes whose errors are within those levels (lp_separable: a linear program,
+    HiGHS, for weights and seven ordered thresholds that put every item inside its span with a
+    margin, found by bisection over the errors' values). A fit ranks the items by their gain on
+    the whole and can leave a few far from the rows: a lock point near the top of the control
+    range reads far below the target (ecnt negative) and is weaker than its dcnt says, which no
+    least-squares fit weighs as the rows do; the linear program holds the rows first.
+Each start's weights are scaled by the largest power of two that keeps |S| under S_LIMIT for
 every input the module takes (band 0..31, p 0..P_MAX, dcnt 1..127, ecnt -128..127) and rounded to
-integers. From each fit a pattern search: each of WD, WE and WA in turn scaled by each factor of
-PATTERN_STEPS (WX held; 0 drops the term, -1 turns its sign), a change kept where the stage errors
-(thresholds below) fall, compared in order, and |S| stays under S_LIMIT, round after round until a
-round keeps none or PATTERN_ROUNDS have run. Of the searches' ends the one with the least stage
-errors, compared in order, is kept (ties: the smaller w). Every step is fixed: the same runs give
-the same constants.
+integers (scaled). From each a pattern search: each of WD, WE and WA in turn scaled by each
+factor of PATTERN_STEPS (WX held; 0 drops the term, -1 turns its sign) and moved by each of
+PATTERN_ADD times WD of either sign (a weight left near zero can still take a size), a change
+kept where the stage errors (thresholds below) fall, compared in order, and |S| stays under
+S_LIMIT, round after round until a round keeps none or PATTERN_ROUNDS have run. Of the searches'
+ends the one with the least stage errors, compared in order, is kept (ties: the fits' before the
+linear program's, the smaller w first). Every step is fixed: the same runs give the same
+constants.
 
 Thresholds: every item, at every trim code k, gives the crossover fc_k and phase margin of the
 linear loop (benches/loopmath.py) with its lock point's Icp and Kvco and its run's R, C1, C2 at
@@ -74,8 +85,11 @@ rise with S. Among those assignments, lexicographically (assign_staged):
      ln(1.4 / 1.0) / 10: the aim lies ln 1.4 (crossover) and 10 deg (phase margin) inside the rows,
      so one degree counts as a tenth of that distance;
   5. keeping 1 to 4, the least sum of squares of W_ROW x row_error + W_AIM x (search_error +
-     aim_error) + |ln(fc / FC_TARGET)| (ties: the higher code first group by group, for the more phase margin
-     of a larger zero-to-crossover ratio).
+     aim_error) + |ln(fc / FC_TARGET)|, W_SEARCH times that at a search's item (ties: the higher
+     code first group by group, for the more phase margin of a larger zero-to-crossover ratio).
+     W_SEARCH = 16, the heaviest of SEARCH_WEIGHTS: the search's lock point is where every cold
+     start releases the loop, and its lock within 75 cycles (the loop bench) wants the crossover
+     near the target there (the design note on the loop-gain trim, its last section).
 A stage whose miss cannot be 0 keeps its least largest value as a bound on every item; the report
 names the item that sets it. The code is j or more where S < TH(8-j); that threshold lies halfway
 between the last S whose code is j or more and the first S whose code is below j, rounded up;
@@ -130,6 +144,7 @@ PM_GOAL = 55.0         # deg: the design's aim for the phase margin at every loc
 W_PM = math.log(1.4 / 1.0) / 10.0  # aim error per degree under PM_GOAL (module header)
 W_ROW = 100.0          # weights of the final least squares: the rows' guard, the aims, the target
 W_AIM = 10.0
+W_SEARCH = 16.0        # the final least squares' weight of a search's item (module docstring, 5.)
 K0_VCS = (0.3, 0.6, 0.9, 1.2, 1.5)
 K0_MAX = 60            # X keeps 12 bits up to here (the module's header)
 N_TH = 7               # thresholds of the 3-bit code
@@ -138,7 +153,9 @@ MAX_TH = (1 << 23) - 1  # a threshold every score lies below: a code used for ev
 S_LIMIT = 1 << 22      # |S| stays under this for every input the module takes (its 24-bit score)
 SEARCH_WEIGHTS = (1, 4, 16)   # weights of the search's items in the fit of the score's weights
 PATTERN_STEPS = (0.5, 0.75, 0.9, 1.1, 1.25, 1.5, 2.0, 0.0, -1.0)   # the pattern search's factors
+PATTERN_ADD = (1 / 64, 1 / 16, 1 / 4)   # the pattern search's steps, in |WD|, of either sign
 PATTERN_ROUNDS = 4
+LP_START = "lp"        # the pattern search that starts from lp_weights' weights
 D_MAX, E_MIN, E_MAX = 127, -128, 127   # the counts' ranges the module takes
 LP_KEYS = ("band", "n", "icp_a", "kvco_hz_per_v")
 
@@ -351,14 +368,114 @@ def fit_weights(items, w_search, k0, p_max):
     y = np.array([math.log(q["icp"] * q["kvco_f"]) for q in items])
     w = np.sqrt(np.array([w_search if q["search"] else 1.0 for q in items]))
     coef, *_ = np.linalg.lstsq(a * w[:, None], y * w, rcond=None)
-    c = coef[1:]
+    try:
+        return scaled(coef[1:], k0, p_max)
+    except ValueError as e:
+        raise ValueError(f"fit_weights: {e}") from None
+
+
+def lp_separable(feats, spans):
+    """Weights w (one a feature) and TH1..TH7 under which every item i, feats[i], gets a code in
+    spans[i] = (lo, hi): the code is j or more where S = w . feats < t_j (t_1 >= ... >= t_7), so
+    S < t_lo (lo >= 1) and S >= t_(hi+1) (hi <= 6), each with a margin of 1 on the features scaled
+    to their largest |value|, and the least sum of the scaled |w| (the widest margin for the
+    weights' size). None where no such weights exist (HiGHS' linear program). Returns (w, t) in the
+    features' own units."""
+    from scipy.optimize import linprog
+    f = np.asarray(feats, float)
+    sc = np.abs(f).max(axis=0)
+    sc[sc == 0] = 1.0
+    f = f / sc
+    nf, nt = f.shape[1], N_TH
+    nv = 2 * nf + nt                 # w = wp - wn (both >= 0), then t_1..t_7 (free)
+    rows, rhs = [], []
+    for fi, (lo, hi) in zip(f, spans):
+        if lo >= 1:                  # w . f - t_lo <= -1
+            r = np.zeros(nv)
+            r[:nf], r[nf:2 * nf], r[2 * nf + lo - 1] = fi, -fi, -1.0
+            rows.append(r)
+            rhs.append(-1.0)
+        if hi <= nt - 1:             # t_(hi+1) - w . f <= -1
+            r = np.zeros(nv)
+            r[:nf], r[nf:2 * nf], r[2 * nf + hi] = -fi, fi, 1.0
+            rows.append(r)
+            rhs.append(-1.0)
+    for j in range(nt - 1):          # t_(j+2) <= t_(j+1)
+        r = np.zeros(nv)
+        r[2 * nf + j + 1], r[2 * nf + j] = 1.0, -1.0
+        rows.append(r)
+        rhs.append(0.0)
+    cost = np.concatenate([np.ones(2 * nf), np.zeros(nt)])
+    bounds = [(0, None)] * (2 * nf) + [(None, None)] * nt
+    if not rows:
+        return np.zeros(nf), np.zeros(nt)
+    res = linprog(cost, A_ub=np.array(rows), b_ub=np.array(rhs), bounds=bounds, method="highs")
+    if res.status == 2:
+        return None
+    if res.status != 0:
+        raise ValueError(f"lp_separable: the linear program ends with {res.message}")
+    w = (res.x[:nf] - res.x[nf:2 * nf]) / sc
+    return w, res.x[2 * nf:]
+
+
+def lp_weights(items, k0, p_max, stages=None):
+    """(WX, WD, WE, WA): the weights of the least largest stage errors, stage by stage (module
+    docstring, the weights), by linear programming. At each stage in turn, for a level e, each
+    item may take the codes whose error is e or less and that the stages before left it
+    (allowed); the least e at which some weights give every item such a code (lp_separable, on
+    the span from the least to the largest allowed code) is found by bisection over the errors'
+    values, and the codes within it stay allowed. The last weights found, scaled as fit_weights
+    scales a fit (scaled), are returned; the codes they give are then assigned as any others'
+    (assign_on), which alone decides what they are worth. ValueError where even the stages' largest
+    errors leave no weights (a span that cannot be served)."""
+    stages = STAGES if stages is None else stages
+    K = len(blocks.TRIMS)
+    feats = [features(q["x"], q["dcnt"], q["ecnt"]) for q in items]
+    allowed = np.ones((len(items), K), bool)
+
+    def spans(mask):
+        out = []
+        for row in mask:
+            ks = np.flatnonzero(row)
+            if not len(ks):
+                return None
+            out.append((int(ks[0]), int(ks[-1])))
+        return out
+
+    found = lp_separable(feats, spans(allowed))
+    if found is None:
+        raise ValueError("lp_weights: no weights give the items any code")
+    for err in stages:
+        e = np.array([[err(q, k) for k in range(K)] for q in items])
+        floor = max(e[i][allowed[i]].min() for i in range(len(items)))
+        levels = np.unique(e[allowed & (e >= floor)])
+        lo, hi = 0, len(levels) - 1      # the largest level leaves every allowed code: feasible
+        best = None
+        while lo <= hi:
+            mid = (lo + hi) // 2
+            sp = spans(allowed & (e <= levels[mid]))
+            got = None if sp is None else lp_separable(feats, sp)
+            if got is None:
+                lo = mid + 1
+            else:
+                best, hi = (mid, got), mid - 1
+        if best is None:
+            raise ValueError("lp_weights: a stage leaves no weights")
+        allowed &= e <= levels[best[0]]
+        found = best[1]
+    return scaled(found[0], k0, p_max)
+
+
+def scaled(c, k0, p_max):
+    """Weights c (WX, WD, WE, WA) scaled by the largest power of two that keeps |S| under S_LIMIT
+    for every input the module takes, rounded. ValueError on no weight or a scale under 1."""
     reach = (abs(c[0]) * (16 + p_max) * (k0 + 31) + abs(c[1]) * D_MAX + abs(c[2]) * abs(E_MIN)
              + abs(c[3]) * abs(E_MIN))
     if not reach > 0:
-        raise ValueError("fit_weights: the fit gives no weight")
+        raise ValueError("scaled: no weight")
     k = math.floor(math.log2(S_LIMIT / reach))
     if k < 0:
-        raise ValueError("fit_weights: the weights do not fit the score's width")
+        raise ValueError("scaled: the weights do not fit the score's width")
     return tuple(int(round(v * 2 ** k)) for v in c)
 
 
@@ -475,8 +592,8 @@ def sv_block(c, runs, source=""):
             f"{', ' + source if source else ''}: target crossover {FC_TARGET / 1e6:g} MHz, aims "
             f"{AIM_SEARCH_FC[0] / 1e6:g}..{AIM_SEARCH_FC[1] / 1e6:g} MHz at the search's lock "
             f"points and {AIM_FC[0] / 1e6:g}..{AIM_FC[1] / 1e6:g} MHz, {PM_GOAL:g} deg at every "
-            f"lock point; the weights the fit of the loop gain on the score's terms; P_MAX the "
-            f"runs' largest p, SAFE the best single code over every reading")
+            f"lock point; the weights {weights_origin(c.get('w_search'))}, then a pattern search; "
+            f"P_MAX the runs' largest p, SAFE the best single code over every reading")
     lines = [BEGIN,
              *wrap_comment(what),
              f"  localparam int K0 = {c['K0']};",
@@ -487,6 +604,16 @@ def sv_block(c, runs, source=""):
              f"  localparam logic [2:0] SAFE = 3'd{c['SAFE']};",
              END]
     return "\n".join(lines)
+
+
+def weights_origin(w_search):
+    """Words for where the weights' search started: LP_START for lp_weights, a number for the fit
+    with the search's items weighted so (fit_weights), None for a fit of either kind."""
+    if w_search == LP_START:
+        return "the linear program's of the stages (lp_weights)"
+    if w_search is None:
+        return "a fit of the loop gain on the score's terms or the stages' linear program"
+    return f"the fit of the loop gain with the search's items weighted {w_search}"
 
 
 def wrap_comment(text, width=98):
@@ -585,11 +712,12 @@ def aim_error(p, k):
 
 def error(p, k):
     """The final least squares' error at code k: W_ROW x row_error + W_AIM x (search_error +
-    aim_error) + |ln(fc / FC_TARGET)|."""
+    aim_error) + |ln(fc / FC_TARGET)|, W_SEARCH times that at a search's item."""
     if p.get("drift"):
         return W_ROW * row_error(p, k)
-    return (W_ROW * row_error(p, k) + W_AIM * (search_error(p, k) + aim_error(p, k))
-            + abs(math.log(p["fc"][k] / FC_TARGET)))
+    e = (W_ROW * row_error(p, k) + W_AIM * (search_error(p, k) + aim_error(p, k))
+         + abs(math.log(p["fc"][k] / FC_TARGET)))
+    return W_SEARCH * e if p["search"] else e
 
 
 STAGES = (own_row_error, drift_row_error, search_error, aim_error)
@@ -598,18 +726,23 @@ STAGE_NAMES = ("rows' guard", "drift's rows", "search's aim", "every point's aim
 
 def pattern_search(items, c, w, p_max):
     """(key, w, constants with TH, stage worsts) from weights c: a pattern search (module
-    docstring: each of WD, WE and WA in turn scaled by each of PATTERN_STEPS, WX held, a change
-    kept where the stage errors fall, compared in order, and |S| stays under S_LIMIT), round after
-    round until a round keeps none or PATTERN_ROUNDS have run. key: the stage errors rounded, for
-    comparing fits."""
+    docstring: each of WD, WE and WA in turn scaled by each of PATTERN_STEPS and moved by each of
+    PATTERN_ADD times |WD| of either sign, WX held, a change kept where the stage errors fall,
+    compared in order, and |S| stays under S_LIMIT), round after round until a round keeps none or
+    PATTERN_ROUNDS have run. key: the stage errors rounded, for comparing fits."""
     th, worst = assign_on(items, c)
     best = (tuple(round(v, 9) for v in worst), w, dict(c, TH=th), worst)
     for _ in range(PATTERN_ROUNDS):
         moved = False
         for name in ("WD", "WE", "WA"):
-            for f in PATTERN_STEPS:
+            steps = [("x", f) for f in PATTERN_STEPS] + [("+", sg * a) for a in PATTERN_ADD
+                                                         for sg in (1, -1)]
+            for kind, f in steps:
                 c = {k: best[2][k] for k in ("K0", "WX", "WD", "WE", "WA")}
-                c[name] = int(round(c[name] * f))
+                if kind == "x":
+                    c[name] = int(round(c[name] * f))
+                else:
+                    c[name] = int(round(c[name] + f * abs(best[2]["WD"])))
                 if c == {k: best[2][k] for k in c} or score_reach(c, p_max) >= S_LIMIT:
                     continue
                 th, worst = assign_on(items, c)
@@ -661,6 +794,11 @@ def derive(runs):
         cand = pattern_search(items, {"K0": k0, "WX": wx, "WD": wd, "WE": we, "WA": wa}, w, p_max)
         if best is None or cand[0] < best[0]:
             best = cand
+    wx, wd, we, wa = lp_weights(items, k0, p_max)
+    cand = pattern_search(items, {"K0": k0, "WX": wx, "WD": wd, "WE": we, "WA": wa}, LP_START,
+                          p_max)
+    if cand[0] < best[0]:
+        best = cand
     _, w_search, c, worst = best
     assign_on(items, c)
     (safe,), _ = assign_staged([items], STAGES, error)
@@ -689,7 +827,7 @@ def report(runs, d, before=None, out=sys.stdout):
     for name, vc, k in d["k0s"]:
         print(f"# K0 at {vc:g} V in {name}: {k:.2f}", file=out)
     print(f"# K0 = {d['K0']}, WX = {d['WX']}, WD = {d['WD']}, WE = {d['WE']}, WA = {d['WA']} (the "
-          f"fit with the search's items weighted {d['w_search']}), P_MAX = {d['P_MAX']}, SAFE = "
+          f"weights {weights_origin(d['w_search'])}), P_MAX = {d['P_MAX']}, SAFE = "
           f"{d['SAFE']}; {len(d['items'])} items of {len(d['pts'])} lock points; least largest "
           "error of " + ", ".join(f"the {n} {w:.4f}" for n, w in zip(STAGE_NAMES, d["worst"]))
           + f" (in ln of crossover; the aims' phase margin at {W_PM:.4f} a degree)", file=out)
@@ -897,7 +1035,7 @@ def main(argv=None):
     runs = [load_run(p) for p in args.runs]
     d = derive(runs)
     want = {k: d[k] for k in ("K0", "WX", "WD", "WE", "WA", "TH", "P_MAX", "SAFE")}
-    block = sv_block(want, runs, args.source)
+    block = sv_block(dict(want, w_search=d["w_search"]), runs, args.source)
     print(block)
     text = RULE.read_text()
     try:

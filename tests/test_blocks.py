@@ -121,6 +121,29 @@ def test_lock_points_select_covered_targets():
         blocks.lock_points({1: (np.array([0.3, 0.9]), np.array([8e8, 9e8]))}, targets)
 
 
+def test_lock_points_take_the_range_ends_within_a_tolerance():
+    # band 3 tops out at 1098 MHz: N = 22 (1100 MHz) lies 0.18 % over it, held at 1.5 V by a ring
+    # 0.5 % faster; band 4 starts at 803 MHz: N = 16 (800 MHz) lies 0.37 % under it, held at 0.3 V
+    # by a ring 0.5 % slower. 1 % beyond is not a lock point, nor is either end without tol.
+    v = np.array([0.3, 0.6, 0.9, 1.2, 1.5])
+    tune = {3: (v, np.array([900e6, 960e6, 1010e6, 1060e6, 1098e6])),
+            4: (v, np.array([803e6, 830e6, 855e6, 880e6, 900e6])),
+            5: (v, np.array([700e6, 740e6, 770e6, 785e6, 792e6]))}
+    targets = [(n, n * 50e6) for n in range(16, 23)]
+    plain = {(c, n) for c, n, _, _ in blocks.lock_points(tune, targets)}
+    assert plain == {(3, 18), (3, 19), (3, 20), (3, 21), (4, 17), (4, 18)}
+    got = {(c, n): (vl, kv) for c, n, vl, kv in blocks.lock_points(tune, targets, tol=0.005)}
+    assert set(got) == plain | {(3, 22), (4, 16)}     # band 5's 792 MHz: 1.0 % under 800, out
+    assert got[(3, 22)][0] == pytest.approx(1.5) and got[(4, 16)][0] == pytest.approx(0.3)
+    # the slope at each end is the band's there, not the chord's: band 3 flattens at the top
+    assert got[(3, 22)][1] < (1098e6 - 900e6) / 1.2 and got[(4, 16)][1] > 0
+    assert got[(3, 22)][1] < got[(3, 21)][1]
+    assert blocks.covers(np.array([803e6, 900e6]), 800e6, 0.005)
+    assert not blocks.covers(np.array([803e6, 900e6]), 800e6)
+    with pytest.raises(ValueError):
+        blocks.covers(np.array([803e6, 900e6]), 800e6, -0.1)
+
+
 def test_curves_merge_and_conflict():
     lv = [{"code": 2, "vc": 0.9, "f": 1.0e9}, {"code": 2, "vc": 0.3, "f": 0.8e9},
           {"code": 2, "vc": 0.9, "f": 1.001e9}]

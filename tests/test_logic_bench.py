@@ -134,6 +134,24 @@ def test_trim_table_follows_the_weights():
     assert (0, 0, 127, -128, 5, 0) in rows and (0, 0, 1, -128, 6, 0) in rows
 
 
+def test_trim_table_sides_lie_next_to_each_threshold():
+    # WD = 100 puts the scores of one dcnt 100 apart at a fixed X; the thresholds 5000 and 8000 lie
+    # inside them only at middle counts (dcnt 1 and 127 alone give 372..1156 and 12972..13756).
+    # Each side picked lies within one X step of its threshold, on its own side.
+    th = (-8388608, 5000, 8000, 8388607, 8388607, 8388607, 8388607)
+    text = rule_text(w=(1, 100, 0, 0), th=th)
+    c = logic.rule_constants(text)
+    rows = logic.trim_table(text)
+    for b, p, d, e, code, bad in rows:
+        assert logic.rule_eval(b, p, d, e, c) == (code, bad)
+    picks = rows[32:]
+    assert len(picks) == 4
+    for (lo, hi), t in zip((picks[0:2], picks[2:4]), (5000, 8000)):
+        s_lo, s_hi = (logic.rule_score(*q[:4], c) for q in (lo, hi))
+        assert t - 30 <= s_lo < t <= s_hi <= t + 30, (lo, hi, s_lo, s_hi)
+        assert 1 < lo[2] < 127 and 1 < hi[2] < 127
+
+
 def test_trim_bad_table():
     rows = logic.trim_bad_table(rule_text(safe=3))
     assert len(rows) == 36 and all(r[4] == 3 and r[5] == 1 for r in rows)

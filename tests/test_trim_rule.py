@@ -89,9 +89,14 @@ def test_stage_errors_known_answers():
     assert trim_rule.W_PM == pytest.approx(w)
     assert [trim_rule.aim_error(o, k) for k in range(6)] == pytest.approx(
         [0, 0, ln(4.2 / 2.9), ln(1.4 / 1.2), 5 * w, 9.5 * w])
-    # the final error: 100 x rows + 10 x aims + the target's ln
+    # the final error: 100 x rows + 10 x aims + the target's ln, 16 times that at a search's item
+    assert trim_rule.W_SEARCH == 16.0
     assert trim_rule.error(s, 2) == pytest.approx(
-        100 * ln(4.2 / 3.8) + 10 * (ln(4.2 / 2.5) + ln(4.2 / 2.9)) + ln(2.1))
+        16 * (100 * ln(4.2 / 3.8) + 10 * (ln(4.2 / 2.5) + ln(4.2 / 2.9)) + ln(2.1)))
+    assert trim_rule.error(o, 2) == pytest.approx(
+        100 * ln(4.2 / 3.8) + 10 * ln(4.2 / 2.9) + ln(2.1))
+    assert trim_rule.error(s, 0) == 0.0 and trim_rule.error(o, 0) == 0.0
+    assert trim_rule.error(s, 1) == pytest.approx(16 * (10 * ln(2.7 / 2.5) + ln(1.35)))
     assert trim_rule.error(o, 1) == pytest.approx(ln(1.35))
     # a factor 2 either way is caught (under 1.05 and over 3.8 MHz): both sides count
     assert trim_rule.row_error(point([1e6] * 8, [60] * 8), 0) == pytest.approx(ln(1.05))
@@ -363,6 +368,71 @@ def test_fit_weights_recovers_a_known_gain_law():
     for q in items:
         q["icp"] = 1 / q["icp"]
     assert all(a == -b or abs(a + b) <= 1 for a, b in zip(trim_rule.fit_weights(items, 1, 17, 6), w))
+
+
+def lp_code(w, t, f):
+    """The code that lp_separable's weights w and thresholds t (t_1 >= ... >= t_7) give features
+    f: the number of thresholds that S = w . f lies below."""
+    s = float(np.dot(w, f))
+    return sum(1 for tj in t if s < tj)
+
+
+def test_lp_separable_places_every_item_in_its_span():
+    # a score of dcnt alone: dcnt 4, 8, 12, 16 need codes 6..7, 4, 2..3, 0 (a stronger loop a lower
+    # code); X and ecnt vary at random and must be left out of the score
+    rng = np.random.default_rng(7)
+    want = {4: (6, 7), 8: (4, 4), 12: (2, 3), 16: (0, 0)}
+    feats, spans = [], []
+    for dc, span in want.items():
+        for _ in range(5):
+            e = int(rng.integers(-20, 20))
+            feats.append((int(rng.integers(300, 900)), dc, e, abs(e)))
+            spans.append(span)
+    for order in (1, -1):                        # the same items in both orders
+        w, t = trim_rule.lp_separable(feats[::order], spans[::order])
+        for f, (lo, hi) in zip(feats[::order], spans[::order]):
+            assert lo <= lp_code(w, t, f) <= hi
+        assert w[1] > 0                          # the code falls as dcnt rises
+        assert list(t) == sorted(t, reverse=True)
+    # the weights follow the sign of the law: with the spans turned round, dcnt's weight turns
+    turned = [(7 - hi, 7 - lo) for lo, hi in spans]
+    w, t = trim_rule.lp_separable(feats, turned)
+    assert w[1] < 0
+    assert all(lo <= lp_code(w, t, f) <= hi for f, (lo, hi) in zip(feats, turned))
+    # two items with the same features and spans apart cannot be served: None
+    assert trim_rule.lp_separable([(500, 8, 0, 0), (500, 8, 0, 0)], [(2, 3), (5, 7)]) is None
+    # so are three in a line whose middle one wants the lowest code (no one threshold order)
+    assert trim_rule.lp_separable([(500, 4, 0, 0), (500, 8, 0, 0), (500, 12, 0, 0)],
+                                  [(6, 6), (1, 1), (6, 6)]) is None
+
+
+def test_lp_weights_finds_the_least_largest_miss():
+    # each item wants code round(ideal); its error is |code - ideal| (one stage). The ideal is
+    # 7 - dcnt / 2 for most, but two items with the same features want 2 and 4: the least
+    # largest error is 1 (both at 3), which no rule can better, and lp_weights' rule reaches it
+    items = []
+    for dc in (2, 4, 6, 8, 10, 12):
+        items.append({"x": 400, "dcnt": dc, "ecnt": 0, "ideal": 7 - dc / 2})
+    items += [{"x": 400, "dcnt": 9, "ecnt": 3, "ideal": 2.0},
+              {"x": 400, "dcnt": 9, "ecnt": 3, "ideal": 4.0}]
+    err = lambda q, k: abs(k - q["ideal"])
+    for order in (items, items[::-1]):
+        w = trim_rule.lp_weights(order, 17, 6, stages=(err,))
+        c = dict(zip(("WX", "WD", "WE", "WA"), w), K0=17)
+        assert trim_rule.score_reach(c, 6) < trim_rule.S_LIMIT
+        s = {id(q): trim_rule.score(c, q["x"], q["dcnt"], q["ecnt"]) for q in order}
+        ss = sorted(set(s.values()))
+        groups = [[q for q in order if s[id(q)] == v] for v in ss]
+        codes, (worst,) = trim_rule.assign_staged(groups, [err], err)
+        assert worst == pytest.approx(1.0)
+        by_dc = {g[0]["dcnt"]: k for g, k in zip(groups, codes)}
+        assert by_dc[9] == 3 and by_dc[2] == 6 and by_dc[12] == 1
+    # a stage no code can hold at one item leaves its least miss: still weights, not an error
+    far = items + [{"x": 400, "dcnt": 1, "ecnt": 0, "ideal": 12.0}]
+    assert len(trim_rule.lp_weights(far, 17, 6, stages=(err,))) == 4
+    # garbled errors fail
+    with pytest.raises((ValueError, TypeError)):
+        trim_rule.lp_weights(items, 17, 6, stages=(lambda q, k: None,))
 
 
 def test_drift_items_cross_the_temperatures_both_ways():

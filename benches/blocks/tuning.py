@@ -362,18 +362,31 @@ def lock_point(vc, f, target):
     return float(v_lin + x), float(slope)
 
 
-def lock_points(tuning, targets, lo=V_LO, hi=V_HI):
+def covers(f, target, tol=0.0):
+    """Whether a band whose tuning points run f (rising, lo to hi V) holds target between lo and
+    hi V with the ring up to tol (a relative part) faster or slower than these points:
+    f[0] (1 - tol) <= target <= f[-1] (1 + tol)."""
+    if not 0.0 <= tol < 1.0:
+        raise ValueError(f"covers: the tolerance {tol!r} is not in 0..1")
+    return f[0] * (1.0 - tol) <= target <= f[-1] * (1.0 + tol)
+
+
+def lock_points(tuning, targets, lo=V_LO, hi=V_HI, tol=0.0):
     """[(code, n, vlock, kvco)] for every band and every N whose target the band holds between
-    lo and hi V (its measured points at lo and hi bracket the target)."""
+    lo and hi V (its measured points at lo and hi bracket the target). With tol, also every N
+    whose target lies beyond the band's end points by up to that relative part (covers): a ring
+    that much faster (slower) than these points holds it at hi (lo) V, so its lock point is that
+    end, with the band's slope there; the range's ends are lock points a chip can have."""
     out = []
     for code in sorted(tuning):
         v, f = tuning[code]
         if not (np.isclose(v[0], lo) and np.isclose(v[-1], hi)):
             raise ValueError(f"band {code}: tuning points do not span {lo}..{hi} V")
         for n, target in targets:
-            if f[0] <= target <= f[-1]:
-                vl, kv = lock_point(v, f, target)
-                out.append((code, n, vl, kv))
+            if not covers(f, target, tol):
+                continue
+            vl, kv = lock_point(v, f, min(max(target, f[0]), f[-1]))
+            out.append((code, n, vl, kv))
     return out
 
 

@@ -200,9 +200,8 @@ and 39.77 deg at ff_rc_high, and ss_rc_low's loop at 250.91 ps.)
   release in phase in pll_div's clock path, with its divhold bench and the project's rows
   divhold_count, divhold_held_edges and divhold_runts;
 - the logic (`logic/`) with its band search, its loop-gain calibration (the gain step and the trim
-  rule, every constant from scripts/trim_rule.py on model bench runs at the earlier corners, `make
-  trim-rule`; the derivation's HOLD_PAIRS at the new corners a stand-in until the rule is
-  re-derived), the fractional-N modulator, DTC calibration and spread spectrum, and its OpenROAD
+  rule, every constant from scripts/trim_rule.py on model bench runs at the five corners and their
+  four drift partners, `make trim-rule`), the fractional-N modulator, DTC calibration and spread spectrum, and its OpenROAD
   flow;
 - the model (`model/`), the jitter budget (`budget/`, on the extracted netlists, an estimate), the
   loop bench (the transistor loop started as the product starts it: from the preset in the band
@@ -336,7 +335,9 @@ preset), divider; and modelfile, the model's parameter file and runs) and
   overrides, lock thresholds, lock count, bias wait, status, control with the trim in use; map in
   pll_ctrl_regs), the loop-gain trim rule (pll_ctrl_trim: a score on X = N (K0 + band) and the
   gain step's two counts to pll_lpf's trim code, its weights and thresholds derived from the model
-  bench at the earlier five corners by scripts/trim_rule.py), the feedback counter (Gray code in the
+  bench at the five corners and their four drift partners by scripts/trim_rule.py: least-squares
+  fits and a linear program that holds the rows first, each followed by a pattern search), the
+  feedback counter (Gray code in the
   feedback's domain, two-flop synchroniser), the sequencer and band search (bias wait 2.56 us, a
   binary search of five steps of 32 reference cycles, then the gain step on the slower neighbour:
   128 cycles with the preset stepped down to VPRE_LO (pstep) and 128 at VPRE, the second count also
@@ -437,13 +438,15 @@ loads).
   extraction factor (`docs/vco-extraction.md`) and the Kvco / f plots
   `docs/plots/kvco_f_{corner}.png` are of earlier drawings (not rerun); tuning with the lock points
   (model bench): `docs/plots/tuning_{corner}.png`.
-- **Loop dynamics** (model, the filter with its series segments and the rule derived on it: the
-  trim pll_ctrl's rule picks at every reading of the gain step at each lock point; scripts/trim_rule.py
-  on the model bench runs of 83c6fe1's blocks, the same computation as the model bench's rows):
-  crossover 1.131..3.847 (tt), 1.030..2.473 (ss_rc_low), 1.727..3.807 (ff_rc_high), 1.031..3.822
-  (ss_cold), 1.155..2.301 MHz (ff_hot); phase margin at least 54.80 / 47.22 / 61.06 / 51.39 / 55.60
-  deg; codes 2..5 / 3..7 / 0..3 / 2..6 / 2..5. At the search's lock points: 1.95..3.85 / 1.03..2.31
-  / 2.49..3.54 / 2.00..2.72 / 1.81..2.26 MHz. The loop gain's parts at each corner's lowest and
+- **Loop dynamics** (model, the trim pll_ctrl's rule picks at every reading of the gain step at
+  each lock point, with the oscillator up to 0.5 % off its tuning, the range's ends included;
+  scripts/trim_rule.py's report on the model bench runs of 0def2f8's blocks that derived the rule,
+  the same computation as the model bench's rows): crossover 1.097..3.892 (tt), 1.175..2.625
+  (ss_rc_low), 1.489..3.805 (ff_rc_high), 1.067..3.259 (ss_cold), 1.131..3.541 MHz (ff_hot);
+  phase margin at least 54.55 / 50.10 / 61.07 / 56.94 / 53.68 deg; codes 1..5 / 4..6 / 0..2 /
+  1..5 / 2..4. At the search's lock points: 1.936..3.772 / 1.589..2.504 / 2.295..3.224 /
+  1.503..2.535 / 1.901..3.541 MHz. The derivation and what it leaves: the design note on the
+  loop-gain trim, its last section. The loop gain's parts at each corner's lowest and
   highest lock points, and every N with the counts its cold start read: `docs/loop-dynamics.md`;
   the derivation, the drift and the aims: `docs/notes/loop-dynamics-split-corners.md`.
 - **Lock time** (model bench, cold start around the real logic, with the gain step; the sign-off

@@ -116,10 +116,10 @@ step and the model's comparison on its response:
 | corner, N | trim | locked | lock spread (ps) | settling (us) | spur (dBc) | duty (%) | model error (% of the step) |
 |---|---|---|---|---|---|---|---|
 | tt, 21 | 3 | 1 | 4.02 | 0.98 | -62.5 | 49.47 | 2.29 |
-| ss_rc_low, 21 | 5 | 1 | 2.50 | 0.92 | -64.4 | 49.49 | 3.49 |
+| ss_rc_low, 21 | 6 | 1 | 0.16 | 0.76 | -64.6 | 49.49 | 3.19 |
 | ff_rc_high, 21 | 0 | 1 | 4.71 | 0.88 | -60.6 | 49.66 | 1.81 |
 | ss_cold, 19 | 2 | 0 | 24.68 | 0.98 | -57.0 | 50.19 | 2.15 |
-| ff_hot, 22 | 2 | 1 | 0.27 | 0.86 | -65.1 | 49.38 | 2.53 |
+| ff_hot, 22 | 3 | 1 | 0.29 | 0.92 | -64.7 | 49.38 | 2.31 |
 
 At ss_cold the loop settles into the 20 ps window only from cycle 81 (1.62 us after the release):
 the lower zero of the filter's code 2 there leaves a slow tail after the 2.7 % pull-in; the model

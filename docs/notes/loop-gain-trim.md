@@ -699,3 +699,114 @@ Cause:
 
 A measure of the pump itself is the next step: for example, the charge of a known number of
 packets into C1 under the preset, counted as a frequency step. It is not built.
+
+## The top of the control range: a reading one count off, and the weights held to the rows first
+
+### Symptom
+- The gain step counts FB edges, so a chip whose ring runs a little faster or slower than the
+  bench's tuning (its loads and preset against the decks') can read the count beside the one the
+  bench expects. blocks.gain_readings now takes every reading with the oscillator up to F_TOL =
+  0.5 % off, by the same factor at both levels.
+- With those readings the model bench missed loop_bandwidth:
+  - at ss_rc_low, 0.9137 MHz: band 16, N = 16, hold band, lock at 1.4625 V, Kvco 88 MHz/V,
+    Icp 28.0 uA; readings dcnt 6 and 7 with ecnt -12 gave code 5 (R 32.9 kohm);
+  - at ss_cold on the detector before its slow-corner mend, 0.8263 MHz: band 10, N = 16,
+    1.4507 V, Icp 21.4 uA; readings (11, -22), (11, -21) and (10, -21) gave code 3.
+  - Runs: `signoff sim signoff/metxpll.toml model --corner tt,ss_rc_low,ff_rc_high,ss_cold,ff_hot`
+    (model; pll_pfdcp and pll_vco as their extractions, the other blocks as schematics).
+
+### Cause
+- Near 1.5 V the pump's up side runs out of headroom and the ring's gain falls: the loop gain
+  there is far below what dcnt says. dcnt is read between VPRE_LO and VPRE, 0.57 to 0.84 V.
+- Only ecnt tells such a point: its lock point lies far above VPRE, and ecnt reads negative.
+- The weights came from least-squares fits of ln(Icp Kvco / f) over every reading, followed by a
+  pattern search. A fit weighs the many middle points, not the few at the ends.
+- The pattern search from those fits could not reach a rule that holds the rows there. Its best
+  kept 0.914 MHz at ss_rc_low (largest miss of the rows' guard 0.139). That was the first attempt:
+  additive steps (PATTERN_ADD) on top of the scale steps, so that ecnt's weight could grow from
+  near 0. It also moved ff_rc_high and ss_cold to 4.3 MHz, so it was not kept.
+- The form of the rule was not the limit. A linear-program check (scratch) on the same readings
+  found weights and thresholds that hold 1..4 MHz and 45 deg at every reading of the five
+  corners. The rows' guard (5 %, 1 deg) is beyond any weights; a guard of 2.7 % (0.56 deg) is
+  within them.
+
+### Fix
+- scripts/trim_rule.py has a second start for its search, lp_weights. It holds each stage in
+  turn at the least largest error that some weights can serve, by bisection over the errors'
+  values. Each step is a linear program (lp_separable, HiGHS): weights and seven ordered
+  thresholds that put every reading inside the span of codes still allowed to it, with a margin.
+- The pattern search then runs from that start as from each fit's. The end with the least stage
+  errors is kept.
+- The range's ends are lock points too. A band whose 1.5 V (0.3 V) point lies within F_TOL
+  under (over) a target holds it at that end on a ring 0.5 % faster (slower). The model bench now
+  takes such a (band, N) as a lock point at that end, with the band's slope there
+  (blocks.lock_points with tol). That added three lock points, all at 0.3 V (ss_rc_low band 2
+  N = 21 and band 9 N = 16; ss_cold band 1 N = 17); no target fell just above a band's 1.5 V.
+
+### A threshold that left the cold start's loop slow at ss_cold
+- The first constants of this derivation gave ss_cold's search at N = 19 code 1:
+  - band 3, the run's reading (11, -3): 1.54 MHz;
+  - the rule before gave code 2 there, 2.06 MHz.
+- The transistor loop from the preset there (`signoff sim signoff/metxpll.toml loop --corner
+  ss_cold`) spread 219.66 ps over cycles 75 to 125, against 24.68 ps at code 2. Its spur was
+  -46.77 dBc, against -57.0.
+- Cause: the final least squares counted each reading once. About 440 search readings weigh
+  little against about 6500 others. A threshold set by hold-band readings left that point 4 %
+  under the search's aim, which the stages before allowed: their bound is tt's 3.772 MHz at
+  N = 19.
+- Fix: in the final sum a search reading counts W_SEARCH = 16 times, the heaviest of the fits'
+  SEARCH_WEIGHTS. The search's lock point is where every cold start releases the loop.
+  - The weights are the same (the pattern search compares the stages, not the final sum).
+  - Two thresholds moved (TH3 and TH6).
+  - ss_cold's N = 19 point is back at code 2.
+  - The other corners' loop-bench points keep their codes (tt 3, ss_rc_low 6, ff_rc_high 0,
+    ff_hot 3).
+  - Scratch runs of the derivation with the factor 1 and 4 left code 1 there; 16 moved it.
+
+### What the derivation gave
+`python3 scripts/trim_rule.py --write --hold` on model bench runs of 0def2f8's blocks at the five
+corners and the four drift partners:
+- The constants: K0 17; WX 149, WD 29992, WE -105, WA -1412; TH2..TH7 273009, 277075, 302842,
+  367568, 415712, 520480; SAFE 3.
+  - TH1 is at the floor, so code 7 is not used.
+  - The start kept is the fit with the search's items weighted 1. With the runs above it
+    reaches the same least largest errors as the linear program's start, and less in the last
+    stage.
+- 6945 readings of 536 lock points.
+- Least largest errors, stage by stage:
+  - rows' guard 0.0240: tt band 11, N = 19, hold, 3.892 MHz. That is the best the rule's form
+    allows on these readings: the linear-program check finds weights for a guard of 2.7 % at
+    most, none for more.
+  - drift's rows 11.71: below;
+  - search's aim 0.4114 (tt N = 19, 3.772 MHz);
+  - every point's aim 0.3403 (ss_rc_low band 16, N = 16, 1.175 MHz, 50.10 deg). With the rule
+    before, 0.581.
+- Every reading at each corner, from the script's report on those runs. --check ran the module's
+  rule in Icarus on all 4611 distinct readings.
+
+| corner | every reading | least phase margin | at the search's lock points | codes |
+|---|---|---|---|---|
+| tt | 1.097..3.892 MHz | 54.55 deg | 1.936..3.772 MHz | 1..5 |
+| ss_rc_low | 1.175..2.625 MHz | 50.10 deg | 1.589..2.504 MHz | 4..6 |
+| ff_rc_high | 1.489..3.805 MHz | 61.07 deg | 2.295..3.224 MHz | 0..2 |
+| ss_cold | 1.067..3.259 MHz | 56.94 deg | 1.503..2.535 MHz | 1..5 |
+| ff_hot | 1.131..3.541 MHz | 53.68 deg | 1.901..3.541 MHz | 2..4 |
+
+- The two points of the symptom:
+  - ss_cold, band 10, N = 16: 1.067 MHz at code 3 on the mended detector (Icp 28.75 uA at
+    1.451 V).
+  - ss_rc_low, band 16, N = 16: 1.175 MHz at code 6.
+
+### Left open
+- The top of the row keeps 2.7 % at tt: 3.892 MHz against 4 MHz, band 11, N = 19, in hold band.
+  More margin needs a measure of the pump's own strength, which the logic does not count (the
+  section on fast devices with typical passives).
+- A loop that drifts across the temperature range while locked keeps its code. It can leave the
+  rows. This is the drift's rows stage, which the derivation holds after the rows' guard:
+  - 718 of the 4012 drift readings with these constants, 712 with the rule before, on the same
+    runs (a scratch count on the derivation's items);
+  - the worst is read at ss_hot_rc_high (band 5, N = 17, code 6) and run at ss_cold: 5.27 MHz,
+    33.6 deg;
+  - every drift reading has some code that holds the rows alone, but no one rule holds them all
+    together with the guard at the starts.
+  - The specification's rows are taken at a start at each corner, so this is no row's miss.
