@@ -16,8 +16,8 @@ SystemVerilog controller, clocked at the reference, runs the start-up, the band 
 loop-gain trim and lock detection.
 
 Every figure below but the extraction factor's and the logic's power and present size comes from
-`.ci/run` on a clean clone of a4f710d (2026-12-23): `signoff run
-signoff/metxpll.toml` (verdict `FAIL`), `signoff run signoff/pll_pfdcp.toml` (verdict
+`.ci/run` on a clean clone of 77bb059 (2026-12-24): `signoff run
+signoff/metxpll.toml` (verdict `OPEN`), `signoff run signoff/pll_pfdcp.toml` (verdict
 `PASS`) and `signoff run signoff/pll_vco.toml` (verdict `PASS`), each
 bench at every corner of the sign-off (listed under the operating conditions); the extraction
 factor's section and the logic's paragraphs under power and area name their own runs. Only
@@ -108,45 +108,45 @@ bench's figure at the other corners, marked "not judged", where the bench runs t
 The hardest corner of each of the model bench's figures:
 
 - cold start to lock: ss_cold, at N = 21 (18.43 us; 5.18 us from the preset's release to lock)
-- loop crossover, lowest: ss_rc_low (1.03 MHz)
-- loop crossover, highest: tt (3.848 MHz)
-- phase margin, least: ss_rc_low (47.22 deg)
-- jitter (an estimate), largest: ss_rc_low (4.902 ps)
+- loop crossover, lowest: ss_cold (1.067 MHz)
+- loop crossover, highest: tt (3.892 MHz)
+- phase margin, least: ss_rc_low (50.1 deg)
+- jitter (an estimate), largest: ss_rc_low (3.985 ps)
 - oscillator gain Kvco / f at a lock point, least: ss_rc_low (11 %/V)
 
 | Row | Limit | tt | ss_rc_low | ff_rc_high | ss_cold | ff_hot | Mismatch (30 samples) | Least margin | Hardest | Status | From |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | **lock_typical**: Reaches and holds lock from its preset: 1 when the whole loop, released from its preset control voltage in the band that the logic's search finds, at the corner's N whose preset leaves the largest frequency error, holds the reference-to-feedback phase error within a 20 ps band over reference cycles 75 to 125 after the release (loop run, transistors) | at least 1 | 1 | 1 (not judged) | 1 (not judged) | 0 (not judged) | 1 (not judged) | no mismatch run | +0 | tt | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
 | **lock_corners**: Reaches and holds lock from its preset at every corner: 1 when the whole loop, released from its preset control voltage in the band that the logic's search finds, at the corner's N whose preset leaves the largest frequency error, holds the reference-to-feedback phase error within a 20 ps band over reference cycles 75 to 125 after the release (loop run, transistors) | at least 1 | 1 | 1 | 1 | 0 | 1 | no mismatch run | -1 | ss_cold | missed (signoff/pending) | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
-| **reference_spur**: Reference spur at 50 MHz offset, in lock, over reference cycles 75 to 125 after the release from the preset (loop run, transistors) | at most -33 dBc | -67.67 | -67.61 | -64.6 | -59.51 | -68.81 | no mismatch run | +26.51 dBc (+80.3 %) | ss_cold | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
+| **reference_spur**: Reference spur at 50 MHz offset, in lock, over reference cycles 75 to 125 after the release from the preset (loop run, transistors) | at most -33 dBc | -62.46 | -64.58 | -60.58 | -56.99 | -64.74 | no mismatch run | +23.99 dBc (+72.7 %) | ss_cold | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
 | **duty_cycle**: Output duty cycle at the buffer's differential output, in lock, into the serializer load, over reference cycles 75 to 125 after the release from the preset (loop run, transistors) | 45 to 55 % | 49.47 | 49.49 | 49.66 | 50.19 | 49.38 | no mismatch run | +4.38 % | ff_hot | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
-| **power**: Supply power in lock, output buffer included (loop run, transistors) | at most 9 mW | 1.826 | 1.596 (not judged) | 2.151 (not judged) | 1.395 (not judged) | 2.422 (not judged) | no mismatch run | +7.174 mW (+79.7 %) | tt | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
-| **power_stretch**: Stretch: supply power in lock, output buffer included (loop run, transistors) | at most 6 mW | 1.826 | 1.596 (not judged) | 2.151 (not judged) | 1.395 (not judged) | 2.422 (not judged) | no mismatch run | +4.174 mW (+69.6 %) | tt | met (stretch) | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
-| **model_agreement**: Largest difference between the model's and the transistors' phase-error responses to the same reference phase step, % of the step (loop run against the model, same corner) | at most 20 % | 2.14 | 3.45 | 1.61 | 2 | 2.43 | no mismatch run | +16.55 % | ss_rc_low | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
+| **power**: Supply power in lock, output buffer included (loop run, transistors) | at most 9 mW | 1.834 | 1.603 (not judged) | 2.159 (not judged) | 1.401 (not judged) | 2.431 (not judged) | no mismatch run | +7.166 mW (+79.6 %) | tt | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
+| **power_stretch**: Stretch: supply power in lock, output buffer included (loop run, transistors) | at most 6 mW | 1.834 | 1.603 (not judged) | 2.159 (not judged) | 1.401 (not judged) | 2.431 (not judged) | no mismatch run | +4.166 mW (+69.4 %) | tt | met (stretch) | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
+| **model_agreement**: Largest difference between the model's and the transistors' phase-error responses to the same reference phase step, % of the step (loop run against the model, same corner) | at most 20 % | 2.29 | 3.19 | 1.81 | 2.15 | 2.31 | no mismatch run | +16.81 % | ss_rc_low | met | transistors: pll_core released from the preset, pll_pfdcp and pll_vco extracted, the rest schematic |
 | **frac_lock_typical**: Holds lock in the fractional-N mode: 1 when, over the last 50 of 100 reference cycles after a reference phase step at a fractional N (fraction between 0.1 and 0.9, away from 1/2), with the modulator and its calibration acting, the output's edges stay within a 50 ps band of an ideal clock at N.F x 50 MHz, its phase fitted (loop run, transistors, the logic co-simulated) | at least 1 | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist) | - |
 | **frac_model_agreement**: Largest difference between the model's and the transistors' reference-to-feedback phase-error responses to the same reference phase step in the fractional-N mode, with the same modulator sequence, % of the step (loop run against the model) | at most 20 % | - | - | - | - | - | - | - | - | not built (signoff/pending: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist) | - |
-| **loop_bandwidth**: Loop bandwidth, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | 1 to 4 MHz | 1.131 | 1.03 | 3.807 | 1.031 | 1.155 | no mismatch run | +0.0298 MHz (+3.0 %) | ss_rc_low | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
-| **phase_margin**: Phase margin, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | at least 45 deg | 54.8 | 47.22 | 61.06 | 51.39 | 55.6 | no mismatch run | +2.219 deg (+4.9 %) | ss_rc_low | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
-| **jitter**: Integrated rms jitter, 10 kHz to 25 MHz, worst N: an estimate from .noise runs and the ring's impulse sensitivity function, not a noise simulation (model budget) | at most 15 ps | 3.262 | 4.902 | 2.732 | 3.536 | 3.708 | no mismatch run | +10.1 ps (+67.3 %) | ss_rc_low | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **loop_bandwidth**: Loop bandwidth, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | 1 to 4 MHz | 1.097 | 1.175 | 3.805 | 1.067 | 1.131 | no mismatch run | +0.0667 MHz (+6.7 %) | ss_cold | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **phase_margin**: Phase margin, one value for each band and each N from 16 to 22 that the band covers at 0.3-1.5 V, from the block parameters measured at the corner (model) | at least 45 deg | 54.55 | 50.1 | 61.07 | 56.94 | 53.68 | no mismatch run | +5.101 deg (+11.3 %) | ss_rc_low | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **jitter**: Integrated rms jitter, 10 kHz to 25 MHz, worst N: an estimate from .noise runs and the ring's impulse sensitivity function, not a noise simulation (model budget) | at most 15 ps | 3.278 | 3.985 | 2.453 | 3.706 | 3.223 | no mismatch run | +11.02 ps (+73.4 %) | ss_rc_low | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
 | **lock_time**: Cold start to lock, band search included, worst N from 16 to 22 (model around the real logic) | at most 20 us | 17.69 | 17.69 | 17.69 | 18.43 | 17.69 | no mismatch run | +1.57 us (+7.9 %) | ss_cold | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
 | **model_assertions**: Assertions of the model around the real logic that fire in the cold starts at N = 16 to 22: rails, legal codes, no lost or double edge, lock held once declared (model) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
-| **static_phase_error**: Static phase error, magnitude, untrimmed: worst of a 30-sample fixed-seed mismatch run at 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | (the samples: next column) | - | - | - | - | 123.9 (90 points: 30 samples at tt) | +26.11 ps (+17.4 %) | the samples at tt | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
-| **static_phase_error_corners**: Static phase error, magnitude, untrimmed, nominal devices, at both ends of the temperature range and 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | 89.02 | 124.2 | 80.14 | 118.9 | 85.49 | no mismatch run | +25.76 ps (+17.2 %) | ss_rc_low | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
+| **static_phase_error**: Static phase error, magnitude, untrimmed: worst of a 30-sample fixed-seed mismatch run at 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | (the samples: next column) | - | - | - | - | 55.43 (90 points: 30 samples at tt) | +94.57 ps (+63.0 %) | the samples at tt | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
+| **static_phase_error_corners**: Static phase error, magnitude, untrimmed, nominal devices, at both ends of the temperature range and 0.3, 0.9 and 1.5 V control (PFD and pump bench, transistors) | at most 150 ps | 32.34 | 59.44 | 36.25 | 56.41 | 36.7 | no mismatch run | +90.56 ps (+60.4 %) | ss_rc_low | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
 | **logic_bench**: Failed checks of the logic's self-checking bench, which closes its loops around the model | at most 0 | 0 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +0 | tt | met | register level (Icarus, around the model) |
 | **logic_cases**: Cases the logic's bench runs: cold start at several N, a calibration that can't succeed, loss of lock, hold band, off, register access | at least 6 | 35 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +29 | tt | met | register level (Icarus, around the model) |
 | **logic_reset**: Outputs unknown after reset, in Icarus | at most 0 | 0 | no corner: register level | no corner: register level | no corner: register level | no corner: register level | no mismatch run | +0 | tt | met | register level (Icarus, around the model) |
-| **flow_setup_slack**: Worst setup slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | -0.1861 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | -0.1861 ns | tt | missed (signoff/pending) | the logic's routed layout (OpenROAD flow, OpenSTA) |
-| **flow_hold_slack**: Worst hold slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 0.1121 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0.1121 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
+| **flow_setup_slack**: Worst setup slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 0.5856 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0.5856 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
+| **flow_hold_slack**: Worst hold slack after routing, sky130_fd_sc_hd OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | 0.1523 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0.1523 ns | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
 | **flow_route_violations**: Detailed-route DRC violations of the logic's layout | at most 0 | 0 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0 | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
 | **flow_antenna_violations**: Antenna violations of the logic's routed layout | at most 0 | 0 | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | at the kit's slow and fast Liberty (the tt column) | no mismatch run | +0 | tt | met | the logic's routed layout (OpenROAD flow, OpenSTA) |
-| **frac_jitter**: Integrated rms jitter, 10 kHz to 25 MHz, fractional-N mode, worst of the bench's words (near-integer, a quarter, a half, near the top, and spread spectrum on at N = 16 and 22): the modulator's quantization and the blocks' nonlinearity from the model's run around the real logic, plus the random part (an estimate from .noise runs and the ring's impulse sensitivity function), as a root sum of squares (model and budget) | at most 15 ps | 7.636 | 7.18 | 8.144 | 6.951 | 6.158 | no mismatch run | +6.856 ps (+45.7 %) | ff_rc_high | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
-| **frac_spur**: Largest spur of the output from 10 kHz to 25 MHz offset in the fractional-N mode, the reference spur excluded, worst of the bench's words (model around the real logic, on the pump's, oscillator's and divider's measured curves) | at most -40 dBc | -31.99 | -34.43 | -35.97 | -38.93 | -34.99 | no mismatch run | -8.01 dBc (-20.0 %) | tt | missed (signoff/pending) | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
-| **frac_phase_margin**: Phase margin in the fractional-N mode, at each word the bench runs, with the loop-gain trim the logic picks in that mode (model) | at least 45 deg | 63.16 | 57.83 | 63.43 | 64.24 | 60.33 | no mismatch run | +12.83 deg (+28.5 %) | ss_rc_low | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
-| **frac_lock_time**: Cold start to lock in the fractional-N mode, band search and any calibration included, worst of the bench's words (model around the real logic) | at most 20 us | 47.49 | 206 | 206 | 206 | 206 | no mismatch run | -186 us (-930.0 %) | ss_rc_low, ff_rc_high, ss_cold, ff_hot | missed (signoff/pending) | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **frac_jitter**: Integrated rms jitter, 10 kHz to 25 MHz, fractional-N mode, worst of the bench's words (near-integer, a quarter, a half, near the top, and spread spectrum on at N = 16 and 22): the modulator's quantization and the blocks' nonlinearity from the model's run around the real logic, plus the random part (an estimate from .noise runs and the ring's impulse sensitivity function), as a root sum of squares (model and budget) | at most 15 ps | 10.04 | 5.528 | 10.27 | 6.716 | 7.628 | no mismatch run | +4.732 ps (+31.5 %) | ff_rc_high | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **frac_spur**: Largest spur of the output from 10 kHz to 25 MHz offset in the fractional-N mode, the reference spur excluded, worst of the bench's words (model around the real logic, on the pump's, oscillator's and divider's measured curves) | at most -40 dBc | -29.03 | -43.21 | -31.59 | -38.71 | -32.25 | no mismatch run | -10.97 dBc (-27.4 %) | tt | missed (signoff/pending) | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **frac_phase_margin**: Phase margin in the fractional-N mode, at each word the bench runs, with the loop-gain trim the logic picks in that mode (model) | at least 45 deg | 63.45 | 52.66 | 63.71 | 64.79 | 61.7 | no mismatch run | +7.655 deg (+17.0 %) | ss_rc_low | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **frac_lock_time**: Cold start to lock in the fractional-N mode, band search and any calibration included, worst of the bench's words (model around the real logic) | at most 20 us | 96.41 | 21.35 | 206 | 206 | 19.05 | no mismatch run | -186 us (-930.0 %) | ff_rc_high, ss_cold | missed (signoff/pending) | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
 | **frac_assertions**: Assertions of the model around the real logic that fire in the fractional-N and spread-spectrum runs: rails, legal codes, every modulus inside the divider's range, no lost or double edge, lock held once declared (model) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
-| **ssc_rate**: Spread-spectrum modulation rate: the output frequency's triangle, one period of it a cycle (model around the real logic) | 30 to 33 kHz | 31.48 | 31.48 | 31.49 | 31.48 | 31.49 | no mismatch run | +1.482 kHz (+4.9 %) | ss_cold | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
-| **ssc_down**: Spread spectrum, lowest output frequency against N.F x 50 MHz: the least of the output frequency averaged over successive 1 us windows, over three periods in lock, at N = 16 and 22 (model around the real logic) | -5000 to -4000 ppm | -4431 | -4446 | -4425 | -4435 | -4434 | no mismatch run | +424.7 ppm (+10.6 %) | ff_rc_high | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
-| **ssc_up**: Spread spectrum, highest output frequency against N.F x 50 MHz: the greatest of the output frequency averaged over successive 1 us windows, over three periods in lock, at N = 16 and 22 (model around the real logic) | -250 to 100 ppm | -64.47 | -57.58 | -56.86 | -66.42 | -68.86 | no mismatch run | +156.9 ppm (+156.9 %) | ff_rc_high | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **ssc_rate**: Spread-spectrum modulation rate: the output frequency's triangle, one period of it a cycle (model around the real logic) | 30 to 33 kHz | 31.49 | 31.49 | 31.48 | 31.49 | 31.48 | no mismatch run | +1.483 kHz (+4.9 %) | ff_rc_high | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **ssc_down**: Spread spectrum, lowest output frequency against N.F x 50 MHz: the least of the output frequency averaged over successive 1 us windows, over three periods in lock, at N = 16 and 22 (model around the real logic) | -5000 to -4000 ppm | -4435 | -4430 | -4448 | -4442 | -4442 | no mismatch run | +430 ppm (+10.8 %) | ss_rc_low | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
+| **ssc_up**: Spread spectrum, highest output frequency against N.F x 50 MHz: the greatest of the output frequency averaged over successive 1 us windows, over three periods in lock, at N = 16 and 22 (model around the real logic) | -250 to 100 ppm | -64.12 | -70.27 | -59.94 | -66.07 | -62.27 | no mismatch run | +159.9 ppm (+159.9 %) | ff_rc_high | met | model (real-number model and linear loop on blocks measured at the corner: pll_pfdcp and pll_vco extracted, the rest schematic) |
 
 The project's own row beside the specification's (signoff/metxpll.toml; the sign-off judges it as
 the others): the detector's charge a cycle has the phase error's sign over the whole period, the
@@ -160,6 +160,7 @@ least charge with the right sign was 3.96 fC (ss_cold, +0.5 ns, 1.5 V) on the up
 | **divhold_count**: Clock edges from the divider's restart to its first FB rising edge, against N: the largest |count - N| over every release (divhold bench: four oscillator speeds, and the stop swept over an FB period) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot | met | schematic (pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), pll_pfdcp and pll_vco extracted |
 | **divhold_held_edges**: Rising edges of the divider's clock after the FB edge that stops it, while HOLD is high: the most over every hold (divhold bench) | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot | met | schematic (pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), pll_pfdcp and pll_vco extracted |
 | **divhold_runts**: Runt pulses of the divider's clock (narrower than half the oscillator's half period, or crossing 10 % of VDD without reaching 90 %) over every run of the divhold bench | at most 0 | 0 | 0 | 0 | 0 | 0 | no mismatch run | +0 | tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot | met | schematic (pll_div with pll_divhold, pll_outbuf, pll_lpf, pll_bias), pll_pfdcp and pll_vco extracted |
+| **static_phase_error_slow**: Static phase error, magnitude, untrimmed: worst of a 30-sample fixed-seed mismatch run at 0.3, 0.9 and 1.5 V control at both slow corners, ss_rc_low and ss_cold (PFD and pump bench, transistors) | at most 150 ps | (the samples: next column) | - | - | - | - | 86.49 (180 points: 30 samples at ss_cold, ss_rc_low) | +63.51 ps (+42.3 %) | the samples at ss_cold, ss_rc_low | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
 | **detector_sign_span**: Phase error up to which the detector's charge a cycle has the phase error's sign (steady offsets, FB a one-period pulse, 0.3 to 1.5 V) | at least 18 ns | 18 | 18 | 18 | 18 | 18 | no mismatch run | +0 ns (+0.0 %) | tt, ss_rc_low, ff_rc_high, ss_cold, ff_hot | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
 
 The drawn pump's own configuration (the same bench on the extracted pll_pfdcp alone, with its
@@ -167,7 +168,7 @@ DRC, LVS and extraction in the same run):
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot | Mismatch (30 samples) | Least margin | Hardest | Status | From |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| **static_phase_error**: Static phase error of the drawn phase detector and pump, magnitude, untrimmed: worst of a 30-sample fixed-seed mismatch run at 0.3, 0.9 and 1.5 V control, on the extracted layout (PFD and pump bench, transistors) | at most 150 ps | (the samples: next column) | - | - | - | - | 123.9 (90 points: 30 samples at tt) | +26.11 ps (+17.4 %) | the samples at tt | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
+| **static_phase_error**: Static phase error of the drawn phase detector and pump, magnitude, untrimmed: worst of a 30-sample fixed-seed mismatch run at 0.3, 0.9 and 1.5 V control, on the extracted layout (PFD and pump bench, transistors) | at most 150 ps | (the samples: next column) | - | - | - | - | 55.43 (90 points: 30 samples at tt) | +94.57 ps (+63.0 %) | the samples at tt | met | extracted layout (pll_pfdcp, capacitance only) into pll_lpf's schematic |
 
 The drawn oscillator's own configuration, `signoff run signoff/pll_vco.toml` (verdict
 `PASS`): the ring bench on the extracted pll_vco (capacitance only) with its loads'
@@ -246,12 +247,12 @@ most), interpolated linearly.
 | N (the one whose preset leaves the largest frequency error) | 21 | 21 | 21 | 19 | 22 |
 | band (the search's) | 7 | 4 | 11 | 3 | 16 |
 | output frequency (MHz) | 1050 | 1050 | 1050 | 950 | 1100 |
-| differential swing OUTP - OUTN, peak to peak (V) | 1.111 | 0.9739 | 1.231 | 0.9983 | 1.216 |
+| differential swing OUTP - OUTN, peak to peak (V) | 1.111 | 0.9739 | 1.23 | 0.9983 | 1.216 |
 | common mode (OUTP + OUTN) / 2 (V) | 1.495 | 1.445 | 1.549 | 1.436 | 1.558 |
 | rise time, 20-80 % of the differential (ps) | 90.8 | 76.2 | 108.3 | 121.4 | 78.3 |
 | fall time, 80-20 % (ps) | 102.2 | 80.5 | 122.3 | 112.7 | 93.5 |
 | duty cycle (%) | 49.47 | 49.49 | 49.66 | 50.19 | 49.38 |
-| reference spur (dBc) | -67.67 | -67.61 | -64.6 | -59.51 | -68.81 |
+| reference spur (dBc) | -62.46 | -64.58 | -60.58 | -56.99 | -64.74 |
 
 ## Power by block
 
@@ -260,14 +261,14 @@ over cycles 75 to 125 in lock (pll_lpf draws nothing from VDD; REF's source is t
 
 | Figure | tt | ss_rc_low | ff_rc_high | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| pll_dtc: the reference's DTC and its sampler, code 0 (mW) | 0.0331 | 0.0316 | 0.0346 | 0.03 | 0.04 |
-| pll_pfdcp: detector and pump (mW) | 0.0257 | 0.0233 | 0.0281 | 0.023 | 0.0298 |
+| pll_dtc: the reference's DTC and its sampler, code 0 (mW) | 0.0334 | 0.0319 | 0.035 | 0.0303 | 0.0403 |
+| pll_pfdcp: detector and pump (mW) | 0.0327 | 0.0299 | 0.0354 | 0.0287 | 0.0377 |
 | pll_vco: ring and band bank (mW) | 0.734 | 0.5763 | 0.9918 | 0.5365 | 1.04 |
-| pll_div: pll_divhold and four pll_div23 (mW) | 0.2487 | 0.2284 | 0.2684 | 0.1963 | 0.305 |
+| pll_div: pll_divhold and four pll_div23 (mW) | 0.2491 | 0.2287 | 0.2686 | 0.1965 | 0.3053 |
 | pll_bias: preset and tail bias (mW) | 0.0759 | 0.0736 | 0.0778 | 0.0544 | 0.1029 |
 | pll_outbuf: into the serializer load (mW) | 0.7079 | 0.6624 | 0.7493 | 0.5539 | 0.9038 |
-| sum of the blocks (mW) | 1.826 | 1.596 | 2.151 | 1.395 | 2.422 |
-| the supply's total (mW) | 1.826 | 1.596 | 2.151 | 1.395 | 2.422 |
+| sum of the blocks (mW) | 1.834 | 1.603 | 2.159 | 1.401 | 2.431 |
+| the supply's total (mW) | 1.834 | 1.603 | 2.159 | 1.401 | 2.431 |
 
 These are the analog blocks alone, as the specification's power row counts them; the loop bench
 drives pll_core's digital inputs from its own sources, as pll_ctrl's registers would. The logic,
@@ -291,20 +292,20 @@ fractional-N mode's logic power was not run.
 |---|---|---|---|
 | pll_dtc | 327 (devices only) | 286 / 2.1 / 39.4 | the schematic's device areas, not a layout |
 | pll_pden | 0 (devices only) | 0 / 0.0 / 0.0 | the schematic's device areas, not a layout |
-| pll_pfdcp (drawn) | 546 | 49 / 0.0 / 5.9 | the layout, with its guard ring (`signoff run signoff/pll_pfdcp.toml`) |
+| pll_pfdcp (drawn) | 586 | 49 / 0.0 / 7.7 | the layout, with its guard ring (`signoff run signoff/pll_pfdcp.toml`) |
 | pll_lpf | 11806 (devices only) | 11732 / 70.3 / 4.4 | the schematic's device areas, not a layout |
 | pll_vco (drawn) | 1983 | 121 / 1.3 / 11.3 | the layout, with its guard ring (`signoff run signoff/pll_vco.toml`) |
 | pll_div (4 x pll_div23) | 16 (devices only) | 0 / 0.0 / 16.0 | the schematic's device areas, not a layout |
 | pll_divhold | 4 (devices only) | 0 / 0.0 / 3.9 | the schematic's device areas, not a layout |
 | pll_bias | 427 (devices only) | 256 / 124.0 / 46.8 | the schematic's device areas, not a layout |
 | pll_outbuf | 701 (devices only) | 454 / 218.9 / 28.1 | the schematic's device areas, not a layout |
-| pll_ctrl (logic) | 57269 (standard cells) | - | the routed flow's cell area |
-| **total** | **73079** | | a lower bound for the analog blocks not yet drawn |
+| pll_ctrl (logic) | 59596 (standard cells) | - | the routed flow's cell area |
+| **total** | **75447** | | a lower bound for the analog blocks not yet drawn |
 
 The logic's row is the sign-off run's flow bench. The logic of commit abd9127, with the
 fractional-N mode (`NUM_CORES=1 make flow`, flow/sta.tcl's report of the routed design): 6075
 cells, 53,848 um^2 of cells (1612 tap cells besides) in a 120,448 um^2 core, several times the
-analog blocks' area (about 13,900 um^2: the drawn pll_pfdcp and pll_vco, 545.6 and 1983.2 um^2,
+analog blocks' area (about 13,900 um^2: the drawn pll_pfdcp and pll_vco, 586.0 and 1983.2 um^2,
 and the other cells' device areas, pll_dtc's 327 um^2 among them, on the same commit).
 
 The drawn blocks' layouts (`make layout-plot`, from layout/pll_pfdcp.py and layout/pll_vco.py):
@@ -328,20 +329,20 @@ point: `docs/plots/tuning_tt.png`, `docs/plots/tuning_ss_rc_low.png`, `docs/plot
 
 | Figure | tt | ss_rc_low | ff_rc_high | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| lock points (bands x N held at 0.3-1.5 V) | 59 | 42 | 79 | 44 | 64 |
-| readings of the gain step at them (hold band, and search at the search's band) | 272 | 208 | 352 | 208 | 294 |
-| crossover (MHz), every reading | 1.13 to 3.85 | 1.03 to 2.47 | 1.73 to 3.81 | 1.03 to 3.82 | 1.16 to 2.3 |
-| crossover (MHz), the search's readings | 1.95 to 3.85 | 1.03 to 2.31 | 2.49 to 3.54 | 2 to 2.72 | 1.81 to 2.26 |
-| phase margin (deg), every reading | 54.8 to 64 | 47.2 to 59.5 | 61.1 to 66 | 51.4 to 65.9 | 55.6 to 61.7 |
-| phase margin (deg), the search's readings | 54.8 to 64 | 52.1 to 59 | 63.4 to 63.9 | 64.1 to 65.9 | 60.2 to 61.7 |
-| gain step's dcnt, the search's readings | 7 to 11 | 4 to 7 | 12 to 15 | 9 to 12 | 7 to 9 |
-| Kvco at the lock points (MHz/V) | 146 to 318 | 87.9 to 215 | 203 to 460 | 163 to 397 | 135 to 238 |
-| pump gain Icp at the lock points (uA) | 36.4 to 56.4 | 25 to 35.7 | 51.6 to 80.1 | 21.4 to 43 | 35.9 to 68.2 |
-| trim codes at the lock points (pll_ctrl's rule) | 2, 3, 4, 5 | 3, 4, 5, 6, 7 | 0, 1, 2, 3 | 2, 3, 4, 5, 6 | 2, 3, 4, 5 |
-| filter R (kohm) at those codes | 16.42, 20.44, 31.95, 38.38 | 17.57, 27.46, 32.89, 44.9, 62.19 | 9.402, 13.37, 18.63, 23.3 | 17.56, 21.9, 34.18, 41.1, 56.15 | 15.09, 18.71, 29.26, 35.07 |
-| filter C1 (pF) at those codes | 18.25, 16.04, 11.61, 9.4 | 14.1, 10.21, 8.267, 5.348, 3.405 | 26.83, 24.34, 20.59, 18.09 | 20.59, 18.09, 13.1, 10.6, 6.86 | 16.05, 14.11, 10.21, 8.269 |
-| filter C2 (pF) at those codes | 0.355, 0.36, 0.357, 0.359 | 0.353, 0.351, 0.353, 0.352, 0.353 | 0.352, 0.36, 0.362, 0.367 | 0.364, 0.37, 0.367, 0.369, 0.367 | 0.349, 0.353, 0.351, 0.353 |
-| filter zero 1 / (2 pi R C1) (MHz) at those codes | 0.531, 0.486, 0.429, 0.441 | 0.642, 0.568, 0.585, 0.663, 0.752 | 0.631, 0.489, 0.415, 0.378 | 0.44, 0.402, 0.356, 0.365, 0.413 | 0.657, 0.603, 0.533, 0.549 |
+| lock points (bands x N held at 0.3-1.5 V) | 59 | 44 | 80 | 45 | 64 |
+| readings of the gain step at them (hold band, and search at the search's band) | 604 | 445 | 761 | 469 | 654 |
+| crossover (MHz), every reading | 1.1 to 3.89 | 1.17 to 2.63 | 1.49 to 3.81 | 1.07 to 3.26 | 1.13 to 3.54 |
+| crossover (MHz), the search's readings | 1.94 to 3.77 | 1.59 to 2.5 | 2.3 to 3.22 | 1.5 to 2.54 | 1.9 to 3.54 |
+| phase margin (deg), every reading | 54.6 to 64 | 50.1 to 59.8 | 61.1 to 66.3 | 56.9 to 65.9 | 53.7 to 61.7 |
+| phase margin (deg), the search's readings | 55.2 to 63.9 | 53 to 59.6 | 63.7 to 64.4 | 63.2 to 65.9 | 56.3 to 61.7 |
+| gain step's dcnt, the search's readings | 7 to 11 | 4 to 7 | 12 to 16 | 9 to 12 | 6 to 9 |
+| Kvco at the lock points (MHz/V) | 146 to 318 | 87.9 to 227 | 203 to 460 | 163 to 397 | 135 to 238 |
+| pump gain Icp at the lock points (uA) | 40.8 to 55.1 | 27.9 to 38.4 | 55.7 to 73.5 | 28.7 to 40.1 | 52.6 to 72.1 |
+| trim codes at the lock points (pll_ctrl's rule) | 1, 2, 3, 4, 5 | 4, 5, 6 | 0, 1, 2 | 1, 2, 3, 4, 5 | 2, 3, 4 |
+| filter R (kohm) at those codes | 11.83, 16.42, 20.44, 31.95, 38.38 | 27.46, 32.89, 44.9 | 9.402, 13.37, 18.63 | 12.64, 17.56, 21.9, 34.18, 41.1 | 15.09, 18.71, 29.26 |
+| filter C1 (pF) at those codes | 21.57, 18.25, 16.04, 11.61, 9.4 | 10.21, 8.267, 5.348 | 26.83, 24.34, 20.59 | 24.33, 20.59, 18.09, 13.1, 10.6 | 16.05, 14.11, 10.21 |
+| filter C2 (pF) at those codes | 0.352, 0.355, 0.36, 0.357, 0.359 | 0.351, 0.353, 0.351 | 0.352, 0.36, 0.362 | 0.361, 0.364, 0.37, 0.367, 0.369 | 0.349, 0.353, 0.351 |
+| filter zero 1 / (2 pi R C1) (MHz) at those codes | 0.624, 0.531, 0.486, 0.429, 0.441 | 0.568, 0.585, 0.663 | 0.631, 0.489, 0.415 | 0.517, 0.44, 0.402, 0.356, 0.365 | 0.657, 0.603, 0.533 |
 | preset VPRE (V) | 0.8917 | 0.8411 | 0.9409 | 0.8344 | 0.9475 |
 | preset step VPRE_LO (V) | 0.5989 | 0.5702 | 0.6279 | 0.5676 | 0.6301 |
 
@@ -376,7 +377,7 @@ trim lines switch to the rule's code, as pll_ctrl's registers do), the reference
 at the N whose preset leaves the largest frequency error; lock over cycles 75 to 125 after the
 release, then a 2 ns reference phase step; the model from the release and from the step. The
 detector's charge a cycle over the whole period, from the pumpsweep bench:
-`docs/plots/pump_charge_period_{tt,ss,ff}.png`; the phase error and VCTRL from the release through
+`docs/plots/pump_charge_period_{tt,ss_rc_low,ss_cold}.png`; the phase error and VCTRL from the release through
 the step: `docs/plots/lock_tt.png` and, at the hardest corner, `docs/plots/acquire_{corner}.png`
 (`make plots`). The whole sweep (every N at the five corners, `make loop-sweep`) is in
 `docs/loop-sweep.md`.
@@ -385,19 +386,19 @@ the step: `docs/plots/lock_tt.png` and, at the hardest corner, `docs/plots/acqui
 |---|---|---|---|---|---|
 | N (the one whose preset leaves the largest frequency error) | 21 | 21 | 21 | 19 | 22 |
 | band found | 7 | 4 | 11 | 3 | 16 |
-| trim code loaded at the release | 3 | 5 | 0 | 2 | 2 |
+| trim code loaded at the release | 3 | 6 | 0 | 2 | 3 |
 | VPRE (V) | 0.8917 | 0.8411 | 0.9409 | 0.8344 | 0.9475 |
 | frequency error at the release (%) | 2.689 | 1.641 | -2.067 | -2.678 | -1.207 |
-| first pairing after the release, FB - REF (ps) | -587.2 | 364.5 | 552.8 | 1106 | 770.6 |
-| least VCTRL over the run (V) | 0.6827 | 0.6627 | 0.8549 | 0.7947 | 0.907 |
+| first pairing after the release, FB - REF (ps) | -582.3 | 312.9 | 557.6 | 1112 | 754.1 |
+| least VCTRL over the run (V) | 0.6819 | 0.6707 | 0.856 | 0.7932 | 0.9016 |
 | locked (cycles 75 to 125 within 20 ps) | 1 | 1 | 1 | 0 | 1 |
-| spread over cycles 75 to 125 (ps) | 4.19 | 3.13 | 1.81 | 24.45 | 0.28 |
-| release to lock (us) | 1.28 | 1.36 | 1.2 | 1.62 | 1.2 |
+| spread over cycles 75 to 125 (ps) | 4.02 | 0.16 | 4.71 | 24.68 | 0.29 |
+| release to lock (us) | 1.26 | 0.94 | 1.18 | 1.62 | 0.72 |
 | cycles slipped after the release | 0 | 0 | 0 | 0 | 0 |
-| the model from the release: release to lock (us) | 1.38 | 1.38 | 1.18 | 1.62 | 1.2 |
-| largest phase-error difference, model against transistors (ps) | 274.8 | 206.3 | 56.6 | 96.6 | 74.8 |
-| the model's phase-step response against the transistors' (% of the step) | 2.14 | 3.45 | 1.61 | 2 | 2.43 |
-| the bench's CPU (s) | 3116 | 2962 | 3252 | 3090 | 3107 |
+| the model from the release: release to lock (us) | 1.38 | 0.98 | 1.22 | 1.62 | 0.72 |
+| largest phase-error difference, model against transistors (ps) | 277.2 | 220.9 | 60 | 97.3 | 78.4 |
+| the model's phase-step response against the transistors' (% of the step) | 2.29 | 3.19 | 1.81 | 2.15 | 2.31 |
+| the bench's CPU (s) | 1462 | 1344 | 1558 | 1363 | 1416 |
 
 ## Jitter budget by source (an estimate)
 
@@ -408,11 +409,11 @@ detector stages and an assumed crystal reference, each shaped by the linear loop
 periodic noise analysis: this is an estimate, not a noise simulation. By source at tt:
 `docs/plots/phase_noise_tt.png`.
 
-- tt: metxpll jitter budget (an estimate, not a noise simulation), corner tt, worst N = 21, 3.262 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.58, vco xmip 1.23, vco xmsv 0.80, vco xmnv 0.75, filter R 4kTR 0.69, vco xrn 0.62; the other 12 together 0.63.
-- ss_rc_low: metxpll jitter budget (an estimate, not a noise simulation), corner ss_rc_low, worst N = 21, 4.902 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 4.16, vco xmip 1.73, vco xrn 1.05, vco xmnv 0.94, filter R 4kTR 0.76, vco xmsv 0.67; the other 12 together 0.83.
-- ff_rc_high: metxpll jitter budget (an estimate, not a noise simulation), corner ff_rc_high, worst N = 20, 2.732 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 1.95, vco xmip 1.22, vco xmsv 0.78, vco xmnv 0.78, filter R 4kTR 0.63, vco xrn 0.46; the other 12 together 0.59.
-- ss_cold: metxpll jitter budget (an estimate, not a noise simulation), corner ss_cold, worst N = 21, 3.536 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.86, vco xmip 1.19, vco xmnv 1.00, filter R 4kTR 0.79, vco xrn 0.70, vco xmsv 0.62; the other 12 together 0.63.
-- ff_hot: metxpll jitter budget (an estimate, not a noise simulation), corner ff_hot, worst N = 21, 3.708 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.72, vco xmip 1.97, vco xmsv 0.83, vco xmnv 0.73, vco xrn 0.68, filter R 4kTR 0.60; the other 12 together 0.63.
+- tt: metxpll jitter budget (an estimate, not a noise simulation), corner tt, worst N = 21, 3.278 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.60, vco xmip 1.24, vco xmsv 0.80, vco xmnv 0.75, filter R 4kTR 0.69, vco xrn 0.62; the other 12 together 0.62.
+- ss_rc_low: metxpll jitter budget (an estimate, not a noise simulation), corner ss_rc_low, worst N = 21, 3.985 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 3.24, vco xmip 1.50, vco xrn 0.94, vco xmnv 0.80, filter R 4kTR 0.74, vco xmsv 0.56; the other 12 together 0.85.
+- ff_rc_high: metxpll jitter budget (an estimate, not a noise simulation), corner ff_rc_high, worst N = 18, 2.453 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 1.69, vco xmip 1.12, vco xmnv 0.69, vco xmsv 0.69, filter R 4kTR 0.68, vco xrn 0.42; the other 12 together 0.58.
+- ss_cold: metxpll jitter budget (an estimate, not a noise simulation), corner ss_cold, worst N = 21, 3.706 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 3.01, vco xmip 1.23, vco xmnv 1.04, filter R 4kTR 0.82, vco xrn 0.72, vco xmsv 0.65; the other 12 together 0.65.
+- ff_hot: metxpll jitter budget (an estimate, not a noise simulation), corner ff_hot, worst N = 22, 3.223 ps rms 10 kHz - 25 MHz; largest sources (ps rms, each alone): vco xmin 2.29, vco xmip 1.77, vco xmsv 0.71, vco xmnv 0.65, vco xrn 0.62, filter R 4kTR 0.60; the other 12 together 0.60.
 
 ## The logic: registers, modes and its flow
 
@@ -492,16 +493,16 @@ fast Liberty corners, one corner loaded at a time, with a 5 % derate:
 
 | Figure | Value |
 |---|---|
-| worst setup slack, worse corner (ns) | -0.1861 |
-| worst hold slack, worse corner (ns) | 0.1121 |
-| setup slack, slow corner (ns) | -0.1861 |
-| setup slack, fast corner (ns) | 2.082 |
-| hold slack, slow corner (ns) | 0.3812 |
-| hold slack, fast corner (ns) | 0.1121 |
+| worst setup slack, worse corner (ns) | 0.5856 |
+| worst hold slack, worse corner (ns) | 0.1523 |
+| setup slack, slow corner (ns) | 0.5856 |
+| setup slack, fast corner (ns) | 2.099 |
+| hold slack, slow corner (ns) | 0.4835 |
+| hold slack, fast corner (ns) | 0.1523 |
 | detailed-route DRC violations | 0 |
 | antenna violations | 0 |
-| standard cells | 6476 |
-| cell area (um^2) | 5.727e+04 |
+| standard cells | 6642 |
+| cell area (um^2) | 5.96e+04 |
 
 The logic bench's cases and its reset test also run on the routed netlist, in Icarus with the
 kit's cell models (`make gatesim`; its last record, with its netlist's commit, in `docs/flow.md`).
@@ -512,12 +513,12 @@ Each is a patch under `tests/faults/`, applied by the sign-off to a copy of the 
 turn a passing check into a failing one:
 
 - **fault_logic** (`signoff/metxpll.toml`, fails `spec:logic_bench`): Deliberate test bug (a planted fault, not a fix): the band search keeps the trial bit on the wrong side of its comparison. The sequencer should keep a bit while the feedback is still at least as fast as the reference (count >= W), since a higher band code is slower; this patch keeps it while the feedback is slower (count < W), the slip of a designer who takes a higher code for a faster one. The search then walks away from the target band, and the logic bench's cold starts fail (row spec:logic_bench). Apply to a copy of the project with patch -p1.
-- **fault_logic_trim** (`signoff/metxpll.toml`, fails `spec:logic_bench`): Deliberate test bug (a planted fault, not a fix): the trim rule's X with the band and the divider setting swapped. The rule should form X = N x (K0 + band), N = 16 + p; this patch forms (16 + band) x (K0 + p), the slip of a designer who puts each input on the other factor. At band 0 and p 0 the two agree, and so do most (band, N) pairs; where the score lies near a threshold the code moves by one (band 25 at N = 16 and band 27 at N = 22, dcnt 1, ecnt 0, with the constants derived on the filter with its series segments: trim 6 for 7 and 5 for 6), and the logic bench's trim_table case counts that as a failure (row spec:logic_bench). Apply to a copy of the project with patch -p1.
+- **fault_logic_trim** (`signoff/metxpll.toml`, fails `spec:logic_bench`): Deliberate test bug (a planted fault, not a fix): the trim rule's X with the band and the divider setting swapped. The rule should form X = N x (K0 + band), N = 16 + p; this patch forms (16 + band) x (K0 + p), the slip of a designer who puts each input on the other factor. Where band = p the two agree; elsewhere X moves by (band - p) x (K0 - 16), the score by WX times that, and most (band, N) pairs keep their code. Where the score lies next to a threshold the code moves (with the constants derived from the model bench runs at the five corners and their drift partners: band 22 at N = 16, dcnt 6, ecnt 0: trim 5 for 6; band 31 at N = 16, dcnt 11, ecnt -128: 4 for 5; three more of the table's inputs beside a threshold one code down), and the logic bench's trim_table case counts each as a failure (row spec:logic_bench). Apply to a copy of the project with patch -p1.
 - **fault_logic_gain** (`signoff/metxpll.toml`, fails `spec:logic_bench`): Deliberate test bug (a planted fault, not a fix): the gain step's count difference taken the wrong way round. The sequencer should form dcnt = cnt_pre - cnt_step, the count at VPRE less the count at VPRE_LO, positive since a lower control voltage slows the ring; this patch forms cnt_step - cnt_pre, the slip of a designer who subtracts in the order the two counts are taken. Every gain step then gives dcnt <= 0, a count that can't occur: in search mode each calibration fails (FAIL, cal_fail, no release), and in track and hold band the loop is released on the rule's SAFE code with cal_fail set; the logic bench's cold starts and gain-step checks count those as failures (row spec:logic_bench). Apply to a copy of the project with patch -p1.
 - **fault_logic_mash** (`signoff/metxpll.toml`, fails `spec:logic_bench`): Deliberate test bug (a planted fault, not a fix): the modulator's second-stage carry not delayed. MASH 1-1 forms the modulus M_k = Nint_k + c1_k + c2_k - c2_{k-1}, with c2_{k-1} the second stage's carry of the step before, held in its own register c2p. This patch loads c2p with the new carry c2n, the value c2 takes on the same edge, for c2, its old value: the slip of a designer who writes the delay register from the wrong side of the accumulator. The modulus is then Nint_k + c1_k + c2_k - c2_{k+1}: its mean is still N.F (the carries' difference telescopes), but the feedback edges' phase error is no longer c2_k - r1_k, the error the DTC code is computed from, so the reference edge no longer follows the feedback edge. The logic bench's frac_pair case (an ideal oscillator and DTC) counts that as failures (row spec:logic_bench). Apply to a copy of the project with patch -p1.
-- **fault_circuit_a** (`signoff/metxpll.toml`, fails `spec:phase_margin`): Deliberate test bug (a planted fault, not a fix): the loop filter's ripple capacitor C2 is drawn 50 um wide instead of 5 um, the slip of a designer who types one digit too many. The ripple capacitance on VCTRL (C2 with C1's bottom plates and the loads) rises from 0.36 to 0.82 pF at tt, so at trim code 4 the ripple pole (C1 + C2) / (2 pi R C1 C2) falls from 14.4 to 6.5 MHz at tt (at code 7 from 6.6 to 3.2 MHz), close to the 1..4 MHz crossover, and takes phase from the loop there. The filter is still one R, C1, C2 at every code, so the model bench's fit holds and its phase-margin row (spec:phase_margin, at least 45 deg) reads the loss: least phase margin 42.84 deg at tt (band 10, N = 19, code 4, 3.41 MHz), in a model bench run on a patched copy at tt; 54.80 deg there without the slip (scripts/trim_rule.py's figure on the unpatched run). Apply to a copy of the project with patch -p1.
-- **fault_circuit_b** (`signoff/metxpll.toml`, fails `spec:static_phase_error_corners`): Deliberate test bug (a planted fault, not a fix): the aU inverter's nfet (XNIU, the first stage of the up side's drivers) is drawn 0.5 um long, the length of the keeper's always-on pfet PK2, in the schematic and in the drawing, in place of the 0.25 um that balances the up side's timing against the down side's on the extracted block: the slip of a designer who copies the long device of the keeper. Schematic and drawing still agree (LVS passes). aU falls later after qbU rises, S3 turns off after S4, and the static phase error at the slow corner, 85 C and 0.3 V control, rises past the specification's 150 ps (row spec:static_phase_error_corners). Apply to a copy of the project with patch -p1.
-- **fault_circuit_c** (`signoff/metxpll.toml`, fails `spec:detector_sign_span`): Deliberate test bug (a planted fault, not a fix): both flip-flops of pll_pfdcp drawn with the first drawing's pull-up in place of the keeper, in the schematic and in the drawing alike (LVS still matches): PKU3 and PKD3 gated by the flop's clock (REF, FB), the net of the gate lane beside each, in place of the flop's output (aU, aD), and the pull-down halves NKU and NKD left without their source contact on NC's source node (mqU, mqD), so that they hold nothing. Each flop's pull-up then clears a pending state when its own clock falls: a down state set by FB, a pulse one oscillator period wide, ends about 1 ns after FB rises, and with FB leading by more than 2 to 3 ns the reference sets an up state and holds it until REF falls: the charge a cycle takes the wrong sign (+35 fC at a 5 ns FB lead and +88 fC at 10 ns, schematic, tt, 0.7 V, against -68 and -71 fC as designed). The pfdsign bench's steady tables show the reversal (row spec:detector_sign_span: 2.5 ns against 18 at tt, extracted drawing); the model bench's pump tables over the whole period carry it into the model's detector too, and its cold starts around the real logic then no longer all lock within the specification's 20 us (lock_time 21 us at tt). Apply to a copy of the project with patch -p1.
+- **fault_circuit_a** (`signoff/metxpll.toml`, fails `spec:phase_margin`): Deliberate test bug (a planted fault, not a fix): the loop filter's ripple capacitor C2 is drawn 50 um wide instead of 5 um, the slip of a designer who types one digit too many. The ripple capacitance on VCTRL (C2 with C1's bottom plates and the loads) rises from 0.36 to 0.82 pF at tt, so at trim code 4 the ripple pole (C1 + C2) / (2 pi R C1 C2) falls from 14.4 to 6.5 MHz at tt (at code 7 from 6.6 to 3.2 MHz), close to the 1..4 MHz crossover, and takes phase from the loop there. The filter is still one R, C1, C2 at every code, so the model bench's fit holds and its phase-margin row (spec:phase_margin, at least 45 deg) reads the loss: least phase margin 42.58 deg at tt (band 11, N = 19, code 4, 3.45 MHz; 11 of 143 values under 45 deg), in a model bench run on a patched copy at tt; 54.55 deg there without the slip (scripts/trim_rule.py's figure on the unpatched run). Apply to a copy of the project with patch -p1.
+- **fault_circuit_b** (`signoff/metxpll.toml`, fails `spec:static_phase_error_corners`): Deliberate test bug (a planted fault, not a fix): the nfet of the inverter that drives S2's gate (XNHD, DNB = INV(DN): the hold switch of the pump's down side) drawn at the kit's minimum, 0.42 um wide, the width of the switch it drives, in place of 1.0 um, in the schematic and in the drawing alike (LVS still matches): the slip of a designer who sizes a switch's driver like the switch. DNB then falls slowly after DN rises, S2 lets go of B late, and while S2 still holds B the nfet S4 carries VCTRL's charge straight to VSS; that through-charge grows with VCTRL, and at the top of the control range, where the pump's up side is weakest (S3 has VDD - VCTRL across it), the zero moves out past the specification's 150 ps (196.0 ps at ss, -40 C, 1.5 V and 187.0 ps at ss, 85 C, 1.5 V in scratch runs of the pfdcp bench's deck on the patched extraction, against 56.4 and 50.9 ps as designed; row spec:static_phase_error_corners). Apply to a copy of the project with patch -p1.
+- **fault_circuit_c** (`signoff/metxpll.toml`, fails `spec:detector_sign_span`): Deliberate test bug (a planted fault, not a fix): both flip-flops of pll_pfdcp drawn with the first drawing's pull-up in place of the keeper, in the schematic and in the drawing alike (LVS still matches): PKU3 and PKD3 gated by the flop's clock (REF, FB), the net of the gate lane beside each, in place of the flop's output (aU, aD), and the pull-down halves NKU and NKD left without their source contact on NC's source node (mqU, mqD), so that they hold nothing. Each flop's pull-up then clears a pending state when its own clock falls: a down state set by FB, a pulse one oscillator period wide, ends about 1 ns after FB rises, and with FB leading by more than a couple of nanoseconds the reference sets an up state and holds it until REF falls: the charge a cycle takes the wrong sign (+22.9 fC at a 5 ns FB lead and +84.0 fC at 10 ns, 0.9 V, tt, against -78.5 and -88.2 fC as designed: pfdsign runs on a patched copy and on the design, extracted drawing). The pfdsign bench's steady tables show the reversal (row spec:detector_sign_span: 1.5 ns against 18 at tt); the model bench's pump tables over the whole period carry it into the model's detector too. Apply to a copy of the project with patch -p1.
 - **fault_circuit_d** (`signoff/metxpll.toml`, fails `spec:divhold_runts`): Deliberate test bug (a planted fault, not a fix): pll_divhold's clock-gate latch drawn with its clock phases swapped, transparent while CKIN is high instead of low: the transmission gate's nfet on CKIN and its pfet on ckb, the keeper's clocked pair on CKIN and ckb the other way round. g (the gate's enable) then follows run while CKIN is high, so CKOUT = CKIN AND g can change in the middle of a CKIN pulse: a release whose run rises while CKIN is high starts CKOUT partway through that pulse, and a stop cuts the pulse under way short. In divhold bench runs on a patched copy (`signoff sim signoff/metxpll.toml divhold --corner C`): runt pulses of the divider's clock 9 at tt, 8 at ss, 8 at ff, 0 at ss_cold and 5 at ff_hot (0 at every corner as designed: row spec:divhold_runts), the count from a restart to the first FB edge 20 edges off at tt and 1 at ss (row spec:divhold_count). Apply to a copy of the project with patch -p1.
 - **fault_layout** (`signoff/pll_pfdcp.toml`, fails `drc`): Deliberate test bug (a planted layout fault for the sign-off; never applied to the product). The gap from the bottom plate of Cp to other met3 is set to 0.5 um (the spacing of capm to met3) instead of the 1.2 um that the kit asks of a MIM's bottom plate: the plate is drawn 0.5 um from the met3 island of B's via stack, which the kit's decks refuse (capm.2b).
 - **fault_layout_vco** (`signoff/pll_vco.toml`, fails `lvs`): Deliberate test bug (a planted layout fault for the sign-off; never applied to the product). The native 3.3 V nfets MNV1..3 are drawn without the native marker (areaid 81/60) in their thick-oxide islands, a layer a designer copying the thick-oxide devices' recipe leaves out: Magic then reads each as the 5 V native sky130_fd_pr__nfet_05v0_nvt, which the schematic does not hold, and LVS fails (DRC passes: `signoff run signoff/pll_vco.toml --only drc,lvs` on a patched copy).
@@ -529,8 +530,7 @@ the records of their three attempts under `docs/notes/`):
 
 - `metxpll:spec:frac_lock_typical`: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist
 - `metxpll:spec:frac_model_agreement`: not built yet: the fractional-N loop on transistors with the logic co-simulated (the fracloop bench) does not exist
-- `metxpll:spec:lock_corners`: missed at ss_cold (no limit moved) on the filter with its series segments: locked 0, the phase error spread 24.45 ps over cycles 75 to 125 against the 20 ps band (N = 19, band 3, trim 2, released 2.68 % slow from the preset, restarting on its 19th edge, no cycle slip), settled within the band only from 1.62 us after the release (cycle 81), the model from the same release 24.74 ps (`signoff sim signoff/metxpll.toml loop --corner ss_cold`, transistors); cause: the lower zero at the codes that corner now uses (code 2: 0.44 MHz at ss_cold against 0.62 MHz of the earlier filter's fixed zero) leaves a slower pole-zero tail after a pull-in of 2.7 %, which the earlier filter settled by 0.74 to 1.28 us; met at ss_rc_low, where it missed before (N = 21, band 4, trim 5: 3.13 ps, settled 1.36 us after the release, against 250.91 ps), and at tt (N = 21: 4.19 ps); the other corners' figures are the sign-off run's
-- `metxpll:spec:flow_setup_slack`: missed in the `.ci/run` of a4f710d (2026-12-23, clean clone): -0.1861 ns of setup slack at the flow's slow corner (at least 0; hold 0.3812 ns, the fast corner +2.0819 ns setup), on the fractional block's fb_clk path u_frac.r1[3] -> u_frac.code_pf[2] (the DTC code's requantizer, 20 ns period less 0.2 ns of uncertainty); that logic is unchanged, and the trim rule's new constants (WD = 21706 in place of 0: a third product by a constant in pll_ctrl_trim's registered score) enlarged the design the flow places and routes, which moved that path over; the row was met in the run of 34b8de6; no attempt yet (this row was listed after that run, and no `.ci/run` has run with it)
-- `metxpll:spec:frac_spur`: missed at every corner it was run at; on the filter with its series segments at ss_rc_low -34.43 dBc (at most -40; `signoff sim signoff/metxpll.toml model --corner ss_rc_low` on that filter and the rule derived on it, model; the other corners' figures are the sign-off run's); before that filter, with the second attempt's calibration, which the product keeps, -30.18 dBc (ff_rc_high, at 20.5), ss_rc_low -35.69 (20 + 2^-16) (`signoff sim signoff/metxpll.toml model --corner ss_rc_low,ff_rc_high -j 2` on 84b51c1's blocks, model); at tt -31.02 dBc: the near-integer word 20 + 2^-16 leaves a line at 18.3 kHz at tt, g hunting over 0.55 codes with a period of about 50 us because the sampler decides 5 to 67 ps from where the loop holds DREF - FB (the third attempt's diagnosis); the best of three attempts, the third (probe edges in a window, 9058d61): -36.33 dBc (ss_cold), met at tt and ff_hot, taken out again for the flow's setup slack (-3.84 ns on its fb_clk requantizer path); attempts recorded in docs/notes/frac-rows-attempts.md (three of three)
-- `metxpll:spec:frac_lock_time`: missed; on the filter with its series segments at ss_rc_low 206 us (at most 20; a lower bound, the run's length, where a word's detector offsets DREF - FB do not settle into their steady envelope within the run while the gain's calibration still moves; `signoff sim signoff/metxpll.toml model --corner ss_rc_low` on that filter and the rule derived on it, model; the other corners' figures are the sign-off run's); before that filter, with the second attempt's calibration, which the product keeps, 206 us at tt, ss_rc_low, ss_cold and ff_hot, 19.31 us at ff_rc_high (`signoff sim signoff/metxpll.toml model --corner ss_rc_low,ff_rc_high -j 2` on 84b51c1's blocks and `--corner tt` and `--corner ss,ff,ss_cold,ff_hot -j 2` on bccc7af, model); every other word 17.8 to 18.6 us; the best of three attempts, the third (9058d61): met at tt, ss, ff and ff_hot (18.81 to 18.89 us), 206 at ss_cold (20 + 2^-16), taken out again for the flow's setup slack (-3.84 ns); attempts recorded in docs/notes/frac-rows-attempts.md (three of three)
-- `ci_loop_time`: the sign-off's wall on a slow machine: on 2026-12-23 the loop bench's tt run took cpu_s 3601.5 on this session's 8-core machine (`signoff sim signoff/metxpll.toml loop --corner tt`, the filter with its series segments, the five corners' loop runs and five model runs side by side) against L = 1153.3 s in the `.ci/run` of 34b8de6 on the 8-core machine of the session before, which took 45.0 minutes, 2.34 L of wall and 13.48 L of CPU: at 2.34 L a `.ci/run` here would take some 140 minutes, over CI's 120 and the project's 80; what the wall needs cut first: the loop runs themselves (the main transient with its phase step in one ngspice run: the step and its 50 cycles in a second run beside it would cut about a quarter of the critical path), the flow bench's tail (it starts after the pfdcp bench's 120 runs and the logic bench, in the locked rows' order, and ran alone from 21.4 to 32.5 minutes: 0.58 L) and the fault stage (fault_circuit_a's five model reruns one after another: 0.63 L); the design note on the sign-off's CPU, its last section before the earlier CI runs
+- `metxpll:spec:lock_corners`: missed at ss_cold (no limit moved): locked 0, the phase error spread 24.68 ps over cycles 75 to 125 against the 20 ps band (N = 19, band 3, trim 2, released 2.68 % slow from the preset, no cycle slip), settled within the band only from 1.62 us after the release (cycle 81), the model from the same release 25.59 ps (`signoff sim signoff/metxpll.toml loop --corner tt,ss_rc_low,ff_rc_high,ss_cold,ff_hot`, transistors, the drawn detector with its inverter chains and slow turn-off; 24.45 ps on the detector before); cause: the lower zero at the code that corner uses (code 2: 0.44 MHz at ss_cold) leaves a slow pole-zero tail after a pull-in of 2.7 %; met at tt (N = 21, 4.02 ps), ss_rc_low (N = 21, 0.16 ps at code 6), ff_rc_high (4.71 ps) and ff_hot (0.29 ps at code 3) in the same run, with the trim rule derived with the gain step's readings off by up to 0.5 % (the same code 2 at ss_cold)
+- `metxpll:spec:frac_spur`: missed at tt (-29.03 dBc at the near-integer word 20 + 2^-16), ff_rc_high (-31.59), ss_cold (-38.71) and ff_hot (-32.25), met at ss_rc_low (-43.21) with the trim rule derived with the gain step's readings off by up to 0.5 % (the `.ci/run` of 77bb059 on a clean clone, model); with the rule before it, on the drawn detector with its inverter chains and slow turn-off, ff_rc_high -32.57, ff_hot -33.65, ss_rc_low -44.64 (`signoff sim signoff/metxpll.toml model --corner tt,ss_rc_low,ff_rc_high,ss_cold,ff_hot`, model); on the detector before it, with the filter with its series segments, at ss_rc_low -34.43 dBc (at most -40; `signoff sim signoff/metxpll.toml model --corner ss_rc_low` on that filter and the rule derived on it, model; the other corners' figures are the sign-off run's); before that filter, with the second attempt's calibration, which the product keeps, -30.18 dBc (ff_rc_high, at 20.5), ss_rc_low -35.69 (20 + 2^-16) (`signoff sim signoff/metxpll.toml model --corner ss_rc_low,ff_rc_high -j 2` on 84b51c1's blocks, model); at tt -31.02 dBc: the near-integer word 20 + 2^-16 leaves a line at 18.3 kHz at tt, g hunting over 0.55 codes with a period of about 50 us because the sampler decides 5 to 67 ps from where the loop holds DREF - FB (the third attempt's diagnosis); the best of three attempts, the third (probe edges in a window, 9058d61): -36.33 dBc (ss_cold), met at tt and ff_hot, taken out again for the flow's setup slack (-3.84 ns on its fb_clk requantizer path); attempts recorded in docs/notes/frac-rows-attempts.md (three of three)
+- `metxpll:spec:frac_lock_time`: missed at tt (96.41 us), ss_rc_low (21.35 us, the spread-spectrum word at N = 16), ff_rc_high and ss_cold (206 us, the run's length), met at ff_hot (19.05 us) with the trim rule derived with the gain step's readings off by up to 0.5 % (the `.ci/run` of 77bb059 on a clean clone, model); with the rule before it, on the drawn detector with its inverter chains and slow turn-off, ss_rc_low 206 us (`signoff sim signoff/metxpll.toml model --corner tt,ss_rc_low,ff_rc_high,ss_cold,ff_hot`, model); on the detector before it, with the filter with its series segments, at ss_rc_low 206 us (at most 20; a lower bound, the run's length, where a word's detector offsets DREF - FB do not settle into their steady envelope within the run while the gain's calibration still moves; `signoff sim signoff/metxpll.toml model --corner ss_rc_low` on that filter and the rule derived on it, model; the other corners' figures are the sign-off run's); before that filter, with the second attempt's calibration, which the product keeps, 206 us at tt, ss_rc_low, ss_cold and ff_hot, 19.31 us at ff_rc_high (`signoff sim signoff/metxpll.toml model --corner ss_rc_low,ff_rc_high -j 2` on 84b51c1's blocks and `--corner tt` and `--corner ss,ff,ss_cold,ff_hot -j 2` on bccc7af, model); every other word 17.8 to 18.6 us; the best of three attempts, the third (9058d61): met at tt, ss, ff and ff_hot (18.81 to 18.89 us), 206 at ss_cold (20 + 2^-16), taken out again for the flow's setup slack (-3.84 ns); attempts recorded in docs/notes/frac-rows-attempts.md (three of three)
+- `ci_loop_time`: the sign-off's wall against the project's 80 minutes on a machine 1.6 times slower than this one: the `.ci/run` of 77bb059 (2026-12-24, this session's 8-core machine, alone, a clean clone) took 55.9 minutes, 320.7 CPU-minutes, L = 1462.2 s: 2.29 L of wall and 13.16 L of CPU, so a machine 1.6 times slower would take about 89 minutes; the run of a4f710d on the machine of 2026-12-23 (L = 3116.1 s) took 96.6 minutes; the loop runs are 4.89 L of CPU (the longest 1.07 L), the model bench's 2.14 L and fault_circuit_a's five model reruns 1.87 L; what the wall needs cut first: the loop runs (the phase step and its model comparison as a second ngspice run beside the main transient), the flow's late start and the fault stage; the design note on the sign-off's CPU, its last section

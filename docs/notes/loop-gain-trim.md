@@ -724,7 +724,8 @@ packets into C1 under the preset, counted as a frequency step. It is not built.
 - The pattern search from those fits could not reach a rule that holds the rows there. Its best
   kept 0.914 MHz at ss_rc_low (largest miss of the rows' guard 0.139). That was the first attempt:
   additive steps (PATTERN_ADD) on top of the scale steps, so that ecnt's weight could grow from
-  near 0. It also moved ff_rc_high and ss_cold to 4.3 MHz, so it was not kept.
+  near 0. It also moved ff_rc_high and ss_cold to 4.3 MHz, so its constants were not kept; the
+  steps stay in the pattern search, which every start runs.
 - The form of the rule was not the limit. A linear-program check (scratch) on the same readings
   found weights and thresholds that hold 1..4 MHz and 45 deg at every reading of the five
   corners. The rows' guard (5 %, 1 deg) is beyond any weights; a guard of 2.7 % (0.56 deg) is

@@ -696,3 +696,26 @@ What the wall needs cut, in this order (signoff/pending, ci_loop_time): the loop
 minutes here, the phase step and its model comparison could run as a second ngspice run beside the
 main one), the flow's late start (the locked rows' order starts it after the pfdcp bench's runs and
 the logic bench), and the fault stage.
+
+## The trim rule derived anew, on a faster machine (sign-off run of 77bb059, 2026-12-24)
+Run: `.ci/run` on a clean clone of 77bb059 (08:29 UTC on, CI=true, an empty HOME, the shared lock
+beside the clone, nothing else running on this session's 8-core machine). It exited 0: SIGNOFF OPEN
+for metxpll (every failed row in signoff/pending), faults 8 of 8; SIGNOFF PASS for pll_pfdcp and
+pll_vco.
+- **320.7 CPU-minutes in 55.9 minutes. L = 1462.2 s: 13.16 L of CPU (budget 17), 2.29 L of wall
+  (budget 2.6). The longest run was 1.07 L (the loop at ff_rc_high, 1558.0 CPU-s).**
+- By the benches' cpu_s, in L: loop 4.89 (119.1 CPU-minutes), model 2.14, fault_circuit_a's model
+  reruns 1.87, flow 0.79, pll_vco's ring 0.65, divhold 0.43, fault_circuit_d's divhold reruns
+  0.42, fault_circuit_c's pfdsign reruns 0.16, pfdsign 0.15.
+
+Where the minutes went, from the run folders' file times (each run's command.log.cmd written at its
+start, its command.log at its end), from the sign-off's start (08:30):
+- 08:30 to 08:52..08:56: the five loop runs, 1344.4 to 1558.0 CPU-s each.
+- 08:30 to 08:43: three of the model runs; 08:42 to 08:54: the other two (554.1 to 705.9 CPU-s
+  each).
+- 08:52 to 09:12: the flow bench (1159.3 CPU-s), which ends the spec stage; from 08:56 on it ran
+  alone for 16 minutes.
+- 09:12 to 09:25: the fault stage (787 s).
+- The 55.9 minutes are inside the project's 80 on this machine. On one 1.6 times slower they would
+  be about 89: signoff/pending, ci_loop_time. The flow's late start (the locked rows' order) and the
+  fault stage are about half of the wall here (29 of its 56 minutes).
