@@ -407,8 +407,6 @@ def lp_separable(feats, spans):
         rhs.append(0.0)
     cost = np.concatenate([np.ones(2 * nf), np.zeros(nt)])
     bounds = [(0, None)] * (2 * nf) + [(None, None)] * nt
-    if not rows:
-        return np.zeros(nf), np.zeros(nt)
     res = linprog(cost, A_ub=np.array(rows), b_ub=np.array(rhs), bounds=bounds, method="highs")
     if res.status == 2:
         return None
@@ -426,8 +424,8 @@ def lp_weights(items, k0, p_max, stages=None):
     the span from the least to the largest allowed code) is found by bisection over the errors'
     values, and the codes within it stay allowed. The last weights found, scaled as fit_weights
     scales a fit (scaled), are returned; the codes they give are then assigned as any others'
-    (assign_on), which alone decides what they are worth. ValueError where even the stages' largest
-    errors leave no weights (a span that cannot be served)."""
+    (assign_on), which alone decides what they are worth. ValueError where no stage is given or
+    even a stage's largest errors leave no weights (a span that cannot be served)."""
     stages = STAGES if stages is None else stages
     K = len(blocks.TRIMS)
     feats = [features(q["x"], q["dcnt"], q["ecnt"]) for q in items]
@@ -442,9 +440,8 @@ def lp_weights(items, k0, p_max, stages=None):
             out.append((int(ks[0]), int(ks[-1])))
         return out
 
-    found = lp_separable(feats, spans(allowed))
-    if found is None:
-        raise ValueError("lp_weights: no weights give the items any code")
+    if not stages:
+        raise ValueError("lp_weights: no stage")
     for err in stages:
         e = np.array([[err(q, k) for k in range(K)] for q in items])
         floor = max(e[i][allowed[i]].min() for i in range(len(items)))
@@ -462,15 +459,15 @@ def lp_weights(items, k0, p_max, stages=None):
         if best is None:
             raise ValueError("lp_weights: a stage leaves no weights")
         allowed &= e <= levels[best[0]]
-        found = best[1]
-    return scaled(found[0], k0, p_max)
+        weights = best[1][0]
+    return scaled(weights, k0, p_max)
 
 
 def scaled(c, k0, p_max):
     """Weights c (WX, WD, WE, WA) scaled by the largest power of two that keeps |S| under S_LIMIT
-    for every input the module takes, rounded. ValueError on no weight or a scale under 1."""
-    reach = (abs(c[0]) * (16 + p_max) * (k0 + 31) + abs(c[1]) * D_MAX + abs(c[2]) * abs(E_MIN)
-             + abs(c[3]) * abs(E_MIN))
+    for every input the module takes (score_reach), rounded. ValueError on no weight or a scale
+    under 1."""
+    reach = score_reach(dict(zip(("WX", "WD", "WE", "WA"), c), K0=k0), p_max)
     if not reach > 0:
         raise ValueError("scaled: no weight")
     k = math.floor(math.log2(S_LIMIT / reach))

@@ -433,6 +433,8 @@ def test_lp_weights_finds_the_least_largest_miss():
     # garbled errors fail
     with pytest.raises((ValueError, TypeError)):
         trim_rule.lp_weights(items, 17, 6, stages=(lambda q, k: None,))
+    with pytest.raises(ValueError):                        # no stage to hold
+        trim_rule.lp_weights(items, 17, 6, stages=())
 
 
 def test_drift_items_cross_the_temperatures_both_ways():
